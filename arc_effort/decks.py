@@ -1,0 +1,141 @@
+from dataclasses import dataclass
+from pathlib import Path
+
+import jinja2
+
+from . import kit
+
+TEMPLATES = Path(__file__).parent / "templates"
+RUN_TO_BUILD = "../.."
+MAX_STEP = "1p"
+CHAIN_START_PS = 20.0
+_environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), trim_blocks=True,
+                                  lstrip_blocks=True, undefined=jinja2.StrictUndefined,
+                                  keep_trailing_newline=True)
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+
+
+TT = Corner("tt", 0.7, 25.0)
+
+
+def model_link(corner):
+    return f"kit/7nm_{kit.CORNERS[corner.name]}.pm"
+
+
+def inverter(flavour):
+    return f"INVx1_ASAP7_75t_{flavour}"
+
+
+def _port_map(cell, mapping):
+    return " ".join(mapping[port] for port in cell.ports)
+
+
+def _edges(state, header, window):
+    first, second = window
+    edges = []
+    for number, input_edge in enumerate(("rise", "fall")):
+        positive = state.sense == "positive_unate"
+        output_edge = input_edge if positive else ("fall" if input_edge == "rise" else "rise")
+        lower_in = getattr(header, f"slew_lower_{input_edge}") / 100
+        upper_in = getattr(header, f"slew_upper_{input_edge}") / 100
+        lower_out = getattr(header, f"slew_lower_{output_edge}") / 100
+        upper_out = getattr(header, f"slew_upper_{output_edge}") / 100
+        edges.append({
+            "input": input_edge,
+            "output": output_edge,
+            "in_first": lower_in if input_edge == "rise" else upper_in,
+            "in_second": upper_in if input_edge == "rise" else lower_in,
+            "in_delay": getattr(header, f"delay_{input_edge}") / 100,
+            "out_delay": getattr(header, f"output_{output_edge}") / 100,
+            "out_first": lower_out if output_edge == "rise" else upper_out,
+            "out_second": upper_out if output_edge == "rise" else lower_out,
+            "window_from": "0" if number == 0 else first,
+            "window_to": first if number == 0 else second,
+        })
+    return edges
+
+
+def delay_bench(cell, state, header, corner=TT, h=0, drive="chain", shape=None, levels=()):
+    """Deck text of the delay bench; the run values are .param lines that alterparam changes."""
+    if drive not in ("chain", "pwl"):
+        raise ValueError(f"unknown drive {drive!r}")
+    if drive == "pwl" and not shape:
+        raise ValueError("a pwl drive needs the recorded edge shape")
+    if not 0 <= h <= 16:
+        raise ValueError(f"gate load h = {h} is outside 0 to 16")
+    dut = {"VSS": "vss", "VDD": "vdd_dut", state.pin: "in", cell.output: "out"}
+    side = []
+    for name, level in state.levels:
+        dut[name] = f"side_{name}"
+        side.append((name, level))
+    load_ports, far_ports = [], []
+    for index in range(h):
+        mapping = dict(dut, VDD="vdd", **{state.pin: "out", cell.output: f"lo{index}"})
+        load_ports.append(_port_map(cell, mapping))
+        mapping = dict(dut, VDD="vdd", **{state.pin: f"lo{index}", cell.output: f"lf{index}"})
+        far_ports.append(_port_map(cell, mapping))
+    netlists = [f"{RUN_TO_BUILD}/netlist/{cell.flavour}/{inverter(cell.flavour)}.sp"]
+    if cell.name != inverter(cell.flavour):
+        netlists.append(f"{RUN_TO_BUILD}/netlist/{cell.flavour}/{cell.name}.sp")
+    rise = fall = ()
+    if shape:
+        rise = [(f"{time:.6g}", f"{level:.6g}") for time, level in shape]
+        fall = [(f"{time:.6g}", f"{1 - level:.6g}") for time, level in shape]
+    context = {
+        "kind": "gate-load" if h else ("lumped-load" if drive == "pwl" else "chain lumped-load"),
+        "cell": cell.name, "pin": state.pin, "side_text": state.text, "h": h,
+        "model": f"{RUN_TO_BUILD}/{model_link(corner)}", "netlists": netlists,
+        "vdd": corner.vdd, "temp": corner.temp, "cload": "0", "slew": "0", "tstart": "20p", "tsecond": "420p",
+        "half": "400p", "tstop": "800p", "drive": drive, "inverter": inverter(cell.flavour),
+        "rise": rise, "fall": fall, "dut_ports": _port_map(cell, dut), "side": side,
+        "load_ports": load_ports, "far_ports": far_ports, "max_step": MAX_STEP,
+        "levels": [(f"{level:.6g}", f"{1 - level:.6g}") for level in levels],
+        "edges": _edges(state, header, ("{tsecond}", "{tstop-0.5p}")),
+    }
+    return _environment.get_template("delay.sp.j2").render(context)
+
+
+def run_window(slew_ps, load_ff, drive, shape=None):
+    """Start, half period and stop time in ps for one run, from its own slew and load."""
+    if drive == "chain":
+        start = CHAIN_START_PS
+        ramp = 60.0
+    else:
+        early = -min(time for time, _ in shape)
+        late = max(time for time, _ in shape)
+        start = 10.0 + slew_ps * early
+        ramp = slew_ps * (early + late)
+    half = ramp + 80.0 + 70.0 * load_ff
+    # a replayed second edge leaves the rail before tstart + half, so the first window ends there
+    second = start + half if drive == "chain" else start + half - slew_ps * early
+    return {"tstart": start, "half": half, "tsecond": second, "tstop": start + 2 * half}
+
+
+def parameters(slew_ps, load_ff, drive, shape=None, gate_load_ff=0.0):
+    window = run_window(slew_ps, load_ff + gate_load_ff, drive, shape)
+    return {
+        "cload": f"{load_ff:.6g}f",
+        "slew": f"{slew_ps:.6g}p",
+        "tstart": f"{window['tstart']:.6g}p",
+        "half": f"{window['half']:.6g}p",
+        "tsecond": f"{window['tsecond']:.6g}p",
+        "tstop": f"{window['tstop']:.6g}p",
+    }
+
+
+def with_parameters(text, values):
+    """The same deck with one run's values written into its .param line, to run with ngspice -b."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith(".param vdd="):
+            fields = dict(item.split("=", 1) for item in line.split()[1:])
+            fields.update(values)
+            line = ".param " + " ".join(f"{name}={value}" for name, value in fields.items())
+        lines.append(line)
+    return "\n".join(lines) + "\n"

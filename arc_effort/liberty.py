@@ -1,0 +1,180 @@
+import json
+import re
+from pathlib import Path
+
+import numpy
+
+from . import fit, kit
+
+WAVEFORM_NAME = "arc_effort_chain"
+TABLES = (("cell_rise", "delay_rise"), ("cell_fall", "delay_fall"),
+          ("rise_transition", "slew_rise"), ("fall_transition", "slew_fall"))
+
+
+class LibertyError(RuntimeError):
+    pass
+
+
+def _numbers(values, digits=5):
+    return ", ".join(f"{value:.{digits}g}" for value in values)
+
+
+def template_name(rows, columns):
+    return f"delay_template_{rows}x{columns}"
+
+
+def _table(name, record_table, slews, loads):
+    model = fit.TableFit(record_table["form"], record_table["values"], record_table["worst_fit_ratio"], ())
+    values = model(numpy.array(slews)[:, None], numpy.array(loads)[None, :])
+    rows = ", \\\n".join(f'          "{_numbers(row)}"' for row in values)
+    return (f"        {name} ({template_name(len(slews), len(loads))}) {{\n"
+            f'          index_1 ("{_numbers(slews)}");\n'
+            f'          index_2 ("{_numbers(loads)}");\n'
+            f"          values ( \\\n{rows} \\\n          );\n"
+            f"        }}\n")
+
+
+def kept_arcs(document):
+    """Arcs written to the library: a pin with any side state that misses loses every group."""
+    missing = {record["pin"] for record in document["arcs"] if not record["kept"]}
+    return [record for record in document["arcs"] if record["pin"] not in missing]
+
+
+def cell_text(document):
+    arcs = kept_arcs(document)
+    if not arcs:
+        raise LibertyError(f"{document['cell']}: no arc is kept")
+    pins = {}
+    for record in arcs:
+        pins.setdefault(record["pin"], []).append(record)
+    for pin, records in pins.items():
+        if len(records) > 1:
+            raise LibertyError(f"{document['cell']} pin {pin}: pins with several side states are not written yet")
+    out = [f"  cell ({document['cell']}) {{\n",
+           f"    area : {document['area']:g};\n",
+           "    pg_pin (VDD) {\n      pg_type : primary_power;\n      voltage_name : \"VDD\";\n    }\n",
+           "    pg_pin (VSS) {\n      pg_type : primary_ground;\n      voltage_name : \"VSS\";\n    }\n"]
+    capacitances = {record["pin"]: record["capacitance_ff"] for record in document["arcs"]}
+    for pin in document["inputs"]:
+        capacitance = capacitances[pin]
+        mean = (capacitance["rise"] + capacitance["fall"]) / 2
+        out.append(f"    pin ({pin}) {{\n"
+                   f"      direction : input;\n"
+                   f"      related_power_pin : VDD;\n"
+                   f"      related_ground_pin : VSS;\n"
+                   f"      capacitance : {mean:.5f};\n"
+                   f"      rise_capacitance : {capacitance['rise']:.5f};\n"
+                   f"      fall_capacitance : {capacitance['fall']:.5f};\n"
+                   f"      driver_waveform_rise : \"{WAVEFORM_NAME}\";\n"
+                   f"      driver_waveform_fall : \"{WAVEFORM_NAME}\";\n"
+                   f"    }}\n")
+    out.append("    pin (Y) {\n"
+               "      direction : output;\n"
+               f"      function : \"{document['function']}\";\n"
+               "      related_power_pin : VDD;\n"
+               "      related_ground_pin : VSS;\n")
+    for pin, records in pins.items():
+        record = records[0]
+        out.append("      timing () {\n"
+                   f"        related_pin : \"{pin}\";\n"
+                   f"        timing_sense : {record['sense']};\n"
+                   "        timing_type : combinational;\n")
+        for name, key in TABLES:
+            out.append(_table(name, record["tables"][key], record["grid"]["slews"], record["grid"]["loads"]))
+        out.append("      }\n")
+    out.append("    }\n  }\n")
+    return "".join(out)
+
+
+def write_cell(model_file, out_folder):
+    document = json.loads(Path(model_file).read_text())
+    text = cell_text(document)
+    path = Path(out_folder) / f"{document['cell']}.lib"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def _waveform(shape, slews):
+    times = numpy.array([time for time, _ in shape])
+    levels = [level for _, level in shape]
+    rows = ", \\\n".join(f'      "{_numbers(slew * (times - times[0]))}"' for slew in slews)
+    return (f"  normalized_driver_waveform (driver_waveform_template) {{\n"
+            f"    driver_waveform_name : \"{WAVEFORM_NAME}\";\n"
+            f'    index_1 ("{_numbers(slews)}");\n'
+            f'    index_2 ("{_numbers(levels)}");\n'
+            f"    values ( \\\n{rows} \\\n    );\n"
+            f"  }}\n")
+
+
+def header_text(header, corner, vdd, temperature, flavour, shape, sizes, template_indices):
+    name = f"arc_effort_{flavour}_{corner}"
+    condition = f"PVT_{str(vdd).replace('.', 'P')}V_{temperature:g}C"
+    out = [f"library ({name}) {{\n",
+           "  comment : \"logical-effort model tables from arc-effort ngspice runs\";\n",
+           "  delay_model : table_lookup;\n",
+           f"  time_unit : \"{header.time_unit}\";\n",
+           f"  voltage_unit : \"{header.voltage_unit}\";\n",
+           f"  current_unit : \"{header.current_unit}\";\n",
+           f"  pulling_resistance_unit : \"{header.pulling_resistance_unit}\";\n",
+           f"  leakage_power_unit : \"{header.leakage_power_unit}\";\n",
+           "  capacitive_load_unit (1,ff);\n"]
+    for key, field in (("input_threshold_pct_rise", "delay_rise"), ("input_threshold_pct_fall", "delay_fall"),
+                       ("output_threshold_pct_rise", "output_rise"), ("output_threshold_pct_fall", "output_fall"),
+                       ("slew_lower_threshold_pct_rise", "slew_lower_rise"),
+                       ("slew_upper_threshold_pct_rise", "slew_upper_rise"),
+                       ("slew_lower_threshold_pct_fall", "slew_lower_fall"),
+                       ("slew_upper_threshold_pct_fall", "slew_upper_fall"),
+                       ("slew_derate_from_library", "slew_derate")):
+        out.append(f"  {key} : {getattr(header, field):g};\n")
+    out += [f"  nom_process : 1;\n", f"  nom_temperature : {temperature:g};\n", f"  nom_voltage : {vdd:g};\n",
+            f"  voltage_map (VDD, {vdd:g});\n", "  voltage_map (VSS, 0);\n",
+            f"  operating_conditions ({condition}) {{\n    process : 1;\n    temperature : {temperature:g};\n"
+            f"    voltage : {vdd:g};\n  }}\n",
+            f"  default_operating_conditions : {condition};\n"]
+    for rows, columns in sorted(sizes):
+        slews, loads = template_indices[(rows, columns)]
+        out.append(f"  lu_table_template ({template_name(rows, columns)}) {{\n"
+                   "    variable_1 : input_net_transition;\n"
+                   "    variable_2 : total_output_net_capacitance;\n"
+                   f'    index_1 ("{_numbers(slews)}");\n'
+                   f'    index_2 ("{_numbers(loads)}");\n'
+                   "  }\n")
+    out.append(f"  lu_table_template (driver_waveform_template) {{\n"
+               "    variable_1 : input_net_transition;\n"
+               "    variable_2 : normalized_voltage;\n"
+               f'    index_1 ("{_numbers(fit.GRID_SLEWS)}");\n'
+               f'    index_2 ("{_numbers([level for _, level in shape])}");\n'
+               "  }\n")
+    out.append(_waveform(shape, fit.GRID_SLEWS))
+    return "".join(out)
+
+
+_TABLE = re.compile(r"\((delay_template_(\d+)x(\d+))\) \{\n\s*index_1 \(\"([^\"]*)\"\);\n\s*index_2 \(\"([^\"]*)\"\);")
+
+
+def merge(cell_files, model_files, out_path, corner="tt"):
+    """Header from the kit reader, one template per table size, then the cells in name order."""
+    documents = [json.loads(Path(path).read_text()) for path in model_files]
+    if not documents:
+        raise LibertyError("no model files to merge")
+    flavours = {document["flavour"] for document in documents}
+    if len(flavours) != 1:
+        raise LibertyError(f"one library holds one flavour, not {sorted(flavours)}")
+    first = documents[0]
+    header = kit.read_header(kit.header_liberty(corner))
+    bodies = [Path(path).read_text() for path in sorted(cell_files, key=lambda path: Path(path).name)]
+    if not bodies:
+        raise LibertyError("no cell files to merge")
+    indices = {}
+    for body in bodies:
+        for _, rows, columns, index_1, index_2 in _TABLE.findall(body):
+            indices.setdefault((int(rows), int(columns)),
+                               ([float(value) for value in index_1.split(",")],
+                                [float(value) for value in index_2.split(",")]))
+    text = header_text(header, corner, first["vdd"], first["temp"], first["flavour"], first["driver_shape"],
+                       set(indices), indices)
+    text += "".join(bodies) + "}\n"
+    Path(out_path).parent.mkdir(parents=True, exist_ok=True)
+    Path(out_path).write_text(text)
+    return out_path

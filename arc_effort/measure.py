@@ -1,0 +1,134 @@
+from dataclasses import dataclass
+
+import numpy
+
+from . import cells, decks, engine
+
+EDGES = ("rise", "fall")
+SETTLE_FRACTION = 0.02
+SHAPE_LEVELS = (0.01, 0.03, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.97, 0.99)
+BENCH_MEASURES = tuple(f"{name}_{edge}" for name in ("input_slew", "delay", "slew", "charge_supply", "settled")
+                       for edge in EDGES) + ("charge_pin_rise", "charge_pin_fall")
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Point:
+    """One output edge of one run, in ps, fF and fC."""
+    edge: str
+    input_slew: float
+    delay: float
+    slew: float
+    load: float
+    h: int
+    supply_charge: float
+    pin_charge: float
+
+
+def output_edges(state):
+    if state.sense == "positive_unate":
+        return {"rise": "rise", "fall": "fall"}
+    return {"rise": "fall", "fall": "rise"}
+
+
+def points(values, state, vdd, load=0.0, h=0, title=""):
+    """Both output edges of one run, after the settle check."""
+    result = {}
+    inputs = {output: input_edge for input_edge, output in output_edges(state).items()}
+    for edge in EDGES:
+        settled = values[f"settled_{edge}"]
+        rail = vdd if edge == "rise" else 0.0
+        if abs(settled - rail) > SETTLE_FRACTION * vdd:
+            raise MeasureError(f"{title}: output {edge} settled at {settled:.4g} V, not within "
+                               f"{SETTLE_FRACTION:.0%} of {rail:g} V before the next edge")
+        for name in ("delay", "slew", "input_slew"):
+            if values[f"{name}_{edge}"] <= 0:
+                raise MeasureError(f"{title}: {name}_{edge} = {values[f'{name}_{edge}']:.4g} s is not positive")
+        result[edge] = Point(
+            edge=edge,
+            input_slew=values[f"input_slew_{edge}"] * 1e12,
+            delay=values[f"delay_{edge}"] * 1e12,
+            slew=values[f"slew_{edge}"] * 1e12,
+            load=load,
+            h=h,
+            supply_charge=-values[f"charge_supply_{edge}"] * 1e15,
+            pin_charge=abs(values[f"charge_pin_{inputs[edge]}"]) * 1e15,
+        )
+    return result
+
+
+def input_capacitance(values, vdd):
+    """Pin capacitance by charge over swing for the rising and falling input edge, fF."""
+    return {edge: abs(values[f"charge_pin_{edge}"]) * 1e15 / vdd for edge in EDGES}
+
+
+def shape_from_levels(values, levels=SHAPE_LEVELS):
+    """Normalised input edge: time in units of the 10-90% slew from the 50% point, per level."""
+    shapes = []
+    for edge in EDGES:
+        times = numpy.array([values[f"edge_{edge}_{index}"] for index in range(len(levels))])
+        if numpy.any(numpy.diff(times) <= 0):
+            raise MeasureError(f"recorded {edge} edge is not monotonic")
+        lower = numpy.interp(0.1, levels, times)
+        upper = numpy.interp(0.9, levels, times)
+        middle = numpy.interp(0.5, levels, times)
+        shapes.append((times - middle) / (upper - lower))
+    average = (shapes[0] + shapes[1]) / 2
+    levels = numpy.array(levels)
+    first = average[0] - (average[1] - average[0]) * levels[0] / (levels[1] - levels[0])
+    last = average[-1] + (average[-1] - average[-2]) * (1 - levels[-1]) / (levels[-1] - levels[-2])
+    times = [first, *average, last]
+    return [(round(float(time), 6), float(level)) for time, level in zip(times, [0.0, *levels, 1.0])]
+
+
+class Runner:
+    def __init__(self, build, header, corner=decks.TT, workers=None):
+        self.build = build
+        self.header = header
+        self.corner = corner
+        self.engine = engine.Engine(build, workers=workers)
+
+    def run(self, tasks, label):
+        outcomes = self.engine.run(tasks, label)
+        errors = [outcome.error for outcome in outcomes if outcome.error]
+        if errors:
+            for error in errors[:10]:
+                print(f"  failed run: {error}")
+            raise MeasureError(f"{len(errors)} of {len(outcomes)} runs failed; the first: {errors[0]}")
+        return outcomes
+
+    def shape_task(self, flavour):
+        inverter = cells.cell(decks.inverter(flavour))
+        state = inverter.side_states("A")[0]
+        deck = decks.delay_bench(inverter, state, self.header, self.corner, h=1, drive="chain",
+                                 levels=SHAPE_LEVELS)
+        measures = BENCH_MEASURES + tuple(f"edge_{edge}_{index}" for edge in EDGES
+                                          for index in range(len(SHAPE_LEVELS)))
+        return engine.Task(deck, decks.parameters(0, 0, "chain", gate_load_ff=2), measures, "edge shape")
+
+    def gate_tasks(self, cell, state, fanouts):
+        tasks = []
+        for h in fanouts:
+            deck = decks.delay_bench(cell, state, self.header, self.corner, h=h, drive="chain")
+            tasks.append(engine.Task(deck, decks.parameters(0, 0, "chain", gate_load_ff=1.5 * h),
+                                     BENCH_MEASURES, f"h={h}"))
+        return tasks
+
+    def gate_results(self, state, fanouts, outcomes):
+        results = {}
+        for h, outcome in zip(fanouts, outcomes):
+            results[h] = {"points": points(outcome.values, state, self.corner.vdd, h=h, title=outcome.task.title),
+                          "capacitance": input_capacitance(outcome.values, self.corner.vdd)}
+        return results
+
+    def lumped_tasks(self, cell, state, shape, grid):
+        deck = decks.delay_bench(cell, state, self.header, self.corner, h=0, drive="pwl", shape=shape)
+        return [engine.Task(deck, decks.parameters(slew, load, "pwl", shape), BENCH_MEASURES,
+                            f"slew={slew:g} load={load:g}") for slew, load in grid]
+
+    def lumped_results(self, state, grid, outcomes):
+        return [points(outcome.values, state, self.corner.vdd, load=load, title=outcome.task.title)
+                for (slew, load), outcome in zip(grid, outcomes)]
