@@ -1,4 +1,6 @@
+import concurrent.futures
 import json
+import multiprocessing
 import sys
 import time
 from pathlib import Path
@@ -110,13 +112,19 @@ def _flavour(runner, build, flavour, names, corner, header, log):
         tasks += runner.lumped_tasks(cell, state, shape, grid)
     print(f"{flavour}: lumped-load fit grid, {len(tasks)} runs", file=log, flush=True)
     outcomes = runner.run(tasks, f"{flavour} fit grid")
-    position = 0
+    position, jobs = 0, []
     for cell, state in arcs:
         identity = _arc_id(cell, state)
         fit_loads, grid = grids[identity]
         results = runner.lumped_results(state, grid, outcomes[position:position + len(grid)])
         position += len(grid)
-        _fit_arc(records[identity], grid, results, fit_loads)
+        jobs.append((identity, grid, results, fit_loads))
+    print(f"{flavour}: fitting {len(jobs)} arcs", file=log, flush=True)
+    context = multiprocessing.get_context("spawn")
+    with concurrent.futures.ProcessPoolExecutor(max_workers=min(runner.engine.workers, len(jobs)),
+                                                mp_context=context) as pool:
+        for identity, fields in zip([job[0] for job in jobs], pool.map(_fit_arc, *zip(*[job[1:] for job in jobs]))):
+            records[identity].update(fields)
 
     # unseen points
     tasks, unseen = [], {}
@@ -158,17 +166,16 @@ def _flavour(runner, build, flavour, names, corner, header, log):
                   f"at {record['worst_point']}, {state}", file=log, flush=True)
 
 
-def _fit_arc(record, grid, results, fit_loads):
+def _fit_arc(grid, results, fit_loads):
+    record = {"fit_loads": fit_loads, "tables": {}}
     record["fit_points"] = [{"slew": slew, "load": load,
                              **{f"{quantity}_{edge}": getattr(result[edge], quantity)
                                 for quantity in QUANTITIES for edge in measure.EDGES},
                              **{f"supply_charge_{edge}": result[edge].supply_charge for edge in measure.EDGES}}
                             for (slew, load), result in zip(grid, results)]
-    record["fit_loads"] = fit_loads
     slews = numpy.array([slew for slew, _ in grid])
     loads = numpy.array([load for _, load in grid])
     models = {}
-    record["tables"] = {}
     try:
         for quantity in QUANTITIES:
             for edge in measure.EDGES:
@@ -188,6 +195,7 @@ def _fit_arc(record, grid, results, fit_loads):
     except fit.FitError as error:
         record["grid"] = None
         record["grid_problem"] = str(error)
+    return record
 
 
 def _judge_arc(record, points, results):

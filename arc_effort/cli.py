@@ -53,6 +53,7 @@ def command_report(arguments):
     documents = report.load_models(arguments.build, arguments.corner)
     path, figures = report.write_accuracy(arguments.build, arguments.corner)
     table = report.arc_table(documents)
+    report.write_parameters(documents, Path(arguments.build) / "reports" / f"parameters_{arguments.corner}.csv")
     (Path(arguments.build) / "reports" / f"arcs_{arguments.corner}.md").write_text(table)
     print(table)
     for name in report.FIGURES:

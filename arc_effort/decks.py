@@ -139,3 +139,21 @@ def with_parameters(text, values):
             line = ".param " + " ".join(f"{name}={value}" for name, value in fields.items())
         lines.append(line)
     return "\n".join(lines) + "\n"
+
+
+AC_FREQUENCY = 1e9
+
+
+def ac_bench(cell, state, corner=TT):
+    """Small-signal input current of one pin at a DC bias that alterparam sets."""
+    dut = {"VSS": "vss", "VDD": "vdd_dut", state.pin: "in", cell.output: "out"}
+    for name, _ in state.levels:
+        dut[name] = f"side_{name}"
+    context = {
+        "cell": cell.name, "pin": state.pin, "side_text": state.text,
+        "model": f"{RUN_TO_BUILD}/{model_link(corner)}",
+        "netlist": f"{RUN_TO_BUILD}/netlist/{cell.flavour}/{cell.name}.sp",
+        "vdd": corner.vdd, "temp": corner.temp, "side": list(state.levels), "dut_ports": _port_map(cell, dut),
+        "frequency": AC_FREQUENCY,
+    }
+    return _environment.get_template("ac.sp.j2").render(context)

@@ -132,3 +132,12 @@ class Runner:
     def lumped_results(self, state, grid, outcomes):
         return [points(outcome.values, state, self.corner.vdd, load=load, title=outcome.task.title)
                 for (slew, load), outcome in zip(grid, outcomes)]
+
+
+def quasi_static_capacitance(biases, currents, vdd, frequency=decks.AC_FREQUENCY):
+    """Charge over swing from small-signal capacitances across the bias sweep, fF."""
+    biases = numpy.asarray(biases, dtype=float)
+    capacitance = numpy.asarray(currents, dtype=float) / (2 * numpy.pi * frequency) * 1e15
+    if len(biases) < 3 or abs(biases[0]) > 1e-9 or abs(biases[-1] - vdd) > 1e-9:
+        raise MeasureError("the bias sweep must run from 0 to the supply")
+    return float(numpy.trapezoid(capacitance, biases) / vdd)
