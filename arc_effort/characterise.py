@@ -119,6 +119,7 @@ def _flavour(runner, build, flavour, names, corner, header, log):
         results = runner.lumped_results(state, grid, outcomes[position:position + len(grid)])
         position += len(grid)
         jobs.append((identity, grid, results, fit_loads))
+    _print_ranges(flavour, jobs, records, log)
     print(f"{flavour}: fitting {len(jobs)} arcs", file=log, flush=True)
     context = multiprocessing.get_context("spawn")
     with concurrent.futures.ProcessPoolExecutor(max_workers=min(runner.engine.workers, len(jobs)),
@@ -164,6 +165,22 @@ def _flavour(runner, build, flavour, names, corner, header, log):
             state = "kept" if record["kept"] else f"left out: {record['reason']}"
             print(f"  {cell.name} {record['pin']} {record['side']}: worst ratio {record['worst_ratio']:.2f} "
                   f"at {record['worst_point']}, {state}", file=log, flush=True)
+
+
+def _print_ranges(flavour, jobs, records, log):
+    top = max(fit.GRID_SLEWS)
+    slowest = max((result[edge].slew, identity) for identity, grid, results, _ in jobs
+                  for (slew, load), result in zip(grid, results) if load == LOAD_HIGH_FF
+                  for edge in measure.EDGES)
+    inverter = [record for record in records.values() if record["cell"].startswith("INVx1_")]
+    inverter_capacitance = sum(inverter[0]["capacitance_ff"].values()) / 2 if inverter else float("nan")
+    print(f"{flavour}: input slew {min(fit.GRID_SLEWS):g} to {top:g} ps, because the top load gives output "
+          f"slews up to {slowest[0]:.1f} ps ({slowest[1]}), each of which is some stage's input slew", file=log)
+    print(f"{flavour}: load {LOAD_LOW_SHARE:g} C_in of the pin to {LOAD_HIGH_FF:g} fF, because a fanout-1 net "
+          f"into a smaller pin gives h below 1, and {LOAD_HIGH_FF:g} fF is "
+          f"{LOAD_HIGH_FF / inverter_capacitance:.1f} C_in of INVx1 with room for wire", file=log, flush=True)
+    if slowest[0] > top:
+        print(f"{flavour}: note that the slowest output slew is above the top input slew of the grid", file=log)
 
 
 def _fit_arc(grid, results, fit_loads):

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import jinja2
 
-from . import kit
+from . import cells, kit
 
 TEMPLATES = Path(__file__).parent / "templates"
 RUN_TO_BUILD = "../.."
@@ -61,6 +61,24 @@ def _edges(state, header, window):
     return edges
 
 
+def _start_levels(cell, state, h, drive):
+    """Logic level of every driven node at time zero, when the input is low."""
+    tree = cells.parse(cell.function)
+    sides = dict(state.levels)
+
+    def output(level):
+        return cells.evaluate(tree, {**sides, state.pin: level})
+
+    levels = [("s1", 1), ("s2", 0), ("s3", 1), ("s4", 0)] if drive == "chain" else [("s4", 0)]
+    out = output(0)
+    levels.append(("out", out))
+    if h:
+        levels.append(("loads", out))
+    for index in range(h):
+        levels += [(f"lo{index}", output(out)), (f"lf{index}", output(output(out)))]
+    return levels
+
+
 def delay_bench(cell, state, header, corner=TT, h=0, drive="chain", shape=None, levels=()):
     """Deck text of the delay bench; the run values are .param lines that alterparam changes."""
     if drive not in ("chain", "pwl"):
@@ -76,13 +94,14 @@ def delay_bench(cell, state, header, corner=TT, h=0, drive="chain", shape=None, 
         side.append((name, level))
     load_ports, far_ports = [], []
     for index in range(h):
-        mapping = dict(dut, VDD="vdd", **{state.pin: "out", cell.output: f"lo{index}"})
+        mapping = dict(dut, VDD="vdd", **{state.pin: "loads", cell.output: f"lo{index}"})
         load_ports.append(_port_map(cell, mapping))
         mapping = dict(dut, VDD="vdd", **{state.pin: f"lo{index}", cell.output: f"lf{index}"})
         far_ports.append(_port_map(cell, mapping))
     netlists = [f"{RUN_TO_BUILD}/netlist/{cell.flavour}/{inverter(cell.flavour)}.sp"]
     if cell.name != inverter(cell.flavour):
         netlists.append(f"{RUN_TO_BUILD}/netlist/{cell.flavour}/{cell.name}.sp")
+    start_levels = _start_levels(cell, state, h, drive)
     rise = fall = ()
     if shape:
         rise = [(f"{time:.6g}", f"{level:.6g}") for time, level in shape]
@@ -94,7 +113,7 @@ def delay_bench(cell, state, header, corner=TT, h=0, drive="chain", shape=None, 
         "vdd": corner.vdd, "temp": corner.temp, "cload": "0", "slew": "0", "tstart": "20p", "tsecond": "420p",
         "half": "400p", "tstop": "800p", "drive": drive, "inverter": inverter(cell.flavour),
         "rise": rise, "fall": fall, "dut_ports": _port_map(cell, dut), "side": side,
-        "load_ports": load_ports, "far_ports": far_ports, "max_step": MAX_STEP,
+        "load_ports": load_ports, "far_ports": far_ports, "max_step": MAX_STEP, "start_levels": start_levels,
         "levels": [(f"{level:.6g}", f"{1 - level:.6g}") for level in levels],
         "edges": _edges(state, header, ("{tsecond}", "{tstop-0.5p}")),
     }

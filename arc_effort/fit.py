@@ -200,7 +200,7 @@ def table_fit(slew, load, measured, forms=FORMS):
 
 # written grid
 
-GRID_SLEWS = (5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0)
+GRID_SLEWS = (5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0, 480.0)
 INTERPOLATION_SHARE = 0.25
 MAX_AXIS_POINTS = 16
 
@@ -293,10 +293,12 @@ def unseen_points(fit_slews, fit_loads, slews, loads):
     middle_slew = middle(fit_slews, len(fit_slews) // 2 - 1)
     middle_load = fit_load_mids[len(fit_load_mids) // 2]
     chosen += [(x, middle_load) for x in slew_ends] + [(middle_slew, y) for y in load_ends]
-    seen = {(round(x, 6), round(y, 6)) for x in fit_slews for y in fit_loads}
+    def key(x, y):
+        return round(x, 4), round(y, 5)
+
+    seen = {key(x, y) for x in fit_slews for y in fit_loads}
     unique = []
     for x, y in chosen:
-        key = (round(x, 4), round(y, 5))
-        if key not in seen and key not in unique:
-            unique.append(key)
+        if key(x, y) not in seen and key(x, y) not in unique:
+            unique.append(key(x, y))
     return unique

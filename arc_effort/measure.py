@@ -9,6 +9,7 @@ SETTLE_FRACTION = 0.02
 SHAPE_LEVELS = (0.01, 0.03, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.97, 0.99)
 BENCH_MEASURES = tuple(f"{name}_{edge}" for name in ("input_slew", "delay", "slew", "charge_supply", "settled")
                        for edge in EDGES) + ("charge_pin_rise", "charge_pin_fall")
+GATE_MEASURES = BENCH_MEASURES + ("charge_load_rise", "charge_load_fall")
 
 
 class MeasureError(RuntimeError):
@@ -114,7 +115,7 @@ class Runner:
         for h in fanouts:
             deck = decks.delay_bench(cell, state, self.header, self.corner, h=h, drive="chain")
             tasks.append(engine.Task(deck, decks.parameters(0, 0, "chain", gate_load_ff=1.5 * h),
-                                     BENCH_MEASURES, f"h={h}"))
+                                     GATE_MEASURES if h else BENCH_MEASURES, f"h={h}"))
         return tasks
 
     def gate_results(self, state, fanouts, outcomes):

@@ -31,7 +31,8 @@ vside_{{ name }} side_{{ name }} 0 {{ '{' }}vdd*{{ level }}{{ '}' }}
 {% endfor %}
 
 {% if h %}
-* gate load, each copy driving one more
+* gate load behind its own charge meter, each copy driving one more
+vload out loads 0
 {% for index in range(h) %}
 xload{{ index }} {{ load_ports[index] }} {{ cell }}
 xfar{{ index }} {{ far_ports[index] }} {{ cell }}
@@ -39,7 +40,11 @@ xfar{{ index }} {{ far_ports[index] }} {{ cell }}
 {% endif %}
 cload out 0 {cload}
 
-.save v(in) v(out) i(vmeter) i(vdut)
+* some gate-load decks find no operating point unless the logic levels at the start are given
+.nodeset{% for node, level in start_levels %} v({{ node }})={{ '{' }}vdd*{{ level }}{{ '}' }}{% endfor %}
+
+
+.save v(in) v(out) i(vmeter) i(vdut){{ " i(vload)" if h else "" }}
 .tran 0.2p {tstop} 0 {{ max_step }}
 
 * measurements
@@ -50,6 +55,9 @@ cload out 0 {cload}
 .meas tran charge_pin_{{ edge.input }} integ i(vmeter) from={{ edge.window_from }} to={{ edge.window_to }}
 .meas tran charge_supply_{{ edge.output }} integ i(vdut) from={{ edge.window_from }} to={{ edge.window_to }}
 .meas tran settled_{{ edge.output }} find v(out) at={{ edge.window_to }}
+{% if h %}
+.meas tran charge_load_{{ edge.output }} integ i(vload) from={{ edge.window_from }} to={{ edge.window_to }}
+{% endif %}
 {% endfor %}
 {% for rising, falling in levels %}
 .meas tran edge_rise_{{ loop.index0 }} when v(in)={{ '{' }}vdd*{{ rising }}{{ '}' }} rise=1

@@ -1,0 +1,97 @@
+import itertools
+
+import pytest
+
+from arc_effort import cells, kit
+
+REFERENCE = {
+    "INVx1": lambda pins: not pins["A"],
+    "NAND3xp33": lambda pins: not (pins["A"] and pins["B"] and pins["C"]),
+    "NOR2xp33": lambda pins: not (pins["A"] or pins["B"]),
+    "AOI22xp5": lambda pins: not ((pins["A1"] and pins["A2"]) or (pins["B1"] and pins["B2"])),
+    "XOR2xp5": lambda pins: pins["A"] != pins["B"],
+    "MAJIxp5": lambda pins: not ((pins["A"] and pins["B"]) or (pins["A"] and pins["C"]) or (pins["B"] and pins["C"])),
+}
+
+
+def truth_table(text):
+    tree = cells.parse(text)
+    names = sorted(cells.variables(tree))
+    table = {}
+    for levels in itertools.product((0, 1), repeat=len(names)):
+        values = dict(zip(names, levels))
+        table[levels] = cells.evaluate(tree, values)
+    return names, table
+
+
+def side_texts(cell, pin):
+    return [(state.text, state.sense) for state in cells.cell(cell).side_states(pin)]
+
+
+# boolean functions
+
+@pytest.mark.parametrize("base", sorted(cells.CATALOGUE))
+def test_catalogue_function(base):
+    names, table = truth_table(cells.CATALOGUE[base])
+    for levels, value in table.items():
+        assert value == int(REFERENCE[base](dict(zip(names, levels))))
+
+
+@pytest.mark.parametrize("text, same", [("A B", "A * B"), ("A B C", "A & B & C"), ("A'", "!A"),
+                                        ("(A + B)'", "!(A | B)"), ("A ^ B", "(A B') + (A' B)"),
+                                        ("A B + C", "(A * B) + C")])
+def test_notation_agrees(text, same):
+    assert truth_table(text) == truth_table(same)
+
+
+@pytest.mark.parametrize("text", ["A + * B", "(A + B", "A B)", "!", ""])
+def test_garbled_function_fails(text):
+    with pytest.raises(cells.CellError, match="parse|parentheses"):
+        cells.parse(text)
+
+
+# side states and senses
+
+def test_nand3_side_state():
+    assert side_texts("NAND3xp33_ASAP7_75t_R", "A") == [("B=1 C=1", "negative_unate")]
+
+
+def test_nor2_side_state():
+    assert side_texts("NOR2xp33_ASAP7_75t_R", "A") == [("B=0", "negative_unate")]
+
+
+def test_aoi22_side_states():
+    states = side_texts("AOI22xp5_ASAP7_75t_R", "A1")
+    assert len(states) == 3
+    assert {sense for _, sense in states} == {"negative_unate"}
+
+
+def test_xor2_side_states():
+    cell = cells.cell("XOR2xp5_ASAP7_75t_R")
+    assert side_texts(cell.name, "A") == [("B=0", "positive_unate"), ("B=1", "negative_unate")]
+    assert cell.timing_sense("A") == "non_unate"
+
+
+def test_majority_side_states():
+    states = side_texts("MAJIxp5_ASAP7_75t_R", "A")
+    assert sorted(text for text, _ in states) == ["B=0 C=1", "B=1 C=0"]
+
+
+def test_wrong_flavour_fails():
+    with pytest.raises(kit.KitError, match="cell name"):
+        cells.cell("INVx1_ASAP7_75t_XL")
+
+
+def test_unknown_cell_fails():
+    with pytest.raises(cells.CellError, match="catalogue"):
+        cells.cell("nokit_ASAP7_75t_R")
+
+
+def test_unknown_pin_lists_inputs():
+    with pytest.raises(cells.CellError, match="A, B, C"):
+        cells.cell("NAND3xp33_ASAP7_75t_R").side_states("D")
+
+
+def test_unknown_side_state_lists_states():
+    with pytest.raises(cells.CellError, match="B=0 C=1, B=1 C=0"):
+        cells.cell("MAJIxp5_ASAP7_75t_R").side_state("A", "B=1 C=1")

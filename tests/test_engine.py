@@ -1,0 +1,76 @@
+import pytest
+
+from arc_effort import cells, decks, engine, kit
+
+SHAPE = [(-0.625, 0.0), (0.625, 1.0)]
+
+
+def _checkout(folder):
+    engine.prepare_build(folder, "tt")
+    for name in ("INVx1_ASAP7_75t_R", "NAND3xp33_ASAP7_75t_R"):
+        kit.write_prepared(name, folder)
+    return folder
+
+
+def _key(folder, deck, params):
+    return engine.cache_key(deck, params, folder, "osdi", "simulator")
+
+
+def _deck():
+    cell = cells.cell("NAND3xp33_ASAP7_75t_R")
+    state = cell.side_states("A")[0]
+    header = kit.read_header(kit.header_liberty("tt"))
+    return decks.delay_bench(cell, state, header, drive="pwl", shape=SHAPE)
+
+
+def test_same_deck_from_two_checkouts_has_same_key(tmp_path):
+    first = _checkout(tmp_path / "one" / "build")
+    second = _checkout(tmp_path / "elsewhere" / "deeper" / "build")
+    deck = _deck()
+    params = decks.parameters(20, 1.0, "pwl", SHAPE)
+    assert _key(first, deck, params) == _key(second, deck, params)
+
+
+def test_prepared_netlist_change_changes_key(tmp_path):
+    folder = _checkout(tmp_path / "build")
+    deck = _deck()
+    params = decks.parameters(20, 1.0, "pwl", SHAPE)
+    before = _key(folder, deck, params)
+    netlist = folder / "netlist" / "R" / "NAND3xp33_ASAP7_75t_R.sp"
+    netlist.write_text(netlist.read_text().replace("L=2e-08", "L=4e-08", 1))
+    assert _key(folder, deck, params) != before
+
+
+def test_parameter_change_changes_key(tmp_path):
+    folder = _checkout(tmp_path / "build")
+    deck = _deck()
+    assert _key(folder, deck, decks.parameters(20, 1.0, "pwl", SHAPE)) != \
+        _key(folder, deck, decks.parameters(20, 1.01, "pwl", SHAPE))
+
+
+def test_missing_include_fails(tmp_path):
+    folder = tmp_path / "build"
+    (folder / "run").mkdir(parents=True)
+    with pytest.raises(engine.RunError, match="missing"):
+        _key(folder, _deck(), {})
+
+
+def test_measure_parsing_and_failures():
+    output = "delay_rise          =  1.234e-11 targ= 2e-11 trig= 1e-11\nslew_rise = 5e-12\n"
+    values, missing = engine.parse_measures(output, ("delay_rise", "slew_rise", "slew_fall"))
+    assert values["delay_rise"] == pytest.approx(1.234e-11)
+    assert missing == ["slew_fall"]
+    failed = ".meas tran delay_fall trig v(in) val=0.35 fall=1 targ v(out) val=0.35 rise=1 failed!"
+    assert engine.failure_lines(failed)
+    assert engine.failure_lines("doAnalyses: TRAN:  Timestep too small; time = 8e-10")
+    assert not engine.failure_lines("unrecognized parameter (version) - ignored")
+
+
+def test_window_follows_slew_and_load():
+    light = decks.run_window(5, 0.2, "pwl", SHAPE)
+    heavy = decks.run_window(320, 12.0, "pwl", SHAPE)
+    assert heavy["half"] > light["half"]
+    assert heavy["tsecond"] < heavy["tstart"] + heavy["half"]
+    with pytest.raises(ValueError):
+        decks.delay_bench(cells.cell("INVx1_ASAP7_75t_R"), cells.cell("INVx1_ASAP7_75t_R").side_states("A")[0],
+                          kit.read_header(kit.header_liberty("tt")), drive="pwl")

@@ -1,0 +1,198 @@
+import math
+
+import numpy
+import pytest
+
+from arc_effort import fit
+
+INDEX_1 = (5.0, 20.0, 80.0)
+INDEX_2 = (0.1, 1.0, 4.0)
+VALUES = [[1 + 2 * i + 5 * j + 0.7 * i * j for j in range(3)] for i in range(3)]
+FIT_LOADS = (0.15382, 0.65727, 2.80842, 12.0)
+WRITTEN_SLEWS = (5.0, 10.0, 20.0, 40.0, 56.5685, 80.0, 113.1371, 160.0, 226.2742, 320.0)
+WRITTEN_LOADS = (0.15382, 0.36767, 0.56842, 0.87879, 1.35864, 2.10048, 3.24739, 5.02053, 7.76186, 12.0)
+
+
+def curved(slew, load):
+    return 10 + 40 * numpy.sqrt(slew) + 3 * load
+
+
+def midpoint_shares(model, slews, loads):
+    table = model(numpy.array(slews)[:, None], numpy.array(loads)[None, :])
+    shares = []
+    for i in range(len(slews) - 1):
+        for j in range(len(loads) - 1):
+            for u, v in ((0.5, 0.0), (0.0, 0.5), (0.5, 0.5), (0.5, 1.0), (1.0, 0.5)):
+                x = slews[i] + u * (slews[i + 1] - slews[i])
+                y = loads[j] + v * (loads[j + 1] - loads[j])
+                shares.append(float(fit.ratio(fit.bilinear(slews, loads, table, x, y), model(x, y))))
+    return shares
+
+
+# gate-load effort
+
+def test_line_and_effort_recover_g_and_p():
+    tau, g, p = 1.8, 1.4, 2.6
+    fanouts = fit.FIT_FANOUTS
+    delays = [tau * (g * h + p) for h in fanouts]
+    line = fit.line(fanouts, delays)
+    assert (line.slope, line.intercept) == (pytest.approx(tau * g), pytest.approx(tau * p))
+    effort = fit.effort(line, tau)
+    assert (effort.g, effort.p) == (pytest.approx(g), pytest.approx(p))
+    assert effort.delay(4) == pytest.approx(tau * (4 * g + p))
+
+
+def test_line_needs_two_fanouts():
+    with pytest.raises(fit.FitError, match="two distinct"):
+        fit.line([3, 3], [5.0, 5.1])
+
+
+def test_tau_is_mean_of_slopes():
+    rise, fall = fit.Line(4.5, 1.9, []), fit.Line(4.7, 1.7, [])
+    assert fit.tau_from_inverter(rise, fall) == pytest.approx(1.8)
+
+
+def test_tau_must_be_positive():
+    with pytest.raises(fit.FitError, match="not positive"):
+        fit.tau_from_inverter(fit.Line(4.5, 1.0, []), fit.Line(4.7, -1.0, []))
+
+
+# ratio and worst
+
+def test_ratio_at_the_percent_limit():
+    assert fit.ratio(105.0, 100.0) == 1.0
+    assert fit.ratio(105.01, 100.0) > 1
+
+
+def test_ratio_at_the_floor():
+    assert fit.ratio(12.0, 10.0) == 1.0
+    assert fit.ratio(12.01, 10.0) > 1
+
+
+def test_ratio_refuses_nan():
+    with pytest.raises(fit.FitError, match="not finite"):
+        fit.ratio(float("nan"), 10.0)
+
+
+def test_worst_in_both_orders():
+    assert fit.worst([0.3, 0.9], ["low", "high"]) == (0.9, "high")
+    assert fit.worst([0.9, 0.3], ["high", "low"]) == (0.9, "high")
+
+
+def test_worst_keeps_first_on_tie():
+    assert fit.worst([0.2, 0.5, 0.5], ["a", "b", "c"]) == (0.5, "b")
+
+
+def test_worst_refuses_empty():
+    with pytest.raises(fit.FitError, match="no ratios"):
+        fit.worst([], [])
+
+
+def test_worst_refuses_mismatched_labels():
+    with pytest.raises(fit.FitError, match="no ratios"):
+        fit.worst([0.1, 0.2], ["only"])
+
+
+# table fit
+
+def test_table_fit_recovers_surface():
+    slews, loads = numpy.meshgrid([5.0, 20.0, 80.0, 320.0], [0.2, 0.8, 3.0, 12.0], indexing="ij")
+    slews, loads = slews.ravel(), loads.ravel()
+    measured = fit.Form().evaluate((3.0, 4.0, 0.1, 0.3, 0.5), slews, loads)
+    result = fit.table_fit(slews, loads, measured)
+    assert result.worst_fit_ratio < 0.05
+    assert float(fit.ratio(result(40.0, 1.5), fit.Form().evaluate((3.0, 4.0, 0.1, 0.3, 0.5), 40.0, 1.5))) < 0.05
+
+
+def test_table_fit_needs_eight_points():
+    slews, loads = numpy.arange(1.0, 8.0), numpy.arange(1.0, 8.0)
+    with pytest.raises(fit.FitError, match="too few"):
+        fit.table_fit(slews, loads, 5 + slews + loads)
+
+
+# table checks
+
+@pytest.mark.parametrize("values, word", [([[1.0, math.inf], [2.0, 3.0]], "finite"),
+                                          ([[1.0, 2.0], [-1.0, 3.0]], "positive"),
+                                          ([[1.0, math.nan], [2.0, 3.0]], "finite"),
+                                          ([[2.0, 1.0], [3.0, 4.0]], "rise")])
+def test_check_table_refuses(values, word):
+    assert word in fit.check_table(values)
+
+
+def test_check_table_accepts_rising_table():
+    assert fit.check_table([[1.0, 2.0, 4.0], [1.5, 2.5, 5.0]]) is None
+
+
+# bilinear lookup
+
+def test_bilinear_first_interval():
+    # u = 0.25 and v = 0.75 from corners 1, 3, 6 and 8.7
+    expected = 0.75 * 0.25 * 1 + 0.25 * 0.25 * 3 + 0.75 * 0.75 * 6 + 0.25 * 0.75 * 8.7
+    assert fit.bilinear(INDEX_1, INDEX_2, VALUES, 8.75, 0.775) == pytest.approx(expected)
+    assert expected == pytest.approx(5.38125)
+
+
+def test_bilinear_last_interval():
+    # u = 0.25 and v = 0.75 from corners 8.7, 11.4, 14.4 and 17.8
+    expected = 0.75 * 0.25 * 8.7 + 0.25 * 0.25 * 11.4 + 0.75 * 0.75 * 14.4 + 0.25 * 0.75 * 17.8
+    assert fit.bilinear(INDEX_1, INDEX_2, VALUES, 35.0, 3.25) == pytest.approx(expected)
+    assert expected == pytest.approx(13.78125)
+
+
+def test_bilinear_exact_on_grid():
+    for i, x in enumerate(INDEX_1):
+        for j, y in enumerate(INDEX_2):
+            assert fit.bilinear(INDEX_1, INDEX_2, VALUES, x, y) == pytest.approx(VALUES[i][j])
+
+
+def test_bilinear_refuses_mismatched_shape():
+    with pytest.raises(fit.FitError, match="indices"):
+        fit.bilinear(INDEX_1, INDEX_2[:2], VALUES, 10.0, 0.5)
+
+
+def test_bilinear_refuses_falling_index():
+    with pytest.raises(fit.FitError, match="rise"):
+        fit.bilinear((5.0, 80.0, 20.0), INDEX_2, VALUES, 10.0, 0.5)
+
+
+# written grid
+
+def test_bilinear_model_keeps_starting_axes():
+    slews, loads = fit.written_grid([lambda slew, load: 2 + 0.5 * slew + 3 * load + 0.1 * slew * load], 0.2, 6.0)
+    assert slews == list(fit.GRID_SLEWS)
+    assert loads == pytest.approx(numpy.geomspace(0.2, 6.0, 6), abs=1e-5)
+
+
+def test_curved_model_adds_slews():
+    slews, loads = fit.written_grid([curved], 0.2, 6.0)
+    assert len(slews) > len(fit.GRID_SLEWS)
+    assert set(fit.GRID_SLEWS) <= set(slews)
+    assert max(midpoint_shares(curved, slews, loads)) <= fit.INTERPOLATION_SHARE
+
+
+# unseen points
+
+def test_unseen_points_avoid_fit_grid():
+    points = fit.unseen_points(fit.GRID_SLEWS, FIT_LOADS, WRITTEN_SLEWS, WRITTEN_LOADS)
+    assert len(points) >= 12
+    for x, y in points:
+        assert not any(math.isclose(x, slew) for slew in fit.GRID_SLEWS) \
+            or not any(math.isclose(y, load) for load in FIT_LOADS)
+
+    slew_ends = ((5.0 + 10.0) / 2, (226.2742 + 320.0) / 2)
+    load_ends = ((0.15382 + 0.36767) / 2, (7.76186 + 12.0) / 2)
+    for x in slew_ends:
+        for y in load_ends:
+            assert (round(x, 4), round(y, 5)) in points
+
+
+def test_unseen_points_drop_fit_point_with_unrounded_loads():
+    # the fit loads are left unrounded as the flow passes them, and the first written load interval
+    # is centred on the second of them
+    fit_loads = [float(value) for value in numpy.geomspace(0.15382410714285716, 12.0, 4)]
+    written_loads = (0.15382, 2 * fit_loads[1] - 0.15382, 3.0, 12.0)
+    written_slews = (5.0, 15.0, 20.0, 40.0, 80.0, 160.0, 320.0)
+    points = fit.unseen_points(fit.GRID_SLEWS, fit_loads, written_slews, written_loads)
+    assert not [(x, y) for x, y in points if any(math.isclose(x, slew) for slew in fit.GRID_SLEWS)
+                and any(math.isclose(y, load, rel_tol=1e-5) for load in fit_loads)]

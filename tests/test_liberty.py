@@ -1,0 +1,94 @@
+import json
+import re
+
+import pytest
+
+from arc_effort import fit, liberty
+
+SLEWS = list(fit.GRID_SLEWS)
+LOADS = [0.15, 0.36, 0.87, 2.1, 5.0, 12.0]
+TABLE = {"form": "saturating", "values": [3.0, 4.0, 0.1, 0.3, 0.5], "worst_fit_ratio": 0.2}
+TEMPLATE = re.compile(r"\((delay_template_(\d+)x(\d+))\) \{\n\s*"
+                      r"index_1 \(\"([^\"]*)\"\);\n\s*index_2 \(\"([^\"]*)\"\);")
+
+
+def arc(pin, side="-", kept=True, slews=SLEWS, loads=LOADS):
+    return {"cell": "NOR2xp33_ASAP7_75t_R", "pin": pin, "side": side, "when": "", "label": side,
+            "sense": "negative_unate", "capacitance_ff": {"rise": 0.62, "fall": 0.61},
+            "tables": {key: dict(TABLE) for key in ("delay_rise", "delay_fall", "slew_rise", "slew_fall")},
+            "grid": {"slews": list(slews), "loads": list(loads)}, "grid_problem": None,
+            "kept": kept, "reason": None if kept else "model misses"}
+
+
+def document(*arcs, flavour="R"):
+    return {"cell": "NOR2xp33_ASAP7_75t_R", "flavour": flavour, "corner": "tt", "vdd": 0.7, "temp": 25.0,
+            "function": "!(A + B)", "inputs": ["A", "B"], "area": 0.05832, "tau_ps": 1.79,
+            "driver_shape": [[-0.48, 0.0], [0.0, 0.5], [0.52, 1.0]],
+            "header_source": "asap7sc7p5t_SIMPLE_RVT_TT_nldm_211120.lib.gz", "arcs": list(arcs)}
+
+
+def templates(text):
+    return [(name, int(rows), int(columns), index_1.split(","), index_2.split(","))
+            for name, rows, columns, index_1, index_2 in TEMPLATE.findall(text)]
+
+
+def write_documents(folder, documents):
+    cell_files, model_files = [], []
+    for number, item in enumerate(documents):
+        model = folder / f"model{number}.json"
+        model.write_text(json.dumps(item))
+        model_files.append(model)
+        cell_files.append(liberty.write_cell(model, folder / "cells"))
+    return cell_files, model_files
+
+
+# cell text
+
+def test_template_matches_own_indices():
+    text = liberty.cell_text(document(arc("A"), arc("B", slews=SLEWS[:5], loads=LOADS[:4])))
+    found = templates(text)
+    assert len(found) == 8
+    for name, rows, columns, index_1, index_2 in found:
+        assert name == liberty.template_name(len(index_1), len(index_2))
+        assert (rows, columns) == (len(index_1), len(index_2))
+    assert {name for name, *_ in found} == {liberty.template_name(len(SLEWS), 6), "delay_template_5x4"}
+
+
+def test_merge_writes_one_template_per_size(tmp_path):
+    documents = [document(arc("A"), arc("B", slews=SLEWS[:5], loads=LOADS[:4])), document(arc("A"), arc("B"))]
+    documents[1]["cell"] = "NAND3xp33_ASAP7_75t_R"
+    cell_files, model_files = write_documents(tmp_path, documents)
+    text = liberty.merge(cell_files, model_files, tmp_path / "merged.lib").read_text()
+    header = text[:text.index("  cell (")]
+    found = re.findall(r"lu_table_template \((delay_template_(\d+)x(\d+))\) \{.*?index_1 \(\"([^\"]*)\"\);"
+                       r"\s*index_2 \(\"([^\"]*)\"\);", header, re.S)
+    assert sorted(name for name, *_ in found) == ["delay_template_5x4", liberty.template_name(len(SLEWS), 6)]
+    for name, rows, columns, index_1, index_2 in found:
+        assert (len(index_1.split(",")), len(index_2.split(","))) == (int(rows), int(columns))
+
+
+# kept arcs
+
+def test_pin_with_missing_state_is_dropped():
+    item = document(arc("A", "B=0"), arc("A", "B=1", kept=False), arc("B", "A=0"))
+    assert [(record["pin"], record["side"]) for record in liberty.kept_arcs(item)] == [("B", "A=0")]
+    assert 'related_pin : "A"' not in liberty.cell_text(item)
+
+
+def test_no_kept_arc_fails():
+    with pytest.raises(liberty.LibertyError, match="no arc is kept"):
+        liberty.cell_text(document(arc("A", kept=False), arc("B", kept=False)))
+
+
+def test_several_kept_states_fail():
+    item = document(arc("A", "B=0"), arc("A", "B=1"), arc("B", "A=0"))
+    with pytest.raises(liberty.LibertyError, match="several side states are not written yet"):
+        liberty.cell_text(item)
+
+
+def test_merge_refuses_two_flavours(tmp_path):
+    second = document(arc("A"), arc("B"), flavour="L")
+    second["cell"] = "NOR2xp33_ASAP7_75t_L"
+    cell_files, model_files = write_documents(tmp_path, [document(arc("A"), arc("B")), second])
+    with pytest.raises(liberty.LibertyError, match="flavour"):
+        liberty.merge(cell_files, model_files, tmp_path / "merged.lib")

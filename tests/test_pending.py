@@ -1,0 +1,64 @@
+from pathlib import Path
+
+import pytest
+
+PENDING = Path(__file__).resolve().parents[1] / "signoff" / "pending"
+ACCURACY_PREFIXES = ("arc-effort:arcs", "arc-effort:reference", "arc-effort:spec")
+
+
+def parse_rows(lines):
+    rows = []
+    for line in lines:
+        text = line.strip()
+        if not text or text.startswith("#"):
+            continue
+        fields = text.split(None, 1)
+        if len(fields) < 2:
+            raise ValueError(f"pending row {text!r} has no reason")
+        rows.append((fields[0], fields[1].strip()))
+    return rows
+
+
+def accuracy_keys(rows):
+    return [key for key, _ in rows if key.startswith(ACCURACY_PREFIXES)]
+
+
+# the repository file
+
+def test_no_accuracy_check_is_pending():
+    rows = parse_rows(PENDING.read_text().splitlines())
+    assert rows
+    assert accuracy_keys(rows) == []
+
+
+def test_every_row_has_key_and_reason():
+    for key, reason in parse_rows(PENDING.read_text().splitlines()):
+        assert key and reason
+
+
+# the row parser
+
+def test_accuracy_rows_are_flagged():
+    rows = parse_rows(["bench:ring  the ring bench is not built yet",
+                       "arc-effort:arcs:NOR2xp33_ASAP7_75t_R/A  misses at high slew",
+                       "arc-effort:reference:plain  not compared yet",
+                       "arc-effort:spec:unseen_points  too few points"])
+    assert accuracy_keys(rows) == ["arc-effort:arcs:NOR2xp33_ASAP7_75t_R/A", "arc-effort:reference:plain",
+                                   "arc-effort:spec:unseen_points"]
+
+
+def test_other_rows_pass():
+    rows = parse_rows(["arc-effort:liberty:*/tt/present  not characterised yet",
+                       "arc:*  left out of the written library", "corner:ff  not characterised yet"])
+    assert accuracy_keys(rows) == []
+
+
+def test_comments_and_blank_lines_are_ignored():
+    rows = parse_rows(["# arc-effort:spec:unseen_points  commented out", "", "   ",
+                       "calc:chain  the chain calculator is not built yet"])
+    assert rows == [("calc:chain", "the chain calculator is not built yet")]
+
+
+def test_row_without_reason_fails():
+    with pytest.raises(ValueError, match="reason"):
+        parse_rows(["fault:input_cap_x1000"])

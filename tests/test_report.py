@@ -1,0 +1,132 @@
+import csv
+import json
+
+import pytest
+
+from arc_effort import report
+
+FIGURES = {"gate_heldout_worst_ratio": 0.4, "table_unseen_worst_ratio": 0.3, "unseen_points": 20}
+
+
+def edge(g, p, ratios):
+    return {"g": g, "p": p, "intercept_ps": 1.8 * p, "slope_ps": 1.8 * g, "residuals_ps": [0.04, -0.03],
+            "held_out": [{"h": 3 + number, "ratio": ratio} for number, ratio in enumerate(ratios)],
+            "fo4_delay_ps": 12.3, "fo4_slew_ps": 28.7, "chain_input_slew_ps": 6.7, "fo4_supply_charge_fc": 2.08}
+
+
+def arc(cell, pin, gate_ratios=(0.1, 0.2), table_ratio=0.3, points=3, kept=True):
+    return {"cell": cell, "pin": pin, "side": "-", "sense": "negative_unate",
+            "capacitance_ff": {"rise": 0.62, "fall": 0.61},
+            "gate": {"rise": edge(1.08, 2.51, gate_ratios), "fall": edge(0.92, 2.64, gate_ratios)},
+            "worst_ratio": 0.3, "table_unseen_worst_ratio": table_ratio,
+            "unseen_points": [{"slew": 7.07, "load": 0.32}] * points,
+            "kept": kept, "reason": None if kept else "model misses"}
+
+
+def document(*arcs):
+    return {"cell": arcs[0]["cell"], "corner": "tt", "flavour": "R", "vdd": 0.7, "tau_ps": 1.8, "arcs": list(arcs)}
+
+
+def write_json(folder, figures):
+    path = folder / "accuracy.json"
+    path.write_text(json.dumps(figures))
+    return path
+
+
+# accuracy
+
+def test_worst_in_first_document():
+    figures = report.accuracy([document(arc("INVx1_ASAP7_75t_R", "A", (0.1, 0.8), 0.6)),
+                               document(arc("NOR2xp33_ASAP7_75t_R", "A", (0.2, 0.3), 0.4))])
+    assert (figures["gate_heldout_worst_ratio"], figures["table_unseen_worst_ratio"]) == (0.8, 0.6)
+
+
+def test_worst_in_second_document():
+    figures = report.accuracy([document(arc("INVx1_ASAP7_75t_R", "A", (0.2, 0.3), 0.4)),
+                               document(arc("NOR2xp33_ASAP7_75t_R", "A", (0.1, 0.8), 0.6))])
+    assert (figures["gate_heldout_worst_ratio"], figures["table_unseen_worst_ratio"]) == (0.8, 0.6)
+
+
+def test_arcs_not_kept_are_left_out():
+    missing = arc("NOR2xp33_ASAP7_75t_R", "B", (0.1, 9.0), 9.0, points=5, kept=False)
+    figures = report.accuracy([document(arc("NOR2xp33_ASAP7_75t_R", "A"), missing)])
+    assert (figures["gate_heldout_worst_ratio"], figures["table_unseen_worst_ratio"]) == (0.2, 0.3)
+    assert figures["unseen_points"] == 2 + 2 + 3
+    assert figures["left_out"] == [{"arc": "NOR2xp33_ASAP7_75t_R/B", "side": "-", "reason": "model misses"}]
+
+
+def test_no_kept_arc_fails():
+    with pytest.raises(report.ReportError, match="no kept arc"):
+        report.accuracy([document(arc("INVx1_ASAP7_75t_R", "A", kept=False))])
+
+
+# accuracy file
+
+def test_read_accuracy(tmp_path):
+    assert report.read_accuracy(write_json(tmp_path, FIGURES)) == FIGURES
+
+
+def test_missing_accuracy_file_fails(tmp_path):
+    with pytest.raises(report.ReportError, match="missing"):
+        report.read_accuracy(tmp_path / "accuracy.json")
+
+
+def test_garbled_accuracy_file_fails(tmp_path):
+    path = tmp_path / "accuracy.json"
+    path.write_text('{"gate_heldout_worst_ratio": 0.4,')
+    with pytest.raises(report.ReportError, match="garbled"):
+        report.read_accuracy(path)
+
+
+@pytest.mark.parametrize("value", [None, "0.4", True])
+def test_bad_figure_fails(tmp_path, value):
+    figures = dict(FIGURES, table_unseen_worst_ratio=value)
+    if value is None:
+        del figures["table_unseen_worst_ratio"]
+    with pytest.raises(report.ReportError, match="table_unseen_worst_ratio"):
+        report.read_accuracy(write_json(tmp_path, figures))
+
+
+# supply figures
+
+def test_supply_figures_by_hand():
+    figures = report.supply_figures(2.0, 0.1, 10.0, 20.0, 0.7, period_ps=1000.0)
+    assert figures["supply_current_ua"] == pytest.approx(2.1)
+    assert figures["energy_rise_fj"] == pytest.approx(1.4)
+    assert figures["energy_fall_fj"] == pytest.approx(0.07)
+    assert figures["pdp_fj"] == pytest.approx(0.7 * 0.0021 * 15)
+
+
+def test_zero_period_fails():
+    with pytest.raises(report.ReportError, match="positive"):
+        report.supply_figures(2.0, 0.1, 10.0, 20.0, 0.7, period_ps=0)
+
+
+# parameter file
+
+def test_parameters_round_trip(tmp_path):
+    path = report.write_parameters([document(arc("INVx1_ASAP7_75t_R", "A"))], tmp_path / "parameters.csv")
+    rows = report.read_parameters(path)
+    assert [(row["edge"], row["g"], row["p"]) for row in rows] == [("rise", 1.08, 2.51), ("fall", 0.92, 2.64)]
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(report.ReportError, match="missing"):
+        report.read_parameters(tmp_path / "parameters.csv")
+
+
+def test_other_columns_fail(tmp_path):
+    path = tmp_path / "parameters.csv"
+    path.write_text("cell,pin,g,p\nINVx1_ASAP7_75t_R,A,1.08,2.51\n")
+    with pytest.raises(report.ReportError, match="columns"):
+        report.read_parameters(path)
+
+
+def test_g_not_a_number_fails(tmp_path):
+    path = tmp_path / "parameters.csv"
+    with path.open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=report.PARAMETER_COLUMNS)
+        writer.writeheader()
+        writer.writerow({"cell": "INVx1_ASAP7_75t_R", "g": "fast", "p": "2.51", "tau_ps": "1.8"})
+    with pytest.raises(report.ReportError, match="not a number"):
+        report.read_parameters(path)
