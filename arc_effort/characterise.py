@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy
 
-from . import cells, decks, fit, kit, measure
+from . import cells, decks, engine, fit, kit, measure
 
 FANOUTS = tuple(range(1, 9))
 FO4 = 4
@@ -70,7 +70,6 @@ def _flavour(runner, build, flavour, names, corner, header, log):
     inverter_name = decks.inverter(flavour)
     for name in {inverter_name, *names}:
         kit.write_prepared(name, build)
-    from . import engine
     engine.prepare_build(build, corner.name)
     cell_objects = [cells.cell(name) for name in names]
     inverter = cells.cell(inverter_name)

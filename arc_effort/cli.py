@@ -75,7 +75,7 @@ def command_accuracy(arguments):
 
 
 def command_deck(arguments):
-    from . import cells, measure
+    from . import cells
     header = kit.read_header(kit.header_liberty(arguments.corner))
     cell = cells.cell(arguments.cell)
     state = cell.side_state(arguments.pin, arguments.side) if arguments.side else cell.side_states(arguments.pin)[0]

@@ -176,3 +176,57 @@ def ac_bench(cell, state, corner=TT):
         "frequency": AC_FREQUENCY,
     }
     return _environment.get_template("ac.sp.j2").render(context)
+
+
+def inverting_state(cell, pin):
+    """The first side state of the pin whose arc inverts, for a ring."""
+    for state in cell.side_states(pin):
+        if state.sense == "negative_unate":
+            return state
+    raise ValueError(f"{cell.name} pin {pin} has no inverting side state, so it cannot form a ring")
+
+
+def ring_bench(cell, state, header, corner=TT, stages=11, first_cycle=3, last_cycle=6):
+    """Ring of the cell through one pin; the stop time comes from alterparam tstop."""
+    if stages < 3 or stages % 2 == 0:
+        raise ValueError(f"a ring needs an odd stage count of 3 or more, not {stages}")
+    if state.sense != "negative_unate":
+        raise ValueError(f"{cell.name} {state.pin} {state.text} does not invert, so it cannot form a ring")
+    if not 1 <= first_cycle < last_cycle:
+        raise ValueError("the period is measured over at least one cycle after start-up")
+    stage_ports = []
+    for index in range(stages):
+        mapping = {"VSS": "vss", "VDD": "vdd", state.pin: f"n{index}",
+                   cell.output: f"n{(index + 1) % stages}"}
+        for name, _ in state.levels:
+            mapping[name] = f"side_{name}"
+        stage_ports.append(_port_map(cell, mapping))
+    edges = _edges(state, header, ("0", "{tstop}"))
+    context = {
+        "cell": cell.name, "pin": state.pin, "side_text": state.text, "stages": stages,
+        "model": f"{RUN_TO_BUILD}/{model_link(corner)}",
+        "netlist": f"{RUN_TO_BUILD}/netlist/{cell.flavour}/{cell.name}.sp",
+        "vdd": corner.vdd, "temp": corner.temp, "tstop": "2n", "side": list(state.levels),
+        "stage_ports": stage_ports, "max_step": MAX_STEP, "middle": header.delay_rise / 100,
+        "first_cycle": first_cycle, "last_cycle": last_cycle, "settle_fraction": 0.5, "edges": edges,
+    }
+    return _environment.get_template("ring.sp.j2").render(context)
+
+
+TRANSFER_STEP = 0.0025
+
+
+def transfer_bench(cell, state, corner=TT, step=TRANSFER_STEP):
+    """DC sweep of one pin with the other pins at the side state."""
+    dut = {"VSS": "vss", "VDD": "vdd", state.pin: "in", cell.output: "out"}
+    for name, _ in state.levels:
+        dut[name] = f"side_{name}"
+    count = int(round(corner.vdd / step))
+    context = {
+        "cell": cell.name, "pin": state.pin, "side_text": state.text,
+        "model": f"{RUN_TO_BUILD}/{model_link(corner)}",
+        "netlist": f"{RUN_TO_BUILD}/netlist/{cell.flavour}/{cell.name}.sp",
+        "vdd": corner.vdd, "temp": corner.temp, "side": list(state.levels), "dut_ports": _port_map(cell, dut),
+        "step": f"{step:.6g}", "sweep_end": f"{corner.vdd + step:.6g}", "points": [(index, f"{index * step:.6g}") for index in range(count + 1)],
+    }
+    return _environment.get_template("transfer.sp.j2").render(context)

@@ -82,7 +82,7 @@ class _CtypesSession:
                                  ctypes.c_void_p)
         running = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
         self._callbacks = (
-            character(lambda message, ident, user: self.output.append(message.decode(errors="replace")) or 0),
+            character(lambda message, ident, user: self._take(message)),
             status(lambda message, ident, user: 0),
             leave(lambda code, unload, quit_, ident, user: 0),
             running(lambda flag, ident, user: 0),
@@ -92,6 +92,11 @@ class _CtypesSession:
         library.ngSpice_Circ.argtypes = [ctypes.POINTER(ctypes.c_char_p)]
         library.ngSpice_Command.argtypes = [ctypes.c_char_p]
         self.library = library
+
+    def _take(self, message):
+        # every line comes as "stdout text" or "stderr text"
+        self.output.append(message.decode(errors="replace").partition(" ")[2])
+        return 0
 
     def load(self, text):
         self.output.clear()

@@ -142,3 +142,71 @@ def quasi_static_capacitance(biases, currents, vdd, frequency=decks.AC_FREQUENCY
     if len(biases) < 3 or abs(biases[0]) > 1e-9 or abs(biases[-1] - vdd) > 1e-9:
         raise MeasureError("the bias sweep must run from 0 to the supply")
     return float(numpy.trapezoid(capacitance, biases) / vdd)
+
+
+# ring oscillator
+
+def ring_result(values, vdd, stages, cycles, title=""):
+    """Period and one stage's delays and slews, after the rail-to-rail check."""
+    high, low = values["swing_high"], values["swing_low"]
+    if high < (1 - SETTLE_FRACTION) * vdd or low > SETTLE_FRACTION * vdd:
+        raise MeasureError(f"{title}: the ring swings from {low:.3g} to {high:.3g} V, not rail to rail")
+    period = values["period"] * 1e12 / cycles
+    if not period > 0:
+        raise MeasureError(f"{title}: period {period:.4g} ps is not positive")
+    result = {"period_ps": period, "stage_delay_ps": period / (2 * stages)}
+    for name in ("delay", "input_slew", "slew"):
+        result[name] = {edge: values[f"{name}_{edge}"] * 1e12 for edge in EDGES}
+    return result
+
+
+def ring_p(ring, gate, tau, delay_tables, capacitance):
+    """p from the ring's stage delay, less the model's slew dependence between the ring's and the chain's edge."""
+    per_edge = {}
+    for edge in EDGES:
+        model = delay_tables[edge]
+        correction = float(model(ring["input_slew"][edge], capacitance)
+                           - model(gate[edge]["chain_input_slew_ps"], capacitance))
+        per_edge[edge] = (ring["delay"][edge] - correction) / tau - gate[edge]["g"]
+    return {"p_ring": (per_edge["rise"] + per_edge["fall"]) / 2, "p_ring_edges": per_edge}
+
+
+# dc transfer
+
+def _crossings(x, y):
+    """Every x where y changes sign, by linear interpolation."""
+    found = []
+    for index in range(len(y) - 1):
+        if y[index] == 0:
+            found.append(float(x[index]))
+        elif y[index] * y[index + 1] < 0:
+            found.append(float(x[index] - y[index] * (x[index + 1] - x[index]) / (y[index + 1] - y[index])))
+    return found
+
+
+def transfer_figures(levels, outputs, sense, vdd):
+    """VOL, VOH, switching threshold, VIL, VIH and noise margins of one swept arc."""
+    levels = numpy.asarray(levels, dtype=float)
+    outputs = numpy.asarray(outputs, dtype=float)
+    if len(levels) < 5 or len(levels) != len(outputs) or numpy.any(numpy.diff(levels) <= 0):
+        raise MeasureError("the transfer curve needs five or more points on a rising sweep")
+    gain = numpy.gradient(outputs, levels)
+    if sense == "negative_unate":
+        high, low, unity = outputs[0], outputs[-1], -1.0
+    elif sense == "positive_unate":
+        low, high, unity = outputs[0], outputs[-1], 1.0
+    else:
+        raise MeasureError(f"a transfer curve needs a unate arc, not {sense}")
+    thresholds = [level for level in _crossings(levels, outputs - levels)
+                  if abs(numpy.interp(level, levels, gain)) > 1]
+    if len(thresholds) != 1:
+        raise MeasureError(f"the curve crosses vout = vin with gain above 1 at {len(thresholds)} points, not one")
+    threshold = thresholds[0]
+    unity_points = _crossings(levels, gain - unity)
+    below = [level for level in unity_points if level < threshold]
+    above = [level for level in unity_points if level > threshold]
+    if not below or not above:
+        raise MeasureError(f"the gain does not reach {unity:+g} on both sides of the threshold")
+    input_low, input_high = below[-1], above[0]
+    return {"vol": float(low), "voh": float(high), "threshold": threshold, "vil": input_low, "vih": input_high,
+            "nml": input_low - float(low), "nmh": float(high) - input_high}

@@ -7,7 +7,7 @@ FIGURES = ("gate_heldout_worst_ratio", "table_unseen_worst_ratio", "unseen_point
 SWITCHING_PERIOD_PS = 1000.0
 PARAMETER_COLUMNS = ("corner", "flavour", "cell", "pin", "side", "edge", "sense", "g", "p", "tau_ps",
                      "intercept_ps", "slope_ps", "worst_residual_ps", "heldout_worst_ratio", "fo4_delay_ps",
-                     "fo4_slew_ps", "chain_input_slew_ps", "cin_rise_ff", "cin_fall_ff", "delay_form", "slew_form",
+                     "fo4_slew_ps", "chain_input_slew_ps", "cin_rise_ff", "cin_fall_ff", "g_lumped", "p_lumped", "g_ratio", "delay_form", "slew_form",
                      "table_worst_ratio", "table_unseen_worst_ratio", "supply_current_ua", "energy_per_edge_fj",
                      "pdp_fj", "kept", "reason")
 
@@ -80,6 +80,15 @@ def supply_figures(charge_rise_fc, charge_fall_fc, delay_rise_ps, delay_fall_ps,
             "pdp_fj": vdd * current_ma * delay}
 
 
+def lumped_effort(table, capacitance, tau):
+    """g_C and p_C of the step-input skeleton D = tau (g_C C / C_in + p_C) of a table form."""
+    if not table:
+        return float("nan"), float("nan")
+    intercept, slope = table["values"][:2]
+    pin = (capacitance["rise"] + capacitance["fall"]) / 2
+    return slope * pin / tau, intercept / tau
+
+
 def parameter_rows(documents):
     rows = []
     for document in documents:
@@ -89,6 +98,7 @@ def parameter_rows(documents):
                                     gate["rise"]["fo4_delay_ps"], gate["fall"]["fo4_delay_ps"], document["vdd"])
             for edge in ("rise", "fall"):
                 tables = record.get("tables") or {}
+                lumped = lumped_effort(tables.get(f"delay_{edge}"), record["capacitance_ff"], document["tau_ps"])
                 rows.append({
                     "corner": document["corner"], "flavour": document["flavour"], "cell": record["cell"],
                     "pin": record["pin"], "side": record["side"], "edge": edge, "sense": record["sense"],
@@ -102,6 +112,8 @@ def parameter_rows(documents):
                     "chain_input_slew_ps": round(gate[edge]["chain_input_slew_ps"], 3),
                     "cin_rise_ff": round(record["capacitance_ff"]["rise"], 5),
                     "cin_fall_ff": round(record["capacitance_ff"]["fall"], 5),
+                    "g_lumped": round(lumped[0], 4), "p_lumped": round(lumped[1], 4),
+                    "g_ratio": round(gate[edge]["g"] / lumped[0], 4) if lumped[0] > 0 else float("nan"),
                     "delay_form": tables.get(f"delay_{edge}", {}).get("form", "-"),
                     "slew_form": tables.get(f"slew_{edge}", {}).get("form", "-"),
                     "table_worst_ratio": round(record["worst_ratio"], 4),

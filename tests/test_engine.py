@@ -1,7 +1,14 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
 import pytest
 
 from arc_effort import cells, decks, engine, kit
 
+ROOT = Path(__file__).resolve().parents[1]
 SHAPE = [(-0.625, 0.0), (0.625, 1.0)]
 
 
@@ -74,3 +81,33 @@ def test_window_follows_slew_and_load():
     with pytest.raises(ValueError):
         decks.delay_bench(cells.cell("INVx1_ASAP7_75t_R"), cells.cell("INVx1_ASAP7_75t_R").side_states("A")[0],
                           kit.read_header(kit.header_liberty("tt")), drive="pwl")
+
+
+# drivers
+
+RC_DECK = """* rc step
+v1 a 0 pulse(0 1 10p 1p 1p 5n 10n)
+r1 a b 1k
+c1 b 0 1p
+.tran 1p 4n
+.meas tran delay_rc trig v(a) val=0.5 rise=1 targ v(b) val=0.5 rise=1
+.end
+"""
+
+DRIVER_SCRIPT = """
+import sys
+from arc_effort import engine
+session = getattr(engine, sys.argv[1])()
+session.load(sys.argv[2])
+values, missing = engine.parse_measures(session.command("run"), ("delay_rc",))
+print(values["delay_rc"] if not missing else "missing")
+"""
+
+
+@pytest.mark.parametrize("driver", ["_InSpiceSession", "_CtypesSession"])
+def test_driver_runs_an_rc_step(driver, tmp_path):
+    # each driver in its own process, because libngspice is one instance per process
+    result = subprocess.run([sys.executable, "-c", DRIVER_SCRIPT, driver, RC_DECK], capture_output=True,
+                            text=True, timeout=60, cwd=tmp_path, env=dict(os.environ, PYTHONPATH=str(ROOT)))
+    assert result.returncode == 0, result.stderr[-2000:]
+    assert float(result.stdout.split()[-1]) == pytest.approx(1e3 * 1e-12 * math.log(2), rel=0.01)

@@ -1,0 +1,143 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, the second time after the table model, the driver-waveform replay, the effective pin load and the budget changed. A further list of cases was found later by reading the plan and the specification. Each finding is kept here with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names the row of ``signoff/pending`` under which it stays open.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - O1
+     - A gate load written as one instance with ``m = h``: ngspice does not multiply the renamed ``NM`` devices, and the nested ``PM_`` subcircuits stop the run.
+     - high
+     - h separate load instances, one circuit per h, no ``m`` on kit cells.
+     - ``test_gate_load_charge_scales_with_copies``: the load charge at h = 8 is 8 times that at h = 1 within 2%.
+   * - O2, L3
+     - NAND3xp33_R A fall at h = 8: a table indexed by h times C_in places the value at 4.13 fF, where eight gate loads act like about 3.1 fF.
+     - high
+     - Tables come from lumped-load runs. Gate loads give only g, p, tau and the held-out fanouts. The parameter file reports g, g_C and their ratio (0.70 to 0.89 on the R cells).
+     - ``make``, ``build/reports/parameters_tt.csv``; ``signoff`` arcs
+   * - O3, L4
+     - Fanout-1 nets into smaller pins give h of 0.30 to 0.55, below a table that starts at C_in.
+     - medium
+     - index_2 starts at 0.25 C_in of the pin; the centre of the first load interval is an unseen point of every arc.
+     - ``make`` (unseen points); ``test_unseen_points_avoid_fit_grid``
+   * - O4
+     - NAND3xp33_R ring: stage input slews of 13 and 18 ps put p_ring 40% above p, so a tolerance that wide accepts a doubled p.
+     - medium
+     - Not built yet. The ring check must subtract the model's slew dependence at the ring's measured slews, edge by edge.
+     - pending ``bench:ring``
+   * - L1
+     - DC sweep of XOR2xp5 A with B = 0: the gain never reaches -1, so VIL and VIH fail on every build.
+     - high
+     - Not built yet. Gain +1 on positive arcs, sense from the function.
+     - pending ``bench:transfer``
+   * - L2
+     - XOR2xp5_R A fall: B = 0 is slower at h = 1, B = 1 at h = 8; one chosen side state is 41% low at one end.
+     - high
+     - Not built yet. The writer refuses a pin with several side states until the slowest-state group with crossover points is built.
+     - ``test_several_kept_states_fail``; pending XOR2xp5 rows
+   * - L5
+     - NOR2xp33 rise and fall agree within the limit at light load, so a swap may not fail where ``signoff`` looks; a capacitance patch that scales index_2 may crash the re-simulation.
+     - medium
+     - Not built yet. The swap is to be judged at heavy load in R and L, and the capacitance patch scales the printed attributes only.
+     - pending ``fault:*``
+   * - B1
+     - A model linear in slew and h missed 142 of 168 kit delay tables between 10 and 160 ps.
+     - high
+     - Logical effort for a step input plus a saturating slew response, with a second slew segment where it fits better. Worst ratio 0.61 at any measured point and 0.53 at unseen points over 5 to 480 ps on the R cells.
+     - ``make`` (accuracy figures); ``signoff`` arcs
+   * - B2
+     - The keep decision looked only at held-out h, so misses at table points no check ran went through.
+     - high
+     - Every measured point, the fit points included, is judged, and at least 12 lumped-load points off the fit grid per arc, among them the centres of the end intervals of both written axes.
+     - ``make``; ``test_unseen_points_avoid_fit_grid``; ``test_ratio_at_the_percent_limit``; ``test_ratio_at_the_floor``
+   * - B3
+     - The runs per arc and flavour were counted at 14 where the method needed 48.
+     - high
+     - Measured: 51 runs per arc and flavour (8 gate-load, 32 fit, 14 to 15 unseen), about 0.4 s each.
+     - ``doc/budget.rst``
+   * - B4
+     - Decks with absolute paths miss every cache key in the copy that ``signoff`` makes for a planted fault.
+     - medium
+     - Decks name project files relative to the run folder, and the key holds content digests.
+     - ``test_same_deck_from_two_checkouts_has_same_key``; ``test_prepared_netlist_change_changes_key``
+   * - B5
+     - A libngspice session keeps every vector of every run, 18 to 23 GiB for 4,000 runs.
+     - medium
+     - ``.save`` of the measured vectors only, ``destroy all`` after each run, a worker restarted after 200 runs.
+     - peak worker memory in ``doc/budget.rst``
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R1
+     - At the top load the kit's R cells give output slews of 89 to 253 ps, beyond an index_1 that stops at 80 ps, so the next stage is refused.
+     - high
+     - index_1 runs to 480 ps. The top load of 12 fF gives output slews up to 400 ps in these runs (NOR2xp33_R B rising), which ``make`` prints with the range.
+     - ``make``
+   * - R2
+     - Crossover points give XOR2xp5 tables more points than their template, and yosys-abc stops on that.
+     - high
+     - One ``lu_table_template`` per table size.
+     - ``test_template_matches_own_indices``; ``test_merge_writes_one_template_per_size``
+   * - R3
+     - If one side state of XOR2xp5_R A misses and is left out, the group without ``when`` understates the slowest state.
+     - high
+     - A pin with any side state that misses loses every group.
+     - ``test_pin_with_missing_state_is_dropped``
+   * - R4
+     - Plain least squares missed a table corner that was a fit point while every unseen point passed.
+     - medium
+     - The fit is weighted by the limit, and fit points are judged.
+     - ``make``; ``test_table_fit_recovers_surface``
+   * - R5
+     - A slew fit with negative m put a pole inside the table.
+     - medium
+     - Every parameter is bounded positive, and the written grid must be finite, positive and rising with load.
+     - ``test_check_table_refuses``; ``test_check_table_accepts_rising_table``
+
+Later cases
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - C1
+     - A chain calculator that picks the slowest side state stage by stage can miss the slowest path: XOR2xp5 A into a heavily loaded NOR2xp33 reads 45 ps through B = 0 where B = 1 gives 59 ps.
+     - high
+     - Not built yet. Where a stage names no side state, both output edges are to be carried through every sensitising side state, keeping the latest arrival and its slew per edge.
+     - pending ``calc:chain``
+   * - C2
+     - Supply current averaged over each run's own length makes two flavours with equal energy per cycle look equal in power-delay product.
+     - medium
+     - The average current is taken over one stated period of 1000 ps for every cell, flavour and load.
+     - ``test_supply_current_against_load_charge`` (a 12 fF load against C V / T); ``test_supply_figures_by_hand``
+   * - C3
+     - Rise and fall p swapped in the parameter file pass a check that averages the edges.
+     - medium
+     - g, p and tau are read back from the parameter file and each edge's FO4 delay is compared with a fresh run of NOR2xp33_R A, whose edges differ by more than the limit.
+     - ``test_parameter_file_edges_against_direct_runs``

@@ -1,0 +1,33 @@
+# Working on arc-effort
+
+## Locked specification
+
+The specification part of the sign-off lives in `../shared/lock/`. Its files are copied into the project with
+
+    rsync -rl --exclude pending ../shared/lock/ .
+
+and must stay equal to the locked ones (`signoff lock` compares them). CI never reads `../shared`.
+
+## Pending list
+
+`signoff/pending` holds every figure, cell, part and planted fault of the specification that is not met or not built yet, one row each, and CI prints it. A row may be dropped or narrowed, but a new row is allowed only when its reason starts with `tool:` (the sign-off command itself is wrong or cannot serve). A row is dropped in the commit that builds its part.
+
+Accuracy gates never stand on the list. `tests/test_pending.py` fails when a row names the `arcs`, `reference` or `spec` check of `arc-effort`. A cell or arc whose model misses is left out of the written library and stands on the list by name (`arc-effort:liberty:CELL/tt/present` or `arc:CELL/PIN`) with its measured error.
+
+## Rules for changes
+
+- A check or measurement that the project writes comes with short tests: a case just past each limit, unequal values in both orders where a worst or least is picked, and a missing or garbled input that must fail.
+- A planted fault is a patch under `tests/faults/` that `signoff` applies to a copy of the project, never a switch in the product.
+- A failing test case stays in as a listed miss. It is never swapped for one that passes.
+- No file names a process or kit that is not on the machine. A test of a wrong kit name uses `nokit`.
+- Decks name project files by paths relative to the run folder, so that a copy of the project at another path finds the same cache keys.
+- `duplicates --change` is run before a commit.
+
+## Useful commands
+
+| command | use |
+|---|---|
+| `make test` | unit and simulation tests only |
+| `signoff run signoff/arc-effort.toml --only arcs -v` | the re-simulation of the tables alone |
+| `.venv/bin/arc-effort deck NAND3xp33_ASAP7_75t_R A --slew 40 --load 2` | one table-bench deck to run with `ngspice -b` |
+| `ARC_EFFORT_WORKERS=2 make` | characterisation on two workers, as on a two-core machine |

@@ -1,0 +1,52 @@
+# arc-effort
+
+arc-effort measures the logical-effort parameters (g, p, tau) of ASAP7 combinational cells with ngspice, fits the delay model d = tau (g h + p) to every arc and edge, and writes the same measurements as NLDM Liberty whose tables follow a fitted model. Every number comes from the project's own ngspice runs on the kit's extracted cell netlists. The written Liberty is judged by `signoff`, which simulates it again.
+
+The cells of the specification are INVx1, NAND3xp33, NOR2xp33, AOI22xp5, XOR2xp5 and MAJIxp5 in the R, L and SL flavours. The default set characterised now is INVx1, NAND3xp33 and NOR2xp33 in R at TT (0.7 V, 25 C). Every cell and part that is not built yet stands in `signoff/pending`.
+
+## Set-up and use
+
+Two commands do all the set-up on a fresh machine. Each creates the virtual environment `.venv` with Python 3.11 and installs the package into it.
+
+| command | what it does |
+|---|---|
+| `make` | characterises the default set, writes the Liberty under `build/liberty/tt/` and the reports under `build/reports/` |
+| `make check` | runs `make`, the tests (`pytest`) and `signoff run signoff/arc-effort.toml` |
+
+The test command is `make check`. CI runs it through `.ci/run`, which prints `signoff/pending` and fails unless the sign-off verdict is SIGNOFF PASS or SIGNOFF OPEN.
+
+The command line is `.venv/bin/arc-effort`.
+
+| subcommand | use |
+|---|---|
+| `characterise CELL...` | measures, fits and judges every arc of the cells and writes `build/model/tt/FLAVOUR/CELL.json` |
+| `liberty` | writes one Liberty file per cell under `build/liberty/tt/cells/` and merges them per flavour into `build/liberty/tt/arc_effort_FLAVOUR_tt.lib` |
+| `report` | writes `build/reports/accuracy.json`, `parameters_tt.csv` and `arcs_tt.md`, and prints the arc table |
+| `accuracy` | prints the three accuracy figures for `signoff`, and fails when the report is missing or garbled |
+| `deck CELL PIN` | prints one rendered deck with one run's values, which runs with `ngspice -b` from a folder that holds a `.spiceinit` loading the OSDI model (`--h N` for a gate-load bench, else `--slew` and `--load` for a table bench) |
+
+The worker count is the number of usable cores, or `ARC_EFFORT_WORKERS`.
+
+## Tools that the project needs
+
+| tool | use |
+|---|---|
+| ngspice 45 with libngspice and OSDI | every simulation |
+| InSpice 1.5 (PyPI) | the driver of libngspice |
+| `signoff` | the project's sign-off; its last line is the verdict, and only SIGNOFF PASS is signed off |
+| OpenSTA (`sta`) and Yosys | called by `signoff` to read the written Liberty |
+| the ASAP7 kit under `$PDK_ROOT` and OpenROAD-flow-scripts under `$FLOW_HOME` | device models, netlists, the NLDM header and the LEF |
+
+InSpice 1.5 is pinned because InSpice 1.6.x does not parse on Python 3.11. It loads here and drove every run of the current build (the `runs` line of `make` names the driver). A small ctypes binding to the same libngspice calls stands in when InSpice will not load. InSpice's own error flag is not used, because it counts the kit model's "unrecognized parameter" notices as errors. The engine reads the simulator output itself.
+
+## Repository
+
+| path | content |
+|---|---|
+| `arc_effort/` | the package, its deck templates under `templates/` |
+| `signoff/` | `arc-effort.toml`, the locked `arc-effort.limits.toml`, and `pending` |
+| `liberty/` | the committed merged libraries, held to the built ones by a `[[rebuilt]]` entry |
+| `tests/` | unit and simulation tests; `cases/` for inputs the project writes, `fixtures/` for files from elsewhere, `faults/` for planted patches |
+| `doc/` | `method.rst`, `budget.rst` and `design_review.rst` |
+
+The method, its ranges and the measured accuracy are described in `doc/method.rst`.
