@@ -7,7 +7,7 @@ CELLS := INVx1_ASAP7_75t_R NAND3xp33_ASAP7_75t_R NOR2xp33_ASAP7_75t_R
 FLAVOURS := R
 LIBRARIES := $(foreach flavour,$(FLAVOURS),$(BUILD)/liberty/$(CORNER)/arc_effort_$(flavour)_$(CORNER).lib)
 
-.PHONY: all venv characterise liberty report test check clean
+.PHONY: all venv characterise liberty library report test check clean
 
 all: report
 
@@ -23,6 +23,10 @@ characterise: $(VENV)/ready
 	$(TOOL) --build $(BUILD) characterise --corner $(CORNER) $(CELLS)
 
 liberty: characterise
+	$(TOOL) --build $(BUILD) liberty --corner $(CORNER)
+
+# the Liberty again from the models already built, as the planted faults need
+library: $(VENV)/ready
 	$(TOOL) --build $(BUILD) liberty --corner $(CORNER)
 
 report: liberty

@@ -126,8 +126,18 @@ def _flavour(runner, build, flavour, names, corner, header, log):
         for identity, fields in zip([job[0] for job in jobs], pool.map(_fit_arc, *zip(*[job[1:] for job in jobs]))):
             records[identity].update(fields)
 
-    # unseen points
+    # unseen points, rings and transfer sweeps
     tasks, unseen = [], {}
+    ring_pins = []
+    for cell in cell_objects:
+        for pin in cell.inputs:
+            fo1 = [records[_arc_id(cell, state)]["gate"][edge]["gate_delays_ps"]["1"]
+                   for state in cell.side_states(pin) for edge in measure.EDGES]
+            ring_pins.append((cell, pin))
+            tasks.append(runner.ring_task(cell, pin, sum(fo1) / len(fo1)))
+    for cell, state in arcs:
+        tasks.append(runner.transfer_task(cell, state))
+    extra = len(tasks)
     for cell, state in arcs:
         identity = _arc_id(cell, state)
         record = records[identity]
@@ -138,15 +148,25 @@ def _flavour(runner, build, flavour, names, corner, header, log):
                                    record["grid"]["loads"])
         unseen[identity] = points
         tasks += runner.lumped_tasks(cell, state, shape, points)
-    print(f"{flavour}: unseen points, {len(tasks)} runs", file=log, flush=True)
-    outcomes = runner.run(tasks, f"{flavour} unseen points") if tasks else []
-    position = 0
+    print(f"{flavour}: rings, transfer sweeps and unseen points, {len(tasks)} runs", file=log, flush=True)
+    outcomes = runner.run(tasks, f"{flavour} unseen points")
+    rings = {}
+    for (cell, pin), outcome in zip(ring_pins, outcomes):
+        rings[(cell.name, pin)] = runner.ring_results(outcome)
+    for number, (cell, state) in enumerate(arcs):
+        record = records[_arc_id(cell, state)]
+        record["transfer"] = runner.transfer_results(state, outcomes[len(ring_pins) + number])
+        ring_state = decks.inverting_state(cell, state.pin)
+        if ring_state == state:
+            record["ring"] = rings[(cell.name, state.pin)]
+    position = extra
     for cell, state in arcs:
         identity = _arc_id(cell, state)
         points = unseen[identity]
         results = runner.lumped_results(state, points, outcomes[position:position + len(points)])
         position += len(points)
         _judge_arc(records[identity], points, results)
+        _ring_check(records[identity], tau)
 
     # one file per cell
     for cell in cell_objects:
@@ -212,6 +232,17 @@ def _fit_arc(grid, results, fit_loads):
         record["grid"] = None
         record["grid_problem"] = str(error)
     return record
+
+
+def _ring_check(record, tau):
+    if "ring" not in record or not record.get("tables"):
+        return
+    delay_tables = {edge: fit.TableFit(record["tables"][f"delay_{edge}"]["form"],
+                                       record["tables"][f"delay_{edge}"]["values"], 0.0, ())
+                    for edge in measure.EDGES}
+    capacitance = sum(record["capacitance_ff"].values()) / 2
+    record["ring"].update(measure.ring_p(record["ring"], record["gate"], tau, delay_tables, capacitance))
+    record["ring"]["p_fitted"] = (record["gate"]["rise"]["p"] + record["gate"]["fall"]["p"]) / 2
 
 
 def _judge_arc(record, points, results):

@@ -7,6 +7,9 @@ from . import cells, decks, engine
 EDGES = ("rise", "fall")
 SETTLE_FRACTION = 0.02
 SHAPE_LEVELS = (0.01, 0.03, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.97, 0.99)
+RING_STAGES = 11
+RING_FIRST_CYCLE = 3
+RING_LAST_CYCLE = 6
 BENCH_MEASURES = tuple(f"{name}_{edge}" for name in ("input_slew", "delay", "slew", "charge_supply", "settled")
                        for edge in EDGES) + ("charge_pin_rise", "charge_pin_fall")
 GATE_MEASURES = BENCH_MEASURES + ("charge_load_rise", "charge_load_fall")
@@ -129,6 +132,31 @@ class Runner:
         deck = decks.delay_bench(cell, state, self.header, self.corner, h=0, drive="pwl", shape=shape)
         return [engine.Task(deck, decks.parameters(slew, load, "pwl", shape), BENCH_MEASURES,
                             f"slew={slew:g} load={load:g}") for slew, load in grid]
+
+    def ring_task(self, cell, pin, fo1_delay_ps):
+        state = decks.inverting_state(cell, pin)
+        deck = decks.ring_bench(cell, state, self.header, self.corner, stages=RING_STAGES,
+                                first_cycle=RING_FIRST_CYCLE, last_cycle=RING_LAST_CYCLE)
+        period = 2 * RING_STAGES * fo1_delay_ps
+        stop = (RING_LAST_CYCLE + 2) * period * 1.3
+        measures = ("period", "swing_high", "swing_low") + tuple(
+            f"{name}_{edge}" for name in ("delay", "input_slew", "slew") for edge in EDGES)
+        return engine.Task(deck, {"tstop": f"{stop:.6g}p"}, measures, f"ring {pin}")
+
+    def ring_results(self, outcome):
+        return ring_result(outcome.values, self.corner.vdd, RING_STAGES, RING_LAST_CYCLE - RING_FIRST_CYCLE,
+                           outcome.task.title)
+
+    def transfer_task(self, cell, state):
+        deck = decks.transfer_bench(cell, state, self.corner)
+        count = int(round(self.corner.vdd / decks.TRANSFER_STEP)) + 1
+        return engine.Task(deck, {}, tuple(f"out_{index}" for index in range(count)), f"transfer {state.label}")
+
+    def transfer_results(self, state, outcome):
+        count = len(outcome.task.measures)
+        levels = [index * decks.TRANSFER_STEP for index in range(count)]
+        outputs = [outcome.values[f"out_{index}"] for index in range(count)]
+        return transfer_figures(levels, outputs, state.sense, self.corner.vdd)
 
     def lumped_results(self, state, grid, outcomes):
         return [points(outcome.values, state, self.corner.vdd, load=load, title=outcome.task.title)

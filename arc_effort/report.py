@@ -8,8 +8,9 @@ SWITCHING_PERIOD_PS = 1000.0
 PARAMETER_COLUMNS = ("corner", "flavour", "cell", "pin", "side", "edge", "sense", "g", "p", "tau_ps",
                      "intercept_ps", "slope_ps", "worst_residual_ps", "heldout_worst_ratio", "fo4_delay_ps",
                      "fo4_slew_ps", "chain_input_slew_ps", "cin_rise_ff", "cin_fall_ff", "g_lumped", "p_lumped", "g_ratio", "delay_form", "slew_form",
-                     "table_worst_ratio", "table_unseen_worst_ratio", "supply_current_ua", "energy_per_edge_fj",
-                     "pdp_fj", "kept", "reason")
+                     "table_worst_ratio", "table_unseen_worst_ratio", "p_ring", "ring_stage_delay_ps",
+                     "switching_threshold_v", "vil_v", "vih_v", "nml_v", "nmh_v", "supply_current_ua",
+                     "energy_per_edge_fj", "pdp_fj", "kept", "reason")
 
 
 class ReportError(RuntimeError):
@@ -118,6 +119,11 @@ def parameter_rows(documents):
                     "slew_form": tables.get(f"slew_{edge}", {}).get("form", "-"),
                     "table_worst_ratio": round(record["worst_ratio"], 4),
                     "table_unseen_worst_ratio": round(record.get("table_unseen_worst_ratio", float("nan")), 4),
+                    "p_ring": round(record["ring"]["p_ring"], 4) if "p_ring" in record.get("ring", {}) else "",
+                    "ring_stage_delay_ps": round(record["ring"]["stage_delay_ps"], 3) if "ring" in record else "",
+                    **{f"{name}_v": round(record["transfer"][key], 4) for name, key in
+                       (("switching_threshold", "threshold"), ("vil", "vil"), ("vih", "vih"), ("nml", "nml"),
+                        ("nmh", "nmh"))},
                     "supply_current_ua": round(supply["supply_current_ua"], 4),
                     "energy_per_edge_fj": round(supply[f"energy_{edge}_fj"], 5),
                     "pdp_fj": round(supply["pdp_fj"], 6),

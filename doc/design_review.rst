@@ -33,13 +33,13 @@ First review
    * - O4
      - NAND3xp33_R ring: stage input slews of 13 and 18 ps put p_ring 40% above p, so a tolerance that wide accepts a doubled p.
      - medium
-     - Not built yet. The ring check must subtract the model's slew dependence at the ring's measured slews, edge by edge.
-     - pending ``bench:ring``
+     - The ring check subtracts the table model's slew dependence between the ring's measured input slews and the chain's edge, edge by edge. On the R cells p_ring lies 0.3% to 9% below p.
+     - ``test_slew_correction_per_edge``; ``test_slew_correction_with_edges_in_other_order``; ``make`` (``p_ring`` in the parameter file)
    * - L1
      - DC sweep of XOR2xp5 A with B = 0: the gain never reaches -1, so VIL and VIH fail on every build.
      - high
-     - Not built yet. Gain +1 on positive arcs, sense from the function.
-     - pending ``bench:transfer``
+     - VIL and VIH are taken where the gain is +1 on a positive arc and -1 on a negative one, with the sense from the function. The threshold is the vout = vin crossing where the gain magnitude exceeds 1.
+     - ``test_transfer_of_known_curve`` (both senses); ``test_positive_transfer_case_measures_cleanly`` (XOR2xp5_R A with B = 0, ``tests/cases``)
    * - L2
      - XOR2xp5_R A fall: B = 0 is slower at h = 1, B = 1 at h = 8; one chosen side state is 41% low at one end.
      - high
@@ -48,8 +48,8 @@ First review
    * - L5
      - NOR2xp33 rise and fall agree within the limit at light load, so a swap may not fail where ``signoff`` looks; a capacitance patch that scales index_2 may crash the re-simulation.
      - medium
-     - Not built yet. The swap is to be judged at heavy load in R and L, and the capacitance patch scales the printed attributes only.
-     - pending ``fault:*``
+     - The capacitance patch scales the printed attributes only. In R the swap was caught at 392 ps and 4.43 fF, where the edges differ by 13%. L is not characterised yet.
+     - ``signoff`` faults, ``nor2_rise_fall_swapped`` and ``input_cap_x1000``
    * - B1
      - A model linear in slew and h missed 142 of 168 kit delay tables between 10 and 160 ps.
      - high
@@ -63,7 +63,7 @@ First review
    * - B3
      - The runs per arc and flavour were counted at 14 where the method needed 48.
      - high
-     - Measured: 51 runs per arc and flavour (8 gate-load, 32 fit, 14 to 15 unseen), about 0.4 s each.
+     - Measured: 53 runs per arc and flavour (8 gate-load, 32 fit, 14 to 15 unseen, one ring per pin, one transfer sweep).
      - ``doc/budget.rst``
    * - B4
      - Decks with absolute paths miss every cache key in the copy that ``signoff`` makes for a planted fault.

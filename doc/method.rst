@@ -93,6 +93,52 @@ Supply figures
 
 The charge drawn from ``vdut`` is integrated over each edge's window in the FO4 gate-load run. The average supply current is the sum of the rising and falling charges over one stated switching period of 1000 ps, the same for every cell, flavour and load. The energy per output edge is the supply times its charge, and the power-delay product is the average power times the mean FO4 delay. The charge for a falling output is close to zero and can be slightly negative, since charge returns to the supply through the pull-up network's coupling.
 
+Ring oscillator
+---------------
+
+Every input pin of a cell is also run as a ring of 11 stages through that pin, each stage driving only the next stage's same pin, with the side pins at the first side state that inverts. An initial condition of 0 V on the first node starts it. The period is measured from the third to the sixth rising crossing of the first node, and one stage's rise and fall delays, input slews and output slews from its crossings in the third cycle. The first node must swing to within 2% of both rails in the second half of the run, or the run fails. The stop time follows from the FO1 delay of the pin.
+
+The ring's stage sees h = 1 and its own output edge as input, which is slower than the chain's edge. The p check therefore subtracts the table model's slew dependence at the pin's charge-measured C_in, edge by edge:
+
+    p_ring = (d_ring - (d(s_ring) - d(s_chain))) / tau - g
+
+and averages the two edges. On the R cells p_ring lies 0.3% to 9% below the fitted p (``make``, column ``p_ring`` of ``build/reports/parameters_tt.csv``).
+
+DC transfer sweep
+-----------------
+
+One pin is swept from 0 to the supply in 2.5 mV steps with the other pins at the side state. The output is read at every step. VOL and VOH are the output at the two ends of the sweep, the switching threshold is the point where the output equals the input and the gain magnitude exceeds 1, and VIL and VIH are the nearest points on either side of the threshold where the gain is -1 on a negative arc or +1 on a positive arc. The noise margins are NML = VIL - VOL and NMH = VOH - VIH. A curve with no such crossing fails.
+
+Planted faults
+--------------
+
+Each fault is a patch under ``tests/faults/`` that ``signoff`` applies to a copy of the project, followed by the build that the ``[[fault]]`` entry names. The copy's build folder holds the cache, so only what the patch touches is simulated again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 25 25 30
+
+   * - fault
+     - patch
+     - build
+     - caught by (``signoff`` item)
+   * - nor2_rise_fall_swapped
+     - Liberty writer, NOR2xp33 tables
+     - ``make library``
+     - arcs, NOR2xp33_R delay A-Y fall at 392 ps and 4.43 fF (-13.1%)
+   * - input_cap_x1000
+     - printed pin capacitances only
+     - ``make library``
+     - arcs, capacitance of every pin
+   * - nand3_positive_unate
+     - Liberty writer, NAND3xp33 A sense
+     - ``make library``
+     - liberty, NAND3xp33_R senses
+   * - nand3_long_nmos
+     - netlist preparation, M1 of NAND3xp33_R
+     - ``make characterise library`` of NAND3xp33_R
+     - arcs, NAND3xp33_R delay B-Y fall at 113 ps and 0.129 fF (+30.6%)
+
 Accuracy
 --------
 
@@ -112,12 +158,31 @@ median error against the kit's TT tables (``signoff``)       5.0%        25%
 Second simulations
 ------------------
 
-================================  ======================================  =========================================
-figure                            second simulation or hand calculation   test
-================================  ======================================  =========================================
-input capacitance by charge       small-signal capacitance at 1 GHz over 71 DC bias points, integrated over the swing, within 10% (NAND3xp33_R A: 0.509 and 0.492 fF)   ``test_charge_capacitance_against_ac_sweep``
-delay and slew from the engine    the same rendered deck run with ``ngspice -b``, within 0.1%   ``test_engine_matches_batch_run_of_same_deck``
-average supply current            C V / T of a 12 fF load, within 10%   ``test_supply_current_against_load_charge``
-gate load                         load charge at h = 8 is 8 times that at h = 1, within 2%   ``test_gate_load_charge_scales_with_copies``
-g, p and tau in the parameter file  a fresh FO4 run of NOR2xp33_R A, rise and fall judged separately   ``test_parameter_file_edges_against_direct_runs``
-================================  ======================================  =========================================
+.. list-table::
+   :header-rows: 1
+   :widths: 25 45 30
+
+   * - figure
+     - second simulation or hand calculation
+     - test
+   * - input capacitance by charge
+     - small-signal capacitance at 1 GHz over 71 DC bias points, integrated over the swing, within 10% (NAND3xp33_R A: 0.509 and 0.492 fF)
+     - ``test_charge_capacitance_against_ac_sweep``
+   * - delay and slew from the engine
+     - the same rendered deck run with ``ngspice -b``, within 0.1%
+     - ``test_engine_matches_batch_run_of_same_deck``
+   * - average supply current
+     - C V / T of a 12 fF load, within 10%
+     - ``test_supply_current_against_load_charge``
+   * - gate load
+     - load charge at h = 8 is 8 times that at h = 1, within 2%
+     - ``test_gate_load_charge_scales_with_copies``
+   * - g, p and tau in the parameter file
+     - a fresh FO4 run of NOR2xp33_R A, rise and fall judged separately
+     - ``test_parameter_file_edges_against_direct_runs``
+   * - ring stage delay and slew
+     - the delay bench at h = 1 driven at the ring's own input slew, each edge within 10% (NAND3xp33_R A)
+     - ``test_ring_stage_against_delay_bench_at_same_slew``
+   * - switching threshold
+     - the operating point of INVx1_R with its input tied to its output, within 5 mV
+     - ``test_inverter_threshold_against_tied_operating_point``

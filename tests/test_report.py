@@ -19,6 +19,8 @@ def arc(cell, pin, gate_ratios=(0.1, 0.2), table_ratio=0.3, points=3, kept=True)
             "capacitance_ff": {"rise": 0.62, "fall": 0.61},
             "gate": {"rise": edge(1.08, 2.51, gate_ratios), "fall": edge(0.92, 2.64, gate_ratios)},
             "worst_ratio": 0.3, "table_unseen_worst_ratio": table_ratio,
+            "ring": {"p_ring": 2.4, "stage_delay_ps": 6.35},
+            "transfer": {"threshold": 0.348, "vil": 0.312, "vih": 0.379, "nml": 0.312, "nmh": 0.321},
             "unseen_points": [{"slew": 7.07, "load": 0.32}] * points,
             "kept": kept, "reason": None if kept else "model misses"}
 

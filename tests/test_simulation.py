@@ -1,6 +1,7 @@
 import os
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import numpy
@@ -9,7 +10,7 @@ import pytest
 from arc_effort import cells, decks, engine, fit, kit, measure, report
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = ("INVx1_ASAP7_75t_R", "NAND3xp33_ASAP7_75t_R", "NOR2xp33_ASAP7_75t_R")
+CELLS = ("INVx1_ASAP7_75t_R", "NAND3xp33_ASAP7_75t_R", "NOR2xp33_ASAP7_75t_R", "XOR2xp5_ASAP7_75t_R")
 SHAPE = [(-0.625, 0.0), (0.625, 1.0)]
 
 
@@ -123,3 +124,51 @@ def test_parameter_file_edges_against_direct_runs(runner):
     # the edges differ by more than the limit, so a swap in the file would fail above
     swapped = {"rise": predicted["fall"], "fall": predicted["rise"]}
     assert max(fit.ratio(swapped[edge], direct[edge].delay) for edge in measure.EDGES) > 1.0
+
+
+# ring oscillator
+
+def test_ring_that_does_not_start_fails(runner):
+    cell = cells.cell("NAND3xp33_ASAP7_75t_R")
+    stuck = cells.SideState("A", (("B", 0), ("C", 1)), "negative_unate")
+    deck = decks.ring_bench(cell, stuck, runner.header)
+    task = engine.Task(deck, {"tstop": "1n"}, ("period", "swing_high", "swing_low"), "stuck ring")
+    with pytest.raises(measure.MeasureError, match="period"):
+        runner.run([task], "stuck ring")
+
+
+def test_ring_stage_against_delay_bench_at_same_slew(runner):
+    cell, state = _arc("NAND3xp33_ASAP7_75t_R", "A")
+    ring = runner.ring_results(runner.run([runner.ring_task(cell, "A", 10.0)], "ring")[0])
+    shape = measure.shape_from_levels(runner.run([runner.shape_task("R")], "shape")[0].values)
+    deck = decks.delay_bench(cell, state, runner.header, h=1, drive="pwl", shape=shape)
+    for edge in measure.EDGES:
+        slew = ring["input_slew"][edge]
+        task = engine.Task(deck, decks.parameters(slew, 0.0, "pwl", shape, gate_load_ff=1.5),
+                           measure.GATE_MEASURES, f"slew {slew:.3g}")
+        bench = measure.points(runner.run([task], "bench at ring slew")[0].values, state, 0.7, h=1)[edge]
+        assert bench.delay == pytest.approx(ring["delay"][edge], rel=0.10)
+        assert bench.slew == pytest.approx(ring["slew"][edge], rel=0.10)
+
+    # the output slews of the two edges differ by more than that, so a swap would fail above
+    assert abs(ring["slew"]["rise"] / ring["slew"]["fall"] - 1) > 0.2
+
+
+# dc transfer
+
+def test_inverter_threshold_against_tied_operating_point(runner, build):
+    cell, state = _arc("INVx1_ASAP7_75t_R", "A")
+    transfer = runner.transfer_results(state, runner.run([runner.transfer_task(cell, state)], "transfer")[0])
+    deck = (ROOT / "tests" / "cases" / "inverter_tied.sp").read_text()
+    tied = runner.run([engine.Task(deck, {}, ("tied_level",), "tied")], "tied")[0].values["tied_level"]
+    assert transfer["threshold"] == pytest.approx(tied, abs=0.005)
+
+
+def test_positive_transfer_case_measures_cleanly(runner):
+    case = tomllib.loads((ROOT / "tests" / "cases" / "transfer_xor2_a_b0.toml").read_text())
+    cell = cells.cell(case["cell"])
+    state = cell.side_state(case["pin"], case["side"])
+    assert state.sense == case["sense"]
+    figures = runner.transfer_results(state, runner.run([runner.transfer_task(cell, state)], "xor")[0])
+    assert figures["vol"] < figures["vil"] < figures["threshold"] < figures["vih"] < figures["voh"]
+    assert figures["nml"] > 0 and figures["nmh"] > 0

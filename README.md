@@ -11,7 +11,8 @@ Two commands do all the set-up on a fresh machine. Each creates the virtual envi
 | command | what it does |
 |---|---|
 | `make` | characterises the default set, writes the Liberty under `build/liberty/tt/` and the reports under `build/reports/` |
-| `make check` | runs `make`, the tests (`pytest`) and `signoff run signoff/arc-effort.toml` |
+| `make check` | runs `make`, the tests (`pytest`) and `signoff run signoff/arc-effort.toml`, which also plants the faults under `tests/faults/` in copies of the project |
+| `make library` | writes the Liberty again from the models already built, without simulating |
 
 The test command is `make check`. CI runs it through `.ci/run`, which prints `signoff/pending` and fails unless the sign-off verdict is SIGNOFF PASS or SIGNOFF OPEN.
 
