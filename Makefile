@@ -3,13 +3,13 @@ VENV := .venv
 TOOL := $(VENV)/bin/arc-effort
 BUILD := build
 CORNER := tt
-CELLS := INVx1_ASAP7_75t_R NAND3xp33_ASAP7_75t_R NOR2xp33_ASAP7_75t_R
-FLAVOURS := R
-LIBRARIES := $(foreach flavour,$(FLAVOURS),$(BUILD)/liberty/$(CORNER)/arc_effort_$(flavour)_$(CORNER).lib)
+BASES := INVx1 NAND3xp33 NOR2xp33 AOI22xp5 XOR2xp5 MAJIxp5
+FLAVOURS := R L SL
+CELLS := $(foreach flavour,$(FLAVOURS),$(foreach base,$(BASES),$(base)_ASAP7_75t_$(flavour)))
 
-.PHONY: all venv characterise liberty library report test check clean
+.PHONY: all venv characterise liberty library report chains mapping publish test check clean
 
-all: report
+all: chains mapping
 
 $(VENV)/ready: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -31,6 +31,18 @@ library: $(VENV)/ready
 
 report: liberty
 	$(TOOL) --build $(BUILD) report --corner $(CORNER)
+
+chains: report
+	$(TOOL) --build $(BUILD) chains --corner $(CORNER)
+
+mapping: liberty
+	$(TOOL) --build $(BUILD) map --corner $(CORNER)
+
+# the committed copies of the merged libraries and of the parameter file
+publish: report
+	cp $(BUILD)/liberty/$(CORNER)/arc_effort_*_$(CORNER).lib liberty/
+	mkdir -p reports
+	cp $(BUILD)/reports/parameters_$(CORNER).csv $(BUILD)/reports/histograms_$(CORNER).txt reports/
 
 test: $(VENV)/ready
 	$(VENV)/bin/python -m pytest -q tests

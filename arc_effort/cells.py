@@ -182,8 +182,14 @@ class Cell:
         return senses.pop() if len(senses) == 1 else "non_unate"
 
     def side_state(self, pin, text):
+        wanted = None
+        if "=" in text:
+            try:
+                wanted = {name: int(level) for name, level in (item.split("=") for item in text.split())}
+            except ValueError:
+                wanted = None
         for state in self.side_states(pin):
-            if state.text == text or state.label == text:
+            if state.text == text or state.label == text or dict(state.levels) == wanted:
                 return state
         names = ", ".join(state.text for state in self.side_states(pin))
         raise CellError(f"{self.name} pin {pin} has no side state {text!r}; it has {names}")

@@ -46,12 +46,12 @@ def _effort_record(gate, tau, edge):
 def characterise(build, cell_names, corner=decks.TT, workers=None, log=sys.stdout):
     """Measure, fit and judge every arc of the cells, one flavour at a time."""
     started = time.monotonic()
-    header = kit.read_header(kit.header_liberty(corner.name))
     by_flavour = {}
     for name in cell_names:
         by_flavour.setdefault(kit.split_cell(name)[1], []).append(name)
     summary = {"runs": 0, "cached": 0, "failed": 0, "drivers": set(), "peak_rss_mb": 0.0}
     for flavour, names in by_flavour.items():
+        header = kit.read_header(kit.header_liberty(corner.name, flavour))
         runner = measure.Runner(build, header, corner, workers)
         _flavour(runner, build, flavour, names, corner, header, log)
         statistics = runner.engine.statistics
@@ -99,11 +99,12 @@ def _flavour(runner, build, flavour, names, corner, header, log):
             "gate": {edge: _effort_record(gate, tau, edge) for edge in measure.EDGES},
         }
 
-    # lumped-load fit grid
+    # lumped-load fit grid, shared by the side states of a pin
     grids, tasks = {}, []
     for cell, state in arcs:
         record = records[_arc_id(cell, state)]
-        pin_capacitance = sum(record["capacitance_ff"].values()) / 2
+        siblings = [records[_arc_id(cell, other)] for other in cell.side_states(state.pin)]
+        pin_capacitance = sum(sum(other["capacitance_ff"].values()) / 2 for other in siblings) / len(siblings)
         fit_loads = [float(value) for value in numpy.geomspace(LOAD_LOW_SHARE * pin_capacitance, LOAD_HIGH_FF,
                                                                FIT_LOAD_POINTS)]
         grid = [(slew, load) for slew in fit.GRID_SLEWS for load in fit_loads]
@@ -118,13 +119,27 @@ def _flavour(runner, build, flavour, names, corner, header, log):
         results = runner.lumped_results(state, grid, outcomes[position:position + len(grid)])
         position += len(grid)
         jobs.append((identity, grid, results, fit_loads))
-    _print_ranges(flavour, jobs, records, log)
+    slews = slew_axis(jobs)
+    _print_ranges(flavour, jobs, records, slews, log)
+    jobs = [(identity, [point for point in grid if point[0] <= slews[-1]],
+             [result for point, result in zip(grid, results) if point[0] <= slews[-1]], fit_loads)
+            for identity, grid, results, fit_loads in jobs]
+    for identity, *_ in jobs:
+        records[identity]["fit_slews"] = slews
     print(f"{flavour}: fitting {len(jobs)} arcs", file=log, flush=True)
     context = multiprocessing.get_context("spawn")
     with concurrent.futures.ProcessPoolExecutor(max_workers=min(runner.engine.workers, len(jobs)),
                                                 mp_context=context) as pool:
         for identity, fields in zip([job[0] for job in jobs], pool.map(_fit_arc, *zip(*[job[1:] for job in jobs]))):
             records[identity].update(fields)
+
+        # one written grid per pin
+        pins = [(cell, pin) for cell in cell_objects for pin in cell.inputs]
+        pin_records = [[records[_arc_id(cell, state)] for state in cell.side_states(pin)] for cell, pin in pins]
+        print(f"{flavour}: written grids of {len(pins)} pins", file=log, flush=True)
+        for group, fields in zip(pin_records, pool.map(_pin_grid, pin_records)):
+            for record in group:
+                record.update(fields[record["label"]])
 
     # unseen points, rings and transfer sweeps
     tasks, unseen = [], {}
@@ -144,7 +159,7 @@ def _flavour(runner, build, flavour, names, corner, header, log):
         if record.get("grid") is None:
             unseen[identity] = []
             continue
-        points = fit.unseen_points(fit.GRID_SLEWS, grids[identity][0], record["grid"]["slews"],
+        points = fit.unseen_points(record["fit_slews"], grids[identity][0], record["grid"]["slews"],
                                    record["grid"]["loads"])
         unseen[identity] = points
         tasks += runner.lumped_tasks(cell, state, shape, points)
@@ -186,24 +201,34 @@ def _flavour(runner, build, flavour, names, corner, header, log):
                   f"at {record['worst_point']}, {state}", file=log, flush=True)
 
 
-def _print_ranges(flavour, jobs, records, log):
-    top = max(fit.GRID_SLEWS)
+def slew_axis(jobs, slews=fit.GRID_SLEWS):
+    """The shortest prefix of the grid slews that holds every output slew the top load gives from inside it."""
+    for count in range(2, len(slews) + 1):
+        top = slews[count - 1]
+        widest = max(result[edge].slew for _, grid, results, _ in jobs for (slew, load), result in zip(grid, results)
+                     if load == LOAD_HIGH_FF and slew <= top for edge in measure.EDGES)
+        if widest <= top:
+            return tuple(slews[:count])
+    raise fit.FitError(f"the top load gives output slews above the top grid slew of {slews[-1]:g} ps")
+
+
+def _print_ranges(flavour, jobs, records, slews, log):
+    top = slews[-1]
     slowest = max((result[edge].slew, identity) for identity, grid, results, _ in jobs
-                  for (slew, load), result in zip(grid, results) if load == LOAD_HIGH_FF
+                  for (slew, load), result in zip(grid, results) if load == LOAD_HIGH_FF and slew <= top
                   for edge in measure.EDGES)
     inverter = [record for record in records.values() if record["cell"].startswith("INVx1_")]
     inverter_capacitance = sum(inverter[0]["capacitance_ff"].values()) / 2 if inverter else float("nan")
-    print(f"{flavour}: input slew {min(fit.GRID_SLEWS):g} to {top:g} ps, because the top load gives output "
-          f"slews up to {slowest[0]:.1f} ps ({slowest[1]}), each of which is some stage's input slew", file=log)
+    print(f"{flavour}: input slew {slews[0]:g} to {top:g} ps, because the top load gives output slews up to "
+          f"{slowest[0]:.1f} ps ({slowest[1]}) from inputs up to {top:g} ps, and every output slew is some "
+          f"stage's input slew", file=log)
     print(f"{flavour}: load {LOAD_LOW_SHARE:g} C_in of the pin to {LOAD_HIGH_FF:g} fF, because a fanout-1 net "
           f"into a smaller pin gives h below 1, and {LOAD_HIGH_FF:g} fF is "
           f"{LOAD_HIGH_FF / inverter_capacitance:.1f} C_in of INVx1 with room for wire", file=log, flush=True)
-    if slowest[0] > top:
-        print(f"{flavour}: note that the slowest output slew is above the top input slew of the grid", file=log)
 
 
 def _fit_arc(grid, results, fit_loads):
-    record = {"fit_loads": fit_loads, "tables": {}}
+    record = {"fit_loads": fit_loads, "tables": {}, "fit_problem": None}
     record["fit_points"] = [{"slew": slew, "load": load,
                              **{f"{quantity}_{edge}": getattr(result[edge], quantity)
                                 for quantity in QUANTITIES for edge in measure.EDGES},
@@ -211,27 +236,51 @@ def _fit_arc(grid, results, fit_loads):
                             for (slew, load), result in zip(grid, results)]
     slews = numpy.array([slew for slew, _ in grid])
     loads = numpy.array([load for _, load in grid])
-    models = {}
     try:
         for quantity in QUANTITIES:
             for edge in measure.EDGES:
                 measured = numpy.array([getattr(result[edge], quantity) for result in results])
                 chosen = fit.table_fit(slews, loads, measured)
-                models[f"{quantity}_{edge}"] = chosen
                 record["tables"][f"{quantity}_{edge}"] = {"form": chosen.form, "values": chosen.values,
                                                           "worst_fit_ratio": chosen.worst_fit_ratio}
-        slew_axis, load_axis = fit.written_grid(list(models.values()), fit_loads[0], fit_loads[-1])
-        record["grid"] = {"slews": slew_axis, "loads": load_axis}
-        problems = []
+    except fit.FitError as error:
+        record["fit_problem"] = str(error)
+    return record
+
+
+def _pin_grid(records):
+    """The written grid of a pin, and each side state's problem with it."""
+    out = {record["label"]: {"grid": None, "grid_problem": None} for record in records}
+    failed = [record["label"] for record in records if record["fit_problem"]]
+    if failed:
+        for record in records:
+            out[record["label"]]["grid_problem"] = record["fit_problem"] or f"side state {failed[0]} has no fit"
+        return out
+    states = [fit.table_models(record) for record in records]
+    try:
+        slews, loads = fit.pin_grid(states, records[0]["fit_loads"][0], records[0]["fit_loads"][-1],
+                                    slews=records[0]["fit_slews"])
+    except fit.FitError as error:
+        for record in records:
+            out[record["label"]]["grid_problem"] = str(error)
+        return out
+    axes = (numpy.array(slews)[:, None], numpy.array(loads)[None, :])
+    shared = []
+    if len(records) > 1:
+        # the slowest state's slew can step down with load where a faster-switching state takes over
+        for key, model in fit.slowest_models(records).items():
+            problem = fit.check_table(model(*axes), rising=key.startswith("delay"),
+                                      positive=key.startswith("slew"))
+            if problem:
+                shared.append(f"slowest {key}: {problem}")
+    for record, models in zip(records, states):
+        problems = list(shared)
         for key, model in models.items():
-            problem = fit.check_table(model(numpy.array(slew_axis)[:, None], numpy.array(load_axis)[None, :]))
+            problem = fit.check_table(model(*axes), positive=key.startswith("slew"))
             if problem:
                 problems.append(f"{key}: {problem}")
-        record["grid_problem"] = "; ".join(problems) or None
-    except fit.FitError as error:
-        record["grid"] = None
-        record["grid_problem"] = str(error)
-    return record
+        out[record["label"]] = {"grid": {"slews": slews, "loads": loads}, "grid_problem": "; ".join(problems) or None}
+    return out
 
 
 def _ring_check(record, tau):
@@ -249,8 +298,7 @@ def _judge_arc(record, points, results):
     record["unseen_points"] = []
     ratios, labels = [], []
     if record["grid"] is not None:
-        models = {key: fit.TableFit(table["form"], table["values"], table["worst_fit_ratio"], ())
-                  for key, table in record["tables"].items()}
+        models = fit.table_models(record)
         for kind, items in (("fit", [((point["slew"], point["load"]), point) for point in record["fit_points"]]),
                             ("unseen", [((slew, load), {f"{quantity}_{edge}": getattr(result[edge], quantity)
                                                         for quantity in QUANTITIES for edge in measure.EDGES})
@@ -286,3 +334,53 @@ def _judge_arc(record, points, results):
         reasons.append(f"gate-load model misses by ratio {record['gate_heldout_worst_ratio']:.2f} at held-out h")
     record["kept"] = not reasons
     record["reason"] = "; ".join(reasons) or None
+
+
+def probe_points(documents, seed, count):
+    """Random arcs, loads and slews inside the written ranges of kept arcs; the same seed draws the same points."""
+    random = numpy.random.default_rng(seed)
+    arcs = [(document, record) for document in documents for record in document["arcs"] if record["kept"]]
+    if not arcs or count < 1:
+        raise ValueError("the probe needs kept arcs and a positive count")
+    points = []
+    for _ in range(count):
+        document, record = arcs[int(random.integers(len(arcs)))]
+        slews, loads = record["grid"]["slews"], record["grid"]["loads"]
+        slew = float(numpy.exp(random.uniform(numpy.log(slews[0]), numpy.log(slews[-1]))))
+        load = float(numpy.exp(random.uniform(numpy.log(loads[0]), numpy.log(loads[-1]))))
+        points.append((document, record, round(slew, 3), round(load, 5)))
+    return points
+
+
+def probe(build, seed, count, corner=decks.TT, workers=None):
+    """Direct runs at random points, each judged against the table form of its arc."""
+    from . import report
+    documents = report.load_models(build, corner.name)
+    points = probe_points(documents, seed, count)
+    results = []
+    by_flavour = {}
+    for point in points:
+        by_flavour.setdefault(point[0]["flavour"], []).append(point)
+    engine.prepare_build(build, corner.name)
+    for flavour, items in by_flavour.items():
+        runner = measure.Runner(build, kit.read_header(kit.header_liberty(corner.name, flavour)), corner, workers)
+        tasks = []
+        for document, record, slew, load in items:
+            kit.write_prepared(document["cell"], build)
+            cell = cells.cell(document["cell"])
+            state = cell.side_state(record["pin"], record["side"])
+            tasks += runner.lumped_tasks(cell, state, document["driver_shape"], [(slew, load)])
+        outcomes = runner.run(tasks, f"{flavour} probe")
+        for (document, record, slew, load), outcome in zip(items, outcomes):
+            cell = cells.cell(document["cell"])
+            state = cell.side_state(record["pin"], record["side"])
+            measured = measure.points(outcome.values, state, corner.vdd, load=load, title=outcome.task.title)
+            models = fit.table_models(record)
+            for key, model in models.items():
+                quantity, edge = key.split("_")
+                value = getattr(measured[edge], quantity)
+                predicted = float(model(slew, load))
+                results.append({"arc": f"{record['cell']}/{record['pin']}", "side": record["side"], "table": key,
+                                "slew": slew, "load": load, "ngspice_ps": value, "model_ps": predicted,
+                                "ratio": float(fit.ratio(predicted, value))})
+    return results

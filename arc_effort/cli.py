@@ -3,9 +3,10 @@ import json
 import sys
 from pathlib import Path
 
-from . import characterise, decks, kit, liberty, report
+from . import cells, characterise, decks, kit, liberty, report
 
-DEFAULT_CELLS = ("INVx1_ASAP7_75t_R", "NAND3xp33_ASAP7_75t_R", "NOR2xp33_ASAP7_75t_R")
+DEFAULT_CELLS = tuple(f"{base}_ASAP7_75t_{flavour}" for flavour in ("R", "L", "SL")
+                      for base in ("INVx1", "NAND3xp33", "NOR2xp33", "AOI22xp5", "XOR2xp5", "MAJIxp5"))
 
 
 def _corner(name):
@@ -56,11 +57,26 @@ def command_report(arguments):
     report.write_parameters(documents, Path(arguments.build) / "reports" / f"parameters_{arguments.corner}.csv")
     (Path(arguments.build) / "reports" / f"arcs_{arguments.corner}.md").write_text(table)
     print(table)
-    for name in report.FIGURES:
+    for name in report.FIGURES[:3]:
         print(f"{name} = {figures[name]}")
     for item in figures["left_out"]:
         print(f"left out: arc:{item['arc']} ({item['side']}): {item['reason']}")
-    return 0
+    found = report.histograms(report.unseen_errors(documents))
+    (Path(arguments.build) / "reports" / f"histograms_{arguments.corner}.txt").write_text(report.histogram_text(found))
+    report.draw_histograms(found, Path(arguments.build) / "reports")
+    found = report.spreads(documents)
+    (Path(arguments.build) / "reports" / f"spreads_{arguments.corner}.json").write_text(json.dumps(found, indent=1))
+    print(f"tau against (FO4 - ring) / 3 of INVx1, bound a factor of {found['bound']}:")
+    for row in found["tau"]:
+        print(f"  {row['flavour']}: tau {row['tau_ps']:.3f} ps, independent {row['independent_ps']:.3f} ps, "
+              f"ratio {row['ratio']:.3f}{'' if row['within'] else '  OUTSIDE'}")
+    outside = [row for row in found["p"] if not row["within"]]
+    ratios = [row["ratio"] for row in found["p"]]
+    print(f"p against p_ring over {len(ratios)} arcs: ratio {min(ratios):.3f} to {max(ratios):.3f}, "
+          f"{len(outside)} outside")
+    for row in outside:
+        print(f"  outside: {row['arc']} ({row['side']}): p {row['p']:.3f}, p_ring {row['p_ring']:.3f}")
+    return 1 if outside or not all(row["within"] for row in found["tau"]) else 0
 
 
 def command_accuracy(arguments):
@@ -74,14 +90,124 @@ def command_accuracy(arguments):
     return 0
 
 
+def command_flavours(arguments):
+    rows = report.read_parameters(Path(arguments.build) / "reports" / f"parameters_{arguments.corner}.csv")
+    print("| cell | pin | side | edge | slowest | fastest | slowest (ps) | fastest (ps) | spread |")
+    print("|---|---|---|---|---|---|---|---|---|")
+    for row in report.flavour_extremes(rows):
+        print(f"| {row['cell']} | {row['pin']} | {row['side']} | {row['edge']} | {row['slowest']} | "
+              f"{row['fastest']} | {row['slowest_ps']:.2f} | {row['fastest_ps']:.2f} | {row['spread_pct']:.1f}% |")
+    return 0
+
+
+def command_chain(arguments):
+    from . import chain
+    library = chain.Library(arguments.build, arguments.corner)
+    arguments.load = arguments.load or chain.DEFAULT_LOAD_MODEL
+    try:
+        loaded = chain.read_chain(arguments.file)
+        results = {edge: chain.time_chain(library, loaded, edge, arguments.load, arguments.input_slew,
+                                          arguments.extrapolate) for edge in chain.EDGES}
+    except (chain.ChainError, cells.CellError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    columns = ("input", "stage", "cell", "pin", "side", "edge", "load_ff", "h", "g", "p", "input_slew_ps",
+               "output_slew_ps", "delay_ps", "arrival_ps", "outside")
+    lines = []
+    for input_edge, result in results.items():
+        for output_edge, path in result.items():
+            for stage in path["stages"]:
+                lines.append((input_edge, stage.number, stage.cell, stage.pin, stage.side,
+                              f"{stage.input_edge}>{stage.output_edge}", f"{stage.load_ff:.3f}", f"{stage.h:.2f}",
+                              f"{stage.g:.3f}", f"{stage.p:.3f}", f"{stage.input_slew_ps:.2f}",
+                              f"{stage.output_slew_ps:.2f}", f"{stage.delay_ps:.2f}", f"{stage.arrival_ps:.2f}",
+                              "; ".join(stage.outside) or "-"))
+    if arguments.csv:
+        print(",".join(columns))
+        for line in lines:
+            print(",".join(f'"{value}"' if "," in str(value) or " " in str(value) else str(value) for value in line))
+    else:
+        print("| " + " | ".join(columns) + " |")
+        print("|" + "---|" * len(columns))
+        for line in lines:
+            print("| " + " | ".join(str(value) for value in line) + " |")
+    for input_edge, result in results.items():
+        edge, path = chain.latest(result)
+        print(f"path, input {input_edge}: {path['path_ps']:.2f} ps to an output {edge} "
+              f"(load model {arguments.load})")
+    return 0
+
+
+def command_chains(arguments):
+    from . import chain
+    paths = arguments.files or sorted(Path("tests/cases/chains").glob("*.toml"))
+    summary = chain.check_chains(arguments.build, paths, arguments.corner, arguments.workers)
+    out = Path(arguments.build) / "reports" / "chains.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(summary, indent=1))
+    print("| chain | edge | stages | calculator C_in (ps) | calculator C_eff (ps) | ngspice (ps) | OpenSTA (ps) | "
+          "error C_in | error C_eff | against OpenSTA |")
+    print("|---|---|---|---|---|---|---|---|---|---|")
+    for row in summary["rows"]:
+        print(f"| {row['chain']} | {row['edge']} | {row['stages']} | {row['charge_ps']:.2f} | "
+              f"{row['effective_ps']:.2f} | {row['ngspice_ps']:.2f} | {row['opensta_ps']:.2f} | "
+              f"{row['charge_error_pct']:.1f}% | {row['effective_error_pct']:.1f}% | "
+              f"{row[summary['default_load_model'] + '_opensta_pct']:.1f}% |")
+    for item in summary["refused"]:
+        print(f"refused: {item['chain']} {item['edge']}: {item['reason']}")
+    for model in chain.LOAD_MODELS:
+        print(f"{model}: worst path error {summary[model + '_worst_pct']:.2f}%, median against OpenSTA "
+              f"{summary[model + '_opensta_median_pct']:.2f}%")
+    path = Path(arguments.build) / "reports" / "accuracy.json"
+    figures = json.loads(path.read_text()) if path.is_file() else {}
+    figures.update({name: round(summary[name], 4) for name in ("chain_worst_pct", "opensta_median_pct")},
+                   chains_timed=summary["chains_timed"])
+    path.write_text(json.dumps(figures, indent=1))
+    return 0
+
+
+def command_probe(arguments):
+    from . import fit
+    results = characterise.probe(arguments.build, arguments.seed, arguments.count, _corner(arguments.corner),
+                                 arguments.workers)
+    ratio, label = fit.worst([item["ratio"] for item in results],
+                             [f"{item['arc']} ({item['side']}) {item['table']} at {item['slew']:g} ps, "
+                              f"{item['load']:g} fF" for item in results])
+    print(f"probe seed {arguments.seed}: {arguments.count} points, {len(results)} values, worst ratio {ratio:.3f} "
+          f"at {label}")
+    for item in results:
+        if item["ratio"] > 1:
+            print(f"  above 1: {item['arc']} ({item['side']}) {item['table']} at {item['slew']:g} ps, "
+                  f"{item['load']:g} fF: model {item['model_ps']:.2f} ps, ngspice {item['ngspice_ps']:.2f} ps, "
+                  f"ratio {item['ratio']:.2f}")
+    return 0
+
+
+def command_map(arguments):
+    from . import mapping
+    libraries = sorted((Path(arguments.build) / "liberty" / arguments.corner).glob(f"arc_effort_*_{arguments.corner}.lib"))
+    if not libraries:
+        print("error: no merged library to map onto", file=sys.stderr)
+        return 2
+    results = {}
+    for library in libraries:
+        folder = Path(arguments.build) / "mapping" / library.stem
+        found = mapping.map_adder(library, Path("tests/cases/ripple_adder.v"), folder)
+        results[library.stem] = found
+        cells_used = ", ".join(f"{count} {name}" for name, count in sorted(found["cells"].items()))
+        print(f"{library.stem}: {sum(found['cells'].values())} cells ({cells_used}), proved equal to the RTL")
+    out = Path(arguments.build) / "reports" / "mapping.json"
+    out.write_text(json.dumps(results, indent=1, default=str))
+    return 0
+
+
 def command_deck(arguments):
-    from . import cells
-    header = kit.read_header(kit.header_liberty(arguments.corner))
     cell = cells.cell(arguments.cell)
+    header = kit.read_header(kit.header_liberty(arguments.corner, cell.flavour))
     state = cell.side_state(arguments.pin, arguments.side) if arguments.side else cell.side_states(arguments.pin)[0]
     if arguments.h:
         text = decks.delay_bench(cell, state, header, _corner(arguments.corner), h=arguments.h, drive="chain")
-        values = decks.parameters(0, 0, "chain", gate_load_ff=1.5 * arguments.h)
+        values = decks.gate_parameters(arguments.h)
     else:
         model = json.loads(characterise.model_path(arguments.build, arguments.corner, cell.name).read_text())
         shape = model["driver_shape"]
@@ -110,8 +236,38 @@ def main(argv=None):
     step.add_argument("--corner", default="tt")
     step.set_defaults(run=command_report)
 
+    step = commands.add_parser("flavours", help="print the slowest and fastest flavour of every arc at FO4")
+    step.add_argument("--corner", default="tt")
+    step.set_defaults(run=command_flavours)
+
     step = commands.add_parser("accuracy", help="print the accuracy figures for signoff")
     step.set_defaults(run=command_accuracy)
+
+    step = commands.add_parser("chain", help="time a chain of cells with the fitted model")
+    step.add_argument("file")
+    step.add_argument("--corner", default="tt")
+    step.add_argument("--load", choices=("charge", "effective"), default=None)
+    step.add_argument("--input-slew", type=float)
+    step.add_argument("--extrapolate", action="store_true")
+    step.add_argument("--csv", action="store_true")
+    step.set_defaults(run=command_chain)
+
+    step = commands.add_parser("chains", help="check the chain cases against ngspice and OpenSTA")
+    step.add_argument("files", nargs="*")
+    step.add_argument("--corner", default="tt")
+    step.add_argument("--workers", type=int)
+    step.set_defaults(run=command_chains)
+
+    step = commands.add_parser("probe", help="score the model at random points inside the written ranges")
+    step.add_argument("--seed", type=int, required=True)
+    step.add_argument("--count", type=int, default=20)
+    step.add_argument("--corner", default="tt")
+    step.add_argument("--workers", type=int)
+    step.set_defaults(run=command_probe)
+
+    step = commands.add_parser("map", help="map the ripple adder onto every merged library and prove it equal")
+    step.add_argument("--corner", default="tt")
+    step.set_defaults(run=command_map)
 
     step = commands.add_parser("deck", help="print one rendered deck with one run's values, for ngspice -b")
     step.add_argument("cell")

@@ -136,6 +136,14 @@ def run_window(slew_ps, load_ff, drive, shape=None):
     return {"tstart": start, "half": half, "tsecond": second, "tstop": start + 2 * half}
 
 
+# load of one gate-load copy for the run window only; the pins here are 0.3 to 0.7 fF
+GATE_COPY_FF = 0.7
+
+
+def gate_parameters(h):
+    return parameters(0, 0, "chain", gate_load_ff=GATE_COPY_FF * h)
+
+
 def parameters(slew_ps, load_ff, drive, shape=None, gate_load_ff=0.0):
     window = run_window(slew_ps, load_ff + gate_load_ff, drive, shape)
     return {
@@ -230,3 +238,69 @@ def transfer_bench(cell, state, corner=TT, step=TRANSFER_STEP):
         "step": f"{step:.6g}", "sweep_end": f"{corner.vdd + step:.6g}", "points": [(index, f"{index * step:.6g}") for index in range(count + 1)],
     }
     return _environment.get_template("transfer.sp.j2").render(context)
+
+
+def chain_bench(name, stages, states, header, shape, corner=TT):
+    """Deck of a chain of kit cells driven by the recorded edge, and the last node's level at the start."""
+    netlists = sorted({f"{RUN_TO_BUILD}/netlist/{cells.cell(stage.cell).flavour}/{stage.cell}.sp"
+                       for stage in stages})
+    rendered, levels = [], [("n0", 0)]
+    level = 0
+
+    def ports(cell, state, input_node, output_node):
+        mapping = {"VSS": "vss", "VDD": "vdd", state.pin: input_node, cell.output: output_node}
+        for side, value in state.levels:
+            mapping[side] = "high" if value else "low"
+        return _port_map(cell, mapping)
+
+    def output_level(cell, state, value):
+        return cells.evaluate(cells.parse(cell.function), {**dict(state.levels), state.pin: value})
+
+    for number, (stage, state) in enumerate(zip(stages, states), 1):
+        cell = cells.cell(stage.cell)
+        if number < len(stages):
+            copy_cell, copy_state, count = cells.cell(stages[number].cell), states[number], stage.fanout - 1
+        else:
+            copy_cell, copy_state, count = cell, state, stage.fanout
+        level_out = output_level(cell, state, level)
+        copies = []
+        for index in range(count):
+            copy_out = output_level(copy_cell, copy_state, level_out)
+            copies.append({"number": index, "cell": copy_cell.name,
+                           "ports": ports(copy_cell, copy_state, f"n{number}", f"c{number}_{index}"),
+                           "far_ports": ports(copy_cell, copy_state, f"c{number}_{index}", f"f{number}_{index}")})
+            levels += [(f"c{number}_{index}", copy_out),
+                       (f"f{number}_{index}", output_level(copy_cell, copy_state, copy_out))]
+        rendered.append({"number": number, "cell": cell.name,
+                         "ports": ports(cell, state, f"n{number - 1}", f"n{number}"),
+                         "copies": copies, "wire": f"{stage.wire_ff:.6g}"})
+        levels.append((f"n{number}", level_out))
+        level = level_out
+
+    # node edges for a rising first input, then the measures of both input edges
+    node_edges = ["rise"]
+    for state in states:
+        node_edges.append(node_edges[-1] if state.sense == "positive_unate"
+                          else ("fall" if node_edges[-1] == "rise" else "rise"))
+    measures = []
+    for input_edge in ("rise", "fall"):
+        flip = input_edge == "fall"
+        edges = [("fall" if edge == "rise" else "rise") if flip else edge for edge in node_edges]
+        for number in range(1, len(stages) + 1):
+            measures.append({"name": f"delay_{input_edge}_{number}", "start": number - 1, "end": number,
+                             "start_edge": edges[number - 1], "end_edge": edges[number],
+                             "start_level": getattr(header, f"delay_{edges[number - 1]}") / 100,
+                             "end_level": getattr(header, f"output_{edges[number]}") / 100})
+        measures.append({"name": f"path_{input_edge}", "start": 0, "end": len(stages),
+                         "start_edge": edges[0], "end_edge": edges[-1],
+                         "start_level": getattr(header, f"delay_{edges[0]}") / 100,
+                         "end_level": getattr(header, f"output_{edges[-1]}") / 100})
+    context = {
+        "name": name, "model": f"{RUN_TO_BUILD}/{model_link(corner)}", "netlists": netlists, "vdd": corner.vdd,
+        "temp": corner.temp, "slew": "20p", "tstart": "20p", "half": "400p", "tstop": "820p",
+        "rise": [(f"{time:.6g}", f"{value:.6g}") for time, value in shape],
+        "fall": [(f"{time:.6g}", f"{1 - value:.6g}") for time, value in shape],
+        "stages": rendered, "start_levels": levels, "measures": measures, "max_step": MAX_STEP,
+    }
+    # after both input edges the last node is back at its starting level
+    return _environment.get_template("chain.sp.j2").render(context), level

@@ -298,7 +298,7 @@ def prepare_build(build, corner_name):
 
 class Engine:
     def __init__(self, build, workers=None, progress=True):
-        self.build = str(build)
+        self.build = os.path.abspath(build)
         self.workers = workers or worker_count()
         self.progress = progress
         self.statistics = Statistics()

@@ -99,8 +99,8 @@ class Form:
         fast = order[: max(2, len(order) // 4)]
         b, a = numpy.polyfit(load[fast], measured[fast], 1)
         a, b = max(a, 0.5), max(b, 1.0)
-        guesses = [numpy.array([a, b, 0.05, 0.2, 0.5])]
-        for _ in range(STARTS - 1):
+        guesses = [numpy.array([a, b, 0.05, 0.2, 0.5]), numpy.array([a, b, -0.05, 0.3, 0.5])]
+        for _ in range(STARTS - 2):
             guesses.append(numpy.array([a, b, 0.05, 0.2, 0.5]) * numpy.exp(random.normal(0, 0.8, 5)))
         return guesses
 
@@ -124,7 +124,22 @@ class SplitForm(Form):
         return guesses
 
 
-FORMS = (Form(), SplitForm())
+class DampedForm(Form):
+    """The linear slew term fades as the output's own time grows: k s h / (D + h)."""
+    name = "damped"
+    names = ("a", "b", "k", "e", "m", "h")
+
+    def evaluate(self, values, slew, load):
+        a, b, k, e, m, h = values
+        base = a + b * load
+        return base + k * slew * h / (base + h) + e * slew * base / (base + m * slew)
+
+    def starts(self, slew, load, measured, random):
+        return [numpy.concatenate([guess, [damping]]) for guess in super().starts(slew, load, measured, random)
+                for damping in (20.0, 100.0)]
+
+
+FORMS = (Form(), SplitForm(), DampedForm())
 
 
 @dataclass
@@ -159,9 +174,12 @@ def _fit_form(form, slew, load, measured):
         if form.name == "split":
             upper[-1] = max(slew)
             guess[-1] = min(guess[-1], 0.9 * max(slew))
+        # the linear slew term may be negative (a delay that falls with a slower input); every other
+        # parameter stays positive, which keeps the denominators, and so the poles, out of the table
         lower = numpy.full(len(guess), 1e-9)
+        lower[2] = -numpy.inf
         try:
-            result = optimize.least_squares(residual, numpy.clip(guess, lower * 2, None), bounds=(lower, upper),
+            result = optimize.least_squares(residual, numpy.maximum(guess, 2e-9), bounds=(lower, upper),
                                             max_nfev=4000, x_scale="jac")
         except ValueError:
             continue
@@ -202,7 +220,7 @@ def table_fit(slew, load, measured, forms=FORMS):
 
 GRID_SLEWS = (5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0, 480.0)
 INTERPOLATION_SHARE = 0.25
-MAX_AXIS_POINTS = 16
+MAX_AXIS_POINTS = 24
 
 
 def bilinear(index_1, index_2, values, x, y):
@@ -224,51 +242,136 @@ def bilinear(index_1, index_2, values, x, y):
 
 
 def _interpolation_misses(models, slews, loads):
-    """Intervals whose midpoints the bilinear table misses by more than its share of the limit."""
+    """Intervals whose midpoints the bilinear table misses by more than its share of the limit.
+
+    An edge midpoint that misses marks its own axis. A cell centre that misses while the four edge
+    midpoints hold marks both axes."""
     slew_misses, load_misses = set(), set()
     for model in models:
         table = model(slews[:, None], loads[None, :])
+
+        def misses(x, y):
+            return float(ratio(bilinear(slews, loads, table, x, y), float(model(x, y)))) > INTERPOLATION_SHARE
+
         for i in range(len(slews) - 1):
+            middle_slew = (slews[i] + slews[i + 1]) / 2
             for j in range(len(loads) - 1):
-                for u, v in ((0.5, 0.0), (0.0, 0.5), (0.5, 0.5), (0.5, 1.0), (1.0, 0.5)):
-                    x = slews[i] + u * (slews[i + 1] - slews[i])
-                    y = loads[j] + v * (loads[j + 1] - loads[j])
-                    exact = float(model(x, y))
-                    share = float(ratio(bilinear(slews, loads, table, x, y), exact))
-                    if share > INTERPOLATION_SHARE:
-                        if u == 0.5:
-                            slew_misses.add(i)
-                        if v == 0.5:
-                            load_misses.add(j)
+                middle_load = (loads[j] + loads[j + 1]) / 2
+                along_slew = misses(middle_slew, loads[j]) or misses(middle_slew, loads[j + 1])
+                along_load = misses(slews[i], middle_load) or misses(slews[i + 1], middle_load)
+                if along_slew:
+                    slew_misses.add(i)
+                if along_load:
+                    load_misses.add(j)
+                if not along_slew and not along_load and misses(middle_slew, middle_load):
+                    slew_misses.add(i)
+                    load_misses.add(j)
     return slew_misses, load_misses
 
 
-def written_grid(models, load_low, load_high, slews=GRID_SLEWS, load_points=6):
+def _insert(axis, values):
+    merged = sorted(set(float(value) for value in axis) | set(float(value) for value in values))
+    kept = [merged[0]]
+    for value in merged[1:]:
+        if value > kept[-1] * (1 + 1e-3):
+            kept.append(value)
+    return numpy.array(kept)
+
+
+def written_grid(models, load_low, load_high, slews=GRID_SLEWS, load_points=6, loads=None,
+                 max_points=MAX_AXIS_POINTS):
     """Slew and load axes on which every model, read back bilinearly, stays within a quarter of the limit."""
     slews = numpy.array(slews, dtype=float)
-    loads = numpy.geomspace(load_low, load_high, load_points)
-    for _ in range(2 * MAX_AXIS_POINTS):
+    loads = numpy.geomspace(load_low, load_high, load_points) if loads is None else numpy.array(loads, dtype=float)
+    for _ in range(2 * max_points):
         slew_misses, load_misses = _interpolation_misses(models, slews, loads)
         if not slew_misses and not load_misses:
             return [round(float(value), 4) for value in slews], [round(float(value), 5) for value in loads]
         if slew_misses:
-            slews = numpy.sort(numpy.concatenate([slews, [math.sqrt(slews[i] * slews[i + 1]) for i in slew_misses]]))
+            slews = _insert(slews, [math.sqrt(slews[i] * slews[i + 1]) for i in slew_misses])
         if load_misses:
-            loads = numpy.sort(numpy.concatenate([loads, [math.sqrt(loads[j] * loads[j + 1]) for j in load_misses]]))
-        if len(slews) > MAX_AXIS_POINTS or len(loads) > MAX_AXIS_POINTS:
+            loads = _insert(loads, [math.sqrt(loads[j] * loads[j + 1]) for j in load_misses])
+        if len(slews) > max_points or len(loads) > max_points:
             break
-    raise FitError(f"no grid of up to {MAX_AXIS_POINTS} points a side holds the interpolation within "
+    raise FitError(f"no grid of up to {max_points} points a side holds the interpolation within "
                    f"{INTERPOLATION_SHARE} of the limit")
 
 
-def check_table(values):
-    """A written table must be finite, positive and rising with load."""
+class Slowest:
+    """The table of a group without when: at each entry the state with the largest delay gives the value."""
+
+    def __init__(self, delays, values):
+        if not delays or len(delays) != len(values):
+            raise FitError("the slowest state needs one delay and one value model per state")
+        self.delays = delays
+        self.values = values
+
+    def state(self, slew, load):
+        slew, load = numpy.broadcast_arrays(numpy.asarray(slew, dtype=float), numpy.asarray(load, dtype=float))
+        return numpy.argmax(numpy.stack([model(slew, load) for model in self.delays]), axis=0)
+
+    def __call__(self, slew, load):
+        slew, load = numpy.broadcast_arrays(numpy.asarray(slew, dtype=float), numpy.asarray(load, dtype=float))
+        index = self.state(slew, load)
+        stacked = numpy.stack([model(slew, load) for model in self.values])
+        return numpy.take_along_axis(stacked, index[None, ...], axis=0)[0]
+
+
+def crossovers(delays, slews, loads):
+    """Loads along every slew row and slews along every load column where the slowest state changes."""
+    slowest = Slowest(delays, delays)
+    new_slews, new_loads = [], []
+    for row, column, along, found in ((slews, None, loads, new_loads), (None, loads, slews, new_slews)):
+        for fixed in (row if row is not None else column):
+            if row is not None:
+                states = slowest.state(fixed, numpy.asarray(along))
+            else:
+                states = slowest.state(numpy.asarray(along), fixed)
+            for index in range(len(along) - 1):
+                first, second = int(states[index]), int(states[index + 1])
+                if first == second:
+                    continue
+
+                def difference(position):
+                    arguments = (fixed, position) if row is not None else (position, fixed)
+                    return float(delays[first](*arguments) - delays[second](*arguments))
+
+                found.append(optimize.brentq(difference, along[index], along[index + 1], xtol=1e-6))
+    return new_slews, new_loads
+
+
+def pin_grid(states, load_low, load_high, max_points=MAX_AXIS_POINTS, load_points=6, slews=GRID_SLEWS):
+    """One grid for every side state of a pin, with points where the slowest state changes on the starting grid."""
+    models = [model for state in states for model in state.values()]
+    if len(states) == 1:
+        return written_grid(models, load_low, load_high, slews=slews, load_points=load_points,
+                            max_points=max_points)
+
+    # the slowest state's slew jumps where the states cross, which no table interpolates, so only the
+    # slowest delay joins the interpolation check; the crossovers on the starting rows and columns
+    # become grid points, and the refinement takes care of the kink between them
+    surfaces = []
+    slews = numpy.array(slews, dtype=float)
+    loads = numpy.geomspace(load_low, load_high, load_points)
+    added_slews, added_loads = [], []
+    for edge in ("rise", "fall"):
+        delays = [state[f"delay_{edge}"] for state in states]
+        surfaces.append(Slowest(delays, delays))
+        more_slews, more_loads = crossovers(delays, slews, loads)
+        added_slews += more_slews
+        added_loads += more_loads
+    return written_grid(models + surfaces, load_low, load_high, slews=_insert(slews, added_slews),
+                        loads=_insert(loads, added_loads), max_points=max_points)
+
+
+def check_table(values, rising=True, positive=True):
+    """A written table must be finite and, unless told otherwise, positive and rising with load."""
     values = numpy.asarray(values, dtype=float)
     if not numpy.all(numpy.isfinite(values)):
         return "table holds a value that is not finite"
-    if numpy.any(values <= 0):
+    if positive and numpy.any(values <= 0):
         return "table holds a value that is not positive"
-    if numpy.any(numpy.diff(values, axis=1) <= 0):
+    if rising and numpy.any(numpy.diff(values, axis=1) <= 0):
         return "table does not rise with load"
     return None
 
@@ -302,3 +405,20 @@ def unseen_points(fit_slews, fit_loads, slews, loads):
         if key(x, y) not in seen and key(x, y) not in unique:
             unique.append(key(x, y))
     return unique
+
+
+def table_models(record):
+    """The fitted tables of one arc record as callables of slew and load."""
+    return {key: TableFit(table["form"], table["values"], table["worst_fit_ratio"], ())
+            for key, table in record["tables"].items()}
+
+
+def slowest_models(records):
+    """Delay and slew of the group without when over the side states of a pin, per output edge."""
+    states = [table_models(record) for record in records]
+    surfaces = {}
+    for edge in ("rise", "fall"):
+        delays = [state[f"delay_{edge}"] for state in states]
+        surfaces[f"delay_{edge}"] = Slowest(delays, delays)
+        surfaces[f"slew_{edge}"] = Slowest(delays, [state[f"slew_{edge}"] for state in states])
+    return surfaces

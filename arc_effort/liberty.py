@@ -23,8 +23,7 @@ def template_name(rows, columns):
     return f"delay_template_{rows}x{columns}"
 
 
-def _table(name, record_table, slews, loads):
-    model = fit.TableFit(record_table["form"], record_table["values"], record_table["worst_fit_ratio"], ())
+def _table(name, model, slews, loads):
     values = model(numpy.array(slews)[:, None], numpy.array(loads)[None, :])
     rows = ", \\\n".join(f'          "{_numbers(row)}"' for row in values)
     return (f"        {name} ({template_name(len(slews), len(loads))}) {{\n"
@@ -32,6 +31,19 @@ def _table(name, record_table, slews, loads):
             f'          index_2 ("{_numbers(loads)}");\n'
             f"          values ( \\\n{rows} \\\n          );\n"
             f"        }}\n")
+
+
+def _group(pin, sense, models, grid, when=None):
+    out = ["      timing () {\n",
+           f"        related_pin : \"{pin}\";\n",
+           f"        timing_sense : {sense};\n",
+           "        timing_type : combinational;\n"]
+    if when:
+        out.append(f"        when : \"{when}\";\n")
+    for name, key in TABLES:
+        out.append(_table(name, models[key], grid["slews"], grid["loads"]))
+    out.append("      }\n")
+    return "".join(out)
 
 
 def kept_arcs(document):
@@ -47,16 +59,14 @@ def cell_text(document):
     pins = {}
     for record in arcs:
         pins.setdefault(record["pin"], []).append(record)
-    for pin, records in pins.items():
-        if len(records) > 1:
-            raise LibertyError(f"{document['cell']} pin {pin}: pins with several side states are not written yet")
     out = [f"  cell ({document['cell']}) {{\n",
            f"    area : {document['area']:g};\n",
            "    pg_pin (VDD) {\n      pg_type : primary_power;\n      voltage_name : \"VDD\";\n    }\n",
            "    pg_pin (VSS) {\n      pg_type : primary_ground;\n      voltage_name : \"VSS\";\n    }\n"]
-    capacitances = {record["pin"]: record["capacitance_ff"] for record in document["arcs"]}
     for pin in document["inputs"]:
-        capacitance = capacitances[pin]
+        # the largest charge over the pin's side states, as the heaviest load it can present
+        states = [record["capacitance_ff"] for record in document["arcs"] if record["pin"] == pin]
+        capacitance = {edge: max(state[edge] for state in states) for edge in ("rise", "fall")}
         mean = (capacitance["rise"] + capacitance["fall"]) / 2
         out.append(f"    pin ({pin}) {{\n"
                    f"      direction : input;\n"
@@ -74,14 +84,17 @@ def cell_text(document):
                "      related_power_pin : VDD;\n"
                "      related_ground_pin : VSS;\n")
     for pin, records in pins.items():
-        record = records[0]
-        out.append("      timing () {\n"
-                   f"        related_pin : \"{pin}\";\n"
-                   f"        timing_sense : {record['sense']};\n"
-                   "        timing_type : combinational;\n")
-        for name, key in TABLES:
-            out.append(_table(name, record["tables"][key], record["grid"]["slews"], record["grid"]["loads"]))
-        out.append("      }\n")
+        grid = records[0]["grid"]
+        if any(record["grid"] != grid for record in records):
+            raise LibertyError(f"{document['cell']} pin {pin}: the side states do not share one grid")
+        senses = {record["sense"] for record in records}
+        sense = senses.pop() if len(senses) == 1 else "non_unate"
+        if len(records) == 1:
+            out.append(_group(pin, sense, fit.table_models(records[0]), grid))
+            continue
+        out.append(_group(pin, sense, fit.slowest_models(records), grid))
+        for record in records:
+            out.append(_group(pin, record["sense"], fit.table_models(record), grid, when=record["when"]))
     out.append("    }\n  }\n")
     return "".join(out)
 
@@ -162,7 +175,7 @@ def merge(cell_files, model_files, out_path, corner="tt"):
     if len(flavours) != 1:
         raise LibertyError(f"one library holds one flavour, not {sorted(flavours)}")
     first = documents[0]
-    header = kit.read_header(kit.header_liberty(corner))
+    header = kit.read_header(kit.header_liberty(corner, first["flavour"]))
     bodies = [Path(path).read_text() for path in sorted(cell_files, key=lambda path: Path(path).name)]
     if not bodies:
         raise LibertyError("no cell files to merge")

@@ -48,7 +48,8 @@ def points(values, state, vdd, load=0.0, h=0, title=""):
         if abs(settled - rail) > SETTLE_FRACTION * vdd:
             raise MeasureError(f"{title}: output {edge} settled at {settled:.4g} V, not within "
                                f"{SETTLE_FRACTION:.0%} of {rail:g} V before the next edge")
-        for name in ("delay", "slew", "input_slew"):
+        # a slow input can cross 50% after a fast output does, so only the slews must be positive
+        for name in ("slew", "input_slew"):
             if values[f"{name}_{edge}"] <= 0:
                 raise MeasureError(f"{title}: {name}_{edge} = {values[f'{name}_{edge}']:.4g} s is not positive")
         result[edge] = Point(
@@ -117,7 +118,7 @@ class Runner:
         tasks = []
         for h in fanouts:
             deck = decks.delay_bench(cell, state, self.header, self.corner, h=h, drive="chain")
-            tasks.append(engine.Task(deck, decks.parameters(0, 0, "chain", gate_load_ff=1.5 * h),
+            tasks.append(engine.Task(deck, decks.gate_parameters(h),
                                      GATE_MEASURES if h else BENCH_MEASURES, f"h={h}"))
         return tasks
 
@@ -190,13 +191,14 @@ def ring_result(values, vdd, stages, cycles, title=""):
 
 def ring_p(ring, gate, tau, delay_tables, capacitance):
     """p from the ring's stage delay, less the model's slew dependence between the ring's and the chain's edge."""
-    per_edge = {}
+    per_edge, corrections = {}, {}
     for edge in EDGES:
         model = delay_tables[edge]
-        correction = float(model(ring["input_slew"][edge], capacitance)
-                           - model(gate[edge]["chain_input_slew_ps"], capacitance))
-        per_edge[edge] = (ring["delay"][edge] - correction) / tau - gate[edge]["g"]
-    return {"p_ring": (per_edge["rise"] + per_edge["fall"]) / 2, "p_ring_edges": per_edge}
+        corrections[edge] = float(model(ring["input_slew"][edge], capacitance)
+                                  - model(gate[edge]["chain_input_slew_ps"], capacitance))
+        per_edge[edge] = (ring["delay"][edge] - corrections[edge]) / tau - gate[edge]["g"]
+    return {"p_ring": (per_edge["rise"] + per_edge["fall"]) / 2, "p_ring_edges": per_edge,
+            "slew_correction_ps": corrections}
 
 
 # dc transfer

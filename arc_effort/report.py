@@ -3,14 +3,15 @@ import json
 import math
 from pathlib import Path
 
-FIGURES = ("gate_heldout_worst_ratio", "table_unseen_worst_ratio", "unseen_points")
+FIGURES = ("gate_heldout_worst_ratio", "table_unseen_worst_ratio", "unseen_points", "chain_worst_pct",
+           "opensta_median_pct", "chains_timed")
 SWITCHING_PERIOD_PS = 1000.0
 PARAMETER_COLUMNS = ("corner", "flavour", "cell", "pin", "side", "edge", "sense", "g", "p", "tau_ps",
                      "intercept_ps", "slope_ps", "worst_residual_ps", "heldout_worst_ratio", "fo4_delay_ps",
                      "fo4_slew_ps", "chain_input_slew_ps", "cin_rise_ff", "cin_fall_ff", "g_lumped", "p_lumped", "g_ratio", "delay_form", "slew_form",
                      "table_worst_ratio", "table_unseen_worst_ratio", "p_ring", "ring_stage_delay_ps",
                      "switching_threshold_v", "vil_v", "vih_v", "nml_v", "nmh_v", "supply_current_ua",
-                     "energy_per_edge_fj", "pdp_fj", "kept", "reason")
+                     "energy_per_edge_fj", "pdp_fj", "slowest_flavour", "fastest_flavour", "kept", "reason")
 
 
 class ReportError(RuntimeError):
@@ -134,6 +135,10 @@ def parameter_rows(documents):
 
 def write_parameters(documents, path):
     rows = parameter_rows(documents)
+    extremes = {(row["cell"], row["pin"], row["side"], row["edge"]): row for row in flavour_extremes(rows)}
+    for row in rows:
+        extreme = extremes[(row["cell"].rsplit("_", 1)[0], row["pin"], row["side"], row["edge"])]
+        row["slowest_flavour"], row["fastest_flavour"] = extreme["slowest"], extreme["fastest"]
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w", newline="") as handle:
@@ -176,3 +181,167 @@ def arc_table(documents):
                              f"{capacitance['fall']:.3f} | {forms} | {record['worst_ratio']:.2f} | "
                              f"{'yes' if record['kept'] else 'no'} |")
     return "\n".join(lines) + "\n"
+
+
+# spreads against independent runs
+
+SPREAD_BOUND = 1.4
+FLAVOUR_ORDER = ("R", "L", "SL")
+
+
+def within_spread(ratio_value, bound=SPREAD_BOUND):
+    return 1 / bound <= ratio_value <= bound
+
+
+def tau_spread(document):
+    """tau against (FO4 delay - ring stage delay) / 3 of INVx1, the ring delay moved to the chain's edge."""
+    record = document["arcs"][0]
+    if not record["cell"].startswith("INVx1_") or "slew_correction_ps" not in record.get("ring", {}):
+        raise ReportError(f"{document['cell']}: tau needs the INVx1 ring and FO4 runs")
+    estimates = []
+    for edge in ("rise", "fall"):
+        ring_at_chain_edge = record["ring"]["delay"][edge] - record["ring"]["slew_correction_ps"][edge]
+        estimates.append((record["gate"][edge]["fo4_delay_ps"] - ring_at_chain_edge) / 3)
+    independent = sum(estimates) / 2
+    return {"flavour": document["flavour"], "tau_ps": document["tau_ps"], "independent_ps": independent,
+            "ratio": document["tau_ps"] / independent}
+
+
+def p_spread(record):
+    ring = record.get("ring", {})
+    if "p_ring" not in ring:
+        return None
+    fitted = ring["p_fitted"]
+    return {"arc": f"{record['cell']}/{record['pin']}", "side": record["side"], "p": fitted,
+            "p_ring": ring["p_ring"], "ratio": fitted / ring["p_ring"]}
+
+
+def spreads(documents):
+    taus = [tau_spread(document) for document in documents if document["cell"].startswith("INVx1_")]
+    arcs = [row for document in documents for record in document["arcs"] if (row := p_spread(record))]
+    if not taus or not arcs:
+        raise ReportError("no INVx1 or no ring to compare spreads with")
+    for row in taus + arcs:
+        row["within"] = within_spread(row["ratio"])
+    return {"tau": taus, "p": arcs, "bound": SPREAD_BOUND}
+
+
+# slowest and fastest flavour
+
+def flavour_extremes(rows):
+    """Per arc and edge, the slowest and fastest flavour at FO4; equal delays go to the first in R, L, SL."""
+    groups = {}
+    for row in rows:
+        base = row["cell"].rsplit("_", 1)[0]
+        groups.setdefault((base, row["pin"], row["side"], row["edge"]), {})[row["flavour"]] = float(
+            row["fo4_delay_ps"])
+    out = []
+    for (base, pin, side, edge), delays in sorted(groups.items()):
+        order = [flavour for flavour in FLAVOUR_ORDER if flavour in delays]
+        slowest = max(order, key=lambda flavour: (delays[flavour], -order.index(flavour)))
+        fastest = min(order, key=lambda flavour: (delays[flavour], order.index(flavour)))
+        out.append({"cell": base, "pin": pin, "side": side, "edge": edge, "slowest": slowest, "fastest": fastest,
+                    "slowest_ps": delays[slowest], "fastest_ps": delays[fastest],
+                    "spread_pct": 100 * (delays[slowest] / delays[fastest] - 1), "flavours": len(order)})
+    return out
+
+
+# error histograms
+
+ARC_CLASSES = {"INVx1": "inverter", "NAND3xp33": "NAND", "NOR2xp33": "NOR", "AOI22xp5": "AOI", "XOR2xp5": "XOR",
+               "MAJIxp5": "majority"}
+RATIO_EDGES = tuple(round(0.1 * step, 1) for step in range(11))
+PERCENT_EDGES = (-5.0, -4.0, -3.0, -2.0, -1.0, 0.0, 1.0, 2.0, 3.0, 4.0, 5.0)
+
+
+def histogram(values, edges):
+    """Counts per bin [edge, next edge), the last bin closed, and the counts below and above the range."""
+    if len(edges) < 2 or any(second <= first for first, second in zip(edges, edges[1:])):
+        raise ReportError("bin edges must rise")
+    counts = [0] * (len(edges) - 1)
+    below = above = 0
+    for value in values:
+        if not math.isfinite(value):
+            raise ReportError(f"value {value} is not finite")
+        if value < edges[0]:
+            below += 1
+        elif value > edges[-1]:
+            above += 1
+        else:
+            index = min(sum(1 for edge in edges[1:] if value >= edge), len(counts) - 1)
+            counts[index] += 1
+    return {"edges": list(edges), "counts": counts, "below": below, "above": above}
+
+
+def unseen_errors(documents):
+    """Signed error in percent and ratio to the limit at every unseen point, with its form, flavour and class."""
+    rows = []
+    for document in documents:
+        for record in document["arcs"]:
+            arc_class = ARC_CLASSES[record["cell"].split("_")[0]]
+            for edge in ("rise", "fall"):
+                for entry in record["gate"][edge]["held_out"]:
+                    rows.append({"form": "gate-load", "flavour": document["flavour"], "class": arc_class,
+                                 "percent": 100 * (entry["model_ps"] / entry["ngspice_ps"] - 1),
+                                 "ratio": entry["ratio"]})
+            for point in record.get("unseen_points", []):
+                for key, value in point.items():
+                    if isinstance(value, dict):
+                        rows.append({"form": "table", "flavour": document["flavour"], "class": arc_class,
+                                     "percent": 100 * (value["model_ps"] / value["ngspice_ps"] - 1),
+                                     "ratio": value["ratio"]})
+    return rows
+
+
+def histograms(rows):
+    groups = {}
+    for row in rows:
+        for group in (f"flavour {row['flavour']}", f"class {row['class']}"):
+            groups.setdefault((row["form"], group), []).append(row)
+    return {f"{form}, {group}": {"points": len(items),
+                                 "percent": histogram([item["percent"] for item in items], PERCENT_EDGES),
+                                 "ratio": histogram([item["ratio"] for item in items], RATIO_EDGES)}
+            for (form, group), items in sorted(groups.items())}
+
+
+def histogram_text(found):
+    lines = ["Unseen-point errors, written by arc-effort report from build/model; counts per bin.", ""]
+    for title, item in found.items():
+        lines.append(f"{title} ({item['points']} points)")
+        for name in ("percent", "ratio"):
+            bins = item[name]
+            cells = " ".join(f"{count}" for count in bins["counts"])
+            lines.append(f"  {name:8} below {bins['below']} | {cells} | above {bins['above']}   "
+                         f"edges {' '.join(f'{edge:g}' for edge in bins['edges'])}")
+    return "\n".join(lines) + "\n"
+
+
+def draw_histograms(found, folder):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    paths = []
+    for form in ("gate-load", "table"):
+        for kind in ("flavour", "class"):
+            items = {title.split(", ", 1)[1]: item for title, item in found.items()
+                     if title.startswith(f"{form}, {kind}")}
+            if not items:
+                continue
+            figure, axes = pyplot.subplots(1, 2, figsize=(11, 4))
+            for axis, name, label in ((axes[0], "percent", "signed error (%)"),
+                                      (axes[1], "ratio", "error / limit")):
+                for title, item in items.items():
+                    bins = item[name]
+                    centres = [(first + second) / 2 for first, second in zip(bins["edges"], bins["edges"][1:])]
+                    axis.step(centres, bins["counts"], where="mid", label=title)
+                axis.set_xlabel(label)
+                axis.set_ylabel("points")
+            axes[1].legend(fontsize=7)
+            figure.suptitle(f"{form} form, unseen points by {kind}")
+            path = folder / f"histogram_{form}_{kind}.png"
+            figure.savefig(path, dpi=90)
+            pyplot.close(figure)
+            paths.append(path)
+    return paths

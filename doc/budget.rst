@@ -1,61 +1,73 @@
 Budget
 ======
 
-CI must end within 60 minutes on a machine of two cores. The figures below were measured with ``/usr/bin/time -v bash .ci/run`` on a fresh clone with an empty cache, once pinned to two cores with ``taskset -c 0,1`` and once on all eight cores of the machine. The worker count follows the usable cores.
+CI must end within 60 minutes, on a machine that may have only two cores. The figures below were measured with ``/usr/bin/time -v bash .ci/run`` on fresh clones with an empty cache, once pinned to two cores with ``taskset -c 0,1`` and once on the remaining six cores of the eight-core machine, both at the same time. The worker count follows the usable cores.
 
 Runs
 ----
 
-The default set is INVx1, NAND3xp33 and NOR2xp33 in R at TT, six arcs.
+The set is all 18 cell variants at TT, 28 arcs in each of the three flavours.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 30 30
 
    * - step
-     - runs per arc and flavour
-     - runs of the default set
+     - runs per flavour
+     - runs in all
    * - chain edge
-     - once per flavour
      - 1
-   * - gate loads, h = 1 to 8
-     - 8
-     - 56
+     - 3
+   * - gate loads, h = 1 to 8, INVx1 for tau and every arc
+     - 232
+     - 696
    * - lumped-load fit grid, 8 slews by 4 loads
-     - 32
-     - 192
-   * - unseen lumped-load points
-     - 14 to 15
-     - 90
-   * - rings, one per input pin
-     - 1
-     - 6
-   * - transfer sweeps
-     - 1
-     - 6
+     - 896
+     - 2688
+   * - rings (one per input pin) and transfer sweeps (one per arc)
+     - 43
+     - 129
+   * - unseen lumped-load points, 14 to 15 per arc
+     - about 410
+     - about 1230
+   * - chain benches
+     -
+     - 16
    * - total
-     - 
-     - 357
+     -
+     - about 4760
 
-A table-bench run took 0.37 s on one core for a short window. Runs at 480 ps input slew and 12 fF last up to 4.2 ns of simulated time with the 1 ps maximum step, and take about 1.5 s.
+A table-bench run takes 0.06 s for a short window and about 0.7 s for 480 ps slews at 12 fF, on one core with the 1 ps maximum step. A gate-load run of AOI22xp5 at h = 8 holds 17 copies of the cell and took about 4 s. ``signoff run`` then simulates the tables again and plants the four faults, one of which characterises NAND3xp33_R afresh in its copy.
 
 Times
 -----
 
-==========================================  ==========  ==========
-measure                                     2 cores     8 cores
-==========================================  ==========  ==========
-``.ci/run`` whole, fresh clone              3 min 40 s  2 min 12 s
-characterisation (``make``, 339 runs)       144 s       57 s
-unit and simulation tests                   24 s        19 s
-``signoff run``                             about 10 s  about 10 s
-peak memory of one worker                   128 MB      128 MB
-peak memory of the whole run                245 MB      237 MB
-==========================================  ==========  ==========
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
 
-The virtual environment is installed in each fresh clone, from PyPI, and its time is part of the whole.
+   * - measure
+     - 2 cores
+     - 6 cores
+   * - ``.ci/run`` whole, fresh clone
+     - TWO_TOTAL
+     - SIX_TOTAL
+   * - characterisation (``make``)
+     - TWO_CHAR
+     - SIX_CHAR
+   * - unit and simulation tests
+     - TWO_TEST
+     - SIX_TEST
+   * - ``signoff run``, faults included
+     - TWO_SIGNOFF
+     - SIX_SIGNOFF
+   * - peak memory of one worker
+     - TWO_RSS
+     - SIX_RSS
 
-Outlook
--------
+The virtual environment is installed from PyPI in each fresh clone, and its time is part of the whole.
 
-The full set of the specification is 84 arc-flavours (28 arcs in each of R, L and SL), 14 times the present six. Scaled from the two-core characterisation above it needs about 34 minutes, before rings, transfer sweeps and the copies that ``signoff`` makes for planted faults. If the whole exceeds 50 minutes on two cores, CI will characterise a fixed sample under its own configuration, and the unseen points are not thinned.
+Engine settings that the times depend on
+----------------------------------------
+
+ngspice's OSDI device loop takes its thread count from ``num_threads`` and ignores ``OMP_NUM_THREADS``. With its default and ``OMP_WAIT_POLICY=passive`` a short run took 1.1 s instead of 0.37 s, so every run folder's ``.spiceinit`` sets ``num_threads=1``. A maximum step of 2 ps halved the run times but made the operating point of AOI22xp5_R B1 gate-load decks at h = 4 and 5 end in "Timestep too small", so the step stays at 1 ps. The gate-load window assumes 0.7 fF a copy, which halved the gate-load time against a first setting of 1.5 fF with no run failing its settle check.

@@ -23,7 +23,7 @@ First review
    * - O2, L3
      - NAND3xp33_R A fall at h = 8: a table indexed by h times C_in places the value at 4.13 fF, where eight gate loads act like about 3.1 fF.
      - high
-     - Tables come from lumped-load runs. Gate loads give only g, p, tau and the held-out fanouts. The parameter file reports g, g_C and their ratio (0.70 to 0.89 on the R cells).
+     - Tables come from lumped-load runs. Gate loads give only g, p, tau and the held-out fanouts. The parameter file reports g, g_C and their ratio (0.70 to 1.20 over the 84 arc-flavours).
      - ``make``, ``build/reports/parameters_tt.csv``; ``signoff`` arcs
    * - O3, L4
      - Fanout-1 nets into smaller pins give h of 0.30 to 0.55, below a table that starts at C_in.
@@ -33,7 +33,7 @@ First review
    * - O4
      - NAND3xp33_R ring: stage input slews of 13 and 18 ps put p_ring 40% above p, so a tolerance that wide accepts a doubled p.
      - medium
-     - The ring check subtracts the table model's slew dependence between the ring's measured input slews and the chain's edge, edge by edge. On the R cells p_ring lies 0.3% to 9% below p.
+     - The ring check subtracts the table model's slew dependence between the ring's measured input slews and the chain's edge, edge by edge. Over the 45 arcs with a ring, p over p_ring lies between 0.99 and 1.12.
      - ``test_slew_correction_per_edge``; ``test_slew_correction_with_edges_in_other_order``; ``make`` (``p_ring`` in the parameter file)
    * - L1
      - DC sweep of XOR2xp5 A with B = 0: the gain never reaches -1, so VIL and VIH fail on every build.
@@ -43,8 +43,8 @@ First review
    * - L2
      - XOR2xp5_R A fall: B = 0 is slower at h = 1, B = 1 at h = 8; one chosen side state is 41% low at one end.
      - high
-     - Not built yet. The writer refuses a pin with several side states until the slowest-state group with crossover points is built.
-     - ``test_several_kept_states_fail``; pending XOR2xp5 rows
+     - Each entry of the group without ``when`` takes delay and slew from the slowest state, the written grid gains a point where the slowest state changes on the starting rows and columns, and the interpolation check refines the grid around the kink between them. A group per side state with ``when`` follows.
+     - ``test_group_without_when_takes_the_slowest_state_in_both_orders``; ``test_crossover_load_is_found_on_every_row``; ``test_pin_grid_holds_the_crossover``; ``signoff`` arcs
    * - L5
      - NOR2xp33 rise and fall agree within the limit at light load, so a swap may not fail where ``signoff`` looks; a capacitance patch that scales index_2 may crash the re-simulation.
      - medium
@@ -53,7 +53,7 @@ First review
    * - B1
      - A model linear in slew and h missed 142 of 168 kit delay tables between 10 and 160 ps.
      - high
-     - Logical effort for a step input plus a saturating slew response, with a second slew segment where it fits better. Worst ratio 0.61 at any measured point and 0.53 at unseen points over 5 to 480 ps on the R cells.
+     - Logical effort for a step input plus a saturating slew response, with a second slew segment or a fading linear term where either fits better. Over all 84 arc-flavours the worst ratio is 0.85 at any measured point and 0.71 at unseen points.
      - ``make`` (accuracy figures); ``signoff`` arcs
    * - B2
      - The keep decision looked only at held-out h, so misses at table points no check ran went through.
@@ -91,7 +91,7 @@ Second review
    * - R1
      - At the top load the kit's R cells give output slews of 89 to 253 ps, beyond an index_1 that stops at 80 ps, so the next stage is refused.
      - high
-     - index_1 runs to 480 ps. The top load of 12 fF gives output slews up to 400 ps in these runs (NOR2xp33_R B rising), which ``make`` prints with the range.
+     - index_1 runs to 480 ps. The top load of 12 fF gives output slews up to 400 ps in these runs (NOR2xp33_R B rising, the slowest of the three flavours), which ``make`` prints with the range.
      - ``make``
    * - R2
      - Crossover points give XOR2xp5 tables more points than their template, and yosys-abc stops on that.
@@ -129,8 +129,8 @@ Later cases
    * - C1
      - A chain calculator that picks the slowest side state stage by stage can miss the slowest path: XOR2xp5 A into a heavily loaded NOR2xp33 reads 45 ps through B = 0 where B = 1 gives 59 ps.
      - high
-     - Not built yet. Where a stage names no side state, both output edges are to be carried through every sensitising side state, keeping the latest arrival and its slew per edge.
-     - pending ``calc:chain``
+     - Where a stage names no side state, the calculator carries both output edges through every sensitising side state and keeps the latest arrival and its slew per edge, as a timing analyser does.
+     - ``test_non_unate_stage_carries_both_edges_and_the_slower_path_wins``; the chain case ``vote_r`` (XOR2xp5 A into a NOR2xp33 at fanout 4 and 2.5 fF, no side state given)
    * - C2
      - Supply current averaged over each run's own length makes two flavours with equal energy per cycle look equal in power-delay product.
      - medium

@@ -17,6 +17,46 @@ slew derate             1.0
 units                   1ps, 1ff, 1V, 1mA, 1pW, 1kohm
 ======================  =========================
 
+Cells, arcs and side states
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 35 20 30
+
+   * - cell
+     - function of Y (Liberty)
+     - ports in netlist order
+     - side states per pin
+   * - INVx1
+     - ``!A``
+     - A
+     - 1
+   * - NAND3xp33
+     - ``!(A * B * C)``
+     - A B C
+     - 1
+   * - NOR2xp33
+     - ``!(A + B)``
+     - A B
+     - 1
+   * - AOI22xp5
+     - ``!((A1 * A2) + (B1 * B2))``
+     - A1 A2 B2 B1
+     - 3, all negative
+   * - XOR2xp5
+     - ``(A ^ B)``
+     - A B
+     - 2, one positive and one negative
+   * - MAJIxp5
+     - ``!((A * B) + (A * C) + (B * C))``
+     - B C A
+     - 2
+
+Each cell exists as ``CELL_ASAP7_75t_R``, ``_L`` and ``_SL``, 18 variants with 28 arcs per flavour. The function is stated once. The side states that sensitise a pin, and the sense of each, are found by enumerating the other inputs, and the port order is read from the netlist. Every side state is an arc of its own: it is characterised, fitted and judged at its own unseen points.
+
+The side states of a pin share one fit grid, whose loads start at a quarter of the mean C_in of the pin over its states, and one written grid. A pin with several side states is written as one timing group without ``when`` and one group per side state with ``when``. At every entry of the group without ``when`` the state with the largest delay gives both the delay and the output slew, separately for the rising and the falling output. The written grid gains a point wherever the slowest state changes along a grid row or column, so that the kink of the delay lies on a grid point. The slowest state's slew jumps at such a crossover, because the two states' slews differ there, and no table can interpolate a jump. Only the delays of the group without ``when`` therefore take part in the interpolation check. The pin capacitance is the largest charge-measured value over the pin's side states, per edge.
+
 Netlist preparation
 -------------------
 
@@ -55,33 +95,50 @@ Logical effort
 
 For every arc and output edge the gate-load delays at h = 1, 2, 6 and 8 are fitted by least squares as d = a + b h. tau is the mean of the INVx1 rise and fall slopes, so the inverter's g averages 1. Then g = b / tau and p = a / tau. The held-out fanouts h = 3, 4, 5 and 7 are run and judged.
 
-The step-input skeleton of the table form gives the lumped-load parameters g_C = b_C C_in / tau and p_C = a_C / tau. The parameter file reports both and the ratio g / g_C. On the R cells the ratio is 0.70 to 0.89 (``make``, ``build/reports/parameters_tt.csv``), so a gate load draws less charge before the 50% point than a capacitor of the same charge-measured capacitance.
+The step-input skeleton of the table form gives the lumped-load parameters g_C = b_C C_in / tau and p_C = a_C / tau. The parameter file reports both and the ratio g / g_C. Over the 84 arc-flavours the ratio is 0.70 to 1.20 (``make``, ``build/reports/parameters_tt.csv``), and below 1 on most arcs, so a gate load usually draws less charge before the 50% point than a capacitor of the same charge-measured capacitance.
 
 Table form
 ----------
 
-Each of the four tables of an arc (delay and output slew, rise and fall) is fitted over the whole range by one smooth model in input slew s and load C. Two forms are fitted and the one with the smaller worst ratio at the fit points is kept.
+Each of the four tables of an arc (delay and output slew, rise and fall) is fitted over the whole range by one smooth model in input slew s and load C. Three forms are fitted and the one with the smaller worst ratio at the fit points is kept.
 
 ============  =================================================================
 form          model
 ============  =================================================================
 saturating    d = D + k s + e s D / (D + m s), with D = a + b C
 split         the saturating form less q u^2 / (u + r D), with u = max(s - s0, 0)
+damped        d = D + k s h / (D + h) + e s D / (D + m s)
 ============  =================================================================
 
-The split form adds a second slew segment above s0 that joins the first with equal value and slope. Every parameter is bounded positive, so neither form has a pole inside the table. The fit is least squares weighted by the limit at each point (residual over max(5% of the value, 2 ps)), from six starting points with a fixed seed. On the R cells the split form was kept for every delay table and the saturating form for half of the slew tables.
+The damped form lets the linear slew term fade as the load grows. It was added for the output slew of NAND3xp33_SL C falling, whose dependence on the input slew at 12 fF is half of that at the lightest load, and which the other two forms missed by a ratio of 1.18 at a fit point and 1.22 at an unseen point.
+
+The split form adds a second slew segment above s0 that joins the first with equal value and slope. Every parameter but k is bounded positive, so no form has a pole inside the table. The fit is least squares weighted by the limit at each point (residual over max(5% of the value, 2 ps)), from six starting points with a fixed seed.
 
 Ranges and grid
 ---------------
 
-================  ==================  ====================================================
-axis              range               reason
-================  ==================  ====================================================
-input slew        5 to 480 ps         the top load gives output slews up to 400 ps (NOR2xp33_R B rising, 480 ps input), and every output slew is some stage's input slew
-load              0.25 C_in to 12 fF  a fanout-1 net into a smaller pin gives h below 1, and 12 fF is 19.5 C_in of INVx1, which leaves room for wire
-================  ==================  ====================================================
+The two axes are chosen together for each flavour, because every output slew is some stage's input slew. The slew axis is the shortest run of the slews 5, 10, 20, 40, 80, 160, 320 and 480 ps whose top holds every output slew that the top load gives from inputs inside it. The fit grid runs all eight slews, and the points above the flavour's top are not fitted.
 
-``make`` prints both bounds with the measurement behind them. The fit grid is the slews 5, 10, 20, 40, 80, 160, 320 and 480 ps by four loads spaced evenly in log from 0.25 C_in to 12 fF. The written grid starts from the same slews and six loads, and gains an interval midpoint wherever bilinear interpolation of the model misses the model by more than a quarter of the limit at the midpoint of an edge or at the centre of a cell. On the R cells the written tables are 12 slews by 10 or 11 loads. Every table names a ``lu_table_template`` of its own size, and the written values must be finite, positive and rising with load.
+.. list-table::
+   :header-rows: 1
+   :widths: 15 20 65
+
+   * - flavour
+     - input slew
+     - reason (``make``)
+   * - R
+     - 5 to 480 ps
+     - the top load gives output slews up to 400 ps (NOR2xp33_R B rising), above 320 ps
+   * - L
+     - 5 to 320 ps
+     - up to 314 ps (NOR2xp33_L B rising) from inputs up to 320 ps
+   * - SL
+     - 5 to 320 ps
+     - up to 279 ps (NOR2xp33_SL B rising) from inputs up to 320 ps
+
+The load axis runs from 0.25 C_in of the pin to 12 fF in every flavour. A fanout-1 net into a smaller pin gives h below 1, and 12 fF is 18 to 19.5 C_in of INVx1, which leaves room for wire. The fit grid has four loads spaced evenly in log over that span. The written grid starts from the flavour's slews and six loads, and gains an interval midpoint wherever bilinear interpolation of a model misses the model by more than a quarter of the limit at the midpoint of an edge or at the centre of a cell. Every table names a ``lu_table_template`` of its own size. The written values must be finite and rise with load, and the slews must be positive. A delay may be negative: with an input of 320 ps and the lightest load the output of INVx1_SL crosses 50% before its input does (-1.6 ps in these runs), so the linear slew term of the table form may be negative too.
+
+Note that a stage of one flavour can produce a slew that a library of another flavour does not hold (an R stage at 12 fF into an L or SL pin), and the calculator refuses such a stage unless ``--extrapolate`` is given.
 
 Judging an arc
 --------------
@@ -102,7 +159,7 @@ The ring's stage sees h = 1 and its own output edge as input, which is slower th
 
     p_ring = (d_ring - (d(s_ring) - d(s_chain))) / tau - g
 
-and averages the two edges. On the R cells p_ring lies 0.3% to 9% below the fitted p (``make``, column ``p_ring`` of ``build/reports/parameters_tt.csv``).
+and averages the two edges. Over the 45 arcs with a ring, p over p_ring lies between 0.99 and 1.12 (``make``, column ``p_ring`` of ``build/reports/parameters_tt.csv``).
 
 DC transfer sweep
 -----------------
@@ -139,21 +196,145 @@ Each fault is a patch under ``tests/faults/`` that ``signoff`` applies to a copy
      - ``make characterise library`` of NAND3xp33_R
      - arcs, NAND3xp33_R delay B-Y fall at 113 ps and 0.129 fF (+30.6%)
 
+Chain calculator
+----------------
+
+``arc-effort chain FILE`` times a chain of cells with the table form of the model, evaluated directly rather than read from the written tables.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - key
+     - meaning
+   * - ``input_slew_ps``
+     - slew at the first stage's input; without it, the chain's own edge of the first stage's flavour
+   * - ``stage.cell``
+     - full cell name, for example ``AOI22xp5_ASAP7_75t_SL``
+   * - ``stage.pin``
+     - input pin on the path
+   * - ``stage.side``
+     - side state, for example ``A2=1 B1=0 B2=0``; without it every sensitising side state is timed
+   * - ``stage.fanout``
+     - copies of the next stage's pin on this stage's output, the next stage included; for the last stage, copies of its own pin
+   * - ``stage.wire_ff``
+     - wire capacitance on the stage output
+
+The load of a stage is its fanout times the load of one copy of the next pin, plus the wire. The load of a copy is either the pin's charge-measured C_in (the largest over its side states, as written to the Liberty) or its effective capacitance C_eff, the capacitor that loads the driver like one copy of the pin. C_eff is the gate-load slope per copy over the lumped-load slope per fF at the chain's edge and a load near FO4, for the edge that arrives at the pin. ``--load`` chooses one, and the default is the one that the chain check below finds more accurate.
+
+The calculator propagates arrivals like a timing analyser. Each stage is timed from every output edge of the stage before, through every side state that the stage allows, and for each output edge the latest arrival is kept with its slew. A stage that names no side state is therefore timed through all of its states, so an XOR2xp5 stage cannot hide its slower output edge from the stages after it. The path delay of an input edge is the latest arrival at the chain output over its output edges. A stage whose input slew or load lies outside the written grid is an error that names the stage and the range, unless ``--extrapolate`` is given, and then the stage is marked.
+
+Chain check
+-----------
+
+The chains under ``tests/cases/chains`` are timed three ways for a rising and a falling input. The calculator times them with both load models. The chain bench in ngspice drives the first stage with the recorded edge at the chain's input slew, places each stage with its fanout copies as separate instances (each driving one further copy) and a wire capacitor, and ties every side pin to the state of the calculator's slowest path. OpenSTA times the same netlist on the kit's shipped TT Liberty (``sta/chain.tcl``), with the side pins tied by constants in the Verilog, so that OpenSTA disables every arc whose ``when`` is false.
+
+Spreads and flavours
+--------------------
+
+tau and p are each compared with runs that their fit did not use, closely enough that a value written at half or twice its size fails (the bound is a factor of 1.4 either way).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - figure
+     - independent estimate
+     - report
+   * - tau of a flavour
+     - (d_FO4 - d_ring) / 3 of INVx1, averaged over the edges, with the ring's stage delay moved to the chain's edge by the slew correction of the ring check
+     - ``build/reports/spreads_tt.json``
+   * - p of an arc
+     - p_ring of the ring check
+     - the same file, and ``p_ring`` in the parameter file
+
+``arc-effort flavours`` prints, for every arc and edge, the slowest and the fastest flavour at FO4 and the spread between them. Equal delays go to the first flavour in the order R, L, SL. The parameter file holds the same two names in ``slowest_flavour`` and ``fastest_flavour``.
+
+Error histograms
+----------------
+
+``arc-effort report`` bins the error at every unseen point, as signed percent and as the ratio to the limit, per flavour and per arc class (inverter, NAND, NOR, AOI, XOR and majority), for the gate-load and the table form separately. The pictures are written to ``build/reports/histogram_*.png`` and the counts to ``histograms_tt.txt``, whose committed copy is ``reports/histograms_tt.txt``. A bin holds its lower edge, the last bin also its upper edge, and the counts below and above the range are given.
+
+Random probe
+------------
+
+``arc-effort probe --seed N --count K`` draws K kept arcs, each with a slew and a load spread evenly in log over its written grid, runs each point directly and prints the worst ratio and every point above 1. It is a score and gates nothing.
+
 Accuracy
 --------
 
-The figures below were produced by ``make`` followed by ``signoff run signoff/arc-effort.toml`` on the R cells at TT.
+The figures below were produced by ``make`` followed by ``signoff run signoff/arc-effort.toml`` on all 18 cells at TT. The first three and the chain figures are ``[[spec]]`` rows of the sign-off, printed by the ``accuracy`` bench from ``build/reports/accuracy.json``.
 
-===========================================================  ==========  =====
-figure                                                       value       limit
-===========================================================  ==========  =====
-worst held-out ratio, gate-load form, kept arcs              0.12        1.0
-worst unseen-point ratio, table form, kept arcs              0.53        1.0
-unseen points judged                                         138         16
-worst ratio at any measured point, table form                0.61        1.0
-worst ratio of a ``signoff`` arcs item (48 delay and slew)   0.48        1.0
-median error against the kit's TT tables (``signoff``)       5.0%        25%
-===========================================================  ==========  =====
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - figure
+     - value
+     - limit
+   * - worst held-out ratio, gate-load form, kept arcs
+     - 0.17
+     - 1.0
+   * - worst unseen-point ratio, table form, kept arcs
+     - 0.71
+     - 1.0
+   * - unseen points judged
+     - 1876
+     - 16 or more
+   * - worst ratio at any measured point, table form (NAND3xp33_SL C, output slew falling, 80 ps, 2.65 fF)
+     - 0.85
+     - 1.0
+   * - ``signoff`` arcs items (delay, slew and capacitance, on and between grid points and at bends)
+     - 1005 of 1005 pass
+     - 5% or 2 ps
+   * - median error against the kit's TT tables (``signoff`` reference)
+     - 3.9%
+     - 25%
+   * - worst path error of the calculator against the chain bench, C_eff loads (the default)
+     - 8.7%
+     - 10%
+   * - the same with C_in loads
+     - 8.9%
+     - 10%
+   * - median path error against OpenSTA on the kit's Liberty, C_eff loads
+     - 7.5%
+     - 25%
+   * - the same with C_in loads
+     - 2.5%
+     - 25%
+   * - chain and input edge pairs timed without refusal
+     - 16
+     - 12 or more
+   * - random probe, seed 2026, 40 points (``arc-effort probe --seed 2026 --count 40``)
+     - worst 0.70
+     - a score
+
+On every chain and both edges OpenSTA with the kit's Liberty reads 3.5% to 9.6% slower than ngspice, and the calculator with charge-measured C_in reads 3.9% to 8.9% slower, so the two agree closely. With C_eff the calculator lies within 2% of ngspice on most chains, and under it by 6.6% and 8.7% on the decoder chain, whose INVx1 stages drive fanout 4 with 0.8 and 1.5 fF of wire. C_eff is the default because its worst and its median errors are the smaller ones. Note that it can read fast, while C_in has read slow on every chain so far.
+
+Spreads against independent runs (``make``, ``build/reports/spreads_tt.json``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 25 25 30
+
+   * - flavour
+     - tau (ps)
+     - (d_FO4 - d_ring) / 3 (ps)
+     - ratio
+   * - R
+     - 1.792
+     - 1.926
+     - 0.93
+   * - L
+     - 1.615
+     - 1.707
+     - 0.95
+   * - SL
+     - 1.547
+     - 1.597
+     - 0.97
+
+p over p_ring lies between 0.99 and 1.12 on the 45 arcs with a ring. The ripple adder maps onto each library as 4 INVx1, 4 MAJIxp5 and 8 XOR2xp5, and Yosys proves each mapped netlist equal to the RTL (``arc-effort map``).
 
 Second simulations
 ------------------

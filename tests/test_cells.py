@@ -95,3 +95,12 @@ def test_unknown_pin_lists_inputs():
 def test_unknown_side_state_lists_states():
     with pytest.raises(cells.CellError, match="B=0 C=1, B=1 C=0"):
         cells.cell("MAJIxp5_ASAP7_75t_R").side_state("A", "B=1 C=1")
+
+
+def test_side_state_in_any_order():
+    cell = cells.cell("MAJIxp5_ASAP7_75t_R")
+    assert cell.side_state("C", "A=1 B=0") == cell.side_state("C", "B=0 A=1")
+    with pytest.raises(cells.CellError, match="side state"):
+        cell.side_state("C", "A=1 B=1")
+    with pytest.raises(cells.CellError, match="side state"):
+        cell.side_state("C", "A=x B=0")

@@ -111,3 +111,14 @@ def test_driver_runs_an_rc_step(driver, tmp_path):
                             text=True, timeout=60, cwd=tmp_path, env=dict(os.environ, PYTHONPATH=str(ROOT)))
     assert result.returncode == 0, result.stderr[-2000:]
     assert float(result.stdout.split()[-1]) == pytest.approx(1e3 * 1e-12 * math.log(2), rel=0.01)
+
+
+def test_cache_lands_under_a_relative_build_folder(tmp_path, monkeypatch):
+    # the workers change into their run folders, so a relative build path must not follow them there
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "build" / "run").mkdir(parents=True)
+    runner = engine.Engine("build", workers=1, progress=False)
+    outcome = runner.run([engine.Task(RC_DECK, {}, ("delay_rc",), "rc")])[0]
+    assert outcome.error is None
+    assert len(list((tmp_path / "build" / "cache").glob("*/*.json"))) == 1
+    assert runner.run([engine.Task(RC_DECK, {}, ("delay_rc",), "rc")])[0].cached

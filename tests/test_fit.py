@@ -196,3 +196,54 @@ def test_unseen_points_drop_fit_point_with_unrounded_loads():
     points = fit.unseen_points(fit.GRID_SLEWS, fit_loads, written_slews, written_loads)
     assert not [(x, y) for x, y in points if any(math.isclose(x, slew) for slew in fit.GRID_SLEWS)
                 and any(math.isclose(y, load, rel_tol=1e-5) for load in fit_loads)]
+
+
+# slowest side state
+
+def _steep(slew, load):
+    return 10.0 + 0.0 * numpy.asarray(slew) + 2.0 * numpy.asarray(load)
+
+
+def _flat(slew, load):
+    return 14.0 + 0.0 * numpy.asarray(slew) + 1.0 * numpy.asarray(load)
+
+
+def _constant(value):
+    return lambda slew, load: value + 0.0 * numpy.asarray(slew) * numpy.asarray(load)
+
+
+def test_slowest_takes_delay_and_slew_from_one_state_in_both_orders():
+    for delays, slews in (([_steep, _flat], [_constant(100.0), _constant(50.0)]),
+                          ([_flat, _steep], [_constant(50.0), _constant(100.0)])):
+        delay = fit.Slowest(delays, delays)
+        slew = fit.Slowest(delays, slews)
+        assert float(delay(20.0, 2.0)) == pytest.approx(16.0)
+        assert float(slew(20.0, 2.0)) == pytest.approx(50.0)
+        assert float(delay(20.0, 6.0)) == pytest.approx(22.0)
+        assert float(slew(20.0, 6.0)) == pytest.approx(100.0)
+
+
+def test_crossover_load_is_found_on_every_row():
+    slews, loads = fit.crossovers([_steep, _flat], numpy.array([10.0, 20.0]), numpy.array([1.0, 2.0, 5.0, 8.0]))
+    assert slews == []
+    assert loads == pytest.approx([4.0, 4.0])
+
+
+def test_pin_grid_holds_the_crossover():
+    states = [{"delay_rise": _steep, "delay_fall": _steep, "slew_rise": _constant(100.0),
+               "slew_fall": _constant(100.0)},
+              {"delay_rise": _flat, "delay_fall": _flat, "slew_rise": _constant(50.0), "slew_fall": _constant(50.0)}]
+    slews, loads = fit.pin_grid(states, 1.0, 8.0)
+    assert any(abs(load - 4.0) < 1e-4 for load in loads)
+
+
+def test_slowest_needs_matching_models():
+    with pytest.raises(fit.FitError, match="one delay and one value"):
+        fit.Slowest([_steep], [_constant(1.0), _constant(2.0)])
+
+
+def test_check_table_may_allow_a_falling_slowest_slew():
+    stepping = [[10.0, 12.0, 11.0], [11.0, 13.0, 12.5]]
+    assert "rise" in fit.check_table(stepping)
+    assert fit.check_table(stepping, rising=False) is None
+    assert "positive" in fit.check_table([[1.0, -1.0]], rising=False)

@@ -80,10 +80,53 @@ def test_no_kept_arc_fails():
         liberty.cell_text(document(arc("A", kept=False), arc("B", kept=False)))
 
 
-def test_several_kept_states_fail():
-    item = document(arc("A", "B=0"), arc("A", "B=1"), arc("B", "A=0"))
-    with pytest.raises(liberty.LibertyError, match="several side states are not written yet"):
-        liberty.cell_text(item)
+def _state(side, sense, delay, slew):
+    item = arc("A", side, loads=[0.5, 1.0, 2.0, 4.0])
+    item["sense"] = sense
+    item["when"] = side.replace("=1", "").replace("B=0", "!B")
+    for edge in ("rise", "fall"):
+        item["tables"][f"delay_{edge}"] = {"form": "saturating", "values": delay, "worst_fit_ratio": 0.1}
+        item["tables"][f"slew_{edge}"] = {"form": "saturating", "values": slew, "worst_fit_ratio": 0.1}
+    return item
+
+
+def _groups(text):
+    return re.findall(r"timing \(\) \{(.*?)\n      \}", text, re.S)
+
+
+def _values(group, table):
+    block = re.search(table + r" \(.*?values \((.*?)\);", group, re.S).group(1)
+    return [[float(value) for value in row.split(",")] for row in re.findall(r'"([^"]*)"', block)]
+
+
+def test_group_without_when_takes_the_slowest_state_in_both_orders():
+    # delays 3 + 4 C and 6 + 2 C cross at 1.5 fF; the output slews differ so the source state shows
+    steep = _state("B=0", "positive_unate", [3.0, 4.0, 1e-9, 1e-9, 1.0], [30.0, 1.0, 1e-9, 1e-9, 1.0])
+    flat = _state("B=1", "negative_unate", [6.0, 2.0, 1e-9, 1e-9, 1.0], [60.0, 1.0, 1e-9, 1e-9, 1.0])
+    for order in ((steep, flat), (flat, steep)):
+        text = liberty.cell_text(document(*order, arc("B", "A=0")))
+        groups = [group for group in _groups(text) if 'related_pin : "A"' in group]
+        assert len(groups) == 3
+        plain = [group for group in groups if "when" not in group][0]
+        assert "non_unate" in plain
+        delays = _values(plain, "cell_rise")
+        slews = _values(plain, "rise_transition")
+        for row_delay, row_slew in zip(delays, slews):
+            for load, delay, slew in zip([0.5, 1.0, 2.0, 4.0], row_delay, row_slew):
+                expected_delay = max(3 + 4 * load, 6 + 2 * load)
+                expected_slew = 30 + load if 3 + 4 * load > 6 + 2 * load else 60 + load
+                assert delay == pytest.approx(expected_delay, rel=1e-3)
+                assert slew == pytest.approx(expected_slew, rel=1e-3)
+        senses = sorted(re.search(r"timing_sense : (\w+)", group).group(1) for group in groups if "when" in group)
+        assert senses == ["negative_unate", "positive_unate"]
+
+
+def test_side_states_on_other_grids_fail():
+    first = _state("B=0", "positive_unate", [3.0, 4.0, 0.1, 0.1, 1.0], [30.0, 1.0, 0.1, 0.1, 1.0])
+    second = _state("B=1", "negative_unate", [6.0, 2.0, 0.1, 0.1, 1.0], [60.0, 1.0, 0.1, 0.1, 1.0])
+    second["grid"]["loads"] = [0.5, 1.0, 2.0, 5.0]
+    with pytest.raises(liberty.LibertyError, match="one grid"):
+        liberty.cell_text(document(first, second, arc("B", "A=0")))
 
 
 def test_merge_refuses_two_flavours(tmp_path):

@@ -5,7 +5,8 @@ import pytest
 
 from arc_effort import report
 
-FIGURES = {"gate_heldout_worst_ratio": 0.4, "table_unseen_worst_ratio": 0.3, "unseen_points": 20}
+FIGURES = {"gate_heldout_worst_ratio": 0.4, "table_unseen_worst_ratio": 0.3, "unseen_points": 20,
+           "chain_worst_pct": 6.0, "opensta_median_pct": 9.0, "chains_timed": 16}
 
 
 def edge(g, p, ratios):
@@ -132,3 +133,86 @@ def test_g_not_a_number_fails(tmp_path):
         writer.writerow({"cell": "INVx1_ASAP7_75t_R", "g": "fast", "p": "2.51", "tau_ps": "1.8"})
     with pytest.raises(report.ReportError, match="not a number"):
         report.read_parameters(path)
+
+
+# spreads
+
+def _inverter(tau=1.8, p=2.5, fo4=(12.0, 11.0), ring=(6.4, 6.3), correction=(0.4, 0.2)):
+    record = arc("INVx1_ASAP7_75t_R", "A")
+    record["gate"]["rise"]["fo4_delay_ps"], record["gate"]["fall"]["fo4_delay_ps"] = fo4
+    record["ring"] = {"delay": {"rise": ring[0], "fall": ring[1]},
+                      "slew_correction_ps": {"rise": correction[0], "fall": correction[1]},
+                      "p_ring": 2.4, "p_fitted": p}
+    item = document(record)
+    item["tau_ps"] = tau
+    return item
+
+
+def test_tau_against_fo4_and_ring():
+    row = report.tau_spread(_inverter())
+    assert row["independent_ps"] == pytest.approx(((12.0 - 6.0) / 3 + (11.0 - 6.1) / 3) / 2)
+    assert report.within_spread(row["ratio"])
+
+
+def test_doubled_tau_fails_the_spread():
+    assert not report.within_spread(report.tau_spread(_inverter(tau=3.6))["ratio"])
+    assert not report.within_spread(report.tau_spread(_inverter(tau=0.9))["ratio"])
+
+
+def test_halved_or_doubled_p_fails_the_spread():
+    record = _inverter()["arcs"][0]
+    assert report.within_spread(report.p_spread(record)["ratio"])
+    for p in (1.2, 4.8):
+        record["ring"]["p_fitted"] = p
+        assert not report.within_spread(report.p_spread(record)["ratio"])
+
+
+def test_spread_bound_just_past_the_limit():
+    assert report.within_spread(report.SPREAD_BOUND)
+    assert not report.within_spread(report.SPREAD_BOUND * 1.0001)
+    assert not report.within_spread(1 / (report.SPREAD_BOUND * 1.0001))
+
+
+def test_tau_spread_needs_the_ring():
+    item = _inverter()
+    del item["arcs"][0]["ring"]
+    with pytest.raises(report.ReportError, match="ring"):
+        report.tau_spread(item)
+
+
+# slowest and fastest flavour
+
+def _row(flavour, delay, edge="rise"):
+    return {"cell": f"NOR2xp33_ASAP7_75t_{flavour}", "pin": "A", "side": "B=0", "edge": edge, "flavour": flavour,
+            "fo4_delay_ps": delay}
+
+
+def test_extremes_on_unequal_delays_in_both_orders():
+    for rows in ([_row("R", 20.0), _row("L", 15.0), _row("SL", 12.0)],
+                 [_row("SL", 12.0), _row("L", 15.0), _row("R", 20.0)]):
+        extreme = report.flavour_extremes(rows)[0]
+        assert (extreme["slowest"], extreme["fastest"]) == ("R", "SL")
+        assert extreme["spread_pct"] == pytest.approx(100 * (20 / 12 - 1))
+    extreme = report.flavour_extremes([_row("R", 12.0), _row("L", 15.0), _row("SL", 20.0)])[0]
+    assert (extreme["slowest"], extreme["fastest"]) == ("SL", "R")
+
+
+def test_extremes_tie_goes_to_first_flavour():
+    extreme = report.flavour_extremes([_row("SL", 15.0), _row("L", 15.0), _row("R", 15.0)])[0]
+    assert (extreme["slowest"], extreme["fastest"]) == ("R", "R")
+    assert extreme["spread_pct"] == 0
+
+
+# histograms
+
+def test_histogram_on_known_data_with_edge_and_outliers():
+    found = report.histogram([0.05, 0.1, 0.15, 0.99, 1.0, 1.2, -0.1], (0.0, 0.1, 0.5, 1.0))
+    assert found["counts"] == [1, 2, 2]
+    assert (found["below"], found["above"]) == (1, 1)
+
+
+def test_histogram_refuses_bad_edges_and_values():
+    with pytest.raises(report.ReportError, match="rise"):
+        report.histogram([1.0], (0.0, 0.0, 1.0))
+    with pytest.raises(report.ReportError, match="finite"):
+        report.histogram([float("nan")], (0.0, 1.0))

@@ -144,7 +144,7 @@ def test_ring_stage_against_delay_bench_at_same_slew(runner):
     deck = decks.delay_bench(cell, state, runner.header, h=1, drive="pwl", shape=shape)
     for edge in measure.EDGES:
         slew = ring["input_slew"][edge]
-        task = engine.Task(deck, decks.parameters(slew, 0.0, "pwl", shape, gate_load_ff=1.5),
+        task = engine.Task(deck, decks.parameters(slew, 0.0, "pwl", shape, gate_load_ff=decks.GATE_COPY_FF),
                            measure.GATE_MEASURES, f"slew {slew:.3g}")
         bench = measure.points(runner.run([task], "bench at ring slew")[0].values, state, 0.7, h=1)[edge]
         assert bench.delay == pytest.approx(ring["delay"][edge], rel=0.10)

@@ -1,0 +1,204 @@
+import json
+import os
+import re
+import shutil
+import subprocess
+import time
+from collections import Counter
+from pathlib import Path
+
+YOSYS = "yosys"
+TOP = "ripple_adder"
+TIMEOUT = 300
+
+# &nf stops with "Cannot find buffer gate" and then crashes when the library has no buffer, as every
+# arc-effort library does, so the classic mapper is run in its place.
+ABC_SCRIPT = """\
+strash
+&get -n
+&fraig -x
+&put
+scorr
+dc2
+dretime
+strash
+dch -f
+map
+"""
+
+_CELL = re.compile(r"^\s*cell\s*\(\s*\"?(\w+)\"?\s*\)", re.M)
+_ERROR = re.compile(r"^(?:ERROR:|.*Assertion .* failed).*$", re.M)
+_SUCCESS = "SAT proof finished - no model found: SUCCESS!"
+_FAIL = "SAT proof finished - model found: FAIL!"
+_ASSERT = "Import proof for assert:"
+_PORT = re.compile(r"^\s+\\in_(\w+)\s+(-?\d+)\s+\S+\s+([01xz]+)\s*$", re.M)
+
+
+class MappingError(RuntimeError):
+    pass
+
+
+def _quoted(path):
+    return '"' + str(Path(path).resolve()) + '"'
+
+
+def _existing(path, what):
+    path = Path(path)
+    if not path.is_file():
+        raise MappingError(f"the {what} {path} does not exist")
+    return path
+
+
+def library_cells(liberty):
+    path = _existing(liberty, "Liberty file")
+    try:
+        names = frozenset(_CELL.findall(path.read_text()))
+    except (OSError, UnicodeDecodeError) as error:
+        raise MappingError(f"cannot read the Liberty file {path}: {error}") from None
+    if not names:
+        raise MappingError(f"the Liberty file {path} holds no cell")
+    return names
+
+
+def _yosys(folder, name, commands):
+    if shutil.which(YOSYS) is None:
+        raise MappingError(f"{YOSYS} is not on PATH")
+    script = folder / f"{name}.ys"
+    script.write_text("\n".join(commands) + "\n")
+
+    # abc works in a folder under TMPDIR and fails when that path is long
+    environment = {**os.environ, "TMPDIR": "/tmp"}
+    environment.setdefault("TERM", "dumb")
+    try:
+        result = subprocess.run([YOSYS, "-s", script.name], cwd=folder, env=environment,
+                                capture_output=True, text=True, timeout=TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise MappingError(f"yosys did not finish {script} within {TIMEOUT} s") from None
+    text = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(text)
+    return result.returncode, text
+
+
+def _failed(name, status, text):
+    errors = _ERROR.findall(text) or text.strip().splitlines()[-3:] or ["no output"]
+    return MappingError(f"yosys {name} exited with status {status}: {' | '.join(errors)}")
+
+
+# cell check
+
+def check_cells(netlist, liberty, folder, top=TOP):
+    netlist = _existing(netlist, "netlist")
+    allowed = library_cells(liberty)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # proc turns any behavioural block into generic cells, so it cannot slip past the check
+    status, text = _yosys(folder, "cells", [
+        f"read_liberty -lib {_quoted(liberty)}",
+        f"read_verilog {_quoted(netlist)}",
+        f"hierarchy -top {top}",
+        "proc",
+        "write_json cells.json",
+    ])
+    if status != 0:
+        raise _failed("cells", status, text)
+    modules = json.loads((folder / "cells.json").read_text())["modules"]
+
+    built = sorted(name for name, module in modules.items()
+                   if name != top and name not in allowed and "blackbox" not in module.get("attributes", {}))
+    if built:
+        raise MappingError(f"{netlist.name} is not flat, it defines {', '.join(built)}")
+
+    counts = Counter()
+    generic, foreign = set(), set()
+    ties = 0
+    for cell in modules[top].get("cells", {}).values():
+        kind = cell["type"].lstrip("\\")
+        if kind.startswith("$"):
+            generic.add(kind)
+        elif kind not in allowed:
+            foreign.add(kind)
+        counts[kind] += 1
+        for pin, bits in cell["connections"].items():
+            if cell.get("port_directions", {}).get(pin) != "output":
+                ties += sum(1 for bit in bits if bit in ("0", "1"))
+    if generic:
+        raise MappingError(f"{netlist.name} keeps generic gates: {', '.join(sorted(generic))}")
+    if foreign:
+        raise MappingError(f"{netlist.name} uses cells outside {Path(liberty).name}: {', '.join(sorted(foreign))}")
+
+    # the library has no tie cell, so a constant on a cell input or an output is counted and kept
+    for port in modules[top]["ports"].values():
+        if port["direction"] == "output":
+            ties += sum(1 for bit in port["bits"] if bit in ("0", "1"))
+    undriven = [port for port in modules[top]["ports"].values() if any(bit in ("x", "z") for bit in port["bits"])]
+    if undriven:
+        raise MappingError(f"{netlist.name} leaves output bits undriven")
+    return {"cells": dict(sorted(counts.items())), "ties": ties}
+
+
+# equivalence proof
+
+def verdict(text):
+    if _SUCCESS in text and _ASSERT in text:
+        return
+    if _FAIL in text:
+        example = ", ".join(f"{name}={value}" for name, value, _ in _PORT.findall(text))
+        raise MappingError(f"the netlist differs from the RTL, for example at {example or 'an unprinted input'}")
+    raise MappingError("the proof printed no verdict")
+
+
+def prove(rtl, netlist, liberty, folder, top=TOP):
+    rtl = _existing(rtl, "RTL file")
+    netlist = _existing(netlist, "netlist")
+    _existing(liberty, "Liberty file")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # without -lib the cells are read as logic from their function strings
+    status, text = _yosys(folder, "proof", [
+        f"read_verilog {_quoted(rtl)}",
+        f"hierarchy -top {top}",
+        "proc",
+        f"rename {top} gold",
+        f"read_liberty {_quoted(liberty)}",
+        f"read_verilog {_quoted(netlist)}",
+        f"rename {top} gate",
+        "miter -equiv -flatten -make_assert gold gate miter",
+        "hierarchy -top miter",
+        "sat -verify -prove-asserts -show-ports miter",
+    ])
+    if status != 0 and _FAIL not in text:
+        raise _failed("proof", status, text)
+    verdict(text)
+
+
+# synthesis
+
+def synthesise(liberty, rtl, folder, top=TOP):
+    rtl = _existing(rtl, "RTL file")
+    library_cells(liberty)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "abc.script").write_text(ABC_SCRIPT)
+
+    # yosys caches the library for abc under the path as written, so a full path keeps two
+    # libraries of the same relative name apart
+    status, text = _yosys(folder, "synth", [
+        f"read_verilog {_quoted(rtl)}",
+        f"synth -flatten -top {top}",
+        f"abc -script abc.script -liberty {_quoted(liberty)}",
+        "opt_clean -purge",
+        "write_verilog -noattr -noexpr mapped.v",
+    ])
+    if status != 0:
+        raise _failed("synth", status, text)
+    return folder / "mapped.v"
+
+
+def map_adder(liberty, rtl, folder, top=TOP):
+    start = time.monotonic()
+    netlist = synthesise(liberty, rtl, folder, top)
+    result = check_cells(netlist, liberty, folder, top)
+    prove(rtl, netlist, liberty, folder, top)
+    return {**result, "netlist": netlist, "seconds": round(time.monotonic() - start, 2)}

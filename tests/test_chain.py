@@ -1,0 +1,194 @@
+import pytest
+
+from arc_effort import cells, chain
+
+SLEWS = (5.0, 480.0)
+LOADS = (0.1, 12.0)
+
+
+def _table(intercept, per_ff, per_ps):
+    return lambda slew, load: intercept + per_ff * load + per_ps * slew
+
+
+def _arc(name, pin, side, delays, slews=(8.0, 8.0), capacitance=0.5, loads=LOADS):
+    cell = cells.cell(name)
+    state = cell.side_state(pin, side)
+    tables = {f"delay_{edge}": _table(delays[edge], 10.0, 0.1) for edge in ("rise", "fall")}
+    tables.update({f"slew_{edge}": _table(value, 20.0, 0.2) for edge, value in zip(("rise", "fall"), slews)})
+    return chain.Arc(name, pin, state, tables, SLEWS, loads, {"rise": capacitance, "fall": capacitance},
+                     {"rise": 1.0, "fall": 1.2}, {"rise": 2.0, "fall": 2.5}, {"rise": 4.0, "fall": 5.0},
+                     {"rise": 6.0, "fall": 6.0}, True)
+
+
+class FakeLibrary:
+    def __init__(self, arcs):
+        self.table = {}
+        for arc in arcs:
+            self.table.setdefault((arc.cell, arc.pin), []).append(arc)
+
+    def arcs(self, name, pin):
+        if (name, pin) not in self.table:
+            raise chain.ChainError(f"{name} has no pin {pin}")
+        return self.table[(name, pin)]
+
+    def pin_load(self, name, pin, edge, model):
+        arcs = self.arcs(name, pin)
+        if model == "charge":
+            return max(arc.capacitance[edge] for arc in arcs)
+        return max(chain.effective_capacitance(arc, edge) for arc in arcs)
+
+
+INVERTER = "INVx1_ASAP7_75t_R"
+XOR = "XOR2xp5_ASAP7_75t_R"
+NOR = "NOR2xp33_ASAP7_75t_R"
+
+
+def _library(xor_zero=(20.0, 15.0), xor_one=(19.0, 12.0)):
+    return FakeLibrary([
+        _arc(INVERTER, "A", "-", {"rise": 3.0, "fall": 2.0}),
+        _arc(XOR, "A", "B=0", {"rise": xor_zero[0], "fall": xor_zero[1]}, slews=(30.0, 10.0)),
+        _arc(XOR, "A", "B=1", {"rise": xor_one[0], "fall": xor_one[1]}, slews=(5.0, 40.0)),
+        _arc(NOR, "A", "B=0", {"rise": 25.0, "fall": 8.0}, capacitance=0.4),
+    ])
+
+
+def _chain(*stages, slew=20.0):
+    return chain.Chain("test", [chain.Stage(*stage) for stage in stages], slew)
+
+
+# propagation
+
+def test_edges_through_negative_and_positive_stages():
+    result = chain.time_chain(_library(), _chain((INVERTER, "A", 1, 0.0), (XOR, "A", 1, 0.0, "B=0"),
+                                                 (INVERTER, "A", 1, 0.0)), "rise")
+    assert list(result) == ["rise"]
+    assert [stage.output_edge for stage in result["rise"]["stages"]] == ["fall", "fall", "rise"]
+
+
+def test_non_unate_stage_carries_both_edges_and_the_slower_path_wins():
+    # B=0 gives the faster XOR edge, but its falling output is slow through the NOR's rise
+    library = _library()
+    result = chain.time_chain(library, _chain((XOR, "A", 1, 0.0), (NOR, "A", 1, 0.0, "B=0")), "rise")
+    assert set(result) == {"rise", "fall"}
+    edge, path = chain.latest(result)
+    assert edge == "rise"
+    assert path["stages"][0].side == "B=1"
+    assert path["stages"][0].output_edge == "fall"
+
+
+def test_slowest_side_state_in_both_orders():
+    majority = "MAJIxp5_ASAP7_75t_R"
+    for slow, fast in (("B=0 C=1", "B=1 C=0"), ("B=1 C=0", "B=0 C=1")):
+        library = FakeLibrary([_arc(majority, "A", slow, {"rise": 30.0, "fall": 25.0}),
+                               _arc(majority, "A", fast, {"rise": 20.0, "fall": 15.0}),
+                               _arc(INVERTER, "A", "-", {"rise": 3.0, "fall": 2.0})])
+        result = chain.time_chain(library, _chain((majority, "A", 1, 0.0), (INVERTER, "A", 1, 0.0)), "rise")
+        assert list(result) == ["rise"]
+        assert result["rise"]["stages"][0].side == slow
+
+
+def test_given_side_state_limits_the_stage():
+    result = chain.time_chain(_library(), _chain((XOR, "A", 1, 0.0, "B=1")), "rise")
+    assert list(result) == ["fall"]
+
+
+# loads
+
+def test_load_and_h_by_hand():
+    library = _library()
+    timed = chain.time_chain(library, _chain((INVERTER, "A", 3, 0.7), (NOR, "A", 2, 0.0, "B=0")), "rise")
+    first = timed["rise"]["stages"][0]
+    assert first.load_ff == pytest.approx(3 * 0.4 + 0.7)
+    assert first.h == pytest.approx((3 * 0.4 + 0.7) / 0.5)
+    last = timed["rise"]["stages"][1]
+    assert last.load_ff == pytest.approx(2 * 0.4)
+    assert first.delay_ps == pytest.approx(2.0 + 10 * 1.9 + 0.1 * 20)
+
+
+def test_effective_load_by_hand():
+    # slope per copy 4 ps (rise) over 10 ps/fF gives 0.4 fF a copy
+    library = _library()
+    arc = library.arcs(NOR, "A")[0]
+    assert chain.effective_capacitance(arc, "rise") == pytest.approx(0.4)
+    timed = chain.time_chain(library, _chain((INVERTER, "A", 3, 0.7), (NOR, "A", 1, 0.0, "B=0")), "rise",
+                             model="effective")
+    assert timed["rise"]["stages"][0].load_ff == pytest.approx(3 * 0.5 + 0.7)
+
+
+def test_path_is_the_hand_sum_of_stages():
+    timed = chain.time_chain(_library(), _chain((INVERTER, "A", 2, 0.5), (INVERTER, "A", 4, 1.0),
+                                                (INVERTER, "A", 1, 0.0)), "fall")
+    edge, path = chain.latest(timed)
+    assert path["path_ps"] == pytest.approx(sum(stage.delay_ps for stage in path["stages"]))
+    assert path["stages"][1].input_slew_ps == pytest.approx(path["stages"][0].output_slew_ps)
+
+
+# range
+
+@pytest.mark.parametrize("wire, inside", [(12.0 - 0.5 - 1e-6, True), (12.0 - 0.5 + 1e-3, False)])
+def test_load_at_the_top_of_the_range(wire, inside):
+    stages = _chain((INVERTER, "A", 1, wire))
+    if inside:
+        chain.time_chain(_library(), stages, "rise")
+    else:
+        with pytest.raises(chain.ChainError, match="load"):
+            chain.time_chain(_library(), stages, "rise")
+        marked = chain.time_chain(_library(), stages, "rise", extrapolate=True)
+        assert marked["fall"]["stages"][0].outside
+
+
+def test_load_at_the_bottom_of_the_range():
+    library = FakeLibrary([_arc(INVERTER, "A", "-", {"rise": 3.0, "fall": 2.0}, capacitance=0.1,
+                                loads=(0.1 - 1e-6, 12.0))])
+    chain.time_chain(library, _chain((INVERTER, "A", 1, 0.0)), "rise")
+    library = FakeLibrary([_arc(INVERTER, "A", "-", {"rise": 3.0, "fall": 2.0}, capacitance=0.1,
+                                loads=(0.1 + 1e-3, 12.0))])
+    with pytest.raises(chain.ChainError, match="load"):
+        chain.time_chain(library, _chain((INVERTER, "A", 1, 0.0)), "rise")
+
+
+@pytest.mark.parametrize("slew, inside", [(5.0, True), (4.999, False), (480.0, True), (480.01, False)])
+def test_slew_at_both_ends_of_the_range(slew, inside):
+    stages = _chain((INVERTER, "A", 1, 0.0), slew=slew)
+    if inside:
+        chain.time_chain(_library(), stages, "rise")
+    else:
+        with pytest.raises(chain.ChainError, match="slew"):
+            chain.time_chain(_library(), stages, "rise")
+
+
+# files and figures
+
+def test_missing_and_garbled_chain_files_fail(tmp_path):
+    with pytest.raises(chain.ChainError, match="missing"):
+        chain.read_chain(tmp_path / "none.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[[stage]]\ncell = \n")
+    with pytest.raises(chain.ChainError):
+        chain.read_chain(garbled)
+    unknown = tmp_path / "unknown.toml"
+    unknown.write_text('[[stage]]\ncell = "INVx1_ASAP7_75t_R"\npin = "A"\nfanout = 0\n')
+    with pytest.raises(chain.ChainError, match="fanout"):
+        chain.read_chain(unknown)
+
+
+def test_unknown_cell_pin_and_state_fail():
+    with pytest.raises(chain.ChainError):
+        chain.time_chain(_library(), _chain(("nokit_ASAP7_75t_R", "A", 1, 0.0)), "rise")
+    with pytest.raises(chain.ChainError, match="pin"):
+        chain.time_chain(_library(), _chain((INVERTER, "Z", 1, 0.0)), "rise")
+    with pytest.raises(cells.CellError, match="side state"):
+        chain.time_chain(_library(), _chain((XOR, "A", 1, 0.0, "B=2")), "rise")
+
+
+def test_worst_and_median_in_both_orders():
+    assert chain.worst([3.0, 9.5, 1.0]) == chain.worst([1.0, 9.5, 3.0]) == 9.5
+    assert chain.median([3.0, 9.5, 1.0]) == chain.median([9.5, 1.0, 3.0]) == 3.0
+    assert chain.median([4.0, 1.0, 3.0, 2.0]) == 2.5
+    with pytest.raises(chain.ChainError):
+        chain.worst([])
+    with pytest.raises(chain.ChainError):
+        chain.median([])
+    assert chain.error_pct(110.0, 100.0) == pytest.approx(10.0)
+    with pytest.raises(chain.ChainError):
+        chain.error_pct(1.0, 0.0)

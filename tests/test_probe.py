@@ -1,0 +1,29 @@
+from arc_effort import characterise
+
+
+def _documents():
+    record = {"cell": "INVx1_ASAP7_75t_R", "pin": "A", "side": "-", "kept": True,
+              "grid": {"slews": [5.0, 480.0], "loads": [0.15, 12.0]}}
+    other = dict(record, cell="NOR2xp33_ASAP7_75t_R", side="B=0")
+    left_out = dict(record, cell="XOR2xp5_ASAP7_75t_R", side="B=0", kept=False)
+    return [{"cell": "INVx1_ASAP7_75t_R", "arcs": [record]}, {"cell": "NOR2xp33_ASAP7_75t_R", "arcs": [other]},
+            {"cell": "XOR2xp5_ASAP7_75t_R", "arcs": [left_out]}]
+
+
+def _draw(seed):
+    return [(record["cell"], slew, load) for _, record, slew, load in characterise.probe_points(_documents(), seed,
+                                                                                                 12)]
+
+
+def test_same_seed_draws_the_same_points():
+    assert _draw(3) == _draw(3)
+
+
+def test_other_seed_draws_other_points():
+    assert _draw(3) != _draw(4)
+
+
+def test_points_lie_inside_the_written_ranges_of_kept_arcs():
+    for cell, slew, load in _draw(5):
+        assert cell != "XOR2xp5_ASAP7_75t_R"
+        assert 5.0 <= slew <= 480.0 and 0.15 <= load <= 12.0

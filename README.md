@@ -2,7 +2,7 @@
 
 arc-effort measures the logical-effort parameters (g, p, tau) of ASAP7 combinational cells with ngspice, fits the delay model d = tau (g h + p) to every arc and edge, and writes the same measurements as NLDM Liberty whose tables follow a fitted model. Every number comes from the project's own ngspice runs on the kit's extracted cell netlists. The written Liberty is judged by `signoff`, which simulates it again.
 
-The cells of the specification are INVx1, NAND3xp33, NOR2xp33, AOI22xp5, XOR2xp5 and MAJIxp5 in the R, L and SL flavours. The default set characterised now is INVx1, NAND3xp33 and NOR2xp33 in R at TT (0.7 V, 25 C). Every cell and part that is not built yet stands in `signoff/pending`.
+The cells are INVx1, NAND3xp33, NOR2xp33, AOI22xp5, XOR2xp5 and MAJIxp5 in the R, L and SL flavours, 18 variants with 28 arcs per flavour, characterised at TT (0.7 V, 25 C). A chain calculator times paths of these cells from the fitted model, and is checked against direct ngspice runs of the same chains and against OpenSTA on the kit's shipped Liberty. Every figure not met and every part not built yet stands in `signoff/pending`.
 
 ## Set-up and use
 
@@ -10,9 +10,10 @@ Two commands do all the set-up on a fresh machine. Each creates the virtual envi
 
 | command | what it does |
 |---|---|
-| `make` | characterises the default set, writes the Liberty under `build/liberty/tt/` and the reports under `build/reports/` |
+| `make` | characterises every cell, writes the Liberty under `build/liberty/tt/`, the reports under `build/reports/`, and runs the chain check |
 | `make check` | runs `make`, the tests (`pytest`) and `signoff run signoff/arc-effort.toml`, which also plants the faults under `tests/faults/` in copies of the project |
 | `make library` | writes the Liberty again from the models already built, without simulating |
+| `make publish` | copies the merged libraries to `liberty/` and the parameter file to `reports/`, the committed copies that CI holds to the built ones |
 
 The test command is `make check`. CI runs it through `.ci/run`, which prints `signoff/pending` and fails unless the sign-off verdict is SIGNOFF PASS or SIGNOFF OPEN.
 
@@ -23,7 +24,10 @@ The command line is `.venv/bin/arc-effort`.
 | `characterise CELL...` | measures, fits and judges every arc of the cells and writes `build/model/tt/FLAVOUR/CELL.json` |
 | `liberty` | writes one Liberty file per cell under `build/liberty/tt/cells/` and merges them per flavour into `build/liberty/tt/arc_effort_FLAVOUR_tt.lib` |
 | `report` | writes `build/reports/accuracy.json`, `parameters_tt.csv` and `arcs_tt.md`, and prints the arc table |
-| `accuracy` | prints the three accuracy figures for `signoff`, and fails when the report is missing or garbled |
+| `chain FILE` | times a chain (TOML, see `doc/method.rst`) for a rising and a falling input; `--csv`, `--load charge` or `effective`, `--input-slew`, `--extrapolate` |
+| `chains` | times every case under `tests/cases/chains` with the calculator, in ngspice and in OpenSTA, and adds the chain figures to `accuracy.json` |
+| `flavours` | prints the slowest and fastest flavour of every arc and edge at FO4 |
+| `accuracy` | prints the six accuracy figures for `signoff`, and fails when the report is missing or garbled |
 | `deck CELL PIN` | prints one rendered deck with one run's values, which runs with `ngspice -b` from a folder that holds a `.spiceinit` loading the OSDI model (`--h N` for a gate-load bench, else `--slew` and `--load` for a table bench) |
 
 The worker count is the number of usable cores, or `ARC_EFFORT_WORKERS`.
