@@ -301,7 +301,7 @@ def sta_stages(chain, result):
              "wire_ff": stage.wire_ff} for stage, state in zip(chain.stages, states_of(result))]
 
 
-def check_chains(build, paths, corner="tt", workers=None, log=None):
+def check_chains(build, paths, corner="tt", workers=None):
     """Every chain case timed by the calculator with both load models, by ngspice and by OpenSTA."""
     from . import decks, engine, measure, sta
     library = Library(build, corner)

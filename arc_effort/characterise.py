@@ -107,18 +107,30 @@ def _flavour(runner, build, flavour, names, corner, header, log):
         pin_capacitance = sum(sum(other["capacitance_ff"].values()) / 2 for other in siblings) / len(siblings)
         fit_loads = [float(value) for value in numpy.geomspace(LOAD_LOW_SHARE * pin_capacitance, LOAD_HIGH_FF,
                                                                FIT_LOAD_POINTS)]
-        grid = [(slew, load) for slew in fit.GRID_SLEWS for load in fit_loads]
+        grid = [(slew, load) for slew in fit.GRID_SLEWS[:-1] for load in fit_loads]
         grids[_arc_id(cell, state)] = (fit_loads, grid)
         tasks += runner.lumped_tasks(cell, state, shape, grid)
     print(f"{flavour}: lumped-load fit grid, {len(tasks)} runs", file=log, flush=True)
     outcomes = runner.run(tasks, f"{flavour} fit grid")
-    position, jobs = 0, []
-    for cell, state in arcs:
-        identity = _arc_id(cell, state)
-        fit_loads, grid = grids[identity]
-        results = runner.lumped_results(state, grid, outcomes[position:position + len(grid)])
-        position += len(grid)
-        jobs.append((identity, grid, results, fit_loads))
+    jobs = _lumped_jobs(runner, arcs, grids, outcomes)
+
+    # the top slew joins only where the top load gives slower output slews than the grid holds
+    if not _holds(jobs, fit.GRID_SLEWS[-2]):
+        tasks, added = [], {}
+        for cell, state in arcs:
+            fit_loads, grid = grids[_arc_id(cell, state)]
+            added[_arc_id(cell, state)] = [(fit.GRID_SLEWS[-1], load) for load in fit_loads]
+            tasks += runner.lumped_tasks(cell, state, shape, added[_arc_id(cell, state)])
+        print(f"{flavour}: lumped-load fit grid at {fit.GRID_SLEWS[-1]:g} ps, {len(tasks)} runs", file=log,
+              flush=True)
+        more = iter(runner.run(tasks, f"{flavour} fit grid top"))
+        first = iter(outcomes)
+        outcomes = []
+        for cell, state in arcs:
+            fit_loads, grid = grids[_arc_id(cell, state)]
+            outcomes += [next(first) for _ in grid] + [next(more) for _ in added[_arc_id(cell, state)]]
+            grids[_arc_id(cell, state)] = (fit_loads, grid + added[_arc_id(cell, state)])
+        jobs = _lumped_jobs(runner, arcs, grids, outcomes)
     slews = slew_axis(jobs)
     _print_ranges(flavour, jobs, records, slews, log)
     jobs = [(identity, [point for point in grid if point[0] <= slews[-1]],
@@ -199,6 +211,23 @@ def _flavour(runner, build, flavour, names, corner, header, log):
             state = "kept" if record["kept"] else f"left out: {record['reason']}"
             print(f"  {cell.name} {record['pin']} {record['side']}: worst ratio {record['worst_ratio']:.2f} "
                   f"at {record['worst_point']}, {state}", file=log, flush=True)
+
+
+def _lumped_jobs(runner, arcs, grids, outcomes):
+    position, jobs = 0, []
+    for cell, state in arcs:
+        identity = _arc_id(cell, state)
+        fit_loads, grid = grids[identity]
+        results = runner.lumped_results(state, grid, outcomes[position:position + len(grid)])
+        position += len(grid)
+        jobs.append((identity, grid, results, fit_loads))
+    return jobs
+
+
+def _holds(jobs, top):
+    """Every output slew at the top load, from inputs up to top, is top or less."""
+    return max(result[edge].slew for _, grid, results, _ in jobs for (slew, load), result in zip(grid, results)
+               if load == LOAD_HIGH_FF and slew <= top for edge in measure.EDGES) <= top
 
 
 def slew_axis(jobs, slews=fit.GRID_SLEWS):

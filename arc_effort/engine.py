@@ -324,27 +324,33 @@ class Engine:
         return outcomes
 
     def _simulate(self, tasks, pending, outcomes, label):
+        # a fresh pool takes at most 200 runs a worker, so no session lives much longer than that;
+        # max_tasks_per_child would do it exactly, but the pool hung on two workers once a worker
+        # was replaced, and a worker that dies must fail its runs, not hang them
         context = multiprocessing.get_context("spawn")
+        workers = min(self.workers, len(pending))
+        size = workers * RUNS_PER_WORKER
         done = 0
         last = time.monotonic()
-        with concurrent.futures.ProcessPoolExecutor(
-                max_workers=min(self.workers, len(pending)), mp_context=context, initializer=_initialise,
-                initargs=(self.build,), max_tasks_per_child=RUNS_PER_WORKER) as pool:
-            futures = {pool.submit(_run, tasks[index], key): index for index, key in pending}
-            for future in concurrent.futures.as_completed(futures):
-                index = futures[future]
-                try:
-                    values, seconds, driver, rss = future.result()
-                    outcomes[index] = Outcome(tasks[index], values=values, seconds=seconds, driver=driver)
-                    self.statistics.runs += 1
-                    self.statistics.seconds += seconds
-                    self.statistics.drivers.add(driver)
-                    self.statistics.peak_rss_mb = max(self.statistics.peak_rss_mb, rss)
-                except Exception as error:
-                    outcomes[index] = Outcome(tasks[index], error=str(error))
-                    self.statistics.failed += 1
-                done += 1
-                if self.progress and (time.monotonic() - last > 5 or done == len(pending)):
-                    last = time.monotonic()
-                    print(f"  {label}: {done}/{len(pending)} simulated, {self.statistics.failed} failed",
-                          file=sys.stderr, flush=True)
+        for first in range(0, len(pending), size):
+            batch = pending[first:first + size]
+            with concurrent.futures.ProcessPoolExecutor(max_workers=min(workers, len(batch)), mp_context=context,
+                                                        initializer=_initialise, initargs=(self.build,)) as pool:
+                futures = {pool.submit(_run, tasks[index], key): index for index, key in batch}
+                for future in concurrent.futures.as_completed(futures):
+                    index = futures[future]
+                    try:
+                        values, seconds, driver, rss = future.result()
+                        outcomes[index] = Outcome(tasks[index], values=values, seconds=seconds, driver=driver)
+                        self.statistics.runs += 1
+                        self.statistics.seconds += seconds
+                        self.statistics.drivers.add(driver)
+                        self.statistics.peak_rss_mb = max(self.statistics.peak_rss_mb, rss)
+                    except Exception as error:
+                        outcomes[index] = Outcome(tasks[index], error=str(error) or type(error).__name__)
+                        self.statistics.failed += 1
+                    done += 1
+                    if self.progress and (time.monotonic() - last > 5 or done == len(pending)):
+                        last = time.monotonic()
+                        print(f"  {label}: {done}/{len(pending)} simulated, {self.statistics.failed} failed",
+                              file=sys.stderr, flush=True)

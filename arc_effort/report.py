@@ -137,7 +137,7 @@ def write_parameters(documents, path):
     rows = parameter_rows(documents)
     extremes = {(row["cell"], row["pin"], row["side"], row["edge"]): row for row in flavour_extremes(rows)}
     for row in rows:
-        extreme = extremes[(row["cell"].rsplit("_", 1)[0], row["pin"], row["side"], row["edge"])]
+        extreme = extremes[(row["cell"].split("_")[0], row["pin"], row["side"], row["edge"])]
         row["slowest_flavour"], row["fastest_flavour"] = extreme["slowest"], extreme["fastest"]
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -232,7 +232,7 @@ def flavour_extremes(rows):
     """Per arc and edge, the slowest and fastest flavour at FO4; equal delays go to the first in R, L, SL."""
     groups = {}
     for row in rows:
-        base = row["cell"].rsplit("_", 1)[0]
+        base = row["cell"].split("_")[0]
         groups.setdefault((base, row["pin"], row["side"], row["edge"]), {})[row["flavour"]] = float(
             row["fo4_delay_ps"])
     out = []

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, the second time after the table model, the driver-waveform replay, the effective pin load and the budget changed. A further list of cases was found later by reading the plan and the specification. Each finding is kept here with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names the row of ``signoff/pending`` under which it stays open.
+The architecture went through two design reviews before design work, the second after the table model, the driver-waveform replay, the effective pin load and the budget changed. A further list of cases came from a reading of the architecture and the statement of work, with nothing simulated. Each finding is kept here with its failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 
 First review
 ------------

@@ -182,19 +182,19 @@ Each fault is a patch under ``tests/faults/`` that ``signoff`` applies to a copy
    * - nor2_rise_fall_swapped
      - Liberty writer, NOR2xp33 tables
      - ``make library``
-     - arcs, NOR2xp33_R delay A-Y fall at 392 ps and 4.43 fF (-13.1%)
+     - arcs, 31 delay and slew items of NOR2xp33 in all three flavours, the first at R, A-Y fall, 392 ps and 7.29 fF (-10.4%)
    * - input_cap_x1000
      - printed pin capacitances only
      - ``make library``
-     - arcs, capacitance of every pin
+     - arcs, the capacitance of every pin of every cell (45 items)
    * - nand3_positive_unate
      - Liberty writer, NAND3xp33 A sense
      - ``make library``
-     - liberty, NAND3xp33_R senses
+     - liberty, the senses of NAND3xp33 in all three flavours
    * - nand3_long_nmos
      - netlist preparation, M1 of NAND3xp33_R
      - ``make characterise library`` of NAND3xp33_R
-     - arcs, NAND3xp33_R delay B-Y fall at 113 ps and 0.129 fF (+30.6%)
+     - arcs, 7 fall items of pins B and C, the first a delay B-Y at 113 ps and 0.129 fF (+30.6%); the items of pin A passed at the points that ``signoff`` chose
 
 Chain calculator
 ----------------

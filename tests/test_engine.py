@@ -122,3 +122,16 @@ def test_cache_lands_under_a_relative_build_folder(tmp_path, monkeypatch):
     assert outcome.error is None
     assert len(list((tmp_path / "build" / "cache").glob("*/*.json"))) == 1
     assert runner.run([engine.Task(RC_DECK, {}, ("delay_rc",), "rc")])[0].cached
+
+
+def test_runs_past_one_pool_of_runs_each_complete(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(engine, "RUNS_PER_WORKER", 2)
+    (tmp_path / "build" / "run").mkdir(parents=True)
+    runner = engine.Engine("build", workers=2, progress=False)
+    decks_of_runs = [engine.Task(RC_DECK.replace("1k", f"{resistance}k"), {}, ("delay_rc",), "rc")
+                     for resistance in range(1, 6)]
+    outcomes = runner.run(decks_of_runs)
+    assert [outcome.error for outcome in outcomes] == [None] * 5
+    assert [outcome.values["delay_rc"] for outcome in outcomes] == pytest.approx(
+        [resistance * 1e3 * 1e-12 * math.log(2) for resistance in range(1, 6)], rel=0.01)

@@ -22,6 +22,7 @@ Accuracy gates never stand on the list. `tests/test_pending.py` fails when a row
 - No file names a process or kit that is not on the machine. A test of a wrong kit name uses `nokit`.
 - Decks name project files by paths relative to the run folder, so that a copy of the project at another path finds the same cache keys.
 - `duplicates --change` is run before a commit.
+- A change that moves the tables or the parameters is followed by `make publish`, and `liberty/` and `reports/` are committed with it. The `[[rebuilt]]` entry and `tests/test_published.py` hold the committed copies to the built ones.
 
 ## Useful commands
 
