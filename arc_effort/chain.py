@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy
 
-from . import cells, characterise, fit, kit
+from . import cells, fit, kit, report
 
 EDGES = ("rise", "fall")
 LOAD_MODELS = ("charge", "effective")
@@ -93,15 +93,22 @@ class Library:
                 kit.split_cell(name)
             except kit.KitError as error:
                 raise ChainError(str(error)) from None
-            path = characterise.model_path(self.build, self.corner, name)
+            path = report.model_path(self.build, self.corner, name)
             if not path.is_file():
                 raise ChainError(f"{name} has no model at {path}; characterise it first")
             self.documents[name] = json.loads(path.read_text())
         return self.documents[name]
 
+    def cell(self, name):
+        """The cell as its model states it, so that the kit netlist need not be read."""
+        document = self.document(name)
+        base, flavour = kit.split_cell(name)
+        inputs = tuple(document["inputs"])
+        return cells.Cell(name, base, flavour, document["function"], inputs, "Y", ("VSS", "VDD") + inputs + ("Y",))
+
     def arcs(self, name, pin):
         document = self.document(name)
-        cell = cells.cell(name)
+        cell = self.cell(name)
         states = {state.label: state for state in cell.side_states(pin)}
         found = []
         for record in document["arcs"]:
@@ -208,7 +215,7 @@ def time_chain(library, chain, input_edge, model="charge", input_slew_ps=None, e
     for number, stage in enumerate(chain.stages, 1):
         arcs = library.arcs(stage.cell, stage.pin)
         if stage.side is not None:
-            state = cells.cell(stage.cell).side_state(stage.pin, stage.side)
+            state = library.cell(stage.cell).side_state(stage.pin, stage.side)
             arcs = [arc for arc in arcs if arc.state == state]
         if not all(arc.kept for arc in arcs):
             raise ChainError(f"stage {number} ({stage.cell} {stage.pin}) has a side state that is left out of "

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy
 
-from . import cells, decks, engine, fit, kit, measure
+from . import cells, decks, engine, fit, kit, measure, report
 
 FANOUTS = tuple(range(1, 9))
 FO4 = 4
@@ -15,11 +15,6 @@ LOAD_LOW_SHARE = 0.25
 LOAD_HIGH_FF = 12.0
 FIT_LOAD_POINTS = 4
 QUANTITIES = ("delay", "slew")
-
-
-def model_path(build, corner, cell_name):
-    _, flavour = kit.split_cell(cell_name)
-    return Path(build) / "model" / corner / flavour / f"{cell_name}.json"
 
 
 def _arc_id(cell, state):
@@ -204,7 +199,7 @@ def _flavour(runner, build, flavour, names, corner, header, log):
             "tau_ps": tau, "inverter_slopes_ps": {"rise": rise.slope, "fall": fall.slope},
             "driver_shape": shape, "header_source": header.source, "arcs": arcs_of_cell,
         }
-        path = model_path(build, corner.name, cell.name)
+        path = report.model_path(build, corner.name, cell.name)
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(json.dumps(document, indent=1))
         for record in arcs_of_cell:
@@ -383,7 +378,6 @@ def probe_points(documents, seed, count):
 
 def probe(build, seed, count, corner=decks.TT, workers=None):
     """Direct runs at random points, each judged against the table form of its arc."""
-    from . import report
     documents = report.load_models(build, corner.name)
     points = probe_points(documents, seed, count)
     results = []

@@ -3,19 +3,21 @@ import json
 import sys
 from pathlib import Path
 
-from . import cells, characterise, decks, kit, liberty, report
+from . import kit, report
 
 DEFAULT_CELLS = tuple(f"{base}_ASAP7_75t_{flavour}" for flavour in ("R", "L", "SL")
                       for base in ("INVx1", "NAND3xp33", "NOR2xp33", "AOI22xp5", "XOR2xp5", "MAJIxp5"))
 
 
 def _corner(name):
+    from . import decks
     if name != "tt":
         raise SystemExit(f"corner {name!r} is not characterised yet; only tt is")
     return decks.TT
 
 
 def command_characterise(arguments):
+    from . import characterise
     names = arguments.cells or list(DEFAULT_CELLS)
     summary = characterise.characterise(arguments.build, names, _corner(arguments.corner), arguments.workers)
     path = Path(arguments.build) / "reports" / f"runs_{arguments.corner}.json"
@@ -27,6 +29,15 @@ def command_characterise(arguments):
 
 
 def command_liberty(arguments):
+    from . import liberty
+    try:
+        return _write_libraries(arguments, liberty)
+    except liberty.LibertyError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+
+
+def _write_libraries(arguments, liberty):
     models = sorted((Path(arguments.build) / "model" / arguments.corner).glob("*/*.json"))
     if not models:
         raise SystemExit("no models to write; run characterise first")
@@ -108,7 +119,7 @@ def command_chain(arguments):
         loaded = chain.read_chain(arguments.file)
         results = {edge: chain.time_chain(library, loaded, edge, arguments.load, arguments.input_slew,
                                           arguments.extrapolate) for edge in chain.EDGES}
-    except (chain.ChainError, cells.CellError) as error:
+    except (chain.ChainError, chain.cells.CellError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
     columns = ("input", "stage", "cell", "pin", "side", "edge", "load_ff", "h", "g", "p", "input_slew_ps",
@@ -167,7 +178,7 @@ def command_chains(arguments):
 
 
 def command_probe(arguments):
-    from . import fit
+    from . import characterise, fit
     results = characterise.probe(arguments.build, arguments.seed, arguments.count, _corner(arguments.corner),
                                  arguments.workers)
     ratio, label = fit.worst([item["ratio"] for item in results],
@@ -202,6 +213,7 @@ def command_map(arguments):
 
 
 def command_deck(arguments):
+    from . import cells, decks
     cell = cells.cell(arguments.cell)
     header = kit.read_header(kit.header_liberty(arguments.corner, cell.flavour))
     state = cell.side_state(arguments.pin, arguments.side) if arguments.side else cell.side_states(arguments.pin)[0]
@@ -209,7 +221,7 @@ def command_deck(arguments):
         text = decks.delay_bench(cell, state, header, _corner(arguments.corner), h=arguments.h, drive="chain")
         values = decks.gate_parameters(arguments.h)
     else:
-        model = json.loads(characterise.model_path(arguments.build, arguments.corner, cell.name).read_text())
+        model = json.loads(report.model_path(arguments.build, arguments.corner, cell.name).read_text())
         shape = model["driver_shape"]
         text = decks.delay_bench(cell, state, header, _corner(arguments.corner), drive="pwl", shape=shape)
         values = decks.parameters(arguments.slew, arguments.load, "pwl", shape)
@@ -282,7 +294,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments)
-    except (kit.KitError, liberty.LibertyError, report.ReportError) as error:
+    except (kit.KitError, report.ReportError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
 

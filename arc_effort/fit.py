@@ -2,7 +2,6 @@ import math
 from dataclasses import dataclass
 
 import numpy
-from scipy import optimize
 
 LIMIT_PERCENT = 5.0
 LIMIT_PS = 2.0
@@ -162,6 +161,7 @@ def form_by_name(name):
 
 
 def _fit_form(form, slew, load, measured):
+    from scipy import optimize
     random = numpy.random.default_rng(SEED)
     scale = numpy.maximum(LIMIT_PERCENT / 100 * measured, LIMIT_PS)
 
@@ -319,6 +319,7 @@ class Slowest:
 
 def crossovers(delays, slews, loads):
     """Loads along every slew row and slews along every load column where the slowest state changes."""
+    from scipy import optimize
     slowest = Slowest(delays, delays)
     new_slews, new_loads = [], []
     for row, column, along, found in ((slews, None, loads, new_loads), (None, loads, slews, new_slews)):

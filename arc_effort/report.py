@@ -18,6 +18,11 @@ class ReportError(RuntimeError):
     pass
 
 
+def model_path(build, corner, cell_name):
+    flavour = cell_name.rsplit("_", 1)[1]
+    return Path(build) / "model" / corner / flavour / f"{cell_name}.json"
+
+
 def load_models(build, corner):
     paths = sorted((Path(build) / "model" / corner).glob("*/*.json"))
     if not paths:

@@ -67,6 +67,30 @@ Times
 
 The virtual environment is installed from PyPI in each fresh clone, and its time is part of the whole.
 
+Calculator speed
+----------------
+
+Each chain case was timed as whole processes, the median of five runs of ``arc-effort chain FILE`` and of OpenSTA on the same chain (``sta`` with ``sta/chain.tcl``) and of three ``ngspice -b`` runs of the chain bench, pinned to six cores while another job held the other two.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - tool
+     - median over the 8 chains
+     - against the calculator
+   * - ``arc-effort chain``
+     - 0.40 s
+     - 1
+   * - chain bench in ngspice
+     - 4.7 s
+     - 11.7 times slower
+   * - OpenSTA on the kit's Liberty
+     - 0.37 s
+     - 0.91 times
+
+Most of the calculator's time is Python's start and the import of numpy. It reads only the model files of the cells it times, and no kit netlist.
+
 Engine settings that the times depend on
 ----------------------------------------
 

@@ -26,6 +26,9 @@ class FakeLibrary:
         for arc in arcs:
             self.table.setdefault((arc.cell, arc.pin), []).append(arc)
 
+    def cell(self, name):
+        return cells.cell(name)
+
     def arcs(self, name, pin):
         if (name, pin) not in self.table:
             raise chain.ChainError(f"{name} has no pin {pin}")
