@@ -21,21 +21,21 @@ The set is all 18 cell variants at TT, 28 arcs in each of the three flavours.
    * - gate loads, h = 1 to 8, INVx1 for tau and every arc
      - 232
      - 696
-   * - lumped-load fit grid, 8 slews by 4 loads
-     - 896
-     - 2688
+   * - lumped-load fit grid, 7 slews by 4 loads, and 4 more loads at 480 ps where the flavour needs them (R)
+     - 784 or 896
+     - 2464
    * - rings (one per input pin) and transfer sweeps (one per arc)
      - 43
      - 129
    * - unseen lumped-load points, 14 to 15 per arc
-     - about 410
-     - about 1230
+     - 392 or 420
+     - 1204
    * - chain benches
      -
      - 16
-   * - total
+   * - total (``make``, ``build/reports/runs_tt.json``)
      -
-     - about 4760
+     - 4496 characterisation runs and 16 chain benches
 
 A table-bench run takes 0.06 s for a short window and about 0.7 s for 480 ps slews at 12 fF, on one core with the 1 ps maximum step. A gate-load run of AOI22xp5 at h = 8 holds 17 copies of the cell and took about 4 s. ``signoff run`` then simulates the tables again and plants the four faults, one of which characterises NAND3xp33_R afresh in its copy.
 
@@ -50,22 +50,24 @@ Times
      - 2 cores
      - 6 cores
    * - ``.ci/run`` whole, fresh clone
-     - TWO_TOTAL
-     - SIX_TOTAL
+     - 58 min 22 s
+     - 22 min 42 s
    * - characterisation (``make``)
-     - TWO_CHAR
-     - SIX_CHAR
+     - 3046 s (4496 runs)
+     - 1056 s (4496 runs)
    * - unit and simulation tests
-     - TWO_TEST
-     - SIX_TEST
+     - 41 s
+     - 40 s
    * - ``signoff run``, faults included
-     - TWO_SIGNOFF
-     - SIX_SIGNOFF
+     - about 6.5 min (faults 231 s)
+     - about 4 min (faults 134 s)
    * - peak memory of one worker
-     - TWO_RSS
-     - SIX_RSS
+     - 158 MB
+     - 158 MB
 
-The virtual environment is installed from PyPI in each fresh clone, and its time is part of the whole.
+The virtual environment is installed from PyPI in each fresh clone, and its time is part of the whole. Both runs ended in SIGNOFF PASS with every check passing.
+
+On two cores the whole run stays under the 60 minutes with less than two minutes to spare, and the characterisation alone takes 51 minutes, past the 50 minutes at which the architecture calls for CI to characterise a fixed sample under its own configuration. No such cut is made yet. A further cell, flavour or corner must come with that cut or with faster runs, and the unseen points are not thinned for it.
 
 Calculator speed
 ----------------
