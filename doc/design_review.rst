@@ -91,7 +91,7 @@ Second review
    * - R1
      - At the top load the kit's R cells give output slews of 89 to 253 ps, beyond an index_1 that stops at 80 ps, so the next stage is refused.
      - high
-     - index_1 runs to 480 ps. The top load of 12 fF gives output slews up to 400 ps in these runs (NOR2xp33_R B rising, the slowest of the three flavours), which ``make`` prints with the range.
+     - The slew axis of each flavour is the shortest run of 5 to 480 ps that holds the output slews its own top load of 12 fF gives: 480 ps in R (up to 400 ps, NOR2xp33_R B rising), 320 ps in L (314 ps) and SL (279 ps). ``make`` prints each bound with its measurement.
      - ``make``
    * - R2
      - Crossover points give XOR2xp5 tables more points than their template, and yosys-abc stops on that.

@@ -117,7 +117,7 @@ The split form adds a second slew segment above s0 that joins the first with equ
 Ranges and grid
 ---------------
 
-The two axes are chosen together for each flavour, because every output slew is some stage's input slew. The slew axis is the shortest run of the slews 5, 10, 20, 40, 80, 160, 320 and 480 ps whose top holds every output slew that the top load gives from inputs inside it. The fit grid runs all eight slews, and the points above the flavour's top are not fitted.
+The two axes are chosen together for each flavour, because every output slew is some stage's input slew. The slew axis is the shortest run of the slews 5, 10, 20, 40, 80, 160, 320 and 480 ps whose top holds every output slew that the top load gives from inputs inside it. The fit grid runs the seven slews up to 320 ps first, and the 480 ps column only where the top load gives output slews above 320 ps from inputs up to 320 ps (in R).
 
 .. list-table::
    :header-rows: 1
