@@ -228,10 +228,7 @@ def _holds(jobs, top):
 def slew_axis(jobs, slews=fit.GRID_SLEWS):
     """The shortest prefix of the grid slews that holds every output slew the top load gives from inside it."""
     for count in range(2, len(slews) + 1):
-        top = slews[count - 1]
-        widest = max(result[edge].slew for _, grid, results, _ in jobs for (slew, load), result in zip(grid, results)
-                     if load == LOAD_HIGH_FF and slew <= top for edge in measure.EDGES)
-        if widest <= top:
+        if _holds(jobs, slews[count - 1]):
             return tuple(slews[:count])
     raise fit.FitError(f"the top load gives output slews above the top grid slew of {slews[-1]:g} ps")
 
@@ -310,9 +307,8 @@ def _pin_grid(records):
 def _ring_check(record, tau):
     if "ring" not in record or not record.get("tables"):
         return
-    delay_tables = {edge: fit.TableFit(record["tables"][f"delay_{edge}"]["form"],
-                                       record["tables"][f"delay_{edge}"]["values"], 0.0, ())
-                    for edge in measure.EDGES}
+    models = fit.table_models(record)
+    delay_tables = {edge: models[f"delay_{edge}"] for edge in measure.EDGES}
     capacitance = sum(record["capacitance_ff"].values()) / 2
     record["ring"].update(measure.ring_p(record["ring"], record["gate"], tau, delay_tables, capacitance))
     record["ring"]["p_fitted"] = (record["gate"]["rise"]["p"] + record["gate"]["fall"]["p"]) / 2

@@ -259,7 +259,8 @@ def _run(task, key):
         session.command("destroy all")
         session.command("remcirc")
         detail = "; ".join(problems[:3]) or "no value printed"
-        raise RunError(f"{task.title} {task.params}: measure {', '.join(missing) or '-'} failed: {detail}")
+        raise RunError(f"{task.title} ({task.label}) {task.params}: measure {', '.join(missing) or '-'} failed: "
+                       f"{detail}")
     session.command("destroy all")
     values = {name: values[name] for name in task.measures}
     cache_write(_worker["build"], key, values)

@@ -41,9 +41,6 @@ class Line:
     slope: float
     residuals: list
 
-    def __call__(self, h):
-        return self.intercept + self.slope * numpy.asarray(h, dtype=float)
-
 
 def line(fanouts, delays):
     fanouts = numpy.asarray(fanouts, dtype=float)

@@ -173,8 +173,8 @@ def read_header(path):
         except ValueError:
             raise KitError(f"{path.name}: attribute {key} has a garbled value {match.group(1)!r}") from None
     header = Header(source=path.name, **found)
-    header.time_scale
-    header.cap_scale
+    _unit_scale(header.time_unit, "s")
+    _unit_scale(header.capacitive_load_unit, "f")
     for field in ("delay_rise", "delay_fall", "output_rise", "output_fall", "slew_lower_rise",
                   "slew_upper_rise", "slew_lower_fall", "slew_upper_fall"):
         if not 0 < getattr(header, field) < 100:

@@ -1,3 +1,5 @@
+import pytest
+
 from arc_effort import characterise
 
 
@@ -27,3 +29,10 @@ def test_points_lie_inside_the_written_ranges_of_kept_arcs():
     for cell, slew, load in _draw(5):
         assert cell != "XOR2xp5_ASAP7_75t_R"
         assert 5.0 <= slew <= 480.0 and 0.15 <= load <= 12.0
+
+
+def test_probe_without_points_or_kept_arcs_fails():
+    with pytest.raises(ValueError, match="positive count"):
+        characterise.probe_points(_documents(), 3, 0)
+    with pytest.raises(ValueError, match="kept arcs"):
+        characterise.probe_points(_documents()[2:], 3, 5)
