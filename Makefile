@@ -7,7 +7,7 @@ BASES := INVx1 NAND3xp33 NOR2xp33 AOI22xp5 XOR2xp5 MAJIxp5
 FLAVOURS := R L SL
 CELLS := $(foreach flavour,$(FLAVOURS),$(foreach base,$(BASES),$(base)_ASAP7_75t_$(flavour)))
 
-.PHONY: all venv characterise liberty library report chains mapping publish test check clean
+.PHONY: all venv characterise capacitance liberty library report chains mapping publish test check clean
 
 all: chains mapping
 
@@ -22,7 +22,11 @@ venv: $(VENV)/ready
 characterise: $(VENV)/ready
 	$(TOOL) --build $(BUILD) characterise --corner $(CORNER) $(CELLS)
 
-liberty: characterise
+# the written pin capacitance, chosen on the tuning chains
+capacitance: characterise
+	$(TOOL) --build $(BUILD) capacitance --corner $(CORNER)
+
+liberty: capacitance
 	$(TOOL) --build $(BUILD) liberty --corner $(CORNER)
 
 # the Liberty again from the models already built, as the planted faults need
@@ -38,11 +42,13 @@ chains: report
 mapping: liberty
 	$(TOOL) --build $(BUILD) map --corner $(CORNER)
 
-# the committed copies of the merged libraries and of the parameter file
-publish: report
+# the committed copies of the merged libraries and of the reports
+publish: report chains
 	cp $(BUILD)/liberty/$(CORNER)/arc_effort_*_$(CORNER).lib liberty/
 	mkdir -p reports
-	cp $(BUILD)/reports/parameters_$(CORNER).csv $(BUILD)/reports/histograms_$(CORNER).txt reports/
+	cp $(BUILD)/reports/parameters_$(CORNER).csv $(BUILD)/reports/histograms_$(CORNER).txt \
+	  $(BUILD)/reports/chains_$(CORNER).csv $(BUILD)/reports/chain_stages_$(CORNER).csv \
+	  $(BUILD)/reports/capacitance_$(CORNER).json reports/
 
 test: $(VENV)/ready
 	$(VENV)/bin/python -m pytest -q tests

@@ -1,3 +1,5 @@
+import concurrent.futures
+import csv
 import json
 import tomllib
 from dataclasses import dataclass, field
@@ -5,7 +7,7 @@ from pathlib import Path
 
 import numpy
 
-from . import cells, fit, kit, report
+from . import capacitance, cells, fit, kit, report
 
 EDGES = ("rise", "fall")
 LOAD_MODELS = ("charge", "effective")
@@ -140,17 +142,14 @@ class Library:
 
 
 def effective_capacitance(arc, edge):
-    """The capacitor that loads the driver like one copy of the pin: gate-load slope per copy over the lumped
-    slope per fF, both for the driver's output edge, at the chain's edge and a load near FO4."""
+    """C_eff of one copy of the arc's pin for an edge arriving at it, as the written library defines it."""
     if not arc.tables:
         raise ChainError(f"{arc.cell} {arc.pin} has no table model")
-    model = arc.tables[f"delay_{edge}"]
-    load = 4 * (arc.capacitance["rise"] + arc.capacitance["fall"]) / 2
-    step = 0.05 * load
-    slope = float(model(arc.chain_slew[edge], load + step) - model(arc.chain_slew[edge], load - step)) / (2 * step)
-    if not slope > 0:
-        raise ChainError(f"{arc.cell} {arc.pin}: lumped-load slope {slope:.4g} ps/fF is not positive")
-    return arc.slope_per_copy[edge] / slope
+    try:
+        return capacitance.effective_load(arc.tables[f"delay_{edge}"], arc.slope_per_copy[edge],
+                                          arc.chain_slew[edge], (arc.capacitance["rise"] + arc.capacitance["fall"]) / 2)
+    except capacitance.CapacitanceError as error:
+        raise ChainError(f"{arc.cell} {arc.pin}: {error}") from None
 
 
 # timing
@@ -261,15 +260,16 @@ def bench_window(shape, slew_ps, path_ps, last_slew_ps):
             "tstop": f"{start + 2 * half:.6g}p"}
 
 
-def bench_task(chain, result, input_edge, header, shape):
+def bench_task(chain, result, input_edge, header, shape, corner=None):
     from . import decks, engine
     states = states_of(result)
-    deck, last_level = decks.chain_bench(chain.name, chain.stages, states, header, shape)
+    deck, last_level = decks.chain_bench(chain.name, chain.stages, states, header, shape, corner or decks.TT)
     edge, path = latest(result)
     slew = path["stages"][0].input_slew_ps
     params = bench_window(shape, slew, path["path_ps"], path["stages"][-1].output_slew_ps)
-    measures = tuple(f"delay_{input_edge}_{number}" for number in range(1, len(chain.stages) + 1)) + (
-        f"path_{input_edge}", "settled_end")
+    count = len(chain.stages)
+    measures = tuple(f"{kind}_{input_edge}_{number}" for kind in ("delay", "slew")
+                     for number in range(1, count + 1)) + (f"path_{input_edge}", "settled_end")
     return engine.Task(deck, params, measures, f"{chain.name} {input_edge}"), last_level
 
 
@@ -277,16 +277,26 @@ def bench_result(values, input_edge, last_level, vdd, title):
     settled = values["settled_end"]
     if abs(settled - last_level * vdd) > 0.02 * vdd:
         raise ChainError(f"{title}: the chain output settled at {settled:.3g} V, not at its starting rail")
-    return {"path_ps": values[f"path_{input_edge}"] * 1e12,
-            "stages_ps": [values[name] * 1e12 for name in sorted(
-                (name for name in values if name.startswith(f"delay_{input_edge}_")),
-                key=lambda name: int(name.rsplit("_", 1)[1]))]}
+
+    def series(kind):
+        names = sorted((name for name in values if name.startswith(f"{kind}_{input_edge}_")),
+                       key=lambda name: int(name.rsplit("_", 1)[1]))
+        return [values[name] * 1e12 for name in names]
+
+    slews = series("slew")
+    if any(not value > 0 for value in slews):
+        raise ChainError(f"{title}: a node slew is not positive")
+    return {"path_ps": values[f"path_{input_edge}"] * 1e12, "stages_ps": series("delay"), "slews_ps": slews}
+
+
+def signed_pct(model, reference):
+    if not reference > 0:
+        raise ChainError(f"reference {reference} is not positive")
+    return 100 * (model / reference - 1)
 
 
 def error_pct(model, reference):
-    if not reference > 0:
-        raise ChainError(f"reference path delay {reference} is not positive")
-    return 100 * abs(model - reference) / reference
+    return abs(signed_pct(model, reference))
 
 
 def median(values):
@@ -303,67 +313,158 @@ def worst(values):
     return max(values)
 
 
+def extremes(values):
+    """Fastest and slowest signed error, their median and the worst magnitude, in percent."""
+    values = list(values)
+    if not values:
+        raise ChainError("no errors to summarise")
+    return {"fastest_pct": min(values), "slowest_pct": max(values), "median_pct": median(values),
+            "worst_pct": max(abs(value) for value in values)}
+
+
 def sta_stages(chain, result):
     return [{"cell": stage.cell, "pin": stage.pin, "side": dict(state.levels), "fanout": stage.fanout,
              "wire_ff": stage.wire_ff} for stage, state in zip(chain.stages, states_of(result))]
 
 
-def check_chains(build, paths, corner="tt", workers=None):
-    """Every chain case timed by the calculator with both load models, by ngspice and by OpenSTA."""
-    from . import decks, engine, measure, sta
+def own_libraries(build, corner="tt"):
+    files = sorted((Path(build) / "liberty" / corner).glob(f"arc_effort_*_{corner}.lib"))
+    if not files:
+        raise ChainError(f"no written library under {Path(build) / 'liberty' / corner}")
+    return files
+
+
+def _sta_jobs(cases, corner, folder, library_sets, workers):
+    """OpenSTA on the kit's Liberty and on every library set, for every case, a few processes at a time."""
+    from . import sta
+    jobs = {}
+    for number, case in enumerate(cases):
+        stages = sta_stages(case["chain"], case["timed"][DEFAULT_LOAD_MODEL])
+        slew = latest(case["timed"][DEFAULT_LOAD_MODEL])[1]["stages"][0].input_slew_ps
+        place = Path(folder) / f"{case['chain'].name}_{case['edge']}"
+        jobs[(number, "kit")] = (stages, slew, place / "kit", None)
+        for name, files in library_sets.items():
+            jobs[(number, name)] = (stages, slew, place / name.replace("/", "-"), files)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {key: pool.submit(sta.run_chain, stages, slew, place, libraries=files, corner=corner)
+                   for key, (stages, slew, place, files) in jobs.items()}
+        return {key: future.result() for key, future in futures.items()}
+
+
+def time_cases(build, paths, corner="tt", workers=None, library_sets=None, folder="chains"):
+    """Each chain and input edge timed by the calculator with both load models, by the chain bench in ngspice,
+    and by OpenSTA on the kit's Liberty and on every named set of written libraries."""
+    from . import decks, engine, measure
+    library_sets = library_sets or {}
     library = Library(build, corner)
     chains = [read_chain(path) for path in paths]
     if not chains:
         raise ChainError("no chain cases")
-    cases, tasks, refused = [], [], []
-    headers = {}
+    cases, tasks, headers = [], [], {}
     for chain in chains:
         for input_edge in EDGES:
-            timed = {}
+            refused = ""
             try:
-                for model in LOAD_MODELS:
-                    timed[model] = time_chain(library, chain, input_edge, model)
+                timed = {model: time_chain(library, chain, input_edge, model) for model in LOAD_MODELS}
             except ChainError as error:
-                refused.append({"chain": chain.name, "edge": input_edge, "reason": str(error)})
-                continue
+                # a stage outside the written ranges is still timed, so that the other timings cover the case
+                refused = str(error)
+                timed = {model: time_chain(library, chain, input_edge, model, extrapolate=True)
+                         for model in LOAD_MODELS}
             first = library.document(chain.stages[0].cell)
             flavour = first["flavour"]
             if flavour not in headers:
                 headers[flavour] = kit.read_header(kit.header_liberty(corner, flavour))
             for stage in chain.stages:
                 kit.write_prepared(stage.cell, build)
-            # the direct run uses the side states of the default model's slowest path
             task, last_level = bench_task(chain, timed[DEFAULT_LOAD_MODEL], input_edge, headers[flavour],
                                           first["driver_shape"])
-            cases.append({"chain": chain, "edge": input_edge, "timed": timed, "last_level": last_level})
+            cases.append({"chain": chain, "edge": input_edge, "timed": timed, "last_level": last_level,
+                          "refused": refused})
             tasks.append(task)
     engine.prepare_build(build, corner)
     runner = measure.Runner(str(build), None, workers=workers)
     outcomes = runner.run(tasks, "chain benches")
-    rows = []
-    for case, outcome in zip(cases, outcomes):
+    timings = _sta_jobs(cases, corner, Path(build) / "sta" / folder, library_sets, runner.engine.workers)
+
+    rows, stage_rows = [], []
+    for number, (case, outcome) in enumerate(zip(cases, outcomes)):
         chain, input_edge = case["chain"], case["edge"]
         direct = bench_result(outcome.values, input_edge, case["last_level"], decks.TT.vdd, outcome.task.title)
-        default = case["timed"][DEFAULT_LOAD_MODEL]
-        reference = sta.time_chain(sta_stages(chain, default), latest(default)[1]["stages"][0].input_slew_ps,
-                                   Path(build) / "sta" / f"{chain.name}_{input_edge}")[input_edge]
+        paths = {"estimate": latest(case["timed"][DEFAULT_LOAD_MODEL])[1],
+                 "low": latest(case["timed"]["effective"])[1], "high": latest(case["timed"]["charge"])[1]}
+        sta_names = ["kit", *library_sets]
         row = {"chain": chain.name, "edge": input_edge, "stages": len(chain.stages), "ngspice_ps": direct["path_ps"],
-               "opensta_ps": reference}
-        for model in LOAD_MODELS:
-            path = latest(case["timed"][model])[1]
-            row[f"{model}_ps"] = path["path_ps"]
-            row[f"{model}_error_pct"] = error_pct(path["path_ps"], direct["path_ps"])
-            row[f"{model}_opensta_pct"] = error_pct(path["path_ps"], reference)
-            row[f"{model}_outside"] = sum(1 for stage in path["stages"] if stage.outside)
-        row["ngspice_stages_ps"] = direct["stages_ps"]
-        row["calculator_stages_ps"] = [stage.delay_ps for stage in latest(default)[1]["stages"]]
+               **{f"{name}_ps": path["path_ps"] for name, path in paths.items()},
+               **{f"opensta_{name}_ps": timings[(number, name)].delays[input_edge] for name in sta_names},
+               "refused": case["refused"]}
         rows.append(row)
-    summary = {"rows": rows, "refused": refused, "default_load_model": DEFAULT_LOAD_MODEL,
-               "chains_timed": len(rows)}
-    for model in LOAD_MODELS:
-        summary[f"{model}_worst_pct"] = worst([row[f"{model}_error_pct"] for row in rows])
-        summary[f"{model}_opensta_median_pct"] = median([row[f"{model}_opensta_pct"] for row in rows])
-    summary["chain_worst_pct"] = summary[f"{DEFAULT_LOAD_MODEL}_worst_pct"]
-    summary["opensta_median_pct"] = summary[f"{DEFAULT_LOAD_MODEL}_opensta_median_pct"]
-    summary["opensta_vs_ngspice_pct"] = [100 * (row["opensta_ps"] / row["ngspice_ps"] - 1) for row in rows]
+        for index, stage in enumerate(paths["estimate"]["stages"]):
+            item = {"chain": chain.name, "edge": input_edge, "stage": index + 1, "cell": stage.cell,
+                    "pin": stage.pin, "side": stage.side, "output_edge": stage.output_edge,
+                    "load_ff": stage.load_ff, "ngspice_delay_ps": direct["stages_ps"][index],
+                    "ngspice_slew_ps": direct["slews_ps"][index], "estimate_delay_ps": stage.delay_ps,
+                    "estimate_slew_ps": stage.output_slew_ps}
+            for name in sta_names:
+                reported = timings[(number, name)].stages[input_edge][index]
+                item[f"opensta_{name}_delay_ps"] = reported.delay
+                item[f"opensta_{name}_slew_ps"] = reported.slew
+            stage_rows.append(item)
+    return rows, stage_rows
+
+
+def path_errors(rows, timing, timed_only=False):
+    return [signed_pct(row[f"{timing}_ps"], row["ngspice_ps"]) for row in rows
+            if not (timed_only and row["refused"])]
+
+
+def slew_errors(stage_rows, timing):
+    return [signed_pct(row[f"{timing}_slew_ps"], row["ngspice_slew_ps"]) for row in stage_rows]
+
+
+def summarise(rows, stage_rows):
+    """The chain figures of the accuracy report, and both signed extremes of every timing."""
+    timed = [row for row in rows if not row["refused"]]
+    if not timed:
+        raise ChainError("no chain was timed without refusal")
+    summary = {
+        "chain_worst_pct": extremes(path_errors(rows, "estimate", timed_only=True))["worst_pct"],
+        "liberty_path_worst_pct": extremes(path_errors(rows, "opensta_own"))["worst_pct"],
+        "opensta_median_pct": median([error_pct(row["estimate_ps"], row["opensta_kit_ps"]) for row in timed]),
+        "chains_timed": len(timed),
+        "refused": [{"chain": row["chain"], "edge": row["edge"], "reason": row["refused"]} for row in rows
+                    if row["refused"]],
+        "default_load_model": DEFAULT_LOAD_MODEL,
+        "paths": {timing: extremes(path_errors(rows, timing, timed_only=timing in ("estimate", "low", "high")))
+                  for timing in ("estimate", "low", "high", "opensta_own", "opensta_kit")},
+        "node_slews": {timing: extremes(slew_errors(stage_rows, timing))
+                       for timing in ("estimate", "opensta_own", "opensta_kit")},
+    }
     return summary
+
+
+CHAIN_COLUMNS = ("chain", "edge", "stages", "ngspice_ps", "estimate_ps", "low_ps", "high_ps", "opensta_own_ps",
+                 "opensta_kit_ps", "estimate_error_pct", "opensta_own_error_pct", "opensta_kit_error_pct", "refused")
+STAGE_COLUMNS = ("chain", "edge", "stage", "cell", "pin", "side", "output_edge", "load_ff", "ngspice_delay_ps",
+                 "estimate_delay_ps", "opensta_own_delay_ps", "opensta_kit_delay_ps", "ngspice_slew_ps",
+                 "estimate_slew_ps", "opensta_own_slew_ps", "opensta_kit_slew_ps")
+
+
+def write_rows(path, rows, columns):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=columns, extrasaction="ignore")
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({key: round(value, 3) if isinstance(value, float) else value
+                             for key, value in row.items()})
+    return path
+
+
+def chain_report_rows(rows):
+    out = []
+    for row in rows:
+        out.append({**row, **{f"{timing}_error_pct": signed_pct(row[f"{timing}_ps"], row["ngspice_ps"])
+                              for timing in ("estimate", "opensta_own", "opensta_kit")}})
+    return out

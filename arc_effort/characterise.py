@@ -1,5 +1,6 @@
 import concurrent.futures
 import json
+import math
 import multiprocessing
 import sys
 import time
@@ -11,7 +12,9 @@ from . import cells, decks, engine, fit, kit, measure, report
 
 FANOUTS = tuple(range(1, 9))
 FO4 = 4
-LOAD_LOW_SHARE = 0.25
+# the smallest written pin capacitance is an effective load, which was measured at no less than 0.69 of its
+# pin's charge, so half the smallest charge lies under every written value
+LOAD_FLOOR_SHARE = 0.5
 LOAD_HIGH_FF = 12.0
 FIT_LOAD_POINTS = 4
 QUANTITIES = ("delay", "slew")
@@ -94,15 +97,24 @@ def _flavour(runner, build, flavour, names, corner, header, log):
             "gate": {edge: _effort_record(gate, tau, edge) for edge in measure.EDGES},
         }
 
-    # lumped-load fit grid, shared by the side states of a pin
+    # ranges of the flavour, from every cell of its catalogue
+    full = set(catalogue(flavour)) <= set(names)
+    path = ranges_path(build, corner.name, flavour)
+    if full:
+        load_floor, floor_reason = load_floor_of(records)
+        slew_floor, slew_reason = _slew_floor(runner, arcs, shape, load_floor, flavour, log)
+        fit_slews = (slew_floor,) + tuple(slew for slew in fit.GRID_SLEWS[1:-1] if slew > slew_floor)
+    else:
+        ranges = read_ranges(path)
+        load_floor, fit_slews = ranges["load_floor_ff"], tuple(ranges["slews"])
+        print(f"{flavour}: ranges from {path}, because {len(names)} of the {len(catalogue(flavour))} cells run",
+              file=log, flush=True)
+
+    # lumped-load fit grid, one load span for the flavour
+    fit_loads = [float(value) for value in numpy.geomspace(load_floor, LOAD_HIGH_FF, FIT_LOAD_POINTS)]
+    grid = [(slew, load) for slew in fit_slews for load in fit_loads]
     grids, tasks = {}, []
     for cell, state in arcs:
-        record = records[_arc_id(cell, state)]
-        siblings = [records[_arc_id(cell, other)] for other in cell.side_states(state.pin)]
-        pin_capacitance = sum(sum(other["capacitance_ff"].values()) / 2 for other in siblings) / len(siblings)
-        fit_loads = [float(value) for value in numpy.geomspace(LOAD_LOW_SHARE * pin_capacitance, LOAD_HIGH_FF,
-                                                               FIT_LOAD_POINTS)]
-        grid = [(slew, load) for slew in fit.GRID_SLEWS[:-1] for load in fit_loads]
         grids[_arc_id(cell, state)] = (fit_loads, grid)
         tasks += runner.lumped_tasks(cell, state, shape, grid)
     print(f"{flavour}: lumped-load fit grid, {len(tasks)} runs", file=log, flush=True)
@@ -110,29 +122,31 @@ def _flavour(runner, build, flavour, names, corner, header, log):
     jobs = _lumped_jobs(runner, arcs, grids, outcomes)
 
     # the top slew joins only where the top load gives slower output slews than the grid holds
-    if not _holds(jobs, fit.GRID_SLEWS[-2]):
-        tasks, added = [], {}
-        for cell, state in arcs:
-            fit_loads, grid = grids[_arc_id(cell, state)]
-            added[_arc_id(cell, state)] = [(fit.GRID_SLEWS[-1], load) for load in fit_loads]
-            tasks += runner.lumped_tasks(cell, state, shape, added[_arc_id(cell, state)])
+    if full and not _holds(jobs, fit_slews[-1]):
+        added = [(fit.GRID_SLEWS[-1], load) for load in fit_loads]
+        tasks = [task for cell, state in arcs for task in runner.lumped_tasks(cell, state, shape, added)]
         print(f"{flavour}: lumped-load fit grid at {fit.GRID_SLEWS[-1]:g} ps, {len(tasks)} runs", file=log,
               flush=True)
         more = iter(runner.run(tasks, f"{flavour} fit grid top"))
         first = iter(outcomes)
         outcomes = []
         for cell, state in arcs:
-            fit_loads, grid = grids[_arc_id(cell, state)]
-            outcomes += [next(first) for _ in grid] + [next(more) for _ in added[_arc_id(cell, state)]]
-            grids[_arc_id(cell, state)] = (fit_loads, grid + added[_arc_id(cell, state)])
+            outcomes += [next(first) for _ in grid] + [next(more) for _ in added]
+            grids[_arc_id(cell, state)] = (fit_loads, grid + added)
         jobs = _lumped_jobs(runner, arcs, grids, outcomes)
-    slews = slew_axis(jobs)
-    _print_ranges(flavour, jobs, records, slews, log)
+    if full:
+        slews = slew_axis(jobs, fit_slews + (fit.GRID_SLEWS[-1],))
+        top_reason = _print_ranges(flavour, jobs, records, slews, load_floor, floor_reason, slew_reason, log)
+        write_ranges(path, {"flavour": flavour, "corner": corner.name, "load_floor_ff": load_floor,
+                            "load_top_ff": LOAD_HIGH_FF, "slews": list(slews), "load_floor": floor_reason,
+                            "slew_floor": slew_reason, "slew_top": top_reason})
+    else:
+        slews = fit_slews
     jobs = [(identity, [point for point in grid if point[0] <= slews[-1]],
              [result for point, result in zip(grid, results) if point[0] <= slews[-1]], fit_loads)
             for identity, grid, results, fit_loads in jobs]
     for identity, *_ in jobs:
-        records[identity]["fit_slews"] = slews
+        records[identity]["fit_slews"] = list(slews)
     print(f"{flavour}: fitting {len(jobs)} arcs", file=log, flush=True)
     context = multiprocessing.get_context("spawn")
     with concurrent.futures.ProcessPoolExecutor(max_workers=min(runner.engine.workers, len(jobs)),
@@ -233,19 +247,101 @@ def slew_axis(jobs, slews=fit.GRID_SLEWS):
     raise fit.FitError(f"the top load gives output slews above the top grid slew of {slews[-1]:g} ps")
 
 
-def _print_ranges(flavour, jobs, records, slews, log):
+def _print_ranges(flavour, jobs, records, slews, load_floor, floor_reason, slew_reason, log):
     top = slews[-1]
     slowest = max((result[edge].slew, identity) for identity, grid, results, _ in jobs
                   for (slew, load), result in zip(grid, results) if load == LOAD_HIGH_FF and slew <= top
                   for edge in measure.EDGES)
     inverter = [record for record in records.values() if record["cell"].startswith("INVx1_")]
     inverter_capacitance = sum(inverter[0]["capacitance_ff"].values()) / 2 if inverter else float("nan")
-    print(f"{flavour}: input slew {slews[0]:g} to {top:g} ps, because the top load gives output slews up to "
-          f"{slowest[0]:.1f} ps ({slowest[1]}) from inputs up to {top:g} ps, and every output slew is some "
-          f"stage's input slew", file=log)
-    print(f"{flavour}: load {LOAD_LOW_SHARE:g} C_in of the pin to {LOAD_HIGH_FF:g} fF, because a fanout-1 net "
-          f"into a smaller pin gives h below 1, and {LOAD_HIGH_FF:g} fF is "
-          f"{LOAD_HIGH_FF / inverter_capacitance:.1f} C_in of INVx1 with room for wire", file=log, flush=True)
+    print(f"{flavour}: input slew {slews[0]:g} to {top:g} ps, because the lightest load gives output slews down "
+          f"to {slew_reason['fastest_ps']:.2f} ps ({slew_reason['arc']}) from a {slew_reason['input_ps']:g} ps "
+          f"input, and the top load gives output slews up to {slowest[0]:.1f} ps ({slowest[1]}) from inputs up to "
+          f"{top:g} ps; every output slew is some stage's input slew", file=log)
+    print(f"{flavour}: load {load_floor:.4g} to {LOAD_HIGH_FF:g} fF, because the smallest pin capacitance of the "
+          f"flavour is {floor_reason['smallest_ff']:.4g} fF ({floor_reason['arc']}) and a fanout-1 net into it "
+          f"must lie inside every table, and {LOAD_HIGH_FF:g} fF is {LOAD_HIGH_FF / inverter_capacitance:.1f} C_in "
+          f"of INVx1 with room for wire", file=log, flush=True)
+    return {"slowest_ps": slowest[0], "arc": slowest[1]}
+
+
+# ranges
+
+SLEW_FLOOR_ROUNDS = 3
+SLEW_FLOOR_SETTLED = 0.02
+SLEW_FLOOR_STEP_PS = 0.1
+
+
+def catalogue(flavour):
+    return [f"{base}_ASAP7_75t_{flavour}" for base in cells.CATALOGUE]
+
+
+def ranges_path(build, corner_name, flavour):
+    return Path(build) / "model" / corner_name / f"ranges_{flavour}.json"
+
+
+def load_floor_of(records):
+    """Half the smallest charge-measured pin capacitance of the flavour, over pins, states and edges."""
+    smallest = min((value, identity) for identity, record in records.items()
+                   for value in record["capacitance_ff"].values())
+    if not smallest[0] > 0:
+        raise fit.FitError(f"pin capacitance {smallest[0]:.4g} fF of {smallest[1]} is not positive")
+    return LOAD_FLOOR_SHARE * smallest[0], {"smallest_ff": smallest[0], "arc": smallest[1]}
+
+
+def settle_floor(start, fastest, settled=SLEW_FLOOR_SETTLED, step=SLEW_FLOOR_STEP_PS):
+    """The next trial input slew, or the settled floor of the slew axis as a second value."""
+    if fastest >= start:
+        return start, start
+    if fastest >= (1 - settled) * start:
+        return start, math.floor(fastest / step) * step
+    return math.floor(fastest / step) * step, None
+
+
+def _slew_floor(runner, arcs, shape, load, flavour, log, rounds=SLEW_FLOOR_ROUNDS):
+    """The fastest output slew that the lightest load gives from the fastest input, by repeated runs of every arc."""
+    start = fit.GRID_SLEWS[0]
+    for number in range(1, rounds + 1):
+        tasks = [task for cell, state in arcs for task in runner.lumped_tasks(cell, state, shape, [(start, load)])]
+        print(f"{flavour}: fastest output slew at {load:.4g} fF from {start:g} ps, {len(tasks)} runs", file=log,
+              flush=True)
+        outcomes = runner.run(tasks, f"{flavour} slew floor")
+        fastest = min((result[edge].slew, _arc_id(cell, state))
+                      for (cell, state), outcome in zip(arcs, outcomes)
+                      for result in runner.lumped_results(state, [(start, load)], [outcome])
+                      for edge in measure.EDGES)
+        following, floor = settle_floor(start, fastest[0])
+        if floor is not None:
+            if not floor > 0:
+                raise fit.FitError(f"{flavour}: the fastest output slew {fastest[0]:.4g} ps gives no slew floor")
+            return round(floor, 4), {"fastest_ps": fastest[0], "arc": fastest[1], "input_ps": start,
+                                     "load_ff": load, "rounds": number}
+        start = following
+    raise fit.FitError(f"{flavour}: the fastest output slew at {load:.4g} fF still fell after {rounds} rounds "
+                       f"(last {fastest[0]:.4g} ps from {start:g} ps)")
+
+
+def write_ranges(path, ranges):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_suffix(".tmp")
+    temporary.write_text(json.dumps(ranges, indent=1))
+    temporary.replace(path)
+
+
+def read_ranges(path):
+    path = Path(path)
+    if not path.is_file():
+        raise fit.FitError(f"{path} is missing; characterise every cell of the flavour first")
+    try:
+        ranges = json.loads(path.read_text())
+        floor, top, slews = float(ranges["load_floor_ff"]), float(ranges["load_top_ff"]), ranges["slews"]
+        slews = [float(value) for value in slews]
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        raise fit.FitError(f"{path} is garbled: {error}") from None
+    if not 0 < floor < top or len(slews) < 2 or slews[0] <= 0 or any(b <= a for a, b in zip(slews, slews[1:])):
+        raise fit.FitError(f"{path}: the loads must run from a positive floor up to the top, and the slews must "
+                           f"be positive and rising")
+    return {**ranges, "load_floor_ff": floor, "load_top_ff": top, "slews": slews}
 
 
 def _fit_arc(grid, results, fit_loads):

@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 from . import kit, report
+from .capacitance import CapacitanceError
 
 DEFAULT_CELLS = tuple(f"{base}_ASAP7_75t_{flavour}" for flavour in ("R", "L", "SL")
                       for base in ("INVx1", "NAND3xp33", "NOR2xp33", "AOI22xp5", "XOR2xp5", "MAJIxp5"))
@@ -28,36 +29,60 @@ def command_characterise(arguments):
     return 1 if summary["failed"] else 0
 
 
+def choice_path(build, corner):
+    return Path(build) / "reports" / f"capacitance_{corner}.json"
+
+
 def command_liberty(arguments):
-    from . import liberty
+    from . import capacitance, liberty
     try:
-        return _write_libraries(arguments, liberty)
-    except liberty.LibertyError as error:
+        candidate = capacitance.read_choice(choice_path(arguments.build, arguments.corner))
+        written = liberty.write_libraries(arguments.build, arguments.corner, candidate,
+                                          Path(arguments.build) / "liberty" / arguments.corner)
+    except (liberty.LibertyError, capacitance.CapacitanceError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
+    for flavour, path in written.items():
+        print(f"wrote {path} with pin capacitances {candidate}")
+    return 0
 
 
-def _write_libraries(arguments, liberty):
-    models = sorted((Path(arguments.build) / "model" / arguments.corner).glob("*/*.json"))
-    if not models:
-        raise SystemExit("no models to write; run characterise first")
-    by_flavour = {}
-    for path in models:
-        document = json.loads(path.read_text())
-        out_folder = Path(arguments.build) / "liberty" / arguments.corner / "cells"
-        kept = liberty.kept_arcs(document)
-        if not kept:
-            print(f"{document['cell']}: every arc misses, the cell is left out")
-            continue
-        cell_file = liberty.write_cell(path, out_folder)
-        by_flavour.setdefault(document["flavour"], []).append((cell_file, path))
-        for record in document["arcs"]:
-            if record not in kept:
-                print(f"{document['cell']} {record['pin']} {record['side']} left out: {record['reason']}")
-    for flavour, items in sorted(by_flavour.items()):
-        out = Path(arguments.build) / "liberty" / arguments.corner / f"arc_effort_{flavour}_{arguments.corner}.lib"
-        liberty.merge([cell for cell, _ in items], [model for _, model in items], out, arguments.corner)
-        print(f"wrote {out} with {len(items)} cells")
+def command_capacitance(arguments):
+    from . import capacitance, chain, liberty
+    paths = arguments.files or sorted(Path("tests/cases/tuning").glob("*.toml"))
+    if not paths:
+        print("error: no tuning chains", file=sys.stderr)
+        return 2
+    try:
+        library_sets = {}
+        for candidate in capacitance.CANDIDATES:
+            out_root = Path(arguments.build) / "liberty" / arguments.corner / "candidates" / candidate.replace("/", "-")
+            written = liberty.write_libraries(arguments.build, arguments.corner, candidate, out_root,
+                                              log=lambda text: None)
+            library_sets[candidate] = list(written.values())
+        rows, stage_rows = chain.time_cases(arguments.build, paths, arguments.corner, arguments.workers,
+                                            library_sets, folder="tuning")
+        figures = {candidate: capacitance.figures_of(chain.path_errors(rows, f"opensta_{candidate}"),
+                                                     chain.slew_errors(stage_rows, f"opensta_{candidate}"))
+                   for candidate in capacitance.CANDIDATES}
+        chosen, rule = capacitance.choose(figures)
+    except (chain.ChainError, liberty.LibertyError, capacitance.CapacitanceError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    print("| candidate | fastest path error | slowest path error | worst node slew error |")
+    print("|---|---|---|---|")
+    for candidate, values in figures.items():
+        print(f"| {candidate} | {values['fastest_pct']:+.2f}% | {values['slowest_pct']:+.2f}% | "
+              f"{values['node_slew_worst_pct']:.1f}% |")
+    print(f"chosen: {chosen} ({rule}), over {len(rows)} tuning chain and input edge pairs")
+    document = {"chosen": chosen, "rule": rule, "chains": sorted({row["chain"] for row in rows}),
+                "pairs": len(rows), "candidates": figures,
+                "rows": [{"chain": row["chain"], "edge": row["edge"], "ngspice_ps": round(row["ngspice_ps"], 3),
+                          **{candidate: round(row[f"opensta_{candidate}_ps"], 3)
+                             for candidate in capacitance.CANDIDATES}} for row in rows]}
+    out = choice_path(arguments.build, arguments.corner)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(document, indent=1))
     return 0
 
 
@@ -65,7 +90,10 @@ def command_report(arguments):
     documents = report.load_models(arguments.build, arguments.corner)
     path, figures = report.write_accuracy(arguments.build, arguments.corner)
     table = report.arc_table(documents)
-    report.write_parameters(documents, Path(arguments.build) / "reports" / f"parameters_{arguments.corner}.csv")
+    from . import capacitance
+    candidate = capacitance.read_choice(choice_path(arguments.build, arguments.corner))
+    report.write_parameters(documents, Path(arguments.build) / "reports" / f"parameters_{arguments.corner}.csv",
+                            candidate)
     (Path(arguments.build) / "reports" / f"arcs_{arguments.corner}.md").write_text(table)
     print(table)
     for name in report.FIGURES[:3]:
@@ -150,29 +178,41 @@ def command_chain(arguments):
 
 
 def command_chains(arguments):
-    from . import chain
+    from . import chain, sta
     paths = arguments.files or sorted(Path("tests/cases/chains").glob("*.toml"))
-    summary = chain.check_chains(arguments.build, paths, arguments.corner, arguments.workers)
-    out = Path(arguments.build) / "reports" / "chains.json"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps(summary, indent=1))
-    print("| chain | edge | stages | calculator C_in (ps) | calculator C_eff (ps) | ngspice (ps) | OpenSTA (ps) | "
-          "error C_in | error C_eff | against OpenSTA |")
+    try:
+        library_sets = {"own": chain.own_libraries(arguments.build, arguments.corner)}
+        rows, stage_rows = chain.time_cases(arguments.build, paths, arguments.corner, arguments.workers,
+                                            library_sets)
+        summary = chain.summarise(rows, stage_rows)
+    except (chain.ChainError, sta.StaError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    reports = Path(arguments.build) / "reports"
+    chain.write_rows(reports / f"chains_{arguments.corner}.csv", chain.chain_report_rows(rows), chain.CHAIN_COLUMNS)
+    chain.write_rows(reports / f"chain_stages_{arguments.corner}.csv", stage_rows, chain.STAGE_COLUMNS)
+    (reports / "chains.json").write_text(json.dumps({"summary": summary, "rows": rows}, indent=1))
+    print("| chain | edge | ngspice (ps) | calculator C_eff (ps) | calculator C_in (ps) | OpenSTA, written (ps) | "
+          "OpenSTA, kit (ps) | calculator | OpenSTA, written | OpenSTA, kit |")
     print("|---|---|---|---|---|---|---|---|---|---|")
-    for row in summary["rows"]:
-        print(f"| {row['chain']} | {row['edge']} | {row['stages']} | {row['charge_ps']:.2f} | "
-              f"{row['effective_ps']:.2f} | {row['ngspice_ps']:.2f} | {row['opensta_ps']:.2f} | "
-              f"{row['charge_error_pct']:.1f}% | {row['effective_error_pct']:.1f}% | "
-              f"{row[summary['default_load_model'] + '_opensta_pct']:.1f}% |")
+    for row in chain.chain_report_rows(rows):
+        print(f"| {row['chain']} | {row['edge']} | {row['ngspice_ps']:.2f} | {row['low_ps']:.2f} | "
+              f"{row['high_ps']:.2f} | {row['opensta_own_ps']:.2f} | {row['opensta_kit_ps']:.2f} | "
+              f"{row['estimate_error_pct']:+.1f}% | {row['opensta_own_error_pct']:+.1f}% | "
+              f"{row['opensta_kit_error_pct']:+.1f}% |")
     for item in summary["refused"]:
         print(f"refused: {item['chain']} {item['edge']}: {item['reason']}")
-    for model in chain.LOAD_MODELS:
-        print(f"{model}: worst path error {summary[model + '_worst_pct']:.2f}%, median against OpenSTA "
-              f"{summary[model + '_opensta_median_pct']:.2f}%")
-    path = Path(arguments.build) / "reports" / "accuracy.json"
+    for timing, values in summary["paths"].items():
+        print(f"{timing}: path errors {values['fastest_pct']:+.2f}% to {values['slowest_pct']:+.2f}%, median "
+              f"{values['median_pct']:+.2f}%")
+    for timing, values in summary["node_slews"].items():
+        print(f"{timing}: node slew errors {values['fastest_pct']:+.1f}% to {values['slowest_pct']:+.1f}%")
+    path = reports / "accuracy.json"
     figures = json.loads(path.read_text()) if path.is_file() else {}
-    figures.update({name: round(summary[name], 4) for name in ("chain_worst_pct", "opensta_median_pct")},
-                   chains_timed=summary["chains_timed"])
+    figures.update({name: round(summary[name], 4) for name in ("chain_worst_pct", "opensta_median_pct",
+                                                               "liberty_path_worst_pct")},
+                   chains_timed=summary["chains_timed"], paths=summary["paths"], node_slews=summary["node_slews"],
+                   refused=summary["refused"])
     path.write_text(json.dumps(figures, indent=1))
     return 0
 
@@ -264,6 +304,12 @@ def main(argv=None):
     step.add_argument("--csv", action="store_true")
     step.set_defaults(run=command_chain)
 
+    step = commands.add_parser("capacitance", help="choose the written pin capacitance on the tuning chains")
+    step.add_argument("files", nargs="*")
+    step.add_argument("--corner", default="tt")
+    step.add_argument("--workers", type=int)
+    step.set_defaults(run=command_capacitance)
+
     step = commands.add_parser("chains", help="check the chain cases against ngspice and OpenSTA")
     step.add_argument("files", nargs="*")
     step.add_argument("--corner", default="tt")
@@ -294,7 +340,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments)
-    except (kit.KitError, report.ReportError) as error:
+    except (kit.KitError, report.ReportError, CapacitanceError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
 

@@ -277,30 +277,40 @@ def chain_bench(name, stages, states, header, shape, corner=TT):
         levels.append((f"n{number}", level_out))
         level = level_out
 
-    # node edges for a rising first input, then the measures of both input edges
+    # node edges for a rising first input, then the crossings of both input edges, each inside its own
+    # window, which ends where the second input edge leaves its rail
     node_edges = ["rise"]
     for state in states:
         node_edges.append(node_edges[-1] if state.sense == "positive_unate"
                           else ("fall" if node_edges[-1] == "rise" else "rise"))
-    measures = []
-    for input_edge in ("rise", "fall"):
+    early = -min(time for time, _ in shape)
+    boundary = f"{{tstart+half-slew*{early:.6g}}}"
+    crossings, measures = [], []
+    for input_edge, window in (("rise", ("0", boundary)), ("fall", (boundary, "{tstop-0.5p}"))):
         flip = input_edge == "fall"
         edges = [("fall" if edge == "rise" else "rise") if flip else edge for edge in node_edges]
+        for node, edge in enumerate(edges):
+            lower = getattr(header, f"slew_lower_{edge}") / 100
+            upper = getattr(header, f"slew_upper_{edge}") / 100
+            marks = [("middle", getattr(header, f"output_{edge}" if node else f"delay_{edge}") / 100)]
+            if node:
+                marks += [("first", lower if edge == "rise" else upper), ("second", upper if edge == "rise" else lower)]
+            for label, fraction in marks:
+                crossings.append({"name": f"{label}_{input_edge}_{node}", "node": node, "edge": edge, "level": fraction,
+                                  "from": window[0], "to": window[1]})
         for number in range(1, len(stages) + 1):
-            measures.append({"name": f"delay_{input_edge}_{number}", "start": number - 1, "end": number,
-                             "start_edge": edges[number - 1], "end_edge": edges[number],
-                             "start_level": getattr(header, f"delay_{edges[number - 1]}") / 100,
-                             "end_level": getattr(header, f"output_{edges[number]}") / 100})
-        measures.append({"name": f"path_{input_edge}", "start": 0, "end": len(stages),
-                         "start_edge": edges[0], "end_edge": edges[-1],
-                         "start_level": getattr(header, f"delay_{edges[0]}") / 100,
-                         "end_level": getattr(header, f"output_{edges[-1]}") / 100})
+            measures.append((f"delay_{input_edge}_{number}", f"middle_{input_edge}_{number}",
+                             f"middle_{input_edge}_{number - 1}"))
+            measures.append((f"slew_{input_edge}_{number}", f"second_{input_edge}_{number}",
+                             f"first_{input_edge}_{number}"))
+        measures.append((f"path_{input_edge}", f"middle_{input_edge}_{len(stages)}", f"middle_{input_edge}_0"))
     context = {
         "name": name, "model": f"{RUN_TO_BUILD}/{model_link(corner)}", "netlists": netlists, "vdd": corner.vdd,
         "temp": corner.temp, "slew": "20p", "tstart": "20p", "half": "400p", "tstop": "820p",
         "rise": [(f"{time:.6g}", f"{value:.6g}") for time, value in shape],
         "fall": [(f"{time:.6g}", f"{1 - value:.6g}") for time, value in shape],
-        "stages": rendered, "start_levels": levels, "measures": measures, "max_step": MAX_STEP,
+        "stages": rendered, "start_levels": levels, "crossings": crossings, "measures": measures,
+        "max_step": MAX_STEP,
     }
     # after both input edges the last node is back at its starting level
     return _environment.get_template("chain.sp.j2").render(context), level

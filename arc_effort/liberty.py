@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy
 
-from . import fit, kit
+from . import capacitance, fit, kit
 
 WAVEFORM_NAME = "arc_effort_chain"
 TABLES = (("cell_rise", "delay_rise"), ("cell_fall", "delay_fall"),
@@ -52,7 +52,7 @@ def kept_arcs(document):
     return [record for record in document["arcs"] if record["pin"] not in missing]
 
 
-def cell_text(document):
+def cell_text(document, candidate):
     arcs = kept_arcs(document)
     if not arcs:
         raise LibertyError(f"{document['cell']}: no arc is kept")
@@ -64,17 +64,19 @@ def cell_text(document):
            "    pg_pin (VDD) {\n      pg_type : primary_power;\n      voltage_name : \"VDD\";\n    }\n",
            "    pg_pin (VSS) {\n      pg_type : primary_ground;\n      voltage_name : \"VSS\";\n    }\n"]
     for pin in document["inputs"]:
-        # the largest charge over the pin's side states, as the heaviest load it can present
-        states = [record["capacitance_ff"] for record in document["arcs"] if record["pin"] == pin]
-        capacitance = {edge: max(state[edge] for state in states) for edge in ("rise", "fall")}
-        mean = (capacitance["rise"] + capacitance["fall"]) / 2
+        records = [record for record in document["arcs"] if record["pin"] == pin]
+        try:
+            values = capacitance.pin_values(records, candidate)
+        except capacitance.CapacitanceError as error:
+            raise LibertyError(f"{document['cell']} pin {pin}: {error}") from None
+        mean = (values["rise"] + values["fall"]) / 2
         out.append(f"    pin ({pin}) {{\n"
                    f"      direction : input;\n"
                    f"      related_power_pin : VDD;\n"
                    f"      related_ground_pin : VSS;\n"
                    f"      capacitance : {mean:.5f};\n"
-                   f"      rise_capacitance : {capacitance['rise']:.5f};\n"
-                   f"      fall_capacitance : {capacitance['fall']:.5f};\n"
+                   f"      rise_capacitance : {values['rise']:.5f};\n"
+                   f"      fall_capacitance : {values['fall']:.5f};\n"
                    f"      driver_waveform_rise : \"{WAVEFORM_NAME}\";\n"
                    f"      driver_waveform_fall : \"{WAVEFORM_NAME}\";\n"
                    f"    }}\n")
@@ -99,9 +101,9 @@ def cell_text(document):
     return "".join(out)
 
 
-def write_cell(model_file, out_folder):
+def write_cell(model_file, out_folder, candidate):
     document = json.loads(Path(model_file).read_text())
-    text = cell_text(document)
+    text = cell_text(document, candidate)
     path = Path(out_folder) / f"{document['cell']}.lib"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
@@ -120,7 +122,7 @@ def _waveform(shape, slews):
             f"  }}\n")
 
 
-def header_text(header, corner, vdd, temperature, flavour, shape, sizes, template_indices):
+def header_text(header, corner, vdd, temperature, flavour, shape, sizes, template_indices, waveform_slews):
     name = f"arc_effort_{flavour}_{corner}"
     condition = f"PVT_{str(vdd).replace('.', 'P')}V_{temperature:g}C"
     out = [f"library ({name}) {{\n",
@@ -156,10 +158,10 @@ def header_text(header, corner, vdd, temperature, flavour, shape, sizes, templat
     out.append(f"  lu_table_template (driver_waveform_template) {{\n"
                "    variable_1 : input_net_transition;\n"
                "    variable_2 : normalized_voltage;\n"
-               f'    index_1 ("{_numbers(fit.GRID_SLEWS)}");\n'
+               f'    index_1 ("{_numbers(waveform_slews)}");\n'
                f'    index_2 ("{_numbers([level for _, level in shape])}");\n'
                "  }\n")
-    out.append(_waveform(shape, fit.GRID_SLEWS))
+    out.append(_waveform(shape, waveform_slews))
     return "".join(out)
 
 
@@ -185,9 +187,38 @@ def merge(cell_files, model_files, out_path, corner="tt"):
             indices.setdefault((int(rows), int(columns)),
                                ([float(value) for value in index_1.split(",")],
                                 [float(value) for value in index_2.split(",")]))
+    # the replayed edge must reach down to the flavour's slew floor
+    waveform_slews = sorted(set(fit.GRID_SLEWS) | {min(record["fit_slews"]) for document in documents
+                                                   for record in document["arcs"] if record.get("fit_slews")})
     text = header_text(header, corner, first["vdd"], first["temp"], first["flavour"], first["driver_shape"],
-                       set(indices), indices)
+                       set(indices), indices, waveform_slews)
     text += "".join(bodies) + "}\n"
     Path(out_path).parent.mkdir(parents=True, exist_ok=True)
     Path(out_path).write_text(text)
     return out_path
+
+
+def write_libraries(build, corner, candidate, out_root, log=print):
+    """One file per cell under out_root/cells and one merged library per flavour, with the candidate's pin
+    capacitances; cells with no kept arc are left out and named."""
+    models = sorted((Path(build) / "model" / corner).glob("*/*.json"))
+    if not models:
+        raise LibertyError(f"no models under {Path(build) / 'model' / corner}; run characterise first")
+    by_flavour = {}
+    for path in models:
+        document = json.loads(path.read_text())
+        kept = kept_arcs(document)
+        if not kept:
+            log(f"{document['cell']}: every arc misses, the cell is left out")
+            continue
+        cell_file = write_cell(path, Path(out_root) / "cells", candidate)
+        by_flavour.setdefault(document["flavour"], []).append((cell_file, path))
+        for record in document["arcs"]:
+            if record not in kept:
+                log(f"{document['cell']} {record['pin']} {record['side']} left out: {record['reason']}")
+    written = {}
+    for flavour, items in sorted(by_flavour.items()):
+        out = Path(out_root) / f"arc_effort_{flavour}_{corner}.lib"
+        merge([cell for cell, _ in items], [model for _, model in items], out, corner)
+        written[flavour] = out
+    return written

@@ -4,11 +4,12 @@ import math
 from pathlib import Path
 
 FIGURES = ("gate_heldout_worst_ratio", "table_unseen_worst_ratio", "unseen_points", "chain_worst_pct",
-           "opensta_median_pct", "chains_timed")
+           "liberty_path_worst_pct", "opensta_median_pct", "chains_timed")
 SWITCHING_PERIOD_PS = 1000.0
 PARAMETER_COLUMNS = ("corner", "flavour", "cell", "pin", "side", "edge", "sense", "g", "p", "tau_ps",
                      "intercept_ps", "slope_ps", "worst_residual_ps", "heldout_worst_ratio", "fo4_delay_ps",
-                     "fo4_slew_ps", "chain_input_slew_ps", "cin_rise_ff", "cin_fall_ff", "g_lumped", "p_lumped", "g_ratio", "delay_form", "slew_form",
+                     "fo4_slew_ps", "chain_input_slew_ps", "cin_rise_ff", "cin_fall_ff", "ceff_rise_ff", "ceff_fall_ff",
+                     "written_rise_ff", "written_fall_ff", "g_lumped", "p_lumped", "g_ratio", "delay_form", "slew_form",
                      "table_worst_ratio", "table_unseen_worst_ratio", "p_ring", "ring_stage_delay_ps",
                      "switching_threshold_v", "vil_v", "vih_v", "nml_v", "nmh_v", "supply_current_ua",
                      "energy_per_edge_fj", "pdp_fj", "slowest_flavour", "fastest_flavour", "kept", "reason")
@@ -96,10 +97,22 @@ def lumped_effort(table, capacitance, tau):
     return slope * pin / tau, intercept / tau
 
 
-def parameter_rows(documents):
+def parameter_rows(documents, candidate):
+    from . import capacitance
     rows = []
     for document in documents:
         for record in document["arcs"]:
+            pin_records = [other for other in document["arcs"] if other["pin"] == record["pin"]]
+            # an arc with no table model has no effective load, so its pin is not written
+            try:
+                written = {edge: round(value, 5) for edge, value in
+                           capacitance.pin_values(pin_records, candidate).items()}
+            except capacitance.CapacitanceError:
+                written = {"rise": "", "fall": ""}
+            try:
+                effective = {edge: round(capacitance.effective(record, edge), 5) for edge in ("rise", "fall")}
+            except capacitance.CapacitanceError:
+                effective = {"rise": "", "fall": ""}
             gate = record["gate"]
             supply = supply_figures(gate["rise"]["fo4_supply_charge_fc"], gate["fall"]["fo4_supply_charge_fc"],
                                     gate["rise"]["fo4_delay_ps"], gate["fall"]["fo4_delay_ps"], document["vdd"])
@@ -119,6 +132,8 @@ def parameter_rows(documents):
                     "chain_input_slew_ps": round(gate[edge]["chain_input_slew_ps"], 3),
                     "cin_rise_ff": round(record["capacitance_ff"]["rise"], 5),
                     "cin_fall_ff": round(record["capacitance_ff"]["fall"], 5),
+                    "ceff_rise_ff": effective["rise"], "ceff_fall_ff": effective["fall"],
+                    "written_rise_ff": written["rise"], "written_fall_ff": written["fall"],
                     "g_lumped": round(lumped[0], 4), "p_lumped": round(lumped[1], 4),
                     "g_ratio": round(gate[edge]["g"] / lumped[0], 4) if lumped[0] > 0 else float("nan"),
                     "delay_form": tables.get(f"delay_{edge}", {}).get("form", "-"),
@@ -138,8 +153,8 @@ def parameter_rows(documents):
     return rows
 
 
-def write_parameters(documents, path):
-    rows = parameter_rows(documents)
+def write_parameters(documents, path, candidate):
+    rows = parameter_rows(documents, candidate)
     extremes = {(row["cell"], row["pin"], row["side"], row["edge"]): row for row in flavour_extremes(rows)}
     for row in rows:
         extreme = extremes[(row["cell"].split("_")[0], row["pin"], row["side"], row["edge"])]

@@ -16,7 +16,8 @@ EDGES = ("rise", "fall")
 TIMEOUT = 300
 
 _PATH = re.compile(r"^path (rise|fall) (-?[0-9.]+) (rise|fall)\s*$", re.M)
-_STAGE = re.compile(r"^stage (rise|fall) (\w+) (\w+) (rise|fall) (-?[0-9.]+)\s*$", re.M)
+_STAGE = re.compile(r"stage (rise|fall) (\w+) (\w+) (rise|fall) (-?[0-9.]+) (-?[0-9.]+)\s*")
+_STAGE_LINE = re.compile(r"^stage\b.*$", re.M)
 _PROBLEM = re.compile(r"^\s*(Error|Warning)\b.*$", re.M)
 
 
@@ -30,6 +31,7 @@ class Stage:
     cell: str
     output_edge: str
     delay: float
+    slew: float
 
 
 @dataclass(frozen=True)
@@ -118,7 +120,7 @@ def netlist(stages):
     return "\n".join(lines) + "\n"
 
 
-# kit liberty
+# liberty
 
 def _library_folder():
     try:
@@ -127,39 +129,74 @@ def _library_folder():
         raise StaError(str(error)) from None
 
 
-def _group_file(group, flavour):
-    pattern = f"asap7sc7p5t_{group}_{kit.FLAVOURS[flavour]}_TT_nldm_*.lib.gz"
-    matches = sorted(_library_folder().glob(pattern))
+def _kit_corner(corner):
+    if corner not in kit.CORNERS:
+        raise StaError(f"unknown corner {corner!r}; the kit has {', '.join(kit.CORNERS)}")
+    return kit.CORNERS[corner]
+
+
+def _group_file(group, flavour, corner):
+    pattern = f"asap7sc7p5t_{group}_{kit.FLAVOURS[flavour]}_{_kit_corner(corner)}_nldm_*.lib.gz"
+    # the kit ships some files twice under two dates, one a symbolic link to the other
+    matches = sorted({path.resolve() for path in _library_folder().glob(pattern)})
     if len(matches) != 1:
         raise StaError(f"expected one kit Liberty matching {pattern}, found {len(matches)}")
     return matches[0]
 
 
+# keyed on the modification time too, because the own libraries are rewritten by every liberty run
 @lru_cache(maxsize=16)
-def _cells_in(path):
+def _cells_of(path, modified):
+    opener = gzip.open if path.suffix == ".gz" else open
     try:
-        with gzip.open(path, "rt") as handle:
+        with opener(path, "rt") as handle:
             text = handle.read()
     except (OSError, EOFError) as error:
-        raise StaError(f"cannot read the kit Liberty {path}: {error}") from None
+        raise StaError(f"cannot read the Liberty {path}: {error}") from None
     return frozenset(re.findall(r"^\s*cell\s*\(\s*\"?(\w+)\"?\s*\)", text, re.M))
 
 
-def liberty_files(cell_names):
+def _cells_in(path):
+    try:
+        modified = path.stat().st_mtime_ns
+    except OSError as error:
+        raise StaError(f"cannot read the Liberty {path}: {error}") from None
+    return _cells_of(path, modified)
+
+
+def _holder(cell, files, kind):
+    holder = next((path for path in files if cell in _cells_in(path)), None)
+    if holder is None:
+        raise StaError(f"cell {cell} is in none of the {kind} Liberty files "
+                       f"({', '.join(path.name for path in files)})")
+    return holder
+
+
+def liberty_files(cell_names, corner="tt"):
+    label = f"kit {_kit_corner(corner)}"
     found = []
     for cell in dict.fromkeys(cell_names):
         try:
             _, flavour = kit.split_cell(cell)
         except kit.KitError as error:
             raise StaError(str(error)) from None
-        files = [_group_file(group, flavour) for group in GROUPS]
-        holder = next((path for path in files if cell in _cells_in(path)), None)
-        if holder is None:
-            raise StaError(f"cell {cell} is in none of the kit TT Liberty files "
-                           f"({', '.join(path.name for path in files)})")
+        files = [_group_file(group, flavour, corner) for group in GROUPS]
+        holder = _holder(cell, files, label)
         if holder not in found:
             found.append(holder)
     return found
+
+
+def own_liberty_files(paths, cell_names):
+    files = [Path(path).resolve() for path in paths]
+    if not files:
+        raise StaError("no Liberty file given")
+    for path in files:
+        if not path.is_file():
+            raise StaError(f"Liberty file missing: {path}")
+    for cell in dict.fromkeys(cell_names):
+        _holder(cell, files, "given")
+    return files
 
 
 # run
@@ -198,8 +235,13 @@ def parse_output(text, stages=None):
     if missing:
         raise StaError(f"sta printed no path line for a {' or '.join(missing)} at the input")
     reported = {edge: [] for edge in EDGES}
-    for edge, instance, cell, output, delay in _STAGE.findall(text):
-        reported[edge].append(Stage(instance, cell, output, float(delay)))
+    for line in _STAGE_LINE.findall(text):
+        match = _STAGE.fullmatch(line)
+        if not match:
+            raise StaError(f"cannot read the stage line {line.strip()!r}; it needs edge, instance, cell, "
+                           "output edge, delay and slew")
+        edge, instance, cell, output, delay, slew = match.groups()
+        reported[edge].append(Stage(instance, cell, output, float(delay), float(slew)))
     if stages is not None:
         expected = [(f"stage{number}", stage["cell"]) for number, stage in enumerate(stages, 1)]
         for edge in EDGES:
@@ -209,7 +251,7 @@ def parse_output(text, stages=None):
     return Timing(delays, end_edges, reported)
 
 
-def run_chain(stages, input_slew_ps, folder):
+def run_chain(stages, input_slew_ps, folder, libraries=None, corner="tt"):
     executable = _executable()
     if not SCRIPT.is_file():
         raise StaError(f"the OpenSTA script {SCRIPT} is missing")
@@ -217,7 +259,12 @@ def run_chain(stages, input_slew_ps, folder):
     if (isinstance(input_slew_ps, bool) or not isinstance(input_slew_ps, (int, float))
             or not math.isfinite(input_slew_ps) or input_slew_ps <= 0):
         raise StaError(f"input slew must be a positive time in ps, not {input_slew_ps!r}")
-    libraries = liberty_files([stage["cell"] for stage in stages])
+    _kit_corner(corner)
+    cell_names = [stage["cell"] for stage in stages]
+    if libraries is None:
+        libraries = liberty_files(cell_names, corner)
+    else:
+        libraries = own_liberty_files(libraries, cell_names)
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -237,5 +284,5 @@ def run_chain(stages, input_slew_ps, folder):
     return parse_output(text, stages)
 
 
-def time_chain(stages, input_slew_ps, folder):
-    return dict(run_chain(stages, input_slew_ps, folder).delays)
+def time_chain(stages, input_slew_ps, folder, libraries=None, corner="tt"):
+    return dict(run_chain(stages, input_slew_ps, folder, libraries, corner).delays)

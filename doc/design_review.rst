@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture went through two design reviews before design work, the second after the table model, the driver-waveform replay, the effective pin load and the budget changed. A further list of cases came from a reading of the architecture and the statement of work, with nothing simulated. Each finding is kept here with its failing case, its severity, the fix or the reason for none, and the test or run that covers it.
+The architecture went through two design reviews before design work, the second after the table model, the driver-waveform replay, the effective pin load and the budget changed. A third review followed the change to corners, the CI sample and the calculator, and a fourth the change to the written pin capacitance. A further list of cases came from a reading of the architecture and the statement of work, with nothing simulated. Each finding is kept here with its failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 
 First review
 ------------
@@ -28,12 +28,12 @@ First review
    * - O3, L4
      - Fanout-1 nets into smaller pins give h of 0.30 to 0.55, below a table that starts at C_in.
      - medium
-     - index_2 starts at 0.25 C_in of the pin; the centre of the first load interval is an unseen point of every arc.
+     - index_2 starts at half the smallest C_in of the flavour (0.16 to 0.18 fF); the centre of the first load interval is an unseen point of every arc.
      - ``make`` (unseen points); ``test_unseen_points_avoid_fit_grid``
    * - O4
      - NAND3xp33_R ring: stage input slews of 13 and 18 ps put p_ring 40% above p, so a tolerance that wide accepts a doubled p.
      - medium
-     - The ring check subtracts the table model's slew dependence between the ring's measured input slews and the chain's edge, edge by edge. Over the 45 arcs with a ring, p over p_ring lies between 0.99 and 1.12.
+     - The ring check subtracts the table model's slew dependence between the ring's measured input slews and the chain's edge, edge by edge. Over the 45 arcs with a ring, p over p_ring lies between 0.998 and 1.125.
      - ``test_slew_correction_per_edge``; ``test_slew_correction_with_edges_in_other_order``; ``make`` (``p_ring`` in the parameter file)
    * - L1
      - DC sweep of XOR2xp5 A with B = 0: the gain never reaches -1, so VIL and VIH fail on every build.
@@ -53,7 +53,7 @@ First review
    * - B1
      - A model linear in slew and h missed 142 of 168 kit delay tables between 10 and 160 ps.
      - high
-     - Logical effort for a step input plus a saturating slew response, with a second slew segment or a fading linear term where either fits better. Over all 84 arc-flavours the worst ratio is 0.85 at any measured point and 0.71 at unseen points.
+     - Logical effort for a step input plus a saturating slew response, with a second slew segment or a fading linear term where either fits better. Over all 84 arc-flavours the worst ratio is 0.89 at any measured point and 0.86 at unseen points.
      - ``make`` (accuracy figures); ``signoff`` arcs
    * - B2
      - The keep decision looked only at held-out h, so misses at table points no check ran went through.
@@ -91,7 +91,7 @@ Second review
    * - R1
      - At the top load the kit's R cells give output slews of 89 to 253 ps, beyond an index_1 that stops at 80 ps, so the next stage is refused.
      - high
-     - The slew axis of each flavour is the shortest run of 5 to 480 ps that holds the output slews its own top load of 12 fF gives: 480 ps in R (up to 400 ps, NOR2xp33_R B rising), 320 ps in L (314 ps) and SL (279 ps). ``make`` prints each bound with its measurement.
+     - The slew axis of each flavour runs from its slew floor (2.8 to 3.6 ps) up the shortest run of 10 to 480 ps that holds the output slews its own top load of 12 fF gives: 480 ps in R (up to 400 ps, NOR2xp33_R B rising), 320 ps in L (314 ps) and SL (279 ps). ``make`` prints each bound with its measurement.
      - ``make``
    * - R2
      - Crossover points give XOR2xp5 tables more points than their template, and yosys-abc stops on that.
@@ -113,6 +113,77 @@ Second review
      - medium
      - Every parameter is bounded positive, and the written grid must be finite, positive and rising with load.
      - ``test_check_table_refuses``; ``test_check_table_accepts_rising_table``
+
+Third review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - T1
+     - The slew axis of a flavour and corner follows its slowest arc at the heaviest load (NOR2xp33 rise in every flavour). A build of a few cells of a flavour derives a lower top from the cells it holds, so its tables differ from those of the whole flavour.
+     - high
+     - The ranges of a flavour (load floor, slew floor and slew top) come from every cell of its catalogue and are written to ``build/model/tt/ranges_FLAVOUR.json``. A build of fewer cells reads them and fails when they are missing. The committed ranges per corner and their rerun in CI come with the corners and are not built yet.
+     - ``test_ranges_read_back_and_missing_or_garbled_files_fail``; ``make`` (the ranges printed per flavour)
+   * - T2
+     - The edge-shape correction taken from a receiver's own gate-load bench is about zero, and a form chosen on the judged chains rests the path figures on paths that a fit has seen.
+     - high
+     - Tuning chains are drawn with their own seed under ``tests/cases/tuning``, and only they choose a definition (today the written pin capacitance). The two-stage bench for the edge-shape correction is not built yet.
+     - ``test_committed_cases_are_drawn`` and the other tests of ``tests/test_draw.py``; ``arc-effort capacitance`` reads only ``tests/cases/tuning``
+   * - T3
+     - A supply sweep that starts at 0.30 V reports its own lower end as the lowest regenerative supply of INVx1_R, which still has a peak gain of 5.8 at 0.10 V.
+     - medium
+     - The sweep runs from 0.10 V and reports "below 0.10 V" where the gain is still above 1. Not built yet.
+     - not built yet
+   * - T4
+     - Two jobs of different corners sharing one libngspice instance in a threaded worker would cache a wrong value under a deterministic key.
+     - medium
+     - One single-threaded worker process per core, each with its own session and run folder (``build/run/PID``). No distributed executor is used yet.
+     - not built yet (a process pool on one machine only)
+
+Review of the pin-capacitance amendment
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - U1
+     - XOR2xp5_SL B rise has C_eff 1.014 fF with A = 0 and 0.778 fF with A = 1, and the larger value reads five XOR2xp5_SL stages through B with A = 1 at fanout 4 14.9% slow.
+     - high
+     - Every side state of every pin with more than one state lies on some tuning chain and on some drawn judged chain. The candidates take the largest or the mean value over a pin's states, and the choice judges each by its worst error over every chain, so the state with the larger error decides.
+     - ``test_drawn_set_keeps_rules`` (coverage of the 22 side states); ``arc-effort capacitance``
+   * - U2
+     - C_eff pin capacitances read as low as -6.7% on unseen paths, so a path shown with 5% slack can be late.
+     - high
+     - The written definition is the one with the smallest worst slow path error among the candidates whose fast errors stay within 2%, on the tuning chains. ``accuracy.json`` gives the fastest and slowest signed path error of every timing over the judged chains.
+     - ``test_choice_takes_the_smaller_slow_error_in_both_orders``; ``test_fast_error_just_past_the_limit_is_not_eligible``; ``test_no_eligible_candidate_takes_the_smallest_fast_error_and_says_so``
+   * - U3
+     - One capacitance per pin cannot match delay and slew at once (INVx1_L into four MAJIxp5_L A and 0.2 fF: the node slew reads 23% low), and no figure judged node slews.
+     - medium
+     - The chain bench measures every node's 10-90% slew, ``reports/chain_stages_tt.csv`` compares it with OpenSTA's and the calculator's, and candidates within one point of the best slow error go to the smaller node-slew error.
+     - ``test_slow_errors_within_the_tie_go_to_the_smaller_node_slew_error``; ``test_bench_result_reads_stage_delays_and_slews_in_order``
+   * - U4
+     - ``signoff`` holds every capacitance of a pin to one range around the charge over both edges, so a swap of the rise and fall values of NAND3xp33_SL A passes it.
+     - medium
+     - Two second simulations at NAND3xp33_SL A, for both edges, within 3%. One repeats the written value's own definition from gate-load and lumped-load runs that the fit never used. The other drives four real copies from INVx1_SL against its written table at four times the written value, and misses, because an INVx1 driver sees less than the written midpoint of C_eff and C_in.
+     - ``test_written_capacitance_against_its_own_definition``; ``test_written_capacitance_against_four_real_copies`` (a listed miss, 11 to 13% against 3%)
+   * - U5
+     - One NOR2xp33_R B on a falling edge loads a driver with 0.245 fF, under the 0.270 fF at which the tables of MAJIxp5_R started, so OpenSTA extrapolates and the calculator refuses.
+     - medium
+     - The load axis of every table of a flavour starts at half the smallest charge-measured pin capacitance of the flavour, under every written value (the effective loads lie at 0.69 to 1.17 of their charge).
+     - ``test_every_written_capacitance_lies_inside_every_table``; ``test_capacitance_just_under_a_table_start_is_found``
 
 Later cases
 -----------

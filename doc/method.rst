@@ -55,7 +55,7 @@ Cells, arcs and side states
 
 Each cell exists as ``CELL_ASAP7_75t_R``, ``_L`` and ``_SL``, 18 variants with 28 arcs per flavour. The function is stated once. The side states that sensitise a pin, and the sense of each, are found by enumerating the other inputs, and the port order is read from the netlist. Every side state is an arc of its own: it is characterised, fitted and judged at its own unseen points.
 
-The side states of a pin share one fit grid, whose loads start at a quarter of the mean C_in of the pin over its states, and one written grid. A pin with several side states is written as one timing group without ``when`` and one group per side state with ``when``. At every entry of the group without ``when`` the state with the largest delay gives both the delay and the output slew, separately for the rising and the falling output. The written grid gains a point wherever the slowest state changes along a grid row or column, so that the kink of the delay lies on a grid point. The slowest state's slew jumps at such a crossover, because the two states' slews differ there, and no table can interpolate a jump. Only the delays of the group without ``when`` therefore take part in the interpolation check. The pin capacitance is the largest charge-measured value over the pin's side states, per edge.
+Every arc of a flavour is fitted on the same grid of slews and loads, and the side states of a pin share one written grid. A pin with several side states is written as one timing group without ``when`` and one group per side state with ``when``. At every entry of the group without ``when`` the state with the largest delay gives both the delay and the output slew, separately for the rising and the falling output. The written grid gains a point wherever the slowest state changes along a grid row or column, so that the kink of the delay lies on a grid point. The slowest state's slew jumps at such a crossover, because the two states' slews differ there, and no table can interpolate a jump. Only the delays of the group without ``when`` therefore take part in the interpolation check. The written pin capacitance is described under Pin capacitance below.
 
 Netlist preparation
 -------------------
@@ -79,7 +79,7 @@ lumped load          ``cload``, set by ``alterparam``
 transient            ``.tran 0.2p tstop 0 1p``; the 1 ps maximum step is the same in every run
 ===================  ==============================================================
 
-The run window follows from the run's own slew and load: the half period is the full input edge plus 80 ps plus 70 ps per fF. The first window ends where the second input edge leaves its rail. The output must be within 2% of its rail at the end of each window, or the run fails. A ``.nodeset`` gives the logic level of every driven node at time zero, because some gate-load decks found no operating point without it.
+The run window follows from the run's own slew and load: the half period is the full input edge plus 80 ps plus 70 ps per fF. The first window ends where the second input edge leaves its rail. The output must be within 2% of its rail at the end of each window, or the run fails. Every level of an output edge is read at the output's last crossing of that level inside the edge's own window. A fast input can pull the output through a threshold and back before the output's own edge: with XOR2xp5_R B falling in 3.6 ps (A = 0) into 0.16 fF the output dips through 90% of the supply, returns above the supply and only then falls, and its first crossing of 90% gave a 10-90% time of 20.2 ps for an edge of 7.1 ps. The chain bench reads its nodes the same way. A ``.nodeset`` gives the logic level of every driven node at time zero, because some gate-load decks found no operating point without it.
 
 The table benches replay the chain's own edge. The edge is recorded once per flavour from the four-inverter chain driving INVx1 at h = 1, at 13 levels from 1% to 99% of the supply. The rising and the mirrored falling shape, in units of their 10-90% slew from the 50% point, are averaged and extended linearly to 0 and 100%. The same shape is written to the Liberty as ``normalized_driver_waveform``, and ``signoff`` replays it when it simulates the tables.
 
@@ -95,7 +95,7 @@ Logical effort
 
 For every arc and output edge the gate-load delays at h = 1, 2, 6 and 8 are fitted by least squares as d = a + b h. tau is the mean of the INVx1 rise and fall slopes, so the inverter's g averages 1. Then g = b / tau and p = a / tau. The held-out fanouts h = 3, 4, 5 and 7 are run and judged.
 
-The step-input skeleton of the table form gives the lumped-load parameters g_C = b_C C_in / tau and p_C = a_C / tau. The parameter file reports both and the ratio g / g_C. Over the 84 arc-flavours the ratio is 0.70 to 1.20 (``make``, ``build/reports/parameters_tt.csv``), and below 1 on most arcs, so a gate load usually draws less charge before the 50% point than a capacitor of the same charge-measured capacitance.
+The step-input skeleton of the table form gives the lumped-load parameters g_C = b_C C_in / tau and p_C = a_C / tau. The parameter file reports both and the ratio g / g_C. Over the 168 arc-edges the ratio is 0.70 to 1.10, with one exception, and below 1 on 165 of them (``make``, ``build/reports/parameters_tt.csv``), so a gate load usually draws less charge before the 50% point than a capacitor of the same charge-measured capacitance. The exception is XOR2xp5_SL B rising with A = 0 (1.90), whose fitted step-input slope g_C is half that of the same arc in R and L while its table still holds every judged point.
 
 Table form
 ----------
@@ -117,33 +117,85 @@ The split form adds a second slew segment above s0 that joins the first with equ
 Ranges and grid
 ---------------
 
-The two axes are chosen together for each flavour, because every output slew is some stage's input slew. The slew axis is the shortest run of the slews 5, 10, 20, 40, 80, 160, 320 and 480 ps whose top holds every output slew that the top load gives from inputs inside it. The fit grid runs the seven slews up to 320 ps first, and the 480 ps column only where the top load gives output slews above 320 ps from inputs up to 320 ps (in R).
+The two axes are chosen together for each flavour, because every output slew is some stage's input slew. The ranges of a flavour come from every cell of its catalogue and are written to ``build/model/tt/ranges_FLAVOUR.json``. A build of fewer cells (as the ``nand3_long_nmos`` fault makes) reads them, and fails when they are missing, so that a subset never derives other ranges than the whole flavour.
+
+The load axis of every table of a flavour runs from half the smallest charge-measured pin capacitance of the flavour to 12 fF. The written pin capacitance is an effective load (see Pin capacitance), and over the 168 arc-edges the effective load of a pin lies between 0.69 and 1.17 times its charge, so half the smallest charge lies under every written value and a fanout-1 net into the smallest pin lies inside every table. A test holds every written capacitance inside every table of its library. 12 fF is 18 to 19.5 C_in of INVx1, which leaves room for wire.
+
+The slew axis starts at the fastest output slew that the lightest load gives from the fastest input. Every arc of the flavour is run at the load floor with a 5 ps input, then again from the fastest output slew found, until that slew falls by less than 2% from one round to the next (three rounds at most, or the characterisation fails). The floor is the last fastest slew rounded down to 0.1 ps, or 5 ps if no arc is faster. The top is the shortest run of the slews 10, 20, 40, 80, 160, 320 and 480 ps whose top holds every output slew that the top load gives from inputs inside it. The fit grid runs the floor and the slews up to 320 ps first, and the 480 ps column only where the top load gives output slews above 320 ps from inputs up to 320 ps (in R).
 
 .. list-table::
    :header-rows: 1
-   :widths: 15 20 65
+   :widths: 10 18 18 54
 
    * - flavour
-     - input slew
+     - load (fF)
+     - input slew (ps)
      - reason (``make``)
    * - R
-     - 5 to 480 ps
-     - the top load gives output slews up to 400 ps (NOR2xp33_R B rising), above 320 ps
+     - 0.164 to 12
+     - 3.6 to 480
+     - the smallest pin is NOR2xp33_R A (0.329 fF); INVx1_R at the load floor gives 3.62 ps from a 3.6 ps input; the top load gives up to 400 ps (NOR2xp33_R B rising), above 320 ps
    * - L
-     - 5 to 320 ps
-     - up to 314 ps (NOR2xp33_L B rising) from inputs up to 320 ps
+     - 0.172 to 12
+     - 3.1 to 320
+     - NOR2xp33_L A (0.344 fF); INVx1_L gives 3.15 ps; up to 314 ps (NOR2xp33_L B rising)
    * - SL
-     - 5 to 320 ps
-     - up to 279 ps (NOR2xp33_SL B rising) from inputs up to 320 ps
+     - 0.178 to 12
+     - 2.8 to 320
+     - NOR2xp33_SL A (0.357 fF); INVx1_SL gives 2.88 ps from 2.9 ps; up to 279 ps (NOR2xp33_SL B rising)
 
-The load axis runs from 0.25 C_in of the pin to 12 fF in every flavour. A fanout-1 net into a smaller pin gives h below 1, and 12 fF is 18 to 19.5 C_in of INVx1, which leaves room for wire. The fit grid has four loads spaced evenly in log over that span. The written grid starts from the flavour's slews and six loads, and gains an interval midpoint wherever bilinear interpolation of a model misses the model by more than a quarter of the limit at the midpoint of an edge or at the centre of a cell. Every table names a ``lu_table_template`` of its own size. The written values must be finite and rise with load, and the slews must be positive. A delay may be negative: with an input of 320 ps and the lightest load the output of INVx1_SL crosses 50% before its input does (-1.6 ps in these runs), so the linear slew term of the table form may be negative too.
+The fit grid has four loads spaced evenly in log over the load span. The written grid starts from the flavour's slews and six loads, and gains an interval midpoint wherever bilinear interpolation of a model misses the model by more than a quarter of the limit at the midpoint of an edge or at the centre of a cell. Every table names a ``lu_table_template`` of its own size. The written values must be finite and rise with load, and the slews must be positive. A delay may be negative: with an input of 320 ps and the lightest load the output of INVx1_SL crosses 50% before its input does, so the linear slew term of the table form may be negative too.
 
 Note that a stage of one flavour can produce a slew that a library of another flavour does not hold (an R stage at 12 fF into an L or SL pin), and the calculator refuses such a stage unless ``--extrapolate`` is given.
 
 Judging an arc
 --------------
 
-An arc is kept only if every measured point, the fit points included, and every unseen point lies within the limit. The figure of a point is its ratio abs(model - ngspice) / max(5% of ngspice, 2 ps). The unseen points of an arc are the four held-out fanouts on both edges and at least 12 lumped-load points off the fit grid: one between each pair of fit slews at a load between fit loads, the centres of the first and last intervals of both written axes, and those centres paired with a middle slew or load. An arc whose worst ratio is above 1, whose fit does not converge, or whose written grid fails its check is left out of the library, printed with its measured error, and listed in ``signoff/pending`` as ``arc:CELL/PIN``. If any side state of a pin misses, every group of that pin is left out. Pins with several side states are refused by the writer until the slowest-state group is built.
+An arc is kept only if every measured point, the fit points included, and every unseen point lies within the limit. The figure of a point is its ratio abs(model - ngspice) / max(5% of ngspice, 2 ps). The unseen points of an arc are the four held-out fanouts on both edges and at least 12 lumped-load points off the fit grid: one between each pair of fit slews at a load between fit loads, the centres of the first and last intervals of both written axes, and those centres paired with a middle slew or load. An arc whose worst ratio is above 1, whose fit does not converge, or whose written grid fails its check is left out of the library, printed with its measured error, and listed in ``signoff/pending`` as ``arc:CELL/PIN``. If any side state of a pin misses, every group of that pin is left out.
+
+Pin capacitance
+---------------
+
+OpenSTA takes each input pin as a capacitor of its written capacitance. A gate draws much of its charge after the driving edge has passed 50% (its Miller charge), so the charge over the full swing, C_in, overstates the load for delay. The effective load C_eff of a pin, for an edge arriving at it, is the capacitor that loads a driver like one copy of the pin: the slope of the gate-load delay per copy over the slope of the lumped-load table per fF, at the chain's edge and a load of four times C_in. Both slopes come from the pin's own gate-load and lumped-load benches, with the pin's own cell as driver.
+
+The written ``rise_capacitance`` and ``fall_capacitance`` follow one definition for the whole library, chosen among six candidates on the tuning chains under ``tests/cases/tuning``. A candidate is a value per side state (C_in, C_eff, or their midpoint) and a rule over the side states of a pin (the largest or the mean), because one value serves every state of a pin. ``capacitance`` is the mean of the two edges. ``arc-effort capacitance`` writes a library per candidate, times every tuning chain and input edge with OpenSTA on each and with the chain bench in ngspice, and takes the candidate with the smallest worst slow path error among those whose fast path errors stay within 2%. Candidates within one percentage point of that slow error go to the one with the smaller worst node-slew error, because one capacitance per pin cannot match delay and slew at once. If no candidate kept its fast errors within 2%, the one with the smallest fast error would be written, and the choice file says so. The tuning and the drawn judged chains pass through every side state of every pin with more than one state, so that the state with the larger error decides between the largest and the mean.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - candidate (``make``, ``build/reports/capacitance_tt.json``)
+     - fastest path error
+     - slowest path error
+     - worst node-slew error
+   * - C_in, largest over states
+     - +1.2%
+     - +7.1%
+     - 13.4%
+   * - C_in, mean over states
+     - +0.8%
+     - +6.9%
+     - 14.2%
+   * - C_eff, largest
+     - -3.9%
+     - +0.5%
+     - 20.3%
+   * - C_eff, mean
+     - -4.8%
+     - -0.2%
+     - 20.6%
+   * - midpoint, largest (written)
+     - -1.2%
+     - +3.5%
+     - 15.1%
+   * - midpoint, mean
+     - -2.0%
+     - +3.2%
+     - 15.9%
+
+The written definition is therefore the midpoint of C_eff and C_in, the largest over the side states of a pin, measured over 16 tuning chain and input edge pairs. C_in alone reads slow by up to 7.1%, and C_eff alone fast by up to 4.8%, which a margin screen must not accept. The parameter file prints C_in, C_eff and the written value of every arc and edge.
+
+The written value belongs to no single driver. An INVx1 driver sees less than either C_eff or C_in of a pin: INVx1_SL into four copies of NAND3xp33_SL A behaves like 0.38 fF a copy on a rising and 0.43 fF on a falling edge, where 0.47 and 0.51 fF are written, so the INVx1_SL table at four times the written value reads that stage 11 to 13% slow. This case is a listed miss in ``tests/misses.toml``. The written value is held to its own definition by a second simulation at the same pin instead (see Second simulations).
 
 Supply figures
 --------------
@@ -159,7 +211,7 @@ The ring's stage sees h = 1 and its own output edge as input, which is slower th
 
     p_ring = (d_ring - (d(s_ring) - d(s_chain))) / tau - g
 
-and averages the two edges. Over the 45 arcs with a ring, p over p_ring lies between 0.99 and 1.12 (``make``, column ``p_ring`` of ``build/reports/parameters_tt.csv``).
+and averages the two edges. Over the 45 arcs with a ring, p over p_ring lies between 0.998 and 1.125 (``make``, column ``p_ring`` of ``build/reports/parameters_tt.csv``).
 
 DC transfer sweep
 -----------------
@@ -182,7 +234,7 @@ Each fault is a patch under ``tests/faults/`` that ``signoff`` applies to a copy
    * - nor2_rise_fall_swapped
      - Liberty writer, NOR2xp33 tables
      - ``make library``
-     - arcs, 31 delay and slew items of NOR2xp33 in all three flavours, the first at R, A-Y fall, 392 ps and 7.29 fF (-10.4%)
+     - arcs, 29 delay and slew items of NOR2xp33, the first at R, A-Y fall, 392 ps and 5.09 fF (-12.1%)
    * - input_cap_x1000
      - printed pin capacitances only
      - ``make library``
@@ -194,7 +246,7 @@ Each fault is a patch under ``tests/faults/`` that ``signoff`` applies to a copy
    * - nand3_long_nmos
      - netlist preparation, M1 of NAND3xp33_R
      - ``make characterise library`` of NAND3xp33_R
-     - arcs, 7 fall items of pins B and C, the first a delay B-Y at 113 ps and 0.129 fF (+30.6%); the items of pin A passed at the points that ``signoff`` chose
+     - arcs, 8 fall items, the first the slew A-Y at 10 ps and 0.596 fF (+10.3%), then the delay and slew of B-Y and C-Y on and between grid points
 
 Chain calculator
 ----------------
@@ -227,7 +279,30 @@ The calculator propagates arrivals like a timing analyser. Each stage is timed f
 Chain check
 -----------
 
-The chains under ``tests/cases/chains`` are timed three ways for a rising and a falling input. The calculator times them with both load models. The chain bench in ngspice drives the first stage with the recorded edge at the chain's input slew, places each stage with its fanout copies as separate instances (each driving one further copy) and a wire capacitor, and ties every side pin to the state of the calculator's slowest path. OpenSTA times the same netlist on the kit's shipped TT Liberty (``sta/chain.tcl``), with the side pins tied by constants in the Verilog, so that OpenSTA disables every arc whose ``when`` is false.
+Two sets of chains are timed. The judged chains under ``tests/cases/chains`` give the path figures and never take part in a choice: eight written for the first release and eight drawn with seed 1101. The tuning chains under ``tests/cases/tuning`` (eight, drawn with seed 2202) choose the written pin capacitance and are never reported as path figures. ``python -m arc_effort.draw`` draws both sets: five to eight stages, at least three cell kinds per chain, half the chains in one flavour and half mixed, fanout 1 to 4, wire 0 to 2.5 fF, an input slew of 10 to 40 ps, two chains with fanout 1 and no wire on every stage, and every side state of every pin with more than one state on some stage.
+
+Every chain is timed four ways for a rising and a falling input.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - timing
+     - how
+   * - calculator
+     - the table form of the model, with C_eff loads (the estimate and the low end) and with C_in loads (the high end)
+   * - ngspice
+     - the chain bench: the first stage driven by the recorded edge at the chain's input slew, every stage with its fanout copies as separate instances (each driving one further copy) and a wire capacitor, side pins tied to the states of the calculator's slowest path, every stage delay and every node's 10-90% slew measured
+   * - OpenSTA, kit
+     - the same netlist on the kit's shipped TT Liberty (``sta/chain.tcl``)
+   * - OpenSTA, written
+     - the same netlist on the merged libraries that ``make`` writes
+
+OpenSTA sees the side pins tied by constants in the Verilog and disables every arc whose ``when`` is false. Its delay calculation would still merge the slews of those arcs, and of the group without ``when``, into the output slew of the stage, so the script disables them by constraint as well. Every stage is reported with its delay and its output slew. A chain whose stage lies outside the written ranges is refused by the calculator, timed again with ``--extrapolate`` so that the other three timings still cover it, and left out of the calculator's figures.
+
+``arc-effort chains`` writes ``chains_tt.csv`` (one row per chain and input edge, with the signed error of every timing against ngspice) and ``chain_stages_tt.csv`` (the delay and output slew of every stage in all four timings). ``accuracy.json`` holds the locked figures and the fastest, slowest and median signed error of every timing, for paths and for node slews.
+
+A test times two R chains on the written library and recomputes stage delays and output slews from its tables, at the input slew and load of the stage. They must agree with OpenSTA within 1%.
 
 Spreads and flavours
 --------------------
@@ -263,7 +338,7 @@ Random probe
 Accuracy
 --------
 
-The figures below were produced by ``make`` followed by ``signoff run signoff/arc-effort.toml`` on all 18 cells at TT. The first three and the chain figures are ``[[spec]]`` rows of the sign-off, printed by the ``accuracy`` bench from ``build/reports/accuracy.json``.
+The figures below were produced by ``make`` followed by ``signoff run signoff/arc-effort.toml`` on all 18 cells at TT. The first three and the chain figures are ``[[spec]]`` rows of the sign-off, printed by the ``accuracy`` bench from ``build/reports/accuracy.json``. The chain figures are taken over the 16 judged chains and both input edges.
 
 .. list-table::
    :header-rows: 1
@@ -276,40 +351,64 @@ The figures below were produced by ``make`` followed by ``signoff run signoff/ar
      - 0.17
      - 1.0
    * - worst unseen-point ratio, table form, kept arcs
-     - 0.71
+     - 0.86
      - 1.0
    * - unseen points judged
      - 1876
      - 16 or more
-   * - worst ratio at any measured point, table form (NAND3xp33_SL C, output slew falling, 80 ps, 2.65 fF)
-     - 0.85
+   * - worst ratio at any measured point, table form (XOR2xp5_R A with B = 0, delay falling, 480 ps, 12 fF)
+     - 0.89
      - 1.0
    * - ``signoff`` arcs items (delay, slew and capacitance, on and between grid points and at bends)
      - 1005 of 1005 pass
      - 5% or 2 ps
    * - median error against the kit's TT tables (``signoff`` reference)
-     - 3.9%
+     - 4.3%
      - 25%
-   * - worst path error of the calculator against the chain bench, C_eff loads (the default)
-     - 8.7%
+   * - worst path error of the calculator against the chain bench, C_eff loads (the estimate)
+     - 8.6%
      - 10%
-   * - the same with C_in loads
-     - 8.9%
+   * - worst path error of OpenSTA on the written Liberty against the chain bench
+     - 5.0%
      - 10%
-   * - median path error against OpenSTA on the kit's Liberty, C_eff loads
-     - 7.5%
-     - 25%
-   * - the same with C_in loads
-     - 2.5%
+   * - median path error of the calculator against OpenSTA on the kit's Liberty
+     - 6.4%
      - 25%
    * - chain and input edge pairs timed without refusal
-     - 16
+     - 32
      - 12 or more
    * - random probe, seed 2026, 40 points (``arc-effort probe --seed 2026 --count 40``)
-     - worst 0.70
+     - worst 0.79
      - a score
 
-On every chain and both edges OpenSTA with the kit's Liberty reads 3.5% to 9.6% slower than ngspice, and the calculator with charge-measured C_in reads 3.9% to 8.9% slower, so the two agree closely. With C_eff the calculator lies within 2% of ngspice on most chains, and under it by 6.6% and 8.7% on the decoder chain, whose INVx1 stages drive fanout 4 with 0.8 and 1.5 fF of wire. C_eff is the default because its worst and its median errors are the smaller ones. Note that it can read fast, while C_in has read slow on every chain so far.
+Signed path errors against the chain bench (``make``, ``build/reports/chains.json``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - timing
+     - fastest
+     - median
+     - slowest
+   * - calculator, C_eff loads (estimate and low end)
+     - -8.6%
+     - -1.1%
+     - +1.1%
+   * - calculator, C_in loads (high end)
+     - -1.1%
+     - +6.1%
+     - +10.3%
+   * - OpenSTA on the written Liberty
+     - -1.6%
+     - +1.7%
+     - +5.0%
+   * - OpenSTA on the kit's Liberty
+     - +0.1%
+     - +5.4%
+     - +13.0%
+
+The calculator's worst path (-8.6%) is the fall of decoder_r, whose INVx1 stages drive fanout 4 with 0.8 and 1.5 fF of wire, and C_eff reads fast on most paths. The calculator with C_in reads above ngspice by up to 10.3% (drawn_03, which has fanout 1 and no wire on every stage), so its high end is no bound within the limit. OpenSTA on the written Liberty, with the chosen midpoint capacitance, lies within -1.6% and +5.0% on every judged path. OpenSTA on the kit's Liberty reads slow on every path, by up to 13.0% on drawn_03. Node slews are read less well than path delays: against the measured 10-90% slews of the chain bench the calculator lies between -30% and +11%, OpenSTA on the written Liberty between -22% and +10%, and OpenSTA on the kit's Liberty between -17% and +17%. The largest misses are on gate-loaded nodes, whose edges are slower than a capacitor of equal delay gives.
 
 Spreads against independent runs (``make``, ``build/reports/spreads_tt.json``):
 
@@ -323,18 +422,18 @@ Spreads against independent runs (``make``, ``build/reports/spreads_tt.json``):
      - ratio
    * - R
      - 1.792
-     - 1.926
+     - 1.927
      - 0.93
    * - L
      - 1.615
-     - 1.707
+     - 1.706
      - 0.95
    * - SL
      - 1.547
-     - 1.597
+     - 1.596
      - 0.97
 
-p over p_ring lies between 0.99 and 1.12 on the 45 arcs with a ring. The ripple adder maps onto each library as 4 INVx1, 4 MAJIxp5 and 8 XOR2xp5, and Yosys proves each mapped netlist equal to the RTL (``arc-effort map``).
+p over p_ring lies between 0.998 and 1.125 on the 45 arcs with a ring. The ripple adder maps onto each library as 4 INVx1, 4 MAJIxp5 and 8 XOR2xp5, and Yosys proves each mapped netlist equal to the RTL (``arc-effort map``).
 
 Second simulations
 ------------------
@@ -367,3 +466,12 @@ Second simulations
    * - switching threshold
      - the operating point of INVx1_R with its input tied to its output, within 5 mV
      - ``test_inverter_threshold_against_tied_operating_point``
+   * - written pin capacitance, both edges
+     - NAND3xp33_SL A: C_eff again from gate loads at h = 3 and 5 and lumped loads 5% either side of four times C_in, none of them used by the fit, with the charge of the h = 4 run, combined by the chosen definition, within 3%; its rise and fall values differ by more than 3%, so a swap or a doubled value fails
+     - ``test_written_capacitance_against_its_own_definition``
+   * - written pin capacitance, against a driver
+     - INVx1_SL into four real copies of NAND3xp33_SL A against its written table at four times the written value, within 3%; it misses by 11 to 13% (listed in ``tests/misses.toml``, see Pin capacitance), and a doubled value must miss
+     - ``test_written_capacitance_against_four_real_copies``
+   * - OpenSTA stage delay and slew on the written Liberty
+     - bilinear interpolation of the written table at the stage's input slew and load, within 1% (decoder_r and a chain through ``when`` groups)
+     - ``test_stage_delay_against_written_table``

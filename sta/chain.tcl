@@ -28,6 +28,15 @@ foreach {net load} $wire_loads {
 # off too, so that only the arc of the tied side state can time a stage.
 set sta_cond_default_arcs_enabled 0
 
+# the delay calculation still merges the slews of the arcs disabled above into the output
+# slew, so those arcs are disabled by constraint as well to keep the tied arc's slew. The
+# edges come back as one list per instance, hence the join.
+foreach edge [join [get_timing_edges -of_objects [get_cells *]]] {
+  if {[$edge is_disabled_constant] || [$edge is_disabled_cond_default]} {
+    set_disable_timing $edge
+  }
+}
+
 # paths
 set symbols {^ rise v fall}
 foreach edge {rise fall} {
@@ -41,19 +50,20 @@ foreach edge {rise fall} {
   set end_edge [dict get $symbols [$end end_transition]]
 
   report_checks -unconstrained -${edge}_from [get_ports chain_in] -to [get_ports chain_out] -digits 4 \
-    > path_$edge.rpt
+    -fields {slew} > path_$edge.rpt
   set file [open path_$edge.rpt]
   set report [read $file]
   close $file
   puts $report
 
+  # columns: slew, delay, time, edge, pin, cell
   foreach line [split $report "\n"] {
-    if {![regexp {^\s*(-?[0-9.]+)\s+-?[0-9.]+\s+([v^])\s+(\w+)/(\w+)\s+\((\w+)\)} $line \
-            -> delay symbol instance pin cell]} {
+    if {![regexp {^\s*(\S+)\s+(-?[0-9.]+)\s+-?[0-9.]+\s+([v^])\s+(\w+)/(\w+)\s+\((\w+)\)} $line \
+            -> slew delay symbol instance pin cell]} {
       continue
     }
     if {[get_property [get_pins $instance/$pin] direction] == "output"} {
-      puts "stage $edge $instance $cell [dict get $symbols $symbol] $delay"
+      puts "stage $edge $instance $cell [dict get $symbols $symbol] $delay $slew"
     }
   }
   puts "path $edge $arrival $end_edge"

@@ -195,3 +195,71 @@ def test_worst_and_median_in_both_orders():
     assert chain.error_pct(110.0, 100.0) == pytest.approx(10.0)
     with pytest.raises(chain.ChainError):
         chain.error_pct(1.0, 0.0)
+
+
+def test_extremes_of_signed_errors_in_both_orders():
+    for values in ([-3.0, 7.5, 1.0, -0.5], [7.5, -0.5, 1.0, -3.0]):
+        found = chain.extremes(values)
+        assert found == {"fastest_pct": -3.0, "slowest_pct": 7.5, "median_pct": 0.25, "worst_pct": 7.5}
+    assert chain.extremes([-9.0, 2.0])["worst_pct"] == 9.0
+    assert chain.signed_pct(95.0, 100.0) == pytest.approx(-5.0)
+    with pytest.raises(chain.ChainError):
+        chain.extremes([])
+
+
+def _row(name, ngspice, estimate, own, kit, refused=""):
+    return {"chain": name, "edge": "rise", "stages": 5, "ngspice_ps": ngspice, "estimate_ps": estimate,
+            "low_ps": estimate, "high_ps": estimate * 1.05, "opensta_own_ps": own, "opensta_kit_ps": kit,
+            "refused": refused}
+
+
+def _stage(ngspice, estimate, own, kit):
+    return {"ngspice_slew_ps": ngspice, "estimate_slew_ps": estimate, "opensta_own_slew_ps": own,
+            "opensta_kit_slew_ps": kit}
+
+
+def test_summary_leaves_refused_paths_out_of_the_calculator_figures_only():
+    rows = [_row("a", 100.0, 108.0, 95.0, 110.0), _row("b", 100.0, 150.0, 111.0, 104.0, refused="stage 2 slew")]
+    stages = [_stage(20.0, 18.0, 21.0, 22.0)]
+    summary = chain.summarise(rows, stages)
+    assert summary["chain_worst_pct"] == pytest.approx(8.0)
+    assert summary["liberty_path_worst_pct"] == pytest.approx(11.0)
+    assert summary["chains_timed"] == 1 and summary["refused"][0]["chain"] == "b"
+    assert summary["paths"]["opensta_own"]["fastest_pct"] == pytest.approx(-5.0)
+    assert summary["opensta_median_pct"] == pytest.approx(100 * (110 - 108) / 110)
+    assert summary["node_slews"]["estimate"]["fastest_pct"] == pytest.approx(-10.0)
+
+
+def test_summary_with_nothing_timed_or_a_bad_reference_fails():
+    with pytest.raises(chain.ChainError, match="without refusal"):
+        chain.summarise([_row("a", 100.0, 108.0, 95.0, 110.0, refused="load")], [_stage(20.0, 18.0, 21.0, 22.0)])
+    with pytest.raises(chain.ChainError, match="not positive"):
+        chain.summarise([_row("a", 0.0, 108.0, 95.0, 110.0)], [_stage(20.0, 18.0, 21.0, 22.0)])
+
+
+def test_bench_result_reads_stage_delays_and_slews_in_order():
+    values = {"path_rise": 50e-12, "settled_end": 0.0, "delay_rise_2": 30e-12, "delay_rise_1": 20e-12,
+              "slew_rise_2": 12e-12, "slew_rise_1": 8e-12, "delay_fall_1": 1e-12}
+    found = chain.bench_result(values, "rise", 0, 0.7, "test")
+    assert found["stages_ps"] == pytest.approx([20.0, 30.0]) and found["slews_ps"] == pytest.approx([8.0, 12.0])
+    with pytest.raises(chain.ChainError, match="slew"):
+        chain.bench_result({**values, "slew_rise_2": -1e-12}, "rise", 0, 0.7, "test")
+    with pytest.raises(chain.ChainError, match="settled"):
+        chain.bench_result({**values, "settled_end": 0.3}, "rise", 0, 0.7, "test")
+
+
+def test_a_folder_with_one_garbled_chain_fails_and_names_it(tmp_path):
+    good = tmp_path / "good.toml"
+    good.write_text('[[stage]]\ncell = "INVx1_ASAP7_75t_R"\npin = "A"\n')
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[[stage]]\ncell = \n")
+    with pytest.raises(chain.ChainError, match="garbled.toml"):
+        chain.time_cases(tmp_path / "build", [good, garbled])
+
+
+def test_written_rows_round_values(tmp_path):
+    path = chain.write_rows(tmp_path / "chains.csv", chain.chain_report_rows([_row("a", 100.0, 108.0, 95.0, 110.0)]),
+                            chain.CHAIN_COLUMNS)
+    lines = path.read_text().splitlines()
+    assert lines[0].split(",") == list(chain.CHAIN_COLUMNS)
+    assert lines[1].split(",")[9:12] == ["8.0", "-5.0", "10.0"]

@@ -38,14 +38,14 @@ def write_documents(folder, documents):
         model = folder / f"model{number}.json"
         model.write_text(json.dumps(item))
         model_files.append(model)
-        cell_files.append(liberty.write_cell(model, folder / "cells"))
+        cell_files.append(liberty.write_cell(model, folder / "cells", "charge/max"))
     return cell_files, model_files
 
 
 # cell text
 
 def test_template_matches_own_indices():
-    text = liberty.cell_text(document(arc("A"), arc("B", slews=SLEWS[:5], loads=LOADS[:4])))
+    text = liberty.cell_text(document(arc("A"), arc("B", slews=SLEWS[:5], loads=LOADS[:4])), "charge/max")
     found = templates(text)
     assert len(found) == 8
     for name, rows, columns, index_1, index_2 in found:
@@ -72,12 +72,12 @@ def test_merge_writes_one_template_per_size(tmp_path):
 def test_pin_with_missing_state_is_dropped():
     item = document(arc("A", "B=0"), arc("A", "B=1", kept=False), arc("B", "A=0"))
     assert [(record["pin"], record["side"]) for record in liberty.kept_arcs(item)] == [("B", "A=0")]
-    assert 'related_pin : "A"' not in liberty.cell_text(item)
+    assert 'related_pin : "A"' not in liberty.cell_text(item, "charge/max")
 
 
 def test_no_kept_arc_fails():
     with pytest.raises(liberty.LibertyError, match="no arc is kept"):
-        liberty.cell_text(document(arc("A", kept=False), arc("B", kept=False)))
+        liberty.cell_text(document(arc("A", kept=False), arc("B", kept=False)), "charge/max")
 
 
 def _state(side, sense, delay, slew):
@@ -104,7 +104,7 @@ def test_group_without_when_takes_the_slowest_state_in_both_orders():
     steep = _state("B=0", "positive_unate", [3.0, 4.0, 1e-9, 1e-9, 1.0], [30.0, 1.0, 1e-9, 1e-9, 1.0])
     flat = _state("B=1", "negative_unate", [6.0, 2.0, 1e-9, 1e-9, 1.0], [60.0, 1.0, 1e-9, 1e-9, 1.0])
     for order in ((steep, flat), (flat, steep)):
-        text = liberty.cell_text(document(*order, arc("B", "A=0")))
+        text = liberty.cell_text(document(*order, arc("B", "A=0")), "charge/max")
         groups = [group for group in _groups(text) if 'related_pin : "A"' in group]
         assert len(groups) == 3
         plain = [group for group in groups if "when" not in group][0]
@@ -126,7 +126,7 @@ def test_side_states_on_other_grids_fail():
     second = _state("B=1", "negative_unate", [6.0, 2.0, 0.1, 0.1, 1.0], [60.0, 1.0, 0.1, 0.1, 1.0])
     second["grid"]["loads"] = [0.5, 1.0, 2.0, 5.0]
     with pytest.raises(liberty.LibertyError, match="one grid"):
-        liberty.cell_text(document(first, second, arc("B", "A=0")))
+        liberty.cell_text(document(first, second, arc("B", "A=0")), "charge/max")
 
 
 def test_merge_refuses_two_flavours(tmp_path):
@@ -135,3 +135,24 @@ def test_merge_refuses_two_flavours(tmp_path):
     cell_files, model_files = write_documents(tmp_path, [document(arc("A"), arc("B")), second])
     with pytest.raises(liberty.LibertyError, match="flavour"):
         liberty.merge(cell_files, model_files, tmp_path / "merged.lib")
+
+
+def test_written_capacitance_follows_the_candidate():
+    item = arc("A")
+    for key in item["tables"]:
+        item["tables"][key] = {"form": "saturating", "values": [3.0, 4.0, 0.1, 0.0, 0.5], "worst_fit_ratio": 0.1}
+    item["gate"] = {"rise": {"slope_ps": 2.0, "chain_input_slew_ps": 10.0},
+                    "fall": {"slope_ps": 1.6, "chain_input_slew_ps": 10.0}}
+    other = json.loads(json.dumps(item))
+    other["pin"] = "B"
+    text = liberty.cell_text(document(item, other), "effective/max")
+    assert "rise_capacitance : 0.50000;" in text and "fall_capacitance : 0.40000;" in text
+    assert "capacitance : 0.45000;" in text
+    text = liberty.cell_text(document(item, other), "charge/max")
+    assert "rise_capacitance : 0.62000;" in text and "fall_capacitance : 0.61000;" in text
+
+
+def test_pin_without_an_effective_load_fails():
+    item = arc("A")
+    with pytest.raises(liberty.LibertyError, match="pin A"):
+        liberty.cell_text(document(item, arc("B")), "effective/max")

@@ -6,7 +6,7 @@ import pytest
 from arc_effort import report
 
 FIGURES = {"gate_heldout_worst_ratio": 0.4, "table_unseen_worst_ratio": 0.3, "unseen_points": 20,
-           "chain_worst_pct": 6.0, "opensta_median_pct": 9.0, "chains_timed": 16}
+           "chain_worst_pct": 6.0, "opensta_median_pct": 9.0, "chains_timed": 16, "liberty_path_worst_pct": 6.1}
 
 
 def edge(g, p, ratios):
@@ -81,6 +81,12 @@ def test_garbled_accuracy_file_fails(tmp_path):
         report.read_accuracy(path)
 
 
+def test_accuracy_without_the_written_library_path_figure_fails(tmp_path):
+    figures = {name: value for name, value in FIGURES.items() if name != "liberty_path_worst_pct"}
+    with pytest.raises(report.ReportError, match="liberty_path_worst_pct"):
+        report.read_accuracy(write_json(tmp_path, figures))
+
+
 @pytest.mark.parametrize("value", [None, "0.4", True])
 def test_bad_figure_fails(tmp_path, value):
     figures = dict(FIGURES, table_unseen_worst_ratio=value)
@@ -108,7 +114,8 @@ def test_zero_period_fails():
 # parameter file
 
 def test_parameters_round_trip(tmp_path):
-    path = report.write_parameters([document(arc("INVx1_ASAP7_75t_R", "A"))], tmp_path / "parameters.csv")
+    path = report.write_parameters([document(arc("INVx1_ASAP7_75t_R", "A"))], tmp_path / "parameters.csv",
+                                   "charge/max")
     rows = report.read_parameters(path)
     assert [(row["edge"], row["g"], row["p"]) for row in rows] == [("rise", 1.08, 2.51), ("fall", 0.92, 2.64)]
 

@@ -1,3 +1,4 @@
+import json
 import os
 import shutil
 import subprocess
@@ -8,6 +9,8 @@ import numpy
 import pytest
 
 from arc_effort import cells, decks, engine, fit, kit, measure, report
+
+import misses
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ("INVx1_ASAP7_75t_R", "NAND3xp33_ASAP7_75t_R", "NOR2xp33_ASAP7_75t_R", "XOR2xp5_ASAP7_75t_R")
@@ -172,3 +175,78 @@ def test_positive_transfer_case_measures_cleanly(runner):
     figures = runner.transfer_results(state, runner.run([runner.transfer_task(cell, state)], "xor")[0])
     assert figures["vol"] < figures["vil"] < figures["threshold"] < figures["vih"] < figures["voh"]
     assert figures["nml"] > 0 and figures["nmh"] > 0
+
+
+# written pin capacitance against real copies
+
+def test_written_capacitance_against_four_real_copies(runner, build):
+    # INVx1_SL into four copies of NAND3xp33_SL A (B = C = 1), each copy driving one more, against the
+    # written INVx1_SL table at four times the written capacitance of that pin, for both edges
+    from arc_effort import chain
+    from liberty_reader import lookup, pin_group, read_liberty, timing_group
+    built = ROOT / "build"
+    path = built / "liberty" / "tt" / "arc_effort_SL_tt.lib"
+    assert path.is_file(), f"{path} is missing; run make first"
+    library = read_liberty(path.read_text())
+    pin = pin_group(library, "NAND3xp33_ASAP7_75t_SL", "A")
+    written = {edge: float(pin.attributes[f"{edge}_capacitance"]) for edge in measure.EDGES}
+    shape = json.loads(report.model_path(built, "tt", "INVx1_ASAP7_75t_SL").read_text())["driver_shape"]
+    stages = [chain.Stage("INVx1_ASAP7_75t_SL", "A", 4, 0.0), chain.Stage("NAND3xp33_ASAP7_75t_SL", "A", 1, 0.0)]
+    states = [cells.cell(stages[0].cell).side_states("A")[0],
+              cells.cell(stages[1].cell).side_state("A", "B=1 C=1")]
+    for stage in stages:
+        kit.write_prepared(stage.cell, build)
+    deck, _ = decks.chain_bench("capacitance_copies", stages, states, kit.read_header(kit.header_liberty("tt", "SL")),
+                                shape)
+    slew = 20.0
+    task = engine.Task(deck, chain.bench_window(shape, slew, 60.0, 60.0), ("delay_rise_1", "delay_fall_1"))
+    values = runner.run([task], "four copies")[0].values
+    driver = timing_group(library, "INVx1_ASAP7_75t_SL", "A", {})
+    found = {}
+    for input_edge, output_edge in (("rise", "fall"), ("fall", "rise")):
+        measured = values[f"delay_{input_edge}_1"] * 1e12
+        table = lookup(driver, f"cell_{output_edge}", slew, 4 * written[output_edge])
+        swapped = lookup(driver, f"cell_{output_edge}", slew, 4 * written[input_edge])
+        doubled = lookup(driver, f"cell_{output_edge}", slew, 8 * written[output_edge])
+        found[output_edge] = (measured, table, swapped, doubled)
+    for output_edge, (measured, table, swapped, doubled) in found.items():
+        assert doubled != pytest.approx(measured, rel=0.03), found
+    misses.judge("test_written_capacitance_against_four_real_copies",
+                 [100 * (table / measured - 1) for measured, table, _, _ in found.values()], 3.0)
+
+
+def test_written_capacitance_against_its_own_definition(build):
+    # NAND3xp33_SL A: C_eff again from gate loads at h = 3 and 5 and lumped loads either side of 4 C_in,
+    # none of which the fit used, the charge from the h = 4 run, and the chosen definition of the two
+    from arc_effort import capacitance
+    from liberty_reader import pin_group, read_liberty
+    built = ROOT / "build"
+    library = read_liberty((built / "liberty" / "tt" / "arc_effort_SL_tt.lib").read_text())
+    pin = pin_group(library, "NAND3xp33_ASAP7_75t_SL", "A")
+    written = {edge: float(pin.attributes[f"{edge}_capacitance"]) for edge in measure.EDGES}
+    definition, _ = capacitance.split(capacitance.read_choice(built / "reports" / "capacitance_tt.json"))
+    name = "NAND3xp33_ASAP7_75t_SL"
+    kit.write_prepared(name, build)
+    kit.write_prepared("INVx1_ASAP7_75t_SL", build)
+    shape = json.loads(report.model_path(built, "tt", name).read_text())["driver_shape"]
+    runner = measure.Runner(str(build), kit.read_header(kit.header_liberty("tt", "SL")), workers=2)
+    cell, state = _arc(name, "A")
+    gate = runner.gate_results(state, (3, 4, 5), runner.run(runner.gate_tasks(cell, state, (3, 4, 5)), "gate loads"))
+    charge = gate[4]["capacitance"]
+    load = 4 * (charge["rise"] + charge["fall"]) / 2
+    second = {}
+    for edge in measure.EDGES:
+        slew = gate[4]["points"][edge].input_slew
+        points = [(slew, 0.95 * load), (slew, 1.05 * load)]
+        lumped = runner.lumped_results(state, points, runner.run(runner.lumped_tasks(cell, state, shape, points),
+                                                                 "lumped loads"))
+        per_ff = (lumped[1][edge].delay - lumped[0][edge].delay) / (0.1 * load)
+        per_copy = (gate[5]["points"][edge].delay - gate[3]["points"][edge].delay) / 2
+        effective = per_copy / per_ff
+        second[edge] = {"charge": charge[edge], "effective": effective,
+                        "midpoint": (effective + charge[edge]) / 2}[definition]
+    for edge in measure.EDGES:
+        assert written[edge] == pytest.approx(second[edge], rel=0.03), (written, second)
+
+    # the two edges differ by more than the tolerance, so a swap or a doubled value fails above
+    assert abs(written["rise"] / second["fall"] - 1) > 0.03 or abs(written["fall"] / second["rise"] - 1) > 0.03

@@ -31,9 +31,13 @@ cwire{{ stage.number }} n{{ stage.number }} 0 {{ stage.wire }}f
 
 .tran 0.2p {tstop} 0 {{ max_step }}
 
-* measurements
-{% for item in measures %}
-.meas tran {{ item.name }} trig v(n{{ item.start }}) val={{ '{' }}vdd*{{ item.start_level }}{{ '}' }} {{ item.start_edge }}=1 targ v(n{{ item.end }}) val={{ '{' }}vdd*{{ item.end_level }}{{ '}' }} {{ item.end_edge }}=1
+* measurements, each node at its last crossing of a level inside the window of its input edge, as in
+* the delay bench
+{% for item in crossings %}
+.meas tran {{ item.name }} when v(n{{ item.node }})={{ '{' }}vdd*{{ item.level }}{{ '}' }} {{ item.edge }}=LAST from={{ item.from }} to={{ item.to }}
+{% endfor %}
+{% for name, later, earlier in measures %}
+.meas tran {{ name }} param='{{ later }}-{{ earlier }}'
 {% endfor %}
 .meas tran settled_end find v(n{{ stages|length }}) at={tstop-0.5p}
 .end

@@ -48,10 +48,18 @@ cload out 0 {cload}
 .tran 0.2p {tstop} 0 {{ max_step }}
 
 * measurements
+* a fast input can pull the output through a threshold and back before its own edge, so each
+* level is read at the output's last crossing inside the edge's own window, which is the edge itself
 {% for edge in edges %}
-.meas tran input_slew_{{ edge.output }} trig v(in) val={{ '{' }}vdd*{{ edge.in_first }}{{ '}' }} {{ edge.input }}=1 targ v(in) val={{ '{' }}vdd*{{ edge.in_second }}{{ '}' }} {{ edge.input }}=1
-.meas tran delay_{{ edge.output }} trig v(in) val={{ '{' }}vdd*{{ edge.in_delay }}{{ '}' }} {{ edge.input }}=1 targ v(out) val={{ '{' }}vdd*{{ edge.out_delay }}{{ '}' }} {{ edge.output }}=1
-.meas tran slew_{{ edge.output }} trig v(out) val={{ '{' }}vdd*{{ edge.out_first }}{{ '}' }} {{ edge.output }}=1 targ v(out) val={{ '{' }}vdd*{{ edge.out_second }}{{ '}' }} {{ edge.output }}=1
+.meas tran in_first_{{ edge.output }} when v(in)={{ '{' }}vdd*{{ edge.in_first }}{{ '}' }} {{ edge.input }}=1 from={{ edge.window_from }} to={{ edge.window_to }}
+.meas tran in_second_{{ edge.output }} when v(in)={{ '{' }}vdd*{{ edge.in_second }}{{ '}' }} {{ edge.input }}=1 from={{ edge.window_from }} to={{ edge.window_to }}
+.meas tran in_middle_{{ edge.output }} when v(in)={{ '{' }}vdd*{{ edge.in_delay }}{{ '}' }} {{ edge.input }}=1 from={{ edge.window_from }} to={{ edge.window_to }}
+.meas tran out_middle_{{ edge.output }} when v(out)={{ '{' }}vdd*{{ edge.out_delay }}{{ '}' }} {{ edge.output }}=LAST from={{ edge.window_from }} to={{ edge.window_to }}
+.meas tran out_first_{{ edge.output }} when v(out)={{ '{' }}vdd*{{ edge.out_first }}{{ '}' }} {{ edge.output }}=LAST from={{ edge.window_from }} to={{ edge.window_to }}
+.meas tran out_second_{{ edge.output }} when v(out)={{ '{' }}vdd*{{ edge.out_second }}{{ '}' }} {{ edge.output }}=LAST from={{ edge.window_from }} to={{ edge.window_to }}
+.meas tran input_slew_{{ edge.output }} param='in_second_{{ edge.output }}-in_first_{{ edge.output }}'
+.meas tran delay_{{ edge.output }} param='out_middle_{{ edge.output }}-in_middle_{{ edge.output }}'
+.meas tran slew_{{ edge.output }} param='out_second_{{ edge.output }}-out_first_{{ edge.output }}'
 .meas tran charge_pin_{{ edge.input }} integ i(vmeter) from={{ edge.window_from }} to={{ edge.window_to }}
 .meas tran charge_supply_{{ edge.output }} integ i(vdut) from={{ edge.window_from }} to={{ edge.window_to }}
 .meas tran settled_{{ edge.output }} find v(out) at={{ edge.window_to }}

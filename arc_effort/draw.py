@@ -1,0 +1,225 @@
+import argparse
+import math
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy
+
+from . import cells, chain, kit
+
+FLAVOURS = tuple(kit.FLAVOURS)
+SHORTEST, LONGEST = 5, 8
+LARGEST_FANOUT = 4
+LARGEST_WIRE_FF = 2.5
+SLEW_RANGE_PS = (10.0, 40.0)
+LEAST_KINDS = 3
+BARE_CHAINS = 2
+ATTEMPTS = 1000
+
+
+class DrawError(RuntimeError):
+    pass
+
+
+@dataclass
+class Slot:
+    base: str
+    pin: str
+    levels: dict
+    flavour: str = None
+    fanout: int = 1
+    wire_ff: float = 0.0
+
+    @property
+    def side(self):
+        return " ".join(f"{name}={level}" for name, level in self.levels.items())
+
+
+def cell_name(base, flavour):
+    return f"{base}{kit.CELL_SUFFIX}{flavour}"
+
+
+def required_states():
+    """Every (kind, pin, side state) of a pin with more than one side state. The states are read from the R
+    cell, and a stage of another flavour finds its own by the levels."""
+    found = []
+    for base in cells.CATALOGUE:
+        cell = cells.cell(cell_name(base, "R"))
+        for pin in cell.inputs:
+            states = cell.side_states(pin)
+            if len(states) > 1:
+                found.extend((base, pin, dict(state.levels)) for state in states)
+    return found
+
+
+def _random_slot(rng):
+    base = list(cells.CATALOGUE)[rng.integers(len(cells.CATALOGUE))]
+    cell = cells.cell(cell_name(base, "R"))
+    pin = cell.inputs[rng.integers(len(cell.inputs))]
+    states = cell.side_states(pin)
+    return Slot(base, pin, dict(states[rng.integers(len(states))].levels))
+
+
+def _lengths(rng, count, needed):
+    lengths = rng.integers(SHORTEST, LONGEST + 1, size=count)
+    # a short set gains stages on random chains until the required states fit
+    while lengths.sum() < needed:
+        short = numpy.flatnonzero(lengths < LONGEST)
+        lengths[short[rng.integers(len(short))]] += 1
+    return [int(length) for length in lengths]
+
+
+def _place(rng, lengths, required):
+    """Required states on random slots, redrawn until every chain can still reach three kinds."""
+    places = [(number, position) for number, length in enumerate(lengths) for position in range(length)]
+    for _ in range(ATTEMPTS):
+        chains = [[None] * length for length in lengths]
+        for index, item in zip(rng.choice(len(places), size=len(required), replace=False), required):
+            number, position = places[index]
+            chains[number][position] = Slot(*item[:2], dict(item[2]))
+        if all(len({slot.base for slot in slots if slot}) + slots.count(None) >= LEAST_KINDS for slots in chains):
+            return chains
+    raise DrawError(f"no placement of the {len(required)} required side states leaves three cell kinds in "
+                    f"every chain after {ATTEMPTS} draws")
+
+
+def _fill(rng, slots):
+    free = [position for position, slot in enumerate(slots) if slot is None]
+    for _ in range(ATTEMPTS):
+        for position in free:
+            slots[position] = _random_slot(rng)
+        if len({slot.base for slot in slots}) >= LEAST_KINDS:
+            return
+    raise DrawError(f"no fill of {len(free)} free stages gives three cell kinds after {ATTEMPTS} draws")
+
+
+def _flavours(rng, chains):
+    """About half the chains hold one flavour, the rest draw one per stage."""
+    count = len(chains)
+    for _ in range(ATTEMPTS):
+        # one-flavour chains take the flavours in turn, so each flavour has such a chain from three of them on
+        single = sorted(rng.permutation(count)[:count // 2].tolist())
+        tiled = [FLAVOURS[index % len(FLAVOURS)] for index in rng.permutation(max(len(single), len(FLAVOURS)))]
+        plan = []
+        for number, slots in enumerate(chains):
+            if number in single:
+                plan.append([tiled[single.index(number)]] * len(slots))
+            else:
+                plan.append([FLAVOURS[index] for index in rng.integers(len(FLAVOURS), size=len(slots))])
+        mixed = all(len(set(flavours)) > 1 for number, flavours in enumerate(plan) if number not in single)
+        if mixed and {flavour for flavours in plan for flavour in flavours} == set(FLAVOURS):
+            for slots, flavours in zip(chains, plan):
+                for slot, flavour in zip(slots, flavours):
+                    slot.flavour = flavour
+            return
+    raise DrawError(f"no flavour plan shows all of {', '.join(FLAVOURS)} after {ATTEMPTS} draws")
+
+
+def _loads(rng, chains):
+    bare = set(rng.choice(len(chains), size=BARE_CHAINS, replace=False).tolist())
+    for number, slots in enumerate(chains):
+        if number in bare:
+            continue
+        for slot in slots:
+            slot.fanout = int(rng.integers(1, LARGEST_FANOUT + 1))
+            slot.wire_ff = int(rng.integers(0, round(LARGEST_WIRE_FF * 10) + 1)) / 10
+
+
+def draw_chains(seed, count):
+    """Slots of every chain of a set, with the input slew of each chain."""
+    if not isinstance(count, int) or count < 1:
+        raise DrawError(f"count must be a whole number of 1 or more, not {count!r}")
+    if not isinstance(seed, int) or seed < 0:
+        raise DrawError(f"seed must be a whole number of 0 or more, not {seed!r}")
+    required = required_states()
+    if count * LONGEST < len(required):
+        raise DrawError(f"a count of {count} gives at most {count * LONGEST} stages, too few to cover the "
+                        f"{len(required)} side states; ask for {math.ceil(len(required) / LONGEST)} chains or more")
+    rng = numpy.random.default_rng(seed)
+
+    chains = _place(rng, _lengths(rng, count, len(required)), required)
+    for slots in chains:
+        _fill(rng, slots)
+    _flavours(rng, chains)
+    _loads(rng, chains)
+
+    low, high = (math.log(value) for value in SLEW_RANGE_PS)
+    slews = [round(math.exp(rng.uniform(low, high)), 1) for _ in chains]
+    return chains, slews
+
+
+# text of the case files
+
+def command_line(seed, count, prefix):
+    return f"python -m arc_effort.draw --seed {seed} --count {count} --prefix {prefix}"
+
+
+def file_names(count, prefix):
+    width = max(2, len(str(count)))
+    return [f"{prefix}_{number:0{width}d}.toml" for number in range(1, count + 1)]
+
+
+def chain_text(slots, slew, about):
+    lines = [f'about = "{about}"', f"input_slew_ps = {slew:.1f}"]
+    for slot in slots:
+        name = cell_name(slot.base, slot.flavour)
+        cell = cells.cell(name)
+        lines += ["", "[[stage]]", f'cell = "{name}"', f'pin = "{slot.pin}"']
+        if len(cell.inputs) > 1:
+            lines.append(f'side = "{cell.side_state(slot.pin, slot.side).text}"')
+        lines += [f"fanout = {slot.fanout}", f"wire_ff = {slot.wire_ff:.1f}"]
+    return "\n".join(lines) + "\n"
+
+
+def draw_texts(seed, count, prefix):
+    """File name and text of every chain of a set."""
+    if not re.fullmatch(r"[A-Za-z]\w*", prefix or ""):
+        raise DrawError(f"prefix {prefix!r} must be a word of letters, digits and underscores")
+    chains, slews = draw_chains(seed, count)
+    texts = {}
+    for number, (name, slots, slew) in enumerate(zip(file_names(count, prefix), chains, slews), 1):
+        about = (f"random chain case {number} of {count}, drawn by {command_line(seed, count, prefix)} "
+                 f"and not to be edited by hand")
+        texts[name] = chain_text(slots, slew, about)
+    return texts
+
+
+def write(seed, count, prefix, out):
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    paths = []
+    for name, text in draw_texts(seed, count, prefix).items():
+        path = out / name
+        path.write_text(text)
+        paths.append(path)
+
+    # read back as the calculator will
+    for path in paths:
+        case = chain.read_chain(path)
+        for stage in case.stages:
+            cells.cell(stage.cell).side_state(stage.pin, stage.side or "-")
+    return paths
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m arc_effort.draw",
+                                     description="Draw random chain cases with a fixed seed.")
+    parser.add_argument("--seed", type=int, required=True)
+    parser.add_argument("--count", type=int, default=8)
+    parser.add_argument("--prefix", required=True, help="file names are PREFIX_01.toml and on")
+    parser.add_argument("--out", required=True, help="folder for the case files")
+    arguments = parser.parse_args(argv)
+    try:
+        paths = write(arguments.seed, arguments.count, arguments.prefix, arguments.out)
+    except (DrawError, chain.ChainError, cells.CellError, kit.KitError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    for path in paths:
+        print(f"wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

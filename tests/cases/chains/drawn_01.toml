@@ -1,0 +1,37 @@
+about = "random chain case 1 of 8, drawn by python -m arc_effort.draw --seed 1101 --count 8 --prefix drawn and not to be edited by hand"
+input_slew_ps = 14.6
+
+[[stage]]
+cell = "AOI22xp5_ASAP7_75t_L"
+pin = "A2"
+side = "A1=1 B2=0 B1=1"
+fanout = 1
+wire_ff = 0.0
+
+[[stage]]
+cell = "NOR2xp33_ASAP7_75t_L"
+pin = "A"
+side = "B=0"
+fanout = 1
+wire_ff = 0.0
+
+[[stage]]
+cell = "AOI22xp5_ASAP7_75t_L"
+pin = "A2"
+side = "A1=1 B2=1 B1=0"
+fanout = 1
+wire_ff = 0.0
+
+[[stage]]
+cell = "AOI22xp5_ASAP7_75t_SL"
+pin = "B1"
+side = "A1=1 A2=0 B2=1"
+fanout = 1
+wire_ff = 0.0
+
+[[stage]]
+cell = "MAJIxp5_ASAP7_75t_L"
+pin = "C"
+side = "B=1 A=0"
+fanout = 1
+wire_ff = 0.0

@@ -1,0 +1,37 @@
+about = "random chain case 7 of 8, drawn by python -m arc_effort.draw --seed 2202 --count 8 --prefix tuning and not to be edited by hand"
+input_slew_ps = 13.2
+
+[[stage]]
+cell = "NOR2xp33_ASAP7_75t_L"
+pin = "B"
+side = "A=0"
+fanout = 1
+wire_ff = 0.0
+
+[[stage]]
+cell = "AOI22xp5_ASAP7_75t_L"
+pin = "A2"
+side = "A1=1 B2=0 B1=1"
+fanout = 1
+wire_ff = 0.0
+
+[[stage]]
+cell = "NAND3xp33_ASAP7_75t_SL"
+pin = "B"
+side = "A=1 C=1"
+fanout = 1
+wire_ff = 0.0
+
+[[stage]]
+cell = "MAJIxp5_ASAP7_75t_L"
+pin = "A"
+side = "B=0 C=1"
+fanout = 1
+wire_ff = 0.0
+
+[[stage]]
+cell = "XOR2xp5_ASAP7_75t_R"
+pin = "B"
+side = "A=0"
+fanout = 1
+wire_ff = 0.0

@@ -1,0 +1,120 @@
+import json
+
+import pytest
+
+from arc_effort import capacitance
+
+
+def record(per_ff, per_copy, charge=(0.5, 0.6), side="-"):
+    """An arc whose lumped delay rises per_ff ps a fF and whose gate-load delay rises per_copy ps a copy."""
+    tables = {f"{quantity}_{edge}": {"form": "saturating", "values": [5.0, per_ff[edge], 0.1, 0.0, 1.0],
+                                     "worst_fit_ratio": 0.0}
+              for quantity in ("delay", "slew") for edge in ("rise", "fall")}
+    return {"cell": "NAND3xp33_ASAP7_75t_R", "pin": "A", "side": side, "tables": tables,
+            "capacitance_ff": {"rise": charge[0], "fall": charge[1]},
+            "gate": {edge: {"slope_ps": per_copy[edge], "chain_input_slew_ps": 12.0} for edge in ("rise", "fall")}}
+
+
+def test_effective_load_on_known_slopes():
+    assert capacitance.effective_load(lambda slew, load: 5.0 + 8.0 * load + 0.1 * slew, 4.0, 12.0, 0.5) \
+        == pytest.approx(0.5)
+
+
+def test_effective_load_with_a_flat_or_falling_table_fails():
+    with pytest.raises(capacitance.CapacitanceError, match="not positive"):
+        capacitance.effective_load(lambda slew, load: 5.0 + 0.0 * load, 4.0, 12.0, 0.5)
+    with pytest.raises(capacitance.CapacitanceError, match="not positive"):
+        capacitance.effective_load(lambda slew, load: 5.0 + 8.0 * load, -1.0, 12.0, 0.5)
+
+
+def test_effective_of_each_edge_from_its_own_tables():
+    item = record({"rise": 8.0, "fall": 10.0}, {"rise": 4.0, "fall": 3.0})
+    assert capacitance.effective(item, "rise") == pytest.approx(0.5)
+    assert capacitance.effective(item, "fall") == pytest.approx(0.3)
+
+
+def test_effective_without_tables_fails():
+    item = record({"rise": 8.0, "fall": 10.0}, {"rise": 4.0, "fall": 3.0})
+    item["tables"] = {}
+    with pytest.raises(capacitance.CapacitanceError, match="no table model"):
+        capacitance.effective(item, "rise")
+
+
+def test_pin_values_of_every_definition_and_aggregate():
+    first = record({"rise": 8.0, "fall": 8.0}, {"rise": 4.0, "fall": 2.4}, charge=(0.6, 0.5), side="A=0")
+    second = record({"rise": 8.0, "fall": 8.0}, {"rise": 2.4, "fall": 4.0}, charge=(0.4, 0.7), side="A=1")
+    states = [first, second]
+    assert capacitance.pin_values(states, "effective/max") == pytest.approx({"rise": 0.5, "fall": 0.5})
+    assert capacitance.pin_values(states, "effective/mean") == pytest.approx({"rise": 0.4, "fall": 0.4})
+    assert capacitance.pin_values(states, "charge/max") == pytest.approx({"rise": 0.6, "fall": 0.7})
+    assert capacitance.pin_values(states, "charge/mean") == pytest.approx({"rise": 0.5, "fall": 0.6})
+    assert capacitance.pin_values(states, "midpoint/max") == pytest.approx({"rise": 0.55, "fall": 0.6})
+    assert capacitance.pin_values(states[::-1], "effective/max") == capacitance.pin_values(states, "effective/max")
+
+
+def test_unknown_candidate_fails():
+    with pytest.raises(capacitance.CapacitanceError, match="unknown capacitance candidate"):
+        capacitance.pin_values([record({"rise": 8.0, "fall": 8.0}, {"rise": 4.0, "fall": 4.0})], "effective/min")
+
+
+# choice
+
+def figures(fastest, slowest, slew):
+    return {"fastest_pct": fastest, "slowest_pct": slowest, "node_slew_worst_pct": slew}
+
+
+def test_choice_takes_the_smaller_slow_error_in_both_orders():
+    one = {"effective/max": figures(-1.0, 6.0, 20.0), "midpoint/max": figures(0.5, 3.0, 20.0)}
+    other = dict(reversed(list(one.items())))
+    assert capacitance.choose(one)[0] == capacitance.choose(other)[0] == "midpoint/max"
+
+
+def test_fast_error_just_past_the_limit_is_not_eligible():
+    assert capacitance.choose({"effective/max": figures(-2.0, 1.0, 20.0),
+                               "charge/max": figures(1.0, 9.0, 20.0)})[0] == "effective/max"
+    assert capacitance.choose({"effective/max": figures(-2.01, 1.0, 20.0),
+                               "charge/max": figures(1.0, 9.0, 20.0)})[0] == "charge/max"
+
+
+def test_slow_errors_within_the_tie_go_to_the_smaller_node_slew_error():
+    found = {"effective/max": figures(-0.5, 3.0, 25.0), "midpoint/max": figures(0.2, 3.9, 12.0)}
+    assert capacitance.choose(found)[0] == "midpoint/max"
+    found["midpoint/max"] = figures(0.2, 4.01, 12.0)
+    assert capacitance.choose(found)[0] == "effective/max"
+
+
+def test_no_eligible_candidate_takes_the_smallest_fast_error_and_says_so():
+    chosen, rule = capacitance.choose({"effective/max": figures(-6.0, 1.0, 20.0),
+                                       "midpoint/max": figures(-3.0, 2.0, 20.0)})
+    assert chosen == "midpoint/max" and "no candidate" in rule
+
+
+def test_garbled_figures_fail():
+    with pytest.raises(capacitance.CapacitanceError, match="lacks"):
+        capacitance.choose({"effective/max": {"fastest_pct": -1.0, "slowest_pct": 2.0}})
+    with pytest.raises(capacitance.CapacitanceError, match="lacks"):
+        capacitance.choose({"effective/max": figures(float("nan"), 2.0, 3.0)})
+    with pytest.raises(capacitance.CapacitanceError, match="no candidate"):
+        capacitance.choose({})
+    with pytest.raises(capacitance.CapacitanceError, match="finite"):
+        capacitance.figures_of([1.0, float("inf")], [2.0])
+    with pytest.raises(capacitance.CapacitanceError, match="finite"):
+        capacitance.figures_of([], [2.0])
+
+
+def test_figures_of_signed_errors():
+    assert capacitance.figures_of([3.0, -1.5, 0.2], [-30.0, 12.0]) == figures(-1.5, 3.0, 30.0)
+
+
+def test_choice_file_missing_garbled_or_unknown_fails(tmp_path):
+    path = tmp_path / "capacitance_tt.json"
+    with pytest.raises(capacitance.CapacitanceError, match="missing"):
+        capacitance.read_choice(path)
+    path.write_text("{")
+    with pytest.raises(capacitance.CapacitanceError, match="garbled"):
+        capacitance.read_choice(path)
+    path.write_text(json.dumps({"chosen": "nokit/max"}))
+    with pytest.raises(capacitance.CapacitanceError, match="unknown"):
+        capacitance.read_choice(path)
+    path.write_text(json.dumps({"chosen": "midpoint/mean"}))
+    assert capacitance.read_choice(path) == "midpoint/mean"

@@ -18,7 +18,7 @@ Accuracy gates never stand on the list. `tests/test_pending.py` fails when a row
 
 - A check or measurement that the project writes comes with short tests: a case just past each limit, unequal values in both orders where a worst or least is picked, and a missing or garbled input that must fail.
 - A planted fault is a patch under `tests/faults/` that `signoff` applies to a copy of the project, never a switch in the product.
-- A failing test case stays in as a listed miss. It is never swapped for one that passes.
+- A failing test case stays in as a listed miss. It is never swapped for one that passes. A test whose case misses calls `misses.judge`, and the case stands in `tests/misses.toml` with its measured error and reason. The entry must stay within one point of the measured error and must go once the case passes; CI prints the file.
 - No file names a process or kit that is not on the machine. A test of a wrong kit name uses `nokit`.
 - Decks name project files by paths relative to the run folder, so that a copy of the project at another path finds the same cache keys.
 - `duplicates --change` is run before a commit.

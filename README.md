@@ -10,10 +10,10 @@ Two commands do all the set-up on a fresh machine. Each creates the virtual envi
 
 | command | what it does |
 |---|---|
-| `make` | characterises every cell, writes the Liberty under `build/liberty/tt/`, the reports under `build/reports/`, and runs the chain check |
+| `make` | characterises every cell, chooses the written pin capacitance on the tuning chains, writes the Liberty under `build/liberty/tt/`, the reports under `build/reports/`, and runs the chain check |
 | `make check` | runs `make`, the tests (`pytest`) and `signoff run signoff/arc-effort.toml`, which also plants the faults under `tests/faults/` in copies of the project |
 | `make library` | writes the Liberty again from the models already built, without simulating |
-| `make publish` | copies the merged libraries to `liberty/` and the parameter file to `reports/`, the committed copies that CI holds to the built ones |
+| `make publish` | copies the merged libraries to `liberty/` and the parameter file, the chain reports and the capacitance choice to `reports/`, the committed copies that CI holds to the built ones |
 
 The test command is `make check`. CI runs it through `.ci/run`, which prints `signoff/pending` and fails unless the sign-off verdict is SIGNOFF PASS or SIGNOFF OPEN.
 
@@ -22,15 +22,18 @@ The command line is `.venv/bin/arc-effort`.
 | subcommand | use |
 |---|---|
 | `characterise CELL...` | measures, fits and judges every arc of the cells and writes `build/model/tt/FLAVOUR/CELL.json` |
-| `liberty` | writes one Liberty file per cell under `build/liberty/tt/cells/` and merges them per flavour into `build/liberty/tt/arc_effort_FLAVOUR_tt.lib` |
+| `capacitance` | writes a library for every candidate definition of the pin capacitance, times the chains under `tests/cases/tuning` with OpenSTA on each and in ngspice, and writes the choice to `build/reports/capacitance_tt.json` |
+| `liberty` | writes one Liberty file per cell under `build/liberty/tt/cells/` with the chosen pin capacitance and merges them per flavour into `build/liberty/tt/arc_effort_FLAVOUR_tt.lib` |
 | `report` | writes `build/reports/accuracy.json`, `parameters_tt.csv` and `arcs_tt.md`, and prints the arc table |
 | `chain FILE` | times a chain (TOML, see `doc/method.rst`) for a rising and a falling input; `--csv`, `--load charge` or `effective`, `--input-slew`, `--extrapolate` |
-| `chains` | times every case under `tests/cases/chains` with the calculator, in ngspice and in OpenSTA, and adds the chain figures to `accuracy.json` |
+| `chains` | times every judged case under `tests/cases/chains` four ways (the calculator, ngspice, OpenSTA on the kit's Liberty and OpenSTA on the written Liberty), writes `chains_tt.csv` and `chain_stages_tt.csv`, and adds the chain figures to `accuracy.json` |
 | `flavours` | prints the slowest and fastest flavour of every arc and edge at FO4 |
-| `accuracy` | prints the six accuracy figures for `signoff`, and fails when the report is missing or garbled |
+| `accuracy` | prints the seven accuracy figures for `signoff`, and fails when the report is missing or garbled |
 | `deck CELL PIN` | prints one rendered deck with one run's values, which runs with `ngspice -b` from a folder that holds a `.spiceinit` loading the OSDI model (`--h N` for a gate-load bench, else `--slew` and `--load` for a table bench) |
 
 The worker count is the number of usable cores, or `ARC_EFFORT_WORKERS`.
+
+The drawn chain cases are written by `.venv/bin/python -m arc_effort.draw`, with seed 1101 for the eight judged chains `tests/cases/chains/drawn_*.toml` and seed 2202 for the eight tuning chains under `tests/cases/tuning`. A test draws them again and fails on any difference.
 
 ## Tools that the project needs
 
@@ -51,7 +54,7 @@ InSpice 1.5 is pinned because InSpice 1.6.x does not parse on Python 3.11. It lo
 | `arc_effort/` | the package, its deck templates under `templates/` |
 | `signoff/` | `arc-effort.toml`, the locked `arc-effort.limits.toml`, and `pending` |
 | `liberty/` | the committed merged libraries, held to the built ones by a `[[rebuilt]]` entry |
-| `tests/` | unit and simulation tests; `cases/` for inputs the project writes, `fixtures/` for files from elsewhere, `faults/` for planted patches |
+| `tests/` | unit and simulation tests; `cases/` for inputs the project writes (`cases/chains` judged chains, `cases/tuning` tuning chains), `fixtures/` for files from elsewhere, `faults/` for planted patches |
 | `doc/` | `method.rst`, `budget.rst` and `design_review.rst` |
 
 The method, its ranges and the measured accuracy are described in `doc/method.rst`.
