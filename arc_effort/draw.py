@@ -180,8 +180,8 @@ def draw_texts(seed, count, prefix):
     chains, slews = draw_chains(seed, count)
     texts = {}
     for number, (name, slots, slew) in enumerate(zip(file_names(count, prefix), chains, slews), 1):
-        about = (f"random chain case {number} of {count}, drawn by {command_line(seed, count, prefix)} "
-                 f"and not to be edited by hand")
+        about = (f"random chain case {number} of {count}, drawn by {command_line(seed, count, prefix)}; "
+                 f"a test draws it again and fails on any change")
         texts[name] = chain_text(slots, slew, about)
     return texts
 

@@ -1,4 +1,4 @@
-about = "random chain case 4 of 8, drawn by python -m arc_effort.draw --seed 1101 --count 8 --prefix drawn and not to be edited by hand"
+about = "random chain case 4 of 8, drawn by python -m arc_effort.draw --seed 1101 --count 8 --prefix drawn; a test draws it again and fails on any change"
 input_slew_ps = 21.2
 
 [[stage]]

@@ -1,4 +1,4 @@
-about = "random chain case 7 of 8, drawn by python -m arc_effort.draw --seed 2202 --count 8 --prefix tuning and not to be edited by hand"
+about = "random chain case 7 of 8, drawn by python -m arc_effort.draw --seed 2202 --count 8 --prefix tuning; a test draws it again and fails on any change"
 input_slew_ps = 13.2
 
 [[stage]]
