@@ -21,6 +21,9 @@ The set is all 18 cell variants at TT, 28 arcs in each of the three flavours.
    * - gate loads, h = 1 to 8, INVx1 for tau and every arc
      - 232
      - 696
+   * - slew floor, every arc at the load floor, three rounds
+     - 84
+     - 252
    * - lumped-load fit grid, 7 slews by 4 loads, and 4 more loads at 480 ps where the flavour needs them (R)
      - 784 or 896
      - 2464
@@ -30,12 +33,15 @@ The set is all 18 cell variants at TT, 28 arcs in each of the three flavours.
    * - unseen lumped-load points, 14 to 15 per arc
      - 392 or 420
      - 1204
-   * - chain benches
+   * - total characterisation (``make``, ``build/reports/runs_tt.json``)
      -
-     - 16
-   * - total (``make``, ``build/reports/runs_tt.json``)
+     - 4748
+   * - chain benches, 8 tuning and 16 judged chains, two input edges each
      -
-     - 4496 characterisation runs and 16 chain benches
+     - 48
+   * - OpenSTA runs, the kit's Liberty and six candidate libraries on the tuning chains, the kit's and the written Liberty on the judged chains
+     -
+     - 176
 
 A table-bench run takes 0.06 s for a short window and about 0.7 s for 480 ps slews at 12 fF, on one core with the 1 ps maximum step. A gate-load run of AOI22xp5 at h = 8 holds 17 copies of the cell and took about 4 s. ``signoff run`` then simulates the tables again and plants the four faults, one of which characterises NAND3xp33_R afresh in its copy.
 
