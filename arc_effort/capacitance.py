@@ -32,6 +32,28 @@ def effective_load(delay_model, slope_per_copy, slew, charge):
     return slope_per_copy / slope
 
 
+def _gate(record, edge, key):
+    try:
+        return record["gate"][edge][key]
+    except KeyError as error:
+        raise CapacitanceError(f"{record['cell']} {record['pin']} ({record['side']}) {edge}: no gate-load "
+                               f"{error} in the record") from None
+
+
+def slew_load(record, edge):
+    """The capacitor that slows a driver's output edge like one copy of the pin: the gate-load slope of the
+    output slew per copy over the lumped-load slew slope per fF, for an edge arriving at the pin, fF."""
+    if not record.get("tables"):
+        raise CapacitanceError(f"{record['cell']} {record['pin']} ({record['side']}) has no table model")
+    model = fit.table_models(record)[f"slew_{edge}"]
+    charge = sum(record["capacitance_ff"].values()) / 2
+    try:
+        return effective_load(model, _gate(record, edge, "slew_slope_ps"), _gate(record, edge, "chain_input_slew_ps"),
+                              charge)
+    except CapacitanceError as error:
+        raise CapacitanceError(f"{record['cell']} {record['pin']} ({record['side']}) {edge}: {error}") from None
+
+
 def effective(record, edge):
     """C_eff of the pin of an arc record for an edge arriving at the pin, fF."""
     if not record.get("tables"):

@@ -38,7 +38,9 @@ def _effort_record(gate, tau, edge):
             "fo4_delay_ps": gate[FO4]["points"][edge].delay, "fo4_slew_ps": gate[FO4]["points"][edge].slew,
             "chain_input_slew_ps": gate[FO4]["points"][edge].input_slew,
             "fo4_supply_charge_fc": gate[FO4]["points"][edge].supply_charge,
-            "gate_delays_ps": {str(h): gate[h]["points"][edge].delay for h in FANOUTS}}
+            "gate_delays_ps": {str(h): gate[h]["points"][edge].delay for h in FANOUTS},
+            "gate_slews_ps": {str(h): gate[h]["points"][edge].slew for h in FANOUTS},
+            "slew_slope_ps": fit.line(fit.FIT_FANOUTS, [gate[h]["points"][edge].slew for h in fit.FIT_FANOUTS]).slope}
 
 
 def characterise(build, cell_names, corner=decks.TT, workers=None, log=sys.stdout):

@@ -48,11 +48,13 @@ A table-bench run takes 0.06 s for a short window and about 0.7 s for 480 ps sle
 Times
 -----
 
+The first table is the first release's, measured before the slew floor, the tuning chains and the four timings were added. The second is this build's, on a fresh clone of main with all eight cores (``/usr/bin/time -v bash .ci/run``). No two-core run was made of this build.
+
 .. list-table::
    :header-rows: 1
    :widths: 50 25 25
 
-   * - measure
+   * - measure, first release
      - 2 cores
      - 6 cores
    * - ``.ci/run`` whole, fresh clone
@@ -71,9 +73,26 @@ Times
      - 158 MB
      - 158 MB
 
-The virtual environment is installed from PyPI in each fresh clone, and its time is part of the whole. Both runs ended in SIGNOFF PASS with every check passing.
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
 
-On two cores the whole run stays under the 60 minutes with less than two minutes to spare, and the characterisation alone takes 51 minutes, past the 50 minutes at which the architecture calls for CI to characterise a fixed sample under its own configuration. No such cut is made yet. A further cell, flavour or corner must come with that cut or with faster runs, and the unseen points are not thinned for it.
+   * - measure, this build
+     - 8 cores
+   * - ``.ci/run`` whole, fresh clone
+     - 22 min 4 s
+   * - characterisation (``make``)
+     - 933 s (4692 runs simulated, 56 found in the cache of the same run)
+   * - unit and simulation tests
+     - 45 s (279 tests)
+   * - ``signoff run``, faults included
+     - about 4 min (faults 108 s)
+   * - peak memory of the whole run
+     - 589 MB
+
+The virtual environment is installed from PyPI in each fresh clone, and its time is part of the whole. Both first-release runs and this build's run ended in SIGNOFF PASS with every check passing.
+
+On two cores the first release stayed under the 60 minutes with less than two minutes to spare, and its characterisation alone took 51 minutes, past the 50 minutes at which the architecture calls for CI to characterise a fixed sample. This build adds 252 slew-floor runs, 32 more chain benches and the OpenSTA runs of the tuning chains, about 6% more simulation, so a two-core run of it is expected to pass 60 minutes. The fixed CI sample of the plan (Build, CI and budgets) is the remedy, and the unseen points are not thinned for it.
 
 Calculator speed
 ----------------
