@@ -7,7 +7,7 @@ BASES := INVx1 NAND3xp33 NOR2xp33 AOI22xp5 XOR2xp5 MAJIxp5
 FLAVOURS := R L SL
 CELLS := $(foreach flavour,$(FLAVOURS),$(foreach base,$(BASES),$(base)_ASAP7_75t_$(flavour)))
 
-.PHONY: all venv characterise capacitance liberty library report chains mapping publish test check clean
+.PHONY: all venv characterise correction capacitance liberty library report chains mapping publish test check clean
 
 all: chains mapping
 
@@ -22,8 +22,12 @@ venv: $(VENV)/ready
 characterise: $(VENV)/ready
 	$(TOOL) --build $(BUILD) characterise --corner $(CORNER) $(CELLS)
 
+# the calculator's edge-shape correction, fitted on two-stage benches and chosen on the tuning chains
+correction: characterise
+	$(TOOL) --build $(BUILD) correction --corner $(CORNER)
+
 # the written pin capacitance, chosen on the tuning chains
-capacitance: characterise
+capacitance: correction
 	$(TOOL) --build $(BUILD) capacitance --corner $(CORNER)
 
 liberty: capacitance
@@ -49,6 +53,7 @@ publish: report chains
 	cp $(BUILD)/reports/parameters_$(CORNER).csv $(BUILD)/reports/histograms_$(CORNER).txt \
 	  $(BUILD)/reports/chains_$(CORNER).csv $(BUILD)/reports/chain_stages_$(CORNER).csv \
 	  $(BUILD)/reports/capacitance_$(CORNER).json reports/
+	cp $(BUILD)/model/$(CORNER)/correction.json reports/correction_$(CORNER).json
 
 test: $(VENV)/ready
 	$(VENV)/bin/python -m pytest -q tests

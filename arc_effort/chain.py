@@ -10,8 +10,13 @@ import numpy
 from . import capacitance, cells, fit, kit, report
 
 EDGES = ("rise", "fall")
-LOAD_MODELS = ("charge", "effective")
-DEFAULT_LOAD_MODEL = "effective"
+LOAD_MODELS = ("charge", "effective", "slew")
+
+# per timing: the load of a pin for the stage delay, the load for its output slew, and whether the
+# edge-shape correction of a gate-driven input applies
+TIMINGS = {"estimate": ("effective", "slew", True), "low": ("effective", "effective", False),
+           "high": ("charge", "charge", False)}
+DEFAULT_TIMING = "estimate"
 
 
 class ChainError(RuntimeError):
@@ -65,6 +70,25 @@ def read_chain(path):
     return Chain(path.stem, stages, None if slew is None else float(slew))
 
 
+def chain_files(items):
+    """Chain files named one by one or as folders, in order; a missing name or an empty folder fails."""
+    found = []
+    for item in items:
+        path = Path(item)
+        if path.is_dir():
+            inside = sorted(path.glob("*.toml"))
+            if not inside:
+                raise ChainError(f"folder {path} holds no chain file")
+            found += inside
+        elif path.is_file():
+            found.append(path)
+        else:
+            raise ChainError(f"chain file {path} is missing")
+    if not found:
+        raise ChainError("no chain file named")
+    return found
+
+
 # models of the written library
 
 @dataclass
@@ -81,6 +105,7 @@ class Arc:
     slope_per_copy: dict
     chain_slew: dict
     kept: bool
+    slew_slope_per_copy: dict = None
 
 
 class Library:
@@ -88,6 +113,9 @@ class Library:
         self.build = Path(build)
         self.corner = corner
         self.documents = {}
+        self._correction = None
+        self._arcs = {}
+        self._loads = {}
 
     def document(self, name):
         if name not in self.documents:
@@ -109,6 +137,11 @@ class Library:
         return cells.Cell(name, base, flavour, document["function"], inputs, "Y", ("VSS", "VDD") + inputs + ("Y",))
 
     def arcs(self, name, pin):
+        if (name, pin) not in self._arcs:
+            self._arcs[(name, pin)] = self._read_arcs(name, pin)
+        return self._arcs[(name, pin)]
+
+    def _read_arcs(self, name, pin):
         document = self.document(name)
         cell = self.cell(name)
         states = {state.label: state for state in cell.side_states(pin)}
@@ -126,30 +159,57 @@ class Library:
                 p={edge: record["gate"][edge]["p"] for edge in EDGES},
                 slope_per_copy={edge: record["gate"][edge]["slope_ps"] for edge in EDGES},
                 chain_slew={edge: record["gate"][edge]["chain_input_slew_ps"] for edge in EDGES},
-                kept=record["kept"]))
+                kept=record["kept"],
+                slew_slope_per_copy={edge: record["gate"][edge].get("slew_slope_ps") for edge in EDGES}))
         if not found:
             raise ChainError(f"{name} has no pin {pin}; its inputs are {', '.join(document['inputs'])}")
         return found
 
+    def correction(self):
+        from . import correction
+        if self._correction is None:
+            try:
+                self._correction = correction.read(correction.path_of(self.build, self.corner))
+            except correction.CorrectionError as error:
+                raise ChainError(str(error)) from None
+        return self._correction
+
     def pin_load(self, name, pin, edge, model):
         """Load of one copy of a pin for an edge arriving at it, fF."""
+        key = (name, pin, edge, model)
+        if key not in self._loads:
+            self._loads[key] = self._pin_load(name, pin, edge, model)
+        return self._loads[key]
+
+    def _pin_load(self, name, pin, edge, model):
         arcs = self.arcs(name, pin)
         if model == "charge":
             return max(arc.capacitance[edge] for arc in arcs)
-        if model != "effective":
-            raise ChainError(f"unknown load model {model!r}")
-        return max(effective_capacitance(arc, edge) for arc in arcs)
+        if model == "effective":
+            return max(effective_capacitance(arc, edge) for arc in arcs)
+        if model == "slew":
+            return max(slew_capacitance(arc, edge) for arc in arcs)
+        raise ChainError(f"unknown load model {model!r}")
+
+
+def _load_ratio(arc, edge, quantity, per_copy):
+    if not arc.tables or not per_copy or per_copy.get(edge) is None:
+        raise ChainError(f"{arc.cell} {arc.pin} has no {quantity} table or no gate-load {quantity} slope")
+    try:
+        return capacitance.effective_load(arc.tables[f"{quantity}_{edge}"], per_copy[edge], arc.chain_slew[edge],
+                                          (arc.capacitance["rise"] + arc.capacitance["fall"]) / 2)
+    except capacitance.CapacitanceError as error:
+        raise ChainError(f"{arc.cell} {arc.pin}: {error}") from None
 
 
 def effective_capacitance(arc, edge):
     """C_eff of one copy of the arc's pin for an edge arriving at it, as the written library defines it."""
-    if not arc.tables:
-        raise ChainError(f"{arc.cell} {arc.pin} has no table model")
-    try:
-        return capacitance.effective_load(arc.tables[f"delay_{edge}"], arc.slope_per_copy[edge],
-                                          arc.chain_slew[edge], (arc.capacitance["rise"] + arc.capacitance["fall"]) / 2)
-    except capacitance.CapacitanceError as error:
-        raise ChainError(f"{arc.cell} {arc.pin}: {error}") from None
+    return _load_ratio(arc, edge, "delay", arc.slope_per_copy)
+
+
+def slew_capacitance(arc, edge):
+    """The capacitor that slows a driver's output edge like one copy of the arc's pin, for an edge arriving at it."""
+    return _load_ratio(arc, edge, "slew", arc.slew_slope_per_copy)
 
 
 # timing
@@ -171,6 +231,8 @@ class StageTiming:
     delay_ps: float
     arrival_ps: float
     outside: list = field(default_factory=list)
+    slew_load_ff: float = None
+    correction_ps: float = 0.0
 
 
 def _flip(edge):
@@ -201,15 +263,28 @@ def stage_loads(library, chain, model):
     return loads
 
 
-def time_chain(library, chain, input_edge, model="charge", input_slew_ps=None, extrapolate=False):
+def timing_of(model):
+    """Delay load, slew load and correction of a timing; the names charge and effective mean high and low."""
+    model = {"charge": "high", "effective": "low"}.get(model, model)
+    if model not in TIMINGS:
+        raise ChainError(f"unknown timing {model!r}; the timings are {', '.join(TIMINGS)}")
+    return TIMINGS[model]
+
+
+def time_chain(library, chain, input_edge, model=DEFAULT_TIMING, input_slew_ps=None, extrapolate=False,
+               correction=None):
     """Latest arrival per edge through every allowed side state, stage by stage."""
+    delay_model, slew_model, corrected = timing_of(model)
+    if corrected and correction is None:
+        correction = library.correction()
     first = chain.stages[0]
     if input_slew_ps is None:
         input_slew_ps = chain.input_slew_ps
     if input_slew_ps is None:
         arc = library.arcs(first.cell, first.pin)[0]
         input_slew_ps = arc.chain_slew["rise" if input_edge == "rise" else "fall"]
-    loads = stage_loads(library, chain, model)
+    loads = stage_loads(library, chain, delay_model)
+    slew_loads = loads if slew_model == delay_model else stage_loads(library, chain, slew_model)
     arrivals = {input_edge: (0.0, input_slew_ps, [])}
     for number, stage in enumerate(chain.stages, 1):
         arcs = library.arcs(stage.cell, stage.pin)
@@ -224,13 +299,19 @@ def time_chain(library, chain, input_edge, model="charge", input_slew_ps=None, e
             for arc in arcs:
                 edge_out = edge_in if arc.state.sense == "positive_unate" else _flip(edge_in)
                 load = loads[number - 1][edge_out]
+                slew_load = slew_loads[number - 1][edge_out]
                 outside = _check_range(arc, slew, load, number, extrapolate)
+                if slew_load != load:
+                    outside += [problem for problem in _check_range(arc, slew, slew_load, number, extrapolate)
+                                if problem not in outside]
                 delay = float(arc.tables[f"delay_{edge_out}"](slew, load))
-                out_slew = float(arc.tables[f"slew_{edge_out}"](slew, load))
+                # the input of every stage but the first is a gate-driven node
+                shift = correction(kit.split_cell(stage.cell)[1], slew, delay) if corrected and number > 1 else 0.0
+                out_slew = float(arc.tables[f"slew_{edge_out}"](slew, slew_load))
                 pin_capacitance = (arc.capacitance["rise"] + arc.capacitance["fall"]) / 2
                 timing = StageTiming(number, stage.cell, stage.pin, arc.state.text, edge_in, edge_out, load,
                                      load / pin_capacitance, arc.g[edge_out], arc.p[edge_out], slew, out_slew,
-                                     delay, time + delay, outside)
+                                     delay + shift, time + delay + shift, outside, slew_load, shift)
                 if edge_out not in reached or timing.arrival_ps > reached[edge_out][0]:
                     reached[edge_out] = (timing.arrival_ps, out_slew, history + [timing])
         arrivals = reached
@@ -339,8 +420,8 @@ def _sta_jobs(cases, corner, folder, library_sets, workers):
     from . import sta
     jobs = {}
     for number, case in enumerate(cases):
-        stages = sta_stages(case["chain"], case["timed"][DEFAULT_LOAD_MODEL])
-        slew = latest(case["timed"][DEFAULT_LOAD_MODEL])[1]["stages"][0].input_slew_ps
+        stages = sta_stages(case["chain"], case["timed"][DEFAULT_TIMING])
+        slew = latest(case["timed"][DEFAULT_TIMING])[1]["stages"][0].input_slew_ps
         place = Path(folder) / f"{case['chain'].name}_{case['edge']}"
         jobs[(number, "kit")] = (stages, slew, place / "kit", None)
         for name, files in library_sets.items():
@@ -351,33 +432,36 @@ def _sta_jobs(cases, corner, folder, library_sets, workers):
         return {key: future.result() for key, future in futures.items()}
 
 
-def time_cases(build, paths, corner="tt", workers=None, library_sets=None, folder="chains"):
-    """Each chain and input edge timed by the calculator with both load models, by the chain bench in ngspice,
-    and by OpenSTA on the kit's Liberty and on every named set of written libraries."""
+def time_cases(build, paths, corner="tt", workers=None, library_sets=None, folder="chains", correction=None,
+               opensta=True):
+    """Each chain and input edge timed by the calculator's three timings, by the chain bench in ngspice, and
+    by OpenSTA on the kit's Liberty and on every named set of written libraries."""
     from . import decks, engine, measure
     library_sets = library_sets or {}
     library = Library(build, corner)
     chains = [read_chain(path) for path in paths]
     if not chains:
         raise ChainError("no chain cases")
+    correction = correction or library.correction()
     cases, tasks, headers = [], [], {}
     for chain in chains:
         for input_edge in EDGES:
             refused = ""
             try:
-                timed = {model: time_chain(library, chain, input_edge, model) for model in LOAD_MODELS}
+                timed = {name: time_chain(library, chain, input_edge, name, correction=correction)
+                         for name in TIMINGS}
             except ChainError as error:
                 # a stage outside the written ranges is still timed, so that the other timings cover the case
                 refused = str(error)
-                timed = {model: time_chain(library, chain, input_edge, model, extrapolate=True)
-                         for model in LOAD_MODELS}
+                timed = {name: time_chain(library, chain, input_edge, name, extrapolate=True, correction=correction)
+                         for name in TIMINGS}
             first = library.document(chain.stages[0].cell)
             flavour = first["flavour"]
             if flavour not in headers:
                 headers[flavour] = kit.read_header(kit.header_liberty(corner, flavour))
             for stage in chain.stages:
                 kit.write_prepared(stage.cell, build)
-            task, last_level = bench_task(chain, timed[DEFAULT_LOAD_MODEL], input_edge, headers[flavour],
+            task, last_level = bench_task(chain, timed[DEFAULT_TIMING], input_edge, headers[flavour],
                                           first["driver_shape"])
             cases.append({"chain": chain, "edge": input_edge, "timed": timed, "last_level": last_level,
                           "refused": refused})
@@ -385,26 +469,31 @@ def time_cases(build, paths, corner="tt", workers=None, library_sets=None, folde
     engine.prepare_build(build, corner)
     runner = measure.Runner(str(build), None, workers=workers)
     outcomes = runner.run(tasks, "chain benches")
-    timings = _sta_jobs(cases, corner, Path(build) / "sta" / folder, library_sets, runner.engine.workers)
+    timings = _sta_jobs(cases, corner, Path(build) / "sta" / folder, library_sets, runner.engine.workers) \
+        if opensta else {}
 
     rows, stage_rows = [], []
     for number, (case, outcome) in enumerate(zip(cases, outcomes)):
         chain, input_edge = case["chain"], case["edge"]
         direct = bench_result(outcome.values, input_edge, case["last_level"], decks.TT.vdd, outcome.task.title)
-        paths = {"estimate": latest(case["timed"][DEFAULT_LOAD_MODEL])[1],
-                 "low": latest(case["timed"]["effective"])[1], "high": latest(case["timed"]["charge"])[1]}
-        sta_names = ["kit", *library_sets]
-        row = {"chain": chain.name, "edge": input_edge, "stages": len(chain.stages), "ngspice_ps": direct["path_ps"],
+        paths = {name: latest(case["timed"][name])[1] for name in TIMINGS}
+        sta_names = ["kit", *library_sets] if opensta else []
+        flavours = {kit.split_cell(stage.cell)[1] for stage in chain.stages}
+        row = {"chain": chain.name, "edge": input_edge, "stages": len(chain.stages),
+               "flavour": flavours.pop() if len(flavours) == 1 else "mixed", "ngspice_ps": direct["path_ps"],
                **{f"{name}_ps": path["path_ps"] for name, path in paths.items()},
                **{f"opensta_{name}_ps": timings[(number, name)].delays[input_edge] for name in sta_names},
                "refused": case["refused"]}
         rows.append(row)
         for index, stage in enumerate(paths["estimate"]["stages"]):
+            low = paths["low"]["stages"][index]
             item = {"chain": chain.name, "edge": input_edge, "stage": index + 1, "cell": stage.cell,
                     "pin": stage.pin, "side": stage.side, "output_edge": stage.output_edge,
-                    "load_ff": stage.load_ff, "ngspice_delay_ps": direct["stages_ps"][index],
+                    "load_ff": stage.load_ff, "slew_load_ff": stage.slew_load_ff,
+                    "correction_ps": stage.correction_ps, "ngspice_delay_ps": direct["stages_ps"][index],
                     "ngspice_slew_ps": direct["slews_ps"][index], "estimate_delay_ps": stage.delay_ps,
-                    "estimate_slew_ps": stage.output_slew_ps}
+                    "estimate_slew_ps": stage.output_slew_ps, "low_delay_ps": low.delay_ps,
+                    "low_slew_ps": low.output_slew_ps}
             for name in sta_names:
                 reported = timings[(number, name)].stages[input_edge][index]
                 item[f"opensta_{name}_delay_ps"] = reported.delay
@@ -434,20 +523,35 @@ def summarise(rows, stage_rows):
         "chains_timed": len(timed),
         "refused": [{"chain": row["chain"], "edge": row["edge"], "reason": row["refused"]} for row in rows
                     if row["refused"]],
-        "default_load_model": DEFAULT_LOAD_MODEL,
+        "default_timing": DEFAULT_TIMING,
         "paths": {timing: extremes(path_errors(rows, timing, timed_only=timing in ("estimate", "low", "high")))
                   for timing in ("estimate", "low", "high", "opensta_own", "opensta_kit")},
         "node_slews": {timing: extremes(slew_errors(stage_rows, timing))
-                       for timing in ("estimate", "opensta_own", "opensta_kit")},
+                       for timing in ("estimate", "low", "opensta_own", "opensta_kit")},
+        "outside_bracket": [{"chain": row["chain"], "edge": row["edge"], "ngspice_ps": row["ngspice_ps"],
+                             "low_ps": row["low_ps"], "high_ps": row["high_ps"]} for row in timed
+                            if not inside_bracket(row)],
+        "by_flavour": {group: {name: extremes(path_errors([row for row in timed if row["flavour"] == group], name))
+                               for name in ("low", "estimate")}
+                       for group in sorted({row["flavour"] for row in timed})},
     }
+    summary["bracket_outside_count"] = len(summary["outside_bracket"])
     return summary
 
 
-CHAIN_COLUMNS = ("chain", "edge", "stages", "ngspice_ps", "estimate_ps", "low_ps", "high_ps", "opensta_own_ps",
-                 "opensta_kit_ps", "estimate_error_pct", "opensta_own_error_pct", "opensta_kit_error_pct", "refused")
-STAGE_COLUMNS = ("chain", "edge", "stage", "cell", "pin", "side", "output_edge", "load_ff", "ngspice_delay_ps",
-                 "estimate_delay_ps", "opensta_own_delay_ps", "opensta_kit_delay_ps", "ngspice_slew_ps",
-                 "estimate_slew_ps", "opensta_own_slew_ps", "opensta_kit_slew_ps")
+def inside_bracket(row):
+    """Whether ngspice lies between the low and the high end; the ends are sorted first."""
+    low, high = sorted((row["low_ps"], row["high_ps"]))
+    return low <= row["ngspice_ps"] <= high
+
+
+CHAIN_COLUMNS = ("chain", "edge", "stages", "flavour", "ngspice_ps", "estimate_ps", "low_ps", "high_ps",
+                 "opensta_own_ps", "opensta_kit_ps", "estimate_error_pct", "low_error_pct", "high_error_pct",
+                 "opensta_own_error_pct", "opensta_kit_error_pct", "inside_bracket", "refused")
+STAGE_COLUMNS = ("chain", "edge", "stage", "cell", "pin", "side", "output_edge", "load_ff", "slew_load_ff",
+                 "correction_ps", "ngspice_delay_ps", "estimate_delay_ps", "low_delay_ps", "opensta_own_delay_ps",
+                 "opensta_kit_delay_ps", "ngspice_slew_ps", "estimate_slew_ps", "low_slew_ps", "opensta_own_slew_ps",
+                 "opensta_kit_slew_ps")
 
 
 def write_rows(path, rows, columns):
@@ -466,5 +570,6 @@ def chain_report_rows(rows):
     out = []
     for row in rows:
         out.append({**row, **{f"{timing}_error_pct": signed_pct(row[f"{timing}_ps"], row["ngspice_ps"])
-                              for timing in ("estimate", "opensta_own", "opensta_kit")}})
+                              for timing in ("estimate", "low", "high", "opensta_own", "opensta_kit")},
+                    "inside_bracket": "yes" if inside_bracket(row) else "no"})
     return out

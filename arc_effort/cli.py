@@ -86,6 +86,72 @@ def command_capacitance(arguments):
     return 0
 
 
+def command_correction(arguments):
+    from . import chain, correction, kit, measure
+    build, corner = Path(arguments.build), arguments.corner
+    paths = arguments.files or sorted(Path("tests/cases/tuning").glob("*.toml"))
+    if not paths:
+        print("error: no tuning chains", file=sys.stderr)
+        return 2
+    library = chain.Library(build, corner)
+    try:
+        # two-stage benches of every flavour
+        tasks, items = [], []
+        for flavour in kit.FLAVOURS:
+            header = kit.read_header(kit.header_liberty(corner, flavour))
+            shape = library.document(correction.cell_name("INVx1", flavour))["driver_shape"]
+            for point in correction.points(flavour):
+                for base, _, _ in (point["driver"], point["receiver"]):
+                    kit.write_prepared(correction.cell_name(base, flavour), build)
+                task, states, last_level = correction.two_stage_task(point, library, header, shape)
+                tasks.append(task)
+                items.append((point, states, last_level))
+        runner = measure.Runner(str(build), None, workers=arguments.workers)
+        outcomes = runner.run(tasks, "two-stage benches")
+        samples = [sample for (point, states, last_level), outcome in zip(items, outcomes)
+                   for sample in correction.samples_of(point, states, outcome.values, library, last_level,
+                                                       _corner(corner).vdd)]
+
+        # constants on the fit points, judged on both kinds
+        forms = {}
+        for form in correction.FORMS:
+            constants, judged = {}, {}
+            for flavour in kit.FLAVOURS:
+                own = [sample for sample in samples if sample["flavour"] == flavour]
+                constants[flavour] = correction.fit_constant(form, [item for item in own if item["kind"] == "fit"])
+                judged[flavour] = {kind: correction.judge(form, constants[flavour],
+                                                          [item for item in own if item["kind"] == kind])
+                                   for kind in ("fit", "unseen")}
+            forms[form] = {"constants": constants, "two_stage": judged}
+
+        # the form on the tuning chains
+        tuning = {}
+        for form in correction.FORMS:
+            rows, _ = chain.time_cases(build, paths, corner, arguments.workers, folder="tuning",
+                                       correction=correction.Correction(form, forms[form]["constants"]),
+                                       opensta=False)
+            tuning[form] = chain.extremes(chain.path_errors(rows, "estimate", timed_only=True))
+        chosen = correction.choose(tuning)
+    except (chain.ChainError, correction.CorrectionError, kit.KitError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    print("| form | flavour | constant | two-stage rms, fit / unseen (ps) | worst unseen (ps) | tuning paths |")
+    print("|---|---|---|---|---|---|")
+    for form, values in forms.items():
+        for flavour in kit.FLAVOURS:
+            judged = values["two_stage"][flavour]
+            print(f"| {form} | {flavour} | {values['constants'][flavour]:.5f} | {judged['fit']['rms_ps']:.3f} / "
+                  f"{judged['unseen']['rms_ps']:.3f} | {judged['unseen']['worst_ps']:.3f} | "
+                  f"{tuning[form]['fastest_pct']:+.2f}% to {tuning[form]['slowest_pct']:+.2f}% |")
+    print(f"chosen: {chosen}, the smallest worst path error on the tuning chains ({tuning[chosen]['worst_pct']:.2f}%), "
+          f"a later form beating an earlier one by {correction.TIE_PCT} points")
+    out = correction.path_of(build, corner)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps({"chosen": chosen, "forms": forms, "tuning": tuning,
+                               "two_stage_runs": len(tasks)}, indent=1))
+    return 0
+
+
 def command_report(arguments):
     documents = report.load_models(arguments.build, arguments.corner)
     path, figures = report.write_accuracy(arguments.build, arguments.corner)
@@ -142,38 +208,39 @@ def command_flavours(arguments):
 def command_chain(arguments):
     from . import chain
     library = chain.Library(arguments.build, arguments.corner)
-    arguments.load = arguments.load or chain.DEFAULT_LOAD_MODEL
     try:
-        loaded = chain.read_chain(arguments.file)
-        results = {edge: chain.time_chain(library, loaded, edge, arguments.load, arguments.input_slew,
-                                          arguments.extrapolate) for edge in chain.EDGES}
+        loaded = [chain.read_chain(path) for path in chain.chain_files(arguments.files)]
+        timed = [(item, edge, {name: chain.time_chain(library, item, edge, name, arguments.input_slew,
+                                                      arguments.extrapolate) for name in chain.TIMINGS})
+                 for item in loaded for edge in chain.EDGES]
     except (chain.ChainError, chain.cells.CellError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
-    columns = ("input", "stage", "cell", "pin", "side", "edge", "load_ff", "h", "g", "p", "input_slew_ps",
-               "output_slew_ps", "delay_ps", "arrival_ps", "outside")
-    lines = []
-    for input_edge, result in results.items():
-        for output_edge, path in result.items():
-            for stage in path["stages"]:
-                lines.append((input_edge, stage.number, stage.cell, stage.pin, stage.side,
-                              f"{stage.input_edge}>{stage.output_edge}", f"{stage.load_ff:.3f}", f"{stage.h:.2f}",
-                              f"{stage.g:.3f}", f"{stage.p:.3f}", f"{stage.input_slew_ps:.2f}",
-                              f"{stage.output_slew_ps:.2f}", f"{stage.delay_ps:.2f}", f"{stage.arrival_ps:.2f}",
-                              "; ".join(stage.outside) or "-"))
     if arguments.csv:
-        print(",".join(columns))
-        for line in lines:
-            print(",".join(f'"{value}"' if "," in str(value) or " " in str(value) else str(value) for value in line))
-    else:
+        print("chain,input_edge,output_edge,stages,estimate_ps,low_ps,high_ps,outside")
+        for item, input_edge, results in timed:
+            edge, path = chain.latest(results["estimate"])
+            bracket = [chain.latest(results[name])[1]["path_ps"] for name in ("low", "high")]
+            outside = sum(1 for stage in path["stages"] if stage.outside)
+            print(f"{item.name},{input_edge},{edge},{len(item.stages)},{path['path_ps']:.3f},{bracket[0]:.3f},"
+                  f"{bracket[1]:.3f},{outside}")
+        return 0
+    columns = ("input", "stage", "cell", "pin", "side", "edge", "load_ff", "slew_load_ff", "h", "g", "p",
+               "input_slew_ps", "output_slew_ps", "correction_ps", "delay_ps", "arrival_ps", "outside")
+    for item, input_edge, results in timed:
+        edge, path = chain.latest(results["estimate"])
+        print(f"\n{item.name}, input {input_edge}\n")
         print("| " + " | ".join(columns) + " |")
         print("|" + "---|" * len(columns))
-        for line in lines:
-            print("| " + " | ".join(str(value) for value in line) + " |")
-    for input_edge, result in results.items():
-        edge, path = chain.latest(result)
-        print(f"path, input {input_edge}: {path['path_ps']:.2f} ps to an output {edge} "
-              f"(load model {arguments.load})")
+        for stage in path["stages"]:
+            print("| " + " | ".join(str(value) for value in (
+                input_edge, stage.number, stage.cell, stage.pin, stage.side, f"{stage.input_edge}>{stage.output_edge}",
+                f"{stage.load_ff:.3f}", f"{stage.slew_load_ff:.3f}", f"{stage.h:.2f}", f"{stage.g:.3f}",
+                f"{stage.p:.3f}", f"{stage.input_slew_ps:.2f}", f"{stage.output_slew_ps:.2f}",
+                f"{stage.correction_ps:.2f}", f"{stage.delay_ps:.2f}", f"{stage.arrival_ps:.2f}",
+                "; ".join(stage.outside) or "-")) + " |")
+        low, high = (chain.latest(results[name])[1]["path_ps"] for name in ("low", "high"))
+        print(f"\npath: {path['path_ps']:.2f} ps to an output {edge}, bracket {low:.2f} to {high:.2f} ps")
     return 0
 
 
@@ -192,14 +259,18 @@ def command_chains(arguments):
     chain.write_rows(reports / f"chains_{arguments.corner}.csv", chain.chain_report_rows(rows), chain.CHAIN_COLUMNS)
     chain.write_rows(reports / f"chain_stages_{arguments.corner}.csv", stage_rows, chain.STAGE_COLUMNS)
     (reports / "chains.json").write_text(json.dumps({"summary": summary, "rows": rows}, indent=1))
-    print("| chain | edge | ngspice (ps) | calculator C_eff (ps) | calculator C_in (ps) | OpenSTA, written (ps) | "
-          "OpenSTA, kit (ps) | calculator | OpenSTA, written | OpenSTA, kit |")
-    print("|---|---|---|---|---|---|---|---|---|---|")
+    print("| chain | edge | ngspice (ps) | estimate (ps) | low (ps) | high (ps) | OpenSTA, written (ps) | "
+          "OpenSTA, kit (ps) | estimate | OpenSTA, written | OpenSTA, kit | inside the bracket |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|---|")
     for row in chain.chain_report_rows(rows):
-        print(f"| {row['chain']} | {row['edge']} | {row['ngspice_ps']:.2f} | {row['low_ps']:.2f} | "
-              f"{row['high_ps']:.2f} | {row['opensta_own_ps']:.2f} | {row['opensta_kit_ps']:.2f} | "
+        print(f"| {row['chain']} | {row['edge']} | {row['ngspice_ps']:.2f} | {row['estimate_ps']:.2f} | "
+              f"{row['low_ps']:.2f} | {row['high_ps']:.2f} | {row['opensta_own_ps']:.2f} | {row['opensta_kit_ps']:.2f} | "
               f"{row['estimate_error_pct']:+.1f}% | {row['opensta_own_error_pct']:+.1f}% | "
-              f"{row['opensta_kit_error_pct']:+.1f}% |")
+              f"{row['opensta_kit_error_pct']:+.1f}% | {row['inside_bracket']} |")
+    print(f"paths outside the bracket: {summary['bracket_outside_count']} of {summary['chains_timed']}")
+    for item in summary["outside_bracket"]:
+        print(f"  outside: {item['chain']} {item['edge']}: ngspice {item['ngspice_ps']:.2f} ps, bracket "
+              f"{item['low_ps']:.2f} to {item['high_ps']:.2f} ps")
     for item in summary["refused"]:
         print(f"refused: {item['chain']} {item['edge']}: {item['reason']}")
     for timing, values in summary["paths"].items():
@@ -212,7 +283,8 @@ def command_chains(arguments):
     figures.update({name: round(summary[name], 4) for name in ("chain_worst_pct", "opensta_median_pct",
                                                                "liberty_path_worst_pct")},
                    chains_timed=summary["chains_timed"], paths=summary["paths"], node_slews=summary["node_slews"],
-                   refused=summary["refused"])
+                   refused=summary["refused"], outside_bracket=summary["outside_bracket"],
+                   bracket_outside_count=summary["bracket_outside_count"], by_flavour=summary["by_flavour"])
     path.write_text(json.dumps(figures, indent=1))
     return 0
 
@@ -295,14 +367,20 @@ def main(argv=None):
     step = commands.add_parser("accuracy", help="print the accuracy figures for signoff")
     step.set_defaults(run=command_accuracy)
 
-    step = commands.add_parser("chain", help="time a chain of cells with the fitted model")
-    step.add_argument("file")
+    step = commands.add_parser("chain", help="time chains of cells with the fitted model")
+    step.add_argument("files", nargs="+", help="chain files or folders of them")
     step.add_argument("--corner", default="tt")
-    step.add_argument("--load", choices=("charge", "effective"), default=None)
     step.add_argument("--input-slew", type=float)
     step.add_argument("--extrapolate", action="store_true")
     step.add_argument("--csv", action="store_true")
     step.set_defaults(run=command_chain)
+
+    step = commands.add_parser("correction", help="fit the edge-shape correction and choose its form on the tuning "
+                                                  "chains")
+    step.add_argument("files", nargs="*")
+    step.add_argument("--corner", default="tt")
+    step.add_argument("--workers", type=int)
+    step.set_defaults(run=command_correction)
 
     step = commands.add_parser("capacitance", help="choose the written pin capacitance on the tuning chains")
     step.add_argument("files", nargs="*")

@@ -36,6 +36,9 @@ The set is all 18 cell variants at TT, 28 arcs in each of the three flavours.
    * - total characterisation (``make``, ``build/reports/runs_tt.json``)
      -
      - 4748
+   * - two-stage benches of the edge-shape correction, 25 driver and receiver pairs at 10 points
+     - 250
+     - 750
    * - chain benches, 8 tuning and 16 judged chains, two input edges each
      -
      - 48
@@ -97,26 +100,22 @@ On two cores the first release stayed under the 60 minutes with less than two mi
 Calculator speed
 ----------------
 
-Each chain case was timed as whole processes, the median of five runs of ``arc-effort chain FILE`` and of OpenSTA on the same chain (``sta`` with ``sta/chain.tcl``) and of three ``ngspice -b`` runs of the chain bench, pinned to six cores while another job held the other two.
+``arc-effort chain`` times many chains in one process, so a path costs the model's time and not Python's start. The 16 judged chains were named 32 times on one command line, 1024 path and input edge timings, each with its estimate, low end and high end (``/usr/bin/time arc-effort chain tests/cases/chains ... --csv``, one process on an otherwise idle machine). The chain bench in ngspice was timed on five of the same chains as single ``ngspice -b`` runs, each of which times both input edges.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 50 50
 
-   * - tool
-     - median over the 8 chains
-     - against the calculator
-   * - ``arc-effort chain``
-     - 0.40 s
-     - 1
-   * - chain bench in ngspice
-     - 4.7 s
-     - 11.7 times slower
-   * - OpenSTA on the kit's Liberty
-     - 0.37 s
-     - 0.91 times
+   * - measure
+     - time
+   * - 1024 path timings in one process
+     - 4.45 s in all, about 4.0 ms a path and input edge after the 0.35 s start
+   * - one chain file, one process
+     - 0.38 s
+   * - chain bench in ngspice, both input edges (decoder_r, parity_sl, vote_r, drawn_05, drawn_02)
+     - 2.5, 3.6, 7.9, 11.0 and 22.4 s
 
-Most of the calculator's time is Python's start and the import of numpy. It reads only the model files of the cells it times, and no kit netlist.
+A path in the calculator therefore costs about one thousandth of its direct run (7.9 s for two paths at the median, against 8 ms). The calculator reads only the model files of the cells it times, and no kit netlist. The first times rose to 19.6 s for the 1024 timings until the arcs and pin loads of a cell were kept once read.
 
 Engine settings that the times depend on
 ----------------------------------------

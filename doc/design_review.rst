@@ -134,8 +134,8 @@ Third review
    * - T2
      - The edge-shape correction taken from a receiver's own gate-load bench is about zero, and a form chosen on the judged chains rests the path figures on paths that a fit has seen.
      - high
-     - Tuning chains are drawn with their own seed under ``tests/cases/tuning``, and only they choose a definition (today the written pin capacitance). The two-stage bench for the edge-shape correction is not built yet.
-     - ``test_committed_cases_are_drawn`` and the other tests of ``tests/test_draw.py``; ``arc-effort capacitance`` reads only ``tests/cases/tuning``
+     - The effect is measured in a two-stage bench (a driver, copies of a receiver pin and a wire, one receiver into a capacitor), fitted per flavour against the node slew and judged at two-stage points that the fit never saw. Tuning chains are drawn with their own seed under ``tests/cases/tuning``, and only they choose a form or a definition (the correction's form and the written pin capacitance). On them the calculator is best with no correction, so none is applied, and the slew load per pin carries the gate-load effect on node slews.
+     - ``test_two_stage_point_against_a_plain_deck``; ``test_fit_recovers_a_planted_dependence``; ``test_committed_cases_are_drawn``; ``arc-effort correction`` and ``arc-effort capacitance`` read only ``tests/cases/tuning``
    * - T3
      - A supply sweep that starts at 0.30 V reports its own lower end as the lowest regenerative supply of INVx1_R, which still has a peak gain of 5.8 at 0.10 V.
      - medium

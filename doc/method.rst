@@ -251,7 +251,7 @@ Each fault is a patch under ``tests/faults/`` that ``signoff`` applies to a copy
 Chain calculator
 ----------------
 
-``arc-effort chain FILE`` times a chain of cells with the table form of the model, evaluated directly rather than read from the written tables.
+``arc-effort chain FILE...`` times chains of cells with the table form of the model, evaluated directly rather than read from the written tables. It takes chain files and folders of them and times them all in one process, for a rising and a falling input each. It prints each path stage by stage, or with ``--csv`` one row per path and input edge (chain, input and output edge, the estimate, its low and high ends, and the count of stages outside the written ranges).
 
 .. list-table::
    :header-rows: 1
@@ -272,9 +272,75 @@ Chain calculator
    * - ``stage.wire_ff``
      - wire capacitance on the stage output
 
-The load of a stage is its fanout times the load of one copy of the next pin, plus the wire. The load of a copy is either the pin's charge-measured C_in (the largest over its side states, as written to the Liberty) or its effective capacitance C_eff, the capacitor that loads the driver like one copy of the pin. C_eff is the gate-load slope per copy over the lumped-load slope per fF at the chain's edge and a load near FO4, for the edge that arrives at the pin. ``--load`` chooses one, and the default is the one that the chain check below finds more accurate.
+The load of a stage is its fanout times the load of one copy of the next pin, plus the wire. A copy loads the driver differently for its delay and for its output slew, so the calculator carries up to two loads per pin and edge arriving at it. Each is a ratio of a gate-load slope per copy to a lumped-load slope per fF, taken from the pin's own benches at the chain's edge and a load of four times C_in.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 25 25 35
+
+   * - timing
+     - delay load of a copy
+     - slew load of a copy
+     - use
+   * - estimate
+     - C_eff (delay slope ratio)
+     - C_slew (output-slew slope ratio)
+     - the best estimate, with the edge-shape correction of the chosen form
+   * - low
+     - C_eff
+     - C_eff
+     - low end of the bracket, no correction
+   * - high
+     - C_in (charge)
+     - C_in
+     - high end of the bracket
+
+A copy slows the driver's output edge more than the capacitor of equal delay does (C_slew lies above C_eff on most pins), so a calculator that used C_eff for both read every gate-loaded node's slew low and the next stage fast (node slews 30% low at worst on the judged chains). The largest of a pin's side states is taken for every load.
 
 The calculator propagates arrivals like a timing analyser. Each stage is timed from every output edge of the stage before, through every side state that the stage allows, and for each output edge the latest arrival is kept with its slew. A stage that names no side state is therefore timed through all of its states, so an XOR2xp5 stage cannot hide its slower output edge from the stages after it. The path delay of an input edge is the latest arrival at the chain output over its output edges. A stage whose input slew or load lies outside the written grid is an error that names the stage and the range, unless ``--extrapolate`` is given, and then the stage is marked.
+
+Edge-shape correction
+---------------------
+
+The tables replay the recorded chain edge. A node driven by a gate, with the receivers' Miller charge on it, slows just after 50%, so a receiver on such a node can be slower than its table at the node's own 10-90% slew. This belongs to the driving node, and a receiver's own gate-load bench cannot see it, because its input comes from the same inverter chain as the recorded edge. It is measured in a two-stage bench: a driver (INVx1 A, NAND3xp33 A, NOR2xp33 B, MAJIxp5 A or XOR2xp5 A) fed the recorded edge, with a number of copies of a receiver pin (INVx1 A, NAND3xp33 C, MAJIxp5 A, NOR2xp33 A or AOI22xp5 A1) and a wire on its node, and one receiver into 1 fF. The difference between the receiver's delay and its table at the node's measured slew is the extra delay. The fit points are 1 and 4 copies, 0 and 1.8 fF of wire and driver inputs of 10 and 40 ps. The unseen points are 2 copies with 0.6 fF at 20 ps and 3 copies with 1.2 fF at 28 ps. That is 750 runs for the three flavours.
+
+Two forms are fitted per flavour by least squares, each one constant times a term: the node slew (linear), or the node slew times its ratio to the receiver's own table delay (slow_node), which grows where the receiver switches while its input is still on its way. The receiver delay in that ratio is held at 2 ps or more, because a slow input at a light load can give a delay near zero. The form is chosen on the tuning chains by the smallest worst path error of the estimate, and a form with a term must beat the simpler one by a quarter of a percentage point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 19 19 19 19
+
+   * - form (``make``, ``build/model/tt/correction.json``)
+     - flavour
+     - constant
+     - rms, fit / unseen points (ps)
+     - worst unseen point (ps)
+     - tuning paths (estimate)
+   * - none
+     - R, L, SL
+     - 0
+     - 0.99 / 0.77, 0.62 / 0.46, 0.41 / 0.30
+     - 2.63, 1.58, 1.16
+     - -0.5% to +3.9%
+   * - linear
+     - R, L, SL
+     - 0.0144, 0.0097, 0.0053
+     - 0.67 / 0.57, 0.45 / 0.34, 0.35 / 0.26
+     - 1.36, 1.01, 0.84
+     - +1.1% to +5.9%
+   * - slow_node
+     - R, L, SL
+     - 0.0055, 0.0030, 0.0015
+     - 0.60 / 0.51, 0.40 / 0.28, 0.33 / 0.23
+     - 1.27, 0.92, 0.76
+     - +0.4% to +5.0%
+
+At the two-stage points the receiver reads up to 4.0 ps over its table in R (a ratio of 2.0 to the limit, at a fit point), and slow_node halves the worst unseen residual. On the tuning chains, though, the estimate is best with no correction, and so no correction is applied. The slew load already makes the predicted node slews exceed the measured ones at several nodes, which moves the next stage's delay in the same direction as the correction would. The two-stage figures stay in the choice file, and the form is chosen again at every build.
+
+Bracket
+-------
+
+Each path is printed as the estimate and a bracket from the low to the high timing. The low end has read fast, and the high end slow, on most paths so far, but neither is a proven bound: the chain check counts the judged paths whose ngspice delay lies outside the bracket and lists each by name.
 
 Chain check
 -----------
@@ -290,7 +356,7 @@ Every chain is timed four ways for a rising and a falling input.
    * - timing
      - how
    * - calculator
-     - the table form of the model, with C_eff loads (the estimate and the low end) and with C_in loads (the high end)
+     - the estimate, the low end and the high end (see Chain calculator)
    * - ngspice
      - the chain bench: the first stage driven by the recorded edge at the chain's input slew, every stage with its fanout copies as separate instances (each driving one further copy) and a wire capacitor, side pins tied to the states of the calculator's slowest path, every stage delay and every node's 10-90% slew measured
    * - OpenSTA, kit
@@ -300,7 +366,7 @@ Every chain is timed four ways for a rising and a falling input.
 
 OpenSTA sees the side pins tied by constants in the Verilog and disables every arc whose ``when`` is false. Its delay calculation would still merge the slews of those arcs, and of the group without ``when``, into the output slew of the stage, so the script disables them by constraint as well. Every stage is reported with its delay and its output slew. A chain whose stage lies outside the written ranges is refused by the calculator, timed again with ``--extrapolate`` so that the other three timings still cover it, and left out of the calculator's figures.
 
-``arc-effort chains`` writes ``chains_tt.csv`` (one row per chain and input edge, with the signed error of every timing against ngspice) and ``chain_stages_tt.csv`` (the delay and output slew of every stage in all four timings). ``accuracy.json`` holds the locked figures and the fastest, slowest and median signed error of every timing, for paths and for node slews.
+``arc-effort chains`` writes ``chains_tt.csv`` (one row per chain and input edge, with the signed error of every timing against ngspice and whether ngspice lies inside the bracket) and ``chain_stages_tt.csv`` (the delay and output slew of every stage in every timing). ``accuracy.json`` holds the locked figures and the fastest, slowest and median signed error of every timing, for paths and for node slews.
 
 A test times two R chains on the written library and recomputes stage delays and output slews from its tables, at the input slew and load of the stage. They must agree with OpenSTA within 1%.
 
@@ -365,8 +431,8 @@ The figures below were produced by ``make`` followed by ``signoff run signoff/ar
    * - median error against the kit's TT tables (``signoff`` reference)
      - 4.3%
      - 25%
-   * - worst path error of the calculator against the chain bench, C_eff loads (the estimate)
-     - 8.6%
+   * - worst path error of the calculator's estimate against the chain bench
+     - 4.7%
      - 10%
    * - worst path error of OpenSTA on the written Liberty against the chain bench
      - 5.0%
@@ -391,8 +457,12 @@ Signed path errors against the chain bench (``make``, ``build/reports/chains.jso
      - fastest
      - median
      - slowest
-   * - calculator, C_eff loads (estimate and low end)
-     - -8.6%
+   * - calculator, estimate
+     - -2.5%
+     - +1.7%
+     - +4.7%
+   * - calculator, low end (C_eff loads, the estimate of the first release)
+     - -8.7%
      - -1.1%
      - +1.1%
    * - calculator, C_in loads (high end)
@@ -408,7 +478,29 @@ Signed path errors against the chain bench (``make``, ``build/reports/chains.jso
      - +5.4%
      - +13.0%
 
-The calculator's worst path (-8.6%) is the fall of decoder_r, whose INVx1 stages drive fanout 4 with 0.8 and 1.5 fF of wire, and C_eff reads fast on most paths. The calculator with C_in reads above ngspice by up to 10.3% (drawn_03, which has fanout 1 and no wire on every stage), so its high end is no bound within the limit. OpenSTA on the written Liberty, with the chosen midpoint capacitance, lies within -1.6% and +5.0% on every judged path. OpenSTA on the kit's Liberty reads slow on every path, by up to 13.0% on drawn_03. Node slews are read less well than path delays: against the measured 10-90% slews of the chain bench the calculator lies between -30% and +11%, OpenSTA on the written Liberty between -22% and +10%, and OpenSTA on the kit's Liberty between -17% and +17%. The largest misses are on gate-loaded nodes, whose edges are slower than a capacitor of equal delay gives.
+The estimate reads slow on most paths, by up to 4.7% (drawn_03 fall), and fast by up to 2.5% (decoder_r fall). With C_eff loads alone the same calculator read -8.7% on decoder_r fall, whose INVx1 stages drive fanout 4 with 0.8 and 1.5 fF of wire. The high end reads above ngspice by up to 10.3% (drawn_03, which has fanout 1 and no wire on every stage). Eight of the 32 judged paths lie outside the bracket: seven just under its low end (compare_sl fall, drawn_01 fall, drawn_02 rise, drawn_03 rise and fall, drawn_07 fall and parity_sl rise, by 0.1 to 1.4%) and one over its high end (drawn_04 fall, 153.68 ps against 151.97 ps). OpenSTA on the written Liberty, with the chosen midpoint capacitance, lies within -1.6% and +5.0% on every judged path. OpenSTA on the kit's Liberty reads slow on every path, by up to 13.0% on drawn_03. Node slews are read less well than path delays: against the measured 10-90% slews of the chain bench the estimate lies between -7% and +33%, the low end between -30% and +11%, OpenSTA on the written Liberty between -22% and +10%, and OpenSTA on the kit's Liberty between -17% and +17%. The estimate's largest misses are slow, on nodes that a weak stage drives into one or two light pins (NOR2xp33_R B into a 0.72 fF load: 28.9 ps against 21.8 ps), where the slew load taken from the pin's own gate-load bench is too large.
+
+Signed path errors of the calculator over the judged chains per flavour, before (the low end, C_eff loads for delay and slew) and after (the estimate):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - chains
+     - before: fastest, median, slowest
+     - after: fastest, median, slowest
+   * - R
+     - -8.7%, -1.9%, +0.4%
+     - -2.5%, +1.8%, +3.7%
+   * - L
+     - -4.9%, -2.7%, -1.3%
+     - -0.8%, +0.6%, +1.4%
+   * - SL
+     - -1.0%, +0.2%, +1.1%
+     - +0.1%, +2.0%, +2.2%
+   * - mixed flavours
+     - -2.5%, -0.9%, +1.1%
+     - -0.6%, +2.1%, +4.7%
 
 Spreads against independent runs (``make``, ``build/reports/spreads_tt.json``):
 

@@ -118,3 +118,14 @@ def test_choice_file_missing_garbled_or_unknown_fails(tmp_path):
         capacitance.read_choice(path)
     path.write_text(json.dumps({"chosen": "midpoint/mean"}))
     assert capacitance.read_choice(path) == "midpoint/mean"
+
+
+def test_slew_load_on_known_slopes():
+    item = record({"rise": 8.0, "fall": 10.0}, {"rise": 4.0, "fall": 3.0})
+    item["gate"]["rise"]["slew_slope_ps"] = 6.0
+    item["gate"]["fall"]["slew_slope_ps"] = 9.0
+    assert capacitance.slew_load(item, "rise") == pytest.approx(0.75)
+    assert capacitance.slew_load(item, "fall") == pytest.approx(0.9)
+    del item["gate"]["fall"]["slew_slope_ps"]
+    with pytest.raises(capacitance.CapacitanceError, match="slew_slope_ps"):
+        capacitance.slew_load(item, "fall")

@@ -1,6 +1,6 @@
 import pytest
 
-from arc_effort import cells, chain
+from arc_effort import cells, chain, correction
 
 SLEWS = (5.0, 480.0)
 LOADS = (0.1, 12.0)
@@ -17,7 +17,7 @@ def _arc(name, pin, side, delays, slews=(8.0, 8.0), capacitance=0.5, loads=LOADS
     tables.update({f"slew_{edge}": _table(value, 20.0, 0.2) for edge, value in zip(("rise", "fall"), slews)})
     return chain.Arc(name, pin, state, tables, SLEWS, loads, {"rise": capacitance, "fall": capacitance},
                      {"rise": 1.0, "fall": 1.2}, {"rise": 2.0, "fall": 2.5}, {"rise": 4.0, "fall": 5.0},
-                     {"rise": 6.0, "fall": 6.0}, True)
+                     {"rise": 6.0, "fall": 6.0}, True, {"rise": 16.0, "fall": 12.0})
 
 
 class FakeLibrary:
@@ -34,10 +34,15 @@ class FakeLibrary:
             raise chain.ChainError(f"{name} has no pin {pin}")
         return self.table[(name, pin)]
 
+    def correction(self):
+        return correction.NONE
+
     def pin_load(self, name, pin, edge, model):
         arcs = self.arcs(name, pin)
         if model == "charge":
             return max(arc.capacitance[edge] for arc in arcs)
+        if model == "slew":
+            return max(chain.slew_capacitance(arc, edge) for arc in arcs)
         return max(chain.effective_capacitance(arc, edge) for arc in arcs)
 
 
@@ -71,7 +76,7 @@ def test_edges_through_negative_and_positive_stages():
 def test_non_unate_stage_carries_both_edges_and_the_slower_path_wins():
     # B=0 gives the faster XOR edge, but its falling output is slow through the NOR's rise
     library = _library()
-    result = chain.time_chain(library, _chain((XOR, "A", 1, 0.0), (NOR, "A", 1, 0.0, "B=0")), "rise")
+    result = chain.time_chain(library, _chain((XOR, "A", 1, 0.0), (NOR, "A", 1, 0.0, "B=0")), "rise", "high")
     assert set(result) == {"rise", "fall"}
     edge, path = chain.latest(result)
     assert edge == "rise"
@@ -85,13 +90,13 @@ def test_slowest_side_state_in_both_orders():
         library = FakeLibrary([_arc(majority, "A", slow, {"rise": 30.0, "fall": 25.0}),
                                _arc(majority, "A", fast, {"rise": 20.0, "fall": 15.0}),
                                _arc(INVERTER, "A", "-", {"rise": 3.0, "fall": 2.0})])
-        result = chain.time_chain(library, _chain((majority, "A", 1, 0.0), (INVERTER, "A", 1, 0.0)), "rise")
+        result = chain.time_chain(library, _chain((majority, "A", 1, 0.0), (INVERTER, "A", 1, 0.0)), "rise", "high")
         assert list(result) == ["rise"]
         assert result["rise"]["stages"][0].side == slow
 
 
 def test_given_side_state_limits_the_stage():
-    result = chain.time_chain(_library(), _chain((XOR, "A", 1, 0.0, "B=1")), "rise")
+    result = chain.time_chain(_library(), _chain((XOR, "A", 1, 0.0, "B=1")), "rise", "high")
     assert list(result) == ["fall"]
 
 
@@ -99,7 +104,7 @@ def test_given_side_state_limits_the_stage():
 
 def test_load_and_h_by_hand():
     library = _library()
-    timed = chain.time_chain(library, _chain((INVERTER, "A", 3, 0.7), (NOR, "A", 2, 0.0, "B=0")), "rise")
+    timed = chain.time_chain(library, _chain((INVERTER, "A", 3, 0.7), (NOR, "A", 2, 0.0, "B=0")), "rise", "high")
     first = timed["rise"]["stages"][0]
     assert first.load_ff == pytest.approx(3 * 0.4 + 0.7)
     assert first.h == pytest.approx((3 * 0.4 + 0.7) / 0.5)
@@ -132,10 +137,10 @@ def test_path_is_the_hand_sum_of_stages():
 def test_load_at_the_top_of_the_range(wire, inside):
     stages = _chain((INVERTER, "A", 1, wire))
     if inside:
-        chain.time_chain(_library(), stages, "rise")
+        chain.time_chain(_library(), stages, "rise", "high")
     else:
         with pytest.raises(chain.ChainError, match="load"):
-            chain.time_chain(_library(), stages, "rise")
+            chain.time_chain(_library(), stages, "rise", "high")
         marked = chain.time_chain(_library(), stages, "rise", extrapolate=True)
         assert marked["fall"]["stages"][0].outside
 
@@ -143,21 +148,21 @@ def test_load_at_the_top_of_the_range(wire, inside):
 def test_load_at_the_bottom_of_the_range():
     library = FakeLibrary([_arc(INVERTER, "A", "-", {"rise": 3.0, "fall": 2.0}, capacitance=0.1,
                                 loads=(0.1 - 1e-6, 12.0))])
-    chain.time_chain(library, _chain((INVERTER, "A", 1, 0.0)), "rise")
+    chain.time_chain(library, _chain((INVERTER, "A", 1, 0.0)), "rise", "high")
     library = FakeLibrary([_arc(INVERTER, "A", "-", {"rise": 3.0, "fall": 2.0}, capacitance=0.1,
                                 loads=(0.1 + 1e-3, 12.0))])
     with pytest.raises(chain.ChainError, match="load"):
-        chain.time_chain(library, _chain((INVERTER, "A", 1, 0.0)), "rise")
+        chain.time_chain(library, _chain((INVERTER, "A", 1, 0.0)), "rise", "high")
 
 
 @pytest.mark.parametrize("slew, inside", [(5.0, True), (4.999, False), (480.0, True), (480.01, False)])
 def test_slew_at_both_ends_of_the_range(slew, inside):
     stages = _chain((INVERTER, "A", 1, 0.0), slew=slew)
     if inside:
-        chain.time_chain(_library(), stages, "rise")
+        chain.time_chain(_library(), stages, "rise", "high")
     else:
         with pytest.raises(chain.ChainError, match="slew"):
-            chain.time_chain(_library(), stages, "rise")
+            chain.time_chain(_library(), stages, "rise", "high")
 
 
 # files and figures
@@ -177,11 +182,11 @@ def test_missing_and_garbled_chain_files_fail(tmp_path):
 
 def test_unknown_cell_pin_and_state_fail():
     with pytest.raises(chain.ChainError):
-        chain.time_chain(_library(), _chain(("nokit_ASAP7_75t_R", "A", 1, 0.0)), "rise")
+        chain.time_chain(_library(), _chain(("nokit_ASAP7_75t_R", "A", 1, 0.0)), "rise", "high")
     with pytest.raises(chain.ChainError, match="pin"):
-        chain.time_chain(_library(), _chain((INVERTER, "Z", 1, 0.0)), "rise")
+        chain.time_chain(_library(), _chain((INVERTER, "Z", 1, 0.0)), "rise", "high")
     with pytest.raises(cells.CellError, match="side state"):
-        chain.time_chain(_library(), _chain((XOR, "A", 1, 0.0, "B=2")), "rise")
+        chain.time_chain(_library(), _chain((XOR, "A", 1, 0.0, "B=2")), "rise", "high")
 
 
 def test_worst_and_median_in_both_orders():
@@ -208,14 +213,14 @@ def test_extremes_of_signed_errors_in_both_orders():
 
 
 def _row(name, ngspice, estimate, own, kit, refused=""):
-    return {"chain": name, "edge": "rise", "stages": 5, "ngspice_ps": ngspice, "estimate_ps": estimate,
+    return {"chain": name, "edge": "rise", "stages": 5, "flavour": "R", "ngspice_ps": ngspice, "estimate_ps": estimate,
             "low_ps": estimate, "high_ps": estimate * 1.05, "opensta_own_ps": own, "opensta_kit_ps": kit,
             "refused": refused}
 
 
 def _stage(ngspice, estimate, own, kit):
-    return {"ngspice_slew_ps": ngspice, "estimate_slew_ps": estimate, "opensta_own_slew_ps": own,
-            "opensta_kit_slew_ps": kit}
+    return {"ngspice_slew_ps": ngspice, "estimate_slew_ps": estimate, "low_slew_ps": estimate,
+            "opensta_own_slew_ps": own, "opensta_kit_slew_ps": kit}
 
 
 def test_summary_leaves_refused_paths_out_of_the_calculator_figures_only():
@@ -262,4 +267,72 @@ def test_written_rows_round_values(tmp_path):
                             chain.CHAIN_COLUMNS)
     lines = path.read_text().splitlines()
     assert lines[0].split(",") == list(chain.CHAIN_COLUMNS)
-    assert lines[1].split(",")[9:12] == ["8.0", "-5.0", "10.0"]
+    found = dict(zip(lines[0].split(","), lines[1].split(",")))
+    assert (found["estimate_error_pct"], found["opensta_own_error_pct"], found["opensta_kit_error_pct"]) \
+        == ("8.0", "-5.0", "10.0")
+
+
+# estimate, bracket and batches
+
+def test_slew_load_by_hand_sets_the_output_slew_only():
+    # slew slope per copy 16 ps (rise) over 20 ps/fF gives 0.8 fF a copy for the slew, 0.4 fF for the delay
+    library = _library()
+    arc = library.arcs(NOR, "A")[0]
+    assert chain.slew_capacitance(arc, "rise") == pytest.approx(0.8)
+    timed = chain.time_chain(library, _chain((INVERTER, "A", 3, 0.7), (NOR, "A", 1, 0.0, "B=0")), "rise", "estimate")
+    first = timed["rise"]["stages"][0]
+    assert first.load_ff == pytest.approx(3 * 0.5 + 0.7) and first.slew_load_ff == pytest.approx(3 * 0.6 + 0.7)
+    assert first.output_slew_ps == pytest.approx(8.0 + 20.0 * (3 * 0.6 + 0.7) + 0.2 * 20.0)
+
+
+class Planted:
+    """A made-up correction that records what it was asked."""
+
+    def __init__(self):
+        self.calls = []
+
+    def __call__(self, flavour, node_slew, table_delay):
+        self.calls.append((flavour, node_slew, table_delay))
+        return 1.5
+
+
+def test_correction_reaches_every_stage_but_the_first():
+    planted = Planted()
+    stages = _chain((INVERTER, "A", 1, 0.0), (INVERTER, "A", 1, 0.0), (INVERTER, "A", 1, 0.0))
+    plain = chain.time_chain(_library(), stages, "rise", "low")["fall"]
+    timed = chain.time_chain(_library(), stages, "rise", "estimate", correction=planted)["fall"]
+    assert [stage.correction_ps for stage in timed["stages"]] == [0.0, 1.5, 1.5]
+    assert len(planted.calls) == 2 and planted.calls[0][0] == "R"
+    assert planted.calls[0][1] == pytest.approx(timed["stages"][0].output_slew_ps)
+    assert chain.time_chain(_library(), stages, "rise", "low", correction=planted)["fall"]["path_ps"] \
+        == pytest.approx(plain["path_ps"])
+
+
+def test_unknown_timing_fails():
+    with pytest.raises(chain.ChainError, match="unknown timing"):
+        chain.time_chain(_library(), _chain((INVERTER, "A", 1, 0.0)), "rise", "middle")
+
+
+def test_bracket_sorts_its_ends_in_both_orders():
+    row = {"ngspice_ps": 100.0, "low_ps": 95.0, "high_ps": 104.0}
+    assert chain.inside_bracket(row) and chain.inside_bracket(dict(row, low_ps=104.0, high_ps=95.0))
+    assert not chain.inside_bracket(dict(row, low_ps=100.01)) and not chain.inside_bracket(dict(row, high_ps=99.99))
+    assert chain.inside_bracket(dict(row, low_ps=100.0))
+
+
+def test_summary_lists_paths_outside_the_bracket():
+    rows = [_row("a", 100.0, 98.0, 100.0, 104.0), dict(_row("b", 100.0, 101.0, 100.0, 104.0), low_ps=101.0)]
+    summary = chain.summarise(rows, [_stage(20.0, 18.0, 21.0, 22.0)])
+    assert summary["bracket_outside_count"] == 1 and summary["outside_bracket"][0]["chain"] == "b"
+    assert summary["by_flavour"]["R"]["low"]["worst_pct"] == pytest.approx(2.0)
+
+
+def test_batch_names_a_missing_file_and_an_empty_folder(tmp_path):
+    good = tmp_path / "good.toml"
+    good.write_text('[[stage]]\ncell = "INVx1_ASAP7_75t_R"\npin = "A"\n')
+    assert chain.chain_files([good, tmp_path]) == [good, good]
+    with pytest.raises(chain.ChainError, match="none.toml is missing"):
+        chain.chain_files([good, tmp_path / "none.toml"])
+    (tmp_path / "empty").mkdir()
+    with pytest.raises(chain.ChainError, match="holds no chain"):
+        chain.chain_files([tmp_path / "empty"])

@@ -101,3 +101,12 @@ def test_committed_capacitance_choice_equals_the_built_one():
     for candidate, values in built["candidates"].items():
         for key, value in values.items():
             assert committed["candidates"][candidate][key] == pytest.approx(value, abs=0.05)
+
+
+def test_committed_correction_equals_the_built_one():
+    committed = json.loads((ROOT / "reports" / "correction_tt.json").read_text())
+    built = json.loads((ROOT / "build" / "model" / "tt" / "correction.json").read_text())
+    assert committed["chosen"] == built["chosen"]
+    for form, values in built["forms"].items():
+        for flavour, constant in values["constants"].items():
+            assert committed["forms"][form]["constants"][flavour] == pytest.approx(constant, rel=0.01, abs=1e-5)

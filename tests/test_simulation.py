@@ -250,3 +250,58 @@ def test_written_capacitance_against_its_own_definition(build):
 
     # the two edges differ by more than the tolerance, so a swap or a doubled value fails above
     assert abs(written["rise"] / second["fall"] - 1) > 0.03 or abs(written["fall"] / second["rise"] - 1) > 0.03
+
+
+# two-stage bench against a plain deck
+
+PLAIN_TWO_STAGE = """* plain two-stage deck: INVx1_R into two NAND3xp33_R C (A = B = 1) and 0.6 fF, one receiver into 1 fF
+.include "../../kit/7nm_TT.pm"
+.include "../../netlist/R/INVx1_ASAP7_75t_R.sp"
+.include "../../netlist/R/NAND3xp33_ASAP7_75t_R.sp"
+.temp 25
+vdd vdd 0 0.7
+vss vss 0 0
+vhigh high 0 0.7
+vin a 0 pwl(0 0 {rise} 500p 0.7 {fall})
+xdriver vss vdd a node INVx1_ASAP7_75t_R
+cwire node 0 0.6f
+xreceiver vss vdd high high node out NAND3xp33_ASAP7_75t_R
+cload out 0 1f
+xcopy vss vdd high high node copy NAND3xp33_ASAP7_75t_R
+xfar vss vdd high high copy far NAND3xp33_ASAP7_75t_R
+.tran 0.2p 1000p 0 1p
+.meas tran node_high when v(node)=0.63 fall=LAST from=0 to=480p
+.meas tran node_low when v(node)=0.07 fall=LAST from=0 to=480p
+.meas tran node_middle when v(node)=0.35 fall=LAST from=0 to=480p
+.meas tran out_middle when v(out)=0.35 rise=LAST from=0 to=480p
+.meas tran node_slew param='node_low-node_high'
+.meas tran receiver_delay param='out_middle-node_middle'
+.end
+"""
+
+
+def test_two_stage_point_against_a_plain_deck(runner, build):
+    from arc_effort import chain, correction
+    shape = json.loads(report.model_path(ROOT / "build", "tt", "INVx1_ASAP7_75t_R").read_text())["driver_shape"]
+    point = {"flavour": "R", "driver": ("INVx1", "A", None), "receiver": ("NAND3xp33", "C", "A=1 B=1"),
+             "copies": 2, "wire_ff": 0.6, "slew_ps": 20.0, "kind": "unseen"}
+    library = chain.Library(ROOT / "build")
+    task, states, last_level = correction.two_stage_task(point, library, kit.read_header(kit.header_liberty("tt")),
+                                                         shape)
+    values = runner.run([task], "two-stage point")[0].values
+
+    # the same rising input edge, written out point by point from the recorded shape
+    start, slew = 20.0, 20.0
+    rise = " ".join(f"{start + slew * time:.4f}p {0.7 * level:.5f}" for time, level in shape)
+    fall = " ".join(f"{500 + start + slew * time:.4f}p {0.7 * (1 - level):.5f}" for time, level in shape)
+    folder = Path(build) / "run" / "plain"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(f"osdi {kit.osdi_file()}\nset num_threads=1\n")
+    (folder / "deck.sp").write_text(PLAIN_TWO_STAGE.replace("{rise}", rise).replace("{fall}", fall))
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    result = subprocess.run([shutil.which("ngspice") or "ngspice", "-b", "deck.sp"], cwd=folder,
+                            capture_output=True, text=True, timeout=120, env=environment)
+    plain, missing = engine.parse_measures(result.stdout, ("node_slew", "receiver_delay"))
+    assert not missing, result.stdout[-2000:]
+    assert plain["node_slew"] == pytest.approx(values["slew_rise_1"], rel=0.01)
+    assert plain["receiver_delay"] == pytest.approx(values["delay_rise_2"], rel=0.01)

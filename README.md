@@ -10,7 +10,7 @@ Two commands do all the set-up on a fresh machine. Each creates the virtual envi
 
 | command | what it does |
 |---|---|
-| `make` | characterises every cell, chooses the written pin capacitance on the tuning chains, writes the Liberty under `build/liberty/tt/`, the reports under `build/reports/`, and runs the chain check |
+| `make` | characterises every cell, fits the calculator's edge-shape correction, chooses the written pin capacitance on the tuning chains, writes the Liberty under `build/liberty/tt/`, the reports under `build/reports/`, and runs the chain check |
 | `make check` | runs `make`, the tests (`pytest`) and `signoff run signoff/arc-effort.toml`, which also plants the faults under `tests/faults/` in copies of the project |
 | `make library` | writes the Liberty again from the models already built, without simulating |
 | `make publish` | copies the merged libraries to `liberty/` and the parameter file, the chain reports and the capacitance choice to `reports/`, the committed copies that CI holds to the built ones |
@@ -22,10 +22,11 @@ The command line is `.venv/bin/arc-effort`.
 | subcommand | use |
 |---|---|
 | `characterise CELL...` | measures, fits and judges every arc of the cells and writes `build/model/tt/FLAVOUR/CELL.json` |
+| `correction` | runs the two-stage benches, fits each form of the edge-shape correction, judges it at two-stage points that the fit never saw, chooses the form on the tuning chains, and writes `build/model/tt/correction.json` |
 | `capacitance` | writes a library for every candidate definition of the pin capacitance, times the chains under `tests/cases/tuning` with OpenSTA on each and in ngspice, and writes the choice to `build/reports/capacitance_tt.json` |
 | `liberty` | writes one Liberty file per cell under `build/liberty/tt/cells/` with the chosen pin capacitance and merges them per flavour into `build/liberty/tt/arc_effort_FLAVOUR_tt.lib` |
 | `report` | writes `build/reports/accuracy.json`, `parameters_tt.csv` and `arcs_tt.md`, and prints the arc table |
-| `chain FILE` | times a chain (TOML, see `doc/method.rst`) for a rising and a falling input; `--csv`, `--load charge` or `effective`, `--input-slew`, `--extrapolate` |
+| `chain FILE...` | times chains (TOML files or folders of them, see `doc/method.rst`) for a rising and a falling input in one process: the estimate with its low and high ends, stage by stage, or one row per path and input edge with `--csv`; `--input-slew`, `--extrapolate` |
 | `chains` | times every judged case under `tests/cases/chains` four ways (the calculator, ngspice, OpenSTA on the kit's Liberty and OpenSTA on the written Liberty), writes `chains_tt.csv` and `chain_stages_tt.csv`, and adds the chain figures to `accuracy.json` |
 | `flavours` | prints the slowest and fastest flavour of every arc and edge at FO4 |
 | `accuracy` | prints the seven accuracy figures for `signoff`, and fails when the report is missing or garbled |
