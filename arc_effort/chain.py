@@ -109,9 +109,12 @@ class Arc:
 
 
 class Library:
-    def __init__(self, build, corner="tt"):
+    """The fitted models of one corner: the shipped ones under models/, or the fresh ones of a build."""
+
+    def __init__(self, build, corner="tt", shipped=False):
         self.build = Path(build)
-        self.corner = corner
+        self.corner = kit.check_corner(corner)
+        self.shipped = shipped
         self.documents = {}
         self._correction = None
         self._arcs = {}
@@ -123,9 +126,10 @@ class Library:
                 kit.split_cell(name)
             except kit.KitError as error:
                 raise ChainError(str(error)) from None
-            path = report.model_path(self.build, self.corner, name)
+            path = report.shipped_model_path(self.corner, name) if self.shipped else \
+                report.model_path(self.build, self.corner, name)
             if not path.is_file():
-                raise ChainError(f"{name} has no model at {path}; characterise it first")
+                raise ChainError(f"{name} has no model at corner {self.corner} ({path})")
             self.documents[name] = json.loads(path.read_text())
         return self.documents[name]
 
@@ -140,6 +144,9 @@ class Library:
         if (name, pin) not in self._arcs:
             self._arcs[(name, pin)] = self._read_arcs(name, pin)
         return self._arcs[(name, pin)]
+
+    def arcs_of_cell(self, name):
+        return [arc for pin in self.cell(name).inputs for arc in self.arcs(name, pin)]
 
     def _read_arcs(self, name, pin):
         document = self.document(name)
@@ -169,7 +176,9 @@ class Library:
         from . import correction
         if self._correction is None:
             try:
-                self._correction = correction.read(correction.path_of(self.build, self.corner))
+                folder = report.shipped_root() / self.corner if self.shipped else None
+                self._correction = correction.read(folder / "correction.json" if folder else
+                                                   correction.path_of(self.build, self.corner))
             except correction.CorrectionError as error:
                 raise ChainError(str(error)) from None
         return self._correction
@@ -291,9 +300,9 @@ def time_chain(library, chain, input_edge, model=DEFAULT_TIMING, input_slew_ps=N
         if stage.side is not None:
             state = library.cell(stage.cell).side_state(stage.pin, stage.side)
             arcs = [arc for arc in arcs if arc.state == state]
-        if not all(arc.kept for arc in arcs):
-            raise ChainError(f"stage {number} ({stage.cell} {stage.pin}) has a side state that is left out of "
-                             f"the written library")
+        if not all(arc.kept for arc in library.arcs_of_cell(stage.cell)):
+            raise ChainError(f"stage {number} ({stage.cell}) is left out of the written library at "
+                             f"{library.corner}, because an arc of it misses")
         reached = {}
         for edge_in, (time, slew, history) in arrivals.items():
             for arc in arcs:
@@ -433,17 +442,18 @@ def _sta_jobs(cases, corner, folder, library_sets, workers):
 
 
 def time_cases(build, paths, corner="tt", workers=None, library_sets=None, folder="chains", correction=None,
-               opensta=True):
+               opensta=True, shipped=False):
     """Each chain and input edge timed by the calculator's three timings, by the chain bench in ngspice, and
     by OpenSTA on the kit's Liberty and on every named set of written libraries."""
     from . import decks, engine, measure
     library_sets = library_sets or {}
-    library = Library(build, corner)
+    library = Library(build, corner, shipped)
     chains = [read_chain(path) for path in paths]
     if not chains:
         raise ChainError("no chain cases")
     correction = correction or library.correction()
-    cases, tasks, headers = [], [], {}
+    kit_corner = decks.kit_corner(corner)
+    cases, tasks, headers, untimed = [], [], {}, []
     for chain in chains:
         for input_edge in EDGES:
             refused = ""
@@ -451,10 +461,15 @@ def time_cases(build, paths, corner="tt", workers=None, library_sets=None, folde
                 timed = {name: time_chain(library, chain, input_edge, name, correction=correction)
                          for name in TIMINGS}
             except ChainError as error:
-                # a stage outside the written ranges is still timed, so that the other timings cover the case
+                # a stage outside the written ranges is still timed, so that the other timings cover the case;
+                # a cell left out of the library cannot be timed at all, and the case is listed
                 refused = str(error)
-                timed = {name: time_chain(library, chain, input_edge, name, extrapolate=True, correction=correction)
-                         for name in TIMINGS}
+                try:
+                    timed = {name: time_chain(library, chain, input_edge, name, extrapolate=True,
+                                              correction=correction) for name in TIMINGS}
+                except ChainError as again:
+                    untimed.append({"chain": chain.name, "edge": input_edge, "reason": str(again)})
+                    continue
             first = library.document(chain.stages[0].cell)
             flavour = first["flavour"]
             if flavour not in headers:
@@ -462,12 +477,12 @@ def time_cases(build, paths, corner="tt", workers=None, library_sets=None, folde
             for stage in chain.stages:
                 kit.write_prepared(stage.cell, build)
             task, last_level = bench_task(chain, timed[DEFAULT_TIMING], input_edge, headers[flavour],
-                                          first["driver_shape"])
+                                          first["driver_shape"], kit_corner)
             cases.append({"chain": chain, "edge": input_edge, "timed": timed, "last_level": last_level,
                           "refused": refused})
             tasks.append(task)
     engine.prepare_build(build, corner)
-    runner = measure.Runner(str(build), None, workers=workers)
+    runner = measure.Runner(str(build), None, kit_corner, workers=workers)
     outcomes = runner.run(tasks, "chain benches")
     timings = _sta_jobs(cases, corner, Path(build) / "sta" / folder, library_sets, runner.engine.workers) \
         if opensta else {}
@@ -475,7 +490,7 @@ def time_cases(build, paths, corner="tt", workers=None, library_sets=None, folde
     rows, stage_rows = [], []
     for number, (case, outcome) in enumerate(zip(cases, outcomes)):
         chain, input_edge = case["chain"], case["edge"]
-        direct = bench_result(outcome.values, input_edge, case["last_level"], decks.TT.vdd, outcome.task.title)
+        direct = bench_result(outcome.values, input_edge, case["last_level"], kit_corner.vdd, outcome.task.title)
         paths = {name: latest(case["timed"][name])[1] for name in TIMINGS}
         sta_names = ["kit", *library_sets] if opensta else []
         flavours = {kit.split_cell(stage.cell)[1] for stage in chain.stages}
@@ -499,7 +514,7 @@ def time_cases(build, paths, corner="tt", workers=None, library_sets=None, folde
                 item[f"opensta_{name}_delay_ps"] = reported.delay
                 item[f"opensta_{name}_slew_ps"] = reported.slew
             stage_rows.append(item)
-    return rows, stage_rows
+    return rows, stage_rows, untimed
 
 
 def path_errors(rows, timing, timed_only=False):

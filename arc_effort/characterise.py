@@ -99,22 +99,19 @@ def _flavour(runner, build, flavour, names, corner, header, log):
             "gate": {edge: _effort_record(gate, tau, edge) for edge in measure.EDGES},
         }
 
-    # ranges of the flavour, from every cell of its catalogue
-    full = set(catalogue(flavour)) <= set(names)
+    # ranges of the flavour and corner, from its own range pass
     path = ranges_path(build, corner.name, flavour)
-    if full:
-        load_floor, floor_reason = load_floor_of(records)
-        slew_floor, slew_reason = _slew_floor(runner, arcs, shape, load_floor, flavour, log)
-        fit_slews = (slew_floor,) + tuple(slew for slew in fit.GRID_SLEWS[1:-1] if slew > slew_floor)
-    else:
-        ranges = read_ranges(path)
-        load_floor, fit_slews = ranges["load_floor_ff"], tuple(ranges["slews"])
-        print(f"{flavour}: ranges from {path}, because {len(names)} of the {len(catalogue(flavour))} cells run",
-              file=log, flush=True)
+    ranges = read_ranges(path)
+    if (ranges.get("flavour"), ranges.get("corner")) != (flavour, corner.name):
+        raise fit.FitError(f"{path} holds the ranges of {ranges.get('flavour')} at {ranges.get('corner')}, not of "
+                           f"{flavour} at {corner.name}")
+    load_floor, slews = ranges["load_floor_ff"], tuple(ranges["slews"])
+    print(f"{flavour}: input slew {slews[0]:g} to {slews[-1]:g} ps and load {load_floor:.4g} to "
+          f"{ranges['load_top_ff']:g} fF from {path}", file=log, flush=True)
 
     # lumped-load fit grid, one load span for the flavour
-    fit_loads = [float(value) for value in numpy.geomspace(load_floor, LOAD_HIGH_FF, FIT_LOAD_POINTS)]
-    grid = [(slew, load) for slew in fit_slews for load in fit_loads]
+    fit_loads = [float(value) for value in numpy.geomspace(load_floor, ranges["load_top_ff"], FIT_LOAD_POINTS)]
+    grid = [(slew, load) for slew in slews for load in fit_loads]
     grids, tasks = {}, []
     for cell, state in arcs:
         grids[_arc_id(cell, state)] = (fit_loads, grid)
@@ -122,31 +119,6 @@ def _flavour(runner, build, flavour, names, corner, header, log):
     print(f"{flavour}: lumped-load fit grid, {len(tasks)} runs", file=log, flush=True)
     outcomes = runner.run(tasks, f"{flavour} fit grid")
     jobs = _lumped_jobs(runner, arcs, grids, outcomes)
-
-    # the top slew joins only where the top load gives slower output slews than the grid holds
-    if full and not _holds(jobs, fit_slews[-1]):
-        added = [(fit.GRID_SLEWS[-1], load) for load in fit_loads]
-        tasks = [task for cell, state in arcs for task in runner.lumped_tasks(cell, state, shape, added)]
-        print(f"{flavour}: lumped-load fit grid at {fit.GRID_SLEWS[-1]:g} ps, {len(tasks)} runs", file=log,
-              flush=True)
-        more = iter(runner.run(tasks, f"{flavour} fit grid top"))
-        first = iter(outcomes)
-        outcomes = []
-        for cell, state in arcs:
-            outcomes += [next(first) for _ in grid] + [next(more) for _ in added]
-            grids[_arc_id(cell, state)] = (fit_loads, grid + added)
-        jobs = _lumped_jobs(runner, arcs, grids, outcomes)
-    if full:
-        slews = slew_axis(jobs, fit_slews + (fit.GRID_SLEWS[-1],))
-        top_reason = _print_ranges(flavour, jobs, records, slews, load_floor, floor_reason, slew_reason, log)
-        write_ranges(path, {"flavour": flavour, "corner": corner.name, "load_floor_ff": load_floor,
-                            "load_top_ff": LOAD_HIGH_FF, "slews": list(slews), "load_floor": floor_reason,
-                            "slew_floor": slew_reason, "slew_top": top_reason})
-    else:
-        slews = fit_slews
-    jobs = [(identity, [point for point in grid if point[0] <= slews[-1]],
-             [result for point, result in zip(grid, results) if point[0] <= slews[-1]], fit_loads)
-            for identity, grid, results, fit_loads in jobs]
     for identity, *_ in jobs:
         records[identity]["fit_slews"] = list(slews)
     print(f"{flavour}: fitting {len(jobs)} arcs", file=log, flush=True)
@@ -235,43 +207,12 @@ def _lumped_jobs(runner, arcs, grids, outcomes):
     return jobs
 
 
-def _holds(jobs, top):
-    """Every output slew at the top load, from inputs up to top, is top or less."""
-    return max(result[edge].slew for _, grid, results, _ in jobs for (slew, load), result in zip(grid, results)
-               if load == LOAD_HIGH_FF and slew <= top for edge in measure.EDGES) <= top
-
-
-def slew_axis(jobs, slews=fit.GRID_SLEWS):
-    """The shortest prefix of the grid slews that holds every output slew the top load gives from inside it."""
-    for count in range(2, len(slews) + 1):
-        if _holds(jobs, slews[count - 1]):
-            return tuple(slews[:count])
-    raise fit.FitError(f"the top load gives output slews above the top grid slew of {slews[-1]:g} ps")
-
-
-def _print_ranges(flavour, jobs, records, slews, load_floor, floor_reason, slew_reason, log):
-    top = slews[-1]
-    slowest = max((result[edge].slew, identity) for identity, grid, results, _ in jobs
-                  for (slew, load), result in zip(grid, results) if load == LOAD_HIGH_FF and slew <= top
-                  for edge in measure.EDGES)
-    inverter = [record for record in records.values() if record["cell"].startswith("INVx1_")]
-    inverter_capacitance = sum(inverter[0]["capacitance_ff"].values()) / 2 if inverter else float("nan")
-    print(f"{flavour}: input slew {slews[0]:g} to {top:g} ps, because the lightest load gives output slews down "
-          f"to {slew_reason['fastest_ps']:.2f} ps ({slew_reason['arc']}) from a {slew_reason['input_ps']:g} ps "
-          f"input, and the top load gives output slews up to {slowest[0]:.1f} ps ({slowest[1]}) from inputs up to "
-          f"{top:g} ps; every output slew is some stage's input slew", file=log)
-    print(f"{flavour}: load {load_floor:.4g} to {LOAD_HIGH_FF:g} fF, because the smallest pin capacitance of the "
-          f"flavour is {floor_reason['smallest_ff']:.4g} fF ({floor_reason['arc']}) and a fanout-1 net into it "
-          f"must lie inside every table, and {LOAD_HIGH_FF:g} fF is {LOAD_HIGH_FF / inverter_capacitance:.1f} C_in "
-          f"of INVx1 with room for wire", file=log, flush=True)
-    return {"slowest_ps": slowest[0], "arc": slowest[1]}
-
-
 # ranges
 
 SLEW_FLOOR_ROUNDS = 3
 SLEW_FLOOR_SETTLED = 0.02
 SLEW_FLOOR_STEP_PS = 0.1
+TOP_SLEWS = (80.0, 160.0, 320.0, 480.0, 640.0, 960.0)
 
 
 def catalogue(flavour):
@@ -282,13 +223,61 @@ def ranges_path(build, corner_name, flavour):
     return Path(build) / "model" / corner_name / f"ranges_{flavour}.json"
 
 
-def load_floor_of(records):
-    """Half the smallest charge-measured pin capacitance of the flavour, over pins, states and edges."""
-    smallest = min((value, identity) for identity, record in records.items()
-                   for value in record["capacitance_ff"].values())
-    if not smallest[0] > 0:
-        raise fit.FitError(f"pin capacitance {smallest[0]:.4g} fF of {smallest[1]} is not positive")
-    return LOAD_FLOOR_SHARE * smallest[0], {"smallest_ff": smallest[0], "arc": smallest[1]}
+def ranges_pass(build, flavour, corner, workers=None, log=sys.stdout):
+    """Load and slew axes of a flavour and corner from every arc of its catalogue, before any table."""
+    header = kit.read_header(kit.header_liberty(corner.name, flavour))
+    runner = measure.Runner(build, header, corner, workers)
+    names = catalogue(flavour)
+    for name in names:
+        kit.write_prepared(name, build)
+    engine.prepare_build(build, corner.name)
+    shape = measure.shape_from_levels(runner.run([runner.shape_task(flavour)], f"{flavour} chain edge")[0].values)
+    arcs = [(cell, state) for cell in map(cells.cell, names) for state in cells.arcs(cell)]
+    top, top_reason, smallest = _slew_top(runner, arcs, shape, flavour, corner.vdd, log)
+    load_floor = LOAD_FLOOR_SHARE * smallest[0]
+    if not load_floor > 0:
+        raise fit.FitError(f"{flavour}: pin capacitance {smallest[0]:.4g} fF of {smallest[1]} is not positive")
+    slew_floor, slew_reason = _slew_floor(runner, arcs, shape, load_floor, flavour, log)
+    slews = [slew_floor] + [slew for slew in fit.GRID_SLEWS[1:] if slew_floor < slew <= top]
+    ranges = {"flavour": flavour, "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
+              "load_floor_ff": round(load_floor, 6), "load_top_ff": LOAD_HIGH_FF, "slews": slews,
+              "load_floor": {"smallest_ff": smallest[0], "arc": smallest[1]}, "slew_floor": slew_reason,
+              "slew_top": top_reason, "runs": runner.engine.statistics.runs + runner.engine.statistics.cached}
+    print(f"{flavour} {corner.name}: input slew {slews[0]:g} to {top:g} ps, because the load floor gives output "
+          f"slews down to {slew_reason['fastest_ps']:.2f} ps ({slew_reason['arc']}) from a "
+          f"{slew_reason['input_ps']:g} ps input, and the top load gives output slews up to "
+          f"{top_reason['slowest_ps']:.1f} ps ({top_reason['arc']}) from a {top:g} ps input; every output slew is "
+          f"some stage's input slew", file=log)
+    print(f"{flavour} {corner.name}: load {load_floor:.4g} to {LOAD_HIGH_FF:g} fF, half the smallest pin "
+          f"capacitance of the flavour, {smallest[0]:.4g} fF ({smallest[1]}), so that every written pin "
+          f"capacitance lies inside every table", file=log, flush=True)
+    path = ranges_path(build, corner.name, flavour)
+    write_ranges(path, ranges)
+    return path, ranges
+
+
+def _slew_top(runner, arcs, shape, flavour, vdd, log, tops=TOP_SLEWS):
+    """The first top slew whose input at the top load gives output slews no slower than itself, and the
+    smallest charge-measured pin capacitance seen on the way. Output slews rise with the input slew, so the
+    input at the top is the slowest case below it."""
+    smallest = None
+    for top in tops:
+        tasks = [task for cell, state in arcs
+                 for task in runner.lumped_tasks(cell, state, shape, [(top, LOAD_HIGH_FF)])]
+        print(f"{flavour}: output slews at {LOAD_HIGH_FF:g} fF from {top:g} ps, {len(tasks)} runs", file=log,
+              flush=True)
+        outcomes = runner.run(tasks, f"{flavour} slew top")
+        slowest = None
+        for (cell, state), outcome in zip(arcs, outcomes):
+            result = runner.lumped_results(state, [(top, LOAD_HIGH_FF)], [outcome])[0]
+            identity = _arc_id(cell, state)
+            for edge in measure.EDGES:
+                slowest = max(slowest or (result[edge].slew, identity), (result[edge].slew, identity))
+                charge = (result[edge].pin_charge / vdd, identity)
+                smallest = min(smallest or charge, charge)
+        if slowest[0] <= top:
+            return top, {"slowest_ps": slowest[0], "arc": slowest[1], "input_ps": top}, smallest
+    raise fit.FitError(f"{flavour}: the top load gives output slews above the top slew of {tops[-1]:g} ps")
 
 
 def settle_floor(start, fastest, settled=SLEW_FLOOR_SETTLED, step=SLEW_FLOOR_STEP_PS):
@@ -333,7 +322,7 @@ def write_ranges(path, ranges):
 def read_ranges(path):
     path = Path(path)
     if not path.is_file():
-        raise fit.FitError(f"{path} is missing; characterise every cell of the flavour first")
+        raise fit.FitError(f"{path} is missing; run the range pass of the flavour and corner first")
     try:
         ranges = json.loads(path.read_text())
         floor, top, slews = float(ranges["load_floor_ff"]), float(ranges["load_top_ff"]), ranges["slews"]

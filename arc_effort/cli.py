@@ -12,9 +12,7 @@ DEFAULT_CELLS = tuple(f"{base}_ASAP7_75t_{flavour}" for flavour in ("R", "L", "S
 
 def _corner(name):
     from . import decks
-    if name != "tt":
-        raise SystemExit(f"corner {name!r} is not characterised yet; only tt is")
-    return decks.TT
+    return decks.kit_corner(name)
 
 
 def command_characterise(arguments):
@@ -33,11 +31,24 @@ def choice_path(build, corner):
     return Path(build) / "reports" / f"capacitance_{corner}.json"
 
 
+def written_choice(build, corner):
+    """The chosen pin capacitance: the fresh choice where one was made, else the committed one."""
+    from . import capacitance
+    fresh = choice_path(build, corner)
+    return capacitance.read_choice(fresh if fresh.is_file() else report.ROOT / "reports" / fresh.name)
+
+
+def all_cells():
+    from . import characterise
+    return [name for flavour in kit.FLAVOURS for name in characterise.catalogue(flavour)]
+
+
 def command_liberty(arguments):
     from . import capacitance, liberty
     try:
-        candidate = capacitance.read_choice(choice_path(arguments.build, arguments.corner))
-        written = liberty.write_libraries(arguments.build, arguments.corner, candidate,
+        candidate = written_choice(arguments.build, arguments.corner)
+        models = report.model_sources(arguments.build, arguments.corner, all_cells())
+        written = liberty.write_libraries(models, arguments.corner, candidate,
                                           Path(arguments.build) / "liberty" / arguments.corner)
     except (liberty.LibertyError, capacitance.CapacitanceError) as error:
         print(f"error: {error}", file=sys.stderr)
@@ -57,11 +68,11 @@ def command_capacitance(arguments):
         library_sets = {}
         for candidate in capacitance.CANDIDATES:
             out_root = Path(arguments.build) / "liberty" / arguments.corner / "candidates" / candidate.replace("/", "-")
-            written = liberty.write_libraries(arguments.build, arguments.corner, candidate, out_root,
-                                              log=lambda text: None)
+            written = liberty.write_libraries(report.model_sources(arguments.build, arguments.corner, all_cells()),
+                                              arguments.corner, candidate, out_root, log=lambda text: None)
             library_sets[candidate] = list(written.values())
-        rows, stage_rows = chain.time_cases(arguments.build, paths, arguments.corner, arguments.workers,
-                                            library_sets, folder="tuning")
+        rows, stage_rows, untimed = chain.time_cases(arguments.build, paths, arguments.corner, arguments.workers,
+                                                     library_sets, folder="tuning")
         figures = {candidate: capacitance.figures_of(chain.path_errors(rows, f"opensta_{candidate}"),
                                                      chain.slew_errors(stage_rows, f"opensta_{candidate}"))
                    for candidate in capacitance.CANDIDATES}
@@ -75,8 +86,10 @@ def command_capacitance(arguments):
         print(f"| {candidate} | {values['fastest_pct']:+.2f}% | {values['slowest_pct']:+.2f}% | "
               f"{values['node_slew_worst_pct']:.1f}% |")
     print(f"chosen: {chosen} ({rule}), over {len(rows)} tuning chain and input edge pairs")
+    for item in untimed:
+        print(f"not timed: {item['chain']} {item['edge']}: {item['reason']}")
     document = {"chosen": chosen, "rule": rule, "chains": sorted({row["chain"] for row in rows}),
-                "pairs": len(rows), "candidates": figures,
+                "pairs": len(rows), "untimed": untimed, "candidates": figures,
                 "rows": [{"chain": row["chain"], "edge": row["edge"], "ngspice_ps": round(row["ngspice_ps"], 3),
                           **{candidate: round(row[f"opensta_{candidate}_ps"], 3)
                              for candidate in capacitance.CANDIDATES}} for row in rows]}
@@ -96,6 +109,7 @@ def command_correction(arguments):
     library = chain.Library(build, corner)
     try:
         # two-stage benches of every flavour
+        kit_corner = _corner(corner)
         tasks, items = [], []
         for flavour in kit.FLAVOURS:
             header = kit.read_header(kit.header_liberty(corner, flavour))
@@ -103,14 +117,14 @@ def command_correction(arguments):
             for point in correction.points(flavour):
                 for base, _, _ in (point["driver"], point["receiver"]):
                     kit.write_prepared(correction.cell_name(base, flavour), build)
-                task, states, last_level = correction.two_stage_task(point, library, header, shape)
+                task, states, last_level = correction.two_stage_task(point, library, header, shape, kit_corner)
                 tasks.append(task)
                 items.append((point, states, last_level))
-        runner = measure.Runner(str(build), None, workers=arguments.workers)
+        runner = measure.Runner(str(build), None, kit_corner, workers=arguments.workers)
         outcomes = runner.run(tasks, "two-stage benches")
         samples = [sample for (point, states, last_level), outcome in zip(items, outcomes)
                    for sample in correction.samples_of(point, states, outcome.values, library, last_level,
-                                                       _corner(corner).vdd)]
+                                                       kit_corner.vdd)]
 
         # constants on the fit points, judged on both kinds
         forms = {}
@@ -127,10 +141,11 @@ def command_correction(arguments):
         # the form on the tuning chains
         tuning = {}
         for form in correction.FORMS:
-            rows, _ = chain.time_cases(build, paths, corner, arguments.workers, folder="tuning",
-                                       correction=correction.Correction(form, forms[form]["constants"]),
-                                       opensta=False)
+            rows, _, untimed = chain.time_cases(build, paths, corner, arguments.workers, folder="tuning",
+                                                correction=correction.Correction(form, forms[form]["constants"]),
+                                                opensta=False)
             tuning[form] = chain.extremes(chain.path_errors(rows, "estimate", timed_only=True))
+            tuning[form]["untimed"] = untimed
         chosen = correction.choose(tuning)
     except (chain.ChainError, correction.CorrectionError, kit.KitError) as error:
         print(f"error: {error}", file=sys.stderr)
@@ -152,12 +167,57 @@ def command_correction(arguments):
     return 0
 
 
+def command_ranges(arguments):
+    from . import characterise
+    corner = _corner(arguments.corner)
+    for flavour in arguments.flavours or list(kit.FLAVOURS):
+        if flavour not in kit.FLAVOURS:
+            print(f"error: unknown flavour {flavour!r}; the kit has {', '.join(kit.FLAVOURS)}", file=sys.stderr)
+            return 2
+        path, ranges = characterise.ranges_pass(arguments.build, flavour, corner, arguments.workers)
+        print(f"wrote {path}: slews {ranges['slews']}, loads {ranges['load_floor_ff']:g} to "
+              f"{ranges['load_top_ff']:g} fF, {ranges['runs']} runs")
+    return 0
+
+
+def command_publish(arguments):
+    """The shipped set of a corner: per-cell Liberty, models without raw measurements, ranges, reports."""
+    import shutil
+    build, corner = Path(arguments.build), arguments.corner
+    targets = {"liberty": report.ROOT / "liberty" / corner, "models": report.shipped_root() / corner,
+               "reports": report.ROOT / "reports"}
+    for folder in targets.values():
+        folder.mkdir(parents=True, exist_ok=True)
+    copied = 0
+    for name in all_cells():
+        source = report.model_path(build, corner, name)
+        if not source.is_file():
+            print(f"error: {name} has no fresh model at {corner}; run make first", file=sys.stderr)
+            return 2
+        document = report.published(json.loads(source.read_text()))
+        (targets["models"] / f"{name}.json").write_text(json.dumps(document, indent=1) + "\n")
+        cell_file = build / "liberty" / corner / "cells" / f"{name}.lib"
+        if cell_file.is_file():
+            shutil.copyfile(cell_file, targets["liberty"] / cell_file.name)
+            copied += 1
+    for path in sorted((build / "model" / corner).glob("ranges_*.json")) + [build / "model" / corner / "correction.json"]:
+        shutil.copyfile(path, targets["models"] / path.name)
+    shutil.copyfile(build / "model" / corner / "correction.json", targets["reports"] / f"correction_{corner}.json")
+    for name in (f"parameters_{corner}.csv", f"histograms_{corner}.txt", f"accuracy_{corner}.json",
+                 f"capacitance_{corner}.json", f"chains_{corner}.csv", f"chain_stages_{corner}.csv",
+                 f"spreads_{corner}.json"):
+        path = build / "reports" / name
+        if path.is_file():
+            shutil.copyfile(path, targets["reports"] / name)
+    print(f"published {corner}: {len(all_cells())} models, {copied} Liberty cells")
+    return 0
+
+
 def command_report(arguments):
     documents = report.load_models(arguments.build, arguments.corner)
     path, figures = report.write_accuracy(arguments.build, arguments.corner)
     table = report.arc_table(documents)
-    from . import capacitance
-    candidate = capacitance.read_choice(choice_path(arguments.build, arguments.corner))
+    candidate = written_choice(arguments.build, arguments.corner)
     report.write_parameters(documents, Path(arguments.build) / "reports" / f"parameters_{arguments.corner}.csv",
                             candidate)
     (Path(arguments.build) / "reports" / f"arcs_{arguments.corner}.md").write_text(table)
@@ -186,7 +246,8 @@ def command_report(arguments):
 
 def command_accuracy(arguments):
     try:
-        figures = report.read_accuracy(Path(arguments.build) / "reports" / "accuracy.json")
+        corners = [kit.check_corner(arguments.corner)] if arguments.corner else list(report.CORNERS)
+        figures = report.combined_accuracy(Path(arguments.build) / "reports", report.ROOT / "reports", corners)
     except report.ReportError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -196,18 +257,32 @@ def command_accuracy(arguments):
 
 
 def command_flavours(arguments):
-    rows = report.read_parameters(Path(arguments.build) / "reports" / f"parameters_{arguments.corner}.csv")
+    reports = Path(arguments.build) / "reports"
+    paths = [reports / f"parameters_{corner}.csv" for corner in report.CORNERS
+             if (reports / f"parameters_{corner}.csv").is_file()]
+    if arguments.write:
+        report.write_pairs(paths)
+        print(f"wrote the slowest and fastest pairs into {', '.join(path.name for path in paths)}")
+    rows = report.read_parameters(reports / f"parameters_{arguments.corner}.csv")
+    _print_extremes(f"slowest and fastest flavour at FO4, {arguments.corner}", report.flavour_extremes(rows))
+    every = [row for path in paths for row in report.read_parameters(path)]
+    _print_extremes(f"\nslowest and fastest flavour and corner pair at FO4, over "
+                    f"{', '.join(path.stem[11:] for path in paths)}", report.pair_extremes(every))
+    return 0
+
+
+def _print_extremes(title, extremes):
+    print(title)
     print("| cell | pin | side | edge | slowest | fastest | slowest (ps) | fastest (ps) | spread |")
     print("|---|---|---|---|---|---|---|---|---|")
-    for row in report.flavour_extremes(rows):
+    for row in extremes:
         print(f"| {row['cell']} | {row['pin']} | {row['side']} | {row['edge']} | {row['slowest']} | "
               f"{row['fastest']} | {row['slowest_ps']:.2f} | {row['fastest_ps']:.2f} | {row['spread_pct']:.1f}% |")
-    return 0
 
 
 def command_chain(arguments):
     from . import chain
-    library = chain.Library(arguments.build, arguments.corner)
+    library = chain.Library(arguments.build, arguments.corner, shipped=not arguments.fresh)
     try:
         loaded = [chain.read_chain(path) for path in chain.chain_files(arguments.files)]
         timed = [(item, edge, {name: chain.time_chain(library, item, edge, name, arguments.input_slew,
@@ -249,16 +324,18 @@ def command_chains(arguments):
     paths = arguments.files or sorted(Path("tests/cases/chains").glob("*.toml"))
     try:
         library_sets = {"own": chain.own_libraries(arguments.build, arguments.corner)}
-        rows, stage_rows = chain.time_cases(arguments.build, paths, arguments.corner, arguments.workers,
-                                            library_sets)
+        rows, stage_rows, untimed = chain.time_cases(arguments.build, paths, arguments.corner, arguments.workers,
+                                                     library_sets, folder=f"chains_{arguments.corner}",
+                                                     shipped=not arguments.fresh)
         summary = chain.summarise(rows, stage_rows)
+        summary["untimed"] = untimed
     except (chain.ChainError, sta.StaError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
     reports = Path(arguments.build) / "reports"
     chain.write_rows(reports / f"chains_{arguments.corner}.csv", chain.chain_report_rows(rows), chain.CHAIN_COLUMNS)
     chain.write_rows(reports / f"chain_stages_{arguments.corner}.csv", stage_rows, chain.STAGE_COLUMNS)
-    (reports / "chains.json").write_text(json.dumps({"summary": summary, "rows": rows}, indent=1))
+    (reports / f"chains_{arguments.corner}.json").write_text(json.dumps({"summary": summary, "rows": rows}, indent=1))
     print("| chain | edge | ngspice (ps) | estimate (ps) | low (ps) | high (ps) | OpenSTA, written (ps) | "
           "OpenSTA, kit (ps) | estimate | OpenSTA, written | OpenSTA, kit | inside the bracket |")
     print("|---|---|---|---|---|---|---|---|---|---|---|---|")
@@ -273,17 +350,19 @@ def command_chains(arguments):
               f"{item['low_ps']:.2f} to {item['high_ps']:.2f} ps")
     for item in summary["refused"]:
         print(f"refused: {item['chain']} {item['edge']}: {item['reason']}")
+    for item in untimed:
+        print(f"not timed: {item['chain']} {item['edge']}: {item['reason']}")
     for timing, values in summary["paths"].items():
         print(f"{timing}: path errors {values['fastest_pct']:+.2f}% to {values['slowest_pct']:+.2f}%, median "
               f"{values['median_pct']:+.2f}%")
     for timing, values in summary["node_slews"].items():
         print(f"{timing}: node slew errors {values['fastest_pct']:+.1f}% to {values['slowest_pct']:+.1f}%")
-    path = reports / "accuracy.json"
+    path = report.accuracy_path(reports, arguments.corner)
     figures = json.loads(path.read_text()) if path.is_file() else {}
     figures.update({name: round(summary[name], 4) for name in ("chain_worst_pct", "opensta_median_pct",
                                                                "liberty_path_worst_pct")},
                    chains_timed=summary["chains_timed"], paths=summary["paths"], node_slews=summary["node_slews"],
-                   refused=summary["refused"], outside_bracket=summary["outside_bracket"],
+                   refused=summary["refused"], untimed=untimed, outside_bracket=summary["outside_bracket"],
                    bracket_outside_count=summary["bracket_outside_count"], by_flavour=summary["by_flavour"])
     path.write_text(json.dumps(figures, indent=1))
     return 0
@@ -331,12 +410,12 @@ def command_deck(arguments):
     state = cell.side_state(arguments.pin, arguments.side) if arguments.side else cell.side_states(arguments.pin)[0]
     if arguments.h:
         text = decks.delay_bench(cell, state, header, _corner(arguments.corner), h=arguments.h, drive="chain")
-        values = decks.gate_parameters(arguments.h)
+        values = decks.gate_parameters(arguments.h, _corner(arguments.corner))
     else:
         model = json.loads(report.model_path(arguments.build, arguments.corner, cell.name).read_text())
         shape = model["driver_shape"]
         text = decks.delay_bench(cell, state, header, _corner(arguments.corner), drive="pwl", shape=shape)
-        values = decks.parameters(arguments.slew, arguments.load, "pwl", shape)
+        values = decks.parameters(arguments.slew, arguments.load, "pwl", shape, corner=_corner(arguments.corner))
     sys.stdout.write(decks.with_parameters(text, values))
     return 0
 
@@ -352,6 +431,16 @@ def main(argv=None):
     step.add_argument("--workers", type=int)
     step.set_defaults(run=command_characterise)
 
+    step = commands.add_parser("ranges", help="run the range pass of flavours at a corner")
+    step.add_argument("flavours", nargs="*")
+    step.add_argument("--corner", default="tt")
+    step.add_argument("--workers", type=int)
+    step.set_defaults(run=command_ranges)
+
+    step = commands.add_parser("publish", help="copy the shipped set of a corner into the repository")
+    step.add_argument("--corner", default="tt")
+    step.set_defaults(run=command_publish)
+
     step = commands.add_parser("liberty", help="write one Liberty file per cell and merge them per flavour")
     step.add_argument("--corner", default="tt")
     step.set_defaults(run=command_liberty)
@@ -360,16 +449,23 @@ def main(argv=None):
     step.add_argument("--corner", default="tt")
     step.set_defaults(run=command_report)
 
-    step = commands.add_parser("flavours", help="print the slowest and fastest flavour of every arc at FO4")
+    step = commands.add_parser("flavours", help="print the slowest and fastest flavour of every arc at FO4, and the "
+                                                "slowest and fastest flavour and corner pair")
     step.add_argument("--corner", default="tt")
+    step.add_argument("--write", action="store_true",
+                      help="write the pairs into the parameter file of every corner built")
     step.set_defaults(run=command_flavours)
 
-    step = commands.add_parser("accuracy", help="print the accuracy figures for signoff")
+    step = commands.add_parser("accuracy", help="print the accuracy figures for signoff, the worse of the fresh "
+                                                "and the committed reports of every corner")
+    step.add_argument("--corner", help="one corner only; without it, the worst over every corner")
     step.set_defaults(run=command_accuracy)
 
     step = commands.add_parser("chain", help="time chains of cells with the fitted model")
     step.add_argument("files", nargs="+", help="chain files or folders of them")
     step.add_argument("--corner", default="tt")
+    step.add_argument("--build", dest="fresh", action="store_true",
+                      help="read the fresh models of the build folder instead of the shipped ones")
     step.add_argument("--input-slew", type=float)
     step.add_argument("--extrapolate", action="store_true")
     step.add_argument("--csv", action="store_true")
@@ -391,6 +487,8 @@ def main(argv=None):
     step = commands.add_parser("chains", help="check the chain cases against ngspice and OpenSTA")
     step.add_argument("files", nargs="*")
     step.add_argument("--corner", default="tt")
+    step.add_argument("--build", dest="fresh", action="store_true",
+                      help="read the fresh models of the build folder instead of the shipped ones")
     step.add_argument("--workers", type=int)
     step.set_defaults(run=command_chains)
 

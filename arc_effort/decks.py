@@ -24,6 +24,18 @@ class Corner:
 TT = Corner("tt", 0.7, 25.0)
 
 
+def kit_corner(name):
+    """The corner's supply and temperature as the kit's NLDM header of every flavour states them."""
+    found = set()
+    for flavour in kit.FLAVOURS:
+        header = kit.read_header(kit.header_liberty(name, flavour))
+        found.add((header.nom_voltage, header.nom_temperature))
+    if len(found) != 1:
+        raise kit.KitError(f"the kit headers of corner {name} disagree on supply and temperature: {sorted(found)}")
+    voltage, temperature = found.pop()
+    return Corner(name, voltage, temperature)
+
+
 def model_link(corner):
     return f"kit/7nm_{kit.CORNERS[corner.name]}.pm"
 
@@ -120,7 +132,11 @@ def delay_bench(cell, state, header, corner=TT, h=0, drive="chain", shape=None, 
     return _environment.get_template("delay.sp.j2").render(context)
 
 
-def run_window(slew_ps, load_ff, drive, shape=None):
+# time the output is allowed per fF of load; the slow corner's edges are half as long again
+WINDOW_PS_PER_FF = {"tt": 70.0, "ff": 70.0, "ss": 110.0}
+
+
+def run_window(slew_ps, load_ff, drive, shape=None, per_ff=WINDOW_PS_PER_FF["tt"]):
     """Start, half period and stop time in ps for one run, from its own slew and load."""
     if drive == "chain":
         start = CHAIN_START_PS
@@ -130,7 +146,7 @@ def run_window(slew_ps, load_ff, drive, shape=None):
         late = max(time for time, _ in shape)
         start = 10.0 + slew_ps * early
         ramp = slew_ps * (early + late)
-    half = ramp + 80.0 + 70.0 * load_ff
+    half = ramp + 80.0 + per_ff * load_ff
     # a replayed second edge leaves the rail before tstart + half, so the first window ends there
     second = start + half if drive == "chain" else start + half - slew_ps * early
     return {"tstart": start, "half": half, "tsecond": second, "tstop": start + 2 * half}
@@ -140,12 +156,12 @@ def run_window(slew_ps, load_ff, drive, shape=None):
 GATE_COPY_FF = 0.7
 
 
-def gate_parameters(h):
-    return parameters(0, 0, "chain", gate_load_ff=GATE_COPY_FF * h)
+def gate_parameters(h, corner=TT):
+    return parameters(0, 0, "chain", gate_load_ff=GATE_COPY_FF * h, corner=corner)
 
 
-def parameters(slew_ps, load_ff, drive, shape=None, gate_load_ff=0.0):
-    window = run_window(slew_ps, load_ff + gate_load_ff, drive, shape)
+def parameters(slew_ps, load_ff, drive, shape=None, gate_load_ff=0.0, corner=TT):
+    window = run_window(slew_ps, load_ff + gate_load_ff, drive, shape, WINDOW_PS_PER_FF[corner.name])
     return {
         "cload": f"{load_ff:.6g}f",
         "slew": f"{slew_ps:.6g}p",

@@ -225,12 +225,20 @@ def parse_measures(output, wanted):
     return values, missing
 
 
+_RECOVERED = re.compile(r"(gmin|source) stepping completed", re.I)
+
+
 def failure_lines(output):
-    lines = []
+    """Error lines of a run. A singular matrix in the operating point counts only when no gmin or source
+    stepping completed after it, because ngspice reports it on its first attempt and then steps on."""
+    lines, singular = [], []
     for line in output.splitlines():
+        if _RECOVERED.search(line):
+            singular.clear()
+            continue
         if _FAILURE.search(line) and "unrecognized parameter" not in line:
-            lines.append(line.strip())
-    return lines
+            (singular if "singular matrix" in line.lower() else lines).append(line.strip())
+    return lines + singular
 
 
 def _run(task, key):

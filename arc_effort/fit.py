@@ -157,6 +157,38 @@ def form_by_name(name):
     raise FitError(f"unknown table form {name!r}")
 
 
+def _bounds(form, slew, count):
+    # the linear slew term may be negative (a delay that falls with a slower input); every other
+    # parameter stays positive, which keeps the denominators, and so the poles, out of the table
+    lower, upper = numpy.full(count, 1e-9), numpy.full(count, numpy.inf)
+    lower[2] = -numpy.inf
+    if form.name == "split":
+        upper[-1] = max(slew)
+    return lower, upper
+
+
+REFINE_ABOVE = 0.9
+REFINE_SHARPNESS = 40.0
+
+
+def _refine(form, values, slew, load, measured):
+    """A fit whose worst ratio is near the limit, moved towards the smallest worst ratio from its least-squares
+    values, because least squares can leave one point near the limit that a small shift clears."""
+    from scipy import optimize
+    scale = numpy.maximum(LIMIT_PERCENT / 100 * measured, LIMIT_PS)
+
+    def softest_max(point):
+        ratios = numpy.abs(form.evaluate(point, slew, load) - measured) / scale
+        top = ratios.max()
+        return top + numpy.log(numpy.sum(numpy.exp(REFINE_SHARPNESS * (ratios - top)))) / REFINE_SHARPNESS
+
+    lower, upper = _bounds(form, slew, len(values))
+    start = numpy.clip(numpy.asarray(values, dtype=float), lower, upper)
+    result = optimize.minimize(softest_max, start, method="L-BFGS-B", bounds=list(zip(lower, upper)),
+                               options={"maxiter": 2000})
+    return result.x if numpy.all(numpy.isfinite(result.x)) else start
+
+
 def _fit_form(form, slew, load, measured):
     from scipy import optimize
     random = numpy.random.default_rng(SEED)
@@ -167,14 +199,9 @@ def _fit_form(form, slew, load, measured):
 
     best = None
     for guess in form.starts(slew, load, measured, random):
-        upper = numpy.full(len(guess), numpy.inf)
+        lower, upper = _bounds(form, slew, len(guess))
         if form.name == "split":
-            upper[-1] = max(slew)
             guess[-1] = min(guess[-1], 0.9 * max(slew))
-        # the linear slew term may be negative (a delay that falls with a slower input); every other
-        # parameter stays positive, which keeps the denominators, and so the poles, out of the table
-        lower = numpy.full(len(guess), 1e-9)
-        lower[2] = -numpy.inf
         try:
             result = optimize.least_squares(residual, numpy.maximum(guess, 2e-9), bounds=(lower, upper),
                                             max_nfev=4000, x_scale="jac")
@@ -202,9 +229,15 @@ def table_fit(slew, load, measured, forms=FORMS):
             result = _fit_form(form, slew, load, measured)
         except FitError:
             continue
-        ratios = ratio(form.evaluate(result.x, slew, load), measured)
+        values = result.x
+        ratios = ratio(form.evaluate(values, slew, load), measured)
+        if ratios.max() > REFINE_ABOVE:
+            refined = _refine(form, values, slew, load, measured)
+            refined_ratios = ratio(form.evaluate(refined, slew, load), measured)
+            if refined_ratios.max() < ratios.max():
+                values, ratios = refined, refined_ratios
         index = int(numpy.argmax(ratios))
-        candidate = TableFit(form.name, [float(value) for value in result.x], float(ratios[index]),
+        candidate = TableFit(form.name, [float(value) for value in values], float(ratios[index]),
                              (float(slew[index]), float(load[index])))
         if chosen is None or candidate.worst_fit_ratio < chosen.worst_fit_ratio - 1e-9:
             chosen = candidate
@@ -215,9 +248,9 @@ def table_fit(slew, load, measured, forms=FORMS):
 
 # written grid
 
-GRID_SLEWS = (5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0, 480.0)
+GRID_SLEWS = (5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0, 480.0, 640.0, 960.0)
 INTERPOLATION_SHARE = 0.25
-MAX_AXIS_POINTS = 24
+MAX_AXIS_POINTS = 32
 
 
 def bilinear(index_1, index_2, values, x, y):

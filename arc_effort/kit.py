@@ -41,6 +41,7 @@ def _existing(path):
 
 
 def model_file(corner):
+    check_corner(corner)
     return _existing(pdk_root() / "models" / "ngspice" / f"7nm_{CORNERS[corner]}.pm")
 
 
@@ -61,9 +62,20 @@ def lef_file(flavour):
     return Path(matches[0])
 
 
+def check_corner(corner):
+    if corner not in CORNERS:
+        raise KitError(f"unknown corner {corner!r}; the kit has {', '.join(CORNERS)}")
+    return corner
+
+
 def header_liberty(corner, flavour="R"):
+    check_corner(corner)
+    if flavour not in FLAVOURS:
+        raise KitError(f"unknown flavour {flavour!r}; the kit has {', '.join(FLAVOURS)}")
     pattern = f"asap7sc7p5t_SIMPLE_{FLAVOURS[flavour]}_{CORNERS[corner]}_nldm_*.lib.gz"
-    matches = sorted(glob.glob(str(flow_home() / "platforms" / "asap7" / "lib" / "NLDM" / pattern)))
+    found = sorted(glob.glob(str(flow_home() / "platforms" / "asap7" / "lib" / "NLDM" / pattern)))
+    # the kit holds some libraries twice, once under a link with an older date
+    matches = sorted({os.path.realpath(path) for path in found})
     if len(matches) != 1:
         raise KitError(f"expected one kit Liberty matching {pattern}, found {len(matches)}")
     return Path(matches[0])

@@ -198,24 +198,26 @@ def merge(cell_files, model_files, out_path, corner="tt"):
     return out_path
 
 
-def write_libraries(build, corner, candidate, out_root, log=print):
+def write_libraries(models, corner, candidate, out_root, log=print):
     """One file per cell under out_root/cells and one merged library per flavour, with the candidate's pin
     capacitances; cells with no kept arc are left out and named."""
-    models = sorted((Path(build) / "model" / corner).glob("*/*.json"))
     if not models:
-        raise LibertyError(f"no models under {Path(build) / 'model' / corner}; run characterise first")
+        raise LibertyError("no models to write")
     by_flavour = {}
     for path in models:
-        document = json.loads(path.read_text())
-        kept = kept_arcs(document)
-        if not kept:
-            log(f"{document['cell']}: every arc misses, the cell is left out")
+        document = json.loads(Path(path).read_text())
+        if document["corner"] != corner:
+            raise LibertyError(f"{path} is a model of corner {document['corner']}, not {corner}")
+        # a cell with an arc that misses is left out whole, because a cell without the arcs of one pin
+        # would still be mapped by its function, and yosys-abc stops on it
+        missed = [record for record in document["arcs"] if not record["kept"]]
+        if missed:
+            for record in missed:
+                log(f"{document['cell']} left out at {corner}: {record['pin']} {record['side']}: {record['reason']}")
+            (Path(out_root) / "cells" / f"{document['cell']}.lib").unlink(missing_ok=True)
             continue
         cell_file = write_cell(path, Path(out_root) / "cells", candidate)
         by_flavour.setdefault(document["flavour"], []).append((cell_file, path))
-        for record in document["arcs"]:
-            if record not in kept:
-                log(f"{document['cell']} {record['pin']} {record['side']} left out: {record['reason']}")
     written = {}
     for flavour, items in sorted(by_flavour.items()):
         out = Path(out_root) / f"arc_effort_{flavour}_{corner}.lib"

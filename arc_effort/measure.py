@@ -112,13 +112,14 @@ class Runner:
                                  levels=SHAPE_LEVELS)
         measures = BENCH_MEASURES + tuple(f"edge_{edge}_{index}" for edge in EDGES
                                           for index in range(len(SHAPE_LEVELS)))
-        return engine.Task(deck, decks.parameters(0, 0, "chain", gate_load_ff=2), measures, "edge shape")
+        return engine.Task(deck, decks.parameters(0, 0, "chain", gate_load_ff=2, corner=self.corner), measures,
+                           "edge shape")
 
     def gate_tasks(self, cell, state, fanouts):
         tasks = []
         for h in fanouts:
             deck = decks.delay_bench(cell, state, self.header, self.corner, h=h, drive="chain")
-            tasks.append(engine.Task(deck, decks.gate_parameters(h),
+            tasks.append(engine.Task(deck, decks.gate_parameters(h, self.corner),
                                      GATE_MEASURES if h else BENCH_MEASURES, f"h={h}"))
         return tasks
 
@@ -131,7 +132,7 @@ class Runner:
 
     def lumped_tasks(self, cell, state, shape, grid):
         deck = decks.delay_bench(cell, state, self.header, self.corner, h=0, drive="pwl", shape=shape)
-        return [engine.Task(deck, decks.parameters(slew, load, "pwl", shape), BENCH_MEASURES,
+        return [engine.Task(deck, decks.parameters(slew, load, "pwl", shape, corner=self.corner), BENCH_MEASURES,
                             f"slew={slew:g} load={load:g}") for slew, load in grid]
 
     def ring_task(self, cell, pin, fo1_delay_ps):

@@ -12,7 +12,8 @@ PARAMETER_COLUMNS = ("corner", "flavour", "cell", "pin", "side", "edge", "sense"
                      "written_rise_ff", "written_fall_ff", "g_lumped", "p_lumped", "g_ratio", "delay_form", "slew_form",
                      "table_worst_ratio", "table_unseen_worst_ratio", "p_ring", "ring_stage_delay_ps",
                      "switching_threshold_v", "vil_v", "vih_v", "nml_v", "nmh_v", "supply_current_ua",
-                     "energy_per_edge_fj", "pdp_fj", "slowest_flavour", "fastest_flavour", "kept", "reason")
+                     "energy_per_edge_fj", "pdp_fj", "slowest_flavour", "fastest_flavour", "slowest_pair",
+                     "fastest_pair", "kept", "reason")
 
 
 class ReportError(RuntimeError):
@@ -22,6 +23,53 @@ class ReportError(RuntimeError):
 def model_path(build, corner, cell_name):
     flavour = cell_name.rsplit("_", 1)[1]
     return Path(build) / "model" / corner / flavour / f"{cell_name}.json"
+
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ("tt", "ff", "ss")
+LARGER_IS_WORSE = ("gate_heldout_worst_ratio", "table_unseen_worst_ratio", "chain_worst_pct",
+                   "liberty_path_worst_pct", "opensta_median_pct")
+SMALLER_IS_WORSE = ("unseen_points", "chains_timed")
+
+
+def shipped_root():
+    return ROOT / "models"
+
+
+def shipped_model_path(corner, cell_name):
+    return shipped_root() / corner / f"{cell_name}.json"
+
+
+def model_sources(build, corner, cell_names):
+    """The model of every cell: the fresh one under the build folder where it exists, else the shipped one."""
+    found = []
+    for name in cell_names:
+        fresh, shipped = model_path(build, corner, name), shipped_model_path(corner, name)
+        if fresh.is_file():
+            found.append(fresh)
+        elif shipped.is_file():
+            found.append(shipped)
+        else:
+            raise ReportError(f"{name} has no model at {corner}, neither {fresh} nor {shipped}")
+    return found
+
+
+def published(document):
+    """A model without raw measurements: its parameters, grids and judged errors."""
+    out = {key: value for key, value in document.items() if key != "arcs"}
+    out["arcs"] = []
+    for record in document["arcs"]:
+        item = {key: value for key, value in record.items() if key not in ("fit_points", "unseen_points")}
+        item["unseen_points"] = [{"slew": point["slew"], "load": point["load"],
+                                  **{key: {"ratio": value["ratio"]} for key, value in point.items()
+                                     if isinstance(value, dict)}} for point in record.get("unseen_points", [])]
+        item["gate"] = {}
+        for edge, gate in record["gate"].items():
+            item["gate"][edge] = {key: value for key, value in gate.items()
+                                  if key not in ("gate_delays_ps", "gate_slews_ps", "residuals_ps")}
+            item["gate"][edge]["held_out"] = [{"h": entry["h"], "ratio": entry["ratio"]} for entry in gate["held_out"]]
+        out["arcs"].append(item)
+    return out
 
 
 def load_models(build, corner):
@@ -51,15 +99,24 @@ def accuracy(documents):
             "unseen_points": count, "left_out": left_out}
 
 
+def accuracy_path(folder, corner):
+    return Path(folder) / f"accuracy_{corner}.json"
+
+
 def write_accuracy(build, corner):
     figures = accuracy(load_models(build, corner))
-    path = Path(build) / "reports" / "accuracy.json"
+    path = accuracy_path(Path(build) / "reports", corner)
+    if path.is_file():
+        # the chain figures of an earlier chain check stay, since they do not come from the models
+        earlier = json.loads(path.read_text())
+        figures = {**{key: value for key, value in earlier.items() if key not in figures}, **figures}
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(figures, indent=1))
     return path, figures
 
 
-def read_accuracy(path):
+def read_figures(path, names):
+    """The named figures of one accuracy file, each a finite number; a missing or garbled file fails."""
     path = Path(path)
     if not path.is_file():
         raise ReportError(f"{path} is missing; run make first")
@@ -68,12 +125,53 @@ def read_accuracy(path):
     except json.JSONDecodeError as error:
         raise ReportError(f"{path} is garbled: {error}") from None
     values = {}
-    for name in FIGURES:
+    for name in names:
         value = figures.get(name) if isinstance(figures, dict) else None
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise ReportError(f"{path}: figure {name} is missing or not a number")
         values[name] = value
     return values
+
+
+def read_accuracy(path):
+    return read_figures(path, FIGURES)
+
+
+def worse(first, second):
+    """The worse of two sets of figures, figure by figure; the larger for a ceiling, the smaller for a floor."""
+    out = {}
+    for name in FIGURES:
+        if name not in first or name not in second:
+            raise ReportError(f"figure {name} is missing from one of the two sets")
+        pick = min if name in SMALLER_IS_WORSE else max
+        out[name] = pick(first[name], second[name])
+    return out
+
+
+def combined_accuracy(fresh_folder, committed_folder, corners=CORNERS):
+    """Every figure as the worst over the corners and over the fresh and the committed reports. A corner
+    needs its committed report; its fresh report counts where one was built. Chain figures come from the
+    corners whose reports hold them."""
+    model_names = ("gate_heldout_worst_ratio", "table_unseen_worst_ratio", "unseen_points")
+    chain_names = tuple(name for name in FIGURES if name not in model_names)
+    sets = []
+    for corner in corners:
+        for folder, required in ((committed_folder, True), (fresh_folder, False)):
+            path = accuracy_path(folder, corner)
+            if not path.is_file() and not required:
+                continue
+            figures = read_figures(path, model_names)
+            raw = json.loads(path.read_text())
+            if any(name in raw for name in chain_names):
+                figures.update(read_figures(path, chain_names))
+            sets.append(figures)
+    out = {}
+    for name in FIGURES:
+        values = [figures[name] for figures in sets if name in figures]
+        if not values:
+            raise ReportError(f"no report holds figure {name}")
+        out[name] = (min if name in SMALLER_IS_WORSE else max)(values)
+    return out
 
 
 def supply_figures(charge_rise_fc, charge_fall_fc, delay_rise_ps, delay_fall_ps, vdd,
@@ -159,6 +257,8 @@ def write_parameters(documents, path, candidate):
     for row in rows:
         extreme = extremes[(row["cell"].split("_")[0], row["pin"], row["side"], row["edge"])]
         row["slowest_flavour"], row["fastest_flavour"] = extreme["slowest"], extreme["fastest"]
+        # the pairs need every corner, so arc-effort flavours --write fills them once all are built
+        row["slowest_pair"] = row["fastest_pair"] = ""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w", newline="") as handle:
@@ -248,22 +348,52 @@ def spreads(documents):
 
 # slowest and fastest flavour
 
-def flavour_extremes(rows):
-    """Per arc and edge, the slowest and fastest flavour at FO4; equal delays go to the first in R, L, SL."""
+PAIR_ORDER = tuple(f"{flavour}/{corner}" for corner in CORNERS for flavour in FLAVOUR_ORDER)
+
+
+def _extremes(rows, member, order):
     groups = {}
     for row in rows:
         base = row["cell"].split("_")[0]
-        groups.setdefault((base, row["pin"], row["side"], row["edge"]), {})[row["flavour"]] = float(
-            row["fo4_delay_ps"])
+        groups.setdefault((base, row["pin"], row["side"], row["edge"]), {})[member(row)] = float(row["fo4_delay_ps"])
     out = []
     for (base, pin, side, edge), delays in sorted(groups.items()):
-        order = [flavour for flavour in FLAVOUR_ORDER if flavour in delays]
-        slowest = max(order, key=lambda flavour: (delays[flavour], -order.index(flavour)))
-        fastest = min(order, key=lambda flavour: (delays[flavour], order.index(flavour)))
+        present = [name for name in order if name in delays]
+        slowest = max(present, key=lambda name: (delays[name], -present.index(name)))
+        fastest = min(present, key=lambda name: (delays[name], present.index(name)))
         out.append({"cell": base, "pin": pin, "side": side, "edge": edge, "slowest": slowest, "fastest": fastest,
                     "slowest_ps": delays[slowest], "fastest_ps": delays[fastest],
-                    "spread_pct": 100 * (delays[slowest] / delays[fastest] - 1), "flavours": len(order)})
+                    "spread_pct": 100 * (delays[slowest] / delays[fastest] - 1), "members": len(present)})
     return out
+
+
+def flavour_extremes(rows):
+    """Per arc and edge, the slowest and fastest flavour at FO4; equal delays go to the first in R, L, SL."""
+    return _extremes(rows, lambda row: row["flavour"], FLAVOUR_ORDER)
+
+
+def pair_extremes(rows):
+    """Per arc and edge, the slowest and fastest flavour and corner pair at FO4 over the rows of every corner;
+    equal delays go to the first in R, L, SL at TT, then at FF, then at SS."""
+    return _extremes(rows, lambda row: f"{row['flavour']}/{row['corner']}", PAIR_ORDER)
+
+
+def write_pairs(paths):
+    """The slowest and fastest pair of every row of the parameter files, from the rows of all of them."""
+    tables = {path: read_parameters(path) for path in paths}
+    if not tables:
+        raise ReportError("no parameter file to complete")
+    found = {(row["cell"], row["pin"], row["side"], row["edge"]): row
+             for row in pair_extremes([row for rows in tables.values() for row in rows])}
+    for path, rows in tables.items():
+        for row in rows:
+            extreme = found[(row["cell"].split("_")[0], row["pin"], row["side"], row["edge"])]
+            row["slowest_pair"], row["fastest_pair"] = extreme["slowest"], extreme["fastest"]
+        with Path(path).open("w", newline="") as handle:
+            writer = csv.DictWriter(handle, fieldnames=PARAMETER_COLUMNS)
+            writer.writeheader()
+            writer.writerows(rows)
+    return found
 
 
 # error histograms

@@ -127,10 +127,10 @@ Third review
      - fix or reason for none
      - covered by
    * - T1
-     - The slew axis of a flavour and corner follows its slowest arc at the heaviest load (NOR2xp33 rise in every flavour). A build of a few cells of a flavour derives a lower top from the cells it holds, so its tables differ from those of the whole flavour.
+     - The slew axis of a flavour and corner follows its slowest arc at the heaviest load (NOR2xp33 rise in every flavour). A CI sample that holds NOR2xp33 in one flavour only derives a top about 30% lower at the other corners, so every cell of the sample fails its rebuilt check, or the range rule is never checked at FF and SS.
      - high
-     - The ranges of a flavour (load floor, slew floor and slew top) come from every cell of its catalogue and are written to ``build/model/tt/ranges_FLAVOUR.json``. A build of fewer cells reads them and fails when they are missing. The committed ranges per corner and their rerun in CI come with the corners and are not built yet.
-     - ``test_ranges_read_back_and_missing_or_garbled_files_fail``; ``make`` (the ranges printed per flavour)
+     - A range pass over every arc of a flavour and corner (``arc-effort ranges``) runs before any table and writes ``build/model/CORNER/ranges_FLAVOUR.json``, which the table pass reads. The result is committed under ``models/CORNER/``, CI reruns the range pass of each sampled flavour and corner over all of its arcs, and a test holds it to the committed ranges.
+     - ``test_fresh_ranges_equal_the_committed_ones``; ``test_ranges_that_differ_fail_and_name_the_flavour_and_corner``; ``test_top_takes_the_widest_arc_and_the_smallest_pin_in_both_orders``; ``make check``
    * - T2
      - The edge-shape correction taken from a receiver's own gate-load bench is about zero, and a form chosen on the judged chains rests the path figures on paths that a fit has seen.
      - high

@@ -88,7 +88,7 @@ The engine
 
 Each worker process holds one libngspice session, driven through InSpice 1.5 (a ctypes binding stands in if InSpice will not load). The OSDI model is loaded once per session from the run folder's ``.spiceinit``, together with ``set num_threads=1``. ngspice's OSDI device loop takes its thread count from ``num_threads`` and ignores ``OMP_NUM_THREADS``. With the default and ``OMP_WAIT_POLICY=passive`` a run took 1.1 s instead of 0.37 s. One circuit serves every lumped load and slew of an arc: values change with ``alterparam`` and ``reset``. Each worker has its own run folder ``build/run/PID`` and is restarted after 200 runs. Only the measured vectors are saved, and ``destroy all`` follows every run.
 
-A run whose deck does not load, whose output holds an error line, or that prints no value for one of its measures raises an error naming the deck, its values and the measure. A failed run stops the characterisation. Results are cached under ``build/cache`` in one JSON file per run, keyed by the SHA-256 of the deck text, the run's values, the content digest of every included file, the OSDI file and the libngspice file. Decks name project files relative to the run folder, so a copy of the project at another path finds the same keys.
+A run whose deck does not load, whose output holds an error line, or that prints no value for one of its measures raises an error naming the deck, its values and the measure. A failed run stops the characterisation. A singular matrix counts as such an error only when no gmin or source stepping completes after it: at SS (100 C) the first operating-point attempt of the AOI22xp5_R A2 gate-load deck at h = 1 ends in one, and ngspice's dynamic gmin stepping then converges. Results are cached under ``build/cache`` in one JSON file per run, keyed by the SHA-256 of the deck text, the run's values, the content digest of every included file, the OSDI file and the libngspice file. Decks name project files relative to the run folder, so a copy of the project at another path finds the same keys.
 
 Logical effort
 --------------
@@ -112,39 +112,65 @@ damped        d = D + k s h / (D + h) + e s D / (D + m s)
 
 The damped form lets the linear slew term fade as the load grows. It was added for the output slew of NAND3xp33_SL C falling, whose dependence on the input slew at 12 fF is half of that at the lightest load, and which the other two forms missed by a ratio of 1.18 at a fit point and 1.22 at an unseen point.
 
-The split form adds a second slew segment above s0 that joins the first with equal value and slope. Every parameter but k is bounded positive, so no form has a pole inside the table. The fit is least squares weighted by the limit at each point (residual over max(5% of the value, 2 ps)), from six starting points with a fixed seed.
+The split form adds a second slew segment above s0 that joins the first with equal value and slope. Every parameter but k is bounded positive, so no form has a pole inside the table. The fit is least squares weighted by the limit at each point (residual over max(5% of the value, 2 ps)), from six starting points with a fixed seed. Where the least-squares fit of a form leaves a fit point above 0.9 of the limit, the fit is moved from there towards the smallest worst ratio (a soft maximum of the ratios, minimised within the same bounds), and the move is kept only if the worst ratio falls. The keep rule judges the worst point, and least squares can leave one point near the limit that a small shift clears: the falling output slew of NAND3xp33_SL C at FF went from 1.01 to 0.94 at its worst fit point.
 
 Ranges and grid
 ---------------
 
-The two axes are chosen together for each flavour, because every output slew is some stage's input slew. The ranges of a flavour come from every cell of its catalogue and are written to ``build/model/tt/ranges_FLAVOUR.json``. A build of fewer cells (as the ``nand3_long_nmos`` fault makes) reads them, and fails when they are missing, so that a subset never derives other ranges than the whole flavour.
+The two axes are chosen together for each flavour and corner, because every output slew is some stage's input slew. A range pass (``arc-effort ranges``) runs before any table over every arc of the flavour's catalogue and writes ``build/model/CORNER/ranges_FLAVOUR.json``, and the table pass of every cell reads it. A build of fewer cells (the CI sample, or the ``nand3_long_nmos`` fault) therefore has the same ranges as the whole flavour, and fails when they are missing. The committed ranges are ``models/CORNER/ranges_FLAVOUR.json``, and a test holds every fresh range pass to them.
+
+The range pass records the chain edge, runs every arc at the top load of 12 fF with inputs of 80, 160, 320, 480, 640 and 960 ps in turn until the output slews from that input are no slower than it, and takes the charge-measured pin capacitances from those runs. Output slews rise with the input slew, so the input at the top is the slowest case under it. The slew floor then follows from runs at the load floor, as below. The pass takes 140 to 200 runs per flavour and corner.
 
 The load axis of every table of a flavour runs from half the smallest charge-measured pin capacitance of the flavour to 12 fF. The written pin capacitance is an effective load (see Pin capacitance), and over the 168 arc-edges the effective load of a pin lies between 0.69 and 1.17 times its charge, so half the smallest charge lies under every written value and a fanout-1 net into the smallest pin lies inside every table. A test holds every written capacitance inside every table of its library. 12 fF is 18 to 19.5 C_in of INVx1, which leaves room for wire.
 
-The slew axis starts at the fastest output slew that the lightest load gives from the fastest input. Every arc of the flavour is run at the load floor with a 5 ps input, then again from the fastest output slew found, until that slew falls by less than 2% from one round to the next (three rounds at most, or the characterisation fails). The floor is the last fastest slew rounded down to 0.1 ps, or 5 ps if no arc is faster. The top is the shortest run of the slews 10, 20, 40, 80, 160, 320 and 480 ps whose top holds every output slew that the top load gives from inputs inside it. The fit grid runs the floor and the slews up to 320 ps first, and the 480 ps column only where the top load gives output slews above 320 ps from inputs up to 320 ps (in R).
+The slew axis starts at the fastest output slew that the lightest load gives from the fastest input. Every arc of the flavour is run at the load floor with a 5 ps input, then again from the fastest output slew found, until that slew falls by less than 2% from one round to the next (three rounds at most, or the range pass fails). The floor is the last fastest slew rounded down to 0.1 ps, or 5 ps if no arc is faster. The axis then runs through 10, 20, 40, 80, 160 ps and on up to the top. The fit grid has these slews by four loads.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 18 18 54
+   :widths: 12 14 16 58
 
-   * - flavour
+   * - corner, flavour
      - load (fF)
      - input slew (ps)
-     - reason (``make``)
-   * - R
-     - 0.164 to 12
+     - reason (``arc-effort ranges``, ``build/model/CORNER/ranges_FLAVOUR.json``)
+   * - TT, R
+     - 0.165 to 12
      - 3.6 to 480
-     - the smallest pin is NOR2xp33_R A (0.329 fF); INVx1_R at the load floor gives 3.62 ps from a 3.6 ps input; the top load gives up to 400 ps (NOR2xp33_R B rising), above 320 ps
-   * - L
+     - smallest pin NOR2xp33_R A, 0.330 fF; INVx1_R at the load floor gives 3.62 ps; the top load gives up to 400 ps (NOR2xp33_R B rising) from 480 ps
+   * - TT, L
      - 0.172 to 12
      - 3.1 to 320
-     - NOR2xp33_L A (0.344 fF); INVx1_L gives 3.15 ps; up to 314 ps (NOR2xp33_L B rising)
-   * - SL
-     - 0.178 to 12
+     - NOR2xp33_L A, 0.344 fF; INVx1_L 3.15 ps; up to 314 ps (NOR2xp33_L B)
+   * - TT, SL
+     - 0.179 to 12
      - 2.8 to 320
-     - NOR2xp33_SL A (0.357 fF); INVx1_SL gives 2.88 ps from 2.9 ps; up to 279 ps (NOR2xp33_SL B rising)
+     - NOR2xp33_SL A, 0.357 fF; INVx1_SL 2.88 ps; up to 279 ps (NOR2xp33_SL B)
+   * - FF, R
+     - 0.180 to 12
+     - 2.6 to 320
+     - NOR2xp33_R A, 0.360 fF; INVx1_R 2.69 ps; up to 263 ps (NOR2xp33_R B)
+   * - FF, L
+     - 0.188 to 12
+     - 2.4 to 320
+     - NOR2xp33_L A, 0.377 fF; INVx1_L 2.47 ps; up to 233 ps (NOR2xp33_L B)
+   * - FF, SL
+     - 0.197 to 12
+     - 2.3 to 320
+     - NOR2xp33_SL A, 0.393 fF; INVx1_SL 2.33 ps; up to 217 ps (NOR2xp33_SL B)
+   * - SS, R
+     - 0.157 to 12
+     - 5.0 to 960
+     - NOR2xp33_R A, 0.314 fF; INVx1_R 5.21 ps, so the floor stays at 5 ps; up to 701 ps (NOR2xp33_R B) from 960 ps
+   * - SS, L
+     - 0.162 to 12
+     - 4.3 to 640
+     - NOR2xp33_L A, 0.324 fF; INVx1_L 4.33 ps; up to 528 ps (NOR2xp33_L B) from 640 ps
+   * - SS, SL
+     - 0.167 to 12
+     - 3.8 to 480
+     - NOR2xp33_SL A, 0.334 fF; INVx1_SL 3.89 ps; up to 435 ps (NOR2xp33_SL B) from 480 ps
 
-The fit grid has four loads spaced evenly in log over the load span. The written grid starts from the flavour's slews and six loads, and gains an interval midpoint wherever bilinear interpolation of a model misses the model by more than a quarter of the limit at the midpoint of an edge or at the centre of a cell. Every table names a ``lu_table_template`` of its own size. The written values must be finite and rise with load, and the slews must be positive. A delay may be negative: with an input of 320 ps and the lightest load the output of INVx1_SL crosses 50% before its input does, so the linear slew term of the table form may be negative too.
+The fit grid has four loads spaced evenly in log over the load span. The written grid starts from the flavour's slews and six loads, and gains an interval midpoint wherever bilinear interpolation of a model misses the model by more than a quarter of the limit at the midpoint of an edge or at the centre of a cell, up to 32 points on either axis, past which the pin's arcs fail. Every table names a ``lu_table_template`` of its own size. The written values must be finite and rise with load, and the slews must be positive. A delay may be negative: with an input of 320 ps and the lightest load the output of INVx1_SL crosses 50% before its input does, so the linear slew term of the table form may be negative too.
 
 Note that a stage of one flavour can produce a slew that a library of another flavour does not hold (an R stage at 12 fF into an L or SL pin), and the calculator refuses such a stage unless ``--extrapolate`` is given.
 
@@ -234,19 +260,19 @@ Each fault is a patch under ``tests/faults/`` that ``signoff`` applies to a copy
    * - nor2_rise_fall_swapped
      - Liberty writer, NOR2xp33 tables
      - ``make library``
-     - arcs, 29 delay and slew items of NOR2xp33, the first at R, A-Y fall, 392 ps and 5.09 fF (-12.1%)
+     - arcs, 96 delay and slew items of NOR2xp33 in every flavour at every corner, the first R at TT, A-Y fall at 392 ps and 5.09 fF (-12.1%)
    * - input_cap_x1000
      - printed pin capacitances only
      - ``make library``
-     - arcs, the capacitance of every pin of every cell (45 items)
+     - arcs, 133 capacitance items, every pin of every cell written at every corner
    * - nand3_positive_unate
      - Liberty writer, NAND3xp33 A sense
      - ``make library``
-     - liberty, the senses of NAND3xp33 in all three flavours
+     - liberty, the senses of NAND3xp33 in every flavour at every corner
    * - nand3_long_nmos
      - netlist preparation, M1 of NAND3xp33_R
      - ``make characterise library`` of NAND3xp33_R
-     - arcs, 8 fall items, the first the slew A-Y at 10 ps and 0.596 fF (+10.3%), then the delay and slew of B-Y and C-Y on and between grid points
+     - arcs, 8 fall items of NAND3xp33_R at TT, the first the slew A-Y at 10 ps and 0.597 fF (+10.4%)
 
 Chain calculator
 ----------------
@@ -401,131 +427,204 @@ Random probe
 
 ``arc-effort probe --seed N --count K`` draws K kept arcs, each with a slew and a load spread evenly in log over its written grid, runs each point directly and prints the worst ratio and every point above 1. It is a score and gates nothing.
 
+Corners and the shipped set
+---------------------------
+
+Every cell is characterised at the kit's three corners, each with its own model card (``7nm_TT.pm``, ``7nm_FF.pm``, ``7nm_SS.pm``) and the supply and temperature of the kit's NLDM headers of that corner, which every flavour's header must state alike: TT 0.7 V and 25 C, FF 0.77 V and 0 C, SS 0.63 V and 100 C. Nothing is scaled from TT. The chain edge and the driver waveform, tau, C_in, the ranges, the fits, the unseen points, the rings, the transfer sweeps, the edge-shape correction and the choice of the written pin capacitance are measured afresh at each corner, in engine sessions of that corner. The run window allows 70 ps per fF of load at TT and FF and 110 ps at SS, whose edges are half as long again.
+
+``make`` builds every corner, and ``make publish`` commits the shipped set: one Liberty file per cell and corner under ``liberty/CORNER/``, the models under ``models/CORNER/`` without their raw measurements (the fit points and the measured values of the unseen points are dropped, their ratios kept), the ranges and the correction, and the reports of every corner. The calculator and the chain check read the shipped models, so that chains can be timed on a fresh clone with no characterisation. ``make library`` writes every cell file again from a model, the fresh one where the build holds it and the shipped one otherwise, and merges them per flavour and corner.
+
+CI characterises a fixed sample afresh: INVx1, NAND3xp33 and NOR2xp33 in R at TT, INVx1, XOR2xp5 and MAJIxp5 in L at FF, and INVx1 and AOI22xp5 in SL at SS. That is every corner in one flavour, every cell kind at least once, and the cells that the planted faults touch. The range pass of each sampled flavour and corner runs first over all of its arcs. Tests hold the fresh ranges and the fresh models to the shipped ones (ranges to their slews exactly and their loads within 1%, models to their tables on their own grids within 1% or 0.5 ps), and ``signoff`` holds every cell file just written to the committed one within 1% or 0.5 ps. ``signoff run`` then judges the libraries of all three corners, which re-simulates every table of every cell, the shipped ones included, against the transistors.
+
+The accuracy bench prints every figure as the worst over the corners and over the fresh and the committed reports (``reports/accuracy_CORNER.json``): the largest of a figure with a ceiling, the smallest of one with a floor. A committed report that is missing, or any report that is garbled, fails it.
+
 Accuracy
 --------
 
-The figures below were produced by ``make`` followed by ``signoff run signoff/arc-effort.toml`` on all 18 cells at TT. The first three and the chain figures are ``[[spec]]`` rows of the sign-off, printed by the ``accuracy`` bench from ``build/reports/accuracy.json``. The chain figures are taken over the 16 judged chains and both input edges.
+The figures below were produced by ``make`` followed by ``signoff run signoff/arc-effort.toml`` on all 18 cells at three corners. The first three and the chain figures are ``[[spec]]`` rows of the sign-off, printed by the ``accuracy`` bench as the worst over the corners. The chain figures are taken over the 16 judged chains and both input edges at each corner, less the pairs that a left-out cell keeps from being timed (six at SS, through XOR2xp5_R).
 
 .. list-table::
    :header-rows: 1
-   :widths: 60 20 20
+   :widths: 46 12 12 12 18
 
    * - figure
-     - value
+     - TT
+     - FF
+     - SS
      - limit
    * - worst held-out ratio, gate-load form, kept arcs
      - 0.17
+     - 0.14
+     - 0.29
      - 1.0
    * - worst unseen-point ratio, table form, kept arcs
      - 0.86
+     - 0.79
+     - 0.98
      - 1.0
    * - unseen points judged
      - 1876
+     - 1848
+     - 1966
      - 16 or more
-   * - worst ratio at any measured point, table form (XOR2xp5_R A with B = 0, delay falling, 480 ps, 12 fF)
-     - 0.89
-     - 1.0
    * - ``signoff`` arcs items (delay, slew and capacitance, on and between grid points and at bends)
-     - 1005 of 1005 pass
+     - 2947 of 2947 pass over the three corners
+     -
+     -
      - 5% or 2 ps
-   * - median error against the kit's TT tables (``signoff`` reference)
+   * - median error against the kit's tables of the corner (``signoff`` reference)
      - 4.3%
+     - 4.6%
+     - 5.0%
      - 25%
    * - worst path error of the calculator's estimate against the chain bench
      - 4.7%
+     - 4.9%
+     - 3.7%
      - 10%
    * - worst path error of OpenSTA on the written Liberty against the chain bench
      - 5.0%
+     - 5.2%
+     - 4.2%
      - 10%
    * - median path error of the calculator against OpenSTA on the kit's Liberty
-     - 6.4%
+     - 4.1%
+     - 5.1%
+     - 2.7%
      - 25%
    * - chain and input edge pairs timed without refusal
      - 32
+     - 32
+     - 26
      - 12 or more
-   * - random probe, seed 2026, 40 points (``arc-effort probe --seed 2026 --count 40``)
-     - worst 0.79
-     - a score
 
-Signed path errors against the chain bench (``make``, ``build/reports/chains.json``):
+The random probe (``arc-effort probe --seed 2026 --count 40``) scored a worst ratio of 0.79 at TT on the TT build before the corners were added, and was not run again.
+
+Signed path errors against the chain bench (``make``, ``reports/accuracy_CORNER.json``), fastest, median and slowest:
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 34 22 22 22
 
    * - timing
-     - fastest
-     - median
-     - slowest
+     - TT
+     - FF
+     - SS
    * - calculator, estimate
-     - -2.5%
-     - +1.7%
-     - +4.7%
-   * - calculator, low end (C_eff loads, the estimate of the first release)
-     - -8.7%
-     - -1.1%
-     - +1.1%
-   * - calculator, C_in loads (high end)
-     - -1.1%
-     - +6.1%
-     - +10.3%
+     - -2.5, +1.7, +4.7%
+     - -3.3, +1.3, +4.9%
+     - -2.5, +1.3, +3.7%
+   * - calculator, low end (C_eff loads)
+     - -8.7, -1.1, +1.1%
+     - -8.3, -0.9, +2.1%
+     - -8.9, -1.7, +0.7%
+   * - calculator, high end (C_in loads)
+     - -1.1, +6.1, +10.3%
+     - -1.7, +5.6, +10.0%
+     - -1.0, +6.1, +9.6%
    * - OpenSTA on the written Liberty
-     - -1.6%
-     - +1.7%
-     - +5.0%
+     - -1.6, +1.7, +5.0%
+     - -1.8, +1.6, +5.2%
+     - -1.3, +1.9, +4.2%
    * - OpenSTA on the kit's Liberty
-     - +0.1%
-     - +5.4%
-     - +13.0%
+     - +0.1, +5.4, +13.0%
+     - +1.0, +7.0, +15.0%
+     - -1.4, +3.8, +9.8%
 
-The estimate reads slow on most paths, by up to 4.7% (drawn_03 fall), and fast by up to 2.5% (decoder_r fall). With C_eff loads alone the same calculator read -8.7% on decoder_r fall, whose INVx1 stages drive fanout 4 with 0.8 and 1.5 fF of wire. The high end reads above ngspice by up to 10.3% (drawn_03, which has fanout 1 and no wire on every stage). Eight of the 32 judged paths lie outside the bracket: seven just under its low end (compare_sl fall, drawn_01 fall, drawn_02 rise, drawn_03 rise and fall, drawn_07 fall and parity_sl rise, by 0.1 to 1.4%) and one over its high end (drawn_04 fall, 153.68 ps against 151.97 ps). OpenSTA on the written Liberty, with the chosen midpoint capacitance, lies within -1.6% and +5.0% on every judged path. OpenSTA on the kit's Liberty reads slow on every path, by up to 13.0% on drawn_03. Node slews are read less well than path delays: against the measured 10-90% slews of the chain bench the estimate lies between -7% and +33%, the low end between -30% and +11%, OpenSTA on the written Liberty between -22% and +10%, and OpenSTA on the kit's Liberty between -17% and +17%. The estimate's largest misses are slow, on nodes that a weak stage drives into one or two light pins (NOR2xp33_R B into a 0.72 fF load: 28.9 ps against 21.8 ps), where the slew load taken from the pin's own gate-load bench is too large.
+The estimate reads slow on most paths, by up to 4.9% (drawn_03 at FF), and fast by up to 3.3%. With C_eff loads alone the same calculator read up to 8.9% fast, on decoder_r, whose INVx1 stages drive fanout 4 with 0.8 and 1.5 fF of wire. The paths outside the bracket are 8 of 32 at TT, 10 of 32 at FF and 4 of 26 at SS; most lie just under its low end, and drawn_04 fall lies over its high end at TT and FF, where its C_in timing reads below its C_eff timing. Every one is listed in ``accuracy_CORNER.json`` and printed by ``arc-effort chains``. OpenSTA on the kit's Liberty reads slow on nearly every path, by up to 15.0% at FF.
 
-Signed path errors of the calculator over the judged chains per flavour, before (the low end, C_eff loads for delay and slew) and after (the estimate):
+Node slews are read less well than path delays: against the measured 10-90% slews of the chain bench the estimate lies between -8% and +33% over the corners, the low end between -31% and +16%, OpenSTA on the written Liberty between -23% and +10%, and OpenSTA on the kit's Liberty between -18% and +20%. The estimate's largest misses are slow, on nodes that a weak stage drives into one or two light pins (NOR2xp33_R B into a 0.72 fF load at TT: 28.9 ps against 21.8 ps), where the slew load taken from the pin's own gate-load bench is too large.
+
+Signed path errors of the calculator over the judged chains per flavour, before (the low end, C_eff loads for delay and slew) and after (the estimate), fastest, median and slowest:
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 40 40
+   :widths: 16 14 14 14 14 14 14
 
    * - chains
-     - before: fastest, median, slowest
-     - after: fastest, median, slowest
+     - TT before
+     - TT after
+     - FF before
+     - FF after
+     - SS before
+     - SS after
    * - R
-     - -8.7%, -1.9%, +0.4%
-     - -2.5%, +1.8%, +3.7%
+     - -8.7, -1.9, +0.4
+     - -2.5, +1.8, +3.7
+     - -8.3, -2.3, -0.1
+     - -3.3, +1.2, +2.7
+     - -8.9, -5.5, -2.3
+     - -2.5, +0.7, +3.2
    * - L
-     - -4.9%, -2.7%, -1.3%
-     - -0.8%, +0.6%, +1.4%
+     - -4.9, -2.7, -1.3
+     - -0.8, +0.6, +1.4
+     - -5.0, -2.3, -0.6
+     - -1.5, -0.1, +1.8
+     - -5.1, -2.9, -1.7
+     - -0.9, +0.5, +1.3
    * - SL
-     - -1.0%, +0.2%, +1.1%
-     - +0.1%, +2.0%, +2.2%
+     - -1.0, +0.1, +1.1
+     - +0.1, +1.9, +2.2
+     - -0.4, +0.9, +2.1
+     - +0.5, +2.3, +3.0
+     - -1.2, +0.3, +0.7
+     - +0.1, +2.1, +2.3
    * - mixed flavours
-     - -2.5%, -0.9%, +1.1%
-     - -0.6%, +2.1%, +4.7%
+     - -2.5, -0.9, +1.1
+     - -0.6, +2.1, +4.7
+     - -2.2, -0.1, +1.8
+     - -0.4, +1.6, +4.9
+     - -3.5, -0.9, -0.1
+     - -0.5, +1.9, +3.7
 
-Spreads against independent runs (``make``, ``build/reports/spreads_tt.json``):
+Spreads against independent runs (``make``, ``reports/spreads_CORNER.json``):
 
 .. list-table::
    :header-rows: 1
    :widths: 20 25 25 30
 
-   * - flavour
+   * - corner, flavour
      - tau (ps)
      - (d_FO4 - d_ring) / 3 (ps)
      - ratio
-   * - R
+   * - TT, R
      - 1.792
      - 1.927
      - 0.93
-   * - L
+   * - TT, L
      - 1.615
      - 1.706
      - 0.95
-   * - SL
+   * - TT, SL
      - 1.547
-     - 1.596
+     - 1.595
      - 0.97
+   * - FF, R
+     - 1.377
+     - 1.466
+     - 0.94
+   * - FF, L
+     - 1.310
+     - 1.364
+     - 0.96
+   * - FF, SL
+     - 1.296
+     - 1.324
+     - 0.98
+   * - SS, R
+     - 2.646
+     - 2.860
+     - 0.93
+   * - SS, L
+     - 2.246
+     - 2.388
+     - 0.94
+   * - SS, SL
+     - 2.063
+     - 2.143
+     - 0.96
 
-p over p_ring lies between 0.998 and 1.125 on the 45 arcs with a ring. The ripple adder maps onto each library as 4 INVx1, 4 MAJIxp5 and 8 XOR2xp5, and Yosys proves each mapped netlist equal to the RTL (``arc-effort map``).
+p over p_ring lies between 0.998 and 1.125 on the 45 arcs with a ring at TT, 1.009 and 1.133 at FF, and 0.985 and 1.126 at SS. The ripple adder maps onto each library as 4 INVx1, 4 MAJIxp5 and 8 XOR2xp5, except the R library at SS, which lacks XOR2xp5_R and takes 20 INVx1, 4 MAJIxp5, 4 NAND3xp33 and 20 NOR2xp33; Yosys proves each mapped netlist equal to the RTL (``arc-effort map``).
 
 Second simulations
 ------------------

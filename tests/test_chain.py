@@ -21,6 +21,8 @@ def _arc(name, pin, side, delays, slews=(8.0, 8.0), capacitance=0.5, loads=LOADS
 
 
 class FakeLibrary:
+    corner = "tt"
+
     def __init__(self, arcs):
         self.table = {}
         for arc in arcs:
@@ -36,6 +38,9 @@ class FakeLibrary:
 
     def correction(self):
         return correction.NONE
+
+    def arcs_of_cell(self, name):
+        return [arc for (cell, _), arcs in self.table.items() if cell == name for arc in arcs]
 
     def pin_load(self, name, pin, edge, model):
         arcs = self.arcs(name, pin)
@@ -336,3 +341,25 @@ def test_batch_names_a_missing_file_and_an_empty_folder(tmp_path):
     (tmp_path / "empty").mkdir()
     with pytest.raises(chain.ChainError, match="holds no chain"):
         chain.chain_files([tmp_path / "empty"])
+
+
+def test_a_cell_without_a_model_at_the_corner_is_named(tmp_path, monkeypatch):
+    from arc_effort import report
+    monkeypatch.setattr(report, "shipped_root", lambda: tmp_path / "models")
+    (tmp_path / "models" / "ff").mkdir(parents=True)
+    library = chain.Library(tmp_path / "build", "ff", shipped=True)
+    with pytest.raises(chain.ChainError, match="INVx1_ASAP7_75t_R has no model at corner ff"):
+        chain.time_chain(library, _chain((INVERTER, "A", 1, 0.0)), "rise", "high")
+    with pytest.raises(chain.ChainError, match="NAND3xp33_ASAP7_75t_SL has no model at corner ff"):
+        chain.Library(tmp_path / "build", "ff").document("NAND3xp33_ASAP7_75t_SL")
+    with pytest.raises(Exception, match="unknown corner 'nokit'"):
+        chain.Library(tmp_path / "build", "nokit")
+
+
+def test_a_cell_with_a_missed_arc_is_refused_on_every_pin():
+    missed = _arc(NOR, "B", "A=0", {"rise": 25.0, "fall": 8.0})
+    missed.kept = False
+    library = _library()
+    library.table[(NOR, "B")] = [missed]
+    with pytest.raises(chain.ChainError, match="left out of the written library at tt"):
+        chain.time_chain(library, _chain((NOR, "A", 1, 0.0, "B=0")), "rise", "high")

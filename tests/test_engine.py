@@ -73,6 +73,17 @@ def test_measure_parsing_and_failures():
     assert not engine.failure_lines("unrecognized parameter (version) - ignored")
 
 
+def test_singular_matrix_counts_unless_stepping_completed_after_it():
+    singular = "Warning: singular matrix:  check nodes n.xfar0.nm4#di and vvdd#branch"
+    assert not engine.failure_lines(f"{singular}\nNote: Starting dynamic gmin stepping\n"
+                                    f"Note: Dynamic gmin stepping completed\n")
+    assert not engine.failure_lines(f"{singular}\nNote: Source stepping completed\n")
+    assert engine.failure_lines(f"{singular}\nNote: Starting dynamic gmin stepping\n")
+    assert engine.failure_lines(f"Note: Dynamic gmin stepping completed\n{singular}\n")
+    assert engine.failure_lines(f"{singular}\nNote: Dynamic gmin stepping completed\n"
+                                f"doAnalyses: TRAN:  Timestep too small; time = 8e-10")
+
+
 def test_window_follows_slew_and_load():
     light = decks.run_window(5, 0.2, "pwl", SHAPE)
     heavy = decks.run_window(320, 12.0, "pwl", SHAPE)

@@ -247,3 +247,18 @@ def test_check_table_may_allow_a_falling_slowest_slew():
     assert "rise" in fit.check_table(stepping)
     assert fit.check_table(stepping, rising=False) is None
     assert "positive" in fit.check_table([[1.0, -1.0]], rising=False)
+
+
+def test_refinement_lowers_a_worst_ratio_near_the_limit(monkeypatch):
+    # a surface of the saturating form with two points pulled apart, which least squares splits unevenly
+    slews = numpy.repeat([5.0, 20.0, 80.0, 320.0], 4)
+    loads = numpy.tile([0.2, 0.8, 3.0, 12.0], 4)
+    measured = fit.Form().evaluate([3.0, 8.0, 0.1, 0.3, 0.5], slews, loads)
+    measured[-1] *= 1.09
+    measured[-2] *= 0.95
+    monkeypatch.setattr(fit, "REFINE_ABOVE", float("inf"))
+    plain = fit.table_fit(slews, loads, measured, forms=(fit.Form(),))
+    monkeypatch.setattr(fit, "REFINE_ABOVE", 0.9)
+    refined = fit.table_fit(slews, loads, measured, forms=(fit.Form(),))
+    assert plain.worst_fit_ratio > 0.9
+    assert refined.worst_fit_ratio < plain.worst_fit_ratio

@@ -127,3 +127,35 @@ def test_area_needs_the_macro(tmp_path):
     lef.write_text("MACRO BUFx2_ASAP7_75t_R\n  SIZE 0.216 BY 0.27 ;\nEND BUFx2_ASAP7_75t_R\n")
     with pytest.raises(kit.KitError, match="no macro"):
         kit.cell_area("INVx1_ASAP7_75t_R", lef=lef)
+
+
+# corners
+
+@pytest.mark.parametrize("corner, vdd, temperature", [("tt", 0.7, 25.0), ("ff", 0.77, 0.0), ("ss", 0.63, 100.0)])
+def test_corner_conditions_come_from_the_kit_headers(corner, vdd, temperature):
+    from arc_effort import decks
+    found = decks.kit_corner(corner)
+    assert (found.name, found.vdd, found.temp) == (corner, vdd, temperature)
+    assert kit.model_file(corner).name == f"7nm_{corner.upper()}.pm"
+
+
+def test_corner_the_kit_lacks_fails():
+    from arc_effort import decks
+    with pytest.raises(kit.KitError, match="unknown corner 'nokit'"):
+        decks.kit_corner("nokit")
+    with pytest.raises(kit.KitError, match="unknown corner 'nokit'"):
+        kit.model_file("nokit")
+
+
+def test_a_library_under_two_names_is_one_header():
+    # the kit's FF RVT library is held twice, once under a link
+    assert kit.header_liberty("ff", "R").name.startswith("asap7sc7p5t_SIMPLE_RVT_FF_nldm_")
+
+
+@pytest.mark.parametrize("attribute", ["nom_voltage", "nom_temperature"])
+def test_corner_header_without_its_conditions_fails(tmp_path, attribute):
+    header = kit.read_header(kit.header_liberty("ss", "SL"))
+    assert (header.nom_voltage, header.nom_temperature) == (0.63, 100.0)
+    lines = [line for line in HEADER.splitlines() if not line.strip().startswith(attribute)]
+    with pytest.raises(kit.KitError, match=attribute):
+        kit.read_header(write_header(tmp_path, "\n".join(lines)))

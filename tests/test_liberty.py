@@ -62,7 +62,7 @@ def test_merge_writes_one_template_per_size(tmp_path):
     header = text[:text.index("  cell (")]
     found = re.findall(r"lu_table_template \((delay_template_(\d+)x(\d+))\) \{.*?index_1 \(\"([^\"]*)\"\);"
                        r"\s*index_2 \(\"([^\"]*)\"\);", header, re.S)
-    assert sorted(name for name, *_ in found) == ["delay_template_5x4", liberty.template_name(len(SLEWS), 6)]
+    assert sorted(name for name, *_ in found) == sorted(["delay_template_5x4", liberty.template_name(len(SLEWS), 6)])
     for name, rows, columns, index_1, index_2 in found:
         assert (len(index_1.split(",")), len(index_2.split(","))) == (int(rows), int(columns))
 

@@ -5,7 +5,7 @@ import pytest
 from arc_effort import mapping
 
 ROOT = Path(__file__).resolve().parents[1]
-LIBRARY = ROOT / "liberty" / "arc_effort_R_tt.lib"
+LIBRARY = ROOT / "build" / "liberty" / "tt" / "arc_effort_R_tt.lib"
 ADDER = ROOT / "tests" / "cases" / "ripple_adder.v"
 
 

@@ -3,6 +3,7 @@ import json
 import math
 from pathlib import Path
 
+import numpy
 import pytest
 
 from arc_effort import report
@@ -45,10 +46,21 @@ def compare(committed, built):
     return compare_rows(committed, built, KEYS, floor=1e-3, text=TEXT)
 
 
-def test_committed_parameter_file_equals_the_built_one():
-    committed = report.read_parameters(ROOT / "reports" / "parameters_tt.csv")
-    built = report.read_parameters(ROOT / "build" / "reports" / "parameters_tt.csv")
-    assert compare(committed, built) == []
+def built_cells(rows):
+    return {row["cell"] for row in rows}
+
+
+@pytest.mark.parametrize("corner", report.CORNERS)
+def test_committed_parameter_file_equals_the_built_one(corner):
+    # a sample build holds some cells of one flavour, so only its rows are compared, and the slowest and
+    # fastest flavour, which need every flavour, are left to the full build
+    built = report.read_parameters(ROOT / "build" / "reports" / f"parameters_{corner}.csv")
+    committed = [row for row in report.read_parameters(ROOT / "reports" / f"parameters_{corner}.csv")
+                 if row["cell"] in built_cells(built)]
+    across = ("slowest_flavour", "fastest_flavour")
+    trimmed = [[{key: value for key, value in row.items() if key not in across} for row in rows]
+               for rows in (committed, built)]
+    assert compare(*trimmed) == []
 
 
 def _rows():
@@ -94,19 +106,153 @@ def test_compare_rows_finds_a_delay_just_past_one_percent_and_a_changed_word():
     assert compare_rows([dict(built[0], edge="fall")], built, ("chain", "edge"))
 
 
-def test_committed_capacitance_choice_equals_the_built_one():
-    committed = json.loads((ROOT / "reports" / "capacitance_tt.json").read_text())
-    built = json.loads((ROOT / "build" / "reports" / "capacitance_tt.json").read_text())
-    assert committed["chosen"] == built["chosen"]
-    for candidate, values in built["candidates"].items():
-        for key, value in values.items():
-            assert committed["candidates"][candidate][key] == pytest.approx(value, abs=0.05)
+@pytest.mark.parametrize("corner", report.CORNERS)
+def test_committed_capacitance_choice_follows_its_rule_and_the_build(corner):
+    # a sample build makes no choice of its own and writes with the committed one
+    from arc_effort import capacitance
+    committed = json.loads((ROOT / "reports" / f"capacitance_{corner}.json").read_text())
+    assert capacitance.choose(committed["candidates"])[0] == committed["chosen"]
+    fresh = ROOT / "build" / "reports" / f"capacitance_{corner}.json"
+    if fresh.is_file():
+        built = json.loads(fresh.read_text())
+        assert committed["chosen"] == built["chosen"]
+        for candidate, values in built["candidates"].items():
+            for key, value in values.items():
+                assert committed["candidates"][candidate][key] == pytest.approx(value, abs=0.05)
 
 
-def test_committed_correction_equals_the_built_one():
-    committed = json.loads((ROOT / "reports" / "correction_tt.json").read_text())
-    built = json.loads((ROOT / "build" / "model" / "tt" / "correction.json").read_text())
-    assert committed["chosen"] == built["chosen"]
-    for form, values in built["forms"].items():
-        for flavour, constant in values["constants"].items():
-            assert committed["forms"][form]["constants"][flavour] == pytest.approx(constant, rel=0.01, abs=1e-5)
+@pytest.mark.parametrize("corner", report.CORNERS)
+def test_committed_correction_follows_its_rule_and_the_build(corner):
+    from arc_effort import correction
+    committed = json.loads((report.shipped_root() / corner / "correction.json").read_text())
+    assert correction.choose(committed["tuning"]) == committed["chosen"]
+    fresh = ROOT / "build" / "model" / corner / "correction.json"
+    if fresh.is_file():
+        built = json.loads(fresh.read_text())
+        assert committed["chosen"] == built["chosen"]
+        for form, values in built["forms"].items():
+            for flavour, constant in values["constants"].items():
+                assert committed["forms"][form]["constants"][flavour] == pytest.approx(constant, rel=0.01,
+                                                                                        abs=1e-5)
+
+
+# shipped models and ranges against the fresh sample
+
+def compare_models(committed, built, share=0.01, floor_ps=0.5):
+    """Differences of a committed model from a fresh one: the arcs kept, their grids, the tables on those
+    grids, the pin charges and the logical-effort terms."""
+    from arc_effort import fit
+    problems = []
+    name = built["cell"]
+    arcs = {(record["pin"], record["label"]): record for record in committed["arcs"]}
+    if len(arcs) != len(built["arcs"]):
+        problems.append(f"{name}: {len(arcs)} committed arcs, {len(built['arcs'])} built")
+    for record in built["arcs"]:
+        other = arcs.get((record["pin"], record["label"]))
+        label = f"{name} {record['pin']} {record['side']}"
+        if other is None:
+            problems.append(f"{label} is not committed")
+            continue
+        if other["kept"] != record["kept"] or other.get("grid") != record.get("grid"):
+            problems.append(f"{label}: kept or grid differ")
+            continue
+        for edge in ("rise", "fall"):
+            for key, value in (("capacitance", record["capacitance_ff"][edge]), ("g", record["gate"][edge]["g"]),
+                               ("p", record["gate"][edge]["p"])):
+                found = other["capacitance_ff"][edge] if key == "capacitance" else other["gate"][edge][key]
+                if abs(found - value) > share * abs(value):
+                    problems.append(f"{label} {key} {edge}: {found} against {value}")
+        if record.get("grid"):
+            axes = ([[value] for value in record["grid"]["slews"]], [record["grid"]["loads"]])
+            mine, theirs = fit.table_models(record), fit.table_models(other)
+            for key in mine:
+                difference = abs(theirs[key](*axes) - mine[key](*axes))
+                if (difference > numpy.maximum(share * abs(mine[key](*axes)), floor_ps)).any():
+                    problems.append(f"{label} {key}: tables differ by up to {difference.max():.3g} ps")
+    return problems
+
+
+def fresh_models(corner):
+    paths = sorted((ROOT / "build" / "model" / corner).glob("*/*.json"))
+    assert paths, f"no fresh model at {corner}; run make check first"
+    return paths
+
+
+@pytest.mark.parametrize("corner", report.CORNERS)
+def test_fresh_sample_models_equal_the_shipped_ones(corner):
+    problems = []
+    for path in fresh_models(corner):
+        built = report.published(json.loads(path.read_text()))
+        committed = json.loads(report.shipped_model_path(corner, built["cell"]).read_text())
+        problems += compare_models(committed, built)
+    assert problems == []
+
+
+def compare_ranges(committed, built, share=0.01):
+    """Differences of committed ranges from fresh ones, each naming the flavour and corner."""
+    label = f"{built.get('flavour')} at {built.get('corner')}"
+    problems = []
+    if (committed.get("flavour"), committed.get("corner")) != (built.get("flavour"), built.get("corner")):
+        problems.append(f"{label}: the committed file holds {committed.get('flavour')} at {committed.get('corner')}")
+    if len(committed["slews"]) != len(built["slews"]) or any(
+            abs(first - second) > 1e-6 for first, second in zip(committed["slews"], built["slews"])):
+        problems.append(f"{label}: slews {committed['slews']} committed, {built['slews']} built")
+    for key in ("load_floor_ff", "load_top_ff"):
+        if abs(committed[key] - built[key]) > share * abs(built[key]):
+            problems.append(f"{label}: {key} {committed[key]} committed, {built[key]} built")
+    return problems
+
+
+@pytest.mark.parametrize("corner", report.CORNERS)
+def test_fresh_ranges_equal_the_committed_ones(corner):
+    paths = sorted((ROOT / "build" / "model" / corner).glob("ranges_*.json"))
+    assert paths, f"no fresh range pass at {corner}; run make check first"
+    problems = []
+    for path in paths:
+        problems += compare_ranges(json.loads((report.shipped_root() / corner / path.name).read_text()),
+                                   json.loads(path.read_text()))
+    assert problems == []
+
+
+RANGES = {"flavour": "L", "corner": "ff", "slews": [3.1, 10.0, 320.0], "load_floor_ff": 0.17, "load_top_ff": 12.0}
+
+
+def test_ranges_that_differ_fail_and_name_the_flavour_and_corner():
+    assert compare_ranges(RANGES, dict(RANGES)) == []
+    assert compare_ranges(RANGES, dict(RANGES, load_floor_ff=0.1702)) == []
+    found = compare_ranges(RANGES, dict(RANGES, slews=[3.1, 10.0, 480.0]))
+    assert found and found[0].startswith("L at ff")
+    assert compare_ranges(RANGES, dict(RANGES, load_floor_ff=0.1718))
+    assert compare_ranges(RANGES, dict(RANGES, corner="ss"))
+
+
+def _model(scale=1.0, kept=True):
+    table = {"form": "saturating", "values": [3.0 * scale, 4.0, 0.1, 0.0, 0.5], "worst_fit_ratio": 0.1}
+    record = {"pin": "A", "label": "none", "side": "-", "kept": kept,
+              "grid": {"slews": [5.0, 40.0], "loads": [0.2, 4.0]}, "capacitance_ff": {"rise": 0.6, "fall": 0.6},
+              "gate": {edge: {"g": 1.0, "p": 2.5} for edge in ("rise", "fall")},
+              "tables": {key: dict(table) for key in ("delay_rise", "delay_fall", "slew_rise", "slew_fall")}}
+    return {"cell": "INVx1_ASAP7_75t_R", "arcs": [record]}
+
+
+def test_a_sample_model_that_differs_from_its_committed_copy_fails():
+    assert compare_models(_model(), _model()) == []
+    assert compare_models(_model(1.1), _model()) == []
+    assert compare_models(_model(1.2), _model())
+    assert compare_models(_model(kept=False), _model())
+
+
+def test_a_published_model_writes_the_same_liberty_and_holds_no_measurement():
+    from arc_effort import liberty
+    from arc_effort.cli import written_choice
+    for path in fresh_models("tt"):
+        document = json.loads(path.read_text())
+        shipped = report.published(document)
+        candidate = written_choice(ROOT / "build", "tt")
+        assert liberty.cell_text(shipped, candidate) == liberty.cell_text(document, candidate)
+        for record in shipped["arcs"]:
+            assert "fit_points" not in record
+            assert all(set(value) == {"ratio"} for point in record["unseen_points"] for value in point.values()
+                       if isinstance(value, dict))
+            assert all(set(entry) == {"h", "ratio"} for edge in ("rise", "fall")
+                       for entry in record["gate"][edge]["held_out"])

@@ -4,40 +4,6 @@ import pytest
 
 from arc_effort import characterise, fit, measure
 
-SLEWS = (5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0, 480.0)
-
-
-def _job(output_slew):
-    """One arc whose output slew at the top load is the input slew times a factor, plus 10 ps."""
-    grid = [(slew, load) for slew in SLEWS for load in (0.1, characterise.LOAD_HIGH_FF)]
-    results = [{edge: measure.Point(edge, slew, 10.0, 10.0 + output_slew(slew) if load > 1 else 5.0, load, 0, 1.0,
-                                    0.1) for edge in measure.EDGES} for slew, load in grid]
-    return ("arc", grid, results, [0.1, characterise.LOAD_HIGH_FF])
-
-
-def test_axis_stops_at_the_first_slew_that_holds_its_outputs():
-    assert characterise.slew_axis([_job(lambda slew: 0.3 * slew + 250)])[-1] == 480.0
-    assert characterise.slew_axis([_job(lambda slew: 0.5 * slew + 100)])[-1] == 320.0
-
-
-def test_axis_at_exactly_the_top_and_just_past_it():
-    # output slew 320 at 320 in is held, 320.01 needs the next slew
-    assert characterise.slew_axis([_job(lambda slew: slew - 10.0)])[-1] == 10.0
-    assert characterise.slew_axis([_job(lambda slew: 310.0 + 0.0 * slew)])[-1] == 320.0
-    assert characterise.slew_axis([_job(lambda slew: 310.01 + 0.0 * slew)])[-1] == 480.0
-
-
-def test_axis_takes_the_widest_arc_in_both_orders():
-    narrow, wide = _job(lambda slew: 50.0), _job(lambda slew: 300.0)
-    assert characterise.slew_axis([narrow, wide]) == characterise.slew_axis([wide, narrow])
-    assert characterise.slew_axis([narrow, wide])[-1] == 320.0
-
-
-def test_axis_fails_when_no_slew_holds():
-    with pytest.raises(fit.FitError, match="above the top"):
-        characterise.slew_axis([_job(lambda slew: 2 * slew)])
-
-
 # floors
 
 def test_slew_floor_settles_at_the_input_when_outputs_are_slower():
@@ -53,10 +19,11 @@ def test_slew_floor_settles_just_inside_two_percent_and_not_just_past():
 
 
 class FakeRunner:
-    """Output slew of every arc at the lightest load as a function of the input slew."""
+    """Output slew of every arc as a function of the input slew, and a pin charge of every arc in fC."""
 
-    def __init__(self, outputs):
+    def __init__(self, outputs, charges=None):
         self.outputs = outputs
+        self.charges = charges or {}
         self.starts = []
 
     def lumped_tasks(self, cell, state, shape, grid):
@@ -69,7 +36,8 @@ class FakeRunner:
     def lumped_results(self, state, grid, outcomes):
         (cell, slew), = outcomes
         value = self.outputs[cell.name](slew)
-        return [{edge: measure.Point(edge, slew, 1.0, value, grid[0][1], 0, 0.0, 0.0) for edge in measure.EDGES}]
+        charge = self.charges.get(cell.name, 0.35)
+        return [{edge: measure.Point(edge, slew, 1.0, value, grid[0][1], 0, 0.0, charge) for edge in measure.EDGES}]
 
 
 class FakeState:
@@ -104,17 +72,37 @@ def test_slew_floor_that_keeps_falling_fails():
         _floor({"arc": lambda slew: 0.5 * slew}, rounds=3)
 
 
-def test_load_floor_is_half_the_smallest_pin_in_both_orders():
-    small = {"capacitance_ff": {"rise": 0.40, "fall": 0.36}}
-    large = {"capacitance_ff": {"rise": 0.90, "fall": 1.10}}
-    for records in ({"small": small, "large": large}, {"large": large, "small": small}):
-        floor, reason = characterise.load_floor_of(records)
-        assert floor == pytest.approx(0.18) and reason["arc"] == "small"
+# top
+
+def _top(outputs, charges=None, tops=characterise.TOP_SLEWS):
+    runner = FakeRunner(outputs, charges)
+    arcs = [(FakeCell(name), FakeState()) for name in outputs]
+    return characterise._slew_top(runner, arcs, None, "R", 0.7, io.StringIO(), tops)
 
 
-def test_load_floor_of_a_pin_without_charge_fails():
-    with pytest.raises(fit.FitError, match="not positive"):
-        characterise.load_floor_of({"arc": {"capacitance_ff": {"rise": 0.0, "fall": 0.3}}})
+def test_top_is_the_first_slew_whose_input_holds_its_outputs():
+    assert _top({"arc": lambda slew: 0.3 * slew + 250})[0] == 480.0
+    assert _top({"arc": lambda slew: 0.5 * slew + 100})[0] == 320.0
+
+
+def test_top_at_exactly_its_output_and_just_past_it():
+    assert _top({"arc": lambda slew: 310.0 + 0.03125 * slew})[0] == 320.0
+    assert _top({"arc": lambda slew: 310.01 + 0.03125 * slew})[0] == 480.0
+
+
+def test_top_takes_the_widest_arc_and_the_smallest_pin_in_both_orders():
+    outputs = {"narrow": lambda slew: 50.0, "wide": lambda slew: 300.0}
+    charges = {"narrow": 0.63, "wide": 0.21}
+    first = _top(outputs, charges)
+    second = _top(dict(reversed(list(outputs.items()))), dict(reversed(list(charges.items()))))
+    assert first[0] == second[0] == 320.0
+    assert first[1]["arc"].startswith("wide") and second[1]["arc"].startswith("wide")
+    assert first[2] == second[2] and first[2][0] == pytest.approx(0.3) and first[2][1].startswith("wide")
+
+
+def test_top_fails_when_no_slew_holds():
+    with pytest.raises(fit.FitError, match="above the top"):
+        _top({"arc": lambda slew: 2 * slew})
 
 
 def test_ranges_read_back_and_missing_or_garbled_files_fail(tmp_path):

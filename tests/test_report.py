@@ -223,3 +223,77 @@ def test_histogram_refuses_bad_edges_and_values():
         report.histogram([1.0], (0.0, 0.0, 1.0))
     with pytest.raises(report.ReportError, match="finite"):
         report.histogram([float("nan")], (0.0, 1.0))
+
+
+# worse of the fresh and the committed figures
+
+def test_worse_of_unequal_figures_in_both_orders():
+    better = dict(FIGURES, table_unseen_worst_ratio=0.3, unseen_points=2000, chains_timed=32)
+    poorer = dict(FIGURES, table_unseen_worst_ratio=0.7, unseen_points=400, chains_timed=30)
+    for first, second in ((better, poorer), (poorer, better)):
+        found = report.worse(first, second)
+        assert found["table_unseen_worst_ratio"] == 0.7
+        assert found["unseen_points"] == 400 and found["chains_timed"] == 30
+
+
+def _reports(folder, corners, figures):
+    folder.mkdir(parents=True, exist_ok=True)
+    for corner in corners:
+        report.accuracy_path(folder, corner).write_text(json.dumps(figures[corner]))
+
+
+def test_combined_accuracy_takes_the_worst_corner_and_file(tmp_path):
+    model = {"gate_heldout_worst_ratio": 0.2, "table_unseen_worst_ratio": 0.5, "unseen_points": 1800}
+    chains = {"chain_worst_pct": 4.7, "liberty_path_worst_pct": 5.0, "opensta_median_pct": 6.4, "chains_timed": 32}
+    committed = {"tt": {**model, **chains}, "ff": dict(model, table_unseen_worst_ratio=0.8),
+                 "ss": dict(model, unseen_points=1500)}
+    _reports(tmp_path / "committed", report.CORNERS, committed)
+    _reports(tmp_path / "fresh", ["ff"], {"ff": dict(model, gate_heldout_worst_ratio=0.35)})
+    found = report.combined_accuracy(tmp_path / "fresh", tmp_path / "committed")
+    assert found["table_unseen_worst_ratio"] == 0.8 and found["gate_heldout_worst_ratio"] == 0.35
+    assert found["unseen_points"] == 1500 and found["chain_worst_pct"] == 4.7
+
+
+def test_combined_accuracy_without_a_committed_corner_or_with_a_garbled_report_fails(tmp_path):
+    model = {"gate_heldout_worst_ratio": 0.2, "table_unseen_worst_ratio": 0.5, "unseen_points": 1800}
+    _reports(tmp_path / "committed", ["tt", "ff"], {"tt": model, "ff": model})
+    with pytest.raises(report.ReportError, match="accuracy_ss.json is missing"):
+        report.combined_accuracy(tmp_path / "fresh", tmp_path / "committed")
+    _reports(tmp_path / "committed", ["ss"], {"ss": model})
+    with pytest.raises(report.ReportError, match="no report holds figure chain_worst_pct"):
+        report.combined_accuracy(tmp_path / "fresh", tmp_path / "committed")
+    (tmp_path / "fresh").mkdir()
+    report.accuracy_path(tmp_path / "fresh", "tt").write_text("{")
+    with pytest.raises(report.ReportError, match="garbled"):
+        report.combined_accuracy(tmp_path / "fresh", tmp_path / "committed")
+
+
+def _pair(flavour, corner, delay):
+    return dict(_row(flavour, delay), corner=corner)
+
+
+def test_pairs_on_unequal_delays_in_both_orders_and_on_equal_ones():
+    rows = [_pair("R", "ss", 30.0), _pair("SL", "ff", 9.0), _pair("L", "tt", 15.0), _pair("R", "tt", 18.0)]
+    for order in (rows, rows[::-1]):
+        extreme = report.pair_extremes(order)[0]
+        assert (extreme["slowest"], extreme["fastest"]) == ("R/ss", "SL/ff")
+    extreme = report.pair_extremes([_pair("L", "ss", 15.0), _pair("R", "ff", 15.0), _pair("SL", "tt", 15.0)])[0]
+    assert (extreme["slowest"], extreme["fastest"]) == ("SL/tt", "SL/tt")
+
+
+def test_pairs_are_written_into_every_parameter_file(tmp_path):
+    paths = []
+    for corner, delay in (("tt", 20.0), ("ss", 31.0)):
+        item = dict(document(arc("NOR2xp33_ASAP7_75t_R", "A")), corner=corner)
+        path = report.write_parameters([item], tmp_path / f"parameters_{corner}.csv", "charge/max")
+        rows = report.read_parameters(path)
+        for row in rows:
+            row["fo4_delay_ps"] = delay
+        with path.open("w", newline="") as handle:
+            writer = csv.DictWriter(handle, fieldnames=report.PARAMETER_COLUMNS)
+            writer.writeheader()
+            writer.writerows(rows)
+        paths.append(path)
+    report.write_pairs(paths)
+    for path in paths:
+        assert {(row["slowest_pair"], row["fastest_pair"]) for row in report.read_parameters(path)} == {("R/ss", "R/tt")}

@@ -190,7 +190,7 @@ def test_written_capacitance_against_four_real_copies(runner, build):
     library = read_liberty(path.read_text())
     pin = pin_group(library, "NAND3xp33_ASAP7_75t_SL", "A")
     written = {edge: float(pin.attributes[f"{edge}_capacitance"]) for edge in measure.EDGES}
-    shape = json.loads(report.model_path(built, "tt", "INVx1_ASAP7_75t_SL").read_text())["driver_shape"]
+    shape = json.loads(report.shipped_model_path("tt", "INVx1_ASAP7_75t_SL").read_text())["driver_shape"]
     stages = [chain.Stage("INVx1_ASAP7_75t_SL", "A", 4, 0.0), chain.Stage("NAND3xp33_ASAP7_75t_SL", "A", 1, 0.0)]
     states = [cells.cell(stages[0].cell).side_states("A")[0],
               cells.cell(stages[1].cell).side_state("A", "B=1 C=1")]
@@ -224,11 +224,12 @@ def test_written_capacitance_against_its_own_definition(build):
     library = read_liberty((built / "liberty" / "tt" / "arc_effort_SL_tt.lib").read_text())
     pin = pin_group(library, "NAND3xp33_ASAP7_75t_SL", "A")
     written = {edge: float(pin.attributes[f"{edge}_capacitance"]) for edge in measure.EDGES}
-    definition, _ = capacitance.split(capacitance.read_choice(built / "reports" / "capacitance_tt.json"))
+    from arc_effort.cli import written_choice
+    definition, _ = capacitance.split(written_choice(built, "tt"))
     name = "NAND3xp33_ASAP7_75t_SL"
     kit.write_prepared(name, build)
     kit.write_prepared("INVx1_ASAP7_75t_SL", build)
-    shape = json.loads(report.model_path(built, "tt", name).read_text())["driver_shape"]
+    shape = json.loads(report.shipped_model_path("tt", name).read_text())["driver_shape"]
     runner = measure.Runner(str(build), kit.read_header(kit.header_liberty("tt", "SL")), workers=2)
     cell, state = _arc(name, "A")
     gate = runner.gate_results(state, (3, 4, 5), runner.run(runner.gate_tasks(cell, state, (3, 4, 5)), "gate loads"))
@@ -282,10 +283,10 @@ xfar vss vdd high high copy far NAND3xp33_ASAP7_75t_R
 
 def test_two_stage_point_against_a_plain_deck(runner, build):
     from arc_effort import chain, correction
-    shape = json.loads(report.model_path(ROOT / "build", "tt", "INVx1_ASAP7_75t_R").read_text())["driver_shape"]
+    shape = json.loads(report.shipped_model_path("tt", "INVx1_ASAP7_75t_R").read_text())["driver_shape"]
     point = {"flavour": "R", "driver": ("INVx1", "A", None), "receiver": ("NAND3xp33", "C", "A=1 B=1"),
              "copies": 2, "wire_ff": 0.6, "slew_ps": 20.0, "kind": "unseen"}
-    library = chain.Library(ROOT / "build")
+    library = chain.Library(ROOT / "build", shipped=True)
     task, states, last_level = correction.two_stage_task(point, library, kit.read_header(kit.header_liberty("tt")),
                                                          shape)
     values = runner.run([task], "two-stage point")[0].values
@@ -305,3 +306,124 @@ def test_two_stage_point_against_a_plain_deck(runner, build):
     assert not missing, result.stdout[-2000:]
     assert plain["node_slew"] == pytest.approx(values["slew_rise_1"], rel=0.01)
     assert plain["receiver_delay"] == pytest.approx(values["delay_rise_2"], rel=0.01)
+
+
+# FO4 at the other corners against a plain deck
+
+PLAIN_FO4 = """* plain FO4 deck: INVx1_R driven by four INVx1_R from a pulse, into four INVx1_R each driving one more
+.include "../../kit/7nm_{CORNER}.pm"
+.include "../../netlist/R/INVx1_ASAP7_75t_R.sp"
+.temp {TEMP}
+vdd vdd 0 {VDD}
+vss vss 0 0
+vin s0 0 pulse(0 {VDD} 20p 10p 10p 590p 1200p)
+xs1 vss vdd s0 s1 INVx1_ASAP7_75t_R
+xs2 vss vdd s1 s2 INVx1_ASAP7_75t_R
+xs3 vss vdd s2 s3 INVx1_ASAP7_75t_R
+xs4 vss vdd s3 in INVx1_ASAP7_75t_R
+xdut vss vdd in out INVx1_ASAP7_75t_R
+{LOADS}
+.tran 0.2p 1200p 0 1p
+.meas tran fall_in when v(in)={HALF} rise=1
+.meas tran fall_out when v(out)={HALF} fall=1
+.meas tran rise_in when v(in)={HALF} fall=1
+.meas tran rise_out when v(out)={HALF} rise=1
+.meas tran plain_fall param='fall_out-fall_in'
+.meas tran plain_rise param='rise_out-rise_in'
+.end
+"""
+
+
+@pytest.mark.parametrize("corner_name", ["ff", "ss"])
+def test_fo4_delay_at_the_corner_against_a_plain_deck(build, corner_name):
+    corner = decks.kit_corner(corner_name)
+    engine.prepare_build(build, corner_name)
+    kit.write_prepared("INVx1_ASAP7_75t_R", build)
+    runner = measure.Runner(str(build), kit.read_header(kit.header_liberty(corner_name)), corner, workers=2)
+    cell, state = _arc("INVx1_ASAP7_75t_R", "A")
+    outcome = runner.run(runner.gate_tasks(cell, state, (4,)), f"fo4 {corner_name}")[0]
+    bench = measure.points(outcome.values, state, corner.vdd, h=4)
+
+    loads = "\n".join(f"xload{index} vss vdd out load{index} INVx1_ASAP7_75t_R\n"
+                      f"xfar{index} vss vdd load{index} far{index} INVx1_ASAP7_75t_R" for index in range(4))
+    deck = (PLAIN_FO4.replace("{CORNER}", corner_name.upper()).replace("{TEMP}", f"{corner.temp:g}")
+            .replace("{VDD}", f"{corner.vdd:g}").replace("{HALF}", f"{corner.vdd / 2:g}").replace("{LOADS}", loads))
+    folder = Path(build) / "run" / f"plain_fo4_{corner_name}"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(f"osdi {kit.osdi_file()}\nset num_threads=1\n")
+    (folder / "deck.sp").write_text(deck)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    result = subprocess.run([shutil.which("ngspice") or "ngspice", "-b", "deck.sp"], cwd=folder,
+                            capture_output=True, text=True, timeout=120, env=environment)
+    plain, missing = engine.parse_measures(result.stdout, ("plain_rise", "plain_fall"))
+    assert not missing, result.stdout[-2000:]
+    for edge in measure.EDGES:
+        assert plain[f"plain_{edge}"] * 1e12 == pytest.approx(bench[edge].delay, rel=0.02)
+
+
+# a judged chain at SS against a plain deck
+
+def _plain_chain_deck(chain_case, states, shape, corner, slew, start, half):
+    """The chain written out instance by instance, without the templates: each stage with its copies (each
+    driving one more) and its wire, the side pins tied, and the recorded edge as a point list."""
+    from arc_effort import cells
+    lines = [f"* plain chain deck {chain_case.name} at {corner.name}",
+             f'.include "../../kit/7nm_{corner.name.upper()}.pm"']
+    lines += [f'.include "../../netlist/{stage.cell.rsplit("_", 1)[1]}/{stage.cell}.sp"'
+              for stage in {stage.cell: stage for stage in chain_case.stages}.values()]
+    lines += [f".temp {corner.temp:g}", f"vdd vdd 0 {corner.vdd:g}", "vss vss 0 0", f"vhigh high 0 {corner.vdd:g}",
+              "vlow low 0 0"]
+    points = [f"{start + slew * time:.4f}p {corner.vdd * level:.5f}" for time, level in shape]
+    points += [f"{start + half + slew * time:.4f}p {corner.vdd * (1 - level):.5f}" for time, level in shape]
+    lines.append("vin n0 0 pwl(0 0 " + " ".join(points) + ")")
+
+    def instance(name, cell_name, state, node_in, node_out):
+        cell = cells.cell(cell_name)
+        pins = {"VSS": "vss", "VDD": "vdd", state.pin: node_in, "Y": node_out}
+        pins.update({side: "high" if level else "low" for side, level in state.levels})
+        return f"{name} " + " ".join(pins[port] for port in cell.ports) + f" {cell_name}"
+
+    for number, (stage, state) in enumerate(zip(chain_case.stages, states), 1):
+        lines.append(instance(f"xstage{number}", stage.cell, state, f"n{number - 1}", f"n{number}"))
+        last = number == len(chain_case.stages)
+        copy_stage, copy_state = (stage, state) if last else (chain_case.stages[number], states[number])
+        for index in range(stage.fanout if last else stage.fanout - 1):
+            lines.append(instance(f"xcopy{number}_{index}", copy_stage.cell, copy_state, f"n{number}",
+                                  f"c{number}_{index}"))
+            lines.append(instance(f"xfar{number}_{index}", copy_stage.cell, copy_state, f"c{number}_{index}",
+                                  f"f{number}_{index}"))
+        lines.append(f"cwire{number} n{number} 0 {stage.wire_ff:g}f")
+    end = len(chain_case.stages)
+    lines += [f".tran 0.2p {start + 2 * half:.4f}p 0 1p",
+              f".meas tran path_in when v(n0)={corner.vdd / 2:g} rise=1",
+              f".meas tran path_out when v(n{end})={corner.vdd / 2:g} cross=1",
+              ".meas tran plain_path param='path_out-path_in'", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def test_a_judged_chain_at_ss_against_a_plain_deck(build):
+    from arc_effort import chain, cells
+    corner = decks.kit_corner("ss")
+    case = chain.read_chain(ROOT / "tests" / "cases" / "chains" / "decoder_r.toml")
+    library = chain.Library(ROOT / "build", "ss", shipped=True)
+    timed = chain.time_chain(library, case, "rise", "estimate")
+    shape = library.document(case.stages[0].cell)["driver_shape"]
+    engine.prepare_build(build, "ss")
+    for stage in case.stages:
+        kit.write_prepared(stage.cell, build)
+    task, _ = chain.bench_task(case, timed, "rise", kit.read_header(kit.header_liberty("ss")), shape, corner)
+    runner = measure.Runner(str(build), None, corner, workers=2)
+    bench = runner.run([task], "chain at ss")[0].values["path_rise"] * 1e12
+
+    slew = float(task.params["slew"].rstrip("p"))
+    start, half = (float(task.params[name].rstrip("p")) for name in ("tstart", "half"))
+    folder = Path(build) / "run" / "plain_chain_ss"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(f"osdi {kit.osdi_file()}\nset num_threads=1\n")
+    (folder / "deck.sp").write_text(_plain_chain_deck(case, chain.states_of(timed), shape, corner, slew, start, half))
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    result = subprocess.run([shutil.which("ngspice") or "ngspice", "-b", "deck.sp"], cwd=folder,
+                            capture_output=True, text=True, timeout=300, env=environment)
+    plain, missing = engine.parse_measures(result.stdout, ("plain_path",))
+    assert not missing, result.stdout[-2000:]
+    assert plain["plain_path"] * 1e12 == pytest.approx(bench, rel=0.01)

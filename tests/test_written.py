@@ -1,9 +1,10 @@
+import json
 import re
 from pathlib import Path
 
 import pytest
 
-from arc_effort import chain, characterise
+from arc_effort import chain, characterise, report
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"
@@ -36,17 +37,19 @@ def test_capacitance_just_under_a_table_start_is_found():
         capacitances_outside("library (empty) { }")
 
 
+@pytest.mark.parametrize("corner", report.CORNERS)
 @pytest.mark.parametrize("flavour", FLAVOURS)
-def test_every_written_capacitance_lies_inside_every_table(flavour):
-    path = BUILD / "liberty" / "tt" / f"arc_effort_{flavour}_tt.lib"
+def test_every_written_capacitance_lies_inside_every_table(flavour, corner):
+    path = BUILD / "liberty" / corner / f"arc_effort_{flavour}_{corner}.lib"
     assert path.is_file(), f"{path} is missing; run make first"
     assert capacitances_outside(path.read_text()) == []
 
 
+@pytest.mark.parametrize("corner", report.CORNERS)
 @pytest.mark.parametrize("flavour", FLAVOURS)
-def test_slew_just_under_the_floor_is_refused_and_just_above_is_timed(flavour):
-    floor = characterise.read_ranges(characterise.ranges_path(BUILD, "tt", flavour))["slews"][0]
-    library = chain.Library(BUILD)
+def test_slew_just_under_the_floor_is_refused_and_just_above_is_timed(flavour, corner):
+    floor = characterise.read_ranges(report.shipped_root() / corner / f"ranges_{flavour}.json")["slews"][0]
+    library = chain.Library(BUILD, corner, shipped=True)
     stages = [chain.Stage(f"INVx1_ASAP7_75t_{flavour}", "A", 1, 0.0)]
     for edge in chain.EDGES:
         chain.time_chain(library, chain.Chain("floor", stages, floor + 0.01), edge)
@@ -55,7 +58,7 @@ def test_slew_just_under_the_floor_is_refused_and_just_above_is_timed(flavour):
 
 
 def test_bare_fanout_one_chains_time_without_extrapolation():
-    library = chain.Library(BUILD)
+    library = chain.Library(BUILD, shipped=True)
     bare = [chain.read_chain(path) for path in sorted((ROOT / "tests" / "cases" / "chains").glob("*.toml"))]
     bare = [item for item in bare if all(stage.fanout == 1 and stage.wire_ff == 0 for stage in item.stages)]
     assert len(bare) >= 2
@@ -63,3 +66,20 @@ def test_bare_fanout_one_chains_time_without_extrapolation():
         for model in chain.TIMINGS:
             for edge in chain.EDGES:
                 chain.time_chain(library, item, edge, model)
+
+
+def test_a_cell_left_out_at_a_corner_is_refused_there_and_timed_elsewhere():
+    left_out = []
+    for corner in report.CORNERS:
+        for path in sorted((report.shipped_root() / corner).glob("*_ASAP7_75t_*.json")):
+            document = json.loads(path.read_text())
+            if not all(record["kept"] for record in document["arcs"]):
+                left_out.append((corner, document))
+    assert left_out, "no shipped cell is left out, so this case has nothing to check"
+    for corner, document in left_out:
+        record = document["arcs"][0]
+        stages = [chain.Stage(document["cell"], record["pin"], 1, 0.0, record["side"] if record["side"] != "-" else None)]
+        with pytest.raises(chain.ChainError, match=f"left out of the written library at {corner}"):
+            chain.time_chain(chain.Library(BUILD, corner, shipped=True), chain.Chain("left", stages, 20.0), "rise")
+        other = next(name for name in report.CORNERS if name != corner)
+        chain.time_chain(chain.Library(BUILD, other, shipped=True), chain.Chain("left", stages, 20.0), "rise")

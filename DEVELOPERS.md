@@ -22,7 +22,7 @@ Accuracy gates never stand on the list. `tests/test_pending.py` fails when a row
 - No file names a process or kit that is not on the machine. A test of a wrong kit name uses `nokit`.
 - Decks name project files by paths relative to the run folder, so that a copy of the project at another path finds the same cache keys.
 - `duplicates --change` is run before a commit.
-- A change that moves the tables or the parameters is followed by `make publish`, and `liberty/` and `reports/` are committed with it. The `[[rebuilt]]` entry and `tests/test_published.py` hold the committed copies to the built ones.
+- A change that moves the tables or the parameters is followed by `make` and `make publish`, and `liberty/`, `models/` and `reports/` are committed with it. The `[[rebuilt]]` entries and `tests/test_published.py` hold the committed copies to the ones that `make check` builds from the CI sample.
 
 ## Useful commands
 
@@ -31,4 +31,5 @@ Accuracy gates never stand on the list. `tests/test_pending.py` fails when a row
 | `make test` | unit and simulation tests only |
 | `signoff run signoff/arc-effort.toml --only arcs -v` | the re-simulation of the tables alone |
 | `.venv/bin/arc-effort deck NAND3xp33_ASAP7_75t_R A --slew 40 --load 2` | one table-bench deck to run with `ngspice -b` |
-| `ARC_EFFORT_WORKERS=2 make` | characterisation on two workers, as on a two-core machine |
+| `ARC_EFFORT_WORKERS=2 make check` | the CI job on two workers, as on a two-core machine |
+| `make corner CORNER=ss` | every step of one corner |

@@ -2,7 +2,7 @@
 
 arc-effort measures the logical-effort parameters (g, p, tau) of ASAP7 combinational cells with ngspice, fits the delay model d = tau (g h + p) to every arc and edge, and writes the same measurements as NLDM Liberty whose tables follow a fitted model. Every number comes from the project's own ngspice runs on the kit's extracted cell netlists. The written Liberty is judged by `signoff`, which simulates it again.
 
-The cells are INVx1, NAND3xp33, NOR2xp33, AOI22xp5, XOR2xp5 and MAJIxp5 in the R, L and SL flavours, 18 variants with 28 arcs per flavour, characterised at TT (0.7 V, 25 C). A chain calculator times paths of these cells from the fitted model, and is checked against direct ngspice runs of the same chains and against OpenSTA on the kit's shipped Liberty. Every figure not met and every part not built yet stands in `signoff/pending`.
+The cells are INVx1, NAND3xp33, NOR2xp33, AOI22xp5, XOR2xp5 and MAJIxp5 in the R, L and SL flavours, 18 variants with 28 arcs per flavour, characterised at the kit's three corners: TT (0.7 V, 25 C), FF (0.77 V, 0 C) and SS (0.63 V, 100 C), as the kit's NLDM headers state them. A chain calculator times paths of these cells from the fitted model, and is checked against direct ngspice runs of the same chains and against OpenSTA on the kit's shipped Liberty. Every figure not met and every part not built yet stands in `signoff/pending`.
 
 ## Set-up and use
 
@@ -10,26 +10,30 @@ Two commands do all the set-up on a fresh machine. Each creates the virtual envi
 
 | command | what it does |
 |---|---|
-| `make` | characterises every cell, fits the calculator's edge-shape correction, chooses the written pin capacitance on the tuning chains, writes the Liberty under `build/liberty/tt/`, the reports under `build/reports/`, and runs the chain check |
-| `make check` | runs `make`, the tests (`pytest`) and `signoff run signoff/arc-effort.toml`, which also plants the faults under `tests/faults/` in copies of the project |
-| `make library` | writes the Liberty again from the models already built, without simulating |
-| `make publish` | copies the merged libraries to `liberty/` and the parameter file, the chain reports and the capacitance choice to `reports/`, the committed copies that CI holds to the built ones |
+| `make` | at every corner, runs the range pass of every flavour, characterises every cell, fits the calculator's edge-shape correction, chooses the written pin capacitance on the tuning chains, writes the Liberty under `build/liberty/CORNER/` and the reports under `build/reports/`; then runs the chain check on the fresh models and maps the adder |
+| `make check` | characterises the CI sample afresh after the range pass of its flavour and corner, writes every library from the fresh sample and the shipped models, runs the chain check on the shipped models, the tests (`pytest`) and `signoff run signoff/arc-effort.toml`, which also plants the faults under `tests/faults/` in copies of the project |
+| `make library` | writes the Liberty of every corner from the models already built or shipped, without simulating |
+| `make publish` | copies the shipped set of every corner into the repository: per-cell Liberty to `liberty/CORNER/`, the models without raw measurements, the ranges and the correction to `models/CORNER/`, and the reports to `reports/` |
+
+The CI sample holds every corner in one flavour and every cell kind at least once: INVx1, NAND3xp33 and NOR2xp33 in R at TT, INVx1, XOR2xp5 and MAJIxp5 in L at FF, INVx1 and AOI22xp5 in SL at SS. Tests hold its fresh ranges and models to the shipped ones, and `signoff` holds every written cell file to the committed one.
 
 The test command is `make check`. CI runs it through `.ci/run`, which prints `signoff/pending` and fails unless the sign-off verdict is SIGNOFF PASS or SIGNOFF OPEN.
 
-The command line is `.venv/bin/arc-effort`.
+The command line is `.venv/bin/arc-effort`. Every subcommand takes `--corner tt`, `ff` or `ss` (default `tt`), and a corner the kit lacks is an error.
 
 | subcommand | use |
 |---|---|
-| `characterise CELL...` | measures, fits and judges every arc of the cells and writes `build/model/tt/FLAVOUR/CELL.json` |
-| `correction` | runs the two-stage benches, fits each form of the edge-shape correction, judges it at two-stage points that the fit never saw, chooses the form on the tuning chains, and writes `build/model/tt/correction.json` |
+| `characterise CELL...` | measures, fits and judges every arc of the cells and writes `build/model/CORNER/FLAVOUR/CELL.json` |
+| `correction` | runs the two-stage benches, fits each form of the edge-shape correction, judges it at two-stage points that the fit never saw, chooses the form on the tuning chains, and writes `build/model/CORNER/correction.json` |
 | `capacitance` | writes a library for every candidate definition of the pin capacitance, times the chains under `tests/cases/tuning` with OpenSTA on each and in ngspice, and writes the choice to `build/reports/capacitance_tt.json` |
-| `liberty` | writes one Liberty file per cell under `build/liberty/tt/cells/` with the chosen pin capacitance and merges them per flavour into `build/liberty/tt/arc_effort_FLAVOUR_tt.lib` |
-| `report` | writes `build/reports/accuracy.json`, `parameters_tt.csv` and `arcs_tt.md`, and prints the arc table |
-| `chain FILE...` | times chains (TOML files or folders of them, see `doc/method.rst`) for a rising and a falling input in one process: the estimate with its low and high ends, stage by stage, or one row per path and input edge with `--csv`; `--input-slew`, `--extrapolate` |
-| `chains` | times every judged case under `tests/cases/chains` four ways (the calculator, ngspice, OpenSTA on the kit's Liberty and OpenSTA on the written Liberty), writes `chains_tt.csv` and `chain_stages_tt.csv`, and adds the chain figures to `accuracy.json` |
+| `ranges FLAVOUR...` | runs the range pass of the flavours at the corner and writes `build/model/CORNER/ranges_FLAVOUR.json`, which the table pass reads |
+| `liberty` | writes one Liberty file per cell under `build/liberty/CORNER/cells/` with the chosen pin capacitance and merges them per flavour into `build/liberty/CORNER/arc_effort_FLAVOUR_CORNER.lib`; a cell's fresh model is taken where it was built, else the shipped one |
+| `publish` | copies the shipped set of the corner into the repository |
+| `report` | writes `build/reports/accuracy_CORNER.json`, `parameters_CORNER.csv`, `histograms_CORNER.txt`, `spreads_CORNER.json` and `arcs_CORNER.md` from the fresh models of the corner, and prints the arc table |
+| `chain FILE...` | times chains (TOML files or folders of them, see `doc/method.rst`) for a rising and a falling input in one process: the estimate with its low and high ends, stage by stage, or one row per path and input edge with `--csv`; `--input-slew`, `--extrapolate`; the shipped models by default, the fresh ones of the build folder with `--build` |
+| `chains` | times every judged case under `tests/cases/chains` four ways (the calculator, ngspice, OpenSTA on the kit's Liberty and OpenSTA on the written Liberty), writes `chains_CORNER.csv` and `chain_stages_CORNER.csv`, and adds the chain figures to `accuracy_CORNER.json`; the shipped models by default, the fresh ones with `--build` |
 | `flavours` | prints the slowest and fastest flavour of every arc and edge at FO4 |
-| `accuracy` | prints the seven accuracy figures for `signoff`, and fails when the report is missing or garbled |
+| `accuracy` | prints the seven accuracy figures for `signoff`, each the worst over the corners and over the fresh and the committed reports, and fails when a committed report is missing or any report is garbled |
 | `deck CELL PIN` | prints one rendered deck with one run's values, which runs with `ngspice -b` from a folder that holds a `.spiceinit` loading the OSDI model (`--h N` for a gate-load bench, else `--slew` and `--load` for a table bench) |
 
 The worker count is the number of usable cores, or `ARC_EFFORT_WORKERS`.
@@ -54,7 +58,8 @@ InSpice 1.5 is pinned because InSpice 1.6.x does not parse on Python 3.11. It lo
 |---|---|
 | `arc_effort/` | the package, its deck templates under `templates/` |
 | `signoff/` | `arc-effort.toml`, the locked `arc-effort.limits.toml`, and `pending` |
-| `liberty/` | the committed merged libraries, held to the built ones by a `[[rebuilt]]` entry |
+| `liberty/CORNER/` | the committed Liberty, one file per cell, held to the cell files just written by `[[rebuilt]]` entries |
+| `models/CORNER/` | the shipped models (parameters, grids and judged errors, without raw measurements), the ranges per flavour and the edge-shape correction, read by the calculator |
 | `tests/` | unit and simulation tests; `cases/` for inputs the project writes (`cases/chains` judged chains, `cases/tuning` tuning chains), `fixtures/` for files from elsewhere, `faults/` for planted patches |
 | `doc/` | `method.rst`, `budget.rst` and `design_review.rst` |
 
