@@ -23,6 +23,8 @@ sample_cells = $(foreach base,$(wordlist 2,9,$(SAMPLE_$(1))),$(base)_ASAP7_75t_$
 all: $(VENV)/ready
 	for corner in $(CORNERS); do $(MAKE) corner CORNER=$$corner || exit 1; done
 	$(TOOL) --build $(BUILD) flavours --write > /dev/null
+	$(TOOL) --build $(BUILD) sweep --corner tt $(CELLS)
+	$(TOOL) --build $(BUILD) sizing --corner tt $(FLAVOURS)
 	$(MAKE) chains mapping CHAINS_FROM=--build
 
 corner: $(VENV)/ready
@@ -79,6 +81,8 @@ sample: $(VENV)/ready
 	$(TOOL) --build $(BUILD) characterise --corner tt $(call sample_cells,tt)
 	$(TOOL) --build $(BUILD) characterise --corner ff $(call sample_cells,ff)
 	$(TOOL) --build $(BUILD) characterise --corner ss $(call sample_cells,ss)
+	$(TOOL) --build $(BUILD) sweep --corner tt $(call sample_cells,tt)
+	$(TOOL) --build $(BUILD) sizing --corner tt $(call sample_flavour,tt)
 	$(MAKE) library
 	for corner in $(CORNERS); do $(TOOL) --build $(BUILD) report --corner $$corner || exit 1; done
 	$(TOOL) --build $(BUILD) flavours --write > /dev/null

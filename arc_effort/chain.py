@@ -1,11 +1,8 @@
 import concurrent.futures
-import csv
 import json
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
-
-import numpy
 
 from . import capacitance, cells, fit, kit, report
 
@@ -570,15 +567,7 @@ STAGE_COLUMNS = ("chain", "edge", "stage", "cell", "pin", "side", "output_edge",
 
 
 def write_rows(path, rows, columns):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=columns, extrasaction="ignore")
-        writer.writeheader()
-        for row in rows:
-            writer.writerow({key: round(value, 3) if isinstance(value, float) else value
-                             for key, value in row.items()})
-    return path
+    return report.write_csv(path, rows, columns)
 
 
 def chain_report_rows(rows):

@@ -205,11 +205,65 @@ def command_publish(arguments):
     shutil.copyfile(build / "model" / corner / "correction.json", targets["reports"] / f"correction_{corner}.json")
     for name in (f"parameters_{corner}.csv", f"histograms_{corner}.txt", f"accuracy_{corner}.json",
                  f"capacitance_{corner}.json", f"chains_{corner}.csv", f"chain_stages_{corner}.csv",
-                 f"spreads_{corner}.json"):
+                 f"spreads_{corner}.json", *(("supply_sweep.csv", "supply_lowest.csv", "sizing_sweep.csv") if corner == "tt" else ())):
         path = build / "reports" / name
         if path.is_file():
             shutil.copyfile(path, targets["reports"] / name)
     print(f"published {corner}: {len(all_cells())} models, {copied} Liberty cells")
+    return 0
+
+
+def command_sweep(arguments):
+    from . import supply
+    if arguments.corner != "tt":
+        print(f"error: the supply sweep runs at tt only, not at {arguments.corner}", file=sys.stderr)
+        return 2
+    names = arguments.cells or all_cells()
+    try:
+        rows, lowest = supply.sweep(arguments.build, names, arguments.workers)
+    except supply.SupplyError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    reports = Path(arguments.build) / "reports"
+    supply.write_rows(reports / "supply_sweep.csv", rows, supply.COLUMNS)
+    supply.write_rows(reports / "supply_lowest.csv", lowest, supply.LOWEST_COLUMNS)
+    supply.draw(rows, reports)
+    print("| flavour | cell | pin | side | lowest supply with a gain of 1 | gain there |")
+    print("|---|---|---|---|---|---|")
+    for row in lowest:
+        print(f"| {row['flavour']} | {row['cell']} | {row['pin']} | {row['side']} | {row['lowest_supply']} | "
+              f"{row['gain_there']:.2f} |")
+    return 0
+
+
+def command_sizing(arguments):
+    from . import sizing
+    if arguments.corner != "tt":
+        print(f"error: the sizing sweep runs at tt only, not at {arguments.corner}", file=sys.stderr)
+        return 2
+    flavours = arguments.flavours or list(kit.FLAVOURS)
+    for flavour in flavours:
+        if flavour not in kit.FLAVOURS:
+            print(f"error: unknown flavour {flavour!r}; the kit has {', '.join(kit.FLAVOURS)}", file=sys.stderr)
+            return 2
+    try:
+        rows = sizing.sweep(arguments.build, flavours, lambda flavour: kit.read_header(kit.header_liberty("tt", flavour)),
+                            _corner("tt"), arguments.workers)
+    except sizing.SizingError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    reports = Path(arguments.build) / "reports"
+    sizing.write_rows(reports / "sizing_sweep.csv", rows)
+    sizing.draw(rows, reports)
+    print("| flavour | sweep | smallest mean FO4 (ps) | at nMOS, pMOS | kit sizing (ps) |")
+    print("|---|---|---|---|---|")
+    for flavour in flavours:
+        kit_row = next(row for row in rows if row["flavour"] == flavour and row["kit_sizing"] == "yes")
+        for kind in ("length", "fins"):
+            first, second, table = sizing.grid_of(rows, flavour, kind, "fo4_mean_ps")
+            row, column = sizing.minimum(table)
+            print(f"| {flavour} | {kind} | {table[row, column]:.2f} | {first[row]}, {second[column]} | "
+                  f"{kit_row['fo4_mean_ps']:.2f} |")
     return 0
 
 
@@ -420,98 +474,61 @@ def command_deck(arguments):
     return 0
 
 
+FRESH = "read the fresh models of the build folder instead of the shipped ones"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="arc-effort")
     parser.add_argument("--build", default="build")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    step = commands.add_parser("characterise", help="measure, fit and judge the arcs of cells")
-    step.add_argument("cells", nargs="*")
-    step.add_argument("--corner", default="tt")
-    step.add_argument("--workers", type=int)
-    step.set_defaults(run=command_characterise)
+    def add(name, run, text, positional=None, workers=True, corner=True):
+        step = commands.add_parser(name, help=text)
+        if positional:
+            step.add_argument(positional, nargs="*")
+        if corner:
+            step.add_argument("--corner", default="tt")
+        if workers:
+            step.add_argument("--workers", type=int)
+        step.set_defaults(run=run)
+        return step
 
-    step = commands.add_parser("ranges", help="run the range pass of flavours at a corner")
-    step.add_argument("flavours", nargs="*")
-    step.add_argument("--corner", default="tt")
-    step.add_argument("--workers", type=int)
-    step.set_defaults(run=command_ranges)
-
-    step = commands.add_parser("publish", help="copy the shipped set of a corner into the repository")
-    step.add_argument("--corner", default="tt")
-    step.set_defaults(run=command_publish)
-
-    step = commands.add_parser("liberty", help="write one Liberty file per cell and merge them per flavour")
-    step.add_argument("--corner", default="tt")
-    step.set_defaults(run=command_liberty)
-
-    step = commands.add_parser("report", help="write the accuracy figures and the arc table")
-    step.add_argument("--corner", default="tt")
-    step.set_defaults(run=command_report)
-
-    step = commands.add_parser("flavours", help="print the slowest and fastest flavour of every arc at FO4, and the "
-                                                "slowest and fastest flavour and corner pair")
-    step.add_argument("--corner", default="tt")
+    add("characterise", command_characterise, "measure, fit and judge the arcs of cells", "cells")
+    add("ranges", command_ranges, "run the range pass of flavours at a corner", "flavours")
+    add("publish", command_publish, "copy the shipped set of a corner into the repository", workers=False)
+    add("sweep", command_sweep, "the transfer curves of every arc at supplies from 0.10 to 0.80 V", "cells")
+    add("sizing", command_sizing, "the FO4 delay of INVx1 over its gate lengths and fin counts", "flavours")
+    add("liberty", command_liberty, "write one Liberty file per cell and merge them per flavour", workers=False)
+    add("report", command_report, "write the accuracy figures and the arc table", workers=False)
+    step = add("flavours", command_flavours, "print the slowest and fastest flavour of every arc at FO4, and the "
+               "slowest and fastest flavour and corner pair", workers=False)
     step.add_argument("--write", action="store_true",
                       help="write the pairs into the parameter file of every corner built")
-    step.set_defaults(run=command_flavours)
-
-    step = commands.add_parser("accuracy", help="print the accuracy figures for signoff, the worse of the fresh "
-                                                "and the committed reports of every corner")
+    step = add("accuracy", command_accuracy, "print the accuracy figures for signoff, the worse of the fresh and "
+               "the committed reports of every corner", workers=False, corner=False)
     step.add_argument("--corner", help="one corner only; without it, the worst over every corner")
-    step.set_defaults(run=command_accuracy)
-
-    step = commands.add_parser("chain", help="time chains of cells with the fitted model")
+    step = add("chain", command_chain, "time chains of cells with the fitted model", workers=False)
     step.add_argument("files", nargs="+", help="chain files or folders of them")
-    step.add_argument("--corner", default="tt")
-    step.add_argument("--build", dest="fresh", action="store_true",
-                      help="read the fresh models of the build folder instead of the shipped ones")
+    step.add_argument("--build", dest="fresh", action="store_true", help=FRESH)
     step.add_argument("--input-slew", type=float)
     step.add_argument("--extrapolate", action="store_true")
     step.add_argument("--csv", action="store_true")
-    step.set_defaults(run=command_chain)
-
-    step = commands.add_parser("correction", help="fit the edge-shape correction and choose its form on the tuning "
-                                                  "chains")
-    step.add_argument("files", nargs="*")
-    step.add_argument("--corner", default="tt")
-    step.add_argument("--workers", type=int)
-    step.set_defaults(run=command_correction)
-
-    step = commands.add_parser("capacitance", help="choose the written pin capacitance on the tuning chains")
-    step.add_argument("files", nargs="*")
-    step.add_argument("--corner", default="tt")
-    step.add_argument("--workers", type=int)
-    step.set_defaults(run=command_capacitance)
-
-    step = commands.add_parser("chains", help="check the chain cases against ngspice and OpenSTA")
-    step.add_argument("files", nargs="*")
-    step.add_argument("--corner", default="tt")
-    step.add_argument("--build", dest="fresh", action="store_true",
-                      help="read the fresh models of the build folder instead of the shipped ones")
-    step.add_argument("--workers", type=int)
-    step.set_defaults(run=command_chains)
-
-    step = commands.add_parser("probe", help="score the model at random points inside the written ranges")
+    add("correction", command_correction, "fit the edge-shape correction and choose its form on the tuning chains",
+        "files")
+    add("capacitance", command_capacitance, "choose the written pin capacitance on the tuning chains", "files")
+    step = add("chains", command_chains, "check the chain cases against ngspice and OpenSTA", "files")
+    step.add_argument("--build", dest="fresh", action="store_true", help=FRESH)
+    step = add("probe", command_probe, "score the model at random points inside the written ranges")
     step.add_argument("--seed", type=int, required=True)
     step.add_argument("--count", type=int, default=20)
-    step.add_argument("--corner", default="tt")
-    step.add_argument("--workers", type=int)
-    step.set_defaults(run=command_probe)
-
-    step = commands.add_parser("map", help="map the ripple adder onto every merged library and prove it equal")
-    step.add_argument("--corner", default="tt")
-    step.set_defaults(run=command_map)
-
-    step = commands.add_parser("deck", help="print one rendered deck with one run's values, for ngspice -b")
+    add("map", command_map, "map the ripple adder onto every merged library and prove it equal", workers=False)
+    step = add("deck", command_deck, "print one rendered deck with one run's values, for ngspice -b", workers=False)
     step.add_argument("cell")
     step.add_argument("pin")
     step.add_argument("--side")
-    step.add_argument("--corner", default="tt")
     step.add_argument("--h", type=int, default=0)
     step.add_argument("--slew", type=float, default=20.0)
     step.add_argument("--load", type=float, default=1.0)
-    step.set_defaults(run=command_deck)
 
     arguments = parser.parse_args(argv)
     try:

@@ -20,6 +20,19 @@ class ReportError(RuntimeError):
     pass
 
 
+def write_csv(path, rows, columns, digits=3):
+    """Rows under the given columns, floats rounded to the given digits; other keys of a row are left out."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=columns, extrasaction="ignore")
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({key: round(value, digits) if isinstance(value, float) else value
+                             for key, value in row.items()})
+    return path
+
+
 def model_path(build, corner, cell_name):
     flavour = cell_name.rsplit("_", 1)[1]
     return Path(build) / "model" / corner / flavour / f"{cell_name}.json"

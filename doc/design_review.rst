@@ -139,8 +139,8 @@ Third review
    * - T3
      - A supply sweep that starts at 0.30 V reports its own lower end as the lowest regenerative supply of INVx1_R, which still has a peak gain of 5.8 at 0.10 V.
      - medium
-     - The sweep runs from 0.10 V and reports "below 0.10 V" where the gain is still above 1. Not built yet.
-     - not built yet
+     - The sweep runs from 0.10 V, bisects to 5 mV between the steps where the peak gain reaches 1, and reports "below 0.10 V" with the gain where it still exceeds 1 there (INVx1_R: 5.38 at 0.10 V).
+     - ``test_a_sweep_whose_lowest_step_still_has_gain_says_below``; ``test_bisection_with_the_crossing_just_past_and_just_before_a_step``; ``make`` (``reports/supply_lowest.csv``)
    * - T4
      - Two jobs of different corners sharing one libngspice instance in a threaded worker would cache a wrong value under a deterministic key.
      - medium

@@ -244,6 +244,34 @@ DC transfer sweep
 
 One pin is swept from 0 to the supply in 2.5 mV steps with the other pins at the side state. The output is read at every step. VOL and VOH are the output at the two ends of the sweep, the switching threshold is the point where the output equals the input and the gain magnitude exceeds 1, and VIL and VIH are the nearest points on either side of the threshold where the gain is -1 on a negative arc or +1 on a positive arc. The noise margins are NML = VIL - VOL and NMH = VOH - VIH. A curve with no such crossing fails.
 
+Supply sweep
+------------
+
+``arc-effort sweep`` runs the same DC bench for every arc of every flavour at TT (the TT model card at 25 C) at supplies from 0.10 to 0.80 V in 50 mV steps, and writes VOL, VOH, the switching threshold, VIL, VIH, NML and NMH of every arc and supply to ``supply_sweep.csv``, with one picture per flavour of both margins against the supply (``build/reports/supply_FLAVOUR.png``). At low supplies the peak gain of a curve can stay under 1 in magnitude, and then the arc has no noise margin in this definition. Such a curve, or one with no unity-gain point on both sides of its threshold, is a result and is written as such. A run that errors, or a sweep that is short or holds a value that is not a number, fails.
+
+The lowest supply at which the peak gain reaches 1 is found per arc. Between the highest step without that gain and the lowest step with it, the supply is halved to 5 mV (eight halvings at most). Where the gain still exceeds 1 at 0.10 V, the report says "below 0.10 V" with the gain found there, and never gives 0.10 V as a value, because the sweep does not go lower. The results are in ``supply_lowest.csv``. At 0.7 V the sweep's figures equal the TT figures of the parameter file, and the switching threshold of INVx1_R at 0.3 and 0.7 V agrees with the operating point of the inverter with its input tied to its output within 5 mV.
+
+Sizing sweep
+------------
+
+Following the inverter-sizing example of the SpiceGen paper (A Collaborative Platform for Facilitating Standard Cell Characterization, section V, Using SpiceGen), ``arc-effort sizing`` sweeps the device sizes of INVx1 of each flavour at TT. A copy of the prepared netlist is made under a new subcircuit name for every sizing, with the gate length and fin count of its nMOS and pMOS set, and is run in the FO4 gate-load bench: the four-inverter chain of the kit's own INVx1, and four copies of the sized inverter, each driving one more. The extracted parasitics stay those of the kit's INVx1 layout in every copy, because no layout exists for the other sizes, so the sweep shows the devices' part of the delay and not a resized cell's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - sweep
+     - values
+     - runs per flavour
+   * - gate lengths, nMOS by pMOS
+     - 20 to 30 nm in 1 nm steps, 3 fins each
+     - 121
+   * - fin counts, nMOS by pMOS
+     - 1 to 6, 20 nm each
+     - 36
+
+The kit's INVx1 has 20 nm and 3 fins on both devices, and both sweeps hold that sizing as one run. Its FO4 delay equals the characterised FO4 delay of INVx1 within 1%, as a test holds. ``sizing_sweep.csv`` holds every run, and ``build/reports/sizing_FLAVOUR_length.png`` and ``sizing_FLAVOUR_fins.png`` draw the rise, fall and mean FO4 delay as contours with the kit's sizing and the smallest mean marked.
+
 Planted faults
 --------------
 

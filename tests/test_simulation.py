@@ -427,3 +427,16 @@ def test_a_judged_chain_at_ss_against_a_plain_deck(build):
     plain, missing = engine.parse_measures(result.stdout, ("plain_path",))
     assert not missing, result.stdout[-2000:]
     assert plain["plain_path"] * 1e12 == pytest.approx(bench, rel=0.01)
+
+
+@pytest.mark.parametrize("voltage", [0.3, 0.7])
+def test_inverter_threshold_of_the_supply_sweep_against_tied_operating_point(runner, voltage):
+    from arc_effort import supply
+    cell, state = _arc("INVx1_ASAP7_75t_R", "A")
+    outcome = runner.run([supply.task(cell, state, voltage)], "sweep point")[0]
+    found = supply.figures(*supply.curve(outcome.values, voltage), state.sense, voltage)
+    deck = (ROOT / "tests" / "cases" / "inverter_tied.sp").read_text().replace(".param vdd=0.7",
+                                                                                f".param vdd={voltage:g}")
+    tied = runner.run([engine.Task(deck, {}, ("tied_level",), "tied")], "tied")[0].values["tied_level"]
+    assert found["threshold_v"] == pytest.approx(tied, abs=0.005)
+    assert tied == pytest.approx(voltage / 2, abs=0.1 * voltage)
