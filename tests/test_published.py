@@ -53,11 +53,11 @@ def built_cells(rows):
 @pytest.mark.parametrize("corner", report.CORNERS)
 def test_committed_parameter_file_equals_the_built_one(corner):
     # a sample build holds some cells of one flavour, so only its rows are compared, and the slowest and
-    # fastest flavour, which need every flavour, are left to the full build
+    # fastest flavour and pair, which need every flavour and corner, are left to the full build
     built = report.read_parameters(ROOT / "build" / "reports" / f"parameters_{corner}.csv")
     committed = [row for row in report.read_parameters(ROOT / "reports" / f"parameters_{corner}.csv")
                  if row["cell"] in built_cells(built)]
-    across = ("slowest_flavour", "fastest_flavour")
+    across = ("slowest_flavour", "fastest_flavour", "slowest_pair", "fastest_pair")
     trimmed = [[{key: value for key, value in row.items() if key not in across} for row in rows]
                for rows in (committed, built)]
     assert compare(*trimmed) == []
