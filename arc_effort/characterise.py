@@ -12,7 +12,7 @@ from . import cells, decks, engine, fit, kit, measure, report
 
 FANOUTS = tuple(range(1, 9))
 FO4 = 4
-# the smallest written pin capacitance is an effective load, which was measured at no less than 0.69 of its
+# the smallest written pin capacitance is an effective load, which was measured at no less than 0.68 of its
 # pin's charge, so half the smallest charge lies under every written value
 LOAD_FLOOR_SHARE = 0.5
 LOAD_HIGH_FF = 12.0

@@ -182,7 +182,7 @@ Review of the pin-capacitance amendment
    * - U5
      - One NOR2xp33_R B on a falling edge loads a driver with 0.245 fF, under the 0.270 fF at which the tables of MAJIxp5_R started, so OpenSTA extrapolates and the calculator refuses.
      - medium
-     - The load axis of every table of a flavour starts at half the smallest charge-measured pin capacitance of the flavour, under every written value (the effective loads lie at 0.69 to 1.17 of their charge).
+     - The load axis of every table of a flavour starts at half the smallest charge-measured pin capacitance of the flavour, under every written value (the effective loads lie at 0.68 to 1.23 of their charge).
      - ``test_every_written_capacitance_lies_inside_every_table``; ``test_capacitance_just_under_a_table_start_is_found``
 
 Later cases

@@ -121,7 +121,7 @@ The two axes are chosen together for each flavour and corner, because every outp
 
 The range pass records the chain edge, runs every arc at the top load of 12 fF with inputs of 80, 160, 320, 480, 640 and 960 ps in turn until the output slews from that input are no slower than it, and takes the charge-measured pin capacitances from those runs. Output slews rise with the input slew, so the input at the top is the slowest case under it. The slew floor then follows from runs at the load floor, as below. The pass takes 140 to 200 runs per flavour and corner.
 
-The load axis of every table of a flavour runs from half the smallest charge-measured pin capacitance of the flavour to 12 fF. The written pin capacitance is an effective load (see Pin capacitance), and over the 168 arc-edges the effective load of a pin lies between 0.69 and 1.17 times its charge, so half the smallest charge lies under every written value and a fanout-1 net into the smallest pin lies inside every table. A test holds every written capacitance inside every table of its library. 12 fF is 18 to 19.5 C_in of INVx1, which leaves room for wire.
+The load axis of every table of a flavour runs from half the smallest charge-measured pin capacitance of the flavour to 12 fF. The written pin capacitance is an effective load (see Pin capacitance), and over the 168 arc-edges of every corner the effective load of a pin lies between 0.68 and 1.23 times its charge, so half the smallest charge lies under every written value and a fanout-1 net into the smallest pin lies inside every table. A test holds every written capacitance inside every table of its library. 12 fF is 18 to 19.5 C_in of INVx1, which leaves room for wire.
 
 The slew axis starts at the fastest output slew that the lightest load gives from the fastest input. Every arc of the flavour is run at the load floor with a 5 ps input, then again from the fastest output slew found, until that slew falls by less than 2% from one round to the next (three rounds at most, or the range pass fails). The floor is the last fastest slew rounded down to 0.1 ps, or 5 ps if no arc is faster. The axis then runs through 10, 20, 40, 80, 160 ps and on up to the top. The fit grid has these slews by four loads.
 
@@ -219,7 +219,7 @@ The written ``rise_capacitance`` and ``fall_capacitance`` follow one definition 
      - +3.2%
      - 15.9%
 
-The written definition is therefore the midpoint of C_eff and C_in, the largest over the side states of a pin, measured over 16 tuning chain and input edge pairs. C_in alone reads slow by up to 7.1%, and C_eff alone fast by up to 4.8%, which a margin screen must not accept. The parameter file prints C_in, C_eff and the written value of every arc and edge.
+The written definition is therefore the midpoint of C_eff and C_in, the largest over the side states of a pin, measured over 16 tuning chain and input edge pairs at TT. The same rule chose the same definition at FF (-1.3% to +3.2%) and at SS (-0.1% to +2.2%, over the 10 pairs that do not pass through XOR2xp5_R, which is left out at SS). C_in alone reads slow by up to 7.1%, and C_eff alone fast by up to 4.8%, which a margin screen must not accept. The parameter file prints C_in, C_eff and the written value of every arc and edge.
 
 The written value belongs to no single driver. An INVx1 driver sees less than either C_eff or C_in of a pin: INVx1_SL into four copies of NAND3xp33_SL A behaves like 0.38 fF a copy on a rising and 0.43 fF on a falling edge, where 0.47 and 0.51 fF are written, so the INVx1_SL table at four times the written value reads that stage 11 to 13% slow. This case is a listed miss in ``tests/misses.toml``. The written value is held to its own definition by a second simulation at the same pin instead (see Second simulations).
 
@@ -389,7 +389,7 @@ Two forms are fitted per flavour by least squares, each one constant times a ter
      - 1.27, 0.92, 0.76
      - +0.4% to +5.0%
 
-At the two-stage points the receiver reads up to 4.0 ps over its table in R (a ratio of 2.0 to the limit, at a fit point), and slow_node halves the worst unseen residual. On the tuning chains, though, the estimate is best with no correction, and so no correction is applied. The slew load already makes the predicted node slews exceed the measured ones at several nodes, which moves the next stage's delay in the same direction as the correction would. The two-stage figures stay in the choice file, and the form is chosen again at every build.
+At the two-stage points the receiver reads up to 4.0 ps over its table in R at TT (a ratio of 2.0 to the limit, at a fit point), and slow_node halves the worst unseen residual. On the tuning chains, though, the estimate is best with no correction, at every corner (worst path error 3.9% at TT, 3.3% at FF and 1.9% at SS with none), and so no correction is applied. The slew load already makes the predicted node slews exceed the measured ones at several nodes, which moves the next stage's delay in the same direction as the correction would. The two-stage figures stay in the choice file, and the form is chosen again at every build.
 
 Bracket
 -------
