@@ -12,7 +12,7 @@ CHAINS_FROM :=
 # the CI sample: every corner in one flavour, every cell kind at least once
 SAMPLE_tt := R INVx1 NAND3xp33 NOR2xp33
 SAMPLE_ff := L INVx1 XOR2xp5 MAJIxp5
-SAMPLE_ss := SL INVx1 AOI22xp5
+SAMPLE_ss := SL INVx1
 sample_flavour = $(firstword $(SAMPLE_$(1)))
 sample_cells = $(foreach base,$(wordlist 2,9,$(SAMPLE_$(1))),$(base)_ASAP7_75t_$(call sample_flavour,$(1)))
 

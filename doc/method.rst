@@ -462,7 +462,7 @@ Every cell is characterised at the kit's three corners, each with its own model 
 
 ``make`` builds every corner, and ``make publish`` commits the shipped set: one Liberty file per cell and corner under ``liberty/CORNER/``, the models under ``models/CORNER/`` without their raw measurements (the fit points and the measured values of the unseen points are dropped, their ratios kept), the ranges and the correction, and the reports of every corner. The calculator and the chain check read the shipped models, so that chains can be timed on a fresh clone with no characterisation. ``make library`` writes every cell file again from a model, the fresh one where the build holds it and the shipped one otherwise, and merges them per flavour and corner.
 
-CI characterises a fixed sample afresh: INVx1, NAND3xp33 and NOR2xp33 in R at TT, INVx1, XOR2xp5 and MAJIxp5 in L at FF, and INVx1 and AOI22xp5 in SL at SS. That is every corner in one flavour, every cell kind at least once, and the cells that the planted faults touch. The range pass of each sampled flavour and corner runs first over all of its arcs. Tests hold the fresh ranges and the fresh models to the shipped ones (ranges to their slews exactly and their loads within 1%, models to their tables on their own grids within 1% or 0.5 ps), and ``signoff`` holds every cell file just written to the committed one within 1% or 0.5 ps. ``signoff run`` then judges the libraries of all three corners, which re-simulates every table of every cell, the shipped ones included, against the transistors.
+CI characterises a fixed sample afresh: INVx1, NAND3xp33 and NOR2xp33 in R at TT, INVx1, XOR2xp5 and MAJIxp5 in L at FF, and INVx1 in SL at SS. That is every corner in one flavour, every cell kind but AOI22xp5, and the cells that the planted faults touch. AOI22xp5_SL at SS was in the sample until ``.ci/run`` took 51 min 50 s on two cores with it, past the 50 minutes at which the sample shrinks by whole cells (see the budget). The range pass of each sampled flavour and corner runs first over all of its arcs. Tests hold the fresh ranges and the fresh models to the shipped ones (ranges to their slews exactly and their loads within 1%, models to their tables on their own grids within 1% or 0.5 ps), and ``signoff`` holds every cell file just written to the committed one within 1% or 0.5 ps. ``signoff run`` then judges the libraries of all three corners, which re-simulates every table of every cell, the shipped ones included, against the transistors.
 
 The accuracy bench prints every figure as the worst over the corners and over the fresh and the committed reports (``reports/accuracy_CORNER.json``): the largest of a figure with a ceiling, the smallest of one with a floor. A committed report that is missing, or any report that is garbled, fails it.
 

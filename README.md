@@ -15,7 +15,7 @@ Two commands do all the set-up on a fresh machine. Each creates the virtual envi
 | `make library` | writes the Liberty of every corner from the models already built or shipped, without simulating |
 | `make publish` | copies the shipped set of every corner into the repository: per-cell Liberty to `liberty/CORNER/`, the models without raw measurements, the ranges and the correction to `models/CORNER/`, and the reports to `reports/` |
 
-The CI sample holds every corner in one flavour and every cell kind at least once: INVx1, NAND3xp33 and NOR2xp33 in R at TT, INVx1, XOR2xp5 and MAJIxp5 in L at FF, INVx1 and AOI22xp5 in SL at SS. Tests hold its fresh ranges and models to the shipped ones, and `signoff` holds every written cell file to the committed one.
+The CI sample holds every corner in one flavour: INVx1, NAND3xp33 and NOR2xp33 in R at TT, INVx1, XOR2xp5 and MAJIxp5 in L at FF, and INVx1 in SL at SS. AOI22xp5_SL at SS left the sample because `.ci/run` took 51 min 50 s on two cores with it (`doc/budget.rst`). Tests hold the sample's fresh ranges and models to the shipped ones, and `signoff` holds every written cell file to the committed one and simulates every table of every cell again, the cells outside the sample included.
 
 The test command is `make check`. CI runs it through `.ci/run`, which prints `signoff/pending` and fails unless the sign-off verdict is SIGNOFF PASS or SIGNOFF OPEN.
 
