@@ -200,6 +200,10 @@ def command_publish(arguments):
         if cell_file.is_file():
             shutil.copyfile(cell_file, targets["liberty"] / cell_file.name)
             copied += 1
+        elif (targets["liberty"] / cell_file.name).is_file():
+            # a cell left out of this build leaves the shipped set too, so that no earlier file is merged
+            (targets["liberty"] / cell_file.name).unlink()
+            print(f"{name} is left out at {corner}; its earlier Liberty file is removed")
     for path in sorted((build / "model" / corner).glob("ranges_*.json")) + [build / "model" / corner / "correction.json"]:
         shutil.copyfile(path, targets["models"] / path.name)
     shutil.copyfile(build / "model" / corner / "correction.json", targets["reports"] / f"correction_{corner}.json")

@@ -150,15 +150,13 @@ def read_accuracy(path):
     return read_figures(path, FIGURES)
 
 
-def worse(first, second):
-    """The worse of two sets of figures, figure by figure; the larger for a ceiling, the smaller for a floor."""
-    out = {}
-    for name in FIGURES:
-        if name not in first or name not in second:
-            raise ReportError(f"figure {name} is missing from one of the two sets")
-        pick = min if name in SMALLER_IS_WORSE else max
-        out[name] = pick(first[name], second[name])
-    return out
+def worst_of(name, values):
+    """The worst of one figure's values: the largest for a ceiling, the smallest for a floor."""
+    if name in SMALLER_IS_WORSE:
+        return min(values)
+    if name in LARGER_IS_WORSE:
+        return max(values)
+    raise ReportError(f"figure {name} is neither a ceiling nor a floor")
 
 
 def combined_accuracy(fresh_folder, committed_folder, corners=CORNERS):
@@ -183,7 +181,7 @@ def combined_accuracy(fresh_folder, committed_folder, corners=CORNERS):
         values = [figures[name] for figures in sets if name in figures]
         if not values:
             raise ReportError(f"no report holds figure {name}")
-        out[name] = (min if name in SMALLER_IS_WORSE else max)(values)
+        out[name] = worst_of(name, values)
     return out
 
 

@@ -167,7 +167,7 @@ Review of the pin-capacitance amendment
    * - U2
      - C_eff pin capacitances read as low as -6.7% on unseen paths, so a path shown with 5% slack can be late.
      - high
-     - The written definition is the one with the smallest worst slow path error among the candidates whose fast errors stay within 2%, on the tuning chains. ``accuracy.json`` gives the fastest and slowest signed path error of every timing over the judged chains.
+     - The written definition is the one with the smallest worst slow path error among the candidates whose fast errors stay within 2%, on the tuning chains. ``accuracy_CORNER.json`` gives the fastest and slowest signed path error of every timing over the judged chains.
      - ``test_choice_takes_the_smaller_slow_error_in_both_orders``; ``test_fast_error_just_past_the_limit_is_not_eligible``; ``test_no_eligible_candidate_takes_the_smallest_fast_error_and_says_so``
    * - U3
      - One capacitance per pin cannot match delay and slew at once (INVx1_L into four MAJIxp5_L A and 0.2 fF: the node slew reads 23% low), and no figure judged node slews.

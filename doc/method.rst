@@ -237,7 +237,7 @@ The ring's stage sees h = 1 and its own output edge as input, which is slower th
 
     p_ring = (d_ring - (d(s_ring) - d(s_chain))) / tau - g
 
-and averages the two edges. Over the 45 arcs with a ring, p over p_ring lies between 0.998 and 1.125 (``make``, column ``p_ring`` of ``build/reports/parameters_tt.csv``).
+and averages the two edges. Over the 45 arcs with a ring, p over p_ring lies between 0.998 and 1.125 (``make``, column ``p_ring`` of ``reports/parameters_tt.csv``).
 
 DC transfer sweep
 -----------------
@@ -420,7 +420,7 @@ Every chain is timed four ways for a rising and a falling input.
 
 OpenSTA sees the side pins tied by constants in the Verilog and disables every arc whose ``when`` is false. Its delay calculation would still merge the slews of those arcs, and of the group without ``when``, into the output slew of the stage, so the script disables them by constraint as well. Every stage is reported with its delay and its output slew. A chain whose stage lies outside the written ranges is refused by the calculator, timed again with ``--extrapolate`` so that the other three timings still cover it, and left out of the calculator's figures.
 
-``arc-effort chains`` writes ``chains_tt.csv`` (one row per chain and input edge, with the signed error of every timing against ngspice and whether ngspice lies inside the bracket) and ``chain_stages_tt.csv`` (the delay and output slew of every stage in every timing). ``accuracy.json`` holds the locked figures and the fastest, slowest and median signed error of every timing, for paths and for node slews.
+``arc-effort chains`` writes ``chains_CORNER.csv`` (one row per chain and input edge, with the signed error of every timing against ngspice and whether ngspice lies inside the bracket) and ``chain_stages_CORNER.csv`` (the delay and output slew of every stage in every timing). ``accuracy_CORNER.json`` holds the locked figures and the fastest, slowest and median signed error of every timing, for paths and for node slews.
 
 A test times two R chains on the written library and recomputes stage delays and output slews from its tables, at the input slew and load of the stage. They must agree with OpenSTA within 1%.
 
@@ -438,17 +438,17 @@ tau and p are each compared with runs that their fit did not use, closely enough
      - report
    * - tau of a flavour
      - (d_FO4 - d_ring) / 3 of INVx1, averaged over the edges, with the ring's stage delay moved to the chain's edge by the slew correction of the ring check
-     - ``build/reports/spreads_tt.json``
+     - ``reports/spreads_CORNER.json``
    * - p of an arc
      - p_ring of the ring check
      - the same file, and ``p_ring`` in the parameter file
 
-``arc-effort flavours`` prints, for every arc and edge, the slowest and the fastest flavour at FO4 and the spread between them. Equal delays go to the first flavour in the order R, L, SL. The parameter file holds the same two names in ``slowest_flavour`` and ``fastest_flavour``.
+``arc-effort flavours`` prints, for every arc and edge, the slowest and the fastest flavour at FO4 at one corner and the spread between them, and the slowest and fastest flavour and corner pair over all nine. Equal delays go to the first flavour in the order R, L, SL, and for pairs to the first of TT, FF, SS. The parameter files hold the same names in ``slowest_flavour``, ``fastest_flavour``, ``slowest_pair`` and ``fastest_pair``; ``arc-effort flavours --write`` fills the pairs once every corner is built. At every corner R is slowest and SL fastest on every arc and edge; over all nine pairs R at SS is slowest everywhere and SL at FF fastest.
 
 Error histograms
 ----------------
 
-``arc-effort report`` bins the error at every unseen point, as signed percent and as the ratio to the limit, per flavour and per arc class (inverter, NAND, NOR, AOI, XOR and majority), for the gate-load and the table form separately. The pictures are written to ``build/reports/histogram_*.png`` and the counts to ``histograms_tt.txt``, whose committed copy is ``reports/histograms_tt.txt``. A bin holds its lower edge, the last bin also its upper edge, and the counts below and above the range are given.
+``arc-effort report`` bins the error at every unseen point, as signed percent and as the ratio to the limit, per flavour and per arc class (inverter, NAND, NOR, AOI, XOR and majority), for the gate-load and the table form separately. The pictures are written to ``build/reports/histogram_*.png`` and the counts to ``histograms_CORNER.txt``, whose committed copies are under ``reports/``. A bin holds its lower edge, the last bin also its upper edge, and the counts below and above the range are given.
 
 Random probe
 ------------

@@ -256,3 +256,28 @@ def test_a_published_model_writes_the_same_liberty_and_holds_no_measurement():
                        if isinstance(value, dict))
             assert all(set(entry) == {"h", "ratio"} for edge in ("rise", "fall")
                        for entry in record["gate"][edge]["held_out"])
+
+
+def test_publish_removes_the_liberty_of_a_cell_left_out_of_the_build(tmp_path, monkeypatch):
+    from arc_effort import cli
+    name = "XOR2xp5_ASAP7_75t_R"
+    build, root = tmp_path / "build", tmp_path / "repository"
+    monkeypatch.setattr(report, "ROOT", root)
+    monkeypatch.setattr(report, "shipped_root", lambda: root / "models")
+    monkeypatch.setattr(cli, "all_cells", lambda: [name])
+    model = report.model_path(build, "ss", name)
+    model.parent.mkdir(parents=True)
+    model.write_text(json.dumps({"cell": name, "corner": "ss", "arcs": []}))
+    for file in ("ranges_R.json", "correction.json"):
+        (build / "model" / "ss" / file).write_text("{}")
+    earlier = root / "liberty" / "ss" / f"{name}.lib"
+    earlier.parent.mkdir(parents=True)
+    earlier.write_text("library (earlier) {}\n")
+    assert cli.main(["--build", str(build), "publish", "--corner", "ss"]) == 0
+    assert not earlier.exists()
+    assert (root / "models" / "ss" / f"{name}.json").is_file()
+    cell_file = build / "liberty" / "ss" / "cells" / f"{name}.lib"
+    cell_file.parent.mkdir(parents=True)
+    cell_file.write_text("library (fresh) {}\n")
+    assert cli.main(["--build", str(build), "publish", "--corner", "ss"]) == 0
+    assert earlier.read_text() == "library (fresh) {}\n"

@@ -227,15 +227,6 @@ def test_histogram_refuses_bad_edges_and_values():
 
 # worse of the fresh and the committed figures
 
-def test_worse_of_unequal_figures_in_both_orders():
-    better = dict(FIGURES, table_unseen_worst_ratio=0.3, unseen_points=2000, chains_timed=32)
-    poorer = dict(FIGURES, table_unseen_worst_ratio=0.7, unseen_points=400, chains_timed=30)
-    for first, second in ((better, poorer), (poorer, better)):
-        found = report.worse(first, second)
-        assert found["table_unseen_worst_ratio"] == 0.7
-        assert found["unseen_points"] == 400 and found["chains_timed"] == 30
-
-
 def _reports(folder, corners, figures):
     folder.mkdir(parents=True, exist_ok=True)
     for corner in corners:
@@ -252,6 +243,24 @@ def test_combined_accuracy_takes_the_worst_corner_and_file(tmp_path):
     found = report.combined_accuracy(tmp_path / "fresh", tmp_path / "committed")
     assert found["table_unseen_worst_ratio"] == 0.8 and found["gate_heldout_worst_ratio"] == 0.35
     assert found["unseen_points"] == 1500 and found["chain_worst_pct"] == 4.7
+
+
+def test_worse_of_unequal_fresh_and_committed_figures_in_both_orders(tmp_path):
+    better = dict(FIGURES, table_unseen_worst_ratio=0.3, unseen_points=2000, chains_timed=32, chain_worst_pct=3.0)
+    poorer = dict(FIGURES, table_unseen_worst_ratio=0.7, unseen_points=400, chains_timed=30, chain_worst_pct=4.0)
+    for name, (fresh, committed) in (("a", (better, poorer)), ("b", (poorer, better))):
+        _reports(tmp_path / name / "fresh", ["tt"], {"tt": fresh})
+        _reports(tmp_path / name / "committed", report.CORNERS, {"tt": committed, "ff": better, "ss": better})
+        found = report.combined_accuracy(tmp_path / name / "fresh", tmp_path / name / "committed")
+        assert found["table_unseen_worst_ratio"] == 0.7 and found["chain_worst_pct"] == 4.0
+        assert found["unseen_points"] == 400 and found["chains_timed"] == 30
+
+
+def test_worst_of_a_figure_without_a_sense_fails():
+    assert report.worst_of("chains_timed", [30, 32]) == 30
+    assert report.worst_of("chain_worst_pct", [4.0, 3.0]) == 4.0
+    with pytest.raises(report.ReportError, match="neither"):
+        report.worst_of("kit_median_pct", [1.0, 2.0])
 
 
 def test_combined_accuracy_without_a_committed_corner_or_with_a_garbled_report_fails(tmp_path):

@@ -12,7 +12,7 @@ and must stay equal to the locked ones (`signoff lock` compares them). CI never 
 
 `signoff/pending` holds every figure, cell, part and planted fault of the specification that is not met or not built yet, one row each, and CI prints it. A row may be dropped or narrowed, but a new row is allowed only when its reason starts with `tool:` (the sign-off command itself is wrong or cannot serve). A row is dropped in the commit that builds its part.
 
-Accuracy gates never stand on the list. `tests/test_pending.py` fails when a row names the `arcs`, `reference` or `spec` check of `arc-effort`. A cell or arc whose model misses is left out of the written library and stands on the list by name (`arc-effort:liberty:CELL/tt/present` or `arc:CELL/PIN`) with its measured error.
+Accuracy gates never stand on the list. `tests/test_pending.py` fails when a row names the `arcs`, `reference` or `spec` check of `arc-effort`. A cell or arc whose model misses is left out of the written library and stands on the list by name (`arc-effort:liberty:CELL/CORNER/present` or `arc:CELL/PIN`) with its measured error.
 
 ## Rules for changes
 

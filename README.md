@@ -25,7 +25,7 @@ The command line is `.venv/bin/arc-effort`. Every subcommand takes `--corner tt`
 |---|---|
 | `characterise CELL...` | measures, fits and judges every arc of the cells and writes `build/model/CORNER/FLAVOUR/CELL.json` |
 | `correction` | runs the two-stage benches, fits each form of the edge-shape correction, judges it at two-stage points that the fit never saw, chooses the form on the tuning chains, and writes `build/model/CORNER/correction.json` |
-| `capacitance` | writes a library for every candidate definition of the pin capacitance, times the chains under `tests/cases/tuning` with OpenSTA on each and in ngspice, and writes the choice to `build/reports/capacitance_tt.json` |
+| `capacitance` | writes a library for every candidate definition of the pin capacitance, times the chains under `tests/cases/tuning` with OpenSTA on each and in ngspice, and writes the choice to `build/reports/capacitance_CORNER.json` |
 | `ranges FLAVOUR...` | runs the range pass of the flavours at the corner and writes `build/model/CORNER/ranges_FLAVOUR.json`, which the table pass reads |
 | `sweep CELL...` | runs the DC transfer bench of every arc at TT at supplies from 0.10 to 0.80 V, finds the lowest supply with a gain of 1, and writes `supply_sweep.csv`, `supply_lowest.csv` and one picture per flavour under `build/reports/` |
 | `sizing FLAVOUR...` | runs the FO4 gate-load bench of INVx1 over nMOS and pMOS gate lengths of 20 to 30 nm and fin counts of 1 to 6 at TT, and writes `sizing_sweep.csv` and contour pictures under `build/reports/` |
