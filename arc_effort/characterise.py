@@ -470,6 +470,8 @@ def probe(build, seed, count, corner=decks.TT, workers=None):
     engine.prepare_build(build, corner.name)
     for flavour, items in by_flavour.items():
         runner = measure.Runner(build, kit.read_header(kit.header_liberty(corner.name, flavour)), corner, workers)
+        # every delay bench includes the flavour's inverter, which a build of other cells may not have prepared
+        kit.write_prepared(decks.inverter(flavour), build)
         tasks = []
         for document, record, slew, load in items:
             kit.write_prepared(document["cell"], build)

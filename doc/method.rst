@@ -526,7 +526,40 @@ The figures below were produced by ``make`` followed by ``signoff run signoff/ar
      - 26
      - 12 or more
 
-The random probe (``arc-effort probe --seed 2026 --count 40``) scored a worst ratio of 0.79 at TT on the TT build before the corners were added, and was not run again.
+The random probe (``arc-effort probe --corner CORNER --seed 2026 --count 40``, on a build folder holding copies of the shipped models) scored worst ratios of 0.786 at TT (NAND3xp33_SL C, output slew falling, at 117 ps and 2.63 fF), 0.858 at FF (the same arc at 112 ps and 2.72 fF) and 0.747 at SS (MAJIxp5_SL C, output slew falling, at 84 ps and 1.23 fF), 160 values at each corner, none above 1. It is a score and gates nothing.
+
+Eight chains that the project had not seen were drawn at this review with seed 3303 (``tests/cases/review``) and timed once at each corner by ``arc-effort chains --corner CORNER tests/cases/review/*.toml`` on the shipped models (``reports/review/chains_CORNER.csv``). They took part in no choice. Signed path errors, fastest to slowest, with the median:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - timing
+     - TT, 16 path-edges
+     - FF, 16 path-edges
+     - SS, 10 path-edges
+   * - calculator estimate
+     - -1.1 to +3.5% (+0.9%)
+     - -1.2 to +3.7% (+1.4%)
+     - -0.9 to +3.4% (+1.1%)
+   * - low end
+     - -4.4 to +1.2% (-1.4%)
+     - -3.8 to +1.8% (-0.8%)
+     - -3.2 to +0.7% (-1.6%)
+   * - high end
+     - +2.4 to +10.0% (+5.1%)
+     - +0.9 to +9.2% (+4.9%)
+     - +2.7 to +9.9% (+6.3%)
+   * - OpenSTA, written Liberty
+     - -0.8 to +3.8% (+1.7%)
+     - -1.2 to +3.6% (+2.1%)
+     - -0.2 to +3.6% (+2.4%)
+   * - OpenSTA, kit's Liberty
+     - +1.0 to +12.9% (+5.1%)
+     - +2.0 to +14.8% (+6.2%)
+     - -0.6 to +9.2% (+3.9%)
+
+ngspice lay outside the bracket on 1 of 16 path-edges at TT (review_01 fall, 0.9 ps under the low end), 6 of 16 at FF (review_01 both edges, review_03 rise, review_06 rise, review_07 rise, review_08 fall, each under the low end by 0.1 to 1.1 ps) and 1 of 10 at SS (review_01 fall). At SS, review_04, review_07 and review_08 pass through XOR2xp5_R, which is left out at that corner, and were not timed. The calculator's node slews read -4.6 to +22.1% against the chain bench over the three corners.
 
 Signed path errors against the chain bench (``make``, ``reports/accuracy_CORNER.json``), fastest, median and slowest:
 

@@ -8,6 +8,7 @@ CASES = Path(__file__).parent / "cases"
 COMMITTED = {
     (1101, "drawn"): sorted((CASES / "chains").glob("drawn_*.toml")),
     (2202, "tuning"): sorted((CASES / "tuning").glob("*.toml")),
+    (3303, "review"): sorted((CASES / "review").glob("review_*.toml")),
 }
 
 

@@ -36,3 +36,16 @@ def test_probe_without_points_or_kept_arcs_fails():
         characterise.probe_points(_documents(), 3, 0)
     with pytest.raises(ValueError, match="kept arcs"):
         characterise.probe_points(_documents()[2:], 3, 5)
+
+
+def test_probe_runs_on_a_build_that_holds_only_a_shipped_model_of_another_cell(tmp_path):
+    import shutil
+
+    from arc_effort import decks, report
+    name = "NOR2xp33_ASAP7_75t_R"
+    target = report.model_path(tmp_path, "tt", name)
+    target.parent.mkdir(parents=True)
+    shutil.copyfile(report.shipped_model_path("tt", name), target)
+    results = characterise.probe(tmp_path, 7, 2, decks.kit_corner("tt"), workers=1)
+    assert len(results) == 8
+    assert all(row["arc"].startswith(name) and row["ngspice_ps"] > 0 for row in results)

@@ -1,0 +1,58 @@
+about = "random chain case 7 of 8, drawn by python -m arc_effort.draw --seed 3303 --count 8 --prefix review; a test draws it again and fails on any change"
+input_slew_ps = 12.3
+
+[[stage]]
+cell = "NOR2xp33_ASAP7_75t_SL"
+pin = "B"
+side = "A=0"
+fanout = 1
+wire_ff = 2.2
+
+[[stage]]
+cell = "AOI22xp5_ASAP7_75t_SL"
+pin = "B1"
+side = "A1=1 A2=0 B2=1"
+fanout = 3
+wire_ff = 0.2
+
+[[stage]]
+cell = "NOR2xp33_ASAP7_75t_SL"
+pin = "A"
+side = "B=0"
+fanout = 3
+wire_ff = 1.7
+
+[[stage]]
+cell = "XOR2xp5_ASAP7_75t_L"
+pin = "A"
+side = "B=1"
+fanout = 3
+wire_ff = 1.8
+
+[[stage]]
+cell = "MAJIxp5_ASAP7_75t_SL"
+pin = "A"
+side = "B=0 C=1"
+fanout = 2
+wire_ff = 1.3
+
+[[stage]]
+cell = "XOR2xp5_ASAP7_75t_R"
+pin = "A"
+side = "B=1"
+fanout = 4
+wire_ff = 1.4
+
+[[stage]]
+cell = "NAND3xp33_ASAP7_75t_SL"
+pin = "C"
+side = "A=1 B=1"
+fanout = 2
+wire_ff = 0.2
+
+[[stage]]
+cell = "MAJIxp5_ASAP7_75t_SL"
+pin = "B"
+side = "C=1 A=0"
+fanout = 1
+wire_ff = 0.0

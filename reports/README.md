@@ -15,3 +15,7 @@ The files here are copies that `make publish` takes from `build/` after `make`, 
 | `supply_sweep.csv` | VOL, VOH, the switching threshold, VIL, VIH, NML and NMH of every arc and flavour at TT at supplies from 0.10 to 0.80 V, with the peak gain and whether the curve has noise margins |
 | `supply_lowest.csv` | the lowest supply at which the peak gain of every arc reaches 1, or "below 0.10 V" with the gain there |
 | `sizing_sweep.csv` | the FO4 rise, fall and mean delay of INVx1 of every flavour at TT over nMOS and pMOS gate lengths of 20 to 30 nm and fin counts of 1 to 6, the parasitics of the kit's layout unchanged |
+
+## Chains the project had not seen
+
+`review/chains_CORNER.csv` holds the same columns for eight chains drawn at a review with a seed used nowhere else (`.venv/bin/python -m arc_effort.draw --seed 3303 --count 8 --prefix review --out tests/cases/review`), timed once at each corner by `arc-effort chains --corner CORNER tests/cases/review/*.toml` on the shipped models, after `make library` wrote the Liberty from them. They took part in no choice of form or definition. `make` does not rebuild these files and no test holds them to a build; the next review draws new chains with another seed. At SS, three of the eight chains pass through XOR2xp5_R, which is left out at that corner, and are not timed (the `untimed` rows of the chain check's output, not in the file).
