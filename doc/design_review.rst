@@ -53,7 +53,7 @@ First review
    * - B1
      - A model linear in slew and h missed 142 of 168 kit delay tables between 10 and 160 ps.
      - high
-     - Logical effort for a step input plus a saturating slew response, with a second slew segment or a fading linear term where either fits better. Over all 84 arc-flavours the worst ratio is 0.89 at any measured point and 0.86 at unseen points.
+     - Logical effort for a step input plus a saturating slew response, with a second slew segment or a fading linear term where either fits better. Over all 84 arc-flavours at TT the worst ratio is 0.82 at any measured point and 0.78 at unseen points; over the kept arcs at FF 0.94 and 0.79, at SS 0.98 at both.
      - ``make`` (accuracy figures); ``signoff`` arcs
    * - B2
      - The keep decision looked only at held-out h, so misses at table points no check ran went through.

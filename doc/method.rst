@@ -203,20 +203,20 @@ The written ``rise_capacitance`` and ``fall_capacitance`` follow one definition 
      - +6.9%
      - 14.2%
    * - C_eff, largest
-     - -3.9%
-     - +0.5%
+     - -4.1%
+     - +1.0%
      - 20.3%
    * - C_eff, mean
      - -4.8%
-     - -0.2%
+     - +0.6%
      - 20.6%
    * - midpoint, largest (written)
      - -1.2%
-     - +3.5%
+     - +4.0%
      - 15.1%
    * - midpoint, mean
      - -2.0%
-     - +3.2%
+     - +3.7%
      - 15.9%
 
 The written definition is therefore the midpoint of C_eff and C_in, the largest over the side states of a pin, measured over 16 tuning chain and input edge pairs at TT. The same rule chose the same definition at FF (-1.3% to +3.2%) and at SS (-0.1% to +2.2%, over the 10 pairs that do not pass through XOR2xp5_R, which is left out at SS). C_in alone reads slow by up to 7.1%, and C_eff alone fast by up to 4.8%, which a margin screen must not accept. The parameter file prints C_in, C_eff and the written value of every arc and edge.
@@ -375,21 +375,21 @@ Two forms are fitted per flavour by least squares, each one constant times a ter
      - 0
      - 0.99 / 0.77, 0.62 / 0.46, 0.41 / 0.30
      - 2.63, 1.58, 1.16
-     - -0.5% to +3.9%
+     - -0.7% to +4.1%
    * - linear
      - R, L, SL
      - 0.0144, 0.0097, 0.0053
      - 0.67 / 0.57, 0.45 / 0.34, 0.35 / 0.26
      - 1.36, 1.01, 0.84
-     - +1.1% to +5.9%
+     - +0.9% to +5.9%
    * - slow_node
      - R, L, SL
      - 0.0055, 0.0030, 0.0015
      - 0.60 / 0.51, 0.40 / 0.28, 0.33 / 0.23
      - 1.27, 0.92, 0.76
-     - +0.4% to +5.0%
+     - +0.4% to +5.1%
 
-At the two-stage points the receiver reads up to 4.0 ps over its table in R at TT (a ratio of 2.0 to the limit, at a fit point), and slow_node halves the worst unseen residual. On the tuning chains, though, the estimate is best with no correction, at every corner (worst path error 3.9% at TT, 3.3% at FF and 1.9% at SS with none), and so no correction is applied. The slew load already makes the predicted node slews exceed the measured ones at several nodes, which moves the next stage's delay in the same direction as the correction would. The two-stage figures stay in the choice file, and the form is chosen again at every build.
+At the two-stage points the receiver reads up to 4.0 ps over its table in R at TT (a ratio of 2.0 to the limit, at a fit point), and slow_node halves the worst unseen residual. On the tuning chains, though, the estimate is best with no correction, at every corner (worst path error 4.1% at TT, 3.3% at FF and 1.9% at SS with none), and so no correction is applied. The slew load already makes the predicted node slews exceed the measured ones at several nodes, which moves the next stage's delay in the same direction as the correction would. The two-stage figures stay in the choice file, and the form is chosen again at every build.
 
 Bracket
 -------
@@ -486,7 +486,7 @@ The figures below were produced by ``make`` followed by ``signoff run signoff/ar
      - 0.29
      - 1.0
    * - worst unseen-point ratio, table form, kept arcs
-     - 0.86
+     - 0.78
      - 0.79
      - 0.98
      - 1.0
@@ -592,7 +592,7 @@ Signed path errors against the chain bench (``make``, ``reports/accuracy_CORNER.
      - +1.0, +7.0, +15.0%
      - -1.4, +3.8, +9.8%
 
-The estimate reads slow on most paths, by up to 4.9% (drawn_03 at FF), and fast by up to 3.3%. With C_eff loads alone the same calculator read up to 8.9% fast, on decoder_r, whose INVx1 stages drive fanout 4 with 0.8 and 1.5 fF of wire. The paths outside the bracket are 8 of 32 at TT, 10 of 32 at FF and 4 of 26 at SS; most lie just under its low end, and drawn_04 fall lies over its high end at TT and FF, where its C_in timing reads below its C_eff timing. Every one is listed in ``accuracy_CORNER.json`` and printed by ``arc-effort chains``. OpenSTA on the kit's Liberty reads slow on nearly every path, by up to 15.0% at FF.
+The estimate reads slow on most paths, by up to 4.9% (drawn_03 at FF), and fast by up to 3.3%. With C_eff loads alone the same calculator read up to 8.9% fast, on decoder_r, whose INVx1 stages drive fanout 4 with 0.8 and 1.5 fF of wire. The paths outside the bracket are 9 of 32 at TT, 10 of 32 at FF and 4 of 26 at SS; most lie just under its low end, and drawn_04 fall lies over its high end at TT and FF, where its C_in timing reads below its C_eff timing. Every one is listed in ``accuracy_CORNER.json`` and printed by ``arc-effort chains``. OpenSTA on the kit's Liberty reads slow on nearly every path, by up to 15.0% at FF.
 
 Node slews are read less well than path delays: against the measured 10-90% slews of the chain bench the estimate lies between -8% and +33% over the corners, the low end between -31% and +16%, OpenSTA on the written Liberty between -23% and +10%, and OpenSTA on the kit's Liberty between -18% and +20%. The estimate's largest misses are slow, on nodes that a weak stage drives into one or two light pins (NOR2xp33_R B into a 0.72 fF load at TT: 28.9 ps against 21.8 ps), where the slew load taken from the pin's own gate-load bench is too large.
 
