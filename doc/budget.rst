@@ -1,101 +1,101 @@
 Budget
 ======
 
-CI must end within 60 minutes, on a machine that may have only two cores. The figures below were measured with ``/usr/bin/time -v bash .ci/run`` on fresh clones with an empty cache, once pinned to two cores with ``taskset -c 0,1`` and once on the remaining six cores of the eight-core machine, both at the same time. The worker count follows the usable cores.
+CI must end within 60 minutes, on a machine that may have only two cores, so CI characterises a fixed sample afresh and the full set is committed (see the method, Corners and the shipped set).
 
 Runs
 ----
 
-The set is all 18 cell variants at TT, 28 arcs in each of the three flavours.
+``make`` builds every one of the 18 cell variants at every corner, 28 arcs in each flavour. The counts below are those of the full build (``build/reports/runs_CORNER.json``, ``build/model/CORNER/ranges_FLAVOUR.json``). SS needs more slews on its axes (to 960 ps in R), so it runs more.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 46 18 18 18
 
    * - step
-     - runs per flavour
-     - runs in all
-   * - chain edge
-     - 1
-     - 3
-   * - gate loads, h = 1 to 8, INVx1 for tau and every arc
-     - 232
-     - 696
-   * - slew floor, every arc at the load floor, three rounds
-     - 84
-     - 252
-   * - lumped-load fit grid, 7 slews by 4 loads, and 4 more loads at 480 ps where the flavour needs them (R)
-     - 784 or 896
+     - TT
+     - FF
+     - SS
+   * - range pass, every arc of every flavour
+     - 535
+     - 507
+     - 591
+   * - chain edge and gate loads (h = 1 to 8, INVx1 for tau and every arc)
+     - 699
+     - 699
+     - 699
+   * - lumped-load fit grid, the flavour's slews by 4 loads
      - 2464
+     - 2352
+     - 3024
    * - rings (one per input pin) and transfer sweeps (one per arc)
-     - 43
      - 129
-   * - unseen lumped-load points, 14 to 15 per arc
-     - 392 or 420
+     - 129
+     - 129
+   * - unseen lumped-load points, 14 to 17 per arc
      - 1204
-   * - total characterisation (``make``, ``build/reports/runs_tt.json``)
-     -
-     - 4748
-   * - two-stage benches of the edge-shape correction, 25 driver and receiver pairs at 10 points
-     - 250
+     - 1176
+     - 1344
+   * - two-stage benches of the edge-shape correction
+     - 750
+     - 750
      - 750
    * - chain benches, 8 tuning and 16 judged chains, two input edges each
-     -
      - 48
-   * - OpenSTA runs, the kit's Liberty and six candidate libraries on the tuning chains, the kit's and the written Liberty on the judged chains
-     -
+     - 48
+     - 48
+   * - OpenSTA runs: the kit's Liberty and six candidates on the tuning chains, the kit's and the written Liberty on the judged chains
+     - 176
+     - 176
      - 176
 
-A table-bench run takes 0.06 s for a short window and about 0.7 s for 480 ps slews at 12 fF, on one core with the 1 ps maximum step. A gate-load run of AOI22xp5 at h = 8 holds 17 copies of the cell and took about 4 s. ``signoff run`` then simulates the tables again and plants the four faults, one of which characterises NAND3xp33_R afresh in its copy.
+At TT alone the supply sweep adds 1260 DC runs (84 arcs at 15 supplies; no arc needed a bisection) and the sizing sweep 471 FO4 runs (157 per flavour, the kit's sizing shared by both sweeps). A table-bench run takes 0.06 s for a short window and about 0.7 s for 480 ps slews at 12 fF, on one core with the 1 ps maximum step, and the SS runs at 960 ps are longer again. A gate-load run of AOI22xp5 at h = 8 holds 17 copies of the cell and took about 4 s.
+
+The CI sample runs the range pass of its three flavour and corner pairs (563 runs) and about 1600 characterisation runs, then the chain check at the three corners (96 chain benches), the supply sweep of its TT cells (90 runs) and the sizing sweep of INVx1_R (157 runs).
 
 Times
 -----
 
-The first table is the first release's, measured before the slew floor, the tuning chains and the four timings were added. The second is this build's, on a fresh clone of main with all eight cores (``/usr/bin/time -v bash .ci/run``). No two-core run was made of this build.
+Every ``.ci/run`` below ran on a fresh clone with an empty cache and an empty HOME, under ``/usr/bin/time -v``. The first two ran at the same time, pinned with ``taskset``, one on cores 0 and 1 and one on cores 2 to 7 of the eight-core machine, with AOI22xp5_SL still in the SS sample. The third ran pinned to cores 0 and 1 of a later eight-core machine of the same kind, at commit 99a2888, beside the full ``make`` on cores 2 to 7. The fourth ran unpinned and alone on all eight cores of that machine, at commit b2fa9fb, which later commits change only in their documents. The worker count follows the usable cores.
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 25 25
+   :widths: 32 17 17 17 17
 
-   * - measure, first release
-     - 2 cores
-     - 6 cores
-   * - ``.ci/run`` whole, fresh clone
-     - 58 min 22 s
-     - 22 min 42 s
-   * - characterisation (``make``)
-     - 3046 s (4496 runs)
-     - 1056 s (4496 runs)
+   * - measure
+     - 2 cores, with AOI22xp5_SL
+     - 6 cores, with AOI22xp5_SL
+     - 2 cores, without it
+     - 8 cores, without it
+   * - ``.ci/run`` whole
+     - 51 min 50 s
+     - 22 min 23 s
+     - 35 min 8 s
+     - 16 min 21 s
+   * - sample characterisation, TT / FF / SS
+     - 135 / 553 / 540 s
+     - 63 / 187 / 197 s
+     - 134 / 474 / 60 s
+     - 63 / 183 / 60 s
    * - unit and simulation tests
-     - 41 s
-     - 40 s
-   * - ``signoff run``, faults included
-     - about 6.5 min (faults 231 s)
-     - about 4 min (faults 134 s)
-   * - peak memory of one worker
-     - 158 MB
-     - 158 MB
+     - 84 s
+     - 76 s
+     - 62 s
+     - 61 s
+   * - ``signoff`` arcs, reference and faults
+     - 164, 118 and 452 s
+     - 70, 113 and 234 s
+     - 126, 86 and 357 s
+     - 54, 88 and 143 s
+   * - peak resident memory of the whole run
+     - 1.17 GB
+     - 1.20 GB
+     - 1.20 GB
+     - 1.23 GB
 
-.. list-table::
-   :header-rows: 1
-   :widths: 60 40
+With AOI22xp5_SL at SS in the sample the two-core run took 51 min 50 s, past the 50 minutes at which the architecture has the sample shrink by whole cells, so AOI22xp5_SL left it; without it the two-core run took 35 min 8 s. The unseen points were not thinned. The two two-core runs were made on different machines of the same kind, so their difference is not all the sample's. The chain check at three corners took about 17 minutes of the first two-core run, most of it in the 96 chain benches.
 
-   * - measure, this build
-     - 8 cores
-   * - ``.ci/run`` whole, fresh clone
-     - 22 min 4 s
-   * - characterisation (``make``)
-     - 933 s (4692 runs simulated, 56 found in the cache of the same run)
-   * - unit and simulation tests
-     - 45 s (279 tests)
-   * - ``signoff run``, faults included
-     - about 4 min (faults 108 s)
-   * - peak memory of the whole run
-     - 589 MB
-
-The virtual environment is installed from PyPI in each fresh clone, and its time is part of the whole. Both first-release runs and this build's run ended in SIGNOFF PASS with every check passing.
-
-On two cores the first release stayed under the 60 minutes with less than two minutes to spare, and its characterisation alone took 51 minutes, past the 50 minutes at which the architecture calls for CI to characterise a fixed sample. This build adds 252 slew-floor runs, 32 more chain benches and the OpenSTA runs of the tuning chains, about 6% more simulation, so a two-core run of it is expected to pass 60 minutes. The fixed CI sample of the plan (Build, CI and budgets) is the remedy, and the unseen points are not thinned for it.
+The full ``make`` at three corners, on a fresh clone pinned to six cores (``taskset -c 2-7 make``), took 1 h 16 min 12 s at commit 99a2888: characterisation 989 s at TT, 768 s at FF and 1198 s at SS on six workers (4185, 4073 and 4745 runs simulated, 311, 283 and 451 found in the cache of the same run, none failed), then the supply and sizing sweeps and the chain check at three corners, with a peak resident memory of 295 MB. Its first 35 minutes ran beside the third ``.ci/run``. ``signoff run signoff/arc-effort.toml --release`` on that build failed its rebuilt check at first, because the committed TT model of XOR2xp5_R had been fitted before the minimax refinement of the fit was added (worst fit ratio 0.89 committed against 0.74 and 0.78 fresh); the fresh set was published, and the run then ended SIGNOFF OPEN with only XOR2xp5_R at SS open.
 
 Calculator speed
 ----------------
