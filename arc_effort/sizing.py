@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy
 
-from . import cells, kit, measure, report
+from . import cells, decks, kit, measure, report
 
 LENGTHS_NM = tuple(range(20, 31))
 FINS = tuple(range(1, 7))
@@ -55,7 +55,7 @@ def resize(text, original, name, nmos_l_nm, pmos_l_nm, nmos_fins, pmos_fins):
 
 
 def write_sized(build, flavour, sizes):
-    original = f"INVx1_ASAP7_75t_{flavour}"
+    original = decks.inverter(flavour)
     name = sized_name(flavour, **sizes)
     text = resize(kit.prepare(original), original, name, **sizes)
     path = Path(build) / "netlist" / flavour / f"{name}.sp"
@@ -93,7 +93,7 @@ def sweep(build, flavours, header_of, corner, workers=None):
     rows = []
     for flavour in flavours:
         runner = measure.Runner(str(build), header_of(flavour), corner, workers=workers)
-        kit.write_prepared(f"INVx1_ASAP7_75t_{flavour}", build)
+        kit.write_prepared(decks.inverter(flavour), build)
         items = points(flavour)
         tasks = []
         for _, sizes in items:

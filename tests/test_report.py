@@ -257,8 +257,10 @@ def test_worse_of_unequal_fresh_and_committed_figures_in_both_orders(tmp_path):
 
 
 def test_worst_of_a_figure_without_a_sense_fails():
-    assert report.worst_of("chains_timed", [30, 32]) == 30
-    assert report.worst_of("chain_worst_pct", [4.0, 3.0]) == 4.0
+    for values in ([30, 32], [32, 30]):
+        assert report.worst_of("chains_timed", values) == 30
+    for values in ([4.0, 3.0], [3.0, 4.0]):
+        assert report.worst_of("chain_worst_pct", values) == 4.0
     with pytest.raises(report.ReportError, match="neither"):
         report.worst_of("kit_median_pct", [1.0, 2.0])
 
