@@ -100,7 +100,7 @@ def command_capacitance(arguments):
 
 
 def command_correction(arguments):
-    from . import chain, correction, kit, measure
+    from . import chain, correction, kit, measure, two_stage
     build, corner = Path(arguments.build), arguments.corner
     paths = arguments.files or sorted(Path("tests/cases/tuning").glob("*.toml"))
     if not paths:
@@ -113,17 +113,17 @@ def command_correction(arguments):
         tasks, items = [], []
         for flavour in kit.FLAVOURS:
             header = kit.read_header(kit.header_liberty(corner, flavour))
-            shape = library.document(correction.cell_name("INVx1", flavour))["driver_shape"]
-            for point in correction.points(flavour):
+            shape = library.document(two_stage.cell_name("INVx1", flavour))["driver_shape"]
+            for point in two_stage.points(flavour):
                 for base, _, _ in (point["driver"], point["receiver"]):
-                    kit.write_prepared(correction.cell_name(base, flavour), build)
-                task, states, last_level = correction.two_stage_task(point, library, header, shape, kit_corner)
+                    kit.write_prepared(two_stage.cell_name(base, flavour), build)
+                task, states, last_level = two_stage.two_stage_task(point, library, header, shape, kit_corner)
                 tasks.append(task)
                 items.append((point, states, last_level))
         runner = measure.Runner(str(build), None, kit_corner, workers=arguments.workers)
         outcomes = runner.run(tasks, "two-stage benches")
         samples = [sample for (point, states, last_level), outcome in zip(items, outcomes)
-                   for sample in correction.samples_of(point, states, outcome.values, library, last_level,
+                   for sample in two_stage.samples_of(point, states, outcome.values, library, last_level,
                                                        kit_corner.vdd)]
 
         # constants on the fit points, judged on both kinds

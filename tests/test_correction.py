@@ -3,7 +3,7 @@ import json
 import numpy
 import pytest
 
-from arc_effort import correction
+from arc_effort import correction, two_stage
 
 
 def samples(constant, form, count=40, seed=3):
@@ -82,8 +82,8 @@ def test_correction_file_round_trip_and_failures(tmp_path):
 
 
 def test_points_keep_the_unseen_points_out_of_the_fit():
-    found = correction.points("R")
+    found = two_stage.points("R")
     fit = {(item["copies"], item["wire_ff"], item["slew_ps"]) for item in found if item["kind"] == "fit"}
     unseen = {(item["copies"], item["wire_ff"], item["slew_ps"]) for item in found if item["kind"] == "unseen"}
     assert fit and unseen and not fit & unseen
-    assert len(found) == len(correction.DRIVERS) * len(correction.RECEIVERS) * (len(fit) + len(unseen))
+    assert len(found) == len(two_stage.DRIVERS) * len(two_stage.RECEIVERS) * (len(fit) + len(unseen))

@@ -282,13 +282,13 @@ xfar vss vdd high high copy far NAND3xp33_ASAP7_75t_R
 
 
 def test_two_stage_point_against_a_plain_deck(runner, build):
-    from arc_effort import chain, correction
+    from arc_effort import chain, two_stage
     shape = json.loads(report.shipped_model_path("tt", "INVx1_ASAP7_75t_R").read_text())["driver_shape"]
     point = {"flavour": "R", "driver": ("INVx1", "A", None), "receiver": ("NAND3xp33", "C", "A=1 B=1"),
              "copies": 2, "wire_ff": 0.6, "slew_ps": 20.0, "kind": "unseen"}
     library = chain.Library(ROOT / "build", shipped=True)
-    task, states, last_level = correction.two_stage_task(point, library, kit.read_header(kit.header_liberty("tt")),
-                                                         shape)
+    task, states, last_level = two_stage.two_stage_task(point, library, kit.read_header(kit.header_liberty("tt")),
+                                                        shape)
     values = runner.run([task], "two-stage point")[0].values
 
     # the same rising input edge, written out point by point from the recorded shape

@@ -1,0 +1,61 @@
+from . import cells, chain, decks, engine
+
+DRIVERS = (("INVx1", "A", None), ("NAND3xp33", "A", "B=1 C=1"), ("NOR2xp33", "B", "A=0"),
+           ("MAJIxp5", "A", "B=1 C=0"), ("XOR2xp5", "A", "B=1"))
+RECEIVERS = (("INVx1", "A", None), ("NAND3xp33", "C", "A=1 B=1"), ("MAJIxp5", "A", "B=0 C=1"),
+             ("NOR2xp33", "A", "B=0"), ("AOI22xp5", "A1", "A2=1 B1=0 B2=0"))
+FIT_POINTS = tuple((copies, wire, slew) for copies in (1, 4) for wire in (0.0, 1.8) for slew in (10.0, 40.0))
+UNSEEN_POINTS = ((2, 0.6, 20.0), (3, 1.2, 28.0))
+RECEIVER_LOAD_FF = 1.0
+
+
+def cell_name(base, flavour):
+    return f"{base}_ASAP7_75t_{flavour}"
+
+
+def points(flavour):
+    """Every driver, receiver and two-stage point of a flavour, with whether the fit sees it."""
+    found = []
+    for driver in DRIVERS:
+        for receiver in RECEIVERS:
+            for kind, items in (("fit", FIT_POINTS), ("unseen", UNSEEN_POINTS)):
+                for copies, wire, slew in items:
+                    found.append({"flavour": flavour, "driver": driver, "receiver": receiver, "copies": copies,
+                                  "wire_ff": wire, "slew_ps": slew, "kind": kind})
+    return found
+
+
+def two_stage_task(point, library, header, shape, corner=None):
+    """The chain bench of a driver with copies of the receiver's pin and a wire, and one receiver into a capacitor."""
+    flavour = point["flavour"]
+    (driver, driver_pin, driver_side), (receiver, receiver_pin, receiver_side) = point["driver"], point["receiver"]
+    stages = [chain.Stage(cell_name(driver, flavour), driver_pin, point["copies"], point["wire_ff"], driver_side),
+              chain.Stage(cell_name(receiver, flavour), receiver_pin, 0, RECEIVER_LOAD_FF, receiver_side)]
+    states = []
+    for stage in stages:
+        cell = cells.cell(stage.cell)
+        states.append(cell.side_state(stage.pin, stage.side) if stage.side else cell.side_states(stage.pin)[0])
+    name = f"two-stage {stages[0].cell} {driver_pin} into {point['copies']} {stages[1].cell} {receiver_pin}"
+    deck, last_level = decks.chain_bench(name, stages, states, header, shape, corner or decks.TT)
+    measures = tuple(f"{kind}_{edge}_{number}" for kind in ("delay", "slew") for edge in ("rise", "fall")
+                     for number in (1, 2)) + ("path_rise", "path_fall", "settled_end")
+    return engine.Task(deck, chain.bench_window(shape, point["slew_ps"], 100.0, 100.0), measures,
+                       f"wire {point['wire_ff']:g} fF, slew {point['slew_ps']:g} ps"), states, last_level
+
+
+def samples_of(point, states, values, library, last_level, vdd):
+    """Both input edges of one two-stage run as samples: the receiver against its table at the measured node slew."""
+    for edge in ("rise", "fall"):
+        chain.bench_result(values, edge, last_level, vdd, point["driver"][0])
+    found = []
+    receiver = cell_name(point["receiver"][0], point["flavour"])
+    arc = [item for item in library.arcs(receiver, point["receiver"][1]) if item.state == states[1]][0]
+    for edge in ("rise", "fall"):
+        node_edge = edge if states[0].sense == "positive_unate" else ("fall" if edge == "rise" else "rise")
+        out_edge = node_edge if states[1].sense == "positive_unate" else ("fall" if node_edge == "rise" else "rise")
+        node_slew = values[f"slew_{edge}_1"] * 1e12
+        measured = values[f"delay_{edge}_2"] * 1e12
+        table = float(arc.tables[f"delay_{out_edge}"](node_slew, RECEIVER_LOAD_FF))
+        found.append({**point, "edge": edge, "node_slew_ps": node_slew, "measured_ps": measured, "table_ps": table,
+                      "delta_ps": measured - table})
+    return found
