@@ -1,19 +1,29 @@
 import concurrent.futures
 import json
+import math
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import capacitance, cells, fit, kit, report
+import numpy
+
+from . import capacitance, cells, correction, fit, kit, report
 
 EDGES = ("rise", "fall")
 LOAD_MODELS = ("charge", "effective", "slew")
 
 # per timing: the load of a pin for the stage delay, the load for its output slew, and whether the
 # edge-shape correction of a gate-driven input applies
-TIMINGS = {"estimate": ("effective", "slew", True), "low": ("effective", "effective", False),
-           "high": ("charge", "charge", False)}
+TIMINGS = {"estimate": ("effective", "slew", True), "effective": ("effective", "effective", False),
+           "charge": ("charge", "charge", False)}
 DEFAULT_TIMING = "estimate"
+
+# the bracket spans every pin load between its smallest and largest definition, for delay and for slew
+BRACKET = ("low", "high")
+BRACKET_DELAY_LOADS = ("charge", "effective")
+BRACKET_SLEW_LOADS = ("charge", "effective", "slew")
+BRACKET_SLEWS = 5
+CALCULATOR = ("estimate", "low", "high", "effective", "charge")
 
 
 class ChainError(RuntimeError):
@@ -170,7 +180,6 @@ class Library:
         return found
 
     def correction(self):
-        from . import correction
         if self._correction is None:
             try:
                 folder = report.shipped_root() / self.corner if self.shipped else None
@@ -270,40 +279,56 @@ def stage_loads(library, chain, model):
 
 
 def timing_of(model):
-    """Delay load, slew load and correction of a timing; the names charge and effective mean high and low."""
-    model = {"charge": "high", "effective": "low"}.get(model, model)
+    """Delay load, slew load and correction of a timing."""
     if model not in TIMINGS:
-        raise ChainError(f"unknown timing {model!r}; the timings are {', '.join(TIMINGS)}")
+        raise ChainError(f"unknown timing {model!r}; the timings are {', '.join(TIMINGS)}, and the bracket ends "
+                         f"{', '.join(BRACKET)}")
     return TIMINGS[model]
+
+
+def _first_slew(library, chain, input_edge, input_slew_ps):
+    if input_slew_ps is None:
+        input_slew_ps = chain.input_slew_ps
+    if input_slew_ps is None:
+        first = chain.stages[0]
+        input_slew_ps = library.arcs(first.cell, first.pin)[0].chain_slew[input_edge]
+    return input_slew_ps
+
+
+def _stage_arcs(library, stage, number):
+    arcs = library.arcs(stage.cell, stage.pin)
+    if stage.side is not None:
+        state = library.cell(stage.cell).side_state(stage.pin, stage.side)
+        arcs = [arc for arc in arcs if arc.state == state]
+    if not all(arc.kept for arc in library.arcs_of_cell(stage.cell)):
+        raise ChainError(f"stage {number} ({stage.cell}) is left out of the written library at "
+                         f"{library.corner}, because an arc of it misses")
+    return arcs
+
+
+def _output_edge(arc, edge_in):
+    return edge_in if arc.state.sense == "positive_unate" else _flip(edge_in)
 
 
 def time_chain(library, chain, input_edge, model=DEFAULT_TIMING, input_slew_ps=None, extrapolate=False,
                correction=None):
-    """Latest arrival per edge through every allowed side state, stage by stage."""
+    """Latest arrival per edge through every allowed side state, stage by stage; low and high are the ends
+    of the bracket."""
+    if model in BRACKET:
+        return bracket(library, chain, input_edge, input_slew_ps, extrapolate)[model]
     delay_model, slew_model, corrected = timing_of(model)
     if corrected and correction is None:
         correction = library.correction()
-    first = chain.stages[0]
-    if input_slew_ps is None:
-        input_slew_ps = chain.input_slew_ps
-    if input_slew_ps is None:
-        arc = library.arcs(first.cell, first.pin)[0]
-        input_slew_ps = arc.chain_slew["rise" if input_edge == "rise" else "fall"]
+    input_slew_ps = _first_slew(library, chain, input_edge, input_slew_ps)
     loads = stage_loads(library, chain, delay_model)
     slew_loads = loads if slew_model == delay_model else stage_loads(library, chain, slew_model)
     arrivals = {input_edge: (0.0, input_slew_ps, [])}
     for number, stage in enumerate(chain.stages, 1):
-        arcs = library.arcs(stage.cell, stage.pin)
-        if stage.side is not None:
-            state = library.cell(stage.cell).side_state(stage.pin, stage.side)
-            arcs = [arc for arc in arcs if arc.state == state]
-        if not all(arc.kept for arc in library.arcs_of_cell(stage.cell)):
-            raise ChainError(f"stage {number} ({stage.cell}) is left out of the written library at "
-                             f"{library.corner}, because an arc of it misses")
+        arcs = _stage_arcs(library, stage, number)
         reached = {}
         for edge_in, (time, slew, history) in arrivals.items():
             for arc in arcs:
-                edge_out = edge_in if arc.state.sense == "positive_unate" else _flip(edge_in)
+                edge_out = _output_edge(arc, edge_in)
                 load = loads[number - 1][edge_out]
                 slew_load = slew_loads[number - 1][edge_out]
                 outside = _check_range(arc, slew, load, number, extrapolate)
@@ -322,6 +347,62 @@ def time_chain(library, chain, input_edge, model=DEFAULT_TIMING, input_slew_ps=N
                     reached[edge_out] = (timing.arrival_ps, out_slew, history + [timing])
         arrivals = reached
     return {edge: {"path_ps": time, "stages": history} for edge, (time, _, history) in arrivals.items()}
+
+
+def _spread(values):
+    low, high = min(values), max(values)
+    return numpy.array(sorted({low, math.sqrt(low * high), high}))
+
+
+def bracket(library, chain, input_edge, input_slew_ps=None, extrapolate=False):
+    """Both ends of the bracket of every output edge.
+
+    Each pin load lies anywhere between its smallest and its largest definition, so a stage carries an
+    interval of arrival and of slew. A stage's delay and output slew span the model's least and greatest
+    value over its input slew interval and its load interval, and the ends of the latest arrival are the
+    latest low and the latest high end over the side states and input edges. The low end is therefore never
+    above the high end, whichever way C_eff and C_in of a pin are ordered."""
+    input_slew_ps = _first_slew(library, chain, input_edge, input_slew_ps)
+    delay_options = [stage_loads(library, chain, model) for model in BRACKET_DELAY_LOADS]
+    slew_options = [stage_loads(library, chain, model) for model in BRACKET_SLEW_LOADS]
+    arrivals = {input_edge: {"low": (0.0, []), "high": (0.0, []), "slews": (input_slew_ps, input_slew_ps)}}
+    for number, stage in enumerate(chain.stages, 1):
+        arcs = _stage_arcs(library, stage, number)
+        reached = {}
+        for edge_in, carried in arrivals.items():
+            slew_low, slew_high = carried["slews"]
+            slews = numpy.geomspace(slew_low, slew_high, BRACKET_SLEWS) if slew_high > slew_low \
+                else numpy.array([slew_low])
+            for arc in arcs:
+                edge_out = _output_edge(arc, edge_in)
+                loads = _spread([option[number - 1][edge_out] for option in delay_options])
+                slew_loads = _spread([option[number - 1][edge_out] for option in slew_options])
+                outside = []
+                for slew in (slew_low, slew_high):
+                    for load in (loads[0], loads[-1], slew_loads[0], slew_loads[-1]):
+                        outside += [problem for problem in _check_range(arc, slew, load, number, extrapolate)
+                                    if problem not in outside]
+                delays = numpy.asarray(arc.tables[f"delay_{edge_out}"](slews[:, None], loads[None, :]))
+                out_slews = numpy.asarray(arc.tables[f"slew_{edge_out}"](slews[:, None], slew_loads[None, :]))
+                pin_capacitance = (arc.capacitance["rise"] + arc.capacitance["fall"]) / 2
+                ends = {"low": (float(delays.min()), float(out_slews.min()), loads[0], slew_loads[0], slew_low),
+                        "high": (float(delays.max()), float(out_slews.max()), loads[-1], slew_loads[-1], slew_high)}
+                if edge_out not in reached:
+                    reached[edge_out] = {"slews": (ends["low"][1], ends["high"][1])}
+                target = reached[edge_out]
+                target["slews"] = (min(target["slews"][0], ends["low"][1]), max(target["slews"][1], ends["high"][1]))
+                for end in BRACKET:
+                    time, history = carried[end]
+                    delay, out_slew, load, slew_load, slew = ends[end]
+                    timing = StageTiming(number, stage.cell, stage.pin, arc.state.text, edge_in, edge_out,
+                                         float(load), float(load) / pin_capacitance, arc.g[edge_out],
+                                         arc.p[edge_out], slew, out_slew, delay, time + delay, outside,
+                                         float(slew_load))
+                    if end not in target or timing.arrival_ps > target[end][0]:
+                        target[end] = (timing.arrival_ps, history + [timing])
+        arrivals = reached
+    return {end: {edge: {"path_ps": carried[end][0], "stages": carried[end][1]} for edge, carried in arrivals.items()}
+            for end in BRACKET}
 
 
 def latest(result):
@@ -457,6 +538,7 @@ def time_cases(build, paths, corner="tt", workers=None, library_sets=None, folde
             try:
                 timed = {name: time_chain(library, chain, input_edge, name, correction=correction)
                          for name in TIMINGS}
+                timed.update(bracket(library, chain, input_edge))
             except ChainError as error:
                 # a stage outside the written ranges is still timed, so that the other timings cover the case;
                 # a cell left out of the library cannot be timed at all, and the case is listed
@@ -464,6 +546,7 @@ def time_cases(build, paths, corner="tt", workers=None, library_sets=None, folde
                 try:
                     timed = {name: time_chain(library, chain, input_edge, name, extrapolate=True,
                                               correction=correction) for name in TIMINGS}
+                    timed.update(bracket(library, chain, input_edge, extrapolate=True))
                 except ChainError as again:
                     untimed.append({"chain": chain.name, "edge": input_edge, "reason": str(again)})
                     continue
@@ -488,7 +571,7 @@ def time_cases(build, paths, corner="tt", workers=None, library_sets=None, folde
     for number, (case, outcome) in enumerate(zip(cases, outcomes)):
         chain, input_edge = case["chain"], case["edge"]
         direct = bench_result(outcome.values, input_edge, case["last_level"], kit_corner.vdd, outcome.task.title)
-        paths = {name: latest(case["timed"][name])[1] for name in TIMINGS}
+        paths = {name: latest(case["timed"][name])[1] for name in CALCULATOR}
         sta_names = ["kit", *library_sets] if opensta else []
         flavours = {kit.split_cell(stage.cell)[1] for stage in chain.stages}
         row = {"chain": chain.name, "edge": input_edge, "stages": len(chain.stages),
@@ -498,14 +581,14 @@ def time_cases(build, paths, corner="tt", workers=None, library_sets=None, folde
                "refused": case["refused"]}
         rows.append(row)
         for index, stage in enumerate(paths["estimate"]["stages"]):
-            low = paths["low"]["stages"][index]
+            plain = paths["effective"]["stages"][index]
             item = {"chain": chain.name, "edge": input_edge, "stage": index + 1, "cell": stage.cell,
                     "pin": stage.pin, "side": stage.side, "output_edge": stage.output_edge,
                     "load_ff": stage.load_ff, "slew_load_ff": stage.slew_load_ff,
                     "correction_ps": stage.correction_ps, "ngspice_delay_ps": direct["stages_ps"][index],
                     "ngspice_slew_ps": direct["slews_ps"][index], "estimate_delay_ps": stage.delay_ps,
-                    "estimate_slew_ps": stage.output_slew_ps, "low_delay_ps": low.delay_ps,
-                    "low_slew_ps": low.output_slew_ps}
+                    "estimate_slew_ps": stage.output_slew_ps, "effective_delay_ps": plain.delay_ps,
+                    "effective_slew_ps": plain.output_slew_ps}
             for name in sta_names:
                 reported = timings[(number, name)].stages[input_edge][index]
                 item[f"opensta_{name}_delay_ps"] = reported.delay
@@ -536,15 +619,15 @@ def summarise(rows, stage_rows):
         "refused": [{"chain": row["chain"], "edge": row["edge"], "reason": row["refused"]} for row in rows
                     if row["refused"]],
         "default_timing": DEFAULT_TIMING,
-        "paths": {timing: extremes(path_errors(rows, timing, timed_only=timing in ("estimate", "low", "high")))
-                  for timing in ("estimate", "low", "high", "opensta_own", "opensta_kit")},
+        "paths": {timing: extremes(path_errors(rows, timing, timed_only=timing in CALCULATOR))
+                  for timing in CALCULATOR + ("opensta_own", "opensta_kit")},
         "node_slews": {timing: extremes(slew_errors(stage_rows, timing))
-                       for timing in ("estimate", "low", "opensta_own", "opensta_kit")},
+                       for timing in ("estimate", "effective", "opensta_own", "opensta_kit")},
         "outside_bracket": [{"chain": row["chain"], "edge": row["edge"], "ngspice_ps": row["ngspice_ps"],
                              "low_ps": row["low_ps"], "high_ps": row["high_ps"]} for row in timed
                             if not inside_bracket(row)],
         "by_flavour": {group: {name: extremes(path_errors([row for row in timed if row["flavour"] == group], name))
-                               for name in ("low", "estimate")}
+                               for name in ("effective", "estimate")}
                        for group in sorted({row["flavour"] for row in timed})},
     }
     summary["bracket_outside_count"] = len(summary["outside_bracket"])
@@ -552,18 +635,22 @@ def summarise(rows, stage_rows):
 
 
 def inside_bracket(row):
-    """Whether ngspice lies between the low and the high end; the ends are sorted first."""
-    low, high = sorted((row["low_ps"], row["high_ps"]))
+    """Whether ngspice lies between the low and the high end; a low end above the high end fails."""
+    low, high = row["low_ps"], row["high_ps"]
+    if not low <= high:
+        raise ChainError(f"{row.get('chain')} {row.get('edge')}: the low end {low} ps lies above the high end "
+                         f"{high} ps")
     return low <= row["ngspice_ps"] <= high
 
 
 CHAIN_COLUMNS = ("chain", "edge", "stages", "flavour", "ngspice_ps", "estimate_ps", "low_ps", "high_ps",
-                 "opensta_own_ps", "opensta_kit_ps", "estimate_error_pct", "low_error_pct", "high_error_pct",
+                 "effective_ps", "charge_ps", "opensta_own_ps", "opensta_kit_ps", "estimate_error_pct",
+                 "low_error_pct", "high_error_pct", "effective_error_pct", "charge_error_pct",
                  "opensta_own_error_pct", "opensta_kit_error_pct", "inside_bracket", "refused")
 STAGE_COLUMNS = ("chain", "edge", "stage", "cell", "pin", "side", "output_edge", "load_ff", "slew_load_ff",
-                 "correction_ps", "ngspice_delay_ps", "estimate_delay_ps", "low_delay_ps", "opensta_own_delay_ps",
-                 "opensta_kit_delay_ps", "ngspice_slew_ps", "estimate_slew_ps", "low_slew_ps", "opensta_own_slew_ps",
-                 "opensta_kit_slew_ps")
+                 "correction_ps", "ngspice_delay_ps", "estimate_delay_ps", "effective_delay_ps",
+                 "opensta_own_delay_ps", "opensta_kit_delay_ps", "ngspice_slew_ps", "estimate_slew_ps",
+                 "effective_slew_ps", "opensta_own_slew_ps", "opensta_kit_slew_ps")
 
 
 def write_rows(path, rows, columns):
@@ -574,6 +661,6 @@ def chain_report_rows(rows):
     out = []
     for row in rows:
         out.append({**row, **{f"{timing}_error_pct": signed_pct(row[f"{timing}_ps"], row["ngspice_ps"])
-                              for timing in ("estimate", "low", "high", "opensta_own", "opensta_kit")},
+                              for timing in CALCULATOR + ("opensta_own", "opensta_kit")},
                     "inside_bracket": "yes" if inside_bracket(row) else "no"})
     return out

@@ -344,7 +344,8 @@ def command_chain(arguments):
     try:
         loaded = [chain.read_chain(path) for path in chain.chain_files(arguments.files)]
         timed = [(item, edge, {name: chain.time_chain(library, item, edge, name, arguments.input_slew,
-                                                      arguments.extrapolate) for name in chain.TIMINGS})
+                                                      arguments.extrapolate)
+                               for name in ("estimate", *chain.BRACKET)})
                  for item in loaded for edge in chain.EDGES]
     except (chain.ChainError, chain.cells.CellError) as error:
         print(f"error: {error}", file=sys.stderr)

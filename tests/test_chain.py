@@ -81,7 +81,7 @@ def test_edges_through_negative_and_positive_stages():
 def test_non_unate_stage_carries_both_edges_and_the_slower_path_wins():
     # B=0 gives the faster XOR edge, but its falling output is slow through the NOR's rise
     library = _library()
-    result = chain.time_chain(library, _chain((XOR, "A", 1, 0.0), (NOR, "A", 1, 0.0, "B=0")), "rise", "high")
+    result = chain.time_chain(library, _chain((XOR, "A", 1, 0.0), (NOR, "A", 1, 0.0, "B=0")), "rise", "charge")
     assert set(result) == {"rise", "fall"}
     edge, path = chain.latest(result)
     assert edge == "rise"
@@ -95,13 +95,13 @@ def test_slowest_side_state_in_both_orders():
         library = FakeLibrary([_arc(majority, "A", slow, {"rise": 30.0, "fall": 25.0}),
                                _arc(majority, "A", fast, {"rise": 20.0, "fall": 15.0}),
                                _arc(INVERTER, "A", "-", {"rise": 3.0, "fall": 2.0})])
-        result = chain.time_chain(library, _chain((majority, "A", 1, 0.0), (INVERTER, "A", 1, 0.0)), "rise", "high")
+        result = chain.time_chain(library, _chain((majority, "A", 1, 0.0), (INVERTER, "A", 1, 0.0)), "rise", "charge")
         assert list(result) == ["rise"]
         assert result["rise"]["stages"][0].side == slow
 
 
 def test_given_side_state_limits_the_stage():
-    result = chain.time_chain(_library(), _chain((XOR, "A", 1, 0.0, "B=1")), "rise", "high")
+    result = chain.time_chain(_library(), _chain((XOR, "A", 1, 0.0, "B=1")), "rise", "charge")
     assert list(result) == ["fall"]
 
 
@@ -109,7 +109,7 @@ def test_given_side_state_limits_the_stage():
 
 def test_load_and_h_by_hand():
     library = _library()
-    timed = chain.time_chain(library, _chain((INVERTER, "A", 3, 0.7), (NOR, "A", 2, 0.0, "B=0")), "rise", "high")
+    timed = chain.time_chain(library, _chain((INVERTER, "A", 3, 0.7), (NOR, "A", 2, 0.0, "B=0")), "rise", "charge")
     first = timed["rise"]["stages"][0]
     assert first.load_ff == pytest.approx(3 * 0.4 + 0.7)
     assert first.h == pytest.approx((3 * 0.4 + 0.7) / 0.5)
@@ -142,10 +142,10 @@ def test_path_is_the_hand_sum_of_stages():
 def test_load_at_the_top_of_the_range(wire, inside):
     stages = _chain((INVERTER, "A", 1, wire))
     if inside:
-        chain.time_chain(_library(), stages, "rise", "high")
+        chain.time_chain(_library(), stages, "rise", "charge")
     else:
         with pytest.raises(chain.ChainError, match="load"):
-            chain.time_chain(_library(), stages, "rise", "high")
+            chain.time_chain(_library(), stages, "rise", "charge")
         marked = chain.time_chain(_library(), stages, "rise", extrapolate=True)
         assert marked["fall"]["stages"][0].outside
 
@@ -153,21 +153,21 @@ def test_load_at_the_top_of_the_range(wire, inside):
 def test_load_at_the_bottom_of_the_range():
     library = FakeLibrary([_arc(INVERTER, "A", "-", {"rise": 3.0, "fall": 2.0}, capacitance=0.1,
                                 loads=(0.1 - 1e-6, 12.0))])
-    chain.time_chain(library, _chain((INVERTER, "A", 1, 0.0)), "rise", "high")
+    chain.time_chain(library, _chain((INVERTER, "A", 1, 0.0)), "rise", "charge")
     library = FakeLibrary([_arc(INVERTER, "A", "-", {"rise": 3.0, "fall": 2.0}, capacitance=0.1,
                                 loads=(0.1 + 1e-3, 12.0))])
     with pytest.raises(chain.ChainError, match="load"):
-        chain.time_chain(library, _chain((INVERTER, "A", 1, 0.0)), "rise", "high")
+        chain.time_chain(library, _chain((INVERTER, "A", 1, 0.0)), "rise", "charge")
 
 
 @pytest.mark.parametrize("slew, inside", [(5.0, True), (4.999, False), (480.0, True), (480.01, False)])
 def test_slew_at_both_ends_of_the_range(slew, inside):
     stages = _chain((INVERTER, "A", 1, 0.0), slew=slew)
     if inside:
-        chain.time_chain(_library(), stages, "rise", "high")
+        chain.time_chain(_library(), stages, "rise", "charge")
     else:
         with pytest.raises(chain.ChainError, match="slew"):
-            chain.time_chain(_library(), stages, "rise", "high")
+            chain.time_chain(_library(), stages, "rise", "charge")
 
 
 # files and figures
@@ -187,11 +187,11 @@ def test_missing_and_garbled_chain_files_fail(tmp_path):
 
 def test_unknown_cell_pin_and_state_fail():
     with pytest.raises(chain.ChainError):
-        chain.time_chain(_library(), _chain(("nokit_ASAP7_75t_R", "A", 1, 0.0)), "rise", "high")
+        chain.time_chain(_library(), _chain(("nokit_ASAP7_75t_R", "A", 1, 0.0)), "rise", "charge")
     with pytest.raises(chain.ChainError, match="pin"):
-        chain.time_chain(_library(), _chain((INVERTER, "Z", 1, 0.0)), "rise", "high")
+        chain.time_chain(_library(), _chain((INVERTER, "Z", 1, 0.0)), "rise", "charge")
     with pytest.raises(cells.CellError, match="side state"):
-        chain.time_chain(_library(), _chain((XOR, "A", 1, 0.0, "B=2")), "rise", "high")
+        chain.time_chain(_library(), _chain((XOR, "A", 1, 0.0, "B=2")), "rise", "charge")
 
 
 def test_worst_and_median_in_both_orders():
@@ -219,12 +219,12 @@ def test_extremes_of_signed_errors_in_both_orders():
 
 def _row(name, ngspice, estimate, own, kit, refused=""):
     return {"chain": name, "edge": "rise", "stages": 5, "flavour": "R", "ngspice_ps": ngspice, "estimate_ps": estimate,
-            "low_ps": estimate, "high_ps": estimate * 1.05, "opensta_own_ps": own, "opensta_kit_ps": kit,
-            "refused": refused}
+            "low_ps": estimate * 0.97, "high_ps": estimate * 1.05, "effective_ps": estimate * 0.98,
+            "charge_ps": estimate * 1.04, "opensta_own_ps": own, "opensta_kit_ps": kit, "refused": refused}
 
 
 def _stage(ngspice, estimate, own, kit):
-    return {"ngspice_slew_ps": ngspice, "estimate_slew_ps": estimate, "low_slew_ps": estimate,
+    return {"ngspice_slew_ps": ngspice, "estimate_slew_ps": estimate, "effective_slew_ps": estimate,
             "opensta_own_slew_ps": own, "opensta_kit_slew_ps": kit}
 
 
@@ -318,18 +318,95 @@ def test_unknown_timing_fails():
         chain.time_chain(_library(), _chain((INVERTER, "A", 1, 0.0)), "rise", "middle")
 
 
-def test_bracket_sorts_its_ends_in_both_orders():
-    row = {"ngspice_ps": 100.0, "low_ps": 95.0, "high_ps": 104.0}
-    assert chain.inside_bracket(row) and chain.inside_bracket(dict(row, low_ps=104.0, high_ps=95.0))
+def test_inside_the_bracket_at_both_ends_and_just_past_them():
+    row = {"chain": "a", "edge": "rise", "ngspice_ps": 100.0, "low_ps": 95.0, "high_ps": 104.0}
+    assert chain.inside_bracket(row)
     assert not chain.inside_bracket(dict(row, low_ps=100.01)) and not chain.inside_bracket(dict(row, high_ps=99.99))
-    assert chain.inside_bracket(dict(row, low_ps=100.0))
+    assert chain.inside_bracket(dict(row, low_ps=100.0)) and chain.inside_bracket(dict(row, high_ps=100.0))
+
+
+def test_a_low_end_above_the_high_end_fails():
+    with pytest.raises(chain.ChainError, match="a rise: the low end"):
+        chain.inside_bracket({"chain": "a", "edge": "rise", "ngspice_ps": 100.0, "low_ps": 104.0, "high_ps": 95.0})
 
 
 def test_summary_lists_paths_outside_the_bracket():
-    rows = [_row("a", 100.0, 98.0, 100.0, 104.0), dict(_row("b", 100.0, 101.0, 100.0, 104.0), low_ps=101.0)]
+    rows = [_row("a", 100.0, 98.0, 100.0, 104.0), dict(_row("b", 100.0, 106.0, 100.0, 104.0), low_ps=101.0)]
     summary = chain.summarise(rows, [_stage(20.0, 18.0, 21.0, 22.0)])
     assert summary["bracket_outside_count"] == 1 and summary["outside_bracket"][0]["chain"] == "b"
-    assert summary["by_flavour"]["R"]["low"]["worst_pct"] == pytest.approx(2.0)
+    assert summary["by_flavour"]["R"]["effective"]["worst_pct"] == pytest.approx(100 * (1 - 0.98 * 0.98))
+
+
+# bracket ends over pins whose C_eff lies above and below C_in
+
+def _falling_with_slew(intercept, per_ff, per_ps):
+    # a delay that falls as the input slows, which orders the single-load timings either way
+    return lambda slew, load: intercept + per_ff * load - per_ps * slew
+
+
+def _bracket_library(effective_per_copy):
+    """An inverter driving a NOR2xp33 A pin of 0.4 fF whose gate-load slope per copy is given; the NOR's delay
+    falls with its input slew."""
+    nor = _arc(NOR, "A", "B=0", {"rise": 25.0, "fall": 8.0}, capacitance=0.4)
+    nor.slope_per_copy = {"rise": effective_per_copy, "fall": effective_per_copy}
+    nor.slew_slope_per_copy = {"rise": 16.0, "fall": 16.0}
+    nor.tables = {f"delay_{edge}": _falling_with_slew(value, 10.0, 0.05)
+                  for edge, value in (("rise", 25.0), ("fall", 8.0))}
+    nor.tables.update({f"slew_{edge}": _table(value, 20.0, 0.2) for edge, value in (("rise", 8.0), ("fall", 8.0))})
+    return FakeLibrary([_arc(INVERTER, "A", "-", {"rise": 3.0, "fall": 2.0}), nor,
+                        _arc(INVERTER, "A", "-", {"rise": 3.0, "fall": 2.0})])
+
+
+@pytest.mark.parametrize("effective_per_copy", [6.0, 2.0])
+def test_bracket_is_ordered_and_holds_both_single_load_timings(effective_per_copy):
+    # C_eff is 0.6 fF (above C_in of 0.4 fF) or 0.2 fF (below it)
+    library = _bracket_library(effective_per_copy)
+    nor = library.arcs(NOR, "A")[0]
+    assert (chain.effective_capacitance(nor, "rise") > 0.4) == (effective_per_copy > 4.0)
+    stages = _chain((INVERTER, "A", 4, 0.5), (NOR, "A", 2, 0.3, "B=0"), (INVERTER, "A", 1, 0.0))
+    for edge in chain.EDGES:
+        ends = chain.bracket(library, stages, edge)
+        single = [chain.latest(chain.time_chain(library, stages, edge, name))[1]["path_ps"]
+                  for name in ("effective", "charge", "estimate")]
+        low, high = (chain.latest(ends[end])[1]["path_ps"] for end in chain.BRACKET)
+        assert low <= min(single) + 1e-9 and max(single) <= high + 1e-9
+        assert high - low > 0.5
+
+
+def test_single_load_timings_are_ordered_either_way_so_the_old_ends_were_not():
+    # the case that the bracket ends guard: C_eff above C_in reads the C_eff timing above the C_in one
+    timings = {}
+    for per_copy in (6.0, 2.0):
+        library = _bracket_library(per_copy)
+        stages = _chain((INVERTER, "A", 4, 0.5), (NOR, "A", 2, 0.3, "B=0"), (INVERTER, "A", 1, 0.0))
+        timings[per_copy] = [chain.latest(chain.time_chain(library, stages, "rise", name))[1]["path_ps"]
+                             for name in ("effective", "charge")]
+    assert timings[6.0][0] > timings[6.0][1] and timings[2.0][0] < timings[2.0][1]
+
+
+def test_bracket_ends_worked_out_on_one_stage():
+    # one inverter into two NOR A pins and 0.3 fF: delay loads 2 x 0.4 and 2 x 0.6 fF, slew loads up to
+    # 2 x 0.8 fF (C_slew), at one input slew of 20 ps
+    library = _bracket_library(6.0)
+    stages = _chain((INVERTER, "A", 2, 0.3), (NOR, "A", 1, 0.0, "B=0"))
+    ends = chain.bracket(library, stages, "rise")
+    low, high = ends["low"]["rise"]["stages"][0], ends["high"]["rise"]["stages"][0]
+    assert low.delay_ps == pytest.approx(2.0 + 10.0 * (0.8 + 0.3) + 0.1 * 20.0)
+    assert high.delay_ps == pytest.approx(2.0 + 10.0 * (1.2 + 0.3) + 0.1 * 20.0)
+    assert low.output_slew_ps == pytest.approx(8.0 + 20.0 * (0.8 + 0.3) + 0.2 * 20.0)
+    assert high.output_slew_ps == pytest.approx(8.0 + 20.0 * (1.6 + 0.3) + 0.2 * 20.0)
+
+
+def test_bracket_takes_the_latest_ends_over_side_states_in_both_orders():
+    for slow, fast in (("B=0", "B=1"), ("B=1", "B=0")):
+        library = FakeLibrary([_arc(XOR, "A", slow, {"rise": 30.0, "fall": 25.0}, slews=(30.0, 30.0)),
+                               _arc(XOR, "A", fast, {"rise": 20.0, "fall": 15.0}, slews=(5.0, 5.0)),
+                               _arc(INVERTER, "A", "-", {"rise": 3.0, "fall": 2.0})])
+        ends = chain.bracket(library, _chain((XOR, "A", 1, 0.0), (INVERTER, "A", 1, 0.0)), "rise")
+        for end in chain.BRACKET:
+            edge, path = chain.latest(ends[end])
+            assert path["stages"][0].side == slow
+        assert ends["low"]["fall"]["stages"][1].input_slew_ps < ends["high"]["fall"]["stages"][1].input_slew_ps
 
 
 def test_batch_names_a_missing_file_and_an_empty_folder(tmp_path):
@@ -349,7 +426,7 @@ def test_a_cell_without_a_model_at_the_corner_is_named(tmp_path, monkeypatch):
     (tmp_path / "models" / "ff").mkdir(parents=True)
     library = chain.Library(tmp_path / "build", "ff", shipped=True)
     with pytest.raises(chain.ChainError, match="INVx1_ASAP7_75t_R has no model at corner ff"):
-        chain.time_chain(library, _chain((INVERTER, "A", 1, 0.0)), "rise", "high")
+        chain.time_chain(library, _chain((INVERTER, "A", 1, 0.0)), "rise", "charge")
     with pytest.raises(chain.ChainError, match="NAND3xp33_ASAP7_75t_SL has no model at corner ff"):
         chain.Library(tmp_path / "build", "ff").document("NAND3xp33_ASAP7_75t_SL")
     with pytest.raises(Exception, match="unknown corner 'nokit'"):
@@ -362,4 +439,4 @@ def test_a_cell_with_a_missed_arc_is_refused_on_every_pin():
     library = _library()
     library.table[(NOR, "B")] = [missed]
     with pytest.raises(chain.ChainError, match="left out of the written library at tt"):
-        chain.time_chain(library, _chain((NOR, "A", 1, 0.0, "B=0")), "rise", "high")
+        chain.time_chain(library, _chain((NOR, "A", 1, 0.0, "B=0")), "rise", "charge")

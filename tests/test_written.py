@@ -63,7 +63,7 @@ def test_bare_fanout_one_chains_time_without_extrapolation():
     bare = [item for item in bare if all(stage.fanout == 1 and stage.wire_ff == 0 for stage in item.stages)]
     assert len(bare) >= 2
     for item in bare:
-        for model in chain.TIMINGS:
+        for model in chain.CALCULATOR:
             for edge in chain.EDGES:
                 chain.time_chain(library, item, edge, model)
 
