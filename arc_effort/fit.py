@@ -85,6 +85,7 @@ class Form:
     """d = D + k s + e s D / (D + m s) with D = a + b C, and variants."""
     name = "saturating"
     names = ("a", "b", "k", "e", "m")
+    evaluations = 4000
 
     def evaluate(self, values, slew, load):
         a, b, k, e, m = values
@@ -135,7 +136,26 @@ class DampedForm(Form):
                 for damping in (20.0, 100.0)]
 
 
-FORMS = (Form(), SplitForm(), DampedForm())
+class StagedForm(Form):
+    """A first stage whose delay follows the input slew whatever the load: j s w / (s + w) is added."""
+    name = "staged"
+    names = ("a", "b", "k", "e", "m", "j", "w")
+
+    def evaluate(self, values, slew, load):
+        a, b, k, e, m, j, w = values
+        slew = numpy.asarray(slew, dtype=float)
+        return _saturating(slew, a + b * numpy.asarray(load, dtype=float), k, e, m) + j * slew * w / (slew + w)
+
+    # the starts extend the saturating fit, which this form holds at j = 0; where the added term does not help,
+    # its parameters are flat and the search wanders, so it is cut short
+    evaluations = 1000
+
+    def starts(self, slew, load, measured, random):
+        nested = _fit_form(Form(), slew, load, measured).x
+        return [numpy.concatenate([nested, knee]) for knee in ((0.2, 50.0), (0.5, 200.0))]
+
+
+FORMS = (Form(), SplitForm(), DampedForm(), StagedForm())
 
 
 @dataclass
@@ -167,13 +187,12 @@ def _bounds(form, slew, count):
     return lower, upper
 
 
-REFINE_ABOVE = 0.9
 REFINE_SHARPNESS = 40.0
 
 
 def _refine(form, values, slew, load, measured):
-    """A fit whose worst ratio is near the limit, moved towards the smallest worst ratio from its least-squares
-    values, because least squares can leave one point near the limit that a small shift clears."""
+    """A fit moved from its least-squares values towards the smallest worst ratio, because least squares can
+    leave one point near the limit that a small shift clears."""
     from scipy import optimize
     scale = numpy.maximum(LIMIT_PERCENT / 100 * measured, LIMIT_PS)
 
@@ -204,7 +223,7 @@ def _fit_form(form, slew, load, measured):
             guess[-1] = min(guess[-1], 0.9 * max(slew))
         try:
             result = optimize.least_squares(residual, numpy.maximum(guess, 2e-9), bounds=(lower, upper),
-                                            max_nfev=4000, x_scale="jac")
+                                            max_nfev=form.evaluations, x_scale="jac")
         except ValueError:
             continue
         if not result.success:
@@ -231,11 +250,10 @@ def table_fit(slew, load, measured, forms=FORMS):
             continue
         values = result.x
         ratios = ratio(form.evaluate(values, slew, load), measured)
-        if ratios.max() > REFINE_ABOVE:
-            refined = _refine(form, values, slew, load, measured)
-            refined_ratios = ratio(form.evaluate(refined, slew, load), measured)
-            if refined_ratios.max() < ratios.max():
-                values, ratios = refined, refined_ratios
+        refined = _refine(form, values, slew, load, measured)
+        refined_ratios = ratio(form.evaluate(refined, slew, load), measured)
+        if refined_ratios.max() < ratios.max():
+            values, ratios = refined, refined_ratios
         index = int(numpy.argmax(ratios))
         candidate = TableFit(form.name, [float(value) for value in values], float(ratios[index]),
                              (float(slew[index]), float(load[index])))

@@ -104,6 +104,19 @@ def test_table_fit_recovers_surface():
     assert float(fit.ratio(result(40.0, 1.5), fit.Form().evaluate((3.0, 4.0, 0.1, 0.3, 0.5), 40.0, 1.5))) < 0.05
 
 
+def test_a_first_stage_slew_term_is_fitted_and_chosen():
+    # a two-stage arc: the first stage adds 0.3 s 100 / (s + 100) ps whatever the load, over an SS slew axis
+    slews, loads = numpy.meshgrid([5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0, 480.0, 640.0, 960.0],
+                                  [0.157, 0.666, 2.83, 12.0], indexing="ij")
+    slews, loads = slews.ravel(), loads.ravel()
+    values = (25.0, 5.5, 0.02, 0.1, 0.5, 0.3, 100.0)
+    measured = fit.StagedForm().evaluate(values, slews, loads)
+    assert fit.table_fit(slews, loads, measured, forms=(fit.Form(),)).worst_fit_ratio > 1.0
+    chosen = fit.table_fit(slews, loads, measured)
+    assert chosen.form == "staged" and chosen.worst_fit_ratio < 0.05
+    assert float(fit.ratio(chosen(113.0, 0.2), fit.StagedForm().evaluate(values, 113.0, 0.2))) < 0.05
+
+
 def test_table_fit_needs_eight_points():
     slews, loads = numpy.arange(1.0, 8.0), numpy.arange(1.0, 8.0)
     with pytest.raises(fit.FitError, match="too few"):
@@ -249,16 +262,29 @@ def test_check_table_may_allow_a_falling_slowest_slew():
     assert "positive" in fit.check_table([[1.0, -1.0]], rising=False)
 
 
-def test_refinement_lowers_a_worst_ratio_near_the_limit(monkeypatch):
+def _pulled_surface(top):
     # a surface of the saturating form with two points pulled apart, which least squares splits unevenly
     slews = numpy.repeat([5.0, 20.0, 80.0, 320.0], 4)
     loads = numpy.tile([0.2, 0.8, 3.0, 12.0], 4)
     measured = fit.Form().evaluate([3.0, 8.0, 0.1, 0.3, 0.5], slews, loads)
-    measured[-1] *= 1.09
+    measured[-1] *= top
     measured[-2] *= 0.95
-    monkeypatch.setattr(fit, "REFINE_ABOVE", float("inf"))
-    plain = fit.table_fit(slews, loads, measured, forms=(fit.Form(),))
-    monkeypatch.setattr(fit, "REFINE_ABOVE", 0.9)
+    return slews, loads, measured
+
+
+@pytest.mark.parametrize("top", [1.05, 1.09])
+def test_refinement_lowers_the_worst_ratio_under_and_over_0_9(top):
+    slews, loads, measured = _pulled_surface(top)
+    plain = fit._fit_form(fit.Form(), slews, loads, measured)
+    plain_worst = float(fit.ratio(fit.Form().evaluate(plain.x, slews, loads), measured).max())
     refined = fit.table_fit(slews, loads, measured, forms=(fit.Form(),))
-    assert plain.worst_fit_ratio > 0.9
-    assert refined.worst_fit_ratio < plain.worst_fit_ratio
+    assert (plain_worst < 0.9) == (top < 1.06)
+    assert refined.worst_fit_ratio < plain_worst - 0.1
+
+
+def test_a_refinement_that_raises_the_worst_ratio_is_dropped(monkeypatch):
+    slews, loads, measured = _pulled_surface(1.05)
+    plain = fit._fit_form(fit.Form(), slews, loads, measured)
+    monkeypatch.setattr(fit, "_refine", lambda form, values, *rest: numpy.asarray(values) * 1.2)
+    chosen = fit.table_fit(slews, loads, measured, forms=(fit.Form(),))
+    assert chosen.values == pytest.approx(list(plain.x), rel=1e-12)
