@@ -16,7 +16,7 @@ SAMPLE_ss := SL INVx1
 sample_flavour = $(firstword $(SAMPLE_$(1)))
 sample_cells = $(foreach base,$(wordlist 2,9,$(SAMPLE_$(1))),$(base)_ASAP7_75t_$(call sample_flavour,$(1)))
 
-.PHONY: all corner venv ranges characterise correction capacitance liberty library report chains mapping \
+.PHONY: all corner venv pins ranges characterise correction capacitance liberty library report chains mapping \
 	sample publish test check clean
 
 # every cell at every corner, then the chain check on the fresh models
@@ -35,13 +35,18 @@ corner: $(VENV)/ready
 	$(TOOL) --build $(BUILD) liberty --corner $(CORNER)
 	$(TOOL) --build $(BUILD) report --corner $(CORNER)
 
-$(VENV)/ready: pyproject.toml
+# every package at the version that built the shipped set, the build backend's included
+$(VENV)/ready: pyproject.toml constraints.txt
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --upgrade pip
-	$(VENV)/bin/pip install --quiet -e '.[test]'
+	$(VENV)/bin/pip install --quiet -c constraints.txt pip setuptools
+	PIP_CONSTRAINT=$(CURDIR)/constraints.txt $(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
 
 venv: $(VENV)/ready
+
+# the pins, written from the environment that builds the shipped set
+pins: $(VENV)/ready
+	$(VENV)/bin/python -m arc_effort.pins --write constraints.txt
 
 ranges: $(VENV)/ready
 	$(TOOL) --build $(BUILD) ranges --corner $(CORNER) $(FLAVOURS)
