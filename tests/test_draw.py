@@ -9,6 +9,7 @@ COMMITTED = {
     (1101, "drawn"): sorted((CASES / "chains").glob("drawn_*.toml")),
     (2202, "tuning"): sorted((CASES / "tuning").glob("*.toml")),
     (3303, "review"): sorted((CASES / "review").glob("review_*.toml")),
+    (4404, "release"): sorted((CASES / "review").glob("release_*.toml")),
 }
 
 
