@@ -12,9 +12,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.67719;
-      rise_capacitance : 0.68459;
-      fall_capacitance : 0.66979;
+      capacitance : 0.67699;
+      rise_capacitance : 0.68327;
+      fall_capacitance : 0.67070;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -31,60 +31,60 @@
           index_1 ("2.3, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.19664, 0.44749, 1.0183, 1.5361, 2.3173, 3.4957, 5.2733, 7.9548, 12");
           values ( \
-          "1.8062, 2.3768, 3.6409, 4.7713, 6.4654, 9.0105, 12.841, 18.612, 27.313", \
-          "2.8477, 3.5541, 5.0313, 6.2904, 8.1167, 10.787, 14.727, 20.588, 29.358", \
-          "3.7951, 4.6334, 6.3345, 7.7488, 9.7581, 12.63, 16.775, 22.827, 31.762", \
-          "5.2328, 6.2923, 8.3542, 10.014, 12.323, 15.553, 20.106, 26.591, 35.95", \
-          "7.3592, 8.7717, 11.44, 13.508, 16.297, 20.092, 25.316, 32.582, 42.809", \
-          "8.7924, 10.423, 13.511, 15.877, 19.02, 23.223, 28.915, 36.731, 47.599", \
-          "10.593, 12.453, 16.023, 18.759, 22.359, 27.094, 33.39, 41.897, 53.57", \
-          "12.919, 15.001, 19.087, 22.256, 26.42, 31.843, 38.929, 48.323, 61.007", \
-          "16.009, 18.293, 22.891, 26.527, 31.348, 37.621, 45.728, 56.281, 70.26" \
+          "1.8477, 2.4199, 3.6889, 4.8238, 6.5249, 9.0805, 12.927, 18.722, 27.458", \
+          "2.8886, 3.5952, 5.0765, 6.3403, 8.1743, 10.856, 14.813, 20.699, 29.506", \
+          "3.8329, 4.6682, 6.3709, 7.7897, 9.8072, 12.692, 16.856, 22.935, 31.909", \
+          "5.2695, 6.318, 8.3728, 10.034, 12.349, 15.592, 20.166, 26.683, 36.086", \
+          "7.4034, 8.7925, 11.435, 13.493, 16.28, 20.083, 25.326, 32.626, 42.903", \
+          "8.8448, 10.446, 13.495, 15.843, 18.975, 23.177, 28.883, 36.73, 47.651", \
+          "10.657, 12.481, 15.999, 18.707, 22.283, 27.005, 33.304, 41.835, 53.559", \
+          "12.997, 15.04, 19.06, 22.189, 26.315, 31.706, 38.777, 48.181, 60.906", \
+          "16.104, 18.346, 22.868, 26.453, 31.217, 37.437, 45.504, 56.042, 70.042" \
           );
         }
         cell_fall (delay_template_9x9) {
           index_1 ("2.3, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.19664, 0.44749, 1.0183, 1.5361, 2.3173, 3.4957, 5.2733, 7.9548, 12");
           values ( \
-          "1.9049, 2.4226, 3.5753, 4.6087, 6.1594, 8.4908, 12.001, 17.291, 25.268", \
-          "2.602, 3.2729, 4.6363, 5.7809, 7.4349, 9.8555, 13.438, 18.783, 26.8", \
-          "2.9548, 3.819, 5.4954, 6.8325, 8.6863, 11.297, 15.047, 20.529, 28.651", \
-          "3.0805, 4.2211, 6.4005, 8.0935, 10.363, 13.421, 17.612, 23.494, 31.951", \
-          "2.7285, 4.2097, 7.0262, 9.2134, 12.129, 15.987, 21.093, 27.929, 37.294", \
-          "2.2717, 3.9557, 7.1259, 9.5871, 12.879, 17.247, 23.005, 30.607, 40.787", \
-          "1.5458, 3.4714, 7.0282, 9.7731, 13.455, 18.368, 24.872, 33.43, 44.721", \
-          "0.45659, 2.6851, 6.685, 9.7276, 13.803, 19.27, 26.568, 36.221, 48.907", \
-          "-1.1318, 1.4941, 6.0318, 9.4008, 13.878, 19.891, 27.983, 38.798, 53.095" \
+          "1.9175, 2.4341, 3.5837, 4.614, 6.1599, 8.4839, 11.983, 17.256, 25.207", \
+          "2.6187, 3.2904, 4.6527, 5.7953, 7.4456, 9.8597, 13.432, 18.76, 26.752", \
+          "2.9718, 3.8391, 5.5171, 6.8538, 8.7055, 11.312, 15.053, 20.52, 28.619", \
+          "3.0916, 4.2401, 6.4261, 8.121, 10.391, 13.448, 17.635, 23.506, 31.943", \
+          "2.7206, 4.2192, 7.0508, 9.2435, 12.163, 16.025, 21.132, 27.966, 37.32", \
+          "2.246, 3.9551, 7.1472, 9.6163, 12.915, 17.288, 23.051, 30.656, 40.831", \
+          "1.4939, 3.4553, 7.0434, 9.7993, 13.49, 18.41, 24.922, 33.487, 44.782", \
+          "0.36662, 2.6462, 6.6904, 9.7484, 13.835, 19.312, 26.619, 36.283, 48.98", \
+          "-1.2761, 1.4221, 6.0226, 9.4131, 13.905, 19.93, 28.034, 38.862, 53.175" \
           );
         }
         rise_transition (delay_template_9x9) {
           index_1 ("2.3, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.19664, 0.44749, 1.0183, 1.5361, 2.3173, 3.4957, 5.2733, 7.9548, 12");
           values ( \
-          "2.6896, 3.8914, 6.6227, 9.0993, 12.835, 18.469, 26.969, 39.79, 59.13", \
-          "4.0424, 5.2728, 8.033, 10.521, 14.266, 19.908, 28.413, 41.237, 60.581", \
-          "5.693, 6.9756, 9.7986, 12.316, 16.086, 21.748, 30.267, 43.103, 62.455", \
-          "8.8319, 10.211, 13.177, 15.773, 19.618, 25.343, 33.915, 46.791, 66.171", \
-          "14.879, 16.385, 19.595, 22.354, 26.376, 32.276, 41.003, 54.008, 73.489", \
-          "19.808, 21.379, 24.734, 27.61, 31.773, 37.828, 46.709, 59.852, 79.448", \
-          "26.734, 28.364, 31.868, 34.874, 39.212, 45.477, 54.585, 67.947, 87.737", \
-          "36.491, 38.171, 41.815, 44.957, 49.492, 56.018, 65.435, 79.124, 99.224", \
-          "50.257, 51.978, 55.746, 59.02, 63.76, 70.582, 80.385, 94.524, 115.09" \
+          "2.9977, 4.1981, 6.925, 9.397, 13.125, 18.748, 27.23, 40.025, 59.326", \
+          "4.3436, 5.5785, 8.3453, 10.835, 14.579, 20.214, 28.705, 41.507, 60.813", \
+          "5.9659, 7.2527, 10.093, 12.623, 16.402, 22.069, 30.585, 43.406, 62.725", \
+          "9.056, 10.421, 13.401, 16.019, 19.893, 25.648, 34.243, 47.127, 66.495", \
+          "15.054, 16.504, 19.673, 22.44, 26.496, 32.454, 41.251, 54.32, 73.844", \
+          "19.969, 21.456, 24.721, 27.577, 31.755, 37.867, 46.839, 60.085, 79.771", \
+          "26.891, 28.41, 31.764, 34.709, 39.021, 45.317, 54.517, 68.016, 87.955", \
+          "36.658, 38.203, 41.634, 44.662, 49.108, 55.605, 65.079, 78.914, 99.219", \
+          "50.453, 52.018, 55.513, 58.614, 63.184, 69.883, 79.659, 93.901, 114.7" \
           );
         }
         fall_transition (delay_template_9x9) {
           index_1 ("2.3, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.19664, 0.44749, 1.0183, 1.5361, 2.3173, 3.4957, 5.2733, 7.9548, 12");
           values ( \
-          "2.2451, 3.2713, 5.6032, 7.7174, 10.906, 15.716, 22.972, 33.917, 50.427", \
-          "3.5703, 4.6275, 6.9879, 9.113, 12.31, 17.125, 24.383, 35.328, 51.835", \
-          "5.1733, 6.2925, 8.7208, 10.875, 14.095, 18.928, 26.197, 37.147, 53.655", \
-          "8.1779, 9.4243, 12.023, 14.263, 17.559, 22.452, 29.766, 40.745, 57.265", \
-          "13.868, 15.303, 18.227, 20.665, 24.161, 29.236, 36.7, 47.789, 64.379", \
-          "18.46, 19.998, 23.135, 25.728, 29.398, 34.65, 42.272, 53.491, 70.173", \
-          "24.882, 26.518, 29.884, 32.663, 36.563, 42.068, 49.941, 61.378, 78.229", \
-          "33.9, 35.622, 39.215, 42.199, 46.376, 52.218, 60.453, 72.237, 89.379", \
-          "46.6, 48.392, 52.193, 55.383, 59.865, 66.114, 74.835, 87.129, 104.74" \
+          "2.4721, 3.4985, 5.8312, 7.9462, 11.136, 15.948, 23.206, 34.155, 50.671", \
+          "3.7814, 4.8364, 7.198, 9.3249, 12.524, 17.343, 24.607, 35.559, 52.078", \
+          "5.3665, 6.4766, 8.9039, 11.061, 14.287, 19.126, 26.405, 37.369, 53.896", \
+          "8.3451, 9.5648, 12.15, 14.392, 17.696, 22.604, 29.937, 40.942, 57.499", \
+          "14.007, 15.383, 18.254, 20.682, 24.183, 29.28, 36.781, 47.924, 64.586", \
+          "18.589, 20.048, 23.098, 25.664, 29.329, 34.601, 42.272, 53.563, 70.348", \
+          "25.004, 26.541, 29.78, 32.506, 36.379, 41.895, 49.821, 61.355, 78.349", \
+          "34.019, 35.625, 39.048, 41.946, 46.061, 51.887, 60.17, 72.073, 89.41", \
+          "46.722, 48.386, 51.975, 55.042, 59.416, 65.606, 74.349, 86.771, 104.63" \
           );
         }
       }

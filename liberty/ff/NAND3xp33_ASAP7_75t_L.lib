@@ -12,9 +12,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.51973;
-      rise_capacitance : 0.50016;
-      fall_capacitance : 0.53929;
+      capacitance : 0.51823;
+      rise_capacitance : 0.49880;
+      fall_capacitance : 0.53766;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -22,9 +22,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.49342;
-      rise_capacitance : 0.48891;
-      fall_capacitance : 0.49792;
+      capacitance : 0.49309;
+      rise_capacitance : 0.48828;
+      fall_capacitance : 0.49791;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -32,9 +32,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.51329;
-      rise_capacitance : 0.51426;
-      fall_capacitance : 0.51233;
+      capacitance : 0.51297;
+      rise_capacitance : 0.51382;
+      fall_capacitance : 0.51212;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -51,64 +51,64 @@
           index_1 ("2.4, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.1884, 0.43242, 0.65511, 0.99248, 1.5036, 2.2779, 3.451, 5.2283, 7.9208, 12");
           values ( \
-          "3.3494, 4.2408, 5.0445, 6.2525, 8.0713, 10.814, 14.958, 21.226, 30.713, 45.08", \
-          "4.8949, 5.9657, 6.898, 8.2574, 10.241, 13.15, 17.446, 23.844, 33.434, 47.88", \
-          "6.2409, 7.4983, 8.5778, 10.129, 12.35, 15.53, 20.114, 26.789, 36.625, 51.273", \
-          "8.201, 9.7397, 11.039, 12.883, 15.483, 19.14, 24.29, 31.589, 42.053, 57.278", \
-          "9.4706, 11.21, 12.663, 14.705, 17.56, 21.54, 27.095, 34.877, 45.88, 61.652", \
-          "10.951, 12.951, 14.603, 16.897, 20.068, 24.443, 30.491, 38.882, 50.602, 67.158", \
-          "12.646, 14.975, 16.882, 19.505, 23.082, 27.95, 34.599, 43.732, 56.357, 73.966", \
-          "14.565, 17.286, 19.511, 22.553, 26.656, 32.159, 39.562, 49.599, 63.33, 82.275", \
-          "16.742, 19.9, 22.498, 26.053, 30.823, 37.147, 45.519, 56.687, 71.765, 92.346", \
-          "19.264, 22.873, 25.876, 30.017, 35.592, 42.952, 52.578, 65.202, 81.959, 104.53" \
+          "3.3581, 4.255, 5.0639, 6.2798, 8.1106, 10.872, 15.044, 21.355, 30.907, 45.373", \
+          "4.9021, 5.9796, 6.9175, 8.2848, 10.28, 13.206, 17.528, 23.967, 33.621, 48.163", \
+          "6.2404, 7.507, 8.5939, 10.155, 12.389, 15.588, 20.197, 26.911, 36.809, 51.55", \
+          "8.1819, 9.7307, 11.04, 12.896, 15.514, 19.195, 24.376, 31.715, 42.239, 57.554", \
+          "9.4388, 11.187, 12.649, 14.704, 17.578, 21.586, 27.177, 35.005, 46.069, 61.93", \
+          "10.906, 12.912, 14.569, 16.876, 20.067, 24.472, 30.561, 39.005, 50.793, 67.442", \
+          "12.591, 14.919, 16.829, 19.459, 23.053, 27.95, 34.645, 43.839, 56.544, 74.254", \
+          "14.507, 17.219, 19.44, 22.483, 26.596, 32.122, 39.568, 49.673, 63.495, 82.557", \
+          "16.691, 19.831, 22.418, 25.963, 30.731, 37.066, 45.472, 56.706, 71.885, 92.601", \
+          "19.237, 22.819, 25.803, 29.922, 35.477, 42.829, 52.47, 65.146, 82.002, 104.72" \
           );
         }
         cell_fall (delay_template_10x10) {
           index_1 ("2.4, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.1884, 0.43242, 0.65511, 0.99248, 1.5036, 2.2779, 3.451, 5.2283, 7.9208, 12");
           values ( \
-          "4.1723, 5.4105, 6.5313, 8.2205, 10.769, 14.62, 20.443, 29.257, 42.604, 62.818", \
-          "5.5436, 6.959, 8.2037, 10.036, 12.736, 16.735, 22.692, 31.618, 45.051, 65.331", \
-          "6.6718, 8.2818, 9.6776, 11.703, 14.637, 18.896, 25.119, 34.293, 47.942, 68.394", \
-          "8.1911, 10.094, 11.719, 14.049, 17.373, 22.113, 28.892, 38.659, 52.884, 73.85", \
-          "9.0987, 11.207, 12.99, 15.524, 19.112, 24.186, 31.378, 41.624, 56.364, 77.836", \
-          "10.076, 12.447, 14.43, 17.222, 21.134, 26.617, 34.317, 45.181, 60.63, 82.848", \
-          "11.073, 13.773, 16.012, 19.132, 23.455, 29.442, 37.763, 49.391, 65.756, 89.009", \
-          "12.024, 15.115, 17.67, 21.208, 26.056, 32.68, 41.768, 54.329, 71.831, 96.432", \
-          "12.856, 16.382, 19.307, 23.353, 28.861, 36.301, 46.361, 60.073, 78.962, 105.24", \
-          "13.497, 17.473, 20.803, 25.43, 31.734, 40.197, 51.498, 66.667, 87.265, 115.59" \
+          "4.2262, 5.4694, 6.5961, 8.2957, 10.862, 14.741, 20.61, 29.495, 42.95, 63.33", \
+          "5.6315, 7.0461, 8.2892, 10.12, 12.821, 16.829, 22.811, 31.787, 45.313, 65.745", \
+          "6.7773, 8.4006, 9.803, 11.832, 14.765, 19.021, 25.247, 34.443, 48.152, 68.727", \
+          "8.2675, 10.203, 11.854, 14.213, 17.565, 22.323, 29.105, 38.867, 53.102, 74.128", \
+          "9.14, 11.281, 13.096, 15.674, 19.313, 24.435, 31.655, 41.906, 56.641, 78.134", \
+          "10.077, 12.469, 14.483, 17.324, 21.308, 26.874, 34.648, 45.555, 61.01, 83.223", \
+          "11.044, 13.739, 15.994, 19.156, 23.557, 29.655, 38.104, 49.844, 66.269, 89.528", \
+          "11.995, 15.04, 17.584, 21.136, 26.044, 32.787, 42.047, 54.801, 72.462, 97.142", \
+          "12.88, 16.31, 19.184, 23.197, 28.718, 36.245, 46.487, 60.461, 79.633, 106.13", \
+          "13.657, 17.481, 20.713, 25.242, 31.481, 39.955, 51.392, 66.84, 87.831, 116.57" \
           );
         }
         rise_transition (delay_template_10x10) {
           index_1 ("2.4, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.1884, 0.43242, 0.65511, 0.99248, 1.5036, 2.2779, 3.451, 5.2283, 7.9208, 12");
           values ( \
-          "4.4728, 6.3854, 8.1301, 10.773, 14.776, 20.84, 30.026, 43.943, 65.027, 96.969", \
-          "5.7616, 7.7001, 9.4578, 12.112, 16.125, 22.196, 31.389, 45.31, 66.397, 98.34", \
-          "7.3265, 9.3318, 11.125, 13.813, 17.854, 23.948, 33.158, 47.092, 68.188, 100.14", \
-          "10.137, 12.333, 14.236, 17.031, 21.17, 27.347, 36.621, 50.603, 71.733, 103.71", \
-          "12.245, 14.617, 16.631, 19.543, 23.792, 30.065, 39.417, 53.46, 74.634, 106.64", \
-          "15.002, 17.624, 19.805, 22.9, 27.333, 33.775, 43.27, 57.424, 78.683, 110.75", \
-          "18.613, 21.559, 23.974, 27.342, 32.065, 38.788, 48.532, 62.891, 84.307, 116.49", \
-          "23.382, 26.711, 29.427, 33.17, 38.322, 45.487, 55.647, 70.365, 92.069, 124.47", \
-          "29.759, 33.505, 36.576, 40.793, 46.528, 54.346, 65.164, 80.484, 102.7, 135.49", \
-          "38.412, 42.575, 46.029, 50.795, 57.262, 65.968, 77.757, 94.035, 117.1, 150.61" \
+          "4.4613, 6.3754, 8.1216, 10.766, 14.773, 20.843, 30.037, 43.967, 65.071, 97.042", \
+          "5.7388, 7.6754, 9.4327, 12.088, 16.103, 22.179, 31.378, 45.312, 66.418, 98.391", \
+          "7.3042, 9.3005, 11.089, 13.773, 17.812, 23.908, 33.123, 47.067, 68.18, 100.16", \
+          "10.139, 12.314, 14.203, 16.984, 21.109, 27.276, 36.546, 50.532, 71.675, 103.67", \
+          "12.271, 14.621, 16.616, 19.504, 23.729, 29.982, 39.321, 53.358, 74.539, 106.56", \
+          "15.058, 17.664, 19.823, 22.888, 27.284, 33.69, 43.155, 57.29, 78.543, 110.62", \
+          "18.689, 21.642, 24.043, 27.379, 32.055, 38.722, 48.412, 62.728, 84.119, 116.3", \
+          "23.442, 26.827, 29.553, 33.278, 38.381, 45.474, 55.552, 70.192, 91.837, 124.2", \
+          "29.731, 33.608, 36.734, 40.976, 46.689, 54.433, 65.142, 80.341, 102.44, 135.16", \
+          "38.173, 42.565, 46.145, 51.013, 57.526, 66.198, 77.876, 93.991, 116.88, 150.24" \
           );
         }
         fall_transition (delay_template_10x10) {
           index_1 ("2.4, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.1884, 0.43242, 0.65511, 0.99248, 1.5036, 2.2779, 3.451, 5.2283, 7.9208, 12");
           values ( \
-          "7.8299, 10.565, 13.06, 16.84, 22.567, 31.242, 44.385, 64.296, 94.46, 140.16", \
-          "8.9759, 11.727, 14.231, 18.019, 23.754, 32.435, 45.583, 65.497, 95.664, 141.37", \
-          "10.388, 13.179, 15.707, 19.52, 25.276, 33.976, 47.138, 67.063, 97.239, 142.94", \
-          "12.977, 15.883, 18.483, 22.371, 28.2, 36.965, 50.181, 70.148, 100.35, 146.08", \
-          "14.957, 17.971, 20.643, 24.611, 30.52, 39.359, 52.638, 72.656, 102.9, 148.66", \
-          "17.582, 20.753, 23.534, 27.626, 33.666, 42.633, 56.026, 76.138, 106.46, 152.27", \
-          "21.058, 24.443, 27.378, 31.654, 37.899, 47.074, 60.661, 80.94, 111.39, 157.3", \
-          "25.658, 29.326, 32.47, 37.004, 43.548, 53.044, 66.948, 87.513, 118.2, 164.31", \
-          "31.739, 35.789, 39.21, 44.09, 51.047, 61.01, 75.401, 96.435, 127.54, 173.98", \
-          "39.73, 44.33, 48.128, 53.466, 60.975, 71.581, 86.683, 108.44, 140.22, 187.25" \
+          "7.7297, 10.469, 12.969, 16.756, 22.492, 31.182, 44.346, 64.291, 94.506, 140.28", \
+          "8.8824, 11.64, 14.149, 17.945, 23.69, 32.387, 45.557, 65.505, 95.724, 141.5", \
+          "10.295, 13.096, 15.632, 19.454, 25.223, 33.94, 47.126, 67.087, 97.314, 143.1", \
+          "12.876, 15.797, 18.409, 22.311, 28.159, 36.946, 50.191, 70.197, 100.46, 146.27", \
+          "14.848, 17.878, 20.563, 24.549, 30.48, 39.348, 52.661, 72.723, 103.03, 148.87", \
+          "17.468, 20.652, 23.446, 27.557, 33.625, 42.626, 56.06, 76.223, 106.61, 152.5", \
+          "20.948, 24.337, 27.281, 31.575, 37.848, 47.063, 60.701, 81.042, 111.57, 157.58", \
+          "25.576, 29.233, 32.377, 36.919, 43.485, 53.022, 66.985, 87.625, 118.41, 164.62", \
+          "31.723, 35.743, 39.147, 44.016, 50.98, 60.973, 75.424, 96.545, 127.76, 174.33", \
+          "39.841, 44.389, 48.15, 53.45, 60.934, 71.543, 86.687, 108.53, 140.44, 187.63" \
           );
         }
       }
@@ -120,60 +120,60 @@
           index_1 ("2.4, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.1884, 0.43242, 0.99248, 1.5036, 2.2779, 3.451, 5.2283, 7.9208, 12");
           values ( \
-          "4.1587, 5.0356, 7.0281, 8.8351, 11.563, 15.687, 21.927, 31.372, 45.676", \
-          "5.8712, 6.8874, 9.1063, 11.052, 13.923, 18.183, 24.541, 34.083, 48.461", \
-          "7.4078, 8.5809, 11.093, 13.248, 16.364, 20.885, 27.5, 37.272, 51.843", \
-          "9.7035, 11.104, 14.06, 16.557, 20.109, 25.155, 32.354, 42.721, 57.844", \
-          "13.143, 14.89, 18.498, 21.489, 25.688, 31.567, 39.796, 51.359, 67.76", \
-          "15.436, 17.428, 21.49, 24.817, 29.444, 35.866, 44.787, 57.211, 74.623", \
-          "18.213, 20.502, 25.137, 28.888, 34.048, 41.133, 50.881, 64.345, 83.035", \
-          "21.598, 24.229, 29.557, 33.842, 39.677, 47.589, 58.344, 73.051, 93.291", \
-          "25.794, 28.793, 34.913, 39.841, 46.519, 55.479, 67.493, 83.711, 105.8" \
+          "4.1698, 5.0492, 7.0475, 8.8597, 11.596, 15.732, 21.99, 31.463, 45.808", \
+          "5.8847, 6.9038, 9.1289, 11.08, 13.96, 18.231, 24.607, 34.177, 48.597", \
+          "7.4213, 8.5981, 11.118, 13.279, 16.404, 20.938, 27.571, 37.371, 51.983", \
+          "9.7127, 11.118, 14.085, 16.589, 20.152, 25.213, 32.433, 42.829, 57.994", \
+          "13.138, 14.891, 18.512, 21.514, 25.728, 31.626, 39.881, 51.478, 67.925", \
+          "15.417, 17.416, 21.494, 24.833, 29.476, 35.921, 44.872, 57.334, 74.797", \
+          "18.171, 20.469, 25.122, 28.888, 34.067, 41.177, 50.959, 64.467, 83.216", \
+          "21.522, 24.163, 29.513, 33.814, 39.671, 47.613, 58.407, 73.165, 93.471", \
+          "25.667, 28.678, 34.822, 39.77, 46.474, 55.468, 67.527, 83.805, 105.97" \
           );
         }
         cell_fall (delay_template_9x9) {
           index_1 ("2.4, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.1884, 0.43242, 0.99248, 1.5036, 2.2779, 3.451, 5.2283, 7.9208, 12");
           values ( \
-          "4.9835, 6.2092, 9.0134, 11.568, 15.435, 21.291, 30.159, 43.592, 63.942", \
-          "5.8499, 7.1301, 10.005, 12.595, 16.493, 22.375, 31.263, 44.712, 65.072", \
-          "6.7167, 8.1048, 11.129, 13.798, 17.77, 23.714, 32.653, 46.14, 66.529", \
-          "7.8663, 9.5065, 12.913, 15.801, 19.99, 26.132, 35.237, 48.854, 69.341", \
-          "8.9908, 11.097, 15.296, 18.696, 23.438, 30.128, 39.733, 53.772, 74.592", \
-          "9.3712, 11.792, 16.566, 20.375, 25.593, 32.796, 42.906, 57.402, 78.603", \
-          "9.5198, 12.298, 17.752, 22.07, 27.919, 35.85, 46.728, 61.962, 83.813", \
-          "9.3481, 12.522, 18.734, 23.644, 30.268, 39.152, 51.117, 67.476, 90.387", \
-          "8.7564, 12.367, 19.396, 24.954, 32.458, 42.499, 55.885, 73.842, 98.378" \
+          "4.9817, 6.2078, 9.0125, 11.567, 15.435, 21.29, 30.159, 43.592, 63.941", \
+          "5.8426, 7.1243, 10.001, 12.592, 16.491, 22.373, 31.262, 44.711, 65.072", \
+          "6.7021, 8.0932, 11.121, 13.792, 17.765, 23.711, 32.651, 46.139, 66.528", \
+          "7.8371, 9.4832, 12.897, 15.789, 19.981, 26.125, 35.232, 48.851, 69.339", \
+          "8.9322, 11.051, 15.264, 18.672, 23.42, 30.115, 39.724, 53.766, 74.588", \
+          "9.2884, 11.726, 16.521, 20.34, 25.567, 32.777, 42.893, 57.393, 78.597", \
+          "9.4027, 12.205, 17.689, 22.021, 27.883, 35.824, 46.71, 61.949, 83.805", \
+          "9.1825, 12.39, 18.645, 23.576, 30.216, 39.116, 51.091, 67.458, 90.375", \
+          "8.5221, 12.182, 19.27, 24.857, 32.385, 42.447, 55.848, 73.817, 98.361" \
           );
         }
         rise_transition (delay_template_9x9) {
           index_1 ("2.4, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.1884, 0.43242, 0.99248, 1.5036, 2.2779, 3.451, 5.2283, 7.9208, 12");
           values ( \
-          "5.8062, 7.7252, 12.128, 16.146, 22.232, 31.453, 45.421, 66.584, 98.644", \
-          "7.1217, 9.057, 13.478, 17.504, 23.597, 32.822, 46.795, 67.959, 100.02", \
-          "8.7488, 10.728, 15.199, 19.248, 25.361, 34.602, 48.586, 69.759, 101.83", \
-          "11.734, 13.844, 18.48, 22.608, 28.791, 38.089, 52.117, 73.323, 105.41", \
-          "17.014, 19.439, 24.526, 28.898, 35.308, 44.803, 58.989, 80.315, 112.49", \
-          "20.973, 23.652, 29.149, 33.763, 40.416, 50.132, 64.505, 85.979, 118.27", \
-          "26.209, 29.205, 35.262, 40.239, 47.276, 57.362, 72.063, 93.804, 126.3", \
-          "33.199, 36.555, 43.316, 48.794, 56.4, 67.073, 82.322, 104.53, 137.41", \
-          "42.646, 46.379, 53.954, 60.067, 68.452, 79.992, 96.111, 119.12, 152.66" \
+          "5.8004, 7.7221, 12.132, 16.155, 22.251, 31.485, 45.475, 66.67, 98.779", \
+          "7.0972, 9.0322, 13.456, 17.486, 23.587, 32.826, 46.818, 68.015, 100.13", \
+          "8.7172, 10.689, 15.155, 19.204, 25.32, 34.571, 48.574, 69.777, 101.89", \
+          "11.72, 13.809, 18.417, 22.533, 28.707, 38.005, 52.043, 73.272, 105.41", \
+          "17.066, 19.464, 24.492, 28.824, 35.195, 44.658, 58.826, 80.154, 112.36", \
+          "21.062, 23.731, 29.167, 33.727, 40.317, 49.974, 64.3, 85.75, 118.04", \
+          "26.302, 29.332, 35.36, 40.279, 47.232, 57.223, 71.835, 93.511, 125.98", \
+          "33.208, 36.678, 43.501, 48.946, 56.465, 67.011, 82.118, 104.2, 136.99", \
+          "42.409, 46.369, 54.174, 60.332, 68.675, 80.083, 96.011, 118.81, 152.17" \
           );
         }
         fall_transition (delay_template_9x9) {
           index_1 ("2.4, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.1884, 0.43242, 0.99248, 1.5036, 2.2779, 3.451, 5.2283, 7.9208, 12");
           values ( \
-          "7.8192, 10.539, 16.781, 22.478, 31.109, 44.185, 63.997, 94.013, 139.49", \
-          "8.7553, 11.473, 17.708, 23.397, 32.018, 45.08, 64.872, 94.865, 140.32", \
-          "9.9735, 12.691, 18.92, 24.602, 33.21, 46.254, 66.022, 95.985, 141.4", \
-          "12.366, 15.095, 21.325, 26.997, 35.584, 48.595, 68.318, 98.222, 143.57", \
-          "16.983, 19.777, 26.053, 31.724, 40.287, 53.246, 72.886, 102.68, 147.9", \
-          "20.651, 23.535, 29.89, 35.58, 44.139, 57.067, 76.649, 106.36, 151.48", \
-          "25.619, 28.675, 35.2, 40.943, 49.52, 62.423, 81.936, 111.54, 156.52", \
-          "32.253, 35.625, 42.487, 48.355, 57, 69.904, 89.348, 118.82, 163.62", \
-          "40.961, 44.886, 52.383, 58.511, 67.33, 80.302, 99.701, 129.02, 173.6" \
+          "7.6871, 10.417, 16.684, 22.403, 31.067, 44.195, 64.083, 94.216, 139.87", \
+          "8.6233, 11.351, 17.61, 23.321, 31.975, 45.087, 64.956, 95.065, 140.69", \
+          "9.8428, 12.57, 18.822, 24.525, 33.166, 46.259, 66.103, 96.181, 141.77", \
+          "12.241, 14.978, 21.228, 26.919, 35.537, 48.596, 68.391, 98.408, 143.93", \
+          "16.882, 19.678, 25.965, 31.651, 40.24, 53.24, 72.948, 102.85, 148.24", \
+          "20.58, 23.46, 29.817, 35.517, 44.096, 57.06, 76.704, 106.52, 151.8", \
+          "25.606, 28.646, 35.157, 40.9, 49.487, 62.418, 81.984, 111.68, 156.81", \
+          "32.342, 35.683, 42.505, 48.356, 56.995, 69.91, 89.392, 118.94, 163.88", \
+          "41.228, 45.101, 52.515, 58.599, 67.384, 80.34, 99.752, 129.13, 173.83" \
           );
         }
       }
@@ -185,60 +185,60 @@
           index_1 ("2.4, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.1884, 0.43242, 0.99248, 1.5036, 2.2779, 3.451, 5.2283, 7.9208, 12");
           values ( \
-          "4.8269, 5.6983, 7.6845, 9.4886, 12.215, 16.337, 22.575, 32.019, 46.322", \
-          "6.6532, 7.6395, 9.8173, 11.742, 14.595, 18.84, 25.187, 34.721, 49.093", \
-          "8.3342, 9.4582, 11.898, 14.012, 17.088, 21.574, 28.161, 37.912, 52.467", \
-          "10.895, 12.214, 15.049, 17.476, 20.957, 25.936, 33.075, 43.392, 58.476", \
-          "14.919, 16.507, 19.881, 22.739, 26.807, 32.56, 40.676, 52.14, 68.455", \
-          "17.756, 19.527, 23.255, 26.388, 30.822, 37.064, 45.823, 58.105, 75.396", \
-          "21.349, 23.346, 27.515, 30.985, 35.857, 42.668, 52.173, 65.428, 83.943", \
-          "25.926, 28.193, 32.904, 36.792, 42.205, 49.701, 60.077, 74.46, 94.432", \
-          "31.827, 34.397, 39.744, 44.144, 50.227, 58.57, 69.997, 85.698, 107.36" \
+          "4.8366, 5.7094, 7.6992, 9.5068, 12.238, 16.369, 22.62, 32.083, 46.415", \
+          "6.6621, 7.6488, 9.828, 11.754, 14.611, 18.862, 25.22, 34.771, 49.172", \
+          "8.3443, 9.4688, 11.91, 14.024, 17.102, 21.592, 28.186, 37.952, 52.532", \
+          "10.904, 12.224, 15.061, 17.49, 20.972, 25.954, 33.097, 43.423, 58.525", \
+          "14.918, 16.509, 19.887, 22.75, 26.822, 32.58, 40.7, 52.17, 68.495", \
+          "17.745, 19.519, 23.253, 26.392, 30.832, 37.081, 45.848, 58.138, 75.437", \
+          "21.324, 23.324, 27.499, 30.975, 35.855, 42.677, 52.194, 65.462, 83.987", \
+          "25.883, 28.152, 32.868, 36.762, 42.184, 49.693, 60.087, 74.488, 94.478", \
+          "31.757, 34.328, 39.68, 44.085, 50.177, 58.535, 69.983, 85.709, 107.4" \
           );
         }
         cell_fall (delay_template_9x9) {
           index_1 ("2.4, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.1884, 0.43242, 0.99248, 1.5036, 2.2779, 3.451, 5.2283, 7.9208, 12");
           values ( \
-          "5.8268, 7.0349, 9.7989, 12.316, 16.125, 21.89, 30.62, 43.841, 63.869", \
-          "6.137, 7.3884, 10.214, 12.765, 16.605, 22.398, 31.15, 44.389, 64.429", \
-          "6.4176, 7.7408, 10.672, 13.281, 17.178, 23.022, 31.815, 45.086, 65.15", \
-          "6.6919, 8.1766, 11.357, 14.113, 18.156, 24.133, 33.042, 46.405, 66.538", \
-          "6.6264, 8.428, 12.129, 15.213, 19.604, 25.925, 35.146, 48.773, 69.116", \
-          "6.2665, 8.3037, 12.407, 15.756, 20.446, 27.079, 36.603, 50.501, 71.07", \
-          "5.5307, 7.8652, 12.48, 16.177, 21.27, 28.344, 38.319, 52.646, 73.591", \
-          "4.2603, 6.9663, 12.214, 16.345, 21.953, 29.616, 40.227, 55.196, 76.74", \
-          "2.2474, 5.422, 11.449, 16.105, 22.341, 30.742, 42.194, 58.068, 80.516" \
+          "5.6805, 6.8872, 9.6507, 12.171, 15.988, 21.77, 30.53, 43.8, 63.904", \
+          "6.1643, 7.4222, 10.231, 12.769, 16.599, 22.391, 31.157, 44.432, 64.539", \
+          "6.4701, 7.8374, 10.759, 13.343, 17.211, 23.031, 31.818, 45.108, 65.225", \
+          "6.6948, 8.3043, 11.528, 14.255, 18.246, 24.165, 33.027, 46.371, 66.527", \
+          "6.5158, 8.5189, 12.37, 15.457, 19.795, 26.02, 35.132, 48.668, 68.965", \
+          "6.1157, 8.3482, 12.645, 16.032, 20.691, 27.227, 36.613, 50.372, 70.84", \
+          "5.3917, 7.8525, 12.655, 16.425, 21.533, 28.539, 38.37, 52.513, 73.288", \
+          "4.2239, 6.8956, 12.226, 16.446, 22.129, 29.796, 40.306, 55.078, 76.387", \
+          "2.4486, 5.3039, 11.145, 15.847, 22.207, 30.729, 42.202, 57.944, 80.134" \
           );
         }
         rise_transition (delay_template_9x9) {
           index_1 ("2.4, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.1884, 0.43242, 0.99248, 1.5036, 2.2779, 3.451, 5.2283, 7.9208, 12");
           values ( \
-          "7.2956, 9.2065, 13.592, 17.593, 23.655, 32.839, 46.751, 67.829, 99.761", \
-          "8.6352, 10.557, 14.955, 18.962, 25.03, 34.218, 48.134, 69.214, 101.15", \
-          "10.316, 12.266, 16.701, 20.727, 26.81, 36.012, 49.938, 71.026, 102.97", \
-          "13.459, 15.496, 20.052, 24.141, 30.282, 39.533, 53.499, 74.617, 106.58", \
-          "19.154, 21.413, 26.305, 30.587, 36.916, 46.336, 60.442, 81.669, 113.71", \
-          "23.498, 25.943, 31.146, 35.621, 42.15, 51.759, 66.03, 87.391, 119.54", \
-          "29.299, 31.983, 37.617, 42.381, 49.226, 59.149, 73.707, 95.31, 127.64", \
-          "37.093, 40.058, 46.244, 51.407, 58.719, 69.137, 84.172, 106.2, 138.88", \
-          "47.671, 50.938, 57.769, 63.441, 71.389, 82.533, 98.318, 121.05, 154.33" \
+          "7.2594, 9.1766, 13.576, 17.591, 23.674, 32.889, 46.849, 67.999, 100.04", \
+          "8.5713, 10.496, 14.905, 18.924, 25.011, 34.229, 48.191, 69.343, 101.39", \
+          "10.237, 12.184, 16.62, 20.652, 26.75, 35.977, 49.947, 71.104, 103.15", \
+          "13.394, 15.413, 19.944, 24.024, 30.165, 39.428, 53.425, 74.603, 106.66", \
+          "19.178, 21.406, 26.234, 30.473, 36.762, 46.153, 60.254, 81.511, 113.63", \
+          "23.586, 26.014, 31.146, 35.56, 42.019, 51.563, 65.791, 87.146, 119.34", \
+          "29.419, 32.133, 37.731, 42.427, 49.175, 58.988, 73.447, 94.988, 127.32", \
+          "37.134, 40.224, 46.484, 51.613, 58.825, 69.092, 83.96, 105.84, 138.44", \
+          "47.391, 50.934, 58.062, 63.805, 71.717, 82.713, 98.269, 120.75, 153.83" \
           );
         }
         fall_transition (delay_template_9x9) {
           index_1 ("2.4, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.1884, 0.43242, 0.99248, 1.5036, 2.2779, 3.451, 5.2283, 7.9208, 12");
           values ( \
-          "7.3472, 10.08, 16.352, 22.076, 30.748, 43.888, 63.797, 93.962, 139.67", \
-          "8.149, 10.873, 17.126, 22.834, 31.483, 44.592, 64.461, 94.576, 140.23", \
-          "9.2038, 11.916, 18.144, 23.831, 32.451, 45.519, 65.334, 95.385, 140.96", \
-          "11.314, 14.003, 20.182, 25.826, 34.386, 47.372, 67.082, 97.002, 142.43", \
-          "15.533, 18.177, 24.256, 29.815, 38.256, 51.079, 70.576, 100.24, 145.36", \
-          "19.029, 21.635, 27.632, 33.12, 41.461, 54.15, 73.471, 102.91, 147.79", \
-          "23.972, 26.526, 32.406, 37.795, 45.995, 58.493, 77.565, 106.7, 151.23", \
-          "30.964, 33.442, 39.157, 44.405, 52.407, 64.634, 83.355, 112.06, 156.09", \
-          "40.851, 43.222, 48.704, 53.753, 61.475, 73.32, 91.543, 119.64, 162.97" \
+          "7.3183, 10.037, 16.278, 21.973, 30.603, 43.677, 63.487, 93.502, 138.98", \
+          "8.1203, 10.831, 17.053, 22.733, 31.339, 44.383, 64.153, 94.12, 139.54", \
+          "9.1757, 11.875, 18.073, 23.731, 32.309, 45.313, 65.03, 94.932, 140.28", \
+          "11.286, 13.963, 20.112, 25.729, 34.248, 47.171, 66.784, 96.558, 141.76", \
+          "15.508, 18.14, 24.191, 29.724, 38.125, 50.888, 70.292, 99.808, 144.71", \
+          "19.005, 21.6, 27.57, 33.034, 41.337, 53.967, 73.198, 102.5, 147.16", \
+          "23.951, 26.493, 32.349, 37.715, 45.88, 58.322, 77.308, 106.31, 150.63", \
+          "30.945, 33.414, 39.107, 44.334, 52.304, 64.48, 83.12, 111.7, 155.52", \
+          "40.836, 43.2, 48.664, 53.696, 61.389, 73.19, 91.339, 119.31, 162.45" \
           );
         }
       }

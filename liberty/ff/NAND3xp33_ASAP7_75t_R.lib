@@ -12,9 +12,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.48857;
-      rise_capacitance : 0.47349;
-      fall_capacitance : 0.50364;
+      capacitance : 0.48719;
+      rise_capacitance : 0.47256;
+      fall_capacitance : 0.50182;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -22,9 +22,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.45787;
-      rise_capacitance : 0.45096;
-      fall_capacitance : 0.46479;
+      capacitance : 0.45872;
+      rise_capacitance : 0.45049;
+      fall_capacitance : 0.46695;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -32,9 +32,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.47927;
-      rise_capacitance : 0.47744;
-      fall_capacitance : 0.48110;
+      capacitance : 0.47939;
+      rise_capacitance : 0.47714;
+      fall_capacitance : 0.48164;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -51,64 +51,64 @@
           index_1 ("2.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.18019, 0.41728, 0.635, 0.96631, 1.4705, 2.2377, 3.4053, 5.1819, 7.8857, 12");
           values ( \
-          "3.9385, 4.9418, 5.8496, 7.2175, 9.2825, 12.407, 17.145, 24.339, 35.276, 51.91", \
-          "5.8617, 7.0836, 8.1491, 9.7033, 11.972, 15.301, 20.226, 27.58, 38.643, 55.372", \
-          "7.6176, 9.0755, 10.328, 12.125, 14.693, 18.365, 23.652, 31.354, 42.723, 59.702", \
-          "10.191, 12.011, 13.545, 15.718, 18.772, 23.052, 29.059, 37.549, 49.707, 67.407", \
-          "11.864, 13.944, 15.678, 18.108, 21.491, 26.188, 32.714, 41.821, 54.662, 73.049", \
-          "13.817, 16.237, 18.23, 20.991, 24.786, 29.996, 37.159, 47.048, 60.804, 80.184", \
-          "16.058, 18.907, 21.236, 24.427, 28.756, 34.61, 42.556, 53.406, 68.326, 89.05", \
-          "18.599, 21.961, 24.708, 28.453, 33.476, 40.166, 49.098, 61.127, 77.48, 99.923", \
-          "21.488, 25.422, 28.66, 33.082, 38.988, 46.764, 56.975, 70.488, 88.598, 113.16", \
-          "24.842, 29.366, 33.139, 38.336, 45.308, 54.46, 66.332, 81.766, 102.08, 129.25" \
+          "3.9399, 4.949, 5.8615, 7.2362, 9.311, 12.45, 17.209, 24.436, 35.421, 52.128", \
+          "5.8592, 7.0925, 8.1669, 9.7329, 12.017, 15.365, 20.317, 27.707, 38.822, 55.627", \
+          "7.5987, 9.0712, 10.335, 12.149, 14.739, 18.439, 23.761, 31.508, 42.936, 59.997", \
+          "10.143, 11.976, 13.523, 15.715, 18.797, 23.116, 29.173, 37.725, 49.961, 67.76", \
+          "11.797, 13.888, 15.634, 18.082, 21.493, 26.232, 32.815, 41.997, 54.93, 73.433", \
+          "13.735, 16.16, 18.16, 20.935, 24.757, 30.009, 37.234, 47.209, 61.075, 80.592", \
+          "15.968, 18.812, 21.142, 24.341, 28.688, 34.58, 42.589, 53.531, 68.579, 89.465", \
+          "18.515, 21.861, 24.6, 28.34, 33.369, 40.083, 49.071, 61.193, 77.686, 100.32", \
+          "21.434, 25.339, 28.557, 32.958, 38.85, 46.63, 56.876, 70.471, 88.722, 113.5", \
+          "24.854, 29.334, 33.074, 38.231, 45.164, 54.288, 66.162, 81.648, 102.09, 129.47" \
           );
         }
         cell_fall (delay_template_10x10) {
           index_1 ("2.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.18019, 0.41728, 0.635, 0.96631, 1.4705, 2.2377, 3.4053, 5.1819, 7.8857, 12");
           values ( \
-          "5.0978, 6.5467, 7.8662, 9.8635, 12.89, 17.483, 24.459, 35.065, 51.197, 75.739", \
-          "6.8833, 8.5336, 9.9927, 12.149, 15.343, 20.096, 27.215, 37.938, 54.16, 78.769", \
-          "8.4774, 10.373, 12.021, 14.414, 17.888, 22.947, 30.369, 41.37, 57.825, 82.618", \
-          "10.691, 12.97, 14.917, 17.705, 21.678, 27.338, 35.436, 47.132, 64.243, 89.603", \
-          "12.054, 14.603, 16.759, 19.819, 24.141, 30.236, 38.858, 51.145, 68.868, 94.807", \
-          "13.568, 16.465, 18.888, 22.291, 27.046, 33.683, 42.971, 56.044, 74.638, 101.46", \
-          "15.189, 18.523, 21.287, 25.131, 30.436, 37.749, 47.863, 61.938, 81.697, 109.79", \
-          "16.852, 20.711, 23.9, 28.305, 34.316, 42.488, 53.635, 68.954, 90.202, 120", \
-          "18.489, 22.941, 26.634, 31.727, 38.632, 47.905, 60.364, 77.236, 100.34, 132.33", \
-          "20.052, 25.125, 29.374, 35.265, 43.255, 53.919, 68.06, 86.904, 112.31, 147.04" \
+          "5.1388, 6.5944, 7.9222, 9.9345, 12.987, 17.623, 24.668, 35.381, 51.677, 76.472", \
+          "6.9657, 8.6094, 10.063, 12.213, 15.405, 20.17, 27.326, 38.128, 54.491, 79.335", \
+          "8.5956, 10.504, 12.154, 14.543, 18.004, 23.046, 30.463, 41.492, 58.039, 83.022", \
+          "10.776, 13.104, 15.086, 17.908, 21.905, 27.564, 35.635, 47.296, 64.405, 89.849", \
+          "12.086, 14.691, 16.896, 20.018, 24.402, 30.54, 39.163, 51.41, 69.084, 95.03", \
+          "13.538, 16.476, 18.95, 22.433, 27.291, 34.031, 43.385, 56.459, 74.991, 101.75", \
+          "15.114, 18.448, 21.244, 25.161, 30.59, 38.066, 48.34, 62.512, 82.263, 110.26", \
+          "16.789, 20.581, 23.757, 28.194, 34.31, 42.672, 54.069, 69.626, 91.005, 120.77", \
+          "18.55, 22.843, 26.453, 31.497, 38.432, 47.86, 60.61, 77.859, 101.3, 133.46", \
+          "20.41, 25.219, 29.297, 35.022, 42.908, 53.603, 67.979, 87.268, 113.24, 148.44" \
           );
         }
         rise_transition (delay_template_10x10) {
           index_1 ("2.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.18019, 0.41728, 0.635, 0.96631, 1.4705, 2.2377, 3.4053, 5.1819, 7.8857, 12");
           values ( \
-          "5.0397, 7.1324, 9.0525, 11.973, 16.417, 23.178, 33.465, 49.12, 72.942, 109.19", \
-          "6.3746, 8.511, 10.454, 13.395, 17.856, 24.631, 34.929, 50.591, 74.418, 110.67", \
-          "7.961, 10.206, 12.209, 15.208, 19.72, 26.535, 36.865, 52.55, 76.393, 112.66", \
-          "10.629, 13.165, 15.344, 18.521, 23.199, 30.157, 40.601, 56.372, 80.278, 116.59", \
-          "12.511, 15.303, 17.65, 21.011, 25.869, 32.99, 43.57, 59.447, 83.431, 119.8", \
-          "14.863, 17.995, 20.585, 24.224, 29.373, 36.771, 47.592, 63.664, 87.797, 124.27", \
-          "17.809, 21.359, 24.271, 28.303, 33.893, 41.737, 52.967, 69.386, 93.792, 130.47", \
-          "21.554, 25.573, 28.875, 33.42, 39.626, 48.142, 60.035, 77.047, 101.94, 139", \
-          "26.416, 30.918, 34.654, 39.81, 46.813, 56.271, 69.167, 87.141, 112.88, 150.61", \
-          "32.879, 37.842, 42.023, 47.847, 55.79, 66.463, 80.77, 100.21, 127.32, 166.23" \
+          "5.0132, 7.1065, 9.0272, 11.949, 16.394, 23.158, 33.449, 49.11, 72.941, 109.21", \
+          "6.3435, 8.4783, 10.42, 13.362, 17.823, 24.599, 34.901, 50.568, 74.404, 110.67", \
+          "7.9335, 10.173, 12.173, 15.169, 19.677, 26.492, 36.823, 52.512, 76.363, 112.64", \
+          "10.621, 13.147, 15.318, 18.485, 23.153, 30.103, 40.541, 56.31, 80.219, 116.54", \
+          "12.52, 15.303, 17.64, 20.987, 25.829, 32.935, 43.502, 59.371, 83.354, 119.73", \
+          "14.888, 18.02, 20.602, 24.225, 29.352, 36.726, 47.523, 63.577, 87.7, 124.17", \
+          "17.846, 21.413, 24.324, 28.344, 33.908, 41.717, 52.911, 69.296, 93.677, 130.34", \
+          "21.581, 25.646, 28.964, 33.51, 39.698, 48.175, 60.015, 76.971, 101.82, 138.84", \
+          "26.398, 30.984, 34.764, 39.95, 46.957, 56.385, 69.22, 87.115, 112.77, 150.44", \
+          "32.76, 37.851, 42.111, 48.009, 56.003, 66.681, 80.939, 100.29, 127.28, 166.08" \
           );
         }
         fall_transition (delay_template_10x10) {
           index_1 ("2.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.18019, 0.41728, 0.635, 0.96631, 1.4705, 2.2377, 3.4053, 5.1819, 7.8857, 12");
           values ( \
-          "8.4299, 11.459, 14.24, 18.47, 24.907, 34.702, 49.608, 72.289, 106.8, 159.33", \
-          "9.5966, 12.654, 15.45, 19.696, 26.147, 35.954, 50.867, 73.555, 108.07, 160.6", \
-          "11.011, 14.138, 16.977, 21.264, 27.754, 37.593, 52.533, 75.24, 109.77, 162.31", \
-          "13.463, 16.776, 19.733, 24.149, 30.763, 40.714, 55.747, 78.527, 113.11, 165.69", \
-          "15.244, 18.722, 21.793, 26.337, 33.084, 43.16, 58.302, 81.171, 115.83, 168.45", \
-          "17.516, 21.223, 24.458, 29.194, 36.151, 46.437, 61.769, 84.797, 119.58, 172.29", \
-          "20.404, 24.411, 27.87, 32.881, 40.151, 50.766, 66.414, 89.721, 124.73, 177.62", \
-          "24.066, 28.464, 32.215, 37.594, 45.304, 56.408, 72.556, 96.327, 131.73, 184.94", \
-          "28.674, 33.601, 37.733, 43.59, 51.887, 63.675, 80.565, 105.07, 141.15, 194.92", \
-          "34.348, 40.058, 44.713, 51.201, 60.26, 72.957, 90.885, 116.49, 153.64, 208.35" \
+          "8.3528, 11.388, 14.174, 18.413, 24.863, 34.678, 49.614, 72.342, 106.93, 159.56", \
+          "9.4964, 12.553, 15.351, 19.602, 26.062, 35.886, 50.828, 73.56, 108.15, 160.78", \
+          "10.909, 14.025, 16.858, 21.141, 27.632, 37.48, 52.442, 75.189, 109.79, 162.43", \
+          "13.391, 16.683, 19.623, 24.016, 30.61, 40.548, 55.581, 78.383, 113.02, 165.69", \
+          "15.197, 18.66, 21.71, 26.223, 32.934, 42.978, 58.099, 80.97, 115.66, 168.37", \
+          "17.485, 21.196, 24.418, 29.123, 36.032, 46.261, 61.542, 84.541, 119.33, 172.1", \
+          "20.361, 24.407, 27.874, 32.87, 40.093, 50.633, 66.195, 89.427, 124.4, 177.31", \
+          "23.986, 28.443, 32.234, 37.637, 45.331, 56.365, 72.398, 96.04, 131.34, 184.51", \
+          "28.609, 33.532, 37.715, 43.643, 51.987, 63.753, 80.534, 104.87, 140.76, 194.38", \
+          "34.625, 40.031, 44.649, 51.196, 60.365, 73.138, 91.029, 116.47, 153.35, 207.8" \
           );
         }
       }
@@ -120,64 +120,64 @@
           index_1 ("2.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.18019, 0.41728, 0.635, 0.96631, 1.4705, 2.2377, 3.4053, 5.1819, 7.8857, 12");
           values ( \
-          "4.853, 5.8372, 6.7332, 8.0881, 10.139, 13.246, 17.962, 25.125, 36.016, 52.581", \
-          "6.9761, 8.1302, 9.1518, 10.659, 12.879, 16.162, 21.043, 28.35, 39.358, 56.012", \
-          "8.9574, 10.313, 11.497, 13.217, 15.704, 19.295, 24.504, 32.131, 43.423, 60.313", \
-          "11.889, 13.55, 14.984, 17.043, 19.976, 24.132, 30.014, 38.381, 50.418, 67.992", \
-          "13.832, 15.706, 17.31, 19.598, 22.834, 27.381, 33.756, 42.712, 55.401, 73.633", \
-          "16.155, 18.302, 20.123, 22.699, 26.309, 31.336, 38.318, 48.026, 61.597, 80.786", \
-          "18.899, 21.393, 23.492, 26.438, 30.522, 36.143, 43.869, 54.503, 69.203, 89.696", \
-          "22.112, 25.029, 27.479, 30.896, 35.588, 41.967, 50.618, 62.384, 78.477, 100.65", \
-          "25.879, 29.284, 32.151, 36.147, 41.608, 48.959, 58.79, 71.968, 89.765, 114.01", \
-          "30.368, 34.293, 37.624, 42.292, 48.683, 57.254, 68.597, 83.574, 103.49, 130.27" \
+          "4.8518, 5.8381, 6.7361, 8.0943, 10.15, 13.266, 17.995, 25.179, 36.102, 52.716", \
+          "6.9854, 8.1422, 9.1656, 10.674, 12.898, 16.186, 21.076, 28.4, 39.435, 56.134", \
+          "8.9699, 10.333, 11.522, 13.248, 15.74, 19.337, 24.553, 32.191, 43.504, 60.431", \
+          "11.887, 13.562, 15.006, 17.079, 20.029, 24.201, 30.097, 38.477, 50.529, 68.129", \
+          "13.814, 15.702, 17.319, 19.625, 22.884, 27.458, 33.859, 42.836, 55.544, 73.798", \
+          "16.118, 18.277, 20.111, 22.707, 26.344, 31.408, 38.431, 48.177, 61.78, 80.996", \
+          "18.843, 21.344, 23.453, 26.417, 30.529, 36.194, 43.975, 54.67, 69.427, 89.965", \
+          "22.047, 24.962, 27.414, 30.841, 35.556, 41.978, 50.694, 62.544, 78.728, 100.98", \
+          "25.825, 29.214, 32.073, 36.066, 41.536, 48.917, 58.811, 72.086, 90.008, 114.38", \
+          "30.354, 34.248, 37.558, 42.204, 48.582, 57.159, 68.545, 83.615, 103.68, 130.64" \
           );
         }
         cell_fall (delay_template_10x10) {
           index_1 ("2.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.18019, 0.41728, 0.635, 0.96631, 1.4705, 2.2377, 3.4053, 5.1819, 7.8857, 12");
           values ( \
-          "5.7996, 7.2354, 8.5527, 10.556, 13.603, 18.238, 25.289, 36.019, 52.346, 77.19", \
-          "7.1487, 8.6326, 9.9802, 12.015, 15.093, 19.756, 26.831, 37.578, 53.918, 78.771", \
-          "8.6181, 10.218, 11.643, 13.763, 16.926, 21.667, 28.809, 39.609, 55.989, 80.872", \
-          "10.757, 12.652, 14.286, 16.65, 20.074, 25.071, 32.441, 43.432, 59.961, 84.954", \
-          "12.02, 14.164, 15.986, 18.581, 22.267, 27.536, 35.164, 46.379, 63.089, 88.219", \
-          "13.338, 15.801, 17.879, 20.803, 24.881, 30.58, 38.638, 50.244, 67.281, 92.669", \
-          "14.64, 17.481, 19.877, 23.23, 27.853, 34.188, 42.922, 55.179, 72.79, 98.645", \
-          "15.867, 19.116, 21.873, 25.741, 31.06, 38.265, 47.992, 61.275, 79.845, 106.52", \
-          "16.983, 20.637, 23.772, 28.205, 34.336, 42.634, 53.711, 68.502, 88.589, 116.65", \
-          "17.979, 22.009, 25.508, 30.513, 37.513, 47.069, 59.831, 76.672, 98.998, 129.25" \
+          "6.3295, 7.7557, 9.0614, 11.045, 14.062, 18.65, 25.63, 36.25, 52.411, 77.002", \
+          "7.5476, 9.0691, 10.425, 12.454, 15.51, 20.129, 27.132, 37.769, 53.941, 78.54", \
+          "8.7555, 10.481, 11.955, 14.101, 17.261, 21.967, 29.038, 39.726, 55.934, 80.558", \
+          "10.399, 12.57, 14.336, 16.798, 20.269, 25.254, 32.558, 43.426, 59.768, 84.488", \
+          "11.349, 13.848, 15.856, 18.601, 22.375, 27.655, 35.219, 46.3, 62.807, 87.647", \
+          "12.371, 15.251, 17.564, 20.693, 24.91, 30.65, 38.647, 50.102, 66.907, 91.972", \
+          "13.474, 16.761, 19.427, 23.035, 27.848, 34.259, 42.937, 55.017, 72.347, 97.824", \
+          "14.699, 18.387, 21.428, 25.583, 31.133, 38.45, 48.126, 61.193, 79.408, 105.62", \
+          "16.128, 20.183, 23.591, 28.318, 34.704, 43.141, 54.171, 68.698, 88.325, 115.77", \
+          "17.888, 22.26, 26.003, 31.282, 38.537, 48.245, 60.96, 77.484, 99.22, 128.66" \
           );
         }
         rise_transition (delay_template_10x10) {
           index_1 ("2.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.18019, 0.41728, 0.635, 0.96631, 1.4705, 2.2377, 3.4053, 5.1819, 7.8857, 12");
           values ( \
-          "6.2036, 8.3042, 10.232, 13.165, 17.627, 24.416, 34.747, 50.467, 74.388, 110.79", \
-          "7.5745, 9.7092, 11.656, 14.608, 19.086, 25.889, 36.231, 51.958, 75.886, 112.29", \
-          "9.2232, 11.445, 13.444, 16.447, 20.974, 27.817, 38.191, 53.943, 77.887, 114.31", \
-          "12.028, 14.49, 16.641, 19.807, 24.491, 31.475, 41.965, 57.807, 81.819, 118.28", \
-          "14.019, 16.697, 18.997, 22.329, 27.185, 34.329, 44.957, 60.91, 85.005, 121.53", \
-          "16.507, 19.481, 21.997, 25.584, 30.714, 38.129, 49.001, 65.156, 89.409, 126.05", \
-          "19.613, 22.958, 25.763, 29.712, 35.257, 43.105, 54.388, 70.901, 95.443, 132.31", \
-          "23.529, 27.301, 30.462, 34.882, 41.008, 49.506, 61.448, 78.567, 103.62, 140.89", \
-          "28.562, 32.784, 36.346, 41.332, 48.204, 57.605, 70.534, 88.627, 114.55, 152.54", \
-          "35.188, 39.848, 43.824, 49.43, 57.182, 67.737, 82.038, 101.6, 128.93, 168.15" \
+          "6.1964, 8.2976, 10.226, 13.16, 17.624, 24.416, 34.752, 50.479, 74.412, 110.83", \
+          "7.5548, 9.6869, 11.633, 14.583, 19.062, 25.867, 36.212, 51.946, 75.884, 112.31", \
+          "9.2035, 11.416, 13.41, 16.407, 20.929, 27.77, 38.144, 53.9, 77.853, 114.29", \
+          "12.034, 14.476, 16.614, 19.763, 24.43, 31.399, 41.878, 57.715, 81.728, 118.2", \
+          "14.051, 16.708, 18.99, 22.299, 27.127, 34.245, 44.85, 60.787, 84.875, 121.41", \
+          "16.57, 19.529, 22.026, 25.584, 30.677, 38.049, 48.881, 65.003, 89.234, 125.87", \
+          "19.699, 23.049, 25.843, 29.765, 35.265, 43.055, 54.274, 70.728, 95.222, 132.06", \
+          "23.607, 27.421, 30.593, 35.004, 41.091, 49.522, 61.375, 78.399, 103.37, 140.57", \
+          "28.571, 32.888, 36.499, 41.515, 48.381, 57.728, 70.554, 88.513, 114.3, 152.17", \
+          "35.025, 39.846, 43.923, 49.624, 57.438, 67.991, 82.208, 101.61, 128.75, 167.77" \
           );
         }
         fall_transition (delay_template_10x10) {
           index_1 ("2.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.18019, 0.41728, 0.635, 0.96631, 1.4705, 2.2377, 3.4053, 5.1819, 7.8857, 12");
           values ( \
-          "8.6462, 11.661, 14.429, 18.64, 25.048, 34.796, 49.629, 72.199, 106.54, 158.81", \
-          "9.3861, 12.413, 15.188, 19.407, 25.822, 35.578, 50.417, 72.993, 107.34, 159.61", \
-          "10.373, 13.419, 16.206, 20.438, 26.865, 36.632, 51.481, 74.064, 108.42, 160.69", \
-          "12.306, 15.4, 18.217, 22.479, 28.936, 38.73, 53.6, 76.2, 110.57, 162.85", \
-          "13.866, 17.01, 19.857, 24.151, 30.637, 40.457, 55.349, 77.965, 112.34, 164.63", \
-          "16.01, 19.24, 22.138, 26.484, 33.02, 42.883, 57.81, 80.453, 114.85, 167.16", \
-          "18.925, 22.304, 25.291, 29.727, 36.346, 46.281, 61.267, 83.956, 118.39, 170.72", \
-          "22.828, 26.465, 29.606, 34.198, 40.964, 51.024, 66.112, 88.878, 123.37, 175.73", \
-          "27.945, 32.03, 35.44, 40.305, 47.326, 57.608, 72.875, 95.778, 130.37, 182.8", \
-          "34.472, 39.316, 43.19, 48.533, 56.005, 66.68, 82.265, 105.41, 140.18, 192.75" \
+          "8.4895, 11.512, 14.287, 18.51, 24.937, 34.717, 49.6, 72.247, 106.71, 159.16", \
+          "9.2812, 12.306, 15.083, 19.307, 25.735, 35.516, 50.399, 73.047, 107.51, 159.96", \
+          "10.333, 13.366, 16.148, 20.376, 26.808, 36.592, 51.477, 74.127, 108.59, 161.04", \
+          "12.378, 15.443, 18.242, 22.487, 28.933, 38.728, 53.622, 76.278, 110.75, 163.2", \
+          "14.015, 17.12, 19.941, 24.208, 30.672, 40.483, 55.389, 78.053, 112.53, 164.98", \
+          "16.243, 19.427, 22.292, 26.6, 33.101, 42.942, 57.872, 80.553, 115.04, 167.5", \
+          "19.233, 22.565, 25.513, 29.902, 36.476, 46.376, 61.351, 84.066, 118.58, 171.06", \
+          "23.159, 26.767, 29.873, 34.416, 41.128, 51.144, 66.209, 88.992, 123.55, 176.06", \
+          "28.169, 32.274, 35.671, 40.503, 47.479, 57.717, 72.958, 95.872, 130.53, 183.1", \
+          "34.308, 39.276, 43.194, 48.555, 56.023, 66.684, 82.263, 105.43, 140.27, 192.98" \
           );
         }
       }
@@ -189,64 +189,64 @@
           index_1 ("2.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.18019, 0.41728, 0.635, 0.96631, 1.4705, 2.2377, 3.4053, 5.1819, 7.8857, 12");
           values ( \
-          "5.6102, 6.587, 7.4788, 8.8298, 10.877, 13.983, 18.698, 25.863, 36.756, 53.326", \
-          "7.8696, 8.9864, 9.9834, 11.464, 13.659, 16.919, 21.783, 29.079, 40.081, 56.735", \
-          "10.024, 11.32, 12.462, 14.135, 16.571, 20.113, 25.279, 32.873, 44.143, 61.019", \
-          "13.237, 14.807, 16.177, 18.163, 21.017, 25.09, 30.892, 39.187, 51.165, 68.695", \
-          "15.391, 17.147, 18.67, 20.867, 24.005, 28.45, 34.724, 43.585, 56.189, 74.353", \
-          "18.003, 19.994, 21.71, 24.168, 27.652, 32.552, 39.41, 48.997, 62.455, 81.546", \
-          "21.145, 23.435, 25.395, 28.184, 32.102, 37.561, 45.129, 55.613, 70.171, 90.531", \
-          "24.904, 27.562, 29.83, 33.037, 37.506, 43.666, 52.113, 63.69, 79.606, 101.61", \
-          "29.406, 32.496, 35.134, 38.857, 44.02, 51.072, 60.624, 73.552, 91.123, 115.16", \
-          "34.869, 38.431, 41.487, 45.815, 51.818, 59.984, 70.939, 85.57, 105.18, 131.7" \
+          "5.6076, 6.5854, 7.4782, 8.8312, 10.882, 13.993, 18.717, 25.895, 36.81, 53.413", \
+          "7.8736, 8.99, 9.9865, 11.466, 13.66, 16.921, 21.788, 29.093, 40.111, 56.793", \
+          "10.034, 11.333, 12.476, 14.149, 16.584, 20.125, 25.289, 32.883, 44.159, 61.055", \
+          "13.239, 14.817, 16.193, 18.186, 21.047, 25.125, 30.927, 39.217, 51.19, 68.721", \
+          "15.38, 17.145, 18.677, 20.884, 24.035, 28.493, 34.775, 43.637, 56.234, 74.39", \
+          "17.975, 19.974, 21.698, 24.169, 27.671, 32.593, 39.471, 49.072, 62.531, 81.611", \
+          "21.103, 23.395, 25.361, 28.16, 32.097, 37.583, 45.187, 55.704, 70.281, 90.64", \
+          "24.858, 27.51, 29.775, 32.985, 37.467, 43.654, 52.143, 63.774, 79.738, 101.77", \
+          "29.382, 32.451, 35.075, 38.788, 43.949, 51.015, 60.605, 73.598, 91.249, 115.35", \
+          "34.907, 38.431, 41.46, 45.758, 51.735, 59.888, 70.859, 85.547, 105.26, 131.89" \
           );
         }
         cell_fall (delay_template_10x10) {
           index_1 ("2.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.18019, 0.41728, 0.635, 0.96631, 1.4705, 2.2377, 3.4053, 5.1819, 7.8857, 12");
           values ( \
-          "6.7861, 8.1861, 9.4707, 11.425, 14.397, 18.92, 25.802, 36.274, 52.209, 76.458", \
-          "7.754, 9.2091, 10.533, 12.536, 15.572, 20.18, 27.181, 37.821, 53.995, 78.576", \
-          "8.627, 10.163, 11.533, 13.582, 16.661, 21.307, 28.34, 39.011, 55.222, 79.862", \
-          "9.9385, 11.697, 13.206, 15.401, 18.619, 23.386, 30.521, 41.272, 57.549, 82.25", \
-          "10.73, 12.691, 14.337, 16.682, 20.051, 24.958, 32.211, 43.058, 59.408, 84.165", \
-          "11.556, 13.796, 15.642, 18.219, 21.835, 26.98, 34.443, 45.463, 61.947, 86.806", \
-          "12.355, 14.948, 17.065, 19.975, 23.965, 29.496, 37.318, 48.645, 65.374, 90.42", \
-          "13.056, 16.057, 18.511, 21.861, 26.384, 32.498, 40.902, 52.753, 69.92, 95.308", \
-          "13.59, 17.026, 19.862, 23.747, 28.964, 35.903, 45.189, 57.894, 75.813, 101.81", \
-          "13.898, 17.758, 20.994, 25.473, 31.522, 39.531, 50.064, 64.073, 83.221, 110.28" \
+          "6.8728, 8.2661, 9.5445, 11.489, 14.447, 18.948, 25.797, 36.218, 52.076, 76.207", \
+          "7.8029, 9.2561, 10.577, 12.577, 15.607, 20.207, 27.193, 37.808, 53.941, 78.455", \
+          "8.6724, 10.208, 11.576, 13.623, 16.697, 21.334, 28.353, 39.003, 55.18, 79.765", \
+          "9.976, 11.737, 13.246, 15.439, 18.652, 23.412, 30.534, 41.265, 57.511, 82.162", \
+          "10.761, 12.727, 14.374, 16.718, 20.084, 24.984, 32.224, 43.051, 59.37, 84.08", \
+          "11.58, 13.828, 15.677, 18.254, 21.867, 27.005, 34.456, 45.455, 61.909, 86.721", \
+          "12.373, 14.975, 17.096, 20.008, 23.997, 29.521, 37.331, 48.637, 65.336, 90.335", \
+          "13.069, 16.082, 18.54, 21.894, 26.417, 32.526, 40.917, 52.747, 69.882, 95.222", \
+          "13.604, 17.051, 19.893, 23.783, 29.002, 35.936, 45.21, 57.893, 75.778, 101.73", \
+          "13.92, 17.791, 21.034, 25.519, 31.57, 39.576, 50.096, 64.082, 83.194, 110.2" \
           );
         }
         rise_transition (delay_template_10x10) {
           index_1 ("2.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.18019, 0.41728, 0.635, 0.96631, 1.4705, 2.2377, 3.4053, 5.1819, 7.8857, 12");
           values ( \
-          "7.5059, 9.6012, 11.525, 14.451, 18.903, 25.677, 35.986, 51.671, 75.541, 111.86", \
-          "8.9082, 11.031, 12.971, 15.914, 20.382, 27.17, 37.489, 53.183, 77.058, 113.38", \
-          "10.61, 12.803, 14.788, 17.778, 22.291, 29.119, 39.471, 55.19, 79.084, 115.42", \
-          "13.536, 15.927, 18.044, 21.18, 25.842, 32.808, 43.278, 59.092, 83.058, 119.45", \
-          "15.626, 18.2, 20.447, 23.734, 28.556, 35.679, 46.288, 62.217, 86.272, 122.73", \
-          "18.244, 21.073, 23.51, 27.028, 32.107, 39.492, 50.346, 66.484, 90.706, 127.29", \
-          "21.51, 24.664, 27.358, 31.204, 36.67, 44.472, 55.735, 72.24, 96.766, 133.58", \
-          "25.612, 29.146, 32.16, 36.435, 42.44, 50.862, 62.773, 79.893, 104.95, 142.2", \
-          "30.851, 34.795, 38.171, 42.96, 49.655, 58.93, 71.801, 89.896, 115.85, 153.86", \
-          "37.7, 42.048, 45.802, 51.157, 58.659, 69.013, 83.199, 102.74, 130.13, 169.42" \
+          "7.492, 9.5898, 11.516, 14.445, 18.903, 25.687, 36.008, 51.715, 75.615, 111.99", \
+          "8.8743, 10.996, 12.936, 15.88, 20.352, 27.147, 37.478, 53.191, 77.097, 113.47", \
+          "10.571, 12.756, 14.736, 17.721, 22.232, 29.062, 39.421, 55.157, 79.079, 115.46", \
+          "13.522, 15.892, 17.995, 21.114, 25.758, 32.71, 43.173, 58.99, 82.974, 119.4", \
+          "15.643, 18.194, 20.42, 23.681, 28.474, 35.567, 46.155, 62.073, 86.134, 122.62", \
+          "18.303, 21.112, 23.527, 27.012, 32.049, 39.385, 50.194, 66.299, 90.506, 127.1", \
+          "21.605, 24.758, 27.439, 31.253, 36.668, 44.402, 55.59, 72.027, 96.505, 133.31", \
+          "25.709, 29.282, 32.305, 36.568, 42.53, 50.873, 62.679, 79.686, 104.65, 141.83", \
+          "30.873, 34.915, 38.344, 43.168, 49.858, 59.072, 71.824, 89.76, 115.55, 153.42", \
+          "37.513, 42.037, 45.904, 51.37, 58.951, 69.312, 83.408, 102.77, 129.92, 168.97" \
           );
         }
         fall_transition (delay_template_10x10) {
           index_1 ("2.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.18019, 0.41728, 0.635, 0.96631, 1.4705, 2.2377, 3.4053, 5.1819, 7.8857, 12");
           values ( \
-          "8.35, 11.367, 14.138, 18.355, 24.771, 34.535, 49.394, 72.005, 106.41, 158.78", \
-          "8.9022, 11.92, 14.69, 18.907, 25.323, 35.087, 49.946, 72.557, 106.97, 159.33", \
-          "9.6484, 12.666, 15.437, 19.653, 26.069, 35.834, 50.692, 73.304, 107.71, 160.07", \
-          "11.141, 14.158, 16.929, 21.145, 27.562, 37.326, 52.185, 74.796, 109.2, 161.57", \
-          "12.377, 15.394, 18.165, 22.382, 28.798, 38.562, 53.421, 76.032, 110.44, 162.8", \
-          "14.126, 17.143, 19.914, 24.13, 30.547, 40.311, 55.17, 77.781, 112.19, 164.55", \
-          "16.598, 19.616, 22.386, 26.603, 33.019, 42.784, 57.642, 80.254, 114.66, 167.02", \
-          "20.095, 23.113, 25.883, 30.1, 36.516, 46.281, 61.139, 83.751, 118.16, 170.52", \
-          "25.041, 28.058, 30.829, 35.045, 41.462, 51.226, 66.085, 88.696, 123.1, 175.47", \
-          "32.035, 35.052, 37.823, 42.039, 48.456, 58.22, 73.079, 95.69, 130.1, 182.46" \
+          "8.2388, 11.261, 14.037, 18.261, 24.688, 34.469, 49.354, 72.005, 106.47, 158.93", \
+          "8.8018, 11.824, 14.599, 18.822, 25.248, 35.027, 49.909, 72.555, 107.02, 159.46", \
+          "9.5622, 12.584, 15.358, 19.58, 26.004, 35.781, 50.659, 73.3, 107.75, 160.19", \
+          "11.082, 14.102, 16.875, 21.095, 27.517, 37.289, 52.159, 74.789, 109.23, 161.64", \
+          "12.34, 15.359, 18.132, 22.35, 28.769, 38.537, 53.402, 76.022, 110.45, 162.84", \
+          "14.116, 17.136, 19.908, 24.124, 30.54, 40.302, 55.158, 77.766, 112.17, 164.54", \
+          "16.625, 19.646, 22.417, 26.631, 33.043, 42.798, 57.642, 80.232, 114.61, 166.95", \
+          "20.166, 23.19, 25.961, 30.173, 36.58, 46.325, 61.153, 83.719, 118.06, 170.34", \
+          "25.159, 28.19, 30.964, 35.176, 41.577, 51.31, 66.116, 88.648, 122.94, 175.15", \
+          "32.189, 35.241, 38.022, 42.237, 48.634, 58.353, 73.131, 95.615, 129.84, 181.94" \
           );
         }
       }

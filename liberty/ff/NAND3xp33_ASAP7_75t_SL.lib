@@ -12,9 +12,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.55359;
-      rise_capacitance : 0.52371;
-      fall_capacitance : 0.58346;
+      capacitance : 0.55216;
+      rise_capacitance : 0.52237;
+      fall_capacitance : 0.58195;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -22,9 +22,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.52537;
-      rise_capacitance : 0.51398;
-      fall_capacitance : 0.53677;
+      capacitance : 0.52517;
+      rise_capacitance : 0.51339;
+      fall_capacitance : 0.53694;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -32,9 +32,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.55042;
-      rise_capacitance : 0.55480;
-      fall_capacitance : 0.54603;
+      capacitance : 0.55081;
+      rise_capacitance : 0.55425;
+      fall_capacitance : 0.54736;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -51,60 +51,60 @@
           index_1 ("2.3, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.19664, 0.44749, 1.0183, 1.5361, 2.3173, 3.4957, 5.2733, 7.9548, 12");
           values ( \
-          "2.9963, 3.8207, 5.6746, 7.3451, 9.8574, 13.64, 19.339, 27.93, 40.887", \
-          "4.2478, 5.2077, 7.2669, 9.0563, 11.687, 15.577, 21.369, 30.034, 43.047", \
-          "5.3216, 6.4362, 8.7605, 10.727, 13.557, 17.655, 23.644, 32.484, 45.641", \
-          "6.8139, 8.1858, 10.954, 13.23, 16.432, 20.956, 27.402, 36.696, 50.266", \
-          "8.7069, 10.504, 14.015, 16.806, 20.628, 25.888, 33.186, 43.421, 57.965", \
-          "9.758, 11.838, 15.878, 19.046, 23.322, 29.115, 37.034, 47.984, 63.323", \
-          "10.853, 13.25, 17.925, 21.569, 26.432, 32.918, 41.636, 53.507, 69.895", \
-          "11.992, 14.719, 20.107, 24.326, 29.928, 37.308, 47.065, 60.12, 77.859", \
-          "13.206, 16.25, 22.385, 27.252, 33.737, 42.242, 53.34, 67.931, 87.409" \
+          "3.0081, 3.8379, 5.7034, 7.3841, 9.9116, 13.716, 19.45, 28.093, 41.127", \
+          "4.2499, 5.217, 7.2912, 9.0933, 11.742, 15.658, 21.485, 30.204, 43.295", \
+          "5.3097, 6.4308, 8.771, 10.752, 13.603, 17.729, 23.759, 32.657, 45.896", \
+          "6.7833, 8.1574, 10.937, 13.226, 16.45, 21.006, 27.499, 36.858, 50.52", \
+          "8.6641, 10.453, 13.96, 16.756, 20.593, 25.882, 33.228, 43.537, 58.186", \
+          "9.7183, 11.784, 15.807, 18.971, 23.252, 29.067, 37.03, 48.053, 63.502", \
+          "10.828, 13.203, 17.845, 21.474, 26.329, 32.822, 41.573, 53.509, 70.008", \
+          "11.998, 14.694, 20.033, 24.222, 29.798, 37.165, 46.933, 60.037, 77.879", \
+          "13.265, 16.271, 22.339, 27.161, 33.598, 42.061, 53.14, 67.751, 87.306" \
           );
         }
         cell_fall (delay_template_9x9) {
           index_1 ("2.3, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.19664, 0.44749, 1.0183, 1.5361, 2.3173, 3.4957, 5.2733, 7.9548, 12");
           values ( \
-          "3.6516, 4.7707, 7.2936, 9.5706, 12.997, 18.159, 25.939, 37.67, 55.362", \
-          "4.7702, 6.0221, 8.7467, 11.141, 14.684, 19.952, 27.823, 39.627, 57.374", \
-          "5.724, 7.1199, 10.093, 12.655, 16.389, 21.857, 29.92, 41.893, 59.781", \
-          "7.0561, 8.6899, 12.068, 14.914, 18.992, 24.858, 33.354, 45.761, 64.048", \
-          "8.7423, 10.781, 14.846, 18.158, 22.796, 29.33, 38.608, 51.893, 71.099", \
-          "9.6597, 11.978, 16.546, 20.205, 25.253, 32.265, 42.102, 56.038, 75.982", \
-          "10.583, 13.222, 18.41, 22.518, 28.105, 35.742, 46.294, 61.058, 81.957", \
-          "11.488, 14.468, 20.373, 25.039, 31.322, 39.779, 51.264, 67.085, 89.199", \
-          "12.372, 15.688, 22.363, 27.677, 34.819, 44.333, 57.044, 74.242, 97.906" \
+          "3.7123, 4.836, 7.3716, 9.6612, 13.108, 18.301, 26.128, 37.931, 55.733", \
+          "4.8439, 6.0993, 8.8307, 11.231, 14.787, 20.078, 27.988, 39.856, 57.707", \
+          "5.7974, 7.2021, 10.189, 12.76, 16.505, 21.989, 30.081, 42.108, 60.086", \
+          "7.109, 8.7541, 12.16, 15.026, 19.127, 25.017, 33.54, 45.986, 64.342", \
+          "8.7603, 10.798, 14.886, 18.228, 22.909, 29.496, 38.828, 52.167, 71.435", \
+          "9.6631, 11.968, 16.542, 20.226, 25.321, 32.4, 42.317, 56.335, 76.358", \
+          "10.579, 13.189, 18.357, 22.476, 28.103, 35.812, 46.466, 61.35, 82.368", \
+          "11.49, 14.423, 20.273, 24.927, 31.228, 39.747, 51.343, 67.319, 89.609", \
+          "12.395, 15.647, 22.229, 27.5, 34.624, 44.167, 56.975, 74.345, 98.24" \
           );
         }
         rise_transition (delay_template_9x9) {
           index_1 ("2.3, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.19664, 0.44749, 1.0183, 1.5361, 2.3173, 3.4957, 5.2733, 7.9548, 12");
           values ( \
-          "4.0236, 5.8199, 9.907, 13.614, 19.207, 27.643, 40.37, 59.567, 88.528", \
-          "5.4858, 7.2894, 11.382, 15.091, 20.685, 29.12, 41.844, 61.038, 89.992", \
-          "7.3448, 9.1696, 13.281, 16.997, 22.595, 31.032, 43.756, 62.945, 91.891", \
-          "10.951, 12.847, 17.027, 20.769, 26.386, 34.836, 47.564, 66.75, 95.684", \
-          "17.841, 19.935, 24.334, 28.171, 33.864, 42.367, 55.126, 74.323, 103.24", \
-          "23.327, 25.604, 30.232, 34.177, 39.96, 48.533, 61.339, 80.56, 109.48", \
-          "30.866, 33.399, 38.379, 42.504, 48.448, 57.151, 70.05, 89.326, 118.27", \
-          "41.249, 44.109, 49.595, 54.004, 60.217, 69.151, 82.227, 101.62, 130.61", \
-          "55.609, 58.852, 65.006, 69.833, 76.472, 85.795, 99.19, 118.81, 147.94" \
+          "3.9667, 5.7716, 9.8784, 13.604, 19.223, 27.701, 40.489, 59.78, 88.88", \
+          "5.417, 7.2266, 11.337, 15.063, 20.683, 29.159, 41.945, 61.232, 90.327", \
+          "7.2729, 9.0975, 13.22, 16.951, 22.573, 31.049, 43.834, 63.117, 92.204", \
+          "10.9, 12.78, 16.952, 20.7, 26.334, 34.817, 47.602, 66.88, 95.955", \
+          "17.871, 19.934, 24.282, 28.099, 33.785, 42.302, 55.104, 74.383, 103.44", \
+          "23.415, 25.677, 30.234, 34.136, 39.889, 48.454, 61.285, 80.575, 109.63", \
+          "30.981, 33.565, 38.481, 42.541, 48.422, 57.082, 69.975, 89.296, 118.35", \
+          "41.269, 44.338, 49.849, 54.187, 60.303, 69.145, 82.165, 101.56, 130.64", \
+          "55.242, 58.994, 65.43, 70.235, 76.767, 85.946, 99.214, 118.77, 147.92" \
           );
         }
         fall_transition (delay_template_9x9) {
           index_1 ("2.3, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.19664, 0.44749, 1.0183, 1.5361, 2.3173, 3.4957, 5.2733, 7.9548, 12");
           values ( \
-          "7.5329, 10.109, 15.97, 21.287, 29.308, 41.408, 59.661, 87.196, 128.73", \
-          "8.8228, 11.399, 17.26, 22.575, 30.594, 42.69, 60.937, 88.462, 129.98", \
-          "10.49, 13.068, 18.93, 24.245, 32.262, 44.353, 62.592, 90.105, 131.61", \
-          "13.796, 16.386, 22.258, 27.575, 35.589, 47.674, 65.899, 93.39, 134.86", \
-          "20.32, 22.951, 28.864, 34.196, 42.216, 54.295, 72.499, 99.95, 141.35", \
-          "25.649, 28.326, 34.292, 39.645, 47.678, 59.76, 77.953, 105.37, 146.72", \
-          "33.095, 35.847, 41.907, 47.301, 55.364, 67.459, 85.644, 113.03, 154.31", \
-          "43.485, 46.354, 52.569, 58.038, 66.162, 78.292, 96.48, 123.83, 165.02", \
-          "57.979, 61.013, 67.47, 73.067, 81.302, 93.51, 111.73, 139.04, 180.12" \
+          "7.4472, 10.033, 15.916, 21.253, 29.304, 41.449, 59.77, 87.407, 129.1", \
+          "8.7434, 11.329, 17.212, 22.547, 30.596, 42.737, 61.053, 88.681, 130.36", \
+          "10.419, 13.007, 18.891, 24.226, 32.272, 44.409, 62.717, 90.335, 132", \
+          "13.745, 16.344, 22.237, 27.573, 35.618, 47.748, 66.043, 93.64, 135.27", \
+          "20.305, 22.947, 28.882, 34.233, 42.283, 54.407, 72.683, 100.24, 141.81", \
+          "25.658, 28.352, 34.344, 39.716, 47.779, 59.906, 78.17, 105.7, 147.22", \
+          "33.12, 35.907, 42.004, 47.42, 55.514, 67.654, 85.911, 113.41, 154.86", \
+          "43.492, 46.436, 52.722, 58.223, 66.382, 78.559, 96.82, 124.28, 165.65", \
+          "57.875, 61.067, 67.675, 73.331, 81.617, 93.88, 112.17, 139.6, 180.87" \
           );
         }
       }
@@ -116,60 +116,60 @@
           index_1 ("2.3, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.19664, 0.44749, 1.0183, 1.5361, 2.3173, 3.4957, 5.2733, 7.9548, 12");
           values ( \
-          "3.7188, 4.5331, 6.3727, 8.0337, 10.533, 14.298, 19.97, 28.523, 41.421", \
-          "5.1061, 6.0202, 8.0207, 9.7805, 12.383, 16.245, 22.005, 30.629, 43.583", \
-          "6.3859, 7.417, 9.6277, 11.534, 14.306, 18.351, 24.293, 33.083, 46.177", \
-          "8.3189, 9.5433, 12.105, 14.266, 17.351, 21.764, 28.112, 37.318, 50.804", \
-          "11.154, 12.694, 15.836, 18.416, 22.021, 27.062, 34.15, 44.192, 58.568", \
-          "13.016, 14.764, 18.313, 21.196, 25.177, 30.672, 38.296, 48.965, 64.049", \
-          "15.276, 17.259, 21.29, 24.55, 29.011, 35.09, 43.403, 54.875, 70.884", \
-          "18.08, 20.307, 24.873, 28.577, 33.63, 40.452, 49.653, 62.156, 79.353", \
-          "21.662, 24.124, 29.243, 33.438, 39.178, 46.91, 57.239, 71.071, 89.794" \
+          "3.7349, 4.5517, 6.396, 8.0609, 10.566, 14.338, 20.022, 28.592, 41.514", \
+          "5.1158, 6.034, 8.0439, 9.8114, 12.424, 16.3, 22.077, 30.723, 43.705", \
+          "6.3861, 7.42, 9.6391, 11.554, 14.339, 18.403, 24.369, 33.189, 46.321", \
+          "8.3099, 9.5336, 12.098, 14.264, 17.36, 21.793, 28.171, 37.419, 50.96", \
+          "11.14, 12.675, 15.811, 18.39, 21.997, 27.049, 34.161, 44.248, 58.692", \
+          "13, 14.743, 18.282, 21.16, 25.138, 30.635, 38.275, 48.981, 64.133", \
+          "15.26, 17.236, 21.254, 24.506, 28.958, 35.031, 43.348, 54.844, 70.911", \
+          "18.063, 20.283, 24.835, 28.528, 33.567, 40.375, 49.567, 62.077, 79.313", \
+          "21.644, 24.099, 29.203, 33.385, 39.108, 46.819, 57.127, 70.946, 89.681" \
           );
         }
         cell_fall (delay_template_9x9) {
           index_1 ("2.3, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.19664, 0.44749, 1.0183, 1.5361, 2.3173, 3.4957, 5.2733, 7.9548, 12");
           values ( \
-          "4.4623, 5.5648, 8.0662, 10.331, 13.745, 18.891, 26.652, 38.358, 56.014", \
-          "5.0596, 6.2087, 8.7714, 11.068, 14.51, 19.68, 27.46, 39.179, 56.845", \
-          "5.6317, 6.8677, 9.5515, 11.912, 15.415, 20.637, 28.459, 40.211, 57.901", \
-          "6.3474, 7.7823, 10.767, 13.301, 16.975, 22.354, 30.308, 42.165, 59.934", \
-          "6.9249, 8.7275, 12.329, 15.258, 19.358, 25.159, 33.5, 45.685, 63.715", \
-          "7.0063, 9.0603, 13.111, 16.354, 20.816, 27.006, 35.731, 48.264, 66.587", \
-          "6.8429, 9.1902, 13.779, 17.414, 22.354, 29.091, 38.392, 51.482, 70.298", \
-          "6.3401, 9.0236, 14.228, 18.323, 23.851, 31.301, 41.41, 55.338, 74.949", \
-          "5.3817, 8.4545, 14.348, 18.959, 25.162, 33.477, 44.633, 59.738, 80.554" \
+          "4.5772, 5.6777, 8.1739, 10.435, 13.844, 18.983, 26.731, 38.412, 56.025", \
+          "5.1569, 6.3256, 8.8887, 11.178, 14.612, 19.776, 27.552, 39.273, 56.946", \
+          "5.6486, 6.9519, 9.666, 12.022, 15.512, 20.719, 28.528, 40.273, 57.965", \
+          "6.1893, 7.7669, 10.857, 13.406, 17.069, 22.422, 30.346, 42.177, 59.932", \
+          "6.5717, 8.5545, 12.351, 15.342, 19.458, 25.234, 33.521, 45.643, 63.617", \
+          "6.6247, 8.8275, 13.087, 16.417, 20.923, 27.101, 35.766, 48.211, 66.445", \
+          "6.5418, 8.9543, 13.71, 17.447, 22.464, 29.218, 38.465, 51.447, 70.132", \
+          "6.2854, 8.8846, 14.132, 18.317, 23.947, 31.46, 41.547, 55.363, 74.801", \
+          "5.8061, 8.5628, 14.263, 18.902, 25.207, 33.636, 44.84, 59.87, 80.492" \
           );
         }
         rise_transition (delay_template_9x9) {
           index_1 ("2.3, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.19664, 0.44749, 1.0183, 1.5361, 2.3173, 3.4957, 5.2733, 7.9548, 12");
           values ( \
-          "5.5001, 7.3012, 11.4, 15.117, 20.726, 29.186, 41.948, 61.2, 90.243", \
-          "7.0263, 8.8281, 12.926, 16.642, 22.247, 30.703, 43.457, 62.698, 91.724", \
-          "8.9955, 10.801, 14.902, 18.617, 24.22, 32.671, 45.416, 64.643, 93.646", \
-          "12.892, 14.717, 18.834, 22.553, 28.156, 36.598, 49.328, 68.527, 97.488", \
-          "20.533, 22.429, 26.62, 30.366, 35.982, 44.423, 57.13, 76.282, 105.16", \
-          "26.725, 28.71, 32.996, 36.781, 42.423, 50.874, 63.572, 82.692, 111.51", \
-          "35.297, 37.439, 41.907, 45.77, 51.469, 59.951, 72.65, 91.733, 120.47", \
-          "47.105, 49.517, 54.312, 58.323, 64.141, 72.699, 85.423, 104.47, 133.12", \
-          "63.299, 66.146, 71.504, 75.788, 81.835, 90.556, 103.36, 122.41, 150.93" \
+          "5.3867, 7.199, 11.323, 15.064, 20.707, 29.22, 42.062, 61.435, 90.659", \
+          "6.9104, 8.723, 12.846, 16.585, 22.225, 30.732, 43.565, 62.925, 92.13", \
+          "8.8782, 10.694, 14.818, 18.556, 24.192, 32.693, 45.516, 64.859, 94.039", \
+          "12.779, 14.61, 18.746, 22.485, 28.119, 36.61, 49.413, 68.725, 97.857", \
+          "20.455, 22.344, 26.538, 30.296, 35.935, 44.416, 57.19, 76.444, 105.48", \
+          "26.703, 28.663, 32.933, 36.719, 42.376, 50.858, 63.614, 82.827, 111.79", \
+          "35.394, 37.479, 41.89, 45.735, 51.432, 59.931, 72.672, 91.834, 120.7", \
+          "47.445, 49.737, 54.4, 58.359, 64.142, 72.688, 85.43, 104.54, 133.28", \
+          "64.114, 66.729, 71.818, 75.982, 81.934, 90.592, 103.37, 122.43, 151.01" \
           );
         }
         fall_transition (delay_template_9x9) {
           index_1 ("2.3, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.19664, 0.44749, 1.0183, 1.5361, 2.3173, 3.4957, 5.2733, 7.9548, 12");
           values ( \
-          "7.1207, 9.6865, 15.526, 20.825, 28.819, 40.882, 59.083, 86.546, 127.98", \
-          "8.4554, 11.004, 16.809, 22.079, 30.036, 42.051, 60.196, 87.598, 128.97", \
-          "10.189, 12.716, 18.475, 23.708, 31.616, 43.569, 61.642, 88.964, 130.26", \
-          "13.655, 16.138, 21.806, 26.966, 34.776, 46.607, 64.533, 91.696, 132.83", \
-          "20.589, 22.984, 28.469, 33.482, 41.097, 52.681, 70.317, 97.159, 137.97", \
-          "26.333, 28.655, 33.989, 38.88, 46.333, 57.713, 75.107, 101.69, 142.23", \
-          "34.456, 36.675, 41.796, 46.513, 53.738, 64.83, 81.883, 108.09, 148.25", \
-          "45.943, 48.017, 52.836, 57.309, 64.21, 74.894, 91.465, 117.14, 156.77", \
-          "62.189, 64.058, 68.449, 72.577, 79.02, 89.127, 105.02, 129.94, 168.81" \
+          "6.9325, 9.5039, 15.356, 20.667, 28.679, 40.769, 59.012, 86.54, 128.08", \
+          "8.2932, 10.846, 16.659, 21.938, 29.909, 41.946, 60.127, 87.587, 129.05", \
+          "10.06, 12.588, 18.351, 23.589, 31.505, 43.474, 61.575, 88.946, 130.32", \
+          "13.594, 16.074, 21.735, 26.891, 34.699, 46.531, 64.47, 91.664, 132.86", \
+          "20.663, 23.044, 28.503, 33.495, 41.086, 52.644, 70.26, 97.1, 137.94", \
+          "26.519, 28.819, 34.109, 38.966, 46.377, 57.709, 75.057, 101.6, 142.15", \
+          "34.8, 36.986, 42.038, 46.703, 53.859, 64.871, 81.84, 107.97, 148.1", \
+          "46.511, 48.535, 53.252, 57.644, 64.441, 75, 91.434, 116.98, 156.51", \
+          "63.073, 64.869, 69.109, 73.118, 79.406, 89.325, 105, 129.72, 168.41" \
           );
         }
       }
@@ -181,42 +181,42 @@
           index_1 ("2.3, 10, 20, 40, 80, 160, 226.27, 320");
           index_2 ("0.19664, 0.44749, 1.0183, 2.3173, 3.4957, 5.2733, 7.9548, 12");
           values ( \
-          "4.3031, 5.1141, 6.9498, 11.107, 14.869, 20.54, 29.089, 41.982", \
-          "5.7794, 6.6692, 8.6382, 12.973, 16.827, 22.581, 31.201, 44.15", \
-          "7.2207, 8.2003, 10.338, 14.941, 18.959, 24.88, 33.659, 46.745", \
-          "9.557, 10.678, 13.085, 18.15, 22.481, 28.763, 37.922, 51.381", \
-          "13.363, 14.709, 17.543, 23.337, 28.178, 35.08, 44.968, 59.229", \
-          "19.66, 21.33, 24.817, 31.768, 37.415, 45.297, 56.362, 72.016", \
-          "24.344, 26.196, 30.081, 37.807, 44.022, 52.595, 64.483, 81.111", \
-          "30.621, 32.653, 36.953, 45.562, 52.466, 61.908, 74.838, 92.69" \
+          "4.3108, 5.1234, 6.9628, 11.129, 14.899, 20.582, 29.149, 42.07", \
+          "5.7834, 6.6743, 8.6462, 12.989, 16.85, 22.615, 31.253, 44.229", \
+          "7.2231, 8.2033, 10.343, 14.952, 18.975, 24.908, 33.703, 46.816", \
+          "9.5576, 10.679, 13.087, 18.155, 22.491, 28.78, 37.954, 51.437", \
+          "13.358, 14.705, 17.541, 23.337, 28.18, 35.087, 44.984, 59.264", \
+          "19.636, 21.309, 24.802, 31.759, 37.409, 45.294, 56.364, 72.029", \
+          "24.299, 26.156, 30.05, 37.788, 44.007, 52.585, 64.477, 81.113", \
+          "30.544, 32.582, 36.895, 45.523, 52.436, 61.886, 74.823, 92.682" \
           );
         }
         cell_fall (delay_template_8x8) {
           index_1 ("2.3, 10, 20, 40, 80, 160, 226.27, 320");
           index_2 ("0.19664, 0.44749, 1.0183, 2.3173, 3.4957, 5.2733, 7.9548, 12");
           values ( \
-          "5.2818, 6.363, 8.8205, 14.404, 19.463, 27.09, 38.589, 55.931", \
-          "5.2708, 6.3781, 8.8809, 14.529, 19.624, 27.285, 38.816, 56.183", \
-          "5.1957, 6.3443, 8.9177, 14.664, 19.812, 27.524, 39.099, 56.503", \
-          "4.9005, 6.1428, 8.879, 14.852, 20.123, 27.951, 39.629, 57.118", \
-          "3.9735, 5.408, 8.4926, 14.978, 20.534, 28.638, 40.56, 58.252", \
-          "1.5372, 3.3135, 7.0515, 14.578, 20.758, 29.491, 41.998, 60.191", \
-          "-0.71907, 1.3029, 5.5219, 13.855, 20.545, 29.82, 42.854, 61.519", \
-          "-4.0609, -1.7257, 3.1074, 12.487, 19.86, 29.882, 43.674, 63.048" \
+          "5.3232, 6.3988, 8.8436, 14.398, 19.431, 27.019, 38.459, 55.71", \
+          "5.3347, 6.4372, 8.9284, 14.549, 19.618, 27.241, 38.712, 55.99", \
+          "5.2778, 6.4235, 8.9886, 14.711, 19.835, 27.51, 39.027, 56.343", \
+          "4.9991, 6.2423, 8.9774, 14.938, 20.191, 27.989, 39.614, 57.019", \
+          "4.0774, 5.5153, 8.6075, 15.101, 20.656, 28.745, 40.632, 58.255", \
+          "1.6393, 3.4132, 7.1553, 14.706, 20.905, 29.657, 42.167, 60.331", \
+          "-0.61153, 1.4006, 5.6122, 13.963, 20.68, 29.989, 43.054, 61.725", \
+          "-3.9358, -1.6208, 3.1864, 12.563, 19.96, 30.027, 43.877, 63.3" \
           );
         }
         rise_transition (delay_template_8x8) {
           index_1 ("2.3, 10, 20, 40, 80, 160, 226.27, 320");
           index_2 ("0.19664, 0.44749, 1.0183, 2.3173, 3.4957, 5.2733, 7.9548, 12");
           values ( \
-          "7.0572, 8.8488, 12.926, 22.204, 30.62, 43.317, 62.471, 91.364", \
-          "8.6825, 10.472, 14.543, 23.807, 32.212, 44.891, 64.019, 92.876", \
-          "10.792, 12.578, 16.642, 25.89, 34.279, 46.935, 66.03, 94.839", \
-          "15.009, 16.789, 20.839, 30.053, 38.412, 51.023, 70.051, 98.764", \
-          "23.429, 25.201, 29.227, 38.376, 46.675, 59.196, 78.091, 106.61", \
-          "40.222, 41.987, 45.975, 55.007, 63.19, 75.534, 94.167, 122.31", \
-          "54.085, 55.854, 59.824, 68.77, 76.861, 89.062, 107.48, 135.31", \
-          "73.618, 75.408, 79.369, 88.21, 96.177, 108.18, 126.3, 153.69" \
+          "6.8528, 8.6623, 12.78, 22.15, 30.65, 43.473, 62.817, 91.998", \
+          "8.4838, 10.29, 14.4, 23.753, 32.239, 45.04, 64.351, 93.487", \
+          "10.602, 12.404, 16.504, 25.836, 34.302, 47.074, 66.345, 95.42", \
+          "14.838, 16.632, 20.713, 30.001, 38.428, 51.144, 70.331, 99.288", \
+          "23.311, 25.087, 29.129, 38.331, 46.681, 59.282, 78.303, 107.02", \
+          "40.256, 41.998, 45.963, 54.99, 63.186, 75.559, 94.248, 122.49", \
+          "54.294, 56.008, 59.908, 68.791, 76.859, 89.044, 107.46, 135.31", \
+          "74.147, 75.82, 79.63, 88.309, 96.196, 108.11, 126.14, 153.43" \
           );
         }
         fall_transition (delay_template_8x8) {

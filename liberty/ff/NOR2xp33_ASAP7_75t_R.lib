@@ -12,9 +12,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.33319;
-      rise_capacitance : 0.33864;
-      fall_capacitance : 0.32775;
+      capacitance : 0.33246;
+      rise_capacitance : 0.33763;
+      fall_capacitance : 0.32730;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -22,9 +22,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.33895;
-      rise_capacitance : 0.35103;
-      fall_capacitance : 0.32686;
+      capacitance : 0.33812;
+      rise_capacitance : 0.35032;
+      fall_capacitance : 0.32591;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -37,68 +37,68 @@
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_10x11) {
+        cell_rise (delay_template_10x10) {
           index_1 ("2.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.18019, 0.27421, 0.41728, 0.635, 0.96631, 1.4705, 2.2377, 3.4053, 5.1819, 7.8857, 12");
+          index_2 ("0.18019, 0.41728, 0.635, 0.96631, 1.4705, 2.2377, 3.4053, 5.1819, 7.8857, 12");
           values ( \
-          "5.0787, 5.8203, 6.9445, 8.6492, 11.236, 15.164, 21.133, 30.211, 44.018, 65.026, 96.991", \
-          "6.4975, 7.3031, 8.5072, 10.305, 12.992, 17.02, 23.081, 32.236, 46.104, 67.158, 99.156", \
-          "7.9003, 8.7895, 10.103, 12.038, 14.889, 19.098, 25.344, 34.673, 48.693, 69.869, 101.96", \
-          "9.9953, 11.038, 12.55, 14.735, 17.889, 22.455, 29.102, 38.851, 53.279, 74.818, 107.21", \
-          "11.334, 12.5, 14.171, 16.552, 19.941, 24.782, 31.746, 41.847, 56.644, 78.542, 111.26", \
-          "12.84, 14.176, 16.069, 18.723, 22.435, 27.649, 35.037, 45.615, 60.933, 83.367, 116.59", \
-          "14.449, 16.012, 18.204, 21.236, 25.4, 31.129, 39.09, 50.308, 66.333, 89.528, 123.52", \
-          "16.065, 17.909, 20.488, 24.025, 28.808, 35.254, 44.01, 56.092, 73.065, 97.297, 132.39", \
-          "17.571, 19.74, 22.783, 26.954, 32.554, 39.982, 49.843, 63.12, 81.374, 107, 143.59", \
-          "18.852, 21.366, 24.924, 29.835, 36.444, 45.154, 56.526, 71.468, 91.489, 118.98, 157.61" \
+          "5.2486, 7.1233, 8.8378, 11.443, 15.403, 21.428, 30.594, 44.541, 65.765, 98.061", \
+          "6.7882, 8.8025, 10.579, 13.235, 17.236, 23.29, 32.477, 46.439, 67.673, 99.975", \
+          "8.0854, 10.39, 12.313, 15.102, 19.212, 25.352, 34.602, 48.609, 69.874, 102.2", \
+          "9.8092, 12.726, 15.017, 18.173, 22.619, 29.04, 38.511, 52.682, 74.064, 106.47", \
+          "10.827, 14.182, 16.779, 20.273, 25.055, 31.78, 41.505, 55.873, 77.401, 109.91", \
+          "11.964, 15.821, 18.807, 22.767, 28.053, 35.269, 45.426, 60.147, 81.945, 114.65", \
+          "13.266, 17.65, 21.089, 25.642, 31.628, 39.582, 50.44, 65.768, 88.051, 121.12", \
+          "14.819, 19.714, 23.637, 28.881, 35.76, 44.747, 56.673, 72.991, 96.115, 129.85", \
+          "16.758, 22.117, 26.518, 32.499, 40.422, 50.74, 64.174, 82.018, 106.53, 141.42", \
+          "19.287, 25.042, 29.881, 36.589, 45.631, 57.519, 72.919, 92.946, 119.62, 156.44" \
           );
         }
-        cell_fall (delay_template_10x11) {
+        cell_fall (delay_template_10x10) {
           index_1 ("2.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.18019, 0.27421, 0.41728, 0.635, 0.96631, 1.4705, 2.2377, 3.4053, 5.1819, 7.8857, 12");
+          index_2 ("0.18019, 0.41728, 0.635, 0.96631, 1.4705, 2.2377, 3.4053, 5.1819, 7.8857, 12");
           values ( \
-          "5.5571, 6.2464, 7.2895, 8.8686, 11.261, 14.89, 20.4, 28.775, 41.51, 60.883, 90.359", \
-          "7.6575, 8.4449, 9.6119, 11.337, 13.889, 17.677, 23.333, 31.831, 44.665, 64.112, 93.641", \
-          "9.6257, 10.538, 11.873, 13.816, 16.633, 20.718, 26.681, 35.468, 48.551, 68.198, 97.88", \
-          "12.502, 13.603, 15.201, 17.499, 20.779, 25.439, 32.066, 41.559, 55.327, 75.583, 105.76", \
-          "14.394, 15.623, 17.398, 19.934, 23.529, 28.595, 35.727, 45.806, 60.2, 81.064, 111.79", \
-          "16.65, 18.043, 20.04, 22.87, 26.849, 32.411, 40.17, 51.015, 66.282, 88.06, 119.65", \
-          "19.307, 20.908, 23.188, 26.392, 30.849, 37.017, 45.541, 57.339, 73.752, 96.813, 129.72", \
-          "22.391, 24.251, 26.889, 30.57, 35.637, 42.564, 52.025, 64.984, 82.828, 107.58, 142.35", \
-          "25.946, 28.112, 31.184, 35.458, 41.3, 49.195, 59.831, 74.214, 93.801, 120.68, 157.94", \
-          "30.062, 32.565, 36.132, 41.109, 47.905, 57.026, 69.161, 85.329, 107.05, 136.52, 176.92" \
+          "5.5386, 7.2747, 8.8582, 11.258, 14.9, 20.432, 28.84, 41.629, 61.083, 90.684", \
+          "7.6552, 9.6063, 11.328, 13.877, 17.665, 23.329, 31.847, 44.722, 64.241, 93.888", \
+          "9.6416, 11.896, 13.839, 16.651, 20.728, 26.682, 35.467, 48.568, 68.265, 98.046", \
+          "12.503, 15.234, 17.551, 20.847, 25.513, 32.131, 41.603, 55.35, 75.608, 105.84", \
+          "14.367, 17.411, 19.978, 23.606, 28.701, 35.842, 45.907, 60.269, 81.105, 111.84", \
+          "16.588, 20.015, 22.882, 26.91, 32.527, 40.331, 51.19, 66.433, 88.161, 119.71", \
+          "19.217, 23.116, 26.351, 30.863, 37.108, 45.717, 57.581, 74.01, 97.03, 129.86", \
+          "22.311, 26.785, 30.473, 35.579, 42.586, 52.164, 65.251, 83.186, 107.96, 142.66", \
+          "25.952, 31.102, 35.34, 41.177, 49.121, 59.874, 74.433, 94.206, 121.21, 158.47", \
+          "30.281, 36.182, 41.061, 47.776, 56.87, 69.071, 85.416, 107.4, 137.14, 177.69" \
           );
         }
-        rise_transition (delay_template_10x11) {
+        rise_transition (delay_template_10x10) {
           index_1 ("2.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.18019, 0.27421, 0.41728, 0.635, 0.96631, 1.4705, 2.2377, 3.4053, 5.1819, 7.8857, 12");
+          index_2 ("0.18019, 0.41728, 0.635, 0.96631, 1.4705, 2.2377, 3.4053, 5.1819, 7.8857, 12");
           values ( \
-          "7.2493, 8.8318, 11.24, 14.904, 20.479, 28.964, 41.875, 61.523, 91.422, 136.92, 206.16", \
-          "8.1086, 9.6943, 12.105, 15.772, 21.349, 29.835, 42.745, 62.391, 92.287, 137.78, 207.01", \
-          "9.2354, 10.831, 13.253, 16.928, 22.512, 31.002, 43.915, 63.56, 93.452, 138.94, 208.16", \
-          "11.382, 13.015, 15.474, 19.184, 24.796, 33.307, 46.233, 65.884, 95.773, 141.25, 210.44", \
-          "13.064, 14.742, 17.247, 20.999, 26.648, 35.187, 48.133, 67.794, 97.685, 143.15, 212.33", \
-          "15.315, 17.072, 19.658, 23.49, 29.208, 37.803, 50.788, 70.474, 100.38, 145.84, 215", \
-          "18.284, 20.171, 22.899, 26.872, 32.718, 41.418, 54.483, 74.222, 104.15, 149.62, 218.76", \
-          "22.139, 24.231, 27.193, 31.407, 37.481, 46.376, 59.593, 79.439, 109.43, 154.92, 224.05", \
-          "27.077, 29.472, 32.794, 37.399, 43.86, 53.104, 66.605, 86.661, 116.79, 162.35, 231.48", \
-          "33.35, 36.158, 39.996, 45.196, 52.281, 62.116, 76.126, 96.579, 126.98, 172.7, 241.89" \
+          "7.2199, 11.216, 14.886, 20.47, 28.967, 41.897, 61.574, 91.517, 137.08, 206.42", \
+          "8.0767, 12.079, 15.751, 21.337, 29.834, 42.764, 62.439, 92.379, 137.94, 207.27", \
+          "9.2012, 13.224, 16.904, 22.496, 30.998, 43.93, 63.605, 93.541, 139.09, 208.41", \
+          "11.346, 15.442, 19.156, 24.775, 33.298, 46.242, 65.921, 95.854, 141.4, 210.7", \
+          "13.029, 17.213, 20.969, 26.624, 35.174, 48.137, 67.827, 97.762, 143.3, 212.58", \
+          "15.283, 19.626, 23.459, 29.182, 37.785, 50.787, 70.5, 100.44, 145.98, 215.24", \
+          "18.259, 22.871, 26.843, 32.691, 41.398, 54.476, 74.24, 104.21, 149.75, 218.99", \
+          "22.125, 27.175, 31.386, 37.458, 46.355, 59.582, 79.45, 109.48, 155.04, 224.27", \
+          "27.078, 32.795, 37.395, 43.85, 53.089, 66.593, 86.665, 116.83, 162.45, 231.68", \
+          "33.364, 40.023, 45.221, 52.296, 62.12, 76.123, 96.582, 127.01, 172.79, 242.07" \
           );
         }
-        fall_transition (delay_template_10x11) {
+        fall_transition (delay_template_10x10) {
           index_1 ("2.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.18019, 0.27421, 0.41728, 0.635, 0.96631, 1.4705, 2.2377, 3.4053, 5.1819, 7.8857, 12");
+          index_2 ("0.18019, 0.41728, 0.635, 0.96631, 1.4705, 2.2377, 3.4053, 5.1819, 7.8857, 12");
           values ( \
-          "7.1603, 8.5405, 10.64, 13.834, 18.693, 26.088, 37.339, 54.46, 80.514, 120.16, 180.49", \
-          "8.4283, 9.8256, 11.943, 15.154, 20.028, 27.434, 38.695, 55.823, 81.881, 121.53, 181.87", \
-          "9.9765, 11.418, 13.583, 16.841, 21.757, 29.199, 40.488, 57.637, 83.71, 123.37, 183.71", \
-          "12.659, 14.225, 16.531, 19.937, 24.995, 32.56, 43.95, 61.177, 87.307, 127.01, 187.38", \
-          "14.59, 16.27, 18.714, 22.272, 27.484, 35.192, 46.703, 64.025, 90.227, 129.98, 190.39", \
-          "17.023, 18.863, 21.508, 25.299, 30.76, 38.709, 50.434, 67.932, 94.27, 134.12, 194.6", \
-          "20.076, 22.12, 25.035, 29.16, 34.998, 43.336, 55.424, 73.234, 99.821, 139.86, 200.47", \
-          "23.93, 26.213, 29.461, 34.024, 40.394, 49.319, 61.994, 80.336, 107.37, 147.75, 208.62", \
-          "28.875, 31.413, 35.037, 40.128, 47.188, 56.936, 70.497, 89.701, 117.49, 158.5, 219.85", \
-          "35.357, 38.147, 42.161, 47.834, 55.714, 66.524, 81.33, 101.84, 130.88, 172.96, 235.16" \
+          "7.1467, 10.631, 13.829, 18.695, 26.099, 37.366, 54.51, 80.6, 120.3, 180.72", \
+          "8.3976, 11.912, 15.125, 20.003, 27.418, 38.692, 55.843, 81.936, 121.64, 182.06", \
+          "9.9413, 13.538, 16.792, 21.708, 29.153, 40.452, 57.62, 83.727, 123.44, 183.86", \
+          "12.646, 16.491, 19.88, 24.922, 32.477, 43.864, 61.1, 87.255, 127, 187.45", \
+          "14.605, 18.696, 22.228, 27.412, 35.095, 46.589, 63.909, 90.126, 129.92, 190.4", \
+          "17.075, 21.529, 25.288, 30.708, 38.614, 50.301, 67.776, 94.112, 133.99, 194.53", \
+          "20.159, 25.11, 29.206, 34.995, 43.269, 55.291, 73.047, 99.604, 139.65, 200.3", \
+          "24.012, 29.589, 34.145, 40.473, 49.322, 61.9, 80.146, 107.1, 147.45, 208.33", \
+          "28.881, 35.179, 40.313, 47.37, 57.056, 70.501, 89.561, 117.22, 158.12, 219.42", \
+          "35.16, 42.22, 48.019, 55.98, 66.79, 81.5, 101.84, 130.66, 172.55, 234.61" \
           );
         }
       }
@@ -110,64 +110,64 @@
           index_1 ("2.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.18019, 0.27421, 0.41728, 0.635, 0.96631, 1.4705, 2.2377, 3.4053, 5.1819, 7.8857, 12");
           values ( \
-          "4.8311, 5.587, 6.7271, 8.4484, 11.052, 14.998, 20.987, 30.089, 43.93, 64.984, 97.018", \
-          "6.7318, 7.6181, 8.9186, 10.824, 13.622, 17.755, 23.912, 33.151, 47.098, 68.232, 100.32", \
-          "8.4292, 9.467, 10.97, 13.132, 16.237, 20.711, 27.21, 36.767, 50.984, 72.331, 104.58", \
-          "10.812, 12.082, 13.896, 16.468, 20.096, 25.209, 32.439, 42.763, 57.716, 79.71, 112.49", \
-          "12.304, 13.736, 15.766, 18.618, 22.603, 28.166, 35.945, 46.901, 62.523, 85.162, 118.51", \
-          "13.988, 15.631, 17.938, 21.143, 25.572, 31.687, 40.151, 51.93, 68.483, 92.087, 126.35", \
-          "15.827, 17.737, 20.4, 24.061, 29.054, 35.856, 45.161, 57.968, 75.74, 100.7, 136.34", \
-          "17.763, 19.996, 23.103, 27.346, 33.065, 40.743, 51.094, 65.164, 84.464, 111.22, 148.81", \
-          "19.735, 22.334, 25.963, 30.92, 37.561, 46.368, 58.052, 73.69, 94.869, 123.88, 164.09", \
-          "21.702, 24.685, 28.888, 34.668, 42.43, 52.665, 66.066, 83.701, 107.21, 138.99, 182.51" \
+          "4.8247, 5.585, 6.7312, 8.4612, 11.077, 15.04, 21.055, 30.194, 44.09, 65.23, 97.393", \
+          "6.7055, 7.5982, 8.9084, 10.827, 13.644, 17.804, 23.994, 33.279, 47.29, 68.513, 100.74", \
+          "8.3828, 9.4247, 10.935, 13.11, 16.236, 20.741, 27.284, 36.899, 51.192, 72.642, 105.04", \
+          "10.75, 12.02, 13.835, 16.412, 20.053, 25.191, 32.467, 42.862, 57.913, 80.036, 112.98", \
+          "12.236, 13.669, 15.698, 18.549, 22.539, 28.118, 35.936, 46.96, 62.688, 85.474, 119.01", \
+          "13.913, 15.558, 17.864, 21.067, 25.493, 31.612, 40.1, 51.937, 68.594, 92.358, 126.83", \
+          "15.74, 17.655, 20.321, 23.98, 28.966, 35.762, 45.072, 57.915, 75.776, 100.9, 136.77", \
+          "17.652, 19.896, 23.012, 27.258, 32.973, 40.639, 50.978, 65.056, 84.414, 111.3, 149.15", \
+          "19.578, 22.196, 25.844, 30.816, 37.463, 46.261, 57.924, 73.544, 94.737, 123.84, 164.27", \
+          "21.47, 24.48, 28.714, 34.526, 42.311, 52.553, 65.937, 83.537, 107.02, 138.83, 182.51" \
           );
         }
         cell_fall (delay_template_10x11) {
           index_1 ("2.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.18019, 0.27421, 0.41728, 0.635, 0.96631, 1.4705, 2.2377, 3.4053, 5.1819, 7.8857, 12");
           values ( \
-          "4.6555, 5.3568, 6.4142, 8.01, 10.423, 14.078, 19.624, 28.052, 40.866, 60.359, 90.016", \
-          "6.5889, 7.4171, 8.6319, 10.41, 13.016, 16.861, 22.578, 31.147, 44.072, 63.646, 93.362", \
-          "8.3425, 9.3148, 10.724, 12.751, 15.659, 19.841, 25.902, 34.793, 47.993, 67.788, 97.671", \
-          "10.876, 12.064, 13.765, 16.18, 19.591, 24.393, 31.174, 40.83, 54.773, 75.227, 105.65", \
-          "12.514, 13.854, 15.756, 18.433, 22.18, 27.412, 34.724, 45.001, 59.61, 80.715, 111.72", \
-          "14.422, 15.961, 18.122, 21.13, 25.293, 31.047, 39.013, 50.088, 65.613, 87.682, 119.61", \
-          "16.592, 18.386, 20.886, 24.323, 29.015, 35.415, 44.177, 56.236, 72.946, 96.353, 129.66", \
-          "18.997, 21.107, 24.037, 28.032, 33.412, 40.636, 50.382, 63.638, 81.815, 106.97, 142.21", \
-          "21.615, 24.092, 27.54, 32.232, 38.501, 46.799, 57.802, 72.536, 92.497, 119.82, 157.61", \
-          "24.454, 27.327, 31.357, 36.874, 44.245, 53.925, 66.565, 83.183, 105.34, 135.3, 176.29" \
+          "4.6437, 5.3505, 6.4158, 8.0233, 10.453, 14.133, 19.718, 28.202, 41.102, 60.726, 90.581", \
+          "6.5518, 7.3864, 8.6109, 10.403, 13.031, 16.906, 22.665, 31.296, 44.311, 64.019, 93.936", \
+          "8.2835, 9.2598, 10.676, 12.715, 15.643, 19.857, 25.965, 34.924, 48.222, 68.158, 98.247", \
+          "10.798, 11.987, 13.689, 16.109, 19.53, 24.357, 31.18, 40.907, 54.958, 75.567, 106.21", \
+          "12.429, 13.769, 15.671, 18.348, 22.099, 27.345, 34.691, 45.033, 59.749, 81.015, 112.25", \
+          "14.329, 15.869, 18.03, 21.035, 25.194, 30.951, 38.938, 50.064, 65.689, 87.919, 120.09", \
+          "16.488, 18.285, 20.786, 24.221, 28.906, 35.298, 44.063, 56.152, 72.942, 96.5, 130.05", \
+          "18.874, 20.992, 23.928, 27.924, 33.297, 40.508, 50.24, 63.499, 81.723, 107, 142.48", \
+          "21.458, 23.95, 27.412, 32.114, 38.382, 46.667, 57.645, 72.357, 92.324, 119.72, 157.72", \
+          "24.243, 27.137, 31.192, 36.731, 44.115, 53.791, 66.405, 82.983, 105.11, 135.08, 176.2" \
           );
         }
         rise_transition (delay_template_10x11) {
           index_1 ("2.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.18019, 0.27421, 0.41728, 0.635, 0.96631, 1.4705, 2.2377, 3.4053, 5.1819, 7.8857, 12");
           values ( \
-          "7.2593, 8.8409, 11.247, 14.907, 20.475, 28.949, 41.842, 61.463, 91.319, 136.75, 205.89", \
-          "8.5562, 10.157, 12.582, 16.26, 21.844, 30.329, 43.231, 62.858, 92.719, 138.16, 207.3", \
-          "10.137, 11.79, 14.268, 17.995, 23.622, 32.143, 45.072, 64.718, 94.593, 140.04, 209.19", \
-          "12.864, 14.663, 17.302, 21.19, 26.964, 35.609, 48.637, 68.358, 98.286, 143.77, 212.94", \
-          "14.812, 16.749, 19.547, 23.604, 29.543, 38.334, 51.481, 71.294, 101.29, 146.82, 216.03", \
-          "17.243, 19.375, 22.41, 26.733, 32.942, 41.985, 55.348, 75.332, 105.46, 151.08, 220.36", \
-          "20.254, 22.638, 25.999, 30.711, 37.342, 46.8, 60.536, 80.83, 111.2, 157, 226.4", \
-          "23.993, 26.679, 30.452, 35.688, 42.93, 53.034, 67.387, 88.22, 119.02, 165.16, 234.8", \
-          "28.705, 31.72, 35.969, 41.855, 49.916, 60.955, 76.271, 97.998, 129.56, 176.3, 246.39", \
-          "34.78, 38.125, 42.879, 49.503, 58.57, 70.86, 87.574, 110.71, 143.54, 191.35, 262.26" \
+          "7.2601, 8.8431, 11.251, 14.915, 20.489, 28.971, 41.878, 61.518, 91.406, 136.89, 206.1", \
+          "8.5377, 10.138, 12.563, 16.242, 21.829, 30.322, 43.236, 62.882, 92.773, 138.26, 207.47", \
+          "10.111, 11.757, 14.23, 17.953, 23.579, 32.102, 45.04, 64.703, 94.607, 140.1, 209.32", \
+          "12.852, 14.636, 17.258, 21.128, 26.887, 35.521, 48.546, 68.275, 98.225, 143.75, 212.99", \
+          "14.823, 16.742, 19.516, 23.545, 29.455, 38.222, 51.354, 71.164, 101.17, 146.74, 216.01", \
+          "17.285, 19.401, 22.409, 26.695, 32.86, 41.858, 55.186, 75.149, 105.27, 150.92, 220.25", \
+          "20.325, 22.705, 26.046, 30.717, 37.289, 46.68, 60.351, 80.594, 110.93, 156.74, 226.18", \
+          "24.064, 26.771, 30.548, 35.758, 42.941, 52.956, 67.208, 87.947, 118.68, 164.78, 234.43", \
+          "28.709, 31.786, 36.086, 41.99, 50.017, 60.966, 76.148, 97.728, 129.16, 175.8, 245.86", \
+          "34.598, 38.059, 42.933, 49.654, 58.759, 70.999, 87.575, 110.51, 143.13, 190.75, 261.55" \
           );
         }
         fall_transition (delay_template_10x11) {
           index_1 ("2.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.18019, 0.27421, 0.41728, 0.635, 0.96631, 1.4705, 2.2377, 3.4053, 5.1819, 7.8857, 12");
           values ( \
-          "5.7203, 7.1013, 9.2016, 12.397, 17.257, 24.653, 35.908, 53.033, 79.094, 118.75, 179.1", \
-          "6.9497, 8.3533, 10.475, 13.689, 18.566, 25.974, 37.237, 54.369, 80.433, 120.09, 180.44", \
-          "8.4353, 9.8959, 12.075, 15.342, 20.264, 27.708, 38.998, 56.149, 82.228, 121.9, 182.25", \
-          "10.983, 12.598, 14.945, 18.377, 23.449, 31.018, 42.406, 59.631, 85.761, 125.47, 185.85", \
-          "12.806, 14.56, 17.067, 20.669, 25.904, 33.617, 45.124, 62.439, 88.636, 128.39, 188.8", \
-          "15.103, 17.044, 19.781, 23.642, 29.142, 37.101, 48.817, 66.299, 92.622, 132.47, 192.94", \
-          "17.996, 20.17, 23.211, 27.439, 33.341, 41.699, 53.775, 71.555, 98.109, 138.12, 198.72", \
-          "21.677, 24.116, 27.526, 32.233, 38.702, 47.667, 60.328, 78.622, 105.59, 145.93, 206.76", \
-          "26.45, 29.164, 32.984, 38.264, 45.471, 55.293, 68.849, 87.986, 115.68, 156.59, 217.85", \
-          "32.775, 35.755, 39.993, 45.902, 53.987, 64.925, 79.754, 100.19, 129.08, 170.99, 233.04" \
+          "5.6791, 7.0617, 9.1645, 12.363, 17.23, 24.636, 35.904, 53.052, 79.146, 118.85, 179.28", \
+          "6.8996, 8.3029, 10.426, 13.642, 18.523, 25.939, 37.216, 54.369, 80.466, 120.18, 180.6", \
+          "8.386, 9.8431, 12.019, 15.284, 20.206, 27.655, 38.956, 56.127, 82.237, 121.96, 182.39", \
+          "10.953, 12.561, 14.898, 18.319, 23.38, 30.944, 42.334, 59.571, 85.728, 125.48, 185.94", \
+          "12.797, 14.544, 17.038, 20.623, 25.84, 33.538, 45.037, 62.356, 88.573, 128.37, 188.85", \
+          "15.117, 17.057, 19.784, 23.624, 29.096, 37.027, 48.721, 66.194, 92.524, 132.4, 192.94", \
+          "18.025, 20.212, 23.255, 27.467, 33.336, 41.651, 53.685, 71.434, 97.978, 138.01, 198.66", \
+          "21.697, 24.172, 27.609, 32.32, 38.764, 47.678, 60.274, 78.507, 105.44, 145.76, 206.62", \
+          "26.408, 29.193, 33.081, 38.406, 45.619, 55.4, 68.876, 87.917, 115.53, 156.38, 217.64", \
+          "32.591, 35.681, 40.041, 46.06, 54.214, 65.157, 79.917, 100.23, 128.98, 170.77, 232.76" \
           );
         }
       }

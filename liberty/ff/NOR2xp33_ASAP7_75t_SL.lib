@@ -12,9 +12,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.37311;
-      rise_capacitance : 0.37535;
-      fall_capacitance : 0.37088;
+      capacitance : 0.37280;
+      rise_capacitance : 0.37532;
+      fall_capacitance : 0.37029;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -22,9 +22,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.37897;
-      rise_capacitance : 0.39779;
-      fall_capacitance : 0.36016;
+      capacitance : 0.37787;
+      rise_capacitance : 0.39673;
+      fall_capacitance : 0.35901;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -41,60 +41,60 @@
           index_1 ("2.3, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.19664, 0.44749, 1.0183, 1.5361, 2.3173, 3.4957, 5.2733, 7.9548, 12");
           values ( \
-          "3.9023, 5.3353, 8.5813, 11.52, 15.95, 22.629, 32.702, 47.896, 70.815", \
-          "4.5832, 6.0939, 9.4232, 12.398, 16.857, 23.559, 33.65, 48.856, 71.784", \
-          "5.2033, 6.8582, 10.358, 13.413, 17.941, 24.698, 34.831, 50.068, 73.018", \
-          "5.9329, 7.9041, 11.829, 15.103, 19.835, 26.766, 37.038, 52.382, 75.409", \
-          "6.4692, 8.9886, 13.762, 17.547, 22.8, 30.222, 40.92, 56.61, 79.902", \
-          "6.5213, 9.398, 14.775, 18.964, 24.668, 32.555, 43.692, 59.761, 83.36", \
-          "6.3388, 9.6219, 15.703, 20.395, 26.701, 35.254, 47.064, 63.756, 87.886", \
-          "5.8419, 9.5832, 16.448, 21.722, 28.769, 38.207, 50.987, 68.645, 93.652", \
-          "4.9303, 9.1985, 16.914, 22.825, 30.719, 41.241, 55.312, 74.369, 100.75" \
+          "3.9031, 5.3365, 8.583, 11.522, 15.952, 22.632, 32.707, 47.903, 70.825", \
+          "4.5841, 6.0962, 9.4274, 12.403, 16.863, 23.567, 33.659, 48.867, 71.798", \
+          "5.2015, 6.8594, 10.364, 13.42, 17.95, 24.709, 34.844, 50.084, 73.037", \
+          "5.9228, 7.8993, 11.831, 15.111, 19.846, 26.782, 37.059, 52.406, 75.437", \
+          "6.4424, 8.9691, 13.754, 17.547, 22.808, 30.239, 40.947, 56.645, 79.946", \
+          "6.4824, 9.3671, 14.757, 18.954, 24.67, 32.569, 43.719, 59.801, 83.412", \
+          "6.2848, 9.5768, 15.671, 20.372, 26.69, 35.259, 47.087, 63.798, 87.946", \
+          "5.7691, 9.5209, 16.398, 21.682, 28.741, 38.196, 50.999, 68.682, 93.715", \
+          "4.8335, 9.1154, 16.844, 22.763, 30.667, 41.207, 55.302, 74.391, 100.81" \
           );
         }
         cell_fall (delay_template_9x9) {
           index_1 ("2.3, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.19664, 0.44749, 1.0183, 1.5361, 2.3173, 3.4957, 5.2733, 7.9548, 12");
           values ( \
-          "4.3661, 5.8287, 9.1361, 12.127, 16.632, 23.424, 33.663, 49.107, 72.401", \
-          "5.6859, 7.2793, 10.771, 13.861, 18.46, 25.333, 35.639, 51.134, 74.466", \
-          "6.9105, 8.6606, 12.41, 15.664, 20.439, 27.484, 37.946, 53.571, 77.005", \
-          "8.7811, 10.785, 14.969, 18.523, 23.649, 31.08, 41.935, 57.928, 81.679", \
-          "11.581, 13.998, 18.886, 22.927, 28.644, 36.776, 48.423, 65.254, 89.825", \
-          "13.446, 16.148, 21.539, 25.929, 32.066, 40.698, 52.933, 70.433, 95.721", \
-          "15.726, 18.757, 24.772, 29.608, 36.283, 45.55, 58.531, 76.9, 103.16", \
-          "18.561, 21.95, 28.696, 34.087, 41.449, 51.53, 65.459, 84.929, 112.46", \
-          "22.177, 25.927, 33.476, 39.523, 47.736, 58.856, 73.999, 94.867, 124.02" \
+          "4.3574, 5.8237, 9.1425, 12.145, 16.67, 23.491, 33.777, 49.29, 72.691", \
+          "5.6892, 7.2816, 10.77, 13.861, 18.466, 25.356, 35.697, 51.252, 74.683", \
+          "6.9219, 8.6795, 12.431, 15.682, 20.452, 27.497, 37.973, 53.639, 77.154", \
+          "8.7758, 10.8, 15.014, 18.578, 23.706, 31.13, 41.975, 57.97, 81.76", \
+          "11.536, 13.97, 18.909, 22.988, 28.745, 36.902, 48.552, 65.363, 89.916", \
+          "13.39, 16.093, 21.525, 25.96, 32.157, 40.848, 53.12, 70.62, 95.877", \
+          "15.68, 18.69, 24.714, 29.588, 36.331, 45.688, 58.755, 77.172, 103.43", \
+          "18.565, 21.901, 28.607, 34.009, 41.426, 51.608, 65.669, 85.261, 112.86", \
+          "22.289, 25.952, 33.393, 39.408, 47.634, 58.834, 74.129, 95.191, 124.51" \
           );
         }
         rise_transition (delay_template_9x9) {
           index_1 ("2.3, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.19664, 0.44749, 1.0183, 1.5361, 2.3173, 3.4957, 5.2733, 7.9548, 12");
           values ( \
-          "5.8159, 9.1279, 16.665, 23.504, 33.821, 49.386, 72.87, 108.3, 161.76", \
-          "7.0912, 10.39, 17.899, 24.713, 34.999, 50.523, 73.957, 109.33, 162.73", \
-          "8.7475, 12.028, 19.5, 26.284, 36.528, 52, 75.369, 110.67, 163.99", \
-          "12.06, 15.306, 22.703, 29.426, 39.588, 54.953, 78.193, 113.35, 166.51", \
-          "18.685, 21.86, 29.109, 35.71, 45.707, 60.859, 83.84, 118.7, 171.56", \
-          "24.173, 27.29, 34.416, 40.916, 50.776, 65.752, 88.519, 123.14, 175.74", \
-          "31.935, 34.969, 41.921, 48.278, 57.945, 72.672, 95.135, 129.41, 181.65", \
-          "42.912, 45.829, 52.535, 58.689, 68.083, 82.458, 104.49, 138.28, 190.01", \
-          "58.435, 61.187, 67.545, 73.413, 82.421, 96.297, 117.72, 150.82, 201.83" \
+          "5.6264, 8.9435, 16.493, 23.341, 33.674, 49.264, 72.785, 108.27, 161.82", \
+          "6.9198, 10.222, 17.74, 24.564, 34.862, 50.407, 73.874, 109.3, 162.78", \
+          "8.5995, 11.883, 19.36, 26.151, 36.405, 51.892, 75.289, 110.64, 164.03", \
+          "11.959, 15.204, 22.601, 29.325, 39.489, 54.862, 78.118, 113.31, 166.53", \
+          "18.678, 21.846, 29.082, 35.674, 45.659, 60.801, 83.777, 118.65, 171.54", \
+          "24.244, 27.349, 34.451, 40.933, 50.771, 65.721, 88.465, 123.07, 175.69", \
+          "32.116, 35.131, 42.044, 48.371, 57.999, 72.679, 95.094, 129.33, 181.56", \
+          "43.248, 46.136, 52.783, 58.89, 68.221, 82.52, 104.47, 138.18, 189.85", \
+          "58.991, 61.7, 67.969, 73.765, 82.678, 96.436, 117.73, 150.69, 201.58" \
           );
         }
         fall_transition (delay_template_9x9) {
           index_1 ("2.3, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.19664, 0.44749, 1.0183, 1.5361, 2.3173, 3.4957, 5.2733, 7.9548, 12");
           values ( \
-          "6.4928, 9.5637, 16.551, 22.89, 32.453, 46.878, 68.64, 101.47, 150.99", \
-          "7.9551, 11.024, 18.004, 24.335, 33.886, 48.294, 70.031, 102.83, 152.31", \
-          "9.8417, 12.912, 19.886, 26.208, 35.744, 50.131, 71.836, 104.59, 154.01", \
-          "13.573, 16.66, 23.633, 29.942, 39.453, 53.798, 75.442, 108.11, 157.42", \
-          "20.878, 24.048, 31.065, 37.365, 46.839, 61.112, 82.64, 115.14, 164.23", \
-          "26.78, 30.064, 37.159, 43.469, 52.925, 67.147, 88.587, 120.95, 169.86", \
-          "34.911, 38.417, 45.685, 52.033, 61.484, 75.649, 96.974, 129.16, 177.81", \
-          "46.016, 49.94, 57.562, 64.01, 73.49, 87.605, 108.79, 140.73, 189.04", \
-          "61.025, 65.705, 74.017, 80.691, 90.283, 104.38, 125.4, 157.04, 204.88" \
+          "6.3484, 9.4369, 16.465, 22.84, 32.458, 46.967, 68.854, 101.87, 151.68", \
+          "7.8118, 10.898, 17.917, 24.283, 33.888, 48.377, 70.237, 103.22, 152.98", \
+          "9.7016, 12.787, 19.798, 26.154, 35.743, 50.208, 72.033, 104.97, 154.67", \
+          "13.446, 16.543, 23.547, 29.887, 39.446, 53.864, 75.621, 108.46, 158.03", \
+          "20.798, 23.963, 30.993, 37.314, 46.825, 61.158, 82.784, 115.44, 164.76", \
+          "26.759, 30.021, 37.108, 43.429, 52.911, 67.182, 88.705, 121.21, 170.33", \
+          "35.001, 38.455, 45.678, 52.018, 61.477, 75.673, 97.06, 129.36, 178.2", \
+          "46.314, 50.134, 57.646, 64.053, 73.51, 87.623, 108.84, 140.85, 189.31", \
+          "61.698, 66.188, 74.278, 80.855, 90.37, 104.41, 125.41, 157.06, 204.99" \
           );
         }
       }
@@ -106,60 +106,60 @@
           index_1 ("2.3, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.19664, 0.44749, 0.67504, 1.0183, 1.5361, 2.3173, 3.4957, 5.2733, 7.9548, 12");
           values ( \
-          "3.4723, 4.9269, 6.234, 8.196, 11.145, 15.584, 22.273, 32.355, 47.561, 70.494", \
-          "4.7403, 6.3877, 7.8203, 9.9191, 13.006, 17.573, 24.371, 34.543, 49.815, 72.798", \
-          "5.8529, 7.7075, 9.2901, 11.572, 14.87, 19.662, 26.682, 37.053, 52.493, 75.608", \
-          "7.4654, 9.6629, 11.488, 14.07, 17.733, 22.954, 30.448, 41.307, 57.206, 80.719", \
-          "9.6319, 12.425, 14.667, 17.751, 22.006, 27.928, 36.246, 48.044, 64.951, 89.464", \
-          "10.899, 14.114, 16.667, 20.128, 24.824, 31.252, 40.154, 52.634, 70.323, 95.686", \
-          "12.276, 15.982, 18.922, 22.873, 28.155, 35.25, 44.906, 58.248, 76.937, 103.44", \
-          "13.774, 18.014, 21.404, 25.959, 31.995, 39.976, 50.627, 65.079, 85.033, 112.99", \
-          "15.446, 20.221, 24.098, 29.346, 36.306, 45.429, 57.399, 73.315, 94.891, 124.69" \
+          "3.5048, 4.964, 6.277, 8.2493, 11.216, 15.683, 22.416, 32.567, 47.876, 70.966", \
+          "4.7948, 6.4452, 7.878, 9.9771, 13.067, 17.645, 24.47, 34.694, 50.057, 73.187", \
+          "5.9059, 7.7793, 9.3716, 11.66, 14.961, 19.754, 26.782, 37.181, 52.686, 75.925", \
+          "7.4819, 9.7095, 11.561, 14.174, 17.865, 23.105, 30.606, 41.469, 57.391, 80.976", \
+          "9.6005, 12.396, 14.66, 17.787, 22.107, 28.103, 36.487, 48.324, 65.245, 89.771", \
+          "10.866, 14.048, 16.603, 20.095, 24.857, 31.383, 40.397, 52.971, 70.713, 96.092", \
+          "12.278, 15.904, 18.814, 22.763, 28.088, 35.285, 45.089, 58.595, 77.416, 103.98", \
+          "13.869, 17.974, 21.291, 25.792, 31.821, 39.869, 50.674, 65.348, 85.537, 113.67", \
+          "15.717, 20.301, 24.054, 29.18, 36.052, 45.165, 57.242, 73.394, 95.299, 125.43" \
           );
         }
         cell_fall (delay_template_9x10) {
           index_1 ("2.3, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.19664, 0.44749, 0.67504, 1.0183, 1.5361, 2.3173, 3.4957, 5.2733, 7.9548, 12");
           values ( \
-          "3.6508, 5.1307, 6.4636, 8.4667, 11.48, 16.018, 22.858, 33.17, 48.723, 72.181", \
-          "4.8553, 6.5072, 7.9497, 10.07, 13.2, 17.845, 24.774, 35.158, 50.765, 74.263", \
-          "5.889, 7.745, 9.3322, 11.625, 14.948, 19.794, 26.915, 37.469, 53.214, 76.82", \
-          "7.3095, 9.5123, 11.346, 13.941, 17.624, 22.879, 30.439, 41.428, 57.571, 81.514", \
-          "9.0411, 11.837, 14.095, 17.205, 21.498, 27.465, 35.842, 47.73, 64.803, 89.636", \
-          "9.9329, 13.141, 15.709, 19.203, 23.951, 30.443, 39.421, 51.994, 69.826, 95.45", \
-          "10.772, 14.456, 17.404, 21.388, 26.732, 33.916, 43.679, 57.14, 75.974, 102.7", \
-          "11.507, 15.701, 19.086, 23.664, 29.765, 37.855, 48.651, 63.27, 83.404, 111.58", \
-          "12.099, 16.801, 20.651, 25.901, 32.913, 42.151, 54.301, 70.443, 92.272, 122.34" \
+          "3.6648, 5.153, 6.4951, 8.5136, 11.552, 16.13, 23.031, 33.437, 49.131, 72.805", \
+          "4.8882, 6.5434, 7.9871, 10.11, 13.248, 17.914, 24.886, 35.347, 51.083, 74.786", \
+          "5.9218, 7.7986, 9.3956, 11.695, 15.022, 19.873, 27.013, 37.616, 53.463, 77.249", \
+          "7.2986, 9.5403, 11.404, 14.033, 17.745, 23.018, 30.586, 41.588, 57.781, 81.846", \
+          "8.9679, 11.776, 14.064, 17.228, 21.595, 27.644, 36.087, 48.01, 65.1, 89.972", \
+          "9.8574, 13.036, 15.613, 19.147, 23.975, 30.581, 39.68, 52.346, 70.225, 95.873", \
+          "10.745, 14.341, 17.259, 21.246, 26.647, 33.952, 43.884, 57.52, 76.482, 103.26", \
+          "11.61, 15.648, 18.948, 23.465, 29.561, 37.735, 48.713, 63.583, 83.966, 112.32", \
+          "12.452, 16.924, 20.626, 25.729, 32.635, 41.863, 54.141, 70.561, 92.756, 123.18" \
           );
         }
         rise_transition (delay_template_9x10) {
           index_1 ("2.3, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.19664, 0.44749, 0.67504, 1.0183, 1.5361, 2.3173, 3.4957, 5.2733, 7.9548, 12");
           values ( \
-          "6.1752, 9.4907, 12.498, 17.035, 23.878, 34.202, 49.774, 73.266, 108.7, 162.16", \
-          "7.5631, 10.884, 13.894, 18.431, 25.273, 35.594, 51.161, 74.643, 110.07, 163.5", \
-          "9.3302, 12.671, 15.688, 20.231, 27.076, 37.395, 52.956, 76.427, 111.83, 165.24", \
-          "12.761, 16.171, 19.22, 23.788, 30.649, 40.975, 56.532, 79.986, 115.36, 168.71", \
-          "19.303, 22.928, 26.084, 30.745, 37.678, 48.05, 63.623, 87.061, 122.38, 175.64", \
-          "24.488, 28.328, 31.601, 36.371, 43.394, 53.831, 69.439, 92.881, 128.17, 181.36", \
-          "31.569, 35.728, 39.189, 44.144, 51.33, 61.892, 77.581, 101.05, 136.31, 189.41", \
-          "41.243, 45.84, 49.582, 54.832, 62.294, 73.087, 88.939, 112.49, 147.75, 200.75", \
-          "54.499, 59.649, 63.779, 69.464, 77.368, 88.555, 104.71, 128.46, 163.77, 216.68" \
+          "6.09, 9.4187, 12.438, 16.993, 23.863, 34.228, 49.863, 73.449, 109.03, 162.7", \
+          "7.4686, 10.802, 13.822, 18.377, 25.246, 35.608, 51.237, 74.814, 110.38, 164.03", \
+          "9.231, 12.579, 15.606, 20.165, 27.035, 37.395, 53.019, 76.585, 112.13, 165.76", \
+          "12.67, 16.077, 19.129, 23.707, 30.589, 40.952, 56.57, 80.118, 115.64, 169.21", \
+          "19.258, 22.865, 26.01, 30.666, 37.605, 48.001, 63.626, 87.154, 122.62, 176.1", \
+          "24.482, 28.308, 31.563, 36.315, 43.33, 53.777, 69.426, 92.951, 128.38, 181.8", \
+          "31.592, 35.773, 39.216, 44.143, 51.301, 61.853, 77.563, 101.1, 136.5, 189.83", \
+          "41.233, 45.95, 49.703, 54.927, 62.346, 73.1, 88.942, 112.54, 147.92, 201.14", \
+          "54.292, 59.763, 63.986, 69.695, 77.563, 88.687, 104.8, 128.54, 163.94, 217.05" \
           );
         }
         fall_transition (delay_template_9x10) {
           index_1 ("2.3, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.19664, 0.44749, 0.67504, 1.0183, 1.5361, 2.3173, 3.4957, 5.2733, 7.9548, 12");
           values ( \
-          "4.7941, 7.8706, 10.661, 14.871, 21.221, 30.8, 45.251, 67.05, 99.934, 149.54", \
-          "6.1779, 9.2595, 12.051, 16.26, 22.607, 32.18, 46.621, 68.405, 101.27, 150.84", \
-          "7.9433, 11.044, 13.841, 18.053, 24.399, 33.967, 48.397, 70.163, 103, 152.53", \
-          "11.378, 14.551, 17.375, 21.605, 27.959, 37.524, 51.937, 73.67, 106.45, 155.91", \
-          "17.93, 21.346, 24.275, 28.584, 34.989, 44.573, 58.973, 80.654, 113.34, 162.65", \
-          "23.107, 26.787, 29.837, 34.248, 40.726, 50.351, 64.758, 86.411, 119.03, 168.21", \
-          "30.137, 34.238, 37.5, 42.094, 48.714, 58.431, 72.874, 94.505, 127.04, 176.07", \
-          "39.656, 44.385, 47.989, 52.901, 59.782, 69.684, 84.227, 105.87, 138.3, 187.13", \
-          "52.543, 58.138, 62.264, 67.693, 75.03, 85.284, 100.05, 121.76, 154.12, 202.7" \
+          "4.8106, 7.8952, 10.693, 14.914, 21.281, 30.886, 45.375, 67.232, 100.2, 149.94", \
+          "6.1859, 9.2743, 12.073, 16.293, 22.658, 32.258, 46.739, 68.585, 101.54, 151.25", \
+          "7.9473, 11.05, 13.854, 18.076, 24.44, 34.035, 48.508, 70.339, 103.27, 152.96", \
+          "11.391, 14.554, 17.379, 21.616, 27.985, 37.578, 52.038, 73.843, 106.73, 156.36", \
+          "17.996, 21.38, 24.293, 28.595, 35.006, 44.614, 59.063, 80.827, 113.64, 163.15", \
+          "23.221, 26.866, 29.891, 34.281, 40.753, 50.395, 64.849, 86.59, 119.35, 168.76", \
+          "30.286, 34.391, 37.622, 42.181, 48.777, 58.496, 72.98, 94.706, 127.4, 176.69", \
+          "39.75, 44.621, 48.219, 53.091, 59.929, 69.811, 84.381, 106.11, 138.73, 187.86", \
+          "52.315, 58.393, 62.612, 68.042, 75.333, 85.543, 100.31, 122.11, 154.67, 203.61" \
           );
         }
       }

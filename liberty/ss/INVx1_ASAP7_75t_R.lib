@@ -12,9 +12,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.49730;
-      rise_capacitance : 0.49810;
-      fall_capacitance : 0.49651;
+      capacitance : 0.49681;
+      rise_capacitance : 0.49851;
+      fall_capacitance : 0.49511;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -31,92 +31,92 @@
           index_1 ("5, 10, 20, 28.284, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 554.26, 640, 783.84, 960");
           index_2 ("0.15674, 0.24186, 0.37323, 0.57593, 0.88874, 1.3714, 2.1163, 3.2657, 5.0394, 7.7764, 12");
           values ( \
-          "5.6261, 6.2726, 7.2454, 8.7079, 10.912, 14.251, 19.339, 27.128, 39.098, 57.529, 85.94", \
-          "7.0264, 7.7707, 8.8726, 10.495, 12.881, 16.41, 21.676, 29.62, 41.712, 60.236, 88.714", \
-          "9.0381, 9.9382, 11.258, 13.171, 15.925, 19.882, 25.604, 33.986, 46.463, 65.297, 94.011", \
-          "10.344, 11.345, 12.808, 14.919, 17.936, 22.226, 28.337, 37.131, 50.003, 69.18, 98.169", \
-          "11.898, 13.023, 14.657, 17.003, 20.338, 25.044, 31.669, 41.05, 54.528, 74.268, 103.74", \
-          "13.729, 15.011, 16.859, 19.49, 23.203, 28.407, 35.675, 45.837, 60.183, 80.798, 111.06", \
-          "15.841, 17.329, 19.453, 22.445, 26.62, 32.42, 40.458, 51.597, 67.11, 88.992, 120.49", \
-          "18.198, 19.957, 22.446, 25.909, 30.674, 37.205, 46.164, 58.479, 75.46, 99.063, 132.39", \
-          "20.719, 22.823, 25.787, 29.871, 35.411, 42.879, 52.969, 66.686, 85.441, 111.23, 147.08", \
-          "23.298, 25.814, 29.363, 34.242, 40.8, 49.501, 61.04, 76.476, 97.346, 125.79, 164.88", \
-          "25.825, 28.798, 33.022, 38.859, 46.704, 57.02, 70.468, 88.1, 111.55, 143.16, 186.2", \
-          "27.246, 30.494, 35.138, 41.594, 50.308, 61.761, 76.592, 95.816, 121.08, 154.84, 200.54", \
-          "28.615, 32.135, 37.202, 44.304, 53.955, 66.682, 83.114, 104.21, 131.59, 167.78, 216.43", \
-          "29.555, 33.262, 38.627, 46.192, 56.539, 70.244, 87.946, 110.56, 139.66, 177.8, 228.75", \
-          "30.47, 34.357, 40.014, 48.042, 59.098, 73.832, 92.91, 117.22, 148.25, 188.55, 242", \
-          "31.728, 35.855, 41.904, 50.57, 62.635, 78.882, 100.06, 127.04, 161.2, 204.99, 262.39", \
-          "32.966, 37.312, 43.727, 53.002, 66.061, 83.859, 107.3, 137.27, 175.07, 222.97, 284.94" \
+          "5.6536, 6.3128, 7.3007, 8.7774, 10.988, 14.315, 19.355, 27.041, 38.823, 56.942, 84.855", \
+          "6.995, 7.7577, 8.8877, 10.549, 12.983, 16.556, 21.842, 29.753, 41.722, 59.985, 88.004", \
+          "8.9126, 9.8195, 11.156, 13.107, 15.927, 19.982, 25.82, 34.302, 46.806, 65.527, 93.906", \
+          "10.178, 11.175, 12.64, 14.77, 17.839, 22.229, 28.489, 37.459, 50.469, 69.663, 98.444", \
+          "11.707, 12.815, 14.433, 16.772, 20.127, 24.907, 31.685, 41.296, 55.029, 74.952, 104.4", \
+          "13.533, 14.787, 16.6, 19.194, 22.885, 28.114, 35.495, 45.894, 60.585, 81.564, 112.05", \
+          "15.658, 17.112, 19.187, 22.116, 26.224, 31.981, 40.054, 51.374, 67.254, 89.65, 121.66", \
+          "18.047, 19.769, 22.202, 25.583, 30.242, 36.661, 45.552, 57.93, 75.205, 99.378, 133.46", \
+          "20.619, 22.687, 25.591, 29.584, 34.992, 42.29, 52.205, 65.828, 84.707, 110.98, 147.7", \
+          "23.268, 25.749, 29.242, 34.029, 40.444, 48.936, 60.211, 75.387, 96.143, 124.83, 164.7", \
+          "25.888, 28.831, 33.004, 38.755, 46.457, 56.548, 69.672, 86.902, 109.98, 141.48, 184.98", \
+          "27.38, 30.599, 35.194, 41.57, 50.146, 61.374, 75.862, 94.621, 119.37, 152.79, 198.67", \
+          "28.835, 32.327, 37.349, 44.374, 53.894, 66.402, 82.483, 103.07, 129.82, 165.44, 213.93", \
+          "29.847, 33.527, 38.848, 46.34, 56.561, 70.052, 87.404, 109.49, 137.89, 175.3, 225.83", \
+          "30.846, 34.707, 40.321, 48.278, 59.213, 73.741, 92.473, 116.24, 146.51, 185.94, 238.72", \
+          "32.246, 36.347, 42.354, 50.952, 62.903, 78.953, 99.8, 126.23, 159.58, 202.33, 258.71", \
+          "33.658, 37.979, 44.352, 53.561, 66.511, 84.123, 107.24, 136.68, 173.63, 220.37, 281.01" \
           );
         }
         cell_fall (delay_template_17x11) {
           index_1 ("5, 10, 20, 28.284, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 554.26, 640, 783.84, 960");
           index_2 ("0.15674, 0.24186, 0.37323, 0.57593, 0.88874, 1.3714, 2.1163, 3.2657, 5.0394, 7.7764, 12");
           values ( \
-          "4.9045, 5.4299, 6.2165, 7.3918, 9.152, 11.803, 15.823, 21.96, 31.374, 45.857, 68.171", \
-          "6.2988, 6.9159, 7.8259, 9.1573, 11.1, 13.946, 18.156, 24.461, 34.011, 48.598, 70.988", \
-          "8.3658, 9.1211, 10.226, 11.824, 14.112, 17.373, 22.039, 28.798, 38.759, 53.685, 76.337", \
-          "9.7585, 10.602, 11.833, 13.605, 16.129, 19.698, 24.735, 31.903, 42.27, 57.56, 80.513", \
-          "11.469, 12.422, 13.803, 15.78, 18.584, 22.524, 28.037, 35.767, 46.737, 62.611, 86.074", \
-          "13.557, 14.651, 16.222, 18.451, 21.586, 25.965, 32.052, 40.504, 52.311, 69.061, 93.349", \
-          "16.071, 17.353, 19.175, 21.728, 25.272, 30.173, 36.939, 46.269, 59.158, 77.137, 102.68", \
-          "19.038, 20.571, 22.73, 25.714, 29.791, 35.342, 42.916, 53.281, 67.495, 87.081, 114.41", \
-          "22.472, 24.327, 26.927, 30.487, 35.277, 41.677, 50.257, 61.853, 77.633, 99.2, 128.89", \
-          "26.399, 28.638, 31.785, 36.086, 41.823, 49.36, 59.255, 72.379, 90.015, 113.93, 146.57", \
-          "30.898, 33.563, 37.339, 42.536, 49.475, 58.516, 70.173, 85.288, 105.21, 131.91, 168.07", \
-          "33.864, 36.784, 40.951, 46.726, 54.476, 64.581, 77.525, 94.105, 115.66, 144.26, 182.75", \
-          "37.147, 40.32, 44.881, 51.257, 59.883, 71.179, 85.619, 103.94, 127.42, 158.18, 199.26", \
-          "39.714, 43.06, 47.898, 54.705, 63.98, 76.191, 91.819, 111.55, 136.62, 169.13, 212.23", \
-          "42.52, 46.033, 51.14, 58.377, 68.313, 81.485, 98.401, 119.71, 146.57, 181.04, 226.36", \
-          "46.967, 50.702, 56.172, 64.001, 74.875, 89.457, 108.34, 132.15, 161.92, 199.59, 248.44", \
-          "52.13, 56.068, 61.877, 70.269, 82.064, 98.091, 119.08, 145.7, 178.86, 220.33, 273.33" \
+          "4.9377, 5.4749, 6.2764, 7.4675, 9.239, 11.887, 15.876, 21.936, 31.203, 45.433, 67.34", \
+          "6.2755, 6.9071, 7.8402, 9.206, 11.194, 14.086, 18.328, 24.623, 34.09, 48.478, 70.503", \
+          "8.2617, 9.0196, 10.135, 11.759, 14.099, 17.445, 22.221, 29.088, 39.106, 53.977, 76.392", \
+          "9.6211, 10.458, 11.685, 13.466, 16.025, 19.672, 24.839, 32.174, 42.695, 58.052, 80.89", \
+          "11.31, 12.245, 13.607, 15.571, 18.381, 22.371, 28.004, 35.934, 47.151, 63.237, 86.762", \
+          "13.392, 14.459, 15.996, 18.187, 21.291, 25.674, 31.838, 40.479, 52.59, 69.699, 94.27", \
+          "15.915, 17.164, 18.94, 21.433, 24.91, 29.758, 36.528, 45.982, 59.169, 77.608, 103.66", \
+          "18.908, 20.404, 22.509, 25.416, 29.394, 34.835, 42.326, 52.707, 67.129, 87.184, 115.2", \
+          "22.385, 24.2, 26.741, 30.214, 34.881, 41.124, 49.534, 61.012, 76.839, 98.761, 129.19", \
+          "26.378, 28.575, 31.659, 35.867, 41.466, 48.812, 58.464, 71.335, 88.815, 112.86, 146.09", \
+          "30.973, 33.594, 37.306, 42.405, 49.198, 58.026, 69.387, 84.134, 103.69, 130.21, 166.63", \
+          "34.015, 36.89, 40.99, 46.665, 54.266, 64.15, 76.777, 92.935, 114.02, 142.23, 180.74", \
+          "37.394, 40.52, 45.012, 51.284, 59.757, 70.827, 84.935, 102.79, 125.7, 155.9, 196.7", \
+          "40.043, 43.341, 48.107, 54.809, 63.928, 75.908, 91.195, 110.44, 134.88, 166.7, 209.32", \
+          "42.945, 46.408, 51.442, 58.571, 68.348, 81.285, 97.853, 118.66, 144.83, 178.5, 223.14", \
+          "47.556, 51.239, 56.632, 64.348, 75.057, 89.399, 107.93, 131.21, 160.24, 196.97, 244.85", \
+          "52.923, 56.806, 62.535, 70.808, 82.433, 98.21, 118.84, 144.92, 177.3, 217.72, 269.49" \
           );
         }
         rise_transition (delay_template_17x11) {
           index_1 ("5, 10, 20, 28.284, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 554.26, 640, 783.84, 960");
           index_2 ("0.15674, 0.24186, 0.37323, 0.57593, 0.88874, 1.3714, 2.1163, 3.2657, 5.0394, 7.7764, 12");
           values ( \
-          "6.8032, 8.0307, 9.9204, 12.83, 17.315, 24.229, 34.893, 51.346, 76.732, 115.9, 176.35", \
-          "7.9103, 9.1607, 11.075, 14.008, 18.513, 25.444, 36.122, 52.584, 77.977, 117.15, 177.6", \
-          "9.9083, 11.227, 13.216, 16.227, 20.805, 27.797, 38.523, 55.022, 80.44, 119.63, 180.1", \
-          "11.388, 12.775, 14.845, 17.942, 22.603, 29.669, 40.456, 57.001, 82.454, 121.67, 182.15", \
-          "13.285, 14.776, 16.972, 20.209, 25.012, 32.211, 43.109, 59.742, 85.26, 124.52, 185.03", \
-          "15.685, 17.324, 19.707, 23.16, 28.195, 35.617, 46.714, 63.509, 89.151, 128.51, 189.08", \
-          "18.695, 20.535, 23.177, 26.946, 32.334, 40.118, 51.553, 68.636, 94.505, 134.03, 194.72", \
-          "22.447, 24.551, 27.539, 31.741, 37.638, 45.974, 57.955, 75.53, 101.81, 141.65, 202.57", \
-          "27.111, 29.55, 32.985, 37.758, 44.351, 53.482, 66.297, 84.672, 111.65, 152.05, 213.41", \
-          "32.896, 35.761, 39.763, 45.269, 52.773, 62.986, 77.005, 96.611, 124.74, 166.12, 228.25", \
-          "40.081, 43.47, 48.183, 54.614, 63.283, 74.913, 90.576, 111.97, 141.87, 184.88, 248.35", \
-          "45.08, 48.824, 54.024, 61.1, 70.587, 83.222, 100.08, 122.82, 154.13, 198.49, 263.16", \
-          "50.792, 54.922, 60.664, 68.465, 78.883, 92.67, 110.91, 135.25, 168.3, 214.38, 280.62", \
-          "55.35, 59.769, 65.925, 74.291, 85.444, 100.15, 119.5, 145.13, 179.62, 227.19, 294.83", \
-          "60.393, 65.112, 71.703, 80.674, 92.625, 108.33, 128.9, 155.97, 192.09, 241.39, 310.71", \
-          "68.466, 73.618, 80.852, 90.738, 103.92, 121.2, 143.7, 173.06, 211.83, 264, 336.2", \
-          "77.896, 83.483, 91.381, 102.24, 116.78, 135.82, 160.51, 192.51, 234.35, 289.96, 365.76" \
+          "6.7502, 7.9797, 9.8737, 12.792, 17.29, 24.228, 34.93, 51.442, 76.92, 116.23, 176.9", \
+          "7.8359, 9.0836, 10.996, 13.932, 18.446, 25.396, 36.108, 52.626, 78.109, 117.43, 178.09", \
+          "9.8272, 11.134, 13.11, 16.109, 20.679, 27.675, 38.423, 54.968, 80.469, 119.8, 180.48", \
+          "11.322, 12.693, 14.741, 17.813, 22.452, 29.506, 40.299, 56.879, 82.404, 121.75, 182.44", \
+          "13.247, 14.722, 16.891, 20.09, 24.851, 32.013, 42.893, 59.539, 85.112, 124.49, 185.2", \
+          "15.684, 17.317, 19.675, 23.083, 28.053, 35.406, 46.448, 63.218, 88.885, 128.33, 189.09", \
+          "18.722, 20.578, 23.216, 26.946, 32.258, 39.938, 51.266, 68.268, 94.11, 133.68, 194.53", \
+          "22.468, 24.621, 27.645, 31.845, 37.68, 45.892, 57.71, 75.126, 101.29, 141.11, 202.12", \
+          "27.07, 29.595, 33.12, 37.958, 44.547, 53.574, 66.19, 84.318, 111.07, 151.33, 212.67", \
+          "32.744, 35.712, 39.853, 45.506, 53.112, 63.309, 77.151, 96.444, 124.2, 165.27, 227.22", \
+          "39.804, 43.28, 48.143, 54.786, 63.682, 75.455, 91.066, 112.16, 141.59, 184.06, 247.11", \
+          "44.758, 48.556, 53.885, 61.182, 70.957, 83.847, 100.78, 123.3, 154.11, 197.82, 261.87", \
+          "50.472, 54.605, 60.428, 68.429, 79.17, 93.32, 111.79, 136.04, 168.62, 213.96, 279.39", \
+          "55.076, 59.452, 65.638, 74.166, 85.642, 100.77, 120.47, 146.15, 180.25, 227.03, 293.73", \
+          "60.214, 64.837, 71.394, 80.468, 92.716, 108.89, 129.93, 157.21, 193.05, 241.57, 309.81", \
+          "68.53, 73.497, 80.586, 90.454, 103.85, 121.6, 144.72, 174.55, 213.28, 264.77, 335.78", \
+          "78.361, 83.667, 91.287, 101.97, 116.57, 136.02, 161.41, 194.13, 236.27, 291.43, 366" \
           );
         }
         fall_transition (delay_template_17x11) {
           index_1 ("5, 10, 20, 28.284, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 554.26, 640, 783.84, 960");
           index_2 ("0.15674, 0.24186, 0.37323, 0.57593, 0.88874, 1.3714, 2.1163, 3.2657, 5.0394, 7.7764, 12");
           values ( \
-          "4.9745, 5.8673, 7.237, 9.3405, 12.576, 17.559, 25.239, 37.083, 55.355, 83.548, 127.05", \
-          "5.9356, 6.8613, 8.2675, 10.408, 13.678, 18.689, 26.392, 38.253, 56.537, 84.738, 128.25", \
-          "7.6048, 8.6081, 10.107, 12.349, 15.72, 20.824, 28.604, 40.526, 58.855, 87.088, 130.62", \
-          "8.8334, 9.9001, 11.479, 13.814, 17.285, 22.487, 30.354, 42.347, 60.731, 89.003, 132.56", \
-          "10.427, 11.577, 13.264, 15.73, 19.35, 24.706, 32.719, 44.837, 63.32, 91.667, 135.28", \
-          "12.493, 13.752, 15.579, 18.222, 22.051, 27.637, 35.879, 48.207, 66.866, 95.35, 139.06", \
-          "15.172, 16.572, 18.582, 21.454, 25.563, 31.47, 40.056, 52.719, 71.675, 100.4, 144.3", \
-          "18.638, 20.226, 22.476, 25.646, 30.117, 36.454, 45.525, 58.693, 78.128, 107.27, 151.5", \
-          "23.097, 24.944, 27.518, 31.081, 36.022, 42.919, 52.64, 66.524, 86.688, 116.5, 161.31", \
-          "28.802, 31, 34.018, 38.115, 43.681, 51.303, 61.869, 76.72, 97.928, 128.78, 174.53", \
-          "36.073, 38.732, 42.347, 47.176, 53.591, 62.175, 73.838, 89.949, 112.58, 144.94, 192.15", \
-          "41.225, 44.204, 48.249, 53.616, 60.666, 69.966, 82.425, 99.438, 123.1, 156.6, 204.97", \
-          "47.184, 50.517, 55.048, 61.045, 68.854, 79.013, 92.42, 110.49, 135.34, 170.19, 220", \
-          "51.986, 55.585, 60.494, 66.993, 75.421, 86.294, 100.48, 119.41, 145.23, 181.17, 232.18", \
-          "57.341, 61.217, 66.525, 73.569, 82.688, 94.369, 109.45, 129.35, 156.25, 193.41, 245.77", \
-          "65.987, 70.262, 76.164, 84.044, 94.255, 107.25, 123.81, 145.3, 173.94, 213.05, 267.6", \
-          "76.179, 80.856, 87.372, 96.15, 107.58, 122.11, 140.43, 163.84, 194.54, 235.92, 293.03" \
+          "4.9934, 5.8845, 7.2534, 9.358, 12.598, 17.589, 25.286, 37.157, 55.472, 83.733, 127.34", \
+          "5.9514, 6.8701, 8.2689, 10.403, 13.669, 18.683, 26.396, 38.28, 56.604, 84.871, 128.48", \
+          "7.6383, 8.6293, 10.112, 12.334, 15.684, 20.772, 28.546, 40.476, 58.834, 87.123, 130.75", \
+          "8.8833, 9.9382, 11.498, 13.807, 17.247, 22.418, 30.262, 42.248, 60.648, 88.967, 132.61", \
+          "10.492, 11.635, 13.305, 15.744, 19.324, 24.632, 32.6, 44.687, 63.164, 91.541, 135.23", \
+          "12.563, 13.823, 15.644, 18.266, 22.054, 27.578, 35.75, 48.014, 66.633, 95.116, 138.88", \
+          "15.229, 16.64, 18.658, 21.527, 25.607, 31.451, 39.946, 52.506, 71.373, 100.05, 143.96", \
+          "18.658, 20.265, 22.538, 25.728, 30.198, 36.493, 45.469, 58.499, 77.786, 106.81, 150.98", \
+          "23.061, 24.924, 27.529, 31.135, 36.113, 43.011, 52.664, 66.401, 86.361, 115.97, 160.61", \
+          "28.703, 30.902, 33.941, 38.089, 43.726, 51.408, 61.972, 76.712, 97.693, 128.25, 173.7", \
+          "35.933, 38.559, 42.163, 47.022, 53.518, 62.216, 73.967, 90.061, 112.51, 144.52, 191.3", \
+          "41.084, 44.003, 48.005, 53.374, 60.492, 69.921, 82.522, 99.596, 123.14, 156.3, 204.18", \
+          "47.072, 50.312, 54.76, 60.715, 68.559, 78.846, 92.437, 110.65, 135.48, 170.04, 219.32", \
+          "51.917, 55.398, 60.189, 66.608, 75.036, 86.019, 100.41, 119.54, 145.43, 181.14, 231.62", \
+          "57.339, 61.069, 66.223, 73.141, 82.213, 93.973, 109.26, 129.42, 156.47, 193.5, 245.36", \
+          "66.128, 70.218, 75.908, 83.586, 93.665, 106.67, 123.41, 145.22, 174.14, 213.28, 267.44", \
+          "76.531, 80.981, 87.225, 95.715, 106.91, 121.34, 139.78, 163.51, 194.61, 236.22, 293.12" \
           );
         }
       }

@@ -12,9 +12,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.55559;
-      rise_capacitance : 0.56141;
-      fall_capacitance : 0.54977;
+      capacitance : 0.55442;
+      rise_capacitance : 0.56059;
+      fall_capacitance : 0.54825;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -31,72 +31,72 @@
           index_1 ("3.8, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480");
           index_2 ("0.167, 0.39265, 0.92321, 1.4156, 2.1707, 3.3285, 5.1037, 7.8259, 12");
           values ( \
-          "3.5015, 4.5811, 7.037, 9.2748, 12.677, 17.867, 25.802, 37.952, 56.568", \
-          "4.5504, 5.7917, 8.5008, 10.885, 14.431, 19.749, 27.79, 40.022, 58.698", \
-          "5.7373, 7.173, 10.24, 12.873, 16.698, 22.301, 30.607, 43.063, 61.917", \
-          "7.5027, 9.2139, 12.798, 15.822, 20.142, 26.326, 35.252, 48.31, 67.695", \
-          "8.682, 10.584, 14.504, 17.78, 22.429, 29.031, 38.453, 52.047, 71.955", \
-          "10.1, 12.249, 16.59, 20.167, 25.202, 32.305, 42.355, 56.679, 77.359", \
-          "11.788, 14.25, 19.133, 23.083, 28.582, 36.274, 47.078, 62.335, 84.081", \
-          "13.788, 16.632, 22.207, 26.636, 32.712, 41.108, 52.8, 69.185, 92.307", \
-          "16.178, 19.455, 25.882, 30.928, 37.745, 47.016, 59.767, 77.481, 102.28", \
-          "19.095, 22.829, 30.242, 36.055, 43.824, 54.218, 68.278, 87.572, 114.35", \
-          "21.131, 25.13, 33.161, 39.487, 47.92, 59.116, 74.104, 94.48, 122.58", \
-          "23.488, 27.741, 36.4, 43.277, 52.451, 64.569, 80.635, 102.25, 131.82" \
+          "3.5413, 4.6246, 7.0883, 9.3333, 12.747, 17.953, 25.914, 38.102, 56.778", \
+          "4.5952, 5.844, 8.5659, 10.96, 14.518, 19.854, 27.921, 40.191, 58.927", \
+          "5.7729, 7.2209, 10.312, 12.96, 16.804, 22.43, 30.765, 43.263, 62.177", \
+          "7.5105, 9.2336, 12.85, 15.902, 20.256, 26.479, 35.45, 48.56, 68.012", \
+          "8.6712, 10.58, 14.532, 17.84, 22.531, 29.185, 38.667, 52.326, 72.312", \
+          "10.073, 12.216, 16.58, 20.189, 25.274, 32.443, 42.572, 56.984, 77.761", \
+          "11.752, 14.192, 19.075, 23.05, 28.6, 36.369, 47.274, 62.648, 84.522", \
+          "13.761, 16.559, 22.099, 26.536, 32.652, 41.128, 52.938, 69.474, 92.768", \
+          "16.186, 19.391, 25.735, 30.758, 37.588, 46.923, 59.797, 77.692, 102.72", \
+          "19.177, 22.811, 30.082, 35.83, 43.566, 53.984, 68.148, 87.633, 114.69", \
+          "21.282, 25.165, 33.014, 39.245, 47.609, 58.793, 73.858, 94.417, 122.81", \
+          "23.728, 27.851, 36.29, 43.038, 52.101, 64.16, 80.261, 102.03, 131.9" \
           );
         }
         cell_fall (delay_template_12x9) {
           index_1 ("3.8, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480");
           index_2 ("0.167, 0.39265, 0.92321, 1.4156, 2.1707, 3.3285, 5.1037, 7.8259, 12");
           values ( \
-          "2.9523, 3.8319, 5.8102, 7.6011, 10.315, 14.448, 20.759, 30.417, 45.21", \
-          "3.8318, 4.8892, 7.1455, 9.0974, 11.969, 16.243, 22.671, 32.418, 47.278", \
-          "4.6838, 5.9586, 8.6124, 10.838, 14.017, 18.605, 25.324, 35.319, 50.375", \
-          "5.6944, 7.2809, 10.517, 13.18, 16.908, 22.137, 29.541, 40.2, 55.84", \
-          "6.2116, 8.0109, 11.628, 14.576, 18.673, 24.367, 32.32, 43.57, 59.787", \
-          "6.6705, 8.7362, 12.826, 16.115, 20.651, 26.906, 35.557, 47.615, 64.685", \
-          "6.9875, 9.3779, 14.059, 17.769, 22.832, 29.754, 39.251, 52.345, 70.595", \
-          "7.0516, 9.8173, 15.224, 19.462, 25.176, 32.899, 43.4, 57.759, 77.536", \
-          "6.7268, 9.8981, 16.156, 21.047, 27.576, 36.288, 47.994, 63.855, 85.509", \
-          "5.8501, 9.4285, 16.624, 22.29, 29.827, 39.776, 52.963, 70.621, 94.511", \
-          "5.0026, 8.8089, 16.567, 22.731, 30.946, 41.755, 55.975, 74.861, 100.25", \
-          "3.8487, 7.8693, 16.185, 22.866, 31.814, 43.585, 58.985, 79.268, 106.33" \
+          "2.981, 3.8691, 5.8608, 7.6592, 10.381, 14.52, 20.837, 30.499, 45.298", \
+          "3.8419, 4.9106, 7.1946, 9.1678, 12.064, 16.363, 22.815, 32.583, 47.46", \
+          "4.6736, 5.9515, 8.6283, 10.881, 14.1, 18.738, 25.513, 35.562, 50.665", \
+          "5.6724, 7.2479, 10.481, 13.158, 16.923, 22.216, 29.713, 40.484, 56.241", \
+          "6.1893, 7.9712, 11.569, 14.517, 18.637, 24.387, 32.44, 43.83, 60.21", \
+          "6.6517, 8.6952, 12.75, 16.024, 20.562, 26.852, 35.592, 47.804, 65.082", \
+          "6.9745, 9.3401, 13.974, 17.655, 22.696, 29.623, 39.178, 52.414, 70.898", \
+          "7.0452, 9.786, 15.139, 19.337, 25.006, 32.699, 43.212, 57.67, 77.672", \
+          "6.7258, 9.8739, 16.077, 20.921, 27.39, 36.037, 47.7, 63.593, 85.415", \
+          "5.8511, 9.4097, 16.553, 22.171, 29.637, 39.496, 52.589, 70.196, 94.157", \
+          "5.0025, 8.7912, 16.502, 22.618, 30.759, 41.467, 55.569, 74.357, 99.746", \
+          "3.8451, 7.8506, 16.123, 22.759, 31.634, 43.298, 58.558, 78.698, 105.69" \
           );
         }
         rise_transition (delay_template_12x9) {
           index_1 ("3.8, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480");
           index_2 ("0.167, 0.39265, 0.92321, 1.4156, 2.1707, 3.3285, 5.1037, 7.8259, 12");
           values ( \
-          "4.9973, 7.2337, 12.489, 17.365, 24.842, 36.307, 53.886, 80.841, 122.17", \
-          "6.2867, 8.5551, 13.84, 18.728, 26.214, 37.685, 55.269, 82.227, 123.56", \
-          "8.1747, 10.538, 15.924, 20.855, 28.375, 39.872, 57.474, 84.446, 125.79", \
-          "11.556, 14.143, 19.818, 24.888, 32.53, 44.124, 61.8, 88.824, 130.2", \
-          "14.149, 16.905, 22.84, 28.053, 35.828, 47.536, 65.303, 92.395, 133.82", \
-          "17.652, 20.608, 26.893, 32.321, 40.311, 52.215, 70.144, 97.362, 138.88", \
-          "22.434, 25.606, 32.322, 38.047, 46.361, 58.581, 76.79, 104.24, 145.93", \
-          "29.029, 32.415, 39.617, 45.721, 54.485, 67.183, 85.847, 113.69, 155.69", \
-          "38.203, 41.787, 49.493, 56.036, 65.373, 78.74, 98.097, 126.58, 169.14", \
-          "51.048, 54.802, 62.992, 70.003, 80.009, 94.235, 114.57, 144.05, 187.51", \
-          "60.856, 64.696, 73.147, 80.43, 90.852, 105.65, 126.7, 156.96, 201.17", \
-          "72.839, 76.755, 85.445, 92.99, 103.83, 119.25, 141.11, 172.3, 217.46" \
+          "5.0207, 7.2734, 12.56, 17.463, 24.98, 36.504, 54.175, 81.269, 122.81", \
+          "6.2422, 8.5272, 13.845, 18.76, 26.286, 37.817, 55.492, 82.59, 124.14", \
+          "8.0742, 10.441, 15.846, 20.799, 28.354, 39.908, 57.6, 84.709, 126.26", \
+          "11.428, 13.989, 19.64, 24.709, 32.364, 43.998, 61.749, 88.902, 130.49", \
+          "14.028, 16.743, 22.619, 27.809, 35.575, 47.302, 65.126, 92.332, 133.96", \
+          "17.554, 20.458, 26.649, 32.024, 39.971, 51.859, 69.814, 97.121, 138.82", \
+          "22.373, 25.49, 32.084, 37.724, 45.951, 58.103, 76.287, 103.78, 145.61", \
+          "29.017, 32.354, 39.421, 45.412, 54.04, 66.604, 85.167, 112.98, 155.06", \
+          "38.25, 41.797, 49.375, 55.791, 64.951, 78.11, 97.268, 125.61, 168.14", \
+          "51.163, 54.899, 62.986, 69.872, 79.678, 93.632, 113.66, 142.85, 186.12", \
+          "61.017, 64.85, 73.219, 80.387, 90.608, 105.11, 125.79, 155.66, 199.57", \
+          "73.051, 76.971, 85.604, 93.049, 103.7, 118.81, 140.24, 170.94, 215.67" \
           );
         }
         fall_transition (delay_template_12x9) {
           index_1 ("3.8, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480");
           index_2 ("0.167, 0.39265, 0.92321, 1.4156, 2.1707, 3.3285, 5.1037, 7.8259, 12");
           values ( \
-          "3.7012, 5.3461, 9.2045, 12.783, 18.268, 26.677, 39.571, 59.342, 89.658", \
-          "4.9068, 6.5818, 10.468, 14.056, 19.549, 27.964, 40.862, 60.636, 90.953", \
-          "6.7222, 8.4778, 12.444, 16.065, 21.583, 30.018, 42.929, 62.712, 93.036", \
-          "10.042, 12.004, 16.21, 19.938, 25.545, 34.047, 47.01, 66.828, 97.177", \
-          "12.601, 14.737, 19.177, 23.02, 28.729, 37.314, 50.339, 70.203, 100.58", \
-          "16.047, 18.408, 23.19, 27.219, 33.101, 41.832, 54.972, 74.923, 105.36", \
-          "20.717, 23.347, 28.591, 32.901, 39.06, 48.042, 61.389, 81.498, 112.06", \
-          "27.105, 30.027, 35.847, 40.549, 47.128, 56.516, 70.217, 90.612, 121.39", \
-          "35.924, 39.138, 45.617, 50.821, 57.992, 67.996, 82.278, 103.17, 134.34", \
-          "48.197, 51.685, 58.853, 64.651, 72.584, 83.463, 98.638, 120.35, 152.2", \
-          "57.538, 61.169, 68.736, 74.906, 83.353, 94.869, 110.74, 133.13, 165.58", \
-          "68.928, 72.691, 80.639, 87.188, 96.186, 108.42, 125.14, 148.39, 181.64" \
+          "3.7347, 5.3855, 9.2604, 12.855, 18.365, 26.813, 39.767, 59.629, 90.086", \
+          "4.9149, 6.5883, 10.483, 14.085, 19.601, 28.054, 41.01, 60.875, 91.332", \
+          "6.717, 8.454, 12.411, 16.037, 21.572, 30.038, 43.005, 62.876, 93.338", \
+          "10.056, 11.969, 16.12, 19.829, 25.432, 33.95, 46.954, 66.852, 97.332", \
+          "12.645, 14.719, 19.07, 22.873, 28.555, 37.136, 50.188, 70.119, 100.62", \
+          "16.133, 18.428, 23.087, 27.046, 32.869, 41.565, 54.705, 74.701, 105.25", \
+          "20.849, 23.424, 28.524, 32.731, 38.788, 47.686, 60.988, 81.106, 111.74", \
+          "27.27, 30.171, 35.854, 40.427, 46.855, 56.094, 69.681, 90.022, 120.82", \
+          "36.091, 39.338, 45.729, 50.802, 57.78, 67.562, 81.634, 102.37, 133.48", \
+          "48.312, 51.899, 59.081, 64.779, 72.512, 83.105, 97.957, 119.38, 151.03", \
+          "57.587, 61.36, 69.019, 75.13, 83.396, 94.607, 110.09, 132.1, 164.24", \
+          "68.879, 72.826, 80.955, 87.501, 96.361, 108.3, 124.57, 147.34, 180.14" \
           );
         }
       }

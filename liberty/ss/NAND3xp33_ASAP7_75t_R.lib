@@ -12,9 +12,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.40687;
-      rise_capacitance : 0.39853;
-      fall_capacitance : 0.41521;
+      capacitance : 0.40594;
+      rise_capacitance : 0.39846;
+      fall_capacitance : 0.41343;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -22,9 +22,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.37456;
-      rise_capacitance : 0.36991;
-      fall_capacitance : 0.37922;
+      capacitance : 0.37472;
+      rise_capacitance : 0.37008;
+      fall_capacitance : 0.37936;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -32,9 +32,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.39295;
-      rise_capacitance : 0.39185;
-      fall_capacitance : 0.39405;
+      capacitance : 0.39284;
+      rise_capacitance : 0.39170;
+      fall_capacitance : 0.39398;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -51,88 +51,88 @@
           index_1 ("5, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 554.26, 640, 783.84, 960");
           index_2 ("0.15674, 0.24186, 0.37323, 0.57593, 0.88874, 1.3714, 2.1163, 3.2657, 5.0394, 7.7764, 12");
           values ( \
-          "8.941, 9.8529, 11.244, 13.362, 16.592, 21.526, 29.087, 40.701, 58.577, 86.127, 128.61", \
-          "10.701, 11.697, 13.2, 15.457, 18.848, 23.953, 31.677, 43.435, 61.427, 89.065, 131.61", \
-          "13.336, 14.48, 16.188, 18.722, 22.46, 27.969, 36.124, 48.299, 66.66, 94.597, 137.37", \
-          "17.198, 18.566, 20.592, 23.564, 27.889, 34.148, 43.199, 56.358, 75.7, 104.52, 148.04", \
-          "19.737, 21.261, 23.505, 26.773, 31.494, 38.274, 47.987, 61.939, 82.153, 111.85, 156.14", \
-          "22.744, 24.474, 26.999, 30.642, 35.854, 43.269, 53.799, 68.767, 90.174, 121.15, 166.69", \
-          "26.226, 28.226, 31.124, 35.259, 41.101, 49.308, 60.834, 77.057, 100, 132.74, 180.14", \
-          "30.14, 32.492, 35.878, 40.665, 47.338, 56.568, 69.338, 87.093, 111.94, 146.98, 196.96", \
-          "34.411, 37.194, 41.196, 46.826, 54.594, 65.177, 79.559, 99.226, 126.39, 164.28, 217.66", \
-          "38.969, 42.246, 46.974, 53.636, 62.8, 75.159, 91.673, 113.82, 143.87, 185.24, 242.86", \
-          "41.76, 45.342, 50.53, 57.869, 67.982, 81.596, 99.657, 123.6, 155.72, 199.49, 260.02", \
-          "44.659, 48.548, 54.208, 62.258, 73.402, 88.425, 108.28, 134.35, 168.88, 215.4, 279.2", \
-          "46.797, 50.9, 56.896, 65.462, 77.376, 93.482, 114.76, 142.55, 179.05, 227.79, 294.16", \
-          "49.022, 53.334, 59.661, 68.745, 81.448, 98.696, 121.51, 151.22, 189.93, 241.16, 310.36", \
-          "52.348, 56.941, 63.72, 73.525, 87.353, 106.28, 131.45, 164.18, 206.47, 261.72, 335.43", \
-          "55.972, 60.826, 68.03, 78.53, 93.474, 114.14, 141.82, 177.94, 224.39, 284.38, 363.36" \
+          "8.9279, 9.8441, 11.24, 13.363, 16.595, 21.529, 29.08, 40.673, 58.511, 85.994, 128.37", \
+          "10.673, 11.679, 13.194, 15.467, 18.876, 23.997, 31.731, 43.486, 61.455, 89.039, 131.49", \
+          "13.256, 14.412, 16.138, 18.696, 22.469, 28.021, 36.222, 48.436, 66.816, 94.738, 137.45", \
+          "17.035, 18.409, 20.448, 23.441, 27.804, 34.121, 43.256, 56.515, 75.958, 104.86, 148.39", \
+          "19.527, 21.053, 23.302, 26.584, 31.334, 38.169, 47.971, 62.049, 82.412, 112.25, 156.65", \
+          "22.491, 24.215, 26.737, 30.381, 35.608, 43.063, 53.673, 68.777, 90.373, 121.57, 167.31", \
+          "25.941, 27.928, 30.809, 34.93, 40.764, 48.986, 60.568, 76.913, 100.06, 133.09, 180.8", \
+          "29.849, 32.176, 35.531, 40.281, 46.917, 56.126, 68.911, 86.751, 111.79, 147.14, 197.54", \
+          "34.161, 36.906, 40.855, 46.42, 54.115, 64.629, 78.968, 98.657, 125.96, 164.14, 218", \
+          "38.835, 42.058, 46.71, 53.272, 62.316, 74.544, 90.94, 113.01, 143.11, 184.7, 242.78", \
+          "41.745, 45.262, 50.358, 57.574, 67.535, 80.975, 98.863, 122.67, 154.75, 198.67, 259.61", \
+          "44.811, 48.623, 54.175, 62.078, 73.035, 87.836, 107.45, 133.31, 167.72, 214.3, 278.42", \
+          "47.103, 51.122, 56.998, 65.399, 77.099, 92.946, 113.93, 141.46, 177.76, 226.47, 293.1", \
+          "49.516, 53.736, 59.931, 68.832, 81.293, 98.243, 120.72, 150.08, 188.52, 239.63, 308.99", \
+          "53.177, 57.667, 64.297, 73.893, 87.44, 106.01, 130.76, 163.04, 204.93, 259.91, 333.62", \
+          "57.231, 61.972, 69.011, 79.276, 93.9, 114.14, 141.32, 176.87, 222.77, 282.32, 361.1" \
           );
         }
         cell_fall (delay_template_16x11) {
           index_1 ("5, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 554.26, 640, 783.84, 960");
           index_2 ("0.15674, 0.24186, 0.37323, 0.57593, 0.88874, 1.3714, 2.1163, 3.2657, 5.0394, 7.7764, 12");
           values ( \
-          "11.253, 12.481, 14.364, 17.249, 21.671, 28.459, 38.896, 54.962, 79.723, 117.91, 176.81", \
-          "12.904, 14.199, 16.17, 19.163, 23.708, 30.623, 41.18, 57.35, 82.194, 120.44, 179.39", \
-          "15.466, 16.887, 19.031, 22.252, 27.078, 34.313, 45.201, 61.685, 86.799, 125.26, 184.37", \
-          "19.341, 20.963, 23.389, 26.995, 32.328, 40.195, 51.816, 69.081, 94.949, 134.08, 193.73", \
-          "21.948, 23.711, 26.335, 30.209, 35.897, 44.222, 56.412, 74.334, 100.9, 140.7, 200.94", \
-          "25.098, 27.048, 29.928, 34.144, 40.277, 49.175, 62.085, 80.88, 108.44, 149.26, 210.46", \
-          "28.842, 31.04, 34.26, 38.925, 45.633, 55.251, 69.059, 88.962, 117.83, 160.11, 222.78", \
-          "33.202, 35.723, 39.391, 44.653, 52.121, 62.673, 77.615, 98.899, 129.45, 173.69, 238.48", \
-          "38.186, 41.108, 45.346, 51.383, 59.857, 71.649, 88.065, 111.09, 143.73, 190.47, 258.15", \
-          "43.832, 47.219, 52.136, 59.135, 68.899, 82.325, 100.7, 125.99, 161.26, 211.14, 282.52", \
-          "47.489, 51.165, 56.518, 64.151, 74.801, 89.388, 109.18, 136.13, 173.29, 225.34, 299.32", \
-          "51.466, 55.435, 61.237, 69.543, 81.161, 97.06, 118.51, 147.41, 186.78, 241.35, 318.27", \
-          "54.521, 58.697, 64.821, 73.618, 85.962, 102.87, 125.64, 156.13, 197.31, 253.91, 333.17", \
-          "57.81, 62.188, 68.631, 77.924, 91.016, 109, 133.2, 165.46, 208.67, 267.54, 349.39", \
-          "62.929, 67.58, 74.46, 84.447, 98.614, 118.19, 144.59, 179.65, 226.16, 288.73, 374.69", \
-          "68.754, 73.661, 80.955, 91.614, 106.85, 128.08, 156.86, 195.07, 245.42, 312.35, 403.14" \
+          "11.31, 12.545, 14.441, 17.35, 21.818, 28.687, 39.257, 55.543, 80.651, 119.38, 179.13", \
+          "12.975, 14.269, 16.24, 19.239, 23.804, 30.769, 41.428, 57.787, 82.953, 121.72, 181.5", \
+          "15.598, 17.019, 19.16, 22.374, 27.193, 34.431, 45.358, 61.957, 87.322, 126.25, 186.14", \
+          "19.513, 21.153, 23.601, 27.225, 32.566, 40.422, 52.024, 69.294, 95.265, 134.69, 194.98", \
+          "22.094, 23.888, 26.552, 30.471, 36.201, 44.547, 56.725, 74.617, 101.2, 141.18, 201.91", \
+          "25.18, 27.167, 30.101, 34.39, 40.609, 49.584, 62.533, 81.309, 108.82, 149.69, 211.19", \
+          "28.831, 31.062, 34.338, 39.09, 45.922, 55.686, 69.623, 89.585, 118.42, 160.65, 223.42", \
+          "33.096, 35.633, 39.339, 44.679, 52.283, 63.036, 78.212, 99.693, 130.32, 174.5, 239.22", \
+          "38.028, 40.934, 45.17, 51.243, 59.824, 71.824, 88.553, 111.94, 144.86, 191.69, 259.26", \
+          "43.723, 47.049, 51.905, 58.863, 68.652, 82.225, 100.92, 126.69, 162.5, 212.76, 284.22", \
+          "47.482, 51.069, 56.318, 63.852, 74.454, 89.115, 109.18, 136.64, 174.46, 227.13, 301.4", \
+          "51.635, 55.485, 61.138, 69.279, 80.761, 96.633, 118.27, 147.65, 187.77, 243.18, 320.7", \
+          "54.869, 58.904, 64.845, 73.428, 85.567, 102.36, 125.23, 156.14, 198.1, 255.69, 335.79", \
+          "58.389, 62.605, 68.831, 77.859, 90.672, 108.45, 132.63, 165.23, 209.21, 269.19, 352.12", \
+          "63.938, 68.398, 75.015, 84.664, 98.441, 117.65, 143.85, 179.07, 226.26, 290.02, 377.42", \
+          "70.336, 75.024, 82.011, 92.26, 107, 127.69, 156.05, 194.17, 245.01, 313.13, 405.62" \
           );
         }
         rise_transition (delay_template_16x11) {
           index_1 ("5, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 554.26, 640, 783.84, 960");
           index_2 ("0.15674, 0.24186, 0.37323, 0.57593, 0.88874, 1.3714, 2.1163, 3.2657, 5.0394, 7.7764, 12");
           values ( \
-          "11.367, 13.201, 16.03, 20.392, 27.119, 37.497, 53.509, 78.215, 116.34, 175.17, 265.94", \
-          "12.512, 14.359, 17.202, 21.578, 28.318, 38.707, 54.728, 79.44, 117.57, 176.4, 267.18", \
-          "14.645, 16.536, 19.428, 23.854, 30.643, 41.073, 57.126, 81.863, 120.01, 178.85, 269.64", \
-          "18.439, 20.456, 23.496, 28.083, 35.03, 45.603, 61.776, 86.605, 124.82, 183.71, 274.53", \
-          "21.24, 23.377, 26.565, 31.319, 38.44, 49.177, 65.491, 90.434, 128.73, 187.68, 278.55", \
-          "24.833, 27.145, 30.554, 35.57, 42.974, 53.99, 70.556, 95.707, 134.17, 193.24, 284.18", \
-          "29.402, 31.954, 35.677, 41.078, 48.919, 60.388, 77.382, 102.9, 141.66, 200.95, 292.06", \
-          "35.179, 38.049, 42.196, 48.132, 56.609, 68.774, 86.463, 112.62, 151.9, 211.61, 303.01", \
-          "42.462, 45.742, 50.441, 57.091, 66.444, 79.617, 98.373, 125.56, 165.75, 226.19, 318.17", \
-          "51.622, 55.429, 60.837, 68.412, 78.924, 93.482, 113.79, 142.56, 184.24, 245.97, 338.95", \
-          "58.027, 62.21, 68.124, 76.357, 87.699, 103.27, 124.74, 154.77, 197.69, 260.53, 354.44", \
-          "65.337, 69.952, 76.451, 85.445, 97.748, 114.49, 137.35, 168.92, 213.41, 277.72, 372.89", \
-          "71.139, 76.099, 83.066, 92.673, 105.75, 123.44, 147.42, 180.27, 226.11, 291.72, 388.04", \
-          "77.51, 82.848, 90.332, 100.62, 114.55, 133.29, 158.52, 192.81, 240.22, 307.38, 405.11", \
-          "87.575, 93.5, 101.8, 113.16, 128.46, 148.87, 176.12, 212.75, 262.75, 332.57, 432.8", \
-          "99.096, 105.67, 114.88, 127.47, 144.34, 166.7, 196.27, 235.63, 288.72, 361.83, 465.28" \
+          "11.274, 13.111, 15.943, 20.311, 27.051, 37.447, 53.49, 78.243, 116.44, 175.38, 266.33", \
+          "12.388, 14.233, 17.076, 21.454, 28.202, 38.606, 54.654, 79.411, 117.61, 176.55, 267.51", \
+          "14.503, 16.381, 19.26, 23.674, 30.455, 40.887, 56.957, 81.73, 119.94, 178.89, 269.85", \
+          "18.351, 20.338, 23.339, 27.88, 34.78, 45.314, 61.466, 86.301, 124.56, 183.54, 274.52", \
+          "21.227, 23.33, 26.467, 31.152, 38.193, 48.853, 65.108, 90.021, 128.33, 187.36, 278.36", \
+          "24.919, 27.207, 30.567, 35.499, 42.788, 53.676, 70.122, 95.185, 133.61, 192.71, 283.77", \
+          "29.572, 32.135, 35.84, 41.17, 48.878, 60.164, 76.958, 102.3, 140.94, 200.19, 291.36", \
+          "35.351, 38.295, 42.496, 48.428, 56.803, 68.759, 86.164, 112.02, 151.05, 210.59, 301.97", \
+          "42.487, 45.912, 50.772, 57.549, 66.92, 79.94, 98.37, 125.12, 164.88, 224.97, 316.74", \
+          "51.348, 55.331, 60.992, 68.861, 79.609, 94.207, 114.26, 142.53, 183.57, 244.67, 337.19", \
+          "57.559, 61.887, 68.065, 76.67, 88.399, 104.19, 125.56, 155.11, 197.29, 259.32, 352.54", \
+          "64.734, 69.41, 76.121, 85.516, 98.342, 115.53, 138.51, 169.72, 213.42, 276.73, 370.95", \
+          "70.529, 75.449, 82.542, 92.516, 106.18, 124.48, 148.79, 181.42, 226.5, 291, 386.16", \
+          "77.02, 82.176, 89.647, 100.21, 114.74, 134.24, 160.05, 194.34, 241.06, 307.03, 403.39", \
+          "87.574, 93.048, 101.04, 112.42, 128.22, 149.53, 177.7, 214.75, 264.32, 332.92, 431.51", \
+          "100.13, 105.9, 114.38, 126.57, 143.64, 166.87, 197.67, 237.96, 291.07, 363.11, 464.71" \
           );
         }
         fall_transition (delay_template_16x11) {
           index_1 ("5, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 554.26, 640, 783.84, 960");
           index_2 ("0.15674, 0.24186, 0.37323, 0.57593, 0.88874, 1.3714, 2.1163, 3.2657, 5.0394, 7.7764, 12");
           values ( \
-          "15.937, 18.335, 22.035, 27.742, 36.549, 50.136, 71.102, 103.45, 153.37, 230.41, 349.28", \
-          "16.832, 19.236, 22.943, 28.657, 37.47, 51.063, 72.033, 104.39, 154.31, 231.35, 350.22", \
-          "18.542, 20.966, 24.697, 30.437, 39.273, 52.887, 73.875, 106.24, 156.18, 233.22, 352.09", \
-          "21.702, 24.191, 27.998, 33.821, 42.74, 56.429, 77.48, 109.9, 159.87, 236.93, 355.83", \
-          "24.12, 26.675, 30.561, 36.475, 45.488, 59.265, 80.392, 112.87, 162.88, 239.99, 358.9", \
-          "27.309, 29.964, 33.977, 40.038, 49.209, 63.141, 84.405, 117, 167.1, 244.26, 363.23", \
-          "31.474, 34.277, 38.48, 44.77, 54.195, 68.386, 89.891, 122.69, 172.95, 250.24, 369.29", \
-          "36.876, 39.887, 44.363, 50.989, 60.804, 75.409, 97.318, 130.47, 181.04, 258.55, 377.77", \
-          "43.842, 47.137, 51.99, 59.093, 69.476, 84.711, 107.26, 141.02, 192.11, 270.04, 389.56", \
-          "52.786, 56.463, 61.826, 69.582, 80.759, 96.909, 120.44, 155.17, 207.13, 285.79, 405.89", \
-          "59.137, 63.093, 68.831, 77.069, 88.84, 105.69, 129.99, 165.51, 218.22, 297.53, 418.16", \
-          "66.465, 70.748, 76.927, 85.736, 98.216, 115.9, 141.14, 177.66, 231.34, 311.54, 432.89", \
-          "72.337, 76.882, 83.419, 92.695, 105.76, 124.13, 150.16, 187.53, 242.07, 323.05, 445.07", \
-          "78.836, 83.671, 90.606, 100.4, 114.12, 133.28, 160.21, 198.55, 254.1, 336.03, 458.89", \
-          "89.198, 94.488, 102.05, 112.69, 127.46, 147.9, 176.31, 216.29, 273.55, 357.16, 481.52", \
-          "101.19, 106.98, 115.26, 126.87, 142.88, 164.82, 194.98, 236.93, 296.3, 382.03, 508.38" \
+          "15.901, 18.296, 21.99, 27.689, 36.482, 50.049, 70.984, 103.29, 153.13, 230.06, 348.75", \
+          "16.793, 19.193, 22.893, 28.599, 37.398, 50.971, 71.91, 104.22, 154.07, 230.99, 349.69", \
+          "18.498, 20.918, 24.642, 30.371, 39.194, 52.787, 73.742, 106.06, 155.92, 232.85, 351.55", \
+          "21.656, 24.139, 27.937, 33.748, 42.65, 56.315, 77.331, 109.7, 159.59, 236.54, 355.26", \
+          "24.075, 26.623, 30.5, 36.399, 45.393, 59.144, 80.233, 112.66, 162.6, 239.58, 358.32", \
+          "27.266, 29.914, 33.917, 39.962, 49.112, 63.013, 84.236, 116.77, 166.79, 243.84, 362.62", \
+          "31.434, 34.231, 38.424, 44.697, 54.098, 68.255, 89.713, 122.45, 172.63, 249.79, 368.65", \
+          "36.838, 39.843, 44.31, 50.922, 60.712, 75.279, 97.135, 130.22, 180.68, 258.07, 377.09", \
+          "43.808, 47.097, 51.941, 59.031, 69.39, 84.588, 107.08, 140.76, 191.73, 269.52, 388.84", \
+          "52.77, 56.434, 61.783, 69.524, 80.681, 96.795, 120.27, 154.91, 206.74, 285.24, 405.12", \
+          "59.148, 63.083, 68.799, 77.016, 88.765, 105.58, 129.83, 165.25, 217.83, 296.97, 417.36", \
+          "66.528, 70.776, 76.919, 85.696, 98.146, 115.8, 140.99, 177.42, 230.96, 310.96, 432.06", \
+          "72.457, 76.956, 83.443, 92.672, 105.69, 124.03, 150.01, 187.29, 241.69, 322.47, 444.23", \
+          "79.038, 83.811, 90.678, 100.41, 114.07, 133.18, 160.06, 198.33, 253.73, 335.46, 458.03", \
+          "89.571, 94.771, 102.24, 112.77, 127.45, 147.82, 176.17, 216.07, 273.19, 356.59, 480.65", \
+          "101.82, 107.49, 115.62, 127.07, 142.94, 164.77, 194.86, 236.73, 295.96, 381.48, 507.51" \
           );
         }
       }
@@ -144,88 +144,88 @@
           index_1 ("5, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 554.26, 640, 783.84, 960");
           index_2 ("0.15674, 0.24186, 0.37323, 0.57593, 0.88874, 1.3714, 2.1163, 3.2657, 5.0394, 7.7764, 12");
           values ( \
-          "10.376, 11.267, 12.631, 14.718, 17.914, 22.81, 30.327, 41.887, 59.689, 87.131, 129.45", \
-          "12.261, 13.216, 14.667, 16.864, 20.186, 25.219, 32.868, 44.546, 62.444, 89.96, 132.34", \
-          "15.152, 16.234, 17.861, 20.293, 23.912, 29.289, 37.306, 49.338, 67.55, 95.322, 137.89", \
-          "19.417, 20.7, 22.617, 25.451, 29.61, 35.672, 44.5, 57.413, 76.494, 105.05, 148.26", \
-          "22.232, 23.653, 25.767, 28.876, 33.41, 39.968, 49.421, 63.074, 82.955, 112.29, 156.2", \
-          "25.599, 27.196, 29.558, 33.011, 38.006, 45.175, 55.416, 70.043, 91.047, 121.56, 166.6", \
-          "29.565, 31.392, 34.077, 37.968, 43.544, 51.469, 62.681, 78.533, 101.02, 133.21, 179.97", \
-          "34.139, 36.263, 39.368, 43.832, 50.161, 59.045, 71.461, 88.821, 113.18, 147.6, 196.81", \
-          "39.291, 41.788, 45.426, 50.63, 57.941, 68.071, 82.022, 101.26, 127.92, 165.15, 217.66", \
-          "44.993, 47.928, 52.209, 58.329, 66.89, 78.641, 94.59, 116.21, 145.74, 186.44, 243.15", \
-          "48.591, 51.803, 56.5, 63.228, 72.645, 85.539, 102.92, 126.27, 157.81, 200.91, 260.53", \
-          "52.411, 55.907, 61.037, 68.413, 78.766, 92.945, 111.99, 137.34, 171.22, 217.07, 279.96", \
-          "55.279, 58.978, 64.42, 72.271, 83.327, 98.497, 118.85, 145.83, 181.61, 229.65, 295.12", \
-          "58.306, 62.204, 67.958, 76.29, 88.071, 104.29, 126.07, 154.83, 192.74, 243.21, 311.52", \
-          "62.903, 67.073, 73.257, 82.265, 95.09, 112.86, 136.8, 168.39, 209.71, 264.11, 336.91", \
-          "67.993, 72.419, 79.014, 88.681, 102.55, 121.92, 148.2, 182.94, 228.19, 287.17, 365.18" \
+          "10.361, 11.25, 12.613, 14.698, 17.89, 22.782, 30.293, 41.843, 59.633, 87.055, 129.35", \
+          "12.269, 13.224, 14.674, 16.868, 20.187, 25.214, 32.854, 44.52, 62.403, 89.897, 132.24", \
+          "15.188, 16.274, 17.905, 20.341, 23.961, 29.335, 37.342, 49.359, 67.55, 95.293, 137.83", \
+          "19.455, 20.751, 22.683, 25.537, 29.716, 35.796, 44.632, 57.538, 76.596, 105.11, 148.27", \
+          "22.25, 23.688, 25.823, 28.963, 33.531, 40.126, 49.609, 63.274, 83.142, 112.44, 156.29", \
+          "25.581, 27.197, 29.585, 33.075, 38.12, 45.349, 55.652, 70.324, 91.343, 121.84, 166.82", \
+          "29.501, 31.344, 34.054, 37.985, 43.622, 51.628, 62.937, 78.882, 101.44, 133.64, 180.36", \
+          "34.029, 36.163, 39.286, 43.784, 50.172, 59.149, 71.692, 89.201, 113.7, 148.21, 197.43", \
+          "39.159, 41.653, 45.295, 50.515, 57.868, 68.084, 82.175, 101.6, 128.49, 165.92, 218.55", \
+          "44.89, 47.806, 52.068, 58.174, 66.742, 78.545, 94.617, 116.45, 146.27, 187.31, 244.29", \
+          "48.544, 51.726, 56.387, 63.078, 72.473, 85.385, 102.87, 126.41, 158.27, 201.78, 261.78", \
+          "52.459, 55.913, 60.989, 68.302, 78.597, 92.751, 111.84, 137.37, 171.58, 217.88, 281.28", \
+          "55.426, 59.073, 64.447, 72.215, 83.185, 98.294, 118.66, 145.77, 181.86, 230.39, 296.45", \
+          "58.58, 62.417, 68.089, 76.317, 87.982, 104.1, 125.83, 154.69, 192.88, 243.85, 312.82", \
+          "63.414, 67.51, 73.593, 82.466, 95.13, 112.73, 136.56, 168.15, 209.68, 264.56, 338.1", \
+          "68.82, 73.161, 79.635, 89.138, 102.8, 121.93, 148, 182.63, 227.99, 287.4, 366.17" \
           );
         }
         cell_fall (delay_template_16x11) {
           index_1 ("5, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 554.26, 640, 783.84, 960");
           index_2 ("0.15674, 0.24186, 0.37323, 0.57593, 0.88874, 1.3714, 2.1163, 3.2657, 5.0394, 7.7764, 12");
           values ( \
-          "13.416, 14.625, 16.483, 19.337, 23.716, 30.431, 40.723, 56.499, 80.706, 117.9, 175.12", \
-          "14.549, 15.788, 17.689, 20.606, 25.084, 31.956, 42.502, 58.674, 83.45, 121.39, 179.49", \
-          "16.538, 17.834, 19.802, 22.794, 27.356, 34.33, 45.017, 61.412, 86.569, 125.14, 184.23", \
-          "19.886, 21.34, 23.496, 26.696, 31.468, 38.645, 49.528, 66.134, 91.57, 130.59, 190.45", \
-          "22.199, 23.806, 26.152, 29.569, 34.568, 41.962, 53.039, 69.818, 95.421, 134.64, 194.81", \
-          "24.968, 26.8, 29.434, 33.192, 38.564, 46.326, 57.739, 74.807, 100.66, 140.12, 200.59", \
-          "28.191, 30.326, 33.366, 37.63, 43.58, 51.946, 63.93, 81.495, 107.76, 147.58, 208.4", \
-          "31.869, 34.38, 37.945, 42.9, 49.693, 58.991, 71.907, 90.322, 117.31, 157.71, 219.03", \
-          "36.045, 38.983, 43.171, 48.996, 56.919, 67.561, 81.919, 101.73, 129.93, 171.34, 233.47", \
-          "40.856, 44.238, 49.105, 55.931, 65.247, 77.678, 94.112, 116.08, 146.31, 189.45, 252.97", \
-          "44.069, 47.706, 52.973, 60.415, 70.638, 84.305, 102.27, 125.94, 157.86, 202.51, 267.28", \
-          "47.676, 51.555, 57.213, 65.274, 76.44, 91.457, 111.19, 136.92, 170.98, 217.64, 284.12", \
-          "50.533, 54.574, 60.498, 68.99, 80.835, 96.86, 117.96, 145.38, 181.28, 229.71, 297.76", \
-          "53.691, 57.885, 64.063, 72.974, 85.494, 102.55, 125.12, 154.4, 192.41, 242.97, 312.92", \
-          "58.762, 63.154, 69.665, 79.138, 92.588, 111.12, 135.86, 168.05, 209.51, 263.71, 337.09", \
-          "64.731, 69.301, 76.114, 86.105, 100.44, 120.43, 147.43, 182.79, 228.27, 286.93, 364.72" \
+          "13.4, 14.609, 16.467, 19.322, 23.706, 30.432, 40.749, 56.571, 80.856, 118.17, 175.59", \
+          "14.524, 15.759, 17.656, 20.567, 25.036, 31.9, 42.442, 58.621, 83.433, 121.46, 179.74", \
+          "16.512, 17.803, 19.765, 22.748, 27.296, 34.252, 44.915, 61.285, 86.422, 125, 184.17", \
+          "19.867, 21.318, 23.468, 26.656, 31.411, 38.562, 49.409, 65.969, 91.348, 130.31, 190.13", \
+          "22.189, 23.794, 26.135, 29.54, 34.52, 41.885, 52.921, 69.645, 95.177, 134.31, 194.4", \
+          "24.971, 26.804, 29.436, 33.184, 38.535, 46.265, 57.631, 74.634, 100.4, 139.76, 200.1", \
+          "28.21, 30.353, 33.396, 37.654, 43.586, 51.915, 63.845, 81.336, 107.51, 147.2, 207.85", \
+          "31.904, 34.432, 38.011, 42.971, 49.751, 59.014, 71.87, 90.197, 117.07, 157.32, 218.44", \
+          "36.091, 39.058, 43.276, 49.124, 57.051, 67.666, 81.962, 101.67, 129.74, 170.98, 232.88", \
+          "40.901, 44.327, 49.244, 56.118, 65.468, 77.896, 94.279, 116.14, 146.21, 189.15, 252.41", \
+          "44.104, 47.793, 53.125, 60.635, 70.913, 84.601, 102.53, 126.1, 157.85, 202.28, 266.76", \
+          "47.691, 51.632, 57.368, 65.518, 76.768, 91.837, 111.56, 137.2, 171.09, 217.5, 283.66", \
+          "50.527, 54.637, 60.65, 69.246, 81.197, 97.3, 118.42, 145.76, 181.49, 229.67, 297.36", \
+          "53.657, 57.926, 64.203, 73.235, 85.884, 103.05, 125.67, 154.9, 192.75, 243.03, 312.62", \
+          "58.676, 63.152, 69.776, 79.392, 93.006, 111.7, 136.54, 168.73, 210.06, 263.97, 336.95", \
+          "64.575, 69.235, 76.175, 86.333, 100.87, 121.07, 148.23, 183.67, 229.06, 287.45, 364.81" \
           );
         }
         rise_transition (delay_template_16x11) {
           index_1 ("5, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 554.26, 640, 783.84, 960");
           index_2 ("0.15674, 0.24186, 0.37323, 0.57593, 0.88874, 1.3714, 2.1163, 3.2657, 5.0394, 7.7764, 12");
           values ( \
-          "13.316, 15.156, 17.995, 22.372, 29.125, 39.543, 55.616, 80.415, 118.68, 177.73, 268.85", \
-          "14.48, 16.331, 19.182, 23.572, 30.337, 40.765, 56.847, 81.653, 119.93, 178.98, 270.1", \
-          "16.662, 18.549, 21.442, 25.877, 32.687, 43.154, 59.268, 84.099, 122.39, 181.46, 272.59", \
-          "20.574, 22.567, 25.588, 30.167, 37.124, 47.728, 63.96, 88.884, 127.24, 186.36, 277.53", \
-          "23.477, 25.573, 28.724, 33.455, 40.573, 51.335, 67.706, 92.745, 131.19, 190.37, 281.59", \
-          "27.211, 29.46, 32.809, 37.778, 45.16, 56.19, 72.809, 98.058, 136.67, 195.97, 287.27", \
-          "31.963, 34.426, 38.059, 43.382, 51.175, 62.64, 79.68, 105.3, 144.22, 203.75, 295.22", \
-          "37.966, 40.716, 44.736, 50.557, 58.95, 71.086, 88.808, 115.06, 154.52, 214.48, 306.26", \
-          "45.517, 48.64, 53.169, 59.658, 68.885, 81.993, 100.76, 128.05, 168.42, 229.15, 321.52", \
-          "54.986, 58.589, 63.776, 71.134, 81.468, 95.916, 116.2, 145.07, 186.96, 248.99, 342.42", \
-          "61.587, 65.534, 71.19, 79.17, 90.298, 105.73, 127.16, 157.28, 200.41, 263.59, 357.96", \
-          "69.096, 73.44, 79.642, 88.343, 100.39, 116.96, 139.76, 171.4, 216.12, 280.79, 376.47", \
-          "75.035, 79.7, 86.34, 95.622, 108.42, 125.91, 149.81, 182.72, 228.79, 294.79, 391.65", \
-          "81.534, 86.552, 93.679, 103.61, 117.23, 135.74, 160.87, 195.22, 242.86, 310.43, 408.73", \
-          "91.746, 97.319, 105.22, 116.18, 131.12, 151.27, 178.38, 215.05, 265.28, 335.54, 436.41", \
-          "103.35, 109.54, 118.32, 130.46, 146.94, 168.99, 198.4, 237.77, 291.09, 364.68, 468.83" \
+          "13.268, 15.108, 17.947, 22.326, 29.082, 39.505, 55.587, 80.402, 118.69, 177.78, 268.96", \
+          "14.398, 16.246, 19.093, 23.48, 30.244, 40.674, 56.762, 81.581, 119.88, 178.97, 270.15", \
+          "16.554, 18.428, 21.306, 25.725, 32.519, 42.976, 59.085, 83.921, 122.23, 181.33, 272.51", \
+          "20.506, 22.468, 25.449, 29.98, 36.884, 47.439, 63.63, 88.529, 126.88, 186.01, 277.22", \
+          "23.479, 25.538, 28.635, 33.295, 40.329, 51.005, 67.298, 92.277, 130.69, 189.86, 281.1", \
+          "27.315, 29.53, 32.82, 37.7, 44.965, 55.859, 72.342, 97.474, 136, 195.26, 286.56", \
+          "32.169, 34.62, 38.213, 43.452, 51.106, 62.383, 79.211, 104.63, 143.37, 202.79, 294.2", \
+          "38.207, 40.994, 45.03, 50.816, 59.093, 71.013, 88.443, 114.38, 153.53, 213.26, 304.89", \
+          "45.648, 48.869, 53.503, 60.067, 69.277, 82.218, 100.66, 127.5, 167.4, 227.7, 319.75", \
+          "54.828, 58.565, 63.942, 71.522, 82.028, 96.483, 116.52, 144.88, 186.1, 247.45, 340.28", \
+          "61.215, 65.278, 71.14, 79.411, 90.846, 106.45, 127.76, 157.41, 199.79, 262.1, 355.68", \
+          "68.545, 72.942, 79.31, 88.327, 100.8, 117.75, 140.63, 171.92, 215.86, 279.5, 374.13", \
+          "74.433, 79.065, 85.798, 95.366, 108.64, 126.64, 150.83, 183.54, 228.86, 293.73, 389.35", \
+          "80.995, 85.859, 92.956, 103.09, 117.18, 136.34, 161.98, 196.33, 243.32, 309.69, 406.56", \
+          "91.61, 96.788, 104.39, 115.31, 130.62, 151.51, 179.44, 216.5, 266.35, 335.43, 434.61", \
+          "104.17, 109.64, 117.72, 129.42, 145.95, 168.68, 199.15, 239.39, 292.78, 365.36, 467.67" \
           );
         }
         fall_transition (delay_template_16x11) {
           index_1 ("5, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 554.26, 640, 783.84, 960");
           index_2 ("0.15674, 0.24186, 0.37323, 0.57593, 0.88874, 1.3714, 2.1163, 3.2657, 5.0394, 7.7764, 12");
           values ( \
-          "16.129, 18.52, 22.209, 27.9, 36.679, 50.223, 71.118, 103.36, 153.1, 229.84, 348.27", \
-          "16.694, 19.089, 22.784, 28.482, 37.271, 50.825, 71.73, 103.98, 153.72, 230.48, 348.91", \
-          "17.819, 20.223, 23.931, 29.644, 38.452, 52.026, 72.952, 105.22, 154.98, 231.75, 350.19", \
-          "20.049, 22.474, 26.209, 31.957, 40.805, 54.422, 75.392, 107.7, 157.5, 234.29, 352.75", \
-          "21.877, 24.322, 28.083, 33.862, 42.745, 56.401, 77.409, 109.75, 159.58, 236.39, 354.87", \
-          "24.432, 26.91, 30.711, 36.539, 45.477, 59.19, 80.254, 112.64, 162.51, 239.37, 357.87", \
-          "27.987, 30.517, 34.385, 40.29, 49.313, 63.116, 84.264, 116.73, 166.66, 243.56, 362.11", \
-          "32.9, 35.52, 39.496, 45.528, 54.688, 68.629, 89.909, 122.49, 172.52, 249.49, 368.09", \
-          "39.629, 42.4, 46.561, 52.802, 62.186, 76.35, 97.838, 130.6, 180.78, 257.86, 376.54", \
-          "48.728, 51.76, 56.236, 62.834, 72.592, 87.123, 108.95, 142, 192.4, 269.67, 388.47", \
-          "55.394, 58.661, 63.42, 70.334, 80.423, 95.274, 117.39, 150.68, 201.28, 278.7, 397.61", \
-          "63.209, 66.798, 71.945, 79.295, 89.835, 105.12, 127.63, 161.25, 212.12, 289.72, 408.78", \
-          "69.513, 73.401, 78.908, 86.662, 97.623, 113.31, 136.18, 170.11, 221.21, 298.99, 418.18", \
-          "76.486, 80.746, 86.704, 94.964, 106.45, 122.65, 145.96, 180.27, 231.66, 309.67, 429.01", \
-          "87.496, 92.436, 99.221, 108.41, 120.87, 138.01, 162.16, 197.15, 249.09, 327.5, 447.13", \
-          "99.902, 105.75, 113.65, 124.12, 137.91, 156.33, 181.63, 217.58, 270.26, 349.22, 469.25" \
+          "16.01, 18.404, 22.099, 27.799, 36.593, 50.16, 71.091, 103.39, 153.21, 230.1, 348.74", \
+          "16.58, 18.979, 22.678, 28.385, 37.186, 50.762, 71.702, 104, 153.84, 230.73, 349.38", \
+          "17.717, 20.123, 23.834, 29.553, 38.371, 51.964, 72.921, 105.24, 155.09, 231.99, 350.65", \
+          "19.968, 22.393, 26.129, 31.879, 40.731, 54.361, 75.356, 107.71, 157.59, 234.51, 353.18", \
+          "21.811, 24.255, 28.014, 33.792, 42.677, 56.341, 77.368, 109.75, 159.65, 236.6, 355.29", \
+          "24.384, 26.859, 30.656, 36.48, 45.414, 59.129, 80.207, 112.63, 162.57, 239.55, 358.25", \
+          "27.959, 30.486, 34.346, 40.243, 49.256, 63.052, 84.206, 116.7, 166.69, 243.71, 362.45", \
+          "32.89, 35.504, 39.472, 45.49, 54.633, 68.558, 89.831, 122.43, 172.51, 249.59, 368.38", \
+          "39.622, 42.39, 46.541, 52.765, 62.125, 76.261, 97.728, 130.49, 180.71, 257.89, 376.75", \
+          "48.687, 51.722, 56.194, 62.774, 72.502, 86.993, 108.78, 141.81, 192.24, 269.59, 388.56", \
+          "55.302, 58.579, 63.338, 70.239, 80.296, 95.103, 117.17, 150.44, 201.05, 278.53, 397.61", \
+          "63.028, 66.637, 71.794, 79.137, 89.649, 104.89, 127.34, 160.93, 211.79, 289.46, 408.67", \
+          "69.238, 73.154, 78.681, 86.436, 97.372, 113.02, 135.82, 169.7, 220.8, 298.64, 417.97", \
+          "76.084, 80.382, 86.371, 94.643, 106.11, 122.26, 145.52, 179.77, 231.15, 309.2, 428.69", \
+          "86.842, 91.837, 98.673, 107.9, 120.36, 137.46, 161.55, 196.49, 248.4, 326.85, 446.62", \
+          "98.892, 104.82, 112.79, 123.32, 137.14, 155.54, 180.79, 216.68, 269.33, 348.33, 468.49" \
           );
         }
       }
@@ -233,92 +233,88 @@
         related_pin : "C";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_16x11) {
-          index_1 ("5, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 554.26, 640, 783.84, 960");
+        cell_rise (delay_template_15x11) {
+          index_1 ("5, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 640, 783.84, 960");
           index_2 ("0.15674, 0.24186, 0.37323, 0.57593, 0.88874, 1.3714, 2.1163, 3.2657, 5.0394, 7.7764, 12");
           values ( \
-          "11.658, 12.54, 13.894, 15.971, 19.157, 24.047, 31.562, 43.127, 60.942, 88.408, 130.77", \
-          "13.627, 14.562, 15.986, 18.153, 21.445, 26.45, 34.08, 45.747, 63.648, 91.18, 133.59", \
-          "16.712, 17.756, 19.335, 21.707, 25.259, 30.569, 38.523, 50.507, 68.689, 96.451, 139.04", \
-          "21.306, 22.535, 24.38, 27.124, 31.175, 37.117, 45.82, 58.614, 77.593, 106.07, 149.25", \
-          "24.353, 25.708, 27.735, 30.737, 35.142, 41.556, 50.853, 64.344, 84.073, 113.28, 157.1", \
-          "28.021, 29.534, 31.787, 35.108, 39.951, 46.95, 57.006, 71.433, 92.232, 122.56, 167.44", \
-          "32.392, 34.108, 36.651, 40.374, 45.761, 53.483, 64.479, 80.098, 102.33, 134.26, 180.78", \
-          "37.517, 39.496, 42.415, 46.657, 52.74, 61.369, 73.527, 90.62, 114.69, 148.78, 197.66", \
-          "43.414, 45.727, 49.124, 54.037, 61.021, 70.816, 84.441, 103.36, 129.69, 166.56, 218.65", \
-          "50.093, 52.806, 56.792, 62.542, 70.678, 81.981, 97.498, 118.72, 147.86, 188.17, 244.39", \
-          "54.383, 57.355, 61.728, 68.043, 76.972, 89.341, 106.21, 129.08, 160.19, 202.87, 261.97", \
-          "58.992, 62.235, 67.017, 73.94, 83.746, 97.317, 115.75, 140.54, 173.92, 219.3, 281.66", \
-          "62.486, 65.924, 71.005, 78.379, 88.847, 103.35, 123.02, 149.35, 184.58, 232.1, 297.03", \
-          "66.197, 69.83, 75.213, 83.048, 94.205, 109.7, 130.71, 158.75, 196.02, 245.92, 313.66", \
-          "71.871, 75.773, 81.578, 90.068, 102.22, 119.19, 142.26, 172.99, 213.53, 267.25, 339.43", \
-          "78.189, 82.35, 88.563, 97.699, 110.87, 129.37, 154.66, 188.4, 232.7, 290.87, 368.16" \
+          "11.626, 12.507, 13.861, 15.939, 19.129, 24.027, 31.557, 43.149, 61.01, 88.549, 131.03", \
+          "13.588, 14.519, 15.939, 18.1, 21.388, 26.39, 34.024, 45.707, 63.644, 91.241, 133.76", \
+          "16.687, 17.727, 19.297, 21.658, 25.194, 30.484, 38.419, 50.392, 68.582, 96.385, 139.06", \
+          "21.306, 22.533, 24.374, 27.11, 31.143, 37.057, 45.716, 58.458, 77.39, 105.85, 149.05", \
+          "24.353, 25.71, 27.738, 30.738, 35.135, 41.525, 50.777, 64.201, 83.85, 112.99, 156.79", \
+          "28.007, 29.525, 31.785, 35.112, 39.958, 46.949, 56.972, 71.331, 92.026, 122.23, 167.02", \
+          "32.35, 34.072, 36.624, 40.36, 45.763, 53.496, 64.485, 80.055, 102.19, 133.96, 180.3", \
+          "37.442, 39.425, 42.35, 46.605, 52.71, 61.366, 73.548, 90.632, 114.63, 148.56, 197.19", \
+          "43.317, 45.625, 49.021, 53.937, 60.937, 70.764, 84.434, 103.39, 129.71, 166.46, 218.29", \
+          "50.01, 52.707, 56.674, 62.408, 70.537, 81.855, 97.418, 118.71, 147.91, 188.18, 244.21", \
+          "54.337, 57.285, 61.627, 67.908, 76.81, 89.172, 106.07, 129.02, 160.22, 202.93, 261.9", \
+          "59.015, 62.224, 66.962, 73.831, 83.583, 97.117, 115.55, 140.41, 173.9, 219.37, 281.69", \
+          "66.388, 69.972, 75.289, 83.039, 94.097, 109.49, 130.45, 158.5, 195.87, 245.94, 313.77", \
+          "72.242, 76.086, 81.809, 90.189, 102.21, 119.03, 141.99, 172.66, 213.27, 267.17, 339.53", \
+          "78.807, 82.899, 89.014, 98.017, 111.01, 129.32, 154.42, 188.02, 232.32, 290.65, 368.19" \
           );
         }
-        cell_fall (delay_template_16x11) {
-          index_1 ("5, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 554.26, 640, 783.84, 960");
+        cell_fall (delay_template_15x11) {
+          index_1 ("5, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 640, 783.84, 960");
           index_2 ("0.15674, 0.24186, 0.37323, 0.57593, 0.88874, 1.3714, 2.1163, 3.2657, 5.0394, 7.7764, 12");
           values ( \
-          "14.117, 15.284, 17.084, 19.861, 24.144, 30.752, 40.947, 56.677, 80.949, 118.4, 176.2", \
-          "15.366, 16.581, 18.452, 21.33, 25.758, 32.567, 43.035, 59.118, 83.82, 121.76, 180.05", \
-          "16.939, 18.183, 20.09, 23.012, 27.495, 34.379, 44.96, 61.229, 86.242, 124.68, 183.71", \
-          "19.709, 21.034, 23.039, 26.072, 30.67, 37.669, 48.367, 64.771, 89.974, 128.72, 188.3", \
-          "21.711, 23.123, 25.234, 28.389, 33.114, 40.236, 51.046, 67.552, 92.858, 131.74, 191.52", \
-          "24.19, 25.74, 28.026, 31.384, 36.33, 43.668, 54.674, 71.349, 96.803, 135.83, 195.8", \
-          "27.158, 28.914, 31.469, 35.154, 40.464, 48.173, 59.524, 76.496, 102.2, 141.44, 201.62", \
-          "30.592, 32.634, 35.574, 39.747, 45.629, 53.948, 65.889, 83.384, 109.52, 149.11, 209.59", \
-          "34.449, 36.855, 40.305, 45.156, 51.874, 61.138, 74.046, 92.438, 119.34, 159.54, 220.51", \
-          "38.705, 41.535, 45.603, 51.317, 59.168, 69.797, 84.198, 104.06, 132.27, 173.56, 235.39", \
-          "41.393, 44.487, 48.952, 55.242, 63.886, 75.527, 91.098, 112.18, 141.53, 183.8, 246.4", \
-          "44.259, 47.619, 52.493, 59.396, 68.914, 81.718, 98.7, 121.32, 152.17, 195.77, 259.46", \
-          "46.423, 49.97, 55.136, 62.486, 72.663, 86.376, 104.51, 128.43, 160.61, 205.41, 270.11", \
-          "48.72, 52.45, 57.905, 65.705, 76.562, 91.242, 110.64, 136.05, 169.8, 216.08, 282.05", \
-          "52.24, 56.215, 62.064, 70.494, 82.327, 98.449, 119.81, 147.65, 184.06, 232.95, 301.22", \
-          "56.18, 60.383, 66.605, 75.642, 88.45, 106.07, 129.57, 160.19, 199.82, 252.04, 323.38" \
+          "14.135, 15.3, 17.098, 19.87, 24.147, 30.745, 40.925, 56.632, 80.869, 118.27, 175.98", \
+          "15.41, 16.626, 18.499, 21.38, 25.811, 32.623, 43.091, 59.167, 83.846, 121.74, 179.95", \
+          "16.974, 18.219, 20.127, 23.053, 27.541, 34.434, 45.028, 61.312, 86.339, 124.78, 183.78", \
+          "19.738, 21.061, 23.063, 26.094, 30.694, 37.699, 48.411, 64.839, 90.076, 128.87, 188.48", \
+          "21.747, 23.153, 25.257, 28.405, 33.127, 40.25, 51.07, 67.598, 92.941, 131.87, 191.71", \
+          "24.245, 25.785, 28.059, 31.404, 36.337, 43.667, 54.674, 71.365, 96.854, 135.94, 195.99", \
+          "27.25, 28.993, 31.53, 35.193, 40.478, 48.165, 59.502, 76.477, 102.2, 141.5, 201.77", \
+          "30.739, 32.767, 35.687, 39.831, 45.675, 53.952, 65.858, 83.333, 109.47, 149.11, 209.68", \
+          "34.665, 37.062, 40.495, 45.315, 51.987, 61.19, 74.032, 92.37, 119.24, 159.46, 220.51", \
+          "38.989, 41.822, 45.887, 51.582, 59.389, 69.946, 84.251, 104.02, 132.15, 173.41, 235.27", \
+          "41.708, 44.816, 49.29, 55.576, 64.188, 75.758, 91.222, 112.18, 141.42, 183.61, 246.22", \
+          "44.589, 47.977, 52.878, 59.797, 69.303, 82.05, 98.921, 121.39, 152.09, 195.56, 259.21", \
+          "49.038, 52.816, 58.328, 66.185, 77.075, 91.739, 111.04, 136.29, 169.82, 215.9, 281.72", \
+          "52.513, 56.553, 62.485, 71.004, 82.915, 99.066, 120.37, 148.04, 184.21, 232.83, 300.88", \
+          "56.371, 60.656, 66.986, 76.151, 89.087, 106.79, 130.3, 160.78, 200.16, 252.05, 323.08" \
           );
         }
-        rise_transition (delay_template_16x11) {
-          index_1 ("5, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 554.26, 640, 783.84, 960");
+        rise_transition (delay_template_15x11) {
+          index_1 ("5, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 640, 783.84, 960");
           index_2 ("0.15674, 0.24186, 0.37323, 0.57593, 0.88874, 1.3714, 2.1163, 3.2657, 5.0394, 7.7764, 12");
           values ( \
-          "15.279, 17.125, 19.973, 24.366, 31.144, 41.601, 57.737, 82.634, 121.05, 180.34, 271.82", \
-          "16.423, 18.275, 21.131, 25.532, 32.317, 42.781, 58.922, 83.824, 122.25, 181.53, 273.01", \
-          "18.611, 20.486, 23.368, 27.798, 34.612, 45.102, 61.266, 86.184, 124.62, 183.91, 275.4", \
-          "22.638, 24.588, 27.56, 32.092, 39.011, 49.598, 65.844, 90.828, 129.31, 188.64, 280.16", \
-          "25.68, 27.712, 30.787, 35.437, 42.478, 53.183, 69.532, 94.6, 133.15, 192.52, 284.07", \
-          "29.618, 31.785, 35.031, 39.881, 47.139, 58.057, 74.597, 99.823, 138.49, 197.96, 289.56", \
-          "34.618, 36.991, 40.505, 45.682, 53.306, 64.596, 81.481, 107, 145.9, 205.54, 297.27", \
-          "40.859, 43.525, 47.434, 53.109, 61.316, 73.226, 90.711, 116.76, 156.09, 216.05, 308.02", \
-          "48.566, 51.616, 56.061, 62.444, 71.519, 84.407, 102.89, 129.85, 169.96, 230.53, 322.95", \
-          "58.081, 61.594, 66.706, 74.012, 84.288, 98.612, 118.65, 147.14, 188.6, 250.28, 343.54", \
-          "64.698, 68.505, 74.055, 81.99, 93.121, 108.52, 129.8, 159.57, 202.22, 264.9, 358.95", \
-          "72.286, 76.394, 82.403, 91.015, 103.1, 119.76, 142.54, 173.94, 218.16, 282.22, 377.39", \
-          "78.374, 82.697, 89.036, 98.149, 110.96, 128.61, 152.63, 185.41, 231.03, 296.36, 392.57", \
-          "85.154, 89.688, 96.358, 105.98, 119.55, 138.27, 163.66, 198.04, 245.31, 312.19, 409.72", \
-          "96.106, 100.93, 108.05, 118.4, 133.07, 153.38, 180.92, 217.92, 268.03, 337.67, 437.6", \
-          "109.05, 114.14, 121.71, 132.75, 148.53, 170.52, 200.43, 240.46, 294.05, 367.21, 470.38" \
+          "15.233, 17.073, 19.912, 24.292, 31.049, 41.474, 57.56, 82.381, 120.68, 179.78, 270.98", \
+          "16.375, 18.221, 21.068, 25.455, 32.22, 42.652, 58.743, 83.568, 121.87, 180.98, 272.18", \
+          "18.559, 20.428, 23.301, 27.717, 34.51, 44.968, 61.082, 85.924, 124.24, 183.35, 274.56", \
+          "22.578, 24.522, 27.486, 32.003, 38.9, 49.455, 65.651, 90.558, 128.92, 188.07, 279.3", \
+          "25.615, 27.641, 30.707, 35.342, 42.362, 53.034, 69.332, 94.323, 132.75, 191.94, 283.21", \
+          "29.547, 31.707, 34.943, 39.778, 47.014, 57.899, 74.388, 99.536, 138.09, 197.37, 288.69", \
+          "34.54, 36.906, 40.409, 45.57, 53.171, 64.426, 81.259, 106.7, 145.48, 204.93, 296.38", \
+          "40.774, 43.432, 47.329, 52.987, 61.168, 73.042, 90.472, 116.44, 155.65, 215.43, 307.11", \
+          "48.474, 51.515, 55.947, 62.31, 71.357, 84.205, 102.63, 129.51, 169.49, 229.88, 322.01", \
+          "57.984, 61.486, 66.583, 73.867, 84.111, 98.39, 118.37, 146.77, 188.1, 249.59, 342.57", \
+          "64.6, 68.395, 73.928, 81.838, 92.935, 108.29, 129.5, 159.18, 201.69, 264.19, 357.95", \
+          "72.187, 76.283, 82.273, 90.858, 102.91, 119.52, 142.23, 173.52, 217.61, 281.48, 376.35", \
+          "85.058, 89.578, 96.227, 105.82, 119.35, 138, 163.32, 197.59, 244.72, 311.39, 408.62", \
+          "96.015, 100.82, 107.93, 118.23, 132.86, 153.11, 180.57, 217.45, 267.41, 336.83, 436.46", \
+          "108.97, 114.04, 121.58, 132.59, 148.32, 170.25, 200.06, 239.96, 293.39, 366.33, 469.18" \
           );
         }
-        fall_transition (delay_template_16x11) {
-          index_1 ("5, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 554.26, 640, 783.84, 960");
+        fall_transition (delay_template_15x11) {
+          index_1 ("5, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 640, 783.84, 960");
           index_2 ("0.15674, 0.24186, 0.37323, 0.57593, 0.88874, 1.3714, 2.1163, 3.2657, 5.0394, 7.7764, 12");
           values ( \
-          "15.673, 18.069, 21.763, 27.459, 36.243, 49.792, 70.695, 102.95, 152.71, 229.5, 347.99", \
-          "16.093, 18.497, 22.2, 27.905, 36.698, 50.254, 71.162, 103.42, 153.18, 229.97, 348.47", \
-          "16.933, 19.352, 23.073, 28.796, 37.606, 51.177, 72.098, 104.36, 154.13, 230.93, 349.42", \
-          "18.613, 21.064, 24.82, 30.579, 39.423, 53.024, 73.968, 106.25, 156.03, 232.84, 351.34", \
-          "20.005, 22.481, 26.267, 32.056, 40.929, 54.554, 75.517, 107.81, 157.61, 234.42, 352.93", \
-          "21.973, 24.486, 28.313, 34.145, 43.058, 56.717, 77.708, 110.02, 159.84, 236.66, 355.17", \
-          "24.756, 27.321, 31.207, 37.1, 46.069, 59.777, 80.807, 113.15, 162.98, 239.82, 358.34", \
-          "28.692, 31.331, 35.3, 41.277, 50.327, 64.104, 85.189, 117.58, 167.44, 244.29, 362.83", \
-          "34.259, 37.002, 41.087, 47.186, 56.348, 70.223, 91.386, 123.83, 173.74, 250.62, 369.18", \
-          "42.131, 45.021, 49.273, 55.542, 64.865, 78.877, 100.15, 132.68, 182.64, 259.57, 378.15", \
-          "48.172, 51.175, 55.553, 61.953, 71.399, 85.518, 106.88, 139.47, 189.48, 266.43, 385.04", \
-          "55.57, 58.711, 63.246, 69.806, 79.402, 93.651, 115.11, 147.78, 197.85, 274.84, 393.48", \
-          "61.807, 65.065, 69.73, 76.426, 86.149, 100.51, 122.06, 154.79, 204.9, 281.93, 400.59", \
-          "69.009, 72.402, 77.219, 84.07, 93.94, 108.42, 130.07, 162.89, 213.05, 290.12, 408.8", \
-          "81.091, 84.709, 89.78, 96.893, 107.01, 121.7, 143.52, 176.46, 226.72, 303.85, 422.58", \
-          "95.887, 99.782, 105.16, 112.6, 123.02, 137.97, 160, 193.09, 243.46, 320.67, 439.45" \
+          "15.671, 18.067, 21.761, 27.457, 36.241, 49.79, 70.693, 102.94, 152.71, 229.49, 347.99", \
+          "16.089, 18.493, 22.196, 27.901, 36.694, 50.25, 71.159, 103.41, 153.18, 229.97, 348.46", \
+          "16.925, 19.345, 23.066, 28.789, 37.599, 51.17, 72.09, 104.35, 154.13, 230.92, 349.42", \
+          "18.597, 21.048, 24.804, 30.564, 39.408, 53.009, 73.953, 106.23, 156.02, 232.82, 351.32", \
+          "19.981, 22.458, 26.244, 32.034, 40.907, 54.532, 75.496, 107.79, 157.59, 234.4, 352.91", \
+          "21.937, 24.452, 28.279, 34.113, 43.026, 56.686, 77.678, 109.99, 159.81, 236.63, 355.14", \
+          "24.702, 27.269, 31.157, 37.051, 46.022, 59.732, 80.763, 113.11, 162.94, 239.78, 358.3", \
+          "28.609, 31.251, 35.223, 41.205, 50.258, 64.038, 85.125, 117.51, 167.38, 244.23, 362.77", \
+          "34.126, 36.876, 40.969, 47.075, 56.245, 70.125, 91.293, 123.74, 173.65, 250.54, 369.09", \
+          "41.913, 44.817, 49.084, 55.368, 64.705, 78.73, 100.01, 132.55, 182.52, 259.45, 378.03", \
+          "47.877, 50.901, 55.302, 61.725, 71.192, 85.328, 106.7, 139.3, 189.32, 266.28, 384.89", \
+          "55.168, 58.34, 62.908, 69.503, 79.131, 93.406, 114.89, 147.57, 197.65, 274.65, 393.29", \
+          "68.372, 71.819, 76.696, 83.609, 93.535, 108.07, 129.75, 162.59, 212.78, 289.86, 408.55", \
+          "80.2, 83.899, 89.061, 96.265, 106.47, 121.23, 143.11, 176.09, 226.37, 303.53, 422.26", \
+          "94.631, 98.647, 104.17, 111.74, 122.28, 137.34, 159.45, 192.61, 243.02, 320.26, 439.06" \
           );
         }
       }

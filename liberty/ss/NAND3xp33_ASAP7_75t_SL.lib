@@ -12,9 +12,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.45204;
-      rise_capacitance : 0.43726;
-      fall_capacitance : 0.46682;
+      capacitance : 0.45044;
+      rise_capacitance : 0.43570;
+      fall_capacitance : 0.46519;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -22,8 +22,8 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.42565;
-      rise_capacitance : 0.42442;
+      capacitance : 0.42524;
+      rise_capacitance : 0.42360;
       fall_capacitance : 0.42688;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
@@ -32,9 +32,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.44694;
-      rise_capacitance : 0.45445;
-      fall_capacitance : 0.43943;
+      capacitance : 0.44665;
+      rise_capacitance : 0.45361;
+      fall_capacitance : 0.43969;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -51,72 +51,72 @@
           index_1 ("3.8, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480");
           index_2 ("0.167, 0.39265, 0.60208, 0.92321, 1.4156, 2.1707, 3.3285, 5.1037, 7.8259, 12");
           values ( \
-          "5.7583, 7.3108, 8.7362, 10.906, 14.214, 19.266, 26.991, 38.82, 56.945, 84.726", \
-          "7.0879, 8.7872, 10.316, 12.605, 16.038, 21.209, 29.041, 40.956, 59.147, 86.976", \
-          "8.5961, 10.51, 12.206, 14.706, 18.387, 23.825, 31.918, 44.066, 62.449, 90.427", \
-          "10.745, 12.983, 14.942, 17.794, 21.927, 27.909, 36.606, 49.366, 68.31, 96.762", \
-          "12.126, 14.584, 16.717, 19.804, 24.248, 30.627, 39.803, 53.097, 72.583, 101.53", \
-          "13.737, 16.473, 18.824, 22.199, 27.017, 33.882, 43.667, 57.683, 77.956, 107.68", \
-          "15.574, 18.668, 21.297, 25.034, 30.314, 37.766, 48.295, 63.232, 84.577, 115.45", \
-          "17.615, 21.16, 24.147, 28.348, 34.213, 42.388, 53.819, 69.882, 92.602, 125.04", \
-          "19.829, 23.915, 27.348, 32.142, 38.758, 47.851, 60.393, 77.821, 102.23, 136.71", \
-          "22.2, 26.895, 30.852, 36.373, 43.941, 54.214, 68.166, 87.273, 113.72, 150.71", \
-          "23.667, 28.733, 33.024, 39.024, 47.244, 58.35, 73.308, 93.594, 121.45, 160.14", \
-          "25.213, 30.648, 35.283, 41.79, 50.725, 62.774, 78.892, 100.54, 129.99, 170.6" \
+          "5.7184, 7.2789, 8.7141, 10.902, 14.241, 19.344, 27.155, 39.118, 57.452, 85.558", \
+          "7.0694, 8.7674, 10.295, 12.586, 16.03, 21.23, 29.123, 41.152, 59.536, 87.676", \
+          "8.6095, 10.535, 12.234, 14.732, 18.407, 23.845, 31.958, 44.176, 62.709, 90.963", \
+          "10.743, 13.029, 15.018, 17.898, 22.047, 28.026, 36.708, 49.465, 68.469, 97.101", \
+          "12.081, 14.602, 16.784, 19.926, 24.418, 30.824, 39.994, 53.264, 72.752, 101.8", \
+          "13.628, 16.43, 18.842, 22.297, 27.206, 34.15, 43.974, 57.977, 78.213, 107.96", \
+          "15.402, 18.543, 21.23, 25.058, 30.465, 38.059, 48.708, 63.695, 85.012, 115.83", \
+          "17.412, 20.96, 23.979, 28.256, 34.257, 42.626, 54.273, 70.506, 93.285, 125.67", \
+          "19.676, 23.694, 27.109, 31.928, 38.645, 47.941, 60.776, 78.52, 103.16, 137.7", \
+          "22.24, 26.774, 30.64, 36.096, 43.674, 54.088, 68.344, 87.889, 114.8, 152.09", \
+          "23.916, 28.76, 32.909, 38.776, 46.925, 58.095, 73.316, 94.072, 122.5, 161.7", \
+          "25.761, 30.913, 35.35, 41.648, 50.413, 62.418, 78.714, 100.82, 130.94, 172.24" \
           );
         }
         cell_fall (delay_template_12x10) {
           index_1 ("3.8, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480");
           index_2 ("0.167, 0.39265, 0.60208, 0.92321, 1.4156, 2.1707, 3.3285, 5.1037, 7.8259, 12");
           values ( \
-          "6.5858, 8.5082, 10.279, 12.981, 17.109, 23.42, 33.082, 47.882, 70.565, 105.34", \
-          "7.7406, 9.7882, 11.646, 14.448, 18.678, 25.088, 34.836, 49.706, 72.443, 107.25", \
-          "9.0638, 11.301, 13.303, 16.285, 20.724, 27.356, 37.318, 52.379, 75.271, 110.2", \
-          "10.935, 13.475, 15.716, 19.011, 23.844, 30.939, 41.408, 56.974, 80.325, 115.64", \
-          "12.107, 14.863, 17.272, 20.786, 25.899, 33.343, 44.223, 60.238, 84.037, 119.76", \
-          "13.428, 16.464, 19.089, 22.88, 28.346, 36.229, 47.644, 64.276, 88.735, 125.1", \
-          "14.862, 18.26, 21.164, 25.316, 31.229, 39.664, 51.752, 69.189, 94.561, 131.88", \
-          "16.343, 20.194, 23.458, 28.077, 34.572, 43.71, 56.642, 75.096, 101.67, 140.32", \
-          "17.792, 22.176, 25.884, 31.097, 38.345, 48.396, 62.406, 82.134, 110.22, 150.64", \
-          "19.129, 24.096, 28.316, 34.247, 42.445, 53.678, 69.087, 90.438, 120.42, 163.08", \
-          "19.832, 25.149, 29.688, 36.084, 44.926, 56.989, 73.403, 95.917, 127.24, 171.47", \
-          "20.467, 26.127, 30.99, 37.873, 47.411, 60.407, 77.981, 101.85, 134.73, 180.74" \
+          "6.6027, 8.5339, 10.316, 13.039, 17.204, 23.578, 33.34, 48.3, 71.233, 106.39", \
+          "7.7915, 9.8342, 11.69, 14.492, 18.735, 25.18, 35.001, 50.008, 72.975, 108.16", \
+          "9.1664, 11.412, 13.414, 16.389, 20.818, 27.447, 37.435, 52.58, 75.654, 110.92", \
+          "11.033, 13.628, 15.904, 19.227, 24.072, 31.156, 41.601, 57.163, 80.589, 116.13", \
+          "12.156, 14.988, 17.455, 21.033, 26.2, 33.668, 44.531, 60.509, 84.312, 120.16", \
+          "13.401, 16.517, 19.216, 23.107, 28.682, 36.655, 48.105, 64.708, 89.116, 125.5", \
+          "14.753, 18.207, 21.184, 25.452, 31.525, 40.135, 52.359, 69.843, 95.165, 132.42", \
+          "16.187, 20.036, 23.341, 28.059, 34.732, 44.119, 57.319, 75.969, 102.59, 141.16", \
+          "17.678, 21.969, 25.654, 30.903, 38.29, 48.61, 63.001, 83.125, 111.48, 151.94", \
+          "19.212, 23.972, 28.078, 33.932, 42.156, 53.589, 69.411, 91.335, 121.89, 164.9", \
+          "20.136, 25.172, 29.533, 35.767, 44.534, 56.704, 73.489, 96.633, 128.7, 173.53", \
+          "21.09, 26.394, 31.012, 37.637, 46.978, 59.948, 77.794, 102.29, 136.05, 182.95" \
           );
         }
         rise_transition (delay_template_12x10) {
           index_1 ("3.8, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480");
           index_2 ("0.167, 0.39265, 0.60208, 0.92321, 1.4156, 2.1707, 3.3285, 5.1037, 7.8259, 12");
           values ( \
-          "7.946, 11.305, 14.421, 19.2, 26.526, 37.76, 54.984, 81.396, 121.89, 183.99", \
-          "9.273, 12.641, 15.763, 20.546, 27.876, 39.112, 56.339, 82.752, 123.25, 185.35", \
-          "11.36, 14.759, 17.896, 22.693, 30.035, 41.281, 58.515, 84.933, 125.44, 187.54", \
-          "15.373, 18.872, 22.063, 26.911, 34.296, 45.577, 62.837, 89.274, 129.79, 191.9", \
-          "18.566, 22.172, 25.425, 30.332, 37.771, 49.096, 66.389, 92.851, 133.39, 195.51", \
-          "22.926, 26.704, 30.06, 35.072, 42.607, 54.013, 71.371, 97.88, 138.45, 200.59", \
-          "28.86, 32.896, 36.418, 41.604, 49.306, 60.858, 78.335, 104.93, 145.57, 207.76", \
-          "36.933, 41.326, 45.094, 50.555, 58.534, 70.341, 88.033, 114.8, 155.56, 217.84", \
-          "47.942, 52.793, 56.901, 62.765, 71.18, 83.41, 101.48, 128.55, 169.55, 232", \
-          "63.038, 68.424, 72.964, 79.377, 88.427, 101.32, 120.01, 147.63, 189.05, 251.82", \
-          "74.399, 80.119, 84.947, 91.746, 101.27, 114.69, 133.91, 162, 203.81, 266.88", \
-          "88.152, 94.211, 99.344, 106.57, 116.65, 130.71, 150.6, 179.31, 221.66, 285.16" \
+          "7.9462, 11.311, 14.433, 19.22, 26.56, 37.814, 55.071, 81.532, 122.11, 184.32", \
+          "9.2407, 12.611, 15.736, 20.525, 27.867, 39.123, 56.381, 82.843, 123.42, 185.63", \
+          "11.295, 14.685, 17.82, 22.618, 29.967, 41.229, 58.491, 84.956, 125.53, 187.75", \
+          "15.292, 18.752, 21.923, 26.754, 34.131, 45.414, 62.692, 89.168, 129.75, 191.98", \
+          "18.505, 22.046, 25.261, 30.133, 37.545, 48.856, 66.155, 92.646, 133.24, 195.47", \
+          "22.919, 26.603, 29.897, 34.845, 42.322, 53.686, 71.026, 97.547, 138.16, 200.41", \
+          "28.943, 32.867, 36.3, 41.383, 48.982, 60.446, 77.864, 104.44, 145.1, 207.37", \
+          "37.123, 41.424, 45.087, 50.405, 58.221, 69.872, 87.436, 114.12, 154.86, 217.19", \
+          "48.191, 53.048, 57.074, 62.778, 70.969, 82.952, 100.79, 127.68, 168.57, 231", \
+          "63.164, 68.78, 73.337, 79.641, 88.448, 101, 119.33, 146.61, 187.78, 250.42", \
+          "74.289, 80.44, 85.396, 92.173, 101.49, 114.54, 133.3, 160.94, 202.39, 265.23", \
+          "87.619, 94.363, 99.782, 107.13, 117.09, 130.79, 150.15, 178.29, 220.13, 283.26" \
           );
         }
         fall_transition (delay_template_12x10) {
           index_1 ("3.8, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480");
           index_2 ("0.167, 0.39265, 0.60208, 0.92321, 1.4156, 2.1707, 3.3285, 5.1037, 7.8259, 12");
           values ( \
-          "11.648, 15.88, 19.807, 25.829, 35.063, 49.222, 70.933, 104.22, 155.27, 233.55", \
-          "12.807, 17.04, 20.968, 26.99, 36.223, 50.379, 72.086, 105.37, 156.41, 234.67", \
-          "14.661, 18.9, 22.831, 28.854, 38.087, 52.242, 73.943, 107.22, 158.24, 236.47", \
-          "18.318, 22.582, 26.526, 32.56, 41.799, 55.954, 77.648, 110.9, 161.9, 240.08", \
-          "21.299, 25.596, 29.557, 35.606, 44.856, 59.016, 80.708, 113.95, 164.92, 243.07", \
-          "25.447, 29.805, 33.8, 39.88, 49.154, 63.329, 85.023, 118.26, 169.19, 247.29", \
-          "31.191, 35.66, 39.718, 45.857, 55.181, 69.39, 91.098, 124.32, 175.23, 253.25", \
-          "39.103, 43.765, 47.937, 54.188, 63.609, 77.89, 99.639, 132.87, 183.73, 261.67", \
-          "49.946, 54.927, 59.295, 65.747, 75.35, 89.776, 111.62, 144.88, 195.71, 273.53", \
-          "64.743, 70.217, 74.907, 81.701, 91.631, 106.33, 128.37, 161.73, 212.55, 290.25", \
-          "75.772, 81.633, 86.587, 93.673, 103.89, 118.85, 141.08, 174.56, 225.41, 303.03", \
-          "88.984, 95.312, 100.6, 108.06, 118.67, 133.98, 156.5, 190.16, 241.07, 318.62" \
+          "11.61, 15.851, 19.787, 25.823, 35.077, 49.268, 71.026, 104.39, 155.55, 234", \
+          "12.765, 17.007, 20.944, 26.979, 36.232, 50.42, 72.175, 105.53, 156.68, 235.12", \
+          "14.616, 18.863, 22.801, 28.838, 38.091, 52.277, 74.027, 107.38, 158.51, 236.92", \
+          "18.273, 22.541, 26.491, 32.535, 41.794, 55.979, 77.723, 111.06, 162.17, 240.54", \
+          "21.26, 25.558, 29.522, 35.579, 44.847, 59.036, 80.777, 114.1, 165.19, 243.52", \
+          "25.425, 29.777, 33.771, 39.855, 49.142, 63.343, 85.085, 118.4, 169.46, 247.75", \
+          "31.2, 35.657, 39.707, 45.844, 55.174, 69.404, 91.156, 124.46, 175.49, 253.71", \
+          "39.163, 43.809, 47.967, 54.206, 63.622, 77.914, 99.699, 133, 183.99, 262.14", \
+          "50.066, 55.044, 59.397, 65.828, 75.411, 89.831, 111.7, 145.03, 195.98, 274.03", \
+          "64.89, 70.423, 75.115, 81.89, 91.789, 106.46, 128.5, 161.92, 212.86, 290.78", \
+          "75.874, 81.873, 86.863, 93.947, 104.14, 119.06, 141.27, 174.79, 225.75, 303.6", \
+          "88.951, 95.544, 100.92, 108.43, 119.02, 134.29, 156.77, 190.45, 241.47, 319.25" \
           );
         }
       }
@@ -128,68 +128,68 @@
           index_1 ("3.8, 10, 20, 40, 80, 113.14, 160, 226.27, 320, 391.92, 480");
           index_2 ("0.167, 0.39265, 0.60208, 0.92321, 1.4156, 2.1707, 3.3285, 5.1037, 7.8259, 12");
           values ( \
-          "6.7361, 8.2685, 9.6806, 11.835, 15.123, 20.149, 27.838, 39.614, 57.658, 85.315", \
-          "8.1627, 9.8108, 11.306, 13.559, 16.954, 22.085, 29.87, 41.726, 59.832, 87.535", \
-          "9.8468, 11.673, 13.31, 15.743, 19.353, 24.72, 32.741, 44.812, 63.098, 90.944", \
-          "12.34, 14.44, 16.302, 19.042, 23.051, 28.905, 37.473, 50.105, 68.917, 97.211", \
-          "16.031, 18.537, 20.732, 23.925, 28.541, 35.186, 44.742, 58.527, 78.572, 108.07", \
-          "18.478, 21.266, 23.689, 27.189, 32.208, 39.377, 49.608, 64.236, 85.271, 115.83", \
-          "21.421, 24.559, 27.268, 31.153, 36.673, 44.481, 55.524, 71.181, 93.482, 125.51", \
-          "24.963, 28.517, 31.576, 35.94, 42.088, 50.692, 62.728, 79.624, 103.48, 137.38", \
-          "29.269, 33.288, 36.755, 41.694, 48.62, 58.223, 71.495, 89.904, 115.63, 151.85", \
-          "32.249, 36.551, 40.274, 45.588, 53.035, 63.329, 77.467, 96.926, 123.92, 161.72", \
-          "35.664, 40.248, 44.234, 49.94, 57.953, 69.016, 84.137, 104.8, 133.23, 172.78" \
+          "6.7047, 8.2409, 9.658, 11.821, 15.127, 20.182, 27.92, 39.774, 57.939, 85.787", \
+          "8.1501, 9.7935, 11.286, 13.536, 16.932, 22.075, 29.891, 41.807, 60.021, 87.904", \
+          "9.8735, 11.701, 13.335, 15.761, 19.359, 24.715, 32.734, 44.831, 63.191, 91.186", \
+          "12.382, 14.509, 16.388, 19.14, 23.151, 28.99, 37.529, 50.132, 68.945, 97.312", \
+          "16.014, 18.569, 20.805, 24.052, 28.727, 35.419, 44.988, 58.738, 78.713, 108.15", \
+          "18.412, 21.244, 23.712, 27.278, 32.386, 39.652, 49.957, 64.601, 85.577, 116.03", \
+          "21.315, 24.476, 27.22, 31.168, 36.79, 44.738, 55.931, 71.698, 94.013, 125.94", \
+          "24.857, 28.397, 31.465, 35.867, 42.103, 50.862, 63.111, 80.233, 104.24, 138.14", \
+          "29.245, 33.198, 36.633, 41.561, 48.525, 58.252, 71.757, 90.489, 116.54, 152.96", \
+          "32.327, 36.529, 40.192, 45.455, 52.895, 63.269, 77.619, 97.431, 124.85, 162.99", \
+          "35.899, 40.348, 44.241, 49.852, 57.8, 68.881, 84.166, 105.18, 134.11, 174.17" \
           );
         }
         cell_fall (delay_template_11x10) {
           index_1 ("3.8, 10, 20, 40, 80, 113.14, 160, 226.27, 320, 391.92, 480");
           index_2 ("0.167, 0.39265, 0.60208, 0.92321, 1.4156, 2.1707, 3.3285, 5.1037, 7.8259, 12");
           values ( \
-          "7.5734, 9.4758, 11.237, 13.933, 18.061, 24.386, 34.078, 48.936, 71.714, 106.64", \
-          "8.2446, 10.187, 11.973, 14.695, 18.849, 25.196, 34.906, 49.778, 72.566, 107.5", \
-          "9.14, 11.175, 13.021, 15.808, 20.026, 26.43, 36.189, 51.098, 73.914, 108.87", \
-          "10.439, 12.707, 14.713, 17.68, 22.083, 28.664, 38.575, 53.608, 76.518, 111.54", \
-          "11.909, 14.661, 17.023, 20.419, 25.299, 32.367, 42.735, 58.16, 81.384, 116.64", \
-          "12.525, 15.634, 18.274, 22.021, 27.319, 34.847, 45.676, 61.524, 85.104, 120.64", \
-          "12.922, 16.462, 19.444, 23.642, 29.505, 37.689, 49.22, 65.752, 89.941, 125.98", \
-          "12.984, 17.016, 20.398, 25.136, 31.705, 40.761, 53.293, 70.87, 96.05, 132.94", \
-          "12.582, 17.165, 20.992, 26.341, 33.732, 43.863, 57.715, 76.782, 103.49, 141.79", \
-          "12.073, 17.01, 21.117, 26.847, 34.76, 45.594, 60.356, 80.518, 108.41, 147.89", \
-          "11.322, 16.639, 21.042, 27.169, 35.624, 47.202, 62.96, 84.375, 113.71, 154.67" \
+          "7.5502, 9.4527, 11.214, 13.91, 18.039, 24.364, 34.057, 48.915, 71.694, 106.62", \
+          "8.1927, 10.134, 11.92, 14.641, 18.794, 25.14, 34.851, 49.722, 72.511, 107.44", \
+          "9.0564, 11.087, 12.93, 15.713, 19.927, 26.328, 36.083, 50.99, 73.805, 108.76", \
+          "10.324, 12.579, 14.576, 17.53, 21.92, 28.486, 38.385, 53.407, 76.309, 111.32", \
+          "11.777, 14.51, 16.854, 20.223, 25.07, 32.099, 42.426, 57.814, 81.007, 116.24", \
+          "12.392, 15.483, 18.102, 21.817, 27.07, 34.539, 45.304, 61.088, 84.613, 120.11", \
+          "12.788, 16.316, 19.281, 23.445, 29.253, 37.36, 48.797, 65.228, 89.322, 125.28", \
+          "12.84, 16.876, 20.248, 24.959, 31.471, 40.437, 52.844, 70.274, 95.302, 132.06", \
+          "12.411, 17.021, 20.854, 26.189, 33.535, 43.573, 57.278, 76.149, 102.63, 140.71", \
+          "11.875, 16.855, 20.979, 26.709, 34.589, 45.338, 59.948, 79.89, 107.52, 146.71", \
+          "11.083, 16.464, 20.897, 27.041, 35.48, 46.986, 62.596, 83.773, 112.79, 153.4" \
           );
         }
         rise_transition (delay_template_11x10) {
           index_1 ("3.8, 10, 20, 40, 80, 113.14, 160, 226.27, 320, 391.92, 480");
           index_2 ("0.167, 0.39265, 0.60208, 0.92321, 1.4156, 2.1707, 3.3285, 5.1037, 7.8259, 12");
           values ( \
-          "10.12, 13.483, 16.604, 21.39, 28.728, 39.979, 57.231, 83.685, 124.25, 186.45", \
-          "11.474, 14.842, 17.966, 22.754, 30.094, 41.347, 58.601, 85.055, 125.62, 187.82", \
-          "13.626, 17.01, 20.143, 24.939, 32.287, 43.545, 60.803, 87.259, 127.82, 190.02", \
-          "17.82, 21.26, 24.425, 29.253, 36.629, 47.911, 65.185, 91.654, 132.22, 194.42", \
-          "25.856, 29.47, 32.742, 37.679, 45.156, 56.524, 73.866, 100.38, 140.98, 203.2", \
-          "32.243, 36.035, 39.422, 44.481, 52.077, 63.55, 80.977, 107.56, 148.2, 210.44", \
-          "40.97, 45.035, 48.606, 53.869, 61.67, 73.332, 90.917, 117.62, 158.35, 220.65", \
-          "52.88, 57.329, 61.176, 66.761, 74.901, 86.889, 104.76, 131.69, 172.59, 235", \
-          "69.154, 74.105, 78.337, 84.392, 93.061, 105.58, 123.95, 151.29, 192.51, 255.14", \
-          "81.347, 86.639, 91.146, 97.554, 106.64, 119.61, 138.4, 166.12, 207.63, 270.48", \
-          "96.047, 101.71, 106.52, 113.34, 122.93, 136.46, 155.81, 184.04, 225.97, 289.13" \
+          "10.12, 13.492, 16.621, 21.419, 28.776, 40.057, 57.354, 83.877, 124.55, 186.91", \
+          "11.434, 14.808, 17.939, 22.738, 30.096, 41.377, 58.675, 85.198, 125.87, 188.23", \
+          "13.537, 16.919, 20.054, 24.857, 32.219, 43.503, 60.802, 87.326, 128, 190.35", \
+          "17.681, 21.095, 24.247, 29.067, 36.443, 47.739, 65.046, 91.575, 132.25, 194.61", \
+          "25.747, 29.277, 32.495, 37.378, 44.81, 56.151, 73.492, 100.04, 140.73, 203.09", \
+          "32.224, 35.894, 39.193, 44.157, 51.661, 63.061, 80.448, 107.03, 147.74, 210.11", \
+          "41.104, 45.026, 48.476, 53.589, 61.231, 72.746, 90.222, 116.87, 157.62, 220.02", \
+          "53.173, 57.534, 61.253, 66.641, 74.538, 86.273, 103.92, 130.7, 171.53, 233.99", \
+          "69.433, 74.52, 78.7, 84.574, 92.937, 105.08, 123.06, 150.09, 191.1, 253.66", \
+          "81.384, 87.075, 91.653, 97.958, 106.75, 119.27, 137.57, 164.84, 206.02, 268.7", \
+          "95.512, 101.97, 107.07, 113.95, 123.32, 136.38, 155.13, 182.75, 224.19, 287.04" \
           );
         }
         fall_transition (delay_template_11x10) {
           index_1 ("3.8, 10, 20, 40, 80, 113.14, 160, 226.27, 320, 391.92, 480");
           index_2 ("0.167, 0.39265, 0.60208, 0.92321, 1.4156, 2.1707, 3.3285, 5.1037, 7.8259, 12");
           values ( \
-          "11.35, 15.571, 19.489, 25.496, 34.708, 48.833, 70.494, 103.71, 154.65, 232.76", \
-          "12.435, 16.651, 20.563, 26.562, 35.762, 49.87, 71.505, 104.69, 155.58, 233.63", \
-          "14.183, 18.39, 22.294, 28.281, 37.462, 51.541, 73.136, 106.26, 157.08, 235.04", \
-          "17.672, 21.864, 25.753, 31.715, 40.859, 54.883, 76.397, 109.41, 160.08, 237.86", \
-          "24.618, 28.789, 32.652, 38.571, 47.644, 61.559, 82.915, 115.71, 166.08, 243.49", \
-          "30.343, 34.504, 38.351, 44.237, 53.254, 67.083, 88.31, 120.92, 171.05, 248.16", \
-          "38.392, 42.553, 46.382, 52.229, 61.174, 74.884, 95.931, 128.29, 178.08, 254.76", \
-          "49.687, 53.871, 57.688, 63.491, 72.344, 85.895, 106.7, 138.69, 188, 264.08", \
-          "65.487, 69.747, 73.573, 79.338, 88.082, 101.42, 121.89, 153.39, 202.03, 277.26", \
-          "77.48, 81.832, 85.683, 91.436, 100.11, 113.31, 133.52, 164.65, 212.78, 287.36", \
-          "92.019, 96.518, 100.42, 106.18, 114.79, 127.82, 147.75, 178.43, 225.94, 299.73" \
+          "11.181, 15.398, 19.312, 25.314, 34.517, 48.629, 70.268, 103.45, 154.34, 232.37", \
+          "12.252, 16.464, 20.373, 26.368, 35.56, 49.657, 71.275, 104.43, 155.28, 233.26", \
+          "13.979, 18.183, 22.084, 28.068, 37.244, 51.316, 72.899, 106, 156.79, 234.69", \
+          "17.432, 21.62, 25.507, 31.467, 40.61, 54.633, 76.147, 109.16, 159.81, 237.56", \
+          "24.34, 28.494, 32.351, 38.267, 47.343, 61.269, 82.643, 115.46, 165.86, 243.3", \
+          "30.062, 34.189, 38.021, 43.9, 52.92, 66.765, 88.024, 120.68, 170.87, 248.05", \
+          "38.155, 42.243, 46.04, 51.866, 60.808, 74.539, 95.635, 128.07, 177.96, 254.77", \
+          "49.599, 53.633, 57.381, 63.132, 71.964, 85.533, 106.4, 138.51, 187.99, 264.27", \
+          "65.784, 69.741, 73.418, 79.065, 87.74, 101.08, 121.62, 153.28, 202.16, 277.7", \
+          "78.203, 82.101, 85.725, 91.29, 99.845, 113.01, 133.3, 164.62, 213.04, 288.01", \
+          "93.413, 97.239, 100.8, 106.26, 114.67, 127.62, 147.6, 178.5, 226.36, 300.64" \
           );
         }
       }
@@ -201,68 +201,68 @@
           index_1 ("3.8, 10, 20, 40, 80, 113.14, 160, 226.27, 320, 391.92, 480");
           index_2 ("0.167, 0.39265, 0.92321, 1.4156, 2.1707, 3.3285, 5.1037, 7.8259, 12");
           values ( \
-          "7.5983, 9.1231, 12.681, 15.966, 20.989, 28.677, 40.452, 58.495, 86.153", \
-          "9.0963, 10.717, 14.431, 17.811, 22.929, 30.705, 42.554, 60.657, 88.36", \
-          "10.915, 12.69, 16.686, 20.258, 25.591, 33.585, 45.637, 63.911, 91.749", \
-          "13.693, 15.701, 20.166, 24.097, 29.874, 38.375, 50.953, 69.726, 97.994", \
-          "18.033, 20.366, 25.491, 29.953, 36.441, 45.848, 59.501, 79.439, 108.85", \
-          "21.088, 23.636, 29.189, 33.989, 40.932, 50.943, 65.37, 86.236, 116.66", \
-          "24.954, 27.771, 33.849, 39.054, 46.533, 57.253, 72.608, 94.644, 126.45", \
-          "29.871, 33.012, 39.739, 45.444, 53.572, 65.128, 81.57, 105.01, 138.57", \
-          "36.18, 39.695, 47.203, 53.525, 62.454, 75.025, 92.751, 117.84, 153.51", \
-          "40.711, 44.462, 52.481, 59.221, 68.703, 81.975, 100.57, 126.76, 163.84", \
-          "46.032, 50.022, 58.582, 65.78, 75.881, 89.947, 109.53, 136.94, 175.55" \
+          "7.5562, 9.0852, 12.656, 15.956, 21.005, 28.734, 40.574, 58.72, 86.537", \
+          "9.0475, 10.665, 14.375, 17.757, 22.887, 30.69, 42.593, 60.787, 88.64", \
+          "10.884, 12.653, 16.634, 20.195, 25.519, 33.514, 45.59, 63.929, 91.895", \
+          "13.683, 15.695, 20.154, 24.071, 29.824, 38.293, 50.847, 69.624, 97.958", \
+          "18.012, 20.363, 25.516, 29.988, 36.472, 45.849, 59.444, 79.308, 108.67", \
+          "21.047, 23.616, 29.211, 34.037, 41, 51.007, 65.388, 86.162, 116.48", \
+          "24.892, 27.725, 33.849, 39.093, 46.617, 57.369, 72.716, 94.678, 126.34", \
+          "29.798, 32.945, 39.705, 45.451, 53.639, 65.264, 81.755, 105.18, 138.61", \
+          "36.126, 39.629, 47.141, 53.489, 62.477, 75.139, 92.97, 118.13, 153.76", \
+          "40.691, 44.416, 52.414, 59.165, 68.694, 82.057, 100.78, 127.09, 164.19", \
+          "46.068, 50.018, 58.527, 65.716, 75.842, 89.987, 109.71, 137.28, 176" \
           );
         }
         cell_fall (delay_template_11x9) {
           index_1 ("3.8, 10, 20, 40, 80, 113.14, 160, 226.27, 320, 391.92, 480");
           index_2 ("0.167, 0.39265, 0.92321, 1.4156, 2.1707, 3.3285, 5.1037, 7.8259, 12");
           values ( \
-          "8.5742, 10.447, 14.84, 18.909, 25.142, 34.691, 49.323, 71.75, 106.13", \
-          "8.8261, 10.731, 15.174, 19.274, 25.537, 35.114, 49.77, 72.216, 106.61", \
-          "9.1211, 11.092, 15.64, 19.801, 26.127, 35.761, 50.466, 72.951, 107.38", \
-          "9.4201, 11.546, 16.349, 20.666, 27.152, 36.935, 51.768, 74.356, 108.86", \
-          "9.3545, 11.797, 17.157, 21.838, 28.715, 38.883, 54.061, 76.934, 111.66", \
-          "8.9485, 11.629, 17.433, 22.422, 29.647, 40.175, 55.693, 78.861, 113.82", \
-          "8.0992, 11.079, 17.455, 22.858, 30.57, 41.625, 57.666, 81.308, 116.66", \
-          "6.6082, 9.9536, 17.041, 22.973, 31.329, 43.116, 59.924, 84.301, 120.3", \
-          "4.2174, 8.0088, 15.961, 22.542, 31.709, 44.456, 62.325, 87.785, 124.8", \
-          "2.2684, 6.3678, 14.91, 21.93, 31.65, 45.067, 63.705, 89.989, 127.82", \
-          "-0.1932, 4.259, 13.465, 20.975, 31.309, 45.474, 64.992, 92.253, 131.09" \
+          "8.5722, 10.443, 14.83, 18.894, 25.119, 34.655, 49.268, 71.666, 106", \
+          "8.8289, 10.731, 15.169, 19.264, 25.519, 35.084, 49.721, 72.139, 106.49", \
+          "9.1291, 11.098, 15.641, 19.798, 26.116, 35.739, 50.425, 72.882, 107.26", \
+          "9.4334, 11.558, 16.358, 20.673, 27.152, 36.925, 51.742, 74.302, 108.76", \
+          "9.3713, 11.813, 17.173, 21.854, 28.728, 38.89, 54.055, 76.905, 111.59", \
+          "8.9667, 11.647, 17.45, 22.44, 29.665, 40.19, 55.699, 78.847, 113.77", \
+          "8.1195, 11.097, 17.473, 22.876, 30.589, 41.645, 57.682, 81.311, 116.64", \
+          "6.6331, 9.9743, 17.058, 22.988, 31.346, 43.137, 59.946, 84.317, 120.3", \
+          "4.2513, 8.035, 15.978, 22.554, 31.721, 44.471, 62.347, 87.81, 124.82", \
+          "2.3104, 6.3998, 14.927, 21.941, 31.658, 45.077, 63.722, 90.015, 127.84", \
+          "-0.14025, 4.2992, 13.486, 20.986, 31.313, 45.477, 65.002, 92.276, 131.12" \
           );
         }
         rise_transition (delay_template_11x9) {
           index_1 ("3.8, 10, 20, 40, 80, 113.14, 160, 226.27, 320, 391.92, 480");
           index_2 ("0.167, 0.39265, 0.92321, 1.4156, 2.1707, 3.3285, 5.1037, 7.8259, 12");
           values ( \
-          "12.314, 15.67, 23.56, 30.883, 42.111, 59.328, 85.728, 126.21, 188.28", \
-          "13.709, 17.067, 24.959, 32.282, 43.509, 60.724, 87.119, 127.59, 189.65", \
-          "15.939, 19.305, 27.204, 34.53, 45.758, 62.971, 89.361, 129.82, 191.87", \
-          "20.328, 23.723, 31.657, 38.996, 50.233, 67.448, 93.832, 134.28, 196.29", \
-          "28.866, 32.359, 40.419, 47.817, 59.1, 76.343, 102.73, 143.16, 205.12", \
-          "35.74, 39.342, 47.549, 55.02, 66.365, 83.653, 110.06, 150.49, 212.41", \
-          "45.22, 48.999, 57.459, 65.062, 76.526, 93.904, 120.37, 160.8, 222.69", \
-          "58.256, 62.304, 71.175, 79.008, 90.686, 108.24, 134.82, 175.31, 237.18", \
-          "76.164, 80.592, 90.089, 98.296, 110.34, 128.22, 155.04, 195.66, 257.55", \
-          "89.609, 94.313, 104.29, 112.81, 125.17, 143.34, 170.39, 211.16, 273.09", \
-          "105.83, 110.84, 121.39, 130.29, 143.07, 161.63, 189.01, 230, 292.02" \
+          "12.308, 15.676, 23.597, 30.947, 42.218, 59.501, 86.002, 126.64, 188.95", \
+          "13.66, 17.029, 24.949, 32.299, 43.569, 60.849, 87.346, 127.98, 190.27", \
+          "15.83, 19.203, 27.126, 34.476, 45.745, 63.022, 89.513, 130.13, 192.42", \
+          "20.137, 23.523, 31.461, 38.816, 50.086, 67.36, 93.842, 134.44, 196.7", \
+          "28.618, 32.059, 40.06, 47.442, 58.729, 76.008, 102.48, 143.05, 205.25", \
+          "35.522, 39.032, 47.117, 54.535, 65.85, 83.144, 109.62, 150.17, 212.33", \
+          "45.113, 48.751, 56.995, 64.488, 75.862, 93.194, 119.68, 160.22, 222.32", \
+          "58.371, 62.236, 70.777, 78.413, 89.906, 107.32, 133.85, 174.38, 236.43", \
+          "76.595, 80.85, 89.922, 97.825, 109.55, 127.14, 153.77, 194.34, 256.33", \
+          "90.225, 94.815, 104.36, 112.51, 124.46, 142.23, 168.98, 209.58, 271.55", \
+          "106.57, 111.59, 121.78, 130.28, 142.54, 160.56, 187.49, 228.19, 290.14" \
           );
         }
         fall_transition (delay_template_11x9) {
           index_1 ("3.8, 10, 20, 40, 80, 113.14, 160, 226.27, 320, 391.92, 480");
           index_2 ("0.167, 0.39265, 0.92321, 1.4156, 2.1707, 3.3285, 5.1037, 7.8259, 12");
           values ( \
-          "10.385, 14.642, 24.652, 33.943, 48.19, 70.04, 103.55, 154.94, 233.77", \
-          "11.452, 15.696, 25.677, 34.942, 49.153, 70.952, 104.39, 155.7, 234.42", \
-          "13.172, 17.395, 27.33, 36.554, 50.706, 72.422, 105.75, 156.92, 235.47", \
-          "16.612, 20.795, 30.636, 39.778, 53.812, 75.363, 108.47, 159.36, 237.57", \
-          "23.493, 27.593, 37.248, 46.226, 60.024, 81.244, 113.91, 164.23, 241.78", \
-          "29.193, 33.225, 42.725, 51.568, 65.17, 86.117, 118.41, 168.27, 245.27", \
-          "37.255, 41.19, 50.472, 59.122, 72.448, 93.007, 124.79, 173.98, 250.19", \
-          "48.655, 52.453, 61.427, 69.806, 82.74, 102.75, 133.8, 182.06, 257.16", \
-          "64.778, 68.383, 76.92, 84.915, 97.295, 116.53, 146.54, 193.48, 267.02", \
-          "77.149, 80.606, 88.808, 96.508, 108.46, 127.11, 156.32, 202.24, 274.58", \
-          "92.301, 95.576, 103.37, 110.71, 122.14, 140.06, 168.29, 212.98, 283.84" \
+          "10.395, 14.618, 24.547, 33.763, 47.896, 69.571, 102.81, 153.79, 231.98", \
+          "11.451, 15.661, 25.562, 34.753, 48.85, 70.474, 103.65, 154.54, 232.63", \
+          "13.154, 17.344, 27.199, 36.35, 50.389, 71.932, 105, 155.75, 233.67", \
+          "16.561, 20.71, 30.474, 39.544, 53.467, 74.847, 107.69, 158.17, 235.76", \
+          "23.373, 27.442, 37.022, 45.932, 59.622, 80.677, 113.09, 163.01, 239.94", \
+          "29.017, 33.019, 42.448, 51.223, 64.722, 85.507, 117.55, 167.02, 243.4", \
+          "36.999, 40.905, 50.12, 58.707, 71.933, 92.338, 123.87, 172.68, 248.3", \
+          "48.287, 52.059, 60.97, 69.29, 82.132, 102, 132.81, 180.7, 255.22", \
+          "64.25, 67.833, 76.315, 84.257, 96.554, 115.66, 145.45, 192.03, 265.01", \
+          "76.499, 79.936, 88.09, 95.742, 107.62, 126.14, 155.14, 200.73, 272.52", \
+          "91.501, 94.76, 102.51, 109.81, 121.18, 138.98, 167.02, 211.39, 281.72" \
           );
         }
       }

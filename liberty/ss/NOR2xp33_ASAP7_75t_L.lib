@@ -12,9 +12,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.30175;
-      rise_capacitance : 0.29898;
-      fall_capacitance : 0.30453;
+      capacitance : 0.30161;
+      rise_capacitance : 0.29885;
+      fall_capacitance : 0.30438;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -22,9 +22,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.30454;
-      rise_capacitance : 0.31182;
-      fall_capacitance : 0.29726;
+      capacitance : 0.30316;
+      rise_capacitance : 0.31051;
+      fall_capacitance : 0.29582;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -41,80 +41,80 @@
           index_1 ("4.3, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 554.26, 640");
           index_2 ("0.16212, 0.24932, 0.38344, 0.5897, 0.90692, 1.3948, 2.1451, 3.299, 5.0735, 7.8027, 12");
           values ( \
-          "9.1307, 10.477, 12.542, 15.713, 20.581, 28.06, 39.555, 57.227, 84.401, 126.19, 190.45", \
-          "9.99, 11.363, 13.459, 16.661, 21.559, 29.063, 40.578, 58.266, 85.451, 127.25, 191.52", \
-          "11.261, 12.705, 14.882, 18.17, 23.151, 30.73, 42.306, 60.041, 87.261, 129.08, 193.37", \
-          "13.155, 14.779, 17.175, 20.706, 25.937, 33.748, 45.525, 63.419, 90.759, 132.67, 197.01", \
-          "14.282, 16.065, 18.66, 22.427, 27.911, 35.973, 47.975, 66.056, 93.541, 135.55, 199.98", \
-          "15.436, 17.435, 20.312, 24.423, 30.298, 38.764, 51.148, 69.559, 97.309, 139.52, 204.09", \
-          "16.512, 18.783, 22.028, 26.61, 33.048, 42.132, 55.134, 74.107, 102.33, 144.91, 209.74", \
-          "17.385, 19.979, 23.67, 28.849, 36.04, 46.007, 59.952, 79.84, 108.87, 152.1, 217.44", \
-          "17.931, 20.883, 25.082, 30.962, 39.087, 50.222, 65.512, 86.802, 117.15, 161.52, 227.75", \
-          "18.023, 21.362, 26.11, 32.763, 41.959, 54.522, 71.585, 94.881, 127.27, 173.51, 241.32", \
-          "17.816, 21.394, 26.476, 33.601, 43.465, 56.956, 75.239, 100.01, 134, 181.81, 251", \
-          "17.381, 21.208, 26.635, 34.241, 44.79, 59.252, 78.866, 105.33, 141.26, 191.05, 262.07", \
-          "16.915, 20.929, 26.607, 34.56, 45.599, 60.768, 81.377, 109.15, 146.66, 198.15, 270.8", \
-          "16.303, 20.513, 26.451, 34.756, 46.287, 62.167, 83.801, 112.98, 152.24, 205.68, 280.26" \
+          "9.2148, 10.563, 12.629, 15.801, 20.674, 28.162, 39.675, 57.378, 84.602, 126.47, 190.86", \
+          "10.232, 11.618, 13.72, 16.923, 21.821, 29.328, 40.855, 58.568, 85.799, 127.67, 192.06", \
+          "11.443, 12.932, 15.14, 18.439, 23.419, 30.991, 42.565, 60.312, 87.567, 129.45, 193.86", \
+          "13.057, 14.804, 17.295, 20.88, 26.12, 33.911, 45.657, 63.531, 90.875, 132.82, 197.27", \
+          "13.956, 15.913, 18.658, 22.52, 28.033, 36.069, 48.016, 66.044, 93.502, 135.53, 200.03", \
+          "14.846, 17.069, 20.156, 24.42, 30.358, 38.8, 51.098, 69.408, 97.078, 139.26, 203.86", \
+          "15.662, 18.193, 21.704, 26.507, 33.062, 42.138, 55.023, 73.828, 101.89, 144.35, 209.16", \
+          "16.346, 19.202, 23.196, 28.66, 36.043, 46.043, 59.853, 79.491, 108.23, 151.23, 216.42", \
+          "16.848, 20.023, 24.518, 30.727, 39.127, 50.376, 65.547, 86.51, 116.42, 160.35, 226.25", \
+          "17.131, 20.596, 25.574, 32.555, 42.1, 54.892, 71.919, 94.856, 126.64, 172.18, 239.36", \
+          "17.182, 20.798, 26.038, 33.458, 43.697, 57.496, 75.83, 100.27, 133.57, 180.5, 248.83", \
+          "17.14, 20.892, 26.373, 34.209, 45.138, 59.989, 79.77, 105.97, 141.17, 189.91, 259.8", \
+          "17.049, 20.888, 26.525, 34.641, 46.046, 61.655, 82.53, 110.13, 146.92, 197.25, 268.55", \
+          "16.903, 20.821, 26.603, 34.981, 46.846, 63.211, 85.219, 114.34, 152.92, 205.1, 278.13" \
           );
         }
         cell_fall (delay_template_14x11) {
           index_1 ("4.3, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 554.26, 640");
           index_2 ("0.16212, 0.24932, 0.38344, 0.5897, 0.90692, 1.3948, 2.1451, 3.299, 5.0735, 7.8027, 12");
           values ( \
-          "8.4207, 9.5269, 11.216, 13.797, 17.743, 23.787, 33.059, 47.297, 69.176, 102.81, 154.53", \
-          "10.154, 11.341, 13.13, 15.825, 19.892, 26.052, 35.425, 49.745, 71.687, 105.37, 157.12", \
-          "12.458, 13.789, 15.769, 18.701, 23.043, 29.493, 39.144, 53.709, 75.85, 109.68, 161.54", \
-          "15.883, 17.442, 19.74, 23.099, 27.98, 35.068, 45.409, 60.651, 83.397, 117.73, 169.97", \
-          "18.172, 19.882, 22.392, 26.04, 31.307, 38.883, 49.799, 65.663, 89.018, 123.89, 176.58", \
-          "20.963, 22.857, 25.623, 29.62, 35.354, 43.536, 55.207, 71.942, 96.214, 131.96, 185.41", \
-          "24.359, 26.481, 29.562, 33.983, 40.279, 49.195, 61.804, 79.684, 105.25, 142.33, 197.01", \
-          "28.476, 30.881, 34.353, 39.301, 46.283, 56.084, 69.828, 89.135, 116.41, 155.38, 211.97", \
-          "33.467, 36.211, 40.163, 45.762, 53.597, 64.483, 79.595, 100.63, 130.05, 171.55, 230.88", \
-          "39.562, 42.693, 47.205, 53.591, 62.479, 74.713, 91.502, 114.62, 146.64, 191.34, 254.37", \
-          "43.782, 47.151, 52.02, 58.922, 68.522, 81.687, 99.64, 124.18, 157.97, 204.85, 270.52", \
-          "48.611, 52.221, 57.459, 64.908, 75.284, 89.491, 108.76, 134.92, 170.68, 219.99, 288.66", \
-          "52.483, 56.263, 61.764, 69.613, 80.572, 95.582, 115.89, 143.33, 180.63, 231.84, 302.85", \
-          "56.795, 60.74, 66.503, 74.756, 86.319, 102.18, 123.62, 152.45, 191.44, 244.7, 318.23" \
+          "8.4144, 9.521, 11.211, 13.794, 17.746, 23.8, 33.088, 47.353, 69.276, 102.98, 154.8", \
+          "10.161, 11.347, 13.135, 15.829, 19.895, 26.058, 35.441, 49.783, 71.763, 105.51, 157.36", \
+          "12.485, 13.818, 15.8, 18.732, 23.07, 29.515, 39.165, 53.737, 75.903, 109.79, 161.74", \
+          "15.902, 17.475, 19.789, 23.163, 28.056, 35.145, 45.478, 60.709, 83.453, 117.81, 170.12", \
+          "18.165, 19.893, 22.427, 26.105, 31.4, 38.995, 49.915, 65.766, 89.105, 123.98, 176.71", \
+          "20.913, 22.826, 25.621, 29.659, 35.442, 43.672, 55.373, 72.111, 96.363, 132.09, 185.54", \
+          "24.259, 26.393, 29.499, 33.966, 40.326, 49.322, 62.005, 79.928, 105.49, 142.54, 197.19", \
+          "28.339, 30.741, 34.222, 39.201, 46.249, 56.152, 70.017, 89.432, 116.77, 155.73, 212.26", \
+          "33.339, 36.054, 39.982, 45.579, 53.452, 64.435, 79.701, 100.92, 130.49, 172.06, 231.37", \
+          "39.53, 42.597, 47.04, 53.364, 62.228, 74.511, 91.446, 114.8, 147.09, 191.99, 255.11", \
+          "43.868, 47.15, 51.916, 58.713, 68.236, 81.397, 99.46, 124.24, 158.35, 205.54, 271.4", \
+          "48.877, 52.376, 57.475, 64.767, 75.001, 89.131, 108.45, 134.83, 170.94, 220.67, 289.65", \
+          "52.921, 56.572, 61.908, 69.562, 80.326, 95.197, 115.5, 143.11, 180.78, 232.47, 303.9", \
+          "57.448, 61.248, 66.818, 74.836, 86.148, 101.8, 123.14, 152.09, 191.43, 245.23, 319.3" \
           );
         }
         rise_transition (delay_template_14x11) {
           index_1 ("4.3, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 554.26, 640");
           index_2 ("0.16212, 0.24932, 0.38344, 0.5897, 0.90692, 1.3948, 2.1451, 3.299, 5.0735, 7.8027, 12");
           values ( \
-          "13.11, 16.028, 20.518, 27.421, 38.038, 54.366, 79.477, 118.1, 177.49, 268.83, 409.31", \
-          "13.935, 16.856, 21.346, 28.25, 38.867, 55.194, 80.301, 118.92, 178.3, 269.63, 410.09", \
-          "15.365, 18.291, 22.787, 29.696, 40.315, 56.641, 81.745, 120.35, 179.72, 271.03, 411.46", \
-          "18.153, 21.104, 25.623, 32.552, 43.184, 59.517, 84.619, 123.21, 182.56, 273.83, 414.2", \
-          "20.396, 23.378, 27.928, 34.883, 45.537, 61.882, 86.988, 125.58, 184.91, 276.14, 416.47", \
-          "23.476, 26.516, 31.123, 38.13, 48.826, 65.2, 90.319, 128.9, 188.21, 279.41, 419.67", \
-          "27.666, 30.807, 35.521, 42.627, 53.405, 69.839, 94.993, 133.59, 192.88, 284.02, 424.19", \
-          "33.305, 36.622, 41.523, 48.81, 59.745, 76.3, 101.53, 140.16, 199.43, 290.52, 430.57", \
-          "40.813, 44.415, 49.632, 57.237, 68.46, 85.247, 110.64, 149.36, 208.64, 299.66, 439.56", \
-          "50.712, 54.746, 60.466, 68.603, 80.331, 97.548, 123.26, 162.18, 221.54, 312.5, 452.22", \
-          "57.873, 62.242, 68.366, 76.949, 89.12, 106.73, 132.75, 171.88, 231.34, 322.29, 461.89", \
-          "66.252, 71.019, 77.641, 86.792, 99.548, 117.7, 144.16, 183.59, 243.22, 334.2, 473.67", \
-          "73.052, 78.139, 85.172, 94.809, 108.08, 126.72, 153.6, 193.34, 253.14, 344.17, 483.56", \
-          "80.663, 86.099, 93.593, 103.79, 117.67, 136.91, 164.31, 204.44, 264.49, 355.61, 494.93" \
+          "13.158, 16.079, 20.57, 27.477, 38.1, 54.436, 79.56, 118.2, 177.62, 269.01, 409.56", \
+          "13.976, 16.898, 21.39, 28.298, 38.92, 55.255, 80.376, 119.01, 178.43, 269.8, 410.34", \
+          "15.392, 18.32, 22.817, 29.729, 40.353, 56.688, 81.805, 120.43, 179.84, 271.19, 411.7", \
+          "18.159, 21.109, 25.629, 32.559, 43.196, 59.536, 84.652, 123.27, 182.65, 273.97, 414.42", \
+          "20.39, 23.369, 27.917, 34.871, 45.527, 61.88, 86.999, 125.61, 184.97, 276.27, 416.68", \
+          "23.457, 26.49, 31.092, 38.095, 48.79, 65.169, 90.301, 128.91, 188.25, 279.51, 419.86", \
+          "27.636, 30.767, 35.469, 42.566, 53.338, 69.773, 94.936, 133.55, 192.88, 284.09, 424.35", \
+          "33.266, 36.568, 41.452, 48.721, 59.642, 76.19, 101.43, 140.07, 199.39, 290.54, 430.7", \
+          "40.764, 44.35, 49.545, 57.123, 68.319, 85.087, 110.48, 149.2, 208.53, 299.62, 439.64", \
+          "50.631, 54.662, 60.364, 68.469, 80.157, 97.336, 123.03, 161.95, 221.34, 312.38, 452.23", \
+          "57.746, 62.13, 68.249, 76.804, 88.929, 106.49, 132.48, 171.59, 231.08, 322.11, 461.85", \
+          "66.04, 70.851, 77.493, 86.631, 99.344, 117.43, 143.85, 183.25, 242.9, 333.96, 473.58", \
+          "72.742, 77.903, 84.985, 94.629, 107.87, 126.45, 153.26, 192.96, 252.78, 343.88, 483.43", \
+          "80.212, 85.761, 93.343, 103.58, 117.44, 136.62, 163.95, 204.03, 264.08, 355.27, 494.76" \
           );
         }
         fall_transition (delay_template_14x11) {
           index_1 ("4.3, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 554.26, 640");
           index_2 ("0.16212, 0.24932, 0.38344, 0.5897, 0.90692, 1.3948, 2.1451, 3.299, 5.0735, 7.8027, 12");
           values ( \
-          "11.504, 13.691, 17.054, 22.226, 30.178, 42.406, 61.212, 90.134, 134.61, 203.02, 308.22", \
-          "12.622, 14.816, 18.187, 23.365, 31.323, 43.557, 62.367, 91.291, 135.77, 204.18, 309.38", \
-          "14.507, 16.725, 20.121, 25.323, 33.303, 45.554, 64.376, 93.31, 137.8, 206.21, 311.41", \
-          "18.033, 20.329, 23.809, 29.095, 37.151, 49.466, 68.338, 97.309, 141.82, 210.25, 315.47", \
-          "20.754, 23.133, 26.707, 32.09, 40.236, 52.63, 71.565, 100.58, 145.13, 213.58, 318.81", \
-          "24.361, 26.873, 30.602, 36.15, 44.458, 56.994, 76.046, 105.15, 149.77, 218.27, 323.53", \
-          "29.101, 31.809, 35.778, 41.595, 50.176, 62.965, 82.232, 111.51, 156.25, 224.84, 330.16", \
-          "35.293, 38.274, 42.59, 48.816, 57.837, 71.054, 90.701, 120.29, 165.27, 234.03, 339.47", \
-          "43.393, 46.718, 51.496, 58.302, 67.987, 81.892, 102.18, 132.32, 177.74, 246.82, 352.5", \
-          "54.069, 57.792, 63.137, 70.699, 81.313, 96.253, 117.58, 148.66, 194.85, 264.55, 370.67", \
-          "61.891, 65.86, 71.57, 79.646, 90.93, 106.66, 128.84, 160.72, 207.61, 277.86, 384.41", \
-          "71.198, 75.416, 81.505, 90.134, 102.17, 118.84, 142.06, 175, 222.83, 293.86, 401", \
-          "78.885, 83.277, 89.637, 98.675, 111.29, 128.72, 152.81, 186.66, 235.34, 307.09, 414.8", \
-          "87.635, 92.196, 98.825, 108.28, 121.5, 139.74, 164.83, 199.74, 249.46, 322.11, 430.54" \
+          "11.521, 13.709, 17.072, 22.244, 30.198, 42.429, 61.238, 90.165, 134.65, 203.07, 308.29", \
+          "12.619, 14.812, 18.182, 23.36, 31.318, 43.553, 62.365, 91.294, 135.78, 204.2, 309.42", \
+          "14.482, 16.695, 20.085, 25.283, 33.258, 45.507, 64.329, 93.266, 137.76, 206.18, 311.4", \
+          "17.999, 20.279, 23.741, 29.009, 37.048, 49.349, 68.212, 97.179, 141.69, 210.13, 315.36", \
+          "20.735, 23.089, 26.635, 31.986, 40.102, 52.469, 71.384, 100.39, 144.93, 213.39, 318.63", \
+          "24.38, 26.859, 30.545, 36.044, 44.3, 56.789, 75.802, 104.88, 149.48, 217.97, 323.24", \
+          "29.181, 31.854, 35.77, 41.517, 50.018, 62.727, 81.922, 111.14, 155.84, 224.41, 329.73", \
+          "35.446, 38.401, 42.666, 48.81, 57.721, 70.815, 90.341, 119.83, 164.72, 233.43, 338.85", \
+          "43.587, 46.922, 51.68, 58.417, 67.976, 81.712, 101.82, 131.78, 177.05, 246.03, 351.64", \
+          "54.194, 57.999, 63.398, 70.953, 81.469, 96.219, 117.29, 148.1, 194.04, 263.53, 369.51", \
+          "61.878, 65.988, 71.822, 79.961, 91.2, 106.76, 128.65, 160.19, 206.75, 276.72, 383.05", \
+          "70.941, 75.368, 81.67, 90.462, 102.54, 119.09, 142.02, 174.56, 221.97, 292.61, 399.45", \
+          "78.371, 83.027, 89.674, 98.963, 111.71, 129.08, 152.9, 186.32, 234.51, 305.79, 413.11", \
+          "86.779, 91.663, 98.66, 108.47, 121.94, 140.21, 165.07, 199.54, 248.69, 320.77, 428.72" \
           );
         }
       }
@@ -122,80 +122,84 @@
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_13x10) {
-          index_1 ("4.3, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 640");
-          index_2 ("0.16212, 0.38344, 0.5897, 0.90692, 1.3948, 2.1451, 3.299, 5.0735, 7.8027, 12");
+        cell_rise (delay_template_14x11) {
+          index_1 ("4.3, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 554.26, 640");
+          index_2 ("0.16212, 0.24932, 0.38344, 0.5897, 0.90692, 1.3948, 2.1451, 3.299, 5.0735, 7.8027, 12");
           values ( \
-          "8.3828, 11.821, 14.994, 19.848, 27.287, 38.702, 56.236, 83.186, 124.62, 188.34", \
-          "9.7732, 13.413, 16.709, 21.687, 29.241, 40.753, 58.365, 85.373, 126.85, 190.59", \
-          "11.515, 15.519, 19.067, 24.328, 32.172, 43.956, 61.799, 88.991, 130.6, 194.45", \
-          "13.907, 18.499, 22.494, 28.314, 36.802, 49.265, 67.759, 95.52, 137.59, 201.78", \
-          "15.384, 20.369, 24.669, 30.887, 39.871, 52.908, 72.009, 100.35, 142.93, 207.52", \
-          "17.052, 22.522, 27.192, 33.894, 43.499, 57.294, 77.252, 106.48, 149.88, 215.17", \
-          "18.877, 24.961, 30.088, 37.38, 47.738, 62.482, 83.58, 114.07, 158.73, 225.19", \
-          "20.776, 27.644, 33.352, 41.375, 52.651, 68.549, 91.079, 123.25, 169.76, 238.01", \
-          "22.613, 30.46, 36.91, 45.864, 58.282, 75.584, 99.857, 134.17, 183.15, 254.04", \
-          "24.205, 33.216, 40.592, 50.733, 64.605, 83.653, 110.05, 146.97, 199.12, 273.62", \
-          "24.942, 34.699, 42.697, 53.664, 68.568, 88.849, 116.7, 155.4, 209.73, 286.83", \
-          "25.481, 36.012, 44.683, 56.571, 72.653, 94.359, 123.89, 164.59, 221.36, 301.42", \
-          "25.824, 37.462, 47.146, 60.48, 78.49, 102.59, 134.96, 178.97, 239.71, 324.61" \
+          "8.3772, 9.7517, 11.849, 15.053, 19.954, 27.463, 38.986, 56.686, 83.891, 125.72, 190.04", \
+          "9.7443, 11.212, 13.422, 16.75, 21.778, 29.404, 41.027, 58.806, 86.07, 127.94, 192.29", \
+          "11.443, 13.07, 15.488, 19.071, 24.385, 32.306, 44.204, 62.218, 89.669, 131.68, 196.13", \
+          "13.763, 15.634, 18.39, 22.42, 28.294, 36.864, 49.448, 68.122, 96.151, 138.63, 203.43", \
+          "15.196, 17.228, 20.205, 24.535, 30.804, 39.87, 53.032, 72.317, 100.93, 143.92, 209.13", \
+          "16.821, 19.051, 22.296, 26.986, 33.731, 43.412, 57.33, 77.478, 106.98, 150.8, 216.73", \
+          "18.617, 21.096, 24.676, 29.804, 37.12, 47.54, 62.399, 83.684, 114.46, 159.56, 226.65", \
+          "20.519, 23.313, 27.317, 32.996, 41.011, 52.319, 68.309, 91.014, 123.48, 170.42, 239.33", \
+          "22.419, 25.6, 30.135, 36.512, 45.408, 57.806, 75.155, 99.57, 134.15, 183.58, 255.14", \
+          "24.175, 27.805, 32.979, 40.222, 50.233, 64.005, 83.02, 109.49, 146.64, 199.21, 274.39", \
+          "25.072, 28.984, 34.572, 42.398, 53.182, 67.922, 88.105, 115.98, 154.85, 209.57, 287.34", \
+          "25.835, 30.036, 36.058, 44.512, 56.156, 72, 93.524, 122.99, 163.8, 220.91, 301.61", \
+          "26.28, 30.684, 37.02, 45.941, 58.244, 74.955, 97.549, 128.29, 170.6, 229.57, 312.57", \
+          "26.633, 31.238, 37.888, 47.287, 60.281, 77.927, 101.7, 133.84, 177.81, 238.78, 324.26" \
           );
         }
-        cell_fall (delay_template_13x10) {
-          index_1 ("4.3, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 640");
-          index_2 ("0.16212, 0.38344, 0.5897, 0.90692, 1.3948, 2.1451, 3.299, 5.0735, 7.8027, 12");
+        cell_fall (delay_template_14x11) {
+          index_1 ("4.3, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 554.26, 640");
+          index_2 ("0.16212, 0.24932, 0.38344, 0.5897, 0.90692, 1.3948, 2.1451, 3.299, 5.0735, 7.8027, 12");
           values ( \
-          "7.4729, 10.263, 12.839, 16.783, 22.829, 32.11, 46.369, 68.288, 101.99, 153.81", \
-          "9.2136, 12.269, 15.015, 19.139, 25.361, 34.797, 49.184, 71.2, 104.97, 156.85", \
-          "11.315, 14.75, 17.777, 22.245, 28.855, 38.694, 53.461, 75.806, 109.84, 161.91", \
-          "14.425, 18.431, 21.879, 26.883, 34.161, 44.792, 60.429, 83.644, 118.47, 171.2", \
-          "16.487, 20.913, 24.656, 30.024, 37.753, 48.941, 65.244, 89.202, 124.78, 178.21", \
-          "18.934, 23.921, 28.056, 33.894, 42.184, 54.053, 71.187, 96.127, 132.79, 187.29", \
-          "21.792, 27.506, 32.166, 38.632, 47.65, 60.369, 78.521, 104.69, 142.79, 198.84", \
-          "25.1, 31.708, 37.05, 44.354, 54.347, 68.17, 87.591, 115.27, 155.18, 213.32", \
-          "28.948, 36.576, 42.755, 51.144, 62.44, 77.742, 98.808, 128.37, 170.51, 231.31", \
-          "33.522, 42.227, 49.361, 59.067, 72.045, 89.326, 112.59, 144.58, 189.49, 253.58", \
-          "36.657, 45.986, 53.708, 64.269, 78.4, 97.106, 122, 155.76, 202.63, 268.98", \
-          "40.241, 50.172, 58.484, 69.938, 85.329, 105.66, 132.47, 168.35, 217.51, 286.44", \
-          "46.339, 57.06, 66.184, 78.925, 96.232, 119.18, 149.25, 188.83, 242, 315.31" \
+          "8.2838, 9.4081, 11.124, 13.749, 17.772, 23.948, 33.437, 48.023, 70.452, 104.94, 157.98", \
+          "9.7469, 10.947, 12.739, 15.433, 19.514, 25.735, 35.257, 49.868, 72.312, 106.81, 159.86", \
+          "11.786, 13.174, 15.169, 18.061, 22.319, 28.685, 38.32, 53.012, 75.515, 110.06, 163.13", \
+          "14.714, 16.503, 18.975, 22.386, 27.157, 33.984, 43.997, 58.982, 81.699, 116.39, 169.57", \
+          "16.523, 18.599, 21.447, 25.309, 30.568, 37.871, 48.306, 63.633, 86.611, 121.49, 174.8", \
+          "18.593, 20.997, 24.304, 28.761, 34.717, 42.753, 53.882, 69.806, 93.257, 128.49, 182.06", \
+          "21, 23.749, 27.57, 32.746, 39.619, 48.707, 60.913, 77.827, 102.11, 137.99, 192.03", \
+          "23.896, 26.978, 31.328, 37.299, 45.28, 55.76, 69.523, 87.989, 113.66, 150.69, 205.6", \
+          "27.527, 30.909, 35.762, 42.544, 51.75, 63.917, 79.76, 100.5, 128.38, 167.34, 223.81", \
+          "32.262, 35.9, 41.2, 48.747, 59.199, 73.242, 91.633, 115.45, 146.6, 188.67, 247.81", \
+          "35.747, 39.513, 45.042, 52.998, 64.149, 79.319, 99.359, 125.32, 158.96, 203.55, 264.98", \
+          "39.925, 43.802, 49.536, 57.863, 69.676, 85.955, 107.71, 136.05, 172.59, 220.3, 284.72", \
+          "43.4, 47.348, 53.211, 61.779, 74.03, 91.072, 114.06, 144.18, 183.03, 233.35, 300.38", \
+          "47.379, 51.389, 57.37, 66.159, 78.821, 96.597, 120.8, 152.77, 194.1, 247.37, 317.46" \
           );
         }
-        rise_transition (delay_template_13x10) {
-          index_1 ("4.3, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 640");
-          index_2 ("0.16212, 0.38344, 0.5897, 0.90692, 1.3948, 2.1451, 3.299, 5.0735, 7.8027, 12");
+        rise_transition (delay_template_14x11) {
+          index_1 ("4.3, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 554.26, 640");
+          index_2 ("0.16212, 0.24932, 0.38344, 0.5897, 0.90692, 1.3948, 2.1451, 3.299, 5.0735, 7.8027, 12");
           values ( \
-          "13.277, 20.675, 27.567, 38.165, 54.463, 79.527, 118.07, 177.35, 268.52, 408.73", \
-          "14.368, 21.784, 28.684, 39.288, 55.591, 80.658, 119.21, 178.48, 269.65, 409.86", \
-          "16.193, 23.67, 30.598, 41.226, 57.546, 82.625, 121.18, 180.46, 271.62, 411.82", \
-          "19.563, 27.241, 34.268, 44.982, 61.37, 86.499, 125.09, 184.39, 275.55, 415.74", \
-          "22.127, 30.025, 37.166, 47.983, 64.456, 89.65, 128.28, 187.61, 278.79, 418.97", \
-          "25.484, 33.737, 41.073, 52.073, 68.703, 94.02, 132.74, 192.13, 283.33, 423.52", \
-          "29.829, 38.618, 46.271, 57.584, 74.494, 100.04, 138.93, 198.43, 289.71, 429.93", \
-          "35.415, 44.958, 53.095, 64.913, 82.301, 108.25, 147.47, 207.2, 298.62, 438.91", \
-          "42.604, 53.123, 61.945, 74.53, 92.689, 119.34, 159.13, 219.3, 311.01, 451.47", \
-          "51.942, 63.615, 73.331, 86.995, 106.33, 134.12, 174.91, 235.86, 328.15, 468.96", \
-          "58.717, 71.118, 81.442, 95.886, 116.12, 144.85, 186.5, 248.17, 341, 482.17", \
-          "66.73, 79.875, 90.852, 106.18, 127.49, 157.38, 200.17, 262.82, 356.41, 498.11", \
-          "80.802, 94.985, 106.93, 123.65, 146.76, 178.76, 223.7, 288.34, 383.55, 526.44" \
+          "13.299, 16.218, 20.707, 27.609, 38.224, 54.546, 79.649, 118.25, 177.62, 268.93, 409.36", \
+          "14.36, 17.286, 21.783, 28.691, 39.311, 55.637, 80.741, 119.35, 178.72, 270.02, 410.44", \
+          "16.147, 19.099, 23.621, 30.552, 41.191, 57.531, 82.645, 121.26, 180.63, 271.93, 412.34", \
+          "19.482, 22.519, 27.129, 34.144, 44.853, 61.25, 86.404, 125.04, 184.42, 275.73, 416.13", \
+          "22.043, 25.175, 29.885, 36.998, 47.795, 64.262, 89.47, 128.14, 187.55, 278.86, 419.25", \
+          "25.418, 28.702, 33.583, 40.869, 51.824, 68.424, 93.734, 132.48, 191.93, 283.26, 423.66", \
+          "29.804, 33.325, 38.479, 46.053, 57.285, 74.127, 99.63, 138.52, 198.06, 289.45, 429.86", \
+          "35.451, 39.307, 44.871, 52.902, 64.596, 81.861, 107.72, 146.87, 206.61, 298.11, 438.58", \
+          "42.69, 46.988, 53.122, 61.829, 74.25, 92.221, 118.7, 158.35, 218.44, 310.19, 450.78", \
+          "52.013, 56.844, 63.705, 73.335, 86.825, 105.91, 133.42, 173.95, 234.72, 326.94, 467.82", \
+          "58.719, 63.888, 71.236, 81.519, 95.81, 115.78, 144.17, 185.48, 246.88, 339.54, 480.72", \
+          "66.595, 72.112, 79.976, 90.983, 106.21, 127.26, 156.77, 199.12, 261.38, 354.7, 496.31", \
+          "73.034, 78.799, 87.04, 98.594, 114.55, 136.49, 166.97, 210.25, 273.31, 367.26, 509.3", \
+          "80.307, 86.316, 94.938, 107.06, 123.8, 146.73, 178.32, 222.71, 286.77, 381.51, 524.11" \
           );
         }
-        fall_transition (delay_template_13x10) {
-          index_1 ("4.3, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 640");
-          index_2 ("0.16212, 0.38344, 0.5897, 0.90692, 1.3948, 2.1451, 3.299, 5.0735, 7.8027, 12");
+        fall_transition (delay_template_14x11) {
+          index_1 ("4.3, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 554.26, 640");
+          index_2 ("0.16212, 0.24932, 0.38344, 0.5897, 0.90692, 1.3948, 2.1451, 3.299, 5.0735, 7.8027, 12");
           values ( \
-          "9.0571, 14.607, 19.776, 27.723, 39.944, 58.737, 87.639, 132.09, 200.44, 305.57", \
-          "10.159, 15.734, 20.914, 28.871, 41.099, 59.897, 88.802, 133.25, 201.61, 306.74", \
-          "11.983, 17.64, 22.856, 30.844, 43.095, 61.911, 90.829, 135.29, 203.65, 308.78", \
-          "15.322, 21.22, 26.556, 34.649, 46.986, 65.868, 94.833, 139.33, 207.71, 312.86", \
-          "17.863, 24, 29.464, 37.675, 50.115, 69.076, 98.102, 142.64, 211.05, 316.22", \
-          "21.219, 27.709, 33.378, 41.79, 54.407, 73.516, 102.65, 147.27, 215.75, 320.95", \
-          "25.634, 32.621, 38.599, 47.33, 60.247, 79.614, 108.96, 153.73, 222.32, 327.6", \
-          "31.443, 39.091, 45.507, 54.718, 68.116, 87.92, 117.63, 162.69, 231.48, 336.92", \
-          "39.097, 47.602, 54.605, 64.496, 78.619, 99.127, 129.46, 175.03, 244.21, 349.93", \
-          "49.183, 58.808, 66.573, 77.375, 92.526, 114.1, 145.45, 191.88, 261.76, 368", \
-          "56.492, 66.95, 75.26, 86.717, 102.63, 125.04, 157.21, 204.4, 274.91, 381.64", \
-          "65.035, 76.518, 85.47, 97.686, 114.49, 137.91, 171.12, 219.3, 290.67, 398.08", \
-          "79.599, 93.013, 103.11, 116.62, 134.95, 160.11, 195.24, 245.31, 318.4, 427.24" \
+          "9.0422, 11.231, 14.595, 19.768, 27.722, 39.955, 58.766, 87.695, 132.19, 200.61, 305.84", \
+          "10.121, 12.318, 15.692, 20.872, 28.832, 41.069, 59.883, 88.815, 133.31, 201.73, 306.96", \
+          "11.935, 14.163, 17.565, 22.771, 30.752, 43.005, 61.831, 90.771, 135.27, 203.7, 308.93", \
+          "15.312, 17.639, 21.141, 26.438, 34.495, 46.808, 65.678, 94.65, 139.17, 207.61, 312.86", \
+          "17.905, 20.339, 23.952, 29.355, 37.505, 49.892, 68.819, 97.831, 142.38, 210.84, 316.1", \
+          "21.325, 23.929, 27.728, 33.315, 41.632, 54.157, 73.191, 102.28, 146.89, 215.39, 320.67", \
+          "25.79, 28.65, 32.74, 38.632, 47.236, 60.01, 79.243, 108.48, 153.2, 221.77, 327.11", \
+          "31.583, 34.795, 39.315, 45.681, 54.76, 67.966, 87.558, 117.08, 162, 230.72, 336.15", \
+          "39.101, 42.763, 47.865, 54.92, 64.738, 78.657, 98.876, 128.9, 174.2, 243.2, 348.83", \
+          "48.935, 53.122, 58.948, 66.928, 77.816, 92.849, 114.11, 145.02, 191.03, 260.55, 366.55", \
+          "56.101, 60.614, 66.915, 75.539, 87.222, 103.13, 125.27, 156.96, 203.61, 273.62, 379.97", \
+          "64.599, 69.443, 76.241, 85.571, 98.169, 115.15, 138.4, 171.13, 218.65, 289.36, 396.23", \
+          "71.601, 76.676, 83.834, 93.692, 107.01, 124.86, 149.06, 182.72, 231.05, 302.41, 409.77", \
+          "79.557, 84.857, 92.374, 102.78, 116.86, 135.68, 160.97, 195.74, 245.07, 317.24, 425.24" \
           );
         }
       }

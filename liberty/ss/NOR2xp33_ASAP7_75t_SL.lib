@@ -12,9 +12,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.31435;
+      capacitance : 0.31422;
       rise_capacitance : 0.31225;
-      fall_capacitance : 0.31644;
+      fall_capacitance : 0.31619;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -22,9 +22,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.31964;
-      rise_capacitance : 0.32971;
-      fall_capacitance : 0.30957;
+      capacitance : 0.31882;
+      rise_capacitance : 0.32856;
+      fall_capacitance : 0.30908;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -41,68 +41,68 @@
           index_1 ("3.8, 10, 20, 40, 80, 113.14, 160, 226.27, 320, 391.92, 480");
           index_2 ("0.167, 0.39265, 0.60208, 0.92321, 1.4156, 2.1707, 3.3285, 5.1037, 7.8259, 12");
           values ( \
-          "7.4906, 10.295, 12.889, 16.859, 22.938, 32.252, 46.528, 68.414, 101.97, 153.42", \
-          "8.1351, 11.005, 13.634, 17.637, 23.745, 33.083, 47.377, 69.276, 102.84, 154.3", \
-          "8.9551, 11.971, 14.685, 18.772, 24.955, 34.355, 48.698, 70.632, 104.22, 155.7", \
-          "10.057, 13.426, 16.36, 20.676, 27.079, 36.672, 51.171, 73.226, 106.9, 158.44", \
-          "11.129, 15.191, 18.6, 23.457, 30.426, 40.561, 55.538, 77.983, 111.96, 163.71", \
-          "11.464, 16.016, 19.786, 25.081, 32.546, 43.2, 58.669, 81.541, 115.86, 167.88", \
-          "11.535, 16.663, 20.871, 26.724, 34.861, 46.262, 62.493, 86.07, 120.99, 173.48", \
-          "11.23, 17.015, 21.726, 28.24, 37.218, 49.624, 66.959, 91.635, 127.55, 180.86", \
-          "10.421, 16.947, 22.216, 29.47, 39.427, 53.084, 71.903, 98.185, 135.66, 190.36", \
-          "9.6521, 16.661, 22.28, 29.995, 40.572, 55.052, 74.911, 102.4, 141.13, 197", \
-          "8.6158, 16.156, 22.146, 30.34, 41.559, 56.913, 77.921, 106.8, 147.07, 204.45" \
+          "7.4874, 10.292, 12.886, 16.856, 22.935, 32.249, 46.525, 68.411, 101.97, 153.42", \
+          "8.1267, 10.997, 13.626, 17.63, 23.738, 33.076, 47.37, 69.269, 102.83, 154.29", \
+          "8.939, 11.956, 14.671, 18.757, 24.941, 34.342, 48.684, 70.619, 104.21, 155.68", \
+          "10.027, 13.398, 16.332, 20.649, 27.052, 36.645, 51.145, 73.2, 106.88, 158.41", \
+          "11.078, 15.14, 18.55, 23.406, 30.374, 40.51, 55.487, 77.931, 111.91, 163.66", \
+          "11.399, 15.951, 19.72, 25.013, 32.478, 43.13, 58.598, 81.469, 115.79, 167.8", \
+          "11.453, 16.581, 20.787, 26.637, 34.77, 46.169, 62.396, 85.971, 120.89, 173.37", \
+          "11.127, 16.913, 21.622, 28.131, 37.102, 49.501, 66.829, 91.5, 127.41, 180.72", \
+          "10.292, 16.822, 22.088, 29.336, 39.283, 52.926, 71.733, 98.004, 135.47, 190.17", \
+          "9.5044, 16.52, 22.137, 29.845, 40.409, 54.872, 74.714, 102.18, 140.9, 196.76", \
+          "8.4464, 15.996, 21.985, 30.173, 41.378, 56.711, 77.695, 106.55, 146.8, 204.17" \
           );
         }
         cell_fall (delay_template_11x10) {
           index_1 ("3.8, 10, 20, 40, 80, 113.14, 160, 226.27, 320, 391.92, 480");
           index_2 ("0.167, 0.39265, 0.60208, 0.92321, 1.4156, 2.1707, 3.3285, 5.1037, 7.8259, 12");
           values ( \
-          "7.0534, 9.4705, 11.697, 15.096, 20.292, 28.243, 40.421, 59.082, 87.688, 131.54", \
-          "8.5439, 11.116, 13.442, 16.946, 22.243, 30.283, 42.534, 61.252, 89.898, 133.78", \
-          "10.336, 13.169, 15.682, 19.403, 24.933, 33.2, 45.652, 64.536, 93.311, 137.29", \
-          "12.999, 16.257, 19.098, 23.238, 29.265, 38.077, 51.073, 70.452, 99.641, 143.94", \
-          "16.941, 20.829, 24.167, 28.965, 35.834, 45.671, 59.831, 80.419, 110.75, 156.04", \
-          "19.567, 23.88, 27.552, 32.789, 40.226, 50.783, 65.822, 87.414, 118.8, 165.08", \
-          "22.758, 27.584, 31.665, 37.44, 45.568, 57.003, 73.136, 96.041, 128.9, 176.69", \
-          "26.664, 32.087, 36.659, 43.091, 52.067, 64.569, 82.034, 106.58, 141.38, 191.31", \
-          "31.523, 37.599, 42.737, 49.953, 59.963, 73.772, 92.859, 119.41, 156.65, 209.43", \
-          "34.95, 41.419, 46.912, 54.638, 65.343, 80.048, 100.25, 128.16, 167.08, 221.88", \
-          "38.934, 45.792, 51.649, 59.913, 71.374, 87.078, 108.53, 137.98, 178.77, 235.86" \
+          "7.0272, 9.4473, 11.678, 15.084, 20.291, 28.262, 40.47, 59.181, 87.863, 131.84", \
+          "8.5314, 11.104, 13.429, 16.934, 22.236, 30.288, 42.563, 61.324, 90.043, 134.04", \
+          "10.339, 13.18, 15.695, 19.416, 24.944, 33.211, 45.675, 64.588, 93.422, 137.51", \
+          "12.989, 16.279, 19.14, 23.295, 29.33, 38.14, 51.131, 70.513, 99.731, 144.11", \
+          "16.865, 20.798, 24.177, 29.025, 35.947, 45.825, 60.002, 80.582, 110.9, 156.21", \
+          "19.453, 23.797, 27.508, 32.807, 40.324, 50.963, 66.061, 87.671, 119.04, 165.31", \
+          "22.629, 27.452, 31.555, 37.385, 45.607, 57.163, 73.416, 96.401, 129.27, 177.04", \
+          "26.573, 31.936, 36.496, 42.95, 52.004, 64.646, 82.294, 107.01, 141.91, 191.86", \
+          "31.561, 37.506, 42.577, 49.752, 59.784, 73.708, 93.008, 119.83, 157.3, 210.22", \
+          "35.126, 41.416, 46.803, 54.439, 65.111, 79.888, 100.29, 128.51, 167.76, 222.79", \
+          "39.307, 45.937, 51.645, 59.761, 71.119, 86.828, 108.44, 138.22, 179.42, 236.86" \
           );
         }
         rise_transition (delay_template_11x10) {
           index_1 ("3.8, 10, 20, 40, 80, 113.14, 160, 226.27, 320, 391.92, 480");
           index_2 ("0.167, 0.39265, 0.60208, 0.92321, 1.4156, 2.1707, 3.3285, 5.1037, 7.8259, 12");
           values ( \
-          "11.121, 17.492, 23.405, 32.472, 46.376, 67.696, 100.39, 150.52, 227.4, 345.3", \
-          "12.195, 18.561, 24.469, 33.528, 47.419, 68.722, 101.39, 151.49, 228.33, 346.17", \
-          "13.925, 20.283, 26.183, 35.229, 49.101, 70.375, 103, 153.05, 229.82, 347.59", \
-          "17.371, 23.719, 29.605, 38.627, 52.462, 73.68, 106.23, 156.17, 232.81, 350.41", \
-          "24.21, 30.557, 36.423, 45.405, 59.17, 80.281, 112.68, 162.41, 238.77, 356.07", \
-          "29.822, 36.189, 42.047, 51.002, 64.715, 85.74, 118.01, 167.57, 243.72, 360.75", \
-          "37.68, 44.102, 49.962, 58.89, 72.537, 93.448, 125.54, 174.86, 250.7, 367.37", \
-          "48.639, 55.193, 61.081, 69.991, 83.561, 104.32, 136.18, 185.16, 260.57, 376.72", \
-          "63.847, 70.685, 76.658, 85.582, 99.075, 119.65, 151.19, 199.71, 274.51, 389.94", \
-          "75.296, 82.425, 88.497, 97.462, 110.92, 131.37, 162.68, 210.85, 285.2, 400.07", \
-          "89.072, 96.634, 102.87, 111.91, 125.36, 145.67, 176.71, 224.48, 298.27, 412.47" \
+          "11.033, 17.402, 23.313, 32.377, 46.276, 67.589, 100.27, 150.38, 227.23, 345.08", \
+          "12.096, 18.46, 24.367, 33.424, 47.312, 68.61, 101.27, 151.36, 228.17, 345.98", \
+          "13.809, 20.166, 26.065, 35.111, 48.983, 70.256, 102.88, 152.92, 229.68, 347.42", \
+          "17.227, 23.572, 29.458, 38.483, 52.322, 73.548, 106.11, 156.06, 232.7, 350.31", \
+          "24.034, 30.367, 36.231, 45.217, 58.994, 80.127, 112.55, 162.33, 238.75, 356.09", \
+          "29.646, 35.978, 41.829, 50.786, 64.515, 85.572, 117.89, 167.52, 243.75, 360.87", \
+          "37.538, 43.886, 49.725, 58.648, 72.312, 93.267, 125.44, 174.86, 250.82, 367.63", \
+          "48.615, 55.017, 60.852, 69.737, 83.319, 104.13, 136.09, 185.23, 260.83, 377.2", \
+          "64.114, 70.652, 76.508, 85.363, 98.846, 119.48, 151.15, 199.88, 274.96, 390.72", \
+          "75.878, 82.566, 88.46, 97.308, 110.73, 131.23, 162.69, 211.12, 285.8, 401.09", \
+          "90.139, 97.062, 103.02, 111.88, 125.24, 145.59, 176.8, 224.86, 299.07, 413.79" \
           );
         }
         fall_transition (delay_template_11x10) {
           index_1 ("3.8, 10, 20, 40, 80, 113.14, 160, 226.27, 320, 391.92, 480");
           index_2 ("0.167, 0.39265, 0.60208, 0.92321, 1.4156, 2.1707, 3.3285, 5.1037, 7.8259, 12");
           values ( \
-          "10.438, 15.367, 19.941, 26.954, 37.709, 54.198, 79.483, 118.25, 177.7, 268.86", \
-          "11.749, 16.681, 21.256, 28.27, 39.022, 55.509, 80.787, 119.55, 178.98, 270.12", \
-          "13.836, 18.782, 23.363, 30.38, 41.134, 57.617, 82.887, 121.63, 181.04, 272.14", \
-          "17.92, 22.922, 27.528, 34.565, 45.33, 61.814, 87.073, 125.79, 185.16, 276.19", \
-          "25.783, 30.975, 35.677, 42.795, 53.62, 70.136, 95.396, 134.08, 193.37, 284.26", \
-          "32.044, 37.449, 42.264, 49.485, 60.39, 76.96, 102.24, 140.91, 200.14, 290.93", \
-          "40.595, 46.348, 51.359, 58.765, 69.826, 86.507, 111.85, 150.52, 209.69, 300.35", \
-          "52.225, 58.512, 63.845, 71.572, 82.916, 99.816, 125.29, 164.01, 223.13, 313.61", \
-          "68.016, 75.065, 80.894, 89.142, 100.98, 118.28, 144.05, 182.9, 241.99, 332.28", \
-          "79.767, 87.374, 93.588, 102.26, 114.52, 132.2, 158.24, 197.25, 256.37, 346.54", \
-          "93.853, 102.09, 108.77, 117.98, 130.79, 148.97, 175.4, 214.66, 273.86, 363.92" \
+          "10.367, 15.31, 19.897, 26.931, 37.716, 54.253, 79.61, 118.49, 178.11, 269.54", \
+          "11.649, 16.593, 21.181, 28.214, 38.997, 55.531, 80.882, 119.76, 179.36, 270.76", \
+          "13.699, 18.652, 23.243, 30.277, 41.059, 57.588, 82.932, 121.79, 181.37, 272.74", \
+          "17.739, 22.728, 27.334, 34.38, 45.167, 61.692, 87.022, 125.86, 185.4, 276.7", \
+          "25.6, 30.727, 35.398, 42.495, 53.316, 69.855, 95.172, 133.96, 193.43, 284.6", \
+          "31.916, 37.21, 41.963, 49.131, 60.003, 76.571, 101.89, 140.66, 200.06, 291.14", \
+          "40.589, 46.179, 51.085, 58.388, 69.366, 86.002, 111.35, 150.1, 209.43, 300.37", \
+          "52.414, 58.51, 63.689, 71.244, 82.428, 99.208, 124.63, 163.38, 222.63, 313.4", \
+          "68.436, 75.345, 80.992, 88.995, 100.56, 117.64, 143.24, 182.04, 241.22, 331.77", \
+          "80.292, 87.861, 93.907, 102.31, 114.24, 131.59, 157.37, 196.26, 255.41, 345.81", \
+          "94.405, 102.79, 109.36, 118.29, 130.71, 148.47, 174.54, 213.57, 272.72, 362.97" \
           );
         }
       }
@@ -110,76 +110,76 @@
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_12x11) {
+        cell_rise (delay_template_12x10) {
           index_1 ("3.8, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480");
-          index_2 ("0.167, 0.25607, 0.39265, 0.60208, 0.92321, 1.4156, 2.1707, 3.3285, 5.1037, 7.8259, 12");
+          index_2 ("0.167, 0.39265, 0.60208, 0.92321, 1.4156, 2.1707, 3.3285, 5.1037, 7.8259, 12");
           values ( \
-          "6.8093, 7.9328, 9.6447, 12.255, 16.24, 22.332, 31.655, 45.937, 67.824, 101.38, 152.82", \
-          "7.9823, 9.1824, 10.988, 13.704, 17.797, 23.992, 33.405, 47.758, 69.7, 103.29, 154.76", \
-          "9.3177, 10.633, 12.591, 15.497, 19.81, 26.236, 35.872, 50.421, 72.522, 106.24, 157.8", \
-          "11.197, 12.691, 14.892, 18.12, 22.84, 29.748, 39.909, 54.981, 77.554, 111.66, 163.53", \
-          "12.384, 14, 16.367, 19.812, 24.816, 32.081, 42.666, 58.202, 81.237, 115.76, 167.97", \
-          "13.738, 15.514, 18.09, 21.806, 27.157, 34.863, 45.993, 62.165, 85.88, 121.07, 173.86", \
-          "15.229, 17.213, 20.064, 24.128, 29.912, 38.159, 49.963, 66.954, 91.609, 127.78, 181.51", \
-          "16.782, 19.038, 22.249, 26.77, 33.113, 42.036, 54.667, 72.675, 98.548, 136.09, 191.22", \
-          "18.28, 20.874, 24.544, 29.663, 36.743, 46.54, 60.204, 79.457, 106.85, 146.19, 203.31", \
-          "19.573, 22.559, 26.786, 32.657, 40.694, 51.642, 66.641, 87.448, 116.7, 158.28, 218.04", \
-          "20.169, 23.399, 27.986, 34.363, 43.071, 54.848, 70.817, 92.73, 123.27, 166.4, 228", \
-          "20.605, 24.083, 29.045, 35.968, 45.423, 58.155, 75.26, 98.468, 130.48, 175.35, 239.05" \
+          "6.7855, 9.6403, 12.27, 16.285, 22.425, 31.824, 46.223, 68.291, 102.12, 153.99", \
+          "7.9613, 10.984, 13.716, 17.834, 24.07, 33.551, 48.014, 70.131, 104, 155.89", \
+          "9.2919, 12.594, 15.518, 19.855, 26.317, 36.009, 50.655, 72.918, 106.89, 158.87", \
+          "11.128, 14.873, 18.136, 22.897, 29.85, 40.066, 55.218, 77.927, 112.27, 164.52", \
+          "12.271, 16.31, 19.802, 24.862, 32.189, 42.842, 58.46, 81.619, 116.35, 168.93", \
+          "13.576, 17.976, 21.743, 27.164, 34.956, 46.18, 62.451, 86.289, 121.67, 174.79", \
+          "15.027, 19.88, 23.986, 29.845, 38.199, 50.132, 67.261, 92.061, 128.41, 182.44", \
+          "16.58, 22.007, 26.541, 32.94, 41.973, 54.765, 72.964, 99.037, 136.79, 192.21", \
+          "18.164, 24.299, 29.373, 36.455, 46.33, 60.16, 79.654, 107.32, 146.95, 204.38", \
+          "19.691, 26.654, 32.393, 40.337, 51.276, 66.391, 87.451, 117.06, 159.05, 219.21", \
+          "20.522, 28.01, 34.192, 42.728, 54.415, 70.433, 92.571, 123.49, 167.1, 229.21", \
+          "21.289, 29.316, 35.972, 45.163, 57.699, 74.755, 98.124, 130.52, 175.93, 240.25" \
           );
         }
-        cell_fall (delay_template_12x11) {
+        cell_fall (delay_template_12x10) {
           index_1 ("3.8, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480");
-          index_2 ("0.167, 0.25607, 0.39265, 0.60208, 0.92321, 1.4156, 2.1707, 3.3285, 5.1037, 7.8259, 12");
+          index_2 ("0.167, 0.39265, 0.60208, 0.92321, 1.4156, 2.1707, 3.3285, 5.1037, 7.8259, 12");
           values ( \
-          "6.3053, 7.2761, 8.7525, 11, 14.425, 19.657, 27.658, 39.909, 58.681, 87.455, 131.57", \
-          "7.7133, 8.771, 10.354, 12.723, 16.275, 21.626, 29.732, 42.069, 60.906, 89.727, 133.87", \
-          "9.3396, 10.528, 12.284, 14.869, 18.673, 24.292, 32.658, 45.226, 64.252, 93.218, 137.47", \
-          "11.668, 13.061, 15.096, 18.048, 22.317, 28.489, 37.462, 50.636, 70.216, 99.647, 144.26", \
-          "13.16, 14.694, 16.919, 20.124, 24.718, 31.3, 40.759, 54.469, 74.586, 104.51, 149.53", \
-          "14.895, 16.608, 19.073, 22.591, 27.588, 34.677, 44.762, 59.202, 80.105, 110.8, 156.51", \
-          "16.873, 18.813, 21.583, 25.497, 30.995, 38.712, 49.575, 64.957, 86.94, 118.77, 165.57", \
-          "19.081, 21.298, 24.45, 28.868, 35.002, 43.502, 55.325, 71.881, 95.267, 128.67, 177.11", \
-          "21.507, 24.046, 27.656, 32.697, 39.637, 49.132, 62.154, 80.158, 105.3, 140.77, 191.5", \
-          "24.171, 27.058, 31.185, 36.96, 44.889, 55.641, 70.185, 89.996, 117.3, 155.37, 209.12", \
-          "25.867, 28.961, 33.403, 39.646, 48.232, 59.851, 75.468, 96.552, 125.35, 165.21, 221.1", \
-          "27.7, 30.995, 35.753, 42.478, 51.767, 64.346, 81.183, 103.73, 134.25, 176.14, 234.45" \
+          "7.063, 9.5144, 11.77, 15.217, 20.492, 28.574, 40.962, 59.952, 89.069, 133.71", \
+          "8.2974, 10.916, 13.246, 16.755, 22.08, 30.198, 42.611, 61.619, 90.748, 135.4", \
+          "9.7763, 12.771, 15.295, 18.979, 24.448, 32.678, 45.174, 64.241, 93.411, 138.09", \
+          "11.776, 15.536, 18.531, 22.692, 28.598, 37.196, 49.98, 69.26, 98.582, 143.37", \
+          "12.966, 17.259, 20.636, 25.226, 31.566, 40.559, 53.672, 73.208, 102.72, 147.64", \
+          "14.309, 19.199, 23.053, 28.228, 35.209, 44.831, 58.503, 78.495, 108.35, 153.52", \
+          "15.869, 21.373, 25.774, 31.679, 39.538, 50.1, 64.671, 85.443, 115.93, 161.57", \
+          "17.759, 23.85, 28.825, 35.566, 44.529, 56.39, 72.319, 94.36, 125.92, 172.41", \
+          "20.156, 26.771, 32.302, 39.922, 50.158, 63.672, 81.503, 105.48, 138.82, 186.78", \
+          "23.318, 30.375, 36.409, 44.883, 56.465, 71.905, 92.187, 118.92, 155, 205.43", \
+          "25.661, 32.937, 39.233, 48.171, 60.532, 77.17, 99.105, 127.85, 166.09, 218.57", \
+          "28.481, 35.948, 42.478, 51.845, 64.955, 82.804, 106.51, 137.54, 178.39, 233.5" \
           );
         }
-        rise_transition (delay_template_12x11) {
+        rise_transition (delay_template_12x10) {
           index_1 ("3.8, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480");
-          index_2 ("0.167, 0.25607, 0.39265, 0.60208, 0.92321, 1.4156, 2.1707, 3.3285, 5.1037, 7.8259, 12");
+          index_2 ("0.167, 0.39265, 0.60208, 0.92321, 1.4156, 2.1707, 3.3285, 5.1037, 7.8259, 12");
           values ( \
-          "11.502, 14.016, 17.871, 23.781, 32.843, 46.737, 68.043, 100.71, 150.8, 227.62, 345.4", \
-          "12.715, 15.232, 19.09, 25.002, 34.065, 47.959, 69.261, 101.92, 152.01, 228.8, 346.56", \
-          "14.63, 17.16, 21.03, 26.953, 36.022, 49.919, 71.219, 103.87, 153.94, 230.71, 348.43", \
-          "18.33, 20.905, 24.82, 30.783, 39.884, 53.802, 75.109, 107.76, 157.8, 234.52, 352.17", \
-          "21.284, 23.91, 27.878, 33.891, 43.034, 56.982, 78.306, 110.95, 160.98, 237.67, 355.26", \
-          "25.323, 28.034, 32.093, 38.196, 47.418, 61.426, 82.789, 115.45, 165.47, 242.12, 359.63", \
-          "30.812, 33.656, 37.867, 44.125, 53.489, 67.613, 89.056, 121.76, 171.77, 248.37, 365.78", \
-          "38.246, 41.286, 45.729, 52.238, 61.846, 76.181, 97.783, 130.58, 180.62, 257.18, 374.46", \
-          "48.305, 51.61, 56.385, 63.276, 73.279, 87.978, 109.87, 142.87, 193.01, 269.54, 386.66", \
-          "61.959, 65.591, 70.803, 78.229, 88.829, 104.12, 126.53, 159.92, 210.27, 286.84, 403.8", \
-          "72.147, 75.992, 81.501, 89.315, 100.37, 116.14, 139, 172.74, 223.33, 299.98, 416.86", \
-          "84.403, 88.47, 94.3, 102.55, 114.14, 130.51, 153.96, 188.19, 239.12, 315.92, 432.75" \
+          "11.402, 17.787, 23.712, 32.798, 46.729, 68.091, 100.85, 151.07, 228.09, 346.18", \
+          "12.583, 18.972, 24.898, 33.984, 47.914, 69.272, 102.02, 152.24, 229.24, 347.31", \
+          "14.463, 20.867, 26.799, 35.888, 49.818, 71.173, 103.91, 154.12, 231.09, 349.13", \
+          "18.138, 24.601, 30.557, 39.664, 53.604, 74.959, 107.69, 157.87, 234.8, 352.78", \
+          "21.103, 27.64, 33.63, 42.762, 56.719, 78.08, 110.81, 160.97, 237.87, 355.79", \
+          "25.187, 31.861, 37.914, 47.098, 61.091, 82.471, 115.2, 165.34, 242.2, 360.05", \
+          "30.77, 37.688, 43.859, 53.142, 67.21, 88.636, 121.38, 171.5, 248.31, 366.07", \
+          "38.342, 45.676, 52.058, 61.529, 75.743, 97.268, 130.06, 180.18, 256.93, 374.55", \
+          "48.536, 56.539, 63.285, 73.091, 87.583, 109.31, 142.22, 192.37, 269.05, 386.52", \
+          "62.187, 71.2, 78.537, 88.918, 103.91, 126.02, 159.18, 209.44, 286.09, 403.37", \
+          "72.214, 82.001, 89.822, 100.7, 116.14, 138.62, 172.03, 222.43, 299.09, 416.24", \
+          "84.102, 94.807, 103.23, 114.75, 130.8, 153.79, 187.57, 238.19, 314.9, 431.94" \
           );
         }
-        fall_transition (delay_template_12x11) {
+        fall_transition (delay_template_12x10) {
           index_1 ("3.8, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480");
-          index_2 ("0.167, 0.25607, 0.39265, 0.60208, 0.92321, 1.4156, 2.1707, 3.3285, 5.1037, 7.8259, 12");
+          index_2 ("0.167, 0.39265, 0.60208, 0.92321, 1.4156, 2.1707, 3.3285, 5.1037, 7.8259, 12");
           values ( \
-          "7.934, 9.8821, 12.869, 17.448, 24.468, 35.234, 51.74, 77.05, 115.86, 175.37, 266.62", \
-          "9.1947, 11.147, 14.138, 18.721, 25.743, 36.51, 53.016, 78.324, 117.13, 176.63, 267.87", \
-          "11.186, 13.155, 16.16, 20.754, 27.786, 38.558, 55.066, 80.373, 119.17, 178.67, 269.89", \
-          "15.032, 17.056, 20.114, 24.754, 31.822, 42.62, 59.143, 84.455, 123.25, 182.72, 273.91", \
-          "18.1, 20.187, 23.307, 28.004, 35.119, 45.951, 62.497, 87.821, 126.62, 186.08, 277.25", \
-          "22.288, 24.481, 27.712, 32.511, 39.713, 50.613, 67.206, 92.556, 131.36, 190.81, 281.95", \
-          "27.968, 30.331, 33.745, 38.723, 46.084, 57.111, 73.797, 99.206, 138.04, 197.49, 288.59", \
-          "35.633, 38.251, 41.953, 47.229, 54.866, 66.126, 82.99, 108.52, 147.42, 206.88, 297.95", \
-          "45.956, 48.928, 53.055, 58.795, 66.891, 78.559, 95.751, 121.52, 160.56, 220.09, 311.13", \
-          "59.887, 63.31, 68.015, 74.432, 83.244, 95.592, 113.36, 139.58, 178.92, 238.6, 329.66", \
-          "70.234, 73.957, 79.068, 85.991, 95.369, 108.29, 126.57, 153.19, 192.83, 252.68, 343.79", \
-          "82.64, 86.681, 92.24, 99.746, 109.81, 123.45, 142.42, 169.61, 209.67, 269.79, 361" \
+          "7.9563, 12.899, 17.486, 24.519, 35.303, 51.839, 77.194, 116.07, 175.69, 267.1", \
+          "9.1937, 14.142, 18.731, 25.766, 36.55, 53.085, 78.438, 117.31, 176.92, 268.33", \
+          "11.161, 16.13, 20.727, 27.767, 38.555, 55.09, 80.442, 119.31, 178.91, 270.3", \
+          "14.997, 20.044, 24.672, 31.737, 42.541, 59.085, 84.438, 123.3, 182.89, 274.25", \
+          "18.085, 23.228, 27.897, 34.993, 45.821, 62.379, 87.738, 126.6, 186.17, 277.51", \
+          "22.325, 27.645, 32.392, 39.551, 50.425, 67.014, 92.389, 131.25, 190.81, 282.13", \
+          "28.1, 33.734, 38.625, 45.905, 56.87, 73.523, 98.935, 137.81, 197.36, 288.64", \
+          "35.893, 42.065, 47.215, 54.717, 65.859, 82.638, 108.13, 147.05, 206.6, 297.84", \
+          "46.317, 53.359, 58.957, 66.861, 78.331, 95.356, 121.01, 160.03, 219.61, 310.81", \
+          "60.166, 68.532, 74.865, 83.463, 95.526, 113.02, 139, 178.22, 237.89, 329.07", \
+          "70.269, 79.659, 86.602, 95.8, 108.4, 126.32, 152.63, 192.05, 251.83, 343.03", \
+          "82.182, 92.793, 100.5, 110.49, 123.82, 142.35, 169.12, 208.86, 268.81, 360.06" \
           );
         }
       }

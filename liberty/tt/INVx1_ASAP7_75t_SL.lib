@@ -12,9 +12,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.60138;
-      rise_capacitance : 0.60904;
-      fall_capacitance : 0.59372;
+      capacitance : 0.60044;
+      rise_capacitance : 0.60836;
+      fall_capacitance : 0.59251;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -31,64 +31,64 @@
           index_1 ("2.8, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.17863, 0.41437, 0.96126, 1.4641, 2.2299, 3.3963, 5.1729, 7.8788, 12");
           values ( \
-          "2.4308, 3.1808, 4.8677, 6.3921, 8.6954, 12.186, 17.488, 25.551, 37.823", \
-          "3.5271, 4.4328, 6.3712, 8.0484, 10.508, 14.144, 19.571, 27.735, 40.083", \
-          "4.5918, 5.6497, 7.8652, 9.7413, 12.436, 16.33, 22.013, 30.409, 42.951", \
-          "6.2116, 7.5084, 10.136, 12.311, 15.384, 19.741, 25.952, 34.899, 47.967", \
-          "7.2974, 8.7689, 11.688, 14.064, 17.389, 22.06, 28.658, 38.052, 51.591", \
-          "8.6093, 10.302, 13.6, 16.232, 19.867, 24.918, 31.988, 41.955, 56.145", \
-          "10.196, 12.155, 15.936, 18.901, 22.931, 28.45, 36.09, 46.758, 61.791", \
-          "12.139, 14.396, 18.766, 22.16, 26.703, 32.819, 41.158, 52.674, 68.743", \
-          "14.576, 17.14, 22.183, 26.105, 31.307, 38.2, 47.428, 59.98, 77.302", \
-          "17.72, 20.582, 26.336, 30.868, 36.881, 44.771, 55.154, 69.018, 87.867" \
+          "2.4714, 3.224, 4.9156, 6.4434, 8.751, 12.247, 17.556, 25.629, 37.915", \
+          "3.5652, 4.4742, 6.4226, 8.1085, 10.579, 14.229, 19.671, 27.852, 40.221", \
+          "4.6237, 5.6821, 7.9061, 9.7925, 12.504, 16.419, 22.129, 30.555, 43.13", \
+          "6.237, 7.5275, 10.155, 12.337, 15.426, 19.809, 26.059, 35.057, 48.183", \
+          "7.321, 8.7814, 11.693, 14.072, 17.409, 22.105, 28.745, 38.198, 51.813", \
+          "8.6326, 10.309, 13.59, 16.219, 19.859, 24.931, 32.041, 42.072, 56.352", \
+          "10.221, 12.157, 15.91, 18.865, 22.892, 28.423, 36.095, 46.827, 61.958", \
+          "12.167, 14.395, 18.726, 22.1, 26.629, 32.745, 41.104, 52.673, 68.842", \
+          "14.606, 17.138, 22.129, 26.021, 31.197, 38.072, 47.304, 59.892, 77.301", \
+          "17.753, 20.58, 26.271, 30.763, 36.733, 44.587, 54.951, 68.826, 87.738" \
           );
         }
         cell_fall (delay_template_10x9) {
           index_1 ("2.8, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.17863, 0.41437, 0.96126, 1.4641, 2.2299, 3.3963, 5.1729, 7.8788, 12");
           values ( \
-          "2.1453, 2.8031, 4.2715, 5.5923, 7.5834, 10.596, 15.168, 22.118, 32.693", \
-          "2.9503, 3.7785, 5.5235, 7.0136, 9.1787, 12.356, 17.07, 24.134, 34.796", \
-          "3.5528, 4.5507, 6.602, 8.3111, 10.736, 14.198, 19.198, 26.524, 37.407", \
-          "4.1786, 5.4419, 7.9556, 9.9982, 12.843, 16.816, 22.4, 30.34, 41.812", \
-          "4.4146, 5.8652, 8.7039, 10.974, 14.101, 18.424, 24.435, 32.869, 44.865", \
-          "4.5143, 6.1921, 9.4418, 11.999, 15.476, 20.226, 26.763, 35.83, 48.546", \
-          "4.3879, 6.3251, 10.078, 13, 16.921, 22.201, 29.377, 39.225, 52.872", \
-          "3.9245, 6.1375, 10.475, 13.848, 18.33, 24.282, 32.25, 43.048, 57.848", \
-          "2.9881, 5.4732, 10.442, 14.344, 19.521, 26.324, 35.294, 47.265, 63.469", \
-          "1.4043, 4.1403, 9.745, 14.226, 20.213, 28.067, 38.309, 51.762, 69.693" \
+          "2.1789, 2.8409, 4.3166, 5.6421, 7.6382, 10.657, 15.235, 22.192, 32.777", \
+          "2.9733, 3.8053, 5.5641, 7.0672, 9.2495, 12.446, 17.182, 24.268, 34.952", \
+          "3.568, 4.5634, 6.6212, 8.3425, 10.789, 14.283, 19.323, 26.693, 37.622", \
+          "4.1914, 5.4436, 7.9477, 9.9922, 12.85, 16.853, 22.49, 30.503, 42.062", \
+          "4.429, 5.8644, 8.6842, 10.948, 14.079, 18.423, 24.483, 32.996, 45.102", \
+          "4.5315, 6.1907, 9.4127, 11.956, 15.425, 20.183, 26.754, 35.897, 48.736", \
+          "4.408, 6.3242, 10.042, 12.943, 16.844, 22.114, 29.306, 39.211, 52.977", \
+          "3.9463, 6.137, 10.434, 13.779, 18.231, 24.156, 32.114, 42.94, 57.835", \
+          "3.0081, 5.4709, 10.396, 14.266, 19.402, 26.162, 35.096, 47.059, 63.315", \
+          "1.4175, 4.1318, 9.6918, 14.138, 20.078, 27.875, 38.058, 51.462, 69.391" \
           );
         }
         rise_transition (delay_template_10x9) {
           index_1 ("2.8, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.17863, 0.41437, 0.96126, 1.4641, 2.2299, 3.3963, 5.1729, 7.8788, 12");
           values ( \
-          "3.4749, 5.0254, 8.6161, 11.915, 16.939, 24.59, 36.241, 53.988, 81.017", \
-          "4.7594, 6.3501, 9.9794, 13.294, 18.329, 25.988, 37.646, 55.395, 82.425", \
-          "6.3795, 8.0577, 11.784, 15.14, 20.21, 27.895, 39.571, 57.333, 84.369", \
-          "9.3059, 11.176, 15.157, 18.64, 23.822, 31.598, 43.343, 61.153, 88.221", \
-          "11.562, 13.574, 17.777, 21.386, 26.686, 34.566, 46.393, 64.264, 91.374", \
-          "14.621, 16.798, 21.296, 25.088, 30.577, 38.63, 50.604, 68.588, 95.779", \
-          "18.807, 21.161, 26.016, 30.059, 35.826, 44.155, 56.376, 74.562, 101.91", \
-          "24.589, 27.118, 32.371, 36.729, 42.875, 51.613, 64.23, 82.762, 110.38", \
-          "32.642, 35.33, 40.992, 45.71, 52.33, 61.631, 74.842, 93.934, 122.03", \
-          "43.922, 46.748, 52.798, 57.893, 65.059, 75.069, 89.103, 109.04, 137.91" \
+          "3.5151, 5.0713, 8.6771, 11.991, 17.037, 24.723, 36.429, 54.257, 81.41", \
+          "4.7685, 6.3534, 9.9864, 13.311, 18.366, 26.057, 37.767, 55.598, 82.754", \
+          "6.3829, 8.0365, 11.742, 15.097, 20.176, 27.886, 39.61, 57.45, 84.612", \
+          "9.338, 11.161, 15.075, 18.527, 23.69, 31.466, 43.24, 61.117, 88.304", \
+          "11.622, 13.584, 17.695, 21.249, 26.505, 34.36, 46.195, 64.117, 91.337", \
+          "14.708, 16.846, 21.236, 24.952, 30.363, 38.354, 50.299, 68.306, 95.588", \
+          "18.907, 21.249, 26.007, 29.957, 35.61, 43.829, 55.969, 74.13, 101.53", \
+          "24.672, 27.23, 32.431, 36.698, 42.706, 51.282, 63.748, 82.182, 109.79", \
+          "32.657, 35.427, 41.117, 45.776, 52.263, 61.365, 74.348, 93.243, 121.23", \
+          "43.797, 46.76, 52.949, 58.052, 65.134, 74.95, 88.699, 108.33, 136.96" \
           );
         }
         fall_transition (delay_template_10x9) {
           index_1 ("2.8, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.17863, 0.41437, 0.96126, 1.4641, 2.2299, 3.3963, 5.1729, 7.8788, 12");
           values ( \
-          "2.7865, 4.034, 6.9238, 9.5792, 13.623, 19.781, 29.161, 43.446, 65.203", \
-          "4.0323, 5.3093, 8.2257, 10.891, 14.943, 21.106, 30.489, 44.777, 66.535", \
-          "5.636, 6.985, 9.9739, 12.669, 16.743, 22.924, 32.319, 46.615, 68.378", \
-          "8.561, 10.093, 13.297, 16.088, 20.243, 26.487, 35.928, 50.256, 72.04", \
-          "10.81, 12.497, 15.909, 18.804, 23.052, 29.371, 38.869, 53.238, 75.05", \
-          "13.834, 15.722, 19.436, 22.498, 26.901, 33.353, 42.958, 57.405, 79.272", \
-          "17.928, 20.052, 24.175, 27.486, 32.138, 38.817, 48.61, 63.203, 85.176", \
-          "23.522, 25.903, 30.531, 34.188, 39.214, 46.257, 56.371, 71.226, 93.397", \
-          "31.239, 33.877, 39.079, 43.175, 48.722, 56.315, 66.952, 82.257, 104.79", \
-          "41.975, 44.851, 50.651, 55.262, 61.474, 69.837, 81.27, 97.313, 120.46" \
+          "2.7889, 4.0416, 6.9447, 9.6127, 13.676, 19.864, 29.289, 43.644, 65.507", \
+          "4.0119, 5.2868, 8.2096, 10.885, 14.954, 21.146, 30.574, 44.93, 66.795", \
+          "5.6107, 6.9435, 9.922, 12.619, 16.706, 22.911, 32.347, 46.71, 68.579", \
+          "8.5629, 10.058, 13.213, 15.986, 20.134, 26.386, 35.857, 50.245, 72.131", \
+          "10.842, 12.486, 15.824, 18.683, 22.904, 29.214, 38.729, 53.148, 75.056", \
+          "13.901, 15.753, 19.375, 22.377, 26.726, 33.141, 42.738, 57.217, 79.167", \
+          "18.021, 20.137, 24.167, 27.397, 31.961, 38.563, 48.308, 62.9, 84.932", \
+          "23.607, 26.033, 30.608, 34.175, 39.08, 45.996, 56.005, 70.804, 92.99", \
+          "31.252, 34.012, 39.253, 43.283, 48.696, 56.112, 66.569, 81.736, 104.21", \
+          "41.815, 44.905, 50.894, 55.509, 61.62, 69.784, 80.961, 96.758, 119.74" \
           );
         }
       }

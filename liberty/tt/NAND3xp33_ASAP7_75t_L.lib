@@ -12,9 +12,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.46425;
-      rise_capacitance : 0.45128;
-      fall_capacitance : 0.47722;
+      capacitance : 0.46282;
+      rise_capacitance : 0.45001;
+      fall_capacitance : 0.47562;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -22,9 +22,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.43944;
-      rise_capacitance : 0.43999;
-      fall_capacitance : 0.43889;
+      capacitance : 0.43818;
+      rise_capacitance : 0.43936;
+      fall_capacitance : 0.43701;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -32,9 +32,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.45664;
-      rise_capacitance : 0.46007;
-      fall_capacitance : 0.45322;
+      capacitance : 0.45657;
+      rise_capacitance : 0.45960;
+      fall_capacitance : 0.45353;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -51,64 +51,64 @@
           index_1 ("3.1, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.17192, 0.40188, 0.61444, 0.93944, 1.4363, 2.196, 3.3576, 5.1335, 7.8487, 12");
           values ( \
-          "4.7166, 5.9303, 7.0376, 8.7158, 11.264, 15.139, 21.046, 30.061, 43.831, 64.874", \
-          "6.4049, 7.8098, 9.0535, 10.891, 13.609, 17.651, 23.708, 32.847, 46.714, 67.829", \
-          "8.0688, 9.709, 11.139, 13.216, 16.223, 20.587, 26.97, 36.411, 50.533, 71.85", \
-          "10.465, 12.45, 14.16, 16.615, 20.116, 25.091, 32.176, 42.355, 57.185, 79.12", \
-          "12.021, 14.242, 16.137, 18.841, 22.671, 28.072, 35.686, 46.479, 61.956, 84.513", \
-          "13.854, 16.372, 18.501, 21.511, 25.738, 31.652, 39.919, 51.509, 67.894, 91.389", \
-          "15.979, 18.875, 21.3, 24.696, 29.414, 35.948, 45.001, 57.579, 75.152, 99.972", \
-          "18.413, 21.769, 24.566, 28.453, 33.794, 41.097, 51.101, 64.868, 83.918, 110.49", \
-          "21.193, 25.078, 28.322, 32.819, 38.948, 47.228, 58.412, 73.617, 94.448, 123.21", \
-          "24.41, 28.862, 32.61, 37.824, 44.923, 54.437, 67.119, 84.105, 107.09, 138.51" \
+          "4.6994, 5.9192, 7.0328, 8.7219, 11.288, 15.193, 21.147, 30.236, 44.122, 65.343", \
+          "6.4003, 7.8095, 9.0558, 10.897, 13.623, 17.682, 23.772, 32.973, 46.943, 68.227", \
+          "8.0689, 9.7242, 11.163, 13.248, 16.261, 20.633, 27.032, 36.511, 50.713, 72.177", \
+          "10.435, 12.452, 14.185, 16.667, 20.194, 25.19, 32.289, 42.484, 57.353, 79.385", \
+          "11.96, 14.215, 16.14, 18.882, 22.756, 28.199, 35.844, 46.656, 62.157, 84.778", \
+          "13.759, 16.305, 18.463, 21.518, 25.805, 31.788, 40.118, 51.752, 68.162, 91.695", \
+          "15.861, 18.766, 21.212, 24.649, 29.433, 36.059, 45.216, 57.884, 75.516, 100.37", \
+          "18.301, 21.637, 24.435, 28.343, 33.739, 41.141, 51.284, 65.203, 84.38, 111.03", \
+          "21.146, 24.971, 28.185, 32.665, 38.814, 47.17, 58.503, 73.913, 94.965, 123.9", \
+          "24.519, 28.864, 32.542, 37.687, 44.743, 54.274, 67.069, 84.277, 107.56, 139.29" \
           );
         }
         cell_fall (delay_template_10x10) {
           index_1 ("3.1, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.17192, 0.40188, 0.61444, 0.93944, 1.4363, 2.196, 3.3576, 5.1335, 7.8487, 12");
           values ( \
-          "5.6749, 7.2864, 8.764, 11.011, 14.433, 19.649, 27.61, 39.771, 58.353, 86.757", \
-          "7.1427, 8.9226, 10.517, 12.896, 16.456, 21.804, 29.88, 42.134, 60.787, 89.243", \
-          "8.5571, 10.564, 12.333, 14.931, 18.745, 24.365, 32.708, 45.199, 64.049, 92.656", \
-          "10.475, 12.831, 14.879, 17.848, 22.132, 28.313, 37.274, 50.387, 69.809, 98.899", \
-          "11.638, 14.233, 16.47, 19.69, 24.301, 30.896, 40.351, 54.011, 73.984, 103.58", \
-          "12.916, 15.814, 18.287, 21.817, 26.83, 33.935, 44.022, 58.425, 79.203, 109.59", \
-          "14.264, 17.542, 20.314, 24.235, 29.744, 37.475, 48.344, 63.701, 85.578, 117.13", \
-          "15.606, 19.349, 22.495, 26.909, 33.045, 41.552, 53.38, 69.917, 93.215, 126.38", \
-          "16.85, 21.129, 24.725, 29.751, 36.677, 46.165, 59.182, 77.166, 102.23, 137.49", \
-          "17.901, 22.756, 26.863, 32.611, 40.509, 51.232, 65.75, 85.528, 112.75, 150.63" \
+          "5.701, 7.3198, 8.8063, 11.07, 14.519, 19.781, 27.817, 40.094, 58.857, 87.539", \
+          "7.2056, 8.9815, 10.572, 12.95, 16.514, 21.882, 30.007, 42.355, 61.171, 89.891", \
+          "8.658, 10.678, 12.45, 15.045, 18.851, 24.464, 32.815, 45.356, 64.325, 93.16", \
+          "10.547, 12.957, 15.041, 18.045, 22.352, 28.534, 37.476, 50.575, 70.027, 99.25", \
+          "11.653, 14.314, 16.605, 19.891, 24.566, 31.202, 40.659, 54.291, 74.246, 103.9", \
+          "12.862, 15.815, 18.348, 21.968, 27.09, 34.3, 44.452, 58.856, 79.59, 109.96", \
+          "14.156, 17.449, 20.265, 24.274, 29.924, 37.829, 48.86, 64.307, 86.177, 117.67", \
+          "15.513, 19.193, 22.336, 26.8, 33.064, 41.787, 53.882, 70.657, 94.074, 127.21", \
+          "16.906, 21.014, 24.528, 29.514, 36.494, 46.172, 59.519, 77.903, 103.3, 138.71", \
+          "18.325, 22.88, 26.796, 32.368, 40.169, 50.957, 65.766, 86.045, 113.85, 152.19" \
           );
         }
         rise_transition (delay_template_10x10) {
           index_1 ("3.1, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.17192, 0.40188, 0.61444, 0.93944, 1.4363, 2.196, 3.3576, 5.1335, 7.8487, 12");
           values ( \
-          "6.1503, 8.7004, 11.056, 14.656, 20.158, 28.57, 41.431, 61.092, 91.153, 137.11", \
-          "7.4392, 10.023, 12.396, 16.012, 21.528, 29.951, 42.819, 62.487, 92.552, 138.51", \
-          "9.1349, 11.809, 14.231, 17.894, 23.451, 31.907, 44.8, 64.486, 94.564, 140.54", \
-          "12.098, 15.02, 17.591, 21.403, 27.098, 35.67, 48.655, 68.409, 98.536, 144.54", \
-          "14.266, 17.412, 20.13, 24.098, 29.944, 38.651, 51.748, 71.588, 101.78, 147.83", \
-          "17.05, 20.504, 23.437, 27.648, 33.744, 42.684, 55.98, 75.978, 106.29, 152.42", \
-          "20.634, 24.477, 27.702, 32.266, 38.747, 48.069, 61.709, 81.993, 112.52, 158.82", \
-          "25.299, 29.588, 33.179, 38.214, 45.25, 55.163, 69.37, 90.149, 121.08, 167.68", \
-          "31.469, 36.232, 40.241, 45.854, 53.626, 64.387, 79.473, 101.07, 132.7, 179.86", \
-          "39.781, 45.005, 49.453, 55.716, 64.384, 76.271, 92.627, 115.51, 148.31, 196.43" \
+          "6.1074, 8.6617, 11.021, 14.628, 20.141, 28.569, 41.455, 61.155, 91.274, 137.32", \
+          "7.377, 9.9598, 12.334, 15.954, 21.478, 29.915, 42.806, 62.511, 92.634, 138.69", \
+          "9.0694, 11.731, 14.147, 17.806, 23.364, 31.828, 44.74, 64.459, 94.592, 140.65", \
+          "12.065, 14.956, 17.505, 21.295, 26.97, 35.532, 48.52, 68.295, 98.468, 144.56", \
+          "14.269, 17.381, 20.067, 23.999, 29.809, 38.487, 51.568, 71.415, 101.64, 147.76", \
+          "17.096, 20.526, 23.424, 27.587, 33.624, 42.508, 55.76, 75.74, 106.06, 152.25", \
+          "20.712, 24.564, 27.766, 32.278, 38.682, 47.914, 61.47, 81.693, 112.2, 158.53", \
+          "25.36, 29.727, 33.329, 38.334, 45.291, 55.084, 69.156, 89.814, 120.66, 167.24", \
+          "31.418, 36.36, 40.446, 46.091, 53.821, 64.459, 79.363, 100.77, 132.23, 179.28", \
+          "39.456, 44.99, 49.612, 56.016, 64.742, 76.563, 92.727, 115.34, 147.85, 195.74" \
           );
         }
         fall_transition (delay_template_10x10) {
           index_1 ("3.1, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.17192, 0.40188, 0.61444, 0.93944, 1.4363, 2.196, 3.3576, 5.1335, 7.8487, 12");
           values ( \
-          "9.5428, 12.978, 16.153, 21.006, 28.426, 39.769, 57.112, 83.628, 124.17, 186.15", \
-          "10.627, 14.078, 17.262, 22.124, 29.551, 40.901, 58.248, 84.767, 125.31, 187.29", \
-          "12.102, 15.598, 18.807, 23.694, 31.144, 42.513, 59.875, 86.405, 126.95, 188.94", \
-          "14.796, 18.421, 21.711, 26.681, 34.209, 45.645, 63.062, 89.634, 130.21, 192.22", \
-          "16.841, 20.593, 23.965, 29.024, 36.641, 48.157, 65.641, 92.264, 132.88, 194.92", \
-          "19.534, 23.472, 26.971, 32.174, 39.938, 51.594, 69.198, 95.919, 136.61, 198.7", \
-          "23.064, 27.26, 30.945, 36.366, 44.366, 56.254, 74.069, 100.97, 141.79, 203.99", \
-          "27.684, 32.225, 36.165, 41.897, 50.251, 62.509, 80.677, 107.88, 148.96, 211.34", \
-          "33.726, 38.723, 43.001, 49.156, 58.012, 70.824, 89.551, 117.27, 158.79, 221.52", \
-          "41.593, 47.22, 51.947, 58.661, 68.193, 81.786, 101.35, 129.9, 172.16, 235.5" \
+          "9.4729, 12.913, 16.093, 20.954, 28.385, 39.746, 57.116, 83.673, 124.28, 186.36", \
+          "10.544, 13.998, 17.185, 22.053, 29.49, 40.857, 58.23, 84.791, 125.4, 187.48", \
+          "12.014, 15.507, 18.716, 23.605, 31.062, 42.444, 59.83, 86.399, 127.01, 189.1", \
+          "14.719, 18.334, 21.616, 26.579, 34.103, 45.542, 62.974, 89.577, 130.21, 192.32", \
+          "16.778, 20.518, 23.88, 28.926, 36.529, 48.038, 65.527, 92.173, 132.84, 194.97", \
+          "19.485, 23.417, 26.906, 32.091, 39.833, 51.468, 69.062, 95.791, 136.52, 198.69", \
+          "23.021, 27.227, 30.908, 36.313, 44.285, 56.138, 73.921, 100.8, 141.65, 203.9", \
+          "27.637, 32.202, 36.153, 41.884, 50.215, 62.429, 80.542, 107.7, 148.76, 211.17", \
+          "33.704, 38.698, 42.997, 49.174, 58.031, 70.808, 89.466, 117.11, 158.56, 221.27", \
+          "41.772, 47.24, 51.948, 58.685, 68.253, 81.85, 101.36, 129.8, 171.94, 235.2" \
           );
         }
       }
@@ -120,64 +120,64 @@
           index_1 ("3.1, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.17192, 0.40188, 0.61444, 0.93944, 1.4363, 2.196, 3.3576, 5.1335, 7.8487, 12");
           values ( \
-          "5.6294, 6.8239, 7.919, 9.5837, 12.116, 15.973, 21.855, 30.835, 44.554, 65.52", \
-          "7.4684, 8.814, 10.019, 11.814, 14.489, 18.489, 24.503, 33.594, 47.4, 68.431", \
-          "9.3288, 10.879, 12.248, 14.255, 17.187, 21.475, 27.783, 37.147, 51.188, 72.406", \
-          "12.039, 13.89, 15.511, 17.864, 21.254, 26.111, 33.074, 43.129, 57.83, 79.626", \
-          "13.838, 15.884, 17.666, 20.244, 23.939, 29.199, 36.666, 47.306, 62.623, 85.008", \
-          "16.019, 18.303, 20.279, 23.124, 27.18, 32.922, 41.014, 52.421, 68.611, 91.895", \
-          "18.649, 21.23, 23.448, 26.618, 31.106, 37.417, 46.254, 58.614, 75.956, 100.52", \
-          "21.805, 24.754, 27.274, 30.85, 35.869, 42.863, 52.581, 66.079, 84.856, 111.13", \
-          "25.592, 28.98, 31.868, 35.949, 41.631, 49.469, 60.249, 75.091, 95.585, 124", \
-          "30.181, 34.06, 37.377, 42.064, 48.564, 57.457, 69.549, 86.01, 108.53, 139.52" \
+          "5.6167, 6.814, 7.9121, 9.582, 12.123, 15.995, 21.901, 30.919, 44.696, 65.753", \
+          "7.4688, 8.8144, 10.019, 11.815, 14.491, 18.497, 24.525, 33.644, 47.501, 68.617", \
+          "9.3443, 10.9, 12.272, 14.28, 17.212, 21.498, 27.808, 37.185, 51.26, 72.547", \
+          "12.047, 13.918, 15.552, 17.92, 21.322, 26.186, 33.148, 43.199, 57.904, 79.734", \
+          "13.827, 15.897, 17.699, 20.302, 24.023, 29.306, 36.784, 47.42, 62.731, 85.126", \
+          "15.979, 18.288, 20.288, 23.165, 27.263, 33.048, 41.175, 52.598, 68.782, 92.056", \
+          "18.58, 21.179, 23.418, 26.622, 31.161, 37.537, 46.443, 58.855, 76.217, 100.77", \
+          "21.723, 24.672, 27.202, 30.803, 35.871, 42.943, 52.762, 66.363, 85.213, 111.51", \
+          "25.533, 28.894, 31.773, 35.856, 41.567, 49.476, 60.373, 75.367, 96.011, 124.53", \
+          "30.209, 34.028, 37.307, 41.96, 48.449, 57.377, 69.572, 86.21, 108.96, 140.16" \
           );
         }
         cell_fall (delay_template_10x10) {
           index_1 ("3.1, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.17192, 0.40188, 0.61444, 0.93944, 1.4363, 2.196, 3.3576, 5.1335, 7.8487, 12");
           values ( \
-          "6.5914, 8.1896, 9.6636, 11.914, 15.351, 20.601, 28.624, 40.887, 59.633, 88.293", \
-          "7.55, 9.1962, 10.701, 12.983, 16.451, 21.729, 29.775, 42.055, 60.815, 89.484", \
-          "8.6794, 10.433, 12.008, 14.367, 17.912, 23.261, 31.366, 43.694, 62.488, 91.183", \
-          "10.306, 12.328, 14.091, 16.666, 20.437, 26.004, 34.303, 46.79, 65.707, 94.492", \
-          "11.239, 13.493, 15.426, 18.206, 22.204, 28.003, 36.517, 49.188, 68.252, 97.147", \
-          "12.16, 14.724, 16.895, 19.971, 24.315, 30.481, 39.354, 52.345, 71.674, 100.77", \
-          "12.975, 15.925, 18.403, 21.879, 26.71, 33.428, 42.871, 56.4, 76.193, 105.66", \
-          "13.578, 16.977, 19.824, 23.798, 29.271, 36.761, 47.056, 61.44, 82.014, 112.14", \
-          "13.861, 17.756, 21.019, 25.572, 31.826, 40.313, 51.792, 67.454, 89.279, 120.52", \
-          "13.716, 18.146, 21.856, 27.04, 34.174, 43.853, 56.85, 74.29, 97.995, 131.03" \
+          "6.2338, 7.8437, 9.3298, 11.6, 15.068, 20.369, 28.47, 40.855, 59.788, 88.735", \
+          "7.3022, 8.9615, 10.479, 12.782, 16.283, 21.611, 29.736, 42.139, 61.085, 90.041", \
+          "8.509, 10.286, 11.882, 14.273, 17.862, 23.272, 31.467, 43.925, 62.913, 91.899", \
+          "10.171, 12.228, 14.028, 16.658, 20.507, 26.175, 34.602, 47.255, 66.395, 95.494", \
+          "11.101, 13.38, 15.352, 18.199, 22.299, 28.233, 36.916, 49.794, 69.117, 98.355", \
+          "12.028, 14.579, 16.776, 19.919, 24.382, 30.724, 39.823, 53.087, 72.737, 102.23", \
+          "12.897, 15.754, 18.217, 21.731, 26.678, 33.603, 43.34, 57.231, 77.445, 107.41", \
+          "13.662, 16.836, 19.588, 23.527, 29.067, 36.76, 47.403, 62.257, 83.394, 114.16", \
+          "14.297, 17.773, 20.816, 25.202, 31.406, 40.025, 51.855, 68.082, 90.64, 122.73", \
+          "14.791, 18.537, 21.85, 26.67, 33.558, 43.201, 56.457, 74.486, 99.085, 133.24" \
           );
         }
         rise_transition (delay_template_10x10) {
           index_1 ("3.1, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.17192, 0.40188, 0.61444, 0.93944, 1.4363, 2.196, 3.3576, 5.1335, 7.8487, 12");
           values ( \
-          "7.6384, 10.196, 12.558, 16.169, 21.689, 30.128, 43.029, 62.753, 92.909, 139.01", \
-          "8.9586, 11.541, 13.918, 17.543, 23.076, 31.525, 44.434, 64.164, 94.324, 140.43", \
-          "10.716, 13.367, 15.785, 19.451, 25.021, 33.502, 46.436, 66.185, 96.359, 142.48", \
-          "13.827, 16.674, 19.216, 23.014, 28.71, 37.303, 50.329, 70.148, 100.37, 146.53", \
-          "16.123, 19.153, 21.819, 25.754, 31.59, 40.312, 53.448, 73.355, 103.65, 149.85", \
-          "19.084, 22.369, 25.22, 29.37, 35.436, 44.38, 57.712, 77.78, 108.19, 154.49", \
-          "22.9, 26.516, 29.621, 34.084, 40.502, 49.808, 63.478, 83.833, 114.48, 160.94", \
-          "27.856, 31.863, 35.289, 40.171, 47.096, 56.957, 71.178, 92.029, 123.08, 169.86", \
-          "34.385, 38.815, 42.613, 48.013, 55.607, 66.261, 81.326, 102.99, 134.75, 182.11", \
-          "43.137, 47.99, 52.182, 58.165, 66.572, 78.266, 94.537, 117.45, 150.39, 198.75" \
+          "7.624, 10.186, 12.553, 16.172, 21.703, 30.16, 43.088, 62.855, 93.076, 139.28", \
+          "8.9155, 11.497, 13.876, 17.505, 23.046, 31.51, 44.445, 64.216, 94.44, 140.65", \
+          "10.661, 13.3, 15.711, 19.373, 24.943, 33.432, 46.386, 66.171, 96.406, 142.62", \
+          "13.805, 16.616, 19.134, 22.905, 28.578, 37.156, 50.182, 70.021, 100.29, 146.54", \
+          "16.146, 19.131, 21.762, 25.654, 31.446, 40.13, 53.244, 73.152, 103.48, 149.75", \
+          "19.168, 22.413, 25.221, 29.313, 35.307, 44.181, 57.456, 77.493, 107.91, 154.26", \
+          "23.038, 26.644, 29.715, 34.113, 40.438, 49.634, 63.196, 83.469, 114.07, 160.55", \
+          "27.996, 32.062, 35.489, 40.33, 47.159, 56.876, 70.928, 91.621, 122.56, 169.29", \
+          "34.402, 39.005, 42.877, 48.306, 55.85, 66.359, 81.204, 102.62, 134.16, 181.36", \
+          "42.811, 47.988, 52.37, 58.513, 66.992, 78.618, 94.668, 117.25, 149.82, 197.87" \
           );
         }
         fall_transition (delay_template_10x10) {
           index_1 ("3.1, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.17192, 0.40188, 0.61444, 0.93944, 1.4363, 2.196, 3.3576, 5.1335, 7.8487, 12");
           values ( \
-          "9.4899, 12.917, 16.085, 20.929, 28.334, 39.657, 56.969, 83.437, 123.91, 185.78", \
-          "10.323, 13.75, 16.917, 21.758, 29.16, 40.477, 57.779, 84.236, 124.69, 186.54", \
-          "11.518, 14.948, 18.115, 22.955, 30.353, 41.662, 58.952, 85.391, 125.82, 187.65", \
-          "13.865, 17.311, 20.485, 25.328, 32.723, 44.021, 61.291, 87.696, 128.08, 189.84", \
-          "15.768, 19.239, 22.424, 27.275, 34.673, 45.966, 63.221, 89.601, 129.95, 191.66", \
-          "18.399, 21.918, 25.128, 29.999, 37.408, 48.7, 65.94, 92.288, 132.58, 194.23", \
-          "22.005, 25.62, 28.88, 33.794, 41.232, 52.535, 69.762, 96.072, 136.3, 197.86", \
-          "26.894, 30.689, 34.048, 39.052, 46.558, 57.898, 75.125, 101.39, 141.54, 202.98", \
-          "33.431, 37.555, 41.1, 46.279, 53.929, 65.364, 82.624, 108.86, 148.91, 210.19", \
-          "42.031, 46.723, 50.605, 56.115, 64.051, 75.693, 93.064, 119.3, 159.25, 220.33" \
+          "9.3993, 12.834, 16.008, 20.861, 28.281, 39.627, 56.973, 83.495, 124.05, 186.05", \
+          "10.236, 13.67, 16.843, 21.694, 29.11, 40.45, 57.786, 84.295, 124.83, 186.81", \
+          "11.437, 14.873, 18.046, 22.896, 30.308, 41.639, 58.963, 85.454, 125.96, 187.91", \
+          "13.796, 17.249, 20.428, 25.28, 32.689, 44.008, 61.31, 87.766, 128.23, 190.11", \
+          "15.711, 19.187, 22.377, 27.237, 34.647, 45.961, 63.248, 89.677, 130.1, 191.93", \
+          "18.358, 21.882, 25.096, 29.975, 37.395, 48.707, 65.976, 92.372, 132.74, 194.51", \
+          "21.989, 25.608, 28.871, 33.792, 41.24, 52.559, 69.814, 96.168, 136.47, 198.14", \
+          "26.917, 30.714, 34.075, 39.082, 46.595, 57.949, 75.199, 101.51, 141.72, 203.26", \
+          "33.515, 37.638, 41.182, 46.361, 54.013, 65.455, 82.733, 109, 149.11, 210.48", \
+          "42.209, 46.897, 50.773, 56.277, 64.206, 75.847, 93.225, 119.49, 159.48, 220.64" \
           );
         }
       }
@@ -189,64 +189,64 @@
           index_1 ("3.1, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.17192, 0.40188, 0.93944, 1.4363, 2.196, 3.3576, 5.1335, 7.8487, 12");
           values ( \
-          "6.4169, 7.6037, 10.355, 12.885, 16.74, 22.623, 31.605, 45.328, 66.302", \
-          "8.3637, 9.6755, 12.631, 15.284, 19.265, 25.265, 34.349, 48.152, 69.187", \
-          "10.381, 11.876, 15.168, 18.054, 22.298, 28.568, 37.905, 51.927, 73.137", \
-          "13.352, 15.119, 18.966, 22.28, 27.059, 33.947, 43.936, 58.583, 80.34", \
-          "15.35, 17.288, 21.488, 25.09, 30.252, 37.623, 48.172, 63.409, 85.731", \
-          "17.815, 19.954, 24.565, 28.501, 34.12, 42.09, 53.381, 69.461, 92.649", \
-          "20.868, 23.251, 28.348, 32.672, 38.819, 47.5, 59.712, 76.913, 101.35", \
-          "24.65, 27.335, 33.025, 37.81, 44.573, 54.076, 67.378, 85.974, 112.08", \
-          "29.343, 32.395, 38.817, 44.168, 51.67, 62.134, 76.697, 96.947, 125.14", \
-          "35.209, 38.688, 45.996, 52.044, 60.455, 72.075, 88.114, 110.28, 140.96" \
+          "6.4027, 7.5916, 10.349, 12.885, 16.75, 22.649, 31.657, 45.421, 66.457", \
+          "8.3516, 9.6626, 12.617, 15.271, 19.256, 25.266, 34.369, 48.208, 69.3", \
+          "10.379, 11.874, 15.165, 18.048, 22.29, 28.56, 37.904, 51.949, 73.206", \
+          "13.349, 15.125, 18.982, 22.298, 27.075, 33.957, 43.937, 58.584, 80.362", \
+          "15.336, 17.286, 21.507, 25.118, 30.287, 37.656, 48.193, 63.418, 85.741", \
+          "17.784, 19.936, 24.575, 28.53, 34.167, 42.148, 53.435, 69.498, 92.668", \
+          "20.817, 23.21, 28.336, 32.685, 38.864, 47.575, 59.803, 76.997, 101.4", \
+          "24.59, 27.274, 32.981, 37.792, 44.595, 54.148, 67.495, 86.113, 112.2", \
+          "29.302, 32.335, 38.747, 44.11, 51.647, 62.172, 76.81, 97.126, 125.35", \
+          "35.239, 38.675, 45.927, 51.96, 60.381, 72.051, 88.181, 110.46, 141.23" \
           );
         }
         cell_fall (delay_template_10x9) {
           index_1 ("3.1, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.17192, 0.40188, 0.93944, 1.4363, 2.196, 3.3576, 5.1335, 7.8487, 12");
           values ( \
-          "7.3814, 8.9447, 12.591, 15.959, 21.107, 28.977, 41.009, 59.403, 87.527", \
-          "8.0598, 9.6835, 13.414, 16.839, 22.06, 30.031, 42.206, 60.806, 89.222", \
-          "8.622, 10.347, 14.188, 17.659, 22.92, 30.922, 43.125, 61.755, 90.214", \
-          "9.3306, 11.308, 15.462, 19.082, 24.47, 32.576, 44.858, 63.549, 92.06", \
-          "9.667, 11.851, 16.303, 20.079, 25.61, 33.835, 46.211, 64.973, 93.538", \
-          "9.9224, 12.369, 17.243, 21.263, 27.031, 35.465, 48.011, 66.904, 95.566", \
-          "10.03, 12.781, 18.209, 22.586, 28.724, 37.506, 50.35, 69.48, 98.321", \
-          "9.9153, 12.989, 19.086, 23.944, 30.623, 39.951, 53.295, 72.843, 102.01", \
-          "9.4922, 12.884, 19.72, 25.173, 32.583, 42.715, 56.85, 77.103, 106.85", \
-          "8.657, 12.339, 19.928, 26.056, 34.371, 45.596, 60.906, 82.288, 113.02" \
+          "7.4455, 9.0026, 12.634, 15.988, 21.115, 28.952, 40.934, 59.252, 87.259", \
+          "8.112, 9.7363, 13.464, 16.885, 22.099, 30.059, 42.216, 60.783, 89.143", \
+          "8.662, 10.392, 14.233, 17.701, 22.955, 30.948, 43.135, 61.74, 90.156", \
+          "9.3472, 11.336, 15.496, 19.115, 24.498, 32.595, 44.862, 63.53, 92.005", \
+          "9.6683, 11.868, 16.329, 20.105, 25.631, 33.848, 46.209, 64.949, 93.478", \
+          "9.9086, 12.372, 17.259, 21.281, 27.045, 35.47, 48.001, 66.872, 95.498", \
+          "10.005, 12.773, 18.216, 22.595, 28.73, 37.502, 50.33, 69.437, 98.242", \
+          "9.887, 12.976, 19.086, 23.946, 30.621, 39.939, 53.264, 72.786, 101.92", \
+          "9.4745, 12.876, 19.721, 25.173, 32.577, 42.695, 56.809, 77.032, 106.74", \
+          "8.6696, 12.355, 19.945, 26.067, 34.372, 45.577, 60.858, 82.204, 112.88" \
           );
         }
         rise_transition (delay_template_10x9) {
           index_1 ("3.1, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.17192, 0.40188, 0.93944, 1.4363, 2.196, 3.3576, 5.1335, 7.8487, 12");
           values ( \
-          "9.2309, 11.782, 17.742, 23.25, 31.671, 44.544, 64.226, 94.318, 140.33", \
-          "10.576, 13.146, 19.13, 24.649, 33.08, 45.961, 65.649, 95.745, 141.76", \
-          "12.387, 15.009, 21.062, 26.614, 35.074, 47.98, 67.687, 97.797, 143.82", \
-          "15.636, 18.412, 24.68, 30.346, 38.91, 51.904, 71.68, 101.84, 147.9", \
-          "18.059, 20.983, 27.473, 33.264, 41.948, 55.047, 74.91, 105.14, 151.24", \
-          "21.204, 24.339, 31.172, 37.168, 46.057, 59.344, 79.365, 109.72, 155.91", \
-          "25.275, 28.689, 36.012, 42.325, 51.548, 65.156, 85.458, 116.04, 162.41", \
-          "30.571, 34.323, 42.294, 49.06, 58.794, 72.922, 93.705, 124.69, 171.39", \
-          "37.541, 41.668, 50.426, 57.792, 68.25, 83.17, 104.73, 136.42, 183.7", \
-          "46.863, 51.373, 61.004, 69.099, 80.505, 96.545, 119.3, 152.14, 200.41" \
+          "9.1769, 11.736, 17.717, 23.245, 31.695, 44.615, 64.368, 94.568, 140.74", \
+          "10.485, 13.058, 19.056, 24.591, 33.049, 45.974, 65.73, 95.933, 142.11", \
+          "12.276, 14.89, 20.939, 26.498, 34.977, 47.919, 67.689, 97.901, 144.08", \
+          "15.556, 18.299, 24.52, 30.166, 38.722, 51.729, 71.548, 101.8, 148.01", \
+          "18.033, 20.912, 27.325, 33.072, 41.722, 54.807, 74.69, 104.99, 151.23", \
+          "21.259, 24.35, 31.077, 37, 45.817, 59.049, 79.05, 109.44, 155.74", \
+          "25.417, 28.813, 36.03, 42.243, 51.348, 64.842, 85.062, 115.62, 162.05", \
+          "30.748, 34.553, 42.48, 49.145, 58.722, 72.665, 93.277, 124.15, 170.82", \
+          "37.608, 41.914, 50.79, 58.11, 68.417, 83.095, 104.38, 135.82, 182.94", \
+          "46.537, 51.407, 61.448, 69.646, 80.999, 96.809, 119.2, 151.62, 199.54" \
           );
         }
         fall_transition (delay_template_10x9) {
           index_1 ("3.1, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.17192, 0.40188, 0.93944, 1.4363, 2.196, 3.3576, 5.1335, 7.8487, 12");
           values ( \
-          "9.0583, 12.503, 20.556, 28, 39.381, 56.783, 83.39, 124.07, 186.28", \
-          "9.7335, 13.173, 21.215, 28.648, 40.015, 57.395, 83.973, 124.62, 186.77", \
-          "10.712, 14.145, 22.17, 29.589, 40.934, 58.283, 84.817, 125.4, 187.48", \
-          "12.669, 16.087, 24.08, 31.469, 42.771, 60.058, 86.506, 126.98, 188.91", \
-          "14.291, 17.697, 25.662, 33.027, 44.293, 61.529, 87.906, 128.28, 190.09", \
-          "16.584, 19.973, 27.899, 35.23, 46.445, 63.609, 89.885, 130.12, 191.77", \
-          "19.826, 23.192, 31.063, 38.345, 49.489, 66.55, 92.683, 132.73, 194.13", \
-          "24.412, 27.744, 35.538, 42.751, 53.794, 70.71, 96.641, 136.42, 197.47", \
-          "30.898, 34.181, 41.866, 48.982, 59.882, 76.593, 102.24, 141.63, 202.2", \
-          "40.07, 43.285, 50.816, 57.794, 68.492, 84.913, 110.15, 149.01, 208.89" \
+          "9.0163, 12.452, 20.483, 27.906, 39.257, 56.612, 83.147, 123.72, 185.76", \
+          "9.6949, 13.125, 21.144, 28.557, 39.892, 57.224, 83.729, 124.26, 186.25", \
+          "10.678, 14.101, 22.103, 29.5, 40.813, 58.113, 84.572, 125.04, 186.95", \
+          "12.645, 16.053, 24.02, 31.387, 42.654, 59.889, 86.258, 126.61, 188.36", \
+          "14.275, 17.67, 25.609, 32.95, 44.18, 61.361, 87.655, 127.9, 189.53", \
+          "16.579, 19.956, 27.855, 35.16, 46.337, 63.442, 89.63, 129.74, 191.19", \
+          "19.838, 23.19, 31.031, 38.285, 49.388, 66.386, 92.424, 132.33, 193.52", \
+          "24.447, 27.763, 35.524, 42.706, 53.702, 70.548, 96.374, 136, 196.83", \
+          "30.965, 34.231, 41.877, 48.957, 59.804, 76.435, 101.96, 141.18, 201.51", \
+          "40.182, 43.377, 50.862, 57.797, 68.433, 84.76, 109.86, 148.52, 208.12" \
           );
         }
       }

@@ -12,9 +12,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.43897;
-      rise_capacitance : 0.42875;
-      fall_capacitance : 0.44919;
+      capacitance : 0.43758;
+      rise_capacitance : 0.42755;
+      fall_capacitance : 0.44760;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -22,9 +22,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.40596;
-      rise_capacitance : 0.39875;
-      fall_capacitance : 0.41317;
+      capacitance : 0.40583;
+      rise_capacitance : 0.39828;
+      fall_capacitance : 0.41338;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -32,9 +32,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.42541;
-      rise_capacitance : 0.42312;
-      fall_capacitance : 0.42770;
+      capacitance : 0.42543;
+      rise_capacitance : 0.42278;
+      fall_capacitance : 0.42808;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -51,72 +51,72 @@
           index_1 ("3.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480");
           index_2 ("0.16487, 0.38865, 0.5967, 0.91614, 1.4066, 2.1596, 3.3157, 5.0907, 7.8159, 12");
           values ( \
-          "5.7981, 7.2441, 8.5655, 10.571, 13.62, 18.27, 25.379, 36.266, 52.96, 78.575", \
-          "7.8273, 9.4958, 10.977, 13.17, 16.42, 21.267, 28.552, 39.586, 56.393, 82.091", \
-          "10.093, 12.057, 13.772, 16.265, 19.877, 25.124, 32.814, 44.218, 61.339, 87.283", \
-          "13.449, 15.862, 17.936, 20.909, 25.144, 31.158, 39.725, 52.046, 70.038, 96.738", \
-          "15.665, 18.397, 20.718, 24.017, 28.675, 35.23, 44.463, 57.55, 76.346, 103.81", \
-          "18.29, 21.442, 24.083, 27.794, 32.975, 40.192, 50.255, 64.347, 84.275, 112.9", \
-          "21.333, 25.036, 28.101, 32.351, 38.198, 46.234, 57.313, 72.661, 94.085, 124.36", \
-          "24.785, 29.187, 32.804, 37.766, 44.489, 53.573, 65.909, 82.794, 106.1, 138.58", \
-          "28.647, 33.881, 38.188, 44.066, 51.943, 62.406, 76.351, 95.135, 120.74, 156.01", \
-          "32.973, 39.128, 44.238, 51.238, 60.587, 72.864, 88.925, 110.13, 138.57, 177.26", \
-          "35.777, 42.484, 48.099, 55.831, 66.187, 79.752, 97.352, 120.31, 150.75, 191.79", \
-          "38.844, 46.097, 52.226, 60.728, 72.181, 87.202, 106.59, 131.62, 164.38, 208.09" \
+          "5.79, 7.2426, 8.5712, 10.589, 13.661, 18.348, 25.516, 36.498, 53.34, 79.185", \
+          "7.8308, 9.5042, 10.989, 13.186, 16.447, 21.316, 28.645, 39.758, 56.7, 82.618", \
+          "10.098, 12.079, 13.804, 16.305, 19.925, 25.183, 32.894, 44.351, 61.578, 87.716", \
+          "13.411, 15.858, 17.959, 20.964, 25.229, 31.268, 39.851, 52.195, 70.243, 97.077", \
+          "15.584, 18.353, 20.708, 24.051, 28.759, 35.363, 44.631, 57.743, 76.575, 104.13", \
+          "18.161, 21.342, 24.016, 27.778, 33.028, 40.324, 50.459, 64.603, 84.565, 113.25", \
+          "21.166, 24.876, 27.962, 32.256, 38.179, 46.321, 57.52, 72.973, 94.466, 124.79", \
+          "24.615, 28.985, 32.598, 37.579, 44.362, 53.56, 66.056, 83.117, 106.57, 139.14", \
+          "28.543, 33.692, 37.953, 43.804, 51.695, 62.243, 76.359, 95.384, 121.24, 156.71", \
+          "33.044, 39.052, 44.064, 50.967, 60.25, 72.536, 88.725, 110.19, 138.99, 178.04", \
+          "36.02, 42.542, 48.025, 55.612, 65.84, 79.345, 97.013, 120.21, 151.04, 192.54", \
+          "39.327, 46.357, 52.318, 60.623, 71.876, 86.751, 106.12, 131.33, 164.48, 208.73" \
           );
         }
         cell_fall (delay_template_12x10) {
           index_1 ("3.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480");
           index_2 ("0.16487, 0.38865, 0.5967, 0.91614, 1.4066, 2.1596, 3.3157, 5.0907, 7.8159, 12");
           values ( \
-          "7.2981, 9.3051, 11.153, 13.973, 18.281, 24.872, 34.97, 50.454, 74.214, 110.68", \
-          "9.1481, 11.342, 13.32, 16.289, 20.751, 27.49, 37.716, 53.305, 77.143, 113.67", \
-          "11.232, 13.7, 15.889, 19.12, 23.887, 30.95, 41.491, 57.358, 81.425, 118.12", \
-          "14.276, 17.18, 19.714, 23.399, 28.739, 36.48, 47.763, 64.37, 89.11, 126.37", \
-          "16.252, 19.465, 22.239, 26.241, 31.988, 40.237, 52.121, 69.386, 94.782, 132.64", \
-          "18.557, 22.174, 25.259, 29.661, 35.916, 44.802, 57.465, 75.634, 102, 140.8", \
-          "21.173, 25.323, 28.815, 33.737, 40.639, 50.321, 63.961, 83.305, 111.01, 151.21", \
-          "24.052, 28.879, 32.904, 38.51, 46.256, 56.954, 71.817, 92.637, 122.09, 164.24", \
-          "27.126, 32.771, 37.466, 43.958, 52.813, 64.839, 81.26, 103.93, 135.58, 180.32", \
-          "30.344, 36.909, 42.397, 49.985, 60.265, 74.034, 92.493, 117.51, 151.92, 199.92", \
-          "32.294, 39.418, 45.411, 53.723, 64.985, 79.999, 99.936, 126.64, 162.99, 213.26", \
-          "34.307, 41.99, 48.502, 57.583, 69.925, 86.355, 108.02, 136.71, 175.3, 228.17" \
+          "7.9682, 9.9754, 11.831, 14.671, 19.024, 25.699, 35.943, 51.666, 75.803, 112.86", \
+          "9.6404, 11.78, 13.706, 16.613, 21.022, 27.743, 38.02, 53.767, 77.921, 114.99", \
+          "11.667, 14.119, 16.229, 19.317, 23.891, 30.748, 41.132, 56.958, 81.168, 118.27", \
+          "14.51, 17.649, 20.217, 23.803, 28.868, 36.167, 46.917, 63.026, 87.444, 124.7", \
+          "16.209, 19.859, 22.807, 26.842, 32.389, 40.156, 51.318, 67.762, 92.436, 129.87", \
+          "18.09, 22.339, 25.769, 30.417, 36.67, 45.171, 57.022, 74.055, 99.196, 136.98", \
+          "20.193, 25.084, 29.077, 34.491, 41.7, 51.279, 64.218, 82.243, 108.21, 146.64", \
+          "22.618, 28.146, 32.739, 39.031, 47.43, 58.47, 73.015, 92.618, 119.98, 159.55", \
+          "25.545, 31.659, 36.842, 44.057, 53.813, 66.673, 83.411, 105.36, 134.98, 176.5", \
+          "29.249, 35.871, 41.596, 49.708, 60.881, 75.819, 95.308, 120.51, 153.52, 198.21", \
+          "31.931, 38.808, 44.816, 53.416, 65.403, 81.612, 102.92, 130.42, 166.04, 213.34", \
+          "35.117, 42.219, 48.482, 57.533, 70.297, 87.777, 110.99, 141.08, 179.78, 230.34" \
           );
         }
         rise_transition (delay_template_12x10) {
           index_1 ("3.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480");
           index_2 ("0.16487, 0.38865, 0.5967, 0.91614, 1.4066, 2.1596, 3.3157, 5.0907, 7.8159, 12");
           values ( \
-          "7.1866, 10.121, 12.847, 17.031, 23.453, 33.311, 48.445, 71.68, 107.35, 162.12", \
-          "8.4846, 11.452, 14.195, 18.394, 24.828, 34.696, 49.838, 73.078, 108.75, 163.53", \
-          "10.339, 13.401, 16.195, 20.442, 26.917, 36.818, 51.984, 75.242, 110.93, 165.71", \
-          "13.565, 16.911, 19.869, 24.276, 30.896, 40.915, 56.173, 79.498, 115.23, 170.05", \
-          "15.883, 19.508, 22.639, 27.224, 34.01, 44.172, 59.543, 82.954, 118.75, 173.61", \
-          "18.784, 22.819, 26.22, 31.097, 38.168, 48.585, 64.166, 87.739, 123.66, 178.6", \
-          "22.374, 26.966, 30.762, 36.089, 43.626, 54.481, 70.439, 94.31, 130.45, 185.55", \
-          "26.816, 32.103, 36.432, 42.406, 50.659, 62.228, 78.832, 103.24, 139.8, 195.2", \
-          "32.375, 38.456, 43.444, 50.276, 59.55, 72.216, 89.88, 115.22, 152.53, 208.51", \
-          "39.481, 46.394, 52.129, 60.004, 70.622, 84.854, 104.15, 131.03, 169.65, 226.66", \
-          "44.609, 52.001, 58.19, 66.736, 78.275, 93.653, 114.23, 142.38, 182.15, 240.11", \
-          "50.669, 58.52, 65.161, 74.401, 86.937, 103.62, 125.74, 155.51, 196.79, 256.04" \
+          "7.1306, 10.066, 12.792, 16.977, 23.4, 33.26, 48.397, 71.637, 107.32, 162.1", \
+          "8.4282, 11.395, 14.139, 18.338, 24.774, 34.643, 49.788, 73.033, 108.72, 163.5", \
+          "10.285, 13.346, 16.14, 20.386, 26.862, 36.763, 51.932, 75.194, 110.89, 165.68", \
+          "13.52, 16.865, 19.821, 24.225, 30.842, 40.86, 56.118, 79.446, 115.19, 170.01", \
+          "15.847, 19.472, 22.6, 27.181, 33.962, 44.12, 59.489, 82.901, 118.7, 173.57", \
+          "18.761, 22.799, 26.198, 31.069, 38.132, 48.541, 64.116, 87.686, 123.6, 178.55", \
+          "22.366, 26.969, 30.765, 36.087, 43.613, 54.455, 70.4, 94.262, 130.4, 185.5", \
+          "26.821, 32.132, 36.469, 42.442, 50.684, 62.235, 78.819, 103.21, 139.75, 195.15", \
+          "32.384, 38.511, 43.519, 50.363, 59.633, 72.279, 89.914, 115.22, 152.5, 208.46", \
+          "39.479, 46.466, 52.24, 60.149, 70.781, 85.001, 104.27, 131.09, 169.67, 226.64", \
+          "44.588, 52.072, 58.316, 66.913, 78.483, 93.864, 114.41, 142.51, 182.21, 240.12", \
+          "50.619, 58.58, 65.292, 74.604, 87.195, 103.91, 126.01, 155.72, 196.93, 256.1" \
           );
         }
         fall_transition (delay_template_12x10) {
           index_1 ("3.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480");
           index_2 ("0.16487, 0.38865, 0.5967, 0.91614, 1.4066, 2.1596, 3.3157, 5.0907, 7.8159, 12");
           values ( \
-          "10.823, 14.841, 18.575, 24.307, 33.107, 46.617, 67.357, 99.2, 148.09, 223.15", \
-          "11.897, 15.936, 19.681, 25.424, 34.232, 47.749, 68.496, 100.34, 149.24, 224.3", \
-          "13.457, 17.553, 21.332, 27.107, 35.945, 49.486, 70.251, 102.11, 151.01, 226.08", \
-          "16.246, 20.515, 24.399, 30.282, 39.22, 52.848, 73.681, 105.59, 154.53, 229.63", \
-          "18.313, 22.752, 26.746, 32.746, 41.799, 55.528, 76.446, 108.42, 157.41, 232.54", \
-          "20.972, 25.665, 29.831, 36.021, 45.267, 59.176, 80.247, 112.35, 161.42, 236.62", \
-          "24.358, 29.41, 33.829, 40.313, 49.871, 64.082, 85.422, 117.74, 166.99, 242.31", \
-          "28.642, 34.177, 38.951, 45.861, 55.895, 70.593, 92.389, 125.1, 174.66, 250.21", \
-          "34.038, 40.206, 45.455, 52.955, 63.675, 79.116, 101.65, 135.02, 185.14, 261.12", \
-          "40.821, 47.801, 53.667, 61.95, 73.614, 90.123, 113.77, 148.23, 199.29, 276.04", \
-          "45.568, 53.12, 59.425, 68.269, 80.623, 97.936, 122.47, 157.8, 209.68, 287.13", \
-          "50.992, 59.197, 66.007, 75.501, 88.658, 106.93, 132.53, 168.98, 221.93, 300.31" \
+          "10.788, 14.802, 18.533, 24.261, 33.053, 46.551, 67.274, 99.089, 147.94, 222.93", \
+          "11.87, 15.907, 19.65, 25.389, 34.191, 47.697, 68.426, 100.25, 149.1, 224.09", \
+          "13.435, 17.534, 21.313, 27.087, 35.921, 49.453, 70.202, 102.04, 150.9, 225.9", \
+          "16.216, 20.496, 24.386, 30.275, 39.216, 52.841, 73.665, 105.56, 154.46, 229.49", \
+          "18.272, 22.726, 26.73, 32.741, 41.803, 55.537, 76.451, 108.41, 157.37, 232.44", \
+          "20.915, 25.623, 29.802, 36.009, 45.273, 59.196, 80.273, 112.36, 161.42, 236.56", \
+          "24.286, 29.346, 33.778, 40.282, 49.866, 64.105, 85.466, 117.79, 167.03, 242.31", \
+          "28.568, 34.094, 38.872, 45.799, 55.863, 70.602, 92.438, 125.18, 174.75, 250.28", \
+          "34, 40.124, 45.357, 52.857, 63.601, 79.087, 101.68, 135.11, 185.27, 261.26", \
+          "40.894, 47.774, 53.589, 61.835, 73.493, 90.035, 113.75, 148.3, 199.44, 276.25", \
+          "45.761, 53.17, 59.395, 68.169, 80.485, 97.809, 122.4, 157.84, 209.83, 287.36", \
+          "51.365, 59.376, 66.068, 75.449, 88.523, 106.76, 132.41, 168.97, 222.05, 300.56" \
           );
         }
       }
@@ -124,76 +124,76 @@
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_12x10) {
+        cell_rise (delay_template_12x11) {
           index_1 ("3.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480");
-          index_2 ("0.16487, 0.38865, 0.5967, 0.91614, 1.4066, 2.1596, 3.3157, 5.0907, 7.8159, 12");
+          index_2 ("0.16487, 0.25313, 0.38865, 0.5967, 0.91614, 1.4066, 2.1596, 3.3157, 5.0907, 7.8159, 12");
           values ( \
-          "6.8903, 8.3074, 9.6109, 11.597, 14.624, 19.249, 26.325, 37.167, 53.795, 79.309", \
-          "9.0895, 10.681, 12.113, 14.252, 17.447, 22.241, 29.472, 40.444, 57.174, 82.765", \
-          "11.597, 13.444, 15.078, 17.479, 20.994, 26.143, 33.736, 45.045, 62.063, 87.881", \
-          "15.335, 17.575, 19.534, 22.375, 26.462, 32.32, 40.724, 52.884, 70.712, 97.236", \
-          "17.828, 20.341, 22.52, 25.66, 30.145, 36.514, 45.549, 58.432, 77.018, 104.26", \
-          "20.824, 23.691, 26.151, 29.665, 34.638, 41.637, 51.467, 65.312, 84.977, 113.33", \
-          "24.37, 27.698, 30.525, 34.521, 40.11, 47.886, 58.696, 73.755, 94.862, 124.8", \
-          "28.493, 32.413, 35.718, 40.344, 46.732, 55.494, 67.515, 84.069, 107, 139.07", \
-          "33.229, 37.87, 41.776, 47.214, 54.646, 64.691, 78.249, 96.652, 121.84, 156.63", \
-          "38.664, 44.126, 48.746, 55.183, 63.946, 75.664, 91.224, 111.97, 139.94, 178.1", \
-          "42.241, 48.209, 53.283, 60.38, 70.054, 82.956, 99.961, 122.39, 152.32, 192.79", \
-          "46.192, 52.666, 58.211, 66.006, 76.676, 90.915, 109.59, 134, 166.18, 209.29" \
+          "6.8805, 7.4424, 8.2994, 9.6055, 11.596, 14.634, 19.277, 26.384, 37.275, 53.981, 79.618", \
+          "9.0985, 9.733, 10.687, 12.116, 14.251, 17.445, 22.243, 29.489, 40.496, 57.292, 82.996", \
+          "11.632, 12.376, 13.483, 15.117, 17.515, 21.022, 26.16, 33.747, 45.064, 62.119, 88.025", \
+          "15.366, 16.28, 17.63, 19.604, 22.46, 26.558, 32.412, 40.799, 52.933, 70.747, 97.299", \
+          "17.835, 18.864, 20.38, 22.584, 25.754, 30.268, 36.655, 45.687, 58.542, 77.09, 104.32", \
+          "20.793, 21.97, 23.693, 26.184, 29.74, 34.765, 41.814, 51.675, 65.513, 85.134, 113.43", \
+          "24.298, 25.662, 27.651, 30.506, 34.548, 40.205, 48.065, 58.954, 74.057, 95.149, 125.01", \
+          "28.395, 29.994, 32.318, 35.638, 40.3, 46.757, 55.624, 67.774, 84.447, 107.44, 139.47", \
+          "33.148, 35.026, 37.757, 41.653, 47.099, 54.576, 64.723, 78.441, 97.039, 122.4, 157.26", \
+          "38.676, 40.866, 44.062, 48.635, 55.035, 63.791, 75.567, 91.277, 112.27, 140.53, 178.92", \
+          "42.36, 44.739, 48.222, 53.226, 60.25, 69.875, 82.789, 99.91, 122.59, 152.86, 193.67", \
+          "46.468, 49.034, 52.807, 58.254, 65.938, 76.507, 90.698, 109.44, 134.06, 166.62, 210.17" \
           );
         }
-        cell_fall (delay_template_12x10) {
+        cell_fall (delay_template_12x11) {
           index_1 ("3.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480");
-          index_2 ("0.16487, 0.38865, 0.5967, 0.91614, 1.4066, 2.1596, 3.3157, 5.0907, 7.8159, 12");
+          index_2 ("0.16487, 0.25313, 0.38865, 0.5967, 0.91614, 1.4066, 2.1596, 3.3157, 5.0907, 7.8159, 12");
           values ( \
-          "8.2213, 10.199, 12.03, 14.833, 19.125, 25.701, 35.783, 51.251, 74.987, 111.42", \
-          "9.6731, 11.739, 13.635, 16.517, 20.896, 27.562, 37.728, 53.267, 77.061, 113.54", \
-          "11.482, 13.681, 15.68, 18.692, 23.228, 30.071, 40.422, 56.137, 80.086, 116.69", \
-          "14.36, 16.816, 19.007, 22.263, 27.098, 34.293, 45.042, 61.179, 85.539, 122.51", \
-          "16.3, 18.978, 21.332, 24.788, 29.861, 37.334, 48.4, 64.89, 89.623, 126.96", \
-          "18.579, 21.581, 24.176, 27.925, 33.339, 41.197, 52.696, 69.669, 94.928, 132.81", \
-          "21.14, 24.601, 27.544, 31.723, 37.639, 46.053, 58.156, 75.787, 101.77, 140.42", \
-          "23.87, 27.944, 31.369, 36.163, 42.811, 52.043, 65.017, 83.565, 110.52, 150.23", \
-          "26.613, 31.445, 35.496, 41.121, 48.801, 59.223, 73.478, 93.348, 121.67, 162.82", \
-          "29.203, 34.898, 39.699, 46.368, 55.417, 67.502, 83.618, 105.43, 135.71, 178.86", \
-          "30.587, 36.811, 42.09, 49.452, 59.452, 72.75, 90.287, 113.63, 145.46, 190.14", \
-          "31.846, 38.599, 44.37, 52.465, 63.509, 78.194, 97.422, 122.65, 156.41, 203.01" \
+          "8.8283, 9.6071, 10.8, 12.629, 15.434, 19.736, 26.338, 36.471, 52.028, 75.911, 112.58", \
+          "10.225, 11.034, 12.26, 14.123, 16.958, 21.287, 27.91, 38.059, 53.627, 77.518, 114.19", \
+          "11.941, 12.828, 14.145, 16.103, 19.031, 23.441, 30.13, 40.33, 55.935, 79.852, 116.54", \
+          "14.537, 15.623, 17.184, 19.417, 22.629, 27.305, 34.224, 44.608, 60.352, 84.368, 121.13", \
+          "16.174, 17.428, 19.205, 21.699, 25.197, 30.161, 37.341, 47.944, 63.858, 88, 124.85", \
+          "18.015, 19.485, 21.554, 24.418, 28.348, 33.77, 41.391, 52.38, 68.606, 92.986, 130.01", \
+          "20.051, 21.773, 24.202, 27.55, 32.085, 38.193, 46.518, 58.16, 74.94, 99.755, 137.1", \
+          "22.301, 24.297, 27.132, 31.061, 36.372, 43.432, 52.81, 65.499, 83.221, 108.81, 146.76", \
+          "24.847, 27.113, 30.371, 34.937, 41.161, 49.435, 60.273, 74.537, 93.78, 120.71, 159.72", \
+          "27.847, 30.364, 34.026, 39.235, 46.446, 56.136, 68.836, 85.294, 106.84, 135.94, 176.82", \
+          "29.911, 32.559, 36.439, 42.009, 49.798, 60.372, 74.314, 92.349, 115.68, 146.56, 189.05", \
+          "32.288, 35.055, 39.135, 45.043, 53.394, 64.861, 80.124, 99.93, 125.38, 158.5, 203.11" \
           );
         }
-        rise_transition (delay_template_12x10) {
+        rise_transition (delay_template_12x11) {
           index_1 ("3.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480");
-          index_2 ("0.16487, 0.38865, 0.5967, 0.91614, 1.4066, 2.1596, 3.3157, 5.0907, 7.8159, 12");
+          index_2 ("0.16487, 0.25313, 0.38865, 0.5967, 0.91614, 1.4066, 2.1596, 3.3157, 5.0907, 7.8159, 12");
           values ( \
-          "8.5329, 11.478, 14.215, 18.415, 24.862, 34.759, 49.953, 73.281, 109.1, 164.08", \
-          "9.8591, 12.831, 15.582, 19.797, 26.256, 36.163, 51.365, 74.698, 110.52, 165.51", \
-          "11.767, 14.818, 17.614, 21.873, 28.372, 38.312, 53.54, 76.891, 112.72, 167.72", \
-          "15.115, 18.405, 21.348, 25.756, 32.395, 42.454, 57.776, 81.199, 117.08, 172.12", \
-          "17.537, 21.067, 24.165, 28.738, 35.537, 45.74, 61.179, 84.692, 120.64, 175.72", \
-          "20.578, 24.465, 27.807, 32.652, 39.727, 50.183, 65.838, 89.52, 125.6, 180.77", \
-          "24.347, 28.727, 32.428, 37.693, 45.215, 56.105, 72.143, 96.138, 132.45, 187.8", \
-          "28.999, 34.005, 38.193, 44.062, 52.269, 63.862, 80.555, 105.11, 141.86, 197.54", \
-          "34.786, 40.522, 45.317, 51.987, 61.167, 73.832, 91.589, 117.1, 154.65, 210.93", \
-          "42.126, 48.637, 54.125, 61.77, 72.224, 86.406, 105.79, 132.86, 171.77, 229.16", \
-          "47.387, 54.351, 60.263, 68.534, 79.857, 95.142, 115.78, 144.15, 184.25, 242.63", \
-          "53.576, 60.976, 67.312, 76.231, 88.492, 105.03, 127.18, 157.16, 198.82, 258.55" \
+          "8.5259, 9.6871, 11.469, 14.204, 18.402, 24.845, 34.737, 49.922, 73.236, 109.03, 163.99", \
+          "9.8464, 11.02, 12.815, 15.564, 19.776, 26.231, 36.132, 51.325, 74.644, 110.44, 165.4", \
+          "11.752, 12.96, 14.797, 17.589, 21.843, 28.336, 38.268, 53.486, 76.822, 112.63, 167.6", \
+          "15.107, 16.421, 18.386, 21.32, 25.718, 32.346, 42.392, 57.7, 81.106, 116.96, 171.97", \
+          "17.541, 18.96, 21.056, 24.142, 28.702, 35.485, 45.669, 61.09, 84.581, 120.5, 175.55", \
+          "20.601, 22.175, 24.471, 27.799, 32.625, 39.676, 50.107, 65.736, 89.39, 125.43, 180.56", \
+          "24.392, 26.179, 28.759, 32.445, 37.687, 45.179, 56.033, 72.033, 95.988, 132.26, 187.56", \
+          "29.061, 31.115, 34.068, 38.246, 44.093, 52.264, 63.81, 80.449, 104.95, 141.64, 197.26", \
+          "34.848, 37.209, 40.607, 45.406, 52.065, 61.213, 73.824, 91.509, 116.94, 154.4, 210.6", \
+          "42.147, 44.831, 48.719, 54.236, 61.895, 72.337, 86.47, 105.77, 132.74, 171.53, 228.8", \
+          "47.357, 50.227, 54.406, 60.366, 68.675, 80.008, 95.26, 115.82, 144.06, 184.02, 242.25", \
+          "53.467, 56.516, 60.979, 67.385, 76.371, 88.673, 105.2, 127.28, 157.14, 198.63, 258.19" \
           );
         }
-        fall_transition (delay_template_12x10) {
+        fall_transition (delay_template_12x11) {
           index_1 ("3.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480");
-          index_2 ("0.16487, 0.38865, 0.5967, 0.91614, 1.4066, 2.1596, 3.3157, 5.0907, 7.8159, 12");
+          index_2 ("0.16487, 0.25313, 0.38865, 0.5967, 0.91614, 1.4066, 2.1596, 3.3157, 5.0907, 7.8159, 12");
           values ( \
-          "11.067, 15.073, 18.795, 24.508, 33.275, 46.731, 67.387, 99.094, 147.77, 222.51", \
-          "11.708, 15.731, 19.465, 25.191, 33.973, 47.442, 68.109, 99.827, 148.51, 223.25", \
-          "12.703, 16.754, 20.508, 26.256, 35.06, 48.551, 69.237, 100.97, 149.67, 224.42", \
-          "14.664, 18.78, 22.577, 28.372, 37.225, 50.763, 71.489, 103.25, 151.98, 226.74", \
-          "16.262, 20.439, 24.274, 30.113, 39.01, 52.588, 73.349, 105.14, 153.89, 228.67", \
-          "18.481, 22.753, 26.651, 32.557, 41.52, 55.16, 75.973, 107.81, 156.58, 231.39", \
-          "21.54, 25.968, 29.964, 35.975, 45.042, 58.777, 79.671, 111.57, 160.39, 235.23", \
-          "25.713, 30.398, 34.555, 40.736, 49.968, 63.853, 84.873, 116.87, 165.77, 240.66", \
-          "31.324, 36.442, 40.866, 47.326, 56.828, 70.954, 92.175, 124.33, 173.35, 248.32", \
-          "38.721, 44.569, 49.442, 56.37, 66.321, 80.845, 102.39, 134.81, 184.01, 259.12", \
-          "44.005, 50.491, 55.76, 63.099, 73.444, 88.316, 110.15, 142.79, 192.15, 267.38", \
-          "50.05, 57.398, 63.204, 71.101, 81.982, 97.329, 119.56, 152.49, 202.08, 277.47" \
+          "11.079, 12.661, 15.091, 18.818, 24.54, 33.321, 46.8, 67.489, 99.25, 148.01, 222.87", \
+          "11.726, 13.315, 15.753, 19.492, 25.226, 34.02, 47.51, 68.21, 99.98, 148.75, 223.61", \
+          "12.729, 14.33, 16.782, 20.539, 26.293, 35.108, 48.618, 69.336, 101.12, 149.9, 224.77", \
+          "14.705, 16.333, 18.819, 22.616, 28.414, 37.274, 50.827, 71.581, 103.39, 152.19, 227.08", \
+          "16.312, 17.966, 20.485, 24.319, 30.158, 39.06, 52.65, 73.437, 105.28, 154.1, 229", \
+          "18.542, 20.237, 22.808, 26.701, 32.604, 41.569, 55.218, 76.054, 107.93, 156.78, 231.71", \
+          "21.609, 23.373, 26.028, 30.018, 36.023, 45.087, 58.827, 79.74, 111.68, 160.57, 235.53", \
+          "25.781, 27.662, 30.458, 34.607, 40.779, 50.004, 63.888, 84.922, 116.96, 165.92, 240.93", \
+          "31.373, 33.451, 36.485, 40.901, 47.35, 56.842, 70.963, 92.192, 124.38, 173.46, 248.55", \
+          "38.708, 41.121, 44.558, 49.428, 56.347, 66.287, 80.803, 102.36, 134.8, 184.06, 259.28", \
+          "43.922, 46.628, 50.421, 55.69, 63.024, 73.36, 88.226, 110.07, 142.73, 192.16, 267.49", \
+          "49.862, 52.961, 57.233, 63.046, 70.947, 81.825, 97.17, 119.4, 152.37, 202.02, 277.51" \
           );
         }
       }
@@ -201,76 +201,76 @@
         related_pin : "C";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_12x10) {
+        cell_rise (delay_template_12x11) {
           index_1 ("3.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480");
-          index_2 ("0.16487, 0.38865, 0.5967, 0.91614, 1.4066, 2.1596, 3.3157, 5.0907, 7.8159, 12");
+          index_2 ("0.16487, 0.25313, 0.38865, 0.5967, 0.91614, 1.4066, 2.1596, 3.3157, 5.0907, 7.8159, 12");
           values ( \
-          "7.8349, 9.2399, 10.536, 12.516, 15.538, 20.16, 27.235, 38.079, 54.711, 80.233", \
-          "10.154, 11.704, 13.108, 15.218, 18.387, 23.158, 30.373, 41.336, 58.063, 83.658", \
-          "12.849, 14.624, 16.21, 18.555, 22.011, 27.106, 34.655, 45.931, 62.928, 88.737", \
-          "16.894, 19.027, 20.91, 23.664, 27.656, 33.415, 41.727, 53.806, 71.57, 98.051", \
-          "19.612, 21.989, 24.075, 27.108, 31.475, 37.722, 46.636, 59.407, 77.898, 105.07", \
-          "22.91, 25.599, 27.94, 31.318, 36.147, 42.996, 52.677, 66.376, 85.907, 114.14", \
-          "26.87, 29.964, 32.633, 36.452, 41.856, 49.448, 60.075, 74.953, 95.885, 125.66", \
-          "31.554, 35.172, 38.269, 42.661, 48.805, 57.33, 69.123, 85.457, 108.18, 140.03", \
-          "37.029, 41.298, 44.94, 50.073, 57.182, 66.912, 80.176, 98.305, 123.23, 157.76", \
-          "43.408, 48.439, 52.74, 58.797, 67.141, 78.438, 93.605, 114, 141.64, 179.48", \
-          "47.642, 53.154, 57.884, 64.558, 73.754, 86.163, 102.7, 124.71, 154.26, 194.37", \
-          "52.337, 58.339, 63.517, 70.853, 80.988, 94.657, 112.78, 136.69, 168.43, 211.12" \
+          "7.8197, 8.3756, 9.2254, 10.523, 12.506, 15.536, 20.171, 27.27, 38.151, 54.844, 80.462", \
+          "10.15, 10.764, 11.693, 13.092, 15.196, 18.359, 23.129, 30.351, 41.338, 58.114, 83.793", \
+          "12.876, 13.585, 14.647, 16.227, 18.562, 22.003, 27.079, 34.61, 45.88, 62.895, 88.764", \
+          "16.935, 17.797, 19.08, 20.971, 23.728, 27.715, 33.454, 41.729, 53.76, 71.485, 97.96", \
+          "19.637, 20.604, 22.036, 24.139, 27.189, 31.568, 37.812, 46.697, 59.411, 77.831, 104.95", \
+          "22.904, 24, 25.619, 27.984, 31.393, 36.255, 43.13, 52.81, 66.464, 85.908, 114.04", \
+          "26.821, 28.082, 29.938, 32.632, 36.489, 41.946, 49.596, 60.266, 75.143, 96.005, 125.64", \
+          "31.47, 32.94, 35.096, 38.208, 42.634, 48.836, 57.444, 69.331, 85.733, 108.44, 140.18", \
+          "36.945, 38.668, 41.193, 44.83, 49.974, 57.125, 66.94, 80.334, 98.608, 123.63, 158.13", \
+          "43.393, 45.407, 48.363, 52.627, 58.655, 66.997, 78.346, 93.642, 114.23, 142.09, 180.05", \
+          "47.719, 49.913, 53.142, 57.811, 64.424, 73.58, 86.002, 102.64, 124.86, 154.68, 195.02", \
+          "52.556, 54.932, 58.44, 63.532, 70.771, 80.817, 94.445, 112.62, 136.72, 168.76, 211.79" \
           );
         }
-        cell_fall (delay_template_12x10) {
+        cell_fall (delay_template_12x11) {
           index_1 ("3.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480");
-          index_2 ("0.16487, 0.38865, 0.5967, 0.91614, 1.4066, 2.1596, 3.3157, 5.0907, 7.8159, 12");
+          index_2 ("0.16487, 0.25313, 0.38865, 0.5967, 0.91614, 1.4066, 2.1596, 3.3157, 5.0907, 7.8159, 12");
           values ( \
-          "9.4025, 11.324, 13.109, 15.85, 20.056, 26.512, 36.424, 51.641, 75.003, 110.87", \
-          "10.57, 12.57, 14.42, 17.251, 21.585, 28.22, 38.379, 53.928, 77.716, 114.1", \
-          "11.866, 13.928, 15.817, 18.69, 23.069, 29.756, 39.984, 55.642, 79.615, 116.31", \
-          "14.052, 16.304, 18.312, 21.309, 25.809, 32.607, 42.937, 58.698, 82.803, 119.7", \
-          "15.551, 17.998, 20.134, 23.27, 27.907, 34.829, 45.266, 61.118, 85.306, 122.3", \
-          "17.317, 20.063, 22.405, 25.772, 30.644, 37.787, 48.415, 64.424, 88.741, 125.86", \
-          "19.303, 22.478, 25.13, 28.86, 34.122, 41.645, 52.611, 68.901, 93.442, 130.74", \
-          "21.437, 25.175, 28.261, 32.527, 38.395, 46.541, 58.088, 74.876, 99.818, 137.43", \
-          "23.631, 28.05, 31.695, 36.691, 43.437, 52.546, 65.048, 82.695, 108.35, 146.52", \
-          "25.816, 30.989, 35.292, 41.2, 49.125, 59.621, 73.599, 92.66, 119.55, 158.72", \
-          "27.077, 32.701, 37.417, 43.925, 52.668, 64.19, 79.327, 99.564, 127.53, 167.6", \
-          "28.329, 34.396, 39.531, 46.67, 56.31, 69.009, 85.545, 107.27, 136.66, 177.96" \
+          "9.521, 10.277, 11.437, 13.218, 15.951, 20.145, 26.584, 36.469, 51.646, 74.946, 110.72", \
+          "10.7, 11.489, 12.696, 14.542, 17.368, 21.694, 28.317, 38.457, 53.975, 77.713, 114.01", \
+          "11.992, 12.808, 14.048, 15.933, 18.799, 23.169, 29.843, 40.053, 55.682, 79.61, 116.23", \
+          "14.177, 15.077, 16.419, 18.419, 21.408, 25.895, 32.678, 42.987, 58.719, 82.78, 119.61", \
+          "15.68, 16.665, 18.114, 20.24, 23.364, 27.985, 34.889, 45.303, 61.123, 85.267, 122.2", \
+          "17.454, 18.567, 20.184, 22.513, 25.864, 30.717, 37.837, 48.437, 64.411, 88.68, 125.73", \
+          "19.452, 20.747, 22.609, 25.246, 28.957, 34.193, 41.686, 52.617, 68.865, 93.353, 130.58", \
+          "21.594, 23.127, 25.319, 28.391, 32.635, 38.472, 46.579, 58.081, 74.817, 99.697, 137.23", \
+          "23.786, 25.603, 28.202, 31.838, 36.814, 43.529, 52.592, 65.036, 82.615, 108.19, 146.27", \
+          "25.944, 28.07, 31.131, 35.437, 41.337, 49.237, 59.687, 73.596, 92.571, 119.36, 158.41", \
+          "27.17, 29.479, 32.822, 37.55, 44.062, 52.79, 64.271, 79.337, 99.478, 127.33, 167.27", \
+          "28.368, 30.855, 34.478, 39.638, 46.795, 56.435, 69.104, 85.573, 107.2, 136.45, 177.6" \
           );
         }
-        rise_transition (delay_template_12x10) {
+        rise_transition (delay_template_12x11) {
           index_1 ("3.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480");
-          index_2 ("0.16487, 0.38865, 0.5967, 0.91614, 1.4066, 2.1596, 3.3157, 5.0907, 7.8159, 12");
+          index_2 ("0.16487, 0.25313, 0.38865, 0.5967, 0.91614, 1.4066, 2.1596, 3.3157, 5.0907, 7.8159, 12");
           values ( \
-          "9.9736, 12.917, 15.651, 19.849, 26.293, 36.185, 51.371, 74.686, 110.48, 165.44", \
-          "11.323, 14.289, 17.037, 21.248, 27.704, 37.606, 52.8, 76.121, 111.92, 166.88", \
-          "13.275, 16.307, 19.095, 23.348, 29.842, 39.777, 54.998, 78.338, 114.15, 169.12", \
-          "16.722, 19.959, 22.878, 27.27, 33.899, 43.954, 59.272, 82.688, 118.56, 173.57", \
-          "19.231, 22.674, 25.733, 30.278, 37.062, 47.26, 62.699, 86.21, 122.15, 177.21", \
-          "22.392, 26.146, 29.425, 34.222, 41.271, 51.72, 67.38, 91.069, 127.14, 182.3", \
-          "26.317, 30.506, 34.11, 39.296, 46.773, 57.65, 73.699, 97.713, 134.04, 189.39", \
-          "31.163, 35.911, 39.956, 45.701, 53.828, 65.394, 82.102, 106.69, 143.49, 199.19", \
-          "37.178, 42.584, 47.181, 53.666, 62.71, 75.314, 93.083, 118.66, 156.28, 212.63", \
-          "44.773, 50.888, 56.118, 63.5, 73.735, 87.791, 107.16, 134.31, 173.36, 230.88", \
-          "50.195, 56.727, 62.345, 70.302, 81.346, 96.447, 117.04, 145.49, 185.75, 244.32", \
-          "56.556, 63.491, 69.497, 78.049, 89.96, 106.24, 128.29, 158.34, 200.19, 260.17" \
+          "9.9569, 11.117, 12.899, 15.633, 19.829, 26.271, 36.159, 51.341, 74.648, 110.43, 165.37", \
+          "11.295, 12.465, 14.258, 17.005, 21.214, 27.667, 37.565, 52.754, 76.067, 111.86, 166.8", \
+          "13.235, 14.434, 16.262, 19.047, 23.296, 29.786, 39.715, 54.929, 78.262, 114.06, 169.02", \
+          "16.676, 17.963, 19.901, 22.812, 27.195, 33.814, 43.858, 59.165, 82.569, 118.42, 173.41", \
+          "19.187, 20.563, 22.614, 25.661, 30.193, 36.961, 47.142, 62.565, 86.059, 121.98, 177.02", \
+          "22.359, 23.867, 26.093, 29.355, 34.132, 41.157, 51.581, 67.215, 90.88, 126.93, 182.06", \
+          "26.304, 27.995, 30.47, 34.053, 39.212, 46.654, 57.493, 73.503, 97.48, 133.77, 189.08", \
+          "31.174, 33.099, 35.902, 39.926, 45.639, 53.72, 65.231, 81.881, 106.41, 143.16, 198.8", \
+          "37.213, 39.409, 42.609, 47.189, 53.642, 62.635, 75.168, 92.854, 118.34, 155.88, 212.15", \
+          "44.818, 47.305, 50.942, 56.167, 63.527, 73.716, 87.693, 106.95, 133.98, 172.9, 230.29", \
+          "50.235, 52.891, 56.789, 62.413, 70.361, 81.367, 96.392, 116.87, 145.16, 185.27, 243.67", \
+          "56.578, 59.396, 63.552, 69.577, 78.135, 90.025, 106.24, 128.16, 158.04, 199.7, 259.48" \
           );
         }
-        fall_transition (delay_template_12x10) {
+        fall_transition (delay_template_12x11) {
           index_1 ("3.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480");
-          index_2 ("0.16487, 0.38865, 0.5967, 0.91614, 1.4066, 2.1596, 3.3157, 5.0907, 7.8159, 12");
+          index_2 ("0.16487, 0.25313, 0.38865, 0.5967, 0.91614, 1.4066, 2.1596, 3.3157, 5.0907, 7.8159, 12");
           values ( \
-          "10.728, 14.742, 18.469, 24.189, 32.967, 46.441, 67.125, 98.88, 147.63, 222.49", \
-          "11.191, 15.223, 18.96, 24.689, 33.474, 46.955, 67.644, 99.402, 148.16, 223.01", \
-          "11.914, 15.974, 19.727, 25.47, 34.268, 47.758, 68.454, 100.22, 148.98, 223.83", \
-          "13.36, 17.478, 21.261, 27.032, 35.854, 49.364, 70.074, 101.85, 150.62, 225.48", \
-          "14.558, 18.723, 22.532, 28.327, 37.169, 50.694, 71.417, 103.2, 151.97, 226.84", \
-          "16.253, 20.485, 24.329, 30.157, 39.028, 52.576, 73.316, 105.11, 153.89, 228.76", \
-          "18.649, 22.976, 26.87, 32.746, 41.657, 55.237, 76.001, 107.81, 156.61, 231.49", \
-          "22.038, 26.498, 30.465, 36.407, 45.375, 59, 79.798, 111.63, 160.44, 235.34", \
-          "26.83, 31.48, 35.548, 41.584, 50.633, 64.322, 85.168, 117.04, 165.87, 240.78", \
-          "33.608, 38.526, 42.737, 48.906, 58.068, 71.848, 92.762, 124.68, 173.55, 248.48", \
-          "38.808, 43.932, 48.253, 54.524, 63.774, 77.623, 98.589, 130.55, 179.44, 254.39", \
-          "45.178, 50.553, 55.009, 61.405, 70.762, 84.696, 105.73, 137.73, 186.66, 261.63" \
+          "10.641, 12.227, 14.659, 18.391, 24.117, 32.904, 46.391, 67.097, 98.883, 147.69, 222.61", \
+          "11.101, 12.696, 15.139, 18.882, 24.617, 33.413, 46.907, 67.617, 99.408, 148.21, 223.14", \
+          "11.819, 13.429, 15.889, 19.648, 25.399, 34.208, 47.713, 68.431, 100.23, 149.04, 223.97", \
+          "13.256, 14.896, 17.388, 21.181, 26.963, 35.798, 49.324, 70.058, 101.87, 150.68, 225.62", \
+          "14.446, 16.111, 18.631, 22.451, 28.259, 37.116, 50.659, 71.406, 103.22, 152.05, 226.99", \
+          "16.129, 17.829, 20.387, 24.247, 30.091, 38.979, 52.547, 73.312, 105.14, 153.97, 228.92", \
+          "18.51, 20.259, 22.872, 26.786, 32.682, 41.614, 55.216, 76.007, 107.86, 156.7, 231.66", \
+          "21.876, 23.695, 26.385, 30.378, 36.346, 45.34, 58.992, 79.82, 111.69, 160.56, 235.53", \
+          "26.637, 28.554, 31.354, 35.458, 41.529, 50.61, 64.331, 85.211, 117.12, 166.01, 241", \
+          "33.37, 35.427, 38.381, 42.641, 48.857, 58.062, 71.882, 92.835, 124.8, 173.73, 248.74", \
+          "38.537, 40.7, 43.773, 48.154, 54.481, 63.781, 77.676, 98.686, 130.69, 179.65, 254.68", \
+          "44.864, 47.159, 50.377, 54.904, 61.368, 70.785, 84.772, 105.85, 137.91, 186.9, 261.95" \
           );
         }
       }

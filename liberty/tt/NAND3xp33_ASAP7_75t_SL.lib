@@ -12,9 +12,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.49043;
-      rise_capacitance : 0.47196;
-      fall_capacitance : 0.50890;
+      capacitance : 0.48894;
+      rise_capacitance : 0.47061;
+      fall_capacitance : 0.50727;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -22,9 +22,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.46416;
-      rise_capacitance : 0.46098;
-      fall_capacitance : 0.46735;
+      capacitance : 0.46355;
+      rise_capacitance : 0.46038;
+      fall_capacitance : 0.46673;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -32,9 +32,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.48624;
-      rise_capacitance : 0.49358;
-      fall_capacitance : 0.47891;
+      capacitance : 0.48533;
+      rise_capacitance : 0.49298;
+      fall_capacitance : 0.47768;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -47,64 +47,68 @@
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_9x10) {
-          index_1 ("2.8, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.17863, 0.41437, 0.63113, 0.96126, 1.4641, 2.2299, 3.3963, 5.1729, 7.8788, 12");
+        cell_rise (delay_template_10x9) {
+          index_1 ("2.8, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
+          index_2 ("0.17863, 0.41437, 0.96126, 1.4641, 2.2299, 3.3963, 5.1729, 7.8788, 12");
           values ( \
-          "4.0215, 5.1018, 6.0853, 7.5735, 9.828, 13.249, 18.447, 26.353, 38.386, 56.707", \
-          "5.3944, 6.6252, 7.716, 9.3296, 11.719, 15.274, 20.593, 28.601, 40.714, 59.095", \
-          "6.6878, 8.0962, 9.3262, 11.119, 13.725, 17.522, 23.091, 31.334, 43.649, 62.192", \
-          "8.5487, 10.231, 11.677, 13.756, 16.73, 20.981, 27.074, 35.875, 48.734, 67.761", \
-          "11.109, 13.239, 15.03, 17.556, 21.098, 26.062, 33.035, 42.88, 56.901, 77.114", \
-          "12.655, 15.102, 17.142, 19.991, 23.936, 29.394, 36.97, 47.553, 62.451, 83.649", \
-          "14.368, 17.194, 19.545, 22.805, 27.271, 33.361, 41.693, 53.186, 69.182, 91.674", \
-          "16.26, 19.509, 22.223, 25.986, 31.109, 38.015, 47.317, 59.948, 77.302, 101.42", \
-          "18.379, 22.068, 25.179, 29.517, 35.433, 43.365, 53.915, 68.006, 87.056, 113.18" \
+          "4.0062, 5.0919, 7.579, 9.8498, 13.297, 18.537, 26.509, 38.644, 57.12", \
+          "5.3929, 6.6272, 9.3366, 11.732, 15.3, 20.647, 28.707, 40.91, 59.436", \
+          "6.692, 8.1141, 11.151, 13.763, 17.565, 23.146, 31.419, 43.801, 62.468", \
+          "8.528, 10.238, 13.809, 16.807, 21.077, 27.182, 35.994, 48.882, 67.986", \
+          "9.6917, 11.6, 15.532, 18.798, 23.407, 29.92, 39.193, 52.556, 72.108", \
+          "11.034, 13.189, 17.571, 21.166, 26.192, 33.224, 43.111, 57.153, 77.392", \
+          "12.559, 15.017, 19.96, 23.964, 29.503, 37.173, 47.84, 62.795, 84.023", \
+          "14.274, 17.089, 22.722, 27.236, 33.413, 41.868, 53.498, 69.615, 92.181", \
+          "16.209, 19.418, 25.866, 31.009, 37.982, 47.412, 60.227, 77.781, 102.06", \
+          "18.436, 22.051, 29.404, 35.294, 43.245, 53.894, 68.178, 87.498, 113.91" \
           );
         }
-        cell_fall (delay_template_9x10) {
-          index_1 ("2.8, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.17863, 0.41437, 0.63113, 0.96126, 1.4641, 2.2299, 3.3963, 5.1729, 7.8788, 12");
+        cell_fall (delay_template_10x9) {
+          index_1 ("2.8, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
+          index_2 ("0.17863, 0.41437, 0.96126, 1.4641, 2.2299, 3.3963, 5.1729, 7.8788, 12");
           values ( \
-          "4.7427, 6.1436, 7.4225, 9.361, 12.302, 16.771, 23.565, 33.904, 49.642, 73.608", \
-          "5.9103, 7.4502, 8.8273, 10.88, 13.944, 18.532, 25.435, 35.864, 51.673, 75.692", \
-          "6.9818, 8.6877, 10.193, 12.41, 15.67, 20.477, 27.604, 38.242, 54.231, 78.393", \
-          "8.4553, 10.426, 12.136, 14.62, 18.22, 23.441, 31.04, 42.178, 58.652, 83.244", \
-          "10.297, 12.711, 14.76, 17.676, 21.816, 27.703, 36.112, 48.198, 65.715, 91.364", \
-          "11.271, 14, 16.296, 19.53, 24.062, 30.422, 39.397, 52.163, 70.477, 97.012", \
-          "12.197, 15.301, 17.903, 21.543, 26.586, 33.56, 43.258, 56.876, 76.202, 103.91", \
-          "13.005, 16.523, 19.483, 23.617, 29.307, 37.079, 47.716, 62.421, 83.015, 112.21", \
-          "13.628, 17.572, 20.919, 25.617, 32.086, 40.864, 52.721, 68.836, 91.041, 122.11" \
+          "4.772, 6.1787, 9.416, 12.38, 16.885, 23.74, 34.172, 50.057, 74.247", \
+          "5.9742, 7.5131, 10.939, 14.005, 18.606, 25.543, 36.042, 51.977, 76.204", \
+          "7.0678, 8.7899, 12.522, 15.78, 20.582, 27.711, 38.379, 54.453, 78.785", \
+          "8.5084, 10.521, 14.783, 18.413, 23.649, 31.245, 42.372, 58.858, 83.535", \
+          "9.3532, 11.562, 16.187, 20.085, 25.653, 33.634, 45.177, 62.072, 87.116", \
+          "10.261, 12.708, 17.779, 22.007, 27.991, 36.479, 48.6, 66.105, 91.735", \
+          "11.201, 13.933, 19.545, 24.177, 30.674, 39.799, 52.681, 71.04, 97.552", \
+          "12.134, 15.193, 21.454, 26.578, 33.703, 43.612, 57.453, 76.941, 104.7", \
+          "13.023, 16.437, 23.444, 29.158, 37.048, 47.916, 62.938, 83.854, 113.27", \
+          "13.843, 17.614, 25.435, 31.833, 40.637, 52.672, 69.14, 91.818, 123.34" \
           );
         }
-        rise_transition (delay_template_9x10) {
-          index_1 ("2.8, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.17863, 0.41437, 0.63113, 0.96126, 1.4641, 2.2299, 3.3963, 5.1729, 7.8788, 12");
+        rise_transition (delay_template_10x9) {
+          index_1 ("2.8, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
+          index_2 ("0.17863, 0.41437, 0.96126, 1.4641, 2.2299, 3.3963, 5.1729, 7.8788, 12");
           values ( \
-          "5.419, 7.7412, 9.8761, 13.127, 18.079, 25.62, 37.106, 54.6, 81.244, 121.83", \
-          "6.7768, 9.1092, 11.249, 14.505, 19.46, 27.004, 38.492, 55.987, 82.633, 123.21", \
-          "8.6084, 10.97, 13.125, 16.394, 21.361, 28.914, 40.408, 57.908, 84.557, 125.14", \
-          "12.114, 14.573, 16.78, 20.098, 25.107, 32.693, 44.213, 61.731, 88.393, 128.99", \
-          "18.661, 21.398, 23.765, 27.242, 32.393, 40.1, 51.713, 69.301, 96.013, 136.64", \
-          "23.766, 26.76, 29.29, 32.936, 38.248, 46.096, 57.824, 75.499, 102.27, 142.95", \
-          "30.664, 34.019, 36.793, 40.707, 46.29, 54.383, 66.318, 84.156, 111.05, 151.81", \
-          "40.006, 43.828, 46.943, 51.256, 57.262, 65.767, 78.065, 96.199, 123.32, 164.25", \
-          "52.734, 57.107, 60.659, 65.519, 72.152, 81.304, 94.209, 112.86, 140.4, 181.64" \
+          "5.4133, 7.7412, 13.141, 18.105, 25.666, 37.182, 54.722, 81.435, 122.12", \
+          "6.7475, 9.0821, 14.488, 19.454, 27.017, 38.534, 56.075, 82.789, 123.48", \
+          "8.5641, 10.919, 16.344, 21.317, 28.886, 40.407, 57.95, 84.667, 125.36", \
+          "12.081, 14.509, 20.005, 25.007, 32.597, 44.134, 61.69, 88.414, 129.11", \
+          "14.891, 17.406, 22.99, 28.027, 35.646, 47.204, 64.775, 91.51, 132.21", \
+          "18.723, 21.394, 27.14, 32.246, 39.919, 51.519, 69.119, 95.876, 136.59", \
+          "23.906, 26.842, 32.879, 38.111, 45.887, 57.567, 75.227, 102.02, 142.77", \
+          "30.851, 34.215, 40.756, 46.217, 54.187, 66.019, 83.791, 110.67, 151.47", \
+          "40.094, 44.108, 51.479, 57.342, 65.661, 77.776, 95.765, 122.8, 163.71", \
+          "52.353, 57.281, 65.942, 72.478, 81.411, 94.04, 112.43, 139.77, 180.9" \
           );
         }
-        fall_transition (delay_template_9x10) {
-          index_1 ("2.8, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.17863, 0.41437, 0.63113, 0.96126, 1.4641, 2.2299, 3.3963, 5.1729, 7.8788, 12");
+        fall_transition (delay_template_10x9) {
+          index_1 ("2.8, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
+          index_2 ("0.17863, 0.41437, 0.96126, 1.4641, 2.2299, 3.3963, 5.1729, 7.8788, 12");
           values ( \
-          "8.8807, 12.012, 14.89, 19.275, 25.952, 36.123, 51.614, 75.207, 111.14, 165.87", \
-          "10.064, 13.197, 16.076, 20.461, 27.139, 37.309, 52.797, 76.387, 112.32, 167.04", \
-          "11.69, 14.83, 17.713, 22.101, 28.781, 38.951, 54.438, 78.023, 113.95, 168.66", \
-          "14.885, 18.054, 20.953, 25.354, 32.044, 42.221, 57.709, 81.289, 117.2, 171.89", \
-          "21.071, 24.345, 27.302, 31.758, 38.494, 48.704, 64.211, 87.793, 123.69, 178.33", \
-          "26.013, 29.412, 32.44, 36.966, 43.763, 54.02, 69.558, 93.154, 129.04, 183.66", \
-          "32.761, 36.378, 39.536, 44.191, 51.105, 61.457, 77.061, 100.69, 136.59, 191.18", \
-          "41.898, 45.882, 49.266, 54.153, 61.284, 71.817, 87.558, 111.28, 147.2, 201.77", \
-          "54.179, 58.742, 62.501, 67.789, 75.306, 86.178, 102.18, 126.08, 162.1, 216.68" \
+          "8.8152, 11.955, 19.238, 25.934, 36.133, 51.667, 75.326, 111.36, 166.24", \
+          "10.003, 13.145, 20.43, 27.126, 37.324, 52.856, 76.511, 112.54, 167.42", \
+          "11.636, 14.785, 22.077, 28.775, 38.973, 54.503, 78.155, 114.18, 169.04", \
+          "14.842, 18.021, 25.343, 32.052, 42.257, 57.789, 81.435, 117.44, 172.28", \
+          "17.443, 20.66, 28.022, 34.747, 44.963, 60.5, 84.146, 120.15, 174.97", \
+          "21.043, 24.332, 31.771, 38.528, 48.768, 64.319, 87.968, 123.96, 178.76", \
+          "25.993, 29.41, 36.996, 43.815, 54.104, 69.688, 93.352, 129.34, 184.12", \
+          "32.743, 36.388, 44.241, 51.182, 61.568, 77.22, 100.92, 136.92, 191.67", \
+          "41.875, 45.899, 54.226, 61.39, 71.964, 87.756, 111.55, 147.58, 202.31", \
+          "54.131, 58.756, 67.882, 75.444, 86.367, 102.43, 126.41, 162.54, 217.28" \
           );
         }
       }
@@ -116,60 +120,60 @@
           index_1 ("2.8, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.17863, 0.41437, 0.96126, 1.4641, 2.2299, 3.3963, 5.1729, 7.8788, 12");
           values ( \
-          "4.8176, 5.8845, 8.3371, 10.579, 13.984, 19.159, 27.033, 39.017, 57.263", \
-          "6.3115, 7.4966, 10.14, 12.497, 16.02, 21.305, 29.272, 41.332, 59.635", \
-          "7.7796, 9.111, 12.025, 14.571, 18.309, 23.821, 32.006, 44.256, 62.715", \
-          "9.9917, 11.543, 14.881, 17.75, 21.894, 27.882, 36.584, 49.345, 68.266", \
-          "13.319, 15.21, 19.187, 22.539, 27.308, 34.089, 43.749, 57.593, 77.636", \
-          "15.545, 17.674, 22.1, 25.782, 30.972, 38.284, 48.61, 63.264, 84.23", \
-          "18.249, 20.668, 25.656, 29.757, 35.473, 43.437, 54.572, 70.228, 92.396", \
-          "21.56, 24.31, 29.978, 34.605, 40.987, 49.768, 61.896, 78.768, 102.43", \
-          "25.688, 28.792, 35.233, 40.493, 47.706, 57.522, 70.894, 89.258, 114.73" \
+          "4.8121, 5.8813, 8.3407, 10.59, 14.006, 19.2, 27.103, 39.131, 57.446", \
+          "6.318, 7.5038, 10.148, 12.507, 16.034, 21.331, 29.32, 41.418, 59.785", \
+          "7.7983, 9.1348, 12.054, 14.601, 18.34, 23.855, 32.05, 44.326, 62.837", \
+          "10.008, 11.574, 14.934, 17.814, 21.966, 27.957, 36.66, 49.428, 68.376", \
+          "13.305, 15.216, 19.235, 22.616, 27.419, 34.229, 43.909, 57.76, 77.805", \
+          "15.506, 17.654, 22.125, 25.845, 31.082, 38.446, 48.818, 63.499, 84.473", \
+          "18.181, 20.615, 25.646, 29.788, 35.562, 43.598, 54.812, 70.533, 92.737", \
+          "21.464, 24.223, 29.922, 34.586, 41.029, 49.898, 62.137, 79.124, 102.87", \
+          "25.567, 28.67, 35.127, 40.414, 47.681, 57.587, 71.093, 89.621, 115.26" \
           );
         }
         cell_fall (delay_template_9x9) {
           index_1 ("2.8, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.17863, 0.41437, 0.96126, 1.4641, 2.2299, 3.3963, 5.1729, 7.8788, 12");
           values ( \
-          "5.601, 6.9865, 10.189, 13.127, 17.597, 24.401, 34.762, 50.538, 74.565", \
-          "6.2537, 7.6888, 10.955, 13.925, 18.424, 25.252, 35.63, 51.42, 75.457", \
-          "6.9455, 8.4782, 11.879, 14.919, 19.483, 26.366, 36.789, 52.612, 76.672", \
-          "7.8478, 9.608, 13.35, 16.583, 21.335, 28.387, 38.949, 54.882, 79.024", \
-          "8.6622, 10.854, 15.312, 18.999, 24.232, 31.754, 42.738, 59.021, 83.436", \
-          "8.8626, 11.355, 16.346, 20.4, 26.054, 34.019, 45.432, 62.096, 86.824", \
-          "8.8051, 11.65, 17.286, 21.807, 28.026, 36.628, 48.7, 65.984, 91.249", \
-          "8.3853, 11.636, 18.013, 23.089, 30.014, 39.465, 52.481, 70.723, 96.871", \
-          "7.4796, 11.198, 18.403, 24.104, 31.849, 42.349, 56.621, 76.242, 103.76" \
+          "5.5891, 6.9786, 10.19, 13.137, 17.62, 24.444, 34.835, 50.658, 74.755", \
+          "6.2178, 7.6556, 10.929, 13.907, 18.418, 25.264, 35.672, 51.508, 75.614", \
+          "6.8906, 8.4229, 11.826, 14.87, 19.443, 26.342, 36.791, 52.658, 76.787", \
+          "7.7788, 9.5337, 13.266, 16.495, 21.246, 28.305, 38.886, 54.855, 79.059", \
+          "8.5931, 10.778, 15.215, 18.884, 24.098, 31.603, 42.581, 58.878, 83.337", \
+          "8.7968, 11.286, 16.255, 20.286, 25.909, 33.841, 45.228, 61.883, 86.635", \
+          "8.7405, 11.59, 17.211, 21.708, 27.887, 36.439, 48.458, 65.702, 90.958", \
+          "8.3148, 11.582, 17.96, 23.017, 29.901, 39.288, 52.224, 70.385, 96.477", \
+          "7.3902, 11.141, 18.372, 24.066, 31.78, 42.213, 56.384, 75.882, 103.28" \
           );
         }
         rise_transition (delay_template_9x9) {
           index_1 ("2.8, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.17863, 0.41437, 0.96126, 1.4641, 2.2299, 3.3963, 5.1729, 7.8788, 12");
           values ( \
-          "7.0858, 9.412, 14.808, 19.769, 27.326, 38.834, 56.362, 83.059, 123.72", \
-          "8.4744, 10.805, 16.205, 21.168, 28.726, 40.235, 57.764, 84.46, 125.12", \
-          "10.374, 12.717, 18.132, 23.101, 30.663, 42.176, 59.706, 86.403, 127.06", \
-          "14.081, 16.472, 21.939, 26.931, 34.512, 46.038, 63.578, 90.281, 130.94", \
-          "21.182, 23.728, 29.381, 34.458, 42.111, 53.693, 71.274, 98.002, 138.68", \
-          "26.807, 29.522, 35.389, 40.569, 48.312, 59.966, 77.6, 104.36, 145.06", \
-          "34.45, 37.44, 43.673, 49.039, 56.947, 68.737, 86.474, 113.31, 154.06", \
-          "44.785, 48.192, 55.021, 60.706, 68.909, 80.951, 98.886, 125.87, 166.71", \
-          "58.732, 62.724, 70.465, 76.672, 85.383, 97.875, 116.18, 143.44, 184.47" \
+          "7.0363, 9.3717, 14.789, 19.77, 27.356, 38.911, 56.509, 83.313, 124.14", \
+          "8.3954, 10.733, 16.153, 21.135, 28.722, 40.277, 57.876, 84.68, 125.5", \
+          "10.267, 12.612, 18.04, 23.025, 30.615, 42.172, 59.772, 86.577, 127.4", \
+          "13.955, 16.329, 21.788, 26.786, 34.386, 45.952, 63.558, 90.367, 131.2", \
+          "21.112, 23.601, 29.182, 34.233, 41.876, 53.473, 71.103, 97.929, 138.77", \
+          "26.826, 29.464, 35.207, 40.326, 48.026, 59.666, 77.328, 104.18, 145.03", \
+          "34.582, 37.513, 43.573, 48.829, 56.639, 68.366, 86.091, 112.98, 153.87", \
+          "44.922, 48.419, 55.1, 60.625, 68.656, 80.553, 98.403, 125.38, 166.33", \
+          "58.34, 62.921, 70.805, 76.856, 85.322, 97.556, 115.65, 142.81, 183.88" \
           );
         }
         fall_transition (delay_template_9x9) {
           index_1 ("2.8, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.17863, 0.41437, 0.96126, 1.4641, 2.2299, 3.3963, 5.1729, 7.8788, 12");
           values ( \
-          "8.5758, 11.698, 18.943, 25.604, 35.751, 51.207, 74.752, 110.62, 165.25", \
-          "9.7161, 12.829, 20.051, 26.694, 36.814, 52.234, 75.734, 111.55, 166.13", \
-          "11.296, 14.396, 21.589, 28.205, 38.289, 53.661, 77.098, 112.84, 167.33", \
-          "14.441, 17.52, 24.658, 31.224, 41.236, 56.511, 79.824, 115.42, 169.75", \
-          "20.674, 23.727, 30.771, 37.244, 47.118, 62.202, 85.27, 120.57, 174.58", \
-          "25.783, 28.828, 35.81, 42.211, 51.976, 66.907, 89.775, 124.83, 178.58", \
-          "32.926, 35.981, 42.898, 49.208, 58.827, 73.547, 96.136, 130.86, 184.23", \
-          "42.869, 45.978, 52.846, 59.047, 68.475, 82.908, 105.11, 139.36, 192.21", \
-          "56.632, 59.889, 66.768, 72.851, 82.039, 96.09, 117.77, 151.36, 203.48" \
+          "8.4196, 11.544, 18.792, 25.457, 35.608, 51.071, 74.624, 110.5, 165.15", \
+          "9.5269, 12.644, 19.876, 26.528, 36.66, 52.098, 75.621, 111.46, 166.07", \
+          "11.065, 14.172, 21.383, 28.015, 38.122, 53.526, 77.004, 112.79, 167.35", \
+          "14.141, 17.228, 24.395, 30.99, 41.046, 56.381, 79.772, 115.46, 169.9", \
+          "20.293, 23.34, 30.419, 36.941, 46.893, 62.09, 85.307, 120.79, 175", \
+          "25.389, 28.403, 35.41, 41.87, 51.737, 66.82, 89.893, 125.2, 179.23", \
+          "32.597, 35.564, 42.468, 48.841, 58.587, 73.509, 96.378, 131.45, 185.21", \
+          "42.79, 45.69, 52.45, 58.7, 68.275, 82.969, 105.55, 140.28, 193.67", \
+          "57.205, 60.011, 66.566, 72.642, 81.976, 96.347, 118.52, 152.76, 205.63" \
           );
         }
       }
@@ -181,60 +185,60 @@
           index_1 ("2.8, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.17863, 0.41437, 0.96126, 1.4641, 2.2299, 3.3963, 5.1729, 7.8788, 12");
           values ( \
-          "5.4943, 6.5559, 9.0028, 11.243, 14.646, 19.821, 27.694, 39.678, 57.926", \
-          "7.0748, 8.2344, 10.844, 13.185, 16.693, 21.967, 29.928, 41.983, 60.285", \
-          "8.6795, 9.964, 12.81, 15.319, 19.023, 24.506, 32.669, 44.904, 63.354", \
-          "11.193, 12.655, 15.863, 18.658, 22.728, 28.65, 37.295, 50.013, 68.903", \
-          "15.254, 16.967, 20.673, 23.867, 28.477, 35.108, 44.636, 58.37, 78.325", \
-          "18.172, 20.059, 24.099, 27.548, 32.498, 39.581, 49.701, 64.181, 85.006", \
-          "21.911, 24.02, 28.482, 32.248, 37.606, 45.217, 56.03, 71.407, 93.345", \
-          "26.717, 29.099, 34.096, 38.265, 44.133, 52.383, 64.005, 80.429, 103.71", \
-          "32.946, 35.645, 41.295, 45.972, 52.491, 61.542, 74.144, 91.793, 116.65" \
+          "5.4859, 6.5496, 9.0025, 11.249, 14.662, 19.854, 27.754, 39.779, 58.09", \
+          "7.0685, 8.2264, 10.833, 13.174, 16.684, 21.967, 29.946, 42.036, 60.395", \
+          "8.6854, 9.9691, 12.811, 15.316, 19.015, 24.495, 32.662, 44.917, 63.411", \
+          "11.205, 12.673, 15.887, 18.681, 22.746, 28.657, 37.289, 50, 68.903", \
+          "15.25, 16.975, 20.704, 23.912, 28.534, 35.169, 44.686, 58.394, 78.321", \
+          "18.149, 20.049, 24.117, 27.588, 32.563, 39.665, 49.792, 64.254, 85.041", \
+          "21.863, 23.983, 28.475, 32.268, 37.662, 45.312, 56.155, 71.539, 93.449", \
+          "26.643, 29.031, 34.053, 38.249, 44.158, 52.463, 64.144, 80.614, 103.9", \
+          "32.847, 35.546, 41.209, 45.908, 52.465, 61.578, 74.263, 92.001, 116.92" \
           );
         }
         cell_fall (delay_template_9x9) {
           index_1 ("2.8, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.17863, 0.41437, 0.96126, 1.4641, 2.2299, 3.3963, 5.1729, 7.8788, 12");
           values ( \
-          "6.4442, 7.8092, 10.968, 13.867, 18.278, 24.989, 35.203, 50.753, 74.432", \
-          "6.5709, 7.9715, 11.188, 14.121, 18.566, 25.31, 35.552, 51.125, 74.822", \
-          "6.6522, 8.1135, 11.427, 14.419, 18.924, 25.723, 36.013, 51.625, 75.351", \
-          "6.5949, 8.1917, 11.73, 14.861, 19.511, 26.448, 36.859, 52.569, 76.369", \
-          "6.0065, 7.8705, 11.877, 15.316, 20.301, 27.572, 38.289, 54.256, 78.26", \
-          "5.2818, 7.3466, 11.719, 15.411, 20.682, 28.253, 39.258, 55.48, 79.694", \
-          "4.08, 6.4009, 11.247, 15.274, 20.937, 28.934, 40.368, 56.987, 81.541", \
-          "2.2004, 4.8451, 10.291, 14.746, 20.922, 29.497, 41.539, 58.752, 83.841", \
-          "-0.6277, 2.4304, 8.6317, 13.625, 20.448, 29.769, 42.628, 60.685, 86.582" \
+          "6.2317, 7.5996, 10.763, 13.667, 18.088, 24.818, 35.067, 50.674, 74.443", \
+          "6.4659, 7.8799, 11.095, 14.028, 18.484, 25.261, 35.575, 51.278, 75.187", \
+          "6.6236, 8.1315, 11.443, 14.417, 18.905, 25.706, 36.039, 51.756, 75.68", \
+          "6.6152, 8.3391, 11.917, 15.015, 19.61, 26.496, 36.893, 52.658, 76.616", \
+          "6.0155, 8.1069, 12.26, 15.681, 20.583, 27.736, 38.349, 54.278, 78.357", \
+          "5.2721, 7.5853, 12.159, 15.857, 21.05, 28.481, 39.333, 55.455, 79.679", \
+          "4.06, 6.5987, 11.66, 15.721, 21.329, 29.187, 40.435, 56.891, 81.38", \
+          "2.1964, 4.9477, 10.53, 15.024, 21.178, 29.648, 41.511, 58.525, 83.477", \
+          "-0.56966, 2.3695, 8.4648, 13.435, 20.245, 29.525, 42.28, 60.17, 85.9" \
           );
         }
         rise_transition (delay_template_9x9) {
           index_1 ("2.8, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.17863, 0.41437, 0.96126, 1.4641, 2.2299, 3.3963, 5.1729, 7.8788, 12");
           values ( \
-          "8.8069, 11.125, 16.503, 21.448, 28.979, 40.45, 57.92, 84.529, 125.06", \
-          "10.243, 12.562, 17.941, 22.885, 30.415, 41.882, 59.348, 85.95, 126.47", \
-          "12.224, 14.548, 19.93, 24.875, 32.404, 43.869, 61.33, 87.922, 128.42", \
-          "16.141, 18.483, 23.885, 28.837, 36.37, 47.833, 65.286, 91.861, 132.33", \
-          "23.804, 26.215, 31.7, 36.688, 44.246, 55.722, 73.17, 99.721, 140.14", \
-          "29.993, 32.491, 38.084, 43.121, 50.719, 62.219, 79.675, 106.21, 146.6", \
-          "38.521, 41.18, 46.978, 52.113, 59.791, 71.349, 88.832, 115.37, 155.71", \
-          "50.18, 53.128, 59.306, 64.629, 72.468, 84.146, 101.7, 128.25, 168.56", \
-          "65.982, 69.424, 76.282, 81.953, 90.102, 102.02, 119.74, 146.37, 186.65" \
+          "8.6688, 11.002, 16.414, 21.389, 28.968, 40.51, 58.09, 84.866, 125.65", \
+          "10.088, 12.421, 17.832, 22.807, 30.383, 41.922, 59.496, 86.262, 127.03", \
+          "12.048, 14.384, 19.797, 24.772, 32.346, 43.88, 61.446, 88.2, 128.95", \
+          "15.934, 18.283, 23.709, 28.687, 36.261, 47.789, 65.342, 92.072, 132.78", \
+          "23.575, 25.975, 31.461, 36.462, 44.049, 55.577, 73.112, 99.801, 140.44", \
+          "29.784, 32.25, 37.814, 42.849, 50.461, 61.999, 79.528, 106.19, 146.77", \
+          "38.402, 40.985, 46.698, 51.802, 59.467, 71.038, 88.57, 115.2, 155.72", \
+          "50.3, 53.091, 59.077, 64.314, 72.089, 83.734, 101.3, 127.91, 168.34", \
+          "66.647, 69.783, 76.248, 81.731, 89.72, 101.52, 119.17, 145.79, 186.12" \
           );
         }
         fall_transition (delay_template_9x9) {
           index_1 ("2.8, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.17863, 0.41437, 0.96126, 1.4641, 2.2299, 3.3963, 5.1729, 7.8788, 12");
           values ( \
-          "7.7466, 10.901, 18.221, 24.953, 35.207, 50.828, 74.629, 110.89, 166.14", \
-          "8.8743, 12.009, 19.284, 25.977, 36.178, 51.729, 75.439, 111.59, 166.72", \
-          "10.44, 13.547, 20.76, 27.4, 37.528, 52.98, 76.566, 112.57, 167.54", \
-          "13.573, 16.622, 23.712, 30.246, 40.227, 55.483, 78.818, 114.53, 169.16", \
-          "19.838, 22.774, 29.615, 35.939, 45.626, 60.488, 83.322, 118.44, 172.42", \
-          "25.028, 27.87, 34.505, 40.654, 50.098, 64.634, 87.054, 121.67, 175.11", \
-          "32.368, 35.077, 41.422, 47.324, 56.423, 70.497, 92.332, 126.25, 178.93", \
-          "42.748, 45.269, 51.203, 56.755, 65.367, 78.79, 99.795, 132.73, 184.32", \
-          "57.427, 59.682, 65.035, 70.093, 78.016, 90.517, 110.35, 141.89, 191.94" \
+          "7.8842, 10.999, 18.228, 24.874, 34.999, 50.424, 73.924, 109.73, 164.27", \
+          "8.9944, 12.091, 19.278, 25.89, 35.967, 51.327, 74.744, 110.45, 164.89", \
+          "10.536, 13.607, 20.738, 27.301, 37.311, 52.581, 75.883, 111.45, 165.74", \
+          "13.62, 16.639, 23.657, 30.124, 39.999, 55.089, 78.162, 113.46, 167.44", \
+          "19.788, 22.703, 29.495, 35.769, 45.376, 60.105, 82.719, 117.46, 170.85", \
+          "24.897, 27.727, 34.331, 40.446, 49.83, 64.26, 86.494, 120.79, 173.67", \
+          "32.123, 34.832, 41.17, 47.059, 56.128, 70.137, 91.833, 125.48, 177.66", \
+          "42.342, 44.879, 50.843, 56.413, 65.036, 78.447, 99.383, 132.13, 183.3", \
+          "56.794, 59.089, 64.522, 69.64, 77.634, 90.2, 110.06, 141.52, 191.28" \
           );
         }
       }

@@ -12,9 +12,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.32260;
-      rise_capacitance : 0.32216;
-      fall_capacitance : 0.32304;
+      capacitance : 0.32214;
+      rise_capacitance : 0.32160;
+      fall_capacitance : 0.32269;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -22,9 +22,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.32561;
-      rise_capacitance : 0.33608;
-      fall_capacitance : 0.31514;
+      capacitance : 0.32499;
+      rise_capacitance : 0.33549;
+      fall_capacitance : 0.31449;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -41,64 +41,64 @@
           index_1 ("3.1, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.17192, 0.40188, 0.61444, 0.93944, 1.4363, 2.196, 3.3576, 5.1335, 7.8487, 12");
           values ( \
-          "5.9141, 8.1269, 10.163, 13.267, 18.003, 25.236, 36.287, 53.177, 78.995, 118.47", \
-          "7.0579, 9.3983, 11.515, 14.705, 19.524, 26.831, 37.943, 54.879, 80.733, 120.23", \
-          "8.2415, 10.773, 13.026, 16.375, 21.365, 28.841, 40.106, 57.17, 83.123, 122.69", \
-          "9.9326, 12.792, 15.288, 18.939, 24.287, 32.156, 43.819, 61.252, 87.519, 127.34", \
-          "10.986, 14.089, 16.763, 20.637, 26.258, 34.445, 46.457, 64.244, 90.839, 130.94", \
-          "12.155, 15.583, 18.492, 22.657, 28.63, 37.236, 49.729, 68.033, 95.138, 135.7", \
-          "13.378, 17.241, 20.465, 25.015, 31.447, 40.597, 53.723, 72.74, 100.6, 141.88", \
-          "14.555, 18.978, 22.621, 27.687, 34.73, 44.589, 58.535, 78.495, 107.4, 149.76", \
-          "15.543, 20.651, 24.832, 30.581, 38.442, 49.242, 64.259, 85.44, 115.73, 159.61", \
-          "16.171, 22.059, 26.89, 33.504, 42.443, 54.504, 70.942, 93.715, 125.81, 171.72" \
+          "6.2214, 8.4436, 10.487, 13.604, 18.366, 25.643, 36.766, 53.77, 79.767, 119.51", \
+          "7.3924, 9.7538, 11.857, 15.024, 19.824, 27.128, 38.271, 55.289, 81.295, 121.05", \
+          "8.4314, 11.08, 13.328, 16.625, 21.531, 28.917, 40.12, 57.18, 83.216, 122.99", \
+          "9.7477, 12.97, 15.568, 19.215, 24.441, 32.095, 43.506, 60.721, 86.866, 126.71", \
+          "10.499, 14.114, 16.993, 20.955, 26.497, 34.437, 46.087, 63.487, 89.769, 129.71", \
+          "11.325, 15.376, 18.604, 22.991, 28.999, 37.396, 49.45, 67.179, 93.712, 133.84", \
+          "12.26, 16.755, 20.379, 25.298, 31.941, 41.017, 53.721, 72.013, 98.997, 139.47", \
+          "13.37, 18.285, 22.323, 27.846, 35.287, 45.3, 58.982, 78.188, 105.95, 147.03", \
+          "14.755, 20.042, 24.48, 30.635, 38.993, 50.195, 65.244, 85.845, 114.88, 157.03", \
+          "16.563, 22.163, 26.961, 33.728, 43.051, 55.635, 72.443, 95.022, 126.03, 169.95" \
           );
         }
         cell_fall (delay_template_10x10) {
           index_1 ("3.1, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.17192, 0.40188, 0.61444, 0.93944, 1.4363, 2.196, 3.3576, 5.1335, 7.8487, 12");
           values ( \
-          "6.1596, 8.1613, 9.9974, 12.792, 17.051, 23.549, 33.472, 48.633, 71.806, 107.23", \
-          "7.9491, 10.149, 12.112, 15.044, 19.436, 26.053, 36.074, 51.312, 74.542, 110.01", \
-          "9.7599, 12.253, 14.432, 17.618, 22.288, 29.182, 39.455, 54.903, 78.296, 113.88", \
-          "12.349, 15.292, 17.83, 21.484, 26.725, 34.261, 45.19, 61.25, 85.165, 121.17", \
-          "14.038, 17.269, 20.039, 24.01, 29.665, 37.708, 49.21, 65.857, 90.318, 126.78", \
-          "16.064, 19.638, 22.684, 27.026, 33.177, 41.858, 54.131, 71.628, 96.94, 134.18", \
-          "18.48, 22.479, 25.855, 30.637, 37.371, 46.817, 60.059, 78.707, 105.26, 143.71", \
-          "21.332, 25.865, 29.652, 34.97, 42.395, 52.739, 67.145, 87.248, 115.5, 155.75", \
-          "24.669, 29.86, 34.164, 40.15, 48.42, 59.833, 75.606, 97.462, 127.88, 170.6", \
-          "28.564, 34.533, 39.47, 46.293, 55.622, 68.341, 85.739, 109.66, 142.69, 188.61" \
+          "6.1314, 8.1363, 9.9764, 12.778, 17.049, 23.567, 33.522, 48.733, 71.983, 107.53", \
+          "7.9332, 10.13, 12.092, 15.022, 19.416, 26.043, 36.087, 51.366, 74.666, 110.24", \
+          "9.7613, 12.26, 14.438, 17.62, 22.283, 29.172, 39.449, 54.921, 78.369, 114.05", \
+          "12.34, 15.313, 17.867, 21.533, 26.777, 34.302, 45.214, 61.262, 85.193, 121.26", \
+          "14.003, 17.274, 20.074, 24.074, 29.75, 37.796, 49.282, 65.902, 90.35, 126.84", \
+          "15.992, 19.608, 22.691, 27.082, 33.282, 41.996, 54.271, 71.74, 97.013, 134.24", \
+          "18.378, 22.4, 25.812, 30.653, 37.462, 46.983, 60.273, 78.918, 105.43, 143.82", \
+          "21.238, 25.749, 29.55, 34.915, 42.427, 52.887, 67.404, 87.569, 115.81, 155.98", \
+          "24.669, 29.763, 34.033, 40.023, 48.357, 59.899, 75.845, 97.859, 128.35, 171.04", \
+          "28.813, 34.58, 39.406, 46.148, 55.465, 68.275, 85.868, 110.04, 143.29, 189.3" \
           );
         }
         rise_transition (delay_template_10x10) {
           index_1 ("3.1, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.17192, 0.40188, 0.61444, 0.93944, 1.4363, 2.196, 3.3576, 5.1335, 7.8487, 12");
           values ( \
-          "8.6699, 13.498, 17.96, 24.782, 35.213, 51.161, 75.543, 112.82, 169.82, 256.97", \
-          "9.5429, 14.373, 18.836, 25.658, 36.086, 52.03, 76.406, 113.68, 170.66, 257.79", \
-          "10.786, 15.628, 20.095, 26.919, 37.347, 53.286, 77.653, 114.91, 171.87, 258.97", \
-          "13.198, 18.09, 22.577, 29.414, 39.848, 55.784, 80.138, 117.37, 174.29, 261.33", \
-          "15.127, 20.082, 24.596, 31.455, 41.901, 57.841, 82.188, 119.4, 176.29, 263.29", \
-          "17.757, 22.83, 27.399, 34.301, 44.776, 60.729, 85.073, 122.26, 179.11, 266.05", \
-          "21.302, 26.591, 31.261, 38.248, 48.786, 64.775, 89.126, 126.3, 183.09, 269.94", \
-          "26.015, 31.679, 36.537, 43.687, 54.349, 70.418, 94.804, 131.96, 188.7, 275.44", \
-          "32.189, 38.475, 43.662, 51.11, 62.013, 78.251, 102.73, 139.9, 196.57, 283.18", \
-          "40.163, 47.419, 53.155, 61.126, 72.475, 89.049, 113.74, 150.99, 207.62, 294.05" \
+          "8.5717, 13.408, 17.879, 24.714, 35.164, 51.142, 75.57, 112.92, 170.02, 257.33", \
+          "9.4463, 14.286, 18.757, 25.591, 36.038, 52.01, 76.43, 113.77, 170.85, 258.14", \
+          "10.691, 15.543, 20.017, 26.853, 37.299, 53.265, 77.675, 115, 172.06, 259.31", \
+          "13.105, 18.007, 22.501, 29.35, 39.8, 55.762, 80.155, 117.44, 174.46, 261.65", \
+          "15.036, 20, 24.522, 31.392, 41.854, 57.817, 82.2, 119.47, 176.44, 263.58", \
+          "17.669, 22.752, 27.327, 34.239, 44.728, 60.702, 85.078, 122.32, 179.25, 266.3", \
+          "21.222, 26.516, 31.192, 38.188, 48.737, 64.743, 89.12, 126.33, 183.19, 270.15", \
+          "25.959, 31.616, 36.475, 43.628, 54.298, 70.379, 94.783, 131.97, 188.75, 275.58", \
+          "32.195, 38.442, 43.616, 51.058, 61.961, 78.202, 102.69, 139.87, 196.57, 283.22", \
+          "40.323, 47.465, 53.157, 61.097, 72.427, 88.986, 113.66, 150.9, 207.52, 293.95" \
           );
         }
         fall_transition (delay_template_10x10) {
           index_1 ("3.1, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.17192, 0.40188, 0.61444, 0.93944, 1.4363, 2.196, 3.3576, 5.1335, 7.8487, 12");
           values ( \
-          "8.3692, 12.389, 16.104, 21.783, 30.464, 43.737, 64.03, 95.056, 142.49, 215.02", \
-          "9.586, 13.629, 17.354, 23.043, 31.732, 45.011, 65.307, 96.336, 143.77, 216.3", \
-          "11.239, 15.345, 19.103, 24.821, 33.534, 46.831, 67.141, 98.179, 145.62, 218.15", \
-          "14.24, 18.543, 22.407, 28.224, 37.023, 50.389, 70.751, 101.83, 149.29, 221.84", \
-          "16.497, 20.998, 24.978, 30.908, 39.809, 53.259, 73.686, 104.81, 152.31, 224.88", \
-          "19.442, 24.24, 28.404, 34.524, 43.602, 57.205, 77.754, 108.97, 156.53, 229.14", \
-          "23.261, 28.473, 32.914, 39.336, 48.712, 62.583, 83.353, 114.74, 162.43, 235.13", \
-          "28.227, 33.969, 38.796, 45.665, 55.512, 69.832, 90.992, 122.69, 170.62, 243.48", \
-          "34.741, 41.106, 46.426, 53.911, 64.455, 79.486, 101.3, 133.55, 181.91, 255.1", \
-          "43.41, 50.446, 56.346, 64.608, 76.106, 92.191, 115.05, 148.24, 197.38, 271.15" \
+          "8.3348, 12.362, 16.084, 21.774, 30.472, 43.772, 64.105, 95.192, 142.72, 215.39", \
+          "9.5257, 13.57, 17.3, 22.996, 31.7, 45.004, 65.34, 96.429, 143.96, 216.63", \
+          "11.167, 15.261, 19.015, 24.733, 33.455, 46.772, 67.117, 98.213, 145.75, 218.42", \
+          "14.197, 18.456, 22.296, 28.092, 36.879, 50.247, 70.63, 101.75, 149.31, 221.99", \
+          "16.503, 20.942, 24.88, 30.768, 39.636, 53.068, 73.5, 104.66, 152.23, 224.93", \
+          "19.52, 24.249, 28.354, 34.406, 43.419, 56.972, 77.496, 108.72, 156.35, 229.08", \
+          "23.421, 28.588, 32.963, 39.291, 48.561, 62.333, 83.032, 114.39, 162.1, 234.9", \
+          "28.427, 34.211, 38.994, 45.763, 55.465, 69.624, 90.641, 122.24, 170.14, 243.05", \
+          "34.851, 41.432, 46.79, 54.22, 64.611, 79.421, 101, 133.05, 181.28, 254.44", \
+          "43.166, 50.694, 56.794, 65.141, 76.561, 92.411, 114.94, 147.79, 196.64, 270.26" \
           );
         }
       }
@@ -110,64 +110,64 @@
           index_1 ("3.1, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.17192, 0.26285, 0.40188, 0.61444, 0.93944, 1.4363, 2.196, 3.3576, 5.1335, 7.8487, 12");
           values ( \
-          "5.6534, 6.5447, 7.897, 9.95, 13.072, 17.828, 25.083, 36.162, 53.09, 78.964, 118.52", \
-          "7.266, 8.2674, 9.7538, 11.958, 15.237, 20.142, 27.526, 38.709, 55.717, 81.648, 121.24", \
-          "8.8258, 9.9729, 11.653, 14.102, 17.666, 22.875, 30.557, 42.004, 59.229, 85.328, 125.05", \
-          "10.973, 12.334, 14.31, 17.156, 21.231, 27.056, 35.42, 47.557, 65.414, 92.047, 132.18", \
-          "12.317, 13.819, 15.987, 19.092, 23.511, 29.779, 38.68, 51.417, 69.882, 97.073, 137.68", \
-          "13.858, 15.534, 17.938, 21.354, 26.183, 32.984, 42.561, 56.103, 75.449, 103.51, 144.9", \
-          "15.578, 17.477, 20.178, 23.98, 29.303, 36.738, 47.13, 61.689, 82.228, 111.57, 154.2", \
-          "17.434, 19.612, 22.69, 26.981, 32.919, 41.123, 52.483, 68.271, 90.326, 121.41, 165.87", \
-          "19.353, 21.868, 25.413, 30.321, 37.04, 46.202, 58.734, 75.985, 99.879, 133.21, 180.2", \
-          "21.258, 24.153, 28.244, 33.906, 41.608, 51.986, 65.981, 84.998, 111.08, 147.14, 197.43" \
+          "5.6411, 6.5369, 7.8953, 9.957, 13.092, 17.866, 25.148, 36.267, 53.257, 79.225, 118.92", \
+          "7.2486, 8.2578, 9.7547, 11.973, 15.271, 20.199, 27.616, 38.844, 55.917, 81.945, 121.68", \
+          "8.7911, 9.9476, 11.642, 14.109, 17.698, 22.94, 30.664, 42.166, 59.465, 85.667, 125.53", \
+          "10.909, 12.278, 14.268, 17.134, 21.239, 27.107, 35.528, 47.738, 65.69, 92.445, 132.75", \
+          "12.236, 13.745, 15.924, 19.048, 23.497, 29.809, 38.774, 51.596, 70.17, 97.502, 138.29", \
+          "13.759, 15.441, 17.853, 21.285, 26.14, 32.984, 42.628, 56.264, 75.737, 103.96, 145.56", \
+          "15.466, 17.367, 20.072, 23.884, 29.226, 36.7, 47.156, 61.814, 82.494, 112.02, 154.89", \
+          "17.314, 19.49, 22.567, 26.86, 32.808, 41.039, 52.455, 68.34, 90.544, 121.84, 166.58", \
+          "19.241, 21.748, 25.283, 30.183, 36.9, 46.073, 58.645, 75.979, 100.02, 133.57, 180.89", \
+          "21.176, 24.057, 28.129, 33.769, 41.451, 51.819, 65.829, 84.905, 111.12, 147.4, 198.03" \
           );
         }
         cell_fall (delay_template_10x11) {
           index_1 ("3.1, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.17192, 0.26285, 0.40188, 0.61444, 0.93944, 1.4363, 2.196, 3.3576, 5.1335, 7.8487, 12");
           values ( \
-          "5.3516, 6.1579, 7.3798, 9.2332, 12.049, 16.336, 22.873, 32.853, 48.1, 71.402, 107.02", \
-          "7.0201, 7.937, 9.2953, 11.305, 14.285, 18.73, 25.406, 35.499, 50.832, 74.198, 109.86", \
-          "8.6487, 9.7082, 11.258, 13.511, 16.78, 21.539, 28.526, 38.901, 54.47, 78.018, 113.82", \
-          "10.933, 12.201, 14.04, 16.682, 20.456, 25.831, 33.513, 44.603, 60.839, 84.959, 121.22", \
-          "12.387, 13.794, 15.822, 18.719, 22.83, 28.641, 36.859, 48.556, 65.421, 90.13, 126.89", \
-          "14.073, 15.656, 17.919, 21.125, 25.639, 31.973, 40.857, 53.36, 71.121, 96.736, 134.32", \
-          "15.982, 17.791, 20.355, 23.949, 28.956, 35.916, 45.601, 59.108, 78.064, 104.98, 143.86", \
-          "18.077, 20.171, 23.121, 27.213, 32.843, 40.571, 51.213, 65.93, 86.385, 115.06, 155.82", \
-          "20.301, 22.74, 26.166, 30.892, 37.321, 46.024, 57.84, 74.003, 96.269, 127.16, 170.48", \
-          "22.601, 25.426, 29.411, 34.909, 42.349, 52.301, 65.606, 83.538, 107.97, 141.56, 188.14" \
+          "5.9962, 6.8106, 8.0392, 9.9019, 12.736, 17.059, 23.659, 33.745, 49.161, 72.728, 108.76", \
+          "7.4157, 8.3716, 9.7394, 11.727, 14.666, 19.069, 25.729, 35.857, 51.303, 74.89, 110.93", \
+          "8.7735, 9.9619, 11.593, 13.85, 17.038, 21.655, 28.484, 38.738, 54.274, 77.924, 114.01", \
+          "10.54, 12.087, 14.188, 17.007, 20.799, 25.999, 33.341, 44.012, 59.866, 83.747, 120", \
+          "11.622, 13.37, 15.765, 18.982, 23.259, 28.987, 36.843, 47.965, 64.185, 88.345, 124.8", \
+          "12.914, 14.856, 17.558, 21.226, 26.105, 32.553, 41.173, 53.023, 69.869, 94.528, 131.35", \
+          "14.524, 16.641, 19.638, 23.774, 29.339, 36.69, 46.366, 59.313, 77.179, 102.7, 140.2", \
+          "16.615, 18.882, 22.144, 26.73, 33.011, 41.398, 52.417, 66.899, 86.324, 113.27, 151.95", \
+          "19.42, 21.809, 25.295, 30.286, 37.258, 46.739, 59.319, 75.781, 97.422, 126.56, 167.21", \
+          "23.267, 25.752, 29.42, 34.754, 42.35, 52.895, 67.142, 85.943, 110.49, 142.8, 186.54" \
           );
         }
         rise_transition (delay_template_10x11) {
           index_1 ("3.1, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.17192, 0.26285, 0.40188, 0.61444, 0.93944, 1.4363, 2.196, 3.3576, 5.1335, 7.8487, 12");
           values ( \
-          "8.7461, 10.652, 13.565, 18.017, 24.823, 35.227, 51.135, 75.455, 112.64, 169.49, 256.41", \
-          "9.9723, 11.893, 14.821, 19.287, 26.104, 36.517, 52.43, 76.753, 113.94, 170.78, 257.7", \
-          "11.612, 13.575, 16.547, 21.054, 27.906, 38.347, 54.279, 78.614, 115.8, 172.65, 259.56", \
-          "14.523, 16.61, 19.717, 24.358, 31.332, 41.873, 57.883, 82.272, 119.49, 176.36, 263.26", \
-          "16.668, 18.874, 22.116, 26.901, 34.012, 44.673, 60.778, 85.238, 122.51, 179.39, 266.3", \
-          "19.421, 21.796, 25.243, 30.254, 37.595, 48.465, 64.746, 89.339, 126.7, 183.65, 270.58", \
-          "22.938, 25.535, 29.267, 34.615, 42.316, 53.537, 70.125, 94.965, 132.51, 189.57, 276.57", \
-          "27.447, 30.313, 34.411, 40.219, 48.451, 60.223, 77.327, 102.6, 140.48, 197.78, 284.92", \
-          "33.302, 36.465, 40.991, 47.379, 56.332, 68.913, 86.833, 112.85, 151.33, 209.08, 296.51", \
-          "41.041, 44.506, 49.491, 56.545, 66.397, 80.078, 99.202, 126.4, 165.91, 224.47, 312.47" \
+          "8.7059, 10.615, 13.533, 17.994, 24.813, 35.237, 51.176, 75.544, 112.8, 169.76, 256.85", \
+          "9.9027, 11.824, 14.754, 19.225, 26.053, 36.484, 52.426, 76.795, 114.05, 171.01, 258.09", \
+          "11.526, 13.482, 16.447, 20.951, 27.806, 38.259, 54.216, 78.595, 115.85, 172.81, 259.89", \
+          "14.455, 16.521, 19.602, 24.219, 31.173, 41.706, 57.723, 82.143, 119.43, 176.39, 263.46", \
+          "16.638, 18.815, 22.02, 26.762, 33.833, 44.464, 60.558, 85.032, 122.35, 179.34, 266.41", \
+          "19.447, 21.794, 25.196, 30.146, 37.419, 48.227, 64.465, 89.045, 126.44, 183.46, 270.55", \
+          "23.025, 25.609, 29.303, 34.58, 42.186, 53.303, 69.8, 94.582, 132.12, 189.23, 276.37", \
+          "27.562, 30.455, 34.548, 40.303, 48.428, 60.053, 77.003, 102.15, 139.96, 197.26, 284.49", \
+          "33.349, 36.608, 41.204, 47.602, 56.477, 68.895, 86.595, 112.39, 150.7, 208.36, 295.82", \
+          "40.835, 44.491, 49.666, 56.859, 66.738, 80.302, 99.175, 126.05, 165.25, 223.58, 311.49" \
           );
         }
         fall_transition (delay_template_10x11) {
           index_1 ("3.1, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
           index_2 ("0.17192, 0.26285, 0.40188, 0.61444, 0.93944, 1.4363, 2.196, 3.3576, 5.1335, 7.8487, 12");
           values ( \
-          "6.6038, 8.1953, 10.628, 14.345, 20.028, 28.715, 41.997, 62.303, 93.35, 140.82, 213.39", \
-          "7.7869, 9.3939, 11.841, 15.571, 21.265, 29.96, 43.248, 63.558, 94.608, 142.08, 214.65", \
-          "9.3778, 11.027, 13.516, 17.285, 23.01, 31.731, 45.037, 65.361, 96.42, 143.9, 216.48", \
-          "12.231, 14.003, 16.622, 20.516, 26.352, 35.163, 48.539, 68.913, 100.01, 147.51, 220.1", \
-          "14.356, 16.246, 18.997, 23.025, 28.986, 37.904, 51.365, 71.803, 102.94, 150.48, 223.09", \
-          "17.113, 19.171, 22.12, 26.363, 32.534, 41.64, 55.256, 75.814, 107.04, 154.64, 227.3", \
-          "20.677, 22.957, 26.184, 30.747, 37.253, 46.675, 60.565, 81.342, 112.74, 160.45, 233.2", \
-          "25.31, 27.856, 31.441, 36.447, 43.451, 53.377, 67.729, 88.896, 120.59, 168.53, 241.44", \
-          "31.402, 34.244, 38.251, 43.82, 51.509, 62.188, 77.28, 99.108, 131.35, 179.7, 252.91", \
-          "39.546, 42.687, 47.151, 53.375, 61.933, 73.649, 89.853, 112.75, 145.92, 195.02, 268.8" \
+          "6.5708, 8.1641, 10.599, 14.321, 20.012, 28.71, 42.01, 62.344, 93.432, 140.96, 213.63", \
+          "7.7374, 9.3432, 11.79, 15.523, 21.221, 29.927, 43.231, 63.568, 94.658, 142.19, 214.86", \
+          "9.3251, 10.967, 13.449, 17.213, 22.937, 31.663, 44.982, 65.329, 96.427, 143.96, 216.64", \
+          "12.21, 13.964, 16.56, 20.431, 26.248, 35.047, 48.422, 68.81, 99.936, 147.49, 220.18", \
+          "14.376, 16.243, 18.962, 22.953, 28.878, 37.767, 51.212, 71.651, 102.81, 150.4, 223.1", \
+          "17.187, 19.226, 22.139, 26.331, 32.445, 41.496, 55.071, 75.608, 106.84, 154.47, 227.21", \
+          "20.804, 23.084, 26.286, 30.794, 37.221, 46.556, 60.366, 81.087, 112.46, 160.18, 232.99", \
+          "25.448, 28.041, 31.641, 36.613, 43.532, 53.338, 67.561, 88.614, 120.24, 168.15, 241.08", \
+          "31.453, 34.414, 38.516, 44.12, 51.759, 62.307, 77.219, 98.858, 130.94, 179.2, 252.38", \
+          "39.322, 42.684, 47.367, 53.758, 62.373, 74.009, 90.01, 112.64, 145.54, 194.43, 268.08" \
           );
         }
       }

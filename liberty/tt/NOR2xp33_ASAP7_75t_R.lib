@@ -12,9 +12,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.30115;
-      rise_capacitance : 0.30680;
-      fall_capacitance : 0.29550;
+      capacitance : 0.30112;
+      rise_capacitance : 0.30685;
+      fall_capacitance : 0.29540;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -22,9 +22,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.30912;
-      rise_capacitance : 0.31781;
-      fall_capacitance : 0.30044;
+      capacitance : 0.30873;
+      rise_capacitance : 0.31725;
+      fall_capacitance : 0.30021;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -41,72 +41,72 @@
           index_1 ("3.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480");
           index_2 ("0.16487, 0.25313, 0.38865, 0.5967, 0.91614, 1.4066, 2.1596, 3.3157, 5.0907, 7.8159, 12");
           values ( \
-          "7.8587, 8.929, 10.562, 13.055, 16.861, 22.677, 31.576, 45.208, 66.11, 98.179, 147.4", \
-          "9.237, 10.375, 12.099, 14.717, 18.697, 24.756, 33.984, 48.039, 69.441, 102.05, 151.81", \
-          "10.954, 12.187, 14.017, 16.745, 20.841, 27.031, 36.428, 50.729, 72.507, 105.67, 156.16", \
-          "13.605, 15.082, 17.191, 20.216, 24.602, 31.062, 40.713, 55.283, 77.403, 111.07, 162.34", \
-          "15.284, 16.974, 19.344, 22.661, 27.346, 34.086, 43.986, 58.774, 81.108, 115.03, 166.66", \
-          "17.154, 19.13, 21.868, 25.62, 30.775, 37.977, 48.294, 63.441, 86.085, 120.31, 172.32", \
-          "19.169, 21.496, 24.711, 29.065, 34.915, 42.843, 53.849, 69.599, 92.75, 127.42, 179.87", \
-          "21.298, 24.02, 27.801, 32.921, 39.723, 48.724, 60.817, 77.566, 101.57, 136.95, 190.01", \
-          "23.551, 26.679, 31.078, 37.091, 45.094, 55.562, 69.266, 87.602, 113.03, 149.6, 203.64", \
-          "26.001, 29.518, 34.535, 41.502, 50.891, 63.206, 79.125, 99.833, 127.54, 166.1, 221.79", \
-          "27.583, 31.307, 36.67, 44.193, 54.438, 67.974, 85.466, 107.98, 137.54, 177.8, 234.94", \
-          "29.325, 33.241, 38.926, 46.988, 58.093, 72.916, 92.162, 116.81, 148.67, 191.16, 250.24" \
+          "7.9091, 8.9787, 10.611, 13.103, 16.909, 22.724, 31.622, 45.253, 66.151, 98.214, 147.42", \
+          "9.2776, 10.412, 12.131, 14.742, 18.713, 24.763, 33.981, 48.027, 69.425, 102.04, 151.8", \
+          "10.997, 12.223, 14.044, 16.762, 20.844, 27.017, 36.394, 50.67, 72.423, 105.56, 156.04", \
+          "13.663, 15.13, 17.226, 20.234, 24.599, 31.034, 40.654, 55.184, 77.256, 110.87, 162.08", \
+          "15.358, 17.037, 19.392, 22.688, 27.347, 34.056, 43.917, 58.658, 80.932, 114.78, 166.34", \
+          "17.25, 19.215, 21.937, 25.665, 30.789, 37.951, 48.221, 63.309, 85.883, 120.02, 171.93", \
+          "19.289, 21.609, 24.81, 29.14, 34.954, 42.835, 53.781, 69.46, 92.525, 127.09, 179.41", \
+          "21.439, 24.16, 27.934, 33.036, 39.804, 48.751, 60.772, 77.433, 101.33, 136.58, 189.49", \
+          "23.702, 26.84, 31.244, 37.251, 45.229, 55.645, 69.268, 87.498, 112.8, 149.21, 203.07", \
+          "26.143, 29.681, 34.72, 41.702, 51.087, 63.365, 79.205, 99.792, 127.34, 165.71, 221.17", \
+          "27.706, 31.46, 36.855, 44.408, 54.667, 68.182, 85.606, 108, 137.38, 177.43, 234.31", \
+          "29.419, 33.371, 39.1, 47.207, 58.348, 73.174, 92.371, 116.9, 148.58, 190.82, 249.61" \
           );
         }
         cell_fall (delay_template_12x11) {
           index_1 ("3.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480");
           index_2 ("0.16487, 0.25313, 0.38865, 0.5967, 0.91614, 1.4066, 2.1596, 3.3157, 5.0907, 7.8159, 12");
           values ( \
-          "7.5185, 8.4505, 9.871, 12.036, 15.34, 20.39, 28.121, 39.97, 58.146, 86.04, 128.86", \
-          "9.7189, 10.75, 12.295, 14.607, 18.068, 23.274, 31.145, 43.111, 61.378, 89.338, 132.2", \
-          "12.278, 13.458, 15.204, 17.773, 21.541, 27.082, 35.288, 47.56, 66.083, 94.245, 137.26", \
-          "16.14, 17.555, 19.626, 22.632, 26.963, 33.189, 42.166, 55.229, 74.491, 103.29, 146.8", \
-          "18.745, 20.321, 22.615, 25.92, 30.646, 37.375, 46.961, 60.711, 80.68, 110.13, 154.21", \
-          "21.912, 23.697, 26.274, 29.953, 35.165, 42.517, 52.883, 67.559, 88.547, 119.02, 164.03", \
-          "25.721, 27.777, 30.721, 34.88, 40.704, 48.827, 60.158, 76.019, 98.39, 130.35, 176.82", \
-          "30.245, 32.647, 36.065, 40.849, 47.463, 56.56, 69.084, 86.415, 110.56, 144.57, 193.18", \
-          "35.574, 38.398, 42.41, 47.993, 55.633, 65.988, 80.023, 99.171, 125.53, 162.17, 213.76", \
-          "41.867, 45.172, 49.883, 56.445, 65.386, 77.374, 93.363, 114.81, 143.89, 183.82, 239.3", \
-          "46.106, 49.707, 54.861, 62.067, 71.895, 85.035, 102.43, 125.51, 156.5, 198.7, 256.9", \
-          "50.864, 54.763, 60.373, 68.258, 79.055, 93.492, 112.51, 137.5, 170.7, 215.47, 276.75" \
+          "7.4958, 8.428, 9.8489, 12.015, 15.322, 20.378, 28.119, 39.985, 58.187, 86.123, 129.01", \
+          "9.7109, 10.742, 12.286, 14.596, 18.056, 23.26, 31.134, 43.11, 61.397, 89.395, 132.32", \
+          "12.283, 13.467, 15.217, 17.788, 21.554, 27.091, 35.291, 47.56, 66.091, 94.278, 137.34", \
+          "16.127, 17.555, 19.643, 22.667, 27.015, 33.25, 42.224, 55.275, 74.524, 103.32, 146.86", \
+          "18.703, 20.296, 22.612, 25.946, 30.704, 37.461, 47.062, 60.806, 80.755, 110.19, 154.27", \
+          "21.834, 23.633, 26.233, 29.948, 35.207, 42.611, 53.019, 67.714, 88.691, 119.13, 164.12", \
+          "25.609, 27.671, 30.631, 34.822, 40.7, 48.896, 60.306, 76.229, 98.623, 130.57, 176.98", \
+          "30.125, 32.517, 35.932, 40.73, 47.387, 56.563, 69.199, 86.647, 110.88, 144.91, 193.48", \
+          "35.507, 38.296, 42.273, 47.834, 55.481, 65.894, 80.049, 99.363, 125.89, 162.64, 214.25", \
+          "41.958, 45.197, 49.83, 56.312, 65.195, 77.179, 93.251, 114.88, 144.21, 184.38, 240", \
+          "46.361, 49.875, 54.922, 62.007, 71.725, 84.804, 102.23, 125.47, 156.74, 199.25, 257.7", \
+          "51.353, 55.144, 60.615, 68.333, 78.959, 93.262, 112.24, 137.35, 170.82, 215.97, 277.61" \
           );
         }
         rise_transition (delay_template_12x11) {
           index_1 ("3.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480");
           index_2 ("0.16487, 0.25313, 0.38865, 0.5967, 0.91614, 1.4066, 2.1596, 3.3157, 5.0907, 7.8159, 12");
           values ( \
-          "9.9964, 12.232, 15.663, 20.931, 29.02, 41.437, 60.503, 89.774, 134.72, 203.72, 309.65", \
-          "10.814, 13.052, 16.487, 21.757, 29.848, 42.267, 61.333, 90.606, 135.55, 204.55, 310.49", \
-          "12.062, 14.31, 17.754, 23.034, 31.131, 43.556, 62.627, 91.902, 136.85, 205.85, 311.79", \
-          "14.462, 16.746, 20.226, 25.538, 33.663, 46.109, 65.196, 94.482, 139.43, 208.44, 314.38", \
-          "16.361, 18.688, 22.212, 27.565, 35.725, 48.199, 67.307, 96.608, 141.57, 210.58, 316.53", \
-          "18.924, 21.328, 24.933, 30.363, 38.589, 51.117, 70.265, 99.597, 144.58, 213.61, 319.56", \
-          "22.335, 24.874, 28.622, 34.191, 42.542, 55.172, 74.398, 103.79, 148.81, 217.87, 323.84", \
-          "26.805, 29.565, 33.557, 39.371, 47.947, 60.768, 80.144, 109.64, 154.75, 223.86, 329.87", \
-          "32.57, 35.673, 40.059, 46.287, 55.259, 68.425, 88.081, 117.79, 163.05, 232.27, 338.35", \
-          "39.91, 43.507, 48.491, 55.38, 65.015, 78.787, 98.951, 129.06, 174.61, 244.04, 350.27", \
-          "45.073, 49.036, 54.48, 61.903, 72.099, 86.404, 107.03, 137.51, 183.34, 252.97, 359.34", \
-          "50.993, 55.376, 61.368, 69.449, 80.364, 95.38, 116.64, 147.65, 193.88, 263.81, 370.39" \
+          "9.9868, 12.223, 15.655, 20.925, 29.016, 41.437, 60.508, 89.788, 134.74, 203.76, 309.73", \
+          "10.804, 13.042, 16.478, 21.75, 29.843, 42.266, 61.338, 90.619, 135.57, 204.6, 310.57", \
+          "12.052, 14.3, 17.745, 23.025, 31.125, 43.553, 62.629, 91.913, 136.87, 205.89, 311.86", \
+          "14.456, 16.739, 20.218, 25.53, 33.656, 46.105, 65.196, 94.491, 139.46, 208.48, 314.46", \
+          "16.36, 18.685, 22.208, 27.559, 35.719, 48.194, 67.306, 96.615, 141.59, 210.62, 316.6", \
+          "18.933, 21.335, 24.936, 30.362, 38.586, 51.114, 70.264, 99.602, 144.6, 213.64, 319.63", \
+          "22.358, 24.894, 28.638, 34.201, 42.546, 55.172, 74.399, 103.79, 148.82, 217.9, 323.9", \
+          "26.843, 29.604, 33.593, 39.4, 47.967, 60.779, 80.15, 109.65, 154.76, 223.89, 329.93", \
+          "32.612, 35.729, 40.121, 46.345, 55.306, 68.458, 88.101, 117.81, 163.06, 232.29, 338.4", \
+          "39.913, 43.554, 48.57, 55.473, 65.103, 78.858, 99.001, 129.09, 174.63, 244.06, 350.31", \
+          "45.01, 49.047, 54.552, 62.012, 72.216, 86.507, 107.11, 137.57, 183.38, 253, 359.39", \
+          "50.809, 55.308, 61.404, 69.559, 80.509, 95.521, 116.76, 147.73, 193.94, 263.85, 370.43" \
           );
         }
         fall_transition (delay_template_12x11) {
           index_1 ("3.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480");
           index_2 ("0.16487, 0.25313, 0.38865, 0.5967, 0.91614, 1.4066, 2.1596, 3.3157, 5.0907, 7.8159, 12");
           values ( \
-          "9.2297, 11.034, 13.802, 18.051, 24.573, 34.585, 49.955, 73.553, 109.78, 165.41, 250.81", \
-          "10.452, 12.271, 15.055, 19.319, 25.853, 35.875, 51.253, 74.856, 111.09, 166.72, 252.12", \
-          "12.217, 14.079, 16.909, 21.218, 27.792, 37.846, 53.249, 76.871, 113.12, 168.75, 254.16", \
-          "15.33, 17.323, 20.299, 24.755, 31.466, 41.638, 57.134, 80.825, 117.12, 172.79, 258.22", \
-          "17.598, 19.72, 22.845, 27.461, 34.329, 44.639, 60.248, 84.027, 120.39, 176.1, 261.57", \
-          "20.467, 22.777, 26.133, 31.006, 38.136, 48.69, 64.506, 88.448, 124.93, 180.73, 266.26", \
-          "24.057, 26.623, 30.306, 35.567, 43.116, 54.078, 70.259, 94.5, 131.21, 187.18, 272.82", \
-          "28.541, 31.424, 35.537, 41.341, 49.514, 61.128, 77.922, 102.69, 139.82, 196.11, 281.98", \
-          "34.192, 37.437, 42.068, 48.568, 57.604, 70.187, 87.96, 113.62, 151.5, 208.37, 294.66", \
-          "41.448, 45.071, 50.272, 57.592, 67.725, 81.644, 100.88, 127.98, 167.13, 225.03, 312.12", \
-          "46.694, 50.535, 56.076, 63.909, 74.773, 89.642, 109.99, 138.25, 178.49, 237.32, 325.15", \
-          "52.9, 56.947, 62.822, 71.178, 82.815, 98.745, 120.4, 150.1, 191.76, 251.85, 340.7" \
+          "9.2346, 11.037, 13.803, 18.048, 24.565, 34.568, 49.926, 73.504, 109.7, 165.28, 250.61", \
+          "10.451, 12.268, 15.049, 19.308, 25.836, 35.85, 51.214, 74.798, 111, 166.58, 251.91", \
+          "12.209, 14.069, 16.894, 21.197, 27.764, 37.809, 53.198, 76.799, 113.01, 168.6, 253.94", \
+          "15.322, 17.308, 20.276, 24.722, 31.422, 41.58, 57.059, 80.728, 116.99, 172.61, 257.98", \
+          "17.595, 19.708, 22.822, 27.425, 34.277, 44.569, 60.159, 83.912, 120.24, 175.9, 261.3", \
+          "20.475, 22.775, 26.115, 30.971, 38.079, 48.609, 64.399, 88.311, 124.75, 180.51, 265.96", \
+          "24.082, 26.636, 30.302, 35.54, 43.06, 53.99, 70.135, 94.337, 131, 186.92, 272.48", \
+          "28.585, 31.46, 35.557, 41.334, 49.471, 61.04, 77.786, 102.5, 139.58, 195.79, 281.58", \
+          "34.248, 37.494, 42.115, 48.592, 57.589, 70.117, 87.824, 113.41, 151.21, 208, 294.19", \
+          "41.49, 45.131, 50.341, 57.652, 67.753, 81.612, 100.76, 127.76, 166.81, 224.6, 311.57", \
+          "46.702, 50.577, 56.144, 63.986, 74.829, 89.643, 109.9, 138.05, 178.16, 236.86, 324.54", \
+          "52.841, 56.946, 62.872, 71.26, 82.898, 98.784, 120.35, 149.93, 191.44, 251.37, 340.04" \
           );
         }
       }
@@ -118,72 +118,72 @@
           index_1 ("3.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480");
           index_2 ("0.16487, 0.25313, 0.38865, 0.5967, 0.91614, 1.4066, 2.1596, 3.3157, 5.0907, 7.8159, 12");
           values ( \
-          "7.1211, 8.2188, 9.889, 12.432, 16.311, 22.241, 31.32, 45.238, 66.591, 99.362, 149.67", \
-          "9.0434, 10.259, 12.074, 14.781, 18.831, 24.924, 34.145, 48.178, 69.617, 102.45, 152.8", \
-          "11.202, 12.589, 14.63, 17.619, 21.997, 28.439, 38, 52.336, 74.025, 107.05, 157.54", \
-          "14.319, 15.982, 18.393, 21.866, 26.849, 34.008, 44.355, 59.481, 81.891, 115.52, 166.49", \
-          "16.309, 18.172, 20.847, 24.66, 30.075, 37.767, 48.744, 64.562, 87.668, 121.94, 173.44", \
-          "18.587, 20.714, 23.735, 27.987, 33.948, 42.313, 54.105, 70.866, 94.988, 130.25, 182.65", \
-          "21.106, 23.578, 27.055, 31.884, 38.552, 47.769, 60.59, 78.576, 104.09, 140.83, 194.63", \
-          "23.771, 26.678, 30.745, 36.332, 43.93, 54.253, 68.377, 87.912, 115.25, 154.02, 209.93", \
-          "26.46, 29.883, 34.674, 41.229, 50.046, 61.824, 77.637, 99.132, 128.77, 170.23, 229.09", \
-          "29.049, 33.039, 38.662, 46.385, 56.744, 70.427, 88.463, 112.49, 145.05, 189.91, 252.68", \
-          "30.479, 34.808, 40.948, 49.426, 60.829, 75.856, 95.504, 121.37, 156, 203.25, 268.81", \
-          "31.833, 36.497, 43.158, 52.423, 64.957, 81.495, 103.01, 131.04, 168.09, 218.09, 286.84" \
+          "7.1042, 8.2091, 9.8888, 12.444, 16.34, 22.292, 31.404, 45.369, 66.793, 99.672, 150.14", \
+          "9.0154, 10.246, 12.08, 14.812, 18.893, 25.022, 34.288, 48.379, 69.899, 102.85, 153.37", \
+          "11.13, 12.535, 14.603, 17.63, 22.056, 28.558, 38.189, 52.609, 74.399, 107.56, 158.23", \
+          "14.167, 15.846, 18.284, 21.798, 26.843, 34.088, 44.546, 59.805, 82.371, 116.19, 167.38", \
+          "16.111, 17.983, 20.679, 24.528, 30.003, 37.788, 48.895, 64.877, 88.181, 122.68, 174.45", \
+          "18.35, 20.476, 23.504, 27.778, 33.789, 42.244, 54.175, 71.13, 95.497, 131.05, 183.78", \
+          "20.853, 23.307, 26.771, 31.598, 38.292, 47.58, 60.536, 78.732, 104.54, 141.64, 195.86", \
+          "23.55, 26.417, 30.44, 35.989, 43.572, 53.926, 68.156, 87.895, 115.55, 154.75, 211.2", \
+          "26.352, 29.707, 34.415, 40.881, 49.622, 61.365, 77.222, 98.88, 128.83, 170.77, 230.27", \
+          "29.183, 33.073, 38.566, 46.135, 56.334, 69.884, 87.861, 111.96, 144.77, 190.12, 253.62", \
+          "30.837, 35.046, 41.026, 49.307, 60.492, 75.312, 94.818, 120.67, 155.5, 203.19, 269.5", \
+          "32.493, 37.017, 43.487, 52.51, 64.761, 81.008, 102.28, 130.19, 167.34, 217.73, 287.21" \
           );
         }
         cell_fall (delay_template_12x11) {
           index_1 ("3.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480");
           index_2 ("0.16487, 0.25313, 0.38865, 0.5967, 0.91614, 1.4066, 2.1596, 3.3157, 5.0907, 7.8159, 12");
           values ( \
-          "6.5149, 7.4657, 8.9084, 11.099, 14.433, 19.52, 27.3, 39.22, 57.499, 85.549, 128.6", \
-          "8.5727, 9.6493, 11.249, 13.623, 17.153, 22.43, 30.38, 42.439, 60.826, 88.955, 132.07", \
-          "10.912, 12.159, 13.987, 16.652, 20.531, 26.194, 34.531, 46.944, 65.629, 93.991, 137.27", \
-          "14.427, 15.934, 18.116, 21.25, 25.732, 32.131, 41.308, 54.595, 74.108, 103.19, 147.05", \
-          "16.778, 18.471, 20.9, 24.356, 29.25, 36.173, 45.987, 60.006, 80.284, 110.09, 154.58", \
-          "19.597, 21.536, 24.287, 28.154, 33.563, 41.129, 51.744, 66.723, 88.078, 118.99, 164.5", \
-          "22.918, 25.18, 28.358, 32.764, 38.835, 47.205, 58.805, 74.991, 97.773, 130.25, 177.33", \
-          "26.768, 29.436, 33.164, 38.281, 45.224, 54.631, 67.461, 85.134, 109.72, 144.29, 193.64", \
-          "31.191, 34.34, 38.745, 44.768, 52.854, 63.627, 78.043, 97.569, 124.37, 161.61, 214.02", \
-          "36.302, 39.978, 45.16, 52.274, 61.805, 74.367, 90.871, 112.78, 142.34, 182.88, 239.21", \
-          "39.699, 43.691, 49.353, 57.171, 67.68, 81.502, 99.521, 123.15, 154.67, 197.48, 256.53", \
-          "43.487, 47.789, 53.935, 62.486, 74.05, 89.289, 109.06, 134.73, 168.52, 213.93, 276.05" \
+          "6.5066, 7.462, 8.91, 11.107, 14.447, 19.541, 27.328, 39.255, 57.545, 85.609, 128.69", \
+          "8.5595, 9.6488, 11.265, 13.659, 17.21, 22.51, 30.483, 42.563, 60.971, 89.122, 132.26", \
+          "10.861, 12.124, 13.977, 16.676, 20.596, 26.307, 34.695, 47.159, 65.891, 94.297, 137.62", \
+          "14.303, 15.825, 18.031, 21.205, 25.743, 32.22, 41.492, 54.887, 74.509, 103.69, 147.64", \
+          "16.611, 18.313, 20.761, 24.251, 29.203, 36.211, 46.143, 60.303, 80.737, 110.7, 155.33", \
+          "19.394, 21.332, 24.09, 27.979, 33.436, 41.087, 51.831, 66.984, 88.549, 119.68, 165.41", \
+          "22.703, 24.947, 28.111, 32.516, 38.613, 47.052, 58.78, 75.16, 98.203, 130.99, 178.39", \
+          "26.589, 29.216, 32.901, 37.981, 44.91, 54.349, 67.282, 85.148, 110.02, 144.99, 194.77", \
+          "31.131, 34.21, 38.533, 44.467, 52.479, 63.22, 77.682, 97.365, 124.47, 162.15, 215.12", \
+          "36.489, 40.064, 45.115, 52.076, 61.449, 73.882, 90.333, 112.31, 142.13, 183.12, 240.11", \
+          "40.116, 43.985, 49.486, 57.107, 67.399, 81.02, 98.904, 122.53, 154.24, 197.48, 257.23", \
+          "44.211, 48.371, 54.324, 62.632, 73.914, 88.867, 108.41, 133.97, 167.86, 213.65, 276.47" \
           );
         }
         rise_transition (delay_template_12x11) {
           index_1 ("3.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480");
           index_2 ("0.16487, 0.25313, 0.38865, 0.5967, 0.91614, 1.4066, 2.1596, 3.3157, 5.0907, 7.8159, 12");
           values ( \
-          "10.089, 12.319, 15.742, 20.996, 29.061, 41.442, 60.45, 89.634, 134.44, 203.23, 308.85", \
-          "11.3, 13.545, 16.983, 22.25, 30.326, 42.716, 61.731, 90.919, 135.73, 204.52, 310.14", \
-          "13.06, 15.349, 18.832, 24.14, 32.252, 44.67, 63.706, 92.909, 137.73, 206.53, 312.15", \
-          "16.201, 18.622, 22.247, 27.694, 35.93, 48.451, 67.566, 96.828, 141.69, 210.52, 316.16", \
-          "18.513, 21.068, 24.842, 30.443, 38.822, 51.465, 70.679, 100.01, 144.93, 213.79, 319.46", \
-          "21.459, 24.216, 28.224, 34.076, 42.7, 55.563, 74.957, 104.43, 149.45, 218.38, 324.1", \
-          "25.161, 28.203, 32.559, 38.8, 47.825, 61.063, 80.779, 110.51, 155.72, 224.8, 330.61", \
-          "29.765, 33.189, 38.029, 44.842, 54.486, 68.336, 88.605, 118.8, 164.36, 233.7, 339.7", \
-          "35.462, 39.376, 44.855, 52.453, 62.998, 77.796, 98.972, 129.96, 176.17, 246, 352.35", \
-          "42.505, 47.027, 53.312, 61.938, 73.718, 89.895, 112.48, 144.78, 192.11, 262.82, 369.84", \
-          "47.378, 52.315, 59.157, 68.504, 81.178, 98.395, 122.1, 155.49, 203.8, 275.32, 382.96", \
-          "52.908, 58.308, 65.775, 75.939, 89.64, 108.08, 133.15, 167.94, 217.54, 290.17, 398.68" \
+          "10.112, 12.344, 15.769, 21.028, 29.1, 41.492, 60.518, 89.728, 134.57, 203.43, 309.14", \
+          "11.293, 13.537, 16.974, 22.242, 30.323, 42.722, 61.752, 90.966, 135.82, 204.67, 310.39", \
+          "13.032, 15.312, 18.785, 24.086, 32.195, 44.616, 63.662, 92.888, 137.74, 206.61, 312.33", \
+          "16.181, 18.578, 22.174, 27.592, 35.801, 48.304, 67.413, 96.684, 141.57, 210.46, 316.19", \
+          "18.521, 21.045, 24.777, 30.33, 38.661, 51.265, 70.453, 99.781, 144.71, 213.62, 319.38", \
+          "21.509, 24.233, 28.192, 33.977, 42.526, 55.317, 74.653, 104.09, 149.1, 218.07, 323.86", \
+          "25.246, 28.271, 32.584, 38.75, 47.672, 60.795, 80.405, 110.06, 155.22, 224.3, 330.16", \
+          "29.849, 33.289, 38.118, 44.871, 54.401, 68.095, 88.194, 118.23, 163.69, 232.98, 338.99", \
+          "35.477, 39.444, 44.966, 52.563, 63.025, 77.649, 98.59, 129.33, 175.33, 245.01, 351.3", \
+          "42.392, 46.971, 53.349, 62.062, 73.853, 89.904, 112.22, 144.17, 191.15, 261.58, 368.41", \
+          "47.201, 52.16, 59.095, 68.576, 81.339, 98.502, 121.96, 154.96, 202.82, 273.94, 381.29", \
+          "52.727, 58.07, 65.585, 75.9, 89.772, 108.27, 133.16, 167.55, 216.61, 288.71, 396.78" \
           );
         }
         fall_transition (delay_template_12x11) {
           index_1 ("3.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480");
           index_2 ("0.16487, 0.25313, 0.38865, 0.5967, 0.91614, 1.4066, 2.1596, 3.3157, 5.0907, 7.8159, 12");
           values ( \
-          "7.5472, 9.3517, 12.121, 16.369, 22.891, 32.902, 48.272, 71.868, 108.1, 163.72, 249.11", \
-          "8.7321, 10.556, 13.343, 17.607, 24.142, 34.163, 49.54, 73.141, 109.37, 165, 250.39", \
-          "10.43, 12.308, 15.149, 19.463, 26.039, 36.092, 51.492, 75.111, 111.35, 166.99, 252.39", \
-          "13.402, 15.44, 18.449, 22.925, 29.643, 39.812, 55.3, 78.983, 115.27, 170.93, 256.36", \
-          "15.555, 17.746, 20.927, 25.578, 32.457, 42.764, 58.361, 82.125, 118.47, 174.17, 259.63", \
-          "18.272, 20.684, 24.126, 29.057, 36.21, 46.76, 62.556, 86.473, 122.93, 178.71, 264.22", \
-          "21.673, 24.379, 28.188, 33.541, 41.132, 52.093, 68.243, 92.44, 129.11, 185.04, 270.65", \
-          "25.938, 29.001, 33.288, 39.228, 47.477, 59.098, 75.848, 100.54, 137.6, 193.82, 279.63", \
-          "31.353, 34.813, 39.668, 46.363, 55.524, 68.138, 85.856, 111.41, 149.16, 205.91, 292.1", \
-          "38.371, 42.238, 47.712, 55.293, 65.621, 79.618, 98.802, 125.75, 164.7, 222.4, 309.31", \
-          "43.481, 47.579, 53.419, 61.555, 72.663, 87.654, 107.97, 136.05, 176.04, 234.61, 322.19", \
-          "49.556, 53.871, 60.068, 68.767, 80.706, 96.813, 118.47, 147.99, 189.34, 249.08, 337.59" \
+          "7.5049, 9.3081, 12.075, 16.32, 22.837, 32.84, 48.197, 71.774, 107.97, 163.55, 248.88", \
+          "8.6936, 10.516, 13.301, 17.563, 24.093, 34.106, 49.47, 73.053, 109.25, 164.83, 250.16", \
+          "10.395, 12.273, 15.114, 19.426, 25.997, 36.043, 51.432, 75.031, 111.24, 166.83, 252.17", \
+          "13.368, 15.409, 18.42, 22.896, 29.612, 39.776, 55.254, 78.92, 115.18, 170.8, 256.15", \
+          "15.519, 17.715, 20.9, 25.554, 32.434, 42.738, 58.327, 82.074, 118.39, 174.05, 259.44", \
+          "18.233, 20.651, 24.1, 29.036, 36.194, 46.744, 62.535, 86.438, 122.87, 178.61, 264.05", \
+          "21.631, 24.343, 28.161, 33.523, 41.122, 52.088, 68.237, 92.424, 129.07, 184.96, 270.51", \
+          "25.896, 28.964, 33.259, 39.211, 47.471, 59.103, 75.858, 100.55, 137.59, 193.77, 279.52", \
+          "31.318, 34.781, 39.641, 46.346, 55.521, 68.151, 85.883, 111.44, 149.18, 205.9, 292.04", \
+          "38.357, 42.222, 47.696, 55.282, 65.621, 79.637, 98.842, 125.8, 164.76, 222.44, 309.31", \
+          "43.491, 47.582, 53.417, 61.553, 72.668, 87.676, 108.01, 136.13, 176.13, 234.69, 322.23", \
+          "49.597, 53.902, 60.089, 68.781, 80.721, 96.841, 118.52, 148.07, 189.45, 249.2, 337.68" \
           );
         }
       }
