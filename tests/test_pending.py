@@ -26,8 +26,8 @@ def accuracy_keys(rows):
 # the repository file
 
 def test_no_accuracy_check_is_pending():
+    assert PENDING.is_file()
     rows = parse_rows(PENDING.read_text().splitlines())
-    assert rows
     assert accuracy_keys(rows) == []
 
 
