@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture went through two design reviews before design work, the second after the table model, the driver-waveform replay, the effective pin load and the budget changed. A third review followed the change to corners, the CI sample and the calculator, and a fourth the change to the written pin capacitance. A further list of cases came from a reading of the architecture and the statement of work, with nothing simulated. Each finding is kept here with its failing case, its severity, the fix or the reason for none, and the test or run that covers it.
+The architecture went through two design reviews before design work, the second after the table model, the driver-waveform replay, the effective pin load and the budget changed. A third review followed the change to corners, the CI sample and the calculator, a fourth the change to the written pin capacitance, and a fifth the plan for catalogue growth, power, sequential cells and mapped designs, before any of it was built. A further list of cases came from a reading of the architecture and the statement of work, with nothing simulated. Each finding is kept here with its failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 
 First review
 ------------
@@ -185,6 +185,66 @@ Review of the pin-capacitance amendment
      - The load axis of every table of a flavour starts at half the smallest charge-measured pin capacitance of the flavour, under every written value (the effective loads lie at 0.68 to 1.23 of their charge).
      - ``test_every_written_capacitance_lies_inside_every_table``; ``test_capacitance_just_under_a_table_start_is_found``
 
+Review for catalogue growth, power, sequential cells and mapped designs
+-----------------------------------------------------------------------
+
+None of these parts is built yet, so no row has a test. Each row names the part that will carry the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - V1
+     - With only the slew top frozen and the range test recomputing the axes over every arc, a new cell moves the axes: at SS R with 12 fF and a 320 ps input NAND2xp33_R A gives 546.6 ps and OAI22xp33_R A1 537 to 541 ps against 535.3 ps for NOR2xp33_R B, and INVxp33_R A (0.207 fF) would lower the load start, so either CI fails on every landing or a full build moves every shipped table.
+     - high
+     - Every axis end (slew floor and top, load start and top) is frozen in the committed ranges apart from each arc's measured ends, and changes only through a named re-axis target that rebuilds every cell. A new cell is refused with its figure below the slew floor or the load start, and cut by ``max_capacitance`` at the top. CI compares the sample's measured ends and never recomputes the axes.
+     - not built yet (catalogue growth)
+   * - V2
+     - A DC operating point leaves a flop's stored state to the solver, and the two states leak differently (the kit's DFFHQNx1_SL at SS: 155.1 nW with QN low against 105.9 nW with QN high), so leakage with ``when`` on CLK and D holds neither.
+     - high
+     - Leakage is the mean supply current over a quiet window after a transient has stored the state, one group per (CLK, D, QN) vector with QN in ``when``; flop energies subtract the matching states.
+     - not built yet (sequential cells)
+   * - V3
+     - A group without ``when`` takes slew and energy from the slowest-delay state, which jump at a crossover: XOR2xp5 A falling in the kit's TT R tables crosses at 4.76 fF for a 5 ps input and 3.58 fF for 80 ps, and the written slew at 3.7 fF reads 41.6 ps against 60.0 ps.
+     - high
+     - A group without ``when`` only where no crossover lies in the table or the states' slews and energies agree within a quarter of the limit there; XOR2xp5 and XNOR2xp5 get only ``when`` groups. An energy group without ``when`` takes the largest energy at each entry.
+     - not built yet (power)
+   * - V4
+     - A 3 by 3 constraint grid misses between its points: the kit's DFFHQNx1_R at SS, setup for D falling, interpolates to -16.5 ps at a cell middle against -20.6 ps.
+     - high
+     - The constraint grid spans the whole slew axis at factors of about 4 and gains points where a cell middle misses; a secant search seeded from the neighbouring point replaces bisection.
+     - not built yet (sequential cells)
+   * - V5
+     - The whole flop in the CI sample and the range pass over every arc bring ``.ci/run`` on 2 cores to about 61 minutes, and the share of ``signoff`` was never measured.
+     - high
+     - CI characterises the flop's clock-to-QN tables and one setup table only, held to the committed model; the range pass covers the sample's arcs and those that set the frozen ends. ``signoff``'s share is recorded in the budget (126, 86 and 357 s for arcs, reference and faults on 2 cores).
+     - not built yet (sequential cells); ``signoff``'s share is in ``doc/budget.rst``
+   * - V6
+     - A 3% energy cross-check fails on correct values near zero (the kit's INVx1_R falling energy lies between -0.030 and +0.046 fJ), a plain ramp is not the recorded edge, and the start state's leakage over the whole window exceeds a light-load fall energy of INVx1_SL at SS.
+     - medium
+     - The cross-check replays the library's driver waveform at a point where both edges exceed 0.2 fJ, and leakage is subtracted as the start state's up to the output's 50% crossing and the end state's after it.
+     - not built yet (power)
+   * - V7
+     - Constraint tables that stop at 160 ps leave a flop D fed by NOR2xp33_R at SS (160 ps at 3.7 fF from a 40 ps input, axis top 960 ps) off the table.
+     - medium
+     - The constraint grid spans the whole slew axis, as in V4.
+     - not built yet (sequential cells)
+   * - V8
+     - A near-zero hold (the kit's DFFHQNx1_SL at FF: 0.87 ps) leaves 0.26 ps for the 30%-short test of ``signoff``, under its 1 ps step, and a 'tool:' row would blame ``signoff`` for a difference of definition.
+     - medium
+     - The 10% push-out definition of that constraint kind is declared under ``[models] differs`` with its measured reason, and no 'tool:' row is written.
+     - not built yet (sequential cells)
+   * - V9
+     - In an 8-bit accumulator the carry into bit 7 is live only when bits 1 to 6 are one, which no input vector sets, so enumerating inputs alone finds a shorter path than OpenSTA's worst.
+     - medium
+     - State and inputs are enumerated together, the state is reached from reset by a known sequence, and designs stay near 20 state and input bits.
+     - not built yet (mapped designs)
+
 Later cases
 -----------
 
@@ -212,3 +272,13 @@ Later cases
      - medium
      - g, p and tau are read back from the parameter file and each edge's FO4 delay is compared with a fresh run of NOR2xp33_R A, whose edges differ by more than the limit.
      - ``test_parameter_file_edges_against_direct_runs``
+   * - C4
+     - The bracket's low end was the C_eff timing and its high end the C_in timing, but C_eff lies above C_in on some pins, so the ends were not ordered: the judged chain drawn_04 with a falling input read 112.0 ps low and 111.0 ps high at FF.
+     - medium
+     - The bracket spans every pin load between the least and the greatest of its definitions, carried stage by stage as intervals of arrival and slew, so its low end is never above its high end. A report row whose low end lies above its high end fails.
+     - ``test_bracket_is_ordered_and_holds_both_single_load_timings`` (a pin with C_eff above and one with C_eff below C_in); ``test_single_load_timings_are_ordered_either_way_so_the_old_ends_were_not``; ``test_a_low_end_above_the_high_end_fails``
+   * - C5
+     - Over the SS slew axis of R (5 to 960 ps) the falling delays of XOR2xp5_R A with B = 0 and B with A = 0 missed at unseen points (1.56 and 1.19), because the output follows the input through an internal stage whose slew-dependent delay does not scale with the load.
+     - high
+     - A fourth table form adds a saturating slew term that is independent of the load, and the minimax refinement runs on every fit where it lowers the worst ratio.
+     - ``test_a_first_stage_slew_term_is_fitted_and_chosen``; ``test_refinement_lowers_the_worst_ratio_under_and_over_0_9``; ``make`` (XOR2xp5_R kept at SS)
