@@ -68,18 +68,19 @@ def test_bare_fanout_one_chains_time_without_extrapolation():
                 chain.time_chain(library, item, edge, model)
 
 
-def test_a_cell_left_out_at_a_corner_is_refused_there_and_timed_elsewhere():
-    left_out = []
+def test_a_cell_left_out_at_a_corner_is_refused_there_and_timed_elsewhere(tmp_path):
+    # a copy of the shipped models of XOR2xp5_R in which one arc of the SS model misses
+    name = "XOR2xp5_ASAP7_75t_R"
     for corner in report.CORNERS:
-        for path in sorted((report.shipped_root() / corner).glob("*_ASAP7_75t_*.json")):
-            document = json.loads(path.read_text())
-            if not all(record["kept"] for record in document["arcs"]):
-                left_out.append((corner, document))
-    assert left_out, "no shipped cell is left out, so this case has nothing to check"
-    for corner, document in left_out:
-        record = document["arcs"][0]
-        stages = [chain.Stage(document["cell"], record["pin"], 1, 0.0, record["side"] if record["side"] != "-" else None)]
-        with pytest.raises(chain.ChainError, match=f"left out of the written library at {corner}"):
-            chain.time_chain(chain.Library(BUILD, corner, shipped=True), chain.Chain("left", stages, 20.0), "rise")
-        other = next(name for name in report.CORNERS if name != corner)
-        chain.time_chain(chain.Library(BUILD, other, shipped=True), chain.Chain("left", stages, 20.0), "rise")
+        document = json.loads(report.shipped_model_path(corner, name).read_text())
+        assert all(record["kept"] for record in document["arcs"])
+        if corner == "ss":
+            document["arcs"][-1].update(kept=False, reason="table model misses by ratio 1.20 at a planted point")
+        path = report.model_path(tmp_path, corner, name)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(document))
+    stages = [chain.Stage(name, "A", 1, 0.0, "B=0")]
+    with pytest.raises(chain.ChainError, match="left out of the written library at ss"):
+        chain.time_chain(chain.Library(tmp_path, "ss"), chain.Chain("left", stages, 20.0), "rise")
+    for corner in ("tt", "ff"):
+        chain.time_chain(chain.Library(tmp_path, corner), chain.Chain("left", stages, 20.0), "rise")
