@@ -81,6 +81,6 @@ def test_a_cell_left_out_at_a_corner_is_refused_there_and_timed_elsewhere(tmp_pa
         path.write_text(json.dumps(document))
     stages = [chain.Stage(name, "A", 1, 0.0, "B=0")]
     with pytest.raises(chain.ChainError, match="left out of the written library at ss"):
-        chain.time_chain(chain.Library(tmp_path, "ss"), chain.Chain("left", stages, 20.0), "rise")
+        chain.time_chain(chain.Library(tmp_path, "ss"), chain.Chain("left", stages, 20.0), "rise", "effective")
     for corner in ("tt", "ff"):
-        chain.time_chain(chain.Library(tmp_path, corner), chain.Chain("left", stages, 20.0), "rise")
+        chain.time_chain(chain.Library(tmp_path, corner), chain.Chain("left", stages, 20.0), "rise", "effective")
