@@ -343,9 +343,9 @@ def command_chain(arguments):
     library = chain.Library(arguments.build, arguments.corner, shipped=not arguments.fresh)
     try:
         loaded = [chain.read_chain(path) for path in chain.chain_files(arguments.files)]
-        timed = [(item, edge, {name: chain.time_chain(library, item, edge, name, arguments.input_slew,
-                                                      arguments.extrapolate)
-                               for name in ("estimate", *chain.BRACKET)})
+        timed = [(item, edge, {"estimate": chain.time_chain(library, item, edge, "estimate", arguments.input_slew,
+                                                            arguments.extrapolate),
+                               **chain.bracket(library, item, edge, arguments.input_slew, arguments.extrapolate)})
                  for item in loaded for edge in chain.EDGES]
     except (chain.ChainError, chain.cells.CellError) as error:
         print(f"error: {error}", file=sys.stderr)
