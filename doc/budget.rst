@@ -97,6 +97,8 @@ With AOI22xp5_SL at SS in the sample the two-core run took 51 min 50 s, past the
 
 The full ``make`` at three corners, on a fresh clone pinned to six cores (``taskset -c 2-7 make``), took 1 h 16 min 12 s at commit 99a2888: characterisation 989 s at TT, 768 s at FF and 1198 s at SS on six workers (4185, 4073 and 4745 runs simulated, 311, 283 and 451 found in the cache of the same run, none failed), then the supply and sizing sweeps and the chain check at three corners, with a peak resident memory of 295 MB. Its first 35 minutes ran beside the third ``.ci/run``. ``signoff run signoff/arc-effort.toml --release`` on that build failed its rebuilt check at first, because the committed TT model of XOR2xp5_R had been fitted before the minimax refinement of the fit was added (worst fit ratio 0.89 committed against 0.74 and 0.78 fresh); the fresh set was published, and the run then ended SIGNOFF OPEN with only XOR2xp5_R at SS open.
 
+The set of release 1.0.0 was fitted again with the staged form and the refinement of every fit. Its simulations came from the cache of a full build of the earlier code, made beside it (1 h 27 min on six workers, 4185, 4073 and 4745 runs simulated), and only the unseen points that the new grids moved were simulated afresh: 268 runs at TT, 234 at FF and 343 at SS. ``make`` on that cache, with every characterisation run found in it, took 20 min 57 s on eight workers: the characterisation step, with nothing to simulate, took 292, 260 and 328 s at TT, FF and SS, most of it fitting, and the chain benches were run again, because their windows follow the calculator's timing of each path.
+
 Calculator speed
 ----------------
 
@@ -109,13 +111,13 @@ Calculator speed
    * - measure
      - time
    * - 1024 path timings in one process
-     - 4.45 s in all, about 4.0 ms a path and input edge after the 0.35 s start
+     - 6.5 s in all, about 6 ms a path and input edge after the 0.4 s start
    * - one chain file, one process
-     - 0.38 s
+     - 0.4 to 0.5 s
    * - chain bench in ngspice, both input edges (decoder_r, parity_sl, vote_r, drawn_05, drawn_02)
      - 2.5, 3.6, 7.9, 11.0 and 22.4 s
 
-A path in the calculator therefore costs about one thousandth of its direct run (7.9 s for two paths at the median, against 8 ms). The calculator reads only the model files of the cells it times, and no kit netlist. The first times rose to 19.6 s for the 1024 timings until the arcs and pin loads of a cell were kept once read.
+A path in the calculator therefore costs about one thousandth of its direct run (7.9 s for two paths at the median, against 12 ms). The bracket, carried as intervals over five input slews and three loads per stage, took the 1024 timings from 4.45 to 6.5 s. The calculator reads only the model files of the cells it times, and no kit netlist. The first times rose to 19.6 s for the 1024 timings until the arcs and pin loads of a cell were kept once read.
 
 Engine settings that the times depend on
 ----------------------------------------

@@ -95,12 +95,12 @@ Logical effort
 
 For every arc and output edge the gate-load delays at h = 1, 2, 6 and 8 are fitted by least squares as d = a + b h. tau is the mean of the INVx1 rise and fall slopes, so the inverter's g averages 1. Then g = b / tau and p = a / tau. The held-out fanouts h = 3, 4, 5 and 7 are run and judged.
 
-The step-input skeleton of the table form gives the lumped-load parameters g_C = b_C C_in / tau and p_C = a_C / tau. The parameter file reports both and the ratio g / g_C. Over the 168 arc-edges the ratio is 0.70 to 1.10, with one exception, and below 1 on 165 of them (``make``, ``build/reports/parameters_tt.csv``), so a gate load usually draws less charge before the 50% point than a capacitor of the same charge-measured capacitance. The exception is XOR2xp5_SL B rising with A = 0 (1.90), whose fitted step-input slope g_C is half that of the same arc in R and L while its table still holds every judged point.
+The step-input skeleton of the table form gives the lumped-load parameters g_C = b_C C_in / tau and p_C = a_C / tau. The parameter file reports both and the ratio g / g_C. Over the 168 arc-edges at TT the ratio is 0.69 to 1.10, with one exception, and below 1 on 165 of them (``make``, ``build/reports/parameters_tt.csv``), so a gate load usually draws less charge before the 50% point than a capacitor of the same charge-measured capacitance. The exception is XOR2xp5_SL B rising with A = 0 (1.92), whose fitted step-input slope g_C is half that of the same arc in R and L while its table still holds every judged point.
 
 Table form
 ----------
 
-Each of the four tables of an arc (delay and output slew, rise and fall) is fitted over the whole range by one smooth model in input slew s and load C. Three forms are fitted and the one with the smaller worst ratio at the fit points is kept.
+Each of the four tables of an arc (delay and output slew, rise and fall) is fitted over the whole range by one smooth model in input slew s and load C. Four forms are fitted and the one with the smallest worst ratio at the fit points is kept.
 
 ============  =================================================================
 form          model
@@ -108,11 +108,16 @@ form          model
 saturating    d = D + k s + e s D / (D + m s), with D = a + b C
 split         the saturating form less q u^2 / (u + r D), with u = max(s - s0, 0)
 damped        d = D + k s h / (D + h) + e s D / (D + m s)
+staged        the saturating form plus j s w / (s + w)
 ============  =================================================================
 
 The damped form lets the linear slew term fade as the load grows. It was added for the output slew of NAND3xp33_SL C falling, whose dependence on the input slew at 12 fF is half of that at the lightest load, and which the other two forms missed by a ratio of 1.18 at a fit point and 1.22 at an unseen point.
 
-The split form adds a second slew segment above s0 that joins the first with equal value and slope. Every parameter but k is bounded positive, so no form has a pole inside the table. The fit is least squares weighted by the limit at each point (residual over max(5% of the value, 2 ps)), from six starting points with a fixed seed. Where the least-squares fit of a form leaves a fit point above 0.9 of the limit, the fit is moved from there towards the smallest worst ratio (a soft maximum of the ratios, minimised within the same bounds), and the move is kept only if the worst ratio falls. The keep rule judges the worst point, and least squares can leave one point near the limit that a small shift clears: the falling output slew of NAND3xp33_SL C at FF went from 1.01 to 0.94 at its worst fit point.
+The split form adds a second slew segment above s0 that joins the first with equal value and slope.
+
+The staged form is for arcs that pass through an internal stage, such as XOR2xp5 with its output following the input. The internal stage adds a delay that grows with the input slew and saturates, whatever the load, and the saturating term of the other forms cannot hold it because its knee moves with D. At SS in R, over inputs of 5 to 960 ps, the falling delay of XOR2xp5_R A with B = 0 and of B with A = 0 missed at fit points by 1.03 and 1.09 with the best of the other three forms, and held at 0.70 and 0.64 with this one. Its least-squares search starts from the saturating fit, which it holds at j = 0.
+
+Every parameter but k is bounded positive, so no form has a pole inside the table. The fit is least squares weighted by the limit at each point (residual over max(5% of the value, 2 ps)), from six starting points with a fixed seed. The least-squares fit of every form is then moved towards the smallest worst ratio (a soft maximum of the ratios, minimised within the same bounds), and the move is kept wherever the worst ratio at the fit points falls. The keep rule judges the worst point, and least squares can leave one point near the limit that a small shift clears. On the fit points of the rising delay of XOR2xp5_R B with A = 0 at TT (``build/model/tt/R/XOR2xp5_ASAP7_75t_R.json`` after ``make``) the refinement takes the worst ratio of the saturating form from 1.79 to 1.14, of the split form from 0.47 to 0.40, of the damped form from 0.99 to 0.62 and of the staged form from 0.24 to 0.19, and the staged form is kept.
 
 Ranges and grid
 ---------------
@@ -121,7 +126,7 @@ The two axes are chosen together for each flavour and corner, because every outp
 
 The range pass records the chain edge, runs every arc at the top load of 12 fF with inputs of 80, 160, 320, 480, 640 and 960 ps in turn until the output slews from that input are no slower than it, and takes the charge-measured pin capacitances from those runs. Output slews rise with the input slew, so the input at the top is the slowest case under it. The slew floor then follows from runs at the load floor, as below. The pass takes 140 to 200 runs per flavour and corner.
 
-The load axis of every table of a flavour runs from half the smallest charge-measured pin capacitance of the flavour to 12 fF. The written pin capacitance is an effective load (see Pin capacitance), and over the 168 arc-edges of every corner the effective load of a pin lies between 0.68 and 1.23 times its charge, so half the smallest charge lies under every written value and a fanout-1 net into the smallest pin lies inside every table. A test holds every written capacitance inside every table of its library. 12 fF is 18 to 19.5 C_in of INVx1, which leaves room for wire.
+The load axis of every table of a flavour runs from half the smallest charge-measured pin capacitance of the flavour to 12 fF. The written pin capacitance is an effective load (see Pin capacitance), and over the 504 arc-edges of the three corners the effective load of a pin lies between 0.68 and 1.24 times its charge, so half the smallest charge lies under every written value and a fanout-1 net into the smallest pin lies inside every table. A test holds every written capacitance inside every table of its library. 12 fF is 18 to 19.5 C_in of INVx1, which leaves room for wire.
 
 The slew axis starts at the fastest output slew that the lightest load gives from the fastest input. Every arc of the flavour is run at the load floor with a 5 ps input, then again from the fastest output slew found, until that slew falls by less than 2% from one round to the next (three rounds at most, or the range pass fails). The floor is the last fastest slew rounded down to 0.1 ps, or 5 ps if no arc is faster. The axis then runs through 10, 20, 40, 80, 160 ps and on up to the top. The fit grid has these slews by four loads.
 
@@ -195,31 +200,31 @@ The written ``rise_capacitance`` and ``fall_capacitance`` follow one definition 
      - slowest path error
      - worst node-slew error
    * - C_in, largest over states
-     - +1.2%
-     - +7.1%
-     - 13.4%
+     - +2.2%
+     - +7.4%
+     - 13.8%
    * - C_in, mean over states
-     - +0.8%
-     - +6.9%
-     - 14.2%
+     - +1.8%
+     - +7.2%
+     - 14.5%
    * - C_eff, largest
      - -4.1%
-     - +1.0%
-     - 20.3%
-   * - C_eff, mean
-     - -4.8%
-     - +0.6%
+     - +0.7%
      - 20.6%
+   * - C_eff, mean
+     - -4.6%
+     - +0.7%
+     - 20.9%
    * - midpoint, largest (written)
-     - -1.2%
-     - +4.0%
-     - 15.1%
+     - -0.5%
+     - +3.8%
+     - 15.5%
    * - midpoint, mean
-     - -2.0%
-     - +3.7%
-     - 15.9%
+     - -0.8%
+     - +3.4%
+     - 16.5%
 
-The written definition is therefore the midpoint of C_eff and C_in, the largest over the side states of a pin, measured over 16 tuning chain and input edge pairs at TT. The same rule chose the same definition at FF (-1.3% to +3.2%) and at SS (-0.1% to +2.2%, over the 10 pairs that do not pass through XOR2xp5_R, which is left out at SS). C_in alone reads slow by up to 7.1%, and C_eff alone fast by up to 4.8%, which a margin screen must not accept. The parameter file prints C_in, C_eff and the written value of every arc and edge.
+The midpoint with the mean over states has the smallest slow error at TT, and the midpoint with the largest lies within one point of it with the smaller node-slew error. The written definition is therefore the midpoint of C_eff and C_in, the largest over the side states of a pin, measured over 16 tuning chain and input edge pairs at TT. The same rule chose the same definition at FF (-1.0% to +4.7%) and at SS (-0.4% to +3.1%), each over 16 pairs. C_in alone reads slow by up to 7.4%, and C_eff alone fast by up to 4.6%, which a margin screen must not accept. The parameter file prints C_in, C_eff and the written value of every arc and edge.
 
 The written value belongs to no single driver. An INVx1 driver sees less than either C_eff or C_in of a pin: INVx1_SL into four copies of NAND3xp33_SL A behaves like 0.38 fF a copy on a rising and 0.43 fF on a falling edge, where 0.47 and 0.51 fF are written, so the INVx1_SL table at four times the written value reads that stage 11 to 13% slow. This case is a listed miss in ``tests/misses.toml``. The written value is held to its own definition by a second simulation at the same pin instead (see Second simulations).
 
@@ -275,7 +280,7 @@ The kit's INVx1 has 20 nm and 3 fins on both devices, and both sweeps hold that 
 Planted faults
 --------------
 
-Each fault is a patch under ``tests/faults/`` that ``signoff`` applies to a copy of the project, followed by the build that the ``[[fault]]`` entry names. The copy's build folder holds the cache, so only what the patch touches is simulated again.
+Each fault is a patch under ``tests/faults/`` that ``signoff`` applies to a copy of the project, followed by the build that the ``[[fault]]`` entry names. The copy's build folder holds the cache, so only what the patch touches is simulated again. The items below are the failed items of each copy's run (``signoff run signoff/arc-effort.toml --release``, ``build/signoff/arc-effort/faults/FAULT/run/report.json``).
 
 .. list-table::
    :header-rows: 1
@@ -288,11 +293,11 @@ Each fault is a patch under ``tests/faults/`` that ``signoff`` applies to a copy
    * - nor2_rise_fall_swapped
      - Liberty writer, NOR2xp33 tables
      - ``make library``
-     - arcs, 96 delay and slew items of NOR2xp33 in every flavour at every corner, the first R at TT, A-Y fall at 392 ps and 5.09 fF (-12.1%)
+     - arcs, 95 delay and slew items of NOR2xp33 in every flavour at every corner, the first R at TT, A-Y fall at 392 ps and 5.09 fF (-12.2%)
    * - input_cap_x1000
      - printed pin capacitances only
      - ``make library``
-     - arcs, 133 capacitance items, every pin of every cell written at every corner
+     - arcs, 135 capacitance items, every pin of every cell at every corner
    * - nand3_positive_unate
      - Liberty writer, NAND3xp33 A sense
      - ``make library``
@@ -300,7 +305,7 @@ Each fault is a patch under ``tests/faults/`` that ``signoff`` applies to a copy
    * - nand3_long_nmos
      - netlist preparation, M1 of NAND3xp33_R
      - ``make characterise library`` of NAND3xp33_R
-     - arcs, 8 fall items of NAND3xp33_R at TT, the first the slew A-Y at 10 ps and 0.597 fF (+10.4%)
+     - arcs, 7 fall items of NAND3xp33_R at TT, the first the delay B-Y at 113 ps and 0.165 fF (+24.3%)
 
 Chain calculator
 ----------------
@@ -340,14 +345,18 @@ The load of a stage is its fanout times the load of one copy of the next pin, pl
      - C_eff (delay slope ratio)
      - C_slew (output-slew slope ratio)
      - the best estimate, with the edge-shape correction of the chosen form
-   * - low
+   * - effective
      - C_eff
      - C_eff
-     - low end of the bracket, no correction
-   * - high
+     - reported beside the estimate, no correction
+   * - charge
      - C_in (charge)
      - C_in
-     - high end of the bracket
+     - reported beside the estimate, no correction
+   * - low and high
+     - every value from the least to the greatest of C_in and C_eff
+     - every value from the least to the greatest of C_in, C_eff and C_slew
+     - the bracket (see Bracket)
 
 A copy slows the driver's output edge more than the capacitor of equal delay does (C_slew lies above C_eff on most pins), so a calculator that used C_eff for both read every gate-loaded node's slew low and the next stage fast (node slews 30% low at worst on the judged chains). The largest of a pin's side states is taken for every load.
 
@@ -394,7 +403,9 @@ At the two-stage points the receiver reads up to 4.0 ps over its table in R at T
 Bracket
 -------
 
-Each path is printed as the estimate and a bracket from the low to the high timing. The low end has read fast, and the high end slow, on most paths so far, but neither is a proven bound: the chain check counts the judged paths whose ngspice delay lies outside the bracket and lists each by name.
+Each path is printed as the estimate and a bracket. The bracket is the range of the model's path delay when the load of every pin copy may take any value between the least and the greatest of its definitions: C_in and C_eff for the stage delay, and C_in, C_eff and C_slew for the output slew. It is carried stage by stage as intervals. A stage's input slew lies in an interval, its loads lie in their intervals, and its delay and output slew span the least and the greatest value of the table form over five input slews spread evenly in log across the slew interval and over the two ends and the middle of each load interval. Each end of the arrival adds its own end of the stage delay. Where several side states or input edges reach one output edge, each end of the latest arrival is the latest of that end, and the output slew interval is the union of theirs. No edge-shape correction is applied to either end.
+
+The low end is therefore never above the high end, on every path, however the definitions of a pin are ordered. That was not so when the low end was the C_eff timing and the high end the C_in timing, because C_eff lies above C_in on some pins. Taking the largest over a pin's side states, as the calculator does, C_eff over C_in runs from 0.68 to 1.18 over the 270 pin-edges of the three corners and lies above 1 on 8 of them, the largest on XOR2xp5_SL B rising at FF (``make``, ``build/model``). With the old ends the judged chain drawn_04 with a falling input read 112.0 ps on C_eff and 111.0 ps on C_in at FF (``reports/chains_ff.csv`` of the build before this definition). The C_eff and C_in timings are still reported as ``effective`` and ``charge``, and both lie inside the bracket, as does the estimate while no correction is chosen. Neither end is a proven bound on the circuit: the chain check counts the judged paths whose ngspice delay lies outside the bracket and lists each by name, and a report row whose low end lies above its high end fails the check.
 
 Chain check
 -----------
@@ -469,7 +480,7 @@ The accuracy bench prints every figure as the worst over the corners and over th
 Accuracy
 --------
 
-The figures below were produced by ``make`` followed by ``signoff run signoff/arc-effort.toml`` on all 18 cells at three corners. The first three and the chain figures are ``[[spec]]`` rows of the sign-off, printed by the ``accuracy`` bench as the worst over the corners. The chain figures are taken over the 16 judged chains and both input edges at each corner, less the pairs that a left-out cell keeps from being timed (six at SS, through XOR2xp5_R).
+The figures below were produced by ``make`` followed by ``signoff run signoff/arc-effort.toml --release`` on all 18 cells at three corners. The first three and the chain figures are ``[[spec]]`` rows of the sign-off, printed by the ``accuracy`` bench as the worst over the corners. The chain figures are taken over the 16 judged chains and both input edges at each corner. Every cell is kept at every corner, so every pair is timed.
 
 .. list-table::
    :header-rows: 1
@@ -486,80 +497,100 @@ The figures below were produced by ``make`` followed by ``signoff run signoff/ar
      - 0.29
      - 1.0
    * - worst unseen-point ratio, table form, kept arcs
-     - 0.78
+     - 0.68
      - 0.79
-     - 0.98
+     - 0.86
      - 1.0
    * - unseen points judged
      - 1876
      - 1848
-     - 1966
+     - 2016
      - 16 or more
    * - ``signoff`` arcs items (delay, slew and capacitance, on and between grid points and at bends)
-     - 2947 of 2947 pass over the three corners
+     - 3021 of 3021 pass over the three corners
      -
      -
      - 5% or 2 ps
    * - median error against the kit's tables of the corner (``signoff`` reference)
-     - 4.3%
-     - 4.6%
+     - 4.5%
+     - 4.8%
      - 5.0%
      - 25%
    * - worst path error of the calculator's estimate against the chain bench
-     - 4.7%
-     - 4.9%
-     - 3.7%
-     - 10%
-   * - worst path error of OpenSTA on the written Liberty against the chain bench
-     - 5.0%
-     - 5.2%
+     - 6.0%
+     - 6.2%
      - 4.2%
      - 10%
+   * - worst path error of OpenSTA on the written Liberty against the chain bench
+     - 6.3%
+     - 6.6%
+     - 4.8%
+     - 10%
    * - median path error of the calculator against OpenSTA on the kit's Liberty
-     - 4.1%
-     - 5.1%
-     - 2.7%
+     - 3.6%
+     - 4.8%
+     - 2.1%
      - 25%
    * - chain and input edge pairs timed without refusal
      - 32
      - 32
-     - 26
+     - 32
      - 12 or more
 
-The random probe (``arc-effort probe --corner CORNER --seed 2026 --count 40``, on a build folder holding copies of the shipped models) scored worst ratios of 0.786 at TT (NAND3xp33_SL C, output slew falling, at 117 ps and 2.63 fF), 0.858 at FF (the same arc at 112 ps and 2.72 fF) and 0.747 at SS (MAJIxp5_SL C, output slew falling, at 84 ps and 1.23 fF), 160 values at each corner, none above 1. It is a score and gates nothing.
+Against the build before the staged form and the refinement of every fit, the worst unseen-point ratio fell from 0.78 to 0.68 at TT and stayed at 0.79 at FF, and at SS it is 0.86 with XOR2xp5_R back in the library, whose four arcs there reach 0.70, 0.37, 0.64 and 0.44 (A with B = 0 and B = 1, B with A = 0 and A = 1). The worst path error of the estimate rose from 4.7% to 6.0% at TT and from 4.9% to 6.2% at FF, both on drawn_03, a chain of fanout-1 stages without wire. There the stages of MAJIxp5_L read 0.3 to 0.4 ps slower than before: the staged form now kept for their falling delays lies up to 0.6 ps above the measured table points at the lightest load, which the 2 ps floor of the limit allows, and the refinement spends that room to lower the worst ratio elsewhere in the table.
 
-Eight chains that the project had not seen were drawn at this review with seed 3303 (``tests/cases/review``) and timed once at each corner by ``arc-effort chains --corner CORNER tests/cases/review/*.toml`` on the shipped models (``reports/review/chains_CORNER.csv``). They took part in no choice. Signed path errors, fastest to slowest, with the median:
+The random probe (``arc-effort probe --corner CORNER --seed 2026 --count 40``, on a build folder holding copies of the shipped models) scored worst ratios of 0.672 at TT (NAND3xp33_SL C, output slew falling, at 117 ps and 2.63 fF), 0.858 at FF (the same arc at 112 ps and 2.72 fF) and 0.704 at SS (MAJIxp5_SL C, output slew falling, at 84 ps and 1.23 fF), 160 values at each corner, none above 1. The same probe on XOR2xp5_R alone at SS with seed 1919 scored 0.597 (A with B = 0, delay falling, at 12.7 ps and 2.40 fF). It is a score and gates nothing.
+
+Two sets of chains that took part in no choice are timed at every review: eight drawn with seed 3303 (``review_*``) and eight drawn with seed 4404 for this release (``release_*``), both under ``tests/cases/review``. They were timed once at each corner by ``arc-effort chains --corner CORNER tests/cases/review/*.toml`` on the shipped models, in a build folder of their own (``reports/review/chains_CORNER.csv``). Signed path errors, fastest to slowest, with the median, over 16 path-edges per set and corner:
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 24 24 24
+   :widths: 22 13 13 13 13 13 13
 
    * - timing
-     - TT, 16 path-edges
-     - FF, 16 path-edges
-     - SS, 10 path-edges
-   * - calculator estimate
-     - -1.1 to +3.5% (+0.9%)
-     - -1.2 to +3.7% (+1.4%)
-     - -0.9 to +3.4% (+1.1%)
+     - TT, 3303
+     - TT, 4404
+     - FF, 3303
+     - FF, 4404
+     - SS, 3303
+     - SS, 4404
+   * - estimate
+     - -1.1 to +4.3% (+0.8%)
+     - -0.3 to +5.5% (+1.2%)
+     - -1.3 to +4.5% (+1.8%)
+     - -0.3 to +6.1% (+1.6%)
+     - -0.9 to +3.6% (+0.8%)
+     - -1.0 to +5.4% (+1.1%)
    * - low end
-     - -4.4 to +1.2% (-1.4%)
-     - -3.8 to +1.8% (-0.8%)
-     - -3.2 to +0.7% (-1.6%)
+     - -4.5 to +2.2% (-1.2%)
+     - -3.5 to +2.1% (-0.7%)
+     - -3.9 to +1.9% (-0.4%)
+     - -3.1 to +2.2% (+0.2%)
+     - -4.5 to +1.4% (-1.5%)
+     - -4.2 to +2.0% (-1.2%)
    * - high end
-     - +2.4 to +10.0% (+5.1%)
-     - +0.9 to +9.2% (+4.9%)
-     - +2.7 to +9.9% (+6.3%)
+     - +3.2 to +12.8% (+5.9%)
+     - +3.4 to +14.8% (+5.7%)
+     - +3.1 to +12.5% (+6.4%)
+     - +4.2 to +13.4% (+5.6%)
+     - +2.8 to +12.1% (+6.1%)
+     - +3.1 to +12.5% (+5.6%)
    * - OpenSTA, written Liberty
-     - -0.8 to +3.8% (+1.7%)
-     - -1.2 to +3.6% (+2.1%)
-     - -0.2 to +3.6% (+2.4%)
+     - -0.9 to +5.2% (+1.7%)
+     - +0.0 to +5.1% (+1.6%)
+     - -1.1 to +4.7% (+2.5%)
+     - +0.0 to +4.9% (+2.0%)
+     - -1.2 to +4.2% (+1.8%)
+     - -0.3 to +4.7% (+1.6%)
    * - OpenSTA, kit's Liberty
-     - +1.0 to +12.9% (+5.1%)
+     - +0.9 to +12.9% (+5.1%)
+     - +1.8 to +13.5% (+4.8%)
      - +2.0 to +14.8% (+6.2%)
-     - -0.6 to +9.2% (+3.9%)
+     - +3.8 to +15.8% (+5.8%)
+     - -0.7 to +9.2% (+3.9%)
+     - -0.6 to +9.1% (+2.8%)
 
-ngspice lay outside the bracket on 1 of 16 path-edges at TT (review_01 fall, 0.9 ps under the low end), 6 of 16 at FF (review_01 both edges, review_03 rise, review_06 rise, review_07 rise, review_08 fall, each under the low end by 0.1 to 1.1 ps) and 1 of 10 at SS (review_01 fall). At SS, review_04, review_07 and review_08 pass through XOR2xp5_R, which is left out at that corner, and were not timed. The calculator's node slews read -4.6 to +22.1% against the chain bench over the three corners.
+ngspice lay under the low end of the bracket on 6 of 32 path-edges at TT, 16 of 32 at FF and 4 of 32 at SS, by 0.1 to 6.5 ps, and over the high end on none. The largest misses are release_08 rise (4.4 ps at TT, 3.4 ps at FF and 6.5 ps at SS, 2% of the path) and release_03 fall (2.4 to 2.8 ps). review_04, review_07 and review_08, which pass through XOR2xp5_R, are timed at SS for the first time: the estimate reads them within -0.9% and +2.4%, and OpenSTA on the written Liberty within -1.2% and +2.3%. The estimate's node slews read -6.3% to +23.6% against the chain bench over the three corners.
 
 Signed path errors against the chain bench (``make``, ``reports/accuracy_CORNER.json``), fastest, median and slowest:
 
@@ -572,31 +603,39 @@ Signed path errors against the chain bench (``make``, ``reports/accuracy_CORNER.
      - FF
      - SS
    * - calculator, estimate
-     - -2.5, +1.7, +4.7%
-     - -3.3, +1.3, +4.9%
-     - -2.5, +1.3, +3.7%
-   * - calculator, low end (C_eff loads)
-     - -8.7, -1.1, +1.1%
-     - -8.3, -0.9, +2.1%
-     - -8.9, -1.7, +0.7%
-   * - calculator, high end (C_in loads)
-     - -1.1, +6.1, +10.3%
-     - -1.7, +5.6, +10.0%
-     - -1.0, +6.1, +9.6%
+     - -2.3, +1.7, +6.0%
+     - -2.9, +1.7, +6.2%
+     - -3.0, +1.5, +4.2%
+   * - calculator, low end of the bracket
+     - -8.3, -1.2, +2.4%
+     - -7.9, -0.8, +3.2%
+     - -9.2, -1.2, +1.5%
+   * - calculator, high end of the bracket
+     - +0.9, +7.3, +13.2%
+     - +0.9, +7.1, +12.7%
+     - +0.7, +7.6, +11.8%
+   * - calculator, C_eff loads (effective)
+     - -8.3, -1.0, +2.4%
+     - -7.9, -0.5, +3.2%
+     - -9.2, -1.1, +1.5%
+   * - calculator, C_in loads (charge)
+     - -0.9, +6.4, +11.6%
+     - -1.5, +6.1, +11.3%
+     - -0.9, +6.7, +10.2%
    * - OpenSTA on the written Liberty
-     - -1.6, +1.7, +5.0%
-     - -1.8, +1.6, +5.2%
-     - -1.3, +1.9, +4.2%
+     - -1.6, +2.2, +6.3%
+     - -1.6, +2.0, +6.6%
+     - -1.3, +2.1, +4.8%
    * - OpenSTA on the kit's Liberty
      - +0.1, +5.4, +13.0%
      - +1.0, +7.0, +15.0%
-     - -1.4, +3.8, +9.8%
+     - -1.4, +3.4, +9.8%
 
-The estimate reads slow on most paths, by up to 4.9% (drawn_03 at FF), and fast by up to 3.3%. With C_eff loads alone the same calculator read up to 8.9% fast, on decoder_r, whose INVx1 stages drive fanout 4 with 0.8 and 1.5 fF of wire. The paths outside the bracket are 9 of 32 at TT, 10 of 32 at FF and 4 of 26 at SS; most lie just under its low end, and drawn_04 fall lies over its high end at TT and FF, where its C_in timing reads below its C_eff timing. Every one is listed in ``accuracy_CORNER.json`` and printed by ``arc-effort chains``. OpenSTA on the kit's Liberty reads slow on nearly every path, by up to 15.0% at FF.
+The estimate reads slow on most paths, by up to 6.2% (drawn_03 at FF), and fast by up to 3.0%. With C_eff loads alone the same calculator read up to 9.2% fast, on decoder_r, whose INVx1 stages drive fanout 4 with 0.8 and 1.5 fF of wire. ngspice lies outside the bracket on 8 of 32 paths at TT, 11 of 32 at FF and 7 of 32 at SS, every one under its low end, by 0.02 to 1.8 ps. The ends that the bracket had before, the C_eff and the C_in timing of the same models, missed 9, 13 and 8, and at FF they were out of order on drawn_04 with a falling input (112.1 ps on C_eff, 111.2 ps on C_in), where the bracket now runs from 109.7 to 113.9 ps and holds ngspice's 112.9 ps. On the build before, with its models, the old ends missed 9 of 32 at TT, 10 of 32 at FF and 4 of 26 at SS. Every path outside is listed in ``accuracy_CORNER.json`` and printed by ``arc-effort chains``. OpenSTA on the kit's Liberty reads slow on nearly every path, by up to 15.0% at FF.
 
-Node slews are read less well than path delays: against the measured 10-90% slews of the chain bench the estimate lies between -8% and +33% over the corners, the low end between -31% and +16%, OpenSTA on the written Liberty between -23% and +10%, and OpenSTA on the kit's Liberty between -18% and +20%. The estimate's largest misses are slow, on nodes that a weak stage drives into one or two light pins (NOR2xp33_R B into a 0.72 fF load at TT: 28.9 ps against 21.8 ps), where the slew load taken from the pin's own gate-load bench is too large.
+Node slews are read less well than path delays: against the measured 10-90% slews of the chain bench the estimate lies between -8% and +33% over the corners, the C_eff timing between -31% and +17%, OpenSTA on the written Liberty between -23% and +10%, and OpenSTA on the kit's Liberty between -18% and +20%. The estimate's largest misses are slow, on nodes that a weak stage drives into one or two light pins (NOR2xp33_R B into a 0.72 fF load at TT: 28.9 ps against 21.8 ps), where the slew load taken from the pin's own gate-load bench is too large.
 
-Signed path errors of the calculator over the judged chains per flavour, before (the low end, C_eff loads for delay and slew) and after (the estimate), fastest, median and slowest:
+Signed path errors of the calculator over the judged chains per flavour, with C_eff loads for delay and slew (before the slew load) and as the estimate (after), fastest, median and slowest:
 
 .. list-table::
    :header-rows: 1
@@ -610,33 +649,33 @@ Signed path errors of the calculator over the judged chains per flavour, before 
      - SS before
      - SS after
    * - R
-     - -8.7, -1.9, +0.4
-     - -2.5, +1.8, +3.7
-     - -8.3, -2.3, -0.1
-     - -3.3, +1.2, +2.7
-     - -8.9, -5.5, -2.3
-     - -2.5, +0.7, +3.2
+     - -8.3, -1.7, +0.3
+     - -2.3, +1.8, +3.6
+     - -7.9, -2.1, +0.0
+     - -2.9, +1.4, +2.8
+     - -9.2, -2.2, +0.3
+     - -3.0, +1.4, +3.6
    * - L
-     - -4.9, -2.7, -1.3
-     - -0.8, +0.6, +1.4
-     - -5.0, -2.3, -0.6
-     - -1.5, -0.1, +1.8
-     - -5.1, -2.9, -1.7
-     - -0.9, +0.5, +1.3
+     - -4.4, -2.1, -0.6
+     - -0.4, +1.2, +1.7
+     - -4.4, -1.7, -0.1
+     - -0.9, +0.7, +2.3
+     - -4.6, -2.4, -1.1
+     - -0.5, +1.1, +2.0
    * - SL
-     - -1.0, +0.1, +1.1
-     - +0.1, +1.9, +2.2
-     - -0.4, +0.9, +2.1
-     - +0.5, +2.3, +3.0
-     - -1.2, +0.3, +0.7
-     - +0.1, +2.1, +2.3
+     - -1.0, +0.1, +1.2
+     - +0.1, +1.9, +2.3
+     - +0.6, +1.2, +2.6
+     - +1.6, +2.6, +3.5
+     - -1.0, -0.0, +1.1
+     - +0.3, +1.9, +2.4
    * - mixed flavours
-     - -2.5, -0.9, +1.1
-     - -0.6, +2.1, +4.7
-     - -2.2, -0.1, +1.8
-     - -0.4, +1.6, +4.9
-     - -3.5, -0.9, -0.1
-     - -0.5, +1.9, +3.7
+     - -2.2, -0.9, +2.4
+     - -0.5, +2.6, +6.0
+     - -1.4, +0.1, +3.2
+     - -0.2, +2.2, +6.2
+     - -3.5, -0.9, +1.5
+     - -0.5, +2.0, +4.2
 
 Spreads against independent runs (``make``, ``reports/spreads_CORNER.json``):
 
@@ -650,11 +689,11 @@ Spreads against independent runs (``make``, ``reports/spreads_CORNER.json``):
      - ratio
    * - TT, R
      - 1.792
-     - 1.927
+     - 1.926
      - 0.93
    * - TT, L
      - 1.615
-     - 1.706
+     - 1.703
      - 0.95
    * - TT, SL
      - 1.547
@@ -662,7 +701,7 @@ Spreads against independent runs (``make``, ``reports/spreads_CORNER.json``):
      - 0.97
    * - FF, R
      - 1.377
-     - 1.466
+     - 1.465
      - 0.94
    * - FF, L
      - 1.310
@@ -674,18 +713,18 @@ Spreads against independent runs (``make``, ``reports/spreads_CORNER.json``):
      - 0.98
    * - SS, R
      - 2.646
-     - 2.860
+     - 2.854
      - 0.93
    * - SS, L
      - 2.246
-     - 2.388
+     - 2.386
      - 0.94
    * - SS, SL
      - 2.063
-     - 2.143
+     - 2.142
      - 0.96
 
-p over p_ring lies between 0.998 and 1.125 on the 45 arcs with a ring at TT, 1.009 and 1.133 at FF, and 0.985 and 1.126 at SS. The ripple adder maps onto each library as 4 INVx1, 4 MAJIxp5 and 8 XOR2xp5, except the R library at SS, which lacks XOR2xp5_R and takes 20 INVx1, 4 MAJIxp5, 4 NAND3xp33 and 20 NOR2xp33; Yosys proves each mapped netlist equal to the RTL (``arc-effort map``).
+p over p_ring lies between 0.999 and 1.122 on the 45 arcs with a ring at TT, 1.008 and 1.133 at FF, and 0.987 and 1.112 at SS. The ripple adder maps onto each library as 4 INVx1, 4 MAJIxp5 and 8 XOR2xp5, and Yosys proves each mapped netlist equal to the RTL (``arc-effort map``).
 
 Second simulations
 ------------------

@@ -6,7 +6,7 @@ The cells are INVx1, NAND3xp33, NOR2xp33, AOI22xp5, XOR2xp5 and MAJIxp5 in the R
 
 ## Set-up and use
 
-Two commands do all the set-up on a fresh machine. Each creates the virtual environment `.venv` with Python 3.11 and installs the package into it.
+Two commands do all the set-up on a fresh machine. Each creates the virtual environment `.venv` with Python 3.11 and installs the package into it, every Python package at the version pinned in `constraints.txt`.
 
 | command | what it does |
 |---|---|
@@ -14,6 +14,7 @@ Two commands do all the set-up on a fresh machine. Each creates the virtual envi
 | `make check` | characterises the CI sample afresh after the range pass of its flavour and corner, writes every library from the fresh sample and the shipped models, runs the chain check on the shipped models, the tests (`pytest`) and `signoff run signoff/arc-effort.toml`, which also plants the faults under `tests/faults/` in copies of the project |
 | `make library` | writes the Liberty of every corner from the models already built or shipped, without simulating |
 | `make publish` | copies the shipped set of every corner into the repository: per-cell Liberty to `liberty/CORNER/`, the models without raw measurements, the ranges and the correction to `models/CORNER/`, and the reports to `reports/` |
+| `make pins` | writes `constraints.txt` from the packages installed in `.venv`; it is run in the environment that builds the shipped set, so that a fresh clone fits exactly as that set was fitted, and `tests/test_pins.py` fails when the installed versions differ from the pins |
 
 The CI sample holds every corner in one flavour: INVx1, NAND3xp33 and NOR2xp33 in R at TT, INVx1, XOR2xp5 and MAJIxp5 in L at FF, and INVx1 in SL at SS. AOI22xp5_SL at SS left the sample because `.ci/run` took 51 min 50 s on two cores with it (`doc/budget.rst`). Tests hold the sample's fresh ranges and models to the shipped ones, and `signoff` holds every written cell file to the committed one and simulates every table of every cell again, the cells outside the sample included.
 
@@ -63,6 +64,7 @@ InSpice 1.5 is pinned because InSpice 1.6.x does not parse on Python 3.11. It lo
 | `liberty/CORNER/` | the committed Liberty, one file per cell, held to the cell files just written by `[[rebuilt]]` entries |
 | `models/CORNER/` | the shipped models (parameters, grids and judged errors, without raw measurements), the ranges per flavour and the edge-shape correction, read by the calculator |
 | `tests/` | unit and simulation tests; `cases/` for inputs the project writes (`cases/chains` judged chains, `cases/tuning` tuning chains), `fixtures/` for files from elsewhere, `faults/` for planted patches |
-| `doc/` | `method.rst`, `budget.rst` and `design_review.rst` |
+| `doc/` | `method.rst`, `budget.rst`, `design_review.rst` and `release.rst` |
+| `constraints.txt` | the version of every Python package of the build environment, written by `make pins` |
 
-The method, its ranges and the measured accuracy are described in `doc/method.rst`.
+The method, its ranges and the measured accuracy are described in `doc/method.rst`, and what release 1.0.0 holds and the run that signed it off in `doc/release.rst`.

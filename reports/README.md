@@ -10,7 +10,7 @@ The files here are copies that `make publish` takes from `build/` after `make`, 
 | `spreads_CORNER.json` | tau and p against their independent estimates |
 | `capacitance_CORNER.json` | the written pin-capacitance definition, the rule that chose it, and each candidate's path and node-slew errors on the tuning chains |
 | `correction_CORNER.json` | the edge-shape correction: the constant of every form per flavour, its residuals at the two-stage fit and unseen points, its path errors on the tuning chains, and the chosen form |
-| `chains_CORNER.csv` | one row per judged chain and input edge: the path delay in ngspice, the calculator's estimate with its low and high ends, OpenSTA on the written and on the kit's Liberty, the signed errors against ngspice, and whether ngspice lies inside the bracket |
+| `chains_CORNER.csv` | one row per judged chain and input edge: the path delay in ngspice, the calculator's estimate with the low and high ends of its bracket and its timings on C_eff and on C_in loads alone, OpenSTA on the written and on the kit's Liberty, the signed errors against ngspice, and whether ngspice lies inside the bracket |
 | `chain_stages_CORNER.csv` | one row per stage of those paths: the delay and the output slew of each stage in ngspice, by the calculator, and by OpenSTA on both libraries |
 | `supply_sweep.csv` | VOL, VOH, the switching threshold, VIL, VIH, NML and NMH of every arc and flavour at TT at supplies from 0.10 to 0.80 V, with the peak gain and whether the curve has noise margins |
 | `supply_lowest.csv` | the lowest supply at which the peak gain of every arc reaches 1, or "below 0.10 V" with the gain there |
@@ -18,4 +18,4 @@ The files here are copies that `make publish` takes from `build/` after `make`, 
 
 ## Chains the project had not seen
 
-`review/chains_CORNER.csv` holds the same columns for eight chains drawn at a review with a seed used nowhere else (`.venv/bin/python -m arc_effort.draw --seed 3303 --count 8 --prefix review --out tests/cases/review`), timed once at each corner by `arc-effort chains --corner CORNER tests/cases/review/*.toml` on the shipped models, after `make library` wrote the Liberty from them. They took part in no choice of form or definition. `make` does not rebuild these files and no test holds them to a build; the next review draws new chains with another seed. At SS, three of the eight chains pass through XOR2xp5_R, which is left out at that corner, and are not timed (the `untimed` rows of the chain check's output, not in the file).
+`review/chains_CORNER.csv` holds the same columns for two sets of eight chains, each drawn at a review with a seed used nowhere else: `review_*` with seed 3303 and `release_*` with seed 4404 (`.venv/bin/python -m arc_effort.draw --seed 4404 --count 8 --prefix release --out tests/cases/review`). Both were timed once at each corner by `arc-effort --build FOLDER chains --corner CORNER tests/cases/review/*.toml` on the shipped models, after `arc-effort --build FOLDER liberty --corner CORNER` wrote the Liberty from them, in a build folder of their own so that the judged chains' reports are not touched. They took part in no choice of form or definition. `make` does not rebuild these files and no test holds them to a build; the next review draws new chains with another seed.
