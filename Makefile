@@ -35,11 +35,12 @@ corner: $(VENV)/ready
 	$(TOOL) --build $(BUILD) liberty --corner $(CORNER)
 	$(TOOL) --build $(BUILD) report --corner $(CORNER)
 
-# every package at the version that built the shipped set, the build backend's included
+# every package at its pinned version; the package is built with the environment's own pinned setuptools
+# and wheel, because pip does not apply the constraints to an isolated build environment
 $(VENV)/ready: pyproject.toml constraints.txt
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet -c constraints.txt pip setuptools
-	PIP_CONSTRAINT=$(CURDIR)/constraints.txt $(VENV)/bin/pip install --quiet -e '.[test]'
+	$(VENV)/bin/pip install --quiet -c constraints.txt pip setuptools wheel
+	$(VENV)/bin/pip install --quiet -c constraints.txt --no-build-isolation -e '.[test]'
 	touch $@
 
 venv: $(VENV)/ready
