@@ -6,7 +6,7 @@ from pathlib import Path
 
 PROJECT = "arc-effort"
 HEADER = ("# every Python package of the build environment, pinned; written by `make pins` "
-          "(python -m arc_effort.pins --write constraints.txt) in the environment that built the shipped set\n")
+          "(python -m arc_effort.pins --write constraints.txt) in an environment installed from these pins\n")
 LINE = re.compile(r"^([A-Za-z0-9][A-Za-z0-9._-]*)==([A-Za-z0-9.+!_-]+)$")
 
 
@@ -38,7 +38,7 @@ def read(path):
     """The pins of a constraints file; a line that is neither a comment nor NAME==VERSION fails."""
     path = Path(path)
     if not path.is_file():
-        raise PinError(f"{path} is missing; run make pins in the environment that built the shipped set")
+        raise PinError(f"{path} is missing; run make pins in the environment that builds the shipped set")
     pins = {}
     for number, line in enumerate(path.read_text().splitlines(), 1):
         line = line.strip()
