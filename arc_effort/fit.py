@@ -91,7 +91,7 @@ class Form:
         a, b, k, e, m = values
         return _saturating(slew, a + b * load, k, e, m)
 
-    def starts(self, slew, load, measured, random):
+    def starts(self, slew, load, measured, random, fitted=None):
         order = numpy.argsort(slew)
         fast = order[: max(2, len(order) // 4)]
         b, a = numpy.polyfit(load[fast], measured[fast], 1)
@@ -113,7 +113,7 @@ class SplitForm(Form):
         above = numpy.maximum(numpy.asarray(slew, dtype=float) - s0, 0.0)
         return _saturating(slew, base, k, e, m) - q * above ** 2 / (above + r * base + 1e-9)
 
-    def starts(self, slew, load, measured, random):
+    def starts(self, slew, load, measured, random, fitted=None):
         guesses = []
         for guess in super().starts(slew, load, measured, random):
             for split in (40.0, 80.0):
@@ -131,7 +131,7 @@ class DampedForm(Form):
         base = a + b * load
         return base + k * slew * h / (base + h) + e * slew * base / (base + m * slew)
 
-    def starts(self, slew, load, measured, random):
+    def starts(self, slew, load, measured, random, fitted=None):
         return [numpy.concatenate([guess, [damping]]) for guess in super().starts(slew, load, measured, random)
                 for damping in (20.0, 100.0)]
 
@@ -150,8 +150,10 @@ class StagedForm(Form):
     # its parameters are flat and the search wanders, so it is cut short
     evaluations = 1000
 
-    def starts(self, slew, load, measured, random):
-        nested = _fit_form(Form(), slew, load, measured).x
+    def starts(self, slew, load, measured, random, fitted=None):
+        nested = (fitted or {}).get("saturating")
+        if nested is None:
+            nested = _fit_form(Form(), slew, load, measured).x
         return [numpy.concatenate([nested, knee]) for knee in ((0.2, 50.0), (0.5, 200.0))]
 
 
@@ -208,7 +210,7 @@ def _refine(form, values, slew, load, measured):
     return result.x if numpy.all(numpy.isfinite(result.x)) else start
 
 
-def _fit_form(form, slew, load, measured):
+def _fit_form(form, slew, load, measured, fitted=None):
     from scipy import optimize
     random = numpy.random.default_rng(SEED)
     scale = numpy.maximum(LIMIT_PERCENT / 100 * measured, LIMIT_PS)
@@ -217,7 +219,7 @@ def _fit_form(form, slew, load, measured):
         return (form.evaluate(values, slew, load) - measured) / scale
 
     best = None
-    for guess in form.starts(slew, load, measured, random):
+    for guess in form.starts(slew, load, measured, random, fitted):
         lower, upper = _bounds(form, slew, len(guess))
         if form.name == "split":
             guess[-1] = min(guess[-1], 0.9 * max(slew))
@@ -242,13 +244,13 @@ def table_fit(slew, load, measured, forms=FORMS):
     measured = numpy.asarray(measured, dtype=float)
     if len(measured) < 8:
         raise FitError(f"{len(measured)} points are too few for a table fit")
-    chosen = None
+    chosen, fitted = None, {}
     for form in forms:
         try:
-            result = _fit_form(form, slew, load, measured)
+            result = _fit_form(form, slew, load, measured, fitted)
         except FitError:
             continue
-        values = result.x
+        values = fitted[form.name] = result.x
         ratios = ratio(form.evaluate(values, slew, load), measured)
         refined = _refine(form, values, slew, load, measured)
         refined_ratios = ratio(form.evaluate(refined, slew, load), measured)
