@@ -387,9 +387,7 @@ def bracket(library, chain, input_edge, input_slew_ps=None, extrapolate=False):
                 pin_capacitance = (arc.capacitance["rise"] + arc.capacitance["fall"]) / 2
                 ends = {"low": (float(delays.min()), float(out_slews.min()), loads[0], slew_loads[0], slew_low),
                         "high": (float(delays.max()), float(out_slews.max()), loads[-1], slew_loads[-1], slew_high)}
-                if edge_out not in reached:
-                    reached[edge_out] = {"slews": (ends["low"][1], ends["high"][1])}
-                target = reached[edge_out]
+                target = reached.setdefault(edge_out, {"slews": (math.inf, -math.inf)})
                 target["slews"] = (min(target["slews"][0], ends["low"][1]), max(target["slews"][1], ends["high"][1]))
                 for end in BRACKET:
                     time, history = carried[end]
