@@ -18,6 +18,7 @@ LOAD_FLOOR_SHARE = 0.5
 LOAD_HIGH_FF = 12.0
 FIT_LOAD_POINTS = 4
 QUANTITIES = ("delay", "slew")
+TABLES = tuple(f"{quantity}_{edge}" for quantity in QUANTITIES for edge in measure.EDGES)
 
 
 def _arc_id(cell, state):
@@ -109,8 +110,9 @@ def _flavour(runner, build, flavour, names, corner, header, log):
     print(f"{flavour}: input slew {slews[0]:g} to {slews[-1]:g} ps and load {load_floor:.4g} to "
           f"{ranges['load_top_ff']:g} fF from {path}", file=log, flush=True)
 
-    # lumped-load fit grid, one load span for the flavour
-    fit_loads = [float(value) for value in numpy.geomspace(load_floor, ranges["load_top_ff"], FIT_LOAD_POINTS)]
+    # lumped-load fit grid, one load span for the flavour, at the loads that the decks print
+    fit_loads = [float(f"{value:.6g}") for value in numpy.geomspace(load_floor, ranges["load_top_ff"],
+                                                                     FIT_LOAD_POINTS)]
     grid = [(slew, load) for slew in slews for load in fit_loads]
     grids, tasks = {}, []
     for cell, state in arcs:
@@ -175,7 +177,7 @@ def _flavour(runner, build, flavour, names, corner, header, log):
         points = unseen[identity]
         results = runner.lumped_results(state, points, outcomes[position:position + len(points)])
         position += len(points)
-        _judge_arc(records[identity], points, results)
+        _judge_arc(records[identity], points, [_values(result) for result in results])
         _ring_check(records[identity], tau)
 
     # one file per cell
@@ -335,22 +337,27 @@ def read_ranges(path):
     return {**ranges, "load_floor_ff": floor, "load_top_ff": top, "slews": slews}
 
 
+def _values(result):
+    return {f"{quantity}_{edge}": getattr(result[edge], quantity) for quantity in QUANTITIES for edge in measure.EDGES}
+
+
 def _fit_arc(grid, results, fit_loads):
-    record = {"fit_loads": fit_loads, "tables": {}, "fit_problem": None}
-    record["fit_points"] = [{"slew": slew, "load": load,
-                             **{f"{quantity}_{edge}": getattr(result[edge], quantity)
-                                for quantity in QUANTITIES for edge in measure.EDGES},
-                             **{f"supply_charge_{edge}": result[edge].supply_charge for edge in measure.EDGES}}
-                            for (slew, load), result in zip(grid, results)]
-    slews = numpy.array([slew for slew, _ in grid])
-    loads = numpy.array([load for _, load in grid])
+    points = [{"slew": slew, "load": load, **_values(result),
+               **{f"supply_charge_{edge}": result[edge].supply_charge for edge in measure.EDGES}}
+              for (slew, load), result in zip(grid, results)]
+    return _fit_points(points, fit_loads)
+
+
+def _fit_points(points, fit_loads):
+    """The table form of every table of an arc, fitted on its measured points."""
+    record = {"fit_loads": fit_loads, "tables": {}, "fit_problem": None, "fit_points": points}
+    slews = numpy.array([point["slew"] for point in points])
+    loads = numpy.array([point["load"] for point in points])
     try:
-        for quantity in QUANTITIES:
-            for edge in measure.EDGES:
-                measured = numpy.array([getattr(result[edge], quantity) for result in results])
-                chosen = fit.table_fit(slews, loads, measured)
-                record["tables"][f"{quantity}_{edge}"] = {"form": chosen.form, "values": chosen.values,
-                                                          "worst_fit_ratio": chosen.worst_fit_ratio}
+        for key in TABLES:
+            chosen = fit.table_fit(slews, loads, numpy.array([point[key] for point in points]))
+            record["tables"][key] = {"form": chosen.form, "values": chosen.values,
+                                     "worst_fit_ratio": chosen.worst_fit_ratio}
     except fit.FitError as error:
         record["fit_problem"] = str(error)
     return record
@@ -401,15 +408,15 @@ def _ring_check(record, tau):
     record["ring"]["p_fitted"] = (record["gate"]["rise"]["p"] + record["gate"]["fall"]["p"]) / 2
 
 
-def _judge_arc(record, points, results):
+def _judge_arc(record, points, measured):
+    """Keep an arc only if its tables hold at every fit point and at every unseen point (``measured`` holds the
+    values of each table at each of ``points``) and its gate-load model holds at the fanouts that its fit left out."""
     record["unseen_points"] = []
     ratios, labels = [], []
     if record["grid"] is not None:
         models = fit.table_models(record)
         for kind, items in (("fit", [((point["slew"], point["load"]), point) for point in record["fit_points"]]),
-                            ("unseen", [((slew, load), {f"{quantity}_{edge}": getattr(result[edge], quantity)
-                                                        for quantity in QUANTITIES for edge in measure.EDGES})
-                                        for (slew, load), result in zip(points, results)])):
+                            ("unseen", list(zip(points, measured)))):
             for (slew, load), values in items:
                 entry = {"slew": slew, "load": load, "kind": kind}
                 for key, model in models.items():
@@ -492,3 +499,125 @@ def probe(build, seed, count, corner=decks.TT, workers=None):
                                 "slew": slew, "load": load, "ngspice_ps": value, "model_ps": predicted,
                                 "ratio": float(fit.ratio(predicted, value))})
     return results
+
+
+# refit without a run
+
+FITTED = ("tables", "fit_problem", "grid", "grid_problem", "unseen_points", "fit_judged", "worst_ratio",
+          "worst_point", "table_unseen_worst_ratio", "kept", "reason", "gate_heldout_worst_ratio")
+
+
+def _unseen_key(slew, load):
+    return round(float(slew), 4), round(float(load), 5)
+
+
+def refit(documents, workers=1, judged=True):
+    """Fit, grid and judge the arcs of built models again from the values that their runs measured, without a
+    run. A grid that asks for an unseen point that the build did not run fails, naming the point. Unjudged, the
+    arcs get their unseen points without values and no keep decision."""
+    import copy
+    documents = copy.deepcopy(documents)
+    records = [record for document in documents for record in document["arcs"]]
+    measured = [{_unseen_key(entry["slew"], entry["load"]): {key: entry[key]["ngspice_ps"] for key in TABLES}
+                 for entry in record.get("unseen_points", [])} if judged else {} for record in records]
+    for record in records:
+        for key in FITTED:
+            record.pop(key, None)
+    jobs = [(record["fit_points"], record["fit_loads"]) for record in records]
+    if workers > 1:
+        context = multiprocessing.get_context("spawn")
+        with concurrent.futures.ProcessPoolExecutor(max_workers=workers, mp_context=context) as pool:
+            fitted = list(pool.map(_fit_points, *zip(*jobs)))
+    else:
+        fitted = [_fit_points(*job) for job in jobs]
+    for record, fields in zip(records, fitted):
+        record.update(fields)
+    for document in documents:
+        pins = {}
+        for record in document["arcs"]:
+            pins.setdefault(record["pin"], []).append(record)
+        for group in pins.values():
+            fields = _pin_grid(group)
+            for record in group:
+                record.update(fields[record["label"]])
+    for record, values in zip(records, measured):
+        points = [] if record["grid"] is None else fit.unseen_points(
+            record["fit_slews"], record["fit_loads"], record["grid"]["slews"], record["grid"]["loads"])
+        if not judged:
+            record.update(unseen_points=[{"slew": slew, "load": load} for slew, load in points], kept=None)
+            continue
+        missing = [point for point in points if _unseen_key(*point) not in values]
+        if missing:
+            raise fit.FitError(f"{record['cell']} {record['pin']} {record['side']}: the refitted grid asks for "
+                               f"unseen points that the build did not run, first at slew {missing[0][0]:g} ps "
+                               f"load {missing[0][1]:g} fF")
+        _judge_arc(record, points, [values[_unseen_key(*point)] for point in points])
+    return documents
+
+
+REFIT_FLOOR_PS = 0.001
+PARAMETER_SHARE = 1e-3
+
+
+def parameter_moves(form_name, first, second, share=PARAMETER_SHARE):
+    """Parameters of one table form that moved by more than the share of their value or of their pull's scale.
+    A direction that the points leave free shows here even where the table values hardly move."""
+    form = fit.form_by_name(form_name)
+    moved = []
+    for name, one, other in zip(form.names, first, second):
+        if name in form.knees:
+            size = abs(math.log(other / one)) if one > 0 and other > 0 else math.inf
+        else:
+            size = abs(other - one) / max(abs(one), form.pulled.get(name, 0.0))
+        if not size <= share:
+            moved.append(name)
+    return moved
+
+
+def refit_problems(reference, refitted, share=1e-6):
+    """Differences of a refitted model from its reference: the form of every table and its parameters, the arcs
+    kept, the written grids, the unseen points that the grids ask for, and every table value on the grid that
+    moved by more than the share of its value (of 1 fs for a value under it). Also the largest such move and its
+    table."""
+    problems = []
+    name = reference.get("cell")
+    if name != refitted.get("cell") or len(reference["arcs"]) != len(refitted["arcs"]):
+        return [f"{name}: the refitted model holds other cells or arcs"], (math.inf, name)
+    worst = (0.0, None)
+    for first, second in zip(reference["arcs"], refitted["arcs"]):
+        label = f"{name} {first['pin']} {first['side']}"
+        if (first["pin"], first["label"]) != (second["pin"], second["label"]):
+            problems.append(f"{label}: the refitted arcs are in another order")
+            continue
+        for key in TABLES:
+            tables = [record["tables"].get(key, {}) for record in (first, second)]
+            if tables[0].get("form") != tables[1].get("form"):
+                problems.append(f"{label} {key}: form {tables[0].get('form')} against {tables[1].get('form')}")
+            elif tables[0]:
+                moved = parameter_moves(tables[0]["form"], tables[0]["values"], tables[1]["values"])
+                if moved:
+                    problems.append(f"{label} {key}: parameters {', '.join(moved)} moved")
+        if first["kept"] != second["kept"]:
+            problems.append(f"{label}: kept {first['kept']} against {second['kept']}")
+        if first.get("grid") != second.get("grid"):
+            problems.append(f"{label}: the written grids differ")
+            continue
+        points = [[_unseen_key(entry["slew"], entry["load"]) for entry in record["unseen_points"]]
+                  for record in (first, second)]
+        if points[0] != points[1]:
+            problems.append(f"{label}: {len(points[0])} unseen points against {len(points[1])}, or others")
+        if not first.get("grid"):
+            continue
+        axes = (numpy.array(first["grid"]["slews"])[:, None], numpy.array(first["grid"]["loads"])[None, :])
+        models = [fit.table_models(record) for record in (first, second)]
+        for key in TABLES:
+            if key not in models[0] or key not in models[1] or models[0][key].form != models[1][key].form:
+                continue
+            values = [model[key](*axes) for model in models]
+            difference = float(numpy.max(numpy.abs(values[1] - values[0])
+                                         / numpy.maximum(numpy.abs(values[0]), REFIT_FLOOR_PS)))
+            if not difference <= share:
+                problems.append(f"{label} {key}: table values differ by {difference:.3g} of their value")
+            if not difference <= worst[0]:
+                worst = (difference, f"{label} {key}")
+    return problems, worst

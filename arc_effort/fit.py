@@ -77,87 +77,145 @@ def effort(fit_line, tau):
 
 # table form
 
-def _saturating(slew, base, k, e, m):
-    return base + k * slew + e * slew * base / (base + m * slew)
+def _core(slew, base, k, c, m):
+    return base + k * slew - c * slew ** 2 / (base + m * slew)
 
 
 class Form:
-    """d = D + k s + e s D / (D + m s) with D = a + b C, and variants."""
+    """d = D + k s - c s^2 / (D + m s) with D = a + b C: slope k at a fast input, bending to k - c / m."""
     name = "saturating"
-    names = ("a", "b", "k", "e", "m")
+    names = ("a", "b", "k", "c", "m")
     evaluations = 4000
 
+    # every parameter but a and b is pulled weakly towards a fixed value, slopes and amplitudes towards zero in
+    # units of their scale and knees in log, so that no direction that the points leave free stays free
+    pulled = {"k": 1.0, "c": 1.0, "m": 1.0}
+    knees = {}
+
+    # amplitudes and the knees that act only through them
+    switches = {"c": ("m",)}
+
     def evaluate(self, values, slew, load):
-        a, b, k, e, m = values
-        return _saturating(slew, a + b * load, k, e, m)
+        a, b, k, c, m = values
+        return _core(slew, a + b * load, k, c, m)
 
     def starts(self, slew, load, measured, random, fitted=None):
-        order = numpy.argsort(slew)
+        order = numpy.argsort(slew, kind="stable")
         fast = order[: max(2, len(order) // 4)]
         b, a = numpy.polyfit(load[fast], measured[fast], 1)
         a, b = max(a, 0.5), max(b, 1.0)
         guesses = [numpy.array([a, b, 0.05, 0.2, 0.5]), numpy.array([a, b, -0.05, 0.3, 0.5])]
         for _ in range(STARTS - 2):
             guesses.append(numpy.array([a, b, 0.05, 0.2, 0.5]) * numpy.exp(random.normal(0, 0.8, 5)))
-        return guesses
+        return [numpy.array([a, b, k + e, e * m, m]) for a, b, k, e, m in guesses]
+
+    def pulls(self, values):
+        named = dict(zip(self.names, values))
+        rows = [RIDGE * named[name] / scale for name, scale in self.pulled.items()]
+        rows += [KNEE_RIDGE * numpy.log(named[name] / centre) for name, centre in self.knees.items()]
+        return numpy.array(rows)
+
+    def settled(self, values, slew):
+        """The values with every term whose amplitude has gone to zero switched off exactly: its knees then move
+        no value, and are set where their pulls hold them, clipped to their bounds."""
+        values = numpy.array(values, dtype=float)
+        lower, upper = self.bounds(slew)
+        for amplitude, knees in self.switches.items():
+            index = self.names.index(amplitude)
+            if abs(values[index]) >= OFF * self.pulled.get(amplitude, 1.0):
+                continue
+            values[index] = 0.0
+            for knee in knees:
+                position = self.names.index(knee)
+                values[position] = min(max(self.knees.get(knee, 0.0), lower[position]), upper[position])
+        return values
+
+    def bounds(self, slew):
+        lower = numpy.array([LOW.get(name, 0.0) for name in self.names])
+        upper = numpy.array([HIGH.get(name, numpy.inf) for name in self.names])
+        if "s0" in self.names:
+            # the split starts above the fastest fit slew, or the added term is a second knee that can trade
+            # places with the first
+            order = numpy.unique(slew)
+            lower[self.names.index("s0")], upper[self.names.index("s0")] = order[1], order[-1]
+        return lower, upper
+
+
+# a and b stay positive so D does, and every knee but m stays positive so no denominator can reach zero;
+# m stops at 1, where the bend lies at a slew of D, because beyond it the bend leaves the table and c and m
+# act only through c / m
+LOW = {"a": 1e-9, "b": 1e-9, "k": -numpy.inf, "r": 1e-9, "h": 1e-9, "w": 1e-9, "f": -1.0}
+HIGH = {"f": 1.0, "m": 1.0}
 
 
 class SplitForm(Form):
-    """Two slew segments that join with equal value and slope at s0: above s0 a quadratic in s - s0 is added."""
+    """Two slew segments that join with equal value and slope at s0: above s0, q u^2 / (u + r D) with
+    u = s - s0 is taken off."""
     name = "split"
-    names = ("a", "b", "k", "e", "m", "q", "r", "s0")
+    names = ("a", "b", "k", "c", "m", "q", "r", "s0")
+    pulled = {"k": 1.0, "c": 1.0, "m": 1.0, "q": 1.0, "r": 100.0, "s0": 1000.0}
+    switches = {"c": ("m",), "q": ("r", "s0")}
 
     def evaluate(self, values, slew, load):
-        a, b, k, e, m, q, r, s0 = values
+        a, b, k, c, m, q, r, s0 = values
         base = a + b * load
-        above = numpy.maximum(numpy.asarray(slew, dtype=float) - s0, 0.0)
-        return _saturating(slew, base, k, e, m) - q * above ** 2 / (above + r * base + 1e-9)
+        difference = numpy.asarray(slew, dtype=float) - s0
+        above = numpy.where(numpy.real(difference) > 0, difference, 0.0)
+        return _core(slew, base, k, c, m) - q * above ** 2 / (above + r * base + 1e-9)
 
     def starts(self, slew, load, measured, random, fitted=None):
         guesses = []
         for guess in super().starts(slew, load, measured, random):
             for split in (40.0, 80.0):
-                guesses.append(numpy.concatenate([guess, [0.05, 1.0, split]]))
+                guesses.append(numpy.concatenate([guess, [0.05, 1.0, min(split, 0.9 * max(slew))]]))
         return guesses
 
 
 class DampedForm(Form):
-    """The linear slew term fades as the output's own time grows: k s h / (D + h)."""
+    """The slope at a fast input fades by the share f as the output's own time grows: k (1 - f D / (D + h))."""
     name = "damped"
-    names = ("a", "b", "k", "e", "m", "h")
+    names = ("a", "b", "k", "c", "m", "f", "h")
+    pulled = {"k": 1.0, "c": 1.0, "m": 1.0, "f": 1.0}
+    knees = {"h": 100.0}
 
     def evaluate(self, values, slew, load):
-        a, b, k, e, m, h = values
+        a, b, k, c, m, f, h = values
         base = a + b * load
-        return base + k * slew * h / (base + h) + e * slew * base / (base + m * slew)
+        return _core(slew, base, k * (1 - f * base / (base + h)), c, m)
 
     def starts(self, slew, load, measured, random, fitted=None):
-        return [numpy.concatenate([guess, [damping]]) for guess in super().starts(slew, load, measured, random)
+        return [numpy.concatenate([guess, [0.5, damping]]) for guess in super().starts(slew, load, measured, random)
                 for damping in (20.0, 100.0)]
 
 
 class StagedForm(Form):
-    """A first stage whose delay follows the input slew whatever the load: j s w / (s + w) is added."""
+    """A first stage whose delay follows the input slew whatever the load: A s / (s + w) is added."""
     name = "staged"
-    names = ("a", "b", "k", "e", "m", "j", "w")
+    names = ("a", "b", "k", "c", "m", "A", "w")
+    pulled = {"k": 1.0, "c": 1.0, "m": 1.0, "A": 10.0}
+    knees = {"w": 50.0}
+    switches = {"c": ("m",), "A": ("w",)}
 
     def evaluate(self, values, slew, load):
-        a, b, k, e, m, j, w = values
+        a, b, k, c, m, amplitude, w = values
         slew = numpy.asarray(slew, dtype=float)
-        return _saturating(slew, a + b * numpy.asarray(load, dtype=float), k, e, m) + j * slew * w / (slew + w)
-
-    # the starts extend the saturating fit, which this form holds at j = 0; where the added term does not help,
-    # its parameters are flat and the search wanders, so it is cut short
-    evaluations = 1000
+        return _core(slew, a + b * numpy.asarray(load, dtype=float), k, c, m) + amplitude * slew / (slew + w)
 
     def starts(self, slew, load, measured, random, fitted=None):
         nested = (fitted or {}).get("saturating")
         if nested is None:
             nested = _fit_form(Form(), slew, load, measured).x
-        return [numpy.concatenate([nested, knee]) for knee in ((0.2, 50.0), (0.5, 200.0))]
+        return [numpy.concatenate([nested, knee]) for knee in ((10.0, 50.0), (100.0, 200.0))]
 
 
-FORMS = (Form(), SplitForm(), DampedForm(), StagedForm())
+# the simplest form first: a richer one is chosen only when it lowers the worst ratio by the margin
+FORMS = (Form(), DampedForm(), StagedForm(), SplitForm())
+RIDGE = 1e-3
+KNEE_RIDGE = 1e-2
+CHOICE_MARGIN = 0.05
+OFF = 1e-12
+START_MARGIN = 1e-6
+TOLERANCE = 1e-12
 
 
 @dataclass
@@ -179,35 +237,105 @@ def form_by_name(name):
     raise FitError(f"unknown table form {name!r}")
 
 
-def _bounds(form, slew, count):
-    # the linear slew term may be negative (a delay that falls with a slower input); every other
-    # parameter stays positive, which keeps the denominators, and so the poles, out of the table
-    lower, upper = numpy.full(count, 1e-9), numpy.full(count, numpy.inf)
-    lower[2] = -numpy.inf
-    if form.name == "split":
-        upper[-1] = max(slew)
-    return lower, upper
+STEP = 1e-30
 
 
-REFINE_SHARPNESS = 40.0
+def _residuals(form, values, slew, load, measured, scale):
+    return numpy.concatenate([(form.evaluate(values, slew, load) - measured) / scale, form.pulls(values)])
+
+
+def _jacobian(function, values):
+    """Derivatives by complex step, exact to the last bits and free of a difference step's rounding."""
+    values = numpy.asarray(values, dtype=float)
+    columns = []
+    for index in range(len(values)):
+        moved = values.astype(complex)
+        moved[index] += 1j * STEP
+        columns.append(numpy.imag(function(moved)) / STEP)
+    return numpy.stack(columns, axis=1)
+
+
+REFINE_POWER = 8
+REFINE_SQUARES = 1e-3
+REFINE_EVALUATIONS = 2000
 
 
 def _refine(form, values, slew, load, measured):
     """A fit moved from its least-squares values towards the smallest worst ratio, because least squares can
-    leave one point near the limit that a small shift clears."""
+    leave one point near the limit that a small shift clears. The sum of the ratios' 16th powers stands in for
+    their maximum, with the plain squares and the pulls kept at a small weight, so that points away from the
+    worst still fix every direction."""
     from scipy import optimize
     scale = numpy.maximum(LIMIT_PERCENT / 100 * measured, LIMIT_PS)
-
-    def softest_max(point):
-        ratios = numpy.abs(form.evaluate(point, slew, load) - measured) / scale
-        top = ratios.max()
-        return top + numpy.log(numpy.sum(numpy.exp(REFINE_SHARPNESS * (ratios - top)))) / REFINE_SHARPNESS
-
-    lower, upper = _bounds(form, slew, len(values))
+    count = len(measured)
+    lower, upper = form.bounds(slew)
     start = numpy.clip(numpy.asarray(values, dtype=float), lower, upper)
-    result = optimize.minimize(softest_max, start, method="L-BFGS-B", bounds=list(zip(lower, upper)),
-                               options={"maxiter": 2000})
-    return result.x if numpy.all(numpy.isfinite(result.x)) else start
+    top = max(float(numpy.max(numpy.abs(_residuals(form, start, slew, load, measured, scale)[:count]))), 1e-9)
+
+    def residual(point):
+        rows = _residuals(form, point, slew, load, measured, scale)
+        return numpy.concatenate([(rows[:count] / top) ** REFINE_POWER, math.sqrt(REFINE_SQUARES) * rows[:count],
+                                  rows[count:]])
+
+    try:
+        result = optimize.least_squares(residual, start, jac=lambda point: _jacobian(residual, point),
+                                        bounds=(lower, upper), max_nfev=REFINE_EVALUATIONS, x_scale="jac",
+                                        ftol=TOLERANCE, xtol=TOLERANCE, gtol=TOLERANCE)
+    except ValueError:
+        return start
+    if not numpy.all(numpy.isfinite(result.x)):
+        return start
+    return form.settled(_polish(residual, result.x, lower, upper), slew)
+
+
+POLISH_STEPS = 30
+POLISH_HALVINGS = 40
+
+
+def _polish(residual, values, lower, upper):
+    """Newton steps on the exact gradient of half the sum of squared residuals, to where it vanishes on the free
+    parameters. The trust region of least squares can stall short of that along a curved valley, at a point that
+    the last bits of its path decide."""
+    def cost_and_gradient(point):
+        rows = residual(point)
+        return 0.5 * float(rows @ rows), _jacobian(residual, point).T @ rows
+
+    point = numpy.asarray(values, dtype=float).copy()
+    cost, gradient = cost_and_gradient(point)
+    for _ in range(POLISH_STEPS):
+        free = ~(((point <= lower) & (gradient > 0)) | ((point >= upper) & (gradient < 0)))
+        if not free.any():
+            break
+        index = numpy.flatnonzero(free)
+        steps = 1e-6 * numpy.maximum(numpy.abs(point), 1e-3)
+        hessian = numpy.empty((len(index), len(index)))
+        for column, i in enumerate(index):
+            ahead, behind = point.copy(), point.copy()
+            ahead[i] += steps[i]
+            behind[i] -= steps[i]
+            difference = cost_and_gradient(ahead)[1][index] - cost_and_gradient(behind)[1][index]
+            hessian[:, column] = difference / (2 * steps[i])
+        hessian = (hessian + hessian.T) / 2
+        try:
+            step = -numpy.linalg.solve(hessian, gradient[index])
+        except numpy.linalg.LinAlgError:
+            break
+        if not step @ gradient[index] < 0:
+            break
+        accepted = False
+        for _ in range(POLISH_HALVINGS):
+            trial = point.copy()
+            trial[index] += step
+            trial = numpy.clip(trial, lower, upper)
+            trial_cost, trial_gradient = cost_and_gradient(trial)
+            if trial_cost <= cost:
+                accepted = True
+                break
+            step = step / 2
+        if not accepted or numpy.array_equal(trial, point):
+            break
+        point, cost, gradient = trial, trial_cost, trial_gradient
+    return point
 
 
 def _fit_form(form, slew, load, measured, fitted=None):
@@ -216,29 +344,43 @@ def _fit_form(form, slew, load, measured, fitted=None):
     scale = numpy.maximum(LIMIT_PERCENT / 100 * measured, LIMIT_PS)
 
     def residual(values):
-        return (form.evaluate(values, slew, load) - measured) / scale
+        return _residuals(form, values, slew, load, measured, scale)
+
+    def jacobian(values):
+        return _jacobian(residual, values)
 
     best = None
     for guess in form.starts(slew, load, measured, random, fitted):
-        lower, upper = _bounds(form, slew, len(guess))
-        if form.name == "split":
-            guess[-1] = min(guess[-1], 0.9 * max(slew))
+        lower, upper = form.bounds(slew)
         try:
-            result = optimize.least_squares(residual, numpy.maximum(guess, 2e-9), bounds=(lower, upper),
-                                            max_nfev=form.evaluations, x_scale="jac")
+            result = optimize.least_squares(residual, numpy.clip(guess, lower + 1e-9, upper), jac=jacobian,
+                                            bounds=(lower, upper), max_nfev=form.evaluations, x_scale="jac",
+                                            ftol=TOLERANCE, xtol=TOLERANCE, gtol=TOLERANCE)
         except ValueError:
             continue
         if not result.success:
             continue
-        if best is None or result.cost < best.cost:
+        # starts that reach one minimum differ in their last bits, so a later start must be lower by a margin
+        if best is None or result.cost < best.cost * (1 - START_MARGIN):
             best = result
     if best is None:
         raise FitError(f"form {form.name}: no start converged")
+    lower, upper = form.bounds(slew)
+    best.x = form.settled(_polish(residual, best.x, lower, upper), slew)
     return best
 
 
 def table_fit(slew, load, measured, forms=FORMS):
-    """Fit every form, keep the one with the smallest worst ratio at the fit points."""
+    """Fit every form in order and keep the simplest whose worst ratio at the fit points no richer form beats by
+    the margin. The refinement of a form is kept on the same rule."""
+    from threadpoolctl import threadpool_limits
+
+    # one BLAS thread, because a kernel that splits its sums over threads changes their last bits
+    with threadpool_limits(limits=1):
+        return _table_fit(slew, load, measured, forms)
+
+
+def _table_fit(slew, load, measured, forms):
     slew = numpy.asarray(slew, dtype=float)
     load = numpy.asarray(load, dtype=float)
     measured = numpy.asarray(measured, dtype=float)
@@ -254,12 +396,12 @@ def table_fit(slew, load, measured, forms=FORMS):
         ratios = ratio(form.evaluate(values, slew, load), measured)
         refined = _refine(form, values, slew, load, measured)
         refined_ratios = ratio(form.evaluate(refined, slew, load), measured)
-        if refined_ratios.max() < ratios.max():
+        if refined_ratios.max() < ratios.max() - CHOICE_MARGIN:
             values, ratios = refined, refined_ratios
         index = int(numpy.argmax(ratios))
         candidate = TableFit(form.name, [float(value) for value in values], float(ratios[index]),
                              (float(slew[index]), float(load[index])))
-        if chosen is None or candidate.worst_fit_ratio < chosen.worst_fit_ratio - 1e-9:
+        if chosen is None or candidate.worst_fit_ratio < chosen.worst_fit_ratio - CHOICE_MARGIN:
             chosen = candidate
     if chosen is None:
         raise FitError("no table form converged")
@@ -319,8 +461,17 @@ def _interpolation_misses(models, slews, loads):
     return slew_misses, load_misses
 
 
+GRID_DIGITS = 3
+
+
+def on_grid(value):
+    """A grid point that the fit adds, rounded to three significant digits, so that a difference in the last
+    bits of a fit cannot move it."""
+    return float(f"{float(value):.{GRID_DIGITS}g}")
+
+
 def _insert(axis, values):
-    merged = sorted(set(float(value) for value in axis) | set(float(value) for value in values))
+    merged = sorted(set(float(value) for value in axis) | set(on_grid(value) for value in values))
     kept = [merged[0]]
     for value in merged[1:]:
         if value > kept[-1] * (1 + 1e-3):
@@ -328,11 +479,17 @@ def _insert(axis, values):
     return numpy.array(kept)
 
 
+def starting_loads(load_low, load_high, load_points):
+    """Loads spaced evenly in log between the ends, the inner ones on the rounded grid."""
+    inner = numpy.geomspace(load_low, load_high, load_points)[1:-1]
+    return numpy.array([float(load_low), *[on_grid(value) for value in inner], float(load_high)])
+
+
 def written_grid(models, load_low, load_high, slews=GRID_SLEWS, load_points=6, loads=None,
                  max_points=MAX_AXIS_POINTS):
     """Slew and load axes on which every model, read back bilinearly, stays within a quarter of the limit."""
     slews = numpy.array(slews, dtype=float)
-    loads = numpy.geomspace(load_low, load_high, load_points) if loads is None else numpy.array(loads, dtype=float)
+    loads = starting_loads(load_low, load_high, load_points) if loads is None else numpy.array(loads, dtype=float)
     for _ in range(2 * max_points):
         slew_misses, load_misses = _interpolation_misses(models, slews, loads)
         if not slew_misses and not load_misses:
@@ -403,7 +560,7 @@ def pin_grid(states, load_low, load_high, max_points=MAX_AXIS_POINTS, load_point
     # become grid points, and the refinement takes care of the kink between them
     surfaces = []
     slews = numpy.array(slews, dtype=float)
-    loads = numpy.geomspace(load_low, load_high, load_points)
+    loads = starting_loads(load_low, load_high, load_points)
     added_slews, added_loads = [], []
     for edge in ("rise", "fall"):
         delays = [state[f"delay_{edge}"] for state in states]

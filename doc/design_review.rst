@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture went through two design reviews before design work, the second after the table model, the driver-waveform replay, the effective pin load and the budget changed. A third review followed the change to corners, the CI sample and the calculator, a fourth the change to the written pin capacitance, and a fifth the plan for catalogue growth, power, sequential cells and mapped designs, before any of it was built. A further list of cases came from a reading of the architecture and the statement of work, with nothing simulated. Each finding is kept here with its failing case, its severity, the fix or the reason for none, and the test or run that covers it.
+The architecture went through two design reviews before design work, the second after the table model, the driver-waveform replay, the effective pin load and the budget changed. A third review followed the change to corners, the CI sample and the calculator, a fourth the change to the written pin capacitance, and a fifth the plan for catalogue growth, power, sequential cells and mapped designs, before any of it was built. A rebuild of release 1.0.0 on another host added one more row. A further list of cases came from a reading of the architecture and the statement of work, with nothing simulated. Each finding is kept here with its failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 
 First review
 ------------
@@ -178,7 +178,7 @@ Review of the pin-capacitance amendment
      - ``signoff`` holds every capacitance of a pin to one range around the charge over both edges, so a swap of the rise and fall values of NAND3xp33_SL A passes it.
      - medium
      - Two second simulations at NAND3xp33_SL A, for both edges, within 3%. One repeats the written value's own definition from gate-load and lumped-load runs that the fit never used. The other drives four real copies from INVx1_SL against its written table at four times the written value, and misses, because an INVx1 driver sees less than the written midpoint of C_eff and C_in.
-     - ``test_written_capacitance_against_its_own_definition``; ``test_written_capacitance_against_four_real_copies`` (a listed miss, 11 to 13% against 3%)
+     - ``test_written_capacitance_against_its_own_definition``; ``test_written_capacitance_against_four_real_copies`` (a listed miss, 14 to 15% against 3%)
    * - U5
      - One NOR2xp33_R B on a falling edge loads a driver with 0.245 fF, under the 0.270 fF at which the tables of MAJIxp5_R started, so OpenSTA extrapolates and the calculator refuses.
      - medium
@@ -245,6 +245,26 @@ None of these parts is built yet, so no row has a test. Each row names the part 
      - State and inputs are enumerated together, the state is reached from reset by a known sequence, and designs stay near 20 state and input bits.
      - not built yet (mapped designs)
 
+The released set rebuilt on another host
+----------------------------------------
+
+Not a review but a measurement: a fresh clone of release 1.0.0, built on a host whose numpy found X86_V3 and not X86_V4, failed its own published-set tests and the rebuilt check of ``signoff``. The fix changed the fit, and the plan's section Model and fitting gained "Same result on every host".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - W1
+     - The measured values agreed and the fitted values differed from the 16th digit, and the fit amplified it: the staged form of XOR2xp5_L A (B = 0) delay fall at FF held two terms that cancel (-16.27 and +16.33 in the release, -23.53 and +23.59 on the other host), slew forms flipped on eight tables, the grids of eight arcs moved in the 4th digit, 42 runs followed, and ``signoff`` rebuilt read 52 of 54. A refit on one host with numpy on its baseline loops and another OpenBLAS kernel gave a third answer.
+     - high
+     - The bend of every form is written without a cancelling pair and with m between 0 and 1; every parameter but a and b is pulled weakly towards a fixed value; derivatives by complex step and tolerances of 1e-12, then Newton steps to where the exact gradient vanishes; a term whose amplitude goes to zero switched off exactly; a later start, form or refinement replaces an earlier only past a stated margin; the minimax refinement became a least-squares fit of the 16th powers of the ratios; added grid points on three significant digits; one BLAS thread in every fit (the method, Same result on every host).
+     - ``test_the_sample_refits_the_same_with_its_last_bits_moved``; ``test_the_sample_refits_the_same_on_baseline_loops_and_another_kernel``; ``test_a_form_pair_that_cancels_fails_the_moved_refit`` (``tests/faults/cancelling_pair.patch``); ``test_a_richer_form_is_chosen_only_past_the_margin``; ``test_a_refinement_is_kept_only_past_the_margin``; ``test_added_grid_points_lie_on_three_significant_digits``; ``test_a_fit_runs_on_one_blas_thread``; ``test_a_term_switched_off_leaves_its_knees_at_their_pulls``
+
 Later cases
 -----------
 
@@ -281,4 +301,4 @@ Later cases
      - Over the SS slew axis of R (5 to 960 ps) the falling delays of XOR2xp5_R A with B = 0 and B with A = 0 missed at unseen points (1.56 and 1.19), because the output follows the input through an internal stage whose slew-dependent delay does not scale with the load.
      - high
      - A fourth table form adds a saturating slew term that is independent of the load, and the minimax refinement runs on every fit where it lowers the worst ratio.
-     - ``test_a_first_stage_slew_term_is_fitted_and_chosen``; ``test_refinement_lowers_the_worst_ratio_under_and_over_0_9``; ``make`` (XOR2xp5_R kept at SS)
+     - ``test_a_first_stage_slew_term_is_fitted_and_chosen``; ``test_refinement_lowers_the_worst_ratio``; ``make`` (XOR2xp5_R kept at SS)

@@ -100,24 +100,56 @@ The step-input skeleton of the table form gives the lumped-load parameters g_C =
 Table form
 ----------
 
-Each of the four tables of an arc (delay and output slew, rise and fall) is fitted over the whole range by one smooth model in input slew s and load C. Four forms are fitted and the one with the smallest worst ratio at the fit points is kept.
+Each of the four tables of an arc (delay and output slew, rise and fall) is fitted over the whole range by one smooth model in input slew s and load C. Every form holds the step-input delay D = a + b C and the bend
 
-============  =================================================================
+    B = k s - c s^2 / (D + m s)
+
+whose slope is k at a fast input and turns to k - c / m at a slow one, near a slew of D / m.
+
+============  ===============================================================================
 form          model
-============  =================================================================
-saturating    d = D + k s + e s D / (D + m s), with D = a + b C
-split         the saturating form less q u^2 / (u + r D), with u = max(s - s0, 0)
-damped        d = D + k s h / (D + h) + e s D / (D + m s)
-staged        the saturating form plus j s w / (s + w)
-============  =================================================================
+============  ===============================================================================
+saturating    d = D + B
+damped        d = D + B, with k replaced by k (1 - f D / (D + h))
+staged        d = D + B + A s / (s + w)
+split         d = D + B - q u^2 / (u + r D), with u = max(s - s0, 0)
+============  ===============================================================================
 
-The damped form lets the linear slew term fade as the load grows. It was added for the output slew of NAND3xp33_SL C falling, whose dependence on the input slew at 12 fF is half of that at the lightest load, and which the other two forms missed by a ratio of 1.18 at a fit point and 1.22 at an unseen point.
+The damped form lets the slope at a fast input fade (f > 0) or grow (f < 0) as the load grows. It was added for the output slew of NAND3xp33_SL C falling, whose dependence on the input slew at 12 fF is half of that at the lightest load, and which the other forms then missed by a ratio of 1.18 at a fit point and 1.22 at an unseen point.
 
-The split form adds a second slew segment above s0 that joins the first with equal value and slope.
+The staged form is for arcs that pass through an internal stage, such as XOR2xp5 with its output following the input. The internal stage adds a delay that grows with the input slew and saturates at A, whatever the load, and the bend cannot hold it because its knee moves with D. At SS in R, over inputs of 5 to 960 ps, the falling delay of XOR2xp5_R A with B = 0 and of B with A = 0 missed at fit points by 1.03 and 1.09 with the forms of release 1.0.0 that lacked it. Its least-squares search starts from the saturating fit, which it holds at A = 0.
 
-The staged form is for arcs that pass through an internal stage, such as XOR2xp5 with its output following the input. The internal stage adds a delay that grows with the input slew and saturates, whatever the load, and the saturating term of the other forms cannot hold it because its knee moves with D. At SS in R, over inputs of 5 to 960 ps, the falling delay of XOR2xp5_R A with B = 0 and of B with A = 0 missed at fit points by 1.03 and 1.09 with the best of the other three forms, and held at 0.70 and 0.64 with this one. Its least-squares search starts from the saturating fit, which it holds at j = 0.
+The split form adds a second slew segment above s0 that joins the first with equal value and slope. s0 lies between the second fit slew and the top of the axis, because at the lightest slew the added term is a second bend of the same shape as B, and the two can trade places.
 
-Every parameter but k is bounded positive, so no form has a pole inside the table. The fit is least squares weighted by the limit at each point (residual over max(5% of the value, 2 ps)), from six starting points with a fixed seed. The least-squares fit of every form is then moved towards the smallest worst ratio (a soft maximum of the ratios, minimised within the same bounds), and the move is kept wherever the worst ratio at the fit points falls. The keep rule judges the worst point, and least squares can leave one point near the limit that a small shift clears. On the fit points of the rising delay of XOR2xp5_R B with A = 0 at TT (``build/model/tt/R/XOR2xp5_ASAP7_75t_R.json`` after ``make``) the refinement takes the worst ratio of the saturating form from 1.79 to 1.14, of the split form from 0.47 to 0.40, of the damped form from 0.99 to 0.62 and of the staged form from 0.24 to 0.19, and the staged form is kept.
+The bounds keep every denominator away from zero, so no form has a pole inside the table: a and b are positive, c, q and A are zero or more, h, r and w are positive, f lies between -1 and 1, and m between 0 and 1. At m = 1 the bend lies at a slew of D, and beyond it the bend leaves the table and c and m act only through c / m. k may be negative, because a delay can fall as the input slows.
+
+The fit is least squares weighted by the limit at each point (residual over max(5% of the value, 2 ps)), from a fixed set of starting points: six for the saturating form (four of them drawn with a fixed seed), each of them with two knees for the damped and split forms, and the saturating fit with two first stages for the staged form. The least-squares fit of every form is then refined towards the smallest worst ratio, because least squares can leave one point near the limit that a small shift clears. The refinement is a second least-squares fit, from the first, of each ratio over the first fit's worst ratio raised to the 8th power, so it minimises the sum of the 16th powers of the ratios, which stands in for their maximum. The plain ratios at a weight of 1e-3 and the pulls (below) stay in it, so that points away from the worst still fix every direction. On the fit points of the rising delay of XOR2xp5_R B with A = 0 at TT (``build/model/tt/R/XOR2xp5_ASAP7_75t_R.json`` after ``make``) the refinement takes the worst ratio of the saturating form from 1.79 to 1.19, of the damped form from 0.29 to 0.22, of the staged form from 0.22 to 0.16 and of the split form from 0.47 to 0.39, and the staged form is kept.
+
+Same result on every host
+-------------------------
+
+A fit must be a function of the measured values alone, because numpy and OpenBLAS choose their SIMD loops and kernels per CPU and their sums differ in the last bits from host to host. Release 1.0.0 amplified those bits: rebuilt on a host without AVX-512, its measured values agreed and its fitted values differed from the 16th digit on, and the forms of eight slew tables, the grids of eight arcs and the 42 runs at their moved points followed. The cause was a direction that the points left free. The staged form of XOR2xp5_L A (B = 0) delay fall at FF then held the bend as k s + e s D / (D + m s), and k and e cancelled as m went to zero (-16.27 and +16.33 in the release, -23.53 and +23.59 on the other host, with the same sum). The fit now follows these rules.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - rule
+     - how
+   * - no pair of terms cancels
+     - the bend is written with its fast slope k and its curvature c, so the earlier pair k and e is one term (k + e, c = e m), and m = 0 is the pure quadratic c s^2 / D; m stops at 1
+   * - no direction is left free
+     - every parameter but a and b is pulled weakly towards a fixed value by one more residual each: k, c, m, f and q towards zero with a weight of 1e-3 per unit, A per 10 ps, r per 100 and s0 per 1000 ps, and the knees h and w in log towards 100 and 50 ps with a weight of 1e-2; a term whose amplitude (c, q or A) falls under 1e-12 of its unit is switched off exactly, and its knees, which then move no value, are set where their pulls hold them
+   * - every fit converges
+     - derivatives by complex step, exact to the last bits; tolerances of 1e-12 on the cost, the step and the gradient; 4000 evaluations a start and 2000 for the refinement, counted, not timed; then up to 30 Newton steps on the exact gradient of the same cost (its Hessian by central differences of that gradient), which end where the gradient vanishes on the parameters that no bound holds, because the trust region of least squares can stall short of that along a curved valley at a point that the last bits of its path decide
+   * - ties go to a fixed order
+     - a later start replaces an earlier one only when its cost is lower by 1e-6 of it; the forms are tried as in the table above, and a later form replaces the one chosen only when it lowers the worst ratio at the fit points by 0.05; the refinement is kept on the same rule
+   * - grid points lie on a rounded grid
+     - every point that the written grid gains (interval midpoints and side-state crossovers) and the inner loads of the starting grid are rounded to three significant digits (91.6 ps, 0.918 fF); the fit loads are those that the decks print, to six
+   * - one BLAS thread
+     - every table fit runs inside a limit of one thread on every loaded BLAS library (``threadpoolctl``), in the package and not only in make
+
+``tests/test_same_fit.py`` holds the fresh sample to these rules in ``make test``. Every measured value of the sample's arcs at the three corners, fit points and unseen points, is multiplied by 1 + k 1e-12, with k a whole number from -1000 to 1000 drawn with seed 2512, and the sample is fitted, gridded and judged again without a run (``characterise.refit``). The same refit runs once more in a process whose numpy is limited to its baseline loops (every dispatched feature that the host has named in ``NPY_DISABLE_CPU_FEATURES``) and whose OpenBLAS runs another kernel (``OPENBLAS_CORETYPE=Prescott``, or ``Nehalem`` where Prescott's is the host's own). Against the sample as built, the forms, the arcs kept, the written grids and the unseen points that they ask for must be equal, every table value on the grid must agree within 1e-6 of its value (of 1 fs under it), and every parameter within 1e-3 of its value or of its pull's unit (knees in log). The parameters show a free direction where the table values hardly move. A copy of the package patched with ``tests/faults/cancelling_pair.patch``, which brings the cancelling pair back without a pull, must fail the moved refit of XOR2xp5_L at FF.
 
 Ranges and grid
 ---------------
@@ -226,7 +258,7 @@ The written ``rise_capacitance`` and ``fall_capacitance`` follow one definition 
 
 The midpoint with the mean over states has the smallest slow error at TT, and the midpoint with the largest lies within one point of it with the smaller node-slew error. The written definition is therefore the midpoint of C_eff and C_in, the largest over the side states of a pin, measured over 16 tuning chain and input edge pairs at TT. The same rule chose the same definition at FF (-1.0% to +4.7%) and at SS (-0.4% to +3.1%), each over 16 pairs. C_in alone reads slow by up to 7.4%, and C_eff alone fast by up to 4.6%, which a margin screen must not accept. The parameter file prints C_in, C_eff and the written value of every arc and edge.
 
-The written value belongs to no single driver. An INVx1 driver sees less than either C_eff or C_in of a pin: INVx1_SL into four copies of NAND3xp33_SL A behaves like 0.38 fF a copy on a rising and 0.43 fF on a falling edge, where 0.47 and 0.51 fF are written, so the INVx1_SL table at four times the written value reads that stage 11 to 13% slow. This case is a listed miss in ``tests/misses.toml``. The written value is held to its own definition by a second simulation at the same pin instead (see Second simulations).
+The written value belongs to no single driver. An INVx1 driver sees less than either C_eff or C_in of a pin: INVx1_SL into four copies of NAND3xp33_SL A behaves like 0.37 fF a copy on a rising and 0.41 fF on a falling edge, read off its own table, where 0.47 and 0.51 fF are written, so the INVx1_SL table at four times the written value reads that stage 14 to 15% slow (11 to 13% with the fit of release 1.0.0). This case is a listed miss in ``tests/misses.toml``. The written value is held to its own definition by a second simulation at the same pin instead (see Second simulations).
 
 Supply figures
 --------------
@@ -761,7 +793,7 @@ Second simulations
      - NAND3xp33_SL A: C_eff again from gate loads at h = 3 and 5 and lumped loads 5% either side of four times C_in, none of them used by the fit, with the charge of the h = 4 run, combined by the chosen definition, within 3%; its rise and fall values differ by more than 3%, so a swap or a doubled value fails
      - ``test_written_capacitance_against_its_own_definition``
    * - written pin capacitance, against a driver
-     - INVx1_SL into four real copies of NAND3xp33_SL A against its written table at four times the written value, within 3%; it misses by 11 to 13% (listed in ``tests/misses.toml``, see Pin capacitance), and a doubled value must miss
+     - INVx1_SL into four real copies of NAND3xp33_SL A against its written table at four times the written value, within 3%; it misses by 14 to 15% (listed in ``tests/misses.toml``, see Pin capacitance), and a doubled value must miss
      - ``test_written_capacitance_against_four_real_copies``
    * - OpenSTA stage delay and slew on the written Liberty
      - bilinear interpolation of the written table at the stage's input slew and load, within 1% (decoder_r and a chain through ``when`` groups)

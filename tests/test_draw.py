@@ -10,6 +10,7 @@ COMMITTED = {
     (2202, "tuning"): sorted((CASES / "tuning").glob("*.toml")),
     (3303, "review"): sorted((CASES / "review").glob("review_*.toml")),
     (4404, "release"): sorted((CASES / "review").glob("release_*.toml")),
+    (5505, "rebuild"): sorted((CASES / "review").glob("rebuild_*.toml")),
 }
 
 

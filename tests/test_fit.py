@@ -105,11 +105,11 @@ def test_table_fit_recovers_surface():
 
 
 def test_a_first_stage_slew_term_is_fitted_and_chosen():
-    # a two-stage arc: the first stage adds 0.3 s 100 / (s + 100) ps whatever the load, over an SS slew axis
+    # a two-stage arc: the first stage adds 30 s / (s + 100) ps whatever the load, over an SS slew axis
     slews, loads = numpy.meshgrid([5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0, 480.0, 640.0, 960.0],
                                   [0.157, 0.666, 2.83, 12.0], indexing="ij")
     slews, loads = slews.ravel(), loads.ravel()
-    values = (25.0, 5.5, 0.02, 0.1, 0.5, 0.3, 100.0)
+    values = (25.0, 5.5, 0.12, 0.05, 0.5, 30.0, 100.0)
     measured = fit.StagedForm().evaluate(values, slews, loads)
     assert fit.table_fit(slews, loads, measured, forms=(fit.Form(),)).worst_fit_ratio > 1.0
     chosen = fit.table_fit(slews, loads, measured)
@@ -174,7 +174,8 @@ def test_bilinear_refuses_falling_index():
 def test_bilinear_model_keeps_starting_axes():
     slews, loads = fit.written_grid([lambda slew, load: 2 + 0.5 * slew + 3 * load + 0.1 * slew * load], 0.2, 6.0)
     assert slews == list(fit.GRID_SLEWS)
-    assert loads == pytest.approx(numpy.geomspace(0.2, 6.0, 6), abs=1e-5)
+    assert loads == pytest.approx(list(fit.starting_loads(0.2, 6.0, 6)), abs=1e-5)
+    assert loads[1:-1] == [0.395, 0.78, 1.54, 3.04]
 
 
 def test_curved_model_adds_slews():
@@ -273,13 +274,12 @@ def _pulled_surface(top):
 
 
 @pytest.mark.parametrize("top", [1.05, 1.09])
-def test_refinement_lowers_the_worst_ratio_under_and_over_0_9(top):
+def test_refinement_lowers_the_worst_ratio(top):
     slews, loads, measured = _pulled_surface(top)
     plain = fit._fit_form(fit.Form(), slews, loads, measured)
     plain_worst = float(fit.ratio(fit.Form().evaluate(plain.x, slews, loads), measured).max())
-    refined = fit.table_fit(slews, loads, measured, forms=(fit.Form(),))
-    assert (plain_worst < 0.9) == (top < 1.06)
-    assert refined.worst_fit_ratio < plain_worst - 0.1
+    refined = fit._refine(fit.Form(), plain.x, slews, loads, measured)
+    assert float(fit.ratio(fit.Form().evaluate(refined, slews, loads), measured).max()) < plain_worst - 0.03
 
 
 def test_a_refinement_that_raises_the_worst_ratio_is_dropped(monkeypatch):
@@ -288,3 +288,120 @@ def test_a_refinement_that_raises_the_worst_ratio_is_dropped(monkeypatch):
     monkeypatch.setattr(fit, "_refine", lambda form, values, *rest: numpy.asarray(values) * 1.2)
     chosen = fit.table_fit(slews, loads, measured, forms=(fit.Form(),))
     assert chosen.values == pytest.approx(list(plain.x), rel=1e-12)
+
+
+# same result on every host
+
+def _surface(form, values):
+    slews = numpy.repeat([3.6, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0, 480.0], 4)
+    loads = numpy.tile([0.165, 0.688, 2.87, 12.0], 8)
+    return slews, loads, form.evaluate(values, slews, loads)
+
+
+class Judged(fit.Form):
+    """A form whose worst ratio is its first value, on points where 5% of the value governs the limit."""
+
+    def __init__(self, name, worst):
+        self.name, self.worst = name, worst
+
+    def evaluate(self, values, slew, load):
+        return MEASURED * (1 + fit.LIMIT_PERCENT / 100 * values[0])
+
+
+MEASURED = numpy.linspace(40.0, 200.0, 12)
+
+
+def _judged(monkeypatch, refined_by=0.0):
+    from types import SimpleNamespace
+    monkeypatch.setattr(fit, "_fit_form", lambda form, *rest: SimpleNamespace(x=numpy.array([form.worst])))
+    monkeypatch.setattr(fit, "_refine", lambda form, values, *rest: numpy.asarray(values) - refined_by)
+    return numpy.full(12, 20.0), numpy.full(12, 1.0)
+
+
+def test_a_richer_form_is_chosen_only_past_the_margin(monkeypatch):
+    slews, loads = _judged(monkeypatch)
+    margin = fit.CHOICE_MARGIN
+    forms = (Judged("saturating", 0.5), Judged("damped", 0.5 - margin + 0.001), Judged("staged", 0.5 - margin - 0.001))
+    assert fit.table_fit(slews, loads, MEASURED, forms=forms).form == "staged"
+    forms = (Judged("saturating", 0.5), Judged("damped", 0.5 - margin + 0.001), Judged("staged", 0.5 - margin + 0.002))
+    assert fit.table_fit(slews, loads, MEASURED, forms=forms).form == "saturating"
+
+
+def test_the_lower_worst_ratio_is_chosen_in_both_orders(monkeypatch):
+    slews, loads = _judged(monkeypatch)
+    assert fit.table_fit(slews, loads, MEASURED, forms=(Judged("first", 0.4), Judged("second", 0.6))).form == "first"
+    assert fit.table_fit(slews, loads, MEASURED, forms=(Judged("first", 0.6), Judged("second", 0.4))).form == "second"
+
+
+@pytest.mark.parametrize("step, kept", [(fit.CHOICE_MARGIN - 0.001, False), (fit.CHOICE_MARGIN + 0.001, True)])
+def test_a_refinement_is_kept_only_past_the_margin(monkeypatch, step, kept):
+    slews, loads = _judged(monkeypatch, refined_by=step)
+    chosen = fit.table_fit(slews, loads, MEASURED, forms=(Judged("saturating", 0.5),))
+    assert chosen.worst_fit_ratio == pytest.approx(0.5 - step if kept else 0.5)
+
+
+def test_the_pulls_fix_a_knee_whose_term_is_off():
+    # with no first stage in the points, the staged form's amplitude goes to zero and its knee w does nothing;
+    # the pull holds w at its centre, so every start and every host ends at the same w
+    form = fit.StagedForm()
+    slews, loads, measured = _surface(fit.Form(), [3.0, 8.0, 0.1, 0.02, 0.3])
+    result = fit._fit_form(form, slews, loads, measured, {})
+    named = dict(zip(form.names, result.x))
+    assert named["A"] < 1e-6
+    assert named["w"] == pytest.approx(form.knees["w"], rel=1e-3)
+
+
+@pytest.mark.parametrize("form, amplitude, knees", [(fit.Form(), "c", {"m": 0.0}),
+                                                     (fit.StagedForm(), "A", {"w": 50.0, "m": 0.3}),
+                                                     (fit.SplitForm(), "q", {"r": 1e-9, "s0": 10.0, "m": 0.3})])
+def test_a_term_switched_off_leaves_its_knees_at_their_pulls(form, amplitude, knees):
+    slews, loads, _ = _surface(fit.Form(), [3.0, 8.0, 0.1, 0.02, 0.3])
+    start = {"a": 3.0, "b": 8.0, "k": 0.1, "c": 0.02, "m": 0.3, "A": 5.0, "w": 7.0, "q": 0.1, "r": 3.0, "s0": 60.0}
+    scale = form.pulled[amplitude]
+    for value, off in ((0.9e-12 * scale, True), (1.1e-12 * scale, False)):
+        values = [dict(start, **{amplitude: value})[name] for name in form.names]
+        settled = dict(zip(form.names, form.settled(values, slews)))
+        if off:
+            assert settled[amplitude] == 0.0
+            assert all(settled[knee] == centre for knee, centre in knees.items())
+            assert form.evaluate(list(settled.values()), slews, loads) == pytest.approx(
+                form.evaluate(values, slews, loads), rel=1e-9)
+        else:
+            assert list(settled.values()) == values
+
+
+def test_the_split_form_starts_above_the_fastest_fit_slew():
+    slews, loads, measured = _surface(fit.Form(), [3.0, 8.0, 0.1, 0.02, 0.3])
+    lower, upper = fit.SplitForm().bounds(slews)
+    index = fit.SplitForm().names.index("s0")
+    assert (lower[index], upper[index]) == (10.0, 480.0)
+    assert fit.Form().bounds(slews)[1][fit.Form().names.index("m")] == 1.0
+
+
+def test_a_fit_runs_on_one_blas_thread(monkeypatch):
+    from threadpoolctl import threadpool_info
+    seen = []
+
+    def inner(*arguments):
+        seen.extend(pool["num_threads"] for pool in threadpool_info() if pool["user_api"] == "blas")
+        return "fitted"
+
+    monkeypatch.setattr(fit, "_table_fit", inner)
+    assert fit.table_fit([1.0], [1.0], [1.0]) == "fitted"
+    assert seen and set(seen) == {1}
+
+
+@pytest.mark.parametrize("value, expected", [(91.60915, 91.6), (0.917594, 0.918), (435.959, 436.0),
+                                             (0.0019951, 0.002), (12.0, 12.0)])
+def test_added_grid_points_lie_on_three_significant_digits(value, expected):
+    assert fit.on_grid(value) == expected
+    assert fit.on_grid(value * (1 + 1e-12)) == fit.on_grid(value * (1 - 1e-12)) == expected
+
+
+def test_a_crossover_is_written_on_the_rounded_grid():
+    states = [{"delay_rise": _steep, "delay_fall": _steep, "slew_rise": _constant(100.0),
+               "slew_fall": _constant(100.0)},
+              {"delay_rise": _constant(14.0734), "delay_fall": _constant(14.0734), "slew_rise": _constant(50.0),
+               "slew_fall": _constant(50.0)}]
+    slews, loads = fit.pin_grid(states, 1.0, 8.0)
+    assert 2.04 in loads and not any(abs(load - 2.0367) < 1e-9 for load in loads)

@@ -12,9 +12,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.63460;
-      rise_capacitance : 0.63986;
-      fall_capacitance : 0.62934;
+      capacitance : 0.63895;
+      rise_capacitance : 0.64336;
+      fall_capacitance : 0.63454;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -28,67 +28,67 @@
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template_10x9) {
-          index_1 ("2.4, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.1884, 0.43242, 0.99248, 1.5036, 2.2779, 3.451, 5.2283, 7.9208, 12");
+          index_1 ("2.4, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.1884, 0.432, 0.992, 1.5, 2.28, 3.45, 5.23, 7.92, 12");
           values ( \
-          "2.1062, 2.7344, 4.1212, 5.3594, 7.2159, 10.01, 14.227, 20.604, 30.254", \
-          "3.3041, 4.1172, 5.8124, 7.2448, 9.3056, 12.297, 16.689, 23.21, 32.973", \
-          "4.3646, 5.3333, 7.3177, 8.9659, 11.293, 14.589, 19.299, 26.122, 36.148", \
-          "5.9704, 7.1804, 9.5783, 11.53, 14.25, 18.045, 23.353, 30.835, 41.522", \
-          "7.0416, 8.4283, 11.118, 13.27, 16.242, 20.358, 26.075, 34.054, 45.298", \
-          "8.3313, 9.941, 13.011, 15.418, 18.697, 23.192, 29.39, 37.977, 49.95", \
-          "9.8867, 11.762, 15.315, 18.054, 21.727, 26.686, 33.452, 42.755, 55.625", \
-          "11.789, 13.958, 18.096, 21.262, 25.445, 30.998, 38.456, 48.602, 62.534", \
-          "14.172, 16.644, 21.442, 25.13, 29.968, 36.292, 44.632, 55.802, 70.981", \
-          "17.251, 20.012, 25.502, 29.787, 35.423, 42.734, 52.221, 64.689, 81.374" \
+          "2.5066, 3.1135, 4.4755, 5.6934, 7.5502, 10.322, 14.528, 20.875, 30.494", \
+          "3.6983, 4.4887, 6.1211, 7.489, 9.4917, 12.392, 16.704, 23.132, 32.812", \
+          "4.6277, 5.6364, 7.6434, 9.2519, 11.516, 14.671, 19.215, 25.837, 35.669", \
+          "5.8655, 7.1796, 9.7611, 11.786, 14.556, 18.269, 23.384, 30.539, 40.831", \
+          "6.6874, 8.1851, 11.115, 13.406, 16.525, 20.658, 26.253, 33.902, 44.658", \
+          "7.7346, 9.4421, 12.758, 15.342, 18.855, 23.493, 29.704, 38.043, 49.502", \
+          "9.1185, 11.076, 14.823, 17.724, 21.664, 26.867, 33.815, 43.046, 55.496", \
+          "11.014, 13.287, 17.542, 20.792, 25.188, 30.997, 38.77, 49.077, 62.83", \
+          "13.619, 16.3, 21.175, 24.818, 29.699, 36.132, 44.765, 56.258, 71.568", \
+          "17.284, 20.52, 26.199, 30.317, 35.742, 42.829, 52.34, 65.073, 82.127" \
           );
         }
         cell_fall (delay_template_10x9) {
-          index_1 ("2.4, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.1884, 0.43242, 0.99248, 1.5036, 2.2779, 3.451, 5.2283, 7.9208, 12");
+          index_1 ("2.4, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.1884, 0.432, 0.992, 1.5, 2.28, 3.45, 5.23, 7.92, 12");
           values ( \
-          "1.9121, 2.4841, 3.7437, 4.8666, 6.5488, 9.0792, 12.897, 18.669, 27.404", \
-          "2.8292, 3.5883, 5.1562, 6.4721, 8.3569, 11.083, 15.074, 20.989, 29.835", \
-          "3.4864, 4.413, 6.2836, 7.82, 9.9736, 13.004, 17.312, 23.528, 32.635", \
-          "4.2245, 5.4166, 7.7406, 9.6017, 12.167, 15.709, 20.621, 27.497, 37.263", \
-          "4.5505, 5.9324, 8.5794, 10.662, 13.501, 17.383, 22.718, 30.097, 40.423", \
-          "4.7737, 6.3867, 9.4455, 11.812, 14.992, 19.287, 25.13, 33.136, 44.2", \
-          "4.8171, 6.6941, 10.26, 12.99, 16.607, 21.417, 27.877, 36.639, 48.626", \
-          "4.5894, 6.7466, 10.901, 14.083, 18.258, 23.729, 30.957, 40.633, 53.736", \
-          "3.9824, 6.4154, 11.205, 14.917, 19.785, 26.1, 34.312, 45.122, 59.573", \
-          "2.8615, 5.5482, 10.976, 15.267, 20.943, 28.305, 37.775, 50.035, 66.151" \
+          "2.3215, 2.871, 4.103, 5.2035, 6.8801, 9.3818, 13.176, 18.9, 27.574", \
+          "3.241, 3.9729, 5.4762, 6.7283, 8.5534, 11.186, 15.089, 20.897, 29.634", \
+          "3.7753, 4.7301, 6.6171, 8.1162, 10.21, 13.105, 17.246, 23.254, 32.147", \
+          "4.1602, 5.4318, 7.9175, 9.8503, 12.471, 15.944, 20.678, 27.237, 36.605", \
+          "4.2476, 5.7097, 8.562, 10.775, 13.762, 17.677, 22.911, 29.983, 39.833", \
+          "4.2429, 5.9216, 9.179, 11.703, 15.108, 19.556, 25.438, 33.231, 43.812", \
+          "4.1287, 6.063, 9.7733, 12.635, 16.495, 21.543, 28.203, 36.934, 48.551", \
+          "3.8783, 6.1318, 10.372, 13.604, 17.952, 23.648, 31.187, 41.056, 54.043", \
+          "3.4586, 6.1232, 11.005, 14.655, 19.522, 25.888, 34.349, 45.479, 60.112", \
+          "2.8089, 6.029, 11.74, 15.89, 21.34, 28.41, 37.815, 50.274, 66.761" \
           );
         }
         rise_transition (delay_template_10x9) {
-          index_1 ("2.4, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.1884, 0.43242, 0.99248, 1.5036, 2.2779, 3.451, 5.2283, 7.9208, 12");
+          index_1 ("2.4, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.1884, 0.432, 0.992, 1.5, 2.28, 3.45, 5.23, 7.92, 12");
           values ( \
-          "2.8556, 4.1375, 7.0736, 9.7512, 13.807, 19.95, 29.256, 43.355, 64.714", \
-          "4.0598, 5.394, 8.38, 11.077, 15.148, 21.303, 30.617, 44.722, 66.085", \
-          "5.425, 6.8737, 9.9838, 12.734, 16.849, 23.037, 32.377, 46.499, 67.874", \
-          "7.7321, 9.4414, 12.887, 15.801, 20.059, 26.364, 35.793, 49.981, 71.403", \
-          "9.4089, 11.317, 15.062, 18.14, 22.553, 28.992, 38.529, 52.798, 74.279", \
-          "11.589, 13.736, 17.885, 21.211, 25.872, 32.537, 42.264, 56.684, 78.277", \
-          "14.466, 16.873, 21.527, 25.196, 30.228, 37.259, 47.311, 61.998, 83.798", \
-          "18.327, 20.997, 26.227, 30.335, 35.885, 43.465, 54.043, 69.189, 91.36", \
-          "23.596, 26.512, 32.347, 36.968, 43.182, 51.53, 62.907, 78.801, 101.61", \
-          "30.88, 34.012, 40.434, 45.607, 52.598, 61.936, 74.44, 91.481, 115.35" \
+          "2.8804, 4.1587, 7.091, 9.7489, 13.829, 19.948, 29.257, 43.324, 64.66", \
+          "4.0898, 5.4229, 8.4082, 11.087, 15.184, 21.315, 30.633, 44.707, 66.047", \
+          "5.4524, 6.9033, 10.019, 12.754, 16.897, 23.065, 32.409, 46.502, 67.855", \
+          "7.7471, 9.4593, 12.919, 15.824, 20.12, 26.411, 35.852, 50.015, 71.42", \
+          "9.4175, 11.326, 15.088, 18.162, 22.621, 29.053, 38.608, 52.858, 74.326", \
+          "11.586, 13.724, 17.888, 21.211, 25.927, 32.595, 42.351, 56.761, 78.349", \
+          "14.446, 16.832, 21.488, 25.151, 30.246, 37.287, 47.382, 62.073, 83.88", \
+          "18.322, 20.957, 26.169, 30.262, 35.882, 43.482, 54.123, 69.295, 91.496", \
+          "23.586, 26.449, 32.232, 36.818, 43.092, 51.458, 62.911, 78.854, 101.72", \
+          "30.926, 33.988, 40.323, 45.434, 52.468, 61.81, 74.4, 91.517, 115.48" \
           );
         }
         fall_transition (delay_template_10x9) {
-          index_1 ("2.4, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.1884, 0.43242, 0.99248, 1.5036, 2.2779, 3.451, 5.2283, 7.9208, 12");
+          index_1 ("2.4, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.1884, 0.432, 0.992, 1.5, 2.28, 3.45, 5.23, 7.92, 12");
           values ( \
-          "2.3864, 3.4656, 5.938, 8.1929, 11.608, 16.782, 24.62, 36.493, 54.482", \
-          "3.53, 4.6508, 7.1614, 9.4309, 12.858, 18.04, 25.883, 37.761, 55.752", \
-          "4.8567, 6.0743, 8.6841, 10.995, 14.454, 19.661, 27.523, 39.414, 57.414", \
-          "7.1376, 8.5935, 11.489, 13.931, 17.503, 22.799, 30.728, 42.667, 60.701", \
-          "8.8046, 10.456, 13.621, 16.203, 19.9, 25.301, 33.312, 45.312, 63.39", \
-          "10.968, 12.866, 16.416, 19.216, 23.122, 28.706, 36.866, 48.98, 67.141", \
-          "13.807, 15.988, 20.045, 23.164, 27.397, 33.287, 41.708, 54.03, 72.347", \
-          "17.588, 20.072, 24.739, 28.289, 33.003, 39.373, 48.232, 60.92, 79.525", \
-          "22.712, 25.491, 30.834, 34.919, 40.282, 47.361, 56.915, 70.222, 89.335", \
-          "29.754, 32.802, 38.835, 43.527, 49.698, 57.742, 68.327, 82.625, 102.6" \
+          "2.3884, 3.465, 5.9349, 8.1738, 11.611, 16.766, 24.608, 36.459, 54.433", \
+          "3.5361, 4.6564, 7.1668, 9.4214, 12.871, 18.034, 25.883, 37.738, 55.716", \
+          "4.8607, 6.0812, 8.6957, 10.993, 14.478, 19.668, 27.536, 39.405, 57.392", \
+          "7.1298, 8.5919, 11.501, 13.936, 17.539, 22.823, 30.762, 42.683, 60.706", \
+          "8.7903, 10.447, 13.632, 16.21, 19.945, 25.339, 33.365, 45.351, 63.42", \
+          "10.941, 12.839, 16.409, 19.209, 23.161, 28.745, 36.928, 49.033, 67.192", \
+          "13.762, 15.934, 20.003, 23.121, 27.409, 33.306, 41.76, 54.083, 72.406", \
+          "17.558, 20.017, 24.684, 28.229, 33.006, 39.395, 48.304, 61.01, 79.636", \
+          "22.677, 25.413, 30.727, 34.791, 40.217, 47.316, 56.934, 70.277, 89.432", \
+          "29.777, 32.766, 38.735, 43.384, 49.609, 57.669, 68.333, 82.694, 102.75" \
           );
         }
       }

@@ -12,9 +12,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.67699;
-      rise_capacitance : 0.68327;
-      fall_capacitance : 0.67070;
+      capacitance : 0.67892;
+      rise_capacitance : 0.68651;
+      fall_capacitance : 0.67132;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -27,64 +27,64 @@
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_9x9) {
-          index_1 ("2.3, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.19664, 0.44749, 1.0183, 1.5361, 2.3173, 3.4957, 5.2733, 7.9548, 12");
+        cell_rise (delay_template_9x8) {
+          index_1 ("2.3, 10, 20, 40, 80, 113, 160, 226, 320");
+          index_2 ("0.19664, 0.447, 1.02, 2.32, 3.5, 5.27, 7.95, 12");
           values ( \
-          "1.8477, 2.4199, 3.6889, 4.8238, 6.5249, 9.0805, 12.927, 18.722, 27.458", \
-          "2.8886, 3.5952, 5.0765, 6.3403, 8.1743, 10.856, 14.813, 20.699, 29.506", \
-          "3.8329, 4.6682, 6.3709, 7.7897, 9.8072, 12.692, 16.856, 22.935, 31.909", \
-          "5.2695, 6.318, 8.3728, 10.034, 12.349, 15.592, 20.166, 26.683, 36.086", \
-          "7.4034, 8.7925, 11.435, 13.493, 16.28, 20.083, 25.326, 32.626, 42.903", \
-          "8.8448, 10.446, 13.495, 15.843, 18.975, 23.177, 28.883, 36.73, 47.651", \
-          "10.657, 12.481, 15.999, 18.707, 22.283, 27.005, 33.304, 41.835, 53.559", \
-          "12.997, 15.04, 19.06, 22.189, 26.315, 31.706, 38.777, 48.181, 60.906", \
-          "16.104, 18.346, 22.868, 26.453, 31.217, 37.437, 45.504, 56.042, 70.042" \
+          "2.1439, 2.7031, 3.9609, 6.7782, 9.3227, 13.132, 18.895, 27.6", \
+          "3.1579, 3.8523, 5.2997, 8.3117, 10.938, 14.813, 20.626, 29.368", \
+          "3.9987, 4.8674, 6.599, 9.9629, 12.758, 16.781, 22.714, 31.549", \
+          "5.1649, 6.2923, 8.4948, 12.561, 15.756, 20.166, 26.449, 35.574", \
+          "6.949, 8.4113, 11.242, 16.384, 20.307, 25.53, 32.651, 42.564", \
+          "8.2692, 9.9378, 13.134, 18.915, 23.313, 29.122, 36.92, 47.543", \
+          "10.075, 11.996, 15.613, 22.085, 27.009, 33.506, 42.165, 53.77", \
+          "12.551, 14.794, 18.907, 26.121, 31.594, 38.835, 48.488, 61.332", \
+          "16.034, 18.704, 23.443, 31.492, 37.536, 45.552, 56.288, 70.589" \
           );
         }
-        cell_fall (delay_template_9x9) {
-          index_1 ("2.3, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.19664, 0.44749, 1.0183, 1.5361, 2.3173, 3.4957, 5.2733, 7.9548, 12");
+        cell_fall (delay_template_9x8) {
+          index_1 ("2.3, 10, 20, 40, 80, 113, 160, 226, 320");
+          index_2 ("0.19664, 0.447, 1.02, 2.32, 3.5, 5.27, 7.95, 12");
           values ( \
-          "1.9175, 2.4341, 3.5837, 4.614, 6.1599, 8.4839, 11.983, 17.256, 25.207", \
-          "2.6187, 3.2904, 4.6527, 5.7953, 7.4456, 9.8597, 13.432, 18.76, 26.752", \
-          "2.9718, 3.8391, 5.5171, 6.8538, 8.7055, 11.312, 15.053, 20.52, 28.619", \
-          "3.0916, 4.2401, 6.4261, 8.121, 10.391, 13.448, 17.635, 23.506, 31.943", \
-          "2.7206, 4.2192, 7.0508, 9.2435, 12.163, 16.025, 21.132, 27.966, 37.32", \
-          "2.246, 3.9551, 7.1472, 9.6163, 12.915, 17.288, 23.051, 30.656, 40.831", \
-          "1.4939, 3.4553, 7.0434, 9.7993, 13.49, 18.41, 24.922, 33.487, 44.782", \
-          "0.36662, 2.6462, 6.6904, 9.7484, 13.835, 19.312, 26.619, 36.283, 48.98", \
-          "-1.2761, 1.4221, 6.0226, 9.4131, 13.905, 19.93, 28.034, 38.862, 53.175" \
+          "1.9989, 2.5118, 3.6623, 6.2316, 8.5486, 12.016, 17.258, 25.175", \
+          "2.6684, 3.3309, 4.7018, 7.5107, 9.932, 13.485, 18.794, 26.761", \
+          "2.9874, 3.831, 5.5131, 8.7347, 11.365, 15.106, 20.573, 28.664", \
+          "3.0757, 4.1727, 6.3403, 10.337, 13.433, 17.644, 23.55, 32.017", \
+          "2.7002, 4.1134, 6.8983, 12.009, 15.898, 21.029, 27.924, 37.358", \
+          "2.2439, 3.8502, 6.9903, 12.74, 17.12, 22.879, 30.532, 40.797", \
+          "1.5236, 3.367, 6.9158, 13.353, 18.264, 24.735, 33.311, 44.679", \
+          "0.45755, 2.6023, 6.6389, 13.818, 19.277, 26.496, 36.1, 48.801", \
+          "-1.1025, 1.4461, 6.1044, 14.131, 20.162, 28.15, 38.839, 53.048" \
           );
         }
-        rise_transition (delay_template_9x9) {
-          index_1 ("2.3, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.19664, 0.44749, 1.0183, 1.5361, 2.3173, 3.4957, 5.2733, 7.9548, 12");
+        rise_transition (delay_template_9x8) {
+          index_1 ("2.3, 10, 20, 40, 80, 113, 160, 226, 320");
+          index_2 ("0.19664, 0.447, 1.02, 2.32, 3.5, 5.27, 7.95, 12");
           values ( \
-          "2.9977, 4.1981, 6.925, 9.397, 13.125, 18.748, 27.23, 40.025, 59.326", \
-          "4.3436, 5.5785, 8.3453, 10.835, 14.579, 20.214, 28.705, 41.507, 60.813", \
-          "5.9659, 7.2527, 10.093, 12.623, 16.402, 22.069, 30.585, 43.406, 62.725", \
-          "9.056, 10.421, 13.401, 16.019, 19.893, 25.648, 34.243, 47.127, 66.495", \
-          "15.054, 16.504, 19.673, 22.44, 26.496, 32.454, 41.251, 54.32, 73.844", \
-          "19.969, 21.456, 24.721, 27.577, 31.755, 37.867, 46.839, 60.085, 79.771", \
-          "26.891, 28.41, 31.764, 34.709, 39.021, 45.317, 54.517, 68.016, 87.955", \
-          "36.658, 38.203, 41.634, 44.662, 49.108, 55.605, 65.079, 78.914, 99.219", \
-          "50.453, 52.018, 55.513, 58.614, 63.184, 69.883, 79.659, 93.901, 114.7" \
+          "2.2811, 3.4898, 6.2601, 12.551, 18.263, 26.833, 39.808, 59.417", \
+          "3.6872, 4.909, 7.6881, 13.984, 19.697, 28.267, 41.243, 60.852", \
+          "5.4006, 6.6626, 9.4841, 15.811, 21.536, 30.113, 43.095, 62.708", \
+          "8.6383, 9.9837, 12.928, 19.373, 25.143, 33.756, 46.764, 66.396", \
+          "14.82, 16.261, 19.439, 26.204, 32.124, 40.864, 53.972, 73.68", \
+          "19.81, 21.274, 24.592, 31.627, 37.699, 46.578, 59.804, 79.604", \
+          "26.853, 28.297, 31.742, 39.122, 45.419, 54.523, 67.953, 87.922", \
+          "36.686, 38.047, 41.57, 49.337, 55.939, 65.377, 79.134, 99.391", \
+          "50.642, 51.833, 55.345, 63.5, 70.478, 80.377, 94.631, 115.36" \
           );
         }
-        fall_transition (delay_template_9x9) {
-          index_1 ("2.3, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.19664, 0.44749, 1.0183, 1.5361, 2.3173, 3.4957, 5.2733, 7.9548, 12");
+        fall_transition (delay_template_9x8) {
+          index_1 ("2.3, 10, 20, 40, 80, 113, 160, 226, 320");
+          index_2 ("0.19664, 0.447, 1.02, 2.32, 3.5, 5.27, 7.95, 12");
           values ( \
-          "2.4721, 3.4985, 5.8312, 7.9462, 11.136, 15.948, 23.206, 34.155, 50.671", \
-          "3.7814, 4.8364, 7.198, 9.3249, 12.524, 17.343, 24.607, 35.559, 52.078", \
-          "5.3665, 6.4766, 8.9039, 11.061, 14.287, 19.126, 26.405, 37.369, 53.896", \
-          "8.3451, 9.5648, 12.15, 14.392, 17.696, 22.604, 29.937, 40.942, 57.499", \
-          "14.007, 15.383, 18.254, 20.682, 24.183, 29.28, 36.781, 47.924, 64.586", \
-          "18.589, 20.048, 23.098, 25.664, 29.329, 34.601, 42.272, 53.563, 70.348", \
-          "25.004, 26.541, 29.78, 32.506, 36.379, 41.895, 49.821, 61.355, 78.349", \
-          "34.019, 35.625, 39.048, 41.946, 46.061, 51.887, 60.17, 72.073, 89.41", \
-          "46.722, 48.386, 51.975, 55.042, 59.416, 65.606, 74.349, 86.771, 104.63" \
+          "2.4846, 3.5088, 5.8499, 11.158, 15.975, 23.2, 34.14, 50.673", \
+          "3.7941, 4.8468, 7.2171, 12.547, 17.371, 24.602, 35.546, 52.081", \
+          "5.3788, 6.4866, 8.923, 14.309, 19.155, 26.401, 37.357, 53.9", \
+          "8.3563, 9.5731, 12.168, 17.719, 22.633, 29.934, 40.931, 57.505", \
+          "14.017, 15.389, 18.268, 24.203, 29.307, 36.777, 47.912, 64.593", \
+          "18.578, 20.032, 23.09, 29.324, 34.604, 42.242, 53.528, 70.331", \
+          "25.011, 26.541, 29.789, 36.39, 41.914, 49.808, 61.338, 78.354", \
+          "33.988, 35.586, 39.015, 46.026, 51.858, 60.107, 72.005, 89.365", \
+          "46.726, 48.381, 51.975, 59.413, 65.608, 74.315, 86.734, 104.62" \
           );
         }
       }

@@ -12,9 +12,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.51823;
-      rise_capacitance : 0.49880;
-      fall_capacitance : 0.53766;
+      capacitance : 0.52015;
+      rise_capacitance : 0.50106;
+      fall_capacitance : 0.53924;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -22,9 +22,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.49309;
-      rise_capacitance : 0.48828;
-      fall_capacitance : 0.49791;
+      capacitance : 0.49466;
+      rise_capacitance : 0.48913;
+      fall_capacitance : 0.50019;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -32,9 +32,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.51297;
-      rise_capacitance : 0.51382;
-      fall_capacitance : 0.51212;
+      capacitance : 0.51264;
+      rise_capacitance : 0.51375;
+      fall_capacitance : 0.51154;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -47,68 +47,68 @@
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_10x10) {
-          index_1 ("2.4, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.1884, 0.43242, 0.65511, 0.99248, 1.5036, 2.2779, 3.451, 5.2283, 7.9208, 12");
+        cell_rise (delay_template_10x9) {
+          index_1 ("2.4, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.1884, 0.432, 0.992, 1.5, 2.28, 3.45, 5.23, 7.92, 12");
           values ( \
-          "3.3581, 4.255, 5.0639, 6.2798, 8.1106, 10.872, 15.044, 21.355, 30.907, 45.373", \
-          "4.9021, 5.9796, 6.9175, 8.2848, 10.28, 13.206, 17.528, 23.967, 33.621, 48.163", \
-          "6.2404, 7.507, 8.5939, 10.155, 12.389, 15.588, 20.197, 26.911, 36.809, 51.55", \
-          "8.1819, 9.7307, 11.04, 12.896, 15.514, 19.195, 24.376, 31.715, 42.239, 57.554", \
-          "9.4388, 11.187, 12.649, 14.704, 17.578, 21.586, 27.177, 35.005, 46.069, 61.93", \
-          "10.906, 12.912, 14.569, 16.876, 20.067, 24.472, 30.561, 39.005, 50.793, 67.442", \
-          "12.591, 14.919, 16.829, 19.459, 23.053, 27.95, 34.645, 43.839, 56.544, 74.254", \
-          "14.507, 17.219, 19.44, 22.483, 26.596, 32.122, 39.568, 49.673, 63.495, 82.557", \
-          "16.691, 19.831, 22.418, 25.963, 30.731, 37.066, 45.472, 56.706, 71.885, 92.601", \
-          "19.237, 22.819, 25.803, 29.922, 35.477, 42.829, 52.47, 65.146, 82.002, 104.72" \
+          "3.8477, 4.7304, 6.7338, 8.5371, 11.295, 15.422, 21.69, 31.156, 45.506", \
+          "5.3334, 6.3787, 8.6138, 10.542, 13.419, 17.648, 24, 33.53, 47.927", \
+          "6.5926, 7.8747, 10.491, 12.649, 15.765, 20.217, 26.763, 36.45, 50.967", \
+          "8.211, 9.8775, 13.182, 15.809, 19.462, 24.469, 31.549, 41.705, 56.608", \
+          "9.1933, 11.103, 14.865, 17.828, 21.899, 27.377, 34.954, 45.584, 60.905", \
+          "10.353, 12.537, 16.817, 20.173, 24.755, 30.849, 39.124, 50.471, 66.465", \
+          "11.787, 14.283, 19.136, 22.928, 28.097, 34.937, 44.121, 56.479, 73.5", \
+          "13.654, 16.521, 22.019, 26.287, 32.098, 39.789, 50.078, 63.77, 82.263", \
+          "16.135, 19.457, 25.693, 30.474, 36.961, 45.555, 57.075, 72.366, 92.785", \
+          "19.556, 23.47, 30.606, 35.965, 43.174, 52.709, 65.534, 82.624, 105.4" \
           );
         }
-        cell_fall (delay_template_10x10) {
-          index_1 ("2.4, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.1884, 0.43242, 0.65511, 0.99248, 1.5036, 2.2779, 3.451, 5.2283, 7.9208, 12");
+        cell_fall (delay_template_10x9) {
+          index_1 ("2.4, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.1884, 0.432, 0.992, 1.5, 2.28, 3.45, 5.23, 7.92, 12");
           values ( \
-          "4.2262, 5.4694, 6.5961, 8.2957, 10.862, 14.741, 20.61, 29.495, 42.95, 63.33", \
-          "5.6315, 7.0461, 8.2892, 10.12, 12.821, 16.829, 22.811, 31.787, 45.313, 65.745", \
-          "6.7773, 8.4006, 9.803, 11.832, 14.765, 19.021, 25.247, 34.443, 48.152, 68.727", \
-          "8.2675, 10.203, 11.854, 14.213, 17.565, 22.323, 29.105, 38.867, 53.102, 74.128", \
-          "9.14, 11.281, 13.096, 15.674, 19.313, 24.435, 31.655, 41.906, 56.641, 78.134", \
-          "10.077, 12.469, 14.483, 17.324, 21.308, 26.874, 34.648, 45.555, 61.01, 83.223", \
-          "11.044, 13.739, 15.994, 19.156, 23.557, 29.655, 38.104, 49.844, 66.269, 89.528", \
-          "11.995, 15.04, 17.584, 21.136, 26.044, 32.787, 42.047, 54.801, 72.462, 97.142", \
-          "12.88, 16.31, 19.184, 23.197, 28.718, 36.245, 46.487, 60.461, 79.633, 106.13", \
-          "13.657, 17.481, 20.713, 25.242, 31.481, 39.955, 51.392, 66.84, 87.831, 116.57" \
+          "4.5573, 5.7917, 8.6032, 11.14, 15.027, 20.848, 29.695, 43.06, 63.327", \
+          "5.8494, 7.2441, 10.272, 12.919, 16.908, 22.814, 31.729, 45.145, 65.448", \
+          "6.8995, 8.5367, 11.937, 14.799, 19.002, 25.101, 34.18, 47.725, 68.125", \
+          "8.1244, 10.165, 14.265, 17.586, 22.3, 28.907, 38.457, 52.402, 73.121", \
+          "8.7793, 11.075, 15.651, 19.315, 24.443, 31.502, 41.509, 55.874, 76.95", \
+          "9.4725, 12.053, 17.169, 21.242, 26.892, 34.562, 45.235, 60.256, 81.925", \
+          "10.24, 13.138, 18.847, 23.377, 29.639, 38.075, 49.65, 65.632, 88.234", \
+          "11.149, 14.415, 20.772, 25.797, 32.739, 42.071, 54.784, 72.087, 96.083", \
+          "12.276, 15.979, 23.054, 28.598, 36.249, 46.548, 60.57, 79.524, 105.42", \
+          "13.761, 18.02, 25.936, 32.041, 40.429, 51.733, 67.173, 88.053, 116.38" \
           );
         }
-        rise_transition (delay_template_10x10) {
-          index_1 ("2.4, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.1884, 0.43242, 0.65511, 0.99248, 1.5036, 2.2779, 3.451, 5.2283, 7.9208, 12");
+        rise_transition (delay_template_10x9) {
+          index_1 ("2.4, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.1884, 0.432, 0.992, 1.5, 2.28, 3.45, 5.23, 7.92, 12");
           values ( \
-          "4.4613, 6.3754, 8.1216, 10.766, 14.773, 20.843, 30.037, 43.967, 65.071, 97.042", \
-          "5.7388, 7.6754, 9.4327, 12.088, 16.103, 22.179, 31.378, 45.312, 66.418, 98.391", \
-          "7.3042, 9.3005, 11.089, 13.773, 17.812, 23.908, 33.123, 47.067, 68.18, 100.16", \
-          "10.139, 12.314, 14.203, 16.984, 21.109, 27.276, 36.546, 50.532, 71.675, 103.67", \
-          "12.271, 14.621, 16.616, 19.504, 23.729, 29.982, 39.321, 53.358, 74.539, 106.56", \
-          "15.058, 17.664, 19.823, 22.888, 27.284, 33.69, 43.155, 57.29, 78.543, 110.62", \
-          "18.689, 21.642, 24.043, 27.379, 32.055, 38.722, 48.412, 62.728, 84.119, 116.3", \
-          "23.442, 26.827, 29.553, 33.278, 38.381, 45.474, 55.552, 70.192, 91.837, 124.2", \
-          "29.731, 33.608, 36.734, 40.976, 46.689, 54.433, 65.142, 80.341, 102.44, 135.16", \
-          "38.173, 42.565, 46.145, 51.013, 57.526, 66.198, 77.876, 93.991, 116.88, 150.24" \
+          "4.4728, 6.3821, 10.769, 14.747, 20.856, 30.018, 43.956, 65.02, 96.969", \
+          "5.7616, 7.6968, 12.108, 16.097, 22.213, 31.38, 45.323, 66.39, 98.34", \
+          "7.3265, 9.3284, 13.809, 17.825, 23.965, 33.15, 47.105, 68.181, 100.14", \
+          "10.137, 12.329, 17.027, 21.141, 27.363, 36.612, 50.616, 71.727, 103.71", \
+          "12.249, 14.618, 19.543, 23.767, 30.086, 39.414, 53.478, 74.633, 106.65", \
+          "15.002, 17.62, 22.896, 27.303, 33.792, 43.261, 57.438, 78.677, 110.75", \
+          "18.599, 21.538, 27.32, 32.014, 38.785, 48.502, 62.882, 84.278, 116.47", \
+          "23.382, 26.705, 33.165, 38.287, 45.506, 55.638, 70.379, 92.062, 124.47", \
+          "29.733, 33.471, 40.757, 46.457, 54.331, 65.116, 80.457, 102.65, 135.45", \
+          "38.412, 42.568, 50.788, 57.219, 65.99, 77.747, 94.05, 117.1, 150.61" \
           );
         }
-        fall_transition (delay_template_10x10) {
-          index_1 ("2.4, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.1884, 0.43242, 0.65511, 0.99248, 1.5036, 2.2779, 3.451, 5.2283, 7.9208, 12");
+        fall_transition (delay_template_10x9) {
+          index_1 ("2.4, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.1884, 0.432, 0.992, 1.5, 2.28, 3.45, 5.23, 7.92, 12");
           values ( \
-          "7.7297, 10.469, 12.969, 16.756, 22.492, 31.182, 44.346, 64.291, 94.506, 140.28", \
-          "8.8824, 11.64, 14.149, 17.945, 23.69, 32.387, 45.557, 65.505, 95.724, 141.5", \
-          "10.295, 13.096, 15.632, 19.454, 25.223, 33.94, 47.126, 67.087, 97.314, 143.1", \
-          "12.876, 15.797, 18.409, 22.311, 28.159, 36.946, 50.191, 70.197, 100.46, 146.27", \
-          "14.848, 17.878, 20.563, 24.549, 30.48, 39.348, 52.661, 72.723, 103.03, 148.87", \
-          "17.468, 20.652, 23.446, 27.557, 33.625, 42.626, 56.06, 76.223, 106.61, 152.5", \
-          "20.948, 24.337, 27.281, 31.575, 37.848, 47.063, 60.701, 81.042, 111.57, 157.58", \
-          "25.576, 29.233, 32.377, 36.919, 43.485, 53.022, 66.985, 87.625, 118.41, 164.62", \
-          "31.723, 35.743, 39.147, 44.016, 50.98, 60.973, 75.424, 96.545, 127.76, 174.33", \
-          "39.841, 44.389, 48.15, 53.45, 60.934, 71.543, 86.687, 108.53, 140.44, 187.63" \
+          "7.7247, 10.462, 16.752, 22.458, 31.219, 44.36, 64.352, 94.565, 140.39", \
+          "8.8558, 11.606, 17.911, 23.623, 32.389, 45.534, 65.529, 95.743, 141.57", \
+          "10.262, 13.048, 19.393, 25.123, 33.904, 47.061, 67.065, 97.286, 143.12", \
+          "12.858, 15.753, 22.232, 28.025, 36.861, 50.061, 70.099, 100.34, 146.19", \
+          "14.851, 17.855, 24.478, 30.343, 39.245, 52.5, 72.58, 102.86, 148.73", \
+          "17.482, 20.648, 27.502, 33.491, 42.509, 55.863, 76.022, 106.36, 152.27", \
+          "20.948, 24.337, 31.539, 37.727, 46.942, 60.47, 80.775, 111.22, 157.22", \
+          "25.569, 29.244, 36.936, 43.429, 52.964, 66.79, 87.354, 118.01, 164.17", \
+          "31.694, 35.698, 44.017, 50.938, 60.954, 75.257, 96.26, 127.29, 173.73", \
+          "40.023, 44.382, 53.445, 60.928, 71.623, 86.653, 108.37, 140.03, 187" \
           );
         }
       }
@@ -116,64 +116,68 @@
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_9x9) {
-          index_1 ("2.4, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.1884, 0.43242, 0.99248, 1.5036, 2.2779, 3.451, 5.2283, 7.9208, 12");
+        cell_rise (delay_template_10x9) {
+          index_1 ("2.4, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.1884, 0.432, 0.992, 1.5, 2.28, 3.45, 5.23, 7.92, 12");
           values ( \
-          "4.1698, 5.0492, 7.0475, 8.8597, 11.596, 15.732, 21.99, 31.463, 45.808", \
-          "5.8847, 6.9038, 9.1289, 11.08, 13.96, 18.231, 24.607, 34.177, 48.597", \
-          "7.4213, 8.5981, 11.118, 13.279, 16.404, 20.938, 27.571, 37.371, 51.983", \
-          "9.7127, 11.118, 14.085, 16.589, 20.152, 25.213, 32.433, 42.829, 57.994", \
-          "13.138, 14.891, 18.512, 21.514, 25.728, 31.626, 39.881, 51.478, 67.925", \
-          "15.417, 17.416, 21.494, 24.833, 29.476, 35.921, 44.872, 57.334, 74.797", \
-          "18.171, 20.469, 25.122, 28.888, 34.067, 41.177, 50.959, 64.467, 83.216", \
-          "21.522, 24.163, 29.513, 33.814, 39.671, 47.613, 58.407, 73.165, 93.471", \
-          "25.667, 28.678, 34.822, 39.77, 46.474, 55.468, 67.527, 83.805, 105.97" \
+          "4.5246, 5.3982, 7.3901, 9.1877, 11.94, 16.06, 22.322, 31.778, 46.115", \
+          "6.1797, 7.1743, 9.348, 11.248, 14.102, 18.312, 24.649, 34.163, 48.545", \
+          "7.6871, 8.8681, 11.353, 13.449, 16.511, 20.921, 27.436, 37.099, 51.595", \
+          "9.7672, 11.26, 14.321, 16.821, 20.357, 25.27, 32.28, 42.387, 57.255", \
+          "11.097, 12.786, 16.233, 19.024, 22.931, 28.272, 35.742, 46.298, 61.568", \
+          "12.715, 14.62, 18.499, 21.631, 25.992, 31.89, 40.005, 51.237, 67.154", \
+          "14.757, 16.9, 21.247, 24.753, 29.63, 36.201, 45.154, 57.335, 74.233", \
+          "17.457, 19.867, 24.72, 28.625, 34.062, 41.395, 51.36, 64.785, 83.081", \
+          "21.074, 23.797, 29.202, 33.522, 39.534, 47.666, 58.747, 73.653, 93.766", \
+          "26.087, 29.199, 35.246, 40.013, 46.62, 55.565, 67.817, 84.373, 106.69" \
           );
         }
-        cell_fall (delay_template_9x9) {
-          index_1 ("2.4, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.1884, 0.43242, 0.99248, 1.5036, 2.2779, 3.451, 5.2283, 7.9208, 12");
+        cell_fall (delay_template_10x9) {
+          index_1 ("2.4, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.1884, 0.432, 0.992, 1.5, 2.28, 3.45, 5.23, 7.92, 12");
           values ( \
-          "4.9817, 6.2078, 9.0125, 11.567, 15.435, 21.29, 30.159, 43.592, 63.941", \
-          "5.8426, 7.1243, 10.001, 12.592, 16.491, 22.373, 31.262, 44.711, 65.072", \
-          "6.7021, 8.0932, 11.121, 13.792, 17.765, 23.711, 32.651, 46.139, 66.528", \
-          "7.8371, 9.4832, 12.897, 15.789, 19.981, 26.125, 35.232, 48.851, 69.339", \
-          "8.9322, 11.051, 15.264, 18.672, 23.42, 30.115, 39.724, 53.766, 74.588", \
-          "9.2884, 11.726, 16.521, 20.34, 25.567, 32.777, 42.893, 57.393, 78.597", \
-          "9.4027, 12.205, 17.689, 22.021, 27.883, 35.824, 46.71, 61.949, 83.805", \
-          "9.1825, 12.39, 18.645, 23.576, 30.216, 39.116, 51.091, 67.458, 90.375", \
-          "8.5221, 12.182, 19.27, 24.857, 32.385, 42.447, 55.848, 73.817, 98.361" \
+          "5.3203, 6.5329, 9.31, 11.822, 15.674, 21.444, 30.216, 43.467, 63.558", \
+          "6.0878, 7.3711, 10.253, 12.824, 16.733, 22.554, 31.368, 44.652, 64.768", \
+          "6.8044, 8.2094, 11.28, 13.961, 17.98, 23.901, 32.801, 46.151, 66.319", \
+          "7.6937, 9.3501, 12.843, 15.788, 20.089, 26.279, 35.417, 48.965, 69.285", \
+          "8.1399, 9.9857, 13.817, 16.989, 21.546, 27.994, 37.376, 51.133, 71.621", \
+          "8.5395, 10.619, 14.884, 18.361, 23.277, 30.107, 39.867, 53.965, 74.741", \
+          "8.8608, 11.22, 16.015, 19.879, 25.27, 32.632, 42.951, 57.585, 78.834", \
+          "9.0791, 11.772, 17.202, 21.536, 27.524, 35.589, 46.693, 62.13, 84.136", \
+          "9.1689, 12.261, 18.434, 23.316, 30.009, 38.934, 51.053, 67.602, 90.734", \
+          "9.1094, 12.701, 19.769, 25.293, 32.805, 42.742, 56.108, 74.115, 98.839" \
           );
         }
-        rise_transition (delay_template_9x9) {
-          index_1 ("2.4, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.1884, 0.43242, 0.99248, 1.5036, 2.2779, 3.451, 5.2283, 7.9208, 12");
+        rise_transition (delay_template_10x9) {
+          index_1 ("2.4, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.1884, 0.432, 0.992, 1.5, 2.28, 3.45, 5.23, 7.92, 12");
           values ( \
-          "5.8004, 7.7221, 12.132, 16.155, 22.251, 31.485, 45.475, 66.67, 98.779", \
-          "7.0972, 9.0322, 13.456, 17.486, 23.587, 32.826, 46.818, 68.015, 100.13", \
-          "8.7172, 10.689, 15.155, 19.204, 25.32, 34.571, 48.574, 69.777, 101.89", \
-          "11.72, 13.809, 18.417, 22.533, 28.707, 38.005, 52.043, 73.272, 105.41", \
-          "17.066, 19.464, 24.492, 28.824, 35.195, 44.658, 58.826, 80.154, 112.36", \
-          "21.062, 23.731, 29.167, 33.727, 40.317, 49.974, 64.3, 85.75, 118.04", \
-          "26.302, 29.332, 35.36, 40.279, 47.232, 57.223, 71.835, 93.511, 125.98", \
-          "33.208, 36.678, 43.501, 48.946, 56.465, 67.011, 82.118, 104.2, 136.99", \
-          "42.409, 46.369, 54.174, 60.332, 68.675, 80.083, 96.011, 118.81, 152.17" \
+          "5.8061, 7.7219, 12.124, 16.118, 22.248, 31.444, 45.435, 66.577, 98.644", \
+          "7.1217, 9.0537, 13.474, 17.475, 23.613, 32.814, 46.808, 67.953, 100.02", \
+          "8.7488, 10.724, 15.196, 19.22, 25.377, 34.593, 48.599, 69.753, 101.83", \
+          "11.734, 13.84, 18.476, 22.579, 28.807, 38.081, 52.131, 73.316, 105.41", \
+          "14.014, 16.247, 21.058, 25.252, 31.564, 40.907, 55.012, 76.24, 108.37", \
+          "17.014, 19.435, 24.522, 28.868, 35.325, 44.794, 59.002, 80.308, 112.49", \
+          "20.957, 23.631, 29.126, 33.712, 40.413, 50.102, 64.496, 85.949, 118.24", \
+          "26.209, 29.2, 35.257, 40.205, 47.294, 57.354, 72.076, 93.797, 126.3", \
+          "33.17, 36.52, 43.279, 48.723, 56.383, 67.025, 82.295, 104.48, 137.36", \
+          "42.646, 46.373, 53.948, 60.026, 68.474, 79.982, 96.126, 119.11, 152.66" \
           );
         }
-        fall_transition (delay_template_9x9) {
-          index_1 ("2.4, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.1884, 0.43242, 0.99248, 1.5036, 2.2779, 3.451, 5.2283, 7.9208, 12");
+        fall_transition (delay_template_10x9) {
+          index_1 ("2.4, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.1884, 0.432, 0.992, 1.5, 2.28, 3.45, 5.23, 7.92, 12");
           values ( \
-          "7.6871, 10.417, 16.684, 22.403, 31.067, 44.195, 64.083, 94.216, 139.87", \
-          "8.6233, 11.351, 17.61, 23.321, 31.975, 45.087, 64.956, 95.065, 140.69", \
-          "9.8428, 12.57, 18.822, 24.525, 33.166, 46.259, 66.103, 96.181, 141.77", \
-          "12.241, 14.978, 21.228, 26.919, 35.537, 48.596, 68.391, 98.408, 143.93", \
-          "16.882, 19.678, 25.965, 31.651, 40.24, 53.24, 72.948, 102.85, 148.24", \
-          "20.58, 23.46, 29.817, 35.517, 44.096, 57.06, 76.704, 106.52, 151.8", \
-          "25.606, 28.646, 35.157, 40.9, 49.487, 62.418, 81.984, 111.68, 156.81", \
-          "32.342, 35.683, 42.505, 48.356, 56.995, 69.91, 89.392, 118.94, 163.88", \
-          "41.228, 45.101, 52.515, 58.599, 67.384, 80.34, 99.752, 129.13, 173.83" \
+          "8.0987, 10.806, 17.03, 22.676, 31.346, 44.35, 64.133, 94.031, 139.38", \
+          "8.9716, 11.68, 17.905, 23.551, 32.221, 45.225, 65.009, 94.907, 140.25", \
+          "10.114, 12.825, 19.053, 24.7, 33.371, 46.376, 66.16, 96.058, 141.41", \
+          "12.38, 15.101, 21.34, 26.992, 35.666, 48.674, 68.46, 98.36, 143.71", \
+          "14.241, 16.975, 23.228, 28.887, 37.566, 50.578, 70.367, 100.27, 145.62", \
+          "16.834, 19.595, 25.877, 31.547, 40.237, 53.256, 73.051, 102.96, 148.31", \
+          "20.429, 23.244, 29.583, 35.278, 43.988, 57.023, 76.829, 106.74, 152.1", \
+          "25.427, 28.35, 34.804, 40.549, 49.299, 62.365, 82.195, 112.13, 157.49", \
+          "32.202, 35.339, 42.023, 47.865, 56.697, 69.825, 89.7, 119.66, 165.05", \
+          "41.361, 44.928, 52.074, 58.114, 67.109, 80.361, 100.33, 130.36, 175.79" \
           );
         }
       }
@@ -182,63 +186,63 @@
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template_9x9) {
-          index_1 ("2.4, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.1884, 0.43242, 0.99248, 1.5036, 2.2779, 3.451, 5.2283, 7.9208, 12");
+          index_1 ("2.4, 10, 20, 40, 80, 113, 160, 226, 320");
+          index_2 ("0.1884, 0.432, 0.992, 1.5, 2.28, 3.45, 5.23, 7.92, 12");
           values ( \
-          "4.8366, 5.7094, 7.6992, 9.5068, 12.238, 16.369, 22.62, 32.083, 46.415", \
-          "6.6621, 7.6488, 9.828, 11.754, 14.611, 18.862, 25.22, 34.771, 49.172", \
-          "8.3443, 9.4688, 11.91, 14.024, 17.102, 21.592, 28.186, 37.952, 52.532", \
-          "10.904, 12.224, 15.061, 17.49, 20.972, 25.954, 33.097, 43.423, 58.525", \
-          "14.918, 16.509, 19.887, 22.75, 26.822, 32.58, 40.7, 52.17, 68.495", \
-          "17.745, 19.519, 23.253, 26.392, 30.832, 37.081, 45.848, 58.138, 75.437", \
-          "21.324, 23.324, 27.499, 30.975, 35.855, 42.677, 52.194, 65.462, 83.987", \
-          "25.883, 28.152, 32.868, 36.762, 42.184, 49.693, 60.087, 74.488, 94.478", \
-          "31.757, 34.328, 39.68, 44.085, 50.177, 58.535, 69.983, 85.709, 107.4" \
+          "5.0509, 5.9221, 7.9136, 9.7134, 12.471, 16.602, 22.88, 32.362, 46.74", \
+          "6.8267, 7.7947, 9.9372, 11.825, 14.672, 18.884, 25.232, 34.77, 49.19", \
+          "8.5153, 9.6368, 12.044, 14.103, 17.138, 21.534, 28.05, 37.73, 52.263", \
+          "10.964, 12.343, 15.241, 17.655, 21.115, 25.973, 32.956, 43.063, 57.959", \
+          "14.626, 16.337, 19.919, 22.88, 27.07, 32.822, 40.832, 52.008, 67.922", \
+          "17.244, 19.136, 23.095, 26.372, 31.011, 37.365, 46.14, 58.206, 75.059", \
+          "20.752, 22.837, 27.189, 30.793, 35.909, 42.932, 52.621, 65.837, 84.014", \
+          "25.494, 27.791, 32.55, 36.482, 42.075, 49.786, 60.466, 75.032, 94.904", \
+          "32.101, 34.648, 39.853, 44.121, 50.188, 58.581, 70.28, 86.327, 108.22" \
           );
         }
         cell_fall (delay_template_9x9) {
-          index_1 ("2.4, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.1884, 0.43242, 0.99248, 1.5036, 2.2779, 3.451, 5.2283, 7.9208, 12");
+          index_1 ("2.4, 10, 20, 40, 80, 113, 160, 226, 320");
+          index_2 ("0.1884, 0.432, 0.992, 1.5, 2.28, 3.45, 5.23, 7.92, 12");
           values ( \
-          "5.6805, 6.8872, 9.6507, 12.171, 15.988, 21.77, 30.53, 43.8, 63.904", \
-          "6.1643, 7.4222, 10.231, 12.769, 16.599, 22.391, 31.157, 44.432, 64.539", \
-          "6.4701, 7.8374, 10.759, 13.343, 17.211, 23.031, 31.818, 45.108, 65.225", \
-          "6.6948, 8.3043, 11.528, 14.255, 18.246, 24.165, 33.027, 46.371, 66.527", \
-          "6.5158, 8.5189, 12.37, 15.457, 19.795, 26.02, 35.132, 48.668, 68.965", \
-          "6.1157, 8.3482, 12.645, 16.032, 20.691, 27.227, 36.613, 50.372, 70.84", \
-          "5.3917, 7.8525, 12.655, 16.425, 21.533, 28.539, 38.37, 52.513, 73.288", \
-          "4.2239, 6.8956, 12.226, 16.446, 22.129, 29.796, 40.306, 55.078, 76.387", \
-          "2.4486, 5.3039, 11.145, 15.847, 22.207, 30.729, 42.202, 57.944, 80.134" \
+          "5.6852, 6.8912, 9.6601, 12.169, 16.02, 21.792, 30.57, 43.832, 63.944", \
+          "6.0383, 7.2711, 10.082, 12.616, 16.492, 22.289, 31.088, 44.368, 64.493", \
+          "6.386, 7.6696, 10.56, 13.14, 17.064, 22.904, 31.742, 45.052, 65.202", \
+          "6.7944, 8.2049, 11.3, 14.005, 18.058, 24.019, 32.962, 46.358, 66.574", \
+          "6.9255, 8.6062, 12.17, 15.179, 19.565, 25.851, 35.092, 48.737, 69.149", \
+          "6.6549, 8.5404, 12.484, 15.756, 20.444, 27.043, 36.584, 50.492, 71.118", \
+          "5.9577, 8.0986, 12.536, 16.167, 21.288, 28.356, 38.369, 52.709, 73.702", \
+          "4.6426, 7.0839, 12.122, 16.208, 21.901, 29.624, 40.334, 55.349, 76.943", \
+          "2.4306, 5.2227, 10.971, 15.611, 22.028, 30.619, 42.311, 58.34, 80.894" \
           );
         }
         rise_transition (delay_template_9x9) {
-          index_1 ("2.4, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.1884, 0.43242, 0.99248, 1.5036, 2.2779, 3.451, 5.2283, 7.9208, 12");
+          index_1 ("2.4, 10, 20, 40, 80, 113, 160, 226, 320");
+          index_2 ("0.1884, 0.432, 0.992, 1.5, 2.28, 3.45, 5.23, 7.92, 12");
           values ( \
-          "7.2594, 9.1766, 13.576, 17.591, 23.674, 32.889, 46.849, 67.999, 100.04", \
-          "8.5713, 10.496, 14.905, 18.924, 25.011, 34.229, 48.191, 69.343, 101.39", \
-          "10.237, 12.184, 16.62, 20.652, 26.75, 35.977, 49.947, 71.104, 103.15", \
-          "13.394, 15.413, 19.944, 24.024, 30.165, 39.428, 53.425, 74.603, 106.66", \
-          "19.178, 21.406, 26.234, 30.473, 36.762, 46.153, 60.254, 81.511, 113.63", \
-          "23.586, 26.014, 31.146, 35.56, 42.019, 51.563, 65.791, 87.146, 119.34", \
-          "29.419, 32.133, 37.731, 42.427, 49.175, 58.988, 73.447, 94.988, 127.32", \
-          "37.134, 40.224, 46.484, 51.613, 58.825, 69.092, 83.96, 105.84, 138.44", \
-          "47.391, 50.934, 58.062, 63.805, 71.717, 82.713, 98.269, 120.75, 153.83" \
+          "7.2651, 9.1797, 13.58, 17.572, 23.702, 32.895, 46.882, 68.019, 100.08", \
+          "8.5688, 10.49, 14.899, 18.894, 25.027, 34.223, 48.212, 69.35, 101.41", \
+          "10.231, 12.171, 16.604, 20.611, 26.754, 35.958, 49.953, 71.096, 103.16", \
+          "13.396, 15.402, 19.921, 23.97, 30.151, 39.387, 53.406, 74.568, 106.64", \
+          "19.218, 21.428, 26.227, 30.422, 36.739, 46.09, 60.201, 81.432, 113.56", \
+          "23.637, 26.051, 31.149, 35.509, 41.986, 51.475, 65.7, 87.018, 119.21", \
+          "29.503, 32.224, 37.801, 42.44, 49.197, 58.938, 73.376, 94.861, 127.18", \
+          "37.144, 40.286, 46.573, 51.653, 58.872, 69.048, 83.867, 105.66, 138.21", \
+          "47.25, 50.934, 58.207, 63.946, 71.898, 82.799, 98.285, 120.64, 153.63" \
           );
         }
         fall_transition (delay_template_9x9) {
-          index_1 ("2.4, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.1884, 0.43242, 0.99248, 1.5036, 2.2779, 3.451, 5.2283, 7.9208, 12");
+          index_1 ("2.4, 10, 20, 40, 80, 113, 160, 226, 320");
+          index_2 ("0.1884, 0.432, 0.992, 1.5, 2.28, 3.45, 5.23, 7.92, 12");
           values ( \
-          "7.3183, 10.037, 16.278, 21.973, 30.603, 43.677, 63.487, 93.502, 138.98", \
-          "8.1203, 10.831, 17.053, 22.733, 31.339, 44.383, 64.153, 94.12, 139.54", \
-          "9.1757, 11.875, 18.073, 23.731, 32.309, 45.313, 65.03, 94.932, 140.28", \
-          "11.286, 13.963, 20.112, 25.729, 34.248, 47.171, 66.784, 96.558, 141.76", \
-          "15.508, 18.14, 24.191, 29.724, 38.125, 50.888, 70.292, 99.808, 144.71", \
-          "19.005, 21.6, 27.57, 33.034, 41.337, 53.967, 73.198, 102.5, 147.16", \
-          "23.951, 26.493, 32.349, 37.715, 45.88, 58.322, 77.308, 106.31, 150.63", \
-          "30.945, 33.414, 39.107, 44.334, 52.304, 64.48, 83.12, 111.7, 155.52", \
-          "40.836, 43.2, 48.664, 53.696, 61.389, 73.19, 91.339, 119.31, 162.45" \
+          "7.3013, 10.017, 16.26, 21.925, 30.622, 43.67, 63.523, 93.53, 139.05", \
+          "8.1039, 10.811, 17.035, 22.683, 31.359, 44.377, 64.194, 94.158, 139.63", \
+          "9.16, 11.855, 18.054, 23.681, 32.327, 45.308, 65.077, 94.985, 140.4", \
+          "11.272, 13.944, 20.092, 25.677, 34.265, 47.169, 66.842, 96.639, 141.93", \
+          "15.497, 18.121, 24.168, 29.669, 38.14, 50.891, 70.373, 99.947, 145", \
+          "18.982, 21.567, 27.531, 32.963, 41.337, 53.962, 73.286, 102.68, 147.53", \
+          "23.945, 26.476, 32.321, 37.654, 45.89, 58.336, 77.434, 106.56, 151.13", \
+          "30.916, 33.368, 39.047, 44.24, 52.283, 64.477, 83.26, 112.02, 156.2", \
+          "40.843, 43.185, 48.626, 53.622, 61.389, 73.224, 91.557, 119.8, 163.4" \
           );
         }
       }

@@ -12,9 +12,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.48719;
-      rise_capacitance : 0.47256;
-      fall_capacitance : 0.50182;
+      capacitance : 0.48862;
+      rise_capacitance : 0.47395;
+      fall_capacitance : 0.50329;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -22,9 +22,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.45872;
-      rise_capacitance : 0.45049;
-      fall_capacitance : 0.46695;
+      capacitance : 0.45922;
+      rise_capacitance : 0.45087;
+      fall_capacitance : 0.46758;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -32,9 +32,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.47939;
-      rise_capacitance : 0.47714;
-      fall_capacitance : 0.48164;
+      capacitance : 0.47949;
+      rise_capacitance : 0.47675;
+      fall_capacitance : 0.48223;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -48,67 +48,67 @@
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template_10x10) {
-          index_1 ("2.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.18019, 0.41728, 0.635, 0.96631, 1.4705, 2.2377, 3.4053, 5.1819, 7.8857, 12");
+          index_1 ("2.6, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.18019, 0.417, 0.635, 0.966, 1.47, 2.24, 3.41, 5.18, 7.88, 12");
           values ( \
-          "3.9399, 4.949, 5.8615, 7.2362, 9.311, 12.45, 17.209, 24.436, 35.421, 52.128", \
-          "5.8592, 7.0925, 8.1669, 9.7329, 12.017, 15.365, 20.317, 27.707, 38.822, 55.627", \
-          "7.5987, 9.0712, 10.335, 12.149, 14.739, 18.439, 23.761, 31.508, 42.936, 59.997", \
-          "10.143, 11.976, 13.523, 15.715, 18.797, 23.116, 29.173, 37.725, 49.961, 67.76", \
-          "11.797, 13.888, 15.634, 18.082, 21.493, 26.232, 32.815, 41.997, 54.93, 73.433", \
-          "13.735, 16.16, 18.16, 20.935, 24.757, 30.009, 37.234, 47.209, 61.075, 80.592", \
-          "15.968, 18.812, 21.142, 24.341, 28.688, 34.58, 42.589, 53.531, 68.579, 89.465", \
-          "18.515, 21.861, 24.6, 28.34, 33.369, 40.083, 49.071, 61.193, 77.686, 100.32", \
-          "21.434, 25.339, 28.557, 32.958, 38.85, 46.63, 56.876, 70.471, 88.722, 113.5", \
-          "24.854, 29.334, 33.074, 38.231, 45.164, 54.288, 66.162, 81.648, 102.09, 129.47" \
+          "4.54, 5.5332, 6.4382, 7.8023, 9.8668, 13.006, 17.763, 24.946, 35.892, 52.586", \
+          "6.3848, 7.5627, 8.5929, 10.096, 12.304, 15.578, 20.451, 27.727, 38.744, 55.491", \
+          "8.0637, 9.5295, 10.77, 12.523, 15.005, 18.559, 23.691, 31.188, 42.382, 59.263", \
+          "10.264, 12.221, 13.844, 16.086, 19.154, 23.362, 29.162, 37.281, 49.016, 66.332", \
+          "11.599, 13.875, 15.757, 18.34, 21.847, 26.583, 32.969, 41.685, 53.978, 71.774", \
+          "13.163, 15.802, 17.978, 20.96, 24.991, 30.392, 37.568, 47.145, 60.302, 78.888", \
+          "15.072, 18.126, 20.633, 24.059, 28.685, 34.869, 43.03, 53.763, 68.173, 87.992", \
+          "17.532, 21.074, 23.957, 27.88, 33.162, 40.224, 49.54, 61.723, 77.837, 99.477", \
+          "20.77, 24.905, 28.226, 32.704, 38.696, 46.694, 57.263, 71.109, 89.334, 113.43", \
+          "25.211, 30.107, 33.969, 39.104, 45.892, 54.892, 66.787, 82.441, 103.12, 130.33" \
           );
         }
         cell_fall (delay_template_10x10) {
-          index_1 ("2.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.18019, 0.41728, 0.635, 0.96631, 1.4705, 2.2377, 3.4053, 5.1819, 7.8857, 12");
+          index_1 ("2.6, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.18019, 0.417, 0.635, 0.966, 1.47, 2.24, 3.41, 5.18, 7.88, 12");
           values ( \
-          "5.1388, 6.5944, 7.9222, 9.9345, 12.987, 17.623, 24.668, 35.381, 51.677, 76.472", \
-          "6.9657, 8.6094, 10.063, 12.213, 15.405, 20.17, 27.326, 38.128, 54.491, 79.335", \
-          "8.5956, 10.504, 12.154, 14.543, 18.004, 23.046, 30.463, 41.492, 58.039, 83.022", \
-          "10.776, 13.104, 15.086, 17.908, 21.905, 27.564, 35.635, 47.296, 64.405, 89.849", \
-          "12.086, 14.691, 16.896, 20.018, 24.402, 30.54, 39.163, 51.41, 69.084, 95.03", \
-          "13.538, 16.476, 18.95, 22.433, 27.291, 34.031, 43.385, 56.459, 74.991, 101.75", \
-          "15.114, 18.448, 21.244, 25.161, 30.59, 38.066, 48.34, 62.512, 82.263, 110.26", \
-          "16.789, 20.581, 23.757, 28.194, 34.31, 42.672, 54.069, 69.626, 91.005, 120.77", \
-          "18.55, 22.843, 26.453, 31.497, 38.432, 47.86, 60.61, 77.859, 101.3, 133.46", \
-          "20.41, 25.219, 29.297, 35.022, 42.908, 53.603, 67.979, 87.268, 113.24, 148.44" \
+          "5.5568, 7.0048, 8.3284, 10.329, 13.364, 17.988, 25.004, 35.607, 51.773, 76.436", \
+          "7.2316, 8.8557, 10.293, 12.416, 15.571, 20.305, 27.412, 38.086, 54.306, 79.007", \
+          "8.7512, 10.666, 12.307, 14.663, 18.065, 23.039, 30.359, 41.209, 57.565, 82.367", \
+          "10.656, 13.09, 15.126, 17.97, 21.937, 27.513, 35.42, 46.793, 63.584, 88.727", \
+          "11.727, 14.507, 16.818, 20.02, 24.432, 30.526, 38.98, 50.881, 68.144, 93.674", \
+          "12.892, 16.064, 18.691, 22.32, 27.284, 34.058, 43.285, 55.985, 74.008, 100.2", \
+          "14.207, 17.816, 20.796, 24.903, 30.508, 38.113, 48.351, 62.182, 81.362, 108.63", \
+          "15.783, 19.89, 23.261, 27.893, 34.208, 42.77, 54.246, 69.569, 90.41, 119.35", \
+          "17.747, 22.435, 26.241, 31.44, 38.507, 48.093, 60.956, 78.077, 101.09, 132.42", \
+          "20.341, 25.75, 30.069, 35.904, 43.779, 54.441, 68.786, 87.938, 113.62, 148.13" \
           );
         }
         rise_transition (delay_template_10x10) {
-          index_1 ("2.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.18019, 0.41728, 0.635, 0.96631, 1.4705, 2.2377, 3.4053, 5.1819, 7.8857, 12");
+          index_1 ("2.6, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.18019, 0.417, 0.635, 0.966, 1.47, 2.24, 3.41, 5.18, 7.88, 12");
           values ( \
-          "5.0132, 7.1065, 9.0272, 11.949, 16.394, 23.158, 33.449, 49.11, 72.941, 109.21", \
-          "6.3435, 8.4783, 10.42, 13.362, 17.823, 24.599, 34.901, 50.568, 74.404, 110.67", \
-          "7.9335, 10.173, 12.173, 15.169, 19.677, 26.492, 36.823, 52.512, 76.363, 112.64", \
-          "10.621, 13.147, 15.318, 18.485, 23.153, 30.103, 40.541, 56.31, 80.219, 116.54", \
-          "12.52, 15.303, 17.64, 20.987, 25.829, 32.935, 43.502, 59.371, 83.354, 119.73", \
-          "14.888, 18.02, 20.602, 24.225, 29.352, 36.726, 47.523, 63.577, 87.7, 124.17", \
-          "17.846, 21.413, 24.324, 28.344, 33.908, 41.717, 52.911, 69.296, 93.677, 130.34", \
-          "21.581, 25.646, 28.964, 33.51, 39.698, 48.175, 60.015, 76.971, 101.82, 138.84", \
-          "26.398, 30.984, 34.764, 39.95, 46.957, 56.385, 69.22, 87.115, 112.77, 150.44", \
-          "32.76, 37.851, 42.111, 48.009, 56.003, 66.681, 80.939, 100.29, 127.28, 166.08" \
+          "5.0397, 7.1299, 9.0525, 11.971, 16.413, 23.198, 33.507, 49.103, 72.892, 109.19", \
+          "6.3746, 8.5085, 10.454, 13.392, 17.852, 24.651, 34.971, 50.574, 74.369, 110.67", \
+          "7.961, 10.204, 12.209, 15.205, 19.715, 26.555, 36.907, 52.533, 76.344, 112.66", \
+          "10.629, 13.162, 15.344, 18.519, 23.195, 30.178, 40.643, 56.355, 80.228, 116.59", \
+          "12.515, 15.303, 17.654, 21.012, 25.869, 33.016, 43.618, 59.435, 83.387, 119.8", \
+          "14.863, 17.991, 20.585, 24.221, 29.368, 36.793, 47.635, 63.646, 87.747, 124.27", \
+          "17.798, 21.342, 24.257, 28.284, 33.87, 41.739, 52.99, 69.345, 93.717, 130.44", \
+          "21.554, 25.568, 28.875, 33.416, 39.62, 48.167, 60.082, 77.028, 101.89, 139", \
+          "26.396, 30.892, 34.632, 39.781, 46.778, 56.266, 69.181, 87.082, 112.78, 150.56", \
+          "32.879, 37.836, 42.023, 47.841, 55.783, 66.493, 80.825, 100.19, 127.27, 166.23" \
           );
         }
         fall_transition (delay_template_10x10) {
-          index_1 ("2.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.18019, 0.41728, 0.635, 0.96631, 1.4705, 2.2377, 3.4053, 5.1819, 7.8857, 12");
+          index_1 ("2.6, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.18019, 0.417, 0.635, 0.966, 1.47, 2.24, 3.41, 5.18, 7.88, 12");
           values ( \
-          "8.3528, 11.388, 14.174, 18.413, 24.863, 34.678, 49.614, 72.342, 106.93, 159.56", \
-          "9.4964, 12.553, 15.351, 19.602, 26.062, 35.886, 50.828, 73.56, 108.15, 160.78", \
-          "10.909, 14.025, 16.858, 21.141, 27.632, 37.48, 52.442, 75.189, 109.79, 162.43", \
-          "13.391, 16.683, 19.623, 24.016, 30.61, 40.548, 55.581, 78.383, 113.02, 165.69", \
-          "15.197, 18.66, 21.71, 26.223, 32.934, 42.978, 58.099, 80.97, 115.66, 168.37", \
-          "17.485, 21.196, 24.418, 29.123, 36.032, 46.261, 61.542, 84.541, 119.33, 172.1", \
-          "20.361, 24.407, 27.874, 32.87, 40.093, 50.633, 66.195, 89.427, 124.4, 177.31", \
-          "23.986, 28.443, 32.234, 37.637, 45.331, 56.365, 72.398, 96.04, 131.34, 184.51", \
-          "28.609, 33.532, 37.715, 43.643, 51.987, 63.753, 80.534, 104.87, 140.76, 194.38", \
-          "34.625, 40.031, 44.649, 51.196, 60.365, 73.138, 91.029, 116.47, 153.35, 207.8" \
+          "8.3401, 11.371, 14.16, 18.395, 24.842, 34.692, 49.657, 72.297, 106.83, 159.53", \
+          "9.4852, 12.538, 15.34, 19.586, 26.044, 35.902, 50.874, 73.518, 108.06, 160.76", \
+          "10.899, 14.012, 16.848, 21.128, 27.616, 37.499, 52.491, 75.15, 109.7, 162.41", \
+          "13.38, 16.67, 19.614, 24.005, 30.597, 40.571, 55.636, 78.35, 112.94, 165.68", \
+          "15.188, 18.649, 21.705, 26.217, 32.927, 43.008, 58.162, 80.946, 115.59, 168.36", \
+          "17.471, 21.18, 24.408, 29.112, 36.021, 46.289, 61.604, 84.517, 119.26, 172.1", \
+          "20.337, 24.377, 27.849, 32.842, 40.065, 50.646, 66.242, 89.388, 124.31, 177.29", \
+          "23.978, 28.427, 32.223, 37.622, 45.317, 56.395, 72.466, 96.025, 131.28, 184.52", \
+          "28.599, 33.505, 37.687, 43.605, 51.944, 63.754, 80.572, 104.82, 140.67, 194.37", \
+          "34.665, 40.047, 44.66, 51.191, 60.351, 73.169, 91.1, 116.45, 153.3, 207.83" \
           );
         }
       }
@@ -117,67 +117,67 @@
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template_10x10) {
-          index_1 ("2.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.18019, 0.41728, 0.635, 0.96631, 1.4705, 2.2377, 3.4053, 5.1819, 7.8857, 12");
+          index_1 ("2.6, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.18019, 0.417, 0.635, 0.966, 1.47, 2.24, 3.41, 5.18, 7.88, 12");
           values ( \
-          "4.8518, 5.8381, 6.7361, 8.0943, 10.15, 13.266, 17.995, 25.179, 36.102, 52.716", \
-          "6.9854, 8.1422, 9.1656, 10.674, 12.898, 16.186, 21.076, 28.4, 39.435, 56.134", \
-          "8.9699, 10.333, 11.522, 13.248, 15.74, 19.337, 24.553, 32.191, 43.504, 60.431", \
-          "11.887, 13.562, 15.006, 17.079, 20.029, 24.201, 30.097, 38.477, 50.529, 68.129", \
-          "13.814, 15.702, 17.319, 19.625, 22.884, 27.458, 33.859, 42.836, 55.544, 73.798", \
-          "16.118, 18.277, 20.111, 22.707, 26.344, 31.408, 38.431, 48.177, 61.78, 80.996", \
-          "18.843, 21.344, 23.453, 26.417, 30.529, 36.194, 43.975, 54.67, 69.427, 89.965", \
-          "22.047, 24.962, 27.414, 30.841, 35.556, 41.978, 50.694, 62.544, 78.728, 100.98", \
-          "25.825, 29.214, 32.073, 36.066, 41.536, 48.917, 58.811, 72.086, 90.008, 114.38", \
-          "30.354, 34.248, 37.558, 42.204, 48.582, 57.159, 68.545, 83.615, 103.68, 130.64" \
+          "5.3115, 6.2924, 7.1897, 8.5458, 10.602, 13.734, 18.481, 25.654, 36.587, 53.263", \
+          "7.3615, 8.479, 9.4718, 10.937, 13.109, 16.352, 21.199, 28.454, 39.451, 56.174", \
+          "9.3416, 10.689, 11.853, 13.525, 15.931, 19.417, 24.494, 31.948, 43.108, 59.957", \
+          "12.058, 13.82, 15.312, 17.409, 20.332, 24.406, 30.093, 38.124, 49.791, 67.054", \
+          "13.741, 15.776, 17.495, 19.898, 23.218, 27.777, 34.011, 42.604, 54.802, 72.525", \
+          "15.718, 18.061, 20.038, 22.798, 26.599, 31.779, 38.757, 48.17, 61.197, 79.683", \
+          "18.125, 20.805, 23.066, 26.222, 30.569, 36.484, 44.401, 54.926, 69.166, 88.852", \
+          "21.204, 24.262, 26.831, 30.415, 35.356, 42.094, 51.118, 63.051, 78.956, 100.43", \
+          "25.233, 28.719, 31.627, 35.668, 41.23, 48.83, 59.055, 72.609, 90.592, 114.49", \
+          "30.729, 34.734, 38.036, 42.583, 48.807, 57.303, 68.778, 84.094, 104.5, 131.49" \
           );
         }
         cell_fall (delay_template_10x10) {
-          index_1 ("2.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.18019, 0.41728, 0.635, 0.96631, 1.4705, 2.2377, 3.4053, 5.1819, 7.8857, 12");
+          index_1 ("2.6, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.18019, 0.417, 0.635, 0.966, 1.47, 2.24, 3.41, 5.18, 7.88, 12");
           values ( \
-          "6.3295, 7.7557, 9.0614, 11.045, 14.062, 18.65, 25.63, 36.25, 52.411, 77.002", \
-          "7.5476, 9.0691, 10.425, 12.454, 15.51, 20.129, 27.132, 37.769, 53.941, 78.54", \
-          "8.7555, 10.481, 11.955, 14.101, 17.261, 21.967, 29.038, 39.726, 55.934, 80.558", \
-          "10.399, 12.57, 14.336, 16.798, 20.269, 25.254, 32.558, 43.426, 59.768, 84.488", \
-          "11.349, 13.848, 15.856, 18.601, 22.375, 27.655, 35.219, 46.3, 62.807, 87.647", \
-          "12.371, 15.251, 17.564, 20.693, 24.91, 30.65, 38.647, 50.102, 66.907, 91.972", \
-          "13.474, 16.761, 19.427, 23.035, 27.848, 34.259, 42.937, 55.017, 72.347, 97.824", \
-          "14.699, 18.387, 21.428, 25.583, 31.133, 38.45, 48.126, 61.193, 79.408, 105.62", \
-          "16.128, 20.183, 23.591, 28.318, 34.704, 43.141, 54.171, 68.698, 88.325, 115.77", \
-          "17.888, 22.26, 26.003, 31.282, 38.537, 48.245, 60.96, 77.484, 99.22, 128.66" \
+          "6.4387, 7.8608, 9.166, 11.143, 14.148, 18.73, 25.684, 36.196, 52.225, 76.676", \
+          "7.5852, 9.0859, 10.445, 12.483, 15.551, 20.193, 27.2, 37.755, 53.817, 78.293", \
+          "8.8041, 10.449, 11.91, 14.065, 17.256, 22.02, 29.134, 39.778, 55.909, 80.436", \
+          "10.544, 12.511, 14.21, 16.649, 20.157, 25.244, 32.66, 43.563, 59.901, 84.587", \
+          "11.574, 13.799, 15.695, 18.381, 22.177, 27.575, 35.295, 46.471, 63.038, 87.904", \
+          "12.667, 15.221, 17.378, 20.4, 24.601, 30.455, 38.646, 50.263, 67.217, 92.395", \
+          "13.803, 16.76, 19.242, 22.691, 27.43, 33.918, 42.798, 55.1, 72.683, 98.395", \
+          "14.993, 18.432, 21.305, 25.278, 30.694, 38.016, 47.854, 61.17, 79.745, 106.35", \
+          "16.255, 20.258, 23.587, 28.17, 34.385, 42.724, 53.79, 68.492, 88.521, 116.51", \
+          "17.681, 22.365, 26.234, 31.53, 38.674, 48.207, 60.768, 77.26, 99.307, 129.39" \
           );
         }
         rise_transition (delay_template_10x10) {
-          index_1 ("2.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.18019, 0.41728, 0.635, 0.96631, 1.4705, 2.2377, 3.4053, 5.1819, 7.8857, 12");
+          index_1 ("2.6, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.18019, 0.417, 0.635, 0.966, 1.47, 2.24, 3.41, 5.18, 7.88, 12");
           values ( \
-          "6.1964, 8.2976, 10.226, 13.16, 17.624, 24.416, 34.752, 50.479, 74.412, 110.83", \
-          "7.5548, 9.6869, 11.633, 14.583, 19.062, 25.867, 36.212, 51.946, 75.884, 112.31", \
-          "9.2035, 11.416, 13.41, 16.407, 20.929, 27.77, 38.144, 53.9, 77.853, 114.29", \
-          "12.034, 14.476, 16.614, 19.763, 24.43, 31.399, 41.878, 57.715, 81.728, 118.2", \
-          "14.051, 16.708, 18.99, 22.299, 27.127, 34.245, 44.85, 60.787, 84.875, 121.41", \
-          "16.57, 19.529, 22.026, 25.584, 30.677, 38.049, 48.881, 65.003, 89.234, 125.87", \
-          "19.699, 23.049, 25.843, 29.765, 35.265, 43.055, 54.274, 70.728, 95.222, 132.06", \
-          "23.607, 27.421, 30.593, 35.004, 41.091, 49.522, 61.375, 78.399, 103.37, 140.57", \
-          "28.571, 32.888, 36.499, 41.515, 48.381, 57.728, 70.554, 88.513, 114.3, 152.17", \
-          "35.025, 39.846, 43.923, 49.624, 57.438, 67.991, 82.208, 101.61, 128.75, 167.77" \
+          "6.2036, 8.3017, 10.232, 13.162, 17.623, 24.436, 34.789, 50.449, 74.338, 110.79", \
+          "7.5745, 9.7067, 11.656, 14.605, 19.082, 25.91, 36.273, 51.941, 75.836, 112.29", \
+          "9.2232, 11.442, 13.444, 16.444, 20.969, 27.837, 38.233, 53.926, 77.837, 114.31", \
+          "12.028, 14.487, 16.641, 19.804, 24.487, 31.496, 42.008, 57.79, 81.769, 118.28", \
+          "14.023, 16.698, 19.001, 22.331, 27.185, 34.355, 45.005, 60.899, 84.961, 121.54", \
+          "16.507, 19.477, 21.997, 25.58, 30.709, 38.151, 49.044, 65.139, 89.358, 126.05", \
+          "19.601, 22.941, 25.749, 29.692, 35.233, 43.108, 54.412, 70.86, 95.367, 132.28", \
+          "23.529, 27.297, 30.462, 34.878, 41.002, 49.53, 61.495, 78.549, 103.57, 140.89", \
+          "28.542, 32.758, 36.323, 41.303, 48.17, 57.6, 70.549, 88.568, 114.46, 152.49", \
+          "35.188, 39.843, 43.824, 49.425, 57.175, 67.767, 82.094, 101.58, 128.88, 168.15" \
           );
         }
         fall_transition (delay_template_10x10) {
-          index_1 ("2.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.18019, 0.41728, 0.635, 0.96631, 1.4705, 2.2377, 3.4053, 5.1819, 7.8857, 12");
+          index_1 ("2.6, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.18019, 0.417, 0.635, 0.966, 1.47, 2.24, 3.41, 5.18, 7.88, 12");
           values ( \
-          "8.4895, 11.512, 14.287, 18.51, 24.937, 34.717, 49.6, 72.247, 106.71, 159.16", \
-          "9.2812, 12.306, 15.083, 19.307, 25.735, 35.516, 50.399, 73.047, 107.51, 159.96", \
-          "10.333, 13.366, 16.148, 20.376, 26.808, 36.592, 51.477, 74.127, 108.59, 161.04", \
-          "12.378, 15.443, 18.242, 22.487, 28.933, 38.728, 53.622, 76.278, 110.75, 163.2", \
-          "14.015, 17.12, 19.941, 24.208, 30.672, 40.483, 55.389, 78.053, 112.53, 164.98", \
-          "16.243, 19.427, 22.292, 26.6, 33.101, 42.942, 57.872, 80.553, 115.04, 167.5", \
-          "19.233, 22.565, 25.513, 29.902, 36.476, 46.376, 61.351, 84.066, 118.58, 171.06", \
-          "23.159, 26.767, 29.873, 34.416, 41.128, 51.144, 66.209, 88.992, 123.55, 176.06", \
-          "28.169, 32.274, 35.671, 40.503, 47.479, 57.717, 72.958, 95.872, 130.53, 183.1", \
-          "34.308, 39.276, 43.194, 48.555, 56.023, 66.684, 82.263, 105.43, 140.27, 192.98" \
+          "8.4913, 11.51, 14.289, 18.509, 24.934, 34.75, 49.666, 72.23, 106.65, 159.17", \
+          "9.2815, 12.303, 15.083, 19.304, 25.731, 35.548, 50.463, 73.028, 107.45, 159.97", \
+          "10.333, 13.362, 16.147, 20.371, 26.801, 36.621, 51.539, 74.105, 108.53, 161.05", \
+          "12.379, 15.438, 18.239, 22.48, 28.923, 38.753, 53.68, 76.252, 110.68, 163.2", \
+          "14.021, 17.12, 19.942, 24.203, 30.664, 40.509, 55.447, 78.027, 112.46, 164.99", \
+          "16.252, 19.428, 22.293, 26.593, 33.09, 42.964, 57.923, 80.519, 114.96, 167.5", \
+          "19.24, 22.562, 25.508, 29.887, 36.452, 46.382, 61.385, 84.013, 118.48, 171.03", \
+          "23.189, 26.791, 29.895, 34.426, 41.126, 51.168, 66.257, 88.949, 123.46, 176.04", \
+          "28.171, 32.288, 35.688, 40.507, 47.467, 57.725, 72.983, 95.799, 130.4, 183.05", \
+          "34.238, 39.294, 43.244, 48.608, 56.065, 66.744, 82.332, 105.39, 140.17, 192.94" \
           );
         }
       }
@@ -186,67 +186,67 @@
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template_10x10) {
-          index_1 ("2.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.18019, 0.41728, 0.635, 0.96631, 1.4705, 2.2377, 3.4053, 5.1819, 7.8857, 12");
+          index_1 ("2.6, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.18019, 0.417, 0.635, 0.966, 1.47, 2.24, 3.41, 5.18, 7.88, 12");
           values ( \
-          "5.6076, 6.5854, 7.4782, 8.8312, 10.882, 13.993, 18.717, 25.895, 36.81, 53.413", \
-          "7.8736, 8.99, 9.9865, 11.466, 13.66, 16.921, 21.788, 29.093, 40.111, 56.793", \
-          "10.034, 11.333, 12.476, 14.149, 16.584, 20.125, 25.289, 32.883, 44.159, 61.055", \
-          "13.239, 14.817, 16.193, 18.186, 21.047, 25.125, 30.927, 39.217, 51.19, 68.721", \
-          "15.38, 17.145, 18.677, 20.884, 24.035, 28.493, 34.775, 43.637, 56.234, 74.39", \
-          "17.975, 19.974, 21.698, 24.169, 27.671, 32.593, 39.471, 49.072, 62.531, 81.611", \
-          "21.103, 23.395, 25.361, 28.16, 32.097, 37.583, 45.187, 55.704, 70.281, 90.64", \
-          "24.858, 27.51, 29.775, 32.985, 37.467, 43.654, 52.143, 63.774, 79.738, 101.77", \
-          "29.382, 32.451, 35.075, 38.788, 43.949, 51.015, 60.605, 73.598, 91.249, 115.35", \
-          "34.907, 38.431, 41.46, 45.758, 51.735, 59.888, 70.859, 85.547, 105.26, 131.89" \
+          "5.9453, 6.9224, 7.8182, 9.1739, 11.232, 14.369, 19.129, 26.321, 37.285, 54.011", \
+          "8.1342, 9.2184, 10.191, 11.635, 13.79, 17.023, 21.869, 29.133, 40.155, 56.924", \
+          "10.333, 11.608, 12.725, 14.347, 16.705, 20.153, 25.206, 32.654, 43.827, 60.713", \
+          "13.45, 15.085, 16.491, 18.491, 21.315, 25.299, 30.914, 38.901, 50.553, 67.832", \
+          "15.415, 17.293, 18.902, 21.181, 24.369, 28.804, 34.932, 43.449, 55.607, 73.329", \
+          "17.735, 19.884, 21.727, 24.333, 27.968, 32.985, 39.818, 49.118, 62.072, 80.531", \
+          "20.559, 23, 25.095, 28.061, 32.205, 37.918, 45.65, 56.021, 70.148, 89.771", \
+          "24.161, 26.913, 29.274, 32.624, 37.316, 43.808, 52.604, 64.34, 80.089, 101.45", \
+          "28.856, 31.939, 34.578, 38.319, 43.572, 50.872, 60.822, 74.138, 91.923, 115.68", \
+          "35.239, 38.697, 41.637, 45.79, 51.614, 59.733, 70.873, 85.906, 106.08, 132.88" \
           );
         }
         cell_fall (delay_template_10x10) {
-          index_1 ("2.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.18019, 0.41728, 0.635, 0.96631, 1.4705, 2.2377, 3.4053, 5.1819, 7.8857, 12");
+          index_1 ("2.6, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.18019, 0.417, 0.635, 0.966, 1.47, 2.24, 3.41, 5.18, 7.88, 12");
           values ( \
-          "6.8728, 8.2661, 9.5445, 11.489, 14.447, 18.948, 25.797, 36.218, 52.076, 76.207", \
-          "7.8029, 9.2561, 10.577, 12.577, 15.607, 20.207, 27.193, 37.808, 53.941, 78.455", \
-          "8.6724, 10.208, 11.576, 13.623, 16.697, 21.334, 28.353, 39.003, 55.18, 79.765", \
-          "9.976, 11.737, 13.246, 15.439, 18.652, 23.412, 30.534, 41.265, 57.511, 82.162", \
-          "10.761, 12.727, 14.374, 16.718, 20.084, 24.984, 32.224, 43.051, 59.37, 84.08", \
-          "11.58, 13.828, 15.677, 18.254, 21.867, 27.005, 34.456, 45.455, 61.909, 86.721", \
-          "12.373, 14.975, 17.096, 20.008, 23.997, 29.521, 37.331, 48.637, 65.336, 90.335", \
-          "13.069, 16.082, 18.54, 21.894, 26.417, 32.526, 40.917, 52.747, 69.882, 95.222", \
-          "13.604, 17.051, 19.893, 23.783, 29.002, 35.936, 45.21, 57.893, 75.778, 101.73", \
-          "13.92, 17.791, 21.034, 25.519, 31.57, 39.576, 50.096, 64.082, 83.194, 110.2" \
+          "6.9331, 8.347, 9.6468, 11.618, 14.617, 19.195, 26.147, 36.66, 52.693, 77.154", \
+          "7.6806, 9.1287, 10.452, 12.451, 15.479, 20.085, 27.062, 37.596, 53.644, 78.118", \
+          "8.5483, 10.062, 11.432, 13.484, 16.568, 21.228, 28.254, 38.828, 54.908, 79.404", \
+          "9.9109, 11.594, 13.085, 15.279, 18.517, 23.331, 30.496, 41.187, 57.359, 81.925", \
+          "10.767, 12.606, 14.213, 16.546, 19.939, 24.913, 32.227, 43.045, 59.321, 83.966", \
+          "11.679, 13.743, 15.52, 18.063, 21.698, 26.927, 34.489, 45.525, 61.982, 86.767", \
+          "12.568, 14.935, 16.95, 19.794, 23.788, 29.412, 37.371, 48.772, 65.54, 90.573", \
+          "13.333, 16.09, 18.419, 21.674, 26.174, 32.384, 40.96, 52.956, 70.254, 95.725", \
+          "13.837, 17.066, 19.781, 23.553, 28.717, 35.729, 45.198, 58.105, 76.262, 102.47", \
+          "13.953, 17.737, 20.912, 25.311, 31.301, 39.356, 50.054, 64.296, 83.792, 111.23" \
           );
         }
         rise_transition (delay_template_10x10) {
-          index_1 ("2.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.18019, 0.41728, 0.635, 0.96631, 1.4705, 2.2377, 3.4053, 5.1819, 7.8857, 12");
+          index_1 ("2.6, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.18019, 0.417, 0.635, 0.966, 1.47, 2.24, 3.41, 5.18, 7.88, 12");
           values ( \
-          "7.492, 9.5898, 11.516, 14.445, 18.903, 25.687, 36.008, 51.715, 75.615, 111.99", \
-          "8.8743, 10.996, 12.936, 15.88, 20.352, 27.147, 37.478, 53.191, 77.097, 113.47", \
-          "10.571, 12.756, 14.736, 17.721, 22.232, 29.062, 39.421, 55.157, 79.079, 115.46", \
-          "13.522, 15.892, 17.995, 21.114, 25.758, 32.71, 43.173, 58.99, 82.974, 119.4", \
-          "15.643, 18.194, 20.42, 23.681, 28.474, 35.567, 46.155, 62.073, 86.134, 122.62", \
-          "18.303, 21.112, 23.527, 27.012, 32.049, 39.385, 50.194, 66.299, 90.506, 127.1", \
-          "21.605, 24.758, 27.439, 31.253, 36.668, 44.402, 55.59, 72.027, 96.505, 133.31", \
-          "25.709, 29.282, 32.305, 36.568, 42.53, 50.873, 62.679, 79.686, 104.65, 141.83", \
-          "30.873, 34.915, 38.344, 43.168, 49.858, 59.072, 71.824, 89.76, 115.55, 153.42", \
-          "37.513, 42.037, 45.904, 51.37, 58.951, 69.312, 83.408, 102.77, 129.92, 168.97" \
+          "7.5059, 9.5988, 11.525, 14.448, 18.899, 25.698, 36.027, 51.654, 75.491, 111.86", \
+          "8.9082, 11.028, 12.971, 15.911, 20.377, 27.19, 37.531, 53.165, 77.008, 113.38", \
+          "10.61, 12.801, 14.788, 17.775, 22.286, 29.139, 39.513, 55.173, 79.035, 115.42", \
+          "13.536, 15.924, 18.044, 21.178, 25.838, 32.829, 43.321, 59.075, 83.008, 119.45", \
+          "15.63, 18.201, 20.451, 23.736, 28.557, 35.705, 46.337, 62.206, 86.228, 122.74", \
+          "18.244, 21.069, 23.51, 27.024, 32.102, 39.514, 50.39, 66.467, 90.656, 127.29", \
+          "21.498, 24.646, 27.343, 31.184, 36.647, 44.475, 55.759, 72.199, 96.69, 133.56", \
+          "25.612, 29.142, 32.16, 36.431, 42.434, 50.886, 62.82, 79.875, 104.9, 142.2", \
+          "30.831, 34.768, 38.148, 42.931, 49.62, 58.924, 71.815, 89.837, 115.76, 153.81", \
+          "37.7, 42.043, 45.802, 51.152, 58.652, 69.042, 83.253, 102.72, 130.07, 169.42" \
           );
         }
         fall_transition (delay_template_10x10) {
-          index_1 ("2.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.18019, 0.41728, 0.635, 0.96631, 1.4705, 2.2377, 3.4053, 5.1819, 7.8857, 12");
+          index_1 ("2.6, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.18019, 0.417, 0.635, 0.966, 1.47, 2.24, 3.41, 5.18, 7.88, 12");
           values ( \
-          "8.2388, 11.261, 14.037, 18.261, 24.688, 34.469, 49.354, 72.005, 106.47, 158.93", \
-          "8.8018, 11.824, 14.599, 18.822, 25.248, 35.027, 49.909, 72.555, 107.02, 159.46", \
-          "9.5622, 12.584, 15.358, 19.58, 26.004, 35.781, 50.659, 73.3, 107.75, 160.19", \
-          "11.082, 14.102, 16.875, 21.095, 27.517, 37.289, 52.159, 74.789, 109.23, 161.64", \
-          "12.34, 15.359, 18.132, 22.35, 28.769, 38.537, 53.402, 76.022, 110.45, 162.84", \
-          "14.116, 17.136, 19.908, 24.124, 30.54, 40.302, 55.158, 77.766, 112.17, 164.54", \
-          "16.625, 19.646, 22.417, 26.631, 33.043, 42.798, 57.642, 80.232, 114.61, 166.95", \
-          "20.166, 23.19, 25.961, 30.173, 36.58, 46.325, 61.153, 83.719, 118.06, 170.34", \
-          "25.159, 28.19, 30.964, 35.176, 41.577, 51.31, 66.116, 88.648, 122.94, 175.15", \
-          "32.189, 35.241, 38.022, 42.237, 48.634, 58.353, 73.131, 95.615, 129.84, 181.94" \
+          "8.35, 11.364, 14.138, 18.351, 24.765, 34.564, 49.454, 71.98, 106.34, 158.78", \
+          "8.9022, 11.916, 14.69, 18.903, 25.317, 35.117, 50.007, 72.533, 106.89, 159.33", \
+          "9.6484, 12.662, 15.437, 19.649, 26.063, 35.863, 50.753, 73.279, 107.64, 160.07", \
+          "11.141, 14.155, 16.929, 21.141, 27.556, 37.355, 52.245, 74.771, 109.13, 161.57", \
+          "12.379, 15.393, 18.168, 22.38, 28.794, 38.594, 53.484, 76.01, 110.37, 162.81", \
+          "14.126, 17.139, 19.914, 24.126, 30.54, 40.34, 55.23, 77.756, 112.12, 164.55", \
+          "16.588, 19.602, 22.376, 26.589, 33.003, 42.802, 57.693, 80.219, 114.58, 167.01", \
+          "20.095, 23.109, 25.883, 30.096, 36.51, 46.31, 61.2, 83.726, 118.09, 170.52", \
+          "25.02, 28.034, 30.808, 35.021, 41.435, 51.235, 66.125, 88.651, 123.01, 175.45", \
+          "32.035, 35.048, 37.823, 42.035, 48.449, 58.249, 73.139, 95.665, 130.03, 182.46" \
           );
         }
       }

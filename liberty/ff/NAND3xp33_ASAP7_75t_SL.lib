@@ -12,9 +12,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.55216;
-      rise_capacitance : 0.52237;
-      fall_capacitance : 0.58195;
+      capacitance : 0.55498;
+      rise_capacitance : 0.52527;
+      fall_capacitance : 0.58468;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -22,9 +22,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.52517;
-      rise_capacitance : 0.51339;
-      fall_capacitance : 0.53694;
+      capacitance : 0.52640;
+      rise_capacitance : 0.51495;
+      fall_capacitance : 0.53786;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -32,9 +32,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.55081;
-      rise_capacitance : 0.55425;
-      fall_capacitance : 0.54736;
+      capacitance : 0.54697;
+      rise_capacitance : 0.55279;
+      fall_capacitance : 0.54115;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -47,64 +47,64 @@
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_9x9) {
-          index_1 ("2.3, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.19664, 0.44749, 1.0183, 1.5361, 2.3173, 3.4957, 5.2733, 7.9548, 12");
+        cell_rise (delay_template_9x8) {
+          index_1 ("2.3, 10, 20, 40, 80, 113, 160, 226, 320");
+          index_2 ("0.19664, 0.447, 1.02, 2.32, 3.5, 5.27, 7.95, 12");
           values ( \
-          "3.0081, 3.8379, 5.7034, 7.3841, 9.9116, 13.716, 19.45, 28.093, 41.127", \
-          "4.2499, 5.217, 7.2912, 9.0933, 11.742, 15.658, 21.485, 30.204, 43.295", \
-          "5.3097, 6.4308, 8.771, 10.752, 13.603, 17.729, 23.759, 32.657, 45.896", \
-          "6.7833, 8.1574, 10.937, 13.226, 16.45, 21.006, 27.499, 36.858, 50.52", \
-          "8.6641, 10.453, 13.96, 16.756, 20.593, 25.882, 33.228, 43.537, 58.186", \
-          "9.7183, 11.784, 15.807, 18.971, 23.252, 29.067, 37.03, 48.053, 63.502", \
-          "10.828, 13.203, 17.845, 21.474, 26.329, 32.822, 41.573, 53.509, 70.008", \
-          "11.998, 14.694, 20.033, 24.222, 29.798, 37.165, 46.933, 60.037, 77.879", \
-          "13.265, 16.271, 22.339, 27.161, 33.598, 42.061, 53.14, 67.751, 87.306" \
+          "3.45, 4.2669, 6.1172, 10.28, 14.046, 19.688, 28.225, 41.12", \
+          "4.616, 5.5636, 7.5982, 11.952, 15.798, 21.505, 30.091, 43.024", \
+          "5.5771, 6.7197, 9.0621, 13.784, 17.802, 23.657, 32.363, 45.387", \
+          "6.7516, 8.223, 11.142, 16.675, 21.132, 27.398, 36.465, 49.782", \
+          "8.1487, 10.076, 13.846, 20.771, 26.117, 33.33, 43.33, 57.49", \
+          "9.0008, 11.207, 15.488, 23.297, 29.272, 37.224, 48.034, 63", \
+          "10.053, 12.591, 17.45, 26.245, 32.952, 41.823, 53.721, 69.86", \
+          "11.399, 14.342, 19.867, 29.723, 37.223, 47.139, 60.367, 78.07", \
+          "13.212, 16.68, 23.014, 34.042, 42.382, 53.429, 68.184, 87.834" \
           );
         }
-        cell_fall (delay_template_9x9) {
-          index_1 ("2.3, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.19664, 0.44749, 1.0183, 1.5361, 2.3173, 3.4957, 5.2733, 7.9548, 12");
+        cell_fall (delay_template_9x8) {
+          index_1 ("2.3, 10, 20, 40, 80, 113, 160, 226, 320");
+          index_2 ("0.19664, 0.447, 1.02, 2.32, 3.5, 5.27, 7.95, 12");
           values ( \
-          "3.7123, 4.836, 7.3716, 9.6612, 13.108, 18.301, 26.128, 37.931, 55.733", \
-          "4.8439, 6.0993, 8.8307, 11.231, 14.787, 20.078, 27.988, 39.856, 57.707", \
-          "5.7974, 7.2021, 10.189, 12.76, 16.505, 21.989, 30.081, 42.108, 60.086", \
-          "7.109, 8.7541, 12.16, 15.026, 19.127, 25.017, 33.54, 45.986, 64.342", \
-          "8.7603, 10.798, 14.886, 18.228, 22.909, 29.496, 38.828, 52.167, 71.435", \
-          "9.6631, 11.968, 16.542, 20.226, 25.321, 32.4, 42.317, 56.335, 76.358", \
-          "10.579, 13.189, 18.357, 22.476, 28.103, 35.812, 46.466, 61.35, 82.368", \
-          "11.49, 14.423, 20.273, 24.927, 31.228, 39.747, 51.343, 67.319, 89.609", \
-          "12.395, 15.647, 22.229, 27.5, 34.624, 44.167, 56.975, 74.345, 98.24" \
+          "4.1086, 5.2193, 7.7422, 13.433, 18.585, 26.307, 37.994, 55.65", \
+          "5.1228, 6.3604, 9.0586, 14.926, 20.152, 27.932, 39.664, 57.353", \
+          "5.9487, 7.374, 10.364, 16.572, 21.953, 29.866, 41.703, 59.472", \
+          "6.9493, 8.6884, 12.226, 19.189, 24.97, 33.251, 45.406, 63.431", \
+          "8.1346, 10.307, 14.655, 22.928, 29.53, 38.67, 51.659, 70.424", \
+          "8.8581, 11.296, 16.133, 25.247, 32.437, 42.259, 55.98, 75.461", \
+          "9.7535, 12.508, 17.901, 27.959, 35.842, 46.52, 61.236, 81.772", \
+          "10.901, 14.043, 20.078, 31.162, 39.803, 51.466, 67.415, 89.374", \
+          "12.447, 16.093, 22.913, 35.138, 44.591, 57.333, 74.717, 98.472" \
           );
         }
-        rise_transition (delay_template_9x9) {
-          index_1 ("2.3, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.19664, 0.44749, 1.0183, 1.5361, 2.3173, 3.4957, 5.2733, 7.9548, 12");
+        rise_transition (delay_template_9x8) {
+          index_1 ("2.3, 10, 20, 40, 80, 113, 160, 226, 320");
+          index_2 ("0.19664, 0.447, 1.02, 2.32, 3.5, 5.27, 7.95, 12");
           values ( \
-          "3.9667, 5.7716, 9.8784, 13.604, 19.223, 27.701, 40.489, 59.78, 88.88", \
-          "5.417, 7.2266, 11.337, 15.063, 20.683, 29.159, 41.945, 61.232, 90.327", \
-          "7.2729, 9.0975, 13.22, 16.951, 22.573, 31.049, 43.834, 63.117, 92.204", \
-          "10.9, 12.78, 16.952, 20.7, 26.334, 34.817, 47.602, 66.88, 95.955", \
-          "17.871, 19.934, 24.282, 28.099, 33.785, 42.302, 55.104, 74.383, 103.44", \
-          "23.415, 25.677, 30.234, 34.136, 39.889, 48.454, 61.285, 80.575, 109.63", \
-          "30.981, 33.565, 38.481, 42.541, 48.422, 57.082, 69.975, 89.296, 118.35", \
-          "41.269, 44.338, 49.849, 54.187, 60.303, 69.145, 82.165, 101.56, 130.64", \
-          "55.242, 58.994, 65.43, 70.235, 76.767, 85.946, 99.214, 118.77, 147.92" \
+          "3.9414, 5.743, 9.8659, 19.219, 27.709, 40.444, 59.727, 88.866", \
+          "5.3808, 7.1866, 11.313, 20.669, 29.16, 41.895, 61.178, 90.317", \
+          "7.2272, 9.046, 13.184, 22.547, 31.04, 43.778, 63.061, 92.202", \
+          "10.847, 12.715, 16.896, 26.289, 34.791, 47.535, 66.823, 95.967", \
+          "17.833, 19.869, 24.21, 33.713, 42.252, 55.021, 74.328, 103.48", \
+          "23.378, 25.606, 30.138, 39.781, 48.366, 61.17, 80.501, 109.67", \
+          "30.997, 33.553, 38.431, 48.338, 57.014, 69.884, 89.262, 118.47", \
+          "41.253, 44.333, 49.806, 60.193, 69.04, 82.038, 101.51, 130.78", \
+          "55.189, 59.068, 65.525, 76.775, 85.944, 99.186, 118.84, 148.23" \
           );
         }
-        fall_transition (delay_template_9x9) {
-          index_1 ("2.3, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.19664, 0.44749, 1.0183, 1.5361, 2.3173, 3.4957, 5.2733, 7.9548, 12");
+        fall_transition (delay_template_9x8) {
+          index_1 ("2.3, 10, 20, 40, 80, 113, 160, 226, 320");
+          index_2 ("0.19664, 0.447, 1.02, 2.32, 3.5, 5.27, 7.95, 12");
           values ( \
-          "7.4472, 10.033, 15.916, 21.253, 29.304, 41.449, 59.77, 87.407, 129.1", \
-          "8.7434, 11.329, 17.212, 22.547, 30.596, 42.737, 61.053, 88.681, 130.36", \
-          "10.419, 13.007, 18.891, 24.226, 32.272, 44.409, 62.717, 90.335, 132", \
-          "13.745, 16.344, 22.237, 27.573, 35.618, 47.748, 66.043, 93.64, 135.27", \
-          "20.305, 22.947, 28.882, 34.233, 42.283, 54.407, 72.683, 100.24, 141.81", \
-          "25.658, 28.352, 34.344, 39.716, 47.779, 59.906, 78.17, 105.7, 147.22", \
-          "33.12, 35.907, 42.004, 47.42, 55.514, 67.654, 85.911, 113.41, 154.86", \
-          "43.492, 46.436, 52.722, 58.223, 66.382, 78.559, 96.82, 124.28, 165.65", \
-          "57.875, 61.067, 67.675, 73.331, 81.617, 93.88, 112.17, 139.6, 180.87" \
+          "7.5571, 10.133, 16.029, 29.405, 41.546, 59.758, 87.332, 129", \
+          "8.8318, 11.408, 17.305, 30.681, 42.822, 61.034, 88.609, 130.28", \
+          "10.483, 13.062, 18.96, 32.337, 44.479, 62.691, 90.266, 131.94", \
+          "13.775, 16.359, 22.264, 35.647, 47.79, 66.004, 93.58, 135.25", \
+          "20.307, 22.918, 28.85, 42.254, 54.405, 72.624, 100.2, 141.88", \
+          "25.647, 28.293, 34.261, 47.693, 59.853, 78.079, 105.66, 147.34", \
+          "33.175, 35.89, 41.932, 55.419, 67.599, 85.839, 113.43, 155.12", \
+          "43.593, 46.447, 52.634, 66.232, 78.45, 96.718, 124.33, 166.03", \
+          "58.12, 61.253, 67.733, 81.555, 93.85, 112.17, 139.83, 181.56" \
           );
         }
       }
@@ -112,64 +112,64 @@
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_9x9) {
-          index_1 ("2.3, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.19664, 0.44749, 1.0183, 1.5361, 2.3173, 3.4957, 5.2733, 7.9548, 12");
+        cell_rise (delay_template_9x8) {
+          index_1 ("2.3, 10, 20, 40, 80, 113, 160, 226, 320");
+          index_2 ("0.19664, 0.447, 1.02, 2.32, 3.5, 5.27, 7.95, 12");
           values ( \
-          "3.7349, 4.5517, 6.396, 8.0609, 10.566, 14.338, 20.022, 28.592, 41.514", \
-          "5.1158, 6.034, 8.0439, 9.8114, 12.424, 16.3, 22.077, 30.723, 43.705", \
-          "6.3861, 7.42, 9.6391, 11.554, 14.339, 18.403, 24.369, 33.189, 46.321", \
-          "8.3099, 9.5336, 12.098, 14.264, 17.36, 21.793, 28.171, 37.419, 50.96", \
-          "11.14, 12.675, 15.811, 18.39, 21.997, 27.049, 34.161, 44.248, 58.692", \
-          "13, 14.743, 18.282, 21.16, 25.138, 30.635, 38.275, 48.981, 64.133", \
-          "15.26, 17.236, 21.254, 24.506, 28.958, 35.031, 43.348, 54.844, 70.911", \
-          "18.063, 20.283, 24.835, 28.528, 33.567, 40.375, 49.567, 62.077, 79.313", \
-          "21.644, 24.099, 29.203, 33.385, 39.108, 46.819, 57.127, 70.946, 89.681" \
+          "4.0468, 4.8563, 6.6973, 10.851, 14.612, 20.248, 28.776, 41.661", \
+          "5.3635, 6.2664, 8.2462, 12.553, 16.381, 22.073, 30.646, 43.563", \
+          "6.5741, 7.623, 9.8424, 14.451, 18.427, 24.248, 32.929, 45.93", \
+          "8.2751, 9.5771, 12.255, 17.536, 21.889, 28.073, 37.078, 50.348", \
+          "10.706, 12.357, 15.713, 22.153, 27.269, 34.283, 44.122, 58.161", \
+          "12.391, 14.248, 18.004, 25.176, 30.828, 38.486, 49.044, 63.811", \
+          "14.614, 16.707, 20.905, 28.882, 35.155, 43.607, 55.122, 70.943", \
+          "17.588, 19.958, 24.647, 33.476, 40.414, 49.761, 62.438, 79.648", \
+          "21.705, 24.422, 29.688, 39.434, 47.067, 57.372, 71.369, 90.292" \
           );
         }
-        cell_fall (delay_template_9x9) {
-          index_1 ("2.3, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.19664, 0.44749, 1.0183, 1.5361, 2.3173, 3.4957, 5.2733, 7.9548, 12");
+        cell_fall (delay_template_9x8) {
+          index_1 ("2.3, 10, 20, 40, 80, 113, 160, 226, 320");
+          index_2 ("0.19664, 0.447, 1.02, 2.32, 3.5, 5.27, 7.95, 12");
           values ( \
-          "4.5772, 5.6777, 8.1739, 10.435, 13.844, 18.983, 26.731, 38.412, 56.025", \
-          "5.1569, 6.3256, 8.8887, 11.178, 14.612, 19.776, 27.552, 39.273, 56.946", \
-          "5.6486, 6.9519, 9.666, 12.022, 15.512, 20.719, 28.528, 40.273, 57.965", \
-          "6.1893, 7.7669, 10.857, 13.406, 17.069, 22.422, 30.346, 42.177, 59.932", \
-          "6.5717, 8.5545, 12.351, 15.342, 19.458, 25.234, 33.521, 45.643, 63.617", \
-          "6.6247, 8.8275, 13.087, 16.417, 20.923, 27.101, 35.766, 48.211, 66.445", \
-          "6.5418, 8.9543, 13.71, 17.447, 22.464, 29.218, 38.465, 51.447, 70.132", \
-          "6.2854, 8.8846, 14.132, 18.317, 23.947, 31.46, 41.547, 55.363, 74.801", \
-          "5.8061, 8.5628, 14.263, 18.902, 25.207, 33.636, 44.84, 59.87, 80.492" \
+          "4.6512, 5.7461, 8.2452, 13.9, 19.026, 26.71, 38.34, 55.911", \
+          "5.1842, 6.3281, 8.8999, 14.636, 19.798, 27.512, 39.166, 56.755", \
+          "5.6805, 6.9105, 9.6138, 15.5, 20.73, 28.502, 40.202, 57.826", \
+          "6.2814, 7.6993, 10.71, 16.979, 22.394, 30.327, 42.159, 59.886", \
+          "6.7481, 8.5011, 12.112, 19.231, 25.105, 33.468, 45.675, 63.706", \
+          "6.8113, 8.7918, 12.832, 20.623, 26.897, 35.661, 48.242, 66.594", \
+          "6.6834, 8.9364, 13.499, 22.151, 28.973, 38.322, 51.482, 70.359", \
+          "6.2987, 8.8735, 14.048, 23.736, 31.255, 41.392, 55.384, 75.068", \
+          "5.5674, 8.5362, 14.442, 25.352, 33.72, 44.863, 59.992, 80.86" \
           );
         }
-        rise_transition (delay_template_9x9) {
-          index_1 ("2.3, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.19664, 0.44749, 1.0183, 1.5361, 2.3173, 3.4957, 5.2733, 7.9548, 12");
+        rise_transition (delay_template_9x8) {
+          index_1 ("2.3, 10, 20, 40, 80, 113, 160, 226, 320");
+          index_2 ("0.19664, 0.447, 1.02, 2.32, 3.5, 5.27, 7.95, 12");
           values ( \
-          "5.3867, 7.199, 11.323, 15.064, 20.707, 29.22, 42.062, 61.435, 90.659", \
-          "6.9104, 8.723, 12.846, 16.585, 22.225, 30.732, 43.565, 62.925, 92.13", \
-          "8.8782, 10.694, 14.818, 18.556, 24.192, 32.693, 45.516, 64.859, 94.039", \
-          "12.779, 14.61, 18.746, 22.485, 28.119, 36.61, 49.413, 68.725, 97.857", \
-          "20.455, 22.344, 26.538, 30.296, 35.935, 44.416, 57.19, 76.444, 105.48", \
-          "26.703, 28.663, 32.933, 36.719, 42.376, 50.858, 63.614, 82.827, 111.79", \
-          "35.394, 37.479, 41.89, 45.735, 51.432, 59.931, 72.672, 91.834, 120.7", \
-          "47.445, 49.737, 54.4, 58.359, 64.142, 72.688, 85.43, 104.54, 133.28", \
-          "64.114, 66.729, 71.818, 75.982, 81.934, 90.592, 103.37, 122.43, 151.01" \
+          "5.5445, 7.3478, 11.475, 20.838, 29.337, 42.085, 61.388, 90.558", \
+          "7.0382, 8.8422, 12.97, 22.334, 30.833, 43.581, 62.884, 92.054", \
+          "8.9728, 10.779, 14.909, 24.275, 32.775, 45.524, 64.827, 93.997", \
+          "12.824, 14.64, 18.78, 28.153, 36.656, 49.406, 68.711, 97.882", \
+          "20.456, 22.309, 26.488, 35.892, 44.404, 57.163, 76.473, 105.65", \
+          "26.682, 28.584, 32.815, 42.258, 50.785, 63.554, 82.871, 112.05", \
+          "35.437, 37.438, 41.774, 51.298, 59.852, 72.641, 91.973, 121.16", \
+          "47.511, 49.709, 54.253, 63.936, 72.546, 85.376, 104.74, 133.95", \
+          "64.264, 66.857, 71.821, 81.826, 90.548, 103.46, 122.88, 152.13" \
           );
         }
-        fall_transition (delay_template_9x9) {
-          index_1 ("2.3, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.19664, 0.44749, 1.0183, 1.5361, 2.3173, 3.4957, 5.2733, 7.9548, 12");
+        fall_transition (delay_template_9x8) {
+          index_1 ("2.3, 10, 20, 40, 80, 113, 160, 226, 320");
+          index_2 ("0.19664, 0.447, 1.02, 2.32, 3.5, 5.27, 7.95, 12");
           values ( \
-          "6.9325, 9.5039, 15.356, 20.667, 28.679, 40.769, 59.012, 86.54, 128.08", \
-          "8.2932, 10.846, 16.659, 21.938, 29.909, 41.946, 60.127, 87.587, 129.05", \
-          "10.06, 12.588, 18.351, 23.589, 31.505, 43.474, 61.575, 88.946, 130.32", \
-          "13.594, 16.074, 21.735, 26.891, 34.699, 46.531, 64.47, 91.664, 132.86", \
-          "20.663, 23.044, 28.503, 33.495, 41.086, 52.644, 70.26, 97.1, 137.94", \
-          "26.519, 28.819, 34.109, 38.966, 46.377, 57.709, 75.057, 101.6, 142.15", \
-          "34.8, 36.986, 42.038, 46.703, 53.859, 64.871, 81.84, 107.97, 148.1", \
-          "46.511, 48.535, 53.252, 57.644, 64.441, 75, 91.434, 116.98, 156.51", \
-          "63.073, 64.869, 69.109, 73.118, 79.406, 89.325, 105, 129.72, 168.41" \
+          "7.1207, 9.6815, 15.543, 28.847, 40.926, 59.049, 86.497, 127.98", \
+          "8.4554, 10.999, 16.826, 30.063, 42.095, 60.162, 87.549, 128.97", \
+          "10.189, 12.711, 18.492, 31.643, 43.613, 61.608, 88.915, 130.26", \
+          "13.655, 16.134, 21.823, 34.803, 46.65, 64.5, 91.647, 132.83", \
+          "20.589, 22.979, 28.486, 41.123, 52.724, 70.284, 97.111, 137.97", \
+          "26.309, 28.627, 33.982, 46.337, 57.734, 75.055, 101.62, 142.21", \
+          "34.456, 36.671, 41.811, 53.763, 64.871, 81.851, 108.04, 148.25", \
+          "45.896, 47.966, 52.804, 64.191, 74.892, 91.394, 117.05, 156.73", \
+          "62.189, 64.054, 68.462, 79.042, 89.165, 104.99, 129.9, 168.81" \
           );
         }
       }
@@ -177,60 +177,64 @@
         related_pin : "C";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_8x8) {
-          index_1 ("2.3, 10, 20, 40, 80, 160, 226.27, 320");
-          index_2 ("0.19664, 0.44749, 1.0183, 2.3173, 3.4957, 5.2733, 7.9548, 12");
+        cell_rise (delay_template_9x8) {
+          index_1 ("2.3, 10, 20, 40, 80, 113, 160, 226, 320");
+          index_2 ("0.19664, 0.447, 1.02, 2.32, 3.5, 5.27, 7.95, 12");
           values ( \
-          "4.3108, 5.1234, 6.9628, 11.129, 14.899, 20.582, 29.149, 42.07", \
-          "5.7834, 6.6743, 8.6462, 12.989, 16.85, 22.615, 31.253, 44.229", \
-          "7.2231, 8.2033, 10.343, 14.952, 18.975, 24.908, 33.703, 46.816", \
-          "9.5576, 10.679, 13.087, 18.155, 22.491, 28.78, 37.954, 51.437", \
-          "13.358, 14.705, 17.541, 23.337, 28.18, 35.087, 44.984, 59.264", \
-          "19.636, 21.309, 24.802, 31.759, 37.409, 45.294, 56.364, 72.029", \
-          "24.299, 26.156, 30.05, 37.788, 44.007, 52.585, 64.477, 81.113", \
-          "30.544, 32.582, 36.895, 45.523, 52.436, 61.886, 74.823, 92.682" \
+          "4.3159, 5.1283, 6.9839, 11.187, 14.999, 20.715, 29.369, 42.446", \
+          "5.8053, 6.6684, 8.5995, 12.886, 16.735, 22.482, 31.16, 44.255", \
+          "7.3339, 8.2924, 10.38, 14.863, 18.807, 24.637, 33.383, 46.531", \
+          "9.7101, 10.851, 13.275, 18.25, 22.466, 28.553, 37.525, 50.857", \
+          "13.401, 14.792, 17.742, 23.656, 28.486, 35.226, 44.838, 58.742", \
+          "16.052, 17.571, 20.817, 27.348, 32.643, 39.933, 50.138, 64.621", \
+          "19.592, 21.229, 24.766, 31.967, 37.819, 45.823, 56.866, 72.232", \
+          "24.356, 26.096, 29.895, 37.757, 44.214, 53.055, 65.171, 81.773", \
+          "30.969, 32.793, 36.819, 45.297, 52.364, 62.119, 75.512, 93.726" \
           );
         }
-        cell_fall (delay_template_8x8) {
-          index_1 ("2.3, 10, 20, 40, 80, 160, 226.27, 320");
-          index_2 ("0.19664, 0.44749, 1.0183, 2.3173, 3.4957, 5.2733, 7.9548, 12");
+        cell_fall (delay_template_9x8) {
+          index_1 ("2.3, 10, 20, 40, 80, 113, 160, 226, 320");
+          index_2 ("0.19664, 0.447, 1.02, 2.32, 3.5, 5.27, 7.95, 12");
           values ( \
-          "5.3232, 6.3988, 8.8436, 14.398, 19.431, 27.019, 38.459, 55.71", \
-          "5.3347, 6.4372, 8.9284, 14.549, 19.618, 27.241, 38.712, 55.99", \
-          "5.2778, 6.4235, 8.9886, 14.711, 19.835, 27.51, 39.027, 56.343", \
-          "4.9991, 6.2423, 8.9774, 14.938, 20.191, 27.989, 39.614, 57.019", \
-          "4.0774, 5.5153, 8.6075, 15.101, 20.656, 28.745, 40.632, 58.255", \
-          "1.6393, 3.4132, 7.1553, 14.706, 20.905, 29.657, 42.167, 60.331", \
-          "-0.61153, 1.4006, 5.6122, 13.963, 20.68, 29.989, 43.054, 61.725", \
-          "-3.9358, -1.6208, 3.1864, 12.563, 19.96, 30.027, 43.877, 63.3" \
+          "4.5905, 5.6901, 8.2062, 13.914, 19.094, 26.863, 38.628, 56.406", \
+          "4.7815, 5.8921, 8.4226, 14.144, 19.329, 27.103, 38.871, 56.651", \
+          "4.935, 6.0747, 8.6452, 14.406, 19.608, 27.395, 39.173, 56.961", \
+          "4.9954, 6.2226, 8.9208, 14.819, 20.081, 27.917, 39.732, 57.548", \
+          "4.4683, 5.909, 8.9506, 15.266, 20.724, 28.729, 40.681, 58.602", \
+          "3.6388, 5.2519, 8.5969, 15.325, 20.995, 29.193, 41.309, 59.358", \
+          "2.102, 3.9321, 7.688, 15.034, 21.05, 29.576, 41.982, 60.269", \
+          "-0.46671, 1.6099, 5.8693, 14.061, 20.596, 29.647, 42.542, 61.248", \
+          "-4.567, -2.2297, 2.6029, 11.874, 19.142, 28.991, 42.679, 62.101" \
           );
         }
-        rise_transition (delay_template_8x8) {
-          index_1 ("2.3, 10, 20, 40, 80, 160, 226.27, 320");
-          index_2 ("0.19664, 0.44749, 1.0183, 2.3173, 3.4957, 5.2733, 7.9548, 12");
+        rise_transition (delay_template_9x8) {
+          index_1 ("2.3, 10, 20, 40, 80, 113, 160, 226, 320");
+          index_2 ("0.19664, 0.447, 1.02, 2.32, 3.5, 5.27, 7.95, 12");
           values ( \
-          "6.8528, 8.6623, 12.78, 22.15, 30.65, 43.473, 62.817, 91.998", \
-          "8.4838, 10.29, 14.4, 23.753, 32.239, 45.04, 64.351, 93.487", \
-          "10.602, 12.404, 16.504, 25.836, 34.302, 47.074, 66.345, 95.42", \
-          "14.838, 16.632, 20.713, 30.001, 38.428, 51.144, 70.331, 99.288", \
-          "23.311, 25.087, 29.129, 38.331, 46.681, 59.282, 78.303, 107.02", \
-          "40.256, 41.998, 45.963, 54.99, 63.186, 75.559, 94.248, 122.49", \
-          "54.294, 56.008, 59.908, 68.791, 76.859, 89.044, 107.46, 135.31", \
-          "74.147, 75.82, 79.63, 88.309, 96.196, 108.11, 126.14, 153.43" \
+          "6.8086, 8.6166, 12.755, 22.143, 30.665, 43.449, 62.806, 92.059", \
+          "8.4556, 10.259, 14.387, 23.754, 32.257, 45.013, 64.332, 93.533", \
+          "10.594, 12.392, 16.507, 25.846, 34.324, 47.045, 66.313, 95.447", \
+          "14.867, 16.655, 20.746, 30.029, 38.458, 51.108, 70.277, 99.274", \
+          "23.403, 25.173, 29.218, 38.391, 46.722, 59.232, 78.202, 106.93", \
+          "30.434, 32.192, 36.201, 45.286, 53.538, 65.933, 84.739, 113.24", \
+          "40.431, 42.174, 46.138, 55.102, 63.242, 75.474, 94.048, 122.23", \
+          "54.435, 56.166, 60.075, 68.876, 76.862, 88.866, 107.12, 134.86", \
+          "74.31, 76.04, 79.888, 88.474, 96.245, 107.93, 125.72, 152.83" \
           );
         }
-        fall_transition (delay_template_8x8) {
-          index_1 ("2.3, 10, 20, 40, 80, 160, 226.27, 320");
-          index_2 ("0.19664, 0.44749, 1.0183, 2.3173, 3.4957, 5.2733, 7.9548, 12");
+        fall_transition (delay_template_9x8) {
+          index_1 ("2.3, 10, 20, 40, 80, 113, 160, 226, 320");
+          index_2 ("0.19664, 0.447, 1.02, 2.32, 3.5, 5.27, 7.95, 12");
           values ( \
-          "6.0854, 8.6538, 14.503, 27.827, 39.926, 58.189, 85.756, 127.36", \
-          "7.555, 10.079, 15.842, 29.02, 41.025, 59.188, 86.656, 128.17", \
-          "9.4635, 11.931, 17.581, 30.57, 42.453, 60.486, 87.824, 129.22", \
-          "13.28, 15.634, 21.06, 33.669, 45.31, 63.081, 90.161, 131.32", \
-          "20.914, 23.039, 28.017, 39.868, 51.022, 68.271, 94.836, 135.53", \
-          "36.182, 37.85, 41.931, 52.266, 62.447, 78.652, 104.19, 143.94", \
-          "48.831, 50.12, 53.458, 62.536, 71.911, 87.251, 111.93, 150.9", \
-          "66.718, 67.473, 69.76, 77.061, 85.296, 99.413, 122.88, 160.76" \
+          "6.3569, 8.8947, 14.71, 27.927, 39.938, 57.966, 85.274, 126.56", \
+          "7.8046, 10.292, 16.018, 29.107, 41.048, 59.01, 86.26, 127.49", \
+          "9.6846, 12.107, 17.717, 30.64, 42.49, 60.365, 87.539, 128.71", \
+          "13.445, 15.737, 21.114, 33.705, 45.373, 63.076, 90.098, 131.14", \
+          "20.965, 22.997, 27.909, 39.835, 51.14, 68.499, 95.217, 136.01", \
+          "27.169, 28.987, 33.515, 44.893, 55.898, 72.972, 99.439, 140.03", \
+          "36.006, 37.517, 41.499, 52.096, 62.674, 79.344, 105.45, 145.75", \
+          "48.414, 49.496, 52.71, 62.21, 72.189, 88.291, 113.9, 153.78", \
+          "66.087, 66.557, 68.678, 76.616, 85.741, 101.03, 125.93, 165.22" \
           );
         }
       }

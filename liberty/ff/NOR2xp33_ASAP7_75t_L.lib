@@ -12,9 +12,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.35406;
-      rise_capacitance : 0.35696;
-      fall_capacitance : 0.35116;
+      capacitance : 0.35467;
+      rise_capacitance : 0.35809;
+      fall_capacitance : 0.35124;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -22,9 +22,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.35814;
-      rise_capacitance : 0.37369;
-      fall_capacitance : 0.34259;
+      capacitance : 0.35893;
+      rise_capacitance : 0.37425;
+      fall_capacitance : 0.34361;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -38,67 +38,67 @@
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template_10x10) {
-          index_1 ("2.4, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.1884, 0.43242, 0.65511, 0.99248, 1.5036, 2.2779, 3.451, 5.2283, 7.9208, 12");
+          index_1 ("2.4, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.1884, 0.432, 0.655, 0.992, 1.5, 2.28, 3.45, 5.23, 7.92, 12");
           values ( \
-          "4.4125, 6.02, 7.4813, 9.6919, 13.039, 18.107, 25.784, 37.413, 55.03, 81.72", \
-          "5.4243, 7.1569, 8.6729, 10.929, 14.311, 19.405, 27.1, 38.743, 56.369, 83.065", \
-          "6.2563, 8.2304, 9.87, 12.238, 15.713, 20.88, 28.63, 40.311, 57.965, 84.68", \
-          "7.3062, 9.7552, 11.688, 14.354, 18.105, 23.507, 31.444, 43.266, 61.021, 87.807", \
-          "7.8954, 10.666, 12.831, 15.759, 19.779, 25.429, 33.576, 45.565, 63.445, 90.321", \
-          "8.5316, 11.656, 14.105, 17.384, 21.794, 27.834, 36.334, 48.616, 66.725, 93.77", \
-          "9.2384, 12.72, 15.489, 19.199, 24.132, 30.743, 39.801, 52.577, 71.092, 98.449", \
-          "10.062, 13.88, 16.978, 21.172, 26.751, 34.135, 44.017, 57.585, 76.787, 104.7", \
-          "11.074, 15.188, 18.601, 23.294, 29.603, 37.948, 48.96, 63.71, 84.024, 112.89", \
-          "12.382, 16.743, 20.437, 25.607, 32.672, 42.113, 54.546, 70.935, 92.931, 123.35" \
+          "4.6466, 6.2438, 7.6996, 9.894, 13.195, 18.257, 25.842, 37.378, 54.806, 81.237", \
+          "5.5475, 7.2553, 8.7776, 11.039, 14.403, 19.518, 27.148, 38.716, 56.168, 82.616", \
+          "6.3844, 8.2804, 9.9234, 12.313, 15.802, 21.032, 28.755, 40.398, 57.905, 84.393", \
+          "7.4669, 9.7352, 11.638, 14.324, 18.124, 23.661, 31.655, 43.523, 61.205, 87.823", \
+          "8.0718, 10.609, 12.711, 15.638, 19.71, 25.533, 33.798, 45.906, 63.785, 90.554", \
+          "8.7084, 11.569, 13.916, 17.152, 21.589, 27.821, 36.498, 48.992, 67.203, 94.239", \
+          "9.3887, 12.627, 15.264, 18.873, 23.77, 30.548, 39.813, 52.898, 71.647, 99.139", \
+          "10.151, 13.834, 16.808, 20.852, 26.3, 33.765, 43.821, 57.76, 77.347, 105.59", \
+          "11.042, 15.252, 18.612, 23.146, 29.216, 37.48, 48.51, 63.584, 84.377, 113.79", \
+          "12.16, 17.027, 20.847, 25.945, 32.712, 41.874, 54.041, 70.53, 92.955, 124.1" \
           );
         }
         cell_fall (delay_template_10x10) {
-          index_1 ("2.4, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.1884, 0.43242, 0.65511, 0.99248, 1.5036, 2.2779, 3.451, 5.2283, 7.9208, 12");
+          index_1 ("2.4, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.1884, 0.432, 0.655, 0.992, 1.5, 2.28, 3.45, 5.23, 7.92, 12");
           values ( \
-          "4.7954, 6.3544, 7.7693, 9.9057, 13.135, 18.019, 25.412, 36.607, 53.563, 79.247", \
-          "6.4411, 8.1791, 9.7097, 11.971, 15.324, 20.321, 27.809, 39.079, 56.091, 81.816", \
-          "7.8979, 9.8722, 11.577, 14.047, 17.633, 22.867, 30.577, 42.037, 59.202, 85.044", \
-          "9.9684, 12.301, 14.289, 17.129, 21.171, 26.929, 35.191, 47.182, 64.816, 91.041", \
-          "11.31, 13.873, 16.045, 19.134, 23.498, 29.657, 38.382, 50.864, 68.97, 95.612", \
-          "12.909, 15.748, 18.138, 21.52, 26.272, 32.927, 42.259, 55.43, 74.251, 101.57", \
-          "14.812, 17.981, 20.634, 24.364, 29.573, 36.823, 46.907, 60.984, 80.817, 109.16", \
-          "17.08, 20.639, 23.606, 27.754, 33.509, 41.461, 52.446, 67.65, 88.821, 118.64", \
-          "19.807, 23.808, 27.143, 31.791, 38.2, 46.99, 59.04, 75.594, 98.439, 130.21", \
-          "23.15, 27.623, 31.369, 36.596, 43.784, 53.581, 66.9, 85.052, 109.91, 144.15" \
+          "5.0623, 6.6186, 8.0359, 10.171, 13.382, 18.305, 25.683, 36.902, 53.853, 79.559", \
+          "6.6411, 8.3575, 9.8731, 12.11, 15.417, 20.425, 27.871, 39.144, 56.133, 81.867", \
+          "8.068, 10.045, 11.737, 14.171, 17.681, 22.883, 30.498, 41.907, 59.001, 84.812", \
+          "9.9798, 12.409, 14.441, 17.29, 21.272, 26.975, 35.064, 46.894, 64.333, 90.409", \
+          "11.155, 13.873, 16.137, 19.289, 23.644, 29.781, 38.321, 50.585, 68.402, 94.787", \
+          "12.539, 15.573, 18.096, 21.602, 26.418, 33.129, 42.312, 55.239, 73.675, 100.59", \
+          "14.233, 17.605, 20.406, 24.299, 29.642, 37.055, 47.085, 60.961, 80.351, 108.14", \
+          "16.418, 20.155, 23.248, 27.548, 33.462, 41.673, 52.744, 67.886, 88.664, 117.83", \
+          "19.295, 23.435, 26.834, 31.548, 38.04, 47.09, 59.322, 76, 98.617, 129.77", \
+          "23.239, 27.854, 31.59, 36.737, 43.814, 53.71, 67.165, 85.58, 110.47, 144.33" \
           );
         }
         rise_transition (delay_template_10x10) {
-          index_1 ("2.4, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.1884, 0.43242, 0.65511, 0.99248, 1.5036, 2.2779, 3.451, 5.2283, 7.9208, 12");
+          index_1 ("2.4, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.1884, 0.432, 0.655, 0.992, 1.5, 2.28, 3.45, 5.23, 7.92, 12");
           values ( \
-          "6.4341, 10.017, 13.286, 18.239, 25.743, 37.112, 54.336, 80.431, 119.97, 179.87", \
-          "7.3716, 10.954, 14.221, 19.17, 26.668, 38.027, 55.238, 81.315, 120.83, 180.7", \
-          "8.5876, 12.175, 15.443, 20.389, 27.88, 39.228, 56.422, 82.477, 121.96, 181.81", \
-          "10.963, 14.582, 17.858, 22.807, 30.29, 41.62, 58.784, 84.797, 124.23, 184.01", \
-          "12.875, 16.539, 19.832, 24.789, 32.272, 43.591, 60.733, 86.713, 126.1, 185.84", \
-          "15.5, 19.253, 22.581, 27.561, 35.053, 46.364, 63.48, 89.417, 128.75, 188.41", \
-          "19.065, 22.989, 26.389, 31.423, 38.942, 50.254, 67.343, 93.225, 132.48, 192.05", \
-          "23.839, 28.08, 31.623, 36.767, 44.358, 55.695, 72.764, 98.583, 137.74, 197.18", \
-          "30.125, 34.929, 38.74, 44.107, 51.854, 63.273, 80.349, 106.1, 145.13, 204.41", \
-          "38.24, 43.998, 48.292, 54.078, 62.145, 73.764, 90.915, 116.63, 155.52, 214.58" \
+          "6.6771, 10.243, 13.507, 18.44, 25.875, 37.292, 54.418, 80.472, 119.85, 179.57", \
+          "7.5641, 11.132, 14.396, 19.33, 26.766, 38.183, 55.309, 81.363, 120.74, 180.46", \
+          "8.7222, 12.295, 15.562, 20.498, 27.936, 39.354, 56.481, 82.536, 121.91, 181.63", \
+          "11.008, 14.603, 17.88, 22.823, 30.267, 41.69, 58.82, 84.878, 124.25, 183.97", \
+          "12.874, 16.498, 19.788, 24.742, 32.195, 43.624, 60.759, 86.819, 126.2, 185.92", \
+          "15.456, 19.139, 22.455, 27.431, 34.9, 46.342, 63.485, 89.552, 128.93, 188.66", \
+          "19.003, 22.802, 26.17, 31.188, 38.691, 50.158, 67.319, 93.398, 132.79, 192.52", \
+          "23.863, 27.897, 31.368, 36.473, 44.042, 55.56, 72.757, 98.861, 138.27, 198.01", \
+          "30.306, 34.806, 38.483, 43.759, 51.461, 63.08, 80.348, 106.5, 145.94, 205.71", \
+          "38.714, 44.152, 48.245, 53.865, 61.836, 73.657, 91.068, 117.32, 156.83, 216.65" \
           );
         }
         fall_transition (delay_template_10x10) {
-          index_1 ("2.4, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.1884, 0.43242, 0.65511, 0.99248, 1.5036, 2.2779, 3.451, 5.2283, 7.9208, 12");
+          index_1 ("2.4, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.1884, 0.432, 0.655, 0.992, 1.5, 2.28, 3.45, 5.23, 7.92, 12");
           values ( \
-          "6.7657, 9.9842, 12.921, 17.37, 24.11, 34.321, 49.79, 73.226, 108.73, 162.52", \
-          "7.9647, 11.194, 14.136, 18.59, 25.334, 35.547, 51.019, 74.456, 109.96, 163.75", \
-          "9.484, 12.746, 15.704, 20.171, 26.927, 37.149, 52.627, 76.069, 111.58, 165.37", \
-          "12.351, 15.725, 18.739, 23.258, 30.056, 40.312, 55.815, 79.275, 114.8, 168.6", \
-          "14.58, 18.08, 21.162, 25.743, 32.594, 42.893, 58.428, 81.911, 117.45, 171.26", \
-          "17.549, 21.262, 24.461, 29.155, 36.105, 46.484, 62.082, 85.611, 121.18, 175.02", \
-          "21.459, 25.51, 28.907, 33.796, 40.924, 51.454, 67.169, 90.787, 126.42, 180.3", \
-          "26.562, 31.116, 34.826, 40.041, 47.478, 58.277, 74.211, 97.997, 133.75, 187.72", \
-          "33.194, 38.44, 42.616, 48.342, 56.291, 67.559, 83.888, 107.99, 143.98, 198.11", \
-          "41.84, 47.961, 52.778, 59.254, 68.003, 80.046, 97.063, 121.72, 158.15, 212.61" \
+          "6.7921, 10.005, 12.947, 17.392, 24.092, 34.379, 49.809, 73.285, 108.76, 162.57", \
+          "7.9826, 11.206, 14.152, 18.601, 25.304, 35.594, 51.026, 74.503, 109.98, 163.79", \
+          "9.4965, 12.749, 15.709, 20.17, 26.884, 37.181, 52.62, 76.1, 111.58, 165.39", \
+          "12.366, 15.722, 18.734, 23.241, 29.993, 40.321, 55.781, 79.278, 114.77, 168.59", \
+          "14.609, 18.085, 21.159, 25.724, 32.524, 42.891, 58.381, 81.899, 117.41, 171.24", \
+          "17.592, 21.274, 24.46, 29.13, 36.021, 46.462, 62.008, 85.567, 121.1, 174.95", \
+          "21.51, 25.529, 28.907, 33.762, 40.818, 51.398, 67.05, 90.689, 126.28, 180.17", \
+          "26.641, 31.183, 34.877, 40.052, 47.404, 58.239, 74.093, 97.886, 133.59, 187.56", \
+          "33.21, 38.499, 42.677, 48.367, 56.217, 67.503, 83.724, 107.8, 143.72, 197.84", \
+          "41.721, 48.007, 52.886, 59.365, 68.026, 80.082, 96.961, 121.57, 157.89, 212.3" \
           );
         }
       }
@@ -107,67 +107,67 @@
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template_10x10) {
-          index_1 ("2.4, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.1884, 0.43242, 0.65511, 0.99248, 1.5036, 2.2779, 3.451, 5.2283, 7.9208, 12");
+          index_1 ("2.4, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.1884, 0.432, 0.655, 0.992, 1.5, 2.28, 3.45, 5.23, 7.92, 12");
           values ( \
-          "4.0236, 5.6561, 7.1314, 9.355, 12.712, 17.787, 25.467, 37.095, 54.706, 81.383", \
-          "5.5784, 7.462, 9.0943, 11.482, 14.998, 20.213, 28.008, 39.726, 57.403, 84.127", \
-          "6.8833, 9.0604, 10.907, 13.552, 17.35, 22.851, 30.909, 42.851, 60.706, 87.564", \
-          "8.6982, 11.299, 13.474, 16.546, 20.872, 26.979, 35.675, 48.228, 66.621, 93.918", \
-          "9.8494, 12.726, 15.114, 18.465, 23.152, 29.709, 38.928, 52.036, 70.965, 98.736", \
-          "11.185, 14.402, 17.044, 20.727, 25.844, 32.949, 42.841, 56.718, 76.449, 104.98", \
-          "12.715, 16.35, 19.306, 23.39, 29.017, 36.773, 47.488, 62.362, 83.214, 112.89", \
-          "14.446, 18.585, 21.929, 26.507, 32.753, 41.282, 52.974, 69.073, 91.389, 122.69", \
-          "16.405, 21.119, 24.927, 30.114, 37.123, 46.591, 59.443, 76.998, 101.12, 134.56", \
-          "18.654, 23.982, 28.32, 34.231, 42.177, 52.804, 67.062, 86.343, 112.63, 148.72" \
+          "4.3829, 6.0063, 7.4793, 9.6947, 13.023, 18.123, 25.764, 37.381, 54.933, 81.549", \
+          "5.8589, 7.7103, 9.3165, 11.664, 15.113, 20.316, 28.038, 39.716, 57.312, 83.96", \
+          "7.0938, 9.2887, 11.121, 13.714, 17.409, 22.841, 30.756, 42.589, 60.301, 87.033", \
+          "8.6425, 11.403, 13.65, 16.741, 20.99, 27.001, 35.454, 47.758, 65.849, 92.871", \
+          "9.5565, 12.672, 15.194, 18.64, 23.32, 29.824, 38.784, 51.568, 70.074, 97.431", \
+          "10.613, 14.122, 16.953, 20.808, 26.014, 33.164, 42.84, 56.355, 75.537, 103.47", \
+          "11.894, 15.837, 19.002, 23.306, 29.11, 37.044, 47.657, 62.213, 82.434, 111.31", \
+          "13.536, 17.977, 21.505, 26.29, 32.741, 41.565, 53.323, 69.263, 90.989, 121.35", \
+          "15.696, 20.724, 24.654, 29.943, 37.063, 46.822, 59.856, 77.466, 101.18, 133.69", \
+          "18.655, 24.424, 28.825, 34.67, 42.485, 53.202, 67.581, 87.079, 113.25, 148.66" \
           );
         }
         cell_fall (delay_template_10x10) {
-          index_1 ("2.4, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.1884, 0.43242, 0.65511, 0.99248, 1.5036, 2.2779, 3.451, 5.2283, 7.9208, 12");
+          index_1 ("2.4, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.1884, 0.432, 0.655, 0.992, 1.5, 2.28, 3.45, 5.23, 7.92, 12");
           values ( \
-          "4.0149, 5.6011, 7.036, 9.1996, 12.467, 17.408, 24.885, 36.206, 53.352, 79.325", \
-          "5.5221, 7.3388, 8.9176, 11.232, 14.645, 19.714, 27.297, 38.701, 55.908, 81.925", \
-          "6.7869, 8.8847, 10.667, 13.222, 16.899, 22.234, 30.061, 41.672, 59.044, 85.185", \
-          "8.5049, 11.026, 13.132, 16.102, 20.284, 26.193, 34.62, 46.802, 64.675, 91.223", \
-          "9.5565, 12.361, 14.682, 17.931, 22.47, 28.813, 37.738, 50.445, 68.82, 95.81", \
-          "10.733, 13.888, 16.472, 20.06, 25.03, 31.914, 41.49, 54.93, 74.063, 101.76", \
-          "12.017, 15.601, 18.51, 22.514, 28.007, 35.547, 45.934, 60.338, 80.539, 109.32", \
-          "13.383, 17.476, 20.783, 25.302, 31.438, 39.773, 51.144, 66.754, 88.37, 118.7", \
-          "14.815, 19.477, 23.255, 28.399, 35.33, 44.643, 57.208, 74.282, 97.676, 130.07", \
-          "16.318, 21.575, 25.877, 31.753, 39.649, 50.17, 64.201, 83.05, 108.61, 143.61" \
+          "4.4729, 6.0472, 7.4761, 9.6249, 12.853, 17.797, 25.204, 36.465, 53.477, 79.274", \
+          "5.8623, 7.6523, 9.2097, 11.488, 14.835, 19.883, 27.372, 38.695, 55.752, 81.582", \
+          "7.0172, 9.1353, 10.91, 13.426, 17.011, 22.283, 29.962, 41.438, 58.61, 84.524", \
+          "8.4233, 11.096, 13.275, 16.275, 20.399, 26.232, 34.435, 46.369, 63.911, 90.108", \
+          "9.2178, 12.247, 14.701, 18.05, 22.595, 28.909, 37.602, 50.001, 67.946, 94.469", \
+          "10.101, 13.535, 16.302, 20.061, 25.124, 32.068, 41.455, 54.562, 73.161, 100.24", \
+          "11.131, 15.023, 18.137, 22.354, 28.014, 35.727, 46.025, 60.138, 79.74, 107.74", \
+          "12.41, 16.838, 20.341, 25.061, 31.381, 39.976, 51.391, 66.842, 87.896, 117.32", \
+          "14.052, 19.126, 23.071, 28.337, 35.355, 44.894, 57.563, 74.635, 97.607, 129.09", \
+          "16.269, 22.17, 26.649, 32.536, 40.306, 50.835, 64.845, 83.756, 109.1, 143.37" \
           );
         }
         rise_transition (delay_template_10x10) {
-          index_1 ("2.4, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.1884, 0.43242, 0.65511, 0.99248, 1.5036, 2.2779, 3.451, 5.2283, 7.9208, 12");
+          index_1 ("2.4, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.1884, 0.432, 0.655, 0.992, 1.5, 2.28, 3.45, 5.23, 7.92, 12");
           values ( \
-          "6.6115, 10.192, 13.459, 18.407, 25.904, 37.261, 54.466, 80.532, 120.02, 179.85", \
-          "7.8471, 11.451, 14.728, 19.686, 27.189, 38.552, 55.761, 81.829, 121.32, 181.15", \
-          "9.3661, 13.034, 16.341, 21.325, 28.85, 40.228, 57.449, 83.526, 123.02, 182.85", \
-          "12.123, 15.987, 19.395, 24.47, 32.071, 43.51, 60.776, 86.885, 126.4, 186.25", \
-          "14.198, 18.26, 21.778, 26.956, 34.648, 46.161, 63.483, 89.634, 129.18, 189.05", \
-          "16.902, 21.264, 24.958, 30.312, 38.165, 49.812, 67.241, 93.471, 133.08, 192.98", \
-          "20.409, 25.19, 29.152, 34.789, 42.912, 54.798, 72.421, 98.8, 138.52, 198.5", \
-          "24.967, 30.288, 34.628, 40.689, 49.245, 61.534, 79.501, 106.15, 146.08, 206.21", \
-          "30.943, 36.902, 41.731, 48.385, 57.592, 70.527, 89.079, 116.22, 156.52, 216.94", \
-          "38.896, 45.546, 50.955, 58.368, 68.479, 82.387, 101.88, 129.86, 170.84, 231.78" \
+          "6.6372, 10.204, 13.469, 18.401, 25.836, 37.252, 54.375, 80.425, 119.79, 179.5", \
+          "7.8967, 11.491, 14.769, 19.712, 27.156, 38.578, 55.705, 81.759, 121.13, 180.84", \
+          "9.4296, 13.098, 16.41, 21.385, 28.853, 40.295, 57.437, 83.501, 122.88, 182.6", \
+          "12.183, 16.067, 19.494, 24.573, 32.131, 43.645, 60.84, 86.943, 126.35, 186.08", \
+          "14.243, 18.338, 21.885, 27.081, 34.743, 46.344, 63.607, 89.76, 129.2, 188.96", \
+          "16.916, 21.314, 25.049, 30.437, 38.278, 50.035, 67.422, 93.669, 133.18, 192.99", \
+          "20.378, 25.183, 29.192, 34.877, 43.012, 55.038, 72.646, 99.068, 138.71, 198.61", \
+          "24.934, 30.244, 34.624, 40.743, 49.335, 61.807, 79.803, 106.54, 146.42, 206.5", \
+          "30.916, 36.792, 41.629, 48.322, 57.57, 70.73, 89.363, 116.65, 156.97, 217.38", \
+          "39.01, 45.477, 50.835, 58.237, 68.364, 82.524, 102.16, 130.37, 171.46, 232.48" \
           );
         }
         fall_transition (delay_template_10x10) {
-          index_1 ("2.4, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.1884, 0.43242, 0.65511, 0.99248, 1.5036, 2.2779, 3.451, 5.2283, 7.9208, 12");
+          index_1 ("2.4, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.1884, 0.432, 0.655, 0.992, 1.5, 2.28, 3.45, 5.23, 7.92, 12");
           values ( \
-          "5.2254, 8.4449, 11.382, 15.832, 22.574, 32.787, 48.259, 71.7, 107.21, 161.01", \
-          "6.4038, 9.6415, 12.587, 17.043, 23.789, 34.005, 49.48, 72.922, 108.43, 162.24", \
-          "7.8763, 11.166, 14.133, 18.607, 25.368, 35.594, 51.076, 74.524, 110.04, 163.84", \
-          "10.603, 14.062, 17.108, 21.649, 28.462, 38.728, 54.239, 77.706, 113.24, 167.05", \
-          "12.686, 16.33, 19.466, 24.086, 30.964, 41.281, 56.828, 80.322, 115.87, 169.7", \
-          "15.425, 19.366, 22.656, 27.418, 34.415, 44.826, 60.445, 83.99, 119.57, 173.42", \
-          "18.992, 23.381, 26.922, 31.925, 39.135, 49.72, 65.473, 89.116, 124.77, 178.67", \
-          "23.614, 28.63, 32.557, 37.951, 45.524, 56.419, 72.418, 96.247, 132.04, 186.03", \
-          "29.618, 35.443, 39.917, 45.908, 54.07, 65.496, 81.935, 106.11, 142.15, 196.33", \
-          "37.49, 44.273, 49.464, 56.299, 65.36, 77.65, 94.849, 119.64, 156.16, 210.68" \
+          "5.2271, 8.4349, 11.371, 15.807, 22.493, 32.76, 48.159, 71.587, 106.99, 160.69", \
+          "6.4273, 9.6581, 12.604, 17.047, 23.74, 34.011, 49.413, 72.844, 108.25, 161.95", \
+          "7.9099, 11.204, 14.177, 18.644, 25.355, 35.639, 51.052, 74.489, 109.9, 163.6", \
+          "10.62, 14.111, 17.179, 21.727, 28.504, 38.839, 54.288, 77.751, 113.18, 166.9", \
+          "12.677, 16.37, 19.542, 24.185, 31.041, 41.439, 56.935, 80.432, 115.89, 169.62", \
+          "15.366, 19.365, 22.707, 27.513, 34.51, 45.025, 60.609, 84.171, 119.67, 173.43", \
+          "18.868, 23.298, 26.903, 31.973, 39.212, 49.935, 65.682, 89.366, 124.95, 178.78", \
+          "23.479, 28.476, 32.461, 37.94, 45.578, 56.662, 72.703, 96.617, 132.37, 186.32", \
+          "29.516, 35.189, 39.674, 45.733, 53.98, 65.652, 82.2, 106.53, 142.59, 196.77", \
+          "37.643, 44.061, 49.158, 55.988, 65.113, 77.7, 95.09, 120.14, 156.78, 211.38" \
           );
         }
       }

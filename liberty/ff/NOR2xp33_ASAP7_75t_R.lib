@@ -12,9 +12,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.33246;
-      rise_capacitance : 0.33763;
-      fall_capacitance : 0.32730;
+      capacitance : 0.33291;
+      rise_capacitance : 0.33874;
+      fall_capacitance : 0.32707;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -22,9 +22,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.33812;
-      rise_capacitance : 0.35032;
-      fall_capacitance : 0.32591;
+      capacitance : 0.33852;
+      rise_capacitance : 0.35050;
+      fall_capacitance : 0.32655;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -38,67 +38,67 @@
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template_10x10) {
-          index_1 ("2.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.18019, 0.41728, 0.635, 0.96631, 1.4705, 2.2377, 3.4053, 5.1819, 7.8857, 12");
+          index_1 ("2.6, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.18019, 0.417, 0.635, 0.966, 1.47, 2.24, 3.41, 5.18, 7.88, 12");
           values ( \
-          "5.2486, 7.1233, 8.8378, 11.443, 15.403, 21.428, 30.594, 44.541, 65.765, 98.061", \
-          "6.7882, 8.8025, 10.579, 13.235, 17.236, 23.29, 32.477, 46.439, 67.673, 99.975", \
-          "8.0854, 10.39, 12.313, 15.102, 19.212, 25.352, 34.602, 48.609, 69.874, 102.2", \
-          "9.8092, 12.726, 15.017, 18.173, 22.619, 29.04, 38.511, 52.682, 74.064, 106.47", \
-          "10.827, 14.182, 16.779, 20.273, 25.055, 31.78, 41.505, 55.873, 77.401, 109.91", \
-          "11.964, 15.821, 18.807, 22.767, 28.053, 35.269, 45.426, 60.147, 81.945, 114.65", \
-          "13.266, 17.65, 21.089, 25.642, 31.628, 39.582, 50.44, 65.768, 88.051, 121.12", \
-          "14.819, 19.714, 23.637, 28.881, 35.76, 44.747, 56.673, 72.991, 96.115, 129.85", \
-          "16.758, 22.117, 26.518, 32.499, 40.422, 50.74, 64.174, 82.018, 106.53, 141.42", \
-          "19.287, 25.042, 29.881, 36.589, 45.631, 57.519, 72.919, 92.946, 119.62, 156.44" \
+          "5.5478, 7.4117, 9.1194, 11.705, 15.633, 21.626, 30.724, 44.482, 65.463, 97.474", \
+          "6.8198, 8.8088, 10.591, 13.25, 17.247, 23.297, 32.442, 46.233, 67.239, 99.268", \
+          "8.1216, 10.34, 12.266, 15.076, 19.217, 25.396, 34.645, 48.517, 69.582, 101.65", \
+          "9.934, 12.638, 14.895, 18.074, 22.596, 29.136, 38.697, 52.821, 74.079, 106.29", \
+          "11.011, 14.083, 16.606, 20.103, 24.973, 31.866, 41.754, 56.156, 77.635, 110.02", \
+          "12.193, 15.714, 18.578, 22.495, 27.855, 35.274, 45.676, 60.539, 82.403, 115.08", \
+          "13.502, 17.552, 20.825, 25.266, 31.266, 39.418, 50.588, 66.182, 88.692, 121.9", \
+          "15.012, 19.676, 23.423, 28.486, 35.277, 44.389, 56.639, 73.341, 96.897, 131.01", \
+          "16.811, 22.179, 26.461, 32.221, 39.919, 50.187, 63.828, 82.074, 107.2, 142.77", \
+          "19.094, 25.308, 30.202, 36.744, 45.453, 57.044, 72.372, 92.639, 120.01, 157.82" \
           );
         }
         cell_fall (delay_template_10x10) {
-          index_1 ("2.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.18019, 0.41728, 0.635, 0.96631, 1.4705, 2.2377, 3.4053, 5.1819, 7.8857, 12");
+          index_1 ("2.6, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.18019, 0.417, 0.635, 0.966, 1.47, 2.24, 3.41, 5.18, 7.88, 12");
           values ( \
-          "5.5386, 7.2747, 8.8582, 11.258, 14.9, 20.432, 28.84, 41.629, 61.083, 90.684", \
-          "7.6552, 9.6063, 11.328, 13.877, 17.665, 23.329, 31.847, 44.722, 64.241, 93.888", \
-          "9.6416, 11.896, 13.839, 16.651, 20.728, 26.682, 35.467, 48.568, 68.265, 98.046", \
-          "12.503, 15.234, 17.551, 20.847, 25.513, 32.131, 41.603, 55.35, 75.608, 105.84", \
-          "14.367, 17.411, 19.978, 23.606, 28.701, 35.842, 45.907, 60.269, 81.105, 111.84", \
-          "16.588, 20.015, 22.882, 26.91, 32.527, 40.331, 51.19, 66.433, 88.161, 119.71", \
-          "19.217, 23.116, 26.351, 30.863, 37.108, 45.717, 57.581, 74.01, 97.03, 129.86", \
-          "22.311, 26.785, 30.473, 35.579, 42.586, 52.164, 65.251, 83.186, 107.96, 142.66", \
-          "25.952, 31.102, 35.34, 41.177, 49.121, 59.874, 74.433, 94.206, 121.21, 158.47", \
-          "30.281, 36.182, 41.061, 47.776, 56.87, 69.071, 85.416, 107.4, 137.14, 177.69" \
+          "5.9245, 7.661, 9.2503, 11.655, 15.307, 20.876, 29.33, 42.112, 61.605, 91.345", \
+          "7.9452, 9.8592, 11.557, 14.073, 17.83, 23.491, 32.019, 44.858, 64.392, 94.162", \
+          "9.9208, 12.15, 14.058, 16.805, 20.797, 26.676, 35.39, 48.377, 68.023, 97.874", \
+          "12.637, 15.459, 17.803, 21.072, 25.644, 32.115, 41.38, 54.836, 74.86, 105", \
+          "14.306, 17.528, 20.188, 23.862, 28.92, 35.933, 45.743, 59.701, 80.152, 110.63", \
+          "16.243, 19.916, 22.943, 27.11, 32.796, 40.557, 51.178, 65.93, 87.097, 118.17", \
+          "18.567, 22.728, 26.16, 30.885, 37.322, 46.039, 57.777, 73.713, 96.025, 128.11", \
+          "21.499, 26.186, 30.05, 35.379, 42.658, 52.513, 65.689, 83.279, 107.33, 141.05", \
+          "25.292, 30.549, 34.862, 40.813, 48.969, 60.065, 74.922, 94.617, 121.07, 157.27", \
+          "30.427, 36.338, 41.136, 47.732, 56.783, 69.169, 85.868, 108.06, 137.65, 177.37" \
           );
         }
         rise_transition (delay_template_10x10) {
-          index_1 ("2.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.18019, 0.41728, 0.635, 0.96631, 1.4705, 2.2377, 3.4053, 5.1819, 7.8857, 12");
+          index_1 ("2.6, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.18019, 0.417, 0.635, 0.966, 1.47, 2.24, 3.41, 5.18, 7.88, 12");
           values ( \
-          "7.2199, 11.216, 14.886, 20.47, 28.967, 41.897, 61.574, 91.517, 137.08, 206.42", \
-          "8.0767, 12.079, 15.751, 21.337, 29.834, 42.764, 62.439, 92.379, 137.94, 207.27", \
-          "9.2012, 13.224, 16.904, 22.496, 30.998, 43.93, 63.605, 93.541, 139.09, 208.41", \
-          "11.346, 15.442, 19.156, 24.775, 33.298, 46.242, 65.921, 95.854, 141.4, 210.7", \
-          "13.029, 17.213, 20.969, 26.624, 35.174, 48.137, 67.827, 97.762, 143.3, 212.58", \
-          "15.283, 19.626, 23.459, 29.182, 37.785, 50.787, 70.5, 100.44, 145.98, 215.24", \
-          "18.259, 22.871, 26.843, 32.691, 41.398, 54.476, 74.24, 104.21, 149.75, 218.99", \
-          "22.125, 27.175, 31.386, 37.458, 46.355, 59.582, 79.45, 109.48, 155.04, 224.27", \
-          "27.078, 32.795, 37.395, 43.85, 53.089, 66.593, 86.665, 116.83, 162.45, 231.68", \
-          "33.364, 40.023, 45.221, 52.296, 62.12, 76.123, 96.582, 127.01, 172.79, 242.07" \
+          "7.2814, 11.264, 14.929, 20.495, 28.97, 41.917, 61.59, 91.352, 136.75, 206.03", \
+          "8.1308, 12.119, 15.788, 21.356, 29.833, 42.781, 62.455, 92.218, 137.62, 206.89", \
+          "9.2474, 13.255, 16.933, 22.508, 30.99, 43.943, 63.62, 93.385, 138.79, 208.06", \
+          "11.382, 15.46, 19.171, 24.774, 33.279, 46.249, 65.938, 95.711, 141.12, 210.4", \
+          "13.063, 17.228, 20.979, 26.618, 35.151, 48.143, 67.848, 97.633, 143.05, 212.33", \
+          "15.312, 19.63, 23.457, 29.162, 37.751, 50.785, 70.521, 100.33, 145.76, 215.05", \
+          "18.276, 22.857, 26.82, 32.649, 41.34, 54.456, 74.253, 104.1, 149.56, 218.88", \
+          "22.155, 27.174, 31.374, 37.424, 46.308, 59.578, 79.492, 109.43, 154.95, 224.3", \
+          "27.081, 32.772, 37.362, 43.793, 53.017, 66.571, 86.704, 116.8, 162.44, 231.87", \
+          "33.346, 40.016, 45.217, 52.278, 62.093, 76.159, 96.701, 127.1, 172.96, 242.56" \
           );
         }
         fall_transition (delay_template_10x10) {
-          index_1 ("2.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.18019, 0.41728, 0.635, 0.96631, 1.4705, 2.2377, 3.4053, 5.1819, 7.8857, 12");
+          index_1 ("2.6, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.18019, 0.417, 0.635, 0.966, 1.47, 2.24, 3.41, 5.18, 7.88, 12");
           values ( \
-          "7.1467, 10.631, 13.829, 18.695, 26.099, 37.366, 54.51, 80.6, 120.3, 180.72", \
-          "8.3976, 11.912, 15.125, 20.003, 27.418, 38.692, 55.843, 81.936, 121.64, 182.06", \
-          "9.9413, 13.538, 16.792, 21.708, 29.153, 40.452, 57.62, 83.727, 123.44, 183.86", \
-          "12.646, 16.491, 19.88, 24.922, 32.477, 43.864, 61.1, 87.255, 127, 187.45", \
-          "14.605, 18.696, 22.228, 27.412, 35.095, 46.589, 63.909, 90.126, 129.92, 190.4", \
-          "17.075, 21.529, 25.288, 30.708, 38.614, 50.301, 67.776, 94.112, 133.99, 194.53", \
-          "20.159, 25.11, 29.206, 34.995, 43.269, 55.291, 73.047, 99.604, 139.65, 200.3", \
-          "24.012, 29.589, 34.145, 40.473, 49.322, 61.9, 80.146, 107.1, 147.45, 208.33", \
-          "28.881, 35.179, 40.313, 47.37, 57.056, 70.501, 89.561, 117.22, 158.12, 219.42", \
-          "35.16, 42.22, 48.019, 55.98, 66.79, 81.5, 101.84, 130.66, 172.55, 234.61" \
+          "7.1603, 10.636, 13.834, 18.689, 26.08, 37.372, 54.53, 80.485, 120.08, 180.49", \
+          "8.4283, 11.939, 15.154, 20.023, 27.427, 38.728, 55.892, 81.852, 121.45, 181.87", \
+          "9.9765, 13.579, 16.841, 21.753, 29.192, 40.521, 57.706, 83.682, 123.29, 183.71", \
+          "12.659, 16.527, 19.937, 24.99, 32.553, 43.984, 61.247, 87.279, 126.93, 187.38", \
+          "14.593, 18.714, 22.277, 27.484, 35.19, 46.742, 64.101, 90.204, 129.9, 190.39", \
+          "17.023, 21.503, 25.299, 30.755, 38.702, 50.468, 68.002, 94.241, 134.04, 194.6", \
+          "20.064, 25.015, 29.145, 34.976, 43.309, 55.439, 73.284, 99.769, 139.75, 200.45", \
+          "23.93, 29.455, 34.024, 40.388, 49.311, 62.03, 80.409, 107.34, 147.67, 208.62", \
+          "28.855, 35.008, 40.104, 47.155, 56.897, 70.503, 89.74, 117.42, 158.37, 219.8", \
+          "35.357, 42.153, 47.834, 55.707, 66.514, 81.372, 101.92, 130.85, 172.87, 235.17" \
           );
         }
       }
@@ -106,68 +106,68 @@
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_10x11) {
-          index_1 ("2.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.18019, 0.27421, 0.41728, 0.635, 0.96631, 1.4705, 2.2377, 3.4053, 5.1819, 7.8857, 12");
+        cell_rise (delay_template_10x10) {
+          index_1 ("2.6, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.18019, 0.417, 0.635, 0.966, 1.47, 2.24, 3.41, 5.18, 7.88, 12");
           values ( \
-          "4.8247, 5.585, 6.7312, 8.4612, 11.077, 15.04, 21.055, 30.194, 44.09, 65.23, 97.393", \
-          "6.7055, 7.5982, 8.9084, 10.827, 13.644, 17.804, 23.994, 33.279, 47.29, 68.513, 100.74", \
-          "8.3828, 9.4247, 10.935, 13.11, 16.236, 20.741, 27.284, 36.899, 51.192, 72.642, 105.04", \
-          "10.75, 12.02, 13.835, 16.412, 20.053, 25.191, 32.467, 42.862, 57.913, 80.036, 112.98", \
-          "12.236, 13.669, 15.698, 18.549, 22.539, 28.118, 35.936, 46.96, 62.688, 85.474, 119.01", \
-          "13.913, 15.558, 17.864, 21.067, 25.493, 31.612, 40.1, 51.937, 68.594, 92.358, 126.83", \
-          "15.74, 17.655, 20.321, 23.98, 28.966, 35.762, 45.072, 57.915, 75.776, 100.9, 136.77", \
-          "17.652, 19.896, 23.012, 27.258, 32.973, 40.639, 50.978, 65.056, 84.414, 111.3, 149.15", \
-          "19.578, 22.196, 25.844, 30.816, 37.463, 46.261, 57.924, 73.544, 94.737, 123.84, 164.27", \
-          "21.47, 24.48, 28.714, 34.526, 42.311, 52.553, 65.937, 83.537, 107.02, 138.83, 182.51" \
+          "5.3661, 7.2624, 8.9918, 11.604, 15.566, 21.605, 30.768, 44.622, 65.746, 97.974", \
+          "7.1431, 9.2887, 11.164, 13.92, 18.014, 24.164, 33.416, 47.334, 68.505, 100.77", \
+          "8.751, 11.306, 13.446, 16.485, 20.858, 27.26, 36.721, 50.803, 72.097, 104.45", \
+          "10.784, 14.072, 16.736, 20.389, 25.427, 32.495, 42.562, 57.152, 78.848, 111.5", \
+          "11.951, 15.726, 18.761, 22.879, 28.465, 36.13, 46.79, 61.915, 84.062, 117.07", \
+          "13.248, 17.578, 21.045, 25.725, 32.011, 40.494, 52.024, 67.993, 90.892, 124.52", \
+          "14.749, 19.703, 23.653, 28.973, 36.092, 45.611, 58.335, 75.552, 99.646, 134.31", \
+          "16.592, 22.263, 26.749, 32.775, 40.834, 51.586, 65.837, 84.79, 110.69, 147.05", \
+          "18.936, 25.448, 30.529, 37.313, 46.373, 58.478, 74.512, 95.665, 124.06, 162.97", \
+          "22.076, 29.637, 35.413, 43.038, 53.162, 66.7, 84.699, 108.46, 140.08, 182.61" \
           );
         }
-        cell_fall (delay_template_10x11) {
-          index_1 ("2.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.18019, 0.27421, 0.41728, 0.635, 0.96631, 1.4705, 2.2377, 3.4053, 5.1819, 7.8857, 12");
+        cell_fall (delay_template_10x10) {
+          index_1 ("2.6, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.18019, 0.417, 0.635, 0.966, 1.47, 2.24, 3.41, 5.18, 7.88, 12");
           values ( \
-          "4.6437, 5.3505, 6.4158, 8.0233, 10.453, 14.133, 19.718, 28.202, 41.102, 60.726, 90.581", \
-          "6.5518, 7.3864, 8.6109, 10.403, 13.031, 16.906, 22.665, 31.296, 44.311, 64.019, 93.936", \
-          "8.2835, 9.2598, 10.676, 12.715, 15.643, 19.857, 25.965, 34.924, 48.222, 68.158, 98.247", \
-          "10.798, 11.987, 13.689, 16.109, 19.53, 24.357, 31.18, 40.907, 54.958, 75.567, 106.21", \
-          "12.429, 13.769, 15.671, 18.348, 22.099, 27.345, 34.691, 45.033, 59.749, 81.015, 112.25", \
-          "14.329, 15.869, 18.03, 21.035, 25.194, 30.951, 38.938, 50.064, 65.689, 87.919, 120.09", \
-          "16.488, 18.285, 20.786, 24.221, 28.906, 35.298, 44.063, 56.152, 72.942, 96.5, 130.05", \
-          "18.874, 20.992, 23.928, 27.924, 33.297, 40.508, 50.24, 63.499, 81.723, 107, 142.48", \
-          "21.458, 23.95, 27.412, 32.114, 38.382, 46.667, 57.645, 72.357, 92.324, 119.72, 157.72", \
-          "24.243, 27.137, 31.192, 36.731, 44.115, 53.791, 66.405, 82.983, 105.11, 135.08, 176.2" \
+          "5.2045, 6.9631, 8.566, 10.986, 14.655, 20.245, 28.727, 41.547, 61.096, 90.919", \
+          "7.014, 9.0199, 10.77, 13.338, 17.143, 22.85, 31.425, 44.314, 63.913, 93.772", \
+          "8.6688, 11.073, 13.085, 15.936, 20.024, 25.991, 34.784, 47.846, 67.575, 97.527", \
+          "10.828, 13.933, 16.452, 19.904, 24.653, 31.29, 40.703, 54.291, 74.441, 104.71", \
+          "12.123, 15.691, 18.564, 22.463, 27.746, 34.974, 44.982, 59.117, 79.733, 110.37", \
+          "13.622, 17.718, 21.002, 25.437, 31.392, 39.415, 50.284, 65.268, 86.654, 117.94", \
+          "15.43, 20.124, 23.868, 28.909, 35.656, 44.673, 56.704, 72.924, 95.515, 127.87", \
+          "17.734, 23.123, 27.381, 33.094, 40.728, 50.913, 64.405, 82.315, 106.7, 140.77", \
+          "20.743, 26.96, 31.797, 38.239, 46.821, 58.276, 73.45, 93.464, 120.28, 156.88", \
+          "24.849, 32.112, 37.64, 44.902, 54.501, 67.302, 84.311, 106.78, 136.68, 176.82" \
           );
         }
-        rise_transition (delay_template_10x11) {
-          index_1 ("2.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.18019, 0.27421, 0.41728, 0.635, 0.96631, 1.4705, 2.2377, 3.4053, 5.1819, 7.8857, 12");
+        rise_transition (delay_template_10x10) {
+          index_1 ("2.6, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.18019, 0.417, 0.635, 0.966, 1.47, 2.24, 3.41, 5.18, 7.88, 12");
           values ( \
-          "7.2601, 8.8431, 11.251, 14.915, 20.489, 28.971, 41.878, 61.518, 91.406, 136.89, 206.1", \
-          "8.5377, 10.138, 12.563, 16.242, 21.829, 30.322, 43.236, 62.882, 92.773, 138.26, 207.47", \
-          "10.111, 11.757, 14.23, 17.953, 23.579, 32.102, 45.04, 64.703, 94.607, 140.1, 209.32", \
-          "12.852, 14.636, 17.258, 21.128, 26.887, 35.521, 48.546, 68.275, 98.225, 143.75, 212.99", \
-          "14.823, 16.742, 19.516, 23.545, 29.455, 38.222, 51.354, 71.164, 101.17, 146.74, 216.01", \
-          "17.285, 19.401, 22.409, 26.695, 32.86, 41.858, 55.186, 75.149, 105.27, 150.92, 220.25", \
-          "20.325, 22.705, 26.046, 30.717, 37.289, 46.68, 60.351, 80.594, 110.93, 156.74, 226.18", \
-          "24.064, 26.771, 30.548, 35.758, 42.941, 52.956, 67.208, 87.947, 118.68, 164.78, 234.43", \
-          "28.709, 31.786, 36.086, 41.99, 50.017, 60.966, 76.148, 97.728, 129.16, 175.8, 245.86", \
-          "34.598, 38.059, 42.933, 49.654, 58.759, 70.999, 87.575, 110.51, 143.13, 190.75, 261.55" \
+          "7.2593, 11.242, 14.907, 20.47, 28.941, 41.881, 61.542, 91.287, 136.66, 205.89", \
+          "8.5562, 12.578, 16.26, 21.838, 30.321, 43.269, 62.938, 92.686, 138.06, 207.3", \
+          "10.137, 14.263, 17.995, 23.617, 32.135, 45.111, 64.798, 94.561, 139.95, 209.19", \
+          "12.864, 17.296, 21.19, 26.959, 35.601, 48.676, 68.438, 98.253, 143.68, 212.94", \
+          "14.816, 19.546, 23.609, 29.542, 38.33, 51.526, 71.38, 101.26, 146.73, 216.04", \
+          "17.243, 22.404, 26.733, 32.937, 41.976, 55.387, 75.413, 105.42, 150.99, 220.36", \
+          "20.242, 25.979, 30.695, 37.318, 46.772, 60.556, 80.889, 111.14, 156.88, 226.37", \
+          "23.993, 30.445, 35.688, 42.923, 53.024, 67.429, 88.303, 118.99, 165.06, 234.8", \
+          "28.686, 35.939, 41.831, 49.881, 60.914, 76.28, 98.045, 129.48, 176.16, 246.34", \
+          "34.78, 42.87, 49.503, 58.562, 70.848, 87.621, 110.8, 143.51, 191.25, 262.26" \
           );
         }
-        fall_transition (delay_template_10x11) {
-          index_1 ("2.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.18019, 0.27421, 0.41728, 0.635, 0.96631, 1.4705, 2.2377, 3.4053, 5.1819, 7.8857, 12");
+        fall_transition (delay_template_10x10) {
+          index_1 ("2.6, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.18019, 0.417, 0.635, 0.966, 1.47, 2.24, 3.41, 5.18, 7.88, 12");
           values ( \
-          "5.6791, 7.0617, 9.1645, 12.363, 17.23, 24.636, 35.904, 53.052, 79.146, 118.85, 179.28", \
-          "6.8996, 8.3029, 10.426, 13.642, 18.523, 25.939, 37.216, 54.369, 80.466, 120.18, 180.6", \
-          "8.386, 9.8431, 12.019, 15.284, 20.206, 27.655, 38.956, 56.127, 82.237, 121.96, 182.39", \
-          "10.953, 12.561, 14.898, 18.319, 23.38, 30.944, 42.334, 59.571, 85.728, 125.48, 185.94", \
-          "12.797, 14.544, 17.038, 20.623, 25.84, 33.538, 45.037, 62.356, 88.573, 128.37, 188.85", \
-          "15.117, 17.057, 19.784, 23.624, 29.096, 37.027, 48.721, 66.194, 92.524, 132.4, 192.94", \
-          "18.025, 20.212, 23.255, 27.467, 33.336, 41.651, 53.685, 71.434, 97.978, 138.01, 198.66", \
-          "21.697, 24.172, 27.609, 32.32, 38.764, 47.678, 60.274, 78.507, 105.44, 145.76, 206.62", \
-          "26.408, 29.193, 33.081, 38.406, 45.619, 55.4, 68.876, 87.917, 115.53, 156.38, 217.64", \
-          "32.591, 35.681, 40.041, 46.06, 54.214, 65.157, 79.917, 100.23, 128.98, 170.77, 232.76" \
+          "5.7203, 9.1975, 12.397, 17.253, 24.646, 35.941, 53.103, 79.065, 118.67, 179.1", \
+          "6.9497, 10.471, 13.689, 18.561, 25.967, 37.27, 54.438, 80.405, 120.01, 180.44", \
+          "8.4353, 12.071, 15.342, 20.259, 27.701, 39.031, 56.219, 82.199, 121.81, 182.25", \
+          "10.983, 14.94, 18.377, 23.444, 31.011, 42.44, 59.7, 85.733, 125.38, 185.85", \
+          "12.809, 17.066, 20.673, 25.904, 33.615, 45.163, 62.514, 88.612, 128.31, 188.81", \
+          "15.103, 19.776, 23.642, 29.137, 37.094, 48.852, 66.37, 92.593, 132.38, 192.94", \
+          "17.984, 23.192, 27.424, 33.319, 41.673, 53.79, 71.605, 98.058, 138.02, 198.7", \
+          "21.677, 27.52, 32.233, 38.696, 47.659, 60.364, 78.695, 105.56, 145.84, 206.76", \
+          "26.431, 32.955, 38.241, 45.438, 55.254, 68.854, 88.024, 115.61, 156.46, 217.81", \
+          "32.775, 39.986, 45.902, 53.98, 64.915, 79.796, 100.27, 129.05, 170.91, 233.04" \
           );
         }
       }

@@ -12,9 +12,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.37280;
-      rise_capacitance : 0.37532;
-      fall_capacitance : 0.37029;
+      capacitance : 0.37345;
+      rise_capacitance : 0.37576;
+      fall_capacitance : 0.37114;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -22,9 +22,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.37787;
-      rise_capacitance : 0.39673;
-      fall_capacitance : 0.35901;
+      capacitance : 0.37916;
+      rise_capacitance : 0.39752;
+      fall_capacitance : 0.36080;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -38,63 +38,63 @@
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template_9x9) {
-          index_1 ("2.3, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.19664, 0.44749, 1.0183, 1.5361, 2.3173, 3.4957, 5.2733, 7.9548, 12");
+          index_1 ("2.3, 10, 20, 40, 80, 113, 160, 226, 320");
+          index_2 ("0.19664, 0.447, 1.02, 1.54, 2.32, 3.5, 5.27, 7.95, 12");
           values ( \
-          "3.9031, 5.3365, 8.583, 11.522, 15.952, 22.632, 32.707, 47.903, 70.825", \
-          "4.5841, 6.0962, 9.4274, 12.403, 16.863, 23.567, 33.659, 48.867, 71.798", \
-          "5.2015, 6.8594, 10.364, 13.42, 17.95, 24.709, 34.844, 50.084, 73.037", \
-          "5.9228, 7.8993, 11.831, 15.111, 19.846, 26.782, 37.059, 52.406, 75.437", \
-          "6.4424, 8.9691, 13.754, 17.547, 22.808, 30.239, 40.947, 56.645, 79.946", \
-          "6.4824, 9.3671, 14.757, 18.954, 24.67, 32.569, 43.719, 59.801, 83.412", \
-          "6.2848, 9.5768, 15.671, 20.372, 26.69, 35.259, 47.087, 63.798, 87.946", \
-          "5.7691, 9.5209, 16.398, 21.682, 28.741, 38.196, 50.999, 68.682, 93.715", \
-          "4.8335, 9.1154, 16.844, 22.763, 30.667, 41.207, 55.302, 74.391, 100.81" \
+          "4.0197, 5.4465, 8.6974, 11.641, 16.051, 22.718, 32.715, 47.849, 70.717", \
+          "4.6581, 6.1662, 9.5136, 12.502, 16.95, 23.648, 33.668, 48.819, 71.7", \
+          "5.2263, 6.8791, 10.411, 13.49, 18.018, 24.782, 34.853, 50.042, 72.95", \
+          "5.8782, 7.8374, 11.808, 15.123, 19.873, 26.831, 37.06, 52.371, 75.368", \
+          "6.3429, 8.8211, 13.637, 17.474, 22.764, 30.24, 40.924, 56.611, 79.901", \
+          "6.3846, 9.2005, 14.608, 18.845, 24.585, 32.532, 43.666, 59.75, 83.366", \
+          "6.2253, 9.4348, 15.542, 20.277, 26.609, 35.219, 47.03, 63.755, 87.926", \
+          "5.8029, 9.4669, 16.367, 21.677, 28.725, 38.192, 50.945, 68.63, 93.691", \
+          "5.0286, 9.2404, 17.048, 23.006, 30.881, 41.389, 55.376, 74.422, 100.85" \
           );
         }
         cell_fall (delay_template_9x9) {
-          index_1 ("2.3, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.19664, 0.44749, 1.0183, 1.5361, 2.3173, 3.4957, 5.2733, 7.9548, 12");
+          index_1 ("2.3, 10, 20, 40, 80, 113, 160, 226, 320");
+          index_2 ("0.19664, 0.447, 1.02, 1.54, 2.32, 3.5, 5.27, 7.95, 12");
           values ( \
-          "4.3574, 5.8237, 9.1425, 12.145, 16.67, 23.491, 33.777, 49.29, 72.691", \
-          "5.6892, 7.2816, 10.77, 13.861, 18.466, 25.356, 35.697, 51.252, 74.683", \
-          "6.9219, 8.6795, 12.431, 15.682, 20.452, 27.497, 37.973, 53.639, 77.154", \
-          "8.7758, 10.8, 15.014, 18.578, 23.706, 31.13, 41.975, 57.97, 81.76", \
-          "11.536, 13.97, 18.909, 22.988, 28.745, 36.902, 48.552, 65.363, 89.916", \
-          "13.39, 16.093, 21.525, 25.96, 32.157, 40.848, 53.12, 70.62, 95.877", \
-          "15.68, 18.69, 24.714, 29.588, 36.331, 45.688, 58.755, 77.172, 103.43", \
-          "18.565, 21.901, 28.607, 34.009, 41.426, 51.608, 65.669, 85.261, 112.86", \
-          "22.289, 25.952, 33.393, 39.408, 47.634, 58.834, 74.129, 95.191, 124.51" \
+          "4.6758, 6.1339, 9.4522, 12.454, 16.952, 23.75, 33.942, 49.37, 72.682", \
+          "5.912, 7.4922, 10.965, 14.043, 18.606, 25.459, 35.694, 51.154, 74.489", \
+          "7.0586, 8.8316, 12.583, 15.812, 20.519, 27.497, 37.834, 53.373, 76.767", \
+          "8.6964, 10.807, 15.115, 18.691, 23.759, 31.085, 41.728, 57.52, 81.111", \
+          "11.096, 13.674, 18.843, 23.033, 28.82, 36.932, 48.356, 64.867, 89.066", \
+          "12.787, 15.641, 21.326, 25.91, 32.197, 40.914, 53.006, 70.196, 95.021", \
+          "15.039, 18.206, 24.458, 29.477, 36.341, 45.801, 58.779, 76.944, 102.74", \
+          "18.07, 21.602, 28.471, 33.95, 41.432, 51.726, 65.775, 85.223, 112.42", \
+          "22.28, 26.266, 33.841, 39.812, 47.943, 59.13, 74.391, 95.417, 124.48" \
           );
         }
         rise_transition (delay_template_9x9) {
-          index_1 ("2.3, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.19664, 0.44749, 1.0183, 1.5361, 2.3173, 3.4957, 5.2733, 7.9548, 12");
+          index_1 ("2.3, 10, 20, 40, 80, 113, 160, 226, 320");
+          index_2 ("0.19664, 0.447, 1.02, 1.54, 2.32, 3.5, 5.27, 7.95, 12");
           values ( \
-          "5.6264, 8.9435, 16.493, 23.341, 33.674, 49.264, 72.785, 108.27, 161.82", \
-          "6.9198, 10.222, 17.74, 24.564, 34.862, 50.407, 73.874, 109.3, 162.78", \
-          "8.5995, 11.883, 19.36, 26.151, 36.405, 51.892, 75.289, 110.64, 164.03", \
-          "11.959, 15.204, 22.601, 29.325, 39.489, 54.862, 78.118, 113.31, 166.53", \
-          "18.678, 21.846, 29.082, 35.674, 45.659, 60.801, 83.777, 118.65, 171.54", \
-          "24.244, 27.349, 34.451, 40.933, 50.771, 65.721, 88.465, 123.07, 175.69", \
-          "32.116, 35.131, 42.044, 48.371, 57.999, 72.679, 95.094, 129.33, 181.56", \
-          "43.248, 46.136, 52.783, 58.89, 68.221, 82.52, 104.47, 138.18, 189.85", \
-          "58.991, 61.7, 67.969, 73.765, 82.678, 96.436, 117.73, 150.69, 201.58" \
+          "5.8159, 9.1215, 16.688, 23.555, 33.856, 49.443, 72.827, 108.24, 161.76", \
+          "7.0912, 10.383, 17.921, 24.764, 35.034, 50.58, 73.914, 109.27, 162.73", \
+          "8.7475, 12.022, 19.522, 26.335, 36.564, 52.056, 75.326, 110.61, 163.99", \
+          "12.06, 15.299, 22.725, 29.476, 39.623, 55.009, 78.15, 113.28, 166.51", \
+          "18.685, 21.854, 29.13, 35.759, 45.742, 60.915, 83.798, 118.64, 171.56", \
+          "24.151, 27.261, 34.415, 40.943, 50.789, 65.787, 88.457, 123.06, 175.72", \
+          "31.935, 34.963, 41.941, 48.325, 57.978, 72.726, 95.093, 129.35, 181.65", \
+          "42.866, 45.778, 52.51, 58.692, 68.074, 82.47, 104.41, 138.18, 189.98", \
+          "58.435, 61.182, 67.563, 73.457, 82.452, 96.348, 117.68, 150.76, 201.83" \
           );
         }
         fall_transition (delay_template_9x9) {
-          index_1 ("2.3, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.19664, 0.44749, 1.0183, 1.5361, 2.3173, 3.4957, 5.2733, 7.9548, 12");
+          index_1 ("2.3, 10, 20, 40, 80, 113, 160, 226, 320");
+          index_2 ("0.19664, 0.447, 1.02, 1.54, 2.32, 3.5, 5.27, 7.95, 12");
           values ( \
-          "6.3484, 9.4369, 16.465, 22.84, 32.458, 46.967, 68.854, 101.87, 151.68", \
-          "7.8118, 10.898, 17.917, 24.283, 33.888, 48.377, 70.237, 103.22, 152.98", \
-          "9.7016, 12.787, 19.798, 26.154, 35.743, 50.208, 72.033, 104.97, 154.67", \
-          "13.446, 16.543, 23.547, 29.887, 39.446, 53.864, 75.621, 108.46, 158.03", \
-          "20.798, 23.963, 30.993, 37.314, 46.825, 61.158, 82.784, 115.44, 164.76", \
-          "26.759, 30.021, 37.108, 43.429, 52.911, 67.182, 88.705, 121.21, 170.33", \
-          "35.001, 38.455, 45.678, 52.018, 61.477, 75.673, 97.06, 129.36, 178.2", \
-          "46.314, 50.134, 57.646, 64.053, 73.51, 87.623, 108.84, 140.85, 189.31", \
-          "61.698, 66.188, 74.278, 80.855, 90.37, 104.41, 125.41, 157.06, 204.99" \
+          "6.3303, 9.4153, 16.476, 22.883, 32.495, 47.035, 68.846, 101.87, 151.78", \
+          "7.7897, 10.872, 17.924, 24.323, 33.921, 48.442, 70.224, 103.21, 153.06", \
+          "9.6764, 12.758, 19.801, 26.19, 35.772, 50.268, 72.014, 104.94, 154.72", \
+          "13.42, 16.511, 23.544, 29.916, 39.468, 53.916, 75.59, 108.42, 158.04", \
+          "20.791, 23.939, 30.988, 37.337, 46.839, 61.198, 82.733, 115.35, 164.68", \
+          "26.753, 29.989, 37.086, 43.429, 52.898, 67.19, 88.616, 121.07, 170.16", \
+          "35.061, 38.486, 45.703, 52.057, 61.494, 75.702, 96.978, 129.2, 177.95", \
+          "46.362, 50.178, 57.669, 64.076, 73.497, 87.608, 108.69, 140.59, 188.87", \
+          "61.721, 66.346, 74.441, 81.002, 90.457, 104.47, 125.31, 156.77, 204.4" \
           );
         }
       }
@@ -103,63 +103,63 @@
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template_9x10) {
-          index_1 ("2.3, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.19664, 0.44749, 0.67504, 1.0183, 1.5361, 2.3173, 3.4957, 5.2733, 7.9548, 12");
+          index_1 ("2.3, 10, 20, 40, 80, 113, 160, 226, 320");
+          index_2 ("0.19664, 0.296, 0.447, 1.02, 1.54, 2.32, 3.5, 5.27, 7.95, 12");
           values ( \
-          "3.5048, 4.964, 6.277, 8.2493, 11.216, 15.683, 22.416, 32.567, 47.876, 70.966", \
-          "4.7948, 6.4452, 7.878, 9.9771, 13.067, 17.645, 24.47, 34.694, 50.057, 73.187", \
-          "5.9059, 7.7793, 9.3716, 11.66, 14.961, 19.754, 26.782, 37.181, 52.686, 75.925", \
-          "7.4819, 9.7095, 11.561, 14.174, 17.865, 23.105, 30.606, 41.469, 57.391, 80.976", \
-          "9.6005, 12.396, 14.66, 17.787, 22.107, 28.103, 36.487, 48.324, 65.245, 89.771", \
-          "10.866, 14.048, 16.603, 20.095, 24.857, 31.383, 40.397, 52.971, 70.713, 96.092", \
-          "12.278, 15.904, 18.814, 22.763, 28.088, 35.285, 45.089, 58.595, 77.416, 103.98", \
-          "13.869, 17.974, 21.291, 25.792, 31.821, 39.869, 50.674, 65.348, 85.537, 113.67", \
-          "15.717, 20.301, 24.054, 29.18, 36.052, 45.165, 57.242, 73.394, 95.299, 125.43" \
+          "3.84, 4.4175, 5.2901, 8.5765, 11.546, 15.991, 22.71, 32.783, 48.03, 71.069", \
+          "5.0405, 5.7005, 6.6694, 10.161, 13.222, 17.746, 24.526, 34.645, 49.926, 72.989", \
+          "6.0579, 6.8399, 7.9611, 11.819, 15.068, 19.761, 26.686, 36.918, 52.285, 75.41", \
+          "7.3586, 8.3427, 9.7318, 14.323, 18.006, 23.135, 30.465, 41.044, 56.691, 80.028", \
+          "9.0229, 10.282, 12.045, 17.766, 22.228, 28.244, 36.517, 48.006, 64.466, 88.476", \
+          "10.099, 11.524, 13.508, 19.908, 24.872, 31.518, 40.532, 52.817, 70.063, 94.779", \
+          "11.474, 13.093, 15.331, 22.478, 27.999, 35.374, 45.313, 58.676, 77.076, 102.91", \
+          "13.273, 15.13, 17.664, 25.628, 31.738, 39.898, 50.888, 65.576, 85.527, 113", \
+          "15.732, 17.896, 20.799, 29.7, 36.435, 45.417, 57.541, 73.757, 95.655, 125.38" \
           );
         }
         cell_fall (delay_template_9x10) {
-          index_1 ("2.3, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.19664, 0.44749, 0.67504, 1.0183, 1.5361, 2.3173, 3.4957, 5.2733, 7.9548, 12");
+          index_1 ("2.3, 10, 20, 40, 80, 113, 160, 226, 320");
+          index_2 ("0.19664, 0.296, 0.447, 1.02, 1.54, 2.32, 3.5, 5.27, 7.95, 12");
           values ( \
-          "3.6648, 5.153, 6.4951, 8.5136, 11.552, 16.13, 23.031, 33.437, 49.131, 72.805", \
-          "4.8882, 6.5434, 7.9871, 10.11, 13.248, 17.914, 24.886, 35.347, 51.083, 74.786", \
-          "5.9218, 7.7986, 9.3956, 11.695, 15.022, 19.873, 27.013, 37.616, 53.463, 77.249", \
-          "7.2986, 9.5403, 11.404, 14.033, 17.745, 23.018, 30.586, 41.588, 57.781, 81.846", \
-          "8.9679, 11.776, 14.064, 17.228, 21.595, 27.644, 36.087, 48.01, 65.1, 89.972", \
-          "9.8574, 13.036, 15.613, 19.147, 23.975, 30.581, 39.68, 52.346, 70.225, 95.873", \
-          "10.745, 14.341, 17.259, 21.246, 26.647, 33.952, 43.884, 57.52, 76.482, 103.26", \
-          "11.61, 15.648, 18.948, 23.465, 29.561, 37.735, 48.713, 63.583, 83.966, 112.32", \
-          "12.452, 16.924, 20.626, 25.729, 32.635, 41.863, 54.141, 70.561, 92.756, 123.18" \
+          "4.1644, 4.7502, 5.6362, 8.975, 11.991, 16.507, 23.33, 33.558, 49.039, 72.429", \
+          "5.2378, 5.8996, 6.8766, 10.418, 13.53, 18.128, 25.018, 35.296, 50.815, 74.232", \
+          "6.1213, 6.8962, 8.0167, 11.913, 15.211, 19.98, 27.017, 37.413, 53.02, 76.503", \
+          "7.178, 8.1451, 9.5226, 14.13, 17.854, 23.053, 30.493, 41.236, 57.126, 80.824", \
+          "8.3637, 9.6021, 11.352, 17.082, 21.571, 27.64, 36.004, 47.64, 64.332, 88.697", \
+          "9.0431, 10.45, 12.428, 18.854, 23.847, 30.535, 39.621, 52.032, 69.49, 94.546", \
+          "9.8487, 11.459, 13.706, 20.924, 26.488, 33.902, 43.89, 57.344, 75.918, 102.06", \
+          "10.846, 12.709, 15.279, 23.397, 29.585, 37.798, 48.821, 63.556, 83.621, 111.34", \
+          "12.159, 14.351, 17.334, 26.528, 33.412, 42.491, 54.65, 70.866, 92.795, 122.66" \
           );
         }
         rise_transition (delay_template_9x10) {
-          index_1 ("2.3, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.19664, 0.44749, 0.67504, 1.0183, 1.5361, 2.3173, 3.4957, 5.2733, 7.9548, 12");
+          index_1 ("2.3, 10, 20, 40, 80, 113, 160, 226, 320");
+          index_2 ("0.19664, 0.296, 0.447, 1.02, 1.54, 2.32, 3.5, 5.27, 7.95, 12");
           values ( \
-          "6.09, 9.4187, 12.438, 16.993, 23.863, 34.228, 49.863, 73.449, 109.03, 162.7", \
-          "7.4686, 10.802, 13.822, 18.377, 25.246, 35.608, 51.237, 74.814, 110.38, 164.03", \
-          "9.231, 12.579, 15.606, 20.165, 27.035, 37.395, 53.019, 76.585, 112.13, 165.76", \
-          "12.67, 16.077, 19.129, 23.707, 30.589, 40.952, 56.57, 80.118, 115.64, 169.21", \
-          "19.258, 22.865, 26.01, 30.666, 37.605, 48.001, 63.626, 87.154, 122.62, 176.1", \
-          "24.482, 28.308, 31.563, 36.315, 43.33, 53.777, 69.426, 92.951, 128.38, 181.8", \
-          "31.592, 35.773, 39.216, 44.143, 51.301, 61.853, 77.563, 101.1, 136.5, 189.83", \
-          "41.233, 45.95, 49.703, 54.927, 62.346, 73.1, 88.942, 112.54, 147.92, 201.14", \
-          "54.292, 59.763, 63.986, 69.695, 77.563, 88.687, 104.8, 128.54, 163.94, 217.05" \
+          "6.1151, 7.4323, 9.434, 17.03, 23.922, 34.262, 49.903, 73.365, 108.89, 162.57", \
+          "7.4635, 8.7824, 10.786, 18.384, 25.278, 35.618, 51.26, 74.723, 110.25, 163.93", \
+          "9.197, 10.521, 12.53, 20.137, 27.034, 37.376, 53.02, 76.484, 112.01, 165.69", \
+          "12.607, 13.952, 15.982, 23.623, 30.532, 40.883, 56.533, 80.001, 115.53, 169.22", \
+          "19.21, 20.635, 22.742, 30.513, 37.469, 47.855, 63.531, 87.017, 122.56, 176.25", \
+          "24.46, 25.98, 28.184, 36.12, 43.136, 53.568, 69.277, 92.786, 128.34, 182.05", \
+          "31.657, 33.352, 35.736, 43.986, 51.121, 61.642, 77.417, 100.97, 136.56, 190.29", \
+          "41.272, 43.274, 45.979, 54.81, 62.168, 72.862, 88.766, 112.41, 148.07, 201.84", \
+          "54.129, 56.648, 59.915, 69.803, 77.584, 88.61, 104.76, 128.59, 164.38, 218.24" \
           );
         }
         fall_transition (delay_template_9x10) {
-          index_1 ("2.3, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.19664, 0.44749, 0.67504, 1.0183, 1.5361, 2.3173, 3.4957, 5.2733, 7.9548, 12");
+          index_1 ("2.3, 10, 20, 40, 80, 113, 160, 226, 320");
+          index_2 ("0.19664, 0.296, 0.447, 1.02, 1.54, 2.32, 3.5, 5.27, 7.95, 12");
           values ( \
-          "4.8106, 7.8952, 10.693, 14.914, 21.281, 30.886, 45.375, 67.232, 100.2, 149.94", \
-          "6.1859, 9.2743, 12.073, 16.293, 22.658, 32.258, 46.739, 68.585, 101.54, 151.25", \
-          "7.9473, 11.05, 13.854, 18.076, 24.44, 34.035, 48.508, 70.339, 103.27, 152.96", \
-          "11.391, 14.554, 17.379, 21.616, 27.985, 37.578, 52.038, 73.843, 106.73, 156.36", \
-          "17.996, 21.38, 24.293, 28.595, 35.006, 44.614, 59.063, 80.827, 113.64, 163.15", \
-          "23.221, 26.866, 29.891, 34.281, 40.753, 50.395, 64.849, 86.59, 119.35, 168.76", \
-          "30.286, 34.391, 37.622, 42.181, 48.777, 58.496, 72.98, 94.706, 127.4, 176.69", \
-          "39.75, 44.621, 48.219, 53.091, 59.929, 69.811, 84.381, 106.11, 138.73, 187.86", \
-          "52.315, 58.393, 62.612, 68.042, 75.333, 85.543, 100.31, 122.11, 154.67, 203.61" \
+          "4.9307, 6.1493, 8.0011, 15.028, 21.405, 30.97, 45.441, 67.146, 100.01, 149.68", \
+          "6.2766, 7.4971, 9.3507, 16.38, 22.758, 32.324, 46.795, 68.501, 101.37, 151.03", \
+          "8.0074, 9.234, 11.093, 18.131, 24.511, 34.079, 48.552, 70.259, 103.12, 152.79", \
+          "11.412, 12.663, 14.544, 21.615, 28.006, 37.582, 52.059, 73.77, 106.64, 156.31", \
+          "18.002, 19.345, 21.311, 28.511, 34.945, 44.552, 59.052, 80.778, 113.66, 163.33", \
+          "23.225, 24.686, 26.762, 34.13, 40.621, 50.268, 64.797, 86.543, 119.44, 169.12", \
+          "30.346, 32.036, 34.325, 42.025, 48.628, 58.357, 72.944, 94.73, 127.65, 177.35", \
+          "39.75, 41.868, 44.562, 52.9, 59.722, 69.611, 84.312, 106.18, 139.15, 188.89", \
+          "52.031, 54.944, 58.404, 67.974, 75.226, 85.432, 100.36, 122.39, 155.47, 205.28" \
           );
         }
       }

@@ -12,9 +12,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.52414;
-      rise_capacitance : 0.52642;
-      fall_capacitance : 0.52187;
+      capacitance : 0.52701;
+      rise_capacitance : 0.52742;
+      fall_capacitance : 0.52659;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -27,80 +27,84 @@
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_13x10) {
-          index_1 ("4.3, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 640");
-          index_2 ("0.16212, 0.38344, 0.5897, 0.90692, 1.3948, 2.1451, 3.299, 5.0735, 7.8027, 12");
+        cell_rise (delay_template_14x10) {
+          index_1 ("4.3, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480, 554, 640");
+          index_2 ("0.16212, 0.383, 0.589, 0.907, 1.4, 2.15, 3.3, 5.07, 7.8, 12");
           values ( \
-          "4.3435, 5.6355, 6.8017, 8.5584, 11.216, 15.256, 21.428, 30.882, 45.394, 67.692", \
-          "5.5374, 7.0415, 8.3596, 10.292, 13.135, 17.354, 23.682, 33.263, 47.872, 70.239", \
-          "6.9508, 8.7376, 10.283, 12.511, 15.709, 20.318, 27.033, 36.964, 51.862, 74.453", \
-          "8.9402, 11.099, 12.955, 15.613, 19.388, 24.719, 32.265, 43.06, 58.768, 82.052", \
-          "10.232, 12.629, 14.674, 17.594, 21.728, 27.544, 35.705, 47.215, 63.673, 87.664", \
-          "11.761, 14.454, 16.729, 19.953, 24.496, 30.866, 39.765, 52.198, 69.707, 94.773", \
-          "13.541, 16.613, 19.176, 22.771, 27.792, 34.794, 44.539, 58.086, 76.965, 103.56", \
-          "15.58, 19.128, 22.059, 26.123, 31.731, 39.471, 50.179, 65.01, 85.558, 114.17", \
-          "17.893, 22.008, 25.398, 30.061, 36.413, 45.059, 56.893, 73.181, 95.664, 126.76", \
-          "20.527, 25.276, 29.207, 34.609, 41.906, 51.704, 64.914, 82.898, 107.58, 141.58", \
-          "22.258, 27.39, 31.666, 37.558, 45.51, 56.122, 70.301, 89.437, 115.55, 151.43", \
-          "24.171, 29.684, 34.317, 40.731, 49.405, 60.946, 76.244, 96.692, 124.39, 162.29", \
-          "27.297, 33.329, 38.468, 45.657, 55.453, 68.501, 85.676, 108.34, 138.63, 179.72" \
+          "4.8706, 6.118, 7.2609, 9.0054, 11.686, 15.74, 21.935, 31.45, 46.112, 68.658", \
+          "6.1132, 7.5102, 8.749, 10.595, 13.375, 17.516, 23.781, 33.351, 48.052, 70.627", \
+          "7.6465, 9.3486, 10.799, 12.887, 15.918, 20.294, 26.763, 36.498, 51.325, 73.99", \
+          "9.5606, 11.806, 13.67, 16.27, 19.892, 24.88, 31.931, 42.175, 57.415, 80.393", \
+          "10.634, 13.234, 15.385, 18.365, 22.461, 27.984, 35.594, 46.367, 62.065, 85.408", \
+          "11.798, 14.793, 17.272, 20.701, 25.389, 31.629, 40.042, 51.632, 68.085, 92.064", \
+          "13.109, 16.534, 19.369, 23.297, 28.671, 35.798, 45.284, 58.059, 75.69, 100.73", \
+          "14.677, 18.576, 21.794, 26.257, 32.386, 40.538, 51.358, 65.737, 85.107, 111.83", \
+          "16.628, 21.06, 24.687, 29.707, 36.617, 45.862, 58.195, 74.549, 96.264, 125.47", \
+          "19.202, 24.275, 28.364, 33.98, 41.694, 52.063, 66.016, 84.641, 109.31, 141.96", \
+          "21.102, 26.62, 31.015, 37.007, 45.203, 56.227, 71.133, 91.155, 117.77, 152.85", \
+          "23.382, 29.416, 34.155, 40.554, 49.248, 60.925, 76.772, 98.204, 126.86, 164.67", \
+          "25.277, 31.731, 36.744, 43.456, 52.52, 64.661, 81.164, 103.59, 133.73, 173.6", \
+          "27.464, 34.395, 39.714, 46.77, 56.224, 68.837, 85.991, 109.4, 141.05, 183.09" \
           );
         }
-        cell_fall (delay_template_13x10) {
-          index_1 ("4.3, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 640");
-          index_2 ("0.16212, 0.38344, 0.5897, 0.90692, 1.3948, 2.1451, 3.299, 5.0735, 7.8027, 12");
+        cell_fall (delay_template_14x10) {
+          index_1 ("4.3, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480, 554, 640");
+          index_2 ("0.16212, 0.383, 0.589, 0.907, 1.4, 2.15, 3.3, 5.07, 7.8, 12");
           values ( \
-          "3.6688, 4.7121, 5.6462, 7.0444, 9.1484, 12.335, 17.188, 24.613, 36, 53.489", \
-          "4.7624, 6.0126, 7.0976, 8.6737, 10.969, 14.344, 19.365, 26.928, 38.421, 55.988", \
-          "6.0314, 7.5483, 8.8497, 10.711, 13.355, 17.122, 22.543, 30.474, 42.278, 60.089", \
-          "7.7649, 9.6422, 11.238, 13.505, 16.696, 21.157, 27.396, 36.2, 48.845, 67.391", \
-          "8.8415, 10.961, 12.745, 15.264, 18.795, 23.712, 30.538, 40.041, 53.439, 72.716", \
-          "10.05, 12.48, 14.499, 17.322, 21.248, 26.691, 34.212, 44.597, 59.027, 79.389", \
-          "11.357, 14.186, 16.507, 19.713, 24.119, 30.173, 38.495, 49.932, 65.675, 87.541", \
-          "12.704, 16.03, 18.738, 22.438, 27.452, 34.247, 43.501, 56.15, 73.471, 97.279", \
-          "14.021, 17.928, 21.115, 25.445, 31.243, 38.978, 49.359, 63.414, 82.561, 108.72", \
-          "15.245, 19.785, 23.525, 28.622, 35.415, 44.363, 56.169, 71.917, 93.173, 122.07", \
-          "15.9, 20.814, 24.9, 30.497, 37.97, 47.778, 60.603, 77.532, 100.2, 130.89", \
-          "16.503, 21.785, 26.221, 32.343, 40.559, 51.339, 65.347, 83.644, 107.9, 140.55", \
-          "17.267, 23.042, 27.967, 34.853, 44.201, 56.54, 72.522, 93.15, 120.08, 155.87" \
+          "4.2636, 5.2529, 6.1564, 7.5317, 9.64, 12.822, 17.678, 25.132, 36.613, 54.264", \
+          "5.4425, 6.5777, 7.5768, 9.0557, 11.267, 14.54, 19.472, 26.985, 38.51, 56.192", \
+          "6.8514, 8.2826, 9.4911, 11.212, 13.68, 17.198, 22.345, 30.035, 41.695, 59.475", \
+          "8.4942, 10.451, 12.065, 14.294, 17.356, 21.498, 27.249, 35.475, 47.575, 65.693", \
+          "9.3316, 11.634, 13.528, 16.13, 19.662, 24.343, 30.665, 39.44, 52.022, 70.531", \
+          "10.157, 12.845, 15.059, 18.101, 22.216, 27.611, 34.743, 44.358, 57.728, 76.908", \
+          "10.982, 14.093, 16.658, 20.189, 24.978, 31.247, 39.449, 50.262, 64.846, 85.134", \
+          "11.852, 15.435, 18.38, 22.44, 27.969, 35.241, 44.758, 57.173, 73.524, 95.555", \
+          "12.818, 16.939, 20.297, 24.914, 31.212, 39.552, 50.545, 64.904, 83.601, 108.16", \
+          "13.985, 18.759, 22.592, 27.816, 34.919, 44.362, 56.927, 73.497, 95.103, 123.12", \
+          "14.806, 20.037, 24.188, 29.802, 37.396, 47.488, 60.979, 78.899, 102.4, 132.83", \
+          "15.765, 21.53, 26.043, 32.084, 40.192, 50.938, 65.347, 84.624, 110.1, 143.2", \
+          "16.55, 22.749, 27.551, 33.925, 42.421, 53.638, 68.69, 88.922, 115.83, 150.93", \
+          "17.446, 24.141, 29.268, 36.009, 44.918, 56.62, 72.316, 93.496, 121.84, 159.05" \
           );
         }
-        rise_transition (delay_template_13x10) {
-          index_1 ("4.3, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 640");
-          index_2 ("0.16212, 0.38344, 0.5897, 0.90692, 1.3948, 2.1451, 3.299, 5.0735, 7.8027, 12");
+        rise_transition (delay_template_14x10) {
+          index_1 ("4.3, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480, 554, 640");
+          index_2 ("0.16212, 0.383, 0.589, 0.907, 1.4, 2.15, 3.3, 5.07, 7.8, 12");
           values ( \
-          "5.6934, 8.2734, 10.673, 14.359, 20.025, 28.736, 42.131, 62.729, 94.407, 143.12", \
-          "6.8239, 9.4469, 11.867, 15.572, 21.253, 29.975, 43.378, 63.982, 95.664, 144.38", \
-          "8.6093, 11.358, 13.844, 17.609, 23.34, 32.102, 45.534, 66.159, 97.855, 146.58", \
-          "11.653, 14.745, 17.428, 21.384, 27.286, 36.188, 49.727, 70.43, 102.18, 150.95", \
-          "13.829, 17.227, 20.104, 24.262, 30.353, 39.418, 53.088, 73.89, 105.71, 154.53", \
-          "16.573, 20.387, 23.549, 28.022, 34.427, 43.776, 57.682, 78.666, 110.62, 159.53", \
-          "20.047, 24.378, 27.928, 32.858, 39.752, 49.571, 63.889, 85.206, 117.41, 166.51", \
-          "24.498, 29.42, 33.453, 38.998, 46.602, 57.157, 72.161, 94.06, 126.73, 176.16", \
-          "30.317, 35.858, 40.442, 46.746, 55.301, 66.928, 83.011, 105.89, 139.37, 189.43", \
-          "38.088, 44.228, 49.391, 56.552, 66.278, 79.348, 97.017, 121.45, 156.3, 207.48", \
-          "43.867, 50.333, 55.828, 63.51, 73.997, 88.074, 106.93, 132.62, 168.64, 220.81", \
-          "50.827, 57.593, 63.407, 71.606, 82.884, 98.069, 118.32, 145.53, 183.07, 236.59", \
-          "63.285, 70.429, 76.658, 85.561, 97.973, 114.85, 137.36, 167.28, 207.66, 263.84" \
+          "5.7288, 8.303, 10.699, 14.394, 20.119, 28.827, 42.176, 62.72, 94.406, 143.15", \
+          "6.8572, 9.4721, 11.888, 15.601, 21.34, 30.058, 43.415, 63.965, 95.655, 144.41", \
+          "8.6459, 11.382, 13.861, 17.631, 23.419, 32.174, 45.559, 66.129, 97.832, 146.59", \
+          "11.707, 14.777, 17.447, 21.403, 27.357, 36.246, 49.732, 70.377, 102.13, 150.93", \
+          "13.9, 17.275, 20.137, 24.291, 30.43, 39.477, 53.089, 73.827, 105.65, 154.49", \
+          "16.655, 20.448, 23.593, 28.058, 34.507, 43.828, 57.666, 78.58, 110.53, 159.47", \
+          "20.121, 24.441, 27.975, 32.897, 39.831, 49.609, 63.844, 85.076, 117.27, 166.38", \
+          "24.574, 29.508, 33.538, 39.086, 46.738, 57.243, 72.148, 93.947, 126.59, 176.02", \
+          "30.321, 35.903, 40.503, 46.829, 55.451, 67.02, 82.983, 105.73, 139.16, 189.19", \
+          "38.011, 44.233, 49.444, 56.667, 66.507, 79.54, 97.086, 121.37, 156.14, 207.27", \
+          "43.701, 50.273, 55.837, 63.61, 74.248, 88.312, 107.06, 132.59, 168.51, 220.61", \
+          "50.526, 57.422, 63.326, 71.648, 83.122, 98.326, 118.47, 145.54, 182.96, 236.37", \
+          "56.195, 63.303, 69.436, 78.139, 90.217, 106.28, 127.54, 155.88, 194.61, 249.21", \
+          "62.731, 70.037, 76.388, 85.464, 98.149, 115.11, 137.58, 167.37, 207.63, 263.67" \
           );
         }
-        fall_transition (delay_template_13x10) {
-          index_1 ("4.3, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 640");
-          index_2 ("0.16212, 0.38344, 0.5897, 0.90692, 1.3948, 2.1451, 3.299, 5.0735, 7.8027, 12");
+        fall_transition (delay_template_14x10) {
+          index_1 ("4.3, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480, 554, 640");
+          index_2 ("0.16212, 0.383, 0.589, 0.907, 1.4, 2.15, 3.3, 5.07, 7.8, 12");
           values ( \
-          "4.163, 6.0219, 7.7503, 10.406, 14.487, 20.761, 30.41, 45.246, 68.063, 103.15", \
-          "5.1983, 7.0909, 8.8354, 11.505, 15.597, 21.88, 31.534, 46.376, 69.196, 104.29", \
-          "6.861, 8.854, 10.65, 13.365, 17.496, 23.808, 33.484, 48.34, 71.171, 106.27", \
-          "9.7684, 12.041, 13.993, 16.858, 21.12, 27.538, 37.295, 52.209, 75.081, 110.21", \
-          "11.895, 14.424, 16.534, 19.559, 23.969, 30.513, 40.368, 55.356, 78.28, 113.44", \
-          "14.628, 17.511, 19.857, 23.137, 27.794, 34.559, 44.594, 59.72, 82.744, 117.98", \
-          "18.145, 21.479, 24.153, 27.811, 32.863, 39.997, 50.351, 65.729, 88.942, 124.31", \
-          "22.722, 26.58, 29.673, 33.851, 39.487, 47.212, 58.103, 73.93, 97.49, 133.12", \
-          "28.773, 33.193, 36.774, 41.61, 48.05, 56.654, 68.407, 84.997, 109.18, 145.28", \
-          "36.92, 41.894, 46, 51.598, 59.05, 68.868, 81.916, 99.742, 124.99, 161.94", \
-          "43.005, 48.284, 52.697, 58.765, 66.889, 77.571, 91.61, 110.45, 136.62, 174.33", \
-          "50.349, 55.912, 60.621, 67.164, 75.997, 87.644, 102.85, 122.95, 150.33, 189.09", \
-          "63.519, 69.442, 74.543, 81.74, 91.607, 104.75, 121.92, 144.26, 173.94, 214.8" \
+          "4.1541, 6.0124, 7.7415, 10.408, 14.539, 20.822, 30.453, 45.277, 68.139, 103.31", \
+          "5.1846, 7.0763, 8.8213, 11.502, 15.644, 21.935, 31.573, 46.4, 69.265, 104.44", \
+          "6.8404, 8.8315, 10.627, 13.353, 17.533, 23.853, 33.512, 48.355, 71.23, 106.41", \
+          "9.7389, 12.006, 13.957, 16.832, 21.143, 27.567, 37.305, 52.205, 75.121, 110.33", \
+          "11.866, 14.387, 16.494, 19.528, 23.986, 30.534, 40.369, 55.342, 78.31, 113.55", \
+          "14.592, 17.463, 19.803, 23.089, 27.795, 34.559, 44.571, 59.68, 82.746, 118.06", \
+          "18.098, 21.412, 24.075, 27.734, 32.831, 39.958, 50.282, 65.638, 88.89, 124.34", \
+          "22.697, 26.53, 29.608, 33.784, 39.466, 47.176, 58.03, 73.828, 97.426, 133.13", \
+          "28.742, 33.127, 36.686, 41.512, 47.991, 56.564, 68.261, 84.809, 109.02, 145.18", \
+          "36.947, 41.88, 45.958, 51.54, 59.033, 68.806, 81.78, 99.549, 124.82, 161.83", \
+          "43.067, 48.301, 52.681, 58.73, 66.894, 77.519, 91.47, 110.23, 136.41, 174.18", \
+          "50.44, 55.953, 60.626, 67.144, 76.014, 87.591, 102.69, 122.7, 150.07, 188.87", \
+          "56.583, 62.279, 67.149, 73.995, 83.378, 95.676, 111.7, 132.74, 161.15, 200.88", \
+          "63.679, 69.546, 74.604, 81.771, 91.673, 104.73, 121.75, 143.98, 173.62, 214.5" \
           );
         }
       }

@@ -12,9 +12,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.49681;
-      rise_capacitance : 0.49851;
-      fall_capacitance : 0.49511;
+      capacitance : 0.49564;
+      rise_capacitance : 0.49730;
+      fall_capacitance : 0.49397;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -28,95 +28,95 @@
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template_17x11) {
-          index_1 ("5, 10, 20, 28.284, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 554.26, 640, 783.84, 960");
-          index_2 ("0.15674, 0.24186, 0.37323, 0.57593, 0.88874, 1.3714, 2.1163, 3.2657, 5.0394, 7.7764, 12");
+          index_1 ("5, 10, 20, 28.3, 40, 56.6, 80, 113, 160, 226, 320, 392, 480, 554, 640, 784, 960");
+          index_2 ("0.15674, 0.242, 0.373, 0.576, 0.889, 1.37, 2.12, 3.27, 5.04, 7.78, 12");
           values ( \
-          "5.6536, 6.3128, 7.3007, 8.7774, 10.988, 14.315, 19.355, 27.041, 38.823, 56.942, 84.855", \
-          "6.995, 7.7577, 8.8877, 10.549, 12.983, 16.556, 21.842, 29.753, 41.722, 59.985, 88.004", \
-          "8.9126, 9.8195, 11.156, 13.107, 15.927, 19.982, 25.82, 34.302, 46.806, 65.527, 93.906", \
-          "10.178, 11.175, 12.64, 14.77, 17.839, 22.229, 28.489, 37.459, 50.469, 69.663, 98.444", \
-          "11.707, 12.815, 14.433, 16.772, 20.127, 24.907, 31.685, 41.296, 55.029, 74.952, 104.4", \
-          "13.533, 14.787, 16.6, 19.194, 22.885, 28.114, 35.495, 45.894, 60.585, 81.564, 112.05", \
-          "15.658, 17.112, 19.187, 22.116, 26.224, 31.981, 40.054, 51.374, 67.254, 89.65, 121.66", \
-          "18.047, 19.769, 22.202, 25.583, 30.242, 36.661, 45.552, 57.93, 75.205, 99.378, 133.46", \
-          "20.619, 22.687, 25.591, 29.584, 34.992, 42.29, 52.205, 65.828, 84.707, 110.98, 147.7", \
-          "23.268, 25.749, 29.242, 34.029, 40.444, 48.936, 60.211, 75.387, 96.143, 124.83, 164.7", \
-          "25.888, 28.831, 33.004, 38.755, 46.457, 56.548, 69.672, 86.902, 109.98, 141.48, 184.98", \
-          "27.38, 30.599, 35.194, 41.57, 50.146, 61.374, 75.862, 94.621, 119.37, 152.79, 198.67", \
-          "28.835, 32.327, 37.349, 44.374, 53.894, 66.402, 82.483, 103.07, 129.82, 165.44, 213.93", \
-          "29.847, 33.527, 38.848, 46.34, 56.561, 70.052, 87.404, 109.49, 137.89, 175.3, 225.83", \
-          "30.846, 34.707, 40.321, 48.278, 59.213, 73.741, 92.473, 116.24, 146.51, 185.94, 238.72", \
-          "32.246, 36.347, 42.354, 50.952, 62.903, 78.953, 99.8, 126.23, 159.58, 202.33, 258.71", \
-          "33.658, 37.979, 44.352, 53.561, 66.511, 84.123, 107.24, 136.68, 173.63, 220.37, 281.01" \
+          "6.4648, 7.0828, 8.0223, 9.4628, 11.663, 15.017, 20.221, 28.175, 40.395, 59.296, 88.393", \
+          "7.8774, 8.5483, 9.5528, 11.068, 13.345, 16.774, 22.042, 30.048, 42.308, 61.236, 90.354", \
+          "10.122, 10.93, 12.109, 13.83, 16.331, 19.98, 25.45, 33.621, 46.009, 65.033, 94.217", \
+          "11.574, 12.506, 13.846, 15.767, 18.493, 22.375, 28.065, 36.426, 48.965, 68.102, 97.368", \
+          "13.197, 14.301, 15.872, 18.085, 21.157, 25.409, 31.467, 40.154, 52.962, 72.307, 101.72", \
+          "14.943, 16.272, 18.151, 20.772, 24.342, 29.159, 35.805, 45.042, 58.321, 78.044, 107.74", \
+          "16.738, 18.339, 20.601, 23.744, 27.985, 33.602, 41.135, 51.249, 65.323, 85.709, 115.92", \
+          "18.537, 20.452, 23.161, 26.93, 32.01, 38.682, 47.465, 58.902, 74.252, 95.764, 126.89", \
+          "20.351, 22.616, 25.828, 30.312, 36.378, 44.356, 54.788, 68.108, 85.415, 108.77, 141.47", \
+          "22.198, 24.846, 28.604, 33.862, 41.012, 50.475, 62.894, 78.659, 98.724, 124.9, 160.17", \
+          "24.208, 27.291, 31.654, 37.754, 46.068, 57.148, 71.825, 90.567, 114.28, 144.51, 183.82", \
+          "25.513, 28.883, 33.636, 40.263, 49.29, 61.35, 77.418, 98.073, 124.28, 157.51, 199.99", \
+          "26.965, 30.655, 35.836, 43.028, 52.796, 65.855, 83.338, 105.99, 134.91, 171.55, 217.88", \
+          "28.11, 32.054, 37.568, 45.19, 55.507, 69.288, 87.783, 111.87, 142.82, 182.12, 231.6", \
+          "29.387, 33.613, 39.494, 47.58, 58.477, 73.001, 92.519, 118.07, 151.11, 193.27, 246.24", \
+          "31.44, 36.119, 42.582, 51.391, 63.164, 78.77, 99.737, 127.34, 163.38, 209.79, 268.23", \
+          "33.864, 39.076, 46.216, 55.851, 68.592, 85.342, 107.78, 137.41, 176.46, 227.29, 291.74" \
           );
         }
         cell_fall (delay_template_17x11) {
-          index_1 ("5, 10, 20, 28.284, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 554.26, 640, 783.84, 960");
-          index_2 ("0.15674, 0.24186, 0.37323, 0.57593, 0.88874, 1.3714, 2.1163, 3.2657, 5.0394, 7.7764, 12");
+          index_1 ("5, 10, 20, 28.3, 40, 56.6, 80, 113, 160, 226, 320, 392, 480, 554, 640, 784, 960");
+          index_2 ("0.15674, 0.242, 0.373, 0.576, 0.889, 1.37, 2.12, 3.27, 5.04, 7.78, 12");
           values ( \
-          "4.9377, 5.4749, 6.2764, 7.4675, 9.239, 11.887, 15.876, 21.936, 31.203, 45.433, 67.34", \
-          "6.2755, 6.9071, 7.8402, 9.206, 11.194, 14.086, 18.328, 24.623, 34.09, 48.478, 70.503", \
-          "8.2617, 9.0196, 10.135, 11.759, 14.099, 17.445, 22.221, 29.088, 39.106, 53.977, 76.392", \
-          "9.6211, 10.458, 11.685, 13.466, 16.025, 19.672, 24.839, 32.174, 42.695, 58.052, 80.89", \
-          "11.31, 12.245, 13.607, 15.571, 18.381, 22.371, 28.004, 35.934, 47.151, 63.237, 86.762", \
-          "13.392, 14.459, 15.996, 18.187, 21.291, 25.674, 31.838, 40.479, 52.59, 69.699, 94.27", \
-          "15.915, 17.164, 18.94, 21.433, 24.91, 29.758, 36.528, 45.982, 59.169, 77.608, 103.66", \
-          "18.908, 20.404, 22.509, 25.416, 29.394, 34.835, 42.326, 52.707, 67.129, 87.184, 115.2", \
-          "22.385, 24.2, 26.741, 30.214, 34.881, 41.124, 49.534, 61.012, 76.839, 98.761, 129.19", \
-          "26.378, 28.575, 31.659, 35.867, 41.466, 48.812, 58.464, 71.335, 88.815, 112.86, 146.09", \
-          "30.973, 33.594, 37.306, 42.405, 49.198, 58.026, 69.387, 84.134, 103.69, 130.21, 166.63", \
-          "34.015, 36.89, 40.99, 46.665, 54.266, 64.15, 76.777, 92.935, 114.02, 142.23, 180.74", \
-          "37.394, 40.52, 45.012, 51.284, 59.757, 70.827, 84.935, 102.79, 125.7, 155.9, 196.7", \
-          "40.043, 43.341, 48.107, 54.809, 63.928, 75.908, 91.195, 110.44, 134.88, 166.7, 209.32", \
-          "42.945, 46.408, 51.442, 58.571, 68.348, 81.285, 97.853, 118.66, 144.83, 178.5, 223.14", \
-          "47.556, 51.239, 56.632, 64.348, 75.057, 89.399, 107.93, 131.21, 160.24, 196.97, 244.85", \
-          "52.923, 56.806, 62.535, 70.808, 82.433, 98.21, 118.84, 144.92, 177.3, 217.72, 269.49" \
+          "4.8091, 5.3451, 6.1427, 7.3375, 9.1225, 11.797, 15.893, 22.104, 31.605, 46.267, 68.816", \
+          "6.2072, 6.8343, 7.7557, 9.1095, 11.082, 13.956, 18.248, 24.63, 34.27, 49.039, 71.664", \
+          "8.2983, 9.0528, 10.159, 11.775, 14.093, 17.389, 22.151, 29, 39.06, 54.177, 77.07", \
+          "9.7064, 10.54, 11.761, 13.543, 16.095, 19.7, 24.846, 32.117, 42.596, 58.09, 81.292", \
+          "11.429, 12.358, 13.715, 15.688, 18.509, 22.482, 28.115, 35.963, 47.064, 63.16, 86.888", \
+          "13.537, 14.593, 16.12, 18.323, 21.456, 25.857, 32.072, 40.662, 52.627, 69.634, 94.216", \
+          "16.066, 17.296, 19.05, 21.547, 25.057, 29.952, 36.839, 46.316, 59.392, 77.671, 103.55", \
+          "19.047, 20.513, 22.578, 25.469, 29.465, 34.958, 42.622, 53.124, 67.543, 87.479, 115.2", \
+          "22.528, 24.306, 26.789, 30.22, 34.872, 41.145, 49.758, 61.456, 77.443, 99.419, 129.6", \
+          "26.492, 28.647, 31.656, 35.788, 41.319, 48.629, 58.455, 71.583, 89.372, 113.71, 146.91", \
+          "31.087, 33.667, 37.296, 42.299, 48.972, 57.678, 69.136, 84.105, 104.06, 131.15, 167.93", \
+          "34.122, 36.96, 40.976, 46.546, 54.001, 63.703, 76.358, 92.67, 114.14, 143.05, 182.16", \
+          "37.488, 40.58, 44.989, 51.152, 59.456, 70.285, 84.338, 102.24, 125.48, 156.44, 198.08", \
+          "40.12, 43.388, 48.073, 54.665, 63.6, 75.3, 90.469, 109.67, 134.35, 166.93, 210.53", \
+          "43.024, 46.461, 51.418, 58.441, 68.03, 80.657, 97.053, 117.72, 144.04, 178.44, 224.15", \
+          "47.629, 51.292, 56.616, 64.234, 74.754, 88.75, 107.03, 130.03, 159.01, 196.35, 245.39", \
+          "52.98, 56.849, 62.515, 70.702, 82.142, 97.551, 117.87, 143.5, 175.61, 216.43, 269.29" \
           );
         }
         rise_transition (delay_template_17x11) {
-          index_1 ("5, 10, 20, 28.284, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 554.26, 640, 783.84, 960");
-          index_2 ("0.15674, 0.24186, 0.37323, 0.57593, 0.88874, 1.3714, 2.1163, 3.2657, 5.0394, 7.7764, 12");
+          index_1 ("5, 10, 20, 28.3, 40, 56.6, 80, 113, 160, 226, 320, 392, 480, 554, 640, 784, 960");
+          index_2 ("0.15674, 0.242, 0.373, 0.576, 0.889, 1.37, 2.12, 3.27, 5.04, 7.78, 12");
           values ( \
-          "6.7502, 7.9797, 9.8737, 12.792, 17.29, 24.228, 34.93, 51.442, 76.92, 116.23, 176.9", \
-          "7.8359, 9.0836, 10.996, 13.932, 18.446, 25.396, 36.108, 52.626, 78.109, 117.43, 178.09", \
-          "9.8272, 11.134, 13.11, 16.109, 20.679, 27.675, 38.423, 54.968, 80.469, 119.8, 180.48", \
-          "11.322, 12.693, 14.741, 17.813, 22.452, 29.506, 40.299, 56.879, 82.404, 121.75, 182.44", \
-          "13.247, 14.722, 16.891, 20.09, 24.851, 32.013, 42.893, 59.539, 85.112, 124.49, 185.2", \
-          "15.684, 17.317, 19.675, 23.083, 28.053, 35.406, 46.448, 63.218, 88.885, 128.33, 189.09", \
-          "18.722, 20.578, 23.216, 26.946, 32.258, 39.938, 51.266, 68.268, 94.11, 133.68, 194.53", \
-          "22.468, 24.621, 27.645, 31.845, 37.68, 45.892, 57.71, 75.126, 101.29, 141.11, 202.12", \
-          "27.07, 29.595, 33.12, 37.958, 44.547, 53.574, 66.19, 84.318, 111.07, 151.33, 212.67", \
-          "32.744, 35.712, 39.853, 45.506, 53.112, 63.309, 77.151, 96.444, 124.2, 165.27, 227.22", \
-          "39.804, 43.28, 48.143, 54.786, 63.682, 75.455, 91.066, 112.16, 141.59, 184.06, 247.11", \
-          "44.758, 48.556, 53.885, 61.182, 70.957, 83.847, 100.78, 123.3, 154.11, 197.82, 261.87", \
-          "50.472, 54.605, 60.428, 68.429, 79.17, 93.32, 111.79, 136.04, 168.62, 213.96, 279.39", \
-          "55.076, 59.452, 65.638, 74.166, 85.642, 100.77, 120.47, 146.15, 180.25, 227.03, 293.73", \
-          "60.214, 64.837, 71.394, 80.468, 92.716, 108.89, 129.93, 157.21, 193.05, 241.57, 309.81", \
-          "68.53, 73.497, 80.586, 90.454, 103.85, 121.6, 144.72, 174.55, 213.28, 264.77, 335.78", \
-          "78.361, 83.667, 91.287, 101.97, 116.57, 136.02, 161.41, 194.13, 236.27, 291.43, 366" \
+          "6.9365, 8.1677, 10.056, 12.979, 17.482, 24.399, 35.181, 51.71, 77.15, 116.53, 177.18", \
+          "8.0087, 9.2558, 11.161, 14.099, 18.616, 25.543, 36.333, 52.869, 78.312, 117.7, 178.35", \
+          "9.9882, 11.29, 13.252, 16.247, 20.814, 27.782, 38.603, 55.161, 80.621, 120.01, 180.67", \
+          "11.49, 12.852, 14.882, 17.944, 22.572, 29.591, 40.453, 57.04, 82.521, 121.93, 182.6", \
+          "13.428, 14.893, 17.037, 20.218, 24.956, 32.071, 43.009, 59.654, 85.175, 124.61, 185.3", \
+          "15.892, 17.518, 19.85, 23.233, 28.169, 35.457, 46.539, 63.293, 88.893, 128.39, 189.11", \
+          "18.941, 20.803, 23.423, 27.131, 32.397, 39.99, 51.333, 68.29, 94.042, 133.64, 194.44", \
+          "22.656, 24.838, 27.868, 32.065, 37.858, 45.963, 57.765, 75.093, 101.13, 140.93, 201.88", \
+          "27.194, 29.778, 33.352, 38.238, 44.825, 53.755, 66.336, 84.327, 110.88, 151.08, 212.3", \
+          "32.695, 35.736, 39.961, 45.73, 53.411, 63.562, 77.384, 96.493, 123.98, 164.89, 226.64", \
+          "39.592, 43.114, 48.065, 54.883, 63.968, 75.821, 91.518, 112.44, 141.52, 183.73, 246.46", \
+          "44.464, 48.262, 53.645, 61.121, 71.141, 84.208, 101.33, 123.73, 154.18, 197.56, 261.2", \
+          "50.139, 54.199, 60.006, 68.15, 79.163, 93.582, 112.39, 136.62, 168.86, 213.81, 278.71", \
+          "54.754, 58.991, 65.087, 73.701, 85.437, 100.89, 121.04, 146.8, 180.59, 226.96, 293.05", \
+          "59.996, 64.4, 70.776, 79.854, 92.324, 108.85, 130.47, 157.97, 193.6, 241.71, 309.28", \
+          "68.579, 73.201, 79.945, 89.648, 103.14, 121.24, 145.08, 175.36, 214.07, 265.23, 335.48", \
+          "78.863, 83.678, 90.757, 101.04, 115.52, 135.2, 161.41, 194.82, 237.21, 292.21, 366.01" \
           );
         }
         fall_transition (delay_template_17x11) {
-          index_1 ("5, 10, 20, 28.284, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 554.26, 640, 783.84, 960");
-          index_2 ("0.15674, 0.24186, 0.37323, 0.57593, 0.88874, 1.3714, 2.1163, 3.2657, 5.0394, 7.7764, 12");
+          index_1 ("5, 10, 20, 28.3, 40, 56.6, 80, 113, 160, 226, 320, 392, 480, 554, 640, 784, 960");
+          index_2 ("0.15674, 0.242, 0.373, 0.576, 0.889, 1.37, 2.12, 3.27, 5.04, 7.78, 12");
           values ( \
-          "4.9934, 5.8845, 7.2534, 9.358, 12.598, 17.589, 25.286, 37.157, 55.472, 83.733, 127.34", \
-          "5.9514, 6.8701, 8.2689, 10.403, 13.669, 18.683, 26.396, 38.28, 56.604, 84.871, 128.48", \
-          "7.6383, 8.6293, 10.112, 12.334, 15.684, 20.772, 28.546, 40.476, 58.834, 87.123, 130.75", \
-          "8.8833, 9.9382, 11.498, 13.807, 17.247, 22.418, 30.262, 42.248, 60.648, 88.967, 132.61", \
-          "10.492, 11.635, 13.305, 15.744, 19.324, 24.632, 32.6, 44.687, 63.164, 91.541, 135.23", \
-          "12.563, 13.823, 15.644, 18.266, 22.054, 27.578, 35.75, 48.014, 66.633, 95.116, 138.88", \
-          "15.229, 16.64, 18.658, 21.527, 25.607, 31.451, 39.946, 52.506, 71.373, 100.05, 143.96", \
-          "18.658, 20.265, 22.538, 25.728, 30.198, 36.493, 45.469, 58.499, 77.786, 106.81, 150.98", \
-          "23.061, 24.924, 27.529, 31.135, 36.113, 43.011, 52.664, 66.401, 86.361, 115.97, 160.61", \
-          "28.703, 30.902, 33.941, 38.089, 43.726, 51.408, 61.972, 76.712, 97.693, 128.25, 173.7", \
-          "35.933, 38.559, 42.163, 47.022, 53.518, 62.216, 73.967, 90.061, 112.51, 144.52, 191.3", \
-          "41.084, 44.003, 48.005, 53.374, 60.492, 69.921, 82.522, 99.596, 123.14, 156.3, 204.18", \
-          "47.072, 50.312, 54.76, 60.715, 68.559, 78.846, 92.437, 110.65, 135.48, 170.04, 219.32", \
-          "51.917, 55.398, 60.189, 66.608, 75.036, 86.019, 100.41, 119.54, 145.43, 181.14, 231.62", \
-          "57.339, 61.069, 66.223, 73.141, 82.213, 93.973, 109.26, 129.42, 156.47, 193.5, 245.36", \
-          "66.128, 70.218, 75.908, 83.586, 93.665, 106.67, 123.41, 145.22, 174.14, 213.28, 267.44", \
-          "76.531, 80.981, 87.225, 95.715, 106.91, 121.34, 139.78, 163.51, 194.61, 236.22, 293.12" \
+          "4.8948, 5.7896, 7.1566, 9.2655, 12.507, 17.479, 25.224, 37.093, 55.356, 83.625, 127.16", \
+          "5.8676, 6.7933, 8.1944, 10.338, 13.611, 18.61, 26.376, 38.26, 56.534, 84.81, 128.35", \
+          "7.566, 8.5657, 10.055, 12.295, 15.665, 20.751, 28.59, 40.531, 58.846, 87.152, 130.71", \
+          "8.8165, 9.8779, 11.445, 13.777, 17.244, 22.424, 30.347, 42.356, 60.723, 89.066, 132.65", \
+          "10.43, 11.572, 13.245, 15.707, 19.321, 24.652, 32.717, 44.845, 63.307, 91.721, 135.36", \
+          "12.523, 13.772, 15.583, 18.221, 22.045, 27.603, 35.897, 48.23, 66.861, 95.407, 139.14", \
+          "15.221, 16.607, 18.598, 21.465, 25.569, 31.449, 40.088, 52.751, 71.671, 100.45, 144.36", \
+          "18.693, 20.264, 22.489, 25.65, 30.117, 36.43, 45.558, 58.724, 78.114, 107.3, 151.53", \
+          "23.183, 25.009, 27.552, 31.104, 36.042, 42.92, 52.715, 66.607, 86.726, 116.58, 161.37", \
+          "28.876, 31.049, 34.026, 38.101, 43.656, 51.257, 61.913, 76.784, 97.954, 128.84, 174.55", \
+          "36.17, 38.806, 42.375, 47.173, 53.566, 62.122, 73.894, 90.053, 112.67, 145.09, 192.27", \
+          "41.321, 44.28, 48.276, 53.608, 60.626, 69.886, 82.459, 99.535, 123.21, 156.78, 205.14", \
+          "47.26, 50.577, 55.059, 61.016, 68.779, 78.88, 92.399, 110.54, 135.42, 170.38, 220.19", \
+          "52.029, 55.617, 60.477, 66.932, 75.305, 86.101, 100.4, 119.39, 145.25, 181.33, 232.35", \
+          "57.377, 61.249, 66.514, 73.517, 82.574, 94.164, 109.35, 129.31, 156.26, 193.59, 245.99", \
+          "65.989, 70.271, 76.138, 83.982, 94.126, 107.01, 123.65, 145.19, 173.89, 213.21, 267.87", \
+          "76.109, 80.804, 87.296, 96.049, 107.41, 121.8, 140.17, 163.6, 194.35, 235.97, 293.25" \
           );
         }
       }

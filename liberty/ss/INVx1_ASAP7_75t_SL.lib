@@ -12,9 +12,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.55442;
-      rise_capacitance : 0.56059;
-      fall_capacitance : 0.54825;
+      capacitance : 0.55779;
+      rise_capacitance : 0.56299;
+      fall_capacitance : 0.55258;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -28,75 +28,75 @@
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template_12x9) {
-          index_1 ("3.8, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480");
-          index_2 ("0.167, 0.39265, 0.92321, 1.4156, 2.1707, 3.3285, 5.1037, 7.8259, 12");
+          index_1 ("3.8, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480");
+          index_2 ("0.167, 0.393, 0.923, 1.42, 2.17, 3.33, 5.1, 7.82, 12");
           values ( \
-          "3.5413, 4.6246, 7.0883, 9.3333, 12.747, 17.953, 25.914, 38.102, 56.778", \
-          "4.5952, 5.844, 8.5659, 10.96, 14.518, 19.854, 27.921, 40.191, 58.927", \
-          "5.7729, 7.2209, 10.312, 12.96, 16.804, 22.43, 30.765, 43.263, 62.177", \
-          "7.5105, 9.2336, 12.85, 15.902, 20.256, 26.479, 35.45, 48.56, 68.012", \
-          "8.6712, 10.58, 14.532, 17.84, 22.531, 29.185, 38.667, 52.326, 72.312", \
-          "10.073, 12.216, 16.58, 20.189, 25.274, 32.443, 42.572, 56.984, 77.761", \
-          "11.752, 14.192, 19.075, 23.05, 28.6, 36.369, 47.274, 62.648, 84.522", \
-          "13.761, 16.559, 22.099, 26.536, 32.652, 41.128, 52.938, 69.474, 92.768", \
-          "16.186, 19.391, 25.735, 30.758, 37.588, 46.923, 59.797, 77.692, 102.72", \
-          "19.177, 22.811, 30.082, 35.83, 43.566, 53.984, 68.148, 87.633, 114.69", \
-          "21.282, 25.165, 33.014, 39.245, 47.609, 58.793, 73.858, 94.417, 122.81", \
-          "23.728, 27.851, 36.29, 43.038, 52.101, 64.16, 80.261, 102.03, 131.9" \
+          "4.0316, 5.0888, 7.5173, 9.7673, 13.143, 18.346, 26.267, 38.427, 57.104", \
+          "5.0645, 6.2577, 8.8752, 11.225, 14.69, 19.969, 27.95, 40.155, 58.864", \
+          "6.2005, 7.6291, 10.617, 13.186, 16.864, 22.336, 30.477, 42.807, 61.608", \
+          "7.6795, 9.491, 13.166, 16.199, 20.378, 26.356, 34.957, 47.674, 66.78", \
+          "8.5878, 10.639, 14.778, 18.155, 22.74, 29.168, 38.217, 51.341, 70.786", \
+          "9.6693, 11.988, 16.652, 20.439, 25.537, 32.575, 42.277, 56.04, 76.053", \
+          "11.015, 13.632, 18.874, 23.123, 28.823, 36.627, 47.218, 61.923, 82.836", \
+          "12.776, 15.741, 21.624, 26.375, 32.747, 41.454, 53.174, 69.182, 91.451", \
+          "15.123, 18.506, 25.106, 30.393, 37.474, 47.163, 60.192, 77.844, 101.99", \
+          "18.366, 22.284, 29.739, 35.615, 43.446, 54.167, 68.629, 88.221, 114.78", \
+          "20.816, 25.121, 33.166, 39.423, 47.714, 59.048, 74.37, 95.179, 123.37", \
+          "23.79, 28.555, 37.281, 43.957, 52.731, 64.686, 80.869, 102.92, 132.85" \
           );
         }
         cell_fall (delay_template_12x9) {
-          index_1 ("3.8, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480");
-          index_2 ("0.167, 0.39265, 0.92321, 1.4156, 2.1707, 3.3285, 5.1037, 7.8259, 12");
+          index_1 ("3.8, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480");
+          index_2 ("0.167, 0.393, 0.923, 1.42, 2.17, 3.33, 5.1, 7.82, 12");
           values ( \
-          "2.981, 3.8691, 5.8608, 7.6592, 10.381, 14.52, 20.837, 30.499, 45.298", \
-          "3.8419, 4.9106, 7.1946, 9.1678, 12.064, 16.363, 22.815, 32.583, 47.46", \
-          "4.6736, 5.9515, 8.6283, 10.881, 14.1, 18.738, 25.513, 35.562, 50.665", \
-          "5.6724, 7.2479, 10.481, 13.158, 16.923, 22.216, 29.713, 40.484, 56.241", \
-          "6.1893, 7.9712, 11.569, 14.517, 18.637, 24.387, 32.44, 43.83, 60.21", \
-          "6.6517, 8.6952, 12.75, 16.024, 20.562, 26.852, 35.592, 47.804, 65.082", \
-          "6.9745, 9.3401, 13.974, 17.655, 22.696, 29.623, 39.178, 52.414, 70.898", \
-          "7.0452, 9.786, 15.139, 19.337, 25.006, 32.699, 43.212, 57.67, 77.672", \
-          "6.7258, 9.8739, 16.077, 20.921, 27.39, 36.037, 47.7, 63.593, 85.415", \
-          "5.8511, 9.4097, 16.553, 22.171, 29.637, 39.496, 52.589, 70.196, 94.157", \
-          "5.0025, 8.7912, 16.502, 22.618, 30.759, 41.467, 55.569, 74.357, 99.746", \
-          "3.8451, 7.8506, 16.123, 22.759, 31.634, 43.298, 58.558, 78.698, 105.69" \
+          "3.4311, 4.2867, 6.2382, 8.0386, 10.734, 14.882, 21.193, 30.877, 45.748", \
+          "4.3315, 5.3382, 7.5029, 9.4172, 12.216, 16.453, 22.834, 32.571, 47.479", \
+          "5.1629, 6.4275, 9.0068, 11.17, 14.215, 18.678, 25.249, 35.135, 50.154", \
+          "5.9134, 7.588, 10.919, 13.602, 17.217, 22.267, 29.379, 39.726, 55.112", \
+          "6.1745, 8.1004, 11.928, 14.989, 19.059, 24.622, 32.254, 43.083, 58.877", \
+          "6.3197, 8.5206, 12.902, 16.406, 21.04, 27.29, 35.673, 47.25, 63.72", \
+          "6.3246, 8.8273, 13.807, 17.8, 23.087, 30.186, 39.576, 52.243, 69.773", \
+          "6.1596, 9.0075, 14.638, 19.155, 25.157, 33.239, 43.888, 58.041, 77.149", \
+          "5.7894, 9.0462, 15.392, 20.456, 27.2, 36.332, 48.415, 64.412, 85.667", \
+          "5.1527, 8.9274, 16.112, 21.768, 29.28, 39.497, 53.123, 71.259, 95.244", \
+          "4.6271, 8.7749, 16.534, 22.566, 30.543, 41.394, 55.933, 75.393, 101.19", \
+          "3.9627, 8.5524, 16.97, 23.414, 31.873, 43.361, 58.804, 79.605, 107.32" \
           );
         }
         rise_transition (delay_template_12x9) {
-          index_1 ("3.8, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480");
-          index_2 ("0.167, 0.39265, 0.92321, 1.4156, 2.1707, 3.3285, 5.1037, 7.8259, 12");
+          index_1 ("3.8, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480");
+          index_2 ("0.167, 0.393, 0.923, 1.42, 2.17, 3.33, 5.1, 7.82, 12");
           values ( \
-          "5.0207, 7.2734, 12.56, 17.463, 24.98, 36.504, 54.175, 81.269, 122.81", \
-          "6.2422, 8.5272, 13.845, 18.76, 26.286, 37.817, 55.492, 82.59, 124.14", \
-          "8.0742, 10.441, 15.846, 20.799, 28.354, 39.908, 57.6, 84.709, 126.26", \
-          "11.428, 13.989, 19.64, 24.709, 32.364, 43.998, 61.749, 88.902, 130.49", \
-          "14.028, 16.743, 22.619, 27.809, 35.575, 47.302, 65.126, 92.332, 133.96", \
-          "17.554, 20.458, 26.649, 32.024, 39.971, 51.859, 69.814, 97.121, 138.82", \
-          "22.373, 25.49, 32.084, 37.724, 45.951, 58.103, 76.287, 103.78, 145.61", \
-          "29.017, 32.354, 39.421, 45.412, 54.04, 66.604, 85.167, 112.98, 155.06", \
-          "38.25, 41.797, 49.375, 55.791, 64.951, 78.11, 97.268, 125.61, 168.14", \
-          "51.163, 54.899, 62.986, 69.872, 79.678, 93.632, 113.66, 142.85, 186.12", \
-          "61.017, 64.85, 73.219, 80.387, 90.608, 105.11, 125.79, 155.66, 199.57", \
-          "73.051, 76.971, 85.604, 93.049, 103.7, 118.81, 140.24, 170.94, 215.67" \
+          "5.0367, 7.2928, 12.574, 17.523, 24.99, 36.537, 54.156, 81.231, 122.84", \
+          "6.2555, 8.5428, 13.854, 18.815, 26.29, 37.845, 55.468, 82.546, 124.15", \
+          "8.0865, 10.454, 15.85, 20.847, 28.351, 39.927, 57.566, 84.655, 126.27", \
+          "11.443, 14.002, 19.637, 24.749, 32.349, 44.003, 61.7, 88.83, 130.48", \
+          "14.05, 16.763, 22.621, 27.851, 35.559, 47.303, 65.071, 92.254, 133.94", \
+          "17.575, 20.476, 26.646, 32.06, 39.943, 51.844, 69.739, 97.02, 138.77", \
+          "22.377, 25.492, 32.061, 37.739, 45.895, 58.055, 76.171, 103.63, 145.51", \
+          "29.04, 32.379, 39.426, 45.457, 54.008, 66.575, 85.062, 112.83, 154.96", \
+          "38.23, 41.784, 49.345, 55.804, 64.879, 78.033, 97.102, 125.39, 167.95", \
+          "51.17, 54.919, 62.999, 69.939, 79.659, 93.609, 113.54, 142.66, 185.95", \
+          "61.025, 64.874, 73.242, 80.471, 90.607, 105.11, 125.68, 155.48, 199.4", \
+          "73.034, 76.972, 85.611, 93.124, 103.69, 118.8, 140.12, 170.75, 215.47" \
           );
         }
         fall_transition (delay_template_12x9) {
-          index_1 ("3.8, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480");
-          index_2 ("0.167, 0.39265, 0.92321, 1.4156, 2.1707, 3.3285, 5.1037, 7.8259, 12");
+          index_1 ("3.8, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480");
+          index_2 ("0.167, 0.393, 0.923, 1.42, 2.17, 3.33, 5.1, 7.82, 12");
           values ( \
-          "3.7347, 5.3855, 9.2604, 12.855, 18.365, 26.813, 39.767, 59.629, 90.086", \
-          "4.9149, 6.5883, 10.483, 14.085, 19.601, 28.054, 41.01, 60.875, 91.332", \
-          "6.717, 8.454, 12.411, 16.037, 21.572, 30.038, 43.005, 62.876, 93.338", \
-          "10.056, 11.969, 16.12, 19.829, 25.432, 33.95, 46.954, 66.852, 97.332", \
-          "12.645, 14.719, 19.07, 22.873, 28.555, 37.136, 50.188, 70.119, 100.62", \
-          "16.133, 18.428, 23.087, 27.046, 32.869, 41.565, 54.705, 74.701, 105.25", \
-          "20.849, 23.424, 28.524, 32.731, 38.788, 47.686, 60.988, 81.106, 111.74", \
-          "27.27, 30.171, 35.854, 40.427, 46.855, 56.094, 69.681, 90.022, 120.82", \
-          "36.091, 39.338, 45.729, 50.802, 57.78, 67.562, 81.634, 102.37, 133.48", \
-          "48.312, 51.899, 59.081, 64.779, 72.512, 83.105, 97.957, 119.38, 151.03", \
-          "57.587, 61.36, 69.019, 75.13, 83.396, 94.607, 110.09, 132.1, 164.24", \
-          "68.879, 72.826, 80.955, 87.501, 96.361, 108.3, 124.57, 147.34, 180.14" \
+          "3.722, 5.3757, 9.2476, 12.876, 18.352, 26.819, 39.739, 59.592, 90.102", \
+          "4.8994, 6.5746, 10.466, 14.101, 19.582, 28.053, 40.976, 60.831, 91.342", \
+          "6.7013, 8.4377, 12.387, 16.046, 21.544, 30.029, 42.96, 62.822, 93.337", \
+          "10.048, 11.957, 16.092, 19.831, 25.393, 33.926, 46.893, 66.78, 97.312", \
+          "12.649, 14.718, 19.049, 22.879, 28.517, 37.11, 50.121, 70.04, 100.59", \
+          "16.143, 18.434, 23.068, 27.051, 32.821, 41.524, 54.619, 74.598, 105.2", \
+          "20.85, 23.427, 28.499, 32.725, 38.72, 47.616, 60.863, 80.957, 111.64", \
+          "27.295, 30.212, 35.875, 40.469, 46.825, 56.052, 69.574, 89.88, 120.72", \
+          "36.074, 39.354, 45.743, 50.841, 57.736, 67.493, 81.48, 102.17, 133.29", \
+          "48.306, 51.95, 59.167, 64.913, 72.563, 83.126, 97.874, 119.22, 150.87", \
+          "57.565, 61.41, 69.13, 75.307, 83.497, 94.681, 110.05, 131.96, 164.08", \
+          "68.808, 72.842, 81.061, 87.696, 96.492, 108.41, 124.56, 147.21, 179.98" \
           );
         }
       }

@@ -12,9 +12,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.42773;
-      rise_capacitance : 0.41730;
-      fall_capacitance : 0.43817;
+      capacitance : 0.42784;
+      rise_capacitance : 0.41707;
+      fall_capacitance : 0.43862;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -22,9 +22,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.40508;
-      rise_capacitance : 0.40874;
-      fall_capacitance : 0.40143;
+      capacitance : 0.40582;
+      rise_capacitance : 0.40771;
+      fall_capacitance : 0.40393;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -32,9 +32,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.42111;
-      rise_capacitance : 0.42503;
-      fall_capacitance : 0.41720;
+      capacitance : 0.42054;
+      rise_capacitance : 0.42403;
+      fall_capacitance : 0.41704;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -48,83 +48,83 @@
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template_14x10) {
-          index_1 ("4.3, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 554.26, 640");
-          index_2 ("0.16212, 0.38344, 0.5897, 0.90692, 1.3948, 2.1451, 3.299, 5.0735, 7.8027, 12");
+          index_1 ("4.3, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480, 554, 640");
+          index_2 ("0.16212, 0.383, 0.589, 0.907, 1.4, 2.15, 3.3, 5.07, 7.8, 12");
           values ( \
-          "6.9313, 8.7691, 10.458, 13.031, 16.96, 22.97, 32.183, 46.327, 68.059, 101.47", \
-          "8.5065, 10.525, 12.339, 15.054, 19.128, 25.276, 34.608, 48.847, 70.651, 104.11", \
-          "10.463, 12.782, 14.826, 17.827, 22.229, 28.718, 38.375, 52.895, 74.925, 108.55", \
-          "13.191, 15.959, 18.372, 21.868, 26.899, 34.13, 44.584, 59.881, 82.601, 116.8", \
-          "14.932, 17.986, 20.636, 24.459, 29.928, 37.716, 48.83, 64.839, 88.252, 123.06", \
-          "16.976, 20.375, 23.307, 27.514, 33.5, 41.971, 53.941, 70.942, 95.397, 131.19", \
-          "19.35, 23.177, 26.45, 31.115, 37.712, 46.991, 60.009, 78.302, 104.22, 141.52", \
-          "22.071, 26.425, 30.121, 35.349, 42.679, 52.91, 67.169, 87.05, 114.9, 154.34", \
-          "25.152, 30.139, 34.355, 40.28, 48.511, 59.889, 75.61, 97.375, 127.6, 169.89", \
-          "28.637, 34.34, 39.171, 45.944, 55.292, 68.082, 85.562, 109.55, 142.61, 188.44", \
-          "30.902, 37.047, 42.272, 49.608, 59.718, 73.485, 92.177, 117.66, 152.61, 200.83", \
-          "33.379, 39.97, 45.605, 53.542, 64.49, 79.358, 99.423, 126.58, 163.61, 214.48", \
-          "35.293, 42.197, 48.127, 56.508, 68.091, 83.814, 104.96, 133.44, 172.09, 224.98", \
-          "37.366, 44.575, 50.8, 59.632, 71.877, 88.515, 110.84, 140.77, 181.17, 236.23" \
+          "7.5543, 9.3744, 11.057, 13.64, 17.626, 23.669, 32.917, 47.135, 69.051, 102.76", \
+          "9.0239, 10.961, 12.719, 15.383, 19.448, 25.561, 34.867, 49.13, 71.079, 104.81", \
+          "11.018, 13.22, 15.161, 18.029, 22.305, 28.614, 38.087, 52.484, 74.535, 108.34", \
+          "13.752, 16.506, 18.855, 22.215, 27.038, 33.894, 43.871, 58.696, 81.086, 115.14", \
+          "15.357, 18.516, 21.182, 24.947, 30.254, 37.63, 48.122, 63.414, 86.194, 120.55", \
+          "17.102, 20.741, 23.797, 28.082, 34.042, 42.165, 53.445, 69.496, 92.942, 127.84", \
+          "19.021, 23.202, 26.709, 31.613, 38.391, 47.512, 59.923, 77.14, 101.68, 137.5", \
+          "21.222, 26.003, 30.01, 35.615, 43.358, 53.724, 67.652, 86.562, 112.81, 150.19", \
+          "23.832, 29.27, 33.814, 40.169, 48.962, 60.751, 76.533, 97.69, 126.4, 166.21", \
+          "27.138, 33.326, 38.457, 45.612, 55.519, 68.852, 86.763, 110.71, 142.76, 186.15", \
+          "29.517, 36.205, 41.712, 49.36, 59.936, 74.195, 93.418, 119.18, 153.56, 199.64", \
+          "32.333, 39.584, 45.5, 53.669, 64.929, 80.119, 100.67, 128.34, 165.29, 214.5", \
+          "34.653, 42.352, 48.585, 57.146, 68.904, 84.757, 106.26, 135.3, 174.18, 225.87", \
+          "37.315, 45.514, 52.095, 61.077, 73.354, 89.878, 112.33, 142.76, 183.66, 238.02" \
           );
         }
         cell_fall (delay_template_14x10) {
-          index_1 ("4.3, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 554.26, 640");
-          index_2 ("0.16212, 0.38344, 0.5897, 0.90692, 1.3948, 2.1451, 3.299, 5.0735, 7.8027, 12");
+          index_1 ("4.3, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480, 554, 640");
+          index_2 ("0.16212, 0.383, 0.589, 0.907, 1.4, 2.15, 3.3, 5.07, 7.8, 12");
           values ( \
-          "8.1892, 10.529, 12.691, 16, 21.067, 28.838, 40.769, 59.1, 87.278, 130.6", \
-          "9.5952, 12.077, 14.335, 17.75, 22.924, 30.793, 42.807, 61.204, 89.431, 132.79", \
-          "11.392, 14.132, 16.582, 20.228, 25.658, 33.786, 46.038, 64.636, 93.021, 136.5", \
-          "13.911, 17.07, 19.856, 23.938, 29.904, 38.637, 51.514, 70.698, 99.586, 143.46", \
-          "15.499, 18.938, 21.95, 26.339, 32.701, 41.92, 55.346, 75.094, 104.51, 148.84", \
-          "17.335, 21.115, 24.402, 29.162, 36.013, 45.853, 60.023, 80.592, 110.83, 155.9", \
-          "19.427, 23.627, 27.251, 32.461, 39.904, 50.508, 65.631, 87.319, 118.76, 165.01", \
-          "21.763, 26.48, 30.521, 36.284, 44.447, 55.975, 72.27, 95.398, 128.5, 176.5", \
-          "24.324, 29.657, 34.206, 40.654, 49.705, 62.359, 80.073, 104.97, 140.22, 190.65", \
-          "27.106, 33.131, 38.278, 45.553, 55.698, 69.742, 89.184, 116.23, 154.14, 207.74", \
-          "28.849, 35.3, 40.828, 48.649, 59.537, 74.539, 95.173, 123.69, 163.41, 219.22", \
-          "30.701, 37.58, 43.502, 51.904, 63.606, 79.684, 101.67, 131.83, 173.58, 231.88", \
-          "32.097, 39.275, 45.481, 54.311, 66.627, 83.539, 106.58, 138.05, 181.38, 241.63", \
-          "33.577, 41.048, 47.536, 56.8, 69.757, 87.555, 111.75, 144.64, 189.69, 252.04" \
+          "8.6442, 10.968, 13.122, 16.436, 21.558, 29.334, 41.243, 59.559, 87.8, 131.24", \
+          "9.9144, 12.334, 14.549, 17.925, 23.108, 30.937, 42.888, 61.237, 89.501, 132.96", \
+          "11.687, 14.332, 16.697, 20.238, 25.585, 33.561, 45.635, 64.081, 92.418, 135.93", \
+          "14.186, 17.33, 20.052, 24.009, 29.802, 38.207, 50.663, 69.424, 98.003, 141.69", \
+          "15.667, 19.196, 22.211, 26.53, 32.739, 41.571, 54.432, 73.545, 102.41, 146.31", \
+          "17.265, 21.267, 24.656, 29.46, 36.255, 45.727, 59.231, 78.934, 108.3, 152.58", \
+          "18.982, 23.532, 27.37, 32.776, 40.341, 50.71, 65.177, 85.822, 116.02, 161", \
+          "20.879, 26.044, 30.394, 36.507, 45.018, 56.563, 72.389, 94.467, 126.04, 172.2", \
+          "23.034, 28.869, 33.772, 40.66, 50.243, 63.194, 80.771, 104.85, 138.49, 186.57", \
+          "25.649, 32.237, 37.742, 45.462, 56.209, 70.751, 90.441, 117.14, 153.73, 204.79", \
+          "27.482, 34.561, 40.445, 48.675, 60.125, 75.643, 96.684, 125.17, 163.91, 217.3", \
+          "29.617, 37.242, 43.531, 52.292, 64.461, 80.969, 103.41, 133.82, 175.01, 231.19", \
+          "31.359, 39.411, 46.01, 55.164, 67.853, 85.069, 108.52, 140.36, 183.45, 241.9", \
+          "33.342, 41.868, 48.802, 58.374, 71.597, 89.53, 114, 147.31, 192.42, 253.4" \
           );
         }
         rise_transition (delay_template_14x10) {
-          index_1 ("4.3, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 554.26, 640");
-          index_2 ("0.16212, 0.38344, 0.5897, 0.90692, 1.3948, 2.1451, 3.299, 5.0735, 7.8027, 12");
+          index_1 ("4.3, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480, 554, 640");
+          index_2 ("0.16212, 0.383, 0.589, 0.907, 1.4, 2.15, 3.3, 5.07, 7.8, 12");
           values ( \
-          "9.2367, 13.094, 16.687, 22.211, 30.705, 43.767, 63.855, 94.748, 142.26, 215.33", \
-          "10.411, 14.286, 17.888, 23.421, 31.922, 44.99, 65.081, 95.977, 143.49, 216.56", \
-          "12.369, 16.304, 19.938, 25.499, 34.024, 47.111, 67.216, 98.122, 145.64, 218.71", \
-          "15.961, 20.092, 23.833, 29.496, 38.11, 51.267, 71.427, 102.37, 149.92, 223.01", \
-          "18.679, 23.018, 26.881, 32.663, 41.383, 54.629, 74.857, 105.85, 153.43, 226.55", \
-          "22.22, 26.89, 30.955, 36.944, 45.856, 59.266, 79.623, 110.71, 158.36, 231.53", \
-          "26.78, 31.941, 36.327, 42.658, 51.901, 65.604, 86.2, 117.47, 165.26, 238.52", \
-          "32.617, 38.452, 43.311, 50.175, 59.965, 74.174, 95.202, 126.82, 174.85, 248.29", \
-          "40.102, 46.788, 52.292, 59.932, 70.57, 85.615, 107.39, 139.62, 188.13, 261.91", \
-          "49.802, 57.472, 63.785, 72.467, 84.329, 100.67, 123.68, 156.98, 206.35, 280.77", \
-          "56.833, 65.112, 71.957, 81.365, 94.134, 111.5, 135.54, 169.78, 219.92, 294.95", \
-          "65.147, 74.04, 81.445, 91.649, 105.46, 124.06, 149.41, 184.89, 236.11, 311.99", \
-          "71.986, 81.307, 89.117, 99.919, 114.55, 134.15, 160.62, 197.2, 249.4, 326.08", \
-          "79.748, 89.485, 97.702, 109.12, 124.61, 145.33, 173.08, 210.97, 264.37, 342.06" \
+          "9.3229, 13.17, 16.755, 22.287, 30.863, 43.907, 63.907, 94.688, 142.16, 215.2", \
+          "10.517, 14.385, 17.982, 23.525, 32.109, 45.159, 65.164, 95.949, 143.43, 216.47", \
+          "12.488, 16.428, 20.062, 25.64, 34.254, 47.328, 67.35, 98.148, 145.63, 218.68", \
+          "16.061, 20.221, 23.98, 29.679, 38.4, 51.56, 71.649, 102.49, 150.02, 223.09", \
+          "18.743, 23.128, 27.023, 32.859, 41.707, 54.973, 75.144, 106.05, 153.62, 226.72", \
+          "22.211, 26.936, 31.049, 37.115, 46.185, 59.642, 79.968, 110.99, 158.64, 231.8", \
+          "26.665, 31.867, 36.308, 42.74, 52.179, 65.97, 86.576, 117.82, 165.63, 238.91", \
+          "32.436, 38.263, 43.168, 50.147, 60.175, 74.53, 95.63, 127.28, 175.4, 248.9", \
+          "39.867, 46.434, 51.931, 59.66, 70.555, 85.795, 107.72, 140.07, 188.75, 262.67", \
+          "49.716, 57.094, 63.295, 71.981, 84.071, 100.63, 123.88, 157.44, 207.12, 281.81", \
+          "56.933, 64.79, 71.433, 80.753, 93.687, 111.25, 135.56, 170.14, 220.71, 296.11", \
+          "65.529, 73.853, 80.944, 90.934, 104.8, 123.53, 149.15, 185.04, 236.81, 313.19", \
+          "72.631, 81.273, 88.679, 99.156, 113.73, 133.38, 160.08, 197.11, 249.95, 327.24", \
+          "80.786, 89.734, 97.451, 108.42, 123.74, 144.38, 172.3, 210.67, 264.8, 343.23" \
           );
         }
         fall_transition (delay_template_14x10) {
-          index_1 ("4.3, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 554.26, 640");
-          index_2 ("0.16212, 0.38344, 0.5897, 0.90692, 1.3948, 2.1451, 3.299, 5.0735, 7.8027, 12");
+          index_1 ("4.3, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480, 554, 640");
+          index_2 ("0.16212, 0.383, 0.589, 0.907, 1.4, 2.15, 3.3, 5.07, 7.8, 12");
           values ( \
-          "13.065, 17.922, 22.448, 29.408, 40.111, 56.572, 81.886, 120.82, 180.69, 272.77", \
-          "14.026, 18.891, 23.421, 30.385, 41.091, 57.554, 82.871, 121.8, 181.68, 273.76", \
-          "15.665, 20.555, 25.099, 32.076, 42.794, 59.266, 84.59, 123.53, 183.41, 275.49", \
-          "18.782, 23.759, 28.353, 35.378, 46.139, 62.646, 87.997, 126.95, 186.85, 278.94", \
-          "21.228, 26.303, 30.955, 38.039, 48.852, 65.404, 90.789, 129.77, 189.68, 281.79", \
-          "24.514, 29.755, 34.509, 41.696, 52.607, 69.242, 94.694, 133.73, 193.67, 285.8", \
-          "28.889, 34.393, 39.315, 46.682, 57.766, 74.554, 100.13, 139.26, 199.27, 291.45", \
-          "34.671, 40.563, 45.751, 53.411, 64.791, 81.851, 107.66, 146.96, 207.11, 299.39", \
-          "42.29, 48.716, 54.292, 62.405, 74.266, 91.79, 118, 157.64, 218.04, 310.5", \
-          "52.359, 59.459, 65.559, 74.323, 86.919, 105.19, 132.1, 172.33, 233.2, 326", \
-          "59.73, 67.276, 73.744, 82.985, 96.153, 115.04, 142.55, 183.31, 244.61, 337.74", \
-          "68.485, 76.502, 83.375, 93.164, 107.01, 126.68, 154.97, 196.44, 258.33, 351.93", \
-          "75.702, 84.061, 91.238, 101.45, 115.85, 136.16, 165.14, 207.26, 269.71, 363.74", \
-          "83.9, 92.603, 100.09, 110.76, 125.77, 146.81, 176.58, 219.49, 282.63, 377.23" \
+          "13.066, 17.912, 22.43, 29.405, 40.218, 56.667, 81.888, 120.71, 180.58, 272.69", \
+          "14.03, 18.884, 23.407, 30.385, 41.202, 57.653, 82.876, 121.7, 181.57, 273.68", \
+          "15.672, 20.552, 25.089, 32.082, 42.91, 59.371, 84.601, 123.43, 183.3, 275.42", \
+          "18.792, 23.761, 28.349, 35.392, 46.264, 62.762, 88.02, 126.86, 186.76, 278.88", \
+          "21.241, 26.311, 30.959, 38.061, 48.989, 65.532, 90.826, 129.7, 189.61, 281.74", \
+          "24.519, 29.756, 34.508, 41.717, 52.745, 69.373, 94.735, 133.66, 193.6, 285.77", \
+          "28.87, 34.369, 39.291, 46.682, 57.888, 74.671, 100.16, 139.18, 199.2, 291.41", \
+          "34.659, 40.547, 45.736, 53.426, 64.936, 81.997, 107.72, 146.93, 207.08, 299.39", \
+          "42.241, 48.653, 54.227, 62.37, 74.368, 91.897, 118.03, 157.58, 217.99, 310.49", \
+          "52.346, 59.418, 65.511, 74.303, 87.047, 105.33, 132.18, 172.32, 233.22, 326.07", \
+          "59.741, 67.245, 73.697, 82.963, 96.28, 115.18, 142.63, 183.32, 244.65, 337.85", \
+          "68.516, 76.473, 83.318, 93.121, 107.12, 126.79, 155.02, 196.43, 258.38, 352.05", \
+          "75.739, 84.023, 91.161, 101.38, 115.92, 136.23, 165.14, 207.2, 269.71, 363.84", \
+          "84.005, 92.617, 100.06, 110.72, 125.86, 146.89, 176.6, 219.45, 282.67, 377.38" \
           );
         }
       }
@@ -132,80 +132,76 @@
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_13x10) {
-          index_1 ("4.3, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 640");
-          index_2 ("0.16212, 0.38344, 0.5897, 0.90692, 1.3948, 2.1451, 3.299, 5.0735, 7.8027, 12");
+        cell_rise (delay_template_12x10) {
+          index_1 ("4.3, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 480, 640");
+          index_2 ("0.16212, 0.383, 0.589, 0.907, 1.4, 2.15, 3.3, 5.07, 7.8, 12");
           values ( \
-          "8.0984, 9.9011, 11.566, 14.112, 18.006, 23.972, 33.124, 47.179, 68.778, 101.98", \
-          "9.795, 11.735, 13.497, 16.154, 20.165, 26.244, 35.496, 49.632, 71.293, 104.54", \
-          "11.986, 14.179, 16.135, 19.033, 23.322, 29.692, 39.223, 53.603, 75.462, 108.86", \
-          "15.101, 17.699, 19.989, 23.336, 28.192, 35.227, 45.47, 60.543, 83.015, 116.92", \
-          "17.106, 19.965, 22.476, 26.13, 31.396, 38.951, 49.803, 65.526, 88.627, 123.08", \
-          "19.487, 22.655, 25.426, 29.442, 35.203, 43.408, 55.068, 71.716, 95.778, 131.14", \
-          "22.313, 25.85, 28.93, 33.373, 39.716, 48.701, 61.37, 79.248, 104.69, 141.44", \
-          "25.657, 29.639, 33.089, 38.042, 45.074, 54.977, 68.854, 88.271, 115.55, 154.32", \
-          "29.614, 34.12, 38.014, 43.581, 51.438, 62.428, 77.727, 98.99, 128.59, 170.09", \
-          "34.332, 39.43, 43.839, 50.135, 58.983, 71.278, 88.262, 111.7, 144.09, 189.05", \
-          "37.54, 43.002, 47.74, 54.511, 64.021, 77.198, 95.32, 120.21, 154.46, 201.77", \
-          "41.167, 46.998, 52.075, 59.35, 69.579, 83.731, 103.12, 129.62, 165.91, 215.84", \
-          "47.232, 53.575, 59.139, 67.157, 78.482, 94.172, 115.6, 144.71, 184.27, 238.35" \
+          "8.5346, 10.336, 12.007, 14.575, 18.543, 24.564, 33.781, 47.955, 69.806, 103.41", \
+          "10.102, 11.994, 13.725, 16.36, 20.395, 26.477, 35.746, 49.961, 71.842, 105.47", \
+          "12.3, 14.406, 16.288, 19.096, 23.315, 29.572, 38.994, 53.334, 75.311, 109.01", \
+          "15.462, 18.028, 20.258, 23.494, 28.199, 34.952, 44.842, 59.588, 81.891, 115.84", \
+          "17.402, 20.314, 22.82, 26.413, 31.553, 38.783, 49.154, 64.343, 87.022, 121.26", \
+          "19.583, 22.908, 25.757, 29.813, 35.543, 43.461, 54.57, 70.481, 93.804, 128.57", \
+          "22.064, 25.854, 29.098, 33.708, 40.183, 49.022, 61.191, 78.213, 102.59, 138.27", \
+          "24.997, 29.292, 32.972, 38.206, 45.557, 55.548, 69.142, 87.776, 113.8, 151", \
+          "28.563, 33.39, 37.526, 43.419, 51.72, 63.024, 78.357, 99.126, 127.53, 167.08", \
+          "33.157, 38.563, 43.179, 49.756, 59.048, 71.766, 89.087, 112.5, 144.11, 187.15", \
+          "40.465, 46.641, 51.863, 59.268, 69.726, 84.116, 103.89, 130.81, 167.1, 215.77", \
+          "47.517, 54.347, 60.056, 68.091, 79.391, 94.951, 116.45, 145.97, 186.01, 239.64" \
           );
         }
-        cell_fall (delay_template_13x10) {
-          index_1 ("4.3, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 640");
-          index_2 ("0.16212, 0.38344, 0.5897, 0.90692, 1.3948, 2.1451, 3.299, 5.0735, 7.8027, 12");
+        cell_fall (delay_template_12x10) {
+          index_1 ("4.3, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 480, 640");
+          index_2 ("0.16212, 0.383, 0.589, 0.907, 1.4, 2.15, 3.3, 5.07, 7.8, 12");
           values ( \
-          "8.7621, 11.092, 13.251, 16.558, 21.627, 29.401, 41.338, 59.676, 87.862, 131.2", \
-          "9.7645, 12.181, 14.406, 17.791, 22.948, 30.812, 42.832, 61.241, 89.484, 132.86", \
-          "11.113, 13.664, 15.993, 19.516, 24.84, 32.894, 45.112, 63.709, 92.115, 135.62", \
-          "13.178, 15.955, 18.46, 22.213, 27.829, 36.241, 48.873, 67.915, 96.756, 140.66", \
-          "14.545, 17.503, 20.144, 24.067, 29.894, 38.567, 51.513, 70.918, 100.15, 144.43", \
-          "16.138, 19.351, 22.182, 26.341, 32.451, 41.461, 54.81, 74.691, 104.46, 149.31", \
-          "17.915, 21.484, 24.582, 29.074, 35.579, 45.041, 58.912, 79.404, 109.89, 155.53", \
-          "19.797, 23.834, 27.3, 32.258, 39.319, 49.414, 63.988, 85.27, 116.67, 163.36", \
-          "21.671, 26.286, 30.227, 35.811, 43.646, 54.635, 70.189, 92.534, 125.11, 173.15", \
-          "23.417, 28.689, 33.199, 39.571, 48.431, 60.656, 77.596, 101.42, 135.58, 185.36", \
-          "24.334, 30.009, 34.883, 41.78, 51.354, 64.48, 82.47, 107.43, 142.78, 193.83", \
-          "25.154, 31.231, 36.48, 43.934, 54.295, 68.457, 87.695, 114.04, 150.84, 203.41", \
-          "26.122, 32.751, 38.532, 46.804, 58.374, 74.208, 95.572, 124.39, 163.83, 219.12" \
+          "9.6834, 11.975, 14.105, 17.385, 22.46, 30.168, 41.973, 60.132, 88.128, 131.19", \
+          "10.531, 12.876, 15.042, 18.363, 23.479, 31.224, 43.061, 61.244, 89.26, 132.34", \
+          "11.789, 14.26, 16.513, 19.931, 25.147, 32.984, 44.901, 63.148, 91.211, 134.32", \
+          "13.701, 16.474, 18.944, 22.614, 28.1, 36.197, 48.345, 66.782, 94.992, 138.21", \
+          "14.889, 17.922, 20.585, 24.49, 30.238, 38.599, 50.991, 69.636, 98.012, 141.35", \
+          "16.186, 19.568, 22.499, 26.74, 32.88, 41.651, 54.44, 73.437, 102.1, 145.67", \
+          "17.553, 21.377, 24.659, 29.354, 36.046, 45.425, 58.832, 78.406, 107.56, 151.52", \
+          "18.973, 23.336, 27.056, 32.334, 39.764, 49.999, 64.329, 84.816, 114.8, 159.44", \
+          "20.428, 25.42, 29.656, 35.631, 43.972, 55.318, 70.922, 92.756, 124.04, 169.82", \
+          "21.979, 27.712, 32.548, 39.338, 48.762, 61.476, 78.743, 102.46, 135.7, 183.32", \
+          "24.021, 30.8, 36.462, 44.351, 55.226, 69.806, 89.446, 116.06, 152.57, 203.55", \
+          "25.746, 33.441, 39.803, 48.596, 60.631, 76.685, 98.235, 127.3, 166.81, 221.11" \
           );
         }
-        rise_transition (delay_template_13x10) {
-          index_1 ("4.3, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 640");
-          index_2 ("0.16212, 0.38344, 0.5897, 0.90692, 1.3948, 2.1451, 3.299, 5.0735, 7.8027, 12");
+        rise_transition (delay_template_12x10) {
+          index_1 ("4.3, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 480, 640");
+          index_2 ("0.16212, 0.383, 0.589, 0.907, 1.4, 2.15, 3.3, 5.07, 7.8, 12");
           values ( \
-          "11.303, 15.169, 18.772, 24.311, 32.828, 45.926, 66.07, 97.048, 144.69, 217.96", \
-          "12.492, 16.372, 19.982, 25.528, 34.052, 47.155, 67.302, 98.283, 145.93, 219.2", \
-          "14.49, 18.415, 22.05, 27.621, 36.166, 49.287, 69.448, 100.44, 148.09, 221.36", \
-          "18.196, 22.27, 25.993, 31.652, 40.278, 53.466, 73.679, 104.71, 152.39, 225.68", \
-          "21.027, 25.265, 29.089, 34.851, 43.574, 56.845, 77.125, 108.2, 155.92, 229.24", \
-          "24.742, 29.245, 33.24, 39.183, 48.081, 61.506, 81.911, 113.09, 160.87, 234.24", \
-          "29.553, 34.462, 38.73, 44.975, 54.175, 67.877, 88.515, 119.87, 167.79, 241.26", \
-          "35.728, 41.21, 45.89, 52.611, 62.312, 76.493, 97.55, 129.25, 177.42, 251.07", \
-          "43.635, 49.867, 55.12, 62.541, 73.023, 87.995, 109.78, 142.08, 190.73, 264.73", \
-          "53.828, 60.956, 66.943, 75.317, 86.935, 103.13, 126.11, 159.48, 208.99, 283.65", \
-          "61.172, 68.869, 75.348, 84.392, 96.856, 114.02, 138, 172.29, 222.58, 297.86", \
-          "69.813, 78.093, 85.096, 94.881, 108.32, 126.66, 151.9, 187.41, 238.77, 314.91", \
-          "84.894, 93.995, 101.77, 112.69, 127.72, 148.07, 175.61, 213.49, 267.03, 345" \
+          "11.346, 15.202, 18.797, 24.346, 32.946, 46.028, 66.086, 96.957, 144.57, 217.82", \
+          "12.563, 16.436, 20.041, 25.599, 34.207, 47.295, 67.358, 98.233, 145.85, 219.1", \
+          "14.588, 18.516, 22.153, 27.741, 36.378, 49.489, 69.569, 100.46, 148.08, 221.34", \
+          "18.293, 22.397, 26.139, 31.835, 40.571, 53.767, 73.914, 104.85, 152.51, 225.8", \
+          "21.099, 25.384, 29.243, 35.062, 43.916, 57.214, 77.444, 108.44, 156.15, 229.47", \
+          "24.745, 29.312, 33.359, 39.384, 48.445, 61.927, 82.311, 113.43, 161.23, 234.61", \
+          "29.442, 34.415, 38.748, 45.102, 54.507, 68.312, 88.974, 120.32, 168.28, 241.78", \
+          "35.534, 41.049, 45.792, 52.641, 62.595, 76.94, 98.092, 129.84, 178.13, 251.86", \
+          "43.36, 49.532, 54.806, 62.337, 73.097, 88.289, 110.25, 142.72, 191.58, 265.75", \
+          "53.682, 60.595, 66.508, 74.914, 86.784, 103.23, 126.49, 160.16, 210.04, 285.02", \
+          "70.155, 77.951, 84.682, 94.288, 107.81, 126.3, 151.85, 187.83, 239.83, 316.56", \
+          "85.967, 94.357, 101.67, 112.18, 127.05, 147.34, 175.09, 213.49, 267.86, 346.69" \
           );
         }
-        fall_transition (delay_template_13x10) {
-          index_1 ("4.3, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 640");
-          index_2 ("0.16212, 0.38344, 0.5897, 0.90692, 1.3948, 2.1451, 3.299, 5.0735, 7.8027, 12");
+        fall_transition (delay_template_12x10) {
+          index_1 ("4.3, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 480, 640");
+          index_2 ("0.16212, 0.383, 0.589, 0.907, 1.4, 2.15, 3.3, 5.07, 7.8, 12");
           values ( \
-          "12.91, 17.756, 22.272, 29.218, 39.9, 56.328, 81.593, 120.45, 180.21, 272.12", \
-          "13.684, 18.53, 23.045, 29.99, 40.669, 57.094, 82.353, 121.2, 180.95, 272.84", \
-          "15.033, 19.881, 24.397, 31.341, 42.017, 58.436, 83.686, 122.52, 182.25, 274.12", \
-          "17.702, 22.563, 27.083, 34.029, 44.703, 61.113, 86.348, 125.16, 184.85, 276.67", \
-          "19.884, 24.762, 29.291, 36.243, 46.919, 63.325, 88.547, 127.34, 187, 278.78", \
-          "22.924, 27.84, 32.388, 39.353, 50.037, 66.441, 91.651, 130.41, 190.04, 281.76", \
-          "27.137, 32.129, 36.715, 43.713, 54.417, 70.828, 96.026, 134.76, 194.32, 285.97", \
-          "32.93, 38.07, 42.733, 49.799, 60.554, 76.99, 102.18, 140.88, 200.38, 291.92", \
-          "40.816, 46.236, 51.052, 58.256, 69.119, 85.622, 110.84, 149.5, 208.91, 300.31", \
-          "51.408, 57.345, 62.451, 69.926, 81.013, 97.671, 122.96, 161.61, 220.92, 312.15", \
-          "59.134, 65.546, 70.924, 78.661, 89.971, 106.79, 132.17, 170.84, 230.1, 321.2", \
-          "68.171, 75.237, 80.999, 89.112, 100.75, 117.82, 143.36, 182.08, 241.29, 332.26", \
-          "83.53, 91.938, 98.513, 107.44, 119.81, 137.47, 163.39, 202.29, 261.49, 352.25" \
+          "12.971, 17.804, 22.312, 29.271, 40.059, 56.471, 81.637, 120.37, 180.11, 272.02", \
+          "13.738, 18.572, 23.08, 30.037, 40.824, 57.233, 82.393, 121.12, 180.85, 272.74", \
+          "15.079, 19.914, 24.422, 31.379, 42.162, 58.566, 83.718, 122.43, 182.14, 274", \
+          "17.733, 22.579, 27.091, 34.05, 44.832, 61.228, 86.364, 125.05, 184.71, 276.51", \
+          "19.91, 24.772, 29.292, 36.256, 47.039, 63.431, 88.556, 127.22, 186.85, 278.6", \
+          "22.937, 27.834, 32.371, 39.348, 50.137, 66.528, 91.64, 130.28, 189.86, 281.54", \
+          "27.129, 32.095, 36.666, 43.672, 54.481, 70.876, 95.976, 134.58, 194.1, 285.68", \
+          "32.941, 38.049, 42.693, 49.762, 60.617, 77.034, 102.13, 140.69, 200.13, 291.57", \
+          "40.799, 46.185, 50.976, 58.176, 69.131, 85.608, 110.72, 149.24, 208.58, 299.83", \
+          "51.4, 57.334, 62.418, 69.886, 81.056, 97.676, 122.85, 161.34, 220.56, 311.56", \
+          "67.929, 75.168, 80.965, 89.096, 100.82, 117.83, 143.23, 181.77, 240.82, 331.45", \
+          "82.676, 91.632, 98.386, 107.43, 119.92, 137.51, 163.27, 201.96, 260.94, 351.23" \
           );
         }
       }
@@ -213,84 +209,80 @@
         related_pin : "C";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_14x10) {
-          index_1 ("4.3, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 554.26, 640");
-          index_2 ("0.16212, 0.38344, 0.5897, 0.90692, 1.3948, 2.1451, 3.299, 5.0735, 7.8027, 12");
+        cell_rise (delay_template_13x10) {
+          index_1 ("4.3, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480, 640");
+          index_2 ("0.16212, 0.383, 0.589, 0.907, 1.4, 2.15, 3.3, 5.07, 7.8, 12");
           values ( \
-          "9.1263, 10.919, 12.58, 15.123, 19.019, 24.994, 34.165, 48.253, 69.905, 103.19", \
-          "10.876, 12.775, 14.512, 17.144, 21.137, 27.205, 36.46, 50.617, 72.323, 105.65", \
-          "13.217, 15.327, 17.227, 20.063, 24.29, 30.607, 40.102, 54.471, 76.349, 109.81", \
-          "16.629, 19.099, 21.297, 24.532, 29.262, 36.169, 46.295, 61.277, 83.7, 117.6", \
-          "18.857, 21.564, 23.964, 27.48, 32.587, 39.968, 50.647, 66.217, 89.204, 123.6", \
-          "21.536, 24.52, 27.158, 31.009, 36.576, 44.562, 55.988, 72.406, 96.27, 131.49", \
-          "24.771, 28.082, 30.997, 35.242, 41.352, 50.071, 62.443, 80.008, 105.14, 141.64", \
-          "28.692, 32.389, 35.633, 40.338, 47.085, 56.666, 70.182, 89.202, 116.06, 154.43", \
-          "33.473, 37.619, 41.25, 46.5, 53.997, 64.589, 79.45, 100.23, 129.29, 170.22", \
-          "39.367, 44.018, 48.093, 53.981, 62.361, 74.145, 90.582, 113.43, 145.15, 189.37", \
-          "43.479, 48.443, 52.8, 59.1, 68.063, 80.641, 98.128, 122.34, 155.84, 202.32", \
-          "48.213, 53.494, 58.144, 64.879, 74.47, 87.916, 106.56, 132.28, 167.73, 216.71", \
-          "52.025, 57.53, 62.39, 69.444, 79.503, 93.61, 113.14, 140.02, 176.97, 227.87", \
-          "56.283, 62.009, 67.078, 74.454, 84.996, 99.797, 120.28, 148.4, 186.95, 239.91" \
+          "9.4651, 11.26, 12.927, 15.492, 19.457, 25.477, 34.695, 48.87, 70.724, 104.34", \
+          "11.116, 12.988, 14.707, 17.332, 21.359, 27.436, 36.704, 50.919, 72.803, 106.44", \
+          "13.469, 15.525, 17.378, 20.16, 24.358, 30.603, 40.021, 54.361, 76.343, 110.05", \
+          "16.941, 19.399, 21.562, 24.733, 29.384, 36.103, 45.979, 60.726, 83.041, 117", \
+          "19.131, 21.891, 24.3, 27.795, 32.849, 40.021, 50.365, 65.554, 88.252, 122.52", \
+          "21.652, 24.773, 27.486, 31.399, 36.997, 44.817, 55.874, 71.777, 95.125, 129.94", \
+          "24.595, 28.117, 31.179, 35.588, 41.866, 50.546, 62.616, 79.607, 104.01, 139.75", \
+          "28.162, 32.114, 35.555, 40.518, 47.588, 57.33, 70.743, 89.293, 115.33, 152.61", \
+          "32.594, 36.987, 40.817, 46.355, 54.271, 65.208, 80.24, 100.82, 129.18, 168.82", \
+          "38.398, 43.253, 47.481, 53.601, 62.385, 74.591, 91.446, 114.51, 145.95, 189.02", \
+          "42.653, 47.791, 52.257, 58.718, 68.004, 80.951, 98.91, 123.56, 157.12, 202.72", \
+          "47.736, 53.177, 57.887, 64.692, 74.472, 88.148, 107.21, 133.5, 169.36, 217.87", \
+          "56.803, 62.722, 67.805, 75.111, 85.59, 100.27, 120.87, 149.51, 188.84, 242.06" \
           );
         }
-        cell_fall (delay_template_14x10) {
-          index_1 ("4.3, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 554.26, 640");
-          index_2 ("0.16212, 0.38344, 0.5897, 0.90692, 1.3948, 2.1451, 3.299, 5.0735, 7.8027, 12");
+        cell_fall (delay_template_13x10) {
+          index_1 ("4.3, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480, 640");
+          index_2 ("0.16212, 0.383, 0.589, 0.907, 1.4, 2.15, 3.3, 5.07, 7.8, 12");
           values ( \
-          "10.251, 12.528, 14.646, 17.901, 22.905, 30.598, 42.428, 60.62, 88.597, 131.62", \
-          "11.13, 13.44, 15.574, 18.843, 23.857, 31.559, 43.395, 61.591, 89.571, 132.6", \
-          "12.059, 14.465, 16.648, 19.962, 25.015, 32.745, 44.603, 62.815, 90.805, 133.84", \
-          "13.297, 15.971, 18.307, 21.767, 26.948, 34.784, 46.721, 64.991, 93.023, 136.09", \
-          "14.008, 16.928, 19.416, 23.032, 28.359, 36.318, 48.353, 66.696, 94.78, 137.88", \
-          "14.727, 17.987, 20.703, 24.567, 30.136, 38.313, 50.527, 69.007, 97.191, 140.36", \
-          "15.393, 19.085, 22.117, 26.348, 32.302, 40.843, 53.371, 72.102, 100.47, 143.78", \
-          "15.936, 20.131, 23.566, 28.299, 34.823, 43.941, 57, 76.175, 104.89, 148.45", \
-          "16.286, 21.018, 24.922, 30.29, 37.591, 47.568, 61.472, 81.402, 110.74, 154.77", \
-          "16.374, 21.635, 26.042, 32.14, 40.419, 51.575, 66.746, 87.891, 118.28, 163.16", \
-          "16.275, 21.828, 26.528, 33.077, 42.003, 53.994, 70.131, 92.267, 123.57, 169.21", \
-          "16.048, 21.872, 26.854, 33.857, 43.463, 56.386, 73.66, 97.028, 129.52, 176.19", \
-          "15.798, 21.8, 26.974, 34.294, 44.393, 58.023, 76.204, 100.6, 134.13, 181.74", \
-          "15.466, 21.633, 26.989, 34.617, 45.212, 59.577, 78.741, 104.3, 139.05, 187.8" \
+          "10.554, 12.828, 14.946, 18.21, 23.265, 30.947, 42.717, 60.823, 88.743, 131.69", \
+          "11.083, 13.386, 15.524, 18.812, 23.892, 31.598, 43.39, 61.515, 89.448, 132.4", \
+          "11.895, 14.266, 16.451, 19.795, 24.933, 32.696, 44.537, 62.703, 90.668, 133.65", \
+          "13.177, 15.719, 18.029, 21.518, 26.815, 34.731, 46.71, 64.991, 93.046, 136.09", \
+          "13.987, 16.687, 19.115, 22.746, 28.202, 36.276, 48.402, 66.806, 94.959, 138.08", \
+          "14.853, 17.782, 20.385, 24.232, 29.935, 38.264, 50.631, 69.246, 97.568, 140.82", \
+          "15.7, 18.942, 21.789, 25.949, 32.022, 40.747, 53.503, 72.469, 101.08, 144.56", \
+          "16.431, 20.079, 23.254, 27.844, 34.447, 43.764, 57.132, 76.675, 105.79, 149.66", \
+          "16.912, 21.055, 24.639, 29.779, 37.087, 47.23, 61.496, 81.936, 111.87, 156.42", \
+          "17.017, 21.752, 25.829, 31.646, 39.847, 51.084, 66.61, 88.388, 119.62, 165.32", \
+          "16.846, 21.971, 26.375, 32.642, 41.446, 53.442, 69.881, 92.678, 124.95, 171.62", \
+          "16.465, 22.02, 26.78, 33.537, 42.999, 55.837, 73.314, 97.317, 130.87, 178.79", \
+          "15.494, 21.742, 27.068, 34.596, 45.09, 59.257, 78.414, 104.45, 140.3, 190.55" \
           );
         }
-        rise_transition (delay_template_14x10) {
-          index_1 ("4.3, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 554.26, 640");
-          index_2 ("0.16212, 0.38344, 0.5897, 0.90692, 1.3948, 2.1451, 3.299, 5.0735, 7.8027, 12");
+        rise_transition (delay_template_13x10) {
+          index_1 ("4.3, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480, 640");
+          index_2 ("0.16212, 0.383, 0.589, 0.907, 1.4, 2.15, 3.3, 5.07, 7.8, 12");
           values ( \
-          "13.403, 17.268, 20.869, 26.406, 34.92, 48.014, 68.151, 99.119, 146.74, 219.99", \
-          "14.604, 18.478, 22.085, 27.628, 36.148, 49.246, 69.387, 100.36, 147.98, 221.23", \
-          "16.633, 20.542, 24.169, 29.732, 38.271, 51.386, 71.539, 102.52, 150.15, 223.4", \
-          "20.438, 24.461, 28.159, 33.797, 42.406, 55.582, 75.784, 106.8, 154.46, 227.73", \
-          "23.374, 27.525, 31.306, 37.032, 45.727, 58.978, 79.243, 110.31, 158, 231.3", \
-          "27.258, 31.621, 35.544, 41.425, 50.274, 63.666, 84.049, 115.21, 162.97, 236.31", \
-          "32.327, 37.023, 41.176, 47.318, 56.437, 70.083, 90.684, 122.02, 169.91, 243.35", \
-          "38.873, 44.054, 48.561, 55.12, 64.688, 78.774, 99.768, 131.42, 179.57, 253.19", \
-          "47.284, 53.118, 58.129, 65.31, 75.584, 90.399, 112.08, 144.32, 192.92, 266.89", \
-          "58.122, 64.764, 70.435, 78.476, 89.787, 105.74, 128.54, 161.8, 211.25, 285.86", \
-          "65.911, 73.079, 79.2, 87.856, 99.945, 116.8, 140.54, 174.68, 224.89, 300.11", \
-          "75.05, 82.767, 89.375, 98.716, 111.71, 129.66, 154.59, 189.9, 241.15, 317.22", \
-          "82.514, 90.626, 97.595, 107.46, 121.17, 140.01, 165.96, 202.3, 254.5, 331.37", \
-          "90.937, 99.443, 106.78, 117.19, 131.66, 151.49, 178.61, 216.18, 269.54, 347.4" \
+          "13.432, 17.282, 20.873, 26.414, 35.003, 48.068, 68.101, 98.933, 146.49, 219.65", \
+          "14.669, 18.533, 22.132, 27.681, 36.277, 49.349, 69.387, 100.22, 147.78, 220.94", \
+          "16.74, 20.647, 24.272, 29.849, 38.472, 51.565, 71.62, 102.47, 150.03, 223.2", \
+          "20.561, 24.61, 28.325, 33.997, 42.712, 55.886, 76.007, 106.91, 154.51, 227.7", \
+          "23.478, 27.676, 31.49, 37.271, 46.095, 59.367, 79.57, 110.53, 158.18, 231.41", \
+          "27.291, 31.722, 35.699, 41.663, 50.677, 64.125, 84.479, 115.56, 163.31, 236.6", \
+          "32.233, 37.004, 41.228, 47.485, 56.815, 70.569, 91.196, 122.5, 170.42, 243.84", \
+          "38.667, 43.903, 48.484, 55.182, 65.015, 79.28, 100.38, 132.1, 180.34, 254", \
+          "46.953, 52.761, 57.809, 65.116, 75.685, 90.745, 112.63, 145.06, 193.88, 267.99", \
+          "57.885, 64.348, 69.963, 78.053, 89.632, 105.86, 128.99, 162.59, 212.45, 287.38", \
+          "65.855, 72.717, 78.693, 87.305, 99.595, 116.7, 140.8, 175.4, 226.15, 301.84", \
+          "75.308, 82.567, 88.914, 98.08, 111.16, 129.27, 154.56, 190.41, 242.37, 319.09", \
+          "92.005, 99.806, 106.68, 116.66, 130.94, 150.7, 178.05, 216.22, 270.51, 349.34" \
           );
         }
-        fall_transition (delay_template_14x10) {
-          index_1 ("4.3, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 554.26, 640");
-          index_2 ("0.16212, 0.38344, 0.5897, 0.90692, 1.3948, 2.1451, 3.299, 5.0735, 7.8027, 12");
+        fall_transition (delay_template_13x10) {
+          index_1 ("4.3, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480, 640");
+          index_2 ("0.16212, 0.383, 0.589, 0.907, 1.4, 2.15, 3.3, 5.07, 7.8, 12");
           values ( \
-          "12.461, 17.281, 21.773, 28.681, 39.306, 55.646, 80.777, 119.42, 178.86, 270.27", \
-          "13.087, 17.907, 22.399, 29.308, 39.933, 56.273, 81.403, 120.05, 179.49, 270.9", \
-          "14.185, 19.006, 23.498, 30.406, 41.031, 57.371, 82.501, 121.15, 180.59, 272", \
-          "16.383, 21.203, 25.695, 32.603, 43.228, 59.568, 84.698, 123.35, 182.78, 274.2", \
-          "18.203, 23.023, 27.515, 34.424, 45.048, 61.389, 86.519, 125.17, 184.6, 276.02", \
-          "20.777, 25.597, 30.089, 36.998, 47.623, 63.963, 89.093, 127.74, 187.18, 278.59", \
-          "24.417, 29.237, 33.729, 40.638, 51.263, 67.603, 92.733, 131.38, 190.82, 282.23", \
-          "29.566, 34.386, 38.878, 45.786, 56.411, 72.751, 97.881, 136.53, 195.97, 287.38", \
-          "36.846, 41.666, 46.158, 53.067, 63.692, 80.032, 105.16, 143.81, 203.25, 294.66", \
-          "47.143, 51.963, 56.455, 63.364, 73.989, 90.329, 115.46, 154.11, 213.54, 304.96", \
-          "55.044, 59.864, 64.356, 71.264, 81.889, 98.229, 123.36, 162.01, 221.45, 312.86", \
-          "64.72, 69.54, 74.032, 80.941, 91.566, 107.91, 133.04, 171.68, 231.12, 322.53", \
-          "72.515, 77.439, 81.986, 88.944, 99.611, 115.98, 141.14, 179.81, 239.26, 330.67", \
-          "80.422, 85.78, 90.554, 97.721, 108.56, 125.08, 150.33, 189.07, 248.57, 340.03" \
+          "12.477, 17.285, 21.77, 28.692, 39.425, 55.752, 80.786, 119.32, 178.75, 270.18", \
+          "13.103, 17.912, 22.396, 29.319, 40.051, 56.378, 81.413, 119.94, 179.38, 270.81", \
+          "14.202, 19.011, 23.495, 30.418, 41.15, 57.477, 82.512, 121.04, 180.47, 271.91", \
+          "16.399, 21.208, 25.693, 32.616, 43.348, 59.675, 84.71, 123.24, 182.67, 274.1", \
+          "18.223, 23.032, 27.517, 34.44, 45.172, 61.5, 86.535, 125.07, 184.5, 275.93", \
+          "20.792, 25.602, 30.087, 37.011, 47.744, 64.071, 89.106, 127.64, 187.07, 278.5", \
+          "24.415, 29.226, 33.712, 40.636, 51.369, 67.697, 92.733, 131.26, 190.7, 282.13", \
+          "29.572, 34.385, 38.873, 45.798, 56.532, 72.861, 97.897, 136.43, 195.86, 287.29", \
+          "36.808, 41.627, 46.117, 53.044, 63.781, 80.111, 105.15, 143.68, 203.11, 294.55", \
+          "47.103, 51.932, 56.428, 63.36, 74.101, 90.435, 115.47, 154.01, 213.44, 304.88", \
+          "54.98, 59.82, 64.321, 71.258, 82.004, 98.341, 123.38, 161.92, 221.35, 312.79", \
+          "64.597, 69.453, 73.962, 80.907, 91.659, 108, 133.05, 171.59, 231.02, 322.46", \
+          "82.054, 86.947, 91.475, 98.439, 109.21, 125.56, 150.61, 189.16, 248.6, 340.04" \
           );
         }
       }

@@ -12,9 +12,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.40594;
-      rise_capacitance : 0.39846;
-      fall_capacitance : 0.41343;
+      capacitance : 0.40536;
+      rise_capacitance : 0.39695;
+      fall_capacitance : 0.41376;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -22,9 +22,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.37472;
-      rise_capacitance : 0.37008;
-      fall_capacitance : 0.37936;
+      capacitance : 0.37460;
+      rise_capacitance : 0.36792;
+      fall_capacitance : 0.38129;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -32,9 +32,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.39284;
-      rise_capacitance : 0.39170;
-      fall_capacitance : 0.39398;
+      capacitance : 0.39361;
+      rise_capacitance : 0.39140;
+      fall_capacitance : 0.39582;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -48,91 +48,91 @@
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template_16x11) {
-          index_1 ("5, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 554.26, 640, 783.84, 960");
-          index_2 ("0.15674, 0.24186, 0.37323, 0.57593, 0.88874, 1.3714, 2.1163, 3.2657, 5.0394, 7.7764, 12");
+          index_1 ("5, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480, 554, 640, 784, 960");
+          index_2 ("0.15674, 0.242, 0.373, 0.576, 0.889, 1.37, 2.12, 3.27, 5.04, 7.78, 12");
           values ( \
-          "8.9279, 9.8441, 11.24, 13.363, 16.595, 21.529, 29.08, 40.673, 58.511, 85.994, 128.37", \
-          "10.673, 11.679, 13.194, 15.467, 18.876, 23.997, 31.731, 43.486, 61.455, 89.039, 131.49", \
-          "13.256, 14.412, 16.138, 18.696, 22.469, 28.021, 36.222, 48.436, 66.816, 94.738, 137.45", \
-          "17.035, 18.409, 20.448, 23.441, 27.804, 34.121, 43.256, 56.515, 75.958, 104.86, 148.39", \
-          "19.527, 21.053, 23.302, 26.584, 31.334, 38.169, 47.971, 62.049, 82.412, 112.25, 156.65", \
-          "22.491, 24.215, 26.737, 30.381, 35.608, 43.063, 53.673, 68.777, 90.373, 121.57, 167.31", \
-          "25.941, 27.928, 30.809, 34.93, 40.764, 48.986, 60.568, 76.913, 100.06, 133.09, 180.8", \
-          "29.849, 32.176, 35.531, 40.281, 46.917, 56.126, 68.911, 86.751, 111.79, 147.14, 197.54", \
-          "34.161, 36.906, 40.855, 46.42, 54.115, 64.629, 78.968, 98.657, 125.96, 164.14, 218", \
-          "38.835, 42.058, 46.71, 53.272, 62.316, 74.544, 90.94, 113.01, 143.11, 184.7, 242.78", \
-          "41.745, 45.262, 50.358, 57.574, 67.535, 80.975, 98.863, 122.67, 154.75, 198.67, 259.61", \
-          "44.811, 48.623, 54.175, 62.078, 73.035, 87.836, 107.45, 133.31, 167.72, 214.3, 278.42", \
-          "47.103, 51.122, 56.998, 65.399, 77.099, 92.946, 113.93, 141.46, 177.76, 226.47, 293.1", \
-          "49.516, 53.736, 59.931, 68.832, 81.293, 98.243, 120.72, 150.08, 188.52, 239.63, 308.99", \
-          "53.177, 57.667, 64.297, 73.893, 87.44, 106.01, 130.76, 163.04, 204.93, 259.91, 333.62", \
-          "57.231, 61.972, 69.011, 79.276, 93.9, 114.14, 141.32, 176.87, 222.77, 282.32, 361.1" \
+          "9.8188, 10.723, 12.104, 14.231, 17.493, 22.484, 30.241, 42.111, 60.361, 88.595, 132.07", \
+          "11.421, 12.368, 13.803, 15.993, 19.321, 24.376, 32.191, 44.107, 62.392, 90.652, 134.14", \
+          "14.125, 15.188, 16.771, 19.138, 22.658, 27.904, 35.893, 47.955, 66.353, 94.697, 138.25", \
+          "18.181, 19.519, 21.463, 24.279, 28.315, 34.1, 42.612, 55.127, 73.892, 102.52, 146.27", \
+          "20.692, 22.256, 24.506, 27.72, 32.235, 38.55, 47.602, 60.613, 79.796, 108.75, 152.75", \
+          "23.448, 25.303, 27.957, 31.711, 36.904, 44.005, 53.903, 67.727, 87.629, 117.17, 161.62", \
+          "26.406, 28.614, 31.766, 36.207, 42.295, 50.489, 61.634, 76.732, 97.823, 128.38, 173.64", \
+          "29.594, 32.212, 35.95, 41.214, 48.416, 58.038, 70.915, 87.907, 110.89, 143.17, 189.85", \
+          "33.05, 36.122, 40.512, 46.702, 55.183, 66.515, 81.593, 101.17, 126.93, 161.93, 211", \
+          "37.01, 40.595, 45.711, 52.923, 62.824, 76.101, 93.813, 116.71, 146.34, 185.42, 238.37", \
+          "39.665, 43.582, 49.16, 57.012, 67.793, 82.279, 101.67, 126.79, 159.17, 201.38, 257.47", \
+          "42.671, 46.952, 53.03, 61.561, 73.257, 88.99, 110.13, 137.63, 173.09, 218.97, 278.98", \
+          "45.072, 49.636, 56.098, 65.139, 77.51, 94.149, 116.55, 145.81, 183.63, 232.45, 295.73", \
+          "47.767, 52.644, 59.521, 69.109, 82.187, 99.757, 123.46, 154.52, 194.83, 246.87, 313.88", \
+          "52.134, 57.504, 65.032, 75.457, 89.59, 108.51, 134.05, 167.7, 211.67, 268.61, 341.59", \
+          "57.32, 63.263, 71.537, 82.901, 98.181, 118.52, 145.93, 182.18, 229.89, 292.09, 371.82" \
           );
         }
         cell_fall (delay_template_16x11) {
-          index_1 ("5, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 554.26, 640, 783.84, 960");
-          index_2 ("0.15674, 0.24186, 0.37323, 0.57593, 0.88874, 1.3714, 2.1163, 3.2657, 5.0394, 7.7764, 12");
+          index_1 ("5, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480, 554, 640, 784, 960");
+          index_2 ("0.15674, 0.242, 0.373, 0.576, 0.889, 1.37, 2.12, 3.27, 5.04, 7.78, 12");
           values ( \
-          "11.31, 12.545, 14.441, 17.35, 21.818, 28.687, 39.257, 55.543, 80.651, 119.38, 179.13", \
-          "12.975, 14.269, 16.24, 19.239, 23.804, 30.769, 41.428, 57.787, 82.953, 121.72, 181.5", \
-          "15.598, 17.019, 19.16, 22.374, 27.193, 34.431, 45.358, 61.957, 87.322, 126.25, 186.14", \
-          "19.513, 21.153, 23.601, 27.225, 32.566, 40.422, 52.024, 69.294, 95.265, 134.69, 194.98", \
-          "22.094, 23.888, 26.552, 30.471, 36.201, 44.547, 56.725, 74.617, 101.2, 141.18, 201.91", \
-          "25.18, 27.167, 30.101, 34.39, 40.609, 49.584, 62.533, 81.309, 108.82, 149.69, 211.19", \
-          "28.831, 31.062, 34.338, 39.09, 45.922, 55.686, 69.623, 89.585, 118.42, 160.65, 223.42", \
-          "33.096, 35.633, 39.339, 44.679, 52.283, 63.036, 78.212, 99.693, 130.32, 174.5, 239.22", \
-          "38.028, 40.934, 45.17, 51.243, 59.824, 71.824, 88.553, 111.94, 144.86, 191.69, 259.26", \
-          "43.723, 47.049, 51.905, 58.863, 68.652, 82.225, 100.92, 126.69, 162.5, 212.76, 284.22", \
-          "47.482, 51.069, 56.318, 63.852, 74.454, 89.115, 109.18, 136.64, 174.46, 227.13, 301.4", \
-          "51.635, 55.485, 61.138, 69.279, 80.761, 96.633, 118.27, 147.65, 187.77, 243.18, 320.7", \
-          "54.869, 58.904, 64.845, 73.428, 85.567, 102.36, 125.23, 156.14, 198.1, 255.69, 335.79", \
-          "58.389, 62.605, 68.831, 77.859, 90.672, 108.45, 132.63, 165.23, 209.21, 269.19, 352.12", \
-          "63.938, 68.398, 75.015, 84.664, 98.441, 117.65, 143.85, 179.07, 226.26, 290.02, 377.42", \
-          "70.336, 75.024, 82.011, 92.26, 107, 127.69, 156.05, 194.17, 245.01, 313.13, 405.62" \
+          "11.966, 13.195, 15.079, 17.987, 22.457, 29.309, 39.972, 56.301, 81.415, 120.28, 180.12", \
+          "13.386, 14.65, 16.576, 19.533, 24.056, 30.958, 41.666, 58.031, 83.174, 122.06, 181.92", \
+          "15.864, 17.221, 19.265, 22.361, 27.033, 34.082, 44.923, 61.398, 86.625, 125.57, 185.47", \
+          "19.788, 21.375, 23.717, 27.179, 32.261, 39.73, 50.968, 67.78, 93.275, 132.42, 192.47", \
+          "22.353, 24.138, 26.744, 30.544, 36.022, 43.915, 55.572, 72.756, 98.556, 137.94, 198.16", \
+          "25.3, 27.349, 30.317, 34.593, 40.653, 49.197, 61.528, 79.335, 105.67, 145.47, 206", \
+          "28.625, 31.005, 34.437, 39.342, 46.203, 55.691, 69.052, 87.864, 115.09, 155.64, 216.74", \
+          "32.404, 35.177, 39.172, 44.862, 52.763, 63.541, 78.399, 98.764, 127.46, 169.29, 231.41", \
+          "36.712, 39.929, 44.565, 51.165, 60.312, 72.709, 89.564, 112.15, 143.11, 187.02, 250.9", \
+          "41.876, 45.592, 50.946, 58.573, 69.147, 83.47, 102.84, 128.43, 162.67, 209.86, 276.67", \
+          "45.437, 49.472, 55.283, 63.556, 75.03, 90.584, 111.61, 139.3, 175.99, 225.77, 295.05", \
+          "49.535, 53.917, 60.217, 69.173, 81.59, 98.436, 121.24, 151.24, 190.76, 243.69, 316.11", \
+          "52.844, 57.493, 64.164, 73.632, 86.745, 104.54, 128.66, 160.41, 202.15, 257.67, 332.78", \
+          "56.588, 61.527, 68.597, 78.608, 92.45, 111.22, 136.7, 170.29, 214.43, 272.86, 351.11", \
+          "62.695, 68.087, 75.775, 86.61, 101.53, 121.74, 149.17, 185.46, 233.21, 296.19, 379.61", \
+          "69.992, 75.905, 84.29, 96.04, 112.13, 133.82, 163.27, 202.32, 253.9, 321.93, 411.39" \
           );
         }
         rise_transition (delay_template_16x11) {
-          index_1 ("5, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 554.26, 640, 783.84, 960");
-          index_2 ("0.15674, 0.24186, 0.37323, 0.57593, 0.88874, 1.3714, 2.1163, 3.2657, 5.0394, 7.7764, 12");
+          index_1 ("5, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480, 554, 640, 784, 960");
+          index_2 ("0.15674, 0.242, 0.373, 0.576, 0.889, 1.37, 2.12, 3.27, 5.04, 7.78, 12");
           values ( \
-          "11.274, 13.111, 15.943, 20.311, 27.051, 37.447, 53.49, 78.243, 116.44, 175.38, 266.33", \
-          "12.388, 14.233, 17.076, 21.454, 28.202, 38.606, 54.654, 79.411, 117.61, 176.55, 267.51", \
-          "14.503, 16.381, 19.26, 23.674, 30.455, 40.887, 56.957, 81.73, 119.94, 178.89, 269.85", \
-          "18.351, 20.338, 23.339, 27.88, 34.78, 45.314, 61.466, 86.301, 124.56, 183.54, 274.52", \
-          "21.227, 23.33, 26.467, 31.152, 38.193, 48.853, 65.108, 90.021, 128.33, 187.36, 278.36", \
-          "24.919, 27.207, 30.567, 35.499, 42.788, 53.676, 70.122, 95.185, 133.61, 192.71, 283.77", \
-          "29.572, 32.135, 35.84, 41.17, 48.878, 60.164, 76.958, 102.3, 140.94, 200.19, 291.36", \
-          "35.351, 38.295, 42.496, 48.428, 56.803, 68.759, 86.164, 112.02, 151.05, 210.59, 301.97", \
-          "42.487, 45.912, 50.772, 57.549, 66.92, 79.94, 98.37, 125.12, 164.88, 224.97, 316.74", \
-          "51.348, 55.331, 60.992, 68.861, 79.609, 94.207, 114.26, 142.53, 183.57, 244.67, 337.19", \
-          "57.559, 61.887, 68.065, 76.67, 88.399, 104.19, 125.56, 155.11, 197.29, 259.32, 352.54", \
-          "64.734, 69.41, 76.121, 85.516, 98.342, 115.53, 138.51, 169.72, 213.42, 276.73, 370.95", \
-          "70.529, 75.449, 82.542, 92.516, 106.18, 124.48, 148.79, 181.42, 226.5, 291, 386.16", \
-          "77.02, 82.176, 89.647, 100.21, 114.74, 134.24, 160.05, 194.34, 241.06, 307.03, 403.39", \
-          "87.574, 93.048, 101.04, 112.42, 128.22, 149.53, 177.7, 214.75, 264.32, 332.92, 431.51", \
-          "100.13, 105.9, 114.38, 126.57, 143.64, 166.87, 197.67, 237.96, 291.07, 363.11, 464.71" \
+          "11.396, 13.238, 16.067, 20.448, 27.202, 37.578, 53.756, 78.56, 116.74, 175.83, 266.85", \
+          "12.504, 14.355, 17.193, 21.585, 28.347, 38.73, 54.914, 79.722, 117.9, 177, 268.01", \
+          "14.608, 16.492, 19.366, 23.793, 30.588, 40.999, 57.204, 82.028, 120.22, 179.32, 270.35", \
+          "18.438, 20.429, 23.423, 27.975, 34.889, 45.402, 61.689, 86.574, 124.81, 183.94, 274.99", \
+          "21.308, 23.412, 26.54, 31.236, 38.29, 48.927, 65.317, 90.282, 128.57, 187.75, 278.82", \
+          "24.981, 27.267, 30.613, 35.553, 42.852, 53.714, 70.297, 95.41, 133.81, 193.07, 284.19", \
+          "29.602, 32.158, 35.84, 41.171, 48.882, 60.137, 77.066, 102.46, 141.07, 200.48, 291.71", \
+          "35.388, 38.318, 42.488, 48.413, 56.785, 68.704, 86.245, 112.15, 151.15, 210.85, 302.29", \
+          "42.491, 45.891, 50.703, 57.457, 66.807, 79.77, 98.33, 125.12, 164.84, 225.09, 316.92", \
+          "51.385, 55.333, 60.931, 68.762, 79.471, 93.991, 114.18, 142.47, 183.47, 244.73, 337.31", \
+          "57.614, 61.901, 68.003, 76.557, 88.232, 103.93, 125.42, 154.99, 197.12, 259.3, 352.58", \
+          "64.801, 69.428, 76.05, 85.377, 98.128, 115.19, 138.28, 169.49, 213.13, 276.59, 370.87", \
+          "70.596, 75.461, 82.453, 92.346, 105.91, 124.06, 148.47, 181.08, 226.08, 290.72, 385.94", \
+          "77.131, 82.228, 89.589, 100.06, 114.48, 133.81, 159.7, 193.96, 240.59, 306.69, 403.11", \
+          "87.742, 93.151, 101.02, 112.29, 127.96, 149.06, 177.29, 214.27, 263.71, 332.45, 431.08", \
+          "100.35, 106.04, 114.38, 126.45, 143.36, 166.33, 197.16, 237.32, 290.26, 362.41, 464.03" \
           );
         }
         fall_transition (delay_template_16x11) {
-          index_1 ("5, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 554.26, 640, 783.84, 960");
-          index_2 ("0.15674, 0.24186, 0.37323, 0.57593, 0.88874, 1.3714, 2.1163, 3.2657, 5.0394, 7.7764, 12");
+          index_1 ("5, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480, 554, 640, 784, 960");
+          index_2 ("0.15674, 0.242, 0.373, 0.576, 0.889, 1.37, 2.12, 3.27, 5.04, 7.78, 12");
           values ( \
-          "15.901, 18.296, 21.99, 27.689, 36.482, 50.049, 70.984, 103.29, 153.13, 230.06, 348.75", \
-          "16.793, 19.193, 22.893, 28.599, 37.398, 50.971, 71.91, 104.22, 154.07, 230.99, 349.69", \
-          "18.498, 20.918, 24.642, 30.371, 39.194, 52.787, 73.742, 106.06, 155.92, 232.85, 351.55", \
-          "21.656, 24.139, 27.937, 33.748, 42.65, 56.315, 77.331, 109.7, 159.59, 236.54, 355.26", \
-          "24.075, 26.623, 30.5, 36.399, 45.393, 59.144, 80.233, 112.66, 162.6, 239.58, 358.32", \
-          "27.266, 29.914, 33.917, 39.962, 49.112, 63.013, 84.236, 116.77, 166.79, 243.84, 362.62", \
-          "31.434, 34.231, 38.424, 44.697, 54.098, 68.255, 89.713, 122.45, 172.63, 249.79, 368.65", \
-          "36.838, 39.843, 44.31, 50.922, 60.712, 75.279, 97.135, 130.22, 180.68, 258.07, 377.09", \
-          "43.808, 47.097, 51.941, 59.031, 69.39, 84.588, 107.08, 140.76, 191.73, 269.52, 388.84", \
-          "52.77, 56.434, 61.783, 69.524, 80.681, 96.795, 120.27, 154.91, 206.74, 285.24, 405.12", \
-          "59.148, 63.083, 68.799, 77.016, 88.765, 105.58, 129.83, 165.25, 217.83, 296.97, 417.36", \
-          "66.528, 70.776, 76.919, 85.696, 98.146, 115.8, 140.99, 177.42, 230.96, 310.96, 432.06", \
-          "72.457, 76.956, 83.443, 92.672, 105.69, 124.03, 150.01, 187.29, 241.69, 322.47, 444.23", \
-          "79.038, 83.811, 90.678, 100.41, 114.07, 133.18, 160.06, 198.33, 253.73, 335.46, 458.03", \
-          "89.571, 94.771, 102.24, 112.77, 127.45, 147.82, 176.17, 216.07, 273.19, 356.59, 480.65", \
-          "101.82, 107.49, 115.62, 127.07, 142.94, 164.77, 194.86, 236.73, 295.96, 381.48, 507.51" \
+          "15.91, 18.314, 22.006, 27.728, 36.548, 50.102, 71.235, 103.64, 153.51, 230.71, 349.62", \
+          "16.765, 19.172, 22.869, 28.595, 37.419, 50.976, 72.112, 104.52, 154.39, 231.6, 350.5", \
+          "18.422, 20.844, 24.556, 30.298, 39.137, 52.707, 73.854, 106.27, 156.15, 233.35, 352.26", \
+          "21.55, 24.02, 27.788, 33.588, 42.484, 56.103, 77.289, 109.73, 159.63, 236.86, 355.77", \
+          "23.983, 26.509, 30.341, 36.212, 45.176, 58.856, 80.093, 112.57, 162.5, 239.75, 358.68", \
+          "27.204, 29.823, 33.768, 39.762, 48.85, 62.643, 83.976, 116.53, 166.52, 243.8, 362.76", \
+          "31.407, 34.176, 38.305, 44.508, 53.814, 67.812, 89.323, 122.02, 172.11, 249.47, 368.48", \
+          "36.87, 39.866, 44.282, 50.826, 60.499, 74.857, 96.692, 129.65, 179.95, 257.46, 376.57", \
+          "43.802, 47.111, 51.939, 58.996, 69.25, 84.203, 106.6, 140.04, 190.71, 268.5, 387.82", \
+          "52.698, 56.41, 61.793, 69.574, 80.697, 96.596, 119.94, 154.22, 205.57, 283.9, 403.6", \
+          "59.004, 62.985, 68.751, 77.054, 88.835, 105.49, 129.62, 164.63, 216.62, 295.44, 415.51", \
+          "66.312, 70.579, 76.762, 85.653, 98.203, 115.78, 140.92, 176.91, 229.75, 309.27, 429.87", \
+          "72.213, 76.689, 83.183, 92.523, 105.68, 124.02, 150.02, 186.87, 240.5, 320.67, 441.78", \
+          "78.867, 83.553, 90.369, 100.18, 114.01, 133.19, 160.19, 198.08, 252.68, 333.68, 455.44", \
+          "89.654, 94.636, 101.91, 112.42, 127.24, 147.76, 176.4, 216.06, 272.38, 354.9, 477.89", \
+          "102.44, 107.7, 115.43, 126.64, 142.52, 164.52, 195.06, 236.89, 295.42, 379.97, 504.65" \
           );
         }
       }
@@ -141,91 +141,91 @@
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template_16x11) {
-          index_1 ("5, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 554.26, 640, 783.84, 960");
-          index_2 ("0.15674, 0.24186, 0.37323, 0.57593, 0.88874, 1.3714, 2.1163, 3.2657, 5.0394, 7.7764, 12");
+          index_1 ("5, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480, 554, 640, 784, 960");
+          index_2 ("0.15674, 0.242, 0.373, 0.576, 0.889, 1.37, 2.12, 3.27, 5.04, 7.78, 12");
           values ( \
-          "10.361, 11.25, 12.613, 14.698, 17.89, 22.782, 30.293, 41.843, 59.633, 87.055, 129.35", \
-          "12.269, 13.224, 14.674, 16.868, 20.187, 25.214, 32.854, 44.52, 62.403, 89.897, 132.24", \
-          "15.188, 16.274, 17.905, 20.341, 23.961, 29.335, 37.342, 49.359, 67.55, 95.293, 137.83", \
-          "19.455, 20.751, 22.683, 25.537, 29.716, 35.796, 44.632, 57.538, 76.596, 105.11, 148.27", \
-          "22.25, 23.688, 25.823, 28.963, 33.531, 40.126, 49.609, 63.274, 83.142, 112.44, 156.29", \
-          "25.581, 27.197, 29.585, 33.075, 38.12, 45.349, 55.652, 70.324, 91.343, 121.84, 166.82", \
-          "29.501, 31.344, 34.054, 37.985, 43.622, 51.628, 62.937, 78.882, 101.44, 133.64, 180.36", \
-          "34.029, 36.163, 39.286, 43.784, 50.172, 59.149, 71.692, 89.201, 113.7, 148.21, 197.43", \
-          "39.159, 41.653, 45.295, 50.515, 57.868, 68.084, 82.175, 101.6, 128.49, 165.92, 218.55", \
-          "44.89, 47.806, 52.068, 58.174, 66.742, 78.545, 94.617, 116.45, 146.27, 187.31, 244.29", \
-          "48.544, 51.726, 56.387, 63.078, 72.473, 85.385, 102.87, 126.41, 158.27, 201.78, 261.78", \
-          "52.459, 55.913, 60.989, 68.302, 78.597, 92.751, 111.84, 137.37, 171.58, 217.88, 281.28", \
-          "55.426, 59.073, 64.447, 72.215, 83.185, 98.294, 118.66, 145.77, 181.86, 230.39, 296.45", \
-          "58.58, 62.417, 68.089, 76.317, 87.982, 104.1, 125.83, 154.69, 192.88, 243.85, 312.82", \
-          "63.414, 67.51, 73.593, 82.466, 95.13, 112.73, 136.56, 168.15, 209.68, 264.56, 338.1", \
-          "68.82, 73.161, 79.635, 89.138, 102.8, 121.93, 148, 182.63, 227.99, 287.4, 366.17" \
+          "10.232, 11.127, 12.497, 14.608, 17.848, 22.808, 30.521, 42.328, 60.483, 88.574, 131.83", \
+          "12.143, 13.086, 14.516, 16.7, 20.019, 25.059, 32.845, 44.713, 62.915, 91.041, 134.32", \
+          "15.215, 16.278, 17.867, 20.252, 23.805, 29.092, 37.119, 49.198, 67.572, 95.83, 139.2", \
+          "19.692, 20.991, 22.909, 25.736, 29.843, 35.77, 44.481, 57.21, 76.153, 104.87, 148.59", \
+          "22.533, 23.997, 26.153, 29.314, 33.865, 40.345, 49.694, 63.082, 82.642, 111.89, 156.04", \
+          "25.828, 27.485, 29.923, 33.489, 38.6, 45.81, 56.058, 70.435, 90.986, 121.14, 166.03", \
+          "29.649, 31.529, 34.294, 38.333, 44.113, 52.229, 63.654, 79.42, 101.46, 133.07, 179.24", \
+          "34.114, 36.261, 39.41, 44.002, 50.563, 59.758, 72.645, 90.246, 114.41, 148.25, 196.52", \
+          "39.218, 41.687, 45.296, 50.54, 58.005, 68.443, 83.04, 102.88, 129.82, 166.82, 218.3", \
+          "45.041, 47.913, 52.096, 58.141, 66.699, 78.604, 95.197, 117.7, 148.09, 189.29, 245.42", \
+          "48.739, 51.888, 56.467, 63.068, 72.376, 85.271, 103.18, 127.43, 160.12, 204.25, 263.83", \
+          "52.633, 56.089, 61.111, 68.338, 78.496, 92.506, 111.88, 138.02, 173.22, 220.62, 284.18", \
+          "55.505, 59.196, 64.561, 72.276, 83.102, 97.989, 118.5, 146.1, 183.2, 233.11, 299.82", \
+          "58.488, 62.429, 68.16, 76.403, 87.959, 103.81, 125.58, 154.76, 193.9, 246.49, 316.64", \
+          "62.844, 67.152, 73.428, 82.471, 95.15, 112.51, 136.23, 167.87, 210.12, 266.78, 342.18", \
+          "67.392, 72.077, 78.924, 88.818, 102.72, 121.75, 147.69, 182.09, 227.79, 288.87, 370.02" \
           );
         }
         cell_fall (delay_template_16x11) {
-          index_1 ("5, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 554.26, 640, 783.84, 960");
-          index_2 ("0.15674, 0.24186, 0.37323, 0.57593, 0.88874, 1.3714, 2.1163, 3.2657, 5.0394, 7.7764, 12");
+          index_1 ("5, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480, 554, 640, 784, 960");
+          index_2 ("0.15674, 0.242, 0.373, 0.576, 0.889, 1.37, 2.12, 3.27, 5.04, 7.78, 12");
           values ( \
-          "13.4, 14.609, 16.467, 19.322, 23.706, 30.432, 40.749, 56.571, 80.856, 118.17, 175.59", \
-          "14.524, 15.759, 17.656, 20.567, 25.036, 31.9, 42.442, 58.621, 83.433, 121.46, 179.74", \
-          "16.512, 17.803, 19.765, 22.748, 27.296, 34.252, 44.915, 61.285, 86.422, 125, 184.17", \
-          "19.867, 21.318, 23.468, 26.656, 31.411, 38.562, 49.409, 65.969, 91.348, 130.31, 190.13", \
-          "22.189, 23.794, 26.135, 29.54, 34.52, 41.885, 52.921, 69.645, 95.177, 134.31, 194.4", \
-          "24.971, 26.804, 29.436, 33.184, 38.535, 46.265, 57.631, 74.634, 100.4, 139.76, 200.1", \
-          "28.21, 30.353, 33.396, 37.654, 43.586, 51.915, 63.845, 81.336, 107.51, 147.2, 207.85", \
-          "31.904, 34.432, 38.011, 42.971, 49.751, 59.014, 71.87, 90.197, 117.07, 157.32, 218.44", \
-          "36.091, 39.058, 43.276, 49.124, 57.051, 67.666, 81.962, 101.67, 129.74, 170.98, 232.88", \
-          "40.901, 44.327, 49.244, 56.118, 65.468, 77.896, 94.279, 116.14, 146.21, 189.15, 252.41", \
-          "44.104, 47.793, 53.125, 60.635, 70.913, 84.601, 102.53, 126.1, 157.85, 202.28, 266.76", \
-          "47.691, 51.632, 57.368, 65.518, 76.768, 91.837, 111.56, 137.2, 171.09, 217.5, 283.66", \
-          "50.527, 54.637, 60.65, 69.246, 81.197, 97.3, 118.42, 145.76, 181.49, 229.67, 297.36", \
-          "53.657, 57.926, 64.203, 73.235, 85.884, 103.05, 125.67, 154.9, 192.75, 243.03, 312.62", \
-          "58.676, 63.152, 69.776, 79.392, 93.006, 111.7, 136.54, 168.73, 210.06, 263.97, 336.95", \
-          "64.575, 69.235, 76.175, 86.333, 100.87, 121.07, 148.23, 183.67, 229.06, 287.45, 364.81" \
+          "13.537, 14.739, 16.584, 19.436, 23.823, 30.552, 41.028, 57.075, 81.758, 119.96, 178.78", \
+          "14.632, 15.855, 17.726, 20.609, 25.031, 31.795, 42.303, 58.377, 83.082, 121.3, 180.13", \
+          "16.627, 17.904, 19.845, 22.812, 27.327, 34.185, 44.782, 60.93, 85.693, 123.95, 182.81", \
+          "20, 21.417, 23.54, 26.732, 31.502, 38.623, 49.471, 65.835, 90.771, 129.16, 188.12", \
+          "22.335, 23.882, 26.177, 29.588, 34.612, 42.004, 53.119, 69.718, 94.847, 133.38, 192.45", \
+          "25.121, 26.855, 29.403, 33.14, 38.556, 46.38, 57.932, 74.931, 100.4, 139.2, 198.46", \
+          "28.35, 30.339, 33.238, 37.44, 43.431, 51.911, 64.159, 81.817, 107.86, 147.13, 206.74", \
+          "32.049, 34.367, 37.728, 42.558, 49.353, 58.789, 72.101, 90.819, 117.83, 157.91, 218.17", \
+          "36.199, 38.917, 42.845, 48.461, 56.293, 67.02, 81.843, 102.16, 130.71, 172.17, 233.54", \
+          "40.982, 44.173, 48.776, 55.339, 64.451, 76.828, 93.688, 116.29, 147.22, 190.91, 254.2", \
+          "44.151, 47.652, 52.698, 59.882, 69.839, 83.332, 101.62, 125.91, 158.67, 204.2, 269.14", \
+          "47.687, 51.527, 57.052, 64.906, 75.776, 90.48, 110.35, 136.58, 171.56, 219.39, 286.5", \
+          "50.472, 54.571, 60.462, 68.823, 80.379, 95.997, 117.08, 144.83, 181.6, 231.38, 300.39", \
+          "53.562, 57.943, 64.227, 73.128, 85.411, 101.99, 124.36, 153.75, 192.51, 244.53, 315.81", \
+          "58.501, 63.319, 70.208, 79.93, 93.3, 111.31, 135.58, 167.45, 209.31, 264.98, 340.09", \
+          "64.288, 69.602, 77.168, 87.796, 102.34, 121.87, 148.14, 182.64, 227.92, 287.77, 367.53" \
           );
         }
         rise_transition (delay_template_16x11) {
-          index_1 ("5, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 554.26, 640, 783.84, 960");
-          index_2 ("0.15674, 0.24186, 0.37323, 0.57593, 0.88874, 1.3714, 2.1163, 3.2657, 5.0394, 7.7764, 12");
+          index_1 ("5, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480, 554, 640, 784, 960");
+          index_2 ("0.15674, 0.242, 0.373, 0.576, 0.889, 1.37, 2.12, 3.27, 5.04, 7.78, 12");
           values ( \
-          "13.268, 15.108, 17.947, 22.326, 29.082, 39.505, 55.587, 80.402, 118.69, 177.78, 268.96", \
-          "14.398, 16.246, 19.093, 23.48, 30.244, 40.674, 56.762, 81.581, 119.88, 178.97, 270.15", \
-          "16.554, 18.428, 21.306, 25.725, 32.519, 42.976, 59.085, 83.921, 122.23, 181.33, 272.51", \
-          "20.506, 22.468, 25.449, 29.98, 36.884, 47.439, 63.63, 88.529, 126.88, 186.01, 277.22", \
-          "23.479, 25.538, 28.635, 33.295, 40.329, 51.005, 67.298, 92.277, 130.69, 189.86, 281.1", \
-          "27.315, 29.53, 32.82, 37.7, 44.965, 55.859, 72.342, 97.474, 136, 195.26, 286.56", \
-          "32.169, 34.62, 38.213, 43.452, 51.106, 62.383, 79.211, 104.63, 143.37, 202.79, 294.2", \
-          "38.207, 40.994, 45.03, 50.816, 59.093, 71.013, 88.443, 114.38, 153.53, 213.26, 304.89", \
-          "45.648, 48.869, 53.503, 60.067, 69.277, 82.218, 100.66, 127.5, 167.4, 227.7, 319.75", \
-          "54.828, 58.565, 63.942, 71.522, 82.028, 96.483, 116.52, 144.88, 186.1, 247.45, 340.28", \
-          "61.215, 65.278, 71.14, 79.411, 90.846, 106.45, 127.76, 157.41, 199.79, 262.1, 355.68", \
-          "68.545, 72.942, 79.31, 88.327, 100.8, 117.75, 140.63, 171.92, 215.86, 279.5, 374.13", \
-          "74.433, 79.065, 85.798, 95.366, 108.64, 126.64, 150.83, 183.54, 228.86, 293.73, 389.35", \
-          "80.995, 85.859, 92.956, 103.09, 117.18, 136.34, 161.98, 196.33, 243.32, 309.69, 406.56", \
-          "91.61, 96.788, 104.39, 115.31, 130.62, 151.51, 179.44, 216.5, 266.35, 335.43, 434.61", \
-          "104.17, 109.64, 117.72, 129.42, 145.95, 168.68, 199.15, 239.39, 292.78, 365.36, 467.67" \
+          "13.225, 15.069, 17.9, 22.286, 29.047, 39.435, 55.631, 80.464, 118.68, 177.85, 268.97", \
+          "14.352, 16.203, 19.042, 23.436, 30.205, 40.6, 56.801, 81.638, 119.86, 179.03, 270.15", \
+          "16.506, 18.383, 21.251, 25.676, 32.474, 42.894, 59.116, 83.968, 122.2, 181.38, 272.5", \
+          "20.467, 22.429, 25.398, 29.931, 36.834, 47.348, 63.649, 88.561, 126.84, 186.04, 277.19", \
+          "23.461, 25.518, 28.6, 33.258, 40.289, 50.919, 67.318, 92.307, 130.64, 189.89, 281.06", \
+          "27.317, 29.529, 32.801, 37.676, 44.93, 55.771, 72.354, 97.488, 135.93, 195.26, 286.49", \
+          "32.188, 34.638, 38.21, 43.439, 51.074, 62.286, 79.203, 104.61, 143.26, 202.74, 294.08", \
+          "38.288, 41.08, 45.101, 50.882, 59.137, 70.982, 88.491, 114.4, 153.44, 213.21, 304.76", \
+          "45.731, 48.971, 53.602, 60.172, 69.363, 82.215, 100.72, 127.5, 167.26, 227.58, 319.53", \
+          "54.926, 58.712, 64.118, 71.742, 82.26, 96.637, 116.74, 145.02, 186.06, 247.4, 340.1", \
+          "61.273, 65.407, 71.323, 79.672, 91.152, 106.69, 128.1, 157.65, 199.83, 262.1, 355.52", \
+          "68.505, 72.997, 79.451, 88.587, 101.15, 118.07, 141.07, 172.26, 215.96, 279.53, 373.96", \
+          "74.274, 79.02, 85.863, 95.585, 108.98, 127, 151.33, 183.94, 229, 293.77, 389.15", \
+          "80.722, 85.721, 92.957, 103.28, 117.56, 136.77, 162.61, 196.88, 243.6, 309.85, 406.46", \
+          "91.089, 96.431, 104.21, 115.39, 130.96, 152, 180.22, 217.26, 266.85, 335.77, 434.63", \
+          "103.28, 108.94, 117.25, 129.27, 146.15, 169.13, 200.03, 240.33, 293.48, 365.89, 467.8" \
           );
         }
         fall_transition (delay_template_16x11) {
-          index_1 ("5, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 554.26, 640, 783.84, 960");
-          index_2 ("0.15674, 0.24186, 0.37323, 0.57593, 0.88874, 1.3714, 2.1163, 3.2657, 5.0394, 7.7764, 12");
+          index_1 ("5, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480, 554, 640, 784, 960");
+          index_2 ("0.15674, 0.242, 0.373, 0.576, 0.889, 1.37, 2.12, 3.27, 5.04, 7.78, 12");
           values ( \
-          "16.01, 18.404, 22.099, 27.799, 36.593, 50.16, 71.091, 103.39, 153.21, 230.1, 348.74", \
-          "16.58, 18.979, 22.678, 28.385, 37.186, 50.762, 71.702, 104, 153.84, 230.73, 349.38", \
-          "17.717, 20.123, 23.834, 29.553, 38.371, 51.964, 72.921, 105.24, 155.09, 231.99, 350.65", \
-          "19.968, 22.393, 26.129, 31.879, 40.731, 54.361, 75.356, 107.71, 157.59, 234.51, 353.18", \
-          "21.811, 24.255, 28.014, 33.792, 42.677, 56.341, 77.368, 109.75, 159.65, 236.6, 355.29", \
-          "24.384, 26.859, 30.656, 36.48, 45.414, 59.129, 80.207, 112.63, 162.57, 239.55, 358.25", \
-          "27.959, 30.486, 34.346, 40.243, 49.256, 63.052, 84.206, 116.7, 166.69, 243.71, 362.45", \
-          "32.89, 35.504, 39.472, 45.49, 54.633, 68.558, 89.831, 122.43, 172.51, 249.59, 368.38", \
-          "39.622, 42.39, 46.541, 52.765, 62.125, 76.261, 97.728, 130.49, 180.71, 257.89, 376.75", \
-          "48.687, 51.722, 56.194, 62.774, 72.502, 86.993, 108.78, 141.81, 192.24, 269.59, 388.56", \
-          "55.302, 58.579, 63.338, 70.239, 80.296, 95.103, 117.17, 150.44, 201.05, 278.53, 397.61", \
-          "63.028, 66.637, 71.794, 79.137, 89.649, 104.89, 127.34, 160.93, 211.79, 289.46, 408.67", \
-          "69.238, 73.154, 78.681, 86.436, 97.372, 113.02, 135.82, 169.7, 220.8, 298.64, 417.97", \
-          "76.084, 80.382, 86.371, 94.643, 106.11, 122.26, 145.52, 179.77, 231.15, 309.2, 428.69", \
-          "86.842, 91.837, 98.673, 107.9, 120.36, 137.46, 161.55, 196.49, 248.4, 326.85, 446.62", \
-          "98.892, 104.82, 112.79, 123.32, 137.14, 155.54, 180.79, 216.68, 269.33, 348.33, 468.49" \
+          "15.96, 18.357, 22.038, 27.742, 36.534, 50.044, 71.105, 103.39, 153.08, 230, 348.45", \
+          "16.535, 18.935, 22.621, 28.33, 37.13, 50.649, 71.719, 104.02, 153.71, 230.64, 349.1", \
+          "17.679, 20.086, 23.782, 29.504, 38.32, 51.856, 72.946, 105.26, 154.98, 231.91, 350.38", \
+          "19.942, 22.367, 26.087, 31.838, 40.689, 54.264, 75.394, 107.75, 157.5, 234.46, 352.96", \
+          "21.797, 24.24, 27.982, 33.762, 42.645, 56.255, 77.421, 109.81, 159.59, 236.58, 355.09", \
+          "24.377, 26.85, 30.629, 36.454, 45.387, 59.05, 80.27, 112.71, 162.53, 239.56, 358.1", \
+          "27.946, 30.47, 34.311, 40.208, 49.222, 62.969, 84.272, 116.79, 166.68, 243.75, 362.33", \
+          "32.897, 35.509, 39.457, 45.477, 54.622, 68.504, 89.939, 122.57, 172.56, 249.72, 368.36", \
+          "39.601, 42.364, 46.494, 52.721, 62.087, 76.189, 97.834, 130.65, 180.8, 258.08, 376.81", \
+          "48.684, 51.711, 56.158, 62.744, 72.488, 86.961, 108.95, 142.07, 192.47, 269.94, 388.82", \
+          "55.302, 58.563, 63.292, 70.197, 80.277, 95.077, 117.37, 150.75, 201.36, 279, 398", \
+          "63.026, 66.603, 71.716, 79.059, 89.596, 104.84, 127.55, 161.28, 212.17, 290.03, 409.19", \
+          "69.234, 73.099, 78.563, 86.308, 97.269, 112.93, 136.02, 170.07, 221.22, 299.27, 418.58", \
+          "76.146, 80.366, 86.266, 94.512, 106, 122.18, 145.75, 180.21, 231.68, 309.98, 429.47", \
+          "87.059, 91.911, 98.594, 107.75, 120.22, 137.35, 161.8, 197, 249.06, 327.83, 447.64", \
+          "99.407, 105.07, 112.78, 123.15, 136.92, 155.36, 181, 217.23, 270.11, 349.49, 469.76" \
           );
         }
       }
@@ -233,88 +233,92 @@
         related_pin : "C";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_15x11) {
-          index_1 ("5, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 640, 783.84, 960");
-          index_2 ("0.15674, 0.24186, 0.37323, 0.57593, 0.88874, 1.3714, 2.1163, 3.2657, 5.0394, 7.7764, 12");
+        cell_rise (delay_template_16x11) {
+          index_1 ("5, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480, 554, 640, 784, 960");
+          index_2 ("0.15674, 0.242, 0.373, 0.576, 0.889, 1.37, 2.12, 3.27, 5.04, 7.78, 12");
           values ( \
-          "11.626, 12.507, 13.861, 15.939, 19.129, 24.027, 31.557, 43.149, 61.01, 88.549, 131.03", \
-          "13.588, 14.519, 15.939, 18.1, 21.388, 26.39, 34.024, 45.707, 63.644, 91.241, 133.76", \
-          "16.687, 17.727, 19.297, 21.658, 25.194, 30.484, 38.419, 50.392, 68.582, 96.385, 139.06", \
-          "21.306, 22.533, 24.374, 27.11, 31.143, 37.057, 45.716, 58.458, 77.39, 105.85, 149.05", \
-          "24.353, 25.71, 27.738, 30.738, 35.135, 41.525, 50.777, 64.201, 83.85, 112.99, 156.79", \
-          "28.007, 29.525, 31.785, 35.112, 39.958, 46.949, 56.972, 71.331, 92.026, 122.23, 167.02", \
-          "32.35, 34.072, 36.624, 40.36, 45.763, 53.496, 64.485, 80.055, 102.19, 133.96, 180.3", \
-          "37.442, 39.425, 42.35, 46.605, 52.71, 61.366, 73.548, 90.632, 114.63, 148.56, 197.19", \
-          "43.317, 45.625, 49.021, 53.937, 60.937, 70.764, 84.434, 103.39, 129.71, 166.46, 218.29", \
-          "50.01, 52.707, 56.674, 62.408, 70.537, 81.855, 97.418, 118.71, 147.91, 188.18, 244.21", \
-          "54.337, 57.285, 61.627, 67.908, 76.81, 89.172, 106.07, 129.02, 160.22, 202.93, 261.9", \
-          "59.015, 62.224, 66.962, 73.831, 83.583, 97.117, 115.55, 140.41, 173.9, 219.37, 281.69", \
-          "66.388, 69.972, 75.289, 83.039, 94.097, 109.49, 130.45, 158.5, 195.87, 245.94, 313.77", \
-          "72.242, 76.086, 81.809, 90.189, 102.21, 119.03, 141.99, 172.66, 213.27, 267.17, 339.53", \
-          "78.807, 82.899, 89.014, 98.017, 111.01, 129.32, 154.42, 188.02, 232.32, 290.65, 368.19" \
+          "11.508, 12.391, 13.743, 15.827, 19.024, 23.917, 31.521, 43.156, 61.04, 88.707, 131.3", \
+          "13.505, 14.435, 15.849, 18.01, 21.297, 26.284, 33.98, 45.695, 63.644, 91.36, 133.99", \
+          "16.686, 17.724, 19.286, 21.643, 25.171, 30.429, 38.408, 50.386, 68.562, 96.459, 139.23", \
+          "21.375, 22.608, 24.447, 27.193, 31.232, 37.12, 45.823, 58.544, 77.415, 105.91, 149.15", \
+          "24.435, 25.799, 27.83, 30.85, 35.27, 41.657, 50.978, 64.39, 83.965, 113.11, 156.9", \
+          "28.073, 29.593, 31.853, 35.203, 40.085, 47.099, 57.237, 71.619, 92.251, 122.44, 167.17", \
+          "32.392, 34.102, 36.637, 40.381, 45.815, 53.585, 64.738, 80.396, 102.51, 134.29, 180.52", \
+          "37.525, 39.478, 42.358, 46.589, 52.694, 61.372, 73.756, 91.011, 115.1, 149.13, 197.69", \
+          "43.455, 45.716, 49.034, 53.878, 60.811, 70.585, 84.43, 103.59, 130.12, 167.13, 218.99", \
+          "50.273, 52.926, 56.807, 62.438, 70.435, 81.594, 97.236, 118.69, 148.17, 188.92, 245.24", \
+          "54.641, 57.561, 61.829, 68.011, 76.758, 88.896, 105.79, 128.81, 160.27, 203.55, 263.01", \
+          "59.292, 62.503, 67.198, 73.996, 83.595, 96.857, 115.19, 139.98, 173.65, 219.74, 282.71", \
+          "62.77, 66.198, 71.216, 78.488, 88.752, 102.9, 122.39, 148.59, 183.98, 232.24, 297.95", \
+          "66.439, 70.093, 75.45, 83.225, 94.207, 109.33, 130.1, 157.87, 195.16, 245.77, 314.44", \
+          "71.924, 75.903, 81.752, 90.268, 102.33, 118.96, 141.73, 171.99, 212.29, 266.55, 339.76", \
+          "77.852, 82.154, 88.501, 97.782, 110.99, 129.25, 154.26, 187.37, 231.11, 289.51, 367.77" \
           );
         }
-        cell_fall (delay_template_15x11) {
-          index_1 ("5, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 640, 783.84, 960");
-          index_2 ("0.15674, 0.24186, 0.37323, 0.57593, 0.88874, 1.3714, 2.1163, 3.2657, 5.0394, 7.7764, 12");
+        cell_fall (delay_template_16x11) {
+          index_1 ("5, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480, 554, 640, 784, 960");
+          index_2 ("0.15674, 0.242, 0.373, 0.576, 0.889, 1.37, 2.12, 3.27, 5.04, 7.78, 12");
           values ( \
-          "14.135, 15.3, 17.098, 19.87, 24.147, 30.745, 40.925, 56.632, 80.869, 118.27, 175.98", \
-          "15.41, 16.626, 18.499, 21.38, 25.811, 32.623, 43.091, 59.167, 83.846, 121.74, 179.95", \
-          "16.974, 18.219, 20.127, 23.053, 27.541, 34.434, 45.028, 61.312, 86.339, 124.78, 183.78", \
-          "19.738, 21.061, 23.063, 26.094, 30.694, 37.699, 48.411, 64.839, 90.076, 128.87, 188.48", \
-          "21.747, 23.153, 25.257, 28.405, 33.127, 40.25, 51.07, 67.598, 92.941, 131.87, 191.71", \
-          "24.245, 25.785, 28.059, 31.404, 36.337, 43.667, 54.674, 71.365, 96.854, 135.94, 195.99", \
-          "27.25, 28.993, 31.53, 35.193, 40.478, 48.165, 59.502, 76.477, 102.2, 141.5, 201.77", \
-          "30.739, 32.767, 35.687, 39.831, 45.675, 53.952, 65.858, 83.333, 109.47, 149.11, 209.68", \
-          "34.665, 37.062, 40.495, 45.315, 51.987, 61.19, 74.032, 92.37, 119.24, 159.46, 220.51", \
-          "38.989, 41.822, 45.887, 51.582, 59.389, 69.946, 84.251, 104.02, 132.15, 173.41, 235.27", \
-          "41.708, 44.816, 49.29, 55.576, 64.188, 75.758, 91.222, 112.18, 141.42, 183.61, 246.22", \
-          "44.589, 47.977, 52.878, 59.797, 69.303, 82.05, 98.921, 121.39, 152.09, 195.56, 259.21", \
-          "49.038, 52.816, 58.328, 66.185, 77.075, 91.739, 111.04, 136.29, 169.82, 215.9, 281.72", \
-          "52.513, 56.553, 62.485, 71.004, 82.915, 99.066, 120.37, 148.04, 184.21, 232.83, 300.88", \
-          "56.371, 60.656, 66.986, 76.151, 89.087, 106.79, 130.3, 160.78, 200.16, 252.05, 323.08" \
+          "14.451, 15.645, 17.478, 20.314, 24.681, 31.384, 41.827, 57.829, 82.45, 120.55, 179.24", \
+          "15.29, 16.495, 18.342, 21.196, 25.583, 32.306, 42.768, 58.787, 83.421, 121.54, 180.22", \
+          "16.864, 18.099, 19.984, 22.884, 27.323, 34.101, 44.613, 60.675, 85.343, 123.48, 182.19", \
+          "19.659, 20.973, 22.962, 25.99, 30.574, 37.501, 48.157, 64.343, 89.11, 127.33, 186.09", \
+          "21.687, 23.079, 25.172, 28.33, 33.065, 40.151, 50.962, 67.284, 92.161, 130.46, 189.28", \
+          "24.19, 25.704, 27.958, 31.323, 36.302, 43.651, 54.725, 71.28, 96.352, 134.8, 193.74", \
+          "27.181, 28.872, 31.369, 35.048, 40.407, 48.18, 59.688, 76.644, 102.06, 140.78, 199.91", \
+          "30.664, 32.604, 35.445, 39.584, 45.515, 53.946, 66.158, 83.788, 109.79, 149, 208.5", \
+          "34.541, 36.805, 40.101, 44.861, 51.592, 60.982, 74.268, 92.974, 119.97, 160.02, 220.18", \
+          "38.835, 41.5, 45.369, 50.929, 58.722, 69.44, 84.29, 104.66, 133.27, 174.75, 236.08", \
+          "41.529, 44.462, 48.716, 54.819, 63.349, 75.018, 91.035, 112.7, 142.64, 185.35, 247.74", \
+          "44.384, 47.607, 52.28, 58.978, 68.324, 81.067, 98.441, 121.68, 153.28, 197.61, 261.41", \
+          "46.528, 49.971, 54.96, 62.109, 72.077, 85.651, 104.1, 128.61, 161.62, 207.37, 272.45", \
+          "48.811, 52.488, 57.814, 65.44, 76.07, 90.533, 110.15, 136.1, 170.73, 218.16, 284.81", \
+          "52.287, 56.318, 62.148, 70.488, 82.104, 97.901, 119.3, 147.49, 184.76, 235.03, 304.44", \
+          "56.154, 60.569, 66.946, 76.05, 88.714, 105.93, 129.25, 159.92, 200.23, 253.95, 326.85" \
           );
         }
-        rise_transition (delay_template_15x11) {
-          index_1 ("5, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 640, 783.84, 960");
-          index_2 ("0.15674, 0.24186, 0.37323, 0.57593, 0.88874, 1.3714, 2.1163, 3.2657, 5.0394, 7.7764, 12");
+        rise_transition (delay_template_16x11) {
+          index_1 ("5, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480, 554, 640, 784, 960");
+          index_2 ("0.15674, 0.242, 0.373, 0.576, 0.889, 1.37, 2.12, 3.27, 5.04, 7.78, 12");
           values ( \
-          "15.233, 17.073, 19.912, 24.292, 31.049, 41.474, 57.56, 82.381, 120.68, 179.78, 270.98", \
-          "16.375, 18.221, 21.068, 25.455, 32.22, 42.652, 58.743, 83.568, 121.87, 180.98, 272.18", \
-          "18.559, 20.428, 23.301, 27.717, 34.51, 44.968, 61.082, 85.924, 124.24, 183.35, 274.56", \
-          "22.578, 24.522, 27.486, 32.003, 38.9, 49.455, 65.651, 90.558, 128.92, 188.07, 279.3", \
-          "25.615, 27.641, 30.707, 35.342, 42.362, 53.034, 69.332, 94.323, 132.75, 191.94, 283.21", \
-          "29.547, 31.707, 34.943, 39.778, 47.014, 57.899, 74.388, 99.536, 138.09, 197.37, 288.69", \
-          "34.54, 36.906, 40.409, 45.57, 53.171, 64.426, 81.259, 106.7, 145.48, 204.93, 296.38", \
-          "40.774, 43.432, 47.329, 52.987, 61.168, 73.042, 90.472, 116.44, 155.65, 215.43, 307.11", \
-          "48.474, 51.515, 55.947, 62.31, 71.357, 84.205, 102.63, 129.51, 169.49, 229.88, 322.01", \
-          "57.984, 61.486, 66.583, 73.867, 84.111, 98.39, 118.37, 146.77, 188.1, 249.59, 342.57", \
-          "64.6, 68.395, 73.928, 81.838, 92.935, 108.29, 129.5, 159.18, 201.69, 264.19, 357.95", \
-          "72.187, 76.283, 82.273, 90.858, 102.91, 119.52, 142.23, 173.52, 217.61, 281.48, 376.35", \
-          "85.058, 89.578, 96.227, 105.82, 119.35, 138, 163.32, 197.59, 244.72, 311.39, 408.62", \
-          "96.015, 100.82, 107.93, 118.23, 132.86, 153.11, 180.57, 217.45, 267.41, 336.83, 436.46", \
-          "108.97, 114.04, 121.58, 132.59, 148.32, 170.25, 200.06, 239.96, 293.39, 366.33, 469.18" \
+          "15.222, 17.066, 19.897, 24.282, 31.043, 41.432, 57.628, 82.46, 120.68, 179.84, 270.96", \
+          "16.362, 18.211, 21.05, 25.443, 32.212, 42.606, 58.808, 83.645, 121.87, 181.03, 272.15", \
+          "18.543, 20.414, 23.278, 27.7, 34.497, 44.918, 61.141, 85.995, 124.23, 183.4, 274.53", \
+          "22.559, 24.505, 27.459, 31.981, 38.881, 49.396, 65.702, 90.62, 128.9, 188.11, 279.26", \
+          "25.602, 27.63, 30.685, 35.324, 42.345, 52.977, 69.384, 94.384, 132.73, 191.98, 283.17", \
+          "29.532, 31.693, 34.916, 39.754, 46.989, 57.83, 74.427, 99.582, 138.05, 197.39, 288.63", \
+          "34.512, 36.877, 40.365, 45.526, 53.121, 64.327, 81.265, 106.71, 145.4, 204.91, 296.27", \
+          "40.776, 43.435, 47.316, 52.974, 61.149, 72.969, 90.505, 116.47, 155.58, 215.41, 307.01", \
+          "48.459, 51.502, 55.914, 62.276, 71.313, 84.095, 102.62, 129.48, 169.36, 229.79, 321.82", \
+          "58.01, 61.519, 66.601, 73.891, 84.13, 98.342, 118.43, 146.81, 188.02, 249.54, 342.41", \
+          "64.636, 68.441, 73.962, 81.884, 92.981, 108.27, 129.59, 159.24, 201.62, 264.14, 357.79", \
+          "72.214, 76.324, 82.304, 90.908, 102.96, 119.5, 142.33, 173.59, 217.53, 281.41, 376.15", \
+          "78.277, 82.603, 88.915, 98.022, 110.8, 128.33, 152.4, 185.03, 230.34, 295.47, 391.25", \
+          "85.069, 89.61, 96.256, 105.88, 119.43, 138.02, 163.47, 197.7, 244.66, 311.33, 408.4", \
+          "96.016, 100.85, 107.96, 118.31, 132.96, 153.16, 180.78, 217.62, 267.41, 336.81, 436.26", \
+          "108.92, 114.03, 121.57, 132.64, 148.41, 170.29, 200.3, 240.17, 293.4, 366.31, 468.96" \
           );
         }
-        fall_transition (delay_template_15x11) {
-          index_1 ("5, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 640, 783.84, 960");
-          index_2 ("0.15674, 0.24186, 0.37323, 0.57593, 0.88874, 1.3714, 2.1163, 3.2657, 5.0394, 7.7764, 12");
+        fall_transition (delay_template_16x11) {
+          index_1 ("5, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480, 554, 640, 784, 960");
+          index_2 ("0.15674, 0.242, 0.373, 0.576, 0.889, 1.37, 2.12, 3.27, 5.04, 7.78, 12");
           values ( \
-          "15.671, 18.067, 21.761, 27.457, 36.241, 49.79, 70.693, 102.94, 152.71, 229.49, 347.99", \
-          "16.089, 18.493, 22.196, 27.901, 36.694, 50.25, 71.159, 103.41, 153.18, 229.97, 348.46", \
-          "16.925, 19.345, 23.066, 28.789, 37.599, 51.17, 72.09, 104.35, 154.13, 230.92, 349.42", \
-          "18.597, 21.048, 24.804, 30.564, 39.408, 53.009, 73.953, 106.23, 156.02, 232.82, 351.32", \
-          "19.981, 22.458, 26.244, 32.034, 40.907, 54.532, 75.496, 107.79, 157.59, 234.4, 352.91", \
-          "21.937, 24.452, 28.279, 34.113, 43.026, 56.686, 77.678, 109.99, 159.81, 236.63, 355.14", \
-          "24.702, 27.269, 31.157, 37.051, 46.022, 59.732, 80.763, 113.11, 162.94, 239.78, 358.3", \
-          "28.609, 31.251, 35.223, 41.205, 50.258, 64.038, 85.125, 117.51, 167.38, 244.23, 362.77", \
-          "34.126, 36.876, 40.969, 47.075, 56.245, 70.125, 91.293, 123.74, 173.65, 250.54, 369.09", \
-          "41.913, 44.817, 49.084, 55.368, 64.705, 78.73, 100.01, 132.55, 182.52, 259.45, 378.03", \
-          "47.877, 50.901, 55.302, 61.725, 71.192, 85.328, 106.7, 139.3, 189.32, 266.28, 384.89", \
-          "55.168, 58.34, 62.908, 69.503, 79.131, 93.406, 114.89, 147.57, 197.65, 274.65, 393.29", \
-          "68.372, 71.819, 76.696, 83.609, 93.535, 108.07, 129.75, 162.59, 212.78, 289.86, 408.55", \
-          "80.2, 83.899, 89.061, 96.265, 106.47, 121.23, 143.11, 176.09, 226.37, 303.53, 422.26", \
-          "94.631, 98.647, 104.17, 111.74, 122.28, 137.34, 159.45, 192.61, 243.02, 320.26, 439.06" \
+          "15.524, 17.918, 21.594, 27.289, 36.066, 49.548, 70.565, 102.78, 152.37, 229.12, 347.32", \
+          "15.945, 18.344, 22.027, 27.731, 36.517, 50.01, 71.037, 103.26, 152.85, 229.61, 347.82", \
+          "16.786, 19.196, 22.894, 28.614, 37.421, 50.934, 71.98, 104.22, 153.83, 230.59, 348.81", \
+          "18.469, 20.901, 24.626, 30.382, 39.228, 52.782, 73.867, 106.14, 155.77, 232.56, 350.79", \
+          "19.866, 22.315, 26.064, 31.849, 40.727, 54.315, 75.433, 107.74, 157.39, 234.19, 352.44", \
+          "21.835, 24.309, 28.092, 33.917, 42.841, 56.477, 77.64, 109.98, 159.67, 236.5, 354.75", \
+          "24.611, 27.122, 30.951, 36.833, 45.823, 59.526, 80.753, 113.15, 162.88, 239.74, 358.02", \
+          "28.566, 31.127, 35.022, 40.987, 50.069, 63.868, 85.186, 117.67, 167.46, 244.37, 362.68", \
+          "34.119, 36.752, 40.74, 46.819, 56.032, 69.965, 91.412, 124, 173.88, 250.86, 369.22", \
+          "42.028, 44.763, 48.884, 55.126, 64.524, 78.649, 100.28, 133.03, 183.03, 260.1, 378.54", \
+          "48.086, 50.899, 55.121, 61.489, 71.029, 85.301, 107.07, 139.94, 190.04, 267.19, 385.67", \
+          "55.49, 58.398, 62.745, 69.266, 78.98, 93.431, 115.37, 148.39, 198.61, 275.84, 394.39", \
+          "61.717, 64.704, 69.156, 75.806, 85.665, 100.27, 122.35, 155.49, 205.81, 283.12, 401.73", \
+          "68.952, 72.033, 76.606, 83.406, 93.435, 108.21, 130.47, 163.75, 214.18, 291.58, 410.25", \
+          "81.068, 84.305, 89.081, 96.132, 106.44, 121.52, 144.05, 177.57, 228.2, 305.75, 424.52", \
+          "95.877, 99.304, 104.33, 111.69, 122.35, 137.77, 160.65, 194.47, 245.34, 323.06, 441.96" \
           );
         }
       }

@@ -12,9 +12,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.30161;
-      rise_capacitance : 0.29885;
-      fall_capacitance : 0.30438;
+      capacitance : 0.30191;
+      rise_capacitance : 0.30033;
+      fall_capacitance : 0.30349;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -22,9 +22,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.30316;
-      rise_capacitance : 0.31051;
-      fall_capacitance : 0.29582;
+      capacitance : 0.30358;
+      rise_capacitance : 0.31094;
+      fall_capacitance : 0.29622;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -37,84 +37,80 @@
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_14x11) {
-          index_1 ("4.3, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 554.26, 640");
-          index_2 ("0.16212, 0.24932, 0.38344, 0.5897, 0.90692, 1.3948, 2.1451, 3.299, 5.0735, 7.8027, 12");
+        cell_rise (delay_template_13x10) {
+          index_1 ("4.3, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480, 640");
+          index_2 ("0.16212, 0.383, 0.589, 0.907, 1.4, 2.15, 3.3, 5.07, 7.8, 12");
           values ( \
-          "9.2148, 10.563, 12.629, 15.801, 20.674, 28.162, 39.675, 57.378, 84.602, 126.47, 190.86", \
-          "10.232, 11.618, 13.72, 16.923, 21.821, 29.328, 40.855, 58.568, 85.799, 127.67, 192.06", \
-          "11.443, 12.932, 15.14, 18.439, 23.419, 30.991, 42.565, 60.312, 87.567, 129.45, 193.86", \
-          "13.057, 14.804, 17.295, 20.88, 26.12, 33.911, 45.657, 63.531, 90.875, 132.82, 197.27", \
-          "13.956, 15.913, 18.658, 22.52, 28.033, 36.069, 48.016, 66.044, 93.502, 135.53, 200.03", \
-          "14.846, 17.069, 20.156, 24.42, 30.358, 38.8, 51.098, 69.408, 97.078, 139.26, 203.86", \
-          "15.662, 18.193, 21.704, 26.507, 33.062, 42.138, 55.023, 73.828, 101.89, 144.35, 209.16", \
-          "16.346, 19.202, 23.196, 28.66, 36.043, 46.043, 59.853, 79.491, 108.23, 151.23, 216.42", \
-          "16.848, 20.023, 24.518, 30.727, 39.127, 50.376, 65.547, 86.51, 116.42, 160.35, 226.25", \
-          "17.131, 20.596, 25.574, 32.555, 42.1, 54.892, 71.919, 94.856, 126.64, 172.18, 239.36", \
-          "17.182, 20.798, 26.038, 33.458, 43.697, 57.496, 75.83, 100.27, 133.57, 180.5, 248.83", \
-          "17.14, 20.892, 26.373, 34.209, 45.138, 59.989, 79.77, 105.97, 141.17, 189.91, 259.8", \
-          "17.049, 20.888, 26.525, 34.641, 46.046, 61.655, 82.53, 110.13, 146.92, 197.25, 268.55", \
-          "16.903, 20.821, 26.603, 34.981, 46.846, 63.211, 85.219, 114.34, 152.92, 205.1, 278.13" \
+          "9.5362, 12.916, 16.054, 20.887, 28.365, 39.728, 57.139, 83.926, 125.23, 188.78", \
+          "10.37, 13.831, 17.017, 21.898, 29.419, 40.817, 58.256, 85.063, 126.39, 189.94", \
+          "11.55, 15.205, 18.51, 23.51, 31.144, 42.636, 60.149, 87.013, 128.38, 191.96", \
+          "13.203, 17.316, 20.918, 26.24, 34.19, 45.961, 63.705, 90.747, 132.24, 195.92", \
+          "14.135, 18.629, 22.497, 28.12, 36.383, 48.448, 66.444, 93.69, 135.34, 199.13", \
+          "15.054, 20.047, 24.278, 30.333, 39.071, 51.601, 70.02, 97.62, 139.55, 203.54", \
+          "15.89, 21.497, 26.195, 32.832, 42.245, 55.479, 74.575, 102.77, 145.18, 209.54", \
+          "16.581, 22.915, 28.184, 35.56, 45.878, 60.122, 80.255, 109.42, 152.67, 217.7", \
+          "17.058, 24.22, 30.144, 38.39, 49.825, 65.397, 86.999, 117.65, 162.26, 228.43", \
+          "17.281, 25.398, 32.063, 41.299, 54.046, 71.265, 94.828, 127.63, 174.36, 242.43", \
+          "17.274, 26.02, 33.159, 43.022, 56.602, 74.902, 99.822, 134.2, 182.61, 252.27", \
+          "17.152, 26.597, 34.249, 44.773, 59.226, 78.674, 105.08, 141.29, 191.72, 263.41", \
+          "16.759, 27.36, 35.825, 47.366, 63.128, 84.294, 113, 152.16, 206.11, 281.54" \
           );
         }
-        cell_fall (delay_template_14x11) {
-          index_1 ("4.3, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 554.26, 640");
-          index_2 ("0.16212, 0.24932, 0.38344, 0.5897, 0.90692, 1.3948, 2.1451, 3.299, 5.0735, 7.8027, 12");
+        cell_fall (delay_template_13x10) {
+          index_1 ("4.3, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480, 640");
+          index_2 ("0.16212, 0.383, 0.589, 0.907, 1.4, 2.15, 3.3, 5.07, 7.8, 12");
           values ( \
-          "8.4144, 9.521, 11.211, 13.794, 17.746, 23.8, 33.088, 47.353, 69.276, 102.98, 154.8", \
-          "10.161, 11.347, 13.135, 15.829, 19.895, 26.058, 35.441, 49.783, 71.763, 105.51, 157.36", \
-          "12.485, 13.818, 15.8, 18.732, 23.07, 29.515, 39.165, 53.737, 75.903, 109.79, 161.74", \
-          "15.902, 17.475, 19.789, 23.163, 28.056, 35.145, 45.478, 60.709, 83.453, 117.81, 170.12", \
-          "18.165, 19.893, 22.427, 26.105, 31.4, 38.995, 49.915, 65.766, 89.105, 123.98, 176.71", \
-          "20.913, 22.826, 25.621, 29.659, 35.442, 43.672, 55.373, 72.111, 96.363, 132.09, 185.54", \
-          "24.259, 26.393, 29.499, 33.966, 40.326, 49.322, 62.005, 79.928, 105.49, 142.54, 197.19", \
-          "28.339, 30.741, 34.222, 39.201, 46.249, 56.152, 70.017, 89.432, 116.77, 155.73, 212.26", \
-          "33.339, 36.054, 39.982, 45.579, 53.452, 64.435, 79.701, 100.92, 130.49, 172.06, 231.37", \
-          "39.53, 42.597, 47.04, 53.364, 62.228, 74.511, 91.446, 114.8, 147.09, 191.99, 255.11", \
-          "43.868, 47.15, 51.916, 58.713, 68.236, 81.397, 99.46, 124.24, 158.35, 205.54, 271.4", \
-          "48.877, 52.376, 57.475, 64.767, 75.001, 89.131, 108.45, 134.83, 170.94, 220.67, 289.65", \
-          "52.921, 56.572, 61.908, 69.562, 80.326, 95.197, 115.5, 143.11, 180.78, 232.47, 303.9", \
-          "57.448, 61.248, 66.818, 74.836, 86.148, 101.8, 123.14, 152.09, 191.43, 245.23, 319.3" \
+          "8.7905, 11.591, 14.188, 18.183, 24.361, 33.744, 48.117, 70.229, 104.32, 156.77", \
+          "10.419, 13.334, 16, 20.064, 26.305, 35.741, 50.156, 72.298, 106.41, 158.88", \
+          "12.756, 15.952, 18.795, 23.045, 29.465, 39.055, 53.595, 75.832, 110.02, 162.53", \
+          "16.237, 20.06, 23.338, 28.08, 35.006, 45.064, 60.003, 82.559, 116.99, 169.67", \
+          "18.454, 22.761, 26.402, 31.581, 38.993, 49.531, 64.907, 87.829, 122.54, 175.43", \
+          "21.026, 25.921, 30.028, 35.803, 43.916, 55.193, 71.28, 94.83, 130.05, 183.33", \
+          "24.05, 29.613, 34.277, 40.8, 49.855, 62.195, 79.38, 103.96, 140.06, 194.04", \
+          "27.743, 34.031, 39.322, 46.727, 56.96, 70.734, 89.519, 115.71, 153.29, 208.5", \
+          "32.358, 39.398, 45.349, 53.711, 65.293, 80.827, 101.74, 130.28, 170.16, 227.42", \
+          "38.425, 46.258, 52.894, 62.258, 75.303, 92.863, 116.43, 148.14, 191.45, 251.99", \
+          "42.881, 51.204, 58.25, 68.206, 82.124, 100.93, 126.24, 160.17, 206.05, 269.23", \
+          "48.213, 57.055, 64.521, 75.075, 89.865, 109.95, 137.07, 173.45, 222.32, 288.76", \
+          "57.73, 67.393, 75.494, 86.914, 102.94, 124.82, 154.6, 194.77, 248.57, 320.76" \
           );
         }
-        rise_transition (delay_template_14x11) {
-          index_1 ("4.3, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 554.26, 640");
-          index_2 ("0.16212, 0.24932, 0.38344, 0.5897, 0.90692, 1.3948, 2.1451, 3.299, 5.0735, 7.8027, 12");
+        rise_transition (delay_template_13x10) {
+          index_1 ("4.3, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480, 640");
+          index_2 ("0.16212, 0.383, 0.589, 0.907, 1.4, 2.15, 3.3, 5.07, 7.8, 12");
           values ( \
-          "13.158, 16.079, 20.57, 27.477, 38.1, 54.436, 79.56, 118.2, 177.62, 269.01, 409.56", \
-          "13.976, 16.898, 21.39, 28.298, 38.92, 55.255, 80.376, 119.01, 178.43, 269.8, 410.34", \
-          "15.392, 18.32, 22.817, 29.729, 40.353, 56.688, 81.805, 120.43, 179.84, 271.19, 411.7", \
-          "18.159, 21.109, 25.629, 32.559, 43.196, 59.536, 84.652, 123.27, 182.65, 273.97, 414.42", \
-          "20.39, 23.369, 27.917, 34.871, 45.527, 61.88, 86.999, 125.61, 184.97, 276.27, 416.68", \
-          "23.457, 26.49, 31.092, 38.095, 48.79, 65.169, 90.301, 128.91, 188.25, 279.51, 419.86", \
-          "27.636, 30.767, 35.469, 42.566, 53.338, 69.773, 94.936, 133.55, 192.88, 284.09, 424.35", \
-          "33.266, 36.568, 41.452, 48.721, 59.642, 76.19, 101.43, 140.07, 199.39, 290.54, 430.7", \
-          "40.764, 44.35, 49.545, 57.123, 68.319, 85.087, 110.48, 149.2, 208.53, 299.62, 439.64", \
-          "50.631, 54.662, 60.364, 68.469, 80.157, 97.336, 123.03, 161.95, 221.34, 312.38, 452.23", \
-          "57.746, 62.13, 68.249, 76.804, 88.929, 106.49, 132.48, 171.59, 231.08, 322.11, 461.85", \
-          "66.04, 70.851, 77.493, 86.631, 99.344, 117.43, 143.85, 183.25, 242.9, 333.96, 473.58", \
-          "72.742, 77.903, 84.985, 94.629, 107.87, 126.45, 153.26, 192.96, 252.78, 343.88, 483.43", \
-          "80.212, 85.761, 93.343, 103.58, 117.44, 136.62, 163.95, 204.03, 264.08, 355.27, 494.76" \
+          "13.202, 20.579, 27.46, 38.08, 54.545, 79.593, 118, 177.11, 268.29, 408.55", \
+          "14.012, 21.392, 28.274, 38.896, 55.361, 80.41, 118.82, 177.93, 269.1, 409.37", \
+          "15.416, 22.808, 29.695, 40.321, 56.79, 81.841, 120.25, 179.36, 270.54, 410.81", \
+          "18.165, 25.601, 32.507, 43.149, 59.631, 84.692, 123.11, 182.23, 273.4, 413.67", \
+          "20.39, 27.88, 34.812, 45.476, 61.975, 87.048, 125.47, 184.6, 275.78, 416.05", \
+          "23.445, 31.039, 38.019, 48.724, 65.256, 90.353, 128.8, 187.93, 279.12, 419.4", \
+          "27.606, 35.389, 42.46, 53.244, 69.84, 94.985, 133.46, 192.62, 283.83, 424.12", \
+          "33.269, 41.391, 48.63, 59.564, 76.282, 101.52, 140.06, 199.27, 290.51, 430.82", \
+          "40.779, 49.474, 57.013, 68.219, 85.167, 110.58, 149.26, 208.56, 299.86, 440.22", \
+          "50.756, 60.389, 68.445, 80.14, 97.512, 123.26, 162.19, 221.67, 313.1, 453.54", \
+          "57.945, 68.345, 76.846, 88.978, 106.74, 132.8, 171.97, 231.63, 323.19, 463.71", \
+          "66.309, 77.666, 86.749, 99.466, 117.76, 144.27, 183.79, 243.71, 335.45, 476.1", \
+          "80.602, 93.679, 103.87, 117.75, 137.16, 164.62, 204.9, 265.39, 357.55, 498.49" \
           );
         }
-        fall_transition (delay_template_14x11) {
-          index_1 ("4.3, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 554.26, 640");
-          index_2 ("0.16212, 0.24932, 0.38344, 0.5897, 0.90692, 1.3948, 2.1451, 3.299, 5.0735, 7.8027, 12");
+        fall_transition (delay_template_13x10) {
+          index_1 ("4.3, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480, 640");
+          index_2 ("0.16212, 0.383, 0.589, 0.907, 1.4, 2.15, 3.3, 5.07, 7.8, 12");
           values ( \
-          "11.521, 13.709, 17.072, 22.244, 30.198, 42.429, 61.238, 90.165, 134.65, 203.07, 308.29", \
-          "12.619, 14.812, 18.182, 23.36, 31.318, 43.553, 62.365, 91.294, 135.78, 204.2, 309.42", \
-          "14.482, 16.695, 20.085, 25.283, 33.258, 45.507, 64.329, 93.266, 137.76, 206.18, 311.4", \
-          "17.999, 20.279, 23.741, 29.009, 37.048, 49.349, 68.212, 97.179, 141.69, 210.13, 315.36", \
-          "20.735, 23.089, 26.635, 31.986, 40.102, 52.469, 71.384, 100.39, 144.93, 213.39, 318.63", \
-          "24.38, 26.859, 30.545, 36.044, 44.3, 56.789, 75.802, 104.88, 149.48, 217.97, 323.24", \
-          "29.181, 31.854, 35.77, 41.517, 50.018, 62.727, 81.922, 111.14, 155.84, 224.41, 329.73", \
-          "35.446, 38.401, 42.666, 48.81, 57.721, 70.815, 90.341, 119.83, 164.72, 233.43, 338.85", \
-          "43.587, 46.922, 51.68, 58.417, 67.976, 81.712, 101.82, 131.78, 177.05, 246.03, 351.64", \
-          "54.194, 57.999, 63.398, 70.953, 81.469, 96.219, 117.29, 148.1, 194.04, 263.53, 369.51", \
-          "61.878, 65.988, 71.822, 79.961, 91.2, 106.76, 128.65, 160.19, 206.75, 276.72, 383.05", \
-          "70.941, 75.368, 81.67, 90.462, 102.54, 119.09, 142.02, 174.56, 221.97, 292.61, 399.45", \
-          "78.371, 83.027, 89.674, 98.963, 111.71, 129.08, 152.9, 186.32, 234.51, 305.79, 413.11", \
-          "86.779, 91.663, 98.66, 108.47, 121.94, 140.21, 165.07, 199.54, 248.69, 320.77, 428.72" \
+          "11.504, 17.043, 22.208, 30.18, 42.537, 61.336, 90.16, 134.52, 202.95, 308.22", \
+          "12.622, 18.176, 23.348, 31.325, 43.688, 62.49, 91.317, 135.68, 204.11, 309.38", \
+          "14.507, 20.11, 25.306, 33.305, 45.685, 64.5, 93.336, 137.71, 206.14, 311.41", \
+          "18.033, 23.798, 29.077, 37.153, 49.597, 68.462, 97.335, 141.73, 210.18, 315.47", \
+          "20.759, 26.701, 32.077, 40.244, 52.768, 71.695, 100.61, 145.05, 213.52, 318.82", \
+          "24.361, 30.59, 36.132, 44.46, 57.127, 76.171, 105.18, 149.68, 218.2, 323.53", \
+          "29.082, 35.745, 41.554, 50.155, 63.076, 82.333, 111.51, 156.13, 224.74, 330.14", \
+          "35.293, 42.576, 48.796, 57.839, 71.193, 90.829, 120.32, 165.18, 233.96, 339.47", \
+          "43.361, 51.446, 58.242, 67.949, 81.994, 102.27, 132.3, 177.6, 246.7, 352.45", \
+          "54.069, 63.12, 70.674, 81.315, 96.407, 117.72, 148.69, 194.76, 264.48, 370.67", \
+          "61.899, 71.561, 79.63, 90.943, 106.84, 128.99, 160.76, 207.53, 277.81, 384.42", \
+          "71.198, 81.485, 90.106, 102.18, 119.01, 142.21, 175.03, 222.74, 293.79, 401", \
+          "87.635, 98.804, 108.25, 121.51, 139.93, 164.98, 199.77, 249.36, 322.03, 430.54" \
           );
         }
       }
@@ -122,84 +118,76 @@
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_14x11) {
-          index_1 ("4.3, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 554.26, 640");
-          index_2 ("0.16212, 0.24932, 0.38344, 0.5897, 0.90692, 1.3948, 2.1451, 3.299, 5.0735, 7.8027, 12");
+        cell_rise (delay_template_12x10) {
+          index_1 ("4.3, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 480, 640");
+          index_2 ("0.16212, 0.383, 0.589, 0.907, 1.4, 2.15, 3.3, 5.07, 7.8, 12");
           values ( \
-          "8.3772, 9.7517, 11.849, 15.053, 19.954, 27.463, 38.986, 56.686, 83.891, 125.72, 190.04", \
-          "9.7443, 11.212, 13.422, 16.75, 21.778, 29.404, 41.027, 58.806, 86.07, 127.94, 192.29", \
-          "11.443, 13.07, 15.488, 19.071, 24.385, 32.306, 44.204, 62.218, 89.669, 131.68, 196.13", \
-          "13.763, 15.634, 18.39, 22.42, 28.294, 36.864, 49.448, 68.122, 96.151, 138.63, 203.43", \
-          "15.196, 17.228, 20.205, 24.535, 30.804, 39.87, 53.032, 72.317, 100.93, 143.92, 209.13", \
-          "16.821, 19.051, 22.296, 26.986, 33.731, 43.412, 57.33, 77.478, 106.98, 150.8, 216.73", \
-          "18.617, 21.096, 24.676, 29.804, 37.12, 47.54, 62.399, 83.684, 114.46, 159.56, 226.65", \
-          "20.519, 23.313, 27.317, 32.996, 41.011, 52.319, 68.309, 91.014, 123.48, 170.42, 239.33", \
-          "22.419, 25.6, 30.135, 36.512, 45.408, 57.806, 75.155, 99.57, 134.15, 183.58, 255.14", \
-          "24.175, 27.805, 32.979, 40.222, 50.233, 64.005, 83.02, 109.49, 146.64, 199.21, 274.39", \
-          "25.072, 28.984, 34.572, 42.398, 53.182, 67.922, 88.105, 115.98, 154.85, 209.57, 287.34", \
-          "25.835, 30.036, 36.058, 44.512, 56.156, 72, 93.524, 122.99, 163.8, 220.91, 301.61", \
-          "26.28, 30.684, 37.02, 45.941, 58.244, 74.955, 97.549, 128.29, 170.6, 229.57, 312.57", \
-          "26.633, 31.238, 37.888, 47.287, 60.281, 77.927, 101.7, 133.84, 177.81, 238.78, 324.26" \
+          "9.011, 12.449, 15.634, 20.533, 28.107, 39.611, 57.235, 84.346, 126.15, 190.46", \
+          "10.245, 13.815, 17.076, 22.047, 29.687, 41.243, 58.907, 86.047, 127.87, 192.2", \
+          "11.94, 15.824, 19.273, 24.434, 32.249, 43.951, 61.729, 88.955, 130.84, 195.21", \
+          "14.254, 18.837, 22.745, 28.404, 36.711, 48.849, 66.988, 94.494, 136.59, 201.1", \
+          "15.566, 20.695, 24.992, 31.101, 39.884, 52.474, 71.008, 98.835, 141.17, 205.86", \
+          "16.914, 22.72, 27.527, 34.257, 43.739, 57.032, 76.217, 104.6, 147.38, 212.39", \
+          "18.267, 24.866, 30.296, 37.826, 48.267, 62.593, 82.799, 112.1, 155.64, 221.25", \
+          "19.635, 27.133, 33.289, 41.789, 53.462, 69.217, 90.943, 121.72, 166.55, 233.21", \
+          "21.035, 29.523, 36.476, 46.067, 59.196, 76.754, 100.56, 133.52, 180.42, 248.85", \
+          "22.567, 32.175, 40.004, 50.788, 65.551, 85.253, 111.73, 147.74, 197.78, 269.11", \
+          "24.684, 35.842, 44.809, 57.094, 73.898, 96.371, 126.55, 167.21, 222.53, 299.23", \
+          "26.553, 39.062, 48.962, 62.408, 80.729, 105.26, 138.31, 182.84, 243.01, 325.08" \
           );
         }
-        cell_fall (delay_template_14x11) {
-          index_1 ("4.3, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 554.26, 640");
-          index_2 ("0.16212, 0.24932, 0.38344, 0.5897, 0.90692, 1.3948, 2.1451, 3.299, 5.0735, 7.8027, 12");
+        cell_fall (delay_template_12x10) {
+          index_1 ("4.3, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 480, 640");
+          index_2 ("0.16212, 0.383, 0.589, 0.907, 1.4, 2.15, 3.3, 5.07, 7.8, 12");
           values ( \
-          "8.2838, 9.4081, 11.124, 13.749, 17.772, 23.948, 33.437, 48.023, 70.452, 104.94, 157.98", \
-          "9.7469, 10.947, 12.739, 15.433, 19.514, 25.735, 35.257, 49.868, 72.312, 106.81, 159.86", \
-          "11.786, 13.174, 15.169, 18.061, 22.319, 28.685, 38.32, 53.012, 75.515, 110.06, 163.13", \
-          "14.714, 16.503, 18.975, 22.386, 27.157, 33.984, 43.997, 58.982, 81.699, 116.39, 169.57", \
-          "16.523, 18.599, 21.447, 25.309, 30.568, 37.871, 48.306, 63.633, 86.611, 121.49, 174.8", \
-          "18.593, 20.997, 24.304, 28.761, 34.717, 42.753, 53.882, 69.806, 93.257, 128.49, 182.06", \
-          "21, 23.749, 27.57, 32.746, 39.619, 48.707, 60.913, 77.827, 102.11, 137.99, 192.03", \
-          "23.896, 26.978, 31.328, 37.299, 45.28, 55.76, 69.523, 87.989, 113.66, 150.69, 205.6", \
-          "27.527, 30.909, 35.762, 42.544, 51.75, 63.917, 79.76, 100.5, 128.38, 167.34, 223.81", \
-          "32.262, 35.9, 41.2, 48.747, 59.199, 73.242, 91.633, 115.45, 146.6, 188.67, 247.81", \
-          "35.747, 39.513, 45.042, 52.998, 64.149, 79.319, 99.359, 125.32, 158.96, 203.55, 264.98", \
-          "39.925, 43.802, 49.536, 57.863, 69.676, 85.955, 107.71, 136.05, 172.59, 220.3, 284.72", \
-          "43.4, 47.348, 53.211, 61.779, 74.03, 91.072, 114.06, 144.18, 183.03, 233.35, 300.38", \
-          "47.379, 51.389, 57.37, 66.159, 78.821, 96.597, 120.8, 152.77, 194.1, 247.37, 317.46" \
+          "7.9891, 10.819, 13.436, 17.455, 23.664, 33.089, 47.523, 69.724, 103.96, 156.61", \
+          "9.5372, 12.519, 15.223, 19.327, 25.612, 35.098, 49.58, 71.816, 106.07, 158.75", \
+          "11.684, 15.019, 17.94, 22.266, 28.759, 38.422, 53.043, 75.384, 109.72, 162.44", \
+          "14.739, 18.83, 22.263, 27.157, 34.225, 44.41, 59.471, 82.16, 116.75, 169.66", \
+          "16.608, 21.267, 25.116, 30.507, 38.118, 48.832, 64.37, 87.454, 122.35, 175.49", \
+          "18.719, 24.06, 28.438, 34.493, 42.878, 54.399, 70.707, 94.466, 129.91, 183.46", \
+          "21.141, 27.258, 32.263, 39.146, 48.559, 61.23, 78.718, 103.58, 139.96, 194.25", \
+          "24.042, 31.017, 36.73, 44.583, 55.273, 69.482, 88.675, 115.25, 153.19, 208.78", \
+          "27.618, 35.522, 41.993, 50.905, 63.049, 79.133, 100.58, 129.62, 170, 227.74", \
+          "32.279, 41.224, 48.513, 58.554, 72.281, 90.514, 114.75, 147.13, 191.09, 252.28", \
+          "39.761, 50.143, 58.486, 69.92, 85.57, 106.48, 134.45, 171.7, 221.46, 288.8", \
+          "47.02, 58.657, 67.861, 80.364, 97.417, 120.27, 151.02, 192.19, 247.07, 320.38" \
           );
         }
-        rise_transition (delay_template_14x11) {
-          index_1 ("4.3, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 554.26, 640");
-          index_2 ("0.16212, 0.24932, 0.38344, 0.5897, 0.90692, 1.3948, 2.1451, 3.299, 5.0735, 7.8027, 12");
+        rise_transition (delay_template_12x10) {
+          index_1 ("4.3, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 480, 640");
+          index_2 ("0.16212, 0.383, 0.589, 0.907, 1.4, 2.15, 3.3, 5.07, 7.8, 12");
           values ( \
-          "13.299, 16.218, 20.707, 27.609, 38.224, 54.546, 79.649, 118.25, 177.62, 268.93, 409.36", \
-          "14.36, 17.286, 21.783, 28.691, 39.311, 55.637, 80.741, 119.35, 178.72, 270.02, 410.44", \
-          "16.147, 19.099, 23.621, 30.552, 41.191, 57.531, 82.645, 121.26, 180.63, 271.93, 412.34", \
-          "19.482, 22.519, 27.129, 34.144, 44.853, 61.25, 86.404, 125.04, 184.42, 275.73, 416.13", \
-          "22.043, 25.175, 29.885, 36.998, 47.795, 64.262, 89.47, 128.14, 187.55, 278.86, 419.25", \
-          "25.418, 28.702, 33.583, 40.869, 51.824, 68.424, 93.734, 132.48, 191.93, 283.26, 423.66", \
-          "29.804, 33.325, 38.479, 46.053, 57.285, 74.127, 99.63, 138.52, 198.06, 289.45, 429.86", \
-          "35.451, 39.307, 44.871, 52.902, 64.596, 81.861, 107.72, 146.87, 206.61, 298.11, 438.58", \
-          "42.69, 46.988, 53.122, 61.829, 74.25, 92.221, 118.7, 158.35, 218.44, 310.19, 450.78", \
-          "52.013, 56.844, 63.705, 73.335, 86.825, 105.91, 133.42, 173.95, 234.72, 326.94, 467.82", \
-          "58.719, 63.888, 71.236, 81.519, 95.81, 115.78, 144.17, 185.48, 246.88, 339.54, 480.72", \
-          "66.595, 72.112, 79.976, 90.983, 106.21, 127.26, 156.77, 199.12, 261.38, 354.7, 496.31", \
-          "73.034, 78.799, 87.04, 98.594, 114.55, 136.49, 166.97, 210.25, 273.31, 367.26, 509.3", \
-          "80.307, 86.316, 94.938, 107.06, 123.8, 146.73, 178.32, 222.71, 286.77, 381.51, 524.11" \
+          "13.308, 20.687, 27.567, 38.186, 54.647, 79.689, 118.09, 177.18, 268.33, 408.57", \
+          "14.391, 21.788, 28.675, 39.301, 55.768, 80.814, 119.21, 178.31, 269.47, 409.7", \
+          "16.206, 23.662, 30.577, 41.226, 57.712, 82.771, 121.18, 180.29, 271.44, 411.68", \
+          "19.563, 27.216, 34.228, 44.961, 61.516, 86.627, 125.07, 184.21, 275.38, 415.63", \
+          "22.127, 29.995, 37.119, 47.955, 64.595, 89.772, 128.27, 187.44, 278.63, 418.9", \
+          "25.478, 33.694, 41.009, 52.025, 68.821, 94.121, 132.71, 191.94, 283.19, 423.49", \
+          "29.809, 38.551, 46.177, 57.501, 74.574, 100.1, 138.86, 198.23, 289.56, 429.92", \
+          "35.42, 44.913, 53.019, 64.845, 82.395, 108.33, 147.42, 207.02, 298.53, 439.01", \
+          "42.59, 53.054, 61.84, 74.426, 92.746, 119.37, 159.03, 219.09, 310.93, 451.65", \
+          "51.96, 63.594, 73.279, 86.95, 106.45, 134.21, 174.88, 235.75, 328.21, 469.38", \
+          "66.735, 79.867, 90.829, 106.18, 127.68, 157.55, 200.21, 262.82, 356.67, 498.87", \
+          "80.775, 94.975, 106.93, 123.7, 147.04, 179.02, 223.85, 288.47, 384.03, 527.56" \
           );
         }
-        fall_transition (delay_template_14x11) {
-          index_1 ("4.3, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 554.26, 640");
-          index_2 ("0.16212, 0.24932, 0.38344, 0.5897, 0.90692, 1.3948, 2.1451, 3.299, 5.0735, 7.8027, 12");
+        fall_transition (delay_template_12x10) {
+          index_1 ("4.3, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 480, 640");
+          index_2 ("0.16212, 0.383, 0.589, 0.907, 1.4, 2.15, 3.3, 5.07, 7.8, 12");
           values ( \
-          "9.0422, 11.231, 14.595, 19.768, 27.722, 39.955, 58.766, 87.695, 132.19, 200.61, 305.84", \
-          "10.121, 12.318, 15.692, 20.872, 28.832, 41.069, 59.883, 88.815, 133.31, 201.73, 306.96", \
-          "11.935, 14.163, 17.565, 22.771, 30.752, 43.005, 61.831, 90.771, 135.27, 203.7, 308.93", \
-          "15.312, 17.639, 21.141, 26.438, 34.495, 46.808, 65.678, 94.65, 139.17, 207.61, 312.86", \
-          "17.905, 20.339, 23.952, 29.355, 37.505, 49.892, 68.819, 97.831, 142.38, 210.84, 316.1", \
-          "21.325, 23.929, 27.728, 33.315, 41.632, 54.157, 73.191, 102.28, 146.89, 215.39, 320.67", \
-          "25.79, 28.65, 32.74, 38.632, 47.236, 60.01, 79.243, 108.48, 153.2, 221.77, 327.11", \
-          "31.583, 34.795, 39.315, 45.681, 54.76, 67.966, 87.558, 117.08, 162, 230.72, 336.15", \
-          "39.101, 42.763, 47.865, 54.92, 64.738, 78.657, 98.876, 128.9, 174.2, 243.2, 348.83", \
-          "48.935, 53.122, 58.948, 66.928, 77.816, 92.849, 114.11, 145.02, 191.03, 260.55, 366.55", \
-          "56.101, 60.614, 66.915, 75.539, 87.222, 103.13, 125.27, 156.96, 203.61, 273.62, 379.97", \
-          "64.599, 69.443, 76.241, 85.571, 98.169, 115.15, 138.4, 171.13, 218.65, 289.36, 396.23", \
-          "71.601, 76.676, 83.834, 93.692, 107.01, 124.86, 149.06, 182.72, 231.05, 302.41, 409.77", \
-          "79.557, 84.857, 92.374, 102.78, 116.86, 135.68, 160.97, 195.74, 245.07, 317.24, 425.24" \
+          "9.0639, 14.61, 19.78, 27.759, 40.128, 58.943, 87.794, 132.2, 200.68, 306.05", \
+          "10.15, 15.715, 20.893, 28.879, 41.252, 60.072, 88.925, 133.33, 201.82, 307.18", \
+          "11.969, 17.599, 22.805, 30.814, 43.205, 62.037, 90.899, 135.31, 203.8, 309.17", \
+          "15.34, 21.181, 26.485, 34.577, 47.035, 65.916, 94.812, 139.25, 207.76, 313.14", \
+          "17.922, 23.991, 29.409, 37.601, 50.141, 69.083, 98.025, 142.49, 211.02, 316.42", \
+          "21.312, 27.745, 33.355, 41.725, 54.414, 73.473, 102.5, 147.03, 215.6, 321.02", \
+          "25.725, 32.702, 38.624, 47.295, 60.251, 79.522, 108.71, 153.36, 222.01, 327.49", \
+          "31.503, 39.243, 45.644, 54.806, 68.219, 87.873, 117.36, 162.23, 231.05, 336.64", \
+          "38.985, 47.697, 54.77, 64.675, 78.825, 99.131, 129.16, 174.44, 243.56, 349.36", \
+          "48.91, 58.772, 66.729, 77.688, 92.972, 114.35, 145.31, 191.34, 261.03, 367.24", \
+          "64.806, 76.118, 85.318, 97.904, 115.11, 138.48, 171.31, 218.95, 289.9, 397.06", \
+          "80.092, 92.422, 102.58, 116.54, 135.51, 160.89, 195.76, 245.27, 317.79, 426.15" \
           );
         }
       }

@@ -12,9 +12,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.28684;
-      rise_capacitance : 0.28623;
-      fall_capacitance : 0.28746;
+      capacitance : 0.28743;
+      rise_capacitance : 0.28765;
+      fall_capacitance : 0.28721;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -22,9 +22,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.28976;
-      rise_capacitance : 0.29563;
-      fall_capacitance : 0.28389;
+      capacitance : 0.28930;
+      rise_capacitance : 0.29527;
+      fall_capacitance : 0.28334;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -38,91 +38,91 @@
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template_16x11) {
-          index_1 ("5, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 554.26, 640, 783.84, 960");
-          index_2 ("0.15674, 0.24186, 0.37323, 0.57593, 0.88874, 1.3714, 2.1163, 3.2657, 5.0394, 7.7764, 12");
+          index_1 ("5, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480, 554, 640, 784, 960");
+          index_2 ("0.15674, 0.242, 0.373, 0.576, 0.889, 1.37, 2.12, 3.27, 5.04, 7.78, 12");
           values ( \
-          "12.016, 13.751, 16.424, 20.543, 26.892, 36.684, 51.791, 75.101, 111.07, 166.57, 252.21", \
-          "13.427, 15.189, 17.887, 22.028, 28.396, 38.202, 53.32, 76.636, 112.61, 168.11, 253.76", \
-          "15.419, 17.268, 20.054, 24.276, 30.713, 40.574, 55.732, 79.077, 115.07, 170.59, 256.24", \
-          "18.334, 20.44, 23.501, 27.991, 34.666, 44.723, 60.031, 83.485, 119.55, 175.12, 260.81", \
-          "20.161, 22.515, 25.857, 30.637, 37.583, 47.872, 63.364, 86.956, 123.12, 178.76, 264.49", \
-          "22.166, 24.877, 28.647, 33.891, 41.296, 51.994, 67.823, 91.674, 128.03, 183.8, 269.62", \
-          "24.237, 27.424, 31.797, 37.74, 45.877, 57.268, 73.695, 98.022, 134.73, 190.76, 276.76", \
-          "26.229, 29.997, 35.153, 42.07, 51.303, 63.806, 81.247, 106.42, 143.79, 200.3, 286.64", \
-          "27.988, 32.405, 38.493, 46.658, 57.414, 71.584, 90.661, 117.28, 155.83, 213.23, 300.22", \
-          "29.374, 34.458, 41.563, 51.193, 63.892, 80.383, 101.93, 130.91, 171.49, 230.51, 318.71", \
-          "29.966, 35.427, 43.134, 53.682, 67.679, 85.836, 109.29, 140.2, 182.55, 243.02, 332.34", \
-          "30.373, 36.192, 44.486, 55.964, 71.343, 91.368, 117.08, 150.42, 195.07, 257.54, 348.44", \
-          "30.54, 36.596, 45.291, 57.423, 73.812, 95.267, 122.8, 158.17, 204.86, 269.14, 361.52", \
-          "30.598, 36.878, 45.955, 58.727, 76.134, 99.085, 128.59, 166.28, 215.36, 281.86, 376.09", \
-          "30.481, 37.049, 46.629, 60.265, 79.096, 104.23, 136.76, 178.19, 231.32, 301.72, 399.34", \
-          "30.11, 36.934, 46.971, 61.413, 81.621, 108.97, 144.75, 190.41, 248.43, 323.8, 425.94" \
+          "12.612, 14.338, 16.981, 21.067, 27.352, 36.995, 52.016, 75.034, 110.45, 165.27, 249.69", \
+          "13.64, 15.396, 18.075, 22.198, 28.52, 38.196, 53.244, 76.283, 111.71, 166.54, 250.97", \
+          "15.463, 17.302, 20.079, 24.309, 30.737, 40.507, 55.635, 78.735, 114.21, 169.07, 253.52", \
+          "18.381, 20.44, 23.483, 28.012, 34.744, 44.798, 60.169, 83.461, 119.08, 174.04, 258.56", \
+          "20.265, 22.529, 25.828, 30.654, 37.702, 48.061, 63.704, 87.216, 123, 178.09, 262.7", \
+          "22.348, 24.905, 28.578, 33.857, 41.404, 52.263, 68.369, 92.268, 128.36, 183.67, 268.44", \
+          "24.505, 27.456, 31.649, 37.578, 45.874, 57.52, 74.391, 98.955, 135.58, 191.31, 276.37", \
+          "26.594, 30.045, 34.917, 41.729, 51.093, 63.926, 82.014, 107.69, 145.27, 201.74, 287.35", \
+          "28.408, 32.451, 38.144, 46.059, 56.823, 71.307, 91.201, 118.65, 157.8, 215.57, 302.19", \
+          "29.805, 34.529, 41.175, 50.404, 62.904, 79.552, 101.99, 132.1, 173.8, 233.8, 322.21", \
+          "30.363, 35.521, 42.777, 52.851, 66.491, 84.621, 108.89, 141.04, 184.82, 246.73, 336.74", \
+          "30.698, 36.322, 44.223, 55.19, 70.047, 89.791, 116.13, 150.71, 197.06, 261.46, 353.63", \
+          "30.788, 36.763, 45.146, 56.775, 72.532, 93.488, 121.43, 157.95, 206.47, 273.03, 367.15", \
+          "30.744, 37.094, 45.987, 58.307, 75, 97.224, 126.87, 165.53, 216.51, 285.64, 382.14", \
+          "30.435, 37.358, 47.016, 60.357, 78.414, 102.49, 134.67, 176.62, 231.55, 304.98, 405.66", \
+          "29.807, 37.369, 47.864, 62.292, 81.77, 107.75, 142.58, 188.08, 247.49, 326.08, 432.04" \
           );
         }
         cell_fall (delay_template_16x11) {
-          index_1 ("5, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 554.26, 640, 783.84, 960");
-          index_2 ("0.15674, 0.24186, 0.37323, 0.57593, 0.88874, 1.3714, 2.1163, 3.2657, 5.0394, 7.7764, 12");
+          index_1 ("5, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480, 554, 640, 784, 960");
+          index_2 ("0.15674, 0.242, 0.373, 0.576, 0.889, 1.37, 2.12, 3.27, 5.04, 7.78, 12");
           values ( \
-          "10.972, 12.352, 14.466, 17.703, 22.667, 30.294, 42.03, 60.111, 87.989, 130.99, 197.33", \
-          "13.026, 14.49, 16.706, 20.059, 25.144, 32.883, 44.717, 62.875, 90.811, 133.85, 200.23", \
-          "16.289, 17.936, 20.39, 24.033, 29.443, 37.515, 49.657, 68.079, 96.222, 139.42, 205.9", \
-          "21.236, 23.191, 26.073, 30.28, 36.388, 45.255, 58.222, 77.419, 106.23, 149.96, 216.84", \
-          "24.587, 26.746, 29.917, 34.52, 41.15, 50.663, 64.363, 84.315, 113.83, 158.16, 225.51", \
-          "28.724, 31.128, 34.643, 39.723, 46.993, 57.333, 72.034, 93.095, 123.72, 169.05, 237.23", \
-          "33.842, 36.546, 40.479, 46.128, 54.165, 65.516, 81.499, 104.08, 136.34, 183.26, 252.85", \
-          "40.165, 43.247, 47.699, 54.045, 63.003, 75.563, 93.111, 117.64, 152.16, 201.47, 273.32", \
-          "47.948, 51.507, 56.617, 63.839, 73.931, 87.946, 107.37, 134.28, 171.73, 224.36, 299.63", \
-          "57.524, 61.666, 67.595, 75.923, 87.446, 103.26, 124.93, 154.71, 195.76, 252.74, 332.84", \
-          "64.141, 68.669, 75.152, 84.244, 96.772, 113.85, 137.08, 168.78, 212.26, 272.26, 355.92", \
-          "71.669, 76.608, 83.694, 93.635, 107.3, 125.83, 150.83, 184.7, 230.88, 294.26, 382.01", \
-          "77.661, 82.902, 90.437, 101.03, 115.58, 135.26, 161.68, 197.26, 245.53, 311.54, 402.53", \
-          "84.283, 89.829, 97.827, 109.1, 124.61, 145.54, 173.53, 210.98, 261.53, 330.36, 424.86", \
-          "94.878, 100.85, 109.52, 121.78, 138.73, 161.61, 192.06, 232.5, 286.6, 359.78, 459.72", \
-          "107.26, 113.65, 122.98, 136.27, 154.74, 179.75, 212.99, 256.84, 315, 393.05, 499.01" \
+          "10.874, 12.256, 14.365, 17.613, 22.595, 30.222, 42.087, 60.257, 88.204, 131.45, 198.05", \
+          "12.937, 14.394, 16.594, 19.943, 25.028, 32.75, 44.696, 62.929, 90.923, 134.2, 200.83", \
+          "16.26, 17.894, 20.32, 23.94, 29.32, 37.335, 49.549, 68.003, 96.168, 139.58, 206.29", \
+          "21.283, 23.233, 26.092, 30.277, 36.342, 45.111, 58.088, 77.232, 105.97, 149.83, 216.87", \
+          "24.66, 26.819, 29.975, 34.573, 41.175, 50.591, 64.286, 84.135, 113.51, 157.89, 225.32", \
+          "28.796, 31.197, 34.701, 39.791, 47.06, 57.327, 72.035, 92.955, 123.35, 168.63, 236.79", \
+          "33.902, 36.587, 40.494, 46.154, 54.212, 65.53, 81.57, 104.01, 135.98, 182.73, 252.13", \
+          "40.281, 43.319, 47.714, 54.047, 63.027, 75.593, 93.291, 117.76, 152, 201.05, 272.53", \
+          "48.118, 51.607, 56.611, 63.762, 73.823, 87.827, 107.47, 134.44, 171.69, 224.04, 298.78", \
+          "57.82, 61.9, 67.703, 75.903, 87.307, 103.03, 124.94, 154.89, 195.93, 252.79, 332.33", \
+          "64.458, 68.956, 75.33, 84.283, 96.639, 113.54, 136.97, 168.87, 212.46, 272.5, 355.66", \
+          "71.906, 76.876, 83.904, 93.73, 107.19, 125.45, 150.56, 184.6, 230.97, 294.57, 381.98", \
+          "77.737, 83.073, 90.614, 101.14, 115.49, 134.84, 161.28, 196.96, 245.45, 311.8, 402.59", \
+          "84.132, 89.858, 97.955, 109.24, 124.59, 145.16, 173.09, 210.56, 261.31, 330.62, 425.13", \
+          "94.146, 100.45, 109.39, 121.86, 138.78, 161.31, 191.6, 231.87, 286.09, 359.87, 460.11", \
+          "105.54, 112.44, 122.27, 136.04, 154.72, 179.5, 212.54, 256.02, 314.08, 392.75, 499.27" \
           );
         }
         rise_transition (delay_template_16x11) {
-          index_1 ("5, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 554.26, 640, 783.84, 960");
-          index_2 ("0.15674, 0.24186, 0.37323, 0.57593, 0.88874, 1.3714, 2.1163, 3.2657, 5.0394, 7.7764, 12");
+          index_1 ("5, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480, 554, 640, 784, 960");
+          index_2 ("0.15674, 0.242, 0.373, 0.576, 0.889, 1.37, 2.12, 3.27, 5.04, 7.78, 12");
           values ( \
-          "15.763, 19.354, 24.896, 33.447, 46.642, 67.004, 98.424, 146.91, 221.73, 337.18, 515.34", \
-          "16.476, 20.069, 25.613, 34.166, 47.362, 67.725, 99.146, 147.63, 222.45, 337.91, 516.07", \
-          "17.884, 21.484, 27.035, 35.594, 48.796, 69.163, 100.59, 149.07, 223.89, 339.35, 517.51", \
-          "20.626, 24.254, 29.833, 38.416, 51.638, 72.02, 103.46, 151.95, 226.78, 342.24, 520.4", \
-          "22.828, 26.491, 32.104, 40.719, 53.967, 74.37, 105.82, 154.33, 229.16, 344.62, 522.79", \
-          "25.843, 29.571, 35.249, 43.923, 57.223, 77.665, 109.15, 157.67, 232.52, 348, 526.17", \
-          "29.926, 33.77, 39.569, 48.356, 61.753, 82.273, 113.81, 162.38, 237.26, 352.75, 530.94", \
-          "35.381, 39.43, 45.444, 54.44, 68.019, 88.687, 120.34, 168.99, 243.92, 359.46, 537.67", \
-          "42.558, 46.949, 53.336, 62.701, 76.615, 97.561, 129.43, 178.24, 253.28, 368.89, 547.16", \
-          "51.849, 56.779, 63.779, 73.778, 88.286, 109.74, 142.02, 191.13, 266.39, 382.16, 560.52", \
-          "58.44, 63.802, 71.31, 81.853, 96.891, 118.82, 151.47, 200.88, 276.35, 392.26, 570.73", \
-          "66.004, 71.897, 80.047, 91.301, 107.05, 129.63, 162.83, 212.65, 288.44, 404.56, 583.18", \
-          "71.967, 78.306, 87.012, 98.898, 115.3, 138.48, 172.2, 222.43, 298.52, 414.86, 593.63", \
-          "78.471, 85.312, 94.658, 107.29, 124.49, 148.42, 182.8, 233.56, 310.05, 426.67, 605.64", \
-          "88.691, 96.323, 106.71, 120.6, 139.18, 164.49, 200.08, 251.85, 329.11, 446.3, 625.66", \
-          "100.35, 108.85, 120.43, 135.83, 156.13, 183.22, 220.48, 273.65, 352.01, 470.02, 649.96" \
+          "15.767, 19.363, 24.888, 33.45, 46.649, 66.933, 98.561, 147.06, 221.7, 337.24, 515.2", \
+          "16.482, 20.08, 25.607, 34.169, 47.37, 67.656, 99.284, 147.78, 222.42, 337.97, 515.93", \
+          "17.89, 21.496, 27.03, 35.6, 48.806, 69.095, 100.73, 149.23, 223.87, 339.42, 517.37", \
+          "20.631, 24.265, 29.828, 38.423, 51.65, 71.956, 103.6, 152.11, 226.76, 342.31, 520.27", \
+          "22.834, 26.504, 32.102, 40.73, 53.985, 74.312, 105.97, 154.49, 229.15, 344.7, 522.67", \
+          "25.837, 29.573, 35.239, 43.928, 57.236, 77.605, 109.3, 157.84, 232.51, 348.07, 526.05", \
+          "29.888, 33.744, 39.531, 48.337, 61.745, 82.193, 113.94, 162.53, 237.23, 352.82, 530.8", \
+          "35.332, 39.396, 45.404, 54.424, 68.02, 88.622, 120.49, 169.16, 243.92, 359.55, 537.56", \
+          "42.439, 46.846, 53.228, 62.623, 76.561, 97.447, 129.54, 178.37, 253.25, 368.96, 547.02", \
+          "51.703, 56.648, 63.644, 73.681, 88.226, 109.64, 142.15, 191.3, 266.4, 382.27, 560.44", \
+          "58.267, 63.637, 71.136, 81.721, 96.802, 118.69, 151.6, 201.05, 276.37, 392.39, 570.67", \
+          "65.802, 71.688, 79.816, 91.107, 106.9, 129.45, 162.92, 212.8, 288.43, 404.68, 583.11", \
+          "71.803, 78.11, 86.766, 98.67, 115.11, 138.25, 172.24, 222.53, 298.48, 414.95, 593.53", \
+          "78.466, 85.242, 94.502, 107.12, 124.33, 148.22, 182.87, 233.69, 310.04, 426.8, 605.59", \
+          "89.03, 96.538, 106.77, 120.59, 139.12, 164.34, 200.2, 252.03, 329.15, 446.47, 625.66", \
+          "101.19, 109.5, 120.83, 136.06, 156.24, 183.16, 220.65, 273.86, 352.07, 470.2, 649.97" \
           );
         }
         fall_transition (delay_template_16x11) {
-          index_1 ("5, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 554.26, 640, 783.84, 960");
-          index_2 ("0.15674, 0.24186, 0.37323, 0.57593, 0.88874, 1.3714, 2.1163, 3.2657, 5.0394, 7.7764, 12");
+          index_1 ("5, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480, 554, 640, 784, 960");
+          index_2 ("0.15674, 0.242, 0.373, 0.576, 0.889, 1.37, 2.12, 3.27, 5.04, 7.78, 12");
           values ( \
-          "13.487, 16.13, 20.208, 26.497, 36.201, 51.171, 74.272, 109.92, 164.92, 249.8, 380.78", \
-          "14.554, 17.207, 21.295, 27.594, 37.305, 52.283, 75.388, 111.04, 166.04, 250.93, 381.9", \
-          "16.583, 19.272, 23.397, 29.731, 39.473, 54.475, 77.6, 113.26, 168.28, 253.17, 384.15", \
-          "20.285, 23.089, 27.34, 33.798, 43.651, 58.746, 81.942, 117.66, 172.71, 257.62, 388.62", \
-          "23.064, 25.992, 30.381, 36.981, 46.967, 62.175, 85.461, 121.24, 176.35, 261.29, 392.31", \
-          "26.651, 29.774, 34.39, 41.233, 51.453, 66.869, 90.323, 126.23, 181.43, 266.44, 397.51", \
-          "31.209, 34.621, 39.588, 46.823, 57.441, 73.222, 96.984, 133.14, 188.51, 273.65, 404.8", \
-          "36.938, 40.745, 46.218, 54.047, 65.304, 81.703, 106.01, 142.61, 198.32, 283.7, 415.02", \
-          "44.124, 48.426, 54.568, 63.237, 75.455, 92.846, 118.08, 155.46, 211.79, 297.63, 429.29", \
-          "53.212, 58.082, 65.037, 74.796, 88.354, 107.24, 133.96, 172.69, 230.12, 316.82, 449.09", \
-          "59.676, 64.897, 72.374, 82.87, 97.393, 117.42, 145.35, 185.23, 243.66, 331.14, 464.01", \
-          "67.224, 72.796, 80.812, 92.1, 107.71, 129.08, 158.52, 199.9, 259.67, 348.26, 481.96", \
-          "73.371, 79.188, 87.589, 99.461, 115.9, 138.36, 169.05, 211.74, 272.72, 362.33, 496.84", \
-          "80.299, 86.352, 95.134, 107.6, 124.91, 148.54, 180.66, 224.87, 287.32, 378.21, 513.73", \
-          "91.638, 98.009, 107.31, 120.61, 139.19, 164.61, 199, 245.77, 310.8, 403.99, 541.41", \
-          "105.21, 111.88, 121.68, 135.79, 155.66, 182.98, 219.93, 269.76, 338.02, 434.26, 574.28" \
+          "13.494, 16.141, 20.207, 26.506, 36.215, 51.133, 74.393, 110.06, 164.95, 249.92, 380.78", \
+          "14.561, 17.218, 21.294, 27.602, 37.32, 52.244, 75.509, 111.18, 166.07, 251.04, 381.91", \
+          "16.589, 19.283, 23.396, 29.739, 39.487, 54.436, 77.719, 113.4, 168.3, 253.28, 384.15", \
+          "20.291, 23.1, 27.338, 33.806, 43.665, 58.706, 82.06, 117.79, 172.73, 257.73, 388.61", \
+          "23.075, 26.008, 30.385, 36.994, 46.986, 62.14, 85.584, 121.38, 176.36, 261.39, 392.3", \
+          "26.657, 29.785, 34.388, 41.24, 51.465, 66.825, 90.438, 126.36, 181.44, 266.53, 397.47", \
+          "31.198, 34.613, 39.564, 46.807, 57.427, 73.149, 97.069, 133.23, 188.48, 273.69, 404.72", \
+          "36.946, 40.757, 46.213, 54.052, 65.312, 81.651, 106.12, 142.72, 198.3, 283.76, 414.94", \
+          "44.105, 48.409, 54.529, 63.204, 75.42, 92.742, 118.14, 155.52, 211.71, 297.61, 429.11", \
+          "53.222, 58.098, 65.028, 74.797, 88.356, 107.17, 134.06, 172.78, 230.07, 316.82, 448.92", \
+          "59.697, 64.922, 72.373, 82.879, 97.403, 117.35, 145.46, 185.33, 243.6, 331.14, 463.82", \
+          "67.24, 72.816, 80.802, 92.099, 107.7, 128.99, 158.62, 199.97, 259.58, 348.2, 481.71", \
+          "73.369, 79.188, 87.557, 99.435, 115.87, 138.23, 169.11, 211.76, 272.57, 362.2, 496.49", \
+          "80.321, 86.378, 95.126, 107.6, 124.9, 148.43, 180.74, 224.92, 287.19, 378.09, 513.39", \
+          "91.679, 98.053, 107.32, 120.62, 139.2, 164.5, 199.09, 245.83, 310.65, 403.85, 541.02", \
+          "105.25, 111.92, 121.67, 135.79, 155.64, 182.84, 220, 269.77, 337.8, 434.02, 573.76" \
           );
         }
       }
@@ -131,91 +131,91 @@
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template_16x11) {
-          index_1 ("5, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 554.26, 640, 783.84, 960");
-          index_2 ("0.15674, 0.24186, 0.37323, 0.57593, 0.88874, 1.3714, 2.1163, 3.2657, 5.0394, 7.7764, 12");
+          index_1 ("5, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480, 554, 640, 784, 960");
+          index_2 ("0.15674, 0.242, 0.373, 0.576, 0.889, 1.37, 2.12, 3.27, 5.04, 7.78, 12");
           values ( \
-          "11.755, 13.5, 16.184, 20.313, 26.675, 36.482, 51.609, 74.946, 110.95, 166.51, 252.25", \
-          "13.133, 14.923, 17.651, 21.821, 28.217, 38.051, 53.198, 76.548, 112.57, 168.13, 253.87", \
-          "15.493, 17.429, 20.309, 24.621, 31.141, 41.073, 56.294, 79.698, 115.75, 171.35, 257.1", \
-          "19.083, 21.413, 24.731, 29.487, 36.414, 46.691, 62.182, 85.786, 121.98, 177.67, 263.5", \
-          "21.291, 23.974, 27.709, 32.917, 40.288, 50.96, 66.775, 90.628, 127, 182.82, 268.73", \
-          "23.663, 26.82, 31.153, 37.048, 45.134, 56.479, 72.871, 97.181, 133.9, 189.96, 276.04", \
-          "26.07, 29.816, 34.936, 41.8, 50.968, 63.4, 80.778, 105.91, 143.26, 199.78, 286.19", \
-          "28.383, 32.796, 38.866, 46.989, 57.677, 71.756, 90.737, 117.27, 155.76, 213.15, 300.18", \
-          "30.498, 35.607, 42.727, 52.349, 65, 81.399, 102.82, 131.67, 172.13, 231.08, 319.27", \
-          "32.362, 38.139, 46.328, 57.582, 72.56, 91.965, 116.86, 149.26, 192.99, 254.67, 344.97", \
-          "33.332, 39.471, 48.26, 60.481, 76.924, 98.363, 125.79, 160.97, 207.43, 271.5, 363.74", \
-          "34.221, 40.692, 50.048, 63.212, 81.148, 104.77, 135.07, 173.61, 223.52, 290.77, 385.67", \
-          "34.808, 41.496, 51.227, 65.035, 84.026, 109.26, 141.77, 183.04, 235.9, 305.98, 403.32", \
-          "35.365, 42.252, 52.336, 66.758, 86.783, 113.65, 148.51, 192.77, 249.01, 322.46, 422.81", \
-          "36.109, 43.249, 53.786, 69.016, 90.443, 119.61, 157.92, 206.84, 268.6, 347.82, 453.53", \
-          "36.823, 44.183, 55.121, 71.084, 93.824, 125.23, 167.09, 221.06, 289.2, 375.5, 488.14" \
+          "11.95, 13.711, 16.405, 20.563, 26.952, 36.748, 52, 75.366, 111.31, 166.95, 252.63", \
+          "13.296, 15.106, 17.855, 22.072, 28.517, 38.362, 53.653, 77.05, 113.02, 168.67, 254.37", \
+          "15.612, 17.557, 20.464, 24.848, 31.456, 41.446, 56.857, 80.345, 116.38, 172.08, 257.81", \
+          "19.159, 21.444, 24.76, 29.603, 36.678, 47.099, 62.881, 86.66, 122.91, 178.77, 264.6", \
+          "21.359, 23.943, 27.634, 32.917, 40.463, 51.34, 67.531, 91.642, 128.15, 184.19, 270.15", \
+          "23.723, 26.714, 30.932, 36.86, 45.126, 56.734, 73.611, 98.3, 135.26, 191.64, 277.85", \
+          "26.126, 29.635, 34.547, 41.359, 50.664, 63.389, 81.369, 107.04, 144.8, 201.8, 288.45", \
+          "28.453, 32.589, 38.363, 46.317, 57.038, 71.379, 91.064, 118.33, 157.48, 215.59, 303.08", \
+          "30.559, 35.408, 42.179, 51.496, 63.987, 80.479, 102.6, 132.32, 173.73, 233.75, 322.72", \
+          "32.405, 38.057, 45.953, 56.828, 71.418, 90.604, 116, 149.3, 194.24, 257.45, 349.05", \
+          "33.347, 39.51, 48.116, 59.974, 75.902, 96.868, 124.54, 160.49, 208.24, 274.13, 368.04", \
+          "34.189, 40.905, 50.263, 63.151, 80.482, 103.34, 133.53, 172.54, 223.69, 292.99, 389.97", \
+          "34.732, 41.868, 51.792, 65.441, 83.801, 108.06, 140.15, 181.56, 235.5, 307.73, 407.44", \
+          "35.236, 42.827, 53.354, 67.8, 87.225, 112.93, 147.01, 191.02, 248.08, 323.71, 426.73", \
+          "35.882, 44.18, 55.625, 71.259, 92.233, 120.02, 157.01, 204.92, 266.89, 348.12, 456.81", \
+          "36.467, 45.569, 58.035, 74.952, 97.548, 127.48, 167.45, 219.47, 286.86, 374.63, 490.33" \
           );
         }
         cell_fall (delay_template_16x11) {
-          index_1 ("5, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 554.26, 640, 783.84, 960");
-          index_2 ("0.15674, 0.24186, 0.37323, 0.57593, 0.88874, 1.3714, 2.1163, 3.2657, 5.0394, 7.7764, 12");
+          index_1 ("5, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480, 554, 640, 784, 960");
+          index_2 ("0.15674, 0.242, 0.373, 0.576, 0.889, 1.37, 2.12, 3.27, 5.04, 7.78, 12");
           values ( \
-          "9.8044, 11.22, 13.379, 16.674, 21.712, 29.44, 41.319, 59.611, 87.807, 131.29, 198.39", \
-          "11.744, 13.269, 15.562, 19.006, 24.2, 32.071, 44.074, 62.464, 90.734, 134.27, 201.4", \
-          "14.738, 16.475, 19.046, 22.833, 28.414, 36.686, 49.064, 67.776, 96.301, 140.03, 207.3", \
-          "19.25, 21.313, 24.336, 28.726, 35.065, 44.22, 57.535, 77.147, 106.46, 150.83, 218.57", \
-          "22.316, 24.593, 27.914, 32.708, 39.583, 49.412, 63.515, 83.963, 114.08, 159.15, 227.45", \
-          "26.101, 28.642, 32.323, 37.603, 45.122, 55.787, 70.923, 92.551, 123.89, 170.09, 239.37", \
-          "30.756, 33.633, 37.766, 43.639, 51.932, 63.603, 80.022, 103.21, 136.28, 184.24, 255.12", \
-          "36.445, 39.754, 44.465, 51.088, 60.334, 73.213, 91.176, 116.3, 151.69, 202.18, 275.55", \
-          "43.366, 47.212, 52.659, 60.245, 70.699, 85.07, 104.89, 132.36, 170.66, 224.55, 301.56", \
-          "51.802, 56.284, 62.631, 71.428, 83.432, 99.698, 121.8, 152.08, 193.9, 252.12, 334.1", \
-          "57.611, 62.499, 69.438, 79.06, 92.15, 109.76, 133.48, 165.69, 209.88, 271.05, 356.59", \
-          "64.224, 69.53, 77.095, 87.618, 101.93, 121.09, 146.67, 181.08, 227.92, 292.38, 381.96", \
-          "69.497, 75.103, 83.126, 94.323, 109.57, 129.96, 157.04, 193.21, 242.13, 309.14, 401.89", \
-          "75.341, 81.244, 89.728, 101.62, 117.87, 139.59, 168.32, 206.43, 257.63, 327.4, 423.56", \
-          "84.732, 91.041, 100.17, 113.07, 130.79, 154.55, 185.88, 227.11, 281.93, 355.98, 457.41", \
-          "95.767, 102.46, 112.22, 126.11, 145.37, 171.33, 205.58, 250.39, 309.39, 388.3, 495.59" \
+          "10.506, 11.915, 14.067, 17.382, 22.467, 30.254, 42.367, 60.917, 89.449, 133.6, 201.59", \
+          "12.247, 13.717, 15.939, 19.328, 24.485, 32.336, 44.502, 63.092, 91.653, 135.83, 203.83", \
+          "15.238, 16.871, 19.285, 22.885, 28.253, 36.294, 48.621, 67.335, 95.987, 140.23, 208.28", \
+          "19.911, 21.924, 24.811, 28.958, 34.903, 43.497, 56.314, 75.423, 104.38, 148.83, 217.03", \
+          "22.969, 25.294, 28.586, 33.227, 39.723, 48.877, 62.219, 81.77, 111.07, 155.79, 224.18", \
+          "26.535, 29.263, 33.092, 38.417, 45.715, 55.728, 69.917, 90.218, 120.13, 165.32, 234.05", \
+          "30.691, 33.905, 38.402, 44.611, 53, 64.254, 79.745, 101.27, 132.23, 178.26, 247.62", \
+          "35.653, 39.433, 44.721, 52.009, 61.794, 74.735, 92.125, 115.55, 148.26, 195.76, 266.26", \
+          "41.675, 46.085, 52.258, 60.773, 72.204, 87.247, 107.18, 133.35, 168.77, 218.7, 291.2", \
+          "49.366, 54.49, 61.651, 71.53, 84.82, 102.34, 125.46, 155.38, 194.81, 248.61, 324.49", \
+          "54.911, 60.499, 68.289, 79.023, 93.472, 112.56, 137.79, 170.34, 212.77, 269.68, 348.43", \
+          "61.47, 67.569, 76.039, 87.676, 103.33, 124.05, 151.52, 186.98, 232.91, 293.64, 376.09", \
+          "66.87, 73.368, 82.358, 94.671, 111.21, 133.11, 162.23, 199.9, 248.6, 312.49, 398.14", \
+          "73.06, 79.996, 89.552, 102.59, 120.04, 143.17, 173.98, 213.97, 265.68, 333.13, 422.54", \
+          "83.291, 90.924, 101.36, 115.49, 134.31, 159.19, 192.44, 235.8, 292.06, 365.16, 460.83", \
+          "95.659, 104.1, 115.55, 130.9, 151.18, 177.87, 213.58, 260.4, 321.48, 400.9, 503.96" \
           );
         }
         rise_transition (delay_template_16x11) {
-          index_1 ("5, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 554.26, 640, 783.84, 960");
-          index_2 ("0.15674, 0.24186, 0.37323, 0.57593, 0.88874, 1.3714, 2.1163, 3.2657, 5.0394, 7.7764, 12");
+          index_1 ("5, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480, 554, 640, 784, 960");
+          index_2 ("0.15674, 0.242, 0.373, 0.576, 0.889, 1.37, 2.12, 3.27, 5.04, 7.78, 12");
           values ( \
-          "16.025, 19.608, 25.136, 33.665, 46.826, 67.132, 98.468, 146.82, 221.44, 336.58, 514.25", \
-          "16.995, 20.584, 26.119, 34.653, 47.818, 68.128, 99.466, 147.82, 222.44, 337.58, 515.25", \
-          "18.875, 22.487, 28.044, 36.599, 49.781, 70.104, 101.45, 149.81, 224.43, 339.58, 517.26", \
-          "22.414, 26.107, 31.747, 40.377, 53.624, 73.997, 105.38, 153.77, 228.41, 343.57, 521.25", \
-          "25.149, 28.938, 34.676, 43.4, 56.727, 77.165, 108.6, 157.02, 231.69, 346.86, 524.56", \
-          "28.76, 32.714, 38.627, 47.521, 60.998, 81.559, 113.09, 161.58, 236.29, 351.5, 529.22", \
-          "33.437, 37.662, 43.876, 53.07, 66.821, 87.611, 119.32, 167.94, 242.75, 358.02, 535.78", \
-          "39.373, 44.022, 50.721, 60.423, 74.657, 95.866, 127.91, 176.78, 251.77, 367.17, 545.02", \
-          "46.776, 52.038, 59.476, 69.992, 85.039, 106.98, 139.64, 188.99, 264.32, 379.97, 557.98", \
-          "55.894, 61.975, 70.459, 82.199, 98.542, 121.73, 155.47, 205.69, 281.68, 397.79, 576.13", \
-          "62.165, 68.815, 78.058, 90.734, 108.12, 132.37, 167.06, 218.08, 294.69, 411.25, 589.92", \
-          "69.257, 76.529, 86.633, 100.41, 119.1, 144.7, 180.68, 232.8, 310.28, 427.5, 606.63", \
-          "74.868, 82.604, 93.372, 108.04, 127.79, 154.57, 191.7, 244.84, 323.15, 440.99, 620.58", \
-          "81.034, 89.249, 100.71, 116.34, 137.3, 165.44, 203.95, 258.35, 337.7, 456.35, 636.52", \
-          "90.835, 99.73, 112.22, 129.31, 152.18, 182.59, 223.48, 280.13, 361.42, 481.6, 662.91", \
-          "102.2, 111.77, 125.31, 143.96, 168.97, 202.04, 245.9, 305.48, 389.38, 511.69, 694.62" \
+          "15.975, 19.566, 25.083, 33.63, 46.808, 67.057, 98.63, 147.04, 221.55, 336.89, 514.53", \
+          "16.966, 20.564, 26.088, 34.642, 47.824, 68.078, 99.653, 148.07, 222.58, 337.92, 515.56", \
+          "18.878, 22.503, 28.053, 36.63, 49.832, 70.101, 101.69, 150.11, 224.62, 339.97, 517.62", \
+          "22.453, 26.171, 31.813, 40.477, 53.753, 74.079, 105.71, 154.16, 228.7, 344.06, 521.71", \
+          "25.203, 29.026, 34.779, 43.548, 56.915, 77.315, 109, 157.49, 232.06, 347.44, 525.11", \
+          "28.801, 32.802, 38.747, 47.705, 61.241, 81.779, 113.57, 162.14, 236.76, 352.18, 529.87", \
+          "33.422, 37.71, 43.975, 53.26, 67.099, 87.892, 119.89, 168.61, 243.34, 358.83, 536.57", \
+          "39.304, 44.03, 50.804, 60.635, 75, 96.257, 128.63, 177.64, 252.57, 368.21, 546.05", \
+          "46.58, 51.914, 59.435, 70.111, 85.339, 107.39, 140.45, 189.98, 265.31, 381.22, 559.26", \
+          "55.641, 61.765, 70.312, 82.229, 98.807, 122.18, 156.43, 206.93, 282.99, 399.44, 577.85", \
+          "61.905, 68.559, 77.83, 90.668, 108.31, 132.78, 168.07, 219.44, 296.19, 413.15, 591.92", \
+          "69.03, 76.249, 86.32, 100.22, 119.15, 145.01, 181.66, 234.23, 311.94, 429.63, 608.93", \
+          "74.696, 82.33, 93.005, 107.74, 127.71, 154.75, 192.61, 246.26, 324.87, 443.27, 623.08", \
+          "81.009, 89.064, 100.37, 116, 137.14, 165.54, 204.83, 259.82, 339.57, 458.86, 639.34", \
+          "91.11, 99.756, 111.97, 128.94, 151.88, 182.5, 224.23, 281.59, 363.42, 484.4, 666.15", \
+          "102.92, 112.14, 125.26, 143.62, 168.54, 201.7, 246.4, 306.78, 391.38, 514.69, 698.23" \
           );
         }
         fall_transition (delay_template_16x11) {
-          index_1 ("5, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480, 554.26, 640, 783.84, 960");
-          index_2 ("0.15674, 0.24186, 0.37323, 0.57593, 0.88874, 1.3714, 2.1163, 3.2657, 5.0394, 7.7764, 12");
+          index_1 ("5, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480, 554, 640, 784, 960");
+          index_2 ("0.15674, 0.242, 0.373, 0.576, 0.889, 1.37, 2.12, 3.27, 5.04, 7.78, 12");
           values ( \
-          "10.921, 13.565, 17.642, 23.929, 33.629, 48.594, 71.686, 107.32, 162.3, 247.14, 378.06", \
-          "11.964, 14.623, 18.714, 25.014, 34.724, 49.696, 72.793, 108.43, 163.41, 248.26, 379.18", \
-          "13.926, 16.635, 20.776, 27.121, 36.867, 51.868, 74.985, 110.63, 165.63, 250.48, 381.41", \
-          "17.451, 20.315, 24.615, 31.11, 40.986, 56.09, 79.286, 114.99, 170.02, 254.9, 385.85", \
-          "20.069, 23.087, 27.556, 34.218, 44.245, 59.475, 82.768, 118.54, 173.63, 258.54, 389.51", \
-          "23.437, 26.686, 31.42, 38.357, 48.646, 64.101, 87.574, 123.49, 178.67, 263.65, 394.66", \
-          "27.725, 31.299, 36.423, 43.79, 54.508, 70.354, 94.152, 130.32, 185.68, 270.79, 401.9", \
-          "33.162, 37.159, 42.821, 50.817, 62.205, 78.696, 103.06, 139.68, 195.39, 280.75, 412.03", \
-          "40.069, 44.59, 50.943, 59.798, 72.164, 89.663, 114.97, 152.39, 208.73, 294.56, 426.17", \
-          "48.909, 54.048, 61.245, 71.196, 84.894, 103.87, 130.65, 169.42, 226.87, 313.56, 445.8", \
-          "55.226, 60.772, 68.53, 79.231, 93.878, 113.97, 141.94, 181.83, 240.27, 327.75, 460.58", \
-          "62.586, 68.578, 76.948, 88.476, 104.2, 125.6, 155.02, 196.37, 256.12, 344.69, 478.36", \
-          "68.548, 74.881, 83.721, 95.883, 112.44, 134.88, 165.51, 208.12, 269.06, 358.63, 493.1", \
-          "75.217, 81.916, 91.255, 104.09, 121.55, 145.13, 177.11, 221.18, 283.54, 374.36, 509.83", \
-          "86, 93.259, 103.36, 117.22, 136.04, 161.4, 195.55, 242.05, 306.87, 399.93, 537.26", \
-          "98.687, 106.56, 117.5, 132.49, 152.8, 180.11, 216.73, 266.12, 334, 429.98, 569.84" \
+          "10.979, 13.626, 17.692, 23.99, 33.697, 48.613, 71.869, 107.53, 162.41, 247.36, 378.21", \
+          "12.001, 14.661, 18.738, 25.046, 34.762, 49.684, 72.946, 108.61, 163.49, 248.46, 379.31", \
+          "13.942, 16.644, 20.763, 27.108, 36.854, 51.801, 75.083, 110.76, 165.66, 250.64, 381.51", \
+          "17.474, 20.314, 24.572, 31.046, 40.903, 55.939, 79.289, 115.02, 169.97, 254.99, 385.9", \
+          "20.125, 23.111, 27.522, 34.146, 44.135, 59.279, 82.715, 118.51, 173.51, 258.57, 389.53", \
+          "23.531, 26.746, 31.411, 38.289, 48.512, 63.853, 87.448, 123.37, 178.46, 263.6, 394.62", \
+          "27.847, 31.398, 36.452, 43.746, 54.367, 70.057, 93.941, 130.08, 185.35, 270.62, 401.77", \
+          "33.315, 37.326, 42.946, 50.88, 62.155, 78.448, 102.85, 139.4, 194.99, 280.51, 411.87", \
+          "40.139, 44.721, 51.089, 59.933, 72.201, 89.47, 114.75, 152.04, 208.2, 294.18, 425.89", \
+          "48.863, 54.101, 61.389, 71.438, 85.131, 103.91, 130.65, 169.2, 226.39, 313.2, 445.57", \
+          "55.078, 60.718, 68.599, 79.473, 94.207, 114.16, 142.11, 181.76, 239.88, 327.44, 460.41", \
+          "62.34, 68.38, 76.875, 88.641, 104.56, 125.92, 155.39, 196.49, 255.87, 344.47, 478.28", \
+          "68.253, 74.572, 83.505, 95.932, 112.77, 135.27, 166.03, 208.39, 268.93, 358.5, 493.1", \
+          "74.97, 81.561, 90.933, 104.04, 121.85, 145.62, 177.86, 221.74, 283.69, 374.48, 510.08", \
+          "85.964, 92.919, 102.89, 116.96, 136.21, 161.94, 196.58, 243.05, 307.49, 400.5, 537.95", \
+          "99.125, 106.42, 116.96, 131.98, 152.71, 180.56, 217.96, 267.56, 335.19, 431.16, 571.13" \
           );
         }
       }

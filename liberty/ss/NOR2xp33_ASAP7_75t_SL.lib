@@ -12,9 +12,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.31422;
-      rise_capacitance : 0.31225;
-      fall_capacitance : 0.31619;
+      capacitance : 0.31476;
+      rise_capacitance : 0.31271;
+      fall_capacitance : 0.31682;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -22,9 +22,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.31882;
-      rise_capacitance : 0.32856;
-      fall_capacitance : 0.30908;
+      capacitance : 0.31942;
+      rise_capacitance : 0.32928;
+      fall_capacitance : 0.30955;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -38,71 +38,71 @@
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template_11x10) {
-          index_1 ("3.8, 10, 20, 40, 80, 113.14, 160, 226.27, 320, 391.92, 480");
-          index_2 ("0.167, 0.39265, 0.60208, 0.92321, 1.4156, 2.1707, 3.3285, 5.1037, 7.8259, 12");
+          index_1 ("3.8, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 480");
+          index_2 ("0.167, 0.393, 0.602, 0.923, 1.42, 2.17, 3.33, 5.1, 7.82, 12");
           values ( \
-          "7.4874, 10.292, 12.886, 16.856, 22.935, 32.249, 46.525, 68.411, 101.97, 153.42", \
-          "8.1267, 10.997, 13.626, 17.63, 23.738, 33.076, 47.37, 69.269, 102.83, 154.29", \
-          "8.939, 11.956, 14.671, 18.757, 24.941, 34.342, 48.684, 70.619, 104.21, 155.68", \
-          "10.027, 13.398, 16.332, 20.649, 27.052, 36.645, 51.145, 73.2, 106.88, 158.41", \
-          "11.078, 15.14, 18.55, 23.406, 30.374, 40.51, 55.487, 77.931, 111.91, 163.66", \
-          "11.399, 15.951, 19.72, 25.013, 32.478, 43.13, 58.598, 81.469, 115.79, 167.8", \
-          "11.453, 16.581, 20.787, 26.637, 34.77, 46.169, 62.396, 85.971, 120.89, 173.37", \
-          "11.127, 16.913, 21.622, 28.131, 37.102, 49.501, 66.829, 91.5, 127.41, 180.72", \
-          "10.292, 16.822, 22.088, 29.336, 39.283, 52.926, 71.733, 98.004, 135.47, 190.17", \
-          "9.5044, 16.52, 22.137, 29.845, 40.409, 54.872, 74.714, 102.18, 140.9, 196.76", \
-          "8.4464, 15.996, 21.985, 30.173, 41.378, 56.711, 77.695, 106.55, 146.8, 204.17" \
+          "7.6646, 10.465, 13.046, 17.001, 23.115, 32.331, 46.575, 68.303, 101.69, 152.98", \
+          "8.274, 11.145, 13.768, 17.765, 23.918, 33.166, 47.436, 69.183, 102.58, 153.89", \
+          "9.0322, 12.058, 14.775, 18.868, 25.112, 34.438, 48.771, 70.564, 104, 155.33", \
+          "10.02, 13.401, 16.35, 20.696, 27.19, 36.738, 51.258, 73.197, 106.74, 158.14", \
+          "10.519, 14.191, 17.344, 21.922, 28.66, 38.437, 53.159, 75.26, 108.92, 160.42", \
+          "10.942, 14.992, 18.42, 23.326, 30.428, 40.564, 55.618, 77.998, 111.88, 163.54", \
+          "11.217, 15.729, 19.508, 24.852, 32.465, 43.136, 58.714, 81.557, 115.82, 167.77", \
+          "11.264, 16.326, 20.533, 26.429, 34.72, 46.147, 62.517, 86.105, 121.02, 173.49", \
+          "10.997, 16.692, 21.392, 27.937, 37.059, 49.468, 66.942, 91.65, 127.6, 180.96", \
+          "10.312, 16.751, 22.018, 29.308, 39.404, 53.02, 71.95, 98.25, 135.8, 190.61", \
+          "8.8116, 16.313, 22.355, 30.635, 42.012, 57.26, 78.276, 107.06, 147.34, 204.86" \
           );
         }
         cell_fall (delay_template_11x10) {
-          index_1 ("3.8, 10, 20, 40, 80, 113.14, 160, 226.27, 320, 391.92, 480");
-          index_2 ("0.167, 0.39265, 0.60208, 0.92321, 1.4156, 2.1707, 3.3285, 5.1037, 7.8259, 12");
+          index_1 ("3.8, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 480");
+          index_2 ("0.167, 0.393, 0.602, 0.923, 1.42, 2.17, 3.33, 5.1, 7.82, 12");
           values ( \
-          "7.0272, 9.4473, 11.678, 15.084, 20.291, 28.262, 40.47, 59.181, 87.863, 131.84", \
-          "8.5314, 11.104, 13.429, 16.934, 22.236, 30.288, 42.563, 61.324, 90.043, 134.04", \
-          "10.339, 13.18, 15.695, 19.416, 24.944, 33.211, 45.675, 64.588, 93.422, 137.51", \
-          "12.989, 16.279, 19.14, 23.295, 29.33, 38.14, 51.131, 70.513, 99.731, 144.11", \
-          "16.865, 20.798, 24.177, 29.025, 35.947, 45.825, 60.002, 80.582, 110.9, 156.21", \
-          "19.453, 23.797, 27.508, 32.807, 40.324, 50.963, 66.061, 87.671, 119.04, 165.31", \
-          "22.629, 27.452, 31.555, 37.385, 45.607, 57.163, 73.416, 96.401, 129.27, 177.04", \
-          "26.573, 31.936, 36.496, 42.95, 52.004, 64.646, 82.294, 107.01, 141.91, 191.86", \
-          "31.561, 37.506, 42.577, 49.752, 59.784, 73.708, 93.008, 119.83, 157.3, 210.22", \
-          "35.126, 41.416, 46.803, 54.439, 65.111, 79.888, 100.29, 128.51, 167.76, 222.79", \
-          "39.307, 45.937, 51.645, 59.761, 71.119, 86.828, 108.44, 138.22, 179.42, 236.86" \
+          "7.4407, 9.857, 12.077, 15.472, 20.715, 28.611, 40.812, 59.42, 88.006, 131.93", \
+          "8.8552, 11.404, 13.702, 17.176, 22.492, 30.45, 42.699, 61.343, 89.955, 133.9", \
+          "10.613, 13.434, 15.908, 19.571, 25.072, 33.193, 45.579, 64.327, 93.017, 137.02", \
+          "13.129, 16.488, 19.344, 23.453, 29.433, 38.016, 50.818, 69.908, 98.863, 143.06", \
+          "14.722, 18.46, 21.605, 26.074, 32.477, 41.499, 54.73, 74.196, 103.46, 147.89", \
+          "16.606, 20.78, 24.272, 29.197, 36.166, 45.82, 59.71, 79.791, 109.58, 154.43", \
+          "18.897, 23.555, 27.439, 32.899, 40.57, 51.067, 65.905, 86.939, 117.6, 163.18", \
+          "21.815, 27.002, 31.315, 37.369, 45.858, 57.403, 73.519, 95.946, 127.99, 174.8", \
+          "25.612, 31.377, 36.141, 42.82, 52.189, 64.924, 82.605, 106.89, 140.94, 189.7", \
+          "30.767, 37.197, 42.451, 49.786, 60.071, 74.087, 93.562, 120.18, 156.97, 208.64", \
+          "39.282, 46.667, 52.572, 60.722, 72.097, 87.626, 109.32, 139.05, 179.92, 236.35" \
           );
         }
         rise_transition (delay_template_11x10) {
-          index_1 ("3.8, 10, 20, 40, 80, 113.14, 160, 226.27, 320, 391.92, 480");
-          index_2 ("0.167, 0.39265, 0.60208, 0.92321, 1.4156, 2.1707, 3.3285, 5.1037, 7.8259, 12");
+          index_1 ("3.8, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 480");
+          index_2 ("0.167, 0.393, 0.602, 0.923, 1.42, 2.17, 3.33, 5.1, 7.82, 12");
           values ( \
-          "11.033, 17.402, 23.313, 32.377, 46.276, 67.589, 100.27, 150.38, 227.23, 345.08", \
-          "12.096, 18.46, 24.367, 33.424, 47.312, 68.61, 101.27, 151.36, 228.17, 345.98", \
-          "13.809, 20.166, 26.065, 35.111, 48.983, 70.256, 102.88, 152.92, 229.68, 347.42", \
-          "17.227, 23.572, 29.458, 38.483, 52.322, 73.548, 106.11, 156.06, 232.7, 350.31", \
-          "24.034, 30.367, 36.231, 45.217, 58.994, 80.127, 112.55, 162.33, 238.75, 356.09", \
-          "29.646, 35.978, 41.829, 50.786, 64.515, 85.572, 117.89, 167.52, 243.75, 360.87", \
-          "37.538, 43.886, 49.725, 58.648, 72.312, 93.267, 125.44, 174.86, 250.82, 367.63", \
-          "48.615, 55.017, 60.852, 69.737, 83.319, 104.13, 136.09, 185.23, 260.83, 377.2", \
-          "64.114, 70.652, 76.508, 85.363, 98.846, 119.48, 151.15, 199.88, 274.96, 390.72", \
-          "75.878, 82.566, 88.46, 97.308, 110.73, 131.23, 162.69, 211.12, 285.8, 401.09", \
-          "90.139, 97.062, 103.02, 111.88, 125.24, 145.59, 176.8, 224.86, 299.07, 413.79" \
+          "11.596, 17.934, 23.795, 32.798, 46.736, 67.771, 100.3, 149.94, 226.23, 343.46", \
+          "12.616, 18.954, 24.816, 33.819, 47.757, 68.791, 101.32, 150.96, 227.25, 344.48", \
+          "14.262, 20.601, 26.462, 35.465, 49.403, 70.438, 102.97, 152.61, 228.89, 346.12", \
+          "17.555, 23.893, 29.755, 38.757, 52.696, 73.73, 106.26, 155.9, 232.19, 349.42", \
+          "20.288, 26.626, 32.488, 41.49, 55.429, 76.463, 109, 158.64, 234.92, 352.15", \
+          "24.14, 30.478, 36.34, 45.342, 59.281, 80.315, 112.85, 162.49, 238.77, 356", \
+          "29.573, 35.911, 41.772, 50.775, 64.714, 85.748, 118.28, 167.92, 244.2, 361.43", \
+          "37.31, 43.648, 49.51, 58.512, 72.451, 93.485, 126.02, 175.66, 251.94, 369.17", \
+          "48.175, 54.514, 60.375, 69.378, 83.316, 104.35, 136.88, 186.52, 262.81, 380.04", \
+          "63.65, 69.988, 75.85, 84.853, 98.791, 119.83, 152.36, 202, 278.28, 395.51", \
+          "89.99, 96.329, 102.19, 111.19, 125.13, 146.17, 178.7, 228.34, 304.62, 421.85" \
           );
         }
         fall_transition (delay_template_11x10) {
-          index_1 ("3.8, 10, 20, 40, 80, 113.14, 160, 226.27, 320, 391.92, 480");
-          index_2 ("0.167, 0.39265, 0.60208, 0.92321, 1.4156, 2.1707, 3.3285, 5.1037, 7.8259, 12");
+          index_1 ("3.8, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 480");
+          index_2 ("0.167, 0.393, 0.602, 0.923, 1.42, 2.17, 3.33, 5.1, 7.82, 12");
           values ( \
-          "10.367, 15.31, 19.897, 26.931, 37.716, 54.253, 79.61, 118.49, 178.11, 269.54", \
-          "11.649, 16.593, 21.181, 28.214, 38.997, 55.531, 80.882, 119.76, 179.36, 270.76", \
-          "13.699, 18.652, 23.243, 30.277, 41.059, 57.588, 82.932, 121.79, 181.37, 272.74", \
-          "17.739, 22.728, 27.334, 34.38, 45.167, 61.692, 87.022, 125.86, 185.4, 276.7", \
-          "25.6, 30.727, 35.398, 42.495, 53.316, 69.855, 95.172, 133.96, 193.43, 284.6", \
-          "31.916, 37.21, 41.963, 49.131, 60.003, 76.571, 101.89, 140.66, 200.06, 291.14", \
-          "40.589, 46.179, 51.085, 58.388, 69.366, 86.002, 111.35, 150.1, 209.43, 300.37", \
-          "52.414, 58.51, 63.689, 71.244, 82.428, 99.208, 124.63, 163.38, 222.63, 313.4", \
-          "68.436, 75.345, 80.992, 88.995, 100.56, 117.64, 143.24, 182.04, 241.22, 331.77", \
-          "80.292, 87.861, 93.907, 102.31, 114.24, 131.59, 157.37, 196.26, 255.41, 345.81", \
-          "94.405, 102.79, 109.36, 118.29, 130.71, 148.47, 174.54, 213.57, 272.72, 362.97" \
+          "10.586, 15.528, 20.097, 27.116, 37.983, 54.381, 79.744, 118.44, 177.91, 269.31", \
+          "11.836, 16.779, 21.35, 28.369, 39.237, 55.635, 80.998, 119.7, 179.17, 270.56", \
+          "13.843, 18.792, 23.366, 30.387, 41.257, 57.657, 83.021, 121.72, 181.19, 272.59", \
+          "17.821, 22.794, 27.379, 34.41, 45.287, 61.693, 87.061, 125.77, 185.24, 276.63", \
+          "21.087, 26.092, 30.691, 37.736, 48.623, 65.037, 90.41, 129.12, 188.59, 279.99", \
+          "25.634, 30.703, 35.332, 42.402, 53.31, 69.739, 95.125, 133.84, 193.32, 284.72", \
+          "31.937, 37.133, 41.822, 48.943, 59.892, 76.352, 101.76, 140.49, 199.98, 291.39", \
+          "40.69, 46.141, 50.95, 58.174, 69.207, 85.728, 111.18, 149.94, 209.46, 300.88", \
+          "52.538, 58.496, 63.544, 70.973, 82.17, 98.813, 124.35, 163.18, 222.73, 314.19", \
+          "68.519, 75.498, 81.026, 88.868, 100.4, 117.29, 143.01, 181.96, 241.6, 333.11", \
+          "93.304, 102.83, 109.55, 118.43, 130.78, 148.29, 174.46, 213.72, 273.57, 365.22" \
           );
         }
       }
@@ -111,75 +111,75 @@
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template_12x10) {
-          index_1 ("3.8, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480");
-          index_2 ("0.167, 0.39265, 0.60208, 0.92321, 1.4156, 2.1707, 3.3285, 5.1037, 7.8259, 12");
+          index_1 ("3.8, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480");
+          index_2 ("0.167, 0.393, 0.602, 0.923, 1.42, 2.17, 3.33, 5.1, 7.82, 12");
           values ( \
-          "6.7855, 9.6403, 12.27, 16.285, 22.425, 31.824, 46.223, 68.291, 102.12, 153.99", \
-          "7.9613, 10.984, 13.716, 17.834, 24.07, 33.551, 48.014, 70.131, 104, 155.89", \
-          "9.2919, 12.594, 15.518, 19.855, 26.317, 36.009, 50.655, 72.918, 106.89, 158.87", \
-          "11.128, 14.873, 18.136, 22.897, 29.85, 40.066, 55.218, 77.927, 112.27, 164.52", \
-          "12.271, 16.31, 19.802, 24.862, 32.189, 42.842, 58.46, 81.619, 116.35, 168.93", \
-          "13.576, 17.976, 21.743, 27.164, 34.956, 46.18, 62.451, 86.289, 121.67, 174.79", \
-          "15.027, 19.88, 23.986, 29.845, 38.199, 50.132, 67.261, 92.061, 128.41, 182.44", \
-          "16.58, 22.007, 26.541, 32.94, 41.973, 54.765, 72.964, 99.037, 136.79, 192.21", \
-          "18.164, 24.299, 29.373, 36.455, 46.33, 60.16, 79.654, 107.32, 146.95, 204.38", \
-          "19.691, 26.654, 32.393, 40.337, 51.276, 66.391, 87.451, 117.06, 159.05, 219.21", \
-          "20.522, 28.01, 34.192, 42.728, 54.415, 70.433, 92.571, 123.49, 167.1, 229.21", \
-          "21.289, 29.316, 35.972, 45.163, 57.699, 74.755, 98.124, 130.52, 175.93, 240.25" \
+          "7.2592, 10.103, 12.715, 16.712, 22.885, 32.185, 46.555, 68.471, 102.14, 153.88", \
+          "8.3183, 11.299, 13.988, 18.06, 24.299, 33.652, 48.064, 70.011, 103.7, 155.46", \
+          "9.5867, 12.85, 15.712, 19.96, 26.364, 35.857, 50.382, 72.413, 106.17, 157.96", \
+          "11.256, 15.097, 18.347, 23.026, 29.87, 39.764, 54.633, 76.936, 110.89, 162.84", \
+          "12.197, 16.461, 20.017, 25.061, 32.307, 42.596, 57.829, 80.435, 114.63, 166.75", \
+          "13.191, 17.959, 21.897, 27.418, 35.225, 46.101, 61.911, 85.026, 119.64, 172.08", \
+          "14.25, 19.595, 23.983, 30.089, 38.622, 50.317, 66.988, 90.917, 126.24, 179.25", \
+          "15.428, 21.43, 26.327, 33.113, 42.534, 55.296, 73.183, 98.352, 134.83, 188.82", \
+          "16.792, 23.536, 28.994, 36.526, 46.946, 60.982, 80.437, 107.34, 145.57, 201.16", \
+          "18.487, 26.113, 32.201, 40.548, 52.059, 67.536, 88.885, 118.08, 158.83, 216.91", \
+          "19.695, 27.925, 34.425, 43.283, 55.46, 71.824, 94.388, 125.14, 167.74, 227.78", \
+          "21.117, 30.041, 36.996, 46.398, 59.265, 76.535, 100.36, 132.81, 177.52, 239.92" \
           );
         }
         cell_fall (delay_template_12x10) {
-          index_1 ("3.8, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480");
-          index_2 ("0.167, 0.39265, 0.60208, 0.92321, 1.4156, 2.1707, 3.3285, 5.1037, 7.8259, 12");
+          index_1 ("3.8, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480");
+          index_2 ("0.167, 0.393, 0.602, 0.923, 1.42, 2.17, 3.33, 5.1, 7.82, 12");
           values ( \
-          "7.063, 9.5144, 11.77, 15.217, 20.492, 28.574, 40.962, 59.952, 89.069, 133.71", \
-          "8.2974, 10.916, 13.246, 16.755, 22.08, 30.198, 42.611, 61.619, 90.748, 135.4", \
-          "9.7763, 12.771, 15.295, 18.979, 24.448, 32.678, 45.174, 64.241, 93.411, 138.09", \
-          "11.776, 15.536, 18.531, 22.692, 28.598, 37.196, 49.98, 69.26, 98.582, 143.37", \
-          "12.966, 17.259, 20.636, 25.226, 31.566, 40.559, 53.672, 73.208, 102.72, 147.64", \
-          "14.309, 19.199, 23.053, 28.228, 35.209, 44.831, 58.503, 78.495, 108.35, 153.52", \
-          "15.869, 21.373, 25.774, 31.679, 39.538, 50.1, 64.671, 85.443, 115.93, 161.57", \
-          "17.759, 23.85, 28.825, 35.566, 44.529, 56.39, 72.319, 94.36, 125.92, 172.41", \
-          "20.156, 26.771, 32.302, 39.922, 50.158, 63.672, 81.503, 105.48, 138.82, 186.78", \
-          "23.318, 30.375, 36.409, 44.883, 56.465, 71.905, 92.187, 118.92, 155, 205.43", \
-          "25.661, 32.937, 39.233, 48.171, 60.532, 77.17, 99.105, 127.85, 166.09, 218.57", \
-          "28.481, 35.948, 42.478, 51.845, 64.955, 82.804, 106.51, 137.54, 178.39, 233.5" \
+          "6.7607, 9.2118, 11.458, 14.89, 20.184, 28.157, 40.472, 59.252, 88.102, 132.43", \
+          "8.0796, 10.695, 13.036, 16.56, 21.938, 29.979, 42.347, 61.166, 90.044, 134.39", \
+          "9.6459, 12.595, 15.143, 18.884, 24.471, 32.69, 45.206, 64.136, 93.095, 137.5", \
+          "11.733, 15.33, 18.327, 22.58, 28.705, 37.43, 50.392, 69.682, 98.916, 143.52", \
+          "12.958, 17.011, 20.347, 25.016, 31.616, 40.825, 54.248, 73.935, 103.49, 148.34", \
+          "14.319, 18.901, 22.647, 27.843, 35.083, 44.993, 59.13, 79.47, 109.57, 154.86", \
+          "15.874, 21.05, 25.264, 31.084, 39.126, 49.977, 65.15, 86.508, 117.53, 163.57", \
+          "17.749, 23.59, 28.323, 34.845, 43.83, 55.863, 72.446, 95.31, 127.79, 175.11", \
+          "20.086, 26.677, 31.97, 39.242, 49.256, 62.648, 80.978, 105.88, 140.51, 189.87", \
+          "23.17, 30.652, 36.571, 44.649, 55.754, 70.627, 90.988, 118.46, 156.07, 208.52", \
+          "25.443, 33.54, 39.866, 48.445, 60.206, 75.968, 97.592, 126.76, 166.49, 221.3", \
+          "28.169, 36.972, 43.751, 52.863, 65.295, 81.953, 104.86, 135.83, 177.92, 235.52" \
           );
         }
         rise_transition (delay_template_12x10) {
-          index_1 ("3.8, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480");
-          index_2 ("0.167, 0.39265, 0.60208, 0.92321, 1.4156, 2.1707, 3.3285, 5.1037, 7.8259, 12");
+          index_1 ("3.8, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480");
+          index_2 ("0.167, 0.393, 0.602, 0.923, 1.42, 2.17, 3.33, 5.1, 7.82, 12");
           values ( \
-          "11.402, 17.787, 23.712, 32.798, 46.729, 68.091, 100.85, 151.07, 228.09, 346.18", \
-          "12.583, 18.972, 24.898, 33.984, 47.914, 69.272, 102.02, 152.24, 229.24, 347.31", \
-          "14.463, 20.867, 26.799, 35.888, 49.818, 71.173, 103.91, 154.12, 231.09, 349.13", \
-          "18.138, 24.601, 30.557, 39.664, 53.604, 74.959, 107.69, 157.87, 234.8, 352.78", \
-          "21.103, 27.64, 33.63, 42.762, 56.719, 78.08, 110.81, 160.97, 237.87, 355.79", \
-          "25.187, 31.861, 37.914, 47.098, 61.091, 82.471, 115.2, 165.34, 242.2, 360.05", \
-          "30.77, 37.688, 43.859, 53.142, 67.21, 88.636, 121.38, 171.5, 248.31, 366.07", \
-          "38.342, 45.676, 52.058, 61.529, 75.743, 97.268, 130.06, 180.18, 256.93, 374.55", \
-          "48.536, 56.539, 63.285, 73.091, 87.583, 109.31, 142.22, 192.37, 269.05, 386.52", \
-          "62.187, 71.2, 78.537, 88.918, 103.91, 126.02, 159.18, 209.44, 286.09, 403.37", \
-          "72.214, 82.001, 89.822, 100.7, 116.14, 138.62, 172.03, 222.43, 299.09, 416.24", \
-          "84.102, 94.807, 103.23, 114.75, 130.8, 153.79, 187.57, 238.19, 314.9, 431.94" \
+          "11.612, 17.999, 23.904, 32.974, 47.017, 68.208, 100.98, 150.99, 227.85, 345.95", \
+          "12.763, 19.152, 25.059, 34.13, 48.174, 69.366, 102.14, 152.15, 229.01, 347.11", \
+          "14.601, 21.002, 26.914, 35.99, 50.037, 71.231, 104.01, 154.02, 230.87, 348.98", \
+          "18.216, 24.662, 30.595, 39.687, 53.747, 74.95, 107.73, 157.75, 234.61, 352.72", \
+          "21.158, 27.662, 33.62, 42.734, 56.811, 78.027, 110.82, 160.84, 237.71, 355.82", \
+          "25.22, 31.832, 37.84, 46.996, 61.107, 82.348, 115.16, 165.2, 242.07, 360.18", \
+          "30.788, 37.603, 43.706, 52.944, 67.121, 88.41, 121.26, 171.32, 248.2, 366.33", \
+          "38.427, 45.616, 51.898, 61.293, 75.597, 96.982, 129.9, 180.01, 256.93, 375.08", \
+          "48.645, 56.489, 63.098, 72.784, 87.329, 108.9, 141.95, 192.15, 269.14, 387.33", \
+          "62.337, 71.297, 78.49, 88.711, 103.71, 125.63, 158.95, 209.34, 286.46, 404.74", \
+          "72.255, 82.165, 89.876, 100.59, 116.01, 138.27, 171.84, 222.41, 299.66, 418.03", \
+          "83.826, 94.959, 103.37, 114.75, 130.77, 153.51, 187.45, 238.29, 315.73, 434.23" \
           );
         }
         fall_transition (delay_template_12x10) {
-          index_1 ("3.8, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480");
-          index_2 ("0.167, 0.39265, 0.60208, 0.92321, 1.4156, 2.1707, 3.3285, 5.1037, 7.8259, 12");
+          index_1 ("3.8, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480");
+          index_2 ("0.167, 0.393, 0.602, 0.923, 1.42, 2.17, 3.33, 5.1, 7.82, 12");
           values ( \
-          "7.9563, 12.899, 17.486, 24.519, 35.303, 51.839, 77.194, 116.07, 175.69, 267.1", \
-          "9.1937, 14.142, 18.731, 25.766, 36.55, 53.085, 78.438, 117.31, 176.92, 268.33", \
-          "11.161, 16.13, 20.727, 27.767, 38.555, 55.09, 80.442, 119.31, 178.91, 270.3", \
-          "14.997, 20.044, 24.672, 31.737, 42.541, 59.085, 84.438, 123.3, 182.89, 274.25", \
-          "18.085, 23.228, 27.897, 34.993, 45.821, 62.379, 87.738, 126.6, 186.17, 277.51", \
-          "22.325, 27.645, 32.392, 39.551, 50.425, 67.014, 92.389, 131.25, 190.81, 282.13", \
-          "28.1, 33.734, 38.625, 45.905, 56.87, 73.523, 98.935, 137.81, 197.36, 288.64", \
-          "35.893, 42.065, 47.215, 54.717, 65.859, 82.638, 108.13, 147.05, 206.6, 297.84", \
-          "46.317, 53.359, 58.957, 66.861, 78.331, 95.356, 121.01, 160.03, 219.61, 310.81", \
-          "60.166, 68.532, 74.865, 83.463, 95.526, 113.02, 139, 178.22, 237.89, 329.07", \
-          "70.269, 79.659, 86.602, 95.8, 108.4, 126.32, 152.63, 192.05, 251.83, 343.03", \
-          "82.182, 92.793, 100.5, 110.49, 123.82, 142.35, 169.12, 208.86, 268.81, 360.06" \
+          "7.9796, 12.916, 17.481, 24.491, 35.345, 51.723, 77.055, 115.71, 175.11, 266.39", \
+          "9.2292, 14.175, 18.743, 25.756, 36.612, 52.991, 78.324, 116.98, 176.38, 267.66", \
+          "11.207, 16.18, 20.76, 27.783, 38.646, 55.031, 80.367, 119.02, 178.42, 269.71", \
+          "15.035, 20.11, 24.734, 31.792, 42.683, 59.088, 84.439, 123.1, 182.51, 273.8", \
+          "18.103, 23.296, 27.973, 35.077, 46.003, 62.434, 87.804, 126.48, 185.9, 277.19", \
+          "22.284, 27.683, 32.457, 39.644, 50.638, 67.119, 92.525, 131.23, 190.66, 281.97", \
+          "27.947, 33.686, 38.63, 45.969, 57.088, 73.664, 99.14, 137.89, 197.36, 288.69", \
+          "35.65, 41.925, 47.158, 54.764, 66.113, 82.868, 108.48, 147.33, 206.86, 298.23", \
+          "45.948, 53.003, 58.69, 66.743, 78.492, 95.571, 121.43, 160.47, 220.13, 311.59", \
+          "59.922, 68.041, 74.41, 83.176, 95.603, 113.26, 139.58, 178.96, 238.88, 330.51", \
+          "70.261, 79.125, 86.011, 95.349, 108.35, 126.51, 153.26, 192.97, 253.12, 344.93", \
+          "82.61, 92.294, 99.785, 109.82, 123.56, 142.4, 169.74, 209.9, 270.4, 362.46" \
           );
         }
       }

@@ -12,9 +12,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.56793;
-      rise_capacitance : 0.57220;
-      fall_capacitance : 0.56366;
+      capacitance : 0.57072;
+      rise_capacitance : 0.57301;
+      fall_capacitance : 0.56843;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -28,67 +28,67 @@
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template_10x9) {
-          index_1 ("3.1, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.17192, 0.40188, 0.93944, 1.4363, 2.196, 3.3576, 5.1335, 7.8487, 12");
+          index_1 ("3.1, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.17192, 0.402, 0.939, 1.44, 2.2, 3.36, 5.13, 7.85, 12");
           values ( \
-          "3.0055, 3.8493, 5.747, 7.4634, 10.061, 14.008, 20.021, 29.197, 43.213", \
-          "4.3146, 5.3702, 7.6204, 9.5574, 12.386, 16.553, 22.758, 32.091, 46.228", \
-          "5.5792, 6.8415, 9.4672, 11.679, 14.842, 19.387, 25.984, 35.683, 50.134", \
-          "7.4163, 9.0055, 12.189, 14.8, 18.47, 23.648, 30.991, 41.506, 56.766", \
-          "8.5991, 10.422, 14.004, 16.887, 20.892, 26.487, 34.351, 45.489, 61.438", \
-          "9.9909, 12.097, 16.19, 19.423, 23.847, 29.947, 38.436, 50.345, 67.207", \
-          "11.64, 14.069, 18.79, 22.474, 27.437, 34.169, 43.414, 56.252, 74.254", \
-          "13.636, 16.405, 21.854, 26.101, 31.758, 39.305, 49.492, 63.452, 82.829", \
-          "16.13, 19.232, 25.467, 30.375, 36.896, 45.491, 56.891, 72.244, 93.277", \
-          "19.356, 22.763, 29.784, 35.415, 42.95, 52.855, 65.819, 82.958, 106.04" \
+          "3.3411, 4.1759, 6.0676, 7.8032, 10.416, 14.384, 20.423, 29.69, 43.82", \
+          "4.657, 5.6943, 7.8724, 9.7621, 12.516, 16.606, 22.742, 32.083, 46.265", \
+          "5.8355, 7.1559, 9.8002, 11.979, 15.03, 19.398, 25.774, 35.309, 49.638", \
+          "7.3363, 9.0684, 12.476, 15.201, 18.879, 23.915, 30.938, 41.05, 55.85", \
+          "8.2779, 10.255, 14.135, 17.228, 21.367, 26.947, 34.554, 45.238, 60.544", \
+          "9.4321, 11.68, 16.075, 19.577, 24.259, 30.523, 38.929, 50.46, 66.572", \
+          "10.912, 13.468, 18.418, 22.357, 27.635, 34.698, 44.111, 56.809, 74.129", \
+          "12.897, 15.824, 21.39, 25.791, 31.698, 39.638, 50.235, 64.431, 83.449", \
+          "15.588, 18.979, 25.251, 30.139, 36.685, 45.521, 57.393, 73.334, 94.524", \
+          "19.348, 23.35, 30.492, 35.921, 43.132, 52.87, 66.049, 83.895, 107.68" \
           );
         }
         cell_fall (delay_template_10x9) {
-          index_1 ("3.1, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.17192, 0.40188, 0.93944, 1.4363, 2.196, 3.3576, 5.1335, 7.8487, 12");
+          index_1 ("3.1, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.17192, 0.402, 0.939, 1.44, 2.2, 3.36, 5.13, 7.85, 12");
           values ( \
-          "2.5945, 3.3367, 4.9866, 6.4664, 8.6957, 12.072, 17.205, 25.03, 36.976", \
-          "3.653, 4.5956, 6.585, 8.2797, 10.735, 14.327, 19.65, 27.63, 39.695", \
-          "4.5929, 5.7339, 8.0932, 10.061, 12.848, 16.813, 22.518, 30.851, 43.217", \
-          "5.79, 7.242, 10.144, 12.509, 15.809, 20.414, 26.869, 36.01, 49.163", \
-          "6.4381, 8.1179, 11.405, 14.037, 17.671, 22.7, 29.687, 39.46, 53.3", \
-          "7.0555, 9.0227, 12.81, 15.783, 19.829, 25.367, 32.993, 43.557, 58.322", \
-          "7.5713, 9.8815, 14.305, 17.722, 22.296, 28.459, 36.848, 48.366, 64.302", \
-          "7.9035, 10.594, 15.788, 19.774, 25.035, 31.998, 41.325, 53.981, 71.333", \
-          "7.964, 11.046, 17.11, 21.793, 27.932, 35.937, 46.458, 60.505, 79.548", \
-          "7.6582, 11.115, 18.09, 23.569, 30.781, 40.12, 52.195, 68.008, 89.103" \
+          "3.0821, 3.7946, 5.4053, 6.8791, 9.093, 12.451, 17.555, 25.383, 37.315", \
+          "4.1533, 5.0593, 6.9558, 8.5892, 10.954, 14.443, 19.655, 27.565, 39.557", \
+          "4.9777, 6.1548, 8.5089, 10.434, 13.101, 16.882, 22.349, 30.47, 42.623", \
+          "5.7654, 7.3442, 10.449, 12.914, 16.21, 20.668, 26.804, 35.53, 48.185", \
+          "6.1119, 7.9362, 11.512, 14.341, 18.093, 23.093, 29.817, 39.131, 52.314", \
+          "6.4249, 8.5279, 12.629, 15.866, 20.154, 25.827, 33.345, 43.514, 57.526", \
+          "6.7158, 9.1451, 13.83, 17.514, 22.394, 28.85, 37.354, 48.679, 63.91", \
+          "7.0056, 9.8376, 15.198, 19.37, 24.888, 32.205, 41.857, 54.642, 71.555", \
+          "7.3147, 10.66, 16.826, 21.538, 27.729, 35.941, 46.828, 61.29, 80.312", \
+          "7.6795, 11.713, 18.902, 24.249, 31.178, 40.324, 52.488, 68.767, 90.263" \
           );
         }
         rise_transition (delay_template_10x9) {
-          index_1 ("3.1, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.17192, 0.40188, 0.93944, 1.4363, 2.196, 3.3576, 5.1335, 7.8487, 12");
+          index_1 ("3.1, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.17192, 0.402, 0.939, 1.44, 2.2, 3.36, 5.13, 7.85, 12");
           values ( \
-          "3.8641, 5.5736, 9.5582, 13.237, 18.861, 27.457, 40.598, 60.69, 91.408", \
-          "5.0712, 6.8401, 10.882, 14.583, 20.224, 28.833, 41.984, 62.081, 92.804", \
-          "6.5666, 8.4762, 12.67, 16.436, 22.129, 30.777, 43.957, 64.075, 94.811", \
-          "9.0201, 11.262, 15.877, 19.845, 25.713, 34.502, 47.787, 67.982, 98.772", \
-          "10.744, 13.248, 18.25, 22.426, 28.486, 37.437, 50.851, 71.142, 102", \
-          "12.924, 15.747, 21.285, 25.779, 32.153, 41.385, 55.03, 75.498, 106.49", \
-          "15.718, 18.901, 25.121, 30.069, 36.924, 46.615, 60.66, 81.45, 112.68", \
-          "19.376, 22.93, 29.949, 35.492, 43.032, 53.432, 68.137, 89.487, 121.16", \
-          "24.272, 28.179, 36.056, 42.314, 50.757, 62.176, 77.908, 100.19, 132.64", \
-          "30.948, 35.172, 43.899, 50.946, 60.476, 73.246, 90.467, 114.22, 147.97" \
+          "3.8713, 5.5817, 9.5629, 13.273, 18.9, 27.487, 40.588, 60.721, 91.437", \
+          "5.0765, 6.8443, 10.88, 14.612, 20.256, 28.855, 41.965, 62.103, 92.823", \
+          "6.5754, 8.4808, 12.664, 16.459, 22.152, 30.789, 43.927, 64.085, 94.818", \
+          "9.0389, 11.275, 15.872, 19.866, 25.728, 34.5, 47.74, 67.971, 98.756", \
+          "10.771, 13.272, 18.255, 22.455, 28.505, 37.435, 50.798, 71.123, 101.97", \
+          "12.946, 15.775, 21.297, 25.814, 32.172, 41.375, 54.961, 75.457, 106.43", \
+          "15.716, 18.917, 25.131, 30.105, 36.937, 46.589, 60.562, 81.369, 112.58", \
+          "19.351, 22.942, 29.981, 35.566, 43.088, 53.443, 68.065, 89.421, 121.06", \
+          "24.16, 28.125, 36.055, 42.378, 50.811, 62.182, 77.814, 100.08, 132.48", \
+          "30.745, 35.049, 43.878, 51.029, 60.584, 73.324, 90.449, 114.18, 147.85" \
           );
         }
         fall_transition (delay_template_10x9) {
-          index_1 ("3.1, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.17192, 0.40188, 0.93944, 1.4363, 2.196, 3.3576, 5.1335, 7.8487, 12");
+          index_1 ("3.1, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.17192, 0.402, 0.939, 1.44, 2.2, 3.36, 5.13, 7.85, 12");
           values ( \
-          "3.0013, 4.3519, 7.4997, 10.406, 14.849, 21.64, 32.023, 47.896, 72.164", \
-          "4.1139, 5.5122, 8.7041, 11.628, 16.083, 22.884, 33.273, 49.151, 73.423", \
-          "5.5255, 7.0398, 10.352, 13.324, 17.819, 24.649, 35.06, 50.953, 75.234", \
-          "7.91, 9.7078, 13.363, 16.494, 21.123, 28.059, 38.549, 54.498, 78.819", \
-          "9.6253, 11.654, 15.634, 18.932, 23.711, 30.772, 41.358, 57.378, 81.75", \
-          "11.826, 14.145, 18.585, 22.145, 27.175, 34.453, 45.215, 61.369, 85.837", \
-          "14.684, 17.335, 22.379, 26.322, 31.745, 39.388, 50.459, 66.856, 91.506", \
-          "18.459, 21.461, 27.232, 31.693, 37.692, 45.912, 57.503, 74.331, 99.314", \
-          "23.541, 26.886, 33.458, 38.562, 45.344, 54.414, 66.835, 84.394, 109.97", \
-          "30.496, 34.153, 41.541, 47.375, 55.131, 65.365, 79.023, 97.76, 124.35" \
+          "3.0274, 4.378, 7.521, 10.45, 14.892, 21.671, 32.013, 47.905, 72.152", \
+          "4.1418, 5.5411, 8.7293, 11.676, 16.131, 22.92, 33.269, 49.166, 73.416", \
+          "5.5521, 7.0687, 10.379, 13.377, 17.873, 24.692, 35.063, 50.976, 75.237", \
+          "7.9293, 9.7297, 13.388, 16.549, 21.182, 28.11, 38.562, 54.534, 78.836", \
+          "9.6417, 11.671, 15.655, 18.988, 23.775, 30.831, 41.383, 57.429, 81.783", \
+          "11.833, 14.147, 18.59, 22.188, 27.229, 34.507, 45.239, 61.423, 85.877", \
+          "14.673, 17.311, 22.348, 26.332, 31.768, 39.414, 50.462, 66.896, 91.537", \
+          "18.457, 21.437, 27.189, 31.692, 37.707, 45.938, 57.515, 74.394, 99.38", \
+          "23.522, 26.831, 33.36, 38.499, 45.288, 54.368, 66.78, 84.405, 110", \
+          "30.511, 34.12, 41.44, 47.299, 55.051, 65.291, 78.948, 97.774, 124.41" \
           );
         }
       }

@@ -12,9 +12,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.53503;
-      rise_capacitance : 0.53639;
-      fall_capacitance : 0.53367;
+      capacitance : 0.53826;
+      rise_capacitance : 0.53793;
+      fall_capacitance : 0.53859;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -28,75 +28,75 @@
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template_12x10) {
-          index_1 ("3.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480");
-          index_2 ("0.16487, 0.38865, 0.5967, 0.91614, 1.4066, 2.1596, 3.3157, 5.0907, 7.8159, 12");
+          index_1 ("3.6, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480");
+          index_2 ("0.16487, 0.389, 0.597, 0.916, 1.41, 2.16, 3.32, 5.09, 7.82, 12");
           values ( \
-          "3.7149, 4.7497, 5.6744, 7.0567, 9.1331, 12.272, 17.044, 24.331, 35.487, 52.591", \
-          "5.2885, 6.5775, 7.6915, 9.3024, 11.633, 15.029, 20.038, 27.526, 38.841, 56.063", \
-          "6.9997, 8.5684, 9.9072, 11.817, 14.525, 18.365, 23.849, 31.797, 43.517, 61.07", \
-          "9.52, 11.512, 13.176, 15.515, 18.787, 23.352, 29.72, 38.66, 51.391, 69.875", \
-          "11.152, 13.46, 15.355, 17.985, 21.625, 26.662, 33.635, 43.319, 56.896, 76.249", \
-          "13.041, 15.768, 17.97, 20.98, 25.081, 30.685, 38.377, 48.972, 63.651, 84.233", \
-          "15.175, 18.438, 21.047, 24.563, 29.268, 35.585, 44.139, 55.816, 71.855, 94.058", \
-          "17.546, 21.455, 24.582, 28.763, 34.272, 41.522, 51.155, 64.129, 81.787, 106.01", \
-          "20.178, 24.808, 28.55, 33.564, 40.126, 48.62, 59.665, 74.251, 93.842, 120.47", \
-          "23.155, 28.529, 32.95, 38.937, 46.807, 56.926, 69.853, 86.54, 108.52, 138.02", \
-          "25.122, 30.92, 35.746, 42.345, 51.081, 62.335, 76.627, 94.855, 118.54, 150", \
-          "27.316, 33.517, 38.744, 45.966, 55.622, 68.134, 84.002, 104.05, 129.74, 163.44" \
+          "4.4139, 5.4004, 6.298, 7.6565, 9.7372, 12.872, 17.696, 25.037, 36.342, 53.64", \
+          "6.072, 7.248, 8.2707, 9.7651, 11.982, 15.239, 20.167, 27.588, 38.954, 56.294", \
+          "7.8597, 9.3801, 10.647, 12.425, 14.946, 18.495, 23.686, 31.322, 42.855, 60.317", \
+          "10.109, 12.24, 13.976, 16.339, 19.548, 23.825, 29.734, 38.008, 50.07, 67.941", \
+          "11.388, 13.923, 15.984, 18.775, 22.522, 27.42, 33.995, 42.912, 55.546, 73.883", \
+          "12.796, 15.792, 18.227, 21.524, 25.938, 31.648, 39.159, 49.046, 62.602, 81.732", \
+          "14.407, 17.922, 20.775, 24.643, 29.828, 36.528, 45.26, 56.515, 71.474, 91.897", \
+          "16.366, 20.479, 23.801, 28.299, 34.341, 42.179, 52.401, 65.46, 82.432, 104.86", \
+          "18.835, 23.655, 27.507, 32.693, 39.649, 48.708, 60.6, 75.827, 95.435, 120.74", \
+          "22.124, 27.832, 32.317, 38.287, 46.237, 56.588, 70.267, 87.944, 110.78, 139.94", \
+          "24.563, 30.906, 35.829, 42.321, 50.9, 62.033, 76.778, 95.952, 120.87, 152.7", \
+          "27.496, 34.588, 40.018, 47.096, 56.355, 68.299, 84.119, 104.8, 131.89, 166.64" \
           );
         }
         cell_fall (delay_template_12x10) {
-          index_1 ("3.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480");
-          index_2 ("0.16487, 0.38865, 0.5967, 0.91614, 1.4066, 2.1596, 3.3157, 5.0907, 7.8159, 12");
+          index_1 ("3.6, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480");
+          index_2 ("0.16487, 0.389, 0.597, 0.916, 1.41, 2.16, 3.32, 5.09, 7.82, 12");
           values ( \
-          "3.2786, 4.1629, 4.9516, 6.1292, 7.8966, 10.567, 14.625, 20.819, 30.302, 44.841", \
-          "4.7175, 5.8354, 6.7973, 8.1829, 10.18, 13.081, 17.351, 23.724, 33.348, 47.991", \
-          "6.266, 7.6427, 8.8132, 10.476, 12.822, 16.129, 20.83, 27.619, 37.605, 52.542", \
-          "8.5283, 10.29, 11.759, 13.819, 16.689, 20.671, 26.189, 33.887, 44.791, 60.567", \
-          "9.9861, 12.033, 13.711, 16.037, 19.246, 23.667, 29.749, 38.137, 49.818, 66.385", \
-          "11.663, 14.09, 16.046, 18.716, 22.346, 27.291, 34.041, 43.277, 55.981, 73.675", \
-          "13.537, 16.455, 18.781, 21.91, 26.088, 31.683, 39.23, 49.474, 63.444, 82.64", \
-          "15.576, 19.096, 21.899, 25.635, 30.544, 36.987, 45.521, 56.964, 72.443, 93.516", \
-          "17.767, 21.971, 25.35, 29.856, 35.729, 43.303, 53.122, 66.042, 83.311, 106.63", \
-          "20.136, 25.059, 29.084, 34.506, 41.592, 50.656, 62.187, 77.02, 96.482, 122.47", \
-          "21.639, 26.976, 31.393, 37.398, 45.298, 55.413, 68.193, 84.426, 105.44, 133.23", \
-          "23.263, 28.999, 33.806, 40.411, 49.184, 60.474, 74.704, 92.596, 115.44, 145.29" \
+          "4.0847, 4.9201, 5.6796, 6.8273, 8.5823, 11.222, 15.278, 21.445, 30.939, 45.46", \
+          "5.6001, 6.6118, 7.4914, 8.7734, 10.667, 13.434, 17.602, 23.858, 33.418, 47.987", \
+          "7.1971, 8.5205, 9.6274, 11.179, 13.371, 16.433, 20.873, 27.356, 37.097, 51.8", \
+          "9.1549, 11.02, 12.551, 14.641, 17.48, 21.247, 26.4, 33.536, 43.831, 58.97", \
+          "10.244, 12.467, 14.287, 16.763, 20.095, 24.441, 30.235, 38.008, 48.886, 64.512", \
+          "11.428, 14.06, 16.214, 19.144, 23.075, 28.164, 34.834, 43.542, 55.337, 71.776", \
+          "12.766, 15.868, 18.4, 21.84, 26.461, 32.438, 40.222, 50.211, 63.363, 81.093", \
+          "14.379, 18.036, 20.999, 25.014, 30.404, 37.391, 46.504, 58.134, 73.174, 92.855", \
+          "16.401, 20.729, 24.196, 28.856, 35.082, 43.158, 53.739, 67.29, 84.726, 107.11", \
+          "19.084, 24.275, 28.363, 33.786, 40.953, 50.203, 62.354, 78.035, 98.318, 124.21", \
+          "21.07, 26.886, 31.414, 37.36, 45.142, 55.123, 68.223, 85.195, 107.28, 135.54", \
+          "23.457, 30.016, 35.058, 41.604, 50.07, 60.83, 74.9, 93.177, 117.11, 147.91" \
           );
         }
         rise_transition (delay_template_12x10) {
-          index_1 ("3.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480");
-          index_2 ("0.16487, 0.38865, 0.5967, 0.91614, 1.4066, 2.1596, 3.3157, 5.0907, 7.8159, 12");
+          index_1 ("3.6, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480");
+          index_2 ("0.16487, 0.389, 0.597, 0.916, 1.41, 2.16, 3.32, 5.09, 7.82, 12");
           values ( \
-          "4.3775, 6.3419, 8.1634, 10.957, 15.242, 21.82, 31.916, 47.416, 71.212, 107.75", \
-          "5.6278, 7.6509, 9.5017, 12.321, 16.628, 23.222, 33.33, 48.838, 72.64, 109.18", \
-          "7.3149, 9.4921, 11.426, 14.323, 18.696, 25.342, 35.49, 51.027, 74.849, 111.4", \
-          "10.07, 12.637, 14.805, 17.937, 22.526, 29.355, 39.647, 55.29, 79.189, 115.79", \
-          "11.971, 14.87, 17.255, 20.621, 25.44, 32.475, 42.937, 58.712, 82.707, 119.38", \
-          "14.303, 17.643, 20.337, 24.054, 29.238, 36.619, 47.38, 63.395, 87.571, 124.37", \
-          "17.162, 21.054, 24.157, 28.367, 34.097, 42.027, 53.291, 69.73, 94.239, 131.29", \
-          "20.684, 25.233, 28.849, 33.709, 40.203, 48.955, 61.025, 78.183, 103.28, 140.79", \
-          "25.078, 30.374, 34.601, 40.269, 47.767, 57.675, 70.959, 89.274, 115.38, 153.7", \
-          "30.661, 36.767, 41.689, 48.311, 57.056, 68.488, 83.487, 103.56, 131.31, 171.02", \
-          "34.659, 41.256, 46.613, 53.853, 63.433, 75.929, 92.191, 113.64, 142.73, 183.66", \
-          "39.351, 46.439, 52.247, 60.141, 70.626, 84.31, 102.03, 125.13, 155.93, 198.44" \
+          "4.4066, 6.3772, 8.2018, 10.997, 15.324, 21.89, 32.044, 47.536, 71.43, 108.01", \
+          "5.6375, 7.6601, 9.51, 12.328, 16.672, 23.252, 33.416, 48.915, 72.814, 109.4", \
+          "7.3252, 9.49, 11.414, 14.299, 18.7, 25.324, 35.521, 51.044, 74.959, 111.56", \
+          "10.105, 12.657, 14.803, 17.903, 22.498, 29.278, 39.596, 55.207, 79.185, 115.83", \
+          "12.017, 14.918, 17.283, 20.611, 25.421, 32.385, 42.851, 58.573, 82.631, 119.33", \
+          "14.336, 17.709, 20.396, 24.078, 29.243, 36.526, 47.259, 63.186, 87.396, 124.2", \
+          "17.143, 21.104, 24.228, 28.424, 34.143, 41.952, 53.149, 69.448, 93.942, 130.95", \
+          "20.613, 25.251, 28.925, 33.819, 40.348, 48.985, 60.961, 77.919, 102.93, 140.33", \
+          "24.94, 30.284, 34.584, 40.335, 47.944, 57.782, 70.975, 89.031, 114.96, 153.06", \
+          "30.576, 36.609, 41.571, 48.299, 57.248, 68.717, 83.713, 103.53, 131.02, 170.38", \
+          "34.68, 41.088, 46.43, 53.75, 63.569, 76.175, 92.524, 113.75, 142.57, 183.06", \
+          "39.561, 46.314, 52.019, 59.927, 70.651, 84.505, 102.42, 125.38, 155.91, 197.92" \
           );
         }
         fall_transition (delay_template_12x10) {
-          index_1 ("3.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480");
-          index_2 ("0.16487, 0.38865, 0.5967, 0.91614, 1.4066, 2.1596, 3.3157, 5.0907, 7.8159, 12");
+          index_1 ("3.6, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480");
+          index_2 ("0.16487, 0.389, 0.597, 0.916, 1.41, 2.16, 3.32, 5.09, 7.82, 12");
           values ( \
-          "3.4198, 4.958, 6.3813, 8.562, 11.905, 17.035, 24.908, 36.993, 55.546, 84.03", \
-          "4.4964, 6.1051, 7.5651, 9.7793, 13.151, 18.303, 26.192, 38.289, 56.85, 85.34", \
-          "5.921, 7.6801, 9.2278, 11.529, 14.979, 20.196, 28.136, 40.27, 58.858, 87.367", \
-          "8.2784, 10.352, 12.105, 14.627, 18.296, 23.713, 31.821, 44.087, 62.772, 91.35", \
-          "9.9598, 12.278, 14.198, 16.914, 20.79, 26.409, 34.699, 47.116, 65.918, 94.582", \
-          "12.092, 14.729, 16.874, 19.857, 24.031, 29.961, 38.546, 51.22, 70.232, 99.055", \
-          "14.79, 17.839, 20.278, 23.617, 28.203, 34.582, 43.621, 56.717, 76.09, 105.2", \
-          "18.207, 21.777, 24.596, 28.399, 33.534, 40.533, 50.235, 63.986, 83.953, 113.56", \
-          "22.553, 26.761, 30.061, 34.463, 40.314, 48.142, 58.764, 73.478, 94.377, 124.81", \
-          "28.14, 33.089, 36.979, 42.138, 48.913, 57.824, 69.678, 85.739, 108.02, 139.77", \
-          "32.163, 37.579, 41.861, 47.542, 54.968, 64.653, 77.4, 94.457, 117.8, 150.62", \
-          "36.897, 42.792, 47.494, 53.75, 61.915, 72.495, 86.281, 104.51, 129.14, 163.28" \
+          "3.3661, 4.9077, 6.3304, 8.5067, 11.871, 16.975, 24.866, 36.903, 55.467, 83.89", \
+          "4.4598, 6.0776, 7.5412, 9.7556, 13.153, 18.283, 26.193, 38.244, 56.818, 85.248", \
+          "5.8993, 7.6663, 9.2218, 11.53, 15.016, 20.221, 28.191, 40.287, 58.893, 87.344", \
+          "8.2771, 10.336, 12.093, 14.628, 18.352, 23.778, 31.941, 44.191, 62.914, 91.45", \
+          "9.9856, 12.264, 14.178, 16.902, 20.838, 26.481, 34.848, 47.272, 66.134, 94.774", \
+          "12.155, 14.722, 16.839, 19.813, 24.044, 30.005, 38.692, 51.405, 70.511, 99.34", \
+          "14.9, 17.85, 20.233, 23.531, 28.153, 34.555, 43.715, 56.885, 76.399, 105.56", \
+          "18.39, 21.857, 24.595, 28.319, 33.451, 40.444, 50.27, 64.13, 84.302, 114.04", \
+          "22.75, 26.895, 30.103, 34.387, 40.179, 47.933, 58.643, 73.468, 94.627, 125.28", \
+          "28.294, 33.294, 37.127, 42.161, 48.83, 57.58, 69.446, 85.575, 108.15, 140.21", \
+          "32.208, 37.779, 42.051, 47.628, 54.938, 64.408, 77.099, 94.168, 117.8, 150.96", \
+          "36.736, 42.918, 47.681, 53.884, 61.946, 72.264, 85.918, 104.08, 128.94, 163.45" \
           );
         }
       }

@@ -12,9 +12,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.60044;
-      rise_capacitance : 0.60836;
-      fall_capacitance : 0.59251;
+      capacitance : 0.60421;
+      rise_capacitance : 0.61133;
+      fall_capacitance : 0.59709;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -27,68 +27,68 @@
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_10x9) {
-          index_1 ("2.8, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.17863, 0.41437, 0.96126, 1.4641, 2.2299, 3.3963, 5.1729, 7.8788, 12");
+        cell_rise (delay_template_10x8) {
+          index_1 ("2.8, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.17863, 0.414, 0.961, 2.23, 3.4, 5.17, 7.88, 12");
           values ( \
-          "2.4714, 3.224, 4.9156, 6.4434, 8.751, 12.247, 17.556, 25.629, 37.915", \
-          "3.5652, 4.4742, 6.4226, 8.1085, 10.579, 14.229, 19.671, 27.852, 40.221", \
-          "4.6237, 5.6821, 7.9061, 9.7925, 12.504, 16.419, 22.129, 30.555, 43.13", \
-          "6.237, 7.5275, 10.155, 12.337, 15.426, 19.809, 26.059, 35.057, 48.183", \
-          "7.321, 8.7814, 11.693, 14.072, 17.409, 22.105, 28.745, 38.198, 51.813", \
-          "8.6326, 10.309, 13.59, 16.219, 19.859, 24.931, 32.041, 42.072, 56.352", \
-          "10.221, 12.157, 15.91, 18.865, 22.892, 28.423, 36.095, 46.827, 61.958", \
-          "12.167, 14.395, 18.726, 22.1, 26.629, 32.745, 41.104, 52.673, 68.842", \
-          "14.606, 17.138, 22.129, 26.021, 31.197, 38.072, 47.304, 59.892, 77.301", \
-          "17.753, 20.58, 26.271, 30.763, 36.733, 44.587, 54.951, 68.826, 87.738" \
+          "2.8539, 3.588, 5.2573, 9.0669, 12.557, 17.824, 25.879, 38.118", \
+          "3.9128, 4.8033, 6.6985, 10.746, 14.336, 19.685, 27.801, 40.085", \
+          "4.8445, 5.9414, 8.1818, 12.67, 16.475, 22.009, 30.279, 42.679", \
+          "6.1141, 7.5119, 10.311, 15.658, 19.96, 25.981, 34.69, 47.455", \
+          "6.9615, 8.5422, 11.69, 17.636, 22.335, 28.783, 37.917, 51.064", \
+          "8.0403, 9.8289, 13.365, 19.999, 25.19, 32.213, 41.965, 55.71", \
+          "9.4633, 11.497, 15.465, 22.856, 28.618, 36.353, 46.94, 61.563", \
+          "11.409, 13.747, 18.217, 26.429, 32.818, 41.383, 53.021, 68.854", \
+          "14.079, 16.806, 21.879, 30.977, 38.019, 47.475, 60.318, 77.666", \
+          "17.833, 21.084, 26.926, 37.032, 44.757, 55.135, 69.284, 88.404" \
           );
         }
-        cell_fall (delay_template_10x9) {
-          index_1 ("2.8, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.17863, 0.41437, 0.96126, 1.4641, 2.2299, 3.3963, 5.1729, 7.8788, 12");
+        cell_fall (delay_template_10x8) {
+          index_1 ("2.8, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.17863, 0.414, 0.961, 2.23, 3.4, 5.17, 7.88, 12");
           values ( \
-          "2.1789, 2.8409, 4.3166, 5.6421, 7.6382, 10.657, 15.235, 22.192, 32.777", \
-          "2.9733, 3.8053, 5.5641, 7.0672, 9.2495, 12.446, 17.182, 24.268, 34.952", \
-          "3.568, 4.5634, 6.6212, 8.3425, 10.789, 14.283, 19.323, 26.693, 37.622", \
-          "4.1914, 5.4436, 7.9477, 9.9922, 12.85, 16.853, 22.49, 30.503, 42.062", \
-          "4.429, 5.8644, 8.6842, 10.948, 14.079, 18.423, 24.483, 32.996, 45.102", \
-          "4.5315, 6.1907, 9.4127, 11.956, 15.425, 20.183, 26.754, 35.897, 48.736", \
-          "4.408, 6.3242, 10.042, 12.943, 16.844, 22.114, 29.306, 39.211, 52.977", \
-          "3.9463, 6.137, 10.434, 13.779, 18.231, 24.156, 32.114, 42.94, 57.835", \
-          "3.0081, 5.4709, 10.396, 14.266, 19.402, 26.162, 35.096, 47.059, 63.315", \
-          "1.4175, 4.1318, 9.6918, 14.138, 20.078, 27.875, 38.058, 51.462, 69.391" \
+          "2.5863, 3.2258, 4.6738, 7.9644, 10.973, 15.51, 22.445, 32.979", \
+          "3.368, 4.176, 5.8753, 9.4412, 12.569, 17.203, 24.214, 34.803", \
+          "3.8381, 4.8638, 6.9381, 11.002, 14.38, 19.237, 26.432, 37.165", \
+          "4.1168, 5.4529, 8.1184, 13.125, 17.068, 22.489, 30.205, 41.378", \
+          "4.1219, 5.644, 8.6727, 14.322, 18.703, 24.608, 32.818, 44.444", \
+          "4.0035, 5.736, 9.1652, 15.542, 20.458, 27, 35.913, 48.237", \
+          "3.7307, 5.7098, 9.5843, 16.754, 22.277, 29.595, 39.438, 52.767", \
+          "3.2555, 5.5407, 9.9321, 17.958, 24.142, 32.345, 43.334, 58.016", \
+          "2.5211, 5.1983, 10.211, 19.164, 26.031, 35.17, 47.446, 63.785", \
+          "1.4236, 4.6287, 10.438, 20.452, 28.031, 38.132, 51.78, 70.015" \
           );
         }
-        rise_transition (delay_template_10x9) {
-          index_1 ("2.8, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.17863, 0.41437, 0.96126, 1.4641, 2.2299, 3.3963, 5.1729, 7.8788, 12");
+        rise_transition (delay_template_10x8) {
+          index_1 ("2.8, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.17863, 0.414, 0.961, 2.23, 3.4, 5.17, 7.88, 12");
           values ( \
-          "3.5151, 5.0713, 8.6771, 11.991, 17.037, 24.723, 36.429, 54.257, 81.41", \
-          "4.7685, 6.3534, 9.9864, 13.311, 18.366, 26.057, 37.767, 55.598, 82.754", \
-          "6.3829, 8.0365, 11.742, 15.097, 20.176, 27.886, 39.61, 57.45, 84.612", \
-          "9.338, 11.161, 15.075, 18.527, 23.69, 31.466, 43.24, 61.117, 88.304", \
-          "11.622, 13.584, 17.695, 21.249, 26.505, 34.36, 46.195, 64.117, 91.337", \
-          "14.708, 16.846, 21.236, 24.952, 30.363, 38.354, 50.299, 68.306, 95.588", \
-          "18.907, 21.249, 26.007, 29.957, 35.61, 43.829, 55.969, 74.13, 101.53", \
-          "24.672, 27.23, 32.431, 36.698, 42.706, 51.282, 63.748, 82.182, 109.79", \
-          "32.657, 35.427, 41.117, 45.776, 52.263, 61.365, 74.348, 93.243, 121.23", \
-          "43.797, 46.76, 52.949, 58.052, 65.134, 74.95, 88.699, 108.33, 136.96" \
+          "3.4867, 5.0413, 8.6501, 17.018, 24.732, 36.402, 54.27, 81.433", \
+          "4.737, 6.3191, 9.9537, 18.34, 26.06, 37.733, 55.604, 82.769", \
+          "6.3523, 8.001, 11.705, 20.143, 27.88, 39.567, 57.446, 84.617", \
+          "9.3145, 11.131, 15.037, 23.648, 31.448, 43.182, 61.094, 88.289", \
+          "11.609, 13.566, 17.667, 26.467, 34.342, 46.133, 64.088, 91.314", \
+          "14.697, 16.833, 21.214, 30.321, 38.327, 50.223, 68.258, 95.542", \
+          "18.883, 21.23, 25.982, 35.558, 43.783, 55.863, 74.045, 101.44", \
+          "24.664, 27.238, 32.448, 42.697, 51.273, 63.667, 82.111, 109.71", \
+          "32.605, 35.403, 41.123, 52.252, 61.348, 74.243, 93.129, 121.08", \
+          "43.75, 46.757, 53.007, 65.21, 75.028, 88.68, 108.29, 136.86" \
           );
         }
-        fall_transition (delay_template_10x9) {
-          index_1 ("2.8, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.17863, 0.41437, 0.96126, 1.4641, 2.2299, 3.3963, 5.1729, 7.8788, 12");
+        fall_transition (delay_template_10x8) {
+          index_1 ("2.8, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.17863, 0.414, 0.961, 2.23, 3.4, 5.17, 7.88, 12");
           values ( \
-          "2.7889, 4.0416, 6.9447, 9.6127, 13.676, 19.864, 29.289, 43.644, 65.507", \
-          "4.0119, 5.2868, 8.2096, 10.885, 14.954, 21.146, 30.574, 44.93, 66.795", \
-          "5.6107, 6.9435, 9.922, 12.619, 16.706, 22.911, 32.347, 46.71, 68.579", \
-          "8.5629, 10.058, 13.213, 15.986, 20.134, 26.386, 35.857, 50.245, 72.131", \
-          "10.842, 12.486, 15.824, 18.683, 22.904, 29.214, 38.729, 53.148, 75.056", \
-          "13.901, 15.753, 19.375, 22.377, 26.726, 33.141, 42.738, 57.217, 79.167", \
-          "18.021, 20.137, 24.167, 27.397, 31.961, 38.563, 48.308, 62.9, 84.932", \
-          "23.607, 26.033, 30.608, 34.175, 39.08, 45.996, 56.005, 70.804, 92.99", \
-          "31.252, 34.012, 39.253, 43.283, 48.696, 56.112, 66.569, 81.736, 104.21", \
-          "41.815, 44.905, 50.894, 55.509, 61.62, 69.784, 80.961, 96.758, 119.74" \
+          "2.7478, 3.9997, 6.9061, 13.646, 19.859, 29.258, 43.648, 65.526", \
+          "3.9676, 5.2409, 8.1659, 14.918, 21.135, 30.536, 44.929, 66.807", \
+          "5.5658, 6.8954, 9.874, 16.663, 22.892, 32.302, 46.7, 68.583", \
+          "8.5228, 10.013, 13.163, 20.082, 26.356, 35.798, 50.22, 72.118", \
+          "10.812, 12.452, 15.783, 22.855, 29.183, 38.667, 53.118, 75.037", \
+          "13.874, 15.725, 19.337, 26.672, 33.101, 42.661, 57.168, 79.127", \
+          "17.982, 20.106, 24.128, 31.894, 38.501, 48.201, 62.814, 84.849", \
+          "23.585, 26.035, 30.615, 39.055, 45.967, 55.92, 70.73, 92.911", \
+          "31.187, 33.989, 39.259, 48.671, 56.072, 66.453, 81.614, 104.06", \
+          "41.75, 44.908, 50.97, 61.694, 69.843, 80.927, 96.698, 119.63" \
           );
         }
       }

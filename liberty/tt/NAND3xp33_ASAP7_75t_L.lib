@@ -12,9 +12,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.46282;
-      rise_capacitance : 0.45001;
-      fall_capacitance : 0.47562;
+      capacitance : 0.46416;
+      rise_capacitance : 0.45129;
+      fall_capacitance : 0.47704;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -22,9 +22,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.43818;
-      rise_capacitance : 0.43936;
-      fall_capacitance : 0.43701;
+      capacitance : 0.44028;
+      rise_capacitance : 0.43954;
+      fall_capacitance : 0.44103;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -32,9 +32,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.45657;
-      rise_capacitance : 0.45960;
-      fall_capacitance : 0.45353;
+      capacitance : 0.45666;
+      rise_capacitance : 0.45937;
+      fall_capacitance : 0.45395;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -48,67 +48,67 @@
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template_10x10) {
-          index_1 ("3.1, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.17192, 0.40188, 0.61444, 0.93944, 1.4363, 2.196, 3.3576, 5.1335, 7.8487, 12");
+          index_1 ("3.1, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.17192, 0.402, 0.614, 0.939, 1.44, 2.2, 3.36, 5.13, 7.85, 12");
           values ( \
-          "4.6994, 5.9192, 7.0328, 8.7219, 11.288, 15.193, 21.147, 30.236, 44.122, 65.343", \
-          "6.4003, 7.8095, 9.0558, 10.897, 13.623, 17.682, 23.772, 32.973, 46.943, 68.227", \
-          "8.0689, 9.7242, 11.163, 13.248, 16.261, 20.633, 27.032, 36.511, 50.713, 72.177", \
-          "10.435, 12.452, 14.185, 16.667, 20.194, 25.19, 32.289, 42.484, 57.353, 79.385", \
-          "11.96, 14.215, 16.14, 18.882, 22.756, 28.199, 35.844, 46.656, 62.157, 84.778", \
-          "13.759, 16.305, 18.463, 21.518, 25.805, 31.788, 40.118, 51.752, 68.162, 91.695", \
-          "15.861, 18.766, 21.212, 24.649, 29.433, 36.059, 45.216, 57.884, 75.516, 100.37", \
-          "18.301, 21.637, 24.435, 28.343, 33.739, 41.141, 51.284, 65.203, 84.38, 111.03", \
-          "21.146, 24.971, 28.185, 32.665, 38.814, 47.17, 58.503, 73.913, 94.965, 123.9", \
-          "24.519, 28.864, 32.542, 37.687, 44.743, 54.274, 67.069, 84.277, 107.56, 139.29" \
+          "5.2086, 6.4194, 7.5232, 9.203, 11.777, 15.664, 21.58, 30.592, 44.429, 65.532", \
+          "6.8049, 8.1858, 9.4035, 11.21, 13.913, 17.919, 23.937, 33.03, 46.929, 68.076", \
+          "8.3821, 10.042, 11.461, 13.508, 16.475, 20.744, 27.003, 36.3, 50.361, 71.629", \
+          "10.449, 12.58, 14.366, 16.882, 20.415, 25.306, 32.195, 42.077, 56.639, 78.305", \
+          "11.708, 14.141, 16.172, 19.016, 22.973, 28.368, 35.816, 46.264, 61.351, 83.46", \
+          "13.187, 15.961, 18.27, 21.493, 25.956, 31.988, 40.192, 51.463, 67.369, 90.215", \
+          "15, 18.16, 20.776, 24.419, 29.453, 36.234, 45.385, 57.77, 74.876, 98.883", \
+          "17.344, 20.953, 23.915, 28.019, 33.677, 41.295, 51.558, 65.349, 84.104, 109.84", \
+          "20.438, 24.587, 27.946, 32.559, 38.881, 47.381, 58.849, 74.259, 95.076, 123.19", \
+          "24.689, 29.526, 33.369, 38.574, 45.627, 55.056, 67.787, 84.96, 108.19, 139.33" \
           );
         }
         cell_fall (delay_template_10x10) {
-          index_1 ("3.1, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.17192, 0.40188, 0.61444, 0.93944, 1.4363, 2.196, 3.3576, 5.1335, 7.8487, 12");
+          index_1 ("3.1, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.17192, 0.402, 0.614, 0.939, 1.44, 2.2, 3.36, 5.13, 7.85, 12");
           values ( \
-          "5.701, 7.3198, 8.8063, 11.07, 14.519, 19.781, 27.817, 40.094, 58.857, 87.539", \
-          "7.2056, 8.9815, 10.572, 12.95, 16.514, 21.882, 30.007, 42.355, 61.171, 89.891", \
-          "8.658, 10.678, 12.45, 15.045, 18.851, 24.464, 32.815, 45.356, 64.325, 93.16", \
-          "10.547, 12.957, 15.041, 18.045, 22.352, 28.534, 37.476, 50.575, 70.027, 99.25", \
-          "11.653, 14.314, 16.605, 19.891, 24.566, 31.202, 40.659, 54.291, 74.246, 103.9", \
-          "12.862, 15.815, 18.348, 21.968, 27.09, 34.3, 44.452, 58.856, 79.59, 109.96", \
-          "14.156, 17.449, 20.265, 24.274, 29.924, 37.829, 48.86, 64.307, 86.177, 117.67", \
-          "15.513, 19.193, 22.336, 26.8, 33.064, 41.787, 53.882, 70.657, 94.074, 127.21", \
-          "16.906, 21.014, 24.528, 29.514, 36.494, 46.172, 59.519, 77.903, 103.3, 138.71", \
-          "18.325, 22.88, 26.796, 32.368, 40.169, 50.957, 65.766, 86.045, 113.85, 152.19" \
+          "6.0795, 7.6938, 9.1703, 11.423, 14.881, 20.112, 28.082, 40.231, 58.892, 87.356", \
+          "7.4318, 9.2007, 10.778, 13.139, 16.705, 22.033, 30.084, 42.297, 61.005, 89.502", \
+          "8.7489, 10.784, 12.547, 15.124, 18.92, 24.469, 32.717, 45.091, 63.925, 92.514", \
+          "10.37, 12.876, 14.998, 18.023, 22.342, 28.444, 37.23, 50.086, 69.318, 98.216", \
+          "11.265, 14.082, 16.453, 19.806, 24.537, 31.111, 40.399, 53.739, 73.404, 102.65", \
+          "12.224, 15.395, 18.053, 21.794, 27.033, 34.228, 44.222, 58.296, 78.657, 108.51", \
+          "13.291, 16.858, 19.835, 24.012, 29.841, 37.793, 48.71, 63.82, 85.242, 116.07", \
+          "14.553, 18.574, 21.906, 26.564, 33.047, 41.869, 53.915, 70.393, 93.339, 125.69", \
+          "16.11, 20.664, 24.394, 29.573, 36.751, 46.508, 59.818, 77.944, 102.89, 137.41", \
+          "18.152, 23.372, 27.576, 33.344, 41.273, 52.015, 66.679, 86.666, 114.06, 151.5" \
           );
         }
         rise_transition (delay_template_10x10) {
-          index_1 ("3.1, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.17192, 0.40188, 0.61444, 0.93944, 1.4363, 2.196, 3.3576, 5.1335, 7.8487, 12");
+          index_1 ("3.1, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.17192, 0.402, 0.614, 0.939, 1.44, 2.2, 3.36, 5.13, 7.85, 12");
           values ( \
-          "6.1074, 8.6617, 11.021, 14.628, 20.141, 28.569, 41.455, 61.155, 91.274, 137.32", \
-          "7.377, 9.9598, 12.334, 15.954, 21.478, 29.915, 42.806, 62.511, 92.634, 138.69", \
-          "9.0694, 11.731, 14.147, 17.806, 23.364, 31.828, 44.74, 64.459, 94.592, 140.65", \
-          "12.065, 14.956, 17.505, 21.295, 26.97, 35.532, 48.52, 68.295, 98.468, 144.56", \
-          "14.269, 17.381, 20.067, 23.999, 29.809, 38.487, 51.568, 71.415, 101.64, 147.76", \
-          "17.096, 20.526, 23.424, 27.587, 33.624, 42.508, 55.76, 75.74, 106.06, 152.25", \
-          "20.712, 24.564, 27.766, 32.278, 38.682, 47.914, 61.47, 81.693, 112.2, 158.53", \
-          "25.36, 29.727, 33.329, 38.334, 45.291, 55.084, 69.156, 89.814, 120.66, 167.24", \
-          "31.418, 36.36, 40.446, 46.091, 53.821, 64.459, 79.363, 100.77, 132.23, 179.28", \
-          "39.456, 44.99, 49.612, 56.016, 64.742, 76.563, 92.727, 115.34, 147.85, 195.74" \
+          "6.1502, 8.7017, 11.051, 14.651, 20.199, 28.614, 41.458, 61.054, 91.168, 137.11", \
+          "7.4392, 10.025, 12.391, 16.007, 21.569, 29.995, 42.846, 62.449, 92.566, 138.51", \
+          "9.1349, 11.81, 14.226, 17.889, 23.492, 31.951, 44.827, 64.448, 94.578, 140.54", \
+          "12.098, 15.022, 17.586, 21.398, 27.14, 35.714, 48.682, 68.371, 98.551, 144.54", \
+          "14.27, 17.418, 20.129, 24.098, 29.992, 38.702, 51.781, 71.555, 101.8, 147.83", \
+          "17.05, 20.506, 23.431, 27.643, 33.788, 42.73, 56.007, 75.939, 106.3, 152.42", \
+          "20.62, 24.463, 27.679, 32.241, 38.773, 48.095, 61.714, 81.929, 112.51, 158.8", \
+          "25.299, 29.59, 33.172, 38.208, 45.3, 55.213, 69.399, 90.109, 121.09, 167.68", \
+          "31.444, 36.208, 40.205, 45.817, 53.648, 64.405, 79.464, 100.99, 132.67, 179.81", \
+          "39.781, 45.008, 49.445, 55.708, 64.445, 76.33, 92.659, 115.47, 148.32, 196.43" \
           );
         }
         fall_transition (delay_template_10x10) {
-          index_1 ("3.1, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.17192, 0.40188, 0.61444, 0.93944, 1.4363, 2.196, 3.3576, 5.1335, 7.8487, 12");
+          index_1 ("3.1, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.17192, 0.402, 0.614, 0.939, 1.44, 2.2, 3.36, 5.13, 7.85, 12");
           values ( \
-          "9.4729, 12.913, 16.093, 20.954, 28.385, 39.746, 57.116, 83.673, 124.28, 186.36", \
-          "10.544, 13.998, 17.185, 22.053, 29.49, 40.857, 58.23, 84.791, 125.4, 187.48", \
-          "12.014, 15.507, 18.716, 23.605, 31.062, 42.444, 59.83, 86.399, 127.01, 189.1", \
-          "14.719, 18.334, 21.616, 26.579, 34.103, 45.542, 62.974, 89.577, 130.21, 192.32", \
-          "16.778, 20.518, 23.88, 28.926, 36.529, 48.038, 65.527, 92.173, 132.84, 194.97", \
-          "19.485, 23.417, 26.906, 32.091, 39.833, 51.468, 69.062, 95.791, 136.52, 198.69", \
-          "23.021, 27.227, 30.908, 36.313, 44.285, 56.138, 73.921, 100.8, 141.65, 203.9", \
-          "27.637, 32.202, 36.153, 41.884, 50.215, 62.429, 80.542, 107.7, 148.76, 211.17", \
-          "33.704, 38.698, 42.997, 49.174, 58.031, 70.808, 89.466, 117.11, 158.56, 221.27", \
-          "41.772, 47.24, 51.948, 58.685, 68.253, 81.85, 101.36, 129.8, 171.94, 235.2" \
+          "9.5418, 12.98, 16.148, 21.004, 28.488, 39.841, 57.17, 83.61, 124.24, 186.23", \
+          "10.62, 14.073, 17.249, 22.112, 29.603, 40.961, 58.293, 84.736, 125.37, 187.36", \
+          "12.097, 15.59, 18.788, 23.674, 31.185, 42.56, 59.905, 86.358, 127, 189", \
+          "14.805, 18.424, 21.698, 26.66, 34.243, 45.678, 63.071, 89.56, 130.23, 192.24", \
+          "16.864, 20.612, 23.968, 29.017, 36.683, 48.192, 65.644, 92.179, 132.88, 194.92", \
+          "19.555, 23.5, 26.987, 32.18, 39.991, 51.63, 69.192, 95.813, 136.58, 198.66", \
+          "23.054, 27.276, 30.959, 36.377, 44.426, 56.291, 74.05, 100.83, 141.72, 203.89", \
+          "27.645, 32.23, 36.187, 41.94, 50.363, 62.602, 80.704, 107.77, 148.89, 211.23", \
+          "33.625, 38.641, 42.947, 49.151, 58.114, 70.929, 89.593, 117.16, 158.68, 221.34", \
+          "41.627, 47.117, 51.834, 58.605, 68.297, 81.952, 101.5, 129.89, 172.14, 235.37" \
           );
         }
       }
@@ -116,68 +116,68 @@
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_10x10) {
-          index_1 ("3.1, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.17192, 0.40188, 0.61444, 0.93944, 1.4363, 2.196, 3.3576, 5.1335, 7.8487, 12");
+        cell_rise (delay_template_10x9) {
+          index_1 ("3.1, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.17192, 0.402, 0.939, 1.44, 2.2, 3.36, 5.13, 7.85, 12");
           values ( \
-          "5.6167, 6.814, 7.9121, 9.582, 12.123, 15.995, 21.901, 30.919, 44.696, 65.753", \
-          "7.4688, 8.8144, 10.019, 11.815, 14.491, 18.497, 24.525, 33.644, 47.501, 68.617", \
-          "9.3443, 10.9, 12.272, 14.28, 17.212, 21.498, 27.808, 37.185, 51.26, 72.547", \
-          "12.047, 13.918, 15.552, 17.92, 21.322, 26.186, 33.148, 43.199, 57.904, 79.734", \
-          "13.827, 15.897, 17.699, 20.302, 24.023, 29.306, 36.784, 47.42, 62.731, 85.126", \
-          "15.979, 18.288, 20.288, 23.165, 27.263, 33.048, 41.175, 52.598, 68.782, 92.056", \
-          "18.58, 21.179, 23.418, 26.622, 31.161, 37.537, 46.443, 58.855, 76.217, 100.77", \
-          "21.723, 24.672, 27.202, 30.803, 35.871, 42.943, 52.762, 66.363, 85.213, 111.51", \
-          "25.533, 28.894, 31.773, 35.856, 41.567, 49.476, 60.373, 75.367, 96.011, 124.53", \
-          "30.209, 34.028, 37.307, 41.96, 48.449, 57.377, 69.572, 86.21, 108.96, 140.16" \
+          "5.9422, 7.1385, 9.9035, 12.467, 16.345, 22.25, 31.25, 45.072, 66.152", \
+          "7.7131, 9.038, 11.992, 14.662, 18.639, 24.631, 33.702, 47.578, 68.698", \
+          "9.5616, 11.112, 14.434, 17.33, 21.536, 27.744, 37, 51.025, 72.257", \
+          "12.107, 14.055, 18.102, 21.5, 26.266, 33.05, 42.848, 57.344, 78.953", \
+          "13.702, 15.907, 20.459, 24.24, 29.47, 36.774, 47.104, 62.098, 84.131", \
+          "15.599, 18.087, 23.216, 27.458, 33.279, 41.294, 52.405, 68.183, 90.925", \
+          "17.938, 20.732, 26.486, 31.245, 37.764, 46.677, 58.855, 75.789, 99.656", \
+          "20.965, 24.093, 30.512, 35.827, 43.12, 53.09, 66.623, 85.158, 110.72", \
+          "24.962, 28.462, 35.58, 41.462, 49.557, 60.666, 75.765, 96.313, 124.19", \
+          "30.446, 34.389, 42.278, 48.749, 57.656, 69.939, 86.736, 109.65, 140.52" \
           );
         }
-        cell_fall (delay_template_10x10) {
-          index_1 ("3.1, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.17192, 0.40188, 0.61444, 0.93944, 1.4363, 2.196, 3.3576, 5.1335, 7.8487, 12");
+        cell_fall (delay_template_10x9) {
+          index_1 ("3.1, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.17192, 0.402, 0.939, 1.44, 2.2, 3.36, 5.13, 7.85, 12");
           values ( \
-          "6.2338, 7.8437, 9.3298, 11.6, 15.068, 20.369, 28.47, 40.855, 59.788, 88.735", \
-          "7.3022, 8.9615, 10.479, 12.782, 16.283, 21.611, 29.736, 42.139, 61.085, 90.041", \
-          "8.509, 10.286, 11.882, 14.273, 17.862, 23.272, 31.467, 43.925, 62.913, 91.899", \
-          "10.171, 12.228, 14.028, 16.658, 20.507, 26.175, 34.602, 47.255, 66.395, 95.494", \
-          "11.101, 13.38, 15.352, 18.199, 22.299, 28.233, 36.916, 49.794, 69.117, 98.355", \
-          "12.028, 14.579, 16.776, 19.919, 24.382, 30.724, 39.823, 53.087, 72.737, 102.23", \
-          "12.897, 15.754, 18.217, 21.731, 26.678, 33.603, 43.34, 57.231, 77.445, 107.41", \
-          "13.662, 16.836, 19.588, 23.527, 29.067, 36.76, 47.403, 62.257, 83.394, 114.16", \
-          "14.297, 17.773, 20.816, 25.202, 31.406, 40.025, 51.855, 68.082, 90.64, 122.73", \
-          "14.791, 18.537, 21.85, 26.67, 33.558, 43.201, 56.457, 74.486, 99.085, 133.24" \
+          "6.9837, 8.5686, 12.251, 15.675, 20.86, 28.763, 40.811, 59.316, 87.542", \
+          "7.8406, 9.4973, 13.286, 16.77, 22.012, 29.966, 42.056, 60.593, 88.843", \
+          "8.7873, 10.579, 14.577, 18.184, 23.544, 31.604, 43.783, 62.39, 90.691", \
+          "10.067, 12.15, 16.631, 20.539, 26.209, 34.56, 46.991, 65.802, 94.258", \
+          "10.781, 13.09, 17.973, 22.148, 28.107, 36.745, 49.438, 68.47, 97.099", \
+          "11.501, 14.096, 19.503, 24.048, 30.423, 39.497, 52.605, 72.005, 100.93", \
+          "12.204, 15.143, 21.206, 26.229, 33.171, 42.87, 56.612, 76.601, 106.03", \
+          "12.886, 16.238, 23.092, 28.711, 36.385, 46.936, 61.596, 82.497, 112.75", \
+          "13.546, 17.388, 25.169, 31.489, 40.044, 51.667, 67.556, 89.769, 121.29", \
+          "14.222, 18.67, 27.559, 34.699, 44.288, 57.201, 74.648, 98.644, 132.03" \
           );
         }
-        rise_transition (delay_template_10x10) {
-          index_1 ("3.1, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.17192, 0.40188, 0.61444, 0.93944, 1.4363, 2.196, 3.3576, 5.1335, 7.8487, 12");
+        rise_transition (delay_template_10x9) {
+          index_1 ("3.1, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.17192, 0.402, 0.939, 1.44, 2.2, 3.36, 5.13, 7.85, 12");
           values ( \
-          "7.624, 10.186, 12.553, 16.172, 21.703, 30.16, 43.088, 62.855, 93.076, 139.28", \
-          "8.9155, 11.497, 13.876, 17.505, 23.046, 31.51, 44.445, 64.216, 94.44, 140.65", \
-          "10.661, 13.3, 15.711, 19.373, 24.943, 33.432, 46.386, 66.171, 96.406, 142.62", \
-          "13.805, 16.616, 19.134, 22.905, 28.578, 37.156, 50.182, 70.021, 100.29, 146.54", \
-          "16.146, 19.131, 21.762, 25.654, 31.446, 40.13, 53.244, 73.152, 103.48, 149.75", \
-          "19.168, 22.413, 25.221, 29.313, 35.307, 44.181, 57.456, 77.493, 107.91, 154.26", \
-          "23.038, 26.644, 29.715, 34.113, 40.438, 49.634, 63.196, 83.469, 114.07, 160.55", \
-          "27.996, 32.062, 35.489, 40.33, 47.159, 56.876, 70.928, 91.621, 122.56, 169.29", \
-          "34.402, 39.005, 42.877, 48.306, 55.85, 66.359, 81.204, 102.62, 134.16, 181.36", \
-          "42.811, 47.988, 52.37, 58.513, 66.992, 78.618, 94.668, 117.25, 149.82, 197.87" \
+          "7.6384, 10.197, 16.164, 21.73, 30.172, 43.056, 62.714, 92.924, 139.01", \
+          "8.9585, 11.543, 17.538, 23.117, 31.569, 44.461, 64.125, 94.339, 140.43", \
+          "10.716, 13.369, 19.446, 25.062, 33.546, 46.463, 66.147, 96.374, 142.48", \
+          "13.827, 16.676, 23.009, 28.752, 37.348, 50.356, 70.11, 100.39, 146.53", \
+          "16.127, 19.159, 25.754, 31.638, 40.363, 53.482, 73.322, 103.67, 149.85", \
+          "19.084, 22.371, 29.365, 35.48, 44.426, 57.74, 77.741, 108.21, 154.49", \
+          "22.885, 26.501, 34.059, 40.528, 49.834, 63.483, 83.769, 114.47, 160.91", \
+          "27.856, 31.865, 40.165, 47.146, 57.007, 71.207, 91.989, 123.1, 169.86", \
+          "34.358, 38.79, 47.975, 55.628, 66.277, 81.316, 102.9, 134.72, 182.06", \
+          "43.137, 47.992, 58.158, 66.632, 78.325, 94.569, 117.41, 150.41, 198.75" \
           );
         }
-        fall_transition (delay_template_10x10) {
-          index_1 ("3.1, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.17192, 0.40188, 0.61444, 0.93944, 1.4363, 2.196, 3.3576, 5.1335, 7.8487, 12");
+        fall_transition (delay_template_10x9) {
+          index_1 ("3.1, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.17192, 0.402, 0.939, 1.44, 2.2, 3.36, 5.13, 7.85, 12");
           values ( \
-          "9.3993, 12.834, 16.008, 20.861, 28.281, 39.627, 56.973, 83.495, 124.05, 186.05", \
-          "10.236, 13.67, 16.843, 21.694, 29.11, 40.45, 57.786, 84.295, 124.83, 186.81", \
-          "11.437, 14.873, 18.046, 22.896, 30.308, 41.639, 58.963, 85.454, 125.96, 187.91", \
-          "13.796, 17.249, 20.428, 25.28, 32.689, 44.008, 61.31, 87.766, 128.23, 190.11", \
-          "15.711, 19.187, 22.377, 27.237, 34.647, 45.961, 63.248, 89.677, 130.1, 191.93", \
-          "18.358, 21.882, 25.096, 29.975, 37.395, 48.707, 65.976, 92.372, 132.74, 194.51", \
-          "21.989, 25.608, 28.871, 33.792, 41.24, 52.559, 69.814, 96.168, 136.47, 198.14", \
-          "26.917, 30.714, 34.075, 39.082, 46.595, 57.949, 75.199, 101.51, 141.72, 203.26", \
-          "33.515, 37.638, 41.182, 46.361, 54.013, 65.455, 82.733, 109, 149.11, 210.48", \
-          "42.209, 46.897, 50.773, 56.277, 64.206, 75.847, 93.225, 119.49, 159.48, 220.64" \
+          "9.4991, 12.93, 20.938, 28.409, 39.743, 57.041, 83.436, 124, 185.89", \
+          "10.323, 13.754, 21.76, 29.227, 40.556, 57.846, 84.228, 124.77, 186.63", \
+          "11.509, 14.942, 22.946, 30.41, 41.731, 59.01, 85.375, 125.89, 187.71", \
+          "13.847, 17.292, 25.303, 32.764, 44.075, 61.334, 87.665, 128.13, 189.87", \
+          "15.754, 19.219, 27.245, 34.707, 46.013, 63.257, 89.561, 129.98, 191.67", \
+          "18.39, 21.898, 29.959, 37.429, 48.732, 65.959, 92.23, 132.59, 194.19", \
+          "22.005, 25.6, 33.742, 41.235, 52.543, 69.754, 95.981, 136.27, 197.74", \
+          "26.946, 30.723, 39.036, 46.587, 57.923, 75.125, 101.3, 141.48, 202.79", \
+          "33.473, 37.617, 46.289, 53.97, 65.382, 82.601, 108.73, 148.78, 209.86", \
+          "41.937, 46.831, 56.249, 64.213, 75.812, 93.115, 119.21, 159.11, 219.89" \
           );
         }
       }
@@ -185,68 +185,68 @@
         related_pin : "C";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_10x9) {
-          index_1 ("3.1, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.17192, 0.40188, 0.93944, 1.4363, 2.196, 3.3576, 5.1335, 7.8487, 12");
+        cell_rise (delay_template_10x10) {
+          index_1 ("3.1, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.17192, 0.402, 0.614, 0.939, 1.44, 2.2, 3.36, 5.13, 7.85, 12");
           values ( \
-          "6.4027, 7.5916, 10.349, 12.885, 16.75, 22.649, 31.657, 45.421, 66.457", \
-          "8.3516, 9.6626, 12.617, 15.271, 19.256, 25.266, 34.369, 48.208, 69.3", \
-          "10.379, 11.874, 15.165, 18.048, 22.29, 28.56, 37.904, 51.949, 73.206", \
-          "13.349, 15.125, 18.982, 22.298, 27.075, 33.957, 43.937, 58.584, 80.362", \
-          "15.336, 17.286, 21.507, 25.118, 30.287, 37.656, 48.193, 63.418, 85.741", \
-          "17.784, 19.936, 24.575, 28.53, 34.167, 42.148, 53.435, 69.498, 92.668", \
-          "20.817, 23.21, 28.336, 32.685, 38.864, 47.575, 59.803, 76.997, 101.4", \
-          "24.59, 27.274, 32.981, 37.792, 44.595, 54.148, 67.495, 86.113, 112.2", \
-          "29.302, 32.335, 38.747, 44.11, 51.647, 62.172, 76.81, 97.126, 125.35", \
-          "35.239, 38.675, 45.927, 51.96, 60.381, 72.051, 88.181, 110.46, 141.23" \
+          "6.6584, 7.8492, 8.9412, 10.609, 13.172, 17.049, 22.957, 31.962, 45.791, 66.885", \
+          "8.5324, 9.8294, 10.996, 12.752, 15.408, 19.377, 25.367, 34.44, 48.323, 69.456", \
+          "10.55, 12.038, 13.349, 15.282, 18.144, 22.325, 28.519, 37.771, 51.801, 73.046", \
+          "13.427, 15.258, 16.846, 19.144, 22.461, 27.161, 33.9, 43.676, 58.17, 79.792", \
+          "15.278, 17.332, 19.108, 21.668, 25.332, 30.46, 37.689, 47.977, 62.958, 85.003", \
+          "17.515, 19.814, 21.801, 24.661, 28.743, 34.415, 42.31, 53.343, 69.087, 91.834", \
+          "20.31, 22.868, 25.079, 28.264, 32.812, 39.123, 47.853, 59.897, 76.758, 100.61", \
+          "23.96, 26.793, 29.238, 32.762, 37.805, 44.82, 54.526, 67.842, 86.234, 111.73", \
+          "28.805, 31.933, 34.621, 38.49, 44.031, 51.764, 62.512, 77.285, 97.58, 125.32", \
+          "35.476, 38.94, 41.894, 46.124, 52.168, 60.62, 72.43, 88.764, 111.27, 141.85" \
           );
         }
-        cell_fall (delay_template_10x9) {
-          index_1 ("3.1, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.17192, 0.40188, 0.93944, 1.4363, 2.196, 3.3576, 5.1335, 7.8487, 12");
+        cell_fall (delay_template_10x10) {
+          index_1 ("3.1, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.17192, 0.402, 0.614, 0.939, 1.44, 2.2, 3.36, 5.13, 7.85, 12");
           values ( \
-          "7.4455, 9.0026, 12.634, 15.988, 21.115, 28.952, 40.934, 59.252, 87.259", \
-          "8.112, 9.7363, 13.464, 16.885, 22.099, 30.059, 42.216, 60.783, 89.143", \
-          "8.662, 10.392, 14.233, 17.701, 22.955, 30.948, 43.135, 61.74, 90.156", \
-          "9.3472, 11.336, 15.496, 19.115, 24.498, 32.595, 44.862, 63.53, 92.005", \
-          "9.6683, 11.868, 16.329, 20.105, 25.631, 33.848, 46.209, 64.949, 93.478", \
-          "9.9086, 12.372, 17.259, 21.281, 27.045, 35.47, 48.001, 66.872, 95.498", \
-          "10.005, 12.773, 18.216, 22.595, 28.73, 37.502, 50.33, 69.437, 98.242", \
-          "9.887, 12.976, 19.086, 23.946, 30.621, 39.939, 53.264, 72.786, 101.92", \
-          "9.4745, 12.876, 19.721, 25.173, 32.577, 42.695, 56.809, 77.032, 106.74", \
-          "8.6696, 12.355, 19.945, 26.067, 34.372, 45.577, 60.858, 82.204, 112.88" \
+          "7.4755, 9.0514, 10.502, 12.722, 16.142, 21.325, 29.23, 41.285, 59.806, 88.059", \
+          "7.9747, 9.5832, 11.057, 13.305, 16.754, 21.966, 29.897, 41.976, 60.514, 88.781", \
+          "8.5612, 10.235, 11.755, 14.058, 17.566, 22.837, 30.821, 42.945, 61.519, 89.811", \
+          "9.3834, 11.218, 12.856, 15.301, 18.968, 24.397, 32.529, 44.777, 63.452, 91.82", \
+          "9.8219, 11.8, 13.546, 16.124, 19.945, 25.534, 33.818, 46.201, 64.985, 93.436", \
+          "10.195, 12.37, 14.27, 17.044, 21.097, 26.936, 35.466, 48.072, 67.043, 95.64", \
+          "10.406, 12.84, 14.947, 17.991, 22.377, 28.588, 37.504, 50.472, 69.758, 98.608", \
+          "10.333, 13.09, 15.462, 18.862, 23.703, 30.446, 39.94, 53.481, 73.29, 102.58", \
+          "9.8284, 12.967, 15.658, 19.496, 24.913, 32.361, 42.662, 57.052, 77.682, 107.69", \
+          "8.7053, 12.296, 15.364, 19.723, 25.842, 34.181, 45.554, 61.144, 83.013, 114.18" \
           );
         }
-        rise_transition (delay_template_10x9) {
-          index_1 ("3.1, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.17192, 0.40188, 0.93944, 1.4363, 2.196, 3.3576, 5.1335, 7.8487, 12");
+        rise_transition (delay_template_10x10) {
+          index_1 ("3.1, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.17192, 0.402, 0.614, 0.939, 1.44, 2.2, 3.36, 5.13, 7.85, 12");
           values ( \
-          "9.1769, 11.736, 17.717, 23.245, 31.695, 44.615, 64.368, 94.568, 140.74", \
-          "10.485, 13.058, 19.056, 24.591, 33.049, 45.974, 65.73, 95.933, 142.11", \
-          "12.276, 14.89, 20.939, 26.498, 34.977, 47.919, 67.689, 97.901, 144.08", \
-          "15.556, 18.299, 24.52, 30.166, 38.722, 51.729, 71.548, 101.8, 148.01", \
-          "18.033, 20.912, 27.325, 33.072, 41.722, 54.807, 74.69, 104.99, 151.23", \
-          "21.259, 24.35, 31.077, 37, 45.817, 59.049, 79.05, 109.44, 155.74", \
-          "25.417, 28.813, 36.03, 42.243, 51.348, 64.842, 85.062, 115.62, 162.05", \
-          "30.748, 34.553, 42.48, 49.145, 58.722, 72.665, 93.277, 124.15, 170.82", \
-          "37.608, 41.914, 50.79, 58.11, 68.417, 83.095, 104.38, 135.82, 182.94", \
-          "46.537, 51.407, 61.448, 69.646, 80.999, 96.809, 119.2, 151.62, 199.54" \
+          "9.1903, 11.751, 14.11, 17.726, 23.3, 31.754, 44.658, 64.347, 94.603, 140.77", \
+          "10.492, 13.066, 15.433, 19.057, 24.638, 33.098, 46.007, 65.7, 95.959, 142.12", \
+          "12.28, 14.892, 17.283, 20.931, 26.535, 35.015, 47.94, 67.645, 97.912, 144.08", \
+          "15.568, 18.305, 20.774, 24.507, 30.193, 38.746, 51.73, 71.481, 101.78, 147.98", \
+          "18.063, 20.932, 23.49, 27.319, 33.103, 41.744, 54.803, 74.613, 104.96, 151.19", \
+          "21.304, 24.383, 27.086, 31.079, 37.033, 45.833, 59.03, 78.951, 109.38, 155.67", \
+          "25.464, 28.854, 31.78, 36.036, 42.275, 51.352, 64.797, 84.923, 115.51, 161.92", \
+          "30.815, 34.634, 37.885, 42.541, 49.235, 58.777, 72.658, 93.158, 124.05, 170.68", \
+          "37.606, 41.961, 45.642, 50.854, 58.219, 68.486, 83.085, 104.23, 135.66, 182.71", \
+          "46.427, 51.403, 55.613, 61.548, 69.839, 81.18, 96.912, 119.14, 151.53, 199.35" \
           );
         }
-        fall_transition (delay_template_10x9) {
-          index_1 ("3.1, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.17192, 0.40188, 0.93944, 1.4363, 2.196, 3.3576, 5.1335, 7.8487, 12");
+        fall_transition (delay_template_10x10) {
+          index_1 ("3.1, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.17192, 0.402, 0.614, 0.939, 1.44, 2.2, 3.36, 5.13, 7.85, 12");
           values ( \
-          "9.0163, 12.452, 20.483, 27.906, 39.257, 56.612, 83.147, 123.72, 185.76", \
-          "9.6949, 13.125, 21.144, 28.557, 39.892, 57.224, 83.729, 124.26, 186.25", \
-          "10.678, 14.101, 22.103, 29.5, 40.813, 58.113, 84.572, 125.04, 186.95", \
-          "12.645, 16.053, 24.02, 31.387, 42.654, 59.889, 86.258, 126.61, 188.36", \
-          "14.275, 17.67, 25.609, 32.95, 44.18, 61.361, 87.655, 127.9, 189.53", \
-          "16.579, 19.956, 27.855, 35.16, 46.337, 63.442, 89.63, 129.74, 191.19", \
-          "19.838, 23.19, 31.031, 38.285, 49.388, 66.386, 92.424, 132.33, 193.52", \
-          "24.447, 27.763, 35.524, 42.706, 53.702, 70.548, 96.374, 136, 196.83", \
-          "30.965, 34.231, 41.877, 48.957, 59.804, 76.435, 101.96, 141.18, 201.51", \
-          "40.182, 43.377, 50.862, 57.797, 68.433, 84.76, 109.86, 148.52, 208.12" \
+          "9.0131, 12.45, 15.617, 20.473, 27.959, 39.315, 56.649, 83.102, 123.76, 185.79", \
+          "9.6938, 13.125, 16.286, 21.134, 28.608, 39.949, 57.263, 83.692, 124.32, 186.33", \
+          "10.68, 14.102, 17.256, 22.092, 29.549, 40.867, 58.153, 84.546, 125.13, 187.1", \
+          "12.653, 16.057, 19.194, 24.007, 31.431, 42.705, 59.932, 86.255, 126.76, 188.64", \
+          "14.291, 17.679, 20.803, 25.597, 32.993, 44.23, 61.409, 87.673, 128.11, 189.93", \
+          "16.599, 19.966, 23.072, 27.838, 35.196, 46.379, 63.491, 89.672, 130.02, 191.73", \
+          "19.854, 23.192, 26.271, 30.998, 38.301, 49.411, 66.426, 92.491, 132.71, 194.28", \
+          "24.491, 27.785, 30.826, 35.499, 42.724, 53.729, 70.608, 96.506, 136.53, 197.92", \
+          "31.002, 34.236, 37.224, 41.82, 48.936, 59.792, 76.479, 102.14, 141.91, 203.02", \
+          "40.275, 43.423, 46.336, 50.822, 57.782, 68.428, 84.842, 110.18, 149.56, 210.28" \
           );
         }
       }

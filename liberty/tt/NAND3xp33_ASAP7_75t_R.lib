@@ -12,9 +12,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.43758;
-      rise_capacitance : 0.42755;
-      fall_capacitance : 0.44760;
+      capacitance : 0.43892;
+      rise_capacitance : 0.42830;
+      fall_capacitance : 0.44953;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -22,9 +22,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.40583;
-      rise_capacitance : 0.39828;
-      fall_capacitance : 0.41338;
+      capacitance : 0.40587;
+      rise_capacitance : 0.39771;
+      fall_capacitance : 0.41403;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -32,9 +32,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.42543;
-      rise_capacitance : 0.42278;
-      fall_capacitance : 0.42808;
+      capacitance : 0.42576;
+      rise_capacitance : 0.42263;
+      fall_capacitance : 0.42890;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -48,75 +48,75 @@
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template_12x10) {
-          index_1 ("3.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480");
-          index_2 ("0.16487, 0.38865, 0.5967, 0.91614, 1.4066, 2.1596, 3.3157, 5.0907, 7.8159, 12");
+          index_1 ("3.6, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480");
+          index_2 ("0.16487, 0.389, 0.597, 0.916, 1.41, 2.16, 3.32, 5.09, 7.82, 12");
           values ( \
-          "5.79, 7.2426, 8.5712, 10.589, 13.661, 18.348, 25.516, 36.498, 53.34, 79.185", \
-          "7.8308, 9.5042, 10.989, 13.186, 16.447, 21.316, 28.645, 39.758, 56.7, 82.618", \
-          "10.098, 12.079, 13.804, 16.305, 19.925, 25.183, 32.894, 44.351, 61.578, 87.716", \
-          "13.411, 15.858, 17.959, 20.964, 25.229, 31.268, 39.851, 52.195, 70.243, 97.077", \
-          "15.584, 18.353, 20.708, 24.051, 28.759, 35.363, 44.631, 57.743, 76.575, 104.13", \
-          "18.161, 21.342, 24.016, 27.778, 33.028, 40.324, 50.459, 64.603, 84.565, 113.25", \
-          "21.166, 24.876, 27.962, 32.256, 38.179, 46.321, 57.52, 72.973, 94.466, 124.79", \
-          "24.615, 28.985, 32.598, 37.579, 44.362, 53.56, 66.056, 83.117, 106.57, 139.14", \
-          "28.543, 33.692, 37.953, 43.804, 51.695, 62.243, 76.359, 95.384, 121.24, 156.71", \
-          "33.044, 39.052, 44.064, 50.967, 60.25, 72.536, 88.725, 110.19, 138.99, 178.04", \
-          "36.02, 42.542, 48.025, 55.612, 65.84, 79.345, 97.013, 120.21, 151.04, 192.54", \
-          "39.327, 46.357, 52.318, 60.623, 71.876, 86.751, 106.12, 131.33, 164.48, 208.73" \
+          "6.615, 8.05, 9.3679, 11.374, 14.462, 19.127, 26.322, 37.28, 54.166, 80.008", \
+          "8.5333, 10.126, 11.548, 13.67, 16.874, 21.646, 28.931, 39.96, 56.899, 82.778", \
+          "10.799, 12.702, 14.343, 16.717, 20.189, 25.216, 32.728, 43.942, 61.024, 87.008", \
+          "13.922, 16.442, 18.548, 21.492, 25.617, 31.318, 39.477, 51.253, 68.792, 95.123", \
+          "15.798, 18.761, 21.219, 24.615, 29.292, 35.605, 44.397, 56.761, 74.806, 101.54", \
+          "17.906, 21.396, 24.28, 28.242, 33.644, 40.806, 50.53, 63.817, 82.703, 110.14", \
+          "20.333, 24.427, 27.804, 32.436, 38.724, 46.981, 57.992, 72.645, 92.863, 121.47", \
+          "23.264, 28.052, 31.99, 37.385, 44.705, 54.292, 66.967, 83.525, 105.75, 136.25", \
+          "26.918, 32.507, 37.073, 43.31, 51.763, 62.847, 77.493, 96.475, 121.47, 154.82", \
+          "31.73, 38.292, 43.593, 50.779, 60.475, 73.193, 90.053, 111.93, 140.53, 177.9", \
+          "35.273, 42.515, 48.312, 56.117, 66.596, 80.315, 98.536, 122.26, 153.28, 193.57", \
+          "39.518, 47.548, 53.909, 62.4, 73.716, 88.473, 108.08, 133.72, 167.35, 210.94" \
           );
         }
         cell_fall (delay_template_12x10) {
-          index_1 ("3.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480");
-          index_2 ("0.16487, 0.38865, 0.5967, 0.91614, 1.4066, 2.1596, 3.3157, 5.0907, 7.8159, 12");
+          index_1 ("3.6, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480");
+          index_2 ("0.16487, 0.389, 0.597, 0.916, 1.41, 2.16, 3.32, 5.09, 7.82, 12");
           values ( \
-          "7.9682, 9.9754, 11.831, 14.671, 19.024, 25.699, 35.943, 51.666, 75.803, 112.86", \
-          "9.6404, 11.78, 13.706, 16.613, 21.022, 27.743, 38.02, 53.767, 77.921, 114.99", \
-          "11.667, 14.119, 16.229, 19.317, 23.891, 30.748, 41.132, 56.958, 81.168, 118.27", \
-          "14.51, 17.649, 20.217, 23.803, 28.868, 36.167, 46.917, 63.026, 87.444, 124.7", \
-          "16.209, 19.859, 22.807, 26.842, 32.389, 40.156, 51.318, 67.762, 92.436, 129.87", \
-          "18.09, 22.339, 25.769, 30.417, 36.67, 45.171, 57.022, 74.055, 99.196, 136.98", \
-          "20.193, 25.084, 29.077, 34.491, 41.7, 51.279, 64.218, 82.243, 108.21, 146.64", \
-          "22.618, 28.146, 32.739, 39.031, 47.43, 58.47, 73.015, 92.618, 119.98, 159.55", \
-          "25.545, 31.659, 36.842, 44.057, 53.813, 66.673, 83.411, 105.36, 134.98, 176.5", \
-          "29.249, 35.871, 41.596, 49.708, 60.881, 75.819, 95.308, 120.51, 153.52, 198.21", \
-          "31.931, 38.808, 44.816, 53.416, 65.403, 81.612, 102.92, 130.42, 166.04, 213.34", \
-          "35.117, 42.219, 48.482, 57.533, 70.297, 87.777, 110.99, 141.08, 179.78, 230.34" \
+          "8.0355, 10.035, 11.878, 14.692, 19.033, 25.606, 35.754, 51.225, 75.073, 111.58", \
+          "9.7262, 11.861, 13.792, 16.7, 21.133, 27.788, 38.004, 53.527, 77.414, 113.95", \
+          "11.765, 14.179, 16.3, 19.419, 24.07, 30.926, 41.317, 56.978, 80.97, 117.58", \
+          "14.607, 17.604, 20.15, 23.776, 28.989, 36.401, 47.307, 63.4, 87.734, 124.6", \
+          "16.298, 19.731, 22.614, 26.662, 32.373, 40.315, 51.744, 68.305, 93.027, 130.19", \
+          "18.156, 22.117, 25.421, 30.017, 36.405, 45.112, 57.345, 74.664, 100.05, 137.74", \
+          "20.22, 24.793, 28.592, 33.854, 41.104, 50.841, 64.231, 82.72, 109.19, 147.8", \
+          "22.608, 27.88, 32.247, 38.28, 46.563, 57.601, 72.558, 92.754, 120.93, 161.08", \
+          "25.461, 31.525, 36.52, 43.404, 52.841, 65.391, 82.287, 104.76, 135.41, 177.96", \
+          "29.092, 36.093, 41.804, 49.63, 60.33, 74.561, 93.715, 119.05, 153.07, 199.18", \
+          "31.711, 39.353, 45.535, 53.962, 65.444, 80.706, 101.28, 128.5, 164.89, 213.68", \
+          "34.816, 43.19, 49.897, 58.974, 71.277, 87.6, 109.63, 138.84, 177.85, 229.78" \
           );
         }
         rise_transition (delay_template_12x10) {
-          index_1 ("3.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480");
-          index_2 ("0.16487, 0.38865, 0.5967, 0.91614, 1.4066, 2.1596, 3.3157, 5.0907, 7.8159, 12");
+          index_1 ("3.6, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480");
+          index_2 ("0.16487, 0.389, 0.597, 0.916, 1.41, 2.16, 3.32, 5.09, 7.82, 12");
           values ( \
-          "7.1306, 10.066, 12.792, 16.977, 23.4, 33.26, 48.397, 71.637, 107.32, 162.1", \
-          "8.4282, 11.395, 14.139, 18.338, 24.774, 34.643, 49.788, 73.033, 108.72, 163.5", \
-          "10.285, 13.346, 16.14, 20.386, 26.862, 36.763, 51.932, 75.194, 110.89, 165.68", \
-          "13.52, 16.865, 19.821, 24.225, 30.842, 40.86, 56.118, 79.446, 115.19, 170.01", \
-          "15.847, 19.472, 22.6, 27.181, 33.962, 44.12, 59.489, 82.901, 118.7, 173.57", \
-          "18.761, 22.799, 26.198, 31.069, 38.132, 48.541, 64.116, 87.686, 123.6, 178.55", \
-          "22.366, 26.969, 30.765, 36.087, 43.613, 54.455, 70.4, 94.262, 130.4, 185.5", \
-          "26.821, 32.132, 36.469, 42.442, 50.684, 62.235, 78.819, 103.21, 139.75, 195.15", \
-          "32.384, 38.511, 43.519, 50.363, 59.633, 72.279, 89.914, 115.22, 152.5, 208.46", \
-          "39.479, 46.466, 52.24, 60.149, 70.781, 85.001, 104.27, 131.09, 169.67, 226.64", \
-          "44.588, 52.072, 58.316, 66.913, 78.483, 93.864, 114.41, 142.51, 182.21, 240.12", \
-          "50.619, 58.58, 65.292, 74.604, 87.195, 103.91, 126.01, 155.72, 196.93, 256.1" \
+          "7.1866, 10.126, 12.851, 17.029, 23.497, 33.316, 48.502, 71.671, 107.41, 162.12", \
+          "8.4845, 11.456, 14.198, 18.392, 24.873, 34.702, 49.894, 73.069, 108.81, 163.53", \
+          "10.339, 13.406, 16.199, 20.44, 26.962, 36.823, 52.041, 75.233, 110.98, 165.71", \
+          "13.565, 16.916, 19.873, 24.275, 30.941, 40.921, 56.23, 79.489, 115.29, 170.05", \
+          "15.887, 19.518, 22.649, 27.228, 34.062, 44.183, 59.607, 82.952, 118.81, 173.62", \
+          "18.784, 22.825, 26.225, 31.095, 38.216, 48.591, 64.224, 87.73, 123.71, 178.59", \
+          "22.36, 26.957, 30.75, 36.067, 43.655, 54.464, 70.472, 94.275, 130.48, 185.52", \
+          "26.816, 32.111, 36.438, 42.404, 50.714, 62.234, 78.893, 103.23, 139.85, 195.2", \
+          "32.353, 38.44, 43.423, 50.243, 59.576, 72.183, 89.9, 115.16, 152.53, 208.45", \
+          "39.481, 46.405, 52.136, 60.001, 70.692, 84.861, 104.22, 131.02, 169.7, 226.66", \
+          "44.614, 52.018, 58.205, 66.74, 78.359, 93.671, 114.32, 142.38, 182.22, 240.12", \
+          "50.669, 58.532, 65.17, 74.397, 87.019, 103.63, 125.82, 155.5, 196.85, 256.04" \
           );
         }
         fall_transition (delay_template_12x10) {
-          index_1 ("3.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480");
-          index_2 ("0.16487, 0.38865, 0.5967, 0.91614, 1.4066, 2.1596, 3.3157, 5.0907, 7.8159, 12");
+          index_1 ("3.6, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480");
+          index_2 ("0.16487, 0.389, 0.597, 0.916, 1.41, 2.16, 3.32, 5.09, 7.82, 12");
           values ( \
-          "10.788, 14.802, 18.533, 24.261, 33.053, 46.551, 67.274, 99.089, 147.94, 222.93", \
-          "11.87, 15.907, 19.65, 25.389, 34.191, 47.697, 68.426, 100.25, 149.1, 224.09", \
-          "13.435, 17.534, 21.313, 27.087, 35.921, 49.453, 70.202, 102.04, 150.9, 225.9", \
-          "16.216, 20.496, 24.386, 30.275, 39.216, 52.841, 73.665, 105.56, 154.46, 229.49", \
-          "18.272, 22.726, 26.73, 32.741, 41.803, 55.537, 76.451, 108.41, 157.37, 232.44", \
-          "20.915, 25.623, 29.802, 36.009, 45.273, 59.196, 80.273, 112.36, 161.42, 236.56", \
-          "24.286, 29.346, 33.778, 40.282, 49.866, 64.105, 85.466, 117.79, 167.03, 242.31", \
-          "28.568, 34.094, 38.872, 45.799, 55.863, 70.602, 92.438, 125.18, 174.75, 250.28", \
-          "34, 40.124, 45.357, 52.857, 63.601, 79.087, 101.68, 135.11, 185.27, 261.26", \
-          "40.894, 47.774, 53.589, 61.835, 73.493, 90.035, 113.75, 148.3, 199.44, 276.25", \
-          "45.761, 53.17, 59.395, 68.169, 80.485, 97.809, 122.4, 157.84, 209.83, 287.36", \
-          "51.365, 59.376, 66.068, 75.449, 88.523, 106.76, 132.41, 168.97, 222.05, 300.56" \
+          "11.117, 15.137, 18.864, 24.576, 33.418, 46.837, 67.587, 99.244, 148.07, 222.82", \
+          "12.099, 16.149, 19.894, 25.625, 34.485, 47.919, 68.682, 100.35, 149.18, 223.94", \
+          "13.547, 17.664, 21.45, 27.222, 36.12, 49.587, 70.376, 102.06, 150.91, 225.68", \
+          "16.186, 20.488, 24.386, 30.274, 39.282, 52.843, 73.709, 105.45, 154.34, 229.14", \
+          "18.172, 22.656, 26.671, 32.681, 41.807, 55.47, 76.42, 108.23, 157.16, 231.99", \
+          "20.734, 25.499, 29.697, 35.905, 45.228, 59.066, 80.161, 112.08, 161.1, 235.99", \
+          "24.003, 29.173, 33.649, 40.168, 49.81, 63.942, 85.29, 117.41, 166.58, 241.57", \
+          "28.188, 33.914, 38.792, 45.779, 55.924, 70.54, 92.32, 124.79, 174.23, 249.42", \
+          "33.485, 39.915, 45.328, 52.97, 63.859, 79.227, 101.71, 134.78, 184.7, 260.25", \
+          "40.362, 47.645, 53.735, 62.246, 74.177, 90.669, 114.28, 148.35, 199.1, 275.29", \
+          "45.324, 53.163, 59.707, 68.819, 81.504, 98.851, 123.36, 158.27, 209.76, 286.54", \
+          "51.17, 59.603, 66.638, 76.414, 89.956, 108.31, 133.92, 169.93, 222.39, 299.97" \
           );
         }
       }
@@ -124,76 +124,76 @@
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_12x11) {
-          index_1 ("3.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480");
-          index_2 ("0.16487, 0.25313, 0.38865, 0.5967, 0.91614, 1.4066, 2.1596, 3.3157, 5.0907, 7.8159, 12");
+        cell_rise (delay_template_12x10) {
+          index_1 ("3.6, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480");
+          index_2 ("0.16487, 0.389, 0.597, 0.916, 1.41, 2.16, 3.32, 5.09, 7.82, 12");
           values ( \
-          "6.8805, 7.4424, 8.2994, 9.6055, 11.596, 14.634, 19.277, 26.384, 37.275, 53.981, 79.618", \
-          "9.0985, 9.733, 10.687, 12.116, 14.251, 17.445, 22.243, 29.489, 40.496, 57.292, 82.996", \
-          "11.632, 12.376, 13.483, 15.117, 17.515, 21.022, 26.16, 33.747, 45.064, 62.119, 88.025", \
-          "15.366, 16.28, 17.63, 19.604, 22.46, 26.558, 32.412, 40.799, 52.933, 70.747, 97.299", \
-          "17.835, 18.864, 20.38, 22.584, 25.754, 30.268, 36.655, 45.687, 58.542, 77.09, 104.32", \
-          "20.793, 21.97, 23.693, 26.184, 29.74, 34.765, 41.814, 51.675, 65.513, 85.134, 113.43", \
-          "24.298, 25.662, 27.651, 30.506, 34.548, 40.205, 48.065, 58.954, 74.057, 95.149, 125.01", \
-          "28.395, 29.994, 32.318, 35.638, 40.3, 46.757, 55.624, 67.774, 84.447, 107.44, 139.47", \
-          "33.148, 35.026, 37.757, 41.653, 47.099, 54.576, 64.723, 78.441, 97.039, 122.4, 157.26", \
-          "38.676, 40.866, 44.062, 48.635, 55.035, 63.791, 75.567, 91.277, 112.27, 140.53, 178.92", \
-          "42.36, 44.739, 48.222, 53.226, 60.25, 69.875, 82.789, 99.91, 122.59, 152.86, 193.67", \
-          "46.468, 49.034, 52.807, 58.254, 65.938, 76.507, 90.698, 109.44, 134.06, 166.62, 210.17" \
+          "7.4984, 8.9184, 10.227, 12.224, 15.303, 19.961, 27.149, 38.102, 54.983, 80.82", \
+          "9.5685, 11.107, 12.497, 14.585, 17.758, 22.504, 29.768, 40.782, 57.71, 83.58", \
+          "12.118, 13.904, 15.472, 17.768, 21.166, 26.132, 33.596, 44.775, 61.831, 87.796", \
+          "15.795, 18.103, 20.068, 22.858, 26.829, 32.394, 40.441, 52.132, 69.61, 95.898", \
+          "18.071, 20.767, 23.043, 26.237, 30.708, 36.83, 45.459, 57.696, 75.647, 102.31", \
+          "20.662, 23.824, 26.484, 30.194, 35.331, 42.242, 51.742, 64.847, 83.592, 110.92", \
+          "23.657, 27.351, 30.457, 34.784, 40.749, 48.693, 59.416, 73.822, 93.84, 122.29", \
+          "27.265, 31.555, 35.161, 40.189, 47.124, 56.339, 68.664, 84.91, 106.87, 137.15", \
+          "31.734, 36.68, 40.829, 46.613, 54.606, 65.256, 79.5, 98.119, 122.79, 155.85", \
+          "37.577, 43.278, 48.03, 54.634, 63.76, 75.964, 92.372, 113.86, 142.08, 179.12", \
+          "41.859, 48.064, 53.206, 60.323, 70.14, 83.281, 101.01, 124.33, 154.98, 194.92", \
+          "46.974, 53.749, 59.318, 66.986, 77.52, 91.613, 110.69, 135.9, 169.17, 212.42" \
           );
         }
-        cell_fall (delay_template_12x11) {
-          index_1 ("3.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480");
-          index_2 ("0.16487, 0.25313, 0.38865, 0.5967, 0.91614, 1.4066, 2.1596, 3.3157, 5.0907, 7.8159, 12");
+        cell_fall (delay_template_12x10) {
+          index_1 ("3.6, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480");
+          index_2 ("0.16487, 0.389, 0.597, 0.916, 1.41, 2.16, 3.32, 5.09, 7.82, 12");
           values ( \
-          "8.8283, 9.6071, 10.8, 12.629, 15.434, 19.736, 26.338, 36.471, 52.028, 75.911, 112.58", \
-          "10.225, 11.034, 12.26, 14.123, 16.958, 21.287, 27.91, 38.059, 53.627, 77.518, 114.19", \
-          "11.941, 12.828, 14.145, 16.103, 19.031, 23.441, 30.13, 40.33, 55.935, 79.852, 116.54", \
-          "14.537, 15.623, 17.184, 19.417, 22.629, 27.305, 34.224, 44.608, 60.352, 84.368, 121.13", \
-          "16.174, 17.428, 19.205, 21.699, 25.197, 30.161, 37.341, 47.944, 63.858, 88, 124.85", \
-          "18.015, 19.485, 21.554, 24.418, 28.348, 33.77, 41.391, 52.38, 68.606, 92.986, 130.01", \
-          "20.051, 21.773, 24.202, 27.55, 32.085, 38.193, 46.518, 58.16, 74.94, 99.755, 137.1", \
-          "22.301, 24.297, 27.132, 31.061, 36.372, 43.432, 52.81, 65.499, 83.221, 108.81, 146.76", \
-          "24.847, 27.113, 30.371, 34.937, 41.161, 49.435, 60.273, 74.537, 93.78, 120.71, 159.72", \
-          "27.847, 30.364, 34.026, 39.235, 46.446, 56.136, 68.836, 85.294, 106.84, 135.94, 176.82", \
-          "29.911, 32.559, 36.439, 42.009, 49.798, 60.372, 74.314, 92.349, 115.68, 146.56, 189.05", \
-          "32.288, 35.055, 39.135, 45.043, 53.394, 64.861, 80.124, 99.93, 125.38, 158.5, 203.11" \
+          "8.9636, 10.937, 12.762, 15.554, 19.869, 26.409, 36.513, 51.919, 75.67, 112.03", \
+          "10.205, 12.241, 14.11, 16.95, 21.315, 27.901, 38.044, 53.481, 77.256, 113.63", \
+          "11.878, 14.051, 16.013, 18.96, 23.434, 30.123, 40.356, 55.865, 79.695, 116.11", \
+          "14.526, 17.036, 19.239, 22.465, 27.24, 34.219, 44.713, 60.436, 84.433, 120.97", \
+          "16.245, 19.052, 21.475, 24.966, 30.038, 37.315, 48.088, 64.047, 88.231, 124.91", \
+          "18.192, 21.408, 24.143, 28.022, 33.544, 41.29, 52.52, 68.88, 93.394, 130.32", \
+          "20.337, 24.082, 27.234, 31.647, 37.815, 46.269, 58.22, 75.244, 100.32, 137.7", \
+          "22.681, 27.083, 30.765, 35.877, 42.925, 52.393, 65.439, 83.526, 109.56, 147.73", \
+          "25.219, 30.393, 34.706, 40.668, 48.825, 59.634, 74.216, 93.897, 121.46, 160.94", \
+          "28.085, 34.162, 39.213, 46.177, 55.669, 68.159, 84.784, 106.74, 136.62, 178.26", \
+          "29.972, 36.647, 42.179, 49.792, 60.154, 73.762, 91.801, 115.41, 147.1, 190.52", \
+          "32.077, 39.413, 45.47, 53.782, 65.074, 79.887, 99.481, 124.99, 158.84, 204.47" \
           );
         }
-        rise_transition (delay_template_12x11) {
-          index_1 ("3.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480");
-          index_2 ("0.16487, 0.25313, 0.38865, 0.5967, 0.91614, 1.4066, 2.1596, 3.3157, 5.0907, 7.8159, 12");
+        rise_transition (delay_template_12x10) {
+          index_1 ("3.6, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480");
+          index_2 ("0.16487, 0.389, 0.597, 0.916, 1.41, 2.16, 3.32, 5.09, 7.82, 12");
           values ( \
-          "8.5259, 9.6871, 11.469, 14.204, 18.402, 24.845, 34.737, 49.922, 73.236, 109.03, 163.99", \
-          "9.8464, 11.02, 12.815, 15.564, 19.776, 26.231, 36.132, 51.325, 74.644, 110.44, 165.4", \
-          "11.752, 12.96, 14.797, 17.589, 21.843, 28.336, 38.268, 53.486, 76.822, 112.63, 167.6", \
-          "15.107, 16.421, 18.386, 21.32, 25.718, 32.346, 42.392, 57.7, 81.106, 116.96, 171.97", \
-          "17.541, 18.96, 21.056, 24.142, 28.702, 35.485, 45.669, 61.09, 84.581, 120.5, 175.55", \
-          "20.601, 22.175, 24.471, 27.799, 32.625, 39.676, 50.107, 65.736, 89.39, 125.43, 180.56", \
-          "24.392, 26.179, 28.759, 32.445, 37.687, 45.179, 56.033, 72.033, 95.988, 132.26, 187.56", \
-          "29.061, 31.115, 34.068, 38.246, 44.093, 52.264, 63.81, 80.449, 104.95, 141.64, 197.26", \
-          "34.848, 37.209, 40.607, 45.406, 52.065, 61.213, 73.824, 91.509, 116.94, 154.4, 210.6", \
-          "42.147, 44.831, 48.719, 54.236, 61.895, 72.337, 86.47, 105.77, 132.74, 171.53, 228.8", \
-          "47.357, 50.227, 54.406, 60.366, 68.675, 80.008, 95.26, 115.82, 144.06, 184.02, 242.25", \
-          "53.467, 56.516, 60.979, 67.385, 76.371, 88.673, 105.2, 127.28, 157.14, 198.63, 258.19" \
+          "8.5329, 11.483, 14.219, 18.413, 24.907, 34.765, 50.01, 73.272, 109.15, 164.08", \
+          "9.8591, 12.836, 15.586, 19.795, 26.301, 36.169, 51.422, 74.689, 110.57, 165.51", \
+          "11.767, 14.822, 17.618, 21.871, 28.417, 38.318, 53.597, 76.882, 112.78, 167.72", \
+          "15.115, 18.41, 21.352, 25.754, 32.441, 42.46, 57.833, 81.19, 117.14, 172.12", \
+          "17.541, 21.077, 24.174, 28.742, 35.59, 45.751, 61.243, 84.69, 120.7, 175.73", \
+          "20.578, 24.471, 27.812, 32.65, 39.775, 50.189, 65.896, 89.511, 125.65, 180.77", \
+          "24.332, 28.717, 32.415, 37.671, 45.244, 56.087, 72.177, 96.102, 132.48, 187.77", \
+          "28.999, 34.013, 38.199, 44.06, 52.324, 63.869, 80.617, 105.1, 141.92, 197.54", \
+          "34.764, 40.505, 45.296, 51.953, 61.193, 73.8, 91.61, 117.04, 154.65, 210.88", \
+          "42.126, 48.647, 54.133, 61.766, 72.293, 86.413, 105.86, 132.85, 171.83, 229.16", \
+          "47.393, 54.367, 60.278, 68.538, 79.939, 95.159, 115.87, 144.15, 184.32, 242.64", \
+          "53.576, 60.987, 67.32, 76.227, 88.573, 105.04, 127.25, 157.15, 198.88, 258.55" \
           );
         }
-        fall_transition (delay_template_12x11) {
-          index_1 ("3.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480");
-          index_2 ("0.16487, 0.25313, 0.38865, 0.5967, 0.91614, 1.4066, 2.1596, 3.3157, 5.0907, 7.8159, 12");
+        fall_transition (delay_template_12x10) {
+          index_1 ("3.6, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480");
+          index_2 ("0.16487, 0.389, 0.597, 0.916, 1.41, 2.16, 3.32, 5.09, 7.82, 12");
           values ( \
-          "11.079, 12.661, 15.091, 18.818, 24.54, 33.321, 46.8, 67.489, 99.25, 148.01, 222.87", \
-          "11.726, 13.315, 15.753, 19.492, 25.226, 34.02, 47.51, 68.21, 99.98, 148.75, 223.61", \
-          "12.729, 14.33, 16.782, 20.539, 26.293, 35.108, 48.618, 69.336, 101.12, 149.9, 224.77", \
-          "14.705, 16.333, 18.819, 22.616, 28.414, 37.274, 50.827, 71.581, 103.39, 152.19, 227.08", \
-          "16.312, 17.966, 20.485, 24.319, 30.158, 39.06, 52.65, 73.437, 105.28, 154.1, 229", \
-          "18.542, 20.237, 22.808, 26.701, 32.604, 41.569, 55.218, 76.054, 107.93, 156.78, 231.71", \
-          "21.609, 23.373, 26.028, 30.018, 36.023, 45.087, 58.827, 79.74, 111.68, 160.57, 235.53", \
-          "25.781, 27.662, 30.458, 34.607, 40.779, 50.004, 63.888, 84.922, 116.96, 165.92, 240.93", \
-          "31.373, 33.451, 36.485, 40.901, 47.35, 56.842, 70.963, 92.192, 124.38, 173.46, 248.55", \
-          "38.708, 41.121, 44.558, 49.428, 56.347, 66.287, 80.803, 102.36, 134.8, 184.06, 259.28", \
-          "43.922, 46.628, 50.421, 55.69, 63.024, 73.36, 88.226, 110.07, 142.73, 192.16, 267.49", \
-          "49.862, 52.961, 57.233, 63.046, 70.947, 81.825, 97.17, 119.4, 152.37, 202.02, 277.51" \
+          "10.626, 14.646, 18.377, 24.099, 32.96, 46.412, 67.217, 98.963, 147.93, 222.9", \
+          "11.389, 15.415, 19.149, 24.874, 33.736, 47.19, 67.997, 99.744, 148.71, 223.68", \
+          "12.549, 16.592, 20.335, 26.068, 34.939, 48.399, 69.21, 100.96, 149.93, 224.9", \
+          "14.762, 18.863, 22.639, 28.405, 37.304, 50.786, 71.616, 103.38, 152.36, 227.33", \
+          "16.505, 20.674, 24.489, 30.294, 39.228, 52.74, 73.592, 105.37, 154.36, 229.35", \
+          "18.844, 23.127, 27.011, 32.886, 41.885, 55.453, 76.349, 108.16, 157.17, 232.18", \
+          "21.954, 26.419, 30.419, 36.415, 45.532, 59.201, 80.18, 112.06, 161.11, 236.15", \
+          "26.095, 30.837, 35.023, 41.221, 50.542, 64.394, 85.528, 117.52, 166.67, 241.77", \
+          "31.507, 36.635, 41.095, 47.609, 57.263, 71.429, 92.838, 125.05, 174.37, 249.59", \
+          "38.693, 44.321, 49.162, 56.141, 66.316, 81.001, 102.89, 135.5, 185.13, 260.58", \
+          "43.929, 49.893, 55.005, 62.33, 72.915, 88.029, 110.33, 143.31, 193.23, 268.9", \
+          "50.121, 56.443, 61.856, 69.582, 80.66, 96.316, 119.16, 152.63, 202.95, 278.94" \
           );
         }
       }
@@ -201,76 +201,76 @@
         related_pin : "C";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_12x11) {
-          index_1 ("3.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480");
-          index_2 ("0.16487, 0.25313, 0.38865, 0.5967, 0.91614, 1.4066, 2.1596, 3.3157, 5.0907, 7.8159, 12");
+        cell_rise (delay_template_12x10) {
+          index_1 ("3.6, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480");
+          index_2 ("0.16487, 0.389, 0.597, 0.916, 1.41, 2.16, 3.32, 5.09, 7.82, 12");
           values ( \
-          "7.8197, 8.3756, 9.2254, 10.523, 12.506, 15.536, 20.171, 27.27, 38.151, 54.844, 80.462", \
-          "10.15, 10.764, 11.693, 13.092, 15.196, 18.359, 23.129, 30.351, 41.338, 58.114, 83.793", \
-          "12.876, 13.585, 14.647, 16.227, 18.562, 22.003, 27.079, 34.61, 45.88, 62.895, 88.764", \
-          "16.935, 17.797, 19.08, 20.971, 23.728, 27.715, 33.454, 41.729, 53.76, 71.485, 97.96", \
-          "19.637, 20.604, 22.036, 24.139, 27.189, 31.568, 37.812, 46.697, 59.411, 77.831, 104.95", \
-          "22.904, 24, 25.619, 27.984, 31.393, 36.255, 43.13, 52.81, 66.464, 85.908, 114.04", \
-          "26.821, 28.082, 29.938, 32.632, 36.489, 41.946, 49.596, 60.266, 75.143, 96.005, 125.64", \
-          "31.47, 32.94, 35.096, 38.208, 42.634, 48.836, 57.444, 69.331, 85.733, 108.44, 140.18", \
-          "36.945, 38.668, 41.193, 44.83, 49.974, 57.125, 66.94, 80.334, 98.608, 123.63, 158.13", \
-          "43.393, 45.407, 48.363, 52.627, 58.655, 66.997, 78.346, 93.642, 114.23, 142.09, 180.05", \
-          "47.719, 49.913, 53.142, 57.811, 64.424, 73.58, 86.002, 102.64, 124.86, 154.68, 195.02", \
-          "52.556, 54.932, 58.44, 63.532, 70.771, 80.817, 94.445, 112.62, 136.72, 168.76, 211.79" \
+          "7.7286, 9.1365, 10.435, 12.416, 15.472, 20.096, 27.232, 38.105, 54.864, 80.514", \
+          "10.087, 11.627, 13.022, 15.117, 18.297, 23.042, 30.29, 41.256, 58.088, 83.791", \
+          "12.86, 14.63, 16.204, 18.529, 21.982, 27.021, 34.559, 45.785, 62.834, 88.705", \
+          "16.94, 19.086, 20.978, 23.735, 27.753, 33.461, 41.742, 53.705, 71.426, 97.857", \
+          "19.646, 22.037, 24.138, 27.192, 31.618, 37.85, 46.763, 59.415, 77.82, 104.86", \
+          "22.921, 25.601, 27.949, 31.351, 36.265, 43.145, 52.889, 66.51, 85.951, 113.99", \
+          "26.877, 29.917, 32.562, 36.377, 41.864, 49.515, 60.284, 75.175, 96.08, 125.63", \
+          "31.65, 35.165, 38.192, 42.521, 48.7, 57.264, 69.259, 85.734, 108.59, 140.31", \
+          "37.22, 41.366, 44.897, 49.891, 56.936, 66.598, 80.028, 98.37, 123.62, 158.23", \
+          "43.658, 48.642, 52.849, 58.737, 66.928, 77.995, 93.181, 113.74, 141.87, 180.1", \
+          "47.784, 53.355, 58.047, 64.586, 73.616, 85.701, 102.12, 124.18, 154.22, 194.9", \
+          "52.167, 58.391, 63.633, 70.924, 80.939, 94.226, 112.09, 135.85, 168, 211.36" \
           );
         }
-        cell_fall (delay_template_12x11) {
-          index_1 ("3.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480");
-          index_2 ("0.16487, 0.25313, 0.38865, 0.5967, 0.91614, 1.4066, 2.1596, 3.3157, 5.0907, 7.8159, 12");
+        cell_fall (delay_template_12x10) {
+          index_1 ("3.6, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480");
+          index_2 ("0.16487, 0.389, 0.597, 0.916, 1.41, 2.16, 3.32, 5.09, 7.82, 12");
           values ( \
-          "9.521, 10.277, 11.437, 13.218, 15.951, 20.145, 26.584, 36.469, 51.646, 74.946, 110.72", \
-          "10.7, 11.489, 12.696, 14.542, 17.368, 21.694, 28.317, 38.457, 53.975, 77.713, 114.01", \
-          "11.992, 12.808, 14.048, 15.933, 18.799, 23.169, 29.843, 40.053, 55.682, 79.61, 116.23", \
-          "14.177, 15.077, 16.419, 18.419, 21.408, 25.895, 32.678, 42.987, 58.719, 82.78, 119.61", \
-          "15.68, 16.665, 18.114, 20.24, 23.364, 27.985, 34.889, 45.303, 61.123, 85.267, 122.2", \
-          "17.454, 18.567, 20.184, 22.513, 25.864, 30.717, 37.837, 48.437, 64.411, 88.68, 125.73", \
-          "19.452, 20.747, 22.609, 25.246, 28.957, 34.193, 41.686, 52.617, 68.865, 93.353, 130.58", \
-          "21.594, 23.127, 25.319, 28.391, 32.635, 38.472, 46.579, 58.081, 74.817, 99.697, 137.23", \
-          "23.786, 25.603, 28.202, 31.838, 36.814, 43.529, 52.592, 65.036, 82.615, 108.19, 146.27", \
-          "25.944, 28.07, 31.131, 35.437, 41.337, 49.237, 59.687, 73.596, 92.571, 119.36, 158.41", \
-          "27.17, 29.479, 32.822, 37.55, 44.062, 52.79, 64.271, 79.337, 99.478, 127.33, 167.27", \
-          "28.368, 30.855, 34.478, 39.638, 46.795, 56.435, 69.104, 85.573, 107.2, 136.45, 177.6" \
+          "9.6073, 11.568, 13.385, 16.168, 20.474, 27.005, 37.1, 52.498, 76.242, 112.59", \
+          "10.511, 12.502, 14.34, 17.147, 21.477, 28.031, 38.146, 53.56, 77.316, 113.68", \
+          "11.797, 13.854, 15.737, 18.595, 22.979, 29.584, 39.743, 55.193, 78.976, 115.36", \
+          "13.991, 16.226, 18.234, 21.236, 25.773, 32.523, 42.812, 58.367, 82.232, 118.67", \
+          "15.513, 17.921, 20.054, 23.204, 27.901, 34.808, 45.24, 60.914, 84.872, 121.38", \
+          "17.311, 19.981, 22.308, 25.69, 30.649, 37.818, 48.495, 64.377, 88.5, 125.13", \
+          "19.341, 22.386, 24.999, 28.734, 34.101, 41.695, 52.783, 69.025, 93.443, 130.3", \
+          "21.541, 25.095, 28.108, 32.355, 38.335, 46.596, 58.359, 75.214, 100.15, 137.42", \
+          "23.776, 27.972, 31.504, 36.434, 43.271, 52.508, 65.31, 83.162, 108.98, 146.97", \
+          "25.979, 30.95, 35.124, 40.922, 48.889, 59.482, 73.818, 93.232, 120.52, 159.75", \
+          "27.214, 32.694, 37.292, 43.673, 52.42, 63.987, 79.476, 100.13, 128.64, 168.96", \
+          "28.403, 34.43, 39.485, 46.499, 56.105, 68.77, 85.608, 107.77, 137.83, 179.59" \
           );
         }
-        rise_transition (delay_template_12x11) {
-          index_1 ("3.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480");
-          index_2 ("0.16487, 0.25313, 0.38865, 0.5967, 0.91614, 1.4066, 2.1596, 3.3157, 5.0907, 7.8159, 12");
+        rise_transition (delay_template_12x10) {
+          index_1 ("3.6, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480");
+          index_2 ("0.16487, 0.389, 0.597, 0.916, 1.41, 2.16, 3.32, 5.09, 7.82, 12");
           values ( \
-          "9.9569, 11.117, 12.899, 15.633, 19.829, 26.271, 36.159, 51.341, 74.648, 110.43, 165.37", \
-          "11.295, 12.465, 14.258, 17.005, 21.214, 27.667, 37.565, 52.754, 76.067, 111.86, 166.8", \
-          "13.235, 14.434, 16.262, 19.047, 23.296, 29.786, 39.715, 54.929, 78.262, 114.06, 169.02", \
-          "16.676, 17.963, 19.901, 22.812, 27.195, 33.814, 43.858, 59.165, 82.569, 118.42, 173.41", \
-          "19.187, 20.563, 22.614, 25.661, 30.193, 36.961, 47.142, 62.565, 86.059, 121.98, 177.02", \
-          "22.359, 23.867, 26.093, 29.355, 34.132, 41.157, 51.581, 67.215, 90.88, 126.93, 182.06", \
-          "26.304, 27.995, 30.47, 34.053, 39.212, 46.654, 57.493, 73.503, 97.48, 133.77, 189.08", \
-          "31.174, 33.099, 35.902, 39.926, 45.639, 53.72, 65.231, 81.881, 106.41, 143.16, 198.8", \
-          "37.213, 39.409, 42.609, 47.189, 53.642, 62.635, 75.168, 92.854, 118.34, 155.88, 212.15", \
-          "44.818, 47.305, 50.942, 56.167, 63.527, 73.716, 87.693, 106.95, 133.98, 172.9, 230.29", \
-          "50.235, 52.891, 56.789, 62.413, 70.361, 81.367, 96.392, 116.87, 145.16, 185.27, 243.67", \
-          "56.578, 59.396, 63.552, 69.577, 78.135, 90.025, 106.24, 128.16, 158.04, 199.7, 259.48" \
+          "9.9736, 12.921, 15.655, 19.847, 26.338, 36.19, 51.428, 74.677, 110.54, 165.44", \
+          "11.323, 14.293, 17.041, 21.246, 27.749, 37.611, 52.857, 76.112, 111.97, 166.88", \
+          "13.275, 16.311, 19.099, 23.346, 29.887, 39.783, 55.055, 78.33, 114.21, 169.12", \
+          "16.722, 19.963, 22.882, 27.268, 33.945, 43.959, 59.33, 82.68, 118.61, 173.57", \
+          "19.235, 22.684, 25.742, 30.282, 37.115, 47.271, 62.763, 86.208, 122.21, 177.22", \
+          "22.392, 26.151, 29.429, 34.22, 41.319, 51.726, 67.438, 91.06, 127.2, 182.3", \
+          "26.302, 30.496, 34.096, 39.274, 46.802, 57.632, 73.732, 97.677, 134.07, 189.36", \
+          "31.163, 35.918, 39.962, 45.699, 53.883, 65.4, 82.164, 106.69, 143.55, 199.19", \
+          "37.155, 42.566, 47.16, 53.633, 62.736, 75.282, 93.104, 118.6, 156.29, 212.58", \
+          "44.773, 50.897, 56.125, 63.496, 73.803, 87.799, 107.23, 134.3, 173.42, 230.88", \
+          "50.201, 56.743, 62.359, 70.306, 81.427, 96.465, 117.13, 145.49, 185.82, 244.33", \
+          "56.556, 63.501, 69.506, 78.045, 90.039, 106.25, 128.36, 158.33, 200.25, 260.17" \
           );
         }
-        fall_transition (delay_template_12x11) {
-          index_1 ("3.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480");
-          index_2 ("0.16487, 0.25313, 0.38865, 0.5967, 0.91614, 1.4066, 2.1596, 3.3157, 5.0907, 7.8159, 12");
+        fall_transition (delay_template_12x10) {
+          index_1 ("3.6, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480");
+          index_2 ("0.16487, 0.389, 0.597, 0.916, 1.41, 2.16, 3.32, 5.09, 7.82, 12");
           values ( \
-          "10.641, 12.227, 14.659, 18.391, 24.117, 32.904, 46.391, 67.097, 98.883, 147.69, 222.61", \
-          "11.101, 12.696, 15.139, 18.882, 24.617, 33.413, 46.907, 67.617, 99.408, 148.21, 223.14", \
-          "11.819, 13.429, 15.889, 19.648, 25.399, 34.208, 47.713, 68.431, 100.23, 149.04, 223.97", \
-          "13.256, 14.896, 17.388, 21.181, 26.963, 35.798, 49.324, 70.058, 101.87, 150.68, 225.62", \
-          "14.446, 16.111, 18.631, 22.451, 28.259, 37.116, 50.659, 71.406, 103.22, 152.05, 226.99", \
-          "16.129, 17.829, 20.387, 24.247, 30.091, 38.979, 52.547, 73.312, 105.14, 153.97, 228.92", \
-          "18.51, 20.259, 22.872, 26.786, 32.682, 41.614, 55.216, 76.007, 107.86, 156.7, 231.66", \
-          "21.876, 23.695, 26.385, 30.378, 36.346, 45.34, 58.992, 79.82, 111.69, 160.56, 235.53", \
-          "26.637, 28.554, 31.354, 35.458, 41.529, 50.61, 64.331, 85.211, 117.12, 166.01, 241", \
-          "33.37, 35.427, 38.381, 42.641, 48.857, 58.062, 71.882, 92.835, 124.8, 173.73, 248.74", \
-          "38.537, 40.7, 43.773, 48.154, 54.481, 63.781, 77.676, 98.686, 130.69, 179.65, 254.68", \
-          "44.864, 47.159, 50.377, 54.904, 61.368, 70.785, 84.772, 105.85, 137.91, 186.9, 261.95" \
+          "10.733, 14.75, 18.475, 24.185, 33.025, 46.441, 67.189, 98.844, 147.67, 222.42", \
+          "11.197, 15.23, 18.964, 24.684, 33.532, 46.956, 67.709, 99.369, 148.2, 222.95", \
+          "11.922, 15.979, 19.728, 25.462, 34.324, 47.76, 68.523, 100.19, 149.02, 223.78", \
+          "13.371, 17.477, 21.255, 27.019, 35.909, 49.368, 70.15, 101.83, 150.67, 225.44", \
+          "14.574, 18.72, 22.523, 28.312, 37.224, 50.703, 71.5, 103.19, 152.04, 226.81", \
+          "16.27, 20.473, 24.31, 30.134, 39.079, 52.584, 73.403, 105.11, 153.97, 228.75", \
+          "18.661, 22.945, 26.83, 32.703, 41.694, 55.238, 76.087, 107.82, 156.7, 231.49", \
+          "22.067, 26.466, 30.42, 36.362, 45.418, 59.017, 79.91, 111.67, 160.58, 235.38", \
+          "26.85, 31.409, 35.461, 41.501, 50.648, 64.324, 85.279, 117.09, 166.02, 240.85", \
+          "33.662, 38.45, 42.64, 48.82, 58.097, 71.882, 92.925, 124.8, 173.78, 248.64", \
+          "38.88, 43.844, 48.139, 54.425, 63.802, 77.671, 98.781, 130.71, 179.72, 254.61", \
+          "45.257, 50.435, 54.859, 61.277, 70.775, 84.747, 105.94, 137.92, 186.99, 261.9" \
           );
         }
       }

@@ -12,9 +12,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.48894;
-      rise_capacitance : 0.47061;
-      fall_capacitance : 0.50727;
+      capacitance : 0.49115;
+      rise_capacitance : 0.47232;
+      fall_capacitance : 0.50998;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -22,9 +22,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.46355;
-      rise_capacitance : 0.46038;
-      fall_capacitance : 0.46673;
+      capacitance : 0.46465;
+      rise_capacitance : 0.46082;
+      fall_capacitance : 0.46847;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -32,9 +32,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.48533;
-      rise_capacitance : 0.49298;
-      fall_capacitance : 0.47768;
+      capacitance : 0.48474;
+      rise_capacitance : 0.49304;
+      fall_capacitance : 0.47644;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -48,67 +48,67 @@
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template_10x9) {
-          index_1 ("2.8, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.17863, 0.41437, 0.96126, 1.4641, 2.2299, 3.3963, 5.1729, 7.8788, 12");
+          index_1 ("2.8, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.17863, 0.414, 0.961, 1.46, 2.23, 3.4, 5.17, 7.88, 12");
           values ( \
-          "4.0062, 5.0919, 7.579, 9.8498, 13.297, 18.537, 26.509, 38.644, 57.12", \
-          "5.3929, 6.6272, 9.3366, 11.732, 15.3, 20.647, 28.707, 40.91, 59.436", \
-          "6.692, 8.1141, 11.151, 13.763, 17.565, 23.146, 31.419, 43.801, 62.468", \
-          "8.528, 10.238, 13.809, 16.807, 21.077, 27.182, 35.994, 48.882, 67.986", \
-          "9.6917, 11.6, 15.532, 18.798, 23.407, 29.92, 39.193, 52.556, 72.108", \
-          "11.034, 13.189, 17.571, 21.166, 26.192, 33.224, 43.111, 57.153, 77.392", \
-          "12.559, 15.017, 19.96, 23.964, 29.503, 37.173, 47.84, 62.795, 84.023", \
-          "14.274, 17.089, 22.722, 27.236, 33.413, 41.868, 53.498, 69.615, 92.181", \
-          "16.209, 19.418, 25.866, 31.009, 37.982, 47.412, 60.227, 77.781, 102.06", \
-          "18.436, 22.051, 29.404, 35.294, 43.245, 53.894, 68.178, 87.498, 113.91" \
+          "4.4651, 5.5402, 8.0101, 10.248, 13.689, 18.907, 26.79, 38.851, 57.182", \
+          "5.7502, 6.9627, 9.6255, 11.965, 15.502, 20.801, 28.749, 40.859, 59.226", \
+          "6.9496, 8.3812, 11.389, 13.93, 17.672, 23.157, 31.263, 43.498, 61.958", \
+          "8.5007, 10.306, 13.97, 16.946, 21.172, 27.147, 35.701, 48.323, 67.09", \
+          "9.4284, 11.475, 15.594, 18.896, 23.518, 29.926, 38.916, 51.942, 71.05", \
+          "10.503, 12.825, 17.466, 21.161, 26.283, 33.28, 42.905, 56.561, 76.236", \
+          "11.802, 14.435, 19.66, 23.8, 29.513, 37.251, 47.736, 62.316, 82.884", \
+          "13.463, 16.46, 22.336, 26.966, 33.343, 41.954, 53.529, 69.38, 91.282", \
+          "15.637, 19.074, 25.685, 30.84, 37.922, 47.483, 60.317, 77.76, 101.49", \
+          "18.609, 22.608, 30.096, 35.833, 43.663, 54.226, 68.437, 87.745, 113.81" \
           );
         }
         cell_fall (delay_template_10x9) {
-          index_1 ("2.8, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.17863, 0.41437, 0.96126, 1.4641, 2.2299, 3.3963, 5.1729, 7.8788, 12");
+          index_1 ("2.8, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.17863, 0.414, 0.961, 1.46, 2.23, 3.4, 5.17, 7.88, 12");
           values ( \
-          "4.772, 6.1787, 9.416, 12.38, 16.885, 23.74, 34.172, 50.057, 74.247", \
-          "5.9742, 7.5131, 10.939, 14.005, 18.606, 25.543, 36.042, 51.977, 76.204", \
-          "7.0678, 8.7899, 12.522, 15.78, 20.582, 27.711, 38.379, 54.453, 78.785", \
-          "8.5084, 10.521, 14.783, 18.413, 23.649, 31.245, 42.372, 58.858, 83.535", \
-          "9.3532, 11.562, 16.187, 20.085, 25.653, 33.634, 45.177, 62.072, 87.116", \
-          "10.261, 12.708, 17.779, 22.007, 27.991, 36.479, 48.6, 66.105, 91.735", \
-          "11.201, 13.933, 19.545, 24.177, 30.674, 39.799, 52.681, 71.04, 97.552", \
-          "12.134, 15.193, 21.454, 26.578, 33.703, 43.612, 57.453, 76.941, 104.7", \
-          "13.023, 16.437, 23.444, 29.158, 37.048, 47.916, 62.938, 83.854, 113.27", \
-          "13.843, 17.614, 25.435, 31.833, 40.637, 52.672, 69.14, 91.818, 123.34" \
+          "5.2551, 6.6468, 9.8535, 12.764, 17.243, 24.037, 34.305, 50.018, 73.899", \
+          "6.2975, 7.8203, 11.211, 14.217, 18.787, 25.658, 35.987, 51.745, 75.66", \
+          "7.2284, 8.9597, 12.676, 15.872, 20.631, 27.673, 38.145, 54.017, 78.016", \
+          "8.3426, 10.431, 14.774, 18.378, 23.588, 31.078, 41.957, 58.174, 82.445", \
+          "8.9502, 11.273, 16.053, 19.969, 25.549, 33.44, 44.714, 61.293, 85.865", \
+          "9.6013, 12.193, 17.484, 21.777, 27.833, 36.272, 48.126, 65.271, 90.345", \
+          "10.329, 13.23, 19.099, 23.828, 30.452, 39.589, 52.238, 70.219, 96.088", \
+          "11.198, 14.465, 20.993, 26.211, 33.486, 43.457, 57.124, 76.267, 103.33", \
+          "12.28, 15.995, 23.281, 29.036, 37.015, 47.913, 62.773, 83.391, 112.11", \
+          "13.711, 18.004, 26.211, 32.576, 41.324, 53.221, 69.41, 91.781, 122.65" \
           );
         }
         rise_transition (delay_template_10x9) {
-          index_1 ("2.8, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.17863, 0.41437, 0.96126, 1.4641, 2.2299, 3.3963, 5.1729, 7.8788, 12");
+          index_1 ("2.8, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.17863, 0.414, 0.961, 1.46, 2.23, 3.4, 5.17, 7.88, 12");
           values ( \
-          "5.4133, 7.7412, 13.141, 18.105, 25.666, 37.182, 54.722, 81.435, 122.12", \
-          "6.7475, 9.0821, 14.488, 19.454, 27.017, 38.534, 56.075, 82.789, 123.48", \
-          "8.5641, 10.919, 16.344, 21.317, 28.886, 40.407, 57.95, 84.667, 125.36", \
-          "12.081, 14.509, 20.005, 25.007, 32.597, 44.134, 61.69, 88.414, 129.11", \
-          "14.891, 17.406, 22.99, 28.027, 35.646, 47.204, 64.775, 91.51, 132.21", \
-          "18.723, 21.394, 27.14, 32.246, 39.919, 51.519, 69.119, 95.876, 136.59", \
-          "23.906, 26.842, 32.879, 38.111, 45.887, 57.567, 75.227, 102.02, 142.77", \
-          "30.851, 34.215, 40.756, 46.217, 54.187, 66.019, 83.791, 110.67, 151.47", \
-          "40.094, 44.108, 51.479, 57.342, 65.661, 77.776, 95.765, 122.8, 163.71", \
-          "52.353, 57.281, 65.942, 72.478, 81.411, 94.04, 112.43, 139.77, 180.9" \
+          "5.6742, 7.9992, 13.396, 18.317, 25.907, 37.437, 54.877, 81.578, 122.17", \
+          "6.9228, 9.266, 14.686, 19.618, 27.218, 38.757, 56.204, 82.91, 123.51", \
+          "8.6381, 11.012, 16.47, 21.42, 29.036, 40.587, 58.045, 84.758, 125.36", \
+          "12.005, 14.46, 20.011, 25.004, 32.657, 44.239, 61.719, 88.45, 129.06", \
+          "14.738, 17.277, 22.924, 27.959, 35.65, 47.261, 64.763, 91.509, 132.13", \
+          "18.501, 21.183, 26.989, 32.096, 39.847, 51.505, 69.044, 95.816, 136.46", \
+          "23.641, 26.568, 32.646, 37.872, 45.724, 57.463, 75.06, 101.88, 142.55", \
+          "30.655, 34.005, 40.553, 45.986, 54.014, 65.891, 83.59, 110.48, 151.2", \
+          "39.97, 44.024, 51.375, 57.166, 65.499, 77.614, 95.491, 122.51, 163.32", \
+          "52.327, 57.541, 66.264, 72.681, 81.553, 94.093, 112.29, 139.54, 180.51" \
           );
         }
         fall_transition (delay_template_10x9) {
-          index_1 ("2.8, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.17863, 0.41437, 0.96126, 1.4641, 2.2299, 3.3963, 5.1729, 7.8788, 12");
+          index_1 ("2.8, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.17863, 0.414, 0.961, 1.46, 2.23, 3.4, 5.17, 7.88, 12");
           values ( \
-          "8.8152, 11.955, 19.238, 25.934, 36.133, 51.667, 75.326, 111.36, 166.24", \
-          "10.003, 13.145, 20.43, 27.126, 37.324, 52.856, 76.511, 112.54, 167.42", \
-          "11.636, 14.785, 22.077, 28.775, 38.973, 54.503, 78.155, 114.18, 169.04", \
-          "14.842, 18.021, 25.343, 32.052, 42.257, 57.789, 81.435, 117.44, 172.28", \
-          "17.443, 20.66, 28.022, 34.747, 44.963, 60.5, 84.146, 120.15, 174.97", \
-          "21.043, 24.332, 31.771, 38.528, 48.768, 64.319, 87.968, 123.96, 178.76", \
-          "25.993, 29.41, 36.996, 43.815, 54.104, 69.688, 93.352, 129.34, 184.12", \
-          "32.743, 36.388, 44.241, 51.182, 61.568, 77.22, 100.92, 136.92, 191.67", \
-          "41.875, 45.899, 54.226, 61.39, 71.964, 87.756, 111.55, 147.58, 202.31", \
-          "54.131, 58.756, 67.882, 75.444, 86.367, 102.43, 126.41, 162.54, 217.28" \
+          "8.8087, 11.943, 19.228, 25.873, 36.127, 51.708, 75.279, 111.37, 166.23", \
+          "9.9788, 13.115, 20.401, 27.047, 37.302, 52.883, 76.454, 112.54, 167.41", \
+          "11.593, 14.734, 22.026, 28.674, 38.931, 54.514, 78.086, 114.18, 169.04", \
+          "14.78, 17.944, 25.258, 31.916, 42.18, 57.768, 81.344, 117.44, 172.31", \
+          "17.386, 20.578, 27.923, 34.593, 44.867, 60.463, 84.044, 120.14, 175.01", \
+          "20.996, 24.247, 31.651, 38.346, 48.64, 64.251, 87.844, 123.95, 178.82", \
+          "25.964, 29.33, 36.854, 43.598, 53.932, 69.573, 93.188, 129.31, 184.19", \
+          "32.791, 36.389, 44.153, 50.996, 61.411, 77.113, 100.77, 136.92, 191.83", \
+          "41.881, 45.941, 54.183, 61.223, 71.797, 87.619, 111.36, 147.58, 202.53", \
+          "53.829, 58.819, 68.023, 75.459, 86.356, 102.42, 126.34, 162.68, 217.71" \
           );
         }
       }
@@ -117,63 +117,63 @@
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template_9x9) {
-          index_1 ("2.8, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.17863, 0.41437, 0.96126, 1.4641, 2.2299, 3.3963, 5.1729, 7.8788, 12");
+          index_1 ("2.8, 10, 20, 40, 80, 113, 160, 226, 320");
+          index_2 ("0.17863, 0.414, 0.961, 1.46, 2.23, 3.4, 5.17, 7.88, 12");
           values ( \
-          "4.8121, 5.8813, 8.3407, 10.59, 14.006, 19.2, 27.103, 39.131, 57.446", \
-          "6.318, 7.5038, 10.148, 12.507, 16.034, 21.331, 29.32, 41.418, 59.785", \
-          "7.7983, 9.1348, 12.054, 14.601, 18.34, 23.855, 32.05, 44.326, 62.837", \
-          "10.008, 11.574, 14.934, 17.814, 21.966, 27.957, 36.66, 49.428, 68.376", \
-          "13.305, 15.216, 19.235, 22.616, 27.419, 34.229, 43.909, 57.76, 77.805", \
-          "15.506, 17.654, 22.125, 25.845, 31.082, 38.446, 48.818, 63.499, 84.473", \
-          "18.181, 20.615, 25.646, 29.788, 35.562, 43.598, 54.812, 70.533, 92.737", \
-          "21.464, 24.223, 29.922, 34.586, 41.029, 49.898, 62.137, 79.124, 102.87", \
-          "25.567, 28.67, 35.127, 40.414, 47.681, 57.587, 71.093, 89.621, 115.26" \
+          "5.125, 6.1904, 8.6477, 10.879, 14.313, 19.522, 27.395, 39.442, 57.753", \
+          "6.5478, 7.7168, 10.326, 12.641, 16.155, 21.435, 29.366, 41.457, 59.8", \
+          "7.975, 9.3159, 12.206, 14.691, 18.382, 23.828, 31.901, 44.109, 62.54", \
+          "9.9904, 11.631, 15.065, 17.92, 22.035, 27.917, 36.401, 48.969, 67.69", \
+          "12.878, 14.929, 19.171, 22.64, 27.536, 34.331, 43.79, 57.318, 76.898", \
+          "14.879, 17.168, 21.882, 25.727, 31.135, 38.586, 48.823, 63.204, 83.623", \
+          "17.518, 20.075, 25.3, 29.55, 35.527, 43.744, 54.96, 70.505, 92.169", \
+          "21.048, 23.911, 29.691, 34.364, 40.932, 49.974, 62.31, 79.301, 102.65", \
+          "25.931, 29.173, 35.585, 40.709, 47.888, 57.785, 71.329, 89.996, 115.49" \
           );
         }
         cell_fall (delay_template_9x9) {
-          index_1 ("2.8, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.17863, 0.41437, 0.96126, 1.4641, 2.2299, 3.3963, 5.1729, 7.8788, 12");
+          index_1 ("2.8, 10, 20, 40, 80, 113, 160, 226, 320");
+          index_2 ("0.17863, 0.414, 0.961, 1.46, 2.23, 3.4, 5.17, 7.88, 12");
           values ( \
-          "5.5891, 6.9786, 10.19, 13.137, 17.62, 24.444, 34.835, 50.658, 74.755", \
-          "6.2178, 7.6556, 10.929, 13.907, 18.418, 25.264, 35.672, 51.508, 75.614", \
-          "6.8906, 8.4229, 11.826, 14.87, 19.443, 26.342, 36.791, 52.658, 76.787", \
-          "7.7788, 9.5337, 13.266, 16.495, 21.246, 28.305, 38.886, 54.855, 79.059", \
-          "8.5931, 10.778, 15.215, 18.884, 24.098, 31.603, 42.581, 58.878, 83.337", \
-          "8.7968, 11.286, 16.255, 20.286, 25.909, 33.841, 45.228, 61.883, 86.635", \
-          "8.7405, 11.59, 17.211, 21.708, 27.887, 36.439, 48.458, 65.702, 90.958", \
-          "8.3148, 11.582, 17.96, 23.017, 29.901, 39.288, 52.224, 70.385, 96.477", \
-          "7.3902, 11.141, 18.372, 24.066, 31.78, 42.213, 56.384, 75.882, 103.28" \
+          "5.8313, 7.206, 10.39, 13.288, 17.754, 24.532, 34.779, 50.462, 74.298", \
+          "6.4147, 7.8438, 11.109, 14.053, 18.564, 25.383, 35.663, 51.372, 75.227", \
+          "7.0083, 8.5373, 11.957, 14.99, 19.589, 26.488, 36.835, 52.596, 76.491", \
+          "7.7482, 9.4942, 13.274, 16.526, 21.356, 28.471, 39.004, 54.917, 78.927", \
+          "8.3946, 10.526, 15.005, 18.727, 24.087, 31.74, 42.773, 59.118, 83.473", \
+          "8.5655, 10.959, 15.936, 20.018, 25.809, 33.932, 45.434, 62.211, 86.933", \
+          "8.5649, 11.273, 16.857, 21.389, 27.742, 36.512, 48.698, 66.149, 91.473", \
+          "8.335, 11.415, 17.714, 22.78, 29.817, 39.41, 52.523, 70.948, 97.203", \
+          "7.8033, 11.34, 18.494, 24.189, 32.038, 42.634, 56.935, 76.699, 104.33" \
           );
         }
         rise_transition (delay_template_9x9) {
-          index_1 ("2.8, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.17863, 0.41437, 0.96126, 1.4641, 2.2299, 3.3963, 5.1729, 7.8788, 12");
+          index_1 ("2.8, 10, 20, 40, 80, 113, 160, 226, 320");
+          index_2 ("0.17863, 0.414, 0.961, 1.46, 2.23, 3.4, 5.17, 7.88, 12");
           values ( \
-          "7.0363, 9.3717, 14.789, 19.77, 27.356, 38.911, 56.509, 83.313, 124.14", \
-          "8.3954, 10.733, 16.153, 21.135, 28.722, 40.277, 57.876, 84.68, 125.5", \
-          "10.267, 12.612, 18.04, 23.025, 30.615, 42.172, 59.772, 86.577, 127.4", \
-          "13.955, 16.329, 21.788, 26.786, 34.386, 45.952, 63.558, 90.367, 131.2", \
-          "21.112, 23.601, 29.182, 34.233, 41.876, 53.473, 71.103, 97.929, 138.77", \
-          "26.826, 29.464, 35.207, 40.326, 48.026, 59.666, 77.328, 104.18, 145.03", \
-          "34.582, 37.513, 43.573, 48.829, 56.639, 68.366, 86.091, 112.98, 153.87", \
-          "44.922, 48.419, 55.1, 60.625, 68.656, 80.553, 98.403, 125.38, 166.33", \
-          "58.34, 62.921, 70.805, 76.856, 85.322, 97.556, 115.65, 142.81, 183.88" \
+          "7.0148, 9.3473, 14.768, 19.712, 27.343, 38.936, 56.475, 83.329, 124.15", \
+          "8.371, 10.706, 16.128, 21.074, 28.705, 40.299, 57.838, 84.692, 125.52", \
+          "10.24, 12.581, 18.011, 22.96, 30.593, 42.189, 59.73, 86.585, 127.41", \
+          "13.926, 16.294, 21.753, 26.714, 34.357, 45.961, 63.507, 90.366, 131.19", \
+          "21.091, 23.569, 29.143, 34.152, 41.835, 53.469, 71.037, 97.912, 138.75", \
+          "26.795, 29.418, 35.146, 40.219, 47.955, 59.629, 77.226, 104.12, 144.97", \
+          "34.596, 37.511, 43.547, 48.75, 56.592, 68.347, 86.002, 112.94, 153.82", \
+          "44.909, 48.403, 55.053, 60.514, 68.566, 80.48, 98.252, 125.27, 166.21", \
+          "58.305, 62.966, 70.852, 76.83, 85.307, 97.544, 115.55, 142.73, 183.79" \
           );
         }
         fall_transition (delay_template_9x9) {
-          index_1 ("2.8, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.17863, 0.41437, 0.96126, 1.4641, 2.2299, 3.3963, 5.1729, 7.8788, 12");
+          index_1 ("2.8, 10, 20, 40, 80, 113, 160, 226, 320");
+          index_2 ("0.17863, 0.414, 0.961, 1.46, 2.23, 3.4, 5.17, 7.88, 12");
           values ( \
-          "8.4196, 11.544, 18.792, 25.457, 35.608, 51.071, 74.624, 110.5, 165.15", \
-          "9.5269, 12.644, 19.876, 26.528, 36.66, 52.098, 75.621, 111.46, 166.07", \
-          "11.065, 14.172, 21.383, 28.015, 38.122, 53.526, 77.004, 112.79, 167.35", \
-          "14.141, 17.228, 24.395, 30.99, 41.046, 56.381, 79.772, 115.46, 169.9", \
-          "20.293, 23.34, 30.419, 36.941, 46.893, 62.09, 85.307, 120.79, 175", \
-          "25.389, 28.403, 35.41, 41.87, 51.737, 66.82, 89.893, 125.2, 179.23", \
-          "32.597, 35.564, 42.468, 48.841, 58.587, 73.509, 96.378, 131.45, 185.21", \
-          "42.79, 45.69, 52.45, 58.7, 68.275, 82.969, 105.55, 140.28, 193.67", \
-          "57.205, 60.011, 66.566, 72.642, 81.976, 96.347, 118.52, 152.76, 205.63" \
+          "8.3937, 11.516, 18.771, 25.39, 35.604, 51.124, 74.604, 110.56, 165.22", \
+          "9.5012, 12.617, 19.858, 26.464, 36.658, 52.15, 75.59, 111.49, 166.08", \
+          "11.039, 14.146, 21.367, 27.955, 38.122, 53.575, 76.96, 112.78, 167.27", \
+          "14.116, 17.205, 24.385, 30.937, 41.051, 56.426, 79.701, 115.37, 169.65", \
+          "20.268, 23.322, 30.422, 36.902, 46.908, 62.127, 85.181, 120.54, 174.42", \
+          "25.344, 28.369, 35.402, 41.823, 51.741, 66.831, 89.703, 124.81, 178.35", \
+          "32.574, 35.557, 42.495, 48.832, 58.623, 73.53, 96.142, 130.89, 183.95", \
+          "42.726, 45.65, 52.455, 58.674, 68.288, 82.937, 105.19, 139.42, 191.82", \
+          "57.184, 60.026, 66.641, 72.691, 82.053, 96.336, 118.06, 151.58, 203.03" \
           );
         }
       }
@@ -182,63 +182,63 @@
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template_9x9) {
-          index_1 ("2.8, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.17863, 0.41437, 0.96126, 1.4641, 2.2299, 3.3963, 5.1729, 7.8788, 12");
+          index_1 ("2.8, 10, 20, 40, 80, 113, 160, 226, 320");
+          index_2 ("0.17863, 0.414, 0.961, 1.46, 2.23, 3.4, 5.17, 7.88, 12");
           values ( \
-          "5.4859, 6.5496, 9.0025, 11.249, 14.662, 19.854, 27.754, 39.779, 58.09", \
-          "7.0685, 8.2264, 10.833, 13.174, 16.684, 21.967, 29.946, 42.036, 60.395", \
-          "8.6854, 9.9691, 12.811, 15.316, 19.015, 24.495, 32.662, 44.917, 63.411", \
-          "11.205, 12.673, 15.887, 18.681, 22.746, 28.657, 37.289, 50, 68.903", \
-          "15.25, 16.975, 20.704, 23.912, 28.534, 35.169, 44.686, 58.394, 78.321", \
-          "18.149, 20.049, 24.117, 27.588, 32.563, 39.665, 49.792, 64.254, 85.041", \
-          "21.863, 23.983, 28.475, 32.268, 37.662, 45.312, 56.155, 71.539, 93.449", \
-          "26.643, 29.031, 34.053, 38.249, 44.158, 52.463, 64.144, 80.614, 103.9", \
-          "32.847, 35.546, 41.209, 45.908, 52.465, 61.578, 74.263, 92.001, 116.92" \
+          "5.7204, 6.7827, 9.2378, 11.469, 14.906, 20.121, 28.003, 40.066, 58.401", \
+          "7.2333, 8.3787, 10.961, 13.266, 16.775, 22.055, 29.992, 42.097, 60.463", \
+          "8.8217, 10.106, 12.924, 15.376, 19.044, 24.477, 32.549, 44.767, 63.221", \
+          "11.214, 12.738, 16.006, 18.775, 22.815, 28.644, 37.099, 49.662, 68.4", \
+          "14.927, 16.772, 20.692, 23.971, 28.677, 35.307, 44.645, 58.105, 77.666", \
+          "17.633, 19.659, 23.95, 27.534, 32.665, 39.854, 49.876, 64.11, 84.458", \
+          "21.289, 23.513, 28.198, 32.104, 37.697, 45.526, 56.39, 71.657, 93.146", \
+          "26.256, 28.702, 33.804, 38.04, 44.105, 52.608, 64.411, 80.929, 103.93", \
+          "33.197, 35.909, 41.477, 46.057, 52.601, 61.787, 74.582, 92.515, 117.38" \
           );
         }
         cell_fall (delay_template_9x9) {
-          index_1 ("2.8, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.17863, 0.41437, 0.96126, 1.4641, 2.2299, 3.3963, 5.1729, 7.8788, 12");
+          index_1 ("2.8, 10, 20, 40, 80, 113, 160, 226, 320");
+          index_2 ("0.17863, 0.414, 0.961, 1.46, 2.23, 3.4, 5.17, 7.88, 12");
           values ( \
-          "6.2317, 7.5996, 10.763, 13.667, 18.088, 24.818, 35.067, 50.674, 74.443", \
-          "6.4659, 7.8799, 11.095, 14.028, 18.484, 25.261, 35.575, 51.278, 75.187", \
-          "6.6236, 8.1315, 11.443, 14.417, 18.905, 25.706, 36.039, 51.756, 75.68", \
-          "6.6152, 8.3391, 11.917, 15.015, 19.61, 26.496, 36.893, 52.658, 76.616", \
-          "6.0155, 8.1069, 12.26, 15.681, 20.583, 27.736, 38.349, 54.278, 78.357", \
-          "5.2721, 7.5853, 12.159, 15.857, 21.05, 28.481, 39.333, 55.455, 79.679", \
-          "4.06, 6.5987, 11.66, 15.721, 21.329, 29.187, 40.435, 56.891, 81.38", \
-          "2.1964, 4.9477, 10.53, 15.024, 21.178, 29.648, 41.511, 58.525, 83.477", \
-          "-0.56966, 2.3695, 8.4648, 13.435, 20.245, 29.525, 42.28, 60.17, 85.9" \
+          "6.0576, 7.433, 10.627, 13.538, 18.027, 24.846, 35.158, 50.942, 74.936", \
+          "6.2722, 7.6684, 10.895, 13.825, 18.335, 25.173, 35.503, 51.302, 75.308", \
+          "6.4747, 7.9135, 11.206, 14.175, 18.725, 25.6, 35.962, 51.787, 75.813", \
+          "6.6311, 8.1807, 11.65, 14.725, 19.384, 26.362, 36.812, 52.71, 76.791", \
+          "6.3228, 8.1188, 12.012, 15.356, 20.306, 27.566, 38.267, 54.374, 78.618", \
+          "5.7093, 7.6975, 11.945, 15.531, 20.755, 28.294, 39.254, 55.584, 80.006", \
+          "4.5274, 6.758, 11.477, 15.403, 21.029, 28.998, 40.375, 57.08, 81.809", \
+          "2.5251, 5.0408, 10.34, 14.707, 20.884, 29.473, 41.484, 58.788, 84.032", \
+          "-0.68222, 2.1611, 8.1497, 13.063, 19.953, 29.392, 42.33, 60.563, 86.651" \
           );
         }
         rise_transition (delay_template_9x9) {
-          index_1 ("2.8, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.17863, 0.41437, 0.96126, 1.4641, 2.2299, 3.3963, 5.1729, 7.8788, 12");
+          index_1 ("2.8, 10, 20, 40, 80, 113, 160, 226, 320");
+          index_2 ("0.17863, 0.414, 0.961, 1.46, 2.23, 3.4, 5.17, 7.88, 12");
           values ( \
-          "8.6688, 11.002, 16.414, 21.389, 28.968, 40.51, 58.09, 84.866, 125.65", \
-          "10.088, 12.421, 17.832, 22.807, 30.383, 41.922, 59.496, 86.262, 127.03", \
-          "12.048, 14.384, 19.797, 24.772, 32.346, 43.88, 61.446, 88.2, 128.95", \
-          "15.934, 18.283, 23.709, 28.687, 36.261, 47.789, 65.342, 92.072, 132.78", \
-          "23.575, 25.975, 31.461, 36.462, 44.049, 55.577, 73.112, 99.801, 140.44", \
-          "29.784, 32.25, 37.814, 42.849, 50.461, 61.999, 79.528, 106.19, 146.77", \
-          "38.402, 40.985, 46.698, 51.802, 59.467, 71.038, 88.57, 115.2, 155.72", \
-          "50.3, 53.091, 59.077, 64.314, 72.089, 83.734, 101.3, 127.91, 168.34", \
-          "66.647, 69.783, 76.248, 81.731, 89.72, 101.52, 119.17, 145.79, 186.12" \
+          "8.7803, 11.106, 16.512, 21.444, 29.053, 40.616, 58.108, 84.889, 125.61", \
+          "10.175, 12.502, 17.909, 22.841, 30.451, 42.013, 59.506, 86.288, 127", \
+          "12.107, 14.436, 19.846, 24.779, 32.39, 43.953, 61.446, 88.229, 128.95", \
+          "15.949, 18.287, 23.708, 28.646, 36.262, 47.829, 65.325, 92.109, 132.83", \
+          "23.546, 25.923, 31.389, 36.348, 43.981, 55.563, 73.069, 99.861, 140.58", \
+          "29.729, 32.155, 37.681, 42.668, 50.325, 61.925, 79.446, 106.25, 146.98", \
+          "38.4, 40.927, 46.573, 51.616, 59.321, 70.96, 88.509, 115.33, 156.08", \
+          "50.31, 53.037, 58.923, 64.076, 71.877, 83.592, 101.2, 128.06, 168.84", \
+          "66.738, 69.867, 76.237, 81.612, 89.606, 101.47, 119.19, 146.14, 186.97" \
           );
         }
         fall_transition (delay_template_9x9) {
-          index_1 ("2.8, 10, 20, 40, 80, 113.14, 160, 226.27, 320");
-          index_2 ("0.17863, 0.41437, 0.96126, 1.4641, 2.2299, 3.3963, 5.1729, 7.8788, 12");
+          index_1 ("2.8, 10, 20, 40, 80, 113, 160, 226, 320");
+          index_2 ("0.17863, 0.414, 0.961, 1.46, 2.23, 3.4, 5.17, 7.88, 12");
           values ( \
-          "7.8842, 10.999, 18.228, 24.874, 34.999, 50.424, 73.924, 109.73, 164.27", \
-          "8.9944, 12.091, 19.278, 25.89, 35.967, 51.327, 74.744, 110.45, 164.89", \
-          "10.536, 13.607, 20.738, 27.301, 37.311, 52.581, 75.883, 111.45, 165.74", \
-          "13.62, 16.639, 23.657, 30.124, 39.999, 55.089, 78.162, 113.46, 167.44", \
-          "19.788, 22.703, 29.495, 35.769, 45.376, 60.105, 82.719, 117.46, 170.85", \
-          "24.897, 27.727, 34.331, 40.446, 49.83, 64.26, 86.494, 120.79, 173.67", \
-          "32.123, 34.832, 41.17, 47.059, 56.128, 70.137, 91.833, 125.48, 177.66", \
-          "42.342, 44.879, 50.843, 56.413, 65.036, 78.447, 99.383, 132.13, 183.3", \
-          "56.794, 59.089, 64.522, 69.64, 77.634, 90.2, 110.06, 141.52, 191.28" \
+          "7.8004, 10.938, 18.234, 24.891, 35.169, 50.791, 74.436, 110.65, 165.73", \
+          "8.9331, 12.045, 19.288, 25.903, 36.126, 51.682, 75.252, 111.39, 166.39", \
+          "10.506, 13.583, 20.751, 27.309, 37.455, 52.919, 76.385, 112.42, 167.31", \
+          "13.653, 16.658, 23.678, 30.12, 40.113, 55.392, 78.652, 114.47, 169.16", \
+          "19.946, 22.808, 29.533, 35.741, 45.43, 60.34, 83.185, 118.57, 172.85", \
+          "25.138, 27.882, 34.363, 40.379, 49.816, 64.421, 86.925, 121.95, 175.9", \
+          "32.532, 35.108, 41.242, 46.985, 56.063, 70.234, 92.252, 126.77, 180.24", \
+          "42.915, 45.256, 50.901, 56.26, 64.836, 78.397, 99.732, 133.54, 186.33", \
+          "57.704, 59.709, 64.659, 69.471, 77.33, 90.024, 110.39, 143.18, 195" \
           );
         }
       }

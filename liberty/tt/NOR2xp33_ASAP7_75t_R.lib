@@ -12,9 +12,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.30112;
-      rise_capacitance : 0.30685;
-      fall_capacitance : 0.29540;
+      capacitance : 0.30074;
+      rise_capacitance : 0.30707;
+      fall_capacitance : 0.29440;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -22,9 +22,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.30873;
-      rise_capacitance : 0.31725;
-      fall_capacitance : 0.30021;
+      capacitance : 0.30938;
+      rise_capacitance : 0.31797;
+      fall_capacitance : 0.30080;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -38,75 +38,75 @@
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template_12x11) {
-          index_1 ("3.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480");
-          index_2 ("0.16487, 0.25313, 0.38865, 0.5967, 0.91614, 1.4066, 2.1596, 3.3157, 5.0907, 7.8159, 12");
+          index_1 ("3.6, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480");
+          index_2 ("0.16487, 0.253, 0.389, 0.597, 0.916, 1.41, 2.16, 3.32, 5.09, 7.82, 12");
           values ( \
-          "7.9091, 8.9787, 10.611, 13.103, 16.909, 22.724, 31.622, 45.253, 66.151, 98.214, 147.42", \
-          "9.2776, 10.412, 12.131, 14.742, 18.713, 24.763, 33.981, 48.027, 69.425, 102.04, 151.8", \
-          "10.997, 12.223, 14.044, 16.762, 20.844, 27.017, 36.394, 50.67, 72.423, 105.56, 156.04", \
-          "13.663, 15.13, 17.226, 20.234, 24.599, 31.034, 40.654, 55.184, 77.256, 110.87, 162.08", \
-          "15.358, 17.037, 19.392, 22.688, 27.347, 34.056, 43.917, 58.658, 80.932, 114.78, 166.34", \
-          "17.25, 19.215, 21.937, 25.665, 30.789, 37.951, 48.221, 63.309, 85.883, 120.02, 171.93", \
-          "19.289, 21.609, 24.81, 29.14, 34.954, 42.835, 53.781, 69.46, 92.525, 127.09, 179.41", \
-          "21.439, 24.16, 27.934, 33.036, 39.804, 48.751, 60.772, 77.433, 101.33, 136.58, 189.49", \
-          "23.702, 26.84, 31.244, 37.251, 45.229, 55.645, 69.268, 87.498, 112.8, 149.21, 203.07", \
-          "26.143, 29.681, 34.72, 41.702, 51.087, 63.365, 79.205, 99.792, 127.34, 165.71, 221.17", \
-          "27.706, 31.46, 36.855, 44.408, 54.667, 68.182, 85.606, 108, 137.38, 177.43, 234.31", \
-          "29.419, 33.371, 39.1, 47.207, 58.348, 73.174, 92.371, 116.9, 148.58, 190.82, 249.61" \
+          "8.0238, 9.0979, 10.75, 13.268, 17.119, 23.07, 32.093, 46.038, 67.308, 100.11, 150.32", \
+          "9.3504, 10.471, 12.177, 14.753, 18.661, 24.665, 33.731, 47.709, 69.003, 101.82, 152.05", \
+          "11.079, 12.301, 14.128, 16.838, 20.88, 27.009, 36.18, 50.242, 71.598, 104.46, 154.72", \
+          "13.693, 15.153, 17.28, 20.335, 24.745, 31.232, 40.719, 55.043, 76.599, 109.61, 159.97", \
+          "15.319, 16.979, 19.366, 22.735, 27.497, 34.347, 44.17, 58.784, 80.572, 113.75, 164.24", \
+          "17.109, 19.03, 21.767, 25.575, 30.849, 38.257, 48.621, 63.727, 85.919, 119.42, 170.13", \
+          "19.03, 21.273, 24.452, 28.833, 34.811, 43.025, 54.222, 70.124, 93.005, 127.06, 178.2", \
+          "21.093, 23.718, 27.428, 32.519, 39.405, 48.723, 61.132, 78.276, 102.3, 137.32, 189.23", \
+          "23.312, 26.371, 30.686, 36.596, 44.566, 55.266, 69.301, 88.234, 114.02, 150.65, 203.87", \
+          "25.83, 29.387, 34.39, 41.226, 50.434, 62.777, 78.862, 100.23, 128.61, 167.77, 223.23", \
+          "27.504, 31.389, 36.835, 44.259, 54.248, 67.64, 85.085, 108.16, 138.48, 179.67, 237.01", \
+          "29.389, 33.637, 39.565, 47.616, 58.424, 72.915, 91.811, 116.77, 149.36, 193.02, 252.79" \
           );
         }
         cell_fall (delay_template_12x11) {
-          index_1 ("3.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480");
-          index_2 ("0.16487, 0.25313, 0.38865, 0.5967, 0.91614, 1.4066, 2.1596, 3.3157, 5.0907, 7.8159, 12");
+          index_1 ("3.6, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480");
+          index_2 ("0.16487, 0.253, 0.389, 0.597, 0.916, 1.41, 2.16, 3.32, 5.09, 7.82, 12");
           values ( \
-          "7.4958, 8.428, 9.8489, 12.015, 15.322, 20.378, 28.119, 39.985, 58.187, 86.123, 129.01", \
-          "9.7109, 10.742, 12.286, 14.596, 18.056, 23.26, 31.134, 43.11, 61.397, 89.395, 132.32", \
-          "12.283, 13.467, 15.217, 17.788, 21.554, 27.091, 35.291, 47.56, 66.091, 94.278, 137.34", \
-          "16.127, 17.555, 19.643, 22.667, 27.015, 33.25, 42.224, 55.275, 74.524, 103.32, 146.86", \
-          "18.703, 20.296, 22.612, 25.946, 30.704, 37.461, 47.062, 60.806, 80.755, 110.19, 154.27", \
-          "21.834, 23.633, 26.233, 29.948, 35.207, 42.611, 53.019, 67.714, 88.691, 119.13, 164.12", \
-          "25.609, 27.671, 30.631, 34.822, 40.7, 48.896, 60.306, 76.229, 98.623, 130.57, 176.98", \
-          "30.125, 32.517, 35.932, 40.73, 47.387, 56.563, 69.199, 86.647, 110.88, 144.91, 193.48", \
-          "35.507, 38.296, 42.273, 47.834, 55.481, 65.894, 80.049, 99.363, 125.89, 162.64, 214.25", \
-          "41.958, 45.197, 49.83, 56.312, 65.195, 77.179, 93.251, 114.88, 144.21, 184.38, 240", \
-          "46.361, 49.875, 54.922, 62.007, 71.725, 84.804, 102.23, 125.47, 156.74, 199.25, 257.7", \
-          "51.353, 55.144, 60.615, 68.333, 78.959, 93.262, 112.24, 137.35, 170.82, 215.97, 277.61" \
+          "8.0049, 8.9382, 10.372, 12.554, 15.888, 21.034, 28.832, 40.879, 59.248, 87.57, 130.93", \
+          "10.08, 11.081, 12.597, 14.871, 18.297, 23.531, 31.402, 43.508, 61.921, 90.275, 133.65", \
+          "12.677, 13.823, 15.52, 18.003, 21.653, 27.105, 35.169, 47.434, 65.969, 94.413, 137.86", \
+          "16.508, 17.959, 20.06, 23.041, 27.258, 33.309, 41.938, 54.7, 73.634, 102.38, 146.05", \
+          "18.933, 20.61, 23.024, 26.411, 31.123, 37.733, 46.927, 60.219, 79.604, 108.71, 152.64", \
+          "21.742, 23.69, 26.486, 30.388, 35.76, 43.162, 53.207, 67.347, 87.49, 117.23, 161.65", \
+          "25.048, 27.3, 30.536, 35.05, 41.241, 49.683, 60.926, 76.345, 97.708, 128.52, 173.8", \
+          "29.095, 31.683, 35.406, 40.61, 47.756, 57.479, 70.301, 87.539, 110.77, 143.35, 190.13", \
+          "34.172, 37.121, 41.365, 47.307, 55.492, 66.663, 81.383, 100.98, 126.86, 162.12, 211.35", \
+          "40.871, 44.224, 49.038, 55.771, 65.062, 77.799, 94.669, 117.14, 146.51, 185.64, 238.71", \
+          "45.803, 49.421, 54.599, 61.824, 71.784, 85.464, 103.65, 127.97, 159.73, 201.72, 257.8", \
+          "51.709, 55.623, 61.198, 68.945, 79.597, 94.233, 113.76, 139.99, 174.35, 219.61, 279.35" \
           );
         }
         rise_transition (delay_template_12x11) {
-          index_1 ("3.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480");
-          index_2 ("0.16487, 0.25313, 0.38865, 0.5967, 0.91614, 1.4066, 2.1596, 3.3157, 5.0907, 7.8159, 12");
+          index_1 ("3.6, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480");
+          index_2 ("0.16487, 0.253, 0.389, 0.597, 0.916, 1.41, 2.16, 3.32, 5.09, 7.82, 12");
           values ( \
-          "9.9868, 12.223, 15.655, 20.925, 29.016, 41.437, 60.508, 89.788, 134.74, 203.76, 309.73", \
-          "10.804, 13.042, 16.478, 21.75, 29.843, 42.266, 61.338, 90.619, 135.57, 204.6, 310.57", \
-          "12.052, 14.3, 17.745, 23.025, 31.125, 43.553, 62.629, 91.913, 136.87, 205.89, 311.86", \
-          "14.456, 16.739, 20.218, 25.53, 33.656, 46.105, 65.196, 94.491, 139.46, 208.48, 314.46", \
-          "16.36, 18.685, 22.208, 27.559, 35.719, 48.194, 67.306, 96.615, 141.59, 210.62, 316.6", \
-          "18.933, 21.335, 24.936, 30.362, 38.586, 51.114, 70.264, 99.602, 144.6, 213.64, 319.63", \
-          "22.358, 24.894, 28.638, 34.201, 42.546, 55.172, 74.399, 103.79, 148.82, 217.9, 323.9", \
-          "26.843, 29.604, 33.593, 39.4, 47.967, 60.779, 80.15, 109.65, 154.76, 223.89, 329.93", \
-          "32.612, 35.729, 40.121, 46.345, 55.306, 68.458, 88.101, 117.81, 163.06, 232.29, 338.4", \
-          "39.913, 43.554, 48.57, 55.473, 65.103, 78.858, 99.001, 129.09, 174.63, 244.06, 350.31", \
-          "45.01, 49.047, 54.552, 62.012, 72.216, 86.507, 107.11, 137.57, 183.38, 253, 359.39", \
-          "50.809, 55.308, 61.404, 69.559, 80.509, 95.521, 116.76, 147.73, 193.94, 263.85, 370.43" \
+          "9.9966, 12.228, 15.672, 20.939, 29.016, 41.524, 60.513, 89.884, 134.7, 203.82, 309.65", \
+          "10.814, 13.049, 16.496, 21.765, 29.844, 42.354, 61.344, 90.715, 135.53, 204.65, 310.49", \
+          "12.062, 14.307, 17.763, 23.041, 31.128, 43.643, 62.637, 92.011, 136.83, 205.95, 311.79", \
+          "14.462, 16.742, 20.235, 25.545, 33.659, 46.196, 65.206, 94.592, 139.42, 208.55, 314.38", \
+          "16.364, 18.688, 22.225, 27.576, 35.725, 48.29, 67.321, 96.722, 141.56, 210.69, 316.54", \
+          "18.924, 21.325, 24.942, 30.37, 38.585, 51.204, 70.276, 99.706, 144.56, 213.71, 319.56", \
+          "22.321, 24.856, 28.616, 34.183, 42.522, 55.242, 74.392, 103.88, 148.78, 217.95, 323.82", \
+          "26.805, 29.561, 33.567, 39.379, 47.943, 60.856, 80.155, 109.75, 154.73, 223.96, 329.87", \
+          "32.547, 35.644, 40.044, 46.268, 55.225, 68.484, 88.059, 117.87, 163, 232.34, 338.32", \
+          "39.91, 43.502, 48.503, 55.389, 65.011, 78.88, 98.962, 129.17, 174.59, 244.14, 350.27", \
+          "45.079, 49.037, 54.5, 61.92, 72.102, 86.509, 107.05, 137.64, 183.34, 253.09, 359.36", \
+          "50.993, 55.37, 61.383, 69.46, 80.359, 95.48, 116.66, 147.76, 193.87, 263.92, 370.39" \
           );
         }
         fall_transition (delay_template_12x11) {
-          index_1 ("3.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480");
-          index_2 ("0.16487, 0.25313, 0.38865, 0.5967, 0.91614, 1.4066, 2.1596, 3.3157, 5.0907, 7.8159, 12");
+          index_1 ("3.6, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480");
+          index_2 ("0.16487, 0.253, 0.389, 0.597, 0.916, 1.41, 2.16, 3.32, 5.09, 7.82, 12");
           values ( \
-          "9.2346, 11.037, 13.803, 18.048, 24.565, 34.568, 49.926, 73.504, 109.7, 165.28, 250.61", \
-          "10.451, 12.268, 15.049, 19.308, 25.836, 35.85, 51.214, 74.798, 111, 166.58, 251.91", \
-          "12.209, 14.069, 16.894, 21.197, 27.764, 37.809, 53.198, 76.799, 113.01, 168.6, 253.94", \
-          "15.322, 17.308, 20.276, 24.722, 31.422, 41.58, 57.059, 80.728, 116.99, 172.61, 257.98", \
-          "17.595, 19.708, 22.822, 27.425, 34.277, 44.569, 60.159, 83.912, 120.24, 175.9, 261.3", \
-          "20.475, 22.775, 26.115, 30.971, 38.079, 48.609, 64.399, 88.311, 124.75, 180.51, 265.96", \
-          "24.082, 26.636, 30.302, 35.54, 43.06, 53.99, 70.135, 94.337, 131, 186.92, 272.48", \
-          "28.585, 31.46, 35.557, 41.334, 49.471, 61.04, 77.786, 102.5, 139.58, 195.79, 281.58", \
-          "34.248, 37.494, 42.115, 48.592, 57.589, 70.117, 87.824, 113.41, 151.21, 208, 294.19", \
-          "41.49, 45.131, 50.341, 57.652, 67.753, 81.612, 100.76, 127.76, 166.81, 224.6, 311.57", \
-          "46.702, 50.577, 56.144, 63.986, 74.829, 89.643, 109.9, 138.05, 178.16, 236.86, 324.54", \
-          "52.841, 56.946, 62.872, 71.26, 82.898, 98.784, 120.35, 149.93, 191.44, 251.37, 340.04" \
+          "9.2297, 11.031, 13.809, 18.057, 24.57, 34.655, 49.964, 73.641, 109.77, 165.49, 250.81", \
+          "10.452, 12.269, 15.062, 19.325, 25.85, 35.945, 51.262, 74.945, 111.08, 166.8, 252.12", \
+          "12.217, 14.076, 16.917, 21.224, 27.789, 37.916, 53.258, 76.959, 113.1, 168.84, 254.16", \
+          "15.33, 17.32, 20.306, 24.761, 31.463, 41.708, 57.142, 80.913, 117.11, 172.88, 258.22", \
+          "17.602, 19.721, 22.858, 27.473, 34.331, 44.716, 60.263, 84.122, 120.38, 176.19, 261.57", \
+          "20.467, 22.774, 26.141, 31.013, 38.133, 48.762, 64.515, 88.538, 124.92, 180.82, 266.26", \
+          "24.043, 26.604, 30.299, 35.557, 43.093, 54.132, 70.245, 94.566, 131.17, 187.24, 272.8", \
+          "28.541, 31.42, 35.548, 41.349, 49.51, 61.206, 77.932, 102.78, 139.81, 196.19, 281.98", \
+          "34.169, 37.409, 42.054, 48.549, 57.569, 70.235, 87.93, 113.67, 151.44, 208.4, 294.61", \
+          "41.448, 45.066, 50.285, 57.602, 67.721, 81.736, 100.89, 128.07, 167.11, 225.12, 312.12", \
+          "46.7, 50.535, 56.096, 63.927, 74.776, 89.749, 110.01, 138.36, 178.49, 237.43, 325.16", \
+          "52.9, 56.941, 62.836, 71.189, 82.81, 98.85, 120.41, 150.21, 191.75, 251.94, 340.7" \
           );
         }
       }
@@ -115,75 +115,75 @@
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template_12x11) {
-          index_1 ("3.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480");
-          index_2 ("0.16487, 0.25313, 0.38865, 0.5967, 0.91614, 1.4066, 2.1596, 3.3157, 5.0907, 7.8159, 12");
+          index_1 ("3.6, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480");
+          index_2 ("0.16487, 0.253, 0.389, 0.597, 0.916, 1.41, 2.16, 3.32, 5.09, 7.82, 12");
           values ( \
-          "7.1042, 8.2091, 9.8888, 12.444, 16.34, 22.292, 31.404, 45.369, 66.793, 99.672, 150.14", \
-          "9.0154, 10.246, 12.08, 14.812, 18.893, 25.022, 34.288, 48.379, 69.899, 102.85, 153.37", \
-          "11.13, 12.535, 14.603, 17.63, 22.056, 28.558, 38.189, 52.609, 74.399, 107.56, 158.23", \
-          "14.167, 15.846, 18.284, 21.798, 26.843, 34.088, 44.546, 59.805, 82.371, 116.19, 167.38", \
-          "16.111, 17.983, 20.679, 24.528, 30.003, 37.788, 48.895, 64.877, 88.181, 122.68, 174.45", \
-          "18.35, 20.476, 23.504, 27.778, 33.789, 42.244, 54.175, 71.13, 95.497, 131.05, 183.78", \
-          "20.853, 23.307, 26.771, 31.598, 38.292, 47.58, 60.536, 78.732, 104.54, 141.64, 195.86", \
-          "23.55, 26.417, 30.44, 35.989, 43.572, 53.926, 68.156, 87.895, 115.55, 154.75, 211.2", \
-          "26.352, 29.707, 34.415, 40.881, 49.622, 61.365, 77.222, 98.88, 128.83, 170.77, 230.27", \
-          "29.183, 33.073, 38.566, 46.135, 56.334, 69.884, 87.861, 111.96, 144.77, 190.12, 253.62", \
-          "30.837, 35.046, 41.026, 49.307, 60.492, 75.312, 94.818, 120.67, 155.5, 203.19, 269.5", \
-          "32.493, 37.017, 43.487, 52.51, 64.761, 81.008, 102.28, 130.19, 167.34, 217.73, 287.21" \
+          "7.9108, 8.9998, 10.669, 13.206, 17.077, 23.05, 32.097, 46.071, 67.38, 100.23, 150.53", \
+          "9.6834, 10.863, 12.638, 15.288, 19.27, 25.343, 34.471, 48.509, 69.864, 102.75, 153.07", \
+          "11.791, 13.153, 15.152, 18.051, 22.289, 28.604, 37.939, 52.144, 73.624, 106.6, 156.98", \
+          "14.66, 16.396, 18.877, 22.352, 27.228, 34.195, 44.127, 58.844, 80.727, 114.01, 164.61", \
+          "16.322, 18.332, 21.181, 25.123, 30.549, 38.12, 48.647, 63.909, 86.246, 119.88, 170.74", \
+          "18.101, 20.441, 23.742, 28.274, 34.434, 42.858, 54.28, 70.412, 93.512, 127.77, 179.11", \
+          "20.018, 22.737, 26.566, 31.803, 38.874, 48.423, 61.105, 78.553, 102.88, 138.21, 190.39", \
+          "22.165, 25.319, 29.748, 35.795, 43.939, 54.878, 69.229, 88.555, 114.78, 151.86, 205.51", \
+          "24.652, 28.303, 33.404, 40.345, 49.679, 62.206, 78.573, 100.35, 129.26, 169.03, 225.1", \
+          "27.739, 31.986, 37.869, 45.814, 56.453, 70.727, 89.403, 114.19, 146.68, 190.35, 250.22", \
+          "29.936, 34.593, 41.002, 49.598, 61.054, 76.402, 96.51, 123.24, 158.2, 204.76, 267.64", \
+          "32.518, 37.65, 44.654, 53.966, 66.291, 82.747, 104.33, 133.09, 170.74, 220.63, 287.18" \
           );
         }
         cell_fall (delay_template_12x11) {
-          index_1 ("3.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480");
-          index_2 ("0.16487, 0.25313, 0.38865, 0.5967, 0.91614, 1.4066, 2.1596, 3.3157, 5.0907, 7.8159, 12");
+          index_1 ("3.6, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480");
+          index_2 ("0.16487, 0.253, 0.389, 0.597, 0.916, 1.41, 2.16, 3.32, 5.09, 7.82, 12");
           values ( \
-          "6.5066, 7.462, 8.91, 11.107, 14.447, 19.541, 27.328, 39.255, 57.545, 85.609, 128.69", \
-          "8.5595, 9.6488, 11.265, 13.659, 17.21, 22.51, 30.483, 42.563, 60.971, 89.122, 132.26", \
-          "10.861, 12.124, 13.977, 16.676, 20.596, 26.307, 34.695, 47.159, 65.891, 94.297, 137.62", \
-          "14.303, 15.825, 18.031, 21.205, 25.743, 32.22, 41.492, 54.887, 74.509, 103.69, 147.64", \
-          "16.611, 18.313, 20.761, 24.251, 29.203, 36.211, 46.143, 60.303, 80.737, 110.7, 155.33", \
-          "19.394, 21.332, 24.09, 27.979, 33.436, 41.087, 51.831, 66.984, 88.549, 119.68, 165.41", \
-          "22.703, 24.947, 28.111, 32.516, 38.613, 47.052, 58.78, 75.16, 98.203, 130.99, 178.39", \
-          "26.589, 29.216, 32.901, 37.981, 44.91, 54.349, 67.282, 85.148, 110.02, 144.99, 194.77", \
-          "31.131, 34.21, 38.533, 44.467, 52.479, 63.22, 77.682, 97.365, 124.47, 162.15, 215.12", \
-          "36.489, 40.064, 45.115, 52.076, 61.449, 73.882, 90.333, 112.31, 142.13, 183.12, 240.11", \
-          "40.116, 43.985, 49.486, 57.107, 67.399, 81.02, 98.904, 122.53, 154.24, 197.48, 257.23", \
-          "44.211, 48.371, 54.324, 62.632, 73.914, 88.867, 108.41, 133.97, 167.86, 213.65, 276.47" \
+          "7.3295, 8.269, 9.7071, 11.889, 15.215, 20.34, 28.098, 40.075, 58.335, 86.484, 129.58", \
+          "9.2619, 10.299, 11.852, 14.16, 17.611, 22.851, 30.704, 42.757, 61.072, 89.262, 132.38", \
+          "11.559, 12.784, 14.571, 17.147, 20.879, 26.393, 34.484, 46.733, 65.197, 93.496, 136.69", \
+          "14.777, 16.367, 18.634, 21.797, 26.197, 32.415, 41.171, 54.007, 72.946, 101.61, 145.07", \
+          "16.758, 18.606, 21.224, 24.84, 29.791, 36.633, 46.028, 59.47, 78.928, 108.01, 151.78", \
+          "19.037, 21.189, 24.229, 28.401, 34.06, 41.754, 52.075, 66.456, 86.768, 116.57, 160.91", \
+          "21.732, 24.233, 27.756, 32.579, 39.09, 47.863, 59.441, 75.189, 96.835, 127.84, 173.16", \
+          "25.075, 27.978, 32.053, 37.615, 45.107, 55.171, 68.344, 85.965, 109.59, 142.5, 189.49", \
+          "29.334, 32.708, 37.411, 43.792, 52.361, 63.86, 78.892, 98.858, 125.17, 160.91, 210.55", \
+          "35.034, 38.987, 44.44, 51.762, 61.52, 74.581, 91.68, 114.4, 144.15, 183.82, 237.49", \
+          "39.266, 43.628, 49.597, 57.543, 68.06, 82.084, 100.45, 124.9, 156.93, 199.41, 256.17", \
+          "44.359, 49.199, 55.76, 64.408, 75.746, 90.776, 110.43, 136.67, 171.13, 216.76, 277.18" \
           );
         }
         rise_transition (delay_template_12x11) {
-          index_1 ("3.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480");
-          index_2 ("0.16487, 0.25313, 0.38865, 0.5967, 0.91614, 1.4066, 2.1596, 3.3157, 5.0907, 7.8159, 12");
+          index_1 ("3.6, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480");
+          index_2 ("0.16487, 0.253, 0.389, 0.597, 0.916, 1.41, 2.16, 3.32, 5.09, 7.82, 12");
           values ( \
-          "10.112, 12.344, 15.769, 21.028, 29.1, 41.492, 60.518, 89.728, 134.57, 203.43, 309.14", \
-          "11.293, 13.537, 16.974, 22.242, 30.323, 42.722, 61.752, 90.966, 135.82, 204.67, 310.39", \
-          "13.032, 15.312, 18.785, 24.086, 32.195, 44.616, 63.662, 92.888, 137.74, 206.61, 312.33", \
-          "16.181, 18.578, 22.174, 27.592, 35.801, 48.304, 67.413, 96.684, 141.57, 210.46, 316.19", \
-          "18.521, 21.045, 24.777, 30.33, 38.661, 51.265, 70.453, 99.781, 144.71, 213.62, 319.38", \
-          "21.509, 24.233, 28.192, 33.977, 42.526, 55.317, 74.653, 104.09, 149.1, 218.07, 323.86", \
-          "25.246, 28.271, 32.584, 38.75, 47.672, 60.795, 80.405, 110.06, 155.22, 224.3, 330.16", \
-          "29.849, 33.289, 38.118, 44.871, 54.401, 68.095, 88.194, 118.23, 163.69, 232.98, 338.99", \
-          "35.477, 39.444, 44.966, 52.563, 63.025, 77.649, 98.59, 129.33, 175.33, 245.01, 351.3", \
-          "42.392, 46.971, 53.349, 62.062, 73.853, 89.904, 112.22, 144.17, 191.15, 261.58, 368.41", \
-          "47.201, 52.16, 59.095, 68.576, 81.339, 98.502, 121.96, 154.96, 202.82, 273.94, 381.29", \
-          "52.727, 58.07, 65.585, 75.9, 89.772, 108.27, 133.16, 167.55, 216.61, 288.71, 396.78" \
+          "10.092, 12.32, 15.758, 21.014, 29.074, 41.554, 60.5, 89.803, 134.52, 203.48, 309.07", \
+          "11.294, 13.535, 16.986, 22.253, 30.323, 42.81, 61.762, 91.069, 135.78, 204.75, 310.34", \
+          "13.052, 15.334, 18.824, 24.129, 32.229, 44.742, 63.712, 93.032, 137.76, 206.73, 312.32", \
+          "16.211, 18.62, 22.244, 27.677, 35.89, 48.494, 67.533, 96.904, 141.66, 210.66, 316.27", \
+          "18.547, 21.089, 24.861, 30.439, 38.786, 51.503, 70.63, 100.07, 144.87, 213.9, 319.53", \
+          "21.506, 24.256, 28.266, 34.092, 42.672, 55.594, 74.884, 104.44, 149.34, 218.43, 324.11", \
+          "25.192, 28.242, 32.614, 38.836, 47.81, 61.092, 80.678, 110.47, 155.54, 224.75, 330.51", \
+          "29.771, 33.227, 38.115, 44.936, 54.544, 68.437, 88.551, 118.77, 164.16, 233.61, 339.53", \
+          "35.37, 39.32, 44.878, 52.529, 63.078, 77.94, 98.94, 129.92, 175.9, 245.78, 352.02", \
+          "42.382, 46.894, 53.257, 61.98, 73.842, 90.164, 112.6, 144.87, 191.91, 262.61, 369.45", \
+          "47.308, 52.159, 59.032, 68.473, 81.27, 98.705, 122.3, 155.68, 203.66, 275.13, 382.52", \
+          "53.012, 58.197, 65.591, 75.798, 89.639, 108.38, 133.41, 168.22, 217.48, 290, 398.2" \
           );
         }
         fall_transition (delay_template_12x11) {
-          index_1 ("3.6, 10, 20, 40, 56.569, 80, 113.14, 160, 226.27, 320, 391.92, 480");
-          index_2 ("0.16487, 0.25313, 0.38865, 0.5967, 0.91614, 1.4066, 2.1596, 3.3157, 5.0907, 7.8159, 12");
+          index_1 ("3.6, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480");
+          index_2 ("0.16487, 0.253, 0.389, 0.597, 0.916, 1.41, 2.16, 3.32, 5.09, 7.82, 12");
           values ( \
-          "7.5049, 9.3081, 12.075, 16.32, 22.837, 32.84, 48.197, 71.774, 107.97, 163.55, 248.88", \
-          "8.6936, 10.516, 13.301, 17.563, 24.093, 34.106, 49.47, 73.053, 109.25, 164.83, 250.16", \
-          "10.395, 12.273, 15.114, 19.426, 25.997, 36.043, 51.432, 75.031, 111.24, 166.83, 252.17", \
-          "13.368, 15.409, 18.42, 22.896, 29.612, 39.776, 55.254, 78.92, 115.18, 170.8, 256.15", \
-          "15.519, 17.715, 20.9, 25.554, 32.434, 42.738, 58.327, 82.074, 118.39, 174.05, 259.44", \
-          "18.233, 20.651, 24.1, 29.036, 36.194, 46.744, 62.535, 86.438, 122.87, 178.61, 264.05", \
-          "21.631, 24.343, 28.161, 33.523, 41.122, 52.088, 68.237, 92.424, 129.07, 184.96, 270.51", \
-          "25.896, 28.964, 33.259, 39.211, 47.471, 59.103, 75.858, 100.55, 137.59, 193.77, 279.52", \
-          "31.318, 34.781, 39.641, 46.346, 55.521, 68.151, 85.883, 111.44, 149.18, 205.9, 292.04", \
-          "38.357, 42.222, 47.696, 55.282, 65.621, 79.637, 98.842, 125.8, 164.76, 222.44, 309.31", \
-          "43.491, 47.582, 53.417, 61.553, 72.668, 87.676, 108.01, 136.13, 176.13, 234.69, 322.23", \
-          "49.597, 53.902, 60.089, 68.781, 80.721, 96.841, 118.52, 148.07, 189.45, 249.2, 337.68" \
+          "7.5471, 9.349, 12.128, 16.375, 22.888, 32.972, 48.28, 71.956, 108.08, 163.8, 249.11", \
+          "8.732, 10.553, 13.35, 17.613, 24.139, 34.233, 49.548, 73.229, 109.36, 165.08, 250.39", \
+          "10.43, 12.306, 15.157, 19.469, 26.036, 36.162, 51.501, 75.199, 111.34, 167.07, 252.39", \
+          "13.402, 15.437, 18.457, 22.931, 29.64, 39.882, 55.309, 79.072, 115.26, 171.02, 256.36", \
+          "15.559, 17.747, 20.94, 25.589, 32.46, 42.841, 58.376, 82.22, 118.46, 174.26, 259.63", \
+          "18.272, 20.681, 24.135, 29.064, 36.207, 46.832, 62.565, 86.562, 122.92, 178.8, 264.22", \
+          "21.66, 24.36, 28.182, 33.53, 41.109, 52.147, 68.229, 92.506, 129.07, 185.1, 270.62", \
+          "25.938, 28.996, 33.298, 39.236, 47.473, 59.176, 75.857, 100.64, 137.59, 193.9, 279.63", \
+          "31.332, 34.786, 39.655, 46.345, 55.489, 68.186, 85.826, 111.46, 149.1, 205.94, 292.05", \
+          "38.371, 42.232, 47.725, 55.304, 65.616, 79.71, 98.812, 125.84, 164.68, 222.48, 309.31", \
+          "43.487, 47.579, 53.439, 61.573, 72.666, 87.761, 107.99, 136.17, 176.04, 234.71, 322.2", \
+          "49.556, 53.865, 60.083, 68.779, 80.701, 96.918, 118.48, 148.09, 189.33, 249.17, 337.59" \
           );
         }
       }

@@ -1,0 +1,213 @@
+import json
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+from arc_effort import characterise
+
+ROOT = Path(__file__).resolve().parents[1]
+SEED = 2512
+STEP = 1e-12
+WORKERS = max(1, min(len(os.sched_getaffinity(0)), 8))
+
+# the last bits are moved by k 1e-12 with k a whole number of up to a thousand, so that every value moves by far
+# more than a host's own rounding would move it
+LARGEST_K = 1000
+
+
+def sample_paths():
+    paths = sorted((ROOT / "build" / "model").glob("*/*/*.json"))
+    assert paths, "no fresh model; run make sample first"
+    return paths
+
+
+def moved(documents, seed=SEED):
+    """A copy of the documents with every measured value of their arcs multiplied by 1 + k 1e-12."""
+    random = numpy.random.default_rng(seed)
+    documents = json.loads(json.dumps(documents))
+    for document in documents:
+        for record in document["arcs"]:
+            for point in record["fit_points"]:
+                for key in characterise.TABLES:
+                    point[key] *= 1 + int(random.integers(-LARGEST_K, LARGEST_K + 1)) * STEP
+            # an unjudged refit holds its unseen points without values
+            for entry in record["unseen_points"]:
+                for key in characterise.TABLES:
+                    if key in entry:
+                        entry[key]["ngspice_ps"] *= 1 + int(random.integers(-LARGEST_K, LARGEST_K + 1)) * STEP
+    return documents
+
+
+def all_problems(references, refitted):
+    problems, worst = [], (0.0, None)
+    for reference, other in zip(references, refitted):
+        found, largest = characterise.refit_problems(reference, other)
+        problems += found
+        if not largest[0] <= worst[0]:
+            worst = largest
+    return problems, worst
+
+
+def test_the_sample_refits_the_same_with_its_last_bits_moved():
+    references = [json.loads(path.read_text()) for path in sample_paths()]
+    problems, worst = all_problems(references, characterise.refit(moved(references), workers=WORKERS))
+    print(f"largest move of a table value: {worst[0]:.3g} of its value ({worst[1]})")
+    assert problems == []
+
+
+# a refit in a process whose numpy runs only its baseline loops and whose OpenBLAS runs another kernel
+
+REFIT = """
+import json, sys
+import numpy, scipy.linalg, threadpoolctl
+from numpy._core._multiarray_umath import __cpu_dispatch__, __cpu_features__
+import arc_effort
+from arc_effort import characterise
+documents = [json.loads(open(path).read()) for path in sys.argv[3:]]
+refitted = characterise.refit(documents, workers=int(sys.argv[1]), judged=sys.argv[2] == "judged")
+print(json.dumps({"documents": refitted, "package": arc_effort.__file__,
+                  "features": [name for name in __cpu_dispatch__ if __cpu_features__.get(name)],
+                  "kernels": sorted({pool["architecture"] for pool in threadpoolctl.threadpool_info()
+                                     if pool["internal_api"] == "openblas"})}))
+"""
+
+
+def kernels():
+    import threadpoolctl
+    return sorted({pool["architecture"] for pool in threadpoolctl.threadpool_info()
+                   if pool["internal_api"] == "openblas"})
+
+
+def baseline_environment():
+    from numpy._core._multiarray_umath import __cpu_dispatch__, __cpu_features__
+    found = [name for name in __cpu_dispatch__ if __cpu_features__.get(name)]
+    core = "Nehalem" if "Prescott" in kernels() or "Katmai" in kernels() else "Prescott"
+    return {**os.environ, "NPY_DISABLE_CPU_FEATURES": " ".join(found), "OPENBLAS_CORETYPE": core}
+
+
+def run_refit(paths, environment, project=ROOT, judged=True, timeout=1800):
+    # the process starts in the project whose package it must import, because python -c puts the working
+    # folder ahead of every other on the path, an editable install included
+    environment = {**environment, "PYTHONPATH": str(project)}
+    arguments = [str(WORKERS), "judged" if judged else "unjudged", *map(str, paths)]
+    done = subprocess.run([sys.executable, "-c", REFIT, *arguments], capture_output=True,
+                          text=True, env=environment, cwd=project, timeout=timeout)
+    assert done.returncode == 0, done.stderr[-2000:]
+    found = json.loads(done.stdout)
+    assert Path(found["package"]).resolve().parent == (Path(project) / "arc_effort").resolve()
+    return found
+
+
+def test_the_sample_refits_the_same_on_baseline_loops_and_another_kernel():
+    paths = sample_paths()
+    references = [json.loads(path.read_text()) for path in paths]
+    found = run_refit(paths, baseline_environment())
+    assert found["features"] == []
+    assert found["kernels"] and set(found["kernels"]).isdisjoint(kernels())
+    problems, worst = all_problems(references, found["documents"])
+    print(f"kernels {kernels()} against {found['kernels']}; largest move of a table value: {worst[0]:.3g} of "
+          f"its value ({worst[1]})")
+    assert problems == []
+
+
+# the planted case: a pair of terms that cancel, so the points leave a direction free
+
+def test_a_form_pair_that_cancels_fails_the_moved_refit(tmp_path):
+    copy = tmp_path / "project"
+    shutil.copytree(ROOT / "arc_effort", copy / "arc_effort")
+    patch = ROOT / "tests" / "faults" / "cancelling_pair.patch"
+    applied = subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(patch)], capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    paths = [path for path in sample_paths() if path.name == "XOR2xp5_ASAP7_75t_L.json"]
+    assert paths, "the case needs XOR2xp5_ASAP7_75t_L of the sample"
+    # the patched fit moves the grids away from the points that the build ran, so neither refit is judged
+    plain = run_refit(paths, dict(os.environ), project=copy, judged=False)["documents"]
+    shifted = tmp_path / "moved"
+    shifted.mkdir()
+    for document in moved(plain):
+        (shifted / f"{document['cell']}.json").write_text(json.dumps(document))
+    refitted = run_refit(sorted(shifted.glob("*.json")), dict(os.environ), project=copy, judged=False)["documents"]
+    problems, worst = all_problems(plain, refitted)
+    assert problems, f"the cancelling pair moved no table by more than {worst[0]:.3g} of its value"
+
+
+# the comparison itself
+
+def _document(values=(3.0, 4.0, 0.1, 0.02, 0.3), form="saturating", kept=True, grid=None, points=None):
+    table = {"form": form, "values": list(values), "worst_fit_ratio": 0.1}
+    record = {"pin": "A", "label": "none", "side": "-", "kept": kept,
+              "grid": grid or {"slews": [5.0, 40.0, 320.0], "loads": [0.2, 1.5, 12.0]},
+              "tables": {key: dict(table) for key in characterise.TABLES},
+              "unseen_points": [{"slew": slew, "load": load} for slew, load in (points or [(22.5, 0.85)])]}
+    return {"cell": "INVx1_ASAP7_75t_R", "arcs": [record]}
+
+
+def test_refit_problems_take_a_move_just_under_the_share_and_find_one_just_past():
+    reference = _document()
+    assert characterise.refit_problems(reference, _document())[0] == []
+    assert characterise.refit_problems(reference, _document(values=(3.0 * (1 + 0.9e-6), 4.0, 0.1, 0.02, 0.3)))[0] == []
+    found, worst = characterise.refit_problems(reference, _document(values=(3.0 * (1 + 1.1e-5), 4.0, 0.1, 0.02, 0.3)))
+    assert len(found) == 4 and worst[0] > 1e-6
+
+
+def test_a_parameter_without_effect_that_moves_is_found():
+    # with c at zero the knee m changes no value, so only the parameters show the free direction
+    reference = _document(values=(3.0, 4.0, 0.1, 0.0, 0.3))
+    assert characterise.refit_problems(reference, _document(values=(3.0, 4.0, 0.1, 0.0, 0.3009)))[0] == []
+    found = characterise.refit_problems(reference, _document(values=(3.0, 4.0, 0.1, 0.0, 0.3011)))[0]
+    assert found and all("parameters m moved" in problem for problem in found)
+
+
+@pytest.mark.parametrize("name, centre, inside, outside", [("k", 0.1, 0.1009, 0.1011), ("k", 1e-5, 9e-4, 1.1e-3),
+                                                           ("h", 100.0, 100.099, 100.101), ("a", 3.0, 3.0029,
+                                                                                           3.0031)])
+def test_parameter_moves_just_inside_and_just_past_the_share(name, centre, inside, outside):
+    form = characterise.fit.DampedForm()
+    values = dict(zip(form.names, (3.0, 4.0, 0.1, 0.02, 0.3, 0.5, 100.0)), **{name: centre})
+    for moved, found in ((inside, []), (outside, [name])):
+        other = dict(values, **{name: moved})
+        assert characterise.parameter_moves("damped", list(values.values()), list(other.values())) == found
+
+
+def test_refit_problems_name_a_form_a_kept_arc_a_grid_and_the_unseen_points():
+    reference = _document()
+    assert characterise.refit_problems(reference, _document(form="damped", values=(3, 4, 0.1, 0.02, 0.3, 0, 100)))[0]
+    assert characterise.refit_problems(reference, _document(kept=False))[0]
+    assert characterise.refit_problems(reference, _document(grid={"slews": [5.0, 40.0, 320.0],
+                                                                  "loads": [0.2, 1.51, 12.0]}))[0]
+    assert characterise.refit_problems(reference, _document(points=[(22.5, 0.85), (180.0, 6.75)]))[0]
+
+
+def test_refit_problems_report_the_largest_move_in_both_orders():
+    reference = {"cell": "INVx1_ASAP7_75t_R", "arcs": _document()["arcs"] * 2}
+    small = _document(values=(3.0 * (1 + 2e-6), 4.0, 0.1, 0.02, 0.3))["arcs"][0]
+    large = _document(values=(3.0 * (1 + 9e-6), 4.0, 0.1, 0.02, 0.3))["arcs"][0]
+    largest = characterise.refit_problems(_document(), {"cell": "INVx1_ASAP7_75t_R", "arcs": [large]})[1][0]
+    assert largest > 3 * characterise.refit_problems(_document(), {"cell": "INVx1_ASAP7_75t_R",
+                                                                   "arcs": [small]})[1][0]
+    for arcs in ([small, large], [large, small]):
+        _, worst = characterise.refit_problems(reference, {"cell": "INVx1_ASAP7_75t_R", "arcs": arcs})
+        assert worst[0] == largest
+
+
+def test_refit_problems_fail_on_other_arcs_and_garbled_tables():
+    reference = _document()
+    assert characterise.refit_problems(reference, {"cell": "INVx1_ASAP7_75t_R", "arcs": []})[0]
+    garbled = _document(values=(float("nan"), 4.0, 0.1, 0.02, 0.3))
+    assert characterise.refit_problems(reference, garbled)[0]
+    with pytest.raises(KeyError):
+        characterise.refit_problems(reference, {"cell": "INVx1_ASAP7_75t_R", "arcs": [{"pin": "A"}]})
+
+
+def test_a_refit_whose_grid_asks_for_an_unrun_point_fails():
+    path = sample_paths()[0]
+    document = json.loads(path.read_text())
+    for record in document["arcs"]:
+        record["unseen_points"] = record["unseen_points"][1:]
+    with pytest.raises(characterise.fit.FitError, match="did not run"):
+        characterise.refit([document])

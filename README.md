@@ -18,6 +18,8 @@ Two commands do all the set-up on a fresh machine. Each creates the virtual envi
 
 The CI sample holds every corner in one flavour: INVx1, NAND3xp33 and NOR2xp33 in R at TT, INVx1, XOR2xp5 and MAJIxp5 in L at FF, and INVx1 in SL at SS. AOI22xp5_SL at SS left the sample because `.ci/run` took 51 min 50 s on two cores with it (`doc/budget.rst`). Tests hold the sample's fresh ranges and models to the shipped ones, and `signoff` holds every written cell file to the committed one and simulates every table of every cell again, the cells outside the sample included.
 
+The fit gives the same forms, grids and tables on every host: no choice in it hangs on the last bits of a float, and every table fit runs on one BLAS thread (`threadpoolctl`). `tests/test_same_fit.py` refits the fresh sample with every measured value moved in its last bits, and again in a process whose numpy runs only its baseline loops and whose OpenBLAS runs another kernel, and holds both to the sample as built (`doc/method.rst`, Same result on every host).
+
 The test command is `make check`. CI runs it through `.ci/run`, which prints `signoff/pending` and fails unless the sign-off verdict is SIGNOFF PASS or SIGNOFF OPEN.
 
 The command line is `.venv/bin/arc-effort`. Every subcommand takes `--corner tt`, `ff` or `ss` (default `tt`), and a corner the kit lacks is an error.
@@ -67,4 +69,4 @@ InSpice 1.5 is pinned because InSpice 1.6.x does not parse on Python 3.11. It lo
 | `doc/` | `method.rst`, `budget.rst`, `design_review.rst` and `release.rst` |
 | `constraints.txt` | the version of every Python package of the build environment, written by `make pins` |
 
-The method, its ranges and the measured accuracy are described in `doc/method.rst`, and what release 1.0.0 holds and the run that signed it off in `doc/release.rst`.
+The method, its ranges and the measured accuracy are described in `doc/method.rst`, and what releases 1.0.0 and 1.0.1 hold and the runs that signed them off in `doc/release.rst`.
