@@ -1,10 +1,138 @@
+Releases
+========
+
+Release 1.0.1
+-------------
+
+Release 1.0.1 holds the same cells, arcs and corners as release 1.0.0, fitted again with a fit that the last bits of a float cannot move (the method, Same result on every host). A fresh clone of release 1.0.0 built on a host without AVX-512 failed its own published-set tests and the rebuilt check of ``signoff``, because its fit amplified differences in the 16th digit into other forms, grids and runs. Every simulation of this release came from the cache of a full build of release 1.0.0's code on the same host, except the unseen points that the new grids moved (988, 844 and 766 runs at TT, FF and SS).
+
+What changed
+~~~~~~~~~~~~
+
+The table forms keep their names, but the bend is written as k s - c s^2 / (D + m s) with m between 0 and 1, the damped form fades its slope by a share f between -1 and 1, the staged form adds A s / (s + w), and the split form starts above the second fit slew. Every parameter but a and b is pulled weakly towards a fixed value, a richer form, a later start and the refinement each replace what they follow only past a stated margin, the refinement minimises the 16th powers of the ratios, Newton steps take every fit to where its exact gradient vanishes, the points that the written grid gains lie on three significant digits, and every fit runs on one BLAS thread. The margin chooses the simpler form far more often.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 42 42
+
+   * - corner
+     - delay tables, saturating / damped / staged / split, 1.0.0 to 1.0.1
+     - slew tables, same order
+   * - TT
+     - 1 / 16 / 54 / 97 to 1 / 164 / 2 / 1
+     - 25 / 104 / 16 / 23 to 120 / 47 / 0 / 1
+   * - FF
+     - 0 / 15 / 56 / 97 to 3 / 164 / 1 / 0
+     - 26 / 120 / 8 / 14 to 107 / 61 / 0 / 0
+   * - SS
+     - 1 / 14 / 55 / 98 to 0 / 156 / 6 / 6
+     - 20 / 109 / 5 / 34 to 108 / 56 / 0 / 4
+
+Figures
+~~~~~~~
+
+Each figure is the worst over the judged points or paths of its corner, release 1.0.0 against 1.0.1 (``make``, ``build/reports/accuracy_CORNER.json``, and ``build/signoff/arc-effort/report.json`` of the run below).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 14 14 14 12
+
+   * - figure
+     - TT
+     - FF
+     - SS
+     - limit
+   * - worst unseen-point ratio, table form
+     - 0.68 to 0.68
+     - 0.79 to 0.67
+     - 0.86 to 0.74
+     - 1.0
+   * - worst held-out ratio, gate-load form
+     - 0.17 to 0.17
+     - 0.14 to 0.14
+     - 0.29 to 0.29
+     - 1.0
+   * - worst path error of the calculator's estimate against ngspice
+     - 6.0% to 6.8%
+     - 6.2% to 7.7%
+     - 4.2% to 5.6%
+     - 10%
+   * - worst path error of OpenSTA on the written Liberty against ngspice
+     - 6.3% to 7.0%
+     - 6.6% to 7.9%
+     - 4.8% to 6.0%
+     - 10%
+   * - median path error of the calculator against OpenSTA on the kit's Liberty
+     - 3.6% to 3.2%
+     - 4.8% to 4.3%
+     - 2.1% to 1.9%
+     - 25%
+   * - median error against the kit's tables (``signoff`` reference)
+     - 4.5% to 4.5%
+     - 4.8% to 4.5%
+     - 5.0% to 4.9%
+     - 25%
+   * - judged path-edges outside the calculator's bracket, of 32
+     - 8 to 10
+     - 11 to 15
+     - 7 to 8
+     - listed
+   * - chain and input edge pairs timed
+     - 32
+     - 32
+     - 32
+     - 12 or more
+
+The well-posed fit does not recover the judged-chain figure that release 1.0.0 lost: the worst path, drawn_03 falling with light loads at every corner, reads 6.8%, 7.7% and 5.6% slow, against 6.0%, 6.2% and 4.2% in release 1.0.0 and 4.7% and 4.9% at TT and FF before it. The tables are closer to ngspice at the unseen points than before (below 1 fF and at inputs up to 40 ps at TT the delay error averages +0.06 ps with an rms of 0.18 ps, against -0.10 ps and 0.33 ps in release 1.0.0), and the earlier slight fast bias had offset part of the calculator's slow reading on paths of light stages. The tuning chains show the same move (worst 4.2% to 5.2% at TT), and no variant of the fit tried on them at TT took it back (5.0 to 5.5% with the refinement left out, its plain squares at a weight of 0.1, no margin, m unbounded or up to 10, or the split free to start at zero). The review chains drawn with seeds 3303, 4404 and 5505, timed on the shipped models at every corner (``reports/review/chains_CORNER.csv``), read 8.7%, 8.3% and 6.0% slow at worst at TT, FF and SS, against 5.5%, 6.1% and 5.4% for the first two sets in release 1.0.0. Every figure stays within its limit.
+
+Same fit on every host
+~~~~~~~~~~~~~~~~~~~~~~
+
+``tests/test_same_fit.py`` refits the sample with its measured values moved and in a process on numpy's baseline loops and another OpenBLAS kernel. The same check was run over the whole set of 54 models as well (``characterise.refit`` on ``build/model/*/*/*.json``, eight workers).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - refit
+     - CI sample, 7 models
+     - whole set, 54 models
+   * - every value moved by k 1e-12, k up to 1000
+     - no difference; largest move of a table value 1.5e-8 (INVx1_SL A, slew fall)
+     - no difference; largest 9.9e-7 (NAND3xp33_L C, slew fall, at one corner)
+   * - numpy on X86_V2 only, OpenBLAS kernel Prescott (reported as Katmai) against SkylakeX
+     - no difference; largest move 4.0e-9 (INVx1_SL A, delay rise)
+     - four tables past 1e-6 (largest 3.5e-6, AOI22xp5_R A2 with A1 = 1, B2 = 0, B1 = 1, delay fall, at one corner), every other result equal
+
+In all four refits the forms, the arcs kept, the written grids and the unseen points, and so the run counts, were equal everywhere. The whole-set refit on baseline loops is the one figure that misses the test's bound of 1e-6, on four tables whose damped or saturating fits leave a direction with little curvature; the CI sample holds none of them. Before the Newton steps and the switching-off of terms with no amplitude were added, the whole set showed 22 and 13 differences past the bounds in the two refits, table values and parameters (largest table move 2.1e-5 and 7.2e-5), with every discrete result equal. The planted case ``tests/faults/cancelling_pair.patch`` brings back the cancelling pair k s + c s D / (D + m s) without a pull, and its moved refit of XOR2xp5_L at FF finds k and c moved on three tables (from -1495 to -1554 and from -641 to -918 among them) and table values moved by up to 0.44 of their value.
+
+Sign-off run
+~~~~~~~~~~~~
+
+The set was built and judged at commit 753ded4 on an eight-core machine whose numpy (``numpy.show_runtime()``) reports the baseline X86_V2, and X86_V3, X86_V4 and AVX512_ICL found, AVX512_SPR not found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - step
+     - result
+   * - ``make``
+     - exit 0 in 8 min 12 s on seven workers, every characterisation run from the cache of the build of the same fit before its last two changes (``build/reports/runs_CORNER.json``: 4496, 4356 and 5196 runs found at TT, FF and SS, none simulated, none failed)
+   * - ``make publish``
+     - the set committed with this release
+   * - ``signoff run signoff/arc-effort.toml --release``
+     - ``SIGNOFF PASS arc-effort: 8 passed; not applicable: goals`` in 2 min 52 s on eight cores, beside the whole-set refit above
+   * - items
+     - lock 3 of 3, spec 7 of 7, liberty 174 of 174, logic 54 of 54, rebuilt 54 of 54, arcs 3015 of 3015, reference 3 of 3, faults 4 of 4; goals not applicable (no goal has a bound)
+
 Release 1.0.0
-=============
+-------------
 
 Release 1.0.0 holds the Liberty and the fitted models of the six first cell kinds in the R, L and SL flavours at the kit's three corners, and the chain calculator that reads them. It is the first set that ``signoff run signoff/arc-effort.toml --release`` signed off: every check passed with ``signoff/pending`` empty.
 
 Contents
---------
+~~~~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +156,7 @@ Contents
 The release holds timing only. Power, setup and hold, sequential cells and the further kinds of the catalogue are not built, and the locked specification does not name them yet. One test case is a listed miss in ``tests/misses.toml``: an INVx1_SL driver into four real copies of NAND3xp33_SL A reads its own table at four times the written capacitance 12.6% slow, against 3% (see the method, Pin capacitance). The bracket of the calculator is not a proven bound: ngspice lies under its low end on 8, 11 and 7 of 32 judged path-edges at TT, FF and SS, by at most 1.8 ps.
 
 Figures
--------
+~~~~~~~
 
 Each figure is the worst over the judged points or paths of its corner (``make``, ``build/reports/accuracy_CORNER.json``, and ``build/signoff/arc-effort/report.json`` of the run below).
 
@@ -83,7 +211,7 @@ Each figure is the worst over the judged points or paths of its corner (``make``
      - 12 or more
 
 Sign-off run
-------------
+~~~~~~~~~~~~
 
 The set was built and judged at commit 5807f3a on an eight-core machine of the kind that CI uses.
 
