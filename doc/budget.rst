@@ -56,7 +56,7 @@ The CI sample runs the range pass of its three flavour and corner pairs (563 run
 Times
 -----
 
-Every ``.ci/run`` below ran on a fresh clone with an empty cache and an empty HOME, under ``/usr/bin/time -v``. The first two ran at the same time, pinned with ``taskset``, one on cores 0 and 1 and one on cores 2 to 7 of the eight-core machine, with AOI22xp5_SL still in the SS sample. The third ran pinned to cores 0 and 1 of a later eight-core machine of the same kind, at commit 99a2888, beside the full ``make`` on cores 2 to 7. The fourth ran unpinned and alone on all eight cores of that machine, at commit b2fa9fb, which later commits change only in their documents. The fifth ran pinned to cores 0 and 1 at commit 5807f3a, the release 1.0.0 set fitted with the staged form and the refinement of every fit, beside the release build and its sign-off on cores 2 to 7. The worker count follows the usable cores.
+Every ``.ci/run`` below ran on a fresh clone with an empty cache and an empty HOME, under ``/usr/bin/time -v``. The first two ran at the same time, pinned with ``taskset``, one on cores 0 and 1 and one on cores 2 to 7 of the eight-core machine, with AOI22xp5_SL still in the SS sample. The third ran pinned to cores 0 and 1 of a later eight-core machine of the same kind, at commit 99a2888, beside the full ``make`` on cores 2 to 7. The fourth ran unpinned and alone on all eight cores of that machine, at commit b2fa9fb, which later commits change only in their documents. The fifth ran pinned to cores 0 and 1 at commit 5807f3a, the release 1.0.0 set fitted with the staged form and the refinement of every fit, beside the release build and its sign-off on cores 2 to 7. The sixth and seventh ran at the same time at commit da409f9, the release 1.0.1 set, one pinned to cores 0 and 1 and one to cores 2 to 7 of a later eight-core machine of the same kind. The worker count follows the usable cores.
 
 .. list-table::
    :header-rows: 1
@@ -68,38 +68,50 @@ Every ``.ci/run`` below ran on a fresh clone with an empty cache and an empty HO
      - 2 cores, without it
      - 8 cores, without it
      - 2 cores, release 1.0.0
+     - 2 cores, release 1.0.1
+     - 6 cores, release 1.0.1
    * - ``.ci/run`` whole
      - 51 min 50 s
      - 22 min 23 s
      - 35 min 8 s
      - 16 min 21 s
      - 35 min 27 s
+     - 21 min 0 s
+     - 11 min 3 s
    * - sample characterisation, TT / FF / SS
      - 135 / 553 / 540 s
      - 63 / 187 / 197 s
      - 134 / 474 / 60 s
      - 63 / 183 / 60 s
      - 212 / 490 / 50 s
+     - 71 / 187 / 14 s
+     - 26 / 70 / 11 s
    * - unit and simulation tests
      - 84 s
      - 76 s
      - 62 s
      - 61 s
      - 57 s
+     - 267 s
+     - 172 s
    * - ``signoff`` arcs, reference and faults
      - 164, 118 and 452 s
      - 70, 113 and 234 s
      - 126, 86 and 357 s
      - 54, 88 and 143 s
      - 96, 68 and 392 s
+     - 47, 32 and 154 s
+     - 28, 36 and 114 s
    * - peak resident memory of the whole run
      - 1.17 GB
      - 1.20 GB
      - 1.20 GB
      - 1.23 GB
      - 1.21 GB
+     - 1.17 GB
+     - 1.19 GB
 
-With AOI22xp5_SL at SS in the sample the two-core run took 51 min 50 s, past the 50 minutes at which the architecture has the sample shrink by whole cells, so AOI22xp5_SL left it; without it the two-core run took 35 min 8 s, and 35 min 27 s for release 1.0.0, whose TT sample took 212 s against 134 s with the fourth form and the refinement of every fit, while the faults took longer beside the release build on the other six cores. The unseen points were not thinned. The two two-core runs were made on different machines of the same kind, so their difference is not all the sample's. The chain check at three corners took about 17 minutes of the first two-core run, most of it in the 96 chain benches.
+With AOI22xp5_SL at SS in the sample the two-core run took 51 min 50 s, past the 50 minutes at which the architecture has the sample shrink by whole cells, so AOI22xp5_SL left it; without it the two-core run took 35 min 8 s, and 35 min 27 s for release 1.0.0, whose TT sample took 212 s against 134 s with the fourth form and the refinement of every fit, while the faults took longer beside the release build on the other six cores. The unseen points were not thinned. The two two-core runs were made on different machines of the same kind, so their difference is not all the sample's. The chain check at three corners took about 17 minutes of the first two-core run, most of it in the 96 chain benches. Release 1.0.1 ran in 21 minutes on two cores, of which ``tests/test_same_fit.py`` took about 3.5 minutes more than the tests of release 1.0.0; the shorter characterisation against release 1.0.0's two-core run is mostly the later machine's, which was also free of a build beside the run.
 
 The full ``make`` at three corners, on a fresh clone pinned to six cores (``taskset -c 2-7 make``), took 1 h 16 min 12 s at commit 99a2888: characterisation 989 s at TT, 768 s at FF and 1198 s at SS on six workers (4185, 4073 and 4745 runs simulated, 311, 283 and 451 found in the cache of the same run, none failed), then the supply and sizing sweeps and the chain check at three corners, with a peak resident memory of 295 MB. Its first 35 minutes ran beside the third ``.ci/run``. ``signoff run signoff/arc-effort.toml --release`` on that build failed its rebuilt check at first, because the committed TT model of XOR2xp5_R had been fitted before the minimax refinement of the fit was added (worst fit ratio 0.89 committed against 0.74 and 0.78 fresh); the fresh set was published, and the run then ended SIGNOFF OPEN with only XOR2xp5_R at SS open.
 

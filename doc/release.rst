@@ -126,6 +126,8 @@ The set was built and judged at commit 753ded4 on an eight-core machine whose nu
    * - items
      - lock 3 of 3, spec 7 of 7, liberty 174 of 174, logic 54 of 54, rebuilt 54 of 54, arcs 3015 of 3015, reference 3 of 3, faults 4 of 4; goals not applicable (no goal has a bound)
 
+Commit da409f9, which adds this document and the planted case on the final fit, passed ``.ci/run`` on a fresh clone with an empty HOME, pinned to two cores (``taskset -c 0,1``) on the same machine: exit 0 in 21 min 0 s, 426 tests passed (``tests/test_same_fit.py`` included), ``SIGNOFF PASS``, with ``signoff/pending`` printed empty (0 rows). A clone outside the workspace has no locked specification beside it, so the lock check was not applicable in that run, and it passed in the run above.
+
 Release 1.0.0
 -------------
 
