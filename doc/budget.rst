@@ -117,7 +117,7 @@ The full ``make`` at three corners, on a fresh clone pinned to six cores (``task
 
 The set of release 1.0.0 was fitted again with the staged form and the refinement of every fit. Its simulations came from the cache of a full build of the earlier code, made beside it (1 h 27 min on six workers, 4185, 4073 and 4745 runs simulated), and only the unseen points that the new grids moved were simulated afresh: 268 runs at TT, 234 at FF and 343 at SS. ``make`` on that cache, with every characterisation run found in it, took 20 min 57 s on eight workers: the characterisation step, with nothing to simulate, took 292, 260 and 328 s at TT, FF and SS, most of it fitting, and the chain benches were run again, because their windows follow the calculator's timing of each path.
 
-The set of release 1.0.1 was fitted with the fit of the method's section Same result on every host. A full ``make`` of release 1.0.0's code on a fresh clone, pinned to six workers, took 1 h 1 min and simulated 4185, 4073 and 4745 runs at TT, FF and SS; the new fit then simulated only the unseen points that its grids moved, 988, 844 and 766 runs, in a characterisation step of 237, 134 and 236 s on six workers. Its last ``make``, on the full cache, took 8 min 12 s on seven workers, of which the characterisation step, all of it fitting, took 148, 102 and 147 s. The fit of one table takes 2 to 15 s on one core, about 50% more than in release 1.0.0, most of it in the complex-step derivatives and the Newton steps. ``tests/test_same_fit.py`` refits the CI sample twice and the planted case once: 2 min 16 s on eight cores.
+The set of release 1.0.1 was fitted with the fit of the method's section Same result on every host. A full ``make`` of release 1.0.0's code on a fresh clone, pinned to six workers, took 1 h 1 min and simulated 4185, 4073 and 4745 runs at TT, FF and SS; the new fit then simulated only the unseen points that its grids moved, 988, 844 and 766 runs, in a characterisation step of 237, 134 and 236 s on six workers. Its last ``make``, on the full cache, took 8 min 12 s on seven workers, of which the characterisation step, all of it fitting, took 148, 102 and 147 s. The fit of one table takes 2 to 15 s on one core, about 50% more than in release 1.0.0, most of it in the complex-step derivatives and the Newton steps. ``tests/test_same_fit.py`` refits the CI sample twice and the planted case three times: 3 min 10 s on eight cores, alone.
 
 Calculator speed
 ----------------

@@ -263,7 +263,7 @@ Not a review but a measurement: a fresh clone of release 1.0.0, built on a host 
      - The measured values agreed and the fitted values differed from the 16th digit, and the fit amplified it: the staged form of XOR2xp5_L A (B = 0) delay fall at FF held two terms that cancel (-16.27 and +16.33 in the release, -23.53 and +23.59 on the other host), slew forms flipped on eight tables, the grids of eight arcs moved in the 4th digit, 42 runs followed, and ``signoff`` rebuilt read 52 of 54. A refit on one host with numpy on its baseline loops and another OpenBLAS kernel gave a third answer.
      - high
      - The bend of every form is written without a cancelling pair and with m between 0 and 1; every parameter but a and b is pulled weakly towards a fixed value; derivatives by complex step and tolerances of 1e-12, then Newton steps to where the exact gradient vanishes; a term whose amplitude goes to zero switched off exactly; a later start, form or refinement replaces an earlier only past a stated margin; the minimax refinement became a least-squares fit of the 16th powers of the ratios; added grid points on three significant digits; one BLAS thread in every fit (the method, Same result on every host).
-     - ``test_the_sample_refits_the_same_with_its_last_bits_moved``; ``test_the_sample_refits_the_same_on_baseline_loops_and_another_kernel``; ``test_a_form_pair_that_cancels_fails_the_moved_refit`` (``tests/faults/cancelling_pair.patch``); ``test_a_richer_form_is_chosen_only_past_the_margin``; ``test_a_refinement_is_kept_only_past_the_margin``; ``test_added_grid_points_lie_on_three_significant_digits``; ``test_a_fit_runs_on_one_blas_thread``; ``test_a_term_switched_off_leaves_its_knees_at_their_pulls``
+     - ``test_the_sample_refits_the_same_with_its_last_bits_moved``; ``test_the_sample_refits_the_same_on_baseline_loops_and_another_kernel``; ``test_a_form_pair_that_cancels_fails_the_moved_refit`` and ``test_a_form_pair_that_cancels_fails_the_baseline_refit`` (``tests/faults/cancelling_pair.patch``); ``test_a_richer_form_is_chosen_only_past_the_margin``; ``test_a_refinement_is_kept_only_past_the_margin``; ``test_added_grid_points_lie_on_three_significant_digits``; ``test_a_fit_runs_on_one_blas_thread``; ``test_a_term_switched_off_leaves_its_knees_at_their_pulls``
 
 Later cases
 -----------

@@ -104,7 +104,7 @@ Same fit on every host
      - no difference; largest move 4.0e-9 (INVx1_SL A, delay rise)
      - four tables past 1e-6 (largest 3.5e-6, AOI22xp5_R A2 with A1 = 1, B2 = 0, B1 = 1, delay fall, at one corner), every other result equal
 
-In all four refits the forms, the arcs kept, the written grids and the unseen points, and so the run counts, were equal everywhere. The whole-set refit on baseline loops is the one figure that misses the test's bound of 1e-6, on four tables whose damped or saturating fits leave a direction with little curvature; the CI sample holds none of them. Before the Newton steps and the switching-off of terms with no amplitude were added, the whole set showed 22 and 13 differences past the bounds in the two refits, table values and parameters (largest table move 2.1e-5 and 7.2e-5), with every discrete result equal. The planted case ``tests/faults/cancelling_pair.patch`` brings back the cancelling pair k s + c s D / (D + m s) without a pull, and its moved refit of XOR2xp5_L at FF finds k and c moved on three tables (from -1495 to -1554 and from -641 to -918 among them) and table values moved by up to 0.44 of their value.
+In all four refits the forms, the arcs kept, the written grids and the unseen points, and so the run counts, were equal everywhere. The whole-set refit on baseline loops is the one figure that misses the test's bound of 1e-6, on four tables whose damped or saturating fits leave a direction with little curvature; the CI sample holds none of them. Before the Newton steps and the switching-off of terms with no amplitude were added, the whole set showed 22 and 13 differences past the bounds in the two refits, table values and parameters (largest table move 2.1e-5 and 7.2e-5), with every discrete result equal. The planted case ``tests/faults/cancelling_pair.patch`` brings back the cancelling pair k s + c s D / (D + m s) without a pull, and its moved refit of XOR2xp5_L at FF finds k and c moved on three tables (from -1495 to -1554 and from -641 to -918 among them) and table values moved by up to 0.44 of their value; its refit on baseline loops differs from its own plain refit as well (``test_a_form_pair_that_cancels_fails_the_baseline_refit``).
 
 Sign-off run
 ~~~~~~~~~~~~

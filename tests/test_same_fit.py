@@ -117,22 +117,41 @@ def test_the_sample_refits_the_same_on_baseline_loops_and_another_kernel():
 
 # the planted case: a pair of terms that cancel, so the points leave a direction free
 
-def test_a_form_pair_that_cancels_fails_the_moved_refit(tmp_path):
-    copy = tmp_path / "project"
+@pytest.fixture(scope="module")
+def cancelling(tmp_path_factory):
+    """A copy of the package with the cancelling pair planted, and its refit of XOR2xp5_L of the sample."""
+    folder = tmp_path_factory.mktemp("cancelling")
+    copy = folder / "project"
     shutil.copytree(ROOT / "arc_effort", copy / "arc_effort")
     patch = ROOT / "tests" / "faults" / "cancelling_pair.patch"
     applied = subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(patch)], capture_output=True, text=True)
     assert applied.returncode == 0, applied.stdout + applied.stderr
     paths = [path for path in sample_paths() if path.name == "XOR2xp5_ASAP7_75t_L.json"]
     assert paths, "the case needs XOR2xp5_ASAP7_75t_L of the sample"
-    # the patched fit moves the grids away from the points that the build ran, so neither refit is judged
+    # the patched fit moves the grids away from the points that the build ran, so no refit of it is judged
     plain = run_refit(paths, dict(os.environ), project=copy, judged=False)["documents"]
-    shifted = tmp_path / "moved"
+    return folder, copy, plain
+
+
+def test_a_form_pair_that_cancels_fails_the_moved_refit(cancelling):
+    folder, copy, plain = cancelling
+    shifted = folder / "moved"
     shifted.mkdir()
     for document in moved(plain):
         (shifted / f"{document['cell']}.json").write_text(json.dumps(document))
     refitted = run_refit(sorted(shifted.glob("*.json")), dict(os.environ), project=copy, judged=False)["documents"]
     problems, worst = all_problems(plain, refitted)
+    assert problems, f"the cancelling pair moved no table by more than {worst[0]:.3g} of its value"
+
+
+def test_a_form_pair_that_cancels_fails_the_baseline_refit(cancelling):
+    folder, copy, plain = cancelling
+    written = folder / "plain"
+    written.mkdir(exist_ok=True)
+    for document in plain:
+        (written / f"{document['cell']}.json").write_text(json.dumps(document))
+    found = run_refit(sorted(written.glob("*.json")), baseline_environment(), project=copy, judged=False)
+    problems, worst = all_problems(plain, found["documents"])
     assert problems, f"the cancelling pair moved no table by more than {worst[0]:.3g} of its value"
 
 
