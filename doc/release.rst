@@ -47,7 +47,7 @@ Each figure is the worst over the judged points or paths of its corner, release 
      - 0.79 to 0.67
      - 0.86 to 0.74
      - 1.0
-   * - worst held-out ratio, gate-load form
+   * - worst ratio at the fanouts left out of the fit, gate-load form
      - 0.17 to 0.17
      - 0.14 to 0.14
      - 0.29 to 0.29
