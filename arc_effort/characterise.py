@@ -1,4 +1,5 @@
 import concurrent.futures
+import copy
 import json
 import math
 import multiprocessing
@@ -152,14 +153,8 @@ def _flavour(runner, build, flavour, names, corner, header, log):
     extra = len(tasks)
     for cell, state in arcs:
         identity = _arc_id(cell, state)
-        record = records[identity]
-        if record.get("grid") is None:
-            unseen[identity] = []
-            continue
-        points = fit.unseen_points(record["fit_slews"], grids[identity][0], record["grid"]["slews"],
-                                   record["grid"]["loads"])
-        unseen[identity] = points
-        tasks += runner.lumped_tasks(cell, state, shape, points)
+        unseen[identity] = _unseen_of(records[identity])
+        tasks += runner.lumped_tasks(cell, state, shape, unseen[identity])
     print(f"{flavour}: rings, transfer sweeps and unseen points, {len(tasks)} runs", file=log, flush=True)
     outcomes = runner.run(tasks, f"{flavour} unseen points")
     rings = {}
@@ -335,6 +330,14 @@ def read_ranges(path):
         raise fit.FitError(f"{path}: the loads must run from a positive floor up to the top, and the slews must "
                            f"be positive and rising")
     return {**ranges, "load_floor_ff": floor, "load_top_ff": top, "slews": slews}
+
+
+def _unseen_of(record):
+    """The unseen points that the written grid of an arc asks for, none without a grid."""
+    if record.get("grid") is None:
+        return []
+    return fit.unseen_points(record["fit_slews"], record["fit_loads"], record["grid"]["slews"],
+                             record["grid"]["loads"])
 
 
 def _values(result):
@@ -515,7 +518,6 @@ def refit(documents, workers=1, judged=True):
     """Fit, grid and judge the arcs of built models again from the values that their runs measured, without a
     run. A grid that asks for an unseen point that the build did not run fails, naming the point. Unjudged, the
     arcs get their unseen points without values and no keep decision."""
-    import copy
     documents = copy.deepcopy(documents)
     records = [record for document in documents for record in document["arcs"]]
     measured = [{_unseen_key(entry["slew"], entry["load"]): {key: entry[key]["ngspice_ps"] for key in TABLES}
@@ -541,8 +543,7 @@ def refit(documents, workers=1, judged=True):
             for record in group:
                 record.update(fields[record["label"]])
     for record, values in zip(records, measured):
-        points = [] if record["grid"] is None else fit.unseen_points(
-            record["fit_slews"], record["fit_loads"], record["grid"]["slews"], record["grid"]["loads"])
+        points = _unseen_of(record)
         if not judged:
             record.update(unseen_points=[{"slew": slew, "load": load} for slew, load in points], kept=None)
             continue

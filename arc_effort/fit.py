@@ -349,9 +349,9 @@ def _fit_form(form, slew, load, measured, fitted=None):
     def jacobian(values):
         return _jacobian(residual, values)
 
+    lower, upper = form.bounds(slew)
     best = None
     for guess in form.starts(slew, load, measured, random, fitted):
-        lower, upper = form.bounds(slew)
         try:
             result = optimize.least_squares(residual, numpy.clip(guess, lower + 1e-9, upper), jac=jacobian,
                                             bounds=(lower, upper), max_nfev=form.evaluations, x_scale="jac",
@@ -365,7 +365,6 @@ def _fit_form(form, slew, load, measured, fitted=None):
             best = result
     if best is None:
         raise FitError(f"form {form.name}: no start converged")
-    lower, upper = form.bounds(slew)
     best.x = form.settled(_polish(residual, best.x, lower, upper), slew)
     return best
 

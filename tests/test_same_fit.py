@@ -223,6 +223,13 @@ def test_refit_problems_fail_on_other_arcs_and_garbled_tables():
         characterise.refit_problems(reference, {"cell": "INVx1_ASAP7_75t_R", "arcs": [{"pin": "A"}]})
 
 
+def test_a_refit_of_a_garbled_fit_point_fails():
+    document = json.loads(sample_paths()[0].read_text())
+    document["arcs"][0]["fit_points"][3]["delay_rise"] = "garbled"
+    with pytest.raises(ValueError):
+        characterise.refit([document])
+
+
 def test_a_refit_whose_grid_asks_for_an_unrun_point_fails():
     path = sample_paths()[0]
     document = json.loads(path.read_text())
