@@ -160,20 +160,33 @@ class Cell:
     output: str
     ports: tuple
 
-    def side_states(self, pin):
+    def _pin_levels(self, pin):
+        """Every level of the other inputs, with the output at the pin low and at it high."""
         if pin not in self.inputs:
             raise CellError(f"{self.name} has no input pin {pin!r}; its inputs are {', '.join(self.inputs)}")
         tree = parse(self.function)
         others = [name for name in self.inputs if name != pin]
-        states = []
         for combination in itertools.product((0, 1), repeat=len(others)):
             values = dict(zip(others, combination))
-            low = evaluate(tree, {**values, pin: 0})
-            high = evaluate(tree, {**values, pin: 1})
-            if low != high:
-                sense = "positive_unate" if high else "negative_unate"
-                states.append(SideState(pin, tuple(zip(others, combination)), sense))
-        return states
+            yield (tuple(zip(others, combination)), evaluate(tree, {**values, pin: 0}),
+                   evaluate(tree, {**values, pin: 1}))
+
+    def side_states(self, pin):
+        return [SideState(pin, levels, "positive_unate" if high else "negative_unate")
+                for levels, low, high in self._pin_levels(pin) if low != high]
+
+    def holding_states(self, pin):
+        """Side states at which the output does not follow the pin, each with the output level that it holds."""
+        return [SideState(pin, levels, f"holds {low}") for levels, low, high in self._pin_levels(pin) if low == high]
+
+    def vectors(self):
+        """Every input vector in binary order of the inputs, each with the output level."""
+        tree = parse(self.function)
+        out = []
+        for combination in itertools.product((0, 1), repeat=len(self.inputs)):
+            levels = tuple(zip(self.inputs, combination))
+            out.append((levels, evaluate(tree, dict(levels))))
+        return out
 
     def timing_sense(self, pin):
         senses = {state.sense for state in self.side_states(pin)}

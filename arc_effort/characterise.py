@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy
 
-from . import cells, decks, engine, fit, kit, measure, report
+from . import cells, decks, engine, fit, kit, measure, power, report
 
 FANOUTS = tuple(range(1, 9))
 FO4 = 4
@@ -20,6 +20,11 @@ LOAD_HIGH_FF = 12.0
 FIT_LOAD_POINTS = 4
 QUANTITIES = ("delay", "slew")
 TABLES = tuple(f"{quantity}_{edge}" for quantity in QUANTITIES for edge in measure.EDGES)
+ENERGY_TABLES = tuple(f"energy_{edge}" for edge in measure.EDGES)
+# both limits take 5% of the value, with floors of 2 ps and 0.05 fJ
+ENERGY_SCALE = fit.LIMIT_PS / power.ENERGY_FLOOR_FJ
+if fit.LIMIT_PERCENT != power.ENERGY_PERCENT:
+    raise ImportError("the energy tables are scaled into delay units, which needs one percent for both limits")
 
 
 def _arc_id(cell, state):
@@ -101,6 +106,21 @@ def _flavour(runner, build, flavour, names, corner, header, log):
             "gate": {edge: _effort_record(gate, tau, edge) for edge in measure.EDGES},
         }
 
+    # leakage of every input vector, for the energies of the table runs
+    tasks, vectors = [], []
+    for cell in cell_objects:
+        deck = decks.leakage_bench(cell, corner)
+        for levels, output in cell.vectors():
+            vectors.append((cell, levels, output))
+            tasks.append(engine.Task(deck, decks.leakage_parameters(levels), power.LEAKAGE_MEASURES,
+                                     f"vector {power.vector_when(levels)}"))
+    print(f"{flavour}: leakage of every input vector, {len(tasks)} runs", file=log, flush=True)
+    outcomes = runner.run(tasks, f"{flavour} leakage")
+    leakage = {cell.name: {} for cell in cell_objects}
+    for (cell, levels, output), outcome in zip(vectors, outcomes):
+        leakage[cell.name][levels] = power.leakage_nw(outcome.values, corner.vdd, output,
+                                                      f"{outcome.task.title} ({outcome.task.label})")
+
     # ranges of the flavour and corner, from its own range pass
     path = ranges_path(build, corner.name, flavour)
     ranges = read_ranges(path)
@@ -121,7 +141,7 @@ def _flavour(runner, build, flavour, names, corner, header, log):
         tasks += runner.lumped_tasks(cell, state, shape, grid)
     print(f"{flavour}: lumped-load fit grid, {len(tasks)} runs", file=log, flush=True)
     outcomes = runner.run(tasks, f"{flavour} fit grid")
-    jobs = _lumped_jobs(runner, arcs, grids, outcomes)
+    jobs = _lumped_jobs(runner, arcs, grids, outcomes, leakage, shape)
     for identity, *_ in jobs:
         records[identity]["fit_slews"] = list(slews)
     print(f"{flavour}: fitting {len(jobs)} arcs", file=log, flush=True)
@@ -150,6 +170,9 @@ def _flavour(runner, build, flavour, names, corner, header, log):
             tasks.append(runner.ring_task(cell, pin, sum(fo1) / len(fo1)))
     for cell, state in arcs:
         tasks.append(runner.transfer_task(cell, state))
+    holding = [(cell, state) for cell in cell_objects for pin in cell.inputs for state in cell.holding_states(pin)]
+    for cell, state in holding:
+        tasks += runner.input_energy_tasks(cell, state, shape, slews, load_floor)
     extra = len(tasks)
     for cell, state in arcs:
         identity = _arc_id(cell, state)
@@ -166,13 +189,32 @@ def _flavour(runner, build, flavour, names, corner, header, log):
         ring_state = decks.inverting_state(cell, state.pin)
         if ring_state == state:
             record["ring"] = rings[(cell.name, state.pin)]
-    position = extra
+    position = len(ring_pins) + len(arcs)
+    input_power = {cell.name: [] for cell in cell_objects}
+    for cell, state in holding:
+        chunk = outcomes[position:position + len(slews)]
+        position += len(slews)
+        held = int(state.sense.split()[-1])
+        energies = [power.input_energies(outcome.values, slew, load_floor, held,
+                                         _state_leakage(leakage[cell.name], state), shape, header, corner,
+                                         f"{outcome.task.title} ({outcome.task.label})")
+                    for slew, outcome in zip(slews, chunk)]
+        input_power[cell.name].append({"pin": state.pin, "side": state.text, "when": state.when, "held": held,
+                                       "load_ff": load_floor, "slews": list(slews),
+                                       **{f"energy_{edge}": [item[edge] for item in energies]
+                                          for edge in measure.EDGES},
+                                       "largest_bump_v": max(item[f"moved_{edge}_v"] for item in energies
+                                                             for edge in measure.EDGES)})
     for cell, state in arcs:
         identity = _arc_id(cell, state)
         points = unseen[identity]
-        results = runner.lumped_results(state, points, outcomes[position:position + len(points)])
+        chunk = outcomes[position:position + len(points)]
+        results = runner.lumped_results(state, points, chunk)
         position += len(points)
-        _judge_arc(records[identity], points, [_values(result) for result in results])
+        measured = [{**_values(result), **_point_energies(result, point, state, leakage[cell.name], shape, header,
+                                                           corner, outcome.task.title)}
+                    for result, point, outcome in zip(results, points, chunk)]
+        _judge_arc(records[identity], points, measured)
         _ring_check(records[identity], tau)
 
     # one file per cell
@@ -182,8 +224,13 @@ def _flavour(runner, build, flavour, names, corner, header, log):
             "cell": cell.name, "flavour": flavour, "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
             "function": cell.function, "inputs": list(cell.inputs), "area": kit.cell_area(cell.name),
             "tau_ps": tau, "inverter_slopes_ps": {"rise": rise.slope, "fall": fall.slope},
-            "driver_shape": shape, "header_source": header.source, "arcs": arcs_of_cell,
+            "driver_shape": shape, "header_source": header.source,
+            "leakage": [{"when": power.vector_when(levels), "levels": dict(levels), "output": output,
+                         "leakage_nw": leakage[cell.name][levels]} for levels, output in cell.vectors()],
+            "input_power": input_power[cell.name], "arcs": arcs_of_cell,
         }
+        document["cell_leakage_nw"] = sum(item["leakage_nw"] for item in document["leakage"]) / len(
+            document["leakage"])
         path = report.model_path(build, corner.name, cell.name)
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(json.dumps(document, indent=1))
@@ -193,14 +240,39 @@ def _flavour(runner, build, flavour, names, corner, header, log):
                   f"at {record['worst_point']}, {state}", file=log, flush=True)
 
 
-def _lumped_jobs(runner, arcs, grids, outcomes):
+def _state_leakage(leakage, state):
+    """Leakage in nW of a side state with its pin low and with it high."""
+    levels = dict(state.levels)
+    out = []
+    for level in (0, 1):
+        vector = {**levels, state.pin: level}
+        matches = [value for key, value in leakage.items() if dict(key) == vector]
+        if len(matches) != 1:
+            raise power.PowerError(f"no leakage of the vector {vector}")
+        out.append(matches[0])
+    return tuple(out)
+
+
+def _point_energies(result, point, state, leakage, shape, header, corner, title):
+    """Energies of both output edges of one table run."""
+    slew, load = point
+    values = {f"{name}_{edge}": getattr(result[edge], attribute) for edge in measure.EDGES
+              for name, attribute in (("delay", "delay"), ("supply_charge", "supply_charge"))}
+    return power.arc_energies(values, slew, load, state.sense, _state_leakage(leakage, state), shape, header,
+                              corner, title)
+
+
+def _lumped_jobs(runner, arcs, grids, outcomes, leakage, shape):
     position, jobs = 0, []
     for cell, state in arcs:
         identity = _arc_id(cell, state)
         fit_loads, grid = grids[identity]
-        results = runner.lumped_results(state, grid, outcomes[position:position + len(grid)])
+        chunk = outcomes[position:position + len(grid)]
+        results = runner.lumped_results(state, grid, chunk)
+        energies = [_point_energies(result, point, state, leakage[cell.name], shape, runner.header, runner.corner,
+                                    outcome.task.title) for result, point, outcome in zip(results, grid, chunk)]
         position += len(grid)
-        jobs.append((identity, grid, results, fit_loads))
+        jobs.append((identity, grid, results, fit_loads, energies))
     return jobs
 
 
@@ -344,16 +416,16 @@ def _values(result):
     return {f"{quantity}_{edge}": getattr(result[edge], quantity) for quantity in QUANTITIES for edge in measure.EDGES}
 
 
-def _fit_arc(grid, results, fit_loads):
+def _fit_arc(grid, results, fit_loads, energies):
     points = [{"slew": slew, "load": load, **_values(result),
-               **{f"supply_charge_{edge}": result[edge].supply_charge for edge in measure.EDGES}}
-              for (slew, load), result in zip(grid, results)]
+               **{f"supply_charge_{edge}": result[edge].supply_charge for edge in measure.EDGES}, **energy}
+              for (slew, load), result, energy in zip(grid, results, energies)]
     return _fit_points(points, fit_loads)
 
 
 def _fit_points(points, fit_loads):
     """The table form of every table of an arc, fitted on its measured points."""
-    record = {"fit_loads": fit_loads, "tables": {}, "fit_problem": None, "fit_points": points}
+    record = {"fit_loads": fit_loads, "tables": {}, "energy": {}, "fit_problem": None, "fit_points": points}
     slews = numpy.array([point["slew"] for point in points])
     loads = numpy.array([point["load"] for point in points])
     try:
@@ -361,7 +433,11 @@ def _fit_points(points, fit_loads):
             chosen = fit.table_fit(slews, loads, numpy.array([point[key] for point in points]))
             record["tables"][key] = {"form": chosen.form, "values": chosen.values,
                                      "worst_fit_ratio": chosen.worst_fit_ratio}
-    except fit.FitError as error:
+        for key in ENERGY_TABLES:
+            chosen = power.energy_fit(slews, loads, numpy.array([point[key] for point in points]))
+            record["energy"][key] = {"form": chosen.form, "knees": chosen.knees, "values": chosen.values,
+                                     "worst_fit_ratio": chosen.worst_fit_ratio}
+    except (fit.FitError, power.PowerError) as error:
         record["fit_problem"] = str(error)
     return record
 
@@ -375,8 +451,12 @@ def _pin_grid(records):
             out[record["label"]]["grid_problem"] = record["fit_problem"] or f"side state {failed[0]} has no fit"
         return out
     states = [fit.table_models(record) for record in records]
+    # the energy tables join the interpolation check in units where their limit is that of a delay
+    energies = [{key: fit.Scaled(model, ENERGY_SCALE) for key, model in power.energy_models(record).items()}
+                for record in records]
     try:
-        slews, loads = fit.pin_grid(states, records[0]["fit_loads"][0], records[0]["fit_loads"][-1],
+        slews, loads = fit.pin_grid([{**state, **energy} for state, energy in zip(states, energies)],
+                                    records[0]["fit_loads"][0], records[0]["fit_loads"][-1],
                                     slews=records[0]["fit_slews"])
     except fit.FitError as error:
         for record in records:
@@ -415,19 +495,23 @@ def _judge_arc(record, points, measured):
     """Keep an arc only if its tables hold at every fit point and at every unseen point (``measured`` holds the
     values of each table at each of ``points``) and its gate-load model holds at the fanouts that its fit left out."""
     record["unseen_points"] = []
-    ratios, labels = [], []
+    ratios, labels, energy_ratios, energy_labels = [], [], [], []
     if record["grid"] is not None:
         models = fit.table_models(record)
+        energy = power.energy_models(record)
         for kind, items in (("fit", [((point["slew"], point["load"]), point) for point in record["fit_points"]]),
                             ("unseen", list(zip(points, measured)))):
             for (slew, load), values in items:
                 entry = {"slew": slew, "load": load, "kind": kind}
-                for key, model in models.items():
-                    predicted = float(model(slew, load))
-                    share = float(fit.ratio(predicted, values[key]))
-                    entry[key] = {"ngspice_ps": values[key], "model_ps": predicted, "ratio": share}
-                    ratios.append(share)
-                    labels.append(f"{key} {kind} slew {slew:g} ps load {load:g} fF")
+                for group, judge, unit, found, names in ((models, fit.ratio, "ps", ratios, labels),
+                                                         (energy, power.energy_ratio, "fj", energy_ratios,
+                                                          energy_labels)):
+                    for key, model in group.items():
+                        predicted = float(model(slew, load))
+                        share = float(judge(predicted, values[key]))
+                        entry[key] = {f"ngspice_{unit}": values[key], f"model_{unit}": predicted, "ratio": share}
+                        found.append(share)
+                        names.append(f"{key} {kind} slew {slew:g} ps load {load:g} fF")
                 if kind == "unseen":
                     record["unseen_points"].append(entry)
                 else:
@@ -447,6 +531,12 @@ def _judge_arc(record, points, measured):
         record["table_unseen_worst_ratio"] = max(unseen_ratios)
         if record["worst_ratio"] > 1.0:
             reasons.append(f"table model misses by ratio {record['worst_ratio']:.2f} at {record['worst_point']}")
+        record["energy_worst_ratio"], record["energy_worst_point"] = fit.worst(energy_ratios, energy_labels)
+        record["energy_unseen_worst_ratio"] = max(entry[key]["ratio"] for entry in record["unseen_points"]
+                                                  for key in record["energy"])
+        if record["energy_worst_ratio"] > 1.0:
+            reasons.append(f"energy model misses by ratio {record['energy_worst_ratio']:.2f} at "
+                           f"{record['energy_worst_point']}")
     if record["gate_heldout_worst_ratio"] > 1.0:
         reasons.append(f"gate-load model misses by ratio {record['gate_heldout_worst_ratio']:.2f} at held-out h")
     record["kept"] = not reasons
@@ -506,8 +596,9 @@ def probe(build, seed, count, corner=decks.TT, workers=None):
 
 # refit without a run
 
-FITTED = ("tables", "fit_problem", "grid", "grid_problem", "unseen_points", "fit_judged", "worst_ratio",
-          "worst_point", "table_unseen_worst_ratio", "kept", "reason", "gate_heldout_worst_ratio")
+FITTED = ("tables", "energy", "fit_problem", "grid", "grid_problem", "unseen_points", "fit_judged", "worst_ratio",
+          "worst_point", "table_unseen_worst_ratio", "energy_worst_ratio", "energy_worst_point",
+          "energy_unseen_worst_ratio", "kept", "reason", "gate_heldout_worst_ratio")
 
 
 def _unseen_key(slew, load):
@@ -520,7 +611,8 @@ def refit(documents, workers=1, judged=True):
     arcs get their unseen points without values and no keep decision."""
     documents = copy.deepcopy(documents)
     records = [record for document in documents for record in document["arcs"]]
-    measured = [{_unseen_key(entry["slew"], entry["load"]): {key: entry[key]["ngspice_ps"] for key in TABLES}
+    measured = [{_unseen_key(entry["slew"], entry["load"]): {**{key: entry[key]["ngspice_ps"] for key in TABLES},
+                                                             **{key: entry[key]["ngspice_fj"] for key in ENERGY_TABLES}}
                  for entry in record.get("unseen_points", [])} if judged else {} for record in records]
     for record in records:
         for key in FITTED:
@@ -557,6 +649,7 @@ def refit(documents, workers=1, judged=True):
 
 
 REFIT_FLOOR_PS = 0.001
+REFIT_FLOOR_FJ = 0.001
 PARAMETER_SHARE = 1e-3
 
 
@@ -576,10 +669,10 @@ def parameter_moves(form_name, first, second, share=PARAMETER_SHARE):
 
 
 def refit_problems(reference, refitted, share=1e-6):
-    """Differences of a refitted model from its reference: the form of every table and its parameters, the arcs
-    kept, the written grids, the unseen points that the grids ask for, and every table value on the grid that
-    moved by more than the share of its value (of 1 fs for a value under it). Also the largest such move and its
-    table."""
+    """Differences of a refitted model from its reference: the form of every table and its parameters, the form
+    and knees of every energy table, the arcs kept, the written grids, the unseen points that the grids ask for,
+    and every table value on the grid that moved by more than the share of its value (of 1 fs or 0.001 fJ for a
+    value under it). Also the largest such move and its table."""
     problems = []
     name = reference.get("cell")
     if name != refitted.get("cell") or len(reference["arcs"]) != len(refitted["arcs"]):
@@ -598,6 +691,11 @@ def refit_problems(reference, refitted, share=1e-6):
                 moved = parameter_moves(tables[0]["form"], tables[0]["values"], tables[1]["values"])
                 if moved:
                     problems.append(f"{label} {key}: parameters {', '.join(moved)} moved")
+        for key in ENERGY_TABLES:
+            tables = [record.get("energy", {}).get(key, {}) for record in (first, second)]
+            if (tables[0].get("form"), tables[0].get("knees")) != (tables[1].get("form"), tables[1].get("knees")):
+                problems.append(f"{label} {key}: form {tables[0].get('form')} {tables[0].get('knees')} against "
+                                f"{tables[1].get('form')} {tables[1].get('knees')}")
         if first["kept"] != second["kept"]:
             problems.append(f"{label}: kept {first['kept']} against {second['kept']}")
         if first.get("grid") != second.get("grid"):
@@ -611,14 +709,18 @@ def refit_problems(reference, refitted, share=1e-6):
             continue
         axes = (numpy.array(first["grid"]["slews"])[:, None], numpy.array(first["grid"]["loads"])[None, :])
         models = [fit.table_models(record) for record in (first, second)]
-        for key in TABLES:
-            if key not in models[0] or key not in models[1] or models[0][key].form != models[1][key].form:
-                continue
-            values = [model[key](*axes) for model in models]
-            difference = float(numpy.max(numpy.abs(values[1] - values[0])
-                                         / numpy.maximum(numpy.abs(values[0]), REFIT_FLOOR_PS)))
-            if not difference <= share:
-                problems.append(f"{label} {key}: table values differ by {difference:.3g} of their value")
-            if not difference <= worst[0]:
-                worst = (difference, f"{label} {key}")
+        energies = [power.energy_models(record) if record.get("energy") else {} for record in (first, second)]
+        for pair, keys, floor in ((models, TABLES, REFIT_FLOOR_PS), (energies, ENERGY_TABLES, REFIT_FLOOR_FJ)):
+            for key in keys:
+                if key not in pair[0] or key not in pair[1] or \
+                        (pair[0][key].form, getattr(pair[0][key], "knees", None)) != \
+                        (pair[1][key].form, getattr(pair[1][key], "knees", None)):
+                    continue
+                values = [model[key](*axes) for model in pair]
+                difference = float(numpy.max(numpy.abs(values[1] - values[0])
+                                             / numpy.maximum(numpy.abs(values[0]), floor)))
+                if not difference <= share:
+                    problems.append(f"{label} {key}: table values differ by {difference:.3g} of their value")
+                if not difference <= worst[0]:
+                    worst = (difference, f"{label} {key}")
     return problems, worst

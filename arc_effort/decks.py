@@ -330,3 +330,51 @@ def chain_bench(name, stages, states, header, shape, corner=TT):
     }
     # after both input edges the last node is back at its starting level
     return _environment.get_template("chain.sp.j2").render(context), level
+
+
+def leakage_bench(cell, corner=TT):
+    """DC operating point of the cell at one input vector, which alterparam sets by the level of every input."""
+    dut = {"VSS": "vss", "VDD": "vdd_dut", cell.output: "out"}
+    for name in cell.inputs:
+        dut[name] = f"input_{name}"
+    context = {
+        "cell": cell.name, "model": f"{RUN_TO_BUILD}/{model_link(corner)}",
+        "netlist": f"{RUN_TO_BUILD}/netlist/{cell.flavour}/{cell.name}.sp",
+        "vdd": corner.vdd, "temp": corner.temp, "inputs": list(cell.inputs), "dut_ports": _port_map(cell, dut),
+    }
+    return _environment.get_template("leakage.sp.j2").render(context)
+
+
+def leakage_parameters(levels):
+    """The alterparam values of one input vector, a level of 0 or 1 per input."""
+    # ngspice keeps parameter names in lower case, and alterparam finds them only so
+    return {f"level_{name.lower()}": str(int(level)) for name, level in levels}
+
+
+def pin_energy_bench(cell, state, header, shape, corner=TT):
+    """Both edges of one input at a side state where the output holds, for the supply's charge of each."""
+    if not shape:
+        raise ValueError("the input-energy bench needs the recorded edge shape")
+    dut = {"VSS": "vss", "VDD": "vdd_dut", state.pin: "in", cell.output: "out"}
+    for name, _ in state.levels:
+        dut[name] = f"side_{name}"
+    edges = []
+    for number, input_edge in enumerate(("rise", "fall")):
+        lower = getattr(header, f"slew_lower_{input_edge}") / 100
+        upper = getattr(header, f"slew_upper_{input_edge}") / 100
+        edges.append({"input": input_edge,
+                      "in_first": lower if input_edge == "rise" else upper,
+                      "in_second": upper if input_edge == "rise" else lower,
+                      "window_from": "0" if number == 0 else "{tsecond}",
+                      "window_to": "{tsecond}" if number == 0 else "{tstop-0.5p}"})
+    context = {
+        "cell": cell.name, "pin": state.pin, "side_text": state.text,
+        "model": f"{RUN_TO_BUILD}/{model_link(corner)}",
+        "netlist": f"{RUN_TO_BUILD}/netlist/{cell.flavour}/{cell.name}.sp",
+        "vdd": corner.vdd, "temp": corner.temp, "cload": "0", "slew": "0", "tstart": "20p", "tsecond": "420p",
+        "half": "400p", "tstop": "800p", "side": list(state.levels), "dut_ports": _port_map(cell, dut),
+        "rise": [(f"{time:.6g}", f"{level:.6g}") for time, level in shape],
+        "fall": [(f"{time:.6g}", f"{1 - level:.6g}") for time, level in shape],
+        "max_step": MAX_STEP, "edges": edges,
+    }
+    return _environment.get_template("pin_energy.sp.j2").render(context)

@@ -257,7 +257,10 @@ def _run(task, key):
         _worker["loaded"] = digest
     session.command("destroy all")
     for name, value in task.params.items():
-        session.command(f"alterparam {name}={value}")
+        problems = failure_lines(session.command(f"alterparam {name}={value}"))
+        if problems:
+            session.command("destroy all")
+            raise RunError(f"{task.title} ({task.label}): alterparam {name}={value} failed: {problems[0]}")
     session.command("reset")
     output = session.command("run")
     problems = failure_lines(output)

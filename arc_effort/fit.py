@@ -503,6 +503,17 @@ def written_grid(models, load_low, load_high, slews=GRID_SLEWS, load_points=6, l
                    f"{INTERPOLATION_SHARE} of the limit")
 
 
+class Scaled:
+    """A model times a fixed factor."""
+
+    def __init__(self, model, factor):
+        self.model = model
+        self.factor = factor
+
+    def __call__(self, slew, load):
+        return self.factor * self.model(slew, load)
+
+
 class Slowest:
     """The table of a group without when: at each entry the state with the largest delay gives the value."""
 
@@ -523,12 +534,13 @@ class Slowest:
         return numpy.take_along_axis(stacked, index[None, ...], axis=0)[0]
 
 
-def crossovers(delays, slews, loads):
-    """Loads along every slew row and slews along every load column where the slowest state changes."""
+def _crossings(delays, slews, loads):
+    """Crossovers of the slowest state along every slew row, then along every load column, each as (slew, load,
+    state before, state after)."""
     from scipy import optimize
     slowest = Slowest(delays, delays)
-    new_slews, new_loads = [], []
-    for row, column, along, found in ((slews, None, loads, new_loads), (None, loads, slews, new_slews)):
+    on_rows, on_columns = [], []
+    for row, column, along, found in ((slews, None, loads, on_rows), (None, loads, slews, on_columns)):
         for fixed in (row if row is not None else column):
             if row is not None:
                 states = slowest.state(fixed, numpy.asarray(along))
@@ -543,8 +555,23 @@ def crossovers(delays, slews, loads):
                     arguments = (fixed, position) if row is not None else (position, fixed)
                     return float(delays[first](*arguments) - delays[second](*arguments))
 
-                found.append(optimize.brentq(difference, along[index], along[index + 1], xtol=1e-6))
-    return new_slews, new_loads
+                position = optimize.brentq(difference, along[index], along[index + 1], xtol=1e-6)
+                point = (float(fixed), position) if row is not None else (position, float(fixed))
+                found.append((*point, first, second))
+    return on_rows, on_columns
+
+
+def crossover_points(delays, slews, loads):
+    """Every point on a slew row or a load column where the slowest state changes, as (slew, load, state before,
+    state after), rows first."""
+    on_rows, on_columns = _crossings(delays, slews, loads)
+    return on_rows + on_columns
+
+
+def crossovers(delays, slews, loads):
+    """Loads along every slew row and slews along every load column where the slowest state changes."""
+    on_rows, on_columns = _crossings(delays, slews, loads)
+    return [slew for slew, _, _, _ in on_columns], [load for _, load, _, _ in on_rows]
 
 
 def pin_grid(states, load_low, load_high, max_points=MAX_AXIS_POINTS, load_points=6, slews=GRID_SLEWS):

@@ -123,6 +123,19 @@ class Header:
     def cap_scale(self):
         return _unit_scale(self.capacitive_load_unit, "f")
 
+    @property
+    def voltage_scale(self):
+        return _unit_scale(self.voltage_unit, "V")
+
+    @property
+    def leakage_scale(self):
+        return _unit_scale(self.leakage_power_unit, "W")
+
+    @property
+    def energy_scale(self):
+        """The unit of an internal-power table in J: the capacitance unit times the voltage unit squared."""
+        return self.cap_scale * self.voltage_scale ** 2
+
 
 _PREFIX = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 

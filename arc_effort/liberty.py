@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy
 
-from . import capacitance, fit, kit
+from . import capacitance, fit, kit, power
 
 WAVEFORM_NAME = "arc_effort_chain"
 TABLES = (("cell_rise", "delay_rise"), ("cell_fall", "delay_fall"),
@@ -19,14 +19,18 @@ def _numbers(values, digits=5):
     return ", ".join(f"{value:.{digits}g}" for value in values)
 
 
-def template_name(rows, columns):
-    return f"delay_template_{rows}x{columns}"
+def template_name(rows, columns, kind="delay"):
+    return f"{kind}_template_{rows}x{columns}"
 
 
-def _table(name, model, slews, loads):
-    values = model(numpy.array(slews)[:, None], numpy.array(loads)[None, :])
+def passive_template_name(count):
+    return f"passive_power_template_{count}"
+
+
+def _table(name, model, slews, loads, kind="delay", scale=1.0):
+    values = model(numpy.array(slews)[:, None], numpy.array(loads)[None, :]) * scale
     rows = ", \\\n".join(f'          "{_numbers(row)}"' for row in values)
-    return (f"        {name} ({template_name(len(slews), len(loads))}) {{\n"
+    return (f"        {name} ({template_name(len(slews), len(loads), kind)}) {{\n"
             f'          index_1 ("{_numbers(slews)}");\n'
             f'          index_2 ("{_numbers(loads)}");\n'
             f"          values ( \\\n{rows} \\\n          );\n"
@@ -46,13 +50,72 @@ def _group(pin, sense, models, grid, when=None):
     return "".join(out)
 
 
+POWER_TABLES = (("rise_power", "energy_rise"), ("fall_power", "energy_fall"))
+
+
+def energy_factor(header):
+    """fJ in the unit of an internal-power table."""
+    return 1e-15 / header.energy_scale
+
+
+def _power_group(pin, models, grid, header, when=None):
+    out = ["      internal_power () {\n",
+           f"        related_pin : \"{pin}\";\n",
+           "        related_pg_pin : VDD;\n"]
+    if when:
+        out.append(f"        when : \"{when}\";\n")
+    for name, key in POWER_TABLES:
+        out.append(_table(name, models[key], grid["slews"], grid["loads"], "power", energy_factor(header)))
+    out.append("      }\n")
+    return "".join(out)
+
+
+def _input_power(item, header):
+    factor = energy_factor(header)
+    out = ["      internal_power () {\n",
+           "        related_pg_pin : VDD;\n",
+           f"        when : \"{item['when']}\";\n"]
+    for name, key in POWER_TABLES:
+        out.append(f"        {name} ({passive_template_name(len(item['slews']))}) {{\n"
+                   f'          index_1 ("{_numbers(item["slews"])}");\n'
+                   f'          values ("{_numbers([value * factor for value in item[key]])}");\n'
+                   f"        }}\n")
+    out.append("      }\n")
+    return "".join(out)
+
+
+def leakage_text(document, header):
+    """cell_leakage_power as the mean over the input vectors, and one leakage_power group per vector."""
+    factor = 1e-9 / header.leakage_scale
+    items = document.get("leakage")
+    if not items:
+        raise LibertyError(f"{document['cell']}: the model holds no leakage")
+    out = [f"    cell_leakage_power : {document['cell_leakage_nw'] * factor:.5g};\n"]
+    for item in items:
+        out.append("    leakage_power () {\n"
+                   f"      when : \"{item['when']}\";\n"
+                   f"      value : {item['leakage_nw'] * factor:.5g};\n"
+                   "      related_pg_pin : VDD;\n"
+                   "    }\n")
+    return "".join(out)
+
+
 def kept_arcs(document):
     """Arcs written to the library: a pin with any side state that misses loses every group."""
     missing = {record["pin"] for record in document["arcs"] if not record["kept"]}
     return [record for record in document["arcs"] if record["pin"] not in missing]
 
 
-def cell_text(document, candidate):
+def without_when(records):
+    """Whether a pin gets groups without when, and why not: a crossover of its slowest delay inside the table
+    where the crossing states' slews or energies differ by more than a quarter of the limit."""
+    grid = records[0]["grid"]
+    problem = power.without_when_problem(records, numpy.array(grid["slews"]), numpy.array(grid["loads"]))
+    return problem is None, problem
+
+
+def cell_text(document, candidate, header=None):
+    header = header or kit.read_header(kit.header_liberty(document["corner"], document["flavour"]))
     arcs = kept_arcs(document)
     if not arcs:
         raise LibertyError(f"{document['cell']}: no arc is kept")
@@ -62,7 +125,8 @@ def cell_text(document, candidate):
     out = [f"  cell ({document['cell']}) {{\n",
            f"    area : {document['area']:g};\n",
            "    pg_pin (VDD) {\n      pg_type : primary_power;\n      voltage_name : \"VDD\";\n    }\n",
-           "    pg_pin (VSS) {\n      pg_type : primary_ground;\n      voltage_name : \"VSS\";\n    }\n"]
+           "    pg_pin (VSS) {\n      pg_type : primary_ground;\n      voltage_name : \"VSS\";\n    }\n",
+           leakage_text(document, header)]
     for pin in document["inputs"]:
         records = [record for record in document["arcs"] if record["pin"] == pin]
         try:
@@ -78,8 +142,11 @@ def cell_text(document, candidate):
                    f"      rise_capacitance : {values['rise']:.5f};\n"
                    f"      fall_capacitance : {values['fall']:.5f};\n"
                    f"      driver_waveform_rise : \"{WAVEFORM_NAME}\";\n"
-                   f"      driver_waveform_fall : \"{WAVEFORM_NAME}\";\n"
-                   f"    }}\n")
+                   f"      driver_waveform_fall : \"{WAVEFORM_NAME}\";\n")
+        for item in document.get("input_power", []):
+            if item["pin"] == pin:
+                out.append(_input_power(item, header))
+        out.append("    }\n")
     out.append("    pin (Y) {\n"
                "      direction : output;\n"
                f"      function : \"{document['function']}\";\n"
@@ -93,10 +160,15 @@ def cell_text(document, candidate):
         sense = senses.pop() if len(senses) == 1 else "non_unate"
         if len(records) == 1:
             out.append(_group(pin, sense, fit.table_models(records[0]), grid))
+            out.append(_power_group(pin, power.energy_models(records[0]), grid, header))
             continue
-        out.append(_group(pin, sense, fit.slowest_models(records), grid))
+        allowed, _ = without_when(records)
+        if allowed:
+            out.append(_group(pin, sense, fit.slowest_models(records), grid))
+            out.append(_power_group(pin, power.largest_models(records), grid, header))
         for record in records:
             out.append(_group(pin, record["sense"], fit.table_models(record), grid, when=record["when"]))
+            out.append(_power_group(pin, power.energy_models(record), grid, header, when=record["when"]))
     out.append("    }\n  }\n")
     return "".join(out)
 
@@ -122,7 +194,8 @@ def _waveform(shape, slews):
             f"  }}\n")
 
 
-def header_text(header, corner, vdd, temperature, flavour, shape, sizes, template_indices, waveform_slews):
+def header_text(header, corner, vdd, temperature, flavour, shape, sizes, template_indices, waveform_slews,
+                passive=None):
     name = f"arc_effort_{flavour}_{corner}"
     condition = f"PVT_{str(vdd).replace('.', 'P')}V_{temperature:g}C"
     out = [f"library ({name}) {{\n",
@@ -155,6 +228,17 @@ def header_text(header, corner, vdd, temperature, flavour, shape, sizes, templat
                    f'    index_1 ("{_numbers(slews)}");\n'
                    f'    index_2 ("{_numbers(loads)}");\n'
                    "  }\n")
+        out.append(f"  power_lut_template ({template_name(rows, columns, 'power')}) {{\n"
+                   "    variable_1 : input_transition_time;\n"
+                   "    variable_2 : total_output_net_capacitance;\n"
+                   f'    index_1 ("{_numbers(slews)}");\n'
+                   f'    index_2 ("{_numbers(loads)}");\n'
+                   "  }\n")
+    for count, slews in sorted((passive or {}).items()):
+        out.append(f"  power_lut_template ({passive_template_name(count)}) {{\n"
+                   "    variable_1 : input_transition_time;\n"
+                   f'    index_1 ("{_numbers(slews)}");\n'
+                   "  }\n")
     out.append(f"  lu_table_template (driver_waveform_template) {{\n"
                "    variable_1 : input_net_transition;\n"
                "    variable_2 : normalized_voltage;\n"
@@ -166,6 +250,7 @@ def header_text(header, corner, vdd, temperature, flavour, shape, sizes, templat
 
 
 _TABLE = re.compile(r"\((delay_template_(\d+)x(\d+))\) \{\n\s*index_1 \(\"([^\"]*)\"\);\n\s*index_2 \(\"([^\"]*)\"\);")
+_PASSIVE = re.compile(r"\(passive_power_template_(\d+)\) \{\n\s*index_1 \(\"([^\"]*)\"\);")
 
 
 def merge(cell_files, model_files, out_path, corner="tt"):
@@ -187,11 +272,17 @@ def merge(cell_files, model_files, out_path, corner="tt"):
             indices.setdefault((int(rows), int(columns)),
                                ([float(value) for value in index_1.split(",")],
                                 [float(value) for value in index_2.split(",")]))
+    passive = {}
+    for body in bodies:
+        for count, index_1 in _PASSIVE.findall(body):
+            slews = [float(value) for value in index_1.split(",")]
+            if passive.setdefault(int(count), slews) != slews:
+                raise LibertyError(f"two input-power tables of {count} points have other slews")
     # the replayed edge must reach down to the flavour's slew floor
     waveform_slews = sorted(set(fit.GRID_SLEWS) | {min(record["fit_slews"]) for document in documents
                                                    for record in document["arcs"] if record.get("fit_slews")})
     text = header_text(header, corner, first["vdd"], first["temp"], first["flavour"], first["driver_shape"],
-                       set(indices), indices, waveform_slews)
+                       set(indices), indices, waveform_slews, passive)
     text += "".join(bodies) + "}\n"
     Path(out_path).parent.mkdir(parents=True, exist_ok=True)
     Path(out_path).write_text(text)

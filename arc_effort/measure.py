@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import numpy
 
-from . import cells, decks, engine
+from . import cells, decks, engine, power
 
 EDGES = ("rise", "fall")
 SETTLE_FRACTION = 0.02
@@ -134,6 +134,12 @@ class Runner:
         deck = decks.delay_bench(cell, state, self.header, self.corner, h=0, drive="pwl", shape=shape)
         return [engine.Task(deck, decks.parameters(slew, load, "pwl", shape, corner=self.corner), BENCH_MEASURES,
                             f"slew={slew:g} load={load:g}") for slew, load in grid]
+
+    def input_energy_tasks(self, cell, state, shape, slews, load):
+        """Both edges of one input at a side state where the output holds, at every slew of the axis."""
+        deck = decks.pin_energy_bench(cell, state, self.header, shape, self.corner)
+        return [engine.Task(deck, decks.parameters(slew, load, "pwl", shape, corner=self.corner),
+                            power.INPUT_ENERGY_MEASURES, f"slew={slew:g} load={load:g}") for slew in slews]
 
     def ring_task(self, cell, pin, fo1_delay_ps):
         state = decks.inverting_state(cell, pin)

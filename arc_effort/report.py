@@ -3,7 +3,8 @@ import json
 import math
 from pathlib import Path
 
-FIGURES = ("gate_heldout_worst_ratio", "table_unseen_worst_ratio", "unseen_points", "chain_worst_pct",
+FIGURES = ("gate_heldout_worst_ratio", "table_unseen_worst_ratio", "energy_unseen_worst_ratio", "unseen_points",
+           "chain_worst_pct",
            "liberty_path_worst_pct", "opensta_median_pct", "chains_timed")
 SWITCHING_PERIOD_PS = 1000.0
 PARAMETER_COLUMNS = ("corner", "flavour", "cell", "pin", "side", "edge", "sense", "g", "p", "tau_ps",
@@ -12,7 +13,8 @@ PARAMETER_COLUMNS = ("corner", "flavour", "cell", "pin", "side", "edge", "sense"
                      "written_rise_ff", "written_fall_ff", "g_lumped", "p_lumped", "g_ratio", "delay_form", "slew_form",
                      "table_worst_ratio", "table_unseen_worst_ratio", "p_ring", "ring_stage_delay_ps",
                      "switching_threshold_v", "vil_v", "vih_v", "nml_v", "nmh_v", "supply_current_ua",
-                     "energy_per_edge_fj", "pdp_fj", "slowest_flavour", "fastest_flavour", "slowest_pair",
+                     "energy_per_edge_fj", "pdp_fj", "fo4_energy_fj", "energy_form", "leakage_low_nw",
+                     "leakage_high_nw", "slowest_flavour", "fastest_flavour", "slowest_pair",
                      "fastest_pair", "kept", "reason")
 
 
@@ -40,7 +42,7 @@ def model_path(build, corner, cell_name):
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ff", "ss")
-LARGER_IS_WORSE = ("gate_heldout_worst_ratio", "table_unseen_worst_ratio", "chain_worst_pct",
+LARGER_IS_WORSE = ("gate_heldout_worst_ratio", "table_unseen_worst_ratio", "energy_unseen_worst_ratio", "chain_worst_pct",
                    "liberty_path_worst_pct", "opensta_median_pct")
 SMALLER_IS_WORSE = ("unseen_points", "chains_timed")
 
@@ -94,7 +96,7 @@ def load_models(build, corner):
 
 def accuracy(documents):
     """Worst unseen-point ratios over the kept arcs, and how many unseen points were judged."""
-    gate, table, count = [], [], 0
+    gate, table, energy, count = [], [], [], 0
     left_out = []
     for document in documents:
         for record in document["arcs"]:
@@ -105,11 +107,12 @@ def accuracy(documents):
             gate += [entry["ratio"] for edge in ("rise", "fall") for entry in record["gate"][edge]["held_out"]]
             count += sum(len(record["gate"][edge]["held_out"]) for edge in ("rise", "fall"))
             table.append(record["table_unseen_worst_ratio"])
+            energy.append(record["energy_unseen_worst_ratio"])
             count += len(record["unseen_points"])
     if not gate or not table:
         raise ReportError("no kept arc to judge")
     return {"gate_heldout_worst_ratio": round(max(gate), 4), "table_unseen_worst_ratio": round(max(table), 4),
-            "unseen_points": count, "left_out": left_out}
+            "energy_unseen_worst_ratio": round(max(energy), 4), "unseen_points": count, "left_out": left_out}
 
 
 def accuracy_path(folder, corner):
@@ -163,7 +166,7 @@ def combined_accuracy(fresh_folder, committed_folder, corners=CORNERS):
     """Every figure as the worst over the corners and over the fresh and the committed reports. A corner
     needs its committed report; its fresh report counts where one was built. Chain figures come from the
     corners whose reports hold them."""
-    model_names = ("gate_heldout_worst_ratio", "table_unseen_worst_ratio", "unseen_points")
+    model_names = ("gate_heldout_worst_ratio", "table_unseen_worst_ratio", "energy_unseen_worst_ratio", "unseen_points")
     chain_names = tuple(name for name in FIGURES if name not in model_names)
     sets = []
     for corner in corners:
@@ -207,7 +210,7 @@ def lumped_effort(table, capacitance, tau):
 
 
 def parameter_rows(documents, candidate):
-    from . import capacitance
+    from . import capacitance, power
     rows = []
     for document in documents:
         for record in document["arcs"]:
@@ -225,8 +228,14 @@ def parameter_rows(documents, candidate):
             gate = record["gate"]
             supply = supply_figures(gate["rise"]["fo4_supply_charge_fc"], gate["fall"]["fo4_supply_charge_fc"],
                                     gate["rise"]["fo4_delay_ps"], gate["fall"]["fo4_delay_ps"], document["vdd"])
+            energies = power.energy_models(record) if record.get("energy") else {}
+            leakages = [item["leakage_nw"] for item in document["leakage"]]
             for edge in ("rise", "fall"):
                 tables = record.get("tables") or {}
+                # the table form's energy at the chain edge's slew and four copies of the pin
+                fo4_load = 2 * (record["capacitance_ff"]["rise"] + record["capacitance_ff"]["fall"])
+                fo4_energy = (round(float(energies[f"energy_{edge}"](gate[edge]["chain_input_slew_ps"], fo4_load)), 5)
+                              if energies else "")
                 lumped = lumped_effort(tables.get(f"delay_{edge}"), record["capacitance_ff"], document["tau_ps"])
                 rows.append({
                     "corner": document["corner"], "flavour": document["flavour"], "cell": record["cell"],
@@ -257,6 +266,9 @@ def parameter_rows(documents, candidate):
                     "supply_current_ua": round(supply["supply_current_ua"], 4),
                     "energy_per_edge_fj": round(supply[f"energy_{edge}_fj"], 5),
                     "pdp_fj": round(supply["pdp_fj"], 6),
+                    "fo4_energy_fj": fo4_energy,
+                    "energy_form": record["energy"][f"energy_{edge}"]["form"] if energies else "-",
+                    "leakage_low_nw": round(min(leakages), 6), "leakage_high_nw": round(max(leakages), 6),
                     "kept": "yes" if record["kept"] else "no", "reason": record["reason"] or "",
                 })
     return rows
@@ -413,6 +425,9 @@ ARC_CLASSES = {"INVx1": "inverter", "NAND3xp33": "NAND", "NOR2xp33": "NOR", "AOI
                "MAJIxp5": "majority"}
 RATIO_EDGES = tuple(round(0.1 * step, 1) for step in range(11))
 PERCENT_EDGES = (-5.0, -4.0, -3.0, -2.0, -1.0, 0.0, 1.0, 2.0, 3.0, 4.0, 5.0)
+ENERGY_EDGES_FJ = (-0.05, -0.04, -0.03, -0.02, -0.01, 0.0, 0.01, 0.02, 0.03, 0.04, 0.05)
+# the signed error of each form: in percent for delays and slews, in fJ for energies
+SIGNED = (("percent", PERCENT_EDGES, "signed error (%)"), ("error_fj", ENERGY_EDGES_FJ, "signed error (fJ)"))
 
 
 def histogram(values, edges):
@@ -447,7 +462,13 @@ def unseen_errors(documents):
                                  "ratio": entry["ratio"]})
             for point in record.get("unseen_points", []):
                 for key, value in point.items():
-                    if isinstance(value, dict):
+                    if not isinstance(value, dict):
+                        continue
+                    if key.startswith("energy_"):
+                        # an energy can sit near zero, so its error is given in fJ as well as in ratio
+                        rows.append({"form": "energy", "flavour": document["flavour"], "class": arc_class,
+                                     "error_fj": value["model_fj"] - value["ngspice_fj"], "ratio": value["ratio"]})
+                    else:
                         rows.append({"form": "table", "flavour": document["flavour"], "class": arc_class,
                                      "percent": 100 * (value["model_ps"] / value["ngspice_ps"] - 1),
                                      "ratio": value["ratio"]})
@@ -459,17 +480,24 @@ def histograms(rows):
     for row in rows:
         for group in (f"flavour {row['flavour']}", f"class {row['class']}"):
             groups.setdefault((row["form"], group), []).append(row)
-    return {f"{form}, {group}": {"points": len(items),
-                                 "percent": histogram([item["percent"] for item in items], PERCENT_EDGES),
-                                 "ratio": histogram([item["ratio"] for item in items], RATIO_EDGES)}
-            for (form, group), items in sorted(groups.items())}
+    found = {}
+    for (form, group), items in sorted(groups.items()):
+        item = {"points": len(items)}
+        for name, edges, _ in SIGNED:
+            if all(name in row for row in items):
+                item[name] = histogram([row[name] for row in items], edges)
+        if len(item) != 2:
+            raise ReportError(f"the {form} errors of {group} do not all carry one signed error")
+        item["ratio"] = histogram([row["ratio"] for row in items], RATIO_EDGES)
+        found[f"{form}, {group}"] = item
+    return found
 
 
 def histogram_text(found):
     lines = ["Unseen-point errors, written by arc-effort report from build/model; counts per bin.", ""]
     for title, item in found.items():
         lines.append(f"{title} ({item['points']} points)")
-        for name in ("percent", "ratio"):
+        for name in [name for name in item if name != "points"]:
             bins = item[name]
             cells = " ".join(f"{count}" for count in bins["counts"])
             lines.append(f"  {name:8} below {bins['below']} | {cells} | above {bins['above']}   "
@@ -484,15 +512,15 @@ def draw_histograms(found, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     paths = []
-    for form in ("gate-load", "table"):
+    for form in ("gate-load", "table", "energy"):
         for kind in ("flavour", "class"):
             items = {title.split(", ", 1)[1]: item for title, item in found.items()
                      if title.startswith(f"{form}, {kind}")}
             if not items:
                 continue
             figure, axes = pyplot.subplots(1, 2, figsize=(11, 4))
-            for axis, name, label in ((axes[0], "percent", "signed error (%)"),
-                                      (axes[1], "ratio", "error / limit")):
+            signed = [(name, label) for name, _, label in SIGNED if name in next(iter(items.values()))]
+            for axis, name, label in ((axes[0], *signed[0]), (axes[1], "ratio", "error / limit")):
                 for title, item in items.items():
                     bins = item[name]
                     centres = [(first + second) / 2 for first, second in zip(bins["edges"], bins["edges"][1:])]

@@ -32,6 +32,14 @@ Runs
      - 129
      - 129
      - 129
+   * - leakage, one DC operating point per input vector of every cell
+     - 126
+     - 126
+     - 126
+   * - input energies, one run per side state that holds the output and slew of the axis (111 states)
+     - 814
+     - 777
+     - 999
    * - unseen lumped-load points, 14 to 17 per arc
      - 1204
      - 1176
@@ -48,6 +56,8 @@ Runs
      - 176
      - 176
      - 176
+
+The energy of every output edge comes from the table runs, whose supply charge was already measured, so power adds only the leakage and input-energy runs above.
 
 At TT alone the supply sweep adds 1260 DC runs (84 arcs at 15 supplies; no arc needed a bisection) and the sizing sweep 471 FO4 runs (157 per flavour, the kit's sizing shared by both sweeps). A table-bench run takes 0.06 s for a short window and about 0.7 s for 480 ps slews at 12 fF, on one core with the 1 ps maximum step, and the SS runs at 960 ps are longer again. A gate-load run of AOI22xp5 at h = 8 holds 17 copies of the cell and took about 4 s.
 

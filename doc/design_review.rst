@@ -213,7 +213,7 @@ None of these parts is built yet, so no row has a test. Each row names the part 
      - A group without ``when`` takes slew and energy from the slowest-delay state, which jump at a crossover: XOR2xp5 A falling in the kit's TT R tables crosses at 4.76 fF for a 5 ps input and 3.58 fF for 80 ps, and the written slew at 3.7 fF reads 41.6 ps against 60.0 ps.
      - high
      - A group without ``when`` only where no crossover lies in the table or the states' slews and energies agree within a quarter of the limit there; XOR2xp5 and XNOR2xp5 get only ``when`` groups. An energy group without ``when`` takes the largest energy at each entry.
-     - not built yet (power)
+     - ``liberty.without_when``; ``test_every_written_group_without_when_holds_on_both_sides_of_its_crossovers``; ``test_the_xor_pins_have_only_their_when_groups``; ``test_a_group_without_when_stands_up_to_a_quarter_of_the_limit``; ``test_the_largest_energy_is_picked_in_both_orders``; the chain check of ``make``
    * - V4
      - A 3 by 3 constraint grid misses between its points: the kit's DFFHQNx1_R at SS, setup for D falling, interpolates to -16.5 ps at a cell middle against -20.6 ps.
      - high
@@ -228,7 +228,7 @@ None of these parts is built yet, so no row has a test. Each row names the part 
      - A 3% energy cross-check fails on correct values near zero (the kit's INVx1_R falling energy lies between -0.030 and +0.046 fJ), a plain ramp is not the recorded edge, and the start state's leakage over the whole window exceeds a light-load fall energy of INVx1_SL at SS.
      - medium
      - The cross-check replays the library's driver waveform at a point where both edges exceed 0.2 fJ, and leakage is subtracted as the start state's up to the output's 50% crossing and the end state's after it.
-     - not built yet (power)
+     - ``power.edge_energy``; ``test_leakage_is_split_at_the_crossing``; ``tests/test_power_second.py``
    * - V7
      - Constraint tables that stop at 160 ps leave a flop D fed by NOR2xp33_R at SS (160 ps at 3.7 fF from a 40 ps input, axis top 960 ps) off the table.
      - medium

@@ -265,6 +265,61 @@ Supply figures
 
 The charge drawn from ``vdut`` is integrated over each edge's window in the FO4 gate-load run. The average supply current is the sum of the rising and falling charges over one stated switching period of 1000 ps, the same for every cell, flavour and load. The energy per output edge is the supply times its charge, and the power-delay product is the average power times the mean FO4 delay. The charge for a falling output is close to zero and can be slightly negative, since charge returns to the supply through the pull-up network's coupling.
 
+Power
+-----
+
+Every cell carries internal and leakage power from its own runs. The table benches already integrate the current of ``vdut``, which feeds only the cell under test, over each edge's window, so the energy of an output edge comes with its delay and needs no further transient.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Liberty item
+     - definition
+   * - energy of an output edge
+     - vdd times the charge that ``vdut`` delivers over the edge's window, less leakage, less C_load vdd^2 on a rising output (the charge that the supply hands to the load)
+   * - leakage in an edge's window
+     - the start state's leakage from the window's start to the output's 50% crossing, then the end state's to the window's end
+   * - ``internal_power`` of an arc
+     - ``rise_power`` and ``fall_power`` (the energy of the output's rising and falling edge) on the grid of the arc's delay tables, one group per side state with the arc's ``related_pin`` and ``when``
+   * - group without ``when``
+     - where the pin has a timing group without ``when``, one power group without ``when`` that takes at each entry the largest energy over the side states
+   * - ``internal_power`` of an input pin
+     - the energy of each input edge at a side state where the output holds, one group per such state with ``when``, over the flavour's input slews at the load floor
+   * - ``leakage_power``
+     - one group per input vector with ``when``, vdd times the supply current of a DC operating point at that vector; ``cell_leakage_power`` is the mean over the vectors
+
+The window of the input's rising edge runs from the start of the run to the point where the replayed falling edge leaves its rail, and the falling edge's from there to 0.5 ps before the stop. The input crosses its delay threshold at ``tstart`` and ``tstart + half``, and the output 50% crossing lies one measured delay later. Leakage is split at that crossing because the two states can leak differently. INVx1_SL at SS leaks 13.6 nW with its input low and 32.8 nW with it high, so at the first fit point (3.8 ps, 0.167 fF) the split takes 0.0036 fJ from the falling edge, where the start state's leakage over the whole window would take 0.0016 fJ, against a fall energy of -0.043 fJ (``make``, ``build/model/ss/SL/INVx1_ASAP7_75t_SL.json``). A measured negative energy is written as measured, since a falling output can return charge to the supply through the pMOS gate-drain capacitance (INVx1_R at TT lies between -0.062 and +0.085 fJ on its falling edge over the written grid). Energies are in fJ, the kit's capacitance unit times its voltage unit squared, and leakage in the kit's ``leakage_power_unit`` (1 pW).
+
+An input-energy run drives one pin with the recorded edge at each slew of the flavour's axis while the side pins hold the output. A fast input couples into the output through the gate-drain capacitance (NAND3xp33_R A at B = 0, C = 1, TT, 3.6 ps, 0.16 fF: 0.075 V), so the run counts as holding while the output stays short of half the supply, and the largest bump of each state is kept in the model. INVx1 and XOR2xp5 have no such state, and their input pins carry no internal power. A leakage run whose output is not within 2% of the level that the function gives fails, as does a supply current that is missing, not a number or flowing into the supply.
+
+Energy tables
+~~~~~~~~~~~~~
+
+The energy tables follow a smooth form in input slew s and load C, fitted on the same points as the delay tables and chosen by its worst ratio at the fit points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - form
+     - model
+   * - short
+     - E = a + b C + c s + k s^2 / (s + w + v C)
+   * - kicked
+     - the short form plus A s / (s + u)
+
+The last term of the short form is the short-circuit charge, which grows with the input slew and fades as the load slows the output, and the kicked term is the charge that a fast input couples into the cell's own nodes, which fades as the input slows. The knees w and u are taken from 5, 10, 20, 40, 80, 160 and 320 ps and v from 2, 5, 10, 20, 40 and 80 ps/fF, and the other parameters from least squares weighted by the limit of each point. The knees with the smallest worst ratio are kept, a later set only when it is lower by 1e-6, and the kicked form only when it lowers the worst ratio of the short form by 0.05, the margin of the delay forms. The form is linear in every fitted parameter once the knees are fixed, so it has one solution on every host.
+
+An energy table is judged at the fit points and at the unseen points of the delay tables, whose runs measured the supply charge too. The figure of a point is abs(model - ngspice) / max(5% of abs(E), 0.05 fJ), because a falling output's energy can sit near zero, where a percentage means nothing. An arc whose energy ratio passes 1 is left out with its cell, as for delay, and the accuracy bench prints the worst energy ratio over the kept arcs as ``energy_unseen_worst_ratio``, which ``signoff`` holds to 1 as a ``[[spec]]`` row.
+
+The parameter file gives each arc's energy per output edge at FO4 from its energy form (``fo4_energy_fj``, at the chain edge's slew and a load of four times the pin's charge-measured capacitance), the form, and the cell's lowest and highest leakage over its input vectors. The energy of the gate-load bench (``energy_per_edge_fj``, see Supply figures) includes the charge that the supply hands to the gate load, so the two differ by about C_load vdd^2 on a rising output.
+
+Groups without ``when``
+~~~~~~~~~~~~~~~~~~~~~~~
+
+A group without ``when`` takes its delay and slew from the side state with the largest delay at each entry. Where two states cross, the delay only kinks, but the slew of the slowest state steps from one state's value to the other's, and no table interpolates a step. The Liberty writer therefore finds every crossover of the slowest delay on the rows and columns of the pin's written grid, and writes the timing and power groups without ``when`` only where no crossover lies in the table, or where the two crossing states' slews and energies agree within a quarter of their limits at every crossover. Otherwise the pin gets only its ``when`` groups, and OpenSTA times each state with its own slew. The energy group without ``when`` takes the largest energy at each entry, never the energy of the state chosen by delay, so it cannot step.
+
 Ring oscillator
 ---------------
 
@@ -325,7 +380,7 @@ Each fault is a patch under ``tests/faults/`` that ``signoff`` applies to a copy
    * - nor2_rise_fall_swapped
      - Liberty writer, NOR2xp33 tables
      - ``make library``
-     - arcs, 95 delay and slew items of NOR2xp33 in every flavour at every corner, the first R at TT, A-Y fall at 392 ps and 5.09 fF (-12.2%)
+     - arcs, 94 delay and slew items of NOR2xp33 in every flavour at every corner, the first R at TT, A-Y fall at 392 ps and 5.09 fF (-11.5%)
    * - input_cap_x1000
      - printed pin capacitances only
      - ``make library``
@@ -337,7 +392,11 @@ Each fault is a patch under ``tests/faults/`` that ``signoff`` applies to a copy
    * - nand3_long_nmos
      - netlist preparation, M1 of NAND3xp33_R
      - ``make characterise library`` of NAND3xp33_R
-     - arcs, 7 fall items of NAND3xp33_R at TT, the first the delay B-Y at 113 ps and 0.165 fF (+24.3%)
+     - arcs, 10 items of NAND3xp33_R at TT, 4 delay and 4 slew items of the falling edge and 2 leakage states, the first the leakage at A & !B & !C (14.0 pW written, 20.5 pW in ngspice)
+   * - leakage_x10
+     - Liberty writer, every leakage value
+     - ``make library``
+     - arcs, 142 leakage-state items, every cell at every corner, the first INVx1_R at TT with A low (354.1 pW written, 35.4 pW in ngspice)
 
 Chain calculator
 ----------------
@@ -491,7 +550,7 @@ tau and p are each compared with runs that their fit did not use, closely enough
 Error histograms
 ----------------
 
-``arc-effort report`` bins the error at every unseen point, as signed percent and as the ratio to the limit, per flavour and per arc class (inverter, NAND, NOR, AOI, XOR and majority), for the gate-load and the table form separately. The pictures are written to ``build/reports/histogram_*.png`` and the counts to ``histograms_CORNER.txt``, whose committed copies are under ``reports/``. A bin holds its lower edge, the last bin also its upper edge, and the counts below and above the range are given.
+``arc-effort report`` bins the error at every unseen point, as signed percent and as the ratio to the limit, per flavour and per arc class (inverter, NAND, NOR, AOI, XOR and majority), for the gate-load and the table form separately, and the error of the energy tables at the same points as signed fJ (bins of 0.01 fJ from -0.05 to +0.05 fJ) and as the ratio to the energy limit. The pictures are written to ``build/reports/histogram_*.png`` and the counts to ``histograms_CORNER.txt``, whose committed copies are under ``reports/``. A bin holds its lower edge, the last bin also its upper edge, and the counts below and above the range are given.
 
 Random probe
 ------------
@@ -795,6 +854,12 @@ Second simulations
    * - written pin capacitance, against a driver
      - INVx1_SL into four real copies of NAND3xp33_SL A against its written table at four times the written value, within 3%; it misses by 14 to 15% (listed in ``tests/misses.toml``, see Pin capacitance), and a doubled value must miss
      - ``test_written_capacitance_against_four_real_copies``
+   * - rise and fall energy of the written Liberty
+     - XOR2xp5_R A with B = 0 at TT, at the entry of the written grid where the smaller of the two energies is largest (480 ps, 12 fF), from a deck of its own that replays the library's driver edge into a capacitor (``ngspice -b``), with leakage taken from the written ``leakage_power`` groups, each within 3%; the two energies differ by more than 6%, so a swap of rise and fall or a doubled table fails
+     - ``test_written_energies_match_a_second_simulation``
+   * - leakage of one input vector
+     - XOR2xp5_R at A = 1, B = 0, TT, from an operating point of a deck of its own (``ngspice -b``), within 1%
+     - ``test_written_leakage_matches_a_second_simulation``
    * - OpenSTA stage delay and slew on the written Liberty
      - bilinear interpolation of the written table at the stage's input slew and load, within 1% (decoder_r and a chain through ``when`` groups)
      - ``test_stage_delay_against_written_table``

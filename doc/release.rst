@@ -1,6 +1,112 @@
 Releases
 ========
 
+Release 1.1.0
+-------------
+
+Release 1.1.0 adds power to every cell at every corner: internal power of every arc and of every input pin at a side state where the output holds, and leakage of every input vector (the method, Power). It holds the same cells, arcs and corners as release 1.0.1 with the same delay and slew fits, and the energy tables now take part in the interpolation check of the written grid, so 16 pins at FF gained grid points and 124 unseen points. A pin whose side states cross inside its table with slews or energies that differ by more than a quarter of their limits lost its groups without ``when``.
+
+What changed
+~~~~~~~~~~~~
+
+Every runs' count below is of ``make`` on the cache of release 1.0.1's build (``build/model/CORNER/*/*.json``, ``build/reports/runs_CORNER.json``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - item
+     - TT
+     - FF
+     - SS
+   * - leakage runs, one DC operating point per input vector
+     - 126
+     - 126
+     - 126
+   * - input-energy runs (111 side states that hold the output, by the flavour's slews)
+     - 814
+     - 777
+     - 999
+   * - new unseen points of the grids that the energy tables moved
+     - 0
+     - 124
+     - 0
+   * - energy tables, short / kicked form
+     - 51 / 117
+     - 20 / 148
+     - 90 / 78
+   * - worst ratio of an energy table at its fit and unseen points
+     - 0.38
+     - 0.51
+     - 0.32
+   * - worst share of the limit lost by bilinear interpolation of an energy table on its written grid
+     - 0.22
+     - 0.23
+     - 0.15
+   * - largest bump of a holding output during an input edge
+     - 0.13 V
+     - 0.15 V
+     - 0.11 V
+
+The groups without ``when`` are written for 42 of the 81 pins with more than one side state over the three flavours and corners. XOR2xp5 A and B and MAJIxp5 C lost them in every flavour at every corner, AOI22xp5 B1 and B2 in L at FF and SS and in SL at every corner, and AOI22xp5_R A2 at SS and MAJIxp5_L A at SS once each. The judged chain figures below are unchanged at TT and SS, and at FF the worst path of OpenSTA on the written Liberty moved from 7.87% to 7.89% with the new grid points. The chain check ties every side pin to a constant (``1'b0`` or ``1'b1``) in the netlist that OpenSTA reads, and OpenSTA then takes the ``when`` group of each stage's state, with or without a group without ``when`` beside it.
+
+Figures
+~~~~~~~
+
+Each figure is the worst over the judged points or paths of its corner, release 1.0.1 against 1.1.0 (``make``, ``build/reports/accuracy_CORNER.json``, and ``build/signoff/arc-effort/report.json`` of the run below).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 14 14 14 12
+
+   * - figure
+     - TT
+     - FF
+     - SS
+     - limit
+   * - worst unseen-point ratio, energy tables (new)
+     - 0.34
+     - 0.47
+     - 0.29
+     - 1.0
+   * - worst unseen-point ratio, table form
+     - 0.68 to 0.68
+     - 0.67 to 0.69
+     - 0.74 to 0.74
+     - 1.0
+   * - worst ratio at the fanouts left out of the fit, gate-load form
+     - 0.17 to 0.17
+     - 0.14 to 0.14
+     - 0.29 to 0.29
+     - 1.0
+   * - worst path error of the calculator's estimate against ngspice
+     - 6.8% to 6.8%
+     - 7.7% to 7.7%
+     - 5.6% to 5.6%
+     - 10%
+   * - worst path error of OpenSTA on the written Liberty against ngspice
+     - 7.03% to 7.03%
+     - 7.87% to 7.89%
+     - 5.95% to 5.95%
+     - 10%
+   * - median path error of the calculator against OpenSTA on the kit's Liberty
+     - 3.2% to 3.2%
+     - 4.3% to 4.3%
+     - 1.9% to 1.9%
+     - 25%
+   * - judged path-edges outside the calculator's bracket, of 32
+     - 10 to 10
+     - 15 to 15
+     - 8 to 8
+     - listed
+
+The review chains drawn with seeds 3303, 4404 and 5505 read the same on the new models at TT and SS, and at FF only OpenSTA on the written Liberty moved, by up to 0.2 points on a path (worst estimate 8.7%, 8.3% and 6.0% slow, OpenSTA on the written Liberty 8.2%, 8.1% and 5.5%). Eight new review chains drawn with seed 6606 (``power_*``) read 5.2%, 6.5% and 4.1% slow at worst at TT, FF and SS with the estimate, and 6.0%, 7.1% and 5.1% with OpenSTA on the written Liberty (``reports/review/chains_CORNER.csv``).
+
+Second simulations
+~~~~~~~~~~~~~~~~~~
+
+XOR2xp5_R A with B = 0 at TT, at 480 ps and 12 fF (``tests/test_power_second.py``): the written rise_power 0.3010 fJ against 0.2961 fJ from a deck of its own (-1.6%), the written fall_power 0.7125 fJ against 0.7202 fJ (+1.1%), and the leakage at A = 1, B = 0 106.9 pW against 107.0 pW (+0.07%). The measured point of the characterisation at the same entry gave 0.2963 and 0.7200 fJ, so the two energy figures are the error of the energy form there.
+
 Release 1.0.1
 -------------
 

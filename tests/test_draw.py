@@ -11,6 +11,7 @@ COMMITTED = {
     (3303, "review"): sorted((CASES / "review").glob("review_*.toml")),
     (4404, "release"): sorted((CASES / "review").glob("release_*.toml")),
     (5505, "rebuild"): sorted((CASES / "review").glob("rebuild_*.toml")),
+    (6606, "power"): sorted((CASES / "review").glob("power_*.toml")),
 }
 
 

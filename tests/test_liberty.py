@@ -8,6 +8,7 @@ from arc_effort import fit, liberty
 SLEWS = list(fit.GRID_SLEWS)
 LOADS = [0.15, 0.36, 0.87, 2.1, 5.0, 12.0]
 TABLE = {"form": "saturating", "values": [3.0, 4.0, 0.1, 0.3, 0.5], "worst_fit_ratio": 0.2}
+ENERGY = {"form": "short", "knees": [40.0, 10.0], "values": [0.3, 0.002, -0.0004, 0.0008], "worst_fit_ratio": 0.2}
 TEMPLATE = re.compile(r"\((delay_template_(\d+)x(\d+))\) \{\n\s*"
                       r"index_1 \(\"([^\"]*)\"\);\n\s*index_2 \(\"([^\"]*)\"\);")
 
@@ -16,6 +17,7 @@ def arc(pin, side="-", kept=True, slews=SLEWS, loads=LOADS):
     return {"cell": "NOR2xp33_ASAP7_75t_R", "pin": pin, "side": side, "when": "", "label": side,
             "sense": "negative_unate", "capacitance_ff": {"rise": 0.62, "fall": 0.61},
             "tables": {key: dict(TABLE) for key in ("delay_rise", "delay_fall", "slew_rise", "slew_fall")},
+            "energy": {key: dict(ENERGY) for key in ("energy_rise", "energy_fall")},
             "grid": {"slews": list(slews), "loads": list(loads)}, "grid_problem": None,
             "kept": kept, "reason": None if kept else "model misses"}
 
@@ -24,7 +26,13 @@ def document(*arcs, flavour="R"):
     return {"cell": "NOR2xp33_ASAP7_75t_R", "flavour": flavour, "corner": "tt", "vdd": 0.7, "temp": 25.0,
             "function": "!(A + B)", "inputs": ["A", "B"], "area": 0.05832, "tau_ps": 1.79,
             "driver_shape": [[-0.48, 0.0], [0.0, 0.5], [0.52, 1.0]],
-            "header_source": "asap7sc7p5t_SIMPLE_RVT_TT_nldm_211120.lib.gz", "arcs": list(arcs)}
+            "header_source": "asap7sc7p5t_SIMPLE_RVT_TT_nldm_211120.lib.gz", "arcs": list(arcs),
+            "leakage": [{"when": when, "leakage_nw": value} for when, value in
+                        (("!A & !B", 0.02), ("!A & B", 0.03), ("A & !B", 0.03), ("A & B", 0.04))],
+            "cell_leakage_nw": 0.03,
+            "input_power": [{"pin": "A", "side": "B=1", "when": "B", "held": 0, "load_ff": 0.15,
+                             "slews": SLEWS[:4], "energy_rise": [-0.05, -0.05, -0.04, -0.04],
+                             "energy_fall": [0.06, 0.06, 0.05, 0.05]}]}
 
 
 def templates(text):
@@ -67,6 +75,28 @@ def test_merge_writes_one_template_per_size(tmp_path):
         assert (len(index_1.split(",")), len(index_2.split(","))) == (int(rows), int(columns))
 
 
+def test_merge_writes_the_power_templates_of_every_size(tmp_path):
+    documents = [document(arc("A"), arc("B", slews=SLEWS[:5], loads=LOADS[:4]))]
+    cell_files, model_files = write_documents(tmp_path, documents)
+    text = liberty.merge(cell_files, model_files, tmp_path / "merged.lib").read_text()
+    header = text[:text.index("  cell (")]
+    found = re.findall(r"power_lut_template \((\w+)\)", header)
+    assert sorted(found) == sorted(["power_template_5x4", liberty.template_name(len(SLEWS), 6, "power"),
+                                    liberty.passive_template_name(4)])
+    body = text[text.index("  cell ("):]
+    assert body.count("internal_power ()") == 3 and body.count("leakage_power ()") == 4
+    assert "cell_leakage_power : 30;" in body
+
+
+def test_input_power_tables_of_other_slews_fail_the_merge(tmp_path):
+    documents = [document(arc("A"), arc("B")), document(arc("A"), arc("B"))]
+    documents[1]["cell"] = "NAND3xp33_ASAP7_75t_R"
+    documents[1]["input_power"][0]["slews"] = SLEWS[1:5]
+    cell_files, model_files = write_documents(tmp_path, documents)
+    with pytest.raises(liberty.LibertyError, match="other slews"):
+        liberty.merge(cell_files, model_files, tmp_path / "merged.lib")
+
+
 # kept arcs
 
 def test_pin_with_missing_state_is_dropped():
@@ -99,10 +129,15 @@ def _values(group, table):
     return [[float(value) for value in row.split(",")] for row in re.findall(r'"([^"]*)"', block)]
 
 
+def _crossing_pair(second_slew):
+    # delays 3 + 4 C and 6 + 2 C cross at 1.5 fF
+    return (_state("B=0", "positive_unate", [3.0, 4.0, 1e-9, 1e-9, 1.0], [30.0, 1.0, 1e-9, 1e-9, 1.0]),
+            _state("B=1", "negative_unate", [6.0, 2.0, 1e-9, 1e-9, 1.0], [second_slew, 1.0, 1e-9, 1e-9, 1.0]))
+
+
 def test_group_without_when_takes_the_slowest_state_in_both_orders():
-    # delays 3 + 4 C and 6 + 2 C cross at 1.5 fF; the output slews differ so the source state shows
-    steep = _state("B=0", "positive_unate", [3.0, 4.0, 1e-9, 1e-9, 1.0], [30.0, 1.0, 1e-9, 1e-9, 1.0])
-    flat = _state("B=1", "negative_unate", [6.0, 2.0, 1e-9, 1e-9, 1.0], [60.0, 1.0, 1e-9, 1e-9, 1.0])
+    # the output slews differ by 0.2 ps, a tenth of the limit, so the group stands and the source state shows
+    steep, flat = _crossing_pair(30.2)
     for order in ((steep, flat), (flat, steep)):
         text = liberty.cell_text(document(*order, arc("B", "A=0")), "charge/max")
         groups = [group for group in _groups(text) if 'related_pin : "A"' in group]
@@ -114,11 +149,23 @@ def test_group_without_when_takes_the_slowest_state_in_both_orders():
         for row_delay, row_slew in zip(delays, slews):
             for load, delay, slew in zip([0.5, 1.0, 2.0, 4.0], row_delay, row_slew):
                 expected_delay = max(3 + 4 * load, 6 + 2 * load)
-                expected_slew = 30 + load if 3 + 4 * load > 6 + 2 * load else 60 + load
+                expected_slew = 30 + load if 3 + 4 * load > 6 + 2 * load else 30.2 + load
                 assert delay == pytest.approx(expected_delay, rel=1e-3)
                 assert slew == pytest.approx(expected_slew, rel=1e-3)
         senses = sorted(re.search(r"timing_sense : (\w+)", group).group(1) for group in groups if "when" in group)
         assert senses == ["negative_unate", "positive_unate"]
+
+
+def test_states_whose_slews_step_at_a_crossover_get_only_their_when_groups():
+    # slews of 31.5 and 61.5 ps at the crossover
+    steep, flat = _crossing_pair(60.0)
+    for order in ((steep, flat), (flat, steep)):
+        text = liberty.cell_text(document(*order, arc("B", "A=0")), "charge/max")
+        groups = [group for group in _groups(text) if 'related_pin : "A"' in group]
+        assert len(groups) == 2 and all("when" in group for group in groups)
+        power = re.findall(r"internal_power \(\) \{(.*?)\n      \}", text, re.S)
+        assert len([group for group in power if 'related_pin : "A"' in group and "when" in group]) == 2
+        assert len([group for group in power if 'related_pin : "A"' in group]) == 2
 
 
 def test_side_states_on_other_grids_fail():

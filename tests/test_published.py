@@ -138,10 +138,10 @@ def test_committed_correction_follows_its_rule_and_the_build(corner):
 
 # shipped models and ranges against the fresh sample
 
-def compare_models(committed, built, share=0.01, floor_ps=0.5):
-    """Differences of a committed model from a fresh one: the arcs kept, their grids, the tables on those
-    grids, the pin charges and the logical-effort terms."""
-    from arc_effort import fit
+def compare_models(committed, built, share=0.01, floor_ps=0.5, floor_fj=0.005):
+    """Differences of a committed model from a fresh one: the arcs kept, their grids, the delay, slew and energy
+    tables on those grids, the leakage of every vector, the pin charges and the logical-effort terms."""
+    from arc_effort import fit, power
     problems = []
     name = built["cell"]
     arcs = {(record["pin"], record["label"]): record for record in committed["arcs"]}
@@ -169,6 +169,16 @@ def compare_models(committed, built, share=0.01, floor_ps=0.5):
                 difference = abs(theirs[key](*axes) - mine[key](*axes))
                 if (difference > numpy.maximum(share * abs(mine[key](*axes)), floor_ps)).any():
                     problems.append(f"{label} {key}: tables differ by up to {difference.max():.3g} ps")
+            mine, theirs = power.energy_models(record), power.energy_models(other)
+            for key in mine:
+                difference = abs(theirs[key](*axes) - mine[key](*axes))
+                if (difference > numpy.maximum(share * abs(mine[key](*axes)), floor_fj)).any():
+                    problems.append(f"{label} {key}: tables differ by up to {difference.max():.3g} fJ")
+    leakage = {item["when"]: item["leakage_nw"] for item in committed.get("leakage", [])}
+    for item in built["leakage"]:
+        found = leakage.get(item["when"])
+        if found is None or abs(found - item["leakage_nw"]) > share * item["leakage_nw"]:
+            problems.append(f"{name} leakage at {item['when']}: {found} nW against {item['leakage_nw']} nW")
     return problems
 
 
@@ -226,13 +236,17 @@ def test_ranges_that_differ_fail_and_name_the_flavour_and_corner():
     assert compare_ranges(RANGES, dict(RANGES, corner="ss"))
 
 
-def _model(scale=1.0, kept=True):
+def _model(scale=1.0, kept=True, energy=1.0, leakage=1.0):
     table = {"form": "saturating", "values": [3.0 * scale, 4.0, 0.1, 0.0, 0.5], "worst_fit_ratio": 0.1}
+    energy_table = {"form": "short", "knees": [40.0, 10.0], "values": [0.4 * energy, 0.0, 0.0, 0.0],
+                    "worst_fit_ratio": 0.1}
     record = {"pin": "A", "label": "none", "side": "-", "kept": kept,
               "grid": {"slews": [5.0, 40.0], "loads": [0.2, 4.0]}, "capacitance_ff": {"rise": 0.6, "fall": 0.6},
               "gate": {edge: {"g": 1.0, "p": 2.5} for edge in ("rise", "fall")},
-              "tables": {key: dict(table) for key in ("delay_rise", "delay_fall", "slew_rise", "slew_fall")}}
-    return {"cell": "INVx1_ASAP7_75t_R", "arcs": [record]}
+              "tables": {key: dict(table) for key in ("delay_rise", "delay_fall", "slew_rise", "slew_fall")},
+              "energy": {key: dict(energy_table) for key in ("energy_rise", "energy_fall")}}
+    return {"cell": "INVx1_ASAP7_75t_R", "arcs": [record],
+            "leakage": [{"when": "!A", "leakage_nw": 0.03 * leakage}, {"when": "A", "leakage_nw": 0.04}]}
 
 
 def test_a_sample_model_that_differs_from_its_committed_copy_fails():
@@ -240,6 +254,14 @@ def test_a_sample_model_that_differs_from_its_committed_copy_fails():
     assert compare_models(_model(1.1), _model()) == []
     assert compare_models(_model(1.2), _model())
     assert compare_models(_model(kept=False), _model())
+
+
+def test_a_sample_energy_or_leakage_just_past_one_percent_fails():
+    # 0.4 fJ moved by 1% is 0.004 fJ, under the 0.005 fJ floor; 2% is past it
+    assert compare_models(_model(energy=1.01), _model()) == []
+    assert "energy_rise" in compare_models(_model(energy=1.02), _model())[0]
+    assert compare_models(_model(leakage=1.009), _model()) == []
+    assert "leakage at !A" in compare_models(_model(leakage=1.011), _model())[0]
 
 
 def test_a_published_model_writes_the_same_liberty_and_holds_no_measurement():

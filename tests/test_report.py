@@ -5,7 +5,8 @@ import pytest
 
 from arc_effort import report
 
-FIGURES = {"gate_heldout_worst_ratio": 0.4, "table_unseen_worst_ratio": 0.3, "unseen_points": 20,
+FIGURES = {"gate_heldout_worst_ratio": 0.4, "table_unseen_worst_ratio": 0.3, "energy_unseen_worst_ratio": 0.2,
+           "unseen_points": 20,
            "chain_worst_pct": 6.0, "opensta_median_pct": 9.0, "chains_timed": 16, "liberty_path_worst_pct": 6.1}
 
 
@@ -19,7 +20,7 @@ def arc(cell, pin, gate_ratios=(0.1, 0.2), table_ratio=0.3, points=3, kept=True)
     return {"cell": cell, "pin": pin, "side": "-", "sense": "negative_unate",
             "capacitance_ff": {"rise": 0.62, "fall": 0.61},
             "gate": {"rise": edge(1.08, 2.51, gate_ratios), "fall": edge(0.92, 2.64, gate_ratios)},
-            "worst_ratio": 0.3, "table_unseen_worst_ratio": table_ratio,
+            "worst_ratio": 0.3, "table_unseen_worst_ratio": table_ratio, "energy_unseen_worst_ratio": table_ratio / 2,
             "ring": {"p_ring": 2.4, "stage_delay_ps": 6.35},
             "transfer": {"threshold": 0.348, "vil": 0.312, "vih": 0.379, "nml": 0.312, "nmh": 0.321},
             "unseen_points": [{"slew": 7.07, "load": 0.32}] * points,
@@ -27,7 +28,8 @@ def arc(cell, pin, gate_ratios=(0.1, 0.2), table_ratio=0.3, points=3, kept=True)
 
 
 def document(*arcs):
-    return {"cell": arcs[0]["cell"], "corner": "tt", "flavour": "R", "vdd": 0.7, "tau_ps": 1.8, "arcs": list(arcs)}
+    return {"cell": arcs[0]["cell"], "corner": "tt", "flavour": "R", "vdd": 0.7, "tau_ps": 1.8, "arcs": list(arcs),
+            "leakage": [{"when": "!A", "leakage_nw": 0.02}, {"when": "A", "leakage_nw": 0.05}]}
 
 
 def write_json(folder, figures):
@@ -118,6 +120,17 @@ def test_parameters_round_trip(tmp_path):
                                    "charge/max")
     rows = report.read_parameters(path)
     assert [(row["edge"], row["g"], row["p"]) for row in rows] == [("rise", 1.08, 2.51), ("fall", 0.92, 2.64)]
+
+
+def test_fo4_energy_and_leakage_range_by_hand():
+    record = arc("INVx1_ASAP7_75t_R", "A")
+    # E = 0.3 + 0.01 C + 0.002 s, at the chain edge's 6.7 ps and four copies of a 0.615 fF pin
+    record["energy"] = {f"energy_{edge}": {"form": "short", "knees": [40.0, 10.0], "values": [0.3, 0.01, 0.002, 0.0],
+                                           "worst_fit_ratio": 0.1} for edge in ("rise", "fall")}
+    rows = report.parameter_rows([document(record)], "charge/max")
+    assert rows[0]["fo4_energy_fj"] == pytest.approx(0.3 + 0.01 * 2.46 + 0.002 * 6.7, abs=1e-5)
+    assert (rows[0]["leakage_low_nw"], rows[0]["leakage_high_nw"]) == (0.02, 0.05)
+    assert rows[0]["energy_form"] == "short"
 
 
 def test_missing_parameter_file_fails(tmp_path):
@@ -234,26 +247,32 @@ def _reports(folder, corners, figures):
 
 
 def test_combined_accuracy_takes_the_worst_corner_and_file(tmp_path):
-    model = {"gate_heldout_worst_ratio": 0.2, "table_unseen_worst_ratio": 0.5, "unseen_points": 1800}
+    model = {"gate_heldout_worst_ratio": 0.2, "table_unseen_worst_ratio": 0.5, "energy_unseen_worst_ratio": 0.3,
+             "unseen_points": 1800}
     chains = {"chain_worst_pct": 4.7, "liberty_path_worst_pct": 5.0, "opensta_median_pct": 6.4, "chains_timed": 32}
     committed = {"tt": {**model, **chains}, "ff": dict(model, table_unseen_worst_ratio=0.8),
                  "ss": dict(model, unseen_points=1500)}
     _reports(tmp_path / "committed", report.CORNERS, committed)
-    _reports(tmp_path / "fresh", ["ff"], {"ff": dict(model, gate_heldout_worst_ratio=0.35)})
+    _reports(tmp_path / "fresh", ["ff"], {"ff": dict(model, gate_heldout_worst_ratio=0.35,
+                                                     energy_unseen_worst_ratio=0.45)})
     found = report.combined_accuracy(tmp_path / "fresh", tmp_path / "committed")
     assert found["table_unseen_worst_ratio"] == 0.8 and found["gate_heldout_worst_ratio"] == 0.35
+    assert found["energy_unseen_worst_ratio"] == 0.45
     assert found["unseen_points"] == 1500 and found["chain_worst_pct"] == 4.7
 
 
 def test_worse_of_unequal_fresh_and_committed_figures_in_both_orders(tmp_path):
-    better = dict(FIGURES, table_unseen_worst_ratio=0.3, unseen_points=2000, chains_timed=32, chain_worst_pct=3.0)
-    poorer = dict(FIGURES, table_unseen_worst_ratio=0.7, unseen_points=400, chains_timed=30, chain_worst_pct=4.0)
+    better = dict(FIGURES, table_unseen_worst_ratio=0.3, unseen_points=2000, chains_timed=32, chain_worst_pct=3.0,
+                  energy_unseen_worst_ratio=0.2)
+    poorer = dict(FIGURES, table_unseen_worst_ratio=0.7, unseen_points=400, chains_timed=30, chain_worst_pct=4.0,
+                  energy_unseen_worst_ratio=0.6)
     for name, (fresh, committed) in (("a", (better, poorer)), ("b", (poorer, better))):
         _reports(tmp_path / name / "fresh", ["tt"], {"tt": fresh})
         _reports(tmp_path / name / "committed", report.CORNERS, {"tt": committed, "ff": better, "ss": better})
         found = report.combined_accuracy(tmp_path / name / "fresh", tmp_path / name / "committed")
         assert found["table_unseen_worst_ratio"] == 0.7 and found["chain_worst_pct"] == 4.0
         assert found["unseen_points"] == 400 and found["chains_timed"] == 30
+        assert found["energy_unseen_worst_ratio"] == 0.6
 
 
 def test_worst_of_a_figure_without_a_sense_fails():
@@ -266,7 +285,8 @@ def test_worst_of_a_figure_without_a_sense_fails():
 
 
 def test_combined_accuracy_without_a_committed_corner_or_with_a_garbled_report_fails(tmp_path):
-    model = {"gate_heldout_worst_ratio": 0.2, "table_unseen_worst_ratio": 0.5, "unseen_points": 1800}
+    model = {"gate_heldout_worst_ratio": 0.2, "table_unseen_worst_ratio": 0.5, "energy_unseen_worst_ratio": 0.3,
+             "unseen_points": 1800}
     _reports(tmp_path / "committed", ["tt", "ff"], {"tt": model, "ff": model})
     with pytest.raises(report.ReportError, match="accuracy_ss.json is missing"):
         report.combined_accuracy(tmp_path / "fresh", tmp_path / "committed")
@@ -276,6 +296,13 @@ def test_combined_accuracy_without_a_committed_corner_or_with_a_garbled_report_f
     (tmp_path / "fresh").mkdir()
     report.accuracy_path(tmp_path / "fresh", "tt").write_text("{")
     with pytest.raises(report.ReportError, match="garbled"):
+        report.combined_accuracy(tmp_path / "fresh", tmp_path / "committed")
+
+
+def test_a_report_without_the_energy_figure_fails(tmp_path):
+    model = {"gate_heldout_worst_ratio": 0.2, "table_unseen_worst_ratio": 0.5, "unseen_points": 1800}
+    _reports(tmp_path / "committed", report.CORNERS, {corner: model for corner in report.CORNERS})
+    with pytest.raises(report.ReportError, match="energy_unseen_worst_ratio is missing"):
         report.combined_accuracy(tmp_path / "fresh", tmp_path / "committed")
 
 

@@ -33,13 +33,14 @@ def moved(documents, seed=SEED):
     for document in documents:
         for record in document["arcs"]:
             for point in record["fit_points"]:
-                for key in characterise.TABLES:
+                for key in characterise.TABLES + characterise.ENERGY_TABLES:
                     point[key] *= 1 + int(random.integers(-LARGEST_K, LARGEST_K + 1)) * STEP
             # an unjudged refit holds its unseen points without values
             for entry in record["unseen_points"]:
-                for key in characterise.TABLES:
+                for key, unit in [(key, "ngspice_ps") for key in characterise.TABLES] + [
+                        (key, "ngspice_fj") for key in characterise.ENERGY_TABLES]:
                     if key in entry:
-                        entry[key]["ngspice_ps"] *= 1 + int(random.integers(-LARGEST_K, LARGEST_K + 1)) * STEP
+                        entry[key][unit] *= 1 + int(random.integers(-LARGEST_K, LARGEST_K + 1)) * STEP
     return documents
 
 

@@ -8,6 +8,17 @@
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
+    cell_leakage_power : 174.25;
+    leakage_power () {
+      when : "!A";
+      value : 185.93;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "A";
+      value : 162.56;
+      related_pg_pin : VDD;
+    }
     pin (A) {
       direction : input;
       related_power_pin : VDD;
@@ -89,6 +100,42 @@
           "17.558, 20.017, 24.684, 28.229, 33.006, 39.395, 48.304, 61.01, 79.636", \
           "22.677, 25.413, 30.727, 34.791, 40.217, 47.316, 56.934, 70.277, 89.432", \
           "29.777, 32.766, 38.735, 43.384, 49.609, 57.669, 68.333, 82.694, 102.75" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDD;
+        rise_power (power_template_10x9) {
+          index_1 ("2.4, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.1884, 0.432, 0.992, 1.5, 2.28, 3.45, 5.23, 7.92, 12");
+          values ( \
+          "0.33034, 0.33071, 0.33174, 0.33275, 0.33436, 0.33682, 0.3406, 0.34634, 0.35507", \
+          "0.32435, 0.32307, 0.32204, 0.32207, 0.3228, 0.32456, 0.3278, 0.33314, 0.34158", \
+          "0.34205, 0.33788, 0.33265, 0.33039, 0.32894, 0.32882, 0.33053, 0.33471, 0.34231", \
+          "0.39959, 0.39031, 0.37626, 0.36844, 0.36109, 0.3554, 0.3522, 0.35241, 0.35695", \
+          "0.45534, 0.4429, 0.42255, 0.4102, 0.39757, 0.38643, 0.37805, 0.37377, 0.37469", \
+          "0.53882, 0.52313, 0.49564, 0.47765, 0.45792, 0.43884, 0.42236, 0.4106, 0.40518", \
+          "0.66102, 0.64223, 0.60729, 0.58285, 0.55433, 0.52459, 0.49626, 0.47276, 0.45673", \
+          "0.83899, 0.8174, 0.77522, 0.74396, 0.70539, 0.66235, 0.61788, 0.57693, 0.5439", \
+          "1.0921, 1.0682, 1.0195, 0.98169, 0.93272, 0.8747, 0.8103, 0.74572, 0.68758", \
+          "1.4553, 1.4294, 1.3752, 1.3313, 1.2723, 1.1986, 1.1113, 1.0169, 0.92392" \
+          );
+        }
+        fall_power (power_template_10x9) {
+          index_1 ("2.4, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.1884, 0.432, 0.992, 1.5, 2.28, 3.45, 5.23, 7.92, 12");
+          values ( \
+          "-0.080957, -0.080522, -0.079064, -0.077589, -0.075244, -0.071662, -0.066166, -0.057826, -0.045153", \
+          "-0.076883, -0.079354, -0.081036, -0.080903, -0.079669, -0.076935, -0.072066, -0.064171, -0.051807", \
+          "-0.058969, -0.065681, -0.073188, -0.076016, -0.077481, -0.076968, -0.07384, -0.067236, -0.055798", \
+          "-0.0060469, -0.018987, -0.037448, -0.047077, -0.055581, -0.061535, -0.063948, -0.061738, -0.053613", \
+          "0.045275, 0.02896, 0.0033248, -0.01155, -0.02614, -0.038293, -0.046504, -0.049222, -0.045013", \
+          "0.12261, 0.1031, 0.069797, 0.048639, 0.026079, 0.0050606, -0.012121, -0.022995, -0.025622", \
+          "0.23649, 0.21414, 0.17325, 0.14519, 0.11305, 0.080335, 0.05021, 0.026594, 0.012562", \
+          "0.4031, 0.37834, 0.33041, 0.29531, 0.25252, 0.20551, 0.15796, 0.11558, 0.083367", \
+          "0.64084, 0.61415, 0.56016, 0.51849, 0.46495, 0.40216, 0.33341, 0.26583, 0.20689", \
+          "0.98256, 0.95437, 0.89535, 0.84784, 0.78412, 0.70507, 0.61234, 0.51326, 0.41746" \
           );
         }
       }

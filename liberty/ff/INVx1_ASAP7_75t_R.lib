@@ -8,6 +8,17 @@
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
+    cell_leakage_power : 25.036;
+    leakage_power () {
+      when : "!A";
+      value : 37.204;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "A";
+      value : 12.868;
+      related_pg_pin : VDD;
+    }
     pin (A) {
       direction : input;
       related_power_pin : VDD;
@@ -89,6 +100,42 @@
           "15.35, 18.235, 23.731, 27.913, 33.454, 40.855, 50.985, 65.426, 86.588", \
           "19.203, 22.41, 28.684, 33.513, 39.87, 48.19, 59.242, 74.526, 96.392", \
           "24.473, 27.969, 35.019, 40.564, 47.91, 57.454, 69.849, 86.464, 109.52" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDD;
+        rise_power (power_template_10x9) {
+          index_1 ("2.6, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.18019, 0.417, 0.966, 1.47, 2.24, 3.41, 5.18, 7.88, 12");
+          values ( \
+          "0.31882, 0.31943, 0.32086, 0.32219, 0.32422, 0.32731, 0.33199, 0.33914, 0.35005", \
+          "0.30557, 0.30601, 0.3072, 0.30839, 0.31029, 0.31327, 0.31787, 0.32495, 0.33581", \
+          "0.30261, 0.30262, 0.30315, 0.30396, 0.3055, 0.30815, 0.31247, 0.31934, 0.33004", \
+          "0.30859, 0.30739, 0.30595, 0.30557, 0.30588, 0.30739, 0.31074, 0.31682, 0.32692", \
+          "0.31836, 0.31604, 0.31268, 0.31105, 0.31003, 0.31024, 0.31242, 0.31754, 0.32689", \
+          "0.33594, 0.33209, 0.32591, 0.32237, 0.31919, 0.31721, 0.31735, 0.32071, 0.32866", \
+          "0.36517, 0.35938, 0.34941, 0.34311, 0.33667, 0.33118, 0.32791, 0.32819, 0.33358", \
+          "0.41182, 0.40376, 0.38907, 0.37907, 0.368, 0.35722, 0.34845, 0.34351, 0.34436", \
+          "0.4826, 0.47214, 0.45211, 0.43765, 0.42061, 0.40251, 0.38559, 0.37237, 0.36559", \
+          "0.58861, 0.57578, 0.55015, 0.53067, 0.50649, 0.47895, 0.45067, 0.42499, 0.4059" \
+          );
+        }
+        fall_power (power_template_10x9) {
+          index_1 ("2.6, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.18019, 0.417, 0.966, 1.47, 2.24, 3.41, 5.18, 7.88, 12");
+          values ( \
+          "-0.071219, -0.070583, -0.069096, -0.067723, -0.065619, -0.062416, -0.057565, -0.050159, -0.038855", \
+          "-0.081483, -0.081014, -0.079768, -0.078527, -0.076548, -0.073455, -0.068691, -0.061354, -0.050099", \
+          "-0.085363, -0.085322, -0.084726, -0.083855, -0.082239, -0.079468, -0.074972, -0.067844, -0.056744", \
+          "-0.081782, -0.082935, -0.084275, -0.084579, -0.084165, -0.082516, -0.078981, -0.072627, -0.062117", \
+          "-0.073745, -0.075994, -0.079232, -0.080761, -0.081661, -0.081293, -0.0789, -0.073497, -0.063728", \
+          "-0.058393, -0.06215, -0.068154, -0.071574, -0.074593, -0.076384, -0.075995, -0.072317, -0.06393", \
+          "-0.032104, -0.03777, -0.047501, -0.053636, -0.059864, -0.065104, -0.06808, -0.06743, -0.061556", \
+          "0.010527, 0.0026283, -0.011757, -0.021527, -0.032309, -0.042763, -0.051148, -0.055638, -0.054234", \
+          "0.075761, 0.065502, 0.045866, 0.031699, 0.015046, -0.0026118, -0.019017, -0.031656, -0.037757", \
+          "0.17395, 0.16135, 0.13621, 0.1171, 0.093419, 0.066478, 0.038894, 0.013992, -0.0042255" \
           );
         }
       }

@@ -8,6 +8,27 @@
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
+    cell_leakage_power : 11.161;
+    leakage_power () {
+      when : "!A & !B";
+      value : 25.124;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!A & B";
+      value : 9.104;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "A & !B";
+      value : 8.2287;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "A & B";
+      value : 2.1885;
+      related_pg_pin : VDD;
+    }
     pin (A) {
       direction : input;
       related_power_pin : VDD;
@@ -17,6 +38,18 @@
       fall_capacitance : 0.32707;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
+      internal_power () {
+        related_pg_pin : VDD;
+        when : "B";
+        rise_power (passive_power_template_7) {
+          index_1 ("2.6, 10, 20, 40, 80, 160, 320");
+          values ("-0.057329, -0.060498, -0.061656, -0.062583, -0.063378, -0.064094, -0.064746");
+        }
+        fall_power (passive_power_template_7) {
+          index_1 ("2.6, 10, 20, 40, 80, 160, 320");
+          values ("0.061553, 0.061969, 0.062502, 0.063106, 0.063744, 0.064389, 0.065017");
+        }
+      }
     }
     pin (B) {
       direction : input;
@@ -27,6 +60,18 @@
       fall_capacitance : 0.32655;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
+      internal_power () {
+        related_pg_pin : VDD;
+        when : "A";
+        rise_power (passive_power_template_7) {
+          index_1 ("2.6, 10, 20, 40, 80, 160, 320");
+          values ("-3.0982e-06, -1.5341e-06, 3.8588e-07, 3.0376e-07, 7.0644e-07, 1.0299e-06, 1.8229e-06");
+        }
+        fall_power (passive_power_template_7) {
+          index_1 ("2.6, 10, 20, 40, 80, 160, 320");
+          values ("2.3435e-06, 2.1365e-07, -7.9037e-08, 1.1419e-07, 3.4039e-09, 7.1902e-08, 8.6847e-08");
+        }
+      }
     }
     pin (Y) {
       direction : output;
@@ -102,6 +147,42 @@
           );
         }
       }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDD;
+        rise_power (power_template_10x10) {
+          index_1 ("2.6, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.18019, 0.417, 0.635, 0.966, 1.47, 2.24, 3.41, 5.18, 7.88, 12");
+          values ( \
+          "0.27002, 0.27029, 0.27055, 0.27093, 0.27152, 0.27242, 0.27378, 0.27585, 0.279, 0.28382", \
+          "0.26943, 0.26968, 0.26991, 0.27027, 0.27083, 0.27169, 0.27302, 0.27506, 0.27819, 0.28298", \
+          "0.26913, 0.2693, 0.26947, 0.26975, 0.27022, 0.27098, 0.27222, 0.27416, 0.27722, 0.28195", \
+          "0.26991, 0.26983, 0.26981, 0.26984, 0.27, 0.27042, 0.2713, 0.27291, 0.27567, 0.28017", \
+          "0.27168, 0.27134, 0.27111, 0.27086, 0.27068, 0.27071, 0.27117, 0.27238, 0.27478, 0.27898", \
+          "0.2755, 0.27475, 0.27419, 0.2735, 0.27276, 0.27212, 0.27186, 0.27235, 0.27409, 0.27772", \
+          "0.28284, 0.28151, 0.28045, 0.2791, 0.27748, 0.27578, 0.27432, 0.27357, 0.27413, 0.27673", \
+          "0.29603, 0.29391, 0.29217, 0.28987, 0.28699, 0.28366, 0.2803, 0.2775, 0.27602, 0.27678", \
+          "0.31801, 0.31491, 0.31233, 0.3088, 0.30423, 0.29867, 0.29253, 0.28658, 0.2818, 0.27942", \
+          "0.35334, 0.34915, 0.34557, 0.3406, 0.33394, 0.32548, 0.31555, 0.30503, 0.29516, 0.28763" \
+          );
+        }
+        fall_power (power_template_10x10) {
+          index_1 ("2.6, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.18019, 0.417, 0.635, 0.966, 1.47, 2.24, 3.41, 5.18, 7.88, 12");
+          values ( \
+          "-0.049945, -0.049725, -0.049524, -0.049216, -0.048748, -0.048031, -0.04694, -0.045288, -0.042766, -0.038917", \
+          "-0.050585, -0.050396, -0.050217, -0.049938, -0.049502, -0.048821, -0.047766, -0.046146, -0.043652, -0.039824", \
+          "-0.050926, -0.05082, -0.050705, -0.050508, -0.05017, -0.049595, -0.048647, -0.047125, -0.044715, -0.040954", \
+          "-0.05011, -0.050271, -0.050367, -0.050442, -0.050433, -0.050229, -0.049662, -0.048499, -0.046402, -0.042896", \
+          "-0.048224, -0.048665, -0.048988, -0.049359, -0.049717, -0.049937, -0.049819, -0.049091, -0.047383, -0.0442", \
+          "-0.044141, -0.045018, -0.045699, -0.046547, -0.04751, -0.048447, -0.04911, -0.049158, -0.048164, -0.045586", \
+          "-0.03627, -0.03778, -0.038991, -0.04056, -0.042461, -0.044548, -0.046506, -0.047889, -0.048165, -0.046695", \
+          "-0.022112, -0.024477, -0.026421, -0.029012, -0.032283, -0.036113, -0.040122, -0.043715, -0.046185, -0.046705", \
+          "0.0014843, -0.0019261, -0.004787, -0.0086899, -0.013782, -0.020029, -0.027027, -0.034016, -0.04004, -0.043944", \
+          "0.039447, 0.034851, 0.030924, 0.025457, 0.018114, 0.0087425, -0.0023364, -0.014254, -0.025767, -0.035219" \
+          );
+        }
+      }
       timing () {
         related_pin : "B";
         timing_sense : negative_unate;
@@ -168,6 +249,42 @@
           "21.677, 27.52, 32.233, 38.696, 47.659, 60.364, 78.695, 105.56, 145.84, 206.76", \
           "26.431, 32.955, 38.241, 45.438, 55.254, 68.854, 88.024, 115.61, 156.46, 217.81", \
           "32.775, 39.986, 45.902, 53.98, 64.915, 79.796, 100.27, 129.05, 170.91, 233.04" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        related_pg_pin : VDD;
+        rise_power (power_template_10x10) {
+          index_1 ("2.6, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.18019, 0.417, 0.635, 0.966, 1.47, 2.24, 3.41, 5.18, 7.88, 12");
+          values ( \
+          "0.21956, 0.21991, 0.22023, 0.22072, 0.22147, 0.22261, 0.22435, 0.22698, 0.23099, 0.23711", \
+          "0.21875, 0.21907, 0.21936, 0.21982, 0.22053, 0.22163, 0.22333, 0.22592, 0.22991, 0.23601", \
+          "0.21824, 0.21846, 0.21869, 0.21905, 0.21965, 0.22064, 0.22222, 0.2247, 0.22859, 0.23461", \
+          "0.21887, 0.2188, 0.21879, 0.21886, 0.21909, 0.21966, 0.22082, 0.2229, 0.22644, 0.23219", \
+          "0.22074, 0.22036, 0.2201, 0.21983, 0.21966, 0.21976, 0.22042, 0.22202, 0.22513, 0.23051", \
+          "0.22496, 0.22409, 0.22343, 0.22264, 0.2218, 0.2211, 0.22089, 0.22163, 0.22395, 0.22866", \
+          "0.23326, 0.23169, 0.23044, 0.22885, 0.22696, 0.22499, 0.22334, 0.22259, 0.2235, 0.22698", \
+          "0.24835, 0.24583, 0.24377, 0.24104, 0.23763, 0.23372, 0.22979, 0.22659, 0.22506, 0.22633", \
+          "0.27368, 0.26999, 0.26691, 0.26272, 0.25729, 0.2507, 0.24345, 0.23648, 0.231, 0.22851", \
+          "0.31458, 0.30958, 0.30532, 0.29939, 0.29146, 0.28139, 0.26961, 0.25716, 0.24558, 0.23693" \
+          );
+        }
+        fall_power (power_template_10x10) {
+          index_1 ("2.6, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.18019, 0.417, 0.635, 0.966, 1.47, 2.24, 3.41, 5.18, 7.88, 12");
+          values ( \
+          "-0.049886, -0.04936, -0.048876, -0.048141, -0.047021, -0.045309, -0.042707, -0.038771, -0.032765, -0.023598", \
+          "-0.051389, -0.050877, -0.050404, -0.049684, -0.048584, -0.046897, -0.044323, -0.040415, -0.034437, -0.025295", \
+          "-0.052956, -0.052486, -0.052047, -0.051374, -0.050335, -0.048723, -0.046235, -0.042416, -0.036523, -0.027457", \
+          "-0.054656, -0.05433, -0.054014, -0.053508, -0.052689, -0.05135, -0.049176, -0.045689, -0.040122, -0.031348", \
+          "-0.054786, -0.054629, -0.054456, -0.054147, -0.053589, -0.052578, -0.050787, -0.047712, -0.042554, -0.034153", \
+          "-0.053281, -0.053414, -0.053488, -0.053522, -0.053422, -0.052995, -0.051895, -0.049574, -0.045178, -0.037482", \
+          "-0.04835, -0.048957, -0.049438, -0.050041, -0.050712, -0.051281, -0.051383, -0.050402, -0.047387, -0.040999", \
+          "-0.036841, -0.038183, -0.0393, -0.040806, -0.042716, -0.044918, -0.047038, -0.048366, -0.047804, -0.043798", \
+          "-0.014097, -0.016486, -0.01852, -0.021341, -0.02509, -0.029772, -0.035044, -0.040101, -0.043645, -0.043772", \
+          "0.027369, 0.023589, 0.020319, 0.015702, 0.0093917, 0.001163, -0.0087717, -0.01957, -0.029714, -0.036789" \
           );
         }
       }

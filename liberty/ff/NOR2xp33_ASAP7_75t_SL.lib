@@ -8,6 +8,27 @@
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
+    cell_leakage_power : 1120.4;
+    leakage_power () {
+      when : "!A & !B";
+      value : 1371.7;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!A & B";
+      value : 1413.2;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "A & !B";
+      value : 1343.8;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "A & B";
+      value : 352.69;
+      related_pg_pin : VDD;
+    }
     pin (A) {
       direction : input;
       related_power_pin : VDD;
@@ -17,6 +38,18 @@
       fall_capacitance : 0.37114;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
+      internal_power () {
+        related_pg_pin : VDD;
+        when : "B";
+        rise_power (passive_power_template_7) {
+          index_1 ("2.3, 10, 20, 40, 80, 160, 320");
+          values ("-0.072648, -0.076325, -0.0772, -0.077888, -0.078503, -0.078978, -0.079305");
+        }
+        fall_power (passive_power_template_7) {
+          index_1 ("2.3, 10, 20, 40, 80, 160, 320");
+          values ("0.078912, 0.079106, 0.079241, 0.079465, 0.07989, 0.080366, 0.080905");
+        }
+      }
     }
     pin (B) {
       direction : input;
@@ -27,6 +60,18 @@
       fall_capacitance : 0.36080;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
+      internal_power () {
+        related_pg_pin : VDD;
+        when : "A";
+        rise_power (passive_power_template_7) {
+          index_1 ("2.3, 10, 20, 40, 80, 160, 320");
+          values ("3.4479e-05, 4.2589e-05, 5.0643e-05, 6.4607e-05, 9.5918e-05, 0.00015524, 0.00027215");
+        }
+        fall_power (passive_power_template_7) {
+          index_1 ("2.3, 10, 20, 40, 80, 160, 320");
+          values ("3.4102e-06, 6.7891e-08, 3.7678e-07, 2.907e-06, 3.8497e-06, 4.8737e-06, -2.6996e-07");
+        }
+      }
     }
     pin (Y) {
       direction : output;
@@ -98,6 +143,40 @@
           );
         }
       }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDD;
+        rise_power (power_template_9x9) {
+          index_1 ("2.3, 10, 20, 40, 80, 113, 160, 226, 320");
+          index_2 ("0.19664, 0.447, 1.02, 1.54, 2.32, 3.5, 5.27, 7.95, 12");
+          values ( \
+          "0.30347, 0.30358, 0.30404, 0.30452, 0.30531, 0.30654, 0.30841, 0.31128, 0.31564", \
+          "0.30434, 0.30267, 0.30092, 0.30036, 0.30023, 0.30071, 0.30202, 0.30447, 0.30852", \
+          "0.32435, 0.31955, 0.3133, 0.31031, 0.30791, 0.30641, 0.30613, 0.30735, 0.3105", \
+          "0.38317, 0.37282, 0.35706, 0.34811, 0.33953, 0.33214, 0.32673, 0.32375, 0.32367", \
+          "0.52337, 0.50597, 0.47561, 0.45567, 0.43405, 0.41244, 0.39306, 0.37744, 0.36683", \
+          "0.64622, 0.6254, 0.5869, 0.55994, 0.529, 0.49601, 0.46416, 0.43611, 0.41426", \
+          "0.82513, 0.80123, 0.75478, 0.72035, 0.67872, 0.63148, 0.58259, 0.53606, 0.49621", \
+          "1.0796, 1.0532, 0.99956, 0.95791, 0.90515, 0.84181, 0.77184, 0.70025, 0.63379", \
+          "1.4448, 1.4162, 1.3565, 1.3082, 1.2446, 1.1643, 1.0701, 0.96686, 0.86347" \
+          );
+        }
+        fall_power (power_template_9x9) {
+          index_1 ("2.3, 10, 20, 40, 80, 113, 160, 226, 320");
+          index_2 ("0.19664, 0.447, 1.02, 1.54, 2.32, 3.5, 5.27, 7.95, 12");
+          values ( \
+          "-0.06229, -0.062169, -0.061685, -0.061157, -0.060308, -0.058976, -0.056937, -0.053819, -0.049084", \
+          "-0.05262, -0.054508, -0.056507, -0.057164, -0.057344, -0.056852, -0.055457, -0.052816, -0.048422", \
+          "-0.030129, -0.035548, -0.042621, -0.046015, -0.048754, -0.050489, -0.050889, -0.04963, -0.04625", \
+          "0.029819, 0.018135, 0.00034986, -0.0097675, -0.019467, -0.027846, -0.034032, -0.037506, -0.037769", \
+          "0.17073, 0.15111, 0.11686, 0.094353, 0.069946, 0.045537, 0.023613, 0.0058936, -0.0062487", \
+          "0.29415, 0.27067, 0.22724, 0.19683, 0.16192, 0.12467, 0.088693, 0.056958, 0.032149", \
+          "0.47396, 0.44701, 0.39462, 0.35579, 0.30883, 0.25552, 0.20033, 0.14776, 0.10267", \
+          "0.72988, 0.70001, 0.63956, 0.59259, 0.53309, 0.46164, 0.38268, 0.30186, 0.22677", \
+          "1.0971, 1.0649, 0.99752, 0.9431, 0.87139, 0.78085, 0.67458, 0.55806, 0.44133" \
+          );
+        }
+      }
       timing () {
         related_pin : "B";
         timing_sense : negative_unate;
@@ -160,6 +239,40 @@
           "30.346, 32.036, 34.325, 42.025, 48.628, 58.357, 72.944, 94.73, 127.65, 177.35", \
           "39.75, 41.868, 44.562, 52.9, 59.722, 69.611, 84.312, 106.18, 139.15, 188.89", \
           "52.031, 54.944, 58.404, 67.974, 75.226, 85.432, 100.36, 122.39, 155.47, 205.28" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        related_pg_pin : VDD;
+        rise_power (power_template_9x10) {
+          index_1 ("2.3, 10, 20, 40, 80, 113, 160, 226, 320");
+          index_2 ("0.19664, 0.296, 0.447, 1.02, 1.54, 2.32, 3.5, 5.27, 7.95, 12");
+          values ( \
+          "0.23607, 0.23607, 0.23613, 0.23667, 0.23728, 0.23826, 0.23981, 0.24216, 0.24575, 0.2512", \
+          "0.24218, 0.24089, 0.2395, 0.23711, 0.23648, 0.23645, 0.23721, 0.23899, 0.24217, 0.24733", \
+          "0.26263, 0.25957, 0.25594, 0.24811, 0.24474, 0.24226, 0.24098, 0.24116, 0.24315, 0.24745", \
+          "0.31863, 0.31311, 0.306, 0.28785, 0.27811, 0.2692, 0.26194, 0.25706, 0.25499, 0.25623", \
+          "0.44815, 0.44017, 0.42918, 0.3969, 0.37625, 0.35439, 0.33314, 0.3147, 0.30054, 0.29182", \
+          "0.56016, 0.55115, 0.53844, 0.49888, 0.47166, 0.44091, 0.40873, 0.37837, 0.35242, 0.33315", \
+          "0.72233, 0.71246, 0.69827, 0.65194, 0.61796, 0.57728, 0.53171, 0.48527, 0.44193, 0.40582", \
+          "0.95217, 0.94163, 0.92624, 0.87404, 0.83374, 0.783, 0.72259, 0.65653, 0.5898, 0.52894", \
+          "1.2812, 1.2701, 1.2538, 1.1967, 1.1508, 1.0904, 1.0147, 0.92639, 0.8304, 0.73536" \
+          );
+        }
+        fall_power (power_template_9x10) {
+          index_1 ("2.3, 10, 20, 40, 80, 113, 160, 226, 320");
+          index_2 ("0.19664, 0.296, 0.447, 1.02, 1.54, 2.32, 3.5, 5.27, 7.95, 12");
+          values ( \
+          "-0.057166, -0.056992, -0.056699, -0.055441, -0.054219, -0.052334, -0.049439, -0.045058, -0.038398, -0.028312", \
+          "-0.048787, -0.049442, -0.050149, -0.051152, -0.051008, -0.05006, -0.04793, -0.044136, -0.03791, -0.028134", \
+          "-0.028863, -0.030919, -0.033439, -0.039061, -0.041409, -0.042791, -0.042688, -0.040528, -0.03556, -0.026708", \
+          "0.024611, 0.020167, 0.014331, -0.0010434, -0.0095127, -0.017231, -0.023176, -0.026284, -0.025625, -0.020089", \
+          "0.15069, 0.14335, 0.13318, 0.10282, 0.083073, 0.061965, 0.041426, 0.023991, 0.011681, 0.0064017", \
+          "0.26123, 0.25253, 0.24021, 0.2015, 0.17454, 0.14388, 0.11165, 0.08142, 0.05635, 0.03954", \
+          "0.42234, 0.41244, 0.39816, 0.35128, 0.31668, 0.27503, 0.22818, 0.18047, 0.13643, 0.10115", \
+          "0.65169, 0.64078, 0.62485, 0.57064, 0.52862, 0.47556, 0.41219, 0.34284, 0.27308, 0.21049", \
+          "0.98087, 0.96916, 0.95186, 0.89134, 0.84254, 0.77837, 0.69762, 0.6034, 0.50114, 0.40065" \
           );
         }
       }

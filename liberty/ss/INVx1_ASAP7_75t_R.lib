@@ -8,6 +8,17 @@
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
+    cell_leakage_power : 536.81;
+    leakage_power () {
+      when : "!A";
+      value : 268.23;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "A";
+      value : 805.4;
+      related_pg_pin : VDD;
+    }
     pin (A) {
       direction : input;
       related_power_pin : VDD;
@@ -117,6 +128,56 @@
           "57.377, 61.249, 66.514, 73.517, 82.574, 94.164, 109.35, 129.31, 156.26, 193.59, 245.99", \
           "65.989, 70.271, 76.138, 83.982, 94.126, 107.01, 123.65, 145.19, 173.89, 213.21, 267.87", \
           "76.109, 80.804, 87.296, 96.049, 107.41, 121.8, 140.17, 163.6, 194.35, 235.97, 293.25" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDD;
+        rise_power (power_template_17x11) {
+          index_1 ("5, 10, 20, 28.3, 40, 56.6, 80, 113, 160, 226, 320, 392, 480, 554, 640, 784, 960");
+          index_2 ("0.15674, 0.242, 0.373, 0.576, 0.889, 1.37, 2.12, 3.27, 5.04, 7.78, 12");
+          values ( \
+          "0.18041, 0.18056, 0.18079, 0.18115, 0.18171, 0.18258, 0.18394, 0.18604, 0.18927, 0.19428, 0.20201", \
+          "0.18015, 0.18028, 0.18049, 0.18082, 0.18135, 0.18218, 0.18351, 0.18557, 0.18878, 0.19378, 0.20149", \
+          "0.18009, 0.18016, 0.18029, 0.18053, 0.18094, 0.18165, 0.18285, 0.18481, 0.18792, 0.19284, 0.2005", \
+          "0.18041, 0.18043, 0.18047, 0.1806, 0.18088, 0.18145, 0.1825, 0.18432, 0.18732, 0.19215, 0.19974", \
+          "0.18131, 0.18123, 0.18115, 0.1811, 0.18117, 0.18149, 0.18228, 0.18385, 0.18664, 0.19129, 0.19875", \
+          "0.18327, 0.18305, 0.18277, 0.18245, 0.18218, 0.18209, 0.18244, 0.18357, 0.18597, 0.1903, 0.1975", \
+          "0.18697, 0.18656, 0.18601, 0.18532, 0.18454, 0.18383, 0.18347, 0.18387, 0.18558, 0.18932, 0.19606", \
+          "0.19341, 0.19276, 0.19187, 0.19067, 0.18921, 0.18762, 0.18619, 0.18543, 0.18599, 0.1887, 0.19458", \
+          "0.20402, 0.2031, 0.2018, 0.20001, 0.19769, 0.19493, 0.19199, 0.18949, 0.18822, 0.18917, 0.19354", \
+          "0.22046, 0.21927, 0.21754, 0.21509, 0.2118, 0.20764, 0.20278, 0.19789, 0.19392, 0.1921, 0.19393", \
+          "0.24545, 0.24398, 0.24183, 0.23872, 0.23439, 0.22867, 0.22154, 0.2136, 0.20588, 0.19991, 0.19765", \
+          "0.26523, 0.26362, 0.26124, 0.25775, 0.25283, 0.24619, 0.23763, 0.22767, 0.21729, 0.20818, 0.20261", \
+          "0.28984, 0.28809, 0.28549, 0.28166, 0.27617, 0.26862, 0.25862, 0.24652, 0.23319, 0.22039, 0.21073", \
+          "0.31075, 0.30892, 0.30618, 0.30212, 0.29625, 0.28808, 0.27707, 0.26341, 0.24785, 0.23213, 0.21906", \
+          "0.33524, 0.33332, 0.33045, 0.32617, 0.31994, 0.31118, 0.29917, 0.28393, 0.26604, 0.24713, 0.23022", \
+          "0.37652, 0.3745, 0.37146, 0.3669, 0.3602, 0.35065, 0.33729, 0.31987, 0.29859, 0.27487, 0.25184", \
+          "0.42725, 0.42514, 0.42195, 0.41715, 0.41004, 0.39976, 0.38516, 0.36563, 0.34095, 0.31214, 0.28226" \
+          );
+        }
+        fall_power (power_template_17x11) {
+          index_1 ("5, 10, 20, 28.3, 40, 56.6, 80, 113, 160, 226, 320, 392, 480, 554, 640, 784, 960");
+          index_2 ("0.15674, 0.242, 0.373, 0.576, 0.889, 1.37, 2.12, 3.27, 5.04, 7.78, 12");
+          values ( \
+          "-0.042305, -0.042139, -0.041884, -0.041485, -0.040866, -0.039908, -0.038407, -0.036096, -0.032531, -0.027007, -0.018492", \
+          "-0.042621, -0.042474, -0.042242, -0.041874, -0.041289, -0.040368, -0.038902, -0.036622, -0.033083, -0.027577, -0.019076", \
+          "-0.04278, -0.042692, -0.042539, -0.042271, -0.041806, -0.041012, -0.039674, -0.037509, -0.034065, -0.028634, -0.020187", \
+          "-0.042525, -0.0425, -0.042433, -0.042275, -0.041944, -0.041299, -0.040114, -0.03809, -0.034765, -0.029428, -0.021052", \
+          "-0.041706, -0.041778, -0.041847, -0.04187, -0.041761, -0.041371, -0.040455, -0.038686, -0.035583, -0.030426, -0.022186", \
+          "-0.039845, -0.040062, -0.040334, -0.040633, -0.040877, -0.040905, -0.040448, -0.039128, -0.036429, -0.031608, -0.023627", \
+          "-0.036248, -0.036661, -0.037212, -0.037904, -0.038666, -0.039333, -0.03961, -0.039044, -0.037052, -0.03284, -0.025343", \
+          "-0.029927, -0.030582, -0.031489, -0.032692, -0.034159, -0.035735, -0.037115, -0.037747, -0.036938, -0.033792, -0.027173", \
+          "-0.019434, -0.020367, -0.021691, -0.023513, -0.025866, -0.028648, -0.031579, -0.034008, -0.035091, -0.033751, -0.028693", \
+          "-0.0030988, -0.0043197, -0.0060853, -0.0085825, -0.011942, -0.016168, -0.021079, -0.025971, -0.029843, -0.031358, -0.028918", \
+          "0.021775, 0.020274, 0.018071, 0.014887, 0.010463, 0.0046325, -0.002625, -0.010663, -0.018397, -0.024193, -0.025977", \
+          "0.041493, 0.039841, 0.037399, 0.033831, 0.028796, 0.02201, 0.013285, 0.00316, -0.0073108, -0.016353, -0.021551", \
+          "0.06603, 0.064239, 0.061575, 0.057648, 0.052029, 0.044306, 0.034094, 0.021762, 0.0082513, -0.0045938, -0.01401", \
+          "0.0869, 0.085019, 0.08221, 0.078045, 0.072035, 0.063672, 0.052416, 0.038479, 0.022664, 0.0068017, -0.0061193", \
+          "0.11134, 0.10937, 0.10643, 0.10204, 0.095656, 0.086675, 0.074389, 0.058828, 0.040601, 0.021456, 0.0045657", \
+          "0.15253, 0.15046, 0.14734, 0.14267, 0.13581, 0.12601, 0.11234, 0.094518, 0.072805, 0.048694, 0.025496", \
+          "0.20318, 0.20102, 0.19775, 0.19282, 0.18553, 0.17499, 0.16003, 0.14003, 0.11482, 0.085457, 0.055196" \
           );
         }
       }

@@ -8,6 +8,17 @@
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
+    cell_leakage_power : 23166;
+    leakage_power () {
+      when : "!A";
+      value : 13577;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "A";
+      value : 32756;
+      related_pg_pin : VDD;
+    }
     pin (A) {
       direction : input;
       related_power_pin : VDD;
@@ -97,6 +108,46 @@
           "48.306, 51.95, 59.167, 64.913, 72.563, 83.126, 97.874, 119.22, 150.87", \
           "57.565, 61.41, 69.13, 75.307, 83.497, 94.681, 110.05, 131.96, 164.08", \
           "68.808, 72.842, 81.061, 87.696, 96.492, 108.41, 124.56, 147.21, 179.98" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDD;
+        rise_power (power_template_12x9) {
+          index_1 ("3.8, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480");
+          index_2 ("0.167, 0.393, 0.923, 1.42, 2.17, 3.33, 5.1, 7.82, 12");
+          values ( \
+          "0.19868, 0.19839, 0.1984, 0.19867, 0.19921, 0.20017, 0.20171, 0.20414, 0.20791", \
+          "0.20059, 0.19862, 0.1967, 0.1961, 0.19595, 0.19635, 0.19749, 0.19963, 0.20321", \
+          "0.21641, 0.21165, 0.20575, 0.20305, 0.20101, 0.19983, 0.19973, 0.20096, 0.20389", \
+          "0.26269, 0.25395, 0.24076, 0.23332, 0.22644, 0.22068, 0.21669, 0.21482, 0.21542", \
+          "0.306, 0.29515, 0.27728, 0.26625, 0.25525, 0.24513, 0.23709, 0.23175, 0.22961", \
+          "0.36976, 0.35693, 0.33412, 0.31885, 0.3025, 0.28622, 0.27194, 0.26088, 0.25395", \
+          "0.46194, 0.44737, 0.41975, 0.39987, 0.37717, 0.35284, 0.3296, 0.30963, 0.29473", \
+          "0.59509, 0.57905, 0.54701, 0.52249, 0.4928, 0.45873, 0.42353, 0.39049, 0.36289", \
+          "0.7835, 0.7663, 0.73049, 0.70168, 0.66502, 0.62028, 0.57063, 0.52011, 0.47387", \
+          "1.053, 1.0348, 0.99592, 0.96334, 0.92014, 0.86452, 0.79863, 0.72636, 0.65444", \
+          "1.2597, 1.2412, 1.2008, 1.1663, 1.1196, 1.0579, 0.98227, 0.89586, 0.80582", \
+          "1.5127, 1.4938, 1.452, 1.4159, 1.3661, 1.2987, 1.2134, 1.1123, 1.0022" \
+          );
+        }
+        fall_power (power_template_12x9) {
+          index_1 ("3.8, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480");
+          index_2 ("0.167, 0.393, 0.923, 1.42, 2.17, 3.33, 5.1, 7.82, 12");
+          values ( \
+          "-0.044803, -0.044758, -0.044313, -0.043733, -0.042751, -0.041135, -0.038588, -0.03461, -0.028452", \
+          "-0.037316, -0.038422, -0.039488, -0.039666, -0.039345, -0.038276, -0.036147, -0.032478, -0.026537", \
+          "-0.019336, -0.022716, -0.027218, -0.029335, -0.030836, -0.031375, -0.030542, -0.027861, -0.022639", \
+          "0.02662, 0.0193, 0.0077343, 0.00096242, -0.0054067, -0.010682, -0.013993, -0.014688, -0.012043", \
+          "0.069222, 0.059492, 0.04296, 0.032459, 0.021788, 0.011921, 0.0042488, -0.00024351, -0.0006514", \
+          "0.13228, 0.12009, 0.097995, 0.082895, 0.06649, 0.049993, 0.035537, 0.024741, 0.018994", \
+          "0.22406, 0.20955, 0.18171, 0.16141, 0.13799, 0.11265, 0.088342, 0.067662, 0.052981", \
+          "0.35736, 0.34076, 0.30739, 0.28165, 0.25028, 0.21401, 0.17636, 0.14106, 0.11209", \
+          "0.54668, 0.52836, 0.49007, 0.45913, 0.41961, 0.37115, 0.31714, 0.26212, 0.21206", \
+          "0.81808, 0.79836, 0.75588, 0.72024, 0.67288, 0.61173, 0.5391, 0.45929, 0.38002", \
+          "1.0266, 1.0062, 0.96164, 0.92359, 0.87202, 0.80367, 0.71973, 0.6237, 0.5237", \
+          "1.2818, 1.2608, 1.2145, 1.1743, 1.1188, 1.0437, 0.94851, 0.83547, 0.71243" \
           );
         }
       }

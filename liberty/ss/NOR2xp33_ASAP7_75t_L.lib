@@ -8,6 +8,27 @@
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
+    cell_leakage_power : 2377.4;
+    leakage_power () {
+      when : "!A & !B";
+      value : 1386;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!A & B";
+      value : 3446.3;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "A & !B";
+      value : 3356.3;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "A & B";
+      value : 1321.1;
+      related_pg_pin : VDD;
+    }
     pin (A) {
       direction : input;
       related_power_pin : VDD;
@@ -17,6 +38,18 @@
       fall_capacitance : 0.30349;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
+      internal_power () {
+        related_pg_pin : VDD;
+        when : "B";
+        rise_power (passive_power_template_9) {
+          index_1 ("4.3, 10, 20, 40, 80, 160, 320, 480, 640");
+          values ("-0.032688, -0.034184, -0.03504, -0.035702, -0.036202, -0.036534, -0.036608, -0.036479, -0.036272");
+        }
+        fall_power (passive_power_template_9) {
+          index_1 ("4.3, 10, 20, 40, 80, 160, 320, 480, 640");
+          values ("0.036678, 0.036809, 0.036975, 0.037246, 0.037603, 0.037997, 0.038427, 0.038683, 0.038881");
+        }
+      }
     }
     pin (B) {
       direction : input;
@@ -27,6 +60,18 @@
       fall_capacitance : 0.29622;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
+      internal_power () {
+        related_pg_pin : VDD;
+        when : "A";
+        rise_power (passive_power_template_9) {
+          index_1 ("4.3, 10, 20, 40, 80, 160, 320, 480, 640");
+          values ("0.00012683, 0.00014096, 0.00016486, 0.00021192, 0.00030506, 0.00048738, 0.00083755, 0.001169, 0.001482");
+        }
+        fall_power (passive_power_template_9) {
+          index_1 ("4.3, 10, 20, 40, 80, 160, 320, 480, 640");
+          values ("1.0938e-06, 3.2237e-06, 5.8374e-06, 1.2819e-05, 2.3634e-05, 4.0064e-05, 6.2442e-05, 7.6667e-05, 8.5417e-05");
+        }
+      }
     }
     pin (Y) {
       direction : output;
@@ -114,6 +159,48 @@
           );
         }
       }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDD;
+        rise_power (power_template_13x10) {
+          index_1 ("4.3, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480, 640");
+          index_2 ("0.16212, 0.383, 0.589, 0.907, 1.4, 2.15, 3.3, 5.07, 7.8, 12");
+          values ( \
+          "0.16191, 0.16207, 0.16222, 0.16247, 0.16285, 0.16344, 0.16436, 0.16578, 0.16797, 0.17135", \
+          "0.16183, 0.16193, 0.16204, 0.16223, 0.16256, 0.1631, 0.16398, 0.16536, 0.16752, 0.17088", \
+          "0.16237, 0.16228, 0.16226, 0.16229, 0.16244, 0.16281, 0.16353, 0.16479, 0.16685, 0.17014", \
+          "0.16533, 0.16472, 0.1643, 0.16384, 0.16345, 0.16326, 0.16345, 0.16425, 0.16594, 0.16895", \
+          "0.1691, 0.16801, 0.16721, 0.16628, 0.16531, 0.16451, 0.1641, 0.16436, 0.1656, 0.16827", \
+          "0.17573, 0.17398, 0.17265, 0.17101, 0.16917, 0.16739, 0.16597, 0.16528, 0.16571, 0.16772", \
+          "0.18677, 0.1842, 0.18217, 0.17957, 0.17648, 0.17322, 0.1702, 0.16792, 0.16692, 0.16775", \
+          "0.20452, 0.20099, 0.19811, 0.1943, 0.18955, 0.18421, 0.17878, 0.17396, 0.17054, 0.16927", \
+          "0.23162, 0.22709, 0.22328, 0.21809, 0.21134, 0.20334, 0.1946, 0.18602, 0.17877, 0.17398", \
+          "0.27241, 0.26688, 0.26213, 0.25547, 0.24651, 0.23534, 0.22236, 0.20858, 0.19558, 0.18511", \
+          "0.30456, 0.29849, 0.29321, 0.28571, 0.27542, 0.26227, 0.24647, 0.229, 0.21164, 0.19657", \
+          "0.34444, 0.33787, 0.3321, 0.3238, 0.3122, 0.29705, 0.27826, 0.25669, 0.23421, 0.21347", \
+          "0.41791, 0.41071, 0.4043, 0.39494, 0.3816, 0.36363, 0.34048, 0.31253, 0.28157, 0.25077" \
+          );
+        }
+        fall_power (power_template_13x10) {
+          index_1 ("4.3, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480, 640");
+          index_2 ("0.16212, 0.383, 0.589, 0.907, 1.4, 2.15, 3.3, 5.07, 7.8, 12");
+          values ( \
+          "-0.02812, -0.027972, -0.02782, -0.027571, -0.02717, -0.026545, -0.025572, -0.024063, -0.021727, -0.018126", \
+          "-0.02783, -0.027833, -0.027773, -0.027618, -0.027305, -0.026754, -0.02584, -0.024375, -0.022071, -0.018493", \
+          "-0.026394, -0.026796, -0.026996, -0.02712, -0.02708, -0.02677, -0.026054, -0.024743, -0.022551, -0.019053", \
+          "-0.021338, -0.022671, -0.023534, -0.024424, -0.025194, -0.02565, -0.025604, -0.024836, -0.023059, -0.019861", \
+          "-0.01587, -0.017931, -0.019354, -0.020939, -0.0225, -0.023757, -0.024457, -0.024325, -0.023053, -0.020231", \
+          "-0.007089, -0.010028, -0.012173, -0.014704, -0.017412, -0.01991, -0.021833, -0.022801, -0.022439, -0.020317", \
+          "0.006492, 0.002579, -0.00041743, -0.0041326, -0.0083786, -0.012665, -0.016481, -0.019263, -0.020481, -0.019625", \
+          "0.027079, 0.022164, 0.018239, 0.013154, 0.0069971, 0.00030678, -0.0062678, -0.011897, -0.015763, -0.017145", \
+          "0.057163, 0.051309, 0.046464, 0.039944, 0.031644, 0.02203, 0.011799, 0.0020584, -0.0059406, -0.011051", \
+          "0.10107, 0.094374, 0.08867, 0.080745, 0.070206, 0.05729, 0.042551, 0.02725, 0.013142, 0.0020671", \
+          "0.1351, 0.12798, 0.12182, 0.11313, 0.10132, 0.086414, 0.068764, 0.049599, 0.030916, 0.015056", \
+          "0.17694, 0.16944, 0.16288, 0.15348, 0.14046, 0.12359, 0.10292, 0.079525, 0.055533, 0.0338", \
+          "0.25338, 0.24543, 0.23836, 0.22808, 0.21349, 0.19395, 0.16897, 0.13912, 0.10645, 0.074389" \
+          );
+        }
+      }
       timing () {
         related_pin : "B";
         timing_sense : negative_unate;
@@ -188,6 +275,46 @@
           "48.91, 58.772, 66.729, 77.688, 92.972, 114.35, 145.31, 191.34, 261.03, 367.24", \
           "64.806, 76.118, 85.318, 97.904, 115.11, 138.48, 171.31, 218.95, 289.9, 397.06", \
           "80.092, 92.422, 102.58, 116.54, 135.51, 160.89, 195.76, 245.27, 317.79, 426.15" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        related_pg_pin : VDD;
+        rise_power (power_template_12x10) {
+          index_1 ("4.3, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 480, 640");
+          index_2 ("0.16212, 0.383, 0.589, 0.907, 1.4, 2.15, 3.3, 5.07, 7.8, 12");
+          values ( \
+          "0.13305, 0.13323, 0.13341, 0.1337, 0.13417, 0.13489, 0.13601, 0.13774, 0.14043, 0.14456", \
+          "0.13322, 0.13326, 0.13336, 0.13356, 0.13395, 0.1346, 0.13567, 0.13736, 0.14001, 0.14413", \
+          "0.13439, 0.13406, 0.13391, 0.13386, 0.13399, 0.13442, 0.1353, 0.13685, 0.1394, 0.14344", \
+          "0.13874, 0.13755, 0.13679, 0.13602, 0.1354, 0.13512, 0.13538, 0.13643, 0.1386, 0.14236", \
+          "0.14354, 0.14167, 0.14039, 0.13898, 0.13762, 0.1366, 0.13617, 0.13663, 0.13832, 0.14174", \
+          "0.15129, 0.1486, 0.14665, 0.14437, 0.14195, 0.13978, 0.13821, 0.13765, 0.1385, 0.14127", \
+          "0.16333, 0.15974, 0.157, 0.15362, 0.14978, 0.14594, 0.14262, 0.14038, 0.13977, 0.14136", \
+          "0.18163, 0.17712, 0.17352, 0.16886, 0.16325, 0.15719, 0.15131, 0.14643, 0.14336, 0.14287", \
+          "0.20843, 0.20304, 0.19859, 0.1926, 0.185, 0.17623, 0.16696, 0.15826, 0.15137, 0.14742", \
+          "0.24757, 0.2414, 0.23615, 0.22887, 0.21919, 0.20735, 0.1939, 0.18005, 0.16749, 0.15802", \
+          "0.31524, 0.30833, 0.30229, 0.29364, 0.28166, 0.26615, 0.24721, 0.22585, 0.20413, 0.18477", \
+          "0.38346, 0.37612, 0.36961, 0.36014, 0.3467, 0.32872, 0.30578, 0.27845, 0.24866, 0.21974" \
+          );
+        }
+        fall_power (power_template_12x10) {
+          index_1 ("4.3, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 480, 640");
+          index_2 ("0.16212, 0.383, 0.589, 0.907, 1.4, 2.15, 3.3, 5.07, 7.8, 12");
+          values ( \
+          "-0.029384, -0.029087, -0.028794, -0.02833, -0.027596, -0.026463, -0.024712, -0.022006, -0.017825, -0.011386", \
+          "-0.029197, -0.029046, -0.028844, -0.028471, -0.027822, -0.026761, -0.025068, -0.022406, -0.018256, -0.011839", \
+          "-0.027965, -0.028203, -0.028254, -0.028153, -0.02777, -0.026944, -0.025444, -0.022931, -0.018891, -0.012551", \
+          "-0.023372, -0.024518, -0.025214, -0.025859, -0.026266, -0.026187, -0.025339, -0.023356, -0.01972, -0.013672", \
+          "-0.018322, -0.020176, -0.021418, -0.022741, -0.023918, -0.02462, -0.024498, -0.023135, -0.019991, -0.01431", \
+          "-0.010156, -0.012866, -0.014812, -0.017056, -0.019351, -0.021261, -0.022332, -0.022041, -0.019783, -0.014784", \
+          "0.0025265, -0.0011322, -0.0039081, -0.0073062, -0.011099, -0.014752, -0.017669, -0.019144, -0.018425, -0.01466", \
+          "0.021801, 0.017167, 0.013486, 0.0087529, 0.003098, -0.0028976, -0.0085012, -0.012752, -0.014613, -0.013028", \
+          "0.050014, 0.044464, 0.039886, 0.033755, 0.026012, 0.017168, 0.0080015, -0.00025467, -0.0061436, -0.0081927", \
+          "0.091224, 0.084857, 0.079443, 0.071943, 0.062018, 0.049956, 0.036396, 0.022723, 0.010881, 0.003021", \
+          "0.16248, 0.15533, 0.14908, 0.14015, 0.1278, 0.11188, 0.09255, 0.070989, 0.049516, 0.03127", \
+          "0.2343, 0.2267, 0.21996, 0.21017, 0.19629, 0.17777, 0.15424, 0.12639, 0.096456, 0.068149" \
           );
         }
       }

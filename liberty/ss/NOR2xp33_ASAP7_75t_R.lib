@@ -8,6 +8,27 @@
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
+    cell_leakage_power : 361.34;
+    leakage_power () {
+      when : "!A & !B";
+      value : 179.27;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!A & B";
+      value : 537.31;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "A & !B";
+      value : 522.85;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "A & B";
+      value : 205.92;
+      related_pg_pin : VDD;
+    }
     pin (A) {
       direction : input;
       related_power_pin : VDD;
@@ -17,6 +38,18 @@
       fall_capacitance : 0.28721;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
+      internal_power () {
+        related_pg_pin : VDD;
+        when : "B";
+        rise_power (passive_power_template_10) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 480, 640, 960");
+          values ("-0.028724, -0.029862, -0.030788, -0.031574, -0.032272, -0.032901, -0.033455, -0.033732, -0.033895, -0.034073");
+        }
+        fall_power (passive_power_template_10) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 480, 640, 960");
+          values ("0.031826, 0.03197, 0.032253, 0.032658, 0.033155, 0.033727, 0.034314, 0.034663, 0.034903, 0.035237");
+        }
+      }
     }
     pin (B) {
       direction : input;
@@ -27,6 +60,18 @@
       fall_capacitance : 0.28334;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
+      internal_power () {
+        related_pg_pin : VDD;
+        when : "A";
+        rise_power (passive_power_template_10) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 480, 640, 960");
+          values ("1.9366e-05, 2.1249e-05, 2.6008e-05, 3.3515e-05, 4.9098e-05, 7.9444e-05, 0.00013995, 0.00020015, 0.00025965, 0.00037727");
+        }
+        fall_power (passive_power_template_10) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320, 480, 640, 960");
+          values ("1.3682e-06, 1.0825e-06, 1.54e-06, 3.089e-06, 5.3073e-06, 1.0717e-05, 1.9926e-05, 2.747e-05, 3.4075e-05, 4.4856e-05");
+        }
+      }
     }
     pin (Y) {
       direction : output;
@@ -126,6 +171,54 @@
           );
         }
       }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDD;
+        rise_power (power_template_16x11) {
+          index_1 ("5, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480, 554, 640, 784, 960");
+          index_2 ("0.15674, 0.242, 0.373, 0.576, 0.889, 1.37, 2.12, 3.27, 5.04, 7.78, 12");
+          values ( \
+          "0.15618, 0.15623, 0.15631, 0.15643, 0.15663, 0.15692, 0.15739, 0.15811, 0.15921, 0.16092, 0.16355", \
+          "0.15594, 0.15599, 0.15606, 0.15618, 0.15637, 0.15666, 0.15712, 0.15783, 0.15892, 0.16063, 0.16326", \
+          "0.15559, 0.15563, 0.15569, 0.1558, 0.15596, 0.15622, 0.15665, 0.15733, 0.15839, 0.16007, 0.16268", \
+          "0.15531, 0.15532, 0.15534, 0.15539, 0.15548, 0.15565, 0.15597, 0.15654, 0.1575, 0.15909, 0.16163", \
+          "0.15541, 0.1554, 0.15538, 0.15536, 0.15537, 0.15544, 0.15564, 0.15608, 0.15692, 0.15839, 0.16084", \
+          "0.15596, 0.1559, 0.15581, 0.1557, 0.15558, 0.15548, 0.15548, 0.1557, 0.15631, 0.15758, 0.15985", \
+          "0.15732, 0.15719, 0.15701, 0.15676, 0.15644, 0.15609, 0.15576, 0.15561, 0.15584, 0.15674, 0.15869", \
+          "0.16007, 0.15986, 0.15954, 0.1591, 0.15851, 0.15778, 0.15697, 0.15623, 0.15583, 0.1561, 0.15748", \
+          "0.16497, 0.16465, 0.16417, 0.16349, 0.16255, 0.16133, 0.15984, 0.15827, 0.15689, 0.15614, 0.15654", \
+          "0.17315, 0.17271, 0.17205, 0.17109, 0.16973, 0.16791, 0.16556, 0.16285, 0.16007, 0.15773, 0.15655", \
+          "0.17998, 0.17947, 0.1787, 0.17757, 0.17595, 0.17373, 0.17081, 0.16731, 0.1635, 0.15994, 0.15745", \
+          "0.18873, 0.18815, 0.18727, 0.18597, 0.18409, 0.18147, 0.17794, 0.17356, 0.16858, 0.16357, 0.15945", \
+          "0.19633, 0.19569, 0.19474, 0.19332, 0.19126, 0.18835, 0.18438, 0.17935, 0.17346, 0.16726, 0.16177", \
+          "0.20534, 0.20466, 0.20363, 0.2021, 0.19985, 0.19666, 0.19224, 0.18653, 0.17967, 0.17218, 0.16512", \
+          "0.22074, 0.21999, 0.21887, 0.21718, 0.21469, 0.21111, 0.20606, 0.19939, 0.19109, 0.1816, 0.17203", \
+          "0.23989, 0.23909, 0.23787, 0.23604, 0.23332, 0.22937, 0.22372, 0.21609, 0.20632, 0.19467, 0.18224" \
+          );
+        }
+        fall_power (power_template_16x11) {
+          index_1 ("5, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480, 554, 640, 784, 960");
+          index_2 ("0.15674, 0.242, 0.373, 0.576, 0.889, 1.37, 2.12, 3.27, 5.04, 7.78, 12");
+          values ( \
+          "-0.02378, -0.023728, -0.023648, -0.023523, -0.02333, -0.023032, -0.022566, -0.021851, -0.020747, -0.019036, -0.0164", \
+          "-0.024045, -0.023996, -0.023919, -0.0238, -0.023614, -0.023325, -0.022869, -0.022162, -0.021067, -0.019364, -0.016733", \
+          "-0.02443, -0.024391, -0.02433, -0.02423, -0.02407, -0.023812, -0.023391, -0.02272, -0.021657, -0.019982, -0.017373", \
+          "-0.02472, -0.024713, -0.024698, -0.024664, -0.024589, -0.024436, -0.024136, -0.023591, -0.022648, -0.021077, -0.018553", \
+          "-0.024571, -0.024599, -0.024634, -0.024669, -0.024687, -0.02465, -0.024488, -0.024091, -0.023292, -0.021851, -0.019433", \
+          "-0.023906, -0.023987, -0.024098, -0.024242, -0.024409, -0.024564, -0.024635, -0.024493, -0.023952, -0.022748, -0.02053", \
+          "-0.022293, -0.02245, -0.022672, -0.022978, -0.023368, -0.023819, -0.02426, -0.024541, -0.024441, -0.023658, -0.021806", \
+          "-0.019057, -0.019315, -0.019688, -0.020214, -0.02092, -0.021799, -0.0228, -0.023746, -0.024375, -0.024319, -0.023123", \
+          "-0.01333, -0.013711, -0.014269, -0.015071, -0.016179, -0.017624, -0.019396, -0.021306, -0.023047, -0.024166, -0.024085", \
+          "-0.0037942, -0.0043126, -0.0050791, -0.0062003, -0.0077848, -0.0099251, -0.012685, -0.015903, -0.019252, -0.02218, -0.023925", \
+          "0.0041565, 0.0035557, 0.0026625, 0.0013458, -0.00053679, -0.0031232, -0.0065418, -0.01067, -0.015199, -0.01953, -0.022773", \
+          "0.014339, 0.013657, 0.012638, 0.011126, 0.0089418, 0.0058946, 0.0017782, -0.0033483, -0.009224, -0.01523, -0.020344", \
+          "0.02317, 0.022432, 0.021327, 0.01968, 0.017283, 0.013907, 0.0092824, 0.0034079, -0.0035117, -0.010869, -0.017554", \
+          "0.033647, 0.032856, 0.031667, 0.029886, 0.027281, 0.023578, 0.018437, 0.011787, 0.0037534, -0.0050938, -0.013574", \
+          "0.051542, 0.050679, 0.049379, 0.047422, 0.044535, 0.040384, 0.034526, 0.026766, 0.017086, 0.0059469, -0.0054202", \
+          "0.073796, 0.072869, 0.071467, 0.069346, 0.066198, 0.061624, 0.055074, 0.046214, 0.034838, 0.021229, 0.0065863" \
+          );
+        }
+      }
       timing () {
         related_pin : "B";
         timing_sense : negative_unate;
@@ -216,6 +309,54 @@
           "74.97, 81.561, 90.933, 104.04, 121.85, 145.62, 177.86, 221.74, 283.69, 374.48, 510.08", \
           "85.964, 92.919, 102.89, 116.96, 136.21, 161.94, 196.58, 243.05, 307.49, 400.5, 537.95", \
           "99.125, 106.42, 116.96, 131.98, 152.71, 180.56, 217.96, 267.56, 335.19, 431.16, 571.13" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        related_pg_pin : VDD;
+        rise_power (power_template_16x11) {
+          index_1 ("5, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480, 554, 640, 784, 960");
+          index_2 ("0.15674, 0.242, 0.373, 0.576, 0.889, 1.37, 2.12, 3.27, 5.04, 7.78, 12");
+          values ( \
+          "0.13271, 0.13276, 0.13285, 0.13299, 0.1332, 0.13353, 0.13404, 0.13482, 0.13603, 0.13791, 0.14079", \
+          "0.13243, 0.13248, 0.13256, 0.1327, 0.1329, 0.13322, 0.13372, 0.1345, 0.1357, 0.13756, 0.14045", \
+          "0.132, 0.13205, 0.13212, 0.13223, 0.13241, 0.1327, 0.13317, 0.13391, 0.13507, 0.13691, 0.13977", \
+          "0.13163, 0.13165, 0.13167, 0.13172, 0.13181, 0.132, 0.13235, 0.13297, 0.13402, 0.13575, 0.13853", \
+          "0.1317, 0.13168, 0.13166, 0.13164, 0.13164, 0.13172, 0.13193, 0.1324, 0.13331, 0.13492, 0.1376", \
+          "0.13225, 0.13218, 0.13208, 0.13195, 0.13181, 0.1317, 0.13168, 0.13191, 0.13256, 0.13394, 0.13642", \
+          "0.13368, 0.13353, 0.13332, 0.13304, 0.13268, 0.13228, 0.1319, 0.13171, 0.13194, 0.13291, 0.13503", \
+          "0.13663, 0.13638, 0.13603, 0.13553, 0.13486, 0.13404, 0.13312, 0.13228, 0.13179, 0.13205, 0.13353", \
+          "0.14193, 0.14156, 0.14103, 0.14026, 0.1392, 0.13782, 0.13615, 0.13437, 0.13279, 0.1319, 0.1323", \
+          "0.15082, 0.15032, 0.14958, 0.1485, 0.14698, 0.14492, 0.14228, 0.13922, 0.13608, 0.13342, 0.13203", \
+          "0.15827, 0.15769, 0.15682, 0.15555, 0.15374, 0.15124, 0.14796, 0.14401, 0.13972, 0.13569, 0.13283", \
+          "0.16782, 0.16716, 0.16617, 0.16471, 0.1626, 0.15966, 0.15569, 0.15077, 0.14516, 0.1395, 0.13481", \
+          "0.17612, 0.1754, 0.17433, 0.17274, 0.17042, 0.16716, 0.16269, 0.15704, 0.15041, 0.14343, 0.13721", \
+          "0.18597, 0.1852, 0.18405, 0.18232, 0.1798, 0.17622, 0.17125, 0.16484, 0.15712, 0.14868, 0.14071", \
+          "0.2028, 0.20197, 0.20071, 0.19881, 0.19601, 0.19199, 0.18632, 0.17883, 0.1695, 0.15882, 0.14803", \
+          "0.22375, 0.22286, 0.2215, 0.21944, 0.21639, 0.21195, 0.20561, 0.19704, 0.18606, 0.17296, 0.15897" \
+          );
+        }
+        fall_power (power_template_16x11) {
+          index_1 ("5, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480, 554, 640, 784, 960");
+          index_2 ("0.15674, 0.242, 0.373, 0.576, 0.889, 1.37, 2.12, 3.27, 5.04, 7.78, 12");
+          values ( \
+          "-0.026688, -0.026572, -0.026395, -0.026119, -0.025694, -0.02504, -0.024017, -0.022448, -0.020031, -0.016287, -0.010518", \
+          "-0.027046, -0.026934, -0.026761, -0.026491, -0.026074, -0.025429, -0.024417, -0.022858, -0.02045, -0.016713, -0.01095", \
+          "-0.027607, -0.027506, -0.027349, -0.027101, -0.026711, -0.0261, -0.025126, -0.023605, -0.021232, -0.017526, -0.011787", \
+          "-0.028209, -0.028143, -0.028036, -0.027859, -0.027561, -0.027063, -0.02622, -0.024835, -0.022592, -0.018999, -0.013351", \
+          "-0.028288, -0.028259, -0.028206, -0.028103, -0.027906, -0.027534, -0.026841, -0.025616, -0.023528, -0.020075, -0.014543", \
+          "-0.027906, -0.027935, -0.027964, -0.02798, -0.027944, -0.027779, -0.027337, -0.026388, -0.024579, -0.021383, -0.016066", \
+          "-0.026638, -0.026749, -0.026898, -0.027088, -0.027294, -0.027449, -0.027408, -0.026916, -0.025584, -0.022844, -0.017923", \
+          "-0.023816, -0.024036, -0.024349, -0.024778, -0.025324, -0.025943, -0.026507, -0.026735, -0.026191, -0.024236, -0.020025", \
+          "-0.018575, -0.018928, -0.01944, -0.020167, -0.021149, -0.02238, -0.023777, -0.025048, -0.025708, -0.025024, -0.022018", \
+          "-0.0096178, -0.010119, -0.010858, -0.01193, -0.013427, -0.01541, -0.017876, -0.020561, -0.02296, -0.024232, -0.023202", \
+          "-0.002058, -0.0026488, -0.0035242, -0.0048078, -0.0066275, -0.0090922, -0.012271, -0.01594, -0.019615, -0.022405, -0.022994", \
+          "0.0076847, 0.0070062, 0.0059951, 0.0045002, 0.002354, -0.0006091, -0.0045425, -0.0092918, -0.014423, -0.019024, -0.021637", \
+          "0.016168, 0.015429, 0.014325, 0.012683, 0.010307, 0.0069889, 0.0025056, -0.0030526, -0.0093126, -0.015375, -0.019687", \
+          "0.026258, 0.025461, 0.024266, 0.022481, 0.019879, 0.016207, 0.011166, 0.0047685, -0.0026962, -0.01037, -0.016624", \
+          "0.043533, 0.042659, 0.041344, 0.039367, 0.036462, 0.032305, 0.026488, 0.018891, 0.0096452, -0.00050734, -0.0098835", \
+          "0.065062, 0.064118, 0.062692, 0.06054, 0.057351, 0.052737, 0.046171, 0.037384, 0.026304, 0.013481, 0.00056212" \
           );
         }
       }

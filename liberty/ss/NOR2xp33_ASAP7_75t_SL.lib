@@ -8,6 +8,27 @@
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
+    cell_leakage_power : 15135;
+    leakage_power () {
+      when : "!A & !B";
+      value : 9051.7;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!A & B";
+      value : 21724;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "A & !B";
+      value : 21266;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "A & B";
+      value : 8496.2;
+      related_pg_pin : VDD;
+    }
     pin (A) {
       direction : input;
       related_power_pin : VDD;
@@ -17,6 +38,18 @@
       fall_capacitance : 0.31682;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
+      internal_power () {
+        related_pg_pin : VDD;
+        when : "B";
+        rise_power (passive_power_template_8) {
+          index_1 ("3.8, 10, 20, 40, 80, 160, 320, 480");
+          values ("-0.036289, -0.038112, -0.038771, -0.039043, -0.038919, -0.03819, -0.036415, -0.034553");
+        }
+        fall_power (passive_power_template_8) {
+          index_1 ("3.8, 10, 20, 40, 80, 160, 320, 480");
+          values ("0.041252, 0.041269, 0.041299, 0.041371, 0.041547, 0.041872, 0.042528, 0.043229");
+        }
+      }
     }
     pin (B) {
       direction : input;
@@ -27,6 +60,18 @@
       fall_capacitance : 0.30955;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
+      internal_power () {
+        related_pg_pin : VDD;
+        when : "A";
+        rise_power (passive_power_template_8) {
+          index_1 ("3.8, 10, 20, 40, 80, 160, 320, 480");
+          values ("0.00078131, 0.00086679, 0.0010017, 0.001262, 0.0017492, 0.0025862, 0.0035136, 0.003728");
+        }
+        fall_power (passive_power_template_8) {
+          index_1 ("3.8, 10, 20, 40, 80, 160, 320, 480");
+          values ("-8.9518e-06, 9.1768e-07, 1.4702e-05, 3.7634e-05, 6.8979e-05, 9.5008e-05, 5.9225e-05, 9.8405e-05");
+        }
+      }
     }
     pin (Y) {
       direction : output;
@@ -37,8 +82,8 @@
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template_11x10) {
-          index_1 ("3.8, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 480");
+        cell_rise (delay_template_12x10) {
+          index_1 ("3.8, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480");
           index_2 ("0.167, 0.393, 0.602, 0.923, 1.42, 2.17, 3.33, 5.1, 7.82, 12");
           values ( \
           "7.6646, 10.465, 13.046, 17.001, 23.115, 32.331, 46.575, 68.303, 101.69, 152.98", \
@@ -51,11 +96,12 @@
           "11.264, 16.326, 20.533, 26.429, 34.72, 46.147, 62.517, 86.105, 121.02, 173.49", \
           "10.997, 16.692, 21.392, 27.937, 37.059, 49.468, 66.942, 91.65, 127.6, 180.96", \
           "10.312, 16.751, 22.018, 29.308, 39.404, 53.02, 71.95, 98.25, 135.8, 190.61", \
+          "9.6701, 16.609, 22.245, 30.013, 40.731, 55.138, 75.065, 102.53, 141.32, 197.33", \
           "8.8116, 16.313, 22.355, 30.635, 42.012, 57.26, 78.276, 107.06, 147.34, 204.86" \
           );
         }
-        cell_fall (delay_template_11x10) {
-          index_1 ("3.8, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 480");
+        cell_fall (delay_template_12x10) {
+          index_1 ("3.8, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480");
           index_2 ("0.167, 0.393, 0.602, 0.923, 1.42, 2.17, 3.33, 5.1, 7.82, 12");
           values ( \
           "7.4407, 9.857, 12.077, 15.472, 20.715, 28.611, 40.812, 59.42, 88.006, 131.93", \
@@ -68,11 +114,12 @@
           "21.815, 27.002, 31.315, 37.369, 45.858, 57.403, 73.519, 95.946, 127.99, 174.8", \
           "25.612, 31.377, 36.141, 42.82, 52.189, 64.924, 82.605, 106.89, 140.94, 189.7", \
           "30.767, 37.197, 42.451, 49.786, 60.071, 74.087, 93.562, 120.18, 156.97, 208.64", \
+          "34.623, 41.5, 47.067, 54.8, 65.627, 80.402, 100.98, 129.11, 167.85, 221.71", \
           "39.282, 46.667, 52.572, 60.722, 72.097, 87.626, 109.32, 139.05, 179.92, 236.35" \
           );
         }
-        rise_transition (delay_template_11x10) {
-          index_1 ("3.8, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 480");
+        rise_transition (delay_template_12x10) {
+          index_1 ("3.8, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480");
           index_2 ("0.167, 0.393, 0.602, 0.923, 1.42, 2.17, 3.33, 5.1, 7.82, 12");
           values ( \
           "11.596, 17.934, 23.795, 32.798, 46.736, 67.771, 100.3, 149.94, 226.23, 343.46", \
@@ -85,11 +132,12 @@
           "37.31, 43.648, 49.51, 58.512, 72.451, 93.485, 126.02, 175.66, 251.94, 369.17", \
           "48.175, 54.514, 60.375, 69.378, 83.316, 104.35, 136.88, 186.52, 262.81, 380.04", \
           "63.65, 69.988, 75.85, 84.853, 98.791, 119.83, 152.36, 202, 278.28, 395.51", \
+          "75.503, 81.841, 87.703, 96.706, 110.64, 131.68, 164.21, 213.85, 290.14, 407.37", \
           "89.99, 96.329, 102.19, 111.19, 125.13, 146.17, 178.7, 228.34, 304.62, 421.85" \
           );
         }
-        fall_transition (delay_template_11x10) {
-          index_1 ("3.8, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 480");
+        fall_transition (delay_template_12x10) {
+          index_1 ("3.8, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480");
           index_2 ("0.167, 0.393, 0.602, 0.923, 1.42, 2.17, 3.33, 5.1, 7.82, 12");
           values ( \
           "10.586, 15.528, 20.097, 27.116, 37.983, 54.381, 79.744, 118.44, 177.91, 269.31", \
@@ -102,7 +150,48 @@
           "40.69, 46.141, 50.95, 58.174, 69.207, 85.728, 111.18, 149.94, 209.46, 300.88", \
           "52.538, 58.496, 63.544, 70.973, 82.17, 98.813, 124.35, 163.18, 222.73, 314.19", \
           "68.519, 75.498, 81.026, 88.868, 100.4, 117.29, 143.01, 181.96, 241.6, 333.11", \
+          "80.049, 88.049, 94.055, 102.31, 114.17, 131.31, 157.21, 196.28, 256.01, 347.57", \
           "93.304, 102.83, 109.55, 118.43, 130.78, 148.29, 174.46, 213.72, 273.57, 365.22" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDD;
+        rise_power (power_template_12x10) {
+          index_1 ("3.8, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480");
+          index_2 ("0.167, 0.393, 0.602, 0.923, 1.42, 2.17, 3.33, 5.1, 7.82, 12");
+          values ( \
+          "0.17153, 0.17146, 0.17142, 0.17138, 0.17134, 0.17131, 0.17128, 0.17125, 0.17123, 0.1712", \
+          "0.17093, 0.17053, 0.17028, 0.17004, 0.16981, 0.16962, 0.16946, 0.16934, 0.16925, 0.16918", \
+          "0.17389, 0.17264, 0.17187, 0.17105, 0.17026, 0.16957, 0.16901, 0.16857, 0.16825, 0.16801", \
+          "0.18716, 0.18396, 0.1818, 0.1794, 0.17695, 0.17469, 0.17274, 0.17119, 0.17002, 0.16916", \
+          "0.20194, 0.19721, 0.19388, 0.19005, 0.18595, 0.18206, 0.17857, 0.17571, 0.1735, 0.17186", \
+          "0.22571, 0.21912, 0.21428, 0.20848, 0.20202, 0.19557, 0.18954, 0.18443, 0.18035, 0.17727", \
+          "0.26235, 0.25369, 0.24707, 0.23881, 0.22915, 0.21902, 0.20907, 0.20022, 0.19289, 0.1872", \
+          "0.31767, 0.30688, 0.29831, 0.28718, 0.27355, 0.25846, 0.24277, 0.22806, 0.21529, 0.20499", \
+          "0.39824, 0.38546, 0.37494, 0.36081, 0.3427, 0.32157, 0.29827, 0.27508, 0.2538, 0.2358", \
+          "0.51555, 0.50098, 0.48865, 0.47157, 0.44878, 0.42081, 0.3881, 0.35342, 0.31955, 0.28926", \
+          "0.60637, 0.59089, 0.5776, 0.55891, 0.53345, 0.50135, 0.46256, 0.41989, 0.37658, 0.33642", \
+          "0.71796, 0.70166, 0.68752, 0.66735, 0.63934, 0.60315, 0.55806, 0.50663, 0.45237, 0.40008" \
+          );
+        }
+        fall_power (power_template_12x10) {
+          index_1 ("3.8, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480");
+          index_2 ("0.167, 0.393, 0.602, 0.923, 1.42, 2.17, 3.33, 5.1, 7.82, 12");
+          values ( \
+          "-0.029058, -0.029054, -0.029022, -0.028948, -0.028806, -0.028564, -0.028164, -0.027535, -0.026551, -0.025029", \
+          "-0.026725, -0.027092, -0.027284, -0.027438, -0.027508, -0.027444, -0.027188, -0.026665, -0.025759, -0.02429", \
+          "-0.020729, -0.022032, -0.022824, -0.023619, -0.024316, -0.024802, -0.025003, -0.024831, -0.024183, -0.022897", \
+          "-0.0036791, -0.0071696, -0.0095002, -0.012061, -0.014624, -0.016862, -0.018609, -0.019683, -0.019986, -0.019391", \
+          "0.013425, 0.0082204, 0.0045831, 0.00041568, -0.0039713, -0.0080458, -0.011516, -0.01405, -0.015512, -0.015785", \
+          "0.040036, 0.032756, 0.027432, 0.02107, 0.01403, 0.0071096, 0.00080659, -0.0042534, -0.0078031, -0.0096872", \
+          "0.080357, 0.07077, 0.063452, 0.054334, 0.043728, 0.032694, 0.022002, 0.012774, 0.005596, 0.00079512", \
+          "0.14069, 0.12873, 0.11923, 0.10691, 0.091861, 0.075288, 0.058191, 0.042411, 0.029146, 0.01919", \
+          "0.22817, 0.21397, 0.2023, 0.18663, 0.16658, 0.14325, 0.11765, 0.092397, 0.069625, 0.051076", \
+          "0.35523, 0.33903, 0.32533, 0.30637, 0.28108, 0.25011, 0.214, 0.17591, 0.13908, 0.10679", \
+          "0.45349, 0.43627, 0.42151, 0.40075, 0.37248, 0.3369, 0.29399, 0.24698, 0.1996, 0.15628", \
+          "0.57417, 0.55605, 0.54033, 0.51791, 0.4868, 0.44665, 0.3967, 0.33989, 0.28028, 0.22342" \
           );
         }
       }
@@ -180,6 +269,46 @@
           "59.922, 68.041, 74.41, 83.176, 95.603, 113.26, 139.58, 178.96, 238.88, 330.51", \
           "70.261, 79.125, 86.011, 95.349, 108.35, 126.51, 153.26, 192.97, 253.12, 344.93", \
           "82.61, 92.294, 99.785, 109.82, 123.56, 142.4, 169.74, 209.9, 270.4, 362.46" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        related_pg_pin : VDD;
+        rise_power (power_template_12x10) {
+          index_1 ("3.8, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480");
+          index_2 ("0.167, 0.393, 0.602, 0.923, 1.42, 2.17, 3.33, 5.1, 7.82, 12");
+          values ( \
+          "0.13718, 0.13713, 0.13711, 0.13711, 0.13712, 0.13717, 0.13727, 0.13743, 0.13769, 0.1381", \
+          "0.13909, 0.13872, 0.13851, 0.13831, 0.13814, 0.13804, 0.13801, 0.13808, 0.13827, 0.13864", \
+          "0.14408, 0.14292, 0.14219, 0.14144, 0.14073, 0.14015, 0.13973, 0.1395, 0.13947, 0.13968", \
+          "0.15843, 0.15538, 0.15333, 0.15106, 0.14875, 0.14667, 0.14492, 0.14362, 0.14277, 0.14239", \
+          "0.17288, 0.16835, 0.16518, 0.16153, 0.15765, 0.15399, 0.15076, 0.1482, 0.14636, 0.14523", \
+          "0.19539, 0.18908, 0.18446, 0.17892, 0.17277, 0.16666, 0.16099, 0.15626, 0.15263, 0.15011", \
+          "0.22954, 0.22125, 0.21491, 0.20701, 0.19778, 0.18814, 0.1787, 0.17039, 0.16363, 0.15861", \
+          "0.28067, 0.27034, 0.26213, 0.25147, 0.23843, 0.22402, 0.20908, 0.19514, 0.18315, 0.1737", \
+          "0.35484, 0.34259, 0.33251, 0.31897, 0.30163, 0.28142, 0.25917, 0.23708, 0.21693, 0.20009", \
+          "0.4626, 0.44863, 0.43682, 0.42044, 0.3986, 0.37182, 0.34053, 0.30742, 0.27517, 0.24652", \
+          "0.54595, 0.53111, 0.51837, 0.50046, 0.47605, 0.44531, 0.40818, 0.36739, 0.32608, 0.28795", \
+          "0.64833, 0.6327, 0.61914, 0.5998, 0.57296, 0.53829, 0.4951, 0.4459, 0.39408, 0.3443" \
+          );
+        }
+        fall_power (power_template_12x10) {
+          index_1 ("3.8, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480");
+          index_2 ("0.167, 0.393, 0.602, 0.923, 1.42, 2.17, 3.33, 5.1, 7.82, 12");
+          values ( \
+          "-0.028323, -0.028172, -0.028007, -0.027731, -0.027278, -0.02657, -0.025451, -0.023726, -0.02106, -0.016953", \
+          "-0.026207, -0.026395, -0.026435, -0.026367, -0.026108, -0.025562, -0.024573, -0.022945, -0.02035, -0.016292", \
+          "-0.020757, -0.021799, -0.022387, -0.022903, -0.023216, -0.023172, -0.022601, -0.021293, -0.018934, -0.015043", \
+          "-0.0052405, -0.0082791, -0.01027, -0.012398, -0.014414, -0.015969, -0.01681, -0.016639, -0.015147, -0.011887", \
+          "0.010332, 0.0057299, 0.0025463, -0.0010484, -0.004729, -0.0079599, -0.010373, -0.011535, -0.011101, -0.008632", \
+          "0.034568, 0.02807, 0.023348, 0.01775, 0.011648, 0.0058201, 0.00082195, -0.0026453, -0.0041165, -0.0031185", \
+          "0.071294, 0.062691, 0.056148, 0.048036, 0.038679, 0.029097, 0.020093, 0.012823, 0.0080396, 0.0063757", \
+          "0.12625, 0.11548, 0.10695, 0.095917, 0.082504, 0.067866, 0.053018, 0.039767, 0.029429, 0.02306", \
+          "0.20594, 0.19313, 0.18262, 0.16852, 0.15055, 0.12975, 0.10714, 0.085241, 0.066227, 0.052016", \
+          "0.32169, 0.30706, 0.2947, 0.27759, 0.25484, 0.22707, 0.19486, 0.16126, 0.12941, 0.10265", \
+          "0.41121, 0.39565, 0.38231, 0.36357, 0.3381, 0.30611, 0.26771, 0.22595, 0.18448, 0.14766", \
+          "0.52116, 0.50477, 0.49055, 0.4703, 0.44224, 0.40608, 0.36125, 0.31056, 0.25793, 0.20874" \
           );
         }
       }

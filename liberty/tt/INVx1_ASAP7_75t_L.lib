@@ -8,6 +8,17 @@
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
+    cell_leakage_power : 337.54;
+    leakage_power () {
+      when : "!A";
+      value : 291.42;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "A";
+      value : 383.66;
+      related_pg_pin : VDD;
+    }
     pin (A) {
       direction : input;
       related_power_pin : VDD;
@@ -89,6 +100,42 @@
           "18.457, 21.437, 27.189, 31.692, 37.707, 45.938, 57.515, 74.394, 99.38", \
           "23.522, 26.831, 33.36, 38.499, 45.288, 54.368, 66.78, 84.405, 110", \
           "30.511, 34.12, 41.44, 47.299, 55.051, 65.291, 78.948, 97.774, 124.41" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDD;
+        rise_power (power_template_10x9) {
+          index_1 ("3.1, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.17192, 0.402, 0.939, 1.44, 2.2, 3.36, 5.13, 7.85, 12");
+          values ( \
+          "0.24778, 0.2482, 0.24934, 0.25047, 0.25224, 0.25499, 0.25921, 0.26573, 0.27569", \
+          "0.24321, 0.24282, 0.24292, 0.24353, 0.24485, 0.24722, 0.25116, 0.25746, 0.26728", \
+          "0.24758, 0.2457, 0.24356, 0.24293, 0.24307, 0.24441, 0.24752, 0.25319, 0.26254", \
+          "0.26924, 0.26477, 0.25803, 0.25438, 0.25136, 0.24967, 0.25011, 0.2536, 0.26129", \
+          "0.29208, 0.28602, 0.27603, 0.26996, 0.26413, 0.25949, 0.25713, 0.25817, 0.2639", \
+          "0.32725, 0.31956, 0.30591, 0.29685, 0.28728, 0.27837, 0.27164, 0.26861, 0.27091", \
+          "0.37953, 0.3703, 0.35287, 0.34041, 0.32625, 0.31163, 0.29854, 0.28913, 0.28568", \
+          "0.45631, 0.4457, 0.42462, 0.4086, 0.38922, 0.36754, 0.34582, 0.32696, 0.31431", \
+          "0.56603, 0.55427, 0.52994, 0.51051, 0.48576, 0.45618, 0.42387, 0.39224, 0.36602", \
+          "0.72381, 0.71113, 0.68402, 0.6615, 0.63158, 0.59376, 0.54936, 0.50167, 0.45664" \
+          );
+        }
+        fall_power (power_template_10x9) {
+          index_1 ("3.1, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.17192, 0.402, 0.939, 1.44, 2.2, 3.36, 5.13, 7.85, 12");
+          values ( \
+          "-0.05103, -0.050713, -0.049896, -0.049098, -0.047865, -0.045964, -0.043046, -0.03855, -0.031682", \
+          "-0.056103, -0.056271, -0.056035, -0.055508, -0.054504, -0.052783, -0.050002, -0.045604, -0.038804", \
+          "-0.053645, -0.054958, -0.056227, -0.056456, -0.056117, -0.054943, -0.052584, -0.048498, -0.041918", \
+          "-0.036109, -0.040109, -0.0454, -0.047883, -0.049669, -0.050348, -0.049488, -0.04655, -0.040802", \
+          "-0.01599, -0.0221, -0.030948, -0.03564, -0.039658, -0.042405, -0.043303, -0.041765, -0.037062", \
+          "0.016439, 0.0077657, -0.0058315, -0.013745, -0.021229, -0.027381, -0.031323, -0.032307, -0.029546", \
+          "0.066406, 0.05488, 0.035453, 0.023198, 0.010693, -0.00074281, -0.0097124, -0.015084, -0.015837", \
+          "0.14178, 0.12731, 0.10126, 0.083585, 0.064299, 0.045137, 0.028253, 0.015518, 0.0085514", \
+          "0.2515, 0.23425, 0.20139, 0.17759, 0.15002, 0.12057, 0.09223, 0.067985, 0.050659", \
+          "0.41117, 0.39144, 0.352, 0.32178, 0.2848, 0.24261, 0.19872, 0.15743, 0.12353" \
           );
         }
       }

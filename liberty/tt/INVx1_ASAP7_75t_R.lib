@@ -8,6 +8,17 @@
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
+    cell_leakage_power : 36.567;
+    leakage_power () {
+      when : "!A";
+      value : 35.413;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "A";
+      value : 37.721;
+      related_pg_pin : VDD;
+    }
     pin (A) {
       direction : input;
       related_power_pin : VDD;
@@ -97,6 +108,46 @@
           "28.294, 33.294, 37.127, 42.161, 48.83, 57.58, 69.446, 85.575, 108.15, 140.21", \
           "32.208, 37.779, 42.051, 47.628, 54.938, 64.408, 77.099, 94.168, 117.8, 150.96", \
           "36.736, 42.918, 47.681, 53.884, 61.946, 72.264, 85.918, 104.08, 128.94, 163.45" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDD;
+        rise_power (power_template_12x10) {
+          index_1 ("3.6, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480");
+          index_2 ("0.16487, 0.389, 0.597, 0.916, 1.41, 2.16, 3.32, 5.09, 7.82, 12");
+          values ( \
+          "0.24187, 0.24234, 0.2428, 0.24353, 0.24467, 0.24642, 0.24913, 0.25327, 0.25967, 0.26947", \
+          "0.23595, 0.23617, 0.2365, 0.23711, 0.23815, 0.23981, 0.24247, 0.24657, 0.25293, 0.26271", \
+          "0.2318, 0.23148, 0.23149, 0.23178, 0.23253, 0.23395, 0.23642, 0.24038, 0.24665, 0.25637", \
+          "0.23122, 0.22982, 0.22909, 0.22856, 0.22849, 0.22918, 0.23102, 0.2345, 0.24042, 0.24988", \
+          "0.23396, 0.23182, 0.23052, 0.2293, 0.22846, 0.2284, 0.22955, 0.23248, 0.23795, 0.2471", \
+          "0.23989, 0.23695, 0.23497, 0.23286, 0.23094, 0.22973, 0.22978, 0.23174, 0.23644, 0.24499", \
+          "0.25018, 0.24642, 0.2437, 0.24053, 0.23722, 0.23441, 0.23277, 0.23316, 0.2365, 0.244", \
+          "0.26653, 0.26201, 0.25853, 0.2542, 0.24924, 0.24433, 0.24027, 0.23821, 0.23931, 0.24493", \
+          "0.29091, 0.28572, 0.28152, 0.27604, 0.26929, 0.26191, 0.2547, 0.24915, 0.24676, 0.24928", \
+          "0.32676, 0.321, 0.31618, 0.30962, 0.30108, 0.29097, 0.27996, 0.26974, 0.26224, 0.25981", \
+          "0.35462, 0.34859, 0.34345, 0.33631, 0.32678, 0.31506, 0.30164, 0.28821, 0.2769, 0.27052", \
+          "0.3889, 0.38263, 0.37721, 0.36956, 0.35909, 0.34582, 0.32992, 0.313, 0.2973, 0.28608" \
+          );
+        }
+        fall_power (power_template_12x10) {
+          index_1 ("3.6, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480");
+          index_2 ("0.16487, 0.389, 0.597, 0.916, 1.41, 2.16, 3.32, 5.09, 7.82, 12");
+          values ( \
+          "-0.050167, -0.049678, -0.049222, -0.048518, -0.047425, -0.045761, -0.043182, -0.039241, -0.033158, -0.023841", \
+          "-0.055256, -0.054829, -0.054416, -0.053763, -0.052722, -0.051107, -0.048571, -0.044665, -0.038609, -0.029312", \
+          "-0.059444, -0.059189, -0.0589, -0.058391, -0.057507, -0.056044, -0.053647, -0.049856, -0.043889, -0.034658", \
+          "-0.061621, -0.061845, -0.061914, -0.061842, -0.061453, -0.060496, -0.058576, -0.055196, -0.04956, -0.040577", \
+          "-0.06046, -0.06112, -0.061531, -0.061892, -0.062018, -0.061609, -0.060235, -0.057341, -0.052111, -0.043441", \
+          "-0.05653, -0.057789, -0.058686, -0.059684, -0.060599, -0.061073, -0.060614, -0.058573, -0.054077, -0.045992", \
+          "-0.048468, -0.050482, -0.052016, -0.053884, -0.055926, -0.057729, -0.058727, -0.058113, -0.054906, -0.047882", \
+          "-0.034306, -0.037199, -0.039505, -0.042471, -0.046014, -0.049693, -0.052881, -0.054556, -0.053532, -0.048394", \
+          "-0.011763, -0.015582, -0.018734, -0.022951, -0.028297, -0.034379, -0.04058, -0.045635, -0.048066, -0.046094", \
+          "0.022867, 0.018137, 0.014122, 0.0085767, 0.0012181, -0.0077223, -0.017782, -0.027528, -0.035148, -0.038284", \
+          "0.050402, 0.045175, 0.040677, 0.034368, 0.025808, 0.015074, 0.0024483, -0.010629, -0.022187, -0.029454", \
+          "0.084704, 0.079018, 0.074067, 0.067027, 0.057286, 0.044732, 0.029388, 0.012605, -0.0035722, -0.015944" \
           );
         }
       }

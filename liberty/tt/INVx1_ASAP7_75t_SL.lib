@@ -8,6 +8,17 @@
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
+    cell_leakage_power : 3457.2;
+    leakage_power () {
+      when : "!A";
+      value : 2883.9;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "A";
+      value : 4030.4;
+      related_pg_pin : VDD;
+    }
     pin (A) {
       direction : input;
       related_power_pin : VDD;
@@ -89,6 +100,42 @@
           "23.585, 26.035, 30.615, 39.055, 45.967, 55.92, 70.73, 92.911", \
           "31.187, 33.989, 39.259, 48.671, 56.072, 66.453, 81.614, 104.06", \
           "41.75, 44.908, 50.97, 61.694, 69.843, 80.927, 96.698, 119.63" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDD;
+        rise_power (power_template_10x8) {
+          index_1 ("2.8, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.17863, 0.414, 0.961, 2.23, 3.4, 5.17, 7.88, 12");
+          values ( \
+          "0.25481, 0.25493, 0.25576, 0.25853, 0.26137, 0.2658, 0.27269, 0.28326", \
+          "0.26329, 0.26065, 0.25752, 0.25618, 0.25731, 0.26037, 0.26623, 0.27604", \
+          "0.29466, 0.28852, 0.27924, 0.26979, 0.26691, 0.2665, 0.2695, 0.27714", \
+          "0.37443, 0.36393, 0.34537, 0.3201, 0.30768, 0.29785, 0.2923, 0.29286", \
+          "0.44597, 0.43336, 0.40967, 0.37373, 0.35369, 0.33545, 0.32147, 0.31443", \
+          "0.54963, 0.53516, 0.50654, 0.45896, 0.42956, 0.4, 0.37365, 0.35457", \
+          "0.69814, 0.6821, 0.64907, 0.58976, 0.54982, 0.50627, 0.46311, 0.4262", \
+          "0.91153, 0.89422, 0.85741, 0.78704, 0.73607, 0.67653, 0.61221, 0.55055", \
+          "1.2126, 1.1943, 1.1545, 1.0744, 1.013, 0.93686, 0.84847, 0.7557", \
+          "1.6426, 1.6235, 1.5813, 1.4931, 1.4221, 1.33, 1.2161, 1.0869" \
+          );
+        }
+        fall_power (power_template_10x8) {
+          index_1 ("2.8, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.17863, 0.414, 0.961, 2.23, 3.4, 5.17, 7.88, 12");
+          values ( \
+          "-0.052383, -0.05236, -0.052013, -0.050786, -0.049525, -0.047554, -0.044488, -0.039791", \
+          "-0.048044, -0.049923, -0.052007, -0.053007, -0.052599, -0.051279, -0.048693, -0.044336", \
+          "-0.022843, -0.028149, -0.03531, -0.041764, -0.043672, -0.044216, -0.043059, -0.039741", \
+          "0.04823, 0.03693, 0.019217, -0.0011601, -0.0099278, -0.01645, -0.020182, -0.020593", \
+          "0.11532, 0.10033, 0.075134, 0.042928, 0.027476, 0.014644, 0.0054048, 0.00057333", \
+          "0.21507, 0.19629, 0.16266, 0.11514, 0.089999, 0.067321, 0.048927, 0.036361", \
+          "0.36054, 0.33817, 0.29577, 0.23005, 0.19192, 0.1549, 0.12212, 0.096608", \
+          "0.57199, 0.54639, 0.49551, 0.40972, 0.35545, 0.29894, 0.24484, 0.1986", \
+          "0.87246, 0.84417, 0.78571, 0.67981, 0.60744, 0.52693, 0.44401, 0.36716", \
+          "1.3033, 1.2728, 1.2079, 1.083, 0.99168, 0.88373, 0.76451, 0.64522" \
           );
         }
       }

@@ -8,6 +8,27 @@
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
+    cell_leakage_power : 194.18;
+    leakage_power () {
+      when : "!A & !B";
+      value : 194.81;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!A & B";
+      value : 256.17;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "A & !B";
+      value : 246.22;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "A & B";
+      value : 79.501;
+      related_pg_pin : VDD;
+    }
     pin (A) {
       direction : input;
       related_power_pin : VDD;
@@ -17,6 +38,18 @@
       fall_capacitance : 0.32257;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
+      internal_power () {
+        related_pg_pin : VDD;
+        when : "B";
+        rise_power (passive_power_template_7) {
+          index_1 ("3.1, 10, 20, 40, 80, 160, 320");
+          values ("-0.044276, -0.046506, -0.047403, -0.048154, -0.048831, -0.049441, -0.049991");
+        }
+        fall_power (passive_power_template_7) {
+          index_1 ("3.1, 10, 20, 40, 80, 160, 320");
+          values ("0.048243, 0.048483, 0.048741, 0.049106, 0.049588, 0.050137, 0.050711");
+        }
+      }
     }
     pin (B) {
       direction : input;
@@ -27,6 +60,18 @@
       fall_capacitance : 0.31493;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
+      internal_power () {
+        related_pg_pin : VDD;
+        when : "A";
+        rise_power (passive_power_template_7) {
+          index_1 ("3.1, 10, 20, 40, 80, 160, 320");
+          values ("5.6721e-06, 8.4125e-06, 1.053e-05, 1.3331e-05, 2.02e-05, 3.2825e-05, 5.8376e-05");
+        }
+        fall_power (passive_power_template_7) {
+          index_1 ("3.1, 10, 20, 40, 80, 160, 320");
+          values ("1.2634e-06, -3.0609e-07, 3.5128e-07, 7.3127e-07, 1.4401e-06, 3.661e-06, 6.6934e-06");
+        }
+      }
     }
     pin (Y) {
       direction : output;
@@ -102,6 +147,42 @@
           );
         }
       }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDD;
+        rise_power (power_template_10x10) {
+          index_1 ("3.1, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.17192, 0.402, 0.614, 0.939, 1.44, 2.2, 3.36, 5.13, 7.85, 12");
+          values ( \
+          "0.21129, 0.2115, 0.2117, 0.21202, 0.2125, 0.21324, 0.21438, 0.21612, 0.2188, 0.22289", \
+          "0.21147, 0.21158, 0.21171, 0.21194, 0.21234, 0.213, 0.21406, 0.21574, 0.21838, 0.22244", \
+          "0.2128, 0.21263, 0.21255, 0.21255, 0.2127, 0.21311, 0.21396, 0.21546, 0.21796, 0.22192", \
+          "0.21818, 0.21722, 0.21657, 0.21586, 0.21522, 0.21483, 0.21492, 0.21577, 0.21774, 0.2213", \
+          "0.22454, 0.22287, 0.22167, 0.22026, 0.21879, 0.21752, 0.21675, 0.21683, 0.21816, 0.22122", \
+          "0.23544, 0.23279, 0.23079, 0.22835, 0.22561, 0.22293, 0.22071, 0.21944, 0.2196, 0.22173", \
+          "0.25328, 0.24939, 0.24636, 0.2425, 0.23795, 0.23313, 0.2286, 0.22505, 0.22316, 0.2236", \
+          "0.28165, 0.27631, 0.27201, 0.26637, 0.25939, 0.25154, 0.24353, 0.23634, 0.23098, 0.22842", \
+          "0.32467, 0.3178, 0.31212, 0.30444, 0.29453, 0.2828, 0.26999, 0.2574, 0.24654, 0.23893", \
+          "0.38915, 0.38078, 0.37369, 0.36383, 0.35064, 0.33427, 0.31529, 0.29521, 0.27608, 0.26033" \
+          );
+        }
+        fall_power (power_template_10x10) {
+          index_1 ("3.1, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.17192, 0.402, 0.614, 0.939, 1.44, 2.2, 3.36, 5.13, 7.85, 12");
+          values ( \
+          "-0.038632, -0.038479, -0.038326, -0.038083, -0.037696, -0.037099, -0.036179, -0.034766, -0.03259, -0.029265", \
+          "-0.038007, -0.038086, -0.038072, -0.037969, -0.037712, -0.037225, -0.036391, -0.035044, -0.032914, -0.029622", \
+          "-0.035733, -0.03636, -0.036696, -0.036964, -0.037069, -0.036901, -0.036329, -0.035184, -0.033204, -0.030017", \
+          "-0.028235, -0.03015, -0.031385, -0.032681, -0.033866, -0.034716, -0.035032, -0.034605, -0.033175, -0.030387", \
+          "-0.020288, -0.023214, -0.025215, -0.027449, -0.029693, -0.031613, -0.032919, -0.033335, -0.032576, -0.030289", \
+          "-0.007621, -0.011775, -0.014767, -0.018286, -0.022073, -0.025653, -0.028591, -0.030465, -0.030915, -0.029558", \
+          "0.011881, 0.0063599, 0.0021925, -0.0029439, -0.0088119, -0.014797, -0.020267, -0.02455, -0.027102, -0.027429", \
+          "0.041365, 0.034432, 0.028975, 0.021957, 0.01349, 0.0042554, -0.0049164, -0.012992, -0.019072, -0.022376", \
+          "0.084387, 0.076123, 0.069383, 0.060384, 0.048985, 0.03578, 0.021681, 0.0081145, -0.0034803, -0.011748", \
+          "0.14712, 0.13766, 0.12972, 0.11877, 0.1043, 0.086583, 0.06638, 0.045365, 0.025604, 0.0093931" \
+          );
+        }
+      }
       timing () {
         related_pin : "B";
         timing_sense : negative_unate;
@@ -168,6 +249,42 @@
           "25.31, 31.444, 36.437, 43.442, 53.449, 59.952, 67.803, 77.35, 88.939, 120.53, 168.56, 241.44", \
           "31.378, 38.227, 43.78, 51.467, 62.229, 69.106, 77.319, 87.208, 99.111, 131.24, 179.68, 252.87", \
           "39.546, 47.154, 53.363, 61.922, 73.732, 81.164, 89.934, 100.37, 112.79, 145.85, 195.05, 268.8" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        related_pg_pin : VDD;
+        rise_power (power_template_10x12) {
+          index_1 ("3.1, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.17192, 0.402, 0.614, 0.939, 1.44, 1.78, 2.2, 2.72, 3.36, 5.13, 7.85, 12");
+          values ( \
+          "0.17368, 0.17392, 0.17413, 0.17447, 0.175, 0.17535, 0.1758, 0.17635, 0.17703, 0.17891, 0.18181, 0.18624", \
+          "0.17378, 0.17391, 0.17405, 0.1743, 0.17474, 0.17506, 0.17546, 0.17597, 0.17662, 0.17844, 0.18129, 0.18569", \
+          "0.17502, 0.17485, 0.17479, 0.17481, 0.17498, 0.17517, 0.17545, 0.17585, 0.17639, 0.17802, 0.18073, 0.18502", \
+          "0.18028, 0.17932, 0.17866, 0.17795, 0.17732, 0.17709, 0.17696, 0.17696, 0.17712, 0.17809, 0.18026, 0.18414", \
+          "0.18661, 0.18491, 0.18368, 0.18226, 0.18077, 0.1801, 0.17951, 0.17906, 0.17879, 0.17896, 0.18047, 0.18384", \
+          "0.1975, 0.19479, 0.19276, 0.19027, 0.18748, 0.18609, 0.18477, 0.18357, 0.18255, 0.18134, 0.18165, 0.18407", \
+          "0.2154, 0.21141, 0.20831, 0.20438, 0.19972, 0.19727, 0.19482, 0.19243, 0.19023, 0.18668, 0.18489, 0.18557", \
+          "0.24392, 0.23845, 0.23406, 0.22828, 0.22114, 0.21721, 0.21313, 0.209, 0.20496, 0.19768, 0.19232, 0.18992", \
+          "0.28725, 0.28021, 0.27439, 0.26652, 0.25638, 0.25058, 0.24437, 0.23788, 0.23128, 0.21846, 0.20745, 0.19987", \
+          "0.35226, 0.34367, 0.3364, 0.3263, 0.31279, 0.3048, 0.29603, 0.28655, 0.2766, 0.25608, 0.23659, 0.22065" \
+          );
+        }
+        fall_power (power_template_10x12) {
+          index_1 ("3.1, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
+          index_2 ("0.17192, 0.402, 0.614, 0.939, 1.44, 1.78, 2.2, 2.72, 3.36, 5.13, 7.85, 12");
+          values ( \
+          "-0.037991, -0.037621, -0.037276, -0.036745, -0.035919, -0.035357, -0.034662, -0.033799, -0.032735, -0.02979, -0.025259, -0.018342", \
+          "-0.038104, -0.037843, -0.037574, -0.037127, -0.036392, -0.035873, -0.035219, -0.034394, -0.033366, -0.030481, -0.025996, -0.019112", \
+          "-0.03717, -0.0372, -0.037137, -0.036931, -0.036455, -0.036064, -0.035534, -0.034827, -0.033907, -0.03121, -0.026871, -0.020096", \
+          "-0.032478, -0.033317, -0.033854, -0.034377, -0.034722, -0.034751, -0.034636, -0.034331, -0.033791, -0.031767, -0.027973, -0.021607", \
+          "-0.026612, -0.028192, -0.029303, -0.03055, -0.03175, -0.032231, -0.032573, -0.032722, -0.03262, -0.031397, -0.028269, -0.022419", \
+          "-0.016354, -0.018951, -0.020879, -0.023197, -0.02571, -0.026911, -0.027998, -0.028904, -0.029546, -0.029725, -0.027806, -0.022919", \
+          "0.00067182, -0.0032099, -0.0062124, -0.0099911, -0.014388, -0.01666, -0.018888, -0.020983, -0.022828, -0.025358, -0.025561, -0.022423", \
+          "0.027983, 0.022603, 0.018295, 0.012665, 0.0057555, 0.0019915, -0.0018763, -0.0057355, -0.0094243, -0.015727, -0.019527, -0.0195", \
+          "0.069637, 0.062675, 0.056935, 0.049187, 0.039249, 0.033601, 0.027593, 0.021348, 0.015074, 0.0031876, -0.0063092, -0.011504", \
+          "0.13229, 0.12377, 0.11656, 0.10656, 0.093233, 0.085379, 0.076775, 0.067526, 0.057869, 0.038219, 0.020159, 0.0065358" \
           );
         }
       }

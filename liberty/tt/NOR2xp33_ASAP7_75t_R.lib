@@ -8,6 +8,27 @@
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
+    cell_leakage_power : 20.353;
+    leakage_power () {
+      when : "!A & !B";
+      value : 23.874;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!A & B";
+      value : 25.466;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "A & !B";
+      value : 24.113;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "A & B";
+      value : 7.9581;
+      related_pg_pin : VDD;
+    }
     pin (A) {
       direction : input;
       related_power_pin : VDD;
@@ -17,6 +38,18 @@
       fall_capacitance : 0.29440;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
+      internal_power () {
+        related_pg_pin : VDD;
+        when : "B";
+        rise_power (passive_power_template_8) {
+          index_1 ("3.6, 10, 20, 40, 80, 160, 320, 480");
+          values ("-0.038849, -0.040736, -0.04175, -0.042592, -0.043332, -0.043998, -0.044617, -0.044969");
+        }
+        fall_power (passive_power_template_8) {
+          index_1 ("3.6, 10, 20, 40, 80, 160, 320, 480");
+          values ("0.041887, 0.042162, 0.042613, 0.043162, 0.043735, 0.044344, 0.044951, 0.045314");
+        }
+      }
     }
     pin (B) {
       direction : input;
@@ -27,6 +60,18 @@
       fall_capacitance : 0.30080;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
+      internal_power () {
+        related_pg_pin : VDD;
+        when : "A";
+        rise_power (passive_power_template_8) {
+          index_1 ("3.6, 10, 20, 40, 80, 160, 320, 480");
+          values ("-1.9513e-07, -2.1753e-07, 9.4445e-07, 1.206e-06, 2.1242e-06, 3.2412e-06, 5.6874e-06, 8.4169e-06");
+        }
+        fall_power (passive_power_template_8) {
+          index_1 ("3.6, 10, 20, 40, 80, 160, 320, 480");
+          values ("1.057e-06, 1.1459e-06, 1.4629e-07, -1.2389e-07, -2.307e-07, 3.0815e-07, 9.5333e-07, 1.224e-06");
+        }
+      }
     }
     pin (Y) {
       direction : output;
@@ -110,6 +155,46 @@
           );
         }
       }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDD;
+        rise_power (power_template_12x11) {
+          index_1 ("3.6, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480");
+          index_2 ("0.16487, 0.253, 0.389, 0.597, 0.916, 1.41, 2.16, 3.32, 5.09, 7.82, 12");
+          values ( \
+          "0.20248, 0.20255, 0.20265, 0.20281, 0.20305, 0.20343, 0.204, 0.20488, 0.20623, 0.20831, 0.21149", \
+          "0.20219, 0.20225, 0.20235, 0.2025, 0.20274, 0.2031, 0.20366, 0.20453, 0.20587, 0.20794, 0.21112", \
+          "0.20189, 0.20195, 0.20203, 0.20216, 0.20237, 0.2027, 0.20322, 0.20406, 0.20537, 0.20741, 0.21057", \
+          "0.20178, 0.2018, 0.20184, 0.2019, 0.20202, 0.20225, 0.20265, 0.20337, 0.20455, 0.20649, 0.20957", \
+          "0.20208, 0.20206, 0.20205, 0.20204, 0.20207, 0.20218, 0.20245, 0.20301, 0.20405, 0.20587, 0.20884", \
+          "0.20296, 0.20289, 0.20279, 0.20268, 0.20255, 0.20247, 0.2025, 0.20281, 0.2036, 0.20518, 0.20795", \
+          "0.20488, 0.20473, 0.20452, 0.20424, 0.20388, 0.2035, 0.20317, 0.20305, 0.2034, 0.20456, 0.20697", \
+          "0.20856, 0.2083, 0.20793, 0.20742, 0.20675, 0.20593, 0.20504, 0.20426, 0.20388, 0.20432, 0.20608", \
+          "0.21491, 0.21453, 0.21397, 0.21318, 0.2121, 0.21069, 0.20904, 0.20728, 0.2058, 0.20507, 0.20572", \
+          "0.22536, 0.22483, 0.22405, 0.22293, 0.22136, 0.21924, 0.2166, 0.21353, 0.21044, 0.20791, 0.20674", \
+          "0.23401, 0.2334, 0.23249, 0.23117, 0.22929, 0.22671, 0.22341, 0.21942, 0.21515, 0.21122, 0.20856", \
+          "0.24505, 0.24436, 0.24332, 0.24179, 0.23961, 0.23655, 0.23255, 0.22755, 0.22194, 0.21633, 0.21182" \
+          );
+        }
+        fall_power (power_template_12x11) {
+          index_1 ("3.6, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480");
+          index_2 ("0.16487, 0.253, 0.389, 0.597, 0.916, 1.41, 2.16, 3.32, 5.09, 7.82, 12");
+          values ( \
+          "-0.034239, -0.034174, -0.034074, -0.03392, -0.033685, -0.03332, -0.032764, -0.031904, -0.030591, -0.028563, -0.025458", \
+          "-0.034617, -0.034557, -0.034462, -0.034317, -0.034092, -0.033739, -0.033197, -0.03235, -0.031048, -0.029031, -0.025934", \
+          "-0.035016, -0.034968, -0.034892, -0.034772, -0.034578, -0.034263, -0.033763, -0.032959, -0.031696, -0.029713, -0.026642", \
+          "-0.035227, -0.035221, -0.035204, -0.035163, -0.035074, -0.034888, -0.034533, -0.033881, -0.032762, -0.030904, -0.027935", \
+          "-0.034931, -0.034967, -0.035012, -0.035057, -0.035081, -0.03504, -0.03485, -0.034376, -0.033431, -0.031729, -0.028888", \
+          "-0.033957, -0.034059, -0.0342, -0.034381, -0.034588, -0.034783, -0.034872, -0.034708, -0.034073, -0.032656, -0.030055", \
+          "-0.031761, -0.031959, -0.03224, -0.03262, -0.033102, -0.033662, -0.034198, -0.034547, -0.034442, -0.033533, -0.031372", \
+          "-0.027487, -0.027812, -0.028283, -0.028938, -0.029809, -0.030901, -0.032111, -0.033269, -0.034042, -0.034008, -0.032637", \
+          "-0.020043, -0.020523, -0.021227, -0.022225, -0.023593, -0.025388, -0.027528, -0.029861, -0.031979, -0.033361, -0.033333", \
+          "-0.0077545, -0.0084071, -0.0093752, -0.010771, -0.01273, -0.01539, -0.018729, -0.022657, -0.02672, -0.030286, -0.032457", \
+          "0.0024489, 0.0016924, 0.00056405, -0.0010754, -0.0034042, -0.0066219, -0.01076, -0.015802, -0.021295, -0.026557, -0.030532", \
+          "0.015489, 0.01463, 0.013343, 0.011459, 0.0087554, 0.0049615, -2.4949e-05, -0.0062906, -0.013417, -0.020704, -0.026934" \
+          );
+        }
+      }
       timing () {
         related_pin : "B";
         timing_sense : negative_unate;
@@ -184,6 +269,46 @@
           "38.371, 42.232, 47.725, 55.304, 65.616, 79.71, 98.812, 125.84, 164.68, 222.48, 309.31", \
           "43.487, 47.579, 53.439, 61.573, 72.666, 87.761, 107.99, 136.17, 176.04, 234.71, 322.2", \
           "49.556, 53.865, 60.083, 68.779, 80.701, 96.918, 118.48, 148.09, 189.33, 249.17, 337.59" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        related_pg_pin : VDD;
+        rise_power (power_template_12x11) {
+          index_1 ("3.6, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480");
+          index_2 ("0.16487, 0.253, 0.389, 0.597, 0.916, 1.41, 2.16, 3.32, 5.09, 7.82, 12");
+          values ( \
+          "0.16958, 0.16968, 0.16982, 0.17004, 0.17038, 0.17091, 0.17171, 0.17295, 0.17484, 0.17776, 0.18223", \
+          "0.16912, 0.16921, 0.16935, 0.16956, 0.16989, 0.1704, 0.17119, 0.17241, 0.17429, 0.1772, 0.18166", \
+          "0.16862, 0.16869, 0.16881, 0.169, 0.16929, 0.16976, 0.1705, 0.17168, 0.17351, 0.17638, 0.18082", \
+          "0.16826, 0.16829, 0.16834, 0.16844, 0.16861, 0.16894, 0.16952, 0.17053, 0.17221, 0.17494, 0.17926", \
+          "0.16847, 0.16846, 0.16844, 0.16844, 0.1685, 0.16867, 0.16907, 0.16988, 0.17136, 0.17393, 0.1781", \
+          "0.16939, 0.1693, 0.16918, 0.16903, 0.16889, 0.1688, 0.16889, 0.16936, 0.17051, 0.17275, 0.17667", \
+          "0.17159, 0.1714, 0.17112, 0.17076, 0.1703, 0.16981, 0.16941, 0.16932, 0.16988, 0.17157, 0.175", \
+          "0.17599, 0.17565, 0.17517, 0.1745, 0.17362, 0.17254, 0.1714, 0.17042, 0.17002, 0.17074, 0.1733", \
+          "0.18374, 0.18324, 0.1825, 0.18145, 0.18003, 0.17818, 0.17601, 0.17374, 0.17185, 0.17102, 0.17211", \
+          "0.19665, 0.19595, 0.19492, 0.19344, 0.19136, 0.18856, 0.18508, 0.18105, 0.17702, 0.17379, 0.17245", \
+          "0.2074, 0.20659, 0.20538, 0.20363, 0.20115, 0.19773, 0.19337, 0.18812, 0.18252, 0.17742, 0.1741", \
+          "0.22117, 0.22025, 0.21886, 0.21684, 0.21395, 0.2099, 0.2046, 0.198, 0.19061, 0.18328, 0.17748" \
+          );
+        }
+        fall_power (power_template_12x11) {
+          index_1 ("3.6, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480");
+          index_2 ("0.16487, 0.253, 0.389, 0.597, 0.916, 1.41, 2.16, 3.32, 5.09, 7.82, 12");
+          values ( \
+          "-0.035879, -0.035726, -0.035491, -0.035131, -0.034578, -0.033722, -0.032422, -0.03041, -0.027338, -0.022599, -0.01534", \
+          "-0.036865, -0.036716, -0.036485, -0.036132, -0.035589, -0.034746, -0.033461, -0.031468, -0.028415, -0.023694, -0.016452", \
+          "-0.038119, -0.03798, -0.037764, -0.037432, -0.036919, -0.036115, -0.03488, -0.032944, -0.029952, -0.025292, -0.018103", \
+          "-0.039763, -0.039656, -0.039488, -0.039224, -0.038806, -0.038131, -0.037059, -0.035319, -0.032543, -0.028098, -0.021108", \
+          "-0.040436, -0.040362, -0.040242, -0.040049, -0.039732, -0.039198, -0.038305, -0.036786, -0.034257, -0.03007, -0.023321", \
+          "-0.040577, -0.040554, -0.04051, -0.040427, -0.040268, -0.039954, -0.039352, -0.038199, -0.036092, -0.032356, -0.026044", \
+          "-0.039592, -0.03964, -0.039704, -0.03978, -0.039852, -0.039867, -0.039707, -0.039126, -0.037702, -0.034723, -0.029171", \
+          "-0.036552, -0.036694, -0.036902, -0.037192, -0.037579, -0.038051, -0.038521, -0.038785, -0.03841, -0.036647, -0.032371", \
+          "-0.030244, -0.0305, -0.030881, -0.031431, -0.032205, -0.033253, -0.034539, -0.035938, -0.037038, -0.037076, -0.034797", \
+          "-0.018898, -0.01928, -0.019853, -0.020697, -0.021915, -0.023635, -0.025902, -0.028721, -0.031757, -0.0343, -0.034982", \
+          "-0.0091104, -0.0095665, -0.010255, -0.011275, -0.012763, -0.014899, -0.017787, -0.021531, -0.02588, -0.030205, -0.033109", \
+          "0.0036378, 0.0031087, 0.0023065, 0.0011126, -0.00064411, -0.0031974, -0.0067192, -0.011428, -0.017189, -0.023499, -0.028984" \
           );
         }
       }

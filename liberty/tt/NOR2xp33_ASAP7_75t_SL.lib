@@ -8,6 +8,27 @@
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
+    cell_leakage_power : 2008.9;
+    leakage_power () {
+      when : "!A & !B";
+      value : 1923.4;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!A & B";
+      value : 2686.2;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "A & !B";
+      value : 2588.2;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "A & B";
+      value : 837.83;
+      related_pg_pin : VDD;
+    }
     pin (A) {
       direction : input;
       related_power_pin : VDD;
@@ -17,6 +38,18 @@
       fall_capacitance : 0.33697;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
+      internal_power () {
+        related_pg_pin : VDD;
+        when : "B";
+        rise_power (passive_power_template_7) {
+          index_1 ("2.8, 10, 20, 40, 80, 160, 320");
+          values ("-0.049831, -0.052457, -0.053258, -0.053873, -0.054357, -0.05468, -0.054788");
+        }
+        fall_power (passive_power_template_7) {
+          index_1 ("2.8, 10, 20, 40, 80, 160, 320");
+          values ("0.054917, 0.05504, 0.055182, 0.055408, 0.055768, 0.056174, 0.056647");
+        }
+      }
     }
     pin (B) {
       direction : input;
@@ -27,6 +60,18 @@
       fall_capacitance : 0.32955;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
+      internal_power () {
+        related_pg_pin : VDD;
+        when : "A";
+        rise_power (passive_power_template_7) {
+          index_1 ("2.8, 10, 20, 40, 80, 160, 320");
+          values ("7.8118e-05, 9.1305e-05, 0.00010783, 0.00013979, 0.00020367, 0.00032859, 0.00057026");
+        }
+        fall_power (passive_power_template_7) {
+          index_1 ("2.8, 10, 20, 40, 80, 160, 320");
+          values ("2.1272e-06, 1.5621e-06, 3.5463e-06, 6.0715e-06, 1.1033e-05, 1.4888e-05, 1.1081e-05");
+        }
+      }
     }
     pin (Y) {
       direction : output;
@@ -98,6 +143,40 @@
           );
         }
       }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : VDD;
+        rise_power (power_template_9x9) {
+          index_1 ("2.8, 10, 20, 40, 80, 113, 160, 226, 320");
+          index_2 ("0.17863, 0.414, 0.961, 1.46, 2.23, 3.4, 5.17, 7.88, 12");
+          values ( \
+          "0.22581, 0.22583, 0.22594, 0.22607, 0.22629, 0.22665, 0.2272, 0.22806, 0.22937", \
+          "0.22712, 0.22658, 0.22603, 0.22586, 0.22582, 0.22598, 0.22638, 0.22712, 0.22836", \
+          "0.23371, 0.23188, 0.22965, 0.22866, 0.22788, 0.22743, 0.22736, 0.22777, 0.22876", \
+          "0.25658, 0.25171, 0.24498, 0.24152, 0.23837, 0.23586, 0.23415, 0.23328, 0.23335", \
+          "0.32018, 0.30999, 0.29391, 0.28447, 0.27495, 0.26637, 0.25935, 0.25415, 0.25091", \
+          "0.38036, 0.36692, 0.34424, 0.33001, 0.31486, 0.30038, 0.2878, 0.27775, 0.27062", \
+          "0.47126, 0.45445, 0.42424, 0.40401, 0.38123, 0.35812, 0.33678, 0.31858, 0.30457", \
+          "0.60378, 0.58377, 0.5458, 0.51877, 0.48664, 0.45202, 0.41796, 0.38701, 0.36152", \
+          "0.79685, 0.77398, 0.72849, 0.6943, 0.65153, 0.6026, 0.55126, 0.50141, 0.45754" \
+          );
+        }
+        fall_power (power_template_9x9) {
+          index_1 ("2.8, 10, 20, 40, 80, 113, 160, 226, 320");
+          index_2 ("0.17863, 0.414, 0.961, 1.46, 2.23, 3.4, 5.17, 7.88, 12");
+          values ( \
+          "-0.040849, -0.040866, -0.040824, -0.040752, -0.040617, -0.040393, -0.040038, -0.039483, -0.03863", \
+          "-0.036712, -0.037343, -0.038029, -0.038288, -0.03844, -0.038441, -0.038254, -0.037821, -0.037053", \
+          "-0.02738, -0.029431, -0.031966, -0.033134, -0.034101, -0.034769, -0.035095, -0.03504, -0.034541", \
+          "-0.0011407, -0.0065401, -0.014036, -0.017923, -0.021501, -0.024433, -0.026578, -0.02792, -0.028437", \
+          "0.065844, 0.054588, 0.036781, 0.026315, 0.015713, 0.0060786, -0.0019091, -0.0080275, -0.012188", \
+          "0.12757, 0.11272, 0.087647, 0.071897, 0.055088, 0.038964, 0.02485, 0.013385, 0.0049346", \
+          "0.21993, 0.20136, 0.168, 0.14563, 0.12041, 0.094779, 0.071005, 0.050559, 0.034523", \
+          "0.35384, 0.33176, 0.28984, 0.25998, 0.22446, 0.18613, 0.14835, 0.11385, 0.085161", \
+          "0.54837, 0.52314, 0.47292, 0.43517, 0.38793, 0.33384, 0.277, 0.22168, 0.17274" \
+          );
+        }
+      }
       timing () {
         related_pin : "B";
         timing_sense : negative_unate;
@@ -160,6 +239,40 @@
           "30.387, 32.581, 35.542, 39.626, 45.382, 53.669, 66.102, 84.718, 112.68, 155.37, 220.22", \
           "38.994, 41.659, 45.13, 49.717, 55.917, 64.556, 77.234, 95.978, 123.95, 166.53, 231.12", \
           "50.246, 53.602, 57.864, 63.275, 70.248, 79.531, 92.693, 111.73, 139.81, 182.28, 246.55" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        related_pg_pin : VDD;
+        rise_power (power_template_9x11) {
+          index_1 ("2.8, 10, 20, 40, 80, 113, 160, 226, 320");
+          index_2 ("0.17863, 0.272, 0.414, 0.631, 0.961, 1.46, 2.23, 3.4, 5.17, 7.88, 12");
+          values ( \
+          "0.1779, 0.17791, 0.17794, 0.17801, 0.17812, 0.17831, 0.17862, 0.17911, 0.17987, 0.18104, 0.18282", \
+          "0.18193, 0.18169, 0.18143, 0.18117, 0.18096, 0.18086, 0.18092, 0.18121, 0.18182, 0.18288, 0.18459", \
+          "0.19068, 0.18989, 0.18893, 0.18788, 0.18684, 0.18593, 0.18527, 0.18498, 0.18513, 0.18586, 0.18734", \
+          "0.21486, 0.21279, 0.21016, 0.20706, 0.2037, 0.2004, 0.19744, 0.19515, 0.1937, 0.1932, 0.19378", \
+          "0.27601, 0.27178, 0.26615, 0.25901, 0.2506, 0.2415, 0.23235, 0.22415, 0.21756, 0.21285, 0.21021", \
+          "0.33216, 0.32665, 0.31913, 0.30928, 0.29717, 0.28342, 0.2688, 0.25488, 0.24289, 0.23347, 0.22705", \
+          "0.41603, 0.40923, 0.39973, 0.38689, 0.37047, 0.35088, 0.32886, 0.30656, 0.28605, 0.26872, 0.25562", \
+          "0.53754, 0.52954, 0.51814, 0.50231, 0.48134, 0.45515, 0.42404, 0.39056, 0.35771, 0.32799, 0.30374", \
+          "0.71394, 0.70488, 0.69177, 0.67314, 0.64766, 0.61451, 0.57308, 0.52571, 0.47606, 0.42799, 0.3859" \
+          );
+        }
+        fall_power (power_template_9x11) {
+          index_1 ("2.8, 10, 20, 40, 80, 113, 160, 226, 320");
+          index_2 ("0.17863, 0.272, 0.414, 0.631, 0.961, 1.46, 2.23, 3.4, 5.17, 7.88, 12");
+          values ( \
+          "-0.032338, -0.032267, -0.032148, -0.031952, -0.031635, -0.031135, -0.030344, -0.029123, -0.027262, -0.024401, -0.020044", \
+          "-0.03394, -0.034125, -0.034309, -0.034443, -0.034457, -0.034259, -0.033726, -0.03271, -0.031002, -0.028252, -0.023972", \
+          "-0.028498, -0.029262, -0.030157, -0.03111, -0.031985, -0.032613, -0.032822, -0.032411, -0.031168, -0.028763, -0.024727", \
+          "-0.0067943, -0.0088784, -0.011495, -0.014564, -0.017831, -0.020928, -0.023509, -0.025156, -0.025566, -0.02443, -0.021317", \
+          "0.053294, 0.048992, 0.043272, 0.036042, 0.027569, 0.018493, 0.0095304, 0.0017942, -0.0039243, -0.0071271, -0.0073252", \
+          "0.1096, 0.10398, 0.096314, 0.086285, 0.074004, 0.060128, 0.045526, 0.031893, 0.020608, 0.012548, 0.0084523", \
+          "0.19422, 0.18726, 0.17755, 0.16445, 0.14772, 0.12783, 0.10559, 0.083312, 0.063251, 0.047031, 0.036043", \
+          "0.31718, 0.30898, 0.29732, 0.28113, 0.25971, 0.23301, 0.20141, 0.1676, 0.13481, 0.10582, 0.083342", \
+          "0.49598, 0.48669, 0.47326, 0.45418, 0.42811, 0.39425, 0.352, 0.30387, 0.25377, 0.20586, 0.16497" \
           );
         }
       }

@@ -1,6 +1,6 @@
 # arc-effort
 
-arc-effort measures the logical-effort parameters (g, p, tau) of ASAP7 combinational cells with ngspice, fits the delay model d = tau (g h + p) to every arc and edge, and writes the same measurements as NLDM Liberty whose tables follow a fitted model. Every number comes from the project's own ngspice runs on the kit's extracted cell netlists. The written Liberty is judged by `signoff`, which simulates it again.
+arc-effort measures the logical-effort parameters (g, p, tau) of ASAP7 combinational cells with ngspice, fits the delay model d = tau (g h + p) to every arc and edge, and writes the same measurements as NLDM Liberty whose tables follow a fitted model: delay and slew, internal power of every arc and input pin, and leakage of every input vector. Every number comes from the project's own ngspice runs on the kit's extracted cell netlists. The written Liberty is judged by `signoff`, which simulates it again.
 
 The cells are INVx1, NAND3xp33, NOR2xp33, AOI22xp5, XOR2xp5 and MAJIxp5 in the R, L and SL flavours, 18 variants with 28 arcs per flavour, characterised at the kit's three corners: TT (0.7 V, 25 C), FF (0.77 V, 0 C) and SS (0.63 V, 100 C), as the kit's NLDM headers state them. A chain calculator times paths of these cells from the fitted model, and is checked against direct ngspice runs of the same chains and against OpenSTA on the kit's shipped Liberty. Every figure not met and every part not built yet stands in `signoff/pending`.
 
@@ -38,7 +38,7 @@ The command line is `.venv/bin/arc-effort`. Every subcommand takes `--corner tt`
 | `chain FILE...` | times chains (TOML files or folders of them, see `doc/method.rst`) for a rising and a falling input in one process: the estimate with its low and high ends, stage by stage, or one row per path and input edge with `--csv`; `--input-slew`, `--extrapolate`; the shipped models by default, the fresh ones of the build folder with `--build` |
 | `chains` | times every judged case under `tests/cases/chains` four ways (the calculator, ngspice, OpenSTA on the kit's Liberty and OpenSTA on the written Liberty), writes `chains_CORNER.csv` and `chain_stages_CORNER.csv`, and adds the chain figures to `accuracy_CORNER.json`; the shipped models by default, the fresh ones with `--build` |
 | `flavours` | prints the slowest and fastest flavour of every arc and edge at FO4 |
-| `accuracy` | prints the seven accuracy figures for `signoff`, each the worst over the corners and over the fresh and the committed reports, and fails when a committed report is missing or any report is garbled |
+| `accuracy` | prints the eight accuracy figures for `signoff` (the energy tables' worst ratio at unseen points among them), each the worst over the corners and over the fresh and the committed reports, and fails when a committed report is missing or any report is garbled |
 | `deck CELL PIN` | prints one rendered deck with one run's values, which runs with `ngspice -b` from a folder that holds a `.spiceinit` loading the OSDI model (`--h N` for a gate-load bench, else `--slew` and `--load` for a table bench) |
 
 The worker count is the number of usable cores, or `ARC_EFFORT_WORKERS`.
@@ -69,4 +69,4 @@ InSpice 1.5 is pinned because InSpice 1.6.x does not parse on Python 3.11. It lo
 | `doc/` | `method.rst`, `budget.rst`, `design_review.rst` and `release.rst` |
 | `constraints.txt` | the version of every Python package of the build environment, written by `make pins` |
 
-The method, its ranges and the measured accuracy are described in `doc/method.rst`, and what releases 1.0.0 and 1.0.1 hold and the runs that signed them off in `doc/release.rst`.
+The method, its ranges and the measured accuracy are described in `doc/method.rst`, and what releases 1.0.0, 1.0.1 and 1.1.0 hold and the runs that signed them off in `doc/release.rst`.

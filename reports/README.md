@@ -18,4 +18,4 @@ The files here are copies that `make publish` takes from `build/` after `make`, 
 
 ## Chains the project had not seen
 
-`review/chains_CORNER.csv` holds the same columns for three sets of eight chains, each drawn at a review with a seed used nowhere else: `review_*` with seed 3303, `release_*` with seed 4404 and `rebuild_*` with seed 5505 (`.venv/bin/python -m arc_effort.draw --seed 5505 --count 8 --prefix rebuild --out tests/cases/review`, drawn for release 1.0.1). All three were timed once at each corner, on the models of release 1.0.1, by `arc-effort --build FOLDER chains --corner CORNER tests/cases/review/*.toml` on the shipped models, after `arc-effort --build FOLDER liberty --corner CORNER` wrote the Liberty from them, in a build folder of their own so that the judged chains' reports are not touched. They took part in no choice of form or definition. `make` does not rebuild these files and no test holds them to a build; the next review draws new chains with another seed.
+`review/chains_CORNER.csv` holds the same columns for four sets of eight chains, each drawn at a review with a seed used nowhere else: `review_*` with seed 3303, `release_*` with seed 4404, `rebuild_*` with seed 5505 (drawn for release 1.0.1) and `power_*` with seed 6606 (`.venv/bin/python -m arc_effort.draw --seed 6606 --count 8 --prefix power --out tests/cases/review`, drawn for release 1.1.0). All four were timed once at each corner, on the models of release 1.1.0, by `arc-effort --build FOLDER chains --corner CORNER tests/cases/review/*.toml` on the shipped models, after `arc-effort --build FOLDER liberty --corner CORNER` wrote the Liberty from them, in a build folder of their own so that the judged chains' reports are not touched. They took part in no choice of form or definition. `make` does not rebuild these files and no test holds them to a build; the next review draws new chains with another seed.
