@@ -107,6 +107,11 @@ Second simulations
 
 XOR2xp5_R A with B = 0 at TT, at 480 ps and 12 fF (``tests/test_power_second.py``): the written rise_power 0.3010 fJ against 0.2961 fJ from a deck of its own (-1.6%), the written fall_power 0.7125 fJ against 0.7202 fJ (+1.1%), and the leakage at A = 1, B = 0 106.9 pW against 107.0 pW (+0.07%). The measured point of the characterisation at the same entry gave 0.2963 and 0.7200 fJ, so the two energy figures are the error of the energy form there.
 
+Same fit on every host
+~~~~~~~~~~~~~~~~~~~~~~
+
+The energy forms are linear in their fitted parameters once the knees are chosen from fixed lists, and the refits of ``tests/test_same_fit.py`` now move the energies too. Over the whole set of 54 models (``characterise.refit`` on ``build/model/*/*/*.json``, eight workers) every energy form and knee, every grid and every unseen point came out equal in both refits, and no energy table moved by more than 1e-6 of its value. The delay and slew tables missed the bounds in both refits. With the energies moved as well, the random draw moves every value differently, and the moved refit found three tables past 1e-6 (AOI22xp5_R A2 with A1 = 1, B2 = 0, B1 = 1 delay fall at 5.3e-6, whose damping share f also moved past its bound, MAJIxp5_SL B slew fall at 3.8e-6 and NAND3xp33_L C slew fall at 1.0e-6), where release 1.0.1's draw found none. The refit on baseline loops found the same four tables as in release 1.0.1 (largest 3.5e-6). The CI sample holds none of them.
+
 Release 1.0.1
 -------------
 

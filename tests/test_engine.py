@@ -146,3 +146,15 @@ def test_runs_past_one_pool_of_runs_each_complete(tmp_path, monkeypatch):
     assert [outcome.error for outcome in outcomes] == [None] * 5
     assert [outcome.values["delay_rc"] for outcome in outcomes] == pytest.approx(
         [resistance * 1e3 * 1e-12 * math.log(2) for resistance in range(1, 6)], rel=0.01)
+
+
+def test_a_parameter_that_the_deck_lacks_fails_the_run(tmp_path, monkeypatch):
+    # ngspice skips an alterparam of a name it does not know and runs on with the old value
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "build" / "run").mkdir(parents=True)
+    deck = RC_DECK.replace("r1 a b 1k", ".param res=1k\nr1 a b {res}")
+    runner = engine.Engine("build", workers=1, progress=False)
+    good, bad = runner.run([engine.Task(deck, {"res": "2k"}, ("delay_rc",), "rc"),
+                            engine.Task(deck, {"level_A": "2k"}, ("delay_rc",), "rc")])
+    assert good.values["delay_rc"] == pytest.approx(2e3 * 1e-12 * math.log(2), rel=0.01)
+    assert bad.error and "alterparam level_A=2k failed" in bad.error
