@@ -112,13 +112,13 @@ def _flavour(runner, build, flavour, names, corner, header, log):
         deck = decks.leakage_bench(cell, corner)
         for levels, output in cell.vectors():
             vectors.append((cell, levels, output))
-            tasks.append(engine.Task(deck, decks.leakage_parameters(levels), power.LEAKAGE_MEASURES,
+            tasks.append(engine.Task(deck, decks.leakage_parameters(levels), power.leakage_measures(cell.inputs),
                                      f"vector {power.vector_when(levels)}"))
     print(f"{flavour}: leakage of every input vector, {len(tasks)} runs", file=log, flush=True)
     outcomes = runner.run(tasks, f"{flavour} leakage")
     leakage = {cell.name: {} for cell in cell_objects}
     for (cell, levels, output), outcome in zip(vectors, outcomes):
-        leakage[cell.name][levels] = power.leakage_nw(outcome.values, corner.vdd, output,
+        leakage[cell.name][levels] = power.leakage_of(outcome.values, corner.vdd, levels, output,
                                                       f"{outcome.task.title} ({outcome.task.label})")
 
     # ranges of the flavour and corner, from its own range pass
@@ -226,7 +226,7 @@ def _flavour(runner, build, flavour, names, corner, header, log):
             "tau_ps": tau, "inverter_slopes_ps": {"rise": rise.slope, "fall": fall.slope},
             "driver_shape": shape, "header_source": header.source,
             "leakage": [{"when": power.vector_when(levels), "levels": dict(levels), "output": output,
-                         "leakage_nw": leakage[cell.name][levels]} for levels, output in cell.vectors()],
+                         **leakage[cell.name][levels]} for levels, output in cell.vectors()],
             "input_power": input_power[cell.name], "arcs": arcs_of_cell,
         }
         document["cell_leakage_nw"] = sum(item["leakage_nw"] for item in document["leakage"]) / len(
@@ -241,12 +241,12 @@ def _flavour(runner, build, flavour, names, corner, header, log):
 
 
 def _state_leakage(leakage, state):
-    """Leakage in nW of a side state with its pin low and with it high."""
+    """Leakage in nW that the cell's own supply delivers at a side state, with its pin low and with it high."""
     levels = dict(state.levels)
     out = []
     for level in (0, 1):
         vector = {**levels, state.pin: level}
-        matches = [value for key, value in leakage.items() if dict(key) == vector]
+        matches = [value["supply_nw"] for key, value in leakage.items() if dict(key) == vector]
         if len(matches) != 1:
             raise power.PowerError(f"no leakage of the vector {vector}")
         out.append(matches[0])

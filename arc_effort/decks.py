@@ -341,6 +341,7 @@ def leakage_bench(cell, corner=TT):
         "cell": cell.name, "model": f"{RUN_TO_BUILD}/{model_link(corner)}",
         "netlist": f"{RUN_TO_BUILD}/netlist/{cell.flavour}/{cell.name}.sp",
         "vdd": corner.vdd, "temp": corner.temp, "inputs": list(cell.inputs), "dut_ports": _port_map(cell, dut),
+        "saved": "".join(f" i(vinput_{name})" for name in cell.inputs),
     }
     return _environment.get_template("leakage.sp.j2").render(context)
 

@@ -37,26 +37,40 @@ def agreement(first, second, percent, floor):
 
 # leakage
 
-LEAKAGE_MEASURES = ("supply_current", "output_level")
 INPUT_ENERGY_MEASURES = tuple(f"{name}_{edge}" for name in ("input_slew", "charge_supply", "out_high", "out_low")
                               for edge in EDGES)
 
-def leakage_nw(values, vdd, level, title=""):
-    """Leakage power of one input vector in nW: the supply current of the DC operating point times the supply.
-    The output must sit at the level that the function gives."""
-    current, output = values.get("supply_current"), values.get("output_level")
-    for name, value in (("supply_current", current), ("output_level", output)):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise PowerError(f"{title}: {name} is missing or not a number")
-    rail = vdd if level else 0.0
-    if abs(output - rail) > 0.02 * vdd:
-        raise PowerError(f"{title}: the output sits at {output:.4g} V, not at {rail:g} V")
-    # ngspice counts a source's current from its positive node through the source, so a supply that
+
+def leakage_measures(inputs):
+    return ("supply_current", "output_level") + tuple(f"input_current_{name.lower()}" for name in inputs)
+
+
+def _number(values, name, title):
+    value = values.get(name)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise PowerError(f"{title}: {name} is missing or not a number")
+    return value
+
+
+def leakage_of(values, vdd, levels, output, title=""):
+    """Leakage of one input vector in nW: the power that every source of the DC operating point delivers
+    (``leakage_nw``, which the Liberty holds) and the part of it that the cell's own supply delivers
+    (``supply_nw``, which the energies take off). The output must sit at the level that the function gives."""
+    level = _number(values, "output_level", title)
+    rail = vdd if output else 0.0
+    if abs(level - rail) > 0.02 * vdd:
+        raise PowerError(f"{title}: the output sits at {level:.4g} V, not at {rail:g} V")
+    # ngspice counts a source's current from its positive node through the source, so a source that
     # delivers current reads negative
-    power = -current * vdd * 1e9
-    if not power > 0:
-        raise PowerError(f"{title}: the supply delivers {power:.4g} nW, not a positive leakage")
-    return power
+    supply = -_number(values, "supply_current", title) * vdd * 1e9
+    if not supply > 0:
+        raise PowerError(f"{title}: the supply delivers {supply:.4g} nW, not a positive leakage")
+    inputs = sum(-_number(values, f"input_current_{name.lower()}", title) * vdd * high * 1e9
+                 for name, high in levels)
+    total = supply + inputs
+    if not total > 0:
+        raise PowerError(f"{title}: the sources deliver {total:.4g} nW, not a positive leakage")
+    return {"leakage_nw": total, "supply_nw": supply}
 
 
 def vector_when(levels):

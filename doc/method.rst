@@ -287,11 +287,13 @@ Every cell carries internal and leakage power from its own runs. The table bench
    * - ``internal_power`` of an input pin
      - the energy of each input edge at a side state where the output holds, one group per such state with ``when``, over the flavour's input slews at the load floor
    * - ``leakage_power``
-     - one group per input vector with ``when``, vdd times the supply current of a DC operating point at that vector; ``cell_leakage_power`` is the mean over the vectors
+     - one group per input vector with ``when``, the power that every source delivers at a DC operating point of that vector: vdd times the current of ``vdut`` and of every input held high; ``cell_leakage_power`` is the mean over the vectors
 
-The window of the input's rising edge runs from the start of the run to the point where the replayed falling edge leaves its rail, and the falling edge's from there to 0.5 ps before the stop. The input crosses its delay threshold at ``tstart`` and ``tstart + half``, and the output 50% crossing lies one measured delay later. Leakage is split at that crossing because the two states can leak differently. INVx1_SL at SS leaks 13.6 nW with its input low and 32.8 nW with it high, so at the first fit point (3.8 ps, 0.167 fF) the split takes 0.0036 fJ from the falling edge, where the start state's leakage over the whole window would take 0.0016 fJ, against a fall energy of -0.043 fJ (``make``, ``build/model/ss/SL/INVx1_ASAP7_75t_SL.json``). A measured negative energy is written as measured, since a falling output can return charge to the supply through the pMOS gate-drain capacitance (INVx1_R at TT lies between -0.062 and +0.085 fJ on its falling edge over the written grid). Energies are in fJ, the kit's capacitance unit times its voltage unit squared, and leakage in the kit's ``leakage_power_unit`` (1 pW).
+The window of the input's rising edge runs from the start of the run to the point where the replayed falling edge leaves its rail, and the falling edge's from there to 0.5 ps before the stop. The input crosses its delay threshold at ``tstart`` and ``tstart + half``, and the output 50% crossing lies one measured delay later. Leakage is split at that crossing because the two states can leak differently. The energy takes off only the part of the leakage that ``vdut`` delivers, since it measures only that source's charge. At SS the supply of INVx1_SL delivers 13.6 nW with its input low and 32.8 nW with it high, so at the first fit point (3.8 ps, 0.167 fF) the split takes 0.0036 fJ from the falling edge, where the start state's leakage over the whole window would take 0.0016 fJ, against a fall energy of -0.043 fJ (``make``, ``build/model/ss/SL/INVx1_ASAP7_75t_SL.json``). A measured negative energy is written as measured, since a falling output can return charge to the supply through the pMOS gate-drain capacitance (INVx1_R at TT lies between -0.062 and +0.085 fJ on its falling edge over the written grid). Energies are in fJ, the kit's capacitance unit times its voltage unit squared, and leakage in the kit's ``leakage_power_unit`` (1 pW).
 
-An input-energy run drives one pin with the recorded edge at each slew of the flavour's axis while the side pins hold the output. A fast input couples into the output through the gate-drain capacitance (NAND3xp33_R A at B = 0, C = 1, TT, 3.6 ps, 0.16 fF: 0.075 V), so the run counts as holding while the output stays short of half the supply, and the largest bump of each state is kept in the model. INVx1 and XOR2xp5 have no such state, and their input pins carry no internal power. A leakage run whose output is not within 2% of the level that the function gives fails, as does a supply current that is missing, not a number or flowing into the supply.
+An input-energy run drives one pin with the recorded edge at each slew of the flavour's axis while the side pins hold the output. A fast input couples into the output through the gate-drain capacitance (NAND3xp33_R A at B = 0, C = 1, TT, 3.6 ps, 0.16 fF: 0.075 V), so the run counts as holding while the output stays short of half the supply, and the largest bump of each state is kept in the model. INVx1 and XOR2xp5 have no such state, and their input pins carry no internal power. An input held high leaks through its gates into the cell, and that current comes from the driving cell's supply, whose own leakage is taken with its output open, so the written leakage counts it with the cell that dissipates it. It is up to half of a vector's leakage (MAJIxp5_R at FF with every input high: 16.2 pW, of which the supply delivers 8.2 pW).
+
+The operating point of a state with stacked off transistors is poorly conditioned, and its leakage is known to tens of percent only. The deck of NAND3xp33_R at TT with A high and B and C low, run with ``ngspice -b``, gives a supply current of 25.5 pA (17.8 pW, the written value), 34.8 pA with the KLU solver, 17.7 pA with every parasitic resistor of the netlist 0.01% larger, and 29.1 pA with every resistor at 1 ohm as in the netlist of ``signoff``'s leakage deck, while the node voltages agree within 0.2 mV. ``signoff`` reads that state at 20.5 pW, within its factor of 1.35. The leakage of a state without a stack, such as XOR2xp5_R at A = 1, B = 0, agrees within 0.1% between the shared library and ``ngspice -b`` (see Second simulations). A leakage run whose output is not within 2% of the level that the function gives fails, as does a current that is missing or not a number, a supply that takes current in, or a total that is not positive.
 
 Energy tables
 ~~~~~~~~~~~~~
@@ -858,7 +860,7 @@ Second simulations
      - XOR2xp5_R A with B = 0 at TT, at the entry of the written grid where the smaller of the two energies is largest (480 ps, 12 fF), from a deck of its own that replays the library's driver edge into a capacitor (``ngspice -b``), with leakage taken from the written ``leakage_power`` groups, each within 3%; the two energies differ by more than 6%, so a swap of rise and fall or a doubled table fails
      - ``test_written_energies_match_a_second_simulation``
    * - leakage of one input vector
-     - XOR2xp5_R at A = 1, B = 0, TT, from an operating point of a deck of its own (``ngspice -b``), within 1%
+     - XOR2xp5_R at A = 1, B = 0, TT, the power of the supply and of the high input at an operating point of a deck of its own (``ngspice -b``), within 1% (108.8 pW written, 108.9 pW)
      - ``test_written_leakage_matches_a_second_simulation``
    * - OpenSTA stage delay and slew on the written Liberty
      - bilinear interpolation of the written table at the stage's input slew and load, within 1% (decoder_r and a chain through ``when`` groups)

@@ -4,7 +4,7 @@ Releases
 Release 1.1.0
 -------------
 
-Release 1.1.0 adds power to every cell at every corner: internal power of every arc and of every input pin at a side state where the output holds, and leakage of every input vector (the method, Power). It holds the same cells, arcs and corners as release 1.0.1 with the same delay and slew fits, and the energy tables now take part in the interpolation check of the written grid, so 16 pins at FF gained grid points and 124 unseen points. A pin whose side states cross inside its table with slews or energies that differ by more than a quarter of their limits lost its groups without ``when``.
+Release 1.1.0 adds power to every cell at every corner: internal power of every arc and of every input pin at a side state where the output holds, and leakage of every input vector (the method, Power). It holds the same cells, arcs and corners as release 1.0.1 with the same delay and slew fits, and the energy tables now take part in the interpolation check of the written grid, so 16 pins at FF gained grid points and 124 unseen points. A pin whose side states cross inside its table with slews or energies that differ by more than a quarter of their limits lost its groups without ``when``. The written leakage of a vector is the power of every source, the supply and the inputs held high: a first build took the supply alone, and ``signoff``'s leakage items showed MAJIxp5_R at FF with every input high at 8.2 pW written against 16.5 pW from all sources in ngspice, so half of that state's leakage is gate leakage fed by the inputs (16.2 pW written now).
 
 What changed
 ~~~~~~~~~~~~
@@ -105,7 +105,7 @@ The review chains drawn with seeds 3303, 4404 and 5505 read the same on the new 
 Second simulations
 ~~~~~~~~~~~~~~~~~~
 
-XOR2xp5_R A with B = 0 at TT, at 480 ps and 12 fF (``tests/test_power_second.py``): the written rise_power 0.3010 fJ against 0.2961 fJ from a deck of its own (-1.6%), the written fall_power 0.7125 fJ against 0.7202 fJ (+1.1%), and the leakage at A = 1, B = 0 106.9 pW against 107.0 pW (+0.07%). The measured point of the characterisation at the same entry gave 0.2963 and 0.7200 fJ, so the two energy figures are the error of the energy form there.
+XOR2xp5_R A with B = 0 at TT, at 480 ps and 12 fF (``tests/test_power_second.py``): the written rise_power 0.3010 fJ against 0.2961 fJ from a deck of its own (-1.6%), the written fall_power 0.7125 fJ against 0.7202 fJ (+1.1%), and the leakage at A = 1, B = 0, from the supply and the high input, 108.8 pW against 108.9 pW (+0.07%). The measured point of the characterisation at the same entry gave 0.2963 and 0.7200 fJ, so the two energy figures are the error of the energy form there.
 
 Same fit on every host
 ~~~~~~~~~~~~~~~~~~~~~~

@@ -101,27 +101,35 @@ def test_an_output_that_bumps_under_half_the_supply_holds_and_one_that_reaches_i
 
 # leakage
 
-def test_leakage_is_the_supply_current_times_the_supply():
-    assert power.leakage_nw({"supply_current": -5e-11, "output_level": 0.7}, 0.7, 1) == pytest.approx(0.035)
+def _leakage(supply=-5e-11, output=0.7, current=-2e-11):
+    return {"supply_current": supply, "output_level": output, "input_current_a": current, "input_current_b": 7e-11}
 
 
-@pytest.mark.parametrize("values", [{}, {"supply_current": "garbled", "output_level": 0.7},
-                                    {"supply_current": math.nan, "output_level": 0.7},
-                                    {"supply_current": -5e-11}])
+def test_leakage_takes_every_source_and_the_energies_the_supply():
+    # A is high and delivers 0.7 V x 20 pA; B is low and delivers nothing whatever its current
+    found = power.leakage_of(_leakage(), 0.7, (("A", 1), ("B", 0)), 1)
+    assert found == {"leakage_nw": pytest.approx(0.035 + 0.014), "supply_nw": pytest.approx(0.035)}
+
+
+@pytest.mark.parametrize("values", [{}, dict(_leakage(), supply_current="garbled"),
+                                    dict(_leakage(), supply_current=math.nan),
+                                    {"supply_current": -5e-11, "output_level": 0.7, "input_current_b": 0.0}])
 def test_a_garbled_leakage_result_fails(values):
     with pytest.raises(power.PowerError, match="vector A"):
-        power.leakage_nw(values, 0.7, 1, "vector A")
+        power.leakage_of(values, 0.7, (("A", 1), ("B", 0)), 1, "vector A")
 
 
 def test_a_supply_that_takes_current_in_is_no_leakage():
-    with pytest.raises(power.PowerError, match="not a positive leakage"):
-        power.leakage_nw({"supply_current": 5e-11, "output_level": 0.7}, 0.7, 1)
+    with pytest.raises(power.PowerError, match="supply delivers .* not a positive leakage"):
+        power.leakage_of(_leakage(supply=5e-11), 0.7, (("A", 1), ("B", 0)), 1)
+    with pytest.raises(power.PowerError, match="sources deliver .* not a positive leakage"):
+        power.leakage_of(_leakage(current=6e-11), 0.7, (("A", 1), ("B", 0)), 1)
 
 
 def test_an_output_away_from_its_level_fails_the_leakage_run():
-    assert power.leakage_nw({"supply_current": -5e-11, "output_level": 0.0139}, 0.7, 0) > 0
+    assert power.leakage_of(_leakage(output=0.0139), 0.7, (("A", 1), ("B", 0)), 0)["leakage_nw"] > 0
     with pytest.raises(power.PowerError, match="not at 0 V"):
-        power.leakage_nw({"supply_current": -5e-11, "output_level": 0.0141}, 0.7, 0)
+        power.leakage_of(_leakage(output=0.0141), 0.7, (("A", 1), ("B", 0)), 0)
 
 
 def test_leakage_is_written_in_the_header_unit_with_its_mean():

@@ -176,7 +176,8 @@ def test_written_energies_match_a_second_simulation(bench):
     names = [f"{name}_{edge}" for edge in windows for name in ("charge", "crossing", "level")]
     values = simulate(bench, "energy", deck, names)
 
-    # A rises with B at 0, so Y rises and the start state has A low
+    # A rises with B at 0, so Y rises and the start state has A low; the written leakage holds the high
+    # input's share too, some pW, which moves an energy here by less than 1e-4 fJ
     vdd = bench["vdd"]
     low, high = leakage_pw(cell, "!A & !B") * 1e-12, leakage_pw(cell, "A & !B") * 1e-12
     states = {"rise": (low, high), "fall": (high, low)}
@@ -190,6 +191,8 @@ def test_written_energies_match_a_second_simulation(bench):
                                       states[edge], load_farad) * 1e15
     for edge in windows:
         difference = 100 * (simulated[edge] - written[edge]) / written[edge]
+        print(f"{edge}_power at {slew:g} ps {load:g} fF: written {written[edge]:.5g} fJ, ngspice "
+              f"{simulated[edge]:.5g} fJ ({difference:+.2f}%)")
         assert abs(difference) <= ENERGY_PERCENT, (
             f"{edge}_power at slew {slew} ps load {load} fF: written {written[edge]:.5g} fJ, "
             f"ngspice {simulated[edge]:.5g} fJ ({difference:+.2f}%)")
@@ -206,16 +209,18 @@ def test_written_leakage_matches_a_second_simulation(bench):
             ".control\n"
             "op\n"
             "let supply_current = i(vsupply)\n"
+            "let input_current = i(va)\n"
             "let output_level = v(y)\n"
-            "print supply_current output_level\n"
+            "print supply_current input_current output_level\n"
             ".endc\n"
             ".end\n")
-    values = simulate(bench, "leakage", deck, ["supply_current", "output_level"])
+    values = simulate(bench, "leakage", deck, ["supply_current", "input_current", "output_level"])
     assert abs(values["output_level"] - vdd) < SETTLE_FRACTION * vdd, values
 
-    # the supply delivers current, which ngspice counts as negative
-    simulated = -values["supply_current"] * vdd * 1e12
+    # every source that delivers current, the supply and the high input, reads negative in ngspice
+    simulated = -(values["supply_current"] + values["input_current"]) * vdd * 1e12
     difference = 100 * (simulated - written) / written
+    print(f"leakage at A & !B: written {written:.5g} pW, ngspice {simulated:.5g} pW ({difference:+.2f}%)")
     assert abs(difference) <= LEAKAGE_PERCENT, (
         f"leakage at A & !B: written {written:.5g} pW, ngspice {simulated:.5g} pW ({difference:+.2f}%)")
 

@@ -8,7 +8,7 @@
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
-    cell_leakage_power : 174.25;
+    cell_leakage_power : 175.35;
     leakage_power () {
       when : "!A";
       value : 185.93;
@@ -16,7 +16,7 @@
     }
     leakage_power () {
       when : "A";
-      value : 162.56;
+      value : 164.77;
       related_pg_pin : VDD;
     }
     pin (A) {

@@ -8,7 +8,7 @@
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
-    cell_leakage_power : 25.036;
+    cell_leakage_power : 25.836;
     leakage_power () {
       when : "!A";
       value : 37.204;
@@ -16,7 +16,7 @@
     }
     leakage_power () {
       when : "A";
-      value : 12.868;
+      value : 14.468;
       related_pg_pin : VDD;
     }
     pin (A) {

@@ -8,7 +8,7 @@
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
-    cell_leakage_power : 2088.3;
+    cell_leakage_power : 2089.8;
     leakage_power () {
       when : "!A";
       value : 2056.8;
@@ -16,7 +16,7 @@
     }
     leakage_power () {
       when : "A";
-      value : 2119.8;
+      value : 2122.7;
       related_pg_pin : VDD;
     }
     pin (A) {

@@ -8,7 +8,7 @@
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
-    cell_leakage_power : 145.27;
+    cell_leakage_power : 147.41;
     leakage_power () {
       when : "!A & !B & !C";
       value : 59.526;
@@ -16,37 +16,37 @@
     }
     leakage_power () {
       when : "!A & !B & C";
-      value : 83.337;
+      value : 85.503;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & !C";
-      value : 74.233;
+      value : 76.065;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & C";
-      value : 188.38;
+      value : 192.71;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B & !C";
-      value : 81.236;
+      value : 81.238;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B & C";
-      value : 176.48;
+      value : 178.65;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B & !C";
-      value : 173.68;
+      value : 173.69;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B & C";
-      value : 325.29;
+      value : 331.88;
       related_pg_pin : VDD;
     }
     pin (A) {

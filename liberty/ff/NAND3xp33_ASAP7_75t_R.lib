@@ -8,7 +8,7 @@
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
-    cell_leakage_power : 31.908;
+    cell_leakage_power : 33.455;
     leakage_power () {
       when : "!A & !B & !C";
       value : 30.464;
@@ -16,37 +16,37 @@
     }
     leakage_power () {
       when : "!A & !B & C";
-      value : 31.164;
+      value : 32.739;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & !C";
-      value : 30.814;
+      value : 32.086;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & C";
-      value : 41.668;
+      value : 44.818;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B & !C";
-      value : 25.912;
+      value : 25.916;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B & C";
-      value : 34.665;
+      value : 36.245;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B & !C";
-      value : 34.665;
+      value : 34.682;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B & C";
-      value : 25.912;
+      value : 30.687;
       related_pg_pin : VDD;
     }
     pin (A) {

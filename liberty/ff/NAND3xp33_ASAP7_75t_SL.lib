@@ -8,7 +8,7 @@
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
-    cell_leakage_power : 1610.3;
+    cell_leakage_power : 1613.1;
     leakage_power () {
       when : "!A & !B & !C";
       value : 440.15;
@@ -16,17 +16,17 @@
     }
     leakage_power () {
       when : "!A & !B & C";
-      value : 720.62;
+      value : 723.53;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & !C";
-      value : 710.99;
+      value : 713.46;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & C";
-      value : 2058.6;
+      value : 2064.4;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -36,7 +36,7 @@
     }
     leakage_power () {
       when : "A & !B & C";
-      value : 2012.7;
+      value : 2015.6;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -46,7 +46,7 @@
     }
     leakage_power () {
       when : "A & B & C";
-      value : 4239.7;
+      value : 4248.5;
       related_pg_pin : VDD;
     }
     pin (A) {

@@ -8,7 +8,7 @@
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
-    cell_leakage_power : 90.975;
+    cell_leakage_power : 91.72;
     leakage_power () {
       when : "!A & !B";
       value : 124.66;
@@ -16,17 +16,17 @@
     }
     leakage_power () {
       when : "!A & B";
-      value : 108.81;
+      value : 109.56;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B";
-      value : 103.21;
+      value : 103.96;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B";
-      value : 27.225;
+      value : 28.705;
       related_pg_pin : VDD;
     }
     pin (A) {

@@ -8,7 +8,7 @@
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
-    cell_leakage_power : 11.161;
+    cell_leakage_power : 11.699;
     leakage_power () {
       when : "!A & !B";
       value : 25.124;
@@ -16,17 +16,17 @@
     }
     leakage_power () {
       when : "!A & B";
-      value : 9.104;
+      value : 9.6458;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B";
-      value : 8.2287;
+      value : 8.7688;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B";
-      value : 2.1885;
+      value : 3.2588;
       related_pg_pin : VDD;
     }
     pin (A) {

@@ -8,7 +8,7 @@
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
-    cell_leakage_power : 1120.4;
+    cell_leakage_power : 1121.4;
     leakage_power () {
       when : "!A & !B";
       value : 1371.7;
@@ -16,17 +16,17 @@
     }
     leakage_power () {
       when : "!A & B";
-      value : 1413.2;
+      value : 1414.2;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B";
-      value : 1343.8;
+      value : 1344.8;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B";
-      value : 352.69;
+      value : 354.7;
       related_pg_pin : VDD;
     }
     pin (A) {

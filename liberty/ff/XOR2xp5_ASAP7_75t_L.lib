@@ -8,7 +8,7 @@
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
-    cell_leakage_power : 453.14;
+    cell_leakage_power : 456.27;
     leakage_power () {
       when : "!A & !B";
       value : 414.06;
@@ -16,17 +16,17 @@
     }
     leakage_power () {
       when : "!A & B";
-      value : 528.38;
+      value : 529.87;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B";
-      value : 526.28;
+      value : 529.93;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B";
-      value : 343.85;
+      value : 351.2;
       related_pg_pin : VDD;
     }
     pin (A) {

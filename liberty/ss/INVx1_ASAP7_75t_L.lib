@@ -8,7 +8,7 @@
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
-    cell_leakage_power : 3625.4;
+    cell_leakage_power : 3626.3;
     leakage_power () {
       when : "!A";
       value : 2077.4;
@@ -16,7 +16,7 @@
     }
     leakage_power () {
       when : "A";
-      value : 5173.5;
+      value : 5175.1;
       related_pg_pin : VDD;
     }
     pin (A) {

@@ -8,7 +8,7 @@
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
-    cell_leakage_power : 536.81;
+    cell_leakage_power : 537.41;
     leakage_power () {
       when : "!A";
       value : 268.23;
@@ -16,7 +16,7 @@
     }
     leakage_power () {
       when : "A";
-      value : 805.4;
+      value : 806.59;
       related_pg_pin : VDD;
     }
     pin (A) {

@@ -8,7 +8,7 @@
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
-    cell_leakage_power : 23166;
+    cell_leakage_power : 23167;
     leakage_power () {
       when : "!A";
       value : 13577;
@@ -16,7 +16,7 @@
     }
     leakage_power () {
       when : "A";
-      value : 32756;
+      value : 32758;
       related_pg_pin : VDD;
     }
     pin (A) {

@@ -8,7 +8,7 @@
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
-    cell_leakage_power : 2441.7;
+    cell_leakage_power : 2443.3;
     leakage_power () {
       when : "!A & !B & !C";
       value : 530.01;
@@ -16,27 +16,27 @@
     }
     leakage_power () {
       when : "!A & !B & C";
-      value : 840.71;
+      value : 842.33;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & !C";
-      value : 840.28;
+      value : 841.61;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & C";
-      value : 2079;
+      value : 2082.2;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B & !C";
-      value : 839.7;
+      value : 839.71;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B & C";
-      value : 2038.1;
+      value : 2039.7;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -46,7 +46,7 @@
     }
     leakage_power () {
       when : "A & B & C";
-      value : 10346;
+      value : 10351;
       related_pg_pin : VDD;
     }
     pin (A) {

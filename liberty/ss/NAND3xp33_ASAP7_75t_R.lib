@@ -8,7 +8,7 @@
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
-    cell_leakage_power : 350.71;
+    cell_leakage_power : 351.85;
     leakage_power () {
       when : "!A & !B & !C";
       value : 73.628;
@@ -16,17 +16,17 @@
     }
     leakage_power () {
       when : "!A & !B & C";
-      value : 113.74;
+      value : 114.9;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & !C";
-      value : 113.24;
+      value : 114.18;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & C";
-      value : 266.01;
+      value : 268.33;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -36,17 +36,17 @@
     }
     leakage_power () {
       when : "A & !B & C";
-      value : 259.85;
+      value : 261.01;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B & !C";
-      value : 256.55;
+      value : 256.57;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B & C";
-      value : 1610.9;
+      value : 1614.5;
       related_pg_pin : VDD;
     }
     pin (A) {

@@ -8,7 +8,7 @@
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
-    cell_leakage_power : 15715;
+    cell_leakage_power : 15718;
     leakage_power () {
       when : "!A & !B & !C";
       value : 3501.5;
@@ -16,17 +16,17 @@
     }
     leakage_power () {
       when : "!A & !B & C";
-      value : 5554.2;
+      value : 5556.4;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & !C";
-      value : 5554.8;
+      value : 5556.6;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & C";
-      value : 13538;
+      value : 13543;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -36,7 +36,7 @@
     }
     leakage_power () {
       when : "A & !B & C";
-      value : 13327;
+      value : 13329;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -46,7 +46,7 @@
     }
     leakage_power () {
       when : "A & B & C";
-      value : 65479;
+      value : 65485;
       related_pg_pin : VDD;
     }
     pin (A) {

@@ -8,7 +8,7 @@
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
-    cell_leakage_power : 2377.4;
+    cell_leakage_power : 2378;
     leakage_power () {
       when : "!A & !B";
       value : 1386;
@@ -16,17 +16,17 @@
     }
     leakage_power () {
       when : "!A & B";
-      value : 3446.3;
+      value : 3446.9;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B";
-      value : 3356.3;
+      value : 3356.9;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B";
-      value : 1321.1;
+      value : 1322.2;
       related_pg_pin : VDD;
     }
     pin (A) {

@@ -8,7 +8,7 @@
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
-    cell_leakage_power : 361.34;
+    cell_leakage_power : 361.74;
     leakage_power () {
       when : "!A & !B";
       value : 179.27;
@@ -16,17 +16,17 @@
     }
     leakage_power () {
       when : "!A & B";
-      value : 537.31;
+      value : 537.72;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B";
-      value : 522.85;
+      value : 523.25;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B";
-      value : 205.92;
+      value : 206.71;
       related_pg_pin : VDD;
     }
     pin (A) {

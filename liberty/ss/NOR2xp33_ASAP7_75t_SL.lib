@@ -16,17 +16,17 @@
     }
     leakage_power () {
       when : "!A & B";
-      value : 21724;
+      value : 21725;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B";
-      value : 21266;
+      value : 21267;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B";
-      value : 8496.2;
+      value : 8497.7;
       related_pg_pin : VDD;
     }
     pin (A) {

@@ -8,7 +8,7 @@
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
-    cell_leakage_power : 337.54;
+    cell_leakage_power : 338.36;
     leakage_power () {
       when : "!A";
       value : 291.42;
@@ -16,7 +16,7 @@
     }
     leakage_power () {
       when : "A";
-      value : 383.66;
+      value : 385.3;
       related_pg_pin : VDD;
     }
     pin (A) {

@@ -8,7 +8,7 @@
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
-    cell_leakage_power : 36.567;
+    cell_leakage_power : 37.157;
     leakage_power () {
       when : "!A";
       value : 35.413;
@@ -16,7 +16,7 @@
     }
     leakage_power () {
       when : "A";
-      value : 37.721;
+      value : 38.901;
       related_pg_pin : VDD;
     }
     pin (A) {

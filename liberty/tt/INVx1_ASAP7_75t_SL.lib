@@ -8,7 +8,7 @@
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
-    cell_leakage_power : 3457.2;
+    cell_leakage_power : 3458.3;
     leakage_power () {
       when : "!A";
       value : 2883.9;
@@ -16,7 +16,7 @@
     }
     leakage_power () {
       when : "A";
-      value : 4030.4;
+      value : 4032.7;
       related_pg_pin : VDD;
     }
     pin (A) {

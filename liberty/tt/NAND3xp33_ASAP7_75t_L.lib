@@ -8,7 +8,7 @@
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
-    cell_leakage_power : 254.43;
+    cell_leakage_power : 256.01;
     leakage_power () {
       when : "!A & !B & !C";
       value : 72.259;
@@ -16,17 +16,17 @@
     }
     leakage_power () {
       when : "!A & !B & C";
-      value : 111.09;
+      value : 112.7;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & !C";
-      value : 110.38;
+      value : 111.73;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & C";
-      value : 293.81;
+      value : 297.02;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -36,17 +36,17 @@
     }
     leakage_power () {
       when : "A & !B & C";
-      value : 281.08;
+      value : 282.68;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B & !C";
-      value : 283.94;
+      value : 283.95;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B & C";
-      value : 767;
+      value : 771.89;
       related_pg_pin : VDD;
     }
     pin (A) {

@@ -8,7 +8,7 @@
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
-    cell_leakage_power : 31.186;
+    cell_leakage_power : 32.326;
     leakage_power () {
       when : "!A & !B & !C";
       value : 17.826;
@@ -16,37 +16,37 @@
     }
     leakage_power () {
       when : "!A & !B & C";
-      value : 18.463;
+      value : 19.621;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & !C";
-      value : 18.144;
+      value : 19.101;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & C";
-      value : 38.438;
+      value : 40.753;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B & !C";
-      value : 17.826;
+      value : 17.829;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B & C";
-      value : 32.151;
+      value : 33.313;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B & !C";
-      value : 31.196;
+      value : 31.209;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B & C";
-      value : 75.443;
+      value : 78.96;
       related_pg_pin : VDD;
     }
     pin (A) {

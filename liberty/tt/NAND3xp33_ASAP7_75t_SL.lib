@@ -8,7 +8,7 @@
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
-    cell_leakage_power : 2558.3;
+    cell_leakage_power : 2560.5;
     leakage_power () {
       when : "!A & !B & !C";
       value : 666.25;
@@ -16,17 +16,17 @@
     }
     leakage_power () {
       when : "!A & !B & C";
-      value : 1077.8;
+      value : 1080;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & !C";
-      value : 1076.9;
+      value : 1078.7;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & C";
-      value : 2879.6;
+      value : 2883.9;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -36,7 +36,7 @@
     }
     leakage_power () {
       when : "A & !B & C";
-      value : 2826.4;
+      value : 2828.5;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -46,7 +46,7 @@
     }
     leakage_power () {
       when : "A & B & C";
-      value : 8060;
+      value : 8066.6;
       related_pg_pin : VDD;
     }
     pin (A) {

@@ -8,7 +8,7 @@
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
-    cell_leakage_power : 194.18;
+    cell_leakage_power : 194.73;
     leakage_power () {
       when : "!A & !B";
       value : 194.81;
@@ -16,17 +16,17 @@
     }
     leakage_power () {
       when : "!A & B";
-      value : 256.17;
+      value : 256.73;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B";
-      value : 246.22;
+      value : 246.78;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B";
-      value : 79.501;
+      value : 80.604;
       related_pg_pin : VDD;
     }
     pin (A) {

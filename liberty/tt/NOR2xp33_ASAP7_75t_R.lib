@@ -8,7 +8,7 @@
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
-    cell_leakage_power : 20.353;
+    cell_leakage_power : 20.75;
     leakage_power () {
       when : "!A & !B";
       value : 23.874;
@@ -16,17 +16,17 @@
     }
     leakage_power () {
       when : "!A & B";
-      value : 25.466;
+      value : 25.866;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B";
-      value : 24.113;
+      value : 24.512;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B";
-      value : 7.9581;
+      value : 8.7482;
       related_pg_pin : VDD;
     }
     pin (A) {

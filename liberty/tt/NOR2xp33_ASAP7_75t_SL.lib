@@ -8,7 +8,7 @@
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
-    cell_leakage_power : 2008.9;
+    cell_leakage_power : 2009.7;
     leakage_power () {
       when : "!A & !B";
       value : 1923.4;
@@ -16,17 +16,17 @@
     }
     leakage_power () {
       when : "!A & B";
-      value : 2686.2;
+      value : 2687;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B";
-      value : 2588.2;
+      value : 2589;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B";
-      value : 837.83;
+      value : 839.33;
       related_pg_pin : VDD;
     }
     pin (A) {
