@@ -66,11 +66,11 @@ The CI sample runs the range pass of its three flavour and corner pairs (563 run
 Times
 -----
 
-Every ``.ci/run`` below ran on a fresh clone with an empty cache and an empty HOME, under ``/usr/bin/time -v``. The first two ran at the same time, pinned with ``taskset``, one on cores 0 and 1 and one on cores 2 to 7 of the eight-core machine, with AOI22xp5_SL still in the SS sample. The third ran pinned to cores 0 and 1 of a later eight-core machine of the same kind, at commit 99a2888, beside the full ``make`` on cores 2 to 7. The fourth ran unpinned and alone on all eight cores of that machine, at commit b2fa9fb, which later commits change only in their documents. The fifth ran pinned to cores 0 and 1 at commit 5807f3a, the release 1.0.0 set fitted with the staged form and the refinement of every fit, beside the release build and its sign-off on cores 2 to 7. The sixth and seventh ran at the same time at commit da409f9, the release 1.0.1 set, one pinned to cores 0 and 1 and one to cores 2 to 7 of a later eight-core machine of the same kind. The worker count follows the usable cores.
+Every ``.ci/run`` below ran on a fresh clone with an empty cache and an empty HOME, under ``/usr/bin/time -v``. The first two ran at the same time, pinned with ``taskset``, one on cores 0 and 1 and one on cores 2 to 7 of the eight-core machine, with AOI22xp5_SL still in the SS sample. The third ran pinned to cores 0 and 1 of a later eight-core machine of the same kind, at commit 99a2888, beside the full ``make`` on cores 2 to 7. The fourth ran unpinned and alone on all eight cores of that machine, at commit b2fa9fb, which later commits change only in their documents. The fifth ran pinned to cores 0 and 1 at commit 5807f3a, the release 1.0.0 set fitted with the staged form and the refinement of every fit, beside the release build and its sign-off on cores 2 to 7. The sixth and seventh ran at the same time at commit da409f9, the release 1.0.1 set, one pinned to cores 0 and 1 and one to cores 2 to 7 of a later eight-core machine of the same kind. The eighth ran unpinned on all eight cores at commit d7a02f6, the first build of release 1.1.0, beside the refits of ``tests/test_same_fit.py`` over all 54 models on the same cores for its first minutes, and the ninth pinned to cores 0 and 1 at commit 690b97d, which differs from the released set only in the leakage values, beside a full ``make`` and the release sign-off on cores 2 to 7. The worker count follows the usable cores.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 14 14 14 14 16
+   :widths: 19 9 9 9 9 9 9 9 9 9
 
    * - measure
      - 2 cores, with AOI22xp5_SL
@@ -80,6 +80,8 @@ Every ``.ci/run`` below ran on a fresh clone with an empty cache and an empty HO
      - 2 cores, release 1.0.0
      - 2 cores, release 1.0.1
      - 6 cores, release 1.0.1
+     - 8 cores, release 1.1.0
+     - 2 cores, release 1.1.0
    * - ``.ci/run`` whole
      - 51 min 50 s
      - 22 min 23 s
@@ -88,6 +90,8 @@ Every ``.ci/run`` below ran on a fresh clone with an empty cache and an empty HO
      - 35 min 27 s
      - 21 min 0 s
      - 11 min 3 s
+     - 13 min 28 s
+     - 23 min 46 s
    * - sample characterisation, TT / FF / SS
      - 135 / 553 / 540 s
      - 63 / 187 / 197 s
@@ -96,6 +100,8 @@ Every ``.ci/run`` below ran on a fresh clone with an empty cache and an empty HO
      - 212 / 490 / 50 s
      - 71 / 187 / 14 s
      - 26 / 70 / 11 s
+     - 21 / 51 / 19 s
+     - 58 / 154 / 18 s
    * - unit and simulation tests
      - 84 s
      - 76 s
@@ -104,6 +110,8 @@ Every ``.ci/run`` below ran on a fresh clone with an empty cache and an empty HO
      - 57 s
      - 267 s
      - 172 s
+     - 280 s
+     - 437 s
    * - ``signoff`` arcs, reference and faults
      - 164, 118 and 452 s
      - 70, 113 and 234 s
@@ -112,6 +120,8 @@ Every ``.ci/run`` below ran on a fresh clone with an empty cache and an empty HO
      - 96, 68 and 392 s
      - 47, 32 and 154 s
      - 28, 36 and 114 s
+     - 28, 36 and 77 s
+     - 56, 39 and 167 s
    * - peak resident memory of the whole run
      - 1.17 GB
      - 1.20 GB
@@ -120,8 +130,10 @@ Every ``.ci/run`` below ran on a fresh clone with an empty cache and an empty HO
      - 1.21 GB
      - 1.17 GB
      - 1.19 GB
+     - 1.23 GB
+     - 1.25 GB
 
-With AOI22xp5_SL at SS in the sample the two-core run took 51 min 50 s, past the 50 minutes at which the architecture has the sample shrink by whole cells, so AOI22xp5_SL left it; without it the two-core run took 35 min 8 s, and 35 min 27 s for release 1.0.0, whose TT sample took 212 s against 134 s with the fourth form and the refinement of every fit, while the faults took longer beside the release build on the other six cores. The unseen points were not thinned. The two two-core runs were made on different machines of the same kind, so their difference is not all the sample's. The chain check at three corners took about 17 minutes of the first two-core run, most of it in the 96 chain benches. Release 1.0.1 ran in 21 minutes on two cores, of which ``tests/test_same_fit.py`` took about 3.5 minutes more than the tests of release 1.0.0; the shorter characterisation against release 1.0.0's two-core run is mostly the later machine's, which was also free of a build beside the run.
+With AOI22xp5_SL at SS in the sample the two-core run took 51 min 50 s, past the 50 minutes at which the architecture has the sample shrink by whole cells, so AOI22xp5_SL left it; without it the two-core run took 35 min 8 s, and 35 min 27 s for release 1.0.0, whose TT sample took 212 s against 134 s with the fourth form and the refinement of every fit, while the faults took longer beside the release build on the other six cores. The unseen points were not thinned. The two two-core runs were made on different machines of the same kind, so their difference is not all the sample's. The chain check at three corners took about 17 minutes of the first two-core run, most of it in the 96 chain benches. Release 1.0.1 ran in 21 minutes on two cores, of which ``tests/test_same_fit.py`` took about 3.5 minutes more than the tests of release 1.0.0; the shorter characterisation against release 1.0.0's two-core run is mostly the later machine's, which was also free of a build beside the run. Release 1.1.0 ran in 23 min 46 s on two cores. Its sample adds 88 input-energy and 21 leakage runs at TT, 48 and 12 at FF and 2 leakage runs at SS, and its tests take 170 s more than those of release 1.0.1, most of it in the shipped-set checks of ``tests/test_power.py`` (crossovers and interpolation of every energy table, about 26 s each on one core) and the wider refits of ``tests/test_same_fit.py``.
 
 The full ``make`` at three corners, on a fresh clone pinned to six cores (``taskset -c 2-7 make``), took 1 h 16 min 12 s at commit 99a2888: characterisation 989 s at TT, 768 s at FF and 1198 s at SS on six workers (4185, 4073 and 4745 runs simulated, 311, 283 and 451 found in the cache of the same run, none failed), then the supply and sizing sweeps and the chain check at three corners, with a peak resident memory of 295 MB. Its first 35 minutes ran beside the third ``.ci/run``. ``signoff run signoff/arc-effort.toml --release`` on that build failed its rebuilt check at first, because the committed TT model of XOR2xp5_R had been fitted before the minimax refinement of the fit was added (worst fit ratio 0.89 committed against 0.74 and 0.78 fresh); the fresh set was published, and the run then ended SIGNOFF OPEN with only XOR2xp5_R at SS open.
 

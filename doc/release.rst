@@ -112,6 +112,30 @@ Same fit on every host
 
 The energy forms are linear in their fitted parameters once the knees are chosen from fixed lists, and the refits of ``tests/test_same_fit.py`` now move the energies too. Over the whole set of 54 models (``characterise.refit`` on ``build/model/*/*/*.json``, eight workers) every energy form and knee, every grid and every unseen point came out equal in both refits, and no energy table moved by more than 1e-6 of its value. The delay and slew tables missed the bounds in both refits. With the energies moved as well, the random draw moves every value differently, and the moved refit found three tables past 1e-6 (AOI22xp5_R A2 with A1 = 1, B2 = 0, B1 = 1 delay fall at 5.3e-6, whose damping share f also moved past its bound, MAJIxp5_SL B slew fall at 3.8e-6 and NAND3xp33_L C slew fall at 1.0e-6), where release 1.0.1's draw found none. The refit on baseline loops found the same four tables as in release 1.0.1 (largest 3.5e-6). The CI sample holds none of them.
 
+Sign-off run
+~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - step
+     - result
+   * - ``make``
+     - exit 0 in 9 min 44 s on six workers pinned to cores 2 to 7 of an eight-core machine, from the cache of the earlier builds of this release (``build/reports/runs_CORNER.json``: 84, 126 and 126 runs simulated at TT, FF and SS, the leakage runs with the inputs' currents, none failed)
+   * - ``make publish``
+     - the set committed with this release
+   * - ``signoff run signoff/arc-effort.toml --release``
+     - ``SIGNOFF PASS arc-effort: 8 passed; not applicable: goals`` in 3 min 42 s on cores 2 to 7
+   * - items
+     - lock 3 of 3, spec 8 of 8 (``energy_unseen_worst_ratio`` 0.4746 among them), liberty 174 of 174, logic 54 of 54, rebuilt 54 of 54, arcs 2845 of 2845, reference 3 of 3 (median error against the kit's tables 4.39%, 4.51% and 4.88% at TT, FF and SS), faults 5 of 5; goals not applicable (no goal has a bound)
+   * - energy and leakage in ``arcs``
+     - 162 energy items, 54 for the output of every cell at every corner (rise_power plus fall_power of one related pin and state at the first grid entry, against the supplies in ngspice less leakage and the load's C vdd^2; the worst 1.12 apart, MAJIxp5_R at TT) and 108 for the input pins' internal power, and 196 leakage items, 142 states and 54 cell means (the worst state 1.15 apart, NAND3xp33_R at TT with A high and B and C low, the stacked state of the method's Power section); every item within the factor of 1.35
+   * - planted faults
+     - ``leakage_x10`` is caught by 142 leakage-state items, the first INVx1_R at TT with A low (354.1 pW written, 35.4 pW in ngspice); the four earlier faults are caught as the method's Planted faults lists
+
+``.ci/run`` on fresh clones with an empty HOME: commit d7a02f6 on eight cores, exit 0 in 13 min 28 s, 480 tests passed, ``SIGNOFF PASS``, lock 3 of 3; commit 690b97d pinned to two cores, exit 0 in 23 min 46 s, 481 tests passed, ``SIGNOFF PASS``, both with ``signoff/pending`` printed empty (0 rows).
+
 Release 1.0.1
 -------------
 
