@@ -173,7 +173,6 @@ def _flavour(runner, build, flavour, names, corner, header, log):
     holding = [(cell, state) for cell in cell_objects for pin in cell.inputs for state in cell.holding_states(pin)]
     for cell, state in holding:
         tasks += runner.input_energy_tasks(cell, state, shape, slews, load_floor)
-    extra = len(tasks)
     for cell, state in arcs:
         identity = _arc_id(cell, state)
         unseen[identity] = _unseen_of(records[identity])
