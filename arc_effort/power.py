@@ -37,10 +37,6 @@ def agreement(first, second, percent, floor):
 
 # leakage
 
-INPUT_ENERGY_MEASURES = tuple(f"{name}_{edge}" for name in ("input_slew", "charge_supply", "out_high", "out_low")
-                              for edge in EDGES)
-
-
 def leakage_measures(inputs):
     return ("supply_current", "output_level") + tuple(f"input_current_{name.lower()}" for name in inputs)
 
@@ -117,6 +113,10 @@ def edge_times(slew_ps, load_ff, shape, header, corner):
             "fall": {"window": (second, stop - 0.5), "crossing": start + half + slew_ps * float(fall)}}
 
 
+INPUT_ENERGY_MEASURES = tuple(f"{name}_{edge}" for name in ("input_slew", "charge_supply", "out_high", "out_low")
+                              for edge in EDGES)
+
+
 def output_edge(sense, input_edge):
     if sense == "positive_unate":
         return input_edge
@@ -131,9 +131,7 @@ def arc_energies(values, slew_ps, load_ff, sense, leakage, shape, header, corner
     for input_edge in EDGES:
         edge = output_edge(sense, input_edge)
         for name in (f"delay_{edge}", f"supply_charge_{edge}"):
-            value = values.get(name)
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise PowerError(f"{title}: {name} is missing or not a number")
+            _number(values, name, title)
         start, end = (leakage[0], leakage[1]) if input_edge == "rise" else (leakage[1], leakage[0])
         timing = times[input_edge]
         out[f"energy_{edge}"] = edge_energy(values[f"supply_charge_{edge}"], corner.vdd,
@@ -148,11 +146,8 @@ def input_energies(values, slew_ps, load_ff, held, leakage, shape, header, corne
     rail = corner.vdd if held else 0.0
     out = {}
     for edge in EDGES:
-        names = (f"charge_supply_{edge}", f"out_high_{edge}", f"out_low_{edge}")
-        for name in names:
-            value = values.get(name)
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise PowerError(f"{title}: {name} is missing or not a number")
+        for name in (f"charge_supply_{edge}", f"out_high_{edge}", f"out_low_{edge}"):
+            _number(values, name, title)
         moved = max(abs(values[f"out_high_{edge}"] - rail), abs(values[f"out_low_{edge}"] - rail))
         if not moved < HOLD_SHARE * corner.vdd:
             raise PowerError(f"{title}: the output moves {moved:.3g} V from {rail:g} V on the {edge} input edge, "

@@ -204,6 +204,13 @@ def test_the_short_form_is_recovered_at_a_knee_of_its_lists():
     assert found.worst_fit_ratio < 1e-9
 
 
+@pytest.mark.parametrize("knees", [(40.0, 160.0), (160.0, 40.0)])
+def test_the_better_knee_is_kept_in_both_orders(monkeypatch, knees):
+    monkeypatch.setattr(power, "KNEES_PS", knees)
+    truth = power.EnergyForm().bases(SLEWS, LOADS, (40.0, 10.0)) @ numpy.array([0.3, 0.002, -0.0004, 0.0008])
+    assert power.energy_fit(SLEWS, LOADS, truth, forms=(power.EnergyForm(),)).knees == [40.0, 10.0]
+
+
 def test_a_richer_energy_form_needs_the_margin():
     kick = 0.03 * SLEWS / (SLEWS + 20.0)
     truth = power.EnergyForm().bases(SLEWS, LOADS, (40.0, 10.0)) @ numpy.array([0.3, 0.002, -0.0004, 0.0008])

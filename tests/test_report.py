@@ -231,6 +231,15 @@ def test_histogram_on_known_data_with_edge_and_outliers():
     assert (found["below"], found["above"]) == (1, 1)
 
 
+def test_errors_without_one_signed_error_each_fail_the_histograms():
+    rows = [{"form": "energy", "flavour": "R", "class": "NAND", "error_fj": 0.01, "ratio": 0.2},
+            {"form": "energy", "flavour": "R", "class": "NAND", "ratio": 0.1}]
+    with pytest.raises(report.ReportError, match="one signed error"):
+        report.histograms(rows)
+    found = report.histograms(rows[:1])
+    assert found["energy, flavour R"]["error_fj"]["counts"][6] == 1
+
+
 def test_histogram_refuses_bad_edges_and_values():
     with pytest.raises(report.ReportError, match="rise"):
         report.histogram([1.0], (0.0, 0.0, 1.0))
