@@ -313,7 +313,7 @@ The energy tables follow a smooth form in input slew s and load C, fitted on the
 
 The last term of the short form is the short-circuit charge, which grows with the input slew and fades as the load slows the output, and the kicked term is the charge that a fast input couples into the cell's own nodes, which fades as the input slows. The knees w and u are taken from 5, 10, 20, 40, 80, 160 and 320 ps and v from 2, 5, 10, 20, 40 and 80 ps/fF, and the other parameters from least squares weighted by the limit of each point. The knees with the smallest worst ratio are kept, a later set only when it is lower by 1e-6, and the kicked form only when it lowers the worst ratio of the short form by 0.05, the margin of the delay forms. The form is linear in every fitted parameter once the knees are fixed, so it has one solution on every host.
 
-An energy table is judged at the fit points and at the unseen points of the delay tables, whose runs measured the supply charge too. The figure of a point is abs(model - ngspice) / max(5% of abs(E), 0.05 fJ), because a falling output's energy can sit near zero, where a percentage means nothing. An arc whose energy ratio passes 1 is left out with its cell, as for delay, and the accuracy bench prints the worst energy ratio over the kept arcs as ``energy_unseen_worst_ratio``, which ``signoff`` holds to 1 as a ``[[spec]]`` row.
+An energy table is judged at the fit points and at the unseen points of the delay tables, whose runs measured the supply charge too. The figure of a point is abs(model - ngspice) / max(5% of abs(E), 0.05 fJ), because a falling output's energy can sit near zero, where a percentage means nothing. An arc whose energy ratio passes 1 is left out with its cell, as for delay, and the accuracy bench prints the worst energy ratio over the kept arcs as ``energy_unseen_worst_ratio``, which ``signoff`` holds to 1 by the locked ``[[spec]]`` row of that name.
 
 The parameter file gives each arc's energy per output edge at FO4 from its energy form (``fo4_energy_fj``, at the chain edge's slew and a load of four times the pin's charge-measured capacitance), the form, and the cell's lowest and highest leakage over its input vectors. The energy of the gate-load bench (``energy_per_edge_fj``, see Supply figures) includes the charge that the supply hands to the gate load, so the two differ by about C_load vdd^2 on a rising output.
 

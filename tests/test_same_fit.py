@@ -84,11 +84,33 @@ def kernels():
                    if pool["internal_api"] == "openblas"})
 
 
-def baseline_environment():
+def enabled_features():
     from numpy._core._multiarray_umath import __cpu_dispatch__, __cpu_features__
-    found = [name for name in __cpu_dispatch__ if __cpu_features__.get(name)]
-    core = "Nehalem" if "Prescott" in kernels() or "Katmai" in kernels() else "Prescott"
-    return {**os.environ, "NPY_DISABLE_CPU_FEATURES": " ".join(found), "OPENBLAS_CORETYPE": core}
+    return [name for name in __cpu_dispatch__ if __cpu_features__.get(name)]
+
+
+def baseline_environment(environment=None, enabled=None, own_kernels=None):
+    """The child disables what this process found enabled and what this process was told to disable, because
+    a feature disabled here reads as absent and would come back in the child."""
+    environment = dict(os.environ if environment is None else environment)
+    enabled = enabled_features() if enabled is None else enabled
+    own_kernels = kernels() if own_kernels is None else own_kernels
+    told = environment.get("NPY_DISABLE_CPU_FEATURES", "").replace(",", " ").split()
+    names = list(dict.fromkeys(told + list(enabled)))
+    core = "Nehalem" if "Prescott" in own_kernels or "Katmai" in own_kernels else "Prescott"
+    return {**environment, "NPY_DISABLE_CPU_FEATURES": " ".join(names), "OPENBLAS_CORETYPE": core}
+
+
+def test_the_child_disables_what_the_parent_was_told_to_disable():
+    found = baseline_environment({"NPY_DISABLE_CPU_FEATURES": "X86_V3 X86_V4", "OPENBLAS_CORETYPE": "Prescott"},
+                                 enabled=["SSE41", "SSE42"], own_kernels=["Prescott"])
+    assert found["NPY_DISABLE_CPU_FEATURES"].split() == ["X86_V3", "X86_V4", "SSE41", "SSE42"]
+    assert found["OPENBLAS_CORETYPE"] == "Nehalem"
+    found = baseline_environment({"NPY_DISABLE_CPU_FEATURES": "AVX512F,X86_V3"}, enabled=["X86_V3"],
+                                 own_kernels=["Haswell"])
+    assert found["NPY_DISABLE_CPU_FEATURES"].split() == ["AVX512F", "X86_V3"]
+    assert found["OPENBLAS_CORETYPE"] == "Prescott"
+    assert baseline_environment({}, enabled=[], own_kernels=["Haswell"])["NPY_DISABLE_CPU_FEATURES"] == ""
 
 
 def run_refit(paths, environment, project=ROOT, judged=True, timeout=1800):
