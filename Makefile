@@ -55,7 +55,7 @@ ranges: $(VENV)/ready
 characterise: $(VENV)/ready
 	$(TOOL) --build $(BUILD) characterise --corner $(CORNER) $(CELLS)
 
-# the calculator's edge-shape correction, fitted on two-stage benches and chosen on the tuning chains
+# the calculator's pin loads and edge-shape correction, fitted on two-stage benches and chosen on the tuning chains
 correction: $(VENV)/ready
 	$(TOOL) --build $(BUILD) correction --corner $(CORNER)
 

@@ -7,7 +7,10 @@ from . import fit
 EDGES = ("rise", "fall")
 DEFINITIONS = ("charge", "effective", "midpoint")
 AGGREGATES = ("max", "mean")
-CANDIDATES = tuple(f"{definition}/{aggregate}" for definition in DEFINITIONS for aggregate in AGGREGATES)
+# the two-stage delay load is fitted per pin, not per side state
+CANDIDATES = tuple(f"{definition}/{aggregate}" for definition in DEFINITIONS for aggregate in AGGREGATES) + \
+    ("bench/pin",)
+PATH_LIMIT_PCT = 10.0
 FAST_LIMIT_PCT = 2.0
 SLOW_TIE_PCT = 1.0
 FIGURE_KEYS = ("fastest_pct", "slowest_pct", "node_slew_worst_pct")
@@ -88,11 +91,18 @@ def split(candidate):
     return candidate.split("/")
 
 
-def pin_values(records, candidate):
-    """Written rise and fall capacitance of one pin from the arc records of its side states."""
+def pin_values(records, candidate, bench=None):
+    """Written rise and fall capacitance of one pin from the arc records of its side states, or from the pin's
+    two-stage delay load (bench maps cell, pin and edge to the loads)."""
     if not records:
         raise CapacitanceError("a pin needs at least one arc record")
     definition, aggregate = split(candidate)
+    if definition == "bench":
+        cell, pin = records[0]["cell"], records[0]["pin"]
+        try:
+            return {edge: bench[(cell, pin, edge)]["delay"] for edge in EDGES}
+        except (KeyError, TypeError):
+            raise CapacitanceError(f"{cell} {pin} has no two-stage delay load") from None
     values = {}
     for edge in EDGES:
         states = [state_value(record, definition, edge) for record in records]
@@ -111,11 +121,13 @@ def figures_of(path_errors_pct, node_slew_errors_pct):
             "node_slew_worst_pct": max(abs(value) for value in node_slew_errors_pct)}
 
 
-def choose(figures, fast_limit=FAST_LIMIT_PCT, tie=SLOW_TIE_PCT):
-    """The candidate with the smallest worst slow error among those whose fast errors stay within the limit.
+def choose(figures, fast_limit=FAST_LIMIT_PCT, tie=SLOW_TIE_PCT, path_limit=PATH_LIMIT_PCT):
+    """The candidate with the smallest worst slow error among those whose path errors stay within the path
+    limit and whose fast errors stay within the fast limit.
 
-    Candidates within the tie of the best slow error go to the smallest node-slew error. When no candidate
-    keeps its fast errors within the limit, the one with the smallest fast error is chosen."""
+    The path limit comes first: when no candidate keeps every path within it, all candidates go on to the fast
+    rule. Candidates within the tie of the best slow error go to the smallest node-slew error. When no
+    candidate keeps its fast errors within the limit, the one with the smallest fast error is chosen."""
     if not figures:
         raise CapacitanceError("no candidate to choose from")
     for name, values in figures.items():
@@ -125,16 +137,21 @@ def choose(figures, fast_limit=FAST_LIMIT_PCT, tie=SLOW_TIE_PCT):
                 for key in FIGURE_KEYS):
             raise CapacitanceError(f"candidate {name} lacks a finite {', '.join(FIGURE_KEYS)}")
     order = {name: CANDIDATES.index(name) for name in figures}
-    eligible = [name for name in figures if figures[name]["fastest_pct"] >= -fast_limit]
+    within = {name: values for name, values in figures.items()
+              if max(-values["fastest_pct"], values["slowest_pct"]) <= path_limit}
+    limited = within or figures
+    eligible = [name for name in limited if limited[name]["fastest_pct"] >= -fast_limit]
     if not eligible:
-        chosen = max(figures, key=lambda name: (figures[name]["fastest_pct"], -order[name]))
+        chosen = max(limited, key=lambda name: (limited[name]["fastest_pct"], -order[name]))
         return chosen, (f"no candidate keeps its fast path errors within {fast_limit:g}%, so the one with the "
                         f"smallest fast error is written")
     slow = {name: max(0.0, figures[name]["slowest_pct"]) for name in eligible}
     best = min(slow.values())
     tied = [name for name in eligible if slow[name] <= best + tie]
     chosen = min(tied, key=lambda name: (figures[name]["node_slew_worst_pct"], slow[name], order[name]))
-    return chosen, (f"smallest worst slow path error among the candidates whose fast errors stay within "
+    first = f"whose paths stay within {path_limit:g}% and " if within else \
+        f"(none keeps every path within {path_limit:g}%) "
+    return chosen, (f"smallest worst slow path error among the candidates {first}whose fast errors stay within "
                     f"{fast_limit:g}%, ties within {tie:g} percentage points going to the smaller node-slew error")
 
 

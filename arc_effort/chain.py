@@ -7,27 +7,36 @@ from pathlib import Path
 
 import numpy
 
-from . import capacitance, cells, correction, fit, kit, report
+from . import capacitance, cells, correction, fit, kit, loads, report
 
 EDGES = ("rise", "fall")
-LOAD_MODELS = ("charge", "effective", "slew")
+LOAD_MODELS = ("charge", "effective", "slew", "bench_delay", "bench_slew")
 
 # per timing: the load of a pin for the stage delay, the load for its output slew, and whether the
-# edge-shape correction of a gate-driven input applies
-TIMINGS = {"estimate": ("effective", "slew", True), "effective": ("effective", "effective", False),
-           "charge": ("charge", "charge", False)}
+# edge-shape correction of a gate-driven input applies; the estimate takes the chosen pin model
+TIMINGS = {"estimate": None, "effective": ("effective", "effective", False), "charge": ("charge", "charge", False)}
 DEFAULT_TIMING = "estimate"
 
-# the bracket spans every pin load between its smallest and largest definition, for delay and for slew
+# the bracket's candidate loads of a pin, for delay and for slew
 BRACKET = ("low", "high")
-BRACKET_DELAY_LOADS = ("charge", "effective")
-BRACKET_SLEW_LOADS = ("charge", "effective", "slew")
+BRACKET_DELAY_LOADS = ("charge", "effective", "bench_delay")
+BRACKET_SLEW_LOADS = ("charge", "effective", "slew", "bench_delay", "bench_slew")
 BRACKET_SLEWS = 5
 CALCULATOR = ("estimate", "low", "high", "effective", "charge")
+LOAD_BANDS = ((0.0, 1.0), (1.0, 2.0), (2.0, 4.0), (4.0, math.inf))
 
 
 class ChainError(RuntimeError):
     pass
+
+
+class MissingModel(ChainError):
+    """A stage whose cell has no model at the corner, or is left out of the written library there."""
+
+    def __init__(self, text, cell, pin):
+        super().__init__(text)
+        self.cell = cell
+        self.pin = pin
 
 
 @dataclass
@@ -113,6 +122,7 @@ class Arc:
     chain_slew: dict
     kept: bool
     slew_slope_per_copy: dict = None
+    slow_ps: dict = None
 
 
 class Library:
@@ -124,6 +134,8 @@ class Library:
         self.shipped = shipped
         self.documents = {}
         self._correction = None
+        self._pin_model = None
+        self._bench = None
         self._arcs = {}
         self._loads = {}
 
@@ -136,7 +148,7 @@ class Library:
             path = report.shipped_model_path(self.corner, name) if self.shipped else \
                 report.model_path(self.build, self.corner, name)
             if not path.is_file():
-                raise ChainError(f"{name} has no model at corner {self.corner} ({path})")
+                raise MissingModel(f"{name} has no model at corner {self.corner} ({path})", name, None)
             self.documents[name] = json.loads(path.read_text())
         return self.documents[name]
 
@@ -174,7 +186,8 @@ class Library:
                 slope_per_copy={edge: record["gate"][edge]["slope_ps"] for edge in EDGES},
                 chain_slew={edge: record["gate"][edge]["chain_input_slew_ps"] for edge in EDGES},
                 kept=record["kept"],
-                slew_slope_per_copy={edge: record["gate"][edge].get("slew_slope_ps") for edge in EDGES}))
+                slew_slope_per_copy={edge: record["gate"][edge].get("slew_slope_ps") for edge in EDGES},
+                slow_ps=slow_excess(record)))
         if not found:
             raise ChainError(f"{name} has no pin {pin}; its inputs are {', '.join(document['inputs'])}")
         return found
@@ -182,12 +195,33 @@ class Library:
     def correction(self):
         if self._correction is None:
             try:
-                folder = report.shipped_root() / self.corner if self.shipped else None
-                self._correction = correction.read(folder / "correction.json" if folder else
-                                                   correction.path_of(self.build, self.corner))
+                self._correction = correction.read(self._model_file("correction.json"))
             except correction.CorrectionError as error:
                 raise ChainError(str(error)) from None
         return self._correction
+
+    def _model_file(self, name):
+        return (report.shipped_root() / self.corner if self.shipped else Path(self.build) / "model" / self.corner) / name
+
+    def pin_model(self):
+        """The chosen pin model of the estimate."""
+        if self._pin_model is None:
+            try:
+                self._pin_model = correction.read_pin_model(self._model_file("correction.json"))
+            except correction.CorrectionError as error:
+                raise ChainError(str(error)) from None
+        return self._pin_model
+
+    def bench_load(self, name, pin, edge, quantity):
+        """The load of one copy of a pin read off the two-stage benches, for delay or for the slew handed on."""
+        if self._bench is None:
+            try:
+                self._bench = loads.read(self._model_file("loads.json"))
+            except loads.LoadsError as error:
+                raise ChainError(str(error)) from None
+        if (name, pin, edge) not in self._bench:
+            raise ChainError(f"{name} {pin} has no two-stage load for a {edge} edge at {self.corner}")
+        return self._bench[(name, pin, edge)][quantity]
 
     def pin_load(self, name, pin, edge, model):
         """Load of one copy of a pin for an edge arriving at it, fF."""
@@ -204,7 +238,30 @@ class Library:
             return max(effective_capacitance(arc, edge) for arc in arcs)
         if model == "slew":
             return max(slew_capacitance(arc, edge) for arc in arcs)
+        if model in ("bench_delay", "bench_slew"):
+            return self.bench_load(name, pin, edge, model.split("_")[1])
         raise ChainError(f"unknown load model {model!r}")
+
+
+def slow_excess(record):
+    """Worst excess of each delay and slew table over ngspice at the arc's unseen points, ps, and 0 where the
+    table never reads slow there; a fresh record holds both values, a shipped one the excess."""
+    found = {}
+    for key in ("delay_rise", "delay_fall", "slew_rise", "slew_fall"):
+        values = []
+        for entry in record.get("unseen_points", []):
+            if key not in entry:
+                continue
+            item = entry[key]
+            if "excess_ps" in item:
+                values.append(item["excess_ps"])
+            elif "model_ps" in item and "ngspice_ps" in item:
+                values.append(item["model_ps"] - item["ngspice_ps"])
+            else:
+                raise ChainError(f"{record['cell']} {record['pin']} ({record['side']}): an unseen point of {key} "
+                                 f"holds no excess over ngspice")
+        found[key] = max([0.0] + values)
+    return found
 
 
 def _load_ratio(arc, edge, quantity, per_copy):
@@ -278,11 +335,16 @@ def stage_loads(library, chain, model):
     return loads
 
 
-def timing_of(model):
-    """Delay load, slew load and correction of a timing."""
+def timing_of(model, pin_model=None):
+    """Delay load, slew load and correction of a timing; the estimate's loads are those of its pin model."""
     if model not in TIMINGS:
         raise ChainError(f"unknown timing {model!r}; the timings are {', '.join(TIMINGS)}, and the bracket ends "
                          f"{', '.join(BRACKET)}")
+    if TIMINGS[model] is None:
+        try:
+            return (*loads.pin_model(pin_model), True)
+        except loads.LoadsError as error:
+            raise ChainError(str(error)) from None
     return TIMINGS[model]
 
 
@@ -301,8 +363,8 @@ def _stage_arcs(library, stage, number):
         state = library.cell(stage.cell).side_state(stage.pin, stage.side)
         arcs = [arc for arc in arcs if arc.state == state]
     if not all(arc.kept for arc in library.arcs_of_cell(stage.cell)):
-        raise ChainError(f"stage {number} ({stage.cell}) is left out of the written library at "
-                         f"{library.corner}, because an arc of it misses")
+        raise MissingModel(f"stage {number} ({stage.cell}) is left out of the written library at "
+                           f"{library.corner}, because an arc of it misses", stage.cell, stage.pin)
     return arcs
 
 
@@ -311,12 +373,14 @@ def _output_edge(arc, edge_in):
 
 
 def time_chain(library, chain, input_edge, model=DEFAULT_TIMING, input_slew_ps=None, extrapolate=False,
-               correction=None):
+               correction=None, pin_model=None):
     """Latest arrival per edge through every allowed side state, stage by stage; low and high are the ends
     of the bracket."""
     if model in BRACKET:
         return bracket(library, chain, input_edge, input_slew_ps, extrapolate)[model]
-    delay_model, slew_model, corrected = timing_of(model)
+    if TIMINGS.get(model, ()) is None and pin_model is None:
+        pin_model = library.pin_model()
+    delay_model, slew_model, corrected = timing_of(model, pin_model)
     if corrected and correction is None:
         correction = library.correction()
     input_slew_ps = _first_slew(library, chain, input_edge, input_slew_ps)
@@ -357,11 +421,11 @@ def _spread(values):
 def bracket(library, chain, input_edge, input_slew_ps=None, extrapolate=False):
     """Both ends of the bracket of every output edge.
 
-    Each pin load lies anywhere between its smallest and its largest definition, so a stage carries an
-    interval of arrival and of slew. A stage's delay and output slew span the model's least and greatest
-    value over its input slew interval and its load interval, and the ends of the latest arrival are the
-    latest low and the latest high end over the side states and input edges. The low end is therefore never
-    above the high end, whichever way C_eff and C_in of a pin are ordered."""
+    The high end takes, at each stage, the greatest delay and output slew of the model over the stage's input
+    slew interval and every candidate load. The low end takes the table at the least candidate load, clamped
+    at the load axis start, and at the least input slew, less the arc's worst slow excess at its unseen
+    points, so that a table that reads slow there cannot lift it. The ends of the latest arrival are the
+    latest low and the latest high end over the side states and input edges."""
     input_slew_ps = _first_slew(library, chain, input_edge, input_slew_ps)
     delay_options = [stage_loads(library, chain, model) for model in BRACKET_DELAY_LOADS]
     slew_options = [stage_loads(library, chain, model) for model in BRACKET_SLEW_LOADS]
@@ -375,18 +439,26 @@ def bracket(library, chain, input_edge, input_slew_ps=None, extrapolate=False):
                 else numpy.array([slew_low])
             for arc in arcs:
                 edge_out = _output_edge(arc, edge_in)
-                loads = _spread([option[number - 1][edge_out] for option in delay_options])
-                slew_loads = _spread([option[number - 1][edge_out] for option in slew_options])
+                delay_loads = [option[number - 1][edge_out] for option in delay_options]
+                slew_loads = [option[number - 1][edge_out] for option in slew_options]
                 outside = []
                 for slew in (slew_low, slew_high):
-                    for load in (loads[0], loads[-1], slew_loads[0], slew_loads[-1]):
+                    for load in (min(delay_loads), max(delay_loads), min(slew_loads), max(slew_loads)):
                         outside += [problem for problem in _check_range(arc, slew, load, number, extrapolate)
                                     if problem not in outside]
-                delays = numpy.asarray(arc.tables[f"delay_{edge_out}"](slews[:, None], loads[None, :]))
-                out_slews = numpy.asarray(arc.tables[f"slew_{edge_out}"](slews[:, None], slew_loads[None, :]))
+                start = arc.loads[0]
+                least_load, least_slew_load = max(min(delay_loads), start), max(min(slew_loads), start)
+                high_loads = numpy.array(sorted(set(_spread(delay_loads)) | {least_load}))
+                high_slew_loads = numpy.array(sorted(set(_spread(slew_loads)) | {least_slew_load}))
+                delays = numpy.asarray(arc.tables[f"delay_{edge_out}"](slews[:, None], high_loads[None, :]))
+                out_slews = numpy.asarray(arc.tables[f"slew_{edge_out}"](slews[:, None], high_slew_loads[None, :]))
+                low_delay = float(arc.tables[f"delay_{edge_out}"](slew_low, least_load)) \
+                    - arc.slow_ps[f"delay_{edge_out}"]
+                low_slew = float(arc.tables[f"slew_{edge_out}"](slew_low, least_slew_load))
                 pin_capacitance = (arc.capacitance["rise"] + arc.capacitance["fall"]) / 2
-                ends = {"low": (float(delays.min()), float(out_slews.min()), loads[0], slew_loads[0], slew_low),
-                        "high": (float(delays.max()), float(out_slews.max()), loads[-1], slew_loads[-1], slew_high)}
+                ends = {"low": (low_delay, low_slew, least_load, least_slew_load, slew_low),
+                        "high": (float(delays.max()), float(out_slews.max()), float(high_loads[-1]),
+                                 float(high_slew_loads[-1]), slew_high)}
                 target = reached.setdefault(edge_out, {"slews": (math.inf, -math.inf)})
                 target["slews"] = (min(target["slews"][0], ends["low"][1]), max(target["slews"][1], ends["high"][1]))
                 for end in BRACKET:
@@ -518,9 +590,10 @@ def _sta_jobs(cases, corner, folder, library_sets, workers):
 
 
 def time_cases(build, paths, corner="tt", workers=None, library_sets=None, folder="chains", correction=None,
-               opensta=True, shipped=False):
+               opensta=True, shipped=False, pin_model=None):
     """Each chain and input edge timed by the calculator's three timings, by the chain bench in ngspice, and
-    by OpenSTA on the kit's Liberty and on every named set of written libraries."""
+    by OpenSTA on the kit's Liberty and on every named set of written libraries; a chain with a stage that has
+    no model is not timed and is listed with its cell and pin."""
     from . import decks, engine, measure
     library_sets = library_sets or {}
     library = Library(build, corner, shipped)
@@ -528,14 +601,15 @@ def time_cases(build, paths, corner="tt", workers=None, library_sets=None, folde
     if not chains:
         raise ChainError("no chain cases")
     correction = correction or library.correction()
+    pin_model = pin_model or library.pin_model()
     kit_corner = decks.kit_corner(corner)
     cases, tasks, headers, untimed = [], [], {}, []
     for chain in chains:
         for input_edge in EDGES:
             refused = ""
             try:
-                timed = {name: time_chain(library, chain, input_edge, name, correction=correction)
-                         for name in TIMINGS}
+                timed = {name: time_chain(library, chain, input_edge, name, correction=correction,
+                                          pin_model=pin_model) for name in TIMINGS}
                 timed.update(bracket(library, chain, input_edge))
             except ChainError as error:
                 # a stage outside the written ranges is still timed, so that the other timings cover the case;
@@ -543,10 +617,11 @@ def time_cases(build, paths, corner="tt", workers=None, library_sets=None, folde
                 refused = str(error)
                 try:
                     timed = {name: time_chain(library, chain, input_edge, name, extrapolate=True,
-                                              correction=correction) for name in TIMINGS}
+                                              correction=correction, pin_model=pin_model) for name in TIMINGS}
                     timed.update(bracket(library, chain, input_edge, extrapolate=True))
-                except ChainError as again:
-                    untimed.append({"chain": chain.name, "edge": input_edge, "reason": str(again)})
+                except MissingModel as again:
+                    untimed.append({"chain": chain.name, "edge": input_edge, "reason": str(again),
+                                    "cell": again.cell, "pin": again.pin})
                     continue
             first = library.document(chain.stages[0].cell)
             flavour = first["flavour"]
@@ -572,6 +647,7 @@ def time_cases(build, paths, corner="tt", workers=None, library_sets=None, folde
         paths = {name: latest(case["timed"][name])[1] for name in CALCULATOR}
         sta_names = ["kit", *library_sets] if opensta else []
         flavours = {kit.split_cell(stage.cell)[1] for stage in chain.stages}
+        parts = split_stages(library, chain, paths["estimate"], direct, correction)
         row = {"chain": chain.name, "edge": input_edge, "stages": len(chain.stages),
                "flavour": flavours.pop() if len(flavours) == 1 else "mixed", "ngspice_ps": direct["path_ps"],
                **{f"{name}_ps": path["path_ps"] for name, path in paths.items()},
@@ -586,13 +662,132 @@ def time_cases(build, paths, corner="tt", workers=None, library_sets=None, folde
                     "correction_ps": stage.correction_ps, "ngspice_delay_ps": direct["stages_ps"][index],
                     "ngspice_slew_ps": direct["slews_ps"][index], "estimate_delay_ps": stage.delay_ps,
                     "estimate_slew_ps": stage.output_slew_ps, "effective_delay_ps": plain.delay_ps,
-                    "effective_slew_ps": plain.output_slew_ps}
+                    "effective_slew_ps": plain.output_slew_ps, **parts[index]}
             for name in sta_names:
                 reported = timings[(number, name)].stages[input_edge][index]
                 item[f"opensta_{name}_delay_ps"] = reported.delay
                 item[f"opensta_{name}_slew_ps"] = reported.slew
             stage_rows.append(item)
     return rows, stage_rows, untimed
+
+
+def _arc_of(library, stage):
+    for arc in library.arcs(stage.cell, stage.pin):
+        if arc.state.text == stage.side:
+            return arc
+    raise ChainError(f"{stage.cell} {stage.pin} has no side state {stage.side}")
+
+
+def split_stages(library, chain, path, direct, correction):
+    """The estimate's error of every stage in three parts that add up to it, for delay and for output slew:
+    the table at ngspice's own input slew and at the pin's charge over swing (the load that ngspice measured
+    for it), the move from that load to the estimate's load, and the move from ngspice's input slew to the
+    slew that the estimate handed on."""
+    charges = stage_loads(library, chain, "charge")
+    found = []
+    for index, stage in enumerate(path["stages"]):
+        arc = _arc_of(library, stage)
+        flavour = kit.split_cell(stage.cell)[1]
+        edge = stage.output_edge
+        charge = charges[index][edge]
+        own_slew = stage.input_slew_ps if index == 0 else direct["slews_ps"][index - 1]
+        delay_table, slew_table = arc.tables[f"delay_{edge}"], arc.tables[f"slew_{edge}"]
+
+        def delay(slew, load):
+            value = float(delay_table(slew, load))
+            return value + (correction(flavour, slew, value) if index > 0 else 0.0)
+
+        def out_slew(slew, load):
+            return float(slew_table(slew, load))
+
+        found.append({
+            "charge_load_ff": charge, "ngspice_input_slew_ps": own_slew,
+            "delay_table_ps": delay(own_slew, charge) - direct["stages_ps"][index],
+            "delay_load_ps": delay(own_slew, stage.load_ff) - delay(own_slew, charge),
+            "delay_slew_ps": stage.delay_ps - delay(own_slew, stage.load_ff),
+            "slew_table_ps": out_slew(own_slew, charge) - direct["slews_ps"][index],
+            "slew_load_ps": out_slew(own_slew, stage.slew_load_ff) - out_slew(own_slew, charge),
+            "slew_slew_ps": stage.output_slew_ps - out_slew(own_slew, stage.slew_load_ff)})
+    return found
+
+
+SPLIT_PARTS = ("delay_table_ps", "delay_load_ps", "delay_slew_ps", "slew_table_ps", "slew_load_ps", "slew_slew_ps")
+
+
+def band_of(load):
+    for low, high in LOAD_BANDS:
+        if low <= load < high:
+            return f"{low:g} to {high:g} fF" if math.isfinite(high) else f"{low:g} fF and above"
+    raise ChainError(f"load {load!r} fF lies in no band")
+
+
+def split_summary(stage_rows):
+    """Mean estimate error of stage delay and output slew per band of the charge load, with its three parts."""
+    if not stage_rows:
+        raise ChainError("no stage to split")
+    bands = {}
+    for row in stage_rows:
+        values = [row[key] for key in SPLIT_PARTS] + [row["estimate_delay_ps"], row["ngspice_delay_ps"],
+                                                      row["estimate_slew_ps"], row["ngspice_slew_ps"]]
+        if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+            raise ChainError(f"{row.get('chain')} stage {row.get('stage')}: a split part is not a finite number")
+        bands.setdefault(band_of(row["charge_load_ff"]), []).append(row)
+    found = {}
+    for low, high in LOAD_BANDS:
+        name = band_of(low)
+        rows = bands.get(name, [])
+        if not rows:
+            continue
+        count = len(rows)
+        found[name] = {"stages": count,
+                       "delay_error_ps": sum(row["estimate_delay_ps"] - row["ngspice_delay_ps"] for row in rows) / count,
+                       "slew_error_ps": sum(row["estimate_slew_ps"] - row["ngspice_slew_ps"] for row in rows) / count,
+                       "slew_error_pct": sum(signed_pct(row["estimate_slew_ps"], row["ngspice_slew_ps"])
+                                             for row in rows) / count,
+                       **{key: sum(row[key] for row in rows) / count for key in SPLIT_PARTS}}
+    return found
+
+
+def split_table(summary):
+    """The split as a Markdown table."""
+    lines = ["| charge load | stages | delay error (ps) | table | load | slew in | output slew error (ps) | "
+             "table | load | slew in |", "|---|---|---|---|---|---|---|---|---|---|"]
+    for band, values in summary.items():
+        lines.append(f"| {band} | {values['stages']} | {values['delay_error_ps']:+.2f} | "
+                     f"{values['delay_table_ps']:+.2f} | {values['delay_load_ps']:+.2f} | "
+                     f"{values['delay_slew_ps']:+.2f} | {values['slew_error_ps']:+.2f} "
+                     f"({values['slew_error_pct']:+.1f}%) | {values['slew_table_ps']:+.2f} | "
+                     f"{values['slew_load_ps']:+.2f} | {values['slew_slew_ps']:+.2f} |")
+    return "\n".join(lines)
+
+
+def pending_row(item, corner, rows):
+    """The pending row under which a chain that was not timed is refused, or None: the cell's row at the
+    corner or the row of its arc."""
+    import fnmatch
+    keys = [f"arc-effort:liberty:{item['cell']}/{corner}/present"]
+    if item.get("pin"):
+        keys.append(f"arc:{item['cell']}/{item['pin']}")
+    for key, reason in rows:
+        if any(fnmatch.fnmatchcase(wanted, key) for wanted in keys):
+            return f"{key}  {reason}"
+    return None
+
+
+def refusals(untimed, corner, rows):
+    """A line for every chain that was not timed, refused under its pending row, and the count of those that no
+    row names, each of which fails the chain check."""
+    lines, unlisted = [], 0
+    for item in untimed:
+        row = pending_row(item, corner, rows)
+        item["pending"] = row
+        if row:
+            lines.append(f"refused under {row}: {item['chain']} {item['edge']}: {item['reason']}")
+        else:
+            unlisted += 1
+            lines.append(f"not timed, and no pending row names its cell: {item['chain']} {item['edge']}: "
+                         f"{item['reason']}")
+    return lines, unlisted
 
 
 def path_errors(rows, timing, timed_only=False):
@@ -646,9 +841,10 @@ CHAIN_COLUMNS = ("chain", "edge", "stages", "flavour", "ngspice_ps", "estimate_p
                  "low_error_pct", "high_error_pct", "effective_error_pct", "charge_error_pct",
                  "opensta_own_error_pct", "opensta_kit_error_pct", "inside_bracket", "refused")
 STAGE_COLUMNS = ("chain", "edge", "stage", "cell", "pin", "side", "output_edge", "load_ff", "slew_load_ff",
-                 "correction_ps", "ngspice_delay_ps", "estimate_delay_ps", "effective_delay_ps",
+                 "charge_load_ff", "correction_ps", "ngspice_delay_ps", "estimate_delay_ps", "effective_delay_ps",
                  "opensta_own_delay_ps", "opensta_kit_delay_ps", "ngspice_slew_ps", "estimate_slew_ps",
-                 "effective_slew_ps", "opensta_own_slew_ps", "opensta_kit_slew_ps")
+                 "effective_slew_ps", "opensta_own_slew_ps", "opensta_kit_slew_ps", "ngspice_input_slew_ps",
+                 *SPLIT_PARTS)
 
 
 def write_rows(path, rows, columns):

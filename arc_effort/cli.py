@@ -43,14 +43,22 @@ def all_cells():
     return [name for flavour in kit.FLAVOURS for name in characterise.catalogue(flavour)]
 
 
+def bench_loads(build, corner):
+    """The pin loads of the two-stage benches: the fresh ones where they were fitted, else the shipped ones."""
+    from . import loads
+    fresh = loads.path_of(build, corner)
+    return loads.read(fresh if fresh.is_file() else report.shipped_root() / corner / "loads.json")
+
+
 def command_liberty(arguments):
-    from . import capacitance, liberty
+    from . import capacitance, liberty, loads
     try:
         candidate = written_choice(arguments.build, arguments.corner)
         models = report.model_sources(arguments.build, arguments.corner, all_cells())
+        bench = bench_loads(arguments.build, arguments.corner) if candidate.startswith("bench/") else None
         written = liberty.write_libraries(models, arguments.corner, candidate,
-                                          Path(arguments.build) / "liberty" / arguments.corner)
-    except (liberty.LibertyError, capacitance.CapacitanceError) as error:
+                                          Path(arguments.build) / "liberty" / arguments.corner, bench=bench)
+    except (liberty.LibertyError, capacitance.CapacitanceError, loads.LoadsError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
     for flavour, path in written.items():
@@ -59,17 +67,19 @@ def command_liberty(arguments):
 
 
 def command_capacitance(arguments):
-    from . import capacitance, chain, liberty
-    paths = arguments.files or sorted(Path("tests/cases/tuning").glob("*.toml"))
+    from . import capacitance, chain, liberty, loads
+    paths = tuning_paths(arguments.files)
     if not paths:
         print("error: no tuning chains", file=sys.stderr)
         return 2
     try:
         library_sets = {}
+        bench = bench_loads(arguments.build, arguments.corner)
         for candidate in capacitance.CANDIDATES:
             out_root = Path(arguments.build) / "liberty" / arguments.corner / "candidates" / candidate.replace("/", "-")
             written = liberty.write_libraries(report.model_sources(arguments.build, arguments.corner, all_cells()),
-                                              arguments.corner, candidate, out_root, log=lambda text: None)
+                                              arguments.corner, candidate, out_root, log=lambda text: None,
+                                              bench=bench)
             library_sets[candidate] = list(written.values())
         rows, stage_rows, untimed = chain.time_cases(arguments.build, paths, arguments.corner, arguments.workers,
                                                      library_sets, folder="tuning")
@@ -77,7 +87,7 @@ def command_capacitance(arguments):
                                                      chain.slew_errors(stage_rows, f"opensta_{candidate}"))
                    for candidate in capacitance.CANDIDATES}
         chosen, rule = capacitance.choose(figures)
-    except (chain.ChainError, liberty.LibertyError, capacitance.CapacitanceError) as error:
+    except (chain.ChainError, liberty.LibertyError, capacitance.CapacitanceError, loads.LoadsError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
     print("| candidate | fastest path error | slowest path error | worst node slew error |")
@@ -99,32 +109,75 @@ def command_capacitance(arguments):
     return 0
 
 
+PENDING = Path("signoff/pending")
+
+
+def parse_pending(lines):
+    """Key and reason of every row of a pending list; a row without a reason fails."""
+    rows = []
+    for line in lines:
+        text = line.strip()
+        if not text or text.startswith("#"):
+            continue
+        fields = text.split(None, 1)
+        if len(fields) < 2:
+            raise ValueError(f"pending row {text!r} has no reason")
+        rows.append((fields[0], fields[1].strip()))
+    return rows
+
+
+def read_pending(path):
+    return parse_pending(Path(path).read_text().splitlines())
+
+
+def tuning_paths(files):
+    return files or sorted(Path("tests/cases/tuning").glob("*.toml"))
+
+
+def _two_stage(build, corner, library, workers):
+    """Every two-stage bench of every flavour: the receivers' samples for the correction, the drivers' samples
+    for the pin loads, and the charge over swing of every receiver pin."""
+    from . import chain, loads, measure, two_stage
+    kit_corner = _corner(corner)
+    tasks, items = [], []
+    for flavour in kit.FLAVOURS:
+        header = kit.read_header(kit.header_liberty(corner, flavour))
+        shape = library.document(two_stage.cell_name("INVx1", flavour))["driver_shape"]
+        for point in two_stage.points(flavour):
+            for base, _, _ in (point["driver"], point["receiver"]):
+                kit.write_prepared(two_stage.cell_name(base, flavour), build)
+            task, states, last_level = two_stage.two_stage_task(point, library, header, shape, kit_corner)
+            tasks.append(task)
+            items.append((point, states, last_level))
+    runner = measure.Runner(str(build), None, kit_corner, workers=workers)
+    outcomes = runner.run(tasks, "two-stage benches")
+    samples, drivers, charges = [], [], {}
+    for (point, states, last_level), outcome in zip(items, outcomes):
+        samples += two_stage.samples_of(point, states, outcome.values, library, last_level, kit_corner.vdd)
+        flavour = point["flavour"]
+        driver = two_stage.cell_name(point["driver"][0], flavour)
+        receiver, pin = two_stage.cell_name(point["receiver"][0], flavour), point["receiver"][1]
+        driver_arc = [arc for arc in library.arcs(driver, point["driver"][1]) if arc.state == states[0]][0]
+        drivers += loads.driver_samples(point, outcome.values, driver_arc, receiver, pin)
+        charges[(receiver, pin)] = {edge: max(arc.capacitance[edge] for arc in library.arcs(receiver, pin))
+                                    for edge in loads.EDGES}
+    return tasks, items, outcomes, samples, drivers, charges
+
+
 def command_correction(arguments):
-    from . import chain, correction, kit, measure, two_stage
+    from . import chain, correction, loads
     build, corner = Path(arguments.build), arguments.corner
-    paths = arguments.files or sorted(Path("tests/cases/tuning").glob("*.toml"))
+    paths = tuning_paths(arguments.files)
     if not paths:
         print("error: no tuning chains", file=sys.stderr)
         return 2
     library = chain.Library(build, corner)
     try:
-        # two-stage benches of every flavour
-        kit_corner = _corner(corner)
-        tasks, items = [], []
-        for flavour in kit.FLAVOURS:
-            header = kit.read_header(kit.header_liberty(corner, flavour))
-            shape = library.document(two_stage.cell_name("INVx1", flavour))["driver_shape"]
-            for point in two_stage.points(flavour):
-                for base, _, _ in (point["driver"], point["receiver"]):
-                    kit.write_prepared(two_stage.cell_name(base, flavour), build)
-                task, states, last_level = two_stage.two_stage_task(point, library, header, shape, kit_corner)
-                tasks.append(task)
-                items.append((point, states, last_level))
-        runner = measure.Runner(str(build), None, kit_corner, workers=arguments.workers)
-        outcomes = runner.run(tasks, "two-stage benches")
-        samples = [sample for (point, states, last_level), outcome in zip(items, outcomes)
-                   for sample in two_stage.samples_of(point, states, outcome.values, library, last_level,
-                                                       kit_corner.vdd)]
+        tasks, items, outcomes, samples, drivers, charges = _two_stage(build, corner, library, arguments.workers)
+
+        # the pin loads on the drivers' fit points, judged on their unseen points
+        pins = loads.fit_pins(drivers, charges)
+        loads.write(loads.path_of(build, corner), corner, pins, len(tasks))
 
         # constants on the fit points, judged on both kinds
         forms = {}
@@ -138,33 +191,76 @@ def command_correction(arguments):
                                    for kind in ("fit", "unseen")}
             forms[form] = {"constants": constants, "two_stage": judged}
 
-        # the form on the tuning chains
-        tuning = {}
-        for form in correction.FORMS:
-            rows, _, untimed = chain.time_cases(build, paths, corner, arguments.workers, folder="tuning",
-                                                correction=correction.Correction(form, forms[form]["constants"]),
-                                                opensta=False)
-            tuning[form] = chain.extremes(chain.path_errors(rows, "estimate", timed_only=True))
-            tuning[form]["untimed"] = untimed
-        chosen = correction.choose(tuning)
-    except (chain.ChainError, correction.CorrectionError, kit.KitError) as error:
+        # the pin model and the form together on the tuning chains
+        tuning, splits = {}, {}
+        for pin_model in loads.PIN_MODELS:
+            for form in correction.FORMS:
+                rows, stage_rows, untimed = chain.time_cases(
+                    build, paths, corner, arguments.workers, folder="tuning", opensta=False, pin_model=pin_model,
+                    correction=correction.Correction(form, forms[form]["constants"]))
+                name = f"{pin_model}/{form}"
+                tuning[name] = chain.extremes(chain.path_errors(rows, "estimate", timed_only=True))
+                tuning[name]["untimed"] = untimed
+                splits[name] = chain.split_summary(stage_rows)
+        chosen = correction.choose_pair(tuning)
+        pin_model, form = chosen.split("/")
+        coverage = _bracket_coverage(library, items, outcomes, corner)
+    except (chain.ChainError, correction.CorrectionError, loads.LoadsError, kit.KitError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
-    print("| form | flavour | constant | two-stage rms, fit / unseen (ps) | worst unseen (ps) | tuning paths |")
-    print("|---|---|---|---|---|---|")
-    for form, values in forms.items():
+    print("| form | flavour | constant | two-stage rms, fit / unseen (ps) | worst unseen (ps) |")
+    print("|---|---|---|---|---|")
+    for name, values in forms.items():
         for flavour in kit.FLAVOURS:
             judged = values["two_stage"][flavour]
-            print(f"| {form} | {flavour} | {values['constants'][flavour]:.5f} | {judged['fit']['rms_ps']:.3f} / "
-                  f"{judged['unseen']['rms_ps']:.3f} | {judged['unseen']['worst_ps']:.3f} | "
-                  f"{tuning[form]['fastest_pct']:+.2f}% to {tuning[form]['slowest_pct']:+.2f}% |")
+            print(f"| {name} | {flavour} | {values['constants'][flavour]:.5f} | {judged['fit']['rms_ps']:.3f} / "
+                  f"{judged['unseen']['rms_ps']:.3f} | {judged['unseen']['worst_ps']:.3f} |")
+    print("\n| pin model and form | tuning paths, fastest | slowest | median |")
+    print("|---|---|---|---|")
+    for name, values in tuning.items():
+        print(f"| {name} | {values['fastest_pct']:+.2f}% | {values['slowest_pct']:+.2f}% | {values['median_pct']:+.2f}% |")
     print(f"chosen: {chosen}, the smallest worst path error on the tuning chains ({tuning[chosen]['worst_pct']:.2f}%), "
-          f"a later form beating an earlier one by {correction.TIE_PCT} points")
+          f"a later pair beating an earlier one by {correction.TIE_PCT} points")
+    print(f"\nsplit of the stage errors on the tuning chains, {chosen}, mean per band:\n")
+    print(chain.split_table(splits[chosen]))
+    print(f"\nbracket on the two-stage points that the fit left out: {coverage['inside']} of {coverage['pairs']} "
+          f"inside")
+    for item in coverage["outside"]:
+        print(f"  outside: {item['name']} {item['edge']}: ngspice {item['ngspice_ps']:.2f} ps, bracket "
+              f"{item['low_ps']:.2f} to {item['high_ps']:.2f} ps")
     out = correction.path_of(build, corner)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps({"chosen": chosen, "forms": forms, "tuning": tuning,
+    out.write_text(json.dumps({"chosen": form, "pin_model": pin_model, "forms": forms, "tuning": tuning,
+                               "split": splits[chosen], "bracket_two_stage": coverage,
                                "two_stage_runs": len(tasks)}, indent=1))
     return 0
+
+
+def _bracket_coverage(library, items, outcomes, corner):
+    """The bracket of every two-stage point that the fit left out, against the bench's own path delay."""
+    from . import chain, two_stage
+    found = {"pairs": 0, "inside": 0, "outside": []}
+    for (point, states, last_level), outcome in zip(items, outcomes):
+        if point["kind"] != "unseen":
+            continue
+        flavour = point["flavour"]
+        (driver, driver_pin, _), (receiver, receiver_pin, _) = point["driver"], point["receiver"]
+        stages = [chain.Stage(two_stage.cell_name(driver, flavour), driver_pin, point["copies"], point["wire_ff"],
+                              states[0].text if states[0].levels else None),
+                  chain.Stage(two_stage.cell_name(receiver, flavour), receiver_pin, 0, two_stage.RECEIVER_LOAD_FF,
+                              states[1].text if states[1].levels else None)]
+        case = chain.Chain(outcome.task.title, stages, point["slew_ps"])
+        for edge in chain.EDGES:
+            ends = chain.bracket(library, case, edge, extrapolate=True)
+            low, high = (chain.latest(ends[end])[1]["path_ps"] for end in chain.BRACKET)
+            measured = outcome.values[f"path_{edge}"] * 1e12
+            found["pairs"] += 1
+            if low <= measured <= high:
+                found["inside"] += 1
+            else:
+                found["outside"].append({"name": case.name, "edge": edge, "ngspice_ps": measured, "low_ps": low,
+                                         "high_ps": high})
+    return found
 
 
 def command_ranges(arguments):
@@ -204,7 +300,8 @@ def command_publish(arguments):
             # a cell left out of this build leaves the shipped set too, so that no earlier file is merged
             (targets["liberty"] / cell_file.name).unlink()
             print(f"{name} is left out at {corner}; its earlier Liberty file is removed")
-    for path in sorted((build / "model" / corner).glob("ranges_*.json")) + [build / "model" / corner / "correction.json"]:
+    for path in sorted((build / "model" / corner).glob("ranges_*.json")) + [
+            build / "model" / corner / name for name in ("correction.json", "loads.json")]:
         shutil.copyfile(path, targets["models"] / path.name)
     shutil.copyfile(build / "model" / corner / "correction.json", targets["reports"] / f"correction_{corner}.json")
     for name in (f"parameters_{corner}.csv", f"histograms_{corner}.txt", f"accuracy_{corner}.json",
@@ -387,8 +484,10 @@ def command_chains(arguments):
                                                      library_sets, folder=f"chains_{arguments.corner}",
                                                      shipped=not arguments.fresh)
         summary = chain.summarise(rows, stage_rows)
+        summary["split"] = chain.split_summary(stage_rows)
+        lines, unlisted = chain.refusals(untimed, arguments.corner, read_pending(PENDING))
         summary["untimed"] = untimed
-    except (chain.ChainError, sta.StaError) as error:
+    except (chain.ChainError, sta.StaError, OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
     reports = Path(arguments.build) / "reports"
@@ -409,8 +508,10 @@ def command_chains(arguments):
               f"{item['low_ps']:.2f} to {item['high_ps']:.2f} ps")
     for item in summary["refused"]:
         print(f"refused: {item['chain']} {item['edge']}: {item['reason']}")
-    for item in untimed:
-        print(f"not timed: {item['chain']} {item['edge']}: {item['reason']}")
+    for line in lines:
+        print(line)
+    print(f"\nsplit of the stage errors on the judged chains, mean per band:\n")
+    print(chain.split_table(summary["split"]))
     for timing, values in summary["paths"].items():
         print(f"{timing}: path errors {values['fastest_pct']:+.2f}% to {values['slowest_pct']:+.2f}%, median "
               f"{values['median_pct']:+.2f}%")
@@ -422,8 +523,13 @@ def command_chains(arguments):
                                                                "liberty_path_worst_pct")},
                    chains_timed=summary["chains_timed"], paths=summary["paths"], node_slews=summary["node_slews"],
                    refused=summary["refused"], untimed=untimed, outside_bracket=summary["outside_bracket"],
-                   bracket_outside_count=summary["bracket_outside_count"], by_flavour=summary["by_flavour"])
+                   bracket_outside_count=summary["bracket_outside_count"], by_flavour=summary["by_flavour"],
+                   split=summary["split"])
     path.write_text(json.dumps(figures, indent=1))
+    if unlisted:
+        print(f"error: {unlisted} chain and input edge pairs have a stage without a model that no pending row "
+              f"names", file=sys.stderr)
+        return 2
     return 0
 
 

@@ -77,25 +77,6 @@ class Correction:
 NONE = Correction("none", {})
 
 
-def choose(figures, tie=TIE_PCT):
-    """The form with the smallest worst absolute path error; a later form must beat an earlier one by the tie."""
-    if not figures:
-        raise CorrectionError("no form to choose from")
-    chosen = None
-    for form in FORMS:
-        if form not in figures:
-            continue
-        value = figures[form].get("worst_pct") if isinstance(figures[form], dict) else None
-        if not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise CorrectionError(f"form {form} lacks a finite worst_pct")
-        if chosen is None or value < figures[chosen]["worst_pct"] - tie:
-            chosen = form
-    unknown = set(figures) - set(FORMS)
-    if unknown:
-        raise CorrectionError(f"unknown correction forms {sorted(unknown)}")
-    return chosen
-
-
 # files
 
 def path_of(build, corner):
@@ -115,3 +96,40 @@ def read(path):
     if form not in FORMS or not all(math.isfinite(value) for value in constants.values()):
         raise CorrectionError(f"{path}: form {form!r} or its constants are not usable")
     return Correction(form, constants)
+
+
+def read_pin_model(path):
+    """The pin model that the estimate takes, as the tuning chains chose it."""
+    from . import loads
+    path = Path(path)
+    if not path.is_file():
+        raise CorrectionError(f"{path} is missing; run arc-effort correction first")
+    try:
+        chosen = json.loads(path.read_text())["pin_model"]
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise CorrectionError(f"{path} holds no pin model: {error}") from None
+    if chosen not in loads.PIN_MODELS:
+        raise CorrectionError(f"{path}: unknown pin model {chosen!r}")
+    return chosen
+
+
+def choose_pair(figures, tie=TIE_PCT):
+    """The pin model and form with the smallest worst absolute path error, named MODEL/FORM; a later pair must
+    beat an earlier one by the tie, the pin models in their order, then the forms."""
+    from . import loads
+    order = [f"{model}/{form}" for model in loads.PIN_MODELS for form in FORMS]
+    if not figures:
+        raise CorrectionError("no pin model and form to choose from")
+    unknown = set(figures) - set(order)
+    if unknown:
+        raise CorrectionError(f"unknown pin model and form pairs {sorted(unknown)}")
+    chosen = None
+    for name in order:
+        if name not in figures:
+            continue
+        value = figures[name].get("worst_pct") if isinstance(figures[name], dict) else None
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise CorrectionError(f"pair {name} lacks a finite worst_pct")
+        if chosen is None or value < figures[chosen]["worst_pct"] - tie:
+            chosen = name
+    return chosen

@@ -1,4 +1,5 @@
 import argparse
+import json
 import math
 import re
 import sys
@@ -7,7 +8,7 @@ from pathlib import Path
 
 import numpy
 
-from . import cells, chain, kit
+from . import cells, chain, kit, report
 
 FLAVOURS = tuple(kit.FLAVOURS)
 SHORTEST, LONGEST = 5, 8
@@ -41,11 +42,11 @@ def cell_name(base, flavour):
     return f"{base}{kit.CELL_SUFFIX}{flavour}"
 
 
-def required_states():
-    """Every (kind, pin, side state) of a pin with more than one side state. The states are read from the R
-    cell, and a stage of another flavour finds its own by the levels."""
+def required_states(kinds=None):
+    """Every (kind, pin, side state) of a pin with more than one side state, over the given kinds or the whole
+    catalogue. The states are read from the R cell, and a stage of another flavour finds its own by the levels."""
     found = []
-    for base in cells.CATALOGUE:
+    for base in kinds or cells.CATALOGUE:
         cell = cells.cell(cell_name(base, "R"))
         for pin in cell.inputs:
             states = cell.side_states(pin)
@@ -54,8 +55,40 @@ def required_states():
     return found
 
 
-def _random_slot(rng):
-    base = list(cells.CATALOGUE)[rng.integers(len(cells.CATALOGUE))]
+def check_kinds(kinds):
+    kinds = tuple(kinds)
+    for kind in kinds:
+        if kind not in cells.CATALOGUE:
+            raise DrawError(f"kind {kind!r} is not in the catalogue ({', '.join(cells.CATALOGUE)})")
+    if len(set(kinds)) != len(kinds):
+        raise DrawError(f"kinds {', '.join(kinds)} name a kind twice")
+    if len(kinds) < LEAST_KINDS:
+        raise DrawError(f"a light draw needs {LEAST_KINDS} kinds or more, not {len(kinds)}")
+    return kinds
+
+
+def check_models(kinds, model_path=report.shipped_model_path):
+    """Every listed kind must have a model at every flavour and corner in which every arc was kept."""
+    for kind in kinds:
+        for flavour in FLAVOURS:
+            for corner in report.CORNERS:
+                path = Path(model_path(corner, cell_name(kind, flavour)))
+                where = f"{kind} {flavour} at {corner}"
+                if not path.is_file():
+                    raise DrawError(f"{where} has no model: {path} is missing")
+                try:
+                    arcs = json.loads(path.read_text())["arcs"]
+                    left = [f"{record['pin']} {record['side']}" for record in arcs if record["kept"] is not True]
+                except (ValueError, KeyError, TypeError) as error:
+                    raise DrawError(f"{where}: cannot read the arcs of {path} ({error!r})") from None
+                if not arcs:
+                    raise DrawError(f"{where}: {path} holds no arcs")
+                if left:
+                    raise DrawError(f"{where} leaves out the arcs {', '.join(left)} in {path}")
+
+
+def _random_slot(rng, kinds):
+    base = kinds[rng.integers(len(kinds))]
     cell = cells.cell(cell_name(base, "R"))
     pin = cell.inputs[rng.integers(len(cell.inputs))]
     states = cell.side_states(pin)
@@ -85,11 +118,11 @@ def _place(rng, lengths, required):
                     f"every chain after {ATTEMPTS} draws")
 
 
-def _fill(rng, slots):
+def _fill(rng, slots, kinds):
     free = [position for position, slot in enumerate(slots) if slot is None]
     for _ in range(ATTEMPTS):
         for position in free:
-            slots[position] = _random_slot(rng)
+            slots[position] = _random_slot(rng, kinds)
         if len({slot.base for slot in slots}) >= LEAST_KINDS:
             return
     raise DrawError(f"no fill of {len(free)} free stages gives three cell kinds after {ATTEMPTS} draws")
@@ -127,13 +160,17 @@ def _loads(rng, chains):
             slot.wire_ff = int(rng.integers(0, round(LARGEST_WIRE_FF * 10) + 1)) / 10
 
 
-def draw_chains(seed, count):
-    """Slots of every chain of a set, with the input slew of each chain."""
+def draw_chains(seed, count, kinds=None):
+    """Slots of every chain of a set, with the input slew of each chain. Given kinds, the draw is light: cells
+    of those kinds only, and every stage at fanout 1 without wire."""
     if not isinstance(count, int) or count < 1:
         raise DrawError(f"count must be a whole number of 1 or more, not {count!r}")
     if not isinstance(seed, int) or seed < 0:
         raise DrawError(f"seed must be a whole number of 0 or more, not {seed!r}")
-    required = required_states()
+    if kinds is not None:
+        kinds = check_kinds(kinds)
+        check_models(kinds)
+    required = required_states(kinds)
     if count * LONGEST < len(required):
         raise DrawError(f"a count of {count} gives at most {count * LONGEST} stages, too few to cover the "
                         f"{len(required)} side states; ask for {math.ceil(len(required) / LONGEST)} chains or more")
@@ -141,9 +178,10 @@ def draw_chains(seed, count):
 
     chains = _place(rng, _lengths(rng, count, len(required)), required)
     for slots in chains:
-        _fill(rng, slots)
+        _fill(rng, slots, kinds or tuple(cells.CATALOGUE))
     _flavours(rng, chains)
-    _loads(rng, chains)
+    if kinds is None:
+        _loads(rng, chains)
 
     low, high = (math.log(value) for value in SLEW_RANGE_PS)
     slews = [round(math.exp(rng.uniform(low, high)), 1) for _ in chains]
@@ -152,8 +190,11 @@ def draw_chains(seed, count):
 
 # text of the case files
 
-def command_line(seed, count, prefix):
-    return f"python -m arc_effort.draw --seed {seed} --count {count} --prefix {prefix}"
+def command_line(seed, count, prefix, kinds=None):
+    line = f"python -m arc_effort.draw --seed {seed} --count {count} --prefix {prefix}"
+    if kinds is not None:
+        line += f" --light --kinds {','.join(kinds)}"
+    return line
 
 
 def file_names(count, prefix):
@@ -173,24 +214,25 @@ def chain_text(slots, slew, about):
     return "\n".join(lines) + "\n"
 
 
-def draw_texts(seed, count, prefix):
+def draw_texts(seed, count, prefix, kinds=None):
     """File name and text of every chain of a set."""
     if not re.fullmatch(r"[A-Za-z]\w*", prefix or ""):
         raise DrawError(f"prefix {prefix!r} must be a word of letters, digits and underscores")
-    chains, slews = draw_chains(seed, count)
+    chains, slews = draw_chains(seed, count, kinds)
     texts = {}
     for number, (name, slots, slew) in enumerate(zip(file_names(count, prefix), chains, slews), 1):
-        about = (f"random chain case {number} of {count}, drawn by {command_line(seed, count, prefix)}; "
+        about = (f"random chain case {number} of {count}, drawn by {command_line(seed, count, prefix, kinds)}; "
                  f"a test draws it again and fails on any change")
         texts[name] = chain_text(slots, slew, about)
     return texts
 
 
-def write(seed, count, prefix, out):
+def write(seed, count, prefix, out, kinds=None):
+    texts = draw_texts(seed, count, prefix, kinds)
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     paths = []
-    for name, text in draw_texts(seed, count, prefix).items():
+    for name, text in texts.items():
         path = out / name
         path.write_text(text)
         paths.append(path)
@@ -210,9 +252,15 @@ def main(argv=None):
     parser.add_argument("--count", type=int, default=8)
     parser.add_argument("--prefix", required=True, help="file names are PREFIX_01.toml and on")
     parser.add_argument("--out", required=True, help="folder for the case files")
+    parser.add_argument("--light", action="store_true", help="every stage at fanout 1 without wire")
+    parser.add_argument("--kinds", help="cell kinds of a light draw, separated by commas (INVx1,NOR2xp33,...)")
     arguments = parser.parse_args(argv)
+    if arguments.light != (arguments.kinds is not None):
+        print("error: --light and --kinds go together", file=sys.stderr)
+        return 2
+    kinds = arguments.kinds.split(",") if arguments.light else None
     try:
-        paths = write(arguments.seed, arguments.count, arguments.prefix, arguments.out)
+        paths = write(arguments.seed, arguments.count, arguments.prefix, arguments.out, kinds)
     except (DrawError, chain.ChainError, cells.CellError, kit.KitError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

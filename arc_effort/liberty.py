@@ -114,7 +114,7 @@ def without_when(records):
     return problem is None, problem
 
 
-def cell_text(document, candidate, header=None):
+def cell_text(document, candidate, header=None, bench=None):
     header = header or kit.read_header(kit.header_liberty(document["corner"], document["flavour"]))
     arcs = kept_arcs(document)
     if not arcs:
@@ -130,7 +130,7 @@ def cell_text(document, candidate, header=None):
     for pin in document["inputs"]:
         records = [record for record in document["arcs"] if record["pin"] == pin]
         try:
-            values = capacitance.pin_values(records, candidate)
+            values = capacitance.pin_values(records, candidate, bench)
         except capacitance.CapacitanceError as error:
             raise LibertyError(f"{document['cell']} pin {pin}: {error}") from None
         mean = (values["rise"] + values["fall"]) / 2
@@ -173,9 +173,9 @@ def cell_text(document, candidate, header=None):
     return "".join(out)
 
 
-def write_cell(model_file, out_folder, candidate):
+def write_cell(model_file, out_folder, candidate, bench=None):
     document = json.loads(Path(model_file).read_text())
-    text = cell_text(document, candidate)
+    text = cell_text(document, candidate, bench=bench)
     path = Path(out_folder) / f"{document['cell']}.lib"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
@@ -289,7 +289,7 @@ def merge(cell_files, model_files, out_path, corner="tt"):
     return out_path
 
 
-def write_libraries(models, corner, candidate, out_root, log=print):
+def write_libraries(models, corner, candidate, out_root, log=print, bench=None):
     """One file per cell under out_root/cells and one merged library per flavour, with the candidate's pin
     capacitances; cells with no kept arc are left out and named."""
     if not models:
@@ -307,7 +307,7 @@ def write_libraries(models, corner, candidate, out_root, log=print):
                 log(f"{document['cell']} left out at {corner}: {record['pin']} {record['side']}: {record['reason']}")
             (Path(out_root) / "cells" / f"{document['cell']}.lib").unlink(missing_ok=True)
             continue
-        cell_file = write_cell(path, Path(out_root) / "cells", candidate)
+        cell_file = write_cell(path, Path(out_root) / "cells", candidate, bench)
         by_flavour.setdefault(document["flavour"], []).append((cell_file, path))
     written = {}
     for flavour, items in sorted(by_flavour.items()):

@@ -69,6 +69,14 @@ def model_sources(build, corner, cell_names):
     return found
 
 
+def _judged(value):
+    """The ratio of an unseen point, and for a delay or slew table its signed excess over ngspice, ps."""
+    found = {"ratio": value["ratio"]}
+    if "model_ps" in value:
+        found["excess_ps"] = round(value["model_ps"] - value["ngspice_ps"], 4)
+    return found
+
+
 def published(document):
     """A model without raw measurements: its parameters, grids and judged errors."""
     out = {key: value for key, value in document.items() if key != "arcs"}
@@ -76,7 +84,7 @@ def published(document):
     for record in document["arcs"]:
         item = {key: value for key, value in record.items() if key not in ("fit_points", "unseen_points")}
         item["unseen_points"] = [{"slew": point["slew"], "load": point["load"],
-                                  **{key: {"ratio": value["ratio"]} for key, value in point.items()
+                                  **{key: _judged(value) for key, value in point.items()
                                      if isinstance(value, dict)}} for point in record.get("unseen_points", [])]
         item["gate"] = {}
         for edge, gate in record["gate"].items():

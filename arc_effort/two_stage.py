@@ -1,27 +1,83 @@
+from pathlib import Path
+
 from . import cells, chain, decks, engine
 
 DRIVERS = (("INVx1", "A", None), ("NAND3xp33", "A", "B=1 C=1"), ("NOR2xp33", "B", "A=0"),
            ("MAJIxp5", "A", "B=1 C=0"), ("XOR2xp5", "A", "B=1"))
-RECEIVERS = (("INVx1", "A", None), ("NAND3xp33", "C", "A=1 B=1"), ("MAJIxp5", "A", "B=0 C=1"),
-             ("NOR2xp33", "A", "B=0"), ("AOI22xp5", "A1", "A2=1 B1=0 B2=0"))
+# the receivers of the correction's first benches keep their side states; every other pin takes its first
+FIRST_RECEIVERS = {("INVx1", "A"): None, ("NAND3xp33", "C"): "A=1 B=1", ("MAJIxp5", "A"): "B=0 C=1",
+                   ("NOR2xp33", "A"): "B=0", ("AOI22xp5", "A1"): "A2=1 B1=0 B2=0"}
 FIT_POINTS = tuple((copies, wire, slew) for copies in (1, 4) for wire in (0.0, 1.8) for slew in (10.0, 40.0))
 UNSEEN_POINTS = ((2, 0.6, 20.0), (3, 1.2, 28.0))
 RECEIVER_LOAD_FF = 1.0
+JUDGED = Path(__file__).resolve().parents[1] / "tests" / "cases" / "chains"
 
 
 def cell_name(base, flavour):
     return f"{base}_ASAP7_75t_{flavour}"
 
 
-def points(flavour):
-    """Every driver, receiver and two-stage point of a flavour, with whether the fit sees it."""
+def receivers():
+    """Every input pin of the catalogue as a receiver, with the side state that its bench holds."""
+    found = []
+    for base in cells.CATALOGUE:
+        cell = cells.cell(cell_name(base, "R"))
+        for pin in cell.inputs:
+            if (base, pin) in FIRST_RECEIVERS:
+                found.append((base, pin, FIRST_RECEIVERS[(base, pin)]))
+            else:
+                found.append((base, pin, cell.side_states(pin)[0].text if len(cell.inputs) > 1 else None))
+    return tuple(found)
+
+
+RECEIVERS = receivers()
+
+
+def _levels(name, pin, side):
+    cell = cells.cell(name)
+    states = [cell.side_state(pin, side)] if side else cell.side_states(pin)
+    return [tuple(sorted(state.levels)) for state in states]
+
+
+def pairings_of(chains):
+    """Every (driver cell, driver pin, driver side levels, receiver cell, receiver pin, fanout, wire) that a stage
+    of the chains uses; a stage without a side state stands for every state of its pin, and the last stage
+    drives copies of itself."""
+    found = set()
+    for case in chains:
+        for number, stage in enumerate(case.stages):
+            following = case.stages[number + 1] if number + 1 < len(case.stages) else stage
+            for levels in _levels(stage.cell, stage.pin, stage.side):
+                found.add((stage.cell, stage.pin, levels, following.cell, following.pin, stage.fanout,
+                           round(stage.wire_ff, 6)))
+    return found
+
+
+def judged_pairings(folder=JUDGED):
+    return pairings_of(chain.read_chain(path) for path in chain.chain_files([folder]))
+
+
+def pairing(point):
+    flavour = point["flavour"]
+    (driver, driver_pin, driver_side), (receiver, receiver_pin, _) = point["driver"], point["receiver"]
+    levels = _levels(cell_name(driver, flavour), driver_pin, driver_side)[0]
+    return (cell_name(driver, flavour), driver_pin, levels, cell_name(receiver, flavour), receiver_pin,
+            point["copies"], round(point["wire_ff"], 6))
+
+
+def points(flavour, left_out=None):
+    """Every driver, receiver and two-stage point of a flavour, with whether the fit sees it; a point whose
+    pairing of driver arc, receiver pin, fanout and wire a judged chain uses is left out."""
+    left_out = judged_pairings() if left_out is None else left_out
     found = []
     for driver in DRIVERS:
         for receiver in RECEIVERS:
             for kind, items in (("fit", FIT_POINTS), ("unseen", UNSEEN_POINTS)):
                 for copies, wire, slew in items:
-                    found.append({"flavour": flavour, "driver": driver, "receiver": receiver, "copies": copies,
-                                  "wire_ff": wire, "slew_ps": slew, "kind": kind})
+                    point = {"flavour": flavour, "driver": driver, "receiver": receiver, "copies": copies,
+                             "wire_ff": wire, "slew_ps": slew, "kind": kind}
+                    if pairing(point) not in left_out:
+                        found.append(point)
     return found
 
 

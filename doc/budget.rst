@@ -44,24 +44,24 @@ Runs
      - 1204
      - 1176
      - 1344
-   * - two-stage benches of the edge-shape correction
-     - 750
-     - 750
-     - 750
-   * - chain benches, 8 tuning and 16 judged chains, two input edges each
-     - 48
-     - 48
-     - 48
-   * - OpenSTA runs: the kit's Liberty and six candidates on the tuning chains, the kit's and the written Liberty on the judged chains
-     - 176
-     - 176
-     - 176
+   * - two-stage benches of the pin loads and the edge-shape correction, every pin as receiver, less the 18 points that judged stages use
+     - 2232
+     - 2232
+     - 2232
+   * - chain benches, 16 tuning chains under six pairs of pin model and form (each pair moves the bench window) and 24 judged chains, two input edges each
+     - 240
+     - 240
+     - 240
+   * - OpenSTA runs: the kit's Liberty and seven candidates on the tuning chains, the kit's and the written Liberty on the judged chains
+     - 352
+     - 352
+     - 352
 
 The energy of every output edge comes from the table runs, whose supply charge was already measured, so power adds only the leakage and input-energy runs above.
 
 At TT alone the supply sweep adds 1260 DC runs (84 arcs at 15 supplies; no arc needed a bisection) and the sizing sweep 471 FO4 runs (157 per flavour, the kit's sizing shared by both sweeps). A table-bench run takes 0.06 s for a short window and about 0.7 s for 480 ps slews at 12 fF, on one core with the 1 ps maximum step, and the SS runs at 960 ps are longer again. A gate-load run of AOI22xp5 at h = 8 holds 17 copies of the cell and took about 4 s.
 
-The CI sample runs the range pass of its three flavour and corner pairs (563 runs) and about 1600 characterisation runs, then the chain check at the three corners (96 chain benches), the supply sweep of its TT cells (90 runs) and the sizing sweep of INVx1_R (157 runs).
+The CI sample runs the range pass of its three flavour and corner pairs (563 runs) and about 1600 characterisation runs, then the chain check at the three corners (144 chain benches and 288 OpenSTA runs over the 24 judged chains), the supply sweep of its TT cells (90 runs) and the sizing sweep of INVx1_R (157 runs).
 
 Times
 -----

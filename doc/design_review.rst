@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture went through two design reviews before design work, the second after the table model, the driver-waveform replay, the effective pin load and the budget changed. A third review followed the change to corners, the CI sample and the calculator, a fourth the change to the written pin capacitance, and a fifth the plan for catalogue growth, power, sequential cells and mapped designs, before any of it was built. A rebuild of release 1.0.0 on another host added one more row. A further list of cases came from a reading of the architecture and the statement of work, with nothing simulated. Each finding is kept here with its failing case, its severity, the fix or the reason for none, and the test or run that covers it.
+The architecture went through two design reviews before design work, the second after the table model, the driver-waveform replay, the effective pin load and the budget changed. A third review followed the change to corners, the CI sample and the calculator, a fourth the change to the written pin capacitance, and a fifth the plan for catalogue growth, power, sequential cells and mapped designs, before any of it was built, and a sixth the plan for light paths. A rebuild of release 1.0.0 on another host added one more row. A further list of cases came from a reading of the architecture and the statement of work, with nothing simulated. Each finding is kept here with its failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 
 First review
 ------------
@@ -264,6 +264,61 @@ Not a review but a measurement: a fresh clone of release 1.0.0, built on a host 
      - high
      - The bend of every form is written without a cancelling pair and with m between 0 and 1; every parameter but a and b is pulled weakly towards a fixed value; derivatives by complex step and tolerances of 1e-12, then Newton steps to where the exact gradient vanishes; a term whose amplitude goes to zero switched off exactly; a later start, form or refinement replaces an earlier only past a stated margin; the minimax refinement became a least-squares fit of the 16th powers of the ratios; added grid points on three significant digits; one BLAS thread in every fit (the method, Same result on every host).
      - ``test_the_sample_refits_the_same_with_its_last_bits_moved``; ``test_the_sample_refits_the_same_on_baseline_loops_and_another_kernel``; ``test_a_form_pair_that_cancels_fails_the_moved_refit`` and ``test_a_form_pair_that_cancels_fails_the_baseline_refit`` (``tests/faults/cancelling_pair.patch``); ``test_a_richer_form_is_chosen_only_past_the_margin``; ``test_a_refinement_is_kept_only_past_the_margin``; ``test_added_grid_points_lie_on_three_significant_digits``; ``test_a_fit_runs_on_one_blas_thread``; ``test_a_term_switched_off_leaves_its_knees_at_their_pulls``
+
+Sixth review
+------------
+
+The sixth review read the plan for light paths, the locked catalogue of 45 cells and the flop's module, after release 1.1.0 read an unseen five-stage light path 7 to 9% slow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - X1
+     - A fanout-1 judged stage is the one-copy, no-wire point of the two-stage benches that the pin model is fitted on, so a split made and fitted on judged chains would leave ``chain_worst_pct`` judging paths that a fit has seen.
+     - high
+     - The split is made on the tuning chains, which gain a light family (seed 7707), and printed for the judged chains once the model is chosen. Every two-stage point whose pairing of driver arc, receiver pin, fanout and wire a judged stage uses is left out.
+     - ``test_two_stage_points_leave_out_every_pairing_of_the_judged_chains``; ``test_a_judged_stage_leaves_out_exactly_its_pairing``; ``test_split_parts_add_up_to_the_estimate_error``; ``make`` (the split in ``correction.json`` and in ``accuracy_CORNER.json``)
+   * - X2
+     - Liberty cannot carry the calculator's two loads, because OpenSTA's table calculators take one capacitance per pin and edge for delay and slew, and its receiver models act only with CCS driver tables.
+     - high
+     - Liberty carries one delay load per edge, chosen by OpenSTA's own error on the tuning chains with the light family, keeping the locked 10% first and the 2% fast rule second. The two-stage delay load is a candidate. The slew load stays in the calculator, and a CCS step is planned for a second load.
+     - ``test_written_capacitance_keeps_the_path_limit_first``; ``test_written_capacitance_without_a_candidate_inside_the_path_limit``; ``test_bench_capacitance_is_the_pin_delay_load``; ``make`` (``reports/capacitance_CORNER.json``)
+   * - X3
+     - A low end built to lie under the two-stage points proves nothing at stages never benched, and a delay load read off a table that reads slow can fall under the load start.
+     - high
+     - The low end is the table at the least candidate delay load (clamped at the load start) and the least candidate slew, less the arc's worst slow excess at its unseen points. Its coverage is printed on the two-stage points that the fit left out and on the judged chains.
+     - ``test_bracket_low_end_takes_the_least_candidate_load_in_both_orders``; ``test_bracket_low_end_takes_the_least_slew_of_the_stage_before``; ``test_bracket_low_end_is_clamped_at_the_load_start``; ``test_bracket_low_end_is_lowered_by_the_worst_slow_excess``; ``test_slow_excess_of_fresh_and_shipped_records``
+   * - X4
+     - A light family drawn through every kind meets cells that are listed but not built, and redrawing it as kinds are built would swap judged cases.
+     - high
+     - The family is drawn over the kinds built and kept at every corner (``--light --kinds``), committed and never redrawn, and later steps add chains with new seeds. A chain with a stage that has no model is refused under its pending row, and one that no row names fails the chain check.
+     - ``test_missing_model_fails``, ``test_arc_left_out_fails``, ``test_committed_cases_are_drawn`` (the light sets among them); ``test_a_light_chain_through_a_cell_without_a_model``
+   * - X5
+     - The two-core budget counted only ``signoff``'s arcs items, while its fault copies, its reference comparison and the judged chains grow too.
+     - high
+     - Each ``[[fault]]`` names the item that must fail, and the budget document gives the two-core time term by term.
+     - the budget document, two-core ``.ci/run`` of this release
+   * - X6
+     - The CI sample claimed every bench class, but the flop's hold, pulse-width and stored-state leakage benches never ran in CI.
+     - low
+     - The sample will run one point of every flop bench. Not built yet: the flop is not characterised.
+     - none yet
+   * - X7
+     - Fits outside ``fit.py`` could escape the rules of Same result on every host.
+     - low
+     - The constraint fits in ``sequential.py`` will follow those rules, with the same last-bits and second-kernel tests. Not built yet.
+     - none yet
+   * - X8
+     - A chain from a flop's CLK has one clock edge and QN's edge is set by D, yet the calculator times two input edges by the arc's sense.
+     - low
+     - Such a chain will time both QN edges and take the capture flop's setup for the D edge that arrives. Not built yet.
+     - none yet
 
 Later cases
 -----------

@@ -221,42 +221,48 @@ Pin capacitance
 
 OpenSTA takes each input pin as a capacitor of its written capacitance. A gate draws much of its charge after the driving edge has passed 50% (its Miller charge), so the charge over the full swing, C_in, overstates the load for delay. The effective load C_eff of a pin, for an edge arriving at it, is the capacitor that loads a driver like one copy of the pin: the slope of the gate-load delay per copy over the slope of the lumped-load table per fF, at the chain's edge and a load of four times C_in. Both slopes come from the pin's own gate-load and lumped-load benches, with the pin's own cell as driver.
 
-The written ``rise_capacitance`` and ``fall_capacitance`` follow one definition for the whole library, chosen among six candidates on the tuning chains under ``tests/cases/tuning``. A candidate is a value per side state (C_in, C_eff, or their midpoint) and a rule over the side states of a pin (the largest or the mean), because one value serves every state of a pin. ``capacitance`` is the mean of the two edges. ``arc-effort capacitance`` writes a library per candidate, times every tuning chain and input edge with OpenSTA on each and with the chain bench in ngspice, and takes the candidate with the smallest worst slow path error among those whose fast path errors stay within 2%. Candidates within one percentage point of that slow error go to the one with the smaller worst node-slew error, because one capacitance per pin cannot match delay and slew at once. If no candidate kept its fast errors within 2%, the one with the smallest fast error would be written, and the choice file says so. The tuning and the drawn judged chains pass through every side state of every pin with more than one state, so that the state with the larger error decides between the largest and the mean.
+The written ``rise_capacitance`` and ``fall_capacitance`` follow one definition for the whole library, chosen among seven candidates on the tuning chains under ``tests/cases/tuning``, the light family among them. Six candidates are a value per side state (C_in, C_eff, or their midpoint) and a rule over the side states of a pin (the largest or the mean), because one value serves every state of a pin. The seventh is the pin's two-stage delay load (see Pin loads), one value per pin and edge. ``capacitance`` is the mean of the two edges. OpenSTA's table calculators take one capacitance per pin and edge for delay and for slew alike, so Liberty carries a delay load only, and the calculator's slew load has no place in it. A second load would need receiver capacitances, which OpenSTA 3.1.0 uses only with CCS driver tables, and the project writes none yet.
+
+``arc-effort capacitance`` writes a library per candidate and times every tuning chain and input edge with OpenSTA on each and with the chain bench in ngspice. The candidates whose path errors all stay within the locked 10% go on. Among them, the one with the smallest worst slow path error among those whose fast path errors stay within 2% is written. Candidates within one percentage point of that slow error go to the one with the smaller worst node-slew error, because one capacitance per pin cannot match delay and slew at once. If no candidate kept every path within 10%, all would go on to the fast rule, and if none kept its fast errors within 2%, the one with the smallest fast error would be written. The choice file says which rule decided. The tuning and the drawn judged chains pass through every side state of every pin with more than one state, so that the state with the larger error decides between the largest and the mean.
 
 .. list-table::
    :header-rows: 1
    :widths: 28 24 24 24
 
-   * - candidate (``make``, ``build/reports/capacitance_tt.json``)
-     - fastest path error
-     - slowest path error
-     - worst node-slew error
+   * - candidate (``make``, ``build/reports/capacitance_CORNER.json``)
+     - TT paths, node slews
+     - FF
+     - SS
    * - C_in, largest over states
-     - +2.2%
-     - +7.4%
-     - 13.8%
+     - +2.3% to +10.9%, 15.1%
+     - +2.3% to +10.5%, 16.3%
+     - +2.4% to +10.5%, 15.1%
    * - C_in, mean over states
-     - +1.8%
-     - +7.2%
-     - 14.5%
+     - +1.9% to +10.8%, 15.5%
+     - +2.0% to +10.5%, 17.1%
+     - +2.0% to +10.5%, 15.8%
    * - C_eff, largest
-     - -4.1%
-     - +0.7%
-     - 20.6%
+     - -3.7% to +5.2%, 27.7%
+     - -3.4% to +6.8%, 25.2%
+     - -3.9% to +4.1%, 28.7%
    * - C_eff, mean
-     - -4.6%
-     - +0.7%
-     - 20.9%
+     - -4.2% to +3.8%, 27.7%
+     - -3.7% to +5.1%, 25.3%
+     - -4.4% to +2.7%, 28.7%
    * - midpoint, largest (written)
-     - -0.5%
-     - +3.8%
-     - 15.5%
+     - -0.2% to +6.7%, 20.1%
+     - -0.5% to +7.8%, 20.4%
+     - -0.3% to +6.0%, 20.9%
    * - midpoint, mean
-     - -0.8%
-     - +3.4%
-     - 16.5%
+     - -0.6% to +6.5%, 20.1%
+     - -0.6% to +7.0%, 20.7%
+     - -0.7% to +5.6%, 20.9%
+   * - two-stage delay load
+     - -5.0% to +3.1%, 29.9%
+     - -4.7% to +4.6%, 30.3%
+     - -4.5% to +2.1%, 28.6%
 
-The midpoint with the mean over states has the smallest slow error at TT, and the midpoint with the largest lies within one point of it with the smaller node-slew error. The written definition is therefore the midpoint of C_eff and C_in, the largest over the side states of a pin, measured over 16 tuning chain and input edge pairs at TT. The same rule chose the same definition at FF (-1.0% to +4.7%) and at SS (-0.4% to +3.1%), each over 16 pairs. C_in alone reads slow by up to 7.4%, and C_eff alone fast by up to 4.6%, which a margin screen must not accept. The parameter file prints C_in, C_eff and the written value of every arc and edge.
+Over the 32 tuning chain and input edge pairs of each corner the midpoint of C_eff and C_in, the largest over the side states of a pin, is written again at every corner. C_in alone reads slow by up to 10.9% and falls out on the path limit. C_eff and the two-stage delay load read the tuning chain tuning_08 with a rising input fast by 3.4 to 5.0%, past the 2% rule, because OpenSTA then takes the same small load for the slew that it hands on. The midpoint's fast error stays within 0.5%, and its worst slow error, 6.8%, 7.9% and 6.0% at TT, FF and SS, lies on the light chain light_tuning_05 with a falling input. The parameter file prints C_in, C_eff and the written value of every arc and edge.
 
 The written value belongs to no single driver. An INVx1 driver sees less than either C_eff or C_in of a pin: INVx1_SL into four copies of NAND3xp33_SL A behaves like 0.37 fF a copy on a rising and 0.41 fF on a falling edge, read off its own table, where 0.47 and 0.51 fF are written, so the INVx1_SL table at four times the written value reads that stage 14 to 15% slow (11 to 13% with the fit of release 1.0.0). This case is a listed miss in ``tests/misses.toml``. The written value is held to its own definition by a second simulation at the same pin instead (see Second simulations).
 
@@ -373,32 +379,40 @@ Each fault is a patch under ``tests/faults/`` that ``signoff`` applies to a copy
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 25 25 30
+   :widths: 16 16 16 28 24
 
    * - fault
      - patch
      - build
-     - caught by (``signoff`` item)
+     - caught by (``signoff`` items of the whole check)
+     - item named in the ``[[fault]]`` entry
    * - nor2_rise_fall_swapped
      - Liberty writer, NOR2xp33 tables
      - ``make library``
      - arcs, 94 delay and slew items of NOR2xp33 in every flavour at every corner, the first R at TT, A-Y fall at 392 ps and 5.09 fF (-11.5%)
+     - ``arcs:NOR2xp33_ASAP7_75t_R/tt/delay/A-Y/fall``
    * - input_cap_x1000
      - printed pin capacitances only
      - ``make library``
      - arcs, 135 capacitance items, every pin of every cell at every corner
+     - ``arcs:INVx1_ASAP7_75t_R/tt/capacitance/A`` (538.3 fF written, 0.614 fF by charge)
    * - nand3_positive_unate
      - Liberty writer, NAND3xp33 A sense
      - ``make library``
      - liberty, the senses of NAND3xp33 in every flavour at every corner
+     - ``liberty:NAND3xp33_ASAP7_75t_R/tt/senses``
    * - nand3_long_nmos
      - netlist preparation, M1 of NAND3xp33_R
      - ``make characterise library`` of NAND3xp33_R
      - arcs, 10 items of NAND3xp33_R at TT, 4 delay and 4 slew items of the falling edge and 2 leakage states, the first the leakage at A & !B & !C (14.0 pW written, 20.5 pW in ngspice)
+     - ``arcs:NAND3xp33_ASAP7_75t_R/tt/delay/C-Y/fall/between`` (72.1 ps written at 6.8 ps and 6.46 fF, 64.8 ps in ngspice, +11.3%)
    * - leakage_x10
      - Liberty writer, every leakage value
      - ``make library``
      - arcs, 142 leakage-state items, every cell at every corner, the first INVx1_R at TT with A low (354.1 pW written, 35.4 pW in ngspice)
+     - ``arcs:INVx1_ASAP7_75t_R/tt/leakage/!A``
+
+Each ``[[fault]]`` entry names one item that must fail, so that the sign-off judges that item in the copy. With the items named, ``signoff run signoff/arc-effort.toml --only faults`` caught every fault by its named item in 197 s on eight cores, against 229 s for the faults of the whole run before (``build/signoff/arc-effort/report.json``). The named item of nand3_long_nmos is a falling delay, the change that the fault makes, and not the leakage of a stacked off-state, which the method knows only to tens of percent (see Power).
 
 Chain calculator
 ----------------
@@ -424,7 +438,7 @@ Chain calculator
    * - ``stage.wire_ff``
      - wire capacitance on the stage output
 
-The load of a stage is its fanout times the load of one copy of the next pin, plus the wire. A copy loads the driver differently for its delay and for its output slew, so the calculator carries up to two loads per pin and edge arriving at it. Each is a ratio of a gate-load slope per copy to a lumped-load slope per fF, taken from the pin's own benches at the chain's edge and a load of four times C_in.
+The load of a stage is its fanout times the load of one copy of the next pin, plus the wire. A copy loads the driver differently for its delay and for its output slew, so the calculator carries two loads per pin and edge arriving at it, the pin model. Two pin models are built. The gate model takes ratios of a gate-load slope per copy to a lumped-load slope per fF, from the pin's own benches at the chain's edge and a load of four times C_in (C_eff for delay, C_slew for slew). The bench model takes the loads that bring a driver's own tables closest to ngspice on the two-stage benches (see Pin loads). The estimate uses the pin model chosen on the tuning chains.
 
 .. list-table::
    :header-rows: 1
@@ -435,8 +449,8 @@ The load of a stage is its fanout times the load of one copy of the next pin, pl
      - slew load of a copy
      - use
    * - estimate
-     - C_eff (delay slope ratio)
-     - C_slew (output-slew slope ratio)
+     - the chosen pin model's delay load (two-stage delay load, or C_eff)
+     - the chosen pin model's slew load (two-stage slew load, or C_slew)
      - the best estimate, with the edge-shape correction of the chosen form
    * - effective
      - C_eff
@@ -447,63 +461,154 @@ The load of a stage is its fanout times the load of one copy of the next pin, pl
      - C_in
      - reported beside the estimate, no correction
    * - low and high
-     - every value from the least to the greatest of C_in and C_eff
-     - every value from the least to the greatest of C_in, C_eff and C_slew
+     - C_in, C_eff and the two-stage delay load
+     - C_in, C_eff, C_slew and both two-stage loads
      - the bracket (see Bracket)
 
-A copy slows the driver's output edge more than the capacitor of equal delay does (C_slew lies above C_eff on most pins), so a calculator that used C_eff for both read every gate-loaded node's slew low and the next stage fast (node slews 30% low at worst on the judged chains). The largest of a pin's side states is taken for every load.
+A copy slows the driver's output edge more than the capacitor of equal delay does (the slew loads lie above the delay loads on most pins), so a calculator that used one load for both read every gate-loaded node's slew low and the next stage fast (node slews 30% low at worst on the judged chains with C_eff). The gate model takes the largest of a pin's side states for every load, and the bench model has one value per pin and edge.
 
 The calculator propagates arrivals like a timing analyser. Each stage is timed from every output edge of the stage before, through every side state that the stage allows, and for each output edge the latest arrival is kept with its slew. A stage that names no side state is therefore timed through all of its states, so an XOR2xp5 stage cannot hide its slower output edge from the stages after it. The path delay of an input edge is the latest arrival at the chain output over its output edges. A stage whose input slew or load lies outside the written grid is an error that names the stage and the range, unless ``--extrapolate`` is given, and then the stage is marked.
+
+Two-stage benches
+-----------------
+
+A two-stage bench is a driver fed the recorded edge, with a number of copies of a receiver pin and a wire on its node, and one receiver into 1 fF. The drivers are INVx1 A, NAND3xp33 A (B = C = 1), NOR2xp33 B (A = 0), MAJIxp5 A (B = 1, C = 0) and XOR2xp5 A (B = 1). Every input pin of the catalogue is a receiver, in one side state (the first that the cell's side states list, or the state that the first benches of the correction used), so that every pin of the calculator has a pin model of its own. The fit points are 1 and 4 copies, 0 and 1.8 fF of wire and driver inputs of 10 and 40 ps. The unseen points are 2 copies with 0.6 fF at 20 ps and 3 copies with 1.2 fF at 28 ps. A point whose pairing of driver arc (cell, pin and side state), receiver pin, fanout and wire is used by a stage of a judged chain is left out, so that no judged stage is a point that a fit has seen (the last stage of a chain drives copies of its own pin). That leaves 2232 of the 2250 points of the three flavours at every corner, each run once for a rising and a falling input.
+
+Each run gives two things. The driver's own delay and node slew, at its own input edge, give the pin loads (see Pin loads). The receiver's delay against its table at the node's measured slew gives the edge-shape correction.
+
+Pin loads
+---------
+
+The pin loads of the bench model are the loads of one copy of a pin that bring the driver's own tables closest to ngspice over the two-stage fit points: for the delay load, the driver's delay table at its input slew and at copies times the load plus the wire, against the measured driver delay, and for the slew load, its slew table against the measured node slew. Each is one value per pin and per edge arriving at the pin, fitted by bounded least squares of the relative error over the five drivers and eight fit points (40 runs), between 0.2 and 3 times the pin's charge over swing, and written on five digits. A load at either end of that search fails the fit. The fitted loads are judged at the unseen points of the same pin and edge, and ``build/model/CORNER/loads.json`` holds every load with its root-mean-square and worst error at the fit and the unseen points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure (``make``, ``build/model/CORNER/loads.json``)
+     - TT
+     - FF
+     - SS
+   * - delay load over C_in, least to greatest
+     - 0.65 to 1.09
+     - 0.66 to 1.13
+     - 0.69 to 1.06
+   * - delay, worst error at an unseen point
+     - -3.1% (NOR2xp33_R A, falling)
+     - +3.7% (NOR2xp33_R A, falling)
+     - -3.0% (MAJIxp5_SL A, rising)
+   * - node slew, worst error at an unseen point
+     - -11.6% (XOR2xp5_R B, rising)
+     - +12.2% (MAJIxp5_SL A, falling)
+     - +10.6% (MAJIxp5_R B, falling)
+
+One constant per pin and edge is a compromise over the drivers and loads. A lone copy on a bare node loads a fast driver less than copies on a slower node, because less of its Miller charge flows before the node's 50% point: INVx1_SL at 20 ps into one copy of NAND3xp33_SL A reads 0.29 fF (rising) and 0.32 fF (falling) off its own table, into four copies 0.36 and 0.40 fF, where the fitted loads are 0.378 and 0.426 fF. That is a listed miss (see Second simulations). A load that follows the node's slew would remove it, and is not built.
+
+The estimate's pin model (gate or bench) and the edge-shape correction's form are chosen together on the tuning chains, by the smallest worst path error of the estimate. The gate model comes first and the forms in their order, and a later pair must beat an earlier one by a quarter of a percentage point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 23 23 24
+
+   * - pin model and form (``make``, ``build/model/CORNER/correction.json``)
+     - tuning paths, TT
+     - FF
+     - SS
+   * - gate, none
+     - -0.12% to +7.15%
+     - -0.59% to +8.40%
+     - -0.53% to +5.85%
+   * - gate, linear
+     - +1.12% to +8.36%
+     - +0.55% to +8.70%
+     - +1.31% to +7.47%
+   * - gate, slow_node
+     - +0.58% to +7.78%
+     - +0.13% to +8.56%
+     - +0.72% to +6.71%
+   * - bench, none (chosen at every corner)
+     - -1.84% to +4.75%
+     - -1.94% to +5.93%
+     - -1.93% to +3.68%
+   * - bench, linear
+     - -0.47% to +5.94%
+     - -0.79% to +6.22%
+     - -0.11% to +5.21%
+   * - bench, slow_node
+     - -0.91% to +5.38%
+     - -1.22% to +6.09%
+     - -0.70% to +4.47%
 
 Edge-shape correction
 ---------------------
 
-The tables replay the recorded chain edge. A node driven by a gate, with the receivers' Miller charge on it, slows just after 50%, so a receiver on such a node can be slower than its table at the node's own 10-90% slew. This belongs to the driving node, and a receiver's own gate-load bench cannot see it, because its input comes from the same inverter chain as the recorded edge. It is measured in a two-stage bench: a driver (INVx1 A, NAND3xp33 A, NOR2xp33 B, MAJIxp5 A or XOR2xp5 A) fed the recorded edge, with a number of copies of a receiver pin (INVx1 A, NAND3xp33 C, MAJIxp5 A, NOR2xp33 A or AOI22xp5 A1) and a wire on its node, and one receiver into 1 fF. The difference between the receiver's delay and its table at the node's measured slew is the extra delay. The fit points are 1 and 4 copies, 0 and 1.8 fF of wire and driver inputs of 10 and 40 ps. The unseen points are 2 copies with 0.6 fF at 20 ps and 3 copies with 1.2 fF at 28 ps. That is 750 runs for the three flavours.
+The tables replay the recorded chain edge. A node driven by a gate, with the receivers' Miller charge on it, slows just after 50%, so a receiver on such a node can be slower than its table at the node's own 10-90% slew. This belongs to the driving node, and a receiver's own gate-load bench cannot see it, because its input comes from the same inverter chain as the recorded edge. The difference between a two-stage receiver's delay and its table at the node's measured slew is the extra delay.
 
-Two forms are fitted per flavour by least squares, each one constant times a term: the node slew (linear), or the node slew times its ratio to the receiver's own table delay (slow_node), which grows where the receiver switches while its input is still on its way. The receiver delay in that ratio is held at 2 ps or more, because a slow input at a light load can give a delay near zero. The form is chosen on the tuning chains by the smallest worst path error of the estimate, and a form with a term must beat the simpler one by a quarter of a percentage point.
+Two forms are fitted per flavour by least squares, each one constant times a term: the node slew (linear), or the node slew times its ratio to the receiver's own table delay (slow_node), which grows where the receiver switches while its input is still on its way. The receiver delay in that ratio is held at 2 ps or more, because a slow input at a light load can give a delay near zero. The form is chosen with the pin model (see Pin loads).
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 10 19 19 19 19
+   :widths: 18 12 24 24 22
 
    * - form (``make``, ``build/model/tt/correction.json``)
      - flavour
      - constant
      - rms, fit / unseen points (ps)
      - worst unseen point (ps)
-     - tuning paths (estimate)
    * - none
      - R, L, SL
      - 0
-     - 0.99 / 0.77, 0.62 / 0.46, 0.41 / 0.30
-     - 2.63, 1.58, 1.16
-     - -0.7% to +4.1%
+     - 1.13 / 0.93, 0.74 / 0.57, 0.53 / 0.41
+     - 5.16, 2.90, 1.65
    * - linear
      - R, L, SL
-     - 0.0144, 0.0097, 0.0053
-     - 0.67 / 0.57, 0.45 / 0.34, 0.35 / 0.26
-     - 1.36, 1.01, 0.84
-     - +0.9% to +5.9%
+     - 0.0117, 0.0103, 0.0068
+     - 0.92 / 0.87, 0.55 / 0.47, 0.43 / 0.35
+     - 4.00, 2.04, 1.14
    * - slow_node
      - R, L, SL
-     - 0.0055, 0.0030, 0.0015
-     - 0.60 / 0.51, 0.40 / 0.28, 0.33 / 0.23
-     - 1.27, 0.92, 0.76
-     - +0.4% to +5.1%
+     - 0.0043, 0.0029, 0.0015
+     - 0.90 / 0.86, 0.54 / 0.46, 0.43 / 0.35
+     - 4.09, 2.18, 1.27
 
-At the two-stage points the receiver reads up to 4.0 ps over its table in R at TT (a ratio of 2.0 to the limit, at a fit point), and slow_node halves the worst unseen residual. On the tuning chains, though, the estimate is best with no correction, at every corner (worst path error 4.1% at TT, 3.3% at FF and 1.9% at SS with none), and so no correction is applied. The slew load already makes the predicted node slews exceed the measured ones at several nodes, which moves the next stage's delay in the same direction as the correction would. The two-stage figures stay in the choice file, and the form is chosen again at every build.
+At the two-stage points the receiver reads up to 5.2 ps over its table in R at TT, and a correction removes about a fifth of the worst unseen residual. On the tuning chains, though, the estimate is best with no correction (see Pin loads), and so none is applied. The two-stage figures stay in the choice file, and the form is chosen again at every build.
 
 Bracket
 -------
 
-Each path is printed as the estimate and a bracket. The bracket is the range of the model's path delay when the load of every pin copy may take any value between the least and the greatest of its definitions: C_in and C_eff for the stage delay, and C_in, C_eff and C_slew for the output slew. It is carried stage by stage as intervals. A stage's input slew lies in an interval, its loads lie in their intervals, and its delay and output slew span the least and the greatest value of the table form over five input slews spread evenly in log across the slew interval and over the two ends and the middle of each load interval. Each end of the arrival adds its own end of the stage delay. Where several side states or input edges reach one output edge, each end of the latest arrival is the latest of that end, and the output slew interval is the union of theirs. No edge-shape correction is applied to either end.
+Each path is printed as the estimate and a bracket, carried stage by stage. A stage's input slew lies in an interval, and each pin copy on its output may take any of its candidate loads: C_in, C_eff and the two-stage delay load for the stage delay, and C_in, C_eff, C_slew and both two-stage loads for the output slew.
 
-The low end is therefore never above the high end, on every path, however the definitions of a pin are ordered. That was not so when the low end was the C_eff timing and the high end the C_in timing, because C_eff lies above C_in on some pins. Taking the largest over a pin's side states, as the calculator does, C_eff over C_in runs from 0.68 to 1.18 over the 270 pin-edges of the three corners and lies above 1 on 8 of them, the largest on XOR2xp5_SL B rising at FF (``make``, ``build/model``). With the old ends the judged chain drawn_04 with a falling input read 112.0 ps on C_eff and 111.0 ps on C_in at FF (``reports/chains_ff.csv`` of the build before this definition). The C_eff and C_in timings are still reported as ``effective`` and ``charge``, and both lie inside the bracket, as does the estimate while no correction is chosen. Neither end is a proven bound on the circuit: the chain check counts the judged paths whose ngspice delay lies outside the bracket and lists each by name, and a report row whose low end lies above its high end fails the check.
+The high end takes the greatest delay and output slew of the table form over five input slews spread evenly in log across the slew interval and over the least, the middle and the greatest candidate load. The low end takes the table at the least input slew and at the least candidate load, clamped at the load axis start, less the arc's worst slow excess at its unseen points (the largest amount by which that delay table read above ngspice there, or nought). The least output slew, at the least slew load, becomes the next stage's least input slew. Where several side states or input edges reach one output edge, each end of the latest arrival is the latest of that end, and the output slew interval is the union of theirs. No edge-shape correction is applied to either end. The clamped least load is one of the loads of the high end, so the low end is never above the high end, and a report row whose low end lies above its high end fails the check.
+
+Neither end is a proven bound on the circuit. The high end carries no excess of its own, and a receiver that reads slower than its table on a gate-driven node (the edge-shape effect) can lie above it. Coverage is counted on the two-stage points that the fit left out, by ``arc-effort correction``, and on the judged chains, by ``arc-effort chains``, which lists every judged path outside the bracket by name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - inside the bracket (``make``)
+     - TT
+     - FF
+     - SS
+   * - two-stage unseen points, both input edges
+     - 856 of 900
+     - 857 of 900
+     - 843 of 900
+   * - judged chains, both input edges
+     - 48 of 48
+     - 48 of 48
+     - 48 of 48
+
+Of the two-stage points outside, 44 of 44 at TT, 41 of 43 at FF and 56 of 57 at SS lie above the high end, and most have an XOR2xp5 receiver (39, 40 and 46 of them), whose delay on a gate-driven node exceeds its table most. Release 1.1.0's bracket, whose low end was the least of the C_in and C_eff timings, left 10, 15 and 8 of its 32 judged paths outside at TT, FF and SS, and 15, 16 and 8 of the 16 light judged paths, every one of them under the low end.
 
 Chain check
 -----------
 
-Two sets of chains are timed. The judged chains under ``tests/cases/chains`` give the path figures and never take part in a choice: eight written for the first release and eight drawn with seed 1101. The tuning chains under ``tests/cases/tuning`` (eight, drawn with seed 2202) choose the written pin capacitance and are never reported as path figures. ``python -m arc_effort.draw`` draws both sets: five to eight stages, at least three cell kinds per chain, half the chains in one flavour and half mixed, fanout 1 to 4, wire 0 to 2.5 fF, an input slew of 10 to 40 ps, two chains with fanout 1 and no wire on every stage, and every side state of every pin with more than one state on some stage.
+Two sets of chains are timed. The judged chains under ``tests/cases/chains`` give the path figures and never take part in a choice: eight written for the first release, eight drawn with seed 1101 and the eight light chains drawn with seed 8808. The tuning chains under ``tests/cases/tuning`` (eight drawn with seed 2202 and eight light ones with seed 7707) choose the pin model, the correction's form and the written pin capacitance, and are never reported as path figures. ``python -m arc_effort.draw`` draws every set: five to eight stages, at least three cell kinds per chain, half the chains in one flavour and half mixed, an input slew of 10 to 40 ps, and every side state of every pin with more than one state on some stage. A plain set has fanout 1 to 4 and wire 0 to 2.5 fF, with two chains of fanout 1 and no wire on every stage. A light set (``--light --kinds``) has fanout 1 and no wire on every stage and is drawn over the named kinds only, each of which must be built and kept in every flavour at every corner. A later catalogue step adds light chains through its new kinds with a new seed, and never redraws a committed set.
+
+The estimate's error at every stage is split into three parts that add up to it, for the stage delay and for the output slew: the table at ngspice's own input slew and at the pin's charge over swing (the load that ngspice measured for the pin), the move from that load to the estimate's load, and the move from ngspice's input slew to the slew that the estimate handed on. ``arc-effort correction`` prints the split over the tuning chains, per band of charge load, and ``arc-effort chains`` prints it over the judged chains, with the pin model already chosen. Every stage row of ``chain_stages_CORNER.csv`` carries its parts.
+
+A stage whose cell has no model at the corner, or is left out of the written library there, cannot be timed. The chain is then printed as refused under the pending row that names the cell (``arc-effort:liberty:CELL/CORNER/present``) or its arc (``arc:CELL/PIN``), and a chain that no row covers fails the chain check.
 
 Every chain is timed four ways for a rising and a falling input.
 
@@ -573,7 +678,7 @@ The accuracy bench prints every figure as the worst over the corners and over th
 Accuracy
 --------
 
-The figures below were produced by ``make`` followed by ``signoff run signoff/arc-effort.toml --release`` on all 18 cells at three corners. The first three and the chain figures are ``[[spec]]`` rows of the sign-off, printed by the ``accuracy`` bench as the worst over the corners. The chain figures are taken over the 16 judged chains and both input edges at each corner. Every cell is kept at every corner, so every pair is timed.
+The figures below were produced by ``make`` and ``signoff run signoff/arc-effort.toml`` on all 18 cells at three corners. The first three and the chain figures are ``[[spec]]`` rows of the sign-off, printed by the ``accuracy`` bench as the worst over the corners. The chain figures are taken over the 24 judged chains (the light family among them) and both input edges at each corner. Every cell is kept at every corner, so every pair is timed.
 
 .. list-table::
    :header-rows: 1
@@ -591,101 +696,99 @@ The figures below were produced by ``make`` followed by ``signoff run signoff/ar
      - 1.0
    * - worst unseen-point ratio, table form, kept arcs
      - 0.68
-     - 0.79
-     - 0.86
+     - 0.69
+     - 0.74
+     - 1.0
+   * - worst unseen-point ratio, energy tables, kept arcs
+     - 0.34
+     - 0.47
+     - 0.29
      - 1.0
    * - unseen points judged
      - 1876
      - 1848
      - 2016
      - 16 or more
-   * - ``signoff`` arcs items (delay, slew and capacitance, on and between grid points and at bends)
-     - 3021 of 3021 pass over the three corners
+   * - ``signoff`` arcs items (delay, slew, capacitance, energy and leakage, on and between grid points and at bends)
+     - 2845 of 2845 pass over the three corners
      -
      -
      - 5% or 2 ps
    * - median error against the kit's tables of the corner (``signoff`` reference)
-     - 4.5%
-     - 4.8%
-     - 5.0%
+     - 4.39%
+     - 4.51%
+     - 4.88%
      - 25%
    * - worst path error of the calculator's estimate against the chain bench
+     - 5.2%
      - 6.0%
-     - 6.2%
-     - 4.2%
+     - 4.0%
      - 10%
    * - worst path error of OpenSTA on the written Liberty against the chain bench
-     - 6.3%
-     - 6.6%
-     - 4.8%
+     - 7.0%
+     - 7.9%
+     - 6.0%
      - 10%
    * - median path error of the calculator against OpenSTA on the kit's Liberty
-     - 3.6%
-     - 4.8%
-     - 2.1%
+     - 4.7%
+     - 5.8%
+     - 2.8%
      - 25%
    * - chain and input edge pairs timed without refusal
-     - 32
-     - 32
-     - 32
+     - 48
+     - 48
+     - 48
      - 12 or more
 
-Against the build before the staged form and the refinement of every fit, the worst unseen-point ratio fell from 0.78 to 0.68 at TT and stayed at 0.79 at FF, and at SS it is 0.86 with XOR2xp5_R back in the library, whose four arcs there reach 0.70, 0.37, 0.64 and 0.44 (A with B = 0 and B = 1, B with A = 0 and A = 1). The worst path error of the estimate rose from 4.7% to 6.0% at TT and from 4.9% to 6.2% at FF, both on drawn_03, a chain of fanout-1 stages without wire. There the stages of MAJIxp5_L read 0.3 to 0.4 ps slower than before: the staged form now kept for their falling delays lies up to 0.6 ps above the measured table points at the lightest load, which the 2 ps floor of the limit allows, and the refinement spends that room to lower the worst ratio elsewhere in the table.
+Release 1.1.0 read the same 48 pairs (its 32 and the light family timed on its models) with a worst estimate error of 7.4%, 8.5% and 6.4% at TT, FF and SS, all on light_06 with a falling input, and 6.8%, 7.7% and 5.6% over its own 32 pairs. The bench pin model takes that to 5.2%, 6.0% and 4.0%, still on light_06, a chain of fanout-1 stages whose pins load a lone copy less than their fitted constant (see Pin loads). OpenSTA on the written Liberty is unchanged, because the written capacitance is the same definition on the same models, and its worst, 7.0%, 7.9% and 6.0% on drawn_03, stays above the 5% that the calculator now meets at SS only.
 
 The random probe (``arc-effort probe --corner CORNER --seed 2026 --count 40``, on a build folder holding copies of the shipped models) scored worst ratios of 0.672 at TT (NAND3xp33_SL C, output slew falling, at 117 ps and 2.63 fF), 0.858 at FF (the same arc at 112 ps and 2.72 fF) and 0.704 at SS (MAJIxp5_SL C, output slew falling, at 84 ps and 1.23 fF), 160 values at each corner, none above 1. The same probe on XOR2xp5_R alone at SS with seed 1919 scored 0.597 (A with B = 0, delay falling, at 12.7 ps and 2.40 fF). It is a score and gates nothing.
 
-Two sets of chains that took part in no choice are timed at every review: eight drawn with seed 3303 (``review_*``) and eight drawn with seed 4404 for this release (``release_*``), both under ``tests/cases/review``. They were timed once at each corner by ``arc-effort chains --corner CORNER tests/cases/review/*.toml`` on the shipped models, in a build folder of their own (``reports/review/chains_CORNER.csv``). Signed path errors, fastest to slowest, with the median, over 16 path-edges per set and corner:
+Four sets of chains that took part in no choice are timed at every review, each drawn at a review with a seed used nowhere else: ``review_*`` (seed 3303), ``release_*`` (4404), ``rebuild_*`` (5505) and ``power_*`` (6606), all under ``tests/cases/review``. They were timed at each corner on the models of this build by ``arc-effort chains --corner CORNER tests/cases/review/*.toml`` on the shipped models, in a build folder of their own (``reports/review/chains_CORNER.csv``). Signed path errors, fastest to slowest, with the median, over 16 path-edges per set and corner:
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 13 13 13 13 13 13
+   :widths: 16 14 14 14 14 14 14
 
-   * - timing
-     - TT, 3303
-     - TT, 4404
-     - FF, 3303
-     - FF, 4404
-     - SS, 3303
-     - SS, 4404
-   * - estimate
-     - -1.1 to +4.3% (+0.8%)
-     - -0.3 to +5.5% (+1.2%)
-     - -1.3 to +4.5% (+1.8%)
-     - -0.3 to +6.1% (+1.6%)
-     - -0.9 to +3.6% (+0.8%)
-     - -1.0 to +5.4% (+1.1%)
-   * - low end
-     - -4.5 to +2.2% (-1.2%)
-     - -3.5 to +2.1% (-0.7%)
-     - -3.9 to +1.9% (-0.4%)
-     - -3.1 to +2.2% (+0.2%)
-     - -4.5 to +1.4% (-1.5%)
-     - -4.2 to +2.0% (-1.2%)
-   * - high end
-     - +3.2 to +12.8% (+5.9%)
-     - +3.4 to +14.8% (+5.7%)
-     - +3.1 to +12.5% (+6.4%)
-     - +4.2 to +13.4% (+5.6%)
-     - +2.8 to +12.1% (+6.1%)
-     - +3.1 to +12.5% (+5.6%)
-   * - OpenSTA, written Liberty
-     - -0.9 to +5.2% (+1.7%)
-     - +0.0 to +5.1% (+1.6%)
-     - -1.1 to +4.7% (+2.5%)
-     - +0.0 to +4.9% (+2.0%)
-     - -1.2 to +4.2% (+1.8%)
-     - -0.3 to +4.7% (+1.6%)
-   * - OpenSTA, kit's Liberty
-     - +0.9 to +12.9% (+5.1%)
-     - +1.8 to +13.5% (+4.8%)
-     - +2.0 to +14.8% (+6.2%)
-     - +3.8 to +15.8% (+5.8%)
-     - -0.7 to +9.2% (+3.9%)
-     - -0.6 to +9.1% (+2.8%)
+   * - set
+     - estimate, TT
+     - OpenSTA written, TT
+     - estimate, FF
+     - OpenSTA written, FF
+     - estimate, SS
+     - OpenSTA written, SS
+   * - ``review_*``
+     - -3.0 to +4.4% (-1.2%)
+     - -0.9 to +7.1% (+1.9%)
+     - -3.7 to +4.8% (-0.5%)
+     - -0.9 to +7.3% (+2.5%)
+     - -2.4 to +3.1% (-0.8%)
+     - -1.1 to +5.5% (+2.0%)
+   * - ``release_*``
+     - -2.5 to +7.0% (+0.1%)
+     - +0.0 to +8.2% (+2.1%)
+     - -2.0 to +6.7% (+0.0%)
+     - -0.0 to +8.1% (+2.1%)
+     - -2.7 to +4.9% (+0.3%)
+     - -0.4 to +5.5% (+1.9%)
+   * - ``rebuild_*``
+     - -3.2 to +4.0% (-0.1%)
+     - +0.1 to +5.2% (+1.7%)
+     - -2.6 to +4.1% (+0.3%)
+     - +0.2 to +6.3% (+2.2%)
+     - -2.9 to +3.0% (+0.1%)
+     - -0.3 to +5.2% (+1.4%)
+   * - ``power_*``
+     - -1.6 to +3.7% (-0.4%)
+     - +0.3 to +6.0% (+1.7%)
+     - -1.7 to +5.1% (-0.1%)
+     - +0.0 to +7.1% (+2.5%)
+     - -1.7 to +2.9% (+0.2%)
+     - +0.5 to +5.1% (+1.5%)
 
-ngspice lay under the low end of the bracket on 6 of 32 path-edges at TT, 16 of 32 at FF and 4 of 32 at SS, by 0.1 to 6.5 ps, and over the high end on none. The largest misses are release_08 rise (4.4 ps at TT, 3.4 ps at FF and 6.5 ps at SS, 2% of the path) and release_03 fall (2.4 to 2.8 ps). review_04, review_07 and review_08, which pass through XOR2xp5_R, are timed at SS for the first time: the estimate reads them within -0.9% and +2.4%, and OpenSTA on the written Liberty within -1.2% and +2.3%. The estimate's node slews read -6.3% to +23.6% against the chain bench over the three corners.
+ngspice lies inside the bracket on every one of the 64 path-edges at every corner. The worst estimate, 7.0%, 6.7% and 4.9% at TT, FF and SS, all on release_04 with a rising input, compares with 8.7%, 8.3% and 6.0% on release 1.1.0's models over the first three sets, and OpenSTA on the written Liberty reads up to 8.2% slow.
 
-Signed path errors against the chain bench (``make``, ``reports/accuracy_CORNER.json``), fastest, median and slowest:
+Signed path errors against the chain bench over the 48 judged pairs of each corner (``make``, ``reports/chains_CORNER.csv``), fastest, median and slowest:
 
 .. list-table::
    :header-rows: 1
@@ -695,40 +798,170 @@ Signed path errors against the chain bench (``make``, ``reports/accuracy_CORNER.
      - TT
      - FF
      - SS
-   * - calculator, estimate
-     - -2.3, +1.7, +6.0%
-     - -2.9, +1.7, +6.2%
-     - -3.0, +1.5, +4.2%
+   * - calculator, estimate (bench pin model)
+     - -2.3, +1.5, +5.2%
+     - -2.4, +1.5, +6.0%
+     - -2.6, +1.4, +4.0%
+   * - release 1.1.0's estimate (gate pin model)
+     - -1.0, +2.5, +7.4%
+     - -0.9, +2.9, +8.5%
+     - -3.2, +2.5, +6.4%
    * - calculator, low end of the bracket
-     - -8.3, -1.2, +2.4%
-     - -7.9, -0.8, +3.2%
-     - -9.2, -1.2, +1.5%
+     - -15.5, -7.6, -2.6%
+     - -10.5, -6.0, -1.7%
+     - -24.3, -10.8, -3.3%
    * - calculator, high end of the bracket
-     - +0.9, +7.3, +13.2%
-     - +0.9, +7.1, +12.7%
-     - +0.7, +7.6, +11.8%
+     - +0.2, +9.2, +14.7%
+     - +0.7, +9.0, +14.9%
+     - +0.2, +8.9, +14.2%
    * - calculator, C_eff loads (effective)
-     - -8.3, -1.0, +2.4%
-     - -7.9, -0.5, +3.2%
-     - -9.2, -1.1, +1.5%
+     - -7.3, +0.2, +5.9%
+     - -5.9, +0.8, +7.3%
+     - -9.6, -0.6, +5.0%
    * - calculator, C_in loads (charge)
-     - -0.9, +6.4, +11.6%
-     - -1.5, +6.1, +11.3%
-     - -0.9, +6.7, +10.2%
+     - -1.5, +7.8, +13.0%
+     - -1.6, +7.4, +13.3%
+     - -1.4, +6.9, +12.4%
    * - OpenSTA on the written Liberty
-     - -1.6, +2.2, +6.3%
-     - -1.6, +2.0, +6.6%
-     - -1.3, +2.1, +4.8%
+     - -2.0, +3.3, +7.0%
+     - -1.7, +3.4, +7.9%
+     - -1.8, +2.7, +6.0%
    * - OpenSTA on the kit's Liberty
-     - +0.1, +5.4, +13.0%
-     - +1.0, +7.0, +15.0%
-     - -1.4, +3.4, +9.8%
+     - +0.1, +6.1, +13.0%
+     - +1.0, +7.5, +15.0%
+     - -1.4, +4.1, +10.3%
 
-The estimate reads slow on most paths, by up to 6.2% (drawn_03 at FF), and fast by up to 3.0%. With C_eff loads alone the same calculator read up to 9.2% fast, on decoder_r, whose INVx1 stages drive fanout 4 with 0.8 and 1.5 fF of wire. ngspice lies outside the bracket on 8 of 32 paths at TT, 11 of 32 at FF and 7 of 32 at SS, every one under its low end, by 0.02 to 1.8 ps. The ends that the bracket had before, the C_eff and the C_in timing of the same models, missed 9, 13 and 8, and at FF they were out of order on drawn_04 with a falling input (112.1 ps on C_eff, 111.2 ps on C_in), where the bracket now runs from 109.7 to 113.9 ps and holds ngspice's 112.9 ps. On the build before, with its models, the old ends missed 9 of 32 at TT, 10 of 32 at FF and 4 of 26 at SS. Every path outside is listed in ``accuracy_CORNER.json`` and printed by ``arc-effort chains``. OpenSTA on the kit's Liberty reads slow on nearly every path, by up to 15.0% at FF.
+The estimate reads slow on most paths, with a median of +1.4 to +1.5% against +2.5 to +2.9% in release 1.1.0, and the light family still reads slow throughout (medians +2.7%, +3.1% and +2.4%). ngspice lies inside the bracket on every judged pair at every corner, where release 1.1.0's bracket left 25, 31 and 16 of the 48 outside, all under the low end. The bracket is wider than before: its low end runs 2 to 24% under ngspice. Every path outside would be listed in ``accuracy_CORNER.json`` and printed by ``arc-effort chains``. OpenSTA on the kit's Liberty reads slow on nearly every path, by up to 15.0% at FF.
 
-Node slews are read less well than path delays: against the measured 10-90% slews of the chain bench the estimate lies between -8% and +33% over the corners, the C_eff timing between -31% and +17%, OpenSTA on the written Liberty between -23% and +10%, and OpenSTA on the kit's Liberty between -18% and +20%. The estimate's largest misses are slow, on nodes that a weak stage drives into one or two light pins (NOR2xp33_R B into a 0.72 fF load at TT: 28.9 ps against 21.8 ps), where the slew load taken from the pin's own gate-load bench is too large.
+The split of the estimate's stage errors over the judged chains, with the pin model chosen (``make``, ``arc-effort chains``, mean per band of charge load, ps):
 
-Signed path errors of the calculator over the judged chains per flavour, with C_eff loads for delay and slew (before the slew load) and as the estimate (after), fastest, median and slowest:
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 10 10 10 10 12 11 11
+
+   * - corner, band
+     - stages
+     - delay error
+     - table
+     - load
+     - slew in
+     - output slew error
+     - table
+     - load
+   * - TT, 0 to 1 fF
+     - 150
+     - +0.30
+     - +1.00
+     - -0.76
+     - +0.06
+     - +0.51 (+3.2%)
+     - +0.09
+     - +0.38
+   * - TT, 1 to 2 fF
+     - 60
+     - +0.19
+     - +1.32
+     - -1.24
+     - +0.12
+     - +0.55 (+2.5%)
+     - -0.16
+     - +0.62
+   * - TT, 2 to 4 fF
+     - 74
+     - -0.08
+     - +1.65
+     - -1.86
+     - +0.13
+     - +0.24 (+0.8%)
+     - -0.87
+     - +1.00
+   * - TT, 4 fF and above
+     - 24
+     - +0.10
+     - +1.44
+     - -1.74
+     - +0.40
+     - +1.32 (+2.3%)
+     - -0.13
+     - +1.17
+   * - FF, 0 to 1 fF
+     - 135
+     - +0.28
+     - +0.78
+     - -0.53
+     - +0.03
+     - +0.39 (+3.2%)
+     - -0.00
+     - +0.38
+   * - FF, 1 to 2 fF
+     - 73
+     - +0.20
+     - +0.86
+     - -0.74
+     - +0.08
+     - +0.43 (+2.5%)
+     - -0.16
+     - +0.53
+   * - FF, 2 to 4 fF
+     - 65
+     - -0.06
+     - +1.03
+     - -1.18
+     - +0.09
+     - +0.20 (+1.0%)
+     - -0.77
+     - +0.89
+   * - FF, 4 fF and above
+     - 35
+     - -0.02
+     - +1.28
+     - -1.50
+     - +0.19
+     - +0.57 (+1.3%)
+     - -0.79
+     - +1.20
+   * - SS, 0 to 1 fF
+     - 160
+     - +0.33
+     - +1.32
+     - -1.06
+     - +0.07
+     - +0.63 (+2.6%)
+     - +0.07
+     - +0.52
+   * - SS, 1 to 2 fF
+     - 52
+     - +0.21
+     - +2.20
+     - -2.17
+     - +0.17
+     - +0.84 (+2.3%)
+     - -0.40
+     - +1.10
+   * - SS, 2 to 4 fF
+     - 74
+     - -0.13
+     - +2.21
+     - -2.50
+     - +0.17
+     - +0.19 (+0.5%)
+     - -1.15
+     - +1.19
+   * - SS, 4 fF and above
+     - 22
+     - +0.39
+     - +2.24
+     - -2.53
+     - +0.68
+     - +2.38 (+2.8%)
+     - +0.17
+     - +1.72
+
+The table part reads slow and the load part fast at every band, because the pin's charge over swing overstates the load that the driver's delay sees. Their sum leaves the mean stage delay error within 0.4 ps in every band. The output slews lie 0.2 to 2.4 ps above ngspice on average, against 0.5 to 2.7 ps in release 1.1.0 (with its bands taken on the C_eff load), and meet the aim of 0.5 ps in 5 of the 12 bands. The slew handed on moves the next stage's delay by 0.7 ps at most on average (the slew-in part).
+
+Node slews are read less well than path delays: against the measured 10-90% slews of the chain bench the estimate lies between -11% and +29% over the corners, the C_eff timing between -31% and +16%, OpenSTA on the written Liberty between -23% and +12%, and OpenSTA on the kit's Liberty between -20% and +20%.
+
+Signed path errors of the estimate over the judged chains per flavour, release 1.1.0's gate pin model (before) and the bench pin model (after), fastest, median and slowest, over the same 48 pairs:
 
 .. list-table::
    :header-rows: 1
@@ -741,34 +974,34 @@ Signed path errors of the calculator over the judged chains per flavour, with C_
      - FF after
      - SS before
      - SS after
-   * - R
-     - -8.3, -1.7, +0.3
-     - -2.3, +1.8, +3.6
-     - -7.9, -2.1, +0.0
-     - -2.9, +1.4, +2.8
-     - -9.2, -2.2, +0.3
-     - -3.0, +1.4, +3.6
-   * - L
-     - -4.4, -2.1, -0.6
-     - -0.4, +1.2, +1.7
-     - -4.4, -1.7, -0.1
-     - -0.9, +0.7, +2.3
-     - -4.6, -2.4, -1.1
-     - -0.5, +1.1, +2.0
-   * - SL
-     - -1.0, +0.1, +1.2
-     - +0.1, +1.9, +2.3
-     - +0.6, +1.2, +2.6
-     - +1.6, +2.6, +3.5
-     - -1.0, -0.0, +1.1
-     - +0.3, +1.9, +2.4
-   * - mixed flavours
-     - -2.2, -0.9, +2.4
-     - -0.5, +2.6, +6.0
-     - -1.4, +0.1, +3.2
-     - -0.2, +2.2, +6.2
-     - -3.5, -0.9, +1.5
-     - -0.5, +2.0, +4.2
+   * - R (14 pairs)
+     - -1.0, +2.9, +6.3
+     - -2.3, +1.5, +4.3
+     - -0.9, +2.6, +5.7
+     - -2.4, +1.2, +3.8
+     - -3.2, +2.3, +5.2
+     - -2.6, +1.5, +3.6
+   * - L (8)
+     - -0.3, +2.0, +5.7
+     - -2.3, +1.4, +3.3
+     - -0.0, +2.3, +6.7
+     - -2.0, +1.5, +4.4
+     - -0.6, +1.6, +4.8
+     - -2.0, +1.4, +3.0
+   * - SL (8)
+     - +0.6, +2.3, +4.4
+     - -0.6, +1.5, +2.7
+     - +0.7, +2.8, +5.2
+     - -0.6, +1.8, +3.6
+     - +0.6, +2.4, +4.1
+     - -0.4, +1.5, +2.6
+   * - mixed flavours (18)
+     - -1.0, +3.5, +7.4
+     - -2.0, +1.4, +5.2
+     - -0.4, +3.8, +8.5
+     - -1.4, +1.8, +6.0
+     - -0.9, +2.7, +6.4
+     - -2.1, +1.0, +4.0
 
 Spreads against independent runs (``make``, ``reports/spreads_CORNER.json``):
 
@@ -865,3 +1098,9 @@ Second simulations
    * - OpenSTA stage delay and slew on the written Liberty
      - bilinear interpolation of the written table at the stage's input slew and load, within 1% (decoder_r and a chain through ``when`` groups)
      - ``test_stage_delay_against_written_table``
+   * - two-stage delay load of a pin, both edges
+     - INVx1_SL at 20 ps into one and into four real copies of a pin (NAND3xp33_SL A, and XOR2xp5_SL B), each copy driving one more, in a plain deck (``ngspice -b``); the load of a copy read off the INVx1_SL delay table at the measured delay against the fitted delay load, within 5%. Both pins miss at one copy (29 to 32% and 15 to 18% high) and hold within 6% and 1.3% at four, and both are listed in ``tests/misses.toml``. XOR2xp5_SL B's fitted edges lie 31% apart, and at four copies each read-off load must lie nearer its own edge's fitted value than the other's, which a swap would break
+     - ``test_delay_load_against_one_and_four_real_copies``
+   * - slew handed on at a two-stage point
+     - INVx1_R into two copies of NAND3xp33_R C and 0.6 fF at 20 ps: the INVx1_R falling slew table at two copies of the pin's fitted slew load plus the wire, evaluated directly from the model, against the node slew of a plain deck (``ngspice -b``), within 5%; it reads 6.0% high (listed), and the rising table at the rising load, the swapped edge, reads 36% high and must lie further off
+     - ``test_two_stage_point_against_a_plain_deck``

@@ -10,20 +10,23 @@ def _table(intercept, per_ff, per_ps):
     return lambda slew, load: intercept + per_ff * load + per_ps * slew
 
 
-def _arc(name, pin, side, delays, slews=(8.0, 8.0), capacitance=0.5, loads=LOADS):
+def _arc(name, pin, side, delays, slews=(8.0, 8.0), capacitance=0.5, loads=LOADS, slow=None):
     cell = cells.cell(name)
     state = cell.side_state(pin, side)
     tables = {f"delay_{edge}": _table(delays[edge], 10.0, 0.1) for edge in ("rise", "fall")}
     tables.update({f"slew_{edge}": _table(value, 20.0, 0.2) for edge, value in zip(("rise", "fall"), slews)})
     return chain.Arc(name, pin, state, tables, SLEWS, loads, {"rise": capacitance, "fall": capacitance},
                      {"rise": 1.0, "fall": 1.2}, {"rise": 2.0, "fall": 2.5}, {"rise": 4.0, "fall": 5.0},
-                     {"rise": 6.0, "fall": 6.0}, True, {"rise": 16.0, "fall": 12.0})
+                     {"rise": 6.0, "fall": 6.0}, True, {"rise": 16.0, "fall": 12.0},
+                     slow or {f"{kind}_{edge}": 0.0 for kind in ("delay", "slew") for edge in ("rise", "fall")})
 
 
 class FakeLibrary:
     corner = "tt"
 
-    def __init__(self, arcs):
+    def __init__(self, arcs, bench=None, pin_model="gate"):
+        self.bench = bench or {}
+        self.model = pin_model
         self.table = {}
         for arc in arcs:
             self.table.setdefault((arc.cell, arc.pin), []).append(arc)
@@ -39,6 +42,9 @@ class FakeLibrary:
     def correction(self):
         return correction.NONE
 
+    def pin_model(self):
+        return self.model
+
     def arcs_of_cell(self, name):
         return [arc for (cell, _), arcs in self.table.items() if cell == name for arc in arcs]
 
@@ -48,6 +54,10 @@ class FakeLibrary:
             return max(arc.capacitance[edge] for arc in arcs)
         if model == "slew":
             return max(chain.slew_capacitance(arc, edge) for arc in arcs)
+        if model in ("bench_delay", "bench_slew"):
+            # by default a pin loads like 0.9 of its charge for delay and 1.1 for slew
+            factor = 0.9 if model == "bench_delay" else 1.1
+            return self.bench.get((name, pin, edge, model), factor * max(arc.capacitance[edge] for arc in arcs))
         return max(chain.effective_capacitance(arc, edge) for arc in arcs)
 
 
@@ -344,9 +354,11 @@ def _falling_with_slew(intercept, per_ff, per_ps):
     return lambda slew, load: intercept + per_ff * load - per_ps * slew
 
 
-def _bracket_library(effective_per_copy):
+def _bracket_library(effective_per_copy, bench=None):
     """An inverter driving a NOR2xp33 A pin of 0.4 fF whose gate-load slope per copy is given; the NOR's delay
-    falls with its input slew."""
+    falls with its input slew. The two-stage loads lie inside the other candidates unless given."""
+    bench = bench or {(NOR, "A", edge, model): value for edge in ("rise", "fall")
+                      for model, value in (("bench_delay", 0.5), ("bench_slew", 0.7))}
     nor = _arc(NOR, "A", "B=0", {"rise": 25.0, "fall": 8.0}, capacitance=0.4)
     nor.slope_per_copy = {"rise": effective_per_copy, "fall": effective_per_copy}
     nor.slew_slope_per_copy = {"rise": 16.0, "fall": 16.0}
@@ -354,7 +366,7 @@ def _bracket_library(effective_per_copy):
                   for edge, value in (("rise", 25.0), ("fall", 8.0))}
     nor.tables.update({f"slew_{edge}": _table(value, 20.0, 0.2) for edge, value in (("rise", 8.0), ("fall", 8.0))})
     return FakeLibrary([_arc(INVERTER, "A", "-", {"rise": 3.0, "fall": 2.0}), nor,
-                        _arc(INVERTER, "A", "-", {"rise": 3.0, "fall": 2.0})])
+                        _arc(INVERTER, "A", "-", {"rise": 3.0, "fall": 2.0})], bench)
 
 
 @pytest.mark.parametrize("effective_per_copy", [6.0, 2.0])
@@ -395,6 +407,68 @@ def test_bracket_ends_worked_out_on_one_stage():
     assert high.delay_ps == pytest.approx(2.0 + 10.0 * (1.2 + 0.3) + 0.1 * 20.0)
     assert low.output_slew_ps == pytest.approx(8.0 + 20.0 * (0.8 + 0.3) + 0.2 * 20.0)
     assert high.output_slew_ps == pytest.approx(8.0 + 20.0 * (1.6 + 0.3) + 0.2 * 20.0)
+
+
+@pytest.mark.parametrize("bench_delay, least", [(0.3, 0.3), (0.45, 0.4)])
+def test_bracket_low_end_takes_the_least_candidate_load_in_both_orders(bench_delay, least):
+    # charge 0.4 fF a copy, C_eff 0.6 fF, and the two-stage delay load under or over the charge
+    bench = {(NOR, "A", edge, model): value for edge in ("rise", "fall")
+             for model, value in (("bench_delay", bench_delay), ("bench_slew", 0.7))}
+    library = _bracket_library(6.0, bench)
+    ends = chain.bracket(library, _chain((INVERTER, "A", 2, 0.3), (NOR, "A", 1, 0.0, "B=0")), "rise")
+    low = ends["low"]["rise"]["stages"][0]
+    assert low.load_ff == pytest.approx(2 * least + 0.3)
+    assert low.delay_ps == pytest.approx(2.0 + 10.0 * (2 * least + 0.3) + 0.1 * 20.0)
+    assert ends["high"]["rise"]["stages"][0].load_ff == pytest.approx(2 * 0.6 + 0.3)
+
+
+def test_bracket_low_end_takes_the_least_slew_of_the_stage_before():
+    # the slew loads run from 0.4 (charge) to 0.8 fF a copy (C_slew), so the NOR sees the least of them
+    library = _bracket_library(6.0)
+    ends = chain.bracket(library, _chain((INVERTER, "A", 2, 0.3), (NOR, "A", 1, 0.0, "B=0")), "rise")
+    first, second = ends["low"]["rise"]["stages"]
+    assert first.output_slew_ps == pytest.approx(8.0 + 20.0 * (2 * 0.4 + 0.3) + 0.2 * 20.0)
+    assert second.input_slew_ps == pytest.approx(first.output_slew_ps)
+
+
+@pytest.mark.parametrize("start, clamped", [(1.1001, True), (1.0999, False)])
+def test_bracket_low_end_is_clamped_at_the_load_start(start, clamped):
+    # the least delay load is 2 x 0.4 + 0.3 = 1.1 fF, just under or just over the load axis start
+    library = _bracket_library(6.0)
+    for inverter in library.table[(INVERTER, "A")]:
+        inverter.loads = (start, 12.0)
+    ends = chain.bracket(library, _chain((INVERTER, "A", 2, 0.3), (NOR, "A", 1, 0.0, "B=0")), "rise",
+                         extrapolate=True)
+    low = ends["low"]["rise"]["stages"][0]
+    assert low.load_ff == pytest.approx(start if clamped else 1.1)
+    assert low.delay_ps == pytest.approx(2.0 + 10.0 * low.load_ff + 0.1 * 20.0)
+    assert low.delay_ps <= ends["high"]["rise"]["stages"][0].delay_ps
+
+
+def test_bracket_low_end_is_lowered_by_the_worst_slow_excess():
+    library = _bracket_library(6.0)
+    for inverter in library.table[(INVERTER, "A")]:
+        inverter.slow_ps = {"delay_rise": 0.0, "delay_fall": 1.5, "slew_rise": 0.0, "slew_fall": 0.0}
+    ends = chain.bracket(library, _chain((INVERTER, "A", 2, 0.3), (NOR, "A", 1, 0.0, "B=0")), "rise")
+    low = ends["low"]["rise"]["stages"][0]
+    assert low.output_edge == "fall"
+    assert low.delay_ps == pytest.approx(2.0 + 10.0 * 1.1 + 0.1 * 20.0 - 1.5)
+
+
+def test_slow_excess_of_fresh_and_shipped_records():
+    fresh = {"cell": INVERTER, "pin": "A", "side": "-", "unseen_points": [
+        {"delay_rise": {"model_ps": 10.0, "ngspice_ps": 9.0}, "delay_fall": {"model_ps": 5.0, "ngspice_ps": 6.0}},
+        {"delay_rise": {"model_ps": 20.0, "ngspice_ps": 18.5}, "delay_fall": {"model_ps": 5.0, "ngspice_ps": 5.5}}]}
+    assert chain.slow_excess(fresh)["delay_rise"] == pytest.approx(1.5)
+    assert chain.slow_excess(fresh)["delay_fall"] == 0.0
+    shipped = {"cell": INVERTER, "pin": "A", "side": "-", "unseen_points": [
+        {"slew_rise": {"ratio": 0.1, "excess_ps": 0.7}}, {"slew_rise": {"ratio": 0.1, "excess_ps": 0.2}}]}
+    assert chain.slow_excess(shipped)["slew_rise"] == pytest.approx(0.7)
+    shipped["unseen_points"].reverse()
+    assert chain.slow_excess(shipped)["slew_rise"] == pytest.approx(0.7)
+    garbled = {"cell": INVERTER, "pin": "A", "side": "-", "unseen_points": [{"delay_rise": {"ratio": 0.1}}]}
+    with pytest.raises(chain.ChainError, match="holds no excess"):
+        chain.slow_excess(garbled)
 
 
 def test_bracket_takes_the_latest_ends_over_side_states_in_both_orders():
@@ -440,3 +514,52 @@ def test_a_cell_with_a_missed_arc_is_refused_on_every_pin():
     library.table[(NOR, "B")] = [missed]
     with pytest.raises(chain.ChainError, match="left out of the written library at tt"):
         chain.time_chain(library, _chain((NOR, "A", 1, 0.0, "B=0")), "rise", "charge")
+
+
+# split of the stage errors
+
+def test_split_parts_add_up_to_the_estimate_error():
+    library = _library()
+    case = _chain((INVERTER, "A", 2, 0.3), (NOR, "A", 1, 0.5, "B=0"), slew=20.0)
+    fixed = correction.Correction("linear", {"R": 0.05})
+    path = chain.latest(chain.time_chain(library, case, "rise", correction=fixed))[1]
+    direct = {"stages_ps": [14.0, 30.0], "slews_ps": [25.0, 40.0]}
+    parts = chain.split_stages(library, case, path, direct, fixed)
+    for index, stage in enumerate(path["stages"]):
+        found = parts[index]
+        assert sum(found[key] for key in chain.SPLIT_PARTS[:3]) == pytest.approx(stage.delay_ps
+                                                                                 - direct["stages_ps"][index])
+        assert sum(found[key] for key in chain.SPLIT_PARTS[3:]) == pytest.approx(stage.output_slew_ps
+                                                                                 - direct["slews_ps"][index])
+    # the first stage sees ngspice's own input slew, so its slew part is nought; the second takes 25 ps
+    assert parts[0]["delay_slew_ps"] == pytest.approx(0.0)
+    assert parts[1]["ngspice_input_slew_ps"] == 25.0
+    assert parts[0]["charge_load_ff"] == pytest.approx(2 * 0.4 + 0.3)
+    assert parts[1]["delay_table_ps"] == pytest.approx(25.0 + 10 * 0.9 + 0.1 * 25.0 + 0.05 * 25.0 - 30.0)
+
+
+@pytest.mark.parametrize("load, band", [(0.999, "0 to 1 fF"), (1.0, "1 to 2 fF"), (3.999, "2 to 4 fF"),
+                                        (4.0, "4 fF and above")])
+def test_load_bands_either_side_of_each_limit(load, band):
+    assert chain.band_of(load) == band
+
+
+def _split_row(load, delay_error, slew_error):
+    row = {"chain": "test", "stage": 1, "charge_load_ff": load, "estimate_delay_ps": 10.0 + delay_error,
+           "ngspice_delay_ps": 10.0, "estimate_slew_ps": 20.0 + slew_error, "ngspice_slew_ps": 20.0}
+    row.update({key: 0.0 for key in chain.SPLIT_PARTS})
+    return row
+
+
+def test_split_summary_means_per_band_and_fails_on_garbled_rows():
+    rows = [_split_row(0.5, 1.0, 2.0), _split_row(0.7, 3.0, 0.0), _split_row(5.0, -1.0, -1.0)]
+    found = chain.split_summary(rows)
+    assert list(found) == ["0 to 1 fF", "4 fF and above"]
+    assert found["0 to 1 fF"]["delay_error_ps"] == pytest.approx(2.0)
+    assert found["0 to 1 fF"]["slew_error_pct"] == pytest.approx(5.0)
+    assert "| 4 fF and above | 1 | -1.00 |" in chain.split_table(found)
+    rows[1]["slew_table_ps"] = float("nan")
+    with pytest.raises(chain.ChainError, match="not a finite number"):
+        chain.split_summary(rows)
+    with pytest.raises(chain.ChainError, match="no stage"):
+        chain.split_summary([])

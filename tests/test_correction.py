@@ -49,19 +49,20 @@ def test_unknown_form_and_empty_or_garbled_samples_fail():
 
 
 def test_choice_of_form_in_both_orders_and_at_the_tie():
-    figures = {"none": {"worst_pct": 8.0}, "linear": {"worst_pct": 6.0}, "slow_node": {"worst_pct": 5.0}}
-    assert correction.choose(figures) == correction.choose(dict(reversed(list(figures.items())))) == "slow_node"
-    assert correction.choose({"none": {"worst_pct": 6.0}, "linear": {"worst_pct": 5.76}}) == "none"
-    assert correction.choose({"none": {"worst_pct": 6.0}, "linear": {"worst_pct": 5.74}}) == "linear"
+    figures = {"gate/none": {"worst_pct": 8.0}, "gate/linear": {"worst_pct": 6.0},
+               "gate/slow_node": {"worst_pct": 5.0}}
+    assert correction.choose_pair(figures) == correction.choose_pair(dict(reversed(list(figures.items())))) == \
+        "gate/slow_node"
+    assert correction.choose_pair({"gate/none": {"worst_pct": 6.0}, "gate/linear": {"worst_pct": 5.76}}) == "gate/none"
+    assert correction.choose_pair({"gate/none": {"worst_pct": 6.0}, "gate/linear": {"worst_pct": 5.74}}) == \
+        "gate/linear"
 
 
 def test_choice_with_garbled_figures_fails():
     with pytest.raises(correction.CorrectionError, match="finite"):
-        correction.choose({"none": {"worst_pct": float("nan")}})
+        correction.choose_pair({"gate/none": {"worst_pct": float("nan")}})
     with pytest.raises(correction.CorrectionError, match="unknown"):
-        correction.choose({"none": {"worst_pct": 1.0}, "nokit": {"worst_pct": 0.5}})
-    with pytest.raises(correction.CorrectionError, match="no form"):
-        correction.choose({})
+        correction.choose_pair({"gate/none": {"worst_pct": 1.0}, "gate/nokit": {"worst_pct": 0.5}})
 
 
 def test_correction_file_round_trip_and_failures(tmp_path):
@@ -82,7 +83,7 @@ def test_correction_file_round_trip_and_failures(tmp_path):
 
 
 def test_points_keep_the_unseen_points_out_of_the_fit():
-    found = two_stage.points("R")
+    found = two_stage.points("R", left_out=set())
     fit = {(item["copies"], item["wire_ff"], item["slew_ps"]) for item in found if item["kind"] == "fit"}
     unseen = {(item["copies"], item["wire_ff"], item["slew_ps"]) for item in found if item["kind"] == "unseen"}
     assert fit and unseen and not fit & unseen

@@ -1,17 +1,23 @@
+import json
+import shutil
+import tomllib
 from pathlib import Path
 
 import pytest
 
-from arc_effort import cells, chain, draw, kit
+from arc_effort import cells, chain, draw, kit, report
 
 CASES = Path(__file__).parent / "cases"
+LIGHT_KINDS = ("INVx1", "NAND3xp33", "NOR2xp33", "AOI22xp5", "XOR2xp5", "MAJIxp5")
 COMMITTED = {
-    (1101, "drawn"): sorted((CASES / "chains").glob("drawn_*.toml")),
-    (2202, "tuning"): sorted((CASES / "tuning").glob("*.toml")),
-    (3303, "review"): sorted((CASES / "review").glob("review_*.toml")),
-    (4404, "release"): sorted((CASES / "review").glob("release_*.toml")),
-    (5505, "rebuild"): sorted((CASES / "review").glob("rebuild_*.toml")),
-    (6606, "power"): sorted((CASES / "review").glob("power_*.toml")),
+    (1101, "drawn", None): sorted((CASES / "chains").glob("drawn_*.toml")),
+    (2202, "tuning", None): sorted((CASES / "tuning").glob("tuning_*.toml")),
+    (3303, "review", None): sorted((CASES / "review").glob("review_*.toml")),
+    (4404, "release", None): sorted((CASES / "review").glob("release_*.toml")),
+    (5505, "rebuild", None): sorted((CASES / "review").glob("rebuild_*.toml")),
+    (6606, "power", None): sorted((CASES / "review").glob("power_*.toml")),
+    (7707, "light_tuning", LIGHT_KINDS): sorted((CASES / "tuning").glob("light_tuning_*.toml")),
+    (8808, "light", LIGHT_KINDS): sorted((CASES / "chains").glob("light_*.toml")),
 }
 
 
@@ -44,9 +50,47 @@ def _check_set(paths):
     assert bare >= 2
 
 
-def _written(tmp_path, seed, count, prefix="case"):
-    assert draw.main(["--seed", str(seed), "--count", str(count), "--prefix", prefix, "--out", str(tmp_path)]) == 0
+def _check_light_set(paths, kinds):
+    """Every rule of a light set, where no stage carries a load of its own."""
+    required = {(base, pin, tuple(sorted(levels.items()))) for base, pin, levels in draw.required_states(kinds)}
+    seen, flavours, single = set(), set(), 0
+    for path in paths:
+        case = chain.read_chain(path)
+        assert 5 <= len(case.stages) <= 8
+        assert 10.0 <= case.input_slew_ps <= 40.0
+        chain_kinds, chain_flavours = set(), set()
+        for stage in case.stages:
+            cell = cells.cell(stage.cell)
+            assert cell.base in kinds
+            assert (stage.side is None) == (len(cell.inputs) == 1)
+            state = cell.side_state(stage.pin, stage.side or "-")
+            seen.add((cell.base, stage.pin, tuple(sorted(state.levels))))
+            chain_kinds.add(cell.base)
+            chain_flavours.add(cell.flavour)
+            assert stage.fanout == 1 and stage.wire_ff == 0.0
+        assert len(chain_kinds) >= 3
+        flavours |= chain_flavours
+        single += len(chain_flavours) == 1
+    assert required <= seen
+    assert flavours == set(kit.FLAVOURS)
+    assert single == len(paths) // 2
+
+
+def _written(tmp_path, seed, count, prefix="case", kinds=None):
+    light = ["--light", "--kinds", ",".join(kinds)] if kinds else []
+    arguments = ["--seed", str(seed), "--count", str(count), "--prefix", prefix, "--out", str(tmp_path)] + light
+    assert draw.main(arguments) == 0
     return sorted(tmp_path.glob(f"{prefix}_*.toml"))
+
+
+def _model_copies(folder, kinds):
+    for kind in kinds:
+        for flavour in kit.FLAVOURS:
+            for corner in report.CORNERS:
+                name = draw.cell_name(kind, flavour)
+                (folder / corner).mkdir(parents=True, exist_ok=True)
+                shutil.copy(report.shipped_model_path(corner, name), folder / corner / f"{name}.json")
+    return lambda corner, name: folder / corner / f"{name}.json"
 
 
 def test_same_seed_same_text():
@@ -78,15 +122,111 @@ def test_bad_arguments_exit(tmp_path, capsys):
     assert not list(tmp_path.iterdir())
 
 
-@pytest.mark.parametrize("seed, prefix", COMMITTED)
-def test_committed_cases_are_drawn(seed, prefix):
-    paths = COMMITTED[(seed, prefix)]
-    texts = draw.draw_texts(seed, 8, prefix)
+@pytest.mark.parametrize("seed, prefix, kinds", COMMITTED)
+def test_committed_cases_are_drawn(seed, prefix, kinds):
+    paths = COMMITTED[(seed, prefix, kinds)]
+    texts = draw.draw_texts(seed, 8, prefix, kinds)
     assert [path.name for path in paths] == sorted(texts)
     for path in paths:
         assert path.read_text() == texts[path.name], f"{path} differs from what the draw gives"
 
 
-@pytest.mark.parametrize("seed, prefix", COMMITTED)
-def test_committed_cases_read_back(seed, prefix):
-    _check_set(COMMITTED[(seed, prefix)])
+@pytest.mark.parametrize("seed, prefix, kinds", COMMITTED)
+def test_committed_cases_read_back(seed, prefix, kinds):
+    if kinds:
+        _check_light_set(COMMITTED[(seed, prefix, kinds)], kinds)
+    else:
+        _check_set(COMMITTED[(seed, prefix, kinds)])
+
+
+# light draws
+
+@pytest.mark.parametrize("seed, count, kinds", [(7707, 8, LIGHT_KINDS), (7, 3, LIGHT_KINDS),
+                                                (31, 12, LIGHT_KINDS[::-1]),
+                                                (5, 1, ("INVx1", "NOR2xp33", "NAND3xp33"))])
+def test_light_set_keeps_rules(tmp_path, seed, count, kinds):
+    paths = _written(tmp_path, seed, count, kinds=kinds)
+    assert len(paths) == count
+    _check_light_set(paths, kinds)
+    for path in paths:
+        about = tomllib.loads(path.read_text())["about"]
+        assert f"--prefix case --light --kinds {','.join(kinds)};" in about
+
+
+def test_light_draw_differs_from_plain_draw():
+    plain = draw.draw_texts(7707, 8, "case")
+    light = draw.draw_texts(7707, 8, "case", LIGHT_KINDS)
+    assert plain.keys() == light.keys()
+    for name in plain:
+        assert plain[name].split("\n", 1)[1] != light[name].split("\n", 1)[1]
+        assert "--light --kinds INVx1,NAND3xp33,NOR2xp33,AOI22xp5,XOR2xp5,MAJIxp5;" in light[name]
+        assert "--light" not in plain[name]
+
+
+@pytest.mark.parametrize("kinds, message", [
+    (("INVx1", "NAND2xp33", "NOR2xp33"), "kind 'NAND2xp33' is not in the catalogue"),
+    (("INVx1", "NOR2xp33", ""), "kind '' is not in the catalogue"),
+    (("INVx1", "NOR2xp33", "INVx1"), "name a kind twice"),
+    (("INVx1", "NOR2xp33"), "needs 3 kinds or more, not 2"),
+])
+def test_bad_kinds(kinds, message):
+    with pytest.raises(draw.DrawError, match=message):
+        draw.draw_texts(7707, 8, "case", kinds)
+
+
+def test_light_too_few_chains_to_cover():
+    with pytest.raises(draw.DrawError, match="too few to cover the 22 side states; ask for 3 chains or more"):
+        draw.draw_texts(7707, 2, "case", LIGHT_KINDS)
+
+
+def test_models_kept_everywhere(tmp_path):
+    draw.check_models(LIGHT_KINDS)
+    draw.check_models(LIGHT_KINDS, _model_copies(tmp_path, LIGHT_KINDS))
+
+
+@pytest.mark.parametrize("kind, flavour, corner", [("INVx1", "R", "tt"), ("MAJIxp5", "SL", "ss")])
+def test_missing_model_fails(tmp_path, kind, flavour, corner):
+    lookup = _model_copies(tmp_path, LIGHT_KINDS)
+    lookup(corner, draw.cell_name(kind, flavour)).unlink()
+    with pytest.raises(draw.DrawError, match=f"{kind} {flavour} at {corner} has no model"):
+        draw.check_models(LIGHT_KINDS, lookup)
+
+
+@pytest.mark.parametrize("kind, flavour, corner, arc", [("XOR2xp5", "L", "ff", 0), ("AOI22xp5", "R", "ss", -1)])
+def test_arc_left_out_fails(tmp_path, kind, flavour, corner, arc):
+    lookup = _model_copies(tmp_path, LIGHT_KINDS)
+    path = lookup(corner, draw.cell_name(kind, flavour))
+    document = json.loads(path.read_text())
+    document["arcs"][arc]["kept"] = False
+    path.write_text(json.dumps(document))
+    with pytest.raises(draw.DrawError, match=f"{kind} {flavour} at {corner} leaves out the arcs"):
+        draw.check_models(LIGHT_KINDS, lookup)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("{\"arcs\": [", "cannot read the arcs"),
+    ("{}", "cannot read the arcs"),
+    ("{\"arcs\": [{\"pin\": \"A\", \"side\": \"-\"}]}", "cannot read the arcs"),
+    ("{\"arcs\": []}", "holds no arcs"),
+])
+def test_garbled_model_fails(tmp_path, text, message):
+    lookup = _model_copies(tmp_path, ["NOR2xp33"])
+    lookup("tt", draw.cell_name("NOR2xp33", "L")).write_text(text)
+    with pytest.raises(draw.DrawError, match=f"NOR2xp33 L at tt: .*{message}"):
+        draw.check_models(["NOR2xp33"], lookup)
+
+
+@pytest.mark.parametrize("light", [["--light"], ["--kinds", ",".join(LIGHT_KINDS)]])
+def test_light_and_kinds_go_together(tmp_path, capsys, light):
+    out = tmp_path / "out"
+    assert draw.main(["--seed", "7707", "--count", "8", "--prefix", "case", "--out", str(out)] + light) == 2
+    assert "--light and --kinds go together" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_unknown_kind_exits(tmp_path, capsys):
+    out = tmp_path / "out"
+    arguments = ["--seed", "7707", "--prefix", "case", "--out", str(out), "--light", "--kinds", "INVx1,nokind,NOR2xp33"]
+    assert draw.main(arguments) == 2
+    assert "kind 'nokind' is not in the catalogue" in capsys.readouterr().err
+    assert not out.exists()

@@ -55,4 +55,6 @@ def test_garbled_or_short_entry_fails(listing):
 def test_every_listed_miss_names_a_test():
     sources = "".join(path.read_text() for path in misses.LIST.parent.glob("test_*.py"))
     for name in misses.listed():
-        assert f"def {name}(" in sources, f"{name} is listed in {misses.LIST.name} but no test has that name"
+        # a parametrised case is listed as test[case]
+        test = name.split("[", 1)[0]
+        assert f"def {test}(" in sources, f"{name} is listed in {misses.LIST.name} but no test has that name"

@@ -2,21 +2,10 @@ from pathlib import Path
 
 import pytest
 
+from arc_effort.cli import parse_pending as parse_rows
+
 PENDING = Path(__file__).resolve().parents[1] / "signoff" / "pending"
 ACCURACY_PREFIXES = ("arc-effort:arcs", "arc-effort:reference", "arc-effort:spec")
-
-
-def parse_rows(lines):
-    rows = []
-    for line in lines:
-        text = line.strip()
-        if not text or text.startswith("#"):
-            continue
-        fields = text.split(None, 1)
-        if len(fields) < 2:
-            raise ValueError(f"pending row {text!r} has no reason")
-        rows.append((fields[0], fields[1].strip()))
-    return rows
 
 
 def accuracy_keys(rows):

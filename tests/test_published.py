@@ -125,11 +125,11 @@ def test_committed_capacitance_choice_follows_its_rule_and_the_build(corner):
 def test_committed_correction_follows_its_rule_and_the_build(corner):
     from arc_effort import correction
     committed = json.loads((report.shipped_root() / corner / "correction.json").read_text())
-    assert correction.choose(committed["tuning"]) == committed["chosen"]
+    assert correction.choose_pair(committed["tuning"]) == f"{committed['pin_model']}/{committed['chosen']}"
     fresh = ROOT / "build" / "model" / corner / "correction.json"
     if fresh.is_file():
         built = json.loads(fresh.read_text())
-        assert committed["chosen"] == built["chosen"]
+        assert (committed["chosen"], committed["pin_model"]) == (built["chosen"], built["pin_model"])
         for form, values in built["forms"].items():
             for flavour, constant in values["constants"].items():
                 assert committed["forms"][form]["constants"][flavour] == pytest.approx(constant, rel=0.01,
@@ -274,8 +274,11 @@ def test_a_published_model_writes_the_same_liberty_and_holds_no_measurement():
         assert liberty.cell_text(shipped, candidate) == liberty.cell_text(document, candidate)
         for record in shipped["arcs"]:
             assert "fit_points" not in record
-            assert all(set(value) == {"ratio"} for point in record["unseen_points"] for value in point.values()
-                       if isinstance(value, dict))
+            # a delay or slew table keeps its signed excess over ngspice, an energy table its ratio only
+            for point in record["unseen_points"]:
+                for key, value in point.items():
+                    if isinstance(value, dict):
+                        assert set(value) == ({"ratio"} if key.startswith("energy") else {"ratio", "excess_ps"})
             assert all(set(entry) == {"h", "ratio"} for edge in ("rise", "fall")
                        for entry in record["gate"][edge]["held_out"])
 
@@ -290,7 +293,7 @@ def test_publish_removes_the_liberty_of_a_cell_left_out_of_the_build(tmp_path, m
     model = report.model_path(build, "ss", name)
     model.parent.mkdir(parents=True)
     model.write_text(json.dumps({"cell": name, "corner": "ss", "arcs": []}))
-    for file in ("ranges_R.json", "correction.json"):
+    for file in ("ranges_R.json", "correction.json", "loads.json"):
         (build / "model" / "ss" / file).write_text("{}")
     earlier = root / "liberty" / "ss" / f"{name}.lib"
     earlier.parent.mkdir(parents=True)

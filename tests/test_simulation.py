@@ -307,6 +307,113 @@ def test_two_stage_point_against_a_plain_deck(runner, build):
     assert plain["node_slew"] == pytest.approx(values["slew_rise_1"], rel=0.01)
     assert plain["receiver_delay"] == pytest.approx(values["delay_rise_2"], rel=0.01)
 
+    # the slew handed on, evaluated from the model: the INVx1_R falling-output table at two copies of the pin's slew load
+    # plus the wire, against the plain deck's node slew; the rising table at the rising load misses
+    from arc_effort import loads
+    bench = loads.read(report.shipped_root() / "tt" / "loads.json")
+    record = json.loads(report.shipped_model_path("tt", "INVx1_ASAP7_75t_R").read_text())["arcs"][0]
+    tables = fit.table_models(record)
+    measured = plain["node_slew"] * 1e12
+    by_hand = {edge: float(tables[f"slew_{edge}"](slew, 2 * bench[("NAND3xp33_ASAP7_75t_R", "C", edge)]["slew"]
+                                                   + 0.6)) for edge in measure.EDGES}
+    error, swapped = (100 * (by_hand[edge] / measured - 1) for edge in ("fall", "rise"))
+    assert abs(error) < abs(swapped), (by_hand, measured)
+    misses.judge("test_two_stage_point_against_a_plain_deck", [error], SLEW_HANDED_ON_PCT)
+
+
+SLEW_HANDED_ON_PCT = 5.0
+DELAY_LOAD_PCT = 5.0
+
+PLAIN_COPIES = """* plain deck: INVx1_SL into {count} copies of {receiver} {pin} ({side}), each driving one more
+.include "../../kit/7nm_TT.pm"
+.include "../../netlist/SL/INVx1_ASAP7_75t_SL.sp"
+.include "../../netlist/SL/{receiver}.sp"
+.temp 25
+vdd vdd 0 0.7
+vss vss 0 0
+vhigh high 0 0.7
+vlow low 0 0
+vin a 0 pwl(0 0 {rise} 500p 0.7 {fall})
+xdriver vss vdd a node INVx1_ASAP7_75t_SL
+{copies}
+.tran 0.2p 1000p 0 1p
+.meas tran in_rise when v(a)=0.35 rise=1
+.meas tran node_fall when v(node)=0.35 fall=1
+.meas tran in_fall when v(a)=0.35 fall=1
+.meas tran node_rise when v(node)=0.35 rise=1
+.meas tran delay_fall param='node_fall-in_rise'
+.meas tran delay_rise param='node_rise-in_fall'
+.end
+"""
+
+
+def _copies_deck(receiver, pin, side, count, rise, fall):
+    cell = cells.cell(receiver)
+
+    def ports(input_node, output_node):
+        nets = {"VSS": "vss", "VDD": "vdd", pin: input_node, cell.output: output_node}
+        nets.update({name: "high" if level else "low" for name, level in side.items()})
+        return " ".join(nets[port] for port in cell.ports)
+
+    lines = []
+    for index in range(count):
+        lines.append(f"xcopy{index} {ports('node', f'copy{index}')} {receiver}")
+        lines.append(f"xfar{index} {ports(f'copy{index}', f'far{index}')} {receiver}")
+    text = " ".join(f"{name}={level}" for name, level in side.items())
+    return PLAIN_COPIES.format(count=count, receiver=receiver, pin=pin, side=text, rise=rise, fall=fall,
+                               copies="\n".join(lines))
+
+
+def _read_off_loads(build, receiver, pin, side):
+    """The load of one copy read off the INVx1_SL table at its delay into one and into four copies at 20 ps."""
+    from scipy import optimize
+    document = json.loads(report.shipped_model_path("tt", "INVx1_ASAP7_75t_SL").read_text())
+    tables = fit.table_models(document["arcs"][0])
+    shape = document["driver_shape"]
+    for item in ("INVx1_ASAP7_75t_SL", receiver):
+        kit.write_prepared(item, build)
+    start, slew = 20.0, 20.0
+    rise = " ".join(f"{start + slew * time:.4f}p {0.7 * level:.5f}" for time, level in shape)
+    fall = " ".join(f"{500 + start + slew * time:.4f}p {0.7 * (1 - level):.5f}" for time, level in shape)
+    found = {}
+    for count in (1, 4):
+        folder = Path(build) / "run" / f"plain_{receiver}_{pin}_{count}"
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text(f"osdi {kit.osdi_file()}\nset num_threads=1\n")
+        (folder / "deck.sp").write_text(_copies_deck(receiver, pin, side, count, rise, fall))
+        result = subprocess.run([shutil.which("ngspice") or "ngspice", "-b", "deck.sp"], cwd=folder,
+                                capture_output=True, text=True, timeout=120,
+                                env=dict(os.environ, OMP_NUM_THREADS="1"))
+        values, missing = engine.parse_measures(result.stdout, ("delay_rise", "delay_fall"))
+        assert not missing, result.stdout[-2000:]
+        for edge in measure.EDGES:
+            measured = values[f"delay_{edge}"] * 1e12
+            found[(count, edge)] = optimize.brentq(
+                lambda load: float(tables[f"delay_{edge}"](slew, count * load)) - measured, 0.05, 3.0, xtol=1e-6)
+    return found
+
+
+@pytest.mark.parametrize("receiver, pin, side", [("NAND3xp33_ASAP7_75t_SL", "A", {"B": 1, "C": 1}),
+                                                 ("XOR2xp5_ASAP7_75t_SL", "B", {"A": 0})])
+def test_delay_load_against_one_and_four_real_copies(build, receiver, pin, side):
+    # the load of a copy read off the driver's own table at the measured delay, into one and into four copies,
+    # against the two-stage delay load of the pin and edge; the other edge's load is the swapped case
+    from arc_effort import loads
+    bench = loads.read(report.shipped_root() / "tt" / "loads.json")
+    found = _read_off_loads(build, receiver, pin, side)
+    errors, swapped = [], []
+    for edge, other in (("rise", "fall"), ("fall", "rise")):
+        for count in (1, 4):
+            errors.append(100 * (bench[(receiver, pin, edge)]["delay"] / found[(count, edge)] - 1))
+            swapped.append(100 * (bench[(receiver, pin, other)]["delay"] / found[(count, edge)] - 1))
+    print(f"{receiver} {pin}: read off {found}; errors {errors}; swapped {swapped}")
+    # a swap is told apart where the fitted edges lie more than 20% apart, at four copies
+    split = abs(bench[(receiver, pin, "rise")]["delay"] / bench[(receiver, pin, "fall")]["delay"] - 1)
+    if split > 0.2:
+        for index in (1, 3):
+            assert abs(errors[index]) < abs(swapped[index]), (errors, swapped)
+    misses.judge(f"test_delay_load_against_one_and_four_real_copies[{receiver}]", errors, DELAY_LOAD_PCT)
+
 
 # FO4 at the other corners against a plain deck
 

@@ -463,7 +463,7 @@
           "18.982, 21.567, 27.531, 32.963, 41.337, 53.962, 73.286, 102.68, 147.53", \
           "23.945, 26.476, 32.321, 37.654, 45.89, 58.336, 77.434, 106.56, 151.13", \
           "30.916, 33.368, 39.047, 44.24, 52.283, 64.477, 83.26, 112.02, 156.2", \
-          "40.843, 43.185, 48.626, 53.622, 61.389, 73.224, 91.557, 119.8, 163.4" \
+          "40.843, 43.185, 48.626, 53.622, 61.389, 73.224, 91.557, 119.8, 163.41" \
           );
         }
       }

@@ -1,0 +1,36 @@
+about = "random chain case 7 of 8, drawn by python -m arc_effort.draw --seed 8808 --count 8 --prefix light --light --kinds INVx1,NAND3xp33,NOR2xp33,AOI22xp5,XOR2xp5,MAJIxp5; a test draws it again and fails on any change"
+input_slew_ps = 10.3
+
+[[stage]]
+cell = "MAJIxp5_ASAP7_75t_L"
+pin = "C"
+side = "B=1 A=0"
+fanout = 1
+wire_ff = 0.0
+
+[[stage]]
+cell = "INVx1_ASAP7_75t_L"
+pin = "A"
+fanout = 1
+wire_ff = 0.0
+
+[[stage]]
+cell = "NOR2xp33_ASAP7_75t_L"
+pin = "B"
+side = "A=0"
+fanout = 1
+wire_ff = 0.0
+
+[[stage]]
+cell = "AOI22xp5_ASAP7_75t_L"
+pin = "A2"
+side = "A1=1 B2=1 B1=0"
+fanout = 1
+wire_ff = 0.0
+
+[[stage]]
+cell = "MAJIxp5_ASAP7_75t_L"
+pin = "A"
+side = "B=0 C=1"
+fanout = 1
+wire_ff = 0.0

@@ -10,10 +10,10 @@ Two commands do all the set-up on a fresh machine. Each creates the virtual envi
 
 | command | what it does |
 |---|---|
-| `make` | at every corner, runs the range pass of every flavour, characterises every cell, fits the calculator's edge-shape correction, chooses the written pin capacitance on the tuning chains, writes the Liberty under `build/liberty/CORNER/` and the reports under `build/reports/`; then runs the chain check on the fresh models and maps the adder |
+| `make` | at every corner, runs the range pass of every flavour, characterises every cell, fits the calculator's pin loads and edge-shape correction on two-stage benches and chooses its pin model on the tuning chains, chooses the written pin capacitance on the tuning chains, writes the Liberty under `build/liberty/CORNER/` and the reports under `build/reports/`; then runs the chain check on the fresh models and maps the adder |
 | `make check` | characterises the CI sample afresh after the range pass of its flavour and corner, writes every library from the fresh sample and the shipped models, runs the chain check on the shipped models, the tests (`pytest`) and `signoff run signoff/arc-effort.toml`, which also plants the faults under `tests/faults/` in copies of the project |
 | `make library` | writes the Liberty of every corner from the models already built or shipped, without simulating |
-| `make publish` | copies the shipped set of every corner into the repository: per-cell Liberty to `liberty/CORNER/`, the models without raw measurements, the ranges and the correction to `models/CORNER/`, and the reports to `reports/` |
+| `make publish` | copies the shipped set of every corner into the repository: per-cell Liberty to `liberty/CORNER/`, the models without raw measurements, the ranges, the pin loads and the correction to `models/CORNER/`, and the reports to `reports/` |
 | `make pins` | writes `constraints.txt` from the packages installed in `.venv`; it is run in the environment that builds the shipped set, so that a fresh clone fits exactly as that set was fitted, and `tests/test_pins.py` fails when the installed versions differ from the pins |
 
 The CI sample holds every corner in one flavour: INVx1, NAND3xp33 and NOR2xp33 in R at TT, INVx1, XOR2xp5 and MAJIxp5 in L at FF, and INVx1 in SL at SS. AOI22xp5_SL at SS left the sample because `.ci/run` took 51 min 50 s on two cores with it (`doc/budget.rst`). Tests hold the sample's fresh ranges and models to the shipped ones, and `signoff` holds every written cell file to the committed one and simulates every table of every cell again, the cells outside the sample included.
@@ -27,7 +27,7 @@ The command line is `.venv/bin/arc-effort`. Every subcommand takes `--corner tt`
 | subcommand | use |
 |---|---|
 | `characterise CELL...` | measures, fits and judges every arc of the cells and writes `build/model/CORNER/FLAVOUR/CELL.json` |
-| `correction` | runs the two-stage benches, fits each form of the edge-shape correction, judges it at two-stage points that the fit never saw, chooses the form on the tuning chains, and writes `build/model/CORNER/correction.json` |
+| `correction` | runs the two-stage benches (every pin of the catalogue as receiver, leaving out every pairing that a judged chain's stage uses), fits every pin's delay and slew load and each form of the edge-shape correction, judges them at two-stage points that the fit never saw, chooses the pin model and the form together on the tuning chains, prints the split of the stage errors and the bracket's coverage of the unseen two-stage points, and writes `build/model/CORNER/loads.json` and `build/model/CORNER/correction.json` |
 | `capacitance` | writes a library for every candidate definition of the pin capacitance, times the chains under `tests/cases/tuning` with OpenSTA on each and in ngspice, and writes the choice to `build/reports/capacitance_CORNER.json` |
 | `ranges FLAVOUR...` | runs the range pass of the flavours at the corner and writes `build/model/CORNER/ranges_FLAVOUR.json`, which the table pass reads |
 | `sweep CELL...` | runs the DC transfer bench of every arc at TT at supplies from 0.10 to 0.80 V, finds the lowest supply with a gain of 1, and writes `supply_sweep.csv`, `supply_lowest.csv` and one picture per flavour under `build/reports/` |
@@ -36,14 +36,14 @@ The command line is `.venv/bin/arc-effort`. Every subcommand takes `--corner tt`
 | `publish` | copies the shipped set of the corner into the repository |
 | `report` | writes `build/reports/accuracy_CORNER.json`, `parameters_CORNER.csv`, `histograms_CORNER.txt`, `spreads_CORNER.json` and `arcs_CORNER.md` from the fresh models of the corner, and prints the arc table |
 | `chain FILE...` | times chains (TOML files or folders of them, see `doc/method.rst`) for a rising and a falling input in one process: the estimate with its low and high ends, stage by stage, or one row per path and input edge with `--csv`; `--input-slew`, `--extrapolate`; the shipped models by default, the fresh ones of the build folder with `--build` |
-| `chains` | times every judged case under `tests/cases/chains` four ways (the calculator, ngspice, OpenSTA on the kit's Liberty and OpenSTA on the written Liberty), writes `chains_CORNER.csv` and `chain_stages_CORNER.csv`, and adds the chain figures to `accuracy_CORNER.json`; the shipped models by default, the fresh ones with `--build` |
+| `chains` | times every judged case under `tests/cases/chains` four ways (the calculator, ngspice, OpenSTA on the kit's Liberty and OpenSTA on the written Liberty), writes `chains_CORNER.csv` and `chain_stages_CORNER.csv` (every stage with the three parts of its error), prints the split per load band and every path outside the bracket, and adds the chain figures to `accuracy_CORNER.json`; a chain with a stage that has no model is printed as refused under its pending row, and one that no row names fails the command; the shipped models by default, the fresh ones with `--build` |
 | `flavours` | prints the slowest and fastest flavour of every arc and edge at FO4 |
 | `accuracy` | prints the eight accuracy figures for `signoff` (the energy tables' worst ratio at unseen points among them), each the worst over the corners and over the fresh and the committed reports, and fails when a committed report is missing or any report is garbled |
 | `deck CELL PIN` | prints one rendered deck with one run's values, which runs with `ngspice -b` from a folder that holds a `.spiceinit` loading the OSDI model (`--h N` for a gate-load bench, else `--slew` and `--load` for a table bench) |
 
 The worker count is the number of usable cores, or `ARC_EFFORT_WORKERS`.
 
-The drawn chain cases are written by `.venv/bin/python -m arc_effort.draw`, with seed 1101 for the eight judged chains `tests/cases/chains/drawn_*.toml` and seed 2202 for the eight tuning chains under `tests/cases/tuning`. A test draws them again and fails on any difference.
+The drawn chain cases are written by `.venv/bin/python -m arc_effort.draw`, with seed 1101 for the eight judged chains `tests/cases/chains/drawn_*.toml` and seed 2202 for the eight tuning chains `tests/cases/tuning/tuning_*.toml`. The light families, with fanout 1 and no wire on every stage, are drawn with `--light --kinds` over the kinds built and kept at every corner: seed 7707 for the eight tuning chains `tests/cases/tuning/light_tuning_*.toml` and seed 8808 for the eight judged chains `tests/cases/chains/light_*.toml`. A test draws every set again and fails on any difference. A later catalogue step adds light chains through its new kinds with a new seed and never redraws these.
 
 ## Tools that the project needs
 
@@ -64,7 +64,7 @@ InSpice 1.5 is pinned because InSpice 1.6.x does not parse on Python 3.11. It lo
 | `arc_effort/` | the package, its deck templates under `templates/` |
 | `signoff/` | `arc-effort.toml`, the locked `arc-effort.limits.toml`, and `pending` |
 | `liberty/CORNER/` | the committed Liberty, one file per cell, held to the cell files just written by `[[rebuilt]]` entries |
-| `models/CORNER/` | the shipped models (parameters, grids and judged errors, without raw measurements), the ranges per flavour and the edge-shape correction, read by the calculator |
+| `models/CORNER/` | the shipped models (parameters, grids and judged errors, without raw measurements), the ranges per flavour, the pin loads and the correction with the chosen pin model, read by the calculator |
 | `tests/` | unit and simulation tests; `cases/` for inputs the project writes (`cases/chains` judged chains, `cases/tuning` tuning chains), `fixtures/` for files from elsewhere, `faults/` for planted patches |
 | `doc/` | `method.rst`, `budget.rst`, `design_review.rst` and `release.rst` |
 | `constraints.txt` | the version of every Python package of the build environment, written by `make pins` |

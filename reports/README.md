@@ -9,13 +9,13 @@ The files here are copies that `make publish` takes from `build/` after `make`, 
 | `histograms_CORNER.txt` | counts of the unseen-point errors per flavour and per arc class, for the gate-load and the table form |
 | `spreads_CORNER.json` | tau and p against their independent estimates |
 | `capacitance_CORNER.json` | the written pin-capacitance definition, the rule that chose it, and each candidate's path and node-slew errors on the tuning chains |
-| `correction_CORNER.json` | the edge-shape correction: the constant of every form per flavour, its residuals at the two-stage fit and unseen points, its path errors on the tuning chains, and the chosen form |
+| `correction_CORNER.json` | the edge-shape correction and the pin model: the constant of every form per flavour, its residuals at the two-stage fit and unseen points, the path errors of every pair of pin model and form on the tuning chains, the chosen pair, the split of the stage errors on the tuning chains per band of charge load, and the bracket's coverage of the two-stage points that the fit left out (the pin loads themselves are in `models/CORNER/loads.json`) |
 | `chains_CORNER.csv` | one row per judged chain and input edge: the path delay in ngspice, the calculator's estimate with the low and high ends of its bracket and its timings on C_eff and on C_in loads alone, OpenSTA on the written and on the kit's Liberty, the signed errors against ngspice, and whether ngspice lies inside the bracket |
-| `chain_stages_CORNER.csv` | one row per stage of those paths: the delay and the output slew of each stage in ngspice, by the calculator, and by OpenSTA on both libraries |
+| `chain_stages_CORNER.csv` | one row per stage of those paths: the delay and the output slew of each stage in ngspice, by the calculator, and by OpenSTA on both libraries, the stage's charge load and ngspice's input slew, and the estimate's error split into its table, load and slew-in parts for delay and for output slew |
 | `supply_sweep.csv` | VOL, VOH, the switching threshold, VIL, VIH, NML and NMH of every arc and flavour at TT at supplies from 0.10 to 0.80 V, with the peak gain and whether the curve has noise margins |
 | `supply_lowest.csv` | the lowest supply at which the peak gain of every arc reaches 1, or "below 0.10 V" with the gain there |
 | `sizing_sweep.csv` | the FO4 rise, fall and mean delay of INVx1 of every flavour at TT over nMOS and pMOS gate lengths of 20 to 30 nm and fin counts of 1 to 6, the parasitics of the kit's layout unchanged |
 
 ## Chains the project had not seen
 
-`review/chains_CORNER.csv` holds the same columns for four sets of eight chains, each drawn at a review with a seed used nowhere else: `review_*` with seed 3303, `release_*` with seed 4404, `rebuild_*` with seed 5505 (drawn for release 1.0.1) and `power_*` with seed 6606 (`.venv/bin/python -m arc_effort.draw --seed 6606 --count 8 --prefix power --out tests/cases/review`, drawn for release 1.1.0). All four were timed once at each corner, on the models of release 1.1.0, by `arc-effort --build FOLDER chains --corner CORNER tests/cases/review/*.toml` on the shipped models, after `arc-effort --build FOLDER liberty --corner CORNER` wrote the Liberty from them, in a build folder of their own so that the judged chains' reports are not touched. They took part in no choice of form or definition. `make` does not rebuild these files and no test holds them to a build; the next review draws new chains with another seed.
+`review/chains_CORNER.csv` holds the same columns for four sets of eight chains, each drawn at a review with a seed used nowhere else: `review_*` with seed 3303, `release_*` with seed 4404, `rebuild_*` with seed 5505 (drawn for release 1.0.1) and `power_*` with seed 6606 (`.venv/bin/python -m arc_effort.draw --seed 6606 --count 8 --prefix power --out tests/cases/review`, drawn for release 1.1.0). All four were timed at each corner on the models that carry the bench pin model (after release 1.1.0), by `arc-effort --build FOLDER chains --corner CORNER tests/cases/review/*.toml` on the shipped models, after `arc-effort --build FOLDER liberty --corner CORNER` wrote the Liberty from them, in a build folder of their own so that the judged chains' reports are not touched. They took part in no choice of form or definition. `make` does not rebuild these files and no test holds them to a build; the next review draws new chains with another seed.
