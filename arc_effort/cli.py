@@ -137,7 +137,7 @@ def tuning_paths(files):
 def _two_stage(build, corner, library, workers):
     """Every two-stage bench of every flavour: the receivers' samples for the correction, the drivers' samples
     for the pin loads, and the charge over swing of every receiver pin."""
-    from . import chain, loads, measure, two_stage
+    from . import loads, measure, two_stage
     kit_corner = _corner(corner)
     tasks, items = [], []
     for flavour in kit.FLAVOURS:
@@ -204,7 +204,7 @@ def command_correction(arguments):
                 splits[name] = chain.split_summary(stage_rows)
         chosen = correction.choose_pair(tuning)
         pin_model, form = chosen.split("/")
-        coverage = _bracket_coverage(library, items, outcomes, corner)
+        coverage = _bracket_coverage(library, items, outcomes)
     except (chain.ChainError, correction.CorrectionError, loads.LoadsError, kit.KitError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
@@ -236,11 +236,11 @@ def command_correction(arguments):
     return 0
 
 
-def _bracket_coverage(library, items, outcomes, corner):
+def _bracket_coverage(library, items, outcomes):
     """The bracket of every two-stage point that the fit left out, against the bench's own path delay."""
     from . import chain, two_stage
     found = {"pairs": 0, "inside": 0, "outside": []}
-    for (point, states, last_level), outcome in zip(items, outcomes):
+    for (point, states, _), outcome in zip(items, outcomes):
         if point["kind"] != "unseen":
             continue
         flavour = point["flavour"]

@@ -70,7 +70,7 @@ Every ``.ci/run`` below ran on a fresh clone with an empty cache and an empty HO
 
 .. list-table::
    :header-rows: 1
-   :widths: 19 9 9 9 9 9 9 9 9 9
+   :widths: 15 8 8 8 8 8 8 8 8 8 8 8
 
    * - measure
      - 2 cores, with AOI22xp5_SL
@@ -82,6 +82,8 @@ Every ``.ci/run`` below ran on a fresh clone with an empty cache and an empty HO
      - 6 cores, release 1.0.1
      - 8 cores, release 1.1.0
      - 2 cores, release 1.1.0
+     - 6 cores, light paths
+     - 2 cores, light paths
    * - ``.ci/run`` whole
      - 51 min 50 s
      - 22 min 23 s
@@ -92,6 +94,8 @@ Every ``.ci/run`` below ran on a fresh clone with an empty cache and an empty HO
      - 11 min 3 s
      - 13 min 28 s
      - 23 min 46 s
+     - 16 min 33 s
+     - 29 min 40 s
    * - sample characterisation, TT / FF / SS
      - 135 / 553 / 540 s
      - 63 / 187 / 197 s
@@ -102,6 +106,8 @@ Every ``.ci/run`` below ran on a fresh clone with an empty cache and an empty HO
      - 26 / 70 / 11 s
      - 21 / 51 / 19 s
      - 58 / 154 / 18 s
+     - 45 / 103 / 15 s
+     - 108 / 237 / 24 s
    * - unit and simulation tests
      - 84 s
      - 76 s
@@ -112,6 +118,8 @@ Every ``.ci/run`` below ran on a fresh clone with an empty cache and an empty HO
      - 172 s
      - 280 s
      - 437 s
+     - 408 s
+     - 463 s
    * - ``signoff`` arcs, reference and faults
      - 164, 118 and 452 s
      - 70, 113 and 234 s
@@ -122,6 +130,8 @@ Every ``.ci/run`` below ran on a fresh clone with an empty cache and an empty HO
      - 28, 36 and 114 s
      - 28, 36 and 77 s
      - 56, 39 and 167 s
+     - 50, 60 and 64 s
+     - 94, 54 and 130 s
    * - peak resident memory of the whole run
      - 1.17 GB
      - 1.20 GB
@@ -132,6 +142,10 @@ Every ``.ci/run`` below ran on a fresh clone with an empty cache and an empty HO
      - 1.19 GB
      - 1.23 GB
      - 1.25 GB
+     - 1.23 GB
+     - 1.23 GB
+
+The light-path change (commit 8927ae9) was measured with two runs at the same time, one pinned to cores 0 and 1 and one to cores 2 to 7. On two cores the run grew from 23 min 46 s to 29 min 40 s. The chain check at three corners, now 24 judged chains with the light family, took 8 min 26 s (148, 144 and 214 s at TT, FF and SS, from the report files' times), against 2 min 50 s on six cores. ``signoff``'s faults fell from 167 to 130 s on two cores, because each ``[[fault]]`` now names the one item that must fail, while its arcs check took 94 s with the same 2845 items (56 s in release 1.1.0's two-core run) and its logic check 55 s, with the six-core run beside it. The sample characterisation took 108, 237 and 24 s, the tests 463 s. The eight kinds of the next catalogue step add cells to ``signoff``'s arcs, logic and reference checks and chains through them to the chain check, and none of these shrink with the sample, so that step is to be measured term by term on two cores before it lands.
 
 With AOI22xp5_SL at SS in the sample the two-core run took 51 min 50 s, past the 50 minutes at which the architecture has the sample shrink by whole cells, so AOI22xp5_SL left it; without it the two-core run took 35 min 8 s, and 35 min 27 s for release 1.0.0, whose TT sample took 212 s against 134 s with the fourth form and the refinement of every fit, while the faults took longer beside the release build on the other six cores. The unseen points were not thinned. The two two-core runs were made on different machines of the same kind, so their difference is not all the sample's. The chain check at three corners took about 17 minutes of the first two-core run, most of it in the 96 chain benches. Release 1.0.1 ran in 21 minutes on two cores, of which ``tests/test_same_fit.py`` took about 3.5 minutes more than the tests of release 1.0.0; the shorter characterisation against release 1.0.0's two-core run is mostly the later machine's, which was also free of a build beside the run. Release 1.1.0 ran in 23 min 46 s on two cores. Its sample adds 88 input-energy and 21 leakage runs at TT, 48 and 12 at FF and 2 leakage runs at SS, and its tests take 170 s more than those of release 1.0.1, most of it in the shipped-set checks of ``tests/test_power.py`` (crossovers and interpolation of every energy table, about 26 s each on one core) and the wider refits of ``tests/test_same_fit.py``.
 

@@ -303,7 +303,7 @@ The sixth review read the plan for light paths, the locked catalogue of 45 cells
      - The two-core budget counted only ``signoff``'s arcs items, while its fault copies, its reference comparison and the judged chains grow too.
      - high
      - Each ``[[fault]]`` names the item that must fail, and the budget document gives the two-core time term by term.
-     - the budget document, two-core ``.ci/run`` of this release
+     - the budget document (two-core ``.ci/run`` of the light-path change, term by term); the method, Planted faults (each named item caught)
    * - X6
      - The CI sample claimed every bench class, but the flop's hold, pulse-width and stored-state leakage benches never ran in CI.
      - low

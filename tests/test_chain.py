@@ -422,12 +422,17 @@ def test_bracket_low_end_takes_the_least_candidate_load_in_both_orders(bench_del
     assert ends["high"]["rise"]["stages"][0].load_ff == pytest.approx(2 * 0.6 + 0.3)
 
 
-def test_bracket_low_end_takes_the_least_slew_of_the_stage_before():
-    # the slew loads run from 0.4 (charge) to 0.8 fF a copy (C_slew), so the NOR sees the least of them
-    library = _bracket_library(6.0)
+@pytest.mark.parametrize("bench_slew, least", [(0.7, 0.4), (0.35, 0.35)])
+def test_bracket_low_end_takes_the_least_slew_of_the_stage_before(bench_slew, least):
+    # the slew loads run from the charge (0.4) or the two-stage slew load to C_slew (0.8 fF a copy), and the
+    # NOR sees the output slew at the least of them
+    bench = {(NOR, "A", edge, model): value for edge in ("rise", "fall")
+             for model, value in (("bench_delay", 0.5), ("bench_slew", bench_slew))}
+    library = _bracket_library(6.0, bench)
     ends = chain.bracket(library, _chain((INVERTER, "A", 2, 0.3), (NOR, "A", 1, 0.0, "B=0")), "rise")
     first, second = ends["low"]["rise"]["stages"]
-    assert first.output_slew_ps == pytest.approx(8.0 + 20.0 * (2 * 0.4 + 0.3) + 0.2 * 20.0)
+    assert first.slew_load_ff == pytest.approx(2 * least + 0.3)
+    assert first.output_slew_ps == pytest.approx(8.0 + 20.0 * (2 * least + 0.3) + 0.2 * 20.0)
     assert second.input_slew_ps == pytest.approx(first.output_slew_ps)
 
 
