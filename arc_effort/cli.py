@@ -134,38 +134,8 @@ def tuning_paths(files):
     return files or sorted(Path("tests/cases/tuning").glob("*.toml"))
 
 
-def _two_stage(build, corner, library, workers):
-    """Every two-stage bench of every flavour: the receivers' samples for the correction, the drivers' samples
-    for the pin loads, and the charge over swing of every receiver pin."""
-    from . import loads, measure, two_stage
-    kit_corner = _corner(corner)
-    tasks, items = [], []
-    for flavour in kit.FLAVOURS:
-        header = kit.read_header(kit.header_liberty(corner, flavour))
-        shape = library.document(two_stage.cell_name("INVx1", flavour))["driver_shape"]
-        for point in two_stage.points(flavour):
-            for base, _, _ in (point["driver"], point["receiver"]):
-                kit.write_prepared(two_stage.cell_name(base, flavour), build)
-            task, states, last_level = two_stage.two_stage_task(point, library, header, shape, kit_corner)
-            tasks.append(task)
-            items.append((point, states, last_level))
-    runner = measure.Runner(str(build), None, kit_corner, workers=workers)
-    outcomes = runner.run(tasks, "two-stage benches")
-    samples, drivers, charges = [], [], {}
-    for (point, states, last_level), outcome in zip(items, outcomes):
-        samples += two_stage.samples_of(point, states, outcome.values, library, last_level, kit_corner.vdd)
-        flavour = point["flavour"]
-        driver = two_stage.cell_name(point["driver"][0], flavour)
-        receiver, pin = two_stage.cell_name(point["receiver"][0], flavour), point["receiver"][1]
-        driver_arc = [arc for arc in library.arcs(driver, point["driver"][1]) if arc.state == states[0]][0]
-        drivers += loads.driver_samples(point, outcome.values, driver_arc, receiver, pin)
-        charges[(receiver, pin)] = {edge: max(arc.capacitance[edge] for arc in library.arcs(receiver, pin))
-                                    for edge in loads.EDGES}
-    return tasks, items, outcomes, samples, drivers, charges
-
-
 def command_correction(arguments):
-    from . import chain, correction, loads
+    from . import chain, correction, loads, two_stage
     build, corner = Path(arguments.build), arguments.corner
     paths = tuning_paths(arguments.files)
     if not paths:
@@ -173,7 +143,8 @@ def command_correction(arguments):
         return 2
     library = chain.Library(build, corner)
     try:
-        tasks, items, outcomes, samples, drivers, charges = _two_stage(build, corner, library, arguments.workers)
+        tasks, items, outcomes, samples, drivers, charges = two_stage.run(build, corner, library,
+                                                                          arguments.workers)
 
         # the pin loads on the drivers' fit points, judged on their unseen points
         pins = loads.fit_pins(drivers, charges)
@@ -204,7 +175,7 @@ def command_correction(arguments):
                 splits[name] = chain.split_summary(stage_rows)
         chosen = correction.choose_pair(tuning)
         pin_model, form = chosen.split("/")
-        coverage = _bracket_coverage(library, items, outcomes)
+        coverage = two_stage.bracket_coverage(library, items, outcomes)
     except (chain.ChainError, correction.CorrectionError, loads.LoadsError, kit.KitError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
@@ -234,33 +205,6 @@ def command_correction(arguments):
                                "split": splits[chosen], "bracket_two_stage": coverage,
                                "two_stage_runs": len(tasks)}, indent=1))
     return 0
-
-
-def _bracket_coverage(library, items, outcomes):
-    """The bracket of every two-stage point that the fit left out, against the bench's own path delay."""
-    from . import chain, two_stage
-    found = {"pairs": 0, "inside": 0, "outside": []}
-    for (point, states, _), outcome in zip(items, outcomes):
-        if point["kind"] != "unseen":
-            continue
-        flavour = point["flavour"]
-        (driver, driver_pin, _), (receiver, receiver_pin, _) = point["driver"], point["receiver"]
-        stages = [chain.Stage(two_stage.cell_name(driver, flavour), driver_pin, point["copies"], point["wire_ff"],
-                              states[0].text if states[0].levels else None),
-                  chain.Stage(two_stage.cell_name(receiver, flavour), receiver_pin, 0, two_stage.RECEIVER_LOAD_FF,
-                              states[1].text if states[1].levels else None)]
-        case = chain.Chain(outcome.task.title, stages, point["slew_ps"])
-        for edge in chain.EDGES:
-            ends = chain.bracket(library, case, edge, extrapolate=True)
-            low, high = (chain.latest(ends[end])[1]["path_ps"] for end in chain.BRACKET)
-            measured = outcome.values[f"path_{edge}"] * 1e12
-            found["pairs"] += 1
-            if low <= measured <= high:
-                found["inside"] += 1
-            else:
-                found["outside"].append({"name": case.name, "edge": edge, "ngspice_ps": measured, "low_ps": low,
-                                         "high_ps": high})
-    return found
 
 
 def command_ranges(arguments):

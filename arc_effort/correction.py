@@ -5,6 +5,8 @@ from pathlib import Path
 
 import numpy
 
+from . import loads
+
 FORMS = ("none", "linear", "slow_node")
 DELAY_FLOOR_PS = 2.0
 TIE_PCT = 0.25
@@ -100,7 +102,6 @@ def read(path):
 
 def read_pin_model(path):
     """The pin model that the estimate takes, as the tuning chains chose it."""
-    from . import loads
     path = Path(path)
     if not path.is_file():
         raise CorrectionError(f"{path} is missing; run arc-effort correction first")
@@ -116,7 +117,6 @@ def read_pin_model(path):
 def choose_pair(figures, tie=TIE_PCT):
     """The pin model and form with the smallest worst absolute path error, named MODEL/FORM; a later pair must
     beat an earlier one by the tie, the pin models in their order, then the forms."""
-    from . import loads
     order = [f"{model}/{form}" for model in loads.PIN_MODELS for form in FORMS]
     if not figures:
         raise CorrectionError("no pin model and form to choose from")

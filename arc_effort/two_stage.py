@@ -1,6 +1,6 @@
 from pathlib import Path
 
-from . import cells, chain, decks, engine
+from . import cells, chain, decks, engine, kit, loads, measure
 
 DRIVERS = (("INVx1", "A", None), ("NAND3xp33", "A", "B=1 C=1"), ("NOR2xp33", "B", "A=0"),
            ("MAJIxp5", "A", "B=1 C=0"), ("XOR2xp5", "A", "B=1"))
@@ -29,8 +29,6 @@ def receivers():
                 found.append((base, pin, cell.side_states(pin)[0].text if len(cell.inputs) > 1 else None))
     return tuple(found)
 
-
-RECEIVERS = receivers()
 
 
 def _levels(name, pin, side):
@@ -71,7 +69,7 @@ def points(flavour, left_out=None):
     left_out = judged_pairings() if left_out is None else left_out
     found = []
     for driver in DRIVERS:
-        for receiver in RECEIVERS:
+        for receiver in receivers():
             for kind, items in (("fit", FIT_POINTS), ("unseen", UNSEEN_POINTS)):
                 for copies, wire, slew in items:
                     point = {"flavour": flavour, "driver": driver, "receiver": receiver, "copies": copies,
@@ -114,4 +112,58 @@ def samples_of(point, states, values, library, last_level, vdd):
         table = float(arc.tables[f"delay_{out_edge}"](node_slew, RECEIVER_LOAD_FF))
         found.append({**point, "edge": edge, "node_slew_ps": node_slew, "measured_ps": measured, "table_ps": table,
                       "delta_ps": measured - table})
+    return found
+
+
+def run(build, corner, library, workers=None):
+    """Every two-stage bench of every flavour: the receivers' samples for the correction, the drivers' samples
+    for the pin loads, and the charge over swing of every receiver pin."""
+    kit_corner = decks.kit_corner(corner)
+    tasks, items = [], []
+    for flavour in kit.FLAVOURS:
+        header = kit.read_header(kit.header_liberty(corner, flavour))
+        shape = library.document(cell_name("INVx1", flavour))["driver_shape"]
+        for point in points(flavour):
+            for base, _, _ in (point["driver"], point["receiver"]):
+                kit.write_prepared(cell_name(base, flavour), build)
+            task, states, last_level = two_stage_task(point, library, header, shape, kit_corner)
+            tasks.append(task)
+            items.append((point, states, last_level))
+    runner = measure.Runner(str(build), None, kit_corner, workers=workers)
+    outcomes = runner.run(tasks, "two-stage benches")
+    samples, drivers, charges = [], [], {}
+    for (point, states, last_level), outcome in zip(items, outcomes):
+        samples += samples_of(point, states, outcome.values, library, last_level, kit_corner.vdd)
+        flavour = point["flavour"]
+        driver = cell_name(point["driver"][0], flavour)
+        receiver, pin = cell_name(point["receiver"][0], flavour), point["receiver"][1]
+        driver_arc = [arc for arc in library.arcs(driver, point["driver"][1]) if arc.state == states[0]][0]
+        drivers += loads.driver_samples(point, outcome.values, driver_arc, receiver, pin)
+        charges[(receiver, pin)] = {edge: library.pin_load(receiver, pin, edge, "charge") for edge in loads.EDGES}
+    return tasks, items, outcomes, samples, drivers, charges
+
+
+def bracket_coverage(library, items, outcomes):
+    """The bracket of every two-stage point that the fit left out, against the bench's own path delay."""
+    found = {"pairs": 0, "inside": 0, "outside": []}
+    for (point, states, _), outcome in zip(items, outcomes):
+        if point["kind"] != "unseen":
+            continue
+        flavour = point["flavour"]
+        (driver, driver_pin, _), (receiver, receiver_pin, _) = point["driver"], point["receiver"]
+        stages = [chain.Stage(cell_name(driver, flavour), driver_pin, point["copies"], point["wire_ff"],
+                              states[0].text if states[0].levels else None),
+                  chain.Stage(cell_name(receiver, flavour), receiver_pin, 0, RECEIVER_LOAD_FF,
+                              states[1].text if states[1].levels else None)]
+        case = chain.Chain(outcome.task.title, stages, point["slew_ps"])
+        for edge in chain.EDGES:
+            ends = chain.bracket(library, case, edge, extrapolate=True)
+            low, high = (chain.latest(ends[end])[1]["path_ps"] for end in chain.BRACKET)
+            measured = outcome.values[f"path_{edge}"] * 1e12
+            found["pairs"] += 1
+            if low <= measured <= high:
+                found["inside"] += 1
+            else:
+                found["outside"].append({"name": case.name, "edge": edge, "ngspice_ps": measured, "low_ps": low,
+                                         "high_ps": high})
     return found

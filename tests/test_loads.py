@@ -41,10 +41,13 @@ def test_fit_recovers_the_delay_and_slew_loads_of_a_copy():
 
 
 def test_a_load_at_an_end_of_the_search_fails():
-    # the search runs from 0.2 to 3 times the charge, so a copy of 1.6 fF lies past it for a charge of 0.5
+    # the search runs from 0.2 to 3 times the charge, 0.1 to 1.5 fF for a charge of 0.5 fF
     with pytest.raises(loads.LoadsError, match="at an end of the search"):
-        loads.fit_load(_samples(1.6, 0.6), "delay", 0.5)
-    assert loads.fit_load(_samples(1.45, 0.6), "delay", 0.5) == pytest.approx(1.45, abs=2e-5)
+        loads.fit_load(_samples(1.51, 0.6), "delay", 0.5)
+    assert loads.fit_load(_samples(1.49, 0.6), "delay", 0.5) == pytest.approx(1.49, abs=2e-5)
+    with pytest.raises(loads.LoadsError, match="at an end of the search"):
+        loads.fit_load(_samples(0.099, 0.6), "delay", 0.5)
+    assert loads.fit_load(_samples(0.102, 0.6), "delay", 0.5) == pytest.approx(0.102, abs=2e-5)
 
 
 def test_fit_without_samples_or_charge_fails():
