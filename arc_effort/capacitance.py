@@ -7,9 +7,12 @@ from . import fit
 EDGES = ("rise", "fall")
 DEFINITIONS = ("charge", "effective", "midpoint")
 AGGREGATES = ("max", "mean")
-# the two-stage delay load is fitted per pin, not per side state
+# the two-stage delay load is fitted per pin, not per side state; a blend lies the given percentage of the way
+# from the midpoint, largest over the states, to the two-stage delay load
+BLEND_ENDS = ("midpoint/max", "bench/pin")
+BLEND_STEPS = tuple(range(10, 100, 10))
 CANDIDATES = tuple(f"{definition}/{aggregate}" for definition in DEFINITIONS for aggregate in AGGREGATES) + \
-    ("bench/pin",)
+    ("bench/pin",) + tuple(f"blend/{step}" for step in BLEND_STEPS)
 PATH_LIMIT_PCT = 10.0
 FAST_LIMIT_PCT = 2.0
 SLOW_TIE_PCT = 1.0
@@ -84,6 +87,10 @@ def state_value(record, definition, edge):
     raise CapacitanceError(f"unknown capacitance definition {definition!r}")
 
 
+def uses_bench(candidate):
+    return split(candidate)[0] in ("bench", "blend")
+
+
 def split(candidate):
     if candidate not in CANDIDATES:
         raise CapacitanceError(f"unknown capacitance candidate {candidate!r}; the candidates are "
@@ -97,6 +104,10 @@ def pin_values(records, candidate, bench=None):
     if not records:
         raise CapacitanceError("a pin needs at least one arc record")
     definition, aggregate = split(candidate)
+    if definition == "blend":
+        weight = int(aggregate) / 100
+        ends = [pin_values(records, end, bench) for end in BLEND_ENDS]
+        return {edge: (1 - weight) * ends[0][edge] + weight * ends[1][edge] for edge in EDGES}
     if definition == "bench":
         cell, pin = records[0]["cell"], records[0]["pin"]
         try:
@@ -153,6 +164,27 @@ def choose(figures, fast_limit=FAST_LIMIT_PCT, tie=SLOW_TIE_PCT, path_limit=PATH
         f"(none keeps every path within {path_limit:g}%) "
     return chosen, (f"smallest worst slow path error among the candidates {first}whose fast errors stay within "
                     f"{fast_limit:g}%, ties within {tie:g} percentage points going to the smaller node-slew error")
+
+
+def blend_position(candidate):
+    """Percentage of the way from the midpoint end to the two-stage end of the blend range, or None for a
+    candidate off the range."""
+    definition, aggregate = split(candidate)
+    if candidate in BLEND_ENDS:
+        return 100 * BLEND_ENDS.index(candidate)
+    return int(aggregate) if definition == "blend" else None
+
+
+def range_note(chosen, figures, path_limit=PATH_LIMIT_PCT):
+    """A line for a pick at either end of the blend range, with the margin that its worst tuning path leaves
+    under the path limit, or None."""
+    if chosen not in BLEND_ENDS:
+        return None
+    end = ("midpoint", "two-stage")[BLEND_ENDS.index(chosen)]
+    values = figures[chosen]
+    worst = max(-values["fastest_pct"], values["slowest_pct"])
+    return (f"{chosen} lies at the {end} end of the blend range from {BLEND_ENDS[0]} to {BLEND_ENDS[1]}; its "
+            f"worst tuning path error is {worst:.2f}%, {path_limit - worst:.2f} points under {path_limit:g}%")
 
 
 def read_choice(path):

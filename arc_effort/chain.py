@@ -1,6 +1,7 @@
 import concurrent.futures
 import json
 import math
+import re
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -498,11 +499,13 @@ def bench_window(shape, slew_ps, path_ps, last_slew_ps):
             "tstop": f"{start + 2 * half:.6g}p"}
 
 
-def bench_task(chain, result, input_edge, header, shape, corner=None):
+def bench_task(chain, result, input_edge, header, shape, corner=None, window=None):
+    """The chain bench of a case through the side states of a timing result, in the window of another timing
+    result where one is given."""
     from . import decks, engine
     states = states_of(result)
     deck, last_level = decks.chain_bench(chain.name, chain.stages, states, header, shape, corner or decks.TT)
-    edge, path = latest(result)
+    edge, path = latest(window or result)
     slew = path["stages"][0].input_slew_ps
     params = bench_window(shape, slew, path["path_ps"], path["stages"][-1].output_slew_ps)
     count = len(chain.stages)
@@ -589,21 +592,10 @@ def _sta_jobs(cases, corner, folder, library_sets, workers):
         return {key: future.result() for key, future in futures.items()}
 
 
-def time_cases(build, paths, corner="tt", workers=None, library_sets=None, folder="chains", correction=None,
-               opensta=True, shipped=False, pin_model=None):
-    """Each chain and input edge timed by the calculator's three timings, by the chain bench in ngspice, and
-    by OpenSTA on the kit's Liberty and on every named set of written libraries; a chain with a stage that has
-    no model is not timed and is listed with its cell and pin."""
-    from . import decks, engine, measure
-    library_sets = library_sets or {}
-    library = Library(build, corner, shipped)
-    chains = [read_chain(path) for path in paths]
-    if not chains:
-        raise ChainError("no chain cases")
-    correction = correction or library.correction()
-    pin_model = pin_model or library.pin_model()
-    kit_corner = decks.kit_corner(corner)
-    cases, tasks, headers, untimed = [], [], {}, []
+def timed_cases(library, chains, correction, pin_model):
+    """Each chain and input edge timed by the calculator's timings and the bracket; a chain with a stage that
+    has no model is not timed and is listed with its cell and pin."""
+    cases, untimed = [], []
     for chain in chains:
         for input_edge in EDGES:
             refused = ""
@@ -623,29 +615,58 @@ def time_cases(build, paths, corner="tt", workers=None, library_sets=None, folde
                     untimed.append({"chain": chain.name, "edge": input_edge, "reason": str(again),
                                     "cell": again.cell, "pin": again.pin})
                     continue
-            first = library.document(chain.stages[0].cell)
-            flavour = first["flavour"]
-            if flavour not in headers:
-                headers[flavour] = kit.read_header(kit.header_liberty(corner, flavour))
-            for stage in chain.stages:
-                kit.write_prepared(stage.cell, build)
-            task, last_level = bench_task(chain, timed[DEFAULT_TIMING], input_edge, headers[flavour],
-                                          first["driver_shape"], kit_corner)
-            cases.append({"chain": chain, "edge": input_edge, "timed": timed, "last_level": last_level,
-                          "refused": refused})
-            tasks.append(task)
-    engine.prepare_build(build, corner)
+            cases.append({"chain": chain, "edge": input_edge, "timed": timed, "refused": refused})
+    return cases, untimed
+
+
+def retimed(library, cases, correction, pin_model):
+    """The cases with the estimate of another pin model and correction, which must pass through the side
+    states that the bench ran."""
+    found = []
+    for case in cases:
+        chain, input_edge = case["chain"], case["edge"]
+        estimate = time_chain(library, chain, input_edge, DEFAULT_TIMING, correction=correction, pin_model=pin_model,
+                              extrapolate=bool(case["refused"]))
+        if states_of(estimate) != states_of(case["timed"][DEFAULT_TIMING]):
+            raise ChainError(f"{chain.name} {input_edge}: the estimate of pin model {pin_model} passes through other "
+                             f"side states than the bench ran; the chain must name the state of every stage")
+        found.append({**case, "timed": {**case["timed"], DEFAULT_TIMING: estimate}})
+    return found
+
+
+def bench_cases(build, library, cases, workers=None):
+    """One chain bench in ngspice per case, through the estimate's side states and in the window of the
+    bracket's high end, which moves with none of the pin model, the correction and the written capacitance, so
+    that one run serves all of them."""
+    from . import decks, engine, measure
+    kit_corner = decks.kit_corner(library.corner)
+    tasks, levels, headers = [], [], {}
+    for case in cases:
+        chain = case["chain"]
+        first = library.document(chain.stages[0].cell)
+        flavour = first["flavour"]
+        if flavour not in headers:
+            headers[flavour] = kit.read_header(kit.header_liberty(library.corner, flavour))
+        for stage in chain.stages:
+            kit.write_prepared(stage.cell, build)
+        task, last_level = bench_task(chain, case["timed"][DEFAULT_TIMING], case["edge"], headers[flavour],
+                                      first["driver_shape"], kit_corner, window=case["timed"]["high"])
+        tasks.append(task)
+        levels.append(last_level)
+    engine.prepare_build(build, library.corner)
     runner = measure.Runner(str(build), None, kit_corner, workers=workers)
     outcomes = runner.run(tasks, "chain benches")
-    timings = _sta_jobs(cases, corner, Path(build) / "sta" / folder, library_sets, runner.engine.workers) \
-        if opensta else {}
+    directs = [bench_result(outcome.values, case["edge"], level, kit_corner.vdd, outcome.task.title)
+               for case, outcome, level in zip(cases, outcomes, levels)]
+    return directs, runner.engine.workers
 
+
+def compared(library, cases, directs, correction, timings=None, sta_names=()):
+    """Path rows and stage rows of the cases against their chain benches and their OpenSTA runs."""
     rows, stage_rows = [], []
-    for number, (case, outcome) in enumerate(zip(cases, outcomes)):
+    for number, (case, direct) in enumerate(zip(cases, directs)):
         chain, input_edge = case["chain"], case["edge"]
-        direct = bench_result(outcome.values, input_edge, case["last_level"], kit_corner.vdd, outcome.task.title)
         paths = {name: latest(case["timed"][name])[1] for name in CALCULATOR}
-        sta_names = ["kit", *library_sets] if opensta else []
         flavours = {kit.split_cell(stage.cell)[1] for stage in chain.stages}
         parts = split_stages(library, chain, paths["estimate"], direct, correction)
         row = {"chain": chain.name, "edge": input_edge, "stages": len(chain.stages),
@@ -668,6 +689,26 @@ def time_cases(build, paths, corner="tt", workers=None, library_sets=None, folde
                 item[f"opensta_{name}_delay_ps"] = reported.delay
                 item[f"opensta_{name}_slew_ps"] = reported.slew
             stage_rows.append(item)
+    return rows, stage_rows
+
+
+def time_cases(build, paths, corner="tt", workers=None, library_sets=None, folder="chains", correction=None,
+               opensta=True, shipped=False, pin_model=None):
+    """Each chain and input edge timed by the calculator's timings, by the chain bench in ngspice, and by
+    OpenSTA on the kit's Liberty and on every named set of written libraries; a chain with a stage that has
+    no model is not timed and is listed with its cell and pin."""
+    library_sets = library_sets or {}
+    library = Library(build, corner, shipped)
+    chains = [read_chain(path) for path in paths]
+    if not chains:
+        raise ChainError("no chain cases")
+    correction = correction or library.correction()
+    pin_model = pin_model or library.pin_model()
+    cases, untimed = timed_cases(library, chains, correction, pin_model)
+    directs, workers = bench_cases(build, library, cases, workers)
+    timings = _sta_jobs(cases, corner, Path(build) / "sta" / folder, library_sets, workers) if opensta else {}
+    sta_names = ["kit", *library_sets] if opensta else []
+    rows, stage_rows = compared(library, cases, directs, correction, timings, sta_names)
     return rows, stage_rows, untimed
 
 
@@ -790,6 +831,21 @@ def refusals(untimed, corner, rows):
     return lines, unlisted
 
 
+def set_of(name):
+    """The drawn set of a chain, named by its file name without the number, or "named" for a chain of its own."""
+    found = re.fullmatch(r"(\w+?)_\d+", name)
+    return found.group(1) if found else "named"
+
+
+def set_extremes(rows, timing):
+    """Pairs, fastest and slowest signed path error of a timing per drawn set."""
+    found = {}
+    for row in rows:
+        found.setdefault(set_of(row["chain"]), []).append(signed_pct(row[f"{timing}_ps"], row["ngspice_ps"]))
+    return {name: {"count": len(values), "fastest_pct": min(values), "slowest_pct": max(values)}
+            for name, values in sorted(found.items())}
+
+
 def path_errors(rows, timing, timed_only=False):
     return [signed_pct(row[f"{timing}_ps"], row["ngspice_ps"]) for row in rows
             if not (timed_only and row["refused"])]
@@ -822,6 +878,7 @@ def summarise(rows, stage_rows):
         "by_flavour": {group: {name: extremes(path_errors([row for row in timed if row["flavour"] == group], name))
                                for name in ("effective", "estimate")}
                        for group in sorted({row["flavour"] for row in timed})},
+        "by_set": {timing: set_extremes(timed, timing) for timing in ("estimate", "opensta_own", "opensta_kit")},
     }
     summary["bracket_outside_count"] = len(summary["outside_bracket"])
     return summary

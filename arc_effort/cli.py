@@ -55,7 +55,7 @@ def command_liberty(arguments):
     try:
         candidate = written_choice(arguments.build, arguments.corner)
         models = report.model_sources(arguments.build, arguments.corner, all_cells())
-        bench = bench_loads(arguments.build, arguments.corner) if candidate.startswith("bench/") else None
+        bench = bench_loads(arguments.build, arguments.corner) if capacitance.uses_bench(candidate) else None
         written = liberty.write_libraries(models, arguments.corner, candidate,
                                           Path(arguments.build) / "liberty" / arguments.corner, bench=bench)
     except (liberty.LibertyError, capacitance.CapacitanceError, loads.LoadsError) as error:
@@ -67,27 +67,31 @@ def command_liberty(arguments):
 
 
 def command_capacitance(arguments):
-    from . import capacitance, chain, liberty, loads
-    paths = tuning_paths(arguments.files)
+    from . import capacitance, chain, liberty, loads, tuning
+    paths = tuning.paths(arguments.files)
     if not paths:
         print("error: no tuning chains", file=sys.stderr)
         return 2
     try:
         library_sets = {}
         bench = bench_loads(arguments.build, arguments.corner)
+        models = report.model_sources(arguments.build, arguments.corner, all_cells())
         for candidate in capacitance.CANDIDATES:
             out_root = Path(arguments.build) / "liberty" / arguments.corner / "candidates" / candidate.replace("/", "-")
-            written = liberty.write_libraries(report.model_sources(arguments.build, arguments.corner, all_cells()),
-                                              arguments.corner, candidate, out_root, log=lambda text: None,
+            written = liberty.write_libraries(models, arguments.corner, candidate, out_root, log=lambda text: None,
                                               bench=bench)
             library_sets[candidate] = list(written.values())
         rows, stage_rows, untimed = chain.time_cases(arguments.build, paths, arguments.corner, arguments.workers,
                                                      library_sets, folder="tuning")
+        lines = tuning.check([Path(path).stem for path in paths], [(row["chain"], row["edge"]) for row in rows],
+                             untimed, arguments.corner, read_pending(PENDING))
         figures = {candidate: capacitance.figures_of(chain.path_errors(rows, f"opensta_{candidate}"),
                                                      chain.slew_errors(stage_rows, f"opensta_{candidate}"))
                    for candidate in capacitance.CANDIDATES}
+        by_set = {candidate: chain.set_extremes(rows, f"opensta_{candidate}") for candidate in capacitance.CANDIDATES}
         chosen, rule = capacitance.choose(figures)
-    except (chain.ChainError, liberty.LibertyError, capacitance.CapacitanceError, loads.LoadsError) as error:
+    except (chain.ChainError, liberty.LibertyError, capacitance.CapacitanceError, loads.LoadsError,
+            tuning.TuningError, OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
     print("| candidate | fastest path error | slowest path error | worst node slew error |")
@@ -96,10 +100,15 @@ def command_capacitance(arguments):
         print(f"| {candidate} | {values['fastest_pct']:+.2f}% | {values['slowest_pct']:+.2f}% | "
               f"{values['node_slew_worst_pct']:.1f}% |")
     print(f"chosen: {chosen} ({rule}), over {len(rows)} tuning chain and input edge pairs")
-    for item in untimed:
-        print(f"not timed: {item['chain']} {item['edge']}: {item['reason']}")
-    document = {"chosen": chosen, "rule": rule, "chains": sorted({row["chain"] for row in rows}),
-                "pairs": len(rows), "untimed": untimed, "candidates": figures,
+    note = capacitance.range_note(chosen, figures)
+    if note:
+        print(note)
+    for name, values in by_set[chosen].items():
+        print(f"  {name}: {values['count']} pairs, {values['fastest_pct']:+.2f}% to {values['slowest_pct']:+.2f}%")
+    for line in lines:
+        print(line)
+    document = {"chosen": chosen, "rule": rule, "range": note, "chains": sorted({row["chain"] for row in rows}),
+                "pairs": len(rows), "untimed": untimed, "tuning": lines, "candidates": figures, "sets": by_set,
                 "rows": [{"chain": row["chain"], "edge": row["edge"], "ngspice_ps": round(row["ngspice_ps"], 3),
                           **{candidate: round(row[f"opensta_{candidate}_ps"], 3)
                              for candidate in capacitance.CANDIDATES}} for row in rows]}
@@ -130,14 +139,10 @@ def read_pending(path):
     return parse_pending(Path(path).read_text().splitlines())
 
 
-def tuning_paths(files):
-    return files or sorted(Path("tests/cases/tuning").glob("*.toml"))
-
-
 def command_correction(arguments):
-    from . import chain, correction, loads, two_stage
+    from . import chain, correction, loads, tuning, two_stage
     build, corner = Path(arguments.build), arguments.corner
-    paths = tuning_paths(arguments.files)
+    paths = tuning.paths(arguments.files)
     if not paths:
         print("error: no tuning chains", file=sys.stderr)
         return 2
@@ -162,21 +167,26 @@ def command_correction(arguments):
                                    for kind in ("fit", "unseen")}
             forms[form] = {"constants": constants, "two_stage": judged}
 
-        # the pin model and the form together on the tuning chains
-        tuning, splits = {}, {}
+        # the tuning chains benched once, then the pin model and the form chosen together on them
+        chains = [chain.read_chain(path) for path in paths]
+        cases, untimed = chain.timed_cases(library, chains, correction.NONE, next(iter(loads.PIN_MODELS)))
+        lines = tuning.check([item.name for item in chains], [(case["chain"].name, case["edge"]) for case in cases],
+                             untimed, corner, read_pending(PENDING))
+        directs, _ = chain.bench_cases(build, library, cases, arguments.workers)
+        tuning_figures, splits = {}, {}
         for pin_model in loads.PIN_MODELS:
             for form in correction.FORMS:
-                rows, stage_rows, untimed = chain.time_cases(
-                    build, paths, corner, arguments.workers, folder="tuning", opensta=False, pin_model=pin_model,
-                    correction=correction.Correction(form, forms[form]["constants"]))
+                shift = correction.Correction(form, forms[form]["constants"])
+                rows, stage_rows = chain.compared(library, chain.retimed(library, cases, shift, pin_model), directs,
+                                                  shift)
                 name = f"{pin_model}/{form}"
-                tuning[name] = chain.extremes(chain.path_errors(rows, "estimate", timed_only=True))
-                tuning[name]["untimed"] = untimed
+                tuning_figures[name] = chain.extremes(chain.path_errors(rows, "estimate", timed_only=True))
                 splits[name] = chain.split_summary(stage_rows)
-        chosen = correction.choose_pair(tuning)
+        chosen = correction.choose_pair(tuning_figures)
         pin_model, form = chosen.split("/")
         coverage = two_stage.bracket_coverage(library, items, outcomes)
-    except (chain.ChainError, correction.CorrectionError, loads.LoadsError, kit.KitError) as error:
+    except (chain.ChainError, correction.CorrectionError, loads.LoadsError, kit.KitError, tuning.TuningError,
+            OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
     print("| form | flavour | constant | two-stage rms, fit / unseen (ps) | worst unseen (ps) |")
@@ -186,11 +196,15 @@ def command_correction(arguments):
             judged = values["two_stage"][flavour]
             print(f"| {name} | {flavour} | {values['constants'][flavour]:.5f} | {judged['fit']['rms_ps']:.3f} / "
                   f"{judged['unseen']['rms_ps']:.3f} | {judged['unseen']['worst_ps']:.3f} |")
+    print(f"\n{len(cases)} tuning chain and input edge pairs, each benched once")
+    for line in lines:
+        print(line)
     print("\n| pin model and form | tuning paths, fastest | slowest | median |")
     print("|---|---|---|---|")
-    for name, values in tuning.items():
+    for name, values in tuning_figures.items():
         print(f"| {name} | {values['fastest_pct']:+.2f}% | {values['slowest_pct']:+.2f}% | {values['median_pct']:+.2f}% |")
-    print(f"chosen: {chosen}, the smallest worst path error on the tuning chains ({tuning[chosen]['worst_pct']:.2f}%), "
+    print(f"chosen: {chosen}, the smallest worst path error on the tuning chains "
+          f"({tuning_figures[chosen]['worst_pct']:.2f}%), "
           f"a later pair beating an earlier one by {correction.TIE_PCT} points")
     print(f"\nsplit of the stage errors on the tuning chains, {chosen}, mean per band:\n")
     print(chain.split_table(splits[chosen]))
@@ -201,9 +215,9 @@ def command_correction(arguments):
               f"{item['low_ps']:.2f} to {item['high_ps']:.2f} ps")
     out = correction.path_of(build, corner)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps({"chosen": form, "pin_model": pin_model, "forms": forms, "tuning": tuning,
-                               "split": splits[chosen], "bracket_two_stage": coverage,
-                               "two_stage_runs": len(tasks)}, indent=1))
+    out.write_text(json.dumps({"chosen": form, "pin_model": pin_model, "forms": forms, "tuning": tuning_figures,
+                               "tuning_chains": lines, "tuning_runs": len(cases), "split": splits[chosen],
+                               "bracket_two_stage": coverage, "two_stage_runs": len(tasks)}, indent=1))
     return 0
 
 
@@ -461,6 +475,9 @@ def command_chains(arguments):
               f"{values['median_pct']:+.2f}%")
     for timing, values in summary["node_slews"].items():
         print(f"{timing}: node slew errors {values['fastest_pct']:+.1f}% to {values['slowest_pct']:+.1f}%")
+    for timing, sets in summary["by_set"].items():
+        print(f"{timing} by set: " + ", ".join(f"{name} {values['fastest_pct']:+.2f}% to {values['slowest_pct']:+.2f}%"
+                                              for name, values in sets.items()))
     path = report.accuracy_path(reports, arguments.corner)
     figures = json.loads(path.read_text()) if path.is_file() else {}
     figures.update({name: round(summary[name], 4) for name in ("chain_worst_pct", "opensta_median_pct",
@@ -468,6 +485,7 @@ def command_chains(arguments):
                    chains_timed=summary["chains_timed"], paths=summary["paths"], node_slews=summary["node_slews"],
                    refused=summary["refused"], untimed=untimed, outside_bracket=summary["outside_bracket"],
                    bracket_outside_count=summary["bracket_outside_count"], by_flavour=summary["by_flavour"],
+                   by_set=summary["by_set"],
                    split=summary["split"])
     path.write_text(json.dumps(figures, indent=1))
     if unlisted:

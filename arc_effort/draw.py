@@ -13,7 +13,9 @@ from . import cells, chain, kit, report
 FLAVOURS = tuple(kit.FLAVOURS)
 SHORTEST, LONGEST = 5, 8
 LARGEST_FANOUT = 4
+HEAVY_FANOUTS = (3, 4)
 LARGEST_WIRE_FF = 2.5
+FAMILIES = ("light", "heavy")
 SLEW_RANGE_PS = (10.0, 40.0)
 LEAST_KINDS = 3
 BARE_CHAINS = 2
@@ -128,12 +130,12 @@ def _fill(rng, slots, kinds):
     raise DrawError(f"no fill of {len(free)} free stages gives three cell kinds after {ATTEMPTS} draws")
 
 
-def _flavours(rng, chains):
-    """About half the chains hold one flavour, the rest draw one per stage."""
+def _flavours(rng, chains, mixed):
+    """The given number of chains draw a flavour per stage, the rest hold one flavour."""
     count = len(chains)
     for _ in range(ATTEMPTS):
         # one-flavour chains take the flavours in turn, so each flavour has such a chain from three of them on
-        single = sorted(rng.permutation(count)[:count // 2].tolist())
+        single = sorted(rng.permutation(count)[:count - mixed].tolist())
         tiled = [FLAVOURS[index % len(FLAVOURS)] for index in rng.permutation(max(len(single), len(FLAVOURS)))]
         plan = []
         for number, slots in enumerate(chains):
@@ -141,8 +143,8 @@ def _flavours(rng, chains):
                 plan.append([tiled[single.index(number)]] * len(slots))
             else:
                 plan.append([FLAVOURS[index] for index in rng.integers(len(FLAVOURS), size=len(slots))])
-        mixed = all(len(set(flavours)) > 1 for number, flavours in enumerate(plan) if number not in single)
-        if mixed and {flavour for flavours in plan for flavour in flavours} == set(FLAVOURS):
+        varied = all(len(set(flavours)) > 1 for number, flavours in enumerate(plan) if number not in single)
+        if varied and {flavour for flavours in plan for flavour in flavours} == set(FLAVOURS):
             for slots, flavours in zip(chains, plan):
                 for slot, flavour in zip(slots, flavours):
                     slot.flavour = flavour
@@ -157,17 +159,38 @@ def _loads(rng, chains):
             continue
         for slot in slots:
             slot.fanout = int(rng.integers(1, LARGEST_FANOUT + 1))
-            slot.wire_ff = int(rng.integers(0, round(LARGEST_WIRE_FF * 10) + 1)) / 10
+            slot.wire_ff = _wire(rng)
 
 
-def draw_chains(seed, count, kinds=None):
-    """Slots of every chain of a set, with the input slew of each chain. Given kinds, the draw is light: cells
-    of those kinds only, and every stage at fanout 1 without wire."""
+def _wire(rng):
+    return int(rng.integers(0, round(LARGEST_WIRE_FF * 10) + 1)) / 10
+
+
+def _heavy_loads(rng, chains):
+    for slots in chains:
+        for slot in slots:
+            slot.fanout = int(rng.integers(HEAVY_FANOUTS[0], HEAVY_FANOUTS[-1] + 1))
+            slot.wire_ff = _wire(rng)
+
+
+def default_mixed(count):
+    return count - count // 2
+
+
+def draw_chains(seed, count, kinds=None, family="light", mixed=None):
+    """Slots of every chain of a set, with the input slew of each chain. Given kinds, the draw takes cells of
+    those kinds only and is a family: light, with every stage at fanout 1 without wire, or heavy, with every
+    stage at fanout 3 or 4 and a wire. Mixed is the number of chains of mixed flavours, half by default."""
     if not isinstance(count, int) or count < 1:
         raise DrawError(f"count must be a whole number of 1 or more, not {count!r}")
     if not isinstance(seed, int) or seed < 0:
         raise DrawError(f"seed must be a whole number of 0 or more, not {seed!r}")
+    mixed = default_mixed(count) if mixed is None else mixed
+    if not isinstance(mixed, int) or not 0 <= mixed <= count:
+        raise DrawError(f"the mixed chains must be a whole number from 0 to the count {count}, not {mixed!r}")
     if kinds is not None:
+        if family not in FAMILIES:
+            raise DrawError(f"unknown family {family!r}; the families are {', '.join(FAMILIES)}")
         kinds = check_kinds(kinds)
         check_models(kinds)
     required = required_states(kinds)
@@ -179,9 +202,11 @@ def draw_chains(seed, count, kinds=None):
     chains = _place(rng, _lengths(rng, count, len(required)), required)
     for slots in chains:
         _fill(rng, slots, kinds or tuple(cells.CATALOGUE))
-    _flavours(rng, chains)
+    _flavours(rng, chains, mixed)
     if kinds is None:
         _loads(rng, chains)
+    elif family == "heavy":
+        _heavy_loads(rng, chains)
 
     low, high = (math.log(value) for value in SLEW_RANGE_PS)
     slews = [round(math.exp(rng.uniform(low, high)), 1) for _ in chains]
@@ -190,10 +215,12 @@ def draw_chains(seed, count, kinds=None):
 
 # text of the case files
 
-def command_line(seed, count, prefix, kinds=None):
+def command_line(seed, count, prefix, kinds=None, family="light", mixed=None):
     line = f"python -m arc_effort.draw --seed {seed} --count {count} --prefix {prefix}"
+    if mixed is not None:
+        line += f" --mixed {mixed}"
     if kinds is not None:
-        line += f" --light --kinds {','.join(kinds)}"
+        line += f" --{family} --kinds {','.join(kinds)}"
     return line
 
 
@@ -214,21 +241,21 @@ def chain_text(slots, slew, about):
     return "\n".join(lines) + "\n"
 
 
-def draw_texts(seed, count, prefix, kinds=None):
+def draw_texts(seed, count, prefix, kinds=None, family="light", mixed=None):
     """File name and text of every chain of a set."""
     if not re.fullmatch(r"[A-Za-z]\w*", prefix or ""):
         raise DrawError(f"prefix {prefix!r} must be a word of letters, digits and underscores")
-    chains, slews = draw_chains(seed, count, kinds)
+    chains, slews = draw_chains(seed, count, kinds, family, mixed)
+    line = command_line(seed, count, prefix, kinds, family, mixed)
     texts = {}
     for number, (name, slots, slew) in enumerate(zip(file_names(count, prefix), chains, slews), 1):
-        about = (f"random chain case {number} of {count}, drawn by {command_line(seed, count, prefix, kinds)}; "
-                 f"a test draws it again and fails on any change")
+        about = f"random chain case {number} of {count}, drawn by {line}; a test draws it again and fails on any change"
         texts[name] = chain_text(slots, slew, about)
     return texts
 
 
-def write(seed, count, prefix, out, kinds=None):
-    texts = draw_texts(seed, count, prefix, kinds)
+def write(seed, count, prefix, out, kinds=None, family="light", mixed=None):
+    texts = draw_texts(seed, count, prefix, kinds, family, mixed)
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     paths = []
@@ -252,15 +279,21 @@ def main(argv=None):
     parser.add_argument("--count", type=int, default=8)
     parser.add_argument("--prefix", required=True, help="file names are PREFIX_01.toml and on")
     parser.add_argument("--out", required=True, help="folder for the case files")
-    parser.add_argument("--light", action="store_true", help="every stage at fanout 1 without wire")
-    parser.add_argument("--kinds", help="cell kinds of a light draw, separated by commas (INVx1,NOR2xp33,...)")
+    parser.add_argument("--mixed", type=int, help="chains of mixed flavours; half the count by default")
+    family = parser.add_mutually_exclusive_group()
+    family.add_argument("--light", action="store_true", help="every stage at fanout 1 without wire")
+    family.add_argument("--heavy", action="store_true", help="every stage at fanout 3 or 4 with a wire")
+    parser.add_argument("--kinds", help="cell kinds of a light or heavy draw, separated by commas "
+                                        "(INVx1,NOR2xp33,...)")
     arguments = parser.parse_args(argv)
-    if arguments.light != (arguments.kinds is not None):
-        print("error: --light and --kinds go together", file=sys.stderr)
+    if (arguments.light or arguments.heavy) != (arguments.kinds is not None):
+        print("error: --light or --heavy and --kinds go together", file=sys.stderr)
         return 2
-    kinds = arguments.kinds.split(",") if arguments.light else None
+    kinds = arguments.kinds.split(",") if arguments.kinds is not None else None
+    family = "heavy" if arguments.heavy else "light"
     try:
-        paths = write(arguments.seed, arguments.count, arguments.prefix, arguments.out, kinds)
+        paths = write(arguments.seed, arguments.count, arguments.prefix, arguments.out, kinds, family,
+                      arguments.mixed)
     except (DrawError, chain.ChainError, cells.CellError, kit.KitError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

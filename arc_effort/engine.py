@@ -21,6 +21,12 @@ _FAILURE = re.compile(r"(failed!|^\s*error\b|error:|timestep too small|simulatio
                       r"singular matrix|unknown subckt|could not find|no such file)", re.I | re.M)
 
 
+# a direct Newton iteration of the operating point can reach NaN inside a kit cell, after which ngspice's own
+# gmin and source stepping fail from that state too; such a run is repeated with these options, in this order
+OPERATING_POINT_RETRIES = ("klu", "noopiter")
+_NO_OPERATING_POINT = re.compile(r"operating point could not be simulated", re.I)
+
+
 class RunError(RuntimeError):
     pass
 
@@ -45,6 +51,7 @@ class Outcome:
     cached: bool = False
     seconds: float = 0.0
     driver: str = ""
+    retry: str = ""
 
 
 @dataclass
@@ -52,6 +59,7 @@ class Statistics:
     runs: int = 0
     cached: int = 0
     failed: int = 0
+    retried: int = 0
     seconds: float = 0.0
     drivers: set = field(default_factory=set)
     peak_rss_mb: float = 0.0
@@ -241,15 +249,23 @@ def failure_lines(output):
     return lines + singular
 
 
-def _run(task, key):
+def with_option(task, option):
+    """The task's deck with one more .option line before its .end."""
+    lines = task.deck.rstrip("\n").splitlines()
+    if not lines or lines[-1].strip().lower() != ".end":
+        raise RunError(f"{task.title}: the deck does not end with .end, so no option can be added")
+    return "\n".join(lines[:-1] + [f".option {option}", ".end"]) + "\n"
+
+
+def _attempt(task, deck):
+    """One run of a deck with the task's values: its output, error lines and measured values."""
     session = _worker["session"]
-    start = time.perf_counter()
-    digest = hashlib.sha256(task.deck.encode()).hexdigest()
+    digest = hashlib.sha256(deck.encode()).hexdigest()
     if _worker["loaded"] != digest:
         if _worker["loaded"] is not None:
             session.command("destroy all")
             session.command("remcirc")
-        output = session.load(task.deck)
+        output = session.load(deck)
         problems = failure_lines(output)
         if problems:
             _worker["loaded"] = None
@@ -269,13 +285,29 @@ def _run(task, key):
         _worker["loaded"] = None
         session.command("destroy all")
         session.command("remcirc")
+    else:
+        session.command("destroy all")
+    return output, problems, values, missing
+
+
+def _run(task, key):
+    session = _worker["session"]
+    start = time.perf_counter()
+    tried = []
+    output, problems, values, missing = _attempt(task, task.deck)
+    for option in OPERATING_POINT_RETRIES:
+        if not _NO_OPERATING_POINT.search(output):
+            break
+        tried.append(option)
+        output, problems, values, missing = _attempt(task, with_option(task, option))
+    if problems or missing:
         detail = "; ".join(problems[:3]) or "no value printed"
+        also = f" (after retries with .option {', then '.join(tried)})" if tried else ""
         raise RunError(f"{task.title} ({task.label}) {task.params}: measure {', '.join(missing) or '-'} failed: "
-                       f"{detail}")
-    session.command("destroy all")
+                       f"{detail}{also}")
     values = {name: values[name] for name in task.measures}
     cache_write(_worker["build"], key, values)
-    return values, time.perf_counter() - start, session.name, _peak_rss_mb()
+    return values, time.perf_counter() - start, session.name, _peak_rss_mb(), tried[-1] if tried else ""
 
 
 def _peak_rss_mb():
@@ -352,9 +384,11 @@ class Engine:
                 for future in concurrent.futures.as_completed(futures):
                     index = futures[future]
                     try:
-                        values, seconds, driver, rss = future.result()
-                        outcomes[index] = Outcome(tasks[index], values=values, seconds=seconds, driver=driver)
+                        values, seconds, driver, rss, retry = future.result()
+                        outcomes[index] = Outcome(tasks[index], values=values, seconds=seconds, driver=driver,
+                                                  retry=retry)
                         self.statistics.runs += 1
+                        self.statistics.retried += bool(retry)
                         self.statistics.seconds += seconds
                         self.statistics.drivers.add(driver)
                         self.statistics.peak_rss_mb = max(self.statistics.peak_rss_mb, rss)
@@ -364,5 +398,7 @@ class Engine:
                     done += 1
                     if self.progress and (time.monotonic() - last > 5 or done == len(pending)):
                         last = time.monotonic()
-                        print(f"  {label}: {done}/{len(pending)} simulated, {self.statistics.failed} failed",
+                        retried = f", {self.statistics.retried} after an operating-point retry" \
+                            if self.statistics.retried else ""
+                        print(f"  {label}: {done}/{len(pending)} simulated, {self.statistics.failed} failed{retried}",
                               file=sys.stderr, flush=True)

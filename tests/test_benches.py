@@ -109,3 +109,18 @@ def test_transfer_of_wrong_sense_or_short_sweep_fails():
         measure.transfer_figures(levels, outputs, "non_unate", VDD)
     with pytest.raises(measure.MeasureError, match="points"):
         measure.transfer_figures(levels[:3], outputs[:3], "negative_unate", VDD)
+
+
+# chain bench
+
+def test_chain_bench_sets_every_driven_node():
+    from arc_effort import chain
+    stages = [chain.Stage("NAND3xp33_ASAP7_75t_R", "B", 3, 0.7), chain.Stage("INVx1_ASAP7_75t_R", "A", 2, 0.0)]
+    states = [cells.cell(stages[0].cell).side_state("B", "A=1 C=1"), cells.cell(stages[1].cell).side_states("A")[0]]
+    deck, last = decks.chain_bench("test", stages, states, _header(), [(-0.6, 0.0), (0.6, 1.0)])
+    nodeset = next(line for line in deck.splitlines() if line.startswith(".nodeset"))
+    assert "v(n0)={vdd*0}" in nodeset and "v(n1)={vdd*1}" in nodeset and "v(n2)={vdd*0}" in nodeset
+    assert "v(c1_0)={vdd*0}" in nodeset and "v(f1_0)={vdd*1}" in nodeset
+    assert "v(c2_1)={vdd*1}" in nodeset and "v(f2_1)={vdd*0}" in nodeset
+    assert nodeset.count("v(") == 3 + 2 * 2 + 2 * 2
+    assert last == 0

@@ -129,3 +129,72 @@ def test_slew_load_on_known_slopes():
     del item["gate"]["fall"]["slew_slope_ps"]
     with pytest.raises(capacitance.CapacitanceError, match="slew_slope_ps"):
         capacitance.slew_load(item, "fall")
+
+
+# blends of the midpoint with the two-stage delay load
+
+def test_blend_lies_its_share_of_the_way_from_the_midpoint_to_the_two_stage_load():
+    first = record({"rise": 8.0, "fall": 8.0}, {"rise": 4.0, "fall": 2.4}, charge=(0.6, 0.5), side="A=0")
+    second = record({"rise": 8.0, "fall": 8.0}, {"rise": 2.4, "fall": 4.0}, charge=(0.4, 0.7), side="A=1")
+    bench = {("NAND3xp33_ASAP7_75t_R", "A", "rise"): {"delay": 0.35}, ("NAND3xp33_ASAP7_75t_R", "A", "fall"): {"delay": 0.4}}
+    midpoint = {"rise": 0.55, "fall": 0.6}
+    for step in capacitance.BLEND_STEPS:
+        found = capacitance.pin_values([first, second], f"blend/{step}", bench)
+        for edge in ("rise", "fall"):
+            assert found[edge] == pytest.approx(midpoint[edge] + step / 100 * (bench[("NAND3xp33_ASAP7_75t_R", "A", edge)]["delay"] - midpoint[edge]))
+    assert capacitance.pin_values([first, second], "blend/30", bench) == pytest.approx({"rise": 0.49, "fall": 0.54})
+    with pytest.raises(capacitance.CapacitanceError, match="no two-stage delay load"):
+        capacitance.pin_values([first, second], "blend/30", {})
+    assert capacitance.uses_bench("blend/30") and capacitance.uses_bench("bench/pin")
+    assert not capacitance.uses_bench("midpoint/max")
+
+
+def test_blend_positions_run_from_one_end_to_the_other():
+    assert capacitance.blend_position("midpoint/max") == 0
+    assert capacitance.blend_position("blend/40") == 40
+    assert capacitance.blend_position("bench/pin") == 100
+    assert capacitance.blend_position("midpoint/mean") is None
+    with pytest.raises(capacitance.CapacitanceError, match="unknown capacitance candidate"):
+        capacitance.blend_position("blend/45")
+
+
+def _range(fast_at_bench=-4.0, slew_step=10.0):
+    """Figures along the blend range: slow errors fall and fast errors grow from the midpoint to the bench end."""
+    found = {}
+    for name in ("midpoint/max", *(f"blend/{step}" for step in capacitance.BLEND_STEPS), "bench/pin"):
+        share = capacitance.blend_position(name) / 100
+        found[name] = figures(-0.2 + share * (fast_at_bench + 0.2), 8.0 - 6.0 * share, 20.0 + slew_step * share)
+    return found
+
+
+def test_choice_along_the_range_in_both_orders():
+    found = _range()
+    chosen = capacitance.choose(found)[0]
+    assert chosen == capacitance.choose(dict(reversed(list(found.items()))))[0]
+    # the fast error passes 2% past blend/40, and the slow errors of blend/30 and blend/40 lie within one point
+    assert found["blend/40"]["fastest_pct"] >= -2.0 > found["blend/50"]["fastest_pct"]
+    assert chosen == "blend/30"
+    assert capacitance.range_note(chosen, found) is None
+
+
+def test_a_pick_at_the_midpoint_end_is_printed_as_such():
+    found = _range()
+    for name in found:
+        if name != "midpoint/max":
+            found[name]["fastest_pct"] = -2.01
+    chosen = capacitance.choose(found)[0]
+    assert chosen == "midpoint/max"
+    assert capacitance.range_note(chosen, found) == (
+        "midpoint/max lies at the midpoint end of the blend range from midpoint/max to bench/pin; its worst tuning "
+        "path error is 8.00%, 2.00 points under 10%")
+
+
+def test_a_pick_at_the_two_stage_end_is_printed_as_such():
+    found = _range(fast_at_bench=-1.5, slew_step=-10.0)
+    chosen = capacitance.choose(found)[0]
+    assert chosen == "bench/pin"
+    # with node slews that grow towards the two-stage end, the tie within one point goes to blend/90
+    assert capacitance.choose(_range(fast_at_bench=-1.5))[0] == "blend/90"
+    assert capacitance.range_note(chosen, found) == (
+        "bench/pin lies at the two-stage end of the blend range from midpoint/max to bench/pin; its worst tuning "
+        "path error is 2.00%, 8.00 points under 10%")

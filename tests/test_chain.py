@@ -568,3 +568,51 @@ def test_split_summary_means_per_band_and_fails_on_garbled_rows():
         chain.split_summary(rows)
     with pytest.raises(chain.ChainError, match="no stage"):
         chain.split_summary([])
+
+
+# one bench for every pin model
+
+def _crossing_library(bench_load):
+    """MAJIxp5_R A whose slowest side state on a falling output changes between 0.4 and 2 fF of load."""
+    majority = "MAJIxp5_ASAP7_75t_R"
+    flat = _arc(majority, "A", "B=0 C=1", {"rise": 30.0, "fall": 30.0})
+    steep = _arc(majority, "A", "B=1 C=0", {"rise": 20.0, "fall": 20.0})
+    flat.tables["delay_fall"] = _table(30.0, 0.0, 0.1)
+    steep.tables["delay_fall"] = _table(20.0, 15.0, 0.1)
+    return FakeLibrary([flat, steep, _arc(INVERTER, "A", "-", {"rise": 3.0, "fall": 2.0})],
+                       bench={(INVERTER, "A", "fall", "bench_delay"): bench_load})
+
+
+@pytest.mark.parametrize("side", [None, "B=1 C=0"])
+def test_retimed_keeps_the_side_states_of_the_bench_or_fails(side):
+    library = _crossing_library(2.0)
+    case = _chain(("MAJIxp5_ASAP7_75t_R", "A", 1, 0.0, side), (INVERTER, "A", 1, 0.0))
+    timed = {"estimate": chain.time_chain(library, case, "rise", "estimate", pin_model="gate")}
+    cases = [{"chain": case, "edge": "rise", "timed": timed, "refused": ""}]
+    again = chain.retimed(library, cases, correction.NONE, "gate")
+    assert chain.latest(again[0]["timed"]["estimate"])[1]["path_ps"] == \
+        chain.latest(timed["estimate"])[1]["path_ps"]
+    if side is None:
+        assert chain.states_of(timed["estimate"])[0].text == "B=0 C=1"
+        with pytest.raises(chain.ChainError, match="other side states than the bench ran"):
+            chain.retimed(library, cases, correction.NONE, "bench")
+    else:
+        moved = chain.retimed(library, cases, correction.NONE, "bench")
+        assert chain.latest(moved[0]["timed"]["estimate"])[1]["path_ps"] > \
+            chain.latest(timed["estimate"])[1]["path_ps"]
+
+
+def test_set_of_a_drawn_chain_and_of_a_named_one():
+    assert chain.set_of("light_family_07") == "light_family"
+    assert chain.set_of("bare_01") == "bare"
+    assert chain.set_of("drawn_08") == "drawn"
+    assert chain.set_of("carry_l") == "named"
+
+
+def test_set_extremes_in_both_orders():
+    rows = [_row("drawn_01", 100.0, 104.0, 90.0, 110.0), _row("drawn_02", 100.0, 97.0, 90.0, 110.0),
+            _row("bare_01", 100.0, 101.0, 90.0, 110.0)]
+    for order in (rows, rows[::-1]):
+        found = chain.set_extremes(order, "estimate")
+        assert found["drawn"] == {"count": 2, "fastest_pct": pytest.approx(-3.0), "slowest_pct": pytest.approx(4.0)}
+        assert found["bare"]["count"] == 1

@@ -9,16 +9,24 @@ from arc_effort import cells, chain, draw, kit, report
 
 CASES = Path(__file__).parent / "cases"
 LIGHT_KINDS = ("INVx1", "NAND3xp33", "NOR2xp33", "AOI22xp5", "XOR2xp5", "MAJIxp5")
-COMMITTED = {
-    (1101, "drawn", None): sorted((CASES / "chains").glob("drawn_*.toml")),
-    (2202, "tuning", None): sorted((CASES / "tuning").glob("tuning_*.toml")),
-    (3303, "review", None): sorted((CASES / "review").glob("review_*.toml")),
-    (4404, "release", None): sorted((CASES / "review").glob("release_*.toml")),
-    (5505, "rebuild", None): sorted((CASES / "review").glob("rebuild_*.toml")),
-    (6606, "power", None): sorted((CASES / "review").glob("power_*.toml")),
-    (7707, "light_tuning", LIGHT_KINDS): sorted((CASES / "tuning").glob("light_tuning_*.toml")),
-    (8808, "light", LIGHT_KINDS): sorted((CASES / "chains").glob("light_*.toml")),
-}
+# seed, prefix, folder, count, kinds, family and chains of mixed flavours of every committed set
+SETS = [
+    (1101, "drawn", "chains", 8, None, None, None),
+    (2202, "tuning", "tuning", 8, None, None, None),
+    (3303, "review", "review", 8, None, None, None),
+    (4404, "release", "review", 8, None, None, None),
+    (5505, "rebuild", "review", 8, None, None, None),
+    (6606, "power", "review", 8, None, None, None),
+    (7707, "light_tuning", "tuning", 8, LIGHT_KINDS, "light", None),
+    (8808, "light", "chains", 8, LIGHT_KINDS, "light", None),
+    (9909, "bare", "chains", 8, LIGHT_KINDS, "light", 3),
+    (1212, "light_family", "tuning", 20, LIGHT_KINDS, "light", 7),
+    (1313, "heavy_family", "tuning", 20, LIGHT_KINDS, "heavy", 7),
+]
+
+
+def committed(prefix, folder):
+    return sorted((CASES / folder).glob(f"{prefix}_[0-9]*.toml"))
 
 
 def _check_set(paths):
@@ -50,8 +58,9 @@ def _check_set(paths):
     assert bare >= 2
 
 
-def _check_light_set(paths, kinds):
-    """Every rule of a light set, where no stage carries a load of its own."""
+def _check_light_set(paths, kinds, family="light", mixed=None):
+    """Every rule of a light set, where no stage carries a load of its own, or of a heavy set, where every
+    stage drives three or four copies and a wire."""
     required = {(base, pin, tuple(sorted(levels.items()))) for base, pin, levels in draw.required_states(kinds)}
     seen, flavours, single = set(), set(), 0
     for path in paths:
@@ -67,18 +76,24 @@ def _check_light_set(paths, kinds):
             seen.add((cell.base, stage.pin, tuple(sorted(state.levels))))
             chain_kinds.add(cell.base)
             chain_flavours.add(cell.flavour)
-            assert stage.fanout == 1 and stage.wire_ff == 0.0
+            if family == "light":
+                assert stage.fanout == 1 and stage.wire_ff == 0.0
+            else:
+                assert stage.fanout in (3, 4)
+                assert 0.0 <= stage.wire_ff <= 2.5 and stage.wire_ff == round(stage.wire_ff, 1)
         assert len(chain_kinds) >= 3
         flavours |= chain_flavours
         single += len(chain_flavours) == 1
     assert required <= seen
     assert flavours == set(kit.FLAVOURS)
-    assert single == len(paths) // 2
+    assert single == len(paths) - (len(paths) - len(paths) // 2 if mixed is None else mixed)
 
 
-def _written(tmp_path, seed, count, prefix="case", kinds=None):
-    light = ["--light", "--kinds", ",".join(kinds)] if kinds else []
-    arguments = ["--seed", str(seed), "--count", str(count), "--prefix", prefix, "--out", str(tmp_path)] + light
+def _written(tmp_path, seed, count, prefix="case", kinds=None, family="light", mixed=None):
+    light = [f"--{family}", "--kinds", ",".join(kinds)] if kinds else []
+    shares = ["--mixed", str(mixed)] if mixed is not None else []
+    arguments = ["--seed", str(seed), "--count", str(count), "--prefix", prefix, "--out", str(tmp_path)] + \
+        shares + light
     assert draw.main(arguments) == 0
     return sorted(tmp_path.glob(f"{prefix}_*.toml"))
 
@@ -122,21 +137,28 @@ def test_bad_arguments_exit(tmp_path, capsys):
     assert not list(tmp_path.iterdir())
 
 
-@pytest.mark.parametrize("seed, prefix, kinds", COMMITTED)
-def test_committed_cases_are_drawn(seed, prefix, kinds):
-    paths = COMMITTED[(seed, prefix, kinds)]
-    texts = draw.draw_texts(seed, 8, prefix, kinds)
+@pytest.mark.parametrize("seed, prefix, folder, count, kinds, family, mixed", SETS)
+def test_committed_cases_are_drawn(seed, prefix, folder, count, kinds, family, mixed):
+    paths = committed(prefix, folder)
+    texts = draw.draw_texts(seed, count, prefix, kinds, family or "light", mixed)
     assert [path.name for path in paths] == sorted(texts)
     for path in paths:
         assert path.read_text() == texts[path.name], f"{path} differs from what the draw gives"
 
 
-@pytest.mark.parametrize("seed, prefix, kinds", COMMITTED)
-def test_committed_cases_read_back(seed, prefix, kinds):
+@pytest.mark.parametrize("seed, prefix, folder, count, kinds, family, mixed", SETS)
+def test_committed_cases_read_back(seed, prefix, folder, count, kinds, family, mixed):
     if kinds:
-        _check_light_set(COMMITTED[(seed, prefix, kinds)], kinds)
+        _check_light_set(committed(prefix, folder), kinds, family, mixed)
     else:
-        _check_set(COMMITTED[(seed, prefix, kinds)])
+        _check_set(committed(prefix, folder))
+
+
+def test_every_committed_case_belongs_to_a_drawn_set():
+    drawn = {path for _, prefix, folder, *_ in SETS for path in committed(prefix, folder)}
+    for folder in ("chains", "tuning", "review"):
+        for path in sorted((CASES / folder).glob("*.toml")):
+            assert path in drawn or "drawn by" not in path.read_text(), f"{path} is drawn but in no set of the test"
 
 
 # light draws
@@ -216,12 +238,58 @@ def test_garbled_model_fails(tmp_path, text, message):
         draw.check_models(["NOR2xp33"], lookup)
 
 
-@pytest.mark.parametrize("light", [["--light"], ["--kinds", ",".join(LIGHT_KINDS)]])
+@pytest.mark.parametrize("light", [["--light"], ["--heavy"], ["--kinds", ",".join(LIGHT_KINDS)]])
 def test_light_and_kinds_go_together(tmp_path, capsys, light):
     out = tmp_path / "out"
     assert draw.main(["--seed", "7707", "--count", "8", "--prefix", "case", "--out", str(out)] + light) == 2
-    assert "--light and --kinds go together" in capsys.readouterr().err
+    assert "--light or --heavy and --kinds go together" in capsys.readouterr().err
     assert not out.exists()
+
+
+def test_light_and_heavy_exclude_each_other(tmp_path):
+    out = tmp_path / "out"
+    with pytest.raises(SystemExit):
+        draw.main(["--seed", "7707", "--prefix", "case", "--out", str(out), "--light", "--heavy", "--kinds",
+                   ",".join(LIGHT_KINDS)])
+    assert not out.exists()
+
+
+# heavy draws and the share of mixed chains
+
+@pytest.mark.parametrize("seed, count, mixed", [(1313, 20, 7), (7, 3, 0), (31, 12, 12)])
+def test_heavy_set_keeps_rules(tmp_path, seed, count, mixed):
+    paths = _written(tmp_path, seed, count, kinds=LIGHT_KINDS, family="heavy", mixed=mixed)
+    assert len(paths) == count
+    _check_light_set(paths, LIGHT_KINDS, "heavy", mixed)
+    about = tomllib.loads(paths[0].read_text())["about"]
+    assert f"--prefix case --mixed {mixed} --heavy --kinds {','.join(LIGHT_KINDS)};" in about
+
+
+def test_heavy_draw_differs_from_light_draw_only_in_loads():
+    light = draw.draw_texts(1313, 8, "case", LIGHT_KINDS, "light", 3)
+    heavy = draw.draw_texts(1313, 8, "case", LIGHT_KINDS, "heavy", 3)
+    for name in light:
+        cells_of = [[line for line in text.splitlines() if line.startswith(("cell", "pin", "side"))]
+                    for text in (light[name], heavy[name])]
+        assert cells_of[0] == cells_of[1]
+        assert light[name] != heavy[name]
+
+
+@pytest.mark.parametrize("mixed", [-1, 9, 2.5])
+def test_mixed_share_outside_the_count_fails(mixed):
+    with pytest.raises(draw.DrawError, match="mixed chains must be a whole number from 0 to the count 8"):
+        draw.draw_texts(7707, 8, "case", LIGHT_KINDS, "light", mixed)
+
+
+def test_mixed_share_at_either_end_draws(tmp_path):
+    for mixed in (0, 8):
+        paths = _written(tmp_path / str(mixed), 7707, 8, kinds=LIGHT_KINDS, mixed=mixed)
+        _check_light_set(paths, LIGHT_KINDS, "light", mixed)
+
+
+def test_unknown_family_fails():
+    with pytest.raises(draw.DrawError, match="unknown family 'medium'"):
+        draw.draw_texts(7707, 8, "case", LIGHT_KINDS, "medium")
 
 
 def test_unknown_kind_exits(tmp_path, capsys):

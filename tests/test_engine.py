@@ -158,3 +158,72 @@ def test_a_parameter_that_the_deck_lacks_fails_the_run(tmp_path, monkeypatch):
                             engine.Task(deck, {"level_A": "2k"}, ("delay_rc",), "rc")])
     assert good.values["delay_rc"] == pytest.approx(2e3 * 1e-12 * math.log(2), rel=0.01)
     assert bad.error and "alterparam level_A=2k failed" in bad.error
+
+
+# operating-point retries
+
+class FakeSession:
+    name = "fake"
+
+    def __init__(self, outputs):
+        self.outputs = list(outputs)
+        self.loaded = []
+
+    def load(self, text):
+        self.loaded.append(text)
+        return ""
+
+    def command(self, text):
+        return self.outputs.pop(0) if text == "run" else ""
+
+
+NO_OPERATING_POINT = "Error: Transient op failed, timestep too small\nError: The operating point could not be simulated successfully.\n"
+MEASURED = "delay_rise          =  1.234e-11 targ= 2e-11 trig= 1e-11\n"
+TASK = engine.Task("* retry deck\nvin a 0 0.7\n.tran 1p 1n\n.end\n", {"slew": "20p"}, ("delay_rise",), "test")
+
+
+def _session(tmp_path, monkeypatch, outputs):
+    session = FakeSession(outputs)
+    monkeypatch.setattr(engine, "_worker", {"build": str(tmp_path), "session": session, "loaded": None})
+    return session
+
+
+def test_a_run_that_passes_is_not_retried(tmp_path, monkeypatch):
+    session = _session(tmp_path, monkeypatch, [MEASURED])
+    values, _, _, _, retry = engine._run(TASK, "ab" * 32)
+    assert values == {"delay_rise": pytest.approx(1.234e-11)} and retry == ""
+    assert session.loaded == [TASK.deck]
+
+
+def test_an_operating_point_failure_is_run_again_with_klu(tmp_path, monkeypatch):
+    session = _session(tmp_path, monkeypatch, [NO_OPERATING_POINT, MEASURED])
+    values, _, _, _, retry = engine._run(TASK, "ab" * 32)
+    assert retry == "klu" and values["delay_rise"] == pytest.approx(1.234e-11)
+    assert session.loaded[-1] == "* retry deck\nvin a 0 0.7\n.tran 1p 1n\n.option klu\n.end\n"
+    assert engine.cache_read(tmp_path, "ab" * 32) == values
+
+
+def test_then_with_gmin_stepping_from_the_start(tmp_path, monkeypatch):
+    session = _session(tmp_path, monkeypatch, [NO_OPERATING_POINT, NO_OPERATING_POINT, MEASURED])
+    assert engine._run(TASK, "ab" * 32)[4] == "noopiter"
+    assert session.loaded[-1].endswith(".tran 1p 1n\n.option noopiter\n.end\n") and "klu" not in session.loaded[-1]
+
+
+def test_a_run_that_finds_no_operating_point_with_any_option_fails(tmp_path, monkeypatch):
+    _session(tmp_path, monkeypatch, [NO_OPERATING_POINT] * 3)
+    with pytest.raises(engine.RunError, match="operating point could not be simulated.*after retries with "
+                                              r"\.option klu, then noopiter"):
+        engine._run(TASK, "ab" * 32)
+    assert engine.cache_read(tmp_path, "ab" * 32) is None
+
+
+def test_a_failure_after_the_operating_point_is_not_retried(tmp_path, monkeypatch):
+    session = _session(tmp_path, monkeypatch, ["doAnalyses: TRAN:  Timestep too small; time = 8e-10\n"])
+    with pytest.raises(engine.RunError, match="Timestep too small") as error:
+        engine._run(TASK, "ab" * 32)
+    assert "retries" not in str(error.value) and len(session.loaded) == 1
+
+
+def test_an_option_needs_the_end_line():
+    with pytest.raises(engine.RunError, match="does not end with .end"):
+        engine.with_option(engine.Task("* no end\nvin a 0 0.7\n", {}, ()), "klu")

@@ -217,15 +217,17 @@ def test_written_capacitance_against_four_real_copies(runner, build):
 
 def test_written_capacitance_against_its_own_definition(build):
     # NAND3xp33_SL A: C_eff again from gate loads at h = 3 and 5 and lumped loads either side of 4 C_in,
-    # none of which the fit used, the charge from the h = 4 run, and the chosen definition of the two
+    # none of which the fit used, the charge from the h = 4 run, and the chosen definition of the two; a blend
+    # takes the pin's two-stage delay load from the loads file, whose own second simulation is the delay-load test
     from arc_effort import capacitance
     from liberty_reader import pin_group, read_liberty
     built = ROOT / "build"
     library = read_liberty((built / "liberty" / "tt" / "arc_effort_SL_tt.lib").read_text())
     pin = pin_group(library, "NAND3xp33_ASAP7_75t_SL", "A")
     written = {edge: float(pin.attributes[f"{edge}_capacitance"]) for edge in measure.EDGES}
-    from arc_effort.cli import written_choice
-    definition, _ = capacitance.split(written_choice(built, "tt"))
+    from arc_effort.cli import bench_loads, written_choice
+    definition, aggregate = capacitance.split(written_choice(built, "tt"))
+    bench = bench_loads(built, "tt")
     name = "NAND3xp33_ASAP7_75t_SL"
     kit.write_prepared(name, build)
     kit.write_prepared("INVx1_ASAP7_75t_SL", build)
@@ -244,8 +246,11 @@ def test_written_capacitance_against_its_own_definition(build):
         per_ff = (lumped[1][edge].delay - lumped[0][edge].delay) / (0.1 * load)
         per_copy = (gate[5]["points"][edge].delay - gate[3]["points"][edge].delay) / 2
         effective = per_copy / per_ff
-        second[edge] = {"charge": charge[edge], "effective": effective,
-                        "midpoint": (effective + charge[edge]) / 2}[definition]
+        two_stage = bench[("NAND3xp33_ASAP7_75t_SL", "A", edge)]["delay"]
+        share = int(aggregate) / 100 if definition == "blend" else 0.0
+        second[edge] = {"charge": charge[edge], "effective": effective, "midpoint": (effective + charge[edge]) / 2,
+                        "bench": two_stage,
+                        "blend": (1 - share) * (effective + charge[edge]) / 2 + share * two_stage}[definition]
     for edge in measure.EDGES:
         assert written[edge] == pytest.approx(second[edge], rel=0.03), (written, second)
 
@@ -324,17 +329,17 @@ def test_two_stage_point_against_a_plain_deck(runner, build):
 SLEW_HANDED_ON_PCT = 5.0
 DELAY_LOAD_PCT = 5.0
 
-PLAIN_COPIES = """* plain deck: INVx1_SL into {count} copies of {receiver} {pin} ({side}), each driving one more
+PLAIN_COPIES = """* plain deck: INVx1_{flavour} into {count} copies of {receiver} {pin} ({side}), each driving one more
 .include "../../kit/7nm_TT.pm"
-.include "../../netlist/SL/INVx1_ASAP7_75t_SL.sp"
-.include "../../netlist/SL/{receiver}.sp"
+.include "../../netlist/{flavour}/INVx1_ASAP7_75t_{flavour}.sp"
+.include "../../netlist/{flavour}/{receiver}.sp"
 .temp 25
 vdd vdd 0 0.7
 vss vss 0 0
 vhigh high 0 0.7
 vlow low 0 0
 vin a 0 pwl(0 0 {rise} 500p 0.7 {fall})
-xdriver vss vdd a node INVx1_ASAP7_75t_SL
+xdriver vss vdd a node INVx1_ASAP7_75t_{flavour}
 {copies}
 .tran 0.2p 1000p 0 1p
 .meas tran in_rise when v(a)=0.35 rise=1
@@ -347,7 +352,25 @@ xdriver vss vdd a node INVx1_ASAP7_75t_SL
 """
 
 
-def _copies_deck(receiver, pin, side, count, rise, fall):
+def _plain_edges(shape, start, slew):
+    """The recorded rising and falling input edge, written out point by point for a plain deck."""
+    rise = " ".join(f"{start + slew * time:.4f}p {0.7 * level:.5f}" for time, level in shape)
+    fall = " ".join(f"{500 + start + slew * time:.4f}p {0.7 * (1 - level):.5f}" for time, level in shape)
+    return rise, fall
+
+
+def _run_plain(folder, deck, measures):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(f"osdi {kit.osdi_file()}\nset num_threads=1\n")
+    (folder / "deck.sp").write_text(deck)
+    result = subprocess.run([shutil.which("ngspice") or "ngspice", "-b", "deck.sp"], cwd=folder,
+                            capture_output=True, text=True, timeout=120, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    values, missing = engine.parse_measures(result.stdout, measures)
+    assert not missing, result.stdout[-2000:]
+    return values
+
+
+def _copies_deck(receiver, pin, side, count, rise, fall, flavour="SL"):
     cell = cells.cell(receiver)
 
     def ports(input_node, output_node):
@@ -361,7 +384,7 @@ def _copies_deck(receiver, pin, side, count, rise, fall):
         lines.append(f"xfar{index} {ports(f'copy{index}', f'far{index}')} {receiver}")
     text = " ".join(f"{name}={level}" for name, level in side.items())
     return PLAIN_COPIES.format(count=count, receiver=receiver, pin=pin, side=text, rise=rise, fall=fall,
-                               copies="\n".join(lines))
+                               copies="\n".join(lines), flavour=flavour)
 
 
 def _read_off_loads(build, receiver, pin, side):
@@ -372,20 +395,12 @@ def _read_off_loads(build, receiver, pin, side):
     shape = document["driver_shape"]
     for item in ("INVx1_ASAP7_75t_SL", receiver):
         kit.write_prepared(item, build)
-    start, slew = 20.0, 20.0
-    rise = " ".join(f"{start + slew * time:.4f}p {0.7 * level:.5f}" for time, level in shape)
-    fall = " ".join(f"{500 + start + slew * time:.4f}p {0.7 * (1 - level):.5f}" for time, level in shape)
+    slew = 20.0
+    rise, fall = _plain_edges(shape, 20.0, slew)
     found = {}
     for count in (1, 4):
-        folder = Path(build) / "run" / f"plain_{receiver}_{pin}_{count}"
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / ".spiceinit").write_text(f"osdi {kit.osdi_file()}\nset num_threads=1\n")
-        (folder / "deck.sp").write_text(_copies_deck(receiver, pin, side, count, rise, fall))
-        result = subprocess.run([shutil.which("ngspice") or "ngspice", "-b", "deck.sp"], cwd=folder,
-                                capture_output=True, text=True, timeout=120,
-                                env=dict(os.environ, OMP_NUM_THREADS="1"))
-        values, missing = engine.parse_measures(result.stdout, ("delay_rise", "delay_fall"))
-        assert not missing, result.stdout[-2000:]
+        values = _run_plain(Path(build) / "run" / f"plain_{receiver}_{pin}_{count}",
+                            _copies_deck(receiver, pin, side, count, rise, fall), ("delay_rise", "delay_fall"))
         for edge in measure.EDGES:
             measured = values[f"delay_{edge}"] * 1e12
             found[(count, edge)] = optimize.brentq(
@@ -547,3 +562,40 @@ def test_inverter_threshold_of_the_supply_sweep_against_tied_operating_point(run
     tied = runner.run([engine.Task(deck, {}, ("tied_level",), "tied")], "tied")[0].values["tied_level"]
     assert found["threshold_v"] == pytest.approx(tied, abs=0.005)
     assert tied == pytest.approx(voltage / 2, abs=0.1 * voltage)
+
+
+# OpenSTA's stage delay on the written library against one real copy
+
+STAGE_DELAY_PCT = 5.0
+
+
+def test_opensta_stage_delay_against_one_real_copy(build):
+    # INVx1_R at 20 ps into one copy of XOR2xp5_R B (A = 0), which drives one more: OpenSTA's delay of the
+    # driver on the written library against a plain deck of the same circuit, for both output edges; the other
+    # edge's measured delay is the swapped case
+    from arc_effort import sta
+    receiver, pin, side = "XOR2xp5_ASAP7_75t_R", "B", {"A": 0}
+    libraries = sorted((ROOT / "build" / "liberty" / "tt").glob("arc_effort_*_tt.lib"))
+    assert libraries, "no written library under build/liberty/tt; run make first"
+    stages = [{"cell": "INVx1_ASAP7_75t_R", "pin": "A", "side": {}, "fanout": 1, "wire_ff": 0.0},
+              {"cell": receiver, "pin": pin, "side": side, "fanout": 1, "wire_ff": 0.0}]
+    slew = 20.0
+    timing = sta.run_chain(stages, slew, Path(build) / "sta" / "one_copy", libraries=libraries)
+    reported = {}
+    for input_edge in measure.EDGES:
+        first = timing.stages[input_edge][0]
+        reported[first.output_edge] = first.delay
+
+    shape = json.loads(report.shipped_model_path("tt", "INVx1_ASAP7_75t_R").read_text())["driver_shape"]
+    kit.write_prepared(receiver, build)
+    rise, fall = _plain_edges(shape, 20.0, slew)
+    plain = _run_plain(Path(build) / "run" / "plain_one_copy",
+                       _copies_deck(receiver, pin, side, 1, rise, fall, flavour="R"), ("delay_rise", "delay_fall"))
+    measured = {edge: plain[f"delay_{edge}"] * 1e12 for edge in measure.EDGES}
+    errors = {edge: 100 * (reported[edge] / measured[edge] - 1) for edge in measure.EDGES}
+    swapped = {edge: 100 * (reported[other] / measured[edge] - 1)
+               for edge, other in (("rise", "fall"), ("fall", "rise"))}
+    print(f"OpenSTA {reported} ps, plain deck {measured} ps, errors {errors}, swapped {swapped}")
+    for edge in measure.EDGES:
+        assert abs(errors[edge]) < abs(swapped[edge]), (reported, measured)
+    misses.judge("test_opensta_stage_delay_against_one_real_copy", list(errors.values()), STAGE_DELAY_PCT)

@@ -1,0 +1,37 @@
+about = "random chain case 7 of 8, drawn by python -m arc_effort.draw --seed 9909 --count 8 --prefix bare --mixed 3 --light --kinds INVx1,NAND3xp33,NOR2xp33,AOI22xp5,XOR2xp5,MAJIxp5; a test draws it again and fails on any change"
+input_slew_ps = 25.4
+
+[[stage]]
+cell = "MAJIxp5_ASAP7_75t_L"
+pin = "A"
+side = "B=1 C=0"
+fanout = 1
+wire_ff = 0.0
+
+[[stage]]
+cell = "XOR2xp5_ASAP7_75t_L"
+pin = "A"
+side = "B=1"
+fanout = 1
+wire_ff = 0.0
+
+[[stage]]
+cell = "MAJIxp5_ASAP7_75t_L"
+pin = "B"
+side = "C=1 A=0"
+fanout = 1
+wire_ff = 0.0
+
+[[stage]]
+cell = "NAND3xp33_ASAP7_75t_L"
+pin = "B"
+side = "A=1 C=1"
+fanout = 1
+wire_ff = 0.0
+
+[[stage]]
+cell = "MAJIxp5_ASAP7_75t_L"
+pin = "A"
+side = "B=1 C=0"
+fanout = 1
+wire_ff = 0.0

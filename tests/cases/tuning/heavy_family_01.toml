@@ -1,0 +1,50 @@
+about = "random chain case 1 of 20, drawn by python -m arc_effort.draw --seed 1313 --count 20 --prefix heavy_family --mixed 7 --heavy --kinds INVx1,NAND3xp33,NOR2xp33,AOI22xp5,XOR2xp5,MAJIxp5; a test draws it again and fails on any change"
+input_slew_ps = 30.4
+
+[[stage]]
+cell = "NOR2xp33_ASAP7_75t_R"
+pin = "A"
+side = "B=0"
+fanout = 4
+wire_ff = 0.9
+
+[[stage]]
+cell = "NAND3xp33_ASAP7_75t_R"
+pin = "C"
+side = "A=1 B=1"
+fanout = 3
+wire_ff = 2.0
+
+[[stage]]
+cell = "NAND3xp33_ASAP7_75t_L"
+pin = "A"
+side = "B=1 C=1"
+fanout = 3
+wire_ff = 1.1
+
+[[stage]]
+cell = "XOR2xp5_ASAP7_75t_L"
+pin = "B"
+side = "A=0"
+fanout = 3
+wire_ff = 1.0
+
+[[stage]]
+cell = "MAJIxp5_ASAP7_75t_L"
+pin = "C"
+side = "B=0 A=1"
+fanout = 3
+wire_ff = 0.1
+
+[[stage]]
+cell = "INVx1_ASAP7_75t_L"
+pin = "A"
+fanout = 4
+wire_ff = 1.5
+
+[[stage]]
+cell = "NOR2xp33_ASAP7_75t_L"
+pin = "A"
+side = "B=0"
+fanout = 4
+wire_ff = 1.6

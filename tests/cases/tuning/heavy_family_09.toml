@@ -1,0 +1,49 @@
+about = "random chain case 9 of 20, drawn by python -m arc_effort.draw --seed 1313 --count 20 --prefix heavy_family --mixed 7 --heavy --kinds INVx1,NAND3xp33,NOR2xp33,AOI22xp5,XOR2xp5,MAJIxp5; a test draws it again and fails on any change"
+input_slew_ps = 32.0
+
+[[stage]]
+cell = "INVx1_ASAP7_75t_SL"
+pin = "A"
+fanout = 4
+wire_ff = 2.0
+
+[[stage]]
+cell = "MAJIxp5_ASAP7_75t_SL"
+pin = "C"
+side = "B=1 A=0"
+fanout = 4
+wire_ff = 1.0
+
+[[stage]]
+cell = "AOI22xp5_ASAP7_75t_SL"
+pin = "A1"
+side = "A2=1 B2=0 B1=1"
+fanout = 3
+wire_ff = 2.2
+
+[[stage]]
+cell = "XOR2xp5_ASAP7_75t_SL"
+pin = "A"
+side = "B=0"
+fanout = 3
+wire_ff = 2.4
+
+[[stage]]
+cell = "XOR2xp5_ASAP7_75t_SL"
+pin = "A"
+side = "B=1"
+fanout = 3
+wire_ff = 1.8
+
+[[stage]]
+cell = "AOI22xp5_ASAP7_75t_SL"
+pin = "B1"
+side = "A1=1 A2=0 B2=1"
+fanout = 4
+wire_ff = 0.2
+
+[[stage]]
+cell = "INVx1_ASAP7_75t_SL"
+pin = "A"
+fanout = 4
+wire_ff = 0.0

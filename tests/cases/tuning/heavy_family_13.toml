@@ -1,0 +1,36 @@
+about = "random chain case 13 of 20, drawn by python -m arc_effort.draw --seed 1313 --count 20 --prefix heavy_family --mixed 7 --heavy --kinds INVx1,NAND3xp33,NOR2xp33,AOI22xp5,XOR2xp5,MAJIxp5; a test draws it again and fails on any change"
+input_slew_ps = 20.4
+
+[[stage]]
+cell = "NOR2xp33_ASAP7_75t_L"
+pin = "A"
+side = "B=0"
+fanout = 3
+wire_ff = 1.8
+
+[[stage]]
+cell = "NAND3xp33_ASAP7_75t_L"
+pin = "B"
+side = "A=1 C=1"
+fanout = 3
+wire_ff = 0.4
+
+[[stage]]
+cell = "XOR2xp5_ASAP7_75t_L"
+pin = "B"
+side = "A=1"
+fanout = 4
+wire_ff = 0.5
+
+[[stage]]
+cell = "AOI22xp5_ASAP7_75t_L"
+pin = "A1"
+side = "A2=1 B2=0 B1=0"
+fanout = 3
+wire_ff = 0.2
+
+[[stage]]
+cell = "INVx1_ASAP7_75t_L"
+pin = "A"
+fanout = 4
+wire_ff = 1.2

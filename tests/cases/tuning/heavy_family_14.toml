@@ -1,0 +1,43 @@
+about = "random chain case 14 of 20, drawn by python -m arc_effort.draw --seed 1313 --count 20 --prefix heavy_family --mixed 7 --heavy --kinds INVx1,NAND3xp33,NOR2xp33,AOI22xp5,XOR2xp5,MAJIxp5; a test draws it again and fails on any change"
+input_slew_ps = 16.6
+
+[[stage]]
+cell = "NAND3xp33_ASAP7_75t_R"
+pin = "B"
+side = "A=1 C=1"
+fanout = 3
+wire_ff = 0.7
+
+[[stage]]
+cell = "NOR2xp33_ASAP7_75t_R"
+pin = "B"
+side = "A=0"
+fanout = 3
+wire_ff = 0.1
+
+[[stage]]
+cell = "XOR2xp5_ASAP7_75t_R"
+pin = "B"
+side = "A=1"
+fanout = 4
+wire_ff = 1.0
+
+[[stage]]
+cell = "NAND3xp33_ASAP7_75t_R"
+pin = "A"
+side = "B=1 C=1"
+fanout = 4
+wire_ff = 0.0
+
+[[stage]]
+cell = "INVx1_ASAP7_75t_R"
+pin = "A"
+fanout = 4
+wire_ff = 2.1
+
+[[stage]]
+cell = "AOI22xp5_ASAP7_75t_R"
+pin = "A2"
+side = "A1=1 B2=0 B1=1"
+fanout = 3
+wire_ff = 1.0

@@ -1,0 +1,37 @@
+about = "random chain case 6 of 20, drawn by python -m arc_effort.draw --seed 1212 --count 20 --prefix light_family --mixed 7 --light --kinds INVx1,NAND3xp33,NOR2xp33,AOI22xp5,XOR2xp5,MAJIxp5; a test draws it again and fails on any change"
+input_slew_ps = 11.8
+
+[[stage]]
+cell = "MAJIxp5_ASAP7_75t_R"
+pin = "A"
+side = "B=0 C=1"
+fanout = 1
+wire_ff = 0.0
+
+[[stage]]
+cell = "NOR2xp33_ASAP7_75t_R"
+pin = "B"
+side = "A=0"
+fanout = 1
+wire_ff = 0.0
+
+[[stage]]
+cell = "AOI22xp5_ASAP7_75t_R"
+pin = "B2"
+side = "A1=0 A2=0 B1=1"
+fanout = 1
+wire_ff = 0.0
+
+[[stage]]
+cell = "XOR2xp5_ASAP7_75t_R"
+pin = "A"
+side = "B=1"
+fanout = 1
+wire_ff = 0.0
+
+[[stage]]
+cell = "XOR2xp5_ASAP7_75t_R"
+pin = "B"
+side = "A=1"
+fanout = 1
+wire_ff = 0.0
