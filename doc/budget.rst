@@ -44,24 +44,26 @@ Runs
      - 1204
      - 1176
      - 1344
-   * - two-stage benches of the pin loads and the edge-shape correction, every pin as receiver, less the 18 points that judged stages use
-     - 2232
-     - 2232
-     - 2232
-   * - chain benches, 16 tuning chains under six pairs of pin model and form (each pair moves the bench window) and 24 judged chains, two input edges each
-     - 240
-     - 240
-     - 240
-   * - OpenSTA runs: the kit's Liberty and seven candidates on the tuning chains, the kit's and the written Liberty on the judged chains
-     - 352
-     - 352
-     - 352
+   * - two-stage benches of the pin loads and the edge-shape correction, every pin as receiver, less the points whose pairings judged stages use
+     - 2212
+     - 2212
+     - 2212
+   * - chain benches, 56 tuning chains benched once and 32 judged chains, two input edges each
+     - 176
+     - 176
+     - 176
+   * - OpenSTA runs: the kit's Liberty and 16 candidates on the tuning chains, the kit's and the written Liberty on the judged chains
+     - 2032
+     - 2032
+     - 2032
+
+Before the tuning families were added, the tuning chains were benched again for every pair of pin model and form, because the bench window followed the estimate: 16 tuning chains under six pairs and 24 judged chains gave 240 chain benches a corner (192 of them tuning), with 352 OpenSTA runs over seven candidates. The window now follows the bracket's high end, which lies above every estimate that the choice tries (``test_the_bench_window_holds_every_pin_model_and_form``), so ``arc-effort correction`` benches each of the 56 tuning chains once for both edges (112 runs) and judges all six pairs on those runs, and ``arc-effort capacitance`` finds the same runs in the cache.
 
 The energy of every output edge comes from the table runs, whose supply charge was already measured, so power adds only the leakage and input-energy runs above.
 
 At TT alone the supply sweep adds 1260 DC runs (84 arcs at 15 supplies; no arc needed a bisection) and the sizing sweep 471 FO4 runs (157 per flavour, the kit's sizing shared by both sweeps). A table-bench run takes 0.06 s for a short window and about 0.7 s for 480 ps slews at 12 fF, on one core with the 1 ps maximum step, and the SS runs at 960 ps are longer again. A gate-load run of AOI22xp5 at h = 8 holds 17 copies of the cell and took about 4 s.
 
-The CI sample runs the range pass of its three flavour and corner pairs (563 runs) and about 1600 characterisation runs, then the chain check at the three corners (144 chain benches and 288 OpenSTA runs over the 24 judged chains), the supply sweep of its TT cells (90 runs) and the sizing sweep of INVx1_R (157 runs).
+The CI sample runs the range pass of its three flavour and corner pairs (563 runs) and about 1600 characterisation runs, then the chain check at the three corners (192 chain benches and 384 OpenSTA runs over the 32 judged chains), the supply sweep of its TT cells (90 runs) and the sizing sweep of INVx1_R (157 runs).
 
 Times
 -----

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture went through two design reviews before design work, the second after the table model, the driver-waveform replay, the effective pin load and the budget changed. A third review followed the change to corners, the CI sample and the calculator, a fourth the change to the written pin capacitance, and a fifth the plan for catalogue growth, power, sequential cells and mapped designs, before any of it was built, and a sixth the plan for light paths. A rebuild of release 1.0.0 on another host added one more row. A further list of cases came from a reading of the architecture and the statement of work, with nothing simulated. Each finding is kept here with its failing case, its severity, the fix or the reason for none, and the test or run that covers it.
+The architecture went through two design reviews before design work, the second after the table model, the driver-waveform replay, the effective pin load and the budget changed. A third review followed the change to corners, the CI sample and the calculator, a fourth the change to the written pin capacitance, and a fifth the plan for catalogue growth, power, sequential cells and mapped designs, before any of it was built, a sixth the plan for light paths, and a seventh the plan for the written capacitance on unseen paths, per-state pin loads and a host-scaled budget. A rebuild of release 1.0.0 on another host added one more row. A further list of cases came from a reading of the architecture and the statement of work, with nothing simulated. Each finding is kept here with its failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 
 First review
 ------------
@@ -318,6 +318,46 @@ The sixth review read the plan for light paths, the locked catalogue of 45 cells
      - A chain from a flop's CLK has one clock edge and QN's edge is set by D, yet the calculator times two input edges by the arc's sense.
      - low
      - Such a chain will time both QN edges and take the capture flop's setup for the D edge that arrives. Not built yet.
+     - none yet
+
+Seventh review
+--------------
+
+The seventh review read the plan for the written capacitance on unseen paths, per-state pin loads and a host-scaled CI budget, with the statement of work and the landed code, after OpenSTA on the written Liberty read 8 unseen fanout-1 chains up to 10.8, 10.7 and 10.2% slow at TT, FF and SS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - Y1
+     - A rule of the least of worst slow and worst fast error, applied to the tuning figures of the light-path change, picks C_eff mean at TT, the two-stage load at FF and C_eff largest at SS, each 3.9 to 4.7% fast with node slews 28 to 30% off, and two rules would then stand for one value.
+     - high
+     - One rule, stated once under Pin capacitance in the method: the locked 10% on every tuning path first, fast errors within 2% next, then the least worst slow error, ties within one point going to the smaller node-slew error. The candidates gain blends of the two-stage delay load with the midpoint in steps of a tenth, and a pick at either end of that range is printed as lying there with its margin under 10%.
+     - ``test_choice_along_the_range_in_both_orders``; ``test_a_pick_at_the_midpoint_end_is_printed_as_such``; ``test_a_pick_at_the_two_stage_end_is_printed_as_such``; ``test_blend_lies_its_share_of_the_way_from_the_midpoint_to_the_two_stage_load``; ``make`` (``reports/capacitance_CORNER.json``)
+   * - Y2
+     - A two-core budget measured on one host moves with the host: the same commit took 29 min 40 s on two cores of one host and would take 55 to 61 minutes on two cores of a slower one.
+     - high
+     - Each two-core time will be given beside a fixed reference run on the same host, and the budget will be the time scaled to the slow host: at most 40 minutes, review past 50. Not built yet.
+     - none yet
+   * - Y3
+     - Per-state pin loads at 50 runs a state, and the tuning chains benched again for each of six pairs of pin model and form, would take a full build of 14 kinds past 4.5 hours.
+     - high
+     - Each tuning chain is benched once per corner, in the window of the bracket's high end, and every pair of pin model and form is judged on that one run. The two-driver benches of further side states are not built yet.
+     - ``test_the_bench_window_holds_every_pin_model_and_form``; ``test_retimed_keeps_the_side_states_of_the_bench_or_fails``; the budget document (chain-bench runs before and after)
+   * - Y4
+     - A tuning chain through a cell left out at one corner raises a missing model, is printed as not timed, and the choice runs on fewer path-edges at that corner without an error.
+     - high
+     - A light and a heavy tuning family of 20 chains each (seeds 1212 and 1313) are drawn over the kinds built and kept at every corner. A tuning chain that is not timed fails the choice unless its cell or arc stands in ``signoff/pending``, where it is printed under its row, and each family must keep 16 chains timed on both edges.
+     - ``test_a_family_with_fifteen_timed_chains_fails``; ``test_an_untimed_chain_through_a_cell_neither_built_nor_pending_fails``; ``test_an_untimed_chain_through_a_pending_cell_is_printed_under_its_row``; ``test_committed_cases_are_drawn``
+   * - Y5
+     - A stage that names no state and takes the largest load over the next pin's states mixes states: XOR2xp5_R B has its largest rising load with A = 0 and its largest falling load with A = 1.
+     - low
+     - A stage whose next stage names no state will be timed for each state of that stage, the latest arrival setting its delay and load, and the bracket will take the least state at its low end and the largest at its high end. Not built yet.
      - none yet
 
 Later cases

@@ -79,7 +79,7 @@ lumped load          ``cload``, set by ``alterparam``
 transient            ``.tran 0.2p tstop 0 1p``; the 1 ps maximum step is the same in every run
 ===================  ==============================================================
 
-The run window follows from the run's own slew and load: the half period is the full input edge plus 80 ps plus 70 ps per fF. The first window ends where the second input edge leaves its rail. The output must be within 2% of its rail at the end of each window, or the run fails. Every level of an output edge is read at the output's last crossing of that level inside the edge's own window. A fast input can pull the output through a threshold and back before the output's own edge: with XOR2xp5_R B falling in 3.6 ps (A = 0) into 0.16 fF the output dips through 90% of the supply, returns above the supply and only then falls, and its first crossing of 90% gave a 10-90% time of 20.2 ps for an edge of 7.1 ps. The chain bench reads its nodes the same way. A ``.nodeset`` gives the logic level of every driven node at time zero, because some gate-load decks found no operating point without it.
+The run window follows from the run's own slew and load: the half period is the full input edge plus 80 ps plus 70 ps per fF. The first window ends where the second input edge leaves its rail. The output must be within 2% of its rail at the end of each window, or the run fails. Every level of an output edge is read at the output's last crossing of that level inside the edge's own window. A fast input can pull the output through a threshold and back before the output's own edge: with XOR2xp5_R B falling in 3.6 ps (A = 0) into 0.16 fF the output dips through 90% of the supply, returns above the supply and only then falls, and its first crossing of 90% gave a 10-90% time of 20.2 ps for an edge of 7.1 ps. The chain bench reads its nodes the same way. A ``.nodeset`` gives the logic level of every driven node at time zero, because some gate-load decks found no operating point without it. A run whose operating point fails is run again with the KLU solver (``.option klu``), and if that fails too, with gmin stepping from the start (``.option noopiter``), and only then fails. The kit's device model can reach NaN inside a cell in ngspice's first direct Newton iteration, and gmin stepping, source stepping and the transient operating point then all fail from that state. No single setting served every deck. With the default solver the heavy tuning chain heavy_family_14 found no operating point at FF. With KLU for every chain bench, the light tuning chain light_family_01 found none at FF, and with gmin stepping from the start, four two-stage points of XOR2xp5_R A into four NAND3xp33_R A found none at TT, where the default passed them. Each of these decks converged, run with ``ngspice -b``, under one of the other two settings. The engine prints how many runs needed a retry.
 
 The table benches replay the chain's own edge. The edge is recorded once per flavour from the four-inverter chain driving INVx1 at h = 1, at 13 levels from 1% to 99% of the supply. The rising and the mirrored falling shape, in units of their 10-90% slew from the 50% point, are averaged and extended linearly to 0 and 100%. The same shape is written to the Liberty as ``normalized_driver_waveform``, and ``signoff`` replays it when it simulates the tables.
 
@@ -221,9 +221,11 @@ Pin capacitance
 
 OpenSTA takes each input pin as a capacitor of its written capacitance. A gate draws much of its charge after the driving edge has passed 50% (its Miller charge), so the charge over the full swing, C_in, overstates the load for delay. The effective load C_eff of a pin, for an edge arriving at it, is the capacitor that loads a driver like one copy of the pin: the slope of the gate-load delay per copy over the slope of the lumped-load table per fF, at the chain's edge and a load of four times C_in. Both slopes come from the pin's own gate-load and lumped-load benches, with the pin's own cell as driver.
 
-The written ``rise_capacitance`` and ``fall_capacitance`` follow one definition for the whole library, chosen among seven candidates on the tuning chains under ``tests/cases/tuning``, the light family among them. Six candidates are a value per side state (C_in, C_eff, or their midpoint) and a rule over the side states of a pin (the largest or the mean), because one value serves every state of a pin. The seventh is the pin's two-stage delay load (see Pin loads), one value per pin and edge. ``capacitance`` is the mean of the two edges. OpenSTA's table calculators take one capacitance per pin and edge for delay and for slew alike, so Liberty carries a delay load only, and the calculator's slew load has no place in it. A second load would need receiver capacitances, which OpenSTA 3.1.0 uses only with CCS driver tables, and the project writes none yet.
+The written ``rise_capacitance`` and ``fall_capacitance`` follow one definition for the whole library, chosen among 16 candidates on the tuning chains under ``tests/cases/tuning``. Six candidates are a value per side state (C_in, C_eff, or their midpoint) and a rule over the side states of a pin (the largest or the mean), because one value serves every state of a pin. The seventh is the pin's two-stage delay load (see Pin loads), one value per pin and edge. The other nine are blends that lie a tenth, two tenths and so on up to nine tenths of the way from the midpoint, largest over the states, to the two-stage delay load, so that these two and the blends form one range in steps of a tenth. ``capacitance`` is the mean of the two edges. OpenSTA's table calculators take one capacitance per pin and edge for delay and for slew alike, so Liberty carries a delay load only, and the calculator's slew load has no place in it. A second load would need receiver capacitances, which OpenSTA 3.1.0 uses only with CCS driver tables, and the project writes none yet.
 
-``arc-effort capacitance`` writes a library per candidate and times every tuning chain and input edge with OpenSTA on each and with the chain bench in ngspice. The candidates whose path errors all stay within the locked 10% go on. Among them, the one with the smallest worst slow path error among those whose fast path errors stay within 2% is written. Candidates within one percentage point of that slow error go to the one with the smaller worst node-slew error, because one capacitance per pin cannot match delay and slew at once. If no candidate kept every path within 10%, all would go on to the fast rule, and if none kept its fast errors within 2%, the one with the smallest fast error would be written. The choice file says which rule decided. The tuning and the drawn judged chains pass through every side state of every pin with more than one state, so that the state with the larger error decides between the largest and the mean.
+One capacitance per pin and edge sits between a light end and a heavy end. A lone copy on a bare node loads a fast driver less than its midpoint value, so OpenSTA reads fanout-1 paths slow, while many copies on a slower node load it more than the two-stage delay load, so OpenSTA reads heavy paths fast on that value. The tuning set therefore holds both ends: the eight chains of seed 2202, the eight light chains of seed 7707, and a light and a heavy family of 20 chains each (seeds 1212 and 1313, see Chain check). A family must keep 16 chains timed on both input edges at every corner, and a tuning chain that is not timed fails the choice unless its cell or arc stands in ``signoff/pending``, where it is printed under its row. ``arc-effort capacitance`` and ``arc-effort correction`` print each family's count.
+
+``arc-effort capacitance`` writes a library per candidate and times every tuning chain and input edge with OpenSTA on each and with the chain bench in ngspice. The choice follows one rule. The candidates whose path errors all stay within the locked 10% go on, then those whose fast path errors stay within 2%, and of those the one with the least worst slow path error is written. Candidates within one percentage point of that slow error go to the one with the smaller worst node-slew error, because one capacitance per pin cannot match delay and slew at once. If no candidate kept every path within 10%, all would go on to the fast rule, and if none kept its fast errors within 2%, the one with the smallest fast error would be written. The choice file says which rule decided. A pick at either end of the blend range (the midpoint or the two-stage delay load) is printed as lying at that end, with the margin that its worst tuning path leaves under 10%, because a better value may then lie beyond the range. The tuning and the drawn judged chains pass through every side state of every pin with more than one state, so that the state with the larger error decides between the largest and the mean.
 
 .. list-table::
    :header-rows: 1
@@ -234,35 +236,73 @@ The written ``rise_capacitance`` and ``fall_capacitance`` follow one definition 
      - FF
      - SS
    * - C_in, largest over states
-     - +2.3% to +10.9%, 15.1%
-     - +2.3% to +10.5%, 16.3%
-     - +2.4% to +10.5%, 15.1%
+     - +2.3% to +15.4%, 22.7%
+     - +2.1% to +15.1%, 24.0%
+     - +1.8% to +14.1%, 22.3%
    * - C_in, mean over states
-     - +1.9% to +10.8%, 15.5%
-     - +2.0% to +10.5%, 17.1%
-     - +2.0% to +10.5%, 15.8%
+     - +1.5% to +15.4%, 22.7%
+     - +1.5% to +15.1%, 24.0%
+     - +1.7% to +14.1%, 22.3%
    * - C_eff, largest
-     - -3.7% to +5.2%, 27.7%
-     - -3.4% to +6.8%, 25.2%
-     - -3.9% to +4.1%, 28.7%
+     - -6.0% to +5.2%, 32.3%
+     - -5.2% to +6.8%, 28.8%
+     - -7.8% to +4.1%, 33.1%
    * - C_eff, mean
-     - -4.2% to +3.8%, 27.7%
-     - -3.7% to +5.1%, 25.3%
-     - -4.4% to +2.7%, 28.7%
-   * - midpoint, largest (written)
-     - -0.2% to +6.7%, 20.1%
-     - -0.5% to +7.8%, 20.4%
-     - -0.3% to +6.0%, 20.9%
+     - -7.0% to +3.8%, 32.3%
+     - -6.6% to +5.1%, 29.2%
+     - -8.5% to +2.7%, 33.2%
+   * - midpoint, largest (written at TT and SS)
+     - -1.3% to +9.1%, 26.2%
+     - -0.6% to +9.5%, 22.3%
+     - -1.7% to +8.4%, 27.0%
    * - midpoint, mean
-     - -0.6% to +6.5%, 20.1%
-     - -0.6% to +7.0%, 20.7%
-     - -0.7% to +5.6%, 20.9%
+     - -1.6% to +9.0%, 26.2%
+     - -1.1% to +9.4%, 22.4%
+     - -2.1% to +8.3%, 27.1%
    * - two-stage delay load
-     - -5.0% to +3.1%, 29.9%
-     - -4.7% to +4.6%, 30.3%
-     - -4.5% to +2.1%, 28.6%
+     - -8.4% to +3.1%, 33.2%
+     - -8.9% to +4.6%, 31.3%
+     - -8.0% to +2.1%, 33.8%
+   * - blend, 0.1 of the way to the two-stage load (written at FF)
+     - -1.7% to +8.3%, 26.9%
+     - -1.0% to +8.8%, 23.0%
+     - -2.2% to +7.7%, 27.7%
+   * - blend, 0.2 of the way to the two-stage load
+     - -2.2% to +7.5%, 27.6%
+     - -1.5% to +8.0%, 23.9%
+     - -2.6% to +7.0%, 28.4%
+   * - blend, 0.3 of the way to the two-stage load
+     - -2.7% to +6.8%, 28.3%
+     - -2.3% to +7.2%, 24.8%
+     - -3.0% to +6.3%, 29.0%
+   * - blend, 0.4 of the way to the two-stage load
+     - -3.2% to +6.0%, 29.0%
+     - -3.2% to +6.5%, 25.7%
+     - -3.6% to +5.6%, 29.7%
+   * - blend, 0.5 of the way to the two-stage load
+     - -3.9% to +5.2%, 29.7%
+     - -4.2% to +6.2%, 26.6%
+     - -4.3% to +4.9%, 30.4%
+   * - blend, 0.6 of the way to the two-stage load
+     - -4.8% to +4.6%, 30.4%
+     - -5.1% to +5.9%, 27.6%
+     - -5.1% to +4.2%, 31.1%
+   * - blend, 0.7 of the way to the two-stage load
+     - -5.7% to +4.2%, 31.1%
+     - -6.0% to +5.6%, 28.5%
+     - -5.8% to +3.5%, 31.7%
+   * - blend, 0.8 of the way to the two-stage load
+     - -6.6% to +3.9%, 31.8%
+     - -7.0% to +5.3%, 29.5%
+     - -6.5% to +2.8%, 32.4%
+   * - blend, 0.9 of the way to the two-stage load
+     - -7.5% to +3.5%, 32.5%
+     - -8.0% to +4.9%, 30.4%
+     - -7.3% to +2.4%, 33.1%
 
-Over the 32 tuning chain and input edge pairs of each corner the midpoint of C_eff and C_in, the largest over the side states of a pin, is written again at every corner. C_in alone reads slow by up to 10.9% and falls out on the path limit. C_eff and the two-stage delay load read the tuning chain tuning_08 with a rising input fast by 3.4 to 5.0%, past the 2% rule, because OpenSTA then takes the same small load for the slew that it hands on. The midpoint's fast error stays within 0.5%, and its worst slow error, 6.8%, 7.9% and 6.0% at TT, FF and SS, lies on the light chain light_tuning_05 with a falling input. The parameter file prints C_in, C_eff and the written value of every arc and edge.
+Over the 112 tuning chain and input edge pairs of each corner the midpoint of C_eff and C_in, largest over the side states of a pin, is written at TT and SS, and the first blend, a tenth of the way from it to the two-stage delay load, at FF. At every corner the fast side is set by one heavy chain, heavy_family_01 with a falling input, and the slow side by the light family (light_family_17 and light_family_13). At TT the midpoint, its mean over the states and the first blend keep their fast errors within 2%, the first blend reads the light family least slow (8.3% against 9.1%), and the three lie within one point, so the smaller node-slew error (26.2% against 26.9%) takes the midpoint. The second blend reads heavy_family_01 2.2% fast. At SS only the midpoint keeps its fast errors within 2% (-1.7%, the first blend -2.2%). At FF the second blend also stays within 2% (-1.5%) and reads 8.0% slow, and the first blend (8.8%) lies within one point of it with the smaller node-slew error (23.0% against 23.9%). The pick at TT and SS lies at the midpoint end of the blend range, with its worst tuning path 9.11% and 8.35% slow, 0.89 and 1.65 points under 10%. C_in alone reads slow by up to 15.4% and falls out on the path limit, and C_eff and the two-stage delay load read heavy chains 5 to 9% fast. The parameter file prints C_in, C_eff and the written value of every arc and edge.
+
+Before the families were added, the choice ran over the 32 pairs of the first two tuning sets and wrote the midpoint at every corner (-0.2% to +6.7%, -0.5% to +7.8% and -0.3% to +6.0%), and on the committed Liberty of that choice OpenSTA read the light family up to 9.1%, 9.5% and 8.4% slow and the heavy family from -1.3% to +3.6%, -0.6% to +4.3% and -1.7% to +3.2% (``arc-effort chains`` on the shipped models, a folder of its own). One capacitance per pin and edge cannot bring both families within the 5% aim. Blends that bring the light family nearer read the heavy family more than 2% fast, which the 2% rule forbids because a fast read is the dangerous side for a margin screen.
 
 The written value belongs to no single driver. An INVx1 driver sees less than either C_eff or C_in of a pin: INVx1_SL into four copies of NAND3xp33_SL A behaves like 0.37 fF a copy on a rising and 0.41 fF on a falling edge, read off its own table, where 0.47 and 0.51 fF are written, so the INVx1_SL table at four times the written value reads that stage 14 to 15% slow (11 to 13% with the fit of release 1.0.0). This case is a listed miss in ``tests/misses.toml``. The written value is held to its own definition by a second simulation at the same pin instead (see Second simulations).
 
@@ -472,7 +512,7 @@ The calculator propagates arrivals like a timing analyser. Each stage is timed f
 Two-stage benches
 -----------------
 
-A two-stage bench is a driver fed the recorded edge, with a number of copies of a receiver pin and a wire on its node, and one receiver into 1 fF. The drivers are INVx1 A, NAND3xp33 A (B = C = 1), NOR2xp33 B (A = 0), MAJIxp5 A (B = 1, C = 0) and XOR2xp5 A (B = 1). Every input pin of the catalogue is a receiver, in one side state (the first that the cell's side states list, or the state that the first benches of the correction used), so that every pin of the calculator has a pin model of its own. The fit points are 1 and 4 copies, 0 and 1.8 fF of wire and driver inputs of 10 and 40 ps. The unseen points are 2 copies with 0.6 fF at 20 ps and 3 copies with 1.2 fF at 28 ps. A point whose pairing of driver arc (cell, pin and side state), receiver pin, fanout and wire is used by a stage of a judged chain is left out, so that no judged stage is a point that a fit has seen (the last stage of a chain drives copies of its own pin). That leaves 2232 of the 2250 points of the three flavours at every corner, each run once for a rising and a falling input.
+A two-stage bench is a driver fed the recorded edge, with a number of copies of a receiver pin and a wire on its node, and one receiver into 1 fF. The drivers are INVx1 A, NAND3xp33 A (B = C = 1), NOR2xp33 B (A = 0), MAJIxp5 A (B = 1, C = 0) and XOR2xp5 A (B = 1). Every input pin of the catalogue is a receiver, in one side state (the first that the cell's side states list, or the state that the first benches of the correction used), so that every pin of the calculator has a pin model of its own. The fit points are 1 and 4 copies, 0 and 1.8 fF of wire and driver inputs of 10 and 40 ps. The unseen points are 2 copies with 0.6 fF at 20 ps and 3 copies with 1.2 fF at 28 ps. A point whose pairing of driver arc (cell, pin and side state), receiver pin, fanout and wire is used by a stage of a judged chain is left out, so that no judged stage is a point that a fit has seen (the last stage of a chain drives copies of its own pin). That leaves 2212 of the 2250 points of the three flavours at every corner, each run once for a rising and a falling input.
 
 Each run gives two things. The driver's own delay and node slew, at its own input edge, give the pin loads (see Pin loads). The receiver's delay against its table at the node's measured slew gives the edge-shape correction.
 
@@ -498,9 +538,9 @@ The pin loads of the bench model are the loads of one copy of a pin that bring t
      - +3.7% (NOR2xp33_R A, falling)
      - -3.0% (MAJIxp5_SL A, rising)
    * - node slew, worst error at an unseen point
-     - -11.6% (XOR2xp5_R B, rising)
-     - +12.2% (MAJIxp5_SL A, falling)
-     - +10.6% (MAJIxp5_R B, falling)
+     - -12.5% (XOR2xp5_R B, rising)
+     - -12.4% (XOR2xp5_R B, rising)
+     - +12.1% (MAJIxp5_L B, falling)
 
 One constant per pin and edge is a compromise over the drivers and loads. A lone copy on a bare node loads a fast driver less than copies on a slower node, because less of its Miller charge flows before the node's 50% point: INVx1_SL at 20 ps into one copy of NAND3xp33_SL A reads 0.29 fF (rising) and 0.32 fF (falling) off its own table, into four copies 0.36 and 0.40 fF, where the fitted loads are 0.378 and 0.426 fF. That is a listed miss (see Second simulations). A load that follows the node's slew would remove it, and is not built.
 
@@ -515,29 +555,31 @@ The estimate's pin model (gate or bench) and the edge-shape correction's form ar
      - FF
      - SS
    * - gate, none
-     - -0.12% to +7.15%
-     - -0.59% to +8.40%
-     - -0.53% to +5.85%
+     - -1.65% to +8.87%
+     - -0.91% to +9.20%
+     - -2.09% to +7.01%
    * - gate, linear
-     - +1.12% to +8.36%
-     - +0.55% to +8.70%
-     - +1.31% to +7.47%
+     - -0.18% to +10.34%
+     - -0.18% to +10.03%
+     - -0.24% to +8.65%
    * - gate, slow_node
-     - +0.58% to +7.78%
-     - +0.13% to +8.56%
-     - +0.72% to +6.71%
+     - -0.82% to +9.53%
+     - -0.49% to +9.58%
+     - -1.02% to +7.71%
    * - bench, none (chosen at every corner)
-     - -1.84% to +4.75%
-     - -1.94% to +5.93%
-     - -1.93% to +3.68%
+     - -3.27% to +5.99%
+     - -3.23% to +6.59%
+     - -3.34% to +5.59%
    * - bench, linear
-     - -0.47% to +5.94%
-     - -0.79% to +6.22%
-     - -0.11% to +5.21%
+     - -1.82% to +7.38%
+     - -2.56% to +7.28%
+     - -1.53% to +7.09%
    * - bench, slow_node
-     - -0.91% to +5.38%
-     - -1.22% to +6.09%
-     - -0.70% to +4.47%
+     - -2.46% to +6.59%
+     - -2.80% to +6.87%
+     - -2.30% to +6.28%
+
+The figures are over the 112 tuning chain and input edge pairs of each corner, the light and heavy families among them, each benched once in the window of the bracket's high end (see Chain check). Before the families were added, over the 32 pairs of the first two tuning sets, the bench model with no correction was chosen too, with -1.84% to +4.75%, -1.94% to +5.93% and -1.93% to +3.68%.
 
 Edge-shape correction
 ---------------------
@@ -558,18 +600,18 @@ Two forms are fitted per flavour by least squares, each one constant times a ter
    * - none
      - R, L, SL
      - 0
-     - 1.13 / 0.93, 0.74 / 0.57, 0.53 / 0.41
+     - 1.13 / 0.93, 0.75 / 0.57, 0.53 / 0.41
      - 5.16, 2.90, 1.65
    * - linear
      - R, L, SL
-     - 0.0117, 0.0103, 0.0068
+     - 0.0116, 0.0103, 0.0068
      - 0.92 / 0.87, 0.55 / 0.47, 0.43 / 0.35
-     - 4.00, 2.04, 1.14
+     - 4.01, 2.04, 1.14
    * - slow_node
      - R, L, SL
      - 0.0043, 0.0029, 0.0015
-     - 0.90 / 0.86, 0.54 / 0.46, 0.43 / 0.35
-     - 4.09, 2.18, 1.27
+     - 0.91 / 0.86, 0.54 / 0.46, 0.43 / 0.35
+     - 4.09, 2.18, 1.26
 
 At the two-stage points the receiver reads up to 5.2 ps over its table in R at TT, and a correction removes about a fifth of the worst unseen residual. On the tuning chains, though, the estimate is best with no correction (see Pin loads), and so none is applied. The two-stage figures stay in the choice file, and the form is chosen again at every build.
 
@@ -595,16 +637,16 @@ Neither end is a proven bound on the circuit. The high end carries no excess of 
      - 857 of 900
      - 843 of 900
    * - judged chains, both input edges
-     - 48 of 48
-     - 48 of 48
-     - 48 of 48
+     - 64 of 64
+     - 64 of 64
+     - 64 of 64
 
-Of the two-stage points outside, 44 of 44 at TT, 41 of 43 at FF and 56 of 57 at SS lie above the high end, and most have an XOR2xp5 receiver (39, 40 and 46 of them), whose delay on a gate-driven node exceeds its table most. Release 1.1.0's bracket, whose low end was the least of the C_in and C_eff timings, left 10, 15 and 8 of its 32 judged paths outside at TT, FF and SS, and 15, 16 and 8 of the 16 light judged paths, every one of them under the low end.
+Of the two-stage points outside, 44 of 44 at TT, 43 of 43 at FF and 57 of 57 at SS lie above the high end, and most have an XOR2xp5 receiver (39, 40 and 46 of them), whose delay on a gate-driven node exceeds its table most. Release 1.1.0's bracket, whose low end was the least of the C_in and C_eff timings, left 10, 15 and 8 of its 32 judged paths outside at TT, FF and SS, and 15, 16 and 8 of the 16 light judged paths, every one of them under the low end.
 
 Chain check
 -----------
 
-Two sets of chains are timed. The judged chains under ``tests/cases/chains`` give the path figures and never take part in a choice: eight written for the first release, eight drawn with seed 1101 and the eight light chains drawn with seed 8808. The tuning chains under ``tests/cases/tuning`` (eight drawn with seed 2202 and eight light ones with seed 7707) choose the pin model, the correction's form and the written pin capacitance, and are never reported as path figures. ``python -m arc_effort.draw`` draws every set: five to eight stages, at least three cell kinds per chain, half the chains in one flavour and half mixed, an input slew of 10 to 40 ps, and every side state of every pin with more than one state on some stage. A plain set has fanout 1 to 4 and wire 0 to 2.5 fF, with two chains of fanout 1 and no wire on every stage. A light set (``--light --kinds``) has fanout 1 and no wire on every stage and is drawn over the named kinds only, each of which must be built and kept in every flavour at every corner. A later catalogue step adds light chains through its new kinds with a new seed, and never redraws a committed set.
+Two sets of chains are timed. The judged chains under ``tests/cases/chains`` give the path figures and never take part in a choice: eight written for the first release, eight drawn with seed 1101, the eight light chains drawn with seed 8808 and eight more light chains drawn with seed 9909. The tuning chains under ``tests/cases/tuning`` (eight drawn with seed 2202, eight light ones with seed 7707, and the light and the heavy family of 20 chains each, seeds 1212 and 1313) choose the pin model, the correction's form and the written pin capacitance, and are never reported as path figures. ``python -m arc_effort.draw`` draws every set: five to eight stages, at least three cell kinds per chain, half the chains in one flavour and half mixed unless ``--mixed`` gives the number of mixed chains (7 of 20 for the families, 3 of 8 for the seed 9909 set), an input slew of 10 to 40 ps, and every side state of every pin with more than one state on some stage. A plain set has fanout 1 to 4 and wire 0 to 2.5 fF, with two chains of fanout 1 and no wire on every stage. A light set (``--light --kinds``) has fanout 1 and no wire on every stage, and a heavy set (``--heavy --kinds``) fanout 3 or 4 and 0 to 2.5 fF of wire on every stage. Both are drawn over the named kinds only, each of which must be built and kept in every flavour at every corner. A later catalogue step adds chains through its new kinds with a new seed, and never redraws a committed set.
 
 The estimate's error at every stage is split into three parts that add up to it, for the stage delay and for the output slew: the table at ngspice's own input slew and at the pin's charge over swing (the load that ngspice measured for the pin), the move from that load to the estimate's load, and the move from ngspice's input slew to the slew that the estimate handed on. ``arc-effort correction`` prints the split over the tuning chains, per band of charge load, and ``arc-effort chains`` prints it over the judged chains, with the pin model already chosen. Every stage row of ``chain_stages_CORNER.csv`` carries its parts.
 
@@ -621,7 +663,7 @@ Every chain is timed four ways for a rising and a falling input.
    * - calculator
      - the estimate, the low end and the high end (see Chain calculator)
    * - ngspice
-     - the chain bench: the first stage driven by the recorded edge at the chain's input slew, every stage with its fanout copies as separate instances (each driving one further copy) and a wire capacitor, side pins tied to the states of the calculator's slowest path, every stage delay and every node's 10-90% slew measured
+     - the chain bench: the first stage driven by the recorded edge at the chain's input slew, every stage with its fanout copies as separate instances (each driving one further copy) and a wire capacitor, side pins tied to the states of the calculator's slowest path, every stage delay and every node's 10-90% slew measured, in a window set by the bracket's high end, so that one run serves every pin model, form and candidate capacitance
    * - OpenSTA, kit
      - the same netlist on the kit's shipped TT Liberty (``sta/chain.tcl``)
    * - OpenSTA, written
@@ -720,24 +762,24 @@ The figures below were produced by ``make`` and ``signoff run signoff/arc-effort
      - 4.88%
      - 25%
    * - worst path error of the calculator's estimate against the chain bench
-     - 5.2%
-     - 6.0%
-     - 4.0%
+     - 7.6%
+     - 8.2%
+     - 5.9%
      - 10%
    * - worst path error of OpenSTA on the written Liberty against the chain bench
-     - 7.0%
-     - 7.9%
-     - 6.0%
+     - 8.1%
+     - 8.2%
+     - 6.2%
      - 10%
    * - median path error of the calculator against OpenSTA on the kit's Liberty
-     - 4.7%
-     - 5.8%
-     - 2.8%
+     - 4.6%
+     - 5.7%
+     - 2.7%
      - 25%
    * - chain and input edge pairs timed without refusal
-     - 48
-     - 48
-     - 48
+     - 64
+     - 64
+     - 64
      - 12 or more
 
 Release 1.1.0 read the same 48 pairs (its 32 and the light family timed on its models) with a worst estimate error of 7.4%, 8.5% and 6.4% at TT, FF and SS, all on light_06 with a falling input, and 6.8%, 7.7% and 5.6% over its own 32 pairs. The bench pin model takes that to 5.2%, 6.0% and 4.0%, still on light_06, a chain of fanout-1 stages whose pins load a lone copy less than their fitted constant (see Pin loads). OpenSTA on the written Liberty is unchanged, because the written capacitance is the same definition on the same models, and its worst, 7.0%, 7.9% and 6.0% on drawn_03, stays above the 5% that the calculator now meets at SS only.
@@ -758,37 +800,37 @@ Four sets of chains that took part in no choice are timed at every review, each 
      - estimate, SS
      - OpenSTA written, SS
    * - ``review_*``
-     - -3.0 to +4.4% (-1.2%)
-     - -0.9 to +7.1% (+1.9%)
+     - -3.1 to +4.3% (-1.1%)
+     - -0.9 to +7.0% (+1.9%)
      - -3.7 to +4.8% (-0.5%)
-     - -0.9 to +7.3% (+2.5%)
+     - -1.1 to +6.7% (+2.1%)
      - -2.4 to +3.1% (-0.8%)
-     - -1.1 to +5.5% (+2.0%)
+     - -1.1 to +5.4% (+2.0%)
    * - ``release_*``
-     - -2.5 to +7.0% (+0.1%)
+     - -2.5 to +7.1% (+0.1%)
      - +0.0 to +8.2% (+2.1%)
      - -2.0 to +6.7% (+0.0%)
-     - -0.0 to +8.1% (+2.1%)
-     - -2.7 to +4.9% (+0.3%)
+     - -0.4 to +7.5% (+1.8%)
+     - -2.7 to +4.9% (+0.2%)
      - -0.4 to +5.5% (+1.9%)
    * - ``rebuild_*``
-     - -3.2 to +4.0% (-0.1%)
+     - -3.2 to +4.0% (-0.0%)
      - +0.1 to +5.2% (+1.7%)
-     - -2.6 to +4.1% (+0.3%)
-     - +0.2 to +6.3% (+2.2%)
-     - -2.9 to +3.0% (+0.1%)
+     - -2.6 to +4.1% (+0.4%)
+     - -0.1 to +5.9% (+1.6%)
+     - -2.9 to +3.1% (+0.1%)
      - -0.3 to +5.2% (+1.4%)
    * - ``power_*``
      - -1.6 to +3.7% (-0.4%)
      - +0.3 to +6.0% (+1.7%)
      - -1.7 to +5.1% (-0.1%)
-     - +0.0 to +7.1% (+2.5%)
+     - -0.4 to +6.6% (+2.2%)
      - -1.7 to +2.9% (+0.2%)
      - +0.5 to +5.1% (+1.5%)
 
-ngspice lies inside the bracket on every one of the 64 path-edges at every corner. The worst estimate, 7.0%, 6.7% and 4.9% at TT, FF and SS, all on release_04 with a rising input, compares with 8.7%, 8.3% and 6.0% on release 1.1.0's models over the first three sets, and OpenSTA on the written Liberty reads up to 8.2% slow.
+ngspice lies inside the bracket on every one of the 64 path-edges at every corner. The worst estimate, 7.1%, 6.7% and 4.9% at TT, FF and SS, all on release_04 with a rising input, compares with 8.7%, 8.3% and 6.0% on release 1.1.0's models over the first three sets, and OpenSTA on the written Liberty reads up to 8.2% slow. Against the same sets on the Liberty written before the tuning families (``midpoint/max`` at every corner), the FF library written with ``blend/10`` moves OpenSTA's slowest figure of each set down by 0.4 to 0.6 points and its fastest by 0.3 to 0.4 points; TT and SS keep ``midpoint/max``, and their figures, like the estimates at every corner, move by no more than 0.05 point, from the pin loads refitted without the pairings of the new judged chains.
 
-Signed path errors against the chain bench over the 48 judged pairs of each corner (``make``, ``reports/chains_CORNER.csv``), fastest, median and slowest:
+Signed path errors against the chain bench over the 64 judged pairs of each corner (``make``, ``reports/chains_CORNER.csv``), fastest, median and slowest:
 
 .. list-table::
    :header-rows: 1
@@ -799,39 +841,39 @@ Signed path errors against the chain bench over the 48 judged pairs of each corn
      - FF
      - SS
    * - calculator, estimate (bench pin model)
-     - -2.3, +1.5, +5.2%
-     - -2.4, +1.5, +6.0%
-     - -2.6, +1.4, +4.0%
+     - -2.3, +1.6, +7.6%
+     - -2.4, +1.9, +8.2%
+     - -2.6, +1.5, +5.9%
    * - release 1.1.0's estimate (gate pin model)
      - -1.0, +2.5, +7.4%
      - -0.9, +2.9, +8.5%
      - -3.2, +2.5, +6.4%
    * - calculator, low end of the bracket
-     - -15.5, -7.6, -2.6%
-     - -10.5, -6.0, -1.7%
-     - -24.3, -10.8, -3.3%
+     - -15.5, -7.8, -2.6%
+     - -12.0, -5.8, -1.7%
+     - -24.4, -12.1, -3.3%
    * - calculator, high end of the bracket
      - +0.2, +9.2, +14.7%
-     - +0.7, +9.0, +14.9%
-     - +0.2, +8.9, +14.2%
+     - +0.7, +8.8, +14.9%
+     - +0.2, +8.7, +14.2%
    * - calculator, C_eff loads (effective)
-     - -7.3, +0.2, +5.9%
-     - -5.9, +0.8, +7.3%
-     - -9.6, -0.6, +5.0%
+     - -7.3, +0.6, +6.5%
+     - -5.9, +1.1, +7.9%
+     - -9.6, -0.4, +5.0%
    * - calculator, C_in loads (charge)
      - -1.5, +7.8, +13.0%
-     - -1.6, +7.4, +13.3%
-     - -1.4, +6.9, +12.4%
+     - -1.6, +7.4, +13.2%
+     - -1.4, +6.9, +12.3%
    * - OpenSTA on the written Liberty
-     - -2.0, +3.3, +7.0%
-     - -1.7, +3.4, +7.9%
-     - -1.8, +2.7, +6.0%
+     - -2.0, +3.5, +8.1%
+     - -1.7, +3.3, +8.2%
+     - -1.8, +2.7, +6.2%
    * - OpenSTA on the kit's Liberty
-     - +0.1, +6.1, +13.0%
-     - +1.0, +7.5, +15.0%
-     - -1.4, +4.1, +10.3%
+     - +0.1, +6.4, +13.5%
+     - +1.0, +7.9, +16.8%
+     - -1.4, +4.0, +10.3%
 
-The estimate reads slow on most paths, with a median of +1.4 to +1.5% against +2.5 to +2.9% in release 1.1.0, and the light family still reads slow throughout (medians +2.7%, +3.1% and +2.4%). ngspice lies inside the bracket on every judged pair at every corner, where release 1.1.0's bracket left 25, 31 and 16 of the 48 outside, all under the low end. The bracket is wider than before: its low end runs 2 to 24% under ngspice. Every path outside would be listed in ``accuracy_CORNER.json`` and printed by ``arc-effort chains``. OpenSTA on the kit's Liberty reads slow on nearly every path, by up to 15.0% at FF.
+The estimate reads slow on most paths, with a median of +1.5 to +1.9%, and the two light families read slow throughout (medians +2.6%, +2.9% and +1.8%). Its worst path is bare_04 with a falling input at every corner (7.6%, 8.2% and 5.9%), a chain of the second light family. The row of release 1.1.0 is over the 48 pairs of that time, without the second light family. ngspice lies inside the bracket on every judged pair at every corner, where release 1.1.0's bracket left 25, 31 and 16 of the 48 outside, all under the low end. The bracket is wider than before: its low end runs 2 to 24% under ngspice. Every path outside would be listed in ``accuracy_CORNER.json`` and printed by ``arc-effort chains``. OpenSTA on the written Liberty reads bare_04 falling 8.1%, 8.2% and 6.2% slow, and OpenSTA on the kit's Liberty reads slow on nearly every path, by up to 16.8% at FF.
 
 The split of the estimate's stage errors over the judged chains, with the pin model chosen (``make``, ``arc-effort chains``, mean per band of charge load, ps):
 
@@ -849,94 +891,94 @@ The split of the estimate's stage errors over the judged chains, with the pin mo
      - table
      - load
    * - TT, 0 to 1 fF
-     - 150
+     - 232
      - +0.30
-     - +1.00
-     - -0.76
-     - +0.06
-     - +0.51 (+3.2%)
-     - +0.09
+     - +0.98
+     - -0.74
+     - +0.05
+     - +0.45 (+3.0%)
+     - +0.03
      - +0.38
    * - TT, 1 to 2 fF
-     - 60
-     - +0.19
-     - +1.32
-     - -1.24
+     - 80
+     - +0.20
+     - +1.20
+     - -1.12
      - +0.12
-     - +0.55 (+2.5%)
-     - -0.16
-     - +0.62
+     - +0.45 (+2.4%)
+     - -0.24
+     - +0.60
    * - TT, 2 to 4 fF
      - 74
      - -0.08
      - +1.65
      - -1.86
      - +0.13
-     - +0.24 (+0.8%)
+     - +0.23 (+0.8%)
      - -0.87
-     - +1.00
+     - +0.99
    * - TT, 4 fF and above
      - 24
      - +0.10
      - +1.44
-     - -1.74
+     - -1.73
      - +0.40
-     - +1.32 (+2.3%)
+     - +1.30 (+2.3%)
      - -0.13
-     - +1.17
+     - +1.16
    * - FF, 0 to 1 fF
-     - 135
-     - +0.28
-     - +0.78
-     - -0.53
-     - +0.03
-     - +0.39 (+3.2%)
-     - -0.00
-     - +0.38
+     - 210
+     - +0.27
+     - +0.75
+     - -0.51
+     - +0.02
+     - +0.30 (+2.8%)
+     - -0.09
+     - +0.37
    * - FF, 1 to 2 fF
-     - 73
-     - +0.20
-     - +0.86
-     - -0.74
-     - +0.08
-     - +0.43 (+2.5%)
-     - -0.16
-     - +0.53
+     - 100
+     - +0.21
+     - +0.80
+     - -0.68
+     - +0.09
+     - +0.37 (+2.3%)
+     - -0.21
+     - +0.51
    * - FF, 2 to 4 fF
      - 65
      - -0.06
      - +1.03
-     - -1.18
-     - +0.09
-     - +0.20 (+1.0%)
+     - -1.17
+     - +0.08
+     - +0.19 (+0.9%)
      - -0.77
-     - +0.89
+     - +0.88
    * - FF, 4 fF and above
      - 35
      - -0.02
      - +1.28
      - -1.50
      - +0.19
-     - +0.57 (+1.3%)
-     - -0.79
-     - +1.20
+     - +0.56 (+1.3%)
+     - -0.80
+     - +1.19
    * - SS, 0 to 1 fF
-     - 160
-     - +0.33
-     - +1.32
-     - -1.06
+     - 256
+     - +0.31
+     - +1.25
+     - -1.01
      - +0.07
-     - +0.63 (+2.6%)
-     - +0.07
+     - +0.55 (+2.4%)
+     - -0.02
      - +0.52
    * - SS, 1 to 2 fF
-     - 52
-     - +0.21
-     - +2.20
-     - -2.17
+     - 58
+     - +0.26
+     - +2.25
+     - -2.16
      - +0.17
-     - +0.84 (+2.3%)
-     - -0.40
+     - +0.76 (+2.4%)
+     - -0.48
      - +1.10
    * - SS, 2 to 4 fF
      - 74
@@ -944,24 +986,24 @@ The split of the estimate's stage errors over the judged chains, with the pin mo
      - +2.21
      - -2.50
      - +0.17
-     - +0.19 (+0.5%)
-     - -1.15
-     - +1.19
+     - +0.18 (+0.5%)
+     - -1.16
+     - +1.18
    * - SS, 4 fF and above
      - 22
      - +0.39
      - +2.24
-     - -2.53
+     - -2.52
      - +0.68
-     - +2.38 (+2.8%)
+     - +2.36 (+2.8%)
      - +0.17
-     - +1.72
+     - +1.70
 
-The table part reads slow and the load part fast at every band, because the pin's charge over swing overstates the load that the driver's delay sees. Their sum leaves the mean stage delay error within 0.4 ps in every band. The output slews lie 0.2 to 2.4 ps above ngspice on average, against 0.5 to 2.7 ps in release 1.1.0 (with its bands taken on the C_eff load), and meet the aim of 0.5 ps in 5 of the 12 bands. The slew handed on moves the next stage's delay by 0.7 ps at most on average (the slew-in part).
+The table part reads slow and the load part fast at every band, because the pin's charge over swing overstates the load that the driver's delay sees. Their sum leaves the mean stage delay error within 0.4 ps in every band. The output slews lie 0.2 to 2.4 ps above ngspice on average, against 0.5 to 2.7 ps in release 1.1.0 (with its bands taken on the C_eff load), and meet the aim of 0.5 ps in 7 of the 12 bands. The slew handed on moves the next stage's delay by 0.7 ps at most on average (the slew-in part).
 
-Node slews are read less well than path delays: against the measured 10-90% slews of the chain bench the estimate lies between -11% and +29% over the corners, the C_eff timing between -31% and +16%, OpenSTA on the written Liberty between -23% and +12%, and OpenSTA on the kit's Liberty between -20% and +20%.
+Node slews are read less well than path delays: against the measured 10-90% slews of the chain bench the estimate lies between -16% and +29% over the corners, the C_eff timing between -31% and +16%, OpenSTA on the written Liberty between -23% and +12%, and OpenSTA on the kit's Liberty between -20% and +20%.
 
-Signed path errors of the estimate over the judged chains per flavour, release 1.1.0's gate pin model (before) and the bench pin model (after), fastest, median and slowest, over the same 48 pairs:
+Signed path errors of the estimate over the judged chains per flavour, release 1.1.0's gate pin model (before) and the bench pin model (after), fastest, median and slowest, over the same 48 pairs, which leave out the second light family:
 
 .. list-table::
    :header-rows: 1
@@ -976,16 +1018,16 @@ Signed path errors of the estimate over the judged chains per flavour, release 1
      - SS after
    * - R (14 pairs)
      - -1.0, +2.9, +6.3
-     - -2.3, +1.5, +4.3
+     - -2.3, +1.5, +4.2
      - -0.9, +2.6, +5.7
      - -2.4, +1.2, +3.8
      - -3.2, +2.3, +5.2
      - -2.6, +1.5, +3.6
    * - L (8)
      - -0.3, +2.0, +5.7
-     - -2.3, +1.4, +3.3
+     - -2.3, +1.5, +3.3
      - -0.0, +2.3, +6.7
-     - -2.0, +1.5, +4.4
+     - -2.0, +1.6, +4.4
      - -0.6, +1.6, +4.8
      - -2.0, +1.4, +3.0
    * - SL (8)
@@ -999,9 +1041,9 @@ Signed path errors of the estimate over the judged chains per flavour, release 1
      - -1.0, +3.5, +7.4
      - -2.0, +1.4, +5.2
      - -0.4, +3.8, +8.5
-     - -1.4, +1.8, +6.0
+     - -1.4, +1.9, +6.0
      - -0.9, +2.7, +6.4
-     - -2.1, +1.0, +4.0
+     - -2.1, +1.1, +4.0
 
 Spreads against independent runs (``make``, ``reports/spreads_CORNER.json``):
 
@@ -1104,3 +1146,6 @@ Second simulations
    * - slew handed on at a two-stage point
      - INVx1_R into two copies of NAND3xp33_R C and 0.6 fF at 20 ps: the INVx1_R falling slew table at two copies of the pin's fitted slew load plus the wire, evaluated directly from the model, against the node slew of a plain deck (``ngspice -b``), within 5%; it reads 6.0% high (listed), and the rising table at the rising load, the swapped edge, reads 36% high and must lie further off
      - ``test_two_stage_point_against_a_plain_deck``
+   * - OpenSTA stage delay on the written Liberty, both edges
+     - INVx1_R at 20 ps into one real copy of XOR2xp5_R B (A = 0), which drives one more, in a plain deck (``ngspice -b``) against OpenSTA's delay of the driver stage on the written TT library, within 5%; it reads 5.5% (rising output) and 13.7% (falling output) slow (listed in ``tests/misses.toml``, see Pin capacitance), and each edge lies nearer its own measured delay than the other edge's (6.0% and 27.7% off), so a swap of the edges fails
+     - ``test_opensta_stage_delay_against_one_real_copy``

@@ -23,9 +23,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.59934;
-      rise_capacitance : 0.59916;
-      fall_capacitance : 0.59952;
+      capacitance : 0.59192;
+      rise_capacitance : 0.59175;
+      fall_capacitance : 0.59208;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }

@@ -53,9 +53,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.52015;
-      rise_capacitance : 0.50106;
-      fall_capacitance : 0.53924;
+      capacitance : 0.51099;
+      rise_capacitance : 0.49109;
+      fall_capacitance : 0.53089;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
       internal_power () {
@@ -99,9 +99,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.49466;
-      rise_capacitance : 0.48913;
-      fall_capacitance : 0.50019;
+      capacitance : 0.48829;
+      rise_capacitance : 0.48189;
+      fall_capacitance : 0.49470;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
       internal_power () {
@@ -145,9 +145,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.51264;
-      rise_capacitance : 0.51375;
-      fall_capacitance : 0.51154;
+      capacitance : 0.50744;
+      rise_capacitance : 0.50783;
+      fall_capacitance : 0.50706;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
       internal_power () {
@@ -463,7 +463,7 @@
           "18.982, 21.567, 27.531, 32.963, 41.337, 53.962, 73.286, 102.68, 147.53", \
           "23.945, 26.476, 32.321, 37.654, 45.89, 58.336, 77.434, 106.56, 151.13", \
           "30.916, 33.368, 39.047, 44.24, 52.283, 64.477, 83.26, 112.02, 156.2", \
-          "40.843, 43.185, 48.626, 53.622, 61.389, 73.224, 91.557, 119.8, 163.41" \
+          "40.843, 43.185, 48.626, 53.622, 61.389, 73.224, 91.557, 119.8, 163.4" \
           );
         }
       }

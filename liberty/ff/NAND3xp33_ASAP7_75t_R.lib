@@ -53,9 +53,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.48862;
-      rise_capacitance : 0.47395;
-      fall_capacitance : 0.50329;
+      capacitance : 0.48017;
+      rise_capacitance : 0.46479;
+      fall_capacitance : 0.49555;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
       internal_power () {
@@ -99,9 +99,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.45922;
-      rise_capacitance : 0.45087;
-      fall_capacitance : 0.46758;
+      capacitance : 0.45282;
+      rise_capacitance : 0.44293;
+      fall_capacitance : 0.46270;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
       internal_power () {
@@ -145,9 +145,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.47949;
-      rise_capacitance : 0.47675;
-      fall_capacitance : 0.48223;
+      capacitance : 0.47377;
+      rise_capacitance : 0.46934;
+      fall_capacitance : 0.47821;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
       internal_power () {

@@ -53,9 +53,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.55498;
-      rise_capacitance : 0.52527;
-      fall_capacitance : 0.58468;
+      capacitance : 0.54536;
+      rise_capacitance : 0.51496;
+      fall_capacitance : 0.57577;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
       internal_power () {
@@ -99,9 +99,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.52640;
-      rise_capacitance : 0.51495;
-      fall_capacitance : 0.53786;
+      capacitance : 0.51997;
+      rise_capacitance : 0.50832;
+      fall_capacitance : 0.53162;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
       internal_power () {
@@ -145,9 +145,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.54697;
-      rise_capacitance : 0.55279;
-      fall_capacitance : 0.54115;
+      capacitance : 0.54208;
+      rise_capacitance : 0.54800;
+      fall_capacitance : 0.53617;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
       internal_power () {

@@ -33,9 +33,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.35467;
-      rise_capacitance : 0.35809;
-      fall_capacitance : 0.35124;
+      capacitance : 0.35064;
+      rise_capacitance : 0.35501;
+      fall_capacitance : 0.34626;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
       internal_power () {
@@ -55,9 +55,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.35893;
-      rise_capacitance : 0.37425;
-      fall_capacitance : 0.34361;
+      capacitance : 0.35245;
+      rise_capacitance : 0.36867;
+      fall_capacitance : 0.33622;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
       internal_power () {

@@ -33,9 +33,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 1.09100;
-      rise_capacitance : 1.10052;
-      fall_capacitance : 1.08148;
+      capacitance : 1.08637;
+      rise_capacitance : 1.09516;
+      fall_capacitance : 1.07758;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -43,9 +43,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.97110;
-      rise_capacitance : 0.99837;
-      fall_capacitance : 0.94384;
+      capacitance : 0.96497;
+      rise_capacitance : 1.00346;
+      fall_capacitance : 0.92648;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }

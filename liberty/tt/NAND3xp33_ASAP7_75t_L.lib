@@ -463,8 +463,8 @@
           "10.68, 14.102, 17.256, 22.092, 29.549, 40.867, 58.153, 84.546, 125.13, 187.1", \
           "12.653, 16.057, 19.194, 24.007, 31.431, 42.705, 59.932, 86.255, 126.76, 188.64", \
           "14.291, 17.679, 20.803, 25.597, 32.993, 44.23, 61.409, 87.673, 128.11, 189.93", \
-          "16.599, 19.966, 23.072, 27.838, 35.196, 46.379, 63.491, 89.672, 130.02, 191.74", \
-          "19.855, 23.192, 26.271, 30.998, 38.301, 49.411, 66.426, 92.491, 132.71, 194.29", \
+          "16.599, 19.966, 23.072, 27.838, 35.196, 46.379, 63.491, 89.672, 130.02, 191.73", \
+          "19.854, 23.192, 26.271, 30.998, 38.301, 49.411, 66.426, 92.491, 132.71, 194.28", \
           "24.491, 27.785, 30.826, 35.499, 42.724, 53.729, 70.608, 96.506, 136.53, 197.92", \
           "31.002, 34.236, 37.224, 41.82, 48.936, 59.792, 76.479, 102.14, 141.91, 203.02", \
           "40.275, 43.423, 46.336, 50.822, 57.782, 68.428, 84.842, 110.18, 149.56, 210.28" \

@@ -27,8 +27,8 @@ The command line is `.venv/bin/arc-effort`. Every subcommand takes `--corner tt`
 | subcommand | use |
 |---|---|
 | `characterise CELL...` | measures, fits and judges every arc of the cells and writes `build/model/CORNER/FLAVOUR/CELL.json` |
-| `correction` | runs the two-stage benches (every pin of the catalogue as receiver, leaving out every pairing that a judged chain's stage uses), fits every pin's delay and slew load and each form of the edge-shape correction, judges them at two-stage points that the fit never saw, chooses the pin model and the form together on the tuning chains, prints the split of the stage errors and the bracket's coverage of the unseen two-stage points, and writes `build/model/CORNER/loads.json` and `build/model/CORNER/correction.json` |
-| `capacitance` | writes a library for every candidate definition of the pin capacitance, times the chains under `tests/cases/tuning` with OpenSTA on each and in ngspice, and writes the choice to `build/reports/capacitance_CORNER.json` |
+| `correction` | runs the two-stage benches (every pin of the catalogue as receiver, leaving out every pairing that a judged chain's stage uses), fits every pin's delay and slew load and each form of the edge-shape correction, judges them at two-stage points that the fit never saw, benches every tuning chain once, chooses the pin model and the form together on those runs, prints the split of the stage errors and the bracket's coverage of the unseen two-stage points, and writes `build/model/CORNER/loads.json` and `build/model/CORNER/correction.json` |
+| `capacitance` | writes a library for every candidate definition of the pin capacitance (the blends of the midpoint with the two-stage delay load among them), times the chains under `tests/cases/tuning` with OpenSTA on each and in ngspice, prints each family's timed count and every chain refused under its pending row, and writes the choice to `build/reports/capacitance_CORNER.json`; a tuning chain that is not timed and that no pending row names, or a family with fewer than 16 timed chains, fails the command |
 | `ranges FLAVOUR...` | runs the range pass of the flavours at the corner and writes `build/model/CORNER/ranges_FLAVOUR.json`, which the table pass reads |
 | `sweep CELL...` | runs the DC transfer bench of every arc at TT at supplies from 0.10 to 0.80 V, finds the lowest supply with a gain of 1, and writes `supply_sweep.csv`, `supply_lowest.csv` and one picture per flavour under `build/reports/` |
 | `sizing FLAVOUR...` | runs the FO4 gate-load bench of INVx1 over nMOS and pMOS gate lengths of 20 to 30 nm and fin counts of 1 to 6 at TT, and writes `sizing_sweep.csv` and contour pictures under `build/reports/` |
@@ -43,7 +43,7 @@ The command line is `.venv/bin/arc-effort`. Every subcommand takes `--corner tt`
 
 The worker count is the number of usable cores, or `ARC_EFFORT_WORKERS`.
 
-The drawn chain cases are written by `.venv/bin/python -m arc_effort.draw`, with seed 1101 for the eight judged chains `tests/cases/chains/drawn_*.toml` and seed 2202 for the eight tuning chains `tests/cases/tuning/tuning_*.toml`. The light families, with fanout 1 and no wire on every stage, are drawn with `--light --kinds` over the kinds built and kept at every corner: seed 7707 for the eight tuning chains `tests/cases/tuning/light_tuning_*.toml` and seed 8808 for the eight judged chains `tests/cases/chains/light_*.toml`. A test draws every set again and fails on any difference. A later catalogue step adds light chains through its new kinds with a new seed and never redraws these.
+The drawn chain cases are written by `.venv/bin/python -m arc_effort.draw`, with seed 1101 for the eight judged chains `tests/cases/chains/drawn_*.toml` and seed 2202 for the eight tuning chains `tests/cases/tuning/tuning_*.toml`. The light families, with fanout 1 and no wire on every stage, are drawn with `--light --kinds` over the kinds built and kept at every corner: seed 7707 for the eight tuning chains `tests/cases/tuning/light_tuning_*.toml`, seed 8808 for the eight judged chains `tests/cases/chains/light_*.toml` and seed 9909 for the eight judged chains `tests/cases/chains/bare_*.toml`. The tuning families that choose the written pin capacitance are drawn over the same kinds with one chain in three of mixed flavours (`--mixed 7`): seed 1212 for the 20 light chains `tests/cases/tuning/light_family_*.toml`, and seed 1313 with `--heavy` (fanout 3 or 4 and 0 to 2.5 fF of wire on every stage) for the 20 heavy chains `tests/cases/tuning/heavy_family_*.toml`. Each family must keep 16 chains timed at every corner. A test draws every set again and fails on any difference. A later catalogue step adds chains through its new kinds with a new seed and never redraws these.
 
 ## Tools that the project needs
 
