@@ -7,8 +7,8 @@ from . import fit
 EDGES = ("rise", "fall")
 DEFINITIONS = ("charge", "effective", "midpoint")
 AGGREGATES = ("max", "mean")
-# the two-stage delay load is fitted per pin, not per side state; a blend lies the given percentage of the way
-# from the midpoint, largest over the states, to the two-stage delay load
+# the two-stage delay load is fitted per pin and side state and written, like the midpoint, as the largest over
+# the states; a blend lies the given percentage of the way from the one to the other
 BLEND_ENDS = ("midpoint/max", "bench/pin")
 BLEND_STEPS = tuple(range(10, 100, 10))
 CANDIDATES = tuple(f"{definition}/{aggregate}" for definition in DEFINITIONS for aggregate in AGGREGATES) + \
@@ -99,8 +99,9 @@ def split(candidate):
 
 
 def pin_values(records, candidate, bench=None):
-    """Written rise and fall capacitance of one pin from the arc records of its side states, or from the pin's
-    two-stage delay load (bench maps cell, pin and edge to the loads)."""
+    """Written rise and fall capacitance of one pin from the arc records of its side states, or from the
+    two-stage delay loads of those states, largest over them (bench maps cell, pin, side-state label and edge
+    to the loads)."""
     if not records:
         raise CapacitanceError("a pin needs at least one arc record")
     definition, aggregate = split(candidate)
@@ -109,11 +110,15 @@ def pin_values(records, candidate, bench=None):
         ends = [pin_values(records, end, bench) for end in BLEND_ENDS]
         return {edge: (1 - weight) * ends[0][edge] + weight * ends[1][edge] for edge in EDGES}
     if definition == "bench":
-        cell, pin = records[0]["cell"], records[0]["pin"]
-        try:
-            return {edge: bench[(cell, pin, edge)]["delay"] for edge in EDGES}
-        except (KeyError, TypeError):
-            raise CapacitanceError(f"{cell} {pin} has no two-stage delay load") from None
+        values = {}
+        for record in records:
+            cell, pin, label = record["cell"], record["pin"], record["label"]
+            try:
+                found = {edge: bench[(cell, pin, label, edge)]["delay"] for edge in EDGES}
+            except (KeyError, TypeError):
+                raise CapacitanceError(f"{cell} {pin} ({record['side']}) has no two-stage delay load") from None
+            values = {edge: max(values.get(edge, 0.0), found[edge]) for edge in EDGES}
+        return values
     values = {}
     for edge in EDGES:
         states = [state_value(record, definition, edge) for record in records]

@@ -213,35 +213,45 @@ class Library:
                 raise ChainError(str(error)) from None
         return self._pin_model
 
-    def bench_load(self, name, pin, edge, quantity):
-        """The load of one copy of a pin read off the two-stage benches, for delay or for the slew handed on."""
+    def bench_load(self, name, pin, state, edge, quantity):
+        """The load of one copy of a pin at one side state, read off the two-stage benches, for delay or for the
+        slew handed on."""
         if self._bench is None:
             try:
                 self._bench = loads.read(self._model_file("loads.json"))
             except loads.LoadsError as error:
                 raise ChainError(str(error)) from None
-        if (name, pin, edge) not in self._bench:
-            raise ChainError(f"{name} {pin} has no two-stage load for a {edge} edge at {self.corner}")
-        return self._bench[(name, pin, edge)][quantity]
+        if (name, pin, state.label, edge) not in self._bench:
+            raise ChainError(f"{name} {pin} ({state.text}) has no two-stage load for a {edge} edge at {self.corner}")
+        return self._bench[(name, pin, state.label, edge)][quantity]
 
-    def pin_load(self, name, pin, edge, model):
-        """Load of one copy of a pin for an edge arriving at it, fF."""
-        key = (name, pin, edge, model)
+    def pin_load(self, name, pin, edge, model, state):
+        """Load of one copy of a pin at one side state for an edge arriving at it, fF."""
+        key = (name, pin, edge, model, state.label)
         if key not in self._loads:
-            self._loads[key] = self._pin_load(name, pin, edge, model)
+            self._loads[key] = self._pin_load(name, pin, edge, model, state)
         return self._loads[key]
 
-    def _pin_load(self, name, pin, edge, model):
-        arcs = self.arcs(name, pin)
-        if model == "charge":
-            return max(arc.capacitance[edge] for arc in arcs)
-        if model == "effective":
-            return max(effective_capacitance(arc, edge) for arc in arcs)
-        if model == "slew":
-            return max(slew_capacitance(arc, edge) for arc in arcs)
+    def _pin_load(self, name, pin, edge, model, state):
         if model in ("bench_delay", "bench_slew"):
-            return self.bench_load(name, pin, edge, model.split("_")[1])
+            return self.bench_load(name, pin, state, edge, model.split("_")[1])
+        arc = state_arc(self.arcs(name, pin), state)
+        if model == "charge":
+            return arc.capacitance[edge]
+        if model == "effective":
+            return effective_capacitance(arc, edge)
+        if model == "slew":
+            return slew_capacitance(arc, edge)
         raise ChainError(f"unknown load model {model!r}")
+
+
+def state_arc(arcs, state):
+    """The arc of a pin at one side state."""
+    found = [arc for arc in arcs if arc.state == state]
+    if not found:
+        first = arcs[0] if arcs else None
+        raise ChainError(f"{first.cell if first else 'a cell'} {state.pin} has no arc at side state {state.text}")
+    return found[0]
 
 
 def slow_excess(record):
@@ -326,14 +336,35 @@ def _check_range(arc, slew, load, number, extrapolate):
     return problems
 
 
+def load_states(library, chain, number):
+    """The side states of the pin that a stage drives: the next stage's named state or every state of its pin;
+    the last stage drives copies of itself, each in the state of the arc being timed."""
+    stage = chain.stages[number]
+    following = chain.stages[number + 1] if number + 1 < len(chain.stages) else stage
+    arcs = library.arcs(following.cell, following.pin)
+    if following.side is not None:
+        return [library.cell(following.cell).side_state(following.pin, following.side)]
+    return [arc.state for arc in arcs]
+
+
 def stage_loads(library, chain, model):
-    """Load on every stage's output per output edge: fanout copies of the next pin plus wire."""
-    loads = []
+    """Load on every stage's output per side state of the pin that it drives and per output edge: fanout copies
+    of the next pin in that state plus wire."""
+    found = []
     for number, stage in enumerate(chain.stages):
         following = chain.stages[number + 1] if number + 1 < len(chain.stages) else stage
-        loads.append({edge: stage.fanout * library.pin_load(following.cell, following.pin, edge, model)
-                      + stage.wire_ff for edge in EDGES})
-    return loads
+        found.append({state.label: {edge: stage.fanout * library.pin_load(following.cell, following.pin, edge,
+                                                                           model, state) + stage.wire_ff
+                                    for edge in EDGES}
+                      for state in load_states(library, chain, number)})
+    return found
+
+
+def _driven(loads_of_stage, arc, last):
+    """The side states that a stage's output may drive, with their loads: the arc's own state on the last stage."""
+    if last:
+        return {arc.state.label: loads_of_stage[arc.state.label]}
+    return loads_of_stage
 
 
 def timing_of(model, pin_model=None):
@@ -387,31 +418,40 @@ def time_chain(library, chain, input_edge, model=DEFAULT_TIMING, input_slew_ps=N
     input_slew_ps = _first_slew(library, chain, input_edge, input_slew_ps)
     loads = stage_loads(library, chain, delay_model)
     slew_loads = loads if slew_model == delay_model else stage_loads(library, chain, slew_model)
-    arrivals = {input_edge: (0.0, input_slew_ps, [])}
+    # an arrival is kept per output edge and per side state of the pin that it drives, so that the next stage
+    # is timed through the state whose load the arrival saw
+    arrivals = {(input_edge, None): (0.0, input_slew_ps, [])}
+    count = len(chain.stages)
     for number, stage in enumerate(chain.stages, 1):
         arcs = _stage_arcs(library, stage, number)
         reached = {}
-        for edge_in, (time, slew, history) in arrivals.items():
+        for (edge_in, state_in), (time, slew, history) in arrivals.items():
             for arc in arcs:
+                if state_in is not None and arc.state.label != state_in:
+                    continue
                 edge_out = _output_edge(arc, edge_in)
-                load = loads[number - 1][edge_out]
-                slew_load = slew_loads[number - 1][edge_out]
-                outside = _check_range(arc, slew, load, number, extrapolate)
-                if slew_load != load:
-                    outside += [problem for problem in _check_range(arc, slew, slew_load, number, extrapolate)
-                                if problem not in outside]
-                delay = float(arc.tables[f"delay_{edge_out}"](slew, load))
-                # the input of every stage but the first is a gate-driven node
-                shift = correction(kit.split_cell(stage.cell)[1], slew, delay) if corrected and number > 1 else 0.0
-                out_slew = float(arc.tables[f"slew_{edge_out}"](slew, slew_load))
-                pin_capacitance = (arc.capacitance["rise"] + arc.capacitance["fall"]) / 2
-                timing = StageTiming(number, stage.cell, stage.pin, arc.state.text, edge_in, edge_out, load,
-                                     load / pin_capacitance, arc.g[edge_out], arc.p[edge_out], slew, out_slew,
-                                     delay + shift, time + delay + shift, outside, slew_load, shift)
-                if edge_out not in reached or timing.arrival_ps > reached[edge_out][0]:
-                    reached[edge_out] = (timing.arrival_ps, out_slew, history + [timing])
+                driven = _driven(loads[number - 1], arc, number == count)
+                for label, by_edge in driven.items():
+                    load = by_edge[edge_out]
+                    slew_load = slew_loads[number - 1][label][edge_out]
+                    outside = _check_range(arc, slew, load, number, extrapolate)
+                    if slew_load != load:
+                        outside += [problem for problem in _check_range(arc, slew, slew_load, number, extrapolate)
+                                    if problem not in outside]
+                    delay = float(arc.tables[f"delay_{edge_out}"](slew, load))
+                    # the input of every stage but the first is a gate-driven node
+                    shift = correction(kit.split_cell(stage.cell)[1], slew, delay) if corrected and number > 1 \
+                        else 0.0
+                    out_slew = float(arc.tables[f"slew_{edge_out}"](slew, slew_load))
+                    pin_capacitance = (arc.capacitance["rise"] + arc.capacitance["fall"]) / 2
+                    timing = StageTiming(number, stage.cell, stage.pin, arc.state.text, edge_in, edge_out, load,
+                                         load / pin_capacitance, arc.g[edge_out], arc.p[edge_out], slew, out_slew,
+                                         delay + shift, time + delay + shift, outside, slew_load, shift)
+                    key = (edge_out, None if number == count else label)
+                    if key not in reached or timing.arrival_ps > reached[key][0]:
+                        reached[key] = (timing.arrival_ps, out_slew, history + [timing])
         arrivals = reached
-    return {edge: {"path_ps": time, "stages": history} for edge, (time, _, history) in arrivals.items()}
+    return {edge: {"path_ps": time, "stages": history} for (edge, _), (time, _, history) in arrivals.items()}
 
 
 def _spread(values):
@@ -440,8 +480,12 @@ def bracket(library, chain, input_edge, input_slew_ps=None, extrapolate=False):
                 else numpy.array([slew_low])
             for arc in arcs:
                 edge_out = _output_edge(arc, edge_in)
-                delay_loads = [option[number - 1][edge_out] for option in delay_options]
-                slew_loads = [option[number - 1][edge_out] for option in slew_options]
+                # the least state at the low end and the largest at the high end
+                last = number == len(chain.stages)
+                delay_loads = [by_edge[edge_out] for option in delay_options
+                               for by_edge in _driven(option[number - 1], arc, last).values()]
+                slew_loads = [by_edge[edge_out] for option in slew_options
+                              for by_edge in _driven(option[number - 1], arc, last).values()]
                 outside = []
                 for slew in (slew_low, slew_high):
                     for load in (min(delay_loads), max(delay_loads), min(slew_loads), max(slew_loads)):
@@ -730,7 +774,9 @@ def split_stages(library, chain, path, direct, correction):
         arc = _arc_of(library, stage)
         flavour = kit.split_cell(stage.cell)[1]
         edge = stage.output_edge
-        charge = charges[index][edge]
+        # the charge of the pin that the stage drives, in the state that the path times it in
+        driven = path["stages"][min(index + 1, len(path["stages"]) - 1)]
+        charge = charges[index][_arc_of(library, driven).state.label][edge]
         own_slew = stage.input_slew_ps if index == 0 else direct["slews_ps"][index - 1]
         delay_table, slew_table = arc.tables[f"delay_{edge}"], arc.tables[f"slew_{edge}"]
 

@@ -154,6 +154,8 @@ def command_correction(arguments):
         # the pin loads on the drivers' fit points, judged on their unseen points
         pins = loads.fit_pins(drivers, charges)
         loads.write(loads.path_of(build, corner), corner, pins, len(tasks))
+        further = sum(1 for point, _, _ in items if point["further"])
+        unseen = loads.worst_unseen(pins)
 
         # constants on the fit points, judged on both kinds
         forms = {}
@@ -208,6 +210,11 @@ def command_correction(arguments):
           f"a later pair beating an earlier one by {correction.TIE_PCT} points")
     print(f"\nsplit of the stage errors on the tuning chains, {chosen}, mean per band:\n")
     print(chain.split_table(splits[chosen]))
+    print(f"\n{len(tasks)} two-stage runs, {further} of them for the further side states; pin loads of "
+          f"{sum(len(states) for cell_pins in pins.values() for states in cell_pins.values())} pins and states")
+    for quantity, values in unseen.items():
+        print(f"  worst {quantity} load error at the unseen points: {values['worst_pct']:+.2f}% "
+              f"({values['cell']} {values['pin']} {values['state']} {values['edge']})")
     print(f"\nbracket on the two-stage points that the fit left out: {coverage['inside']} of {coverage['pairs']} "
           f"inside")
     for item in coverage["outside"]:
@@ -217,7 +224,8 @@ def command_correction(arguments):
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps({"chosen": form, "pin_model": pin_model, "forms": forms, "tuning": tuning_figures,
                                "tuning_chains": lines, "tuning_runs": len(cases), "split": splits[chosen],
-                               "bracket_two_stage": coverage, "two_stage_runs": len(tasks)}, indent=1))
+                               "bracket_two_stage": coverage, "two_stage_runs": len(tasks),
+                               "further_state_runs": further, "pin_loads_unseen": unseen}, indent=1))
     return 0
 
 
@@ -330,9 +338,11 @@ def command_report(arguments):
     documents = report.load_models(arguments.build, arguments.corner)
     path, figures = report.write_accuracy(arguments.build, arguments.corner)
     table = report.arc_table(documents)
+    from . import capacitance
     candidate = written_choice(arguments.build, arguments.corner)
+    bench = bench_loads(arguments.build, arguments.corner) if capacitance.uses_bench(candidate) else None
     report.write_parameters(documents, Path(arguments.build) / "reports" / f"parameters_{arguments.corner}.csv",
-                            candidate)
+                            candidate, bench)
     (Path(arguments.build) / "reports" / f"arcs_{arguments.corner}.md").write_text(table)
     print(table)
     for name in report.FIGURES[:3]:

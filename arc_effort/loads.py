@@ -17,9 +17,9 @@ class LoadsError(RuntimeError):
     pass
 
 
-def driver_samples(point, values, driver_arc, receiver_cell, receiver_pin):
-    """Both input edges of one two-stage run as driver samples: the driver's input slew, the copies and wire on
-    its output, its measured delay and node slew, and its own tables."""
+def driver_samples(point, values, driver_arc, receiver_cell, receiver_pin, receiver_state):
+    """Both input edges of one two-stage run as driver samples: the receiver's pin and side state, the driver's
+    input slew, the copies and wire on its output, its measured delay and node slew, and its own tables."""
     found = []
     for edge in EDGES:
         out_edge = edge if driver_arc.state.sense == "positive_unate" else ("fall" if edge == "rise" else "rise")
@@ -31,7 +31,8 @@ def driver_samples(point, values, driver_arc, receiver_cell, receiver_pin):
                 raise LoadsError(f"two-stage {driver_arc.cell} {driver_arc.pin} into {point['copies']} "
                                  f"{receiver_cell} {receiver_pin}, {edge} input: {key} is {value!r}")
             measured[quantity] = value * 1e12
-        found.append({"cell": receiver_cell, "pin": receiver_pin, "edge": out_edge, "kind": point["kind"],
+        found.append({"cell": receiver_cell, "pin": receiver_pin, "state": receiver_state, "edge": out_edge,
+                      "kind": point["kind"],
                       "copies": point["copies"], "wire_ff": point["wire_ff"], "slew_ps": point["slew_ps"],
                       "delay_ps": measured["delay"], "slew_out_ps": measured["slew"],
                       "driver": f"{driver_arc.cell} {driver_arc.pin} {driver_arc.state.text}",
@@ -81,32 +82,53 @@ def judge(samples, quantity, load):
 
 
 def fit_pins(samples, charges):
-    """Delay and slew load of every pin and edge from the fit samples, judged on the unseen ones."""
+    """Delay and slew load of every pin, side state and edge from the fit samples, judged on the unseen ones;
+    charges maps each cell, pin and side-state label to the charge over swing of that state's arc."""
     grouped = {}
     for sample in samples:
-        grouped.setdefault((sample["cell"], sample["pin"], sample["edge"]), []).append(sample)
+        grouped.setdefault((sample["cell"], sample["pin"], sample["state"], sample["edge"]), []).append(sample)
     pins = {}
-    for (cell, pin, edge), items in sorted(grouped.items()):
+    for (cell, pin, state, edge), items in sorted(grouped.items()):
         fitted = [item for item in items if item["kind"] == "fit"]
         unseen = [item for item in items if item["kind"] == "unseen"]
-        if (cell, pin) not in charges:
-            raise LoadsError(f"{cell} {pin}: no charge over swing")
+        if (cell, pin, state) not in charges:
+            raise LoadsError(f"{cell} {pin} ({state}): no charge over swing")
         entry = {"fit_points": len(fitted), "unseen_points": len(unseen)}
         for quantity in QUANTITIES:
             try:
-                load = fit_load(fitted, quantity, charges[(cell, pin)][edge])
+                load = fit_load(fitted, quantity, charges[(cell, pin, state)][edge])
             except LoadsError as error:
-                raise LoadsError(f"{cell} {pin} {edge}: {error}") from None
+                raise LoadsError(f"{cell} {pin} ({state}) {edge}: {error}") from None
             entry[f"{quantity}_ff"] = load
             entry[f"{quantity}_fit"] = judge(fitted, quantity, load)
             if unseen:
                 entry[f"{quantity}_unseen"] = judge(unseen, quantity, load)
-        pins.setdefault(cell, {}).setdefault(pin, {})[edge] = entry
-    for (cell, pin) in charges:
+        pins.setdefault(cell, {}).setdefault(pin, {}).setdefault(state, {})[edge] = entry
+    for (cell, pin, state) in charges:
         for edge in EDGES:
-            if edge not in pins.get(cell, {}).get(pin, {}):
-                raise LoadsError(f"{cell} {pin} {edge}: no two-stage sample")
+            if edge not in pins.get(cell, {}).get(pin, {}).get(state, {}):
+                raise LoadsError(f"{cell} {pin} ({state}) {edge}: no two-stage sample")
     return pins
+
+
+def worst_unseen(pins):
+    """The worst signed error at the unseen points of each quantity over every pin, state and edge, with where
+    it lies."""
+    found = {}
+    for cell, cell_pins in pins.items():
+        for pin, states in cell_pins.items():
+            for state, edges in states.items():
+                for edge, entry in edges.items():
+                    for quantity in QUANTITIES:
+                        judged = entry.get(f"{quantity}_unseen")
+                        if judged is None:
+                            continue
+                        value = judged["worst_pct"]
+                        best = found.get(quantity)
+                        if best is None or (abs(value), value) > (abs(best["worst_pct"]), best["worst_pct"]):
+                            found[quantity] = {"worst_pct": value, "cell": cell, "pin": pin, "state": state,
+                                               "edge": edge}
+    return found
 
 
 # files
@@ -123,19 +145,19 @@ def write(path, corner, pins, runs):
 
 
 def read(path):
-    """Delay and slew load of every pin and edge, fF."""
+    """Delay and slew load of every pin, side-state label and edge, fF."""
     path = Path(path)
     if not path.is_file():
         raise LoadsError(f"{path} is missing; run arc-effort correction first")
     try:
         pins = json.loads(path.read_text())["pins"]
-        found = {(cell, pin, edge): {quantity: float(values[f"{quantity}_ff"]) for quantity in QUANTITIES}
-                 for cell, cell_pins in pins.items() for pin, edges in cell_pins.items()
-                 for edge, values in edges.items()}
+        found = {(cell, pin, state, edge): {quantity: float(values[f"{quantity}_ff"]) for quantity in QUANTITIES}
+                 for cell, cell_pins in pins.items() for pin, states in cell_pins.items()
+                 for state, edges in states.items() for edge, values in edges.items()}
     except (json.JSONDecodeError, KeyError, TypeError, ValueError, AttributeError) as error:
         raise LoadsError(f"{path} is garbled: {error}") from None
     if any(edge not in EDGES or not all(math.isfinite(value) and value > 0 for value in values.values())
-           for (_, _, edge), values in found.items()):
+           for (_, _, _, edge), values in found.items()):
         raise LoadsError(f"{path}: an edge or a load is not usable")
     return found
 

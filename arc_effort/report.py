@@ -217,17 +217,21 @@ def lumped_effort(table, capacitance, tau):
     return slope * pin / tau, intercept / tau
 
 
-def parameter_rows(documents, candidate):
+def parameter_rows(documents, candidate, bench=None):
+    """The parameter file's rows; bench holds the two-stage loads that a blend or the two-stage candidate needs."""
     from . import capacitance, power
     rows = []
     for document in documents:
         for record in document["arcs"]:
             pin_records = [other for other in document["arcs"] if other["pin"] == record["pin"]]
-            # an arc with no table model has no effective load, so its pin is not written
+            # an arc with no table model has no effective load, so its pin is not written; any other pin whose
+            # written value cannot be made fails
             try:
                 written = {edge: round(value, 5) for edge, value in
-                           capacitance.pin_values(pin_records, candidate).items()}
-            except capacitance.CapacitanceError:
+                           capacitance.pin_values(pin_records, candidate, bench).items()}
+            except capacitance.CapacitanceError as error:
+                if all(other.get("tables") for other in pin_records):
+                    raise ReportError(f"{record['cell']} pin {record['pin']}: {error}") from None
                 written = {"rise": "", "fall": ""}
             try:
                 effective = {edge: round(capacitance.effective(record, edge), 5) for edge in ("rise", "fall")}
@@ -282,8 +286,8 @@ def parameter_rows(documents, candidate):
     return rows
 
 
-def write_parameters(documents, path, candidate):
-    rows = parameter_rows(documents, candidate)
+def write_parameters(documents, path, candidate, bench=None):
+    rows = parameter_rows(documents, candidate, bench)
     extremes = {(row["cell"], row["pin"], row["side"], row["edge"]): row for row in flavour_extremes(rows)}
     for row in rows:
         extreme = extremes[(row["cell"].split("_")[0], row["pin"], row["side"], row["edge"])]

@@ -7,6 +7,8 @@ DRIVERS = (("INVx1", "A", None), ("NAND3xp33", "A", "B=1 C=1"), ("NOR2xp33", "B"
 # the receivers of the correction's first benches keep their side states; every other pin takes its first
 FIRST_RECEIVERS = {("INVx1", "A"): None, ("NAND3xp33", "C"): "A=1 B=1", ("MAJIxp5", "A"): "B=0 C=1",
                    ("NOR2xp33", "A"): "B=0", ("AOI22xp5", "A1"): "A2=1 B1=0 B2=0"}
+# every further side state of a receiver pin is benched with two drivers of unlike strength
+FURTHER_DRIVERS = (("INVx1", "A", None), ("NAND3xp33", "A", "B=1 C=1"))
 FIT_POINTS = tuple((copies, wire, slew) for copies in (1, 4) for wire in (0.0, 1.8) for slew in (10.0, 40.0))
 UNSEEN_POINTS = ((2, 0.6, 20.0), (3, 1.2, 28.0))
 RECEIVER_LOAD_FF = 1.0
@@ -18,7 +20,7 @@ def cell_name(base, flavour):
 
 
 def receivers():
-    """Every input pin of the catalogue as a receiver, with the side state that its bench holds."""
+    """Every input pin of the catalogue as a receiver, with the side state that its five-driver bench holds."""
     found = []
     for base in cells.CATALOGUE:
         cell = cells.cell(cell_name(base, "R"))
@@ -29,6 +31,15 @@ def receivers():
                 found.append((base, pin, cell.side_states(pin)[0].text if len(cell.inputs) > 1 else None))
     return tuple(found)
 
+
+def further_receivers():
+    """Every other side state of every receiver pin, each benched with the two further drivers."""
+    found = []
+    for base, pin, side in receivers():
+        cell = cells.cell(cell_name(base, "R"))
+        first = cell.side_state(pin, side) if side else cell.side_states(pin)[0]
+        found += [(base, pin, state.text) for state in cell.side_states(pin) if state != first]
+    return tuple(found)
 
 
 def _levels(name, pin, side):
@@ -68,14 +79,15 @@ def points(flavour, left_out=None):
     pairing of driver arc, receiver pin, fanout and wire a judged chain uses is left out."""
     left_out = judged_pairings() if left_out is None else left_out
     found = []
-    for driver in DRIVERS:
-        for receiver in receivers():
-            for kind, items in (("fit", FIT_POINTS), ("unseen", UNSEEN_POINTS)):
-                for copies, wire, slew in items:
-                    point = {"flavour": flavour, "driver": driver, "receiver": receiver, "copies": copies,
-                             "wire_ff": wire, "slew_ps": slew, "kind": kind}
-                    if pairing(point) not in left_out:
-                        found.append(point)
+    for drivers, items, further in ((DRIVERS, receivers(), False), (FURTHER_DRIVERS, further_receivers(), True)):
+        for driver in drivers:
+            for receiver in items:
+                for kind, grid in (("fit", FIT_POINTS), ("unseen", UNSEEN_POINTS)):
+                    for copies, wire, slew in grid:
+                        point = {"flavour": flavour, "driver": driver, "receiver": receiver, "copies": copies,
+                                 "wire_ff": wire, "slew_ps": slew, "kind": kind, "further": further}
+                        if pairing(point) not in left_out:
+                            found.append(point)
     return found
 
 
@@ -133,13 +145,17 @@ def run(build, corner, library, workers=None):
     outcomes = runner.run(tasks, "two-stage benches")
     samples, drivers, charges = [], [], {}
     for (point, states, last_level), outcome in zip(items, outcomes):
-        samples += samples_of(point, states, outcome.values, library, last_level, kit_corner.vdd)
+        found = samples_of(point, states, outcome.values, library, last_level, kit_corner.vdd)
+        # the edge-shape correction keeps to the five-driver benches
+        if not point["further"]:
+            samples += found
         flavour = point["flavour"]
         driver = cell_name(point["driver"][0], flavour)
         receiver, pin = cell_name(point["receiver"][0], flavour), point["receiver"][1]
         driver_arc = [arc for arc in library.arcs(driver, point["driver"][1]) if arc.state == states[0]][0]
-        drivers += loads.driver_samples(point, outcome.values, driver_arc, receiver, pin)
-        charges[(receiver, pin)] = {edge: library.pin_load(receiver, pin, edge, "charge") for edge in loads.EDGES}
+        drivers += loads.driver_samples(point, outcome.values, driver_arc, receiver, pin, states[1].label)
+        charges[(receiver, pin, states[1].label)] = {
+            edge: library.pin_load(receiver, pin, edge, "charge", states[1]) for edge in loads.EDGES}
     return tasks, items, outcomes, samples, drivers, charges
 
 

@@ -44,10 +44,10 @@ Runs
      - 1204
      - 1176
      - 1344
-   * - two-stage benches of the pin loads and the edge-shape correction, every pin as receiver, less the points whose pairings judged stages use
-     - 2212
-     - 2212
-     - 2212
+   * - two-stage benches of the pin loads and the edge-shape correction, every pin as receiver with five drivers and every further side state of it with two, less the points whose pairings judged stages use
+     - 2988
+     - 2988
+     - 2988
    * - chain benches, 56 tuning chains benched once and 32 judged chains, two input edges each
      - 176
      - 176
@@ -59,6 +59,8 @@ Runs
 
 Before the tuning families were added, the tuning chains were benched again for every pair of pin model and form, because the bench window followed the estimate: 16 tuning chains under six pairs and 24 judged chains gave 240 chain benches a corner (192 of them tuning), with 352 OpenSTA runs over seven candidates. The window now follows the bracket's high end, which lies above every estimate that the choice tries (``test_the_bench_window_holds_every_pin_model_and_form``), so ``arc-effort correction`` benches each of the 56 tuning chains once for both edges (112 runs) and judges all six pairs on those runs, and ``arc-effort capacitance`` finds the same runs in the cache.
 
+The further side states add 776 two-stage runs a corner to the 2212 of the first states (13 states a flavour, each at 2 drivers by 10 points, less 4 points of R whose pairings judged stages use), about 35% more; with all five drivers they would have added 1950.
+
 The energy of every output edge comes from the table runs, whose supply charge was already measured, so power adds only the leakage and input-energy runs above.
 
 At TT alone the supply sweep adds 1260 DC runs (84 arcs at 15 supplies; no arc needed a bisection) and the sizing sweep 471 FO4 runs (157 per flavour, the kit's sizing shared by both sweeps). A table-bench run takes 0.06 s for a short window and about 0.7 s for 480 ps slews at 12 fF, on one core with the 1 ps maximum step, and the SS runs at 960 ps are longer again. A gate-load run of AOI22xp5 at h = 8 holds 17 copies of the cell and took about 4 s.
@@ -68,11 +70,11 @@ The CI sample runs the range pass of its three flavour and corner pairs (563 run
 Times
 -----
 
-Every ``.ci/run`` below ran on a fresh clone with an empty cache and an empty HOME, under ``/usr/bin/time -v``. The first two ran at the same time, pinned with ``taskset``, one on cores 0 and 1 and one on cores 2 to 7 of the eight-core machine, with AOI22xp5_SL still in the SS sample. The third ran pinned to cores 0 and 1 of a later eight-core machine of the same kind, at commit 99a2888, beside the full ``make`` on cores 2 to 7. The fourth ran unpinned and alone on all eight cores of that machine, at commit b2fa9fb, which later commits change only in their documents. The fifth ran pinned to cores 0 and 1 at commit 5807f3a, the release 1.0.0 set fitted with the staged form and the refinement of every fit, beside the release build and its sign-off on cores 2 to 7. The sixth and seventh ran at the same time at commit da409f9, the release 1.0.1 set, one pinned to cores 0 and 1 and one to cores 2 to 7 of a later eight-core machine of the same kind. The eighth ran unpinned on all eight cores at commit d7a02f6, the first build of release 1.1.0, beside the refits of ``tests/test_same_fit.py`` over all 54 models on the same cores for its first minutes, and the ninth pinned to cores 0 and 1 at commit 690b97d, which differs from the released set only in the leakage values, beside a full ``make`` and the release sign-off on cores 2 to 7. The worker count follows the usable cores.
+Every ``.ci/run`` below ran on a fresh clone with an empty cache and an empty HOME, under ``/usr/bin/time -v``. The first two ran at the same time, pinned with ``taskset``, one on cores 0 and 1 and one on cores 2 to 7 of the eight-core machine, with AOI22xp5_SL still in the SS sample. The third ran pinned to cores 0 and 1 of a later eight-core machine of the same kind, at commit 99a2888, beside the full ``make`` on cores 2 to 7. The fourth ran unpinned and alone on all eight cores of that machine, at commit b2fa9fb, which later commits change only in their documents. The fifth ran pinned to cores 0 and 1 at commit 5807f3a, the release 1.0.0 set fitted with the staged form and the refinement of every fit, beside the release build and its sign-off on cores 2 to 7. The sixth and seventh ran at the same time at commit da409f9, the release 1.0.1 set, one pinned to cores 0 and 1 and one to cores 2 to 7 of a later eight-core machine of the same kind. The eighth ran unpinned on all eight cores at commit d7a02f6, the first build of release 1.1.0, beside the refits of ``tests/test_same_fit.py`` over all 54 models on the same cores for its first minutes, and the ninth pinned to cores 0 and 1 at commit 690b97d, which differs from the released set only in the leakage values, beside a full ``make`` and the release sign-off on cores 2 to 7. The tenth and eleventh ran at the same time at commit 8927ae9, the light paths, on cores 0 and 1 and on cores 2 to 7. The twelfth ran pinned to cores 0 and 1 at commit b162e84, the tuning families, beside the build of the pin loads per side state on cores 2 to 7; a six-core run started beside it was stopped to free those cores. The worker count follows the usable cores.
 
 .. list-table::
    :header-rows: 1
-   :widths: 15 8 8 8 8 8 8 8 8 8 8 8
+   :widths: 15 8 8 8 8 8 8 8 8 8 8 8 8
 
    * - measure
      - 2 cores, with AOI22xp5_SL
@@ -86,6 +88,7 @@ Every ``.ci/run`` below ran on a fresh clone with an empty cache and an empty HO
      - 2 cores, release 1.1.0
      - 6 cores, light paths
      - 2 cores, light paths
+     - 2 cores, tuning families
    * - ``.ci/run`` whole
      - 51 min 50 s
      - 22 min 23 s
@@ -98,6 +101,7 @@ Every ``.ci/run`` below ran on a fresh clone with an empty cache and an empty HO
      - 23 min 46 s
      - 16 min 33 s
      - 29 min 40 s
+     - 60 min 9 s
    * - sample characterisation, TT / FF / SS
      - 135 / 553 / 540 s
      - 63 / 187 / 197 s
@@ -110,6 +114,7 @@ Every ``.ci/run`` below ran on a fresh clone with an empty cache and an empty HO
      - 58 / 154 / 18 s
      - 45 / 103 / 15 s
      - 108 / 237 / 24 s
+     - 187 / 457 / 33 s
    * - unit and simulation tests
      - 84 s
      - 76 s
@@ -122,6 +127,7 @@ Every ``.ci/run`` below ran on a fresh clone with an empty cache and an empty HO
      - 437 s
      - 408 s
      - 463 s
+     - 1102 s
    * - ``signoff`` arcs, reference and faults
      - 164, 118 and 452 s
      - 70, 113 and 234 s
@@ -134,6 +140,7 @@ Every ``.ci/run`` below ran on a fresh clone with an empty cache and an empty HO
      - 56, 39 and 167 s
      - 50, 60 and 64 s
      - 94, 54 and 130 s
+     - 147, 97 and 197 s
    * - peak resident memory of the whole run
      - 1.17 GB
      - 1.20 GB
@@ -146,8 +153,11 @@ Every ``.ci/run`` below ran on a fresh clone with an empty cache and an empty HO
      - 1.25 GB
      - 1.23 GB
      - 1.23 GB
+     - 1.23 GB
 
 The light-path change (commit 8927ae9) was measured with two runs at the same time, one pinned to cores 0 and 1 and one to cores 2 to 7. On two cores the run grew from 23 min 46 s to 29 min 40 s. The chain check at three corners, now 24 judged chains with the light family, took 8 min 26 s (148, 144 and 214 s at TT, FF and SS, from the report files' times), against 2 min 50 s on six cores. ``signoff``'s faults fell from 167 to 130 s on two cores, because each ``[[fault]]`` now names the one item that must fail, while its arcs check took 94 s with the same 2845 items (56 s in release 1.1.0's two-core run) and its logic check 55 s, with the six-core run beside it. The sample characterisation took 108, 237 and 24 s, the tests 463 s. The eight kinds of the next catalogue step add cells to ``signoff``'s arcs, logic and reference checks and chains through them to the chain check, and none of these shrink with the sample, so that step is to be measured term by term on two cores before it lands.
+
+The tuning families (commit b162e84) took the two-core run to 60 min 9 s, past the 60 minutes of the specification. Its terms, from the file times of the run's build folder: the environment 45 s, the range passes 194 s, the sample characterisation 187, 457 and 33 s, the sweeps, the Liberty and the reports 77 s, the chain check 1152 s (310, 346 and 496 s at TT, FF and SS, against 148, 144 and 214 s for the light paths), the tests 1102 s (463 s) and ``signoff`` about 350 s. The chain check now benches 32 judged chains at each corner in the window of the bracket's high end, longer than the window of the estimate, and the tests gained the bench-window test over the three corners' tuning chains and OpenSTA's stage delay against a plain deck. The run was made beside a build on the other six cores, as the tenth was; how much of the growth is that build's is not measured here. The next change of the budget (tests on every core and refit tests on a small sample, with the time scaled by a reference run) answers it.
 
 With AOI22xp5_SL at SS in the sample the two-core run took 51 min 50 s, past the 50 minutes at which the architecture has the sample shrink by whole cells, so AOI22xp5_SL left it; without it the two-core run took 35 min 8 s, and 35 min 27 s for release 1.0.0, whose TT sample took 212 s against 134 s with the fourth form and the refinement of every fit, while the faults took longer beside the release build on the other six cores. The unseen points were not thinned. The two two-core runs were made on different machines of the same kind, so their difference is not all the sample's. The chain check at three corners took about 17 minutes of the first two-core run, most of it in the 96 chain benches. Release 1.0.1 ran in 21 minutes on two cores, of which ``tests/test_same_fit.py`` took about 3.5 minutes more than the tests of release 1.0.0; the shorter characterisation against release 1.0.0's two-core run is mostly the later machine's, which was also free of a build beside the run. Release 1.1.0 ran in 23 min 46 s on two cores. Its sample adds 88 input-energy and 21 leakage runs at TT, 48 and 12 at FF and 2 leakage runs at SS, and its tests take 170 s more than those of release 1.0.1, most of it in the shipped-set checks of ``tests/test_power.py`` (crossovers and interpolation of every energy table, about 26 s each on one core) and the wider refits of ``tests/test_same_fit.py``.
 

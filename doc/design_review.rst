@@ -347,8 +347,8 @@ The seventh review read the plan for the written capacitance on unseen paths, pe
    * - Y3
      - Per-state pin loads at 50 runs a state, and the tuning chains benched again for each of six pairs of pin model and form, would take a full build of 14 kinds past 4.5 hours.
      - high
-     - Each tuning chain is benched once per corner, in the window of the bracket's high end, and every pair of pin model and form is judged on that one run. The two-driver benches of further side states are not built yet.
-     - ``test_the_bench_window_holds_every_pin_model_and_form``; ``test_retimed_keeps_the_side_states_of_the_bench_or_fails``; the budget document (chain-bench runs before and after)
+     - Each tuning chain is benched once per corner, in the window of the bracket's high end, and every pair of pin model and form is judged on that one run. Every further side state of a receiver pin is benched with two drivers of unlike strength (INVx1 A and NAND3xp33 A), 20 runs a state, not five.
+     - ``test_the_bench_window_holds_every_pin_model_and_form``; ``test_retimed_keeps_the_side_states_of_the_bench_or_fails``; ``test_every_side_state_of_every_pin_is_benched_once``; the budget document (chain-bench and two-stage runs before and after)
    * - Y4
      - A tuning chain through a cell left out at one corner raises a missing model, is printed as not timed, and the choice runs on fewer path-edges at that corner without an error.
      - high
@@ -357,8 +357,8 @@ The seventh review read the plan for the written capacitance on unseen paths, pe
    * - Y5
      - A stage that names no state and takes the largest load over the next pin's states mixes states: XOR2xp5_R B has its largest rising load with A = 0 and its largest falling load with A = 1.
      - low
-     - A stage whose next stage names no state will be timed for each state of that stage, the latest arrival setting its delay and load, and the bracket will take the least state at its low end and the largest at its high end. Not built yet.
-     - none yet
+     - A stage whose next stage names no state is timed into each state of that stage, each arrival carried with its state, so the latest arrival sets both its delay and its load; the bracket takes the least state at its low end and the largest at its high end.
+     - ``test_the_latest_state_of_the_next_stage_sets_the_load_in_both_orders``; ``test_a_named_state_sets_the_load_of_the_stage_before``; ``test_a_pin_with_one_state_loads_with_that_state``; ``test_the_bracket_takes_the_least_state_low_and_the_largest_high_in_both_orders``; ``test_further_state_delay_load_against_a_plain_capacitor``
 
 Later cases
 -----------

@@ -221,7 +221,7 @@ Pin capacitance
 
 OpenSTA takes each input pin as a capacitor of its written capacitance. A gate draws much of its charge after the driving edge has passed 50% (its Miller charge), so the charge over the full swing, C_in, overstates the load for delay. The effective load C_eff of a pin, for an edge arriving at it, is the capacitor that loads a driver like one copy of the pin: the slope of the gate-load delay per copy over the slope of the lumped-load table per fF, at the chain's edge and a load of four times C_in. Both slopes come from the pin's own gate-load and lumped-load benches, with the pin's own cell as driver.
 
-The written ``rise_capacitance`` and ``fall_capacitance`` follow one definition for the whole library, chosen among 16 candidates on the tuning chains under ``tests/cases/tuning``. Six candidates are a value per side state (C_in, C_eff, or their midpoint) and a rule over the side states of a pin (the largest or the mean), because one value serves every state of a pin. The seventh is the pin's two-stage delay load (see Pin loads), one value per pin and edge. The other nine are blends that lie a tenth, two tenths and so on up to nine tenths of the way from the midpoint, largest over the states, to the two-stage delay load, so that these two and the blends form one range in steps of a tenth. ``capacitance`` is the mean of the two edges. OpenSTA's table calculators take one capacitance per pin and edge for delay and for slew alike, so Liberty carries a delay load only, and the calculator's slew load has no place in it. A second load would need receiver capacitances, which OpenSTA 3.1.0 uses only with CCS driver tables, and the project writes none yet.
+The written ``rise_capacitance`` and ``fall_capacitance`` follow one definition for the whole library, chosen among 16 candidates on the tuning chains under ``tests/cases/tuning``. Six candidates are a value per side state (C_in, C_eff, or their midpoint) and a rule over the side states of a pin (the largest or the mean), because one value serves every state of a pin. The seventh is the pin's two-stage delay load (see Pin loads), largest over its side states like the midpoint, one value per pin and edge. The other nine are blends that lie a tenth, two tenths and so on up to nine tenths of the way from the midpoint, largest over the states, to the two-stage delay load, so that these two and the blends form one range in steps of a tenth. ``capacitance`` is the mean of the two edges. OpenSTA's table calculators take one capacitance per pin and edge for delay and for slew alike, so Liberty carries a delay load only, and the calculator's slew load has no place in it. A second load would need receiver capacitances, which OpenSTA 3.1.0 uses only with CCS driver tables, and the project writes none yet.
 
 One capacitance per pin and edge sits between a light end and a heavy end. A lone copy on a bare node loads a fast driver less than its midpoint value, so OpenSTA reads fanout-1 paths slow, while many copies on a slower node load it more than the two-stage delay load, so OpenSTA reads heavy paths fast on that value. The tuning set therefore holds both ends: the eight chains of seed 2202, the eight light chains of seed 7707, and a light and a heavy family of 20 chains each (seeds 1212 and 1313, see Chain check). A family must keep 16 chains timed on both input edges at every corner, and a tuning chain that is not timed fails the choice unless its cell or arc stands in ``signoff/pending``, where it is printed under its row. ``arc-effort capacitance`` and ``arc-effort correction`` print each family's count.
 
@@ -260,47 +260,49 @@ One capacitance per pin and edge sits between a light end and a heavy end. A lon
      - -1.1% to +9.4%, 22.4%
      - -2.1% to +8.3%, 27.1%
    * - two-stage delay load
-     - -8.4% to +3.1%, 33.2%
-     - -8.9% to +4.6%, 31.3%
-     - -8.0% to +2.1%, 33.8%
-   * - blend, 0.1 of the way to the two-stage load (written at FF)
+     - -6.7% to +3.2%, 33.2%
+     - -6.6% to +4.6%, 31.3%
+     - -6.6% to +2.6%, 33.8%
+   * - blend, 0.1 of the way to the two-stage load
      - -1.7% to +8.3%, 26.9%
      - -1.0% to +8.8%, 23.0%
      - -2.2% to +7.7%, 27.7%
-   * - blend, 0.2 of the way to the two-stage load
+   * - blend, 0.2 of the way to the two-stage load (written at FF)
      - -2.2% to +7.5%, 27.6%
      - -1.5% to +8.0%, 23.9%
      - -2.6% to +7.0%, 28.4%
    * - blend, 0.3 of the way to the two-stage load
      - -2.7% to +6.8%, 28.3%
-     - -2.3% to +7.2%, 24.8%
+     - -1.9% to +7.2%, 24.8%
      - -3.0% to +6.3%, 29.0%
    * - blend, 0.4 of the way to the two-stage load
      - -3.2% to +6.0%, 29.0%
-     - -3.2% to +6.5%, 25.7%
-     - -3.6% to +5.6%, 29.7%
+     - -2.4% to +6.6%, 25.7%
+     - -3.4% to +5.6%, 29.7%
    * - blend, 0.5 of the way to the two-stage load
-     - -3.9% to +5.2%, 29.7%
-     - -4.2% to +6.2%, 26.6%
-     - -4.3% to +4.9%, 30.4%
+     - -3.7% to +5.2%, 29.7%
+     - -3.1% to +6.2%, 26.6%
+     - -3.9% to +4.9%, 30.4%
    * - blend, 0.6 of the way to the two-stage load
-     - -4.8% to +4.6%, 30.4%
-     - -5.1% to +5.9%, 27.6%
-     - -5.1% to +4.2%, 31.1%
+     - -4.2% to +4.6%, 30.4%
+     - -3.8% to +5.9%, 27.6%
+     - -4.3% to +4.2%, 31.1%
    * - blend, 0.7 of the way to the two-stage load
-     - -5.7% to +4.2%, 31.1%
-     - -6.0% to +5.6%, 28.5%
-     - -5.8% to +3.5%, 31.7%
+     - -4.7% to +4.2%, 31.1%
+     - -4.4% to +5.6%, 28.5%
+     - -4.8% to +3.5%, 31.7%
    * - blend, 0.8 of the way to the two-stage load
-     - -6.6% to +3.9%, 31.8%
-     - -7.0% to +5.3%, 29.5%
-     - -6.5% to +2.8%, 32.4%
+     - -5.2% to +3.9%, 31.8%
+     - -5.1% to +5.3%, 29.5%
+     - -5.4% to +2.9%, 32.4%
    * - blend, 0.9 of the way to the two-stage load
-     - -7.5% to +3.5%, 32.5%
-     - -8.0% to +4.9%, 30.4%
-     - -7.3% to +2.4%, 33.1%
+     - -6.0% to +3.5%, 32.5%
+     - -5.9% to +4.9%, 30.4%
+     - -6.0% to +2.7%, 33.1%
 
-Over the 112 tuning chain and input edge pairs of each corner the midpoint of C_eff and C_in, largest over the side states of a pin, is written at TT and SS, and the first blend, a tenth of the way from it to the two-stage delay load, at FF. At every corner the fast side is set by one heavy chain, heavy_family_01 with a falling input, and the slow side by the light family (light_family_17 and light_family_13). At TT the midpoint, its mean over the states and the first blend keep their fast errors within 2%, the first blend reads the light family least slow (8.3% against 9.1%), and the three lie within one point, so the smaller node-slew error (26.2% against 26.9%) takes the midpoint. The second blend reads heavy_family_01 2.2% fast. At SS only the midpoint keeps its fast errors within 2% (-1.7%, the first blend -2.2%). At FF the second blend also stays within 2% (-1.5%) and reads 8.0% slow, and the first blend (8.8%) lies within one point of it with the smaller node-slew error (23.0% against 23.9%). The pick at TT and SS lies at the midpoint end of the blend range, with its worst tuning path 9.11% and 8.35% slow, 0.89 and 1.65 points under 10%. C_in alone reads slow by up to 15.4% and falls out on the path limit, and C_eff and the two-stage delay load read heavy chains 5 to 9% fast. The parameter file prints C_in, C_eff and the written value of every arc and edge.
+Over the 112 tuning chain and input edge pairs of each corner the midpoint of C_eff and C_in, largest over the side states of a pin, is written at TT and SS, and the second blend, two tenths of the way from it to the two-stage delay load, at FF. At every corner the fast side is set by one heavy chain, heavy_family_01 with a falling input, and the slow side by the light family (light_family_17 and light_family_13). At TT the midpoint, its mean over the states and the first blend keep their fast errors within 2%, the first blend reads the light family least slow (8.3% against 9.1%), and the three lie within one point, so the smaller node-slew error (26.2% against 26.9%) takes the midpoint. The second blend reads heavy_family_01 2.2% fast. At SS only the midpoint keeps its fast errors within 2% (-1.7%, the first blend -2.2%). At FF the blends up to the third keep their fast errors within 2% (the third -1.9%), the third reads 7.2% slow, and the second (8.0%) lies within one point of it with the smaller node-slew error (23.9% against 24.8%). The pick at TT and SS lies at the midpoint end of the blend range, with its worst tuning path 9.11% and 8.35% slow, 0.89 and 1.65 points under 10%; at FF the worst tuning path reads 7.98% slow, 2.02 points under. C_in alone reads slow by up to 15.4% and falls out on the path limit, and C_eff and the two-stage delay load read heavy chains 5 to 8.5% fast. The parameter file prints C_in, C_eff and the written value of every arc and edge.
+
+With one two-stage delay load per pin, fitted in one side state, the first blend was written at FF (-1.0% to +8.8%), and the two-stage load read heavy chains 8.0 to 8.9% fast. Taking that load as the largest over the states (see Pin loads) moves the blends towards the midpoint on pins whose further states load more, so at FF the third blend came inside the 2% fast limit and the second was written; TT and SS pick the midpoint as before, and their written files do not move.
 
 Before the families were added, the choice ran over the 32 pairs of the first two tuning sets and wrote the midpoint at every corner (-0.2% to +6.7%, -0.5% to +7.8% and -0.3% to +6.0%), and on the committed Liberty of that choice OpenSTA read the light family up to 9.1%, 9.5% and 8.4% slow and the heavy family from -1.3% to +3.6%, -0.6% to +4.3% and -1.7% to +3.2% (``arc-effort chains`` on the shipped models, a folder of its own). One capacitance per pin and edge cannot bring both families within the 5% aim. Blends that bring the light family nearer read the heavy family more than 2% fast, which the 2% rule forbids because a fast read is the dangerous side for a margin screen.
 
@@ -505,21 +507,21 @@ The load of a stage is its fanout times the load of one copy of the next pin, pl
      - C_in, C_eff, C_slew and both two-stage loads
      - the bracket (see Bracket)
 
-A copy slows the driver's output edge more than the capacitor of equal delay does (the slew loads lie above the delay loads on most pins), so a calculator that used one load for both read every gate-loaded node's slew low and the next stage fast (node slews 30% low at worst on the judged chains with C_eff). The gate model takes the largest of a pin's side states for every load, and the bench model has one value per pin and edge.
+A copy slows the driver's output edge more than the capacitor of equal delay does (the slew loads lie above the delay loads on most pins), so a calculator that used one load for both read every gate-loaded node's slew low and the next stage fast (node slews 30% low at worst on the judged chains with C_eff). Both pin models take the loads of the side state in which the next stage is timed: the gate model that state's C_eff and C_slew, the bench model that state's two-stage loads (see Pin loads).
 
-The calculator propagates arrivals like a timing analyser. Each stage is timed from every output edge of the stage before, through every side state that the stage allows, and for each output edge the latest arrival is kept with its slew. A stage that names no side state is therefore timed through all of its states, so an XOR2xp5 stage cannot hide its slower output edge from the stages after it. The path delay of an input edge is the latest arrival at the chain output over its output edges. A stage whose input slew or load lies outside the written grid is an error that names the stage and the range, unless ``--extrapolate`` is given, and then the stage is marked.
+The calculator propagates arrivals like a timing analyser. Each stage is timed from every output edge of the stage before, through every side state that the stage allows, and for each output edge the latest arrival is kept with its slew. A stage that names no side state is therefore timed through all of its states, so an XOR2xp5 stage cannot hide its slower output edge from the stages after it. The load that a stage drives depends on the side state of the next pin: XOR2xp5_R B loads a driver more on a rising than on a falling edge with A = 0 and the other way round with A = 1. Where the next stage names its state, the stage is timed into that state's loads. Where it names none, the stage is timed once into each state of the next stage (at most three), each arrival is kept with the state whose load it saw, and the next stage is timed in each state from the arrival that saw that state's load, so the latest arrival at the output sets both a stage's delay and the load that it was timed into. The last stage drives copies of itself in the state in which it is timed. The path delay of an input edge is the latest arrival at the chain output over its output edges. A stage whose input slew or load lies outside the written grid is an error that names the stage and the range, unless ``--extrapolate`` is given, and then the stage is marked.
 
 Two-stage benches
 -----------------
 
-A two-stage bench is a driver fed the recorded edge, with a number of copies of a receiver pin and a wire on its node, and one receiver into 1 fF. The drivers are INVx1 A, NAND3xp33 A (B = C = 1), NOR2xp33 B (A = 0), MAJIxp5 A (B = 1, C = 0) and XOR2xp5 A (B = 1). Every input pin of the catalogue is a receiver, in one side state (the first that the cell's side states list, or the state that the first benches of the correction used), so that every pin of the calculator has a pin model of its own. The fit points are 1 and 4 copies, 0 and 1.8 fF of wire and driver inputs of 10 and 40 ps. The unseen points are 2 copies with 0.6 fF at 20 ps and 3 copies with 1.2 fF at 28 ps. A point whose pairing of driver arc (cell, pin and side state), receiver pin, fanout and wire is used by a stage of a judged chain is left out, so that no judged stage is a point that a fit has seen (the last stage of a chain drives copies of its own pin). That leaves 2212 of the 2250 points of the three flavours at every corner, each run once for a rising and a falling input.
+A two-stage bench is a driver fed the recorded edge, with a number of copies of a receiver pin and a wire on its node, and one receiver into 1 fF. The drivers are INVx1 A, NAND3xp33 A (B = C = 1), NOR2xp33 B (A = 0), MAJIxp5 A (B = 1, C = 0) and XOR2xp5 A (B = 1). Every input pin of the catalogue is a receiver, in one side state (the first that the cell's side states list, or the state that the first benches of the correction used), with all five drivers. Every further side state of a pin is a receiver too, with two drivers of unlike strength, INVx1 A and NAND3xp33 A: two states more for each pin of AOI22xp5, one more for each pin of XOR2xp5 and MAJIxp5, 13 a flavour. So every pin and side state of the calculator has loads of its own. The fit points are 1 and 4 copies, 0 and 1.8 fF of wire and driver inputs of 10 and 40 ps. The unseen points are 2 copies with 0.6 fF at 20 ps and 3 copies with 1.2 fF at 28 ps. A point whose pairing of driver arc (cell, pin and side state), receiver pin (in any of its side states), fanout and wire is used by a stage of a judged chain is left out, so that no judged stage is a point that a fit has seen (the last stage of a chain drives copies of its own pin). That leaves 2988 of the 3030 points of the three flavours at every corner (2212 of 2250 with the first states alone), each run once for a rising and a falling input.
 
-Each run gives two things. The driver's own delay and node slew, at its own input edge, give the pin loads (see Pin loads). The receiver's delay against its table at the node's measured slew gives the edge-shape correction.
+Each run gives two things. The driver's own delay and node slew, at its own input edge, give the pin loads (see Pin loads). The receiver's delay against its table at the node's measured slew gives the edge-shape correction, which is fitted on the five-driver benches alone, so that the further states move no constant of it.
 
 Pin loads
 ---------
 
-The pin loads of the bench model are the loads of one copy of a pin that bring the driver's own tables closest to ngspice over the two-stage fit points: for the delay load, the driver's delay table at its input slew and at copies times the load plus the wire, against the measured driver delay, and for the slew load, its slew table against the measured node slew. Each is one value per pin and per edge arriving at the pin, fitted by bounded least squares of the relative error over the five drivers and eight fit points (40 runs), between 0.2 and 3 times the pin's charge over swing, and written on five digits. A load at either end of that search fails the fit. The fitted loads are judged at the unseen points of the same pin and edge, and ``build/model/CORNER/loads.json`` holds every load with its root-mean-square and worst error at the fit and the unseen points.
+The pin loads of the bench model are the loads of one copy of a pin that bring the driver's own tables closest to ngspice over the two-stage fit points: for the delay load, the driver's delay table at its input slew and at copies times the load plus the wire, against the measured driver delay, and for the slew load, its slew table against the measured node slew. Each is one value per pin, side state and edge arriving at the pin, fitted by bounded least squares of the relative error over the drivers and eight fit points (40 runs for a first state, 16 for a further one), between 0.2 and 3 times the charge over swing of the pin in that state, and written on five digits. A load at either end of that search fails the fit, and so does a pin and state without samples of both edges, naming the pin and state. The fitted loads are judged at the unseen points of the same pin, state and edge, and ``build/model/CORNER/loads.json`` holds every load with its root-mean-square and worst error at the fit and the unseen points.
 
 .. list-table::
    :header-rows: 1
@@ -529,18 +531,28 @@ The pin loads of the bench model are the loads of one copy of a pin that bring t
      - TT
      - FF
      - SS
-   * - delay load over C_in, least to greatest
-     - 0.65 to 1.09
-     - 0.66 to 1.13
-     - 0.69 to 1.06
-   * - delay, worst error at an unseen point
+   * - delay load over C_in of the same state, least to greatest
+     - 0.65 to 1.14
+     - 0.66 to 1.18
+     - 0.69 to 1.08
+   * - delay, worst error at an unseen point, first states (five drivers)
      - -3.1% (NOR2xp33_R A, falling)
      - +3.7% (NOR2xp33_R A, falling)
-     - -3.0% (MAJIxp5_SL A, rising)
-   * - node slew, worst error at an unseen point
-     - -12.5% (XOR2xp5_R B, rising)
-     - -12.4% (XOR2xp5_R B, rising)
-     - +12.1% (MAJIxp5_L B, falling)
+     - -3.0% (MAJIxp5_SL A, B = 0, C = 1, rising)
+   * - delay, worst error at an unseen point, further states (two drivers)
+     - -2.9% (MAJIxp5_SL B, A = 0, C = 1, falling)
+     - -2.8% (MAJIxp5_SL B, A = 0, C = 1, falling)
+     - -2.9% (MAJIxp5_SL A, B = 1, C = 0, rising)
+   * - node slew, worst error at an unseen point, first states
+     - -12.5% (XOR2xp5_R B, A = 0, rising)
+     - -12.5% (XOR2xp5_R B, A = 0, rising)
+     - +12.1% (MAJIxp5_L B, A = 1, C = 0, falling)
+   * - node slew, worst error at an unseen point, further states
+     - -13.6% (MAJIxp5_R A, B = 1, C = 0, falling)
+     - -12.8% (MAJIxp5_R A, B = 1, C = 0, falling)
+     - -12.9% (MAJIxp5_R A, B = 1, C = 0, falling)
+
+The further states read within the first states' figures for delay, from two drivers where the first states have five; their worst node slew, on MAJIxp5_R A with B = 1 and C = 0, lies 1.1, 0.4 and 0.8 points past the first states' worst. Each state keeps its own loads where they differ: XOR2xp5_R B loads a driver with 0.839 fF on a rising and 0.674 fF on a falling edge with A = 0, and with 0.684 and 0.753 fF with A = 1 (TT), so the edges swap order between the states, and a plain capacitor of equal delay under four copies with A = 1 reads 0.682 and 0.743 fF a copy (see Second simulations).
 
 One constant per pin and edge is a compromise over the drivers and loads. A lone copy on a bare node loads a fast driver less than copies on a slower node, because less of its Miller charge flows before the node's 50% point: INVx1_SL at 20 ps into one copy of NAND3xp33_SL A reads 0.29 fF (rising) and 0.32 fF (falling) off its own table, into four copies 0.36 and 0.40 fF, where the fitted loads are 0.378 and 0.426 fF. That is a listed miss (see Second simulations). A load that follows the node's slew would remove it, and is not built.
 
@@ -555,31 +567,31 @@ The estimate's pin model (gate or bench) and the edge-shape correction's form ar
      - FF
      - SS
    * - gate, none
-     - -1.65% to +8.87%
-     - -0.91% to +9.20%
-     - -2.09% to +7.01%
+     - -1.85% to +8.43%
+     - -1.19% to +8.78%
+     - -2.28% to +6.93%
    * - gate, linear
-     - -0.18% to +10.34%
-     - -0.18% to +10.03%
-     - -0.24% to +8.65%
+     - -0.41% to +9.88%
+     - -0.39% to +9.60%
+     - -0.46% to +8.45%
    * - gate, slow_node
-     - -0.82% to +9.53%
-     - -0.49% to +9.58%
-     - -1.02% to +7.71%
+     - -1.04% to +9.08%
+     - -0.70% to +9.15%
+     - -1.23% to +7.63%
    * - bench, none (chosen at every corner)
-     - -3.27% to +5.99%
-     - -3.23% to +6.59%
-     - -3.34% to +5.59%
+     - -3.95% to +5.93%
+     - -3.95% to +6.59%
+     - -3.86% to +5.59%
    * - bench, linear
-     - -1.82% to +7.38%
-     - -2.56% to +7.28%
-     - -1.53% to +7.09%
+     - -2.58% to +7.19%
+     - -2.84% to +7.12%
+     - -2.52% to +7.09%
    * - bench, slow_node
-     - -2.46% to +6.59%
-     - -2.80% to +6.87%
-     - -2.30% to +6.28%
+     - -3.08% to +6.52%
+     - -3.34% to +6.87%
+     - -3.25% to +6.28%
 
-The figures are over the 112 tuning chain and input edge pairs of each corner, the light and heavy families among them, each benched once in the window of the bracket's high end (see Chain check). Before the families were added, over the 32 pairs of the first two tuning sets, the bench model with no correction was chosen too, with -1.84% to +4.75%, -1.94% to +5.93% and -1.93% to +3.68%.
+The figures are over the 112 tuning chain and input edge pairs of each corner, the light and heavy families among them, each benched once in the window of the bracket's high end (see Chain check). With one load per pin, in one side state, the bench model with no correction was chosen as well, with -3.27% to +5.99%, -3.23% to +6.59% and -3.34% to +5.59%; the loads of each state move its fastest path by 0.5 to 0.7 points and its slowest by no more than 0.06. Before the families were added, over the 32 pairs of the first two tuning sets, the bench model with no correction was chosen too, with -1.84% to +4.75%, -1.94% to +5.93% and -1.93% to +3.68%.
 
 Edge-shape correction
 ---------------------
@@ -618,7 +630,7 @@ At the two-stage points the receiver reads up to 5.2 ps over its table in R at T
 Bracket
 -------
 
-Each path is printed as the estimate and a bracket, carried stage by stage. A stage's input slew lies in an interval, and each pin copy on its output may take any of its candidate loads: C_in, C_eff and the two-stage delay load for the stage delay, and C_in, C_eff, C_slew and both two-stage loads for the output slew.
+Each path is printed as the estimate and a bracket, carried stage by stage. A stage's input slew lies in an interval, and each pin copy on its output may take any of its candidate loads in any side state that the next stage allows: C_in, C_eff and the two-stage delay load for the stage delay, and C_in, C_eff, C_slew and both two-stage loads for the output slew. The low end so takes the least state's load and the high end the largest state's.
 
 The high end takes the greatest delay and output slew of the table form over five input slews spread evenly in log across the slew interval and over the least, the middle and the greatest candidate load. The low end takes the table at the least input slew and at the least candidate load, clamped at the load axis start, less the arc's worst slow excess at its unseen points (the largest amount by which that delay table read above ngspice there, or nought). The least output slew, at the least slew load, becomes the next stage's least input slew. Where several side states or input edges reach one output edge, each end of the latest arrival is the latest of that end, and the output slew interval is the union of theirs. No edge-shape correction is applied to either end. The clamped least load is one of the loads of the high end, so the low end is never above the high end, and a report row whose low end lies above its high end fails the check.
 
@@ -633,15 +645,15 @@ Neither end is a proven bound on the circuit. The high end carries no excess of 
      - FF
      - SS
    * - two-stage unseen points, both input edges
-     - 856 of 900
-     - 857 of 900
-     - 843 of 900
+     - 1155 of 1212
+     - 1160 of 1212
+     - 1128 of 1212
    * - judged chains, both input edges
      - 64 of 64
      - 64 of 64
      - 64 of 64
 
-Of the two-stage points outside, 44 of 44 at TT, 43 of 43 at FF and 57 of 57 at SS lie above the high end, and most have an XOR2xp5 receiver (39, 40 and 46 of them), whose delay on a gate-driven node exceeds its table most. Release 1.1.0's bracket, whose low end was the least of the C_in and C_eff timings, left 10, 15 and 8 of its 32 judged paths outside at TT, FF and SS, and 15, 16 and 8 of the 16 light judged paths, every one of them under the low end.
+Of the two-stage points outside, 57 of 57 at TT, 52 of 52 at FF and 84 of 84 at SS lie above the high end, and most have an XOR2xp5 receiver (48, 47 and 59 of them), whose delay on a gate-driven node exceeds its table most. Before the further states were benched, 44, 43 and 57 of the 900 points of the first states lay outside, all above the high end; the 312 points of the further states and the per-state loads of the bracket bring 13, 9 and 27 more outside. Release 1.1.0's bracket, whose low end was the least of the C_in and C_eff timings, left 10, 15 and 8 of its 32 judged paths outside at TT, FF and SS, and 15, 16 and 8 of the 16 light judged paths, every one of them under the low end.
 
 Chain check
 -----------
@@ -720,7 +732,7 @@ The accuracy bench prints every figure as the worst over the corners and over th
 Accuracy
 --------
 
-The figures below were produced by ``make`` and ``signoff run signoff/arc-effort.toml`` on all 18 cells at three corners. The first three and the chain figures are ``[[spec]]`` rows of the sign-off, printed by the ``accuracy`` bench as the worst over the corners. The chain figures are taken over the 24 judged chains (the light family among them) and both input edges at each corner. Every cell is kept at every corner, so every pair is timed.
+The figures below were produced by ``make`` and ``signoff run signoff/arc-effort.toml`` on all 18 cells at three corners. The first three and the chain figures are ``[[spec]]`` rows of the sign-off, printed by the ``accuracy`` bench as the worst over the corners. The chain figures are taken over the 32 judged chains (the two light families among them) and both input edges at each corner. Every cell is kept at every corner, so every pair is timed.
 
 .. list-table::
    :header-rows: 1
@@ -762,19 +774,19 @@ The figures below were produced by ``make`` and ``signoff run signoff/arc-effort
      - 4.88%
      - 25%
    * - worst path error of the calculator's estimate against the chain bench
-     - 7.6%
-     - 8.2%
-     - 5.9%
+     - 4.5%
+     - 4.6%
+     - 3.7%
      - 10%
    * - worst path error of OpenSTA on the written Liberty against the chain bench
      - 8.1%
-     - 8.2%
+     - 8.0%
      - 6.2%
      - 10%
    * - median path error of the calculator against OpenSTA on the kit's Liberty
-     - 4.6%
-     - 5.7%
-     - 2.7%
+     - 5.0%
+     - 6.1%
+     - 2.9%
      - 25%
    * - chain and input edge pairs timed without refusal
      - 64
@@ -782,7 +794,7 @@ The figures below were produced by ``make`` and ``signoff run signoff/arc-effort
      - 64
      - 12 or more
 
-Release 1.1.0 read the same 48 pairs (its 32 and the light family timed on its models) with a worst estimate error of 7.4%, 8.5% and 6.4% at TT, FF and SS, all on light_06 with a falling input, and 6.8%, 7.7% and 5.6% over its own 32 pairs. The bench pin model takes that to 5.2%, 6.0% and 4.0%, still on light_06, a chain of fanout-1 stages whose pins load a lone copy less than their fitted constant (see Pin loads). OpenSTA on the written Liberty is unchanged, because the written capacitance is the same definition on the same models, and its worst, 7.0%, 7.9% and 6.0% on drawn_03, stays above the 5% that the calculator now meets at SS only.
+Release 1.1.0 read the same 48 pairs (its 32 and the light family timed on its models) with a worst estimate error of 7.4%, 8.5% and 6.4% at TT, FF and SS, all on light_06 with a falling input, and 6.8%, 7.7% and 5.6% over its own 32 pairs. The bench pin model took that to 5.2%, 6.0% and 4.0%, still on light_06, a chain of fanout-1 stages whose pins load a lone copy less than their fitted constant (see Pin loads), and its loads per side state take it to 3.8%, 4.6% and 3.7%, on drawn_03. OpenSTA on the written Liberty reads drawn_03 7.0%, 6.7% and 6.0% slow over the same pairs, above the 5% that the calculator now meets at every corner.
 
 The random probe (``arc-effort probe --corner CORNER --seed 2026 --count 40``, on a build folder holding copies of the shipped models) scored worst ratios of 0.672 at TT (NAND3xp33_SL C, output slew falling, at 117 ps and 2.63 fF), 0.858 at FF (the same arc at 112 ps and 2.72 fF) and 0.704 at SS (MAJIxp5_SL C, output slew falling, at 84 ps and 1.23 fF), 160 values at each corner, none above 1. The same probe on XOR2xp5_R alone at SS with seed 1919 scored 0.597 (A with B = 0, delay falling, at 12.7 ps and 2.40 fF). It is a score and gates nothing.
 
@@ -840,7 +852,11 @@ Signed path errors against the chain bench over the 64 judged pairs of each corn
      - TT
      - FF
      - SS
-   * - calculator, estimate (bench pin model)
+   * - calculator, estimate (bench pin model, loads per side state)
+     - -2.5, +1.4, +4.5%
+     - -2.6, +1.4, +4.6%
+     - -2.6, +1.2, +3.7%
+   * - the estimate with one load per pin
      - -2.3, +1.6, +7.6%
      - -2.4, +1.9, +8.2%
      - -2.6, +1.5, +5.9%
@@ -849,31 +865,31 @@ Signed path errors against the chain bench over the 64 judged pairs of each corn
      - -0.9, +2.9, +8.5%
      - -3.2, +2.5, +6.4%
    * - calculator, low end of the bracket
-     - -15.5, -7.8, -2.6%
-     - -12.0, -5.8, -1.7%
-     - -24.4, -12.1, -3.3%
+     - -15.7, -7.9, -2.6%
+     - -10.5, -6.3, -2.3%
+     - -26.6, -12.4, -3.3%
    * - calculator, high end of the bracket
-     - +0.2, +9.2, +14.7%
-     - +0.7, +8.8, +14.9%
-     - +0.2, +8.7, +14.2%
+     - +0.1, +8.8, +14.4%
+     - +0.6, +8.4, +14.6%
+     - +0.1, +8.5, +13.9%
    * - calculator, C_eff loads (effective)
-     - -7.3, +0.6, +6.5%
-     - -5.9, +1.1, +7.9%
-     - -9.6, -0.4, +5.0%
+     - -7.3, +0.1, +3.0%
+     - -5.9, +0.7, +4.4%
+     - -9.6, -0.7, +2.0%
    * - calculator, C_in loads (charge)
-     - -1.5, +7.8, +13.0%
-     - -1.6, +7.4, +13.2%
-     - -1.4, +6.9, +12.3%
+     - -2.0, +7.6, +13.0%
+     - -2.1, +7.2, +13.2%
+     - -1.7, +6.8, +12.3%
    * - OpenSTA on the written Liberty
      - -2.0, +3.5, +8.1%
-     - -1.7, +3.3, +8.2%
+     - -1.7, +2.8, +8.0%
      - -1.8, +2.7, +6.2%
    * - OpenSTA on the kit's Liberty
      - +0.1, +6.4, +13.5%
      - +1.0, +7.9, +16.8%
      - -1.4, +4.0, +10.3%
 
-The estimate reads slow on most paths, with a median of +1.5 to +1.9%, and the two light families read slow throughout (medians +2.6%, +2.9% and +1.8%). Its worst path is bare_04 with a falling input at every corner (7.6%, 8.2% and 5.9%), a chain of the second light family. The row of release 1.1.0 is over the 48 pairs of that time, without the second light family. ngspice lies inside the bracket on every judged pair at every corner, where release 1.1.0's bracket left 25, 31 and 16 of the 48 outside, all under the low end. The bracket is wider than before: its low end runs 2 to 24% under ngspice. Every path outside would be listed in ``accuracy_CORNER.json`` and printed by ``arc-effort chains``. OpenSTA on the written Liberty reads bare_04 falling 8.1%, 8.2% and 6.2% slow, and OpenSTA on the kit's Liberty reads slow on nearly every path, by up to 16.8% at FF.
+The estimate reads slow on most paths, with a median of +1.2 to +1.4%, and the two light families read slow on most paths (medians +2.0%, +2.5% and +1.5%). Its worst path is bare_04 with a falling input at TT (4.5%) and drawn_03 at FF and SS (4.6% with a falling and 3.7% with a rising input), so the estimate now meets the 5% aim on every judged path at every corner. With one load per pin, taken in one side state, bare_04 falling read 7.6%, 8.2% and 5.9%: its first stage, NOR2xp33_R B, drives XOR2xp5_R B with A = 1 on a rising edge, whose load is 0.684 fF at TT, where the one load of the pin, fitted with A = 0, was 0.839 fF. The row of release 1.1.0 is over the 48 pairs of that time, without the second light family. ngspice lies inside the bracket on every judged pair at every corner, where release 1.1.0's bracket left 25, 31 and 16 of the 48 outside, all under the low end. The bracket is wider than before: its low end runs 2 to 27% under ngspice. Every path outside would be listed in ``accuracy_CORNER.json`` and printed by ``arc-effort chains``. OpenSTA on the written Liberty reads bare_04 falling 8.1%, 8.0% and 6.2% slow, and OpenSTA on the kit's Liberty reads slow on nearly every path, by up to 16.8% at FF.
 
 The split of the estimate's stage errors over the judged chains, with the pin model chosen (``make``, ``arc-effort chains``, mean per band of charge load, ps):
 
@@ -891,119 +907,119 @@ The split of the estimate's stage errors over the judged chains, with the pin mo
      - table
      - load
    * - TT, 0 to 1 fF
-     - 232
-     - +0.30
-     - +0.98
-     - -0.74
-     - +0.05
-     - +0.45 (+3.0%)
-     - +0.03
-     - +0.38
+     - 242
+     - +0.23
+     - +0.94
+     - -0.75
+     - +0.04
+     - +0.31 (+2.2%)
+     - -0.02
+     - +0.31
    * - TT, 1 to 2 fF
-     - 80
-     - +0.20
-     - +1.20
-     - -1.12
+     - 70
      - +0.12
-     - +0.45 (+2.4%)
-     - -0.24
-     - +0.60
+     - +1.25
+     - -1.21
+     - +0.08
+     - +0.26 (+1.6%)
+     - -0.38
+     - +0.59
    * - TT, 2 to 4 fF
      - 74
-     - -0.08
-     - +1.65
-     - -1.86
-     - +0.13
-     - +0.23 (+0.8%)
-     - -0.87
-     - +0.99
+     - -0.17
+     - +1.63
+     - -1.91
+     - +0.10
+     - +0.09 (+0.5%)
+     - -0.91
+     - +0.92
    * - TT, 4 fF and above
      - 24
-     - +0.10
-     - +1.44
-     - -1.73
-     - +0.40
-     - +1.30 (+2.3%)
-     - -0.13
-     - +1.16
-   * - FF, 0 to 1 fF
-     - 210
-     - +0.27
-     - +0.75
-     - -0.51
      - +0.02
-     - +0.30 (+2.8%)
-     - -0.09
+     - +1.23
+     - -1.59
      - +0.37
-   * - FF, 1 to 2 fF
-     - 100
+     - +0.84 (+1.7%)
+     - -0.55
+     - +1.13
+   * - FF, 0 to 1 fF
+     - 213
      - +0.21
-     - +0.80
-     - -0.68
-     - +0.09
-     - +0.37 (+2.3%)
-     - -0.21
-     - +0.51
-   * - FF, 2 to 4 fF
-     - 65
-     - -0.06
-     - +1.03
-     - -1.17
-     - +0.08
-     - +0.19 (+0.9%)
-     - -0.77
-     - +0.88
-   * - FF, 4 fF and above
-     - 35
-     - -0.02
-     - +1.28
-     - -1.50
-     - +0.19
-     - +0.56 (+1.3%)
-     - -0.80
-     - +1.19
-   * - SS, 0 to 1 fF
-     - 256
-     - +0.31
-     - +1.25
-     - -1.01
+     - +0.74
+     - -0.55
+     - +0.01
+     - +0.23 (+2.2%)
+     - -0.11
+     - +0.34
+   * - FF, 1 to 2 fF
+     - 97
+     - +0.17
+     - +0.75
+     - -0.66
      - +0.07
-     - +0.55 (+2.4%)
-     - -0.02
-     - +0.52
+     - +0.22 (+1.6%)
+     - -0.30
+     - +0.47
+   * - FF, 2 to 4 fF
+     - 66
+     - -0.12
+     - +1.03
+     - -1.23
+     - +0.08
+     - +0.13 (+0.7%)
+     - -0.81
+     - +0.86
+   * - FF, 4 fF and above
+     - 34
+     - -0.11
+     - +1.16
+     - -1.43
+     - +0.16
+     - +0.28 (+0.8%)
+     - -1.01
+     - +1.16
+   * - SS, 0 to 1 fF
+     - 257
+     - +0.23
+     - +1.21
+     - -1.01
+     - +0.04
+     - +0.31 (+1.5%)
+     - -0.10
+     - +0.40
    * - SS, 1 to 2 fF
-     - 58
-     - +0.26
-     - +2.25
-     - -2.16
+     - 57
      - +0.17
-     - +0.76 (+2.4%)
-     - -0.48
-     - +1.10
+     - +2.23
+     - -2.18
+     - +0.12
+     - +0.55 (+1.8%)
+     - -0.58
+     - +1.03
    * - SS, 2 to 4 fF
-     - 74
-     - -0.13
-     - +2.21
+     - 76
+     - -0.26
+     - +2.14
      - -2.50
-     - +0.17
-     - +0.18 (+0.5%)
-     - -1.16
-     - +1.18
+     - +0.11
+     - -0.03 (+0.2%)
+     - -1.15
+     - +1.03
    * - SS, 4 fF and above
-     - 22
-     - +0.39
-     - +2.24
-     - -2.52
-     - +0.68
-     - +2.36 (+2.8%)
-     - +0.17
-     - +1.70
+     - 20
+     - +0.41
+     - +2.09
+     - -2.43
+     - +0.75
+     - +1.68 (+2.2%)
+     - -0.55
+     - +1.68
 
-The table part reads slow and the load part fast at every band, because the pin's charge over swing overstates the load that the driver's delay sees. Their sum leaves the mean stage delay error within 0.4 ps in every band. The output slews lie 0.2 to 2.4 ps above ngspice on average, against 0.5 to 2.7 ps in release 1.1.0 (with its bands taken on the C_eff load), and meet the aim of 0.5 ps in 7 of the 12 bands. The slew handed on moves the next stage's delay by 0.7 ps at most on average (the slew-in part).
+The table part reads slow and the load part fast at every band, because the pin's charge over swing overstates the load that the driver's delay sees. Their sum leaves the mean stage delay error within 0.5 ps in every band. The output slews lie between 0.03 ps under and 1.7 ps over ngspice on average, and meet the aim of 0.5 ps in 9 of the 12 bands, against 7 with one load per pin. The slew handed on moves the next stage's delay by 0.8 ps at most on average (the slew-in part).
 
-Node slews are read less well than path delays: against the measured 10-90% slews of the chain bench the estimate lies between -16% and +29% over the corners, the C_eff timing between -31% and +16%, OpenSTA on the written Liberty between -23% and +12%, and OpenSTA on the kit's Liberty between -20% and +20%.
+Node slews are read less well than path delays: against the measured 10-90% slews of the chain bench the estimate lies between -16% and +22% over the corners (-16% and +29% with one load per pin), the C_eff timing between -31% and +16%, OpenSTA on the written Liberty between -23% and +12%, and OpenSTA on the kit's Liberty between -20% and +20%.
 
-Signed path errors of the estimate over the judged chains per flavour, release 1.1.0's gate pin model (before) and the bench pin model (after), fastest, median and slowest, over the same 48 pairs, which leave out the second light family:
+Signed path errors of the estimate over the judged chains per flavour, release 1.1.0's gate pin model (before) and the bench pin model with loads per side state (after), fastest, median and slowest, over the same 48 pairs, which leave out the second light family:
 
 .. list-table::
    :header-rows: 1
@@ -1018,32 +1034,32 @@ Signed path errors of the estimate over the judged chains per flavour, release 1
      - SS after
    * - R (14 pairs)
      - -1.0, +2.9, +6.3
-     - -2.3, +1.5, +4.2
+     - -2.5, +1.3, +3.6
      - -0.9, +2.6, +5.7
-     - -2.4, +1.2, +3.8
+     - -2.6, +1.0, +3.1
      - -3.2, +2.3, +5.2
-     - -2.6, +1.5, +3.6
+     - -2.6, +1.4, +3.2
    * - L (8)
      - -0.3, +2.0, +5.7
-     - -2.3, +1.5, +3.3
+     - -2.5, +1.4, +3.0
      - -0.0, +2.3, +6.7
-     - -2.0, +1.6, +4.4
+     - -2.2, +1.5, +3.9
      - -0.6, +1.6, +4.8
-     - -2.0, +1.4, +3.0
+     - -2.3, +1.4, +2.7
    * - SL (8)
      - +0.6, +2.3, +4.4
-     - -0.6, +1.5, +2.7
+     - -0.4, +0.7, +2.2
      - +0.7, +2.8, +5.2
-     - -0.6, +1.8, +3.6
+     - -0.2, +1.1, +3.2
      - +0.6, +2.4, +4.1
-     - -0.4, +1.5, +2.6
+     - -0.3, +0.8, +2.1
    * - mixed flavours (18)
      - -1.0, +3.5, +7.4
-     - -2.0, +1.4, +5.2
+     - -2.3, +1.3, +3.8
      - -0.4, +3.8, +8.5
-     - -1.4, +1.9, +6.0
+     - -1.6, +1.6, +4.6
      - -0.9, +2.7, +6.4
-     - -2.1, +1.1, +4.0
+     - -2.2, +0.8, +3.7
 
 Spreads against independent runs (``make``, ``reports/spreads_CORNER.json``):
 
@@ -1149,3 +1165,6 @@ Second simulations
    * - OpenSTA stage delay on the written Liberty, both edges
      - INVx1_R at 20 ps into one real copy of XOR2xp5_R B (A = 0), which drives one more, in a plain deck (``ngspice -b``) against OpenSTA's delay of the driver stage on the written TT library, within 5%; it reads 5.5% (rising output) and 13.7% (falling output) slow (listed in ``tests/misses.toml``, see Pin capacitance), and each edge lies nearer its own measured delay than the other edge's (6.0% and 27.7% off), so a swap of the edges fails
      - ``test_opensta_stage_delay_against_one_real_copy``
+   * - two-stage delay load of a further side state, both edges
+     - INVx1_R at 20 ps into four real copies of XOR2xp5_R B with A = 1, each into 1 fF, against a plain capacitor of equal 50% delay, found by a search over decks of its own (``ngspice -b``, 12 runs), divided by four: 0.682 fF rising and 0.743 fF falling a copy against the fitted 0.684 and 0.753 fF (TT), within 5%; each edge's fitted load lies nearer its own plain value than the other edge's (10.5% and 8.0% off), so a swap of the edges or of the states fails
+     - ``test_further_state_delay_load_against_a_plain_capacitor``

@@ -10,7 +10,8 @@ def record(per_ff, per_copy, charge=(0.5, 0.6), side="-"):
     tables = {f"{quantity}_{edge}": {"form": "saturating", "values": [5.0, per_ff[edge], 0.1, 0.0, 1.0],
                                      "worst_fit_ratio": 0.0}
               for quantity in ("delay", "slew") for edge in ("rise", "fall")}
-    return {"cell": "NAND3xp33_ASAP7_75t_R", "pin": "A", "side": side, "tables": tables,
+    label = "".join(item.replace("=", "") for item in side.split()) if side != "-" else "none"
+    return {"cell": "NAND3xp33_ASAP7_75t_R", "pin": "A", "side": side, "label": label, "tables": tables,
             "capacitance_ff": {"rise": charge[0], "fall": charge[1]},
             "gate": {edge: {"slope_ps": per_copy[edge], "chain_input_slew_ps": 12.0} for edge in ("rise", "fall")}}
 
@@ -136,15 +137,25 @@ def test_slew_load_on_known_slopes():
 def test_blend_lies_its_share_of_the_way_from_the_midpoint_to_the_two_stage_load():
     first = record({"rise": 8.0, "fall": 8.0}, {"rise": 4.0, "fall": 2.4}, charge=(0.6, 0.5), side="A=0")
     second = record({"rise": 8.0, "fall": 8.0}, {"rise": 2.4, "fall": 4.0}, charge=(0.4, 0.7), side="A=1")
-    bench = {("NAND3xp33_ASAP7_75t_R", "A", "rise"): {"delay": 0.35}, ("NAND3xp33_ASAP7_75t_R", "A", "fall"): {"delay": 0.4}}
+    # the two-stage delay load is the largest over the states: A = 0 on a rising edge, A = 1 on a falling one
+    nand = "NAND3xp33_ASAP7_75t_R"
+    bench = {(nand, "A", "A0", "rise"): {"delay": 0.35}, (nand, "A", "A0", "fall"): {"delay": 0.32},
+             (nand, "A", "A1", "rise"): {"delay": 0.30}, (nand, "A", "A1", "fall"): {"delay": 0.4}}
+    largest = {"rise": 0.35, "fall": 0.4}
     midpoint = {"rise": 0.55, "fall": 0.6}
     for step in capacitance.BLEND_STEPS:
         found = capacitance.pin_values([first, second], f"blend/{step}", bench)
         for edge in ("rise", "fall"):
-            assert found[edge] == pytest.approx(midpoint[edge] + step / 100 * (bench[("NAND3xp33_ASAP7_75t_R", "A", edge)]["delay"] - midpoint[edge]))
+            assert found[edge] == pytest.approx(midpoint[edge] + step / 100 * (largest[edge] - midpoint[edge]))
     assert capacitance.pin_values([first, second], "blend/30", bench) == pytest.approx({"rise": 0.49, "fall": 0.54})
+    for order in ([first, second], [second, first]):
+        assert capacitance.pin_values(order, "bench/pin", bench) == pytest.approx(largest)
     with pytest.raises(capacitance.CapacitanceError, match="no two-stage delay load"):
         capacitance.pin_values([first, second], "blend/30", {})
+    # a state without its two-stage loads fails with the state named
+    del bench[(nand, "A", "A1", "fall")]
+    with pytest.raises(capacitance.CapacitanceError, match=r"A \(A=1\) has no two-stage delay load"):
+        capacitance.pin_values([first, second], "bench/pin", bench)
     assert capacitance.uses_bench("blend/30") and capacitance.uses_bench("bench/pin")
     assert not capacitance.uses_bench("midpoint/max")
 

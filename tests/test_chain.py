@@ -48,17 +48,19 @@ class FakeLibrary:
     def arcs_of_cell(self, name):
         return [arc for (cell, _), arcs in self.table.items() if cell == name for arc in arcs]
 
-    def pin_load(self, name, pin, edge, model):
-        arcs = self.arcs(name, pin)
+    def pin_load(self, name, pin, edge, model, state):
+        arc = chain.state_arc(self.arcs(name, pin), state)
         if model == "charge":
-            return max(arc.capacitance[edge] for arc in arcs)
+            return arc.capacitance[edge]
         if model == "slew":
-            return max(chain.slew_capacitance(arc, edge) for arc in arcs)
+            return chain.slew_capacitance(arc, edge)
         if model in ("bench_delay", "bench_slew"):
-            # by default a pin loads like 0.9 of its charge for delay and 1.1 for slew
+            # by default a pin loads like 0.9 of its charge for delay and 1.1 for slew; a load given for the
+            # state comes before one given for the pin
             factor = 0.9 if model == "bench_delay" else 1.1
-            return self.bench.get((name, pin, edge, model), factor * max(arc.capacitance[edge] for arc in arcs))
-        return max(chain.effective_capacitance(arc, edge) for arc in arcs)
+            return self.bench.get((name, pin, state.label, edge, model),
+                                  self.bench.get((name, pin, edge, model), factor * arc.capacitance[edge]))
+        return chain.effective_capacitance(arc, edge)
 
 
 INVERTER = "INVx1_ASAP7_75t_R"
@@ -616,3 +618,71 @@ def test_set_extremes_in_both_orders():
         found = chain.set_extremes(order, "estimate")
         assert found["drawn"] == {"count": 2, "fastest_pct": pytest.approx(-3.0), "slowest_pct": pytest.approx(4.0)}
         assert found["bare"]["count"] == 1
+
+
+# loads per side state of the pin driven
+
+def _state_library(xor_delays, loads_by_state):
+    """An inverter into XOR2 A, whose two states carry the given delays and two-stage loads on every edge."""
+    bench = {(XOR, "A", label, edge, model): value for label, value in loads_by_state.items()
+             for edge in ("rise", "fall") for model in ("bench_delay", "bench_slew")}
+    return FakeLibrary([
+        _arc(INVERTER, "A", "-", {"rise": 3.0, "fall": 2.0}),
+        _arc(XOR, "A", "B=0", {"rise": xor_delays["B0"], "fall": xor_delays["B0"]}, slews=(10.0, 10.0)),
+        _arc(XOR, "A", "B=1", {"rise": xor_delays["B1"], "fall": xor_delays["B1"]}, slews=(10.0, 10.0)),
+        _arc(NOR, "A", "B=0", {"rise": 25.0, "fall": 8.0}, capacitance=0.4),
+    ], bench, pin_model="bench")
+
+
+@pytest.mark.parametrize("side, label", [("B=0", "B0"), ("B=1", "B1")])
+def test_a_named_state_sets_the_load_of_the_stage_before(side, label):
+    loads_by_state = {"B0": 0.9, "B1": 0.6}
+    library = _state_library({"B0": 20.0, "B1": 20.0}, loads_by_state)
+    timed = chain.time_chain(library, _chain((INVERTER, "A", 2, 0.3), (XOR, "A", 1, 0.0, side)), "rise")
+    first = timed[chain.latest(timed)[0]]["stages"][0]
+    assert first.load_ff == pytest.approx(2 * loads_by_state[label] + 0.3)
+    assert first.delay_ps == pytest.approx(2.0 + 10.0 * (2 * loads_by_state[label] + 0.3) + 0.1 * 20.0)
+
+
+@pytest.mark.parametrize("slow, fast", [("B0", "B1"), ("B1", "B0")])
+def test_the_latest_state_of_the_next_stage_sets_the_load_in_both_orders(slow, fast):
+    # the slow state of XOR2 A presents the smaller load, so the old largest load over the states would
+    # have timed the inverter into the other state's load
+    library = _state_library({slow: 40.0, fast: 20.0}, {slow: 0.5, fast: 0.9})
+    stages = _chain((INVERTER, "A", 2, 0.3), (XOR, "A", 1, 0.0))
+    edge, path = chain.latest(chain.time_chain(library, stages, "rise"))
+    first, second = path["stages"]
+    assert second.side == {"B0": "B=0", "B1": "B=1"}[slow]
+    assert first.load_ff == pytest.approx(2 * 0.5 + 0.3)
+    # the last stage drives copies of itself in its own state
+    assert second.load_ff == pytest.approx(0.5)
+    assert path["path_ps"] == pytest.approx(first.delay_ps + second.delay_ps)
+    # each state is timed through its own load: the fast state's path holds the larger load
+    other = chain.time_chain(library, stages, "rise")[_flip(edge)]
+    assert other["stages"][1].side == {"B0": "B=0", "B1": "B=1"}[fast]
+    assert other["stages"][0].load_ff == pytest.approx(2 * 0.9 + 0.3)
+
+
+def _flip(edge):
+    return "fall" if edge == "rise" else "rise"
+
+
+def test_a_pin_with_one_state_loads_with_that_state():
+    library = _state_library({"B0": 20.0, "B1": 20.0}, {"B0": 0.9, "B1": 0.6})
+    library.bench.update({(NOR, "A", "B0", edge, model): 0.45 for edge in ("rise", "fall")
+                          for model in ("bench_delay", "bench_slew")})
+    timed = chain.time_chain(library, _chain((INVERTER, "A", 3, 0.0), (NOR, "A", 1, 0.0)), "rise")
+    assert list(timed) == ["rise"]
+    assert timed["rise"]["stages"][0].load_ff == pytest.approx(3 * 0.45)
+    assert timed["rise"]["stages"][1].side == "B=0"
+
+
+@pytest.mark.parametrize("loads_by_state", [{"B0": 0.9, "B1": 0.2}, {"B0": 0.2, "B1": 0.9}])
+def test_the_bracket_takes_the_least_state_low_and_the_largest_high_in_both_orders(loads_by_state):
+    # the charge is 0.5 fF and C_eff 0.4 (rise) and 0.5 fF (fall) a copy in both states, so the two-stage
+    # loads of the two states set both ends
+    library = _state_library({"B0": 20.0, "B1": 20.0}, loads_by_state)
+    ends = chain.bracket(library, _chain((INVERTER, "A", 2, 0.3), (XOR, "A", 1, 0.0)), "rise")
+    for end, load in (("low", 0.2), ("high", 0.9)):
+        for result in ends[end].values():
+            assert result["stages"][0].load_ff == pytest.approx(2 * load + 0.3)

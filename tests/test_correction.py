@@ -87,4 +87,5 @@ def test_points_keep_the_unseen_points_out_of_the_fit():
     fit = {(item["copies"], item["wire_ff"], item["slew_ps"]) for item in found if item["kind"] == "fit"}
     unseen = {(item["copies"], item["wire_ff"], item["slew_ps"]) for item in found if item["kind"] == "unseen"}
     assert fit and unseen and not fit & unseen
-    assert len(found) == len(two_stage.DRIVERS) * len(two_stage.receivers()) * (len(fit) + len(unseen))
+    assert len(found) == (len(two_stage.DRIVERS) * len(two_stage.receivers()) + len(two_stage.FURTHER_DRIVERS)
+                          * len(two_stage.further_receivers())) * (len(fit) + len(unseen))

@@ -1,5 +1,6 @@
 import json
 import math
+import re
 
 import pytest
 
@@ -7,6 +8,7 @@ from arc_effort import capacitance, cells, chain, correction, loads, two_stage
 
 INVERTER = "INVx1_ASAP7_75t_R"
 NAND = "NAND3xp33_ASAP7_75t_R"
+XOR = "XOR2xp5_ASAP7_75t_R"
 
 
 def _delay(slew, load):
@@ -22,7 +24,8 @@ def _samples(per_copy_delay, per_copy_slew, kind="fit"):
     for copies in (1, 4):
         for wire in (0.0, 1.8):
             for slew in (10.0, 40.0):
-                found.append({"cell": NAND, "pin": "A", "edge": "fall", "kind": kind, "copies": copies,
+                found.append({"cell": NAND, "pin": "A", "state": "B1C1", "edge": "fall", "kind": kind,
+                              "copies": copies,
                               "wire_ff": wire, "slew_ps": slew,
                               "delay_ps": _delay(slew, copies * per_copy_delay + wire),
                               "slew_out_ps": _slew(slew, copies * per_copy_slew + wire),
@@ -72,8 +75,8 @@ def test_worst_error_is_picked_in_both_orders():
 def test_pins_are_fitted_per_edge_and_judged_on_unseen_points():
     samples = _samples(0.45, 0.62) + _samples(0.45, 0.62, "unseen")[:2]
     rising = [{**sample, "edge": "rise"} for sample in _samples(0.5, 0.7)]
-    pins = loads.fit_pins(samples + rising, {(NAND, "A"): {"rise": 0.55, "fall": 0.5}})
-    entry = pins[NAND]["A"]
+    pins = loads.fit_pins(samples + rising, {(NAND, "A", "B1C1"): {"rise": 0.55, "fall": 0.5}})
+    entry = pins[NAND]["A"]["B1C1"]
     assert entry["fall"]["delay_ff"] == pytest.approx(0.45, abs=2e-5)
     assert entry["rise"]["slew_ff"] == pytest.approx(0.7, abs=2e-5)
     assert entry["fall"]["unseen_points"] == 2 and "delay_unseen" in entry["fall"]
@@ -81,10 +84,53 @@ def test_pins_are_fitted_per_edge_and_judged_on_unseen_points():
 
 
 def test_a_pin_without_an_edge_or_a_charge_fails():
-    with pytest.raises(loads.LoadsError, match=f"{NAND} A rise: no two-stage sample"):
-        loads.fit_pins(_samples(0.45, 0.62), {(NAND, "A"): {"rise": 0.5, "fall": 0.5}})
+    with pytest.raises(loads.LoadsError, match=re.escape(f"{NAND} A (B1C1) rise: no two-stage sample")):
+        loads.fit_pins(_samples(0.45, 0.62), {(NAND, "A", "B1C1"): {"rise": 0.5, "fall": 0.5}})
     with pytest.raises(loads.LoadsError, match="no charge over swing"):
         loads.fit_pins(_samples(0.45, 0.62), {})
+
+
+def _both_edges(per_copy, state, pin="B"):
+    found = []
+    for edge in ("rise", "fall"):
+        found += [{**sample, "cell": XOR, "pin": pin, "state": state, "edge": edge}
+                  for sample in _samples(per_copy[edge], per_copy[edge] * 1.2)]
+    return found
+
+
+def test_each_side_state_of_a_pin_is_fitted_on_its_own():
+    # XOR2xp5_R B: A = 0 loads more on a rising edge, A = 1 on a falling one
+    samples = _both_edges({"rise": 0.80, "fall": 0.66}, "A0") + _both_edges({"rise": 0.68, "fall": 0.74}, "A1")
+    charges = {(XOR, "B", state): {"rise": 0.7, "fall": 0.7} for state in ("A0", "A1")}
+    pins = loads.fit_pins(samples, charges)
+    assert pins[XOR]["B"]["A0"]["rise"]["delay_ff"] == pytest.approx(0.80, abs=2e-5)
+    assert pins[XOR]["B"]["A1"]["rise"]["delay_ff"] == pytest.approx(0.68, abs=2e-5)
+    assert pins[XOR]["B"]["A1"]["fall"]["delay_ff"] == pytest.approx(0.74, abs=2e-5)
+
+
+def test_a_state_whose_loads_are_missing_fails_with_the_pin_and_state_named():
+    samples = _both_edges({"rise": 0.80, "fall": 0.66}, "A0")
+    charges = {(XOR, "B", state): {"rise": 0.7, "fall": 0.7} for state in ("A0", "A1")}
+    with pytest.raises(loads.LoadsError, match=re.escape(f"{XOR} B (A1) rise: no two-stage sample")):
+        loads.fit_pins(samples, charges)
+    # samples of a state without a charge fail as well
+    with pytest.raises(loads.LoadsError, match=re.escape(f"{XOR} B (A0): no charge over swing")):
+        loads.fit_pins(samples, {(XOR, "B", "A1"): {"rise": 0.7, "fall": 0.7}})
+
+
+def test_worst_unseen_load_error_in_both_orders():
+    def entry(value):
+        judged = {"worst_pct": value, "rms_pct": abs(value), "points": 2}
+        return {"delay_unseen": judged, "slew_unseen": judged}
+
+    for first, second in ((-6.0, 5.0), (5.0, -6.0)):
+        pins = {XOR: {"B": {"A0": {"rise": entry(first)}, "A1": {"rise": entry(second)}}}}
+        found = loads.worst_unseen(pins)
+        assert found["delay"]["worst_pct"] == -6.0
+        assert found["delay"]["state"] == ("A0" if first == -6.0 else "A1")
+    # equal magnitudes go to the slow side
+    pins = {XOR: {"B": {"A0": {"rise": entry(-6.0)}, "A1": {"rise": entry(6.0)}}}}
+    assert loads.worst_unseen(pins)["slew"]["worst_pct"] == 6.0
 
 
 # two-stage samples
@@ -103,10 +149,11 @@ def _values():
 
 def test_driver_samples_take_the_driver_output_edge():
     point = {"copies": 4, "wire_ff": 1.8, "slew_ps": 10.0, "kind": "fit"}
-    found = loads.driver_samples(point, _values(), _Arc("negative_unate"), NAND, "A")
+    found = loads.driver_samples(point, _values(), _Arc("negative_unate"), NAND, "A", "B1C1")
     assert [sample["edge"] for sample in found] == ["fall", "rise"]
+    assert {sample["state"] for sample in found} == {"B1C1"}
     assert found[0]["delay_ps"] == pytest.approx(10.0)
-    found = loads.driver_samples(point, _values(), _Arc("positive_unate"), NAND, "A")
+    found = loads.driver_samples(point, _values(), _Arc("positive_unate"), NAND, "A", "B1C1")
     assert [sample["edge"] for sample in found] == ["rise", "fall"]
 
 
@@ -119,7 +166,7 @@ def test_a_missing_or_garbled_two_stage_point_fails(value):
     else:
         values["slew_fall_1"] = value
     with pytest.raises(loads.LoadsError, match="slew_fall_1"):
-        loads.driver_samples(point, values, _Arc("negative_unate"), NAND, "A")
+        loads.driver_samples(point, values, _Arc("negative_unate"), NAND, "A", "B1C1")
 
 
 # files
@@ -128,14 +175,15 @@ def test_loads_file_reads_back_and_garbled_ones_fail(tmp_path):
     path = tmp_path / "loads.json"
     with pytest.raises(loads.LoadsError, match="missing"):
         loads.read(path)
-    pins = {NAND: {"A": {"rise": {"delay_ff": 0.5, "slew_ff": 0.7}, "fall": {"delay_ff": 0.45, "slew_ff": 0.62}}}}
+    pins = {NAND: {"A": {"B1C1": {"rise": {"delay_ff": 0.5, "slew_ff": 0.7},
+                                  "fall": {"delay_ff": 0.45, "slew_ff": 0.62}}}}}
     loads.write(path, "tt", pins, 10)
-    assert loads.read(path)[(NAND, "A", "fall")] == {"delay": 0.45, "slew": 0.62}
-    pins[NAND]["A"]["rise"]["slew_ff"] = -0.1
+    assert loads.read(path)[(NAND, "A", "B1C1", "fall")] == {"delay": 0.45, "slew": 0.62}
+    pins[NAND]["A"]["B1C1"]["rise"]["slew_ff"] = -0.1
     loads.write(path, "tt", pins, 10)
     with pytest.raises(loads.LoadsError, match="not usable"):
         loads.read(path)
-    path.write_text(json.dumps({"pins": {NAND: {"A": {"rise": {"delay_ff": 0.5}}}}}))
+    path.write_text(json.dumps({"pins": {NAND: {"A": {"B1C1": {"rise": {"delay_ff": 0.5}}}}}}))
     with pytest.raises(loads.LoadsError, match="garbled"):
         loads.read(path)
     path.write_text("{")
@@ -177,6 +225,22 @@ def test_a_stage_without_side_state_stands_for_every_state():
     stages = [chain.Stage("NOR2xp33_ASAP7_75t_R", "B", 1, 0.0)]
     found = two_stage.pairings_of([chain.Chain("judged", stages)])
     assert len(found) == len(cells.cell("NOR2xp33_ASAP7_75t_R").side_states("B"))
+
+
+def test_every_side_state_of_every_pin_is_benched_once():
+    benched = [(base, pin, cells.cell(two_stage.cell_name(base, "R")).side_state(pin, side) if side else
+                cells.cell(two_stage.cell_name(base, "R")).side_states(pin)[0])
+               for base, pin, side in two_stage.receivers() + two_stage.further_receivers()]
+    every = [(base, pin, state) for base in cells.CATALOGUE
+             for pin in cells.cell(two_stage.cell_name(base, "R")).inputs
+             for state in cells.cell(two_stage.cell_name(base, "R")).side_states(pin)]
+    assert sorted(map(repr, benched)) == sorted(map(repr, every))
+    # XOR2xp5 B with A = 1 is a further state, benched with the two further drivers only
+    assert ("XOR2xp5", "B", "A=1") in two_stage.further_receivers()
+    points = [point for point in two_stage.points("R", left_out=set())
+              if point["receiver"] == ("XOR2xp5", "B", "A=1")]
+    assert {point["driver"] for point in points} == set(two_stage.FURTHER_DRIVERS)
+    assert all(point["further"] for point in points)
 
 
 # choices
@@ -238,8 +302,10 @@ def test_written_capacitance_without_a_candidate_inside_the_path_limit():
 
 
 def test_bench_capacitance_is_the_pin_delay_load():
-    records = [{"cell": NAND, "pin": "A", "capacitance_ff": {"rise": 0.6, "fall": 0.6}}]
-    bench = {(NAND, "A", "rise"): {"delay": 0.52, "slew": 0.7}, (NAND, "A", "fall"): {"delay": 0.48, "slew": 0.6}}
+    records = [{"cell": NAND, "pin": "A", "side": "B=1 C=1", "label": "B1C1",
+                "capacitance_ff": {"rise": 0.6, "fall": 0.6}}]
+    bench = {(NAND, "A", "B1C1", "rise"): {"delay": 0.52, "slew": 0.7},
+             (NAND, "A", "B1C1", "fall"): {"delay": 0.48, "slew": 0.6}}
     assert capacitance.pin_values(records, "bench/pin", bench) == {"rise": 0.52, "fall": 0.48}
     with pytest.raises(capacitance.CapacitanceError, match="no two-stage delay load"):
         capacitance.pin_values(records, "bench/pin", {})

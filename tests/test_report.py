@@ -17,7 +17,7 @@ def edge(g, p, ratios):
 
 
 def arc(cell, pin, gate_ratios=(0.1, 0.2), table_ratio=0.3, points=3, kept=True):
-    return {"cell": cell, "pin": pin, "side": "-", "sense": "negative_unate",
+    return {"cell": cell, "pin": pin, "side": "-", "label": "none", "sense": "negative_unate",
             "capacitance_ff": {"rise": 0.62, "fall": 0.61},
             "gate": {"rise": edge(1.08, 2.51, gate_ratios), "fall": edge(0.92, 2.64, gate_ratios)},
             "worst_ratio": 0.3, "table_unseen_worst_ratio": table_ratio, "energy_unseen_worst_ratio": table_ratio / 2,
@@ -131,6 +131,19 @@ def test_fo4_energy_and_leakage_range_by_hand():
     assert rows[0]["fo4_energy_fj"] == pytest.approx(0.3 + 0.01 * 2.46 + 0.002 * 6.7, abs=1e-5)
     assert (rows[0]["leakage_low_nw"], rows[0]["leakage_high_nw"]) == (0.02, 0.05)
     assert rows[0]["energy_form"] == "short"
+
+
+def test_written_value_of_a_two_stage_candidate_needs_its_loads():
+    record = arc("INVx1_ASAP7_75t_R", "A")
+    bench = {("INVx1_ASAP7_75t_R", "A", "none", "rise"): {"delay": 0.5, "slew": 0.7},
+             ("INVx1_ASAP7_75t_R", "A", "none", "fall"): {"delay": 0.45, "slew": 0.6}}
+    rows = report.parameter_rows([document(record)], "bench/pin", bench)
+    assert (rows[0]["written_rise_ff"], rows[0]["written_fall_ff"]) == (0.5, 0.45)
+    # a pin with a table model whose loads are missing fails, naming the pin; one without is left blank
+    assert report.parameter_rows([document(record)], "bench/pin")[0]["written_rise_ff"] == ""
+    record["tables"] = {"delay_rise": {}}
+    with pytest.raises(report.ReportError, match="INVx1_ASAP7_75t_R pin A"):
+        report.parameter_rows([document(record)], "bench/pin")
 
 
 def test_missing_parameter_file_fails(tmp_path):

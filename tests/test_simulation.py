@@ -246,7 +246,7 @@ def test_written_capacitance_against_its_own_definition(build):
         per_ff = (lumped[1][edge].delay - lumped[0][edge].delay) / (0.1 * load)
         per_copy = (gate[5]["points"][edge].delay - gate[3]["points"][edge].delay) / 2
         effective = per_copy / per_ff
-        two_stage = bench[("NAND3xp33_ASAP7_75t_SL", "A", edge)]["delay"]
+        two_stage = bench[("NAND3xp33_ASAP7_75t_SL", "A", "B1C1", edge)]["delay"]
         share = int(aggregate) / 100 if definition == "blend" else 0.0
         second[edge] = {"charge": charge[edge], "effective": effective, "midpoint": (effective + charge[edge]) / 2,
                         "bench": two_stage,
@@ -319,7 +319,7 @@ def test_two_stage_point_against_a_plain_deck(runner, build):
     record = json.loads(report.shipped_model_path("tt", "INVx1_ASAP7_75t_R").read_text())["arcs"][0]
     tables = fit.table_models(record)
     measured = plain["node_slew"] * 1e12
-    by_hand = {edge: float(tables[f"slew_{edge}"](slew, 2 * bench[("NAND3xp33_ASAP7_75t_R", "C", edge)]["slew"]
+    by_hand = {edge: float(tables[f"slew_{edge}"](slew, 2 * bench[("NAND3xp33_ASAP7_75t_R", "C", "A1B1", edge)]["slew"]
                                                    + 0.6)) for edge in measure.EDGES}
     error, swapped = (100 * (by_hand[edge] / measured - 1) for edge in ("fall", "rise"))
     assert abs(error) < abs(swapped), (by_hand, measured)
@@ -329,7 +329,18 @@ def test_two_stage_point_against_a_plain_deck(runner, build):
 SLEW_HANDED_ON_PCT = 5.0
 DELAY_LOAD_PCT = 5.0
 
-PLAIN_COPIES = """* plain deck: INVx1_{flavour} into {count} copies of {receiver} {pin} ({side}), each driving one more
+# the driver's delay to the node for both input edges, the closing lines of the plain decks below
+DRIVER_DELAYS = """.tran 0.2p 1000p 0 1p
+.meas tran in_rise when v(a)=0.35 rise=1
+.meas tran node_fall when v(node)=0.35 fall=1
+.meas tran in_fall when v(a)=0.35 fall=1
+.meas tran node_rise when v(node)=0.35 rise=1
+.meas tran delay_fall param='node_fall-in_rise'
+.meas tran delay_rise param='node_rise-in_fall'
+.end
+"""
+
+PLAIN_COPIES = """* plain deck: INVx1_{flavour} into {what}
 .include "../../kit/7nm_TT.pm"
 .include "../../netlist/{flavour}/INVx1_ASAP7_75t_{flavour}.sp"
 .include "../../netlist/{flavour}/{receiver}.sp"
@@ -341,15 +352,7 @@ vlow low 0 0
 vin a 0 pwl(0 0 {rise} 500p 0.7 {fall})
 xdriver vss vdd a node INVx1_ASAP7_75t_{flavour}
 {copies}
-.tran 0.2p 1000p 0 1p
-.meas tran in_rise when v(a)=0.35 rise=1
-.meas tran node_fall when v(node)=0.35 fall=1
-.meas tran in_fall when v(a)=0.35 fall=1
-.meas tran node_rise when v(node)=0.35 rise=1
-.meas tran delay_fall param='node_fall-in_rise'
-.meas tran delay_rise param='node_rise-in_fall'
-.end
-"""
+""" + DRIVER_DELAYS
 
 
 def _plain_edges(shape, start, slew):
@@ -383,8 +386,8 @@ def _copies_deck(receiver, pin, side, count, rise, fall, flavour="SL"):
         lines.append(f"xcopy{index} {ports('node', f'copy{index}')} {receiver}")
         lines.append(f"xfar{index} {ports(f'copy{index}', f'far{index}')} {receiver}")
     text = " ".join(f"{name}={level}" for name, level in side.items())
-    return PLAIN_COPIES.format(count=count, receiver=receiver, pin=pin, side=text, rise=rise, fall=fall,
-                               copies="\n".join(lines), flavour=flavour)
+    return PLAIN_COPIES.format(what=f"{count} copies of {receiver} {pin} ({text}), each driving one more",
+                               receiver=receiver, rise=rise, fall=fall, copies="\n".join(lines), flavour=flavour)
 
 
 def _read_off_loads(build, receiver, pin, side):
@@ -416,14 +419,15 @@ def test_delay_load_against_one_and_four_real_copies(build, receiver, pin, side)
     from arc_effort import loads
     bench = loads.read(report.shipped_root() / "tt" / "loads.json")
     found = _read_off_loads(build, receiver, pin, side)
+    label = "".join(f"{name}{level}" for name, level in side.items())
     errors, swapped = [], []
     for edge, other in (("rise", "fall"), ("fall", "rise")):
         for count in (1, 4):
-            errors.append(100 * (bench[(receiver, pin, edge)]["delay"] / found[(count, edge)] - 1))
-            swapped.append(100 * (bench[(receiver, pin, other)]["delay"] / found[(count, edge)] - 1))
+            errors.append(100 * (bench[(receiver, pin, label, edge)]["delay"] / found[(count, edge)] - 1))
+            swapped.append(100 * (bench[(receiver, pin, label, other)]["delay"] / found[(count, edge)] - 1))
     print(f"{receiver} {pin}: read off {found}; errors {errors}; swapped {swapped}")
     # a swap is told apart where the fitted edges lie more than 20% apart, at four copies
-    split = abs(bench[(receiver, pin, "rise")]["delay"] / bench[(receiver, pin, "fall")]["delay"] - 1)
+    split = abs(bench[(receiver, pin, label, "rise")]["delay"] / bench[(receiver, pin, label, "fall")]["delay"] - 1)
     if split > 0.2:
         for index in (1, 3):
             assert abs(errors[index]) < abs(swapped[index]), (errors, swapped)
@@ -599,3 +603,60 @@ def test_opensta_stage_delay_against_one_real_copy(build):
     for edge in measure.EDGES:
         assert abs(errors[edge]) < abs(swapped[edge]), (reported, measured)
     misses.judge("test_opensta_stage_delay_against_one_real_copy", list(errors.values()), STAGE_DELAY_PCT)
+
+
+# the delay load of a further side state against a plain capacitor
+
+
+
+def _xor_copies(count):
+    cell = cells.cell("XOR2xp5_ASAP7_75t_R")
+    lines = []
+    for index in range(count):
+        nets = {"VSS": "vss", "VDD": "vdd", "A": "high", "B": "node", "Y": f"copy{index}"}
+        lines.append(f"xcopy{index} {' '.join(nets[port] for port in cell.ports)} XOR2xp5_ASAP7_75t_R")
+        lines.append(f"cload{index} copy{index} 0 1f")
+    return "\n".join(lines)
+
+
+def test_further_state_delay_load_against_a_plain_capacitor(build):
+    # INVx1_R at 20 ps into four copies of XOR2xp5_R B with A = 1, each copy into 1 fF, against a plain
+    # capacitor of equal 50% delay found by a search of its own decks, divided by four; neither deck reads a
+    # table. The other edge's two-stage load is the swapped case
+    from scipy import optimize
+
+    from arc_effort import loads
+    bench = loads.read(report.shipped_root() / "tt" / "loads.json")
+    fitted = {edge: bench[("XOR2xp5_ASAP7_75t_R", "B", "A1", edge)]["delay"] for edge in measure.EDGES}
+    shape = json.loads(report.shipped_model_path("tt", "INVx1_ASAP7_75t_R").read_text())["driver_shape"]
+    for name in ("INVx1_ASAP7_75t_R", "XOR2xp5_ASAP7_75t_R"):
+        kit.write_prepared(name, build)
+    rise, fall = _plain_edges(shape, 20.0, 20.0)
+    measures = ("delay_rise", "delay_fall")
+    folder = Path(build) / "run"
+    receiver = "XOR2xp5_ASAP7_75t_R"
+    copies = _run_plain(folder / "plain_further_copies", PLAIN_COPIES.format(
+        what=f"4 copies of {receiver} B (A=1), each into 1 fF", receiver=receiver, rise=rise, fall=fall,
+        copies=_xor_copies(4), flavour="R"), measures)
+    runs = []
+
+    def capacitor(value_ff):
+        runs.append(value_ff)
+        deck = PLAIN_COPIES.format(what=f"a capacitor of {value_ff:.6f} fF (the netlist of {receiver} unused)",
+                                   receiver=receiver, rise=rise, fall=fall, copies=f"cplain node 0 {value_ff:.6f}f",
+                                   flavour="R")
+        return _run_plain(folder / f"plain_further_capacitor_{len(runs)}", deck, measures)
+
+    found = {}
+    for edge in measure.EDGES:
+        target = copies[f"delay_{edge}"]
+        found[edge] = optimize.brentq(lambda value: capacitor(value)[f"delay_{edge}"] - target, 1.0, 6.0,
+                                      xtol=1e-4) / 4
+    errors = {edge: 100 * (fitted[edge] / found[edge] - 1) for edge in measure.EDGES}
+    swapped = {edge: 100 * (fitted[other] / found[edge] - 1) for edge, other in (("rise", "fall"), ("fall", "rise"))}
+    print(f"plain capacitor a copy {found} fF, two-stage loads {fitted} fF, errors {errors}, swapped {swapped}, "
+          f"{len(runs)} capacitor runs")
+    # the two edges lie apart by more than the errors, so a swap of the edges fails here
+    for edge in measure.EDGES:
+        assert abs(errors[edge]) < abs(swapped[edge]), (found, fitted)
+    misses.judge("test_further_state_delay_load_against_a_plain_capacitor", list(errors.values()), DELAY_LOAD_PCT)

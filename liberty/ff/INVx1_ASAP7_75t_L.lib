@@ -23,9 +23,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.63204;
-      rise_capacitance : 0.63667;
-      fall_capacitance : 0.62742;
+      capacitance : 0.62513;
+      rise_capacitance : 0.62997;
+      fall_capacitance : 0.62030;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }

@@ -23,9 +23,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.59192;
-      rise_capacitance : 0.59175;
-      fall_capacitance : 0.59208;
+      capacitance : 0.58449;
+      rise_capacitance : 0.58435;
+      fall_capacitance : 0.58463;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }

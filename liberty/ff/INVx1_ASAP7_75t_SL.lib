@@ -23,9 +23,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.67248;
-      rise_capacitance : 0.68059;
-      fall_capacitance : 0.66437;
+      capacitance : 0.66604;
+      rise_capacitance : 0.67466;
+      fall_capacitance : 0.65743;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }

@@ -53,9 +53,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.51099;
-      rise_capacitance : 0.49109;
-      fall_capacitance : 0.53089;
+      capacitance : 0.50183;
+      rise_capacitance : 0.48112;
+      fall_capacitance : 0.52253;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
       internal_power () {
@@ -99,9 +99,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.48829;
-      rise_capacitance : 0.48189;
-      fall_capacitance : 0.49470;
+      capacitance : 0.48192;
+      rise_capacitance : 0.47464;
+      fall_capacitance : 0.48920;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
       internal_power () {
@@ -145,9 +145,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.50744;
-      rise_capacitance : 0.50783;
-      fall_capacitance : 0.50706;
+      capacitance : 0.50225;
+      rise_capacitance : 0.50191;
+      fall_capacitance : 0.50259;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
       internal_power () {

@@ -53,9 +53,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.48017;
-      rise_capacitance : 0.46479;
-      fall_capacitance : 0.49555;
+      capacitance : 0.47172;
+      rise_capacitance : 0.45563;
+      fall_capacitance : 0.48781;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
       internal_power () {
@@ -99,9 +99,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.45282;
-      rise_capacitance : 0.44293;
-      fall_capacitance : 0.46270;
+      capacitance : 0.44641;
+      rise_capacitance : 0.43499;
+      fall_capacitance : 0.45783;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
       internal_power () {
@@ -145,9 +145,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.47377;
-      rise_capacitance : 0.46934;
-      fall_capacitance : 0.47821;
+      capacitance : 0.46806;
+      rise_capacitance : 0.46193;
+      fall_capacitance : 0.47419;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
       internal_power () {

@@ -53,9 +53,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.54536;
-      rise_capacitance : 0.51496;
-      fall_capacitance : 0.57577;
+      capacitance : 0.53575;
+      rise_capacitance : 0.50465;
+      fall_capacitance : 0.56685;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
       internal_power () {
@@ -99,9 +99,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.51997;
-      rise_capacitance : 0.50832;
-      fall_capacitance : 0.53162;
+      capacitance : 0.51354;
+      rise_capacitance : 0.50170;
+      fall_capacitance : 0.52537;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
       internal_power () {
@@ -145,9 +145,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.54208;
-      rise_capacitance : 0.54800;
-      fall_capacitance : 0.53617;
+      capacitance : 0.53719;
+      rise_capacitance : 0.54320;
+      fall_capacitance : 0.53118;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
       internal_power () {

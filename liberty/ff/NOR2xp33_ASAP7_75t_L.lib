@@ -33,9 +33,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.35064;
-      rise_capacitance : 0.35501;
-      fall_capacitance : 0.34626;
+      capacitance : 0.34661;
+      rise_capacitance : 0.35194;
+      fall_capacitance : 0.34128;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
       internal_power () {
@@ -55,9 +55,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.35245;
-      rise_capacitance : 0.36867;
-      fall_capacitance : 0.33622;
+      capacitance : 0.34596;
+      rise_capacitance : 0.36309;
+      fall_capacitance : 0.32884;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
       internal_power () {

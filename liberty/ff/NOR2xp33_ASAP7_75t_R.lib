@@ -33,9 +33,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.32860;
-      rise_capacitance : 0.33617;
-      fall_capacitance : 0.32102;
+      capacitance : 0.32429;
+      rise_capacitance : 0.33359;
+      fall_capacitance : 0.31498;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
       internal_power () {
@@ -55,9 +55,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.33221;
-      rise_capacitance : 0.34517;
-      fall_capacitance : 0.31926;
+      capacitance : 0.32590;
+      rise_capacitance : 0.33984;
+      fall_capacitance : 0.31197;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
       internal_power () {

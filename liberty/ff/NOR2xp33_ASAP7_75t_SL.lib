@@ -33,9 +33,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.36970;
-      rise_capacitance : 0.37249;
-      fall_capacitance : 0.36692;
+      capacitance : 0.36595;
+      rise_capacitance : 0.36921;
+      fall_capacitance : 0.36270;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
       internal_power () {
@@ -55,9 +55,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.37221;
-      rise_capacitance : 0.39163;
-      fall_capacitance : 0.35279;
+      capacitance : 0.36526;
+      rise_capacitance : 0.38574;
+      fall_capacitance : 0.34477;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
       internal_power () {

@@ -33,9 +33,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 1.08637;
-      rise_capacitance : 1.09516;
-      fall_capacitance : 1.07758;
+      capacitance : 1.08231;
+      rise_capacitance : 1.09096;
+      fall_capacitance : 1.07367;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }
@@ -43,9 +43,9 @@
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.96497;
-      rise_capacitance : 1.00346;
-      fall_capacitance : 0.92648;
+      capacitance : 0.97148;
+      rise_capacitance : 1.00854;
+      fall_capacitance : 0.93441;
       driver_waveform_rise : "arc_effort_chain";
       driver_waveform_fall : "arc_effort_chain";
     }

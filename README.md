@@ -27,7 +27,7 @@ The command line is `.venv/bin/arc-effort`. Every subcommand takes `--corner tt`
 | subcommand | use |
 |---|---|
 | `characterise CELL...` | measures, fits and judges every arc of the cells and writes `build/model/CORNER/FLAVOUR/CELL.json` |
-| `correction` | runs the two-stage benches (every pin of the catalogue as receiver, leaving out every pairing that a judged chain's stage uses), fits every pin's delay and slew load and each form of the edge-shape correction, judges them at two-stage points that the fit never saw, benches every tuning chain once, chooses the pin model and the form together on those runs, prints the split of the stage errors and the bracket's coverage of the unseen two-stage points, and writes `build/model/CORNER/loads.json` and `build/model/CORNER/correction.json` |
+| `correction` | runs the two-stage benches (every pin of the catalogue as receiver in every side state, leaving out every pairing that a judged chain's stage uses), fits the delay and slew load of every pin and side state and each form of the edge-shape correction, judges them at two-stage points that the fit never saw, benches every tuning chain once, chooses the pin model and the form together on those runs, prints the split of the stage errors and the bracket's coverage of the unseen two-stage points, and writes `build/model/CORNER/loads.json` and `build/model/CORNER/correction.json` |
 | `capacitance` | writes a library for every candidate definition of the pin capacitance (the blends of the midpoint with the two-stage delay load among them), times the chains under `tests/cases/tuning` with OpenSTA on each and in ngspice, prints each family's timed count and every chain refused under its pending row, and writes the choice to `build/reports/capacitance_CORNER.json`; a tuning chain that is not timed and that no pending row names, or a family with fewer than 16 timed chains, fails the command |
 | `ranges FLAVOUR...` | runs the range pass of the flavours at the corner and writes `build/model/CORNER/ranges_FLAVOUR.json`, which the table pass reads |
 | `sweep CELL...` | runs the DC transfer bench of every arc at TT at supplies from 0.10 to 0.80 V, finds the lowest supply with a gain of 1, and writes `supply_sweep.csv`, `supply_lowest.csv` and one picture per flavour under `build/reports/` |

@@ -9,7 +9,7 @@ The files here are copies that `make publish` takes from `build/` after `make`, 
 | `histograms_CORNER.txt` | counts of the unseen-point errors per flavour and per arc class, for the gate-load and the table form |
 | `spreads_CORNER.json` | tau and p against their independent estimates |
 | `capacitance_CORNER.json` | the written pin-capacitance definition, the rule that chose it, the line printed for a pick at an end of the blend range, each family's timed count and every tuning chain refused under its pending row, each candidate's path and node-slew errors on the tuning chains, and its path errors per drawn set |
-| `correction_CORNER.json` | the edge-shape correction and the pin model: the constant of every form per flavour, its residuals at the two-stage fit and unseen points, the path errors of every pair of pin model and form on the tuning chains (each benched once), each family's timed count, the chosen pair, the split of the stage errors on the tuning chains per band of charge load, and the bracket's coverage of the two-stage points that the fit left out (the pin loads themselves are in `models/CORNER/loads.json`) |
+| `correction_CORNER.json` | the edge-shape correction and the pin model: the constant of every form per flavour, its residuals at the two-stage fit and unseen points, the path errors of every pair of pin model and form on the tuning chains (each benched once), each family's timed count, the chosen pair, the split of the stage errors on the tuning chains per band of charge load, the bracket's coverage of the two-stage points that the fit left out, the count of two-stage runs and of those for the further side states, and the worst delay and slew load errors at the unseen points with their pin and state (the pin loads themselves, per pin, side state and edge, are in `models/CORNER/loads.json`) |
 | `chains_CORNER.csv` | one row per judged chain and input edge: the path delay in ngspice, the calculator's estimate with the low and high ends of its bracket and its timings on C_eff and on C_in loads alone, OpenSTA on the written and on the kit's Liberty, the signed errors against ngspice, and whether ngspice lies inside the bracket |
 | `chain_stages_CORNER.csv` | one row per stage of those paths: the delay and the output slew of each stage in ngspice, by the calculator, and by OpenSTA on both libraries, the stage's charge load and ngspice's input slew, and the estimate's error split into its table, load and slew-in parts for delay and for output slew |
 | `supply_sweep.csv` | VOL, VOH, the switching threshold, VIL, VIH, NML and NMH of every arc and flavour at TT at supplies from 0.10 to 0.80 V, with the peak gain and whether the curve has noise margins |
