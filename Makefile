@@ -8,6 +8,9 @@ BASES := INVx1 NAND3xp33 NOR2xp33 AOI22xp5 XOR2xp5 MAJIxp5
 FLAVOURS := R L SL
 CELLS := $(foreach flavour,$(FLAVOURS),$(foreach base,$(BASES),$(base)_ASAP7_75t_$(flavour)))
 CHAINS_FROM :=
+# a prefix of the check's steps, for a measurement of each step's time, for example
+# TIMED='/usr/bin/time -f "step %e s wall, %U s user, %S s system: %C"'
+TIMED ?=
 
 # the CI sample: every corner in one flavour, every cell kind at least once
 SAMPLE_tt := R INVx1 NAND3xp33 NOR2xp33
@@ -17,7 +20,7 @@ sample_flavour = $(firstword $(SAMPLE_$(1)))
 sample_cells = $(foreach base,$(wordlist 2,9,$(SAMPLE_$(1))),$(base)_ASAP7_75t_$(call sample_flavour,$(1)))
 
 .PHONY: all corner venv pins ranges characterise correction capacitance liberty library report chains mapping \
-	sample publish test check clean
+	sample publish test refit refit-cases check clean
 
 # every cell at every corner, then the chain check on the fresh models
 all: $(VENV)/ready
@@ -74,36 +77,45 @@ report: $(VENV)/ready
 	$(TOOL) --build $(BUILD) report --corner $(CORNER)
 
 chains: $(VENV)/ready
-	for corner in $(CORNERS); do $(TOOL) --build $(BUILD) chains --corner $$corner $(CHAINS_FROM) || exit 1; done
+	for corner in $(CORNERS); do $(TIMED) $(TOOL) --build $(BUILD) chains --corner $$corner $(CHAINS_FROM) || exit 1; done
 
 mapping: $(VENV)/ready
-	for corner in $(CORNERS); do $(TOOL) --build $(BUILD) map --corner $$corner || exit 1; done
+	for corner in $(CORNERS); do $(TIMED) $(TOOL) --build $(BUILD) map --corner $$corner || exit 1; done
 
 # the sample characterised afresh after the range pass of its flavour and corner over all arcs
 sample: $(VENV)/ready
-	$(TOOL) --build $(BUILD) ranges --corner tt $(call sample_flavour,tt)
-	$(TOOL) --build $(BUILD) ranges --corner ff $(call sample_flavour,ff)
-	$(TOOL) --build $(BUILD) ranges --corner ss $(call sample_flavour,ss)
-	$(TOOL) --build $(BUILD) characterise --corner tt $(call sample_cells,tt)
-	$(TOOL) --build $(BUILD) characterise --corner ff $(call sample_cells,ff)
-	$(TOOL) --build $(BUILD) characterise --corner ss $(call sample_cells,ss)
-	$(TOOL) --build $(BUILD) sweep --corner tt $(call sample_cells,tt)
-	$(TOOL) --build $(BUILD) sizing --corner tt $(call sample_flavour,tt)
-	$(MAKE) library
-	for corner in $(CORNERS); do $(TOOL) --build $(BUILD) report --corner $$corner || exit 1; done
-	$(TOOL) --build $(BUILD) flavours --write > /dev/null
+	$(TIMED) $(TOOL) --build $(BUILD) ranges --corner tt $(call sample_flavour,tt)
+	$(TIMED) $(TOOL) --build $(BUILD) ranges --corner ff $(call sample_flavour,ff)
+	$(TIMED) $(TOOL) --build $(BUILD) ranges --corner ss $(call sample_flavour,ss)
+	$(TIMED) $(TOOL) --build $(BUILD) characterise --corner tt $(call sample_cells,tt)
+	$(TIMED) $(TOOL) --build $(BUILD) characterise --corner ff $(call sample_cells,ff)
+	$(TIMED) $(TOOL) --build $(BUILD) characterise --corner ss $(call sample_cells,ss)
+	$(TIMED) $(TOOL) --build $(BUILD) sweep --corner tt $(call sample_cells,tt)
+	$(TIMED) $(TOOL) --build $(BUILD) sizing --corner tt $(call sample_flavour,tt)
+	$(TIMED) $(MAKE) library
+	for corner in $(CORNERS); do $(TIMED) $(TOOL) --build $(BUILD) report --corner $$corner || exit 1; done
+	$(TIMED) $(TOOL) --build $(BUILD) flavours --write > /dev/null
 
 # the shipped set: per-cell Liberty, models and reports of every corner
 publish: $(VENV)/ready
 	for corner in $(CORNERS); do $(TOOL) --build $(BUILD) publish --corner $$corner || exit 1; done
 
+# the tests on every usable core, each test file on one worker, so that a file's fixtures are made once
 test: $(VENV)/ready
-	$(VENV)/bin/python -m pytest -q tests
+	$(TIMED) $(VENV)/bin/python -m pytest -q -n auto --dist loadfile tests
+
+# the refit tests over every fresh model of a full build instead of the committed refit cases
+refit: $(VENV)/ready
+	ARC_EFFORT_REFIT=build $(VENV)/bin/python -m pytest -q tests/test_same_fit.py -k refits_the_same
+
+# the refit cases of the tests, written from the fresh models of a full build
+refit-cases: $(VENV)/ready
+	$(TOOL) --build $(BUILD) refit-cases
 
 check: sample
 	$(MAKE) chains mapping
 	$(MAKE) test
-	signoff run signoff/arc-effort.toml
+	$(TIMED) signoff run signoff/arc-effort.toml
 
 clean:
 	rm -rf $(BUILD)

@@ -604,6 +604,24 @@ def _unseen_key(slew, load):
     return round(float(slew), 4), round(float(load), 5)
 
 
+# the arcs that the refit tests refit: a staged form (XOR2xp5_R A at SS, B = 0), and a split form with
+# energies at their knees (INVx1_R A at TT); each case holds every side state of its pin, because the grid of
+# a pin is shared by its states
+REFIT_CASES = (("ss", "XOR2xp5_ASAP7_75t_R", "A"), ("tt", "INVx1_ASAP7_75t_R", "A"))
+
+
+def pin_case(document, pin):
+    """A copy of a built model that holds the arcs of one pin only, with every measured value for a refit."""
+    arcs = [record for record in document["arcs"] if record["pin"] == pin]
+    if not arcs:
+        raise fit.FitError(f"{document['cell']} has no arc of pin {pin}")
+    missing = [record["side"] for record in arcs if "fit_points" not in record]
+    if missing:
+        raise fit.FitError(f"{document['cell']} {pin}: the arcs of {', '.join(missing)} hold no measured values; "
+                           f"a refit case needs a fresh model of the build")
+    return {**copy.deepcopy(document), "arcs": copy.deepcopy(arcs)}
+
+
 def refit(documents, workers=1, judged=True):
     """Fit, grid and judge the arcs of built models again from the values that their runs measured, without a
     run. A grid that asks for an unseen point that the build did not run fails, naming the point. Unjudged, the

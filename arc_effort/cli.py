@@ -557,6 +557,28 @@ def command_deck(arguments):
     return 0
 
 
+def command_refit_cases(arguments):
+    """The refit tests' cases, written from the fresh models of a full build."""
+    from . import characterise, fit
+    out = Path(arguments.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for corner, name, pin in characterise.REFIT_CASES:
+        source = report.model_path(arguments.build, corner, name)
+        if not source.is_file():
+            print(f"error: {name} has no fresh model at {corner} ({source}); run make first", file=sys.stderr)
+            return 2
+        try:
+            case = characterise.pin_case(json.loads(source.read_text()), pin)
+        except fit.FitError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 2
+        case["generated_by"] = "arc-effort refit-cases, from the fresh model of a full make; do not edit"
+        path = out / f"{corner}_{name}_{pin}.json"
+        path.write_text(json.dumps(case, indent=1) + "\n")
+        print(f"wrote {path}: {len(case['arcs'])} arcs of {name} {pin} at {corner}")
+    return 0
+
+
 FRESH = "read the fresh models of the build folder instead of the shipped ones"
 
 
@@ -605,6 +627,9 @@ def main(argv=None):
     step.add_argument("--seed", type=int, required=True)
     step.add_argument("--count", type=int, default=20)
     add("map", command_map, "map the ripple adder onto every merged library and prove it equal", workers=False)
+    step = add("refit-cases", command_refit_cases, "write the refit tests' cases from the fresh models of a full "
+               "build", workers=False, corner=False)
+    step.add_argument("--out", default="tests/cases/refit")
     step = add("deck", command_deck, "print one rendered deck with one run's values, for ngspice -b", workers=False)
     step.add_argument("cell")
     step.add_argument("pin")

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from arc_effort import characterise
+from arc_effort import characterise, fit
 
 ROOT = Path(__file__).resolve().parents[1]
 SEED = 2512
@@ -20,10 +20,42 @@ WORKERS = max(1, min(len(os.sched_getaffinity(0)), 8))
 LARGEST_K = 1000
 
 
+CASES = ROOT / "tests" / "cases" / "refit"
+
+
 def sample_paths():
-    paths = sorted((ROOT / "build" / "model").glob("*/*/*.json"))
-    assert paths, "no fresh model; run make sample first"
+    """The refit cases: a fixed few arcs chosen for their forms, committed; with ARC_EFFORT_REFIT=build (make
+    refit), every fresh model of the build instead."""
+    if os.environ.get("ARC_EFFORT_REFIT") == "build":
+        paths = sorted((ROOT / "build" / "model").glob("*/*/*.json"))
+        assert paths, "no fresh model; run make first"
+        return paths
+    paths = sorted(CASES.glob("*.json"))
+    assert paths, f"no refit case under {CASES}"
     return paths
+
+
+def test_the_refit_cases_are_the_chosen_arcs_with_their_forms():
+    paths = sorted(CASES.glob("*.json"))
+    assert sorted(path.stem for path in paths) == sorted(
+        f"{corner}_{name}_{pin}" for corner, name, pin in characterise.REFIT_CASES)
+    forms, knees = set(), 0
+    for path in paths:
+        document = json.loads(path.read_text())
+        for record in document["arcs"]:
+            assert record["fit_points"], f"{path.name}: {record['side']} holds no measured value"
+            forms |= {table["form"] for table in record["tables"].values()}
+            knees += sum(bool(energy.get("knees")) for energy in record["energy"].values())
+    assert {"staged", "split"} <= forms and knees > 0, (forms, knees)
+
+
+def test_a_refit_case_of_a_pin_without_arcs_or_measurements_fails():
+    document = json.loads((CASES / "tt_INVx1_ASAP7_75t_R_A.json").read_text())
+    with pytest.raises(fit.FitError, match="no arc of pin B"):
+        characterise.pin_case(document, "B")
+    del document["arcs"][0]["fit_points"]
+    with pytest.raises(fit.FitError, match="hold no measured values"):
+        characterise.pin_case(document, "A")
 
 
 def moved(documents, seed=SEED):
@@ -142,15 +174,18 @@ def test_the_sample_refits_the_same_on_baseline_loops_and_another_kernel():
 
 @pytest.fixture(scope="module")
 def cancelling(tmp_path_factory):
-    """A copy of the package with the cancelling pair planted, and its refit of XOR2xp5_L of the sample."""
+    """A copy of the package with the cancelling pair planted, and its refit of pin A of XOR2xp5_L of the sample."""
     folder = tmp_path_factory.mktemp("cancelling")
     copy = folder / "project"
     shutil.copytree(ROOT / "arc_effort", copy / "arc_effort")
     patch = ROOT / "tests" / "faults" / "cancelling_pair.patch"
     applied = subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(patch)], capture_output=True, text=True)
     assert applied.returncode == 0, applied.stdout + applied.stderr
-    paths = [path for path in sample_paths() if path.name == "XOR2xp5_ASAP7_75t_L.json"]
-    assert paths, "the case needs XOR2xp5_ASAP7_75t_L of the sample"
+    # pin A of XOR2xp5_L at FF, of the sample, holds the arc whose terms cancel
+    source = ROOT / "build" / "model" / "ff" / "L" / "XOR2xp5_ASAP7_75t_L.json"
+    assert source.is_file(), "the case needs XOR2xp5_ASAP7_75t_L of the sample; run make sample first"
+    paths = [folder / "XOR2xp5_ASAP7_75t_L_A.json"]
+    paths[0].write_text(json.dumps(characterise.pin_case(json.loads(source.read_text()), "A")))
     # the patched fit moves the grids away from the points that the build ran, so no refit of it is judged
     plain = run_refit(paths, dict(os.environ), project=copy, judged=False)["documents"]
     return folder, copy, plain

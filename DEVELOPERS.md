@@ -23,14 +23,16 @@ Accuracy gates never stand on the list. `tests/test_pending.py` fails when a row
 - Decks name project files by paths relative to the run folder, so that a copy of the project at another path finds the same cache keys.
 - `duplicates --change` is run before a commit.
 - A change that moves the tables or the parameters is followed by `make` and `make publish`, and `liberty/`, `models/` and `reports/` are committed with it. The `[[rebuilt]]` entries and `tests/test_published.py` hold the committed copies to the ones that `make check` builds from the CI sample.
-- A fit must give the same forms, grids and tables on every host. `tests/test_same_fit.py` refits the fresh sample with its measured values moved in their last bits and on numpy's baseline loops with another OpenBLAS kernel; a new form or parameter comes with a pull or a bound that fixes every direction the points leave free, and a new choice in the fit with a stated margin.
+- A fit must give the same forms, grids and tables on every host. `tests/test_same_fit.py` refits the committed refit cases with their measured values moved in their last bits and on numpy's baseline loops with another OpenBLAS kernel, and `make refit` does the same over a full build; a change of the fit writes the cases again with `make refit-cases` after `make`; a new form or parameter comes with a pull or a bound that fixes every direction the points leave free, and a new choice in the fit with a stated margin.
 - The fit depends on the versions of NumPy and SciPy, so every package is pinned in `constraints.txt`. A new version is taken by editing the pin, rebuilding `.venv`, running `make pins`, `make` and `make publish`, and committing the pins with the shipped set that they made.
 
 ## Useful commands
 
 | command | use |
 |---|---|
-| `make test` | unit and simulation tests only |
+| `make test` | unit and simulation tests only, on every usable core (pytest-xdist) |
+| `make refit` | the refit tests over every fresh model of a full build, after `make` |
+| `make refit-cases` | the refit tests' cases written again from a full build, after a change of the fit |
 | `signoff run signoff/arc-effort.toml --only arcs -v` | the re-simulation of the tables alone |
 | `.venv/bin/arc-effort deck NAND3xp33_ASAP7_75t_R A --slew 40 --load 2` | one table-bench deck to run with `ngspice -b` |
 | `ARC_EFFORT_WORKERS=2 make check` | the CI job on two workers, as on a two-core machine |
