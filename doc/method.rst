@@ -149,7 +149,7 @@ A fit must be a function of the measured values alone, because numpy and OpenBLA
    * - one BLAS thread
      - every table fit runs inside a limit of one thread on every loaded BLAS library (``threadpoolctl``), in the package and not only in make
 
-``tests/test_same_fit.py`` holds a fixed few arcs, chosen for their forms, to these rules in ``make test``: the refit cases under ``tests/cases/refit``, written from the fresh models of a full build by ``arc-effort refit-cases``, which hold XOR2xp5_R A at SS (the staged form on both delay tables with B = 0) and INVx1_R A at TT (the split form of its falling slew, energies with their knees), each with every side state of its pin, because a pin's grid is shared by its states. Every measured value of the cases, fit points and unseen points, is multiplied by 1 + k 1e-12, with k a whole number from -1000 to 1000 drawn with seed 2512, and the cases are fitted, gridded and judged again without a run (``characterise.refit``). Before the budget change the test refitted the whole CI sample; ``make refit`` runs the same refits over every fresh model of a full build. The same refit runs once more in a process whose numpy is limited to its baseline loops (every dispatched feature that the host has named in ``NPY_DISABLE_CPU_FEATURES``) and whose OpenBLAS runs another kernel (``OPENBLAS_CORETYPE=Prescott``, or ``Nehalem`` where Prescott's is the host's own). Against the sample as built, the forms, the arcs kept, the written grids and the unseen points that they ask for must be equal, every table value on the grid must agree within 1e-6 of its value (of 1 fs under it), and every parameter within 1e-3 of its value or of its pull's unit (knees in log). The parameters show a free direction where the table values hardly move. A copy of the package patched with ``tests/faults/cancelling_pair.patch``, which brings the cancelling pair back without a pull, must fail both refits of pin A of XOR2xp5_L at FF of the sample, moved and on baseline loops.
+``tests/test_same_fit.py`` holds a fixed few arcs, chosen for their forms, to these rules in ``make test``: the refit cases under ``tests/cases/refit``, written from the fresh models of a full build by ``arc-effort refit-cases``, which hold XOR2xp5_R A at SS (the staged form on both delay tables with B = 0) and INVx1_R A at TT (the split form of its falling slew, energies with their knees), each with every side state of its pin, because a pin's grid is shared by its states. Every measured value of the cases, fit points and unseen points, is multiplied by 1 + k 1e-12, with k a whole number from -1000 to 1000 drawn with seed 2512, and the cases are fitted, gridded and judged again without a run (``characterise.refit``). Before the budget change the test refitted the whole CI sample; ``make refit`` runs the same refits over every fresh model of a full build. The same refit runs once more in a process whose numpy is limited to its baseline loops (every dispatched feature that the host has named in ``NPY_DISABLE_CPU_FEATURES``) and whose OpenBLAS runs another kernel (``OPENBLAS_CORETYPE=Prescott``, or ``Nehalem`` where Prescott's is the host's own). Against the sample as built, the forms, the arcs kept, the written grids and the unseen points that they ask for must be equal, every table value on the grid must agree within 1e-6 of its value (of 1 fs under it), and every parameter within 1e-3 of its value or of its pull's unit (knees in log). The parameters show a free direction where the table values hardly move. A copy of the package patched with ``tests/faults/cancelling_pair.patch``, which brings the cancelling pair back without a pull, must fail both refits of XOR2xp5_L A with B = 0 at FF of the sample, moved and on baseline loops (an unjudged refit needs no other state of the pin).
 
 Ranges and grid
 ---------------

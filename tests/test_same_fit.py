@@ -174,18 +174,22 @@ def test_the_sample_refits_the_same_on_baseline_loops_and_another_kernel():
 
 @pytest.fixture(scope="module")
 def cancelling(tmp_path_factory):
-    """A copy of the package with the cancelling pair planted, and its refit of pin A of XOR2xp5_L of the sample."""
+    """A copy of the package with the cancelling pair planted, and its refit of XOR2xp5_L A (B = 0) of the sample."""
     folder = tmp_path_factory.mktemp("cancelling")
     copy = folder / "project"
     shutil.copytree(ROOT / "arc_effort", copy / "arc_effort")
     patch = ROOT / "tests" / "faults" / "cancelling_pair.patch"
     applied = subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(patch)], capture_output=True, text=True)
     assert applied.returncode == 0, applied.stdout + applied.stderr
-    # pin A of XOR2xp5_L at FF, of the sample, holds the arc whose terms cancel
+    # XOR2xp5_L A with B = 0 at FF, of the sample, is the arc whose terms cancel; an unjudged refit needs no
+    # other state of the pin
     source = ROOT / "build" / "model" / "ff" / "L" / "XOR2xp5_ASAP7_75t_L.json"
     assert source.is_file(), "the case needs XOR2xp5_ASAP7_75t_L of the sample; run make sample first"
-    paths = [folder / "XOR2xp5_ASAP7_75t_L_A.json"]
-    paths[0].write_text(json.dumps(characterise.pin_case(json.loads(source.read_text()), "A")))
+    case = characterise.pin_case(json.loads(source.read_text()), "A")
+    case["arcs"] = [record for record in case["arcs"] if record["side"] == "B=0"]
+    assert case["arcs"], "XOR2xp5_ASAP7_75t_L has no arc of A with B = 0"
+    paths = [folder / "XOR2xp5_ASAP7_75t_L_A_B0.json"]
+    paths[0].write_text(json.dumps(case))
     # the patched fit moves the grids away from the points that the build ran, so no refit of it is judged
     plain = run_refit(paths, dict(os.environ), project=copy, judged=False)["documents"]
     return folder, copy, plain
@@ -289,8 +293,7 @@ def test_a_refit_of_a_garbled_fit_point_fails():
 
 
 def test_a_refit_whose_grid_asks_for_an_unrun_point_fails():
-    path = sample_paths()[0]
-    document = json.loads(path.read_text())
+    document = json.loads((CASES / "tt_INVx1_ASAP7_75t_R_A.json").read_text())
     for record in document["arcs"]:
         record["unseen_points"] = record["unseen_points"][1:]
     with pytest.raises(characterise.fit.FitError, match="did not run"):
