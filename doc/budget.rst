@@ -72,11 +72,11 @@ Times
 
 Hosts differ in speed, so every two-core time from the twelfth column on is given beside the time of one fixed ngspice run on the same host (``../shared/tools/reference-run``, run by hand before the CI run; CI never calls it). The budget is the two-core time scaled to a slow host whose reference run takes 16 s: the two-core time times 16 s over the host's reference time. It must stay at 40 minutes or under; past 50 minutes the sample shrinks by whole cells and the plan is reviewed again. No unseen point, fault, judged chain or ``signoff`` item is cut to meet it.
 
-Every ``.ci/run`` below ran on a fresh clone with an empty cache and an empty HOME, under ``/usr/bin/time -v``. The first two ran at the same time, pinned with ``taskset``, one on cores 0 and 1 and one on cores 2 to 7 of the eight-core machine, with AOI22xp5_SL still in the SS sample. The third ran pinned to cores 0 and 1 of a later eight-core machine of the same kind, at commit 99a2888, beside the full ``make`` on cores 2 to 7. The fourth ran unpinned and alone on all eight cores of that machine, at commit b2fa9fb, which later commits change only in their documents. The fifth ran pinned to cores 0 and 1 at commit 5807f3a, the release 1.0.0 set fitted with the staged form and the refinement of every fit, beside the release build and its sign-off on cores 2 to 7. The sixth and seventh ran at the same time at commit da409f9, the release 1.0.1 set, one pinned to cores 0 and 1 and one to cores 2 to 7 of a later eight-core machine of the same kind. The eighth ran unpinned on all eight cores at commit d7a02f6, the first build of release 1.1.0, beside the refits of ``tests/test_same_fit.py`` over all 54 models on the same cores for its first minutes, and the ninth pinned to cores 0 and 1 at commit 690b97d, which differs from the released set only in the leakage values, beside a full ``make`` and the release sign-off on cores 2 to 7. The tenth and eleventh ran at the same time at commit 8927ae9, the light paths, on cores 0 and 1 and on cores 2 to 7. The twelfth ran pinned to cores 0 and 1 at commit b162e84, the tuning families, beside the build of the pin loads per side state on cores 2 to 7; a six-core run started beside it was stopped to free those cores. The worker count follows the usable cores.
+Every ``.ci/run`` below ran on a fresh clone with an empty cache and an empty HOME, under ``/usr/bin/time -v``. The first two ran at the same time, pinned with ``taskset``, one on cores 0 and 1 and one on cores 2 to 7 of the eight-core machine, with AOI22xp5_SL still in the SS sample. The third ran pinned to cores 0 and 1 of a later eight-core machine of the same kind, at commit 99a2888, beside the full ``make`` on cores 2 to 7. The fourth ran unpinned and alone on all eight cores of that machine, at commit b2fa9fb, which later commits change only in their documents. The fifth ran pinned to cores 0 and 1 at commit 5807f3a, the release 1.0.0 set fitted with the staged form and the refinement of every fit, beside the release build and its sign-off on cores 2 to 7. The sixth and seventh ran at the same time at commit da409f9, the release 1.0.1 set, one pinned to cores 0 and 1 and one to cores 2 to 7 of a later eight-core machine of the same kind. The eighth ran unpinned on all eight cores at commit d7a02f6, the first build of release 1.1.0, beside the refits of ``tests/test_same_fit.py`` over all 54 models on the same cores for its first minutes, and the ninth pinned to cores 0 and 1 at commit 690b97d, which differs from the released set only in the leakage values, beside a full ``make`` and the release sign-off on cores 2 to 7. The tenth and eleventh ran at the same time at commit 8927ae9, the light paths, on cores 0 and 1 and on cores 2 to 7. The twelfth ran pinned to cores 0 and 1 at commit b162e84, the tuning families, beside the build of the pin loads per side state on cores 2 to 7; a six-core run started beside it was stopped to free those cores. Its reference run, 15.25 s, was taken beside other runs on the remaining cores. The thirteenth ran pinned to cores 0 and 1 at commit fe18bca, the pin loads per side state, beside refit runs on cores 2 to 7. The fourteenth ran pinned to cores 0 and 1 at commit 1cad2d5, with the tests on every core and the refit tests on two committed pins, alone on the machine; its reference run was taken on the idle machine just before and twice just after it. The worker count follows the usable cores.
 
 .. list-table::
    :header-rows: 1
-   :widths: 15 8 8 8 8 8 8 8 8 8 8 8 8
+   :widths: 15 7 7 7 7 7 7 7 7 7 7 7 7 7 7
 
    * - measure
      - 2 cores, with AOI22xp5_SL
@@ -91,6 +91,8 @@ Every ``.ci/run`` below ran on a fresh clone with an empty cache and an empty HO
      - 6 cores, light paths
      - 2 cores, light paths
      - 2 cores, tuning families
+     - 2 cores, pin loads per side state
+     - 2 cores, tests on every core
    * - ``.ci/run`` whole
      - 51 min 50 s
      - 22 min 23 s
@@ -104,6 +106,8 @@ Every ``.ci/run`` below ran on a fresh clone with an empty cache and an empty HO
      - 16 min 33 s
      - 29 min 40 s
      - 60 min 9 s
+     - 44 min 9 s
+     - 33 min 26 s
    * - reference run (``../shared/tools/reference-run``, the same host)
      - not measured
      - not measured
@@ -117,6 +121,8 @@ Every ``.ci/run`` below ran on a fresh clone with an empty cache and an empty HO
      - not measured
      - not measured
      - 15.25 s
+     - not measured beside it
+     - 11.40 s before, 14.33 and 14.47 s after
    * - two-core time scaled to the slow host (times 16 s over the reference run)
      - -
      - -
@@ -130,6 +136,8 @@ Every ``.ci/run`` below ran on a fresh clone with an empty cache and an empty HO
      - -
      - -
      - 63 min 7 s
+     - -
+     - 37 min 20 s on the median reference (46 min 56 s on the fastest)
    * - sample characterisation, TT / FF / SS
      - 135 / 553 / 540 s
      - 63 / 187 / 197 s
@@ -143,6 +151,8 @@ Every ``.ci/run`` below ran on a fresh clone with an empty cache and an empty HO
      - 45 / 103 / 15 s
      - 108 / 237 / 24 s
      - 187 / 457 / 33 s
+     - 157 / 468 / 30 s
+     - 107 / 301 / 30 s
    * - unit and simulation tests
      - 84 s
      - 76 s
@@ -156,6 +166,8 @@ Every ``.ci/run`` below ran on a fresh clone with an empty cache and an empty HO
      - 408 s
      - 463 s
      - 1102 s
+     - 697 s
+     - 264 s
    * - ``signoff`` arcs, reference and faults
      - 164, 118 and 452 s
      - 70, 113 and 234 s
@@ -169,6 +181,8 @@ Every ``.ci/run`` below ran on a fresh clone with an empty cache and an empty HO
      - 50, 60 and 64 s
      - 94, 54 and 130 s
      - 147, 97 and 197 s
+     - 90, 58 and 112 s
+     - 111, 72 and 136 s
    * - peak resident memory of the whole run
      - 1.17 GB
      - 1.20 GB
@@ -182,8 +196,12 @@ Every ``.ci/run`` below ran on a fresh clone with an empty cache and an empty HO
      - 1.23 GB
      - 1.23 GB
      - 1.23 GB
+     - 1.21 GB
+     - 1.18 GB
 
 The light-path change (commit 8927ae9) was measured with two runs at the same time, one pinned to cores 0 and 1 and one to cores 2 to 7. On two cores the run grew from 23 min 46 s to 29 min 40 s. The chain check at three corners, now 24 judged chains with the light family, took 8 min 26 s (148, 144 and 214 s at TT, FF and SS, from the report files' times), against 2 min 50 s on six cores. ``signoff``'s faults fell from 167 to 130 s on two cores, because each ``[[fault]]`` now names the one item that must fail, while its arcs check took 94 s with the same 2845 items (56 s in release 1.1.0's two-core run) and its logic check 55 s, with the six-core run beside it. The sample characterisation took 108, 237 and 24 s, the tests 463 s. The eight kinds of the next catalogue step add cells to ``signoff``'s arcs, logic and reference checks and chains through them to the chain check, and none of these shrink with the sample, so that step is to be measured term by term on two cores before it lands.
+
+With the tests on every core and the refit tests on two committed pins (commit 1cad2d5), the two-core run took 33 min 26 s. Its terms, each with its wall time and the CPU seconds of its processes (``TIMED`` set on ``make check``, see ``Makefile``): the environment 34 s, the range passes 39, 28 and 48 s (75, 54 and 94 s of CPU), the sample characterisation 107, 301 and 30 s (211, 587 and 43 s), the sweeps, the Liberty, the reports and the flavours 64 s (109 s), the chain check 278, 226 and 326 s (551, 443 and 643 s), the mapping 6 s, the tests 264 s (400 s) and ``signoff`` 255 s (449 s), 3696 s of CPU in all. The tests took 697 s in the run before the change, single-process; ``tests/test_same_fit.py`` took 443 s on one worker of a four-worker run with the planted case on both states of XOR2xp5_L A, most of it in that case's three refits, and 193 s alone on two cores with the planted case on B = 0 alone. The reference run of this host read 11.40 s before the run and 14.33 and 14.47 s after it, on an idle machine, a spread like the slow host's 13.5 to 18.9 s. On the median reading the budget is 37 min 20 s, under the 40 minutes; on the fastest it would be 46 min 56 s, over 40 and under 50. The chain check is now the largest term (830 s of wall time, 1637 s of CPU), then the characterisation, the tests and ``signoff``. A first run of commit 360a180 took 34 min 2 s on cores 2 and 3, with six stray refit processes of an interrupted measurement on the same cores, and is not in the table.
 
 The tuning families (commit b162e84) took the two-core run to 60 min 9 s, past the 60 minutes of the specification. Its terms, from the file times of the run's build folder: the environment 45 s, the range passes 194 s, the sample characterisation 187, 457 and 33 s, the sweeps, the Liberty and the reports 77 s, the chain check 1152 s (310, 346 and 496 s at TT, FF and SS, against 148, 144 and 214 s for the light paths), the tests 1102 s (463 s) and ``signoff`` about 350 s. The chain check now benches 32 judged chains at each corner in the window of the bracket's high end, longer than the window of the estimate, and the tests gained the bench-window test over the three corners' tuning chains and OpenSTA's stage delay against a plain deck. The run was made beside a build on the other six cores, as the tenth was; how much of the growth is that build's is not measured here. The next change of the budget (tests on every core and refit tests on a small sample, with the time scaled by a reference run) answers it.
 
