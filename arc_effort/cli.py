@@ -50,12 +50,18 @@ def bench_loads(build, corner):
     return loads.read(fresh if fresh.is_file() else report.shipped_root() / corner / "loads.json")
 
 
+def written_bench(build, corner, candidate):
+    """The two-stage loads where the written candidate needs them, else None."""
+    from . import capacitance
+    return bench_loads(build, corner) if capacitance.uses_bench(candidate) else None
+
+
 def command_liberty(arguments):
     from . import capacitance, liberty, loads
     try:
         candidate = written_choice(arguments.build, arguments.corner)
         models = report.model_sources(arguments.build, arguments.corner, all_cells())
-        bench = bench_loads(arguments.build, arguments.corner) if capacitance.uses_bench(candidate) else None
+        bench = written_bench(arguments.build, arguments.corner, candidate)
         written = liberty.write_libraries(models, arguments.corner, candidate,
                                           Path(arguments.build) / "liberty" / arguments.corner, bench=bench)
     except (liberty.LibertyError, capacitance.CapacitanceError, loads.LoadsError) as error:
@@ -338,9 +344,13 @@ def command_report(arguments):
     documents = report.load_models(arguments.build, arguments.corner)
     path, figures = report.write_accuracy(arguments.build, arguments.corner)
     table = report.arc_table(documents)
-    from . import capacitance
+    from . import loads
     candidate = written_choice(arguments.build, arguments.corner)
-    bench = bench_loads(arguments.build, arguments.corner) if capacitance.uses_bench(candidate) else None
+    try:
+        bench = written_bench(arguments.build, arguments.corner, candidate)
+    except loads.LoadsError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
     report.write_parameters(documents, Path(arguments.build) / "reports" / f"parameters_{arguments.corner}.csv",
                             candidate, bench)
     (Path(arguments.build) / "reports" / f"arcs_{arguments.corner}.md").write_text(table)

@@ -128,6 +128,9 @@ def worst_unseen(pins):
                         if best is None or (abs(value), value) > (abs(best["worst_pct"]), best["worst_pct"]):
                             found[quantity] = {"worst_pct": value, "cell": cell, "pin": pin, "state": state,
                                                "edge": edge}
+    missing = [quantity for quantity in QUANTITIES if quantity not in found]
+    if missing:
+        raise LoadsError(f"no pin has an unseen point that judges its {' or '.join(missing)} load")
     return found
 
 

@@ -70,7 +70,7 @@ The CI sample runs the range pass of its three flavour and corner pairs (563 run
 Times
 -----
 
-Hosts differ in speed, so every two-core time from the twelfth column on is given beside the time of one fixed ngspice run on the same host (``../shared/tools/reference-run``, run by hand before the CI run; CI never calls it). The budget is the two-core time scaled to a slow host whose reference run takes 16 s: the two-core time times 16 s over the host's reference time. It must stay at 40 minutes or under; past 50 minutes the sample shrinks by whole cells and the plan is reviewed again. No unseen point, fault, judged chain or ``signoff`` item is cut to meet it.
+Hosts differ in speed, so from the twelfth column on a two-core time is given with the time of one fixed ngspice run on the same host (``../shared/tools/reference-run``), where that run was taken; the thirteenth has none. The reference run is taken outside CI, which never calls it. The budget is the two-core time scaled to a slow host whose reference run takes 16 s, that is the two-core time times 16 s over the host's reference time. It must stay at 40 minutes or under. Past 50 minutes the sample shrinks by whole cells and the plan goes back to design review. No unseen point, fault, judged chain or ``signoff`` item is cut to meet it.
 
 Every ``.ci/run`` below ran on a fresh clone with an empty cache and an empty HOME, under ``/usr/bin/time -v``. The first two ran at the same time, pinned with ``taskset``, one on cores 0 and 1 and one on cores 2 to 7 of the eight-core machine, with AOI22xp5_SL still in the SS sample. The third ran pinned to cores 0 and 1 of a later eight-core machine of the same kind, at commit 99a2888, beside the full ``make`` on cores 2 to 7. The fourth ran unpinned and alone on all eight cores of that machine, at commit b2fa9fb, which later commits change only in their documents. The fifth ran pinned to cores 0 and 1 at commit 5807f3a, the release 1.0.0 set fitted with the staged form and the refinement of every fit, beside the release build and its sign-off on cores 2 to 7. The sixth and seventh ran at the same time at commit da409f9, the release 1.0.1 set, one pinned to cores 0 and 1 and one to cores 2 to 7 of a later eight-core machine of the same kind. The eighth ran unpinned on all eight cores at commit d7a02f6, the first build of release 1.1.0, beside the refits of ``tests/test_same_fit.py`` over all 54 models on the same cores for its first minutes, and the ninth pinned to cores 0 and 1 at commit 690b97d, which differs from the released set only in the leakage values, beside a full ``make`` and the release sign-off on cores 2 to 7. The tenth and eleventh ran at the same time at commit 8927ae9, the light paths, on cores 0 and 1 and on cores 2 to 7. The twelfth ran pinned to cores 0 and 1 at commit b162e84, the tuning families, beside the build of the pin loads per side state on cores 2 to 7; a six-core run started beside it was stopped to free those cores. Its reference run, 15.25 s, was taken beside other runs on the remaining cores. The thirteenth ran pinned to cores 0 and 1 at commit fe18bca, the pin loads per side state, beside refit runs on cores 2 to 7. The fourteenth ran pinned to cores 0 and 1 at commit 1cad2d5, with the tests on every core and the refit tests on two committed pins, alone on the machine; its reference run was taken on the idle machine just before and twice just after it. The worker count follows the usable cores.
 

@@ -343,7 +343,7 @@ The seventh review read the plan for the written capacitance on unseen paths, pe
      - A two-core budget measured on one host moves with the host: the same commit took 29 min 40 s on two cores of one host and would take 55 to 61 minutes on two cores of a slower one.
      - high
      - Each two-core time is given beside a fixed reference run on the same host, and the budget is the time scaled to the slow host: at most 40 minutes, review past 50. The tests run on every core (pytest-xdist, each test file on one worker), and the refit tests refit two committed pins chosen for their forms rather than the whole CI sample.
-     - the budget document (reference run and scaled time of each two-core run from commit b162e84 on); ``test_two_workers_never_share_a_run_folder``; ``test_the_refit_cases_are_the_chosen_arcs_with_their_forms``
+     - the budget document (the reference run and the scaled time of the two-core runs of commits b162e84 and 1cad2d5); ``test_two_workers_never_share_a_run_folder``; ``test_the_refit_cases_are_the_chosen_arcs_with_their_forms``
    * - Y3
      - Per-state pin loads at 50 runs a state, and the tuning chains benched again for each of six pairs of pin model and form, would take a full build of 14 kinds past 4.5 hours.
      - high

@@ -131,6 +131,9 @@ def test_worst_unseen_load_error_in_both_orders():
     # equal magnitudes go to the slow side
     pins = {XOR: {"B": {"A0": {"rise": entry(-6.0)}, "A1": {"rise": entry(6.0)}}}}
     assert loads.worst_unseen(pins)["slew"]["worst_pct"] == 6.0
+    # no unseen point at all fails rather than reporting nothing
+    with pytest.raises(loads.LoadsError, match="no pin has an unseen point"):
+        loads.worst_unseen({XOR: {"B": {"A0": {"rise": {"delay_ff": 0.7, "slew_ff": 0.8}}}}})
 
 
 # two-stage samples

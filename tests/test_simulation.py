@@ -373,7 +373,8 @@ def _run_plain(folder, deck, measures):
     return values
 
 
-def _copies_deck(receiver, pin, side, count, rise, fall, flavour="SL"):
+def _copies_deck(receiver, pin, side, count, rise, fall, flavour="SL", load_ff=None):
+    """The driver into copies of a pin, each driving one more copy, or each into a capacitor of load_ff."""
     cell = cells.cell(receiver)
 
     def ports(input_node, output_node):
@@ -384,9 +385,13 @@ def _copies_deck(receiver, pin, side, count, rise, fall, flavour="SL"):
     lines = []
     for index in range(count):
         lines.append(f"xcopy{index} {ports('node', f'copy{index}')} {receiver}")
-        lines.append(f"xfar{index} {ports(f'copy{index}', f'far{index}')} {receiver}")
+        if load_ff is None:
+            lines.append(f"xfar{index} {ports(f'copy{index}', f'far{index}')} {receiver}")
+        else:
+            lines.append(f"cload{index} copy{index} 0 {load_ff:g}f")
     text = " ".join(f"{name}={level}" for name, level in side.items())
-    return PLAIN_COPIES.format(what=f"{count} copies of {receiver} {pin} ({text}), each driving one more",
+    each = "each driving one more" if load_ff is None else f"each into {load_ff:g} fF"
+    return PLAIN_COPIES.format(what=f"{count} copies of {receiver} {pin} ({text}), {each}",
                                receiver=receiver, rise=rise, fall=fall, copies="\n".join(lines), flavour=flavour)
 
 
@@ -609,16 +614,6 @@ def test_opensta_stage_delay_against_one_real_copy(build):
 
 
 
-def _xor_copies(count):
-    cell = cells.cell("XOR2xp5_ASAP7_75t_R")
-    lines = []
-    for index in range(count):
-        nets = {"VSS": "vss", "VDD": "vdd", "A": "high", "B": "node", "Y": f"copy{index}"}
-        lines.append(f"xcopy{index} {' '.join(nets[port] for port in cell.ports)} XOR2xp5_ASAP7_75t_R")
-        lines.append(f"cload{index} copy{index} 0 1f")
-    return "\n".join(lines)
-
-
 def test_further_state_delay_load_against_a_plain_capacitor(build):
     # INVx1_R at 20 ps into four copies of XOR2xp5_R B with A = 1, each copy into 1 fF, against a plain
     # capacitor of equal 50% delay found by a search of its own decks, divided by four; neither deck reads a
@@ -635,9 +630,8 @@ def test_further_state_delay_load_against_a_plain_capacitor(build):
     measures = ("delay_rise", "delay_fall")
     folder = Path(build) / "run"
     receiver = "XOR2xp5_ASAP7_75t_R"
-    copies = _run_plain(folder / "plain_further_copies", PLAIN_COPIES.format(
-        what=f"4 copies of {receiver} B (A=1), each into 1 fF", receiver=receiver, rise=rise, fall=fall,
-        copies=_xor_copies(4), flavour="R"), measures)
+    copies = _run_plain(folder / "plain_further_copies",
+                        _copies_deck(receiver, "B", {"A": 1}, 4, rise, fall, flavour="R", load_ff=1.0), measures)
     runs = []
 
     def capacitor(value_ff):
