@@ -4,7 +4,9 @@ TOOL := $(VENV)/bin/arc-effort
 BUILD := build
 CORNER := tt
 CORNERS := tt ff ss
-BASES := INVx1 NAND3xp33 NOR2xp33 AOI22xp5 XOR2xp5 MAJIxp5
+# the kinds built; NOR3xp33 is listed in the catalogue but not built (arc_effort/cells.py, UNBUILT)
+BASES := INVx1 NAND3xp33 NOR2xp33 AOI22xp5 XOR2xp5 MAJIxp5 INVxp33 NAND2xp33 NAND2xp5 AOI21xp33 OAI21xp33 \
+	OAI22xp33 XNOR2xp5
 FLAVOURS := R L SL
 CELLS := $(foreach flavour,$(FLAVOURS),$(foreach base,$(BASES),$(base)_ASAP7_75t_$(flavour)))
 CHAINS_FROM :=
@@ -12,20 +14,22 @@ CHAINS_FROM :=
 # TIMED='/usr/bin/time -f "step %e s wall, %U s user, %S s system: %C"'
 TIMED ?=
 
-# the CI sample: every corner in one flavour, every cell kind at least once
+# the CI sample: every corner in one flavour, each of the six first kinds at least once; the later kinds share
+# their benches and are judged in CI by signoff's runs of their shipped tables
 SAMPLE_tt := R INVx1 NAND3xp33 NOR2xp33
 SAMPLE_ff := L INVx1 XOR2xp5 MAJIxp5
 SAMPLE_ss := SL INVx1
 sample_flavour = $(firstword $(SAMPLE_$(1)))
 sample_cells = $(foreach base,$(wordlist 2,9,$(SAMPLE_$(1))),$(base)_ASAP7_75t_$(call sample_flavour,$(1)))
 
-.PHONY: all corner venv pins ranges characterise correction capacitance liberty library report chains mapping \
+.PHONY: all corner venv pins ranges re-axis characterise correction capacitance liberty library report chains mapping \
 	sample publish test refit refit-cases check clean
 
 # every cell at every corner, then the chain check on the fresh models
 all: $(VENV)/ready
 	for corner in $(CORNERS); do $(MAKE) corner CORNER=$$corner || exit 1; done
 	$(TOOL) --build $(BUILD) flavours --write > /dev/null
+	$(TOOL) --build $(BUILD) sizes
 	$(TOOL) --build $(BUILD) sweep --corner tt $(CELLS)
 	$(TOOL) --build $(BUILD) sizing --corner tt $(FLAVOURS)
 	$(MAKE) chains mapping CHAINS_FROM=--build
@@ -55,6 +59,11 @@ pins: $(VENV)/ready
 ranges: $(VENV)/ready
 	$(TOOL) --build $(BUILD) ranges --corner $(CORNER) $(FLAVOURS)
 
+# new frozen axis ends from every arc of the catalogue, written into the committed ranges; every cell of the
+# corner must then be built again and published
+re-axis: $(VENV)/ready
+	$(TOOL) --build $(BUILD) ranges --re-axis --corner $(CORNER) $(FLAVOURS)
+
 characterise: $(VENV)/ready
 	$(TOOL) --build $(BUILD) characterise --corner $(CORNER) $(CELLS)
 
@@ -82,11 +91,11 @@ chains: $(VENV)/ready
 mapping: $(VENV)/ready
 	for corner in $(CORNERS); do $(TIMED) $(TOOL) --build $(BUILD) map --corner $$corner || exit 1; done
 
-# the sample characterised afresh after the range pass of its flavour and corner over all arcs
+# the sample characterised afresh after the range pass of its cells and of the arcs that set the frozen axis ends
 sample: $(VENV)/ready
-	$(TIMED) $(TOOL) --build $(BUILD) ranges --corner tt $(call sample_flavour,tt)
-	$(TIMED) $(TOOL) --build $(BUILD) ranges --corner ff $(call sample_flavour,ff)
-	$(TIMED) $(TOOL) --build $(BUILD) ranges --corner ss $(call sample_flavour,ss)
+	$(TIMED) $(TOOL) --build $(BUILD) ranges --corner tt $(call sample_cells,tt)
+	$(TIMED) $(TOOL) --build $(BUILD) ranges --corner ff $(call sample_cells,ff)
+	$(TIMED) $(TOOL) --build $(BUILD) ranges --corner ss $(call sample_cells,ss)
 	$(TIMED) $(TOOL) --build $(BUILD) characterise --corner tt $(call sample_cells,tt)
 	$(TIMED) $(TOOL) --build $(BUILD) characterise --corner ff $(call sample_cells,ff)
 	$(TIMED) $(TOOL) --build $(BUILD) characterise --corner ss $(call sample_cells,ss)

@@ -12,7 +12,27 @@ CATALOGUE = {
     "AOI22xp5": "!((A1 * A2) + (B1 * B2))",
     "XOR2xp5": "(A ^ B)",
     "MAJIxp5": "!((A * B) + (A * C) + (B * C))",
+    "INVxp33": "!A",
+    "NAND2xp33": "!(A * B)",
+    "NAND2xp5": "!(A * B)",
+    "NOR3xp33": "!(A + B + C)",
+    "AOI21xp33": "!((A1 * A2) + B)",
+    "OAI21xp33": "!((A1 + A2) * B)",
+    "OAI22xp33": "!((A1 + A2) * (B1 + B2))",
+    "XNOR2xp5": "!(A ^ B)",
 }
+
+
+# kinds of the catalogue that no build characterises yet, each with its reason; every cell of them stands in
+# signoff/pending as not present
+UNBUILT = {
+    "NOR3xp33": "ngspice's transient of its gate-load benches stops at 'timestep too small' with KLU, and takes "
+                "40 to 120 s a run with the default solver",
+}
+
+
+def built_kinds():
+    return [base for base in CATALOGUE if base not in UNBUILT]
 
 
 class CellError(RuntimeError):

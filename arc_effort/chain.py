@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy
 
-from . import capacitance, cells, correction, fit, kit, loads, report
+from . import capacitance, cells, correction, fit, kit, liberty, loads, report
 
 EDGES = ("rise", "fall")
 LOAD_MODELS = ("charge", "effective", "slew", "bench_delay", "bench_slew")
@@ -124,6 +124,7 @@ class Arc:
     kept: bool
     slew_slope_per_copy: dict = None
     slow_ps: dict = None
+    max_capacitance_ff: float = None
 
 
 class Library:
@@ -168,9 +169,17 @@ class Library:
     def arcs_of_cell(self, name):
         return [arc for pin in self.cell(name).inputs for arc in self.arcs(name, pin)]
 
+    def max_capacitance(self, name):
+        """The largest load of the cell's output pin, fF, as its model states it."""
+        try:
+            return liberty.model_figure(self.document(name), "max_capacitance_ff")
+        except liberty.LibertyError as error:
+            raise ChainError(f"{error} (corner {self.corner})") from None
+
     def _read_arcs(self, name, pin):
         document = self.document(name)
         cell = self.cell(name)
+        limit = self.max_capacitance(name)
         states = {state.label: state for state in cell.side_states(pin)}
         found = []
         for record in document["arcs"]:
@@ -188,7 +197,7 @@ class Library:
                 chain_slew={edge: record["gate"][edge]["chain_input_slew_ps"] for edge in EDGES},
                 kept=record["kept"],
                 slew_slope_per_copy={edge: record["gate"][edge].get("slew_slope_ps") for edge in EDGES},
-                slow_ps=slow_excess(record)))
+                slow_ps=slow_excess(record), max_capacitance_ff=limit))
         if not found:
             raise ChainError(f"{name} has no pin {pin}; its inputs are {', '.join(document['inputs'])}")
         return found
@@ -328,7 +337,12 @@ def _check_range(arc, slew, load, number, extrapolate):
         raise ChainError(f"stage {number} ({arc.cell} {arc.pin} {arc.state.text}) is not in the written library")
     if not arc.slews[0] <= slew <= arc.slews[-1]:
         problems.append(f"input slew {slew:.2f} ps outside {arc.slews[0]:g} to {arc.slews[-1]:g} ps")
-    if not arc.loads[0] <= load <= arc.loads[-1]:
+    if arc.max_capacitance_ff is None:
+        raise ChainError(f"stage {number} ({arc.cell} {arc.pin} {arc.state.text}) has no max_capacitance")
+    # past max_capacitance the load axis problem is not repeated, because a cell's load axis ends there
+    if load > arc.max_capacitance_ff:
+        problems.append(f"load {load:.6g} fF past max_capacitance {arc.max_capacitance_ff:.6g} fF")
+    elif not arc.loads[0] <= load <= arc.loads[-1]:
         problems.append(f"load {load:.4g} fF outside {arc.loads[0]:g} to {arc.loads[-1]:g} fF")
     if problems and not extrapolate:
         raise ChainError(f"stage {number} ({arc.cell} {arc.pin} {arc.state.text}): {'; '.join(problems)}; "

@@ -6,10 +6,6 @@ from pathlib import Path
 from . import kit, report
 from .capacitance import CapacitanceError
 
-DEFAULT_CELLS = tuple(f"{base}_ASAP7_75t_{flavour}" for flavour in ("R", "L", "SL")
-                      for base in ("INVx1", "NAND3xp33", "NOR2xp33", "AOI22xp5", "XOR2xp5", "MAJIxp5"))
-
-
 def _corner(name):
     from . import decks
     return decks.kit_corner(name)
@@ -17,7 +13,7 @@ def _corner(name):
 
 def command_characterise(arguments):
     from . import characterise
-    names = arguments.cells or list(DEFAULT_CELLS)
+    names = arguments.cells or all_cells()
     summary = characterise.characterise(arguments.build, names, _corner(arguments.corner), arguments.workers)
     path = Path(arguments.build) / "reports" / f"runs_{arguments.corner}.json"
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -39,8 +35,8 @@ def written_choice(build, corner):
 
 
 def all_cells():
-    from . import characterise
-    return [name for flavour in kit.FLAVOURS for name in characterise.catalogue(flavour)]
+    from . import ranges
+    return [name for flavour in kit.FLAVOURS for name in ranges.catalogue(flavour)]
 
 
 def bench_loads(build, corner):
@@ -82,11 +78,14 @@ def command_capacitance(arguments):
         library_sets = {}
         bench = bench_loads(arguments.build, arguments.corner)
         models = report.model_sources(arguments.build, arguments.corner, all_cells())
+        left_out = set()
         for candidate in capacitance.CANDIDATES:
             out_root = Path(arguments.build) / "liberty" / arguments.corner / "candidates" / candidate.replace("/", "-")
-            written = liberty.write_libraries(models, arguments.corner, candidate, out_root, log=lambda text: None,
-                                              bench=bench)
+            written = liberty.write_libraries(models, arguments.corner, candidate, out_root,
+                                              log=lambda text: left_out.add(f"{candidate}: {text}"), bench=bench)
             library_sets[candidate] = list(written.values())
+        for line in sorted(left_out):
+            print(f"candidate {line}")
         rows, stage_rows, untimed = chain.time_cases(arguments.build, paths, arguments.corner, arguments.workers,
                                                      library_sets, folder="tuning")
         lines = tuning.check([Path(path).stem for path in paths], [(row["chain"], row["edge"]) for row in rows],
@@ -236,21 +235,39 @@ def command_correction(arguments):
 
 
 def command_ranges(arguments):
-    from . import characterise
+    from . import ranges
     corner = _corner(arguments.corner)
-    for flavour in arguments.flavours or list(kit.FLAVOURS):
-        if flavour not in kit.FLAVOURS:
-            print(f"error: unknown flavour {flavour!r}; the kit has {', '.join(kit.FLAVOURS)}", file=sys.stderr)
+    by_flavour = {}
+    for item in arguments.names or list(kit.FLAVOURS):
+        if item in kit.FLAVOURS:
+            by_flavour.setdefault(item, []).extend(ranges.catalogue(item))
+            continue
+        try:
+            by_flavour.setdefault(kit.split_cell(item)[1], []).append(item)
+        except kit.KitError as error:
+            print(f"error: {item!r} is neither a flavour nor a cell: {error}", file=sys.stderr)
             return 2
-        path, ranges = characterise.ranges_pass(arguments.build, flavour, corner, arguments.workers)
-        print(f"wrote {path}: slews {ranges['slews']}, loads {ranges['load_floor_ff']:g} to "
-              f"{ranges['load_top_ff']:g} fF, {ranges['runs']} runs")
+    try:
+        for flavour, names in by_flavour.items():
+            if arguments.re_axis:
+                path, found = ranges.re_axis(arguments.build, flavour, corner, arguments.workers)
+                print(f"wrote the frozen ends {path}: slews {found['slews']}, loads {found['load_floor_ff']:g} to "
+                      f"{found['load_top_ff']:g} fF, {found['runs']} runs; every cell must be built again")
+                continue
+            path, found = ranges.range_pass(arguments.build, flavour, corner, names, arguments.workers)
+            refused = [name for name, entry in found["cells"].items() if entry["refused"]]
+            print(f"wrote {path}: {len(found['arcs'])} arcs of {len(found['cells'])} cells, {len(refused)} refused, "
+                  f"{found['runs']} runs")
+    except ranges.RangeError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
     return 0
 
 
 def command_publish(arguments):
     """The shipped set of a corner: per-cell Liberty, models without raw measurements, ranges, reports."""
     import shutil
+    from . import ranges
     build, corner = Path(arguments.build), arguments.corner
     targets = {"liberty": report.ROOT / "liberty" / corner, "models": report.shipped_root() / corner,
                "reports": report.ROOT / "reports"}
@@ -272,13 +289,19 @@ def command_publish(arguments):
             # a cell left out of this build leaves the shipped set too, so that no earlier file is merged
             (targets["liberty"] / cell_file.name).unlink()
             print(f"{name} is left out at {corner}; its earlier Liberty file is removed")
-    for path in sorted((build / "model" / corner).glob("ranges_*.json")) + [
-            build / "model" / corner / name for name in ("correction.json", "loads.json")]:
+    for path in sorted((build / "model" / corner).glob("ranges_*.json")):
+        committed = targets["models"] / path.name
+        fresh = json.loads(path.read_text())
+        ranges.write_ranges(committed, ranges.merged(json.loads(committed.read_text()), fresh)
+                            if committed.is_file() else fresh)
+    for path in [build / "model" / corner / name for name in ("correction.json", "loads.json")]:
         shutil.copyfile(path, targets["models"] / path.name)
     shutil.copyfile(build / "model" / corner / "correction.json", targets["reports"] / f"correction_{corner}.json")
     for name in (f"parameters_{corner}.csv", f"histograms_{corner}.txt", f"accuracy_{corner}.json",
                  f"capacitance_{corner}.json", f"chains_{corner}.csv", f"chain_stages_{corner}.csv",
-                 f"spreads_{corner}.json", *(("supply_sweep.csv", "supply_lowest.csv", "sizing_sweep.csv") if corner == "tt" else ())):
+                 f"spreads_{corner}.json",
+                 *(("supply_sweep.csv", "supply_lowest.csv", "sizing_sweep.csv", "size_study.csv")
+                   if corner == "tt" else ())):
         path = build / "reports" / name
         if path.is_file():
             shutil.copyfile(path, targets["reports"] / name)
@@ -337,6 +360,28 @@ def command_sizing(arguments):
             row, column = sizing.minimum(table)
             print(f"| {flavour} | {kind} | {table[row, column]:.2f} | {first[row]}, {second[column]} | "
                   f"{kit_row['fo4_mean_ps']:.2f} |")
+    return 0
+
+
+def command_sizes(arguments):
+    from . import sizes
+    rows = []
+    for corner in report.CORNERS:
+        fresh = Path(arguments.build) / "reports" / f"parameters_{corner}.csv"
+        path = fresh if fresh.is_file() else report.ROOT / "reports" / fresh.name
+        if not path.is_file():
+            print(f"error: {fresh.name} is neither built nor committed; run make first", file=sys.stderr)
+            return 2
+        print(f"{corner}: {path}")
+        rows += report.read_parameters(path)
+    try:
+        found = sizes.pair_rows(rows)
+    except sizes.SizeError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    path = sizes.write_rows(Path(arguments.build) / "reports" / "size_study.csv", found)
+    print(f"wrote {path}\n")
+    print(sizes.summary(found), end="")
     return 0
 
 
@@ -609,12 +654,17 @@ def main(argv=None):
         return step
 
     add("characterise", command_characterise, "measure, fit and judge the arcs of cells", "cells")
-    add("ranges", command_ranges, "run the range pass of flavours at a corner", "flavours")
+    step = add("ranges", command_ranges, "measure the ends of cells, or of every cell of flavours, at the frozen "
+               "axes of a corner", "names")
+    step.add_argument("--re-axis", action="store_true",
+                      help="set new frozen axes from every arc of the flavours; every cell must be built again")
     add("publish", command_publish, "copy the shipped set of a corner into the repository", workers=False)
     add("sweep", command_sweep, "the transfer curves of every arc at supplies from 0.10 to 0.80 V", "cells")
     add("sizing", command_sizing, "the FO4 delay of INVx1 over its gate lengths and fin counts", "flavours")
     add("liberty", command_liberty, "write one Liberty file per cell and merge them per flavour", workers=False)
     add("report", command_report, "write the accuracy figures and the arc table", workers=False)
+    add("sizes", command_sizes, "compare g, p, the pin capacitance and the FO4 energy of the kinds built at two "
+        "sizes, over every corner", workers=False, corner=False)
     step = add("flavours", command_flavours, "print the slowest and fastest flavour of every arc at FO4, and the "
                "slowest and fastest flavour and corner pair", workers=False)
     step.add_argument("--write", action="store_true",

@@ -11,11 +11,13 @@ import numpy
 from . import cells, chain, kit, report
 
 FLAVOURS = tuple(kit.FLAVOURS)
+# the kinds of the plain draw stay the first six of the catalogue, so a grown catalogue redraws no committed set
+FIRST_KINDS = ("INVx1", "NAND3xp33", "NOR2xp33", "AOI22xp5", "XOR2xp5", "MAJIxp5")
 SHORTEST, LONGEST = 5, 8
 LARGEST_FANOUT = 4
 HEAVY_FANOUTS = (3, 4)
 LARGEST_WIRE_FF = 2.5
-FAMILIES = ("light", "heavy")
+FAMILIES = ("light", "heavy", "plain")
 SLEW_RANGE_PS = (10.0, 40.0)
 LEAST_KINDS = 3
 BARE_CHAINS = 2
@@ -44,15 +46,16 @@ def cell_name(base, flavour):
     return f"{base}{kit.CELL_SUFFIX}{flavour}"
 
 
-def required_states(kinds=None):
-    """Every (kind, pin, side state) of a pin with more than one side state, over the given kinds or the whole
-    catalogue. The states are read from the R cell, and a stage of another flavour finds its own by the levels."""
+def required_states(kinds=None, every_state=False):
+    """Every (kind, pin, side state) of a pin with more than one side state, or of every pin with every_state,
+    over the given kinds or the first kinds. The states are read from the R cell, and a stage of another flavour
+    finds its own by the levels."""
     found = []
-    for base in kinds or cells.CATALOGUE:
+    for base in kinds or FIRST_KINDS:
         cell = cells.cell(cell_name(base, "R"))
         for pin in cell.inputs:
             states = cell.side_states(pin)
-            if len(states) > 1:
+            if every_state or len(states) > 1:
                 found.extend((base, pin, dict(state.levels)) for state in states)
     return found
 
@@ -177,10 +180,12 @@ def default_mixed(count):
     return count - count // 2
 
 
-def draw_chains(seed, count, kinds=None, family="light", mixed=None):
-    """Slots of every chain of a set, with the input slew of each chain. Given kinds, the draw takes cells of
-    those kinds only and is a family: light, with every stage at fanout 1 without wire, or heavy, with every
-    stage at fanout 3 or 4 and a wire. Mixed is the number of chains of mixed flavours, half by default."""
+def draw_chains(seed, count, kinds=None, family="light", mixed=None, every_state=False):
+    """Slots of every chain of a set, with the input slew of each chain. Without kinds, the plain draw takes the
+    first kinds with its own loads. Given kinds, the draw takes cells of those kinds only and is a family:
+    light, with every stage at fanout 1 without wire, heavy, with every stage at fanout 3 or 4 and a wire, or
+    plain, with the loads of the plain draw. Mixed is the number of chains of mixed flavours, half by default.
+    With every_state the set runs through every side state of every pin, not only of pins with several."""
     if not isinstance(count, int) or count < 1:
         raise DrawError(f"count must be a whole number of 1 or more, not {count!r}")
     if not isinstance(seed, int) or seed < 0:
@@ -188,22 +193,28 @@ def draw_chains(seed, count, kinds=None, family="light", mixed=None):
     mixed = default_mixed(count) if mixed is None else mixed
     if not isinstance(mixed, int) or not 0 <= mixed <= count:
         raise DrawError(f"the mixed chains must be a whole number from 0 to the count {count}, not {mixed!r}")
+    if not isinstance(every_state, bool):
+        raise DrawError(f"every_state must be True or False, not {every_state!r}")
     if kinds is not None:
         if family not in FAMILIES:
             raise DrawError(f"unknown family {family!r}; the families are {', '.join(FAMILIES)}")
         kinds = check_kinds(kinds)
         check_models(kinds)
-    required = required_states(kinds)
+    required = required_states(kinds, every_state)
     if count * LONGEST < len(required):
         raise DrawError(f"a count of {count} gives at most {count * LONGEST} stages, too few to cover the "
                         f"{len(required)} side states; ask for {math.ceil(len(required) / LONGEST)} chains or more")
+    plain = kinds is None or family == "plain"
+    if plain and count < BARE_CHAINS:
+        raise DrawError(f"the loads of the plain draw leave {BARE_CHAINS} chains bare, so the count must be "
+                        f"{BARE_CHAINS} or more, not {count}")
     rng = numpy.random.default_rng(seed)
 
     chains = _place(rng, _lengths(rng, count, len(required)), required)
     for slots in chains:
-        _fill(rng, slots, kinds or tuple(cells.CATALOGUE))
+        _fill(rng, slots, kinds or FIRST_KINDS)
     _flavours(rng, chains, mixed)
-    if kinds is None:
+    if plain:
         _loads(rng, chains)
     elif family == "heavy":
         _heavy_loads(rng, chains)
@@ -215,18 +226,23 @@ def draw_chains(seed, count, kinds=None, family="light", mixed=None):
 
 # text of the case files
 
-def command_line(seed, count, prefix, kinds=None, family="light", mixed=None):
+def command_line(seed, count, prefix, kinds=None, family="light", mixed=None, first=1, every_state=False):
     line = f"python -m arc_effort.draw --seed {seed} --count {count} --prefix {prefix}"
+    if first != 1:
+        line += f" --first {first}"
     if mixed is not None:
         line += f" --mixed {mixed}"
+    if every_state:
+        line += " --every-state"
     if kinds is not None:
         line += f" --{family} --kinds {','.join(kinds)}"
     return line
 
 
-def file_names(count, prefix):
-    width = max(2, len(str(count)))
-    return [f"{prefix}_{number:0{width}d}.toml" for number in range(1, count + 1)]
+def file_names(count, prefix, first=1):
+    last = first + count - 1
+    width = max(2, len(str(last)))
+    return [f"{prefix}_{number:0{width}d}.toml" for number in range(first, last + 1)]
 
 
 def chain_text(slots, slew, about):
@@ -241,21 +257,24 @@ def chain_text(slots, slew, about):
     return "\n".join(lines) + "\n"
 
 
-def draw_texts(seed, count, prefix, kinds=None, family="light", mixed=None):
-    """File name and text of every chain of a set."""
+def draw_texts(seed, count, prefix, kinds=None, family="light", mixed=None, first=1, every_state=False):
+    """File name and text of every chain of a set. The files are numbered from first, and the chains drawn do
+    not depend on it."""
     if not re.fullmatch(r"[A-Za-z]\w*", prefix or ""):
         raise DrawError(f"prefix {prefix!r} must be a word of letters, digits and underscores")
-    chains, slews = draw_chains(seed, count, kinds, family, mixed)
-    line = command_line(seed, count, prefix, kinds, family, mixed)
+    if not isinstance(first, int) or isinstance(first, bool) or first < 1:
+        raise DrawError(f"the first file number must be a whole number of 1 or more, not {first!r}")
+    chains, slews = draw_chains(seed, count, kinds, family, mixed, every_state)
+    line = command_line(seed, count, prefix, kinds, family, mixed, first, every_state)
     texts = {}
-    for number, (name, slots, slew) in enumerate(zip(file_names(count, prefix), chains, slews), 1):
+    for number, (name, slots, slew) in enumerate(zip(file_names(count, prefix, first), chains, slews), 1):
         about = f"random chain case {number} of {count}, drawn by {line}; a test draws it again and fails on any change"
         texts[name] = chain_text(slots, slew, about)
     return texts
 
 
-def write(seed, count, prefix, out, kinds=None, family="light", mixed=None):
-    texts = draw_texts(seed, count, prefix, kinds, family, mixed)
+def write(seed, count, prefix, out, kinds=None, family="light", mixed=None, first=1, every_state=False):
+    texts = draw_texts(seed, count, prefix, kinds, family, mixed, first, every_state)
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     paths = []
@@ -278,22 +297,27 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, required=True)
     parser.add_argument("--count", type=int, default=8)
     parser.add_argument("--prefix", required=True, help="file names are PREFIX_01.toml and on")
+    parser.add_argument("--first", type=int, default=1,
+                        help="number of the first file, to add chains to a set that has files already")
     parser.add_argument("--out", required=True, help="folder for the case files")
     parser.add_argument("--mixed", type=int, help="chains of mixed flavours; half the count by default")
+    parser.add_argument("--every-state", action="store_true",
+                        help="run through every side state of every pin, also of pins with one side state")
     family = parser.add_mutually_exclusive_group()
     family.add_argument("--light", action="store_true", help="every stage at fanout 1 without wire")
     family.add_argument("--heavy", action="store_true", help="every stage at fanout 3 or 4 with a wire")
-    parser.add_argument("--kinds", help="cell kinds of a light or heavy draw, separated by commas "
+    family.add_argument("--plain", action="store_true", help="the fanouts and wires of the plain draw")
+    parser.add_argument("--kinds", help="cell kinds of a light, heavy or plain draw, separated by commas "
                                         "(INVx1,NOR2xp33,...)")
     arguments = parser.parse_args(argv)
-    if (arguments.light or arguments.heavy) != (arguments.kinds is not None):
-        print("error: --light or --heavy and --kinds go together", file=sys.stderr)
+    if (arguments.light or arguments.heavy or arguments.plain) != (arguments.kinds is not None):
+        print("error: --light, --heavy or --plain and --kinds go together", file=sys.stderr)
         return 2
     kinds = arguments.kinds.split(",") if arguments.kinds is not None else None
-    family = "heavy" if arguments.heavy else "light"
+    family = "heavy" if arguments.heavy else "plain" if arguments.plain else "light"
     try:
         paths = write(arguments.seed, arguments.count, arguments.prefix, arguments.out, kinds, family,
-                      arguments.mixed)
+                      arguments.mixed, arguments.first, arguments.every_state)
     except (DrawError, chain.ChainError, cells.CellError, kit.KitError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

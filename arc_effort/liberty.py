@@ -1,4 +1,5 @@
 import json
+import math
 import re
 from pathlib import Path
 
@@ -13,6 +14,45 @@ TABLES = (("cell_rise", "delay_rise"), ("cell_fall", "delay_fall"),
 
 class LibertyError(RuntimeError):
     pass
+
+
+class LeftOut(LibertyError):
+    """A cell that the library cannot hold, which write_libraries leaves out and names."""
+
+    def __init__(self, cell, reason):
+        super().__init__(f"{cell}: {reason}")
+        self.cell = cell
+        self.reason = reason
+
+
+def model_figure(document, name):
+    """A positive figure of a cell model: max_capacitance_ff, or an axis end named as axes.FIELD."""
+    cell = document.get("cell", "a model")
+    if name.startswith("axes."):
+        axes = document.get("axes")
+        if axes is None:
+            raise LibertyError(f"{cell}: the model holds no axes")
+        if not isinstance(axes, dict):
+            raise LibertyError(f"{cell}: axes is not a table of axis ends")
+        value = axes.get(name.split(".", 1)[1])
+    else:
+        value = document.get(name)
+    if value is None:
+        raise LibertyError(f"{cell}: the model holds no {name}")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise LibertyError(f"{cell}: {name} is {value!r}, not a positive number")
+    return float(value)
+
+
+def pin_capacitance_problem(pin, values, start):
+    """Why a pin's written capacitance cannot stand, or None: any of the three written figures under the load
+    axis start, where one copy of the pin would be read off below every table."""
+    written = {"capacitance": (values["rise"] + values["fall"]) / 2, "rise_capacitance": values["rise"],
+               "fall_capacitance": values["fall"]}
+    for name, value in written.items():
+        if float(f"{value:.5f}") < start:
+            return f"pin {pin} {name} {value:.5f} fF lies under the load start {start:g} fF"
+    return None
 
 
 def _numbers(values, digits=5):
@@ -119,6 +159,8 @@ def cell_text(document, candidate, header=None, bench=None):
     arcs = kept_arcs(document)
     if not arcs:
         raise LibertyError(f"{document['cell']}: no arc is kept")
+    max_capacitance = model_figure(document, "max_capacitance_ff")
+    load_start = model_figure(document, "axes.load_start_ff")
     pins = {}
     for record in arcs:
         pins.setdefault(record["pin"], []).append(record)
@@ -143,6 +185,9 @@ def cell_text(document, candidate, header=None, bench=None):
                    f"      fall_capacitance : {values['fall']:.5f};\n"
                    f"      driver_waveform_rise : \"{WAVEFORM_NAME}\";\n"
                    f"      driver_waveform_fall : \"{WAVEFORM_NAME}\";\n")
+        problem = pin_capacitance_problem(pin, values, load_start)
+        if problem:
+            raise LeftOut(document["cell"], problem)
         for item in document.get("input_power", []):
             if item["pin"] == pin:
                 out.append(_input_power(item, header))
@@ -150,6 +195,7 @@ def cell_text(document, candidate, header=None, bench=None):
     out.append("    pin (Y) {\n"
                "      direction : output;\n"
                f"      function : \"{document['function']}\";\n"
+               f"      max_capacitance : {_numbers([max_capacitance])};\n"
                "      related_power_pin : VDD;\n"
                "      related_ground_pin : VSS;\n")
     for pin, records in pins.items():
@@ -195,7 +241,7 @@ def _waveform(shape, slews):
 
 
 def header_text(header, corner, vdd, temperature, flavour, shape, sizes, template_indices, waveform_slews,
-                passive=None):
+                max_transition, passive=None):
     name = f"arc_effort_{flavour}_{corner}"
     condition = f"PVT_{str(vdd).replace('.', 'P')}V_{temperature:g}C"
     out = [f"library ({name}) {{\n",
@@ -215,6 +261,7 @@ def header_text(header, corner, vdd, temperature, flavour, shape, sizes, templat
                        ("slew_upper_threshold_pct_fall", "slew_upper_fall"),
                        ("slew_derate_from_library", "slew_derate")):
         out.append(f"  {key} : {getattr(header, field):g};\n")
+    out.append(f"  default_max_transition : {_numbers([max_transition])};\n")
     out += [f"  nom_process : 1;\n", f"  nom_temperature : {temperature:g};\n", f"  nom_voltage : {vdd:g};\n",
             f"  voltage_map (VDD, {vdd:g});\n", "  voltage_map (VSS, 0);\n",
             f"  operating_conditions ({condition}) {{\n    process : 1;\n    temperature : {temperature:g};\n"
@@ -262,6 +309,12 @@ def merge(cell_files, model_files, out_path, corner="tt"):
     if len(flavours) != 1:
         raise LibertyError(f"one library holds one flavour, not {sorted(flavours)}")
     first = documents[0]
+    tops = {}
+    for document in documents:
+        tops.setdefault(model_figure(document, "axes.slew_top_ps"), document["cell"])
+    if len(tops) != 1:
+        raise LibertyError("one library holds one slew axis top, not " +
+                           ", ".join(f"{value:g} ps ({cell})" for value, cell in sorted(tops.items())))
     header = kit.read_header(kit.header_liberty(corner, first["flavour"]))
     bodies = [Path(path).read_text() for path in sorted(cell_files, key=lambda path: Path(path).name)]
     if not bodies:
@@ -282,7 +335,7 @@ def merge(cell_files, model_files, out_path, corner="tt"):
     waveform_slews = sorted(set(fit.GRID_SLEWS) | {min(record["fit_slews"]) for document in documents
                                                    for record in document["arcs"] if record.get("fit_slews")})
     text = header_text(header, corner, first["vdd"], first["temp"], first["flavour"], first["driver_shape"],
-                       set(indices), indices, waveform_slews, passive)
+                       set(indices), indices, waveform_slews, next(iter(tops)), passive)
     text += "".join(bodies) + "}\n"
     Path(out_path).parent.mkdir(parents=True, exist_ok=True)
     Path(out_path).write_text(text)
@@ -291,7 +344,8 @@ def merge(cell_files, model_files, out_path, corner="tt"):
 
 def write_libraries(models, corner, candidate, out_root, log=print, bench=None):
     """One file per cell under out_root/cells and one merged library per flavour, with the candidate's pin
-    capacitances; cells with no kept arc are left out and named."""
+    capacitances; a cell with an arc that misses, or with a written pin capacitance under the load start, is
+    left out and named."""
     if not models:
         raise LibertyError("no models to write")
     by_flavour = {}
@@ -307,7 +361,12 @@ def write_libraries(models, corner, candidate, out_root, log=print, bench=None):
                 log(f"{document['cell']} left out at {corner}: {record['pin']} {record['side']}: {record['reason']}")
             (Path(out_root) / "cells" / f"{document['cell']}.lib").unlink(missing_ok=True)
             continue
-        cell_file = write_cell(path, Path(out_root) / "cells", candidate, bench)
+        try:
+            cell_file = write_cell(path, Path(out_root) / "cells", candidate, bench)
+        except LeftOut as error:
+            log(f"{document['cell']} left out at {corner}: {error.reason}")
+            (Path(out_root) / "cells" / f"{document['cell']}.lib").unlink(missing_ok=True)
+            continue
         by_flavour.setdefault(document["flavour"], []).append((cell_file, path))
     written = {}
     for flavour, items in sorted(by_flavour.items()):

@@ -38,7 +38,8 @@ def agreement(first, second, percent, floor):
 # leakage
 
 def leakage_measures(inputs):
-    return ("supply_current", "output_level") + tuple(f"input_current_{name.lower()}" for name in inputs)
+    return ("supply_current", "ground_current", "output_level") + tuple(f"input_current_{name.lower()}"
+                                                                        for name in inputs)
 
 
 def _number(values, name, title):
@@ -57,15 +58,23 @@ def leakage_of(values, vdd, levels, output, title=""):
     if abs(level - rail) > 0.02 * vdd:
         raise PowerError(f"{title}: the output sits at {level:.4g} V, not at {rail:g} V")
     # ngspice counts a source's current from its positive node through the source, so a source that
-    # delivers current reads negative
-    supply = -_number(values, "supply_current", title) * vdd * 1e9
-    if not supply > 0:
-        raise PowerError(f"{title}: the supply delivers {supply:.4g} nW, not a positive leakage")
-    inputs = sum(-_number(values, f"input_current_{name.lower()}", title) * vdd * high * 1e9
-                 for name, high in levels)
-    total = supply + inputs
-    if not total > 0:
-        raise PowerError(f"{title}: the sources deliver {total:.4g} nW, not a positive leakage")
+    # delivers current reads negative and one that sinks it reads positive
+    currents = {name: _number(values, f"input_current_{name.lower()}", title) for name, _ in levels}
+    inputs = sum(-currents[name] * vdd * 1e9 for name, high in levels if high)
+    if output:
+        # a high output leaves the pull-down off, and its stack's current is read where it is sunk: through the
+        # supply it is the difference of much larger node currents and moved by tens of percent with the solver
+        sunk = _number(values, "ground_current", title) + sum(currents[name] for name, high in levels if not high)
+        total = sunk * vdd * 1e9
+        supply = total - inputs
+    else:
+        supply = -_number(values, "supply_current", title) * vdd * 1e9
+        total = supply + inputs
+    # the reading taken first is judged first
+    checks = [("the sources deliver", total), ("the supply delivers", supply)]
+    for text, value in checks if output else reversed(checks):
+        if not value > 0:
+            raise PowerError(f"{title}: {text} {value:.4g} nW, not a positive leakage")
     return {"leakage_nw": total, "supply_nw": supply}
 
 

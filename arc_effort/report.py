@@ -434,7 +434,8 @@ def write_pairs(paths):
 # error histograms
 
 ARC_CLASSES = {"INVx1": "inverter", "NAND3xp33": "NAND", "NOR2xp33": "NOR", "AOI22xp5": "AOI", "XOR2xp5": "XOR",
-               "MAJIxp5": "majority"}
+               "MAJIxp5": "majority", "INVxp33": "inverter", "NAND2xp33": "NAND", "NAND2xp5": "NAND",
+               "NOR3xp33": "NOR", "AOI21xp33": "AOI", "OAI21xp33": "OAI", "OAI22xp33": "OAI", "XNOR2xp5": "XOR"}
 RATIO_EDGES = tuple(round(0.1 * step, 1) for step in range(11))
 PERCENT_EDGES = (-5.0, -4.0, -3.0, -2.0, -1.0, 0.0, 1.0, 2.0, 3.0, 4.0, 5.0)
 ENERGY_EDGES_FJ = (-0.05, -0.04, -0.03, -0.02, -0.01, 0.0, 0.01, 0.02, 0.03, 0.04, 0.05)

@@ -20,9 +20,9 @@ def cell_name(base, flavour):
 
 
 def receivers():
-    """Every input pin of the catalogue as a receiver, with the side state that its five-driver bench holds."""
+    """Every input pin of the kinds built as a receiver, with the side state that its five-driver bench holds."""
     found = []
-    for base in cells.CATALOGUE:
+    for base in cells.built_kinds():
         cell = cells.cell(cell_name(base, "R"))
         for pin in cell.inputs:
             if (base, pin) in FIRST_RECEIVERS:

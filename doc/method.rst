@@ -52,8 +52,36 @@ Cells, arcs and side states
      - ``!((A * B) + (A * C) + (B * C))``
      - B C A
      - 2
+   * - INVxp33
+     - ``!A``
+     - A
+     - 1
+   * - NAND2xp33, NAND2xp5
+     - ``!(A * B)``
+     - A B
+     - 1
+   * - NOR3xp33 (not built)
+     - ``!(A + B + C)``
+     - A B C
+     - 1
+   * - AOI21xp33
+     - ``!((A1 * A2) + B)``
+     - A2 A1 B
+     - 1 on A1 and A2, 3 on B
+   * - OAI21xp33
+     - ``!((A1 + A2) * B)``
+     - A1 A2 B
+     - 1 on A1 and A2, 3 on B
+   * - OAI22xp33
+     - ``!((A1 + A2) * (B1 + B2))``
+     - A1 A2 B2 B1
+     - 3
+   * - XNOR2xp5
+     - ``!(A ^ B)``
+     - A B
+     - 2, one positive and one negative
 
-Each cell exists as ``CELL_ASAP7_75t_R``, ``_L`` and ``_SL``, 18 variants with 28 arcs per flavour. The function is stated once. The side states that sensitise a pin, and the sense of each, are found by enumerating the other inputs, and the port order is read from the netlist. Every side state is an arc of its own: it is characterised, fitted and judged at its own unseen points.
+Each cell exists as ``CELL_ASAP7_75t_R``, ``_L`` and ``_SL``. The six first kinds give 18 variants with 28 arcs per flavour, and the eight kinds of the second step 34 more arcs per flavour, of which the 31 of its seven built kinds are characterised, so 39 variants with 59 arcs per flavour are shipped. NOR3xp33 is in the catalogue but not built: ngspice's transient of its gate-load benches takes 36 to 124 s a run with the default solver (NOR3xp33_R A at h = 1 and 2, NOR3xp33_L A at h = 1, about 30 Newton iterations a time point, against 0.2 to 0.5 s for the other new kinds at h = 1), and stops at "timestep too small" in the shaping chain's last inverter with KLU at h = 2 and more. Its nine variants stand in ``signoff/pending``, and a judged chain through it is refused under its row. The function is stated once. The side states that sensitise a pin, and the sense of each, are found by enumerating the other inputs, and the port order is read from the netlist. Every side state is an arc of its own: it is characterised, fitted and judged at its own unseen points.
 
 Every arc of a flavour is fitted on the same grid of slews and loads, and the side states of a pin share one written grid. A pin with several side states is written as one timing group without ``when`` and one group per side state with ``when``. At every entry of the group without ``when`` the state with the largest delay gives both the delay and the output slew, separately for the rising and the falling output. The written grid gains a point wherever the slowest state changes along a grid row or column, so that the kink of the delay lies on a grid point. The slowest state's slew jumps at such a crossover, because the two states' slews differ there, and no table can interpolate a jump. Only the delays of the group without ``when`` therefore take part in the interpolation check. The written pin capacitance is described under Pin capacitance below.
 
@@ -95,7 +123,7 @@ Logical effort
 
 For every arc and output edge the gate-load delays at h = 1, 2, 6 and 8 are fitted by least squares as d = a + b h. tau is the mean of the INVx1 rise and fall slopes, so the inverter's g averages 1. Then g = b / tau and p = a / tau. The held-out fanouts h = 3, 4, 5 and 7 are run and judged.
 
-The step-input skeleton of the table form gives the lumped-load parameters g_C = b_C C_in / tau and p_C = a_C / tau. The parameter file reports both and the ratio g / g_C. Over the 168 arc-edges at TT the ratio is 0.69 to 1.10, with one exception, and below 1 on 165 of them (``make``, ``build/reports/parameters_tt.csv``), so a gate load usually draws less charge before the 50% point than a capacitor of the same charge-measured capacitance. The exception is XOR2xp5_SL B rising with A = 0 (1.92), whose fitted step-input slope g_C is half that of the same arc in R and L while its table still holds every judged point.
+The step-input skeleton of the table form gives the lumped-load parameters g_C = b_C C_in / tau and p_C = a_C / tau. The parameter file reports both and the ratio g / g_C. Over the 354 arc-edges at TT the ratio is 0.69 to 1.16, and below 1 on 347 of them (``arc-effort report``, ``build/reports/parameters_tt.csv``), so a gate load usually draws less charge before the 50% point than a capacitor of the same charge-measured capacitance. The seven above 1 all lie on pin B of XOR2xp5 and XNOR2xp5, the largest on XOR2xp5_SL B rising with A = 0 (1.16).
 
 Table form
 ----------
@@ -154,11 +182,17 @@ A fit must be a function of the measured values alone, because numpy and OpenBLA
 Ranges and grid
 ---------------
 
-The two axes are chosen together for each flavour and corner, because every output slew is some stage's input slew. A range pass (``arc-effort ranges``) runs before any table over every arc of the flavour's catalogue and writes ``build/model/CORNER/ranges_FLAVOUR.json``, and the table pass of every cell reads it. A build of fewer cells (the CI sample, or the ``nand3_long_nmos`` fault) therefore has the same ranges as the whole flavour, and fails when they are missing. The committed ranges are ``models/CORNER/ranges_FLAVOUR.json``, and a test holds every fresh range pass to them.
+The two axes are chosen together for each flavour and corner, because every output slew is some stage's input slew. Their ends (slew floor and top, load start and top) are frozen in the committed ranges file ``models/CORNER/ranges_FLAVOUR.json``, and change only through ``make re-axis`` (``arc-effort ranges --re-axis``), which sets them afresh from every arc of the flavour's built kinds and after which every cell must be built again and published. A kind added to the catalogue takes the axes as they are, so no table of a cell already shipped moves. The frozen ends below were set by the six first kinds.
 
-The range pass records the chain edge, runs every arc at the top load of 12 fF with inputs of 80, 160, 320, 480, 640 and 960 ps in turn until the output slews from that input are no slower than it, and takes the charge-measured pin capacitances from those runs. Output slews rise with the input slew, so the input at the top is the slowest case under it. The slew floor then follows from runs at the load floor, as below. The pass takes 140 to 200 runs per flavour and corner.
+The range pass (``arc-effort ranges``) runs before any table. For every named cell, and for the cells of the three arcs that set the frozen ends, it runs each arc twice: at the load start from the input slew that settled the slew floor, and at the load top from the top slew. It writes each arc's fastest and slowest output slew and its smallest charge-measured pin capacitance, with each cell's ``max_capacitance``, to ``build/model/CORNER/ranges_FLAVOUR.json``, beside a copy of the frozen ends. The table pass reads that file and fails for a cell that the pass did not measure or refused. ``arc-effort publish`` merges the measured ends into the committed file and fails if a frozen end differs. The CI range pass measures only the sample's cells and the three end arcs, and a test holds the frozen ends of every fresh file equal to the committed ones, each fresh arc's measured ends within 1% of the committed arc's, and fails when a fresh file lacks an end arc.
 
-The load axis of every table of a flavour runs from half the smallest charge-measured pin capacitance of the flavour to 12 fF. The written pin capacitance is an effective load (see Pin capacitance), and over the 504 arc-edges of the three corners the effective load of a pin lies between 0.68 and 1.24 times its charge, so half the smallest charge lies under every written value and a fanout-1 net into the smallest pin lies inside every table. A test holds every written capacitance inside every table of its library. 12 fF is 18 to 19.5 C_in of INVx1, which leaves room for wire.
+A cell is refused, with its figure, when its fastest output slew at the load start lies under the slew floor or its charge-measured pin capacitance lies under the load start, because either would need a re-axis of the flavour. The Liberty writer likewise leaves out a cell whose written pin capacitance lies under the load start. A cell whose slowest output slew at the load top passes the slew top gets a load axis that ends where that slew reaches the top, and that load is written as the output pin's ``max_capacitance``. It is found by regula falsi between the load start and the load top on a 0.01 fF grid, within 1% under the top, in at most eight rounds, or the range pass fails. Every other cell's ``max_capacitance`` is the load top, 12 fF, and every library header carries ``default_max_transition`` equal to the slew top. The calculator refuses a stage whose load passes the cell's ``max_capacitance`` unless ``--extrapolate`` is given, and the chain check prints such a refusal beside the range refusals.
+
+Of the new kinds, only INVxp33_L and NAND2xp33_L at TT pass the slew top (``arc-effort ranges --corner tt L``): their ``max_capacitance`` is 11.45 and 11.33 fF, where NAND2xp33_L A reaches 319.9 ps from 320 ps (334.7 ps at 12 fF). No new cell is refused. Their nearest figures to the frozen ends, over the nine flavour and corner pairs, are a fastest output slew 0.75 to 1.87 ps above the floor (AOI21xp33 B at A1 = 0, A2 = 1 in every pair), a smallest pin capacitance 0.10 to 0.12 fF above the load start (INVxp33 A), and a slowest output slew at the load top 15.8 ps (SS SL) to 212 ps (SS R) under the top outside TT L (NAND2xp33 A in every pair).
+
+The frozen ends were set by the pass that ``make re-axis`` runs. It records the chain edge, runs every arc at the top load of 12 fF with inputs of 80, 160, 320, 480, 640 and 960 ps in turn until the output slews from that input are no slower than it, and takes the charge-measured pin capacitances from those runs. Output slews rise with the input slew, so the input at the top is the slowest case under it. The slew floor then follows from runs at the load start, as below. That pass took 140 to 200 runs per flavour and corner over the six first kinds, and the pass over the cells at the frozen ends takes two runs an arc.
+
+The load axis of every table of a flavour runs from half the smallest charge-measured pin capacitance of the six first kinds of the flavour to 12 fF, or to the cell's ``max_capacitance``. The written pin capacitance is an effective load (see Pin capacitance), and over the 1062 arc-edges of the three corners the effective load of a pin lies between 0.68 and 1.23 times its charge (``reports/parameters_CORNER.csv``, ``ceff`` over ``cin``), so half the smallest charge lies under every written value and a fanout-1 net into the smallest pin lies inside every table. A test holds every written capacitance inside every table of its library. 12 fF is 18 to 19.5 C_in of INVx1, which leaves room for wire.
 
 The slew axis starts at the fastest output slew that the lightest load gives from the fastest input. Every arc of the flavour is run at the load floor with a 5 ps input, then again from the fastest output slew found, until that slew falls by less than 2% from one round to the next (three rounds at most, or the range pass fails). The floor is the last fastest slew rounded down to 0.1 ps, or 5 ps if no arc is faster. The axis then runs through 10, 20, 40, 80, 160 ps and on up to the top. The fit grid has these slews by four loads.
 
@@ -225,7 +259,7 @@ The written ``rise_capacitance`` and ``fall_capacitance`` follow one definition 
 
 One capacitance per pin and edge sits between a light end and a heavy end. A lone copy on a bare node loads a fast driver less than its midpoint value, so OpenSTA reads fanout-1 paths slow, while many copies on a slower node load it more than the two-stage delay load, so OpenSTA reads heavy paths fast on that value. The tuning set therefore holds both ends: the eight chains of seed 2202, the eight light chains of seed 7707, and a light and a heavy family of 20 chains each (seeds 1212 and 1313, see Chain check). A family must keep 16 chains timed on both input edges at every corner, and a tuning chain that is not timed fails the choice unless its cell or arc stands in ``signoff/pending``, where it is printed under its row. ``arc-effort capacitance`` and ``arc-effort correction`` print each family's count.
 
-``arc-effort capacitance`` writes a library per candidate and times every tuning chain and input edge with OpenSTA on each and with the chain bench in ngspice. The choice follows one rule. The candidates whose path errors all stay within the locked 10% go on, then those whose fast path errors stay within 2%, and of those the one with the least worst slow path error is written. Candidates within one percentage point of that slow error go to the one with the smaller worst node-slew error, because one capacitance per pin cannot match delay and slew at once. If no candidate kept every path within 10%, all would go on to the fast rule, and if none kept its fast errors within 2%, the one with the smallest fast error would be written. The choice file says which rule decided. A pick at either end of the blend range (the midpoint or the two-stage delay load) is printed as lying at that end, with the margin that its worst tuning path leaves under 10%, because a better value may then lie beyond the range. The tuning and the drawn judged chains pass through every side state of every pin with more than one state, so that the state with the larger error decides between the largest and the mean.
+``arc-effort capacitance`` writes a library per candidate and times every tuning chain and input edge with OpenSTA on each and with the chain bench in ngspice. The choice follows one rule. The candidates whose path errors all stay within the locked 10% go on, then those whose fast path errors stay within 2%, and of those the one with the least worst slow path error is written. Candidates within one percentage point of that slow error go to the one with the smaller worst node-slew error, because one capacitance per pin cannot match delay and slew at once. If no candidate kept every path within 10%, all would go on to the fast rule, and if none kept its fast errors within 2%, the one with the smallest fast error would be written. The choice file says which rule decided. A pick at either end of the blend range (the midpoint or the two-stage delay load) is printed as lying at that end, with the margin that its worst tuning path leaves under 10%, because a better value may then lie beyond the range. The tuning and the drawn judged chains pass through every side state of every pin of the six first kinds with more than one state, so that the state with the larger error decides between the largest and the mean.
 
 .. list-table::
    :header-rows: 1
@@ -335,13 +369,15 @@ Every cell carries internal and leakage power from its own runs. The table bench
    * - ``internal_power`` of an input pin
      - the energy of each input edge at a side state where the output holds, one group per such state with ``when``, over the flavour's input slews at the load floor
    * - ``leakage_power``
-     - one group per input vector with ``when``, the power that every source delivers at a DC operating point of that vector: vdd times the current of ``vdut`` and of every input held high; ``cell_leakage_power`` is the mean over the vectors
+     - one group per input vector with ``when``, the power that every source delivers at a DC operating point of that vector: vdd times the current that the ground and the inputs held low sink where the output is high, and vdd times the current of ``vdut`` and of every input held high where it is low (see below); ``cell_leakage_power`` is the mean over the vectors
 
 The window of the input's rising edge runs from the start of the run to the point where the replayed falling edge leaves its rail, and the falling edge's from there to 0.5 ps before the stop. The input crosses its delay threshold at ``tstart`` and ``tstart + half``, and the output 50% crossing lies one measured delay later. Leakage is split at that crossing because the two states can leak differently. The energy takes off only the part of the leakage that ``vdut`` delivers, since it measures only that source's charge. At SS the supply of INVx1_SL delivers 13.6 nW with its input low and 32.8 nW with it high, so at the first fit point (3.8 ps, 0.167 fF) the split takes 0.0036 fJ from the falling edge, where the start state's leakage over the whole window would take 0.0016 fJ, against a fall energy of -0.043 fJ (``make``, ``build/model/ss/SL/INVx1_ASAP7_75t_SL.json``). A measured negative energy is written as measured, since a falling output can return charge to the supply through the pMOS gate-drain capacitance (INVx1_R at TT lies between -0.062 and +0.085 fJ on its falling edge over the written grid). Energies are in fJ, the kit's capacitance unit times its voltage unit squared, and leakage in the kit's ``leakage_power_unit`` (1 pW).
 
-An input-energy run drives one pin with the recorded edge at each slew of the flavour's axis while the side pins hold the output. A fast input couples into the output through the gate-drain capacitance (NAND3xp33_R A at B = 0, C = 1, TT, 3.6 ps, 0.16 fF: 0.075 V), so the run counts as holding while the output stays short of half the supply, and the largest bump of each state is kept in the model. INVx1 and XOR2xp5 have no such state, and their input pins carry no internal power. An input held high leaks through its gates into the cell, and that current comes from the driving cell's supply, whose own leakage is taken with its output open, so the written leakage counts it with the cell that dissipates it. It is up to half of a vector's leakage (MAJIxp5_R at FF with every input high: 16.2 pW, of which the supply delivers 8.2 pW).
+An input-energy run drives one pin with the recorded edge at each slew of the flavour's axis while the side pins hold the output. A fast input couples into the output through the gate-drain capacitance (NAND3xp33_R A at B = 0, C = 1, TT, 3.6 ps, 0.16 fF: 0.075 V), so the run counts as holding while the output stays short of half the supply, and the largest bump of each state is kept in the model. INVx1, INVxp33, XOR2xp5 and XNOR2xp5 have no such state, and their input pins carry no internal power. An input held high leaks through its gates into the cell, and that current comes from the driving cell's supply, whose own leakage is taken with its output open, so the written leakage counts it with the cell that dissipates it. It is up to half of a vector's leakage (MAJIxp5_R at FF with every input high: 16.2 pW, of which the supply delivers 8.2 pW).
 
-The operating point of a state with stacked off transistors is poorly conditioned, and its leakage is known to tens of percent only. The deck of NAND3xp33_R at TT with A high and B and C low, run with ``ngspice -b``, gives a supply current of 25.5 pA (17.8 pW, the written value), 34.8 pA with the KLU solver, 17.7 pA with every parasitic resistor of the netlist 0.01% larger, and 29.1 pA with every resistor at 1 ohm as in the netlist of ``signoff``'s leakage deck, while the node voltages agree within 0.2 mV. ``signoff`` reads that state at 20.5 pW, within its factor of 1.35. The leakage of a state without a stack, such as XOR2xp5_R at A = 1, B = 0, agrees within 0.1% between the shared library and ``ngspice -b`` (see Second simulations). A leakage run whose output is not within 2% of the level that the function gives fails, as does a current that is missing or not a number, a supply that takes current in, or a total that is not positive.
+The operating point of a state with stacked off transistors is poorly conditioned where its leakage is read through the supply. The deck of NAND3xp33_R at TT with A high and B and C low gives a supply current of 25.5 pA with the default solver, 34.8 pA with KLU and 27.7 pA with every resistor of the netlist 0.01% larger (written to twelve digits), a spread of 36.7%, while every node voltage agrees within 0.6 uV. No solver setting brings the three within 5%. The absolute current tolerance down to 1e-16 A, the voltage tolerance down to 1e-10 V and gmin from 1e-18 to 1e-10 S change no printed digit, ``pivrel=1`` widens the spread to 38.0%, and a relative tolerance of 1e-5 or less finds no operating point (120 runs of the project's leakage deck with ``ngspice -b``, each with one option line or netlist changed). The output net of the netlist holds a 1e-5 ohm resistor, across which the smallest voltage step of a double carries about 11 pA, and the current into the ground of the same three runs agrees to 0.03%.
+
+The bench therefore reads the leakage of a vector whose output is high where its current is sunk, at the ground source and the inputs held low, and the leakage of a vector whose output is low at the supply and the inputs held high. By Kirchhoff's current law both give the power that every source delivers, and the part that the supply delivers, which the energies take off, follows as the total less what the high inputs deliver. The state above then reads 20.337, 20.337 and 20.331 pW under the default solver, KLU and the larger resistors, against 17.8 pW written from the supply before, and 20.5 pW in ``signoff``'s deck. Over the stacked states of NAND2xp33, NAND2xp5, OAI22xp33 and NOR3xp33 in R at TT the three readings differ by at most 2.3% (NOR3xp33_R with every input high, read at the supply), and at FF and SS the NAND3xp33_R state above by 0.04% and 0.003%. Two states without a stack move by 0.19% (XOR2xp5_R at A = 1, B = 0) and 0.02% (INVx1_R at A = 0) from the reading through the supply. ``test_written_stack_leakage_matches_second_simulations`` holds the written value of the NAND3xp33_R state within 5% of plain decks read at the ground under both solvers. A leakage run whose output is not within 2% of the level that the function gives fails, as does a current that is missing or not a number, a supply that takes current in, or a total that is not positive.
 
 Energy tables
 ~~~~~~~~~~~~~
@@ -379,7 +415,7 @@ The ring's stage sees h = 1 and its own output edge as input, which is slower th
 
     p_ring = (d_ring - (d(s_ring) - d(s_chain))) / tau - g
 
-and averages the two edges. Over the 45 arcs with a ring, p over p_ring lies between 0.998 and 1.125 (``make``, column ``p_ring`` of ``reports/parameters_tt.csv``).
+and averages the two edges. Over the 96 arcs with a ring at TT, p over p_ring lies between 0.985 and 1.114 (``arc-effort report``, ``reports/spreads_tt.json``).
 
 DC transfer sweep
 -----------------
@@ -514,14 +550,14 @@ The calculator propagates arrivals like a timing analyser. Each stage is timed f
 Two-stage benches
 -----------------
 
-A two-stage bench is a driver fed the recorded edge, with a number of copies of a receiver pin and a wire on its node, and one receiver into 1 fF. The drivers are INVx1 A, NAND3xp33 A (B = C = 1), NOR2xp33 B (A = 0), MAJIxp5 A (B = 1, C = 0) and XOR2xp5 A (B = 1). Every input pin of the catalogue is a receiver, in one side state (the first that the cell's side states list, or the state that the first benches of the correction used), with all five drivers. Every further side state of a pin is a receiver too, with two drivers of unlike strength, INVx1 A and NAND3xp33 A: two states more for each pin of AOI22xp5, one more for each pin of XOR2xp5 and MAJIxp5, 13 a flavour. So every pin and side state of the calculator has loads of its own. The fit points are 1 and 4 copies, 0 and 1.8 fF of wire and driver inputs of 10 and 40 ps. The unseen points are 2 copies with 0.6 fF at 20 ps and 3 copies with 1.2 fF at 28 ps. A point whose pairing of driver arc (cell, pin and side state), receiver pin (in any of its side states), fanout and wire is used by a stage of a judged chain is left out, so that no judged stage is a point that a fit has seen (the last stage of a chain drives copies of its own pin). That leaves 2988 of the 3030 points of the three flavours at every corner (2212 of 2250 with the first states alone), each run once for a rising and a falling input.
+A two-stage bench is a driver fed the recorded edge, with a number of copies of a receiver pin and a wire on its node, and one receiver into 1 fF. The drivers are INVx1 A, NAND3xp33 A (B = C = 1), NOR2xp33 B (A = 0), MAJIxp5 A (B = 1, C = 0) and XOR2xp5 A (B = 1). Every input pin of the built kinds is a receiver, in one side state (the first that the cell's side states list, or the state that the first benches of the correction used), with all five drivers, 32 pins a flavour. Every further side state of a pin is a receiver too, with two drivers of unlike strength, INVx1 A and NAND3xp33 A: two states more for each pin of AOI22xp5 and OAI22xp33 and for pin B of AOI21xp33 and OAI21xp33, one more for each pin of XOR2xp5, XNOR2xp5 and MAJIxp5, 27 a flavour. So every pin and side state of the calculator has loads of its own. The fit points are 1 and 4 copies, 0 and 1.8 fF of wire and driver inputs of 10 and 40 ps. The unseen points are 2 copies with 0.6 fF at 20 ps and 3 copies with 1.2 fF at 28 ps. A point whose pairing of driver arc (cell, pin and side state), receiver pin (in any of its side states), fanout and wire is used by a stage of a judged chain is left out, so that no judged stage is a point that a fit has seen (the last stage of a chain drives copies of its own pin). That leaves 6378 of the 6420 points of the three flavours at every corner (4762 of 4800 with the first states alone), each run once for a rising and a falling input (``arc-effort correction``, ``reports/correction_CORNER.json``).
 
 Each run gives two things. The driver's own delay and node slew, at its own input edge, give the pin loads (see Pin loads). The receiver's delay against its table at the node's measured slew gives the edge-shape correction, which is fitted on the five-driver benches alone, so that the further states move no constant of it.
 
 Pin loads
 ---------
 
-The pin loads of the bench model are the loads of one copy of a pin that bring the driver's own tables closest to ngspice over the two-stage fit points: for the delay load, the driver's delay table at its input slew and at copies times the load plus the wire, against the measured driver delay, and for the slew load, its slew table against the measured node slew. Each is one value per pin, side state and edge arriving at the pin, fitted by bounded least squares of the relative error over the drivers and eight fit points (40 runs for a first state, 16 for a further one), between 0.2 and 3 times the charge over swing of the pin in that state, and written on five digits. A load at either end of that search fails the fit, and so does a pin and state without samples of both edges, naming the pin and state. The fitted loads are judged at the unseen points of the same pin, state and edge, and ``build/model/CORNER/loads.json`` holds every load with its root-mean-square and worst error at the fit and the unseen points.
+The pin loads of the bench model are the loads of one copy of a pin that bring the driver's own tables closest to ngspice over the two-stage fit points: for the delay load, the driver's delay table at its input slew and at copies times the load plus the wire, against the measured driver delay, and for the slew load, its slew table against the measured node slew. Each is one value per pin, side state and edge arriving at the pin, fitted by bounded least squares of the relative error over the drivers and eight fit points (40 runs for a first state, 16 for a further one), between 0.2 and 3 times the charge over swing of the pin in that state, and written on five digits. A load at either end of that search fails the fit, and so does a pin and state without samples of both edges, naming the pin and state. The fitted loads are judged at the unseen points of the same pin, state and edge, and ``build/model/CORNER/loads.json`` holds every load with its root-mean-square and worst error at the fit and the unseen points. Each corner has loads of 177 pins and states, 59 a flavour, fitted and judged on 6378 two-stage runs, 1616 of them for the further states (``arc-effort correction``).
 
 .. list-table::
    :header-rows: 1
@@ -534,14 +570,14 @@ The pin loads of the bench model are the loads of one copy of a pin that bring t
    * - delay load over C_in of the same state, least to greatest
      - 0.65 to 1.14
      - 0.66 to 1.18
-     - 0.69 to 1.08
+     - 0.68 to 1.08
    * - delay, worst error at an unseen point, first states (five drivers)
      - -3.1% (NOR2xp33_R A, falling)
      - +3.7% (NOR2xp33_R A, falling)
      - -3.0% (MAJIxp5_SL A, B = 0, C = 1, rising)
    * - delay, worst error at an unseen point, further states (two drivers)
-     - -2.9% (MAJIxp5_SL B, A = 0, C = 1, falling)
-     - -2.8% (MAJIxp5_SL B, A = 0, C = 1, falling)
+     - -3.1% (OAI22xp33_R A1, A2 = 0, B1 = 0, B2 = 1, falling)
+     - +2.8% (OAI22xp33_R A1, A2 = 0, B1 = 0, B2 = 1, falling)
      - -2.9% (MAJIxp5_SL A, B = 1, C = 0, rising)
    * - node slew, worst error at an unseen point, first states
      - -12.5% (XOR2xp5_R B, A = 0, rising)
@@ -571,27 +607,27 @@ The estimate's pin model (gate or bench) and the edge-shape correction's form ar
      - -1.19% to +8.78%
      - -2.28% to +6.93%
    * - gate, linear
-     - -0.41% to +9.88%
-     - -0.39% to +9.60%
-     - -0.46% to +8.45%
+     - -0.66% to +9.63%
+     - -0.65% to +9.34%
+     - -0.64% to +8.28%
    * - gate, slow_node
-     - -1.04% to +9.08%
-     - -0.70% to +9.15%
-     - -1.23% to +7.63%
+     - -1.10% to +9.03%
+     - -0.77% to +9.09%
+     - -1.27% to +7.60%
    * - bench, none (chosen at every corner)
      - -3.95% to +5.93%
      - -3.95% to +6.59%
      - -3.86% to +5.59%
    * - bench, linear
-     - -2.58% to +7.19%
-     - -2.84% to +7.12%
-     - -2.52% to +7.09%
+     - -2.83% to +6.97%
+     - -3.10% to +6.89%
+     - -2.73% to +6.92%
    * - bench, slow_node
-     - -3.08% to +6.52%
-     - -3.34% to +6.87%
-     - -3.25% to +6.28%
+     - -3.14% to +6.48%
+     - -3.40% to +6.80%
+     - -3.29% to +6.25%
 
-The figures are over the 112 tuning chain and input edge pairs of each corner, the light and heavy families among them, each benched once in the window of the bracket's high end (see Chain check). With one load per pin, in one side state, the bench model with no correction was chosen as well, with -3.27% to +5.99%, -3.23% to +6.59% and -3.34% to +5.59%; the loads of each state move its fastest path by 0.5 to 0.7 points and its slowest by no more than 0.06. Before the families were added, over the 32 pairs of the first two tuning sets, the bench model with no correction was chosen too, with -1.84% to +4.75%, -1.94% to +5.93% and -1.93% to +3.68%.
+The figures are over the 112 tuning chain and input edge pairs of each corner, the light and heavy families among them, each benched once in the window of the bracket's high end (see Chain check). With one load per pin, in one side state, the bench model with no correction was chosen as well, with -3.27% to +5.99%, -3.23% to +6.59% and -3.34% to +5.59%; the loads of each state move its fastest path by 0.5 to 0.7 points and its slowest by no more than 0.06. Before the families were added, over the 32 pairs of the first two tuning sets, the bench model with no correction was chosen too, with -1.84% to +4.75%, -1.94% to +5.93% and -1.93% to +3.68%. The kinds of the second step moved only the rows with a correction, whose constants are fitted over the receivers of every built kind (see Edge-shape correction).
 
 Edge-shape correction
 ---------------------
@@ -612,20 +648,20 @@ Two forms are fitted per flavour by least squares, each one constant times a ter
    * - none
      - R, L, SL
      - 0
-     - 1.13 / 0.93, 0.75 / 0.57, 0.53 / 0.41
+     - 0.92 / 0.73, 0.61 / 0.45, 0.44 / 0.32
      - 5.16, 2.90, 1.65
    * - linear
      - R, L, SL
-     - 0.0116, 0.0103, 0.0068
-     - 0.92 / 0.87, 0.55 / 0.47, 0.43 / 0.35
-     - 4.01, 2.04, 1.14
+     - 0.0097, 0.0085, 0.0052
+     - 0.77 / 0.69, 0.47 / 0.38, 0.38 / 0.29
+     - 4.20, 2.19, 1.26
    * - slow_node
      - R, L, SL
-     - 0.0043, 0.0029, 0.0015
-     - 0.91 / 0.86, 0.54 / 0.46, 0.43 / 0.35
-     - 4.09, 2.18, 1.26
+     - 0.0040, 0.0027, 0.0013
+     - 0.73 / 0.67, 0.45 / 0.35, 0.37 / 0.27
+     - 4.17, 2.23, 1.31
 
-At the two-stage points the receiver reads up to 5.2 ps over its table in R at TT, and a correction removes about a fifth of the worst unseen residual. On the tuning chains, though, the estimate is best with no correction (see Pin loads), and so none is applied. The two-stage figures stay in the choice file, and the form is chosen again at every build.
+At the two-stage points the receiver reads up to 5.2 ps over its table in R at TT, and a correction removes about a fifth of the worst unseen residual. Over the receivers of the six first kinds alone the rms without correction was 1.13 / 0.93, 0.75 / 0.57 and 0.53 / 0.41 ps, with the same worst unseen points, so the receivers of the second step read closer to their tables on the whole. On the tuning chains, though, the estimate is best with no correction (see Pin loads), and so none is applied. The two-stage figures stay in the choice file, and the form is chosen again at every build.
 
 Bracket
 -------
@@ -640,25 +676,25 @@ Neither end is a proven bound on the circuit. The high end carries no excess of 
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - inside the bracket (``make``)
+   * - inside the bracket (``arc-effort correction``, ``arc-effort chains``)
      - TT
      - FF
      - SS
    * - two-stage unseen points, both input edges
-     - 1155 of 1212
-     - 1160 of 1212
-     - 1128 of 1212
+     - 2457 of 2568
+     - 2473 of 2568
+     - 2316 of 2568
    * - judged chains, both input edges
-     - 64 of 64
-     - 64 of 64
-     - 64 of 64
+     - 88 of 88
+     - 88 of 88
+     - 88 of 88
 
-Of the two-stage points outside, 57 of 57 at TT, 52 of 52 at FF and 84 of 84 at SS lie above the high end, and most have an XOR2xp5 receiver (48, 47 and 59 of them), whose delay on a gate-driven node exceeds its table most. Before the further states were benched, 44, 43 and 57 of the 900 points of the first states lay outside, all above the high end; the 312 points of the further states and the per-state loads of the bracket bring 13, 9 and 27 more outside. Release 1.1.0's bracket, whose low end was the least of the C_in and C_eff timings, left 10, 15 and 8 of its 32 judged paths outside at TT, FF and SS, and 15, 16 and 8 of the 16 light judged paths, every one of them under the low end.
+Every two-stage point outside lies above the high end (111 at TT, 95 at FF and 252 at SS), and most have an XOR2xp5 or XNOR2xp5 receiver (93, 84 and 135 of them), whose delay on a gate-driven node exceeds its table most. The receivers of the six first kinds give 57, 52 and 84 of those points, as before the second step, and the new kinds 54, 43 and 168, of which AOI21xp33 and OAI22xp33 give 39 and 51 at SS. Over the six first kinds, before the further states were benched, 44, 43 and 57 of the 900 points of the first states lay outside, all above the high end, and the 312 points of the further states and the per-state loads of the bracket brought 13, 9 and 27 more outside. Release 1.1.0's bracket, whose low end was the least of the C_in and C_eff timings, left 10, 15 and 8 of its 32 judged paths outside at TT, FF and SS, and 15, 16 and 8 of the 16 light judged paths, every one of them under the low end.
 
 Chain check
 -----------
 
-Two sets of chains are timed. The judged chains under ``tests/cases/chains`` give the path figures and never take part in a choice: eight written for the first release, eight drawn with seed 1101, the eight light chains drawn with seed 8808 and eight more light chains drawn with seed 9909. The tuning chains under ``tests/cases/tuning`` (eight drawn with seed 2202, eight light ones with seed 7707, and the light and the heavy family of 20 chains each, seeds 1212 and 1313) choose the pin model, the correction's form and the written pin capacitance, and are never reported as path figures. ``python -m arc_effort.draw`` draws every set: five to eight stages, at least three cell kinds per chain, half the chains in one flavour and half mixed unless ``--mixed`` gives the number of mixed chains (7 of 20 for the families, 3 of 8 for the seed 9909 set), an input slew of 10 to 40 ps, and every side state of every pin with more than one state on some stage. A plain set has fanout 1 to 4 and wire 0 to 2.5 fF, with two chains of fanout 1 and no wire on every stage. A light set (``--light --kinds``) has fanout 1 and no wire on every stage, and a heavy set (``--heavy --kinds``) fanout 3 or 4 and 0 to 2.5 fF of wire on every stage. Both are drawn over the named kinds only, each of which must be built and kept in every flavour at every corner. A later catalogue step adds chains through its new kinds with a new seed, and never redraws a committed set.
+Two sets of chains are timed. The judged chains under ``tests/cases/chains`` give the path figures and never take part in a choice. There are 44 of them, 88 chain and input edge pairs a corner: eight written for the first release (the named set), eight drawn with seed 1101 (``drawn_*``), the eight light chains drawn with seed 8808 and four more drawn through the kinds of the second step with seed 1414 (``light_*``), eight more light chains drawn with seed 9909 (``bare_*``), and eight chains through every side state of the kinds of the second step drawn with seed 1515 (``newkinds_*``). The tuning chains under ``tests/cases/tuning`` (eight drawn with seed 2202, eight light ones with seed 7707, and the light and the heavy family of 20 chains each, seeds 1212 and 1313) choose the pin model, the correction's form and the written pin capacitance, and are never reported as path figures. ``python -m arc_effort.draw`` draws every set: five to eight stages, at least three cell kinds per chain, half the chains in one flavour and half mixed unless ``--mixed`` gives the number of mixed chains (7 of 20 for the families, 3 of 8 for the seed 9909 set), an input slew of 10 to 40 ps, and every side state of every pin with more than one state on some stage. A plain set has fanout 1 to 4 and wire 0 to 2.5 fF, with two chains of fanout 1 and no wire on every stage. A light set (``--light --kinds``) has fanout 1 and no wire on every stage, and a heavy set (``--heavy --kinds``) fanout 3 or 4 and 0 to 2.5 fF of wire on every stage. Both are drawn over the named kinds only, each of which must be built and kept in every flavour at every corner. A plain set is drawn over the six first kinds unless kinds are named, so a grown catalogue redraws no committed set. A later catalogue step adds chains through its new kinds with a new seed, numbered on from the last file of a set with ``--first``. ``--every-state`` runs the chains through every side state of every pin of the named kinds, also of pins with one state, and ``--plain`` gives such a draw the fanouts and wires of the plain set. The second step drew ``light_09`` to ``light_12`` with ``--first 9 --light`` and ``newkinds_*`` with ``--every-state --plain``, both over its seven built kinds.
 
 The estimate's error at every stage is split into three parts that add up to it, for the stage delay and for the output slew: the table at ngspice's own input slew and at the pin's charge over swing (the load that ngspice measured for the pin), the move from that load to the estimate's load, and the move from ngspice's input slew to the slew that the estimate handed on. ``arc-effort correction`` prints the split over the tuning chains, per band of charge load, and ``arc-effort chains`` prints it over the judged chains, with the pin model already chosen. Every stage row of ``chain_stages_CORNER.csv`` carries its parts.
 
@@ -681,7 +717,7 @@ Every chain is timed four ways for a rising and a falling input.
    * - OpenSTA, written
      - the same netlist on the merged libraries that ``make`` writes
 
-OpenSTA sees the side pins tied by constants in the Verilog and disables every arc whose ``when`` is false. Its delay calculation would still merge the slews of those arcs, and of the group without ``when``, into the output slew of the stage, so the script disables them by constraint as well. Every stage is reported with its delay and its output slew. A chain whose stage lies outside the written ranges is refused by the calculator, timed again with ``--extrapolate`` so that the other three timings still cover it, and left out of the calculator's figures.
+OpenSTA sees the side pins tied by constants in the Verilog and disables every arc whose ``when`` is false. Its delay calculation would still merge the slews of those arcs, and of the group without ``when``, into the output slew of the stage, so the script disables them by constraint as well. It disables a group without ``when`` only where the same pin pair has ``when`` groups, because OpenSTA's own switch for such groups (``sta_cond_default_arcs_enabled``) also drops the only arc of a pin that has none in a cell whose other pins have them, which left no path through AOI21xp33 A2 and OAI21xp33 A1 in the kit's library (``arc-effort chains``, newkinds_01 at TT). Over the judged chains timed before that change, every OpenSTA report came out the same with the new script. Every stage is reported with its delay and its output slew. A chain whose stage lies outside the written ranges is refused by the calculator, timed again with ``--extrapolate`` so that the other three timings still cover it, and left out of the calculator's figures.
 
 ``arc-effort chains`` writes ``chains_CORNER.csv`` (one row per chain and input edge, with the signed error of every timing against ngspice and whether ngspice lies inside the bracket) and ``chain_stages_CORNER.csv`` (the delay and output slew of every stage in every timing). ``accuracy_CORNER.json`` holds the locked figures and the fastest, slowest and median signed error of every timing, for paths and for node slews.
 
@@ -706,12 +742,54 @@ tau and p are each compared with runs that their fit did not use, closely enough
      - p_ring of the ring check
      - the same file, and ``p_ring`` in the parameter file
 
-``arc-effort flavours`` prints, for every arc and edge, the slowest and the fastest flavour at FO4 at one corner and the spread between them, and the slowest and fastest flavour and corner pair over all nine. Equal delays go to the first flavour in the order R, L, SL, and for pairs to the first of TT, FF, SS. The parameter files hold the same names in ``slowest_flavour``, ``fastest_flavour``, ``slowest_pair`` and ``fastest_pair``; ``arc-effort flavours --write`` fills the pairs once every corner is built. At every corner R is slowest and SL fastest on every arc and edge; over all nine pairs R at SS is slowest everywhere and SL at FF fastest.
+``arc-effort flavours`` prints, for every arc and edge, the slowest and the fastest flavour at FO4 at one corner and the spread between them, and the slowest and fastest flavour and corner pair over all nine. Equal delays go to the first flavour in the order R, L, SL, and for pairs to the first of TT, FF, SS. The parameter files hold the same names in ``slowest_flavour``, ``fastest_flavour``, ``slowest_pair`` and ``fastest_pair``; ``arc-effort flavours --write`` fills the pairs once every corner is built. At every corner R is slowest and SL fastest on every one of the 354 arc-edges, and over all nine pairs R at SS is slowest everywhere and SL at FF fastest (``arc-effort flavours --write``, ``reports/parameters_CORNER.csv``).
 
 Error histograms
 ----------------
 
-``arc-effort report`` bins the error at every unseen point, as signed percent and as the ratio to the limit, per flavour and per arc class (inverter, NAND, NOR, AOI, XOR and majority), for the gate-load and the table form separately, and the error of the energy tables at the same points as signed fJ (bins of 0.01 fJ from -0.05 to +0.05 fJ) and as the ratio to the energy limit. The pictures are written to ``build/reports/histogram_*.png`` and the counts to ``histograms_CORNER.txt``, whose committed copies are under ``reports/``. A bin holds its lower edge, the last bin also its upper edge, and the counts below and above the range are given.
+``arc-effort report`` bins the error at every unseen point, as signed percent and as the ratio to the limit, per flavour and per arc class (inverter, NAND, NOR, AOI, OAI, XOR and majority, with XNOR2xp5 in the XOR class), for the gate-load and the table form separately, and the error of the energy tables at the same points as signed fJ (bins of 0.01 fJ from -0.05 to +0.05 fJ) and as the ratio to the energy limit. The pictures are written to ``build/reports/histogram_*.png`` and the counts to ``histograms_CORNER.txt``, whose committed copies are under ``reports/``. A bin holds its lower edge, the last bin also its upper edge, and the counts below and above the range are given.
+
+Size study
+----------
+
+Two pairs of the catalogue repeat a kind at another size: NAND2xp33 and NAND2xp5, and INVxp33 and INVx1. Logical effort predicts g and p independent of size, with the input capacitance and the energy scaling with it. ``arc-effort sizes`` pairs the rows of the parameter files of every corner and writes ``size_study.csv`` (large over small for g, p, the charge-measured C_in, the written capacitance and the FO4 energy, per flavour, pin and edge). The ranges below run over the three flavours and both NAND2 pins (``make``, ``reports/size_study.csv``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 14 14 16 26
+
+   * - pair, large over small
+     - edge
+     - g
+     - p
+     - C_in
+     - FO4 energy
+   * - NAND2xp5 over NAND2xp33
+     - rise
+     - 0.695 to 0.754
+     - 0.825 to 0.893
+     - 1.442 to 1.507
+     - 1.469 to 1.541
+   * - NAND2xp5 over NAND2xp33
+     - fall
+     - 0.946 to 1.004
+     - 0.996 to 1.046
+     - 1.442 to 1.507
+     - 1.636 to 2.350, of small negative energies
+   * - INVx1 over INVxp33
+     - rise
+     - 0.731 to 0.797
+     - 0.895 to 0.960
+     - 2.217 to 2.370
+     - 2.179 to 2.378
+   * - INVx1 over INVxp33
+     - fall
+     - 0.747 to 0.800
+     - 0.931 to 1.003
+     - 2.217 to 2.370
+     - 2.711 to 3.375, of small negative energies
+
+The kit's cells follow logical effort only where the two sizes keep the ratio of drive to input. NAND2xp5 has 3 nMOS and 2 pMOS fins against 2 and 1 in NAND2xp33, and INVx1 3 and 3 against 1 and 1 in INVxp33 (the kit netlists), while the input capacitance grows only 1.44 to 1.51 and 2.22 to 2.37 times. g falls to about C_in over the drive ratio: 0.70 to 0.75 on the rising NAND2 edge (1.47 over 2 pMOS fins), 0.95 to 1.00 on the falling one (1.47 over 1.5 nMOS fins), and 0.73 to 0.80 on both INV edges (2.3 over 3). p falls less, by up to 17.5% on the rising NAND2 edge and 10.5% on the rising INV edge, since the parasitic load grows with the fins too. The rising FO4 energy follows C_in within 4%. The falling FO4 energies are small negative numbers (-0.015 to -0.054 fJ at TT), so their ratios say little about scaling. g and p of one size therefore cannot stand for the other, and every size is characterised as a cell of its own.
 
 Random probe
 ------------
@@ -725,14 +803,14 @@ Every cell is characterised at the kit's three corners, each with its own model 
 
 ``make`` builds every corner, and ``make publish`` commits the shipped set: one Liberty file per cell and corner under ``liberty/CORNER/``, the models under ``models/CORNER/`` without their raw measurements (the fit points and the measured values of the unseen points are dropped, their ratios kept), the ranges and the correction, and the reports of every corner. The calculator and the chain check read the shipped models, so that chains can be timed on a fresh clone with no characterisation. ``make library`` writes every cell file again from a model, the fresh one where the build holds it and the shipped one otherwise, and merges them per flavour and corner.
 
-CI characterises a fixed sample afresh: INVx1, NAND3xp33 and NOR2xp33 in R at TT, INVx1, XOR2xp5 and MAJIxp5 in L at FF, and INVx1 in SL at SS. That is every corner in one flavour, every cell kind but AOI22xp5, and the cells that the planted faults touch. AOI22xp5_SL at SS was in the sample until ``.ci/run`` took 51 min 50 s on two cores with it, past the 50 minutes at which the sample shrinks by whole cells (see the budget). The range pass of each sampled flavour and corner runs first over all of its arcs. Tests hold the fresh ranges and the fresh models to the shipped ones (ranges to their slews exactly and their loads within 1%, models to their tables on their own grids within 1% or 0.5 ps), and ``signoff`` holds every cell file just written to the committed one within 1% or 0.5 ps. ``signoff run`` then judges the libraries of all three corners, which re-simulates every table of every cell, the shipped ones included, against the transistors.
+CI characterises a fixed sample afresh: INVx1, NAND3xp33 and NOR2xp33 in R at TT, INVx1, XOR2xp5 and MAJIxp5 in L at FF, and INVx1 in SL at SS. That is every corner in one flavour, every one of the six first kinds but AOI22xp5, and the cells that the planted faults touch. The kinds of the second step are not in the sample, and CI judges them by ``signoff``'s runs of their shipped tables. AOI22xp5_SL at SS was in the sample until ``.ci/run`` took 51 min 50 s on two cores with it, past the 50 minutes at which the sample shrinks by whole cells (see the budget). The range pass runs first, over the sample's cells and the arcs that set the frozen ends (see Ranges and grid). Tests hold the fresh ranges and the fresh models to the shipped ones (ranges to their slews exactly and their loads within 1%, models to their tables on their own grids within 1% or 0.5 ps), and ``signoff`` holds every cell file just written to the committed one within 1% or 0.5 ps. ``signoff run`` then judges the libraries of all three corners, which re-simulates every table of every cell, the shipped ones included, against the transistors.
 
 The accuracy bench prints every figure as the worst over the corners and over the fresh and the committed reports (``reports/accuracy_CORNER.json``): the largest of a figure with a ceiling, the smallest of one with a floor. A committed report that is missing, or any report that is garbled, fails it.
 
 Accuracy
 --------
 
-The figures below were produced by ``make`` and ``signoff run signoff/arc-effort.toml`` on all 18 cells at three corners. The first three and the chain figures are ``[[spec]]`` rows of the sign-off, printed by the ``accuracy`` bench as the worst over the corners. The chain figures are taken over the 32 judged chains (the two light families among them) and both input edges at each corner. Every cell is kept at every corner, so every pair is timed.
+The figures below were produced by ``make`` on all 39 cells at three corners (``arc-effort report`` and ``arc-effort chains``, ``reports/accuracy_CORNER.json``). The two ``signoff`` rows are those of the last whole ``signoff run signoff/arc-effort.toml``, on the 18 cells of the six first kinds, and have not been run again on the 39 cells. The first three and the chain figures are ``[[spec]]`` rows of the sign-off, printed by the ``accuracy`` bench as the worst over the corners. The chain figures are taken over the 44 judged chains (see Chain check) and both input edges at each corner. Every arc is kept at every corner, so every pair is timed.
 
 .. list-table::
    :header-rows: 1
@@ -744,9 +822,9 @@ The figures below were produced by ``make`` and ``signoff run signoff/arc-effort
      - SS
      - limit
    * - worst held-out ratio, gate-load form, kept arcs
-     - 0.17
-     - 0.14
-     - 0.29
+     - 0.21
+     - 0.16
+     - 0.35
      - 1.0
    * - worst unseen-point ratio, table form, kept arcs
      - 0.68
@@ -759,16 +837,16 @@ The figures below were produced by ``make`` and ``signoff run signoff/arc-effort
      - 0.29
      - 1.0
    * - unseen points judged
-     - 1876
-     - 1848
-     - 2016
+     - 3953
+     - 3894
+     - 4248
      - 16 or more
-   * - ``signoff`` arcs items (delay, slew, capacitance, energy and leakage, on and between grid points and at bends)
+   * - ``signoff`` arcs items (delay, slew, capacitance, energy and leakage, on and between grid points and at bends), six first kinds
      - 2845 of 2845 pass over the three corners
      -
      -
      - 5% or 2 ps
-   * - median error against the kit's tables of the corner (``signoff`` reference)
+   * - median error against the kit's tables of the corner (``signoff`` reference), six first kinds
      - 4.39%
      - 4.51%
      - 4.88%
@@ -781,22 +859,22 @@ The figures below were produced by ``make`` and ``signoff run signoff/arc-effort
    * - worst path error of OpenSTA on the written Liberty against the chain bench
      - 8.1%
      - 8.0%
-     - 6.2%
+     - 6.4%
      - 10%
    * - median path error of the calculator against OpenSTA on the kit's Liberty
      - 5.0%
      - 6.1%
-     - 2.9%
+     - 3.1%
      - 25%
    * - chain and input edge pairs timed without refusal
-     - 64
-     - 64
-     - 64
+     - 88
+     - 88
+     - 88
      - 12 or more
 
 Release 1.1.0 read the same 48 pairs (its 32 and the light family timed on its models) with a worst estimate error of 7.4%, 8.5% and 6.4% at TT, FF and SS, all on light_06 with a falling input, and 6.8%, 7.7% and 5.6% over its own 32 pairs. The bench pin model took that to 5.2%, 6.0% and 4.0%, still on light_06, a chain of fanout-1 stages whose pins load a lone copy less than their fitted constant (see Pin loads), and its loads per side state take it to 3.8%, 4.6% and 3.7%, on drawn_03. OpenSTA on the written Liberty reads drawn_03 7.0%, 6.7% and 6.0% slow over the same pairs, above the 5% that the calculator now meets at every corner.
 
-The random probe (``arc-effort probe --corner CORNER --seed 2026 --count 40``, on a build folder holding copies of the shipped models) scored worst ratios of 0.672 at TT (NAND3xp33_SL C, output slew falling, at 117 ps and 2.63 fF), 0.858 at FF (the same arc at 112 ps and 2.72 fF) and 0.704 at SS (MAJIxp5_SL C, output slew falling, at 84 ps and 1.23 fF), 160 values at each corner, none above 1. The same probe on XOR2xp5_R alone at SS with seed 1919 scored 0.597 (A with B = 0, delay falling, at 12.7 ps and 2.40 fF). It is a score and gates nothing.
+The random probe (``arc-effort probe --corner CORNER --seed 2026 --count 40``, on a build folder holding copies of the shipped models of the six first kinds, before the second step) scored worst ratios of 0.672 at TT (NAND3xp33_SL C, output slew falling, at 117 ps and 2.63 fF), 0.858 at FF (the same arc at 112 ps and 2.72 fF) and 0.704 at SS (MAJIxp5_SL C, output slew falling, at 84 ps and 1.23 fF), 160 values at each corner, none above 1. The same probe on XOR2xp5_R alone at SS with seed 1919 scored 0.597 (A with B = 0, delay falling, at 12.7 ps and 2.40 fF). It is a score and gates nothing.
 
 Four sets of chains that took part in no choice are timed at every review, each drawn at a review with a seed used nowhere else: ``review_*`` (seed 3303), ``release_*`` (4404), ``rebuild_*`` (5505) and ``power_*`` (6606), all under ``tests/cases/review``. They were timed at each corner on the models of this build by ``arc-effort chains --corner CORNER tests/cases/review/*.toml`` on the shipped models, in a build folder of their own (``reports/review/chains_CORNER.csv``). Signed path errors, fastest to slowest, with the median, over 16 path-edges per set and corner:
 
@@ -842,7 +920,7 @@ Four sets of chains that took part in no choice are timed at every review, each 
 
 ngspice lies inside the bracket on every one of the 64 path-edges at every corner. The worst estimate, 7.1%, 6.7% and 4.9% at TT, FF and SS, all on release_04 with a rising input, compares with 8.7%, 8.3% and 6.0% on release 1.1.0's models over the first three sets, and OpenSTA on the written Liberty reads up to 8.2% slow. Against the same sets on the Liberty written before the tuning families (``midpoint/max`` at every corner), the FF library written with ``blend/10`` moves OpenSTA's slowest figure of each set down by 0.4 to 0.6 points and its fastest by 0.3 to 0.4 points; TT and SS keep ``midpoint/max``, and their figures, like the estimates at every corner, move by no more than 0.05 point, from the pin loads refitted without the pairings of the new judged chains.
 
-Signed path errors against the chain bench over the 64 judged pairs of each corner (``make``, ``reports/chains_CORNER.csv``), fastest, median and slowest:
+Signed path errors against the chain bench over the 88 judged pairs of each corner (``make``, ``arc-effort chains``, ``reports/chains_CORNER.csv``), fastest, median and slowest:
 
 .. list-table::
    :header-rows: 1
@@ -853,43 +931,94 @@ Signed path errors against the chain bench over the 64 judged pairs of each corn
      - FF
      - SS
    * - calculator, estimate (bench pin model, loads per side state)
-     - -2.5, +1.4, +4.5%
-     - -2.6, +1.4, +4.6%
-     - -2.6, +1.2, +3.7%
-   * - the estimate with one load per pin
+     - -2.5, +1.2, +4.5%
+     - -2.6, +1.3, +4.6%
+     - -2.6, +1.0, +3.7%
+   * - the estimate with one load per pin (the 64 pairs before the second step)
      - -2.3, +1.6, +7.6%
      - -2.4, +1.9, +8.2%
      - -2.6, +1.5, +5.9%
-   * - release 1.1.0's estimate (gate pin model)
+   * - release 1.1.0's estimate (gate pin model, 48 pairs)
      - -1.0, +2.5, +7.4%
      - -0.9, +2.9, +8.5%
      - -3.2, +2.5, +6.4%
    * - calculator, low end of the bracket
-     - -15.7, -7.9, -2.6%
-     - -10.5, -6.3, -2.3%
-     - -26.6, -12.4, -3.3%
+     - -19.2, -7.9, -2.6%
+     - -11.6, -6.5, -2.3%
+     - -31.8, -11.7, -3.3%
    * - calculator, high end of the bracket
-     - +0.1, +8.8, +14.4%
-     - +0.6, +8.4, +14.6%
-     - +0.1, +8.5, +13.9%
+     - +0.1, +7.8, +14.9%
+     - +0.6, +7.6, +14.6%
+     - +0.1, +7.4, +13.9%
    * - calculator, C_eff loads (effective)
-     - -7.3, +0.1, +3.0%
-     - -5.9, +0.7, +4.4%
-     - -9.6, -0.7, +2.0%
+     - -7.3, -0.0, +3.3%
+     - -5.9, +0.6, +4.7%
+     - -9.6, -0.8, +2.3%
    * - calculator, C_in loads (charge)
-     - -2.0, +7.6, +13.0%
-     - -2.1, +7.2, +13.2%
-     - -1.7, +6.8, +12.3%
+     - -2.0, +6.8, +13.2%
+     - -2.1, +6.6, +13.2%
+     - -1.7, +6.4, +12.3%
    * - OpenSTA on the written Liberty
-     - -2.0, +3.5, +8.1%
-     - -1.7, +2.8, +8.0%
-     - -1.8, +2.7, +6.2%
+     - -2.0, +3.2, +8.1%
+     - -1.7, +2.6, +8.0%
+     - -1.8, +2.6, +6.4%
    * - OpenSTA on the kit's Liberty
-     - +0.1, +6.4, +13.5%
-     - +1.0, +7.9, +16.8%
-     - -1.4, +4.0, +10.3%
+     - +0.1, +5.7, +14.0%
+     - +1.0, +7.2, +16.8%
+     - -1.4, +3.6, +11.2%
 
-The estimate reads slow on most paths, with a median of +1.2 to +1.4%, and the two light families read slow on most paths (medians +2.0%, +2.5% and +1.5%). Its worst path is bare_04 with a falling input at TT (4.5%) and drawn_03 at FF and SS (4.6% with a falling and 3.7% with a rising input), so the estimate now meets the 5% aim on every judged path at every corner. With one load per pin, taken in one side state, bare_04 falling read 7.6%, 8.2% and 5.9%: its first stage, NOR2xp33_R B, drives XOR2xp5_R B with A = 1 on a rising edge, whose load is 0.684 fF at TT, where the one load of the pin, fitted with A = 0, was 0.839 fF. The row of release 1.1.0 is over the 48 pairs of that time, without the second light family. ngspice lies inside the bracket on every judged pair at every corner, where release 1.1.0's bracket left 25, 31 and 16 of the 48 outside, all under the low end. The bracket is wider than before: its low end runs 2 to 27% under ngspice. Every path outside would be listed in ``accuracy_CORNER.json`` and printed by ``arc-effort chains``. OpenSTA on the written Liberty reads bare_04 falling 8.1%, 8.0% and 6.2% slow, and OpenSTA on the kit's Liberty reads slow on nearly every path, by up to 16.8% at FF.
+The estimate reads slow on most paths (59, 63 and 59 of the 88), with a median of +1.0 to +1.3%, and the light and bare sets read slow on most paths (medians +1.8%, +2.3% and +1.5%). Its worst path is bare_04 with a falling input at TT (4.5%) and drawn_03 at FF and SS (4.6% with a falling and 3.7% with a rising input), so the estimate meets the 5% aim on every judged path at every corner. With one load per pin, taken in one side state, bare_04 falling read 7.6%, 8.2% and 5.9%: its first stage, NOR2xp33_R B, drives XOR2xp5_R B with A = 1 on a rising edge, whose load is 0.684 fF at TT, where the one load of the pin, fitted with A = 0, was 0.839 fF. The row of one load per pin is over the 64 pairs of the sets before the second step, and the row of release 1.1.0 over the 48 pairs of that time, without the second light family. ngspice lies inside the bracket on every judged pair at every corner, where release 1.1.0's bracket left 25, 31 and 16 of the 48 outside, all under the low end. The bracket is wider than before: its low end runs 2 to 32% under ngspice. Every path outside would be listed in ``accuracy_CORNER.json`` and printed by ``arc-effort chains``. OpenSTA on the written Liberty reads bare_04 falling 8.1% and 8.0% slow at TT and FF and light_10 falling 6.4% slow at SS, and OpenSTA on the kit's Liberty reads slow on nearly every path, by up to 16.8% at FF.
+
+Signed path errors per judged set, fastest to slowest (``arc-effort chains``, ``reports/accuracy_CORNER.json``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - set (pairs)
+     - estimate, TT
+     - OpenSTA written, TT
+     - estimate, FF
+     - OpenSTA written, FF
+     - estimate, SS
+     - OpenSTA written, SS
+   * - named (16)
+     - -1.3 to +2.6%
+     - +0.2 to +3.9%
+     - -1.4 to +2.3%
+     - -0.8 to +3.5%
+     - -2.6 to +2.1%
+     - -1.7 to +3.7%
+   * - ``drawn_*`` (16)
+     - -2.5 to +3.8%
+     - -2.0 to +7.0%
+     - -2.6 to +4.6%
+     - -1.7 to +6.7%
+     - -2.3 to +3.7%
+     - -1.8 to +6.0%
+   * - ``light_*`` (24)
+     - -0.6 to +3.6%
+     - +2.2 to +8.1%
+     - -0.4 to +4.0%
+     - +1.6 to +7.5%
+     - -0.5 to +3.2%
+     - +1.0 to +6.4%
+   * - ``bare_*`` (16)
+     - -0.8 to +4.5%
+     - +0.5 to +8.1%
+     - -0.6 to +4.3%
+     - +0.2 to +8.0%
+     - -0.9 to +3.2%
+     - -0.1 to +6.2%
+   * - ``newkinds_*`` (16)
+     - -2.5 to +3.2%
+     - +0.5 to +6.4%
+     - -2.1 to +3.4%
+     - -0.3 to +6.4%
+     - -2.6 to +2.4%
+     - +0.1 to +4.3%
+
+On the chains through the kinds of the second step the estimate lies within -2.6% and +3.4% (``newkinds_*``) and within -0.6% and +4.0% (``light_09`` to ``light_12``) at every corner, and OpenSTA on the written Liberty reads them up to 6.4% and 8.1% slow.
 
 The split of the estimate's stage errors over the judged chains, with the pin model chosen (``make``, ``arc-effort chains``, mean per band of charge load, ps):
 
@@ -907,117 +1036,117 @@ The split of the estimate's stage errors over the judged chains, with the pin mo
      - table
      - load
    * - TT, 0 to 1 fF
-     - 242
-     - +0.23
-     - +0.94
-     - -0.75
-     - +0.04
-     - +0.31 (+2.2%)
-     - -0.02
-     - +0.31
+     - 320
+     - +0.22
+     - +0.96
+     - -0.77
+     - +0.03
+     - +0.22 (+1.7%)
+     - -0.11
+     - +0.30
    * - TT, 1 to 2 fF
-     - 70
-     - +0.12
-     - +1.25
-     - -1.21
-     - +0.08
-     - +0.26 (+1.6%)
-     - -0.38
-     - +0.59
-   * - TT, 2 to 4 fF
-     - 74
-     - -0.17
-     - +1.63
-     - -1.91
-     - +0.10
-     - +0.09 (+0.5%)
-     - -0.91
-     - +0.92
-   * - TT, 4 fF and above
-     - 24
+     - 90
      - +0.02
-     - +1.23
-     - -1.59
-     - +0.37
-     - +0.84 (+1.7%)
-     - -0.55
-     - +1.13
+     - +1.46
+     - -1.47
+     - +0.03
+     - -0.05 (+0.6%)
+     - -0.66
+     - +0.60
+   * - TT, 2 to 4 fF
+     - 124
+     - -0.29
+     - +1.51
+     - -1.85
+     - +0.06
+     - +0.05 (+0.2%)
+     - -0.72
+     - +0.72
+   * - TT, 4 fF and above
+     - 34
+     - -0.16
+     - +1.61
+     - -2.02
+     - +0.25
+     - +0.59 (+1.1%)
+     - -0.73
+     - +1.16
    * - FF, 0 to 1 fF
-     - 213
-     - +0.21
+     - 286
+     - +0.20
      - +0.74
      - -0.55
      - +0.01
-     - +0.23 (+2.2%)
-     - -0.11
-     - +0.34
+     - +0.15 (+1.7%)
+     - -0.19
+     - +0.33
    * - FF, 1 to 2 fF
-     - 97
-     - +0.17
-     - +0.75
-     - -0.66
-     - +0.07
-     - +0.22 (+1.6%)
-     - -0.30
-     - +0.47
-   * - FF, 2 to 4 fF
-     - 66
-     - -0.12
-     - +1.03
-     - -1.23
-     - +0.08
-     - +0.13 (+0.7%)
-     - -0.81
-     - +0.86
-   * - FF, 4 fF and above
-     - 34
-     - -0.11
-     - +1.16
-     - -1.43
-     - +0.16
-     - +0.28 (+0.8%)
-     - -1.01
-     - +1.16
-   * - SS, 0 to 1 fF
-     - 257
-     - +0.23
-     - +1.21
-     - -1.01
+     - 118
+     - +0.11
+     - +0.85
+     - -0.78
      - +0.04
-     - +0.31 (+1.5%)
-     - -0.10
+     - +0.11 (+1.1%)
+     - -0.44
+     - +0.53
+   * - FF, 2 to 4 fF
+     - 116
+     - -0.19
+     - +1.01
+     - -1.25
+     - +0.04
+     - +0.09 (+0.4%)
+     - -0.70
+     - +0.74
+   * - FF, 4 fF and above
+     - 48
+     - -0.19
+     - +1.32
+     - -1.63
+     - +0.13
+     - +0.31 (+0.7%)
+     - -0.99
+     - +1.19
+   * - SS, 0 to 1 fF
+     - 337
+     - +0.23
+     - +1.26
+     - -1.06
+     - +0.02
+     - +0.14 (+1.1%)
+     - -0.27
      - +0.40
    * - SS, 1 to 2 fF
-     - 57
-     - +0.17
-     - +2.23
-     - -2.18
-     - +0.12
-     - +0.55 (+1.8%)
-     - -0.58
-     - +1.03
+     - 79
+     - +0.05
+     - +2.35
+     - -2.32
+     - +0.02
+     - +0.07 (+0.7%)
+     - -0.82
+     - +0.89
    * - SS, 2 to 4 fF
-     - 76
-     - -0.26
-     - +2.14
-     - -2.50
-     - +0.11
-     - -0.03 (+0.2%)
-     - -1.15
-     - +1.03
-   * - SS, 4 fF and above
-     - 20
-     - +0.41
+     - 124
+     - -0.40
      - +2.09
-     - -2.43
-     - +0.75
-     - +1.68 (+2.2%)
-     - -0.55
-     - +1.68
+     - -2.52
+     - +0.04
+     - -0.09 (-0.1%)
+     - -0.96
+     - +0.83
+   * - SS, 4 fF and above
+     - 28
+     - +0.07
+     - +2.44
+     - -2.90
+     - +0.53
+     - +1.18 (+1.5%)
+     - -0.95
+     - +1.74
 
-The table part reads slow and the load part fast at every band, because the pin's charge over swing overstates the load that the driver's delay sees. Their sum leaves the mean stage delay error within 0.5 ps in every band. The output slews lie between 0.03 ps under and 1.7 ps over ngspice on average, and meet the aim of 0.5 ps in 9 of the 12 bands, against 7 with one load per pin. The slew handed on moves the next stage's delay by 0.8 ps at most on average (the slew-in part).
+The table part reads slow and the load part fast at every band, because the pin's charge over swing overstates the load that the driver's delay sees. Their sum leaves the mean stage delay error within 0.5 ps in every band. The output slews lie between 0.09 ps under and 1.2 ps over ngspice on average, and meet the aim of 0.5 ps in 10 of the 12 bands, against 7 with one load per pin over the 64 pairs before the second step. The slew handed on moves the next stage's delay by 0.5 ps at most on average (the slew-in part).
 
-Node slews are read less well than path delays: against the measured 10-90% slews of the chain bench the estimate lies between -16% and +22% over the corners (-16% and +29% with one load per pin), the C_eff timing between -31% and +16%, OpenSTA on the written Liberty between -23% and +12%, and OpenSTA on the kit's Liberty between -20% and +20%.
+Node slews are read less well than path delays: against the measured 10-90% slews of the chain bench the estimate lies between -16% and +22% over the corners (-16% and +29% with one load per pin over the 64 pairs before the second step), the C_eff timing between -33% and +16%, OpenSTA on the written Liberty between -25% and +12%, and OpenSTA on the kit's Liberty between -20% and +20% (``arc-effort chains``, ``reports/accuracy_CORNER.json``).
 
 Signed path errors of the estimate over the judged chains per flavour, release 1.1.0's gate pin model (before) and the bench pin model with loads per side state (after), fastest, median and slowest, over the same 48 pairs, which leave out the second light family:
 
@@ -1073,11 +1202,11 @@ Spreads against independent runs (``make``, ``reports/spreads_CORNER.json``):
      - ratio
    * - TT, R
      - 1.792
-     - 1.926
+     - 1.927
      - 0.93
    * - TT, L
      - 1.615
-     - 1.703
+     - 1.704
      - 0.95
    * - TT, SL
      - 1.547
@@ -1085,7 +1214,7 @@ Spreads against independent runs (``make``, ``reports/spreads_CORNER.json``):
      - 0.97
    * - FF, R
      - 1.377
-     - 1.465
+     - 1.466
      - 0.94
    * - FF, L
      - 1.310
@@ -1093,22 +1222,69 @@ Spreads against independent runs (``make``, ``reports/spreads_CORNER.json``):
      - 0.96
    * - FF, SL
      - 1.296
-     - 1.324
+     - 1.323
      - 0.98
    * - SS, R
      - 2.646
-     - 2.854
+     - 2.859
      - 0.93
    * - SS, L
      - 2.246
-     - 2.386
+     - 2.392
      - 0.94
    * - SS, SL
      - 2.063
-     - 2.142
+     - 2.143
      - 0.96
 
-p over p_ring lies between 0.999 and 1.122 on the 45 arcs with a ring at TT, 1.008 and 1.133 at FF, and 0.987 and 1.112 at SS. The ripple adder maps onto each library as 4 INVx1, 4 MAJIxp5 and 8 XOR2xp5, and Yosys proves each mapped netlist equal to the RTL (``arc-effort map``).
+p over p_ring lies between 0.985 and 1.114 on the 96 arcs with a ring at TT, 0.991 and 1.130 at FF, and 0.972 and 1.111 at SS (``arc-effort report``, ``reports/spreads_CORNER.json``).
+
+The ripple adder maps onto AOI21xp33, INVx1, MAJIxp5, NAND2xp33, NOR2xp33, OAI21xp33, XNOR2xp5 and XOR2xp5, in counts that differ between the libraries, and Yosys proves each mapped netlist equal to the RTL (``arc-effort map``, ``build/mapping/LIBRARY/mapped.v``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 19 9 9 9 9 9 9 9 9 9
+
+   * - libraries
+     - AOI21xp33
+     - INVx1
+     - MAJIxp5
+     - NAND2xp33
+     - NOR2xp33
+     - OAI21xp33
+     - XNOR2xp5
+     - XOR2xp5
+     - cells
+   * - R at TT, every flavour at SS
+     - 1
+     - 6
+     - 2
+     - 4
+     - 2
+     - 1
+     - 5
+     - 1
+     - 22
+   * - L and SL at TT, R at FF
+     - 1
+     - 6
+     - 2
+     - 4
+     - 2
+     - 1
+     - 3
+     - 3
+     - 22
+   * - L and SL at FF
+     - 1
+     - 2
+     - 1
+     - 3
+     - 4
+     - 2
+     - 2
+     - 4
+     - 19
 
 Second simulations
 ------------------
@@ -1168,3 +1344,9 @@ Second simulations
    * - two-stage delay load of a further side state, both edges
      - INVx1_R at 20 ps into four real copies of XOR2xp5_R B with A = 1, each into 1 fF, against a plain capacitor of equal 50% delay, found by a search over decks of its own (``ngspice -b``, 12 runs), divided by four: 0.682 fF rising and 0.743 fF falling a copy against the fitted 0.684 and 0.753 fF (TT), within 5%; each edge's fitted load lies nearer its own plain value than the other edge's (10.5% and 8.0% off), so a swap of the edges or of the states fails
      - ``test_further_state_delay_load_against_a_plain_capacitor``
+   * - gate-load line of a new kind, both edges
+     - OAI21xp33_R B at A1 = 0, A2 = 1 at SS, driven through four INVx1_R, at h = 1, 2, 6 and 8 copies, each driving one more, in plain decks (``ngspice -b``); the line fitted to those delays against the model's intercept and slope, within 2%: 8.21 ps and 3.05 ps a copy rising, 10.21 ps and 4.37 ps falling, each within 0.02%; the other edge's slope lies 43% off, so a swap of the edges fails
+     - ``test_gate_load_line_at_ss_against_plain_decks``
+   * - leakage of a stacked off-state
+     - NAND3xp33_R at A & !B & !C at TT in plain decks under the default solver and KLU, read at the ground, against the written ``leakage_power`` within 5%: 20.332 pW under both, against 20.337 pW written; read at the supply the same decks give 17.829 and 24.425 pW
+     - ``test_written_stack_leakage_matches_second_simulations``

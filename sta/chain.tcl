@@ -24,16 +24,23 @@ foreach {net load} $wire_loads {
 }
 
 # the side pins are tied to 1'b0 and 1'b1 in the netlist, so OpenSTA disables every arc
-# whose when condition is false. The unconditional arcs beside the when arcs are switched
-# off too, so that only the arc of the tied side state can time a stage.
-set sta_cond_default_arcs_enabled 0
-
-# the delay calculation still merges the slews of the arcs disabled above into the output
-# slew, so those arcs are disabled by constraint as well to keep the tied arc's slew. The
-# edges come back as one list per instance, hence the join.
+# whose when condition is false. The unconditional arc beside the when arcs of a pin is
+# switched off too, so that only the arc of the tied side state can time a stage. OpenSTA's
+# own switch for that (sta_cond_default_arcs_enabled) also drops the only arc of a pin
+# without when arcs in a cell whose other pins have them (AOI21xp33 A2), so the arcs are
+# switched off here by pin pair. The delay calculation still merges the slews of disabled
+# arcs into the output slew unless they are disabled by constraint. The edges come back as
+# one list per instance, hence the join.
 foreach edge [join [get_timing_edges -of_objects [get_cells *]]] {
-  if {[$edge is_disabled_constant] || [$edge is_disabled_cond_default]} {
+  if {[$edge is_disabled_constant]} {
     set_disable_timing $edge
+  } elseif {[$edge cond] == ""} {
+    foreach other [join [get_timing_edges -from [$edge from_pin] -to [$edge to_pin]]] {
+      if {[$other cond] != ""} {
+        set_disable_timing $edge
+        break
+      }
+    }
   }
 }
 

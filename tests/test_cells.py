@@ -11,7 +11,21 @@ REFERENCE = {
     "AOI22xp5": lambda pins: not ((pins["A1"] and pins["A2"]) or (pins["B1"] and pins["B2"])),
     "XOR2xp5": lambda pins: pins["A"] != pins["B"],
     "MAJIxp5": lambda pins: not ((pins["A"] and pins["B"]) or (pins["A"] and pins["C"]) or (pins["B"] and pins["C"])),
+    "INVxp33": lambda pins: not pins["A"],
+    "NAND2xp33": lambda pins: not (pins["A"] and pins["B"]),
+    "NAND2xp5": lambda pins: not (pins["A"] and pins["B"]),
+    "NOR3xp33": lambda pins: not (pins["A"] or pins["B"] or pins["C"]),
+    "AOI21xp33": lambda pins: not ((pins["A1"] and pins["A2"]) or pins["B"]),
+    "OAI21xp33": lambda pins: not ((pins["A1"] or pins["A2"]) and pins["B"]),
+    "OAI22xp33": lambda pins: not ((pins["A1"] or pins["A2"]) and (pins["B1"] or pins["B2"])),
+    "XNOR2xp5": lambda pins: pins["A"] == pins["B"],
 }
+# the input ports of the kit netlists in their order, read from the netlists once
+PORTS = {"INVxp33": "A", "NAND2xp33": "A B", "NAND2xp5": "A B", "NOR3xp33": "A B C", "AOI21xp33": "A2 A1 B",
+         "OAI21xp33": "A1 A2 B", "OAI22xp33": "A1 A2 B2 B1", "XNOR2xp5": "A B"}
+# arcs of each new kind, from its function by hand
+ARCS = {"INVxp33": 1, "NAND2xp33": 2, "NAND2xp5": 2, "NOR3xp33": 3, "AOI21xp33": 5, "OAI21xp33": 5,
+        "OAI22xp33": 12, "XNOR2xp5": 4}
 
 
 def truth_table(text):
@@ -35,6 +49,21 @@ def test_catalogue_function(base):
     names, table = truth_table(cells.CATALOGUE[base])
     for levels, value in table.items():
         assert value == int(REFERENCE[base](dict(zip(names, levels))))
+
+
+@pytest.mark.parametrize("base", sorted(PORTS))
+@pytest.mark.parametrize("flavour", sorted(kit.FLAVOURS))
+def test_new_kinds_match_their_netlist_ports(base, flavour):
+    cell = cells.cell(f"{base}_ASAP7_75t_{flavour}")
+    assert cell.inputs == tuple(PORTS[base].split()) and cell.output == "Y"
+    assert set(kit.ports(cell.name)) == {*PORTS[base].split(), "Y", "VDD", "VSS"}
+    assert len(cells.arcs(cell)) == ARCS[base]
+
+
+def test_a_function_that_names_another_pin_fails(monkeypatch):
+    monkeypatch.setitem(cells.CATALOGUE, "OAI21xp33", "!((A1 + A3) * B)")
+    with pytest.raises(cells.CellError, match="do not match the function"):
+        cells.cell("OAI21xp33_ASAP7_75t_R")
 
 
 @pytest.mark.parametrize("text, same", [("A B", "A * B"), ("A B C", "A & B & C"), ("A'", "!A"),

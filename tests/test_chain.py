@@ -1,3 +1,5 @@
+import json
+
 import pytest
 
 from arc_effort import cells, chain, correction
@@ -10,7 +12,7 @@ def _table(intercept, per_ff, per_ps):
     return lambda slew, load: intercept + per_ff * load + per_ps * slew
 
 
-def _arc(name, pin, side, delays, slews=(8.0, 8.0), capacitance=0.5, loads=LOADS, slow=None):
+def _arc(name, pin, side, delays, slews=(8.0, 8.0), capacitance=0.5, loads=LOADS, slow=None, limit=None):
     cell = cells.cell(name)
     state = cell.side_state(pin, side)
     tables = {f"delay_{edge}": _table(delays[edge], 10.0, 0.1) for edge in ("rise", "fall")}
@@ -18,7 +20,8 @@ def _arc(name, pin, side, delays, slews=(8.0, 8.0), capacitance=0.5, loads=LOADS
     return chain.Arc(name, pin, state, tables, SLEWS, loads, {"rise": capacitance, "fall": capacitance},
                      {"rise": 1.0, "fall": 1.2}, {"rise": 2.0, "fall": 2.5}, {"rise": 4.0, "fall": 5.0},
                      {"rise": 6.0, "fall": 6.0}, True, {"rise": 16.0, "fall": 12.0},
-                     slow or {f"{kind}_{edge}": 0.0 for kind in ("delay", "slew") for edge in ("rise", "fall")})
+                     slow or {f"{kind}_{edge}": 0.0 for kind in ("delay", "slew") for edge in ("rise", "fall")},
+                     loads[-1] if limit is None else limit)
 
 
 class FakeLibrary:
@@ -180,6 +183,81 @@ def test_slew_at_both_ends_of_the_range(slew, inside):
     else:
         with pytest.raises(chain.ChainError, match="slew"):
             chain.time_chain(_library(), stages, "rise", "charge")
+
+
+# max_capacitance
+
+def _limited(limit):
+    return FakeLibrary([_arc(INVERTER, "A", "-", {"rise": 3.0, "fall": 2.0}, limit=limit)])
+
+
+@pytest.mark.parametrize("limit", [12.0, 7.5])
+def test_a_load_just_past_max_capacitance_is_refused_and_timed_with_extrapolate(limit):
+    # one inverter into a copy of itself (0.5 fF) and wire; a limit of 7.5 fF lies inside the load axis
+    stages = _chain((INVERTER, "A", 1, limit - 0.5 + 0.001))
+    problem = f"load {limit + 0.001:g} fF past max_capacitance {limit:g} fF"
+    with pytest.raises(chain.ChainError, match=f"stage 1 \\({INVERTER} A -\\): {problem}; use --extrapolate"):
+        chain.time_chain(_limited(limit), stages, "rise", "charge")
+    timed = chain.time_chain(_limited(limit), stages, "rise", "charge", extrapolate=True)
+    assert timed["fall"]["stages"][0].outside == [problem]
+    assert timed["fall"]["stages"][0].delay_ps == pytest.approx(2.0 + 10.0 * (limit + 0.001) + 0.1 * 20.0)
+    ends = chain.bracket(_limited(limit), stages, "rise", extrapolate=True)
+    assert problem in ends["high"]["fall"]["stages"][0].outside
+
+
+@pytest.mark.parametrize("limit", [12.0, 7.5])
+def test_a_load_just_under_max_capacitance_is_timed(limit):
+    stages = _chain((INVERTER, "A", 1, limit - 0.5 - 0.001))
+    timed = chain.time_chain(_limited(limit), stages, "rise", "charge")
+    assert timed["fall"]["stages"][0].outside == []
+    assert timed["fall"]["stages"][0].load_ff == pytest.approx(limit - 0.001)
+
+
+def test_an_arc_without_max_capacitance_fails():
+    library = _limited(12.0)
+    library.table[(INVERTER, "A")][0].max_capacitance_ff = None
+    with pytest.raises(chain.ChainError, match="has no max_capacitance"):
+        chain.time_chain(library, _chain((INVERTER, "A", 1, 0.0)), "rise", "charge", extrapolate=True)
+
+
+def test_the_chain_check_refuses_a_load_past_max_capacitance_like_a_range():
+    # a refused case is still timed with extrapolate, and its reason is what the chain check prints
+    library = FakeLibrary([_arc(INVERTER, "A", "-", {"rise": 3.0, "fall": 2.0}, limit=7.5)])
+    cases, untimed = chain.timed_cases(library, [_chain((INVERTER, "A", 1, 7.0 + 0.001))], correction.NONE, "gate")
+    assert not untimed and len(cases) == 2
+    for case in cases:
+        assert "past max_capacitance 7.5 fF; use --extrapolate" in case["refused"]
+        assert any("past max_capacitance" in problem for result in case["timed"]["charge"].values()
+                   for stage in result["stages"] for problem in stage.outside)
+
+
+def _model(tmp_path, monkeypatch, **fields):
+    from arc_effort import report
+    monkeypatch.setattr(report, "shipped_root", lambda: tmp_path / "models")
+    gate = {"g": 1.0, "p": 2.0, "slope_ps": 2.0, "chain_input_slew_ps": 8.0}
+    record = {"cell": INVERTER, "pin": "A", "side": "-", "label": "none", "kept": True,
+              "capacitance_ff": {"rise": 0.5, "fall": 0.5}, "gate": {"rise": gate, "fall": gate},
+              "grid": {"slews": list(SLEWS), "loads": list(LOADS)}}
+    document = {"cell": INVERTER, "flavour": "R", "corner": "tt", "inputs": ["A"], "function": "!A",
+                "arcs": [record], **fields}
+    (tmp_path / "models" / "tt").mkdir(parents=True, exist_ok=True)
+    (tmp_path / "models" / "tt" / f"{INVERTER}.json").write_text(json.dumps(document))
+    return chain.Library(tmp_path / "build", "tt", shipped=True)
+
+
+def test_the_library_keeps_the_max_capacitance_of_the_model(tmp_path, monkeypatch):
+    library = _model(tmp_path, monkeypatch, max_capacitance_ff=7.5)
+    assert library.arcs(INVERTER, "A")[0].max_capacitance_ff == 7.5
+
+
+@pytest.mark.parametrize("value, message", [(None, f"{INVERTER}: the model holds no max_capacitance_ff \\(corner tt\\)"),
+                                            ("7.5", "max_capacitance_ff is '7.5', not a positive number"),
+                                            (-7.5, "max_capacitance_ff is -7.5, not a positive number")])
+def test_a_model_without_a_good_max_capacitance_fails(tmp_path, monkeypatch, value, message):
+    fields = {} if value is None else {"max_capacitance_ff": value}
+    library = _model(tmp_path, monkeypatch, **fields)
+    with pytest.raises(chain.ChainError, match=message):
+        library.arcs(INVERTER, "A")
 
 
 # files and figures

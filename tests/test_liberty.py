@@ -25,7 +25,9 @@ def arc(pin, side="-", kept=True, slews=SLEWS, loads=LOADS):
 def document(*arcs, flavour="R"):
     return {"cell": "NOR2xp33_ASAP7_75t_R", "flavour": flavour, "corner": "tt", "vdd": 0.7, "temp": 25.0,
             "function": "!(A + B)", "inputs": ["A", "B"], "area": 0.05832, "tau_ps": 1.79,
-            "driver_shape": [[-0.48, 0.0], [0.0, 0.5], [0.52, 1.0]],
+            "driver_shape": [[-0.48, 0.0], [0.0, 0.5], [0.52, 1.0]], "max_capacitance_ff": LOADS[-1],
+            "axes": {"slew_floor_ps": SLEWS[0], "slew_top_ps": SLEWS[-1], "load_start_ff": LOADS[0],
+                     "load_top_ff": LOADS[-1]},
             "header_source": "asap7sc7p5t_SIMPLE_RVT_TT_nldm_211120.lib.gz", "arcs": list(arcs),
             "leakage": [{"when": when, "leakage_nw": value} for when, value in
                         (("!A & !B", 0.02), ("!A & B", 0.03), ("A & !B", 0.03), ("A & B", 0.04))],
@@ -203,3 +205,126 @@ def test_pin_without_an_effective_load_fails():
     item = arc("A")
     with pytest.raises(liberty.LibertyError, match="pin A"):
         liberty.cell_text(document(item, arc("B")), "effective/max")
+
+
+# max_capacitance, default_max_transition and the load start
+
+def _output_pin(text):
+    return text[text.index("    pin (Y) {"):]
+
+
+@pytest.mark.parametrize("limit, written", [(12.0, "12"), (7.8312, "7.8312")])
+def test_max_capacitance_is_written_on_the_output_pin(limit, written):
+    item = document(arc("A", loads=LOADS[:5] + [limit]), arc("B", loads=LOADS[:5] + [limit]))
+    item["max_capacitance_ff"] = limit
+    text = liberty.cell_text(item, "charge/max")
+    assert text.count("max_capacitance :") == 1
+    assert f"      max_capacitance : {written};\n" in _output_pin(text)
+
+
+@pytest.mark.parametrize("top", [960.0, 480.0])
+def test_default_max_transition_is_the_slew_axis_top(tmp_path, top):
+    documents = [document(arc("A"), arc("B")), document(arc("A"), arc("B"))]
+    documents[1]["cell"] = "NAND3xp33_ASAP7_75t_R"
+    for item in documents:
+        item["axes"]["slew_top_ps"] = top
+    cell_files, model_files = write_documents(tmp_path, documents)
+    text = liberty.merge(cell_files, model_files, tmp_path / "merged.lib").read_text()
+    header = text[:text.index("  cell (")]
+    assert re.findall(r"default_max_transition : ([^;]*);", text) == [f"{top:g}"]
+    assert "default_max_transition" in header
+
+
+@pytest.mark.parametrize("tops", [(960.0, 959.99), (959.99, 960.0)])
+def test_a_merge_of_two_slew_tops_fails_in_both_orders(tmp_path, tops):
+    documents = [document(arc("A"), arc("B")), document(arc("A"), arc("B"))]
+    documents[1]["cell"] = "NAND3xp33_ASAP7_75t_R"
+    for item, top in zip(documents, tops):
+        item["axes"]["slew_top_ps"] = top
+    cell_files, model_files = write_documents(tmp_path, documents)
+    with pytest.raises(liberty.LibertyError, match=r"one slew axis top, not 959.99 ps \(\w+\), 960 ps"):
+        liberty.merge(cell_files, model_files, tmp_path / "merged.lib")
+
+
+def _without(item, name):
+    if "." in name:
+        del item["axes"][name.split(".")[1]]
+    else:
+        del item[name]
+    return item
+
+
+@pytest.mark.parametrize("name", ["max_capacitance_ff", "axes", "axes.load_start_ff"])
+def test_a_missing_field_fails_the_cell_and_names_it(name):
+    item = _without(document(arc("A"), arc("B")), name)
+    with pytest.raises(liberty.LibertyError, match=f"NOR2xp33_ASAP7_75t_R: the model holds no {name}$") as found:
+        liberty.cell_text(item, "charge/max")
+    assert not isinstance(found.value, liberty.LeftOut)
+
+
+def test_a_missing_slew_top_fails_the_merge_and_names_the_cell(tmp_path):
+    documents = [document(arc("A"), arc("B")), _without(document(arc("A"), arc("B")), "axes.slew_top_ps")]
+    documents[1]["cell"] = "NAND3xp33_ASAP7_75t_R"
+    cell_files, model_files = write_documents(tmp_path, documents)
+    with pytest.raises(liberty.LibertyError, match="NAND3xp33_ASAP7_75t_R: the model holds no axes.slew_top_ps"):
+        liberty.merge(cell_files, model_files, tmp_path / "merged.lib")
+
+
+@pytest.mark.parametrize("value", ["12", 0.0, -12.0, float("nan"), True, [12.0]])
+def test_a_garbled_max_capacitance_fails(value):
+    item = document(arc("A"), arc("B"))
+    item["max_capacitance_ff"] = value
+    with pytest.raises(liberty.LibertyError, match="max_capacitance_ff is .*, not a positive number"):
+        liberty.cell_text(item, "charge/max")
+
+
+def _pin_capacitance(rise, fall):
+    item = document(arc("A"), arc("B"))
+    for record in item["arcs"]:
+        record["capacitance_ff"] = {"rise": rise, "fall": fall}
+    return item
+
+
+@pytest.mark.parametrize("rise, fall, name, figure", [(0.14999, 0.2, "rise_capacitance", "0.14999"),
+                                                      (0.2, 0.14999, "fall_capacitance", "0.14999"),
+                                                      (0.14999, 0.15, "capacitance", "0.14999")])
+def test_a_pin_capacitance_just_under_the_load_start_leaves_the_cell_out(tmp_path, rise, fall, name, figure):
+    # the load start is 0.15 fF, and the mean of 0.14999 and 0.15 is held as 0.1499949... and written as 0.14999
+    item = _pin_capacitance(rise, fall)
+    other = document(arc("A"), arc("B"))
+    other["cell"] = "NAND3xp33_ASAP7_75t_R"
+    models = []
+    for number, entry in enumerate((item, other)):
+        models.append(tmp_path / f"model{number}.json")
+        models[-1].write_text(json.dumps(entry))
+    stale = tmp_path / "out" / "cells" / "NOR2xp33_ASAP7_75t_R.lib"
+    stale.parent.mkdir(parents=True)
+    stale.write_text("earlier")
+    lines = []
+    written = liberty.write_libraries(models, "tt", "charge/max", tmp_path / "out", log=lines.append)
+    assert lines[0].startswith(f"NOR2xp33_ASAP7_75t_R left out at tt: pin A {name} {figure} fF lies under "
+                               f"the load start 0.15 fF")
+    assert len(lines) == 1 and not stale.exists()
+    text = written["R"].read_text()
+    assert "cell (NAND3xp33_ASAP7_75t_R)" in text and "cell (NOR2xp33_ASAP7_75t_R)" not in text
+    with pytest.raises(liberty.LeftOut, match=f"pin A {name} {figure} fF lies under the load start 0.15 fF"):
+        liberty.cell_text(item, "charge/max")
+
+
+def test_a_pin_capacitance_just_over_the_load_start_is_written(tmp_path):
+    item = _pin_capacitance(0.15001, 0.15001)
+    model = tmp_path / "model.json"
+    model.write_text(json.dumps(item))
+    lines = []
+    written = liberty.write_libraries([model], "tt", "charge/max", tmp_path / "out", log=lines.append)
+    assert not lines
+    text = written["R"].read_text()
+    assert "rise_capacitance : 0.15001;" in text and "fall_capacitance : 0.15001;" in text
+    assert "capacitance : 0.15001;" in text
+
+
+def test_axes_that_are_no_table_fail():
+    item = document(arc("A"), arc("B"))
+    item["axes"] = [0.15, 12.0]
+    with pytest.raises(liberty.LibertyError, match="NOR2xp33_ASAP7_75t_R: axes is not a table of axis ends"):
+        liberty.cell_text(item, "charge/max")

@@ -234,7 +234,7 @@ def test_every_side_state_of_every_pin_is_benched_once():
     benched = [(base, pin, cells.cell(two_stage.cell_name(base, "R")).side_state(pin, side) if side else
                 cells.cell(two_stage.cell_name(base, "R")).side_states(pin)[0])
                for base, pin, side in two_stage.receivers() + two_stage.further_receivers()]
-    every = [(base, pin, state) for base in cells.CATALOGUE
+    every = [(base, pin, state) for base in cells.built_kinds()
              for pin in cells.cell(two_stage.cell_name(base, "R")).inputs
              for state in cells.cell(two_stage.cell_name(base, "R")).side_states(pin)]
     assert sorted(map(repr, benched)) == sorted(map(repr, every))
@@ -316,32 +316,32 @@ def test_bench_capacitance_is_the_pin_delay_load():
 
 # refusals under the pending list
 
-ROWS = [("arc-effort:liberty:NAND2xp33_ASAP7_75t_R/tt/present", "not characterised yet"),
+ROWS = [("arc-effort:liberty:NOR3xp33_ASAP7_75t_R/tt/present", "not characterised yet"),
         ("arc:XOR2xp5_ASAP7_75t_L/*", "left out")]
 
 
 def test_a_chain_through_a_pending_cell_is_refused_under_its_row():
-    item = {"cell": "NAND2xp33_ASAP7_75t_R", "pin": "A"}
-    assert chain.pending_row(item, "tt", ROWS).startswith("arc-effort:liberty:NAND2xp33_ASAP7_75t_R/tt/present")
+    item = {"cell": "NOR3xp33_ASAP7_75t_R", "pin": "A"}
+    assert chain.pending_row(item, "tt", ROWS).startswith("arc-effort:liberty:NOR3xp33_ASAP7_75t_R/tt/present")
     assert chain.pending_row(item, "ff", ROWS) is None
     assert chain.pending_row({"cell": "XOR2xp5_ASAP7_75t_L", "pin": "B"}, "ss", ROWS).startswith("arc:XOR2xp5")
 
 
 def test_a_chain_through_a_cell_neither_built_nor_pending_is_not_refused():
     assert chain.pending_row({"cell": "NAND2xp5_ASAP7_75t_R", "pin": "A"}, "tt", ROWS) is None
-    assert chain.pending_row({"cell": "NAND2xp33_ASAP7_75t_L", "pin": None}, "tt", ROWS) is None
+    assert chain.pending_row({"cell": "NOR3xp33_ASAP7_75t_L", "pin": None}, "tt", ROWS) is None
 
 
 def _light_chain_through(tmp_path, cell):
     path = tmp_path / "light_pending.toml"
     path.write_text(f'input_slew_ps = 20.0\n\n[[stage]]\ncell = "INVx1_ASAP7_75t_R"\npin = "A"\n\n'
-                    f'[[stage]]\ncell = "{cell}"\npin = "A"\nside = "B=1"\n')
+                    f'[[stage]]\ncell = "{cell}"\npin = "A"\nside = "B=0 C=0"\n')
     return chain.read_chain(path)
 
 
-@pytest.mark.parametrize("cell, listed", [("NAND2xp33_ASAP7_75t_R", True), ("NAND2xp5_ASAP7_75t_L", False)])
+@pytest.mark.parametrize("cell, listed", [("NOR3xp33_ASAP7_75t_R", True), ("NOR3xp33_ASAP7_75t_L", False)])
 def test_a_light_chain_through_a_cell_without_a_model(tmp_path, cell, listed):
-    # the shipped set holds no NAND2 model; the pending list of the test names only NAND2xp33_R at TT
+    # the shipped set holds no NOR3xp33 model; the pending list of the test names only NOR3xp33_R at TT
     library = chain.Library(tmp_path / "build", "tt", shipped=True)
     case = _light_chain_through(tmp_path, cell)
     with pytest.raises(chain.MissingModel) as caught:
@@ -350,4 +350,4 @@ def test_a_light_chain_through_a_cell_without_a_model(tmp_path, cell, listed):
     untimed = [{"chain": case.name, "edge": "rise", "reason": str(caught.value), "cell": cell, "pin": None}]
     lines, unlisted = chain.refusals(untimed, "tt", ROWS)
     assert unlisted == (0 if listed else 1)
-    assert lines[0].startswith("refused under arc-effort:liberty:NAND2xp33" if listed else "not timed, and no pending")
+    assert lines[0].startswith("refused under arc-effort:liberty:NOR3xp33" if listed else "not timed, and no pending")

@@ -2,6 +2,7 @@ from pathlib import Path
 
 import pytest
 
+from arc_effort import cells, kit, report
 from arc_effort.cli import parse_pending as parse_rows
 
 PENDING = Path(__file__).resolve().parents[1] / "signoff" / "pending"
@@ -23,6 +24,27 @@ def test_no_accuracy_check_is_pending():
 def test_every_row_has_key_and_reason():
     for key, reason in parse_rows(PENDING.read_text().splitlines()):
         assert key and reason
+
+
+def unbuilt_rows(rows, unbuilt):
+    """The cells of the unbuilt kinds that do not stand in the pending rows as not present."""
+    keys = {key for key, _ in rows}
+    return [f"{base}_ASAP7_75t_{flavour}/{corner}" for base in unbuilt for flavour in kit.FLAVOURS
+            for corner in report.CORNERS
+            if f"arc-effort:liberty:{base}_ASAP7_75t_{flavour}/{corner}/present" not in keys]
+
+
+def test_every_cell_of_a_kind_not_built_stands_in_the_list():
+    assert cells.UNBUILT and set(cells.UNBUILT) <= set(cells.CATALOGUE)
+    assert unbuilt_rows(parse_rows(PENDING.read_text().splitlines()), cells.UNBUILT) == []
+
+
+def test_a_kind_not_built_without_its_rows_fails():
+    rows = [(f"arc-effort:liberty:NOR3xp33_ASAP7_75t_{flavour}/{corner}/present", "not built")
+            for flavour in kit.FLAVOURS for corner in report.CORNERS]
+    assert unbuilt_rows(rows, ["NOR3xp33"]) == []
+    assert unbuilt_rows(rows[1:], ["NOR3xp33"]) == ["NOR3xp33_ASAP7_75t_R/tt"]
+    assert len(unbuilt_rows([], ["NOR3xp33"])) == 9
 
 
 # the row parser

@@ -101,29 +101,50 @@ def test_an_output_that_bumps_under_half_the_supply_holds_and_one_that_reaches_i
 
 # leakage
 
-def _leakage(supply=-5e-11, output=0.7, current=-2e-11):
-    return {"supply_current": supply, "output_level": output, "input_current_a": current, "input_current_b": 7e-11}
+def _leakage(supply=-5e-11, output=0.7, current=-2e-11, ground=6e-11):
+    # A high delivers 20 pA, B low sinks 10 pA; with the supply's 50 pA the ground sinks 60 pA
+    return {"supply_current": supply, "ground_current": ground, "output_level": output, "input_current_a": current,
+            "input_current_b": 1e-11}
 
 
 def test_leakage_takes_every_source_and_the_energies_the_supply():
     # A is high and delivers 0.7 V x 20 pA; B is low and delivers nothing whatever its current
-    found = power.leakage_of(_leakage(), 0.7, (("A", 1), ("B", 0)), 1)
-    assert found == {"leakage_nw": pytest.approx(0.035 + 0.014), "supply_nw": pytest.approx(0.035)}
+    for output, level in ((1, 0.7), (0, 0.0)):
+        found = power.leakage_of(_leakage(output=level), 0.7, (("A", 1), ("B", 0)), output)
+        assert found == {"leakage_nw": pytest.approx(0.035 + 0.014), "supply_nw": pytest.approx(0.035)}
 
 
-@pytest.mark.parametrize("values", [{}, dict(_leakage(), supply_current="garbled"),
-                                    dict(_leakage(), supply_current=math.nan),
-                                    {"supply_current": -5e-11, "output_level": 0.7, "input_current_b": 0.0}])
-def test_a_garbled_leakage_result_fails(values):
+def test_a_high_output_is_read_at_ground_and_a_low_one_at_the_supply():
+    # the two readings disagree by 20 pA at the ground, as a stacked off-state's do through the supply
+    high = power.leakage_of(_leakage(ground=8e-11), 0.7, (("A", 1), ("B", 0)), 1)
+    assert high == {"leakage_nw": pytest.approx(0.7 * 90e-3), "supply_nw": pytest.approx(0.7 * 70e-3)}
+    low = power.leakage_of(_leakage(ground=8e-11, output=0.0), 0.7, (("A", 1), ("B", 0)), 0)
+    assert low == {"leakage_nw": pytest.approx(0.049), "supply_nw": pytest.approx(0.035)}
+    low = power.leakage_of(_leakage(supply=-7e-11, output=0.0), 0.7, (("A", 1), ("B", 0)), 0)
+    assert low == {"leakage_nw": pytest.approx(0.7 * 90e-3), "supply_nw": pytest.approx(0.049)}
+
+
+@pytest.mark.parametrize("values, output", [({}, 1), (dict(_leakage(), supply_current="garbled", output_level=0.0), 0),
+                                            (dict(_leakage(), supply_current=math.nan, output_level=0.0), 0),
+                                            (dict(_leakage(), ground_current="garbled"), 1),
+                                            (dict(_leakage(), ground_current=math.nan), 1),
+                                            ({"supply_current": -5e-11, "output_level": 0.7, "input_current_a": 0.0,
+                                              "input_current_b": 0.0}, 1),
+                                            ({"ground_current": 5e-11, "output_level": 0.0, "input_current_a": 0.0,
+                                              "input_current_b": 0.0}, 0),
+                                            (dict(_leakage(), input_current_b=None), 1)])
+def test_a_garbled_leakage_result_fails(values, output):
     with pytest.raises(power.PowerError, match="vector A"):
-        power.leakage_of(values, 0.7, (("A", 1), ("B", 0)), 1, "vector A")
+        power.leakage_of(values, 0.7, (("A", 1), ("B", 0)), output, "vector A")
 
 
 def test_a_supply_that_takes_current_in_is_no_leakage():
     with pytest.raises(power.PowerError, match="supply delivers .* not a positive leakage"):
-        power.leakage_of(_leakage(supply=5e-11), 0.7, (("A", 1), ("B", 0)), 1)
+        power.leakage_of(_leakage(supply=5e-11, output=0.0), 0.7, (("A", 1), ("B", 0)), 0)
+    with pytest.raises(power.PowerError, match="supply delivers .* not a positive leakage"):
+        power.leakage_of(_leakage(ground=1e-11), 0.7, (("A", 1), ("B", 0)), 1)
     with pytest.raises(power.PowerError, match="sources deliver .* not a positive leakage"):
-        power.leakage_of(_leakage(current=6e-11), 0.7, (("A", 1), ("B", 0)), 1)
+        power.leakage_of(_leakage(ground=-1.1e-11), 0.7, (("A", 0), ("B", 0)), 1)
 
 
 def test_an_output_away_from_its_level_fails_the_leakage_run():

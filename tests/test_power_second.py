@@ -21,8 +21,8 @@ LEAKAGE_PERCENT = 1.0
 SETTLE_FRACTION = 0.02
 
 
-def sources():
-    return {"cell": ROOT / "liberty/tt" / f"{CELL}.lib", "model": ROOT / "models/tt" / f"{CELL}.json"}
+def sources(name=CELL):
+    return {"cell": ROOT / "liberty/tt" / f"{name}.lib", "model": ROOT / "models/tt" / f"{name}.json"}
 
 
 def terms(when):
@@ -42,10 +42,10 @@ def table(group, name):
     return slews, loads, values
 
 
-def written_cell():
+def written_cell(name=CELL):
     # a committed cell file holds no library group, so one is put round it
-    text = sources()["cell"].read_text().join(("library (arc_effort) {\n", "}\n"))
-    return only(read_liberty(text).children("cell", CELL), f"cell {CELL}")
+    text = sources(name)["cell"].read_text().join(("library (arc_effort) {\n", "}\n"))
+    return only(read_liberty(text).children("cell", name), f"cell {name}")
 
 
 def leakage_pw(cell, when):
@@ -110,10 +110,10 @@ def simulate(bench, name, deck, names):
         raise LookupError(f"{name}: {error} ({'; '.join(failures[:3]) or f'exit code {result.returncode}'})")
 
 
-def deck_head(bench, title):
+def deck_head(bench, title, netlist=None):
     return (f"* {title}\n"
             f".include \"{bench['model']}\"\n"
-            f".include \"{bench['netlist']}\"\n"
+            f".include \"{netlist or bench['netlist']}\"\n"
             f".temp {bench['temp']:g}\n\n"
             f"vsupply vdd 0 {bench['vdd']:g}\n")
 
@@ -223,6 +223,63 @@ def test_written_leakage_matches_a_second_simulation(bench):
     print(f"leakage at A & !B: written {written:.5g} pW, ngspice {simulated:.5g} pW ({difference:+.2f}%)")
     assert abs(difference) <= LEAKAGE_PERCENT, (
         f"leakage at A & !B: written {written:.5g} pW, ngspice {simulated:.5g} pW ({difference:+.2f}%)")
+
+
+# leakage of a stacked off-state
+
+STACK_CELL = "NAND3xp33_ASAP7_75t_R"
+STACK_PERCENT = 5.0
+
+
+def stack_deck(bench, netlist, solver):
+    vdd = bench["vdd"]
+    option = ".option klu\n" if solver == "klu" else ""
+    # the stack's current is read where it is sunk, at the ground source and the low inputs, because the
+    # supply's reading is the difference of much larger node currents and moves by tens of percent with the
+    # solver; the supply's reading is printed beside it
+    return (deck_head(bench, f"{STACK_CELL} leakage at A=1 B=0 C=0, {solver} solver", netlist)
+            + "vground vss 0 0\n"
+            f"va a 0 {vdd:g}\n"
+            "vb b 0 0\n"
+            "vc c 0 0\n"
+            f"xcell vss vdd a b c y {STACK_CELL}\n"
+            f"{option}\n"
+            ".control\n"
+            "op\n"
+            "let supply_current = i(vsupply)\n"
+            "let high_input_current = i(va)\n"
+            "let ground_current = i(vground)\n"
+            "let low_input_current = i(vb) + i(vc)\n"
+            "let output_level = v(y)\n"
+            "print supply_current high_input_current ground_current low_input_current output_level\n"
+            ".endc\n"
+            ".end\n")
+
+
+def test_written_stack_leakage_matches_second_simulations(bench):
+    written = leakage_pw(written_cell(STACK_CELL), "A & !B & !C")
+    netlist = kit.write_prepared(STACK_CELL, bench["folder"])
+    ports = re.search(rf"^\.subckt\s+{STACK_CELL}\s+(.*)$", netlist.read_text(), re.M | re.I).group(1).split()
+    assert [port.upper() for port in ports] == ["VSS", "VDD", "A", "B", "C", "Y"], ports
+    vdd = bench["vdd"]
+    names = ["supply_current", "high_input_current", "ground_current", "low_input_current", "output_level"]
+    found = {}
+    for solver in ("default", "klu"):
+        values = simulate(bench, f"stack_leakage_{solver}", stack_deck(bench, netlist, solver), names)
+        assert abs(values["output_level"] - vdd) < SETTLE_FRACTION * vdd, (solver, values)
+        sunk = (values["ground_current"] + values["low_input_current"]) * vdd * 1e12
+        delivered = -(values["supply_current"] + values["high_input_current"]) * vdd * 1e12
+        assert sunk > 0, (solver, values)
+        found[solver] = (sunk, delivered)
+    for solver, (sunk, delivered) in found.items():
+        difference = 100 * (written - sunk) / sunk
+        print(f"leakage of {STACK_CELL} at A & !B & !C, {solver} solver: written {written:.5g} pW, ngspice at "
+              f"ground {sunk:.5g} pW ({difference:+.2f}%), ngspice at the supply {delivered:.5g} pW")
+    for solver, (sunk, _) in found.items():
+        difference = 100 * (written - sunk) / sunk
+        assert abs(difference) <= STACK_PERCENT, (
+            f"leakage at A & !B & !C, {solver} solver: written {written:.5g} pW, ngspice at ground {sunk:.5g} pW "
+            f"({difference:+.2f}%)")
 
 
 # result reading

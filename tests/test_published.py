@@ -199,17 +199,50 @@ def test_fresh_sample_models_equal_the_shipped_ones(corner):
 
 
 def compare_ranges(committed, built, share=0.01):
-    """Differences of committed ranges from fresh ones, each naming the flavour and corner."""
-    label = f"{built.get('flavour')} at {built.get('corner')}"
-    problems = []
-    if (committed.get("flavour"), committed.get("corner")) != (built.get("flavour"), built.get("corner")):
-        problems.append(f"{label}: the committed file holds {committed.get('flavour')} at {committed.get('corner')}")
-    if len(committed["slews"]) != len(built["slews"]) or any(
-            abs(first - second) > 1e-6 for first, second in zip(committed["slews"], built["slews"])):
-        problems.append(f"{label}: slews {committed['slews']} committed, {built['slews']} built")
-    for key in ("load_floor_ff", "load_top_ff"):
-        if abs(committed[key] - built[key]) > share * abs(built[key]):
-            problems.append(f"{label}: {key} {committed[key]} committed, {built[key]} built")
+    """Differences of fresh ranges from the committed ones, each naming the flavour and corner: the frozen keys
+    exactly, the measured ends of every fresh arc within the share, every fresh cell's cut and refusal, and the
+    arcs that set the frozen ends."""
+    from arc_effort import ranges
+    label = f"{committed.get('flavour', built.get('flavour'))} at {committed.get('corner', built.get('corner'))}"
+    problems = [f"{label}: {key} {committed.get(key)!r} committed, {built.get(key)!r} built" for key in ranges.FROZEN
+                if key not in committed or key not in built or committed[key] != built[key]]
+    garbled = [f"{label}: the {name} file holds no {key}" for name, document in (("committed", committed),
+                                                                                  ("built", built))
+               for key in ("arcs", "cells") if not isinstance(document.get(key), dict)]
+    if garbled:
+        return problems + garbled
+
+    # the arcs that set the frozen ends are measured by every range pass
+    for key in ("slew_floor", "slew_top", "load_floor"):
+        end = committed.get(key)
+        arc = end.get("arc") if isinstance(end, dict) else None
+        if arc not in built["arcs"]:
+            problems.append(f"{label}: {arc}, which sets {key}, is not in the built file")
+
+    for identity, values in built["arcs"].items():
+        other = committed["arcs"].get(identity)
+        if other is None:
+            problems.append(f"{label}: {identity} is not committed")
+            continue
+        for key in ("fastest_slew_ps", "slowest_slew_ps", "pin_capacitance_ff"):
+            try:
+                first, second = float(other[key]), float(values[key])
+            except (KeyError, TypeError, ValueError):
+                problems.append(f"{label}: {identity} {key} {other.get(key)!r} committed, {values.get(key)!r} built")
+                continue
+            if not abs(first - second) <= share * abs(first):
+                problems.append(f"{label}: {identity} {key} {first} committed, {second} built")
+
+    for name, entry in built["cells"].items():
+        other = committed["cells"].get(name)
+        if other is None:
+            problems.append(f"{label}: {name} is not committed")
+            continue
+        # a refusal's text carries its figures, which the measured ends above hold
+        for key, same in (("max_capacitance_ff", lambda one, two: one == two),
+                          ("refused", lambda one, two: bool(one) == bool(two))):
+            if key not in other or key not in entry or not same(other[key], entry[key]):
+                problems.append(f"{label}: {name} {key} {other.get(key)!r} committed, {entry.get(key)!r} built")
     return problems
 
 
@@ -224,16 +257,78 @@ def test_fresh_ranges_equal_the_committed_ones(corner):
     assert problems == []
 
 
-RANGES = {"flavour": "L", "corner": "ff", "slews": [3.1, 10.0, 320.0], "load_floor_ff": 0.17, "load_top_ff": 12.0}
+RANGES = {"flavour": "L", "corner": "ff", "vdd": 0.77, "temp": 0.0, "load_floor_ff": 0.188401, "load_top_ff": 12.0,
+          "slews": [2.4, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0],
+          "load_floor": {"smallest_ff": 0.3768025974025974, "arc": "NOR2xp33_ASAP7_75t_L/A/B0"},
+          "slew_floor": {"fastest_ps": 2.46753, "arc": "INVx1_ASAP7_75t_L/A/none", "input_ps": 2.5,
+                         "load_ff": 0.1884012987012987, "rounds": 3},
+          "slew_top": {"slowest_ps": 232.99499999999998, "arc": "NOR2xp33_ASAP7_75t_L/B/A0", "input_ps": 320.0},
+          "arcs": {"INVx1_ASAP7_75t_L/A/none": {"fastest_slew_ps": 2.5, "slowest_slew_ps": 150.0,
+                                                "pin_capacitance_ff": 0.5},
+                   "NOR2xp33_ASAP7_75t_L/A/B0": {"fastest_slew_ps": 4.0, "slowest_slew_ps": 200.0,
+                                                 "pin_capacitance_ff": 0.4},
+                   "NOR2xp33_ASAP7_75t_L/B/A0": {"fastest_slew_ps": 4.5, "slowest_slew_ps": 233.0,
+                                                 "pin_capacitance_ff": 0.45}},
+          "cells": {"INVx1_ASAP7_75t_L": {"refused": None, "max_capacitance_ff": 12.0},
+                    "NOR2xp33_ASAP7_75t_L": {"refused": None, "max_capacitance_ff": 12.0}},
+          "runs": 30}
 
 
 def test_ranges_that_differ_fail_and_name_the_flavour_and_corner():
-    assert compare_ranges(RANGES, dict(RANGES)) == []
-    assert compare_ranges(RANGES, dict(RANGES, load_floor_ff=0.1702)) == []
-    found = compare_ranges(RANGES, dict(RANGES, slews=[3.1, 10.0, 480.0]))
-    assert found and found[0].startswith("L at ff")
-    assert compare_ranges(RANGES, dict(RANGES, load_floor_ff=0.1718))
-    assert compare_ranges(RANGES, dict(RANGES, corner="ss"))
+    inverter, nor = sorted(RANGES["cells"])
+
+    def fresh(change=lambda document: None, committed=False):
+        document = json.loads(json.dumps(RANGES))
+        change(document)
+        return compare_ranges(document, RANGES) if committed else compare_ranges(RANGES, document)
+
+    def end(arc, **values):
+        return lambda document: document["arcs"][arc].update(values)
+
+    assert fresh() == []
+    assert fresh(lambda document: document.update(runs=31)) == []
+
+    # measured ends within 1% of the committed ones, either way
+    for key, committed in (("fastest_slew_ps", 2.5), ("slowest_slew_ps", 150.0), ("pin_capacitance_ff", 0.5)):
+        assert fresh(end(f"{inverter}/A/none", **{key: committed * 1.0099})) == []
+        assert fresh(end(f"{inverter}/A/none", **{key: committed * 0.9901})) == []
+        for value in (committed * 1.0101, committed * 0.9899, float("nan"), None):
+            found = fresh(end(f"{inverter}/A/none", **{key: value}))
+            assert len(found) == 1 and found[0].startswith("L at ff: ") and key in found[0]
+    assert fresh(lambda document: document["arcs"][f"{inverter}/A/none"].pop("slowest_slew_ps"))
+
+    # a sample build holds fewer arcs and cells than the committed file, never one the file lacks
+    def more(document):
+        document["arcs"][f"{inverter}/B/none"] = RANGES["arcs"][f"{inverter}/A/none"]
+        document["cells"]["BUFx2_ASAP7_75t_L"] = RANGES["cells"][inverter]
+
+    assert fresh(more, committed=True) == []
+    assert fresh(lambda document: document["arcs"].update({f"{inverter}/B/none": RANGES["arcs"][f"{inverter}/A/none"]}))
+    assert fresh(lambda document: document["cells"].update(BUFx2_ASAP7_75t_L=RANGES["cells"][inverter]))
+
+    # every arc that sets a frozen end
+    for key in ("slew_floor", "slew_top", "load_floor"):
+        found = fresh(lambda document: document["arcs"].pop(RANGES[key]["arc"]))
+        assert found and key in found[0] and found[0].startswith("L at ff: ")
+
+    # frozen keys exactly as stored
+    for key, value in (("slews", [2.4, 10.0, 20.0, 40.0, 80.0, 160.0, 480.0]), ("load_floor_ff", 0.1884011),
+                       ("load_top_ff", 12.000001), ("vdd", 0.7), ("corner", "ss"),
+                       ("slew_floor", dict(RANGES["slew_floor"], input_ps=2.4))):
+        found = fresh(lambda document: document.update({key: value}))
+        assert found and key in found[0] and found[0].startswith("L at ff: ")
+    assert fresh(lambda document: document.pop("slew_top"))
+
+    # cuts and refusals exactly
+    assert fresh(lambda document: document["cells"][nor].update(max_capacitance_ff=11.99))
+    assert fresh(lambda document: document["cells"][nor].update(refused="pin capacitance 0.18 fF lies under the "
+                                                                         "load start 0.188401 fF"))
+
+    # garbled files
+    for key in ("arcs", "cells"):
+        assert fresh(lambda document: document.pop(key))[0].startswith("L at ff: ")
+        assert fresh(lambda document: document.pop(key), committed=True)[0].startswith("L at ff: ")
+    assert fresh(lambda document: document.update(arcs=[]))
 
 
 def _model(scale=1.0, kept=True, energy=1.0, leakage=1.0):
@@ -293,8 +388,8 @@ def test_publish_removes_the_liberty_of_a_cell_left_out_of_the_build(tmp_path, m
     model = report.model_path(build, "ss", name)
     model.parent.mkdir(parents=True)
     model.write_text(json.dumps({"cell": name, "corner": "ss", "arcs": []}))
-    for file in ("ranges_R.json", "correction.json", "loads.json"):
-        (build / "model" / "ss" / file).write_text("{}")
+    for file, text in (("ranges_R.json", '{"arcs": {}, "cells": {}}'), ("correction.json", "{}"), ("loads.json", "{}")):
+        (build / "model" / "ss" / file).write_text(text)
     earlier = root / "liberty" / "ss" / f"{name}.lib"
     earlier.parent.mkdir(parents=True)
     earlier.write_text("library (earlier) {}\n")

@@ -654,3 +654,99 @@ def test_further_state_delay_load_against_a_plain_capacitor(build):
     for edge in measure.EDGES:
         assert abs(errors[edge]) < abs(swapped[edge]), (found, fitted)
     misses.judge("test_further_state_delay_load_against_a_plain_capacitor", list(errors.values()), DELAY_LOAD_PCT)
+
+
+# the gate-load line of a grown-catalogue arc at SS against plain decks
+
+GATE_LINE_PCT = 2.0
+
+PLAIN_GATE_LOAD = """* plain gate-load deck: {cell} {pin} ({side_text}) at {corner}, through four INVx1_{flavour}, h = {h}
+.include "../../kit/7nm_{corner_upper}.pm"
+.include "../../netlist/{flavour}/INVx1_ASAP7_75t_{flavour}.sp"
+.include "../../netlist/{flavour}/{cell}.sp"
+.temp {temp:g}
+vdd vdd 0 {vdd:g}
+vss vss 0 0
+vhigh high 0 {vdd:g}
+vlow low 0 0
+vin s0 0 pulse(0 {vdd:g} 20p 10p 10p {width:g}p {period:g}p)
+xs1 vss vdd s0 s1 INVx1_ASAP7_75t_{flavour}
+xs2 vss vdd s1 s2 INVx1_ASAP7_75t_{flavour}
+xs3 vss vdd s2 s3 INVx1_ASAP7_75t_{flavour}
+xs4 vss vdd s3 in INVx1_ASAP7_75t_{flavour}
+{instances}
+.tran 0.2p {stop:g}p 0 1p
+.meas tran fall_in when v(in)={half:g} rise=1
+.meas tran fall_out when v(out)={half:g} fall=1
+.meas tran rise_in when v(in)={half:g} fall=1
+.meas tran rise_out when v(out)={half:g} rise=1
+.meas tran plain_fall param='fall_out-fall_in'
+.meas tran plain_rise param='rise_out-rise_in'
+.meas tran settled_fall find v(out) at={first_end:g}p
+.meas tran settled_rise find v(out) at={stop:g}p
+.end
+"""
+
+
+def _gate_load_deck(cell, state, h, corner):
+    """The cell under test and its h copies, each driving one more, all with the side pins of the state."""
+    def ports(input_node, output_node):
+        nets = {"VSS": "vss", "VDD": "vdd", state.pin: input_node, cell.output: output_node}
+        nets.update({name: "high" if level else "low" for name, level in state.levels})
+        return " ".join(nets[port] for port in cell.ports)
+
+    lines = [f"xdut {ports('in', 'out')} {cell.name}"]
+    for index in range(h):
+        lines.append(f"xload{index} {ports('out', f'load{index}')} {cell.name}")
+        lines.append(f"xfar{index} {ports(f'load{index}', f'far{index}')} {cell.name}")
+    # one long period for every h, so both edges settle at eight copies at the slow corner
+    width = 1000.0
+    return PLAIN_GATE_LOAD.format(cell=cell.name, pin=state.pin, side_text=state.text, corner=corner.name,
+                                  corner_upper=corner.name.upper(), flavour=cell.flavour, temp=corner.temp,
+                                  vdd=corner.vdd, half=corner.vdd / 2, width=width, period=2 * width + 40,
+                                  first_end=width + 20, stop=2 * width + 40, h=h, instances="\n".join(lines))
+
+
+def test_gate_load_line_at_ss_against_plain_decks(build):
+    # OAI21xp33_R B at A1 = 0, A2 = 1, the first of its three side states: the line of delay over h at the fit
+    # fanouts, from plain decks of its own, against the model's intercept and slope for both output edges
+    name, corner = "OAI21xp33_ASAP7_75t_R", decks.kit_corner("ss")
+    cell = cells.cell(name)
+    state = cell.side_state("B", "A1=0 A2=1")
+    path = report.shipped_model_path("ss", name)
+    assert path.is_file(), f"{path} is missing; the SS model of {name} is not published"
+    document = json.loads(path.read_text())
+    arcs = [arc for arc in document["arcs"] if arc["pin"] == state.pin and arc["label"] == state.label]
+    assert len(arcs) == 1, f"{path} holds {len(arcs)} arcs of {state.pin} at {state.text}"
+    model = {edge: (arcs[0]["gate"][edge]["intercept_ps"], arcs[0]["gate"][edge]["slope_ps"])
+             for edge in measure.EDGES}
+
+    engine.prepare_build(build, "ss")
+    for item in ("INVx1_ASAP7_75t_R", name):
+        kit.write_prepared(item, build)
+    delays = {edge: [] for edge in measure.EDGES}
+    for h in fit.FIT_FANOUTS:
+        values = _run_plain(Path(build) / "run" / f"plain_gate_ss_{h}", _gate_load_deck(cell, state, h, corner),
+                            ("plain_rise", "plain_fall", "settled_rise", "settled_fall"))
+        for edge, rail in (("rise", corner.vdd), ("fall", 0.0)):
+            assert abs(values[f"settled_{edge}"] - rail) < 0.02 * corner.vdd, (h, values)
+            delays[edge].append(values[f"plain_{edge}"] * 1e12)
+    plain = {}
+    for edge in measure.EDGES:
+        slope, intercept = numpy.polyfit(fit.FIT_FANOUTS, delays[edge], 1)
+        plain[edge] = (float(intercept), float(slope))
+
+    errors, swapped = {}, {}
+    for edge, other in (("rise", "fall"), ("fall", "rise")):
+        errors[edge] = [100 * (model[edge][index] / plain[edge][index] - 1) for index in (0, 1)]
+        swapped[edge] = [100 * (model[other][index] / plain[edge][index] - 1) for index in (0, 1)]
+        print(f"{name} B {state.text} {edge}: plain intercept {plain[edge][0]:.4g} ps slope {plain[edge][1]:.4g} ps, "
+              f"model {model[edge][0]:.4g} ps and {model[edge][1]:.4g} ps ({errors[edge][0]:+.2f}%, "
+              f"{errors[edge][1]:+.2f}%), other edge's model {swapped[edge][0]:+.2f}% and {swapped[edge][1]:+.2f}%; "
+              f"delays at h = {fit.FIT_FANOUTS}: {[round(value, 3) for value in delays[edge]]} ps")
+    for edge in measure.EDGES:
+        assert all(abs(error) <= GATE_LINE_PCT for error in errors[edge]), (edge, plain, model)
+
+    # the edges' slopes lie further apart than the limit, so a swap of rise and fall fails above
+    for edge in measure.EDGES:
+        assert abs(swapped[edge][1]) > GATE_LINE_PCT, (plain, model)

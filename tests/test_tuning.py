@@ -62,22 +62,22 @@ def test_a_missing_family_fails():
 def _untimed(build, cell):
     """A chain through a cell without a model, timed as the choices time their tuning chains."""
     case = chain.Chain("light_family_99", [chain.Stage("INVx1_ASAP7_75t_R", "A", 1, 0.0),
-                                           chain.Stage(cell, "A", 1, 0.0, "B=1")], 20.0)
+                                           chain.Stage(cell, "A", 1, 0.0, "B=0 C=0")], 20.0)
     cases, untimed = chain.timed_cases(chain.Library(build, "tt"), [case], correction.NONE, "gate")
     assert cases == [] and len(untimed) == 2
     return untimed
 
 
 def test_an_untimed_chain_through_a_pending_cell_is_printed_under_its_row(tmp_path):
-    untimed = _untimed(tmp_path, "NAND2xp33_ASAP7_75t_R")
+    untimed = _untimed(tmp_path, "NOR3xp33_ASAP7_75t_R")
     chains = names(16, 16)
     lines = tuning.check(chains, pairs_of(chains), untimed, "tt", PENDING)
-    refused = [line for line in lines if line.startswith("refused under arc-effort:liberty:NAND2xp33_ASAP7_75t_R/tt")]
+    refused = [line for line in lines if line.startswith("refused under arc-effort:liberty:NOR3xp33_ASAP7_75t_R/tt")]
     assert len(refused) == 2 and "light_family_99" in refused[0]
 
 
 def test_an_untimed_chain_through_a_cell_neither_built_nor_pending_fails(tmp_path):
-    untimed = _untimed(tmp_path, "NAND2xp67_ASAP7_75t_R")
+    untimed = _untimed(tmp_path, "NOR3xp67_ASAP7_75t_R")
     chains = names(16, 16)
     with pytest.raises(tuning.TuningError, match="2 tuning chain and input edge pairs have a stage without a model "
                                                  "that no pending row names"):

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from arc_effort import chain, characterise, report
+from arc_effort import chain, ranges, report
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"
@@ -48,7 +48,7 @@ def test_every_written_capacitance_lies_inside_every_table(flavour, corner):
 @pytest.mark.parametrize("corner", report.CORNERS)
 @pytest.mark.parametrize("flavour", FLAVOURS)
 def test_slew_just_under_the_floor_is_refused_and_just_above_is_timed(flavour, corner):
-    floor = characterise.read_ranges(report.shipped_root() / corner / f"ranges_{flavour}.json")["slews"][0]
+    floor = ranges.read_ranges(report.shipped_root() / corner / f"ranges_{flavour}.json")["slews"][0]
     library = chain.Library(BUILD, corner, shipped=True)
     stages = [chain.Stage(f"INVx1_ASAP7_75t_{flavour}", "A", 1, 0.0)]
     for edge in chain.EDGES:

@@ -15,9 +15,10 @@ xdut {{ dut_ports }} {{ cell }}
 
 * a DC operating point at the vector, read at the first of two points of a sweep that moves nothing
 vdummy dummy 0 0
-.save i(vdut) v(out){{ saved }}
+.save i(vdut) i(vvss) v(out){{ saved }}
 .dc vdummy 0 1 1
 .meas dc supply_current find i(vdut) at=0
+.meas dc ground_current find i(vvss) at=0
 .meas dc output_level find v(out) at=0
 {% for name in inputs %}
 .meas dc input_current_{{ name.lower() }} find i(vinput_{{ name }}) at=0

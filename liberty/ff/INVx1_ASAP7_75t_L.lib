@@ -8,10 +8,10 @@
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
-    cell_leakage_power : 175.35;
+    cell_leakage_power : 175.39;
     leakage_power () {
       when : "!A";
-      value : 185.93;
+      value : 186.01;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -32,6 +32,7 @@
     pin (Y) {
       direction : output;
       function : "!A";
+      max_capacitance : 12;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       timing () {
@@ -132,7 +133,7 @@
           "-0.0060469, -0.018987, -0.037448, -0.047077, -0.055581, -0.061535, -0.063948, -0.061738, -0.053613", \
           "0.045275, 0.02896, 0.0033248, -0.01155, -0.02614, -0.038293, -0.046504, -0.049222, -0.045013", \
           "0.12261, 0.1031, 0.069797, 0.048639, 0.026079, 0.0050606, -0.012121, -0.022995, -0.025622", \
-          "0.23649, 0.21414, 0.17325, 0.14519, 0.11305, 0.080335, 0.05021, 0.026594, 0.012562", \
+          "0.23649, 0.21414, 0.17325, 0.14519, 0.11305, 0.080335, 0.050209, 0.026594, 0.012562", \
           "0.4031, 0.37834, 0.33041, 0.29531, 0.25252, 0.20551, 0.15796, 0.11558, 0.083367", \
           "0.64084, 0.61415, 0.56016, 0.51849, 0.46495, 0.40216, 0.33341, 0.26583, 0.20689", \
           "0.98256, 0.95437, 0.89535, 0.84784, 0.78412, 0.70507, 0.61234, 0.51326, 0.41746" \

@@ -8,10 +8,10 @@
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
-    cell_leakage_power : 25.836;
+    cell_leakage_power : 25.819;
     leakage_power () {
       when : "!A";
-      value : 37.204;
+      value : 37.169;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -32,6 +32,7 @@
     pin (Y) {
       direction : output;
       function : "!A";
+      max_capacitance : 12;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       timing () {

@@ -11,7 +11,7 @@
     cell_leakage_power : 2089.8;
     leakage_power () {
       when : "!A";
-      value : 2056.8;
+      value : 2056.9;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -32,6 +32,7 @@
     pin (Y) {
       direction : output;
       function : "!A";
+      max_capacitance : 12;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       timing () {

@@ -8,40 +8,40 @@
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
-    cell_leakage_power : 147.41;
+    cell_leakage_power : 146.89;
     leakage_power () {
       when : "!A & !B & !C";
-      value : 59.526;
+      value : 57.501;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & !B & C";
-      value : 85.503;
+      value : 80.813;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & !C";
-      value : 76.065;
+      value : 79.256;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & C";
-      value : 192.71;
+      value : 190.18;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B & !C";
-      value : 81.238;
+      value : 76.999;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B & C";
-      value : 178.65;
+      value : 181.68;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B & !C";
-      value : 173.69;
+      value : 176.81;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -67,7 +67,7 @@
         }
         fall_power (passive_power_template_7) {
           index_1 ("2.4, 10, 20, 40, 80, 160, 320");
-          values ("0.13491, 0.13474, 0.13465, 0.13465, 0.13463, 0.13465, 0.13466");
+          values ("0.13491, 0.13475, 0.13465, 0.13465, 0.13464, 0.13465, 0.13466");
         }
       }
       internal_power () {
@@ -75,11 +75,11 @@
         when : "!B & C";
         rise_power (passive_power_template_7) {
           index_1 ("2.4, 10, 20, 40, 80, 160, 320");
-          values ("-0.11584, -0.11561, -0.11538, -0.1151, -0.11462, -0.11394, -0.11305");
+          values ("-0.11584, -0.11561, -0.11538, -0.1151, -0.11462, -0.11394, -0.11306");
         }
         fall_power (passive_power_template_7) {
           index_1 ("2.4, 10, 20, 40, 80, 160, 320");
-          values ("0.1349, 0.13472, 0.13462, 0.13463, 0.13462, 0.13464, 0.13462");
+          values ("0.1349, 0.13472, 0.13462, 0.13464, 0.13462, 0.13464, 0.13462");
         }
       }
       internal_power () {
@@ -87,11 +87,11 @@
         when : "B & !C";
         rise_power (passive_power_template_7) {
           index_1 ("2.4, 10, 20, 40, 80, 160, 320");
-          values ("-0.014816, -0.014308, -0.013875, -0.013253, -0.012326, -0.010968, -0.0091877");
+          values ("-0.014816, -0.014308, -0.013876, -0.013254, -0.012327, -0.010969, -0.0091905");
         }
         fall_power (passive_power_template_7) {
           index_1 ("2.4, 10, 20, 40, 80, 160, 320");
-          values ("0.13494, 0.13478, 0.13468, 0.13472, 0.13472, 0.13475, 0.13474");
+          values ("0.13494, 0.13478, 0.13468, 0.13471, 0.13472, 0.13475, 0.13474");
         }
       }
     }
@@ -109,11 +109,11 @@
         when : "!A & !C";
         rise_power (passive_power_template_7) {
           index_1 ("2.4, 10, 20, 40, 80, 160, 320");
-          values ("-0.086919, -0.086838, -0.086783, -0.086782, -0.08679, -0.086819, -0.086841");
+          values ("-0.08692, -0.086839, -0.086784, -0.086783, -0.086791, -0.08682, -0.086843");
         }
         fall_power (passive_power_template_7) {
           index_1 ("2.4, 10, 20, 40, 80, 160, 320");
-          values ("0.087104, 0.086952, 0.086845, 0.086816, 0.086781, 0.086777, 0.086769");
+          values ("0.087104, 0.086952, 0.086846, 0.086816, 0.086782, 0.086778, 0.08677");
         }
       }
       internal_power () {
@@ -121,11 +121,11 @@
         when : "!A & C";
         rise_power (passive_power_template_7) {
           index_1 ("2.4, 10, 20, 40, 80, 160, 320");
-          values ("-0.086877, -0.086809, -0.086762, -0.08677, -0.086776, -0.086785, -0.086779");
+          values ("-0.086877, -0.086808, -0.086762, -0.086769, -0.086776, -0.086783, -0.086777");
         }
         fall_power (passive_power_template_7) {
           index_1 ("2.4, 10, 20, 40, 80, 160, 320");
-          values ("0.092876, 0.088881, 0.088106, 0.087771, 0.087614, 0.08761, 0.087681");
+          values ("0.092876, 0.088882, 0.088107, 0.087772, 0.087616, 0.087612, 0.087686");
         }
       }
       internal_power () {
@@ -133,11 +133,11 @@
         when : "A & !C";
         rise_power (passive_power_template_7) {
           index_1 ("2.4, 10, 20, 40, 80, 160, 320");
-          values ("-0.086907, -0.086845, -0.086802, -0.086819, -0.08685, -0.086913, -0.087012");
+          values ("-0.086907, -0.086845, -0.086803, -0.08682, -0.08685, -0.086913, -0.087014");
         }
         fall_power (passive_power_template_7) {
           index_1 ("2.4, 10, 20, 40, 80, 160, 320");
-          values ("0.096624, 0.096836, 0.097151, 0.09784, 0.098926, 0.10049, 0.10246");
+          values ("0.096624, 0.096836, 0.097152, 0.09784, 0.098927, 0.10049, 0.10246");
         }
       }
     }
@@ -155,11 +155,11 @@
         when : "!A & !B";
         rise_power (passive_power_template_7) {
           index_1 ("2.4, 10, 20, 40, 80, 160, 320");
-          values ("-0.085736, -0.085657, -0.085606, -0.085602, -0.085604, -0.085612, -0.085618");
+          values ("-0.085736, -0.085656, -0.085606, -0.085601, -0.085602, -0.08561, -0.085614");
         }
         fall_power (passive_power_template_7) {
           index_1 ("2.4, 10, 20, 40, 80, 160, 320");
-          values ("0.085945, 0.085794, 0.085689, 0.085661, 0.085632, 0.085636, 0.085638");
+          values ("0.085945, 0.085794, 0.08569, 0.085661, 0.085633, 0.085637, 0.085641");
         }
       }
       internal_power () {
@@ -167,11 +167,11 @@
         when : "!A & B";
         rise_power (passive_power_template_7) {
           index_1 ("2.4, 10, 20, 40, 80, 160, 320");
-          values ("-0.085704, -0.085641, -0.085596, -0.085602, -0.085599, -0.085604, -0.085605");
+          values ("-0.085704, -0.085641, -0.085596, -0.085602, -0.085598, -0.085604, -0.085604");
         }
         fall_power (passive_power_template_7) {
           index_1 ("2.4, 10, 20, 40, 80, 160, 320");
-          values ("0.087028, 0.085973, 0.085807, 0.085777, 0.085767, 0.08582, 0.085917");
+          values ("0.087028, 0.085973, 0.085807, 0.085776, 0.085767, 0.085819, 0.085914");
         }
       }
       internal_power () {
@@ -179,17 +179,18 @@
         when : "A & !B";
         rise_power (passive_power_template_7) {
           index_1 ("2.4, 10, 20, 40, 80, 160, 320");
-          values ("-0.085715, -0.085652, -0.085608, -0.085616, -0.085622, -0.085643, -0.085673");
+          values ("-0.085716, -0.085652, -0.085608, -0.085616, -0.085623, -0.085644, -0.085674");
         }
         fall_power (passive_power_template_7) {
           index_1 ("2.4, 10, 20, 40, 80, 160, 320");
-          values ("0.085992, 0.08578, 0.085673, 0.085655, 0.08563, 0.08564, 0.085653");
+          values ("0.085992, 0.08578, 0.085674, 0.085656, 0.085631, 0.085642, 0.085656");
         }
       }
     }
     pin (Y) {
       direction : output;
       function : "!(A * B * C)";
+      max_capacitance : 12;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       timing () {
@@ -270,30 +271,30 @@
           values ( \
           "0.36946, 0.37024, 0.37208, 0.37377, 0.37639, 0.38034, 0.38636, 0.39549, 0.40934", \
           "0.36466, 0.36486, 0.36584, 0.36706, 0.36921, 0.37275, 0.37843, 0.38729, 0.40095", \
-          "0.3684, 0.36738, 0.36639, 0.36642, 0.36736, 0.36979, 0.37451, 0.38259, 0.39566", \
-          "0.39212, 0.38839, 0.38264, 0.37955, 0.37702, 0.37601, 0.37756, 0.38297, 0.39392", \
-          "0.41985, 0.41413, 0.40454, 0.39868, 0.39289, 0.3884, 0.38655, 0.38891, 0.39732", \
+          "0.36841, 0.36738, 0.36639, 0.36642, 0.36737, 0.36979, 0.37451, 0.38259, 0.39566", \
+          "0.39212, 0.3884, 0.38265, 0.37955, 0.37702, 0.37601, 0.37756, 0.38298, 0.39392", \
+          "0.41985, 0.41413, 0.40454, 0.39869, 0.39289, 0.3884, 0.38655, 0.38891, 0.39732", \
           "0.46501, 0.45698, 0.44263, 0.4331, 0.4227, 0.41301, 0.40572, 0.40295, 0.40691", \
-          "0.53498, 0.52449, 0.50472, 0.49073, 0.47434, 0.45741, 0.44202, 0.43108, 0.42753", \
-          "0.6408, 0.62788, 0.60241, 0.58338, 0.5598, 0.53352, 0.5068, 0.48356, 0.46787", \
+          "0.53498, 0.5245, 0.50473, 0.49073, 0.47434, 0.45741, 0.44202, 0.43109, 0.42753", \
+          "0.64081, 0.62788, 0.60241, 0.58338, 0.55981, 0.53352, 0.50681, 0.48356, 0.46787", \
           "0.79496, 0.77982, 0.74888, 0.72471, 0.69334, 0.65614, 0.61509, 0.5749, 0.5411", \
-          "1.0193, 1.0023, 0.96635, 0.93726, 0.898, 0.84895, 0.79105, 0.72909, 0.66987" \
+          "1.0193, 1.0023, 0.96635, 0.93726, 0.898, 0.84895, 0.79106, 0.72909, 0.66988" \
           );
         }
         fall_power (power_template_10x9) {
           index_1 ("2.4, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
           index_2 ("0.1884, 0.432, 0.992, 1.5, 2.28, 3.45, 5.23, 7.92, 12");
           values ( \
-          "-0.048101, -0.04776, -0.04691, -0.046111, -0.044867, -0.042987, -0.040114, -0.035763, -0.029156", \
+          "-0.048101, -0.047759, -0.046909, -0.046111, -0.044867, -0.042987, -0.040114, -0.035763, -0.029156", \
           "-0.055779, -0.056124, -0.056072, -0.055634, -0.0547, -0.053062, -0.050372, -0.046153, -0.039639", \
-          "-0.052025, -0.053924, -0.055857, -0.056387, -0.056318, -0.055382, -0.053237, -0.04942, -0.043193", \
-          "-0.027978, -0.033562, -0.040856, -0.044294, -0.047003, -0.048456, -0.048253, -0.045916, -0.040773", \
-          "-0.00064807, -0.0091561, -0.021237, -0.027549, -0.033194, -0.037323, -0.039403, -0.038873, -0.035092", \
-          "0.043316, 0.031233, 0.012705, 0.002174, -0.0080552, -0.016608, -0.022651, -0.025381, -0.02413", \
-          "0.11102, 0.09493, 0.068422, 0.052158, 0.035247, 0.019793, 0.0071849, -0.0012252, -0.0045563", \
-          "0.21317, 0.19291, 0.15726, 0.13377, 0.10777, 0.08217, 0.059187, 0.041225, 0.029789", \
-          "0.36188, 0.33767, 0.29253, 0.26084, 0.22364, 0.18445, 0.14638, 0.11345, 0.088491", \
-          "0.57837, 0.5506, 0.49624, 0.45584, 0.40584, 0.34971, 0.29107, 0.23592, 0.1893" \
+          "-0.052025, -0.053924, -0.055857, -0.056387, -0.056318, -0.055382, -0.053237, -0.049419, -0.043193", \
+          "-0.027978, -0.033562, -0.040856, -0.044294, -0.047003, -0.048455, -0.048253, -0.045915, -0.040773", \
+          "-0.00064795, -0.009156, -0.021237, -0.027549, -0.033194, -0.037322, -0.039403, -0.038873, -0.035091", \
+          "0.043317, 0.031233, 0.012705, 0.0021741, -0.008055, -0.016607, -0.022651, -0.025381, -0.02413", \
+          "0.11102, 0.09493, 0.068422, 0.052158, 0.035247, 0.019794, 0.0071852, -0.0012249, -0.004556", \
+          "0.21317, 0.19291, 0.15726, 0.13377, 0.10777, 0.08217, 0.059188, 0.041226, 0.029789", \
+          "0.36189, 0.33767, 0.29253, 0.26084, 0.22364, 0.18445, 0.14638, 0.11345, 0.088491", \
+          "0.57837, 0.5506, 0.49624, 0.45584, 0.40585, 0.34971, 0.29107, 0.23592, 0.18931" \
           );
         }
       }
@@ -374,31 +375,31 @@
           index_2 ("0.1884, 0.432, 0.992, 1.5, 2.28, 3.45, 5.23, 7.92, 12");
           values ( \
           "0.45789, 0.45837, 0.4595, 0.46056, 0.46221, 0.4647, 0.46851, 0.47429, 0.48306", \
-          "0.45398, 0.45386, 0.45411, 0.45467, 0.45583, 0.4579, 0.46136, 0.46686, 0.47543", \
-          "0.45902, 0.45763, 0.45584, 0.45518, 0.45509, 0.456, 0.45845, 0.46316, 0.47112", \
-          "0.48563, 0.48144, 0.47471, 0.47081, 0.46713, 0.46448, 0.46366, 0.46559, 0.47135", \
-          "0.51594, 0.50968, 0.49898, 0.49221, 0.48514, 0.47889, 0.47453, 0.47331, 0.47644", \
+          "0.45398, 0.45386, 0.45411, 0.45467, 0.45583, 0.4579, 0.46135, 0.46686, 0.47543", \
+          "0.45902, 0.45762, 0.45583, 0.45518, 0.45509, 0.456, 0.45845, 0.46315, 0.47112", \
+          "0.48563, 0.48144, 0.47471, 0.47081, 0.46712, 0.46448, 0.46366, 0.46558, 0.47135", \
+          "0.51594, 0.50968, 0.49897, 0.49221, 0.48514, 0.47889, 0.47453, 0.4733, 0.47644", \
           "0.56487, 0.55622, 0.54058, 0.53002, 0.51817, 0.50653, 0.49654, 0.49, 0.48852", \
           "0.64033, 0.62913, 0.60788, 0.59269, 0.57464, 0.55549, 0.53711, 0.5221, 0.51284", \
-          "0.75414, 0.74041, 0.71325, 0.69284, 0.66734, 0.63851, 0.60839, 0.58063, 0.5588", \
-          "0.91966, 0.90364, 0.87081, 0.84507, 0.8115, 0.77135, 0.72638, 0.68106, 0.64046", \
-          "1.1603, 1.1423, 1.1044, 1.0735, 1.0318, 0.97935, 0.91692, 0.84904, 0.7821" \
+          "0.75413, 0.74041, 0.71325, 0.69284, 0.66734, 0.63851, 0.60839, 0.58063, 0.55879", \
+          "0.91966, 0.90363, 0.8708, 0.84507, 0.8115, 0.77135, 0.72638, 0.68106, 0.64045", \
+          "1.1603, 1.1423, 1.1044, 1.0735, 1.0318, 0.97934, 0.91692, 0.84903, 0.7821" \
           );
         }
         fall_power (power_template_10x9) {
           index_1 ("2.4, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
           index_2 ("0.1884, 0.432, 0.992, 1.5, 2.28, 3.45, 5.23, 7.92, 12");
           values ( \
-          "-0.043673, -0.043366, -0.042641, -0.041969, -0.040928, -0.039356, -0.036954, -0.033316, -0.027791", \
-          "-0.05182, -0.051853, -0.051612, -0.051202, -0.05041, -0.049053, -0.046827, -0.043323, -0.037896", \
-          "-0.049873, -0.050771, -0.051823, -0.052139, -0.052061, -0.051335, -0.049635, -0.04654, -0.041418", \
-          "-0.029954, -0.033267, -0.038181, -0.040807, -0.043105, -0.04457, -0.044763, -0.043186, -0.03922", \
-          "-0.0053292, -0.010865, -0.019576, -0.024617, -0.029517, -0.033487, -0.035933, -0.03622, -0.033709", \
-          "0.036374, 0.027773, 0.013515, 0.0047382, -0.0043645, -0.012566, -0.018967, -0.022639, -0.02284", \
-          "0.10361, 0.091124, 0.069371, 0.055212, 0.03973, 0.024759, 0.011705, 0.0020899, -0.0030451", \
-          "0.20909, 0.19204, 0.1609, 0.13952, 0.11495, 0.089725, 0.065966, 0.046251, 0.032341", \
-          "0.36746, 0.34558, 0.30381, 0.27366, 0.23736, 0.19792, 0.15826, 0.12251, 0.093862", \
-          "0.60321, 0.57656, 0.5236, 0.48357, 0.43316, 0.37537, 0.3135, 0.2536, 0.20114" \
+          "-0.043673, -0.043367, -0.042641, -0.041969, -0.040928, -0.039356, -0.036954, -0.033316, -0.027791", \
+          "-0.05182, -0.051853, -0.051612, -0.051202, -0.05041, -0.049053, -0.046827, -0.043323, -0.037897", \
+          "-0.049873, -0.050771, -0.051823, -0.052139, -0.052061, -0.051335, -0.049635, -0.04654, -0.041419", \
+          "-0.029954, -0.033267, -0.038182, -0.040808, -0.043106, -0.04457, -0.044763, -0.043186, -0.03922", \
+          "-0.0053293, -0.010865, -0.019576, -0.024618, -0.029517, -0.033487, -0.035933, -0.03622, -0.033709", \
+          "0.036374, 0.027773, 0.013515, 0.004738, -0.0043647, -0.012566, -0.018967, -0.022639, -0.022841", \
+          "0.10361, 0.091124, 0.069371, 0.055212, 0.03973, 0.024758, 0.011705, 0.0020895, -0.0030456", \
+          "0.20909, 0.19204, 0.1609, 0.13952, 0.11495, 0.089724, 0.065965, 0.04625, 0.03234", \
+          "0.36745, 0.34558, 0.30381, 0.27366, 0.23736, 0.19792, 0.15826, 0.12251, 0.093862", \
+          "0.60321, 0.57655, 0.5236, 0.48357, 0.43316, 0.37537, 0.3135, 0.2536, 0.20114" \
           );
         }
       }
@@ -476,28 +477,28 @@
           values ( \
           "0.5492, 0.54957, 0.55047, 0.55132, 0.55264, 0.55465, 0.55772, 0.56239, 0.56949", \
           "0.54411, 0.54381, 0.54371, 0.54401, 0.54479, 0.54632, 0.549, 0.55336, 0.56023", \
-          "0.55096, 0.54923, 0.54685, 0.54578, 0.54515, 0.54539, 0.54695, 0.55042, 0.55661", \
-          "0.58261, 0.57776, 0.56985, 0.56514, 0.56049, 0.55675, 0.55464, 0.555, 0.55872", \
-          "0.6724, 0.66255, 0.64466, 0.6325, 0.61871, 0.60489, 0.59252, 0.5834, 0.57901", \
+          "0.55096, 0.54923, 0.54685, 0.54578, 0.54515, 0.54539, 0.54695, 0.55042, 0.5566", \
+          "0.58261, 0.57775, 0.56985, 0.56514, 0.56049, 0.55674, 0.55464, 0.555, 0.55872", \
+          "0.6724, 0.66255, 0.64466, 0.6325, 0.61871, 0.60489, 0.59252, 0.58339, 0.57901", \
           "0.75664, 0.74394, 0.71977, 0.70242, 0.68169, 0.65947, 0.63769, 0.61909, 0.60599", \
-          "0.88304, 0.86751, 0.83672, 0.81353, 0.78446, 0.75139, 0.71648, 0.6836, 0.65642", \
-          "1.0664, 1.0482, 1.0111, 0.98196, 0.94384, 0.89811, 0.84657, 0.79402, 0.74583", \
-          "1.3325, 1.3122, 1.2693, 1.2344, 1.1871, 1.1276, 1.0566, 0.97875, 0.90107" \
+          "0.88304, 0.86751, 0.83672, 0.81353, 0.78446, 0.75139, 0.71648, 0.68359, 0.65641", \
+          "1.0663, 1.0482, 1.0111, 0.98196, 0.94384, 0.8981, 0.84657, 0.79402, 0.74583", \
+          "1.3325, 1.3122, 1.2693, 1.2344, 1.1871, 1.1276, 1.0566, 0.97874, 0.90107" \
           );
         }
         fall_power (power_template_9x9) {
           index_1 ("2.4, 10, 20, 40, 80, 113, 160, 226, 320");
           index_2 ("0.1884, 0.432, 0.992, 1.5, 2.28, 3.45, 5.23, 7.92, 12");
           values ( \
-          "-0.04574, -0.045378, -0.044523, -0.043734, -0.042511, -0.040667, -0.03785, -0.033585, -0.027109", \
-          "-0.051098, -0.051087, -0.050734, -0.050215, -0.049251, -0.04763, -0.044995, -0.040869, -0.034495", \
-          "-0.050527, -0.051412, -0.052397, -0.052631, -0.052406, -0.051438, -0.049348, -0.045646, -0.039587", \
-          "-0.03339, -0.036775, -0.041761, -0.044386, -0.046621, -0.047921, -0.047792, -0.045661, -0.0408", \
-          "0.033702, 0.024841, 0.01018, 0.0011856, -0.0080959, -0.016372, -0.022671, -0.025976, -0.025429", \
-          "0.10522, 0.092334, 0.069912, 0.055345, 0.039457, 0.024171, 0.010983, 0.0015241, -0.0030384", \
-          "0.21944, 0.20183, 0.16968, 0.14764, 0.12234, 0.096436, 0.072163, 0.052246, 0.038596", \
+          "-0.04574, -0.045378, -0.044523, -0.043734, -0.042511, -0.040667, -0.03785, -0.033585, -0.02711", \
+          "-0.051098, -0.051087, -0.050734, -0.050215, -0.049252, -0.04763, -0.044995, -0.040869, -0.034495", \
+          "-0.050527, -0.051412, -0.052397, -0.052631, -0.052406, -0.051438, -0.049348, -0.045646, -0.039588", \
+          "-0.03339, -0.036775, -0.041761, -0.044386, -0.046621, -0.047921, -0.047792, -0.045662, -0.0408", \
+          "0.033701, 0.02484, 0.01018, 0.0011854, -0.0080962, -0.016372, -0.022672, -0.025976, -0.02543", \
+          "0.10522, 0.092334, 0.069912, 0.055344, 0.039457, 0.02417, 0.010983, 0.0015238, -0.0030389", \
+          "0.21944, 0.20183, 0.16968, 0.14764, 0.12234, 0.096436, 0.072162, 0.052245, 0.038596", \
           "0.3926, 0.37, 0.32685, 0.29572, 0.25827, 0.21765, 0.17691, 0.1404, 0.11148", \
-          "0.65173, 0.62417, 0.56944, 0.52808, 0.47603, 0.4164, 0.35266, 0.29114, 0.23757" \
+          "0.65172, 0.62417, 0.56944, 0.52808, 0.47603, 0.4164, 0.35266, 0.29114, 0.23756" \
           );
         }
       }

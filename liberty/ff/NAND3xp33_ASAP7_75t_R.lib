@@ -8,40 +8,40 @@
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
-    cell_leakage_power : 33.455;
+    cell_leakage_power : 31.846;
     leakage_power () {
       when : "!A & !B & !C";
-      value : 30.464;
+      value : 29.51;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & !B & C";
-      value : 32.739;
+      value : 32.154;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & !C";
-      value : 32.086;
+      value : 31.002;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & C";
-      value : 44.818;
+      value : 40.197;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B & !C";
-      value : 25.916;
+      value : 26.521;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B & C";
-      value : 36.245;
+      value : 33.807;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B & !C";
-      value : 34.682;
+      value : 30.893;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -67,7 +67,7 @@
         }
         fall_power (passive_power_template_7) {
           index_1 ("2.6, 10, 20, 40, 80, 160, 320");
-          values ("0.12956, 0.12945, 0.12941, 0.1294, 0.12938, 0.12941, 0.12942");
+          values ("0.12956, 0.12945, 0.12941, 0.1294, 0.12938, 0.12941, 0.12943");
         }
       }
       internal_power () {
@@ -75,7 +75,7 @@
         when : "!B & C";
         rise_power (passive_power_template_7) {
           index_1 ("2.6, 10, 20, 40, 80, 160, 320");
-          values ("-0.11597, -0.11574, -0.11554, -0.11525, -0.11476, -0.11406, -0.11315");
+          values ("-0.11597, -0.11574, -0.11554, -0.11525, -0.11476, -0.11406, -0.11314");
         }
         fall_power (passive_power_template_7) {
           index_1 ("2.6, 10, 20, 40, 80, 160, 320");
@@ -87,7 +87,7 @@
         when : "B & !C";
         rise_power (passive_power_template_7) {
           index_1 ("2.6, 10, 20, 40, 80, 160, 320");
-          values ("-0.031266, -0.030825, -0.030395, -0.029768, -0.028808, -0.027418, -0.025599");
+          values ("-0.031265, -0.030824, -0.030394, -0.029767, -0.028807, -0.027417, -0.025596");
         }
         fall_power (passive_power_template_7) {
           index_1 ("2.6, 10, 20, 40, 80, 160, 320");
@@ -109,11 +109,11 @@
         when : "!A & !C";
         rise_power (passive_power_template_7) {
           index_1 ("2.6, 10, 20, 40, 80, 160, 320");
-          values ("-0.081614, -0.081551, -0.081519, -0.081508, -0.081503, -0.081525, -0.081541");
+          values ("-0.081614, -0.081551, -0.081519, -0.081508, -0.081503, -0.081524, -0.08154");
         }
         fall_power (passive_power_template_7) {
           index_1 ("2.6, 10, 20, 40, 80, 160, 320");
-          values ("0.081762, 0.081648, 0.081608, 0.081566, 0.08152, 0.081525, 0.081517");
+          values ("0.081763, 0.081648, 0.081608, 0.081566, 0.081521, 0.081526, 0.081518");
         }
       }
       internal_power () {
@@ -121,11 +121,11 @@
         when : "!A & C";
         rise_power (passive_power_template_7) {
           index_1 ("2.6, 10, 20, 40, 80, 160, 320");
-          values ("-0.081591, -0.081534, -0.081508, -0.081505, -0.081504, -0.081529, -0.081543");
+          values ("-0.08159, -0.081534, -0.081508, -0.081504, -0.081502, -0.081527, -0.081539");
         }
         fall_power (passive_power_template_7) {
           index_1 ("2.6, 10, 20, 40, 80, 160, 320");
-          values ("0.086133, 0.082826, 0.082234, 0.081985, 0.081871, 0.081861, 0.081886");
+          values ("0.086133, 0.082826, 0.082234, 0.081985, 0.081871, 0.081861, 0.081887");
         }
       }
       internal_power () {
@@ -133,7 +133,7 @@
         when : "A & !C";
         rise_power (passive_power_template_7) {
           index_1 ("2.6, 10, 20, 40, 80, 160, 320");
-          values ("-0.081594, -0.081538, -0.081516, -0.081512, -0.081514, -0.081545, -0.081571");
+          values ("-0.081593, -0.081538, -0.081515, -0.081511, -0.081513, -0.081544, -0.081568");
         }
         fall_power (passive_power_template_7) {
           index_1 ("2.6, 10, 20, 40, 80, 160, 320");
@@ -155,11 +155,11 @@
         when : "!A & !B";
         rise_power (passive_power_template_7) {
           index_1 ("2.6, 10, 20, 40, 80, 160, 320");
-          values ("-0.080437, -0.08038, -0.080349, -0.080335, -0.080334, -0.080345, -0.080352");
+          values ("-0.080437, -0.08038, -0.080349, -0.080335, -0.080333, -0.080345, -0.080351");
         }
         fall_power (passive_power_template_7) {
           index_1 ("2.6, 10, 20, 40, 80, 160, 320");
-          values ("0.080592, 0.080484, 0.08045, 0.080406, 0.080372, 0.080369, 0.080366");
+          values ("0.080592, 0.080484, 0.08045, 0.080406, 0.080372, 0.080369, 0.080367");
         }
       }
       internal_power () {
@@ -167,11 +167,11 @@
         when : "!A & B";
         rise_power (passive_power_template_7) {
           index_1 ("2.6, 10, 20, 40, 80, 160, 320");
-          values ("-0.080418, -0.080365, -0.080343, -0.080338, -0.080336, -0.08035, -0.080361");
+          values ("-0.080417, -0.080364, -0.080343, -0.080337, -0.080334, -0.080348, -0.080357");
         }
         fall_power (passive_power_template_7) {
           index_1 ("2.6, 10, 20, 40, 80, 160, 320");
-          values ("0.080684, 0.080483, 0.080444, 0.080406, 0.080381, 0.080389, 0.080397");
+          values ("0.080685, 0.080483, 0.080444, 0.080406, 0.080382, 0.08039, 0.080398");
         }
       }
       internal_power () {
@@ -179,7 +179,7 @@
         when : "A & !B";
         rise_power (passive_power_template_7) {
           index_1 ("2.6, 10, 20, 40, 80, 160, 320");
-          values ("-0.080419, -0.080366, -0.080342, -0.080336, -0.080334, -0.080347, -0.080355");
+          values ("-0.080419, -0.080366, -0.080341, -0.080335, -0.080334, -0.080346, -0.080354");
         }
         fall_power (passive_power_template_7) {
           index_1 ("2.6, 10, 20, 40, 80, 160, 320");
@@ -190,6 +190,7 @@
     pin (Y) {
       direction : output;
       function : "!(A * B * C)";
+      max_capacitance : 12;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       timing () {
@@ -268,32 +269,32 @@
           index_1 ("2.6, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
           index_2 ("0.18019, 0.417, 0.635, 0.966, 1.47, 2.24, 3.41, 5.18, 7.88, 12");
           values ( \
-          "0.35199, 0.35291, 0.35375, 0.35504, 0.35699, 0.35998, 0.36453, 0.37141, 0.38192, 0.39797", \
-          "0.34791, 0.34876, 0.34954, 0.35075, 0.3526, 0.35545, 0.35985, 0.36658, 0.37693, 0.39284", \
-          "0.34456, 0.34523, 0.34587, 0.34687, 0.34844, 0.35095, 0.35494, 0.36123, 0.37114, 0.38663", \
-          "0.34306, 0.34327, 0.34351, 0.34395, 0.34476, 0.34627, 0.34904, 0.35394, 0.36239, 0.37648", \
-          "0.34532, 0.34513, 0.34502, 0.34496, 0.34507, 0.34564, 0.3472, 0.35067, 0.35755, 0.37007", \
-          "0.35195, 0.35123, 0.35066, 0.34991, 0.34905, 0.34828, 0.34808, 0.34938, 0.35376, 0.36365", \
-          "0.36557, 0.36423, 0.36308, 0.36149, 0.3594, 0.35688, 0.35429, 0.35252, 0.35318, 0.35894", \
-          "0.38997, 0.38791, 0.38612, 0.38356, 0.38004, 0.3754, 0.36982, 0.364, 0.35948, 0.35911", \
-          "0.42945, 0.42668, 0.42422, 0.42067, 0.41562, 0.40868, 0.39971, 0.38908, 0.37801, 0.36936", \
-          "0.49081, 0.48736, 0.48427, 0.47974, 0.47318, 0.46391, 0.45137, 0.43542, 0.41668, 0.3976" \
+          "0.35199, 0.35291, 0.35375, 0.35504, 0.35699, 0.35998, 0.36453, 0.37142, 0.38193, 0.39797", \
+          "0.34791, 0.34876, 0.34954, 0.35075, 0.3526, 0.35546, 0.35985, 0.36658, 0.37693, 0.39284", \
+          "0.34456, 0.34523, 0.34587, 0.34687, 0.34844, 0.35096, 0.35494, 0.36123, 0.37114, 0.38664", \
+          "0.34306, 0.34327, 0.34351, 0.34395, 0.34476, 0.34627, 0.34904, 0.35394, 0.36239, 0.37649", \
+          "0.34532, 0.34514, 0.34503, 0.34496, 0.34507, 0.34564, 0.3472, 0.35067, 0.35756, 0.37007", \
+          "0.35195, 0.35123, 0.35066, 0.34991, 0.34905, 0.34828, 0.34808, 0.34938, 0.35377, 0.36365", \
+          "0.36557, 0.36423, 0.36308, 0.36149, 0.35941, 0.35688, 0.35429, 0.35252, 0.35319, 0.35894", \
+          "0.38997, 0.38791, 0.38612, 0.38357, 0.38004, 0.37541, 0.36982, 0.364, 0.35949, 0.35912", \
+          "0.42945, 0.42668, 0.42423, 0.42067, 0.41562, 0.40869, 0.39972, 0.38908, 0.37802, 0.36937", \
+          "0.49081, 0.48736, 0.48428, 0.47974, 0.47319, 0.46392, 0.45138, 0.43543, 0.41669, 0.39761" \
           );
         }
         fall_power (power_template_10x10) {
           index_1 ("2.6, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
           index_2 ("0.18019, 0.417, 0.635, 0.966, 1.47, 2.24, 3.41, 5.18, 7.88, 12");
           values ( \
-          "-0.046757, -0.046268, -0.045818, -0.045132, -0.044088, -0.042491, -0.040061, -0.036384, -0.030771, -0.022204", \
-          "-0.05476, -0.054317, -0.053901, -0.053259, -0.052266, -0.050723, -0.048348, -0.04472, -0.039149, -0.030615", \
-          "-0.058958, -0.058642, -0.058325, -0.057809, -0.056964, -0.055585, -0.053374, -0.049896, -0.044454, -0.036022", \
-          "-0.06001, -0.060102, -0.060109, -0.060009, -0.059668, -0.058857, -0.057231, -0.054302, -0.049341, -0.0413", \
-          "-0.057493, -0.058015, -0.058369, -0.058723, -0.058945, -0.058785, -0.057846, -0.055584, -0.051219, -0.043673", \
-          "-0.050974, -0.052165, -0.053068, -0.054154, -0.055302, -0.056241, -0.056499, -0.055426, -0.052154, -0.045535", \
-          "-0.037906, -0.040067, -0.041782, -0.043973, -0.046559, -0.049259, -0.051502, -0.052475, -0.051149, -0.04623", \
-          "-0.014272, -0.017743, -0.020581, -0.024337, -0.029023, -0.034394, -0.039782, -0.044142, -0.046178, -0.044308", \
-          "0.024992, 0.019919, 0.015675, 0.0099085, 0.0024313, -0.0066435, -0.016611, -0.026177, -0.033659, -0.036975", \
-          "0.087875, 0.080985, 0.075109, 0.066943, 0.056017, 0.042153, 0.025932, 0.0088135, -0.0070814, -0.018899" \
+          "-0.046757, -0.046268, -0.045817, -0.045132, -0.044088, -0.042491, -0.040061, -0.036383, -0.030771, -0.022204", \
+          "-0.05476, -0.054317, -0.053901, -0.053259, -0.052266, -0.050723, -0.048348, -0.04472, -0.039148, -0.030614", \
+          "-0.058958, -0.058642, -0.058325, -0.057809, -0.056964, -0.055585, -0.053374, -0.049896, -0.044453, -0.036022", \
+          "-0.060009, -0.060102, -0.060109, -0.060009, -0.059668, -0.058857, -0.05723, -0.054302, -0.049341, -0.0413", \
+          "-0.057493, -0.058015, -0.058369, -0.058723, -0.058945, -0.058785, -0.057846, -0.055583, -0.051218, -0.043672", \
+          "-0.050974, -0.052165, -0.053068, -0.054153, -0.055302, -0.05624, -0.056498, -0.055425, -0.052153, -0.045535", \
+          "-0.037906, -0.040067, -0.041781, -0.043972, -0.046559, -0.049258, -0.051502, -0.052475, -0.051149, -0.046229", \
+          "-0.014271, -0.017743, -0.020581, -0.024337, -0.029023, -0.034394, -0.039781, -0.044142, -0.046178, -0.044307", \
+          "0.024993, 0.01992, 0.015676, 0.0099092, 0.002432, -0.0066427, -0.01661, -0.026176, -0.033658, -0.036974", \
+          "0.087876, 0.080986, 0.07511, 0.066944, 0.056018, 0.042154, 0.025933, 0.0088147, -0.0070802, -0.018898" \
           );
         }
       }
@@ -373,32 +374,32 @@
           index_1 ("2.6, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
           index_2 ("0.18019, 0.417, 0.635, 0.966, 1.47, 2.24, 3.41, 5.18, 7.88, 12");
           values ( \
-          "0.43589, 0.43637, 0.43682, 0.4375, 0.43853, 0.4401, 0.4425, 0.44613, 0.45168, 0.46014", \
+          "0.43589, 0.43637, 0.43682, 0.4375, 0.43853, 0.4401, 0.4425, 0.44614, 0.45168, 0.46014", \
           "0.42882, 0.42926, 0.42967, 0.4303, 0.43128, 0.4328, 0.43515, 0.43873, 0.44423, 0.45266", \
           "0.42424, 0.42455, 0.42486, 0.42536, 0.42619, 0.42755, 0.42973, 0.43316, 0.43853, 0.44685", \
-          "0.4228, 0.42269, 0.42267, 0.42275, 0.42307, 0.42385, 0.42543, 0.4283, 0.43319, 0.44111", \
-          "0.42562, 0.42508, 0.4247, 0.42433, 0.42407, 0.42419, 0.42507, 0.42727, 0.43155, 0.43897", \
-          "0.43313, 0.43191, 0.43098, 0.42986, 0.42866, 0.42766, 0.42734, 0.42832, 0.43149, 0.43797", \
+          "0.4228, 0.42269, 0.42267, 0.42275, 0.42307, 0.42385, 0.42544, 0.42831, 0.43319, 0.44111", \
+          "0.42562, 0.42508, 0.42471, 0.42433, 0.42407, 0.42419, 0.42508, 0.42727, 0.43155, 0.43897", \
+          "0.43313, 0.43191, 0.43098, 0.42986, 0.42866, 0.42767, 0.42734, 0.42832, 0.43149, 0.43797", \
           "0.44819, 0.44599, 0.44423, 0.44199, 0.43933, 0.43655, 0.4342, 0.43311, 0.4343, 0.43906", \
-          "0.47525, 0.47171, 0.46881, 0.46498, 0.46019, 0.4547, 0.44916, 0.44463, 0.4424, 0.44406", \
-          "0.51984, 0.51467, 0.51035, 0.50448, 0.49686, 0.4876, 0.47741, 0.46759, 0.45984, 0.45623", \
-          "0.59077, 0.58376, 0.57778, 0.56947, 0.55835, 0.54423, 0.52769, 0.5102, 0.49391, 0.48167" \
+          "0.47525, 0.47171, 0.46882, 0.46498, 0.4602, 0.4547, 0.44916, 0.44463, 0.44241, 0.44407", \
+          "0.51984, 0.51467, 0.51035, 0.50448, 0.49686, 0.4876, 0.47741, 0.46759, 0.45984, 0.45624", \
+          "0.59077, 0.58376, 0.57778, 0.56947, 0.55835, 0.54423, 0.52769, 0.51021, 0.49391, 0.48167" \
           );
         }
         fall_power (power_template_10x10) {
           index_1 ("2.6, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
           index_2 ("0.18019, 0.417, 0.635, 0.966, 1.47, 2.24, 3.41, 5.18, 7.88, 12");
           values ( \
-          "-0.046679, -0.0463, -0.04595, -0.045419, -0.04461, -0.043373, -0.041493, -0.038648, -0.034307, -0.02768", \
+          "-0.046679, -0.046299, -0.04595, -0.045419, -0.04461, -0.043373, -0.041493, -0.038648, -0.034306, -0.02768", \
           "-0.048032, -0.04767, -0.047335, -0.046823, -0.046039, -0.044834, -0.042989, -0.04018, -0.035873, -0.029277", \
-          "-0.049277, -0.048967, -0.048675, -0.048222, -0.047516, -0.046405, -0.044667, -0.041971, -0.037772, -0.031272", \
-          "-0.049955, -0.049828, -0.04969, -0.049449, -0.049019, -0.048252, -0.046911, -0.044634, -0.040845, -0.034714", \
-          "-0.048903, -0.048989, -0.049032, -0.049039, -0.048938, -0.048585, -0.047728, -0.045969, -0.042697, -0.037035", \
-          "-0.045292, -0.045743, -0.046097, -0.046536, -0.047014, -0.047397, -0.047411, -0.046604, -0.044291, -0.039519", \
-          "-0.036657, -0.037706, -0.038573, -0.03973, -0.041179, -0.042819, -0.044348, -0.04523, -0.044661, -0.041537", \
-          "-0.018701, -0.020677, -0.022347, -0.024642, -0.027654, -0.031353, -0.035427, -0.03922, -0.041744, -0.041625", \
-          "0.014814, 0.011518, 0.0086911, 0.0047384, -0.00059266, -0.0074186, -0.015468, -0.023965, -0.031666, -0.036759", \
-          "0.073989, 0.068939, 0.064554, 0.058336, 0.049774, 0.038476, 0.024547, 0.0088105, -0.0072143, -0.021068" \
+          "-0.049277, -0.048966, -0.048675, -0.048222, -0.047515, -0.046404, -0.044667, -0.04197, -0.037772, -0.031272", \
+          "-0.049955, -0.049828, -0.04969, -0.049449, -0.049019, -0.048252, -0.046911, -0.044633, -0.040845, -0.034714", \
+          "-0.048903, -0.048989, -0.049032, -0.049038, -0.048938, -0.048585, -0.047727, -0.045969, -0.042696, -0.037035", \
+          "-0.045291, -0.045743, -0.046097, -0.046536, -0.047014, -0.047397, -0.047411, -0.046603, -0.044291, -0.039519", \
+          "-0.036657, -0.037706, -0.038573, -0.03973, -0.041179, -0.042819, -0.044348, -0.045229, -0.044661, -0.041537", \
+          "-0.018701, -0.020677, -0.022347, -0.024641, -0.027654, -0.031353, -0.035427, -0.03922, -0.041744, -0.041625", \
+          "0.014814, 0.011519, 0.0086914, 0.0047388, -0.00059229, -0.0074182, -0.015467, -0.023965, -0.031666, -0.036758", \
+          "0.073989, 0.06894, 0.064554, 0.058336, 0.049775, 0.038476, 0.024547, 0.008811, -0.0072137, -0.021067" \
           );
         }
       }
@@ -479,15 +480,15 @@
           index_2 ("0.18019, 0.417, 0.635, 0.966, 1.47, 2.24, 3.41, 5.18, 7.88, 12");
           values ( \
           "0.51594, 0.51631, 0.51664, 0.51716, 0.51795, 0.51915, 0.52099, 0.52377, 0.52802, 0.5345", \
-          "0.50955, 0.5098, 0.51007, 0.5105, 0.5112, 0.51233, 0.51409, 0.51682, 0.52102, 0.52747", \
+          "0.50955, 0.5098, 0.51007, 0.5105, 0.5112, 0.51233, 0.51409, 0.51682, 0.52102, 0.52748", \
           "0.5062, 0.50618, 0.50625, 0.50645, 0.50692, 0.50781, 0.50937, 0.51192, 0.51599, 0.52234", \
           "0.50763, 0.50684, 0.50634, 0.50587, 0.50557, 0.50569, 0.50652, 0.50846, 0.51203, 0.518", \
-          "0.51284, 0.51134, 0.5103, 0.50915, 0.50806, 0.50733, 0.50734, 0.50854, 0.51149, 0.51699", \
-          "0.52338, 0.52092, 0.5191, 0.51694, 0.51464, 0.51254, 0.51116, 0.51106, 0.51291, 0.51751", \
-          "0.54187, 0.53817, 0.53532, 0.53179, 0.52774, 0.52357, 0.51997, 0.5177, 0.5176, 0.52058", \
-          "0.57211, 0.56697, 0.56287, 0.55759, 0.55119, 0.54409, 0.53713, 0.53138, 0.52796, 0.52806", \
-          "0.61851, 0.61185, 0.60638, 0.59909, 0.58986, 0.57898, 0.56737, 0.55645, 0.54777, 0.54304", \
-          "0.6884, 0.68024, 0.67336, 0.66392, 0.65151, 0.63609, 0.6185, 0.60037, 0.5838, 0.57125" \
+          "0.51284, 0.51134, 0.5103, 0.50915, 0.50806, 0.50733, 0.50734, 0.50854, 0.5115, 0.51699", \
+          "0.52339, 0.52092, 0.5191, 0.51694, 0.51464, 0.51254, 0.51116, 0.51107, 0.51291, 0.51752", \
+          "0.54187, 0.53817, 0.53533, 0.53179, 0.52774, 0.52358, 0.51997, 0.51771, 0.5176, 0.52058", \
+          "0.57211, 0.56697, 0.56288, 0.55759, 0.5512, 0.5441, 0.53713, 0.53138, 0.52796, 0.52806", \
+          "0.61851, 0.61186, 0.60639, 0.59909, 0.58986, 0.57898, 0.56737, 0.55645, 0.54778, 0.54304", \
+          "0.6884, 0.68024, 0.67336, 0.66392, 0.65151, 0.6361, 0.6185, 0.60038, 0.5838, 0.57126" \
           );
         }
         fall_power (power_template_10x10) {
@@ -495,15 +496,15 @@
           index_2 ("0.18019, 0.417, 0.635, 0.966, 1.47, 2.24, 3.41, 5.18, 7.88, 12");
           values ( \
           "-0.047515, -0.047112, -0.046741, -0.046177, -0.045319, -0.044007, -0.042012, -0.038993, -0.034387, -0.027357", \
-          "-0.048819, -0.048433, -0.048075, -0.04753, -0.046695, -0.045413, -0.043451, -0.040467, -0.035893, -0.028892", \
-          "-0.050032, -0.049695, -0.049378, -0.048889, -0.048127, -0.046933, -0.045073, -0.042194, -0.037722, -0.030812", \
-          "-0.050753, -0.050588, -0.050416, -0.050125, -0.049624, -0.048754, -0.047267, -0.044783, -0.040699, -0.034135", \
-          "-0.049829, -0.049865, -0.049863, -0.049806, -0.049615, -0.049136, -0.048104, -0.046109, -0.04251, -0.036389", \
-          "-0.046522, -0.046902, -0.047194, -0.047544, -0.047898, -0.048112, -0.047901, -0.046802, -0.044107, -0.038824", \
-          "-0.038523, -0.039465, -0.04024, -0.041267, -0.042536, -0.043933, -0.04515, -0.045642, -0.04459, -0.040859", \
-          "-0.021799, -0.023616, -0.025147, -0.027245, -0.029986, -0.033323, -0.036937, -0.040172, -0.042033, -0.041132", \
-          "0.0095018, 0.0064431, 0.0038217, 0.0001617, -0.0047636, -0.011046, -0.018404, -0.02607, -0.032808, -0.036817", \
-          "0.064861, 0.06015, 0.056061, 0.050267, 0.042299, 0.031803, 0.018906, 0.0044216, -0.010157, -0.022418" \
+          "-0.048819, -0.048433, -0.048075, -0.04753, -0.046695, -0.045412, -0.043451, -0.040466, -0.035893, -0.028891", \
+          "-0.050032, -0.049695, -0.049378, -0.048889, -0.048126, -0.046933, -0.045072, -0.042194, -0.037722, -0.030811", \
+          "-0.050753, -0.050587, -0.050416, -0.050125, -0.049624, -0.048754, -0.047267, -0.044783, -0.040698, -0.034135", \
+          "-0.049829, -0.049864, -0.049863, -0.049806, -0.049615, -0.049135, -0.048104, -0.046109, -0.042509, -0.036389", \
+          "-0.046522, -0.046902, -0.047194, -0.047544, -0.047898, -0.048111, -0.047901, -0.046801, -0.044107, -0.038824", \
+          "-0.038522, -0.039465, -0.04024, -0.041266, -0.042535, -0.043933, -0.04515, -0.045641, -0.044589, -0.040858", \
+          "-0.021799, -0.023615, -0.025147, -0.027245, -0.029986, -0.033323, -0.036937, -0.040171, -0.042032, -0.041132", \
+          "0.0095023, 0.0064436, 0.0038222, 0.00016224, -0.004763, -0.011045, -0.018404, -0.026069, -0.032807, -0.036816", \
+          "0.064862, 0.06015, 0.056061, 0.050268, 0.042299, 0.031804, 0.018907, 0.0044225, -0.010156, -0.022417" \
           );
         }
       }

@@ -8,40 +8,40 @@
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
-    cell_leakage_power : 1613.1;
+    cell_leakage_power : 1613.3;
     leakage_power () {
       when : "!A & !B & !C";
-      value : 440.15;
+      value : 441.41;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & !B & C";
-      value : 723.53;
+      value : 719.14;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & !C";
-      value : 713.46;
+      value : 717.1;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & C";
-      value : 2064.4;
+      value : 2061.9;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B & !C";
-      value : 710.47;
+      value : 712.75;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B & C";
-      value : 2015.6;
+      value : 2014.5;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B & !C";
-      value : 1988.9;
+      value : 1991.4;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -79,7 +79,7 @@
         }
         fall_power (passive_power_template_7) {
           index_1 ("2.3, 10, 20, 40, 80, 160, 320");
-          values ("0.14028, 0.1402, 0.14009, 0.14002, 0.13995, 0.13977, 0.13938");
+          values ("0.14028, 0.14021, 0.14009, 0.14002, 0.13995, 0.13977, 0.13938");
         }
       }
       internal_power () {
@@ -87,7 +87,7 @@
         when : "B & !C";
         rise_power (passive_power_template_7) {
           index_1 ("2.3, 10, 20, 40, 80, 160, 320");
-          values ("-0.0019119, -0.001419, -0.0010192, -0.00045386, 0.00036322, 0.0015595, 0.0030863");
+          values ("-0.0019122, -0.0014193, -0.0010196, -0.0004544, 0.00036241, 0.0015582, 0.0030839");
         }
         fall_power (passive_power_template_7) {
           index_1 ("2.3, 10, 20, 40, 80, 160, 320");
@@ -109,11 +109,11 @@
         when : "!A & !C";
         rise_power (passive_power_template_7) {
           index_1 ("2.3, 10, 20, 40, 80, 160, 320");
-          values ("-0.092513, -0.092482, -0.092432, -0.092437, -0.092519, -0.092656, -0.092905");
+          values ("-0.092514, -0.092482, -0.092433, -0.092438, -0.09252, -0.092657, -0.092908");
         }
         fall_power (passive_power_template_7) {
           index_1 ("2.3, 10, 20, 40, 80, 160, 320");
-          values ("0.092593, 0.092527, 0.092432, 0.092355, 0.092355, 0.092335, 0.092356");
+          values ("0.092593, 0.092527, 0.092432, 0.092355, 0.092354, 0.092334, 0.092355");
         }
       }
       internal_power () {
@@ -121,11 +121,11 @@
         when : "!A & C";
         rise_power (passive_power_template_7) {
           index_1 ("2.3, 10, 20, 40, 80, 160, 320");
-          values ("-0.092409, -0.092393, -0.092344, -0.092324, -0.092346, -0.09234, -0.092305");
+          values ("-0.092409, -0.092392, -0.092343, -0.092324, -0.092345, -0.092338, -0.092302");
         }
         fall_power (passive_power_template_7) {
           index_1 ("2.3, 10, 20, 40, 80, 160, 320");
-          values ("0.10119, 0.09534, 0.094541, 0.094139, 0.094041, 0.094135, 0.094447");
+          values ("0.10119, 0.095341, 0.094541, 0.09414, 0.094042, 0.094138, 0.094451");
         }
       }
       internal_power () {
@@ -133,7 +133,7 @@
         when : "A & !C";
         rise_power (passive_power_template_7) {
           index_1 ("2.3, 10, 20, 40, 80, 160, 320");
-          values ("-0.092708, -0.092731, -0.092742, -0.092856, -0.093146, -0.093684, -0.09469");
+          values ("-0.092708, -0.092731, -0.092743, -0.092856, -0.093147, -0.093685, -0.094692");
         }
         fall_power (passive_power_template_7) {
           index_1 ("2.3, 10, 20, 40, 80, 160, 320");
@@ -155,11 +155,11 @@
         when : "!A & !B";
         rise_power (passive_power_template_7) {
           index_1 ("2.3, 10, 20, 40, 80, 160, 320");
-          values ("-0.091285, -0.091251, -0.091198, -0.091178, -0.091224, -0.09127, -0.091346");
+          values ("-0.091285, -0.09125, -0.091198, -0.091178, -0.091223, -0.091268, -0.091343");
         }
         fall_power (passive_power_template_7) {
           index_1 ("2.3, 10, 20, 40, 80, 160, 320");
-          values ("0.091546, 0.091388, 0.091283, 0.091217, 0.091222, 0.09124, 0.09131");
+          values ("0.091545, 0.091388, 0.091283, 0.091217, 0.091222, 0.09124, 0.09131");
         }
       }
       internal_power () {
@@ -167,11 +167,11 @@
         when : "!A & B";
         rise_power (passive_power_template_7) {
           index_1 ("2.3, 10, 20, 40, 80, 160, 320");
-          values ("-0.091234, -0.091218, -0.091167, -0.091142, -0.09116, -0.091149, -0.091109");
+          values ("-0.091234, -0.091218, -0.091167, -0.091142, -0.09116, -0.091148, -0.091107");
         }
         fall_power (passive_power_template_7) {
           index_1 ("2.3, 10, 20, 40, 80, 160, 320");
-          values ("0.096662, 0.092602, 0.092168, 0.092043, 0.092157, 0.092447, 0.092999");
+          values ("0.096662, 0.092601, 0.092168, 0.092042, 0.092156, 0.092445, 0.092996");
         }
       }
       internal_power () {
@@ -179,17 +179,18 @@
         when : "A & !B";
         rise_power (passive_power_template_7) {
           index_1 ("2.3, 10, 20, 40, 80, 160, 320");
-          values ("-0.091347, -0.091345, -0.091313, -0.091332, -0.091441, -0.09159, -0.091795");
+          values ("-0.091347, -0.091345, -0.091312, -0.091332, -0.091441, -0.09159, -0.091795");
         }
         fall_power (passive_power_template_7) {
           index_1 ("2.3, 10, 20, 40, 80, 160, 320");
-          values ("0.092454, 0.091599, 0.091445, 0.091392, 0.091488, 0.091758, 0.092412");
+          values ("0.092454, 0.091599, 0.091445, 0.091391, 0.091487, 0.091757, 0.092411");
         }
       }
     }
     pin (Y) {
       direction : output;
       function : "!(A * B * C)";
+      max_capacitance : 12;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       timing () {
@@ -268,15 +269,15 @@
           index_1 ("2.3, 10, 20, 40, 80, 113, 160, 226, 269, 320");
           index_2 ("0.19664, 0.447, 1.02, 2.32, 3.5, 5.27, 7.95, 9.77, 12");
           values ( \
-          "0.39049, 0.39079, 0.39171, 0.39409, 0.39634, 0.39976, 0.40497, 0.40851, 0.41287", \
-          "0.3916, 0.3897, 0.3879, 0.38786, 0.38919, 0.39191, 0.39659, 0.39994, 0.40412", \
-          "0.4192, 0.41344, 0.40609, 0.40026, 0.39915, 0.3999, 0.40308, 0.40583, 0.4095", \
-          "0.50351, 0.4909, 0.47184, 0.45105, 0.44268, 0.4371, 0.43511, 0.43571, 0.43754", \
-          "0.70646, 0.68518, 0.64811, 0.59769, 0.57179, 0.54901, 0.53144, 0.52518, 0.52088", \
+          "0.39049, 0.39079, 0.39171, 0.39409, 0.39634, 0.39976, 0.40497, 0.40852, 0.41287", \
+          "0.3916, 0.3897, 0.3879, 0.38786, 0.38919, 0.39191, 0.3966, 0.39994, 0.40412", \
+          "0.4192, 0.41344, 0.40609, 0.40026, 0.39915, 0.39991, 0.40308, 0.40583, 0.4095", \
+          "0.50351, 0.4909, 0.47184, 0.45105, 0.44268, 0.43711, 0.43511, 0.43571, 0.43754", \
+          "0.70646, 0.68518, 0.64811, 0.59769, 0.5718, 0.54901, 0.53144, 0.52519, 0.52088", \
           "0.88451, 0.85901, 0.81191, 0.74136, 0.70142, 0.66327, 0.63037, 0.61693, 0.60597", \
-          "1.1438, 1.1145, 1.0576, 0.96465, 0.90716, 0.848, 0.79232, 0.76755, 0.74573", \
+          "1.1438, 1.1145, 1.0576, 0.96465, 0.90716, 0.848, 0.79232, 0.76756, 0.74573", \
           "1.5126, 1.4801, 1.4144, 1.2988, 1.2215, 1.1363, 1.0498, 1.0086, 0.97038", \
-          "1.7542, 1.7203, 1.6507, 1.5241, 1.4363, 1.3366, 1.2313, 1.1797, 1.1307", \
+          "1.7542, 1.7203, 1.6507, 1.5241, 1.4363, 1.3366, 1.2313, 1.1797, 1.1308", \
           "2.0416, 2.0065, 1.9332, 1.7961, 1.6979, 1.5829, 1.4573, 1.3939, 1.3324" \
           );
         }
@@ -285,13 +286,13 @@
           index_2 ("0.19664, 0.447, 1.02, 2.32, 3.5, 5.27, 7.95, 9.77, 12");
           values ( \
           "-0.050971, -0.050817, -0.050217, -0.048519, -0.046878, -0.044368, -0.040531, -0.037915, -0.034705", \
-          "-0.049981, -0.052244, -0.054628, -0.055591, -0.054961, -0.053226, -0.049963, -0.04757, -0.044546", \
-          "-0.022191, -0.028698, -0.037183, -0.044514, -0.046562, -0.046985, -0.045383, -0.043651, -0.041187", \
-          "0.05939, 0.04535, 0.023986, 0.00020208, -0.009833, -0.017213, -0.021301, -0.02192, -0.021484", \
-          "0.25347, 0.22989, 0.18873, 0.13237, 0.10306, 0.076758, 0.055541, 0.047381, 0.041075", \
+          "-0.049981, -0.052243, -0.054628, -0.055591, -0.054961, -0.053226, -0.049962, -0.04757, -0.044546", \
+          "-0.022191, -0.028698, -0.037183, -0.044514, -0.046562, -0.046985, -0.045383, -0.043651, -0.041186", \
+          "0.05939, 0.04535, 0.023986, 0.0002022, -0.0098329, -0.017212, -0.021301, -0.02192, -0.021484", \
+          "0.25347, 0.22989, 0.18873, 0.13237, 0.10306, 0.076758, 0.055542, 0.047382, 0.041076", \
           "0.42341, 0.39519, 0.343, 0.2645, 0.21975, 0.17655, 0.13849, 0.12242, 0.10879", \
           "0.67081, 0.63841, 0.57544, 0.47233, 0.40828, 0.34198, 0.27887, 0.25035, 0.22478", \
-          "1.0227, 0.98678, 0.91412, 0.78615, 0.70028, 0.60541, 0.50832, 0.46177, 0.41818", \
+          "1.0227, 0.98678, 0.91413, 0.78615, 0.70028, 0.60541, 0.50832, 0.46177, 0.41818", \
           "1.2533, 1.2158, 1.1388, 0.99874, 0.90139, 0.79044, 0.67284, 0.61482, 0.55939", \
           "1.5275, 1.4887, 1.4077, 1.2561, 1.1473, 1.0196, 0.87957, 0.80855, 0.73936" \
           );
@@ -380,14 +381,14 @@
           "0.47427, 0.4747, 0.47584, 0.47699, 0.4788, 0.48163, 0.48597, 0.4926, 0.49713, 0.50268", \
           "0.48825, 0.48649, 0.48424, 0.4834, 0.48323, 0.48424, 0.48702, 0.49241, 0.49643, 0.50155", \
           "0.52307, 0.51782, 0.50947, 0.50464, 0.50015, 0.49684, 0.49569, 0.49772, 0.50032, 0.50419", \
-          "0.61631, 0.60546, 0.58602, 0.57294, 0.55859, 0.54432, 0.53213, 0.5239, 0.52189, 0.5216", \
-          "0.70406, 0.69, 0.66351, 0.64463, 0.62271, 0.59921, 0.57682, 0.55827, 0.55134, 0.54646", \
+          "0.61631, 0.60546, 0.58602, 0.57294, 0.55859, 0.54432, 0.53213, 0.52391, 0.52189, 0.5216", \
+          "0.70406, 0.69, 0.66351, 0.64463, 0.62272, 0.59921, 0.57683, 0.55827, 0.55134, 0.54646", \
           "0.83486, 0.81763, 0.78378, 0.75841, 0.72746, 0.69212, 0.65561, 0.62163, 0.60698, 0.59463", \
           "1.0263, 1.0062, 0.9652, 0.93315, 0.89233, 0.84307, 0.78857, 0.73324, 0.70721, 0.68346", \
-          "1.3057, 1.283, 1.2356, 1.1971, 1.1463, 1.0819, 1.0062, 0.92337, 0.88173, 0.84161", \
+          "1.3057, 1.283, 1.2356, 1.1971, 1.1463, 1.0819, 1.0062, 0.92337, 0.88173, 0.84162", \
           "1.7042, 1.6795, 1.6265, 1.5824, 1.5222, 1.4429, 1.3445, 1.2299, 1.1688, 1.1074", \
           "1.9658, 1.9403, 1.8849, 1.8382, 1.7738, 1.6872, 1.5775, 1.4457, 1.3737, 1.2998", \
-          "2.2774, 2.251, 2.1936, 2.1446, 2.0762, 1.9829, 1.8621, 1.7129, 1.6295, 1.5423" \
+          "2.2774, 2.251, 2.1936, 2.1446, 2.0762, 1.9829, 1.8621, 1.713, 1.6295, 1.5423" \
           );
         }
         fall_power (power_template_11x10) {
@@ -396,10 +397,10 @@
           values ( \
           "-0.04981, -0.049634, -0.048967, -0.048248, -0.047098, -0.045296, -0.042541, -0.038331, -0.035461, -0.031939", \
           "-0.047001, -0.049386, -0.051884, -0.052676, -0.052837, -0.052106, -0.050173, -0.046571, -0.043938, -0.040614", \
-          "-0.021088, -0.027974, -0.036941, -0.041222, -0.044645, -0.046754, -0.047109, -0.045269, -0.043336, -0.040605", \
-          "0.061913, 0.04704, 0.024418, 0.011566, -0.00073133, -0.011309, -0.01904, -0.023234, -0.023793, -0.023213", \
-          "0.14426, 0.12441, 0.091974, 0.072111, 0.051842, 0.032954, 0.017406, 0.0063996, 0.0029139, 0.00091441", \
-          "0.26922, 0.24423, 0.20062, 0.17198, 0.14093, 0.10992, 0.082122, 0.059768, 0.051212, 0.044643", \
+          "-0.021088, -0.027974, -0.036941, -0.041222, -0.044645, -0.046754, -0.047109, -0.045268, -0.043336, -0.040605", \
+          "0.061913, 0.04704, 0.024418, 0.011566, -0.00073127, -0.011309, -0.01904, -0.023234, -0.023793, -0.023213", \
+          "0.14426, 0.12441, 0.091974, 0.072111, 0.051842, 0.032954, 0.017406, 0.0063997, 0.002914, 0.00091451", \
+          "0.26922, 0.24423, 0.20062, 0.17198, 0.14093, 0.10992, 0.082122, 0.059768, 0.051212, 0.044644", \
           "0.45377, 0.42386, 0.36855, 0.32982, 0.28539, 0.23801, 0.1923, 0.15208, 0.13514, 0.12081", \
           "0.72405, 0.68971, 0.62297, 0.57352, 0.51371, 0.44586, 0.37566, 0.30888, 0.27874, 0.25174", \
           "1.1098, 1.0717, 0.99469, 0.93486, 0.85907, 0.76809, 0.66759, 0.56479, 0.51552, 0.46942", \
@@ -488,15 +489,15 @@
           index_1 ("2.3, 10, 20, 40, 56.6, 80, 113, 160, 226, 269, 320");
           index_2 ("0.19664, 0.447, 1.02, 1.54, 2.32, 3.5, 5.27, 6.47, 7.95, 9.77, 12");
           values ( \
-          "0.56924, 0.56965, 0.57081, 0.57198, 0.57385, 0.57678, 0.58129, 0.58437, 0.5882, 0.59291, 0.59871", \
-          "0.58585, 0.58365, 0.58074, 0.57955, 0.57905, 0.57981, 0.58246, 0.58476, 0.58788, 0.59199, 0.59726", \
-          "0.62695, 0.62058, 0.61039, 0.60442, 0.59877, 0.59437, 0.59232, 0.59252, 0.59374, 0.59615, 0.59994", \
-          "0.73631, 0.72327, 0.69984, 0.68402, 0.66659, 0.64911, 0.63388, 0.62778, 0.62304, 0.61995, 0.61876", \
-          "0.83868, 0.82178, 0.78994, 0.7672, 0.74074, 0.71223, 0.68482, 0.6725, 0.66165, 0.65269, 0.64601", \
-          "0.99052, 0.96985, 0.92921, 0.89873, 0.86148, 0.81883, 0.77457, 0.75314, 0.73298, 0.71479, 0.6992", \
-          "1.2117, 1.1875, 1.1384, 1.0999, 1.0509, 0.99163, 0.92587, 0.8921, 0.85879, 0.82703, 0.79782", \
-          "1.5328, 1.5057, 1.4488, 1.4027, 1.3417, 1.2643, 1.1733, 1.124, 1.0734, 1.023, 0.97423", \
-          "1.989, 1.9594, 1.8959, 1.843, 1.7709, 1.6757, 1.5576, 1.4907, 1.4196, 1.346, 1.2719", \
+          "0.56924, 0.56965, 0.57081, 0.57198, 0.57385, 0.57678, 0.58129, 0.58437, 0.58819, 0.59291, 0.5987", \
+          "0.58585, 0.58365, 0.58074, 0.57954, 0.57905, 0.57981, 0.58246, 0.58475, 0.58788, 0.59199, 0.59726", \
+          "0.62695, 0.62058, 0.61039, 0.60442, 0.59877, 0.59437, 0.59232, 0.59252, 0.59374, 0.59615, 0.59993", \
+          "0.73631, 0.72327, 0.69984, 0.68402, 0.66659, 0.64911, 0.63388, 0.62778, 0.62304, 0.61995, 0.61875", \
+          "0.83868, 0.82178, 0.78994, 0.7672, 0.74073, 0.71222, 0.68482, 0.6725, 0.66165, 0.65269, 0.64601", \
+          "0.99052, 0.96985, 0.92921, 0.89872, 0.86148, 0.81883, 0.77456, 0.75314, 0.73298, 0.71479, 0.6992", \
+          "1.2117, 1.1875, 1.1384, 1.0999, 1.0509, 0.99163, 0.92587, 0.89209, 0.85879, 0.82702, 0.79782", \
+          "1.5328, 1.5057, 1.4488, 1.4027, 1.3417, 1.2643, 1.1732, 1.124, 1.0734, 1.023, 0.97423", \
+          "1.989, 1.9594, 1.8959, 1.843, 1.7709, 1.6757, 1.5576, 1.4907, 1.4196, 1.346, 1.2718", \
           "2.2876, 2.257, 2.1907, 2.1348, 2.0575, 1.9537, 1.822, 1.7459, 1.6636, 1.5769, 1.4879", \
           "2.6427, 2.6112, 2.5423, 2.4837, 2.4017, 2.2898, 2.1449, 2.0594, 1.9658, 1.8654, 1.7604" \
           );
@@ -507,10 +508,10 @@
           values ( \
           "-0.047331, -0.047102, -0.046483, -0.045866, -0.044897, -0.043386, -0.041078, -0.0395, -0.037546, -0.035138, -0.032181", \
           "-0.052002, -0.053181, -0.054624, -0.05515, -0.055273, -0.054734, -0.053225, -0.051981, -0.050319, -0.048162, -0.04542", \
-          "-0.02871, -0.032873, -0.039039, -0.042375, -0.045321, -0.047416, -0.048161, -0.047883, -0.047078, -0.045669, -0.04357", \
-          "0.055808, 0.045087, 0.027448, 0.016596, 0.0055297, -0.0046858, -0.012835, -0.015862, -0.018059, -0.019324, -0.019567", \
-          "0.14356, 0.12798, 0.10105, 0.08355, 0.064796, 0.046346, 0.0302, 0.023447, 0.017781, 0.013356, 0.010292", \
-          "0.28034, 0.2591, 0.22061, 0.19425, 0.16463, 0.13381, 0.10491, 0.091961, 0.080383, 0.07045, 0.062367", \
+          "-0.02871, -0.032873, -0.03904, -0.042375, -0.045321, -0.047416, -0.048161, -0.047883, -0.047079, -0.045669, -0.04357", \
+          "0.055808, 0.045087, 0.027447, 0.016596, 0.0055296, -0.0046859, -0.012835, -0.015862, -0.01806, -0.019325, -0.019567", \
+          "0.14356, 0.12798, 0.10105, 0.083549, 0.064796, 0.046346, 0.0302, 0.023446, 0.01778, 0.013356, 0.010292", \
+          "0.28034, 0.2591, 0.22061, 0.19425, 0.16463, 0.13381, 0.10491, 0.091961, 0.080382, 0.07045, 0.062367", \
           "0.48681, 0.45954, 0.40787, 0.37067, 0.3269, 0.27881, 0.23085, 0.20817, 0.18702, 0.16791, 0.15125", \
           "0.79425, 0.761, 0.69541, 0.64595, 0.58511, 0.51467, 0.44003, 0.40295, 0.36708, 0.33337, 0.30262", \
           "1.2381, 1.1994, 1.1204, 1.0584, 0.97902, 0.8824, 0.77392, 0.71738, 0.66082, 0.60572, 0.55352", \

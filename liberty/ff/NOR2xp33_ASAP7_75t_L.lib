@@ -8,10 +8,10 @@
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
-    cell_leakage_power : 91.72;
+    cell_leakage_power : 91.638;
     leakage_power () {
       when : "!A & !B";
-      value : 124.66;
+      value : 124.33;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -76,6 +76,7 @@
     pin (Y) {
       direction : output;
       function : "!(A + B)";
+      max_capacitance : 12;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       timing () {
@@ -159,7 +160,7 @@
           "0.28783, 0.28648, 0.28573, 0.28508, 0.28468, 0.28468, 0.28528, 0.2867, 0.28926, 0.29344", \
           "0.30352, 0.29956, 0.29702, 0.29437, 0.29191, 0.28995, 0.28886, 0.28891, 0.29042, 0.29383", \
           "0.32176, 0.31573, 0.31166, 0.30716, 0.30267, 0.29864, 0.29565, 0.29409, 0.29432, 0.29677", \
-          "0.35152, 0.34297, 0.33688, 0.32983, 0.32236, 0.31508, 0.30897, 0.3046, 0.30253, 0.30319", \
+          "0.35152, 0.34297, 0.33688, 0.32983, 0.32236, 0.31509, 0.30897, 0.3046, 0.30253, 0.30319", \
           "0.39778, 0.38639, 0.3779, 0.36762, 0.35609, 0.34409, 0.3331, 0.32409, 0.31799, 0.31542", \
           "0.46798, 0.45364, 0.44249, 0.4284, 0.41177, 0.39334, 0.37517, 0.35882, 0.34598, 0.33767", \
           "0.57054, 0.5534, 0.53958, 0.52145, 0.49901, 0.47267, 0.44489, 0.41787, 0.39444, 0.37657", \
@@ -173,11 +174,11 @@
           "-0.050183, -0.050049, -0.049911, -0.049692, -0.049347, -0.048806, -0.047983, -0.046721, -0.044808, -0.0419", \
           "-0.052103, -0.052477, -0.052637, -0.052711, -0.052634, -0.052322, -0.051678, -0.050552, -0.048736, -0.045898", \
           "-0.048866, -0.05039, -0.051269, -0.052093, -0.052733, -0.053061, -0.052937, -0.052215, -0.050696, -0.04807", \
-          "-0.032737, -0.03699, -0.039741, -0.042663, -0.045455, -0.047841, -0.049485, -0.050201, -0.049778, -0.047955", \
+          "-0.032737, -0.03699, -0.039741, -0.042663, -0.045455, -0.047841, -0.049485, -0.0502, -0.049778, -0.047955", \
           "-0.014349, -0.020767, -0.02513, -0.029984, -0.034904, -0.039463, -0.043089, -0.045495, -0.046411, -0.045595", \
-          "0.015511, 0.0064458, -2.1517e-05, -0.0075447, -0.015589, -0.023542, -0.030443, -0.035783, -0.039113, -0.040171", \
-          "0.061853, 0.049819, 0.040834, 0.029919, 0.017631, 0.0047302, -0.0072805, -0.017481, -0.025017, -0.029467", \
-          "0.13214, 0.11702, 0.10525, 0.090356, 0.072721, 0.053089, 0.033566, 0.015685, 0.0010772, -0.0093747", \
+          "0.015511, 0.0064458, -2.1495e-05, -0.0075447, -0.015589, -0.023542, -0.030443, -0.035783, -0.039113, -0.040171", \
+          "0.061853, 0.049819, 0.040834, 0.029919, 0.017631, 0.0047302, -0.0072804, -0.017481, -0.025017, -0.029467", \
+          "0.13214, 0.11702, 0.10525, 0.090356, 0.072721, 0.053089, 0.033566, 0.015685, 0.0010772, -0.0093746", \
           "0.23484, 0.21679, 0.20223, 0.1831, 0.15938, 0.13146, 0.10188, 0.072826, 0.047137, 0.026673", \
           "0.38465, 0.36397, 0.34676, 0.32344, 0.29329, 0.25589, 0.21376, 0.16948, 0.12733, 0.090834" \
           );
@@ -262,13 +263,13 @@
           "0.23151, 0.23175, 0.23199, 0.23236, 0.23292, 0.23381, 0.23515, 0.2372, 0.2403, 0.24501", \
           "0.22654, 0.2263, 0.22625, 0.22634, 0.22666, 0.22733, 0.2285, 0.23041, 0.23342, 0.23807", \
           "0.23004, 0.22871, 0.22798, 0.22735, 0.22699, 0.22705, 0.22772, 0.22926, 0.23198, 0.23642", \
-          "0.24686, 0.24294, 0.24043, 0.23781, 0.2354, 0.2335, 0.2325, 0.23266, 0.23435, 0.23802", \
+          "0.24686, 0.24294, 0.24043, 0.23781, 0.2354, 0.2335, 0.2325, 0.23266, 0.23435, 0.23803", \
           "0.26523, 0.25924, 0.2552, 0.25075, 0.24631, 0.24235, 0.23946, 0.23802, 0.23843, 0.24115", \
           "0.29448, 0.28598, 0.27993, 0.27294, 0.26554, 0.25835, 0.25235, 0.24812, 0.24623, 0.24717", \
           "0.33935, 0.32802, 0.31959, 0.30937, 0.29793, 0.28604, 0.27518, 0.26633, 0.26045, 0.25816", \
           "0.40695, 0.39269, 0.3816, 0.3676, 0.35108, 0.33279, 0.31479, 0.29864, 0.28603, 0.27804", \
           "0.50533, 0.48829, 0.47455, 0.45653, 0.43422, 0.40805, 0.38049, 0.35372, 0.33058, 0.31307", \
-          "0.64856, 0.62901, 0.61276, 0.59075, 0.56233, 0.52715, 0.48765, 0.4464, 0.40762, 0.37487" \
+          "0.64856, 0.62901, 0.61276, 0.59075, 0.56233, 0.52715, 0.48765, 0.44641, 0.40762, 0.37487" \
           );
         }
         fall_power (power_template_10x10) {
@@ -277,12 +278,12 @@
           values ( \
           "-0.045388, -0.044942, -0.044529, -0.0439, -0.042945, -0.041473, -0.039257, -0.035878, -0.030766, -0.023008", \
           "-0.051008, -0.0508, -0.050548, -0.050099, -0.049329, -0.048032, -0.045967, -0.042712, -0.037694, -0.030005", \
-          "-0.049738, -0.050139, -0.050312, -0.050348, -0.050089, -0.049295, -0.047674, -0.044789, -0.04006, -0.032586", \
+          "-0.049738, -0.050139, -0.050312, -0.050348, -0.050089, -0.049295, -0.047674, -0.044789, -0.04006, -0.032585", \
           "-0.037941, -0.040042, -0.041456, -0.04297, -0.044337, -0.045214, -0.045135, -0.043583, -0.039922, -0.033261", \
           "-0.023273, -0.026938, -0.029547, -0.032538, -0.035605, -0.038314, -0.039999, -0.040032, -0.037683, -0.032046", \
-          "0.0018505, -0.0039722, -0.0082912, -0.013476, -0.019172, -0.02484, -0.029503, -0.03232, -0.032353, -0.028626", \
-          "0.04281, 0.034251, 0.027672, 0.019471, 0.0099869, -0.00017071, -0.0095987, -0.017098, -0.021315, -0.02106", \
-          "0.10765, 0.095886, 0.086544, 0.074497, 0.059928, 0.043377, 0.02673, 0.011695, 0.00036969, -0.0055516", \
+          "0.0018505, -0.0039722, -0.0082912, -0.013476, -0.019172, -0.02484, -0.029502, -0.03232, -0.032353, -0.028625", \
+          "0.04281, 0.034251, 0.027672, 0.019471, 0.0099869, -0.00017067, -0.0095987, -0.017098, -0.021315, -0.02106", \
+          "0.10765, 0.095886, 0.086544, 0.074497, 0.059928, 0.043377, 0.02673, 0.011695, 0.00036975, -0.0055515", \
           "0.20567, 0.1905, 0.17811, 0.16163, 0.14089, 0.11608, 0.089431, 0.063201, 0.040596, 0.024298", \
           "0.35225, 0.33372, 0.31819, 0.29697, 0.26928, 0.23454, 0.19497, 0.15311, 0.11351, 0.080449" \
           );

@@ -8,10 +8,10 @@
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
-    cell_leakage_power : 11.699;
+    cell_leakage_power : 11.674;
     leakage_power () {
       when : "!A & !B";
-      value : 25.124;
+      value : 25.023;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -76,6 +76,7 @@
     pin (Y) {
       direction : output;
       function : "!(A + B)";
+      max_capacitance : 12;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       timing () {
@@ -156,7 +157,7 @@
           values ( \
           "0.27002, 0.27029, 0.27055, 0.27093, 0.27152, 0.27242, 0.27378, 0.27585, 0.279, 0.28382", \
           "0.26943, 0.26968, 0.26991, 0.27027, 0.27083, 0.27169, 0.27302, 0.27506, 0.27819, 0.28298", \
-          "0.26913, 0.2693, 0.26947, 0.26975, 0.27022, 0.27098, 0.27222, 0.27416, 0.27722, 0.28195", \
+          "0.26913, 0.2693, 0.26947, 0.26975, 0.27022, 0.27099, 0.27222, 0.27416, 0.27722, 0.28195", \
           "0.26991, 0.26983, 0.26981, 0.26984, 0.27, 0.27042, 0.2713, 0.27291, 0.27567, 0.28017", \
           "0.27168, 0.27134, 0.27111, 0.27086, 0.27068, 0.27071, 0.27117, 0.27238, 0.27478, 0.27898", \
           "0.2755, 0.27475, 0.27419, 0.2735, 0.27276, 0.27212, 0.27186, 0.27235, 0.27409, 0.27772", \
@@ -178,7 +179,7 @@
           "-0.044141, -0.045018, -0.045699, -0.046547, -0.04751, -0.048447, -0.04911, -0.049158, -0.048164, -0.045586", \
           "-0.03627, -0.03778, -0.038991, -0.04056, -0.042461, -0.044548, -0.046506, -0.047889, -0.048165, -0.046695", \
           "-0.022112, -0.024477, -0.026421, -0.029012, -0.032283, -0.036113, -0.040122, -0.043715, -0.046185, -0.046705", \
-          "0.0014843, -0.0019261, -0.004787, -0.0086899, -0.013782, -0.020029, -0.027027, -0.034016, -0.04004, -0.043944", \
+          "0.0014843, -0.001926, -0.004787, -0.0086899, -0.013782, -0.020029, -0.027027, -0.034016, -0.04004, -0.043944", \
           "0.039447, 0.034851, 0.030924, 0.025457, 0.018114, 0.0087425, -0.0023364, -0.014254, -0.025767, -0.035219" \
           );
         }
@@ -275,7 +276,7 @@
           index_1 ("2.6, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
           index_2 ("0.18019, 0.417, 0.635, 0.966, 1.47, 2.24, 3.41, 5.18, 7.88, 12");
           values ( \
-          "-0.049886, -0.04936, -0.048876, -0.048141, -0.047021, -0.045309, -0.042707, -0.038771, -0.032765, -0.023598", \
+          "-0.049886, -0.04936, -0.048876, -0.048141, -0.04702, -0.045309, -0.042707, -0.038771, -0.032765, -0.023598", \
           "-0.051389, -0.050877, -0.050404, -0.049684, -0.048584, -0.046897, -0.044323, -0.040415, -0.034437, -0.025295", \
           "-0.052956, -0.052486, -0.052047, -0.051374, -0.050335, -0.048723, -0.046235, -0.042416, -0.036523, -0.027457", \
           "-0.054656, -0.05433, -0.054014, -0.053508, -0.052689, -0.05135, -0.049176, -0.045689, -0.040122, -0.031348", \
@@ -283,7 +284,7 @@
           "-0.053281, -0.053414, -0.053488, -0.053522, -0.053422, -0.052995, -0.051895, -0.049574, -0.045178, -0.037482", \
           "-0.04835, -0.048957, -0.049438, -0.050041, -0.050712, -0.051281, -0.051383, -0.050402, -0.047387, -0.040999", \
           "-0.036841, -0.038183, -0.0393, -0.040806, -0.042716, -0.044918, -0.047038, -0.048366, -0.047804, -0.043798", \
-          "-0.014097, -0.016486, -0.01852, -0.021341, -0.02509, -0.029772, -0.035044, -0.040101, -0.043645, -0.043772", \
+          "-0.014097, -0.016485, -0.01852, -0.021341, -0.02509, -0.029771, -0.035044, -0.040101, -0.043645, -0.043772", \
           "0.027369, 0.023589, 0.020319, 0.015702, 0.0093917, 0.001163, -0.0087717, -0.01957, -0.029714, -0.036789" \
           );
         }

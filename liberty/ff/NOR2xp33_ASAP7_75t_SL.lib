@@ -76,6 +76,7 @@
     pin (Y) {
       direction : output;
       function : "!(A + B)";
+      max_capacitance : 12;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       timing () {
@@ -171,7 +172,7 @@
           "0.029819, 0.018135, 0.00034986, -0.0097675, -0.019467, -0.027846, -0.034032, -0.037506, -0.037769", \
           "0.17073, 0.15111, 0.11686, 0.094353, 0.069946, 0.045537, 0.023613, 0.0058936, -0.0062487", \
           "0.29415, 0.27067, 0.22724, 0.19683, 0.16192, 0.12467, 0.088693, 0.056958, 0.032149", \
-          "0.47396, 0.44701, 0.39462, 0.35579, 0.30883, 0.25552, 0.20033, 0.14776, 0.10267", \
+          "0.47396, 0.44701, 0.39462, 0.35579, 0.30883, 0.25552, 0.20033, 0.14777, 0.10267", \
           "0.72988, 0.70001, 0.63956, 0.59259, 0.53309, 0.46164, 0.38268, 0.30186, 0.22677", \
           "1.0971, 1.0649, 0.99752, 0.9431, 0.87139, 0.78085, 0.67458, 0.55806, 0.44133" \
           );

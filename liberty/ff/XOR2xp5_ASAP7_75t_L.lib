@@ -8,7 +8,7 @@
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
-    cell_leakage_power : 456.27;
+    cell_leakage_power : 456.44;
     leakage_power () {
       when : "!A & !B";
       value : 414.06;
@@ -16,12 +16,12 @@
     }
     leakage_power () {
       when : "!A & B";
-      value : 529.87;
+      value : 530.22;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B";
-      value : 529.93;
+      value : 530.28;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -52,6 +52,7 @@
     pin (Y) {
       direction : output;
       function : "(A ^ B)";
+      max_capacitance : 12;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       timing () {
@@ -145,8 +146,8 @@
           "0.44233, 0.44126, 0.44016, 0.43958, 0.43834, 0.43853, 0.43944, 0.43954, 0.43956, 0.43978, 0.43996, 0.43997, 0.44012, 0.4417, 0.44771, 0.45882", \
           "0.56034, 0.55849, 0.55642, 0.5552, 0.55114, 0.55033, 0.54991, 0.54992, 0.54992, 0.54994, 0.54998, 0.54998, 0.55002, 0.55065, 0.55469, 0.564", \
           "0.62088, 0.61866, 0.61613, 0.61461, 0.60915, 0.60783, 0.60672, 0.60667, 0.60666, 0.60658, 0.60654, 0.60654, 0.60651, 0.60665, 0.6096, 0.6179", \
-          "0.91684, 0.91314, 0.9087, 0.90591, 0.89424, 0.89054, 0.88609, 0.88578, 0.88571, 0.88513, 0.88473, 0.88469, 0.88437, 0.88197, 0.87926, 0.88203", \
-          "1.0344, 1.0302, 1.0251, 1.0219, 1.0081, 1.0035, 0.99781, 0.9974, 0.9973, 0.99654, 0.99599, 0.99594, 0.9955, 0.99211, 0.98709, 0.98748" \
+          "0.91684, 0.91314, 0.9087, 0.90591, 0.89424, 0.89054, 0.88609, 0.88578, 0.88571, 0.88513, 0.88472, 0.88469, 0.88437, 0.88197, 0.87926, 0.88203", \
+          "1.0344, 1.0302, 1.0251, 1.0219, 1.0081, 1.0035, 0.99781, 0.9974, 0.9973, 0.99654, 0.99599, 0.99594, 0.9955, 0.9921, 0.98709, 0.98748" \
           );
         }
         fall_power (power_template_11x16) {
@@ -256,7 +257,7 @@
           "0.83822, 0.82731, 0.81495, 0.8075, 0.77877, 0.77018, 0.7599, 0.75918, 0.75901, 0.75765, 0.75668, 0.7566, 0.75582, 0.74979, 0.73972, 0.73492", \
           "0.84728, 0.83603, 0.82323, 0.81549, 0.7854, 0.77633, 0.76541, 0.76464, 0.76446, 0.76301, 0.76197, 0.76188, 0.76105, 0.75457, 0.74356, 0.73792", \
           "0.9535, 0.93904, 0.922, 0.91136, 0.86734, 0.85304, 0.83494, 0.83364, 0.83332, 0.83081, 0.82901, 0.82886, 0.8274, 0.8157, 0.79347, 0.77743", \
-          "1.0876, 1.0704, 1.0496, 1.0363, 0.97841, 0.95849, 0.93235, 0.93043, 0.92995, 0.92622, 0.92352, 0.92329, 0.9211, 0.90314, 0.86675, 0.83669", \
+          "1.0876, 1.0704, 1.0496, 1.0363, 0.97841, 0.95849, 0.93235, 0.93042, 0.92995, 0.92622, 0.92352, 0.92329, 0.9211, 0.90314, 0.86675, 0.83669", \
           "1.1561, 1.1378, 1.1155, 1.1011, 1.0374, 1.015, 0.98511, 0.98289, 0.98234, 0.97804, 0.97491, 0.97465, 0.97211, 0.95114, 0.90768, 0.8703", \
           "1.4887, 1.467, 1.4398, 1.4218, 1.3368, 1.3048, 1.2603, 1.2568, 1.256, 1.2493, 1.2444, 1.244, 1.2401, 1.2064, 1.1313, 1.0586", \
           "1.62, 1.5975, 1.569, 1.55, 1.459, 1.4241, 1.3749, 1.3711, 1.3701, 1.3627, 1.3572, 1.3568, 1.3523, 1.3144, 1.2282, 1.1422" \
@@ -272,9 +273,9 @@
           "-0.13701, -0.14138, -0.14579, -0.14822, -0.15635, -0.15851, -0.16102, -0.16119, -0.16123, -0.16156, -0.1618, -0.16182, -0.16201, -0.16351, -0.16636, -0.16881", \
           "-0.047368, -0.05804, -0.069444, -0.076007, -0.099567, -0.10623, -0.11416, -0.11471, -0.11484, -0.1159, -0.11666, -0.11672, -0.11733, -0.12214, -0.13125, -0.13866", \
           "-0.039321, -0.050458, -0.062399, -0.069291, -0.094152, -0.10122, -0.10964, -0.11022, -0.11037, -0.11149, -0.1123, -0.11236, -0.11301, -0.11814, -0.12784, -0.13575", \
-          "0.057846, 0.041903, 0.02422, 0.013728, -0.025962, -0.037784, -0.052196, -0.053216, -0.053467, -0.055419, -0.056823, -0.056938, -0.058067, -0.067097, -0.084464, -0.098758", \
-          "0.1855, 0.16477, 0.14109, 0.12669, 0.069698, 0.051917, 0.02972, 0.028129, 0.027736, 0.024677, 0.022472, 0.022291, 0.020513, 0.0061652, -0.022045, -0.045785", \
-          "0.25209, 0.22932, 0.20302, 0.18686, 0.12169, 0.10095, 0.074796, 0.072909, 0.072444, 0.068811, 0.066189, 0.065974, 0.063857, 0.046706, 0.012623, -0.016401", \
+          "0.057846, 0.041903, 0.02422, 0.013728, -0.025962, -0.037784, -0.052196, -0.053216, -0.053467, -0.05542, -0.056823, -0.056938, -0.058067, -0.067097, -0.084464, -0.098758", \
+          "0.1855, 0.16477, 0.14109, 0.12669, 0.069698, 0.051917, 0.02972, 0.028128, 0.027736, 0.024677, 0.022472, 0.022291, 0.020513, 0.0061652, -0.022045, -0.045785", \
+          "0.25209, 0.22932, 0.20302, 0.18686, 0.12169, 0.10095, 0.074796, 0.072909, 0.072443, 0.068811, 0.066189, 0.065974, 0.063857, 0.046706, 0.012623, -0.016401", \
           "0.58319, 0.5531, 0.51698, 0.49402, 0.39506, 0.36124, 0.31682, 0.31354, 0.31273, 0.30637, 0.30176, 0.30138, 0.29764, 0.26681, 0.20275, 0.14518", \
           "0.71612, 0.68394, 0.64491, 0.61988, 0.5099, 0.47153, 0.4205, 0.4167, 0.41576, 0.40839, 0.40303, 0.40259, 0.39824, 0.36219, 0.28612, 0.21646" \
           );
@@ -366,9 +367,9 @@
           index_1 ("2.4, 10, 20, 40, 58.9, 80, 90.9, 116, 149, 160, 257, 320");
           index_2 ("0.1884, 0.432, 0.697, 0.992, 2.04, 2.28, 2.34, 2.45, 2.52, 2.84, 2.88, 3.4, 4.01, 5.23, 6.66, 12");
           values ( \
-          "0.30947, 0.30916, 0.30881, 0.30843, 0.30707, 0.30676, 0.30668, 0.30654, 0.30645, 0.30604, 0.30598, 0.30531, 0.30452, 0.30294, 0.30109, 0.29417", \
+          "0.30947, 0.30916, 0.30881, 0.30843, 0.30707, 0.30676, 0.30668, 0.30654, 0.30645, 0.30604, 0.30598, 0.30531, 0.30452, 0.30294, 0.30109, 0.29416", \
           "0.28187, 0.28156, 0.28121, 0.28083, 0.27947, 0.27916, 0.27908, 0.27894, 0.27885, 0.27843, 0.27838, 0.27771, 0.27692, 0.27534, 0.27348, 0.26656", \
-          "0.27246, 0.27214, 0.2718, 0.27141, 0.27005, 0.26974, 0.26966, 0.26952, 0.26943, 0.26901, 0.26896, 0.26828, 0.26749, 0.26591, 0.26405, 0.25712", \
+          "0.27246, 0.27214, 0.27179, 0.27141, 0.27005, 0.26974, 0.26966, 0.26952, 0.26943, 0.26901, 0.26896, 0.26828, 0.26749, 0.26591, 0.26405, 0.25712", \
           "0.28822, 0.28791, 0.28756, 0.28717, 0.28581, 0.28549, 0.28541, 0.28527, 0.28518, 0.28476, 0.28471, 0.28403, 0.28323, 0.28164, 0.27977, 0.2728", \
           "0.31963, 0.31931, 0.31896, 0.31857, 0.3172, 0.31688, 0.3168, 0.31666, 0.31656, 0.31614, 0.31609, 0.31541, 0.3146, 0.313, 0.31112, 0.3041", \
           "0.36263, 0.3623, 0.36195, 0.36156, 0.36016, 0.35985, 0.35977, 0.35962, 0.35953, 0.3591, 0.35905, 0.35836, 0.35755, 0.35593, 0.35403, 0.34695", \
@@ -489,13 +490,13 @@
           "0.51603, 0.51613, 0.51645, 0.51697, 0.51953, 0.5202, 0.52038, 0.52069, 0.5209, 0.52185, 0.52197, 0.52356, 0.52547, 0.5294, 0.53412, 0.55211", \
           "0.52045, 0.51909, 0.51817, 0.5176, 0.51772, 0.51802, 0.51811, 0.51827, 0.51838, 0.51894, 0.51902, 0.5201, 0.52153, 0.52476, 0.52891, 0.54586", \
           "0.55046, 0.54592, 0.54209, 0.53881, 0.53224, 0.53143, 0.53126, 0.53097, 0.5308, 0.53018, 0.53012, 0.52959, 0.52948, 0.53038, 0.53262, 0.54581", \
-          "0.59099, 0.5838, 0.57738, 0.57156, 0.5581, 0.55607, 0.55561, 0.55481, 0.55433, 0.55235, 0.55213, 0.54971, 0.54773, 0.5457, 0.54545, 0.55353", \
+          "0.59099, 0.5838, 0.57738, 0.57156, 0.5581, 0.55607, 0.55561, 0.55481, 0.55432, 0.55235, 0.55213, 0.54971, 0.54773, 0.5457, 0.54545, 0.55353", \
           "0.64297, 0.63336, 0.62446, 0.61609, 0.59523, 0.59182, 0.59103, 0.58963, 0.58878, 0.58522, 0.58481, 0.58011, 0.57582, 0.57008, 0.56655, 0.56761", \
           "0.67152, 0.66083, 0.65082, 0.64127, 0.61682, 0.61271, 0.61175, 0.61006, 0.60902, 0.60464, 0.60413, 0.59824, 0.59272, 0.58497, 0.57962, 0.57664", \
           "0.74, 0.72725, 0.71503, 0.70309, 0.67108, 0.66545, 0.66412, 0.66176, 0.6603, 0.6541, 0.65338, 0.64479, 0.63646, 0.62397, 0.61424, 0.60121", \
           "0.83375, 0.81892, 0.80439, 0.7899, 0.74936, 0.74194, 0.74017, 0.73701, 0.73506, 0.72665, 0.72565, 0.71373, 0.70183, 0.68317, 0.66753, 0.64021", \
-          "0.86561, 0.85021, 0.83504, 0.81982, 0.77675, 0.76878, 0.76688, 0.76348, 0.76137, 0.75228, 0.7512, 0.73823, 0.72518, 0.70452, 0.68691, 0.65467", \
-          "1.1536, 1.1347, 1.1155, 1.0956, 1.0354, 1.0236, 1.0207, 1.0156, 1.0124, 0.99828, 0.99659, 0.97578, 0.954, 0.91733, 0.88337, 0.80714", \
+          "0.86561, 0.85021, 0.83504, 0.81982, 0.77675, 0.76878, 0.76688, 0.76348, 0.76137, 0.75227, 0.7512, 0.73823, 0.72518, 0.70452, 0.68691, 0.65467", \
+          "1.1536, 1.1347, 1.1155, 1.0956, 1.0354, 1.0236, 1.0207, 1.0156, 1.0124, 0.99828, 0.99659, 0.97578, 0.95399, 0.91733, 0.88336, 0.80713", \
           "1.3442, 1.3239, 1.3031, 1.2812, 1.2134, 1.1998, 1.1964, 1.1905, 1.1867, 1.1702, 1.1682, 1.1434, 1.1171, 1.0718, 1.0285, 0.92486" \
           );
         }
@@ -505,12 +506,12 @@
           values ( \
           "-0.087877, -0.087487, -0.087045, -0.086539, -0.084686, -0.084255, -0.084147, -0.083949, -0.083823, -0.083245, -0.083172, -0.08223, -0.08112, -0.078895, -0.07628, -0.066488", \
           "-0.084065, -0.084392, -0.084528, -0.084505, -0.083672, -0.08339, -0.083316, -0.083178, -0.083088, -0.082659, -0.082604, -0.081856, -0.080927, -0.07896, -0.076546, -0.067123", \
-          "-0.072742, -0.074592, -0.076026, -0.077142, -0.078872, -0.078983, -0.079, -0.079021, -0.079028, -0.079004, -0.078995, -0.078785, -0.078359, -0.07713, -0.075302, -0.066979", \
+          "-0.072742, -0.074592, -0.076026, -0.077142, -0.078872, -0.078983, -0.079, -0.079021, -0.079028, -0.079004, -0.078995, -0.078785, -0.078359, -0.07713, -0.075303, -0.066979", \
           "-0.037827, -0.043014, -0.047501, -0.051459, -0.060205, -0.061473, -0.06176, -0.062259, -0.062559, -0.063771, -0.063906, -0.06538, -0.066572, -0.067786, -0.067969, -0.063576", \
-          "0.0032919, -0.0046734, -0.01187, -0.018498, -0.034465, -0.037011, -0.037601, -0.038638, -0.03927, -0.041902, -0.042204, -0.045664, -0.048819, -0.053099, -0.055896, -0.056865", \
-          "0.054137, 0.043623, 0.033826, 0.024526, 0.00080325, -0.0031965, -0.0041341, -0.005793, -0.0068101, -0.01111, -0.01161, -0.017458, -0.023032, -0.031202, -0.037431, -0.045762", \
-          "0.081694, 0.070063, 0.059093, 0.048557, 0.021075, 0.016344, 0.01523, 0.013255, 0.012041, 0.0068836, 0.0062809, -0.00081589, -0.0076752, -0.017959, -0.026095, -0.038659", \
-          "0.14733, 0.13353, 0.12025, 0.10721, 0.071795, 0.065468, 0.063968, 0.061296, 0.059647, 0.052579, 0.051746, 0.041825, 0.032009, 0.016762, 0.0040353, -0.019076", \
+          "0.0032918, -0.0046734, -0.01187, -0.018498, -0.034465, -0.037011, -0.037601, -0.038638, -0.03927, -0.041902, -0.042204, -0.045664, -0.048819, -0.053099, -0.055896, -0.056865", \
+          "0.054137, 0.043623, 0.033826, 0.024526, 0.00080322, -0.0031965, -0.0041341, -0.0057931, -0.0068101, -0.01111, -0.01161, -0.017458, -0.023032, -0.031202, -0.037431, -0.045762", \
+          "0.081694, 0.070063, 0.059093, 0.048557, 0.021075, 0.016344, 0.01523, 0.013255, 0.012041, 0.0068835, 0.0062809, -0.00081592, -0.0076752, -0.017959, -0.026095, -0.038659", \
+          "0.14733, 0.13353, 0.12025, 0.10721, 0.071795, 0.065468, 0.063968, 0.061296, 0.059647, 0.052579, 0.051746, 0.041825, 0.032009, 0.016762, 0.0040352, -0.019076", \
           "0.23661, 0.22064, 0.20494, 0.18922, 0.14487, 0.13666, 0.1347, 0.13119, 0.12902, 0.11964, 0.11852, 0.1051, 0.091542, 0.06982, 0.050897, 0.01281", \
           "0.26688, 0.2503, 0.23392, 0.21745, 0.17044, 0.16166, 0.15956, 0.1558, 0.15346, 0.14336, 0.14216, 0.12764, 0.11289, 0.08906, 0.068076, 0.02483", \
           "0.53964, 0.5194, 0.49878, 0.4774, 0.41247, 0.39964, 0.39653, 0.39094, 0.38744, 0.3721, 0.37025, 0.34752, 0.3236, 0.283, 0.24486, 0.15549", \

@@ -11,7 +11,7 @@
     cell_leakage_power : 3626.3;
     leakage_power () {
       when : "!A";
-      value : 2077.4;
+      value : 2077.6;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -32,6 +32,7 @@
     pin (Y) {
       direction : output;
       function : "!A";
+      max_capacitance : 12;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       timing () {
@@ -136,9 +137,9 @@
           "0.31933, 0.30939, 0.30155, 0.29153, 0.27958, 0.26683, 0.25447, 0.24397, 0.23662, 0.23347", \
           "0.38962, 0.37833, 0.36905, 0.35668, 0.34108, 0.32324, 0.30447, 0.28678, 0.27225, 0.2627", \
           "0.49098, 0.47855, 0.46801, 0.45343, 0.43416, 0.41074, 0.38423, 0.35695, 0.33191, 0.31215", \
-          "0.56906, 0.55607, 0.54489, 0.52915, 0.50785, 0.48114, 0.44972, 0.41584, 0.38298, 0.35507", \
+          "0.56906, 0.55607, 0.54489, 0.52915, 0.50785, 0.48113, 0.44972, 0.41584, 0.38298, 0.35507", \
           "0.66474, 0.65128, 0.63953, 0.62274, 0.59955, 0.56963, 0.53317, 0.49214, 0.45026, 0.41237", \
-          "0.74534, 0.73158, 0.71947, 0.70201, 0.67757, 0.64547, 0.60545, 0.55909, 0.51015, 0.46404", \
+          "0.74534, 0.73158, 0.71947, 0.70201, 0.67756, 0.64547, 0.60545, 0.55909, 0.51015, 0.46404", \
           "0.8391, 0.82507, 0.81263, 0.79456, 0.76894, 0.73475, 0.69119, 0.63935, 0.58281, 0.52747" \
           );
         }
@@ -148,14 +149,14 @@
           values ( \
           "-0.0361, -0.035859, -0.035606, -0.03519, -0.034517, -0.033463, -0.031822, -0.029274, -0.025329, -0.019247", \
           "-0.040219, -0.04026, -0.04018, -0.039941, -0.039432, -0.038518, -0.036987, -0.034522, -0.030637, -0.024597", \
-          "-0.0392, -0.039989, -0.040395, -0.040678, -0.040682, -0.040219, -0.039059, -0.036882, -0.033207, -0.027316", \
+          "-0.0392, -0.039989, -0.040395, -0.040678, -0.040682, -0.040219, -0.039059, -0.036882, -0.033208, -0.027316", \
           "-0.027928, -0.030462, -0.03211, -0.033828, -0.035351, -0.036323, -0.036419, -0.03526, -0.032362, -0.027033", \
           "-0.014924, -0.01882, -0.021519, -0.024539, -0.027542, -0.030017, -0.031509, -0.031543, -0.029591, -0.024968", \
-          "0.0059957, 0.00045311, -0.0035987, -0.0083915, -0.013544, -0.018342, -0.022127, -0.024223, -0.023976, -0.020663", \
+          "0.0059957, 0.0004531, -0.0035987, -0.0083915, -0.013544, -0.018342, -0.022128, -0.024223, -0.023976, -0.020663", \
           "0.038175, 0.030808, 0.025161, 0.018149, 0.010115, 0.0019648, -0.0053687, -0.010862, -0.013575, -0.012635", \
-          "0.086666, 0.077423, 0.070035, 0.060456, 0.048841, 0.036186, 0.023685, 0.012856, 0.0051804, 0.0019269", \
+          "0.086666, 0.077423, 0.070035, 0.060456, 0.048841, 0.036186, 0.023685, 0.012856, 0.0051804, 0.0019268", \
           "0.1572, 0.1462, 0.13709, 0.12482, 0.10919, 0.091055, 0.071703, 0.05317, 0.03775, 0.027509", \
-          "0.25982, 0.24724, 0.23652, 0.22162, 0.2018, 0.17748, 0.14967, 0.12072, 0.093855, 0.072438", \
+          "0.25982, 0.24724, 0.23652, 0.22162, 0.2018, 0.17748, 0.14967, 0.12072, 0.093854, 0.072438", \
           "0.33923, 0.32585, 0.31429, 0.29795, 0.27574, 0.24769, 0.21444, 0.17824, 0.1428, 0.11242", \
           "0.43678, 0.42269, 0.41037, 0.39272, 0.36823, 0.3365, 0.29759, 0.25347, 0.20809, 0.1667", \
           "0.51907, 0.50454, 0.49172, 0.47321, 0.44721, 0.41294, 0.36999, 0.31994, 0.26673, 0.21624", \

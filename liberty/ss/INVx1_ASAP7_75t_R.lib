@@ -8,10 +8,10 @@
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
-    cell_leakage_power : 537.41;
+    cell_leakage_power : 537.45;
     leakage_power () {
       when : "!A";
-      value : 268.23;
+      value : 268.32;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -32,6 +32,7 @@
     pin (Y) {
       direction : output;
       function : "!A";
+      max_capacitance : 12;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       timing () {
@@ -150,11 +151,11 @@
           "0.22046, 0.21927, 0.21754, 0.21509, 0.2118, 0.20764, 0.20278, 0.19789, 0.19392, 0.1921, 0.19393", \
           "0.24545, 0.24398, 0.24183, 0.23872, 0.23439, 0.22867, 0.22154, 0.2136, 0.20588, 0.19991, 0.19765", \
           "0.26523, 0.26362, 0.26124, 0.25775, 0.25283, 0.24619, 0.23763, 0.22767, 0.21729, 0.20818, 0.20261", \
-          "0.28984, 0.28809, 0.28549, 0.28166, 0.27617, 0.26862, 0.25862, 0.24652, 0.23319, 0.22039, 0.21073", \
+          "0.28984, 0.28809, 0.28549, 0.28165, 0.27617, 0.26862, 0.25862, 0.24652, 0.23319, 0.22039, 0.21073", \
           "0.31075, 0.30892, 0.30618, 0.30212, 0.29625, 0.28808, 0.27707, 0.26341, 0.24785, 0.23213, 0.21906", \
           "0.33524, 0.33332, 0.33045, 0.32617, 0.31994, 0.31118, 0.29917, 0.28393, 0.26604, 0.24713, 0.23022", \
           "0.37652, 0.3745, 0.37146, 0.3669, 0.3602, 0.35065, 0.33729, 0.31987, 0.29859, 0.27487, 0.25184", \
-          "0.42725, 0.42514, 0.42195, 0.41715, 0.41004, 0.39976, 0.38516, 0.36563, 0.34095, 0.31214, 0.28226" \
+          "0.42725, 0.42514, 0.42195, 0.41715, 0.41004, 0.39976, 0.38516, 0.36563, 0.34095, 0.31213, 0.28226" \
           );
         }
         fall_power (power_template_17x11) {
@@ -172,10 +173,10 @@
           "-0.019434, -0.020367, -0.021691, -0.023513, -0.025866, -0.028648, -0.031579, -0.034008, -0.035091, -0.033751, -0.028693", \
           "-0.0030988, -0.0043197, -0.0060853, -0.0085825, -0.011942, -0.016168, -0.021079, -0.025971, -0.029843, -0.031358, -0.028918", \
           "0.021775, 0.020274, 0.018071, 0.014887, 0.010463, 0.0046325, -0.002625, -0.010663, -0.018397, -0.024193, -0.025977", \
-          "0.041493, 0.039841, 0.037399, 0.033831, 0.028796, 0.02201, 0.013285, 0.00316, -0.0073108, -0.016353, -0.021551", \
-          "0.06603, 0.064239, 0.061575, 0.057648, 0.052029, 0.044306, 0.034094, 0.021762, 0.0082513, -0.0045938, -0.01401", \
-          "0.0869, 0.085019, 0.08221, 0.078045, 0.072035, 0.063672, 0.052416, 0.038479, 0.022664, 0.0068017, -0.0061193", \
-          "0.11134, 0.10937, 0.10643, 0.10204, 0.095656, 0.086675, 0.074389, 0.058828, 0.040601, 0.021456, 0.0045657", \
+          "0.041493, 0.039841, 0.037399, 0.033831, 0.028796, 0.02201, 0.013285, 0.0031599, -0.0073109, -0.016353, -0.021551", \
+          "0.06603, 0.064239, 0.061575, 0.057648, 0.052029, 0.044306, 0.034094, 0.021762, 0.0082513, -0.0045939, -0.01401", \
+          "0.0869, 0.085019, 0.08221, 0.078045, 0.072035, 0.063672, 0.052416, 0.038479, 0.022664, 0.0068016, -0.0061193", \
+          "0.11134, 0.10937, 0.10643, 0.10204, 0.095656, 0.086675, 0.074389, 0.058828, 0.040601, 0.021456, 0.0045656", \
           "0.15253, 0.15046, 0.14734, 0.14267, 0.13581, 0.12601, 0.11234, 0.094518, 0.072805, 0.048694, 0.025496", \
           "0.20318, 0.20102, 0.19775, 0.19282, 0.18553, 0.17499, 0.16003, 0.14003, 0.11482, 0.085457, 0.055196" \
           );

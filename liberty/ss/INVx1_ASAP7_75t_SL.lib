@@ -32,6 +32,7 @@
     pin (Y) {
       direction : output;
       function : "!A";
+      max_capacitance : 12;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       timing () {
@@ -139,7 +140,7 @@
           "-0.044803, -0.044758, -0.044313, -0.043733, -0.042751, -0.041135, -0.038588, -0.03461, -0.028452", \
           "-0.037316, -0.038422, -0.039488, -0.039666, -0.039345, -0.038276, -0.036147, -0.032478, -0.026537", \
           "-0.019336, -0.022716, -0.027218, -0.029335, -0.030836, -0.031375, -0.030542, -0.027861, -0.022639", \
-          "0.02662, 0.0193, 0.0077343, 0.00096242, -0.0054067, -0.010682, -0.013993, -0.014688, -0.012043", \
+          "0.02662, 0.0193, 0.0077343, 0.00096243, -0.0054067, -0.010682, -0.013993, -0.014688, -0.012043", \
           "0.069222, 0.059492, 0.04296, 0.032459, 0.021788, 0.011921, 0.0042488, -0.00024351, -0.0006514", \
           "0.13228, 0.12009, 0.097995, 0.082895, 0.06649, 0.049993, 0.035537, 0.024741, 0.018994", \
           "0.22406, 0.20955, 0.18171, 0.16141, 0.13799, 0.11265, 0.088342, 0.067662, 0.052981", \

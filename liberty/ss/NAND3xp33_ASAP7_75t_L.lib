@@ -8,40 +8,40 @@
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
-    cell_leakage_power : 2443.3;
+    cell_leakage_power : 2443.7;
     leakage_power () {
       when : "!A & !B & !C";
-      value : 530.01;
+      value : 532.1;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & !B & C";
-      value : 842.33;
+      value : 844.64;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & !C";
-      value : 841.61;
+      value : 843.61;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & C";
-      value : 2082.2;
+      value : 2079.4;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B & !C";
-      value : 839.71;
+      value : 839.29;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B & C";
-      value : 2039.7;
+      value : 2040.1;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B & !C";
-      value : 2019.8;
+      value : 2019.6;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -63,11 +63,11 @@
         when : "!B & !C";
         rise_power (passive_power_template_9) {
           index_1 ("4.3, 10, 20, 40, 80, 160, 320, 480, 640");
-          values ("-0.064259, -0.064097, -0.063887, -0.063575, -0.063063, -0.062351, -0.061472, -0.06092, -0.060533");
+          values ("-0.064258, -0.064097, -0.063887, -0.063575, -0.063063, -0.062351, -0.061472, -0.06092, -0.060533");
         }
         fall_power (passive_power_template_9) {
           index_1 ("4.3, 10, 20, 40, 80, 160, 320, 480, 640");
-          values ("0.075628, 0.075578, 0.075532, 0.075532, 0.075494, 0.0754, 0.07518, 0.074942, 0.074698");
+          values ("0.075628, 0.075578, 0.075531, 0.075531, 0.075493, 0.075399, 0.075179, 0.074939, 0.074695");
         }
       }
       internal_power () {
@@ -75,11 +75,11 @@
         when : "!B & C";
         rise_power (passive_power_template_9) {
           index_1 ("4.3, 10, 20, 40, 80, 160, 320, 480, 640");
-          values ("-0.063427, -0.06328, -0.063084, -0.062793, -0.062321, -0.061693, -0.06097, -0.060557, -0.060288");
+          values ("-0.063428, -0.06328, -0.063084, -0.062793, -0.062322, -0.061693, -0.060971, -0.060558, -0.06029");
         }
         fall_power (passive_power_template_9) {
           index_1 ("4.3, 10, 20, 40, 80, 160, 320, 480, 640");
-          values ("0.075616, 0.075553, 0.075495, 0.075469, 0.075379, 0.075179, 0.074759, 0.074326, 0.07389");
+          values ("0.075616, 0.075553, 0.075495, 0.075468, 0.075378, 0.075178, 0.074757, 0.074323, 0.073886");
         }
       }
       internal_power () {
@@ -87,11 +87,11 @@
         when : "B & !C";
         rise_power (passive_power_template_9) {
           index_1 ("4.3, 10, 20, 40, 80, 160, 320, 480, 640");
-          values ("-0.017111, -0.016797, -0.016379, -0.015737, -0.014744, -0.013361, -0.011677, -0.010626, -0.0098904");
+          values ("-0.017111, -0.016797, -0.01638, -0.015737, -0.014744, -0.013361, -0.011677, -0.010626, -0.0098909");
         }
         fall_power (passive_power_template_9) {
           index_1 ("4.3, 10, 20, 40, 80, 160, 320, 480, 640");
-          values ("0.075707, 0.07565, 0.075604, 0.075594, 0.075523, 0.075331, 0.074913, 0.074476, 0.074029");
+          values ("0.075707, 0.075649, 0.075604, 0.075594, 0.075522, 0.07533, 0.074911, 0.074473, 0.074026");
         }
       }
     }
@@ -109,11 +109,11 @@
         when : "!A & !C";
         rise_power (passive_power_template_9) {
           index_1 ("4.3, 10, 20, 40, 80, 160, 320, 480, 640");
-          values ("-0.045415, -0.0454, -0.045396, -0.045435, -0.045507, -0.045659, -0.045952, -0.046237, -0.04652");
+          values ("-0.045415, -0.045401, -0.045397, -0.045435, -0.045507, -0.04566, -0.045954, -0.04624, -0.046523");
         }
         fall_power (passive_power_template_9) {
           index_1 ("4.3, 10, 20, 40, 80, 160, 320, 480, 640");
-          values ("0.045406, 0.045368, 0.045318, 0.045304, 0.045291, 0.045285, 0.045347, 0.0455, 0.045743");
+          values ("0.045406, 0.045368, 0.045318, 0.045303, 0.04529, 0.045284, 0.045345, 0.045497, 0.045739");
         }
       }
       internal_power () {
@@ -121,11 +121,11 @@
         when : "!A & C";
         rise_power (passive_power_template_9) {
           index_1 ("4.3, 10, 20, 40, 80, 160, 320, 480, 640");
-          values ("-0.045336, -0.045318, -0.045305, -0.045314, -0.045319, -0.045321, -0.045307, -0.045281, -0.045249");
+          values ("-0.045335, -0.045318, -0.045305, -0.045314, -0.045318, -0.04532, -0.045306, -0.045279, -0.045246");
         }
         fall_power (passive_power_template_9) {
           index_1 ("4.3, 10, 20, 40, 80, 160, 320, 480, 640");
-          values ("0.049748, 0.048132, 0.047381, 0.047016, 0.046876, 0.046928, 0.047169, 0.04741, 0.04764");
+          values ("0.049748, 0.048132, 0.047381, 0.047015, 0.046876, 0.046927, 0.047168, 0.047408, 0.047637");
         }
       }
       internal_power () {
@@ -155,11 +155,11 @@
         when : "!A & !B";
         rise_power (passive_power_template_9) {
           index_1 ("4.3, 10, 20, 40, 80, 160, 320, 480, 640");
-          values ("-0.044575, -0.044553, -0.044539, -0.044551, -0.04457, -0.044615, -0.044693, -0.044758, -0.04481");
+          values ("-0.044575, -0.044553, -0.04454, -0.044552, -0.04457, -0.044616, -0.044695, -0.044761, -0.044814");
         }
         fall_power (passive_power_template_9) {
           index_1 ("4.3, 10, 20, 40, 80, 160, 320, 480, 640");
-          values ("0.044701, 0.04462, 0.044561, 0.044554, 0.044555, 0.04459, 0.044707, 0.044849, 0.045001");
+          values ("0.0447, 0.04462, 0.044561, 0.044553, 0.044554, 0.044589, 0.044705, 0.044846, 0.044997");
         }
       }
       internal_power () {
@@ -167,11 +167,11 @@
         when : "!A & B";
         rise_power (passive_power_template_9) {
           index_1 ("4.3, 10, 20, 40, 80, 160, 320, 480, 640");
-          values ("-0.04455, -0.044533, -0.044518, -0.044523, -0.04452, -0.044516, -0.044497, -0.04447, -0.044436");
+          values ("-0.044549, -0.044533, -0.044518, -0.044522, -0.044519, -0.044515, -0.044496, -0.044468, -0.044433");
         }
         fall_power (passive_power_template_9) {
           index_1 ("4.3, 10, 20, 40, 80, 160, 320, 480, 640");
-          values ("0.046814, 0.045944, 0.045585, 0.045494, 0.045567, 0.045815, 0.046281, 0.04668, 0.047036");
+          values ("0.046813, 0.045944, 0.045585, 0.045494, 0.045566, 0.045814, 0.04628, 0.046678, 0.047034");
         }
       }
       internal_power () {
@@ -179,17 +179,18 @@
         when : "A & !B";
         rise_power (passive_power_template_9) {
           index_1 ("4.3, 10, 20, 40, 80, 160, 320, 480, 640");
-          values ("-0.044654, -0.044645, -0.044648, -0.04469, -0.04476, -0.04489, -0.04507, -0.045169, -0.045211");
+          values ("-0.044654, -0.044645, -0.044648, -0.04469, -0.04476, -0.044891, -0.04507, -0.045169, -0.045212");
         }
         fall_power (passive_power_template_9) {
           index_1 ("4.3, 10, 20, 40, 80, 160, 320, 480, 640");
-          values ("0.045165, 0.044879, 0.044768, 0.044767, 0.044854, 0.045125, 0.045732, 0.046273, 0.046727");
+          values ("0.045165, 0.044879, 0.044768, 0.044767, 0.044854, 0.045125, 0.045733, 0.046274, 0.046727");
         }
       }
     }
     pin (Y) {
       direction : output;
       function : "!(A * B * C)";
+      max_capacitance : 12;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       timing () {
@@ -284,39 +285,39 @@
           index_1 ("4.3, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480, 554, 640");
           index_2 ("0.16212, 0.383, 0.589, 0.907, 1.4, 2.15, 3.3, 5.07, 7.8, 12");
           values ( \
-          "0.21927, 0.21956, 0.21984, 0.22028, 0.22097, 0.22204, 0.22367, 0.22621, 0.23013, 0.23616", \
-          "0.21712, 0.21733, 0.21754, 0.21791, 0.21853, 0.21952, 0.22109, 0.22357, 0.22745, 0.23346", \
-          "0.21615, 0.21609, 0.21611, 0.21625, 0.21662, 0.21737, 0.21874, 0.22104, 0.22478, 0.23068", \
-          "0.2197, 0.21891, 0.21838, 0.21784, 0.21744, 0.2174, 0.21802, 0.21968, 0.2229, 0.22841", \
+          "0.21927, 0.21956, 0.21985, 0.22028, 0.22098, 0.22204, 0.22368, 0.22621, 0.23013, 0.23616", \
+          "0.21712, 0.21733, 0.21755, 0.21791, 0.21853, 0.21952, 0.22109, 0.22358, 0.22745, 0.23346", \
+          "0.21615, 0.21609, 0.21611, 0.21626, 0.21662, 0.21738, 0.21874, 0.22104, 0.22478, 0.23068", \
+          "0.2197, 0.21891, 0.21838, 0.21784, 0.21744, 0.2174, 0.21802, 0.21968, 0.2229, 0.22842", \
           "0.22563, 0.22417, 0.22311, 0.22189, 0.22069, 0.21979, 0.21957, 0.22047, 0.22306, 0.22808", \
           "0.23654, 0.23416, 0.23235, 0.23014, 0.2277, 0.22543, 0.22379, 0.22336, 0.2248, 0.22891", \
-          "0.25493, 0.25139, 0.2486, 0.24504, 0.24085, 0.2365, 0.23261, 0.22994, 0.22938, 0.23183", \
-          "0.28451, 0.27962, 0.27564, 0.27037, 0.26385, 0.25658, 0.2493, 0.24306, 0.23909, 0.23859", \
-          "0.32953, 0.32323, 0.31794, 0.31074, 0.30141, 0.2904, 0.27847, 0.26696, 0.2576, 0.25215", \
-          "0.39708, 0.38938, 0.38277, 0.37351, 0.36106, 0.3456, 0.32771, 0.30889, 0.29145, 0.27802", \
-          "0.45021, 0.44175, 0.43439, 0.42395, 0.40964, 0.3914, 0.36954, 0.34554, 0.32197, 0.30208", \
-          "0.51605, 0.50689, 0.49884, 0.48726, 0.47113, 0.45005, 0.42401, 0.39424, 0.36347, 0.33561", \
-          "0.57191, 0.56228, 0.55377, 0.54144, 0.52405, 0.50099, 0.4719, 0.43775, 0.40128, 0.36679", \
-          "0.63719, 0.62714, 0.6182, 0.60514, 0.58654, 0.56152, 0.52934, 0.49061, 0.44793, 0.40593" \
+          "0.25493, 0.25139, 0.2486, 0.24504, 0.24085, 0.2365, 0.23261, 0.22995, 0.22938, 0.23183", \
+          "0.28451, 0.27962, 0.27564, 0.27038, 0.26385, 0.25658, 0.2493, 0.24306, 0.23909, 0.23859", \
+          "0.32954, 0.32323, 0.31795, 0.31074, 0.30142, 0.29041, 0.27847, 0.26696, 0.2576, 0.25216", \
+          "0.39708, 0.38938, 0.38277, 0.37351, 0.36106, 0.34561, 0.32771, 0.30889, 0.29145, 0.27802", \
+          "0.45021, 0.44175, 0.4344, 0.42396, 0.40964, 0.3914, 0.36955, 0.34554, 0.32197, 0.30208", \
+          "0.51605, 0.50689, 0.49884, 0.48727, 0.47113, 0.45006, 0.42401, 0.39424, 0.36348, 0.33562", \
+          "0.57191, 0.56229, 0.55378, 0.54145, 0.52406, 0.501, 0.4719, 0.43776, 0.40129, 0.3668", \
+          "0.63719, 0.62714, 0.6182, 0.60515, 0.58655, 0.56153, 0.52934, 0.49062, 0.44794, 0.40594" \
           );
         }
         fall_power (power_template_14x10) {
           index_1 ("4.3, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480, 554, 640");
           index_2 ("0.16212, 0.383, 0.589, 0.907, 1.4, 2.15, 3.3, 5.07, 7.8, 12");
           values ( \
-          "-0.029323, -0.029051, -0.028792, -0.028385, -0.027745, -0.026759, -0.025235, -0.022879, -0.019233, -0.013617", \
-          "-0.029086, -0.028909, -0.028715, -0.028384, -0.027824, -0.026913, -0.025456, -0.023153, -0.019549, -0.013964", \
-          "-0.027678, -0.027779, -0.027787, -0.027694, -0.027391, -0.026732, -0.0255, -0.023385, -0.019928, -0.01445", \
-          "-0.022084, -0.022957, -0.023549, -0.024171, -0.024681, -0.024851, -0.024399, -0.022959, -0.020044, -0.014976", \
-          "-0.015504, -0.017083, -0.018231, -0.019562, -0.020915, -0.021986, -0.022422, -0.021782, -0.019532, -0.014979", \
-          "-0.0042817, -0.006827, -0.0087639, -0.011138, -0.013784, -0.016302, -0.018227, -0.018988, -0.017944, -0.01435", \
-          "0.014046, 0.010284, 0.0073137, 0.0035194, -0.00097112, -0.0056679, -0.0099622, -0.013068, -0.014136, -0.012286", \
-          "0.043136, 0.037958, 0.033737, 0.028151, 0.021209, 0.01344, 0.0055835, -0.0012754, -0.0059236, -0.0071732", \
-          "0.087199, 0.080532, 0.074942, 0.067316, 0.057431, 0.045729, 0.032982, 0.020581, 0.010273, 0.0038219", \
-          "0.15319, 0.14505, 0.13807, 0.12828, 0.11512, 0.098741, 0.079734, 0.059649, 0.040846, 0.026004", \
-          "0.20507, 0.19614, 0.18838, 0.17735, 0.16222, 0.14292, 0.11975, 0.094214, 0.068965, 0.047337", \
-          "0.26936, 0.25969, 0.2512, 0.23898, 0.22193, 0.19966, 0.17208, 0.14049, 0.10768, 0.077673", \
-          "0.3239, 0.31375, 0.30477, 0.29176, 0.27339, 0.24903, 0.21825, 0.18206, 0.14326, 0.10628", \
+          "-0.029323, -0.029051, -0.028792, -0.028385, -0.027745, -0.026759, -0.025235, -0.022878, -0.019233, -0.013617", \
+          "-0.029086, -0.028908, -0.028715, -0.028384, -0.027823, -0.026913, -0.025456, -0.023153, -0.019549, -0.013963", \
+          "-0.027678, -0.027779, -0.027787, -0.027694, -0.027391, -0.026731, -0.0255, -0.023385, -0.019928, -0.01445", \
+          "-0.022084, -0.022957, -0.023549, -0.024171, -0.024681, -0.024851, -0.024399, -0.022959, -0.020044, -0.014975", \
+          "-0.015504, -0.017083, -0.018231, -0.019562, -0.020915, -0.021986, -0.022421, -0.021782, -0.019532, -0.014978", \
+          "-0.0042815, -0.0068268, -0.0087637, -0.011138, -0.013783, -0.016302, -0.018227, -0.018988, -0.017944, -0.01435", \
+          "0.014046, 0.010284, 0.0073139, 0.0035197, -0.00097083, -0.0056676, -0.0099619, -0.013067, -0.014136, -0.012286", \
+          "0.043136, 0.037959, 0.033737, 0.028151, 0.021209, 0.01344, 0.005584, -0.0012749, -0.005923, -0.0071724", \
+          "0.0872, 0.080533, 0.074943, 0.067317, 0.057431, 0.04573, 0.032983, 0.020582, 0.010274, 0.0038228", \
+          "0.15319, 0.14506, 0.13807, 0.12828, 0.11512, 0.098742, 0.079734, 0.05965, 0.040847, 0.026005", \
+          "0.20507, 0.19614, 0.18838, 0.17735, 0.16222, 0.14292, 0.11975, 0.094214, 0.068966, 0.047338", \
+          "0.26936, 0.25969, 0.2512, 0.23898, 0.22193, 0.19966, 0.17209, 0.14049, 0.10768, 0.077674", \
+          "0.3239, 0.31375, 0.30477, 0.29176, 0.2734, 0.24903, 0.21825, 0.18206, 0.14326, 0.10628", \
           "0.38765, 0.37705, 0.36762, 0.35384, 0.33421, 0.30778, 0.27376, 0.23275, 0.18742, 0.14255" \
           );
         }
@@ -409,30 +410,30 @@
           "0.2579, 0.25799, 0.2581, 0.25831, 0.25867, 0.25928, 0.26027, 0.26185, 0.26435, 0.26822", \
           "0.25744, 0.25726, 0.25718, 0.25715, 0.25727, 0.25763, 0.2584, 0.25981, 0.26216, 0.26593", \
           "0.26256, 0.26164, 0.26099, 0.26027, 0.2596, 0.25916, 0.25918, 0.25992, 0.26175, 0.26512", \
-          "0.26951, 0.2679, 0.26672, 0.26531, 0.26382, 0.26251, 0.26167, 0.26165, 0.26283, 0.26571", \
-          "0.28158, 0.27903, 0.27708, 0.27467, 0.27193, 0.26921, 0.26693, 0.26555, 0.26556, 0.26751", \
+          "0.26951, 0.2679, 0.26672, 0.26531, 0.26382, 0.26251, 0.26167, 0.26165, 0.26283, 0.2657", \
+          "0.28158, 0.27903, 0.27708, 0.27467, 0.27192, 0.26921, 0.26693, 0.26555, 0.26556, 0.26751", \
           "0.30129, 0.29757, 0.29462, 0.29083, 0.2863, 0.28148, 0.2769, 0.27325, 0.27122, 0.27148", \
-          "0.33247, 0.32738, 0.32322, 0.3177, 0.3108, 0.303, 0.29498, 0.28769, 0.2822, 0.27945", \
+          "0.33247, 0.32738, 0.32322, 0.3177, 0.3108, 0.303, 0.29498, 0.28769, 0.28219, 0.27945", \
           "0.37953, 0.373, 0.36751, 0.36001, 0.35026, 0.33866, 0.3259, 0.31325, 0.30228, 0.2945", \
-          "0.4498, 0.44184, 0.43501, 0.42541, 0.41249, 0.39636, 0.37754, 0.35745, 0.33826, 0.32236", \
+          "0.44979, 0.44184, 0.435, 0.42541, 0.41249, 0.39636, 0.37754, 0.35745, 0.33826, 0.32236", \
           "0.57323, 0.56379, 0.55549, 0.54355, 0.52686, 0.50503, 0.47792, 0.44668, 0.41393, 0.38335", \
-          "0.69876, 0.68842, 0.67921, 0.66576, 0.64657, 0.62072, 0.58736, 0.54702, 0.50214, 0.45717" \
+          "0.69876, 0.68842, 0.67921, 0.66576, 0.64657, 0.62072, 0.58736, 0.54701, 0.50214, 0.45717" \
           );
         }
         fall_power (power_template_12x10) {
           index_1 ("4.3, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 480, 640");
           index_2 ("0.16212, 0.383, 0.589, 0.907, 1.4, 2.15, 3.3, 5.07, 7.8, 12");
           values ( \
-          "-0.028239, -0.02797, -0.027713, -0.02731, -0.026675, -0.025698, -0.024188, -0.021852, -0.018239, -0.012672", \
+          "-0.028239, -0.02797, -0.027713, -0.02731, -0.026675, -0.025698, -0.024188, -0.021852, -0.018239, -0.012673", \
           "-0.02798, -0.027804, -0.027613, -0.027285, -0.02673, -0.025829, -0.024385, -0.022103, -0.018531, -0.012995", \
           "-0.026534, -0.026637, -0.026647, -0.026556, -0.026258, -0.025607, -0.024388, -0.022293, -0.018868, -0.013439", \
           "-0.020874, -0.021747, -0.022339, -0.022962, -0.023474, -0.02365, -0.023208, -0.021787, -0.018902, -0.013882", \
           "-0.014246, -0.015822, -0.016968, -0.018298, -0.019651, -0.020725, -0.021169, -0.020545, -0.018324, -0.013817", \
-          "-0.0029592, -0.0054991, -0.0074322, -0.0098024, -0.012444, -0.014962, -0.016891, -0.017664, -0.016645, -0.013095", \
-          "0.015452, 0.011698, 0.0087348, 0.0049486, 0.00046672, -0.0042229, -0.0085144, -0.011625, -0.012713, -0.010902", \
-          "0.044652, 0.039487, 0.035275, 0.029703, 0.022776, 0.015023, 0.0071794, 0.00032546, -0.0043317, -0.0056114", \
-          "0.08886, 0.08221, 0.076634, 0.069027, 0.059165, 0.047491, 0.03477, 0.02239, 0.012089, 0.0056219", \
-          "0.15505, 0.14693, 0.13997, 0.13021, 0.11707, 0.10074, 0.081774, 0.061731, 0.04296, 0.028125", \
+          "-0.0029592, -0.0054991, -0.0074323, -0.0098025, -0.012444, -0.014962, -0.016891, -0.017664, -0.016645, -0.013095", \
+          "0.015452, 0.011698, 0.0087347, 0.0049486, 0.00046668, -0.0042229, -0.0085144, -0.011625, -0.012713, -0.010902", \
+          "0.044652, 0.039487, 0.035275, 0.029703, 0.022776, 0.015022, 0.0071793, 0.0003254, -0.0043317, -0.0056115", \
+          "0.08886, 0.08221, 0.076634, 0.069027, 0.059165, 0.047491, 0.03477, 0.02239, 0.012089, 0.0056218", \
+          "0.15505, 0.14693, 0.13997, 0.13021, 0.11707, 0.10074, 0.081774, 0.061731, 0.042959, 0.028125", \
           "0.27155, 0.2619, 0.25343, 0.24124, 0.22424, 0.20202, 0.17452, 0.143, 0.11026, 0.080301", \
           "0.39016, 0.37958, 0.37017, 0.35644, 0.33685, 0.3105, 0.27656, 0.23565, 0.19043, 0.14565" \
           );
@@ -538,7 +539,7 @@
           "0.50895, 0.50037, 0.493, 0.48265, 0.4687, 0.4513, 0.43099, 0.4093, 0.38857, 0.37136", \
           "0.56739, 0.55798, 0.54979, 0.53814, 0.52215, 0.5017, 0.47704, 0.44966, 0.4222, 0.39791", \
           "0.63974, 0.62955, 0.6206, 0.60771, 0.58972, 0.56616, 0.5369, 0.5032, 0.46784, 0.43481", \
-          "0.77273, 0.76157, 0.75164, 0.73713, 0.71643, 0.68854, 0.65255, 0.60902, 0.56058, 0.51204" \
+          "0.77273, 0.76157, 0.75164, 0.73713, 0.71643, 0.68854, 0.65255, 0.60902, 0.56059, 0.51204" \
           );
         }
         fall_power (power_template_13x10) {
@@ -550,9 +551,9 @@
           "-0.025788, -0.025695, -0.025584, -0.02538, -0.025006, -0.024349, -0.023224, -0.021356, -0.018331, -0.013544", \
           "-0.022197, -0.022486, -0.022685, -0.022888, -0.023017, -0.022926, -0.022389, -0.021082, -0.018547, -0.014157", \
           "-0.01738, -0.018071, -0.018601, -0.019247, -0.019936, -0.02049, -0.020645, -0.020015, -0.018088, -0.014198", \
-          "-0.0084328, -0.0097478, -0.0108, -0.012156, -0.013764, -0.015407, -0.01676, -0.017338, -0.016524, -0.013574", \
-          "0.0073802, 0.0051631, 0.0033418, 0.00091643, -0.0021125, -0.0054941, -0.0088298, -0.011482, -0.012646, -0.011416", \
-          "0.034352, 0.030919, 0.028038, 0.024104, 0.019009, 0.013002, 0.0065403, 0.00046458, -0.0041116, -0.0059689", \
+          "-0.0084328, -0.0097478, -0.0108, -0.012155, -0.013763, -0.015407, -0.01676, -0.017338, -0.016524, -0.013574", \
+          "0.0073803, 0.0051631, 0.0033418, 0.00091645, -0.0021125, -0.0054941, -0.0088298, -0.011482, -0.012646, -0.011416", \
+          "0.034352, 0.030919, 0.028038, 0.024104, 0.019009, 0.013002, 0.0065403, 0.0004646, -0.0041116, -0.0059689", \
           "0.077825, 0.07291, 0.068707, 0.062845, 0.055018, 0.045388, 0.034392, 0.023073, 0.01298, 0.0058768", \
           "0.14629, 0.1397, 0.13396, 0.12581, 0.11463, 0.10034, 0.083182, 0.064287, 0.045692, 0.029994", \
           "0.20179, 0.19419, 0.18752, 0.17794, 0.16459, 0.1472, 0.12574, 0.10128, 0.076086, 0.053342", \

@@ -8,40 +8,40 @@
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
-    cell_leakage_power : 351.85;
+    cell_leakage_power : 352.24;
     leakage_power () {
       when : "!A & !B & !C";
-      value : 73.628;
+      value : 73.76;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & !B & C";
-      value : 114.9;
+      value : 113.34;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & !C";
-      value : 114.18;
+      value : 112.56;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & C";
-      value : 268.33;
+      value : 270.36;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B & !C";
-      value : 111.73;
+      value : 111.18;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B & C";
-      value : 261.01;
+      value : 263.19;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B & !C";
-      value : 256.57;
+      value : 259.07;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -63,11 +63,11 @@
         when : "!B & !C";
         rise_power (passive_power_template_10) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 480, 640, 960");
-          values ("-0.065814, -0.065663, -0.065464, -0.065152, -0.064627, -0.063879, -0.062919, -0.062281, -0.061802, -0.061106");
+          values ("-0.065814, -0.065663, -0.065464, -0.065152, -0.064627, -0.063879, -0.062919, -0.06228, -0.061801, -0.061104");
         }
         fall_power (passive_power_template_10) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 480, 640, 960");
-          values ("0.07322, 0.073148, 0.073148, 0.073174, 0.073186, 0.073208, 0.073205, 0.073189, 0.073165, 0.073111");
+          values ("0.07322, 0.073148, 0.073148, 0.073174, 0.073186, 0.073208, 0.073205, 0.073188, 0.073165, 0.073111");
         }
       }
       internal_power () {
@@ -75,11 +75,11 @@
         when : "!B & C";
         rise_power (passive_power_template_10) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 480, 640, 960");
-          values ("-0.064931, -0.064787, -0.064589, -0.064271, -0.063742, -0.062995, -0.062051, -0.061436, -0.06098, -0.060331");
+          values ("-0.064931, -0.064787, -0.064589, -0.064271, -0.063742, -0.062996, -0.062052, -0.061437, -0.060982, -0.060334");
         }
         fall_power (passive_power_template_10) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 480, 640, 960");
-          values ("0.073244, 0.073164, 0.073167, 0.073186, 0.073188, 0.07319, 0.073156, 0.073111, 0.07306, 0.072954");
+          values ("0.073244, 0.073165, 0.073167, 0.073187, 0.073188, 0.073191, 0.073157, 0.073112, 0.073062, 0.072956");
         }
       }
       internal_power () {
@@ -87,11 +87,11 @@
         when : "B & !C";
         rise_power (passive_power_template_10) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 480, 640, 960");
-          values ("-0.02688, -0.026584, -0.026157, -0.025484, -0.024407, -0.022886, -0.020962, -0.019677, -0.018716, -0.017337");
+          values ("-0.02688, -0.026584, -0.026157, -0.025485, -0.024407, -0.022887, -0.020964, -0.019679, -0.018719, -0.017341");
         }
         fall_power (passive_power_template_10) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 480, 640, 960");
-          values ("0.073354, 0.073279, 0.07329, 0.073326, 0.073344, 0.07336, 0.073331, 0.073292, 0.073243, 0.073134");
+          values ("0.073354, 0.073279, 0.073291, 0.073326, 0.073345, 0.073361, 0.073332, 0.073294, 0.073245, 0.073137");
         }
       }
     }
@@ -109,7 +109,7 @@
         when : "!A & !C";
         rise_power (passive_power_template_10) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 480, 640, 960");
-          values ("-0.042873, -0.042845, -0.042835, -0.042841, -0.04285, -0.04288, -0.042921, -0.042958, -0.042992, -0.04306");
+          values ("-0.042873, -0.042845, -0.042835, -0.04284, -0.04285, -0.04288, -0.04292, -0.042957, -0.04299, -0.043057");
         }
         fall_power (passive_power_template_10) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 480, 640, 960");
@@ -121,11 +121,11 @@
         when : "!A & C";
         rise_power (passive_power_template_10) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 480, 640, 960");
-          values ("-0.042855, -0.042832, -0.042824, -0.042827, -0.042828, -0.042841, -0.042841, -0.04284, -0.042839, -0.042834");
+          values ("-0.042855, -0.042832, -0.042824, -0.042827, -0.042829, -0.042842, -0.042842, -0.042842, -0.042841, -0.042837");
         }
         fall_power (passive_power_template_10) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 480, 640, 960");
-          values ("0.046105, 0.044926, 0.044248, 0.043906, 0.043758, 0.043746, 0.043828, 0.043912, 0.043986, 0.044111");
+          values ("0.046105, 0.044927, 0.044249, 0.043906, 0.043758, 0.043747, 0.043829, 0.043914, 0.043988, 0.044114");
         }
       }
       internal_power () {
@@ -133,11 +133,11 @@
         when : "A & !C";
         rise_power (passive_power_template_10) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 480, 640, 960");
-          values ("-0.0429, -0.042882, -0.042882, -0.042905, -0.042943, -0.04303, -0.043188, -0.04334, -0.043487, -0.043779");
+          values ("-0.0429, -0.042882, -0.042883, -0.042905, -0.042944, -0.043031, -0.04319, -0.043343, -0.043491, -0.043783");
         }
         fall_power (passive_power_template_10) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 480, 640, 960");
-          values ("0.044276, 0.044342, 0.044588, 0.045074, 0.045968, 0.047415, 0.049398, 0.050754, 0.051783, 0.053309");
+          values ("0.044276, 0.044342, 0.044588, 0.045074, 0.045969, 0.047415, 0.049398, 0.050754, 0.051783, 0.053309");
         }
       }
     }
@@ -155,11 +155,11 @@
         when : "!A & !B";
         rise_power (passive_power_template_10) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 480, 640, 960");
-          values ("-0.042082, -0.042053, -0.042044, -0.042046, -0.042049, -0.042057, -0.042071, -0.042084, -0.042094, -0.042114");
+          values ("-0.042082, -0.042053, -0.042044, -0.042045, -0.042048, -0.042057, -0.042069, -0.042083, -0.042092, -0.042111");
         }
         fall_power (passive_power_template_10) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 480, 640, 960");
-          values ("0.042145, 0.042086, 0.042068, 0.042058, 0.042046, 0.04205, 0.042057, 0.042065, 0.042074, 0.042096");
+          values ("0.042145, 0.042086, 0.042068, 0.042058, 0.042046, 0.04205, 0.042057, 0.042066, 0.042074, 0.042096");
         }
       }
       internal_power () {
@@ -167,11 +167,11 @@
         when : "!A & B";
         rise_power (passive_power_template_10) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 480, 640, 960");
-          values ("-0.042074, -0.042051, -0.042044, -0.042045, -0.042046, -0.042048, -0.042051, -0.042054, -0.04205, -0.042043");
+          values ("-0.042074, -0.042051, -0.042044, -0.042045, -0.042046, -0.042049, -0.042052, -0.042056, -0.042052, -0.042046");
         }
         fall_power (passive_power_template_10) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 480, 640, 960");
-          values ("0.042608, 0.0424, 0.042313, 0.042285, 0.042299, 0.042373, 0.042514, 0.042638, 0.042749, 0.042949");
+          values ("0.042608, 0.0424, 0.042313, 0.042285, 0.042299, 0.042374, 0.042515, 0.042639, 0.042751, 0.042952");
         }
       }
       internal_power () {
@@ -179,7 +179,7 @@
         when : "A & !B";
         rise_power (passive_power_template_10) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 480, 640, 960");
-          values ("-0.042088, -0.042064, -0.04206, -0.042065, -0.042077, -0.0421, -0.042143, -0.042185, -0.042223, -0.042294");
+          values ("-0.042088, -0.042065, -0.04206, -0.042066, -0.042077, -0.042101, -0.042145, -0.042188, -0.042226, -0.042298");
         }
         fall_power (passive_power_template_10) {
           index_1 ("5, 10, 20, 40, 80, 160, 320, 480, 640, 960");
@@ -190,6 +190,7 @@
     pin (Y) {
       direction : output;
       function : "!(A * B * C)";
+      max_capacitance : 12;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       timing () {
@@ -292,44 +293,44 @@
           index_1 ("5, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480, 554, 640, 784, 960");
           index_2 ("0.15674, 0.242, 0.373, 0.576, 0.889, 1.37, 2.12, 3.27, 5.04, 7.78, 12");
           values ( \
-          "0.20932, 0.20948, 0.20972, 0.21009, 0.21066, 0.21154, 0.21291, 0.21501, 0.21826, 0.22329, 0.23103", \
-          "0.20886, 0.20901, 0.20924, 0.2096, 0.21016, 0.21103, 0.21238, 0.21447, 0.2177, 0.22272, 0.23045", \
+          "0.20932, 0.20948, 0.20972, 0.21009, 0.21066, 0.21154, 0.21291, 0.21501, 0.21826, 0.22328, 0.23103", \
+          "0.20886, 0.20901, 0.20924, 0.2096, 0.21016, 0.21102, 0.21238, 0.21447, 0.2177, 0.22272, 0.23045", \
           "0.20818, 0.20831, 0.20852, 0.20884, 0.20936, 0.21017, 0.21147, 0.2135, 0.21667, 0.22164, 0.22934", \
           "0.20762, 0.2077, 0.20783, 0.20804, 0.20841, 0.20905, 0.21014, 0.21196, 0.21494, 0.21973, 0.22729", \
           "0.20781, 0.20783, 0.20787, 0.20797, 0.20819, 0.20863, 0.20949, 0.21106, 0.2138, 0.21837, 0.22575", \
           "0.20884, 0.20877, 0.20869, 0.2086, 0.20857, 0.20869, 0.20916, 0.2103, 0.2126, 0.21678, 0.22382", \
           "0.21143, 0.21123, 0.21096, 0.21061, 0.2102, 0.20982, 0.20967, 0.2101, 0.21166, 0.21513, 0.22156", \
-          "0.21669, 0.21632, 0.2158, 0.21507, 0.21414, 0.21304, 0.21195, 0.21126, 0.2116, 0.21385, 0.21918", \
-          "0.22606, 0.22549, 0.22465, 0.22347, 0.22185, 0.21981, 0.21742, 0.21512, 0.21359, 0.21387, 0.21732", \
-          "0.24172, 0.24092, 0.23974, 0.23801, 0.2356, 0.23239, 0.22834, 0.22385, 0.21962, 0.21686, 0.21725", \
-          "0.25481, 0.25387, 0.25247, 0.25042, 0.2475, 0.24354, 0.23839, 0.23237, 0.22616, 0.22104, 0.21892", \
-          "0.27158, 0.2705, 0.26889, 0.26652, 0.2631, 0.25836, 0.25204, 0.24434, 0.23586, 0.22794, 0.22267", \
-          "0.28613, 0.28496, 0.28321, 0.2806, 0.27683, 0.27154, 0.26436, 0.25541, 0.24518, 0.23499, 0.22709", \
-          "0.30341, 0.30215, 0.30025, 0.29742, 0.2933, 0.28746, 0.27942, 0.26916, 0.25707, 0.24437, 0.23345", \
-          "0.33292, 0.33154, 0.32946, 0.32633, 0.32173, 0.31514, 0.3059, 0.29378, 0.27892, 0.26238, 0.24661", \
-          "0.36964, 0.36815, 0.3659, 0.3625, 0.35746, 0.35016, 0.33975, 0.32578, 0.30808, 0.28739, 0.26613" \
+          "0.21669, 0.21632, 0.2158, 0.21507, 0.21413, 0.21304, 0.21195, 0.21126, 0.2116, 0.21385, 0.21917", \
+          "0.22606, 0.22549, 0.22465, 0.22347, 0.22185, 0.2198, 0.21742, 0.21512, 0.21359, 0.21386, 0.21732", \
+          "0.24172, 0.24092, 0.23974, 0.23801, 0.2356, 0.23238, 0.22834, 0.22384, 0.21961, 0.21685, 0.21724", \
+          "0.25481, 0.25386, 0.25247, 0.25042, 0.2475, 0.24354, 0.23839, 0.23236, 0.22615, 0.22104, 0.21891", \
+          "0.27158, 0.2705, 0.26889, 0.26651, 0.26309, 0.25836, 0.25203, 0.24433, 0.23586, 0.22793, 0.22267", \
+          "0.28613, 0.28496, 0.28321, 0.2806, 0.27682, 0.27154, 0.26436, 0.2554, 0.24518, 0.23498, 0.22708", \
+          "0.3034, 0.30214, 0.30025, 0.29742, 0.29329, 0.28745, 0.27941, 0.26916, 0.25706, 0.24436, 0.23345", \
+          "0.33292, 0.33154, 0.32946, 0.32633, 0.32173, 0.31514, 0.3059, 0.29377, 0.27892, 0.26237, 0.24661", \
+          "0.36963, 0.36814, 0.36589, 0.36249, 0.35745, 0.35015, 0.33975, 0.32578, 0.30807, 0.28738, 0.26612" \
           );
         }
         fall_power (power_template_16x11) {
           index_1 ("5, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480, 554, 640, 784, 960");
           index_2 ("0.15674, 0.242, 0.373, 0.576, 0.889, 1.37, 2.12, 3.27, 5.04, 7.78, 12");
           values ( \
-          "-0.027183, -0.027064, -0.026879, -0.026594, -0.026152, -0.025473, -0.024411, -0.022779, -0.020265, -0.01637, -0.010367", \
+          "-0.027183, -0.027064, -0.02688, -0.026594, -0.026153, -0.025473, -0.024411, -0.02278, -0.020265, -0.01637, -0.010368", \
           "-0.02761, -0.027495, -0.027318, -0.027041, -0.026612, -0.025946, -0.024899, -0.023283, -0.020783, -0.016899, -0.010906", \
-          "-0.028231, -0.028133, -0.027979, -0.027735, -0.027347, -0.026732, -0.025741, -0.024183, -0.021735, -0.017897, -0.01194", \
-          "-0.028692, -0.028647, -0.02857, -0.02843, -0.028181, -0.027736, -0.026942, -0.025587, -0.023333, -0.019665, -0.013844", \
-          "-0.028446, -0.028457, -0.028459, -0.028432, -0.028333, -0.028077, -0.027507, -0.026391, -0.024371, -0.020912, -0.015264", \
-          "-0.02736, -0.027456, -0.027582, -0.027733, -0.027874, -0.027929, -0.027736, -0.027034, -0.025432, -0.022357, -0.017033", \
-          "-0.024734, -0.024953, -0.02526, -0.025671, -0.026175, -0.026708, -0.027117, -0.0271, -0.026213, -0.023821, -0.019089", \
-          "-0.019472, -0.019855, -0.020406, -0.021176, -0.022191, -0.023419, -0.024734, -0.025796, -0.026088, -0.024875, -0.021206", \
-          "-0.010168, -0.01075, -0.011599, -0.012816, -0.014483, -0.016629, -0.019192, -0.021816, -0.023913, -0.024603, -0.022742", \
-          "0.0053208, 0.0045158, 0.0033271, 0.0015934, -0.00084616, -0.0041175, -0.0082832, -0.013026, -0.017729, -0.02135, -0.022449", \
-          "0.018232, 0.017293, 0.015899, 0.013849, 0.010926, 0.0069317, 0.001699, -0.0045197, -0.011134, -0.01703, -0.020555", \
-          "0.034766, 0.033695, 0.032098, 0.029731, 0.026319, 0.021578, 0.015214, 0.0073777, -0.0014189, -0.01003, -0.016587", \
-          "0.049104, 0.047943, 0.046206, 0.043619, 0.039864, 0.03459, 0.027403, 0.018354, 0.0078652, -0.0029349, -0.012038", \
-          "0.066114, 0.064867, 0.062994, 0.060192, 0.056098, 0.050293, 0.04227, 0.031964, 0.01967, 0.0064556, -0.0055581", \
-          "0.095166, 0.093803, 0.09175, 0.088662, 0.084111, 0.077582, 0.068395, 0.056291, 0.041329, 0.024401, 0.0077088", \
-          "0.1313, 0.12983, 0.12761, 0.12426, 0.11928, 0.11207, 0.10176, 0.087872, 0.070162, 0.04923, 0.02723" \
+          "-0.028231, -0.028133, -0.027979, -0.027735, -0.027347, -0.026732, -0.025742, -0.024183, -0.021736, -0.017897, -0.01194", \
+          "-0.028693, -0.028648, -0.02857, -0.028431, -0.028181, -0.027736, -0.026942, -0.025587, -0.023334, -0.019665, -0.013844", \
+          "-0.028446, -0.028457, -0.028459, -0.028432, -0.028333, -0.028077, -0.027507, -0.026391, -0.024372, -0.020913, -0.015265", \
+          "-0.02736, -0.027456, -0.027582, -0.027733, -0.027875, -0.027929, -0.027736, -0.027035, -0.025432, -0.022358, -0.017033", \
+          "-0.024734, -0.024953, -0.02526, -0.025671, -0.026176, -0.026709, -0.027117, -0.0271, -0.026213, -0.023822, -0.01909", \
+          "-0.019472, -0.019855, -0.020406, -0.021176, -0.022191, -0.023419, -0.024734, -0.025796, -0.026088, -0.024875, -0.021207", \
+          "-0.010168, -0.01075, -0.0116, -0.012817, -0.014484, -0.016629, -0.019193, -0.021816, -0.023914, -0.024604, -0.022743", \
+          "0.0053204, 0.0045153, 0.0033267, 0.0015929, -0.00084664, -0.004118, -0.0082838, -0.013027, -0.01773, -0.021351, -0.02245", \
+          "0.018231, 0.017293, 0.015899, 0.013848, 0.010926, 0.0069311, 0.0016983, -0.0045204, -0.011135, -0.017031, -0.020556", \
+          "0.034765, 0.033695, 0.032098, 0.029731, 0.026318, 0.021577, 0.015214, 0.0073769, -0.0014197, -0.010031, -0.016588", \
+          "0.049103, 0.047943, 0.046206, 0.043619, 0.039863, 0.034589, 0.027402, 0.018353, 0.0078643, -0.002936, -0.01204", \
+          "0.066113, 0.064866, 0.062993, 0.060191, 0.056097, 0.050292, 0.042269, 0.031963, 0.019669, 0.0064544, -0.0055595", \
+          "0.095165, 0.093803, 0.091749, 0.088661, 0.08411, 0.077581, 0.068394, 0.05629, 0.041328, 0.024399, 0.0077072", \
+          "0.13129, 0.12983, 0.12761, 0.12426, 0.11928, 0.11207, 0.10176, 0.08787, 0.07016, 0.049229, 0.027229" \
           );
         }
       }
@@ -433,44 +434,44 @@
           index_1 ("5, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480, 554, 640, 784, 960");
           index_2 ("0.15674, 0.242, 0.373, 0.576, 0.889, 1.37, 2.12, 3.27, 5.04, 7.78, 12");
           values ( \
-          "0.24528, 0.24539, 0.24557, 0.24584, 0.24626, 0.24691, 0.24793, 0.24949, 0.2519, 0.25562, 0.26136", \
+          "0.24528, 0.24539, 0.24557, 0.24584, 0.24626, 0.24691, 0.24793, 0.24949, 0.25189, 0.25562, 0.26136", \
           "0.24493, 0.24504, 0.24521, 0.24547, 0.24588, 0.24652, 0.24752, 0.24907, 0.25146, 0.25517, 0.2609", \
-          "0.24446, 0.24455, 0.2447, 0.24493, 0.2453, 0.24589, 0.24683, 0.24832, 0.25066, 0.25433, 0.26003", \
-          "0.24427, 0.24431, 0.24439, 0.24452, 0.24475, 0.24517, 0.24593, 0.24722, 0.24937, 0.25287, 0.25844", \
-          "0.24474, 0.24472, 0.24472, 0.24474, 0.24483, 0.24506, 0.2456, 0.24665, 0.24858, 0.25188, 0.25727", \
-          "0.24611, 0.24601, 0.24589, 0.24573, 0.24559, 0.24552, 0.24569, 0.24634, 0.24785, 0.25078, 0.25586", \
-          "0.24911, 0.2489, 0.24859, 0.24819, 0.24768, 0.24715, 0.24673, 0.24672, 0.24753, 0.24979, 0.25429", \
-          "0.25488, 0.2545, 0.25396, 0.2532, 0.2522, 0.25099, 0.24968, 0.24862, 0.24828, 0.24939, 0.25285", \
-          "0.26484, 0.26427, 0.26343, 0.26224, 0.26061, 0.2585, 0.25597, 0.25338, 0.25128, 0.25053, 0.25223", \
-          "0.28121, 0.28042, 0.27926, 0.27756, 0.27517, 0.27196, 0.26788, 0.26322, 0.25858, 0.25497, 0.25378", \
-          "0.29477, 0.29386, 0.29249, 0.29048, 0.28762, 0.28371, 0.27858, 0.27248, 0.26597, 0.26014, 0.25658", \
-          "0.31209, 0.31104, 0.30948, 0.30716, 0.30382, 0.29918, 0.29295, 0.28527, 0.27663, 0.26815, 0.26163", \
-          "0.32707, 0.32594, 0.32424, 0.32171, 0.31803, 0.31287, 0.30583, 0.29697, 0.28668, 0.27606, 0.26706", \
-          "0.34482, 0.3436, 0.34177, 0.33903, 0.33502, 0.32935, 0.32149, 0.3114, 0.29935, 0.28638, 0.27453", \
-          "0.3751, 0.37377, 0.37176, 0.36874, 0.36429, 0.3579, 0.34892, 0.33707, 0.32242, 0.30582, 0.28941", \
-          "0.41272, 0.41128, 0.40911, 0.40583, 0.40097, 0.39391, 0.38383, 0.37024, 0.35291, 0.3324, 0.31081" \
+          "0.24446, 0.24455, 0.2447, 0.24493, 0.2453, 0.24589, 0.24683, 0.24832, 0.25066, 0.25433, 0.26002", \
+          "0.24427, 0.24431, 0.24439, 0.24452, 0.24475, 0.24517, 0.24593, 0.24722, 0.24937, 0.25287, 0.25843", \
+          "0.24473, 0.24472, 0.24472, 0.24474, 0.24483, 0.24506, 0.2456, 0.24665, 0.24857, 0.25187, 0.25727", \
+          "0.24611, 0.24601, 0.24588, 0.24573, 0.24558, 0.24552, 0.24569, 0.24634, 0.24785, 0.25078, 0.25585", \
+          "0.24911, 0.24889, 0.24859, 0.24818, 0.24768, 0.24715, 0.24673, 0.24671, 0.24753, 0.24979, 0.25429", \
+          "0.25487, 0.2545, 0.25396, 0.2532, 0.2522, 0.25099, 0.24968, 0.24861, 0.24828, 0.24939, 0.25285", \
+          "0.26484, 0.26427, 0.26343, 0.26224, 0.2606, 0.2585, 0.25597, 0.25338, 0.25128, 0.25053, 0.25223", \
+          "0.28121, 0.28042, 0.27926, 0.27756, 0.27517, 0.27196, 0.26788, 0.26321, 0.25857, 0.25496, 0.25377", \
+          "0.29477, 0.29385, 0.29249, 0.29048, 0.28762, 0.28371, 0.27858, 0.27248, 0.26597, 0.26014, 0.25658", \
+          "0.31208, 0.31104, 0.30947, 0.30716, 0.30382, 0.29918, 0.29295, 0.28526, 0.27663, 0.26815, 0.26163", \
+          "0.32707, 0.32593, 0.32423, 0.3217, 0.31803, 0.31287, 0.30583, 0.29697, 0.28668, 0.27606, 0.26705", \
+          "0.34482, 0.3436, 0.34177, 0.33903, 0.33502, 0.32934, 0.32149, 0.3114, 0.29935, 0.28637, 0.27453", \
+          "0.3751, 0.37376, 0.37176, 0.36874, 0.36429, 0.3579, 0.34891, 0.33706, 0.32241, 0.30581, 0.2894", \
+          "0.41271, 0.41128, 0.40911, 0.40583, 0.40096, 0.39391, 0.38383, 0.37024, 0.3529, 0.33239, 0.3108" \
           );
         }
         fall_power (power_template_16x11) {
           index_1 ("5, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480, 554, 640, 784, 960");
           index_2 ("0.15674, 0.242, 0.373, 0.576, 0.889, 1.37, 2.12, 3.27, 5.04, 7.78, 12");
           values ( \
-          "-0.023972, -0.023871, -0.023716, -0.023476, -0.023105, -0.022534, -0.021641, -0.020269, -0.018155, -0.014879, -0.0098314", \
-          "-0.024342, -0.024246, -0.024097, -0.023865, -0.023504, -0.022945, -0.022065, -0.020707, -0.018605, -0.015339, -0.0103", \
-          "-0.024877, -0.024795, -0.024667, -0.024463, -0.02414, -0.023625, -0.022795, -0.021488, -0.019432, -0.016207, -0.011199", \
-          "-0.025259, -0.025224, -0.025163, -0.025052, -0.02485, -0.024485, -0.023829, -0.0227, -0.020816, -0.01774, -0.012852", \
-          "-0.025021, -0.025035, -0.025044, -0.025033, -0.024963, -0.024765, -0.024306, -0.023389, -0.02171, -0.018819, -0.014084", \
-          "-0.024035, -0.024124, -0.024243, -0.024387, -0.02453, -0.024606, -0.024479, -0.023927, -0.022616, -0.020064, -0.015614", \
-          "-0.02168, -0.021878, -0.022156, -0.02253, -0.022992, -0.02349, -0.023893, -0.023944, -0.023264, -0.021313, -0.017385", \
-          "-0.016984, -0.017327, -0.017819, -0.01851, -0.019422, -0.020532, -0.021734, -0.022736, -0.023096, -0.022184, -0.019193", \
-          "-0.0087022, -0.0092201, -0.0099764, -0.011061, -0.012548, -0.014467, -0.016769, -0.019147, -0.021098, -0.021863, -0.020465", \
-          "0.0050649, 0.0043504, 0.0032953, 0.0017556, -0.00041253, -0.0033234, -0.007038, -0.011284, -0.015531, -0.01888, -0.020091", \
-          "0.016533, 0.015701, 0.014465, 0.012646, 0.010052, 0.0065038, 0.0018488, -0.0036982, -0.0096298, -0.014984, -0.018333", \
-          "0.031214, 0.030266, 0.028851, 0.026753, 0.023727, 0.019521, 0.013869, 0.0068963, -0.00095833, -0.0087051, -0.014727", \
-          "0.043942, 0.042915, 0.041376, 0.039084, 0.035756, 0.031081, 0.024703, 0.016661, 0.0073157, -0.0023606, -0.010627", \
-          "0.059041, 0.057936, 0.056278, 0.053797, 0.05017, 0.045027, 0.037913, 0.028763, 0.017826, 0.006022, -0.0048089", \
-          "0.084824, 0.083618, 0.0818, 0.079067, 0.075038, 0.069256, 0.061116, 0.050382, 0.037093, 0.022016, 0.0070617", \
-          "0.11688, 0.11559, 0.11362, 0.11066, 0.10625, 0.099868, 0.090739, 0.078433, 0.062722, 0.044117, 0.024484" \
+          "-0.023972, -0.023871, -0.023716, -0.023476, -0.023105, -0.022534, -0.021641, -0.020269, -0.018155, -0.01488, -0.0098318", \
+          "-0.024342, -0.024246, -0.024097, -0.023865, -0.023504, -0.022945, -0.022065, -0.020707, -0.018605, -0.01534, -0.0103", \
+          "-0.024877, -0.024795, -0.024667, -0.024464, -0.02414, -0.023625, -0.022795, -0.021488, -0.019433, -0.016207, -0.011199", \
+          "-0.025259, -0.025224, -0.025163, -0.025052, -0.02485, -0.024485, -0.023829, -0.022701, -0.020816, -0.01774, -0.012853", \
+          "-0.025021, -0.025035, -0.025045, -0.025033, -0.024963, -0.024765, -0.024306, -0.023389, -0.021711, -0.01882, -0.014084", \
+          "-0.024035, -0.024125, -0.024243, -0.024388, -0.024531, -0.024606, -0.024479, -0.023927, -0.022616, -0.020064, -0.015614", \
+          "-0.02168, -0.021878, -0.022156, -0.02253, -0.022993, -0.02349, -0.023893, -0.023944, -0.023264, -0.021314, -0.017386", \
+          "-0.016984, -0.017327, -0.01782, -0.01851, -0.019423, -0.020533, -0.021735, -0.022737, -0.023096, -0.022184, -0.019194", \
+          "-0.0087025, -0.0092205, -0.0099767, -0.011061, -0.012548, -0.014467, -0.016769, -0.019148, -0.021098, -0.021864, -0.020466", \
+          "0.0050644, 0.00435, 0.0032948, 0.0017551, -0.00041303, -0.0033239, -0.0070386, -0.011285, -0.015532, -0.018881, -0.020092", \
+          "0.016532, 0.0157, 0.014464, 0.012645, 0.010051, 0.0065031, 0.0018481, -0.0036989, -0.0096306, -0.014984, -0.018334", \
+          "0.031213, 0.030265, 0.02885, 0.026752, 0.023727, 0.01952, 0.013869, 0.0068955, -0.00095923, -0.0087061, -0.014728", \
+          "0.043942, 0.042914, 0.041375, 0.039084, 0.035756, 0.03108, 0.024702, 0.016661, 0.0073147, -0.0023617, -0.010628", \
+          "0.05904, 0.057935, 0.056277, 0.053796, 0.05017, 0.045026, 0.037912, 0.028762, 0.017825, 0.0060208, -0.0048103", \
+          "0.084823, 0.083617, 0.081799, 0.079066, 0.075037, 0.069255, 0.061115, 0.050381, 0.037092, 0.022014, 0.0070601", \
+          "0.11688, 0.11558, 0.11362, 0.11065, 0.10625, 0.099866, 0.090738, 0.078432, 0.062721, 0.044115, 0.024483" \
           );
         }
       }
@@ -580,38 +581,38 @@
           "0.28216, 0.28212, 0.28208, 0.28208, 0.28218, 0.28249, 0.28319, 0.28451, 0.28681, 0.29062, 0.29669", \
           "0.28356, 0.28342, 0.28324, 0.28305, 0.2829, 0.28292, 0.2833, 0.28431, 0.28633, 0.2899, 0.29579", \
           "0.28621, 0.28593, 0.28556, 0.2851, 0.28459, 0.28417, 0.28403, 0.28452, 0.28605, 0.2892, 0.29475", \
-          "0.29082, 0.29037, 0.28975, 0.28893, 0.28794, 0.28688, 0.28598, 0.28563, 0.28634, 0.28875, 0.29369", \
-          "0.29842, 0.29778, 0.29687, 0.29562, 0.29401, 0.29211, 0.29013, 0.28854, 0.28793, 0.28908, 0.29294", \
-          "0.31021, 0.30937, 0.30815, 0.30643, 0.30412, 0.30122, 0.29786, 0.29455, 0.292, 0.29117, 0.2932", \
-          "0.32811, 0.32707, 0.32555, 0.32335, 0.3203, 0.31629, 0.3113, 0.3058, 0.30056, 0.29675, 0.29585", \
-          "0.34229, 0.34114, 0.33946, 0.33699, 0.33352, 0.32883, 0.32283, 0.31588, 0.30874, 0.30267, 0.29939", \
-          "0.35992, 0.35868, 0.35684, 0.35412, 0.35024, 0.34491, 0.33786, 0.32938, 0.32013, 0.31141, 0.3052", \
-          "0.37491, 0.37361, 0.37166, 0.36878, 0.36463, 0.35885, 0.35108, 0.34148, 0.33063, 0.31981, 0.31117", \
-          "0.39245, 0.39109, 0.38906, 0.38602, 0.38161, 0.3754, 0.36692, 0.35619, 0.34365, 0.33056, 0.31915", \
-          "0.42203, 0.4206, 0.41844, 0.4152, 0.41046, 0.40368, 0.39424, 0.38193, 0.36698, 0.35043, 0.33463", \
-          "0.45839, 0.45689, 0.45463, 0.45121, 0.44617, 0.43888, 0.42853, 0.41472, 0.39733, 0.37713, 0.35642" \
+          "0.29082, 0.29037, 0.28975, 0.28893, 0.28794, 0.28688, 0.28598, 0.28563, 0.28634, 0.28874, 0.29369", \
+          "0.29842, 0.29778, 0.29687, 0.29562, 0.29401, 0.29211, 0.29013, 0.28854, 0.28792, 0.28908, 0.29293", \
+          "0.31021, 0.30936, 0.30815, 0.30643, 0.30411, 0.30121, 0.29786, 0.29455, 0.292, 0.29116, 0.2932", \
+          "0.32811, 0.32707, 0.32555, 0.32335, 0.3203, 0.31628, 0.3113, 0.3058, 0.30056, 0.29675, 0.29585", \
+          "0.34228, 0.34114, 0.33945, 0.33699, 0.33351, 0.32883, 0.32282, 0.31587, 0.30873, 0.30267, 0.29939", \
+          "0.35991, 0.35867, 0.35683, 0.35412, 0.35024, 0.3449, 0.33786, 0.32938, 0.32012, 0.31141, 0.3052", \
+          "0.3749, 0.3736, 0.37166, 0.36878, 0.36462, 0.35885, 0.35108, 0.34148, 0.33062, 0.31981, 0.31116", \
+          "0.39245, 0.39109, 0.38905, 0.38602, 0.3816, 0.3754, 0.36691, 0.35618, 0.34365, 0.33055, 0.31915", \
+          "0.42203, 0.42059, 0.41843, 0.4152, 0.41045, 0.40368, 0.39423, 0.38193, 0.36697, 0.35042, 0.33463", \
+          "0.45838, 0.45688, 0.45462, 0.45121, 0.44616, 0.43887, 0.42853, 0.41471, 0.39732, 0.37712, 0.35641" \
           );
         }
         fall_power (power_template_16x11) {
           index_1 ("5, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480, 554, 640, 784, 960");
           index_2 ("0.15674, 0.242, 0.373, 0.576, 0.889, 1.37, 2.12, 3.27, 5.04, 7.78, 12");
           values ( \
-          "-0.02234, -0.022253, -0.02212, -0.021913, -0.021594, -0.021103, -0.020338, -0.019163, -0.017355, -0.014553, -0.010236", \
-          "-0.022754, -0.022669, -0.022537, -0.022333, -0.022018, -0.021533, -0.020774, -0.019607, -0.017805, -0.015011, -0.010701", \
-          "-0.023457, -0.023376, -0.023252, -0.023058, -0.022758, -0.022291, -0.021556, -0.020417, -0.018645, -0.015879, -0.011594", \
-          "-0.0244, -0.024337, -0.024239, -0.024082, -0.023833, -0.023436, -0.022789, -0.021752, -0.020089, -0.017431, -0.013242", \
-          "-0.024774, -0.024731, -0.024662, -0.024548, -0.02436, -0.024045, -0.023503, -0.02259, -0.021064, -0.018541, -0.014475", \
-          "-0.024759, -0.024751, -0.024733, -0.024694, -0.024612, -0.02444, -0.024085, -0.023396, -0.022117, -0.019846, -0.016013", \
-          "-0.023841, -0.023888, -0.023954, -0.024038, -0.024131, -0.024199, -0.024163, -0.023863, -0.023023, -0.021209, -0.017806", \
-          "-0.021098, -0.021233, -0.021428, -0.021704, -0.022074, -0.022528, -0.023012, -0.023362, -0.023278, -0.022273, -0.019654", \
-          "-0.015147, -0.015404, -0.015784, -0.016335, -0.017108, -0.018132, -0.019404, -0.020765, -0.021899, -0.022246, -0.020987", \
-          "-0.0037789, -0.0041984, -0.0048229, -0.0057448, -0.0070652, -0.0088806, -0.011274, -0.014126, -0.017127, -0.019644, -0.020668", \
-          "0.0064912, 0.005961, 0.0051685, 0.0039909, 0.0022879, -8.8874e-05, -0.0032951, -0.00726, -0.011705, -0.015967, -0.018907", \
-          "0.020309, 0.019659, 0.018685, 0.017229, 0.015105, 0.012105, 0.0079789, 0.002727, -0.0034352, -0.0098435, -0.015225", \
-          "0.032721, 0.031983, 0.030874, 0.02921, 0.026772, 0.023298, 0.018465, 0.012204, 0.004661, -0.0035241, -0.010992", \
-          "0.047824, 0.046996, 0.045748, 0.04387, 0.041104, 0.037135, 0.031552, 0.024204, 0.015143, 0.0049529, -0.0049371", \
-          "0.074301, 0.073345, 0.0719, 0.069718, 0.066483, 0.061798, 0.055117, 0.046144, 0.034754, 0.021393, 0.0075318", \
-          "0.10805, 0.10697, 0.10533, 0.10285, 0.099145, 0.093741, 0.085939, 0.075271, 0.061382, 0.044491, 0.026017" \
+          "-0.02234, -0.022253, -0.02212, -0.021913, -0.021594, -0.021103, -0.020338, -0.019164, -0.017355, -0.014553, -0.010237", \
+          "-0.022754, -0.022669, -0.022537, -0.022333, -0.022018, -0.021533, -0.020774, -0.019607, -0.017806, -0.015011, -0.010701", \
+          "-0.023457, -0.023376, -0.023252, -0.023058, -0.022758, -0.022291, -0.021557, -0.020417, -0.018645, -0.01588, -0.011595", \
+          "-0.024401, -0.024337, -0.024239, -0.024082, -0.023833, -0.023436, -0.022789, -0.021752, -0.020089, -0.017431, -0.013243", \
+          "-0.024774, -0.024731, -0.024662, -0.024549, -0.024361, -0.024045, -0.023504, -0.022591, -0.021064, -0.018541, -0.014475", \
+          "-0.024759, -0.024751, -0.024733, -0.024694, -0.024612, -0.02444, -0.024086, -0.023397, -0.022118, -0.019847, -0.016013", \
+          "-0.023841, -0.023888, -0.023954, -0.024038, -0.024131, -0.0242, -0.024164, -0.023863, -0.023023, -0.021209, -0.017806", \
+          "-0.021099, -0.021233, -0.021428, -0.021704, -0.022074, -0.022528, -0.023013, -0.023362, -0.023279, -0.022274, -0.019655", \
+          "-0.015148, -0.015405, -0.015784, -0.016336, -0.017108, -0.018132, -0.019404, -0.020766, -0.0219, -0.022247, -0.020988", \
+          "-0.0037794, -0.0041989, -0.0048234, -0.0057454, -0.0070657, -0.0088812, -0.011274, -0.014127, -0.017128, -0.019645, -0.020669", \
+          "0.0064906, 0.0059604, 0.0051678, 0.0039903, 0.0022872, -8.9565e-05, -0.0032958, -0.0072608, -0.011706, -0.015968, -0.018908", \
+          "0.020308, 0.019659, 0.018684, 0.017228, 0.015105, 0.012104, 0.0079781, 0.0027261, -0.0034362, -0.0098446, -0.015226", \
+          "0.03272, 0.031982, 0.030873, 0.02921, 0.026771, 0.023297, 0.018464, 0.012203, 0.0046599, -0.0035253, -0.010993", \
+          "0.047823, 0.046995, 0.045747, 0.043869, 0.041103, 0.037134, 0.031551, 0.024203, 0.015141, 0.0049515, -0.0049387", \
+          "0.0743, 0.073344, 0.071899, 0.069717, 0.066482, 0.061797, 0.055116, 0.046142, 0.034752, 0.021392, 0.0075301", \
+          "0.10805, 0.10696, 0.10533, 0.10284, 0.099144, 0.09374, 0.085937, 0.07527, 0.061381, 0.044489, 0.026015" \
           );
         }
       }

@@ -8,40 +8,40 @@
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
-    cell_leakage_power : 15718;
+    cell_leakage_power : 15717;
     leakage_power () {
       when : "!A & !B & !C";
-      value : 3501.5;
+      value : 3499;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & !B & C";
-      value : 5556.4;
-      related_pg_pin : VDD;
-    }
-    leakage_power () {
-      when : "!A & B & !C";
       value : 5556.6;
       related_pg_pin : VDD;
     }
     leakage_power () {
+      when : "!A & B & !C";
+      value : 5557.1;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
       when : "!A & B & C";
-      value : 13543;
+      value : 13540;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B & !C";
-      value : 5537;
+      value : 5536.3;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B & C";
-      value : 13329;
+      value : 13331;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B & !C";
-      value : 13232;
+      value : 13230;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -63,11 +63,11 @@
         when : "!B & !C";
         rise_power (passive_power_template_8) {
           index_1 ("3.8, 10, 20, 40, 80, 160, 320, 480");
-          values ("-0.063527, -0.06337, -0.063186, -0.06293, -0.062568, -0.062143, -0.061786, -0.061642");
+          values ("-0.063527, -0.06337, -0.063186, -0.06293, -0.062568, -0.062143, -0.061785, -0.061641");
         }
         fall_power (passive_power_template_8) {
           index_1 ("3.8, 10, 20, 40, 80, 160, 320, 480");
-          values ("0.077905, 0.077798, 0.077671, 0.077476, 0.077088, 0.076294, 0.074687, 0.073101");
+          values ("0.077905, 0.077798, 0.077672, 0.077477, 0.077089, 0.076296, 0.07469, 0.073105");
         }
       }
       internal_power () {
@@ -75,11 +75,11 @@
         when : "!B & C";
         rise_power (passive_power_template_8) {
           index_1 ("3.8, 10, 20, 40, 80, 160, 320, 480");
-          values ("-0.063094, -0.062985, -0.062856, -0.062699, -0.062489, -0.062264, -0.062054, -0.061904");
+          values ("-0.063094, -0.062985, -0.062856, -0.062699, -0.06249, -0.062264, -0.062055, -0.061906");
         }
         fall_power (passive_power_template_8) {
           index_1 ("3.8, 10, 20, 40, 80, 160, 320, 480");
-          values ("0.077702, 0.077536, 0.077331, 0.076972, 0.076267, 0.07486, 0.072122, 0.06979");
+          values ("0.077702, 0.077536, 0.077331, 0.076972, 0.076267, 0.07486, 0.072122, 0.069789");
         }
       }
       internal_power () {
@@ -87,11 +87,11 @@
         when : "B & !C";
         rise_power (passive_power_template_8) {
           index_1 ("3.8, 10, 20, 40, 80, 160, 320, 480");
-          values ("-0.0091419, -0.0088542, -0.0085205, -0.0080329, -0.0073611, -0.0065469, -0.0057983, -0.00545");
+          values ("-0.0091418, -0.008854, -0.0085203, -0.0080327, -0.0073608, -0.0065463, -0.0057974, -0.0054486");
         }
         fall_power (passive_power_template_8) {
           index_1 ("3.8, 10, 20, 40, 80, 160, 320, 480");
-          values ("0.07778, 0.07762, 0.077426, 0.077081, 0.076375, 0.074921, 0.071956, 0.069015");
+          values ("0.07778, 0.07762, 0.077426, 0.077081, 0.076374, 0.074921, 0.071956, 0.069015");
         }
       }
     }
@@ -109,11 +109,11 @@
         when : "!A & !C";
         rise_power (passive_power_template_8) {
           index_1 ("3.8, 10, 20, 40, 80, 160, 320, 480");
-          values ("-0.048521, -0.048563, -0.048658, -0.048893, -0.049378, -0.050338, -0.052243, -0.054137");
+          values ("-0.048521, -0.048564, -0.048658, -0.048893, -0.049378, -0.050338, -0.052243, -0.054137");
         }
         fall_power (passive_power_template_8) {
           index_1 ("3.8, 10, 20, 40, 80, 160, 320, 480");
-          values ("0.048256, 0.048225, 0.048229, 0.048329, 0.048751, 0.050089, 0.053189, 0.056143");
+          values ("0.048257, 0.048225, 0.048229, 0.048329, 0.048752, 0.050091, 0.053191, 0.056146");
         }
       }
       internal_power () {
@@ -121,11 +121,11 @@
         when : "!A & C";
         rise_power (passive_power_template_8) {
           index_1 ("3.8, 10, 20, 40, 80, 160, 320, 480");
-          values ("-0.048021, -0.048026, -0.048025, -0.048033, -0.048018, -0.047916, -0.047614, -0.047254");
+          values ("-0.048021, -0.048026, -0.048025, -0.048033, -0.048017, -0.047916, -0.047613, -0.047252");
         }
         fall_power (passive_power_template_8) {
           index_1 ("3.8, 10, 20, 40, 80, 160, 320, 480");
-          values ("0.053911, 0.051559, 0.050819, 0.05053, 0.050609, 0.051112, 0.052262, 0.053442");
+          values ("0.05391, 0.051559, 0.050819, 0.05053, 0.05061, 0.051112, 0.052262, 0.053442");
         }
       }
       internal_power () {
@@ -133,11 +133,11 @@
         when : "A & !C";
         rise_power (passive_power_template_8) {
           index_1 ("3.8, 10, 20, 40, 80, 160, 320, 480");
-          values ("-0.050013, -0.050229, -0.050573, -0.051209, -0.052105, -0.052777, -0.052759, -0.052602");
+          values ("-0.050013, -0.050228, -0.050573, -0.051209, -0.052105, -0.052777, -0.052758, -0.052601");
         }
         fall_power (passive_power_template_8) {
           index_1 ("3.8, 10, 20, 40, 80, 160, 320, 480");
-          values ("0.063752, 0.064047, 0.064466, 0.065074, 0.065529, 0.065045, 0.062766, 0.060538");
+          values ("0.063752, 0.064048, 0.064466, 0.065074, 0.065529, 0.065045, 0.062767, 0.060539");
         }
       }
     }
@@ -155,11 +155,11 @@
         when : "!A & !B";
         rise_power (passive_power_template_8) {
           index_1 ("3.8, 10, 20, 40, 80, 160, 320, 480");
-          values ("-0.04734, -0.047331, -0.047337, -0.047388, -0.047479, -0.047581, -0.04761, -0.047547");
+          values ("-0.04734, -0.047331, -0.047337, -0.047388, -0.047479, -0.047581, -0.04761, -0.047546");
         }
         fall_power (passive_power_template_8) {
           index_1 ("3.8, 10, 20, 40, 80, 160, 320, 480");
-          values ("0.048067, 0.047683, 0.047583, 0.047611, 0.047807, 0.048228, 0.048864, 0.049344");
+          values ("0.048067, 0.047684, 0.047583, 0.047612, 0.047808, 0.048229, 0.048866, 0.049347");
         }
       }
       internal_power () {
@@ -167,11 +167,11 @@
         when : "!A & B";
         rise_power (passive_power_template_8) {
           index_1 ("3.8, 10, 20, 40, 80, 160, 320, 480");
-          values ("-0.047215, -0.047204, -0.047188, -0.047181, -0.04715, -0.047038, -0.046747, -0.046406");
+          values ("-0.047215, -0.047203, -0.047188, -0.04718, -0.047149, -0.047037, -0.046746, -0.046404");
         }
         fall_power (passive_power_template_8) {
           index_1 ("3.8, 10, 20, 40, 80, 160, 320, 480");
-          values ("0.052862, 0.050806, 0.050108, 0.049927, 0.050185, 0.050931, 0.052367, 0.053707");
+          values ("0.052862, 0.050806, 0.050108, 0.049926, 0.050184, 0.050931, 0.052366, 0.053707");
         }
       }
       internal_power () {
@@ -179,17 +179,18 @@
         when : "A & !B";
         rise_power (passive_power_template_8) {
           index_1 ("3.8, 10, 20, 40, 80, 160, 320, 480");
-          values ("-0.047717, -0.047741, -0.047783, -0.047867, -0.047942, -0.047897, -0.047609, -0.047251");
+          values ("-0.047717, -0.047741, -0.047783, -0.047867, -0.047943, -0.047898, -0.04761, -0.047253");
         }
         fall_power (passive_power_template_8) {
           index_1 ("3.8, 10, 20, 40, 80, 160, 320, 480");
-          values ("0.050418, 0.049391, 0.049166, 0.049296, 0.049783, 0.050631, 0.051995, 0.053238");
+          values ("0.050418, 0.049391, 0.049166, 0.049296, 0.049784, 0.050631, 0.051996, 0.053239");
         }
       }
     }
     pin (Y) {
       direction : output;
       function : "!(A * B * C)";
+      max_capacitance : 12;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       timing () {
@@ -276,17 +277,17 @@
           index_1 ("3.8, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480");
           index_2 ("0.167, 0.393, 0.923, 1.42, 2.17, 3.33, 5.1, 7.82, 12");
           values ( \
-          "0.22723, 0.22709, 0.22689, 0.22675, 0.22656, 0.22631, 0.22594, 0.2254, 0.22457", \
+          "0.22723, 0.22709, 0.22689, 0.22675, 0.22656, 0.22631, 0.22594, 0.2254, 0.22458", \
           "0.22807, 0.22751, 0.22679, 0.2264, 0.22602, 0.2256, 0.22511, 0.22448, 0.22359", \
           "0.2338, 0.23217, 0.23003, 0.22893, 0.22791, 0.22697, 0.22608, 0.22515, 0.22406", \
-          "0.25473, 0.2506, 0.24468, 0.24145, 0.23843, 0.23572, 0.2334, 0.23139, 0.2295", \
-          "0.27741, 0.27132, 0.26207, 0.25675, 0.25164, 0.24696, 0.24297, 0.23963, 0.23676", \
+          "0.25473, 0.2506, 0.24468, 0.24145, 0.23843, 0.23572, 0.2334, 0.23139, 0.22951", \
+          "0.27741, 0.27132, 0.26208, 0.25675, 0.25164, 0.24696, 0.24297, 0.23963, 0.23676", \
           "0.31374, 0.30528, 0.29159, 0.28324, 0.27487, 0.26695, 0.26008, 0.25435, 0.24963", \
-          "0.36971, 0.35861, 0.3395, 0.32707, 0.31399, 0.30105, 0.28942, 0.27954, 0.27149", \
-          "0.45427, 0.44045, 0.41519, 0.39767, 0.37827, 0.35801, 0.33888, 0.32204, 0.3081", \
-          "0.57751, 0.56113, 0.52955, 0.50633, 0.4792, 0.44921, 0.41926, 0.39155, 0.36778", \
-          "0.75702, 0.73836, 0.70069, 0.67148, 0.63561, 0.59361, 0.54898, 0.5052, 0.46571", \
-          "0.89602, 0.87619, 0.83525, 0.80263, 0.76149, 0.71172, 0.65688, 0.60105, 0.54895", \
+          "0.36971, 0.35862, 0.3395, 0.32707, 0.31399, 0.30106, 0.28942, 0.27955, 0.27149", \
+          "0.45427, 0.44045, 0.41519, 0.39768, 0.37827, 0.35801, 0.33888, 0.32205, 0.3081", \
+          "0.57751, 0.56114, 0.52955, 0.50633, 0.4792, 0.44922, 0.41926, 0.39155, 0.36778", \
+          "0.75702, 0.73836, 0.70069, 0.67148, 0.63561, 0.59362, 0.54899, 0.5052, 0.46572", \
+          "0.89602, 0.8762, 0.83526, 0.80263, 0.76149, 0.71172, 0.65688, 0.60105, 0.54895", \
           "1.0668, 1.046, 1.002, 0.96617, 0.9198, 0.86198, 0.79595, 0.72613, 0.65855" \
           );
         }
@@ -294,18 +295,18 @@
           index_1 ("3.8, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480");
           index_2 ("0.167, 0.393, 0.923, 1.42, 2.17, 3.33, 5.1, 7.82, 12");
           values ( \
-          "-0.023958, -0.023967, -0.023712, -0.023377, -0.022823, -0.021927, -0.02053, -0.018363, -0.015018", \
+          "-0.023958, -0.023967, -0.023712, -0.023377, -0.022823, -0.021926, -0.02053, -0.018363, -0.015018", \
           "-0.024761, -0.025597, -0.026168, -0.026169, -0.025874, -0.025173, -0.023916, -0.021846, -0.018567", \
-          "-0.018917, -0.02158, -0.024282, -0.025246, -0.025741, -0.02566, -0.024858, -0.023112, -0.020057", \
-          "0.0045367, -0.0017479, -0.0096339, -0.01334, -0.016287, -0.018276, -0.019079, -0.018522, -0.016313", \
-          "0.029209, 0.020456, 0.0083506, 0.0020751, -0.0033789, -0.0076418, -0.010313, -0.011201, -0.010051", \
-          "0.067511, 0.056048, 0.038667, 0.028791, 0.019541, 0.011589, 0.0057099, 0.0022287, 0.0014125", \
-          "0.12489, 0.11069, 0.08725, 0.072725, 0.058134, 0.044556, 0.033431, 0.025463, 0.021097", \
-          "0.20968, 0.19289, 0.16299, 0.14291, 0.12133, 0.099694, 0.080408, 0.06496, 0.054339", \
-          "0.33133, 0.31227, 0.2761, 0.25003, 0.22018, 0.18805, 0.15712, 0.13006, 0.10906", \
+          "-0.018917, -0.02158, -0.024281, -0.025246, -0.025741, -0.02566, -0.024858, -0.023111, -0.020057", \
+          "0.0045368, -0.0017478, -0.0096337, -0.01334, -0.016287, -0.018276, -0.019079, -0.018522, -0.016313", \
+          "0.02921, 0.020456, 0.0083508, 0.0020753, -0.0033788, -0.0076416, -0.010312, -0.0112, -0.010051", \
+          "0.067511, 0.056048, 0.038667, 0.028791, 0.019541, 0.011589, 0.0057101, 0.002229, 0.0014129", \
+          "0.12489, 0.11069, 0.087251, 0.072726, 0.058134, 0.044557, 0.033431, 0.025463, 0.021098", \
+          "0.20968, 0.19289, 0.16299, 0.14291, 0.12133, 0.099695, 0.080409, 0.06496, 0.05434", \
+          "0.33133, 0.31227, 0.2761, 0.25003, 0.22018, 0.18805, 0.15712, 0.13007, 0.10906", \
           "0.50671, 0.48574, 0.44382, 0.4117, 0.37276, 0.32794, 0.28143, 0.23736, 0.19981", \
-          "0.6418, 0.6199, 0.57498, 0.5395, 0.49519, 0.4423, 0.38508, 0.32833, 0.27757", \
-          "0.80736, 0.78464, 0.73704, 0.69843, 0.64888, 0.58771, 0.51884, 0.44747, 0.38054" \
+          "0.6418, 0.6199, 0.57498, 0.5395, 0.49519, 0.4423, 0.38508, 0.32834, 0.27757", \
+          "0.80736, 0.78464, 0.73704, 0.69843, 0.64888, 0.58771, 0.51884, 0.44748, 0.38054" \
           );
         }
       }
@@ -389,33 +390,33 @@
           index_1 ("3.8, 10, 20, 40, 80, 113, 160, 226, 320, 392, 480");
           index_2 ("0.167, 0.393, 0.923, 1.42, 2.17, 3.33, 5.1, 7.82, 12");
           values ( \
-          "0.26684, 0.26678, 0.26673, 0.26674, 0.26679, 0.26691, 0.26713, 0.26751, 0.26813", \
-          "0.26967, 0.2692, 0.26852, 0.26815, 0.26784, 0.26764, 0.2676, 0.26778, 0.26825", \
-          "0.27804, 0.2766, 0.2743, 0.27293, 0.2716, 0.27043, 0.26956, 0.26907, 0.26903", \
+          "0.26684, 0.26678, 0.26673, 0.26674, 0.26679, 0.2669, 0.26713, 0.26751, 0.26813", \
+          "0.26967, 0.2692, 0.26852, 0.26815, 0.26784, 0.26764, 0.2676, 0.26778, 0.26824", \
+          "0.27804, 0.2766, 0.2743, 0.27293, 0.2716, 0.27043, 0.26956, 0.26906, 0.26902", \
           "0.30303, 0.29947, 0.2933, 0.28927, 0.28505, 0.28092, 0.27734, 0.27454, 0.27268", \
-          "0.36772, 0.36082, 0.34776, 0.33838, 0.32767, 0.31615, 0.30503, 0.29521, 0.28736", \
+          "0.36772, 0.36082, 0.34776, 0.33838, 0.32766, 0.31615, 0.30503, 0.29521, 0.28735", \
           "0.42727, 0.41847, 0.40113, 0.38807, 0.37248, 0.35486, 0.33688, 0.32007, 0.30578", \
-          "0.51613, 0.50546, 0.48364, 0.46647, 0.44508, 0.41962, 0.39212, 0.36482, 0.34015", \
+          "0.51613, 0.50546, 0.48364, 0.46647, 0.44507, 0.41962, 0.39212, 0.36481, 0.34014", \
           "0.64463, 0.63227, 0.60618, 0.58484, 0.55721, 0.52268, 0.48321, 0.4415, 0.40135", \
-          "0.83092, 0.81709, 0.78715, 0.76185, 0.72795, 0.68366, 0.63018, 0.57005, 0.50821", \
-          "0.97483, 0.96028, 0.92836, 0.90095, 0.86357, 0.8136, 0.75146, 0.67909, 0.60172", \
-          "1.1515, 1.1363, 1.1026, 1.0733, 1.0327, 0.97721, 0.90634, 0.82102, 0.72626" \
+          "0.83092, 0.81709, 0.78715, 0.76185, 0.72795, 0.68366, 0.63018, 0.57004, 0.50821", \
+          "0.97483, 0.96028, 0.92836, 0.90094, 0.86357, 0.8136, 0.75145, 0.67908, 0.60172", \
+          "1.1515, 1.1363, 1.1026, 1.0733, 1.0327, 0.9772, 0.90634, 0.82101, 0.72626" \
           );
         }
         fall_power (power_template_11x9) {
           index_1 ("3.8, 10, 20, 40, 80, 113, 160, 226, 320, 392, 480");
           index_2 ("0.167, 0.393, 0.923, 1.42, 2.17, 3.33, 5.1, 7.82, 12");
           values ( \
-          "-0.022955, -0.022919, -0.022717, -0.022473, -0.022069, -0.021412, -0.020385, -0.018787, -0.016317", \
-          "-0.022695, -0.023131, -0.023501, -0.023526, -0.023347, -0.022872, -0.021981, -0.02048, -0.018078", \
-          "-0.017463, -0.019085, -0.021027, -0.021847, -0.022365, -0.02247, -0.022023, -0.020849, -0.018679", \
-          "0.0034345, -0.00095949, -0.0070892, -0.010273, -0.013012, -0.015076, -0.016208, -0.016239, -0.014945", \
-          "0.064121, 0.054924, 0.040184, 0.031327, 0.022655, 0.014817, 0.0086341, 0.0044879, 0.0026412", \
-          "0.12222, 0.1101, 0.089341, 0.075964, 0.06208, 0.04868, 0.037216, 0.028471, 0.022928", \
+          "-0.022955, -0.02292, -0.022718, -0.022473, -0.022069, -0.021413, -0.020385, -0.018788, -0.016318", \
+          "-0.022695, -0.023131, -0.023501, -0.023526, -0.023348, -0.022872, -0.021981, -0.02048, -0.018079", \
+          "-0.017463, -0.019085, -0.021027, -0.021847, -0.022365, -0.02247, -0.022023, -0.02085, -0.018679", \
+          "0.0034344, -0.00095957, -0.0070893, -0.010273, -0.013012, -0.015076, -0.016208, -0.01624, -0.014945", \
+          "0.064121, 0.054924, 0.040184, 0.031327, 0.022654, 0.014817, 0.0086339, 0.0044877, 0.0026409", \
+          "0.12222, 0.1101, 0.089341, 0.075964, 0.06208, 0.04868, 0.037215, 0.028471, 0.022928", \
           "0.2103, 0.19517, 0.16759, 0.14858, 0.12768, 0.10616, 0.086395, 0.069937, 0.057861", \
           "0.33895, 0.32098, 0.28641, 0.26106, 0.2316, 0.19931, 0.16753, 0.13903, 0.11606", \
           "0.52657, 0.50607, 0.46475, 0.43278, 0.39363, 0.34801, 0.29998, 0.25365, 0.21327", \
-          "0.67194, 0.65015, 0.6052, 0.56945, 0.52445, 0.47023, 0.41088, 0.3512, 0.29683", \
+          "0.67194, 0.65015, 0.6052, 0.56945, 0.52445, 0.47023, 0.41088, 0.35119, 0.29683", \
           "0.85063, 0.8277, 0.77943, 0.74007, 0.68929, 0.62614, 0.55439, 0.4792, 0.40768" \
           );
         }
@@ -503,14 +504,14 @@
           "0.31581, 0.31573, 0.31562, 0.31557, 0.31555, 0.31556, 0.31563, 0.31578, 0.31604", \
           "0.31872, 0.31818, 0.31736, 0.3169, 0.31648, 0.31614, 0.31591, 0.31583, 0.31592", \
           "0.32766, 0.32603, 0.32341, 0.32183, 0.32027, 0.31885, 0.3177, 0.31687, 0.3164", \
-          "0.35471, 0.35072, 0.34379, 0.33925, 0.33447, 0.32975, 0.32558, 0.32218, 0.31968", \
+          "0.35471, 0.35072, 0.34379, 0.33925, 0.33447, 0.32976, 0.32558, 0.32218, 0.31968", \
           "0.42523, 0.41751, 0.4029, 0.3924, 0.38038, 0.36743, 0.35486, 0.34364, 0.33446", \
           "0.49028, 0.48045, 0.46107, 0.44647, 0.42902, 0.40926, 0.38905, 0.37004, 0.35369", \
           "0.58744, 0.57553, 0.55116, 0.53197, 0.50806, 0.47958, 0.44876, 0.41805, 0.39013", \
-          "0.72803, 0.71423, 0.68511, 0.66128, 0.63041, 0.59182, 0.54765, 0.50089, 0.45573", \
-          "0.9319, 0.91648, 0.88306, 0.85482, 0.81696, 0.76749, 0.70771, 0.64043, 0.5711", \
+          "0.72803, 0.71423, 0.68511, 0.66128, 0.63041, 0.59182, 0.54765, 0.5009, 0.45573", \
+          "0.93191, 0.91648, 0.88306, 0.85482, 0.81696, 0.76749, 0.70772, 0.64043, 0.5711", \
           "1.0894, 1.0732, 1.0376, 1.007, 0.96525, 0.90945, 0.84002, 0.7591, 0.67246", \
-          "1.2828, 1.2658, 1.2283, 1.1955, 1.1502, 1.0883, 1.0091, 0.91378, 0.80777" \
+          "1.2828, 1.2658, 1.2283, 1.1955, 1.1502, 1.0883, 1.0091, 0.91379, 0.80777" \
           );
         }
         fall_power (power_template_11x9) {
@@ -519,15 +520,15 @@
           values ( \
           "-0.023365, -0.0233, -0.023109, -0.022904, -0.022576, -0.022047, -0.021219, -0.01993, -0.017935", \
           "-0.023244, -0.023405, -0.023548, -0.023532, -0.023381, -0.023009, -0.022308, -0.021116, -0.019192", \
-          "-0.018905, -0.019703, -0.020834, -0.021396, -0.021802, -0.021937, -0.021655, -0.02079, -0.019108", \
-          "-0.00026614, -0.0028326, -0.006894, -0.0092791, -0.011533, -0.01342, -0.014644, -0.01499, -0.014224", \
-          "0.058098, 0.051695, 0.040629, 0.03344, 0.025943, 0.018703, 0.012565, 0.0080422, 0.0055067", \
-          "0.1169, 0.1077, 0.091072, 0.079722, 0.067352, 0.05477, 0.043389, 0.034148, 0.027706", \
-          "0.20892, 0.19646, 0.17292, 0.15603, 0.13678, 0.11615, 0.09637, 0.079129, 0.065744", \
+          "-0.018905, -0.019703, -0.020834, -0.021395, -0.021802, -0.021937, -0.021655, -0.02079, -0.019108", \
+          "-0.00026608, -0.0028326, -0.006894, -0.0092791, -0.011533, -0.01342, -0.014644, -0.01499, -0.014224", \
+          "0.058098, 0.051695, 0.04063, 0.03344, 0.025943, 0.018703, 0.012565, 0.0080424, 0.0055069", \
+          "0.1169, 0.1077, 0.091072, 0.079722, 0.067353, 0.05477, 0.04339, 0.034148, 0.027707", \
+          "0.20892, 0.19646, 0.17292, 0.15603, 0.13678, 0.11615, 0.09637, 0.079129, 0.065745", \
           "0.34677, 0.33088, 0.29958, 0.27602, 0.24794, 0.21625, 0.18406, 0.15416, 0.12912", \
           "0.55159, 0.53231, 0.4929, 0.4619, 0.42331, 0.37744, 0.328, 0.27909, 0.23525", \
-          "0.71194, 0.69081, 0.64679, 0.61133, 0.56614, 0.51084, 0.44915, 0.38581, 0.32676", \
-          "0.91016, 0.88733, 0.83892, 0.79909, 0.7472, 0.6819, 0.60658, 0.52631, 0.44847" \
+          "0.71194, 0.69081, 0.64679, 0.61133, 0.56615, 0.51084, 0.44915, 0.38581, 0.32676", \
+          "0.91016, 0.88733, 0.83892, 0.79909, 0.74721, 0.6819, 0.60658, 0.52631, 0.44847" \
           );
         }
       }

@@ -8,10 +8,10 @@
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
-    cell_leakage_power : 2378;
+    cell_leakage_power : 2377.9;
     leakage_power () {
       when : "!A & !B";
-      value : 1386;
+      value : 1385.7;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -76,6 +76,7 @@
     pin (Y) {
       direction : output;
       function : "!(A + B)";
+      max_capacitance : 12;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       timing () {
@@ -173,10 +174,10 @@
           "0.1691, 0.16801, 0.16721, 0.16628, 0.16531, 0.16451, 0.1641, 0.16436, 0.1656, 0.16827", \
           "0.17573, 0.17398, 0.17265, 0.17101, 0.16917, 0.16739, 0.16597, 0.16528, 0.16571, 0.16772", \
           "0.18677, 0.1842, 0.18217, 0.17957, 0.17648, 0.17322, 0.1702, 0.16792, 0.16692, 0.16775", \
-          "0.20452, 0.20099, 0.19811, 0.1943, 0.18955, 0.18421, 0.17878, 0.17396, 0.17054, 0.16927", \
+          "0.20452, 0.20099, 0.19811, 0.1943, 0.18955, 0.18422, 0.17878, 0.17396, 0.17054, 0.16927", \
           "0.23162, 0.22709, 0.22328, 0.21809, 0.21134, 0.20334, 0.1946, 0.18602, 0.17877, 0.17398", \
-          "0.27241, 0.26688, 0.26213, 0.25547, 0.24651, 0.23534, 0.22236, 0.20858, 0.19558, 0.18511", \
-          "0.30456, 0.29849, 0.29321, 0.28571, 0.27542, 0.26227, 0.24647, 0.229, 0.21164, 0.19657", \
+          "0.27241, 0.26688, 0.26213, 0.25547, 0.24651, 0.23535, 0.22236, 0.20858, 0.19558, 0.18511", \
+          "0.30456, 0.29849, 0.29321, 0.28571, 0.27542, 0.26227, 0.24647, 0.22901, 0.21164, 0.19657", \
           "0.34444, 0.33787, 0.3321, 0.3238, 0.3122, 0.29705, 0.27826, 0.25669, 0.23421, 0.21347", \
           "0.41791, 0.41071, 0.4043, 0.39494, 0.3816, 0.36363, 0.34048, 0.31253, 0.28157, 0.25077" \
           );
@@ -190,11 +191,11 @@
           "-0.026394, -0.026796, -0.026996, -0.02712, -0.02708, -0.02677, -0.026054, -0.024743, -0.022551, -0.019053", \
           "-0.021338, -0.022671, -0.023534, -0.024424, -0.025194, -0.02565, -0.025604, -0.024836, -0.023059, -0.019861", \
           "-0.01587, -0.017931, -0.019354, -0.020939, -0.0225, -0.023757, -0.024457, -0.024325, -0.023053, -0.020231", \
-          "-0.007089, -0.010028, -0.012173, -0.014704, -0.017412, -0.01991, -0.021833, -0.022801, -0.022439, -0.020317", \
-          "0.006492, 0.002579, -0.00041743, -0.0041326, -0.0083786, -0.012665, -0.016481, -0.019263, -0.020481, -0.019625", \
-          "0.027079, 0.022164, 0.018239, 0.013154, 0.0069971, 0.00030678, -0.0062678, -0.011897, -0.015763, -0.017145", \
-          "0.057163, 0.051309, 0.046464, 0.039944, 0.031644, 0.02203, 0.011799, 0.0020584, -0.0059406, -0.011051", \
-          "0.10107, 0.094374, 0.08867, 0.080745, 0.070206, 0.05729, 0.042551, 0.02725, 0.013142, 0.0020671", \
+          "-0.0070889, -0.010028, -0.012173, -0.014704, -0.017412, -0.01991, -0.021833, -0.022801, -0.022439, -0.020317", \
+          "0.0064921, 0.0025791, -0.00041741, -0.0041326, -0.0083786, -0.012665, -0.016481, -0.019263, -0.020481, -0.019625", \
+          "0.027079, 0.022165, 0.018239, 0.013154, 0.0069971, 0.00030682, -0.0062677, -0.011897, -0.015763, -0.017145", \
+          "0.057163, 0.051309, 0.046464, 0.039944, 0.031644, 0.02203, 0.011799, 0.0020584, -0.0059405, -0.011051", \
+          "0.10107, 0.094374, 0.08867, 0.080746, 0.070206, 0.05729, 0.042551, 0.02725, 0.013142, 0.0020672", \
           "0.1351, 0.12798, 0.12182, 0.11313, 0.10132, 0.086414, 0.068764, 0.049599, 0.030916, 0.015056", \
           "0.17694, 0.16944, 0.16288, 0.15348, 0.14046, 0.12359, 0.10292, 0.079525, 0.055533, 0.0338", \
           "0.25338, 0.24543, 0.23836, 0.22808, 0.21349, 0.19395, 0.16897, 0.13912, 0.10645, 0.074389" \
@@ -289,14 +290,14 @@
           "0.13322, 0.13326, 0.13336, 0.13356, 0.13395, 0.1346, 0.13567, 0.13736, 0.14001, 0.14413", \
           "0.13439, 0.13406, 0.13391, 0.13386, 0.13399, 0.13442, 0.1353, 0.13685, 0.1394, 0.14344", \
           "0.13874, 0.13755, 0.13679, 0.13602, 0.1354, 0.13512, 0.13538, 0.13643, 0.1386, 0.14236", \
-          "0.14354, 0.14167, 0.14039, 0.13898, 0.13762, 0.1366, 0.13617, 0.13663, 0.13832, 0.14174", \
+          "0.14354, 0.14167, 0.14039, 0.13898, 0.13762, 0.1366, 0.13617, 0.13663, 0.13833, 0.14174", \
           "0.15129, 0.1486, 0.14665, 0.14437, 0.14195, 0.13978, 0.13821, 0.13765, 0.1385, 0.14127", \
           "0.16333, 0.15974, 0.157, 0.15362, 0.14978, 0.14594, 0.14262, 0.14038, 0.13977, 0.14136", \
           "0.18163, 0.17712, 0.17352, 0.16886, 0.16325, 0.15719, 0.15131, 0.14643, 0.14336, 0.14287", \
           "0.20843, 0.20304, 0.19859, 0.1926, 0.185, 0.17623, 0.16696, 0.15826, 0.15137, 0.14742", \
-          "0.24757, 0.2414, 0.23615, 0.22887, 0.21919, 0.20735, 0.1939, 0.18005, 0.16749, 0.15802", \
+          "0.24757, 0.2414, 0.23615, 0.22887, 0.21919, 0.20735, 0.19391, 0.18005, 0.16749, 0.15802", \
           "0.31524, 0.30833, 0.30229, 0.29364, 0.28166, 0.26615, 0.24721, 0.22585, 0.20413, 0.18477", \
-          "0.38346, 0.37612, 0.36961, 0.36014, 0.3467, 0.32872, 0.30578, 0.27845, 0.24866, 0.21974" \
+          "0.38346, 0.37612, 0.36961, 0.36014, 0.3467, 0.32872, 0.30578, 0.27845, 0.24867, 0.21974" \
           );
         }
         fall_power (power_template_12x10) {
@@ -305,15 +306,15 @@
           values ( \
           "-0.029384, -0.029087, -0.028794, -0.02833, -0.027596, -0.026463, -0.024712, -0.022006, -0.017825, -0.011386", \
           "-0.029197, -0.029046, -0.028844, -0.028471, -0.027822, -0.026761, -0.025068, -0.022406, -0.018256, -0.011839", \
-          "-0.027965, -0.028203, -0.028254, -0.028153, -0.02777, -0.026944, -0.025444, -0.022931, -0.018891, -0.012551", \
-          "-0.023372, -0.024518, -0.025214, -0.025859, -0.026266, -0.026187, -0.025339, -0.023356, -0.01972, -0.013672", \
+          "-0.027965, -0.028203, -0.028254, -0.028153, -0.02777, -0.026944, -0.025444, -0.022931, -0.01889, -0.012551", \
+          "-0.023372, -0.024518, -0.025214, -0.025859, -0.026266, -0.026187, -0.025339, -0.023356, -0.019719, -0.013672", \
           "-0.018322, -0.020176, -0.021418, -0.022741, -0.023918, -0.02462, -0.024498, -0.023135, -0.019991, -0.01431", \
           "-0.010156, -0.012866, -0.014812, -0.017056, -0.019351, -0.021261, -0.022332, -0.022041, -0.019783, -0.014784", \
-          "0.0025265, -0.0011322, -0.0039081, -0.0073062, -0.011099, -0.014752, -0.017669, -0.019144, -0.018425, -0.01466", \
-          "0.021801, 0.017167, 0.013486, 0.0087529, 0.003098, -0.0028976, -0.0085012, -0.012752, -0.014613, -0.013028", \
-          "0.050014, 0.044464, 0.039886, 0.033755, 0.026012, 0.017168, 0.0080015, -0.00025467, -0.0061436, -0.0081927", \
-          "0.091224, 0.084857, 0.079443, 0.071943, 0.062018, 0.049956, 0.036396, 0.022723, 0.010881, 0.003021", \
-          "0.16248, 0.15533, 0.14908, 0.14015, 0.1278, 0.11188, 0.09255, 0.070989, 0.049516, 0.03127", \
+          "0.0025265, -0.0011321, -0.0039081, -0.0073062, -0.011099, -0.014752, -0.017669, -0.019144, -0.018425, -0.01466", \
+          "0.021801, 0.017167, 0.013486, 0.0087529, 0.003098, -0.0028975, -0.0085011, -0.012751, -0.014613, -0.013028", \
+          "0.050014, 0.044464, 0.039886, 0.033755, 0.026012, 0.017168, 0.0080015, -0.00025462, -0.0061436, -0.0081926", \
+          "0.091224, 0.084857, 0.079443, 0.071943, 0.062018, 0.049956, 0.036396, 0.022723, 0.010881, 0.0030211", \
+          "0.16248, 0.15533, 0.14908, 0.14015, 0.1278, 0.11188, 0.09255, 0.070989, 0.049517, 0.031271", \
           "0.2343, 0.2267, 0.21996, 0.21017, 0.19629, 0.17777, 0.15424, 0.12639, 0.096456, 0.068149" \
           );
         }

@@ -8,10 +8,10 @@
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
-    cell_leakage_power : 361.74;
+    cell_leakage_power : 361.77;
     leakage_power () {
       when : "!A & !B";
-      value : 179.27;
+      value : 179.41;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -76,6 +76,7 @@
     pin (Y) {
       direction : output;
       function : "!(A + B)";
+      max_capacitance : 12;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       timing () {
@@ -206,16 +207,16 @@
           "-0.02472, -0.024713, -0.024698, -0.024664, -0.024589, -0.024436, -0.024136, -0.023591, -0.022648, -0.021077, -0.018553", \
           "-0.024571, -0.024599, -0.024634, -0.024669, -0.024687, -0.02465, -0.024488, -0.024091, -0.023292, -0.021851, -0.019433", \
           "-0.023906, -0.023987, -0.024098, -0.024242, -0.024409, -0.024564, -0.024635, -0.024493, -0.023952, -0.022748, -0.02053", \
-          "-0.022293, -0.02245, -0.022672, -0.022978, -0.023368, -0.023819, -0.02426, -0.024541, -0.024441, -0.023658, -0.021806", \
+          "-0.022293, -0.02245, -0.022673, -0.022978, -0.023368, -0.023819, -0.02426, -0.024541, -0.024441, -0.023658, -0.021806", \
           "-0.019057, -0.019315, -0.019688, -0.020214, -0.02092, -0.021799, -0.0228, -0.023746, -0.024375, -0.024319, -0.023123", \
-          "-0.01333, -0.013711, -0.014269, -0.015071, -0.016179, -0.017624, -0.019396, -0.021306, -0.023047, -0.024166, -0.024085", \
-          "-0.0037942, -0.0043126, -0.0050791, -0.0062003, -0.0077848, -0.0099251, -0.012685, -0.015903, -0.019252, -0.02218, -0.023925", \
-          "0.0041565, 0.0035557, 0.0026625, 0.0013458, -0.00053679, -0.0031232, -0.0065418, -0.01067, -0.015199, -0.01953, -0.022773", \
-          "0.014339, 0.013657, 0.012638, 0.011126, 0.0089418, 0.0058946, 0.0017782, -0.0033483, -0.009224, -0.01523, -0.020344", \
-          "0.02317, 0.022432, 0.021327, 0.01968, 0.017283, 0.013907, 0.0092824, 0.0034079, -0.0035117, -0.010869, -0.017554", \
-          "0.033647, 0.032856, 0.031667, 0.029886, 0.027281, 0.023578, 0.018437, 0.011787, 0.0037534, -0.0050938, -0.013574", \
-          "0.051542, 0.050679, 0.049379, 0.047422, 0.044535, 0.040384, 0.034526, 0.026766, 0.017086, 0.0059469, -0.0054202", \
-          "0.073796, 0.072869, 0.071467, 0.069346, 0.066198, 0.061624, 0.055074, 0.046214, 0.034838, 0.021229, 0.0065863" \
+          "-0.013331, -0.013711, -0.014269, -0.015071, -0.016179, -0.017624, -0.019396, -0.021306, -0.023048, -0.024166, -0.024085", \
+          "-0.0037943, -0.0043126, -0.0050792, -0.0062003, -0.0077848, -0.0099251, -0.012685, -0.015903, -0.019252, -0.02218, -0.023925", \
+          "0.0041564, 0.0035556, 0.0026624, 0.0013458, -0.00053683, -0.0031233, -0.0065418, -0.01067, -0.015199, -0.01953, -0.022773", \
+          "0.014339, 0.013657, 0.012638, 0.011126, 0.0089418, 0.0058946, 0.0017782, -0.0033483, -0.009224, -0.015231, -0.020344", \
+          "0.02317, 0.022432, 0.021327, 0.01968, 0.017283, 0.013907, 0.0092824, 0.0034079, -0.0035118, -0.010869, -0.017554", \
+          "0.033647, 0.032856, 0.031667, 0.029886, 0.027281, 0.023578, 0.018437, 0.011787, 0.0037533, -0.0050939, -0.013574", \
+          "0.051541, 0.050679, 0.049379, 0.047422, 0.044535, 0.040384, 0.034526, 0.026766, 0.017086, 0.0059468, -0.0054203", \
+          "0.073796, 0.072869, 0.071466, 0.069346, 0.066198, 0.061624, 0.055074, 0.046213, 0.034838, 0.021229, 0.0065861" \
           );
         }
       }
@@ -320,7 +321,7 @@
           index_2 ("0.15674, 0.242, 0.373, 0.576, 0.889, 1.37, 2.12, 3.27, 5.04, 7.78, 12");
           values ( \
           "0.13271, 0.13276, 0.13285, 0.13299, 0.1332, 0.13353, 0.13404, 0.13482, 0.13603, 0.13791, 0.14079", \
-          "0.13243, 0.13248, 0.13256, 0.1327, 0.1329, 0.13322, 0.13372, 0.1345, 0.1357, 0.13756, 0.14045", \
+          "0.13243, 0.13248, 0.13256, 0.1327, 0.1329, 0.13322, 0.13372, 0.1345, 0.1357, 0.13756, 0.14044", \
           "0.132, 0.13205, 0.13212, 0.13223, 0.13241, 0.1327, 0.13317, 0.13391, 0.13507, 0.13691, 0.13977", \
           "0.13163, 0.13165, 0.13167, 0.13172, 0.13181, 0.132, 0.13235, 0.13297, 0.13402, 0.13575, 0.13853", \
           "0.1317, 0.13168, 0.13166, 0.13164, 0.13164, 0.13172, 0.13193, 0.1324, 0.13331, 0.13492, 0.1376", \
@@ -333,8 +334,8 @@
           "0.16782, 0.16716, 0.16617, 0.16471, 0.1626, 0.15966, 0.15569, 0.15077, 0.14516, 0.1395, 0.13481", \
           "0.17612, 0.1754, 0.17433, 0.17274, 0.17042, 0.16716, 0.16269, 0.15704, 0.15041, 0.14343, 0.13721", \
           "0.18597, 0.1852, 0.18405, 0.18232, 0.1798, 0.17622, 0.17125, 0.16484, 0.15712, 0.14868, 0.14071", \
-          "0.2028, 0.20197, 0.20071, 0.19881, 0.19601, 0.19199, 0.18632, 0.17883, 0.1695, 0.15882, 0.14803", \
-          "0.22375, 0.22286, 0.2215, 0.21944, 0.21639, 0.21195, 0.20561, 0.19704, 0.18606, 0.17296, 0.15897" \
+          "0.2028, 0.20197, 0.2007, 0.19881, 0.19601, 0.19199, 0.18632, 0.17883, 0.1695, 0.15882, 0.14803", \
+          "0.22375, 0.22285, 0.22149, 0.21944, 0.21639, 0.21195, 0.20561, 0.19704, 0.18606, 0.17296, 0.15897" \
           );
         }
         fall_power (power_template_16x11) {
@@ -347,16 +348,16 @@
           "-0.028209, -0.028143, -0.028036, -0.027859, -0.027561, -0.027063, -0.02622, -0.024835, -0.022592, -0.018999, -0.013351", \
           "-0.028288, -0.028259, -0.028206, -0.028103, -0.027906, -0.027534, -0.026841, -0.025616, -0.023528, -0.020075, -0.014543", \
           "-0.027906, -0.027935, -0.027964, -0.02798, -0.027944, -0.027779, -0.027337, -0.026388, -0.024579, -0.021383, -0.016066", \
-          "-0.026638, -0.026749, -0.026898, -0.027088, -0.027294, -0.027449, -0.027408, -0.026916, -0.025584, -0.022844, -0.017923", \
+          "-0.026638, -0.026749, -0.026899, -0.027088, -0.027294, -0.027449, -0.027408, -0.026916, -0.025585, -0.022844, -0.017923", \
           "-0.023816, -0.024036, -0.024349, -0.024778, -0.025324, -0.025943, -0.026507, -0.026735, -0.026191, -0.024236, -0.020025", \
           "-0.018575, -0.018928, -0.01944, -0.020167, -0.021149, -0.02238, -0.023777, -0.025048, -0.025708, -0.025024, -0.022018", \
           "-0.0096178, -0.010119, -0.010858, -0.01193, -0.013427, -0.01541, -0.017876, -0.020561, -0.02296, -0.024232, -0.023202", \
-          "-0.002058, -0.0026488, -0.0035242, -0.0048078, -0.0066275, -0.0090922, -0.012271, -0.01594, -0.019615, -0.022405, -0.022994", \
-          "0.0076847, 0.0070062, 0.0059951, 0.0045002, 0.002354, -0.0006091, -0.0045425, -0.0092918, -0.014423, -0.019024, -0.021637", \
-          "0.016168, 0.015429, 0.014325, 0.012683, 0.010307, 0.0069889, 0.0025056, -0.0030526, -0.0093126, -0.015375, -0.019687", \
-          "0.026258, 0.025461, 0.024266, 0.022481, 0.019879, 0.016207, 0.011166, 0.0047685, -0.0026962, -0.01037, -0.016624", \
-          "0.043533, 0.042659, 0.041344, 0.039367, 0.036462, 0.032305, 0.026488, 0.018891, 0.0096452, -0.00050734, -0.0098835", \
-          "0.065062, 0.064118, 0.062692, 0.06054, 0.057351, 0.052737, 0.046171, 0.037384, 0.026304, 0.013481, 0.00056212" \
+          "-0.002058, -0.0026488, -0.0035243, -0.0048079, -0.0066275, -0.0090923, -0.012271, -0.015941, -0.019615, -0.022405, -0.022994", \
+          "0.0076847, 0.0070061, 0.0059951, 0.0045002, 0.0023539, -0.00060916, -0.0045426, -0.0092918, -0.014423, -0.019025, -0.021637", \
+          "0.016168, 0.015429, 0.014324, 0.012683, 0.010307, 0.0069888, 0.0025056, -0.0030527, -0.0093127, -0.015375, -0.019688", \
+          "0.026258, 0.025461, 0.024266, 0.022481, 0.019879, 0.016207, 0.011166, 0.0047684, -0.0026963, -0.01037, -0.016625", \
+          "0.043533, 0.042659, 0.041344, 0.039367, 0.036462, 0.032305, 0.026488, 0.018891, 0.0096451, -0.00050745, -0.0098836", \
+          "0.065062, 0.064118, 0.062692, 0.06054, 0.057351, 0.052737, 0.046171, 0.037384, 0.026304, 0.013481, 0.00056199" \
           );
         }
       }

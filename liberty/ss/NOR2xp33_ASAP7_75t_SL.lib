@@ -11,7 +11,7 @@
     cell_leakage_power : 15135;
     leakage_power () {
       when : "!A & !B";
-      value : 9051.7;
+      value : 9051.6;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -76,6 +76,7 @@
     pin (Y) {
       direction : output;
       function : "!(A + B)";
+      max_capacitance : 12;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       timing () {
@@ -170,7 +171,7 @@
           "0.22571, 0.21912, 0.21428, 0.20848, 0.20202, 0.19557, 0.18954, 0.18443, 0.18035, 0.17727", \
           "0.26235, 0.25369, 0.24707, 0.23881, 0.22915, 0.21902, 0.20907, 0.20022, 0.19289, 0.1872", \
           "0.31767, 0.30688, 0.29831, 0.28718, 0.27355, 0.25846, 0.24277, 0.22806, 0.21529, 0.20499", \
-          "0.39824, 0.38546, 0.37494, 0.36081, 0.3427, 0.32157, 0.29827, 0.27508, 0.2538, 0.2358", \
+          "0.39824, 0.38546, 0.37494, 0.36081, 0.3427, 0.32157, 0.29827, 0.27508, 0.2538, 0.23581", \
           "0.51555, 0.50098, 0.48865, 0.47157, 0.44878, 0.42081, 0.3881, 0.35342, 0.31955, 0.28926", \
           "0.60637, 0.59089, 0.5776, 0.55891, 0.53345, 0.50135, 0.46256, 0.41989, 0.37658, 0.33642", \
           "0.71796, 0.70166, 0.68752, 0.66735, 0.63934, 0.60315, 0.55806, 0.50663, 0.45237, 0.40008" \
@@ -185,8 +186,8 @@
           "-0.020729, -0.022032, -0.022824, -0.023619, -0.024316, -0.024802, -0.025003, -0.024831, -0.024183, -0.022897", \
           "-0.0036791, -0.0071696, -0.0095002, -0.012061, -0.014624, -0.016862, -0.018609, -0.019683, -0.019986, -0.019391", \
           "0.013425, 0.0082204, 0.0045831, 0.00041568, -0.0039713, -0.0080458, -0.011516, -0.01405, -0.015512, -0.015785", \
-          "0.040036, 0.032756, 0.027432, 0.02107, 0.01403, 0.0071096, 0.00080659, -0.0042534, -0.0078031, -0.0096872", \
-          "0.080357, 0.07077, 0.063452, 0.054334, 0.043728, 0.032694, 0.022002, 0.012774, 0.005596, 0.00079512", \
+          "0.040036, 0.032756, 0.027432, 0.02107, 0.01403, 0.0071096, 0.0008066, -0.0042534, -0.0078031, -0.0096872", \
+          "0.080357, 0.07077, 0.063452, 0.054334, 0.043728, 0.032694, 0.022002, 0.012774, 0.005596, 0.00079513", \
           "0.14069, 0.12873, 0.11923, 0.10691, 0.091861, 0.075288, 0.058191, 0.042411, 0.029146, 0.01919", \
           "0.22817, 0.21397, 0.2023, 0.18663, 0.16658, 0.14325, 0.11765, 0.092397, 0.069625, 0.051076", \
           "0.35523, 0.33903, 0.32533, 0.30637, 0.28108, 0.25011, 0.214, 0.17591, 0.13908, 0.10679", \
@@ -289,7 +290,7 @@
           "0.28067, 0.27034, 0.26213, 0.25147, 0.23843, 0.22402, 0.20908, 0.19514, 0.18315, 0.1737", \
           "0.35484, 0.34259, 0.33251, 0.31897, 0.30163, 0.28142, 0.25917, 0.23708, 0.21693, 0.20009", \
           "0.4626, 0.44863, 0.43682, 0.42044, 0.3986, 0.37182, 0.34053, 0.30742, 0.27517, 0.24652", \
-          "0.54595, 0.53111, 0.51837, 0.50046, 0.47605, 0.44531, 0.40818, 0.36739, 0.32608, 0.28795", \
+          "0.54595, 0.53111, 0.51837, 0.50046, 0.47606, 0.44531, 0.40818, 0.36739, 0.32608, 0.28795", \
           "0.64833, 0.6327, 0.61914, 0.5998, 0.57296, 0.53829, 0.4951, 0.4459, 0.39408, 0.3443" \
           );
         }

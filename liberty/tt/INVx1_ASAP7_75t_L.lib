@@ -8,10 +8,10 @@
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
-    cell_leakage_power : 338.36;
+    cell_leakage_power : 338.33;
     leakage_power () {
       when : "!A";
-      value : 291.42;
+      value : 291.37;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -32,6 +32,7 @@
     pin (Y) {
       direction : output;
       function : "!A";
+      max_capacitance : 12;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       timing () {
@@ -132,7 +133,7 @@
           "-0.036109, -0.040109, -0.0454, -0.047883, -0.049669, -0.050348, -0.049488, -0.04655, -0.040802", \
           "-0.01599, -0.0221, -0.030948, -0.03564, -0.039658, -0.042405, -0.043303, -0.041765, -0.037062", \
           "0.016439, 0.0077657, -0.0058315, -0.013745, -0.021229, -0.027381, -0.031323, -0.032307, -0.029546", \
-          "0.066406, 0.05488, 0.035453, 0.023198, 0.010693, -0.00074281, -0.0097124, -0.015084, -0.015837", \
+          "0.066406, 0.05488, 0.035453, 0.023198, 0.010693, -0.0007428, -0.0097124, -0.015084, -0.015837", \
           "0.14178, 0.12731, 0.10126, 0.083585, 0.064299, 0.045137, 0.028253, 0.015518, 0.0085514", \
           "0.2515, 0.23425, 0.20139, 0.17759, 0.15002, 0.12057, 0.09223, 0.067985, 0.050659", \
           "0.41117, 0.39144, 0.352, 0.32178, 0.2848, 0.24261, 0.19872, 0.15743, 0.12353" \

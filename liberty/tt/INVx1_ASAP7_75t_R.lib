@@ -8,10 +8,10 @@
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
-    cell_leakage_power : 37.157;
+    cell_leakage_power : 37.153;
     leakage_power () {
       when : "!A";
-      value : 35.413;
+      value : 35.405;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -32,6 +32,7 @@
     pin (Y) {
       direction : output;
       function : "!A";
+      max_capacitance : 12;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       timing () {
@@ -146,7 +147,7 @@
           "-0.034306, -0.037199, -0.039505, -0.042471, -0.046014, -0.049693, -0.052881, -0.054556, -0.053532, -0.048394", \
           "-0.011763, -0.015582, -0.018734, -0.022951, -0.028297, -0.034379, -0.04058, -0.045635, -0.048066, -0.046094", \
           "0.022867, 0.018137, 0.014122, 0.0085767, 0.0012181, -0.0077223, -0.017782, -0.027528, -0.035148, -0.038284", \
-          "0.050402, 0.045175, 0.040677, 0.034368, 0.025808, 0.015074, 0.0024483, -0.010629, -0.022187, -0.029454", \
+          "0.050402, 0.045175, 0.040678, 0.034368, 0.025808, 0.015074, 0.0024483, -0.010629, -0.022187, -0.029454", \
           "0.084704, 0.079018, 0.074067, 0.067027, 0.057286, 0.044732, 0.029388, 0.012605, -0.0035722, -0.015944" \
           );
         }

@@ -32,6 +32,7 @@
     pin (Y) {
       direction : output;
       function : "!A";
+      max_capacitance : 12;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       timing () {
@@ -130,7 +131,7 @@
           "-0.048044, -0.049923, -0.052007, -0.053007, -0.052599, -0.051279, -0.048693, -0.044336", \
           "-0.022843, -0.028149, -0.03531, -0.041764, -0.043672, -0.044216, -0.043059, -0.039741", \
           "0.04823, 0.03693, 0.019217, -0.0011601, -0.0099278, -0.01645, -0.020182, -0.020593", \
-          "0.11532, 0.10033, 0.075134, 0.042928, 0.027476, 0.014644, 0.0054048, 0.00057333", \
+          "0.11532, 0.10033, 0.075134, 0.042928, 0.027477, 0.014644, 0.0054048, 0.00057333", \
           "0.21507, 0.19629, 0.16266, 0.11514, 0.089999, 0.067321, 0.048927, 0.036361", \
           "0.36054, 0.33817, 0.29577, 0.23005, 0.19192, 0.1549, 0.12212, 0.096608", \
           "0.57199, 0.54639, 0.49551, 0.40972, 0.35545, 0.29894, 0.24484, 0.1986", \

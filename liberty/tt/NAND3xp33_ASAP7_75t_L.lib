@@ -8,40 +8,40 @@
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
-    cell_leakage_power : 256.01;
+    cell_leakage_power : 256.41;
     leakage_power () {
       when : "!A & !B & !C";
-      value : 72.259;
+      value : 75.237;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & !B & C";
-      value : 112.7;
+      value : 115.78;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & !C";
-      value : 111.73;
+      value : 114.67;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & C";
-      value : 297.02;
+      value : 294.35;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B & !C";
-      value : 115.87;
+      value : 113.05;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B & C";
-      value : 282.68;
+      value : 285.63;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B & !C";
-      value : 283.95;
+      value : 280.71;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -63,11 +63,11 @@
         when : "!B & !C";
         rise_power (passive_power_template_7) {
           index_1 ("3.1, 10, 20, 40, 80, 160, 320");
-          values ("-0.086752, -0.086554, -0.08634, -0.086041, -0.08557, -0.08489, -0.084008");
+          values ("-0.086752, -0.086554, -0.08634, -0.08604, -0.085569, -0.084889, -0.084007");
         }
         fall_power (passive_power_template_7) {
           index_1 ("3.1, 10, 20, 40, 80, 160, 320");
-          values ("0.10028, 0.10022, 0.10018, 0.10017, 0.10017, 0.1002, 0.10019");
+          values ("0.10028, 0.10022, 0.10018, 0.10016, 0.10017, 0.10019, 0.10019");
         }
       }
       internal_power () {
@@ -75,11 +75,11 @@
         when : "!B & C";
         rise_power (passive_power_template_7) {
           index_1 ("3.1, 10, 20, 40, 80, 160, 320");
-          values ("-0.085841, -0.085649, -0.085442, -0.085153, -0.084688, -0.084017, -0.083162");
+          values ("-0.085842, -0.085649, -0.085443, -0.085154, -0.084689, -0.084019, -0.083165");
         }
         fall_power (passive_power_template_7) {
           index_1 ("3.1, 10, 20, 40, 80, 160, 320");
-          values ("0.10029, 0.10021, 0.10016, 0.10015, 0.10016, 0.10017, 0.10014");
+          values ("0.10029, 0.10021, 0.10016, 0.10015, 0.10016, 0.10017, 0.10013");
         }
       }
       internal_power () {
@@ -87,7 +87,7 @@
         when : "B & !C";
         rise_power (passive_power_template_7) {
           index_1 ("3.1, 10, 20, 40, 80, 160, 320");
-          values ("-0.018549, -0.018164, -0.017759, -0.017143, -0.01622, -0.014877, -0.013143");
+          values ("-0.018549, -0.018164, -0.017759, -0.017142, -0.01622, -0.014876, -0.013141");
         }
         fall_power (passive_power_template_7) {
           index_1 ("3.1, 10, 20, 40, 80, 160, 320");
@@ -109,11 +109,11 @@
         when : "!A & !C";
         rise_power (passive_power_template_7) {
           index_1 ("3.1, 10, 20, 40, 80, 160, 320");
-          values ("-0.061755, -0.061715, -0.061681, -0.061675, -0.061691, -0.061723, -0.061762");
+          values ("-0.061755, -0.061715, -0.061681, -0.061675, -0.061692, -0.061725, -0.061765");
         }
         fall_power (passive_power_template_7) {
           index_1 ("3.1, 10, 20, 40, 80, 160, 320");
-          values ("0.061837, 0.06178, 0.061727, 0.061682, 0.06167, 0.061672, 0.061666");
+          values ("0.061837, 0.061779, 0.061726, 0.061681, 0.061669, 0.06167, 0.061663");
         }
       }
       internal_power () {
@@ -121,11 +121,11 @@
         when : "!A & C";
         rise_power (passive_power_template_7) {
           index_1 ("3.1, 10, 20, 40, 80, 160, 320");
-          values ("-0.061728, -0.061694, -0.061665, -0.06166, -0.06167, -0.061679, -0.061675");
+          values ("-0.061728, -0.061694, -0.061665, -0.061659, -0.061669, -0.061679, -0.061673");
         }
         fall_power (passive_power_template_7) {
           index_1 ("3.1, 10, 20, 40, 80, 160, 320");
-          values ("0.066223, 0.063748, 0.063059, 0.062712, 0.062579, 0.062586, 0.062677");
+          values ("0.066223, 0.063747, 0.063059, 0.062711, 0.062578, 0.062585, 0.062675");
         }
       }
       internal_power () {
@@ -133,11 +133,11 @@
         when : "A & !C";
         rise_power (passive_power_template_7) {
           index_1 ("3.1, 10, 20, 40, 80, 160, 320");
-          values ("-0.061772, -0.061747, -0.061725, -0.06174, -0.06179, -0.061882, -0.062049");
+          values ("-0.061771, -0.061746, -0.061725, -0.061739, -0.061789, -0.061881, -0.062047");
         }
         fall_power (passive_power_template_7) {
           index_1 ("3.1, 10, 20, 40, 80, 160, 320");
-          values ("0.068441, 0.0687, 0.069067, 0.069731, 0.070828, 0.072374, 0.07431");
+          values ("0.068442, 0.0687, 0.069067, 0.069732, 0.070829, 0.072375, 0.074313");
         }
       }
     }
@@ -155,11 +155,11 @@
         when : "!A & !B";
         rise_power (passive_power_template_7) {
           index_1 ("3.1, 10, 20, 40, 80, 160, 320");
-          values ("-0.060774, -0.060738, -0.060706, -0.060696, -0.060705, -0.060713, -0.060723");
+          values ("-0.060774, -0.060739, -0.060706, -0.060696, -0.060706, -0.060715, -0.060726");
         }
         fall_power (passive_power_template_7) {
           index_1 ("3.1, 10, 20, 40, 80, 160, 320");
-          values ("0.060881, 0.060823, 0.060769, 0.060729, 0.060718, 0.060728, 0.060736");
+          values ("0.060881, 0.060823, 0.060769, 0.060729, 0.060717, 0.060727, 0.060733");
         }
       }
       internal_power () {
@@ -167,11 +167,11 @@
         when : "!A & B";
         rise_power (passive_power_template_7) {
           index_1 ("3.1, 10, 20, 40, 80, 160, 320");
-          values ("-0.060759, -0.060729, -0.060702, -0.060696, -0.060703, -0.060705, -0.060704");
+          values ("-0.060759, -0.060729, -0.060701, -0.060696, -0.060702, -0.060704, -0.060703");
         }
         fall_power (passive_power_template_7) {
           index_1 ("3.1, 10, 20, 40, 80, 160, 320");
-          values ("0.061828, 0.061138, 0.060991, 0.060934, 0.06095, 0.061032, 0.061176");
+          values ("0.061828, 0.061137, 0.060991, 0.060933, 0.060949, 0.06103, 0.061174");
         }
       }
       internal_power () {
@@ -179,17 +179,18 @@
         when : "A & !B";
         rise_power (passive_power_template_7) {
           index_1 ("3.1, 10, 20, 40, 80, 160, 320");
-          values ("-0.060775, -0.060746, -0.06072, -0.060719, -0.060739, -0.060767, -0.060816");
+          values ("-0.060775, -0.060746, -0.060721, -0.060719, -0.06074, -0.060768, -0.060818");
         }
         fall_power (passive_power_template_7) {
           index_1 ("3.1, 10, 20, 40, 80, 160, 320");
-          values ("0.06094, 0.060827, 0.060769, 0.060731, 0.060725, 0.060745, 0.060781");
+          values ("0.06094, 0.060827, 0.060769, 0.060732, 0.060726, 0.060746, 0.060783");
         }
       }
     }
     pin (Y) {
       direction : output;
       function : "!(A * B * C)";
+      max_capacitance : 12;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       timing () {
@@ -268,32 +269,32 @@
           index_1 ("3.1, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
           index_2 ("0.17192, 0.402, 0.614, 0.939, 1.44, 2.2, 3.36, 5.13, 7.85, 12");
           values ( \
-          "0.28516, 0.28565, 0.2861, 0.28679, 0.28787, 0.28952, 0.29205, 0.29591, 0.30185, 0.31092", \
+          "0.28516, 0.28565, 0.2861, 0.28679, 0.28788, 0.28952, 0.29205, 0.29591, 0.30185, 0.31092", \
           "0.28042, 0.28075, 0.2811, 0.28167, 0.28263, 0.28416, 0.28658, 0.29036, 0.29623, 0.30526", \
           "0.27884, 0.27876, 0.27882, 0.27906, 0.27965, 0.28082, 0.28293, 0.28644, 0.29211, 0.30098", \
-          "0.28478, 0.28357, 0.28278, 0.28199, 0.28142, 0.28143, 0.28243, 0.28499, 0.2899, 0.29819", \
+          "0.28478, 0.28357, 0.28278, 0.28199, 0.28143, 0.28143, 0.28243, 0.285, 0.2899, 0.2982", \
           "0.29452, 0.29226, 0.29067, 0.28886, 0.28709, 0.28581, 0.28556, 0.287, 0.29097, 0.29854", \
-          "0.3123, 0.30861, 0.30586, 0.30255, 0.29893, 0.29559, 0.29323, 0.2927, 0.29496, 0.30118", \
-          "0.34209, 0.3366, 0.33234, 0.32697, 0.3207, 0.31425, 0.30852, 0.30468, 0.30396, 0.30772", \
-          "0.3898, 0.3822, 0.3761, 0.36813, 0.35833, 0.34747, 0.33667, 0.32752, 0.32174, 0.32111", \
-          "0.46223, 0.45239, 0.44428, 0.43333, 0.41927, 0.40275, 0.38495, 0.36795, 0.35415, 0.34618", \
-          "0.57067, 0.55864, 0.54847, 0.53435, 0.51551, 0.49224, 0.46545, 0.43753, 0.41168, 0.39185" \
+          "0.3123, 0.30861, 0.30586, 0.30255, 0.29893, 0.29559, 0.29323, 0.2927, 0.29497, 0.30118", \
+          "0.3421, 0.3366, 0.33234, 0.32697, 0.32071, 0.31425, 0.30852, 0.30468, 0.30397, 0.30772", \
+          "0.38981, 0.3822, 0.3761, 0.36813, 0.35833, 0.34747, 0.33667, 0.32752, 0.32174, 0.32112", \
+          "0.46223, 0.4524, 0.44429, 0.43333, 0.41927, 0.40275, 0.38495, 0.36795, 0.35415, 0.34618", \
+          "0.57067, 0.55864, 0.54847, 0.53435, 0.51552, 0.49224, 0.46546, 0.43753, 0.41169, 0.39186" \
           );
         }
         fall_power (power_template_10x10) {
           index_1 ("3.1, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
           index_2 ("0.17192, 0.402, 0.614, 0.939, 1.44, 2.2, 3.36, 5.13, 7.85, 12");
           values ( \
-          "-0.034562, -0.034248, -0.033953, -0.033497, -0.032785, -0.031698, -0.030029, -0.027473, -0.023539, -0.017531", \
-          "-0.038998, -0.038838, -0.038649, -0.038313, -0.037728, -0.03676, -0.035195, -0.032724, -0.028855, -0.022894", \
-          "-0.03957, -0.03982, -0.039922, -0.039926, -0.039706, -0.039093, -0.037846, -0.03564, -0.031977, -0.026169", \
+          "-0.034562, -0.034248, -0.033953, -0.033497, -0.032785, -0.031698, -0.030028, -0.027473, -0.023539, -0.01753", \
+          "-0.038998, -0.038838, -0.038649, -0.038313, -0.037728, -0.03676, -0.035194, -0.032724, -0.028854, -0.022893", \
+          "-0.03957, -0.039819, -0.039922, -0.039926, -0.039706, -0.039093, -0.037846, -0.03564, -0.031977, -0.026169", \
           "-0.032725, -0.034115, -0.035064, -0.036094, -0.037032, -0.037595, -0.037451, -0.036194, -0.033298, -0.028068", \
-          "-0.023045, -0.025479, -0.027236, -0.029288, -0.031431, -0.033276, -0.034389, -0.034261, -0.032304, -0.027802", \
-          "-0.0059693, -0.0098377, -0.012747, -0.016307, -0.020302, -0.024213, -0.027441, -0.029289, -0.029037, -0.025891", \
-          "0.022225, 0.016545, 0.012122, 0.0065021, -0.00014769, -0.0071764, -0.013777, -0.01894, -0.021678, -0.020998", \
-          "0.067098, 0.059306, 0.053042, 0.044812, 0.034621, 0.023178, 0.011491, 0.0010107, -0.0067993, -0.010504", \
-          "0.13507, 0.12505, 0.11676, 0.10555, 0.091088, 0.073972, 0.055279, 0.036927, 0.021087, 0.010021", \
-          "0.23679, 0.22457, 0.21422, 0.19983, 0.18059, 0.15671, 0.12901, 0.099715, 0.071804, 0.048857" \
+          "-0.023045, -0.025479, -0.027236, -0.029288, -0.03143, -0.033276, -0.034389, -0.03426, -0.032304, -0.027801", \
+          "-0.0059691, -0.0098375, -0.012747, -0.016307, -0.020302, -0.024212, -0.027441, -0.029289, -0.029037, -0.025891", \
+          "0.022225, 0.016546, 0.012122, 0.0065024, -0.00014744, -0.0071761, -0.013777, -0.01894, -0.021678, -0.020998", \
+          "0.067098, 0.059306, 0.053042, 0.044812, 0.034621, 0.023178, 0.011492, 0.0010111, -0.0067988, -0.010503", \
+          "0.13507, 0.12505, 0.11676, 0.10555, 0.091088, 0.073973, 0.055279, 0.036927, 0.021087, 0.010022", \
+          "0.23679, 0.22457, 0.21422, 0.19983, 0.18059, 0.15671, 0.12901, 0.099716, 0.071804, 0.048858" \
           );
         }
       }
@@ -373,32 +374,32 @@
           index_1 ("3.1, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
           index_2 ("0.17192, 0.402, 0.939, 1.44, 2.2, 3.36, 5.13, 7.85, 12");
           values ( \
-          "0.3446, 0.3449, 0.3456, 0.34627, 0.34729, 0.34886, 0.35127, 0.35497, 0.36063", \
+          "0.3446, 0.3449, 0.3456, 0.34627, 0.34729, 0.34886, 0.35127, 0.35497, 0.36062", \
           "0.3391, 0.33924, 0.33971, 0.34025, 0.34116, 0.34262, 0.34494, 0.34858, 0.35418", \
-          "0.3385, 0.33822, 0.33806, 0.33823, 0.33877, 0.33991, 0.34196, 0.34539, 0.35084", \
-          "0.34672, 0.34528, 0.34322, 0.34222, 0.34157, 0.3416, 0.34269, 0.34534, 0.35021", \
-          "0.35799, 0.35551, 0.35159, 0.34937, 0.34743, 0.34618, 0.34613, 0.34783, 0.35196", \
+          "0.33849, 0.33822, 0.33805, 0.33823, 0.33877, 0.33991, 0.34196, 0.34539, 0.35084", \
+          "0.34671, 0.34528, 0.34322, 0.34222, 0.34157, 0.3416, 0.34269, 0.34534, 0.35021", \
+          "0.35799, 0.35551, 0.35159, 0.34937, 0.34742, 0.34618, 0.34613, 0.34782, 0.35195", \
           "0.37758, 0.37364, 0.36703, 0.36293, 0.3589, 0.35551, 0.35345, 0.35343, 0.35618", \
-          "0.40953, 0.40375, 0.39353, 0.38674, 0.37955, 0.37275, 0.36734, 0.36428, 0.36454", \
-          "0.45994, 0.45203, 0.4373, 0.42693, 0.41526, 0.40331, 0.39252, 0.38433, 0.38015", \
-          "0.53586, 0.52569, 0.50589, 0.4912, 0.47379, 0.45474, 0.43598, 0.41966, 0.40803", \
-          "0.64904, 0.63664, 0.61154, 0.592, 0.56774, 0.53958, 0.50974, 0.48119, 0.45753" \
+          "0.40953, 0.40375, 0.39353, 0.38674, 0.37955, 0.37274, 0.36733, 0.36428, 0.36454", \
+          "0.45994, 0.45203, 0.4373, 0.42693, 0.41526, 0.40331, 0.39251, 0.38433, 0.38015", \
+          "0.53586, 0.52569, 0.50589, 0.4912, 0.47379, 0.45474, 0.43598, 0.41966, 0.40802", \
+          "0.64903, 0.63664, 0.61154, 0.592, 0.56774, 0.53958, 0.50973, 0.48119, 0.45753" \
           );
         }
         fall_power (power_template_10x9) {
           index_1 ("3.1, 10, 20, 40, 56.6, 80, 113, 160, 226, 320");
           index_2 ("0.17192, 0.402, 0.939, 1.44, 2.2, 3.36, 5.13, 7.85, 12");
           values ( \
-          "-0.035515, -0.035244, -0.034608, -0.03401, -0.033101, -0.031707, -0.029575, -0.026292, -0.021279", \
-          "-0.035593, -0.035388, -0.034867, -0.034346, -0.033518, -0.032206, -0.030148, -0.026928, -0.021965", \
-          "-0.034506, -0.034493, -0.034314, -0.034023, -0.033447, -0.032388, -0.030564, -0.027545, -0.022741", \
-          "-0.028807, -0.029407, -0.030352, -0.030841, -0.031138, -0.030983, -0.030015, -0.027746, -0.023547", \
-          "-0.021229, -0.022475, -0.024634, -0.025993, -0.027288, -0.028196, -0.028263, -0.026924, -0.02349", \
-          "-0.0071978, -0.0094458, -0.013544, -0.016333, -0.019314, -0.022067, -0.023982, -0.024346, -0.022349", \
-          "0.017555, 0.013855, 0.0068568, 0.0018539, -0.0038236, -0.009635, -0.014727, -0.018121, -0.018754", \
-          "0.059731, 0.054071, 0.043015, 0.034784, 0.025024, 0.014379, 0.004036, -0.0045898, -0.0099448", \
-          "0.12767, 0.11962, 0.10342, 0.090905, 0.075496, 0.057823, 0.039424, 0.02233, 0.0089477", \
-          "0.23465, 0.22389, 0.20162, 0.18383, 0.16113, 0.13389, 0.10382, 0.073656, 0.047117" \
+          "-0.035515, -0.035244, -0.034608, -0.034011, -0.033101, -0.031707, -0.029575, -0.026293, -0.02128", \
+          "-0.035593, -0.035388, -0.034867, -0.034346, -0.033518, -0.032206, -0.030148, -0.026929, -0.021965", \
+          "-0.034506, -0.034493, -0.034314, -0.034023, -0.033447, -0.032388, -0.030565, -0.027546, -0.022741", \
+          "-0.028807, -0.029408, -0.030352, -0.030841, -0.031138, -0.030983, -0.030015, -0.027746, -0.023547", \
+          "-0.021229, -0.022475, -0.024634, -0.025993, -0.027289, -0.028196, -0.028264, -0.026924, -0.023491", \
+          "-0.007198, -0.009446, -0.013545, -0.016333, -0.019314, -0.022067, -0.023982, -0.024347, -0.02235", \
+          "0.017554, 0.013855, 0.0068565, 0.0018537, -0.0038239, -0.0096353, -0.014727, -0.018121, -0.018754", \
+          "0.05973, 0.054071, 0.043015, 0.034784, 0.025024, 0.014379, 0.0040355, -0.0045903, -0.0099454", \
+          "0.12767, 0.11962, 0.10342, 0.090905, 0.075496, 0.057823, 0.039423, 0.022329, 0.008947", \
+          "0.23465, 0.22389, 0.20162, 0.18383, 0.16113, 0.13388, 0.10382, 0.073655, 0.047117" \
           );
         }
       }
@@ -479,15 +480,15 @@
           index_2 ("0.17192, 0.402, 0.614, 0.939, 1.44, 2.2, 3.36, 5.13, 7.85, 12");
           values ( \
           "0.4059, 0.40613, 0.40634, 0.40668, 0.40721, 0.40802, 0.40927, 0.41119, 0.41414, 0.41865", \
-          "0.40045, 0.40051, 0.40061, 0.40082, 0.40121, 0.4019, 0.40303, 0.40485, 0.40773, 0.41219", \
-          "0.40125, 0.40087, 0.40065, 0.40049, 0.40049, 0.40078, 0.40157, 0.40311, 0.40576, 0.41005", \
-          "0.41167, 0.41005, 0.40891, 0.40763, 0.40636, 0.40538, 0.40497, 0.40547, 0.40729, 0.41095", \
-          "0.42445, 0.42169, 0.41967, 0.41728, 0.4147, 0.41232, 0.41054, 0.40982, 0.41061, 0.41348", \
-          "0.44602, 0.44169, 0.43842, 0.43439, 0.42979, 0.42517, 0.42108, 0.41821, 0.41715, 0.41854", \
+          "0.40045, 0.40051, 0.40061, 0.40082, 0.40121, 0.4019, 0.40303, 0.40486, 0.40774, 0.4122", \
+          "0.40125, 0.40087, 0.40065, 0.40049, 0.40049, 0.40078, 0.40157, 0.40311, 0.40576, 0.41006", \
+          "0.41167, 0.41005, 0.40891, 0.40763, 0.40636, 0.40538, 0.40497, 0.40547, 0.40729, 0.41096", \
+          "0.42445, 0.42169, 0.41967, 0.41728, 0.4147, 0.41232, 0.41054, 0.40982, 0.41062, 0.41349", \
+          "0.44602, 0.44169, 0.43842, 0.43439, 0.4298, 0.42517, 0.42109, 0.41821, 0.41715, 0.41855", \
           "0.48074, 0.47444, 0.46952, 0.46325, 0.45576, 0.44774, 0.43999, 0.4335, 0.42919, 0.4279", \
-          "0.53517, 0.52657, 0.51965, 0.51054, 0.4992, 0.48637, 0.47308, 0.46081, 0.45097, 0.44491", \
-          "0.61688, 0.60586, 0.59674, 0.58438, 0.56839, 0.54939, 0.52847, 0.50763, 0.48905, 0.47498", \
-          "0.73852, 0.72511, 0.71374, 0.69792, 0.67673, 0.65036, 0.61964, 0.58688, 0.55517, 0.52816" \
+          "0.53517, 0.52658, 0.51965, 0.51054, 0.4992, 0.48637, 0.47308, 0.46081, 0.45098, 0.44491", \
+          "0.61689, 0.60586, 0.59674, 0.58438, 0.56839, 0.54939, 0.52847, 0.50763, 0.48906, 0.47498", \
+          "0.73853, 0.72511, 0.71374, 0.69792, 0.67673, 0.65036, 0.61964, 0.58689, 0.55518, 0.52817" \
           );
         }
         fall_power (power_template_10x10) {
@@ -495,15 +496,15 @@
           index_2 ("0.17192, 0.402, 0.614, 0.939, 1.44, 2.2, 3.36, 5.13, 7.85, 12");
           values ( \
           "-0.033568, -0.033275, -0.033001, -0.032575, -0.031913, -0.030899, -0.029344, -0.026963, -0.023297, -0.017699", \
-          "-0.034827, -0.034677, -0.034502, -0.034189, -0.033644, -0.032741, -0.031283, -0.028981, -0.025376, -0.019822", \
+          "-0.034827, -0.034677, -0.034502, -0.034189, -0.033643, -0.032741, -0.031283, -0.028981, -0.025375, -0.019821", \
           "-0.034888, -0.035121, -0.035216, -0.035219, -0.035015, -0.034443, -0.033281, -0.031225, -0.027813, -0.022401", \
-          "-0.030279, -0.031574, -0.032457, -0.033417, -0.03429, -0.034814, -0.034679, -0.033508, -0.030809, -0.025936", \
-          "-0.022955, -0.025222, -0.026858, -0.028769, -0.030764, -0.032483, -0.033519, -0.033398, -0.031575, -0.027379", \
-          "-0.0088265, -0.012429, -0.015139, -0.018455, -0.022175, -0.025817, -0.028824, -0.030544, -0.030308, -0.027376", \
-          "0.016427, 0.011137, 0.007017, 0.0017831, -0.0044102, -0.010956, -0.017104, -0.021911, -0.024461, -0.023825", \
-          "0.059537, 0.052279, 0.046445, 0.03878, 0.029288, 0.01863, 0.0077466, -0.0020143, -0.0092871, -0.012735", \
-          "0.12894, 0.11961, 0.1119, 0.10145, 0.087982, 0.072041, 0.054631, 0.037539, 0.022787, 0.012482", \
-          "0.23836, 0.22697, 0.21733, 0.20393, 0.18601, 0.16377, 0.13797, 0.11069, 0.084691, 0.063321" \
+          "-0.030279, -0.031573, -0.032457, -0.033416, -0.03429, -0.034814, -0.034679, -0.033508, -0.030809, -0.025936", \
+          "-0.022954, -0.025221, -0.026858, -0.028769, -0.030764, -0.032483, -0.033519, -0.033398, -0.031575, -0.027379", \
+          "-0.0088264, -0.012429, -0.015139, -0.018454, -0.022175, -0.025817, -0.028823, -0.030544, -0.030308, -0.027376", \
+          "0.016427, 0.011137, 0.0070173, 0.0017834, -0.0044099, -0.010956, -0.017103, -0.021911, -0.02446, -0.023825", \
+          "0.059537, 0.052279, 0.046445, 0.03878, 0.029289, 0.018631, 0.007747, -0.0020138, -0.0092866, -0.012735", \
+          "0.12895, 0.11961, 0.1119, 0.10145, 0.087983, 0.072042, 0.054631, 0.037539, 0.022787, 0.012483", \
+          "0.23836, 0.22697, 0.21734, 0.20393, 0.18601, 0.16377, 0.13797, 0.11069, 0.084692, 0.063322" \
           );
         }
       }

@@ -8,40 +8,40 @@
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
-    cell_leakage_power : 32.326;
+    cell_leakage_power : 33.353;
     leakage_power () {
       when : "!A & !B & !C";
-      value : 17.826;
+      value : 19.085;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & !B & C";
-      value : 19.621;
+      value : 22.926;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & !C";
-      value : 19.101;
+      value : 22.113;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & C";
-      value : 40.753;
+      value : 37.559;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B & !C";
-      value : 17.829;
+      value : 20.337;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B & C";
-      value : 33.313;
+      value : 33.966;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B & !C";
-      value : 31.209;
+      value : 31.877;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -63,11 +63,11 @@
         when : "!B & !C";
         rise_power (passive_power_template_8) {
           index_1 ("3.6, 10, 20, 40, 80, 160, 320, 480");
-          values ("-0.087919, -0.087728, -0.087545, -0.087256, -0.086782, -0.086099, -0.085211, -0.084614");
+          values ("-0.087919, -0.087728, -0.087545, -0.087257, -0.086783, -0.0861, -0.085213, -0.084617");
         }
         fall_power (passive_power_template_8) {
           index_1 ("3.6, 10, 20, 40, 80, 160, 320, 480");
-          values ("0.096733, 0.096626, 0.096624, 0.09664, 0.096641, 0.096668, 0.096691, 0.096702");
+          values ("0.096733, 0.096626, 0.096624, 0.096639, 0.096641, 0.096667, 0.096689, 0.096699");
         }
       }
       internal_power () {
@@ -75,11 +75,11 @@
         when : "!B & C";
         rise_power (passive_power_template_8) {
           index_1 ("3.6, 10, 20, 40, 80, 160, 320, 480");
-          values ("-0.087008, -0.086821, -0.086645, -0.086362, -0.085881, -0.085192, -0.084303, -0.083708");
+          values ("-0.087008, -0.086821, -0.086645, -0.086362, -0.085881, -0.085193, -0.084304, -0.083709");
         }
         fall_power (passive_power_template_8) {
           index_1 ("3.6, 10, 20, 40, 80, 160, 320, 480");
-          values ("0.096744, 0.096616, 0.096621, 0.096646, 0.096647, 0.096672, 0.096688, 0.0967");
+          values ("0.096744, 0.096616, 0.09662, 0.096645, 0.096646, 0.096671, 0.096685, 0.096695");
         }
       }
       internal_power () {
@@ -87,11 +87,11 @@
         when : "B & !C";
         rise_power (passive_power_template_8) {
           index_1 ("3.6, 10, 20, 40, 80, 160, 320, 480");
-          values ("-0.030935, -0.030561, -0.030175, -0.029587, -0.028628, -0.02726, -0.025485, -0.024295");
+          values ("-0.030935, -0.030561, -0.030175, -0.029587, -0.028629, -0.027261, -0.025486, -0.024296");
         }
         fall_power (passive_power_template_8) {
           index_1 ("3.6, 10, 20, 40, 80, 160, 320, 480");
-          values ("0.096814, 0.096694, 0.096701, 0.096743, 0.096757, 0.096796, 0.096818, 0.096835");
+          values ("0.096814, 0.096694, 0.0967, 0.096742, 0.096756, 0.096794, 0.096816, 0.096831");
         }
       }
     }
@@ -109,11 +109,11 @@
         when : "!A & !C";
         rise_power (passive_power_template_8) {
           index_1 ("3.6, 10, 20, 40, 80, 160, 320, 480");
-          values ("-0.058184, -0.058136, -0.058124, -0.058118, -0.058122, -0.058133, -0.058146, -0.05815");
+          values ("-0.058184, -0.058136, -0.058124, -0.058119, -0.058122, -0.058134, -0.058148, -0.058153");
         }
         fall_power (passive_power_template_8) {
           index_1 ("3.6, 10, 20, 40, 80, 160, 320, 480");
-          values ("0.058286, 0.058183, 0.058167, 0.058152, 0.058122, 0.058126, 0.058125, 0.058129");
+          values ("0.058286, 0.058183, 0.058167, 0.058151, 0.058121, 0.058125, 0.058124, 0.058127");
         }
       }
       internal_power () {
@@ -121,11 +121,11 @@
         when : "!A & C";
         rise_power (passive_power_template_8) {
           index_1 ("3.6, 10, 20, 40, 80, 160, 320, 480");
-          values ("-0.058168, -0.058125, -0.058118, -0.058119, -0.058119, -0.058132, -0.058138, -0.058135");
+          values ("-0.058168, -0.058124, -0.058118, -0.058118, -0.058119, -0.058131, -0.058136, -0.058132");
         }
         fall_power (passive_power_template_8) {
           index_1 ("3.6, 10, 20, 40, 80, 160, 320, 480");
-          values ("0.061415, 0.059448, 0.058894, 0.058657, 0.058545, 0.058535, 0.058574, 0.05862");
+          values ("0.061415, 0.059447, 0.058893, 0.058657, 0.058544, 0.058534, 0.058572, 0.058617");
         }
       }
       internal_power () {
@@ -133,11 +133,11 @@
         when : "A & !C";
         rise_power (passive_power_template_8) {
           index_1 ("3.6, 10, 20, 40, 80, 160, 320, 480");
-          values ("-0.058175, -0.058131, -0.058127, -0.058128, -0.058134, -0.058155, -0.058181, -0.0582");
+          values ("-0.058175, -0.058131, -0.058127, -0.058129, -0.058134, -0.058156, -0.058181, -0.058201");
         }
         fall_power (passive_power_template_8) {
           index_1 ("3.6, 10, 20, 40, 80, 160, 320, 480");
-          values ("0.058806, 0.058769, 0.058883, 0.059136, 0.059647, 0.060654, 0.062231, 0.063385");
+          values ("0.058806, 0.058768, 0.058883, 0.059136, 0.059646, 0.060653, 0.062229, 0.063382");
         }
       }
     }
@@ -155,11 +155,11 @@
         when : "!A & !B";
         rise_power (passive_power_template_8) {
           index_1 ("3.6, 10, 20, 40, 80, 160, 320, 480");
-          values ("-0.057216, -0.057167, -0.057157, -0.05715, -0.057152, -0.057155, -0.057155, -0.057154");
+          values ("-0.057216, -0.057167, -0.057157, -0.057151, -0.057153, -0.057157, -0.057158, -0.057158");
         }
         fall_power (passive_power_template_8) {
           index_1 ("3.6, 10, 20, 40, 80, 160, 320, 480");
-          values ("0.057324, 0.057223, 0.057211, 0.057194, 0.057171, 0.057174, 0.057178, 0.057186");
+          values ("0.057324, 0.057223, 0.057211, 0.057194, 0.057171, 0.057173, 0.057177, 0.057184");
         }
       }
       internal_power () {
@@ -167,11 +167,11 @@
         when : "!A & B";
         rise_power (passive_power_template_8) {
           index_1 ("3.6, 10, 20, 40, 80, 160, 320, 480");
-          values ("-0.057204, -0.05716, -0.057156, -0.057154, -0.057156, -0.057159, -0.057162, -0.057164");
+          values ("-0.057204, -0.05716, -0.057155, -0.057154, -0.057156, -0.057158, -0.057161, -0.057162");
         }
         fall_power (passive_power_template_8) {
           index_1 ("3.6, 10, 20, 40, 80, 160, 320, 480");
-          values ("0.057423, 0.057253, 0.057231, 0.057216, 0.0572, 0.057212, 0.057237, 0.057262");
+          values ("0.057422, 0.057253, 0.05723, 0.057215, 0.057199, 0.05721, 0.057235, 0.057259");
         }
       }
       internal_power () {
@@ -179,17 +179,18 @@
         when : "A & !B";
         rise_power (passive_power_template_8) {
           index_1 ("3.6, 10, 20, 40, 80, 160, 320, 480");
-          values ("-0.057206, -0.057162, -0.057158, -0.057156, -0.057158, -0.057164, -0.05717, -0.057176");
+          values ("-0.057206, -0.057162, -0.057158, -0.057156, -0.057159, -0.057165, -0.057171, -0.057177");
         }
         fall_power (passive_power_template_8) {
           index_1 ("3.6, 10, 20, 40, 80, 160, 320, 480");
-          values ("0.057322, 0.057209, 0.0572, 0.057189, 0.057168, 0.05717, 0.057172, 0.057178");
+          values ("0.057322, 0.057209, 0.0572, 0.057189, 0.057167, 0.057169, 0.05717, 0.057174");
         }
       }
     }
     pin (Y) {
       direction : output;
       function : "!(A * B * C)";
+      max_capacitance : 12;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       timing () {
@@ -276,36 +277,36 @@
           index_1 ("3.6, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480");
           index_2 ("0.16487, 0.389, 0.597, 0.916, 1.41, 2.16, 3.32, 5.09, 7.82, 12");
           values ( \
-          "0.27171, 0.27234, 0.27293, 0.27382, 0.27522, 0.27733, 0.2806, 0.2856, 0.29332, 0.30515", \
-          "0.26946, 0.27006, 0.27062, 0.27148, 0.27282, 0.27488, 0.27809, 0.28301, 0.29066, 0.30243", \
-          "0.26692, 0.26744, 0.26793, 0.26869, 0.26991, 0.27179, 0.2748, 0.27951, 0.28694, 0.2985", \
+          "0.27171, 0.27234, 0.27293, 0.27382, 0.27522, 0.27733, 0.2806, 0.28561, 0.29333, 0.30516", \
+          "0.26946, 0.27006, 0.27062, 0.27148, 0.27283, 0.27488, 0.27809, 0.28302, 0.29066, 0.30243", \
+          "0.26692, 0.26744, 0.26793, 0.26869, 0.26991, 0.2718, 0.2748, 0.27951, 0.28694, 0.2985", \
           "0.26436, 0.26467, 0.26497, 0.26547, 0.26632, 0.26773, 0.27014, 0.27416, 0.28087, 0.29174", \
-          "0.26394, 0.26406, 0.2642, 0.26447, 0.26497, 0.26593, 0.26775, 0.27108, 0.27701, 0.2871", \
-          "0.265, 0.26488, 0.26481, 0.26475, 0.2648, 0.26511, 0.26608, 0.26834, 0.27304, 0.28183", \
-          "0.26858, 0.26817, 0.26783, 0.26738, 0.26683, 0.26632, 0.26612, 0.26688, 0.26974, 0.27651", \
-          "0.27607, 0.27534, 0.2747, 0.2738, 0.27257, 0.27105, 0.26941, 0.2682, 0.26851, 0.27225", \
-          "0.28912, 0.28806, 0.28711, 0.28574, 0.28379, 0.28119, 0.27792, 0.27436, 0.27145, 0.27112", \
+          "0.26394, 0.26406, 0.2642, 0.26447, 0.26498, 0.26593, 0.26775, 0.27108, 0.27701, 0.2871", \
+          "0.265, 0.26488, 0.26481, 0.26475, 0.2648, 0.26512, 0.26608, 0.26834, 0.27304, 0.28184", \
+          "0.26858, 0.26817, 0.26783, 0.26738, 0.26683, 0.26632, 0.26613, 0.26689, 0.26975, 0.27651", \
+          "0.27607, 0.27534, 0.2747, 0.2738, 0.27257, 0.27106, 0.26942, 0.2682, 0.26851, 0.27226", \
+          "0.28912, 0.28806, 0.28711, 0.28574, 0.28379, 0.28119, 0.27792, 0.27437, 0.27146, 0.27113", \
           "0.31018, 0.3088, 0.30757, 0.30574, 0.30308, 0.29938, 0.29439, 0.28826, 0.28158, 0.27612", \
-          "0.32731, 0.32577, 0.32438, 0.32231, 0.31925, 0.31494, 0.30898, 0.30132, 0.29231, 0.28349", \
-          "0.3489, 0.34722, 0.34568, 0.34339, 0.33997, 0.33508, 0.32819, 0.31904, 0.30768, 0.29534" \
+          "0.32731, 0.32577, 0.32438, 0.32231, 0.31926, 0.31495, 0.30898, 0.30132, 0.29231, 0.28349", \
+          "0.34891, 0.34722, 0.34568, 0.34339, 0.33997, 0.33509, 0.32819, 0.31905, 0.30769, 0.29534" \
           );
         }
         fall_power (power_template_12x10) {
           index_1 ("3.6, 10, 20, 40, 56.6, 80, 113, 160, 226, 320, 392, 480");
           index_2 ("0.16487, 0.389, 0.597, 0.916, 1.41, 2.16, 3.32, 5.09, 7.82, 12");
           values ( \
-          "-0.037223, -0.036862, -0.036527, -0.036012, -0.035216, -0.034006, -0.032134, -0.029277, -0.024869, -0.018117", \
+          "-0.037223, -0.036862, -0.036526, -0.036012, -0.035216, -0.034006, -0.032134, -0.029277, -0.024869, -0.018117", \
           "-0.038109, -0.037755, -0.037426, -0.03692, -0.036134, -0.034938, -0.033081, -0.030239, -0.025846, -0.019108", \
-          "-0.039245, -0.038913, -0.038603, -0.038123, -0.037373, -0.036219, -0.034412, -0.031622, -0.027279, -0.020586", \
-          "-0.04069, -0.040438, -0.040196, -0.03981, -0.039185, -0.038187, -0.036562, -0.033967, -0.029815, -0.023292", \
-          "-0.041154, -0.040995, -0.040831, -0.040556, -0.04008, -0.039269, -0.037867, -0.035512, -0.031601, -0.025296", \
-          "-0.04084, -0.040839, -0.040812, -0.040728, -0.040514, -0.040035, -0.039034, -0.037119, -0.033655, -0.027762", \
-          "-0.038785, -0.039042, -0.03924, -0.039475, -0.0397, -0.039787, -0.039482, -0.038348, -0.035695, -0.030564", \
-          "-0.033285, -0.033943, -0.034492, -0.035231, -0.036161, -0.037174, -0.038035, -0.038246, -0.03703, -0.03329", \
-          "-0.021791, -0.02302, -0.024074, -0.025545, -0.027519, -0.029934, -0.032613, -0.034993, -0.03618, -0.034851", \
-          "-0.00022766, -0.0022128, -0.0039455, -0.0064154, -0.0098409, -0.014256, -0.019617, -0.025326, -0.030372, -0.033095", \
-          "0.019097, 0.016593, 0.014391, 0.011223, 0.0067672, 0.00089888, -0.0064658, -0.014751, -0.022903, -0.029026", \
-          "0.044989, 0.041926, 0.039212, 0.035277, 0.029674, 0.022161, 0.012476, 0.0011232, -0.010852, -0.021307" \
+          "-0.039245, -0.038913, -0.038603, -0.038123, -0.037372, -0.036219, -0.034412, -0.031622, -0.027279, -0.020585", \
+          "-0.04069, -0.040438, -0.040196, -0.03981, -0.039185, -0.038186, -0.036562, -0.033967, -0.029815, -0.023292", \
+          "-0.041154, -0.040995, -0.040831, -0.040556, -0.04008, -0.039269, -0.037867, -0.035512, -0.0316, -0.025295", \
+          "-0.040839, -0.040838, -0.040811, -0.040728, -0.040514, -0.040035, -0.039034, -0.037119, -0.033655, -0.027761", \
+          "-0.038784, -0.039042, -0.039239, -0.039474, -0.039699, -0.039786, -0.039481, -0.038348, -0.035694, -0.030563", \
+          "-0.033285, -0.033943, -0.034492, -0.03523, -0.036161, -0.037173, -0.038035, -0.038246, -0.037029, -0.033289", \
+          "-0.021791, -0.023019, -0.024073, -0.025544, -0.027519, -0.029934, -0.032613, -0.034992, -0.036179, -0.03485", \
+          "-0.000227, -0.0022121, -0.0039448, -0.0064147, -0.0098402, -0.014256, -0.019616, -0.025325, -0.030371, -0.033094", \
+          "0.019097, 0.016594, 0.014392, 0.011224, 0.006768, 0.00089976, -0.0064649, -0.01475, -0.022902, -0.029025", \
+          "0.04499, 0.041927, 0.039213, 0.035278, 0.029675, 0.022162, 0.012477, 0.0011244, -0.01085, -0.021305" \
           );
         }
       }
@@ -394,16 +395,16 @@
           index_2 ("0.16487, 0.389, 0.597, 0.916, 1.41, 2.16, 3.32, 5.09, 7.82, 12");
           values ( \
           "0.32189, 0.32225, 0.32259, 0.32311, 0.32391, 0.32513, 0.32702, 0.32989, 0.33433, 0.34114", \
-          "0.3211, 0.32146, 0.32179, 0.3223, 0.32309, 0.32429, 0.32616, 0.32903, 0.33345, 0.34024", \
-          "0.32012, 0.32046, 0.32077, 0.32125, 0.322, 0.32317, 0.32498, 0.32779, 0.33216, 0.33891", \
+          "0.3211, 0.32146, 0.32179, 0.3223, 0.32309, 0.32429, 0.32616, 0.32902, 0.33345, 0.34024", \
+          "0.32012, 0.32045, 0.32077, 0.32125, 0.322, 0.32316, 0.32498, 0.32779, 0.33216, 0.33891", \
           "0.31902, 0.31927, 0.31951, 0.3199, 0.32052, 0.32152, 0.32315, 0.32576, 0.32994, 0.3365", \
           "0.31886, 0.31902, 0.31918, 0.31945, 0.31992, 0.32073, 0.32213, 0.32449, 0.32841, 0.33475", \
           "0.31964, 0.31963, 0.31965, 0.31973, 0.31993, 0.32039, 0.32138, 0.32328, 0.32675, 0.33266", \
           "0.32241, 0.32213, 0.32192, 0.32166, 0.32141, 0.32129, 0.32156, 0.32266, 0.32528, 0.33041", \
-          "0.329, 0.32831, 0.32773, 0.32696, 0.32598, 0.3249, 0.32397, 0.32368, 0.32482, 0.32851", \
-          "0.34215, 0.34087, 0.33978, 0.33824, 0.33618, 0.33366, 0.33085, 0.32832, 0.32698, 0.32818", \
-          "0.36624, 0.36418, 0.36239, 0.35982, 0.35627, 0.35168, 0.34609, 0.34013, 0.33481, 0.33183", \
-          "0.3876, 0.385, 0.38272, 0.37944, 0.37481, 0.36872, 0.36107, 0.35245, 0.34392, 0.33743", \
+          "0.329, 0.32831, 0.32773, 0.32696, 0.32598, 0.3249, 0.32397, 0.32367, 0.32482, 0.32851", \
+          "0.34215, 0.34087, 0.33977, 0.33824, 0.33618, 0.33366, 0.33085, 0.32832, 0.32698, 0.32818", \
+          "0.36624, 0.36418, 0.36239, 0.35982, 0.35627, 0.35168, 0.34609, 0.34013, 0.33481, 0.33182", \
+          "0.38759, 0.385, 0.38272, 0.37943, 0.37481, 0.36872, 0.36107, 0.35245, 0.34392, 0.33743", \
           "0.41604, 0.41287, 0.41006, 0.40598, 0.40018, 0.39239, 0.38234, 0.37055, 0.35807, 0.34711" \
           );
         }
@@ -415,14 +416,14 @@
           "-0.03237, -0.032116, -0.031881, -0.031518, -0.030955, -0.030097, -0.028766, -0.026729, -0.023578, -0.018745", \
           "-0.033215, -0.032979, -0.032757, -0.032415, -0.031878, -0.031053, -0.02976, -0.027762, -0.024649, -0.019851", \
           "-0.034278, -0.034102, -0.033932, -0.033661, -0.03322, -0.032513, -0.031358, -0.029508, -0.026541, -0.021872", \
-          "-0.034601, -0.034495, -0.034385, -0.034198, -0.03387, -0.033306, -0.03232, -0.030653, -0.027868, -0.023365", \
+          "-0.034601, -0.034495, -0.034385, -0.034198, -0.033871, -0.033306, -0.03232, -0.030653, -0.027868, -0.023365", \
           "-0.03432, -0.034335, -0.034329, -0.034287, -0.034159, -0.033846, -0.033165, -0.031832, -0.029388, -0.025197", \
-          "-0.032699, -0.032911, -0.033075, -0.033276, -0.033481, -0.033598, -0.033447, -0.032707, -0.030879, -0.027268", \
+          "-0.032699, -0.032911, -0.033075, -0.033276, -0.033481, -0.033599, -0.033447, -0.032707, -0.030879, -0.027268", \
           "-0.028436, -0.028952, -0.029383, -0.029966, -0.030708, -0.031529, -0.032263, -0.032546, -0.03181, -0.029256", \
-          "-0.019583, -0.020532, -0.021347, -0.022487, -0.024022, -0.025909, -0.028025, -0.029956, -0.031046, -0.030324", \
-          "-0.0030272, -0.0045513, -0.0058825, -0.0077816, -0.010419, -0.013826, -0.01798, -0.022441, -0.026464, -0.028822", \
-          "0.011787, 0.0098696, 0.0081818, 0.0057521, 0.0023314, -0.0021801, -0.0078571, -0.014276, -0.02066, -0.025601", \
-          "0.031622, 0.029279, 0.027202, 0.02419, 0.019897, 0.014136, 0.0066956, -0.0020545, -0.011343, -0.019577" \
+          "-0.019583, -0.020532, -0.021347, -0.022487, -0.024022, -0.025909, -0.028025, -0.029956, -0.031046, -0.030325", \
+          "-0.0030274, -0.0045515, -0.0058827, -0.0077818, -0.010419, -0.013827, -0.017981, -0.022441, -0.026464, -0.028822", \
+          "0.011787, 0.0098694, 0.0081816, 0.005752, 0.0023312, -0.0021803, -0.0078573, -0.014276, -0.02066, -0.025601", \
+          "0.031622, 0.029279, 0.027202, 0.024189, 0.019897, 0.014136, 0.0066954, -0.0020548, -0.011344, -0.019578" \
           );
         }
       }
@@ -518,10 +519,10 @@
           "0.37639, 0.37556, 0.37496, 0.37429, 0.37366, 0.3733, 0.3735, 0.37468, 0.37737, 0.38226", \
           "0.38205, 0.38073, 0.37972, 0.37849, 0.37713, 0.37591, 0.37518, 0.37543, 0.37729, 0.38149", \
           "0.39214, 0.39026, 0.38875, 0.38681, 0.38449, 0.38205, 0.3799, 0.37868, 0.37913, 0.38211", \
-          "0.40836, 0.40588, 0.40383, 0.40108, 0.39759, 0.3936, 0.38951, 0.38611, 0.38432, 0.38526", \
+          "0.40836, 0.40588, 0.40383, 0.40108, 0.39759, 0.3936, 0.38951, 0.3861, 0.38432, 0.38526", \
           "0.43339, 0.43032, 0.42771, 0.42411, 0.41932, 0.41349, 0.4069, 0.40047, 0.39534, 0.39298", \
-          "0.45334, 0.44995, 0.44703, 0.44293, 0.43736, 0.43038, 0.42213, 0.41355, 0.40588, 0.40085", \
-          "0.47821, 0.47452, 0.47131, 0.46674, 0.46041, 0.45225, 0.44225, 0.43128, 0.42062, 0.41231" \
+          "0.45334, 0.44995, 0.44703, 0.44293, 0.43736, 0.43038, 0.42213, 0.41355, 0.40587, 0.40085", \
+          "0.47821, 0.47452, 0.47131, 0.46674, 0.46041, 0.45225, 0.44225, 0.43128, 0.42062, 0.4123" \
           );
         }
         fall_power (power_template_12x10) {
@@ -529,17 +530,17 @@
           index_2 ("0.16487, 0.389, 0.597, 0.916, 1.41, 2.16, 3.32, 5.09, 7.82, 12");
           values ( \
           "-0.032085, -0.031821, -0.031575, -0.031199, -0.030616, -0.029731, -0.028362, -0.026271, -0.023046, -0.018107", \
-          "-0.032686, -0.032426, -0.032185, -0.031814, -0.031238, -0.030362, -0.029002, -0.026922, -0.023707, -0.018777", \
+          "-0.032686, -0.032426, -0.032185, -0.031814, -0.031238, -0.030362, -0.029002, -0.026923, -0.023707, -0.018777", \
           "-0.03346, -0.033215, -0.032986, -0.032633, -0.03208, -0.031232, -0.029906, -0.02786, -0.024678, -0.019777", \
-          "-0.034462, -0.03427, -0.034086, -0.033794, -0.033325, -0.03258, -0.031374, -0.029457, -0.026401, -0.021613", \
+          "-0.034462, -0.03427, -0.034086, -0.033794, -0.033325, -0.03258, -0.031374, -0.029457, -0.026401, -0.021614", \
           "-0.034807, -0.034676, -0.034545, -0.034326, -0.033956, -0.033334, -0.032275, -0.030517, -0.027621, -0.022977", \
           "-0.034654, -0.034628, -0.034586, -0.034495, -0.034297, -0.033895, -0.033101, -0.031634, -0.029033, -0.024661", \
-          "-0.033372, -0.033517, -0.033624, -0.033743, -0.033835, -0.033808, -0.033474, -0.032523, -0.030458, -0.026591", \
-          "-0.029845, -0.030255, -0.030594, -0.031046, -0.031605, -0.03219, -0.032627, -0.032565, -0.031451, -0.028502", \
-          "-0.0224, -0.023187, -0.02386, -0.024796, -0.026046, -0.027557, -0.029196, -0.030568, -0.031042, -0.029688", \
-          "-0.0083629, -0.0096498, -0.010772, -0.012368, -0.014577, -0.017411, -0.020823, -0.024396, -0.027421, -0.028746", \
-          "0.0042451, 0.0026158, 0.0011837, -0.00087453, -0.0037645, -0.0075588, -0.012296, -0.017572, -0.022651, -0.026223", \
-          "0.021158, 0.019159, 0.017389, 0.014823, 0.011175, 0.0062932, 2.2337e-05, -0.0072821, -0.014888, -0.021325" \
+          "-0.033372, -0.033517, -0.033624, -0.033743, -0.033836, -0.033808, -0.033474, -0.032523, -0.030458, -0.026591", \
+          "-0.029846, -0.030255, -0.030595, -0.031046, -0.031605, -0.03219, -0.032627, -0.032565, -0.031451, -0.028503", \
+          "-0.022401, -0.023187, -0.02386, -0.024797, -0.026046, -0.027557, -0.029196, -0.030568, -0.031042, -0.029688", \
+          "-0.0083631, -0.00965, -0.010772, -0.012369, -0.014577, -0.017411, -0.020823, -0.024396, -0.027421, -0.028746", \
+          "0.004245, 0.0026156, 0.0011835, -0.00087469, -0.0037646, -0.007559, -0.012296, -0.017572, -0.022651, -0.026224", \
+          "0.021158, 0.019159, 0.017388, 0.014823, 0.011175, 0.006293, 2.2124e-05, -0.0072823, -0.014889, -0.021325" \
           );
         }
       }

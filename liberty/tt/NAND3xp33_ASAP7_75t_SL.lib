@@ -8,40 +8,40 @@
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
-    cell_leakage_power : 2560.5;
+    cell_leakage_power : 2559.7;
     leakage_power () {
       when : "!A & !B & !C";
-      value : 666.25;
+      value : 665.95;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & !B & C";
-      value : 1080;
+      value : 1078.3;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & !C";
-      value : 1078.7;
+      value : 1076.8;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B & C";
-      value : 2883.9;
+      value : 2886.4;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B & !C";
-      value : 1075.3;
+      value : 1071.7;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B & C";
-      value : 2828.5;
+      value : 2829.8;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B & !C";
-      value : 2804.4;
+      value : 2801.8;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -63,7 +63,7 @@
         when : "!B & !C";
         rise_power (passive_power_template_7) {
           index_1 ("2.8, 10, 20, 40, 80, 160, 320");
-          values ("-0.086259, -0.086041, -0.085831, -0.08554, -0.085093, -0.084452, -0.083664");
+          values ("-0.086259, -0.086041, -0.085831, -0.085539, -0.085093, -0.08445, -0.083661");
         }
         fall_power (passive_power_template_7) {
           index_1 ("2.8, 10, 20, 40, 80, 160, 320");
@@ -75,11 +75,11 @@
         when : "!B & C";
         rise_power (passive_power_template_7) {
           index_1 ("2.8, 10, 20, 40, 80, 160, 320");
-          values ("-0.085446, -0.085253, -0.085067, -0.084818, -0.084436, -0.083916, -0.083342");
+          values ("-0.085446, -0.085253, -0.085067, -0.084818, -0.084437, -0.083916, -0.083342");
         }
         fall_power (passive_power_template_7) {
           index_1 ("2.8, 10, 20, 40, 80, 160, 320");
-          values ("0.104, 0.10385, 0.10377, 0.10369, 0.10357, 0.10328, 0.10272");
+          values ("0.104, 0.10385, 0.10377, 0.10369, 0.10357, 0.10329, 0.10272");
         }
       }
       internal_power () {
@@ -87,7 +87,7 @@
         when : "B & !C";
         rise_power (passive_power_template_7) {
           index_1 ("2.8, 10, 20, 40, 80, 160, 320");
-          values ("-0.0080805, -0.0076659, -0.0072828, -0.006723, -0.0058923, -0.0047157, -0.0032965");
+          values ("-0.0080802, -0.0076656, -0.0072825, -0.0067225, -0.0058915, -0.0047145, -0.0032943");
         }
         fall_power (passive_power_template_7) {
           index_1 ("2.8, 10, 20, 40, 80, 160, 320");
@@ -109,11 +109,11 @@
         when : "!A & !C";
         rise_power (passive_power_template_7) {
           index_1 ("2.8, 10, 20, 40, 80, 160, 320");
-          values ("-0.065637, -0.065595, -0.06558, -0.065618, -0.065716, -0.065905, -0.066287");
+          values ("-0.065637, -0.065594, -0.065579, -0.065618, -0.065715, -0.065905, -0.066286");
         }
         fall_power (passive_power_template_7) {
           index_1 ("2.8, 10, 20, 40, 80, 160, 320");
-          values ("0.065683, 0.065581, 0.065517, 0.065459, 0.065461, 0.065454, 0.065605");
+          values ("0.065683, 0.065581, 0.065517, 0.065459, 0.065462, 0.065454, 0.065606");
         }
       }
       internal_power () {
@@ -121,11 +121,11 @@
         when : "!A & C";
         rise_power (passive_power_template_7) {
           index_1 ("2.8, 10, 20, 40, 80, 160, 320");
-          values ("-0.065524, -0.065481, -0.065456, -0.065456, -0.065457, -0.065437, -0.065393");
+          values ("-0.065524, -0.065481, -0.065456, -0.065457, -0.065458, -0.065438, -0.065395");
         }
         fall_power (passive_power_template_7) {
           index_1 ("2.8, 10, 20, 40, 80, 160, 320");
-          values ("0.071838, 0.068299, 0.067585, 0.067229, 0.067159, 0.067275, 0.067649");
+          values ("0.071838, 0.068299, 0.067585, 0.06723, 0.067159, 0.067276, 0.06765");
         }
       }
       internal_power () {
@@ -133,11 +133,11 @@
         when : "A & !C";
         rise_power (passive_power_template_7) {
           index_1 ("2.8, 10, 20, 40, 80, 160, 320");
-          values ("-0.065941, -0.065961, -0.066026, -0.066218, -0.066602, -0.067338, -0.068636");
+          values ("-0.065941, -0.06596, -0.066025, -0.066217, -0.066601, -0.067336, -0.068633");
         }
         fall_power (passive_power_template_7) {
           index_1 ("2.8, 10, 20, 40, 80, 160, 320");
-          values ("0.080813, 0.081084, 0.081478, 0.0822, 0.083396, 0.085062, 0.087077");
+          values ("0.080814, 0.081085, 0.081478, 0.0822, 0.083397, 0.085064, 0.087081");
         }
       }
     }
@@ -155,11 +155,11 @@
         when : "!A & !B";
         rise_power (passive_power_template_7) {
           index_1 ("2.8, 10, 20, 40, 80, 160, 320");
-          values ("-0.064595, -0.064547, -0.064516, -0.064523, -0.064555, -0.064607, -0.064706");
+          values ("-0.064595, -0.064546, -0.064516, -0.064523, -0.064555, -0.064607, -0.064704");
         }
         fall_power (passive_power_template_7) {
           index_1 ("2.8, 10, 20, 40, 80, 160, 320");
-          values ("0.064863, 0.064651, 0.064577, 0.064531, 0.064551, 0.064591, 0.064761");
+          values ("0.064863, 0.064651, 0.064577, 0.064531, 0.064551, 0.064591, 0.064762");
         }
       }
       internal_power () {
@@ -167,11 +167,11 @@
         when : "!A & B";
         rise_power (passive_power_template_7) {
           index_1 ("2.8, 10, 20, 40, 80, 160, 320");
-          values ("-0.06455, -0.064508, -0.06448, -0.064474, -0.064469, -0.064445, -0.064395");
+          values ("-0.06455, -0.064508, -0.064481, -0.064475, -0.06447, -0.064446, -0.064396");
         }
         fall_power (passive_power_template_7) {
           index_1 ("2.8, 10, 20, 40, 80, 160, 320");
-          values ("0.068893, 0.066171, 0.065717, 0.065586, 0.065711, 0.066031, 0.066661");
+          values ("0.068893, 0.066171, 0.065717, 0.065586, 0.065711, 0.066031, 0.066662");
         }
       }
       internal_power () {
@@ -179,17 +179,18 @@
         when : "A & !B";
         rise_power (passive_power_template_7) {
           index_1 ("2.8, 10, 20, 40, 80, 160, 320");
-          values ("-0.064696, -0.064669, -0.064666, -0.064718, -0.064818, -0.064967, -0.065138");
+          values ("-0.064696, -0.064669, -0.064666, -0.064718, -0.064818, -0.064968, -0.065138");
         }
         fall_power (passive_power_template_7) {
           index_1 ("2.8, 10, 20, 40, 80, 160, 320");
-          values ("0.065805, 0.064998, 0.064861, 0.064843, 0.065011, 0.065422, 0.066258");
+          values ("0.065805, 0.064998, 0.064862, 0.064843, 0.065012, 0.065423, 0.066261");
         }
       }
     }
     pin (Y) {
       direction : output;
       function : "!(A * B * C)";
+      max_capacitance : 12;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       timing () {
@@ -269,15 +270,15 @@
           index_2 ("0.17863, 0.414, 0.961, 1.46, 2.23, 3.4, 5.17, 7.88, 12");
           values ( \
           "0.29453, 0.29489, 0.29577, 0.29661, 0.29794, 0.29999, 0.30313, 0.30796, 0.31533", \
-          "0.29466, 0.29439, 0.29433, 0.29465, 0.29546, 0.29705, 0.29981, 0.30434, 0.31149", \
-          "0.3052, 0.30358, 0.30131, 0.30029, 0.29973, 0.30004, 0.3017, 0.30535, 0.31182", \
-          "0.3417, 0.33712, 0.32956, 0.32501, 0.32051, 0.31689, 0.31495, 0.31554, 0.3196", \
-          "0.37952, 0.37276, 0.36093, 0.35329, 0.3451, 0.33751, 0.33171, 0.3288, 0.32998", \
-          "0.43854, 0.42927, 0.41218, 0.40045, 0.38708, 0.37355, 0.3616, 0.35283, 0.34894", \
-          "0.52779, 0.51585, 0.49279, 0.4761, 0.45602, 0.43428, 0.41317, 0.39508, 0.38263", \
+          "0.29466, 0.29439, 0.29433, 0.29464, 0.29545, 0.29705, 0.29981, 0.30434, 0.31149", \
+          "0.3052, 0.30357, 0.30131, 0.30029, 0.29973, 0.30004, 0.3017, 0.30534, 0.31182", \
+          "0.3417, 0.33712, 0.32956, 0.32501, 0.32051, 0.31689, 0.31495, 0.31554, 0.31959", \
+          "0.37951, 0.37276, 0.36093, 0.35329, 0.3451, 0.33751, 0.33171, 0.3288, 0.32998", \
+          "0.43854, 0.42927, 0.41217, 0.40045, 0.38707, 0.37355, 0.3616, 0.35283, 0.34894", \
+          "0.52779, 0.51585, 0.49279, 0.4761, 0.45602, 0.43427, 0.41316, 0.39507, 0.38263", \
           "0.66087, 0.64629, 0.61697, 0.5947, 0.56661, 0.53427, 0.50041, 0.46829, 0.44204", \
-          "0.85318, 0.8362, 0.8009, 0.77296, 0.73621, 0.69155, 0.64159, 0.59017, 0.54333", \
-          "1.1318, 1.1128, 1.072, 1.0387, 0.99319, 0.93522, 0.86636, 0.79021, 0.7145" \
+          "0.85318, 0.8362, 0.8009, 0.77296, 0.73621, 0.69155, 0.64158, 0.59017, 0.54333", \
+          "1.1318, 1.1128, 1.072, 1.0387, 0.99319, 0.93521, 0.86636, 0.79021, 0.71449" \
           );
         }
         fall_power (power_template_10x9) {
@@ -286,14 +287,14 @@
           values ( \
           "-0.039527, -0.039525, -0.039488, -0.039434, -0.039334, -0.039166, -0.038895, -0.038468, -0.037807", \
           "-0.033908, -0.034276, -0.034777, -0.035017, -0.035199, -0.035276, -0.035203, -0.034928, -0.034379", \
-          "-0.022441, -0.023774, -0.025746, -0.026819, -0.027825, -0.028637, -0.02917, -0.02937, -0.029172", \
-          "0.0097304, 0.0057078, -0.00064047, -0.0043565, -0.0080972, -0.011455, -0.01417, -0.01613, -0.017263", \
-          "0.042897, 0.036407, 0.025772, 0.019301, 0.012574, 0.0063068, 0.0010021, -0.0031187, -0.005928", \
-          "0.096181, 0.086296, 0.069416, 0.058698, 0.047158, 0.035991, 0.026142, 0.0181, 0.012166", \
+          "-0.022441, -0.023774, -0.025746, -0.026819, -0.027825, -0.028637, -0.029171, -0.029371, -0.029172", \
+          "0.0097303, 0.0057077, -0.00064058, -0.0043566, -0.0080973, -0.011456, -0.01417, -0.01613, -0.017264", \
+          "0.042897, 0.036407, 0.025772, 0.0193, 0.012573, 0.0063066, 0.0010019, -0.0031189, -0.0059283", \
+          "0.096181, 0.086296, 0.069416, 0.058698, 0.047157, 0.03599, 0.026142, 0.0181, 0.012166", \
           "0.17974, 0.16556, 0.14027, 0.12345, 0.10463, 0.085639, 0.068161, 0.05324, 0.041623", \
           "0.30883, 0.28963, 0.25384, 0.22887, 0.19972, 0.16891, 0.13917, 0.11257, 0.090851", \
-          "0.50099, 0.47649, 0.42886, 0.39404, 0.35158, 0.30445, 0.25654, 0.21143, 0.17274", \
-          "0.78566, 0.75591, 0.69587, 0.64998, 0.59162, 0.52346, 0.45024, 0.37729, 0.3112" \
+          "0.50099, 0.47649, 0.42886, 0.39403, 0.35158, 0.30445, 0.25654, 0.21143, 0.17274", \
+          "0.78566, 0.75591, 0.69587, 0.64998, 0.59161, 0.52346, 0.45024, 0.37728, 0.3112" \
           );
         }
       }
@@ -371,12 +372,12 @@
           values ( \
           "0.3609, 0.36105, 0.36146, 0.36187, 0.36254, 0.3636, 0.36523, 0.36776, 0.37163", \
           "0.3602, 0.35968, 0.35908, 0.35893, 0.35904, 0.3596, 0.36083, 0.36304, 0.36667", \
-          "0.37238, 0.3704, 0.36743, 0.36584, 0.36447, 0.36366, 0.3637, 0.36495, 0.36787", \
-          "0.41304, 0.40789, 0.39921, 0.39383, 0.38823, 0.38318, 0.37936, 0.37732, 0.37763", \
-          "0.51896, 0.50876, 0.48983, 0.47673, 0.46159, 0.44589, 0.43129, 0.41919, 0.41094", \
+          "0.37238, 0.3704, 0.36743, 0.36584, 0.36447, 0.36365, 0.3637, 0.36495, 0.36786", \
+          "0.41304, 0.40789, 0.39921, 0.39383, 0.38823, 0.38318, 0.37936, 0.37732, 0.37762", \
+          "0.51896, 0.50876, 0.48983, 0.47673, 0.46158, 0.44589, 0.43129, 0.41919, 0.41094", \
           "0.61606, 0.60298, 0.57764, 0.55919, 0.53684, 0.5123, 0.48785, 0.46572, 0.44828", \
-          "0.76058, 0.74466, 0.71259, 0.68815, 0.65717, 0.62124, 0.58307, 0.54585, 0.51356", \
-          "0.96922, 0.95072, 0.91221, 0.88167, 0.84138, 0.7922, 0.73671, 0.67874, 0.6243", \
+          "0.76058, 0.74466, 0.71259, 0.68814, 0.65717, 0.62124, 0.58307, 0.54585, 0.51356", \
+          "0.96922, 0.95072, 0.91221, 0.88167, 0.84138, 0.79219, 0.73671, 0.67873, 0.6243", \
           "1.2714, 1.2506, 1.2063, 1.1699, 1.1202, 1.0567, 0.98092, 0.89634, 0.81084" \
           );
         }
@@ -387,9 +388,9 @@
           "-0.041016, -0.04098, -0.040861, -0.040731, -0.040514, -0.040166, -0.039623, -0.038778, -0.037481", \
           "-0.034942, -0.035296, -0.035746, -0.035926, -0.036006, -0.035917, -0.035583, -0.034898, -0.033719", \
           "-0.022639, -0.024013, -0.026014, -0.027074, -0.028024, -0.02871, -0.029016, -0.028833, -0.028024", \
-          "0.011715, 0.0075034, 0.00088266, -0.0029669, -0.006803, -0.010177, -0.012784, -0.014459, -0.015056", \
-          "0.10376, 0.093358, 0.075622, 0.064382, 0.052314, 0.040698, 0.030561, 0.022467, 0.016803", \
-          "0.19261, 0.17768, 0.15106, 0.13339, 0.11363, 0.093758, 0.075568, 0.060214, 0.048552", \
+          "0.011715, 0.0075034, 0.00088261, -0.0029669, -0.0068031, -0.010177, -0.012784, -0.014459, -0.015056", \
+          "0.10376, 0.093358, 0.075622, 0.064382, 0.052314, 0.040698, 0.03056, 0.022467, 0.016803", \
+          "0.19261, 0.17767, 0.15106, 0.13339, 0.11363, 0.093758, 0.075568, 0.060214, 0.048552", \
           "0.32979, 0.30956, 0.27187, 0.24559, 0.21493, 0.18258, 0.15145, 0.12377, 0.10145", \
           "0.53393, 0.5081, 0.45792, 0.42123, 0.37653, 0.32695, 0.27665, 0.22943, 0.1892", \
           "0.83626, 0.8049, 0.7416, 0.69324, 0.63175, 0.55999, 0.48297, 0.40636, 0.33721" \
@@ -469,13 +470,13 @@
           index_2 ("0.17863, 0.414, 0.961, 1.46, 2.23, 3.4, 5.17, 7.88, 12");
           values ( \
           "0.4287, 0.4288, 0.42911, 0.42944, 0.42999, 0.43087, 0.43224, 0.43436, 0.43762", \
-          "0.42902, 0.42835, 0.42751, 0.42719, 0.4271, 0.42741, 0.42831, 0.43007, 0.43306", \
-          "0.44289, 0.44056, 0.437, 0.43505, 0.43326, 0.43199, 0.43154, 0.43221, 0.43437", \
+          "0.42902, 0.42835, 0.42751, 0.42719, 0.42711, 0.42742, 0.42832, 0.43008, 0.43306", \
+          "0.44289, 0.44056, 0.43701, 0.43505, 0.43326, 0.43199, 0.43154, 0.43221, 0.43437", \
           "0.48832, 0.48236, 0.47227, 0.46597, 0.45935, 0.45324, 0.44836, 0.44526, 0.44444", \
-          "0.60664, 0.59489, 0.57308, 0.55794, 0.5404, 0.52211, 0.5049, 0.49029, 0.47968", \
-          "0.71521, 0.70018, 0.67103, 0.64978, 0.62399, 0.59557, 0.56709, 0.54101, 0.51988", \
-          "0.87692, 0.85864, 0.82179, 0.79367, 0.75802, 0.71656, 0.67239, 0.62903, 0.59091", \
-          "1.1105, 1.0892, 1.045, 1.0099, 0.96361, 0.907, 0.843, 0.7759, 0.71244", \
+          "0.60664, 0.5949, 0.57308, 0.55794, 0.5404, 0.52211, 0.5049, 0.49029, 0.47968", \
+          "0.71522, 0.70018, 0.67103, 0.64978, 0.62399, 0.59557, 0.56709, 0.54101, 0.51988", \
+          "0.87692, 0.85864, 0.82179, 0.79368, 0.75802, 0.71657, 0.67239, 0.62903, 0.59092", \
+          "1.1105, 1.0892, 1.045, 1.0099, 0.96361, 0.907, 0.84301, 0.7759, 0.71245", \
           "1.4488, 1.425, 1.3741, 1.3323, 1.2753, 1.2023, 1.115, 1.0175, 0.91847" \
           );
         }
@@ -483,11 +484,11 @@
           index_1 ("2.8, 10, 20, 40, 80, 113, 160, 226, 320");
           index_2 ("0.17863, 0.414, 0.961, 1.46, 2.23, 3.4, 5.17, 7.88, 12");
           values ( \
-          "-0.03301, -0.032968, -0.032834, -0.03269, -0.032451, -0.032069, -0.031475, -0.03055, -0.029132", \
+          "-0.03301, -0.032968, -0.032834, -0.03269, -0.032451, -0.032069, -0.031475, -0.030549, -0.029132", \
           "-0.032926, -0.033285, -0.033736, -0.033911, -0.033977, -0.033861, -0.033481, -0.032721, -0.031424", \
-          "-0.025542, -0.026949, -0.028995, -0.030074, -0.031034, -0.031715, -0.031993, -0.031749, -0.030832", \
-          "0.0053919, 0.0010684, -0.0057249, -0.009671, -0.013598, -0.017041, -0.019684, -0.021349, -0.021877", \
-          "0.10149, 0.090805, 0.072589, 0.061046, 0.048659, 0.036745, 0.026363, 0.018101, 0.012365", \
+          "-0.025542, -0.026949, -0.028994, -0.030073, -0.031034, -0.031715, -0.031993, -0.031748, -0.030832", \
+          "0.005392, 0.0010685, -0.0057248, -0.0096708, -0.013598, -0.017041, -0.019684, -0.021349, -0.021877", \
+          "0.10149, 0.090806, 0.072589, 0.061047, 0.048659, 0.036745, 0.026363, 0.018101, 0.012365", \
           "0.19807, 0.18273, 0.15539, 0.13724, 0.11695, 0.096548, 0.077889, 0.062165, 0.050265", \
           "0.34909, 0.32831, 0.28958, 0.26258, 0.23108, 0.19786, 0.1659, 0.13751, 0.11465", \
           "0.57522, 0.54868, 0.49712, 0.45942, 0.4135, 0.36257, 0.3109, 0.26243, 0.22117", \

@@ -8,10 +8,10 @@
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
-    cell_leakage_power : 194.73;
+    cell_leakage_power : 194.7;
     leakage_power () {
       when : "!A & !B";
-      value : 194.81;
+      value : 194.67;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -76,6 +76,7 @@
     pin (Y) {
       direction : output;
       function : "!(A + B)";
+      max_capacitance : 12;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       timing () {
@@ -163,7 +164,7 @@
           "0.25328, 0.24939, 0.24636, 0.2425, 0.23795, 0.23313, 0.2286, 0.22505, 0.22316, 0.2236", \
           "0.28165, 0.27631, 0.27201, 0.26637, 0.25939, 0.25154, 0.24353, 0.23634, 0.23098, 0.22842", \
           "0.32467, 0.3178, 0.31212, 0.30444, 0.29453, 0.2828, 0.26999, 0.2574, 0.24654, 0.23893", \
-          "0.38915, 0.38078, 0.37369, 0.36383, 0.35064, 0.33427, 0.31529, 0.29521, 0.27608, 0.26033" \
+          "0.38915, 0.38078, 0.37369, 0.36383, 0.35064, 0.33428, 0.31529, 0.29521, 0.27608, 0.26033" \
           );
         }
         fall_power (power_template_10x10) {
@@ -174,12 +175,12 @@
           "-0.038007, -0.038086, -0.038072, -0.037969, -0.037712, -0.037225, -0.036391, -0.035044, -0.032914, -0.029622", \
           "-0.035733, -0.03636, -0.036696, -0.036964, -0.037069, -0.036901, -0.036329, -0.035184, -0.033204, -0.030017", \
           "-0.028235, -0.03015, -0.031385, -0.032681, -0.033866, -0.034716, -0.035032, -0.034605, -0.033175, -0.030387", \
-          "-0.020288, -0.023214, -0.025215, -0.027449, -0.029693, -0.031613, -0.032919, -0.033335, -0.032576, -0.030289", \
+          "-0.020288, -0.023214, -0.025215, -0.027449, -0.029693, -0.031613, -0.032919, -0.033335, -0.032576, -0.030288", \
           "-0.007621, -0.011775, -0.014767, -0.018286, -0.022073, -0.025653, -0.028591, -0.030465, -0.030915, -0.029558", \
-          "0.011881, 0.0063599, 0.0021925, -0.0029439, -0.0088119, -0.014797, -0.020267, -0.02455, -0.027102, -0.027429", \
-          "0.041365, 0.034432, 0.028975, 0.021957, 0.01349, 0.0042554, -0.0049164, -0.012992, -0.019072, -0.022376", \
+          "0.011881, 0.0063599, 0.0021925, -0.0029438, -0.0088119, -0.014797, -0.020267, -0.02455, -0.027102, -0.027429", \
+          "0.041365, 0.034432, 0.028975, 0.021957, 0.01349, 0.0042554, -0.0049163, -0.012992, -0.019072, -0.022376", \
           "0.084387, 0.076123, 0.069383, 0.060384, 0.048985, 0.03578, 0.021681, 0.0081145, -0.0034803, -0.011748", \
-          "0.14712, 0.13766, 0.12972, 0.11877, 0.1043, 0.086583, 0.06638, 0.045365, 0.025604, 0.0093931" \
+          "0.14712, 0.13766, 0.12972, 0.11877, 0.1043, 0.086583, 0.06638, 0.045365, 0.025604, 0.0093932" \
           );
         }
       }
@@ -263,7 +264,7 @@
           "0.17378, 0.17391, 0.17405, 0.1743, 0.17474, 0.17506, 0.17546, 0.17597, 0.17662, 0.17844, 0.18129, 0.18569", \
           "0.17502, 0.17485, 0.17479, 0.17481, 0.17498, 0.17517, 0.17545, 0.17585, 0.17639, 0.17802, 0.18073, 0.18502", \
           "0.18028, 0.17932, 0.17866, 0.17795, 0.17732, 0.17709, 0.17696, 0.17696, 0.17712, 0.17809, 0.18026, 0.18414", \
-          "0.18661, 0.18491, 0.18368, 0.18226, 0.18077, 0.1801, 0.17951, 0.17906, 0.17879, 0.17896, 0.18047, 0.18384", \
+          "0.18661, 0.18491, 0.18368, 0.18226, 0.18078, 0.1801, 0.17951, 0.17906, 0.17879, 0.17896, 0.18047, 0.18384", \
           "0.1975, 0.19479, 0.19276, 0.19027, 0.18748, 0.18609, 0.18477, 0.18357, 0.18255, 0.18134, 0.18165, 0.18407", \
           "0.2154, 0.21141, 0.20831, 0.20438, 0.19972, 0.19727, 0.19482, 0.19243, 0.19023, 0.18668, 0.18489, 0.18557", \
           "0.24392, 0.23845, 0.23406, 0.22828, 0.22114, 0.21721, 0.21313, 0.209, 0.20496, 0.19768, 0.19232, 0.18992", \
@@ -281,10 +282,10 @@
           "-0.032478, -0.033317, -0.033854, -0.034377, -0.034722, -0.034751, -0.034636, -0.034331, -0.033791, -0.031767, -0.027973, -0.021607", \
           "-0.026612, -0.028192, -0.029303, -0.03055, -0.03175, -0.032231, -0.032573, -0.032722, -0.03262, -0.031397, -0.028269, -0.022419", \
           "-0.016354, -0.018951, -0.020879, -0.023197, -0.02571, -0.026911, -0.027998, -0.028904, -0.029546, -0.029725, -0.027806, -0.022919", \
-          "0.00067182, -0.0032099, -0.0062124, -0.0099911, -0.014388, -0.01666, -0.018888, -0.020983, -0.022828, -0.025358, -0.025561, -0.022423", \
+          "0.00067183, -0.0032099, -0.0062124, -0.0099911, -0.014388, -0.01666, -0.018888, -0.020983, -0.022828, -0.025358, -0.025561, -0.022423", \
           "0.027983, 0.022603, 0.018295, 0.012665, 0.0057555, 0.0019915, -0.0018763, -0.0057355, -0.0094243, -0.015727, -0.019527, -0.0195", \
-          "0.069637, 0.062675, 0.056935, 0.049187, 0.039249, 0.033601, 0.027593, 0.021348, 0.015074, 0.0031876, -0.0063092, -0.011504", \
-          "0.13229, 0.12377, 0.11656, 0.10656, 0.093233, 0.085379, 0.076775, 0.067526, 0.057869, 0.038219, 0.020159, 0.0065358" \
+          "0.069637, 0.062675, 0.056935, 0.049187, 0.039249, 0.033601, 0.027593, 0.021348, 0.015074, 0.0031877, -0.0063092, -0.011504", \
+          "0.13229, 0.12377, 0.11656, 0.10656, 0.093233, 0.085379, 0.076775, 0.067526, 0.057869, 0.038219, 0.020159, 0.0065359" \
           );
         }
       }

@@ -8,10 +8,10 @@
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
-    cell_leakage_power : 20.75;
+    cell_leakage_power : 20.764;
     leakage_power () {
       when : "!A & !B";
-      value : 23.874;
+      value : 23.928;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -76,6 +76,7 @@
     pin (Y) {
       direction : output;
       function : "!(A + B)";
+      max_capacitance : 12;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       timing () {
@@ -186,12 +187,12 @@
           "-0.035227, -0.035221, -0.035204, -0.035163, -0.035074, -0.034888, -0.034533, -0.033881, -0.032762, -0.030904, -0.027935", \
           "-0.034931, -0.034967, -0.035012, -0.035057, -0.035081, -0.03504, -0.03485, -0.034376, -0.033431, -0.031729, -0.028888", \
           "-0.033957, -0.034059, -0.0342, -0.034381, -0.034588, -0.034783, -0.034872, -0.034708, -0.034073, -0.032656, -0.030055", \
-          "-0.031761, -0.031959, -0.03224, -0.03262, -0.033102, -0.033662, -0.034198, -0.034547, -0.034442, -0.033533, -0.031372", \
+          "-0.031761, -0.031959, -0.03224, -0.03262, -0.033103, -0.033662, -0.034198, -0.034547, -0.034442, -0.033533, -0.031372", \
           "-0.027487, -0.027812, -0.028283, -0.028938, -0.029809, -0.030901, -0.032111, -0.033269, -0.034042, -0.034008, -0.032637", \
           "-0.020043, -0.020523, -0.021227, -0.022225, -0.023593, -0.025388, -0.027528, -0.029861, -0.031979, -0.033361, -0.033333", \
           "-0.0077545, -0.0084071, -0.0093752, -0.010771, -0.01273, -0.01539, -0.018729, -0.022657, -0.02672, -0.030286, -0.032457", \
-          "0.0024489, 0.0016924, 0.00056405, -0.0010754, -0.0034042, -0.0066219, -0.01076, -0.015802, -0.021295, -0.026557, -0.030532", \
-          "0.015489, 0.01463, 0.013343, 0.011459, 0.0087554, 0.0049615, -2.4949e-05, -0.0062906, -0.013417, -0.020704, -0.026934" \
+          "0.0024489, 0.0016924, 0.00056404, -0.0010754, -0.0034042, -0.0066219, -0.01076, -0.015802, -0.021295, -0.026557, -0.030532", \
+          "0.015489, 0.01463, 0.013343, 0.011459, 0.0087554, 0.0049615, -2.4967e-05, -0.0062906, -0.013417, -0.020704, -0.026934" \
           );
         }
       }
@@ -307,8 +308,8 @@
           "-0.036552, -0.036694, -0.036902, -0.037192, -0.037579, -0.038051, -0.038521, -0.038785, -0.03841, -0.036647, -0.032371", \
           "-0.030244, -0.0305, -0.030881, -0.031431, -0.032205, -0.033253, -0.034539, -0.035938, -0.037038, -0.037076, -0.034797", \
           "-0.018898, -0.01928, -0.019853, -0.020697, -0.021915, -0.023635, -0.025902, -0.028721, -0.031757, -0.0343, -0.034982", \
-          "-0.0091104, -0.0095665, -0.010255, -0.011275, -0.012763, -0.014899, -0.017787, -0.021531, -0.02588, -0.030205, -0.033109", \
-          "0.0036378, 0.0031087, 0.0023065, 0.0011126, -0.00064411, -0.0031974, -0.0067192, -0.011428, -0.017189, -0.023499, -0.028984" \
+          "-0.0091105, -0.0095665, -0.010255, -0.011275, -0.012763, -0.014899, -0.017787, -0.021531, -0.02588, -0.030205, -0.033109", \
+          "0.0036378, 0.0031086, 0.0023065, 0.0011126, -0.00064413, -0.0031975, -0.0067192, -0.011428, -0.017189, -0.023499, -0.028984" \
           );
         }
       }

@@ -8,10 +8,10 @@
       pg_type : primary_ground;
       voltage_name : "VSS";
     }
-    cell_leakage_power : 2009.7;
+    cell_leakage_power : 2009.6;
     leakage_power () {
       when : "!A & !B";
-      value : 1923.4;
+      value : 1923.2;
       related_pg_pin : VDD;
     }
     leakage_power () {
@@ -76,6 +76,7 @@
     pin (Y) {
       direction : output;
       function : "!(A + B)";
+      max_capacitance : 12;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       timing () {
@@ -168,10 +169,10 @@
           "-0.040849, -0.040866, -0.040824, -0.040752, -0.040617, -0.040393, -0.040038, -0.039483, -0.03863", \
           "-0.036712, -0.037343, -0.038029, -0.038288, -0.03844, -0.038441, -0.038254, -0.037821, -0.037053", \
           "-0.02738, -0.029431, -0.031966, -0.033134, -0.034101, -0.034769, -0.035095, -0.03504, -0.034541", \
-          "-0.0011407, -0.0065401, -0.014036, -0.017923, -0.021501, -0.024433, -0.026578, -0.02792, -0.028437", \
+          "-0.0011407, -0.0065401, -0.014036, -0.017923, -0.021501, -0.024432, -0.026578, -0.02792, -0.028437", \
           "0.065844, 0.054588, 0.036781, 0.026315, 0.015713, 0.0060786, -0.0019091, -0.0080275, -0.012188", \
-          "0.12757, 0.11272, 0.087647, 0.071897, 0.055088, 0.038964, 0.02485, 0.013385, 0.0049346", \
-          "0.21993, 0.20136, 0.168, 0.14563, 0.12041, 0.094779, 0.071005, 0.050559, 0.034523", \
+          "0.12757, 0.11273, 0.087647, 0.071897, 0.055088, 0.038964, 0.02485, 0.013385, 0.0049346", \
+          "0.21993, 0.20136, 0.168, 0.14563, 0.12041, 0.094779, 0.071005, 0.05056, 0.034523", \
           "0.35384, 0.33176, 0.28984, 0.25998, 0.22446, 0.18613, 0.14835, 0.11385, 0.085161", \
           "0.54837, 0.52314, 0.47292, 0.43517, 0.38793, 0.33384, 0.277, 0.22168, 0.17274" \
           );
@@ -253,7 +254,7 @@
           "0.18193, 0.18169, 0.18143, 0.18117, 0.18096, 0.18086, 0.18092, 0.18121, 0.18182, 0.18288, 0.18459", \
           "0.19068, 0.18989, 0.18893, 0.18788, 0.18684, 0.18593, 0.18527, 0.18498, 0.18513, 0.18586, 0.18734", \
           "0.21486, 0.21279, 0.21016, 0.20706, 0.2037, 0.2004, 0.19744, 0.19515, 0.1937, 0.1932, 0.19378", \
-          "0.27601, 0.27178, 0.26615, 0.25901, 0.2506, 0.2415, 0.23235, 0.22415, 0.21756, 0.21285, 0.21021", \
+          "0.27601, 0.27178, 0.26615, 0.25901, 0.2506, 0.2415, 0.23235, 0.22415, 0.21756, 0.21285, 0.21022", \
           "0.33216, 0.32665, 0.31913, 0.30928, 0.29717, 0.28342, 0.2688, 0.25488, 0.24289, 0.23347, 0.22705", \
           "0.41603, 0.40923, 0.39973, 0.38689, 0.37047, 0.35088, 0.32886, 0.30656, 0.28605, 0.26872, 0.25562", \
           "0.53754, 0.52954, 0.51814, 0.50231, 0.48134, 0.45515, 0.42404, 0.39056, 0.35771, 0.32799, 0.30374", \
@@ -268,7 +269,7 @@
           "-0.03394, -0.034125, -0.034309, -0.034443, -0.034457, -0.034259, -0.033726, -0.03271, -0.031002, -0.028252, -0.023972", \
           "-0.028498, -0.029262, -0.030157, -0.03111, -0.031985, -0.032613, -0.032822, -0.032411, -0.031168, -0.028763, -0.024727", \
           "-0.0067943, -0.0088784, -0.011495, -0.014564, -0.017831, -0.020928, -0.023509, -0.025156, -0.025566, -0.02443, -0.021317", \
-          "0.053294, 0.048992, 0.043272, 0.036042, 0.027569, 0.018493, 0.0095304, 0.0017942, -0.0039243, -0.0071271, -0.0073252", \
+          "0.053294, 0.048992, 0.043272, 0.036042, 0.027569, 0.018493, 0.0095304, 0.0017942, -0.0039243, -0.0071271, -0.0073251", \
           "0.1096, 0.10398, 0.096314, 0.086285, 0.074004, 0.060128, 0.045526, 0.031893, 0.020608, 0.012548, 0.0084523", \
           "0.19422, 0.18726, 0.17755, 0.16445, 0.14772, 0.12783, 0.10559, 0.083312, 0.063251, 0.047031, 0.036043", \
           "0.31718, 0.30898, 0.29732, 0.28113, 0.25971, 0.23301, 0.20141, 0.1676, 0.13481, 0.10582, 0.083342", \

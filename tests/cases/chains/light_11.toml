@@ -1,0 +1,44 @@
+about = "random chain case 3 of 4, drawn by python -m arc_effort.draw --seed 1414 --count 4 --prefix light --first 9 --light --kinds INVxp33,NAND2xp33,NAND2xp5,AOI21xp33,OAI21xp33,OAI22xp33,XNOR2xp5; a test draws it again and fails on any change"
+input_slew_ps = 11.1
+
+[[stage]]
+cell = "OAI21xp33_ASAP7_75t_SL"
+pin = "B"
+side = "A1=0 A2=1"
+fanout = 1
+wire_ff = 0.0
+
+[[stage]]
+cell = "XNOR2xp5_ASAP7_75t_R"
+pin = "A"
+side = "B=1"
+fanout = 1
+wire_ff = 0.0
+
+[[stage]]
+cell = "OAI22xp33_ASAP7_75t_R"
+pin = "B1"
+side = "A1=1 A2=1 B2=0"
+fanout = 1
+wire_ff = 0.0
+
+[[stage]]
+cell = "OAI22xp33_ASAP7_75t_L"
+pin = "B2"
+side = "A1=1 A2=0 B1=0"
+fanout = 1
+wire_ff = 0.0
+
+[[stage]]
+cell = "OAI22xp33_ASAP7_75t_SL"
+pin = "A2"
+side = "A1=0 B2=0 B1=1"
+fanout = 1
+wire_ff = 0.0
+
+[[stage]]
+cell = "XNOR2xp5_ASAP7_75t_R"
+pin = "B"
+side = "A=1"
+fanout = 1
+wire_ff = 0.0

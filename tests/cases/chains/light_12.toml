@@ -1,0 +1,37 @@
+about = "random chain case 4 of 4, drawn by python -m arc_effort.draw --seed 1414 --count 4 --prefix light --first 9 --light --kinds INVxp33,NAND2xp33,NAND2xp5,AOI21xp33,OAI21xp33,OAI22xp33,XNOR2xp5; a test draws it again and fails on any change"
+input_slew_ps = 11.8
+
+[[stage]]
+cell = "AOI21xp33_ASAP7_75t_SL"
+pin = "B"
+side = "A2=1 A1=0"
+fanout = 1
+wire_ff = 0.0
+
+[[stage]]
+cell = "AOI21xp33_ASAP7_75t_SL"
+pin = "B"
+side = "A2=0 A1=0"
+fanout = 1
+wire_ff = 0.0
+
+[[stage]]
+cell = "OAI22xp33_ASAP7_75t_SL"
+pin = "A1"
+side = "A2=0 B2=1 B1=0"
+fanout = 1
+wire_ff = 0.0
+
+[[stage]]
+cell = "OAI21xp33_ASAP7_75t_SL"
+pin = "B"
+side = "A1=1 A2=1"
+fanout = 1
+wire_ff = 0.0
+
+[[stage]]
+cell = "OAI21xp33_ASAP7_75t_SL"
+pin = "B"
+side = "A1=1 A2=0"
+fanout = 1
+wire_ff = 0.0

@@ -1,0 +1,50 @@
+about = "random chain case 5 of 8, drawn by python -m arc_effort.draw --seed 1515 --count 8 --prefix newkinds --every-state --plain --kinds INVxp33,NAND2xp33,NAND2xp5,AOI21xp33,OAI21xp33,OAI22xp33,XNOR2xp5; a test draws it again and fails on any change"
+input_slew_ps = 10.3
+
+[[stage]]
+cell = "OAI22xp33_ASAP7_75t_SL"
+pin = "B1"
+side = "A1=0 A2=1 B2=0"
+fanout = 2
+wire_ff = 2.2
+
+[[stage]]
+cell = "OAI22xp33_ASAP7_75t_SL"
+pin = "B1"
+side = "A1=1 A2=1 B2=0"
+fanout = 4
+wire_ff = 0.6
+
+[[stage]]
+cell = "OAI21xp33_ASAP7_75t_SL"
+pin = "B"
+side = "A1=0 A2=1"
+fanout = 3
+wire_ff = 0.7
+
+[[stage]]
+cell = "NAND2xp33_ASAP7_75t_SL"
+pin = "B"
+side = "A=1"
+fanout = 1
+wire_ff = 2.5
+
+[[stage]]
+cell = "INVxp33_ASAP7_75t_SL"
+pin = "A"
+fanout = 3
+wire_ff = 1.3
+
+[[stage]]
+cell = "NAND2xp5_ASAP7_75t_SL"
+pin = "A"
+side = "B=1"
+fanout = 3
+wire_ff = 1.9
+
+[[stage]]
+cell = "NAND2xp5_ASAP7_75t_SL"
+pin = "B"
+side = "A=1"
+fanout = 2
+wire_ff = 1.8

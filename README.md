@@ -2,7 +2,7 @@
 
 arc-effort measures the logical-effort parameters (g, p, tau) of ASAP7 combinational cells with ngspice, fits the delay model d = tau (g h + p) to every arc and edge, and writes the same measurements as NLDM Liberty whose tables follow a fitted model: delay and slew, internal power of every arc and input pin, and leakage of every input vector. Every number comes from the project's own ngspice runs on the kit's extracted cell netlists. The written Liberty is judged by `signoff`, which simulates it again.
 
-The cells are INVx1, NAND3xp33, NOR2xp33, AOI22xp5, XOR2xp5 and MAJIxp5 in the R, L and SL flavours, 18 variants with 28 arcs per flavour, characterised at the kit's three corners: TT (0.7 V, 25 C), FF (0.77 V, 0 C) and SS (0.63 V, 100 C), as the kit's NLDM headers state them. A chain calculator times paths of these cells from the fitted model, and is checked against direct ngspice runs of the same chains and against OpenSTA on the kit's shipped Liberty. Every figure not met and every part not built yet stands in `signoff/pending`.
+The cells are INVx1, NAND3xp33, NOR2xp33, AOI22xp5, XOR2xp5, MAJIxp5, INVxp33, NAND2xp33, NAND2xp5, AOI21xp33, OAI21xp33, OAI22xp33 and XNOR2xp5 in the R, L and SL flavours, 39 variants with 59 arcs per flavour, characterised at the kit's three corners: TT (0.7 V, 25 C), FF (0.77 V, 0 C) and SS (0.63 V, 100 C), as the kit's NLDM headers state them. NOR3xp33 is in the catalogue but not built, because ngspice's transient of its gate-load benches stalls (`doc/method.rst`, Cells, arcs and side states). A chain calculator times paths of these cells from the fitted model, and is checked against direct ngspice runs of the same chains and against OpenSTA on the kit's shipped Liberty. Every figure not met and every part not built yet stands in `signoff/pending`.
 
 ## Set-up and use
 
@@ -10,31 +10,33 @@ Two commands do all the set-up on a fresh machine. Each creates the virtual envi
 
 | command | what it does |
 |---|---|
-| `make` | at every corner, runs the range pass of every flavour, characterises every cell, fits the calculator's pin loads and edge-shape correction on two-stage benches and chooses its pin model on the tuning chains, chooses the written pin capacitance on the tuning chains, writes the Liberty under `build/liberty/CORNER/` and the reports under `build/reports/`; then runs the chain check on the fresh models and maps the adder |
-| `make check` | characterises the CI sample afresh after the range pass of its flavour and corner, writes every library from the fresh sample and the shipped models, runs the chain check on the shipped models, the tests (`pytest`) and `signoff run signoff/arc-effort.toml`, which also plants the faults under `tests/faults/` in copies of the project |
+| `make` | at every corner, runs the range pass of every flavour at the frozen axes, characterises every cell, fits the calculator's pin loads and edge-shape correction on two-stage benches and chooses its pin model on the tuning chains, chooses the written pin capacitance on the tuning chains, writes the Liberty under `build/liberty/CORNER/` and the reports under `build/reports/`; then fills in the slowest and fastest flavour and corner pairs, writes the size study, runs the supply and sizing sweeps at TT and the chain check on the fresh models, and maps the adder |
+| `make check` | characterises the CI sample afresh after the range pass of its cells and of the arcs that set the frozen axis ends, writes every library from the fresh sample and the shipped models, runs the chain check on the shipped models, the tests (`pytest`) and `signoff run signoff/arc-effort.toml`, which also plants the faults under `tests/faults/` in copies of the project |
 | `make library` | writes the Liberty of every corner from the models already built or shipped, without simulating |
-| `make publish` | copies the shipped set of every corner into the repository: per-cell Liberty to `liberty/CORNER/`, the models without raw measurements, the ranges, the pin loads and the correction to `models/CORNER/`, and the reports to `reports/` |
+| `make re-axis CORNER=C` | sets new frozen axis ends of every flavour at the corner from every arc of the built kinds and writes them into the committed ranges; every cell of the corner must then be built again and published |
+| `make publish` | copies the shipped set of every corner into the repository: per-cell Liberty to `liberty/CORNER/`, the models without raw measurements, the ranges, the pin loads and the correction to `models/CORNER/`, and the reports to `reports/` (the sweeps and `size_study.csv` with those of TT) |
 | `make pins` | writes `constraints.txt` from the packages installed in `.venv`; it is run in the environment that builds the shipped set, so that a fresh clone fits exactly as that set was fitted, and `tests/test_pins.py` fails when the installed versions differ from the pins |
 
-The CI sample holds every corner in one flavour: INVx1, NAND3xp33 and NOR2xp33 in R at TT, INVx1, XOR2xp5 and MAJIxp5 in L at FF, and INVx1 in SL at SS. AOI22xp5_SL at SS left the sample because `.ci/run` took 51 min 50 s on two cores with it (`doc/budget.rst`). Tests hold the sample's fresh ranges and models to the shipped ones, and `signoff` holds every written cell file to the committed one and simulates every table of every cell again, the cells outside the sample included.
+The CI sample holds every corner in one flavour: INVx1, NAND3xp33 and NOR2xp33 in R at TT, INVx1, XOR2xp5 and MAJIxp5 in L at FF, and INVx1 in SL at SS. The kinds of the second step share the benches of the first six and are judged in CI by `signoff`'s runs of their shipped tables. AOI22xp5_SL at SS left the sample because `.ci/run` took 51 min 50 s on two cores with it (`doc/budget.rst`). Tests hold the sample's fresh ranges and models to the shipped ones, and `signoff` holds every written cell file to the committed one and simulates every table of every cell again, the cells outside the sample included.
 
 The fit gives the same forms, grids and tables on every host: no choice in it hangs on the last bits of a float, and every table fit runs on one BLAS thread (`threadpoolctl`). `tests/test_same_fit.py` refits a fixed few arcs chosen for their forms (`tests/cases/refit`: XOR2xp5_R A at SS with the staged form, INVx1_R A at TT with the split form and energies at their knees, written from a full build by `make refit-cases`) with every measured value moved in its last bits, and again in a process whose numpy runs only its baseline loops and whose OpenBLAS runs another kernel, and holds both to the cases as built (`doc/method.rst`, Same result on every host). `make refit` runs the same two refits over every fresh model of a full build; it is not part of `make`, because the whole set still misses the bound on a few tables (`doc/release.rst`).
 
 The test command is `make check`. CI runs it through `.ci/run`, which prints `signoff/pending` and fails unless the sign-off verdict is SIGNOFF PASS or SIGNOFF OPEN.
 
-The command line is `.venv/bin/arc-effort`. Every subcommand takes `--corner tt`, `ff` or `ss` (default `tt`), and a corner the kit lacks is an error.
+The command line is `.venv/bin/arc-effort`. The subcommands take `--corner tt`, `ff` or `ss` (default `tt`), and a corner the kit lacks is an error. `sizes` reads every corner and takes no `--corner`, and `accuracy` without it prints the worst over every corner.
 
 | subcommand | use |
 |---|---|
 | `characterise CELL...` | measures, fits and judges every arc of the cells and writes `build/model/CORNER/FLAVOUR/CELL.json` |
-| `correction` | runs the two-stage benches (every pin of the catalogue as receiver in every side state, leaving out every pairing that a judged chain's stage uses), fits the delay and slew load of every pin and side state and each form of the edge-shape correction, judges them at two-stage points that the fit never saw, benches every tuning chain once, chooses the pin model and the form together on those runs, prints the split of the stage errors and the bracket's coverage of the unseen two-stage points, and writes `build/model/CORNER/loads.json` and `build/model/CORNER/correction.json` |
+| `correction` | runs the two-stage benches (every pin of the built kinds as receiver in every side state, leaving out every pairing that a judged chain's stage uses), fits the delay and slew load of every pin and side state and each form of the edge-shape correction, judges them at two-stage points that the fit never saw, benches every tuning chain once, chooses the pin model and the form together on those runs, prints the split of the stage errors and the bracket's coverage of the unseen two-stage points, and writes `build/model/CORNER/loads.json` and `build/model/CORNER/correction.json` |
 | `capacitance` | writes a library for every candidate definition of the pin capacitance (the blends of the midpoint with the two-stage delay load among them), times the chains under `tests/cases/tuning` with OpenSTA on each and in ngspice, prints each family's timed count and every chain refused under its pending row, and writes the choice to `build/reports/capacitance_CORNER.json`; a tuning chain that is not timed and that no pending row names, or a family with fewer than 16 timed chains, fails the command |
-| `ranges FLAVOUR...` | runs the range pass of the flavours at the corner and writes `build/model/CORNER/ranges_FLAVOUR.json`, which the table pass reads |
+| `ranges NAME...` | measures the ends of the named cells, or of every cell of named flavours, and of the arcs that set the frozen ends, at the frozen axes of the corner, finds each cell's `max_capacitance` or refuses it with its figure, and writes `build/model/CORNER/ranges_FLAVOUR.json`, which the table pass reads; `--re-axis` sets new frozen ends instead |
 | `sweep CELL...` | runs the DC transfer bench of every arc at TT at supplies from 0.10 to 0.80 V, finds the lowest supply with a gain of 1, and writes `supply_sweep.csv`, `supply_lowest.csv` and one picture per flavour under `build/reports/` |
 | `sizing FLAVOUR...` | runs the FO4 gate-load bench of INVx1 over nMOS and pMOS gate lengths of 20 to 30 nm and fin counts of 1 to 6 at TT, and writes `sizing_sweep.csv` and contour pictures under `build/reports/` |
 | `liberty` | writes one Liberty file per cell under `build/liberty/CORNER/cells/` with the chosen pin capacitance and merges them per flavour into `build/liberty/CORNER/arc_effort_FLAVOUR_CORNER.lib`; a cell's fresh model is taken where it was built, else the shipped one |
 | `publish` | copies the shipped set of the corner into the repository |
 | `report` | writes `build/reports/accuracy_CORNER.json`, `parameters_CORNER.csv`, `histograms_CORNER.txt`, `spreads_CORNER.json` and `arcs_CORNER.md` from the fresh models of the corner, and prints the arc table |
+| `sizes` | compares g, p, the charge-measured and the written pin capacitance (each the mean of the rising and falling figure) and the FO4 energy of the kinds built at two sizes, NAND2xp33 against NAND2xp5 and INVxp33 against INVx1, for every pin, side state and edge in every flavour at every corner; reads the parameter file of every corner from the build folder, else the committed one, writes `build/reports/size_study.csv` with the large cell's figure over the small one's, and prints the largest g and p spread and the ranges of the capacitance and energy ratios of each pair and corner; a parameter file, cell, pin or value that is missing or not a number fails the command |
 | `chain FILE...` | times chains (TOML files or folders of them, see `doc/method.rst`) for a rising and a falling input in one process: the estimate with its low and high ends, stage by stage, or one row per path and input edge with `--csv`; `--input-slew`, `--extrapolate`; the shipped models by default, the fresh ones of the build folder with `--build` |
 | `chains` | times every judged case under `tests/cases/chains` four ways (the calculator, ngspice, OpenSTA on the kit's Liberty and OpenSTA on the written Liberty), writes `chains_CORNER.csv` and `chain_stages_CORNER.csv` (every stage with the three parts of its error), prints the split per load band and every path outside the bracket, and adds the chain figures to `accuracy_CORNER.json`; a chain with a stage that has no model is printed as refused under its pending row, and one that no row names fails the command; the shipped models by default, the fresh ones with `--build` |
 | `flavours` | prints the slowest and fastest flavour of every arc and edge at FO4 |
@@ -43,7 +45,7 @@ The command line is `.venv/bin/arc-effort`. Every subcommand takes `--corner tt`
 
 The worker count is the number of usable cores, or `ARC_EFFORT_WORKERS`.
 
-The drawn chain cases are written by `.venv/bin/python -m arc_effort.draw`, with seed 1101 for the eight judged chains `tests/cases/chains/drawn_*.toml` and seed 2202 for the eight tuning chains `tests/cases/tuning/tuning_*.toml`. The light families, with fanout 1 and no wire on every stage, are drawn with `--light --kinds` over the kinds built and kept at every corner: seed 7707 for the eight tuning chains `tests/cases/tuning/light_tuning_*.toml`, seed 8808 for the eight judged chains `tests/cases/chains/light_*.toml` and seed 9909 for the eight judged chains `tests/cases/chains/bare_*.toml`. The tuning families that choose the written pin capacitance are drawn over the same kinds with one chain in three of mixed flavours (`--mixed 7`): seed 1212 for the 20 light chains `tests/cases/tuning/light_family_*.toml`, and seed 1313 with `--heavy` (fanout 3 or 4 and 0 to 2.5 fF of wire on every stage) for the 20 heavy chains `tests/cases/tuning/heavy_family_*.toml`. Each family must keep 16 chains timed at every corner. A test draws every set again and fails on any difference. A later catalogue step adds chains through its new kinds with a new seed and never redraws these.
+The drawn chain cases are written by `.venv/bin/python -m arc_effort.draw`, with seed 1101 for the eight judged chains `tests/cases/chains/drawn_*.toml` and seed 2202 for the eight tuning chains `tests/cases/tuning/tuning_*.toml`. The light families, with fanout 1 and no wire on every stage, are drawn with `--light --kinds` over the kinds built and kept at every corner: seed 7707 for the eight tuning chains `tests/cases/tuning/light_tuning_*.toml`, seed 8808 for the eight judged chains `tests/cases/chains/light_*.toml` and seed 9909 for the eight judged chains `tests/cases/chains/bare_*.toml`. The tuning families that choose the written pin capacitance are drawn over the same kinds with one chain in three of mixed flavours (`--mixed 7`): seed 1212 for the 20 light chains `tests/cases/tuning/light_family_*.toml`, and seed 1313 with `--heavy` (fanout 3 or 4 and 0 to 2.5 fF of wire on every stage) for the 20 heavy chains `tests/cases/tuning/heavy_family_*.toml`. Each family must keep 16 chains timed at every corner. A test draws every set again and fails on any difference. The plain draw takes the six first kinds by default, so a grown catalogue redraws none of these. The second step added, over its built kinds, four light chains with seed 1414 (`--first 9`, `tests/cases/chains/light_09.toml` to `light_12.toml`) and eight judged chains with seed 1515 that run through every side state of those kinds (`--every-state --plain`, fanouts of 1 to 4 and wire as the plain draw, `tests/cases/chains/newkinds_*.toml`).
 
 ## Tools that the project needs
 
