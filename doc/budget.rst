@@ -6,7 +6,7 @@ CI must end within 60 minutes, on a machine that may have only two cores, so CI 
 Runs
 ----
 
-``make`` builds every one of the 18 cell variants at every corner, 28 arcs in each flavour. The counts below are those of the full build (``build/reports/runs_CORNER.json``, ``build/model/CORNER/ranges_FLAVOUR.json``). SS needs more slews on its axes (to 960 ps in R), so it runs more.
+The counts below are those of the full build of the 18 variants of the six first kinds, 28 arcs in each flavour (``build/reports/runs_CORNER.json``, ``build/model/CORNER/ranges_FLAVOUR.json``). SS needs more slews on its axes (to 960 ps in R), so it runs more.
 
 .. list-table::
    :header-rows: 1
@@ -65,18 +65,53 @@ The energy of every output edge comes from the table runs, whose supply charge w
 
 At TT alone the supply sweep adds 1260 DC runs (84 arcs at 15 supplies; no arc needed a bisection) and the sizing sweep 471 FO4 runs (157 per flavour, the kit's sizing shared by both sweeps). A table-bench run takes 0.06 s for a short window and about 0.7 s for 480 ps slews at 12 fF, on one core with the 1 ps maximum step, and the SS runs at 960 ps are longer again. A gate-load run of AOI22xp5 at h = 8 holds 17 copies of the cell and took about 4 s.
 
-The CI sample runs the range pass of its three flavour and corner pairs (563 runs) and about 1600 characterisation runs, then the chain check at the three corners (192 chain benches and 384 OpenSTA runs over the 32 judged chains), the supply sweep of its TT cells (90 runs) and the sizing sweep of INVx1_R (157 runs).
+The CI sample runs the range pass of its cells and the three end arcs (13, 27 and 7 runs at TT, FF and SS, 563 before the axes were frozen) and about 1600 characterisation runs, then the chain check at the three corners (264 chain benches and 528 OpenSTA runs over the 44 judged chains), the supply sweep of its TT cells (90 runs) and the sizing sweep of INVx1_R (157 runs).
+
+The seven built kinds of the second step add 31 arcs a flavour, 93 a corner, to 59 arcs a flavour and 39 variants in all. Their build ran with every run of the first six kinds in the cache, so the runs simulated below are theirs, with the leakage runs of every cell, whose bench changed with this step (``build/reports/runs_CORNER.json``, ``build/model/CORNER/correction.json``, the logs of the steps).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - step of the second build
+     - TT
+     - FF
+     - SS
+   * - range pass at the frozen axes, two runs an arc of every cell of the catalogue, three flavours
+     - 387
+     - 375
+     - 375
+   * - characterisation runs simulated (gate loads, leakage, fit grid, rings, transfer sweeps, input energies, unseen points)
+     - 5612
+     - 5670
+     - 6828
+   * - characterisation runs found in the cache
+     - 5747
+     - 5319
+     - 6381
+   * - two-stage benches, every pin of the built kinds as receiver, 1616 of them for further side states
+     - 6378 (3390 new)
+     - 6378 (3390 new)
+     - 6378 (3390 new)
+   * - chain benches, 56 tuning chains once and 44 judged chains, two input edges each
+     - 200 (24 new)
+     - 200 (24 new)
+     - 200 (24 new)
+
+Each corner's steps ran on seven workers of the eight-core machine, the characterisation of one corner beside the correction and capacitance steps of the corner before. The characterisation took 794, 1629 and 2960 s at TT, FF and SS, the correction step 20, 32 and 16 min and the capacitance step 6, 6 and 4 min. The range pass counts include NOR3xp33, which is measured at the frozen ends though it is not built; its gate-load runs took 36 to 124 s each on one core with the default solver (one NOR3xp33_R gate-load run at h = 2 took 108710 Newton iterations for its transient), so a build of its nine variants was stopped.
+
+The CI range pass now measures only the sample's cells and the cells of the three arcs that set the frozen ends, two runs an arc: 13 runs at TT (R), 27 at FF (L) and 7 at SS (SL), against 563 for the passes over every arc of the sampled flavours before.
 
 Times
 -----
 
 Hosts differ in speed, so from the twelfth column on a two-core time is given with the time of one fixed ngspice run on the same host (``../shared/tools/reference-run``), where that run was taken; the thirteenth has none. The reference run is taken outside CI, which never calls it. The budget is the two-core time scaled to a slow host whose reference run takes 16 s, that is the two-core time times 16 s over the host's reference time. It must stay at 40 minutes or under. Past 50 minutes the sample shrinks by whole cells and the plan goes back to design review. No unseen point, fault, judged chain or ``signoff`` item is cut to meet it.
 
-Every ``.ci/run`` below ran on a fresh clone with an empty cache and an empty HOME, under ``/usr/bin/time -v``. The first two ran at the same time, pinned with ``taskset``, one on cores 0 and 1 and one on cores 2 to 7 of the eight-core machine, with AOI22xp5_SL still in the SS sample. The third ran pinned to cores 0 and 1 of a later eight-core machine of the same kind, at commit 99a2888, beside the full ``make`` on cores 2 to 7. The fourth ran unpinned and alone on all eight cores of that machine, at commit b2fa9fb, which later commits change only in their documents. The fifth ran pinned to cores 0 and 1 at commit 5807f3a, the release 1.0.0 set fitted with the staged form and the refinement of every fit, beside the release build and its sign-off on cores 2 to 7. The sixth and seventh ran at the same time at commit da409f9, the release 1.0.1 set, one pinned to cores 0 and 1 and one to cores 2 to 7 of a later eight-core machine of the same kind. The eighth ran unpinned on all eight cores at commit d7a02f6, the first build of release 1.1.0, beside the refits of ``tests/test_same_fit.py`` over all 54 models on the same cores for its first minutes, and the ninth pinned to cores 0 and 1 at commit 690b97d, which differs from the released set only in the leakage values, beside a full ``make`` and the release sign-off on cores 2 to 7. The tenth and eleventh ran at the same time at commit 8927ae9, the light paths, on cores 0 and 1 and on cores 2 to 7. The twelfth ran pinned to cores 0 and 1 at commit b162e84, the tuning families, beside the build of the pin loads per side state on cores 2 to 7; a six-core run started beside it was stopped to free those cores. Its reference run, 15.25 s, was taken beside other runs on the remaining cores. The thirteenth ran pinned to cores 0 and 1 at commit fe18bca, the pin loads per side state, beside refit runs on cores 2 to 7. The fourteenth ran pinned to cores 0 and 1 at commit 1cad2d5, with the tests on every core and the refit tests on two committed pins, alone on the machine; its reference run was taken on the idle machine just before and twice just after it. The worker count follows the usable cores.
+Every ``.ci/run`` below ran on a fresh clone with an empty cache and an empty HOME, under ``/usr/bin/time -v``. The first two ran at the same time, pinned with ``taskset``, one on cores 0 and 1 and one on cores 2 to 7 of the eight-core machine, with AOI22xp5_SL still in the SS sample. The third ran pinned to cores 0 and 1 of a later eight-core machine of the same kind, at commit 99a2888, beside the full ``make`` on cores 2 to 7. The fourth ran unpinned and alone on all eight cores of that machine, at commit b2fa9fb, which later commits change only in their documents. The fifth ran pinned to cores 0 and 1 at commit 5807f3a, the release 1.0.0 set fitted with the staged form and the refinement of every fit, beside the release build and its sign-off on cores 2 to 7. The sixth and seventh ran at the same time at commit da409f9, the release 1.0.1 set, one pinned to cores 0 and 1 and one to cores 2 to 7 of a later eight-core machine of the same kind. The eighth ran unpinned on all eight cores at commit d7a02f6, the first build of release 1.1.0, beside the refits of ``tests/test_same_fit.py`` over all 54 models on the same cores for its first minutes, and the ninth pinned to cores 0 and 1 at commit 690b97d, which differs from the released set only in the leakage values, beside a full ``make`` and the release sign-off on cores 2 to 7. The tenth and eleventh ran at the same time at commit 8927ae9, the light paths, on cores 0 and 1 and on cores 2 to 7. The twelfth ran pinned to cores 0 and 1 at commit b162e84, the tuning families, beside the build of the pin loads per side state on cores 2 to 7; a six-core run started beside it was stopped to free those cores. Its reference run, 15.25 s, was taken beside other runs on the remaining cores. The thirteenth ran pinned to cores 0 and 1 at commit fe18bca, the pin loads per side state, beside refit runs on cores 2 to 7. The fourteenth ran pinned to cores 0 and 1 at commit 1cad2d5, with the tests on every core and the refit tests on two committed pins, alone on the machine; its reference run was taken on the idle machine just before and twice just after it. The fifteenth and sixteenth ran at the same time at commit 6f67535, the seven more kinds, one pinned to cores 0 and 1 with ``TIMED`` set and one to cores 2 to 7, alone on the machine; the reference run was taken three times on the idle machine just before them and twice just after. The worker count follows the usable cores.
 
 .. list-table::
    :header-rows: 1
-   :widths: 15 7 7 7 7 7 7 7 7 7 7 7 7 7 7
+   :widths: 13 6 6 6 6 6 6 6 6 6 6 6 6 6 6 6 6
 
    * - measure
      - 2 cores, with AOI22xp5_SL
@@ -93,6 +128,8 @@ Every ``.ci/run`` below ran on a fresh clone with an empty cache and an empty HO
      - 2 cores, tuning families
      - 2 cores, pin loads per side state
      - 2 cores, tests on every core
+     - 2 cores, seven more kinds
+     - 6 cores, seven more kinds
    * - ``.ci/run`` whole
      - 51 min 50 s
      - 22 min 23 s
@@ -108,6 +145,8 @@ Every ``.ci/run`` below ran on a fresh clone with an empty cache and an empty HO
      - 60 min 9 s
      - 44 min 9 s
      - 33 min 26 s
+     - 51 min 21 s
+     - 25 min 31 s
    * - reference run (``../shared/tools/reference-run``, the same host)
      - not measured
      - not measured
@@ -123,6 +162,8 @@ Every ``.ci/run`` below ran on a fresh clone with an empty cache and an empty HO
      - 15.25 s
      - not measured beside it
      - 11.40 s before, 14.33 and 14.47 s after
+     - 16.91, 17.38 and 17.35 s before, 11.09 and 15.08 s after
+     - the same readings
    * - two-core time scaled to the slow host (times 16 s over the reference run)
      - -
      - -
@@ -138,6 +179,8 @@ Every ``.ci/run`` below ran on a fresh clone with an empty cache and an empty HO
      - 63 min 7 s
      - -
      - 37 min 20 s on the median reference (46 min 56 s on the fastest)
+     - 48 min 35 s on the median reference (74 min 5 s on the fastest)
+     - -
    * - sample characterisation, TT / FF / SS
      - 135 / 553 / 540 s
      - 63 / 187 / 197 s
@@ -153,6 +196,8 @@ Every ``.ci/run`` below ran on a fresh clone with an empty cache and an empty HO
      - 187 / 457 / 33 s
      - 157 / 468 / 30 s
      - 107 / 301 / 30 s
+     - 176 / 390 / 40 s
+     - 74 / 158 / 25 s
    * - unit and simulation tests
      - 84 s
      - 76 s
@@ -168,6 +213,8 @@ Every ``.ci/run`` below ran on a fresh clone with an empty cache and an empty HO
      - 1102 s
      - 697 s
      - 264 s
+     - 306 s
+     - 269 s
    * - ``signoff`` arcs, reference and faults
      - 164, 118 and 452 s
      - 70, 113 and 234 s
@@ -183,6 +230,8 @@ Every ``.ci/run`` below ran on a fresh clone with an empty cache and an empty HO
      - 147, 97 and 197 s
      - 90, 58 and 112 s
      - 111, 72 and 136 s
+     - 200, 126 and 159 s
+     - 150, 192 and 127 s
    * - peak resident memory of the whole run
      - 1.17 GB
      - 1.20 GB
@@ -198,12 +247,18 @@ Every ``.ci/run`` below ran on a fresh clone with an empty cache and an empty HO
      - 1.23 GB
      - 1.21 GB
      - 1.18 GB
+     - 1.98 GB
+     - 1.99 GB
 
 The light-path change (commit 8927ae9) was measured with two runs at the same time, one pinned to cores 0 and 1 and one to cores 2 to 7. On two cores the run grew from 23 min 46 s to 29 min 40 s. The chain check at three corners, now 24 judged chains with the light family, took 8 min 26 s (148, 144 and 214 s at TT, FF and SS, from the report files' times), against 2 min 50 s on six cores. ``signoff``'s faults fell from 167 to 130 s on two cores, because each ``[[fault]]`` now names the one item that must fail, while its arcs check took 94 s with the same 2845 items (56 s in release 1.1.0's two-core run) and its logic check 55 s, with the six-core run beside it. The sample characterisation took 108, 237 and 24 s, the tests 463 s. The eight kinds of the next catalogue step add cells to ``signoff``'s arcs, logic and reference checks and chains through them to the chain check, and none of these shrink with the sample, so that step is to be measured term by term on two cores before it lands.
 
 With the tests on every core and the refit tests on two committed pins (commit 1cad2d5), the two-core run took 33 min 26 s. Its terms, each with its wall time and the CPU seconds of its processes (``TIMED`` set on ``make check``, see ``Makefile``): the environment 34 s, the range passes 39, 28 and 48 s (75, 54 and 94 s of CPU), the sample characterisation 107, 301 and 30 s (211, 587 and 43 s), the sweeps, the Liberty, the reports and the flavours 64 s (109 s), the chain check 278, 226 and 326 s (551, 443 and 643 s), the mapping 6 s, the tests 264 s (400 s) and ``signoff`` 255 s (449 s), 3696 s of CPU in all. The tests took 697 s in the run before the change, single-process; ``tests/test_same_fit.py`` took 443 s on one worker of a four-worker run with the planted case on both states of XOR2xp5_L A, most of it in that case's three refits, and 193 s alone on two cores with the planted case on B = 0 alone. The reference run of this host read 11.40 s before the run and 14.33 and 14.47 s after it, on an idle machine, a spread like the slow host's 13.5 to 18.9 s. On the median reading the budget is 37 min 20 s, under the 40 minutes; on the fastest it would be 46 min 56 s, over 40 and under 50. The chain check is now the largest term (830 s of wall time, 1637 s of CPU), then the characterisation, the tests and ``signoff``. A first run of commit 360a180 took 34 min 2 s on cores 2 and 3, with six stray refit processes of an interrupted measurement on the same cores, and is not in the table.
 
 The tuning families (commit b162e84) took the two-core run to 60 min 9 s, past the 60 minutes of the specification. Its terms, from the file times of the run's build folder: the environment 45 s, the range passes 194 s, the sample characterisation 187, 457 and 33 s, the sweeps, the Liberty and the reports 77 s, the chain check 1152 s (310, 346 and 496 s at TT, FF and SS, against 148, 144 and 214 s for the light paths), the tests 1102 s (463 s) and ``signoff`` about 350 s. The chain check now benches 32 judged chains at each corner in the window of the bracket's high end, longer than the window of the estimate, and the tests gained the bench-window test over the three corners' tuning chains and OpenSTA's stage delay against a plain deck. The run was made beside a build on the other six cores, as the tenth was; how much of the growth is that build's is not measured here. The next change of the budget (tests on every core and refit tests on a small sample, with the time scaled by a reference run) answers it.
+
+With the seven more kinds (commit 6f67535) the two-core run took 51 min 21 s and ended SIGNOFF OPEN, with only the rows of NOR3xp33 and DFFHQNx1 open; the six-core run beside it took 25 min 31 s with the same verdict. Its terms, from the ``step`` lines of ``TIMED``, each with its wall time and the CPU seconds of its processes: the environment and the rest 49 s, the range passes 5, 10 and 4 s (8, 18 and 6 s of CPU), against 39, 28 and 48 s before, because they now run only the sample's cells and the three end arcs; the sample characterisation 176, 390 and 40 s (341, 759 and 52 s); the sweeps, the Liberty, the reports and the flavours 81 s (135 s); the chain check 481, 532 and 632 s (953, 1048 and 1251 s), against 278, 226 and 326 s with 32 judged chains; the mapping 5 s; the tests 306 s (496 s); and ``signoff`` 372 s (652 s), of which arcs 200 s over 5858 items (2845 before), reference 126 s, faults 159 s and logic 124 s. That is 5772 s of CPU in all, against 3696 s. The chain check, now 44 judged chains and 88 pairs a corner, is more than half of the run: the eight ``newkinds_`` chains hold five to eight stages at fanouts up to 4 with wire, so their benches are longer than those of the light sets.
+
+The host's reference run read 16.91, 17.38 and 17.35 s before the run and 11.09 and 15.08 s after it, a wider spread than the slow host's. On the median reading the budget is 48 min 35 s, over the 40 minutes and under the 50 at which the sample shrinks by whole cells; on the fastest it would be 74 min 5 s. The 40 minutes are therefore missed. The sample is not the term that grew: the chain check grew by 815 s and ``signoff`` by 117 s, while the range passes fell by 96 s. Shrinking the sample by whole cells would take at most the FF sample's 390 s, and no judged chain, unseen point, fault or ``signoff`` item is cut to meet the budget. The next step, the flop, adds its own sample and chains, so the chain check's cost per chain has to come down first; that is not built here.
 
 With AOI22xp5_SL at SS in the sample the two-core run took 51 min 50 s, past the 50 minutes at which the architecture has the sample shrink by whole cells, so AOI22xp5_SL left it; without it the two-core run took 35 min 8 s, and 35 min 27 s for release 1.0.0, whose TT sample took 212 s against 134 s with the fourth form and the refinement of every fit, while the faults took longer beside the release build on the other six cores. The unseen points were not thinned. The two two-core runs were made on different machines of the same kind, so their difference is not all the sample's. The chain check at three corners took about 17 minutes of the first two-core run, most of it in the 96 chain benches. Release 1.0.1 ran in 21 minutes on two cores, of which ``tests/test_same_fit.py`` took about 3.5 minutes more than the tests of release 1.0.0; the shorter characterisation against release 1.0.0's two-core run is mostly the later machine's, which was also free of a build beside the run. Release 1.1.0 ran in 23 min 46 s on two cores. Its sample adds 88 input-energy and 21 leakage runs at TT, 48 and 12 at FF and 2 leakage runs at SS, and its tests take 170 s more than those of release 1.0.1, most of it in the shipped-set checks of ``tests/test_power.py`` (crossovers and interpolation of every energy table, about 26 s each on one core) and the wider refits of ``tests/test_same_fit.py``.
 
