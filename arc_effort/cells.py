@@ -26,8 +26,8 @@ CATALOGUE = {
 # kinds of the catalogue that no build characterises yet, each with its reason; every cell of them stands in
 # signoff/pending as not present
 UNBUILT = {
-    "NOR3xp33": "ngspice's transient of its gate-load benches stops at 'timestep too small' with KLU, and takes "
-                "40 to 120 s a run with the default solver",
+    "NOR3xp33": "ngspice's transient of its gate-load benches takes 36 to 124 s a run with the default solver, "
+                "and stops at 'timestep too small' with KLU",
 }
 
 

@@ -37,10 +37,11 @@ def _flavour(runner, build, flavour, names, corner, header, log):
     cell_objects, inverter, inverter_state, arcs = stages.prepare(build, flavour, names, corner)
     shape, tau, slopes, records = stages.gate_loads(runner, flavour, inverter, inverter_state, arcs, log)
     leakage = stages.vector_leakage(runner, flavour, cell_objects, corner, log)
-    frozen, axes, load_floor, slews = stages.frozen_axes(build, flavour, corner, cell_objects, log)
-    stages.table_fits(runner, flavour, cell_objects, arcs, records, axes, load_floor, slews, leakage, shape, log)
+    frozen, load_tops, load_floor, slews = stages.frozen_axes(build, flavour, corner, cell_objects, log)
+    stages.table_fits(runner, flavour, cell_objects, arcs, records, load_tops, load_floor, slews, leakage, shape,
+                      log)
     input_power, measured = stages.unseen_runs(runner, flavour, cell_objects, arcs, records, load_floor, slews,
                                                leakage, shape, header, corner, log)
     stages.judge(arcs, records, measured, tau)
-    stages.write_models(build, flavour, corner, header, cell_objects, records, leakage, input_power, frozen, axes,
+    stages.write_models(build, flavour, corner, header, cell_objects, records, leakage, input_power, frozen, load_tops,
                         shape, tau, slopes, log)

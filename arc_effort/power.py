@@ -49,6 +49,12 @@ def _number(values, name, title):
     return value
 
 
+def _positive(value, text, title):
+    if not value > 0:
+        raise PowerError(f"{title}: {text} {value:.4g} nW, not a positive leakage")
+    return value
+
+
 def leakage_of(values, vdd, levels, output, title=""):
     """Leakage of one input vector in nW: the power that every source of the DC operating point delivers
     (``leakage_nw``, which the Liberty holds) and the part of it that the cell's own supply delivers
@@ -65,16 +71,11 @@ def leakage_of(values, vdd, levels, output, title=""):
         # a high output leaves the pull-down off, and its stack's current is read where it is sunk: through the
         # supply it is the difference of much larger node currents and moved by tens of percent with the solver
         sunk = _number(values, "ground_current", title) + sum(currents[name] for name, high in levels if not high)
-        total = sunk * vdd * 1e9
-        supply = total - inputs
+        total = _positive(sunk * vdd * 1e9, "the sources deliver", title)
+        supply = _positive(total - inputs, "the supply delivers", title)
     else:
-        supply = -_number(values, "supply_current", title) * vdd * 1e9
-        total = supply + inputs
-    # the reading taken first is judged first
-    checks = [("the sources deliver", total), ("the supply delivers", supply)]
-    for text, value in checks if output else reversed(checks):
-        if not value > 0:
-            raise PowerError(f"{title}: {text} {value:.4g} nW, not a positive leakage")
+        supply = _positive(-_number(values, "supply_current", title) * vdd * 1e9, "the supply delivers", title)
+        total = _positive(supply + inputs, "the sources deliver", title)
     return {"leakage_nw": total, "supply_nw": supply}
 
 

@@ -65,8 +65,8 @@ def read_ranges(path):
     return {**ranges, "load_floor_ff": floor, "load_top_ff": top, "slews": slews}
 
 
-def cell_axes(ranges, name):
-    """The axes of one cell: the frozen slews and load start, and a load top cut at its max_capacitance."""
+def cell_load_top(ranges, name):
+    """The top of one cell's load axis: the frozen load top, or the cut at its max_capacitance."""
     entry = ranges.get("cells", {}).get(name)
     if entry is None:
         raise RangeError(f"the range pass of {ranges.get('flavour')} at {ranges.get('corner')} did not measure "
@@ -78,8 +78,7 @@ def cell_axes(ranges, name):
             not ranges["load_floor_ff"] < cut <= ranges["load_top_ff"]:
         raise RangeError(f"{name}: max_capacitance {cut!r} fF does not lie above the load start "
                          f"{ranges['load_floor_ff']:g} fF and up to the load top {ranges['load_top_ff']:g} fF")
-    return {"slews": list(ranges["slews"]), "load_start_ff": ranges["load_floor_ff"],
-            "load_top_ff": entry["max_capacitance_ff"], "axis_load_top_ff": ranges["load_top_ff"]}
+    return float(cut)
 
 
 # the range pass of cells against the frozen ends
@@ -96,7 +95,7 @@ def range_pass(build, flavour, corner, names, workers=None, log=sys.stdout, froz
     if (frozen.get("flavour"), frozen.get("corner")) != (flavour, corner.name):
         raise RangeError(f"the frozen ranges hold {frozen.get('flavour')} at {frozen.get('corner')}, not "
                          f"{flavour} at {corner.name}")
-    names = sorted(set(names) | set(end_cells(frozen)), key=lambda name: (name not in names, name))
+    names = list(names) + [name for name in end_cells(frozen) if name not in names]
     header = kit.read_header(kit.header_liberty(corner.name, flavour))
     runner = measure.Runner(build, header, corner, workers)
     for name in names:

@@ -105,11 +105,11 @@ def frozen_axes(build, flavour, corner, cell_objects, log):
     if (frozen.get("flavour"), frozen.get("corner")) != (flavour, corner.name):
         raise fit.FitError(f"{path} holds the ranges of {frozen.get('flavour')} at {frozen.get('corner')}, not of "
                            f"{flavour} at {corner.name}")
-    axes = {cell.name: ranges.cell_axes(frozen, cell.name) for cell in cell_objects}
+    load_tops = {cell.name: ranges.cell_load_top(frozen, cell.name) for cell in cell_objects}
     load_floor, slews = frozen["load_floor_ff"], tuple(frozen["slews"])
     print(f"{flavour}: input slew {slews[0]:g} to {slews[-1]:g} ps and load {load_floor:.4g} to "
           f"{frozen['load_top_ff']:g} fF from {path}", file=log, flush=True)
-    return frozen, axes, load_floor, slews
+    return frozen, load_tops, load_floor, slews
 
 
 # lumped-load fit grid, table and energy fits, and the written grid of every pin
@@ -129,12 +129,12 @@ def lumped_jobs(runner, arcs, grids, outcomes, leakage, shape):
     return jobs
 
 
-def table_fits(runner, flavour, cell_objects, arcs, records, axes, load_floor, slews, leakage, shape, log):
+def table_fits(runner, flavour, cell_objects, arcs, records, load_tops, load_floor, slews, leakage, shape, log):
     """Fit every arc on its lumped-load grid, one load span for each cell at the loads that the decks print, and
     give every pin its written grid; the records gain both."""
     grids, tasks = {}, []
     for cell, state in arcs:
-        fit_loads = [float(f"{value:.6g}") for value in numpy.geomspace(load_floor, axes[cell.name]["load_top_ff"],
+        fit_loads = [float(f"{value:.6g}") for value in numpy.geomspace(load_floor, load_tops[cell.name],
                                                                          FIT_LOAD_POINTS)]
         grid = [(slew, load) for slew in slews for load in fit_loads]
         grids[arc_id(cell, state)] = (fit_loads, grid)
@@ -243,15 +243,15 @@ def judge(arcs, records, measured, tau):
 
 # one file per cell
 
-def write_models(build, flavour, corner, header, cell_objects, records, leakage, input_power, frozen, axes, shape,
-                 tau, slopes, log):
+def write_models(build, flavour, corner, header, cell_objects, records, leakage, input_power, frozen, load_tops,
+                 shape, tau, slopes, log):
     load_floor, slews = frozen["load_floor_ff"], tuple(frozen["slews"])
     for cell in cell_objects:
         arcs_of_cell = [records[arc_id(cell, state)] for state in cells.arcs(cell)]
         document = {
             "cell": cell.name, "flavour": flavour, "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
             "function": cell.function, "inputs": list(cell.inputs), "area": kit.cell_area(cell.name),
-            "max_capacitance_ff": axes[cell.name]["load_top_ff"],
+            "max_capacitance_ff": load_tops[cell.name],
             "axes": {"slew_floor_ps": slews[0], "slew_top_ps": slews[-1], "load_start_ff": load_floor,
                      "load_top_ff": frozen["load_top_ff"]},
             "tau_ps": tau, "inverter_slopes_ps": slopes,

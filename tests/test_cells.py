@@ -23,7 +23,7 @@ REFERENCE = {
 # the input ports of the kit netlists in their order, read from the netlists once
 PORTS = {"INVxp33": "A", "NAND2xp33": "A B", "NAND2xp5": "A B", "NOR3xp33": "A B C", "AOI21xp33": "A2 A1 B",
          "OAI21xp33": "A1 A2 B", "OAI22xp33": "A1 A2 B2 B1", "XNOR2xp5": "A B"}
-# arcs of each new kind, from its function by hand
+# arcs of each new kind, counted from its function
 ARCS = {"INVxp33": 1, "NAND2xp33": 2, "NAND2xp5": 2, "NOR3xp33": 3, "AOI21xp33": 5, "OAI21xp33": 5,
         "OAI22xp33": 12, "XNOR2xp5": 4}
 

@@ -287,33 +287,31 @@ def test_merged_replaces_arcs_and_cells_of_the_same_id_and_keeps_the_others():
 
 # axes of one cell
 
-def test_cell_axes_fail_for_a_cell_not_measured_or_refused():
+def test_cell_load_top_fails_for_a_cell_not_measured_or_refused():
     document = _document({}, {INV: {"refused": "pin capacitance 0.1 fF lies under the load start",
                                     "max_capacitance_ff": None}})
     with pytest.raises(ranges.RangeError, match="did not measure"):
-        ranges.cell_axes(document, NOR)
+        ranges.cell_load_top(document, NOR)
     with pytest.raises(ranges.RangeError, match="did not measure"):
-        ranges.cell_axes(_frozen(), INV)
+        ranges.cell_load_top(_frozen(), INV)
     with pytest.raises(ranges.RangeError, match="refused"):
-        ranges.cell_axes(document, INV)
+        ranges.cell_load_top(document, INV)
 
 
-def test_cell_axes_of_a_cut_cell_end_at_its_max_capacitance():
+def test_cell_load_top_of_a_cut_cell_is_its_max_capacitance():
     document = _document({}, {NOR: {"refused": None, "max_capacitance_ff": 9.42},
                               INV: {"refused": None, "max_capacitance_ff": 12.0}})
-    axes = ranges.cell_axes(document, NOR)
-    assert axes == {"slews": _frozen()["slews"], "load_start_ff": 0.164872, "load_top_ff": 9.42,
-                    "axis_load_top_ff": 12.0}
-    assert ranges.cell_axes(document, INV)["load_top_ff"] == 12.0
+    assert ranges.cell_load_top(document, NOR) == 9.42
+    assert ranges.cell_load_top(document, INV) == 12.0
 
 
-def test_cell_axes_of_a_garbled_cell_entry_fail():
+def test_cell_load_top_of_a_garbled_cell_entry_fails():
     # a cut that is missing, a word, past the load top or under the load start
     taken = []
     for garbled in (None, "9.42", 12.5, 0.1):
         document = _document({}, {NOR: {"refused": None, "max_capacitance_ff": garbled}})
         try:
-            taken.append(ranges.cell_axes(document, NOR)["load_top_ff"])
+            taken.append(ranges.cell_load_top(document, NOR))
         except ranges.RangeError:
             pass
     assert taken == []
