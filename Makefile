@@ -19,6 +19,8 @@ TIMED ?=
 SAMPLE_tt := R INVx1 NAND3xp33 NOR2xp33
 SAMPLE_ff := L INVx1 XOR2xp5 MAJIxp5
 SAMPLE_ss := SL INVx1
+# the flop of this flavour at tt: clock to QN, the setup table of D rising and one point of each other bench
+SAMPLE_FLOP := R
 sample_flavour = $(firstword $(SAMPLE_$(1)))
 sample_cells = $(foreach base,$(wordlist 2,9,$(SAMPLE_$(1))),$(base)_ASAP7_75t_$(call sample_flavour,$(1)))
 
@@ -37,6 +39,7 @@ all: $(VENV)/ready
 corner: $(VENV)/ready
 	$(TOOL) --build $(BUILD) ranges --corner $(CORNER) $(FLAVOURS)
 	$(TOOL) --build $(BUILD) characterise --corner $(CORNER) $(CELLS)
+	$(TOOL) --build $(BUILD) flop --corner $(CORNER) $(FLAVOURS)
 	$(TOOL) --build $(BUILD) correction --corner $(CORNER)
 	$(TOOL) --build $(BUILD) capacitance --corner $(CORNER)
 	$(TOOL) --build $(BUILD) liberty --corner $(CORNER)
@@ -99,6 +102,7 @@ sample: $(VENV)/ready
 	$(TIMED) $(TOOL) --build $(BUILD) characterise --corner tt $(call sample_cells,tt)
 	$(TIMED) $(TOOL) --build $(BUILD) characterise --corner ff $(call sample_cells,ff)
 	$(TIMED) $(TOOL) --build $(BUILD) characterise --corner ss $(call sample_cells,ss)
+	$(TIMED) $(TOOL) --build $(BUILD) flop --sample --corner tt $(SAMPLE_FLOP)
 	$(TIMED) $(TOOL) --build $(BUILD) sweep --corner tt $(call sample_cells,tt)
 	$(TIMED) $(TOOL) --build $(BUILD) sizing --corner tt $(call sample_flavour,tt)
 	$(TIMED) $(MAKE) library

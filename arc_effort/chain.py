@@ -26,6 +26,10 @@ BRACKET_SLEWS = 5
 CALCULATOR = ("estimate", "low", "high", "effective", "charge")
 LOAD_BANDS = ((0.0, 1.0), (1.0, 2.0), (2.0, 4.0), (4.0, math.inf))
 
+# flop kinds, whose models are flop models; one may launch a chain at its clock or capture it at its data pin
+FLOPS = ("DFFHQNx1",)
+CLOCK_EDGE = "rise"
+
 
 class ChainError(RuntimeError):
     pass
@@ -54,6 +58,7 @@ class Chain:
     name: str
     stages: list
     input_slew_ps: float = None
+    capture: str = None
 
 
 def read_chain(path):
@@ -64,7 +69,7 @@ def read_chain(path):
         data = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise ChainError(f"{path}: {error}") from None
-    known = {"input_slew_ps", "stage", "about"}
+    known = {"input_slew_ps", "stage", "about", "capture"}
     unknown = set(data) - known
     if unknown:
         raise ChainError(f"{path}: unknown keys {sorted(unknown)}")
@@ -84,7 +89,48 @@ def read_chain(path):
     slew = data.get("input_slew_ps")
     if slew is not None and (not isinstance(slew, (int, float)) or slew <= 0):
         raise ChainError(f"{path}: input_slew_ps must be positive")
-    return Chain(path.stem, stages, None if slew is None else float(slew))
+    capture = data.get("capture")
+    if capture is not None and not isinstance(capture, str):
+        raise ChainError(f"{path}: capture must name a flop cell")
+    chain = Chain(path.stem, stages, None if slew is None else float(slew), capture)
+    check_flops(chain)
+    return chain
+
+
+def is_flop(name):
+    try:
+        return kit.split_cell(name)[0] in FLOPS
+    except kit.KitError:
+        return False
+
+
+def launched(chain):
+    """Whether the chain starts at the clock of a flop, so that its cases are the two output edges of that flop."""
+    return is_flop(chain.stages[0].cell)
+
+
+def check_flops(chain):
+    """A flop may be the first stage, timed from its clock, and the capture flop; anywhere else it fails."""
+    for number, stage in enumerate(chain.stages, 1):
+        if not is_flop(stage.cell):
+            continue
+        where = f"{chain.name} stage {number} ({stage.cell} {stage.pin})"
+        if number > 1:
+            raise ChainError(f"{where}: a flop can only launch a chain as its first stage or capture it")
+        if stage.pin != "CLK":
+            raise ChainError(f"{where}: a launch flop is timed from CLK only")
+        if stage.side is not None:
+            raise ChainError(f"{where}: a launch flop takes no side state")
+    if len(chain.stages) == 1 and launched(chain) and chain.capture is None:
+        raise ChainError(f"{chain.name}: a launch flop alone must drive a capture flop")
+    if chain.capture is not None and not is_flop(chain.capture):
+        raise ChainError(f"{chain.name}: capture {chain.capture} is not a flop; the flops are "
+                         f"{', '.join(FLOPS)}")
+
+
+def case_label(chain, edge):
+    """A case of a chain: its input edge, or the output edge of its launch flop."""
+    return f"QN {edge}" if launched(chain) else f"input {edge}"
 
 
 def chain_files(items):
@@ -156,18 +202,94 @@ class Library:
 
     def cell(self, name):
         """The cell as its model states it, so that the kit netlist need not be read."""
-        document = self.document(name)
+        document = None if is_flop(name) else self.document(name)
+        if document is None or document.get("kind") == "flop":
+            raise ChainError(f"{name} is a flop, which a chain takes only at its start or as its capture")
         base, flavour = kit.split_cell(name)
         inputs = tuple(document["inputs"])
         return cells.Cell(name, base, flavour, document["function"], inputs, "Y", ("VSS", "VDD") + inputs + ("Y",))
 
     def arcs(self, name, pin):
         if (name, pin) not in self._arcs:
-            self._arcs[(name, pin)] = self._read_arcs(name, pin)
+            self._arcs[(name, pin)] = [self._clock_arc(name, pin)] if is_flop(name) else self._read_arcs(name, pin)
         return self._arcs[(name, pin)]
 
     def arcs_of_cell(self, name):
+        if is_flop(name):
+            return self.arcs(name, self.flop(name).get("clock"))
         return [arc for pin in self.cell(name).inputs for arc in self.arcs(name, pin)]
+
+    def flop(self, name):
+        """The model of a flop; one left out of the written library stands for a missing model."""
+        document = self.document(name)
+        if document.get("kind") != "flop":
+            raise ChainError(f"{name}: its model at {self.corner} is not a flop model")
+        clock_arc = document.get("clock_arc")
+        if not isinstance(clock_arc, dict):
+            raise ChainError(f"{name}: its model at {self.corner} holds no clock arc")
+        if document.get("kept") is not True or clock_arc.get("kept") is not True:
+            reason = document.get("reason") or clock_arc.get("reason") or "no reason given"
+            raise MissingModel(f"{name} is left out of the written library at {self.corner} ({reason})", name, None)
+        return document
+
+    def _clock_arc(self, name, pin):
+        document = self.flop(name)
+        clock = document.get("clock")
+        if pin != clock:
+            raise ChainError(f"{name} is timed from its clock {clock} only, not from {pin}")
+        record = document["clock_arc"]
+        where = f"{name}: the clock arc of its model at {self.corner}"
+        try:
+            tables = fit.table_models(record)
+            gate = record["gate"]
+            arc = Arc(cell=name, pin=pin, state=cells.SideState(pin, (), "rising_edge"), tables=tables,
+                      slews=tuple(record["grid"]["slews"]), loads=tuple(record["grid"]["loads"]),
+                      capacitance={edge: float(document["capacitance_ff"][pin][edge]) for edge in EDGES},
+                      g={edge: gate[edge]["g"] for edge in EDGES}, p={edge: gate[edge]["p"] for edge in EDGES},
+                      slope_per_copy={}, chain_slew={edge: gate[edge].get("chain_input_slew_ps") for edge in EDGES},
+                      kept=True, slow_ps=slow_excess({**record, "cell": name, "side": "-"}),
+                      max_capacitance_ff=self.max_capacitance(name))
+        except (KeyError, TypeError, ValueError) as error:
+            raise ChainError(f"{where} is garbled: {error!r}") from None
+        missing = sorted({f"{kind}_{edge}" for kind in ("delay", "slew") for edge in EDGES} - set(tables))
+        if missing:
+            raise ChainError(f"{where} holds no {', '.join(missing)} table")
+        return arc
+
+    def capture_load(self, name, edge):
+        """Capacitance of the data pin of a flop for an edge arriving at it, fF."""
+        document = self.flop(name)
+        try:
+            value = document["capacitance_ff"][document["data"]][edge]
+        except (KeyError, TypeError):
+            raise ChainError(f"{name}: its model at {self.corner} holds no {edge} capacitance of its data pin") \
+                from None
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise ChainError(f"{name}: the {edge} capacitance of its data pin is {value!r}, not a positive number")
+        return float(value)
+
+    def setup(self, name, edge):
+        """The setup table of a flop for a data edge."""
+        document = self.flop(name)
+        key = f"setup_{edge}"
+        record = (document.get("constraints") or {}).get(key)
+        if not isinstance(record, dict):
+            raise ChainError(f"{name}: its model at {self.corner} holds no {key} constraint")
+        try:
+            table = Constraint(tuple(float(value) for value in record["related_slews"]),
+                               tuple(float(value) for value in record["constrained_slews"]),
+                               numpy.array(record["values"], dtype=float))
+        except (KeyError, TypeError, ValueError) as error:
+            raise ChainError(f"{name}: the {key} constraint at {self.corner} is garbled: {error!r}") from None
+        for axis in (table.related_slews, table.constrained_slews):
+            if len(axis) < 2 or any(not math.isfinite(value) for value in axis) \
+                    or any(second <= first for first, second in zip(axis, axis[1:])):
+                raise ChainError(f"{name}: a slew axis of {key} at {self.corner} does not rise over two points "
+                                 f"or more")
+        if table.values.shape != (len(table.related_slews), len(table.constrained_slews)) \
+                or not numpy.all(numpy.isfinite(table.values)):
+            raise ChainError(f"{name}: the {key} values at {self.corner} are not a finite table of its axes")
+        return table
 
     def max_capacitance(self, name):
         """The largest load of the cell's output pin, fF, as its model states it."""
@@ -252,6 +374,13 @@ class Library:
         if model == "slew":
             return slew_capacitance(arc, edge)
         raise ChainError(f"unknown load model {model!r}")
+
+
+@dataclass
+class Constraint:
+    related_slews: tuple
+    constrained_slews: tuple
+    values: numpy.ndarray
 
 
 def state_arc(arcs, state):
@@ -363,9 +492,15 @@ def load_states(library, chain, number):
 
 def stage_loads(library, chain, model):
     """Load on every stage's output per side state of the pin that it drives and per output edge: fanout copies
-    of the next pin in that state plus wire."""
+    of the next pin in that state plus wire. The last stage of a chain with a capture flop drives copies of its
+    data pin, whatever the load model, because a flop model holds only that pin's charge."""
     found = []
     for number, stage in enumerate(chain.stages):
+        if chain.capture is not None and number + 1 == len(chain.stages):
+            found.append({state.label: {edge: stage.fanout * library.capture_load(chain.capture, edge)
+                                        + stage.wire_ff for edge in EDGES}
+                          for state in load_states(library, chain, number)})
+            continue
         following = chain.stages[number + 1] if number + 1 < len(chain.stages) else stage
         found.append({state.label: {edge: stage.fanout * library.pin_load(following.cell, following.pin, edge,
                                                                            model, state) + stage.wire_ff
@@ -399,8 +534,22 @@ def _first_slew(library, chain, input_edge, input_slew_ps):
         input_slew_ps = chain.input_slew_ps
     if input_slew_ps is None:
         first = chain.stages[0]
-        input_slew_ps = library.arcs(first.cell, first.pin)[0].chain_slew[input_edge]
+        input_slew_ps = library.arcs(first.cell, first.pin)[0].chain_slew.get(input_edge)
+        if input_slew_ps is None:
+            raise ChainError(f"{chain.name}: the model of {first.cell} holds no chain input slew; give the chain "
+                             f"an input_slew_ps")
     return input_slew_ps
+
+
+def _first_edge(chain, input_edge):
+    """The edge at the chain's input: a launch flop's clock rises whichever output edge the case times."""
+    return CLOCK_EDGE if launched(chain) else input_edge
+
+
+def _edge_out(chain, number, arc, edge_in, input_edge):
+    if number == 1 and launched(chain):
+        return input_edge
+    return _output_edge(arc, edge_in)
 
 
 def _stage_arcs(library, stage, number):
@@ -429,12 +578,13 @@ def time_chain(library, chain, input_edge, model=DEFAULT_TIMING, input_slew_ps=N
     delay_model, slew_model, corrected = timing_of(model, pin_model)
     if corrected and correction is None:
         correction = library.correction()
+    check_flops(chain)
     input_slew_ps = _first_slew(library, chain, input_edge, input_slew_ps)
     loads = stage_loads(library, chain, delay_model)
     slew_loads = loads if slew_model == delay_model else stage_loads(library, chain, slew_model)
     # an arrival is kept per output edge and per side state of the pin that it drives, so that the next stage
     # is timed through the state whose load the arrival saw
-    arrivals = {(input_edge, None): (0.0, input_slew_ps, [])}
+    arrivals = {(_first_edge(chain, input_edge), None): (0.0, input_slew_ps, [])}
     count = len(chain.stages)
     for number, stage in enumerate(chain.stages, 1):
         arcs = _stage_arcs(library, stage, number)
@@ -443,7 +593,7 @@ def time_chain(library, chain, input_edge, model=DEFAULT_TIMING, input_slew_ps=N
             for arc in arcs:
                 if state_in is not None and arc.state.label != state_in:
                     continue
-                edge_out = _output_edge(arc, edge_in)
+                edge_out = _edge_out(chain, number, arc, edge_in, input_edge)
                 driven = _driven(loads[number - 1], arc, number == count)
                 for label, by_edge in driven.items():
                     load = by_edge[edge_out]
@@ -481,10 +631,12 @@ def bracket(library, chain, input_edge, input_slew_ps=None, extrapolate=False):
     at the load axis start, and at the least input slew, less the arc's worst slow excess at its unseen
     points, so that a table that reads slow there cannot lift it. The ends of the latest arrival are the
     latest low and the latest high end over the side states and input edges."""
+    check_flops(chain)
     input_slew_ps = _first_slew(library, chain, input_edge, input_slew_ps)
     delay_options = [stage_loads(library, chain, model) for model in BRACKET_DELAY_LOADS]
     slew_options = [stage_loads(library, chain, model) for model in BRACKET_SLEW_LOADS]
-    arrivals = {input_edge: {"low": (0.0, []), "high": (0.0, []), "slews": (input_slew_ps, input_slew_ps)}}
+    arrivals = {_first_edge(chain, input_edge): {"low": (0.0, []), "high": (0.0, []),
+                                                 "slews": (input_slew_ps, input_slew_ps)}}
     for number, stage in enumerate(chain.stages, 1):
         arcs = _stage_arcs(library, stage, number)
         reached = {}
@@ -493,7 +645,7 @@ def bracket(library, chain, input_edge, input_slew_ps=None, extrapolate=False):
             slews = numpy.geomspace(slew_low, slew_high, BRACKET_SLEWS) if slew_high > slew_low \
                 else numpy.array([slew_low])
             for arc in arcs:
-                edge_out = _output_edge(arc, edge_in)
+                edge_out = _edge_out(chain, number, arc, edge_in, input_edge)
                 # the least state at the low end and the largest at the high end
                 last = number == len(chain.stages)
                 delay_loads = [by_edge[edge_out] for option in delay_options
@@ -538,6 +690,66 @@ def latest(result):
     """The slowest complete path of a timing result, over its output edges."""
     edge = max(result, key=lambda name: (result[name]["path_ps"], name == "rise"))
     return edge, result[edge]
+
+
+# margin at a capture flop
+
+@dataclass
+class Margin:
+    edge: str
+    arrival_ps: float
+    setup_ps: float
+    required_ps: float
+    margin_ps: float
+    clock_slew_ps: float
+    data_slew_ps: float
+    outside: list = field(default_factory=list)
+
+
+def setup_time(table, clock_slew, data_slew, where, extrapolate=False):
+    """Setup read off a written constraint table by bilinear interpolation, as OpenSTA reads it; a slew off
+    either axis is refused unless extrapolated."""
+    problems = []
+    for name, value, axis in (("CLK slew", clock_slew, table.related_slews),
+                              ("D slew", data_slew, table.constrained_slews)):
+        if not axis[0] <= value <= axis[-1]:
+            problems.append(f"{name} {value:.2f} ps outside {axis[0]:g} to {axis[-1]:g} ps")
+    if problems and not extrapolate:
+        raise ChainError(f"{where}: {'; '.join(problems)}; use --extrapolate to time it anyway")
+    try:
+        value = fit.bilinear(table.related_slews, table.constrained_slews, table.values, clock_slew, data_slew)
+    except fit.FitError as error:
+        raise ChainError(f"{where}: {error}") from None
+    return value, problems
+
+
+def margins(library, chain, result, period_ps, clock_slew_ps=None, extrapolate=False):
+    """Required time and margin of the path to every data edge of a timing result at the capture flop. The
+    capture clock's slew is the one given, else the slew at the chain's first input."""
+    if chain.capture is None:
+        raise ChainError(f"{chain.name} names no capture flop, so its paths have no setup and no margin")
+    if not isinstance(period_ps, (int, float)) or not math.isfinite(period_ps) or period_ps <= 0:
+        raise ChainError(f"period {period_ps!r} ps is not a positive number")
+    found = {}
+    for edge, path in result.items():
+        last = path["stages"][-1]
+        clock_slew = path["stages"][0].input_slew_ps if clock_slew_ps is None else clock_slew_ps
+        if not clock_slew > 0:
+            raise ChainError(f"clock slew {clock_slew!r} ps is not positive")
+        where = f"{chain.name} capture {chain.capture} setup_{edge}"
+        setup, outside = setup_time(library.setup(chain.capture, edge), clock_slew, last.output_slew_ps, where,
+                                    extrapolate)
+        required = period_ps - setup
+        found[edge] = Margin(edge, path["path_ps"], setup, required, required - path["path_ps"], clock_slew,
+                             last.output_slew_ps, outside)
+    return found
+
+
+def least_margin(found):
+    """The data edge with the least margin; a tie keeps the rising edge."""
+    if not found:
+        raise ChainError("no path to take a margin of")
+    return min(found.values(), key=lambda item: (item.margin_ps, item.edge != "rise"))
 
 
 # checks against ngspice and OpenSTA
@@ -697,6 +909,11 @@ def bench_cases(build, library, cases, workers=None):
     bracket's high end, which moves with none of the pin model, the correction and the written capacitance, so
     that one run serves all of them."""
     from . import decks, engine, measure
+    for case in cases:
+        chain = case["chain"]
+        if launched(chain) or chain.capture is not None:
+            raise ChainError(f"{chain.name}: the chain bench runs combinational stages only, and this chain has "
+                             f"a flop")
     kit_corner = decks.kit_corner(library.corner)
     tasks, levels, headers = [], [], {}
     for case in cases:

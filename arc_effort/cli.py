@@ -23,6 +23,28 @@ def command_characterise(arguments):
     return 1 if summary["failed"] else 0
 
 
+def command_flop(arguments):
+    from . import sequential
+    failed = 0
+    for flavour in arguments.flavours or list(kit.FLAVOURS):
+        try:
+            if arguments.sample:
+                committed = report.shipped_model_path(arguments.corner, sequential.flop_name(flavour))
+                if not committed.is_file():
+                    raise sequential.SequentialError(f"{committed} is missing, so the sample has no axes to run on")
+                sequential.characterise_sample(arguments.build, flavour, _corner(arguments.corner),
+                                               json.loads(committed.read_text()), arguments.workers)
+                continue
+            document = sequential.characterise(arguments.build, flavour, _corner(arguments.corner), arguments.workers)
+        except sequential.SequentialError as error:
+            print(f"error: {sequential.flop_name(flavour)} at {arguments.corner}: {error}", file=sys.stderr)
+            failed += 1
+            continue
+        if not document["kept"]:
+            print(f"{document['cell']} left out at {arguments.corner}: {document['reason']}")
+    return 1 if failed else 0
+
+
 def choice_path(build, corner):
     return Path(build) / "reports" / f"capacitance_{corner}.json"
 
@@ -37,6 +59,12 @@ def written_choice(build, corner):
 def all_cells():
     from . import ranges
     return [name for flavour in kit.FLAVOURS for name in ranges.catalogue(flavour)]
+
+
+def all_models():
+    """Every cell with a model: the combinational catalogue and the flop of each flavour."""
+    from . import sequential
+    return all_cells() + [sequential.flop_name(flavour) for flavour in kit.FLAVOURS]
 
 
 def bench_loads(build, corner):
@@ -56,7 +84,7 @@ def command_liberty(arguments):
     from . import capacitance, liberty, loads
     try:
         candidate = written_choice(arguments.build, arguments.corner)
-        models = report.model_sources(arguments.build, arguments.corner, all_cells())
+        models = report.model_sources(arguments.build, arguments.corner, all_models())
         bench = written_bench(arguments.build, arguments.corner, candidate)
         written = liberty.write_libraries(models, arguments.corner, candidate,
                                           Path(arguments.build) / "liberty" / arguments.corner, bench=bench)
@@ -77,7 +105,7 @@ def command_capacitance(arguments):
     try:
         library_sets = {}
         bench = bench_loads(arguments.build, arguments.corner)
-        models = report.model_sources(arguments.build, arguments.corner, all_cells())
+        models = report.model_sources(arguments.build, arguments.corner, all_models())
         left_out = set()
         for candidate in capacitance.CANDIDATES:
             out_root = Path(arguments.build) / "liberty" / arguments.corner / "candidates" / candidate.replace("/", "-")
@@ -274,7 +302,7 @@ def command_publish(arguments):
     for folder in targets.values():
         folder.mkdir(parents=True, exist_ok=True)
     copied = 0
-    for name in all_cells():
+    for name in all_models():
         source = report.model_path(build, corner, name)
         if not source.is_file():
             print(f"error: {name} has no fresh model at {corner}; run make first", file=sys.stderr)
@@ -305,7 +333,7 @@ def command_publish(arguments):
         path = build / "reports" / name
         if path.is_file():
             shutil.copyfile(path, targets["reports"] / name)
-    print(f"published {corner}: {len(all_cells())} models, {copied} Liberty cells")
+    print(f"published {corner}: {len(all_models())} models, {copied} Liberty cells")
     return 0
 
 
@@ -460,6 +488,9 @@ def _print_extremes(title, extremes):
 
 def command_chain(arguments):
     from . import chain
+    if arguments.clock_slew is not None and arguments.period is None:
+        print("error: --clock-slew sets the capture clock of a margin, and needs --period", file=sys.stderr)
+        return 2
     library = chain.Library(arguments.build, arguments.corner, shipped=not arguments.fresh)
     try:
         loaded = [chain.read_chain(path) for path in chain.chain_files(arguments.files)]
@@ -467,34 +498,56 @@ def command_chain(arguments):
                                                             arguments.extrapolate),
                                **chain.bracket(library, item, edge, arguments.input_slew, arguments.extrapolate)})
                  for item in loaded for edge in chain.EDGES]
+        margins = [chain.margins(library, item, results["estimate"], arguments.period, arguments.clock_slew,
+                                 arguments.extrapolate) if arguments.period is not None else None
+                   for item, _, results in timed]
     except (chain.ChainError, chain.cells.CellError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
     if arguments.csv:
-        print("chain,input_edge,output_edge,stages,estimate_ps,low_ps,high_ps,outside")
-        for item, input_edge, results in timed:
+        more = ",margin_edge,setup_ps,required_ps,margin_ps,setup_outside" if arguments.period is not None else ""
+        print(f"chain,input_edge,output_edge,stages,estimate_ps,low_ps,high_ps,outside{more}")
+        for (item, input_edge, results), found in zip(timed, margins):
             edge, path = chain.latest(results["estimate"])
             bracket = [chain.latest(results[name])[1]["path_ps"] for name in ("low", "high")]
             outside = sum(1 for stage in path["stages"] if stage.outside)
-            print(f"{item.name},{input_edge},{edge},{len(item.stages)},{path['path_ps']:.3f},{bracket[0]:.3f},"
-                  f"{bracket[1]:.3f},{outside}")
+            case = chain.case_label(item, input_edge).removeprefix("input ")
+            line = (f"{item.name},{case},{edge},{len(item.stages)},{path['path_ps']:.3f},{bracket[0]:.3f},"
+                    f"{bracket[1]:.3f},{outside}")
+            if found is not None:
+                least = chain.least_margin(found)
+                line += (f",{least.edge},{least.setup_ps:.3f},{least.required_ps:.3f},{least.margin_ps:.3f},"
+                         f"{len(least.outside)}")
+            print(line)
         return 0
     columns = ("input", "stage", "cell", "pin", "side", "edge", "load_ff", "slew_load_ff", "h", "g", "p",
                "input_slew_ps", "output_slew_ps", "correction_ps", "delay_ps", "arrival_ps", "outside")
-    for item, input_edge, results in timed:
+    for (item, input_edge, results), found in zip(timed, margins):
         edge, path = chain.latest(results["estimate"])
-        print(f"\n{item.name}, input {input_edge}\n")
+        label = chain.case_label(item, input_edge)
+        case = label.removeprefix("input ")
+        print(f"\n{item.name}, {label}\n")
         print("| " + " | ".join(columns) + " |")
         print("|" + "---|" * len(columns))
         for stage in path["stages"]:
             print("| " + " | ".join(str(value) for value in (
-                input_edge, stage.number, stage.cell, stage.pin, stage.side, f"{stage.input_edge}>{stage.output_edge}",
+                case, stage.number, stage.cell, stage.pin, stage.side, f"{stage.input_edge}>{stage.output_edge}",
                 f"{stage.load_ff:.3f}", f"{stage.slew_load_ff:.3f}", f"{stage.h:.2f}", f"{stage.g:.3f}",
                 f"{stage.p:.3f}", f"{stage.input_slew_ps:.2f}", f"{stage.output_slew_ps:.2f}",
                 f"{stage.correction_ps:.2f}", f"{stage.delay_ps:.2f}", f"{stage.arrival_ps:.2f}",
                 "; ".join(stage.outside) or "-")) + " |")
         low, high = (chain.latest(results[name])[1]["path_ps"] for name in ("low", "high"))
         print(f"\npath: {path['path_ps']:.2f} ps to an output {edge}, bracket {low:.2f} to {high:.2f} ps")
+        if found is None:
+            continue
+        least = chain.least_margin(found)
+        for margin in found.values():
+            print(f"D {margin.edge} at {item.capture}: arrival {margin.arrival_ps:.2f} ps, setup "
+                  f"{margin.setup_ps:.2f} ps (CLK slew {margin.clock_slew_ps:.2f} ps, D slew "
+                  f"{margin.data_slew_ps:.2f} ps), required {margin.required_ps:.2f} ps, margin "
+                  f"{margin.margin_ps:.2f} ps" + (f", outside: {'; '.join(margin.outside)}" if margin.outside
+                                                 else ""))
+        print(f"least margin: {least.margin_ps:.2f} ps at D {least.edge}, period {arguments.period:g} ps")
     return 0
 
 
@@ -578,21 +631,52 @@ def command_probe(arguments):
 
 
 def command_map(arguments):
-    from . import mapping
+    from . import mapping, sequential
+    pending = dict(read_pending(PENDING))
     libraries = sorted((Path(arguments.build) / "liberty" / arguments.corner).glob(f"arc_effort_*_{arguments.corner}.lib"))
     if not libraries:
         print("error: no merged library to map onto", file=sys.stderr)
         return 2
-    results = {}
+    results, failed = {}, 0
     for library in libraries:
         folder = Path(arguments.build) / "mapping" / library.stem
-        found = mapping.map_adder(library, Path("tests/cases/ripple_adder.v"), folder)
-        results[library.stem] = found
-        cells_used = ", ".join(f"{count} {name}" for name, count in sorted(found["cells"].items()))
-        print(f"{library.stem}: {sum(found['cells'].values())} cells ({cells_used}), proved equal to the RTL")
+        try:
+            found = mapping.map_adder(library, Path("tests/cases/ripple_adder.v"), folder)
+        except mapping.MappingError as error:
+            print(f"error: {library.stem}: {mapping.TOP}: {error}", file=sys.stderr)
+            results[library.stem] = {"error": str(error)}
+            failed += 1
+        else:
+            results[library.stem] = found
+            print(f"{library.stem}: {_cells_used(found)}, proved equal to the RTL")
+
+        # the counter is reported beside the adder; a library without the flop is refused under the flop's pending
+        # row, and fails without one
+        flop = f"{sequential.KIND}_ASAP7_75t_{library.stem.split('_')[2]}"
+        row = f"arc-effort:liberty:{flop}/{arguments.corner}/present"
+        if flop not in mapping.flop_cells(library) and row in pending:
+            print(f"{library.stem}: {mapping.COUNTER} refused, {flop} is left out (pending {row}: {pending[row]})")
+            results[library.stem][mapping.COUNTER] = {"refused": row}
+            continue
+        try:
+            found = mapping.map_counter(library, Path(f"tests/cases/{mapping.COUNTER}.v"), folder / mapping.COUNTER)
+        except mapping.MappingError as error:
+            print(f"error: {library.stem}: {mapping.COUNTER}: {error}", file=sys.stderr)
+            results[library.stem][mapping.COUNTER] = {"error": str(error)}
+            failed += 1
+        else:
+            results[library.stem][mapping.COUNTER] = found
+            print(f"{library.stem}: {mapping.COUNTER}: {_cells_used(found)}, {found['flops']} flops, simulated "
+                  f"{found['simulation']['cycles']} cycles equal to the RTL")
     out = Path(arguments.build) / "reports" / "mapping.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(results, indent=1, default=str))
-    return 0
+    return 2 if failed else 0
+
+
+def _cells_used(found):
+    cells_used = ", ".join(f"{count} {name}" for name, count in sorted(found["cells"].items()))
+    return f"{sum(found['cells'].values())} cells ({cells_used})"
 
 
 def command_deck(arguments):
@@ -654,6 +738,11 @@ def main(argv=None):
         return step
 
     add("characterise", command_characterise, "measure, fit and judge the arcs of cells", "cells")
+    step = add("flop", command_flop, "measure, fit and judge the flop of flavours: clock to QN, setup, hold, "
+               "pulse width, power and leakage", "flavours")
+    step.add_argument("--sample", action="store_true",
+                      help="the CI sample: clock to QN, the setup table of D rising on the committed axes, and one "
+                           "point of each other bench")
     step = add("ranges", command_ranges, "measure the ends of cells, or of every cell of flavours, at the frozen "
                "axes of a corner", "names")
     step.add_argument("--re-axis", action="store_true",
@@ -678,6 +767,10 @@ def main(argv=None):
     step.add_argument("--input-slew", type=float)
     step.add_argument("--extrapolate", action="store_true")
     step.add_argument("--csv", action="store_true")
+    step.add_argument("--period", type=float, metavar="PS",
+                      help="clock period; prints the required time and margin of every path at its capture flop")
+    step.add_argument("--clock-slew", type=float, metavar="PS",
+                      help="slew of the capture clock, by default the slew at the chain's first input")
     add("correction", command_correction, "fit the edge-shape correction and choose its form on the tuning chains",
         "files")
     add("capacitance", command_capacitance, "choose the written pin capacitance on the tuning chains", "files")
@@ -686,7 +779,8 @@ def main(argv=None):
     step = add("probe", command_probe, "score the model at random points inside the written ranges")
     step.add_argument("--seed", type=int, required=True)
     step.add_argument("--count", type=int, default=20)
-    add("map", command_map, "map the ripple adder onto every merged library and prove it equal", workers=False)
+    add("map", command_map, "map the ripple adder and the counter onto every merged library, prove the adder "
+        "equal and simulate the counter against its RTL", workers=False)
     step = add("refit-cases", command_refit_cases, "write the refit tests' cases from the fresh models of a full "
                "build", workers=False, corner=False)
     step.add_argument("--out", default="tests/cases/refit")

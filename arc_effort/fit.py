@@ -144,7 +144,7 @@ class Form:
 # a and b stay positive so D does, and every knee but m stays positive so no denominator can reach zero;
 # m stops at 1, where the bend lies at a slew of D, because beyond it the bend leaves the table and c and m
 # act only through c / m
-LOW = {"a": 1e-9, "b": 1e-9, "k": -numpy.inf, "r": 1e-9, "h": 1e-9, "w": 1e-9, "f": -1.0}
+LOW = {"a": 1e-9, "b": 1e-9, "k": -numpy.inf, "r": 1e-9, "h": 1e-9, "w": 1e-9, "f": -1.0, "l": 1e-9}
 HIGH = {"f": 1.0, "m": 1.0}
 
 
@@ -208,8 +208,32 @@ class StagedForm(Form):
         return [numpy.concatenate([nested, knee]) for knee in ((10.0, 50.0), (100.0, 200.0))]
 
 
+class LoadedForm(DampedForm):
+    """The damped form whose output time bends with load: D = a + b C + e C / (C + l). A flop's clock to QN
+    rises by less per fF at a large load than at a small one."""
+    name = "loaded"
+    names = ("a", "b", "k", "c", "m", "f", "h", "e", "l")
+    pulled = {"k": 1.0, "c": 1.0, "m": 1.0, "f": 1.0, "e": 10.0}
+    knees = {"h": 100.0, "l": 1.0}
+    switches = {"c": ("m",), "e": ("l",)}
+
+    def evaluate(self, values, slew, load):
+        a, b, k, c, m, f, h, e, knee = values
+        load = numpy.asarray(load, dtype=float)
+        base = a + b * load + e * load / (load + knee)
+        return _core(slew, base, k * (1 - f * base / (base + h)), c, m)
+
+    def starts(self, slew, load, measured, random, fitted=None):
+        nested = (fitted or {}).get("damped")
+        if nested is None:
+            nested = _fit_form(DampedForm(), slew, load, measured).x
+        return [numpy.concatenate([nested, bend]) for bend in ((5.0, 1.0), (10.0, 3.0))]
+
+
 # the simplest form first: a richer one is chosen only when it lowers the worst ratio by the margin
 FORMS = (Form(), DampedForm(), StagedForm(), SplitForm())
+# the clock arc of a flop may also take the form that bends with load
+CLOCK_FORMS = FORMS + (LoadedForm(),)
 RIDGE = 1e-3
 KNEE_RIDGE = 1e-2
 CHOICE_MARGIN = 0.05
@@ -231,7 +255,7 @@ class TableFit:
 
 
 def form_by_name(name):
-    for form in FORMS:
+    for form in CLOCK_FORMS:
         if form.name == name:
             return form
     raise FitError(f"unknown table form {name!r}")

@@ -8,7 +8,10 @@ from collections import Counter
 from pathlib import Path
 
 YOSYS = "yosys"
+IVERILOG = "iverilog"
+VVP = "vvp"
 TOP = "ripple_adder"
+COUNTER = "counter4"
 TIMEOUT = 300
 
 # &nf stops with "Cannot find buffer gate" and then crashes when the library has no buffer, as every
@@ -27,6 +30,9 @@ map
 """
 
 _CELL = re.compile(r"^\s*cell\s*\(\s*\"?(\w+)\"?\s*\)", re.M)
+_COMMENT = re.compile(r"/\*.*?\*/", re.S)
+_FF = re.compile(r"(?<![\w\"])ff\s*\(")
+_TRACE = re.compile(r"^cycle (\d+) (\w+) (\S+)$", re.M)
 _ERROR = re.compile(r"^(?:ERROR:|.*Assertion .* failed).*$", re.M)
 _SUCCESS = "SAT proof finished - no model found: SUCCESS!"
 _FAIL = "SAT proof finished - model found: FAIL!"
@@ -49,15 +55,26 @@ def _existing(path, what):
     return path
 
 
-def library_cells(liberty):
+def _liberty_text(liberty):
     path = _existing(liberty, "Liberty file")
     try:
-        names = frozenset(_CELL.findall(path.read_text()))
+        return path.read_text()
     except (OSError, UnicodeDecodeError) as error:
         raise MappingError(f"cannot read the Liberty file {path}: {error}") from None
+
+
+def library_cells(liberty):
+    names = frozenset(_CELL.findall(_liberty_text(liberty)))
     if not names:
-        raise MappingError(f"the Liberty file {path} holds no cell")
+        raise MappingError(f"the Liberty file {liberty} holds no cell")
     return names
+
+
+def flop_cells(liberty):
+    text = _COMMENT.sub("", _liberty_text(liberty))
+    starts = list(_CELL.finditer(text))
+    ends = [match.start() for match in starts[1:]] + [len(text)]
+    return frozenset(match.group(1) for match, end in zip(starts, ends) if _FF.search(text, match.end(), end))
 
 
 def _yosys(folder, name, commands):
@@ -175,7 +192,7 @@ def prove(rtl, netlist, liberty, folder, top=TOP):
 
 # synthesis
 
-def synthesise(liberty, rtl, folder, top=TOP):
+def synthesise(liberty, rtl, folder, top=TOP, flops=False):
     rtl = _existing(rtl, "RTL file")
     library_cells(liberty)
     folder = Path(folder)
@@ -187,6 +204,7 @@ def synthesise(liberty, rtl, folder, top=TOP):
     status, text = _yosys(folder, "synth", [
         f"read_verilog {_quoted(rtl)}",
         f"synth -flatten -top {top}",
+        *([f"dfflibmap -liberty {_quoted(liberty)}"] if flops else []),
         f"abc -script abc.script -liberty {_quoted(liberty)}",
         "opt_clean -purge",
         "write_verilog -noattr -noexpr mapped.v",
@@ -202,3 +220,132 @@ def map_adder(liberty, rtl, folder, top=TOP):
     result = check_cells(netlist, liberty, folder, top)
     prove(rtl, netlist, liberty, folder, top)
     return {**result, "netlist": netlist, "seconds": round(time.monotonic() - start, 2)}
+
+
+# counter with flops
+
+CYCLES = 40
+CLOCK = "clk"
+OUTPUT, WIDTH = "q", 4
+# the count wraps at cycle 18, and the reset at cycle 30 comes with enable asserted to show that reset wins
+RESETS = (0, 30)
+HOLDS = (0, 6, 7, 21)
+
+
+def stimulus(cycles=CYCLES):
+    return [{"reset": int(cycle in RESETS), "enable": int(cycle not in HOLDS)} for cycle in range(cycles)]
+
+
+def check_flops(cells, liberty):
+    flops = flop_cells(liberty)
+    count = sum(number for name, number in cells.items() if name in flops)
+    if not count:
+        raise MappingError(f"the mapped netlist holds no flop cell of {Path(liberty).name}")
+    return count
+
+
+def cell_models(liberty, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # without -lib every cell becomes a module built from its function strings and its ff group
+    status, text = _yosys(folder, "models", [
+        f"read_liberty {_quoted(liberty)}",
+        "write_verilog -noattr cell_models.v",
+    ])
+    if status != 0:
+        raise _failed("models", status, text)
+    return folder / "cell_models.v"
+
+
+def bench_text(top, rows):
+    inputs = list(rows[0])
+    lines = [
+        "module bench;",
+        f"  reg {CLOCK} = 1'b0;",
+        *(f"  reg {name};" for name in inputs),
+        f"  wire [{WIDTH - 1}:0] {OUTPUT};",
+        "",
+        f"  {top} dut (" + ", ".join(f".{name}({name})" for name in [CLOCK, *inputs, OUTPUT]) + ");",
+        "",
+        f"  always #5 {CLOCK} = ~{CLOCK};",
+        "",
+        "  initial begin",
+    ]
+    # inputs change on the falling edge and the output is read there, so zero-delay gates cannot race the clock
+    for cycle, row in enumerate(rows):
+        lines.append("    " + " ".join(f"{name} = 1'b{value};" for name, value in row.items()))
+        lines.append(f"    @(negedge {CLOCK}) $display(\"cycle {cycle} {OUTPUT} %b\", {OUTPUT});")
+    lines += ["    $finish(0);", "  end", "", "endmodule", ""]
+    return "\n".join(lines)
+
+
+def read_trace(text, cycles, what):
+    found = [(int(cycle), value) for cycle, name, value in _TRACE.findall(text) if name == OUTPUT]
+    if not found:
+        raise MappingError(f"the simulation of the {what} printed nothing")
+    if [cycle for cycle, _ in found] != list(range(cycles)):
+        raise MappingError(f"the simulation of the {what} printed {len(found)} cycles, not cycles 0 to {cycles - 1}")
+    return [value for _, value in found]
+
+
+def compare_traces(expected, found, rows, top=COUNTER):
+    if len(expected) != len(rows) or len(found) != len(rows):
+        raise MappingError(f"the traces hold {len(expected)} and {len(found)} cycles, not {len(rows)}")
+    for cycle, (want, got, row) in enumerate(zip(expected, found, rows)):
+        inputs = ", ".join(f"{name} {value}" for name, value in row.items())
+        if len(want) != WIDTH or set(want) - {"0", "1"}:
+            raise MappingError(f"the RTL gives {OUTPUT} = {want} at cycle {cycle} ({inputs}), not a known value")
+        if got != want:
+            raise MappingError(f"the mapped {top} differs from the RTL at cycle {cycle} ({inputs}): "
+                               f"{OUTPUT} = {got} against {want}")
+
+
+def _run_bench(folder, name, sources):
+    for tool in (IVERILOG, VVP):
+        if shutil.which(tool) is None:
+            raise MappingError(f"{tool} is not on PATH")
+    compiled = f"{name}.vvp"
+    steps = {"compile": [IVERILOG, "-g2005", "-s", "bench", "-o", compiled, *map(str, sources)],
+             "run": [VVP, "-n", compiled]}
+    for step, command in steps.items():
+        try:
+            result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=TIMEOUT)
+        except subprocess.TimeoutExpired:
+            raise MappingError(f"{command[0]} did not finish the {name} bench within {TIMEOUT} s") from None
+        text = result.stdout + result.stderr
+        (folder / f"{name}_{step}.log").write_text(text)
+        if result.returncode != 0:
+            lines = text.strip().splitlines()[-3:] or ["no output"]
+            raise MappingError(f"{command[0]} exited with status {result.returncode} on the {name} bench: "
+                               f"{' | '.join(lines)}")
+    return result.stdout
+
+
+def simulate(rtl, netlist, liberty, folder, top=COUNTER, cycles=CYCLES):
+    rtl = _existing(rtl, "RTL file").resolve()
+    netlist = _existing(netlist, "netlist").resolve()
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    models = cell_models(liberty, folder).resolve()
+    rows = stimulus(cycles)
+    bench = folder / "bench.v"
+    bench.write_text(bench_text(top, rows))
+
+    expected = read_trace(_run_bench(folder, "rtl", [bench, rtl]), cycles, "RTL")
+    found = read_trace(_run_bench(folder, "gates", [bench, netlist, models]), cycles, f"mapped {top}")
+    compare_traces(expected, found, rows, top)
+    return {"cycles": cycles, "simulator": IVERILOG}
+
+
+def map_counter(liberty, rtl, folder, top=COUNTER):
+    start = time.monotonic()
+    if not flop_cells(liberty):
+        raise MappingError(f"{Path(liberty).name} holds no flop cell (no cell with an ff group), so {top} "
+                           f"cannot be mapped")
+    netlist = synthesise(liberty, rtl, folder, top, flops=True)
+    result = check_cells(netlist, liberty, folder, top)
+    flops = check_flops(result["cells"], liberty)
+    simulation = simulate(rtl, netlist, liberty, folder, top)
+    return {**result, "flops": flops, "netlist": netlist, "simulation": simulation,
+            "seconds": round(time.monotonic() - start, 2)}

@@ -4,7 +4,7 @@ import math
 from pathlib import Path
 
 FIGURES = ("gate_heldout_worst_ratio", "table_unseen_worst_ratio", "energy_unseen_worst_ratio", "unseen_points",
-           "chain_worst_pct",
+           "constraint_unseen_worst_ratio", "chain_worst_pct",
            "liberty_path_worst_pct", "opensta_median_pct", "chains_timed")
 SWITCHING_PERIOD_PS = 1000.0
 PARAMETER_COLUMNS = ("corner", "flavour", "cell", "pin", "side", "edge", "sense", "g", "p", "tau_ps",
@@ -42,7 +42,8 @@ def model_path(build, corner, cell_name):
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ff", "ss")
-LARGER_IS_WORSE = ("gate_heldout_worst_ratio", "table_unseen_worst_ratio", "energy_unseen_worst_ratio", "chain_worst_pct",
+LARGER_IS_WORSE = ("gate_heldout_worst_ratio", "table_unseen_worst_ratio", "energy_unseen_worst_ratio",
+                   "constraint_unseen_worst_ratio", "chain_worst_pct",
                    "liberty_path_worst_pct", "opensta_median_pct")
 SMALLER_IS_WORSE = ("unseen_points", "chains_timed")
 
@@ -103,10 +104,22 @@ def load_models(build, corner):
 
 
 def accuracy(documents):
-    """Worst unseen-point ratios over the kept arcs, and how many unseen points were judged."""
-    gate, table, energy, count = [], [], [], 0
+    """Worst unseen-point ratios over the kept arcs and flops, and how many unseen points were judged."""
+    gate, table, energy, constraint, count = [], [], [], [], 0
     left_out = []
     for document in documents:
+        if document.get("kind") == "flop":
+            if not document["kept"]:
+                left_out.append({"arc": f"{document['cell']}/CLK", "side": "-", "reason": document["reason"]})
+                continue
+            record = document["clock_arc"]
+            table.append(record["table_unseen_worst_ratio"])
+            energy.append(record["energy_unseen_worst_ratio"])
+            count += len(record["unseen_points"])
+            for item in document["constraints"].values():
+                constraint.append(item["unseen_worst_ratio"])
+                count += len(item["unseen"])
+            continue
         for record in document["arcs"]:
             name = f"{record['cell']}/{record['pin']}"
             if not record["kept"]:
@@ -119,8 +132,12 @@ def accuracy(documents):
             count += len(record["unseen_points"])
     if not gate or not table:
         raise ReportError("no kept arc to judge")
-    return {"gate_heldout_worst_ratio": round(max(gate), 4), "table_unseen_worst_ratio": round(max(table), 4),
-            "energy_unseen_worst_ratio": round(max(energy), 4), "unseen_points": count, "left_out": left_out}
+    figures = {"gate_heldout_worst_ratio": round(max(gate), 4), "table_unseen_worst_ratio": round(max(table), 4),
+               "energy_unseen_worst_ratio": round(max(energy), 4), "unseen_points": count}
+    # a build without a kept flop, such as the CI sample's, has no constraint figure of its own
+    if constraint:
+        figures["constraint_unseen_worst_ratio"] = round(max(constraint), 4)
+    return {**figures, "left_out": left_out}
 
 
 def accuracy_path(folder, corner):
@@ -175,7 +192,8 @@ def combined_accuracy(fresh_folder, committed_folder, corners=CORNERS):
     needs its committed report; its fresh report counts where one was built. Chain figures come from the
     corners whose reports hold them."""
     model_names = ("gate_heldout_worst_ratio", "table_unseen_worst_ratio", "energy_unseen_worst_ratio", "unseen_points")
-    chain_names = tuple(name for name in FIGURES if name not in model_names)
+    flop_names = ("constraint_unseen_worst_ratio",)
+    chain_names = tuple(name for name in FIGURES if name not in model_names + flop_names)
     sets = []
     for corner in corners:
         for folder, required in ((committed_folder, True), (fresh_folder, False)):
@@ -186,6 +204,9 @@ def combined_accuracy(fresh_folder, committed_folder, corners=CORNERS):
             raw = json.loads(path.read_text())
             if any(name in raw for name in chain_names):
                 figures.update(read_figures(path, chain_names))
+            # every committed report holds the flop's figure, and a fresh one where its build kept a flop
+            if required or any(name in raw for name in flop_names):
+                figures.update(read_figures(path, flop_names))
             sets.append(figures)
     out = {}
     for name in FIGURES:
@@ -222,6 +243,9 @@ def parameter_rows(documents, candidate, bench=None):
     from . import capacitance, power
     rows = []
     for document in documents:
+        if document.get("kind") == "flop":
+            rows += flop_rows(document)
+            continue
         for record in document["arcs"]:
             pin_records = [other for other in document["arcs"] if other["pin"] == record["pin"]]
             # an arc with no table model has no effective load, so its pin is not written; any other pin whose
@@ -283,6 +307,37 @@ def parameter_rows(documents, candidate, bench=None):
                     "leakage_low_nw": round(min(leakages), 6), "leakage_high_nw": round(max(leakages), 6),
                     "kept": "yes" if record["kept"] else "no", "reason": record["reason"] or "",
                 })
+    return rows
+
+
+def flop_rows(document):
+    """g_C and p_C of the clock arc per QN edge, with h = C_load / C_in(CLK), beside the combinational rows;
+    the FO4 delay is clock to QN into four CLK pins at the line's CLK slew."""
+    record = document["clock_arc"]
+    gate = record.get("gate") or {}
+    tables = record.get("tables") or {}
+    capacitance = document["capacitance_ff"]["CLK"]
+    leakages = [item["leakage_nw"] for item in document["leakage"]]
+    rows = []
+    for edge in ("rise", "fall"):
+        terms = gate.get(edge)
+        rows.append({
+            "corner": document["corner"], "flavour": document["flavour"], "cell": document["cell"], "pin": "CLK",
+            "side": "QN", "edge": edge, "sense": record["sense"],
+            "g": round(terms["g"], 4) if terms else "", "p": round(terms["p"], 4) if terms else "",
+            "tau_ps": round(document["tau_ps"], 4),
+            "intercept_ps": round(terms["intercept_ps"], 4) if terms else "",
+            "slope_ps": round(terms["slope_ps"], 4) if terms else "",
+            "fo4_delay_ps": round(terms["intercept_ps"] + 4 * terms["slope_ps"], 3) if terms else float("nan"),
+            "chain_input_slew_ps": round(terms["slew_ps"], 3) if terms else "",
+            "cin_rise_ff": round(capacitance["rise"], 5), "cin_fall_ff": round(capacitance["fall"], 5),
+            "delay_form": tables.get(f"delay_{edge}", {}).get("form", "-"),
+            "slew_form": tables.get(f"slew_{edge}", {}).get("form", "-"),
+            "table_worst_ratio": round(record.get("worst_ratio", float("nan")), 4),
+            "table_unseen_worst_ratio": round(record.get("table_unseen_worst_ratio", float("nan")), 4),
+            "leakage_low_nw": round(min(leakages), 6), "leakage_high_nw": round(max(leakages), 6),
+            "kept": "yes" if document["kept"] else "no", "reason": document["reason"] or "",
+        })
     return rows
 
 

@@ -48,14 +48,14 @@ def fit_arc(grid, results, fit_loads, energies):
     return fit_points(points, fit_loads)
 
 
-def fit_points(points, fit_loads):
+def fit_points(points, fit_loads, forms=fit.FORMS):
     """The table form of every table of an arc, fitted on its measured points."""
     record = {"fit_loads": fit_loads, "tables": {}, "energy": {}, "fit_problem": None, "fit_points": points}
     slews = numpy.array([point["slew"] for point in points])
     loads = numpy.array([point["load"] for point in points])
     try:
         for key in TABLES:
-            chosen = fit.table_fit(slews, loads, numpy.array([point[key] for point in points]))
+            chosen = fit.table_fit(slews, loads, numpy.array([point[key] for point in points]), forms)
             record["tables"][key] = {"form": chosen.form, "values": chosen.values,
                                      "worst_fit_ratio": chosen.worst_fit_ratio}
         for key in ENERGY_TABLES:

@@ -102,6 +102,10 @@ Each corner's steps ran on seven workers of the eight-core machine, the characte
 
 The CI range pass now measures only the sample's cells and the cells of the three arcs that set the frozen ends, two runs an arc: 13 runs at TT (R), 27 at FF (L) and 7 at SS (SL), against 563 for the passes over every arc of the sampled flavours before.
 
+The flop DFFHQNx1 adds its own benches (``arc-effort flop``). One flavour and corner ran 1168 (TT L) to 2910 (SS R) bench runs, 17,627 over the nine, against about 1,100 in the plan's estimate: a search takes about 9 runs rather than 6 (the relaxed run, the two bracket ends and six steps), the grids of the slow corner and of the four setup tables of D falling gained rows and columns, and every grid cell's middle is a search of its own. A flop run takes 1 to 6 s on one core with the 4 ps step, the longer at slow CLK edges and at SS, and a stored-state leakage run of 200 ns about 10 s. The nine ran at the same time, two workers each, on the eight cores in about 70 minutes, restarted three times from the cache after mends to the bench.
+
+The CI sample runs DFFHQNx1_R at TT (``arc-effort flop --sample``): the clock-to-QN tables on the fit grid and at their unseen points, the setup table of D rising at its 25 grid points and 16 middles on the committed axes, one hold point, the high pulse width at the first CLK slew for either stored value, and one stored-state leakage, 525 runs. On cores 0 and 1 of the eight-core machine, with an empty cache and the rest of the machine busy with tests, it took 5 min 47 s (564 s of user time).
+
 Times
 -----
 

@@ -406,6 +406,138 @@ Groups without ``when``
 
 A group without ``when`` takes its delay and slew from the side state with the largest delay at each entry. Where two states cross, the delay only kinks, but the slew of the slowest state steps from one state's value to the other's, and no table interpolates a step. The Liberty writer therefore finds every crossover of the slowest delay on the rows and columns of the pin's written grid, and writes the timing and power groups without ``when`` only where no crossover lies in the table, or where the two crossing states' slews and energies agree within a quarter of their limits at every crossover. Otherwise the pin gets only its ``when`` groups, and OpenSTA times each state with its own slew. The energy group without ``when`` takes the largest energy at each entry, never the energy of the state chosen by delay, so it cannot step.
 
+Sequential cells
+----------------
+
+DFFHQNx1 is a rising-edge flop with ports CLK, D and QN. It is characterised in R, L and SL at every corner by ``arc-effort flop`` (``arc_effort/sequential.py`` and ``templates/flop.sp.j2``) and written as ``ff (IQ, IQN)`` with ``clocked_on : "CLK"``, ``next_state : "D"`` and QN's ``function : "IQN"``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Liberty item
+     - content
+     - bench
+   * - CLK to QN
+     - ``rising_edge``, ``non_unate``; ``cell_rise`` and ``rise_transition`` are QN rising (D = 0 stored), ``cell_fall`` and ``fall_transition`` QN falling (D = 1 stored), over CLK slew by load
+     - relaxed runs on the fit grid of the flavour's frozen axes (all slews by four loads), the table form of ``fit.py``, unseen points as for combinational arcs
+   * - QN internal power
+     - ``rise_power`` and ``fall_power`` related to CLK on the same grid
+     - the supply's energy over the judged edge's window, less the leakage of the start and end states and C_load vdd^2 on a rising QN
+   * - D: ``setup_rising``, ``hold_rising``
+     - ``rise_constraint`` and ``fall_constraint`` over CLK slew (``related_pin_transition``, index_1) by D slew (``constrained_pin_transition``, index_2)
+     - a search at every grid point and in the middle of every grid cell
+   * - CLK: ``min_pulse_width``
+     - ``rise_constraint`` the high phase, ``fall_constraint`` the low phase, over CLK slew; the longer of the two stored values
+     - a search at each CLK slew of the constraint axis
+   * - CLK and D pins
+     - capacitance by charge over swing at the 20 ps edge; CLK's internal power with QN holding, D's with CLK low and QN holding, over slew
+     - CLK edges with D equal to the stored value, D edges of the relaxed runs
+   * - leakage
+     - one ``leakage_power`` group per (CLK, D, QN) vector with QN in ``when``, and their mean
+     - the mean supply current over the last 50 ns of a 200 ns run that has stored the state
+
+**Bench.** D and CLK replay the recorded chain edge of the flavour (the edge that drives every table bench) at the point's slews, QN drives a capacitor, and the flop has its own supply. Each CLK edge and each D edge is a PWL source of its own, in series, so that a pulse shorter than its two edges is cut short as a real pulse is. ngspice finds no operating point for DFFHQNx1_R with CLK low, so every run starts from ``uic``. A first CLK edge stores the opposite of the value that the judged second edge stores, and a run in which QN does not sit at the opposite rail before the judged edge fails. The relaxed run of a point has D settled 120 ps (TT), 100 ps (FF) or 240 ps (SS), plus the window's 70 or 110 ps per fF, before the CLK edge starts. QN is read through a copy that takes the expected level at the end of the window, so a run whose QN never takes that level reads a crossing at the end, a delay past every limit, and never fails its measures. The maximum time step is 4 ps. Against 1 ps it moved clock to QN of DFFHQNx1_R at TT by 0.04 to 0.21 ps at CLK slews of 3.6 to 320 ps and halved the run time, and at 16 ps a run at a 320 ps CLK edge stopped with a time step too small.
+
+**Setup, hold and pulse width.** The push-out of a run is its clock to QN over that of the relaxed run of the same slews, load and stored value, less one, and a run that did not capture reads as infinite. Setup is the shortest D-to-CLK interval (50% to 50%) with a push-out of at most 10% and the new value stored, hold the shortest CLK-to-D interval after which QN still holds the value stored at the edge within the same push-out, each with the other relaxed, and the pulse width of a phase the shortest pulse after which the flop still captures within it. The constraints are taken at the load start of the flavour. The search (``Search``) holds a bracket whose low end fails and whose high end passes. It steps by the secant of the push-out less 10%, by the Illinois rule when one end is kept twice, and by bisection while the failing end did not capture or pushes out by more than 100%. Every interval tried lies on a 0.01 ps grid and at least 0.05 ps inside the bracket. The search stops when the bracket is 0.1 ps wide and writes its passing end. A bracket that shows no change after six widenings, a relaxed end that fails, a push-out that passes below a failing interval, or more than 24 runs fails the point, and a failed point fails the flop's characterisation. The first point of a table is bracketed at -1 to 2 FO4 delays of the flavour's INVx1 (1 to 4 for a pulse width), every other point at 30% (at least 2 ps) either side of the value found at its neighbour, the previous D slew or, at the first D slew, the previous CLK slew. No committed value seeds a search.
+
+**Constraint grid.** Both axes start at the flavour's slew floor, take 20 ps times powers of 4 under the slew top, and end at the top (TT R: 3.6, 20, 80, 320 and 480 ps). The middle of every grid cell is searched as an unseen point and judged against the bilinear table with the delay ratio |table - ngspice| / max(5%, 2 ps), rounded to three decimals. A cell whose middle passes 1 adds its middle slews to both axes, on the grid of three significant digits, and the new points and middles are searched, up to nine points an axis. ``constraint_unseen_worst_ratio`` is the worst middle over the kept flops, a ``[[spec]]`` row of the sign-off with ``max = 1``. The flop is left out, and named in ``signoff/pending`` with its figure, when a table still misses, when setup plus hold of one point and D edge is not positive, or when its clock arc misses.
+
+**Same result on every host.** The clock-to-QN tables go through ``fit.table_fit`` and ``power.energy_fit`` on one BLAS thread, and the written grid through ``fit.written_grid``. The constraint tables hold measured values, so the only choice is the grid, made on ratios rounded to three decimals. ``tests/test_flop_fit.py`` refits every committed clock arc with its measured values moved by up to 1e-9 relative, and again in a process on numpy's baseline loops and another OpenBLAS kernel, and reads every committed constraint table at its middles with the values moved, and requires the same forms, grids and ratios.
+
+**Results.** ``arc-effort flop`` at every corner and flavour (``models/CORNER/DFFHQNx1_ASAP7_75t_FLAVOUR.json``; the values at 20 ps are read off the written tables, clock to QN at 1 fF):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 12 12 14 14 14 14
+
+   * - corner, flavour
+     - kept
+     - clock to QN rise / fall (ps)
+     - g_C, p_C (QN rise)
+     - setup D rise / fall (ps)
+     - hold D rise / fall (ps)
+     - pulse high / low (ps)
+     - worst constraint middle
+   * - TT R
+     - yes
+     - 56.1 / 55.7
+     - 1.56, 25.9
+     - 9.25 / 0.92
+     - -4.26 / 13.92
+     - 40.5 / 29.3
+     - 0.79
+   * - TT L
+     - yes
+     - 43.3 / 42.0
+     - 1.43, 22.2
+     - 6.33 / 1.87
+     - -2.75 / 11.12
+     - 30.4 / 23.5
+     - 0.88
+   * - TT SL
+     - no
+     - 35.9 / 33.7
+     - 1.26, 19.4
+     - 4.87 / 2.22
+     - -1.63 / 10.19
+     - 24.7 / 20.2
+     - 2.81 (setup, D falling)
+   * - FF R
+     - yes
+     - 40.1 / 39.2
+     - 1.47, 23.9
+     - 5.89 / 0.45
+     - -3.06 / 10.00
+     - 28.8 / 21.7
+     - 0.93
+   * - FF L
+     - no
+     - 32.6 / 30.9
+     - 1.32, 20.6
+     - 4.27 / 1.38
+     - -2.00 / 8.63
+     - 23.1 / 18.4
+     - 2.44 (setup, D falling)
+   * - FF SL
+     - no
+     - 28.0 / 26.0
+     - 1.16, 18.2
+     - 3.40 / 2.15
+     - -1.14 / 8.46
+     - 19.8 / 16.7
+     - 1.75 (setup, D falling)
+   * - SS R
+     - yes
+     - 82.7 / 84.7
+     - 1.64, 26.4
+     - 16.20 / 3.24
+     - -6.42 / 21.01
+     - 61.9 / 43.7
+     - 0.92
+   * - SS L
+     - yes
+     - 61.0 / 60.8
+     - 1.50, 22.8
+     - 10.90 / 3.73
+     - -4.08 / 15.64
+     - 44.0 / 32.8
+     - 0.63
+   * - SS SL
+     - no
+     - 49.0 / 47.0
+     - 1.33, 20.0
+     - 8.17 / 3.99
+     - -2.37 / 13.86
+     - 33.7 / 26.9
+     - 1.52 (setup, D falling)
+
+Every clock arc holds (worst ratio 0.21 to 0.37 at fit and unseen points, energy 0.12 to 0.84), and every one takes the form that bends with load for its delays. Without it the damped form missed at fit points (TT L QN falling, ratio 1.04 at 10 ps and 2.91 fF): clock to QN rises by 7.5 ps per fF at the light end and by 3.3 ps per fF at 12 fF. g_C lies at 1.2 to 1.7 and p_C at 16 to 27, which is the flop's internal delay over tau. Setup plus hold is positive at every point of every table.
+
+Four flavour-corners are left out, each by its setup table of D falling at slow CLK edges, and stand in ``signoff/pending`` with the middle that missed. There the push-out of a falling D stays near 10% over some 10 ps of interval. TT SL at a 200 ps CLK edge and a 2.8 ps D edge reads 9.7 to 10.2% from -8 to -2 ps, and at a 320 ps CLK edge 11.2 to 11.9% from -10 to 0 ps, crossing 10% only at +5 ps. The 10% setup therefore jumps by 11 ps between neighbouring CLK slews (-6.8 ps at 200 ps, +4.8 ps at 320 ps), and no grid of nine points an axis holds it. The other three constraints of these flops hold (worst 0.88). A definition that does not stand on a flat part of the push-out is a matter for design review.
+
+A flavour and corner takes 1168 (TT L) to 2910 (SS R) bench runs, 17,627 in all, about 9 a search (the ``runs`` and ``search_runs`` of each model, counted from the cache on a last pass). The nine flavour-corners ran at the same time on the eight cores in about 70 minutes, restarted three times from the cache after mends to the bench.
+
 Ring oscillator
 ---------------
 
@@ -546,6 +678,8 @@ The load of a stage is its fanout times the load of one copy of the next pin, pl
 A copy slows the driver's output edge more than the capacitor of equal delay does (the slew loads lie above the delay loads on most pins), so a calculator that used one load for both read every gate-loaded node's slew low and the next stage fast (node slews 30% low at worst on the judged chains with C_eff). Both pin models take the loads of the side state in which the next stage is timed: the gate model that state's C_eff and C_slew, the bench model that state's two-stage loads (see Pin loads).
 
 The calculator propagates arrivals like a timing analyser. Each stage is timed from every output edge of the stage before, through every side state that the stage allows, and for each output edge the latest arrival is kept with its slew. A stage that names no side state is therefore timed through all of its states, so an XOR2xp5 stage cannot hide its slower output edge from the stages after it. The load that a stage drives depends on the side state of the next pin: XOR2xp5_R B loads a driver more on a rising than on a falling edge with A = 0 and the other way round with A = 1. Where the next stage names its state, the stage is timed into that state's loads. Where it names none, the stage is timed once into each state of the next stage (at most three), each arrival is kept with the state whose load it saw, and the next stage is timed in each state from the arrival that saw that state's load, so the latest arrival at the output sets both a stage's delay and the load that it was timed into. The last stage drives copies of itself in the state in which it is timed. The path delay of an input edge is the latest arrival at the chain output over its output edges. A stage whose input slew or load lies outside the written grid is an error that names the stage and the range, unless ``--extrapolate`` is given, and then the stage is marked.
+
+A chain may begin at a flop's CLK and end at a flop's D. The first stage is then ``cell = "DFFHQNx1_ASAP7_75t_FLAVOUR"`` with ``pin = "CLK"``, and ``capture = "DFFHQNx1_ASAP7_75t_FLAVOUR"`` names the flop whose D the last stage drives, with D's capacitance of the arriving edge as the last stage's load per copy. A flop anywhere else fails the chain. A chain from CLK has one clock edge, so its two cases are QN rising (D = 0 stored) and QN falling (D = 1 stored), timed from the clock arc's tables at the CLK slew. With ``--period PS`` the calculator prints for each D edge that arrives the arrival, the capture flop's setup for that edge read off its written table bilinearly at the capture CLK slew (``--clock-slew``, else the chain's input slew) and the arriving D slew, the required time (period less setup) and the margin (required time less arrival), and the least margin of the path. A slew outside the constraint table's axes is refused unless ``--extrapolate`` is given. The margin takes the estimate only, not the bracket, and hold is not checked. ``tests/test_chain_flop.py`` recomputes one margin by hand from the tables and shows that swapped setup edges change it. The chain check cannot bench a chain with a flop, so no chain from CLK is among the judged chains.
 
 Two-stage benches
 -----------------
@@ -810,7 +944,7 @@ The accuracy bench prints every figure as the worst over the corners and over th
 Accuracy
 --------
 
-The figures below were produced by ``make`` on all 39 cells at three corners (``arc-effort report`` and ``arc-effort chains``, ``reports/accuracy_CORNER.json``). The two ``signoff`` rows are those of the last whole ``signoff run signoff/arc-effort.toml``, on the 18 cells of the six first kinds, and have not been run again on the 39 cells. The first three and the chain figures are ``[[spec]]`` rows of the sign-off, printed by the ``accuracy`` bench as the worst over the corners. The chain figures are taken over the 44 judged chains (see Chain check) and both input edges at each corner. Every arc is kept at every corner, so every pair is timed.
+The figures below were produced by ``make`` on all 39 cells at three corners, with the flop DFFHQNx1 where it is kept (``arc-effort report`` and ``arc-effort chains``, ``reports/accuracy_CORNER.json``). The flop's clock arcs count among the table and energy rows, and its constraint middles and clock-arc unseen points among the unseen points. The two ``signoff`` rows are those of the last whole ``signoff run signoff/arc-effort.toml``, on the 18 cells of the six first kinds, and have not been run again on the 39 cells. The first three and the chain figures are ``[[spec]]`` rows of the sign-off, printed by the ``accuracy`` bench as the worst over the corners. The chain figures are taken over the 44 judged chains (see Chain check) and both input edges at each corner. Every arc is kept at every corner, so every pair is timed.
 
 .. list-table::
    :header-rows: 1
@@ -833,13 +967,18 @@ The figures below were produced by ``make`` on all 39 cells at three corners (``
      - 1.0
    * - worst unseen-point ratio, energy tables, kept arcs
      - 0.34
-     - 0.47
-     - 0.29
+     - 0.53
+     - 0.35
+     - 1.0
+   * - worst ratio in the middle of a constraint grid cell, kept flops (see Sequential cells)
+     - 0.88
+     - 0.93
+     - 0.92
      - 1.0
    * - unseen points judged
-     - 3953
-     - 3894
-     - 4248
+     - 4110
+     - 3944
+     - 4478
      - 16 or more
    * - ``signoff`` arcs items (delay, slew, capacitance, energy and leakage, on and between grid points and at bends), six first kinds
      - 2845 of 2845 pass over the three corners
@@ -1239,7 +1378,7 @@ Spreads against independent runs (``make``, ``reports/spreads_CORNER.json``):
 
 p over p_ring lies between 0.985 and 1.114 on the 96 arcs with a ring at TT, 0.991 and 1.130 at FF, and 0.972 and 1.111 at SS (``arc-effort report``, ``reports/spreads_CORNER.json``).
 
-The ripple adder maps onto AOI21xp33, INVx1, MAJIxp5, NAND2xp33, NOR2xp33, OAI21xp33, XNOR2xp5 and XOR2xp5, in counts that differ between the libraries, and Yosys proves each mapped netlist equal to the RTL (``arc-effort map``, ``build/mapping/LIBRARY/mapped.v``).
+The ripple adder maps onto AOI21xp33, INVx1, MAJIxp5, NAND2xp33, NOR2xp33, OAI21xp33, XNOR2xp5 and XOR2xp5, in counts that differ between the libraries, and Yosys proves each mapped netlist equal to the RTL (``arc-effort map``, ``build/mapping/LIBRARY/mapped.v``). A 4-bit counter (``tests/cases/counter4.v``, synchronous reset and enable) is mapped with ``dfflibmap`` onto the flop and with ``abc`` onto the gates, and the mapped netlist, with Verilog models that Yosys writes from the library's functions and ``ff`` groups, is simulated with Icarus Verilog for 40 cycles, through a wrap-around of the count and a reset, against the RTL cycle by cycle. In the five libraries that hold the flop it maps onto 4 DFFHQNx1, 8 INVx1, 4 OAI21xp33, 3 AOI21xp33 and 3 NAND3xp33, and every cycle matches. A library whose flop is left out refuses the counter under the flop's pending row (``arc-effort map``, ``build/reports/mapping.json``).
 
 .. list-table::
    :header-rows: 1
@@ -1350,3 +1489,12 @@ Second simulations
    * - leakage of a stacked off-state
      - NAND3xp33_R at A & !B & !C at TT in plain decks under the default solver and KLU, read at the ground, against the written ``leakage_power`` within 5%: 20.332 pW under both, against 20.337 pW written; read at the supply the same decks give 17.829 and 24.425 pW
      - ``test_written_stack_leakage_matches_second_simulations``
+   * - setup of the flop, both D edges
+     - DFFHQNx1_R at TT with CLK and D at 20 ps and the model's recorded edge, in plain decks with the 1 ps step (``ngspice -b``): 1 ps longer than the written setup holds the 10% push-out and 1 ps shorter does not. D rising (9.25 ps written) pushes out by 7.2% and 17.8%, D falling (0.92 ps written) by 9.0% and 12.7%; at the written value itself the plain decks read 10.9% and 10.5%, about 0.15 ps of setup past the bench's. The two setups lie 8.3 ps apart, so a swap of the D edges fails
+     - ``test_a_setup_point_of_each_d_edge_against_a_plain_deck``
+   * - the flop's stored states
+     - the project's leakage deck of DFFHQNx1_R at TT run with ``ngspice -b`` for CLK = 1, D = 0 with either value stored: 0.1453 nW with QN high and 0.1683 nW with QN low, which must differ by more than 2%; and a timing deck whose first edge stores the new value must fail the run
+     - ``test_the_two_stored_states_of_one_input_vector_leak_differently``, ``test_a_bench_whose_first_edge_stores_the_new_value_fails``
+   * - margin of a path from CLK to a capture flop
+     - clock to QN from the table form, one stage, and the capture flop's setup interpolated by hand, against ``arc-effort chain --period``, within 1e-9 ps, on made-up tables; swapped setup edges change the margin
+     - ``test_the_margin_of_one_path_by_hand``, ``test_swapped_setup_edges_change_the_margin``

@@ -366,7 +366,15 @@ def test_a_published_model_writes_the_same_liberty_and_holds_no_measurement():
         document = json.loads(path.read_text())
         shipped = report.published(document)
         candidate = written_choice(ROOT / "build", "tt")
-        assert liberty.cell_text(shipped, candidate) == liberty.cell_text(document, candidate)
+
+        def text(found):
+            # a cell left out is left out for the same reason from either
+            try:
+                return liberty.cell_text(found, candidate)
+            except liberty.LeftOut as error:
+                return f"left out: {error.reason}"
+
+        assert text(shipped) == text(document)
         for record in shipped["arcs"]:
             assert "fit_points" not in record
             # a delay or slew table keeps its signed excess over ngspice, an energy table its ratio only
@@ -385,6 +393,7 @@ def test_publish_removes_the_liberty_of_a_cell_left_out_of_the_build(tmp_path, m
     monkeypatch.setattr(report, "ROOT", root)
     monkeypatch.setattr(report, "shipped_root", lambda: root / "models")
     monkeypatch.setattr(cli, "all_cells", lambda: [name])
+    monkeypatch.setattr(cli, "all_models", lambda: [name])
     model = report.model_path(build, "ss", name)
     model.parent.mkdir(parents=True)
     model.write_text(json.dumps({"cell": name, "corner": "ss", "arcs": []}))

@@ -6,7 +6,7 @@ import pytest
 from arc_effort import report
 
 FIGURES = {"gate_heldout_worst_ratio": 0.4, "table_unseen_worst_ratio": 0.3, "energy_unseen_worst_ratio": 0.2,
-           "unseen_points": 20,
+           "unseen_points": 20, "constraint_unseen_worst_ratio": 0.5,
            "chain_worst_pct": 6.0, "opensta_median_pct": 9.0, "chains_timed": 16, "liberty_path_worst_pct": 6.1}
 
 
@@ -58,6 +58,40 @@ def test_arcs_not_kept_are_left_out():
     assert (figures["gate_heldout_worst_ratio"], figures["table_unseen_worst_ratio"]) == (0.2, 0.3)
     assert figures["unseen_points"] == 2 + 2 + 3
     assert figures["left_out"] == [{"arc": "NOR2xp33_ASAP7_75t_R/B", "side": "-", "reason": "model misses"}]
+
+
+def flop(ratios, kept=True, clock=0.2):
+    constraints = {key: {"unseen_worst_ratio": ratio, "unseen": [{"ratio": ratio}] * 2}
+                   for key, ratio in zip(("setup_rise", "setup_fall", "hold_rise", "hold_fall"), ratios)}
+    return {"kind": "flop", "cell": "DFFHQNx1_ASAP7_75t_R", "arcs": [], "kept": kept,
+            "reason": None if kept else "setup_fall misses", "constraints": constraints,
+            "clock_arc": {"table_unseen_worst_ratio": clock, "energy_unseen_worst_ratio": clock,
+                          "unseen_points": [{}] * 3}}
+
+
+def test_constraint_figure_is_the_worst_of_the_kept_flops_in_both_orders():
+    gate = document(arc("INVx1_ASAP7_75t_R", "A"))
+    for first, second in (((0.1, 0.7, 0.2, 0.3), (0.4, 0.2, 0.1, 0.1)), ((0.4, 0.2, 0.1, 0.1), (0.1, 0.7, 0.2, 0.3))):
+        figures = report.accuracy([gate, flop(first), flop(second)])
+        assert figures["constraint_unseen_worst_ratio"] == 0.7
+        assert figures["unseen_points"] == 2 * 2 + 3 + 2 * (3 + 8)
+    figures = report.accuracy([gate, flop((0.1, 0.7, 0.2, 0.3)), flop((1.2, 2.8, 0.2, 0.3), kept=False)])
+    assert figures["constraint_unseen_worst_ratio"] == 0.7
+    assert figures["left_out"] == [{"arc": "DFFHQNx1_ASAP7_75t_R/CLK", "side": "-", "reason": "setup_fall misses"}]
+    assert "constraint_unseen_worst_ratio" not in report.accuracy([gate])
+
+
+def test_a_committed_report_without_the_constraint_figure_fails_and_a_fresh_one_may_lack_it(tmp_path):
+    model = dict(FIGURES)
+    del model["constraint_unseen_worst_ratio"]
+    _reports(tmp_path / "committed", report.CORNERS, {corner: dict(FIGURES) for corner in report.CORNERS})
+    _reports(tmp_path / "fresh", ["tt"], {"tt": model})
+    assert report.combined_accuracy(tmp_path / "fresh", tmp_path / "committed")["constraint_unseen_worst_ratio"] == 0.5
+    _reports(tmp_path / "fresh", ["tt"], {"tt": dict(FIGURES, constraint_unseen_worst_ratio=1.01)})
+    assert report.combined_accuracy(tmp_path / "fresh", tmp_path / "committed")["constraint_unseen_worst_ratio"] == 1.01
+    _reports(tmp_path / "committed", ["ff"], {"ff": model})
+    with pytest.raises(report.ReportError, match="constraint_unseen_worst_ratio is missing"):
+        report.combined_accuracy(tmp_path / "fresh", tmp_path / "committed")
 
 
 def test_no_kept_arc_fails():
@@ -270,7 +304,7 @@ def _reports(folder, corners, figures):
 
 def test_combined_accuracy_takes_the_worst_corner_and_file(tmp_path):
     model = {"gate_heldout_worst_ratio": 0.2, "table_unseen_worst_ratio": 0.5, "energy_unseen_worst_ratio": 0.3,
-             "unseen_points": 1800}
+             "unseen_points": 1800, "constraint_unseen_worst_ratio": 0.4}
     chains = {"chain_worst_pct": 4.7, "liberty_path_worst_pct": 5.0, "opensta_median_pct": 6.4, "chains_timed": 32}
     committed = {"tt": {**model, **chains}, "ff": dict(model, table_unseen_worst_ratio=0.8),
                  "ss": dict(model, unseen_points=1500)}
@@ -308,7 +342,7 @@ def test_worst_of_a_figure_without_a_sense_fails():
 
 def test_combined_accuracy_without_a_committed_corner_or_with_a_garbled_report_fails(tmp_path):
     model = {"gate_heldout_worst_ratio": 0.2, "table_unseen_worst_ratio": 0.5, "energy_unseen_worst_ratio": 0.3,
-             "unseen_points": 1800}
+             "unseen_points": 1800, "constraint_unseen_worst_ratio": 0.4}
     _reports(tmp_path / "committed", ["tt", "ff"], {"tt": model, "ff": model})
     with pytest.raises(report.ReportError, match="accuracy_ss.json is missing"):
         report.combined_accuracy(tmp_path / "fresh", tmp_path / "committed")

@@ -9,7 +9,8 @@ from arc_effort import chain, ranges, report
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"
 FLAVOURS = ("R", "L", "SL")
-INDEX_2 = re.compile(r'^\s*index_2 \("([^"]*)"\);', re.M)
+# the load axis of a delay table; a flop's constraint tables hold slews on theirs
+INDEX_2 = re.compile(r'\(delay_template_\d+x\d+\) \{\n\s*index_1 \("[^"]*"\);\n\s*index_2 \("([^"]*)"\);')
 PIN_CAPACITANCE = re.compile(r"^\s*(rise_capacitance|fall_capacitance) : ([0-9.eE+-]+);", re.M)
 
 
@@ -26,7 +27,8 @@ def capacitances_outside(text):
 
 
 def _library(loads, capacitance):
-    return (f'  cell (INVx1_ASAP7_75t_R) {{\n  index_2 ("{", ".join(str(value) for value in loads)}");\n'
+    return (f'  cell (INVx1_ASAP7_75t_R) {{\n  cell_rise (delay_template_2x3) {{\n  index_1 ("5, 10");\n'
+            f'  index_2 ("{", ".join(str(value) for value in loads)}");\n'
             f"      rise_capacitance : {capacitance};\n      fall_capacitance : 0.5;\n")
 
 
