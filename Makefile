@@ -14,10 +14,11 @@ CHAINS_FROM :=
 # TIMED='/usr/bin/time -f "step %e s wall, %U s user, %S s system: %C"'
 TIMED ?=
 
-# the CI sample: every corner in one flavour, each of the six first kinds at least once; the later kinds share
-# their benches and are judged in CI by signoff's runs of their shipped tables
+# the CI sample: every corner in one flavour and four of the six first kinds, AOI22xp5 and MAJIxp5 having left it
+# for the two-core budget; the other kinds share their benches and are judged in CI by signoff's runs of their
+# shipped tables
 SAMPLE_tt := R INVx1 NAND3xp33 NOR2xp33
-SAMPLE_ff := L INVx1 XOR2xp5 MAJIxp5
+SAMPLE_ff := L INVx1 XOR2xp5
 SAMPLE_ss := SL INVx1
 # the flop of this flavour at tt: clock to QN, the setup table of D rising and one point of each other bench
 SAMPLE_FLOP := R

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy
 
-from . import capacitance, cells, correction, fit, kit, liberty, loads, report
+from . import capacitance, cells, correction, fit, kit, liberty, loads, report, sequential
 
 EDGES = ("rise", "fall")
 LOAD_MODELS = ("charge", "effective", "slew", "bench_delay", "bench_slew")
@@ -27,7 +27,7 @@ CALCULATOR = ("estimate", "low", "high", "effective", "charge")
 LOAD_BANDS = ((0.0, 1.0), (1.0, 2.0), (2.0, 4.0), (4.0, math.inf))
 
 # flop kinds, whose models are flop models; one may launch a chain at its clock or capture it at its data pin
-FLOPS = ("DFFHQNx1",)
+FLOPS = (sequential.KIND,)
 CLOCK_EDGE = "rise"
 
 
@@ -117,7 +117,7 @@ def check_flops(chain):
         where = f"{chain.name} stage {number} ({stage.cell} {stage.pin})"
         if number > 1:
             raise ChainError(f"{where}: a flop can only launch a chain as its first stage or capture it")
-        if stage.pin != "CLK":
+        if stage.pin != sequential.CLOCK:
             raise ChainError(f"{where}: a launch flop is timed from CLK only")
         if stage.side is not None:
             raise ChainError(f"{where}: a launch flop takes no side state")

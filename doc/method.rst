@@ -443,7 +443,7 @@ DFFHQNx1 is a rising-edge flop with ports CLK, D and QN. It is characterised in 
 
 **Constraint grid.** Both axes start at the flavour's slew floor, take 20 ps times powers of 4 under the slew top, and end at the top (TT R: 3.6, 20, 80, 320 and 480 ps). The middle of every grid cell is searched as an unseen point and judged against the bilinear table with the delay ratio |table - ngspice| / max(5%, 2 ps), rounded to three decimals. A cell whose middle passes 1 adds its middle slews to both axes, on the grid of three significant digits, and the new points and middles are searched, up to nine points an axis. ``constraint_unseen_worst_ratio`` is the worst middle over the kept flops, a ``[[spec]]`` row of the sign-off with ``max = 1``. The flop is left out, and named in ``signoff/pending`` with its figure, when a table still misses, when setup plus hold of one point and D edge is not positive, or when its clock arc misses.
 
-**Same result on every host.** The clock-to-QN tables go through ``fit.table_fit`` and ``power.energy_fit`` on one BLAS thread, and the written grid through ``fit.written_grid``. The constraint tables hold measured values, so the only choice is the grid, made on ratios rounded to three decimals. ``tests/test_flop_fit.py`` refits every committed clock arc with its measured values moved by up to 1e-9 relative, and again in a process on numpy's baseline loops and another OpenBLAS kernel, and reads every committed constraint table at its middles with the values moved, and requires the same forms, grids and ratios.
+**Same result on every host.** The clock-to-QN tables go through ``fit.table_fit`` and ``power.energy_fit`` on one BLAS thread, and the written grid through ``fit.written_grid``. The constraint tables hold measured values, so the only choice is the grid, made on ratios rounded to three decimals. ``tests/test_flop_fit.py`` refits the clock arc of DFFHQNx1_R at TT, which holds the form that bends with load and both energy forms, with its measured values moved by up to 1e-9 relative, and again in a process on numpy's baseline loops and another OpenBLAS kernel, and requires the same forms and grids and values within 1e-6. It reads every committed constraint table at its middles with the values moved: a ratio may step by one rounding unit, none crosses the limit, and no point is added.
 
 **Results.** ``arc-effort flop`` at every corner and flavour (``models/CORNER/DFFHQNx1_ASAP7_75t_FLAVOUR.json``; the values at 20 ps are read off the written tables, clock to QN at 1 fF):
 
@@ -616,6 +616,11 @@ Each fault is a patch under ``tests/faults/`` that ``signoff`` applies to a copy
      - ``make characterise library`` of NAND3xp33_R
      - arcs, 10 items of NAND3xp33_R at TT, 4 delay and 4 slew items of the falling edge and 2 leakage states, the first the leakage at A & !B & !C (14.0 pW written, 20.5 pW in ngspice)
      - ``arcs:NAND3xp33_ASAP7_75t_R/tt/delay/C-Y/fall/between`` (72.1 ps written at 6.8 ps and 6.46 fF, 64.8 ps in ngspice, +11.3%)
+   * - setup_halved
+     - Liberty writer, every setup value of the flop
+     - ``make library``
+     - arcs, the setup items of DFFHQNx1 where it is written (``signoff`` judges the named item only)
+     - ``arcs:DFFHQNx1_ASAP7_75t_R/tt/setup/CLK-D/rise`` (16.14 ps written at CLK 20 ps and D 320 ps, half of the 32.28 ps measured; the cell still fails at 18.14 ps, 2 ps past the table)
    * - leakage_x10
      - Liberty writer, every leakage value
      - ``make library``
@@ -944,7 +949,7 @@ The accuracy bench prints every figure as the worst over the corners and over th
 Accuracy
 --------
 
-The figures below were produced by ``make`` on all 39 cells at three corners, with the flop DFFHQNx1 where it is kept (``arc-effort report`` and ``arc-effort chains``, ``reports/accuracy_CORNER.json``). The flop's clock arcs count among the table and energy rows, and its constraint middles and clock-arc unseen points among the unseen points. The two ``signoff`` rows are those of the last whole ``signoff run signoff/arc-effort.toml``, on the 18 cells of the six first kinds, and have not been run again on the 39 cells. The first three and the chain figures are ``[[spec]]`` rows of the sign-off, printed by the ``accuracy`` bench as the worst over the corners. The chain figures are taken over the 44 judged chains (see Chain check) and both input edges at each corner. Every arc is kept at every corner, so every pair is timed.
+The figures below were produced by ``make`` on all 39 cells at three corners, with the flop DFFHQNx1 where it is kept (``arc-effort report`` and ``arc-effort chains``, ``reports/accuracy_CORNER.json``). The flop's clock arcs count among the table and energy rows, and its constraint middles and clock-arc unseen points among the unseen points. The two ``signoff`` rows are those of the whole ``signoff run signoff/arc-effort.toml`` on the 39 cells and the five kept flop variants (``build/signoff/arc-effort/report.json``). The same run notes the flop's constraints at 14%, 29% and 12% from the kit's at the median at TT, FF and SS, which it does not judge because the definitions differ. The first three and the chain figures are ``[[spec]]`` rows of the sign-off, printed by the ``accuracy`` bench as the worst over the corners. The chain figures are taken over the 44 judged chains (see Chain check) and both input edges at each corner. Every arc is kept at every corner, so every pair is timed.
 
 .. list-table::
    :header-rows: 1
@@ -980,15 +985,15 @@ The figures below were produced by ``make`` on all 39 cells at three corners, wi
      - 3944
      - 4478
      - 16 or more
-   * - ``signoff`` arcs items (delay, slew, capacitance, energy and leakage, on and between grid points and at bends), six first kinds
-     - 2845 of 2845 pass over the three corners
+   * - ``signoff`` arcs items (delay, slew, capacitance, energy and leakage, on and between grid points and at bends; the flop's setup, hold and pulse width at one grid point each), every written cell
+     - 5971 of 5971 pass over the three corners
      -
      -
      - 5% or 2 ps
-   * - median error against the kit's tables of the corner (``signoff`` reference), six first kinds
+   * - median error against the kit's tables of the corner (``signoff`` reference), every written cell
+     - 4.40%
      - 4.39%
-     - 4.51%
-     - 4.88%
+     - 5.10%
      - 25%
    * - worst path error of the calculator's estimate against the chain bench
      - 4.5%

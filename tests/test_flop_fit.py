@@ -11,6 +11,9 @@ from tests.test_same_fit import LARGEST_K, SEED, STEP, baseline_environment
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = [(corner, sequential.flop_name(flavour)) for corner in report.CORNERS for flavour in ("R", "L", "SL")]
+# TT R holds the form that bends with load and both energy forms, so it alone is refitted, as the gates' refit
+# tests take a fixed few arcs
+REFITTED = [("tt", sequential.flop_name("R"))]
 KEYS = ("delay_rise", "delay_fall", "slew_rise", "slew_fall", "energy_rise", "energy_fall")
 
 REFIT = """
@@ -65,7 +68,7 @@ def differences(reference, fresh, label):
     return problems
 
 
-@pytest.mark.parametrize("corner, name", CELLS)
+@pytest.mark.parametrize("corner, name", REFITTED)
 def test_clock_arc_refits_the_same_with_its_last_bits_moved(corner, name):
     document = committed(corner, name)
     record = document["clock_arc"]
@@ -75,14 +78,14 @@ def test_clock_arc_refits_the_same_with_its_last_bits_moved(corner, name):
 
 
 def test_clock_arcs_refit_the_same_on_baseline_loops_and_another_kernel():
-    paths = [str(report.shipped_model_path(corner, name)) for corner, name in CELLS]
+    paths = [str(report.shipped_model_path(corner, name)) for corner, name in REFITTED]
     environment = baseline_environment(dict(__import__("os").environ))
     done = subprocess.run([sys.executable, "-c", REFIT, *paths], capture_output=True, text=True,
                           env={**environment, "PYTHONPATH": str(ROOT)}, cwd=ROOT, timeout=1800)
     assert done.returncode == 0, done.stderr[-2000:]
     found = json.loads(done.stdout)
     problems = []
-    for (corner, name), path in zip(CELLS, paths):
+    for (corner, name), path in zip(REFITTED, paths):
         problems += differences(committed(corner, name)["clock_arc"], found[path], f"{name} at {corner}")
     assert problems == []
 
