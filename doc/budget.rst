@@ -260,6 +260,42 @@ With the tests on every core and the refit tests on two committed pins (commit 1
 
 The tuning families (commit b162e84) took the two-core run to 60 min 9 s, past the 60 minutes of the specification. Its terms, from the file times of the run's build folder: the environment 45 s, the range passes 194 s, the sample characterisation 187, 457 and 33 s, the sweeps, the Liberty and the reports 77 s, the chain check 1152 s (310, 346 and 496 s at TT, FF and SS, against 148, 144 and 214 s for the light paths), the tests 1102 s (463 s) and ``signoff`` about 350 s. The chain check now benches 32 judged chains at each corner in the window of the bracket's high end, longer than the window of the estimate, and the tests gained the bench-window test over the three corners' tuning chains and OpenSTA's stage delay against a plain deck. The run was made beside a build on the other six cores, as the tenth was; how much of the growth is that build's is not measured here. The next change of the budget (tests on every core and refit tests on a small sample, with the time scaled by a reference run) answers it.
 
+With the flop (commit 7436077) the two-core run took 1 h 16 min 8 s and ended SIGNOFF OPEN, with only the pending rows open. It ran pinned to cores 0 and 1 beside a six-core run of the same commit on cores 2 to 7 for its first 42 minutes, and beside the eight-core check of the next commit for its last 22. The six-core run took 42 min 12 s with the same verdict. The two-core terms, from the ``step`` lines of ``TIMED``, each with its wall time and the CPU seconds of its processes:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - term
+     - wall
+     - CPU
+   * - range passes, TT / FF / SS
+     - 6 / 10 / 4 s
+     - 8 / 18 / 5 s
+   * - sample characterisation, TT / FF / SS
+     - 178 / 404 / 38 s
+     - 335 / 784 / 51 s
+   * - flop sample (``arc-effort flop --sample``, 525 runs)
+     - 461 s
+     - 757 s
+   * - sweeps, Liberty, reports and flavours
+     - 95 s
+     - 149 s
+   * - chain check, TT / FF / SS
+     - 736 / 619 / 739 s
+     - 1435 / 1204 / 1442 s
+   * - mapping, adder and counter, three corners
+     - 14 s
+     - 11 s
+   * - tests
+     - 721 s
+     - 1272 s
+   * - ``signoff`` (arcs 298 s over 5971 items, logic 158 s, reference 166 s, faults 187 s over six)
+     - 501 s
+     - 863 s
+
+The host's reference run read 13.32 and 17.00 s before the runs and 14.77 s after the two-core run, beside the eight-core check. On the median reading the budget is 82 min 28 s, over the 40 minutes, over the 50 at which the sample shrinks by whole cells, and over the 60 minutes that CI must keep. Every term but the range passes grew against the run of the seven more kinds, partly because six or eight other cores were busy beside it: the chain check by 449 s on the same chains, the tests by 415 s (the refits of all nine clock arcs, about 40 s each with the loaded form, of which the next commit keeps one), ``signoff`` by 129 s and the flop sample added 461 s. The next commit (da3700f) takes MAJIxp5_L out of the FF sample and refits one clock arc. Its two-core time was not measured: it would save part of the FF sample's 404 s and of the tests' 721 s, which leaves the run over 60 minutes on two cores. The chain check, 35 minutes here, is the term that must come down, and that goes back to design review; no judged chain, unseen point, fault or ``signoff`` item is cut to meet the budget.
+
 With the seven more kinds (commit 6f67535) the two-core run took 51 min 21 s and ended SIGNOFF OPEN, with only the rows of NOR3xp33 and DFFHQNx1 open; the six-core run beside it took 25 min 31 s with the same verdict. Its terms, from the ``step`` lines of ``TIMED``, each with its wall time and the CPU seconds of its processes: the environment and the rest 49 s, the range passes 5, 10 and 4 s (8, 18 and 6 s of CPU), against 39, 28 and 48 s before, because they now run only the sample's cells and the three end arcs; the sample characterisation 176, 390 and 40 s (341, 759 and 52 s); the sweeps, the Liberty, the reports and the flavours 81 s (135 s); the chain check 481, 532 and 632 s (953, 1048 and 1251 s), against 278, 226 and 326 s with 32 judged chains; the mapping 5 s; the tests 306 s (496 s); and ``signoff`` 372 s (652 s), of which arcs 200 s over 5858 items (2845 before), reference 126 s, faults 159 s and logic 124 s. That is 5772 s of CPU in all, against 3696 s. The chain check, now 44 judged chains and 88 pairs a corner, is more than half of the run: the eight ``newkinds_`` chains hold five to eight stages at fanouts up to 4 with wire, so their benches are longer than those of the light sets.
 
 The host's reference run read 16.91, 17.38 and 17.35 s before the run and 11.09 and 15.08 s after it, a wider spread than the slow host's. On the median reading the budget is 48 min 35 s, over the 40 minutes and under the 50 at which the sample shrinks by whole cells; on the fastest it would be 74 min 5 s. The 40 minutes are therefore missed. The sample is not the term that grew: the chain check grew by 815 s and ``signoff`` by 117 s, while the range passes fell by 96 s. Shrinking the sample by whole cells would take at most the FF sample's 390 s, and no judged chain, unseen point, fault or ``signoff`` item is cut to meet the budget. The next step, the flop, adds its own sample and chains, so the chain check's cost per chain has to come down first; that is not built here.

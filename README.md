@@ -17,7 +17,7 @@ Two commands do all the set-up on a fresh machine. Each creates the virtual envi
 | `make publish` | copies the shipped set of every corner into the repository: per-cell Liberty to `liberty/CORNER/`, the models without raw measurements, the ranges, the pin loads and the correction to `models/CORNER/`, and the reports to `reports/` (the sweeps and `size_study.csv` with those of TT) |
 | `make pins` | writes `constraints.txt` from the packages installed in `.venv`; it is run in the environment that builds the shipped set, so that a fresh clone fits exactly as that set was fitted, and `tests/test_pins.py` fails when the installed versions differ from the pins |
 
-The CI sample holds every corner in one flavour: INVx1, NAND3xp33 and NOR2xp33 in R at TT, INVx1 and XOR2xp5 in L at FF, and INVx1 in SL at SS. Of DFFHQNx1_R at TT it runs the clock-to-QN tables, the setup table of D rising on the committed axes, and one point of the hold, pulse-width and stored-state leakage benches (`arc-effort flop --sample`), which `tests/test_flop_sample.py` holds to the committed model. The kinds of the second step share the benches of the first six and are judged in CI by `signoff`'s runs of their shipped tables. AOI22xp5_SL at SS left the sample because `.ci/run` took 51 min 50 s on two cores with it, and MAJIxp5_L at FF because it took longer than 60 minutes on two cores with the flop's sample added (`doc/budget.rst`). Tests hold the sample's fresh ranges and models to the shipped ones, and `signoff` holds every written cell file to the committed one and simulates every table of every cell again, the cells outside the sample included.
+The CI sample holds every corner in one flavour: INVx1, NAND3xp33 and NOR2xp33 in R at TT, INVx1 and XOR2xp5 in L at FF, and INVx1 in SL at SS. Of DFFHQNx1_R at TT it runs the clock-to-QN tables, the setup table of D rising on the committed axes, and one point of the hold, pulse-width and stored-state leakage benches (`arc-effort flop --sample`), which `tests/test_flop_sample.py` holds to the committed model. The kinds of the second step share the benches of the first six and are judged in CI by `signoff`'s runs of their shipped tables. AOI22xp5_SL at SS left the sample because `.ci/run` took 51 min 50 s on two cores with it, and MAJIxp5_L at FF because it took 1 h 16 min 8 s on two cores with the flop's sample added; the run is still over its budget without it (`doc/budget.rst`). Tests hold the sample's fresh ranges and models to the shipped ones, and `signoff` holds every written cell file to the committed one and simulates every table of every cell again, the cells outside the sample included.
 
 The fit gives the same forms, grids and tables on every host: no choice in it hangs on the last bits of a float, and every table fit runs on one BLAS thread (`threadpoolctl`). `tests/test_same_fit.py` refits a fixed few arcs chosen for their forms (`tests/cases/refit`: XOR2xp5_R A at SS with the staged form, INVx1_R A at TT with the split form and energies at their knees, written from a full build by `make refit-cases`) with every measured value moved in its last bits, and again in a process whose numpy runs only its baseline loops and whose OpenBLAS runs another kernel, and holds both to the cases as built (`doc/method.rst`, Same result on every host). `make refit` runs the same two refits over every fresh model of a full build; it is not part of `make`, because the whole set still misses the bound on a few tables (`doc/release.rst`).
 
