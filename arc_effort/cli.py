@@ -652,7 +652,7 @@ def command_map(arguments):
 
         # the counter is reported beside the adder; a library without the flop is refused under the flop's pending
         # row, and fails without one
-        flop = f"{sequential.KIND}_ASAP7_75t_{library.stem.split('_')[2]}"
+        flop = sequential.flop_name(library.stem.split("_")[2])
         row = f"arc-effort:liberty:{flop}/{arguments.corner}/present"
         if flop not in mapping.flop_cells(library) and row in pending:
             print(f"{library.stem}: {mapping.COUNTER} refused, {flop} is left out (pending {row}: {pending[row]})")

@@ -57,10 +57,6 @@ def flop_name(flavour):
     return f"{KIND}_ASAP7_75t_{flavour}"
 
 
-def is_flop(name):
-    return name.split("_", 1)[0] == KIND
-
-
 # decks
 
 def _check_header(header):
@@ -454,17 +450,13 @@ def cell_middles(related, constrained):
             for i in range(len(related) - 1) for j in range(len(constrained) - 1)]
 
 
-def constraint_ratio(table, measured):
-    return float(fit.ratio(table, measured))
-
-
 def misses(related, constrained, values, unseen):
     """Cells whose middle the bilinear table misses, with every middle's ratio rounded to three decimals, so
     that the last bits of a run cannot add a point."""
     rows = []
     for (x, y, i, j), measured in unseen:
         table = fit.bilinear(related, constrained, values, x, y)
-        share = round(constraint_ratio(table, measured), 3)
+        share = round(float(fit.ratio(table, measured)), 3)
         rows.append({"related_slew": x, "constrained_slew": y, "ngspice_ps": measured, "table_ps": table,
                      "ratio": share, "cell": (i, j)})
     return rows
@@ -745,8 +737,10 @@ def pulse_widths(bench, context, slews, load, log):
 
 def clock_points(bench, context, chosen, label):
     """Measured clock-to-QN delay, slew and energy of both QN edges at the given CLK slews and loads."""
-    results = {d0: bench.run([(Plan("clock", slew, CLOCK_DATA_SLEW_PS, load, d0), None) for slew, load in chosen],
-                             label) for d0 in (0, 1)}
+    # both stored values in one batch, the runs of d0 = 0 first
+    found = bench.run([(Plan("clock", slew, CLOCK_DATA_SLEW_PS, load, d0), None)
+                       for d0 in (0, 1) for slew, load in chosen], label)
+    results = {0: found[:len(chosen)], 1: found[len(chosen):]}
     points = []
     for index, (slew, load) in enumerate(chosen):
         point = {"slew": slew, "load": load}

@@ -684,7 +684,7 @@ A copy slows the driver's output edge more than the capacitor of equal delay doe
 
 The calculator propagates arrivals like a timing analyser. Each stage is timed from every output edge of the stage before, through every side state that the stage allows, and for each output edge the latest arrival is kept with its slew. A stage that names no side state is therefore timed through all of its states, so an XOR2xp5 stage cannot hide its slower output edge from the stages after it. The load that a stage drives depends on the side state of the next pin: XOR2xp5_R B loads a driver more on a rising than on a falling edge with A = 0 and the other way round with A = 1. Where the next stage names its state, the stage is timed into that state's loads. Where it names none, the stage is timed once into each state of the next stage (at most three), each arrival is kept with the state whose load it saw, and the next stage is timed in each state from the arrival that saw that state's load, so the latest arrival at the output sets both a stage's delay and the load that it was timed into. The last stage drives copies of itself in the state in which it is timed. The path delay of an input edge is the latest arrival at the chain output over its output edges. A stage whose input slew or load lies outside the written grid is an error that names the stage and the range, unless ``--extrapolate`` is given, and then the stage is marked.
 
-A chain may begin at a flop's CLK and end at a flop's D. The first stage is then ``cell = "DFFHQNx1_ASAP7_75t_FLAVOUR"`` with ``pin = "CLK"``, and ``capture = "DFFHQNx1_ASAP7_75t_FLAVOUR"`` names the flop whose D the last stage drives, with D's capacitance of the arriving edge as the last stage's load per copy. A flop anywhere else fails the chain. A chain from CLK has one clock edge, so its two cases are QN rising (D = 0 stored) and QN falling (D = 1 stored), timed from the clock arc's tables at the CLK slew. With ``--period PS`` the calculator prints for each D edge that arrives the arrival, the capture flop's setup for that edge read off its written table bilinearly at the capture CLK slew (``--clock-slew``, else the chain's input slew) and the arriving D slew, the required time (period less setup) and the margin (required time less arrival), and the least margin of the path. A slew outside the constraint table's axes is refused unless ``--extrapolate`` is given. The margin takes the estimate only, not the bracket, and hold is not checked. ``tests/test_chain_flop.py`` recomputes one margin by hand from the tables and shows that swapped setup edges change it. The chain check cannot bench a chain with a flop, so no chain from CLK is among the judged chains.
+A chain may begin at a flop's CLK and end at a flop's D. The first stage is then ``cell = "DFFHQNx1_ASAP7_75t_FLAVOUR"`` with ``pin = "CLK"``, and ``capture = "DFFHQNx1_ASAP7_75t_FLAVOUR"`` names the flop whose D the last stage drives, with D's capacitance of the arriving edge as the last stage's load per copy. A flop anywhere else fails the chain. A chain from CLK has one clock edge, so its two cases are QN rising (D = 0 stored) and QN falling (D = 1 stored), timed from the clock arc's tables at the CLK slew. With ``--period PS`` the calculator prints for each D edge that arrives the arrival, the capture flop's setup for that edge read off its written table bilinearly at the capture CLK slew (``--clock-slew``, else the chain's input slew) and the arriving D slew, the required time (period less setup) and the margin (required time less arrival), and the least margin of the path. A slew outside the constraint table's axes is refused unless ``--extrapolate`` is given. The margin takes the estimate only, not the bracket, and hold is not checked. ``tests/test_chain_flop.py`` recomputes one margin from the tables with its own interpolation and shows that swapped setup edges change it. The chain check cannot bench a chain with a flop, so no chain from CLK is among the judged chains.
 
 Two-stage benches
 -----------------
@@ -1501,5 +1501,5 @@ Second simulations
      - the project's leakage deck of DFFHQNx1_R at TT run with ``ngspice -b`` for CLK = 1, D = 0 with either value stored: 0.1453 nW with QN high and 0.1683 nW with QN low, which must differ by more than 2%; and a timing deck whose first edge stores the new value must fail the run
      - ``test_the_two_stored_states_of_one_input_vector_leak_differently``, ``test_a_bench_whose_first_edge_stores_the_new_value_fails``
    * - margin of a path from CLK to a capture flop
-     - clock to QN from the table form, one stage, and the capture flop's setup interpolated by hand, against ``arc-effort chain --period``, within 1e-9 ps, on made-up tables; swapped setup edges change the margin
+     - clock to QN from the table form, one stage, and the capture flop's setup interpolated bilinearly in the test's own code, against ``arc-effort chain --period``, within 1e-9 ps, on made-up tables; swapped setup edges change the margin
      - ``test_the_margin_of_one_path_by_hand``, ``test_swapped_setup_edges_change_the_margin``

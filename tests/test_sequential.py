@@ -51,10 +51,12 @@ def test_a_point_just_past_ten_percent_fails_and_one_just_inside_passes():
     run, _ = synthetic(lambda x: 0.1001 if x < 8.0 else 0.0999)
     found = sequential.drive(run, {"point": search()})["point"]
     assert 8.0 <= found.result <= 8.0 + sequential.RESOLUTION_PS + 1e-9
+    # 55 ps over 50 ps reads a rounding step past 10%, so no interval under 8 ps may be written; the secant then
+    # creeps 0.05 ps a run and runs out of runs, which fails the point rather than writing a short value
     run, _ = synthetic(lambda x: 0.1 if x < 8.0 else 0.0)
     found = sequential.drive(run, {"point": search()})["point"]
-    # exactly 10% passes
-    assert found.problem is not None or found.result < 8.0
+    assert found.result is None or found.result >= 8.0
+    assert found.result is not None or "runs" in found.problem
 
 
 def test_a_bracket_that_never_shows_the_change_fails():
