@@ -1383,7 +1383,18 @@ Spreads against independent runs (``make``, ``reports/spreads_CORNER.json``):
 
 p over p_ring lies between 0.985 and 1.114 on the 96 arcs with a ring at TT, 0.991 and 1.130 at FF, and 0.972 and 1.111 at SS (``arc-effort report``, ``reports/spreads_CORNER.json``).
 
-The ripple adder maps onto AOI21xp33, INVx1, MAJIxp5, NAND2xp33, NOR2xp33, OAI21xp33, XNOR2xp5 and XOR2xp5, in counts that differ between the libraries, and Yosys proves each mapped netlist equal to the RTL (``arc-effort map``, ``build/mapping/LIBRARY/mapped.v``). A 4-bit counter (``tests/cases/counter4.v``, synchronous reset and enable) is mapped with ``dfflibmap`` onto the flop and with ``abc`` onto the gates, and the mapped netlist, with Verilog models that Yosys writes from the library's functions and ``ff`` groups, is simulated with Icarus Verilog for 40 cycles, through a wrap-around of the count and a reset, against the RTL cycle by cycle. In the five libraries that hold the flop it maps onto 4 DFFHQNx1, 8 INVx1, 4 OAI21xp33, 3 AOI21xp33 and 3 NAND3xp33, and every cycle matches. A library whose flop is left out refuses the counter under the flop's pending row (``arc-effort map``, ``build/reports/mapping.json``).
+The ripple adder maps onto AOI21xp33, INVx1, MAJIxp5, NAND2xp33, NOR2xp33, OAI21xp33, XNOR2xp5 and XOR2xp5, in counts that differ between the libraries, and Yosys proves each mapped netlist equal to the RTL (``arc-effort map``, ``build/mapping/LIBRARY/mapped.v``). A 4-bit counter (``tests/cases/counter4.v``, synchronous reset and enable) is mapped with ``dfflibmap`` onto the flop and with ``abc`` onto the gates, and the mapped netlist, with Verilog models that Yosys writes from the library's functions and ``ff`` groups, is simulated with Icarus Verilog for 40 cycles, through a wrap-around of the count and a reset, against the RTL cycle by cycle. In the five libraries that hold the flop it maps onto 4 DFFHQNx1, 8 INVx1, 4 OAI21xp33, 3 AOI21xp33 and 3 NAND3xp33, and every cycle matches. A library whose flop is left out refuses the counter under the flop's pending row (``arc-effort map``, ``build/reports/mapping.json``). The libraries hold no buffer, so the ``&nf`` mapper of Yosys's default ``abc`` script stops on every one of them with "Cannot find buffer gate in the library", and ABC fails with status B. Both designs are mapped with ``abc -script FILE -liberty LIB``, as ``arc-effort map`` does, where FILE holds this script, which ends in ABC's classic mapper::
+
+   strash
+   &get -n
+   &fraig -x
+   &put
+   scorr
+   dc2
+   dretime
+   strash
+   dch -f
+   map
 
 .. list-table::
    :header-rows: 1

@@ -40,7 +40,7 @@ The command line is `.venv/bin/arc-effort`. The subcommands take `--corner tt`, 
 | `sizes` | compares g, p, the charge-measured and the written pin capacitance (each the mean of the rising and falling figure) and the FO4 energy of the kinds built at two sizes, NAND2xp33 against NAND2xp5 and INVxp33 against INVx1, for every pin, side state and edge in every flavour at every corner; reads the parameter file of every corner from the build folder, else the committed one, writes `build/reports/size_study.csv` with the large cell's figure over the small one's, and prints the largest g and p spread and the ranges of the capacitance and energy ratios of each pair and corner; a parameter file, cell, pin or value that is missing or not a number fails the command |
 | `chain FILE...` | times chains (TOML files or folders of them, see `doc/method.rst`) for a rising and a falling input in one process: the estimate with its low and high ends, stage by stage, or one row per path and input edge with `--csv`; `--input-slew`, `--extrapolate`; a chain that starts at a flop's CLK is timed for QN rising and falling, and one that names a `capture` flop adds its setup for the D edge that arrives; `--period PS` prints each path's margin, `--clock-slew PS` sets the capture flop's CLK slew; the shipped models by default, the fresh ones of the build folder with `--build` |
 | `chains` | times every judged case under `tests/cases/chains` four ways (the calculator, ngspice, OpenSTA on the kit's Liberty and OpenSTA on the written Liberty), writes `chains_CORNER.csv` and `chain_stages_CORNER.csv` (every stage with the three parts of its error), prints the split per load band and every path outside the bracket, and adds the chain figures to `accuracy_CORNER.json`; a chain with a stage that has no model is printed as refused under its pending row, and one that no row names fails the command; the shipped models by default, the fresh ones with `--build` |
-| `map` | maps the ripple adder (`tests/cases/ripple_adder.v`, proved equal to its RTL by a SAT proof) and the 4-bit counter (`tests/cases/counter4.v`, with `dfflibmap` onto the flop, simulated for 40 cycles against its RTL with Icarus Verilog) onto every written library of the corner, and writes `build/reports/mapping.json`; a library without the flop fails the counter |
+| `map` | maps the ripple adder (`tests/cases/ripple_adder.v`, proved equal to its RTL by a SAT proof) and the 4-bit counter (`tests/cases/counter4.v`, with `dfflibmap` onto the flop, simulated for 40 cycles against its RTL with Icarus Verilog) onto every written library of the corner, and writes `build/reports/mapping.json`; a library without the flop fails the counter; the libraries hold no buffer, so Yosys's default `abc` script stops on them, and both designs are mapped with `abc -script FILE -liberty LIB`, where FILE ends in ABC's classic `map` (`doc/method.rst`, Accuracy, gives the script) |
 | `flavours` | prints the slowest and fastest flavour of every arc and edge at FO4 |
 | `accuracy` | prints the nine accuracy figures for `signoff` (the energy tables' and the flop constraint tables' worst ratio at unseen points among them), each the worst over the corners and over the fresh and the committed reports, and fails when a committed report is missing or any report is garbled |
 | `deck CELL PIN` | prints one rendered deck with one run's values, which runs with `ngspice -b` from a folder that holds a `.spiceinit` loading the OSDI model (`--h N` for a gate-load bench, else `--slew` and `--load` for a table bench) |
