@@ -398,7 +398,7 @@ Later cases
      - A fourth table form adds a saturating slew term that is independent of the load, and the minimax refinement runs on every fit where it lowers the worst ratio.
      - ``test_a_first_stage_slew_term_is_fitted_and_chosen``; ``test_refinement_lowers_the_worst_ratio``; ``make`` (XOR2xp5_R kept at SS)
    * - C6
-     - Yosys's default ``abc`` script stops on every written library, which holds no buffer, and no document named the script that maps them.
+     - Yosys's default ``abc`` script stops on the written libraries, which hold no buffer, and no document gave the mapping script.
      - low
      - The method and the README give the script that ``arc-effort map`` passes.
-     - ``arc-effort map``
+     - none
